@@ -1,0 +1,4 @@
+//! Cell descriptions. Each cell is one Rust description from which its
+//! schematic netlist, its GDS and its LEF are all written.
+
+pub mod ota5t;

@@ -1,0 +1,21 @@
+//! Device model names of the primitives the generator draws.
+
+pub const NFET: &str = "sky130_fd_pr__nfet_01v8";
+pub const PFET: &str = "sky130_fd_pr__pfet_01v8";
+pub const MIMCAP: &str = "sky130_fd_pr__cap_mim_m3_1";
+/// res_high_po comes in fixed widths; the model name carries the width.
+pub fn res_high_po(width_um: f64) -> Option<&'static str> {
+    const W: [(f64, &str); 5] = [
+        (0.35, "sky130_fd_pr__res_high_po_0p35"),
+        (0.69, "sky130_fd_pr__res_high_po_0p69"),
+        (1.41, "sky130_fd_pr__res_high_po_1p41"),
+        (2.85, "sky130_fd_pr__res_high_po_2p85"),
+        (5.73, "sky130_fd_pr__res_high_po_5p73"),
+    ];
+    W.iter().find(|(w, _)| (w - width_um).abs() < 1e-6).map(|(_, m)| *m)
+}
+
+/// Local threshold-mismatch constants of the `_mm` sections (A_VT of one
+/// device, V*um): delvto sigma = A / sqrt(W*L) with W the total width.
+pub const AVT_NFET: f64 = 3.356e-3;
+pub const AVT_PFET: f64 = 5.856e-3;
