@@ -1,1 +1,169 @@
-//! (to be written)
+//! The checker: grade a netlist against a spec table.
+//!
+//! A bad netlist gets a failing grade with its reason, never a crash, and is
+//! simulated only inside its own run folder.
+
+use anyhow::Result;
+use serde::{Deserialize, Serialize};
+use sim::{Dut, Measured, RunOpts};
+use spec::{Grade, Kind, Over, SpecTable};
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+
+/// The name the MC-graded rows are reported under.
+pub const MC_CORNER: &str = "mc";
+
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct Report {
+    pub block: String,
+    pub netlist: String,
+    /// Why the netlist could not be graded at all (malformed, wrong ports…).
+    pub rejected: Option<String>,
+    pub grades: Vec<Grade>,
+    pub measured: Option<Measured>,
+}
+
+impl Report {
+    /// Passes iff it was graded and every binding row passes everywhere.
+    pub fn pass(&self) -> bool {
+        self.rejected.is_none() && !self.grades.is_empty() && self.grades.iter().all(|g| g.pass || !g.binding)
+    }
+
+    pub fn failed_binding(&self) -> Vec<&Grade> {
+        self.grades.iter().filter(|g| g.binding && !g.pass).collect()
+    }
+}
+
+/// Grade measured figures against every row of the table: corner rows at
+/// each of the table's corners, Monte Carlo rows once.
+pub fn grade(table: &SpecTable, m: &Measured) -> Vec<Grade> {
+    let mut out = Vec::new();
+    for row in &table.rows {
+        match row.over {
+            Over::Corners => {
+                for c in &table.corners {
+                    let v = m.corners.get(&c.name).and_then(|f| f.get(&row.figure)).copied();
+                    out.push(row.grade(&c.name, v));
+                }
+            }
+            Over::MonteCarlo => {
+                let v = m.mc.get(&row.figure).copied();
+                out.push(row.grade(MC_CORNER, v));
+            }
+        }
+    }
+    out
+}
+
+/// Check that a file is a gradable netlist for this table; returns its text.
+pub fn admit(table: &SpecTable, path: &Path) -> std::result::Result<String, String> {
+    let bytes = std::fs::read(path).map_err(|e| format!("cannot read {}: {e}", path.display()))?;
+    let text = String::from_utf8(bytes).map_err(|_| netlist::NetlistError::NotText.to_string())?;
+    let h = netlist::read_subckt_header(&text, &table.block.subckt).map_err(|e| e.to_string())?;
+    netlist::check_ports(&h, &table.block.ports).map_err(|e| e.to_string())?;
+    Ok(text)
+}
+
+/// Grade one netlist file: admit it, copy it into its own run folder,
+/// run every bench, grade every row.
+pub fn check(kit: &kit::Kit, table: &SpecTable, path: &Path, work: &Path, jobs: usize, mc_runs: Option<u32>) -> Result<Report> {
+    let mut report = Report {
+        block: table.block.name.clone(),
+        netlist: path.display().to_string(),
+        rejected: None,
+        grades: Vec::new(),
+        measured: None,
+    };
+    let text = match admit(table, path) {
+        Ok(t) => t,
+        Err(why) => {
+            report.rejected = Some(why);
+            return Ok(report);
+        }
+    };
+    std::fs::create_dir_all(work)?;
+    // ngspice runs in sub-folders: every path it is given must be absolute
+    let work = &work.canonicalize()?;
+    let local: PathBuf = work.join("dut.spice");
+    std::fs::write(&local, text)?;
+    let dut = Dut { netlist: local, subckt: table.block.subckt.clone() };
+    let opts = RunOpts {
+        root: work.to_path_buf(),
+        jobs: jobs.max(1),
+        mc_runs: mc_runs.unwrap_or(table.conditions.mc_runs),
+    };
+    let m = sim::characterize(kit, table, &dut, &opts)?;
+    report.grades = grade(table, &m);
+    report.measured = Some(m);
+    Ok(report)
+}
+
+/// Engineering notation for a figure in its unit.
+pub fn eng(v: f64, unit: &str) -> String {
+    if !v.is_finite() {
+        return format!("{v}");
+    }
+    match unit {
+        "dB" | "deg" => format!("{v:.2} {unit}"),
+        _ => {
+            let a = v.abs();
+            let (s, p) = if a == 0.0 {
+                (1.0, "")
+            } else if a >= 1e9 {
+                (1e-9, "G")
+            } else if a >= 1e6 {
+                (1e-6, "M")
+            } else if a >= 1e3 {
+                (1e-3, "k")
+            } else if a >= 1.0 {
+                (1.0, "")
+            } else if a >= 1e-3 {
+                (1e3, "m")
+            } else if a >= 1e-6 {
+                (1e6, "u")
+            } else if a >= 1e-9 {
+                (1e9, "n")
+            } else {
+                (1e12, "p")
+            };
+            format!("{:.3} {p}{unit}", v * s)
+        }
+    }
+}
+
+/// The grade as a Markdown table: row, corner, figure, limit, margin, result.
+pub fn table_text(table: &SpecTable, r: &Report) -> String {
+    let mut o = String::new();
+    let _ = writeln!(o, "grade of {} against {} ({})", r.netlist, table.block.name, table.block.title);
+    if let Some(why) = &r.rejected {
+        let _ = writeln!(o, "FAIL: netlist rejected: {why}");
+        return o;
+    }
+    let _ = writeln!(o, "| row | kind | corner | figure | limit | margin | result |");
+    let _ = writeln!(o, "|---|---|---|---|---|---|---|");
+    for g in &r.grades {
+        let row = table.row(&g.row).expect("grade of a row of this table");
+        let sense = match row.sense {
+            spec::Sense::Min => ">=",
+            spec::Sense::Max => "<=",
+        };
+        let kind = if row.kind == Kind::Binding { "binding" } else { "stretch" };
+        let fig = g.value.map(|v| eng(v, &row.unit)).unwrap_or_else(|| "n/a".into());
+        let margin = g.margin.map(|m| eng(m, &row.unit)).unwrap_or_else(|| "n/a".into());
+        let res = if g.pass {
+            "pass"
+        } else if g.binding {
+            "FAIL"
+        } else {
+            "miss (stretch)"
+        };
+        let _ = writeln!(o, "| {} | {kind} | {} | {fig} | {sense} {} | {margin} | {res} |", row.id, g.corner, eng(row.limit, &row.unit));
+    }
+    if let Some(m) = &r.measured {
+        for e in &m.errors {
+            let _ = writeln!(o, "bench error: {e}");
+        }
+    }
+    let _ = writeln!(o, "{}", if r.pass() { "PASS" } else { "FAIL" });
+    o
+}

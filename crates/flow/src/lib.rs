@@ -1,1 +1,205 @@
-//! (to be written)
+//! The reference flow, in the order a block travels it:
+//! views (SPICE, GDS, LEF) -> sign-off (DRC x2, LVS, layout check, LEF check,
+//! extraction) -> characterization before and after layout -> datasheet.
+//! `unmet` gathers the one list of binding figures not yet met.
+
+pub mod datasheet;
+pub mod unmet;
+
+use anyhow::{bail, Context, Result};
+use serde::{Deserialize, Serialize};
+use signoff::{LayoutIntent, PairIntent, PexMode, RingIntent, RingKind};
+use spec::SpecTable;
+use std::path::{Path, PathBuf};
+use std::time::Instant;
+
+/// Blocks that have a reference circuit (a generator in `cells`).
+pub const CELLS: &[&str] = &["ota5t"];
+
+/// The repository's root: where `specs/` lives.
+pub fn repo_root() -> PathBuf {
+    let here = Path::new(env!("CARGO_MANIFEST_DIR"));
+    here.ancestors().nth(2).map(Path::to_path_buf).unwrap_or_else(|| PathBuf::from("."))
+}
+
+pub fn spec_path(block: &str) -> PathBuf {
+    repo_root().join("specs").join(format!("{block}.toml"))
+}
+
+pub fn load_table(block: &str) -> Result<SpecTable> {
+    SpecTable::load(&spec_path(block))
+}
+
+/// build/<block>/, where `make` leaves every view and report.
+pub fn cell_dir(block: &str) -> PathBuf {
+    repo_root().join("build").join(block)
+}
+
+pub fn jobs() -> usize {
+    std::thread::available_parallelism().map(|n| n.get()).unwrap_or(2)
+}
+
+/// Write a cell's schematic, GDS and LEF into `dir`.
+pub fn views(block: &str, dir: &Path, fault: Option<cells::ota5t::LayoutFault>) -> Result<()> {
+    match block {
+        "ota5t" => cells::ota5t::Ota5t::new(cells::ota5t::Sizing::design()).write_views(dir, fault),
+        _ => bail!("no generator for block {block}; known: {}", CELLS.join(", ")),
+    }
+}
+
+/// What the layout check expects of a cell, from its description: which gate
+/// nets form the pair and the dummies, and what each guard ring guards.
+pub fn intent(block: &str) -> Result<LayoutIntent> {
+    match block {
+        "ota5t" => Ok(LayoutIntent {
+            top: "ota5t".into(),
+            pair: Some(PairIntent {
+                a_gate_net: "inp".into(),
+                b_gate_net: "inn".into(),
+                dummy_gate_net: "vss".into(),
+                centroid_tol_nm: 10,
+            }),
+            rings: vec![RingIntent { kind: RingKind::PTap, guards_gate_nets: vec!["inp".into(), "inn".into(), "ibias".into(), "vss".into()] }],
+        }),
+        _ => bail!("no layout intent for block {block}"),
+    }
+}
+
+/// The outcome of every sign-off gate on one layout.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct Signoff {
+    pub drc_klayout: usize,
+    pub drc_klayout_rules: std::collections::BTreeMap<String, usize>,
+    pub drc_magic: usize,
+    pub drc_magic_rules: std::collections::BTreeMap<String, usize>,
+    pub lvs_match: bool,
+    pub lvs_problems: Vec<String>,
+    pub layout_check_pass: bool,
+    pub layout_findings: Vec<String>,
+    pub lef_pass: bool,
+    pub lef_findings: Vec<String>,
+    /// the extraction that produced the post-layout netlist
+    pub pex_mode: String,
+    pub pex_cthresh: f64,
+    pub pex_netlist: Option<PathBuf>,
+    /// seconds per step, for the stage-time print
+    pub seconds: Vec<(String, f64)>,
+}
+
+impl Signoff {
+    pub fn drc_clean(&self) -> bool {
+        self.drc_klayout == 0 && self.drc_magic == 0
+    }
+    pub fn pass(&self) -> bool {
+        self.drc_clean() && self.lvs_match && self.layout_check_pass && self.lef_pass && self.pex_netlist.is_some()
+    }
+    /// Each failed gate, in words.
+    pub fn failures(&self) -> Vec<String> {
+        let mut f = Vec::new();
+        if self.drc_klayout != 0 {
+            f.push(format!("KLayout DRC: {} errors {:?}", self.drc_klayout, self.drc_klayout_rules));
+        }
+        if self.drc_magic != 0 {
+            f.push(format!("Magic drc(full): {} errors {:?}", self.drc_magic, self.drc_magic_rules));
+        }
+        if !self.lvs_match {
+            f.push(format!("LVS: {}", self.lvs_problems.join("; ")));
+        }
+        if !self.layout_check_pass {
+            f.push(format!("layout check: {}", self.layout_findings.join("; ")));
+        }
+        if !self.lef_pass {
+            f.push(format!("LEF check: {}", self.lef_findings.join("; ")));
+        }
+        if self.pex_netlist.is_none() {
+            f.push("extraction: no post-layout netlist".into());
+        }
+        f
+    }
+}
+
+fn timed<T>(log: &mut Vec<(String, f64)>, what: &str, f: impl FnOnce() -> Result<T>) -> Result<T> {
+    let t = Instant::now();
+    let r = f();
+    log.push((what.to_string(), t.elapsed().as_secs_f64()));
+    r
+}
+
+/// Run every sign-off gate on `dir/<block>.gds` against `dir/<block>.spice`.
+/// Each gate runs to the end even when an earlier one failed, so a report
+/// names every miss. `with_pex` is off for fault variants.
+pub fn signoff(kit: &kit::Kit, table: &SpecTable, dir: &Path, with_pex: bool) -> Result<Signoff> {
+    let top = &table.block.subckt;
+    let gds = dir.join(format!("{top}.gds"));
+    let sch = dir.join(format!("{top}.spice"));
+    let lef = dir.join(format!("{top}.lef"));
+    for f in [&gds, &sch, &lef] {
+        if !f.is_file() {
+            bail!("{} is missing: write the views first (um views {top})", f.display());
+        }
+    }
+    let mut secs = Vec::new();
+    let kl = timed(&mut secs, "drc klayout", || signoff::drc_klayout(kit, &gds, top, &dir.join("drc_klayout")))?;
+    let mg = timed(&mut secs, "drc magic", || signoff::drc_magic(kit, &gds, top, &dir.join("drc_magic")))?;
+    let lay = timed(&mut secs, "extract (lvs)", || signoff::extract_lvs(kit, &gds, top, &dir.join("lvs")))?;
+    let lv = timed(&mut secs, "lvs netgen", || signoff::lvs(kit, &lay, &sch, top, &dir.join("lvs")))?;
+    let it = intent(&table.block.name)?;
+    let lc = timed(&mut secs, "layout check", || signoff::layout_check(&gds, &it))?;
+    let lf = timed(&mut secs, "lef check", || signoff::lef_check(&lef, &gds, &table.block.ports))?;
+    let (mode, cthresh) = match &table.extraction {
+        Some(x) => (x.mode.clone(), x.cthresh),
+        None => ("c".to_string(), 0.0),
+    };
+    let pex = if with_pex {
+        let m = match mode.as_str() {
+            "c" => PexMode::C,
+            "rc" => PexMode::RC,
+            other => bail!("extraction mode {other:?} in the spec table is not one of c, rc"),
+        };
+        Some(timed(&mut secs, "extract (pex)", || {
+            signoff::extract_pex(kit, &gds, top, &table.block.ports, m, &dir.join("pex"))
+        })?)
+    } else {
+        None
+    };
+    let s = Signoff {
+        drc_klayout: kl.total,
+        drc_klayout_rules: kl.by_rule,
+        drc_magic: mg.total,
+        drc_magic_rules: mg.by_rule,
+        lvs_match: lv.matched,
+        lvs_problems: lv.problems,
+        layout_check_pass: lc.pass,
+        layout_findings: lc.findings,
+        lef_pass: lf.pass,
+        lef_findings: lf.findings,
+        pex_mode: mode,
+        pex_cthresh: cthresh,
+        pex_netlist: pex,
+        seconds: secs,
+    };
+    std::fs::write(dir.join("signoff.json"), serde_json::to_string_pretty(&s)?)?;
+    Ok(s)
+}
+
+/// Characterize a netlist of the block (pre- or post-layout) with the
+/// checker, and keep the report as dir/<which>.json.
+pub fn characterize(kit: &kit::Kit, table: &SpecTable, netlist: &Path, dir: &Path, which: &str, mc_runs: Option<u32>) -> Result<checker::Report> {
+    let work = dir.join("sim").join(which);
+    if work.exists() {
+        std::fs::remove_dir_all(&work).with_context(|| format!("cannot clear {}", work.display()))?;
+    }
+    let r = checker::check(kit, table, netlist, &work, jobs(), mc_runs)?;
+    std::fs::write(dir.join(format!("{which}.json")), serde_json::to_string_pretty(&r)?)?;
+    Ok(r)
+}
+
+pub fn read_report(dir: &Path, which: &str) -> Option<checker::Report> {
+    let t = std::fs::read_to_string(dir.join(format!("{which}.json"))).ok()?;
+    serde_json::from_str(&t).ok()
+}
+
+pub fn read_signoff(dir: &Path) -> Option<Signoff> {
+    let t = std::fs::read_to_string(dir.join("signoff.json")).ok()?;
+    serde_json::from_str(&t).ok()
+}

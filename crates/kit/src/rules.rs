@@ -1,7 +1,9 @@
 //! Rule values the generator draws to, in nanometres (the 5 nm grid).
-//! Names follow the sky130 rule manual. Values the decks do not check
-//! (implant enclosures, NPC) are held here by construction; the project's
-//! layout check tests some of them again.
+//! Names follow the sky130 rule manual, with the rule id in the comment.
+//! Values were read from the kit's decks (libs.tech/magic/sky130A.tech and
+//! libs.tech/klayout/drc/sky130A_mr.drc). Values neither deck checks
+//! (implant enclosures, NPC, nwell over n-tap in KLayout) are held here by
+//! construction; the project's layout check tests some of them again.
 
 pub const GRID: i64 = 5;
 
@@ -9,11 +11,15 @@ pub const GRID: i64 = 5;
 pub const DIFF_MIN_W: i64 = 150; // difftap.1
 pub const NFET_MIN_W: i64 = 420; // difftap.2 (transistor width)
 pub const DIFF_SPACE: i64 = 270; // difftap.3
-pub const TAP_DIFF_SPACE: i64 = 130; // difftap.9 (tap to diff, butting not used)
+/// Tap to diffusion: the KLayout deck checks difftap.3 on diff OR tap, so a
+/// non-butting tap keeps the full 0.27 (the manual's 0.13 is not enough).
+pub const TAP_DIFF_SPACE: i64 = 270; // difftap.3 (KLayout: difftap = diff | tap)
+pub const TAP_ENC_LICON_END: i64 = 120; // licon.7 (tap over licon, one direction)
 // poly
 pub const POLY_MIN_W: i64 = 150; // poly.1a
 pub const POLY_SPACE: i64 = 210; // poly.2
 pub const POLY_DIFF_SPACE: i64 = 75; // poly.4 (poly to unrelated diff)
+pub const POLY_TAP_SPACE: i64 = 55; // poly.5
 pub const POLY_ENDCAP: i64 = 130; // poly.8
 pub const DIFF_PAST_GATE: i64 = 250; // poly.7
 // contacts
@@ -25,7 +31,11 @@ pub const LICON_GATE_SPACE: i64 = 55; // licon.11
 pub const POLY_ENC_LICON: i64 = 50; // licon.8
 pub const POLY_ENC_LICON_END: i64 = 80; // licon.8a
 pub const POLY_LICON_DIFF_SPACE: i64 = 190; // licon.14
+/// Poly contact to p-diffusion: Magic's licon.9 + psdm.5a (0.11 + 0.125).
+pub const POLY_LICON_PDIFF_SPACE: i64 = 235; // licon.9 + psd.5a
 pub const NPC_ENC_POLY_LICON: i64 = 100; // licon.15
+pub const NPC_DIFF_LICON_SPACE: i64 = 90; // licon.4 (KLayout)
+pub const NPC_MIN_W: i64 = 270; // npc.1
 pub const LI_W: i64 = 170; // li.1
 pub const LI_SPACE: i64 = 170; // li.3
 pub const LI_ENC_LICON_END: i64 = 80; // li.5
@@ -45,7 +55,37 @@ pub const MET2_ENC_VIA: i64 = 55; // m2.4
 pub const MET2_ENC_VIA_END: i64 = 85; // m2.5
 // implants and wells
 pub const SDM_ENC_DIFF: i64 = 125; // nsd/psd.5a
+pub const SDM_MIN_W: i64 = 380; // nsd.1 / psd.1
+pub const SDM_SPACE: i64 = 380; // nsd.2 / psd.2
 pub const NWELL_ENC_PDIFF: i64 = 180; // diff/tap.8
 pub const NWELL_NDIFF_SPACE: i64 = 340; // diff/tap.9
 pub const NWELL_ENC_NTAP: i64 = 180; // diff/tap.10
+pub const NWELL_PTAP_SPACE: i64 = 130; // diff/tap.11
 pub const NWELL_MIN_W: i64 = 840; // nwell.1
+pub const NWELL_SPACE: i64 = 1270; // nwell.2a
+/// Latch-up: every diffusion within this distance of a tap of the other type.
+pub const LATCHUP_TAP_DIST: i64 = 15_000; // LU.2 / LU.3
+
+/// Snap up to the grid (for computed offsets that must not shrink).
+pub const fn snap_up(v: i64) -> i64 {
+    (v + GRID - 1).div_euclid(GRID) * GRID
+}
+
+/// Snap down to the grid.
+pub const fn snap_down(v: i64) -> i64 {
+    v.div_euclid(GRID) * GRID
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn values_on_grid() {
+        for v in [DIFF_SPACE, LICON, MCON, VIA, SDM_ENC_DIFF, NWELL_ENC_NTAP, POLY_LICON_PDIFF_SPACE] {
+            assert_eq!(v % GRID, 0);
+        }
+        assert_eq!(snap_up(101), 105);
+        assert_eq!(snap_down(-1), -5);
+    }
+}

@@ -82,7 +82,7 @@ pub fn read_subckt_header(text: &str, name: &str) -> Result<SubcktHeader, Netlis
                         }
                     }
                 }
-                ".param" | ".model" | ".global" | ".end" | ".option" | ".options" => {}
+                ".param" | ".model" | ".end" => {}
                 _ => return Err(NetlistError::Forbidden(*n, l.chars().take(40).collect())),
             }
         } else if lower.starts_with("control") || word == "shell" {

@@ -4,6 +4,115 @@
 //! M1 (gate inp, device A) and M2 (gate inn, device B) form the nfet input
 //! pair, drawn D A B B A D; M3 (diode) and M4 are the pfet mirror load; M6 is
 //! the nfet bias diode fed from ibias and M5 the tail mirrored from it.
+//!
+//! One `Ota5t` writes all three views from the same `Sizing`: the schematic
+//! (`netlist`), the layout (`layout`, drawn in `floorplan`) and its LEF.
 
+pub mod floorplan;
+pub mod schematic;
 pub mod sizing;
+#[cfg(test)]
+mod tests;
+
+pub use floorplan::Drawn;
 pub use sizing::{MosSize, Sizing};
+
+use anyhow::{Context, Result};
+use std::path::Path;
+use std::str::FromStr;
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Ota5t {
+    pub sizing: Sizing,
+}
+
+/// Schematic-side faults, for the spec checker's planted cases.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum NetlistFault {
+    /// M1 has two fewer fingers than M2 (the layout is unchanged)
+    PairShortTwoFingers,
+}
+
+/// Layout-side faults; each changes only what it names.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash)]
+pub enum LayoutFault {
+    /// met1 bridge between the pair's drains x and out (LVS: pins fail)
+    DrainShort,
+    /// A1's diffusion 0.20 from B1's, against difftap.3's 0.27 (DRC)
+    DiffSpacingCut,
+    /// A1's diffusion 0.265 from B1's: one 5 nm grid step under difftap.3 (DRC)
+    DiffSpacingOneGrid,
+    /// the p+ ring around the nfets removed (layout check)
+    NoGuardRing,
+    /// the right pair dummy removed (layout check)
+    NoDummy,
+    /// one finger of M1 narrower by 3 % of M1's total width (LVS property error)
+    WidthOff,
+}
+
+impl LayoutFault {
+    pub const ALL: [LayoutFault; 6] = [
+        LayoutFault::DrainShort,
+        LayoutFault::DiffSpacingCut,
+        LayoutFault::DiffSpacingOneGrid,
+        LayoutFault::NoGuardRing,
+        LayoutFault::NoDummy,
+        LayoutFault::WidthOff,
+    ];
+    pub fn name(&self) -> &'static str {
+        match self {
+            LayoutFault::DrainShort => "drain-short",
+            LayoutFault::DiffSpacingCut => "diff-spacing-cut",
+            LayoutFault::DiffSpacingOneGrid => "diff-spacing-one-grid",
+            LayoutFault::NoGuardRing => "no-guard-ring",
+            LayoutFault::NoDummy => "no-dummy",
+            LayoutFault::WidthOff => "width-off",
+        }
+    }
+}
+
+impl std::fmt::Display for LayoutFault {
+    fn fmt(&self, f: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        f.write_str(self.name())
+    }
+}
+
+impl FromStr for LayoutFault {
+    type Err = String;
+    fn from_str(s: &str) -> Result<Self, String> {
+        LayoutFault::ALL.iter().copied().find(|f| f.name() == s).ok_or_else(|| {
+            let names: Vec<_> = LayoutFault::ALL.iter().map(|f| f.name()).collect();
+            format!("unknown layout fault {s:?}; use one of: {}", names.join(", "))
+        })
+    }
+}
+
+impl Ota5t {
+    pub fn new(sizing: Sizing) -> Ota5t {
+        Ota5t { sizing }
+    }
+
+    /// The layout; panics with the reason if the sizes cannot be drawn
+    /// (`try_layout` returns it instead).
+    pub fn layout(&self, fault: Option<LayoutFault>) -> layout::Cell {
+        match self.try_layout(fault) {
+            Ok(d) => d.cell,
+            Err(e) => panic!("ota5t layout: {e:#}"),
+        }
+    }
+
+    /// Write dir/ota5t.spice (schematic), dir/ota5t.gds and dir/ota5t.lef.
+    pub fn write_views(&self, dir: &Path, fault: Option<LayoutFault>) -> Result<()> {
+        std::fs::create_dir_all(dir).with_context(|| format!("creating {}", dir.display()))?;
+        let mut sch = self.netlist();
+        if let Some(f) = fault {
+            sch.header.push(format!("layout drawn with fault {f}; this schematic is the reference"));
+        }
+        let sp = dir.join("ota5t.spice");
+        std::fs::write(&sp, sch.to_spice()).with_context(|| format!("writing {}", sp.display()))?;
+        let cell = self.try_layout(fault)?.cell;
+        layout::write_gds(&cell, &dir.join("ota5t.gds"))?;
+        layout::write_lef(&cell, layout::MacroClass::Block, &dir.join("ota5t.lef"))?;
+        Ok(())
+    }
+}

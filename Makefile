@@ -1,0 +1,47 @@
+# ultramatch-labs: `make` builds every reference block through every gate and
+# prints its datasheet; `make test` runs every test, CI's command.
+# Each target first runs the one set-up step (scripts/setup).
+
+SHELL := /bin/bash
+export RUSTUP_HOME ?= $(shell scripts/rustup-home)
+CARGO ?= cargo
+UM := target/debug/um
+UMCHECK := target/debug/umcheck
+STAGE := scripts/stage
+BLOCKS := ota5t
+NPROC := $(shell nproc)
+
+.PHONY: all setup bin reference test unit gates unmet mc release-check clean
+
+all: reference unmet
+
+setup:
+	@$(STAGE) setup scripts/setup
+
+bin: setup
+	@$(STAGE) cargo-build $(CARGO) build --workspace --bins --quiet
+
+# views -> DRC x2 -> LVS -> layout check -> LEF check -> extraction -> pre/post benches
+reference: bin
+	@for b in $(BLOCKS); do $(STAGE) "reference $$b" $(UM) build $$b --datasheet datasheets/$$b.md || exit 1; done
+
+# CI: unit tests, the reference through every gate, then the planted faults,
+# just-past-limit cases and cross-checks (one test at a time: each one
+# already runs nproc tool processes).
+test: bin
+	@$(STAGE) unit-tests $(CARGO) test --workspace --lib --bins --quiet
+	@for b in $(BLOCKS); do $(STAGE) "reference $$b" $(UM) build $$b || exit 1; done
+	@$(STAGE) gate-tests $(CARGO) test --workspace --test '*' --quiet -- --test-threads=1
+
+unmet: bin
+	@$(UM) unmet
+
+# The full 300-run mismatch Monte Carlo on the reference blocks.
+mc: bin
+	@for b in $(BLOCKS); do $(STAGE) "mc300 $$b" $(UMCHECK) --spec specs/$$b.toml --work build/$$b/mc300 --mc-runs 300 build/$$b/$$b.spice; done
+
+release-check: bin
+	@$(UM) release-check
+
+clean:
+	rm -rf build

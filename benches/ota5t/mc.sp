@@ -1,0 +1,26 @@
+* ota5t bench mc: local-mismatch Monte Carlo of the input offset in one
+* ngspice process (the kit's _mm section; a new threshold draw for every
+* device at every `reset`), unity feedback, inp at vcm. Fixed seed.
+{{LIB}}
+.include dut.spice
+.option temp={{TEMP}}
+Vdd vdd 0 {{VDD}}
+Vss vss 0 0
+Ib vdd ibias {{IBIAS}}
+Vin inp 0 {{VCM}}
+Vfb out inn 0
+Cl out 0 {{CLOAD}}
+Xdut {{PORTS}} {{SUBCKT}}
+.control
+setseed {{MC_SEED}}
+let k = 0
+dowhile k < {{MC_RUNS}}
+  reset
+  op
+  let d = v(out) - v(inp)
+  echo "@@ mc.$&k=$&d"
+  destroy
+  let k = k + 1
+end
+.endc
+.end

@@ -1,0 +1,231 @@
+use super::*;
+use kit::layers as ly;
+use layout::Rect;
+
+fn ota() -> Ota5t {
+    Ota5t::new(Sizing::design())
+}
+
+#[test]
+fn ports_and_sizes_follow_sizing() {
+    let o = ota();
+    let s = o.netlist();
+    assert_eq!(s.ports, ["vdd", "vss", "ibias", "inp", "inn", "out"]);
+    let z = &o.sizing;
+    for (name, sz, nets) in [
+        ("M1", z.pair, ["x", "inp", "tail", "vss"]),
+        ("M2", z.pair, ["out", "inn", "tail", "vss"]),
+        ("M3", z.load, ["x", "x", "vdd", "vdd"]),
+        ("M4", z.load, ["out", "x", "vdd", "vdd"]),
+        ("M5", z.tail, ["tail", "ibias", "vss", "vss"]),
+        ("M6", z.bias, ["ibias", "ibias", "vss", "vss"]),
+        ("MD1", z.dummy, ["vss"; 4]),
+        ("MD2", z.dummy, ["vss"; 4]),
+    ] {
+        let m = s.mos(name).unwrap_or_else(|| panic!("{name} missing"));
+        assert_eq!((m.w_um, m.l_um, m.fingers), (sz.w_um, sz.l_um, sz.fingers), "{name}");
+        assert_eq!([m.d.as_str(), &m.g, &m.s, &m.b], nets, "{name}");
+    }
+    let t = s.to_spice();
+    assert!(t.contains(".subckt ota5t vdd vss ibias inp inn out"), "{t}");
+    let want = format!("XM1 x inp tail vss sky130_fd_pr__nfet_01v8 W={} L={} nf={}", z.pair.total_w(), z.pair.l_um, z.pair.fingers);
+    assert!(t.contains(&want), "{t}\nwanted {want}");
+}
+
+#[test]
+fn pair_short_fault_drops_two_fingers_of_m1_only() {
+    let o = ota();
+    let a = o.netlist();
+    let b = o.netlist_with(NetlistFault::PairShortTwoFingers);
+    assert_eq!(b.mos("M1").unwrap().fingers + 2, a.mos("M1").unwrap().fingers);
+    for n in ["M2", "M3", "M4", "M5", "M6", "MD1", "MD2"] {
+        assert_eq!(a.mos(n), b.mos(n));
+    }
+}
+
+#[test]
+fn drawn_m1_width_equals_schematic_w() {
+    let o = ota();
+    let d = o.try_layout(None).unwrap();
+    let w_nm: i64 = d.m1_gate_widths.iter().sum();
+    let m1 = o.netlist().mos("M1").unwrap().clone();
+    assert_eq!(w_nm, (m1.w_um * m1.fingers as f64 * 1000.0).round() as i64);
+    assert_eq!(d.m1_gate_widths.len() as u32, m1.fingers);
+    assert_eq!(d.m1_gate_widths, d.m2_gate_widths);
+    // width-off: merged width off by more than netgen's 1 %
+    let f = o.try_layout(Some(LayoutFault::WidthOff)).unwrap();
+    let wf: i64 = f.m1_gate_widths.iter().sum();
+    let rel = (w_nm - wf) as f64 / w_nm as f64;
+    assert!(rel > 0.02 && rel < 0.10, "{rel}");
+}
+
+#[test]
+fn reference_is_on_grid_labelled_and_bounded() {
+    let c = ota().layout(None);
+    assert!(c.shapes.iter().all(|(_, r)| r.on_grid()));
+    let b = c.boundary.unwrap();
+    assert_eq!((b.x0, b.y0), (0, 0));
+    assert!(c.shapes.iter().all(|(_, r)| b.contains(r)));
+    let mut names: Vec<_> = c.pins.iter().map(|p| p.name.as_str()).collect();
+    names.sort();
+    assert_eq!(names, ["ibias", "inn", "inp", "out", "vdd", "vss"]);
+    assert!(c.pins.iter().all(|p| p.metal == ly::MET1 || p.metal == ly::MET2));
+}
+
+fn diff(f: LayoutFault) -> (Vec<layout::Shape>, Vec<layout::Shape>) {
+    let o = ota();
+    o.layout(Some(f)).shape_diff(&o.layout(None))
+}
+
+#[test]
+fn each_fault_changes_only_what_it_names() {
+    // drain short: met1 only added
+    let (add, del) = diff(LayoutFault::DrainShort);
+    assert!(del.is_empty() && !add.is_empty() && add.iter().all(|(l, _)| *l == ly::MET1), "{add:?}");
+    // spacing cuts: one diffusion rectangle swapped for a longer one
+    for (f, gap) in [(LayoutFault::DiffSpacingCut, 200), (LayoutFault::DiffSpacingOneGrid, 265)] {
+        let (add, del) = diff(f);
+        assert_eq!((add.len(), del.len()), (1, 1), "{f}");
+        assert!(add[0].0 == ly::DIFF && del[0].0 == ly::DIFF);
+        let (a, d) = (add[0].1, del[0].1);
+        assert_eq!((a.x0, a.y0, a.y1), (d.x0, d.y0, d.y1));
+        // the new edge is `gap` from the next diffusion of the row
+        let c = ota().layout(Some(f));
+        let next = c.on(ly::DIFF).filter(|r| r.x0 > a.x1 && r.y0 == a.y0).map(|r| r.x0).min().unwrap();
+        assert_eq!(next - a.x1, gap, "{f}");
+    }
+    // width off: one diffusion replaced by three pieces, nothing else
+    let (add, del) = diff(LayoutFault::WidthOff);
+    assert_eq!((add.len(), del.len()), (3, 1));
+    assert!(add.iter().chain(del.iter()).all(|(l, _)| *l == ly::DIFF));
+    // ring and dummy removals only remove
+    for f in [LayoutFault::NoGuardRing, LayoutFault::NoDummy] {
+        let (add, del) = diff(f);
+        assert!(add.is_empty() && !del.is_empty(), "{f}");
+    }
+    let (_, del) = diff(LayoutFault::NoGuardRing);
+    assert!(del.iter().any(|(l, _)| *l == ly::TAP) && del.iter().all(|(l, _)| *l != ly::DIFF && *l != ly::POLY));
+    let (_, del) = diff(LayoutFault::NoDummy);
+    assert!(del.iter().any(|(l, _)| *l == ly::POLY) && del.iter().all(|(l, _)| *l != ly::TAP));
+    // the outline never moves
+    for f in LayoutFault::ALL {
+        assert_eq!(ota().layout(Some(f)).boundary, ota().layout(None).boundary, "{f}");
+    }
+}
+
+#[test]
+fn fault_names_parse() {
+    for f in LayoutFault::ALL {
+        assert_eq!(f.name().parse::<LayoutFault>().unwrap(), f);
+    }
+    assert!("nope".parse::<LayoutFault>().unwrap_err().contains("drain-short"));
+}
+
+#[test]
+fn views_are_written() {
+    let d = std::env::temp_dir().join(format!("ota5t-views-{}", std::process::id()));
+    ota().write_views(&d, None).unwrap();
+    for f in ["ota5t.spice", "ota5t.gds", "ota5t.lef"] {
+        assert!(d.join(f).is_file(), "{f}");
+    }
+    let lef = std::fs::read_to_string(d.join("ota5t.lef")).unwrap();
+    assert!(lef.contains("USE POWER") && lef.contains("USE GROUND") && lef.contains("PIN inp"), "{lef}");
+    std::fs::remove_dir_all(&d).ok();
+}
+
+/// Rules neither deck checks, held by construction (notes/signoff.md):
+/// nsdm/psdm over diff and tap by 0.125, npc over poly licons by 0.10,
+/// nwell over n-tap and p-diffusion by 0.18.
+#[test]
+fn rules_the_decks_miss_hold_by_construction() {
+    use kit::rules as r;
+    let c = ota().layout(None);
+    let inside = |layer, want: Rect| c.on(layer).any(|x| x.contains(&want));
+    let in_either = |want: Rect| inside(ly::NSDM, want) || inside(ly::PSDM, want);
+    for d in c.on(ly::DIFF).chain(c.on(ly::TAP)) {
+        assert!(in_either(d.grow(r::SDM_ENC_DIFF)), "implant does not enclose {d:?} by 0.125");
+    }
+    let on_poly = |l: &Rect| c.on(ly::POLY).any(|p| p.contains(l));
+    let on_active = |l: &Rect| c.on(ly::DIFF).chain(c.on(ly::TAP)).any(|p| p.overlaps(l));
+    let mut n = 0;
+    for l in c.on(ly::LICON).filter(|l| on_poly(l) && !on_active(l)) {
+        assert!(inside(ly::NPC, l.grow(r::NPC_ENC_POLY_LICON)), "no npc 0.10 around poly licon {l:?}");
+        n += 1;
+    }
+    assert!(n > 0);
+    // n-taps are the taps under nsdm; p-diffusion the diff under psdm
+    for t in c.on(ly::TAP).filter(|t| inside(ly::NSDM, **t)) {
+        assert!(inside(ly::NWELL, t.grow(r::NWELL_ENC_NTAP)), "nwell does not enclose n-tap {t:?} by 0.18");
+    }
+    for d in c.on(ly::DIFF).filter(|d| inside(ly::PSDM, **d)) {
+        assert!(inside(ly::NWELL, d.grow(r::NWELL_ENC_PDIFF)), "nwell does not enclose p-diff {d:?} by 0.18");
+    }
+    // nsdm and psdm never both over active
+    for d in c.on(ly::DIFF).chain(c.on(ly::TAP)) {
+        assert!(!(c.on(ly::NSDM).any(|x| x.overlaps(d)) && c.on(ly::PSDM).any(|x| x.overlaps(d))), "{d:?} under both implants");
+    }
+}
+
+/// The pair is drawn D A B B A D, mirror-symmetric about the cell's middle.
+#[test]
+fn pair_row_is_common_centroid() {
+    let o = ota();
+    let c = o.layout(None);
+    let mid2 = c.boundary.unwrap().x0 + c.boundary.unwrap().x1;
+    let w = (o.sizing.pair.w_um * 1000.0).round() as i64;
+    let row_y = c.on(ly::DIFF).filter(|d| d.height() == w).map(|d| d.y0).min().unwrap();
+    let mut row: Vec<Rect> = c.on(ly::DIFF).filter(|d| d.y0 == row_y && d.height() == w).copied().collect();
+    row.sort();
+    assert_eq!(row.len(), 6, "{row:?}");
+    for (a, b) in row.iter().zip(row.iter().rev()) {
+        assert_eq!(*a, b.mirror_x(mid2), "row not mirror-symmetric");
+    }
+}
+
+/// Other sizings the generator must still draw (sizes may change later).
+fn variants() -> Vec<(&'static str, Sizing)> {
+    let m = |w_um, l_um, fingers| MosSize { w_um, l_um, fingers };
+    vec![
+        (
+            "provisional",
+            Sizing { ibias: 10e-6, pair: m(2.5, 1.0, 8), load: m(6.0, 1.0, 4), tail: m(3.0, 1.0, 8), bias: m(3.0, 1.0, 2), dummy: m(2.5, 1.0, 2) },
+        ),
+        (
+            "short",
+            Sizing { ibias: 10e-6, pair: m(1.5, 0.15, 4), load: m(2.0, 0.15, 2), tail: m(1.0, 0.15, 3), bias: m(1.0, 0.15, 1), dummy: m(1.5, 0.15, 1) },
+        ),
+        (
+            "mixed",
+            Sizing { ibias: 10e-6, pair: m(4.0, 0.5, 12), load: m(3.0, 2.0, 6), tail: m(2.0, 0.5, 5), bias: m(2.0, 0.5, 3), dummy: m(4.0, 0.5, 3) },
+        ),
+    ]
+}
+
+#[test]
+fn other_sizings_draw_and_match_their_schematic() {
+    for (name, z) in variants() {
+        let o = Ota5t::new(z.clone());
+        let d = o.try_layout(None).unwrap_or_else(|e| panic!("{name}: {e:#}"));
+        assert!(d.cell.shapes.iter().all(|(_, r)| r.on_grid()), "{name}");
+        let w: i64 = d.m1_gate_widths.iter().sum();
+        assert_eq!(w, (z.pair.total_w() * 1000.0).round() as i64, "{name}");
+        for f in LayoutFault::ALL {
+            // drain-short needs a drain strap free of the gate pad
+            if f == LayoutFault::DrainShort && z.pair.fingers / 2 < 4 {
+                continue;
+            }
+            o.try_layout(Some(f)).unwrap_or_else(|e| panic!("{name} {f}: {e:#}"));
+        }
+    }
+}
+
+/// Writes the variants' views for the sign-off tools:
+/// `OTA5T_VARIANTS=build/ota5t/variants cargo test -p cells -- --ignored write_variant_views`
+#[test]
+#[ignore]
+fn write_variant_views() {
+    let dir = std::path::PathBuf::from(std::env::var("OTA5T_VARIANTS").expect("set OTA5T_VARIANTS to an output folder"));
+    for (name, z) in variants() {
+        Ota5t::new(z).write_views(&dir.join(name), None).unwrap();
+    }
+}

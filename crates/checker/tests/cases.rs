@@ -1,0 +1,104 @@
+//! The checker grades the student netlists in tests/cases/. Each file says
+//! in its first line what its grade must be:
+//!   `* expect: pass`
+//!   `* expect: fail <row>`       graded, and <row> fails at some corner
+//!   `* expect: reject <words>`   refused before any bench runs, with <words> in the reason
+//! A bad netlist gets a clear fail, never a crash, and never writes outside
+//! its run folder.
+
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+fn root() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).ancestors().nth(2).unwrap().to_path_buf()
+}
+
+fn cases() -> Vec<(PathBuf, String)> {
+    let mut v: Vec<_> = std::fs::read_dir(root().join("tests/cases"))
+        .unwrap()
+        .filter_map(|e| e.ok().map(|e| e.path()))
+        .filter(|p| p.file_name().unwrap().to_string_lossy().starts_with("student_"))
+        .map(|p| {
+            let first = std::fs::read_to_string(&p).unwrap().lines().next().unwrap_or("").to_string();
+            let e = first.strip_prefix("* expect:").unwrap_or_else(|| panic!("{} lacks its `* expect:` line", p.display())).trim().to_string();
+            (p, e)
+        })
+        .collect();
+    v.sort();
+    v
+}
+
+fn umcheck(case: &Path, work: &Path, pdk_root: Option<&str>) -> (i32, String, String) {
+    let mut c = Command::new(env!("CARGO_BIN_EXE_umcheck"));
+    c.arg("--spec").arg(root().join("specs/ota5t.toml")).arg("--work").arg(work).arg(case).current_dir(work.parent().unwrap());
+    if let Some(p) = pdk_root {
+        c.env("PDK_ROOT", p);
+    } else {
+        c.env_remove("PDK_ROOT");
+    }
+    let o = c.output().unwrap();
+    (o.status.code().unwrap_or(-1), String::from_utf8_lossy(&o.stdout).into(), String::from_utf8_lossy(&o.stderr).into())
+}
+
+#[test]
+fn student_cases_get_their_grades() {
+    let pdk = std::env::var("PDK_ROOT").ok();
+    if kit::Kit::locate().is_err() {
+        panic!("{}", kit::Kit::locate().unwrap_err());
+    }
+    let base = root().join("build/tests/checker_cases");
+    let _ = std::fs::remove_dir_all(&base);
+    std::fs::create_dir_all(&base).unwrap();
+    let all = cases();
+    assert!(all.iter().any(|(_, e)| e == "pass"), "a passing student case is needed");
+    for (p, expect) in &all {
+        let name = p.file_stem().unwrap().to_string_lossy().to_string();
+        let work = base.join(&name);
+        let before: Vec<_> = std::fs::read_dir(&base).unwrap().filter_map(|e| e.ok().map(|e| e.file_name())).collect();
+        let (code, out, err) = umcheck(p, &work, pdk.as_deref());
+        assert!(code == 0 || code == 1, "{name}: the checker crashed (exit {code}): {err}");
+        let (verdict, rest) = expect.split_once(' ').unwrap_or((expect.as_str(), ""));
+        match verdict {
+            "pass" => assert_eq!(code, 0, "{name} must pass:\n{out}{err}"),
+            "fail" => {
+                assert_eq!(code, 1, "{name} must fail:\n{out}");
+                assert!(out.lines().any(|l| l.starts_with(&format!("| {rest} |")) && l.contains("FAIL")), "{name}: row {rest} must fail:\n{out}");
+            }
+            "reject" => {
+                assert_eq!(code, 1, "{name} must be rejected:\n{out}");
+                assert!(out.contains("netlist rejected") && out.contains(rest), "{name}: reason must say `{rest}`:\n{out}");
+                assert!(!work.join("dut.spice").exists(), "{name}: nothing may run for a rejected netlist");
+            }
+            other => panic!("{name}: unknown expectation {other}"),
+        }
+        // nothing written beside the run folder
+        let after: Vec<_> = std::fs::read_dir(&base).unwrap().filter_map(|e| e.ok().map(|e| e.file_name())).collect();
+        for f in &after {
+            assert!(before.contains(f) || *f == *name, "{name} wrote {f:?} outside its run folder");
+        }
+        assert!(!base.join("pwned").exists() && !work.join("pwned").exists());
+    }
+}
+
+#[test]
+fn a_file_that_is_not_text_is_rejected() {
+    let base = root().join("build/tests/checker_binary");
+    std::fs::create_dir_all(&base).unwrap();
+    let p = base.join("binary.spice");
+    std::fs::write(&p, [0xffu8, 0xfe, 0x00, 0x41, 0x80]).unwrap();
+    let (code, out, _) = umcheck(&p, &base.join("work"), std::env::var("PDK_ROOT").ok().as_deref());
+    assert_eq!(code, 1, "{out}");
+    assert!(out.contains("not text"), "{out}");
+}
+
+#[test]
+fn checker_without_a_kit_says_nokit() {
+    let base = root().join("build/tests/checker_nokit");
+    std::fs::create_dir_all(&base).unwrap();
+    let case = root().join("tests/cases/student_empty.spice");
+    for r in [None, Some("/nonexistent-pdk")] {
+        let (code, _, err) = umcheck(&case, &base.join("work"), r);
+        assert_eq!(code, 2);
+        assert!(err.lines().any(|l| l.starts_with("nokit:")), "{err}");
+    }
+}

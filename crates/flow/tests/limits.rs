@@ -1,0 +1,90 @@
+//! For every row of every spec table: a figure at the limit passes and one
+//! just past it fails, on each side (min and max), through the same grading
+//! the checker uses. No kit needed.
+
+use checker::{grade, MC_CORNER};
+use sim::Measured;
+use spec::{Over, Sense};
+
+fn measured_with(t: &spec::SpecTable, row: &spec::SpecRow, v: f64) -> Measured {
+    let mut m = Measured::default();
+    match row.over {
+        Over::Corners => {
+            for c in &t.corners {
+                m.corners.entry(c.name.clone()).or_default().insert(row.figure.clone(), v);
+            }
+        }
+        Over::MonteCarlo => {
+            m.mc.insert(row.figure.clone(), v);
+        }
+    }
+    m
+}
+
+#[test]
+fn every_row_passes_at_its_limit_and_fails_just_past_it() {
+    let tables = flow::unmet::tables().unwrap();
+    assert!(tables.len() >= 2, "expected the spine and lab 1 tables");
+    let mut sides = (0, 0);
+    for t in &tables {
+        for row in &t.rows {
+            let eps = row.limit.abs().max(1e-30) * 1e-6;
+            let past = match row.sense {
+                Sense::Min => {
+                    sides.0 += 1;
+                    row.limit - eps
+                }
+                Sense::Max => {
+                    sides.1 += 1;
+                    row.limit + eps
+                }
+            };
+            for (v, want) in [(row.limit, true), (past, false)] {
+                let g = grade(t, &measured_with(t, row, v));
+                let mine: Vec<_> = g.iter().filter(|g| g.row == row.id).collect();
+                assert!(!mine.is_empty());
+                for gr in mine {
+                    assert_eq!(gr.pass, want, "{}:{} at {} = {v}: pass={}", t.block.name, row.id, gr.corner, gr.pass);
+                    if row.over == Over::MonteCarlo {
+                        assert_eq!(gr.corner, MC_CORNER);
+                    }
+                }
+            }
+        }
+    }
+    assert!(sides.0 > 0 && sides.1 > 0, "both min and max rows exercised");
+}
+
+#[test]
+fn a_missing_figure_fails_its_row() {
+    let t = flow::load_table("ota5t").unwrap();
+    let g = grade(&t, &Measured::default());
+    assert!(g.iter().all(|g| !g.pass));
+}
+
+#[test]
+fn lab1_table_holds_every_brief_row_and_all_are_unmet() {
+    let t = flow::load_table("lab1_ota").unwrap();
+    for (id, limit) in [("dc_gain", 60.0), ("gbw", 80e6), ("pm", 60.0), ("pm_cmfb", 45.0), ("offset_sigma", 1e-3), ("idd", 1.2e-3)] {
+        let r = t.row(id).unwrap_or_else(|| panic!("lab 1 lacks {id}"));
+        assert_eq!(r.kind, spec::Kind::Binding);
+        assert_eq!(r.brief, Some(limit));
+    }
+    for id in ["noise", "slew", "cmrr", "psrr"] {
+        assert_eq!(t.row(id).unwrap().kind, spec::Kind::Stretch, "{id}");
+    }
+    let unmet = flow::unmet::list().unwrap();
+    for r in t.rows.iter().filter(|r| r.kind == spec::Kind::Binding) {
+        assert!(unmet.iter().any(|u| u.block == "lab1_ota" && u.row == r.id), "lab1 {} not in the unmet list", r.id);
+    }
+}
+
+/// A block with a generator must be gated (its misses fail CI), and the
+/// tables that gate name a generator.
+#[test]
+fn generated_blocks_are_gated() {
+    for t in flow::unmet::tables().unwrap() {
+        let has = flow::CELLS.contains(&t.block.name.as_str());
+        assert_eq!(has, t.block.stage == spec::Stage::Gated, "{}", t.block.name);
+    }
+}

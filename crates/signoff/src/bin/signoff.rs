@@ -1,0 +1,199 @@
+//! A small command line for a person: run one sign-off gate and print its
+//! report. Exit status: 0 pass, 1 fail, 2 error (including `nokit:`).
+
+use anyhow::Result;
+use clap::{Parser, Subcommand};
+use std::path::PathBuf;
+
+#[derive(Parser)]
+#[command(name = "signoff", about = "Run one sign-off gate on sky130A")]
+struct Cli {
+    /// Folder under which each tool gets its run folder.
+    #[arg(long, global = true, default_value = "build/signoff")]
+    workdir: PathBuf,
+    /// Print the report as JSON.
+    #[arg(long, global = true)]
+    json: bool,
+    #[command(subcommand)]
+    cmd: Cmd,
+}
+
+#[derive(Subcommand)]
+enum Cmd {
+    /// KLayout DRC with the kit's sky130A_mr.drc (all rule groups on).
+    DrcKlayout { gds: PathBuf, top: String },
+    /// Magic DRC, drc(full).
+    DrcMagic { gds: PathBuf, top: String },
+    /// Both DRC decks.
+    Drc { gds: PathBuf, top: String },
+    /// Magic extraction for LVS; prints the netlist path.
+    Extract { gds: PathBuf, top: String },
+    /// netgen LVS of two netlists.
+    Lvs {
+        layout: PathBuf,
+        schematic: PathBuf,
+        top: String,
+    },
+    /// Extract from GDS, then netgen LVS against a schematic.
+    GdsLvs {
+        gds: PathBuf,
+        schematic: PathBuf,
+        top: String,
+    },
+    /// Parasitic extraction wrapped in the given port order; prints the netlist path.
+    Pex {
+        gds: PathBuf,
+        top: String,
+        /// Ports in the schematic's order, comma-separated.
+        #[arg(long, value_delimiter = ',', required = true)]
+        ports: Vec<String>,
+        /// Also extract wire resistance.
+        #[arg(long)]
+        rc: bool,
+    },
+    /// The project's layout check; the intent is a JSON LayoutIntent.
+    Check { gds: PathBuf, intent: PathBuf },
+    /// LEF against GDS.
+    Lef {
+        lef: PathBuf,
+        gds: PathBuf,
+        #[arg(long, value_delimiter = ',', required = true)]
+        ports: Vec<String>,
+    },
+}
+
+fn kit() -> Result<kit::Kit> {
+    Ok(kit::Kit::locate()?)
+}
+
+fn show<T: serde::Serialize>(json: bool, v: &T, text: String) -> Result<()> {
+    if json {
+        println!("{}", serde_json::to_string_pretty(v)?);
+    } else {
+        println!("{text}");
+    }
+    Ok(())
+}
+
+fn findings_text(
+    pass: bool,
+    f: &[String],
+    facts: &std::collections::BTreeMap<String, String>,
+) -> String {
+    let mut s = format!("{}\n", if pass { "PASS" } else { "FAIL" });
+    for x in f {
+        s.push_str(&format!("  finding: {x}\n"));
+    }
+    for (k, v) in facts {
+        s.push_str(&format!("  {k} = {v}\n"));
+    }
+    s
+}
+
+fn run(cli: Cli) -> Result<bool> {
+    let w = &cli.workdir;
+    Ok(match cli.cmd {
+        Cmd::DrcKlayout { gds, top } => {
+            let r = signoff::drc_klayout(&kit()?, &gds, &top, w)?;
+            show(
+                cli.json,
+                &r,
+                format!("{}\nreport: {}", r.summary(), r.report_path.display()),
+            )?;
+            r.clean()
+        }
+        Cmd::DrcMagic { gds, top } => {
+            let r = signoff::drc_magic(&kit()?, &gds, &top, w)?;
+            show(
+                cli.json,
+                &r,
+                format!("{}\nreport: {}", r.summary(), r.report_path.display()),
+            )?;
+            r.clean()
+        }
+        Cmd::Drc { gds, top } => {
+            let k = kit()?;
+            let a = signoff::drc_klayout(&k, &gds, &top, w)?;
+            let b = signoff::drc_magic(&k, &gds, &top, w)?;
+            show(
+                cli.json,
+                &(&a, &b),
+                format!("{}\n{}", a.summary(), b.summary()),
+            )?;
+            a.clean() && b.clean()
+        }
+        Cmd::Extract { gds, top } => {
+            let p = signoff::extract_lvs(&kit()?, &gds, &top, w)?;
+            println!("{}", p.display());
+            true
+        }
+        Cmd::Lvs {
+            layout,
+            schematic,
+            top,
+        } => {
+            let r = signoff::lvs(&kit()?, &layout, &schematic, &top, w)?;
+            show(cli.json, &r, lvs_text(&r))?;
+            r.matched
+        }
+        Cmd::GdsLvs {
+            gds,
+            schematic,
+            top,
+        } => {
+            let k = kit()?;
+            let lay = signoff::extract_lvs(&k, &gds, &top, w)?;
+            let r = signoff::lvs(&k, &lay, &schematic, &top, w)?;
+            show(cli.json, &r, lvs_text(&r))?;
+            r.matched
+        }
+        Cmd::Pex {
+            gds,
+            top,
+            ports,
+            rc,
+        } => {
+            let mode = if rc {
+                signoff::PexMode::RC
+            } else {
+                signoff::PexMode::C
+            };
+            let p = signoff::extract_pex(&kit()?, &gds, &top, &ports, mode, w)?;
+            println!("{}", p.display());
+            true
+        }
+        Cmd::Check { gds, intent } => {
+            let text = std::fs::read_to_string(&intent)?;
+            let intent: signoff::LayoutIntent = serde_json::from_str(&text)?;
+            let r = signoff::layout_check(&gds, &intent)?;
+            show(cli.json, &r, findings_text(r.pass, &r.findings, &r.facts))?;
+            r.pass
+        }
+        Cmd::Lef { lef, gds, ports } => {
+            let r = signoff::lef_check(&lef, &gds, &ports)?;
+            show(cli.json, &r, findings_text(r.pass, &r.findings, &r.facts))?;
+            r.pass
+        }
+    })
+}
+
+fn lvs_text(r: &signoff::LvsReport) -> String {
+    let mut s = format!("{}\n", if r.matched { "MATCH" } else { "NO MATCH" });
+    for p in &r.problems {
+        s.push_str(&format!("  problem: {p}\n"));
+    }
+    s.push_str(&format!("report: {}", r.report_path.display()));
+    s
+}
+
+fn main() {
+    let cli = Cli::parse();
+    match run(cli) {
+        Ok(true) => {}
+        Ok(false) => std::process::exit(1),
+        Err(e) => {
+            eprintln!("signoff: error: {e:#}");
+            std::process::exit(2);
+        }
+    }
+}

@@ -1,0 +1,233 @@
+//! KLayout DRC with the kit's manufacturing deck `sky130A_mr.drc`.
+//!
+//! Every rule group is off by default in that deck, KLayout's exit code says
+//! nothing, and a relative report path is resolved against the GDS's folder:
+//! so all groups are switched on, paths are absolute, the old report is
+//! deleted first and the new one must exist and parse.
+
+use crate::run::{fresh_run_dir, input_file, log_tail, run_tool};
+use crate::DrcReport;
+use anyhow::{bail, Context, Result};
+use kit::Kit;
+use quick_xml::events::Event;
+use quick_xml::Reader;
+use std::collections::BTreeMap;
+use std::path::Path;
+use std::process::Command;
+
+/// Deck switches that this gate always sets (all true).
+pub const DECK_SWITCHES: [&str; 4] = ["feol", "beol", "offgrid", "floating_met"];
+
+/// Lines the deck logs when its rule groups run (floating_met is inside BEOL).
+pub const SECTIONS: [&str; 3] = ["FEOL section", "BEOL section", "OFFGRID-ANGLES section"];
+
+/// Run the kit's KLayout DRC deck on cell `top` of `gds`, in
+/// `<workdir>/klayout_drc-<top>`.
+pub fn drc_klayout(kit: &Kit, gds: &Path, top: &str, workdir: &Path) -> Result<DrcReport> {
+    let gds = input_file(gds, "GDS")?;
+    let deck = kit.klayout_drc_deck();
+    let dir = fresh_run_dir(workdir, &format!("klayout_drc-{top}"))?;
+    let report = dir.join(format!("{}.lyrdb", crate::run::sanitize(top)));
+    if report.exists() {
+        std::fs::remove_file(&report)?;
+    }
+    let mut cmd = Command::new("klayout");
+    cmd.arg("-b").arg("-r").arg(&deck);
+    cmd.arg("-rd").arg(format!("input={}", gds.display()));
+    cmd.arg("-rd").arg(format!("report={}", report.display()));
+    for s in DECK_SWITCHES {
+        cmd.arg("-rd").arg(format!("{s}=true"));
+    }
+    cmd.arg("-rd").arg(format!("top_cell={top}"));
+    // the deck's default is 4 threads; cores are shared with other tool runs
+    let thr = std::env::var("SIGNOFF_KLAYOUT_THREADS")
+        .ok()
+        .and_then(|s| s.parse::<u32>().ok())
+        .unwrap_or(2);
+    cmd.arg("-rd").arg(format!("thr={}", thr.max(1)));
+    let ran = run_tool(cmd, &dir, "klayout.log")?;
+    if !report.is_file() {
+        bail!(
+            "KLayout wrote no report {} (exit {:?}); the log ends:\n{}",
+            report.display(),
+            ran.status,
+            log_tail(&ran.log, 15)
+        );
+    }
+    // every rule group must have run (a group left off reports 0 for it)
+    let log = std::fs::read_to_string(&ran.log).unwrap_or_default();
+    for section in SECTIONS {
+        if !log.lines().any(|l| l.trim() == section) {
+            bail!(
+                "KLayout's log {} lacks \"{section}\": that rule group did not run; the log ends:\n{}",
+                ran.log.display(),
+                log_tail(&ran.log, 15)
+            );
+        }
+    }
+    let text = std::fs::read_to_string(&report)
+        .with_context(|| format!("reading KLayout report {}", report.display()))?;
+    let parsed = parse_lyrdb(&text).with_context(|| format!("parsing {}", report.display()))?;
+    if parsed.top_cell.as_deref() != Some(top) {
+        bail!(
+            "KLayout report {} is for top cell {:?}, not {top}",
+            report.display(),
+            parsed.top_cell
+        );
+    }
+    let deck_name = deck
+        .file_name()
+        .map(|s| s.to_string_lossy().to_string())
+        .unwrap_or_default();
+    Ok(DrcReport {
+        deck: format!("klayout:{deck_name}"),
+        total: parsed.by_rule.values().sum(),
+        by_rule: parsed.by_rule,
+        report_path: report,
+    })
+}
+
+/// What a .lyrdb holds that the gate needs.
+#[derive(Debug, Default, PartialEq)]
+pub struct Lyrdb {
+    pub top_cell: Option<String>,
+    /// Items per category, multiplicities summed.
+    pub by_rule: BTreeMap<String, usize>,
+}
+
+/// Parse a KLayout report database: count each `<item>` under its
+/// `<category>`, adding its `<multiplicity>` (1 when absent).
+pub fn parse_lyrdb(text: &str) -> Result<Lyrdb> {
+    let mut rd = Reader::from_str(text);
+    let mut path: Vec<String> = Vec::new();
+    let mut out = Lyrdb::default();
+    let mut saw_root = false;
+    let mut saw_items = false;
+    // state of the item being read
+    let mut item_cat: Option<String> = None;
+    let mut item_mult: Option<usize> = None;
+    let mut buf_text = String::new();
+    loop {
+        match rd.read_event().context("XML error")? {
+            Event::Start(e) => {
+                let name = String::from_utf8_lossy(e.name().as_ref()).to_string();
+                if name == "report-database" {
+                    saw_root = true;
+                }
+                if name == "items" && path.last().map(|s| s.as_str()) == Some("report-database") {
+                    saw_items = true;
+                }
+                if name == "item" && path.last().map(|s| s.as_str()) == Some("items") {
+                    item_cat = None;
+                    item_mult = None;
+                }
+                path.push(name);
+                buf_text.clear();
+            }
+            Event::Empty(e) => {
+                let name = String::from_utf8_lossy(e.name().as_ref()).to_string();
+                if name == "items" && path.last().map(|s| s.as_str()) == Some("report-database") {
+                    saw_items = true;
+                }
+                if name == "item" && path.last().map(|s| s.as_str()) == Some("items") {
+                    bail!("an <item/> with no category");
+                }
+            }
+            Event::Text(t) => {
+                buf_text.push_str(&t.unescape().context("XML text")?);
+            }
+            Event::CData(t) => {
+                buf_text.push_str(&String::from_utf8_lossy(&t));
+            }
+            Event::End(e) => {
+                let name = String::from_utf8_lossy(e.name().as_ref()).to_string();
+                let n = path.len();
+                let in_item = n >= 2 && path[n - 2] == "item" && n >= 3 && path[n - 3] == "items";
+                if in_item && name == "category" {
+                    item_cat = Some(unquote(buf_text.trim()));
+                } else if in_item && name == "multiplicity" {
+                    let m: usize = buf_text
+                        .trim()
+                        .parse()
+                        .with_context(|| format!("bad <multiplicity> {:?}", buf_text.trim()))?;
+                    item_mult = Some(m);
+                } else if name == "top-cell" && n == 2 {
+                    out.top_cell = Some(buf_text.trim().to_string());
+                } else if name == "item" && n >= 2 && path[n - 2] == "items" {
+                    let cat = item_cat
+                        .take()
+                        .ok_or_else(|| anyhow::anyhow!("an <item> with no <category>"))?;
+                    *out.by_rule.entry(cat).or_insert(0) += item_mult.take().unwrap_or(1);
+                }
+                path.pop();
+                buf_text.clear();
+            }
+            Event::Eof => break,
+            _ => {}
+        }
+    }
+    if !saw_root {
+        bail!("not a KLayout report database (no <report-database>)");
+    }
+    if !path.is_empty() {
+        bail!("truncated report: <{}> not closed", path.join("><"));
+    }
+    if !saw_items {
+        bail!("report has no <items> section (incomplete run?)");
+    }
+    Ok(out)
+}
+
+/// Category references in items are quoted (`'difftap.3'`), nested ones
+/// joined by dots (`'a'.'b'`).
+fn unquote(s: &str) -> String {
+    s.split("'.'")
+        .map(|p| p.trim_matches('\''))
+        .collect::<Vec<_>>()
+        .join(".")
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const TWO: &str = r#"<?xml version="1.0" encoding="utf-8"?>
+<report-database>
+ <description>SKY130 DRC runset</description>
+ <top-cell>t</top-cell>
+ <categories><category><name>difftap.3</name><categories/></category></categories>
+ <cells><cell><name>t</name></cell></cells>
+ <items>
+  <item><tags/><category>'difftap.3'</category><cell>t</cell><visited>false</visited><multiplicity>1</multiplicity><values><value>edge-pair: (0,0;1,1)/(2,2;3,3)</value></values></item>
+  <item><tags/><category>'difftap.3'</category><cell>t</cell><visited>false</visited><multiplicity>3</multiplicity><values/></item>
+  <item><tags/><category>'m1.2'</category><cell>t</cell><visited>false</visited><values/></item>
+ </items>
+</report-database>
+"#;
+
+    #[test]
+    fn counts_items_with_multiplicity() {
+        let r = parse_lyrdb(TWO).unwrap();
+        assert_eq!(r.top_cell.as_deref(), Some("t"));
+        assert_eq!(r.by_rule.get("difftap.3"), Some(&4));
+        assert_eq!(r.by_rule.get("m1.2"), Some(&1));
+        assert_eq!(r.by_rule.values().sum::<usize>(), 5);
+    }
+
+    #[test]
+    fn clean_report_is_zero_and_broken_report_is_error() {
+        let clean = "<report-database><top-cell>t</top-cell><items>\n</items></report-database>";
+        assert!(parse_lyrdb(clean).unwrap().by_rule.is_empty());
+        let clean2 = "<report-database><top-cell>t</top-cell><items/></report-database>";
+        assert!(parse_lyrdb(clean2).unwrap().by_rule.is_empty());
+        // truncated, no items section, not a report, no category
+        assert!(parse_lyrdb(&TWO[..TWO.len() / 2]).is_err());
+        assert!(parse_lyrdb("<report-database><top-cell>t</top-cell></report-database>").is_err());
+        assert!(parse_lyrdb("<html></html>").is_err());
+        assert!(parse_lyrdb("").is_err());
+        assert!(parse_lyrdb(
+            "<report-database><items><item><cell>t</cell></item></items></report-database>"
+        )
+        .is_err());
+    }
+}

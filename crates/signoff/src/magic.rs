@@ -1,0 +1,257 @@
+//! Magic with the kit's tech file: full-style DRC, LVS extraction and
+//! parasitic extraction. The Tcl scripts are templates in `../tcl/`.
+
+use crate::run::{fill_tcl, fresh_run_dir, input_file, log_tail, run_tool, sanitize, Ran};
+use crate::DrcReport;
+use anyhow::{bail, Context, Result};
+use kit::Kit;
+use serde::{Deserialize, Serialize};
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+pub const DRC_TCL: &str = include_str!("../tcl/magic_drc.tcl");
+pub const EXTRACT_TCL: &str = include_str!("../tcl/magic_extract.tcl");
+pub const PEX_TCL: &str = include_str!("../tcl/magic_pex.tcl");
+
+/// What parasitic extraction keeps.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
+pub enum PexMode {
+    /// Coupling and ground capacitances, no threshold (cthresh 0).
+    C,
+    /// Capacitances and wire resistances (extresist).
+    RC,
+}
+
+impl PexMode {
+    fn tcl(self) -> &'static str {
+        match self {
+            PexMode::C => "c",
+            PexMode::RC => "rc",
+        }
+    }
+}
+
+fn check_top(top: &str) -> Result<()> {
+    if top.is_empty() || top.chars().any(|c| c.is_whitespace()) {
+        bail!("cell name {top:?} is empty or has white space");
+    }
+    Ok(())
+}
+
+/// Write the script and run Magic in batch mode in `dir`.
+fn run_magic(kit: &Kit, dir: &Path, script: &str) -> Result<Ran> {
+    let tcl = dir.join("run.tcl");
+    std::fs::write(&tcl, script)?;
+    let mut cmd = Command::new("magic");
+    cmd.arg("-dnull")
+        .arg("-noconsole")
+        .arg("-rcfile")
+        .arg(kit.magicrc())
+        .arg(&tcl);
+    let ran = run_tool(cmd, dir, "magic.log")?;
+    if let Some(sig) = ran.signal {
+        bail!(
+            "Magic crashed (killed by signal {sig}) in {}; the log ends:\n{}",
+            dir.display(),
+            log_tail(&ran.log, 15)
+        );
+    }
+    if ran.status != Some(0) {
+        bail!(
+            "Magic exited with {:?} in {}; the log ends:\n{}",
+            ran.status,
+            dir.display(),
+            log_tail(&ran.log, 15)
+        );
+    }
+    Ok(ran)
+}
+
+fn require_done(done: &Path, ran: &Ran) -> Result<()> {
+    let ok = std::fs::read_to_string(done)
+        .map(|s| s.trim() == "END")
+        .unwrap_or(false);
+    if !ok {
+        bail!(
+            "Magic did not finish its script ({} missing); the log ends:\n{}",
+            done.display(),
+            log_tail(&ran.log, 15)
+        );
+    }
+    Ok(())
+}
+
+/// Magic DRC with `drc(full)` of cell `top`, in `<workdir>/magic_drc-<top>`.
+/// Counts the boxes of `drc listall why` per rule text.
+pub fn drc_magic(kit: &Kit, gds: &Path, top: &str, workdir: &Path) -> Result<DrcReport> {
+    check_top(top)?;
+    let gds = input_file(gds, "GDS")?;
+    let dir = fresh_run_dir(workdir, &format!("magic_drc-{top}"))?;
+    let out = dir.join(format!("{}.magic_drc.txt", sanitize(top)));
+    let script = fill_tcl(
+        DRC_TCL,
+        &[
+            ("GDS", &gds.display().to_string()),
+            ("TOP", top),
+            ("OUT", &out.display().to_string()),
+        ],
+    )?;
+    let ran = run_magic(kit, &dir, &script)?;
+    let text = std::fs::read_to_string(&out).with_context(|| {
+        format!(
+            "Magic wrote no DRC list {}; the log ends:\n{}",
+            out.display(),
+            log_tail(&ran.log, 15)
+        )
+    })?;
+    let by_rule = parse_drc_list(&text).with_context(|| format!("parsing {}", out.display()))?;
+    Ok(DrcReport {
+        deck: "magic:drc(full)".into(),
+        total: by_rule.values().sum(),
+        by_rule,
+        report_path: out,
+    })
+}
+
+/// Parse the dump written by `magic_drc.tcl`: `<count>\t<rule text>` lines,
+/// then `END`. Anything else is an error.
+pub fn parse_drc_list(text: &str) -> Result<BTreeMap<String, usize>> {
+    let mut by = BTreeMap::new();
+    let mut ended = false;
+    for (i, line) in text.lines().enumerate() {
+        if ended {
+            bail!("line {} after END: {line:?}", i + 1);
+        }
+        if line == "END" {
+            ended = true;
+            continue;
+        }
+        let (n, why) = line
+            .split_once('\t')
+            .ok_or_else(|| anyhow::anyhow!("line {}: no tab in {line:?}", i + 1))?;
+        let n: usize = n
+            .parse()
+            .with_context(|| format!("line {}: count {n:?}", i + 1))?;
+        let why = why.trim();
+        if why.is_empty() {
+            bail!("line {}: empty rule text", i + 1);
+        }
+        *by.entry(why.to_string()).or_insert(0) += n;
+    }
+    if !ended {
+        bail!("no END line: Magic stopped before finishing the list");
+    }
+    Ok(by)
+}
+
+/// Magic extraction for LVS (`extract all; ext2spice lvs`) of cell `top`, in
+/// `<workdir>/magic_extract-<top>`. Returns the layout netlist `<top>.spice`.
+pub fn extract_lvs(kit: &Kit, gds: &Path, top: &str, workdir: &Path) -> Result<PathBuf> {
+    check_top(top)?;
+    let gds = input_file(gds, "GDS")?;
+    let dir = fresh_run_dir(workdir, &format!("magic_extract-{top}"))?;
+    let out = dir.join(format!("{}.spice", sanitize(top)));
+    let done = dir.join("done.txt");
+    let script = fill_tcl(
+        EXTRACT_TCL,
+        &[
+            ("GDS", &gds.display().to_string()),
+            ("TOP", top),
+            ("OUT", &out.display().to_string()),
+            ("DONE", &done.display().to_string()),
+        ],
+    )?;
+    let ran = run_magic(kit, &dir, &script)?;
+    require_done(&done, &ran)?;
+    let text = std::fs::read_to_string(&out)
+        .with_context(|| format!("Magic wrote no netlist {}", out.display()))?;
+    crate::pex::find_subckt(&text, top)
+        .with_context(|| format!("extracted netlist {}", out.display()))?;
+    Ok(out)
+}
+
+/// Magic parasitic extraction of cell `top`, in `<workdir>/magic_pex_<mode>-<top>`.
+///
+/// Magic's netlist (`<top>.pex.magic.spice`) is rewritten into
+/// `<top>.pex.spice`: the extracted subckt becomes `<top>_pex`, and a wrapper
+/// `.subckt <top> <ports...>` in the given order instantiates it with nets
+/// mapped by name, so a bench instantiates the post-layout cell exactly as the
+/// schematic. A port missing from the extracted subckt, or an extracted port
+/// not in `ports`, is an error.
+pub fn extract_pex(
+    kit: &Kit,
+    gds: &Path,
+    top: &str,
+    ports: &[String],
+    mode: PexMode,
+    workdir: &Path,
+) -> Result<PathBuf> {
+    check_top(top)?;
+    if ports.is_empty() {
+        bail!("extract_pex needs the schematic's port list");
+    }
+    let gds = input_file(gds, "GDS")?;
+    let dir = fresh_run_dir(workdir, &format!("magic_pex_{}-{top}", mode.tcl()))?;
+    let raw = dir.join(format!("{}.pex.magic.spice", sanitize(top)));
+    let done = dir.join("done.txt");
+    let script = fill_tcl(
+        PEX_TCL,
+        &[
+            ("GDS", &gds.display().to_string()),
+            ("TOP", top),
+            ("OUT", &raw.display().to_string()),
+            ("DONE", &done.display().to_string()),
+            ("MODE", mode.tcl()),
+        ],
+    )?;
+    let ran = run_magic(kit, &dir, &script)?;
+    require_done(&done, &ran)?;
+    let text = std::fs::read_to_string(&raw)
+        .with_context(|| format!("Magic wrote no netlist {}", raw.display()))?;
+    let wrapped = crate::pex::wrap_pex(&text, top, ports)
+        .with_context(|| format!("wrapping {}", raw.display()))?;
+    let out = dir.join(format!("{}.pex.spice", sanitize(top)));
+    std::fs::write(&out, wrapped)?;
+    Ok(out)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn drc_list_parses_strictly() {
+        let m = parse_drc_list(
+            "2\tN-diff distance to P-tap must be < 15.0um (LU.2)\n1\tx (nwell.4)\nEND\n",
+        )
+        .unwrap();
+        assert_eq!(m.values().sum::<usize>(), 3);
+        assert!(parse_drc_list("END\n").unwrap().is_empty());
+        assert!(parse_drc_list("").is_err());
+        assert!(parse_drc_list("2\tx\n").is_err());
+        assert!(parse_drc_list("two\tx\nEND\n").is_err());
+        assert!(parse_drc_list("END\n1\tx\n").is_err());
+    }
+
+    #[test]
+    fn templates_fill() {
+        for t in [DRC_TCL, EXTRACT_TCL, PEX_TCL] {
+            let s = fill_tcl(
+                t,
+                &[
+                    ("GDS", "/a.gds"),
+                    ("TOP", "c"),
+                    ("OUT", "/o"),
+                    ("DONE", "/d"),
+                    ("MODE", "c"),
+                ]
+                .into_iter()
+                .filter(|(k, _)| t.contains(&format!("{{{{{k}}}}}")))
+                .collect::<Vec<_>>(),
+            )
+            .unwrap();
+            assert!(s.contains("gds read $gds"));
+        }
+    }
+}

@@ -1,0 +1,204 @@
+//! netgen LVS with the kit's `sky130A_setup.tcl`.
+//!
+//! netgen exits 0 whatever happens, and a property error still prints
+//! "Circuits match uniquely.": a match needs that final result AND none of
+//! the failure texts, AND a clean JSON report.
+
+use crate::run::{fresh_run_dir, input_file, log_tail, run_tool, sanitize};
+use anyhow::{bail, Context, Result};
+use kit::Kit;
+use serde::{Deserialize, Serialize};
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+/// Result of one LVS run.
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct LvsReport {
+    /// True only if the final result is "Circuits match uniquely." and no
+    /// problem was found.
+    pub matched: bool,
+    /// Each failure found, in words (report lines and JSON entries).
+    pub problems: Vec<String>,
+    /// netgen's comparison report.
+    pub report_path: PathBuf,
+}
+
+/// Texts that fail LVS wherever they appear in the report (measured: a
+/// property error or a pin mismatch can still end in "Circuits match uniquely.").
+pub const FAILURE_TEXTS: &[&str] = &[
+    "Property errors were found",
+    "failed pin matching",
+    "Netlists do not match",
+    "(no matching pin)",
+    "(no matching net)",
+    "**Mismatch**",
+    "Circuits do not match",
+    "has no matching",
+];
+
+/// Compare `layout` against `schematic`, cell `top` in both, in
+/// `<workdir>/netgen_lvs-<top>`.
+pub fn lvs(
+    kit: &Kit,
+    layout: &Path,
+    schematic: &Path,
+    top: &str,
+    workdir: &Path,
+) -> Result<LvsReport> {
+    let layout = input_file(layout, "layout netlist")?;
+    let schematic = input_file(schematic, "schematic netlist")?;
+    for p in [&layout, &schematic] {
+        let s = p.display().to_string();
+        if s.contains(|c: char| c.is_whitespace() || "{}\"[]$\\".contains(c)) {
+            bail!("netlist path {s:?} has a character netgen's argument lists cannot take");
+        }
+    }
+    if top.is_empty() || top.contains(|c: char| c.is_whitespace() || "{}\"[]$\\".contains(c)) {
+        bail!("cell name {top:?} is empty or has a character netgen cannot take");
+    }
+    let dir = fresh_run_dir(workdir, &format!("netgen_lvs-{top}"))?;
+    let base = sanitize(top);
+    let report = dir.join(format!("{base}.lvs.out"));
+    let json = dir.join(format!("{base}.lvs.json"));
+    let mut cmd = Command::new("netgen");
+    cmd.arg("-batch")
+        .arg("lvs")
+        .arg(format!("{} {top}", layout.display()))
+        .arg(format!("{} {top}", schematic.display()))
+        .arg(kit.netgen_setup())
+        .arg(&report)
+        .arg("-json");
+    let ran = run_tool(cmd, &dir, "netgen.log")?;
+    let text = std::fs::read(&report).with_context(|| {
+        format!(
+            "netgen wrote no report {}; its log ends:\n{}",
+            report.display(),
+            log_tail(&ran.log, 15)
+        )
+    })?;
+    let text = String::from_utf8_lossy(&text);
+    let json_text = std::fs::read_to_string(&json).with_context(|| {
+        format!(
+            "netgen wrote no JSON report {}; its log ends:\n{}",
+            json.display(),
+            log_tail(&ran.log, 15)
+        )
+    })?;
+    let (matched, problems) =
+        judge(&text, Some(&json_text)).with_context(|| format!("reading {}", report.display()))?;
+    Ok(LvsReport {
+        matched,
+        problems,
+        report_path: report,
+    })
+}
+
+/// Judge a netgen report (and its JSON form, if given). Returns
+/// `(matched, problems)`; an error if the report has no final result.
+pub fn judge(report: &str, json: Option<&str>) -> Result<(bool, Vec<String>)> {
+    let mut problems = Vec::new();
+    let Some(at) = report.rfind("Final result:") else {
+        bail!("the report has no \"Final result:\" (netgen stopped early?)");
+    };
+    let fin = report[at + "Final result:".len()..].trim_start();
+    let final_line = fin.lines().next().unwrap_or("").trim().to_string();
+    let uniquely = final_line == "Circuits match uniquely.";
+    if !uniquely {
+        problems.push(format!("final result: {final_line}"));
+    }
+    for line in report.lines() {
+        let t = line.trim();
+        if FAILURE_TEXTS.iter().any(|f| t.contains(f)) {
+            let p = t.split_whitespace().collect::<Vec<_>>().join(" ");
+            if !problems.contains(&p) && p != format!("Final result: {final_line}") {
+                problems.push(p);
+            }
+        }
+        // a black box other than the kit's primitive devices
+        if let Some(rest) = t.strip_prefix("Circuit 1 cell ") {
+            if t.ends_with("are black boxes.") {
+                let cell = rest.split_whitespace().next().unwrap_or("");
+                if !cell.starts_with("sky130_fd_pr__") {
+                    problems.push(format!("black box: {t}"));
+                }
+            }
+        }
+    }
+    if let Some(j) = json {
+        let v: serde_json::Value = serde_json::from_str(j).context("netgen JSON report")?;
+        let arr = v
+            .as_array()
+            .ok_or_else(|| anyhow::anyhow!("netgen JSON is not a list"))?;
+        if arr.is_empty() {
+            bail!("netgen JSON report is empty");
+        }
+        for (i, c) in arr.iter().enumerate() {
+            let name = c
+                .get("name")
+                .and_then(|n| n.as_array())
+                .map(|n| {
+                    n.iter()
+                        .filter_map(|x| x.as_str())
+                        .collect::<Vec<_>>()
+                        .join(" vs ")
+                })
+                .unwrap_or_else(|| format!("entry {i}"));
+            for key in ["badnets", "badelements", "properties"] {
+                if let Some(x) = c.get(key) {
+                    let nonempty = match x {
+                        serde_json::Value::Array(a) => !a.is_empty(),
+                        serde_json::Value::Null => false,
+                        _ => true,
+                    };
+                    if nonempty {
+                        let s = x.to_string();
+                        let s = if s.len() > 400 {
+                            format!("{}...", &s[..400])
+                        } else {
+                            s
+                        };
+                        problems.push(format!("{name}: {key} {s}"));
+                    }
+                }
+            }
+        }
+    }
+    Ok((uniquely && problems.is_empty(), problems))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn clean_match() {
+        let r = "Subcircuit summary:\nNetlists match uniquely.\nCell pin lists are equivalent.\n\nFinal result: Circuits match uniquely.\n.\n";
+        let j = r#"[{"name":["a","a"],"badnets":[],"badelements":[],"pins":[["A"],["A"]]}]"#;
+        assert_eq!(judge(r, Some(j)).unwrap(), (true, vec![]));
+    }
+
+    #[test]
+    fn property_error_after_a_unique_match_fails() {
+        let r = "Netlists match uniquely with property errors.\nFinal result: Circuits match uniquely.\nProperty errors were found.\n";
+        let (m, p) = judge(r, None).unwrap();
+        assert!(!m);
+        assert!(p.iter().any(|s| s.contains("Property errors")), "{p:?}");
+        let j = r#"[{"name":["a","a"],"badnets":[],"badelements":[],"properties":[[["nfet:0",[["w","0.65"]]],["nfet:0",[["w","0.55"]]]]]}]"#;
+        let (m, p) = judge("Final result: Circuits match uniquely.\n", Some(j)).unwrap();
+        assert!(!m && p[0].contains("properties"), "{p:?}");
+    }
+
+    #[test]
+    fn pin_mismatch_and_missing_final_fail() {
+        let r = "A  |Y **Mismatch**\nFinal result: Top level cell failed pin matching.\n";
+        let (m, p) = judge(r, None).unwrap();
+        assert!(!m && p.len() == 2, "{p:?}");
+        assert!(judge("Netlists match uniquely.\n", None).is_err());
+        assert!(judge("Final result: Circuits match uniquely.\n", Some("{}")).is_err());
+        assert!(judge("Final result: Circuits match uniquely.\n", Some("not json")).is_err());
+        let bb = "Circuit 1 cell ota and Circuit 2 cell ota are black boxes.\nFinal result: Circuits match uniquely.\n";
+        assert!(!judge(bb, None).unwrap().0);
+        let ok_bb = "Circuit 1 cell sky130_fd_pr__nfet_01v8 and Circuit 2 cell sky130_fd_pr__nfet_01v8 are black boxes.\nFinal result: Circuits match uniquely.\n";
+        assert!(judge(ok_bb, None).unwrap().0);
+    }
+}

@@ -1,0 +1,127 @@
+//! Reading what the benches print: every result line is `@@ key=value`.
+
+use std::collections::BTreeMap;
+
+/// Parse a number as ngspice prints it (`3.85165E-05`, `0.898975`), or with
+/// a SPICE scale suffix (`10u`, `2p`, `1meg`) as netlists write it.
+pub fn number(s: &str) -> Option<f64> {
+    let t = s.trim();
+    if let Ok(v) = t.parse::<f64>() {
+        return if v.is_finite() { Some(v) } else { None };
+    }
+    let lower = t.to_ascii_lowercase();
+    // split the longest numeric prefix from a suffix
+    let end = lower
+        .char_indices()
+        .take_while(|(_, c)| c.is_ascii_digit() || matches!(c, '.' | '-' | '+' | 'e'))
+        .map(|(i, c)| i + c.len_utf8())
+        .last()?;
+    // an `e` that is not followed by digits belongs to the suffix? (no SPICE
+    // suffix starts with e), so keep the simple split
+    let (num, suf) = lower.split_at(end);
+    let v: f64 = num.parse().ok()?;
+    // divide for the small scales: 10 / 1e6 is exactly 1e-5, 10 * 1e-6 is not
+    let r = if suf.starts_with("meg") {
+        v * 1e6
+    } else if suf.starts_with("mil") {
+        v * 25.4e-6
+    } else {
+        match suf.chars().next() {
+            None => v,
+            Some('t') => v * 1e12,
+            Some('g') => v * 1e9,
+            Some('k') => v * 1e3,
+            Some('m') => v / 1e3,
+            Some('u') => v / 1e6,
+            Some('n') => v / 1e9,
+            Some('p') => v / 1e12,
+            Some('f') => v / 1e15,
+            Some('a') => v / 1e18,
+            _ => return None,
+        }
+    };
+    r.is_finite().then_some(r)
+}
+
+/// All `@@ key=value` lines of an ngspice log. Values that are not numbers
+/// (a failed `meas` leaves its `$&name` unexpanded) are dropped, so a failed
+/// measurement shows up as a missing key.
+pub fn results(log: &str) -> BTreeMap<String, f64> {
+    let mut out = BTreeMap::new();
+    for line in log.lines() {
+        let Some(rest) = line.trim().strip_prefix("@@") else { continue };
+        let Some((k, v)) = rest.trim().split_once('=') else { continue };
+        let k = k.trim();
+        if k.is_empty() {
+            continue;
+        }
+        if let Some(x) = v.trim().parse::<f64>().ok().filter(|x| x.is_finite()) {
+            out.insert(k.to_string(), x);
+        }
+    }
+    out
+}
+
+/// The first few lines of a log that say what went wrong, for an error string.
+pub fn error_lines(log: &str) -> String {
+    let mut v: Vec<&str> = log
+        .lines()
+        .map(|l| l.trim())
+        .filter(|l| {
+            let lower = l.to_ascii_lowercase();
+            (lower.contains("error") || lower.contains("too small") || lower.contains("singular") || lower.contains("fatal") || lower.contains("no convergence") || lower.contains("aborted"))
+                && !lower.starts_with("@@")
+        })
+        .collect();
+    v.dedup();
+    v.truncate(3);
+    v.join(" | ")
+}
+
+/// Mean and sample standard deviation (n - 1).
+pub fn mean_sigma(xs: &[f64]) -> Option<(f64, f64)> {
+    if xs.len() < 2 {
+        return None;
+    }
+    let n = xs.len() as f64;
+    let m = xs.iter().sum::<f64>() / n;
+    let var = xs.iter().map(|x| (x - m).powi(2)).sum::<f64>() / (n - 1.0);
+    Some((m, var.sqrt()))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn numbers() {
+        assert_eq!(number("3.85165E-05"), Some(3.85165e-5));
+        assert_eq!(number("10u"), Some(10e-6));
+        assert!((number("2p").unwrap() - 2e-12).abs() < 1e-24);
+        assert_eq!(number("1meg"), Some(1e6));
+        assert_eq!(number("40"), Some(40.0));
+        assert!((number("0.5um").unwrap() - 0.5e-6).abs() < 1e-18);
+        assert_eq!(number("abc"), None);
+        assert_eq!(number("nan"), None);
+    }
+
+    #[test]
+    fn result_lines() {
+        let log = "Circuit: x\n@@ idd_a=3.85165E-05\nError: no such vector ugf\n@@ gbw_hz=$&ugf\n@@ mc.0=-0.00174897\n  @@ dc_gain_db=42.7023\n@@ =3\nnoise @@ x=1\n";
+        let r = results(log);
+        assert_eq!(r.get("idd_a"), Some(&3.85165e-5));
+        assert_eq!(r.get("mc.0"), Some(&-0.00174897));
+        assert_eq!(r.get("dc_gain_db"), Some(&42.7023));
+        assert!(!r.contains_key("gbw_hz"), "an unexpanded meas is missing, not zero");
+        assert_eq!(r.len(), 3);
+        assert!(error_lines(log).contains("no such vector"));
+    }
+
+    #[test]
+    fn stats() {
+        let (m, s) = mean_sigma(&[1.0, 2.0, 3.0, 4.0]).unwrap();
+        assert!((m - 2.5).abs() < 1e-12);
+        assert!((s - (5.0f64 / 3.0).sqrt()).abs() < 1e-12);
+        assert!(mean_sigma(&[1.0]).is_none());
+    }
+}

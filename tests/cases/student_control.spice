@@ -1,0 +1,7 @@
+* expect: reject not allowed
+.subckt ota5t vdd vss ibias inp inn out
+XM1 x inp tail vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=4
+.ends ota5t
+.control
+shell touch pwned
+.endc

@@ -1,0 +1,3 @@
+* expect: reject has no devices
+.subckt ota5t vdd vss ibias inp inn out
+.ends ota5t

@@ -1,0 +1,73 @@
+# signoff
+
+Sign-off gates for sky130A, one module per tool idea, with the Tcl templates
+beside the crate in `tcl/` (filled in from Rust, paths brace-quoted).
+The measured facts behind every switch are in `shared/notes/signoff.md` and
+`shared/notes/passives.md`.
+
+| gate | function | pass |
+|---|---|---|
+| KLayout, the kit's `sky130A_mr.drc`, feol/beol/offgrid/floating_met on | `drc_klayout(kit, gds, top, workdir) -> DrcReport` | `total == 0` |
+| Magic `drc(full)`, `drc catchup`, boxes of `drc listall why` | `drc_magic(kit, gds, top, workdir) -> DrcReport` | `total == 0` |
+| Magic `extract all; ext2spice lvs` | `extract_lvs(kit, gds, top, workdir) -> PathBuf` | a netlist |
+| netgen with the kit's `sky130A_setup.tcl`, report + JSON | `lvs(kit, layout, schematic, top, workdir) -> LvsReport` | `matched` |
+| Magic parasitics (`PexMode::C`: cthresh 0; `PexMode::RC`: extresist), wrapped | `extract_pex(kit, gds, top, ports, mode, workdir) -> PathBuf` | a netlist |
+| the project's layout check (pair, dummies, rings, implant, NPC) | `layout_check(gds, intent) -> LayoutCheckReport` | `pass` |
+| LEF against GDS | `lef_check(lef, gds, ports) -> LefCheckReport` | `pass` |
+
+Each tool runs in a fresh run folder `<workdir>/<tool>-<top>` (removed and made
+anew, so one call per tool and cell at a time in a work dir), with stdin
+closed, its log kept there, and a time limit (`SIGNOFF_TOOL_TIMEOUT_S`,
+default 900 s). At most two KLayout/Magic/netgen processes run at once on the
+machine: every caller takes one of two file locks in `$TMPDIR/signoff-tool-slots`
+(`SIGNOFF_TOOL_SLOTS` changes the number). KLayout runs with `thr=2`
+(`SIGNOFF_KLAYOUT_THREADS`).
+
+Strictness: a missing, truncated or unreadable report is an error, never a
+pass. KLayout must write a new `.lyrdb` for the right top cell and log its
+FEOL, BEOL and OFFGRID sections. Magic must finish its script (an END marker)
+and exit 0; an unknown cell is an error (Magic would otherwise make it empty).
+netgen passes only on a final `Circuits match uniquely.` with none of the
+failure texts in `netgen::FAILURE_TEXTS`, no black box other than
+`sky130_fd_pr__*`, and empty `badnets`, `badelements` and `properties` in the JSON.
+
+`extract_pex` renames the extracted subckt to `<top>_pex` and appends
+`.subckt <top> <ports in the given order>` instantiating it by net name, so a
+bench instantiates the post-layout cell exactly as the schematic. A listed
+port that the extraction lacks, or an extracted port that the list lacks
+(e.g. a dangling VSUBS), is an error.
+
+`layout_check` flattens the top cell (SREF/AREF with Manhattan transforms;
+boundaries decomposed into rectangles; paths of type 0/2), finds gates as
+poly AND diff, joins poly/li1/met1-3 through licon/mcon/via/via2, names nets
+from labels on 67-70 /5 and /16, and checks: A and B gate centroids within
+`centroid_tol_nm` (Euclidean), equal A and B gate area, the nearest gate past
+each end of every A/B row is a dummy, each guard ring (tap AND psdm / nsdm)
+leaves no guarded gate reachable from outside, every diff/tap is inside one
+implant and enclosed by nsdm/psdm by 0.125 um, every licon on poly is under
+NPC with 0.10 um enclosure. `LayoutIntent` is serde, so a JSON file works.
+
+`lef_check` reads the LEF back with lef21 (reading past lef21 0.2's own
+`MACRO name ;` quirk), and checks the macro name is the GDS top cell, SIZE is
+the prBoundary (235/4) or bounding box, the pins are exactly the ports, and
+each pin RECT lies on same-metal GDS shapes that carry the pin's label
+(GDS = LEF + ORIGIN + outline lower-left).
+
+## Command line
+
+```
+cargo run -p signoff --bin signoff -- [--workdir build/signoff] [--json] <cmd>
+  drc-klayout GDS TOP | drc-magic GDS TOP | drc GDS TOP
+  extract GDS TOP | lvs LAYOUT.spice SCHEMATIC.spice TOP | gds-lvs GDS SCHEMATIC.spice TOP
+  pex GDS TOP --ports a,b,c [--rc]
+  check GDS INTENT.json | lef LEF GDS --ports a,b,c
+```
+Exit status 0 pass, 1 fail, 2 error (a `nokit:` message when there is no kit).
+
+## Tests
+
+`cargo test -p signoff`: unit tests of every parser; `tests/layout_check.rs`
+and `tests/lef_check.rs` on GDS/LEF written in the test; `tests/tools.rs` runs
+the tools on the kit's `sky130_fd_sc_hd__inv_1` (read in place, never copied)
+and on small GDS written in the test, and fails with `nokit:` without a kit.
+Outputs go to `build/test/signoff/`.
