@@ -59,7 +59,12 @@ pub fn intent(block: &str) -> Result<LayoutIntent> {
                 dummy_gate_net: "vss".into(),
                 centroid_tol_nm: 10,
             }),
-            rings: vec![RingIntent { kind: RingKind::PTap, guards_gate_nets: vec!["inp".into(), "inn".into(), "ibias".into(), "vss".into()] }],
+            rings: vec![
+                // the nfets (pair, dummies, tail, bias) in the p+ ring
+                RingIntent { kind: RingKind::PTap, guards_gate_nets: vec!["inp".into(), "inn".into(), "ibias".into(), "vss".into()] },
+                // the pfet mirror (gates on the internal node x) in the n+ ring
+                RingIntent { kind: RingKind::NTap, guards_gate_nets: vec!["x".into()] },
+            ],
         }),
         _ => bail!("no layout intent for block {block}"),
     }
@@ -202,4 +207,57 @@ pub fn read_report(dir: &Path, which: &str) -> Option<checker::Report> {
 pub fn read_signoff(dir: &Path) -> Option<Signoff> {
     let t = std::fs::read_to_string(dir.join("signoff.json")).ok()?;
     serde_json::from_str(&t).ok()
+}
+
+/// A block after `build`: its sign-off, its reports before and after layout,
+/// its datasheet, and the time each stage took.
+pub struct Built {
+    pub signoff: Signoff,
+    pub pre: checker::Report,
+    pub post: Option<checker::Report>,
+    pub datasheet: String,
+    pub stages: Vec<(String, f64)>,
+}
+
+impl Built {
+    /// Every gate's failure, in words; empty when the block passes.
+    pub fn failures(&self) -> Vec<String> {
+        let mut f = self.signoff.failures();
+        for (which, r) in [("pre-layout", Some(&self.pre)), ("post-layout", self.post.as_ref())] {
+            let Some(r) = r else {
+                f.push(format!("{which}: not run (no extracted netlist)"));
+                continue;
+            };
+            if let Some(why) = &r.rejected {
+                f.push(format!("{which}: netlist rejected: {why}"));
+            }
+            for g in r.failed_binding() {
+                f.push(format!("{which}: {} at {}: {:?} against {}", g.row, g.corner, g.value, g.limit));
+            }
+            if r.rejected.is_none() && r.grades.is_empty() {
+                f.push(format!("{which}: nothing graded"));
+            }
+        }
+        f
+    }
+}
+
+/// Take a reference block through every gate into build/<block>/: views,
+/// sign-off, characterization before and after layout, datasheet.
+pub fn build(kit: &kit::Kit, block: &str, mc_runs: Option<u32>) -> Result<Built> {
+    let t = load_table(block)?;
+    let dir = cell_dir(block);
+    std::fs::create_dir_all(&dir)?;
+    let mut stages = Vec::new();
+    timed(&mut stages, "views", || views(block, &dir, None))?;
+    let so = timed(&mut stages, "sign-off", || signoff(kit, &t, &dir, true))?;
+    let pre = timed(&mut stages, "characterize pre-layout", || characterize(kit, &t, &dir.join(format!("{block}.spice")), &dir, "pre", mc_runs))?;
+    let post = match &so.pex_netlist {
+        Some(p) => Some(timed(&mut stages, "characterize post-layout", || characterize(kit, &t, p, &dir, "post", mc_runs))?),
+        None => None,
+    };
+    let ds = datasheet::render(&t, Some(&pre), post.as_ref(), Some(&so));
+    std::fs::write(dir.join("datasheet.md"), &ds)?;
+    stages.extend(so.seconds.iter().map(|(s, t)| (format!("  {s}"), *t)));
+    Ok(Built { signoff: so, pre, post, datasheet: ds, stages })
 }

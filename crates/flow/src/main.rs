@@ -14,7 +14,6 @@ use clap::{Parser, Subcommand};
 use flow::{cell_dir, load_table};
 use std::path::PathBuf;
 use std::process::ExitCode;
-use std::time::Instant;
 
 #[derive(Parser)]
 #[command(about = "ultramatch-labs reference flow")]
@@ -98,67 +97,25 @@ fn run() -> Result<bool> {
         }
         Cmd::Build { block, mc_runs, datasheet } => {
             let kit = kit()?;
-            let t = load_table(&block)?;
-            let dir = cell_dir(&block);
-            std::fs::create_dir_all(&dir)?;
-            let mut stages: Vec<(String, f64)> = Vec::new();
-            let t0 = Instant::now();
-            flow::views(&block, &dir, None)?;
-            stages.push(("views".into(), t0.elapsed().as_secs_f64()));
-            let t0 = Instant::now();
-            let so = flow::signoff(&kit, &t, &dir, true)?;
-            stages.push(("sign-off".into(), t0.elapsed().as_secs_f64()));
-            let t0 = Instant::now();
-            let pre = flow::characterize(&kit, &t, &dir.join(format!("{block}.spice")), &dir, "pre", mc_runs)?;
-            stages.push(("characterize pre-layout".into(), t0.elapsed().as_secs_f64()));
-            let post = match &so.pex_netlist {
-                Some(p) => {
-                    let t0 = Instant::now();
-                    let r = flow::characterize(&kit, &t, p, &dir, "post", mc_runs)?;
-                    stages.push(("characterize post-layout".into(), t0.elapsed().as_secs_f64()));
-                    Some(r)
-                }
-                None => None,
-            };
-            let ds = flow::datasheet::render(&t, Some(&pre), post.as_ref(), Some(&so));
-            std::fs::write(dir.join("datasheet.md"), &ds)?;
+            let b = flow::build(&kit, &block, mc_runs)?;
             if let Some(p) = datasheet {
-                std::fs::write(&p, &ds).with_context(|| format!("cannot write {}", p.display()))?;
+                std::fs::write(&p, &b.datasheet).with_context(|| format!("cannot write {}", p.display()))?;
             }
-            println!("{ds}");
-            for (s, secs) in stages.iter().chain(so.seconds.iter()) {
+            println!("{}", b.datasheet);
+            for (s, secs) in &b.stages {
                 println!("stage time: {s}: {secs:.1} s");
             }
-            let mut ok = true;
-            for f in so.failures() {
-                println!("FAIL {f}");
-                ok = false;
-            }
-            for (which, r) in [("pre-layout", Some(&pre)), ("post-layout", post.as_ref())] {
-                match r {
-                    Some(r) if r.pass() => {}
-                    Some(r) => {
-                        ok = false;
-                        if let Some(why) = &r.rejected {
-                            println!("FAIL {which}: netlist rejected: {why}");
-                        }
-                        for g in r.failed_binding() {
-                            println!("FAIL {which}: {} at {}: {:?} against {}", g.row, g.corner, g.value, g.limit);
-                        }
-                        if let Some(m) = &r.measured {
-                            for e in &m.errors {
-                                println!("bench error ({which}): {e}");
-                            }
-                        }
-                    }
-                    None => {
-                        ok = false;
-                        println!("FAIL {which}: not run");
-                    }
+            for r in [Some(&b.pre), b.post.as_ref()].into_iter().flatten() {
+                for e in r.measured.iter().flat_map(|m| m.errors.iter()) {
+                    println!("bench error: {e}");
                 }
             }
-            println!("{block}: {}", if ok { "every gate PASS" } else { "a gate FAILED" });
-            Ok(ok)
+            let f = b.failures();
+            for x in &f {
+                println!("FAIL {x}");
+            }
+            println!("{block}: {}", if f.is_empty() { "every gate PASS" } else { "a gate FAILED" });
+            Ok(f.is_empty())
         }
         Cmd::Datasheet { block } => {
             let t = load_table(&block)?;

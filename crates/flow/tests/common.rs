@@ -20,15 +20,9 @@ static BUILD: Mutex<()> = Mutex::new(());
 pub fn reference() -> (PathBuf, flow::Signoff, checker::Report, checker::Report) {
     let _g = BUILD.lock().unwrap_or_else(|p| p.into_inner());
     let dir = flow::cell_dir("ota5t");
-    let t = flow::load_table("ota5t").unwrap();
-    let have = flow::read_signoff(&dir).is_some() && flow::read_report(&dir, "pre").is_some() && flow::read_report(&dir, "post").is_some();
+    let have = ["signoff.json", "pre.json", "post.json", "datasheet.md"].iter().all(|f| dir.join(f).is_file());
     if !have {
-        let k = kit();
-        flow::views("ota5t", &dir, None).unwrap();
-        let s = flow::signoff(&k, &t, &dir, true).unwrap();
-        flow::characterize(&k, &t, &dir.join("ota5t.spice"), &dir, "pre", None).unwrap();
-        let pex = s.pex_netlist.clone().expect("extraction gave no netlist");
-        flow::characterize(&k, &t, &pex, &dir, "post", None).unwrap();
+        flow::build(&kit(), "ota5t", None).unwrap();
     }
     (
         dir.clone(),

@@ -112,15 +112,16 @@ fn checker_limits_corners_and_extraction_follow_the_table() {
 fn datasheet_has_every_row_of_the_table() {
     let (dir, _, _, _) = reference();
     let t = flow::load_table("ota5t").unwrap();
-    let ds = std::fs::read_to_string(dir.join("datasheet.md")).unwrap_or_else(|_| {
-        flow::datasheet::render(&t, flow::read_report(&dir, "pre").as_ref(), flow::read_report(&dir, "post").as_ref(), flow::read_signoff(&dir).as_ref())
-    });
+    let ds = std::fs::read_to_string(dir.join("datasheet.md")).expect("um build writes build/ota5t/datasheet.md");
     for r in &t.rows {
         assert!(ds.contains(&format!("| {} ", r.id)), "datasheet lacks row {}", r.id);
     }
-    // the committed datasheet is the one `make` writes: same rows, same limits
-    let committed = std::fs::read_to_string(flow::repo_root().join("datasheets/ota5t.md")).expect("datasheets/ota5t.md is committed");
+    // The committed datasheet is the one `make` writes from these runs: the
+    // same figures, row by row (a stale datasheet fails here).
+    let committed = std::fs::read_to_string(flow::repo_root().join("datasheets/ota5t.md")).expect("datasheets/ota5t.md is committed (make writes it)");
+    let fresh = flow::datasheet::render(&t, flow::read_report(&dir, "pre").as_ref(), flow::read_report(&dir, "post").as_ref(), flow::read_signoff(&dir).as_ref());
     for r in &t.rows {
-        assert!(committed.contains(&format!("| {} ", r.id)), "committed datasheet lacks row {}", r.id);
+        let line = |text: &str| text.lines().find(|l| l.starts_with(&format!("| {} ", r.id))).map(str::to_string);
+        assert_eq!(line(&committed), line(&fresh), "datasheets/ota5t.md row {} is stale: run make", r.id);
     }
 }

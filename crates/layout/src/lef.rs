@@ -109,7 +109,21 @@ pub fn to_lef(cell: &Cell, class: MacroClass) -> Result<LefLibrary> {
     Ok(lib)
 }
 
+/// The LEF text. lef21 writes `MACRO name ;`, which the LEF grammar (and
+/// Magic's reader) does not accept; the semicolon is dropped here.
+pub fn lef_text(cell: &Cell, class: MacroClass) -> Result<String> {
+    let t = to_lef(cell, class)?.to_string().map_err(|e| anyhow!("formatting LEF of {}: {e:?}", cell.name))?;
+    Ok(t
+        .lines()
+        .map(|l| match l.trim_end().strip_prefix("MACRO ").and_then(|r| r.strip_suffix(';')) {
+            Some(name) => format!("MACRO {}", name.trim()),
+            None => l.to_string(),
+        })
+        .collect::<Vec<_>>()
+        .join("\n")
+        + "\n")
+}
+
 pub fn write_lef(cell: &Cell, class: MacroClass, path: &Path) -> Result<()> {
-    let lib = to_lef(cell, class)?;
-    lib.save(path).map_err(|e| anyhow!("writing {}: {e:?}", path.display()))
+    std::fs::write(path, lef_text(cell, class)?).map_err(|e| anyhow!("writing {}: {e}", path.display()))
 }

@@ -15,7 +15,7 @@ pub use devices::{GateSide, GuardRing, Mos, MosGeom, MosType, RingGeom, TapType}
 pub use gds::{read_rects, to_library, write_gds};
 pub use geom::{Point, Rect};
 pub use kit::layers::GdsLayer;
-pub use lef::{to_lef, write_lef, MacroClass};
+pub use lef::{lef_text, to_lef, write_lef, MacroClass};
 
 #[cfg(test)]
 mod tests {
@@ -69,7 +69,8 @@ mod tests {
     #[test]
     fn lef_has_size_pins_and_obs() {
         let c = sample();
-        let t = to_lef(&c, MacroClass::Block).unwrap().to_string().unwrap();
+        let t = lef_text(&c, MacroClass::Block).unwrap();
+        assert!(t.lines().any(|l| l.trim_end() == "MACRO sample"), "{t}");
         let b = c.boundary.unwrap();
         assert!(t.contains("MACRO sample"), "{t}");
         assert!(t.contains(&format!("SIZE {:.3} BY {:.3}", b.width() as f64 / 1000.0, b.height() as f64 / 1000.0)), "{t}");

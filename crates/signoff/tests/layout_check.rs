@@ -31,6 +31,8 @@ struct Row {
     npc: bool,
     /// Finger widths (L, nm) per finger.
     l: Vec<i32>,
+    /// Finger shifts along the row (nm) per finger.
+    dx: Vec<i32>,
 }
 
 impl Row {
@@ -41,6 +43,7 @@ impl Row {
             nsdm_enc: 200,
             npc: true,
             l: vec![500; 6],
+            dx: vec![0; 6],
         }
     }
 }
@@ -77,7 +80,7 @@ fn draw(name: &str, r: &Row) -> Cell {
         if net.is_empty() {
             continue;
         }
-        let x0 = finger_x(i);
+        let x0 = finger_x(i) + r.dx[i];
         let x1 = x0 + r.l[i];
         let top = top_of(net);
         c.rect(POLY, x0, -300, x1, top);
@@ -305,4 +308,21 @@ fn non_manhattan_polygon_is_an_error() {
         format!("{e:#}").contains("not horizontal or vertical"),
         "{e:#}"
     );
+}
+
+/// The centroid tolerance is a limit like any other: A's centroid off by
+/// exactly the tolerance passes, one 5 nm grid step more fails.
+#[test]
+fn centroid_offset_at_tolerance_passes_one_grid_past_fails() {
+    // moving one of A's two fingers by d moves A's centroid by d/2
+    let mut at = Row::good();
+    at.dx[4] = 20;
+    let rep = check("centroid_at_tol", &at);
+    assert_eq!(rep.facts["pair.centroid_offset_nm"], "10.0");
+    assert!(rep.pass, "{:?}", rep.findings);
+    let mut past = Row::good();
+    past.dx[4] = 30;
+    let rep = check("centroid_past_tol", &past);
+    assert_eq!(rep.facts["pair.centroid_offset_nm"], "15.0");
+    assert!(!rep.pass && has(&rep, "centroids of INP"), "{:?}", rep.findings);
 }

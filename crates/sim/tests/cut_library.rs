@@ -14,7 +14,7 @@ fn both(bench: Bench, corner: &str, mc_runs: u32) -> (BTreeMap<String, f64>, BTr
     let table = common::table();
     let c = table.corner(corner).unwrap().clone();
     let dir = common::build_dir(&format!("cutlib_{corner}_{}", bench.name()));
-    let dut = common::reference_dut(&dir, None);
+    let dut = common::reference_dut(&dir);
     let cut_opts = RunOpts::new(dir.join("cut"), 1, mc_runs);
     let cut_mode = RunMode { full: false, lib: LibMode::Auto };
     let full_opts = RunOpts::new(dir.join("full"), 1, mc_runs);

@@ -5,7 +5,17 @@ use std::path::PathBuf;
 
 const USAGE: &str = "usage: ota5t-views <dir> [--fault drain-short|diff-spacing-cut|diff-spacing-one-grid|no-guard-ring|no-dummy|width-off]";
 
-fn main() -> anyhow::Result<()> {
+fn main() -> std::process::ExitCode {
+    match run() {
+        Ok(()) => std::process::ExitCode::SUCCESS,
+        Err(e) => {
+            eprintln!("ota5t-views: {e:#}");
+            std::process::ExitCode::from(2)
+        }
+    }
+}
+
+fn run() -> anyhow::Result<()> {
     let mut args = std::env::args().skip(1);
     let mut dir: Option<PathBuf> = None;
     let mut fault: Option<LayoutFault> = None;

@@ -369,6 +369,9 @@ impl Ota5t {
         }
         p.main.add(ly::MET1, Rect::new(xl - MET1_STRAP_W / 2, y_x - VIA_M1_HALF, xl + MET1_STRAP_W / 2, yl_g + VIA_M1_HALF));
         let out_trunk = p.main.add(ly::MET1, Rect::new(xr - MET1_STRAP_W / 2, y_out - VIA_M1_HALF, xr + MET1_STRAP_W / 2, yl_out + VIA_M1_HALF));
+        // Name the internal mirror node (label purpose only: a named net,
+        // not a port) so the layout check can find the pfet gates it guards.
+        p.main.label("x", ly::MET1, Point::new(xl, (y_x + yl_g) / 2));
 
         // ---------------- outline, edge tracks and pins ----------------
         let bx0 = xl - MET1_STRAP_W / 2 - EDGE_PIN_LEN - r::MET2_SPACE;

@@ -11,6 +11,7 @@
 pub mod floorplan;
 pub mod schematic;
 pub mod sizing;
+pub mod variants;
 #[cfg(test)]
 mod tests;
 

@@ -53,8 +53,9 @@ impl Ota5t {
         let mut s = self.netlist();
         match f {
             NetlistFault::PairShortTwoFingers => {
+                let short = self.sizing.pair_two_fingers_short();
                 let m1 = s.mos_mut("M1").expect("M1 is in the schematic");
-                m1.fingers = m1.fingers.saturating_sub(2).max(1);
+                m1.fingers = short.fingers;
                 s.header.push("FAULT: M1 drawn two fingers short of M2 (systematic offset)".into());
             }
         }

@@ -183,27 +183,9 @@ fn pair_row_is_common_centroid() {
 }
 
 /// Other sizings the generator must still draw (sizes may change later).
-fn variants() -> Vec<(&'static str, Sizing)> {
-    let m = |w_um, l_um, fingers| MosSize { w_um, l_um, fingers };
-    vec![
-        (
-            "provisional",
-            Sizing { ibias: 10e-6, pair: m(2.5, 1.0, 8), load: m(6.0, 1.0, 4), tail: m(3.0, 1.0, 8), bias: m(3.0, 1.0, 2), dummy: m(2.5, 1.0, 2) },
-        ),
-        (
-            "short",
-            Sizing { ibias: 10e-6, pair: m(1.5, 0.15, 4), load: m(2.0, 0.15, 2), tail: m(1.0, 0.15, 3), bias: m(1.0, 0.15, 1), dummy: m(1.5, 0.15, 1) },
-        ),
-        (
-            "mixed",
-            Sizing { ibias: 10e-6, pair: m(4.0, 0.5, 12), load: m(3.0, 2.0, 6), tail: m(2.0, 0.5, 5), bias: m(2.0, 0.5, 3), dummy: m(4.0, 0.5, 3) },
-        ),
-    ]
-}
-
 #[test]
 fn other_sizings_draw_and_match_their_schematic() {
-    for (name, z) in variants() {
+    for (name, z) in super::variants::drawing_variants() {
         let o = Ota5t::new(z.clone());
         let d = o.try_layout(None).unwrap_or_else(|e| panic!("{name}: {e:#}"));
         assert!(d.cell.shapes.iter().all(|(_, r)| r.on_grid()), "{name}");
@@ -216,16 +198,5 @@ fn other_sizings_draw_and_match_their_schematic() {
             }
             o.try_layout(Some(f)).unwrap_or_else(|e| panic!("{name} {f}: {e:#}"));
         }
-    }
-}
-
-/// Writes the variants' views for the sign-off tools:
-/// `OTA5T_VARIANTS=build/ota5t/variants cargo test -p cells -- --ignored write_variant_views`
-#[test]
-#[ignore]
-fn write_variant_views() {
-    let dir = std::path::PathBuf::from(std::env::var("OTA5T_VARIANTS").expect("set OTA5T_VARIANTS to an output folder"));
-    for (name, z) in variants() {
-        Ota5t::new(z).write_views(&dir.join(name), None).unwrap();
     }
 }

@@ -1,11 +1,9 @@
 //! Shared by the integration tests: the kit (or a loud `nokit:` failure),
-//! the spec table and the reference netlist written by hand from
-//! `cells::ota5t::Sizing` under build/ (until the cells generator exists).
+//! the spec table and the generator's reference netlist, written under build/.
 #![allow(dead_code)]
 
-use cells::ota5t::{MosSize, Sizing};
+use cells::ota5t::{Ota5t, Sizing};
 use kit::Kit;
-use netlist::{Element, MosInst, Subckt};
 use spec::SpecTable;
 use std::path::PathBuf;
 
@@ -36,43 +34,8 @@ pub fn build_dir(name: &str) -> PathBuf {
     d
 }
 
-fn mos(name: &str, model: &'static str, d: &str, g: &str, s: &str, b: &str, m: MosSize) -> Element {
-    Element::Mos(MosInst {
-        name: name.into(),
-        model,
-        d: d.into(),
-        g: g.into(),
-        s: s.into(),
-        b: b.into(),
-        w_um: m.w_um,
-        l_um: m.l_um,
-        fingers: m.fingers,
-    })
-}
-
-/// The reference schematic from a sizing; `m1` overrides M1's size (the
-/// two-fingers-short fault).
-pub fn reference(s: &Sizing, m1: Option<MosSize>) -> String {
-    let (n, p) = (kit::models::NFET, kit::models::PFET);
-    let sub = Subckt {
-        name: "ota5t".into(),
-        ports: ["vdd", "vss", "ibias", "inp", "inn", "out"].iter().map(|x| x.to_string()).collect(),
-        elements: vec![
-            mos("M1", n, "x", "inp", "tail", "vss", m1.unwrap_or(s.pair)),
-            mos("M2", n, "out", "inn", "tail", "vss", s.pair),
-            mos("M3", p, "x", "x", "vdd", "vdd", s.load),
-            mos("M4", p, "out", "x", "vdd", "vdd", s.load),
-            mos("M5", n, "tail", "ibias", "vss", "vss", s.tail),
-            mos("M6", n, "ibias", "ibias", "vss", "vss", s.bias),
-            mos("MD1", n, "vss", "vss", "vss", "vss", s.dummy),
-            mos("MD2", n, "vss", "vss", "vss", "vss", s.dummy),
-        ],
-        header: vec!["ota5t reference, hand-written from cells::ota5t::Sizing::design() (sim tests)".into()],
-    };
-    sub.to_spice()
-}
-
-pub fn reference_dut(dir: &std::path::Path, m1: Option<MosSize>) -> sim::Dut {
-    let text = reference(&Sizing::design(), m1);
+/// The reference schematic, as the generator writes it.
+pub fn reference_dut(dir: &std::path::Path) -> sim::Dut {
+    let text = Ota5t::new(Sizing::design()).netlist().to_spice();
     sim::dut_from_text(dir, "ota5t_ref.spice", "ota5t", &text).unwrap()
 }
