@@ -21,9 +21,11 @@ setup:
 bin: setup
 	@$(STAGE) cargo-build $(CARGO) build --workspace --bins --quiet
 
-# views -> DRC x2 -> LVS -> layout check -> LEF check -> extraction -> pre/post benches
+# views -> DRC x2 -> LVS -> layout check -> LEF check -> extraction -> pre/post benches;
+# the datasheet and the LEF are delivered (committed) in datasheets/
 reference: bin
-	@for b in $(BLOCKS); do $(STAGE) "reference $$b" $(UM) build $$b --datasheet datasheets/$$b.md || exit 1; done
+	@for b in $(BLOCKS); do $(STAGE) "reference $$b" $(UM) build $$b --datasheet datasheets/$$b.md || exit 1; \
+	  cp build/$$b/$$b.lef datasheets/$$b.lef; done
 
 # CI: unit tests, the reference through every gate, then the planted faults,
 # just-past-limit cases and cross-checks (one test at a time: each one
@@ -37,7 +39,7 @@ unmet: bin
 	@$(UM) unmet
 
 # The full 300-run mismatch Monte Carlo on the reference blocks.
-mc: bin
+mc: reference
 	@for b in $(BLOCKS); do $(STAGE) "mc300 $$b" $(UMCHECK) --spec specs/$$b.toml --work build/$$b/mc300 --mc-runs 300 build/$$b/$$b.spice; done
 
 release-check: bin

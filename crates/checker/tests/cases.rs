@@ -102,3 +102,14 @@ fn checker_without_a_kit_says_nokit() {
         assert!(err.lines().any(|l| l.starts_with("nokit:")), "{err}");
     }
 }
+
+/// The student template in labs/ is graded too: untouched, it gets a clear
+/// fail that says what is missing, not a crash.
+#[test]
+fn untouched_template_gets_a_clear_fail() {
+    let base = root().join("build/tests/checker_template");
+    std::fs::create_dir_all(&base).unwrap();
+    let (code, out, err) = umcheck(&root().join("labs/spine/ota5t_template.spice"), &base.join("work"), std::env::var("PDK_ROOT").ok().as_deref());
+    assert_eq!(code, 1, "{out}{err}");
+    assert!(out.contains("netlist rejected") && out.contains("has no devices"), "{out}");
+}

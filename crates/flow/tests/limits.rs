@@ -88,3 +88,31 @@ fn generated_blocks_are_gated() {
         assert_eq!(has, t.block.stage == spec::Stage::Gated, "{}", t.block.name);
     }
 }
+
+/// The hand calculation that sizes ota5t designs to the table's limits and
+/// conditions, not to numbers of its own.
+#[test]
+fn sizing_targets_are_the_table_values() {
+    use cells::ota5t::sizing::hand;
+    let t = flow::load_table("ota5t").unwrap();
+    let lim = |id: &str| t.row(id).unwrap_or_else(|| panic!("row {id}")).limit;
+    assert_eq!(hand::GBW_MIN, lim("gbw"));
+    assert_eq!(hand::GAIN_MIN_DB, lim("dc_gain"));
+    assert_eq!(hand::PM_MIN, lim("pm"));
+    assert_eq!(hand::OFFSET_MAX, lim("offset_sys"));
+    assert_eq!(hand::SIGMA_MAX, lim("offset_sigma"));
+    assert_eq!(hand::IDD_MAX, lim("idd"));
+    assert_eq!(hand::CLOAD, t.conditions.cload);
+    assert_eq!(hand::VCM, t.conditions.vcm);
+    assert_eq!(cells::ota5t::Sizing::design().ibias, t.conditions.ibias);
+}
+
+/// The generator's subcircuit has the table's ports, in the table's order
+/// (the LEF check holds the LEF's pins against the same list).
+#[test]
+fn generated_ports_are_the_table_ports() {
+    let t = flow::load_table("ota5t").unwrap();
+    let sub = cells::ota5t::Ota5t::new(cells::ota5t::Sizing::design()).netlist();
+    assert_eq!(sub.name, t.block.subckt);
+    assert_eq!(sub.ports, t.block.ports);
+}

@@ -69,11 +69,27 @@ fn figures_agree_with_independent_benches() {
     // a device property: layout does not move it, so the post-layout Monte
     // Carlo (whose extracted devices Magic names anew) is held against the
     // same estimate.
+    // A 30-run sigma scatters by about 13 % (one sigma) around the truth,
+    // hence the wide bound; the full 300-run Monte Carlo is held tighter.
     let p = xc(&pre, "tt", "offset_sigma_pelgrom_v");
     for r in [&pre, &post] {
         let s = r.measured.as_ref().unwrap().mc["offset_sigma_v"];
         assert!(s / p < 1.6 && p / s < 1.6, "offset sigma MC {s:.3e} vs Pelgrom {p:.3e}");
     }
+    let t300 = {
+        let mut t = t.clone();
+        t.conditions.mc_runs = t.conditions.mc_runs_full;
+        t
+    };
+    let dir = scratch("mc300");
+    let dut = sim::Dut { netlist: flow::cell_dir("ota5t").join("ota5t.spice"), subckt: "ota5t".into() };
+    let tt = sim::mc_corner(&t300).unwrap().clone();
+    let opts = sim::RunOpts::new(dir.clone(), 1, t300.conditions.mc_runs);
+    let r = sim::run_one(&kit(), &t300, &dut, &tt, sim::bench::Bench::Mc, &opts, sim::RunMode::default()).unwrap();
+    let xs: Vec<f64> = r.iter().filter(|(k, _)| k.starts_with("mc.")).map(|(_, v)| *v).collect();
+    assert_eq!(xs.len() as u32, t300.conditions.mc_runs);
+    let (_, s300) = sim::parse::mean_sigma(&xs).unwrap();
+    assert!(s300 / p < 1.25 && p / s300 < 1.25, "300-run offset sigma {s300:.3e} vs Pelgrom {p:.3e}");
 }
 
 #[test]
@@ -124,4 +140,13 @@ fn datasheet_has_every_row_of_the_table() {
         let line = |text: &str| text.lines().find(|l| l.starts_with(&format!("| {} ", r.id))).map(str::to_string);
         assert_eq!(line(&committed), line(&fresh), "datasheets/ota5t.md row {} is stale: run make", r.id);
     }
+}
+
+/// The LEF delivered beside the datasheet is the one the generator writes.
+#[test]
+fn delivered_lef_is_the_generated_one() {
+    let (dir, _, _, _) = reference();
+    let built = std::fs::read_to_string(dir.join("ota5t.lef")).unwrap();
+    let delivered = std::fs::read_to_string(flow::repo_root().join("datasheets/ota5t.lef")).expect("datasheets/ota5t.lef is committed (make writes it)");
+    assert_eq!(built, delivered, "datasheets/ota5t.lef is stale: run make");
 }

@@ -1,6 +1,8 @@
 //! Flat Manhattan geometry read from GDS with gds21: rectangles per layer,
 //! labels, union-find connectivity and coverage on compressed grids.
 //! Coordinates are GDS database units (`Flat::dbu_nm` nanometres each).
+//! Deliberately not crates/layout's geometry: a check that shared the
+//! generator's code could share its bugs.
 
 use anyhow::{anyhow, bail, Context, Result};
 use gds21::{GdsElement, GdsLibrary, GdsStrans};

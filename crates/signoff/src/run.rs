@@ -1,5 +1,7 @@
 //! Running one tool: a fresh run folder, a machine-wide limit of tool
-//! processes, a time limit, and the tool's output kept in the run folder.
+//! processes, and the tool's output kept in the run folder. No time limit:
+//! limits are by count, never by seconds, so a result never depends on how
+//! busy the machine was.
 
 use anyhow::{bail, Context, Result};
 use std::fs::{File, OpenOptions};
@@ -15,16 +17,6 @@ fn slots() -> usize {
         .and_then(|s| s.parse().ok())
         .filter(|&n: &usize| n >= 1)
         .unwrap_or(2)
-}
-
-/// Longest a single tool run may take (default 900 s; `SIGNOFF_TOOL_TIMEOUT_S`).
-fn timeout() -> Duration {
-    Duration::from_secs(
-        std::env::var("SIGNOFF_TOOL_TIMEOUT_S")
-            .ok()
-            .and_then(|s| s.parse().ok())
-            .unwrap_or(900),
-    )
 }
 
 /// A held tool slot: an exclusively locked file, released on drop.
@@ -105,7 +97,7 @@ pub struct Ran {
 }
 
 /// Run `cmd` in `dir` with stdin closed, stdout+stderr to `dir/<log_name>`,
-/// holding a tool slot, killed after the time limit (an error).
+/// holding a tool slot.
 pub fn run_tool(mut cmd: Command, dir: &Path, log_name: &str) -> Result<Ran> {
     let log = dir.join(log_name);
     let out = File::create(&log).with_context(|| format!("creating {}", log.display()))?;
@@ -120,22 +112,7 @@ pub fn run_tool(mut cmd: Command, dir: &Path, log_name: &str) -> Result<Ran> {
     let mut child = cmd
         .spawn()
         .with_context(|| format!("starting {shown} (is the tool installed and on PATH?)"))?;
-    let limit = timeout();
-    let status = loop {
-        if let Some(s) = child.try_wait()? {
-            break s;
-        }
-        if t0.elapsed() > limit {
-            let _ = child.kill();
-            let _ = child.wait();
-            bail!(
-                "{shown} ran longer than {} s and was stopped; log {}",
-                limit.as_secs(),
-                log.display()
-            );
-        }
-        std::thread::sleep(Duration::from_millis(20));
-    };
+    let status = child.wait().with_context(|| format!("waiting for {shown}"))?;
     use std::os::unix::process::ExitStatusExt;
     Ok(Ran {
         status: status.code(),

@@ -17,8 +17,8 @@ The measured facts behind every switch are in `shared/notes/signoff.md` and
 
 Each tool runs in a fresh run folder `<workdir>/<tool>-<top>` (removed and made
 anew, so one call per tool and cell at a time in a work dir), with stdin
-closed, its log kept there, and a time limit (`SIGNOFF_TOOL_TIMEOUT_S`,
-default 900 s). At most two KLayout/Magic/netgen processes run at once on the
+closed and its log kept there; no time limit (limits are by count, never by
+seconds). At most two KLayout/Magic/netgen processes run at once on the
 machine: every caller takes one of two file locks in `$TMPDIR/signoff-tool-slots`
 (`SIGNOFF_TOOL_SLOTS` changes the number). KLayout runs with `thr=2`
 (`SIGNOFF_KLAYOUT_THREADS`).
