@@ -4,6 +4,7 @@
 //! simulated only inside its own run folder.
 
 use anyhow::Result;
+pub use netlist::Admit;
 use serde::{Deserialize, Serialize};
 use sim::{Dut, Measured, RunOpts};
 use spec::{Grade, Kind, Over, SpecTable};
@@ -56,17 +57,19 @@ pub fn grade(table: &SpecTable, m: &Measured) -> Vec<Grade> {
 }
 
 /// Check that a file is a gradable netlist for this table; returns its text.
-pub fn admit(table: &SpecTable, path: &Path) -> std::result::Result<String, String> {
+/// A student's netlist is admitted with `Admit::KitDevices`; an extracted
+/// one with `Admit::Extracted` (its parasitic R and C).
+pub fn admit(table: &SpecTable, path: &Path, how: Admit) -> std::result::Result<String, String> {
     let bytes = std::fs::read(path).map_err(|e| format!("cannot read {}: {e}", path.display()))?;
     let text = String::from_utf8(bytes).map_err(|_| netlist::NetlistError::NotText.to_string())?;
-    let h = netlist::read_subckt_header(&text, &table.block.subckt).map_err(|e| e.to_string())?;
+    let h = netlist::read_subckt(&text, &table.block.subckt, how).map_err(|e| e.to_string())?;
     netlist::check_ports(&h, &table.block.ports).map_err(|e| e.to_string())?;
     Ok(text)
 }
 
 /// Grade one netlist file: admit it, copy it into its own run folder,
 /// run every bench, grade every row.
-pub fn check(kit: &kit::Kit, table: &SpecTable, path: &Path, work: &Path, jobs: usize, mc_runs: Option<u32>) -> Result<Report> {
+pub fn check(kit: &kit::Kit, table: &SpecTable, path: &Path, how: Admit, work: &Path, jobs: usize, mc_runs: Option<u32>) -> Result<Report> {
     let mut report = Report {
         block: table.block.name.clone(),
         netlist: path.display().to_string(),
@@ -74,7 +77,7 @@ pub fn check(kit: &kit::Kit, table: &SpecTable, path: &Path, work: &Path, jobs: 
         grades: Vec::new(),
         measured: None,
     };
-    let text = match admit(table, path) {
+    let text = match admit(table, path, how) {
         Ok(t) => t,
         Err(why) => {
             report.rejected = Some(why);

@@ -24,6 +24,10 @@ struct Args {
     /// Monte Carlo runs (default: the table's short count)
     #[arg(long)]
     mc_runs: Option<u32>,
+    /// the netlist was extracted from a layout: admit its parasitic R and C
+    /// (a student's netlist holds the kit's devices only)
+    #[arg(long)]
+    extracted: bool,
     /// also write the grade as JSON here
     #[arg(long)]
     json: Option<PathBuf>,
@@ -45,8 +49,9 @@ fn main() -> ExitCode {
             return ExitCode::from(2);
         }
     };
+    let how = if a.extracted { checker::Admit::Extracted } else { checker::Admit::KitDevices };
     let jobs = a.jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(2));
-    let report = match checker::check(&kit, &table, &a.netlist, &a.work, jobs, a.mc_runs) {
+    let report = match checker::check(&kit, &table, &a.netlist, how, &a.work, jobs, a.mc_runs) {
         Ok(r) => r,
         Err(e) => {
             eprintln!("error: the checker could not run: {e:#}");

@@ -87,6 +87,8 @@ pub struct Signoff {
     pub pex_mode: String,
     pub pex_cthresh: f64,
     pub pex_netlist: Option<PathBuf>,
+    /// whether extraction was asked for (fault variants skip it)
+    pub pex_requested: bool,
     /// seconds per step, for the stage-time print
     pub seconds: Vec<(String, f64)>,
 }
@@ -96,7 +98,7 @@ impl Signoff {
         self.drc_klayout == 0 && self.drc_magic == 0
     }
     pub fn pass(&self) -> bool {
-        self.drc_clean() && self.lvs_match && self.layout_check_pass && self.lef_pass && self.pex_netlist.is_some()
+        self.drc_clean() && self.lvs_match && self.layout_check_pass && self.lef_pass && (self.pex_netlist.is_some() || !self.pex_requested)
     }
     /// Each failed gate, in words.
     pub fn failures(&self) -> Vec<String> {
@@ -116,7 +118,7 @@ impl Signoff {
         if !self.lef_pass {
             f.push(format!("LEF check: {}", self.lef_findings.join("; ")));
         }
-        if self.pex_netlist.is_none() {
+        if self.pex_requested && self.pex_netlist.is_none() {
             f.push("extraction: no post-layout netlist".into());
         }
         f
@@ -181,6 +183,7 @@ pub fn signoff(kit: &kit::Kit, table: &SpecTable, dir: &Path, with_pex: bool) ->
         pex_mode: mode,
         pex_cthresh: cthresh,
         pex_netlist: pex,
+        pex_requested: with_pex,
         seconds: secs,
     };
     std::fs::write(dir.join("signoff.json"), serde_json::to_string_pretty(&s)?)?;
@@ -188,13 +191,16 @@ pub fn signoff(kit: &kit::Kit, table: &SpecTable, dir: &Path, with_pex: bool) ->
 }
 
 /// Characterize a netlist of the block (pre- or post-layout) with the
-/// checker, and keep the report as dir/<which>.json.
+/// checker, and keep the report as dir/<which>.json. The schematic is
+/// admitted as a student's would be (kit devices only: no ideal element in a
+/// signed-off block); the extracted netlist with its parasitic R and C.
 pub fn characterize(kit: &kit::Kit, table: &SpecTable, netlist: &Path, dir: &Path, which: &str, mc_runs: Option<u32>) -> Result<checker::Report> {
+    let how = if which == "post" { checker::Admit::Extracted } else { checker::Admit::KitDevices };
     let work = dir.join("sim").join(which);
     if work.exists() {
         std::fs::remove_dir_all(&work).with_context(|| format!("cannot clear {}", work.display()))?;
     }
-    let r = checker::check(kit, table, netlist, &work, jobs(), mc_runs)?;
+    let r = checker::check(kit, table, netlist, how, &work, jobs(), mc_runs)?;
     std::fs::write(dir.join(format!("{which}.json")), serde_json::to_string_pretty(&r)?)?;
     Ok(r)
 }
@@ -253,7 +259,12 @@ pub fn build(kit: &kit::Kit, block: &str, mc_runs: Option<u32>) -> Result<Built>
     let so = timed(&mut stages, "sign-off", || signoff(kit, &t, &dir, true))?;
     let pre = timed(&mut stages, "characterize pre-layout", || characterize(kit, &t, &dir.join(format!("{block}.spice")), &dir, "pre", mc_runs))?;
     let post = match &so.pex_netlist {
-        Some(p) => Some(timed(&mut stages, "characterize post-layout", || characterize(kit, &t, p, &dir, "post", mc_runs))?),
+        Some(p) => {
+            // beside the other views, where a person looks for it
+            let here = dir.join(format!("{block}.pex.spice"));
+            std::fs::copy(p, &here).with_context(|| format!("cannot copy {} to {}", p.display(), here.display()))?;
+            Some(timed(&mut stages, "characterize post-layout", || characterize(kit, &t, &here, &dir, "post", mc_runs))?)
+        }
         None => None,
     };
     let ds = datasheet::render(&t, Some(&pre), post.as_ref(), Some(&so));

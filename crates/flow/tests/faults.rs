@@ -62,7 +62,7 @@ fn pair_two_fingers_short_fails_systematic_offset() {
     let sub = Ota5t::new(Sizing::design()).netlist_with(NetlistFault::PairShortTwoFingers);
     let p = dir.join("ota5t.spice");
     std::fs::write(&p, sub.to_spice()).unwrap();
-    let r = checker::check(&k, &t, &p, &dir.join("sim"), flow::jobs(), Some(t.conditions.mc_runs)).unwrap();
+    let r = checker::check(&k, &t, &p, checker::Admit::KitDevices, &dir.join("sim"), flow::jobs(), Some(t.conditions.mc_runs)).unwrap();
     assert!(!r.pass());
     let off: Vec<_> = r.grades.iter().filter(|g| g.row == "offset_sys").collect();
     assert!(off.iter().any(|g| !g.pass), "offset_sys must fail: {off:?}");

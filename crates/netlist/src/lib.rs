@@ -4,7 +4,7 @@
 //! checker uses on a student's file, and must never panic on bad input.
 
 pub mod read;
-pub use read::{check_ports, read_subckt_header, NetlistError, SubcktHeader};
+pub use read::{check_ports, read_subckt, read_subckt_header, Admit, NetlistError, SubcktHeader};
 
 use std::fmt::Write;
 

@@ -21,8 +21,9 @@ Both start with the one set-up step, `scripts/setup`, which installs what the
 machine lacks (ngspice, Magic, Netgen, KLayout, cargo) and stops with a
 `nokit:` line when `$PDK_ROOT` holds no sky130A kit. After `make`,
 `build/ota5t/` holds `ota5t.gds`, `ota5t.spice` (schematic), `ota5t.lef`, the
-extracted netlist (`pex/`), every tool report, and `datasheet.md`; the
-committed copy is `datasheets/ota5t.md`.
+extracted netlist `ota5t.pex.spice`, every tool report in its run folder, and
+`datasheet.md`; the delivered copies are `datasheets/ota5t.md` and
+`datasheets/ota5t.lef`.
 
 Other targets: `make unmet` (the one list of binding figures not yet met),
 `make mc` (300-run Monte Carlo), `make release-check` (fails while the unmet
@@ -34,7 +35,28 @@ Grade a netlist by hand:
 
 It prints each row at each corner with figure, limit, margin and pass/fail,
 and exits 0 (pass), 1 (fail, also for a netlist it refuses, with the reason)
-or 2 (no kit, bad table).
+or 2 (no kit, bad table). The template students start from is
+`labs/spine/ota5t_template.spice`.
+
+Plant a fault and watch its gate catch it:
+
+    target/debug/um views ota5t build/f --fault no-dummy   # or drain-short, diff-spacing-cut,
+    target/debug/um signoff ota5t build/f --no-pex         # diff-spacing-one-grid, no-guard-ring, width-off
+
+## Gates
+
+| gate | tool | passes when |
+|---|---|---|
+| DRC | KLayout, the kit's `sky130A_mr.drc` with feol, beol, offgrid, floating_met on | zero items in the report |
+| DRC | Magic 8.3 `drc(full)` | zero boxes in `drc listall why` |
+| LVS | Magic extraction + netgen with the kit's `sky130A_setup.tcl` | "Circuits match uniquely." with no property, pin or net errors |
+| layout check | `crates/signoff` on the GDS | guard rings closed around what they guard, a dummy at each end of the pair, A and B centroids within 10 nm, implant and NPC enclosures held |
+| LEF check | lef21 read-back | macro, size, and one pin per port on its labelled metal |
+| figures | ngspice 45 benches at tt, ss, ff and a 30-run mismatch Monte Carlo | every binding row of the spec table, before and after extraction (Magic, coupling C) |
+
+Each gate has tests that a planted fault or a figure just past its limit
+fails it (`crates/flow/tests/`, `crates/signoff/tests/`,
+`crates/checker/tests/`).
 
 ## Layout of the repository
 
