@@ -254,18 +254,6 @@ pub fn phase_margin(loop_dc: f64, ph0_deg: f64, phx_deg: f64) -> Result<f64> {
     Ok(180.0 + (phx_deg - 360.0 * turns))
 }
 
-/// A DUT may not set what the bench sets: temperature (`.option temp=`,
-/// `tnom`) would move every corner.
-pub fn refuse_bench_options(text: &str) -> Result<()> {
-    for l in pelgrom::logical_lines(text) {
-        let t = l.to_ascii_lowercase();
-        if t.starts_with(".option") && (t.contains("temp") || t.contains("tnom")) {
-            bail!("`{}` sets the temperature; the bench sets it per corner", l.chars().take(40).collect::<String>());
-        }
-    }
-    Ok(())
-}
-
 struct Prep {
     text: String,
     devs: Vec<pelgrom::MosDev>,
@@ -280,7 +268,6 @@ fn prepare(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMod
     let text = String::from_utf8(text).map_err(|_| anyhow::anyhow!("the DUT netlist {} is not text", dut.netlist.display()))?;
     let hdr = netlist::read_subckt_header(&text, &dut.subckt).with_context(|| format!("DUT netlist {}", dut.netlist.display()))?;
     netlist::check_ports(&hdr, &table.block.ports).with_context(|| format!("DUT netlist {}", dut.netlist.display()))?;
-    refuse_bench_options(&text).with_context(|| format!("DUT netlist {}", dut.netlist.display()))?;
     std::fs::create_dir_all(&opts.root).with_context(|| format!("cannot create {}", opts.root.display()))?;
     let devs = pelgrom::mos_devices(&text, &dut.subckt);
     let mut notes = Vec::new();

@@ -192,7 +192,13 @@ fn main() {
         Ok(true) => {}
         Ok(false) => std::process::exit(1),
         Err(e) => {
-            eprintln!("signoff: error: {e:#}");
+            let s = format!("{e:#}");
+            // a missing kit is said the same way by every kit command
+            if s.starts_with("nokit:") {
+                eprintln!("{s}");
+            } else {
+                eprintln!("signoff: error: {s}");
+            }
             std::process::exit(2);
         }
     }
