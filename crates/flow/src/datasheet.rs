@@ -17,6 +17,35 @@ fn cell(r: Option<&Report>, row: &str, corner: &str, unit: &str) -> String {
     }
 }
 
+/// One figure of a block's hand analysis, beside the bench that measures it.
+pub struct HandRow {
+    pub label: &'static str,
+    pub figure: &'static str,
+    pub corner: &'static str,
+    pub unit: &'static str,
+    pub hand: f64,
+}
+
+/// The hand analysis of a block, where it has one (the sizing code's).
+pub fn hand_rows(block: &str) -> Vec<HandRow> {
+    match block {
+        "ota5t" => {
+            let h = cells::ota5t::Sizing::design().hand_calc();
+            let r = |label, figure, corner, unit, hand| HandRow { label, figure, corner, unit, hand };
+            vec![
+                r("DC gain", "dc_gain_db", "tt", "dB", h.a0_db_tt),
+                r("GBW", "gbw_hz", "tt", "Hz", h.gbw_tt),
+                r("GBW", "gbw_hz", "ss", "Hz", h.gbw_ss),
+                r("phase margin", "pm_deg", "tt", "deg", h.pm_tt_deg),
+                r("systematic offset", "offset_sys_v", "ss", "V", h.offset_sys_ss),
+                r("supply current", "idd_a", "tt", "A", h.idd),
+                r("offset sigma (Pelgrom)", "offset_sigma_v", "mc", "V", h.sigma_total),
+            ]
+        }
+        _ => Vec::new(),
+    }
+}
+
 pub fn render(table: &SpecTable, pre: Option<&Report>, post: Option<&Report>, so: Option<&Signoff>) -> String {
     let mut o = String::new();
     let b = &table.block;
@@ -107,6 +136,20 @@ pub fn render(table: &SpecTable, pre: Option<&Report>, post: Option<&Report>, so
             let _ = write!(line, " {} |", cellv.join("; "));
         }
         let _ = writeln!(o, "{line}");
+    }
+    let hand = hand_rows(&table.block.name);
+    if let (false, Some(m)) = (hand.is_empty(), pre.and_then(|r| r.measured.as_ref())) {
+        let _ = writeln!(o, "\nHand analysis (the sizing code's gm/ID model) against the pre-layout benches:\n");
+        let _ = writeln!(o, "| figure | corner | hand | simulated | simulated against hand (ratio, or difference in dB and deg) |\n|---|---|---|---|---|");
+        for h in &hand {
+            let sim = if h.corner == MC_CORNER { m.mc.get(h.figure).copied() } else { m.figure(h.corner, h.figure) };
+            let (simv, ratio) = match sim {
+                Some(v) if h.unit == "dB" || h.unit == "deg" => (eng(v, h.unit), format!("{:+.2} {}", v - h.hand, h.unit)),
+                Some(v) => (eng(v, h.unit), format!("{:.2}", v.abs() / h.hand.abs())),
+                None => ("n/a".into(), "-".into()),
+            };
+            let _ = writeln!(o, "| {} | {} | {} | {simv} | {ratio} |", h.label, h.corner, eng(h.hand, h.unit));
+        }
     }
     if let Some(s) = so {
         let _ = writeln!(o, "\nSign-off: KLayout DRC (sky130A_mr.drc, feol beol offgrid floating_met) {} errors; Magic drc(full) {} errors; LVS (Magic + netgen) {}; layout check {}; LEF check {}; extraction: Magic, mode {}, cthresh {}.",

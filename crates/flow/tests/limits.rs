@@ -104,6 +104,7 @@ fn sizing_targets_are_the_table_values() {
     assert_eq!(hand::IDD_MAX, lim("idd"));
     assert_eq!(hand::CLOAD, t.conditions.cload);
     assert_eq!(hand::VCM, t.conditions.vcm);
+    assert_eq!(hand::VDD_SS, t.corner("ss").unwrap().vdd);
     assert_eq!(cells::ota5t::Sizing::design().ibias, t.conditions.ibias);
 }
 

@@ -97,6 +97,8 @@ pub mod hand {
     /// The spec rows (specs/ota5t.toml) and their conditions.
     pub const CLOAD: f64 = 2e-12;
     pub const VCM: f64 = 0.9;
+    /// the ss corner's supply, where the systematic offset is worst
+    pub const VDD_SS: f64 = 1.62;
     pub const GBW_MIN: f64 = 10e6;
     pub const GAIN_MIN_DB: f64 = 30.0;
     pub const PM_MIN: f64 = 60.0;
@@ -247,7 +249,7 @@ impl Sizing {
         let x = gbw_tt / f_mirror_tt;
         let pm_tt_deg = 90.0 - (x.atan() - (x / 2.0).atan()).to_degrees();
         let vsg3_ss = VTHP_SS_HOT + vov(ic3(125.0, true), 125.0);
-        let dv_ss = VCM - (1.62 - vsg3_ss);
+        let dv_ss = VCM - (VDD_SS - vsg3_ss);
         let offset_sys_ss = dv_ss / a0_ss;
         let g_geo = KIT_MM_GEOMETRY;
         let sigma_pair = 2f64.sqrt() * kit::models::AVT_NFET * g_geo / self.pair.area().sqrt();

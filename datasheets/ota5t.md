@@ -27,4 +27,16 @@ Cross-checks: each figure / the same figure from an independent bench (pre-layou
 | supply current: op / transient average | 38.517 uA / 38.515 uA; 38.517 uA / 38.515 uA | 38.811 uA / 38.809 uA; 38.680 uA / 38.678 uA | 38.128 uA / 38.126 uA; 38.312 uA / 38.310 uA |
 | offset sigma: Monte Carlo / Pelgrom (tt op point) | 617.352 uV / 936.130 uV; 960.630 uV / 936.130 uV |  |  |
 
+Hand analysis (the sizing code's gm/ID model) against the pre-layout benches:
+
+| figure | corner | hand | simulated | simulated against hand (ratio, or difference in dB and deg) |
+|---|---|---|---|---|
+| DC gain | tt | 43.08 dB | 42.70 dB | -0.38 dB |
+| GBW | tt | 20.175 MHz | 20.354 MHz | 1.01 |
+| GBW | ss | 15.354 MHz | 16.554 MHz | 1.08 |
+| phase margin | tt | 77.98 deg | 77.45 deg | -0.53 deg |
+| systematic offset | ss | 1.781 mV | -1.409 mV | 0.79 |
+| supply current | tt | 40.000 uA | 38.517 uA | 0.96 |
+| offset sigma (Pelgrom) | mc | 934.815 uV | 617.352 uV | 0.66 |
+
 Sign-off: KLayout DRC (sky130A_mr.drc, feol beol offgrid floating_met) 0 errors; Magic drc(full) 0 errors; LVS (Magic + netgen) match; layout check pass; LEF check pass; extraction: Magic, mode c, cthresh 0.
