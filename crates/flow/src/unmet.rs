@@ -34,36 +34,44 @@ pub fn list() -> Result<Vec<Unmet>> {
     for t in tables()? {
         let dir = cell_dir(&t.block.name);
         let reports: Vec<_> = ["pre", "post"].iter().filter_map(|w| read_report(&dir, w)).collect();
-        for row in t.rows.iter().filter(|r| r.kind == Kind::Binding) {
-            let s = if row.sense == Sense::Min { ">=" } else { "<=" };
-            let limit = format!("{s} {}", eng(row.limit, &row.unit));
-            if t.block.stage == Stage::Planned {
-                out.push(Unmet { block: t.block.name.clone(), row: row.id.clone(), limit, best: "no circuit yet".into(), worst: "-".into() });
-                continue;
-            }
-            let grades: Vec<_> = reports.iter().flat_map(|r| r.grades.iter().filter(|g| g.row == row.id)).collect();
-            let missing = reports.len() < 2 || grades.is_empty();
-            let failed = grades.iter().any(|g| !g.pass);
-            if !(missing || failed) {
-                continue;
-            }
-            let vals: Vec<(f64, &str)> = grades.iter().filter_map(|g| g.value.map(|v| (v, g.corner.as_str()))).collect();
-            let pick = |best: bool| -> String {
-                let mut it = vals.iter();
-                let Some(first) = it.next() else { return "not measured (run make)".into() };
-                let mut b = *first;
-                for &(v, c) in it {
-                    let worse = row.worst(v, b.0) == v;
-                    if worse != best {
-                        b = (v, c);
-                    }
-                }
-                format!("{} ({})", eng(b.0, &row.unit), b.1)
-            };
-            out.push(Unmet { block: t.block.name.clone(), row: row.id.clone(), limit, best: pick(true), worst: pick(false) });
-        }
+        out.extend(of_block(&t, &reports));
     }
     Ok(out)
+}
+
+/// The unmet binding rows of one block, from its pre- and post-layout
+/// reports (both are needed: a block not measured both ways is unmet).
+pub fn of_block(t: &SpecTable, reports: &[checker::Report]) -> Vec<Unmet> {
+    let mut out = Vec::new();
+    for row in t.rows.iter().filter(|r| r.kind == Kind::Binding) {
+        let s = if row.sense == Sense::Min { ">=" } else { "<=" };
+        let limit = format!("{s} {}", eng(row.limit, &row.unit));
+        if t.block.stage == Stage::Planned {
+            out.push(Unmet { block: t.block.name.clone(), row: row.id.clone(), limit, best: "no circuit yet".into(), worst: "-".into() });
+            continue;
+        }
+        let grades: Vec<_> = reports.iter().flat_map(|r| r.grades.iter().filter(|g| g.row == row.id)).collect();
+        let missing = reports.len() < 2 || grades.is_empty();
+        let failed = grades.iter().any(|g| !g.pass);
+        if !(missing || failed) {
+            continue;
+        }
+        let vals: Vec<(f64, &str)> = grades.iter().filter_map(|g| g.value.map(|v| (v, g.corner.as_str()))).collect();
+        let pick = |best: bool| -> String {
+            let mut it = vals.iter();
+            let Some(first) = it.next() else { return "not measured (run make)".into() };
+            let mut b = *first;
+            for &(v, c) in it {
+                let worse = row.worst(v, b.0) == v;
+                if worse != best {
+                    b = (v, c);
+                }
+            }
+            format!("{} ({})", eng(b.0, &row.unit), b.1)
+        };
+        out.push(Unmet { block: t.block.name.clone(), row: row.id.clone(), limit, best: pick(true), worst: pick(false) });
+    }
+    out
 }
 
 pub fn render(list: &[Unmet]) -> String {
@@ -75,4 +83,45 @@ pub fn render(list: &[Unmet]) -> String {
         }
     }
     o
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn report(gain_tt: f64, gain_ss: f64) -> checker::Report {
+        let t = crate::load_table("ota5t").unwrap();
+        let row = t.row("dc_gain").unwrap();
+        checker::Report {
+            block: "ota5t".into(),
+            netlist: "x".into(),
+            rejected: None,
+            grades: vec![row.grade("tt", Some(gain_tt)), row.grade("ss", Some(gain_ss))],
+            measured: None,
+        }
+    }
+
+    #[test]
+    fn a_gated_row_is_unmet_when_any_corner_misses() {
+        let t = crate::load_table("ota5t").unwrap();
+        let ok = of_block(&t, &[report(40.0, 35.0), report(40.0, 34.0)]);
+        assert!(!ok.iter().any(|u| u.row == "dc_gain"), "met everywhere: not listed");
+        let miss = of_block(&t, &[report(40.0, 29.0), report(41.0, 35.0)]);
+        let u = miss.iter().find(|u| u.row == "dc_gain").expect("a miss at ss pre-layout is listed");
+        assert_eq!(u.best, "41.00 dB (tt)");
+        assert_eq!(u.worst, "29.00 dB (ss)");
+        // rows never graded (here every row but dc_gain) are unmet too
+        assert!(miss.iter().any(|u| u.row == "gbw" && u.best.starts_with("not measured")));
+        // one report alone is not enough
+        assert!(of_block(&t, &[report(40.0, 35.0)]).iter().any(|u| u.row == "dc_gain"));
+    }
+
+    #[test]
+    fn a_planned_block_lists_every_binding_row() {
+        let t = crate::load_table("lab1_ota").unwrap();
+        let l = of_block(&t, &[]);
+        let binding = t.rows.iter().filter(|r| r.kind == Kind::Binding).count();
+        assert_eq!(l.len(), binding);
+        assert!(l.iter().all(|u| u.best == "no circuit yet"));
+    }
 }
