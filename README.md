@@ -80,7 +80,9 @@ fails it (`crates/flow/tests/`, `crates/signoff/tests/`,
 ## Tools and packages
 
 ngspice 45 with the kit's combined model library
-(`libs.tech/combined/sky130.lib.spice`), Magic 8.3, Netgen 1.5, KLayout 0.30
+(`libs.tech/combined/sky130.lib.spice`; each run loads a copy cut down at run
+time to the sections and devices the deck uses, written under `build/` and
+shown by `crates/sim/tests/cut_library.rs` to give the full library's numbers), Magic 8.3, Netgen 1.5, KLayout 0.30
 with the kit's `sky130A_mr.drc` (feol, beol, offgrid and floating_met on).
 Rust crates gds21 and lef21, as the brief names them, are served by
 crates.io; no substitution was needed.
