@@ -519,6 +519,15 @@ impl Grid {
             cells: vec![false; n],
         }
     }
+    /// The compressed grid whose lines are every edge of some rectangles.
+    pub fn from_rects<'a>(rects: impl IntoIterator<Item = &'a Rect>) -> Grid {
+        let (mut xs, mut ys) = (Vec::new(), Vec::new());
+        for r in rects {
+            xs.extend([r.x0, r.x1]);
+            ys.extend([r.y0, r.y1]);
+        }
+        Grid::new(xs, ys)
+    }
     pub fn nx(&self) -> usize {
         self.xs.len().saturating_sub(1)
     }
@@ -551,13 +560,7 @@ impl Grid {
 /// Area of `r` not covered by the union of `by` (0 means covered).
 pub fn uncovered_area(r: &Rect, by: &[Rect]) -> i128 {
     let clip: Vec<Rect> = by.iter().filter_map(|b| b.intersect(r)).collect();
-    let mut xs = vec![r.x0, r.x1];
-    let mut ys = vec![r.y0, r.y1];
-    for c in &clip {
-        xs.extend([c.x0, c.x1]);
-        ys.extend([c.y0, c.y1]);
-    }
-    let mut g = Grid::new(xs, ys);
+    let mut g = Grid::from_rects(std::iter::once(r).chain(clip.iter()));
     for c in &clip {
         g.mark(c);
     }
@@ -574,13 +577,7 @@ pub fn uncovered_area(r: &Rect, by: &[Rect]) -> i128 {
 
 /// Area and area-weighted centroid (x, y) of the union of some rectangles.
 pub fn union_area_centroid(rs: &[Rect]) -> (i128, f64, f64) {
-    let mut xs = Vec::new();
-    let mut ys = Vec::new();
-    for r in rs {
-        xs.extend([r.x0, r.x1]);
-        ys.extend([r.y0, r.y1]);
-    }
-    let mut g = Grid::new(xs, ys);
+    let mut g = Grid::from_rects(rs);
     for r in rs {
         g.mark(r);
     }

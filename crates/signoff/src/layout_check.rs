@@ -506,13 +506,7 @@ fn check_ring(
         .chain(guarded.iter().flat_map(|g| g.rects.iter().copied()))
         .collect();
     let bb = crate::geom::bbox(&all).unwrap().grow(1);
-    let mut xs = vec![bb.x0, bb.x1];
-    let mut ys = vec![bb.y0, bb.y1];
-    for q in &all {
-        xs.extend([q.x0, q.x1]);
-        ys.extend([q.y0, q.y1]);
-    }
-    let mut g = Grid::new(xs, ys);
+    let mut g = Grid::from_rects(std::iter::once(&bb).chain(all.iter()));
     for q in &ring {
         g.mark(q);
     }

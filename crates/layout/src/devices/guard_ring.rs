@@ -74,6 +74,17 @@ pub fn inner_margin(layer: kit::layers::GdsLayer) -> Option<i64> {
     }
 }
 
+/// A strap ring of half width `h` on the ring's centre lines: rows at
+/// `yb`/`yt` from `x0` to `x1`, columns at `xl`/`xr` between the rows.
+fn strap_ring(x0: i64, x1: i64, (yb, yt): (i64, i64), (xl, xr): (i64, i64), h: i64) -> [Rect; 4] {
+    [
+        Rect::new(x0, yb - h, x1, yb + h),
+        Rect::new(x0, yt - h, x1, yt + h),
+        Rect::new(xl - h, yb - h, xl + h, yt + h),
+        Rect::new(xr - h, yb - h, xr + h, yt + h),
+    ]
+}
+
 impl GuardRing {
     pub fn ptap(inner: Rect) -> GuardRing {
         GuardRing { tap: TapType::P, inner }
@@ -138,12 +149,7 @@ impl GuardRing {
         let hw = r::LI_W / 2;
         let lx0 = (xs[0] - r::LI_ENC_LICON_END).min(xl - hw);
         let lx1 = (xs[xs.len() - 1] + r::LICON + r::LI_ENC_LICON_END).max(xr + hw);
-        let li = [
-            Rect::new(lx0, yb - hw, lx1, yb + hw),
-            Rect::new(lx0, yt - hw, lx1, yt + hw),
-            Rect::new(xl - hw, yb - hw, xl + hw, yt + hw),
-            Rect::new(xr - hw, yb - hw, xr + hw, yt + hw),
-        ];
+        let li = strap_ring(lx0, lx1, (yb, yt), (xl, xr), hw);
         for l in &li {
             cell.add(ly::LI1, *l);
         }
@@ -170,12 +176,7 @@ impl GuardRing {
         }
         let mx0 = (mxs[0] - r::MET1_ENC_MCON_END).min(xl - hs);
         let mx1 = (mxs[mxs.len() - 1] + r::MCON + r::MET1_ENC_MCON_END).max(xr + hs);
-        let met1 = [
-            Rect::new(mx0, yb - hs, mx1, yb + hs),
-            Rect::new(mx0, yt - hs, mx1, yt + hs),
-            Rect::new(xl - hs, yb - hs, xl + hs, yt + hs),
-            Rect::new(xr - hs, yb - hs, xr + hs, yt + hs),
-        ];
+        let met1 = strap_ring(mx0, mx1, (yb, yt), (xl, xr), hs);
         for m in &met1 {
             cell.add(ly::MET1, *m);
         }
