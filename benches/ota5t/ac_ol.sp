@@ -2,6 +2,7 @@
 * (so the op point is the unity-feedback one) and opened for AC by Cfb,
 * which grounds inn above a few mHz. DC gain at 1 Hz, GBW at |A| = 1, and
 * the open-loop phase there (a cross-check of the loop-gain probe's margin).
+* ports: vdd vss ibias inp inn out
 {{LIB}}
 .include dut.spice
 .option temp={{TEMP}}
@@ -25,7 +26,10 @@ let ph0 = ph[0]
 meas ac phx find ph when mag=1 fall=1
 echo "@@ dc_gain_db=$&a0db"
 echo "@@ gbw_hz=$&ugf"
-echo "@@ ol_ph0_deg=$&ph0"
-echo "@@ ol_phx_deg=$&phx"
+* the phase margin the open-loop phase gives (A(0) > 0: inp is the
+* non-inverting input), unwrapped against the phase at 1 Hz
+let turns = floor(ph0/360 + 0.5)
+let pmol = 180 + (phx - 360*turns)
+echo "@@ pm_ol_deg=$&pmol"
 .endc
 .end

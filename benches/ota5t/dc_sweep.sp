@@ -1,5 +1,6 @@
 * ota5t bench dc_sweep: open-loop DC transfer, inn held at vcm, inp swept
 * around it; DC gain = slope of v(out) where it crosses vcm.
+* ports: vdd vss ibias inp inn out
 {{LIB}}
 .include dut.spice
 .option temp={{TEMP}}

@@ -1,5 +1,6 @@
 * ota5t bench idd_tran: supply current averaged over whole periods of a
 * transient with a small sine at the input, unity feedback.
+* ports: vdd vss ibias inp inn out
 {{LIB}}
 .include dut.spice
 .option temp={{TEMP}}

@@ -1,6 +1,8 @@
 * ota5t bench loopgain: loop gain in unity feedback by Middlebrook/Tian
 * double injection. The probe sits between the output (with its load) and
-* everything it drives (inn). Phase margin at the unity loop-gain crossing.
+* everything it drives (inn). Phase margin at the unity loop-gain crossing,
+* computed here.
+* ports: vdd vss ibias inp inn out
 {{LIB}}
 .include dut.spice
 .option temp={{TEMP}}
@@ -30,8 +32,21 @@ let tph0 = tph[0]
 meas ac ugf_loop when tmag=1 fall=1
 meas ac tphx find tph when tmag=1 fall=1
 echo "@@ loop_dc=$&tdc"
-echo "@@ loop_ph0_deg=$&tph0"
 echo "@@ loop_ugf_hz=$&ugf_loop"
-echo "@@ loop_phx_deg=$&tphx"
+* phase margin: the phase at the unity crossing, unwrapped against the
+* phase at the lowest frequency (a negative loop gain there is positive
+* feedback, a loop gain below 1 has no crossing)
+let turns = floor(tph0/360 + 0.5)
+let ph0w = tph0 - 360*turns
+if tdc <= 1
+  echo "@@! loop gain at low frequency is $&tdc, below 1: no unity crossing to take a margin at"
+else
+  if abs(ph0w) > 90
+    echo "@@! loop gain is negative at low frequency (phase $&tph0 deg): the feedback is positive"
+  else
+    let pm = 180 + (tphx - 360*turns)
+    echo "@@ pm_deg=$&pm"
+  end
+end
 .endc
 .end

@@ -1,6 +1,7 @@
 * ota5t bench mc: local-mismatch Monte Carlo of the input offset in one
 * ngspice process (the kit's _mm section; a new threshold draw for every
 * device at every `reset`), unity feedback, inp at vcm. Fixed seed.
+* ports: vdd vss ibias inp inn out
 {{LIB}}
 .include dut.spice
 .option temp={{TEMP}}
@@ -18,7 +19,7 @@ dowhile k < {{MC_RUNS}}
   reset
   op
   let d = v(out) - v(inp)
-  echo "@@ mc.$&k=$&d"
+  echo "@@ draw.offset_v.$&k=$&d"
   destroy
   let k = k + 1
 end

@@ -1,5 +1,6 @@
 * ota5t bench offset: systematic input offset in unity feedback,
 * v(out) - v(inp) with inp at vcm. Filled in by crates/sim.
+* ports: vdd vss ibias inp inn out
 {{LIB}}
 .include dut.spice
 .option temp={{TEMP}}

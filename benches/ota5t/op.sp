@@ -1,5 +1,6 @@
 * ota5t bench op: supply current including bias, op point of each device.
 * Unity feedback (out tied to inn), inp at vcm. Filled in by crates/sim.
+* ports: vdd vss ibias inp inn out
 {{LIB}}
 .include dut.spice
 .option temp={{TEMP}}

@@ -1,6 +1,7 @@
 * ota5t bench step_large: a large step up and down in unity feedback; the
 * slew rates are the mean output slopes from 20 % to 60 % of each edge
 * (the slewing part; the linear tail comes later).
+* ports: vdd vss ibias inp inn out
 {{LIB}}
 .include dut.spice
 .option temp={{TEMP}}

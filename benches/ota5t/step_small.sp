@@ -2,6 +2,7 @@
 * time constant from the 20 %..80 % crossings (first-order: t80 - t20 =
 * tau ln 4) gives GBW = 1 / (2 pi tau). The step is small enough that the
 * pair stays linear (no slewing).
+* ports: vdd vss ibias inp inn out
 {{LIB}}
 .include dut.spice
 .option temp={{TEMP}}

@@ -12,7 +12,7 @@ use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
 /// The name the MC-graded rows are reported under.
-pub const MC_CORNER: &str = "mc";
+pub const MC_CORNER: &str = sim::MC;
 
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct Report {
@@ -21,7 +21,21 @@ pub struct Report {
     /// Why the netlist could not be graded at all (malformed, wrong ports…).
     pub rejected: Option<String>,
     pub grades: Vec<Grade>,
+    /// the table's cross-checks on these figures (they describe the
+    /// benches' agreement; a student's grade does not hang on them)
+    #[serde(default)]
+    pub checks: Vec<CheckOutcome>,
     pub measured: Option<Measured>,
+}
+
+/// One cross-check at one corner.
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct CheckOutcome {
+    pub check: String,
+    pub corner: String,
+    pub a: Option<f64>,
+    pub b: Option<f64>,
+    pub pass: bool,
 }
 
 impl Report {
@@ -43,14 +57,29 @@ pub fn grade(table: &SpecTable, m: &Measured) -> Vec<Grade> {
         match row.over {
             Over::Corners => {
                 for c in &table.corners {
-                    let v = m.corners.get(&c.name).and_then(|f| f.get(&row.figure)).copied();
-                    out.push(row.grade(&c.name, v));
+                    out.push(row.grade(&c.name, m.get(&c.name, &row.figure())));
                 }
             }
-            Over::MonteCarlo => {
-                let v = m.mc.get(&row.figure).copied();
-                out.push(row.grade(MC_CORNER, v));
-            }
+            Over::MonteCarlo => out.push(row.grade(MC_CORNER, m.get(MC_CORNER, &row.figure()))),
+        }
+    }
+    out
+}
+
+/// Every cross-check of the table on measured figures: at each corner, or
+/// once over the Monte Carlo (a statistic against the typical corner's
+/// estimate). A missing side fails the check.
+pub fn checks(table: &SpecTable, m: &Measured) -> Vec<CheckOutcome> {
+    let mut out = Vec::new();
+    for c in &table.checks {
+        let corners: Vec<&str> = match c.over {
+            Over::Corners => table.corners.iter().map(|k| k.name.as_str()).collect(),
+            Over::MonteCarlo => vec![MC_CORNER],
+        };
+        for k in corners {
+            let (a, b) = (m.get(k, &c.a), m.get(k, &c.b));
+            let pass = matches!((a, b), (Some(x), Some(y)) if c.agree(x, y));
+            out.push(CheckOutcome { check: c.id.clone(), corner: k.to_string(), a, b, pass });
         }
     }
     out
@@ -75,6 +104,7 @@ pub fn check(kit: &kit::Kit, table: &SpecTable, path: &Path, how: Admit, work: &
         netlist: path.display().to_string(),
         rejected: None,
         grades: Vec::new(),
+        checks: Vec::new(),
         measured: None,
     };
     let text = match admit(table, path, how) {
@@ -97,6 +127,7 @@ pub fn check(kit: &kit::Kit, table: &SpecTable, path: &Path, how: Admit, work: &
     };
     let m = sim::characterize(kit, table, &dut, &opts)?;
     report.grades = grade(table, &m);
+    report.checks = checks(table, &m);
     report.measured = Some(m);
     Ok(report)
 }

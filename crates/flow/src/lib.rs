@@ -4,6 +4,7 @@
 //! `unmet` gathers the one list of binding figures not yet met.
 
 pub mod datasheet;
+pub mod pvt;
 pub mod unmet;
 
 use anyhow::{bail, Context, Result};
@@ -15,6 +16,8 @@ use std::time::Instant;
 
 /// Blocks that have a reference circuit (a generator in `cells`).
 pub const CELLS: &[&str] = &["ota5t"];
+/// Of those, the ones laid out (a GDS and a LEF besides the schematic).
+pub const LAID_OUT: &[&str] = &["ota5t"];
 
 /// The repository's root: where `specs/` lives.
 pub fn repo_root() -> PathBuf {
@@ -39,7 +42,8 @@ pub fn jobs() -> usize {
     std::thread::available_parallelism().map(|n| n.get()).unwrap_or(2)
 }
 
-/// Write a cell's schematic, GDS and LEF into `dir`.
+/// Write a cell's views into `dir`: its schematic, and its GDS and LEF where
+/// it is laid out.
 pub fn views(block: &str, dir: &Path, fault: Option<cells::ota5t::LayoutFault>) -> Result<()> {
     match block {
         "ota5t" => cells::ota5t::Ota5t::new(cells::ota5t::Sizing::design()).write_views(dir, fault),
@@ -218,7 +222,8 @@ pub fn read_signoff(dir: &Path) -> Option<Signoff> {
 /// A block after `build`: its sign-off, its reports before and after layout,
 /// its datasheet, and the time each stage took.
 pub struct Built {
-    pub signoff: Signoff,
+    /// `None` for a block not yet laid out (stage schematic)
+    pub signoff: Option<Signoff>,
     pub pre: checker::Report,
     pub post: Option<checker::Report>,
     pub datasheet: String,
@@ -228,9 +233,12 @@ pub struct Built {
 impl Built {
     /// Every gate's failure, in words; empty when the block passes.
     pub fn failures(&self) -> Vec<String> {
-        let mut f = self.signoff.failures();
+        let mut f = self.signoff.as_ref().map(Signoff::failures).unwrap_or_default();
         for (which, r) in [("pre-layout", Some(&self.pre)), ("post-layout", self.post.as_ref())] {
             let Some(r) = r else {
+                if self.signoff.is_none() {
+                    continue;
+                }
                 f.push(format!("{which}: not run (no extracted netlist)"));
                 continue;
             };
@@ -249,26 +257,60 @@ impl Built {
 }
 
 /// Take a reference block through every gate into build/<block>/: views,
-/// sign-off, characterization before and after layout, datasheet.
+/// sign-off, characterization before and after layout, datasheet. A block
+/// at stage schematic has no layout yet: its schematic is characterized.
 pub fn build(kit: &kit::Kit, block: &str, mc_runs: Option<u32>) -> Result<Built> {
     let t = load_table(block)?;
+    if t.block.stage == spec::Stage::Planned {
+        bail!("{block} is at stage planned: there is no reference circuit to build");
+    }
     let dir = cell_dir(block);
     std::fs::create_dir_all(&dir)?;
     let mut stages = Vec::new();
     timed(&mut stages, "views", || views(block, &dir, None))?;
-    let so = timed(&mut stages, "sign-off", || signoff(kit, &t, &dir, true))?;
+    let so = if LAID_OUT.contains(&block) { Some(timed(&mut stages, "sign-off", || signoff(kit, &t, &dir, true))?) } else { None };
     let pre = timed(&mut stages, "characterize pre-layout", || characterize(kit, &t, &dir.join(format!("{block}.spice")), &dir, "pre", mc_runs))?;
-    let post = match &so.pex_netlist {
+    let post = match so.as_ref().and_then(|s| s.pex_netlist.as_ref()) {
         Some(p) => {
             // beside the other views, where a person looks for it
             let here = dir.join(format!("{block}.pex.spice"));
             std::fs::copy(p, &here).with_context(|| format!("cannot copy {} to {}", p.display(), here.display()))?;
-            Some(timed(&mut stages, "characterize post-layout", || characterize(kit, &t, &here, &dir, "post", mc_runs))?)
+            let mut r = timed(&mut stages, "characterize post-layout", || characterize(kit, &t, &here, &dir, "post", mc_runs))?;
+            with_schematic_estimates(&t, &mut r, &pre);
+            std::fs::write(dir.join("post.json"), serde_json::to_string_pretty(&r)?)?;
+            Some(r)
         }
         None => None,
     };
-    let ds = datasheet::render(&t, Some(&pre), post.as_ref(), Some(&so));
+    let ds = datasheet_of(&t, &dir, Some(&pre), post.as_ref(), so.as_ref());
     std::fs::write(dir.join("datasheet.md"), &ds)?;
-    stages.extend(so.seconds.iter().map(|(s, t)| (format!("  {s}"), *t)));
+    if let Some(so) = &so {
+        stages.extend(so.seconds.iter().map(|(s, t)| (format!("  {s}"), *t)));
+    }
     Ok(Built { signoff: so, pre, post, datasheet: ds, stages })
+}
+
+/// Magic names the extracted devices anew (X0, X1, ...), so the estimates,
+/// which name the schematic's instances, cannot be made on the extracted
+/// netlist. Mismatch and bias currents are device properties that layout
+/// does not move: the post-layout figures are checked against the
+/// schematic's estimates, and the checks are taken again.
+pub fn with_schematic_estimates(t: &SpecTable, post: &mut checker::Report, pre: &checker::Report) {
+    let (Some(m), Some(p)) = (post.measured.as_mut(), pre.measured.as_ref()) else { return };
+    for (corner, figs) in &p.corners {
+        for (k, v) in figs.iter().filter(|(k, _)| k.starts_with("estimate.")) {
+            m.corners.entry(corner.clone()).or_default().entry(k.clone()).or_insert(*v);
+        }
+    }
+    post.checks = checker::checks(t, m);
+}
+
+/// The datasheet of a block from its reports, with the PVT sweep's worst
+/// case when `um pvt` has run (build/<block>/pvt.json).
+pub fn datasheet_of(t: &SpecTable, dir: &Path, pre: Option<&checker::Report>, post: Option<&checker::Report>, so: Option<&Signoff>) -> String {
+    let mut ds = datasheet::render(t, pre, post, so);
+    if let Some(p) = pvt::read(dir) {
+        ds.push_str(&datasheet::render_pvt(t, &p));
+    }
+    ds
 }

@@ -51,6 +51,14 @@ enum Cmd {
     },
     /// Print the datasheet from the last build
     Datasheet { block: String },
+    /// The reference schematic at all 45 PVT points (5 processes x 3
+    /// temperatures x 3 supplies); the datasheet gives the worst per row
+    Pvt {
+        block: String,
+        /// also rewrite the datasheet here (e.g. datasheets/lab1_ota.md)
+        #[arg(long)]
+        datasheet: Option<PathBuf>,
+    },
     /// The list of binding figures not yet met
     Unmet,
     /// Fail while any binding figure is unmet: no release is cut then
@@ -123,7 +131,24 @@ fn run() -> Result<bool> {
             let pre = flow::read_report(&dir, "pre");
             let post = flow::read_report(&dir, "post");
             let so = flow::read_signoff(&dir);
-            print!("{}", flow::datasheet::render(&t, pre.as_ref(), post.as_ref(), so.as_ref()));
+            print!("{}", flow::datasheet_of(&t, &dir, pre.as_ref(), post.as_ref(), so.as_ref()));
+            Ok(true)
+        }
+        Cmd::Pvt { block, datasheet } => {
+            let kit = kit()?;
+            let t = load_table(&block)?;
+            let dir = cell_dir(&block);
+            let sch = dir.join(format!("{block}.spice"));
+            if !sch.is_file() {
+                anyhow::bail!("{} is missing: run `um build {block}` (make) first", sch.display());
+            }
+            let p = flow::pvt::run(&kit, &t, &sch, &dir, flow::jobs())?;
+            print!("{}", flow::datasheet::render_pvt(&t, &p));
+            let ds = flow::datasheet_of(&t, &dir, flow::read_report(&dir, "pre").as_ref(), flow::read_report(&dir, "post").as_ref(), flow::read_signoff(&dir).as_ref());
+            std::fs::write(dir.join("datasheet.md"), &ds)?;
+            if let Some(d) = datasheet {
+                std::fs::write(&d, &ds).with_context(|| format!("cannot write {}", d.display()))?;
+            }
             Ok(true)
         }
         Cmd::Unmet => {

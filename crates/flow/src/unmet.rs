@@ -1,5 +1,7 @@
 //! The one list of binding figures not yet met. A planned block (no circuit)
-//! lists every binding row; a gated block lists each binding row that fails
+//! lists every binding row; a block at stage schematic lists every binding
+//! row too (none is met until it is met after extraction), with its best and
+//! worst pre-layout figure; a gated block lists each binding row that fails
 //! at any corner before or after layout, or was never measured.
 
 use crate::{cell_dir, read_report, repo_root};
@@ -53,7 +55,8 @@ pub fn of_block(t: &SpecTable, reports: &[checker::Report]) -> Vec<Unmet> {
         let grades: Vec<_> = reports.iter().flat_map(|r| r.grades.iter().filter(|g| g.row == row.id)).collect();
         let missing = reports.len() < 2 || grades.is_empty();
         let failed = grades.iter().any(|g| !g.pass);
-        if !(missing || failed) {
+        let schematic_only = t.block.stage == Stage::Schematic;
+        if !(missing || failed || schematic_only) {
             continue;
         }
         let vals: Vec<(f64, &str)> = grades.iter().filter_map(|g| g.value.map(|v| (v, g.corner.as_str()))).collect();
@@ -67,7 +70,8 @@ pub fn of_block(t: &SpecTable, reports: &[checker::Report]) -> Vec<Unmet> {
                     b = (v, c);
                 }
             }
-            format!("{} ({})", eng(b.0, &row.unit), b.1)
+            let tag = if schematic_only { ", pre-layout; no layout yet" } else { "" };
+            format!("{} ({}{tag})", eng(b.0, &row.unit), b.1)
         };
         out.push(Unmet { block: t.block.name.clone(), row: row.id.clone(), limit, best: pick(true), worst: pick(false) });
     }
@@ -97,6 +101,7 @@ mod tests {
             netlist: "x".into(),
             rejected: None,
             grades: vec![row.grade("tt", Some(gain_tt)), row.grade("ss", Some(gain_ss))],
+            checks: vec![],
             measured: None,
         }
     }
@@ -104,6 +109,7 @@ mod tests {
     #[test]
     fn a_gated_row_is_unmet_when_any_corner_misses() {
         let t = crate::load_table("ota5t").unwrap();
+        assert_eq!(t.block.stage, Stage::Gated);
         let ok = of_block(&t, &[report(40.0, 35.0), report(40.0, 34.0)]);
         assert!(!ok.iter().any(|u| u.row == "dc_gain"), "met everywhere: not listed");
         let miss = of_block(&t, &[report(40.0, 29.0), report(41.0, 35.0)]);
@@ -117,8 +123,20 @@ mod tests {
     }
 
     #[test]
+    fn a_schematic_block_lists_every_binding_row_with_its_best_figure() {
+        let mut t = crate::load_table("ota5t").unwrap();
+        t.block.stage = Stage::Schematic;
+        let l = of_block(&t, &[report(40.0, 35.0)]);
+        let binding = t.rows.iter().filter(|r| r.kind == Kind::Binding).count();
+        assert_eq!(l.len(), binding, "met before layout is not met");
+        let u = l.iter().find(|u| u.row == "dc_gain").unwrap();
+        assert_eq!(u.best, "40.00 dB (tt, pre-layout; no layout yet)");
+    }
+
+    #[test]
     fn a_planned_block_lists_every_binding_row() {
-        let t = crate::load_table("lab1_ota").unwrap();
+        let mut t = crate::load_table("lab1_ota").unwrap();
+        t.block.stage = Stage::Planned;
         let l = of_block(&t, &[]);
         let binding = t.rows.iter().filter(|r| r.kind == Kind::Binding).count();
         assert_eq!(l.len(), binding);

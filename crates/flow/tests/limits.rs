@@ -11,11 +11,11 @@ fn measured_with(t: &spec::SpecTable, row: &spec::SpecRow, v: f64) -> Measured {
     match row.over {
         Over::Corners => {
             for c in &t.corners {
-                m.corners.entry(c.name.clone()).or_default().insert(row.figure.clone(), v);
+                m.corners.entry(c.name.clone()).or_default().insert(row.figure(), v);
             }
         }
         Over::MonteCarlo => {
-            m.mc.insert(row.figure.clone(), v);
+            m.mc.insert(row.figure(), v);
         }
     }
     m

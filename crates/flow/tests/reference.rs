@@ -31,65 +31,46 @@ fn reference_meets_every_binding_row_before_and_after_layout() {
     }
 }
 
-fn fig(r: &checker::Report, corner: &str, f: &str) -> f64 {
-    let m = r.measured.as_ref().unwrap();
-    *m.corners.get(corner).and_then(|c| c.get(f)).unwrap_or_else(|| panic!("{f} at {corner} missing"))
-}
-
-fn xc(r: &checker::Report, corner: &str, f: &str) -> f64 {
-    let m = r.measured.as_ref().unwrap();
-    *m.crosscheck.get(corner).and_then(|c| c.get(f)).unwrap_or_else(|| panic!("cross-check {f} at {corner} missing"))
-}
-
-/// Each figure against an independent bench, at every corner, tight enough
-/// to catch a factor of 2, a swapped sense, or min for max.
+/// Each figure against an independent bench or estimate, as the table's
+/// checks say, at every corner before and after layout: tight enough to
+/// catch a factor of 2, a swapped sense, or min for max. The checks name
+/// their tolerance in the table; a 30-run sigma scatters by about 13 %, so
+/// the Monte Carlo check is wide there and the 300-run one is held here.
 #[test]
 fn figures_agree_with_independent_benches() {
     let (_, _, pre, post) = reference();
     let t = flow::load_table("ota5t").unwrap();
-    for r in [&pre, &post] {
-        for c in &t.corners {
-            let c = c.name.as_str();
-            // GBW from AC against the small-step settling time constant
-            let (a, b) = (fig(r, c, "gbw_hz"), xc(r, c, "gbw_step_hz"));
-            assert!((a / b - 1.0).abs() < 0.3, "{c}: GBW AC {a:.3e} vs step {b:.3e}");
-            // DC gain from AC against the slope of a DC transfer sweep
-            let (a, b) = (fig(r, c, "dc_gain_db"), xc(r, c, "dc_gain_sweep_db"));
-            assert!((a - b).abs() < 1.5, "{c}: gain AC {a:.2} vs sweep {b:.2} dB");
-            // supply current from the op point against the transient average
-            let (a, b) = (fig(r, c, "idd_a"), xc(r, c, "idd_tran_a"));
-            assert!((a / b - 1.0).abs() < 0.05, "{c}: idd op {a:.3e} vs tran {b:.3e}");
-            // phase margin from the loop-gain probe against the open-loop phase
-            let (a, b) = (fig(r, c, "pm_deg"), xc(r, c, "pm_ol_deg"));
-            assert!((a - b).abs() < 5.0, "{c}: PM probe {a:.1} vs open loop {b:.1} deg");
+    for (which, r) in [("pre", &pre), ("post", &post)] {
+        let want: usize = t.checks.iter().map(|c| if c.over == spec::Over::MonteCarlo { 1 } else { t.corners.len() }).sum();
+        assert_eq!(r.checks.len(), want, "{which}: every check at every corner");
+        for c in &r.checks {
+            assert!(c.pass, "{which}: check {} at {}: {:?} against {:?}", c.check, c.corner, c.a, c.b);
         }
     }
-    // Offset sigma from the Monte Carlo against the Pelgrom estimate from the
-    // kit's A_VT, the device areas and the schematic's op point. Mismatch is
-    // a device property: layout does not move it, so the post-layout Monte
-    // Carlo (whose extracted devices Magic names anew) is held against the
-    // same estimate.
-    // A 30-run sigma scatters by about 13 % (one sigma) around the truth,
-    // hence the wide bound; the full 300-run Monte Carlo is held tighter.
-    let p = xc(&pre, "tt", "offset_sigma_pelgrom_v");
-    for r in [&pre, &post] {
-        let s = r.measured.as_ref().unwrap().mc["offset_sigma_v"];
-        assert!(s / p < 1.6 && p / s < 1.6, "offset sigma MC {s:.3e} vs Pelgrom {p:.3e}");
+    // the tolerance of each check is one the reference passes and a factor of
+    // 2 (or a sign) fails; a 30-run sigma cannot carry that (its own 2-sigma
+    // scatter is +-26 %): the 300-run check below does
+    for c in t.checks.iter().filter(|c| c.over == spec::Over::Corners) {
+        let out = pre.checks.iter().find(|x| x.check == c.id).unwrap();
+        let (a, b) = (out.a.unwrap(), out.b.unwrap());
+        assert!(c.agree(a, b) && !c.agree(2.0 * a, b) && !c.agree(a, 2.0 * b) && (a == 0.0 || !c.agree(-a, b)), "check {} cannot catch a factor of 2 or a sign", c.id);
     }
     let t300 = {
         let mut t = t.clone();
         t.conditions.mc_runs = t.conditions.mc_runs_full;
         t
     };
+    let p = pre.measured.as_ref().unwrap().get(sim::MC, "estimate.offset_sigma_pelgrom").unwrap();
     let dir = scratch("mc300");
     let dut = sim::Dut { netlist: flow::cell_dir("ota5t").join("ota5t.spice"), subckt: "ota5t".into() };
     let tt = sim::mc_corner(&t300).unwrap().clone();
     let opts = sim::RunOpts::new(dir.clone(), 1, t300.conditions.mc_runs);
-    let r = sim::run_one(&kit(), &t300, &dut, &tt, sim::bench::Bench::Mc, &opts, sim::RunMode::default()).unwrap();
-    let xs: Vec<f64> = r.iter().filter(|(k, _)| k.starts_with("mc.")).map(|(_, v)| *v).collect();
+    let r = sim::run_one(&kit(), &t300, &dut, &tt, "mc", &opts, sim::RunMode::default()).unwrap();
+    let xs: Vec<f64> = r.iter().filter(|(k, _)| k.starts_with("draw.offset_v.")).map(|(_, v)| *v).collect();
     assert_eq!(xs.len() as u32, t300.conditions.mc_runs);
-    let (_, s300) = sim::parse::mean_sigma(&xs).unwrap();
+    let s300 = spec::Stat::Sigma.of(&xs).unwrap();
     assert!(s300 / p < 1.25 && p / s300 < 1.25, "300-run offset sigma {s300:.3e} vs Pelgrom {p:.3e}");
+    assert!(2.0 * s300 / p > 1.25 && p / (0.5 * s300) > 1.25, "the 300-run bound catches a factor of 2");
 }
 
 #[test]
@@ -135,7 +116,7 @@ fn datasheet_has_every_row_of_the_table() {
     // The committed datasheet is the one `make` writes from these runs: the
     // same figures, row by row (a stale datasheet fails here).
     let committed = std::fs::read_to_string(flow::repo_root().join("datasheets/ota5t.md")).expect("datasheets/ota5t.md is committed (make writes it)");
-    let fresh = flow::datasheet::render(&t, flow::read_report(&dir, "pre").as_ref(), flow::read_report(&dir, "post").as_ref(), flow::read_signoff(&dir).as_ref());
+    let fresh = flow::datasheet_of(&t, &dir, flow::read_report(&dir, "pre").as_ref(), flow::read_report(&dir, "post").as_ref(), flow::read_signoff(&dir).as_ref());
     for r in &t.rows {
         let line = |text: &str| text.lines().find(|l| l.starts_with(&format!("| {} ", r.id))).map(str::to_string);
         assert_eq!(line(&committed), line(&fresh), "datasheets/ota5t.md row {} is stale: run make", r.id);

@@ -19,3 +19,16 @@ pub fn res_high_po(width_um: f64) -> Option<&'static str> {
 /// device, V*um): delvto sigma = A / sqrt(W*L) with W the total width.
 pub const AVT_NFET: f64 = 3.356e-3;
 pub const AVT_PFET: f64 = 5.856e-3;
+
+/// The combined library multiplies the nfet_01v8 threshold shift (mismatch
+/// term included) by this geometry factor; the pfet_01v8 mismatch term is
+/// not scaled (continuous/models_fet.spice, `delvto`).
+pub fn nfet_mm_geometry(w_um: f64, l_um: f64) -> f64 {
+    (0.008 * 8.0 / l_um + 0.992) * (0.035 * 7.0 / w_um + 0.965) * (0.001 * 56.0 / (w_um * l_um) + 0.999)
+}
+
+/// Nominal capacitance of a cap_mim_m3_1 of W x L um: 2.0 fF/um^2 over the
+/// drawn area grown by the model's 0.15 um (continuous/models_capacitors.spice).
+pub fn mim_farads(w_um: f64, l_um: f64) -> f64 {
+    2.0e-15 * (w_um + 0.15) * (l_um + 0.15)
+}

@@ -1,110 +1,86 @@
-//! The bench scripts of benches/ota5t/ (compiled in) and how their
-//! placeholders are filled.
+//! Bench files (`benches/<block>/<bench>.sp`, see benches/README.md): read
+//! from the folder a spec table names, checked against the table's ports,
+//! and filled in. Nothing here knows a block or a bench by name.
 
-use anyhow::{bail, Result};
+use anyhow::{bail, Context, Result};
+use std::collections::{BTreeMap, BTreeSet};
+use std::path::Path;
 
-/// One bench: one ngspice control script, one ngspice process.
-#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord)]
-pub enum Bench {
-    /// op point: supply current incl. bias, device op points
-    Op,
-    /// systematic offset in unity feedback
-    Offset,
-    /// open-loop AC: DC gain, GBW
-    AcOl,
-    /// loop gain (Tian probe) in unity feedback: phase margin
-    LoopGain,
-    /// small step, unity feedback: settling tau -> GBW cross-check
-    StepSmall,
-    /// large step: slew rates
-    StepLarge,
-    /// DC transfer sweep: DC gain cross-check
-    DcSweep,
-    /// transient average supply current: cross-check of the op current
-    IddTran,
-    /// mismatch Monte Carlo of the offset (typical corner, `_mm` section)
-    Mc,
+/// One bench file as it sits in its folder.
+#[derive(Debug, Clone, PartialEq)]
+pub struct BenchFile {
+    pub name: String,
+    /// the DUT ports the bench drives (its `* ports:` line)
+    pub ports: Vec<String>,
+    pub text: String,
 }
 
-impl Bench {
-    /// The benches run at every corner.
-    pub const CORNER: [Bench; 8] = [
-        Bench::Op,
-        Bench::Offset,
-        Bench::AcOl,
-        Bench::LoopGain,
-        Bench::StepSmall,
-        Bench::StepLarge,
-        Bench::DcSweep,
-        Bench::IddTran,
-    ];
-
-    pub fn name(self) -> &'static str {
-        match self {
-            Bench::Op => "op",
-            Bench::Offset => "offset",
-            Bench::AcOl => "ac_ol",
-            Bench::LoopGain => "loopgain",
-            Bench::StepSmall => "step_small",
-            Bench::StepLarge => "step_large",
-            Bench::DcSweep => "dc_sweep",
-            Bench::IddTran => "idd_tran",
-            Bench::Mc => "mc",
+impl BenchFile {
+    pub fn parse(name: &str, text: &str) -> Result<BenchFile> {
+        let ports: Vec<String> = text
+            .lines()
+            .find_map(|l| l.trim().strip_prefix("* ports:"))
+            .with_context(|| format!("bench {name} has no `* ports:` line naming the DUT ports it drives"))?
+            .split_whitespace()
+            .map(str::to_ascii_lowercase)
+            .collect();
+        if ports.is_empty() {
+            bail!("bench {name}: its `* ports:` line is empty");
         }
+        Ok(BenchFile { name: name.to_string(), ports, text: text.to_string() })
     }
 
-    /// The script as it sits in benches/ota5t/.
-    pub fn template(self) -> &'static str {
-        match self {
-            Bench::Op => include_str!("../../../benches/ota5t/op.sp"),
-            Bench::Offset => include_str!("../../../benches/ota5t/offset.sp"),
-            Bench::AcOl => include_str!("../../../benches/ota5t/ac_ol.sp"),
-            Bench::LoopGain => include_str!("../../../benches/ota5t/loopgain.sp"),
-            Bench::StepSmall => include_str!("../../../benches/ota5t/step_small.sp"),
-            Bench::StepLarge => include_str!("../../../benches/ota5t/step_large.sp"),
-            Bench::DcSweep => include_str!("../../../benches/ota5t/dc_sweep.sp"),
-            Bench::IddTran => include_str!("../../../benches/ota5t/idd_tran.sp"),
-            Bench::Mc => include_str!("../../../benches/ota5t/mc.sp"),
+    /// The bench fits a DUT with these ports when it drives exactly them:
+    /// a port it does not drive would float, a role it drives that the DUT
+    /// lacks would be a dangling bench net.
+    pub fn fits(&self, ports: &[String]) -> Result<()> {
+        let want: BTreeSet<String> = ports.iter().map(|p| p.to_ascii_lowercase()).collect();
+        let have: BTreeSet<String> = self.ports.iter().cloned().collect();
+        if want != have {
+            let undriven: Vec<_> = want.difference(&have).cloned().collect();
+            let extra: Vec<_> = have.difference(&want).cloned().collect();
+            bail!(
+                "bench {} drives the ports [{}], the table's are [{}]{}{}: a table's ports must be the roles its benches drive",
+                self.name,
+                self.ports.join(" "),
+                ports.join(" "),
+                if undriven.is_empty() { String::new() } else { format!("; no bench role for {}", undriven.join(", ")) },
+                if extra.is_empty() { String::new() } else { format!("; the table lacks {}", extra.join(", ")) },
+            );
         }
-    }
-
-    /// The result keys the bench must print (a missing one is an error).
-    pub fn keys(self) -> &'static [&'static str] {
-        match self {
-            Bench::Op => &["idd_a"],
-            Bench::Offset => &["offset_sys_v"],
-            Bench::AcOl => &["dc_gain_db", "gbw_hz"],
-            Bench::LoopGain => &["loop_dc", "loop_ph0_deg", "loop_ugf_hz", "loop_phx_deg"],
-            Bench::StepSmall => &["gbw_step_hz"],
-            Bench::StepLarge => &["slew_rise_vps", "slew_fall_vps"],
-            Bench::DcSweep => &["dc_gain_sweep_db"],
-            Bench::IddTran => &["idd_tran_a"],
-            Bench::Mc => &[],
-        }
+        Ok(())
     }
 }
 
-/// Everything a bench needs filled in.
+/// Read the named benches of a folder. A missing file is an error that says
+/// which table row or check wanted it.
+pub fn load(dir: &Path, names: &BTreeSet<String>) -> Result<BTreeMap<String, BenchFile>> {
+    let mut out = BTreeMap::new();
+    for n in names {
+        let p = dir.join(format!("{n}.sp"));
+        let text = std::fs::read_to_string(&p).with_context(|| format!("the table names bench {n}, but {} cannot be read", p.display()))?;
+        out.insert(n.clone(), BenchFile::parse(n, &text)?);
+    }
+    Ok(out)
+}
+
+/// Everything a bench is filled with.
 #[derive(Debug, Clone)]
-pub struct BenchCtx {
+pub struct Fill {
     /// the `.lib "<path>" <section>` line
     pub lib_line: String,
     pub temp: f64,
     pub vdd: f64,
-    pub ibias: f64,
-    pub vcm: f64,
-    pub cload: f64,
-    /// the DUT's ports in its own order, as bench nets
+    /// the DUT's ports in the table's order
     pub ports: Vec<String>,
     pub subckt: String,
     /// op-point print lines (see `op_lines`)
     pub ops: String,
-    /// full form (more points) or the short CI form
     pub full: bool,
     pub mc_runs: u32,
     pub mc_seed: u32,
-    /// the GBW the spec asks for, Hz: sets the small-step window
-    pub gbw_min: f64,
+    /// the table's conditions and params, by lower-case name
+    pub params: Vec<(String, f64)>,
 }
 
 fn num(v: f64) -> String {
@@ -112,10 +88,10 @@ fn num(v: f64) -> String {
     format!("{v:?}")
 }
 
-/// Lines that print the op point of each named MOSFET of the DUT (`Xdut`).
-pub fn op_lines(devs: &[crate::pelgrom::MosDev]) -> String {
+/// Lines that print the op point of each MOSFET of the DUT (`Xdut`).
+pub fn op_lines(devs: &[crate::devices::Inst]) -> String {
     let mut o = String::new();
-    for d in devs {
+    for d in devs.iter().filter(|d| d.is_mos()) {
         let ok = |s: &str| !s.is_empty() && s.chars().all(|c| c.is_ascii_alphanumeric() || c == '_');
         if !ok(&d.name) || !ok(&d.model) {
             continue;
@@ -128,9 +104,35 @@ pub fn op_lines(devs: &[crate::pelgrom::MosDev]) -> String {
     o
 }
 
-/// Fill a bench script. Fails (never panics) if a placeholder is left.
+/// Fill a bench. Fails (never panics) if a placeholder is left.
+pub fn fill(b: &BenchFile, f: &Fill) -> Result<String> {
+    let mut subs: Vec<(String, String)> = vec![
+        ("LIB".into(), f.lib_line.clone()),
+        ("TEMP".into(), num(f.temp)),
+        ("VDD".into(), num(f.vdd)),
+        ("PORTS".into(), f.ports.join(" ")),
+        ("SUBCKT".into(), f.subckt.clone()),
+        ("OPS".into(), f.ops.clone()),
+        ("FULL".into(), if f.full { "1" } else { "0" }.into()),
+        ("MC_RUNS".into(), f.mc_runs.to_string()),
+        ("MC_SEED".into(), f.mc_seed.to_string()),
+    ];
+    for (k, v) in &f.params {
+        subs.push((k.to_ascii_uppercase(), num(*v)));
+    }
+    let mut s = b.text.clone();
+    for (k, v) in &subs {
+        s = s.replace(&format!("{{{{{k}}}}}"), v);
+    }
+    if let Some(i) = s.find("{{") {
+        let end = s[i..].find("}}").map(|e| i + e + 2).unwrap_or(s.len().min(i + 30));
+        bail!("bench {}: placeholder {} is not filled (add it to the table's [params])", b.name, &s[i..end]);
+    }
+    Ok(s)
+}
+
 /// Read back from a filled deck the corner it runs: the `.lib` section, the
-/// `.option temp=` and the `Vdd` source's value.
+/// `.option temp=` and the `Vdd vdd 0 <v>` source's value.
 pub fn conditions_of(deck: &str, name: &str) -> Option<kit::Corner> {
     let mut section = None;
     let mut temp = None;
@@ -146,7 +148,7 @@ pub fn conditions_of(deck: &str, name: &str) -> Option<kit::Corner> {
                     }
                 }
             }
-            Some(w) if w == "vdd" && t.len() >= 4 && t[1] == "vdd" && t[2] == "0" => {
+            Some(w) if w == "vdd" && t.len() >= 4 && t[1].eq_ignore_ascii_case("vdd") && t[2] == "0" => {
                 vdd = t[3].trim_start_matches("dc=").parse::<f64>().ok()
             }
             _ => {}
@@ -171,106 +173,64 @@ pub fn mc_of(deck: &str) -> Option<(u32, u32)> {
     Some((seed?, runs?))
 }
 
-pub fn deck(bench: Bench, c: &BenchCtx) -> Result<String> {
-    let tau_min = 1.0 / (2.0 * std::f64::consts::PI * c.gbw_min.max(1e3));
-    // small step: start at 20 ns, 60 limit time constants of window
-    let tstop_small = (20e-9 + 60.0 * tau_min).max(200e-9);
-    let tstep = if c.full { 0.02e-9 } else { 0.1e-9 };
-    let subs: Vec<(&str, String)> = vec![
-        ("{{LIB}}", c.lib_line.clone()),
-        ("{{TEMP}}", num(c.temp)),
-        ("{{VDD}}", num(c.vdd)),
-        ("{{IBIAS}}", num(c.ibias)),
-        ("{{VCM}}", num(c.vcm)),
-        ("{{CLOAD}}", num(c.cload)),
-        ("{{PORTS}}", c.ports.join(" ")),
-        ("{{SUBCKT}}", c.subckt.clone()),
-        ("{{OPS}}", c.ops.clone()),
-        ("{{AC_PPD}}", if c.full { "100" } else { "20" }.into()),
-        ("{{STEP_SMALL}}", num(0.01)),
-        ("{{TSTEP}}", num(tstep)),
-        ("{{TSTOP_SMALL}}", num(tstop_small)),
-        ("{{TFINAL_SMALL}}", num(tstop_small - 1e-9)),
-        ("{{STEP_LO}}", num(c.vcm - 0.15)),
-        ("{{STEP_HI}}", num(c.vcm + 0.25)),
-        ("{{SWEEP_LO}}", num(c.vcm - 0.05)),
-        ("{{SWEEP_HI}}", num(c.vcm + 0.05)),
-        ("{{SWEEP_STEP}}", num(if c.full { 2e-5 } else { 2e-4 })),
-        ("{{MC_RUNS}}", c.mc_runs.to_string()),
-        ("{{MC_SEED}}", c.mc_seed.to_string()),
-    ];
-    let mut s = bench.template().to_string();
-    for (k, v) in &subs {
-        s = s.replace(k, v);
-    }
-    if let Some(i) = s.find("{{") {
-        let end = s[i..].find("}}").map(|e| i + e + 2).unwrap_or(s.len().min(i + 30));
-        bail!("bench {}: placeholder {} not filled", bench.name(), &s[i..end]);
-    }
-    Ok(s)
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;
 
-    fn ctx() -> BenchCtx {
-        BenchCtx {
-            lib_line: ".lib \"/m/lib.spice\" tt".into(),
+    const B: &str = "* a bench\n* ports: vdd vss inp inn out\n{{LIB}}\n.include dut.spice\n.option temp={{TEMP}}\nVdd vdd 0 {{VDD}}\nVin inp 0 {{VCM}}\nXdut {{PORTS}} {{SUBCKT}}\n.control\nac dec {{AC_PPD}} 1 10g\n{{OPS}}\nsetseed {{MC_SEED}}\ndowhile k < {{MC_RUNS}}\nend\n.endc\n";
+
+    fn fill_with(full: bool) -> Fill {
+        Fill {
+            lib_line: ".lib \"/m/lib.spice\" ss".into(),
             temp: -40.0,
             vdd: 1.98,
-            ibias: 10e-6,
-            vcm: 0.9,
-            cload: 2e-12,
-            ports: vec!["vdd".into(), "vss".into(), "ibias".into(), "inp".into(), "inn".into(), "out".into()],
-            subckt: "ota5t".into(),
+            ports: vec!["vdd".into(), "vss".into(), "inp".into(), "inn".into(), "out".into()],
+            subckt: "amp".into(),
             ops: String::new(),
-            full: false,
+            full,
             mc_runs: 30,
             mc_seed: 42,
-            gbw_min: 10e6,
+            params: vec![("vcm".into(), 0.9), ("ac_ppd".into(), if full { 100.0 } else { 20.0 })],
         }
     }
 
     #[test]
-    fn every_bench_fills_completely() {
-        let c = ctx();
-        for b in Bench::CORNER.iter().chain([Bench::Mc].iter()) {
-            let d = deck(*b, &c).unwrap();
-            assert!(!d.contains("{{"), "{}", b.name());
-            assert!(d.contains(".lib \"/m/lib.spice\" tt"));
-            assert!(d.contains(".include dut.spice"), "the DUT comes from the run folder");
-            assert!(d.contains("Xdut vdd vss ibias inp inn out ota5t"));
-            assert!(d.contains(".option temp=-40.0") || d.contains(".option temp=-40"), "{d}");
-            assert!(d.contains("Vdd vdd 0 1.98"));
-            assert!(d.contains("Ib vdd ibias 1e-5"), "bias current flows from vdd into the pin");
-            for k in b.keys() {
-                assert!(d.contains(&format!("@@ {k}=")), "{} prints {k}", b.name());
-            }
-        }
-        let mc = deck(Bench::Mc, &c).unwrap();
-        assert!(mc.contains("setseed 42") && mc.contains("dowhile k < 30") && mc.contains("reset"));
-        let s = deck(Bench::DcSweep, &c).unwrap();
-        assert!(s.contains("dc vin 0.85 0.9500000000000001 0.0002") || s.contains("dc vin 0.85"), "{s}");
+    fn fills_every_placeholder_and_reads_back_the_corner() {
+        let b = BenchFile::parse("x", B).unwrap();
+        assert_eq!(b.ports, vec!["vdd", "vss", "inp", "inn", "out"]);
+        let d = fill(&b, &fill_with(false)).unwrap();
+        assert!(!d.contains("{{"), "{d}");
+        assert!(d.contains("Xdut vdd vss inp inn out amp"));
+        assert!(d.contains("ac dec 20.0 1 10g") || d.contains("ac dec 20 1 10g"), "{d}");
+        let c = conditions_of(&d, "ss").unwrap();
+        assert_eq!((c.process, c.temp, c.vdd), (kit::Process::Ss, -40.0, 1.98));
+        assert_eq!(mc_of(&d), Some((42, 30)));
+        // a placeholder nobody fills is an error, not a deck
+        let b2 = BenchFile::parse("y", &format!("{B}\n{{{{STEP}}}}\n")).unwrap();
+        let e = fill(&b2, &fill_with(false)).unwrap_err().to_string();
+        assert!(e.contains("{{STEP}}"), "{e}");
     }
 
     #[test]
-    fn full_form_has_more_points() {
-        let mut c = ctx();
-        let short = deck(Bench::AcOl, &c).unwrap();
-        c.full = true;
-        let full = deck(Bench::AcOl, &c).unwrap();
-        assert!(short.contains("ac dec 20 ") && full.contains("ac dec 100 "));
+    fn ports_must_be_the_roles_the_bench_drives() {
+        let b = BenchFile::parse("x", B).unwrap();
+        let p = |s: &str| s.split_whitespace().map(String::from).collect::<Vec<_>>();
+        assert!(b.fits(&p("vdd vss inp inn out")).is_ok());
+        assert!(b.fits(&p("out inn inp vss vdd")).is_ok(), "order is the table's business");
+        let e = b.fits(&p("vdd vss inp inn outp outn")).unwrap_err().to_string();
+        assert!(e.contains("no bench role for outn, outp") && e.contains("the table lacks out"), "{e}");
+        assert!(BenchFile::parse("z", "* no ports here\n").is_err());
     }
 
     #[test]
     fn op_lines_name_the_kit_device() {
-        let devs = crate::pelgrom::mos_devices(
-            ".subckt ota5t a b\nXM1 a b a a sky130_fd_pr__nfet_01v8 W=4 L=1\nXM3 a b a a sky130_fd_pr__pfet_01v8 W=4 L=1\n.ends\n",
-            "ota5t",
+        let devs = crate::devices::instances(
+            ".subckt amp a b\nXM1 a b a a sky130_fd_pr__nfet_01v8 W=4 L=1\nXM3 a b a a sky130_fd_pr__pfet_01v8 W=4 L=1\nXC1 a b sky130_fd_pr__cap_mim_m3_1 W=4 L=4\n.ends\n",
+            "amp",
         );
         let o = op_lines(&devs);
         assert!(o.contains("let op_xm1_gm = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[gm]"), "{o}");
         assert!(o.contains("echo \"@@ op.xm3.gds=$&op_xm3_gds\""), "{o}");
+        assert!(!o.contains("xc1"), "{o}");
     }
 }

@@ -1,55 +1,37 @@
-//! Runs the ngspice benches of benches/ota5t/ on any DUT netlist (the
+//! Runs the ngspice benches a spec table names on any DUT netlist (the
 //! reference's, a post-layout extracted one, a student's) and returns the
-//! measured figures, the Monte Carlo statistics and the cross-checks.
+//! measured figures, the Monte Carlo statistics and the estimates.
 //!
-//! Every bench runs in its own folder under `RunOpts::root`
-//! (`<root>/<corner>/<bench>/`) holding its own `.spiceinit`
-//! (`kit::SPICEINIT`), a copy of the DUT netlist (`dut.spice`, the only file
-//! the bench includes from the folder) and the filled script (`deck.cir`);
-//! ngspice runs in batch (`ngspice -b`) there with one thread. Results are the
-//! `@@ key=value` lines the scripts echo. A failing bench leaves its figures
+//! The table says which bench (`benches/<block>/<bench>.sp`) and which result
+//! key give each figure; this crate runs whatever it names and holds no block,
+//! bench or device name. Every bench runs in its own folder under
+//! `RunOpts::root` (`<root>/<corner>/<bench>/`, the Monte Carlo benches in
+//! `<root>/mc/<bench>/`) holding its own `.spiceinit` (`kit::SPICEINIT`), a
+//! copy of the DUT netlist (`dut.spice`, the only file the bench includes
+//! from the folder) and the filled deck (`deck.cir`); ngspice runs in batch
+//! (`ngspice -b`) there with one thread. A failing bench leaves its figures
 //! out and adds a sentence to `Measured::errors`; nothing here panics on a
 //! bad netlist or a failed simulation.
 
 pub mod bench;
+pub mod devices;
+pub mod estimates;
 pub mod models;
 pub mod parse;
-pub mod pelgrom;
 
 use anyhow::{bail, Context, Result};
-use bench::{Bench, BenchCtx};
+use bench::BenchFile;
 use kit::Kit;
 use models::{LibMode, ModelLib};
 use serde::{Deserialize, Serialize};
-use spec::SpecTable;
-use std::collections::{BTreeMap, VecDeque};
+use spec::{Addr, SpecTable, Stage, Stat};
+use std::collections::{BTreeMap, BTreeSet, VecDeque};
 use std::path::{Path, PathBuf};
 use std::sync::{Condvar, Mutex};
 use std::time::Instant;
 
-/// Figure names, as the spec rows name them (`SpecRow::figure`).
-pub mod figures {
-    pub const DC_GAIN_DB: &str = "dc_gain_db";
-    pub const GBW_HZ: &str = "gbw_hz";
-    pub const PM_DEG: &str = "pm_deg";
-    pub const OFFSET_SYS_V: &str = "offset_sys_v";
-    pub const IDD_A: &str = "idd_a";
-    /// from the Monte Carlo (`Measured::mc`)
-    pub const OFFSET_SIGMA_V: &str = "offset_sigma_v";
-    pub const OFFSET_MEAN_V: &str = "offset_mean_v";
-    pub const MC_RUNS: &str = "runs";
-    /// measured, not graded (no row yet)
-    pub const SLEW_RISE_VPS: &str = "slew_rise_vps";
-    pub const SLEW_FALL_VPS: &str = "slew_fall_vps";
-    pub const LOOP_UGF_HZ: &str = "loop_ugf_hz";
-    /// cross-checks (`Measured::crosscheck`)
-    pub const GBW_STEP_HZ: &str = "gbw_step_hz";
-    pub const DC_GAIN_SWEEP_DB: &str = "dc_gain_sweep_db";
-    pub const IDD_TRAN_A: &str = "idd_tran_a";
-    pub const OFFSET_SIGMA_PELGROM_V: &str = "offset_sigma_pelgrom_v";
-    /// phase margin from the open-loop AC phase at the GBW
-    pub const PM_OL_DEG: &str = "pm_ol_deg";
-}
+/// The name the Monte Carlo statistics are kept under (`Measured::get`).
+pub const MC: &str = "mc";
 
 /// The circuit under test: a netlist file holding `.subckt <subckt>` with the
 /// ports of the spec table, in its order.
@@ -88,16 +70,17 @@ pub struct RunMode {
 
 #[derive(Debug, Clone, Default, Serialize, Deserialize)]
 pub struct Measured {
-    /// corner name -> figure -> value
+    /// corner name -> `<bench>.<key>` or `estimate.<id>` -> value
     pub corners: BTreeMap<String, BTreeMap<String, f64>>,
-    /// offset_sigma_v, offset_mean_v, runs
+    /// `<bench>.<key>.<stat>` -> value, over the Monte Carlo draws
     pub mc: BTreeMap<String, f64>,
-    /// corner -> independent figures
-    pub crosscheck: BTreeMap<String, BTreeMap<String, f64>>,
-    /// bench failures, in words
+    /// `<bench>.<key>` -> the Monte Carlo draws, in order
+    #[serde(default)]
+    pub draws: BTreeMap<String, Vec<f64>>,
+    /// bench failures and estimates that could not be made, in words
     pub errors: Vec<String>,
     /// corner -> `<device>.<quantity>` -> value (gm, gds, id, vth, vds, vgs,
-    /// vdsat of each MOSFET the DUT netlist names)
+    /// vdsat of each MOSFET at the DUT's top level)
     #[serde(default)]
     pub op_points: BTreeMap<String, BTreeMap<String, f64>>,
     /// which library ran, wall time: facts about the run, not figures
@@ -107,7 +90,10 @@ pub struct Measured {
     /// the decks that ran (every bench of a corner must agree)
     #[serde(default)]
     pub conditions: BTreeMap<String, kit::Corner>,
-    /// the Monte Carlo as it ran: the seed and run count in its deck
+    /// the Monte Carlo as it ran: its corner, and the seed and run count in
+    /// its decks
+    #[serde(default)]
+    pub mc_corner: String,
     #[serde(default)]
     pub mc_seed: u32,
     #[serde(default)]
@@ -115,11 +101,16 @@ pub struct Measured {
 }
 
 impl Measured {
-    pub fn figure(&self, corner: &str, figure: &str) -> Option<f64> {
-        self.corners.get(corner).and_then(|m| m.get(figure)).copied()
-    }
-    pub fn cross(&self, corner: &str, name: &str) -> Option<f64> {
-        self.crosscheck.get(corner).and_then(|m| m.get(name)).copied()
+    /// A figure by its address (`spec::Addr`) at a corner; at `MC` the
+    /// Monte Carlo statistics, and the estimates of the Monte Carlo's corner.
+    pub fn get(&self, corner: &str, addr: &str) -> Option<f64> {
+        if corner == MC {
+            if let Some(v) = self.mc.get(addr) {
+                return Some(*v);
+            }
+            return self.corners.get(&self.mc_corner).and_then(|m| m.get(addr)).copied().filter(|_| addr.starts_with("estimate."));
+        }
+        self.corners.get(corner).and_then(|m| m.get(addr)).copied()
     }
 }
 
@@ -153,7 +144,7 @@ impl Drop for Slot {
 #[derive(Debug, Clone)]
 pub struct Job {
     pub corner: String,
-    pub bench: Bench,
+    pub bench: String,
     pub dir: PathBuf,
     pub deck: String,
 }
@@ -164,6 +155,8 @@ pub struct JobOut {
     pub results: BTreeMap<String, f64>,
     /// the reason, when ngspice did not run or exited with an error
     pub failure: Option<String>,
+    /// the bench's own `@@!` error lines
+    pub bench_errors: Vec<String>,
     pub log_excerpt: String,
     pub seconds: f64,
 }
@@ -202,6 +195,7 @@ pub fn run_job(job: &Job, dut_text: &str) -> JobOut {
             log.push_str(&String::from_utf8_lossy(&o.stderr));
             let _ = std::fs::write(job.dir.join("ngspice.log"), &log);
             out.results = parse::results(&log);
+            out.bench_errors = parse::bench_errors(&log);
             out.log_excerpt = parse::error_lines(&log);
             if !o.status.success() {
                 out.failure = Some(format!("ngspice exited with {}", o.status));
@@ -239,37 +233,35 @@ pub fn mc_corner(table: &SpecTable) -> Option<&kit::Corner> {
     table.corners.iter().find(|c| c.process == kit::Process::Tt).or(table.corners.first())
 }
 
-/// Phase margin from the loop-gain bench's numbers: the phase at the unity
-/// crossing, unwrapped from the phase at the lowest frequency. Fails when the
-/// loop gain is below 1 or negative (positive feedback) at low frequency.
-pub fn phase_margin(loop_dc: f64, ph0_deg: f64, phx_deg: f64) -> Result<f64> {
-    if loop_dc.is_nan() || loop_dc <= 1.0 {
-        bail!("loop gain at low frequency is {loop_dc:.3}, below 1: no unity crossing to take a margin at");
-    }
-    let turns = (ph0_deg / 360.0).round();
-    let ph0w = ph0_deg - 360.0 * turns;
-    if ph0w.abs() > 90.0 {
-        bail!("loop gain is negative at low frequency (phase {ph0_deg:.1} deg): the feedback is positive");
-    }
-    Ok(180.0 + (phx_deg - 360.0 * turns))
-}
-
+/// A DUT read, checked and ready to run, with the benches the table names.
 struct Prep {
     text: String,
-    devs: Vec<pelgrom::MosDev>,
+    devs: Vec<devices::Inst>,
+    corner_benches: BTreeMap<String, BenchFile>,
+    mc_benches: BTreeMap<String, BenchFile>,
     lib: ModelLib,
     notes: Vec<String>,
-    gbw_min: f64,
 }
 
-/// Read and check the DUT, choose (and if need be write) the library.
-fn prepare(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMode, sections: &[String]) -> Result<Prep> {
+/// Everything that can be refused is refused here, before any run: a
+/// planned table, benches that do not fit the table's ports, a netlist
+/// whose subcircuit or ports are not the table's.
+fn prepare(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMode, sections: &[String], mc: bool) -> Result<Prep> {
+    if table.block.stage == Stage::Planned {
+        bail!("the table of {} is at stage planned: it has no reference and its benches are not written; nothing is graded against it", table.block.name);
+    }
+    let dir = table.bench_dir();
+    let corner_benches = bench::load(&dir, &table.corner_benches())?;
+    let mc_benches = if mc { bench::load(&dir, &table.mc_benches())? } else { BTreeMap::new() };
+    for b in corner_benches.values().chain(mc_benches.values()) {
+        b.fits(&table.block.ports).with_context(|| format!("spec table of {}", table.block.name))?;
+    }
     let text = std::fs::read(&dut.netlist).with_context(|| format!("cannot read the DUT netlist {}", dut.netlist.display()))?;
     let text = String::from_utf8(text).map_err(|_| anyhow::anyhow!("the DUT netlist {} is not text", dut.netlist.display()))?;
     let hdr = netlist::read_subckt_header(&text, &dut.subckt).with_context(|| format!("DUT netlist {}", dut.netlist.display()))?;
     netlist::check_ports(&hdr, &table.block.ports).with_context(|| format!("DUT netlist {}", dut.netlist.display()))?;
     std::fs::create_dir_all(&opts.root).with_context(|| format!("cannot create {}", opts.root.display()))?;
-    let devs = pelgrom::mos_devices(&text, &dut.subckt);
+    let devs = devices::instances(&text, &dut.subckt);
     let mut notes = Vec::new();
     let mut sections = sections.to_vec();
     sections.sort();
@@ -295,50 +287,95 @@ fn prepare(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMod
         }
     };
     notes.push(format!("library: {}{}", lib.path.display(), if lib.cut { " (cut down)" } else { "" }));
-    let gbw_min = table.rows.iter().find(|r| r.figure == figures::GBW_HZ).map(|r| r.limit).unwrap_or(10e6);
-    Ok(Prep { text, devs, lib, notes, gbw_min })
+    Ok(Prep { text, devs, corner_benches, mc_benches, lib, notes })
 }
 
-fn ctx_for(p: &Prep, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMode, c: &kit::Corner, section: String) -> BenchCtx {
-    BenchCtx {
+/// The table's conditions and params as bench placeholders.
+fn params(table: &SpecTable, full: bool) -> Vec<(String, f64)> {
+    let mut v: Vec<(String, f64)> = table.conditions.as_params().into_iter().map(|(k, x)| (k.to_string(), x)).collect();
+    v.extend(table.params.iter().map(|(k, p)| (k.clone(), p.value(full))));
+    v
+}
+
+fn fill_for(p: &Prep, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMode, c: &kit::Corner, section: String) -> bench::Fill {
+    bench::Fill {
         lib_line: p.lib.lib_line(&section),
         temp: c.temp,
         vdd: c.vdd,
-        ibias: table.conditions.ibias,
-        vcm: table.conditions.vcm,
-        cload: table.conditions.cload,
         ports: table.block.ports.clone(),
         subckt: dut.subckt.clone(),
         ops: bench::op_lines(&p.devs),
         full: mode.full,
         mc_runs: opts.mc_runs,
         mc_seed: table.conditions.mc_seed,
-        gbw_min: p.gbw_min,
+        params: params(table, mode.full),
     }
 }
 
-/// Run one bench at one corner (the Monte Carlo bench at that corner's
-/// `_mm` section) and return its raw `key=value` results; a bench failure
-/// is an error here.
-pub fn run_one(kit: &Kit, table: &SpecTable, dut: &Dut, corner: &kit::Corner, b: Bench, opts: &RunOpts, mode: RunMode) -> Result<BTreeMap<String, f64>> {
-    let mm = b == Bench::Mc;
+/// Run one bench at one corner (a Monte Carlo bench at that corner's `_mm`
+/// section) and return its raw `key=value` results; a bench failure, a
+/// missing result key or a `@@!` error is an error here.
+pub fn run_one(kit: &Kit, table: &SpecTable, dut: &Dut, corner: &kit::Corner, bench_name: &str, opts: &RunOpts, mode: RunMode) -> Result<BTreeMap<String, f64>> {
+    let mm = table.mc_benches().contains(bench_name);
     let section = corner.process.section(mm);
-    let p = prepare(kit, table, dut, opts, mode, std::slice::from_ref(&section))?;
-    let deck = bench::deck(b, &ctx_for(&p, table, dut, opts, mode, corner, section))?;
-    let job = Job { corner: corner.name.clone(), bench: b, dir: opts.root.join(&corner.name).join(b.name()), deck };
+    let p = prepare(kit, table, dut, opts, mode, std::slice::from_ref(&section), mm)?;
+    let b = p
+        .corner_benches
+        .get(bench_name)
+        .or(p.mc_benches.get(bench_name))
+        .with_context(|| format!("the table of {} names no bench {bench_name}", table.block.name))?;
+    let deck = bench::fill(b, &fill_for(&p, table, dut, opts, mode, corner, section))?;
+    let job = Job { corner: corner.name.clone(), bench: bench_name.to_string(), dir: opts.root.join(&corner.name).join(bench_name), deck };
     let out = run_job(&job, &p.text);
     if let Some(f) = out.failure {
-        bail!("{} {}: {f} ({})", corner.name, b.name(), out.log_excerpt);
+        bail!("{} {bench_name}: {f} ({})", corner.name, out.log_excerpt);
     }
-    let missing: Vec<&str> = b.keys().iter().copied().filter(|k| !out.results.contains_key(*k)).collect();
+    if !out.bench_errors.is_empty() {
+        bail!("{} {bench_name}: {}", corner.name, out.bench_errors.join("; "));
+    }
+    let missing = missing_keys(table, bench_name, &out.results, mm);
     if !missing.is_empty() {
-        bail!("{} {}: no {} measured ({})", corner.name, b.name(), missing.join(", "), out.log_excerpt);
+        bail!("{} {bench_name}: no {} measured ({})", corner.name, missing.join(", "), out.log_excerpt);
     }
     Ok(out.results)
 }
 
-/// Run every bench of the table's corners and the Monte Carlo on `dut`
-/// (short bench forms, cut-down library where it applies).
+/// The result keys the table wants of a bench: row keys, and the keys its
+/// checks name.
+pub fn wanted_keys(table: &SpecTable, bench_name: &str, mc: bool) -> BTreeSet<String> {
+    let mut k = BTreeSet::new();
+    for r in table.rows.iter().filter(|r| r.bench == bench_name && (r.over == spec::Over::MonteCarlo) == mc) {
+        k.insert(r.key.clone());
+    }
+    for c in table.checks.iter().filter(|c| (c.over == spec::Over::MonteCarlo) == mc) {
+        for a in [&c.a, &c.b] {
+            match Addr::parse(a) {
+                Ok(Addr::Figure { bench, key }) | Ok(Addr::Stat { bench, key, .. }) if bench == bench_name => {
+                    k.insert(key);
+                }
+                _ => {}
+            }
+        }
+    }
+    k
+}
+
+fn missing_keys(table: &SpecTable, bench_name: &str, results: &BTreeMap<String, f64>, mc: bool) -> Vec<String> {
+    wanted_keys(table, bench_name, mc)
+        .into_iter()
+        .filter(|k| if mc { !results.keys().any(|r| draw_key(r).map(|(_, x)| x == k).unwrap_or(false)) } else { !results.contains_key(k) })
+        .collect()
+}
+
+/// `draw.<key>.<k>` -> (k, key)
+fn draw_key(k: &str) -> Option<(u32, &str)> {
+    let rest = k.strip_prefix("draw.")?;
+    let (key, i) = rest.rsplit_once('.')?;
+    Some((i.parse().ok()?, key))
+}
+
+/// Run every bench the table names at its corners, and its Monte Carlo
+/// benches, on `dut` (short bench forms, cut-down library where it applies).
 pub fn characterize(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts) -> Result<Measured> {
     characterize_mode(kit, table, dut, opts, RunMode::default())
 }
@@ -347,39 +384,38 @@ pub fn characterize(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts) -> 
 pub fn characterize_mode(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMode) -> Result<Measured> {
     let t0 = Instant::now();
     let mcc = mc_corner(table).cloned();
+    let with_mc = opts.mc_runs > 0 && mcc.is_some() && !table.mc_benches().is_empty();
     // sections: each corner's process, and the Monte Carlo's _mm one
     let mut sections: Vec<String> = table.corners.iter().map(|c| c.process.section(false)).collect();
-    if let (Some(c), true) = (&mcc, opts.mc_runs > 0) {
+    if let (Some(c), true) = (&mcc, with_mc) {
         sections.push(c.process.section(true));
     }
-    let p = prepare(kit, table, dut, opts, mode, &sections)?;
-    let mut m = Measured { notes: p.notes.clone(), ..Default::default() };
-    let text = &p.text;
-    let devs = &p.devs;
+    let p = prepare(kit, table, dut, opts, mode, &sections, with_mc)?;
+    let mut m = Measured { notes: p.notes.clone(), mc_corner: mcc.as_ref().map(|c| c.name.clone()).unwrap_or_default(), ..Default::default() };
 
     let mut jobs = Vec::new();
     for c in &table.corners {
-        let ctx = ctx_for(&p, table, dut, opts, mode, c, c.process.section(false));
-        for b in Bench::CORNER {
-            let deck = bench::deck(b, &ctx)?;
-            jobs.push(Job { corner: c.name.clone(), bench: b, dir: opts.root.join(&c.name).join(b.name()), deck });
+        let f = fill_for(&p, table, dut, opts, mode, c, c.process.section(false));
+        for (name, b) in &p.corner_benches {
+            jobs.push(Job { corner: c.name.clone(), bench: name.clone(), dir: opts.root.join(&c.name).join(name), deck: bench::fill(b, &f)? });
         }
     }
-    if let (Some(c), true) = (&mcc, opts.mc_runs > 0) {
-        let ctx = ctx_for(&p, table, dut, opts, mode, c, c.process.section(true));
-        let deck = bench::deck(Bench::Mc, &ctx)?;
-        jobs.push(Job { corner: c.name.clone(), bench: Bench::Mc, dir: opts.root.join("mc"), deck });
+    if let (Some(c), true) = (&mcc, with_mc) {
+        let f = fill_for(&p, table, dut, opts, mode, c, c.process.section(true));
+        for (name, b) in &p.mc_benches {
+            jobs.push(Job { corner: MC.into(), bench: name.clone(), dir: opts.root.join(MC).join(name), deck: bench::fill(b, &f)? });
+        }
     }
-    // the Monte Carlo is the longest: start it first
-    jobs.sort_by_key(|j| j.bench != Bench::Mc);
+    // the Monte Carlo benches are the longest: start them first
+    jobs.sort_by_key(|j| j.corner != MC);
     // What each deck really sets, read back from its text: the test that
     // compares corners with the spec table reads this, not the table.
     for j in &jobs {
         let Some(got) = bench::conditions_of(&j.deck, &j.corner) else {
-            bail!("{} {}: the deck sets no process section, temperature or supply", j.corner, j.bench.name());
+            bail!("{} {}: the deck sets no process section, temperature or supply (`.lib`, `.option temp=`, `Vdd vdd 0 <v>`)", j.corner, j.bench);
         };
-        if j.bench == Bench::Mc {
-            let (seed, runs) = bench::mc_of(&j.deck).unwrap_or((0, 0));
+        if j.corner == MC {
+            let (seed, runs) = bench::mc_of(&j.deck).with_context(|| format!("Monte Carlo bench {}: no `setseed N` or `dowhile k < N` line", j.bench))?;
             m.mc_seed = seed;
             m.mc_runs = runs;
             continue;
@@ -393,105 +429,74 @@ pub fn characterize_mode(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts
     }
 
     let nproc = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1);
-    let outs = run_all(&jobs, text, opts.jobs.clamp(1, nproc));
+    let outs = run_all(&jobs, &p.text, opts.jobs.clamp(1, nproc));
 
+    let mut draws: BTreeMap<String, Vec<(u32, f64)>> = BTreeMap::new();
     for (job, out) in jobs.iter().zip(outs.iter()) {
-        let where_ = format!("{} {}", job.corner, job.bench.name());
-        let missing: Vec<&str> = job.bench.keys().iter().copied().filter(|k| !out.results.contains_key(*k)).collect();
+        let where_ = format!("{} {}", job.corner, job.bench);
+        let mc = job.corner == MC;
+        let excerpt = if out.log_excerpt.is_empty() { String::new() } else { format!(" (ngspice: {})", out.log_excerpt) };
         if let Some(f) = &out.failure {
-            m.errors.push(format!("{where_}: {f}{}", if out.log_excerpt.is_empty() { String::new() } else { format!(" ({})", out.log_excerpt) }));
-        } else if !missing.is_empty() {
-            m.errors.push(format!(
-                "{where_}: no {} measured{}",
-                missing.join(", "),
-                if out.log_excerpt.is_empty() { String::new() } else { format!(" (ngspice: {})", out.log_excerpt) }
-            ));
+            m.errors.push(format!("{where_}: {f}{excerpt}"));
         }
-        let r = &out.results;
-        let fig = m.corners.entry(job.corner.clone()).or_default();
-        let put = |map: &mut BTreeMap<String, f64>, k: &str| {
-            if let Some(v) = r.get(k) {
-                map.insert(k.to_string(), *v);
-            }
-        };
-        match job.bench {
-            Bench::Op => {
-                put(fig, figures::IDD_A);
-                let ops = m.op_points.entry(job.corner.clone()).or_default();
-                for (k, v) in r {
-                    if let Some(rest) = k.strip_prefix("op.") {
-                        ops.insert(rest.to_string(), *v);
-                    }
-                }
-            }
-            Bench::Offset => put(fig, figures::OFFSET_SYS_V),
-            Bench::AcOl => {
-                put(fig, figures::DC_GAIN_DB);
-                put(fig, figures::GBW_HZ);
-                if let (Some(p0), Some(px)) = (r.get("ol_ph0_deg"), r.get("ol_phx_deg")) {
-                    // A(0) is positive (inp is the non-inverting input)
-                    if let Ok(pm) = phase_margin(f64::INFINITY, *p0, *px) {
-                        m.crosscheck.entry(job.corner.clone()).or_default().insert(figures::PM_OL_DEG.into(), pm);
-                    }
-                }
-            }
-            Bench::LoopGain => {
-                put(fig, figures::LOOP_UGF_HZ);
-                match (r.get("loop_dc"), r.get("loop_ph0_deg"), r.get("loop_phx_deg")) {
-                    (Some(dc), Some(p0), Some(px)) => match phase_margin(*dc, *p0, *px) {
-                        Ok(pm) => {
-                            fig.insert(figures::PM_DEG.into(), pm);
-                        }
-                        Err(e) => m.errors.push(format!("{where_}: {e}")),
-                    },
-                    (Some(dc), _, _) if *dc <= 1.0 => m.errors.push(format!("{where_}: loop gain below 1 at low frequency ({dc:.3})")),
-                    _ => {}
-                }
-            }
-            Bench::StepLarge => {
-                put(fig, figures::SLEW_RISE_VPS);
-                put(fig, figures::SLEW_FALL_VPS);
-            }
-            Bench::StepSmall | Bench::DcSweep | Bench::IddTran => {
-                let x = m.crosscheck.entry(job.corner.clone()).or_default();
-                put(x, figures::GBW_STEP_HZ);
-                put(x, figures::DC_GAIN_SWEEP_DB);
-                put(x, figures::IDD_TRAN_A);
-            }
-            Bench::Mc => {
-                let mut draws: Vec<(u32, f64)> = r
-                    .iter()
-                    .filter_map(|(k, v)| k.strip_prefix("mc.").and_then(|i| i.parse::<u32>().ok()).map(|i| (i, *v)))
-                    .collect();
-                draws.sort_by_key(|d| d.0);
-                let xs: Vec<f64> = draws.iter().map(|d| d.1).collect();
-                if (xs.len() as u32) < opts.mc_runs {
-                    m.errors.push(format!("{where_}: {} of {} Monte Carlo runs gave an offset", xs.len(), opts.mc_runs));
-                }
-                if let Some((mean, sigma)) = parse::mean_sigma(&xs) {
-                    m.mc.insert(figures::OFFSET_SIGMA_V.into(), sigma);
-                    m.mc.insert(figures::OFFSET_MEAN_V.into(), mean);
-                }
-                m.mc.insert(figures::MC_RUNS.into(), xs.len() as f64);
+        for e in &out.bench_errors {
+            m.errors.push(format!("{where_}: {e}"));
+        }
+        let missing = missing_keys(table, &job.bench, &out.results, mc);
+        if out.failure.is_none() && !missing.is_empty() {
+            m.errors.push(format!("{where_}: no {} measured{excerpt}", missing.join(", ")));
+        }
+        for (k, v) in &out.results {
+            if let Some(rest) = k.strip_prefix("op.") {
+                m.op_points.entry(job.corner.clone()).or_default().insert(rest.to_string(), *v);
+            } else if let Some((i, key)) = draw_key(k) {
+                // a failed draw shows as a short count
+                draws.entry(format!("{}.{key}", job.bench)).or_default().push((i, *v));
+            } else if !mc {
+                m.corners.entry(job.corner.clone()).or_default().insert(format!("{}.{k}", job.bench), *v);
             }
         }
     }
-    // drop empty corner maps of benches that gave nothing
-    m.crosscheck.retain(|_, v| !v.is_empty());
+    for (k, mut d) in draws {
+        d.sort_by_key(|x| x.0);
+        m.draws.insert(k, d.into_iter().map(|x| x.1).collect());
+    }
+    for (k, xs) in &m.draws {
+        if (xs.len() as u32) < opts.mc_runs {
+            m.errors.push(format!("mc {k}: {} of {} Monte Carlo runs gave a value", xs.len(), opts.mc_runs));
+        }
+        for s in Stat::ALL {
+            if let Some(v) = s.of(xs) {
+                m.mc.insert(format!("{k}.{}", s.name()), v);
+            }
+        }
+    }
     m.op_points.retain(|_, v| !v.is_empty());
 
-    // Pelgrom estimate from each corner's op point (reference names only)
-    for (corner, ops) in &m.op_points {
-        let g = |d: &str| ops.get(&format!("{d}.gm")).copied();
-        if let (Some(g1), Some(g2), Some(g3), Some(g4)) = (g("xm1"), g("xm2"), g("xm3"), g("xm4")) {
-            if let Some(s) = pelgrom::ota5t_offset_sigma(devs, 0.5 * (g1 + g2), 0.5 * (g3 + g4)) {
-                m.crosscheck.entry(corner.clone()).or_default().insert(figures::OFFSET_SIGMA_PELGROM_V.into(), s);
+    // estimates, from each corner's op points
+    let conds = params(table, mode.full);
+    for c in &table.corners {
+        let empty = BTreeMap::new();
+        let ops = m.op_points.get(&c.name).unwrap_or(&empty);
+        let gamma = |d: &devices::Inst, gm_id: f64| gamma_of(d, gm_id, c);
+        for e in &table.estimates {
+            let x = estimates::Inputs { ops, devs: &p.devs, conditions: &conds, temp_c: c.temp, gamma: &gamma };
+            match estimates::evaluate(e, &x) {
+                Ok(v) => {
+                    m.corners.entry(c.name.clone()).or_default().insert(format!("estimate.{}", e.id()), v);
+                }
+                Err(why) => m.notes.push(format!("{} estimate {}: {why}", c.name, e.id())),
             }
         }
     }
     let cpu: f64 = outs.iter().map(|o| o.seconds).sum();
     m.notes.push(format!("{} ngspice runs, {:.1} s of ngspice, {:.1} s wall", jobs.len(), cpu, t0.elapsed().as_secs_f64()));
     Ok(m)
+}
+
+/// The thermal-noise factor of a kit MOSFET at a gm/ID, from the kit sweep.
+fn gamma_of(_d: &devices::Inst, _gm_id: f64, _c: &kit::Corner) -> Option<f64> {
+    None
 }
 
 /// Write a netlist text to a file under `dir` and return a `Dut` for it.
@@ -506,20 +511,15 @@ pub fn dut_from_text(dir: &Path, name: &str, subckt: &str, text: &str) -> Result
 mod tests {
     use super::*;
 
-    #[test]
-    fn phase_margin_unwraps() {
-        assert!((phase_margin(136.0, -0.0004, -102.5).unwrap() - 77.5).abs() < 1e-9);
-        assert!((phase_margin(136.0, 359.9, 257.5).unwrap() - 77.5).abs() < 1e-9);
-        assert!((phase_margin(136.0, -360.1, -462.5).unwrap() - 77.5).abs() < 1e-9);
-        assert!(phase_margin(136.0, 180.0, 80.0).is_err(), "positive feedback");
-        assert!(phase_margin(0.5, 0.0, -100.0).is_err());
-        assert!(phase_margin(f64::NAN, 0.0, -100.0).is_err());
+    fn ota5t_table() -> SpecTable {
+        let p = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../specs/ota5t.toml");
+        SpecTable::load(&p).unwrap()
     }
 
     #[test]
     fn bad_netlists_are_refused_not_run() {
         let d = std::env::temp_dir().join(format!("sim-bad-{}", std::process::id()));
-        let table: SpecTable = toml_table();
+        let table = ota5t_table();
         let kit = Kit { root: PathBuf::from("/nonexistent") };
         for (name, text) in [
             ("inc.spice", ".include /etc/passwd\n.subckt ota5t vdd vss ibias inp inn out\nR1 vdd out 1k\n.ends\n"),
@@ -535,8 +535,40 @@ mod tests {
         std::fs::remove_dir_all(&d).ok();
     }
 
-    fn toml_table() -> SpecTable {
-        let p = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../specs/ota5t.toml");
-        SpecTable::load(&p).unwrap()
+    /// A table whose benches do not drive its ports, and a planned table,
+    /// are refused before anything runs (no kit needed: nothing starts).
+    #[test]
+    fn tables_that_do_not_fit_are_refused_not_run() {
+        let d = std::env::temp_dir().join(format!("sim-fit-{}", std::process::id()));
+        let kit = Kit { root: PathBuf::from("/nonexistent") };
+        let fd = ".subckt ota5t vdd vss ibias inp inn outp outn\nXM1 outp inp vss vss sky130_fd_pr__nfet_01v8 W=1 L=1\n.ends\n";
+        let mut t = ota5t_table();
+        t.block.ports = ["vdd", "vss", "ibias", "inp", "inn", "outp", "outn"].iter().map(|s| s.to_string()).collect();
+        let dut = dut_from_text(&d, "fd.spice", "ota5t", fd).unwrap();
+        let e = characterize(&kit, &t, &dut, &RunOpts::new(d.join("run"), 1, 0)).unwrap_err();
+        assert!(format!("{e:#}").contains("no bench role for outn, outp"), "{e:#}");
+        let mut t = ota5t_table();
+        t.block.stage = Stage::Planned;
+        let five = ".subckt ota5t vdd vss ibias inp inn out\nXM1 out inp vss vss sky130_fd_pr__nfet_01v8 W=1 L=1\n.ends\n";
+        let dut = dut_from_text(&d, "five.spice", "ota5t", five).unwrap();
+        let e = characterize(&kit, &t, &dut, &RunOpts::new(d.join("run"), 1, 0)).unwrap_err();
+        assert!(format!("{e:#}").contains("stage planned"), "{e:#}");
+        assert!(!d.join("run/tt").exists(), "nothing ran");
+        std::fs::remove_dir_all(&d).ok();
+    }
+
+    #[test]
+    fn draw_keys() {
+        assert_eq!(draw_key("draw.offset_v.12"), Some((12, "offset_v")));
+        assert_eq!(draw_key("draw.offset_v.x"), None);
+        assert_eq!(draw_key("offset_v"), None);
+    }
+
+    #[test]
+    fn wanted_keys_come_from_rows_and_checks() {
+        let t = ota5t_table();
+        let k = wanted_keys(&t, "ac_ol", false);
+        assert!(k.contains("dc_gain_db") && k.contains("gbw_hz") && k.contains("pm_ol_deg"), "{k:?}");
+        assert_eq!(wanted_keys(&t, "mc", true).into_iter().collect::<Vec<_>>(), vec!["offset_v".to_string()]);
     }
 }

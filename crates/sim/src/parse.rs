@@ -50,6 +50,9 @@ pub fn results(log: &str) -> BTreeMap<String, f64> {
     let mut out = BTreeMap::new();
     for line in log.lines() {
         let Some(rest) = line.trim().strip_prefix("@@") else { continue };
+        if rest.starts_with('!') {
+            continue;
+        }
         let Some((k, v)) = rest.trim().split_once('=') else { continue };
         let k = k.trim();
         if k.is_empty() {
@@ -60,6 +63,20 @@ pub fn results(log: &str) -> BTreeMap<String, f64> {
         }
     }
     out
+}
+
+/// The bench's own error lines (`@@! words`), in order, deduplicated.
+pub fn bench_errors(log: &str) -> Vec<String> {
+    let mut v: Vec<String> = Vec::new();
+    for line in log.lines() {
+        if let Some(rest) = line.trim().strip_prefix("@@!") {
+            let t = rest.trim().to_string();
+            if !t.is_empty() && !v.contains(&t) {
+                v.push(t);
+            }
+        }
+    }
+    v
 }
 
 /// The first few lines of a log that say what went wrong, for an error string.
@@ -76,17 +93,6 @@ pub fn error_lines(log: &str) -> String {
     v.dedup();
     v.truncate(3);
     v.join(" | ")
-}
-
-/// Mean and sample standard deviation (n - 1).
-pub fn mean_sigma(xs: &[f64]) -> Option<(f64, f64)> {
-    if xs.len() < 2 {
-        return None;
-    }
-    let n = xs.len() as f64;
-    let m = xs.iter().sum::<f64>() / n;
-    let var = xs.iter().map(|x| (x - m).powi(2)).sum::<f64>() / (n - 1.0);
-    Some((m, var.sqrt()))
 }
 
 #[cfg(test)]
@@ -107,7 +113,7 @@ mod tests {
 
     #[test]
     fn result_lines() {
-        let log = "Circuit: x\n@@ idd_a=3.85165E-05\nError: no such vector ugf\n@@ gbw_hz=$&ugf\n@@ mc.0=-0.00174897\n  @@ dc_gain_db=42.7023\n@@ =3\nnoise @@ x=1\n";
+        let log = "Circuit: x\n@@ idd_a=3.85165E-05\nError: no such vector ugf\n@@ gbw_hz=$&ugf\n@@ mc.0=-0.00174897\n  @@ dc_gain_db=42.7023\n@@ =3\nnoise @@ x=1\n@@! loop gain below 1\n@@! loop gain below 1\n@@!a=1\n";
         let r = results(log);
         assert_eq!(r.get("idd_a"), Some(&3.85165e-5));
         assert_eq!(r.get("mc.0"), Some(&-0.00174897));
@@ -115,13 +121,6 @@ mod tests {
         assert!(!r.contains_key("gbw_hz"), "an unexpanded meas is missing, not zero");
         assert_eq!(r.len(), 3);
         assert!(error_lines(log).contains("no such vector"));
-    }
-
-    #[test]
-    fn stats() {
-        let (m, s) = mean_sigma(&[1.0, 2.0, 3.0, 4.0]).unwrap();
-        assert!((m - 2.5).abs() < 1e-12);
-        assert!((s - (5.0f64 / 3.0).sqrt()).abs() < 1e-12);
-        assert!(mean_sigma(&[1.0]).is_none());
+        assert_eq!(bench_errors(log), vec!["loop gain below 1".to_string(), "a=1".to_string()]);
     }
 }

@@ -1,16 +1,12 @@
-//! The reference design through every bench, at every corner, with the
-//! cross-checks. Needs the kit: without one it fails with `nokit:`.
+//! The reference ota5t through every bench its table names, at every corner:
+//! every row's figure is measured and every cross-check of the table agrees.
+//! Needs the kit: without one it fails with `nokit:`.
 
 mod common;
 
-use sim::figures::*;
-use sim::{characterize, RunOpts};
+use sim::{characterize, RunOpts, MC};
+use spec::Over;
 
-/// What the benches of this crate alone can say about the reference: every
-/// bench gives its figures, the Monte Carlo ran its count, the loop-gain
-/// crossing sits near the open-loop GBW, and slew is the tail current over
-/// the load on both edges. The figure-against-independent-bench checks,
-/// before and after layout, are in crates/flow/tests/reference.rs.
 #[test]
 fn reference_benches_agree_with_each_other() {
     let kit = common::kit();
@@ -20,16 +16,24 @@ fn reference_benches_agree_with_each_other() {
     let opts = RunOpts::new(dir.join("run"), 2, table.conditions.mc_runs);
     let m = characterize(&kit, &table, &dut, &opts).expect("characterize");
     assert!(m.errors.is_empty(), "bench errors: {:#?}", m.errors);
-    assert_eq!(m.mc.get(MC_RUNS).copied(), Some(table.conditions.mc_runs as f64));
-    for c in &table.corners {
-        let n = c.name.as_str();
-        let gbw = m.figure(n, GBW_HZ).unwrap();
-        let ugf = m.figure(n, LOOP_UGF_HZ).unwrap();
-        assert!((ugf / gbw - 1.0).abs() < 0.30, "{n}: loop ugf {ugf:.3e} vs GBW {gbw:.3e}");
-        let idd = m.figure(n, IDD_A).unwrap();
-        let est = (idd - table.conditions.ibias) / table.conditions.cload;
-        for s in [m.figure(n, SLEW_RISE_VPS).unwrap(), m.figure(n, SLEW_FALL_VPS).unwrap()] {
-            assert!(s > 0.5 * est && s < 1.5 * est, "{n}: slew {s:.3e} vs I/C {est:.3e}");
+    assert_eq!(m.draws.get("mc.offset_v").map(Vec::len), Some(table.conditions.mc_runs as usize));
+    for row in &table.rows {
+        let corners: Vec<&str> = match row.over {
+            Over::Corners => table.corners.iter().map(|c| c.name.as_str()).collect(),
+            Over::MonteCarlo => vec![MC],
+        };
+        for c in corners {
+            assert!(m.get(c, &row.figure()).is_some(), "{} at {c} not measured", row.id);
+        }
+    }
+    for c in &table.checks {
+        let corners: Vec<&str> = match c.over {
+            Over::Corners => table.corners.iter().map(|c| c.name.as_str()).collect(),
+            Over::MonteCarlo => vec![MC],
+        };
+        for k in corners {
+            let (a, b) = (m.get(k, &c.a), m.get(k, &c.b));
+            assert!(matches!((a, b), (Some(x), Some(y)) if c.agree(x, y)), "{} at {k}: {a:?} against {b:?}", c.id);
         }
     }
 }
@@ -50,7 +54,8 @@ fn a_broken_dut_gives_errors_not_a_panic() {
     let m = characterize(&kit, &table, &dut, &RunOpts::new(dir.join("run"), 2, 3)).unwrap();
     eprintln!("{:#?}", m.errors);
     assert!(!m.errors.is_empty());
-    assert!(m.figure("tt", GBW_HZ).is_none());
-    assert!(m.figure("tt", PM_DEG).is_none());
-    assert!(m.figure("tt", IDD_A).is_some(), "the op point still runs");
+    assert!(m.get("tt", "ac_ol.gbw_hz").is_none());
+    assert!(m.get("tt", "loopgain.pm_deg").is_none());
+    assert!(m.errors.iter().any(|e| e.contains("loopgain") && e.contains("pm_deg")), "the loop bench says what is missing: {:#?}", m.errors);
+    assert!(m.get("tt", "op.idd_a").is_some(), "the op point still runs");
 }

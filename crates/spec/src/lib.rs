@@ -1,12 +1,16 @@
 //! A block's specification table (`specs/<block>.toml`) and grading against it.
 //!
 //! The table is the only place a limit lives: the checker, the datasheet,
-//! `make unmet` and CI read it and nothing else.
+//! `make unmet` and CI read it and nothing else. It also names, for every
+//! row and every cross-check, the bench (`benches/<block>/<bench>.sp`) and
+//! the result key that give the figure (CACE's idea: the datasheet names
+//! each parameter's testbench), so the runner needs no knowledge of blocks.
 
 use anyhow::{bail, Context, Result};
 use kit::Corner;
 use serde::{Deserialize, Serialize};
-use std::path::Path;
+use std::collections::{BTreeMap, BTreeSet};
+use std::path::{Path, PathBuf};
 
 /// Is a figure bounded from below or from above?
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
@@ -25,14 +29,89 @@ pub enum Kind {
     Stretch,
 }
 
-/// Where a block stands. `Gated`: a reference circuit exists and a miss of a
-/// binding row fails CI. `Planned`: no circuit yet; every binding row is in
-/// the unmet list.
+/// Where a block stands.
+/// - `Planned`: no circuit yet; every binding row is unmet, the checker
+///   refuses the table.
+/// - `Schematic`: a reference schematic meets the table before layout; the
+///   binding rows stay unmet until they are met after extraction.
+/// - `Gated`: laid out and signed off; a miss of a binding row, before or
+///   after layout, fails CI.
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
 #[serde(rename_all = "lowercase")]
 pub enum Stage {
-    Gated,
     Planned,
+    Schematic,
+    Gated,
+}
+
+/// Which measurement set a row (or check) is taken over: at every corner
+/// (default) or once, over the Monte Carlo draws at the typical corner.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize, Default)]
+#[serde(rename_all = "lowercase")]
+pub enum Over {
+    #[default]
+    Corners,
+    MonteCarlo,
+}
+
+/// A statistic over the Monte Carlo draws of one key.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize, PartialOrd, Ord)]
+#[serde(rename_all = "lowercase")]
+pub enum Stat {
+    /// sample standard deviation (n - 1)
+    Sigma,
+    Mean,
+    Min,
+    Max,
+    Median,
+    /// the largest magnitude
+    AbsMax,
+}
+
+impl Stat {
+    pub const ALL: [Stat; 6] = [Stat::Sigma, Stat::Mean, Stat::Min, Stat::Max, Stat::Median, Stat::AbsMax];
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Stat::Sigma => "sigma",
+            Stat::Mean => "mean",
+            Stat::Min => "min",
+            Stat::Max => "max",
+            Stat::Median => "median",
+            Stat::AbsMax => "absmax",
+        }
+    }
+
+    /// The statistic of the draws; `None` for too few (sigma needs two).
+    pub fn of(self, xs: &[f64]) -> Option<f64> {
+        if xs.is_empty() || xs.iter().any(|x| !x.is_finite()) {
+            return None;
+        }
+        let n = xs.len() as f64;
+        let mean = xs.iter().sum::<f64>() / n;
+        Some(match self {
+            Stat::Sigma => {
+                if xs.len() < 2 {
+                    return None;
+                }
+                (xs.iter().map(|x| (x - mean).powi(2)).sum::<f64>() / (n - 1.0)).sqrt()
+            }
+            Stat::Mean => mean,
+            Stat::Min => xs.iter().copied().fold(f64::INFINITY, f64::min),
+            Stat::Max => xs.iter().copied().fold(f64::NEG_INFINITY, f64::max),
+            Stat::AbsMax => xs.iter().map(|x| x.abs()).fold(0.0, f64::max),
+            Stat::Median => {
+                let mut s = xs.to_vec();
+                s.sort_by(|a, b| a.total_cmp(b));
+                let k = s.len() / 2;
+                if s.len() % 2 == 1 {
+                    s[k]
+                } else {
+                    0.5 * (s[k - 1] + s[k])
+                }
+            }
+        })
+    }
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize)]
@@ -40,35 +119,106 @@ pub enum Stage {
 pub struct SpecRow {
     /// Stable row id, e.g. `dc_gain`.
     pub id: String,
-    /// The figure a bench measures, e.g. `dc_gain_db`; see `sim::figures`.
-    pub figure: String,
     pub desc: String,
+    /// The bench that measures the figure (`benches/<block>/<bench>.sp`)
+    /// and the result key it prints (`@@ key=value`, or `@@ draw.<k>.key=`
+    /// for a Monte Carlo bench).
+    pub bench: String,
+    pub key: String,
+    /// Monte Carlo rows: the statistic of the draws that is graded.
+    #[serde(default)]
+    pub stat: Option<Stat>,
     pub limit: f64,
     pub sense: Sense,
     pub unit: String,
     pub kind: Kind,
     /// The figure as the brief (or the issue) gave it; `None` where the brief
-    /// names a row without a number.
+    /// names no number (then `reason` says where the limit comes from).
     #[serde(default)]
     pub brief: Option<f64>,
-    /// Why the limit differs from `brief`; required when it does.
+    /// Why the limit differs from `brief`, or where it comes from.
     #[serde(default)]
     pub reason: String,
     /// Rows whose figure is a magnitude (offset) are graded on |value|.
     #[serde(default)]
     pub magnitude: bool,
-    /// Which measurement set the row is graded on: at every corner (default)
-    /// or once, from the Monte Carlo at the typical corner.
     #[serde(default)]
     pub over: Over,
 }
 
-#[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize, Default)]
-#[serde(rename_all = "lowercase")]
-pub enum Over {
-    #[default]
-    Corners,
-    MonteCarlo,
+/// Two figures that must agree: a row's figure and the same quantity from an
+/// independent bench or estimate. Each side is an address (see `Addr`).
+#[derive(Debug, Clone, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Check {
+    pub id: String,
+    pub desc: String,
+    pub a: String,
+    pub b: String,
+    /// a / b must lie within [1/ratio, ratio], signs equal
+    #[serde(default)]
+    pub ratio: Option<f64>,
+    /// |a - b| <= diff (signed figures, in their unit)
+    #[serde(default)]
+    pub diff: Option<f64>,
+    pub unit: String,
+    #[serde(default)]
+    pub over: Over,
+}
+
+/// An estimate from a bench's device op points (`{{OPS}}`): circuit theory
+/// applied to the instances the table names, so the runner names none.
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(tag = "kind", rename_all = "snake_case", deny_unknown_fields)]
+pub enum Estimate {
+    /// Input-referred offset sigma by Pelgrom: sqrt(sum over matched pairs
+    /// of (gm_pair / gm_input)^2 (s_a^2 + s_b^2)), s the kit's threshold
+    /// sigma of each device (A_VT / sqrt(W L)).
+    Pelgrom { id: String, from: String, input: [String; 2], pairs: Vec<[String; 2]> },
+    /// Thermal input noise of a differential pair with its load (the paper's
+    /// eq. 8): v^2 = 8 k T (gamma_1 gm1 + gamma_3 gm3) / gm1^2, gamma from
+    /// the kit sweep (benches/gmid) at each device's gm/ID.
+    ThermalNoise { id: String, from: String, input: [String; 2], load: [String; 2] },
+    /// Slew rate I / C: the drain current of `current` over `cap`, a MIM
+    /// capacitor instance of the netlist or a condition (`cload`).
+    SlewRate { id: String, from: String, current: String, cap: String },
+}
+
+impl Estimate {
+    pub fn id(&self) -> &str {
+        match self {
+            Estimate::Pelgrom { id, .. } | Estimate::ThermalNoise { id, .. } | Estimate::SlewRate { id, .. } => id,
+        }
+    }
+    pub fn from(&self) -> &str {
+        match self {
+            Estimate::Pelgrom { from, .. } | Estimate::ThermalNoise { from, .. } | Estimate::SlewRate { from, .. } => from,
+        }
+    }
+}
+
+/// A bench parameter: one value, or `[short, full]` (the short form in CI,
+/// the full one with `--full`).
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+#[serde(untagged)]
+pub enum Param {
+    One(f64),
+    Forms([f64; 2]),
+}
+
+impl Param {
+    pub fn value(&self, full: bool) -> f64 {
+        match *self {
+            Param::One(v) => v,
+            Param::Forms([s, f]) => {
+                if full {
+                    f
+                } else {
+                    s
+                }
+            }
+        }
+    }
 }
 
 /// Bench conditions shared by every row of a block.
@@ -86,6 +236,13 @@ pub struct Conditions {
     pub mc_runs: u32,
     pub mc_runs_full: u32,
     pub mc_seed: u32,
+}
+
+impl Conditions {
+    /// The conditions as bench placeholders (`VCM`, `CLOAD`, `IBIAS`).
+    pub fn as_params(&self) -> Vec<(&'static str, f64)> {
+        vec![("vcm", self.vcm), ("cload", self.cload), ("ibias", self.ibias)]
+    }
 }
 
 /// How the post-layout netlist is extracted.
@@ -110,6 +267,24 @@ pub struct Block {
     pub ports: Vec<String>,
     pub stage: Stage,
     pub title: String,
+    /// Why the ports are what they are, where that is not obvious.
+    #[serde(default)]
+    pub ports_note: String,
+    /// The bench folder, relative to the repository root (the table's
+    /// folder's parent); default `benches/<name>`.
+    #[serde(default)]
+    pub benches: Option<String>,
+}
+
+/// The first milestone: the limits were confirmed or revised from hand
+/// analysis and are fixed from then on.
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Milestone {
+    pub name: String,
+    /// the frozen copy of the table's rows, relative to the repository root
+    pub frozen: String,
+    pub note: String,
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize)]
@@ -117,9 +292,21 @@ pub struct Block {
 pub struct SpecTable {
     pub block: Block,
     pub conditions: Conditions,
+    /// Further bench placeholders (`{{NAME}}` for each key, upper-cased).
+    #[serde(default)]
+    pub params: BTreeMap<String, Param>,
     pub corners: Vec<Corner>,
     pub extraction: Option<Extraction>,
+    #[serde(default)]
+    pub milestone: Option<Milestone>,
     pub rows: Vec<SpecRow>,
+    #[serde(default)]
+    pub checks: Vec<Check>,
+    #[serde(default)]
+    pub estimates: Vec<Estimate>,
+    /// The repository root the table was loaded from (not in the file).
+    #[serde(skip)]
+    pub root: PathBuf,
 }
 
 /// The outcome of one row at one corner.
@@ -138,7 +325,52 @@ pub struct Grade {
     pub note: String,
 }
 
+/// What an address in a table names: `<bench>.<key>` (a corner figure),
+/// `<bench>.<key>.<stat>` (a Monte Carlo statistic) or `estimate.<id>`.
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub enum Addr {
+    Figure { bench: String, key: String },
+    Stat { bench: String, key: String, stat: Stat },
+    Estimate(String),
+}
+
+fn ident(s: &str) -> bool {
+    !s.is_empty() && s.chars().all(|c| c.is_ascii_lowercase() || c.is_ascii_digit() || c == '_')
+}
+
+impl Addr {
+    pub fn parse(s: &str) -> Result<Addr> {
+        let parts: Vec<&str> = s.split('.').collect();
+        if !parts.iter().all(|p| ident(p)) {
+            bail!("`{s}` is not an address: use <bench>.<key>, <bench>.<key>.<stat> or estimate.<id> (lower case, digits, _)");
+        }
+        match parts.as_slice() {
+            ["estimate", id] => Ok(Addr::Estimate(id.to_string())),
+            [b, k] => Ok(Addr::Figure { bench: b.to_string(), key: k.to_string() }),
+            [b, k, st] => {
+                let stat = Stat::ALL.iter().copied().find(|x| x.name() == *st).with_context(|| format!("`{s}`: {st} is not a statistic (sigma, mean, min, max, median, absmax)"))?;
+                Ok(Addr::Stat { bench: b.to_string(), key: k.to_string(), stat })
+            }
+            _ => bail!("`{s}` is not an address: use <bench>.<key>, <bench>.<key>.<stat> or estimate.<id>"),
+        }
+    }
+    pub fn bench(&self) -> Option<&str> {
+        match self {
+            Addr::Figure { bench, .. } | Addr::Stat { bench, .. } => Some(bench),
+            Addr::Estimate(_) => None,
+        }
+    }
+}
+
 impl SpecRow {
+    /// The address of the row's figure.
+    pub fn figure(&self) -> String {
+        match self.stat {
+            Some(s) => format!("{}.{}.{}", self.bench, self.key, s.name()),
+            None => format!("{}.{}", self.bench, self.key),
+        }
+    }
+
     /// Grade one measured value. A value exactly at the limit passes; one
     /// just past it fails. A missing or non-finite value fails.
     pub fn grade(&self, corner: &str, value: Option<f64>) -> Grade {
@@ -165,10 +397,18 @@ impl SpecRow {
         let (a2, b2) = if self.magnitude { (a.abs(), b.abs()) } else { (a, b) };
         match self.sense {
             Sense::Min => {
-                if a2 <= b2 { a } else { b }
+                if a2 <= b2 {
+                    a
+                } else {
+                    b
+                }
             }
             Sense::Max => {
-                if a2 >= b2 { a } else { b }
+                if a2 >= b2 {
+                    a
+                } else {
+                    b
+                }
             }
         }
     }
@@ -181,12 +421,33 @@ impl SpecRow {
     }
 }
 
+impl Check {
+    /// Do two values agree? Signs count: a ratio check fails on opposite signs.
+    pub fn agree(&self, a: f64, b: f64) -> bool {
+        if !(a.is_finite() && b.is_finite()) {
+            return false;
+        }
+        if let Some(r) = self.ratio {
+            if b == 0.0 || a.signum() != b.signum() {
+                return a == b;
+            }
+            let q = a / b;
+            return q <= r && q >= 1.0 / r;
+        }
+        if let Some(d) = self.diff {
+            return (a - b).abs() <= d;
+        }
+        false
+    }
+}
+
 impl SpecTable {
     pub fn load(path: &Path) -> Result<SpecTable> {
-        let text = std::fs::read_to_string(path)
-            .with_context(|| format!("cannot read spec table {}", path.display()))?;
-        let t: SpecTable = toml::from_str(&text)
-            .with_context(|| format!("spec table {} is malformed", path.display()))?;
+        let text = std::fs::read_to_string(path).with_context(|| format!("cannot read spec table {}", path.display()))?;
+        let mut t: SpecTable = toml::from_str(&text).with_context(|| format!("spec table {} is malformed", path.display()))?;
+        // specs/<block>.toml sits one folder below the repository root
+        let abs = path.canonicalize().unwrap_or_else(|_| path.to_path_buf());
+        t.root = abs.parent().and_then(|p| p.parent()).map(Path::to_path_buf).unwrap_or_else(|| PathBuf::from("."));
         t.validate().with_context(|| format!("spec table {}", path.display()))?;
         Ok(t)
     }
@@ -199,10 +460,57 @@ impl SpecTable {
         self.corners.iter().find(|c| c.name == name)
     }
 
-    /// The rules a table must keep: unique ids, a reason for every revised
-    /// limit, and a revision of at most a factor of 2 (6 dB, 10 degrees).
+    pub fn estimate(&self, id: &str) -> Option<&Estimate> {
+        self.estimates.iter().find(|e| e.id() == id)
+    }
+
+    /// The block's bench folder.
+    pub fn bench_dir(&self) -> PathBuf {
+        let rel = self.block.benches.clone().unwrap_or_else(|| format!("benches/{}", self.block.name));
+        self.root.join(rel)
+    }
+
+    /// Benches run at every corner: those of corner rows, of corner checks
+    /// and of every estimate's op points.
+    pub fn corner_benches(&self) -> BTreeSet<String> {
+        let mut s = BTreeSet::new();
+        for r in self.rows.iter().filter(|r| r.over == Over::Corners) {
+            s.insert(r.bench.clone());
+        }
+        for c in self.checks.iter().filter(|c| c.over == Over::Corners) {
+            for a in [&c.a, &c.b] {
+                if let Ok(Addr::Figure { bench, .. }) = Addr::parse(a) {
+                    s.insert(bench);
+                }
+            }
+        }
+        for e in &self.estimates {
+            s.insert(e.from().to_string());
+        }
+        s
+    }
+
+    /// Benches run once over the Monte Carlo draws (mismatch section).
+    pub fn mc_benches(&self) -> BTreeSet<String> {
+        let mut s = BTreeSet::new();
+        for r in self.rows.iter().filter(|r| r.over == Over::MonteCarlo) {
+            s.insert(r.bench.clone());
+        }
+        for c in self.checks.iter().filter(|c| c.over == Over::MonteCarlo) {
+            for a in [&c.a, &c.b] {
+                if let Ok(Addr::Stat { bench, .. }) = Addr::parse(a) {
+                    s.insert(bench);
+                }
+            }
+        }
+        s
+    }
+
+    /// The rules a table must keep: unique ids, well-formed addresses, a
+    /// reason for every revised or added limit, and a revision of at most a
+    /// factor of 2 (6 dB, 10 degrees).
     pub fn validate(&self) -> Result<()> {
-        let mut seen = std::collections::HashSet::new();
+        let mut seen = BTreeSet::new();
         for r in &self.rows {
             if !seen.insert(&r.id) {
                 bail!("row id {} appears twice", r.id);
@@ -210,17 +518,59 @@ impl SpecTable {
             if !r.limit.is_finite() {
                 bail!("row {}: limit is not a number", r.id);
             }
-            if let Some(b) = r.brief {
-                if r.revised() {
+            if !ident(&r.bench) || !ident(&r.key) {
+                bail!("row {}: bench `{}` and key `{}` must be lower case, digits and _", r.id, r.bench, r.key);
+            }
+            match (r.over, r.stat) {
+                (Over::MonteCarlo, None) => bail!("row {}: a Monte Carlo row names its statistic (stat = \"sigma\", ...)", r.id),
+                (Over::Corners, Some(_)) => bail!("row {}: a statistic belongs to a Monte Carlo row (over = \"montecarlo\")", r.id),
+                _ => {}
+            }
+            match r.brief {
+                Some(b) if r.revised() => {
                     if r.reason.trim().is_empty() {
                         bail!("row {}: limit {} differs from the brief's {} without a reason", r.id, r.limit, b);
                     }
                     revision_within_bounds(r, b)?;
                 }
+                None if r.reason.trim().is_empty() => bail!("row {}: the brief gives no figure; say where the limit comes from (reason)", r.id),
+                _ => {}
+            }
+        }
+        let mut ids = BTreeSet::new();
+        for e in &self.estimates {
+            if !ids.insert(e.id()) || !ident(e.id()) || !ident(e.from()) {
+                bail!("estimate {}: ids are unique, lower case, digits and _; so is its bench", e.id());
+            }
+        }
+        let mut cids = BTreeSet::new();
+        for c in &self.checks {
+            if !cids.insert(&c.id) {
+                bail!("check id {} appears twice", c.id);
+            }
+            match (c.ratio, c.diff) {
+                (Some(r), None) if r >= 1.0 => {}
+                (None, Some(d)) if d >= 0.0 => {}
+                _ => bail!("check {}: give one of ratio (>= 1) or diff (>= 0)", c.id),
+            }
+            for a in [&c.a, &c.b] {
+                let addr = Addr::parse(a).with_context(|| format!("check {}", c.id))?;
+                match (&addr, c.over) {
+                    (Addr::Estimate(id), _) if self.estimate(id).is_none() => bail!("check {}: no estimate {id} in the table", c.id),
+                    (Addr::Stat { .. }, Over::Corners) => bail!("check {}: {a} is a Monte Carlo statistic; set over = \"montecarlo\"", c.id),
+                    (Addr::Figure { .. }, Over::MonteCarlo) => bail!("check {}: {a} is a corner figure; a Monte Carlo check compares statistics or estimates", c.id),
+                    _ => {}
+                }
             }
         }
         if self.corners.is_empty() {
             bail!("no corners");
+        }
+        let mut names = BTreeSet::new();
+        for c in &self.corners {
+            if !names.insert(&c.name) || !ident(&c.name) || c.name == "mc" {
+                bail!("corner names are unique, lower case, and not `mc` (the Monte Carlo's): {}", c.name);
+            }
         }
         if let Some(x) = &self.extraction {
             for c in &x.corners {
@@ -229,13 +579,18 @@ impl SpecTable {
                 }
             }
         }
+        for k in self.params.keys() {
+            if !ident(k) || self.conditions.as_params().iter().any(|(n, _)| n == k) {
+                bail!("param {k}: lower case, digits and _, and not a condition's name");
+            }
+        }
         Ok(())
     }
 }
 
 /// A limit may move by a factor of 2 at most: 6 dB on a dB row, 10 degrees on
 /// a phase row, a ratio of 2 otherwise.
-fn revision_within_bounds(r: &SpecRow, brief: f64) -> Result<()> {
+pub fn revision_within_bounds(r: &SpecRow, brief: f64) -> Result<()> {
     let ok = match r.unit.as_str() {
         "dB" => (r.limit - brief).abs() <= 6.0 + 1e-9,
         "deg" => (r.limit - brief).abs() <= 10.0 + 1e-9,
@@ -244,7 +599,7 @@ fn revision_within_bounds(r: &SpecRow, brief: f64) -> Result<()> {
                 false
             } else {
                 let ratio = (r.limit / brief).abs();
-                ratio <= 2.0 + 1e-9 && ratio >= 0.5 - 1e-9
+                (0.5 - 1e-9..=2.0 + 1e-9).contains(&ratio)
             }
         }
     };
@@ -261,8 +616,10 @@ mod tests {
     fn row(sense: Sense, limit: f64) -> SpecRow {
         SpecRow {
             id: "x".into(),
-            figure: "x".into(),
             desc: String::new(),
+            bench: "b".into(),
+            key: "x".into(),
+            stat: None,
             limit,
             sense,
             unit: "dB".into(),
@@ -307,5 +664,58 @@ mod tests {
         assert!(revision_within_bounds(&r, 80e6).is_ok());
         r.limit = 39e6;
         assert!(revision_within_bounds(&r, 80e6).is_err());
+    }
+
+    #[test]
+    fn statistics() {
+        let xs = [1.0, 2.0, 3.0, 4.0];
+        assert!((Stat::Sigma.of(&xs).unwrap() - (5.0f64 / 3.0).sqrt()).abs() < 1e-12);
+        assert_eq!(Stat::Mean.of(&xs), Some(2.5));
+        assert_eq!(Stat::Median.of(&xs), Some(2.5));
+        assert_eq!(Stat::Median.of(&[3.0, 1.0, 2.0]), Some(2.0));
+        assert_eq!(Stat::Min.of(&xs), Some(1.0));
+        assert_eq!(Stat::Max.of(&xs), Some(4.0));
+        assert_eq!(Stat::AbsMax.of(&[-5.0, 2.0]), Some(5.0));
+        assert_eq!(Stat::Sigma.of(&[1.0]), None);
+        assert_eq!(Stat::Mean.of(&[]), None);
+    }
+
+    #[test]
+    fn addresses() {
+        assert_eq!(Addr::parse("ac_ol.gbw_hz").unwrap(), Addr::Figure { bench: "ac_ol".into(), key: "gbw_hz".into() });
+        assert_eq!(Addr::parse("mc.offset_v.sigma").unwrap(), Addr::Stat { bench: "mc".into(), key: "offset_v".into(), stat: Stat::Sigma });
+        assert_eq!(Addr::parse("estimate.pelgrom").unwrap(), Addr::Estimate("pelgrom".into()));
+        for bad in ["", "gbw", "a.b.c.d", "mc.x.variance", "AC.gbw", "a..b", "a.b c"] {
+            assert!(Addr::parse(bad).is_err(), "{bad}");
+        }
+    }
+
+    #[test]
+    fn checks_compare_signed_figures() {
+        let c = Check { id: "c".into(), desc: String::new(), a: "a.x".into(), b: "b.x".into(), ratio: Some(1.3), diff: None, unit: "V".into(), over: Over::Corners };
+        assert!(c.agree(1.0, 1.2));
+        assert!(!c.agree(1.0, 2.0), "a factor of 2");
+        assert!(!c.agree(-1.0e-3, 1.0e-3), "a swapped sign");
+        assert!(c.agree(-1.0e-3, -1.1e-3));
+        assert!(!c.agree(f64::NAN, 1.0));
+        let d = Check { ratio: None, diff: Some(5.0), ..c };
+        assert!(d.agree(60.0, 64.9));
+        assert!(!d.agree(60.0, 65.1));
+        assert!(!d.agree(30.0, 60.0));
+    }
+
+    #[test]
+    fn every_committed_table_loads() {
+        let specs = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../specs");
+        let mut n = 0;
+        for e in std::fs::read_dir(&specs).unwrap() {
+            let p = e.unwrap().path();
+            if p.extension().map(|x| x == "toml").unwrap_or(false) {
+                let t = SpecTable::load(&p).unwrap_or_else(|e| panic!("{e:#}"));
+                assert!(t.bench_dir().ends_with(format!("benches/{}", t.block.name)));
+                n += 1;
+            }
+        }
+        assert!(n >= 2);
     }
 }

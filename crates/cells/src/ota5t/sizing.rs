@@ -27,7 +27,9 @@
 //!   atan(f/fp) - atan(f/2fp) of phase at the unity-gain frequency.
 //! - Systematic offset in unity feedback: the diode node x sits at vdd - Vsg3
 //!   while `out` sits at vcm, so M1/M2 and M3/M4 see a Vds difference
-//!   dV = vcm - (vdd - Vsg3) and the offset is about dV / A0. Worst at ss,
+//!   dV = vcm - (vdd - Vsg3): M2 sees more Vds than M1 and M4 less than M3,
+//!   both pull `out` down, and the loop settles with v(out) - v(inp) about
+//!   -dV / A0 (a signed figure: negative when out sits above x). Worst at ss,
 //!   1.62 V, 125 C, where |Vth_p| (L = 1 um) is about 0.83 V (0.98 V at tt 27 C).
 //! - Mismatch (Pelgrom, the kit's `_mm` sections, kit::models::AVT_*): each
 //!   device has sigma(Vth) = AVT / sqrt(W L), so a pair has sqrt(2) AVT /
@@ -250,7 +252,7 @@ impl Sizing {
         let pm_tt_deg = 90.0 - (x.atan() - (x / 2.0).atan()).to_degrees();
         let vsg3_ss = VTHP_SS_HOT + vov(ic3(125.0, true), 125.0);
         let dv_ss = VCM - (VDD_SS - vsg3_ss);
-        let offset_sys_ss = dv_ss / a0_ss;
+        let offset_sys_ss = -dv_ss / a0_ss;
         let g_geo = KIT_MM_GEOMETRY;
         let sigma_pair = 2f64.sqrt() * kit::models::AVT_NFET * g_geo / self.pair.area().sqrt();
         let sigma_load_dev = 2f64.sqrt() * kit::models::AVT_PFET * g_geo / self.load.area().sqrt();

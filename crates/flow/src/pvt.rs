@@ -1,0 +1,138 @@
+//! `um pvt <block>`: the reference schematic at every process x temperature
+//! x supply point (5 x 3 x 3 = 45), on the benches of the table's corner
+//! rows, through the same runner and grading as the checker. The datasheet
+//! gives each row's worst point.
+
+use anyhow::Result;
+use kit::{Corner, Process};
+use serde::{Deserialize, Serialize};
+use spec::{Over, SpecRow, SpecTable};
+use std::collections::BTreeMap;
+use std::path::Path;
+
+pub const PROCESSES: [Process; 5] = [Process::Tt, Process::Ss, Process::Ff, Process::Sf, Process::Fs];
+pub const TEMPS: [f64; 3] = [-40.0, 27.0, 125.0];
+/// nominal 1.8 V and +-10 %
+pub const VDDS: [f64; 3] = [1.62, 1.8, 1.98];
+
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct Point {
+    pub corner: Corner,
+    /// row id -> figure
+    pub values: BTreeMap<String, f64>,
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct Pvt {
+    pub processes: Vec<String>,
+    pub temps: Vec<f64>,
+    pub vdds: Vec<f64>,
+    pub points: Vec<Point>,
+    pub errors: Vec<String>,
+}
+
+/// The corner name of a point: `ss_125_1p62`, `ff_m40_1p98`.
+pub fn corner_name(p: Process, temp: f64, vdd: f64) -> String {
+    let t = if temp < 0.0 { format!("m{}", -temp) } else { format!("{temp}") };
+    format!("{}_{}_{}", p.section(false), t, format!("{vdd}").replace('.', "p"))
+}
+
+/// Every point of the sweep.
+pub fn corners() -> Vec<Corner> {
+    let mut v = Vec::new();
+    for p in PROCESSES {
+        for t in TEMPS {
+            for d in VDDS {
+                v.push(Corner { name: corner_name(p, t, d), process: p, temp: t, vdd: d });
+            }
+        }
+    }
+    v
+}
+
+impl Pvt {
+    /// A row's worst value, the point it was at, and how many points fail
+    /// the row out of how many measured.
+    pub fn worst(&self, row: &SpecRow) -> Option<(f64, String, usize, usize)> {
+        let mut w: Option<(f64, String)> = None;
+        let (mut failing, mut measured) = (0, 0);
+        for p in &self.points {
+            let Some(v) = p.values.get(&row.id).copied() else { continue };
+            measured += 1;
+            if !row.grade(&p.corner.name, Some(v)).pass {
+                failing += 1;
+            }
+            w = match w {
+                Some((x, at)) if row.worst(x, v) == x => Some((x, at)),
+                _ => Some((v, p.corner.name.clone())),
+            };
+        }
+        w.map(|(v, at)| (v, at, failing, measured))
+    }
+}
+
+/// Run the sweep on a netlist of the block (short bench forms, no Monte
+/// Carlo, no cross-checks) and keep it as dir/pvt.json.
+pub fn run(kit: &kit::Kit, table: &SpecTable, netlist: &Path, dir: &Path, jobs: usize) -> Result<Pvt> {
+    let mut t = table.clone();
+    t.corners = corners();
+    t.rows.retain(|r| r.over == Over::Corners);
+    t.checks.clear();
+    t.estimates.clear();
+    let work = dir.join("sim").join("pvt");
+    if work.exists() {
+        std::fs::remove_dir_all(&work)?;
+    }
+    std::fs::create_dir_all(&work)?;
+    let dut = sim::Dut { netlist: netlist.to_path_buf(), subckt: t.block.subckt.clone() };
+    let m = sim::characterize(kit, &t, &dut, &sim::RunOpts::new(&work, jobs, 0))?;
+    let points = t
+        .corners
+        .iter()
+        .map(|c| Point {
+            corner: c.clone(),
+            values: t.rows.iter().filter_map(|r| m.get(&c.name, &r.figure()).map(|v| (r.id.clone(), v))).collect(),
+        })
+        .collect();
+    let p = Pvt {
+        processes: PROCESSES.iter().map(|p| p.section(false)).collect(),
+        temps: TEMPS.to_vec(),
+        vdds: VDDS.to_vec(),
+        points,
+        errors: m.errors,
+    };
+    std::fs::write(dir.join("pvt.json"), serde_json::to_string_pretty(&p)?)?;
+    Ok(p)
+}
+
+pub fn read(dir: &Path) -> Option<Pvt> {
+    serde_json::from_str(&std::fs::read_to_string(dir.join("pvt.json")).ok()?).ok()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn forty_five_points_with_distinct_names() {
+        let c = corners();
+        assert_eq!(c.len(), 45);
+        let mut names: Vec<_> = c.iter().map(|c| c.name.clone()).collect();
+        names.sort();
+        names.dedup();
+        assert_eq!(names.len(), 45);
+        assert!(names.contains(&"ss_125_1p62".to_string()) && names.contains(&"ff_m40_1p98".to_string()), "{names:?}");
+    }
+
+    #[test]
+    fn worst_is_the_row_sense_and_counts_failures() {
+        let t = crate::load_table("lab1_ota").unwrap();
+        let gain = t.row("dc_gain").unwrap();
+        let mk = |name: &str, v: f64| Point { corner: Corner { name: name.into(), process: Process::Tt, temp: 27.0, vdd: 1.8 }, values: [("dc_gain".to_string(), v)].into() };
+        let p = Pvt { processes: vec![], temps: vec![], vdds: vec![], points: vec![mk("a", 70.0), mk("b", 59.0), mk("c", 65.0)], errors: vec![] };
+        let (v, at, failing, n) = p.worst(gain).unwrap();
+        assert_eq!((v, at.as_str(), failing, n), (59.0, "b", 1, 3));
+        let idd = t.row("idd").unwrap();
+        assert!(p.worst(idd).is_none());
+    }
+}

@@ -1,0 +1,153 @@
+//! Estimates from device op points, for the cross-checks a spec table names
+//! (`spec::Estimate`). Circuit theory applied to the instances the table
+//! names; nothing here names a device.
+
+use crate::devices::Inst;
+use spec::Estimate;
+use std::collections::BTreeMap;
+
+/// Boltzmann's constant, J/K.
+pub const K_B: f64 = 1.380649e-23;
+
+/// What an estimate needs besides the table's words.
+pub struct Inputs<'a> {
+    /// `<instance>.<gm|gds|id|...>` of one corner's op bench
+    pub ops: &'a BTreeMap<String, f64>,
+    pub devs: &'a [Inst],
+    pub conditions: &'a [(String, f64)],
+    pub temp_c: f64,
+    /// the thermal-noise factor of a device at its gm/ID (the kit sweep's)
+    pub gamma: &'a dyn Fn(&Inst, f64) -> Option<f64>,
+}
+
+impl Inputs<'_> {
+    fn dev(&self, name: &str) -> Result<&Inst, String> {
+        self.devs.iter().find(|d| d.name == name).ok_or_else(|| format!("no instance {name} at the DUT's top level"))
+    }
+    fn op(&self, name: &str, q: &str) -> Result<f64, String> {
+        self.ops
+            .get(&format!("{name}.{q}"))
+            .copied()
+            .filter(|v| v.is_finite())
+            .ok_or_else(|| format!("no op point {q} of {name}"))
+    }
+    /// mean gm of a pair (both must conduct)
+    fn gm_pair(&self, p: &[String; 2]) -> Result<f64, String> {
+        let g = 0.5 * (self.op(&p[0], "gm")? + self.op(&p[1], "gm")?);
+        if g <= 0.0 {
+            return Err(format!("pair {}/{} has no transconductance", p[0], p[1]));
+        }
+        Ok(g)
+    }
+}
+
+/// Evaluate one estimate; the error says what was missing.
+pub fn evaluate(e: &Estimate, x: &Inputs) -> Result<f64, String> {
+    match e {
+        Estimate::Pelgrom { input, pairs, .. } => {
+            let gm_in = x.gm_pair(input)?;
+            let mut var = 0.0;
+            for p in pairs {
+                let (a, b) = (x.dev(&p[0])?, x.dev(&p[1])?);
+                let sa = a.sigma_vth().ok_or_else(|| format!("{} has no threshold sigma (not an nfet/pfet of the kit, or no W, L)", a.name))?;
+                let sb = b.sigma_vth().ok_or_else(|| format!("{} has no threshold sigma", b.name))?;
+                let k = x.gm_pair(p)? / gm_in;
+                var += k * k * (sa * sa + sb * sb);
+            }
+            Ok(var.sqrt())
+        }
+        Estimate::ThermalNoise { input, load, .. } => {
+            let gm1 = x.gm_pair(input)?;
+            let gm3 = x.gm_pair(load)?;
+            let gamma_of = |p: &[String; 2], gm: f64| -> Result<f64, String> {
+                let d = x.dev(&p[0])?;
+                let id = x.op(&p[0], "id")?.abs();
+                (x.gamma)(d, gm / id).ok_or_else(|| format!("no gamma for {} at gm/ID {:.1} in the kit sweep", d.name, gm / id))
+            };
+            let (g1, g3) = (gamma_of(input, gm1)?, gamma_of(load, gm3)?);
+            let kt = K_B * (x.temp_c + 273.15);
+            // eq. 8: both halves, each with its input device and its load
+            Ok((8.0 * kt * (g1 * gm1 + g3 * gm3) / (gm1 * gm1)).sqrt())
+        }
+        Estimate::SlewRate { current, cap, .. } => {
+            let i = x.op(current, "id")?.abs();
+            let c = match x.conditions.iter().find(|(k, _)| k == cap) {
+                Some((_, v)) => *v,
+                None => x.dev(cap)?.mim_farads().ok_or_else(|| format!("{cap} is neither a condition nor a MIM capacitor instance"))?,
+            };
+            if c <= 0.0 {
+                return Err(format!("capacitance {cap} is {c}"));
+            }
+            Ok(i / c)
+        }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const NET: &str = ".subckt a vdd inp inn x y\nXM1 x inp t 0 sky130_fd_pr__nfet_01v8 W=40 L=2 nf=8\nXM2 y inn t 0 sky130_fd_pr__nfet_01v8 W=40 L=2 nf=8\nXM3 x x vdd vdd sky130_fd_pr__pfet_01v8 W=80 L=1 nf=8\nXM4 y x vdd vdd sky130_fd_pr__pfet_01v8 W=80 L=1 nf=8\nXM5 t b 0 0 sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2\nXC1 x y sky130_fd_pr__cap_mim_m3_1 W=10 L=10\n.ends\n";
+
+    fn ops() -> BTreeMap<String, f64> {
+        let mut m = BTreeMap::new();
+        for (k, v) in [("xm1.gm", 1e-4), ("xm2.gm", 1e-4), ("xm3.gm", 5e-5), ("xm4.gm", 5e-5), ("xm1.id", 7e-6), ("xm3.id", -7e-6), ("xm5.id", 14e-6)] {
+            m.insert(k.to_string(), v);
+        }
+        m
+    }
+
+    fn inputs<'a>(ops: &'a BTreeMap<String, f64>, devs: &'a [Inst], g: &'a dyn Fn(&Inst, f64) -> Option<f64>) -> Inputs<'a> {
+        static COND: std::sync::OnceLock<Vec<(String, f64)>> = std::sync::OnceLock::new();
+        let c = COND.get_or_init(|| vec![("cload".to_string(), 2e-12)]);
+        Inputs { ops, devs, conditions: c, temp_c: 27.0, gamma: g }
+    }
+
+    #[test]
+    fn pelgrom_sums_named_pairs_referred_to_the_input() {
+        let devs = crate::devices::instances(NET, "a");
+        let o = ops();
+        let g = |_: &Inst, _: f64| Some(1.0);
+        let x = inputs(&o, &devs, &g);
+        let p = |a: &str, b: &str| [a.to_string(), b.to_string()];
+        let pair_only = Estimate::Pelgrom { id: "s".into(), from: "op".into(), input: p("xm1", "xm2"), pairs: vec![p("xm1", "xm2")] };
+        let s = evaluate(&pair_only, &x).unwrap();
+        let want = 2f64.sqrt() * kit::models::AVT_NFET * kit::models::nfet_mm_geometry(40.0, 2.0) / 80f64.sqrt();
+        assert!((s / want - 1.0).abs() < 1e-12, "{s} {want}");
+        let both = Estimate::Pelgrom { id: "s".into(), from: "op".into(), input: p("xm1", "xm2"), pairs: vec![p("xm1", "xm2"), p("xm3", "xm4")] };
+        let s2 = evaluate(&both, &x).unwrap();
+        let load = 0.5 * 2f64.sqrt() * kit::models::AVT_PFET / 80f64.sqrt();
+        assert!((s2 - (want * want + load * load).sqrt()).abs() < 1e-15);
+        let missing = Estimate::Pelgrom { id: "s".into(), from: "op".into(), input: p("xm1", "xm9"), pairs: vec![] };
+        assert!(evaluate(&missing, &x).unwrap_err().contains("xm9"));
+    }
+
+    #[test]
+    fn thermal_noise_is_eq_8() {
+        let devs = crate::devices::instances(NET, "a");
+        let o = ops();
+        let g = |d: &Inst, _: f64| Some(if d.is_nfet() { 1.9 } else { 1.5 });
+        let x = inputs(&o, &devs, &g);
+        let p = |a: &str, b: &str| [a.to_string(), b.to_string()];
+        let e = Estimate::ThermalNoise { id: "n".into(), from: "op".into(), input: p("xm1", "xm2"), load: p("xm3", "xm4") };
+        let v = evaluate(&e, &x).unwrap();
+        let kt = K_B * 300.15;
+        let want = (8.0 * kt * (1.9 * 1e-4 + 1.5 * 5e-5) / 1e-8f64).sqrt();
+        assert!((v / want - 1.0).abs() < 1e-12);
+        let none = |_: &Inst, _: f64| None;
+        assert!(evaluate(&e, &inputs(&o, &devs, &none)).is_err());
+    }
+
+    #[test]
+    fn slew_is_current_over_capacitance() {
+        let devs = crate::devices::instances(NET, "a");
+        let o = ops();
+        let g = |_: &Inst, _: f64| None;
+        let x = inputs(&o, &devs, &g);
+        let e = Estimate::SlewRate { id: "sr".into(), from: "op".into(), current: "xm5".into(), cap: "cload".into() };
+        assert!((evaluate(&e, &x).unwrap() - 14e-6 / 2e-12).abs() < 1.0);
+        let e = Estimate::SlewRate { id: "sr".into(), from: "op".into(), current: "xm5".into(), cap: "xc1".into() };
+        let c = kit::models::mim_farads(10.0, 10.0);
+        assert!((evaluate(&e, &x).unwrap() / (14e-6 / c) - 1.0).abs() < 1e-12);
+    }
+}

@@ -4,39 +4,46 @@ Written by `make` from specs/ota5t.toml and the runs under build/ota5t/; do not 
 
 Conditions: input common mode 0.9 V, load 2.000 pF per output, bias 10.000 uA. Ports: vdd vss ibias inp inn out.
 
-Corners: tt (tt 27 C 1.8 V), ss (ss 125 C 1.62 V), ff (ff -40 C 1.98 V). Monte Carlo: 30 runs, seed 42, local mismatch at the typical corner.
+Corners: tt (tt 27 C 1.8 V), ss (ss 125 C 1.62 V), ff (ff -40 C 1.98 V). Monte Carlo: 30 runs, seed 42, local mismatch at the typical corner (a 30-run sigma is good to about +-13 %).
 
 Each cell: figure (margin to the limit; negative is a miss). pre = schematic, post = Magic extraction.
 
-| row | kind | limit | brief | tt pre | tt post | ss pre | ss post | ff pre | ff post |
-|---|---|---|---|---|---|---|---|---|---|
-| dc_gain | binding | >= 30.00 dB | 30.00 dB | 42.70 dB (+12.70 dB) | 42.70 dB (+12.70 dB) | 41.64 dB (+11.64 dB) | 41.64 dB (+11.64 dB) | 42.97 dB (+12.97 dB) | 42.98 dB (+12.98 dB) |
-| gbw | binding | >= 10.000 MHz | 10.000 MHz | 20.354 MHz (+10.354 MHz) | 19.771 MHz (+9.771 MHz) | 16.554 MHz (+6.554 MHz) | 15.985 MHz (+5.985 MHz) | 23.861 MHz (+13.861 MHz) | 23.338 MHz (+13.338 MHz) |
-| pm | binding | >= 60.00 deg | 60.00 deg | 77.45 deg (+17.45 deg) | 77.12 deg (+17.12 deg) | 78.28 deg (+18.28 deg) | 77.92 deg (+17.92 deg) | 77.14 deg (+17.14 deg) | 76.83 deg (+16.83 deg) |
-| offset_sys | binding | <= 3.000 mV | 3.000 mV | 1.025 mV (+1.975 mV) | 1.025 mV (+1.975 mV) | 1.409 mV (+1.591 mV) | 1.410 mV (+1.590 mV) | 420.456 uV (+2.580 mV) | 421.096 uV (+2.579 mV) |
-| offset_sigma | binding | <= 2.000 mV | 2.000 mV | 617.352 uV (+1.383 mV) | 960.630 uV (+1.039 mV) | | | | |
-| idd | binding | <= 60.000 uA | 60.000 uA | 38.517 uA (+21.483 uA) | 38.517 uA (+21.483 uA) | 38.811 uA (+21.189 uA) | 38.680 uA (+21.320 uA) | 38.128 uA (+21.872 uA) | 38.312 uA (+21.688 uA) |
+| row | kind | limit | brief | bench | tt pre | tt post | ss pre | ss post | ff pre | ff post |
+|---|---|---|---|---|---|---|---|---|---|---|
+| dc_gain | binding | >= 30.00 dB | 30.00 dB | ac_ol.dc_gain_db | 42.70 dB (+12.70 dB) | 42.70 dB (+12.70 dB) | 41.64 dB (+11.64 dB) | 41.64 dB (+11.64 dB) | 42.97 dB (+12.97 dB) | 42.98 dB (+12.98 dB) |
+| gbw | binding | >= 10.000 MHz | 10.000 MHz | ac_ol.gbw_hz | 20.354 MHz (+10.354 MHz) | 19.771 MHz (+9.771 MHz) | 16.554 MHz (+6.554 MHz) | 15.985 MHz (+5.985 MHz) | 23.861 MHz (+13.861 MHz) | 23.338 MHz (+13.338 MHz) |
+| pm | binding | >= 60.00 deg | 60.00 deg | loopgain.pm_deg | 77.45 deg (+17.45 deg) | 77.12 deg (+17.12 deg) | 78.27 deg (+18.27 deg) | 77.92 deg (+17.92 deg) | 77.13 deg (+17.13 deg) | 76.84 deg (+16.84 deg) |
+| offset_sys | binding | <= 3.000 mV | 3.000 mV | offset.offset_sys_v | 1.025 mV (+1.975 mV) | 1.025 mV (+1.975 mV) | 1.409 mV (+1.591 mV) | 1.410 mV (+1.590 mV) | 420.456 uV (+2.580 mV) | 421.096 uV (+2.579 mV) |
+| offset_sigma | binding | <= 2.000 mV | 2.000 mV | mc.offset_v.sigma | 617.352 uV (+1.383 mV) | 960.630 uV (+1.039 mV) | | | | |
+| idd | binding | <= 60.000 uA | 60.000 uA | op.idd_a | 38.517 uA (+21.483 uA) | 38.517 uA (+21.483 uA) | 38.811 uA (+21.189 uA) | 38.680 uA (+21.320 uA) | 38.128 uA (+21.872 uA) | 38.312 uA (+21.688 uA) |
 
-Cross-checks: each figure / the same figure from an independent bench (pre-layout, post-layout).
+## Cross-checks
 
-| check | tt | ss | ff |
-|---|---|---|---|
-| GBW: AC / small-step settling | 20.354 MHz / 22.683 MHz; 19.771 MHz / 22.115 MHz | 16.554 MHz / 18.381 MHz; 15.985 MHz / 17.859 MHz | 23.861 MHz / 26.525 MHz; 23.338 MHz / 26.011 MHz |
-| DC gain: AC / DC sweep slope | 42.70 dB / 42.70 dB; 42.70 dB / 42.70 dB | 41.64 dB / 41.64 dB; 41.64 dB / 41.64 dB | 42.97 dB / 42.97 dB; 42.98 dB / 42.97 dB |
-| PM: loop-gain probe / open-loop phase | 77.45 deg / 75.39 deg; 77.12 deg / 74.85 deg | 78.28 deg / 76.24 deg; 77.92 deg / 75.69 deg | 77.14 deg / 75.03 deg; 76.83 deg / 74.55 deg |
-| supply current: op / transient average | 38.517 uA / 38.515 uA; 38.517 uA / 38.515 uA | 38.811 uA / 38.809 uA; 38.680 uA / 38.678 uA | 38.128 uA / 38.126 uA; 38.312 uA / 38.310 uA |
-| offset sigma: Monte Carlo / Pelgrom (tt op point) | 617.352 uV / 936.130 uV; 960.630 uV / 936.130 uV |  |  |
+Each figure against the same quantity from an independent bench or an op-point estimate: a / b (pre-layout; post-layout).
 
-Hand analysis (the sizing code's gm/ID model) against the pre-layout benches:
+| check | a | b | agree when | tt | ss | ff |
+|---|---|---|---|---|---|---|
+| gbw_step: GBW: AC against the small-step settling time constant (first order: ota5t has one dominant pole) | ac_ol.gbw_hz | step_small.gbw_step_hz | ratio within 1.3, same sign | 20.354 MHz / 22.683 MHz; 19.771 MHz / 22.115 MHz | 16.554 MHz / 18.381 MHz; 15.985 MHz / 17.859 MHz | 23.861 MHz / 26.525 MHz; 23.338 MHz / 26.011 MHz |
+| loop_ugf: GBW: AC against the unity crossing of the loop gain (unity feedback) | ac_ol.gbw_hz | loopgain.loop_ugf_hz | ratio within 1.3, same sign | 20.354 MHz / 18.209 MHz; 19.771 MHz / 17.660 MHz | 16.554 MHz / 14.848 MHz; 15.985 MHz / 14.324 MHz | 23.861 MHz / 21.278 MHz; 23.338 MHz / 20.793 MHz |
+| gain_sweep: DC gain: AC against the slope of a DC transfer sweep | ac_ol.dc_gain_db | dc_sweep.dc_gain_sweep_db | within 1.50 dB | 42.70 dB / 42.70 dB; 42.70 dB / 42.70 dB | 41.64 dB / 41.64 dB; 41.64 dB / 41.64 dB | 42.97 dB / 42.97 dB; 42.98 dB / 42.97 dB |
+| pm_open_loop: PM: loop-gain probe against the open-loop phase at the GBW | loopgain.pm_deg | ac_ol.pm_ol_deg | within 5.00 deg | 77.45 deg / 75.38 deg; 77.12 deg / 74.85 deg | 78.27 deg / 76.24 deg; 77.92 deg / 75.69 deg | 77.13 deg / 75.03 deg; 76.84 deg / 74.55 deg |
+| idd_tran: supply current: op point against the transient average | op.idd_a | idd_tran.idd_tran_a | ratio within 1.05, same sign | 38.517 uA / 38.515 uA; 38.517 uA / 38.515 uA | 38.811 uA / 38.809 uA; 38.680 uA / 38.678 uA | 38.128 uA / 38.126 uA; 38.312 uA / 38.310 uA |
+| slew_rise: rising slew against I/C (tail current over the load) | step_large.slew_rise_vps | estimate.slew_tail | ratio within 1.5, same sign | 12.689 MV/s / 14.258 MV/s; 12.481 MV/s / 14.258 MV/s | 12.439 MV/s / 14.406 MV/s; 12.193 MV/s / 14.406 MV/s | 12.740 MV/s / 14.064 MV/s; 12.600 MV/s / 14.064 MV/s |
+| slew_fall: falling slew against I/C (tail current over the load) | step_large.slew_fall_vps | estimate.slew_tail | ratio within 1.5, same sign | 11.273 MV/s / 14.258 MV/s; 10.798 MV/s / 14.258 MV/s | 11.028 MV/s / 14.406 MV/s; 10.489 MV/s / 14.406 MV/s | 11.388 MV/s / 14.064 MV/s; 11.013 MV/s / 14.064 MV/s |
+| offset_sigma_pelgrom: offset sigma: Monte Carlo against Pelgrom (tt op point) | mc.offset_v.sigma | estimate.offset_sigma_pelgrom | ratio within 1.6, same sign | 617.352 uV / 936.130 uV; 960.630 uV / 936.130 uV | | |
 
-| figure | corner | hand | simulated | simulated against hand (ratio, or difference in dB and deg) |
+## Hand analysis against the benches
+
+The sizing code's hand model (crates/cells) against the pre-layout benches; signed figures keep their signs.
+
+| row | corner | hand | simulated | simulated against hand (ratio, or difference in dB and deg) |
 |---|---|---|---|---|
-| DC gain | tt | 43.08 dB | 42.70 dB | -0.38 dB |
-| GBW | tt | 20.175 MHz | 20.354 MHz | 1.01 |
-| GBW | ss | 15.354 MHz | 16.554 MHz | 1.08 |
-| phase margin | tt | 77.98 deg | 77.45 deg | -0.53 deg |
-| systematic offset | ss | 1.781 mV | -1.409 mV | 0.79 |
-| supply current | tt | 40.000 uA | 38.517 uA | 0.96 |
-| offset sigma (Pelgrom) | mc | 934.815 uV | 617.352 uV | 0.66 |
+| dc_gain | tt | 43.08 dB | 42.70 dB | -0.38 dB |
+| gbw | tt | 20.175 MHz | 20.354 MHz | 1.01 |
+| gbw | ss | 15.354 MHz | 16.554 MHz | 1.08 |
+| pm | tt | 77.98 deg | 77.45 deg | -0.53 deg |
+| offset_sys | ss | -1.781 mV | -1.409 mV | 0.79 |
+| idd | tt | 40.000 uA | 38.517 uA | 0.96 |
+| offset_sigma | mc | 934.815 uV | 617.352 uV | 0.66 |
 
 Sign-off: KLayout DRC (sky130A_mr.drc, feol beol offgrid floating_met) 0 errors; Magic drc(full) 0 errors; LVS (Magic + netgen) match; layout check pass; LEF check pass; extraction: Magic, mode c, cthresh 0.

@@ -1,0 +1,48 @@
+# Benches
+
+One folder per block (`benches/<block>/`), one ngspice 45 deck per bench
+(`<bench>.sp`: a small netlist around the DUT plus a `.control` block). The
+block's spec table (`specs/<block>.toml`) names, for every row and every
+cross-check, the bench and the result key that give the figure; `crates/sim`
+runs whatever the table names and knows no block, bench or device by name.
+
+## What a bench file holds
+
+- A header comment line naming the DUT ports the bench drives, by role:
+
+      * ports: vdd vss ibias inp inn outp outn cmsp cmsn vcmref
+
+  The bench's nets carry these names. A table whose `ports` are not exactly
+  this set (order free) is refused before anything runs.
+- `.include dut.spice` and `Xdut {{PORTS}} {{SUBCKT}}`: the DUT netlist is
+  stored in the run and instantiated with the table's port order.
+- Placeholders, filled by `crates/sim`:
+
+  | placeholder | value |
+  |---|---|
+  | `{{LIB}}` | the `.lib "<library>" <section>` line of the corner (`<process>_mm` for a Monte Carlo bench) |
+  | `{{TEMP}}`, `{{VDD}}` | the corner's temperature (C) and supply (V) |
+  | `{{PORTS}}`, `{{SUBCKT}}` | the table's port list in order, the subcircuit name |
+  | `{{OPS}}` | control lines printing `@@ op.<instance>.<gm,gds,id,vth,vds,vgs,vdsat>` for every MOSFET at the DUT's top level |
+  | `{{MC_RUNS}}`, `{{MC_SEED}}` | Monte Carlo run count and seed |
+  | `{{FULL}}` | 1 for the full forms (`--full`), 0 for the short CI forms |
+  | `{{KEY}}` | every entry of the table's `[conditions]` and `[params]`, upper-cased (`{{VCM}}`, `{{CLOAD}}`, `{{IBIAS}}`, ...); a `[params]` entry written `[short, full]` takes its short form in CI and its full form with `--full` |
+
+  A placeholder left unfilled is an error before any run.
+- Results, echoed from `.control`:
+
+  | line | meaning |
+  |---|---|
+  | `@@ key=value` | a figure; a `meas` that failed leaves `$&name` unexpanded and the key reads as missing |
+  | `@@ draw.<key>.<k>=value` | draw `k` (0, 1, ...) of a Monte Carlo bench (`echo "@@ draw.offset_v.$&k=$&d"`: ngspice would read `$&k.offset_v` as one name); the table's row says which statistic (sigma, mean, min, max, median, absmax) is graded |
+  | `@@! words` | a bench error in words (a loop gain below 1, a latched op point); the figure it concerns is left out |
+
+A bench never sets a nodeset on a node inside the DUT: it does not know the
+student's node names. Start-up help, where needed, is given on port nets only.
+
+## Conventions
+
+- `.spiceinit` in every run folder: `set ngbehavior=hsa`, `set num_threads=1`
+  (`kit::SPICEINIT`). One thread per ngspice run, fixed seeds, limits by
+  count.
+- Ideal sources, probes and loads live here, never in a block.
