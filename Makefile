@@ -8,12 +8,16 @@ CARGO ?= cargo
 UM := target/debug/um
 UMCHECK := target/debug/umcheck
 STAGE := scripts/stage
-BLOCKS := ota5t
+BLOCKS := ota5t lab1_ota
+# blocks laid out: their LEF is delivered beside the datasheet
+LAID_OUT := ota5t
+# blocks whose datasheet gives the 45-point PVT worst case
+PVT_BLOCKS := lab1_ota
 NPROC := $(shell nproc)
 
-.PHONY: all setup bin reference test unit gates unmet mc release-check clean
+.PHONY: all setup bin reference pvt test unit gates unmet mc gmid release-check clean
 
-all: reference unmet
+all: reference pvt unmet
 
 setup:
 	@$(STAGE) setup scripts/setup
@@ -24,8 +28,13 @@ bin: setup
 # views -> DRC x2 -> LVS -> layout check -> LEF check -> extraction -> pre/post benches;
 # the datasheet and the LEF are delivered (committed) in datasheets/
 reference: bin
-	@for b in $(BLOCKS); do $(STAGE) "reference $$b" $(UM) build $$b --datasheet datasheets/$$b.md || exit 1; \
-	  cp build/$$b/$$b.lef datasheets/$$b.lef; done
+	@for b in $(BLOCKS); do $(STAGE) "reference $$b" $(UM) build $$b --datasheet datasheets/$$b.md || exit 1; done
+	@for b in $(LAID_OUT); do cp build/$$b/$$b.lef datasheets/$$b.lef; done
+
+# Every process x temperature x supply point (45) on the reference
+# schematic; the datasheet gives each row's worst point.
+pvt: reference
+	@for b in $(PVT_BLOCKS); do $(STAGE) "pvt $$b" $(UM) pvt $$b --datasheet datasheets/$$b.md || exit 1; done
 
 # CI: unit tests, the reference through every gate, then the planted faults,
 # just-past-limit cases and cross-checks (one test at a time: each one
@@ -41,6 +50,11 @@ unmet: bin
 # The full 300-run mismatch Monte Carlo on the reference blocks.
 mc: reference
 	@for b in $(BLOCKS); do $(STAGE) "mc300 $$b" $(UMCHECK) --spec specs/$$b.toml --work build/$$b/mc300 --mc-runs 300 build/$$b/$$b.spice; done
+
+# The gm/ID tables of benches/gmid/tables, regenerated from the kit
+# (committed; a test regenerates a few points and compares).
+gmid: bin
+	@$(STAGE) gmid target/debug/gmid generate --out benches/gmid/tables
 
 release-check: bin
 	@$(UM) release-check

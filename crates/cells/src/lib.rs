@@ -1,4 +1,6 @@
 //! Cell descriptions. Each cell is one Rust description from which its
 //! schematic netlist, its GDS and its LEF are all written.
 
+pub mod lab1_ota;
 pub mod ota5t;
+pub mod size;

@@ -193,6 +193,14 @@ pub fn table_text(table: &SpecTable, r: &Report) -> String {
         };
         let _ = writeln!(o, "| {} | {kind} | {} | {fig} | {sense} {} | {margin} | {res} |", row.id, g.corner, eng(row.limit, &row.unit));
     }
+    if !r.checks.is_empty() {
+        let bad: Vec<&CheckOutcome> = r.checks.iter().filter(|c| !c.pass).collect();
+        let _ = writeln!(o, "cross-checks (the benches' agreement, not graded): {} of {} agree", r.checks.len() - bad.len(), r.checks.len());
+        for c in bad {
+            let f = |v: Option<f64>| v.map(|v| format!("{v:.4e}")).unwrap_or_else(|| "n/a".into());
+            let _ = writeln!(o, "  check {} at {}: {} against {}", c.check, c.corner, f(c.a), f(c.b));
+        }
+    }
     if let Some(m) = &r.measured {
         for e in &m.errors {
             let _ = writeln!(o, "bench error: {e}");

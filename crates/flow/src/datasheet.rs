@@ -12,11 +12,16 @@ fn cell(r: Option<&Report>, row: &str, corner: &str, unit: &str) -> String {
     let Some(r) = r else { return "-".into() };
     match r.grades.iter().find(|g| g.row == row && g.corner == corner) {
         Some(g) => match (g.value, g.margin) {
-            (Some(v), Some(m)) => format!("{} ({}{})", eng(v, unit), if m >= 0.0 { "+" } else { "" }, eng(m, unit)) + if g.pass { "" } else { " FAIL" },
+            (Some(v), Some(m)) => format!("{} ({}{})", eng(v, unit), if m >= 0.0 { "+" } else { "" }, eng(m, unit)) + if g.pass { "" } else if g.binding { " FAIL" } else { " miss" },
             _ => "n/a".into(),
         },
         None => "-".into(),
     }
+}
+
+/// Text for a Markdown table cell: a `|` would end the cell.
+fn cell_text(s: &str) -> String {
+    s.replace('|', "\\|")
 }
 
 /// One figure of a block's hand analysis: the row it predicts, at a corner
@@ -42,6 +47,40 @@ pub fn hand_rows(block: &str) -> Vec<HandRow> {
                 r("offset_sys", "ss", h.offset_sys_ss),
                 r("idd", "tt", h.idd),
                 r("offset_sigma", "mc", h.sigma_total),
+            ]
+        }
+        "lab1_ota" => {
+            let h = cells::lab1_ota::Sizing::design().hand();
+            let mut v = Vec::new();
+            for (i, c) in ["tt", "ss", "ff"].into_iter().enumerate() {
+                v.push(r("dc_gain", c, h.gain_db[i]));
+                v.push(r("gbw", c, h.gbw[i]));
+                v.push(r("pm", c, h.pm_deg[i]));
+            }
+            v.extend([
+                r("pm_cmfb", "tt", h.pm_cmfb_deg),
+                r("offset_sigma", "mc", h.sigma),
+                r("idd", "tt", h.idd),
+                r("noise", "tt", h.noise_eq8[0]),
+                r("slew", "tt", h.slew),
+            ]);
+            v
+        }
+        _ => Vec::new(),
+    }
+}
+
+/// Notes printed under a block's hand analysis: what each hand figure is.
+pub fn hand_notes(block: &str) -> Vec<String> {
+    match block {
+        "lab1_ota" => {
+            let h = cells::lab1_ota::Sizing::design().hand();
+            vec![
+                format!("GBW by hand is gm1/(2 pi Cc), the gain-bandwidth product; the row is the |A| = 1 crossing, which the nulling-resistor zero lifts above the product (ac_ol.gbw_product_hz is the product, held against the settling error area)."),
+                format!("Noise by hand is eq. 8, thermal only (gamma of the pair {:.2} from the kit sweep); the bench's total at 1 MHz adds the flicker part, about as large.", h.gamma_pair_tt),
+                format!("The filter asks (eq. 7, f_c = 3.6 MHz, |Ac| = 1, delta = 8 %) GBW >= {:.1} MHz; noise of 8 nV/rtHz would ask gm1 >= {:.2} mS for the thermal part alone, against {:.2} mS spent.", h.gbw_eq7 / 1e6, h.gm1_for_noise * 1e3, h.gm1[0] * 1e3),
+                format!("Systematic offset: none by symmetry; M1 two fingers short gives -(ID/gm1) ln(16/14) = {:.2} mV by hand (the planted fault).", h.offset_two_short_tt * 1e3),
+                format!("CMFB: crossing {:.1} MHz by hand (fast path G / 2 pi Cc), slow-path doublet at {:.1} MHz, fast-path pole {:.0} MHz.", h.f_cm / 1e6, h.f_slow / 1e6, h.f_fast / 1e6),
             ]
         }
         _ => Vec::new(),
@@ -167,7 +206,7 @@ pub fn render(table: &SpecTable, pre: Option<&Report>, post: Option<&Report>, so
                 (_, Some(d)) => format!("within {}", eng(d, &ck.unit)),
                 _ => String::new(),
             };
-            let mut line = format!("| {}: {} | {} | {} | {tol} |", ck.id, ck.desc, ck.a, ck.b);
+            let mut line = format!("| {}: {} | {} | {} | {tol} |", ck.id, cell_text(&ck.desc), ck.a, ck.b);
             let corners: Vec<&str> = match ck.over {
                 Over::Corners => table.corners.iter().map(|k| k.name.as_str()).collect(),
                 Over::MonteCarlo => vec![MC_CORNER],
@@ -202,6 +241,24 @@ pub fn render(table: &SpecTable, pre: Option<&Report>, post: Option<&Report>, so
             };
             let _ = writeln!(o, "| {} | {} | {} | {simv} | {cmp} |", h.row, h.corner, eng(h.hand, &row.unit));
         }
+        for n in hand_notes(&table.block.name) {
+            let _ = writeln!(o, "\n{n}");
+        }
+    }
+
+    // GBW x CL / Itotal at each corner, where the table has both rows
+    if let (Some(g), Some(i), Some(m)) = (table.row("gbw"), table.row("idd"), pre.and_then(|r| r.measured.as_ref())) {
+        let foms: Vec<(String, f64)> = table
+            .corners
+            .iter()
+            .filter_map(|k| Some((k.name.clone(), m.get(&k.name, &g.figure())? * c.cload / m.get(&k.name, &i.figure())?)))
+            .collect();
+        if !foms.is_empty() {
+            // MHz pF / mA
+            let w = foms.iter().map(|x| x.1).fold(f64::INFINITY, f64::min);
+            let list: Vec<String> = foms.iter().map(|(k, f)| format!("{k} {:.0}", f * 1e3)).collect();
+            let _ = writeln!(o, "\nFigure of merit GBW x CL / Itotal (MHz pF/mA, pre-layout): {}; worst {:.0}.", list.join(", "), w * 1e3);
+        }
     }
 
     if let Some(m) = &table.milestone {
@@ -215,7 +272,7 @@ pub fn render(table: &SpecTable, pre: Option<&Report>, post: Option<&Report>, so
                 Some(_) => "confirmed",
                 None => "added",
             };
-            let _ = writeln!(o, "| {} | {kind} | {brief} | {} | {decision} | {} |", row.id, eng(row.limit, &row.unit), row.reason.replace('|', "/"));
+            let _ = writeln!(o, "| {} | {kind} | {brief} | {} | {decision} | {} |", row.id, eng(row.limit, &row.unit), cell_text(&row.reason));
         }
     }
 

@@ -15,7 +15,7 @@ use std::path::{Path, PathBuf};
 use std::time::Instant;
 
 /// Blocks that have a reference circuit (a generator in `cells`).
-pub const CELLS: &[&str] = &["ota5t"];
+pub const CELLS: &[&str] = &["ota5t", "lab1_ota"];
 /// Of those, the ones laid out (a GDS and a LEF besides the schematic).
 pub const LAID_OUT: &[&str] = &["ota5t"];
 
@@ -47,6 +47,10 @@ pub fn jobs() -> usize {
 pub fn views(block: &str, dir: &Path, fault: Option<cells::ota5t::LayoutFault>) -> Result<()> {
     match block {
         "ota5t" => cells::ota5t::Ota5t::new(cells::ota5t::Sizing::design()).write_views(dir, fault),
+        "lab1_ota" => match fault {
+            None => cells::lab1_ota::Lab1Ota::new(cells::lab1_ota::Sizing::design()).write_views(dir),
+            Some(f) => bail!("lab1_ota has no layout yet: the layout fault {f} does not apply"),
+        },
         _ => bail!("no generator for block {block}; known: {}", CELLS.join(", ")),
     }
 }
@@ -266,6 +270,8 @@ pub fn build(kit: &kit::Kit, block: &str, mc_runs: Option<u32>) -> Result<Built>
     }
     let dir = cell_dir(block);
     std::fs::create_dir_all(&dir)?;
+    // a PVT sweep of an earlier schematic must not reach this datasheet
+    let _ = std::fs::remove_file(dir.join("pvt.json"));
     let mut stages = Vec::new();
     timed(&mut stages, "views", || views(block, &dir, None))?;
     let so = if LAID_OUT.contains(&block) { Some(timed(&mut stages, "sign-off", || signoff(kit, &t, &dir, true))?) } else { None };

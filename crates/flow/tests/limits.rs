@@ -79,13 +79,16 @@ fn lab1_table_holds_every_brief_row_and_all_are_unmet() {
     }
 }
 
-/// A block with a generator must be gated (its misses fail CI), and the
-/// tables that gate name a generator.
+/// A block with a generator is past planning (its reference is graded in
+/// CI), a laid-out one is gated (its misses before or after layout fail
+/// CI), and a table past planning names a generator.
 #[test]
-fn generated_blocks_are_gated() {
+fn generated_blocks_are_graded_and_laid_out_ones_gated() {
     for t in flow::unmet::tables().unwrap() {
         let has = flow::CELLS.contains(&t.block.name.as_str());
-        assert_eq!(has, t.block.stage == spec::Stage::Gated, "{}", t.block.name);
+        assert_eq!(has, t.block.stage != spec::Stage::Planned, "{}", t.block.name);
+        let laid = flow::LAID_OUT.contains(&t.block.name.as_str());
+        assert_eq!(laid, t.block.stage == spec::Stage::Gated, "{}", t.block.name);
     }
 }
 

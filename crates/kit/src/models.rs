@@ -32,3 +32,15 @@ pub fn nfet_mm_geometry(w_um: f64, l_um: f64) -> f64 {
 pub fn mim_farads(w_um: f64, l_um: f64) -> f64 {
     2.0e-15 * (w_um + 0.15) * (l_um + 0.15)
 }
+
+/// Nominal resistance of a res_high_po of width W and length L um at 27 C:
+/// the two contact heads plus 325 ohm/sq over the body
+/// (continuous/models_resistors.spice; passives.md: 0.69 x 20 is 9945 ohm).
+pub fn res_high_po_ohms(w_um: f64, l_um: f64) -> f64 {
+    345.83 / (w_um + 0.1558) + 325.0 * (l_um + 0.247) / w_um
+}
+
+/// The length of a res_high_po of width W that gives `ohms`.
+pub fn res_high_po_length(w_um: f64, ohms: f64) -> f64 {
+    (ohms - 345.83 / (w_um + 0.1558)) * w_um / 325.0 - 0.247
+}

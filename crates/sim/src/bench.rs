@@ -149,7 +149,9 @@ pub fn conditions_of(deck: &str, name: &str) -> Option<kit::Corner> {
                 }
             }
             Some(w) if w == "vdd" && t.len() >= 4 && t[1].eq_ignore_ascii_case("vdd") && t[2] == "0" => {
-                vdd = t[3].trim_start_matches("dc=").parse::<f64>().ok()
+                // `Vdd vdd 0 1.8`, `Vdd vdd 0 dc=1.8` or `Vdd vdd 0 dc 1.8 ac 0`
+                let v = if t[3].eq_ignore_ascii_case("dc") { t.get(4).copied().unwrap_or("") } else { t[3] };
+                vdd = v.trim_start_matches("dc=").parse::<f64>().ok()
             }
             _ => {}
         }
@@ -204,6 +206,8 @@ mod tests {
         assert!(d.contains("ac dec 20.0 1 10g") || d.contains("ac dec 20 1 10g"), "{d}");
         let c = conditions_of(&d, "ss").unwrap();
         assert_eq!((c.process, c.temp, c.vdd), (kit::Process::Ss, -40.0, 1.98));
+        let ac = d.replace("Vdd vdd 0 1.98", "Vdd vdd 0 dc 1.98 ac 0");
+        assert_eq!(conditions_of(&ac, "ss").unwrap().vdd, 1.98);
         assert_eq!(mc_of(&d), Some((42, 30)));
         // a placeholder nobody fills is an error, not a deck
         let b2 = BenchFile::parse("y", &format!("{B}\n{{{{STEP}}}}\n")).unwrap();

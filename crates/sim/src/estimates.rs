@@ -70,7 +70,10 @@ pub fn evaluate(e: &Estimate, x: &Inputs) -> Result<f64, String> {
             Ok((8.0 * kt * (g1 * gm1 + g3 * gm3) / (gm1 * gm1)).sqrt())
         }
         Estimate::SlewRate { current, cap, .. } => {
-            let i = x.op(current, "id")?.abs();
+            let mut i = 0.0;
+            for d in current {
+                i += x.op(d, "id")?.abs();
+            }
             let c = match x.conditions.iter().find(|(k, _)| k == cap) {
                 Some((_, v)) => *v,
                 None => x.dev(cap)?.mim_farads().ok_or_else(|| format!("{cap} is neither a condition nor a MIM capacitor instance"))?,
@@ -144,10 +147,10 @@ mod tests {
         let o = ops();
         let g = |_: &Inst, _: f64| None;
         let x = inputs(&o, &devs, &g);
-        let e = Estimate::SlewRate { id: "sr".into(), from: "op".into(), current: "xm5".into(), cap: "cload".into() };
+        let e = Estimate::SlewRate { id: "sr".into(), from: "op".into(), current: vec!["xm5".into()], cap: "cload".into() };
         assert!((evaluate(&e, &x).unwrap() - 14e-6 / 2e-12).abs() < 1.0);
-        let e = Estimate::SlewRate { id: "sr".into(), from: "op".into(), current: "xm5".into(), cap: "xc1".into() };
+        let e = Estimate::SlewRate { id: "sr".into(), from: "op".into(), current: vec!["xm5".into(), "xm1".into()], cap: "xc1".into() };
         let c = kit::models::mim_farads(10.0, 10.0);
-        assert!((evaluate(&e, &x).unwrap() / (14e-6 / c) - 1.0).abs() < 1e-12);
+        assert!((evaluate(&e, &x).unwrap() / (21e-6 / c) - 1.0).abs() < 1e-12, "currents add");
     }
 }

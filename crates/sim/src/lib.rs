@@ -494,9 +494,12 @@ pub fn characterize_mode(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts
     Ok(m)
 }
 
-/// The thermal-noise factor of a kit MOSFET at a gm/ID, from the kit sweep.
-fn gamma_of(_d: &devices::Inst, _gm_id: f64, _c: &kit::Corner) -> Option<f64> {
-    None
+/// The thermal-noise factor of a kit MOSFET at a gm/ID, from the kit sweep
+/// (benches/gmid): the corner's process, the nearest temperature and length
+/// of the tables (gamma varies slowly in both).
+fn gamma_of(d: &devices::Inst, gm_id: f64, c: &kit::Corner) -> Option<f64> {
+    let t = gmid::of_model(&d.model)?;
+    t.nearest(c.process, c.temp, d.l_um()?).ok()?.at(gm_id).ok().map(|p| p.gamma)
 }
 
 /// Write a netlist text to a file under `dir` and return a `Dut` for it.

@@ -179,9 +179,10 @@ pub enum Estimate {
     /// eq. 8): v^2 = 8 k T (gamma_1 gm1 + gamma_3 gm3) / gm1^2, gamma from
     /// the kit sweep (benches/gmid) at each device's gm/ID.
     ThermalNoise { id: String, from: String, input: [String; 2], load: [String; 2] },
-    /// Slew rate I / C: the drain current of `current` over `cap`, a MIM
-    /// capacitor instance of the netlist or a condition (`cload`).
-    SlewRate { id: String, from: String, current: String, cap: String },
+    /// Slew rate I / C: the summed drain currents of `current` (the tail's
+    /// devices) over `cap`, a MIM capacitor instance of the netlist or a
+    /// condition (`cload`).
+    SlewRate { id: String, from: String, current: Vec<String>, cap: String },
 }
 
 impl Estimate {

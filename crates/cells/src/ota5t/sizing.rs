@@ -44,26 +44,7 @@
 
 use serde::Serialize;
 
-/// One device as the layout draws it: `fingers` gates of `w_um` each.
-#[derive(Debug, Clone, Copy, PartialEq, Serialize)]
-pub struct MosSize {
-    pub w_um: f64,
-    pub l_um: f64,
-    pub fingers: u32,
-}
-
-impl MosSize {
-    pub fn total_w(&self) -> f64 {
-        self.w_um * self.fingers as f64
-    }
-    /// gate area W*L, um^2
-    pub fn area(&self) -> f64 {
-        self.total_w() * self.l_um
-    }
-    pub fn w_over_l(&self) -> f64 {
-        self.total_w() / self.l_um
-    }
-}
+pub use crate::size::MosSize;
 
 #[derive(Debug, Clone, PartialEq, Serialize)]
 pub struct Sizing {

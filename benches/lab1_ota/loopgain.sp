@@ -1,0 +1,67 @@
+* ports: vdd vss ibias inp inn outp outn cmsp cmsn vcmref
+* lab1_ota bench loopgain: differential loop gain in unity feedback (crossed:
+* outp drives inn and cmsp, outn drives inp and cmsn) by Tian double
+* injection. One probe in each output, between the output port (with its
+* load) and everything it drives (the feedback to the input and the CMFB
+* sense port), driven in anti-phase:
+*   tv = -Vd(out)/Vd(fb) (voltage injection), i = i(Vprbp) - i(Vprbn),
+*   ti = i/(2-i) (current injection), T = (tv ti - 1)/(tv + ti + 2).
+* The phase of T is unwrapped from its value at 1 Hz (taken as 0 for a
+* negative-feedback loop); pm_deg = 180 + phase at |T| = 1. A loop gain below
+* 1 at low frequency, or a positive feedback (phase near 180 at 1 Hz), is a
+* bench error and no pm_deg is printed.
+{{LIB}}
+.include dut.spice
+.option temp={{TEMP}}
+Vdd vdd 0 {{VDD}}
+Vss vss 0 0
+Ib vdd ibias {{IBIAS}}
+Vref vcmref 0 {{VOCM}}
+Clp outp 0 {{CLOAD}}
+Cln outn 0 {{CLOAD}}
+Vprbp fbp outp dc 0 ac 1
+Iprbp 0 fbp dc 0 ac 0
+Vprbn fbn outn dc 0 ac 1 180
+Iprbn 0 fbn dc 0 ac 0 180
+Vfp fbp inn 0
+Vfn fbn inp 0
+Vsp fbp cmsp 0
+Vsn fbn cmsn 0
+Xdut {{PORTS}} {{SUBCKT}}
+.nodeset v(outp)={{VOCM}} v(outn)={{VOCM}}
+.control
+let ppd = 20 + 80*{{FULL}}
+op
+ac dec $&ppd 1 10g
+alter vprbp acmag=0
+alter vprbn acmag=0
+alter iprbp acmag=1
+alter iprbn acmag=1
+ac dec $&ppd 1 10g
+let tv = -(ac1.v(outp) - ac1.v(outn))/(ac1.v(fbp) - ac1.v(fbn))
+let ia = ac2.i(vprbp) - ac2.i(vprbn)
+let ti = ia/(2 - ia)
+let tl = (tv*ti - 1)/(tv + ti + 2)
+let tmag = abs(tl)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+let tdc = tdb[0]
+let tph0 = tph[0]
+let tphr = tph - 360*floor((tph0 + 180)/360)
+let tph0r = tphr[0]
+echo "@@ loop_dc_db=$&tdc"
+if tmag[0] < 1
+  echo "@@! differential loop gain below 1 at low frequency"
+else
+  if abs(tph0r) > 90
+    echo "@@! differential feedback is positive at low frequency (phase $&tph0r deg)"
+  else
+    meas ac ugf_loop when tmag=1 fall=1
+    meas ac tphx find tphr when tmag=1 fall=1
+    let pm = 180 + tphx
+    echo "@@ loop_ugf_hz=$&ugf_loop"
+    echo "@@ pm_deg=$&pm"
+  end
+end
+.endc
+.end

@@ -1,0 +1,60 @@
+* ports: vdd vss ibias inp inn outp outn cmsp cmsn vcmref
+* lab1_ota bench mc: local-mismatch Monte Carlo in one ngspice process (the
+* corner's _mm section, a new threshold draw for every device at every
+* `reset`), fixed seed. Unity feedback, crossed, through two series sources:
+* inn = outp + Vcp, inp = outn + Vcn; sense ports tied to the outputs.
+* Per draw k:
+*   draw.offset_v.<k> = v(outp) - v(outn) (input offset, unity feedback)
+*   draw.cmrr_db.<k>  = -20 log10 |Vod/Vcm| at 10 Hz, Vcp = Vcn = ac 1 in
+*                       phase (input-referred: Vod/Vcm = Acm-dm/Adm)
+*   draw.psrr_db.<k>  = -20 log10 |Vod/Vdd| at 10 Hz, ac 1 on vdd
+* A draw whose op point is latched (an output > 0.3 V from vcmref) prints
+* an @@! line and no figures.
+{{LIB}}
+.include dut.spice
+.option temp={{TEMP}}
+Vdd vdd 0 dc {{VDD}} ac 0
+Vss vss 0 0
+Ib vdd ibias {{IBIAS}}
+Vref vcmref 0 {{VOCM}}
+Vcp inn outp dc 0 ac 1
+Vcn inp outn dc 0 ac 1
+Vsp outp cmsp 0
+Vsn outn cmsn 0
+Clp outp 0 {{CLOAD}}
+Cln outn 0 {{CLOAD}}
+Xdut {{PORTS}} {{SUBCKT}}
+.nodeset v(outp)={{VOCM}} v(outn)={{VOCM}}
+.control
+setseed {{MC_SEED}}
+let k = 0
+dowhile k < {{MC_RUNS}}
+  reset
+  op
+  let vos = v(outp) - v(outn)
+  let ep = abs(v(outp) - v(vcmref))
+  let en = abs(v(outn) - v(vcmref))
+  if ep > 0.3 or en > 0.3
+    echo "@@! draw {$&k}: op point latched"
+  else
+    echo "@@ draw.offset_v.$&k=$&vos"
+    alter vdd acmag=0
+    alter vcp acmag=1
+    alter vcn acmag=1
+    ac lin 1 10 10
+    let cmx = -db(v(outp) - v(outn))
+    let cmrrv = cmx
+    echo "@@ draw.cmrr_db.$&k=$&cmrrv"
+    alter vcp acmag=0
+    alter vcn acmag=0
+    alter vdd acmag=1
+    ac lin 1 10 10
+    let psx = -db(v(outp) - v(outn))
+    let psrrv = psx
+    echo "@@ draw.psrr_db.$&k=$&psrrv"
+  end
+  destroy all
+  let k = k + 1
+end
+.endc
+.end

@@ -1,0 +1,64 @@
+* ports: vdd vss ibias inp inn outp outn cmsp cmsn vcmref
+* lab1_ota bench noise: differential input-referred noise at 1 MHz, open loop
+* for AC with the op point of unity feedback (the DC loop of ac_ol.sp: Ed,
+* Lfb, Cfb, Efp, Efn; all noiseless). One source Vid (ac 1) drives the two
+* inputs by +-1/2 through noiseless E sources, so the input-referred noise
+* is that of Vid: noise of v(outp,outn) / |Vod/Vid|. Sense ports tied to the
+* outputs. `meas` does not work on noise plots in ngspice 45, so the
+* analysis is run at three single frequencies (10 kHz, 100 kHz, 1 MHz,
+* `dec 1`) and the vectors are indexed.
+*   noise_in_v_rthz: total at 1 MHz.
+*   noise_flicker_in_v_rthz: the flicker (1overf) part at 1 MHz, from the
+*     three points with S(f) = S_white + K/f^ef:
+*     d1 = S(10k)-S(100k), d2 = S(100k)-S(1M), flicker(1M) = d2^2/(d1-d2),
+*     ef = log10(d1/d2) (also printed, noise_flicker_ef). A bench does not
+*     know the student's device names, so it cannot sum the per-device
+*     `.1overf` sub-items; on the reference design this estimate matched
+*     that sum within 0.3 % (7.79 against 7.81 nV/rtHz, tt).
+*   noise_thermal_in_v_rthz = sqrt(total^2 - flicker^2), for eq. 8.
+{{LIB}}
+.include dut.spice
+.option temp={{TEMP}}
+Vdd vdd 0 {{VDD}}
+Vss vss 0 0
+Ib vdd ibias {{IBIAS}}
+Vref vcmref 0 {{VOCM}}
+Vcm vcm 0 {{VCM}}
+Ed dd 0 outp outn 1
+Lfb dd ddf 1e9
+Cfb ddf 0 1
+Efp inpb vcm ddf 0 -0.5
+Efn innb vcm ddf 0 0.5
+Vid vid 0 dc 0 ac 1
+Eap inp inpb vid 0 0.5
+Ean inn innb vid 0 -0.5
+Vsp outp cmsp 0
+Vsn outn cmsn 0
+Clp outp 0 {{CLOAD}}
+Cln outn 0 {{CLOAD}}
+Xdut {{PORTS}} {{SUBCKT}}
+.nodeset v(outp)={{VOCM}} v(outn)={{VOCM}}
+.control
+op
+noise v(outp,outn) vid dec 1 1e4 1e6
+setplot noise1
+let s0 = inoise_spectrum[0]^2
+let s1 = inoise_spectrum[1]^2
+let s2 = inoise_spectrum[2]^2
+let tot = inoise_spectrum[2]
+let d1 = s0 - s1
+let d2 = s1 - s2
+echo "@@ noise_in_v_rthz=$&tot"
+if d1 > d2 and d2 > 0
+  let fl2 = d2*d2/(d1 - d2)
+  let fl = sqrt(fl2)
+  let th = sqrt(s2 - fl2)
+  let ef = log10(d1/d2)
+  echo "@@ noise_flicker_in_v_rthz=$&fl"
+  echo "@@ noise_thermal_in_v_rthz=$&th"
+  echo "@@ noise_flicker_ef=$&ef"
+else
+  echo "@@! input noise does not fall as a power of f from 10 kHz to 1 MHz: no flicker split"
+end
+.endc
+.end

@@ -1,0 +1,60 @@
+use super::*;
+use netlist::Element;
+
+#[test]
+fn ports_and_devices_follow_sizing() {
+    let o = Lab1Ota::new(Sizing::design());
+    let s = o.netlist();
+    assert_eq!(s.ports, schematic::PORTS);
+    let z = &o.sizing;
+    for (name, sz, nets) in [
+        ("M1", z.pair, ["d1", "inp", "tail", "vss"]),
+        ("M2", z.pair, ["d2", "inn", "tail", "vss"]),
+        ("M3", z.load, ["d1", "cmfb", "vdd", "vdd"]),
+        ("M4", z.load, ["d2", "cmfb", "vdd", "vdd"]),
+        ("M6", z.cs, ["outp", "d1", "vdd", "vdd"]),
+        ("M7", z.cs, ["outn", "d2", "vdd", "vdd"]),
+    ] {
+        let m = s.mos(name).unwrap_or_else(|| panic!("{name} missing"));
+        assert_eq!((m.w_um, m.l_um, m.fingers), (sz.w_um, sz.l_um, sz.fingers), "{name}");
+        assert_eq!([m.d.as_str(), &m.g, &m.s, &m.b], nets, "{name}");
+    }
+    // the sense comes in through the ports only: no device touches outp or
+    // outn but the second stage, its sinks and the Miller capacitors
+    for e in &s.elements {
+        if let Element::Res { name, a, b, .. } = e {
+            assert!(!(a == "outp" || b == "outp" || a == "outn" || b == "outn"), "{name} reaches an output directly");
+        }
+    }
+    // kit devices only: the checker's reader admits it as a student's netlist
+    let t = s.to_spice();
+    let h = netlist::read_subckt(&t, "lab1_ota", netlist::Admit::KitDevices).unwrap();
+    assert_eq!(h.ports, schematic::PORTS);
+    assert!(t.contains("sky130_fd_pr__cap_mim_m3_1") && t.contains("sky130_fd_pr__res_high_po_1p41") && t.contains("sky130_fd_pr__res_high_po_0p35"), "{t}");
+}
+
+#[test]
+fn faults_change_only_what_they_name() {
+    let o = Lab1Ota::new(Sizing::design());
+    let a = o.netlist();
+    let b = o.netlist_with(NetlistFault::PairShortTwoFingers);
+    assert_eq!(b.mos("M1").unwrap().fingers + 2, a.mos("M1").unwrap().fingers);
+    let c = o.netlist_with(NetlistFault::CcHalved);
+    let mut changed = 0;
+    for (x, y) in a.elements.iter().zip(c.elements.iter()) {
+        match (x, y) {
+            (Element::MimCap { name, w_um, l_um, .. }, Element::MimCap { w_um: w2, l_um: l2, .. }) if name.starts_with("CC") => {
+                let (c0, c1) = (kit::models::mim_farads(*w_um, *l_um), kit::models::mim_farads(*w2, *l2));
+                assert!((c1 / c0 - 0.5).abs() < 0.005, "{name}: {c0} -> {c1}");
+                changed += 1;
+            }
+            _ => assert_eq!(x, y),
+        }
+        if let (Element::Mos(m), Element::Mos(n)) = (x, y) {
+            if m.name != "M1" {
+                assert_eq!(b.mos(&m.name), Some(n));
+            }
+        }
+    }
+    assert_eq!(changed, 2);
+}

@@ -1,0 +1,198 @@
+//! Lab 1 at stage schematic: the reference lab1_ota meets every binding row
+//! of its table before layout at every corner and in the Monte Carlo, every
+//! cross-check of the table agrees, the planted faults fail their rows, and
+//! the table's limits are the milestone's.
+
+mod common;
+use cells::lab1_ota::{Lab1Ota, NetlistFault, Sizing};
+use common::*;
+use spec::{Kind, Over};
+use std::sync::Mutex;
+
+static BUILD: Mutex<()> = Mutex::new(());
+
+/// build/lab1_ota with its schematic and pre-layout report; `make test`
+/// builds it first with `um build`; a test run alone builds it here.
+fn lab1() -> (std::path::PathBuf, checker::Report) {
+    let _g = BUILD.lock().unwrap_or_else(|p| p.into_inner());
+    let dir = flow::cell_dir("lab1_ota");
+    if !(dir.join("pre.json").is_file() && dir.join("lab1_ota.spice").is_file()) {
+        flow::build(&kit(), "lab1_ota", None).unwrap();
+    }
+    (dir.clone(), flow::read_report(&dir, "pre").unwrap())
+}
+
+#[test]
+fn reference_meets_every_binding_row_before_layout() {
+    let (_, r) = lab1();
+    let t = flow::load_table("lab1_ota").unwrap();
+    assert!(r.rejected.is_none(), "{:?}", r.rejected);
+    let m = r.measured.as_ref().unwrap();
+    assert!(m.errors.is_empty(), "bench errors: {:#?}", m.errors);
+    let want: usize = t.rows.iter().map(|row| if row.over == Over::MonteCarlo { 1 } else { t.corners.len() }).sum();
+    assert_eq!(r.grades.len(), want);
+    for g in &r.grades {
+        assert!(g.value.is_some(), "{} at {} not measured", g.row, g.corner);
+        assert!(g.pass || !g.binding, "{} at {}: {:?} against {}", g.row, g.corner, g.value, g.limit);
+    }
+}
+
+/// Every check of the table at every corner, and its tolerance catches a
+/// factor of 2 and a sign.
+#[test]
+fn figures_agree_with_independent_benches() {
+    let (_, r) = lab1();
+    let t = flow::load_table("lab1_ota").unwrap();
+    let want: usize = t.checks.iter().map(|c| if c.over == Over::MonteCarlo { 1 } else { t.corners.len() }).sum();
+    assert_eq!(r.checks.len(), want, "every check at every corner");
+    for c in &r.checks {
+        assert!(c.pass, "check {} at {}: {:?} against {:?}", c.check, c.corner, c.a, c.b);
+    }
+    for c in t.checks.iter().filter(|c| c.over == Over::Corners) {
+        for out in r.checks.iter().filter(|x| x.check == c.id) {
+            let (a, b) = (out.a.unwrap(), out.b.unwrap());
+            assert!(!c.agree(2.0 * a, b) && !c.agree(a, 2.0 * b) && !c.agree(-a, b), "check {} at {} cannot catch a factor of 2 or a sign", c.id, out.corner);
+        }
+    }
+}
+
+/// Grade a netlist of the generator with a planted fault (short Monte
+/// Carlo: the faults are systematic).
+fn grade_fault(f: NetlistFault, name: &str) -> checker::Report {
+    let t = flow::load_table("lab1_ota").unwrap();
+    let dir = scratch(&format!("lab1_fault_{name}"));
+    let p = dir.join("lab1_ota.spice");
+    std::fs::write(&p, Lab1Ota::new(Sizing::design()).netlist_with(f).to_spice()).unwrap();
+    checker::check(&kit(), &t, &p, checker::Admit::KitDevices, &dir.join("sim"), flow::jobs(), Some(2)).unwrap()
+}
+
+fn fails(r: &checker::Report, row: &str) -> bool {
+    r.grades.iter().any(|g| g.row == row && !g.pass)
+}
+
+#[test]
+fn miller_capacitor_halved_fails_the_phase_margin() {
+    let r = grade_fault(NetlistFault::CcHalved, "cc_halved");
+    assert!(!r.pass());
+    assert!(fails(&r, "pm"), "pm must fail: {:?}", r.grades.iter().filter(|g| g.row == "pm").collect::<Vec<_>>());
+}
+
+#[test]
+fn input_device_two_fingers_short_fails_the_systematic_offset() {
+    let r = grade_fault(NetlistFault::PairShortTwoFingers, "pair_short");
+    assert!(!r.pass());
+    let off: Vec<_> = r.grades.iter().filter(|g| g.row == "offset_sys").collect();
+    assert!(off.iter().all(|g| !g.pass), "offset_sys must fail at every corner: {off:?}");
+    // the sign the hand analysis gives: M1 narrower needs more Vgs
+    let h = Sizing::design().hand();
+    let sim = r.measured.as_ref().unwrap().get("tt", "op.offset_sys_v").unwrap();
+    assert!(sim.signum() == h.offset_two_short_tt.signum() && (sim / h.offset_two_short_tt - 1.0).abs() < 0.5, "sim {sim:e} hand {:e}", h.offset_two_short_tt);
+}
+
+/// After the first milestone the limits are fixed: every row of the table
+/// is the frozen copy's, with the same limit, sense, kind and brief figure.
+#[test]
+fn limits_are_the_milestone_table() {
+    let t = flow::load_table("lab1_ota").unwrap();
+    let m = t.milestone.as_ref().expect("lab 1's table has passed its first milestone");
+    let frozen: toml::Value = toml::from_str(&std::fs::read_to_string(flow::repo_root().join(&m.frozen)).unwrap()).unwrap();
+    let rows = frozen["rows"].as_array().unwrap();
+    assert_eq!(rows.len(), t.rows.len(), "rows added or removed after the milestone");
+    for f in rows {
+        let id = f["id"].as_str().unwrap();
+        let r = t.row(id).unwrap_or_else(|| panic!("row {id} of the milestone is gone"));
+        assert_eq!(r.limit, f["limit"].as_float().unwrap(), "{id}: limit");
+        assert_eq!(format!("{:?}", r.sense).to_lowercase(), f["sense"].as_str().unwrap(), "{id}: sense");
+        assert_eq!(format!("{:?}", r.kind).to_lowercase(), f["kind"].as_str().unwrap(), "{id}: kind");
+        assert_eq!(r.brief, f.get("brief").and_then(|b| b.as_float()), "{id}: brief");
+        assert_eq!(r.magnitude, f.get("magnitude").and_then(|b| b.as_bool()).unwrap_or(false), "{id}: magnitude");
+    }
+    // the brief's six binding rows stand, each confirmed or revised once by
+    // at most a factor of 2
+    for (id, brief) in [("dc_gain", 60.0), ("gbw", 80e6), ("pm", 60.0), ("pm_cmfb", 45.0), ("offset_sigma", 1e-3), ("idd", 1.2e-3)] {
+        let r = t.row(id).unwrap();
+        assert_eq!(r.kind, Kind::Binding, "{id}");
+        assert_eq!(r.brief, Some(brief), "{id}");
+        spec::revision_within_bounds(r, brief).unwrap();
+    }
+}
+
+/// What the checker graded against is the table: limits, corners as the
+/// decks ran them, Monte Carlo seed and run count.
+#[test]
+fn checker_limits_corners_and_seed_follow_the_table() {
+    let (_, r) = lab1();
+    let t = flow::load_table("lab1_ota").unwrap();
+    for g in &r.grades {
+        let row = t.row(&g.row).unwrap();
+        assert_eq!(g.limit, row.limit, "{}", g.row);
+        assert_eq!(g.binding, row.kind == Kind::Binding, "{}", g.row);
+    }
+    let m = r.measured.as_ref().unwrap();
+    for c in &t.corners {
+        assert_eq!(m.conditions.get(&c.name), Some(c), "corner {} ran at other conditions", c.name);
+    }
+    assert_eq!(m.mc_runs, t.conditions.mc_runs);
+    assert_eq!(m.mc_seed, t.conditions.mc_seed);
+    assert_eq!(m.mc_corner, "tt");
+}
+
+/// The hand figures printed beside the benches are within reach of them:
+/// signed figures with their signs, dB and degrees within a few units.
+#[test]
+fn hand_analysis_is_within_reach_of_the_benches() {
+    let (_, r) = lab1();
+    let t = flow::load_table("lab1_ota").unwrap();
+    let m = r.measured.as_ref().unwrap();
+    let hand = flow::datasheet::hand_rows("lab1_ota");
+    for id in ["dc_gain", "gbw", "pm", "offset_sigma", "idd", "noise"] {
+        assert!(hand.iter().any(|h| h.row == id), "no hand figure for {id}");
+    }
+    for h in &hand {
+        let row = t.row(h.row).unwrap();
+        let sim = m.get(h.corner, &row.figure()).unwrap_or_else(|| panic!("{} at {}", h.row, h.corner));
+        match row.unit.as_str() {
+            "dB" => assert!((sim - h.hand).abs() < 6.0, "{}: sim {sim} hand {}", h.row, h.hand),
+            "deg" => assert!((sim - h.hand).abs() < 10.0, "{}: sim {sim} hand {}", h.row, h.hand),
+            _ => assert!(sim / h.hand > 0.6 && sim / h.hand < 1.6, "{}: sim {sim:e} hand {:e}", h.row, h.hand),
+        }
+    }
+}
+
+#[test]
+fn committed_datasheet_is_this_run() {
+    let (dir, _) = lab1();
+    let t = flow::load_table("lab1_ota").unwrap();
+    let committed = std::fs::read_to_string(flow::repo_root().join("datasheets/lab1_ota.md")).expect("datasheets/lab1_ota.md is committed (make writes it)");
+    let fresh = flow::datasheet_of(&t, &dir, flow::read_report(&dir, "pre").as_ref(), None, None);
+    for r in &t.rows {
+        let line = |text: &str| text.lines().find(|l| l.starts_with(&format!("| {} ", r.id))).map(str::to_string);
+        assert_eq!(line(&committed), line(&fresh), "datasheets/lab1_ota.md row {} is stale: run make", r.id);
+    }
+    for s in ["## Cross-checks", "## Hand analysis", "## Milestone", "## Worst case over 45 PVT points"] {
+        assert!(committed.contains(s), "the committed datasheet lacks {s}: run make");
+    }
+}
+
+/// The sizing code designs to the table's limits and conditions, not to
+/// numbers of its own.
+#[test]
+fn sizing_targets_are_the_table_values() {
+    use cells::lab1_ota::sizing::hand;
+    let t = flow::load_table("lab1_ota").unwrap();
+    let lim = |id: &str| t.row(id).unwrap_or_else(|| panic!("row {id}")).limit;
+    assert_eq!(hand::GBW_MIN, lim("gbw"));
+    assert_eq!(hand::GAIN_MIN_DB, lim("dc_gain"));
+    assert_eq!(hand::PM_MIN, lim("pm"));
+    assert_eq!(hand::PM_CMFB_MIN, lim("pm_cmfb"));
+    assert_eq!(hand::SIGMA_MAX, lim("offset_sigma"));
+    assert_eq!(hand::IDD_MAX, lim("idd"));
+    assert_eq!(hand::OFFSET_SYS_MAX, lim("offset_sys"));
+    assert_eq!(hand::NOISE_MAX, lim("noise"));
+    assert_eq!(hand::CLOAD, t.conditions.cload);
+    assert_eq!(hand::IBIAS, t.conditions.ibias);
+    assert_eq!(Sizing::design().ibias, t.conditions.ibias);
+    let sub = Lab1Ota::new(Sizing::design()).netlist();
+    assert_eq!(sub.name, t.block.subckt);
+    assert_eq!(sub.ports, t.block.ports);
+}
