@@ -1,5 +1,6 @@
 //! The checker grades the student netlists in tests/cases/. Each file says
-//! in its first line what its grade must be:
+//! in its first line what its grade must be (and in an optional second line
+//! `* spec: <block>` which table grades it; ota5t otherwise):
 //!   `* expect: pass`
 //!   `* expect: fail <row>`       graded, and <row> fails at some corner
 //!   `* expect: reject <words>`   refused before any bench runs, with <words> in the reason
@@ -13,15 +14,18 @@ fn root() -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).ancestors().nth(2).unwrap().to_path_buf()
 }
 
-fn cases() -> Vec<(PathBuf, String)> {
+fn cases() -> Vec<(PathBuf, String, String)> {
     let mut v: Vec<_> = std::fs::read_dir(root().join("tests/cases"))
         .unwrap()
         .filter_map(|e| e.ok().map(|e| e.path()))
         .filter(|p| p.file_name().unwrap().to_string_lossy().starts_with("student_"))
         .map(|p| {
-            let first = std::fs::read_to_string(&p).unwrap().lines().next().unwrap_or("").to_string();
+            let text = std::fs::read_to_string(&p).unwrap();
+            let mut lines = text.lines();
+            let first = lines.next().unwrap_or("").to_string();
             let e = first.strip_prefix("* expect:").unwrap_or_else(|| panic!("{} lacks its `* expect:` line", p.display())).trim().to_string();
-            (p, e)
+            let spec = lines.next().and_then(|l| l.strip_prefix("* spec:")).map(|s| s.trim().to_string()).unwrap_or_else(|| "ota5t".into());
+            (p, e, spec)
         })
         .collect();
     v.sort();
@@ -29,8 +33,12 @@ fn cases() -> Vec<(PathBuf, String)> {
 }
 
 fn umcheck(case: &Path, work: &Path, pdk_root: Option<&str>) -> (i32, String, String) {
+    umcheck_with("ota5t", case, work, pdk_root)
+}
+
+fn umcheck_with(spec: &str, case: &Path, work: &Path, pdk_root: Option<&str>) -> (i32, String, String) {
     let mut c = Command::new(env!("CARGO_BIN_EXE_umcheck"));
-    c.arg("--spec").arg(root().join("specs/ota5t.toml")).arg("--work").arg(work).arg(case).current_dir(work.parent().unwrap());
+    c.arg("--spec").arg(root().join(format!("specs/{spec}.toml"))).arg("--work").arg(work).arg(case).current_dir(work.parent().unwrap());
     if let Some(p) = pdk_root {
         c.env("PDK_ROOT", p);
     } else {
@@ -50,12 +58,13 @@ fn student_cases_get_their_grades() {
     let _ = std::fs::remove_dir_all(&base);
     std::fs::create_dir_all(&base).unwrap();
     let all = cases();
-    assert!(all.iter().any(|(_, e)| e == "pass"), "a passing student case is needed");
-    for (p, expect) in &all {
+    assert!(all.iter().any(|(_, e, _)| e == "pass"), "a passing student case is needed");
+    assert!(all.iter().any(|(_, _, s)| s == "lab1_ota"), "lab 1 has its cases");
+    for (p, expect, spec) in &all {
         let name = p.file_stem().unwrap().to_string_lossy().to_string();
         let work = base.join(&name);
         let before: Vec<_> = std::fs::read_dir(&base).unwrap().filter_map(|e| e.ok().map(|e| e.file_name())).collect();
-        let (code, out, err) = umcheck(p, &work, pdk.as_deref());
+        let (code, out, err) = umcheck_with(spec, p, &work, pdk.as_deref());
         assert!(code == 0 || code == 1, "{name}: the checker crashed (exit {code}): {err}");
         let (verdict, rest) = expect.split_once(' ').unwrap_or((expect.as_str(), ""));
         match verdict {
@@ -103,13 +112,39 @@ fn checker_without_a_kit_says_nokit() {
     }
 }
 
-/// The student template in labs/ is graded too: untouched, it gets a clear
-/// fail that says what is missing, not a crash.
+/// The student templates in labs/ are graded too: untouched, each gets a
+/// clear fail that says what is missing, not a crash.
 #[test]
-fn untouched_template_gets_a_clear_fail() {
+fn untouched_templates_get_a_clear_fail() {
     let base = root().join("build/tests/checker_template");
     std::fs::create_dir_all(&base).unwrap();
-    let (code, out, err) = umcheck(&root().join("labs/spine/ota5t_template.spice"), &base.join("work"), std::env::var("PDK_ROOT").ok().as_deref());
-    assert_eq!(code, 1, "{out}{err}");
-    assert!(out.contains("netlist rejected") && out.contains("has no devices"), "{out}");
+    for (spec, t) in [("ota5t", "labs/spine/ota5t_template.spice"), ("lab1_ota", "labs/lab1/lab1_ota_template.spice")] {
+        let (code, out, err) = umcheck_with(spec, &root().join(t), &base.join(spec), std::env::var("PDK_ROOT").ok().as_deref());
+        assert_eq!(code, 1, "{t}: {out}{err}");
+        assert!(out.contains("netlist rejected") && out.contains("has no devices"), "{t}: {out}");
+    }
+}
+
+/// A netlist of one block against another block's table is refused by its
+/// ports before anything runs, never graded on the wrong benches.
+#[test]
+fn a_netlist_against_another_blocks_table_is_refused() {
+    let base = root().join("build/tests/checker_wrong_table");
+    let _ = std::fs::remove_dir_all(&base);
+    std::fs::create_dir_all(&base).unwrap();
+    let pdk = std::env::var("PDK_ROOT").ok();
+    let five = root().join("tests/cases/student_pass.spice");
+    let (code, out, _) = umcheck_with("lab1_ota", &five, &base.join("a"), pdk.as_deref());
+    assert_eq!(code, 1, "{out}");
+    assert!(out.contains("netlist rejected") && out.contains("no .subckt lab1_ota"), "{out}");
+    assert!(!base.join("a/tt").exists(), "nothing ran");
+    // the fully differential cell renamed to the spine's subcircuit: its
+    // ports are not the five-transistor benches' roles
+    let fd = std::fs::read_to_string(root().join("tests/cases/student_lab1_internal_sense.spice")).unwrap().replace(".subckt lab1_ota", ".subckt ota5t").replace(".ends lab1_ota", ".ends ota5t");
+    let p = base.join("fd_as_ota5t.spice");
+    std::fs::write(&p, fd).unwrap();
+    let (code, out, _) = umcheck_with("ota5t", &p, &base.join("b"), pdk.as_deref());
+    assert_eq!(code, 1, "{out}");
+    assert!(out.contains("netlist rejected") && out.contains("ports of ota5t are"), "{out}");
+    assert!(!base.join("b/tt").exists(), "nothing ran");
 }

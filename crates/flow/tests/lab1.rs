@@ -196,3 +196,24 @@ fn sizing_targets_are_the_table_values() {
     assert_eq!(sub.name, t.block.subckt);
     assert_eq!(sub.ports, t.block.ports);
 }
+
+/// The 30-run sigma cannot tell a factor of 2 (its own 2-sigma scatter is
+/// +-26 %): the 300-run Monte Carlo of the reference is held to Pelgrom
+/// within 1.25, which a factor of 2 fails.
+#[test]
+fn offset_sigma_over_300_runs_is_pelgrom() {
+    let (dir, r) = lab1();
+    let mut t = flow::load_table("lab1_ota").unwrap();
+    t.conditions.mc_runs = t.conditions.mc_runs_full;
+    let p = r.measured.as_ref().unwrap().get(sim::MC, "estimate.offset_sigma_pelgrom").expect("the Pelgrom estimate of the tt op point");
+    let work = scratch("lab1_mc300");
+    let dut = sim::Dut { netlist: dir.join("lab1_ota.spice"), subckt: "lab1_ota".into() };
+    let tt = sim::mc_corner(&t).unwrap().clone();
+    let out = sim::run_one(&kit(), &t, &dut, &tt, "mc", &sim::RunOpts::new(work, 1, t.conditions.mc_runs), sim::RunMode::default()).unwrap();
+    let xs: Vec<f64> = out.iter().filter(|(k, _)| k.starts_with("draw.offset_v.")).map(|(_, v)| *v).collect();
+    assert_eq!(xs.len() as u32, t.conditions.mc_runs);
+    let s = spec::Stat::Sigma.of(&xs).unwrap();
+    eprintln!("lab1_ota: 300-run offset sigma {s:.4e} V, Pelgrom {p:.4e} V");
+    assert!(s / p < 1.25 && p / s < 1.25, "300-run sigma {s:.3e} against Pelgrom {p:.3e}");
+    assert!(2.0 * s / p > 1.25 && p / (0.5 * s) > 1.25);
+}

@@ -499,7 +499,7 @@ mod tests {
         let plan = Plan::default();
         plan.check().unwrap();
         let j = jobs(&plan, Path::new("build/g"));
-        assert_eq!(j.len(), 2 * 5 * 3 * 3);
+        assert_eq!(j.len(), 2 * 7 * 3 * 3);
         let mut dirs: Vec<_> = j.iter().map(|x| x.dir.clone()).collect();
         dirs.sort();
         dirs.dedup();

@@ -7,7 +7,7 @@ use std::path::PathBuf;
 
 const CORNERS: [Process; 3] = [Process::Tt, Process::Ss, Process::Ff];
 const TEMPS: [f64; 3] = [-40.0, 27.0, 125.0];
-const LENGTHS: [f64; 5] = [0.15, 0.5, 1.0, 2.0, 4.0];
+const LENGTHS: [f64; 7] = [0.15, 0.3, 0.5, 1.0, 1.5, 2.0, 4.0];
 
 fn load(stem: &str) -> Table {
     let p = PathBuf::from(env!("CARGO_MANIFEST_DIR"))
@@ -25,7 +25,7 @@ fn every_sweep_is_there_and_spans_weak_to_strong_inversion() {
         bytes += text.len();
         assert!(text.starts_with(&format!("# gm/ID table of sky130_fd_pr__{stem}")), "{stem}: header comment");
         assert!(text.contains("W=10 um total, nf=2, |Vds|=0.6 V"), "{stem}: the bias is stated");
-        assert_eq!(t.keys().len(), 45, "{stem}");
+        assert_eq!(t.keys().len(), 63, "{stem}");
         for c in CORNERS {
             for temp in TEMPS {
                 assert_eq!(t.lengths(c, temp), LENGTHS.to_vec(), "{stem} {c:?} {temp}");
