@@ -346,25 +346,12 @@ fn run_one(kit: &Kit, plan: &Plan, job: &Job) -> RunOut {
     );
     let lib = format!(".lib \"{}\" {}", kit.model_lib().display(), job.corner.section(false));
     let text = deck(&lib, plan, job)?;
-    std::fs::create_dir_all(&job.dir).with_context(|| format!("cannot create {}", job.dir.display()))?;
-    std::fs::write(job.dir.join(".spiceinit"), kit::SPICEINIT).with_context(|| format!("cannot write {}/.spiceinit", job.dir.display()))?;
-    std::fs::write(job.dir.join("deck.cir"), &text).with_context(|| format!("cannot write {}/deck.cir", job.dir.display()))?;
-    let out = std::process::Command::new("ngspice")
-        .arg("-b")
-        .arg("deck.cir")
-        .current_dir(&job.dir)
-        // only the run folder's .spiceinit, never the user's
-        .env("HOME", &job.dir)
-        .env("OMP_NUM_THREADS", "1")
-        .stdin(std::process::Stdio::null())
-        .output()
-        .with_context(|| format!("{what}: cannot start ngspice; install ngspice 45 (scripts/setup does) and put it on PATH"))?;
-    let mut log = String::from_utf8_lossy(&out.stdout).into_owned();
-    log.push_str(&String::from_utf8_lossy(&out.stderr));
-    std::fs::write(job.dir.join("ngspice.log"), &log).with_context(|| format!("cannot write {}/ngspice.log", job.dir.display()))?;
-    if !out.status.success() {
-        bail!("{what}: ngspice exited with {}; see ngspice.log there", out.status);
+    let b = kit::ngspice::run_batch(&job.dir, &text, &[])
+        .with_context(|| format!("{what}: cannot run ngspice; install ngspice 45 (scripts/setup does) and put it on PATH"))?;
+    if !b.ok {
+        bail!("{what}: ngspice exited with {}; see ngspice.log there", b.status);
     }
+    let log = b.log;
     rows_of(&log, plan, job, &what)
 }
 

@@ -8,6 +8,7 @@
 pub mod corner;
 pub mod layers;
 pub mod models;
+pub mod ngspice;
 pub mod rules;
 
 pub use corner::{Corner, Process};

@@ -165,40 +165,18 @@ pub struct JobOut {
 pub fn run_job(job: &Job, dut_text: &str) -> JobOut {
     let t0 = Instant::now();
     let mut out = JobOut::default();
-    let prep = (|| -> Result<()> {
-        std::fs::create_dir_all(&job.dir)?;
-        std::fs::write(job.dir.join(".spiceinit"), kit::SPICEINIT)?;
-        std::fs::write(job.dir.join("dut.spice"), dut_text)?;
-        std::fs::write(job.dir.join("deck.cir"), &job.deck)?;
-        Ok(())
-    })();
-    if let Err(e) = prep {
-        out.failure = Some(format!("cannot prepare {}: {e}", job.dir.display()));
-        return out;
-    }
-    let _slot = Slot::take();
-    let res = std::process::Command::new("ngspice")
-        .arg("-b")
-        .arg("deck.cir")
-        .current_dir(&job.dir)
-        // no .spiceinit or history from the user's home
-        .env("HOME", &job.dir)
-        .env("OMP_NUM_THREADS", "1")
-        .stdin(std::process::Stdio::null())
-        .output();
-    drop(_slot);
+    let slot = Slot::take();
+    let res = kit::ngspice::run_batch(&job.dir, &job.deck, &[("dut.spice", dut_text)]);
+    drop(slot);
     out.seconds = t0.elapsed().as_secs_f64();
     match res {
-        Err(e) => out.failure = Some(format!("cannot run ngspice: {e}")),
-        Ok(o) => {
-            let mut log = String::from_utf8_lossy(&o.stdout).into_owned();
-            log.push_str(&String::from_utf8_lossy(&o.stderr));
-            let _ = std::fs::write(job.dir.join("ngspice.log"), &log);
-            out.results = parse::results(&log);
-            out.bench_errors = parse::bench_errors(&log);
-            out.log_excerpt = parse::error_lines(&log);
-            if !o.status.success() {
-                out.failure = Some(format!("ngspice exited with {}", o.status));
+        Err(e) => out.failure = Some(format!("cannot run ngspice in {}: {e}", job.dir.display())),
+        Ok(b) => {
+            out.results = parse::results(&b.log);
+            out.bench_errors = parse::bench_errors(&b.log);
+            out.log_excerpt = parse::error_lines(&b.log);
+            if !b.ok {
+                out.failure = Some(format!("ngspice exited with {}", b.status));
             }
         }
     }

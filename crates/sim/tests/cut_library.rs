@@ -138,24 +138,11 @@ fn deck(lib: &ModelLib, section: &str, control: &str) -> String {
 /// Run ngspice on `deck` in `dir` (its own .spiceinit, one thread) and read
 /// the `q_` figures it prints; also the wall time of the run.
 fn run(dir: &Path, deck: &str) -> Run {
-    std::fs::create_dir_all(dir).unwrap();
-    std::fs::write(dir.join(".spiceinit"), kit::SPICEINIT).unwrap();
-    std::fs::write(dir.join("deck.cir"), deck).unwrap();
     let t0 = Instant::now();
-    let o = std::process::Command::new("ngspice")
-        .arg("-b")
-        .arg("deck.cir")
-        .current_dir(dir)
-        .env("HOME", dir)
-        .env("OMP_NUM_THREADS", "1")
-        .stdin(std::process::Stdio::null())
-        .output()
-        .expect("cannot run ngspice: install it (scripts/setup does)");
+    let b = kit::ngspice::run_batch(dir, deck, &[]).expect("cannot run ngspice: install it (scripts/setup does)");
     let secs = t0.elapsed().as_secs_f64();
-    let mut log = String::from_utf8_lossy(&o.stdout).into_owned();
-    log.push_str(&String::from_utf8_lossy(&o.stderr));
-    std::fs::write(dir.join("ngspice.log"), &log).unwrap();
-    assert!(o.status.success(), "ngspice failed in {}: {log}", dir.display());
+    let log = b.log;
+    assert!(b.ok, "ngspice failed in {}: {log}", dir.display());
     let errors: Vec<&str> = log.lines().filter(|l| l.to_ascii_lowercase().contains("error")).collect();
     assert!(errors.is_empty(), "ngspice in {} reported errors: {errors:?}", dir.display());
     let mut out = BTreeMap::new();

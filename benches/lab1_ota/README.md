@@ -1,0 +1,31 @@
+# lab1_ota benches (ngspice 45 decks)
+
+One file per bench, one ngspice process per bench and corner, on the
+contract of benches/README.md. specs/lab1_ota.toml names, for every row and
+every cross-check, the bench and the key that give the figure. Every bench
+drives the ten ports `vdd vss ibias inp inn outp outn cmsp cmsn vcmref`:
+20 uA from vdd into `ibias`, `vcmref` at `{{VOCM}}`, inputs around `{{VCM}}`,
+`{{CLOAD}}` on each output, and the CMFB sense ports `cmsp`/`cmsn` tied to
+the outputs (through a probe or a step source where the CM loop is
+measured). Nodesets only on the output ports; the start-up bench has none.
+Each file's header gives its circuit, its model and why it is independent
+of the figure it checks.
+
+| file | circuit | prints | graded / checked |
+|---|---|---|---|
+| op.sp | unity feedback, crossed | `idd_a`, `offset_sys_v` = v(outp)-v(outn), `vocm_err_v`, device op points; `@@!` when latched | rows idd, offset_sys, vocm_err; the estimates |
+| ac_ol.sp | differential loop closed at DC only (L/C), input CM held | `dc_gain_db`, `gbw_hz` (\|A\| = 1), `gbw_product_hz` (\|A\| f on the asymptote), `pm_ol_deg` | rows dc_gain, gbw |
+| loopgain.sp | unity feedback, Tian probes in both outputs, anti-phase | `pm_deg`, `loop_ugf_hz`, `loop_dc_db`; `@@!` below 1 or positive | row pm |
+| loopgain_cm.sp | the same probes in phase | `pm_cmfb_deg`, `cm_ugf_hz`, `cm_loop_dc_db` | row pm_cmfb |
+| startup.sp | plain connection, vdd and bias ramped from 0, `uic`, no nodeset | `startup_vocm_err_v`, `startup_vod_v`; `@@!` if latched | row startup |
+| noise.sp | `.noise` at 10 k, 100 k, 1 MHz, input-referred | `noise_in_v_rthz`, `noise_flicker_in_v_rthz` (3-point fit), `noise_thermal_in_v_rthz` | row noise; check against eq. 8 |
+| slew.sp | large differential step, unity follower | `slew_rise_vps`, `slew_fall_vps`, `slew_vps` (the slower) | row slew; edges against each other and I/C |
+| mc.sp | `_mm` section, `setseed`, `reset` per draw, unity feedback | `draw.offset_v.<k>`, `draw.cmrr_db.<k>`, `draw.psrr_db.<k>` | rows offset_sigma (sigma), cmrr and psrr (min over the draws) |
+| settle.sp | small step, unity follower by controlled sources | `gbw_settle_hz` (error area: 1/wu), `gbw_settle_cross_hz`, `pm_settle_cross_deg` (error spectrum) | checks of gbw, the product and pm |
+| cm_step.sp | in-phase step in series with the sense ports | `pm_cmfb_step_deg` (overshoot), `cm_ugf_step_cross_hz`, `pm_cmfb_step_cross_deg` | checks of pm_cmfb and the CM crossing |
+| dc_sweep.sp | open loop, offset found first, 0.1 uV steps | `dc_gain_sweep_db` | check of dc_gain |
+| idd_tran.sp | unity follower, small sine, whole periods | `idd_tran_a` | check of idd |
+
+Placeholders: those of benches/README.md and the table's `[params]`
+(`VOCM`). `{{FULL}}` = 1 selects finer steps (100 AC points per decade,
+shorter transient steps); CI runs the short forms.
