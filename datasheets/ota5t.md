@@ -46,4 +46,6 @@ The sizing code's hand model (crates/cells) against the pre-layout benches; sign
 | idd | tt | 40.000 uA | 38.517 uA | 0.96 |
 | offset_sigma | mc | 934.815 uV | 617.352 uV | 0.66 |
 
+Figure of merit GBW x CL / Itotal (MHz pF/mA, pre-layout): tt 1057, ss 853, ff 1252; worst 853.
+
 Sign-off: KLayout DRC (sky130A_mr.drc, feol beol offgrid floating_met) 0 errors; Magic drc(full) 0 errors; LVS (Magic + netgen) match; layout check pass; LEF check pass; extraction: Magic, mode c, cthresh 0.
