@@ -23,6 +23,20 @@ impl MosSize {
     pub fn w_over_l(&self) -> f64 {
         self.total_w() / self.l_um
     }
+    /// The schematic instance of a kit MOSFET of this size, nets [d, g, s, b].
+    pub fn element(&self, name: &str, model: &'static str, [d, g, s, b]: [&str; 4]) -> netlist::Element {
+        netlist::Element::Mos(netlist::MosInst {
+            name: name.into(),
+            model,
+            d: d.into(),
+            g: g.into(),
+            s: s.into(),
+            b: b.into(),
+            w_um: self.w_um,
+            l_um: self.l_um,
+            fingers: self.fingers,
+        })
+    }
 }
 
 /// Snap a length in um to the 5 nm grid.

@@ -4,13 +4,13 @@
 
 use super::sizing::{MimSize, MosSize, ResSize};
 use super::{Lab1Ota, NetlistFault};
-use netlist::{Element, MosInst, Subckt};
+use netlist::{Element, Subckt};
 
 /// Port order of the subcircuit (fixed by specs/lab1_ota.toml).
 pub const PORTS: [&str; 10] = ["vdd", "vss", "ibias", "inp", "inn", "outp", "outn", "cmsp", "cmsn", "vcmref"];
 
-fn mos(name: &str, model: &'static str, [d, g, s, b]: [&str; 4], z: MosSize) -> Element {
-    Element::Mos(MosInst { name: name.into(), model, d: d.into(), g: g.into(), s: s.into(), b: b.into(), w_um: z.w_um, l_um: z.l_um, fingers: z.fingers })
+fn mos(name: &str, model: &'static str, nets: [&str; 4], z: MosSize) -> Element {
+    z.element(name, model, nets)
 }
 
 fn cap(name: &str, top: &str, bot: &str, c: MimSize) -> Element {

@@ -4,23 +4,13 @@
 
 use super::{NetlistFault, Ota5t};
 use super::sizing::MosSize;
-use netlist::{Element, MosInst, Subckt};
+use netlist::{Element, Subckt};
 
 /// Port order of the subcircuit (fixed by specs/ota5t.toml).
 pub const PORTS: [&str; 6] = ["vdd", "vss", "ibias", "inp", "inn", "out"];
 
-fn mos(name: &str, model: &'static str, [d, g, s, b]: [&str; 4], z: MosSize) -> Element {
-    Element::Mos(MosInst {
-        name: name.into(),
-        model,
-        d: d.into(),
-        g: g.into(),
-        s: s.into(),
-        b: b.into(),
-        w_um: z.w_um,
-        l_um: z.l_um,
-        fingers: z.fingers,
-    })
+fn mos(name: &str, model: &'static str, nets: [&str; 4], z: MosSize) -> Element {
+    z.element(name, model, nets)
 }
 
 impl Ota5t {
