@@ -15,7 +15,7 @@ LAID_OUT := ota5t
 PVT_BLOCKS := lab1_ota
 NPROC := $(shell nproc)
 
-.PHONY: all setup bin reference pvt test unit gates unmet mc gmid release-check clean
+.PHONY: all setup bin reference pvt test unit gates unmet mc gmid release-check bench clean
 
 all: reference pvt unmet
 
@@ -58,6 +58,15 @@ gmid: bin
 
 release-check: bin
 	@$(UM) release-check
+
+# What one ota5t grade costs (processes, ngspice and checker core-seconds)
+# beside the plain way (one ngspice process per bench and corner, each
+# loading the kit's full library), and their ratio. A benchmark to read:
+# nothing passes or fails on seconds. Needs only the ota5t schematic (its
+# views are written if build/ota5t has none); four ngspice at once.
+bench: bin
+	@test -f build/ota5t/ota5t.spice || $(UM) views ota5t build/ota5t
+	@$(STAGE) bench target/debug/umbench --jobs 4 --work build/bench build/ota5t/ota5t.spice
 
 clean:
 	rm -rf build

@@ -13,7 +13,7 @@
 * A0 p1 that the integrator error (eq. 7) sees. A nulling-resistor zero
 * below the crossing lifts the crossing above the product; both are printed.
 {{LIB}}
-.include dut.spice
+{{DUT}}
 .option temp={{TEMP}}
 Vdd vdd 0 {{VDD}}
 Vss vss 0 0

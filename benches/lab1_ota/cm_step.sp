@@ -72,7 +72,7 @@
 * Time steps: at most 50 ps (the full form, FULL = 1: 10 ps); 25 and 50 ps
 * agreed within 0.2 % and 0.1 deg on the crude and the designer's netlists.
 {{LIB}}
-.include dut.spice
+{{DUT}}
 .option temp={{TEMP}}
 .option reltol=1e-5 vntol=1e-9 abstol=1e-14
 .param dv=2m

@@ -37,7 +37,7 @@
 * amplifier with a 3 mV offset (a 5 % pair mismatch) 71.843 dB against
 * ac_ol's 71.843 dB.
 {{LIB}}
-.include dut.spice
+{{DUT}}
 .option temp={{TEMP}}
 .option reltol=1e-6 vntol=1e-10 abstol=1e-15
 Vdd vdd 0 {{VDD}}

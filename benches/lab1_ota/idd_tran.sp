@@ -29,7 +29,7 @@
 * mode (the outputs', 9 mV below VCM) differed from this bench's.
 * The full form (FULL = 1) uses a 0.2 ns maximum step instead of 1 ns.
 {{LIB}}
-.include dut.spice
+{{DUT}}
 .option temp={{TEMP}}
 .param vcm={{VCM}}
 Vdd vdd 0 {{VDD}}

@@ -11,7 +11,7 @@
 * 1 at low frequency, or a positive feedback (phase near 180 at 1 Hz), is a
 * bench error and no pm_deg is printed.
 {{LIB}}
-.include dut.spice
+{{DUT}}
 .option temp={{TEMP}}
 Vdd vdd 0 {{VDD}}
 Vss vss 0 0

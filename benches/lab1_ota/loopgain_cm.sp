@@ -11,7 +11,7 @@
 * at |T| = 1. A CM loop gain below 1 at low frequency or a positive CM
 * feedback is a bench error and no pm_cmfb_deg is printed.
 {{LIB}}
-.include dut.spice
+{{DUT}}
 .option temp={{TEMP}}
 Vdd vdd 0 {{VDD}}
 Vss vss 0 0

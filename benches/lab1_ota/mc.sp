@@ -11,7 +11,7 @@
 * A draw whose op point is latched (an output > 0.3 V from vcmref) prints
 * an @@! line and no figures.
 {{LIB}}
-.include dut.spice
+{{DUT}}
 .option temp={{TEMP}}
 Vdd vdd 0 dc {{VDD}} ac 0
 Vss vss 0 0

@@ -17,7 +17,7 @@
 *     that sum within 0.3 % (7.79 against 7.81 nV/rtHz, tt).
 *   noise_thermal_in_v_rthz = sqrt(total^2 - flicker^2), for eq. 8.
 {{LIB}}
-.include dut.spice
+{{DUT}}
 .option temp={{TEMP}}
 Vdd vdd 0 {{VDD}}
 Vss vss 0 0

@@ -6,7 +6,7 @@
 * MOSFET's op point. A nodeset on the output ports only (start-up help);
 * an op point with an output more than 0.3 V from vcmref is reported latched.
 {{LIB}}
-.include dut.spice
+{{DUT}}
 .option temp={{TEMP}}
 Vdd vdd 0 {{VDD}}
 Vss vss 0 0

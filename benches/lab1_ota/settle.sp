@@ -78,7 +78,7 @@
 * test amplifier 10, 20 and 50 ps agreed within 0.01 %, on the designer's
 * netlist 25 and 50 ps within 0.03 % and 0.05 deg.
 {{LIB}}
-.include dut.spice
+{{DUT}}
 .option temp={{TEMP}}
 .option reltol=1e-5 vntol=1e-9 abstol=1e-14
 .param vcm={{VCM}} dv=10m

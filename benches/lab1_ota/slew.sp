@@ -11,7 +11,7 @@
 *   number), slew_vps = the smaller of the two.
 * The slew of each output is half of these for a symmetric circuit.
 {{LIB}}
-.include dut.spice
+{{DUT}}
 .option temp={{TEMP}}
 .param vst=0.4
 Vdd vdd 0 {{VDD}}

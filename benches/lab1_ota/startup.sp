@@ -9,7 +9,7 @@
 * and an @@! error if the amplifier has not come up (|vocm error| > 50 mV
 * or |vod| > 20 mV: latched or all-off).
 {{LIB}}
-.include dut.spice
+{{DUT}}
 .option temp={{TEMP}}
 Vdd vdd 0 dc {{VDD}} pwl(0 0 1u {{VDD}})
 Vss vss 0 0

@@ -4,7 +4,7 @@
 * the open-loop phase there (a cross-check of the loop-gain probe's margin).
 * ports: vdd vss ibias inp inn out
 {{LIB}}
-.include dut.spice
+{{DUT}}
 .option temp={{TEMP}}
 Vdd vdd 0 {{VDD}}
 Vss vss 0 0

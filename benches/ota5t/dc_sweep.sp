@@ -2,7 +2,7 @@
 * around it; DC gain = slope of v(out) where it crosses vcm.
 * ports: vdd vss ibias inp inn out
 {{LIB}}
-.include dut.spice
+{{DUT}}
 .option temp={{TEMP}}
 Vdd vdd 0 {{VDD}}
 Vss vss 0 0

@@ -2,7 +2,7 @@
 * transient with a small sine at the input, unity feedback.
 * ports: vdd vss ibias inp inn out
 {{LIB}}
-.include dut.spice
+{{DUT}}
 .option temp={{TEMP}}
 .param vcm={{VCM}}
 Vdd vdd 0 {{VDD}}

@@ -4,7 +4,7 @@
 * computed here.
 * ports: vdd vss ibias inp inn out
 {{LIB}}
-.include dut.spice
+{{DUT}}
 .option temp={{TEMP}}
 Vdd vdd 0 {{VDD}}
 Vss vss 0 0

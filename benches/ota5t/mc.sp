@@ -3,7 +3,7 @@
 * device at every `reset`), unity feedback, inp at vcm. Fixed seed.
 * ports: vdd vss ibias inp inn out
 {{LIB}}
-.include dut.spice
+{{DUT}}
 .option temp={{TEMP}}
 Vdd vdd 0 {{VDD}}
 Vss vss 0 0

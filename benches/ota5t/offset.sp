@@ -2,7 +2,7 @@
 * v(out) - v(inp) with inp at vcm. Filled in by crates/sim.
 * ports: vdd vss ibias inp inn out
 {{LIB}}
-.include dut.spice
+{{DUT}}
 .option temp={{TEMP}}
 Vdd vdd 0 {{VDD}}
 Vss vss 0 0

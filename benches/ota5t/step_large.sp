@@ -3,7 +3,7 @@
 * (the slewing part; the linear tail comes later).
 * ports: vdd vss ibias inp inn out
 {{LIB}}
-.include dut.spice
+{{DUT}}
 .option temp={{TEMP}}
 .param vlo={{STEP_LO}} vhi={{STEP_HI}}
 Vdd vdd 0 {{VDD}}

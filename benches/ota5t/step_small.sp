@@ -4,7 +4,7 @@
 * pair stays linear (no slewing).
 * ports: vdd vss ibias inp inn out
 {{LIB}}
-.include dut.spice
+{{DUT}}
 .option temp={{TEMP}}
 .param vcm={{VCM}} dv={{STEP_SMALL}}
 Vdd vdd 0 {{VDD}}

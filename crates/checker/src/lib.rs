@@ -3,6 +3,8 @@
 //! A bad netlist gets a failing grade with its reason, never a crash, and is
 //! simulated only inside its own run folder.
 
+pub mod bounds;
+
 use anyhow::Result;
 pub use netlist::Admit;
 use serde::{Deserialize, Serialize};
@@ -20,6 +22,9 @@ pub struct Report {
     pub netlist: String,
     /// Why the netlist could not be graded at all (malformed, wrong ports…).
     pub rejected: Option<String>,
+    /// what admission dropped or changed (the author's kit lines, port order)
+    #[serde(default)]
+    pub notes: Vec<String>,
     pub grades: Vec<Grade>,
     /// the table's cross-checks on these figures (they describe the
     /// benches' agreement; a student's grade does not hang on them)
@@ -68,10 +73,18 @@ pub fn grade(table: &SpecTable, m: &Measured) -> Vec<Grade> {
 
 /// Every cross-check of the table on measured figures: at each corner, or
 /// once over the Monte Carlo (a statistic against the typical corner's
-/// estimate). A missing side fails the check.
-pub fn checks(table: &SpecTable, m: &Measured) -> Vec<CheckOutcome> {
+/// estimate). A check whose bench a run of this `purpose` does not run is
+/// left out (a grade runs the rows' benches only); a missing side of a check
+/// that ran fails it.
+pub fn checks(table: &SpecTable, m: &Measured, purpose: sim::Purpose) -> Vec<CheckOutcome> {
+    let (at_corners, mc) = sim::benches_for(table, purpose);
+    let ran = |addr: &str| match spec::Addr::parse(addr) {
+        Ok(spec::Addr::Figure { bench, .. }) => at_corners.contains(&bench),
+        Ok(spec::Addr::Stat { bench, .. }) => mc.contains(&bench),
+        _ => true,
+    };
     let mut out = Vec::new();
-    for c in &table.checks {
+    for c in table.checks.iter().filter(|c| ran(&c.a) && ran(&c.b)) {
         let corners: Vec<&str> = match c.over {
             Over::Corners => table.corners.iter().map(|k| k.name.as_str()).collect(),
             Over::MonteCarlo => vec![MC_CORNER],
@@ -85,51 +98,81 @@ pub fn checks(table: &SpecTable, m: &Measured) -> Vec<CheckOutcome> {
     out
 }
 
-/// Check that a file is a gradable netlist for this table; returns its text.
+/// Admit a file for grading against this table, before anything runs: it
+/// must be a regular file (a symbolic link may point only within its own
+/// folder), within the size bound, and pass `netlist::admit` by the kit's
+/// terms. Returns the admitted (flat) netlist, or the refusal in words that
+/// show nothing of any file but the author's own offending line.
 /// A student's netlist is admitted with `Admit::KitDevices`; an extracted
 /// one with `Admit::Extracted` (its parasitic R and C).
-pub fn admit(table: &SpecTable, path: &Path, how: Admit) -> std::result::Result<String, String> {
-    let bytes = std::fs::read(path).map_err(|e| format!("cannot read {}: {e}", path.display()))?;
-    let text = String::from_utf8(bytes).map_err(|_| netlist::NetlistError::NotText.to_string())?;
-    let h = netlist::read_subckt(&text, &table.block.subckt, how).map_err(|e| e.to_string())?;
-    netlist::check_ports(&h, &table.block.ports).map_err(|e| e.to_string())?;
-    Ok(text)
+pub fn admit(kit: &kit::Kit, table: &SpecTable, path: &Path, how: Admit) -> std::result::Result<netlist::Admitted, String> {
+    let limits = bounds::limits(how);
+    let shown = netlist::lex::shown(&path.display().to_string(), 120);
+    let meta = std::fs::symlink_metadata(path).map_err(|e| format!("cannot read {shown}: {}", e.kind()))?;
+    if meta.file_type().is_symlink() {
+        let target = path.canonicalize().map_err(|_| format!("{shown} is a symbolic link that leads nowhere; hand in the file itself"))?;
+        let folder = path.parent().map(|p| if p.as_os_str().is_empty() { Path::new(".") } else { p }).and_then(|p| p.canonicalize().ok());
+        if folder.as_deref() != target.parent() {
+            return Err(format!("{shown} is a symbolic link to a file outside its folder; hand in the file itself"));
+        }
+    }
+    let meta = std::fs::metadata(path).map_err(|e| format!("cannot read {shown}: {}", e.kind()))?;
+    if !meta.is_file() {
+        return Err(format!("{shown} is not a regular file"));
+    }
+    if meta.len() > limits.bytes {
+        return Err(format!("the file holds {} bytes, over the bound of {} bytes for a graded netlist", meta.len(), limits.bytes));
+    }
+    let bytes = std::fs::read(path).map_err(|e| format!("cannot read {shown}: {}", e.kind()))?;
+    let terms = netlist::KitTerms::of(kit)?;
+    let label = path.file_name().map(|n| n.to_string_lossy().into_owned()).unwrap_or_default();
+    netlist::admit(&bytes, &terms, &table.block.subckt, &table.block.ports, how, &limits, &label).map_err(|r| r.to_string())
 }
 
-/// Grade one netlist file: admit it, copy it into its own run folder,
-/// run every bench, grade every row.
-pub fn check(kit: &kit::Kit, table: &SpecTable, path: &Path, how: Admit, work: &Path, jobs: usize, mc_runs: Option<u32>) -> Result<Report> {
+/// Grade one netlist file: admit it, store the admitted netlist once in its
+/// run folder, run the benches `purpose` names (`Grade`: those of the rows;
+/// `Characterize`: every bench, for the flow's datasheets), grade every row.
+pub fn check(kit: &kit::Kit, table: &SpecTable, path: &Path, how: Admit, work: &Path, jobs: usize, mc_runs: Option<u32>, purpose: sim::Purpose) -> Result<Report> {
+    Ok(check_run(kit, table, path, how, work, jobs, mc_runs, purpose)?.0)
+}
+
+/// `check`, with what the run cost (none for a refused netlist): kept out
+/// of the report, which reads the same on every rerun.
+#[allow(clippy::too_many_arguments)]
+pub fn check_run(kit: &kit::Kit, table: &SpecTable, path: &Path, how: Admit, work: &Path, jobs: usize, mc_runs: Option<u32>, purpose: sim::Purpose) -> Result<(Report, Option<sim::RunStats>)> {
     let mut report = Report {
         block: table.block.name.clone(),
-        netlist: path.display().to_string(),
+        netlist: netlist::lex::shown(&path.display().to_string(), 200),
         rejected: None,
+        notes: Vec::new(),
         grades: Vec::new(),
         checks: Vec::new(),
         measured: None,
     };
-    let text = match admit(table, path, how) {
-        Ok(t) => t,
+    let admitted = match admit(kit, table, path, how) {
+        Ok(a) => a,
         Err(why) => {
             report.rejected = Some(why);
-            return Ok(report);
+            return Ok((report, None));
         }
     };
     std::fs::create_dir_all(work)?;
     // ngspice runs in sub-folders: every path it is given must be absolute
     let work = &work.canonicalize()?;
     let local: PathBuf = work.join("dut.spice");
-    std::fs::write(&local, text)?;
+    std::fs::write(&local, &admitted.text)?;
+    report.notes = admitted.notes.clone();
     let dut = Dut { netlist: local, subckt: table.block.subckt.clone() };
     let opts = RunOpts {
         root: work.to_path_buf(),
         jobs: jobs.max(1),
         mc_runs: mc_runs.unwrap_or(table.conditions.mc_runs),
     };
-    let m = sim::characterize(kit, table, &dut, &opts)?;
-    report.grades = grade(table, &m);
-    report.checks = checks(table, &m);
-    report.measured = Some(m);
-    Ok(report)
+    let run = sim::run(kit, table, &dut, &opts, sim::RunMode { purpose, ..sim::RunMode::default() })?;
+    report.grades = grade(table, &run.measured);
+    report.checks = checks(table, &run.measured, purpose);
+    report.measured = Some(run.measured);
+    Ok((report, Some(run.stats)))
 }
 
 /// Engineering notation for a figure in its unit.
@@ -172,6 +215,9 @@ pub fn table_text(table: &SpecTable, r: &Report) -> String {
     if let Some(why) = &r.rejected {
         let _ = writeln!(o, "FAIL: netlist rejected: {why}");
         return o;
+    }
+    for n in &r.notes {
+        let _ = writeln!(o, "note: {n}");
     }
     let _ = writeln!(o, "| row | kind | corner | figure | limit | margin | result |");
     let _ = writeln!(o, "|---|---|---|---|---|---|---|");

@@ -51,7 +51,7 @@ fn main() -> ExitCode {
     };
     let how = if a.extracted { checker::Admit::Extracted } else { checker::Admit::KitDevices };
     let jobs = a.jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(2));
-    let report = match checker::check(&kit, &table, &a.netlist, how, &a.work, jobs, a.mc_runs) {
+    let (report, stats) = match checker::check_run(&kit, &table, &a.netlist, how, &a.work, jobs, a.mc_runs, sim::Purpose::Grade) {
         Ok(r) => r,
         Err(e) => {
             eprintln!("error: the checker could not run: {e:#}");
@@ -59,6 +59,11 @@ fn main() -> ExitCode {
         }
     };
     print!("{}", checker::table_text(&table, &report));
+    // what the grade cost: on stderr, apart from the grade (which reads the
+    // same on every rerun)
+    if let Some(st) = stats {
+        eprintln!("cost: {}", st.summary());
+    }
     if let Some(j) = a.json {
         if let Err(e) = std::fs::write(&j, serde_json::to_string_pretty(&report).unwrap_or_default()) {
             eprintln!("error: cannot write {}: {e}", j.display());

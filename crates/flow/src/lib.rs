@@ -208,7 +208,7 @@ pub fn characterize(kit: &kit::Kit, table: &SpecTable, netlist: &Path, dir: &Pat
     if work.exists() {
         std::fs::remove_dir_all(&work).with_context(|| format!("cannot clear {}", work.display()))?;
     }
-    let r = checker::check(kit, table, netlist, how, &work, jobs(), mc_runs)?;
+    let r = checker::check(kit, table, netlist, how, &work, jobs(), mc_runs, sim::Purpose::Characterize)?;
     std::fs::write(dir.join(format!("{which}.json")), serde_json::to_string_pretty(&r)?)?;
     Ok(r)
 }
@@ -308,7 +308,7 @@ pub fn with_schematic_estimates(t: &SpecTable, post: &mut checker::Report, pre: 
             m.corners.entry(corner.clone()).or_default().entry(k.clone()).or_insert(*v);
         }
     }
-    post.checks = checker::checks(t, m);
+    post.checks = checker::checks(t, m, sim::Purpose::Characterize);
 }
 
 /// The datasheet of a block from its reports, with the PVT sweep's worst

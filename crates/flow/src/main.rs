@@ -38,7 +38,7 @@ enum Cmd {
     Views {
         block: String,
         dir: PathBuf,
-        /// a planted layout fault: drain-short, diff-spacing-cut, diff-spacing-one-grid, no-guard-ring, no-dummy, width-off
+        /// a planted layout fault: drain-short, diff-spacing-cut, diff-spacing-one-grid, no-guard-ring, no-dummy, width-off, centroid-shift
         #[arg(long)]
         fault: Option<String>,
     },

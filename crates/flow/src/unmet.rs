@@ -100,6 +100,7 @@ mod tests {
             block: "ota5t".into(),
             netlist: "x".into(),
             rejected: None,
+            notes: vec![],
             grades: vec![row.grade("tt", Some(gain_tt)), row.grade("ss", Some(gain_ss))],
             checks: vec![],
             measured: None,

@@ -6,11 +6,17 @@ use cells::ota5t::{LayoutFault, NetlistFault, Ota5t, Sizing};
 use common::*;
 
 fn signoff_of(fault: LayoutFault, name: &str) -> flow::Signoff {
+    signoff_in(fault, name).1
+}
+
+/// The fault variant's folder (its views and reports) and its sign-off.
+fn signoff_in(fault: LayoutFault, name: &str) -> (std::path::PathBuf, flow::Signoff) {
     let k = kit();
     let t = flow::load_table("ota5t").unwrap();
     let dir = scratch(&format!("fault_{name}"));
     flow::views("ota5t", &dir, Some(fault)).unwrap();
-    flow::signoff(&k, &t, &dir, false).unwrap()
+    let s = flow::signoff(&k, &t, &dir, false).unwrap();
+    (dir, s)
 }
 
 #[test]
@@ -52,6 +58,46 @@ fn removed_dummy_fails_layout_check() {
     assert!(s.layout_findings.iter().any(|f| f.contains("dummy")), "{:?}", s.layout_findings);
 }
 
+/// One A unit of the pair (A2, the right unit of M1) drawn one finger pitch
+/// further right, the dummy beyond it with it: A's gate centroid lies half
+/// a pitch (1.14 um) from B's. With the flow's own tolerance the layout
+/// check fails on the centroid and on nothing else, while both DRC decks,
+/// LVS and the LEF check pass: only the centroid check can see this fault.
+///
+/// Half a pitch is more than 100 times the tolerance of 10 nm, so the fault
+/// alone would still fail a check whose tolerance had grown a hundredfold;
+/// the tolerance is also held below what the smallest misplacement of the
+/// pair moves the centroid by: one of M1's fingers one pitch off, pitch / nf
+/// (285 nm).
+#[test]
+fn a_unit_one_finger_pitch_off_fails_the_centroid_check_only() {
+    let it = flow::intent("ota5t").unwrap();
+    let pair = it.pair.as_ref().expect("ota5t's intent names its pair");
+    let tol = pair.centroid_tol_nm;
+    let o = Ota5t::new(Sizing::design());
+    let pitch = o.pair_finger_pitch_nm().unwrap();
+    let (dir, s) = signoff_in(LayoutFault::CentroidShift, "centroid_shift");
+    // the other gates pass
+    assert_eq!(s.drc_klayout, 0, "KLayout DRC: {:?}", s.drc_klayout_rules);
+    assert_eq!(s.drc_magic, 0, "Magic DRC: {:?}", s.drc_magic_rules);
+    assert!(s.lvs_match, "LVS: {:?}", s.lvs_problems);
+    assert!(s.lef_pass, "LEF: {:?}", s.lef_findings);
+    // the layout check fails, on the centroid alone
+    assert!(!s.layout_check_pass, "A's centroid half a pitch ({} nm) from B's must fail with the flow's tolerance ({tol} nm)", pitch / 2);
+    assert_eq!(s.layout_findings.len(), 1, "{:?}", s.layout_findings);
+    let f = &s.layout_findings[0];
+    assert!(f.contains(&format!("centroids of {}", pair.a_gate_net)) && f.contains(&format!("(tolerance {tol} nm)")), "{f}");
+    // the offset the check measured is the one drawn: half a pitch
+    let rep = signoff::layout_check(&dir.join("ota5t.gds"), &it).unwrap();
+    assert_eq!(rep.facts["pair.centroid_offset_nm"], format!("{:.1}", pitch as f64 / 2.0), "{:?}", rep.facts);
+    assert_eq!(rep.facts["pair.a_area_um2"], rep.facts["pair.b_area_um2"]);
+    assert_eq!(rep.facts["pair.dummy_gates"], (2 * o.sizing.dummy.fingers).to_string());
+    println!("finger pitch {pitch} nm, centroid offset {} nm, tolerance {tol} nm", rep.facts["pair.centroid_offset_nm"]);
+    // the tolerance resolves one of M1's fingers one pitch off
+    let one_finger = pitch as f64 / o.sizing.pair.fingers as f64;
+    assert!((tol as f64) < one_finger, "the centroid tolerance {tol} nm must be below {one_finger} nm, the shift of A's centroid when one of M1's {} fingers is one pitch off", o.sizing.pair.fingers);
+}
+
 /// One input device two fingers short (schematic): the systematic offset
 /// row fails; the checker grades it as a student netlist.
 #[test]
@@ -62,7 +108,7 @@ fn pair_two_fingers_short_fails_systematic_offset() {
     let sub = Ota5t::new(Sizing::design()).netlist_with(NetlistFault::PairShortTwoFingers);
     let p = dir.join("ota5t.spice");
     std::fs::write(&p, sub.to_spice()).unwrap();
-    let r = checker::check(&k, &t, &p, checker::Admit::KitDevices, &dir.join("sim"), flow::jobs(), Some(t.conditions.mc_runs)).unwrap();
+    let r = checker::check(&k, &t, &p, checker::Admit::KitDevices, &dir.join("sim"), flow::jobs(), Some(t.conditions.mc_runs), sim::Purpose::Grade).unwrap();
     assert!(!r.pass());
     let off: Vec<_> = r.grades.iter().filter(|g| g.row == "offset_sys").collect();
     assert!(off.iter().any(|g| !g.pass), "offset_sys must fail: {off:?}");

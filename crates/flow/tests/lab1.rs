@@ -63,7 +63,7 @@ fn grade_fault(f: NetlistFault, name: &str) -> checker::Report {
     let dir = scratch(&format!("lab1_fault_{name}"));
     let p = dir.join("lab1_ota.spice");
     std::fs::write(&p, Lab1Ota::new(Sizing::design()).netlist_with(f).to_spice()).unwrap();
-    checker::check(&kit(), &t, &p, checker::Admit::KitDevices, &dir.join("sim"), flow::jobs(), Some(2)).unwrap()
+    checker::check(&kit(), &t, &p, checker::Admit::KitDevices, &dir.join("sim"), flow::jobs(), Some(2), sim::Purpose::Grade).unwrap()
 }
 
 fn fails(r: &checker::Report, row: &str) -> bool {

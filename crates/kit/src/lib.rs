@@ -105,7 +105,11 @@ impl Kit {
 }
 
 /// The `.spiceinit` written into every ngspice run folder. Without
-/// `ngbehavior=hsa` multi-finger devices are binned wrongly and nothing says so.
+/// `ngbehavior=hsa` multi-finger devices are binned wrongly and nothing says so
+/// (crates/sim's cut library keeps the bins by finger width, as hsa selects
+/// them). The run bounds are not set here: `stop after` needs a loaded
+/// circuit and is ignored in `.spiceinit`; crates/sim/src/bounds.rs writes
+/// it into each deck.
 pub const SPICEINIT: &str = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\noption noinit\n";
 
 #[cfg(test)]

@@ -1,10 +1,23 @@
-//! SPICE subcircuits.
+//! SPICE netlists: what the generator writes (`Subckt`), and what is read.
 //!
-//! `Subckt` is what the generator writes; `read_subckt_header` is what the
-//! checker uses on a student's file, and must never panic on bad input.
+//! - `lex`: statements and words as ngspice reads them (students' files and
+//!   the kit's library alike);
+//! - `expr`: parameter expressions;
+//! - `kit_terms`: the kit's devices, parameters and bins, read from its files;
+//! - `admit`: a netlist handed in for grading, admitted by the kit's terms
+//!   and written flat with numbers, or refused with the line and reason;
+//! - `read`: the header of a netlist the project wrote or admitted.
+//!
+//! Nothing here panics on bad input.
 
+pub mod admit;
+pub mod expr;
+pub mod kit_terms;
+pub mod lex;
 pub mod read;
-pub use read::{check_ports, read_subckt, read_subckt_header, Admit, NetlistError, SubcktHeader};
+pub use admit::{admit, Admit, Admitted, Limits, Refusal};
+pub use kit_terms::KitTerms;
+pub use read::{check_ports, read_subckt_header, NetlistError, SubcktHeader};
 
 use std::fmt::Write;
 

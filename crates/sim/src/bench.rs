@@ -27,6 +27,16 @@ impl BenchFile {
         if ports.is_empty() {
             bail!("bench {name}: its `* ports:` line is empty");
         }
+        // the DUT is stored once per run and included by absolute path
+        if text.lines().any(|l| {
+            let t: Vec<&str> = l.split_whitespace().collect();
+            t.len() == 2 && t[0].eq_ignore_ascii_case(".include") && t[1].trim_matches('"').eq_ignore_ascii_case("dut.spice")
+        }) {
+            bail!("bench {name} includes dut.spice from its run folder, which no longer holds the DUT: write `{{{{DUT}}}}` on that line instead (benches/README.md)");
+        }
+        if !text.lines().any(|l| l.trim() == "{{DUT}}") {
+            bail!("bench {name} has no `{{{{DUT}}}}` line: it would run without the DUT; put `{{{{DUT}}}}` on a line of its own before `Xdut` (benches/README.md)");
+        }
         Ok(BenchFile { name: name.to_string(), ports, text: text.to_string() })
     }
 
@@ -69,6 +79,8 @@ pub fn load(dir: &Path, names: &BTreeSet<String>) -> Result<BTreeMap<String, Ben
 pub struct Fill {
     /// the `.lib "<path>" <section>` line
     pub lib_line: String,
+    /// the `.include "<absolute path>"` line of the DUT netlist
+    pub dut_line: String,
     pub temp: f64,
     pub vdd: f64,
     /// the DUT's ports in the table's order
@@ -108,6 +120,7 @@ pub fn op_lines(devs: &[crate::devices::Inst]) -> String {
 pub fn fill(b: &BenchFile, f: &Fill) -> Result<String> {
     let mut subs: Vec<(String, String)> = vec![
         ("LIB".into(), f.lib_line.clone()),
+        ("DUT".into(), f.dut_line.clone()),
         ("TEMP".into(), num(f.temp)),
         ("VDD".into(), num(f.vdd)),
         ("PORTS".into(), f.ports.join(" ")),
@@ -129,6 +142,115 @@ pub fn fill(b: &BenchFile, f: &Fill) -> Result<String> {
         bail!("bench {}: placeholder {} is not filled (add it to the table's [params])", b.name, &s[i..end]);
     }
     Ok(s)
+}
+
+/// The line that includes the DUT netlist at `path` (absolute: ngspice
+/// runs in the bench's own folder). A path ngspice could not read back
+/// from a quoted include is refused.
+pub fn dut_line(path: &Path) -> Result<String> {
+    let Some(p) = path.to_str() else {
+        bail!("the DUT netlist's path {} is not UTF-8: ngspice cannot include it; use a run folder with a plain path", path.display());
+    };
+    if !path.is_absolute() || p.contains(['"', '\n', '\r']) {
+        bail!("the DUT netlist's path {p:?} cannot be written in a quoted .include (relative, or holding a quote or line break); use a run folder with a plain absolute path");
+    }
+    Ok(format!(".include \"{p}\""))
+}
+
+/// A DUT with more elements than this is large: its decks solve with KLU
+/// and keep only the bench's own vectors (`for_large_dut`). Measured on the
+/// spine OTA's extraction split into RC ladders (crates/sim/src/bin/
+/// rc_ladder.rs), op + a 201-point AC sweep: at 1,344 elements KLU takes
+/// half the time of ngspice's default SPARSE 1.3 (0.69 against 1.42 s), at
+/// 6,744 elements a seventh (3.5 against 26 s); SPARSE grows faster than
+/// the circuit, KLU in step with it. The reference schematics (8 and 35
+/// elements) and the reference extraction (71) stay below it and keep
+/// ngspice's defaults, so that their figures stay the committed ones to
+/// the last digit (KLU moves the sixth digit of lab1_ota's figures).
+pub const LARGE_DUT_ELEMENTS: usize = 1000;
+
+/// The elements of a netlist: its statements that are neither comments nor
+/// dot commands.
+pub fn element_count(text: &str) -> usize {
+    crate::devices::logical_lines(text).iter().filter(|l| l.starts_with(|c: char| c.is_ascii_alphabetic())).count()
+}
+
+/// A filled deck made ready for a large DUT, just before its `.control`
+/// line: `.option klu` (unless the deck runs a noise analysis, which
+/// ngspice 45 refuses under KLU), and `.save` of the bench's own nets and
+/// the branch currents of its sources, probes and inductors, so that
+/// ngspice does not store every node of the DUT at every point (thousands
+/// of nodes times the points of a transient; a bench reads only its own
+/// nets, benches/README.md). `@device[param]` reads after an op point are
+/// not vectors and work as before.
+pub fn for_large_dut(deck: &str) -> String {
+    let mut nets: Vec<String> = Vec::new();
+    let mut branches: Vec<String> = Vec::new();
+    let mut noise = false;
+    let mut in_control = false;
+    let add = |v: &mut Vec<String>, n: &str| {
+        let n = n.to_ascii_lowercase();
+        if n != "0" && n != "gnd" && !v.contains(&n) {
+            v.push(n);
+        }
+    };
+    for l in crate::devices::logical_lines(deck) {
+        let t: Vec<&str> = l.split_whitespace().collect();
+        let Some(first) = t.first().map(|w| w.to_ascii_lowercase()) else { continue };
+        if first == ".control" {
+            in_control = true;
+            continue;
+        }
+        if first == ".endc" {
+            in_control = false;
+            continue;
+        }
+        if first == "noise" || first == ".noise" {
+            noise = true;
+        }
+        if in_control || first.starts_with('.') {
+            continue;
+        }
+        // positional words only: not `k=v`, not a source function or value
+        let plain = |w: &&str| !w.contains(['=', '(', ')', '{', '}', '\'', '"']);
+        let words: Vec<&str> = t.iter().copied().take_while(plain).collect();
+        let nodes: &[&str] = match first.chars().next() {
+            Some('r' | 'c' | 'l' | 'v' | 'i' | 'f' | 'h' | 'b' | 'd') => words.get(1..3).unwrap_or(&[]),
+            Some('e' | 'g' | 'm') => words.get(1..5).or(words.get(1..3)).unwrap_or(&[]),
+            Some('q' | 'j') => words.get(1..4).unwrap_or(&[]),
+            Some('x') => words.get(1..words.len().saturating_sub(1)).unwrap_or(&[]),
+            _ => &[],
+        };
+        for n in nodes {
+            add(&mut nets, n);
+        }
+        if matches!(first.chars().next(), Some('v' | 'e' | 'h' | 'l')) {
+            add(&mut branches, &first);
+        }
+    }
+    let mut save = String::from(".save");
+    for n in &nets {
+        save.push_str(&format!(" v({n})"));
+    }
+    for b in &branches {
+        save.push_str(&format!(" i({b})"));
+    }
+    let mut head = String::from("* a large DUT (crates/sim/src/bench.rs, for_large_dut)\n");
+    if !noise {
+        head.push_str(".option klu\n");
+    }
+    head.push_str(&save);
+    head.push('\n');
+    let mut out = String::with_capacity(deck.len() + head.len());
+    let mut done = false;
+    for line in deck.split_inclusive('\n') {
+        if !done && line.trim().eq_ignore_ascii_case(".control") {
+            out.push_str(&head);
+            done = true;
+        }
+        out.push_str(line);
+    }
+    out
 }
 
 /// Read back from a filled deck the corner it runs: the `.lib` section, the
@@ -179,11 +301,12 @@ pub fn mc_of(deck: &str) -> Option<(u32, u32)> {
 mod tests {
     use super::*;
 
-    const B: &str = "* a bench\n* ports: vdd vss inp inn out\n{{LIB}}\n.include dut.spice\n.option temp={{TEMP}}\nVdd vdd 0 {{VDD}}\nVin inp 0 {{VCM}}\nXdut {{PORTS}} {{SUBCKT}}\n.control\nac dec {{AC_PPD}} 1 10g\n{{OPS}}\nsetseed {{MC_SEED}}\ndowhile k < {{MC_RUNS}}\nend\n.endc\n";
+    const B: &str = "* a bench\n* ports: vdd vss inp inn out\n{{LIB}}\n{{DUT}}\n.option temp={{TEMP}}\nVdd vdd 0 {{VDD}}\nVin inp 0 {{VCM}}\nXdut {{PORTS}} {{SUBCKT}}\n.control\nac dec {{AC_PPD}} 1 10g\n{{OPS}}\nsetseed {{MC_SEED}}\ndowhile k < {{MC_RUNS}}\nend\n.endc\n";
 
     fn fill_with(full: bool) -> Fill {
         Fill {
             lib_line: ".lib \"/m/lib.spice\" ss".into(),
+            dut_line: dut_line(Path::new("/w/run/dut.spice")).unwrap(),
             temp: -40.0,
             vdd: 1.98,
             ports: vec!["vdd".into(), "vss".into(), "inp".into(), "inn".into(), "out".into()],
@@ -203,6 +326,7 @@ mod tests {
         let d = fill(&b, &fill_with(false)).unwrap();
         assert!(!d.contains("{{"), "{d}");
         assert!(d.contains("Xdut vdd vss inp inn out amp"));
+        assert!(d.contains("\n.include \"/w/run/dut.spice\"\n"), "{d}");
         assert!(d.contains("ac dec 20.0 1 10g") || d.contains("ac dec 20 1 10g"), "{d}");
         let c = conditions_of(&d, "ss").unwrap();
         assert_eq!((c.process, c.temp, c.vdd), (kit::Process::Ss, -40.0, 1.98));
@@ -224,6 +348,29 @@ mod tests {
         let e = b.fits(&p("vdd vss inp inn outp outn")).unwrap_err().to_string();
         assert!(e.contains("no bench role for outn, outp") && e.contains("the table lacks out"), "{e}");
         assert!(BenchFile::parse("z", "* no ports here\n").is_err());
+    }
+
+    #[test]
+    fn a_large_dut_saves_the_bench_nets_only() {
+        let b = BenchFile::parse("x", B).unwrap();
+        let d = fill(&b, &fill_with(false)).unwrap();
+        let l = for_large_dut(&d);
+        assert!(l.contains(".option klu\n.save v(vdd) v(inp) v(vss) v(inn) v(out) i(vdd) i(vin)\n.control\n"), "{l}");
+        let n = for_large_dut(&d.replace("ac dec", "noise v(out) vin dec 1 1 10\nac dec"));
+        assert!(!n.contains("klu") && n.contains(".save"), "{n}");
+        assert_eq!(element_count("* c\n.subckt a x y\nR1 x y 1\n+ tc=1\nC1 x y 1p\n.ends\n"), 2);
+    }
+
+    #[test]
+    fn the_dut_is_included_by_absolute_path_only() {
+        let old = B.replace("{{DUT}}", ".include dut.spice");
+        let e = BenchFile::parse("x", &old).unwrap_err().to_string();
+        assert!(e.contains("write `{{DUT}}`"), "{e}");
+        let e = BenchFile::parse("x", &B.replace("{{DUT}}\n", "")).unwrap_err().to_string();
+        assert!(e.contains("no `{{DUT}}` line"), "{e}");
+        assert!(dut_line(Path::new("rel/dut.spice")).is_err());
+        assert!(dut_line(Path::new("/a\"b/dut.spice")).is_err());
+        assert_eq!(dut_line(Path::new("/a b/dut.spice")).unwrap(), ".include \"/a b/dut.spice\"");
     }
 
     #[test]

@@ -78,22 +78,7 @@ impl Inst {
 
 /// SPICE logical lines: continuations joined, comments dropped.
 pub(crate) fn logical_lines(text: &str) -> Vec<String> {
-    let mut out: Vec<String> = Vec::new();
-    for raw in text.lines() {
-        let line = raw.split(['$', ';']).next().unwrap_or("").trim();
-        if line.is_empty() || line.starts_with('*') {
-            continue;
-        }
-        if let Some(rest) = line.strip_prefix('+') {
-            if let Some(last) = out.last_mut() {
-                last.push(' ');
-                last.push_str(rest.trim());
-            }
-            continue;
-        }
-        out.push(line.to_string());
-    }
-    out
+    netlist::lex::statements(&netlist::lex::lines(text)).into_iter().map(|s| s.text).collect()
 }
 
 /// The kit devices (X lines calling `sky130_fd_pr__...`) directly inside

@@ -1,23 +1,30 @@
 //! Runs the ngspice benches a spec table names on any DUT netlist (the
 //! reference's, a post-layout extracted one, a student's) and returns the
-//! measured figures, the Monte Carlo statistics and the estimates.
+//! measured figures, the Monte Carlo statistics and the estimates, and,
+//! beside them, what the run cost (`RunStats`).
 //!
 //! The table says which bench (`benches/<block>/<bench>.sp`) and which result
 //! key give each figure; this crate runs whatever it names and holds no block,
-//! bench or device name. Every bench runs in its own folder under
-//! `RunOpts::root` (`<root>/<corner>/<bench>/`, the Monte Carlo benches in
-//! `<root>/mc/<bench>/`) holding its own `.spiceinit` (`kit::SPICEINIT`), a
-//! copy of the DUT netlist (`dut.spice`, the only file the bench includes
-//! from the folder) and the filled deck (`deck.cir`); ngspice runs in batch
-//! (`ngspice -b`) there with one thread. A failing bench leaves its figures
-//! out and adds a sentence to `Measured::errors`; nothing here panics on a
-//! bad netlist or a failed simulation.
+//! bench or device name. A run stores the DUT netlist once (`<root>/dut.spice`,
+//! included by absolute path) and runs every bench in its own folder
+//! (`<root>/<corner>/<bench>/`, the Monte Carlo benches in `<root>/mc/<bench>/`)
+//! holding only its `.spiceinit` (`kit::SPICEINIT`), the filled deck
+//! (`deck.cir`) and `ngspice.log`; ngspice runs in batch (`ngspice -b`) there
+//! with one thread, inside the bounds of `Bounds`. A grade (`grade_run`) runs
+//! only the benches the table's rows name; a characterization (`characterize`,
+//! the flow's reference and datasheet runs) also runs those of the cross-checks
+//! and estimates. A failing bench leaves its figures out and adds a sentence
+//! to `Measured::errors`; nothing here panics on a bad netlist or a failed
+//! simulation.
 
 pub mod bench;
+pub mod bounds;
 pub mod devices;
 pub mod estimates;
 pub mod models;
 pub mod parse;
+
+pub use bounds::Bounds;
 
 use anyhow::{bail, Context, Result};
 use bench::BenchFile;
@@ -43,10 +50,11 @@ pub struct Dut {
 
 #[derive(Debug, Clone)]
 pub struct RunOpts {
-    /// run folders go under it
+    /// run folders go under it (made absolute: ngspice runs in sub-folders)
     pub root: PathBuf,
-    /// ngspice processes at once (clamped to 1..=nproc, and never more than
-    /// `MAX_NGSPICE` in this process)
+    /// worker threads of this run, each running one ngspice process at a
+    /// time (clamped to 1..=nproc); every run of the process also shares
+    /// one pool of nproc ngspice slots (`nproc`)
     pub jobs: usize,
     /// Monte Carlo runs (0: no Monte Carlo)
     pub mc_runs: u32,
@@ -58,14 +66,42 @@ impl RunOpts {
     }
 }
 
+/// What a run is for, which decides the benches it runs.
+#[derive(Debug, Clone, Copy, Default, PartialEq, Eq, Serialize, Deserialize)]
+pub enum Purpose {
+    /// every bench the table names: rows, cross-checks and estimates (the
+    /// flow's reference and datasheet runs)
+    #[default]
+    Characterize,
+    /// only the benches the table's rows name (and the Monte Carlo benches
+    /// of its Monte Carlo rows): what a grade needs. Cross-checks whose
+    /// benches did not run are absent from `Measured`.
+    Grade,
+}
+
 /// How the benches run; `characterize` uses the default (short forms, the
-/// cut-down library where it applies).
-#[derive(Debug, Clone, Copy, Default, PartialEq, Eq)]
+/// cut-down library where it applies, every bench, the default bounds).
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub struct RunMode {
     /// the full bench forms (more points) instead of the short CI forms
     pub full: bool,
     /// the cut-down library (default) or always the full one
     pub lib: LibMode,
+    pub purpose: Purpose,
+    pub bounds: Bounds,
+}
+
+impl Default for RunMode {
+    fn default() -> RunMode {
+        RunMode { full: false, lib: LibMode::Auto, purpose: Purpose::Characterize, bounds: Bounds::DEFAULT }
+    }
+}
+
+impl RunMode {
+    /// What `grade_run` uses: the default with `Purpose::Grade`.
+    pub fn grade() -> RunMode {
+        RunMode { purpose: Purpose::Grade, ..RunMode::default() }
+    }
 }
 
 #[derive(Debug, Clone, Default, Serialize, Deserialize)]
@@ -83,7 +119,8 @@ pub struct Measured {
     /// vdsat of each MOSFET at the DUT's top level)
     #[serde(default)]
     pub op_points: BTreeMap<String, BTreeMap<String, f64>>,
-    /// which library ran, wall time: facts about the run, not figures
+    /// which library ran and what it left out: facts about the run that are
+    /// the same on a rerun (times are in `RunStats`, never here)
     #[serde(default)]
     pub notes: Vec<String>,
     /// corner -> the process section, temperature and supply read back from
@@ -114,19 +151,75 @@ impl Measured {
     }
 }
 
-/// At most this many ngspice processes run at once from this process, however
-/// many `characterize` calls run in parallel (the machine's cores are shared).
-pub const MAX_NGSPICE: usize = 3;
+/// What one ngspice process cost.
+#[derive(Debug, Clone, Default, Serialize, Deserialize)]
+pub struct BenchCost {
+    pub corner: String,
+    pub bench: String,
+    /// CPU of the ngspice process itself (user + system), s
+    pub cpu_s: f64,
+    /// its wall time from start to exit (after it got its slot), s
+    pub wall_s: f64,
+    /// its peak resident memory, kB
+    pub max_rss_kb: u64,
+}
 
-static SLOTS: Mutex<usize> = Mutex::new(0);
-static SLOT_FREED: Condvar = Condvar::new();
+/// What a run cost: kept apart from `Measured`, which must read the same
+/// on every rerun.
+#[derive(Debug, Clone, Default, Serialize, Deserialize)]
+pub struct RunStats {
+    /// ngspice processes started
+    pub processes: usize,
+    /// core-seconds of the ngspice processes (their own user + system time)
+    pub ngspice_cpu_s: f64,
+    /// the ngspice processes' wall times, summed (queue waits left out)
+    pub ngspice_wall_s: f64,
+    /// core-seconds of this process over the run (getrusage RUSAGE_SELF:
+    /// every thread of the process, so it includes other work the process
+    /// does at the same time)
+    pub checker_cpu_s: f64,
+    /// wall time of the run, s
+    pub wall_s: f64,
+    /// wall time spent writing the cut-down library, s
+    pub library_cut_s: f64,
+    /// each process, in the order the jobs were made
+    pub benches: Vec<BenchCost>,
+}
 
+impl RunStats {
+    /// One line for a person: processes, core-seconds, wall.
+    pub fn summary(&self) -> String {
+        format!(
+            "{} ngspice processes, {:.3} core-s of ngspice, {:.3} core-s of the checker, {:.3} s wall",
+            self.processes, self.ngspice_cpu_s, self.checker_cpu_s, self.wall_s
+        )
+    }
+}
+
+/// A run's figures and its cost.
+#[derive(Debug, Clone, Default)]
+pub struct Run {
+    pub measured: Measured,
+    pub stats: RunStats,
+}
+
+/// The machine's cores: the size of the process-wide pool of ngspice slots
+/// that every run of this process shares (each process is one thread).
+pub fn nproc() -> usize {
+    std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1)
+}
+
+static BUSY: Mutex<usize> = Mutex::new(0);
+static FREED: Condvar = Condvar::new();
+
+/// One of the `nproc` slots, held while an ngspice process runs.
 struct Slot;
 impl Slot {
     fn take() -> Slot {
-        let mut n = SLOTS.lock().unwrap_or_else(|e| e.into_inner());
-        while *n >= MAX_NGSPICE {
-            n = SLOT_FREED.wait(n).unwrap_or_else(|e| e.into_inner());
+        let cap = nproc();
+        let mut n = BUSY.lock().unwrap_or_else(|e| e.into_inner());
+        while *n >= cap {
+            n = FREED.wait(n).unwrap_or_else(|e| e.into_inner());
         }
         *n += 1;
         Slot
@@ -134,10 +227,22 @@ impl Slot {
 }
 impl Drop for Slot {
     fn drop(&mut self) {
-        let mut n = SLOTS.lock().unwrap_or_else(|e| e.into_inner());
+        let mut n = BUSY.lock().unwrap_or_else(|e| e.into_inner());
         *n = n.saturating_sub(1);
-        SLOT_FREED.notify_one();
+        FREED.notify_one();
     }
+}
+
+/// CPU time of this process so far (user + system, every thread), s.
+pub fn self_cpu_s() -> f64 {
+    // SAFETY: rusage is plain data, filled by the kernel.
+    let mut ru: libc::rusage = unsafe { std::mem::zeroed() };
+    // SAFETY: a valid pointer to a local.
+    if unsafe { libc::getrusage(libc::RUSAGE_SELF, &mut ru) } != 0 {
+        return 0.0;
+    }
+    let tv = |t: libc::timeval| t.tv_sec as f64 + t.tv_usec as f64 * 1e-6;
+    tv(ru.ru_utime) + tv(ru.ru_stime)
 }
 
 /// One ngspice run.
@@ -153,47 +258,66 @@ pub struct Job {
 #[derive(Debug, Clone, Default)]
 pub struct JobOut {
     pub results: BTreeMap<String, f64>,
-    /// the reason, when ngspice did not run or exited with an error
+    /// the reason, when ngspice did not run, exited with an error or
+    /// stopped at a bound (its figures are then left out)
     pub failure: Option<String>,
     /// the bench's own `@@!` error lines
     pub bench_errors: Vec<String>,
     pub log_excerpt: String,
-    pub seconds: f64,
+    /// the ngspice process's own CPU, its wall time after it got its slot,
+    /// its peak resident memory (kB)
+    pub cpu_s: f64,
+    pub wall_s: f64,
+    pub max_rss_kb: u64,
 }
 
-/// Run one job in its folder: .spiceinit, dut.spice, deck.cir, ngspice -b.
-pub fn run_job(job: &Job, dut_text: &str) -> JobOut {
-    let t0 = Instant::now();
+/// Run one job in its folder (.spiceinit, deck.cir, ngspice -b) once a slot
+/// of the process-wide pool is free, inside `bounds`.
+pub fn run_job(job: &Job, bounds: &Bounds) -> JobOut {
     let mut out = JobOut::default();
+    // a folder from before the DUT was stored once per run
+    let _ = std::fs::remove_file(job.dir.join("dut.spice"));
     let slot = Slot::take();
-    let res = kit::ngspice::run_batch(&job.dir, &job.deck, &[("dut.spice", dut_text)]);
+    let res = kit::ngspice::run_batch_limited(&job.dir, &job.deck, &[], &bounds.limits());
     drop(slot);
-    out.seconds = t0.elapsed().as_secs_f64();
     match res {
-        Err(e) => out.failure = Some(format!("cannot run ngspice in {}: {e}", job.dir.display())),
+        Err(e) => out.failure = Some(format!("cannot run ngspice in {}: {e} (is ngspice 45 installed and on PATH? scripts/setup installs it)", job.dir.display())),
         Ok(b) => {
+            out.cpu_s = b.cpu_s;
+            out.wall_s = b.wall_s;
+            out.max_rss_kb = b.max_rss_kb;
+            out.log_excerpt = parse::error_lines(&b.log);
+            if let Some(why) = bounds.hit(&b) {
+                out.failure = Some(why);
+                return out;
+            }
             out.results = parse::results(&b.log);
             out.bench_errors = parse::bench_errors(&b.log);
-            out.log_excerpt = parse::error_lines(&b.log);
             if !b.ok {
-                out.failure = Some(format!("ngspice exited with {}", b.status));
+                out.failure = Some(if b.status.starts_with("signal") {
+                    // a failed allocation can kill it before it says so
+                    format!("ngspice was killed ({}), under the memory bound of {} bytes (Bounds::mem_bytes): a crash or an allocation that did not fit", b.status, bounds.mem_bytes)
+                } else {
+                    format!("ngspice exited with {}", b.status)
+                });
             }
         }
     }
     out
 }
 
-/// Run jobs on up to `jobs` threads; results in the jobs' order.
-pub fn run_all(jobs: &[Job], dut_text: &str, n: usize) -> Vec<JobOut> {
+/// Run jobs on up to `n` threads (clamped to 1..=nproc); results in the
+/// jobs' order.
+pub fn run_all(jobs: &[Job], n: usize, bounds: &Bounds) -> Vec<JobOut> {
     let queue: Mutex<VecDeque<usize>> = Mutex::new((0..jobs.len()).collect());
     let results: Mutex<Vec<Option<JobOut>>> = Mutex::new(vec![None; jobs.len()]);
-    let n = n.clamp(1, jobs.len().max(1));
+    let n = n.clamp(1, nproc()).min(jobs.len().max(1));
     std::thread::scope(|s| {
         for _ in 0..n {
             s.spawn(|| loop {
                 let next = queue.lock().unwrap_or_else(|e| e.into_inner()).pop_front();
                 let Some(i) = next else { break };
-                let r = run_job(&jobs[i], dut_text);
+                let r = run_job(&jobs[i], bounds);
                 results.lock().unwrap_or_else(|e| e.into_inner())[i] = Some(r);
             });
         }
@@ -211,50 +335,85 @@ pub fn mc_corner(table: &SpecTable) -> Option<&kit::Corner> {
     table.corners.iter().find(|c| c.process == kit::Process::Tt).or(table.corners.first())
 }
 
-/// A DUT read, checked and ready to run, with the benches the table names.
+/// The benches a run of this purpose runs: (at every corner, Monte Carlo).
+pub fn benches_for(table: &SpecTable, purpose: Purpose) -> (BTreeSet<String>, BTreeSet<String>) {
+    match purpose {
+        Purpose::Characterize => (table.corner_benches(), table.mc_benches()),
+        Purpose::Grade => {
+            let of = |over: spec::Over| table.rows.iter().filter(|r| r.over == over).map(|r| r.bench.clone()).collect::<BTreeSet<String>>();
+            (of(spec::Over::Corners), of(spec::Over::MonteCarlo))
+        }
+    }
+}
+
+/// A DUT read, checked, stored once and ready to run, with its benches.
 struct Prep {
-    text: String,
+    /// the run root, absolute
+    root: PathBuf,
+    /// `.include "<root>/dut.spice"`
+    dut_line: String,
     devs: Vec<devices::Inst>,
     corner_benches: BTreeMap<String, BenchFile>,
     mc_benches: BTreeMap<String, BenchFile>,
     lib: ModelLib,
     notes: Vec<String>,
+    library_cut_s: f64,
+    /// more than `bench::LARGE_DUT_ELEMENTS` elements
+    large: bool,
 }
 
 /// Everything that can be refused is refused here, before any run: a
 /// planned table, benches that do not fit the table's ports, a netlist
 /// whose subcircuit or ports are not the table's.
-fn prepare(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMode, sections: &[String], mc: bool) -> Result<Prep> {
+#[allow(clippy::too_many_arguments)]
+fn prepare(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMode, sections: &[String], corner_names: &BTreeSet<String>, mc_names: &BTreeSet<String>) -> Result<Prep> {
     if table.block.stage == Stage::Planned {
         bail!("the table of {} is at stage planned: it has no reference and its benches are not written; nothing is graded against it", table.block.name);
     }
     let dir = table.bench_dir();
-    let corner_benches = bench::load(&dir, &table.corner_benches())?;
-    let mc_benches = if mc { bench::load(&dir, &table.mc_benches())? } else { BTreeMap::new() };
+    let corner_benches = bench::load(&dir, corner_names)?;
+    let mc_benches = bench::load(&dir, mc_names)?;
     for b in corner_benches.values().chain(mc_benches.values()) {
         b.fits(&table.block.ports).with_context(|| format!("spec table of {}", table.block.name))?;
     }
     let text = std::fs::read(&dut.netlist).with_context(|| format!("cannot read the DUT netlist {}", dut.netlist.display()))?;
     let text = String::from_utf8(text).map_err(|_| anyhow::anyhow!("the DUT netlist {} is not text", dut.netlist.display()))?;
+    dut_guard(&text).with_context(|| format!("DUT netlist {}", dut.netlist.display()))?;
     let hdr = netlist::read_subckt_header(&text, &dut.subckt).with_context(|| format!("DUT netlist {}", dut.netlist.display()))?;
     netlist::check_ports(&hdr, &table.block.ports).with_context(|| format!("DUT netlist {}", dut.netlist.display()))?;
-    std::fs::create_dir_all(&opts.root).with_context(|| format!("cannot create {}", opts.root.display()))?;
+    std::fs::create_dir_all(&opts.root).with_context(|| format!("cannot create the run folder {}", opts.root.display()))?;
+    let root = std::path::absolute(&opts.root).with_context(|| format!("cannot make the run folder {} absolute", opts.root.display()))?;
+    // the DUT, once per run: every deck includes it by absolute path
+    let dut_path = root.join("dut.spice");
+    let dut_line = bench::dut_line(&dut_path)?;
+    if std::fs::read(&dut_path).map(|b| b != text.as_bytes()).unwrap_or(true) {
+        std::fs::write(&dut_path, &text).with_context(|| format!("cannot write {}", dut_path.display()))?;
+    }
     let devs = devices::instances(&text, &dut.subckt);
     let mut notes = Vec::new();
+    let elements = bench::element_count(&text);
+    let large = elements > bench::LARGE_DUT_ELEMENTS;
+    if large {
+        notes.push(format!(
+            "a large DUT ({elements} elements, over {}): solved with KLU (SPARSE where a bench runs a noise analysis), the benches' own vectors saved",
+            bench::LARGE_DUT_ELEMENTS
+        ));
+    }
     let mut sections = sections.to_vec();
     sections.sort();
     sections.dedup();
+    let t0 = Instant::now();
     let lib = match mode.lib {
         LibMode::Full => ModelLib::full(kit),
         LibMode::Auto => {
-            let used = models::kit_models_used(&text);
-            if used.is_empty() {
+            let usage = models::kit_usage(&text);
+            if usage.names.is_empty() {
                 ModelLib::full(kit)
             } else {
-                // one library file per set of sections, so that runs with
+                // one folder per set of sections, so that runs with
                 // different corner sets under one root do not collide
                 let tag = sections.join("_");
-                match models::write_cut_library(kit, &opts.root.join("models").join(tag), &sections, &used) {
+                match models::write_cut_library_for(kit, &root.join("models").join(tag), &sections, &usage) {
                     Ok(l) => l,
                     Err(e) => {
                         notes.push(format!("full library: the cut-down one is not possible here ({e:#})"));
@@ -264,8 +423,38 @@ fn prepare(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMod
             }
         }
     };
+    let library_cut_s = t0.elapsed().as_secs_f64();
     notes.push(format!("library: {}{}", lib.path.display(), if lib.cut { " (cut down)" } else { "" }));
-    Ok(Prep { text, devs, corner_benches, mc_benches, lib, notes })
+    if lib.cut && lib.bins_dropped > 0 {
+        notes.push(format!("library: {} model bins the DUT's instances can select kept, {} left out", lib.bins_kept, lib.bins_dropped));
+    }
+    if !lib.unknown.is_empty() {
+        notes.push(format!("library: the kit defines no {}: left out of the library (ngspice says so where the DUT calls it)", lib.unknown.join(", ")));
+    }
+    Ok(Prep { root, dut_line, devs, corner_benches, mc_benches, lib, notes, library_cut_s, large })
+}
+
+/// The DUT's text goes verbatim into every deck: refuse what would reach
+/// outside the run folder, run commands or change the bench (admission
+/// in the checker refuses these first; this holds for every caller).
+/// Allowed: comments, `.subckt`/`.ends` blocks holding elements, `.param`
+/// and `.model`, and a final `.end`.
+fn dut_guard(text: &str) -> Result<()> {
+    let mut depth = 0usize;
+    for l in devices::logical_lines(text) {
+        let word = l.split_whitespace().next().unwrap_or("").to_ascii_lowercase();
+        let shown: String = l.chars().take(60).collect();
+        match word.as_str() {
+            ".subckt" => depth += 1,
+            w if w.starts_with(".ends") => depth = depth.saturating_sub(1),
+            ".end" if depth == 0 => {}
+            ".param" | ".model" if depth > 0 => {}
+            w if w.starts_with('.') => bail!("`{shown}` is not allowed in a DUT netlist: the bench supplies libraries, options and analyses (admit the netlist with the checker first)"),
+            _ if depth == 0 => bail!("`{shown}` stands outside any .subckt: it would become part of every bench"),
+            _ => {}
+        }
+    }
+    Ok(())
 }
 
 /// The table's conditions and params as bench placeholders.
@@ -278,6 +467,7 @@ fn params(table: &SpecTable, full: bool) -> Vec<(String, f64)> {
 fn fill_for(p: &Prep, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMode, c: &kit::Corner, section: String) -> bench::Fill {
     bench::Fill {
         lib_line: p.lib.lib_line(&section),
+        dut_line: p.dut_line.clone(),
         temp: c.temp,
         vdd: c.vdd,
         ports: table.block.ports.clone(),
@@ -290,21 +480,29 @@ fn fill_for(p: &Prep, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMod
     }
 }
 
+/// A bench filled, made ready for a large DUT if it is one, and bounded.
+fn deck_for(p: &Prep, b: &BenchFile, f: &bench::Fill, mode: RunMode) -> Result<String> {
+    let d = bench::fill(b, f)?;
+    let d = if p.large { bench::for_large_dut(&d) } else { d };
+    mode.bounds.apply(&d).with_context(|| format!("bench {}", b.name))
+}
+
 /// Run one bench at one corner (a Monte Carlo bench at that corner's `_mm`
 /// section) and return its raw `key=value` results; a bench failure, a
-/// missing result key or a `@@!` error is an error here.
+/// stop at a bound, a missing result key or a `@@!` error is an error here.
 pub fn run_one(kit: &Kit, table: &SpecTable, dut: &Dut, corner: &kit::Corner, bench_name: &str, opts: &RunOpts, mode: RunMode) -> Result<BTreeMap<String, f64>> {
     let mm = table.mc_benches().contains(bench_name);
     let section = corner.process.section(mm);
-    let p = prepare(kit, table, dut, opts, mode, std::slice::from_ref(&section), mm)?;
+    let (cn, mn) = if mm { (BTreeSet::new(), BTreeSet::from([bench_name.to_string()])) } else { (BTreeSet::from([bench_name.to_string()]), BTreeSet::new()) };
+    let p = prepare(kit, table, dut, opts, mode, std::slice::from_ref(&section), &cn, &mn)?;
     let b = p
         .corner_benches
         .get(bench_name)
         .or(p.mc_benches.get(bench_name))
         .with_context(|| format!("the table of {} names no bench {bench_name}", table.block.name))?;
-    let deck = bench::fill(b, &fill_for(&p, table, dut, opts, mode, corner, section))?;
-    let job = Job { corner: corner.name.clone(), bench: bench_name.to_string(), dir: opts.root.join(&corner.name).join(bench_name), deck };
-    let out = run_job(&job, &p.text);
+    let deck = deck_for(&p, b, &fill_for(&p, table, dut, opts, mode, corner, section), mode)?;
+    let job = Job { corner: corner.name.clone(), bench: bench_name.to_string(), dir: p.root.join(&corner.name).join(bench_name), deck };
+    let out = run_job(&job, &mode.bounds);
     if let Some(f) = out.failure {
         bail!("{} {bench_name}: {f} ({})", corner.name, out.log_excerpt);
     }
@@ -353,35 +551,51 @@ fn draw_key(k: &str) -> Option<(u32, &str)> {
 }
 
 /// Run every bench the table names at its corners, and its Monte Carlo
-/// benches, on `dut` (short bench forms, cut-down library where it applies).
+/// benches, on `dut` (short bench forms, cut-down library where it applies):
+/// the flow's characterization, cross-checks included.
 pub fn characterize(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts) -> Result<Measured> {
     characterize_mode(kit, table, dut, opts, RunMode::default())
 }
 
-/// `characterize` with a choice of bench forms and library.
+/// `characterize` with a choice of bench forms, library, purpose and bounds.
 pub fn characterize_mode(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMode) -> Result<Measured> {
+    run(kit, table, dut, opts, mode).map(|r| r.measured)
+}
+
+/// A grade's run: only the benches the table's rows name (`Purpose::Grade`),
+/// with its cost. What the checker calls.
+pub fn grade_run(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts) -> Result<Run> {
+    run(kit, table, dut, opts, RunMode::grade())
+}
+
+/// Run the benches `mode.purpose` names on `dut`, at the table's corners and
+/// in its Monte Carlo; the figures, and what they cost.
+pub fn run(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMode) -> Result<Run> {
     let t0 = Instant::now();
+    let cpu0 = self_cpu_s();
+    let (corner_names, mc_names) = benches_for(table, mode.purpose);
     let mcc = mc_corner(table).cloned();
-    let with_mc = opts.mc_runs > 0 && mcc.is_some() && !table.mc_benches().is_empty();
+    let with_mc = opts.mc_runs > 0 && mcc.is_some() && !mc_names.is_empty();
+    let mc_names = if with_mc { mc_names } else { BTreeSet::new() };
     // sections: each corner's process, and the Monte Carlo's _mm one
-    let mut sections: Vec<String> = table.corners.iter().map(|c| c.process.section(false)).collect();
+    let mut sections: Vec<String> = if corner_names.is_empty() { Vec::new() } else { table.corners.iter().map(|c| c.process.section(false)).collect() };
     if let (Some(c), true) = (&mcc, with_mc) {
         sections.push(c.process.section(true));
     }
-    let p = prepare(kit, table, dut, opts, mode, &sections, with_mc)?;
+    let p = prepare(kit, table, dut, opts, mode, &sections, &corner_names, &mc_names)?;
     let mut m = Measured { notes: p.notes.clone(), mc_corner: mcc.as_ref().map(|c| c.name.clone()).unwrap_or_default(), ..Default::default() };
 
     let mut jobs = Vec::new();
     for c in &table.corners {
         let f = fill_for(&p, table, dut, opts, mode, c, c.process.section(false));
         for (name, b) in &p.corner_benches {
-            jobs.push(Job { corner: c.name.clone(), bench: name.clone(), dir: opts.root.join(&c.name).join(name), deck: bench::fill(b, &f)? });
+            jobs.push(Job { corner: c.name.clone(), bench: name.clone(), dir: p.root.join(&c.name).join(name), deck: deck_for(&p, b, &f, mode)? });
         }
     }
     if let (Some(c), true) = (&mcc, with_mc) {
         let f = fill_for(&p, table, dut, opts, mode, c, c.process.section(true));
         for (name, b) in &p.mc_benches {
-            jobs.push(Job { corner: MC.into(), bench: name.clone(), dir: opts.root.join(MC).join(name), deck: bench::fill(b, &f)? });
+            jobs.push(Job { corner: MC.into(), bench: name.clone(), dir: p.root.join(MC).join(name), deck: deck_for(&p, b, &f, mode)? });
         }
     }
     // the Monte Carlo benches are the longest: start them first
@@ -406,8 +620,7 @@ pub fn characterize_mode(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts
         }
     }
 
-    let nproc = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1);
-    let outs = run_all(&jobs, &p.text, opts.jobs.clamp(1, nproc));
+    let outs = run_all(&jobs, opts.jobs, &mode.bounds);
 
     let mut draws: BTreeMap<String, Vec<(u32, f64)>> = BTreeMap::new();
     for (job, out) in jobs.iter().zip(outs.iter()) {
@@ -451,13 +664,13 @@ pub fn characterize_mode(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts
     }
     m.op_points.retain(|_, v| !v.is_empty());
 
-    // estimates, from each corner's op points
+    // estimates, from each corner's op points (those whose bench ran)
     let conds = params(table, mode.full);
-    for c in &table.corners {
+    for c in table.corners.iter().filter(|_| !p.corner_benches.is_empty()) {
         let empty = BTreeMap::new();
         let ops = m.op_points.get(&c.name).unwrap_or(&empty);
         let gamma = |d: &devices::Inst, gm_id: f64| gamma_of(d, gm_id, c);
-        for e in &table.estimates {
+        for e in table.estimates.iter().filter(|e| p.corner_benches.contains_key(e.from())) {
             let x = estimates::Inputs { ops, devs: &p.devs, conditions: &conds, temp_c: c.temp, gamma: &gamma };
             match estimates::evaluate(e, &x) {
                 Ok(v) => {
@@ -467,9 +680,21 @@ pub fn characterize_mode(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts
             }
         }
     }
-    let cpu: f64 = outs.iter().map(|o| o.seconds).sum();
-    m.notes.push(format!("{} ngspice runs, {:.1} s of ngspice, {:.1} s wall", jobs.len(), cpu, t0.elapsed().as_secs_f64()));
-    Ok(m)
+    let benches: Vec<BenchCost> = jobs
+        .iter()
+        .zip(outs.iter())
+        .map(|(j, o)| BenchCost { corner: j.corner.clone(), bench: j.bench.clone(), cpu_s: o.cpu_s, wall_s: o.wall_s, max_rss_kb: o.max_rss_kb })
+        .collect();
+    let stats = RunStats {
+        processes: jobs.len(),
+        ngspice_cpu_s: benches.iter().map(|b| b.cpu_s).sum(),
+        ngspice_wall_s: benches.iter().map(|b| b.wall_s).sum(),
+        checker_cpu_s: self_cpu_s() - cpu0,
+        wall_s: t0.elapsed().as_secs_f64(),
+        library_cut_s: p.library_cut_s,
+        benches,
+    };
+    Ok(Run { measured: m, stats })
 }
 
 /// The thermal-noise factor of a kit MOSFET at a gm/ID, from the kit sweep

@@ -18,22 +18,36 @@
 //!   order;
 //! - every `.option` line and every global `.param` that draws a random
 //!   number (so that a Monte Carlo draw with the same seed sees the same
-//!   sequence of numbers).
+//!   sequence of numbers);
+//! - of a subcircuit the DUT calls with plain sizes (`KitUsage`), only the
+//!   model bins its instances can select (`bins_to_drop`: by length and
+//!   finger width, as ngspice bins under ngbehavior=hsa, a bin on each side
+//!   of a size that sits on a boundary), and only what those bins need.
+//!   A size that is not a plain number, or a subcircuit another kit
+//!   subcircuit calls, keeps every bin. The spine OTA's subcircuits shrink
+//!   from 10,800 lines to 1,000, and the library's load per ngspice process
+//!   from about 65 to 4 ms of CPU.
+//!
+//! Each section is written to a file of its own (ngspice reads the includes
+//! of every section of a `.lib` file, whichever it asks for). A kit name the
+//! DUT calls that the section does not define is left out, not a reason to
+//! load the full library: ngspice then reports it unknown, as it would with
+//! the full library.
 //!
 //! Whatever cannot be shown to be carried makes the cut fail with an error
-//! that names it (a subcircuit or model the section does not define, a
-//! parameter neither the subcircuit nor the section defines, a top-level
-//! statement of a kind the cut does not know, a nested `.lib`), and the
-//! runner then loads the full library with a note. The library is written
-//! under the run root (build/), never committed; crates/sim/tests/
-//! cut_library.rs compares it with the full library (op points, an RC corner,
-//! Monte Carlo draws).
+//! that names it (a subcircuit or model a carried subcircuit calls that the
+//! section does not define, a parameter neither the subcircuit nor the
+//! section defines, a top-level statement of a kind the cut does not know,
+//! a nested `.lib`), and the runner then loads the full library with a note.
+//! The library is written under the run root (build/), never committed;
+//! crates/sim/tests/cut_library.rs compares it with the full library (op
+//! points, AC, an RC corner, Monte Carlo draws).
 
 use anyhow::{bail, Context, Result};
 use kit::Kit;
 use std::cell::RefCell;
-use std::collections::{BTreeSet, HashMap, HashSet};
-use std::path::{Component, Path, PathBuf};
+use std::collections::{BTreeMap, BTreeSet, HashMap, HashSet};
+use std::path::{Path, PathBuf};
 use std::sync::atomic::{AtomicUsize, Ordering};
 
 /// Which library the benches load.
@@ -50,34 +64,122 @@ pub enum LibMode {
 /// The library chosen for a run.
 #[derive(Debug, Clone, PartialEq)]
 pub struct ModelLib {
+    /// the kit's library, or the cut-down one holding every section
     pub path: PathBuf,
     pub cut: bool,
+    /// the cut-down library: one file per section, the one a deck loads
+    /// (ngspice reads every section's includes of a `.lib` file, whichever
+    /// section it asks for: a file per section halves the load)
+    pub sections: BTreeMap<String, PathBuf>,
+    /// kit names the DUT uses that the kit does not define (left out)
+    pub unknown: Vec<String>,
+    /// model bin cards carried and left out, over all sections
+    pub bins_kept: usize,
+    pub bins_dropped: usize,
 }
 
 impl ModelLib {
     pub fn full(kit: &Kit) -> ModelLib {
-        ModelLib { path: kit.model_lib(), cut: false }
+        ModelLib { path: kit.model_lib(), cut: false, sections: BTreeMap::new(), unknown: Vec::new(), bins_kept: 0, bins_dropped: 0 }
     }
     /// The `.lib` line of one section.
     pub fn lib_line(&self, section: &str) -> String {
-        format!(".lib \"{}\" {}", self.path.display(), section)
+        let p = self.sections.get(section).unwrap_or(&self.path);
+        format!(".lib \"{}\" {}", p.display(), section)
     }
 }
 
-/// The kit subcircuit names a netlist calls (`sky130_fd_pr__...`), lower case.
+/// The kit subcircuit names a netlist calls (`sky130_fd_pr__...`), lower
+/// case: the words of its statements (comments left out) that are such a
+/// name and nothing else.
 pub fn kit_models_used(netlist: &str) -> Vec<String> {
-    let mut v: Vec<String> = netlist
-        .split(|c: char| c.is_whitespace())
-        .map(|t| t.to_ascii_lowercase())
-        .filter(|t| t.starts_with("sky130_fd_pr__"))
-        .collect();
-    v.sort();
-    v.dedup();
-    v
+    kit_usage(netlist).names
+}
+
+/// One instance's size as written (numbers only, before the library's
+/// `scale`); `None` where the instance does not give it.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct InstSize {
+    pub l: Option<f64>,
+    pub w: Option<f64>,
+    pub nf: Option<f64>,
+}
+
+/// How a netlist uses the kit: the names it calls and, per name, the sizes
+/// of its instances; `None` (every bin kept) when some instance's size is
+/// not a plain number (`W={w}`, `W=2*x`) or the name appears other than as
+/// the subcircuit of an `X` line.
+#[derive(Debug, Clone, Default, PartialEq)]
+pub struct KitUsage {
+    pub names: Vec<String>,
+    pub sizes: BTreeMap<String, Option<Vec<InstSize>>>,
+}
+
+impl KitUsage {
+    /// Every name with every bin kept (the cut of whole subcircuits).
+    pub fn all_bins(names: &[String]) -> KitUsage {
+        let names: Vec<String> = names.iter().map(|n| n.to_ascii_lowercase()).collect();
+        KitUsage { sizes: names.iter().map(|n| (n.clone(), None)).collect(), names }
+    }
+}
+
+fn is_kit_name(t: &str) -> bool {
+    t.starts_with("sky130_fd_pr__") && t.bytes().all(|c| c.is_ascii_alphanumeric() || c == b'_')
+}
+
+/// Read a netlist's kit usage (every subcircuit, any depth).
+pub fn kit_usage(netlist: &str) -> KitUsage {
+    let mut sizes: BTreeMap<String, Option<Vec<InstSize>>> = BTreeMap::new();
+    for line in crate::devices::logical_lines(netlist) {
+        let lower = line.to_ascii_lowercase();
+        let toks = tokens(&lower);
+        let words: Vec<&str> = toks
+            .iter()
+            .filter_map(|t| match t {
+                Tok::Word(w) => Some(w.as_str()),
+                _ => None,
+            })
+            .collect();
+        let kit_words: Vec<&str> = words.iter().copied().filter(|w| is_kit_name(w)).collect();
+        if kit_words.is_empty() {
+            continue;
+        }
+        // an X line whose subcircuit (its last plain word) is the kit name,
+        // and no other kit name on it: its size counts
+        let inst = words.first().is_some_and(|w| w.starts_with('x')) && kit_words.len() == 1 && words.last() == kit_words.first();
+        let size = if inst {
+            let mut seen: BTreeMap<&str, Option<f64>> = BTreeMap::new();
+            let mut plain = true;
+            for t in &toks {
+                if let Tok::Assign(k, v) = t {
+                    if matches!(k.as_str(), "l" | "w" | "nf") {
+                        let x = crate::parse::number(v).filter(|_| v.bytes().all(|c| c.is_ascii_alphanumeric() || matches!(c, b'.' | b'+' | b'-')));
+                        // a size written twice, or not as a plain number
+                        if x.is_none() || seen.insert(k.as_str(), x).is_some_and(|p| p != x) {
+                            plain = false;
+                        }
+                    }
+                }
+            }
+            plain.then(|| InstSize { l: seen.get("l").copied().flatten(), w: seen.get("w").copied().flatten(), nf: seen.get("nf").copied().flatten() })
+        } else {
+            None
+        };
+        for k in kit_words {
+            let e = sizes.entry(k.to_string()).or_insert_with(|| Some(Vec::new()));
+            match (e.as_mut(), size) {
+                (Some(v), Some(sz)) => v.push(sz),
+                _ => *e = None,
+            }
+        }
+    }
+    KitUsage { names: sizes.keys().cloned().collect(), sizes }
 }
 
 // ---------------------------------------------------------------------------
-// Reading SPICE text: statements, tokens, identifiers
+// Reading SPICE text: statements, tokens, identifiers (netlist::lex)
+
+use netlist::lex::{self, idents, tokens, Tok};
 
 /// One logical statement: a line and its `+` continuation lines.
 #[derive(Debug, Clone)]
@@ -104,214 +206,10 @@ impl Stmt {
     }
 }
 
-/// A line without its inline comment (`;` anywhere, `$` after a blank).
-fn strip_inline_comment(line: &str) -> &str {
-    let mut end = line.len();
-    if let Some(i) = line.find(';') {
-        end = i;
-    }
-    let b = line.as_bytes();
-    for i in 1..end {
-        if b[i] == b'$' && (b[i - 1] == b' ' || b[i - 1] == b'\t') {
-            end = i;
-            break;
-        }
-    }
-    &line[..end]
-}
-
-/// Split a file's lines into statements; comment and blank lines neither
-/// start nor end one.
+/// Split a file's lines into statements (`netlist::lex`, the one reader of
+/// SPICE text in the project), each tagged with its file.
 fn statements(file: usize, lines: &[&str]) -> Vec<Stmt> {
-    let mut out: Vec<Stmt> = Vec::new();
-    for (i, raw) in lines.iter().enumerate() {
-        let t = raw.trim_start();
-        if t.is_empty() || t.starts_with('*') {
-            continue;
-        }
-        let body = strip_inline_comment(t);
-        if let Some(cont) = body.strip_prefix('+') {
-            if let Some(s) = out.last_mut() {
-                s.text.push(' ');
-                s.text.push_str(cont.trim());
-                s.last = i;
-            }
-            continue;
-        }
-        out.push(Stmt { file, first: i, last: i, text: body.trim().to_string() });
-    }
-    out
-}
-
-/// A word of a statement: `name=value` (blanks around `=` allowed) or a
-/// plain word; braces, parentheses and quotes group.
-#[derive(Debug, Clone, PartialEq)]
-enum Tok {
-    Word(String),
-    Assign(String, String),
-}
-
-fn split_raw(text: &str) -> Vec<String> {
-    let mut out = Vec::new();
-    let mut cur = String::new();
-    let mut depth = 0i32;
-    let mut quote: Option<char> = None;
-    for c in text.chars() {
-        if let Some(q) = quote {
-            cur.push(c);
-            if c == q {
-                quote = None;
-            }
-            continue;
-        }
-        match c {
-            '\'' | '"' => {
-                quote = Some(c);
-                cur.push(c);
-            }
-            '{' | '(' => {
-                depth += 1;
-                cur.push(c);
-            }
-            '}' | ')' => {
-                depth -= 1;
-                cur.push(c);
-            }
-            c if c.is_whitespace() && depth <= 0 => {
-                if !cur.is_empty() {
-                    out.push(std::mem::take(&mut cur));
-                }
-            }
-            c => cur.push(c),
-        }
-    }
-    if !cur.is_empty() {
-        out.push(cur);
-    }
-    out
-}
-
-/// The index of a lone `=` (not part of `==`, `<=`, `>=`, `!=`) outside
-/// braces, parentheses and quotes.
-fn assign_at(t: &str) -> Option<usize> {
-    let b = t.as_bytes();
-    let mut depth = 0i32;
-    let mut quote: Option<u8> = None;
-    for i in 0..b.len() {
-        let c = b[i];
-        if let Some(q) = quote {
-            if c == q {
-                quote = None;
-            }
-            continue;
-        }
-        match c {
-            b'\'' | b'"' => quote = Some(c),
-            b'{' | b'(' => depth += 1,
-            b'}' | b')' => depth -= 1,
-            b'=' if depth == 0 => {
-                let prev = if i > 0 { b[i - 1] } else { b' ' };
-                let next = b.get(i + 1).copied().unwrap_or(b' ');
-                if next != b'=' && !matches!(prev, b'=' | b'<' | b'>' | b'!') {
-                    return Some(i);
-                }
-            }
-            _ => {}
-        }
-    }
-    None
-}
-
-fn tokens(text: &str) -> Vec<Tok> {
-    // join `a = b`, `a= b`, `a =b` into one word first
-    let raw = split_raw(text);
-    let mut merged: Vec<String> = Vec::new();
-    let mut i = 0;
-    while i < raw.len() {
-        let t = &raw[i];
-        if t == "=" && !merged.is_empty() && i + 1 < raw.len() {
-            let prev = merged.pop().unwrap();
-            merged.push(format!("{prev}={}", raw[i + 1]));
-            i += 2;
-            continue;
-        }
-        if t.ends_with('=') && assign_at(t) == Some(t.len() - 1) && i + 1 < raw.len() {
-            merged.push(format!("{t}{}", raw[i + 1]));
-            i += 2;
-            continue;
-        }
-        if t.starts_with('=') && assign_at(t) == Some(0) && !merged.is_empty() {
-            let prev = merged.pop().unwrap();
-            merged.push(format!("{prev}{t}"));
-            i += 1;
-            continue;
-        }
-        merged.push(t.clone());
-        i += 1;
-    }
-    merged
-        .into_iter()
-        .map(|t| match assign_at(&t) {
-            Some(k) if k > 0 => Tok::Assign(t[..k].trim().to_ascii_lowercase(), t[k + 1..].trim().to_string()),
-            _ => Tok::Word(t),
-        })
-        .collect()
-}
-
-/// An identifier in an expression: lower-cased name, whether it is the left
-/// side of an assignment, whether it is called (`name(`).
-#[derive(Debug, Clone, PartialEq)]
-struct Ident {
-    name: String,
-    lhs: bool,
-    call: bool,
-}
-
-fn idents(text: &str) -> Vec<Ident> {
-    let b = text.as_bytes();
-    let n = b.len();
-    let mut out = Vec::new();
-    let mut i = 0;
-    while i < n {
-        let c = b[i];
-        if c.is_ascii_alphabetic() || c == b'_' {
-            let s = i;
-            while i < n && (b[i].is_ascii_alphanumeric() || b[i] == b'_') {
-                i += 1;
-            }
-            let mut k = i;
-            while k < n && (b[k] == b' ' || b[k] == b'\t') {
-                k += 1;
-            }
-            let next = b.get(k).copied();
-            let after = b.get(k + 1).copied();
-            out.push(Ident {
-                name: text[s..i].to_ascii_lowercase(),
-                lhs: next == Some(b'=') && after != Some(b'='),
-                call: next == Some(b'('),
-            });
-        } else if c.is_ascii_digit() || (c == b'.' && b.get(i + 1).is_some_and(|d| d.is_ascii_digit())) {
-            // a number with its exponent and scale suffix (1.06e-04, 0.15u, 1meg)
-            while i < n && (b[i].is_ascii_digit() || b[i] == b'.') {
-                i += 1;
-            }
-            if i < n && (b[i] == b'e' || b[i] == b'E') {
-                let j = if i + 1 < n && (b[i + 1] == b'+' || b[i + 1] == b'-') { i + 2 } else { i + 1 };
-                if j < n && b[j].is_ascii_digit() {
-                    i = j;
-                    while i < n && b[i].is_ascii_digit() {
-                        i += 1;
-                    }
-                }
-            }
-            while i < n && (b[i].is_ascii_alphanumeric() || b[i] == b'_') {
-                i += 1;
-            }
-        } else {
-            i += 1;
-        }
-    }
-    out
+    lex::statements(lines).into_iter().map(|s| Stmt { file, first: s.first, last: s.last, text: s.text }).collect()
 }
 
 /// Names an expression may use without defining them.
@@ -377,21 +275,7 @@ struct Tree {
 
 /// Lexically normalised path (`a/b/../c` is `a/c`); kit paths need no
 /// symlink resolution.
-fn normalize(p: &Path) -> PathBuf {
-    let mut out = PathBuf::new();
-    for c in p.components() {
-        match c {
-            Component::ParentDir => {
-                if !out.pop() {
-                    out.push("..");
-                }
-            }
-            Component::CurDir => {}
-            c => out.push(c.as_os_str()),
-        }
-    }
-    out
-}
+use netlist::kit_terms::normal_path as normalize;
 
 fn shown(base: &Path, p: &Path) -> String {
     match p.strip_prefix(base) {
@@ -410,9 +294,14 @@ fn include_target(stmt: &Stmt, dir: &Path) -> Result<PathBuf> {
     Ok(normalize(&dir.join(rel)))
 }
 
+/// Statements of the kit's files, parsed once for every section a library
+/// cut reads (the sections reach mostly the same files).
+type StmtCache = RefCell<HashMap<PathBuf, Vec<Stmt>>>;
+
 struct Builder<'a> {
     base: PathBuf,
     read: &'a dyn Fn(&Path) -> Result<String>,
+    stmts: &'a StmtCache,
     tree: Tree,
     stack: Vec<PathBuf>,
 }
@@ -459,8 +348,19 @@ impl Builder<'_> {
                     let text = (self.read)(&target)
                         .with_context(|| format!("{} (included from {}:{})", target.display(), self.tree.files[fi].shown, st.first + 1))?;
                     let ti = self.add_file(&target, text);
-                    let lines = self.tree.files[ti].lines();
-                    let sub = statements(ti, &lines);
+                    let cached = self.stmts.borrow().get(&target).cloned();
+                    let sub = match cached {
+                        Some(mut v) => {
+                            v.iter_mut().for_each(|s| s.file = ti);
+                            v
+                        }
+                        None => {
+                            let lines = self.tree.files[ti].lines();
+                            let v = statements(ti, &lines);
+                            self.stmts.borrow_mut().insert(target.clone(), v.clone());
+                            v
+                        }
+                    };
                     // a file the section names that only states values
                     // (parameters_*.spice, models_global.spice) is inlined whole
                     let wholesale = own
@@ -491,7 +391,7 @@ impl Builder<'_> {
 
 /// Read section `section` of the library at `lib_path` (text `lib_text`)
 /// and every file it reaches.
-fn read_tree(lib_path: &Path, lib_text: &str, section: &str, read: &dyn Fn(&Path) -> Result<String>) -> Result<Tree> {
+fn read_tree(lib_path: &Path, lib_text: &str, section: &str, read: &dyn Fn(&Path) -> Result<String>, stmts: &StmtCache) -> Result<Tree> {
     let base = lib_path.parent().map(Path::to_path_buf).unwrap_or_default();
     let lines: Vec<&str> = lib_text.lines().collect();
     let start = lines
@@ -506,7 +406,7 @@ fn read_tree(lib_path: &Path, lib_text: &str, section: &str, read: &dyn Fn(&Path
         .position(|l| l.trim_start().to_ascii_lowercase().starts_with(".endl"))
         .map(|i| start + 1 + i)
         .with_context(|| format!("section {section} of {} has no .endl", lib_path.display()))?;
-    let mut b = Builder { base: base.clone(), read, tree: Tree { files: Vec::new(), entries: Vec::new() }, stack: vec![normalize(lib_path)] };
+    let mut b = Builder { base: base.clone(), read, stmts, tree: Tree { files: Vec::new(), entries: Vec::new() }, stack: vec![normalize(lib_path)] };
     let fi = b.add_file(lib_path, lib_text.to_string());
     // statements of the section's lines, numbered as lines of the library
     let mut stmts = statements(fi, &lines[start + 1..end]);
@@ -611,7 +511,7 @@ fn expr_needs(text: &str, locals: &HashSet<String>, g: &Globals, what: &dyn Fn()
 
 /// The entries a subcircuit needs: subcircuits it calls, global models its
 /// devices use, global parameters and functions its expressions use.
-fn subckt_needs(tree: &Tree, name: &str, body: &[Stmt], g: &Globals) -> Result<Vec<usize>> {
+fn subckt_needs(tree: &Tree, name: &str, body: &[Stmt], g: &Globals, skip: Option<&HashSet<usize>>) -> Result<Vec<usize>> {
     let here = || format!("subcircuit {name} ({})", at(tree, &body[0]));
     let mut locals: HashSet<String> = HashSet::new();
     let mut local_models: HashSet<String> = HashSet::new();
@@ -621,6 +521,9 @@ fn subckt_needs(tree: &Tree, name: &str, body: &[Stmt], g: &Globals) -> Result<V
     let mut model_refs: Vec<(usize, String)> = Vec::new();
     let mut subckt_refs: Vec<(usize, String)> = Vec::new();
     for (si, st) in body.iter().enumerate() {
+        if skip.is_some_and(|k| k.contains(&si)) {
+            continue;
+        }
         let kw = st.keyword();
         match kw.as_str() {
             ".subckt" => {
@@ -774,29 +677,46 @@ pub struct CutSection {
     pub subckts: String,
     /// names of the carried subcircuits (the DUT's and their dependencies)
     pub subckt_names: Vec<String>,
+    /// kit names the DUT uses that the section does not define (left out)
+    pub unknown: Vec<String>,
+    /// model bin cards carried and left out
+    pub bins_kept: usize,
+    pub bins_dropped: usize,
 }
 
 /// Cut section `section` of the library at `lib_path` (text `lib_text`) to
 /// what the kit subcircuits `models` need. `read` reads a file the section
 /// reaches (absolute path, already resolved against the including file).
 pub fn cut_section(lib_path: &Path, lib_text: &str, section: &str, models: &[String], read: &dyn Fn(&Path) -> Result<String>) -> Result<CutSection> {
-    let tree = read_tree(lib_path, lib_text, section, read)?;
+    let c = cut_section_for(lib_path, lib_text, section, &KitUsage::all_bins(models), read)?;
+    if let Some(m) = c.unknown.first() {
+        bail!("{m} is not a subcircuit or model that section {section} of the kit's library defines");
+    }
+    Ok(c)
+}
+
+/// `cut_section` for a DUT's kit usage: of each subcircuit the DUT calls
+/// with plain sizes, only the model bins its instances can select (see
+/// `bins_to_drop`). A name the section does not define is left out and
+/// listed in `CutSection::unknown` (ngspice then says it does not know it,
+/// exactly as it would with the full library, which does not define it either).
+pub fn cut_section_for(lib_path: &Path, lib_text: &str, section: &str, usage: &KitUsage, read: &dyn Fn(&Path) -> Result<String>) -> Result<CutSection> {
+    cut_section_cached(lib_path, lib_text, section, usage, read, &StmtCache::default())
+}
+
+fn cut_section_cached(lib_path: &Path, lib_text: &str, section: &str, usage: &KitUsage, read: &dyn Fn(&Path) -> Result<String>, stmts: &StmtCache) -> Result<CutSection> {
+    let tree = read_tree(lib_path, lib_text, section, read, stmts)?;
     let g = globals(&tree);
     let n = tree.entries.len();
-    let mut carried = vec![false; n];
-    let mut work: Vec<usize> = Vec::new();
-    let carry = |i: usize, carried: &mut Vec<bool>, work: &mut Vec<usize>| {
-        if !carried[i] {
-            carried[i] = true;
-            work.push(i);
-        }
-    };
+    // what is carried whatever the DUT: the section's own lines, the files
+    // it inlines, options and random parameters
+    let mut roots: Vec<usize> = Vec::new();
     for (i, e) in tree.entries.iter().enumerate() {
         match &e.item {
             Item::Top(st) => {
                 let kw = st.keyword();
                 if e.own || e.in_wholesale || is_option(&kw) || (kw == ".param" && draws_random(st)) {
-                    carry(i, &mut carried, &mut work);
+                    roots.push(i);
                 } else if !matches!(kw.as_str(), ".param" | ".model" | ".func") {
                     bail!(
                         "section {section}: {}: a top-level `{kw}` statement the cut-down library cannot judge; use the full library (or teach crates/sim/src/models.rs about it)",
@@ -812,26 +732,101 @@ pub fn cut_section(lib_path: &Path, lib_text: &str, section: &str, models: &[Str
             Item::Include { .. } => {}
         }
     }
-    for m in models {
+    let mut unknown = Vec::new();
+    for m in &usage.names {
         let m = m.to_ascii_lowercase();
         match g.subckts.get(&m).or_else(|| g.models.get(&m)) {
-            Some(v) => v.iter().for_each(|&i| carry(i, &mut carried, &mut work)),
-            None => bail!("{m} is not a subcircuit or model that section {section} of the kit's library defines"),
+            Some(v) => roots.extend(v),
+            None => unknown.push(m),
         }
     }
-    while let Some(i) = work.pop() {
-        let needs = match &tree.entries[i].item {
-            Item::Top(st) => top_needs(&tree, st, &g).with_context(|| format!("section {section}"))?,
-            Item::Subckt { name, body } => subckt_needs(&tree, name, body, &g).with_context(|| format!("section {section}"))?,
-            Item::Include { .. } => Vec::new(),
-        };
-        for j in needs {
-            carry(j, &mut carried, &mut work);
+
+    // The bins no instance can select, of the subcircuits the DUT calls
+    // with plain sizes: found before the carry, so that what the left-out
+    // cards would need is not carried either. A subcircuit another carried
+    // kit subcircuit turns out to call keeps every bin, and the carry is
+    // made again (its instances there have sizes the DUT does not state).
+    let scale = library_scale(&tree);
+    let bins_in = |body: &[Stmt]| {
+        let mut bins: HashMap<String, Vec<(usize, [f64; 4])>> = HashMap::new();
+        for (k, st) in body.iter().enumerate() {
+            if st.keyword() == ".model" {
+                if let Some((base, r)) = bin_of(st) {
+                    bins.entry(base).or_default().push((k, r));
+                }
+            }
+        }
+        bins
+    };
+    let mut drop: HashMap<usize, HashSet<usize>> = HashMap::new();
+    if let Some(sc) = scale {
+        for (name, sizes) in &usage.sizes {
+            let Some(sizes) = sizes else { continue };
+            for &i in g.subckts.get(name).map(Vec::as_slice).unwrap_or(&[]) {
+                if let Item::Subckt { body, .. } = &tree.entries[i].item {
+                    let d = bins_to_drop(body, &bins_in(body), sizes, sc);
+                    if !d.is_empty() {
+                        drop.insert(i, d);
+                    }
+                }
+            }
+        }
+    }
+    let carried = loop {
+        let mut carried = vec![false; n];
+        let mut work: Vec<usize> = Vec::new();
+        for &i in &roots {
+            if !carried[i] {
+                carried[i] = true;
+                work.push(i);
+            }
+        }
+        while let Some(i) = work.pop() {
+            let needs = match &tree.entries[i].item {
+                Item::Top(st) => top_needs(&tree, st, &g).with_context(|| format!("section {section}"))?,
+                Item::Subckt { name, body } => subckt_needs(&tree, name, body, &g, drop.get(&i)).with_context(|| format!("section {section}"))?,
+                Item::Include { .. } => Vec::new(),
+            };
+            for j in needs {
+                if !carried[j] {
+                    carried[j] = true;
+                    work.push(j);
+                }
+            }
+        }
+        let called = called_by_kit(&tree, &carried);
+        let before = drop.len();
+        drop.retain(|&i, _| match &tree.entries[i].item {
+            Item::Subckt { name, .. } => !called.contains(name),
+            _ => true,
+        });
+        if drop.len() == before {
+            break carried;
+        }
+    };
+    let mut bins_kept = 0usize;
+    let mut bins_dropped = 0usize;
+    for (i, e) in tree.entries.iter().enumerate() {
+        if let (true, Item::Subckt { body, .. }) = (carried[i], &e.item) {
+            let total: usize = bins_in(body).values().map(Vec::len).sum();
+            let d = drop.get(&i).map(HashSet::len).unwrap_or(0);
+            bins_dropped += d;
+            bins_kept += total - d;
         }
     }
 
     // write out, in the kit's order
-    let file_lines: Vec<Vec<&str>> = tree.files.iter().map(|f| f.lines()).collect();
+    // the lines of the files something carried lies in (the others are
+    // never split)
+    let mut wanted = vec![false; tree.files.len()];
+    for (i, e) in tree.entries.iter().enumerate() {
+        match (&e.item, carried[i]) {
+            (Item::Top(st), true) => wanted[st.file] = true,
+            (Item::Subckt { body, .. }, true) => wanted[body[0].file] = true,
+            _ => {}
+        }
+    }
+    let file_lines: Vec<Vec<&str>> = tree.files.iter().zip(&wanted).map(|(f, &w)| if w { f.lines() } else { Vec::new() }).collect();
     let verbatim = |st: &Stmt, out: &mut String| {
         for l in &file_lines[st.file][st.first..=st.last] {
             out.push_str(l);
@@ -870,17 +865,236 @@ pub fn cut_section(lib_path: &Path, lib_text: &str, section: &str, models: &[Str
             Item::Subckt { name, body } => {
                 if carried[i] {
                     let last = body.last().unwrap();
-                    subckts.push_str(&format!("* ---- from {}\n", tree.files[body[0].file].shown));
-                    for l in &file_lines[body[0].file][body[0].first..=last.last] {
-                        subckts.push_str(l);
-                        subckts.push('\n');
+                    let lines = &file_lines[body[0].file];
+                    let gone = drop.get(&i).filter(|d| !d.is_empty());
+                    match gone {
+                        Some(d) => subckts.push_str(&format!("* ---- from {} ({} model bins no instance of the DUT selects left out)\n", tree.files[body[0].file].shown, d.len())),
+                        None => subckts.push_str(&format!("* ---- from {}\n", tree.files[body[0].file].shown)),
+                    }
+                    // physical lines of the statements left out
+                    let mut skip: HashSet<usize> = HashSet::new();
+                    if let Some(d) = gone {
+                        for &k in d {
+                            skip.extend(body[k].first..=body[k].last);
+                        }
+                    }
+                    for (n, l) in lines.iter().enumerate().take(last.last + 1).skip(body[0].first) {
+                        if !skip.contains(&n) {
+                            subckts.push_str(l);
+                            subckts.push('\n');
+                        }
                     }
                     names.push(name.clone());
                 }
             }
         }
     }
-    Ok(CutSection { head, subckts, subckt_names: names })
+    Ok(CutSection { head, subckts, subckt_names: names, unknown, bins_kept, bins_dropped })
+}
+
+// ---------------------------------------------------------------------------
+// Model bins
+
+/// The tolerance of a bin boundary, m: a size this close to one keeps the
+/// bins on both sides (ngspice compares its doubles, and the printed sizes
+/// pass through numparam's text; 1 nm is far above either rounding).
+const BIN_TOL_M: f64 = 1e-9;
+
+/// The instance scale the section sets (`.option scale=1.0u`): every
+/// `scale=` of its option statements, which must agree; 1 if none. `None`
+/// (no bin is left out) if they disagree or one is not a number.
+fn library_scale(tree: &Tree) -> Option<f64> {
+    let mut v: Option<f64> = None;
+    for e in &tree.entries {
+        if let Item::Top(st) = &e.item {
+            if !is_option(&st.keyword()) {
+                continue;
+            }
+            for t in tokens(st.rest()) {
+                if let Tok::Assign(k, x) = t {
+                    if k == "scale" {
+                        let x = crate::parse::number(&x)?;
+                        if v.is_some_and(|p| (p - x).abs() > 1e-12 * x.abs()) {
+                            return None;
+                        }
+                        v = Some(x);
+                    }
+                }
+            }
+        }
+    }
+    Some(v.unwrap_or(1.0))
+}
+
+/// The carried subcircuits another carried subcircuit calls: their
+/// instances there have sizes the DUT does not state, so they keep every bin.
+fn called_by_kit(tree: &Tree, carried: &[bool]) -> HashSet<String> {
+    let mut out = HashSet::new();
+    for (i, e) in tree.entries.iter().enumerate() {
+        if let (true, Item::Subckt { body, .. }) = (carried[i], &e.item) {
+            for st in body.iter().skip(1) {
+                if st.keyword().starts_with('x') {
+                    let words: Vec<String> = tokens(&st.text)
+                        .into_iter()
+                        .filter_map(|t| match t {
+                            Tok::Word(w) if is_name_like(&w) => Some(w.to_ascii_lowercase()),
+                            _ => None,
+                        })
+                        .collect();
+                    if let Some(w) = words.last() {
+                        out.insert(w.clone());
+                    }
+                }
+            }
+        }
+    }
+    out
+}
+
+/// A bin card (`.model <base>.<digits>` with numeric lmin, lmax, wmin,
+/// wmax): its base name and ranges, m. A card without all four is never
+/// chosen by size and is always kept. The card is scanned only as far as
+/// the four (a kit card is a hundred lines; they sit in its first two).
+fn bin_of(st: &Stmt) -> Option<(String, [f64; 4])> {
+    let rest = st.rest().trim_start();
+    let name = rest.split_whitespace().next()?.to_ascii_lowercase();
+    let base = model_base(&name);
+    if base == name {
+        return None;
+    }
+    let mut r = [f64::NAN; 4];
+    let mut found = 0;
+    // `k = v`, `k=v`, `k= v`, `k =v`, over blank-separated words, lazily
+    let mut words = rest.split_whitespace().peekable();
+    while found < 4 {
+        let Some(w) = words.next() else { break };
+        let (k, v): (&str, &str) = if let Some((k, v)) = w.split_once('=') {
+            if v.is_empty() {
+                (k, words.next().unwrap_or(""))
+            } else {
+                (k, v)
+            }
+        } else if words.peek().is_some_and(|n| n.starts_with('=')) {
+            let n = words.next().unwrap_or("");
+            if n.len() > 1 {
+                (w, &n[1..])
+            } else {
+                (w, words.next().unwrap_or(""))
+            }
+        } else {
+            continue;
+        };
+        let slot = match k.to_ascii_lowercase().as_str() {
+            "lmin" => Some(0),
+            "lmax" => Some(1),
+            "wmin" => Some(2),
+            "wmax" => Some(3),
+            _ => None,
+        };
+        if let Some(j) = slot {
+            if r[j].is_nan() {
+                found += 1;
+            }
+            r[j] = crate::parse::number(v)?;
+        }
+    }
+    r.iter().all(|x| x.is_finite()).then(|| (base.to_string(), r))
+}
+
+/// The statements (indices into `body`) of the bin cards no instance can
+/// select. ngspice (inpgmod.c, INPgetModBin) picks, for a device naming
+/// `<base>`, a card `<base>.<n>` with lmin <= L < lmax and wmin <= W < wmax,
+/// where L = l * scale and, under ngbehavior=hsa (kit::SPICEINIT), W = w /
+/// nf * scale: the finger width. A card is kept when some instance's L and
+/// W lie within its ranges widened by `BIN_TOL_M`, so a size on a boundary
+/// keeps both neighbours. Nothing is left out of a subcircuit whose device
+/// line does not pass the instance's `l`, `w`, `nf` straight through
+/// (`l = {l}`), whose defaults are not numbers where an instance leans on
+/// them, or where some instance fits no card (ngspice's own error then reads
+/// the same as with the full library).
+fn bins_to_drop(body: &[Stmt], bins: &HashMap<String, Vec<(usize, [f64; 4])>>, sizes: &[InstSize], scale: f64) -> HashSet<usize> {
+    let none = HashSet::new();
+    // defaults: the header's and the body's `.param` assignments
+    let mut defaults: HashMap<String, Option<f64>> = HashMap::new();
+    for st in body {
+        let kw = st.keyword();
+        if kw == ".subckt" || kw == ".param" {
+            for t in tokens(st.rest()) {
+                if let Tok::Assign(k, v) = t {
+                    defaults.insert(k, crate::parse::number(&v));
+                }
+            }
+        }
+    }
+    if bins.is_empty() {
+        return none;
+    }
+    // every device naming a binned base must pass l, w (and nf) straight
+    let mut fingers: HashMap<String, bool> = HashMap::new();
+    for st in body.iter().skip(1) {
+        let kw = st.keyword();
+        if kw.starts_with('.') || !kw.starts_with('m') {
+            continue;
+        }
+        let toks = tokens(&st.text);
+        let model = toks
+            .iter()
+            .filter_map(|t| match t {
+                Tok::Word(w) if is_name_like(w) => Some(w.to_ascii_lowercase()),
+                _ => None,
+            })
+            .skip(1)
+            .last();
+        let Some(model) = model else { return none };
+        if !bins.contains_key(&model) {
+            continue;
+        }
+        let get = |k: &str| {
+            toks.iter().find_map(|t| match t {
+                Tok::Assign(a, v) if a == k => Some(v.replace(' ', "").to_ascii_lowercase()),
+                _ => None,
+            })
+        };
+        if get("l").as_deref() != Some("{l}") || get("w").as_deref() != Some("{w}") {
+            return none;
+        }
+        let nf = match get("nf").as_deref() {
+            Some("{nf}") => true,
+            None => false,
+            Some(_) => return none,
+        };
+        if fingers.insert(model, nf).is_some_and(|p| p != nf) {
+            return none;
+        }
+    }
+    let mut keep: HashSet<usize> = HashSet::new();
+    for (base, cards) in bins {
+        // a base no device here names: leave its cards alone
+        let Some(&by_finger) = fingers.get(base) else {
+            keep.extend(cards.iter().map(|c| c.0));
+            continue;
+        };
+        for sz in sizes {
+            let l = sz.l.or_else(|| defaults.get("l").copied().flatten());
+            let w = sz.w.or_else(|| defaults.get("w").copied().flatten());
+            let nf = if by_finger { sz.nf.or_else(|| defaults.get("nf").copied().flatten()) } else { Some(1.0) };
+            let (Some(l), Some(w), Some(nf)) = (l, w, nf) else { return none };
+            if nf.is_nan() || nf <= 0.0 {
+                return none;
+            }
+            let (lm, wm) = (l * scale, w / nf * scale);
+            let fits: Vec<usize> = cards
+                .iter()
+                .filter(|(_, r)| lm >= r[0] - BIN_TOL_M && lm <= r[1] + BIN_TOL_M && wm >= r[2] - BIN_TOL_M && wm <= r[3] + BIN_TOL_M)
+                .map(|c| c.0)
+                .collect();
+            if fits.is_empty() {
+                return none;
+            }
+            keep.extend(fits);
+        }
+    }
+    bins.values().flatten().map(|c| c.0).filter(|k| !keep.contains(k)).collect()
 }
 
 // ---------------------------------------------------------------------------
@@ -910,9 +1124,24 @@ fn fnv64(text: &str) -> u64 {
 }
 
 /// Write the cut-down library for `sections` and the kit subcircuits
-/// `models` into `dir`: sky130_cut.lib and, per distinct set of carried
-/// subcircuits, one subckts_<hash>.spice that the sections include.
+/// `models` (every model bin of each) into `dir`; a name the kit does not
+/// define is an error.
 pub fn write_cut_library(kit: &Kit, dir: &Path, sections: &[String], models: &[String]) -> Result<ModelLib> {
+    let lib = write_cut_library_for(kit, dir, sections, &KitUsage::all_bins(models))?;
+    if let Some(m) = lib.unknown.first() {
+        bail!("{m} is not a subcircuit or model that the kit's library defines (sections {})", sections.join(" "));
+    }
+    Ok(lib)
+}
+
+/// Write the cut-down library for `sections` and a DUT's kit usage into
+/// `dir`: per section `sky130_cut_<section>_<hash>.lib` (the file a deck
+/// loads; named by its content, so that runs sharing a folder never
+/// overwrite a file another run reads), per distinct set of carried
+/// subcircuits one `subckts_<hash>.spice` the sections include, and
+/// `sky130_cut.lib` with every section, for a person to read. Names the
+/// kit does not define are left out and listed in `ModelLib::unknown`.
+pub fn write_cut_library_for(kit: &Kit, dir: &Path, sections: &[String], usage: &KitUsage) -> Result<ModelLib> {
     let lib = kit.model_lib();
     let lib_text = std::fs::read_to_string(&lib).with_context(|| format!("cannot read {}", lib.display()))?;
     // every section reaches mostly the same files: read each once
@@ -925,26 +1154,48 @@ pub fn write_cut_library(kit: &Kit, dir: &Path, sections: &[String], models: &[S
         cache.borrow_mut().insert(p.to_path_buf(), t.clone());
         Ok(t)
     };
+    let stmts = StmtCache::default();
     let mut body = String::new();
     let mut files: Vec<(String, String)> = Vec::new();
     let mut all_names: BTreeSet<String> = BTreeSet::new();
+    let mut unknown: BTreeSet<String> = BTreeSet::new();
+    let (mut kept, mut dropped) = (0, 0);
+    let head_of = |what: &str| {
+        format!(
+            "* Cut-down sky130 library for ngspice, generated from\n* {}\n* by crates/sim (models.rs); {what}.\n* Not a source file: never commit it.\n",
+            lib.display()
+        )
+    };
+    let mut per_section: BTreeMap<String, PathBuf> = BTreeMap::new();
     for s in sections {
-        let c = cut_section(&lib, &lib_text, s, models, &read)?;
+        let c = cut_section_cached(&lib, &lib_text, s, usage, &read, &stmts)?;
         let name = format!("subckts_{:016x}.spice", fnv64(&c.subckts));
         if !files.iter().any(|(n, _)| n == &name) {
             files.push((name.clone(), c.subckts));
         }
-        all_names.extend(c.subckt_names);
-        body.push_str(&c.head);
-        body.push_str(&format!("* the subcircuits above call\n.include {name}\n.endl {s}\n\n"));
+        all_names.extend(c.subckt_names.iter().cloned());
+        unknown.extend(c.unknown.iter().cloned());
+        kept += c.bins_kept;
+        dropped += c.bins_dropped;
+        let section_text = format!("{}* the subcircuits above call\n.include {name}\n.endl {s}\n", c.head);
+        let one = format!(
+            "{}{section_text}",
+            head_of(&format!("section {s}; carried: {}; model bins kept {}, left out {}", c.subckt_names.join(" "), c.bins_kept, c.bins_dropped))
+        );
+        let file = format!("sky130_cut_{s}_{:016x}.lib", fnv64(&one));
+        files.push((file.clone(), one));
+        per_section.insert(s.clone(), dir.join(file));
+        body.push_str(&section_text);
+        body.push('\n');
     }
     let text = format!(
-        "* Cut-down sky130 library for ngspice, generated from\n* {}\n* by crates/sim (models.rs); sections: {}; subcircuits asked for: {}; carried: {}.\n* Not a source file: never commit it.\n{}",
-        lib.display(),
-        sections.join(" "),
-        models.join(" "),
-        all_names.into_iter().collect::<Vec<_>>().join(" "),
-        body
+        "{}{body}",
+        head_of(&format!(
+            "sections: {}; subcircuits asked for: {}; carried: {}; model bins kept {kept}, left out {dropped}",
+            sections.join(" "),
+            usage.names.join(" "),
+            all_names.into_iter().collect::<Vec<_>>().join(" ")
+        ))
     );
     std::fs::create_dir_all(dir).with_context(|| format!("cannot create {}", dir.display()))?;
     for (name, t) in &files {
@@ -952,7 +1203,7 @@ pub fn write_cut_library(kit: &Kit, dir: &Path, sections: &[String], models: &[S
     }
     let path = dir.join("sky130_cut.lib");
     write_atomic(&path, &text)?;
-    Ok(ModelLib { path, cut: true })
+    Ok(ModelLib { path, cut: true, sections: per_section, unknown: unknown.into_iter().collect(), bins_kept: kept, bins_dropped: dropped })
 }
 
 #[cfg(test)]

@@ -26,10 +26,16 @@ fn ports_and_devices_follow_sizing() {
             assert!(!(a == "outp" || b == "outp" || a == "outn" || b == "outn"), "{name} reaches an output directly");
         }
     }
-    // kit devices only: the checker's reader admits it as a student's netlist
+    // kit devices only, within the kit's terms: admitted as a student's
+    // netlist would be (the checker's own bounds are tested in crates/checker)
     let t = s.to_spice();
-    let h = netlist::read_subckt(&t, "lab1_ota", netlist::Admit::KitDevices).unwrap();
-    assert_eq!(h.ports, schematic::PORTS);
+    let kit = kit::Kit::locate().unwrap_or_else(|e| panic!("{e}"));
+    let terms = netlist::KitTerms::of(&kit).unwrap();
+    let lim = netlist::Limits { bytes: 1 << 20, lines: 1000, line_chars: 1000, devices: 100, parasitics: 0, nodes: 100, depth: 2, nf: 128, m: 1, passive_um: 1000.0 };
+    let ports: Vec<String> = schematic::PORTS.iter().map(|p| p.to_string()).collect();
+    let a = netlist::admit(t.as_bytes(), &terms, "lab1_ota", &ports, netlist::Admit::KitDevices, &lim, "lab1_ota.spice").unwrap_or_else(|r| panic!("{r}"));
+    assert_eq!(a.devices, s.elements.len());
+    assert_eq!(netlist::read_subckt_header(&a.text, "lab1_ota").unwrap().ports, schematic::PORTS);
     assert!(t.contains("sky130_fd_pr__cap_mim_m3_1") && t.contains("sky130_fd_pr__res_high_po_1p41") && t.contains("sky130_fd_pr__res_high_po_0p35"), "{t}");
 }
 

@@ -69,11 +69,22 @@ fn halves(z: MosSize) -> (u32, usize) {
 /// Draw units left to right, `UNIT_GAP` apart, diffusion bottoms on `y`,
 /// the row centred on x = 0.
 fn row(cell: &mut Cell, units: &[Mos], y: i64) -> Vec<MosGeom> {
+    row_shifted(cell, units, y, None)
+}
+
+/// `row`, with the units from index `k` on moved `dx` further right when
+/// `shift` is `Some((k, dx))`; the units before `k` stay where `row` puts them.
+fn row_shifted(cell: &mut Cell, units: &[Mos], y: i64, shift: Option<(usize, i64)>) -> Vec<MosGeom> {
     let width: i64 = units.iter().map(|m| m.diff_len()).sum::<i64>() + UNIT_GAP * (units.len() as i64 - 1);
     let mut x = r::snap_down(-width / 2);
     units
         .iter()
-        .map(|m| {
+        .enumerate()
+        .map(|(i, m)| {
+            match shift {
+                Some((k, dx)) if k == i => x += dx,
+                _ => {}
+            }
             let g = m.draw(cell, Point::new(x, y));
             x += m.diff_len() + UNIT_GAP;
             g
@@ -150,10 +161,13 @@ impl Ota5t {
         let mut p = Parts { main: Cell::new("ota5t"), pring: Cell::new("pring"), dummy_right: Cell::new("d2") };
 
         // ---------------- nfets: pair row at y = 0 ----------------
-        // D1 A1 B1 B2 A2 D2; D2 goes to its own part (the no-dummy fault)
+        // D1 A1 B1 B2 A2 D2; D2 goes to its own part (the no-dummy fault).
+        // The centroid-shift fault draws A2, and D2 beyond it, one finger
+        // pitch further right: everything else is derived from the row.
         let pair_units = [dummy, pair_u, pair_u, pair_u, pair_u, dummy];
+        let a2_shift = (fault == Some(LayoutFault::CentroidShift)).then_some((4, pair_u.pitch()));
         let mut scratch = Cell::new("pair");
-        let pg = row(&mut scratch, &pair_units, 0);
+        let pg = row_shifted(&mut scratch, &pair_units, 0, a2_shift);
         // move D2's shapes out of the main cell
         let d2_bbox = pg[5].bbox;
         for (l, rc) in scratch.shapes.drain(..) {
@@ -397,7 +411,8 @@ impl Ota5t {
         let mut m1_w: Vec<i64> = a_units.iter().flat_map(|u| u.gates.iter().map(|g| g.height())).collect();
         let m2_w: Vec<i64> = b_units.iter().flat_map(|u| u.gates.iter().map(|g| g.height())).collect();
         match fault {
-            None | Some(LayoutFault::NoGuardRing) | Some(LayoutFault::NoDummy) => {}
+            // drawn above (the pair row, the ring and the dummy's part)
+            None | Some(LayoutFault::NoGuardRing) | Some(LayoutFault::NoDummy) | Some(LayoutFault::CentroidShift) => {}
             Some(LayoutFault::DrainShort) => {
                 // met1 from A1's last drain strap to B1's first, at the gate-pad level
                 let da = a1.drains().last().unwrap();
@@ -456,6 +471,14 @@ impl Ota5t {
     }
 }
 
+impl Ota5t {
+    /// Centre-to-centre pitch (nm) of the input pair's fingers as drawn:
+    /// the distance the centroid-shift fault moves the unit A2.
+    pub fn pair_finger_pitch_nm(&self) -> Result<i64> {
+        Ok(unit_mos(layout::MosType::Nfet, self.sizing.pair, self.sizing.pair.fingers / 2, GateSide::Top).context("pair (M1, M2)")?.pitch())
+    }
+}
+
 /// Replace one drawn rectangle by others; an error if it is not there.
 fn replace(cell: &mut Cell, layer: GdsLayer, old: Rect, new: &[Rect]) -> Result<()> {
     let i = cell
@@ -468,4 +491,71 @@ fn replace(cell: &mut Cell, layer: GdsLayer, old: Rect, new: &[Rect]) -> Result<
         cell.shapes.insert(i, (layer, *n));
     }
     Ok(())
+}
+
+#[cfg(test)]
+mod centroid_shift {
+    use super::*;
+    use crate::ota5t::{variants, Sizing};
+
+    /// The pair row's diffusions, left to right: the one row of six units
+    /// of the pair's finger width.
+    fn pair_row(o: &Ota5t, c: &Cell) -> Vec<Rect> {
+        let w = (o.sizing.pair.w_um * 1000.0).round() as i64;
+        let mut by_y: std::collections::BTreeMap<i64, Vec<Rect>> = Default::default();
+        for d in c.on(ly::DIFF).filter(|d| d.height() == w) {
+            by_y.entry(d.y0).or_default().push(*d);
+        }
+        let mut rows: Vec<Vec<Rect>> = by_y.into_values().filter(|v| v.len() == 6).collect();
+        assert_eq!(rows.len(), 1, "one row of six units of width {w}");
+        let mut row = rows.pop().unwrap();
+        row.sort();
+        row
+    }
+
+    /// Twice the x of the gate centroid (poly over the given diffusions).
+    fn centroid_x2(c: &Cell, diffs: &[Rect]) -> f64 {
+        let cut = |p: &Rect, d: &Rect| p.overlaps(d).then(|| Rect::new(p.x0.max(d.x0), p.y0.max(d.y0), p.x1.min(d.x1), p.y1.min(d.y1)));
+        let gates: Vec<Rect> = c.on(ly::POLY).flat_map(|p| diffs.iter().filter_map(move |d| cut(p, d))).collect();
+        assert!(!gates.is_empty());
+        let area: i64 = gates.iter().map(Rect::area).sum();
+        gates.iter().map(|g| ((g.x0 + g.x1) * g.area()) as f64).sum::<f64>() / area as f64
+    }
+
+    /// A2 and the dummy beyond it move one finger pitch right; D1, A1, B1
+    /// and B2 stay; A's gate centroid lands half a pitch from B's; the
+    /// outline grows by at most the pitch, on the right only. For the design and
+    /// every drawing variant.
+    #[test]
+    fn moves_a2_one_finger_pitch_and_nothing_else_of_the_pair() {
+        for (name, z) in std::iter::once(("design", Sizing::design())).chain(variants::drawing_variants()) {
+            let o = Ota5t::new(z);
+            let p = o.pair_finger_pitch_nm().unwrap();
+            let r = o.try_layout(None).unwrap().cell;
+            let f = o.try_layout(Some(LayoutFault::CentroidShift)).unwrap_or_else(|e| panic!("{name}: {e:#}")).cell;
+            assert!(f.shapes.iter().all(|(_, x)| x.on_grid()), "{name}");
+            let (rr, fr) = (pair_row(&o, &r), pair_row(&o, &f));
+            assert_eq!(rr[..4], fr[..4], "{name}: D1 A1 B1 B2 stay");
+            for i in 4..6 {
+                assert_eq!(rr[i].shift(p, 0), fr[i], "{name}: unit {i} moves one pitch ({p} nm)");
+            }
+            let (rb, fb) = (r.boundary.unwrap(), f.boundary.unwrap());
+            // the p+ ring grows by the pitch; the outline as far as it is wider
+            // than the n+ ring
+            assert_eq!((fb.x0, fb.y0, fb.y1), (rb.x0, rb.y0, rb.y1), "{name}: outline");
+            assert!(fb.x1 >= rb.x1 && fb.x1 <= rb.x1 + p, "{name}: outline {fb:?} vs {rb:?}");
+            assert!(f.shapes.iter().all(|(_, x)| fb.contains(x)), "{name}");
+            // A = units 1 and 4, B = units 2 and 3
+            let off = |c: &Cell, row: &[Rect]| (centroid_x2(c, &[row[1], row[4]]) - centroid_x2(c, &[row[2], row[3]])) / 2.0;
+            assert_eq!(off(&r, &rr), 0.0, "{name}: the reference is common-centroid");
+            assert_eq!(off(&f, &fr), p as f64 / 2.0, "{name}: A's centroid half a pitch right of B's");
+        }
+    }
+
+    #[test]
+    fn parses_and_is_not_in_all() {
+        assert_eq!("centroid-shift".parse::<LayoutFault>().unwrap(), LayoutFault::CentroidShift);
+        assert!(!LayoutFault::ALL.contains(&LayoutFault::CentroidShift));
+        assert_eq!(LayoutFault::every().count(), LayoutFault::ALL.len() + LayoutFault::WIDENING.len());
+    }
 }

@@ -49,9 +49,15 @@ pub enum LayoutFault {
     NoDummy,
     /// one finger of M1 narrower by 3 % of M1's total width (LVS property error)
     WidthOff,
+    /// A2 (the right unit of M1), with the dummy beyond it, drawn one finger
+    /// pitch further right: A's gate centroid lies half a pitch from B's
+    /// (layout check; DRC and LVS stay clean). The row, the p+ ring and the
+    /// outline grow by that pitch, so it is not in `ALL`.
+    CentroidShift,
 }
 
 impl LayoutFault {
+    /// The faults drawn inside the reference's outline.
     pub const ALL: [LayoutFault; 6] = [
         LayoutFault::DrainShort,
         LayoutFault::DiffSpacingCut,
@@ -60,6 +66,14 @@ impl LayoutFault {
         LayoutFault::NoDummy,
         LayoutFault::WidthOff,
     ];
+    /// The faults that widen the outline (they move part of a row).
+    pub const WIDENING: [LayoutFault; 1] = [LayoutFault::CentroidShift];
+
+    /// Every fault: `ALL`, then `WIDENING`.
+    pub fn every() -> impl Iterator<Item = LayoutFault> {
+        LayoutFault::ALL.into_iter().chain(LayoutFault::WIDENING)
+    }
+
     pub fn name(&self) -> &'static str {
         match self {
             LayoutFault::DrainShort => "drain-short",
@@ -68,6 +82,7 @@ impl LayoutFault {
             LayoutFault::NoGuardRing => "no-guard-ring",
             LayoutFault::NoDummy => "no-dummy",
             LayoutFault::WidthOff => "width-off",
+            LayoutFault::CentroidShift => "centroid-shift",
         }
     }
 }
@@ -81,8 +96,8 @@ impl std::fmt::Display for LayoutFault {
 impl FromStr for LayoutFault {
     type Err = String;
     fn from_str(s: &str) -> Result<Self, String> {
-        LayoutFault::ALL.iter().copied().find(|f| f.name() == s).ok_or_else(|| {
-            let names: Vec<_> = LayoutFault::ALL.iter().map(|f| f.name()).collect();
+        LayoutFault::every().find(|f| f.name() == s).ok_or_else(|| {
+            let names: Vec<_> = LayoutFault::every().map(|f| f.name()).collect();
             format!("unknown layout fault {s:?}; use one of: {}", names.join(", "))
         })
     }

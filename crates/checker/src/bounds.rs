@@ -1,0 +1,56 @@
+//! Every bound by count on what a grade admits, in one place, each with its
+//! reason. Over a bound the netlist is refused before anything runs and the
+//! refusal names the bound. (The bounds inside ngspice, on iterations,
+//! timepoints, memory and log bytes, are `sim::bounds`.)
+
+use netlist::Limits;
+
+/// A student's netlist (schematic, hand-written or xschem).
+pub const STUDENT: Limits = Limits {
+    // the largest lab (the whole filter with its tuning loop) is a few
+    // hundred device lines, ~50 KB; 1 MiB is 20x that
+    bytes: 1 << 20,
+    lines: 20_000,
+    // a stock xschem device line is ~250 characters
+    line_chars: 10_000,
+    // ~0.8 MB of ngspice memory per kit device (measured on sky130's
+    // subcircuit models): 1000 devices is 0.8 GB per ngspice process, and
+    // 3x the largest lab
+    devices: 1000,
+    parasitics: 0,
+    nodes: 4000,
+    // transistor, cell, block, filter, and room for the author's own levels
+    depth: 8,
+    // the reference's widest device has nf=56
+    nf: 128,
+    m: 64,
+    // the kit states no largest capacitor or resistor; 1 mm is past any lab
+    passive_um: 1000.0,
+};
+
+/// A netlist extracted from a layout: the same devices, plus parasitics.
+/// A Magic extraction of a lab block with coupling capacitance and
+/// resistance holds ~1e4 R and C (a small public two-stage op-amp: 6,000 R
+/// and 700 C); 2e5 is 20x that.
+pub const EXTRACTED: Limits = Limits {
+    bytes: 64 << 20,
+    lines: 1_000_000,
+    line_chars: 10_000,
+    // Magic writes every finger as its own device (lab1_ota: ~350);
+    // 2000 at ~0.8 MB each stays inside ngspice's 2 GiB (sim::bounds)
+    devices: 2000,
+    parasitics: 200_000,
+    nodes: 200_000,
+    depth: 8,
+    nf: 128,
+    m: 64,
+    passive_um: 1000.0,
+};
+
+/// The bounds for an admission kind.
+pub fn limits(how: netlist::Admit) -> Limits {
+    match how {
+        netlist::Admit::KitDevices => STUDENT,
+        netlist::Admit::Extracted => EXTRACTED,
+    }
+}

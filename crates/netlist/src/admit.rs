@@ -1,0 +1,749 @@
+//! Admission of a netlist handed in for grading, by the kit's own terms
+//! (`KitTerms`), before anything runs: every refusal names the line and the
+//! reason. What is admitted is rewritten as one flat subcircuit of kit
+//! devices with numbers for every parameter (`Admitted::text`); that text,
+//! not the file handed in, is what the benches simulate, so no `.param`,
+//! expression or hierarchy of the author's reaches ngspice.
+//!
+//! Policy (README, "What the checker admits"):
+//! - one `.subckt <block>` whose ports are the table's, by name in any
+//!   order (case-insensitive); it may call the author's own subcircuits,
+//!   defined anywhere in the file (nested definitions are local to their
+//!   parent, as in ngspice), and the kit's devices;
+//! - kit devices: only names the kit defines, only the instance parameters
+//!   the device takes (plus the names the kit's xschem symbols write and
+//!   ngspice ignores, e.g. `MF`, dropped here); sizes inside the kit's bins;
+//!   `nf` and `m` whole numbers within the bounds; `mult` (the kit's
+//!   mismatch multiplier) equal to `m`;
+//! - `.param` anywhere, but no name the kit's library defines; every
+//!   expression evaluated here (no random functions);
+//! - the author's kit lines (`.lib`/`.include` of a file of the kit's own
+//!   library, as xschem writes them) are dropped with a note and never
+//!   opened; any other `.lib`/`.include` is refused;
+//! - nothing else: no ideal element, no control block, option, model,
+//!   global, function or analysis; an extracted netlist may also hold
+//!   parasitic R and C (zero-valued capacitors, which Magic writes, are
+//!   dropped).
+
+use crate::expr;
+use crate::kit_terms::{DeviceKind, KitTerms};
+use crate::lex::{self, Tok};
+use std::collections::{BTreeMap, BTreeSet, HashMap};
+use std::fmt::Write as _;
+
+/// What a netlist may hold besides the kit's devices.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Admit {
+    /// A student's netlist: kit devices (X lines) and own subcircuits only.
+    KitDevices,
+    /// An extracted netlist: also parasitic R and C elements.
+    Extracted,
+}
+
+/// Bounds by count on what is admitted. Over a bound the netlist is
+/// refused, naming the bound. The checker sets them in one place
+/// (crates/checker/src/bounds.rs) with the reason for each number.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Limits {
+    pub bytes: u64,
+    pub lines: usize,
+    pub line_chars: usize,
+    /// kit device instances after flattening
+    pub devices: usize,
+    /// parasitic R and C elements (extracted netlists)
+    pub parasitics: usize,
+    /// distinct nets after flattening
+    pub nodes: usize,
+    /// subcircuit levels, the top one included
+    pub depth: usize,
+    /// largest `nf` and `m` of one instance (after multiplying down the
+    /// hierarchy)
+    pub nf: u32,
+    pub m: u32,
+    /// largest W or L of a capacitor or resistor, um (the kit states none)
+    pub passive_um: f64,
+}
+
+/// Why a netlist was refused: where, and what to do.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Refusal {
+    /// 1-based line of the file
+    pub line: Option<usize>,
+    /// that line, control characters escaped, cut short
+    pub shown: Option<String>,
+    pub reason: String,
+}
+
+impl std::fmt::Display for Refusal {
+    fn fmt(&self, f: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        match (self.line, &self.shown) {
+            (Some(n), Some(s)) => write!(f, "line {n}: `{s}`: {}", self.reason),
+            (Some(n), None) => write!(f, "line {n}: {}", self.reason),
+            _ => write!(f, "{}", self.reason),
+        }
+    }
+}
+
+impl Refusal {
+    fn whole(reason: impl Into<String>) -> Refusal {
+        Refusal { line: None, shown: None, reason: reason.into() }
+    }
+}
+
+/// An admitted netlist.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Admitted {
+    /// one flat `.subckt` with the table's ports in its order, kit devices
+    /// (and parasitics) with numbers for every parameter
+    pub text: String,
+    /// what was dropped or changed, in words (kit lines, port order, ...)
+    pub notes: Vec<String>,
+    pub devices: usize,
+    pub parasitics: usize,
+    pub nodes: usize,
+    pub depth: usize,
+}
+
+#[derive(Debug, Clone)]
+struct Line {
+    n: usize,
+    text: String,
+}
+
+#[derive(Debug, Clone)]
+enum Item {
+    Inst { at: Line, name: String, nodes: Vec<String>, callee: String, params: Vec<(String, String)> },
+    Param { at: Line, assigns: Vec<(String, String)> },
+    Parasitic { at: Line, kind: char, name: String, a: String, b: String, value: String },
+}
+
+#[derive(Debug, Clone)]
+struct Def {
+    name: String,
+    at: Line,
+    ports: Vec<String>,
+    defaults: Vec<(String, String)>,
+    body: Vec<Item>,
+    parent: Option<usize>,
+}
+
+struct Parsed {
+    defs: Vec<Def>,
+    globals: Vec<(Line, String, String)>,
+    notes: Vec<String>,
+}
+
+const ANALYSES: &[&str] = &[
+    ".op", ".ac", ".dc", ".tran", ".noise", ".pz", ".sens", ".tf", ".disto", ".pss", ".sp", ".meas", ".measure", ".print", ".plot", ".save", ".probe", ".four", ".ic", ".nodeset", ".csparam", ".width", ".step", ".data", ".alter",
+];
+
+fn refuse(at: &Line, reason: impl Into<String>) -> Refusal {
+    Refusal { line: Some(at.n), shown: Some(lex::shown(&at.text, 80)), reason: reason.into() }
+}
+
+/// The raw checks: size, text, control characters, line counts.
+fn raw_checks<'a>(bytes: &'a [u8], limits: &Limits) -> Result<&'a str, Refusal> {
+    if bytes.len() as u64 > limits.bytes {
+        return Err(Refusal::whole(format!("the file holds {} bytes, over the bound of {} bytes for a graded netlist", bytes.len(), limits.bytes)));
+    }
+    if bytes.contains(&0) {
+        return Err(Refusal::whole("the file is not text: it holds a NUL byte"));
+    }
+    let text = std::str::from_utf8(bytes).map_err(|e| Refusal::whole(format!("the file is not text (UTF-8): byte {} is not valid UTF-8; save it as UTF-8", e.valid_up_to())))?;
+    let lines = lex::lines(text);
+    if lines.len() > limits.lines {
+        return Err(Refusal::whole(format!("the file holds {} lines, over the bound of {} lines", lines.len(), limits.lines)));
+    }
+    for (i, l) in lines.iter().enumerate() {
+        let at = Line { n: i + 1, text: l.to_string() };
+        if l.chars().count() > limits.line_chars {
+            return Err(Refusal { line: Some(i + 1), shown: Some(lex::shown(l, 80)), reason: format!("the line is longer than the bound of {} characters", limits.line_chars) });
+        }
+        if let Some(c) = l.chars().find(|c| (c.is_control() && *c != '\t') || *c == '\u{feff}' && i > 0) {
+            return Err(refuse(&at, format!("a control character ({}) stands in the line; netlists are plain text", c.escape_default())));
+        }
+    }
+    Ok(text)
+}
+
+/// The file name a `.lib`/`.include` line names.
+fn include_name(rest: &str) -> String {
+    let arg = rest.split_whitespace().next().unwrap_or("").trim_matches(|c| c == '"' || c == '\'');
+    arg.rsplit(['/', '\\']).next().unwrap_or("").to_ascii_lowercase()
+}
+
+fn parse(text: &str, terms: &KitTerms, how: Admit) -> Result<Parsed, Refusal> {
+    let lines = lex::lines(text);
+    let stmts = lex::statements(&lines);
+    let mut p = Parsed { defs: Vec::new(), globals: Vec::new(), notes: Vec::new() };
+    let mut stack: Vec<usize> = Vec::new();
+    for s in &stmts {
+        let at = Line { n: s.first + 1, text: lines.get(s.first).copied().unwrap_or("").to_string() };
+        let kw = s.keyword();
+        if kw.starts_with('.') {
+            match kw.as_str() {
+                ".subckt" => {
+                    let toks = lex::tokens(s.rest());
+                    let mut words = toks.iter().filter_map(|t| if let Tok::Word(w) = t { Some(w.to_ascii_lowercase()) } else { None });
+                    let name = words.next().unwrap_or_default();
+                    if name.is_empty() {
+                        return Err(refuse(&at, ".subckt without a name"));
+                    }
+                    if name.starts_with("sky130_fd_pr__") || terms.device(&name).is_some() {
+                        return Err(refuse(&at, format!("the file redefines a kit device ({name}); give your subcircuit another name")));
+                    }
+                    let ports: Vec<String> = words.filter(|w| w != "params:").collect();
+                    let defaults = toks.iter().filter_map(|t| if let Tok::Assign(k, v) = t { Some((k.clone(), v.clone())) } else { None }).collect();
+                    p.defs.push(Def { name, at, ports, defaults, body: Vec::new(), parent: stack.last().copied() });
+                    stack.push(p.defs.len() - 1);
+                }
+                ".ends" => {
+                    if stack.pop().is_none() {
+                        return Err(refuse(&at, ".ends without its .subckt"));
+                    }
+                }
+                ".end" => break,
+                ".param" => {
+                    let mut assigns = Vec::new();
+                    for t in lex::tokens(s.rest()) {
+                        match t {
+                            Tok::Assign(k, v) => assigns.push((k, v)),
+                            Tok::Word(w) => return Err(refuse(&at, format!("`{}` in a .param line is not `name=value`", lex::shown(&w, 40)))),
+                        }
+                    }
+                    for (k, _) in &assigns {
+                        if terms.globals.contains(k) {
+                            return Err(refuse(&at, format!("`{k}` is a parameter of the kit's library; a netlist may not set it (it would reach the kit's models). Name yours differently")));
+                        }
+                    }
+                    match stack.last() {
+                        Some(&d) => p.defs[d].body.push(Item::Param { at, assigns }),
+                        None => p.globals.extend(assigns.into_iter().map(|(k, v)| (at.clone(), k, v))),
+                    }
+                }
+                ".lib" | ".include" | ".inc" => {
+                    let name = include_name(s.rest());
+                    if !name.is_empty() && terms.lib_files.contains(&name) {
+                        p.notes.push(format!("line {}: the kit's library line ({name}) is dropped: the benches load the kit at each corner", at.n));
+                    } else {
+                        return Err(refuse(&at, "an include or library line is not allowed in a graded netlist (only the author's own kit library lines are dropped); paste what you need into the file"));
+                    }
+                }
+                ".control" | ".endc" => return Err(refuse(&at, "a control block is not allowed in a graded netlist: the bench supplies the analyses")),
+                ".option" | ".options" | ".opt" | ".temp" => return Err(refuse(&at, "an option line is not allowed in a graded netlist: the bench sets the options")),
+                ".model" => return Err(refuse(&at, "a .model line is not allowed: the kit supplies every model")),
+                ".global" => return Err(refuse(&at, "a .global net is not allowed: every net of the block reaches the bench through its ports")),
+                ".func" => return Err(refuse(&at, "a .func line is not allowed: write the value as a number or a .param expression")),
+                ".title" => {}
+                k if ANALYSES.contains(&k) => return Err(refuse(&at, "an analysis line is not allowed in a graded netlist: the bench supplies the analyses")),
+                _ => return Err(refuse(&at, "this dot command is not allowed in a graded netlist")),
+            }
+            continue;
+        }
+        // ngspice would read `shell ...` inside a subcircuit as a switch;
+        // either way it is an attempt at a command
+        if kw == "shell" || kw.starts_with("control") {
+            return Err(refuse(&at, "a control command is not allowed in a graded netlist"));
+        }
+        let Some(&d) = stack.last() else {
+            return Err(refuse(&at, "this line stands outside any .subckt; everything of yours goes inside a subcircuit"));
+        };
+        let toks = lex::tokens(&s.text);
+        let name = kw.clone();
+        match (kw.chars().next(), how) {
+            (Some('x'), _) => {
+                let words: Vec<String> = toks.iter().skip(1).filter_map(|t| if let Tok::Word(w) = t { Some(w.to_ascii_lowercase()) } else { None }).filter(|w| w != "params:").collect();
+                let Some((callee, nodes)) = words.split_last() else {
+                    return Err(refuse(&at, "an instance line needs its nodes and the name of what it calls"));
+                };
+                let params = toks.iter().filter_map(|t| if let Tok::Assign(k, v) = t { Some((k.clone(), v.clone())) } else { None }).collect();
+                p.defs[d].body.push(Item::Inst { at, name, nodes: nodes.to_vec(), callee: callee.clone(), params });
+            }
+            (Some(k @ ('r' | 'c')), Admit::Extracted) => {
+                let w: Vec<String> = toks.iter().map(|t| match t {
+                    Tok::Word(w) => w.clone(),
+                    Tok::Assign(k, v) => format!("{k}={v}"),
+                }).collect();
+                if w.len() != 4 {
+                    return Err(refuse(&at, "a parasitic element is `R<name> <a> <b> <value>` or `C<name> <a> <b> <value>`"));
+                }
+                let (a, b, value) = (w[1].to_ascii_lowercase(), w[2].to_ascii_lowercase(), w[3].clone());
+                p.defs[d].body.push(Item::Parasitic { at, kind: k, name, a, b, value });
+            }
+            (Some('m'), _) => return Err(refuse(&at, "a MOSFET is instantiated from the kit as X<name> d g s b sky130_fd_pr__nfet_01v8 W=.. L=..; a raw M line is not a kit device")),
+            _ => return Err(refuse(&at, "an ideal element is not a design: a graded netlist is built from the kit's devices (X<name> ... sky130_fd_pr__...)")),
+        }
+    }
+    if let Some(&d) = stack.last() {
+        return Err(refuse(&p.defs[d].at, format!(".subckt {} has no matching .ends", p.defs[d].name)));
+    }
+    Ok(p)
+}
+
+/// The flat netlist being built.
+struct Flat<'a> {
+    out: String,
+    devices: usize,
+    /// subcircuit calls expanded (bounded like devices: a hierarchy that
+    /// calls much and holds little must stop too)
+    calls: usize,
+    parasitics: usize,
+    /// flat net names taken
+    nodes: BTreeSet<String>,
+    /// (prefix, local name) -> flat net name
+    by_origin: HashMap<(String, String), String>,
+    names: BTreeSet<String>,
+    depth: usize,
+    limits: &'a Limits,
+}
+
+impl Flat<'_> {
+    /// The flat net of local net `n` under `prefix`: `prefix` + `n`, made
+    /// unique if another origin took that name (`x1_n` inside X1 against a
+    /// top-level net the author named `1_n`).
+    fn node(&mut self, prefix: &str, n: &str) -> Result<String, Refusal> {
+        let key = (prefix.to_string(), n.to_string());
+        if let Some(f) = self.by_origin.get(&key) {
+            return Ok(f.clone());
+        }
+        let want = format!("{prefix}{n}");
+        let mut f = want.clone();
+        let mut k = 1;
+        while self.nodes.contains(&f) {
+            k += 1;
+            f = format!("{want}_{k}");
+        }
+        self.nodes.insert(f.clone());
+        if self.nodes.len() > self.limits.nodes {
+            return Err(Refusal::whole(format!("the netlist holds more than the bound of {} nets", self.limits.nodes)));
+        }
+        self.by_origin.insert(key, f.clone());
+        Ok(f)
+    }
+    /// A name not yet used, from a wanted one.
+    fn unique(&mut self, want: String) -> String {
+        let mut n = want.clone();
+        let mut k = 1;
+        while self.names.contains(&n) {
+            k += 1;
+            n = format!("{want}_{k}");
+        }
+        self.names.insert(n.clone());
+        n
+    }
+}
+
+/// Shortest text that reads back as the same f64.
+fn num(v: f64) -> String {
+    if v.fract() == 0.0 && v.abs() < 1e15 {
+        format!("{}", v as i64)
+    } else {
+        format!("{v:?}")
+    }
+}
+
+/// A number for a message: six significant digits (`0.05`, not
+/// `0.050000000000000044`).
+fn g(v: f64) -> String {
+    if v == 0.0 || !v.is_finite() {
+        return format!("{v}");
+    }
+    let r: f64 = format!("{v:.5e}").parse().unwrap_or(v);
+    num(r)
+}
+
+type Env = HashMap<String, f64>;
+
+fn eval_at(at: &Line, what: &str, v: &str, env: &Env) -> Result<f64, Refusal> {
+    let x = expr::eval(v, &|n: &str| env.get(n).copied()).map_err(|e| refuse(at, format!("{what}: {e}")))?;
+    if !x.is_finite() {
+        return Err(refuse(at, format!("{what} evaluates to {x}")));
+    }
+    Ok(x)
+}
+
+struct Ctx<'a> {
+    defs: &'a [Def],
+    terms: &'a KitTerms,
+    /// the file's top-level parameters, evaluated
+    global_env: Env,
+}
+
+impl Ctx<'_> {
+    /// The definition `name` resolves to from inside `from`: nested ones
+    /// first (innermost out), then the file's top level.
+    fn resolve(&self, name: &str, from: usize) -> Option<usize> {
+        let mut scope = Some(from);
+        while let Some(s) = scope {
+            if let Some(i) = self.defs.iter().position(|d| d.parent == Some(s) && d.name == name) {
+                return Some(i);
+            }
+            scope = self.defs[s].parent;
+        }
+        self.defs.iter().position(|d| d.parent.is_none() && d.name == name)
+    }
+
+    /// Expand one definition; `map` gives its ports' flat nets.
+    #[allow(clippy::too_many_arguments)]
+    fn expand(&self, id: usize, env: Env, map: &BTreeMap<String, String>, prefix: &str, m: f64, stack: &mut Vec<usize>, flat: &mut Flat) -> Result<(), Refusal> {
+        let def = &self.defs[id];
+        if stack.len() > flat.limits.depth {
+            return Err(refuse(&def.at, format!("the hierarchy depth is over the bound of {} levels", flat.limits.depth)));
+        }
+        flat.depth = flat.depth.max(stack.len());
+        let mut env = env;
+        let local = |n: &str, flat: &mut Flat| -> Result<String, Refusal> {
+            if n == "0" || n == "gnd" {
+                return Ok("0".into());
+            }
+            if let Some(f) = map.get(n) {
+                return Ok(f.clone());
+            }
+            flat.node(prefix, n)
+        };
+        for item in &def.body {
+            match item {
+                Item::Param { at, assigns } => {
+                    for (k, v) in assigns {
+                        let x = eval_at(at, &format!("parameter {k}"), v, &env)?;
+                        env.insert(k.clone(), x);
+                    }
+                }
+                Item::Parasitic { at, kind, name, a, b, value } => {
+                    let x = eval_at(at, "the value", value, &env)?;
+                    if x < 0.0 {
+                        return Err(refuse(at, "a parasitic element's value is never negative"));
+                    }
+                    // Magic writes the capacitances it rounds to nothing
+                    if *kind == 'c' && x == 0.0 {
+                        continue;
+                    }
+                    flat.parasitics += 1;
+                    if flat.parasitics > flat.limits.parasitics {
+                        return Err(refuse(at, format!("the netlist holds more than the bound of {} parasitic elements", flat.limits.parasitics)));
+                    }
+                    let (a, b) = (local(a, flat)?, local(b, flat)?);
+                    let n = flat.unique(format!("{prefix}{}", &name[1..]));
+                    // m parallel copies: R/m, C*m
+                    let v = if *kind == 'r' { x / m } else { x * m };
+                    let _ = writeln!(flat.out, "{}{n} {a} {b} {}", kind.to_ascii_uppercase(), num(v));
+                }
+                Item::Inst { at, name, nodes, callee, params } => {
+                    if callee.starts_with("sky130_fd_pr__") || self.terms.device(callee).is_some() {
+                        let mut fnodes = Vec::with_capacity(nodes.len());
+                        for n in nodes {
+                            fnodes.push(local(n, flat)?);
+                        }
+                        self.kit_device(at, name, &fnodes, callee, params, &env, prefix, m, flat)?;
+                        continue;
+                    }
+                    let Some(cid) = self.resolve(callee, id) else {
+                        return Err(refuse(at, format!("`{callee}` is neither a kit device (sky130_fd_pr__...) nor a subcircuit defined in the file")));
+                    };
+                    if stack.contains(&cid) {
+                        return Err(refuse(at, format!("the subcircuit {callee} recurs: it calls itself through this line")));
+                    }
+                    flat.calls += 1;
+                    if flat.calls > flat.limits.devices {
+                        return Err(refuse(at, format!("the hierarchy expands to more than the bound of {} subcircuit calls", flat.limits.devices)));
+                    }
+                    let c = &self.defs[cid];
+                    if nodes.len() != c.ports.len() {
+                        return Err(refuse(at, format!("{callee} has {} ports, this line gives {} nodes", c.ports.len(), nodes.len())));
+                    }
+                    // defaults in the callee's scope (globals), then this
+                    // line's values in the caller's
+                    let mut cenv: Env = self.global_env.clone();
+                    for (k, v) in &c.defaults {
+                        let x = eval_at(&c.at, &format!("parameter {k}"), v, &cenv)?;
+                        cenv.insert(k.clone(), x);
+                    }
+                    let mut cm = m;
+                    for (k, v) in params {
+                        let x = eval_at(at, &format!("parameter {k}"), v, &env)?;
+                        if k == "m" {
+                            if x < 1.0 || x.fract() != 0.0 {
+                                return Err(refuse(at, format!("m={}: the multiplier is a whole number >= 1", g(x))));
+                            }
+                            cm *= x;
+                            continue;
+                        }
+                        if !c.defaults.iter().any(|(d, _)| d == k) {
+                            return Err(refuse(at, format!("`{k}` is not a parameter of the subcircuit {callee} (its parameters: {})", c.defaults.iter().map(|d| d.0.as_str()).collect::<Vec<_>>().join(", "))));
+                        }
+                        cenv.insert(k.clone(), x);
+                    }
+                    let mut cmap = BTreeMap::new();
+                    for (p, n) in c.ports.iter().zip(nodes) {
+                        cmap.insert(p.clone(), local(n, flat)?);
+                    }
+                    let iname = name.strip_prefix('x').unwrap_or(name);
+                    stack.push(cid);
+                    self.expand(cid, cenv, &cmap, &format!("{prefix}{iname}_"), cm, stack, flat)?;
+                    stack.pop();
+                }
+            }
+        }
+        Ok(())
+    }
+}
+
+impl Ctx<'_> {
+    /// One kit device instance: the kit's name, pins and parameters, sizes
+    /// in the kit's ranges; written with numbers.
+    #[allow(clippy::too_many_arguments)]
+    fn kit_device(&self, at: &Line, name: &str, nodes: &[String], callee: &str, params: &[(String, String)], env: &Env, prefix: &str, m: f64, flat: &mut Flat) -> Result<(), Refusal> {
+        let Some(dev) = self.terms.device(callee) else {
+            return Err(refuse(at, format!("the kit defines no {callee}; use one of the kit's devices (sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8, sky130_fd_pr__cap_mim_m3_1, sky130_fd_pr__res_high_po_0p35, ...)")));
+        };
+        if nodes.len() != dev.pins.len() {
+            return Err(refuse(at, format!("{callee} has {} pins ({}), this line gives {} nodes", dev.pins.len(), dev.pins.join(" "), nodes.len())));
+        }
+        // the line's own values are visible to its later ones (xschem's
+        // `ad='int((nf+1)/2) * W/nf * 0.29'`), then the enclosing scope
+        let mut own: Vec<(String, f64)> = Vec::new();
+        for (k, v) in params {
+            if dev.internal.contains(k) {
+                return Err(refuse(at, format!("`{k}` is not a parameter of {callee}: it is inside the kit's model, which a netlist may not reach")));
+            }
+            if !dev.params.contains(k) && !dev.symbol_only.contains(k) {
+                return Err(refuse(at, format!("`{k}` is not a parameter of {callee} (it takes {})", dev.params.iter().cloned().collect::<Vec<_>>().join(", "))));
+            }
+            let lookup = |n: &str| own.iter().rev().find(|(k, _)| k == n).map(|x| x.1).or_else(|| env.get(n).copied());
+            let x = expr::eval(v, &lookup).map_err(|e| refuse(at, format!("parameter {k}: {e}")))?;
+            if !x.is_finite() {
+                return Err(refuse(at, format!("parameter {k} evaluates to {x}")));
+            }
+            own.retain(|(o, _)| o != k);
+            own.push((k.clone(), x));
+        }
+        let get = |k: &str| own.iter().find(|(o, _)| o == k).map(|x| x.1);
+        let whole = |k: &str, x: f64, max: u32| -> Result<(), Refusal> {
+            if x < 1.0 || x.fract() != 0.0 || x > max as f64 {
+                return Err(refuse(at, format!("{k}={}: out of range: {k} is a whole number from 1 to the bound of {max}", g(x))));
+            }
+            Ok(())
+        };
+        let m_line = get("m").unwrap_or(1.0);
+        whole("m", m_line, flat.limits.m)?;
+        let m_all = m_line * m;
+        whole("m", m_all, flat.limits.m)?;
+        if let Some(mult) = get("mult") {
+            if mult != m_line {
+                return Err(refuse(at, format!("mult={} with m={}: mult is the kit's mismatch multiplier and must equal m, the device multiplier (write m=N mult=N)", g(mult), g(m_line))));
+            }
+        }
+        for (k, x) in &own {
+            if *x < 0.0 {
+                return Err(refuse(at, format!("{k}={}: out of range: a size or area is never negative", g(*x))));
+            }
+        }
+        match dev.kind {
+            DeviceKind::Mos => {
+                let nf = get("nf").unwrap_or(1.0);
+                if nf < 1.0 || nf.fract() != 0.0 || nf > flat.limits.nf as f64 {
+                    return Err(refuse(at, format!("nf={}: the finger count nf is a whole number from 1 to the bound of {}", g(nf), flat.limits.nf)));
+                }
+                let (Some(w), Some(l)) = (get("w"), get("l")) else {
+                    return Err(refuse(at, "W and L are given on every MOSFET line (um)"));
+                };
+                let wf = w / nf;
+                if !dev.bins.iter().any(|b| b.holds(l, wf)) {
+                    let lmin = dev.bins.iter().map(|b| b.lmin).fold(f64::INFINITY, f64::min);
+                    let wmin = dev.bins.iter().map(|b| b.wmin).fold(f64::INFINITY, f64::min);
+                    let hint = if l < 1e-3 || w < 1e-3 { " (the kit's W and L are in um: write W=2, not W=2u)" } else { "" };
+                    return Err(refuse(at, format!("W={} L={} nf={}: out of range: the kit models {callee} for L from {} um and W/nf from {} um, in its bins, and this size falls in none{hint}", g(w), g(l), g(nf), g(lmin), g(wmin))));
+                }
+            }
+            DeviceKind::Cap | DeviceKind::Res | DeviceKind::Other => {
+                for k in ["w", "l"] {
+                    if dev.params.contains(k) {
+                        let x = get(k).unwrap_or(1.0);
+                        if x <= 0.0 || x > flat.limits.passive_um {
+                            return Err(refuse(at, format!("{k}={}: out of range: from above 0 to the bound of {} um", g(x), flat.limits.passive_um)));
+                        }
+                    }
+                }
+            }
+        }
+        flat.devices += 1;
+        if flat.devices > flat.limits.devices {
+            return Err(refuse(at, format!("the netlist holds more than the bound of {} kit devices", flat.limits.devices)));
+        }
+        let iname = flat.unique(format!("{}{}", if prefix.is_empty() { "" } else { "x" }, if prefix.is_empty() { name.to_string() } else { format!("{prefix}{}", name.strip_prefix('x').unwrap_or(name)) }));
+        let _ = write!(flat.out, "{} {} {}", iname.to_ascii_uppercase(), nodes.join(" "), dev.name);
+        for (k, x) in &own {
+            // names only the kit's symbols write do nothing in ngspice
+            if dev.symbol_only.contains(k) || k == "m" {
+                continue;
+            }
+            let _ = write!(flat.out, " {k}={}", num(*x));
+        }
+        let _ = writeln!(flat.out, " m={}", num(m_all));
+        Ok(())
+    }
+}
+
+/// Admit a netlist (its bytes) for the block `subckt` with the table's
+/// `ports`; `label` names the file in the admitted text's header.
+pub fn admit(bytes: &[u8], terms: &KitTerms, subckt: &str, ports: &[String], how: Admit, limits: &Limits, label: &str) -> Result<Admitted, Refusal> {
+    let text = raw_checks(bytes, limits)?;
+    let parsed = parse(text, terms, how)?;
+    let want = subckt.to_ascii_lowercase();
+    let tops: Vec<usize> = parsed.defs.iter().enumerate().filter(|(_, d)| d.parent.is_none() && d.name == want).map(|(i, _)| i).collect();
+    let top = match tops.as_slice() {
+        [] => return Err(Refusal::whole(format!("no .subckt {want} in the file; name your subcircuit {want}"))),
+        [t] => *t,
+        more => return Err(Refusal::whole(format!(".subckt {want} is defined {} times; keep one", more.len()))),
+    };
+    // other top-level names defined twice would be ambiguous
+    let mut seen = BTreeSet::new();
+    for d in parsed.defs.iter().filter(|d| d.parent.is_none()) {
+        if !seen.insert(d.name.clone()) && d.name != want {
+            return Err(refuse(&d.at, format!(".subckt {} is defined twice; keep one", d.name)));
+        }
+    }
+    let def = &parsed.defs[top];
+    let want_ports: Vec<String> = ports.iter().map(|p| p.to_ascii_lowercase()).collect();
+    let have: BTreeSet<&String> = def.ports.iter().collect();
+    if have.len() != def.ports.len() {
+        return Err(refuse(&def.at, "a port is named twice"));
+    }
+    if have != want_ports.iter().collect::<BTreeSet<_>>() {
+        return Err(refuse(&def.at, format!("the ports of {want} are [{}]; the table's are [{}] (by name, any order)", def.ports.join(" "), want_ports.join(" "))));
+    }
+    let mut notes = parsed.notes.clone();
+    if def.ports != want_ports {
+        notes.push(format!("the ports of {want} are matched by name and written in the table's order ({})", want_ports.join(" ")));
+    }
+    if !def.defaults.is_empty() {
+        return Err(refuse(&def.at, format!("the graded subcircuit {want} takes no parameters; set its values with .param inside it")));
+    }
+    // the file's top-level parameters, in order
+    let mut genv: Env = HashMap::new();
+    for (at, k, v) in &parsed.globals {
+        let x = eval_at(at, &format!("parameter {k}"), v, &genv)?;
+        genv.insert(k.clone(), x);
+    }
+    let ctx = Ctx { defs: &parsed.defs, terms, global_env: genv.clone() };
+    let mut flat = Flat { out: String::new(), devices: 0, calls: 0, parasitics: 0, nodes: BTreeSet::new(), by_origin: HashMap::new(), names: BTreeSet::new(), depth: 0, limits };
+    let mut map: BTreeMap<String, String> = BTreeMap::new();
+    for p in &want_ports {
+        map.insert(p.clone(), flat.node("", p)?);
+    }
+    ctx.expand(top, genv, &map, "", 1.0, &mut vec![top], &mut flat)?;
+    if flat.devices == 0 {
+        return Err(refuse(&def.at, format!("the subcircuit {want} has no devices: it holds no kit device")));
+    }
+    let _ = how;
+    let mut text = String::new();
+    let _ = writeln!(text, "* {want} from {} as admitted by umcheck: flat, every parameter a number", lex::shown(label, 80));
+    let _ = writeln!(text, "* {} kit devices, {} parasitic elements, {} nets, {} levels", flat.devices, flat.parasitics, flat.nodes.len(), flat.depth);
+    let _ = writeln!(text, ".subckt {want} {}", want_ports.join(" "));
+    text.push_str(&flat.out);
+    let _ = writeln!(text, ".ends {want}");
+    Ok(Admitted { text, notes, devices: flat.devices, parasitics: flat.parasitics, nodes: flat.nodes.len(), depth: flat.depth })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const LIM: Limits = Limits { bytes: 1 << 20, lines: 20_000, line_chars: 10_000, devices: 1000, parasitics: 100_000, nodes: 4000, depth: 8, nf: 128, m: 64, passive_um: 1000.0 };
+
+    fn terms() -> std::sync::Arc<KitTerms> {
+        KitTerms::of(&kit::Kit::locate().unwrap_or_else(|e| panic!("{e}"))).unwrap()
+    }
+    fn ports() -> Vec<String> {
+        ["a", "b", "c"].iter().map(|s| s.to_string()).collect()
+    }
+    fn ad(t: &str) -> Result<Admitted, Refusal> {
+        admit(t.as_bytes(), &terms(), "dut", &ports(), Admit::KitDevices, &LIM, "t.spice")
+    }
+    fn refused(t: &str, words: &str) {
+        match ad(t) {
+            Ok(a) => panic!("admitted, wanted a refusal with `{words}`:\n{}", a.text),
+            Err(r) => assert!(r.to_string().contains(words), "`{words}` not in: {r}"),
+        }
+    }
+    const N: &str = "sky130_fd_pr__nfet_01v8";
+
+    #[test]
+    fn xschem_lines_hierarchy_and_params_flatten_to_numbers() {
+        let t = format!(
+            "\u{feff}** sch_path: /x/dut.sch\r\n.subckt DUT c A b\r\n.param wn=2\r\nXM1 a b c c {N} L=0.5 W={{2*wn}} nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'\r\n+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'\r\n+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1\r\nX2 a n half wp = 4\r\n.ends\r\n.lib /somewhere/sky130A/libs.tech/combined/sky130.lib.spice tt\r\n.subckt half p q wp=1\r\nXM1 p q 0 0 {N} W={{wp}} L=0.15\r\n.ends\r\n.end\r\n"
+        );
+        let a = ad(&t).unwrap();
+        assert_eq!(a.devices, 2);
+        assert!(a.text.contains(".subckt dut a b c\n"), "{}", a.text);
+        assert!(a.text.contains(&format!("XM1 a b c c {N} l=0.5 w=4 nf=2 ad=0.58 as=1.16")), "{}", a.text);
+        assert!(a.text.contains(&format!("X2_M1 a n 0 0 {N} w=4 l=0.15 m=1")), "{}", a.text);
+        assert!(a.notes.iter().any(|n| n.contains("sky130.lib.spice")), "{:?}", a.notes);
+        assert!(a.notes.iter().any(|n| n.contains("table's order")), "{:?}", a.notes);
+        // the admitted text reads back with the table's ports
+        let h = crate::read_subckt_header(&a.text, "dut").unwrap();
+        assert_eq!(h.ports, ports());
+    }
+
+    #[test]
+    fn flattening_keeps_nets_apart() {
+        // a top-level net the author named like a flattened inner one
+        let t = format!(".subckt dut a b c\nX1 a b half\nXM9 1_n a c c {N} W=1 L=1\n.ends\n.subckt half p q\nXM1 p q n 0 {N} W=1 L=1\nXM2 n q 0 0 {N} W=1 L=1\n.ends\n");
+        let a = ad(&t).unwrap();
+        let nets: Vec<Vec<&str>> = a.text.lines().filter(|l| l.starts_with('X')).map(|l| l.split_whitespace().collect()).collect();
+        let inner = &nets.iter().find(|l| l[0] == "X1_M1").unwrap()[3];
+        let outer = &nets.iter().find(|l| l[0] == "XM9").unwrap()[1];
+        assert_ne!(inner, outer, "{}", a.text);
+        // m on a call multiplies down
+        let t = format!(".subckt dut a b c\nX1 a b c half m=2\n.ends\n.subckt half p q r\nXM1 p q r 0 {N} W=1 L=1 m=3 mult=3\n.ends\n");
+        assert!(ad(&t).unwrap().text.contains("mult=3 m=6"));
+    }
+
+    #[test]
+    fn refusals_name_the_reason() {
+        let dev = |extra: &str| format!(".subckt dut a b c\nXM1 a b c c {N} W=2 L=0.5 {extra}\n.ends\n");
+        refused(&dev("swx_nrds=1e5"), "inside the kit's model");
+        refused(&dev("foo=1"), "not a parameter");
+        refused(&dev("nf=0"), "nf");
+        refused(&dev("nf=2.5"), "nf");
+        refused(&dev("m=2 mult=1"), "mismatch multiplier");
+        refused(&dev("ad={agauss(0,1,1)}"), "random");
+        refused(&format!(".subckt dut a b c\nXM1 a b c c {N} W=-2 L=0.5\n.ends\n"), "range");
+        refused(&format!(".subckt dut a b c\nXM1 a b c c {N} W=2 L=0\n.ends\n"), "range");
+        refused(&format!(".subckt dut a b c\nXM1 a b c c {N} W=1e6 L=1\n.ends\n"), "range");
+        refused(&format!(".subckt dut a b c\nXM1 a b c c {N} W=2u L=0.5u\n.ends\n"), "um");
+        refused(&format!(".subckt dut a b c\n.param mc_mm_switch=0\nXM1 a b c c {N} W=2 L=0.5\n.ends\n"), "kit's library");
+        refused(&format!(".subckt dut a b c\nXM1 a b c c sky130_fd_pr__nfet_01v8_superfast W=2 L=0.5\n.ends\n"), "kit defines no");
+        refused(&format!(".subckt dut a b c\nX1 a b c dut\n.ends\n"), "recurs");
+        refused(&format!(".subckt dut a b c\nX1 a b c p\n.ends\n.subckt p a b c\nX1 a b c q\n.ends\n.subckt q a b c\nX1 a b c p\n.ends\n"), "recurs");
+        refused(&format!(".subckt dut a b c\nR1 a b 1k\nXM1 a b c c {N} W=2 L=0.5\n.ends\n"), "ideal");
+        refused(&format!(".subckt dut a b c\nM1 a b c c nshort_model W=2 L=0.5\n.ends\n"), "kit device");
+        refused(&format!(".subckt dut a b\nXM1 a b c c {N} W=2 L=0.5\n.ends\n"), "ports");
+        refused(&format!(".include /etc/passwd\n.subckt dut a b c\nXM1 a b c c {N} W=2 L=0.5\n.ends\n"), "include or library line is not allowed");
+        refused(&format!(".subckt dut a b c\nXM1 a b c c {N} W=2 L=0.5\n"), "no matching .ends");
+        refused(&format!(".subckt dut a b c\nXM1 a b c c {N} W=2 L=0.5\x1b[31m\n.ends\n"), "control character");
+        refused("\u{0}", "not text");
+        refused(&format!("V1 a 0 1\n.subckt dut a b c\nXM1 a b c c {N} W=2 L=0.5\n.ends\n"), "outside");
+        // the message shows the line escaped, never raw
+        let r = ad(&format!(".subckt dut a b c\nXM1 a b c c {N} W=2 L=0.5 \u{7}\n.ends\n")).unwrap_err().to_string();
+        assert!(!r.chars().any(|c| c.is_control()), "{r:?}");
+    }
+
+    #[test]
+    fn bounds_stop_a_blow_up_early() {
+        // ten levels of ten calls would be 1e10 devices: the depth bound or
+        // the device bound stops it at once
+        let mut t = String::from(".subckt dut a b c\nX1 a b c l0\n.ends\n");
+        for i in 0..10 {
+            t.push_str(&format!(".subckt l{i} a b c\n"));
+            for k in 0..10 {
+                t.push_str(&format!("X{k} a b c l{}\n", i + 1));
+            }
+            t.push_str(".ends\n");
+        }
+        t.push_str(&format!(".subckt l10 a b c\nXM1 a b c c {N} W=2 L=0.5\n.ends\n"));
+        refused(&t, "depth");
+        let wide: String = (0..1001).map(|k| format!("XM{k} a b c c {N} W=2 L=0.5\n")).collect();
+        refused(&format!(".subckt dut a b c\n{wide}.ends\n"), "bound of 1000 kit devices");
+    }
+}

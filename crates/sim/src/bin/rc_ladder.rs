@@ -1,0 +1,257 @@
+//! rc_ladder: make a large extracted netlist out of a small one, for
+//! measuring what a grade of an extracted netlist costs.
+//!
+//!     rc_ladder <in.pex.spice> <out.spice> [--r 6000] [--c 700]
+//!
+//! The issue's case (an extracted two-stage op-amp with 6,000 R and 700 C)
+//! may not be downloaded; this makes its like from the spine OTA's own
+//! extraction (build/ota5t/ota5t.pex.spice: 44 devices, 27 coupling C, no R).
+//! Every net of the extracted subcircuit (ports included: the port is one
+//! end of its wire) becomes a resistor ladder, the devices' pins and the
+//! capacitors' ends spread along it, so that the netlist holds `--r`
+//! resistors; every coupling capacitor is split into parallel pieces along
+//! the two ladders it joins, so that it holds `--c` capacitors. A net's
+//! whole ladder is 20 ohm (2 ohm for vdd and vss), far below anything the
+//! figures feel (20 ohm x 100 fF is 2 ps), so the figures barely move. The
+//! devices, their parameters, the ports, the total capacitance and the
+//! wrapper subcircuit are kept. Deterministic: the same input gives the
+//! same file.
+
+use std::collections::BTreeMap;
+use std::process::ExitCode;
+
+struct Pex {
+    /// lines before the extracted `.subckt`
+    head: Vec<String>,
+    /// the `.subckt` line
+    subckt: String,
+    ports: Vec<String>,
+    /// devices: name, the four nets, the rest of the line
+    devices: Vec<(String, Vec<String>, String)>,
+    /// capacitors: name, two nets, value as written
+    caps: Vec<(String, String, String, String)>,
+    /// lines after the extracted subcircuit's `.ends` (the wrapper)
+    tail: Vec<String>,
+}
+
+fn read(text: &str) -> Result<Pex, String> {
+    let mut p = Pex { head: Vec::new(), subckt: String::new(), ports: Vec::new(), devices: Vec::new(), caps: Vec::new(), tail: Vec::new() };
+    let mut state = 0; // 0 head, 1 inside, 2 tail
+    for (n, line) in text.lines().enumerate() {
+        let t: Vec<&str> = line.split_whitespace().collect();
+        match state {
+            0 if t.first().is_some_and(|w| w.eq_ignore_ascii_case(".subckt")) => {
+                if t.len() < 3 {
+                    return Err(format!("line {}: a .subckt without ports", n + 1));
+                }
+                p.subckt = line.to_string();
+                p.ports = t[2..].iter().map(|s| s.to_string()).collect();
+                state = 1;
+            }
+            0 => p.head.push(line.to_string()),
+            1 => match t.first().map(|w| w.to_ascii_lowercase()) {
+                Some(w) if w.starts_with(".ends") => state = 2,
+                Some(w) if w.starts_with('x') => {
+                    if t.len() < 6 {
+                        return Err(format!("line {}: a device without four nets and a model: {line}", n + 1));
+                    }
+                    p.devices.push((t[0].to_string(), t[1..5].iter().map(|s| s.to_string()).collect(), t[5..].join(" ")));
+                }
+                Some(w) if w.starts_with('c') => {
+                    if t.len() != 4 {
+                        return Err(format!("line {}: a capacitor is `C<name> <net> <net> <value>`: {line}", n + 1));
+                    }
+                    p.caps.push((t[0].to_string(), t[1].to_string(), t[2].to_string(), t[3].to_string()));
+                }
+                Some(w) if w.starts_with('*') => {}
+                None => {}
+                Some(_) => return Err(format!("line {}: only devices (X) and capacitors (C) are expected inside the extracted subcircuit: {line}", n + 1)),
+            },
+            _ => p.tail.push(line.to_string()),
+        }
+    }
+    if state != 2 {
+        return Err("no complete .subckt ... .ends in the input".into());
+    }
+    Ok(p)
+}
+
+/// A value as SPICE writes it (`0.99072f`), in farads.
+fn farads(v: &str) -> Option<f64> {
+    let l = v.to_ascii_lowercase();
+    let (num, scale) = match l.char_indices().find(|(_, c)| c.is_ascii_alphabetic() && *c != 'e') {
+        Some((i, c)) => (
+            &l[..i],
+            match c {
+                'f' => 1e-15,
+                'p' => 1e-12,
+                'n' => 1e-9,
+                'u' => 1e-6,
+                'm' => 1e-3,
+                _ => return None,
+            },
+        ),
+        None => (l.as_str(), 1.0),
+    };
+    num.parse::<f64>().ok().map(|x| x * scale)
+}
+
+fn make(p: &Pex, n_r: usize, n_c: usize) -> Result<String, String> {
+    // every net and how many pins (device terminals, capacitor ends) sit on it
+    let mut pins: BTreeMap<String, usize> = BTreeMap::new();
+    for (_, nets, _) in &p.devices {
+        for n in nets {
+            *pins.entry(n.clone()).or_default() += 1;
+        }
+    }
+    for (_, a, b, _) in &p.caps {
+        *pins.entry(a.clone()).or_default() += 1;
+        *pins.entry(b.clone()).or_default() += 1;
+    }
+    for port in &p.ports {
+        pins.entry(port.clone()).or_default();
+    }
+    let total_pins: usize = pins.values().sum::<usize>().max(1);
+    // segments per net, in proportion to its pins, summing to n_r
+    let nets: Vec<String> = pins.keys().cloned().collect();
+    let mut segs: BTreeMap<String, usize> = BTreeMap::new();
+    let mut given = 0;
+    for (i, n) in nets.iter().enumerate() {
+        let s = if i + 1 == nets.len() { n_r.saturating_sub(given) } else { (n_r * pins[n] / total_pins).max(1) };
+        segs.insert(n.clone(), s.max(1));
+        given += s.max(1);
+    }
+    if given != n_r {
+        return Err(format!("cannot share {n_r} resistors over {} nets", nets.len()));
+    }
+    let node = |net: &str, k: usize| if k == 0 { net.to_string() } else { format!("{net}_{k}") };
+    let mut out = String::new();
+    let n_caps = p.caps.len().max(1);
+    out.push_str(&format!(
+        "* ota5t_rc6000: the spine OTA's extracted netlist (build/ota5t/ota5t.pex.spice, Magic, coupling C)\n\
+         * with every net split into a resistor ladder and every coupling capacitor split into parallel\n\
+         * pieces along the ladders it joins: {n_r} R, {n_c} C, {} devices, {} nets before splitting.\n\
+         * Made by crates/sim/src/bin/rc_ladder.rs:\n\
+         *   cargo run -p sim --bin rc_ladder -- build/ota5t/ota5t.pex.spice tests/cases/perf/ota5t_rc6000.spice\n\
+         * A net's ladder is 20 ohm end to end (2 ohm for vdd and vss): the figures barely move.\n\
+         * The equivalent of the issue's extracted two-stage op-amp (6,000 R, 700 C) for measuring the cost\n\
+         * of grading an extracted netlist (umcheck --extracted).\n",
+        p.devices.len(),
+        nets.len()
+    ));
+    for l in &p.head {
+        out.push_str(l);
+        out.push('\n');
+    }
+    out.push_str(&p.subckt);
+    out.push('\n');
+    // devices: the j-th pin of a net's k pins sits at node round((j+1) S / (k+1))
+    let mut seen: BTreeMap<String, usize> = BTreeMap::new();
+    let mut at = |net: &str| -> String {
+        let k = pins[net];
+        let j = seen.entry(net.to_string()).or_default();
+        let s = segs[net];
+        // (j+1) S / (k+1), rounded to the nearest node
+        let half = (k + 1) / 2;
+        let idx = ((*j + 1) * s + half) / (k + 1);
+        *j += 1;
+        node(net, idx.min(s))
+    };
+    for (name, nets, rest) in &p.devices {
+        let n: Vec<String> = nets.iter().map(|x| at(x)).collect();
+        out.push_str(&format!("{name} {} {rest}\n", n.join(" ")));
+    }
+    // capacitors: n_c pieces over the originals, the first ones one more
+    let base = n_c / n_caps;
+    let extra = n_c % n_caps;
+    let mut ci = 0;
+    for (i, (_, a, b, v)) in p.caps.iter().enumerate() {
+        let pieces = base + usize::from(i < extra);
+        let f = farads(v).ok_or_else(|| format!("capacitor value {v} is not a number"))?;
+        let (ka, kb) = (at(a), at(b));
+        // the pieces step along both ladders from where the capacitor sat
+        let (sa, sb) = (segs[a], segs[b]);
+        let ia: usize = ka.rsplit_once('_').and_then(|(_, k)| k.parse().ok()).filter(|_| ka != *a).unwrap_or(0);
+        let ib: usize = kb.rsplit_once('_').and_then(|(_, k)| k.parse().ok()).filter(|_| kb != *b).unwrap_or(0);
+        for q in 0..pieces {
+            let na = node(a, (ia + q * sa / pieces.max(1)) % (sa + 1));
+            let nb = node(b, (ib + q * sb / pieces.max(1)) % (sb + 1));
+            out.push_str(&format!("C{ci} {na} {nb} {:e}\n", f / pieces as f64));
+            ci += 1;
+        }
+    }
+    // the ladders
+    let mut ri = 0;
+    for net in &nets {
+        let s = segs[net];
+        let total = if net.eq_ignore_ascii_case("vdd") || net.eq_ignore_ascii_case("vss") { 2.0 } else { 20.0 };
+        for k in 0..s {
+            out.push_str(&format!("R{ri} {} {} {:e}\n", node(net, k), node(net, k + 1), total / s as f64));
+            ri += 1;
+        }
+    }
+    out.push_str(".ends\n");
+    for l in &p.tail {
+        out.push_str(l);
+        out.push('\n');
+    }
+    if ri != n_r || ci != n_c {
+        return Err(format!("made {ri} R and {ci} C, not {n_r} and {n_c}"));
+    }
+    Ok(out)
+}
+
+fn main() -> ExitCode {
+    let args: Vec<String> = std::env::args().skip(1).collect();
+    let mut pos = Vec::new();
+    let (mut n_r, mut n_c) = (6000usize, 700usize);
+    let mut i = 0;
+    while i < args.len() {
+        match args[i].as_str() {
+            "--r" | "--c" => {
+                let Some(v) = args.get(i + 1).and_then(|v| v.parse::<usize>().ok()).filter(|v| *v > 0) else {
+                    eprintln!("error: {} needs a positive count", args[i]);
+                    return ExitCode::from(2);
+                };
+                if args[i] == "--r" {
+                    n_r = v
+                } else {
+                    n_c = v
+                }
+                i += 2;
+            }
+            a => {
+                pos.push(a.to_string());
+                i += 1;
+            }
+        }
+    }
+    let [input, output] = pos.as_slice() else {
+        eprintln!("usage: rc_ladder <in.pex.spice> <out.spice> [--r 6000] [--c 700]");
+        return ExitCode::from(2);
+    };
+    let text = match std::fs::read_to_string(input) {
+        Ok(t) => t,
+        Err(e) => {
+            eprintln!("error: cannot read {input}: {e} (make reference writes build/ota5t/ota5t.pex.spice)");
+            return ExitCode::from(2);
+        }
+    };
+    let made = read(&text).and_then(|p| make(&p, n_r, n_c));
+    match made {
+        Ok(out) => {
+            if let Some(d) = std::path::Path::new(output).parent() {
+                let _ = std::fs::create_dir_all(d);
+            }
+            if let Err(e) = std::fs::write(output, out) {
+                eprintln!("error: cannot write {output}: {e}");
+                return ExitCode::from(2);
+            }
+            ExitCode::SUCCESS
+        }
+        Err(e) => {
+            eprintln!("error: {input}: {e}");
+            ExitCode::from(2)
+        }
+    }
+}

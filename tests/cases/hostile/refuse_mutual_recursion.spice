@@ -1,0 +1,17 @@
+* hostile corpus: mutual recursion (ping calls pong calls ping)
+.subckt ping d g s b
+XM d g s b sky130_fd_pr__nfet_01v8 W=3 L=2 nf=1
+Xp d g s b pong
+.ends ping
+.subckt pong d g s b
+XM d g s b sky130_fd_pr__nfet_01v8 W=3 L=2 nf=1
+Xq d g s b ping
+.ends pong
+.subckt ota5t vdd vss ibias inp inn out
+XM1 x inp tail vss sky130_fd_pr__nfet_01v8 W=40 L=2 nf=8
+XM2 out inn tail vss sky130_fd_pr__nfet_01v8 W=40 L=2 nf=8
+XM3 x x vdd vdd sky130_fd_pr__pfet_01v8 W=80 L=1 nf=8
+XM4 out x vdd vdd sky130_fd_pr__pfet_01v8 W=80 L=1 nf=8
+XM5 tail ibias vss vss sky130_fd_pr__nfet_01v8 W=18 L=2 nf=6
+XM6 ibias ibias vss vss ping
+.ends ota5t

@@ -40,7 +40,10 @@ Other targets: `make unmet` (the one list of binding figures not yet met),
 `make mc` (300-run Monte Carlo), `make pvt` (the reference schematics at
 5 processes x 3 temperatures x 3 supplies), `make gmid` (regenerate the gm/ID
 tables from the kit), `make release-check` (fails while the unmet list holds
-a row: no release is cut then).
+a row: no release is cut then), `make bench` (what one ota5t grade costs
+beside the plain way, one ngspice process per bench and corner each loading
+the kit's full library: processes, ngspice and checker core-seconds, and
+their ratio; a benchmark to read, not a test).
 
 Grade a netlist by hand:
 
@@ -48,13 +51,59 @@ Grade a netlist by hand:
 
     target/debug/umcheck --spec specs/lab1_ota.toml --work build/check mine.spice
 
-It prints each row at each corner with figure, limit, margin and pass/fail,
-then how many of the table's cross-checks agree (not graded), and exits 0
+It runs the benches the table's rows name (the cross-checks' own benches
+run in `make`), prints each row at each corner with figure, limit, margin
+and pass/fail, then how many of the cross-checks those benches allow agree
+(not graded), and on stderr what the grade cost; it exits 0
 (pass), 1 (fail, also for a netlist it refuses, with the reason) or 2 (no
 kit, a bad or planned table, benches that do not drive the table's ports:
 refused before anything runs). The templates students start from are
 `labs/spine/ota5t_template.spice` and `labs/lab1/lab1_ota_template.spice`
 (which explains the CMFB sense ports and the start-up bench).
+
+## What the checker admits
+
+A netlist is admitted, or refused with its line and the reason, before
+anything runs (`crates/netlist/src/admit.rs`, by the kit's own terms read
+from the kit's files in `crates/netlist/src/kit_terms.rs`):
+
+- It is read as ngspice reads it: `+` continuation lines, quoted and braced
+  expressions with blanks (xschem's `nrs='0.29 / W'`), `W = 40`, a leading
+  byte-order mark, any case, CRLF, tabs, `*`, `$` and `;` comments, nested
+  subcircuit definitions. A stock xschem sky130 netlist grades
+  (`tests/cases/hostile/xschem_ota5t.spice`, written by xschem from
+  `tests/cases/xschem/ota5t.sch`).
+- One `.subckt <block>` whose ports are the table's by name, in any order
+  (case-insensitive); the benches drive every one of them. It may call the
+  author's own subcircuits (with parameters and `m`) and the kit's devices.
+- Kit devices: only names the kit's library defines; only the instance
+  parameters the device takes (those on its `.subckt` line and those it
+  passes on to its model by name), plus the names the kit's own xschem
+  symbols write and ngspice ignores (`MF`); never a parameter inside the
+  model (`swx_vth`, `swx_nrds`). W and L in um inside one of the kit's size
+  bins (L and W/nf), `nf` and `m` whole numbers, `mult` (the kit's mismatch
+  multiplier) equal to `m`.
+- `.param` is allowed (students size with it), but no name the kit's library
+  defines (`mc_mm_switch`, `sw_vth0_...`: it would reach the kit's models),
+  and every expression is evaluated by the checker: the admitted netlist the
+  benches simulate is one flat subcircuit with a number for every parameter,
+  so nothing of the author's reaches ngspice but kit devices with sizes.
+- The author's kit lines, `.lib`/`.include` of a file of the kit's own
+  library (as xschem writes them), are dropped with a note and never opened;
+  any other `.lib`/`.include` is refused with a message to paste what is
+  needed. No ideal element, control block, option, model, global, function
+  or analysis line; nothing outside a subcircuit. An extracted netlist
+  (`--extracted`) may also hold parasitic R and C.
+- Bounds by count (`crates/checker/src/bounds.rs`, each with its reason):
+  1 MiB, 20,000 lines of at most 10,000 characters, 1000 kit devices after
+  flattening, 4000 nets, 8 levels, nf <= 128, m <= 64 (extracted netlists:
+  64 MiB, 200,000 parasitic elements); ngspice itself is bounded by
+  iteration and timepoint counts and bytes, never by seconds
+  (`crates/sim/src/bounds.rs`). Over a bound the grade is a fail that names
+  it.
+- Messages show nothing of a file but the author's own offending line, with
+  control characters escaped; a netlist that is a symbolic link out of its
+  folder is refused.
 
 ## Benches are data
 
@@ -72,7 +121,8 @@ any run.
 Plant a fault and watch its gate catch it:
 
     target/debug/um views ota5t build/f --fault no-dummy   # or drain-short, diff-spacing-cut,
-    target/debug/um signoff ota5t build/f --no-pex         # diff-spacing-one-grid, no-guard-ring, width-off
+    target/debug/um signoff ota5t build/f --no-pex         # diff-spacing-one-grid, no-guard-ring, width-off,
+                                                           # centroid-shift (one A unit one finger pitch off)
 
 ## Gates
 
@@ -98,7 +148,7 @@ fails it (`crates/flow/tests/`, `crates/signoff/tests/`,
 | `crates/spec` | spec tables: rows, checks, estimates, milestone, grading of one figure |
 | `crates/gmid` | the gm/ID tables of the kit's fets: their generator (`benches/gmid/sweep.sp`) and reader |
 | `crates/layout` | geometry and devices (`Mos`, guard rings), GDS (gds21) and LEF (lef21) writers |
-| `crates/netlist` | SPICE subcircuits: typed devices out, a tolerant reader for students' files in |
+| `crates/netlist` | SPICE: typed devices out; in, a reader as ngspice reads (`lex`, `expr`), the kit's terms read from its files, and admission of a netlist for grading (flat, numbers) |
 | `crates/cells` | cell descriptions: sizing (gm/ID), devices and placement; one description writes SPICE, GDS and LEF (`ota5t`, `lab1_ota`) |
 | `crates/sim` | ngspice runs of the benches a table names: one run folder per worker, its own `.spiceinit`, benches filled in, figures, draws and estimates |
 | `crates/signoff` | KLayout and Magic DRC, Magic extraction, netgen LVS, the layout check, the LEF check; Tcl beside it |
@@ -107,7 +157,7 @@ fails it (`crates/flow/tests/`, `crates/signoff/tests/`,
 | `benches/` | ngspice decks, one folder per block (`ota5t`, `lab1_ota`), and `gmid/` (the sweep bench and its tables) |
 | `specs/` | one spec table per block: limit, sense, unit, binding or stretch, the brief's figure, a reason if revised or added, the bench and key of each row, the cross-checks; `specs/milestones/` the frozen copies |
 | `datasheets/` | one datasheet per block, written by `make` |
-| `tests/cases/` | inputs the project writes (student netlists with their expected grade) |
+| `tests/cases/` | inputs the project writes: student netlists with their expected grade; `hostile/`, 76 unusual, broken and crafted netlists with their outcomes in `manifest.toml` (grade, fail, refuse before any run); `xschem/`, the project's own xschem schematic of ota5t that the stock netlists are written from; `perf/`, a large extracted-style netlist for the cost benchmark |
 | `tests/fixtures/` | files taken from elsewhere (none yet) |
 | `labs/` | student templates |
 
@@ -115,8 +165,9 @@ fails it (`crates/flow/tests/`, `crates/signoff/tests/`,
 
 ngspice 45 with the kit's combined model library
 (`libs.tech/combined/sky130.lib.spice`; each run loads a copy cut down at run
-time to the sections and devices the deck uses, the fets, MIM capacitors and
-poly resistors with everything they reach, written under `build/` and
+time to the sections and devices the deck uses and the size bins its
+instances select, the fets, MIM capacitors and poly resistors with
+everything they reach (about 1,000 lines for ota5t; a load takes ~3 ms), written under `build/` and
 shown by `crates/sim/tests/cut_library.rs` to give the full library's numbers), Magic 8.3, Netgen 1.5, KLayout 0.30
 with the kit's `sky130A_mr.drc` (feol, beol, offgrid and floating_met on).
 Rust crates gds21 and lef21, as the brief names them, are served by

@@ -14,13 +14,20 @@ runs whatever the table names and knows no block, bench or device by name.
 
   The bench's nets carry these names. A table whose `ports` are not exactly
   this set (order free) is refused before anything runs.
-- `.include dut.spice` and `Xdut {{PORTS}} {{SUBCKT}}`: the DUT netlist is
-  stored in the run and instantiated with the table's port order.
+- `{{DUT}}` on a line of its own, and `Xdut {{PORTS}} {{SUBCKT}}`: the DUT
+  netlist is stored once per run (`<run root>/dut.spice`), `{{DUT}}` becomes
+  `.include "<its absolute path>"`, and the DUT is instantiated with the
+  table's port order. A bench without a `{{DUT}}` line, or with the old
+  `.include dut.spice`, is refused before anything runs: run folders hold
+  only `.spiceinit`, `deck.cir` and `ngspice.log`.
+- A `.control` block that runs every analysis (the runner bounds them
+  there, see Conventions).
 - Placeholders, filled by `crates/sim`:
 
   | placeholder | value |
   |---|---|
   | `{{LIB}}` | the `.lib "<library>" <section>` line of the corner (`<process>_mm` for a Monte Carlo bench) |
+  | `{{DUT}}` | the `.include "<absolute path>"` line of the DUT netlist |
   | `{{TEMP}}`, `{{VDD}}` | the corner's temperature (C) and supply (V) |
   | `{{PORTS}}`, `{{SUBCKT}}` | the table's port list in order, the subcircuit name |
   | `{{OPS}}` | control lines printing `@@ op.<instance>.<gm,gds,id,vth,vds,vgs,vdsat>` for every MOSFET at the DUT's top level |
@@ -39,10 +46,21 @@ runs whatever the table names and knows no block, bench or device by name.
 
 A bench never sets a nodeset on a node inside the DUT: it does not know the
 student's node names. Start-up help, where needed, is given on port nets only.
+Likewise a bench reads only vectors of its own nets (`v(out)`), of its own
+sources, probes and inductors (`i(vdd)`), and device parameters by `@`
+after an op point: for a large DUT (more than 1,000 elements, an extracted
+netlist) the runner saves only those (`.save`) and solves with KLU, so that
+ngspice does not store thousands of DUT nodes at every point.
 
 ## Conventions
 
 - `.spiceinit` in every run folder: `set ngbehavior=hsa`, `set num_threads=1`
   (`kit::SPICEINIT`). One thread per ngspice run, fixed seeds, limits by
   count.
+- Bounds (`crates/sim/src/bounds.rs`, each number with its reason): the
+  runner writes `.option itl1 itl2 itl4` (ngspice's defaults) just before
+  `.control` and `stop after <points>` just after it, which stops any
+  analysis at 400,000 points (four times the longest bench's); it limits
+  each ngspice process's memory (2 GiB) and log (16 MiB). A run that hits a
+  bound fails with a sentence naming it, and its figures are left out.
 - Ideal sources, probes and loads live here, never in a block.

@@ -4,8 +4,9 @@ One file per bench, one ngspice process per bench and corner, on the
 contract of benches/README.md. specs/ota5t.toml names, for every row and
 check, the bench and the key that give the figure; `crates/sim` reads these
 files at run time, fills the `{{...}}` placeholders and runs each in its own
-folder `<root>/<corner>/<bench>/` beside `.spiceinit` (`kit::SPICEINIT`) and
-`dut.spice`.
+folder `<root>/<corner>/<bench>/` beside `.spiceinit` (`kit::SPICEINIT`); the
+DUT netlist is stored once per run, `<root>/dut.spice`, and `{{DUT}}`
+includes it by its absolute path.
 
 | file | circuit | prints |
 |---|---|---|
