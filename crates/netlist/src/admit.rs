@@ -746,4 +746,50 @@ mod tests {
         let wide: String = (0..1001).map(|k| format!("XM{k} a b c c {N} W=2 L=0.5\n")).collect();
         refused(&format!(".subckt dut a b c\n{wide}.ends\n"), "bound of 1000 kit devices");
     }
+
+    /// Each bound at its limit admits, one past it refuses.
+    #[test]
+    fn each_bound_at_its_limit_and_one_past() {
+        let devs = |n: usize| -> String { (0..n).map(|k| format!("XM{k} a b c c {N} W=2 L=0.5\n")).collect() };
+        assert_eq!(ad(&format!(".subckt dut a b c\n{}.ends\n", devs(1000))).unwrap().devices, 1000);
+        // depth: dut calls l1 .. l{k-1}, the last holds the device
+        let chain = |levels: usize| -> String {
+            let mut t = String::from(".subckt dut a b c\nX1 a b c l1\n.ends\n");
+            for i in 1..levels - 1 {
+                t.push_str(&format!(".subckt l{i} a b c\nX1 a b c l{}\n.ends\n", i + 1));
+            }
+            t.push_str(&format!(".subckt l{} a b c\nXM1 a b c c {N} W=2 L=0.5\n.ends\n", levels - 1));
+            t
+        };
+        assert_eq!(ad(&chain(8)).unwrap().depth, 8);
+        refused(&chain(9), "depth");
+        // nf and m at their bounds, and one past
+        let one = |p: &str| format!(".subckt dut a b c\nXM1 a b c c {N} W=256 L=0.5 {p}\n.ends\n");
+        assert!(ad(&one("nf=128")).is_ok());
+        refused(&one("nf=129"), "nf");
+        assert!(ad(&one("m=64 mult=64")).is_ok());
+        refused(&one("m=65 mult=65"), "bound of 64");
+        // nets: 4000 with the ports, then one more
+        let nets = |n: usize| -> String { (0..n).map(|k| format!("XM{k} n{k} b c c {N} W=2 L=0.5\n")).collect() };
+        let lim = Limits { devices: 5000, ..LIM };
+        let at = |n: usize| admit(format!(".subckt dut a b c\n{}.ends\n", nets(n)).as_bytes(), &terms(), "dut", &ports(), Admit::KitDevices, &lim, "t");
+        assert_eq!(at(3997).unwrap().nodes, 4000);
+        assert!(at(3998).unwrap_err().to_string().contains("bound of 4000 nets"));
+        // bytes and lines, counted before anything is read further
+        let small = Limits { bytes: 200, lines: 5, ..LIM };
+        let f = format!(".subckt dut a b c\nXM1 a b c c {N} W=2 L=0.5\n.ends\n");
+        let go = |t: &str, l: &Limits| admit(t.as_bytes(), &terms(), "dut", &ports(), Admit::KitDevices, l, "t");
+        assert!(go(&f, &Limits { bytes: f.len() as u64, ..small }).is_ok());
+        assert!(go(&f, &Limits { bytes: f.len() as u64 - 1, ..small }).unwrap_err().to_string().contains("bound of"));
+        let lines = f.split_inclusive('\n').count() + 1; // the empty piece after the last newline
+        assert!(go(&f, &Limits { lines, ..small }).is_ok());
+        assert!(go(&f, &Limits { lines: lines - 1, ..small }).unwrap_err().to_string().contains("lines"));
+        let long = |n: usize| format!(".subckt dut a b c\n*{}\nXM1 a b c c {N} W=2 L=0.5\n.ends\n", "x".repeat(n - 1));
+        assert!(go(&long(10_000), &LIM).is_ok());
+        assert!(go(&long(10_001), &LIM).unwrap_err().to_string().contains("bound of 10000 characters"));
+        // a capacitor's side at the passive bound, and past it
+        let cap = |w: f64| format!(".subckt dut a b c\nXM1 a b c c {N} W=2 L=0.5\nXC1 a b sky130_fd_pr__cap_mim_m3_1 W={w} L=10 MF=1 m=1\n.ends\n");
+        assert!(go(&cap(1000.0), &LIM).is_ok());
+        assert!(go(&cap(1000.005), &LIM).unwrap_err().to_string().contains("out of range"));
+    }
 }
