@@ -184,7 +184,7 @@ fn parse(text: &str, terms: &KitTerms, how: Admit) -> Result<Parsed, Refusal> {
             match kw.as_str() {
                 ".subckt" => {
                     let toks = lex::tokens(s.rest());
-                    let mut words = toks.iter().filter_map(|t| if let Tok::Word(w) = t { Some(w.to_ascii_lowercase()) } else { None });
+                    let mut words = lex::words(&toks).map(str::to_ascii_lowercase);
                     let name = words.next().unwrap_or_default();
                     if name.is_empty() {
                         return Err(refuse(&at, ".subckt without a name"));
@@ -252,7 +252,7 @@ fn parse(text: &str, terms: &KitTerms, how: Admit) -> Result<Parsed, Refusal> {
         let name = kw.clone();
         match (kw.chars().next(), how) {
             (Some('x'), _) => {
-                let words: Vec<String> = toks.iter().skip(1).filter_map(|t| if let Tok::Word(w) = t { Some(w.to_ascii_lowercase()) } else { None }).filter(|w| w != "params:").collect();
+                let words: Vec<String> = lex::words(&toks[1..]).map(str::to_ascii_lowercase).filter(|w| w != "params:").collect();
                 let Some((callee, nodes)) = words.split_last() else {
                     return Err(refuse(&at, "an instance line needs its nodes and the name of what it calls"));
                 };

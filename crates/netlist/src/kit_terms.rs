@@ -221,7 +221,7 @@ fn read_file(text: &str, path: &Path, terms: &mut KitTerms, models: &mut BTreeMa
             ".subckt" => {
                 depth += 1;
                 let toks = lex::tokens(s.rest());
-                let mut words = toks.iter().filter_map(|t| if let Tok::Word(w) = t { Some(w.to_ascii_lowercase()) } else { None });
+                let mut words = lex::words(&toks).map(str::to_ascii_lowercase);
                 let name = words.next().unwrap_or_default();
                 let pins: Vec<String> = words.filter(|w| w != "params:").collect();
                 let header = toks.iter().filter_map(|t| if let Tok::Assign(k, _) = t { Some(k.clone()) } else { None }).collect();

@@ -27,14 +27,14 @@ impl Stmt {
     }
 }
 
-/// A line without its inline comment: `;` anywhere, `$` at the start or
-/// after a blank (ngspice's rules), neither inside quotes or braces.
-pub fn strip_inline_comment(line: &str) -> &str {
-    let b = line.as_bytes();
+/// The first byte of `s` outside quotes for which `hit(index, byte,
+/// depth)` holds; `depth` counts the braces (and, with `parens`, the
+/// parentheses) open around it.
+fn first_outside_quotes(s: &str, parens: bool, hit: impl Fn(usize, u8, i32) -> bool) -> Option<usize> {
+    let b = s.as_bytes();
     let mut depth = 0i32;
     let mut quote: Option<u8> = None;
-    for i in 0..b.len() {
-        let c = b[i];
+    for (i, &c) in b.iter().enumerate() {
         if let Some(q) = quote {
             if c == q {
                 quote = None;
@@ -45,12 +45,21 @@ pub fn strip_inline_comment(line: &str) -> &str {
             b'\'' | b'"' => quote = Some(c),
             b'{' => depth += 1,
             b'}' => depth -= 1,
-            b';' if depth <= 0 => return &line[..i],
-            b'$' if depth <= 0 && (i == 0 || b[i - 1] == b' ' || b[i - 1] == b'\t') => return &line[..i],
+            b'(' if parens => depth += 1,
+            b')' if parens => depth -= 1,
+            _ if hit(i, c, depth) => return Some(i),
             _ => {}
         }
     }
-    line
+    None
+}
+
+/// A line without its inline comment: `;` anywhere, `$` at the start or
+/// after a blank (ngspice's rules), neither inside quotes or braces.
+pub fn strip_inline_comment(line: &str) -> &str {
+    let b = line.as_bytes();
+    let at = first_outside_quotes(line, false, |i, c, depth| depth <= 0 && (c == b';' || (c == b'$' && (i == 0 || b[i - 1] == b' ' || b[i - 1] == b'\t'))));
+    &line[..at.unwrap_or(line.len())]
 }
 
 /// The lines of a text as ngspice sees them: a leading UTF-8 byte-order mark
@@ -139,31 +148,11 @@ fn split_raw(text: &str) -> Vec<String> {
 /// braces, parentheses and quotes.
 pub fn assign_at(t: &str) -> Option<usize> {
     let b = t.as_bytes();
-    let mut depth = 0i32;
-    let mut quote: Option<u8> = None;
-    for i in 0..b.len() {
-        let c = b[i];
-        if let Some(q) = quote {
-            if c == q {
-                quote = None;
-            }
-            continue;
-        }
-        match c {
-            b'\'' | b'"' => quote = Some(c),
-            b'{' | b'(' => depth += 1,
-            b'}' | b')' => depth -= 1,
-            b'=' if depth == 0 => {
-                let prev = if i > 0 { b[i - 1] } else { b' ' };
-                let next = b.get(i + 1).copied().unwrap_or(b' ');
-                if next != b'=' && !matches!(prev, b'=' | b'<' | b'>' | b'!') {
-                    return Some(i);
-                }
-            }
-            _ => {}
-        }
-    }
-    None
+    first_outside_quotes(t, true, |i, c, depth| {
+        let prev = if i > 0 { b[i - 1] } else { b' ' };
+        let next = b.get(i + 1).copied().unwrap_or(b' ');
+        c == b'=' && depth == 0 && next != b'=' && !matches!(prev, b'=' | b'<' | b'>' | b'!')
+    })
 }
 
 /// The words of a statement's text.
@@ -201,6 +190,11 @@ pub fn tokens(text: &str) -> Vec<Tok> {
             _ => Tok::Word(t),
         })
         .collect()
+}
+
+/// The plain words of a statement's tokens, in order.
+pub fn words(toks: &[Tok]) -> impl Iterator<Item = &str> {
+    toks.iter().filter_map(|t| if let Tok::Word(w) = t { Some(w.as_str()) } else { None })
 }
 
 /// An identifier in an expression: lower-cased name, whether it is the left

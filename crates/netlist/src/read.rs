@@ -2,7 +2,7 @@
 //! (the reference's, an extracted one, the checker's admitted text): its
 //! name and ports. Students' files go through `admit`, not through this.
 
-use crate::lex::{self, Tok};
+use crate::lex;
 
 #[derive(Debug, Clone, PartialEq, thiserror::Error)]
 pub enum NetlistError {
@@ -31,11 +31,8 @@ pub fn read_subckt_header(text: &str, name: &str) -> Result<SubcktHeader, Netlis
         match s.keyword().as_str() {
             ".subckt" => {
                 depth += 1;
-                let words: Vec<String> = lex::tokens(s.rest())
-                    .into_iter()
-                    .filter_map(|t| if let Tok::Word(w) = t { Some(w.to_ascii_lowercase()) } else { None })
-                    .filter(|w| w != "params:")
-                    .collect();
+                let toks = lex::tokens(s.rest());
+                let words: Vec<String> = lex::words(&toks).map(str::to_ascii_lowercase).filter(|w| w != "params:").collect();
                 if depth == 1 && words.first().is_some_and(|n| n.eq_ignore_ascii_case(name)) {
                     found.push(SubcktHeader { name: words[0].clone(), ports: words[1..].to_vec() });
                 }

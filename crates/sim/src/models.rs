@@ -133,12 +133,7 @@ pub fn kit_usage(netlist: &str) -> KitUsage {
     for line in crate::devices::logical_lines(netlist) {
         let lower = line.to_ascii_lowercase();
         let toks = tokens(&lower);
-        let words: Vec<&str> = toks
-            .iter()
-            .filter_map(|t| match t {
-                Tok::Word(w) => Some(w.as_str()),
-                _ => None,
-            })
+        let words: Vec<&str> = lex::words(&toks)
             .collect();
         let kit_words: Vec<&str> = words.iter().copied().filter(|w| is_kit_name(w)).collect();
         if kit_words.is_empty() {
@@ -576,12 +571,7 @@ fn subckt_needs(tree: &Tree, name: &str, body: &[Stmt], g: &Globals, skip: Optio
             }
             _ => {
                 let toks = tokens(&st.text);
-                let words: Vec<&str> = toks
-                    .iter()
-                    .filter_map(|t| match t {
-                        Tok::Word(w) => Some(w.as_str()),
-                        _ => None,
-                    })
+                let words: Vec<&str> = lex::words(&toks)
                     .collect();
                 for t in &toks {
                     match t {
