@@ -1,6 +1,7 @@
 //! Layout geometry and devices for SKY130A, in integer nanometres on the
 //! 5 nm grid: rectangles (`Rect`, `Point`), a flat `Cell` of shapes, labels
-//! and pins, device generators (`Mos`, `GuardRing`) and writers for GDS
+//! and pins, device generators (`Mos`, `GuardRing`), a placement layer
+//! (`place`: patterns, rows, arrays, rings, mirrored halves) and writers for GDS
 //! (via gds21) and LEF (via lef21). Rule values come from `kit::rules`,
 //! layer numbers from `kit::layers`.
 
@@ -9,6 +10,7 @@ pub mod devices;
 pub mod gds;
 pub mod geom;
 pub mod lef;
+pub mod place;
 
 pub use cell::{Cell, Direction, Label, Pin, PinUse, Shape, MET1_STRAP_W, MET2_TRACK_PITCH, MET2_TRACK_W};
 pub use devices::{GateSide, GuardRing, Mos, MosGeom, MosType, RingGeom, TapType};
@@ -16,6 +18,7 @@ pub use gds::{read_rects, to_library, write_gds};
 pub use geom::{Point, Rect};
 pub use kit::layers::GdsLayer;
 pub use lef::{lef_text, to_lef, write_lef, MacroClass};
+pub use place::{Align, Array, Pattern, Placeable, Placed, PlacedUnit, Slot};
 
 #[cfg(test)]
 mod tests {

@@ -20,8 +20,9 @@ use super::{LayoutFault, Ota5t};
 use anyhow::{bail, Context, Result};
 use kit::layers::{self as ly, GdsLayer};
 use kit::rules as r;
-use layout::devices::guard_ring::{inner_margin, RING_TAP_W};
-use layout::{Cell, Direction, GateSide, GuardRing, Mos, MosGeom, PinUse, Point, Rect, MET1_STRAP_W, MET2_TRACK_PITCH, MET2_TRACK_W};
+use layout::devices::guard_ring::RING_TAP_W;
+use layout::place::{self, ring_around};
+use layout::{Array, Cell, Direction, GateSide, GuardRing, Mos, MosGeom, Pattern, PinUse, Point, Rect, Slot, TapType, MET1_STRAP_W, MET2_TRACK_PITCH, MET2_TRACK_W};
 
 /// Diffusion gap between neighbouring units of a row (difftap.3).
 const UNIT_GAP: i64 = r::DIFF_SPACE;
@@ -66,51 +67,21 @@ fn halves(z: MosSize) -> (u32, usize) {
     }
 }
 
-/// Draw units left to right, `UNIT_GAP` apart, diffusion bottoms on `y`,
-/// the row centred on x = 0.
-fn row(cell: &mut Cell, units: &[Mos], y: i64) -> Vec<MosGeom> {
-    row_shifted(cell, units, y, None)
-}
-
-/// `row`, with the units from index `k` on moved `dx` further right when
-/// `shift` is `Some((k, dx))`; the units before `k` stay where `row` puts them.
-fn row_shifted(cell: &mut Cell, units: &[Mos], y: i64, shift: Option<(usize, i64)>) -> Vec<MosGeom> {
-    let width: i64 = units.iter().map(|m| m.diff_len()).sum::<i64>() + UNIT_GAP * (units.len() as i64 - 1);
-    let mut x = r::snap_down(-width / 2);
-    units
-        .iter()
-        .enumerate()
-        .map(|(i, m)| {
-            match shift {
-                Some((k, dx)) if k == i => x += dx,
-                _ => {}
-            }
-            let g = m.draw(cell, Point::new(x, y));
-            x += m.diff_len() + UNIT_GAP;
-            g
-        })
-        .collect()
+/// Draw one row of `pattern`, `UNIT_GAP` apart, diffusion bottoms on `y`,
+/// centred on x = 0; `shift` moves the units from a column on (a fault).
+fn row(cell: &mut Cell, pattern: &Pattern, y: i64, unit: impl Fn(Slot) -> Mos, shift: Option<(usize, i64)>) -> Vec<MosGeom> {
+    let mut a = Array::new(pattern, UNIT_GAP, 0);
+    if let Some((col, dx)) = shift {
+        a = a.shift_from(0, col, dx);
+    }
+    a.place(cell, y, unit).units.into_iter().map(|u| u.geom).collect()
 }
 
 /// Row drawn into a scratch cell, to measure it before placing.
-fn row_extent(units: &[Mos]) -> (Cell, Vec<MosGeom>) {
+fn row_extent(pattern: &Pattern, unit: impl Fn(Slot) -> Mos) -> (Cell, Vec<MosGeom>) {
     let mut c = Cell::new("scratch");
-    let g = row(&mut c, units, 0);
+    let g = row(&mut c, pattern, 0, unit, None);
     (c, g)
-}
-
-/// The ring's inner rectangle around `content`, each side set by the
-/// per-layer margins of `inner_margin`.
-fn ring_inner(content: &[(GdsLayer, Rect)]) -> Rect {
-    let mut inner: Option<Rect> = None;
-    for (l, rc) in content {
-        if let Some(m) = inner_margin(*l) {
-            let g = rc.grow(m);
-            inner = Some(inner.map_or(g, |i| i.hull(&g)));
-        }
-    }
-    let i = inner.expect("ring around nothing");
-    Rect::new(r::snap_down(i.x0), r::snap_down(i.y0), r::snap_up(i.x1), r::snap_up(i.y1))
 }
 
 /// Vertical met1 from a strap end to `y` (the strap grows to reach it).
@@ -164,10 +135,11 @@ impl Ota5t {
         // D1 A1 B1 B2 A2 D2; D2 goes to its own part (the no-dummy fault).
         // The centroid-shift fault draws A2, and D2 beyond it, one finger
         // pitch further right: everything else is derived from the row.
-        let pair_units = [dummy, pair_u, pair_u, pair_u, pair_u, dummy];
+        let pair_row = Pattern::common_centroid(2)?.with_dummy_ends();
+        let pair_unit = |s: Slot| if s == Slot::Dummy { dummy } else { pair_u };
         let a2_shift = (fault == Some(LayoutFault::CentroidShift)).then_some((4, pair_u.pitch()));
         let mut scratch = Cell::new("pair");
-        let pg = row_shifted(&mut scratch, &pair_units, 0, a2_shift);
+        let pg = row(&mut scratch, &pair_row, 0, pair_unit, a2_shift);
         // move D2's shapes out of the main cell
         let d2_bbox = pg[5].bbox;
         for (l, rc) in scratch.shapes.drain(..) {
@@ -223,8 +195,10 @@ impl Ota5t {
         }
 
         // ---------------- tail row, below the pair ----------------
-        let tail_units: Vec<Mos> = if tn == 2 { vec![tail_u, bias, tail_u] } else { vec![tail_u, bias] };
-        let (tscratch, tg0) = row_extent(&tail_units);
+        // M5 in halves around M6 (A B A), or M5 beside M6 (A B)
+        let tail_row = Pattern::parse(if tn == 2 { "ABA" } else { "AB" })?;
+        let tail_unit = |s: Slot| if s == Slot::A { tail_u } else { bias };
+        let (tscratch, tg0) = row_extent(&tail_row, tail_unit);
         // the tail row sits under the pair as close as diff, poly, li1 and
         // met1 spacing allow, with the met1 tail bar between the straps
         let pair_strap_bottom = pg.iter().flat_map(|g| g.sd.iter()).map(|s| s.y0).min().unwrap();
@@ -245,7 +219,7 @@ impl Ota5t {
         let slack = pair_strap_bottom - (y_tail + tail_strap_top) - 2 * r::MET1_SPACE - MET1_STRAP_W;
         let bar_y0 = y_tail + tail_strap_top + r::MET1_SPACE + r::snap_down(slack / 2);
         let bar_y1 = bar_y0 + MET1_STRAP_W;
-        let tg = row(&mut p.main, &tail_units, y_tail);
+        let tg = row(&mut p.main, &tail_row, y_tail, tail_unit, None);
         let m5: Vec<&MosGeom> = if tn == 2 { vec![&tg[0], &tg[2]] } else { vec![&tg[0]] };
         let m6 = &tg[1];
         let tail_imp = tg.iter().map(|g| g.implant).reduce(|a, b| a.hull(&b)).unwrap();
@@ -307,8 +281,7 @@ impl Ota5t {
         // ---------------- p+ ring around all nfets ----------------
         let mut content = p.main.shapes.clone();
         content.extend(p.dummy_right.shapes.iter().cloned());
-        let pring_inner = ring_inner(&content);
-        let pr = GuardRing::ptap(pring_inner).draw(&mut p.pring);
+        let pr = ring_around(&mut p.pring, TapType::P, &content);
         // dummies' gates and straps to the ring, vss track to both sides
         p.main.add(ly::MET1, Rect::new(pr.left().x0, d1_pad.y0, d1_pad.x1, d1_pad.y1));
         p.dummy_right.add(ly::MET1, Rect::new(d2_pad.x0, d2_pad.y0, pr.right().x1, d2_pad.y1));
@@ -321,20 +294,20 @@ impl Ota5t {
         p.main.via1(Point::new(pr.right().cx(), y_tvss));
 
         // ---------------- pfets: load row above, in the n+ ring ----------------
-        let load_units: Vec<Mos> = vec![load_u; 2 * ln];
-        let (lscratch, lg0) = row_extent(&load_units);
+        // M3 units at the ends, M4 in the middle (A B B A); two units: M3 M4
+        let load_row = if ln == 2 { Pattern::common_centroid(2)? } else { Pattern::parse("AB")? };
+        let (lscratch, lg0) = row_extent(&load_row, |_| load_u);
         // the ring clears the row and the gate pads drawn on it below
         let mut lcontent = lscratch.shapes.clone();
         lcontent.extend(lg0.iter().map(|g| (ly::MET1, g.gate_pad_rect(g.centre_strap_x()))));
-        let nring_inner0 = ring_inner(&lcontent);
+        let nring_inner0 = place::ring_inner(&lcontent);
         // the n-ring's tap starts RING_TO_RING above the p-ring's
         let dy = pr.outer.y1 + RING_TO_RING + RING_TAP_W - nring_inner0.y0;
-        let lg: Vec<MosGeom> = row(&mut p.main, &load_units, dy);
+        let lg: Vec<MosGeom> = row(&mut p.main, &load_row, dy, |_| load_u, None);
         let nring_inner = nring_inner0.shift(0, dy);
         let nr = GuardRing::ntap(nring_inner).draw(&mut p.main);
         let load_imp = lg.iter().map(|g| g.implant).reduce(|a, b| a.hull(&b)).unwrap();
         p.main.add(ly::PSDM, load_imp);
-        // M3 units at the ends, M4 in the middle (A B B A); two units: M3 M4
         let (m3, m4): (Vec<&MosGeom>, Vec<&MosGeom>) =
             if ln == 2 { (vec![&lg[0], &lg[3]], vec![&lg[1], &lg[2]]) } else { (vec![&lg[0]], vec![&lg[1]]) };
         let tl = tracks_over(&lg[0].sd[0], 3, "load row")?;
