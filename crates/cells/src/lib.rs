@@ -2,5 +2,7 @@
 //! schematic netlist, its GDS and its LEF are all written.
 
 pub mod lab1_ota;
+pub mod nquad;
 pub mod ota5t;
+pub mod route;
 pub mod size;

@@ -15,9 +15,9 @@ use std::path::{Path, PathBuf};
 use std::time::Instant;
 
 /// Blocks that have a reference circuit (a generator in `cells`).
-pub const CELLS: &[&str] = &["ota5t", "lab1_ota"];
+pub const CELLS: &[&str] = &["ota5t", "lab1_ota", "nquad"];
 /// Of those, the ones laid out (a GDS and a LEF besides the schematic).
-pub const LAID_OUT: &[&str] = &["ota5t"];
+pub const LAID_OUT: &[&str] = &["ota5t", "nquad"];
 
 /// The repository's root: where `specs/` lives.
 pub fn repo_root() -> PathBuf {
@@ -43,10 +43,14 @@ pub fn jobs() -> usize {
 }
 
 /// Write a cell's views into `dir`: its schematic, and its GDS and LEF where
-/// it is laid out.
-pub fn views(block: &str, dir: &Path, fault: Option<cells::ota5t::LayoutFault>) -> Result<()> {
+/// it is laid out; `fault` names a planted layout fault of that cell.
+pub fn views(block: &str, dir: &Path, fault: Option<&str>) -> Result<()> {
+    fn parse<F: std::str::FromStr<Err = E>, E: std::fmt::Display>(f: Option<&str>) -> Result<Option<F>> {
+        f.map(|s| s.parse().map_err(|e| anyhow::anyhow!("{e}"))).transpose()
+    }
     match block {
-        "ota5t" => cells::ota5t::Ota5t::new(cells::ota5t::Sizing::design()).write_views(dir, fault),
+        "ota5t" => cells::ota5t::Ota5t::new(cells::ota5t::Sizing::design()).write_views(dir, parse(fault)?),
+        "nquad" => cells::nquad::Nquad::new(cells::nquad::Sizing::design()).write_views(dir, parse(fault)?),
         "lab1_ota" => match fault {
             None => cells::lab1_ota::Lab1Ota::new(cells::lab1_ota::Sizing::design()).write_views(dir),
             Some(f) => bail!("lab1_ota has no layout yet: the layout fault {f} does not apply"),
@@ -73,6 +77,11 @@ pub fn intent(block: &str) -> Result<LayoutIntent> {
                 // the pfet mirror (gates on the internal node x) in the n+ ring
                 RingIntent { kind: RingKind::NTap, guards_gate_nets: vec!["x".into()] },
             ],
+        }),
+        "nquad" => Ok(LayoutIntent {
+            top: "nquad".into(),
+            pair: Some(PairIntent { a_gate_net: "ga".into(), b_gate_net: "gb".into(), dummy_gate_net: "vss".into(), centroid_tol_nm: 10 }),
+            rings: vec![RingIntent { kind: RingKind::PTap, guards_gate_nets: vec!["ga".into(), "gb".into(), "vss".into()] }],
         }),
         _ => bail!("no layout intent for block {block}"),
     }

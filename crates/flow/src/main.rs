@@ -89,8 +89,7 @@ fn run() -> Result<bool> {
     let cli = Cli::parse();
     match cli.cmd {
         Cmd::Views { block, dir, fault } => {
-            let f = fault.map(|s| s.parse()).transpose().map_err(|e| anyhow::anyhow!("{e}"))?;
-            flow::views(&block, &dir, f)?;
+            flow::views(&block, &dir, fault.as_deref())?;
             Ok(true)
         }
         Cmd::Signoff { block, dir, no_pex } => {

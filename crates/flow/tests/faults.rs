@@ -14,7 +14,7 @@ fn signoff_in(fault: LayoutFault, name: &str) -> (std::path::PathBuf, flow::Sign
     let k = kit();
     let t = flow::load_table("ota5t").unwrap();
     let dir = scratch(&format!("fault_{name}"));
-    flow::views("ota5t", &dir, Some(fault)).unwrap();
+    flow::views("ota5t", &dir, Some(fault.name())).unwrap();
     let s = flow::signoff(&k, &t, &dir, false).unwrap();
     (dir, s)
 }

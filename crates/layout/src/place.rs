@@ -222,6 +222,9 @@ pub struct PlacedUnit<G> {
     pub slot: Slot,
     pub core: Rect,
     pub geom: G,
+    /// The unit's own shapes: their indices in the cell it was drawn into
+    /// (a fault that leaves a unit out takes exactly these).
+    pub shapes: std::ops::Range<usize>,
 }
 
 /// The units of a row or an array, bottom row first, left to right.
@@ -312,8 +315,10 @@ impl<'p> Array<'p> {
                 let u = unit(*s);
                 let (w, hu) = u.size();
                 let at = Point::new(x, yr);
+                let first = cell.shapes.len();
                 let geom = u.place(cell, at);
-                units.push(PlacedUnit { row: j, col: i, slot: *s, core: Rect::new(x, yr, x + w, yr + hu), geom });
+                let shapes = first..cell.shapes.len();
+                units.push(PlacedUnit { row: j, col: i, slot: *s, core: Rect::new(x, yr, x + w, yr + hu), geom, shapes });
                 x += w + self.gap_x;
                 h = h.max(hu);
             }
@@ -440,7 +445,9 @@ mod tests {
         assert_eq!(r1.y0 - r0.y1, 3000);
         for u in &pl.units {
             assert_eq!(u.geom.diff, u.core);
+            assert!(c.shapes[u.shapes.clone()].iter().all(|(_, x)| u.geom.bbox.contains(x)));
         }
+        assert_eq!(pl.units.last().unwrap().shapes.end, c.shapes.len());
         assert_eq!(pl.of(Slot::A).count(), 4);
         assert!(c.shapes.iter().all(|(_, x)| x.on_grid()));
         // a shift moves the named unit and those after it in its row only

@@ -226,9 +226,11 @@ impl Param {
 #[derive(Debug, Clone, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Conditions {
-    /// input common mode, V
+    /// input common mode, V (for a test cell, the DC level its benches
+    /// hold the device terminals at)
     pub vcm: f64,
-    /// load on each output, F (lives in the bench)
+    /// load on each output, F (lives in the bench; 0 for a block without)
+    #[serde(default)]
     pub cload: f64,
     /// bias current into the bias pin, A (0 when the block biases itself)
     #[serde(default)]

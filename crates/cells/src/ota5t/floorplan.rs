@@ -21,6 +21,7 @@ use anyhow::{bail, Context, Result};
 use kit::layers::{self as ly, GdsLayer};
 use kit::rules as r;
 use layout::devices::guard_ring::RING_TAP_W;
+use crate::route::{extend_strap, replace, track, tracks_over, VIA_M1_HALF};
 use layout::place::{self, ring_around};
 use layout::{Array, Cell, Direction, GateSide, GuardRing, Mos, MosGeom, Pattern, PinUse, Point, Rect, Slot, TapType, MET1_STRAP_W, MET2_TRACK_PITCH, MET2_TRACK_W};
 
@@ -33,8 +34,6 @@ const RING_TO_RING: i64 = 400;
 const TRUNK_OFFSET: i64 = 300;
 /// Length of a met2 pin at the cell edge.
 const EDGE_PIN_LEN: i64 = 500;
-/// Via met1 pad half-height (via.5a).
-const VIA_M1_HALF: i64 = r::VIA / 2 + r::MET1_ENC_VIA_END;
 
 /// The pieces a fault may leave out, drawn separately so that leaving one
 /// out moves nothing else.
@@ -82,35 +81,6 @@ fn row_extent(pattern: &Pattern, unit: impl Fn(Slot) -> Mos) -> (Cell, Vec<MosGe
     let mut c = Cell::new("scratch");
     let g = row(&mut c, pattern, 0, unit, None);
     (c, g)
-}
-
-/// Vertical met1 from a strap end to `y` (the strap grows to reach it).
-fn extend_strap(cell: &mut Cell, strap: &Rect, y: i64) {
-    cell.add(ly::MET1, Rect::new(strap.x0, strap.y0.min(y), strap.x1, strap.y1.max(y)));
-}
-
-/// A horizontal met2 track from x0 to x1 centred on y.
-fn track(cell: &mut Cell, x0: i64, x1: i64, y: i64) -> Rect {
-    cell.add(ly::MET2, Rect::new(x0, y - MET2_TRACK_W / 2, x1, y + MET2_TRACK_W / 2))
-}
-
-/// Evenly spread `n` track centres over a strap's y range, keeping each
-/// via's met1 pad on the strap; refuses if they do not fit.
-fn tracks_over(strap: &Rect, n: usize, what: &str) -> Result<Vec<i64>> {
-    let lo = strap.y0 + VIA_M1_HALF;
-    let hi = strap.y1 - VIA_M1_HALF;
-    if n == 1 {
-        return Ok(vec![r::snap_down((lo + hi) / 2)]);
-    }
-    let step = r::snap_down((hi - lo) / (n as i64 - 1));
-    if step < MET2_TRACK_PITCH {
-        bail!(
-            "{what}: {n} met2 tracks need {} nm of strap but the fingers give {} nm; widen the fingers (w) of this row",
-            MET2_TRACK_PITCH * (n as i64 - 1) + 2 * VIA_M1_HALF,
-            strap.height()
-        );
-    }
-    Ok((0..n).map(|k| lo + k as i64 * step).collect())
 }
 
 impl Ota5t {
@@ -450,20 +420,6 @@ impl Ota5t {
     pub fn pair_finger_pitch_nm(&self) -> Result<i64> {
         Ok(unit_mos(layout::MosType::Nfet, self.sizing.pair, self.sizing.pair.fingers / 2, GateSide::Top).context("pair (M1, M2)")?.pitch())
     }
-}
-
-/// Replace one drawn rectangle by others; an error if it is not there.
-fn replace(cell: &mut Cell, layer: GdsLayer, old: Rect, new: &[Rect]) -> Result<()> {
-    let i = cell
-        .shapes
-        .iter()
-        .position(|(l, rc)| *l == layer && *rc == old)
-        .with_context(|| format!("no {layer:?} rectangle {old:?} to replace"))?;
-    cell.shapes.remove(i);
-    for n in new {
-        cell.shapes.insert(i, (layer, *n));
-    }
-    Ok(())
 }
 
 #[cfg(test)]

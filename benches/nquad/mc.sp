@@ -1,0 +1,28 @@
+* nquad bench mc: local-mismatch Monte Carlo of the pair's offset in one
+* ngspice process (the kit's _mm section: a new threshold draw for every
+* device at every `reset`), with offset.sp's servo. Fixed seed.
+* ports: da db ga gb s vss
+{{LIB}}
+{{DUT}}
+.option temp={{TEMP}}
+Vdd vdd 0 {{VDD}}
+Vda vdd da 0
+Vdb vdd db 0
+Vga ga 0 {{VCM}}
+Bgb gb 0 V = {{VCM}} + 1e8*(i(vda) - i(vdb))
+Vs s 0 0
+Vss vss 0 0
+Xdut {{PORTS}} {{SUBCKT}}
+.control
+setseed {{MC_SEED}}
+let k = 0
+dowhile k < {{MC_RUNS}}
+  reset
+  op
+  let d = v(gb) - v(ga)
+  echo "@@ draw.offset_v.$&k=$&d"
+  destroy
+  let k = k + 1
+end
+.endc
+.end

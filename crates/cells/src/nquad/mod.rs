@@ -1,0 +1,373 @@
+//! nquad: a test cell of the placement layer, an nfet pair in a 2-D common
+//! centroid (ABBA over BAAB) with a dummy at both ends of each row, in a p+
+//! guard ring.
+//!
+//! Ports (order fixed by specs/nquad.toml): da db ga gb s vss. MA (gate ga,
+//! drain da) and MB (gate gb, drain db) share the source s; the dummies
+//! have every terminal on vss, which the ring carries.
+//!
+//! Floorplan, bottom to top inside the ring: the row D B A A B D with its
+//! gates below, then D A B B A D with its gates above (the rows mirror each
+//! other with A and B swapped, so each device sees the same wiring). Over
+//! each row's S/D straps run four met2 tracks: da, the dummies' vss, s and
+//! db. Outside the ring, met1 trunks join the two rows: da, s and ga on the
+//! left, db, s and gb on the right (mirror images); they are the pins.
+
+use crate::route::{track, tracks_over, VIA_M1_HALF};
+use crate::size::MosSize;
+use anyhow::{bail, Context, Result};
+use kit::layers as ly;
+use kit::rules as r;
+use layout::place::{self, Array, Pattern, PlacedUnit, Slot};
+use layout::{Cell, Direction, GateSide, Mos, MosGeom, MosType, PinUse, Point, Rect, TapType, MET1_STRAP_W, MET2_TRACK_PITCH};
+use netlist::Subckt;
+use std::path::Path;
+use std::str::FromStr;
+
+/// Port order of the subcircuit (fixed by specs/nquad.toml).
+pub const PORTS: [&str; 6] = ["da", "db", "ga", "gb", "s", "vss"];
+
+/// Diffusion to diffusion between the two rows, which face each other with
+/// their poly end caps: poly.8 twice and poly.2 between them.
+const ROW_GAP: i64 = 2 * r::POLY_ENDCAP + r::POLY_SPACE;
+/// Trunk centre outside the ring's tap: m1.2 from the ring's met1 plus half
+/// a trunk, rounded up (as ota5t's).
+const TRUNK_OFFSET: i64 = 300;
+/// Centre to centre of neighbouring trunks: a via's met1 pad and m1.2.
+const TRUNK_PITCH: i64 = MET1_STRAP_W + r::MET1_SPACE;
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Sizing {
+    /// one unit of MA or MB: fingers of w x l
+    pub unit: MosSize,
+    /// units of each device (ABBA over BAAB: half in each row; even)
+    pub units: u32,
+    /// each of the four dummies
+    pub dummy: MosSize,
+}
+
+impl Sizing {
+    /// The test cell's sizes: each device 4 units of 2 fingers of 2/0.5 um
+    /// (W = 16 um), the 2 um fingers wide enough for four tracks.
+    pub fn design() -> Sizing {
+        let unit = MosSize { w_um: 2.0, l_um: 0.5, fingers: 2 };
+        Sizing { unit, units: 4, dummy: MosSize { fingers: 1, ..unit } }
+    }
+
+    /// MA or MB as one device: every unit's fingers.
+    pub fn device(&self) -> MosSize {
+        MosSize { fingers: self.unit.fingers * self.units, ..self.unit }
+    }
+}
+
+/// Layout faults, each changing only what it names.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum LayoutFault {
+    /// the p+ ring removed (layout check)
+    NoGuardRing,
+    /// the dummy at the right end of the top row removed (layout check)
+    NoDummy,
+    /// the top row's second A unit, and the dummy beyond it, one finger
+    /// pitch further right: A's centroid moves a quarter pitch (layout check)
+    CentroidShift,
+}
+
+impl LayoutFault {
+    pub const ALL: [LayoutFault; 3] = [LayoutFault::NoGuardRing, LayoutFault::NoDummy, LayoutFault::CentroidShift];
+    pub fn name(&self) -> &'static str {
+        match self {
+            LayoutFault::NoGuardRing => "no-guard-ring",
+            LayoutFault::NoDummy => "no-dummy",
+            LayoutFault::CentroidShift => "centroid-shift",
+        }
+    }
+}
+
+impl FromStr for LayoutFault {
+    type Err = anyhow::Error;
+    fn from_str(s: &str) -> Result<Self> {
+        LayoutFault::ALL.into_iter().find(|f| f.name() == s).with_context(|| {
+            let names: Vec<_> = LayoutFault::ALL.iter().map(|f| f.name()).collect();
+            format!("nquad has no layout fault {s:?}; use one of: {}", names.join(", "))
+        })
+    }
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Nquad {
+    pub sizing: Sizing,
+}
+
+/// One row as drawn: its units and the y of its four tracks and two gate
+/// tracks (`g_near` at the gate pads, `g_far` one pitch further out).
+struct RowDrawn {
+    units: Vec<PlacedUnit<MosGeom>>,
+    y_da: i64,
+    y_dvss: i64,
+    y_s: i64,
+    y_db: i64,
+    g_near: i64,
+    g_far: i64,
+}
+
+impl Nquad {
+    pub fn new(sizing: Sizing) -> Nquad {
+        Nquad { sizing }
+    }
+
+    pub fn netlist(&self) -> Subckt {
+        let z = &self.sizing;
+        let n = kit::models::NFET;
+        let mut elements = vec![
+            z.device().element("MA", n, ["da", "ga", "s", "vss"]),
+            z.device().element("MB", n, ["db", "gb", "s", "vss"]),
+        ];
+        for k in 1..=4 {
+            elements.push(z.dummy.element(&format!("MD{k}"), n, ["vss"; 4]));
+        }
+        Subckt {
+            name: "nquad".into(),
+            ports: PORTS.iter().map(|s| s.to_string()).collect(),
+            header: vec![
+                "nquad: nfet pair MA/MB in a 2-D common centroid (ABBA over BAAB) with dummies, in a p+ ring".into(),
+                "generated by crates/cells (nquad::Nquad::netlist); W is the total width, nf the fingers".into(),
+            ],
+            elements,
+        }
+    }
+
+    /// Centre-to-centre pitch of a unit's fingers: the distance the
+    /// centroid-shift fault moves a unit.
+    pub fn finger_pitch_nm(&self) -> Result<i64> {
+        Ok(self.unit_mos(GateSide::Top)?.pitch())
+    }
+
+    fn unit_mos(&self, side: GateSide) -> Result<Mos> {
+        let u = self.sizing.unit;
+        Mos::new(MosType::Nfet, u.w_um, u.l_um, u.fingers, side).context("nquad unit")
+    }
+
+    pub fn layout(&self, fault: Option<LayoutFault>) -> Result<Cell> {
+        let z = &self.sizing;
+        if z.units < 2 || z.units % 2 == 1 {
+            bail!("ABBA over BAAB needs an even number of units per device (have {})", z.units);
+        }
+        let pattern = Pattern::common_centroid_2d(z.units as usize)?.with_dummy_ends();
+        let d = z.dummy;
+        let dummy = |side| Mos::new(MosType::Nfet, d.w_um, d.l_um, d.fingers, side).context("nquad dummy");
+        let (u_bot, u_top) = (self.unit_mos(GateSide::Bottom)?, self.unit_mos(GateSide::Top)?);
+        let (d_bot, d_top) = (dummy(GateSide::Bottom)?, dummy(GateSide::Top)?);
+
+        // ---------------- the two rows ----------------
+        let rows = pattern.rows();
+        let bottom = Pattern::row(rows[0].clone());
+        let top = Pattern::row(rows[1].clone());
+        let mut main = Cell::new("nquad");
+        let pb = Array::new(&bottom, r::DIFF_SPACE, 0).place(&mut main, 0, |s| if s == Slot::Dummy { d_bot } else { u_bot });
+        let y_top = u_bot.w.max(d_bot.w) + ROW_GAP;
+        let mut top_arr = Array::new(&top, r::DIFF_SPACE, 0);
+        if fault == Some(LayoutFault::CentroidShift) {
+            // the second A of the top row (D A B B A D: column 4) and beyond
+            let col = rows[1].iter().enumerate().filter(|(_, s)| **s == Slot::A).nth(1).map(|(i, _)| i).unwrap();
+            top_arr = top_arr.shift_from(0, col, u_top.pitch());
+        }
+        let top_units = top_arr.place(&mut main, y_top, |s| if s == Slot::Dummy { d_top } else { u_top }).units;
+
+        // the right dummy of the top row goes to its own part (no-dummy fault)
+        let mut dummy_right = Cell::new("d");
+        let dr = top_units.last().unwrap().clone();
+        for i in dr.shapes.clone().rev() {
+            let s = main.shapes.remove(i);
+            dummy_right.shapes.insert(0, s);
+        }
+        // one nsdm over both rows: no nsdm.2 gap between them
+        let imp = pb.units.iter().chain(&top_units).map(|u| u.geom.implant).reduce(|a, b| a.hull(&b)).unwrap();
+        main.add(ly::NSDM, imp);
+
+        let rb = self.route_row(&mut main, &mut dummy_right, pb.units, GateSide::Bottom, None)?;
+        let rt = self.route_row(&mut main, &mut dummy_right, top_units, GateSide::Top, Some(dr.geom.bbox))?;
+
+        // ---------------- p+ ring around every unit ----------------
+        let mut pring = Cell::new("ring");
+        let mut content = main.shapes.clone();
+        content.extend(dummy_right.shapes.iter().cloned());
+        let ring = place::ring_around(&mut pring, TapType::P, &content);
+        // dummies: gate pads and the vss track to the ring's sides
+        for (row, part) in [(&rb, None), (&rt, Some(dr.geom.bbox))] {
+            let ds: Vec<&PlacedUnit<MosGeom>> = row.units.iter().filter(|u| u.slot == Slot::Dummy).collect();
+            for (k, u) in ds.iter().enumerate() {
+                let left = k == 0;
+                let c = if !left && part.is_some() { &mut dummy_right } else { &mut main };
+                let pad = u.geom.gate_pad_rect(u.geom.centre_strap_x());
+                let (side, strap) = if left { (ring.left(), u.geom.sd.last().unwrap()) } else { (ring.right(), &u.geom.sd[0]) };
+                c.add(ly::MET1, if left { Rect::new(side.x0, pad.y0, pad.x1, pad.y1) } else { Rect::new(pad.x0, pad.y0, side.x1, pad.y1) });
+                let half = MET2_TRACK_PITCH / 2;
+                let (x0, x1) = if left { (side.cx() - half, strap.cx() + half) } else { (strap.cx() - half, side.cx() + half) };
+                track(c, x0, x1, row.y_dvss);
+                c.via1(Point::new(side.cx(), row.y_dvss));
+            }
+        }
+
+        // ---------------- trunks outside the ring ----------------
+        // left, outwards from the ring: da, s, ga; right: db, s, gb
+        let xl = |k: i64| ring.outer.x0 - TRUNK_OFFSET - k * TRUNK_PITCH;
+        let xr = |k: i64| ring.outer.x1 + TRUNK_OFFSET + k * TRUNK_PITCH;
+        let half = MET2_TRACK_PITCH / 2;
+        for row in [&rb, &rt] {
+            for y in [row.y_da, row.y_s, row.y_db] {
+                track(&mut main, xl(2) - half, xr(2) + half, y);
+            }
+        }
+        let trunk = |c: &mut Cell, x: i64, ys: &[i64]| -> Rect {
+            for &y in ys {
+                c.via1(Point::new(x, y));
+            }
+            let (lo, hi) = (*ys.iter().min().unwrap(), *ys.iter().max().unwrap());
+            c.add(ly::MET1, Rect::new(x - MET1_STRAP_W / 2, lo - VIA_M1_HALF, x + MET1_STRAP_W / 2, hi + VIA_M1_HALF))
+        };
+        let t_da = trunk(&mut main, xl(0), &[rb.y_da, rt.y_da]);
+        let t_s = trunk(&mut main, xl(1), &[rb.y_s, rt.y_s]);
+        trunk(&mut main, xr(1), &[rb.y_s, rt.y_s]);
+        let t_db = trunk(&mut main, xr(0), &[rb.y_db, rt.y_db]);
+        // gate tracks: A's from the left trunk, B's to the right one
+        let (ga_ys, gb_ys) = ([rb.g_near, rt.g_far], [rb.g_far, rt.g_near]);
+        let a_x: Vec<i64> = rb.units.iter().chain(&rt.units).filter(|u| u.slot == Slot::A).map(|u| u.geom.centre_strap_x()).collect();
+        let b_x: Vec<i64> = rb.units.iter().chain(&rt.units).filter(|u| u.slot == Slot::B).map(|u| u.geom.centre_strap_x()).collect();
+        for y in ga_ys {
+            track(&mut main, xl(2) - half, a_x.iter().max().unwrap() + half, y);
+        }
+        for y in gb_ys {
+            track(&mut main, b_x.iter().min().unwrap() - half, xr(2) + half, y);
+        }
+        let t_ga = trunk(&mut main, xl(2), &ga_ys);
+        let t_gb = trunk(&mut main, xr(2), &gb_ys);
+        for (name, t) in [("da", t_da), ("s", t_s), ("ga", t_ga), ("db", t_db), ("gb", t_gb)] {
+            main.pin(name, ly::MET1, t, Direction::Inout, PinUse::Analog);
+        }
+        pring.pin("vss", ly::MET1, ring.bottom(), Direction::Inout, PinUse::Ground);
+
+        // ---------------- assemble ----------------
+        // the outline holds every part, so that leaving one out moves nothing
+        let b = [&main, &pring, &dummy_right].iter().filter_map(|c| c.bbox()).reduce(|a, b| a.hull(&b)).unwrap();
+        let mut cell = main;
+        if fault != Some(LayoutFault::NoGuardRing) {
+            cell.merge(pring);
+        }
+        if fault != Some(LayoutFault::NoDummy) {
+            cell.merge(dummy_right);
+        }
+        cell.boundary = Some(b);
+        cell.translate(-b.x0, -b.y0);
+        Ok(cell)
+    }
+
+    /// Gate pads, S/D vias and the row's own tracks. `side` is where the
+    /// row's gates are; A pads sit on the far gate track and B pads on the
+    /// near one in the top row, the other way round in the bottom row. The
+    /// unit whose box is `apart` draws into `part` (the no-dummy fault).
+    fn route_row(&self, main: &mut Cell, part: &mut Cell, units: Vec<PlacedUnit<MosGeom>>, side: GateSide, apart: Option<Rect>) -> Result<RowDrawn> {
+        let first = &units[1].geom;
+        let t = tracks_over(&first.sd[0], 4, "nquad row")?;
+        // from the gate side inwards, mirrored between the rows
+        let (y_db, y_s, y_dvss, y_da) = match side {
+            GateSide::Top => (t[3], t[2], t[1], t[0]),
+            GateSide::Bottom => (t[0], t[1], t[2], t[3]),
+        };
+        let out = if side == GateSide::Top { 1 } else { -1 };
+        let g_near = first.gate_pad_y;
+        let g_far = g_near + out * MET2_TRACK_PITCH;
+        let far_slot = if side == GateSide::Top { Slot::A } else { Slot::B };
+        for u in &units {
+            let g = &u.geom;
+            let c = if apart == Some(g.bbox) { &mut *part } else { &mut *main };
+            match u.slot {
+                Slot::Dummy => {
+                    let (lo, hi) = (y_dvss - VIA_M1_HALF, y_dvss + VIA_M1_HALF);
+                    if g.sd.iter().any(|s| lo < s.y0 || hi > s.y1) {
+                        bail!("the dummy's straps do not reach the dummies' track; give the dummy the unit's finger width");
+                    }
+                    g.gate_pad(c, g.centre_strap_x());
+                    for s in &g.sd {
+                        c.via1(Point::new(s.cx(), y_dvss));
+                    }
+                }
+                slot => {
+                    let x = g.centre_strap_x();
+                    let pad = g.gate_pad(c, x);
+                    let yg = if slot == far_slot {
+                        let riser = if out > 0 { Rect::new(pad.x0, pad.y0, pad.x1, g_far + VIA_M1_HALF) } else { Rect::new(pad.x0, g_far - VIA_M1_HALF, pad.x1, pad.y1) };
+                        c.add(ly::MET1, riser);
+                        g_far
+                    } else {
+                        g_near
+                    };
+                    c.via1(Point::new(x, yg));
+                    let yd = if slot == Slot::A { y_da } else { y_db };
+                    for s in g.drains() {
+                        c.via1(Point::new(s.cx(), yd));
+                    }
+                    for s in g.sources() {
+                        c.via1(Point::new(s.cx(), y_s));
+                    }
+                }
+            }
+        }
+        Ok(RowDrawn { units, y_da, y_dvss, y_s, y_db, g_near, g_far })
+    }
+
+    /// Write dir/nquad.spice (schematic), dir/nquad.gds and dir/nquad.lef.
+    pub fn write_views(&self, dir: &Path, fault: Option<LayoutFault>) -> Result<()> {
+        std::fs::create_dir_all(dir).with_context(|| format!("creating {}", dir.display()))?;
+        let mut sch = self.netlist();
+        if let Some(f) = fault {
+            sch.header.push(format!("layout drawn with fault {}; this schematic is the reference", f.name()));
+        }
+        let sp = dir.join("nquad.spice");
+        std::fs::write(&sp, sch.to_spice()).with_context(|| format!("writing {}", sp.display()))?;
+        let cell = self.layout(fault)?;
+        layout::write_gds(&cell, &dir.join("nquad.gds"))?;
+        layout::write_lef(&cell, layout::MacroClass::Block, &dir.join("nquad.lef"))?;
+        Ok(())
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn schematic_has_the_pair_and_four_dummies() {
+        let s = Nquad::new(Sizing::design()).netlist();
+        assert_eq!(s.ports, PORTS);
+        let a = s.mos("MA").unwrap();
+        assert_eq!((a.w_um, a.l_um, a.fingers), (2.0, 0.5, 8));
+        assert_eq!([a.d.as_str(), &a.g, &a.s, &a.b], ["da", "ga", "s", "vss"]);
+        assert_eq!(s.elements.len(), 6);
+    }
+
+    #[test]
+    fn layout_is_on_grid_bounded_and_pinned() {
+        let c = Nquad::new(Sizing::design()).layout(None).unwrap();
+        assert!(c.shapes.iter().all(|(_, x)| x.on_grid()));
+        let b = c.boundary.unwrap();
+        assert!(c.shapes.iter().all(|(_, x)| b.contains(x)));
+        let mut names: Vec<_> = c.pins.iter().map(|p| p.name.as_str()).collect();
+        names.sort();
+        assert_eq!(names, ["da", "db", "ga", "gb", "s", "vss"]);
+        // 2 rows x (4 units x 2 fingers + 2 dummies x 1 finger) gates
+        let gates = c.on(ly::POLY).filter(|p| c.on(ly::DIFF).any(|d| d.overlaps(p))).count();
+        assert_eq!(gates, 20);
+    }
+
+    #[test]
+    fn faults_change_only_what_they_name() {
+        let q = Nquad::new(Sizing::design());
+        let r = q.layout(None).unwrap();
+        let (extra, _) = r.shape_diff(&q.layout(Some(LayoutFault::NoDummy)).unwrap());
+        assert!(extra.iter().any(|(l, _)| *l == ly::DIFF) && extra.iter().filter(|(l, _)| *l == ly::DIFF).count() == 1, "{extra:?}");
+        let (extra, missing) = r.shape_diff(&q.layout(Some(LayoutFault::NoGuardRing)).unwrap());
+        assert!(missing.is_empty() && extra.iter().any(|(l, _)| *l == ly::TAP));
+        assert!(!extra.iter().any(|(l, _)| *l == ly::DIFF || *l == ly::POLY));
+        assert!("centroid-shift".parse::<LayoutFault>().is_ok() && "x".parse::<LayoutFault>().is_err());
+    }
+}
