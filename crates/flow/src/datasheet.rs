@@ -202,6 +202,7 @@ pub fn render(table: &SpecTable, pre: Option<&Report>, post: Option<&Report>, so
         let _ = writeln!(o, "{hdr}\n{sep}");
         for ck in &table.checks {
             let tol = match (ck.ratio, ck.diff) {
+                (Some(r), Some(d)) => format!("within {} of each other, or ratio within {r}, same sign", eng(d, &ck.unit)),
                 (Some(r), _) => format!("ratio within {r}, same sign"),
                 (_, Some(d)) => format!("within {}", eng(d, &ck.unit)),
                 _ => String::new(),

@@ -18,11 +18,17 @@ static BUILD: Mutex<()> = Mutex::new(());
 /// build/ota5t with its views, sign-off and pre/post reports. `make test`
 /// builds it first with `um build`; when a test runs alone it is built here.
 pub fn reference() -> (PathBuf, flow::Signoff, checker::Report, checker::Report) {
+    built("ota5t")
+}
+
+/// A laid-out block's build/<block> with its views, sign-off and pre/post
+/// reports, built here when a test runs alone.
+pub fn built(block: &str) -> (PathBuf, flow::Signoff, checker::Report, checker::Report) {
     let _g = BUILD.lock().unwrap_or_else(|p| p.into_inner());
-    let dir = flow::cell_dir("ota5t");
+    let dir = flow::cell_dir(block);
     let have = ["signoff.json", "pre.json", "post.json", "datasheet.md"].iter().all(|f| dir.join(f).is_file());
     if !have {
-        flow::build(&kit(), "ota5t", None).unwrap();
+        flow::build(&kit(), block, None).unwrap();
     }
     (
         dir.clone(),

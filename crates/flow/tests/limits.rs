@@ -120,3 +120,16 @@ fn generated_ports_are_the_table_ports() {
     assert_eq!(sub.name, t.block.subckt);
     assert_eq!(sub.ports, t.block.ports);
 }
+
+/// `make` builds every block with a generator and delivers the LEF of every
+/// laid-out one: the Makefile's lists are the flow's.
+#[test]
+fn makefile_lists_every_block() {
+    let mk = std::fs::read_to_string(flow::repo_root().join("Makefile")).unwrap();
+    let list = |var: &str| -> Vec<String> {
+        let l = mk.lines().find(|l| l.starts_with(&format!("{var} :="))).unwrap_or_else(|| panic!("Makefile has no {var}"));
+        l.split(":=").nth(1).unwrap().split_whitespace().map(str::to_string).collect()
+    };
+    assert_eq!(list("BLOCKS"), flow::CELLS, "Makefile BLOCKS");
+    assert_eq!(list("LAID_OUT"), flow::LAID_OUT, "Makefile LAID_OUT");
+}

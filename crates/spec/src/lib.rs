@@ -158,7 +158,9 @@ pub struct Check {
     /// a / b must lie within [1/ratio, ratio], signs equal
     #[serde(default)]
     pub ratio: Option<f64>,
-    /// |a - b| <= diff (signed figures, in their unit)
+    /// |a - b| <= diff (signed figures, in their unit). Given with `ratio`,
+    /// it is a floor for a figure that is ideally zero (a symmetric
+    /// circuit's offset): within diff of each other, or within the ratio.
     #[serde(default)]
     pub diff: Option<f64>,
     pub unit: String,
@@ -425,10 +427,15 @@ impl SpecRow {
 }
 
 impl Check {
-    /// Do two values agree? Signs count: a ratio check fails on opposite signs.
+    /// Do two values agree? Signs count: a ratio check fails on opposite
+    /// signs, unless both lie within the diff floor of each other.
     pub fn agree(&self, a: f64, b: f64) -> bool {
         if !(a.is_finite() && b.is_finite()) {
             return false;
+        }
+        if let (Some(r), Some(d)) = (self.ratio, self.diff) {
+            let within_ratio = b != 0.0 && a.signum() == b.signum() && a / b <= r && a / b >= 1.0 / r;
+            return (a - b).abs() <= d || within_ratio;
         }
         if let Some(r) = self.ratio {
             if b == 0.0 || a.signum() != b.signum() {
@@ -554,7 +561,8 @@ impl SpecTable {
             match (c.ratio, c.diff) {
                 (Some(r), None) if r >= 1.0 => {}
                 (None, Some(d)) if d >= 0.0 => {}
-                _ => bail!("check {}: give one of ratio (>= 1) or diff (>= 0)", c.id),
+                (Some(r), Some(d)) if r >= 1.0 && d >= 0.0 => {}
+                _ => bail!("check {}: give ratio (>= 1), diff (>= 0), or both (a ratio with a floor near zero)", c.id),
             }
             for a in [&c.a, &c.b] {
                 let addr = Addr::parse(a).with_context(|| format!("check {}", c.id))?;
@@ -705,6 +713,10 @@ mod tests {
         assert!(d.agree(60.0, 64.9));
         assert!(!d.agree(60.0, 65.1));
         assert!(!d.agree(30.0, 60.0));
+        // both: a floor near zero, the ratio beyond it
+        let e = Check { ratio: Some(1.2), diff: Some(1e-6), ..d };
+        assert!(e.agree(3e-13, -2e-13) && e.agree(17e-3, 16e-3));
+        assert!(!e.agree(17e-3, -17e-3) && !e.agree(17e-3, 8.5e-3) && !e.agree(5e-6, 2e-6));
     }
 
     #[test]

@@ -1,0 +1,29 @@
+# nquad: Test cell: nfet pair, ABBA over BAAB, dummies, p+ ring
+
+Written by `make` from specs/nquad.toml and the runs under build/nquad/; do not edit by hand.
+
+Conditions: input common mode 0.7 V, load 0.000 F per output, bias 0.000 A. Ports: da db ga gb s vss.
+
+Corners: tt (tt 27 C 1.8 V), ss (ss 125 C 1.62 V), ff (ff -40 C 1.98 V). Monte Carlo: 30 runs, seed 42, local mismatch at the typical corner (a 30-run sigma is good to about +-13 %).
+
+Each cell: figure (margin to the limit; negative is a miss). pre = schematic, post = Magic extraction.
+
+| row | kind | limit | brief | bench | tt pre | tt post | ss pre | ss post | ff pre | ff post |
+|---|---|---|---|---|---|---|---|---|---|---|
+| offset_sys | binding | <= 100.000 uV | none | offset.offset_sys_v | 0.273 pV (+100.000 uV) | 0.182 pV (+100.000 uV) | 0.182 pV (+100.000 uV) | 0.182 pV (+100.000 uV) | 0.637 pV (+100.000 uV) | 0.182 pV (+100.000 uV) |
+| offset_sigma | binding | <= 3.000 mV | none | mc.offset_v.sigma | 1.735 mV (+1.265 mV) | 2.377 mV (+623.017 uV) | | | | |
+
+offset_sys: no brief figure (a test cell). Identical devices with identical wiring have none; 100 uV is a tenth of the Pelgrom sigma, so a layout asymmetry the size of one finger (one device two fingers short reads 15 to 25 mV over the corners) cannot hide under it.
+
+offset_sigma: no brief figure (a test cell). Pelgrom with the kit's 3.356 mV um on W L = 16 x 0.5 um^2 per device gives about 1.8 mV for the pair; the extracted netlist has one device per 2 um finger, whose draws the kit scales by a geometry factor some 17 % higher (about 2.1 mV); a 30-run sigma scatters by about 13 % (one sigma). 3 mV is 1.4 x the per-finger figure.
+
+## Cross-checks
+
+Each figure against the same quantity from an independent bench or an op-point estimate: a / b (pre-layout; post-layout).
+
+| check | a | b | agree when | tt | ss | ff |
+|---|---|---|---|---|---|---|
+| offset_open_loop: systematic offset: the servo against the open-loop current difference over gm (signed; near zero within 20 uV, else within 10 %: the linear estimate drifts as the offset grows, 6 % at 25 mV) | offset.offset_sys_v | op.offset_open_v | within 20.000 uV of each other, or ratio within 1.1, same sign | 0.273 pV / 0.000 V; -0.182 pV / -0.023 pV | -0.182 pV / 0.000 V; -0.182 pV / -0.034 pV | -0.637 pV / 0.000 V; -0.182 pV / 0.000 V |
+| offset_sigma_pelgrom: offset sigma: Monte Carlo against Pelgrom on the kit's threshold constant (tt op point) | mc.offset_v.sigma | estimate.offset_sigma_pelgrom | ratio within 1.4, same sign | 1.735 mV / 1.853 mV; 2.377 mV / 1.853 mV | | |
+
+Sign-off: KLayout DRC (sky130A_mr.drc, feol beol offgrid floating_met) 0 errors; Magic drc(full) 0 errors; LVS (Magic + netgen) match; layout check pass; LEF check pass; extraction: Magic, mode c, cthresh 0.
