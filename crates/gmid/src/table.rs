@@ -81,6 +81,8 @@ pub fn corner_rank(p: Process) -> u8 {
         Process::Ff => 2,
         Process::Sf => 3,
         Process::Fs => 4,
+        Process::Ll => 5,
+        Process::Hh => 6,
     }
 }
 

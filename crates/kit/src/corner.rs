@@ -2,7 +2,9 @@
 
 use serde::{Deserialize, Serialize};
 
-/// A process section of the combined model library.
+/// A process section of the combined model library. The five MOSFET
+/// corners keep the passives nominal; `ll` and `hh` move the resistors and
+/// MIM capacitors low and high together (their fets are typical).
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize, Hash)]
 #[serde(rename_all = "lowercase")]
 pub enum Process {
@@ -11,6 +13,8 @@ pub enum Process {
     Ff,
     Sf,
     Fs,
+    Ll,
+    Hh,
 }
 
 impl Process {
@@ -23,6 +27,8 @@ impl Process {
             Process::Ff => "ff",
             Process::Sf => "sf",
             Process::Fs => "fs",
+            Process::Ll => "ll",
+            Process::Hh => "hh",
         };
         if mismatch {
             format!("{s}_mm")

@@ -66,6 +66,27 @@ impl Inst {
         Some(a * g / area.sqrt())
     }
 
+    /// The kit's value of a passive instance at a corner and temperature
+    /// (F for a MIM capacitor, ohm for a res_high_po) and its local-mismatch
+    /// sigma in the same unit; `None` for any other device.
+    pub fn passive_at(&self, p: kit::Process, temp_c: f64) -> Option<(f64, f64)> {
+        let m = self.p("m").unwrap_or(1.0);
+        let mult = self.p("mult").unwrap_or(1.0);
+        if self.model == kit::models::MIMCAP {
+            let (w, l) = (self.w_um()?, self.l_um()?);
+            // `m` copies the capacitor (each copy its own draw); `mult` scales only its draw
+            let c = kit::models::mim_farads_at(p, w, l);
+            let s = c * kit::models::mim_sigma_rel(p, w, l, mult);
+            return Some((c * m, s * m.sqrt()));
+        }
+        let w = kit::models::HPO_WIDTHS.iter().find(|(_, name)| *name == self.model).map(|(w, _)| *w)?;
+        let l = self.l_um()?;
+        // copies in parallel
+        let r = kit::models::res_high_po_ohms_at(p, w, l, temp_c);
+        let s = kit::models::res_high_po_sigma_ohms(p, w, l, mult, temp_c);
+        Some((r / m, s / m / m.sqrt()))
+    }
+
     /// The capacitance of a MIM capacitor instance, F (nominal).
     pub fn mim_farads(&self) -> Option<f64> {
         if self.model != kit::models::MIMCAP {

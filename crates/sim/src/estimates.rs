@@ -16,6 +16,7 @@ pub struct Inputs<'a> {
     pub devs: &'a [Inst],
     pub conditions: &'a [(String, f64)],
     pub temp_c: f64,
+    pub process: kit::Process,
     /// the thermal-noise factor of a device at its gm/ID (the kit sweep's)
     pub gamma: &'a dyn Fn(&Inst, f64) -> Option<f64>,
 }
@@ -83,6 +84,34 @@ pub fn evaluate(e: &Estimate, x: &Inputs) -> Result<f64, String> {
             }
             Ok(i / c)
         }
+        Estimate::KitValue { instances, .. } => Ok(x.passives(instances)?.0),
+        Estimate::RatioSigma { a, b, .. } => {
+            let ((va, sa), (vb, sb)) = (x.passives(a)?, x.passives(b)?);
+            Ok(((sa / va).powi(2) + (sb / vb).powi(2)).sqrt())
+        }
+    }
+}
+
+impl Inputs<'_> {
+    /// The summed kit value of passive instances of one kind (capacitors in
+    /// parallel, resistors in series) and the sigma of that sum.
+    fn passives(&self, names: &[String]) -> Result<(f64, f64), String> {
+        let (mut v, mut var) = (0.0, 0.0);
+        let mut kind = None;
+        for n in names {
+            let d = self.dev(n)?;
+            let (x, s) = d.passive_at(self.process, self.temp_c).ok_or_else(|| format!("{n} is not a MIM capacitor or res_high_po of the kit, or has no size"))?;
+            let cap = d.model == kit::models::MIMCAP;
+            if kind.replace(cap).is_some_and(|k| k != cap) {
+                return Err(format!("{} mixes capacitors and resistors", names.join(", ")));
+            }
+            v += x;
+            var += s * s;
+        }
+        if names.is_empty() || v <= 0.0 {
+            return Err("no passive instances named".into());
+        }
+        Ok((v, var.sqrt()))
     }
 }
 
@@ -103,7 +132,7 @@ mod tests {
     fn inputs<'a>(ops: &'a BTreeMap<String, f64>, devs: &'a [Inst], g: &'a dyn Fn(&Inst, f64) -> Option<f64>) -> Inputs<'a> {
         static COND: std::sync::OnceLock<Vec<(String, f64)>> = std::sync::OnceLock::new();
         let c = COND.get_or_init(|| vec![("cload".to_string(), 2e-12)]);
-        Inputs { ops, devs, conditions: c, temp_c: 27.0, gamma: g }
+        Inputs { ops, devs, conditions: c, temp_c: 27.0, process: kit::Process::Tt, gamma: g }
     }
 
     #[test]
@@ -139,6 +168,26 @@ mod tests {
         assert!((v / want - 1.0).abs() < 1e-12);
         let none = |_: &Inst, _: f64| None;
         assert!(evaluate(&e, &inputs(&o, &devs, &none)).is_err());
+    }
+
+    #[test]
+    fn passives_add_and_their_ratio_sigma_is_pelgrom() {
+        let net = ".subckt p a b ab bb s\nXC1 a ab sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1\nXC2 a ab sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1\nXC3 b bb sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m=2\nXR1 a x s sky130_fd_pr__res_high_po_0p69 L=10 mult=1 m=1\nXR2 x ab s sky130_fd_pr__res_high_po_0p69 L=10 mult=1 m=1\n.ends\n";
+        let devs = crate::devices::instances(net, "p");
+        let o = ops();
+        let g = |_: &Inst, _: f64| None;
+        let x = inputs(&o, &devs, &g);
+        let v = |n: &[&str]| n.iter().map(|s| s.to_string()).collect::<Vec<_>>();
+        let c = evaluate(&Estimate::KitValue { id: "c".into(), from: "op".into(), instances: v(&["xc1", "xc2"]) }, &x).unwrap();
+        assert!((c / (2.0 * kit::models::mim_farads(5.0, 5.0)) - 1.0).abs() < 1e-12);
+        let r = evaluate(&Estimate::KitValue { id: "r".into(), from: "op".into(), instances: v(&["xr1", "xr2"]) }, &x).unwrap();
+        assert!((r / (2.0 * kit::models::res_high_po_ohms(0.69, 10.0)) - 1.0).abs() < 1e-12);
+        // two unit caps against one with m=2: each side 0.47 % um / 5.15 um / sqrt(2)
+        let s = evaluate(&Estimate::RatioSigma { id: "s".into(), from: "op".into(), a: v(&["xc1", "xc2"]), b: v(&["xc3"]) }, &x).unwrap();
+        let one = kit::models::MIM_MM / 5.15 / 2f64.sqrt();
+        assert!((s / (one * 2f64.sqrt()) - 1.0).abs() < 1e-9, "{s}");
+        assert!(evaluate(&Estimate::KitValue { id: "m".into(), from: "op".into(), instances: v(&["xc1", "xr1"]) }, &x).unwrap_err().contains("mixes"));
+        assert!(evaluate(&Estimate::KitValue { id: "m".into(), from: "op".into(), instances: v(&["xm1"]) }, &x).is_err());
     }
 
     #[test]

@@ -671,7 +671,7 @@ pub fn run(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMod
         let ops = m.op_points.get(&c.name).unwrap_or(&empty);
         let gamma = |d: &devices::Inst, gm_id: f64| gamma_of(d, gm_id, c);
         for e in table.estimates.iter().filter(|e| p.corner_benches.contains_key(e.from())) {
-            let x = estimates::Inputs { ops, devs: &p.devs, conditions: &conds, temp_c: c.temp, gamma: &gamma };
+            let x = estimates::Inputs { ops, devs: &p.devs, conditions: &conds, temp_c: c.temp, process: c.process, gamma: &gamma };
             match estimates::evaluate(e, &x) {
                 Ok(v) => {
                     m.corners.entry(c.name.clone()).or_default().insert(format!("estimate.{}", e.id()), v);

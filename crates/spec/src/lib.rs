@@ -185,17 +185,26 @@ pub enum Estimate {
     /// devices) over `cap`, a MIM capacitor instance of the netlist or a
     /// condition (`cload`).
     SlewRate { id: String, from: String, current: Vec<String>, cap: String },
+    /// The kit's own value of a set of passive instances at the corner, by
+    /// the model's formulas: MIM capacitors add (in parallel), res_high_po
+    /// add (in series), each at the corner's process and temperature.
+    KitValue { id: String, from: String, instances: Vec<String> },
+    /// Sigma of the ratio of two such sets, a / b, from the kit's local
+    /// mismatch constants (Pelgrom: MIM 0.47 % um over sqrt((w+dw)(l+dw));
+    /// res_high_po body 2.06 % um over sqrt(w l), heads 6.3 % over sqrt(w)):
+    /// sqrt(var(a)/a^2 + var(b)/b^2).
+    RatioSigma { id: String, from: String, a: Vec<String>, b: Vec<String> },
 }
 
 impl Estimate {
     pub fn id(&self) -> &str {
         match self {
-            Estimate::Pelgrom { id, .. } | Estimate::ThermalNoise { id, .. } | Estimate::SlewRate { id, .. } => id,
+            Estimate::Pelgrom { id, .. } | Estimate::ThermalNoise { id, .. } | Estimate::SlewRate { id, .. } | Estimate::KitValue { id, .. } | Estimate::RatioSigma { id, .. } => id,
         }
     }
     pub fn from(&self) -> &str {
         match self {
-            Estimate::Pelgrom { from, .. } | Estimate::ThermalNoise { from, .. } | Estimate::SlewRate { from, .. } => from,
+            Estimate::Pelgrom { from, .. } | Estimate::ThermalNoise { from, .. } | Estimate::SlewRate { from, .. } | Estimate::KitValue { from, .. } | Estimate::RatioSigma { from, .. } => from,
         }
     }
 }
