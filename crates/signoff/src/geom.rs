@@ -69,6 +69,35 @@ impl Rect {
     pub fn contains(&self, o: &Rect) -> bool {
         self.x0 <= o.x0 && self.y0 <= o.y0 && o.x1 <= self.x1 && o.y1 <= self.y1
     }
+    /// The parts of `self` outside `o`: at most four rectangles (the slabs
+    /// below and above `o` at full width, then the pieces beside it).
+    pub fn minus(&self, o: &Rect) -> Vec<Rect> {
+        let Some(c) = self.intersect(o) else {
+            return vec![*self];
+        };
+        let mut v = Vec::with_capacity(4);
+        if self.y0 < c.y0 {
+            v.push(Rect { y1: c.y0, ..*self });
+        }
+        if c.y1 < self.y1 {
+            v.push(Rect { y0: c.y1, ..*self });
+        }
+        if self.x0 < c.x0 {
+            v.push(Rect {
+                x0: self.x0,
+                x1: c.x0,
+                ..c
+            });
+        }
+        if c.x1 < self.x1 {
+            v.push(Rect {
+                x0: c.x1,
+                x1: self.x1,
+                ..c
+            });
+        }
+        v
+    }
     pub fn union_bbox(&self, o: &Rect) -> Rect {
         Rect {
             x0: self.x0.min(o.x0),
@@ -498,6 +527,22 @@ pub fn pairs(a: &[Rect], b: &[Rect], pred: impl Fn(&Rect, &Rect) -> bool) -> Vec
     out
 }
 
+/// `rs` less the union of `by`, as rectangles.
+pub fn subtract(rs: &[Rect], by: &[Rect]) -> Vec<Rect> {
+    let mut cuts: Vec<Vec<usize>> = vec![vec![]; rs.len()];
+    for (i, j) in pairs(rs, by, |a, b| a.overlaps(b)) {
+        cuts[i].push(j);
+    }
+    rs.iter()
+        .zip(cuts)
+        .flat_map(|(r, js)| {
+            js.iter().fold(vec![*r], |pieces, &j| {
+                pieces.iter().flat_map(|p| p.minus(&by[j])).collect()
+            })
+        })
+        .collect()
+}
+
 /// A compressed grid over some coordinates: cell (i, j) spans
 /// `xs[i]..xs[i+1]` by `ys[j]..ys[j+1]`.
 pub struct Grid {
@@ -633,6 +678,30 @@ mod tests {
         let (a, x, y) = union_area_centroid(&[Rect::new(0, 0, 2, 2), Rect::new(1, 0, 4, 2)]);
         assert_eq!(a, 8);
         assert!((x - 2.0).abs() < 1e-9 && (y - 1.0).abs() < 1e-9);
+    }
+
+    #[test]
+    fn rect_minus_rect() {
+        let r = Rect::new(0, 0, 10, 30);
+        // a band across the middle leaves the two ends, which do not touch
+        let v = r.minus(&Rect::new(-5, 10, 15, 20));
+        assert_eq!(v, vec![Rect::new(0, 0, 10, 10), Rect::new(0, 20, 10, 30)]);
+        assert!(!v[0].touches(&v[1]));
+        // a hole leaves four pieces of the right area
+        let v = r.minus(&Rect::new(2, 10, 8, 20));
+        assert_eq!(v.len(), 4);
+        assert_eq!(v.iter().map(|p| p.area()).sum::<i128>(), 300 - 60);
+        assert_eq!(r.minus(&Rect::new(20, 0, 30, 10)), vec![r]);
+        assert!(r.minus(&r.grow(1)).is_empty());
+        // several cutters, overlapping each other
+        let left = subtract(
+            &[r, Rect::new(100, 0, 110, 10)],
+            &[Rect::new(0, 0, 10, 12), Rect::new(0, 10, 10, 25)],
+        );
+        assert_eq!(
+            left,
+            vec![Rect::new(0, 25, 10, 30), Rect::new(100, 0, 110, 10)]
+        );
     }
 
     #[test]
