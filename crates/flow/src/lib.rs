@@ -9,7 +9,7 @@ pub mod unmet;
 
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
-use signoff::{LayoutIntent, PairIntent, PexMode, RingIntent, RingKind};
+use signoff::{DeviceKind, DummyPattern, LayoutIntent, MatchedIntent, PexMode, RingIntent, RingKind};
 use spec::SpecTable;
 use std::path::{Path, PathBuf};
 use std::time::Instant;
@@ -61,17 +61,20 @@ pub fn intent(block: &str) -> Result<LayoutIntent> {
     match block {
         "ota5t" => Ok(LayoutIntent {
             top: "ota5t".into(),
-            pair: Some(PairIntent {
-                a_gate_net: "inp".into(),
-                b_gate_net: "inn".into(),
-                dummy_gate_net: "vss".into(),
+            pairs: vec![MatchedIntent {
+                name: "pair".into(),
+                kind: DeviceKind::Mos,
+                a_net: "inp".into(),
+                b_net: "inn".into(),
+                dummy_net: "vss".into(),
                 centroid_tol_nm: 10,
-            }),
+                dummies: DummyPattern::Ends,
+            }],
             rings: vec![
                 // the nfets (pair, dummies, tail, bias) in the p+ ring
-                RingIntent { kind: RingKind::PTap, guards_gate_nets: vec!["inp".into(), "inn".into(), "ibias".into(), "vss".into()] },
+                RingIntent { kind: RingKind::PTap, guards_nets: vec!["inp".into(), "inn".into(), "ibias".into(), "vss".into()] },
                 // the pfet mirror (gates on the internal node x) in the n+ ring
-                RingIntent { kind: RingKind::NTap, guards_gate_nets: vec!["x".into()] },
+                RingIntent { kind: RingKind::NTap, guards_nets: vec!["x".into()] },
             ],
         }),
         _ => bail!("no layout intent for block {block}"),

@@ -72,7 +72,7 @@ fn removed_dummy_fails_layout_check() {
 #[test]
 fn a_unit_one_finger_pitch_off_fails_the_centroid_check_only() {
     let it = flow::intent("ota5t").unwrap();
-    let pair = it.pair.as_ref().expect("ota5t's intent names its pair");
+    let pair = it.pairs.iter().find(|p| p.name == "pair").expect("ota5t's intent names its pair");
     let tol = pair.centroid_tol_nm;
     let o = Ota5t::new(Sizing::design());
     let pitch = o.pair_finger_pitch_nm().unwrap();
@@ -86,7 +86,7 @@ fn a_unit_one_finger_pitch_off_fails_the_centroid_check_only() {
     assert!(!s.layout_check_pass, "A's centroid half a pitch ({} nm) from B's must fail with the flow's tolerance ({tol} nm)", pitch / 2);
     assert_eq!(s.layout_findings.len(), 1, "{:?}", s.layout_findings);
     let f = &s.layout_findings[0];
-    assert!(f.contains(&format!("centroids of {}", pair.a_gate_net)) && f.contains(&format!("(tolerance {tol} nm)")), "{f}");
+    assert!(f.contains(&format!("centroids of {}", pair.a_net)) && f.contains(&format!("(tolerance {tol} nm)")), "{f}");
     // the offset the check measured is the one drawn: half a pitch
     let rep = signoff::layout_check(&dir.join("ota5t.gds"), &it).unwrap();
     assert_eq!(rep.facts["pair.centroid_offset_nm"], format!("{:.1}", pitch as f64 / 2.0), "{:?}", rep.facts);

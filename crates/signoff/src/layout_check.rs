@@ -1,49 +1,175 @@
-//! The project's own layout check, for what extraction cannot see: a
-//! common-centroid pair with its dummies, closed guard rings, and rules
-//! that neither DRC deck checks (implant enclosure of diff/tap, NPC over
-//! poly contacts). Reads the GDS with gds21.
+//! The project's layout check, for what extraction cannot see: matched
+//! devices (MOSFET gates, MIM capacitors, high-resistance poly resistors) on
+//! a common centroid with their dummies, closed guard rings, and rules that
+//! neither DRC deck checks (implant enclosure of diff/tap, NPC over poly
+//! contacts). Reads the GDS with gds21.
 
 use crate::geom::{
-    flatten, pairs, uncovered_area, union_area_centroid, Dsu, Flat, Grid, Layer, Rect,
+    flatten, pairs, subtract, uncovered_area, union_area_centroid, Dsu, Flat, Grid, Layer, Rect,
 };
-use anyhow::Result;
+use anyhow::{bail, Result};
 use kit::layers::{self as ly, GdsLayer};
 use serde::{Deserialize, Serialize};
 use std::collections::{BTreeMap, BTreeSet, VecDeque};
 use std::path::Path;
 
 /// What the layout is meant to hold.
+///
+/// JSON: `{"top": .., "pairs": [MatchedIntent, ..], "rings": [RingIntent, ..]}`;
+/// an intent written before groups could be several, with one `"pair"`,
+/// reads too (it becomes the first group).
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(from = "IntentFile")]
 pub struct LayoutIntent {
     pub top: String,
-    pub pair: Option<PairIntent>,
-    #[serde(default)]
+    /// Matched groups; each one's facts and findings start with its name.
+    pub pairs: Vec<MatchedIntent>,
     pub rings: Vec<RingIntent>,
 }
 
-/// A matched pair: gates on net A and net B share a centroid, have equal
-/// area, and each row ends in a dummy gate.
-#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
-pub struct PairIntent {
-    pub a_gate_net: String,
-    pub b_gate_net: String,
-    pub dummy_gate_net: String,
-    pub centroid_tol_nm: i64,
+/// The JSON form, which also takes the single `pair` of older intents.
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct IntentFile {
+    top: String,
+    #[serde(default)]
+    pair: Option<MatchedIntent>,
+    #[serde(default)]
+    pairs: Vec<MatchedIntent>,
+    #[serde(default)]
+    rings: Vec<RingIntent>,
 }
 
-#[derive(Debug, Clone, Copy, Serialize, Deserialize, PartialEq, Eq)]
+impl From<IntentFile> for LayoutIntent {
+    fn from(f: IntentFile) -> LayoutIntent {
+        LayoutIntent {
+            top: f.top,
+            pairs: f.pair.into_iter().chain(f.pairs).collect(),
+            rings: f.rings,
+        }
+    }
+}
+
+/// What a matched device is drawn as.
+#[derive(Debug, Clone, Copy, Default, Serialize, Deserialize, PartialEq, Eq)]
+#[serde(rename_all = "lowercase")]
+pub enum DeviceKind {
+    /// A MOSFET gate: poly AND diff, on its poly net.
+    #[default]
+    Mos,
+    /// A MIM unit (sky130_fd_pr__cap_mim_m3_1): capm AND met3, on its top
+    /// plate's net (the met4 over the via3s inside capm).
+    Mim,
+    /// A res_high_po body: the poly.res marker AND poly, on the named ends
+    /// its chain of series units reaches.
+    Res,
+}
+
+impl DeviceKind {
+    /// What a layout engineer calls one device of the kind.
+    fn noun(self) -> &'static str {
+        match self {
+            DeviceKind::Mos => "gate",
+            DeviceKind::Mim => "MIM unit",
+            DeviceKind::Res => "resistor body",
+        }
+    }
+}
+
+/// Where the dummies of a matched group must stand.
+#[derive(Debug, Clone, Copy, Default, Serialize, Deserialize, PartialEq, Eq)]
+#[serde(rename_all = "lowercase")]
+pub enum DummyPattern {
+    /// At both ends of every row of A/B devices; rows run along the axis
+    /// that lines the A/B devices up in fewer, longer rows.
+    #[default]
+    Ends,
+    /// At both ends of every row and of every column: an array ringed by
+    /// dummy units.
+    Around,
+}
+
+/// A matched group: devices of one kind on net A and on net B share a
+/// centroid and have equal area (gate, capm or poly.res area), and
+/// dummies on the dummy net stand where `dummies` says.
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct MatchedIntent {
+    /// The prefix of the group's facts and findings.
+    #[serde(default = "default_group_name")]
+    pub name: String,
+    #[serde(default)]
+    pub kind: DeviceKind,
+    /// For a resistor: one of its two ends.
+    #[serde(alias = "a_gate_net")]
+    pub a_net: String,
+    #[serde(alias = "b_gate_net")]
+    pub b_net: String,
+    #[serde(alias = "dummy_gate_net")]
+    pub dummy_net: String,
+    /// Largest distance between A's and B's area centroids (nm, Euclidean).
+    pub centroid_tol_nm: i64,
+    #[serde(default)]
+    pub dummies: DummyPattern,
+}
+
+fn default_group_name() -> String {
+    "pair".into()
+}
+
+#[derive(Debug, Clone, Copy, Serialize, Deserialize, PartialEq)]
 pub enum RingKind {
-    /// p+ tap (psdm) ring, around nfets.
+    /// p+ tap (psdm) ring, around nfets and passives on the substrate.
     PTap,
     /// n+ tap (nsdm) ring, around pfets.
     NTap,
 }
 
-/// A guard ring: closed, and enclosing every gate on the listed nets.
+/// A guard ring: closed, and enclosing every device (gate, MIM unit,
+/// resistor body) on the listed nets.
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
 pub struct RingIntent {
     pub kind: RingKind,
-    pub guards_gate_nets: Vec<String>,
+    #[serde(alias = "guards_gate_nets")]
+    pub guards_nets: Vec<String>,
+}
+
+impl LayoutIntent {
+    /// An intent that cannot be checked as meant is an error, not a finding.
+    pub fn validate(&self) -> Result<()> {
+        let mut seen = BTreeSet::new();
+        for g in &self.pairs {
+            if !seen.insert(g.name.as_str()) {
+                bail!(
+                    "layout intent of {}: two matched groups are named {:?}",
+                    self.top,
+                    g.name
+                );
+            }
+            let nets = [&g.a_net, &g.b_net, &g.dummy_net];
+            if nets.iter().any(|n| n.is_empty())
+                || g.a_net == g.b_net
+                || g.dummy_net == g.a_net
+                || g.dummy_net == g.b_net
+            {
+                bail!(
+                    "layout intent of {}: group {} needs three different nets for A, B and the dummies (have {:?})",
+                    self.top,
+                    g.name,
+                    nets
+                );
+            }
+            if g.centroid_tol_nm < 0 {
+                bail!(
+                    "layout intent of {}: group {} has a negative centroid tolerance",
+                    self.top,
+                    g.name
+                );
+            }
+        }
+        Ok(())
+    }
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
@@ -66,35 +192,63 @@ fn lid(l: GdsLayer) -> Layer {
     (l.layer, l.datatype)
 }
 
-/// Conducting layers, bottom up.
-const CONDUCTORS: [GdsLayer; 5] = [ly::POLY, ly::LI1, ly::MET1, ly::MET2, ly::MET3];
+/// Conducting layers, bottom up. Poly is drawn poly less the poly.res
+/// marker: a resistor body is a device, not a wire.
+const CONDUCTORS: [GdsLayer; 6] = [ly::POLY, ly::LI1, ly::MET1, ly::MET2, ly::MET3, ly::MET4];
+const POLY_K: usize = 0;
+const MET3_K: usize = 4;
+const MET4_K: usize = 5;
 
-/// Cuts and the two conductors they join (index into CONDUCTORS).
-const CUTS: [(GdsLayer, usize, usize); 4] = [
-    (ly::LICON, 0, 1),
-    (ly::MCON, 1, 2),
-    (ly::VIA, 2, 3),
-    (ly::VIA2, 3, 4),
+/// Cuts, the two conductors they join (index into CONDUCTORS), and the
+/// layer over which the cut is a device's contact instead.
+const CUTS: [(GdsLayer, usize, usize, Option<GdsLayer>); 5] = [
+    (ly::LICON, POLY_K, 1, None),
+    (ly::MCON, 1, 2, None),
+    (ly::VIA, 2, 3, None),
+    (ly::VIA2, 3, MET3_K, None),
+    // over capm a via3 lands on the MIM top plate, not on the met3 bottom
+    // plate under it
+    (ly::VIA3, MET3_K, MET4_K, Some(ly::CAPM)),
 ];
 
+// met4 text purposes (the kit's table stops at met3)
+const MET4_LABEL: GdsLayer = GdsLayer {
+    layer: 71,
+    datatype: 5,
+};
+const MET4_PIN: GdsLayer = GdsLayer {
+    layer: 71,
+    datatype: 16,
+};
+
 /// Label layers and the conductor (index into CONDUCTORS) they name.
-const LABELS: [(GdsLayer, usize); 8] = [
+const LABELS: [(GdsLayer, usize); 10] = [
     (ly::LI1_LABEL, 1),
     (ly::LI1_PIN, 1),
     (ly::MET1_LABEL, 2),
     (ly::MET1_PIN, 2),
     (ly::MET2_LABEL, 3),
     (ly::MET2_PIN, 3),
-    (ly::MET3_LABEL, 4),
-    (ly::MET3_PIN, 4),
+    (ly::MET3_LABEL, MET3_K),
+    (ly::MET3_PIN, MET3_K),
+    (MET4_LABEL, MET4_K),
+    (MET4_PIN, MET4_K),
 ];
+
+/// Shapes of `cuts` that overlap `by`.
+fn over(cuts: &[Rect], by: &[Rect]) -> BTreeSet<usize> {
+    pairs(cuts, by, |a, b| a.overlaps(b))
+        .into_iter()
+        .map(|(c, _)| c)
+        .collect()
+}
 
 /// Connectivity of the conducting layers, with net names from labels.
 pub struct Nets {
-    /// (conductor index, rect) per node.
-    pub nodes: Vec<(usize, Rect)>,
+    /// Shapes per conductor (index into CONDUCTORS).
+    pub layers: Vec<Vec<Rect>>,
     /// First node index of each conductor.
-    pub base: [usize; 5],
+    pub base: [usize; 6],
     pub dsu: Dsu,
     /// Names per component root.
     pub names: BTreeMap<usize, BTreeSet<String>>,
@@ -102,40 +256,51 @@ pub struct Nets {
 
 impl Nets {
     pub fn build(flat: &Flat, findings: &mut Vec<String>) -> Nets {
-        let mut nodes = Vec::new();
-        let mut base = [0usize; 5];
-        for (k, l) in CONDUCTORS.iter().enumerate() {
-            base[k] = nodes.len();
-            nodes.extend(flat.layer(lid(*l)).iter().map(|r| (k, *r)));
+        let layers: Vec<Vec<Rect>> = CONDUCTORS
+            .iter()
+            .map(|l| {
+                let rs = flat.layer(lid(*l));
+                if *l == ly::POLY {
+                    subtract(rs, flat.layer(lid(ly::POLY_RES)))
+                } else {
+                    rs.to_vec()
+                }
+            })
+            .collect();
+        let mut base = [0usize; 6];
+        let mut n = 0;
+        for (k, rs) in layers.iter().enumerate() {
+            base[k] = n;
+            n += rs.len();
         }
-        let mut dsu = Dsu::new(nodes.len());
-        let layer_rects = |k: usize| -> Vec<Rect> { flat.layer(lid(CONDUCTORS[k])).to_vec() };
+        let mut dsu = Dsu::new(n);
         // same layer: touch or overlap
-        for (k, &b0) in base.iter().enumerate() {
-            let rs = layer_rects(k);
-            for (i, j) in pairs(&rs, &rs, |a, b| a.touches(b)) {
+        for (k, rs) in layers.iter().enumerate() {
+            for (i, j) in pairs(rs, rs, |a, b| a.touches(b)) {
                 if i < j {
-                    dsu.union(b0 + i, b0 + j);
+                    dsu.union(base[k] + i, base[k] + j);
                 }
             }
         }
         // cuts: join the lower and upper shapes a cut overlaps
-        for (cut, lo, hi) in CUTS {
+        for (cut, lo, hi, contact_over) in CUTS {
             let cuts = flat.layer(lid(cut));
             if cuts.is_empty() {
                 continue;
             }
-            let (lr, hr) = (layer_rects(lo), layer_rects(hi));
+            let skip = contact_over
+                .map(|l| over(cuts, flat.layer(lid(l))))
+                .unwrap_or_default();
             let mut lower: Vec<Vec<usize>> = vec![vec![]; cuts.len()];
             let mut upper: Vec<Vec<usize>> = vec![vec![]; cuts.len()];
-            for (c, i) in pairs(cuts, &lr, |a, b| a.overlaps(b)) {
+            for (c, i) in pairs(cuts, &layers[lo], |a, b| a.overlaps(b)) {
                 lower[c].push(base[lo] + i);
             }
-            for (c, i) in pairs(cuts, &hr, |a, b| a.overlaps(b)) {
+            for (c, i) in pairs(cuts, &layers[hi], |a, b| a.overlaps(b)) {
                 upper[c].push(base[hi] + i);
             }
             for c in 0..cuts.len() {
-                if lower[c].is_empty() || upper[c].is_empty() {
+                if lower[c].is_empty() || upper[c].is_empty() || skip.contains(&c) {
                     continue;
                 }
                 let first = lower[c][0];
@@ -150,8 +315,10 @@ impl Nets {
             let Some(&(_, k)) = LABELS.iter().find(|(l, _)| lid(*l) == lab.layer) else {
                 continue;
             };
-            let rs = flat.layer(lid(CONDUCTORS[k]));
-            match rs.iter().position(|r| r.contains_point(lab.x, lab.y)) {
+            match layers[k]
+                .iter()
+                .position(|r| r.contains_point(lab.x, lab.y))
+            {
                 Some(i) => {
                     let root = dsu.find(base[k] + i);
                     names.entry(root).or_default().insert(lab.text.clone());
@@ -167,24 +334,23 @@ impl Nets {
                 )),
             }
         }
-        for (root, set) in &names {
+        for set in names.values() {
             if set.len() > 1 {
-                let _ = root;
                 findings.push(format!("one net carries several names (shorted?): {set:?}"));
             }
         }
         Nets {
-            nodes,
+            layers,
             base,
             dsu,
             names,
         }
     }
 
-    /// The name of the net holding node `n` (the first, if several).
-    pub fn name_of(&mut self, n: usize) -> Option<String> {
-        let r = self.dsu.find(n);
-        self.names.get(&r).and_then(|s| s.iter().next().cloned())
+    /// The names of the net holding shape `i` of conductor `k`.
+    pub fn names_of(&mut self, k: usize, i: usize) -> BTreeSet<String> {
+        let r = self.dsu.find(self.base[k] + i);
+        self.names.get(&r).cloned().unwrap_or_default()
     }
 }
 
@@ -195,6 +361,7 @@ fn layer_name(l: GdsLayer) -> &'static str {
         (68, 20) => "met1",
         (69, 20) => "met2",
         (70, 20) => "met3",
+        (71, 20) => "met4",
         _ => "conductor",
     }
 }
@@ -213,79 +380,214 @@ fn at(flat: &Flat, r: &Rect) -> String {
     )
 }
 
-/// A transistor gate: poly over diff, merged where pieces touch.
+/// A matched-device candidate: pieces of one kind's shape, merged where
+/// they touch.
 #[derive(Debug, Clone)]
-pub struct Gate {
+pub struct Device {
+    pub kind: DeviceKind,
     pub rects: Vec<Rect>,
     pub bbox: Rect,
-    pub net: Option<String>,
+    /// The names of its net (see [`DeviceKind`]); empty when unnamed.
+    pub nets: BTreeSet<String>,
 }
 
-/// Gates of a flat cell and their nets.
-pub fn gates(flat: &Flat, nets: &mut Nets) -> Vec<Gate> {
-    let poly = flat.layer(lid(ly::POLY));
-    let diff = flat.layer(lid(ly::DIFF));
-    let mut pieces: Vec<(Rect, usize)> = Vec::new();
-    for (i, j) in pairs(poly, diff, |a, b| a.overlaps(b)) {
-        if let Some(r) = poly[i].intersect(&diff[j]) {
-            pieces.push((r, i));
+impl Device {
+    fn on(&self) -> String {
+        if self.nets.is_empty() {
+            "(unnamed)".into()
+        } else {
+            self.nets.iter().cloned().collect::<Vec<_>>().join("/")
         }
     }
-    let rects: Vec<Rect> = pieces.iter().map(|p| p.0).collect();
+}
+
+/// `a AND b`, each piece with the index of its shape on `a`.
+fn and(a: &[Rect], b: &[Rect]) -> Vec<(Rect, usize)> {
+    pairs(a, b, |p, q| p.overlaps(q))
+        .into_iter()
+        .filter_map(|(i, j)| a[i].intersect(&b[j]).map(|r| (r, i)))
+        .collect()
+}
+
+/// Pieces grouped where they touch (one group per device), and the group
+/// of each piece.
+fn touching_groups(rects: &[Rect]) -> (Vec<Vec<usize>>, Vec<usize>) {
     let mut d = Dsu::new(rects.len());
-    for (i, j) in pairs(&rects, &rects, |a, b| a.touches(b)) {
+    for (i, j) in pairs(rects, rects, |a, b| a.touches(b)) {
         d.union(i, j);
     }
-    let mut groups: BTreeMap<usize, Vec<usize>> = BTreeMap::new();
+    let mut by_root: BTreeMap<usize, Vec<usize>> = BTreeMap::new();
     for i in 0..rects.len() {
-        groups.entry(d.find(i)).or_default().push(i);
+        by_root.entry(d.find(i)).or_default().push(i);
     }
+    let groups: Vec<Vec<usize>> = by_root.into_values().collect();
+    let mut owner = vec![0; rects.len()];
+    for (g, idx) in groups.iter().enumerate() {
+        for &i in idx {
+            owner[i] = g;
+        }
+    }
+    (groups, owner)
+}
+
+fn device(kind: DeviceKind, rects: Vec<Rect>, nets: BTreeSet<String>) -> Device {
+    let bbox = crate::geom::bbox(&rects).expect("a device has a piece");
+    Device {
+        kind,
+        rects,
+        bbox,
+        nets,
+    }
+}
+
+/// Every matched-device candidate of a flat cell, each kind sorted by
+/// position.
+pub fn devices(flat: &Flat, nets: &mut Nets) -> Vec<Device> {
     let mut out = Vec::new();
-    for (_, idx) in groups {
-        let rs: Vec<Rect> = idx.iter().map(|&i| rects[i]).collect();
-        let bb = crate::geom::bbox(&rs).unwrap();
-        let net = nets.name_of(nets.base[0] + pieces[idx[0]].1);
-        out.push(Gate {
-            rects: rs,
-            bbox: bb,
-            net,
-        });
+    for mut v in [
+        gates(flat, nets),
+        mim_units(flat, nets),
+        res_bodies(flat, nets),
+    ] {
+        v.sort_by_key(|d| (d.bbox.x0, d.bbox.y0));
+        out.extend(v);
     }
-    out.sort_by_key(|g| (g.bbox.x0, g.bbox.y0));
     out
+}
+
+/// Gates: poly (resistor bodies excluded) AND diff, on the poly's net.
+fn gates(flat: &Flat, nets: &mut Nets) -> Vec<Device> {
+    let pieces = and(&nets.layers[POLY_K], flat.layer(lid(ly::DIFF)));
+    let rects: Vec<Rect> = pieces.iter().map(|p| p.0).collect();
+    let (groups, _) = touching_groups(&rects);
+    groups
+        .into_iter()
+        .map(|idx| {
+            let names = idx
+                .iter()
+                .flat_map(|&i| nets.names_of(POLY_K, pieces[i].1))
+                .collect();
+            device(
+                DeviceKind::Mos,
+                idx.iter().map(|&i| rects[i]).collect(),
+                names,
+            )
+        })
+        .collect()
+}
+
+/// MIM units: capm AND met3, on the net of the met4 that the via3s inside
+/// the unit's capm reach (its top plate).
+fn mim_units(flat: &Flat, nets: &mut Nets) -> Vec<Device> {
+    let capm = flat.layer(lid(ly::CAPM));
+    let rects: Vec<Rect> = and(capm, flat.layer(lid(ly::MET3)))
+        .into_iter()
+        .map(|p| p.0)
+        .collect();
+    let (groups, owner) = touching_groups(&rects);
+    let via3 = flat.layer(lid(ly::VIA3));
+    let contacts: Vec<Rect> = over(via3, capm).into_iter().map(|c| via3[c]).collect();
+    let mut unit_of: Vec<BTreeSet<usize>> = vec![BTreeSet::new(); contacts.len()];
+    for (c, r) in pairs(&contacts, &rects, |a, b| a.overlaps(b)) {
+        unit_of[c].insert(owner[r]);
+    }
+    let mut names: Vec<BTreeSet<String>> = vec![BTreeSet::new(); groups.len()];
+    let tops = pairs(&contacts, &nets.layers[MET4_K], |a, b| a.overlaps(b));
+    for (c, m) in tops {
+        let top = nets.names_of(MET4_K, m);
+        for &u in &unit_of[c] {
+            names[u].extend(top.iter().cloned());
+        }
+    }
+    groups
+        .into_iter()
+        .zip(names)
+        .map(|(idx, n)| device(DeviceKind::Mim, idx.iter().map(|&i| rects[i]).collect(), n))
+        .collect()
+}
+
+/// Resistor bodies: the poly.res marker AND poly. A resistor of units in
+/// series has unnamed nodes between them: bodies are chained through
+/// unnamed nets (never through named ones, so two resistors that share a
+/// named end stay apart), and each body takes the names its chain reaches.
+fn res_bodies(flat: &Flat, nets: &mut Nets) -> Vec<Device> {
+    let rects: Vec<Rect> = and(flat.layer(lid(ly::POLY_RES)), flat.layer(lid(ly::POLY)))
+        .into_iter()
+        .map(|p| p.0)
+        .collect();
+    let (groups, owner) = touching_groups(&rects);
+    // the heads: poly beside the marker, a wire
+    let mut heads: Vec<BTreeSet<usize>> = vec![BTreeSet::new(); groups.len()];
+    for (r, p) in pairs(&rects, &nets.layers[POLY_K], |a, b| a.touches(b)) {
+        heads[owner[r]].insert(nets.dsu.find(nets.base[POLY_K] + p));
+    }
+    let mut chain = Dsu::new(groups.len());
+    let mut first_on: BTreeMap<usize, usize> = BTreeMap::new();
+    let mut named: Vec<BTreeSet<String>> = vec![BTreeSet::new(); groups.len()];
+    for (b, hs) in heads.iter().enumerate() {
+        for h in hs {
+            match nets.names.get(h) {
+                Some(ns) => named[b].extend(ns.iter().cloned()),
+                None => {
+                    let f = *first_on.entry(*h).or_insert(b);
+                    chain.union(b, f);
+                }
+            }
+        }
+    }
+    let mut reach: BTreeMap<usize, BTreeSet<String>> = BTreeMap::new();
+    for (b, n) in named.into_iter().enumerate() {
+        reach.entry(chain.find(b)).or_default().extend(n);
+    }
+    groups
+        .into_iter()
+        .enumerate()
+        .map(|(b, idx)| {
+            let n = reach[&chain.find(b)].clone();
+            device(DeviceKind::Res, idx.iter().map(|&i| rects[i]).collect(), n)
+        })
+        .collect()
 }
 
 /// Check a layout against its intent.
 pub fn layout_check(gds: &Path, intent: &LayoutIntent) -> Result<LayoutCheckReport> {
     let flat = flatten(gds, &intent.top)?;
-    Ok(check_flat(&flat, intent))
+    check_flat(&flat, intent)
 }
 
 /// The check on an already flattened cell.
-pub fn check_flat(flat: &Flat, intent: &LayoutIntent) -> LayoutCheckReport {
+pub fn check_flat(flat: &Flat, intent: &LayoutIntent) -> Result<LayoutCheckReport> {
+    intent.validate()?;
     let mut findings = Vec::new();
     let mut facts = BTreeMap::new();
     let mut nets = Nets::build(flat, &mut findings);
-    let gs = gates(flat, &mut nets);
-    facts.insert("cell.gates".into(), gs.len().to_string());
+    let devs = devices(flat, &mut nets);
+    for (key, kind) in [
+        ("cell.gates", DeviceKind::Mos),
+        ("cell.mim_units", DeviceKind::Mim),
+        ("cell.res_bodies", DeviceKind::Res),
+    ] {
+        let n = devs.iter().filter(|d| d.kind == kind).count();
+        facts.insert(key.into(), n.to_string());
+    }
     let named: BTreeSet<String> = nets.names.values().flatten().cloned().collect();
     facts.insert(
         "cell.named_nets".into(),
         named.iter().cloned().collect::<Vec<_>>().join(" "),
     );
-    if let Some(p) = &intent.pair {
-        check_pair(flat, p, &gs, &mut findings, &mut facts);
+    for g in &intent.pairs {
+        check_group(flat, g, &devs, &mut findings, &mut facts);
     }
     for (k, r) in intent.rings.iter().enumerate() {
-        check_ring(flat, k, r, &gs, &mut findings, &mut facts);
+        check_ring(flat, k, r, &devs, &mut findings, &mut facts);
     }
     check_implants(flat, &mut findings, &mut facts);
     check_npc(flat, &mut findings, &mut facts);
-    LayoutCheckReport {
+    Ok(LayoutCheckReport {
         pass: findings.is_empty(),
         findings,
         facts,
-    }
+    })
 }
 
 #[derive(Clone, Copy, PartialEq, Debug)]
@@ -296,37 +598,70 @@ enum Class {
     Other,
 }
 
-fn check_pair(
+fn check_group(
     flat: &Flat,
-    p: &PairIntent,
-    gs: &[Gate],
+    g: &MatchedIntent,
+    devs: &[Device],
     findings: &mut Vec<String>,
     facts: &mut BTreeMap<String, String>,
 ) {
-    let class = |g: &Gate| match g.net.as_deref() {
-        Some(n) if n == p.a_gate_net => Class::A,
-        Some(n) if n == p.b_gate_net => Class::B,
-        Some(n) if n == p.dummy_gate_net => Class::D,
-        _ => Class::Other,
-    };
-    let cls: Vec<Class> = gs.iter().map(class).collect();
-    let pick = |c: Class| -> Vec<&Gate> {
-        gs.iter()
-            .zip(&cls)
-            .filter(|(_, k)| **k == c)
-            .map(|(g, _)| g)
+    let p = &g.name;
+    let noun = g.kind.noun();
+    let mut ambiguous = Vec::new();
+    let mut all: Vec<(&Device, Class)> = Vec::new();
+    for d in devs.iter().filter(|d| d.kind == g.kind) {
+        let hits: Vec<Class> = [
+            (&g.a_net, Class::A),
+            (&g.b_net, Class::B),
+            (&g.dummy_net, Class::D),
+        ]
+        .into_iter()
+        .filter(|(n, _)| d.nets.contains(*n))
+        .map(|(_, c)| c)
+        .collect();
+        let c = match hits[..] {
+            [c] => c,
+            [] => Class::Other,
+            _ => {
+                ambiguous.push(format!(
+                    "{p}: the {noun} at {} is on {}: more than one of {}, {} and {}",
+                    at(flat, &d.bbox),
+                    d.on(),
+                    g.a_net,
+                    g.b_net,
+                    g.dummy_net
+                ));
+                Class::Other
+            }
+        };
+        all.push((d, c));
+    }
+    push_limited(
+        findings,
+        &format!("{noun}s on several of the group's nets"),
+        ambiguous,
+    );
+    let pick = |c: Class| -> Vec<&Device> {
+        all.iter()
+            .filter(|(_, k)| *k == c)
+            .map(|(d, _)| *d)
             .collect()
     };
     let (a, b, d) = (pick(Class::A), pick(Class::B), pick(Class::D));
-    facts.insert("pair.a_gates".into(), a.len().to_string());
-    facts.insert("pair.b_gates".into(), b.len().to_string());
-    facts.insert("pair.dummy_gates".into(), d.len().to_string());
+    // a MOSFET pair keeps the keys its datasheets have always read
+    let keys = match g.kind {
+        DeviceKind::Mos => ["a_gates", "b_gates", "dummy_gates"],
+        _ => ["a_devices", "b_devices", "dummies"],
+    };
+    for (key, v) in keys.iter().zip([&a, &b, &d]) {
+        facts.insert(format!("{p}.{key}"), v.len().to_string());
+    }
     if a.is_empty() || b.is_empty() {
         if a.is_empty() {
-            findings.push(format!("pair: no gate on net {} (A)", p.a_gate_net));
+            findings.push(format!("{p}: no {noun} on net {} (A)", g.a_net));
         }
         if b.is_empty() {
-            findings.push(format!("pair: no gate on net {} (B)", p.b_gate_net));
+            findings.push(format!("{p}: no {noun} on net {} (B)", g.b_net));
         }
         return;
     }
@@ -336,115 +671,165 @@ fn check_pair(
     let (ba, bx, by) = union_area_centroid(&br);
     let nm2 = flat.dbu_nm * flat.dbu_nm;
     facts.insert(
-        "pair.a_area_um2".into(),
+        format!("{p}.a_area_um2"),
         format!("{:.6}", aa as f64 * nm2 / 1e6),
     );
     facts.insert(
-        "pair.b_area_um2".into(),
+        format!("{p}.b_area_um2"),
         format!("{:.6}", ba as f64 * nm2 / 1e6),
     );
     facts.insert(
-        "pair.a_centroid_um".into(),
+        format!("{p}.a_centroid_um"),
         format!("({}, {})", um(flat, ax), um(flat, ay)),
     );
     facts.insert(
-        "pair.b_centroid_um".into(),
+        format!("{p}.b_centroid_um"),
         format!("({}, {})", um(flat, bx), um(flat, by)),
     );
     let off_nm = flat.to_nm(((ax - bx).powi(2) + (ay - by).powi(2)).sqrt());
-    facts.insert("pair.centroid_offset_nm".into(), format!("{off_nm:.1}"));
-    if off_nm > p.centroid_tol_nm as f64 {
+    facts.insert(format!("{p}.centroid_offset_nm"), format!("{off_nm:.1}"));
+    if off_nm > g.centroid_tol_nm as f64 {
         findings.push(format!(
-            "pair: centroids of {} ({}, {}) um and {} ({}, {}) um are {off_nm:.1} nm apart (tolerance {} nm)",
-            p.a_gate_net,
+            "{p}: centroids of {} ({}, {}) um and {} ({}, {}) um are {off_nm:.1} nm apart (tolerance {} nm)",
+            g.a_net,
             um(flat, ax),
             um(flat, ay),
-            p.b_gate_net,
+            g.b_net,
             um(flat, bx),
             um(flat, by),
-            p.centroid_tol_nm
+            g.centroid_tol_nm
         ));
     }
     if aa != ba {
         findings.push(format!(
-            "pair: gate areas differ: {} {:.6} um2, {} {:.6} um2",
-            p.a_gate_net,
+            "{p}: {noun} areas differ: {} {:.6} um2, {} {:.6} um2",
+            g.a_net,
             aa as f64 * nm2 / 1e6,
-            p.b_gate_net,
+            g.b_net,
             ba as f64 * nm2 / 1e6
         ));
     }
-    // Row axis: the one along which the pair's gate centres spread more.
-    let ab: Vec<&Gate> = a.iter().chain(b.iter()).copied().collect();
-    let cx: Vec<i64> = ab.iter().map(|g| g.bbox.x0 + g.bbox.x1).collect();
-    let cy: Vec<i64> = ab.iter().map(|g| g.bbox.y0 + g.bbox.y1).collect();
-    let spread = |v: &[i64]| v.iter().max().unwrap() - v.iter().min().unwrap();
-    let along_x = spread(&cx) >= spread(&cy);
-    facts.insert(
-        "pair.row_axis".into(),
-        if along_x { "x" } else { "y" }.into(),
-    );
-    // (along lo, along hi, across lo, across hi)
-    let iv = |r: &Rect| {
-        if along_x {
-            (r.x0, r.x1, r.y0, r.y1)
-        } else {
-            (r.y0, r.y1, r.x0, r.x1)
+    let ab: Vec<&Device> = a.iter().chain(b.iter()).copied().collect();
+    let (rows, cols) = (lines(&ab, true), lines(&ab, false));
+    match g.dummies {
+        DummyPattern::Ends => {
+            // rows run along the axis that lines the A/B devices up in
+            // fewer, longer lines (a quad: two rows of four, not four
+            // columns of two); on a tie, along the one of larger spread
+            let along_x = match rows.len().cmp(&cols.len()) {
+                std::cmp::Ordering::Less => true,
+                std::cmp::Ordering::Greater => false,
+                std::cmp::Ordering::Equal => {
+                    let cx: Vec<i64> = ab.iter().map(|d| d.bbox.x0 + d.bbox.x1).collect();
+                    let cy: Vec<i64> = ab.iter().map(|d| d.bbox.y0 + d.bbox.y1).collect();
+                    let spread = |v: &[i64]| v.iter().max().unwrap() - v.iter().min().unwrap();
+                    spread(&cx) >= spread(&cy)
+                }
+            };
+            facts.insert(
+                format!("{p}.row_axis"),
+                if along_x { "x" } else { "y" }.into(),
+            );
+            let rows = if along_x { rows } else { cols };
+            facts.insert(format!("{p}.rows"), rows.len().to_string());
+            check_lines(flat, g, along_x, "row", &rows, &all, findings);
         }
-    };
-    // rows: A/B gates whose across-intervals overlap
+        DummyPattern::Around => {
+            facts.insert(format!("{p}.rows"), rows.len().to_string());
+            facts.insert(format!("{p}.columns"), cols.len().to_string());
+            check_lines(flat, g, true, "row", &rows, &all, findings);
+            check_lines(flat, g, false, "column", &cols, &all, findings);
+        }
+    }
+}
+
+/// A rectangle's (along lo, along hi, across lo, across hi) for lines
+/// along x, or along y.
+fn iv(r: &Rect, along_x: bool) -> (i64, i64, i64, i64) {
+    if along_x {
+        (r.x0, r.x1, r.y0, r.y1)
+    } else {
+        (r.y0, r.y1, r.x0, r.x1)
+    }
+}
+
+/// The lines of A/B devices along x (rows) or along y (columns): devices
+/// whose across intervals overlap, ordered from the bottom (or the left).
+fn lines<'a>(ab: &[&'a Device], along_x: bool) -> Vec<Vec<&'a Device>> {
     let mut dsu = Dsu::new(ab.len());
     for i in 0..ab.len() {
         for j in 0..i {
-            let (_, _, p0, p1) = iv(&ab[i].bbox);
-            let (_, _, q0, q1) = iv(&ab[j].bbox);
+            let (_, _, p0, p1) = iv(&ab[i].bbox, along_x);
+            let (_, _, q0, q1) = iv(&ab[j].bbox, along_x);
             if p0 < q1 && q0 < p1 {
                 dsu.union(i, j);
             }
         }
     }
-    let mut rows: BTreeMap<usize, Vec<usize>> = BTreeMap::new();
+    let mut by_root: BTreeMap<usize, Vec<usize>> = BTreeMap::new();
     for i in 0..ab.len() {
-        rows.entry(dsu.find(i)).or_default().push(i);
+        by_root.entry(dsu.find(i)).or_default().push(i);
     }
-    facts.insert("pair.rows".into(), rows.len().to_string());
-    let (lo_end, hi_end) = if along_x {
-        ("left", "right")
+    let mut v: Vec<Vec<&Device>> = by_root
+        .into_values()
+        .map(|m| m.into_iter().map(|i| ab[i]).collect())
+        .collect();
+    v.sort_by_key(|m| m.iter().map(|d| iv(&d.bbox, along_x).2).min());
+    v
+}
+
+/// One direction of the dummy rule: the nearest device of the kind beyond
+/// each end of every line must be a dummy.
+fn check_lines(
+    flat: &Flat,
+    g: &MatchedIntent,
+    along_x: bool,
+    line: &str,
+    lines: &[Vec<&Device>],
+    all: &[(&Device, Class)],
+    findings: &mut Vec<String>,
+) {
+    let iv = |r: &Rect| iv(r, along_x);
+    let (lo_end, hi_end, across) = if along_x {
+        ("left", "right", "y")
     } else {
-        ("bottom", "top")
+        ("bottom", "top", "x")
     };
-    for (ri, members) in rows.values().enumerate() {
-        let lo = members.iter().map(|&i| iv(&ab[i].bbox).0).min().unwrap();
-        let hi = members.iter().map(|&i| iv(&ab[i].bbox).1).max().unwrap();
-        let plo = members.iter().map(|&i| iv(&ab[i].bbox).2).min().unwrap();
-        let phi = members.iter().map(|&i| iv(&ab[i].bbox).3).max().unwrap();
-        let in_row = |g: &Gate| {
-            let (_, _, q0, q1) = iv(&g.bbox);
+    let (p, noun) = (&g.name, g.kind.noun());
+    for (li, members) in lines.iter().enumerate() {
+        let ext = |f: fn((i64, i64, i64, i64)) -> i64| members.iter().map(move |d| f(iv(&d.bbox)));
+        let (lo, hi) = (ext(|v| v.0).min().unwrap(), ext(|v| v.1).max().unwrap());
+        let (plo, phi) = (ext(|v| v.2).min().unwrap(), ext(|v| v.3).max().unwrap());
+        let in_line = |d: &Device| {
+            let (_, _, q0, q1) = iv(&d.bbox);
             q0 < phi && plo < q1
         };
-        // nearest gate beyond each end, in the row
-        let before = gs
+        // nearest device beyond each end, in the line
+        let before = all
             .iter()
-            .zip(&cls)
-            .filter(|(g, _)| in_row(g) && iv(&g.bbox).1 <= lo)
-            .max_by_key(|(g, _)| iv(&g.bbox).1);
-        let after = gs
+            .filter(|(d, _)| in_line(d) && iv(&d.bbox).1 <= lo)
+            .max_by_key(|(d, _)| iv(&d.bbox).1);
+        let after = all
             .iter()
-            .zip(&cls)
-            .filter(|(g, _)| in_row(g) && iv(&g.bbox).0 >= hi)
-            .min_by_key(|(g, _)| iv(&g.bbox).0);
+            .filter(|(d, _)| in_line(d) && iv(&d.bbox).0 >= hi)
+            .min_by_key(|(d, _)| iv(&d.bbox).0);
+        let name = format!(
+            "{line} {li} ({across} {}..{} um)",
+            um(flat, plo as f64),
+            um(flat, phi as f64)
+        );
         for (end, near) in [(lo_end, before), (hi_end, after)] {
             match near {
                 Some((_, Class::D)) => {}
-                Some((g, _)) => findings.push(format!(
-                    "pair: row {ri}: the gate beyond the pair at the {end} end is on net {} at {}, not a dummy ({})",
-                    g.net.as_deref().unwrap_or("(unnamed)"),
-                    at(flat, &g.bbox),
-                    p.dummy_gate_net
+                Some((d, _)) => findings.push(format!(
+                    "{p}: {name}: the {noun} beyond the pair at the {end} end is on net {} at {}, not a dummy ({})",
+                    d.on(),
+                    at(flat, &d.bbox),
+                    g.dummy_net
                 )),
                 None => findings.push(format!(
-                    "pair: row {ri}: dummy missing at the {end} end (no {} gate beyond the outermost {}/{} gate)",
-                    p.dummy_gate_net, p.a_gate_net, p.b_gate_net
+                    "{p}: {name}: dummy missing at the {end} end (no {} {noun} beyond the outermost {}/{} {noun})",
+                    g.dummy_net, g.a_net, g.b_net
                 )),
             }
         }
@@ -455,7 +840,7 @@ fn check_ring(
     flat: &Flat,
     k: usize,
     r: &RingIntent,
-    gs: &[Gate],
+    devs: &[Device],
     findings: &mut Vec<String>,
     facts: &mut BTreeMap<String, String>,
 ) {
@@ -463,30 +848,22 @@ fn check_ring(
         RingKind::PTap => ly::PSDM,
         RingKind::NTap => ly::NSDM,
     };
-    let taps = flat.layer(lid(ly::TAP));
-    let imp = flat.layer(lid(implant));
-    let mut ring: Vec<Rect> = Vec::new();
-    for (i, j) in pairs(taps, imp, |a, b| a.overlaps(b)) {
-        if let Some(x) = taps[i].intersect(&imp[j]) {
-            ring.push(x);
-        }
-    }
+    let ring: Vec<Rect> = and(flat.layer(lid(ly::TAP)), flat.layer(lid(implant)))
+        .into_iter()
+        .map(|p| p.0)
+        .collect();
     let key = format!("ring{k}");
     facts.insert(format!("{key}.kind"), format!("{:?}", r.kind));
     facts.insert(format!("{key}.tap_pieces"), ring.len().to_string());
-    let guarded: Vec<&Gate> = gs
+    let guarded: Vec<&Device> = devs
         .iter()
-        .filter(|g| {
-            g.net
-                .as_ref()
-                .is_some_and(|n| r.guards_gate_nets.contains(n))
-        })
+        .filter(|d| r.guards_nets.iter().any(|n| d.nets.contains(n)))
         .collect();
-    facts.insert(format!("{key}.guarded_gates"), guarded.len().to_string());
-    let nets = r.guards_gate_nets.join(", ");
+    facts.insert(format!("{key}.guarded_devices"), guarded.len().to_string());
+    let nets = r.guards_nets.join(", ");
     if guarded.is_empty() {
         findings.push(format!(
-            "{key} ({:?}): no gate on the guarded nets {nets} was found",
+            "{key} ({:?}): no device on the guarded nets {nets} was found",
             r.kind
         ));
         return;
@@ -499,7 +876,7 @@ fn check_ring(
         ));
         return;
     }
-    // compressed grid over ring and gates, with a free margin outside
+    // compressed grid over ring and devices, with a free margin outside
     let all: Vec<Rect> = ring
         .iter()
         .copied()
@@ -556,22 +933,27 @@ fn check_ring(
     }
     let mut open_nets = BTreeSet::new();
     let mut open_count = 0;
-    for gate in &guarded {
-        let reach = gate.rects.iter().any(|q| {
+    for dev in &guarded {
+        let reach = dev.rects.iter().any(|q| {
             let (ri, rj) = g.span(q);
             rj.into_iter()
                 .any(|j| ri.clone().any(|i| seen[g.idx(i, j)]))
         });
         if reach {
             open_count += 1;
-            open_nets.insert(gate.net.clone().unwrap_or_default());
+            open_nets.extend(
+                dev.nets
+                    .iter()
+                    .filter(|n| r.guards_nets.contains(n))
+                    .cloned(),
+            );
         }
     }
     facts.insert(format!("{key}.closed"), (open_count == 0).to_string());
-    facts.insert(format!("{key}.unguarded_gates"), open_count.to_string());
+    facts.insert(format!("{key}.unguarded_devices"), open_count.to_string());
     if open_count > 0 {
         findings.push(format!(
-            "guard ring open or missing around {} ({:?} ring; {open_count} of {} guarded gates reachable from outside)",
+            "guard ring open or missing around {} ({:?} ring; {open_count} of {} guarded devices reachable from outside)",
             open_nets.into_iter().collect::<Vec<_>>().join(", "),
             r.kind,
             guarded.len()
@@ -654,4 +1036,174 @@ fn check_npc(flat: &Flat, findings: &mut Vec<String>, facts: &mut BTreeMap<Strin
     facts.insert("rules.poly_licons".into(), on_poly.len().to_string());
     facts.insert("rules.npc_violations".into(), bad.len().to_string());
     push_limited(findings, "npc violations", bad);
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::geom::Label;
+
+    #[test]
+    fn intents_written_for_one_mos_pair_still_read() {
+        let old = r#"{"top": "ota5t",
+            "pair": {"a_gate_net": "inp", "b_gate_net": "inn", "dummy_gate_net": "vss", "centroid_tol_nm": 10},
+            "rings": [{"kind": "PTap", "guards_gate_nets": ["inp", "inn"]}]}"#;
+        let it: LayoutIntent = serde_json::from_str(old).unwrap();
+        let want = MatchedIntent {
+            name: "pair".into(),
+            kind: DeviceKind::Mos,
+            a_net: "inp".into(),
+            b_net: "inn".into(),
+            dummy_net: "vss".into(),
+            centroid_tol_nm: 10,
+            dummies: DummyPattern::Ends,
+        };
+        assert_eq!(it.pairs, vec![want]);
+        assert_eq!(it.rings[0].guards_nets, ["inp", "inn"]);
+        // written back in the new shape, read back the same
+        let text = serde_json::to_string(&it).unwrap();
+        assert!(
+            text.contains(r#""pairs":[{"name":"pair","kind":"mos""#),
+            "{text}"
+        );
+        assert_eq!(serde_json::from_str::<LayoutIntent>(&text).unwrap(), it);
+    }
+
+    #[test]
+    fn several_groups_of_any_kind_read_and_typos_are_refused() {
+        let new = r#"{"top": "rc", "pairs": [
+            {"name": "cap", "kind": "mim", "a_net": "a", "b_net": "b", "dummy_net": "vss", "centroid_tol_nm": 5, "dummies": "around"},
+            {"name": "res", "kind": "res", "a_net": "a1", "b_net": "b1", "dummy_net": "vss", "centroid_tol_nm": 5}]}"#;
+        let it: LayoutIntent = serde_json::from_str(new).unwrap();
+        assert_eq!(it.pairs.len(), 2);
+        assert_eq!(
+            (it.pairs[0].kind, it.pairs[0].dummies),
+            (DeviceKind::Mim, DummyPattern::Around)
+        );
+        assert_eq!(
+            (it.pairs[1].kind, it.pairs[1].dummies),
+            (DeviceKind::Res, DummyPattern::Ends)
+        );
+        assert!(it.rings.is_empty());
+        it.validate().unwrap();
+        // a misspelled key would silently fall back to a default
+        for bad in [
+            new.replace(r#""dummies": "around""#, r#""dummy": "around""#),
+            new.replace(r#""kind": "mim""#, r#""kind": "cap""#),
+            new.replace(r#""pairs""#, r#""groups""#),
+        ] {
+            assert!(serde_json::from_str::<LayoutIntent>(&bad).is_err(), "{bad}");
+        }
+        let mut twice = it.clone();
+        twice.pairs[1].name = "cap".into();
+        assert!(format!("{:#}", twice.validate().unwrap_err())
+            .contains("two matched groups are named \"cap\""));
+        let mut same = it;
+        same.pairs[0].dummy_net = "a".into();
+        assert!(same.validate().is_err());
+    }
+
+    #[test]
+    fn the_readme_example_reads() {
+        let readme = include_str!("../README.md");
+        let json = readme
+            .split("```json\n")
+            .nth(1)
+            .unwrap()
+            .split("```")
+            .next()
+            .unwrap();
+        let it: LayoutIntent = serde_json::from_str(json).unwrap();
+        it.validate().unwrap();
+        assert_eq!(it.pairs.len(), 2);
+        assert_eq!(it.rings[0].guards_nets, ["a1", "b1", "vss"]);
+    }
+
+    fn flat(shapes: &[(GdsLayer, [i64; 4])], labels: &[(&str, i64, i64)]) -> Flat {
+        let mut f = Flat {
+            top: "t".into(),
+            dbu_nm: 1.0,
+            ..Default::default()
+        };
+        for (l, r) in shapes {
+            f.shapes
+                .entry(lid(*l))
+                .or_default()
+                .push(Rect::new(r[0], r[1], r[2], r[3]));
+        }
+        for (text, x, y) in labels {
+            f.labels.push(Label {
+                layer: lid(ly::LI1_LABEL),
+                text: text.to_string(),
+                x: *x,
+                y: *y,
+            });
+        }
+        f
+    }
+
+    /// Two resistors of two series units each (poly bridges at the top),
+    /// with ends a/vdd and b/vdd, the vdd ends joined on li: each chain
+    /// stops at the named vdd, so the resistors stay apart.
+    #[test]
+    fn resistor_chains_stop_at_named_nets() {
+        let mut shapes = Vec::new();
+        for x in [0, 200, 400, 600] {
+            shapes.push((ly::POLY, [x, 0, x + 100, 300]));
+            shapes.push((ly::POLY_RES, [x, 100, x + 100, 200]));
+            shapes.push((ly::LICON, [x + 20, 20, x + 80, 80]));
+            shapes.push((ly::LI1, [x, 0, x + 100, 100]));
+        }
+        shapes.push((ly::POLY, [0, 250, 300, 300]));
+        shapes.push((ly::POLY, [400, 250, 700, 300]));
+        // vdd: li down from both right units, joined below the left ones
+        shapes.push((ly::LI1, [200, -200, 300, 0]));
+        shapes.push((ly::LI1, [600, -200, 700, 0]));
+        shapes.push((ly::LI1, [200, -200, 700, -100]));
+        let f = flat(
+            &shapes,
+            &[
+                ("a", 50, 50),
+                ("vdd", 250, 50),
+                ("b", 450, 50),
+                ("vdd", 650, 50),
+            ],
+        );
+        let mut findings = Vec::new();
+        let mut nets = Nets::build(&f, &mut findings);
+        assert!(findings.is_empty(), "{findings:?}");
+        let on: Vec<Vec<String>> = devices(&f, &mut nets)
+            .iter()
+            .map(|d| d.nets.iter().cloned().collect())
+            .collect();
+        assert_eq!(on, [["a", "vdd"], ["a", "vdd"], ["b", "vdd"], ["b", "vdd"]]);
+        // a body on two of a group's nets is named, not silently dropped
+        let group = |dummy: &str| LayoutIntent {
+            top: "t".into(),
+            pairs: vec![MatchedIntent {
+                name: "r".into(),
+                kind: DeviceKind::Res,
+                a_net: "a".into(),
+                b_net: "b".into(),
+                dummy_net: dummy.into(),
+                centroid_tol_nm: 0,
+                dummies: DummyPattern::Ends,
+            }],
+            rings: vec![],
+        };
+        let rep = check_flat(&f, &group("vss")).unwrap();
+        assert_eq!(
+            (
+                rep.facts["r.a_devices"].as_str(),
+                rep.facts["r.b_devices"].as_str()
+            ),
+            ("2", "2")
+        );
+        let rep = check_flat(&f, &group("vdd")).unwrap();
+        assert!(
+            rep.findings[0].starts_with("r: the resistor body at (0.000, 0.100)-(0.100, 0.200) um is on a/vdd: more than one of a, b and vdd"),
+            "{:?}",
+            rep.findings
+        );
+    }
 }

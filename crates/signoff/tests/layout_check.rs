@@ -6,7 +6,11 @@
 mod common;
 use common::{workdir, write_gds, Cell};
 use gds21::{GdsElement, GdsPoint, GdsStrans, GdsStructRef};
-use signoff::{layout_check, LayoutIntent, PairIntent, RingIntent, RingKind};
+use signoff::{
+    layout_check, DeviceKind, DummyPattern, LayoutCheckReport, LayoutIntent, MatchedIntent,
+    RingIntent, RingKind,
+};
+use std::collections::BTreeMap;
 
 const DIFF: (i16, i16) = (65, 20);
 const TAP: (i16, i16) = (65, 44);
@@ -62,28 +66,48 @@ fn top_of(net: &str) -> i32 {
     }
 }
 
+/// Rows of a multi-row drawing sit this far apart (nm).
+const ROW_PITCH: i32 = 7000;
+
 /// Draw the row as cell `name`.
 fn draw(name: &str, r: &Row) -> Cell {
+    draw_rows(name, std::slice::from_ref(r))
+}
+
+/// Draw rows one above the other, each with its own gate strips, in one
+/// ring (the sides of the first row's `ring`).
+fn draw_rows(name: &str, rows: &[Row]) -> Cell {
     let mut c = Cell::new(name);
+    let mut x1 = 0;
+    for (k, r) in rows.iter().enumerate() {
+        x1 = x1.max(draw_row(&mut c, r, k as i32 * ROW_PITCH));
+    }
+    let top = 5500 + (rows.len() as i32 - 1) * ROW_PITCH;
+    p_ring(&mut c, rows[0].ring, (-1500, -1500, x1 + 1500, top));
+    c
+}
+
+/// One row with its bottom at `y0`; returns the right end of its diff.
+fn draw_row(c: &mut Cell, r: &Row, y0: i32) -> i32 {
     let n = r.gates.len() as i32;
     let diff_x1 = 500 + n * PITCH;
-    c.rect(DIFF, 0, 0, diff_x1, 2000);
+    c.rect(DIFF, 0, y0, diff_x1, y0 + 2000);
     c.rect(
         NSDM,
         -r.nsdm_enc,
-        -r.nsdm_enc,
+        y0 - r.nsdm_enc,
         diff_x1 + r.nsdm_enc,
-        2000 + r.nsdm_enc,
+        y0 + 2000 + r.nsdm_enc,
     );
-    let mut span: std::collections::BTreeMap<&str, (i32, i32)> = Default::default();
+    let mut span: BTreeMap<&str, (i32, i32)> = Default::default();
     for (i, net) in r.gates.iter().enumerate() {
         if net.is_empty() {
             continue;
         }
         let x0 = finger_x(i) + r.dx[i];
         let x1 = x0 + r.l[i];
-        let top = top_of(net);
-        c.rect(POLY, x0, -300, x1, top);
+        let top = y0 + top_of(net);
+        c.rect(POLY, x0, y0 - 300, x1, top);
         // contact stack on the poly pad
         let (cx0, cy0) = (x0 + 165, top - 335);
         c.rect(LICON, cx0, cy0, cx0 + 170, cy0 + 170);
@@ -94,56 +118,77 @@ fn draw(name: &str, r: &Row) -> Cell {
         e.1 = e.1.max(x1);
     }
     for (net, (x0, x1)) in span {
-        let top = top_of(net);
+        let top = y0 + top_of(net);
         c.rect(MET1, x0, top - 400, x1, top - 100);
         c.pin(68, net, x0 + 100, top - 250);
     }
     if r.npc {
-        c.rect(NPC, -500, 2250, diff_x1 + 500, 4950);
+        c.rect(NPC, -500, y0 + 2250, diff_x1 + 500, y0 + 4950);
     }
-    // p-tap ring: four overlapping rectangles, psdm over each
-    let (ox0, oy0, ox1, oy1, w) = (-1500, -1500, diff_x1 + 1500, 5500, 500);
+    diff_x1
+}
+
+/// A p-tap ring of outer box `o`: four overlapping rectangles (sides
+/// bottom, top, left, right, where drawn), psdm over each.
+fn p_ring(c: &mut Cell, sides_drawn: [bool; 4], o: (i32, i32, i32, i32)) {
+    let (ox0, oy0, ox1, oy1, w) = (o.0, o.1, o.2, o.3, 500);
     let sides = [
         (ox0, oy0, ox1, oy0 + w),
         (ox0, oy1 - w, ox1, oy1),
         (ox0, oy0, ox0 + w, oy1),
         (ox1 - w, oy0, ox1, oy1),
     ];
-    for (k, s) in sides.iter().enumerate() {
-        if r.ring[k] {
+    for (s, drawn) in sides.iter().zip(sides_drawn) {
+        if drawn {
             c.rect(TAP, s.0, s.1, s.2, s.3);
             c.rect(PSDM, s.0 - 200, s.1 - 200, s.2 + 200, s.3 + 200);
         }
     }
-    c
+}
+
+fn group(name: &str, kind: DeviceKind, nets: [&str; 3], dummies: DummyPattern) -> MatchedIntent {
+    MatchedIntent {
+        name: name.into(),
+        kind,
+        a_net: nets[0].into(),
+        b_net: nets[1].into(),
+        dummy_net: nets[2].into(),
+        centroid_tol_nm: 10,
+        dummies,
+    }
 }
 
 fn intent(top: &str) -> LayoutIntent {
     LayoutIntent {
         top: top.into(),
-        pair: Some(PairIntent {
-            a_gate_net: "INP".into(),
-            b_gate_net: "INN".into(),
-            dummy_gate_net: "DUM".into(),
-            centroid_tol_nm: 10,
-        }),
+        pairs: vec![group(
+            "pair",
+            DeviceKind::Mos,
+            ["INP", "INN", "DUM"],
+            DummyPattern::Ends,
+        )],
         rings: vec![RingIntent {
             kind: RingKind::PTap,
-            guards_gate_nets: vec!["INP".into(), "INN".into(), "DUM".into()],
+            guards_nets: vec!["INP".into(), "INN".into(), "DUM".into()],
         }],
     }
 }
 
-fn check(case: &str, r: &Row) -> signoff::LayoutCheckReport {
+/// Write `cell` as its own GDS and check it.
+fn check_cell(case: &str, cell: Cell, it: &LayoutIntent) -> LayoutCheckReport {
     let dir = workdir(&format!("layout_check-{case}"));
     let gds = dir.join(format!("signoff_{case}.gds"));
-    write_gds(&gds, vec![draw("pair", r).into_struct()]);
-    let rep = layout_check(&gds, &intent("pair")).unwrap();
+    write_gds(&gds, vec![cell.into_struct()]);
+    let rep = layout_check(&gds, it).unwrap();
     println!("{case}: {rep:#?}");
     rep
 }
 
-fn has(rep: &signoff::LayoutCheckReport, needle: &str) -> bool {
+fn check(case: &str, r: &Row) -> LayoutCheckReport {
+    check_cell(case, draw("pair", r), &intent("pair"))
+}
+
+fn has(rep: &LayoutCheckReport, needle: &str) -> bool {
     rep.findings.iter().any(|f| f.contains(needle))
 }
 
@@ -160,7 +205,7 @@ fn good_row_passes() {
     );
     assert_eq!(rep.facts["pair.row_axis"], "x");
     assert_eq!(rep.facts["ring0.closed"], "true");
-    assert_eq!(rep.facts["ring0.guarded_gates"], "6");
+    assert_eq!(rep.facts["ring0.guarded_devices"], "6");
 }
 
 #[test]
@@ -324,5 +369,9 @@ fn centroid_offset_at_tolerance_passes_one_grid_past_fails() {
     past.dx[4] = 30;
     let rep = check("centroid_past_tol", &past);
     assert_eq!(rep.facts["pair.centroid_offset_nm"], "15.0");
-    assert!(!rep.pass && has(&rep, "centroids of INP"), "{:?}", rep.findings);
+    assert!(
+        !rep.pass && has(&rep, "centroids of INP"),
+        "{:?}",
+        rep.findings
+    );
 }

@@ -12,7 +12,7 @@ The measured facts behind every switch are in `shared/notes/signoff.md` and
 | Magic `extract all; ext2spice lvs` | `extract_lvs(kit, gds, top, workdir) -> PathBuf` | a netlist |
 | netgen with the kit's `sky130A_setup.tcl`, report + JSON | `lvs(kit, layout, schematic, top, workdir) -> LvsReport` | `matched` |
 | Magic parasitics (`PexMode::C`: cthresh 0; `PexMode::RC`: extresist), wrapped | `extract_pex(kit, gds, top, ports, mode, workdir) -> PathBuf` | a netlist |
-| the project's layout check (pair, dummies, rings, implant, NPC) | `layout_check(gds, intent) -> LayoutCheckReport` | `pass` |
+| the project's layout check (matched MOSFET, MIM and resistor groups, dummies, rings, implant, NPC) | `layout_check(gds, intent) -> LayoutCheckReport` | `pass` |
 | LEF against GDS | `lef_check(lef, gds, ports) -> LefCheckReport` | `pass` |
 
 Each tool runs in a fresh run folder `<workdir>/<tool>-<top>` (removed and made
@@ -38,14 +38,45 @@ port that the extraction lacks, or an extracted port that the list lacks
 (e.g. a dangling VSUBS), is an error.
 
 `layout_check` flattens the top cell (SREF/AREF with Manhattan transforms;
-boundaries decomposed into rectangles; paths of type 0/2), finds gates as
-poly AND diff, joins poly/li1/met1-3 through licon/mcon/via/via2, names nets
-from labels on 67-70 /5 and /16, and checks: A and B gate centroids within
-`centroid_tol_nm` (Euclidean), equal A and B gate area, the nearest gate past
-each end of every A/B row is a dummy, each guard ring (tap AND psdm / nsdm)
-leaves no guarded gate reachable from outside, every diff/tap is inside one
-implant and enclosed by nsdm/psdm by 0.125 um, every licon on poly is under
-NPC with 0.10 um enclosure. `LayoutIntent` is serde, so a JSON file works.
+boundaries decomposed into rectangles; paths of type 0/2), joins
+poly/li1/met1-4 through licon/mcon/via/via2/via3 and names nets from labels
+on 67-71 /5 and /16, with two exceptions for devices: poly under the poly.res
+marker (66/13) is a resistor body, not a wire, and a via3 over capm lands on
+the MIM top plate, not on the met3 bottom plate under it. The matched devices
+are of three kinds: MOSFET gates (poly AND diff, on the poly's net), MIM units
+(capm AND met3, on the net of the met4 over their via3s) and res_high_po
+bodies (poly.res AND poly, on the named ends their resistor reaches: bodies
+chain through the unnamed nodes between series units, never through a named
+net, so every unit of a resistor with ends a1/a2 is on a1 and a2). For each
+matched group of the intent it checks: A and B centroids within
+`centroid_tol_nm` (Euclidean), equal A and B area (gate, capm, poly.res), and
+the dummies: `ends`, the nearest device of the kind past each end of every
+row of A/B devices is a dummy (rows run along the axis that lines the A/B
+devices up in fewer, longer rows; on a tie, the one of larger spread), or
+`around`, the same for every row and every column (an array ringed by dummy
+units; corners are not asked for). Each guard ring (tap AND psdm / nsdm)
+leaves no device on its guarded nets reachable from outside; every diff/tap
+is inside one implant and enclosed by nsdm/psdm by 0.125 um; every licon on
+poly is under NPC with 0.10 um enclosure. Facts and findings start with the
+group's name (`pair.centroid_offset_nm`; a `mos` group counts `a_gates`,
+`b_gates`, `dummy_gates`, the others `a_devices`, `b_devices`, `dummies`).
+
+`LayoutIntent` is serde, so a JSON file works:
+
+```json
+{"top": "rc_match",
+ "pairs": [
+  {"name": "cap", "kind": "mim", "a_net": "a", "b_net": "b", "dummy_net": "vss",
+   "centroid_tol_nm": 10, "dummies": "around"},
+  {"name": "res", "kind": "res", "a_net": "a1", "b_net": "b1", "dummy_net": "vss",
+   "centroid_tol_nm": 10}],
+ "rings": [{"kind": "PTap", "guards_nets": ["a1", "b1", "vss"]}]}
+```
+`name` defaults to `pair`, `kind` to `mos`, `dummies` to `ends`. An older
+intent with one `"pair"` and `a_gate_net`/`b_gate_net`/`dummy_gate_net`/
+`guards_gate_nets` still reads; an unknown key is an error (a misspelled one
+would otherwise fall back to a default), and so are two groups of one name
+or a group whose A, B and dummy nets are not three different nets.
 
 `lef_check` reads the LEF back with lef21 (reading past lef21 0.2's own
 `MACRO name ;` quirk), and checks the macro name is the GDS top cell, SIZE is
