@@ -59,35 +59,41 @@ pub fn views(block: &str, dir: &Path, fault: Option<&str>) -> Result<()> {
     }
 }
 
-/// What the layout check expects of a cell, from its description: which gate
-/// nets form the pair and the dummies, and what each guard ring guards.
+/// The centroid tolerance of every matched group the flow checks, nm: well
+/// under what one finger or unit one pitch off moves a centroid.
+pub const CENTROID_TOL_NM: i64 = 10;
+
+/// A matched group of the layout check: devices on nets A and B sharing a
+/// centroid, with their dummies.
+fn matched(name: &str, kind: DeviceKind, a: &str, b: &str, dummy: &str, dummies: DummyPattern) -> MatchedIntent {
+    MatchedIntent { name: name.into(), kind, a_net: a.into(), b_net: b.into(), dummy_net: dummy.into(), centroid_tol_nm: CENTROID_TOL_NM, dummies }
+}
+
+fn nets(n: &[&str]) -> Vec<String> {
+    n.iter().map(|s| s.to_string()).collect()
+}
+
+/// What the layout check expects of a cell, from its description: which
+/// nets form each matched group and its dummies, and what each guard ring
+/// guards.
 pub fn intent(block: &str) -> Result<LayoutIntent> {
-    match block {
-        "ota5t" => Ok(LayoutIntent {
-            top: "ota5t".into(),
-            pairs: vec![MatchedIntent {
-                name: "pair".into(),
-                kind: DeviceKind::Mos,
-                a_net: "inp".into(),
-                b_net: "inn".into(),
-                dummy_net: "vss".into(),
-                centroid_tol_nm: 10,
-                dummies: DummyPattern::Ends,
-            }],
-            rings: vec![
+    use DeviceKind::Mos;
+    use DummyPattern::Ends;
+    let (pairs, rings) = match block {
+        "ota5t" => (
+            vec![matched("pair", Mos, "inp", "inn", "vss", Ends)],
+            vec![
                 // the nfets (pair, dummies, tail, bias) in the p+ ring
-                RingIntent { kind: RingKind::PTap, guards_nets: vec!["inp".into(), "inn".into(), "ibias".into(), "vss".into()] },
+                RingIntent { kind: RingKind::PTap, guards_nets: nets(&["inp", "inn", "ibias", "vss"]) },
                 // the pfet mirror (gates on the internal node x) in the n+ ring
-                RingIntent { kind: RingKind::NTap, guards_nets: vec!["x".into()] },
+                RingIntent { kind: RingKind::NTap, guards_nets: nets(&["x"]) },
             ],
-        }),
-        "nquad" => Ok(LayoutIntent {
-            top: "nquad".into(),
-            pair: Some(PairIntent { a_gate_net: "ga".into(), b_gate_net: "gb".into(), dummy_gate_net: "vss".into(), centroid_tol_nm: 10 }),
-            rings: vec![RingIntent { kind: RingKind::PTap, guards_gate_nets: vec!["ga".into(), "gb".into(), "vss".into()] }],
-        }),
+        ),
+        // ABBA over BAAB: a dummy at both ends of each row
+        "nquad" => (vec![matched("pair", Mos, "ga", "gb", "vss", Ends)], vec![RingIntent { kind: RingKind::PTap, guards_nets: nets(&["ga", "gb", "vss"]) }]),
         _ => bail!("no layout intent for block {block}"),
-    }
+    };
+    Ok(LayoutIntent { top: block.into(), pairs, rings })
 }
 
 /// The outcome of every sign-off gate on one layout.
