@@ -74,8 +74,9 @@ pub fn grade(table: &SpecTable, m: &Measured) -> Vec<Grade> {
 /// Every cross-check of the table on measured figures: at each corner, or
 /// once over the Monte Carlo (a statistic against the typical corner's
 /// estimate). A check whose bench a run of this `purpose` does not run is
-/// left out (a grade runs the rows' benches only); a missing side of a check
-/// that ran fails it.
+/// left out (a grade runs the rows' benches only), and so is one meant for
+/// the other kind of netlist (schematic or extracted); a missing side of a
+/// check that ran fails it.
 pub fn checks(table: &SpecTable, m: &Measured, purpose: sim::Purpose) -> Vec<CheckOutcome> {
     let (at_corners, mc) = sim::benches_for(table, purpose);
     let ran = |addr: &str| match spec::Addr::parse(addr) {
@@ -84,7 +85,7 @@ pub fn checks(table: &SpecTable, m: &Measured, purpose: sim::Purpose) -> Vec<Che
         _ => true,
     };
     let mut out = Vec::new();
-    for c in table.checks.iter().filter(|c| ran(&c.a) && ran(&c.b)) {
+    for c in table.checks.iter().filter(|c| ran(&c.a) && ran(&c.b) && c.applies(m.extracted)) {
         let corners: Vec<&str> = match c.over {
             Over::Corners => table.corners.iter().map(|k| k.name.as_str()).collect(),
             Over::MonteCarlo => vec![MC_CORNER],
@@ -168,7 +169,8 @@ pub fn check_run(kit: &kit::Kit, table: &SpecTable, path: &Path, how: Admit, wor
         jobs: jobs.max(1),
         mc_runs: mc_runs.unwrap_or(table.conditions.mc_runs),
     };
-    let run = sim::run(kit, table, &dut, &opts, sim::RunMode { purpose, ..sim::RunMode::default() })?;
+    let mut run = sim::run(kit, table, &dut, &opts, sim::RunMode { purpose, ..sim::RunMode::default() })?;
+    run.measured.extracted = how == Admit::Extracted;
     report.grades = grade(table, &run.measured);
     report.checks = checks(table, &run.measured, purpose);
     report.measured = Some(run.measured);

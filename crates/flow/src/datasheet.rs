@@ -207,7 +207,12 @@ pub fn render(table: &SpecTable, pre: Option<&Report>, post: Option<&Report>, so
                 (_, Some(d)) => format!("within {}", eng(d, &ck.unit)),
                 _ => String::new(),
             };
-            let mut line = format!("| {}: {} | {} | {} | {tol} |", ck.id, cell_text(&ck.desc), ck.a, ck.b);
+            let only = match ck.netlist {
+                Some(spec::NetlistKind::Schematic) => " (schematic only)",
+                Some(spec::NetlistKind::Extracted) => " (extracted only)",
+                None => "",
+            };
+            let mut line = format!("| {}: {}{only} | {} | {} | {tol} |", ck.id, cell_text(&ck.desc), ck.a, ck.b);
             let corners: Vec<&str> = match ck.over {
                 Over::Corners => table.corners.iter().map(|k| k.name.as_str()).collect(),
                 Over::MonteCarlo => vec![MC_CORNER],

@@ -21,7 +21,7 @@ fn every_test_cell_passes_every_gate_and_row_before_and_after_layout() {
             for g in &r.grades {
                 assert!(g.value.is_some() && g.pass, "{block} {which}: {} at {}: {:?} against {}", g.row, g.corner, g.value, g.limit);
             }
-            let want: usize = t.checks.iter().map(|c| if c.over == spec::Over::MonteCarlo { 1 } else { t.corners.len() }).sum();
+            let want: usize = t.checks.iter().filter(|c| c.applies(which == "post")).map(|c| if c.over == spec::Over::MonteCarlo { 1 } else { t.corners.len() }).sum();
             assert_eq!(r.checks.len(), want, "{block} {which}: every check at every corner");
             for c in &r.checks {
                 assert!(c.pass, "{block} {which}: check {} at {}: {:?} against {:?}", c.check, c.corner, c.a, c.b);

@@ -123,6 +123,10 @@ pub struct Measured {
     /// the same on a rerun (times are in `RunStats`, never here)
     #[serde(default)]
     pub notes: Vec<String>,
+    /// the netlist ran was extracted from a layout (its checks are the
+    /// table's for an extracted netlist)
+    #[serde(default)]
+    pub extracted: bool,
     /// corner -> the process section, temperature and supply read back from
     /// the decks that ran (every bench of a corner must agree)
     #[serde(default)]

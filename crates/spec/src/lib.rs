@@ -166,6 +166,31 @@ pub struct Check {
     pub unit: String,
     #[serde(default)]
     pub over: Over,
+    /// Only on this kind of netlist (default: both), for a check whose
+    /// estimate holds for one of them alone (Magic's extraction counts part
+    /// of a MIM capacitor twice; the schematic has no such excess).
+    #[serde(default)]
+    pub netlist: Option<NetlistKind>,
+}
+
+/// The netlist a run characterized: the schematic (or a student's), or the
+/// one extracted from the layout.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
+#[serde(rename_all = "lowercase")]
+pub enum NetlistKind {
+    Schematic,
+    Extracted,
+}
+
+impl Check {
+    /// Does the check apply to a run of this netlist?
+    pub fn applies(&self, extracted: bool) -> bool {
+        match self.netlist {
+            None => true,
+            Some(NetlistKind::Schematic) => !extracted,
+            Some(NetlistKind::Extracted) => extracted,
+        }
+    }
 }
 
 /// An estimate from a bench's device op points (`{{OPS}}`): circuit theory
@@ -712,7 +737,7 @@ mod tests {
 
     #[test]
     fn checks_compare_signed_figures() {
-        let c = Check { id: "c".into(), desc: String::new(), a: "a.x".into(), b: "b.x".into(), ratio: Some(1.3), diff: None, unit: "V".into(), over: Over::Corners };
+        let c = Check { id: "c".into(), desc: String::new(), a: "a.x".into(), b: "b.x".into(), ratio: Some(1.3), diff: None, unit: "V".into(), over: Over::Corners, netlist: None };
         assert!(c.agree(1.0, 1.2));
         assert!(!c.agree(1.0, 2.0), "a factor of 2");
         assert!(!c.agree(-1.0e-3, 1.0e-3), "a swapped sign");
