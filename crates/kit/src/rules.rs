@@ -22,6 +22,32 @@ pub const POLY_DIFF_SPACE: i64 = 75; // poly.4 (poly to unrelated diff)
 pub const POLY_TAP_SPACE: i64 = 55; // poly.5
 pub const POLY_ENDCAP: i64 = 130; // poly.8
 pub const DIFF_PAST_GATE: i64 = 250; // poly.7
+// high-resistance poly resistor (poly, poly.res, rpm, psdm, npc)
+/// Poly past the poly.res marker at each end: the licon slot plus licon.8a.
+/// Magic wants its terminal (the head plus 0.08 of marker) 2.16 long.
+pub const HPO_HEAD: i64 = 2080; // licon.1c + licon.8a (Magic: "licon.1c + li.5", 2.16 with the 0.08 below)
+/// Magic reads the terminal 0.08 into the marker and adds 0.16 back to the
+/// extracted l, so l is the marker length; the head's li/met1 reach this far in.
+pub const HPO_TERM_INTO_BODY: i64 = 80; // Magic (xpolyterm grow 80, l=l+0.16)
+pub const HPO_SLOT_W: i64 = 190; // licon.1b (neither deck checks slots; Magic writes 0.19)
+pub const HPO_SLOT_L: i64 = 2000; // licon.1c (as above)
+/// Slot to slot across a wide head: Magic's writer uses 0.52 ("satisfies
+/// the no. of contacts rule"), more than licon.2b's 0.35.
+pub const HPO_SLOT_SPACE: i64 = 520; // licon.2b/2c (Magic's writer)
+pub const HPO_POLY_ENC_SLOT: i64 = 80; // licon.8a (Magic's writer border)
+pub const HPO_PSDM_ENC_POLY: i64 = 110; // Magic's PSDM generation; no deck checks it
+pub const HPO_NPC_ENC_POLY: i64 = 95; // Magic's NPC generation; no deck checks it
+pub const RPM_ENC_POLY: i64 = 200; // rpm.3 (Magic's RPM generation; no deck checks it)
+pub const RPM_MIN_W: i64 = 1270; // rpm.1a (KLayout)
+pub const RPM_SPACE: i64 = 840; // rpm.2 (KLayout)
+pub const NPC_SPACE: i64 = 270; // npc.2 (KLayout)
+/// Resistor to resistor (heads included) when one rpm/psdm/npc covers both.
+pub const HPO_SPACE: i64 = 210; // poly.2 (both decks; Magic: "Distance between precision resistors")
+/// Resistor to diffusion or tap, and to ordinary poly.
+pub const HPO_DIFF_SPACE: i64 = 480; // poly.9 (Magic; KLayout does not check)
+/// Shortest body: Magic takes 0.08 off each end of the marker and applies
+/// its 0.35 xhrpoly width rule to what is left (measured: 0.505 fails).
+pub const HPO_MIN_L: i64 = 510; // poly.1a for xhrpoly (Magic; its own generator's lmin 0.50 fails it)
 // contacts
 pub const LICON: i64 = 170; // licon.1
 pub const LICON_SPACE: i64 = 170; // licon.2
