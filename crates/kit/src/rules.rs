@@ -29,7 +29,7 @@ pub const HPO_HEAD: i64 = 2080; // licon.1c + licon.8a (Magic: "licon.1c + li.5"
 /// Magic reads the terminal 0.08 into the marker and adds 0.16 back to the
 /// extracted l, so l is the marker length; the head's li/met1 reach this far in.
 pub const HPO_TERM_INTO_BODY: i64 = 80; // Magic (xpolyterm grow 80, l=l+0.16)
-pub const HPO_SLOT_W: i64 = 190; // licon.1b (neither deck checks slots; Magic writes 0.19)
+pub const HPO_SLOT_W: i64 = 190; // licon.1b (neither deck checks slots; Magic's writer draws 0.19)
 pub const HPO_SLOT_L: i64 = 2000; // licon.1c (as above)
 /// Slot to slot across a wide head: Magic's writer uses 0.52 ("satisfies
 /// the no. of contacts rule"), more than licon.2b's 0.35.
@@ -39,11 +39,18 @@ pub const HPO_PSDM_ENC_POLY: i64 = 110; // Magic's PSDM generation; no deck chec
 pub const HPO_NPC_ENC_POLY: i64 = 95; // Magic's NPC generation; no deck checks it
 pub const RPM_ENC_POLY: i64 = 200; // rpm.3 (Magic's RPM generation; no deck checks it)
 pub const RPM_MIN_W: i64 = 1270; // rpm.1a (KLayout)
+/// Units with their own rpm: pitch rpm width + 0.84 (2.11 for 0.35/0.69,
+/// w + 1.24 wider); Magic regenerates rpm, merging such gaps, and never
+/// reports it.
 pub const RPM_SPACE: i64 = 840; // rpm.2 (KLayout)
 pub const NPC_SPACE: i64 = 270; // npc.2 (KLayout)
-/// Resistor to resistor (heads included) when one rpm/psdm/npc covers both.
+/// Resistor to resistor, heads included, side by side or end to end, when
+/// one rpm/psdm/npc covers both (separate ones leave KLayout's rpm.2,
+/// psdm.1 or npc.2 windows at every pitch below rpm width + 0.84).
 pub const HPO_SPACE: i64 = 210; // poly.2 (both decks; Magic: "Distance between precision resistors")
-/// Resistor to diffusion or tap, and to ordinary poly.
+/// Resistor to diffusion or tap (and to ordinary poly). A p+ tap ring this
+/// close needs one psdm reaching the ring's; with separate psdm the ring
+/// must stand HPO_PSDM_ENC_POLY + SDM_SPACE + SDM_ENC_DIFF (0.615) off.
 pub const HPO_DIFF_SPACE: i64 = 480; // poly.9 (Magic; KLayout does not check)
 /// Shortest body: Magic takes 0.08 off each end of the marker and applies
 /// its 0.35 xhrpoly width rule to what is left (measured: 0.505 fails).
