@@ -39,6 +39,8 @@ pub const MET3_PIN: GdsLayer = l(70, 16);
 pub const VIA3: GdsLayer = l(70, 44);
 pub const CAPM: GdsLayer = l(89, 44);
 pub const MET4: GdsLayer = l(71, 20);
+pub const MET4_LABEL: GdsLayer = l(71, 5);
+pub const MET4_PIN: GdsLayer = l(71, 16);
 pub const VIA4: GdsLayer = l(71, 44);
 pub const MET5: GdsLayer = l(72, 20);
 /// The cell outline (prBoundary), used for the LEF size.
@@ -52,6 +54,7 @@ pub fn pin_purposes(metal: GdsLayer) -> Option<(GdsLayer, GdsLayer)> {
         m if m == MET1 => Some((MET1_PIN, MET1_LABEL)),
         m if m == MET2 => Some((MET2_PIN, MET2_LABEL)),
         m if m == MET3 => Some((MET3_PIN, MET3_LABEL)),
+        m if m == MET4 => Some((MET4_PIN, MET4_LABEL)),
         _ => None,
     }
 }

@@ -10,7 +10,7 @@ use kit::rules as r;
 #[derive(Debug, Clone, PartialEq)]
 pub struct Label {
     pub text: String,
-    /// the metal drawing layer the text names (LI1, MET1, MET2, MET3)
+    /// the metal drawing layer the text names (LI1, MET1, MET2, MET3, MET4)
     pub metal: GdsLayer,
     pub at: Point,
 }
@@ -34,7 +34,7 @@ pub enum PinUse {
 #[derive(Debug, Clone, PartialEq)]
 pub struct Pin {
     pub name: String,
-    /// metal drawing layer (LI1, MET1, MET2 or MET3)
+    /// metal drawing layer (LI1, MET1, MET2, MET3 or MET4)
     pub metal: GdsLayer,
     pub rect: Rect,
     pub direction: Direction,

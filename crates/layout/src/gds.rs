@@ -51,7 +51,7 @@ pub fn to_library(cell: &Cell) -> Result<GdsLibrary> {
     }
     for p in &cell.pins {
         let (pin, lbl) = ly::pin_purposes(p.metal).ok_or_else(|| {
-            anyhow!("pin {} is on layer {}/{}, which has no pin purpose; put pins on li1, met1, met2 or met3", p.name, p.metal.layer, p.metal.datatype)
+            anyhow!("pin {} is on layer {}/{}, which has no pin purpose; put pins on li1, met1, met2, met3 or met4", p.name, p.metal.layer, p.metal.datatype)
         })?;
         s.elems.push(boundary(pin, &p.rect)?);
         s.elems.push(text(&p.name, pin, p.rect.centre())?);

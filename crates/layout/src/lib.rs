@@ -59,6 +59,26 @@ mod tests {
     }
 
     #[test]
+    fn met4_pins_are_written_on_pin_and_label_purposes() {
+        let mut c = Cell::new("m4pin");
+        c.pin("top", ly::MET4, Rect::new(0, 0, 500, 500), Direction::Inout, PinUse::Signal);
+        let lib = to_library(&c).unwrap();
+        let texts: Vec<(i16, i16)> = lib.structs[0]
+            .elems
+            .iter()
+            .filter_map(|e| match e {
+                gds21::GdsElement::GdsTextElem(t) if t.string == "top" => Some((t.layer, t.texttype)),
+                _ => None,
+            })
+            .collect();
+        assert_eq!(texts, [(71, 16), (71, 5)]);
+        let mut bad = Cell::new("m5pin");
+        bad.pin("x", ly::MET5, Rect::new(0, 0, 500, 500), Direction::Inout, PinUse::Signal);
+        let e = to_library(&bad).unwrap_err().to_string();
+        assert!(e.contains("met4"), "{e}");
+    }
+
+    #[test]
     fn off_grid_shape_is_refused() {
         let mut c = Cell::new("bad");
         c.add(ly::MET1, Rect::new(0, 0, 1002, 500));
