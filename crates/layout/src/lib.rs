@@ -1,6 +1,6 @@
 //! Layout geometry and devices for SKY130A, in integer nanometres on the
 //! 5 nm grid: rectangles (`Rect`, `Point`), a flat `Cell` of shapes, labels
-//! and pins, device generators (`Mos`, `GuardRing`) and writers for GDS
+//! and pins, device generators (`Mos`, `GuardRing`, `MimCap`) and writers for GDS
 //! (via gds21) and LEF (via lef21). Rule values come from `kit::rules`,
 //! layer numbers from `kit::layers`.
 
@@ -11,7 +11,7 @@ pub mod geom;
 pub mod lef;
 
 pub use cell::{Cell, Direction, Label, Pin, PinUse, Shape, MET1_STRAP_W, MET2_TRACK_PITCH, MET2_TRACK_W};
-pub use devices::{GateSide, GuardRing, Mos, MosGeom, MosType, RingGeom, TapType};
+pub use devices::{GateSide, GuardRing, MimCap, MimGeom, Mos, MosGeom, MosType, RingGeom, TapType};
 pub use gds::{read_rects, to_library, write_gds};
 pub use geom::{Point, Rect};
 pub use kit::layers::GdsLayer;
