@@ -53,9 +53,10 @@ pub const MET2_W: i64 = 140; // m2.1
 pub const MET2_SPACE: i64 = 140; // m2.2
 pub const MET2_ENC_VIA: i64 = 55; // m2.4
 pub const MET2_ENC_VIA_END: i64 = 85; // m2.5
-// MIM capacitor (met3, capm, via3, met4). KLayout values are the manual's;
-// Magic's tech file states some as the manual value less its contact grow
-// (via2 + 0.04, via3 + 0.06 per side), which comes to the same distance.
+// MIM capacitor (met3, capm, via3, met4). Magic states some values as the
+// manual's less its contact grow (via2 + 0.04, via3 + 0.06 per side); the
+// distances below are the drawn ones. "Both decks": both state this value;
+// "measured": one grid step less was seen to fail there (around 5 um units).
 pub const VIA2: i64 = 200; // via2.1a (both decks)
 pub const VIA2_SPACE: i64 = 200; // via2.2 (both decks)
 pub const MET2_ENC_VIA2: i64 = 40; // via2.4 (both decks)
@@ -63,31 +64,35 @@ pub const MET2_ENC_VIA2_END: i64 = 85; // via2.4a (both decks, one direction)
 pub const MET3_ENC_VIA2: i64 = 65; // m3.4 (both decks)
 pub const MET3_W: i64 = 300; // m3.1 (both decks)
 pub const MET3_SPACE: i64 = 300; // m3.2 (both decks)
-/// Spacing to met3 wider than 3 um (every MIM plate of 3 um or more).
+/// Spacing to met3 wider than 3 um (a MIM plate 3 um or wider).
 pub const MET3_WIDE_SPACE: i64 = 400; // m3.3c/d (both decks)
-pub const VIA3: i64 = 200; // via3.1 (both decks)
+pub const VIA3: i64 = 200; // via3.1 (both decks; KLayout also caps it at 0.2)
 pub const VIA3_SPACE: i64 = 200; // via3.2 (both decks)
 pub const MET3_ENC_VIA3: i64 = 60; // via3.4 (both decks)
 pub const MET3_ENC_VIA3_END: i64 = 90; // via3.5 (both decks, one direction)
 pub const MET4_ENC_VIA3: i64 = 65; // m4.3 (both decks)
 pub const MET4_W: i64 = 300; // m4.1 (both decks)
 pub const MET4_SPACE: i64 = 300; // m4.2 (both decks)
-pub const MET4_WIDE_SPACE: i64 = 400; // m4.5a/b (both decks)
+/// Spacing to met4 wider than 3 um, e.g. a MIM top plate.
+pub const MET4_WIDE_SPACE: i64 = 400; // m4.5a/b (both decks, measured)
 pub const CAPM_MIN_W: i64 = 1000; // capm.1 (both decks)
-pub const CAPM_SPACE: i64 = 840; // capm.2a (both decks)
-pub const MET3_ENC_CAPM: i64 = 140; // capm.3 (both decks)
-pub const CAPM_ENC_VIA3: i64 = 140; // capm.4 (both decks)
+/// Capm to capm on one shared met3 plate.
+pub const CAPM_SPACE: i64 = 840; // capm.2a (both decks, measured)
+pub const MET3_ENC_CAPM: i64 = 140; // capm.3 (both decks, measured)
+pub const CAPM_ENC_VIA3: i64 = 140; // capm.4 (both decks, measured)
 /// A via3 outside capm (an ordinary met3-met4 via) keeps this from capm.
-pub const CAPM_VIA3_SPACE: i64 = 140; // capm.5 (both decks)
+pub const CAPM_VIA3_SPACE: i64 = 140; // capm.5 (both decks, measured)
 /// No via2 under or near capm.
-pub const CAPM_VIA2_SPACE: i64 = 140; // capm.8 (Magic only)
+pub const CAPM_VIA2_SPACE: i64 = 140; // capm.8 (Magic only, measured)
 /// Separate bottom plates, each taken as capm grown by capm.3, keep this
 /// apart unless met3 fills the gap: capm to capm 1.48.
-pub const MIM_PLATE_SPACE: i64 = 1200; // capm.2b (KLayout only)
-/// Met3 not connected to a plate keeps this from its capm. Magic sets the
-/// binding value (KLayout's capm.11 asks 0.5) and cannot tell nets apart, so
-/// it also holds between one unit's plate and its neighbour's capm.
-pub const CAPM_MET3_SPACE: i64 = 1340; // capm.11 (Magic binds)
+pub const MIM_PLATE_SPACE: i64 = 1200; // capm.2b (KLayout only, measured)
+/// Met3 not connected to a plate keeps this from its capm: both decks for
+/// a separate wire (KLayout's capm.2b_a is 1.2 from capm + 0.14). Magic
+/// alone also applies it to a neighbour's plate, and to same-net met3 that
+/// comes back across a gap; it allows met3 that runs on unbroken from the
+/// plate (a stub).
+pub const CAPM_MET3_SPACE: i64 = 1340; // capm.11 (Magic) / capm.2b_a (KLayout), measured
 // implants and wells
 pub const SDM_ENC_DIFF: i64 = 125; // nsd/psd.5a
 pub const SDM_MIN_W: i64 = 380; // nsd.1 / psd.1

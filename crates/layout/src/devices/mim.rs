@@ -23,6 +23,14 @@ pub const PLATE_ENC: i64 = r::CAPM_VIA3_SPACE + r::VIA3 + r::MET4_ENC_VIA3;
 /// it keeps capm.4 with m4.3 around it.
 pub const TOP_INSET: i64 = r::CAPM_ENC_VIA3 - r::MET4_ENC_VIA3;
 
+/// Magic's C-only extraction puts a coupling capacitor between the plates
+/// on top of the device: met4 over met3 inside capm, which capm shields in
+/// silicon. Per um^2 of the met4 top plate (the tech file's met4-over-met3
+/// overlap) and per um of its edge (fringe over the 0.48 um of met3 past
+/// it), fitted on units of 1, 3, 5, 10 and 20 um to within 0.1 aF.
+const MAGIC_TOP_AREA_F: f64 = 84.03e-18;
+const MAGIC_TOP_EDGE_F: f64 = 30.4735e-18;
+
 /// A MIM unit of capm `w` (x) by `l` (y), nanometres on the 5 nm grid.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub struct MimCap {
@@ -58,6 +66,14 @@ impl MimCap {
     /// Nominal capacitance (kit model: 2.0 fF/um^2 over (W+0.15)(L+0.15)).
     pub fn farads(&self) -> f64 {
         kit::models::mim_farads(self.w as f64 / 1000.0, self.l as f64 / 1000.0)
+    }
+
+    /// What Magic's C-only extraction adds between the plates beyond the
+    /// device (`draw` units; about 4.5 % of a 10x10): subtract it, or expect
+    /// it, when comparing extracted against schematic capacitance.
+    pub fn magic_pex_excess_farads(&self) -> f64 {
+        let (w, l) = ((self.w - 2 * TOP_INSET) as f64 / 1000.0, (self.l - 2 * TOP_INSET) as f64 / 1000.0);
+        MAGIC_TOP_AREA_F * w * l + MAGIC_TOP_EDGE_F * 2.0 * (w + l)
     }
 
     /// The met3 bottom plate relative to the draw origin (its lower-left).
@@ -172,6 +188,11 @@ mod tests {
         assert_eq!((m.w, m.l), (5_000, 10_000));
         assert!((m.farads() - 2.0e-15 * 5.15 * 10.15).abs() < 1e-20);
         assert_eq!(m.footprint(), Rect::new(0, 0, 5_810, 10_810));
+        // Magic's extra plate-to-plate C, measured: 2.56778 fF (5x5), 9.35346 fF (10x10)
+        for (um, fff) in [(5.0, 2.56778), (10.0, 9.35346), (1.0, 0.16432)] {
+            let got = MimCap::new(um, um).unwrap().magic_pex_excess_farads() * 1e15;
+            assert!((got - fff).abs() < 1e-3, "{um}: {got} fF");
+        }
         let e = MimCap::new(0.995, 2.0).unwrap_err().to_string();
         assert!(e.contains("capm.1") && e.contains("W"), "{e}");
         let e = MimCap::new(2.0, 0.5).unwrap_err().to_string();
