@@ -23,6 +23,11 @@ pub const PLATE_ENC: i64 = r::CAPM_VIA3_SPACE + r::VIA3 + r::MET4_ENC_VIA3;
 /// it keeps capm.4 with m4.3 around it.
 pub const TOP_INSET: i64 = r::CAPM_ENC_VIA3 - r::MET4_ENC_VIA3;
 
+/// Smallest capm-to-capm gap between units with separate plates: Magic's
+/// capm.11 from the neighbour's plate binds (KLayout's capm.2b alone would
+/// allow capm.3 + 1.2 + capm.3 = 1.48).
+pub const UNIT_GAP: i64 = PLATE_ENC + r::CAPM_MET3_SPACE;
+
 /// Magic's C-only extraction puts a coupling capacitor between the plates
 /// on top of the device: met4 over met3 inside capm, which capm shields in
 /// silicon. Per um^2 of the met4 top plate (the tech file's met4-over-met3
