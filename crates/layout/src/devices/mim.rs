@@ -9,6 +9,12 @@
 //! `PLATE_ENC`, wide enough that a dummy's tie via3 (outside capm, capm.5)
 //! and its met4 cover fit on it. Units of one array then differ only in
 //! what lies inside their footprints.
+//!
+//! Routing (measured in both decks): met3 that runs on unbroken from a plate
+//! (a stub, even flush with its corner) passes; any other met3, same net or
+//! not, that faces a capm across a gap keeps `CAPM_MET3_SPACE` from it
+//! (Magic's capm.11 cannot tell nets apart). Met4 may cross a neighbour's
+//! plate outside its capm, `MET4_WIDE_SPACE` from its top plate.
 
 use super::mos::to_nm;
 use crate::cell::Cell;
