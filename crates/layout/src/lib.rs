@@ -1,8 +1,8 @@
 //! Layout geometry and devices for SKY130A, in integer nanometres on the
 //! 5 nm grid: rectangles (`Rect`, `Point`), a flat `Cell` of shapes, labels
-//! and pins, device generators (`Mos`, `GuardRing`, `PolyRes`), a placement
-//! layer (`place`: patterns, rows, arrays, rings, mirrored halves) and
-//! writers for GDS
+//! and pins, device generators (`Mos`, `GuardRing`, `MimCap`, `PolyRes`), a
+//! placement layer (`place`: patterns, rows, arrays, rings, mirrored halves)
+//! and writers for GDS
 //! (via gds21) and LEF (via lef21). Rule values come from `kit::rules`,
 //! layer numbers from `kit::layers`.
 
@@ -14,7 +14,7 @@ pub mod lef;
 pub mod place;
 
 pub use cell::{Cell, Direction, Label, Pin, PinUse, Shape, MET1_STRAP_W, MET2_TRACK_PITCH, MET2_TRACK_W};
-pub use devices::{GateSide, GuardRing, HpoWidth, Mos, MosGeom, MosType, PolyRes, ResGeom, RingGeom, TapType};
+pub use devices::{GateSide, GuardRing, HpoWidth, MimCap, MimGeom, Mos, MosGeom, MosType, PolyRes, ResGeom, RingGeom, TapType};
 pub use gds::{read_rects, to_library, write_gds};
 pub use geom::{Point, Rect};
 pub use kit::layers::GdsLayer;
@@ -60,6 +60,26 @@ mod tests {
         assert!((lib.units.db_unit() - 1e-9).abs() < 1e-15);
         assert_eq!(lib.units, gds21::GdsUnits::new(1e-3, 1e-9));
         std::fs::remove_dir_all(&dir).ok();
+    }
+
+    #[test]
+    fn met4_pins_are_written_on_pin_and_label_purposes() {
+        let mut c = Cell::new("m4pin");
+        c.pin("top", ly::MET4, Rect::new(0, 0, 500, 500), Direction::Inout, PinUse::Signal);
+        let lib = to_library(&c).unwrap();
+        let texts: Vec<(i16, i16)> = lib.structs[0]
+            .elems
+            .iter()
+            .filter_map(|e| match e {
+                gds21::GdsElement::GdsTextElem(t) if t.string == "top" => Some((t.layer, t.texttype)),
+                _ => None,
+            })
+            .collect();
+        assert_eq!(texts, [(71, 16), (71, 5)]);
+        let mut bad = Cell::new("m5pin");
+        bad.pin("x", ly::MET5, Rect::new(0, 0, 500, 500), Direction::Inout, PinUse::Signal);
+        let e = to_library(&bad).unwrap_err().to_string();
+        assert!(e.contains("met4"), "{e}");
     }
 
     #[test]
