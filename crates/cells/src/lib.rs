@@ -1,7 +1,9 @@
 //! Cell descriptions. Each cell is one Rust description from which its
 //! schematic netlist, its GDS and its LEF are all written.
 
+pub mod hpo_pair;
 pub mod lab1_ota;
+pub mod mim_pair;
 pub mod nquad;
 pub mod ota5t;
 pub mod route;

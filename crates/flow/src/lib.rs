@@ -15,9 +15,9 @@ use std::path::{Path, PathBuf};
 use std::time::Instant;
 
 /// Blocks that have a reference circuit (a generator in `cells`).
-pub const CELLS: &[&str] = &["ota5t", "lab1_ota", "nquad"];
+pub const CELLS: &[&str] = &["ota5t", "lab1_ota", "nquad", "mim_pair", "hpo_pair"];
 /// Of those, the ones laid out (a GDS and a LEF besides the schematic).
-pub const LAID_OUT: &[&str] = &["ota5t", "nquad"];
+pub const LAID_OUT: &[&str] = &["ota5t", "nquad", "mim_pair", "hpo_pair"];
 
 /// The repository's root: where `specs/` lives.
 pub fn repo_root() -> PathBuf {
@@ -51,6 +51,8 @@ pub fn views(block: &str, dir: &Path, fault: Option<&str>) -> Result<()> {
     match block {
         "ota5t" => cells::ota5t::Ota5t::new(cells::ota5t::Sizing::design()).write_views(dir, parse(fault)?),
         "nquad" => cells::nquad::Nquad::new(cells::nquad::Sizing::design()).write_views(dir, parse(fault)?),
+        "mim_pair" => cells::mim_pair::MimPair::new(cells::mim_pair::Sizing::design()).write_views(dir, parse(fault)?),
+        "hpo_pair" => cells::hpo_pair::HpoPair::new(cells::hpo_pair::Sizing::design()).write_views(dir, parse(fault)?),
         "lab1_ota" => match fault {
             None => cells::lab1_ota::Lab1Ota::new(cells::lab1_ota::Sizing::design()).write_views(dir),
             Some(f) => bail!("lab1_ota has no layout yet: the layout fault {f} does not apply"),
@@ -77,8 +79,9 @@ fn nets(n: &[&str]) -> Vec<String> {
 /// nets form each matched group and its dummies, and what each guard ring
 /// guards.
 pub fn intent(block: &str) -> Result<LayoutIntent> {
-    use DeviceKind::Mos;
-    use DummyPattern::Ends;
+    use DeviceKind::{Mim, Mos, Res};
+    use DummyPattern::{Around, Ends};
+    let p_ring = |n: &[&str]| RingIntent { kind: RingKind::PTap, guards_nets: nets(n) };
     let (pairs, rings) = match block {
         "ota5t" => (
             vec![matched("pair", Mos, "inp", "inn", "vss", Ends)],
@@ -90,7 +93,11 @@ pub fn intent(block: &str) -> Result<LayoutIntent> {
             ],
         ),
         // ABBA over BAAB: a dummy at both ends of each row
-        "nquad" => (vec![matched("pair", Mos, "ga", "gb", "vss", Ends)], vec![RingIntent { kind: RingKind::PTap, guards_nets: nets(&["ga", "gb", "vss"]) }]),
+        "nquad" => (vec![matched("pair", Mos, "ga", "gb", "vss", Ends)], vec![p_ring(&["ga", "gb", "vss"])]),
+        // ABBA over BAAB ringed by dummy units; capacitors named by their top plates
+        "mim_pair" => (vec![matched("caps", Mim, "a1", "b1", "vss", Around)], vec![p_ring(&["a1", "b1", "vss"])]),
+        // ABBAABBA with a dummy at both ends
+        "hpo_pair" => (vec![matched("res", Res, "a1", "b1", "vss", Ends)], vec![p_ring(&["a1", "b1", "vss"])]),
         _ => bail!("no layout intent for block {block}"),
     };
     Ok(LayoutIntent { top: block.into(), pairs, rings })

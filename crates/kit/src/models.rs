@@ -67,6 +67,23 @@ pub fn mim_farads(w_um: f64, l_um: f64) -> f64 {
     mim_farads_at(crate::Process::Tt, w_um, l_um)
 }
 
+/// Magic's C-only extraction of a MIM unit as the layout crate draws it
+/// adds a coupling capacitor between the plates on top of the device: its
+/// met4 top plate over the met3 inside capm, which capm shields in silicon.
+/// Per um^2 of that top plate (the tech file's `defaultoverlap` of met4 over
+/// met3) and per um of its edge (fringe over the met3 past it); fitted on
+/// units of 1 to 20 um to within 0.3 aF.
+pub const MAGIC_MIM_TOP_AREA_F: f64 = 84.03e-18;
+pub const MAGIC_MIM_TOP_EDGE_F: f64 = 30.4735e-18;
+
+/// What Magic's extraction adds between the plates of a W x L um MIM unit
+/// drawn with its top plate `rules::MIM_TOP_INSET` inside capm, F.
+pub fn magic_mim_excess_farads(w_um: f64, l_um: f64) -> f64 {
+    let inset = crate::rules::MIM_TOP_INSET as f64 / 1000.0;
+    let (w, l) = (w_um - 2.0 * inset, l_um - 2.0 * inset);
+    MAGIC_MIM_TOP_AREA_F * w * l + MAGIC_MIM_TOP_EDGE_F * 2.0 * (w + l)
+}
+
 /// Local mismatch of one MIM capacitor (sw_mm_cmim): its relative sigma is
 /// this over sqrt((w + dw)(l + dw) mult), um.
 pub const MIM_MM: f64 = 4.7e-3;

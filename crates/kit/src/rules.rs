@@ -126,6 +126,9 @@ pub const MIM_PLATE_SPACE: i64 = 1200; // capm.2b (KLayout only, measured)
 /// comes back across a gap; it allows met3 that runs on unbroken from the
 /// plate (a stub).
 pub const CAPM_MET3_SPACE: i64 = 1340; // capm.11 (Magic) / capm.2b_a (KLayout), measured
+/// The generator's met4 top plate stops this far inside capm, so the via3
+/// array under it keeps capm.4 with m4.3 around it.
+pub const MIM_TOP_INSET: i64 = CAPM_ENC_VIA3 - MET4_ENC_VIA3;
 // implants and wells
 pub const SDM_ENC_DIFF: i64 = 125; // nsd/psd.5a
 pub const SDM_MIN_W: i64 = 380; // nsd.1 / psd.1

@@ -19,7 +19,7 @@ pub use gds::{read_rects, to_library, write_gds};
 pub use geom::{Point, Rect};
 pub use kit::layers::GdsLayer;
 pub use lef::{lef_text, to_lef, write_lef, MacroClass};
-pub use place::{Align, Array, Pattern, Placeable, Placed, PlacedUnit, Slot};
+pub use place::{Align, Array, Pattern, Placeable, Placed, PlacedUnit, ShortedMim, Slot};
 
 #[cfg(test)]
 mod tests {

@@ -10,7 +10,7 @@
 //! takes each unit's geometry from the `Placed` it gets back.
 
 use crate::cell::{Cell, Shape};
-use crate::devices::{GuardRing, Mos, MosGeom, RingGeom, TapType};
+use crate::devices::{GuardRing, MimCap, MimGeom, Mos, MosGeom, PolyRes, ResGeom, RingGeom, TapType};
 use crate::geom::{Point, Rect};
 use anyhow::{bail, Result};
 use kit::rules as r;
@@ -211,6 +211,55 @@ impl Placeable for Mos {
     }
     fn place(&self, cell: &mut Cell, at: Point) -> MosGeom {
         self.draw(cell, at)
+    }
+}
+
+impl Placeable for MimCap {
+    type Geom = MimGeom;
+    fn size(&self) -> (i64, i64) {
+        let f = self.footprint();
+        (f.width(), f.height())
+    }
+    fn place(&self, cell: &mut Cell, at: Point) -> MimGeom {
+        self.draw(cell, at)
+    }
+}
+
+/// A MIM dummy: the unit with its top plate tied to its own bottom plate,
+/// on the same footprint.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct ShortedMim(pub MimCap);
+
+impl Placeable for ShortedMim {
+    type Geom = MimGeom;
+    fn size(&self) -> (i64, i64) {
+        self.0.size()
+    }
+    fn place(&self, cell: &mut Cell, at: Point) -> MimGeom {
+        self.0.draw_shorted(cell, at)
+    }
+}
+
+impl Placeable for PolyRes {
+    type Geom = ResGeom;
+    fn size(&self) -> (i64, i64) {
+        let f = self.footprint();
+        (f.width(), f.height())
+    }
+    fn place(&self, cell: &mut Cell, at: Point) -> ResGeom {
+        self.draw(cell, at)
+    }
+}
+
+/// A unit and its dummy may be different types with one geometry: a
+/// pattern's `unit` then hands out `&dyn Placeable`.
+impl<P: Placeable + ?Sized> Placeable for &P {
+    type Geom = P::Geom;
+    fn size(&self) -> (i64, i64) {
+        (**self).size()
+    }
+    fn place(&self, cell: &mut Cell, at: Point) -> P::Geom {
+        (**self).place(cell, at)
     }
 }
 

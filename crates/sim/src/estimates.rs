@@ -84,7 +84,20 @@ pub fn evaluate(e: &Estimate, x: &Inputs) -> Result<f64, String> {
             }
             Ok(i / c)
         }
-        Estimate::KitValue { instances, .. } => Ok(x.passives(instances)?.0),
+        Estimate::KitValue { instances, magic_excess, .. } => {
+            let mut v = x.passives(instances)?.0;
+            if *magic_excess {
+                for n in instances {
+                    let d = x.dev(n)?;
+                    let (w, l) = (d.w_um().unwrap_or(0.0), d.l_um().unwrap_or(0.0));
+                    if d.model != kit::models::MIMCAP {
+                        return Err(format!("{n}: Magic's excess is a MIM capacitor's"));
+                    }
+                    v += kit::models::magic_mim_excess_farads(w, l) * d.params.get("m").copied().unwrap_or(1.0);
+                }
+            }
+            Ok(v)
+        }
         Estimate::RatioSigma { a, b, .. } => {
             let ((va, sa), (vb, sb)) = (x.passives(a)?, x.passives(b)?);
             Ok(((sa / va).powi(2) + (sb / vb).powi(2)).sqrt())
@@ -178,16 +191,19 @@ mod tests {
         let g = |_: &Inst, _: f64| None;
         let x = inputs(&o, &devs, &g);
         let v = |n: &[&str]| n.iter().map(|s| s.to_string()).collect::<Vec<_>>();
-        let c = evaluate(&Estimate::KitValue { id: "c".into(), from: "op".into(), instances: v(&["xc1", "xc2"]) }, &x).unwrap();
+        let c = evaluate(&Estimate::KitValue { id: "c".into(), from: "op".into(), instances: v(&["xc1", "xc2"]), magic_excess: false }, &x).unwrap();
         assert!((c / (2.0 * kit::models::mim_farads(5.0, 5.0)) - 1.0).abs() < 1e-12);
-        let r = evaluate(&Estimate::KitValue { id: "r".into(), from: "op".into(), instances: v(&["xr1", "xr2"]) }, &x).unwrap();
+        // Magic's excess on a 5x5 unit: +2.568 fF measured (about 4.8 %)
+        let ce = evaluate(&Estimate::KitValue { id: "c".into(), from: "op".into(), instances: v(&["xc1", "xc2"]), magic_excess: true }, &x).unwrap();
+        assert!(((ce - c) / 2.0 - 2.568e-15).abs() < 0.01e-15, "{}", ce - c);
+        let r = evaluate(&Estimate::KitValue { id: "r".into(), from: "op".into(), instances: v(&["xr1", "xr2"]), magic_excess: false }, &x).unwrap();
         assert!((r / (2.0 * kit::models::res_high_po_ohms(0.69, 10.0)) - 1.0).abs() < 1e-12);
         // two unit caps against one with m=2: each side 0.47 % um / 5.15 um / sqrt(2)
         let s = evaluate(&Estimate::RatioSigma { id: "s".into(), from: "op".into(), a: v(&["xc1", "xc2"]), b: v(&["xc3"]) }, &x).unwrap();
         let one = kit::models::MIM_MM / 5.15 / 2f64.sqrt();
         assert!((s / (one * 2f64.sqrt()) - 1.0).abs() < 1e-9, "{s}");
-        assert!(evaluate(&Estimate::KitValue { id: "m".into(), from: "op".into(), instances: v(&["xc1", "xr1"]) }, &x).unwrap_err().contains("mixes"));
-        assert!(evaluate(&Estimate::KitValue { id: "m".into(), from: "op".into(), instances: v(&["xm1"]) }, &x).is_err());
+        assert!(evaluate(&Estimate::KitValue { id: "m".into(), from: "op".into(), instances: v(&["xc1", "xr1"]), magic_excess: false }, &x).unwrap_err().contains("mixes"));
+        assert!(evaluate(&Estimate::KitValue { id: "m".into(), from: "op".into(), instances: v(&["xm1"]), magic_excess: false }, &x).is_err());
     }
 
     #[test]

@@ -213,7 +213,16 @@ pub enum Estimate {
     /// The kit's own value of a set of passive instances at the corner, by
     /// the model's formulas: MIM capacitors add (in parallel), res_high_po
     /// add (in series), each at the corner's process and temperature.
-    KitValue { id: String, from: String, instances: Vec<String> },
+    /// `magic_excess` adds, for each MIM unit, what Magic's extraction counts
+    /// between its plates beyond the device (kit::models::magic_mim_excess_farads):
+    /// the value to hold an extracted netlist's figure against.
+    KitValue {
+        id: String,
+        from: String,
+        instances: Vec<String>,
+        #[serde(default)]
+        magic_excess: bool,
+    },
     /// Sigma of the ratio of two such sets, a / b, from the kit's local
     /// mismatch constants (Pelgrom: MIM 0.47 % um over sqrt((w+dw)(l+dw));
     /// res_high_po body 2.06 % um over sqrt(w l), heads 6.3 % over sqrt(w)):

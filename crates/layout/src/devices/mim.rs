@@ -25,22 +25,14 @@ use kit::rules as r;
 
 /// Met3 plate beyond capm on every side: capm.5, a via3 and m4.3 past it.
 pub const PLATE_ENC: i64 = r::CAPM_VIA3_SPACE + r::VIA3 + r::MET4_ENC_VIA3;
-/// The met4 top plate stops this far inside capm, so the via3 array under
-/// it keeps capm.4 with m4.3 around it.
-pub const TOP_INSET: i64 = r::CAPM_ENC_VIA3 - r::MET4_ENC_VIA3;
+/// The met4 top plate stops this far inside capm (kit::rules::MIM_TOP_INSET).
+pub const TOP_INSET: i64 = r::MIM_TOP_INSET;
 
 /// Smallest capm-to-capm gap between units with separate plates: Magic's
 /// capm.11 from the neighbour's plate binds (KLayout's capm.2b alone would
 /// allow capm.3 + 1.2 + capm.3 = 1.48).
 pub const UNIT_GAP: i64 = PLATE_ENC + r::CAPM_MET3_SPACE;
 
-/// Magic's C-only extraction puts a coupling capacitor between the plates
-/// on top of the device: met4 over met3 inside capm, which capm shields in
-/// silicon. Per um^2 of the met4 top plate (the tech file's met4-over-met3
-/// overlap) and per um of its edge (fringe over the 0.48 um of met3 past
-/// it), fitted on units of 1, 3, 5, 10 and 20 um to within 0.1 aF.
-const MAGIC_TOP_AREA_F: f64 = 84.03e-18;
-const MAGIC_TOP_EDGE_F: f64 = 30.4735e-18;
 
 /// A MIM unit of capm `w` (x) by `l` (y), nanometres on the 5 nm grid.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -83,8 +75,7 @@ impl MimCap {
     /// device (`draw` units; about 4.5 % of a 10x10): subtract it, or expect
     /// it, when comparing extracted against schematic capacitance.
     pub fn magic_pex_excess_farads(&self) -> f64 {
-        let (w, l) = ((self.w - 2 * TOP_INSET) as f64 / 1000.0, (self.l - 2 * TOP_INSET) as f64 / 1000.0);
-        MAGIC_TOP_AREA_F * w * l + MAGIC_TOP_EDGE_F * 2.0 * (w + l)
+        kit::models::magic_mim_excess_farads(self.w as f64 / 1000.0, self.l as f64 / 1000.0)
     }
 
     /// The met3 bottom plate relative to the draw origin (its lower-left).
