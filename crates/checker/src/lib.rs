@@ -184,6 +184,8 @@ pub fn eng(v: f64, unit: &str) -> String {
     }
     match unit {
         "dB" | "deg" => format!("{v:.2} {unit}"),
+        // a ratio: in per cent, an SI prefix on a bare number misleads
+        "" => format!("{:.4} %", v * 100.0),
         _ => {
             let a = v.abs();
             let (s, p) = if a == 0.0 {

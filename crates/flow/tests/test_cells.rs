@@ -6,7 +6,7 @@ mod common;
 use common::*;
 
 /// The test cells `make` builds through every gate.
-const TEST_CELLS: [&str; 1] = ["nquad"];
+const TEST_CELLS: [&str; 2] = ["nquad", "mim_pair"];
 
 #[test]
 fn every_test_cell_passes_every_gate_and_row_before_and_after_layout() {
@@ -85,4 +85,30 @@ fn nquad_device_two_fingers_short_fails_offset_and_the_benches_agree() {
         let ck = r.checks.iter().find(|k| k.check == "offset_open_loop" && k.corner == c.name).unwrap();
         assert!(ck.pass, "{}: servo {servo} against open loop {open}", c.name);
     }
+}
+
+/// mim_pair's planted faults, each caught by its own gate, and the
+/// just-past-limit twins: a unit 1.1 % wide is a property error, 0.9 % is
+/// inside netgen's 1 % (measured against the mean of the two widths: 5.05
+/// against 5.00 um is 0.995 % and matches).
+#[test]
+fn mim_pair_faults_fail_their_gates() {
+    let s = signoff_of("mim_pair", "unit-wide");
+    assert!(!s.lvs_match && s.lvs_problems.iter().any(|p| p.contains("ropert")), "unit-wide: {:?}", s.lvs_problems);
+    // inside netgen's tolerance LVS matches; the layout check still sees
+    // A's units larger than B's (and its centroid moved)
+    let s = signoff_of("mim_pair", "unit-wide-in-tolerance");
+    assert!(s.lvs_match && s.drc_clean(), "unit-wide-in-tolerance: {:?}", s.failures());
+    assert!(s.layout_findings.iter().any(|f| f.contains("areas differ")), "{:?}", s.layout_findings);
+    let s = signoff_of("mim_pair", "missing-unit");
+    assert!(!s.lvs_match, "missing-unit: {:?}", s.lvs_problems);
+    let s = signoff_of("mim_pair", "plates-one-grid-close");
+    assert!(s.drc_magic > 0, "two plates 5 nm under capm.11: {:?}", s.drc_magic_rules);
+    assert!(s.drc_magic_rules.keys().any(|r| r.contains("capm.11")), "{:?}", s.drc_magic_rules);
+    assert!(s.lvs_match && s.layout_check_pass, "only DRC sees it: {:?}", s.failures());
+    let s = signoff_of("mim_pair", "no-dummy");
+    assert!(!s.layout_check_pass && s.layout_findings.iter().any(|f| f.contains("dummy missing")), "no-dummy: {:?}", s.layout_findings);
+    let s = signoff_of("mim_pair", "centroid-shift");
+    assert!(!s.layout_check_pass && s.layout_findings.iter().any(|f| f.contains("centroids")), "centroid-shift: {:?}", s.layout_findings);
+    assert!(s.drc_clean() && s.lvs_match, "centroid-shift is clean in DRC and LVS: {:?}", s.failures());
 }

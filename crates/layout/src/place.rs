@@ -252,7 +252,17 @@ impl Placeable for PolyRes {
 }
 
 /// A unit and its dummy may be different types with one geometry: a
-/// pattern's `unit` then hands out `&dyn Placeable`.
+/// pattern's `unit` then hands out `&dyn Placeable` or a `Box`.
+impl<P: Placeable + ?Sized> Placeable for Box<P> {
+    type Geom = P::Geom;
+    fn size(&self) -> (i64, i64) {
+        (**self).size()
+    }
+    fn place(&self, cell: &mut Cell, at: Point) -> P::Geom {
+        (**self).place(cell, at)
+    }
+}
+
 impl<P: Placeable + ?Sized> Placeable for &P {
     type Geom = P::Geom;
     fn size(&self) -> (i64, i64) {
@@ -340,13 +350,19 @@ impl<'p> Array<'p> {
     }
 
     /// Width of one row of cores (no shift).
-    pub fn row_width<U: Placeable>(&self, row: usize, unit: &impl Fn(Slot) -> U) -> i64 {
+    pub fn row_width<U: Placeable>(&self, row: usize, unit: &impl Fn(usize, usize, Slot) -> U) -> i64 {
         let slots = &self.pattern.rows()[row];
-        slots.iter().map(|s| unit(*s).size().0).sum::<i64>() + self.gap_x * (slots.len() as i64 - 1)
+        slots.iter().enumerate().map(|(i, s)| unit(row, i, *s).size().0).sum::<i64>() + self.gap_x * (slots.len() as i64 - 1)
     }
 
     /// Draw every unit, the bottom row's cores starting at `y`.
     pub fn place<U: Placeable>(&self, cell: &mut Cell, y: i64, unit: impl Fn(Slot) -> U) -> Placed<U::Geom> {
+        self.place_each(cell, y, |_, _, s| unit(s))
+    }
+
+    /// `place`, the device of each slot chosen by its row, column and kind
+    /// (a fault that draws one unit differently).
+    pub fn place_each<U: Placeable>(&self, cell: &mut Cell, y: i64, unit: impl Fn(usize, usize, Slot) -> U) -> Placed<U::Geom> {
         let mut units = vec![];
         let mut yr = y;
         for (j, slots) in self.pattern.rows().iter().enumerate() {
@@ -361,7 +377,7 @@ impl<'p> Array<'p> {
                         x += dx;
                     }
                 }
-                let u = unit(*s);
+                let u = unit(j, i, *s);
                 let (w, hu) = u.size();
                 let at = Point::new(x, yr);
                 let first = cell.shapes.len();

@@ -1,0 +1,42 @@
+# mim_pair: Test cell: MIM capacitor pair, ABBA over BAAB, dummy ring
+
+Written by `make` from specs/mim_pair.toml and the runs under build/mim_pair/; do not edit by hand.
+
+Conditions: input common mode 0 V, load 0.000 F per output, bias 0.000 A. Ports: a1 a2 b1 b2 vss.
+
+a1 and b1 are the top plates (met4), a2 and b2 the bottom plates (met3); vss ties the substrate and every dummy.
+
+Corners: tt (tt 27 C 1.8 V), ll (ll -40 C 1.62 V), hh (hh 125 C 1.98 V). Monte Carlo: 30 runs, seed 42, local mismatch at the typical corner (a 30-run sigma is good to about +-13 %).
+
+Each cell: figure (margin to the limit; negative is a miss). pre = schematic, post = Magic extraction.
+
+| row | kind | limit | brief | bench | tt pre | tt post | ll pre | ll post | hh pre | hh post |
+|---|---|---|---|---|---|---|---|---|---|---|
+| c_a | binding | >= 0.170 pF | none | cap.c_a_f | 0.212 pF (+0.042 pF) | 0.224 pF (+0.054 pF) | 0.182 pF (+0.012 pF) | 0.193 pF (+0.023 pF) | 0.245 pF (+0.075 pF) | 0.257 pF (+0.087 pF) |
+| c_a_max | binding | <= 0.276 pF | none | cap.c_a_f | 0.212 pF (+0.064 pF) | 0.224 pF (+0.052 pF) | 0.182 pF (+0.094 pF) | 0.193 pF (+0.083 pF) | 0.245 pF (+0.031 pF) | 0.257 pF (+0.019 pF) |
+| ratio_err | binding | <= 0.1000 % | none | cap.ratio_err | 0.0000 % (+0.1000 %) | 0.0000 % (+0.1000 %) | 0.0000 % (+0.1000 %) | 0.0000 % (+0.1000 %) | 0.0000 % (+0.1000 %) | 0.0000 % (+0.1000 %) |
+| ratio_sigma | binding | <= 0.1000 % | none | mc.ratio_err.sigma | 0.0686 % (+0.0314 %) | 0.0714 % (+0.0286 %) | | | | |
+
+c_a: no brief figure (a test cell). The design is 4 x 53.0 fF = 212 fF; the kit's ll corner takes 14 % off; 0.8 x 212 fF.
+
+c_a_max: no brief figure (a test cell). The kit's hh corner adds 16 % to the 212 fF design and Magic's extraction about 5 % more (it counts the met4 top plate over met3 inside capm a second time); 1.3 x 212 fF.
+
+ratio_err: no brief figure (a test cell). Equal units with mirrored wiring have none; 0.1 % is 1.5 x the Pelgrom sigma of the ratio, so wiring that loads one capacitor more than the other cannot hide under it.
+
+ratio_sigma: no brief figure (a test cell). Pelgrom with the kit's 0.47 % um: each 5.15 x 5.15 um unit 0.091 %, four units 0.046 %, the ratio 0.065 %; a 30-run sigma scatters by about 13 % (one sigma); 1.55 x Pelgrom.
+
+## Cross-checks
+
+Each figure against the same quantity from an independent bench or an op-point estimate: a / b (pre-layout; post-layout).
+
+| check | a | b | agree when | tt | ll | hh |
+|---|---|---|---|---|---|---|
+| c_a_kit: C of A: the AC bench against the kit's formula 2.0 fF/um^2 (w + 0.15)(l + 0.15) over A's units, at the corner's parameters (schematic only) | cap.c_a_f | estimate.c_a_kit | ratio within 1.01, same sign | 0.212 pF / 0.212 pF | 0.182 pF / 0.182 pF | 0.245 pF / 0.245 pF |
+| c_b_kit: C of B: the AC bench against the kit's formula (schematic only) | cap.c_b_f | estimate.c_b_kit | ratio within 1.01, same sign | 0.212 pF / 0.212 pF | 0.182 pF / 0.182 pF | 0.245 pF / 0.245 pF |
+| c_a_magic: C of A extracted: the AC bench against the kit's formula plus what Magic counts twice (met4 top plate over met3 inside capm, 84 aF/um^2 and 30 aF/um of edge); the rest is wiring (extracted only) | cap.c_a_f | estimate.c_a_magic | ratio within 1.02, same sign | 0.224 pF / 0.222 pF | 0.193 pF / 0.192 pF | 0.257 pF / 0.256 pF |
+| c_b_magic: C of B extracted: the AC bench against the kit's formula plus Magic's double count (extracted only) | cap.c_b_f | estimate.c_b_magic | ratio within 1.02, same sign | 0.224 pF / 0.222 pF | 0.193 pF / 0.192 pF | 0.257 pF / 0.256 pF |
+| c_a_charge: C of A: AC at 1 MHz against the charge of a 1 V/us ramp (time domain) | cap.c_a_f | cap_tran.c_a_tran_f | ratio within 1.01, same sign | 0.212 pF / 0.212 pF; 0.224 pF / 0.225 pF | 0.182 pF / 0.182 pF; 0.193 pF / 0.195 pF | 0.245 pF / 0.245 pF; 0.257 pF / 0.258 pF |
+| ratio_charge: ratio error: AC against the ramp's charge (signed; within 5e-5 near zero, else 20 %) | cap.ratio_err | cap_tran.ratio_err_tran | within 0.0050 % of each other, or ratio within 1.2, same sign | 0.0000 % / 0.0000 %; 0.0000 % / 0.0000 % | 0.0000 % / 0.0000 %; 0.0000 % / 0.0000 % | 0.0000 % / 0.0000 %; 0.0000 % / 0.0000 % |
+| ratio_sigma_pelgrom: ratio sigma: Monte Carlo against Pelgrom on the kit's 0.47 % um | mc.ratio_err.sigma | estimate.ratio_sigma_kit | ratio within 1.4, same sign | 0.0686 % / 0.0645 %; 0.0714 % / 0.0645 % | | |
+
+Sign-off: KLayout DRC (sky130A_mr.drc, feol beol offgrid floating_met) 0 errors; Magic drc(full) 0 errors; LVS (Magic + netgen) match; layout check pass; LEF check pass; extraction: Magic, mode c, cthresh 0.
