@@ -123,8 +123,18 @@ pub fn wrap_pex(text: &str, top: &str, ports: &[String]) -> Result<String> {
             "the extracted .subckt {top} has port(s) {extra:?} that the schematic's list {ports:?} lacks (a dangling substrate VSUBS means no labelled tap ties it)"
         );
     }
-    // rewrite: the header's physical lines become one renamed header
+    // Magic's substrate node, when no labelled tap ties it to a port, sits
+    // inside the cell: ngspice would then solve a floating node (and put
+    // the substrate caps in series between other nets)
     let lines: Vec<&str> = text.lines().collect();
+    let floating = lines.iter().skip(h.line + h.nlines).take_while(|l| !l.trim_start().to_ascii_lowercase().starts_with(".ends")).any(|l| {
+        let t = l.trim_start();
+        !t.starts_with('*') && t.split_whitespace().skip(1).any(|w| w.eq_ignore_ascii_case("VSUBS"))
+    });
+    if floating && !h.ports.iter().any(|p| p.eq_ignore_ascii_case("VSUBS")) {
+        bail!("the extracted .subckt {top} has the substrate VSUBS as an inner, floating net: no labelled tap ties it; draw a p+ tap (a guard ring) labelled with the ground port");
+    }
+    // rewrite: the header's physical lines become one renamed header
     let mut out = String::new();
     for (i, l) in lines.iter().enumerate() {
         if i == h.line {
@@ -178,6 +188,16 @@ mod tests {
         assert!(w.contains(".subckt inv A VGND vnb VPB VPWR Y\nXpex VPB vnb VGND VPWR A Y inv_pex\n.ends inv\n"), "{w}");
         assert_eq!(subckts(&w).len(), 2);
         assert!(!w.contains("+ VPWR"));
+    }
+
+    #[test]
+    fn a_floating_substrate_is_an_error() {
+        let t = "* x\n.subckt cap a b\nX0 a b sky130_fd_pr__cap_mim_m3_1 l=5 w=5\nC0 a VSUBS 1f\nC1 b VSUBS 2f\n.ends\n";
+        let s = |v: &[&str]| v.iter().map(|s| s.to_string()).collect::<Vec<_>>();
+        let e = wrap_pex(t, "cap", &s(&["a", "b"])).unwrap_err();
+        assert!(e.to_string().contains("VSUBS as an inner"), "{e}");
+        // tied: no VSUBS left inside
+        assert!(wrap_pex(&t.replace("VSUBS", "vss").replace("cap a b", "cap a b vss"), "cap", &s(&["a", "b", "vss"])).is_ok());
     }
 
     #[test]
