@@ -112,3 +112,32 @@ fn mim_pair_faults_fail_their_gates() {
     assert!(!s.layout_check_pass && s.layout_findings.iter().any(|f| f.contains("centroids")), "centroid-shift: {:?}", s.layout_findings);
     assert!(s.drc_clean() && s.lvs_match, "centroid-shift is clean in DRC and LVS: {:?}", s.failures());
 }
+
+/// Each test cell's Monte Carlo check, held tighter on the full 300 runs
+/// (`make mc`'s count): a 30-run sigma scatters by about 13 % and its table
+/// check is wide; 300 runs scatter by about 4 %, so 1.25 catches a factor
+/// of 2 and an estimate built on the wrong area.
+#[test]
+fn mc300_sigma_agrees_with_pelgrom_on_the_kit_constants() {
+    for block in TEST_CELLS {
+        let (_, _, pre, _) = built(block);
+        let t = flow::load_table(block).unwrap();
+        let mut t300 = t.clone();
+        t300.conditions.mc_runs = t300.conditions.mc_runs_full;
+        for c in t.checks.iter().filter(|c| c.over == spec::Over::MonteCarlo) {
+            let spec::Addr::Stat { bench, key, stat: spec::Stat::Sigma } = spec::Addr::parse(&c.a).unwrap() else { panic!("{block}: {} is not a sigma", c.a) };
+            let est = pre.measured.as_ref().unwrap().get(sim::MC, &c.b).unwrap_or_else(|| panic!("{block}: no {}", c.b));
+            let dir = scratch(&format!("{block}_mc300"));
+            let dut = sim::Dut { netlist: flow::cell_dir(block).join(format!("{block}.spice")), subckt: t.block.subckt.clone() };
+            let tt = sim::mc_corner(&t300).unwrap().clone();
+            let opts = sim::RunOpts::new(dir, 1, t300.conditions.mc_runs);
+            let r = sim::run_one(&kit(), &t300, &dut, &tt, &bench, &opts, sim::RunMode::default()).unwrap();
+            let prefix = format!("draw.{key}.");
+            let xs: Vec<f64> = r.iter().filter(|(k, _)| k.starts_with(&prefix)).map(|(_, v)| *v).collect();
+            assert_eq!(xs.len() as u32, t300.conditions.mc_runs, "{block}");
+            let s = spec::Stat::Sigma.of(&xs).unwrap();
+            println!("{block}: 300-run sigma {s:.4e} against Pelgrom {est:.4e} (ratio {:.3})", s / est);
+            assert!(s / est < 1.25 && est / s < 1.25, "{block}: 300-run sigma {s:.3e} against Pelgrom {est:.3e}");
+        }
+    }
+}
