@@ -1,8 +1,8 @@
 //! um: the ultramatch-labs reference flow.
 //!
-//!   um build ota5t        views, sign-off, pre/post characterization, datasheet
-//!   um views ota5t DIR    write SPICE, GDS and LEF (optionally with a planted fault)
-//!   um signoff ota5t DIR  DRC (KLayout, Magic), LVS, layout check, LEF check, extraction
+//!   um build BLOCK        views, sign-off, pre/post characterization, datasheet
+//!   um views BLOCK DIR    write SPICE, GDS and LEF (optionally with a planted fault)
+//!   um signoff BLOCK DIR  DRC (KLayout, Magic), LVS, layout check, LEF check, extraction
 //!   um unmet              the one list of binding figures not yet met
 //!   um release-check      fails while that list holds a row
 //!
@@ -38,7 +38,7 @@ enum Cmd {
     Views {
         block: String,
         dir: PathBuf,
-        /// a planted layout fault: drain-short, diff-spacing-cut, diff-spacing-one-grid, no-guard-ring, no-dummy, width-off, centroid-shift
+        /// a planted layout fault of the cell (ota5t: drain-short, diff-spacing-cut, diff-spacing-one-grid, no-guard-ring, no-dummy, width-off, centroid-shift; nquad: no-guard-ring, no-dummy, centroid-shift; mim_pair: unit-wide, unit-wide-in-tolerance, missing-unit, plates-one-grid-close, no-dummy, centroid-shift; hpo_pair: long, long-in-tolerance, odd-width, missing-unit, no-dummy, centroid-shift)
         #[arg(long)]
         fault: Option<String>,
     },

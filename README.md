@@ -18,7 +18,15 @@ Status:
   layout at tt, ss, ff and in the Monte Carlo; its table passed the first
   milestone (limits fixed, `specs/milestones/lab1_ota.toml`). Its binding
   rows stay in `make unmet` until they are met after extraction (the layout
-  is a later issue).
+  is a later issue);
+- the devices and the placement layer every lab's matching rests on, each
+  through every gate in a test cell of its own (stage `gated`): `nquad`, an
+  nfet pair ABBA over BAAB with end dummies in a p+ ring; `mim_pair`, two
+  MIM capacitors of four units each, ABBA over BAAB, ringed by shorted
+  dummy units; `hpo_pair`, two res_high_po resistors of four series units,
+  interdigitated ABBAABBA with end dummies. Their figures (capacitance,
+  resistance, offset, ratio error, mismatch sigma) are held against the
+  kit's own formulas and Pelgrom with the kit's constants.
 
 ## Two commands
 
@@ -31,7 +39,9 @@ machine lacks (ngspice, Magic, Netgen, KLayout, cargo) and stops with a
 `build/ota5t/` holds `ota5t.gds`, `ota5t.spice` (schematic), `ota5t.lef`, the
 extracted netlist `ota5t.pex.spice`, every tool report in its run folder, and
 `datasheet.md`; the delivered copies are `datasheets/ota5t.md` and
-`datasheets/ota5t.lef`. `build/lab1_ota/` holds `lab1_ota.spice` and its
+`datasheets/ota5t.lef`. The test cells leave the same in `build/nquad/`,
+`build/mim_pair/` and `build/hpo_pair/`, delivered as `datasheets/<cell>.md`
+and `.lef`. `build/lab1_ota/` holds `lab1_ota.spice` and its
 runs; `datasheets/lab1_ota.md` gives every row at tt, ss, ff and the Monte
 Carlo, the hand figure beside it, the cross-checks, the milestone decision
 per row and the worst case over 45 PVT points (`make` runs `make pvt`).
@@ -120,9 +130,15 @@ any run.
 
 Plant a fault and watch its gate catch it:
 
-    target/debug/um views ota5t build/f --fault no-dummy   # or drain-short, diff-spacing-cut,
-    target/debug/um signoff ota5t build/f --no-pex         # diff-spacing-one-grid, no-guard-ring, width-off,
-                                                           # centroid-shift (one A unit one finger pitch off)
+    target/debug/um views ota5t build/f --fault no-dummy
+    target/debug/um signoff ota5t build/f --no-pex
+
+| cell | faults (`--fault`) | caught by |
+|---|---|---|
+| ota5t | drain-short, width-off; diff-spacing-cut, diff-spacing-one-grid; no-guard-ring, no-dummy, centroid-shift (one A unit one finger pitch off) | LVS; DRC; the layout check |
+| nquad | no-guard-ring, no-dummy, centroid-shift | the layout check |
+| mim_pair | unit-wide (one unit 1.1 % wide), missing-unit; plates-one-grid-close (two bottom plates 5 nm under capm.11); no-dummy, centroid-shift; unit-wide-in-tolerance (0.9 %: LVS matches, the layout check sees the unequal areas) | LVS; Magic DRC; the layout check |
+| hpo_pair | long (A 1.1 % long), odd-width (a unit of a width the kit does not list), missing-unit; no-dummy, centroid-shift; long-in-tolerance (0.9 %: passes) | LVS; the layout check |
 
 ## Gates
 
@@ -131,9 +147,9 @@ Plant a fault and watch its gate catch it:
 | DRC | KLayout, the kit's `sky130A_mr.drc` with feol, beol, offgrid, floating_met on | zero items in the report |
 | DRC | Magic 8.3 `drc(full)` | zero boxes in `drc listall why` |
 | LVS | Magic extraction + netgen with the kit's `sky130A_setup.tcl` | "Circuits match uniquely." with no property, pin or net errors |
-| layout check | `crates/signoff` on the GDS | guard rings closed around what they guard, a dummy at each end of the pair, A and B centroids within 10 nm, implant and NPC enclosures held |
+| layout check | `crates/signoff` on the GDS | for each matched group (MOSFET gates, MIM units or res_high_po bodies, by net): A and B centroids within 10 nm, equal area, a dummy at both ends of every row (or all around: every row and column); guard rings closed around what they guard; implant and NPC enclosures held |
 | LEF check | lef21 read-back | macro, size, and one pin per port on its labelled metal |
-| figures | ngspice 45 benches at tt, ss, ff and a 30-run mismatch Monte Carlo | every binding row of the spec table, before and after extraction (Magic, coupling C); a block at stage schematic before layout |
+| figures | ngspice 45 benches at tt, ss, ff (the passive test cells: tt, ll, hh, the kit's corners that move resistors and MIM capacitors) and a 30-run mismatch Monte Carlo | every binding row of the spec table, before and after extraction (Magic, coupling C); a block at stage schematic before layout |
 | cross-checks | the table's independent benches and estimates | every check at every corner agrees with its figure (ratio or difference from the table) |
 
 Each gate has tests that a planted fault or a figure just past its limit
@@ -147,14 +163,14 @@ fails it (`crates/flow/tests/`, `crates/signoff/tests/`,
 | `crates/kit` | the kit's facts: where it is (`nokit` otherwise), GDS layers, drawing rules, model names, corners, MIM and poly-resistor formulas |
 | `crates/spec` | spec tables: rows, checks, estimates, milestone, grading of one figure |
 | `crates/gmid` | the gm/ID tables of the kit's fets: their generator (`benches/gmid/sweep.sp`) and reader |
-| `crates/layout` | geometry and devices (`Mos`, guard rings), GDS (gds21) and LEF (lef21) writers |
+| `crates/layout` | geometry, devices (`Mos`, `GuardRing`, `MimCap`, `PolyRes`), the placement layer (`place`: patterns ABBA, ABBA over BAAB, N interdigitated, dummies at the ends or around; rows and arrays of any device; a ring around a group; mirrored halves), GDS (gds21) and LEF (lef21) writers |
 | `crates/netlist` | SPICE: typed devices out; in, a reader as ngspice reads (`lex`, `expr`), the kit's terms read from its files, and admission of a netlist for grading (flat, numbers) |
-| `crates/cells` | cell descriptions: sizing (gm/ID), devices and placement; one description writes SPICE, GDS and LEF (`ota5t`, `lab1_ota`) |
+| `crates/cells` | cell descriptions: sizing (gm/ID), devices and placement; one description writes SPICE, GDS and LEF (`ota5t`, `lab1_ota`, the test cells `nquad`, `mim_pair`, `hpo_pair`) |
 | `crates/sim` | ngspice runs of the benches a table names: one run folder per worker, its own `.spiceinit`, benches filled in, figures, draws and estimates |
 | `crates/signoff` | KLayout and Magic DRC, Magic extraction, netgen LVS, the layout check, the LEF check; Tcl beside it |
 | `crates/checker` | `umcheck`: grades a netlist against a spec table |
 | `crates/flow` | `um`: the reference flow, datasheet, PVT sweep and unmet list |
-| `benches/` | ngspice decks, one folder per block (`ota5t`, `lab1_ota`), and `gmid/` (the sweep bench and its tables) |
+| `benches/` | ngspice decks, one folder per block (`ota5t`, `lab1_ota`, `nquad`, `mim_pair`, `hpo_pair`), and `gmid/` (the sweep bench and its tables) |
 | `specs/` | one spec table per block: limit, sense, unit, binding or stretch, the brief's figure, a reason if revised or added, the bench and key of each row, the cross-checks; `specs/milestones/` the frozen copies |
 | `datasheets/` | one datasheet per block, written by `make` |
 | `tests/cases/` | inputs the project writes: student netlists with their expected grade; `hostile/`, 76 unusual, broken and crafted netlists with their outcomes in `manifest.toml` (grade, fail, refuse before any run); `xschem/`, the project's own xschem schematic of ota5t that the stock netlists are written from; `perf/`, a large extracted-style netlist for the cost benchmark |
