@@ -45,3 +45,37 @@ pub fn scratch(name: &str) -> PathBuf {
     std::fs::create_dir_all(&d).unwrap();
     d
 }
+
+/// The grades carry the table's limits and kinds; the benches ran at the
+/// table's corners (read back from the decks), the Monte Carlo with its
+/// seed and run count, the extraction with its mode, threshold and corners.
+pub fn follows_table(block: &str) {
+    let (_, s, pre, post) = built(block);
+    let t = flow::load_table(block).unwrap();
+    for r in [&pre, &post] {
+        for g in &r.grades {
+            let row = t.row(&g.row).expect("a graded row is in the table");
+            assert_eq!(g.limit, row.limit, "{}", g.row);
+            assert_eq!(g.binding, row.kind == spec::Kind::Binding, "{}", g.row);
+        }
+        let m = r.measured.as_ref().unwrap();
+        let names: Vec<&String> = m.corners.keys().collect();
+        let mut want: Vec<&String> = t.corners.iter().map(|c| &c.name).collect();
+        want.sort();
+        assert_eq!(names, want);
+        // the PVT the benches actually ran is the table's
+        for c in &t.corners {
+            let used = m.conditions.get(&c.name).unwrap_or_else(|| panic!("no conditions recorded for {}", c.name));
+            assert_eq!(used, c, "corner {} ran at other conditions than the table's", c.name);
+        }
+        assert_eq!(m.mc_runs, t.conditions.mc_runs, "Monte Carlo run count");
+        assert_eq!(m.mc_seed, t.conditions.mc_seed, "Monte Carlo seed");
+    }
+    let x = t.extraction.as_ref().unwrap();
+    assert_eq!(s.pex_mode, x.mode);
+    assert_eq!(s.pex_cthresh, x.cthresh);
+    let post_corners: Vec<&String> = post.measured.as_ref().unwrap().corners.keys().collect();
+    let mut want: Vec<&String> = x.corners.iter().collect();
+    want.sort();
+    assert_eq!(post_corners, want, "post-layout corners are the table's extraction corners");
+}

@@ -40,6 +40,13 @@ fn every_test_cell_passes_every_gate_and_row_before_and_after_layout() {
     }
 }
 
+#[test]
+fn checker_limits_corners_and_extraction_follow_the_table() {
+    for block in TEST_CELLS {
+        follows_table(block);
+    }
+}
+
 /// The sign-off of a fault variant of a cell, written into build/tests/.
 fn signoff_of(block: &str, fault: &str) -> flow::Signoff {
     let t = flow::load_table(block).unwrap();
