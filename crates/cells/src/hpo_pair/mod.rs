@@ -6,9 +6,13 @@
 //! Ports (order fixed by specs/hpo_pair.toml): a1 a2 b1 b2 vss. Resistor A
 //! runs from a1 to a2, B from b1 to b2; every unit's substrate terminal and
 //! both ends of each dummy are on vss.
+//!
+//! The floorplan and its routing: floorplan.rs.
+
+mod floorplan;
 
 use crate::size::ResSize;
-use anyhow::{bail, Context, Result};
+use anyhow::{Context, Result};
 use netlist::{Element, Subckt};
 use std::path::Path;
 use std::str::FromStr;
@@ -36,14 +40,17 @@ impl Sizing {
 pub enum LayoutFault {
     /// every unit of A 1.1 % long: past netgen's 1 % on the merged length (LVS)
     Long,
-    /// every unit of A 0.9 % long: inside netgen's tolerance (LVS passes)
+    /// every unit of A 0.9 % long: inside netgen's tolerance (LVS passes;
+    /// the layout check's equal-area test does not, as the 0.8 % ratio
+    /// error this leaves deserves)
     LongInTolerance,
-    /// one unit of A drawn 10 nm wider than 1.41 um, a width the kit does
+    /// A's second unit drawn 10 nm wider than 1.41 um, a width the kit does
     /// not list: Magic extracts the generic device (LVS)
     OddWidth,
-    /// one unit of A left out, its chain open (LVS)
+    /// A's second unit (and nothing else) left out, its chain open (LVS)
     MissingUnit,
-    /// the dummy at the right end removed (layout check)
+    /// the dummy at the right end and its ties removed (layout check; LVS
+    /// too, as the schematic's two dummies merge to m=2)
     NoDummy,
     /// A's last unit, and the dummy beyond it, one unit pitch further right
     /// (layout check)
@@ -112,11 +119,6 @@ impl HpoPair {
         }
     }
 
-    pub fn layout(&self, fault: Option<LayoutFault>) -> Result<layout::Cell> {
-        let _ = fault;
-        bail!("hpo_pair is not drawn yet")
-    }
-
     /// Write dir/hpo_pair.spice (schematic), dir/hpo_pair.gds and dir/hpo_pair.lef.
     pub fn write_views(&self, dir: &Path, fault: Option<LayoutFault>) -> Result<()> {
         std::fs::create_dir_all(dir).with_context(|| format!("creating {}", dir.display()))?;
@@ -136,6 +138,9 @@ impl HpoPair {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use kit::layers as ly;
+    use kit::rules as r;
+    use layout::{Pattern, Rect, Slot};
 
     #[test]
     fn schematic_chains_units_between_the_ports() {
@@ -147,5 +152,99 @@ mod tests {
         assert!(t.contains("XRB2 nb1 nb2 vss sky130_fd_pr__res_high_po_1p41 L=10 "), "{t}");
         assert!(t.contains("XRD2 vss vss vss sky130_fd_pr__res_high_po_1p41 L=10"), "{t}");
         assert_eq!(s.elements.len(), 10);
+    }
+
+    fn drawn(fault: Option<LayoutFault>) -> layout::Cell {
+        HpoPair::new(Sizing::design()).layout(fault).unwrap()
+    }
+
+    /// The poly.res markers left to right.
+    fn bodies(c: &layout::Cell) -> Vec<Rect> {
+        let mut v: Vec<Rect> = c.on(ly::POLY_RES).copied().collect();
+        v.sort_by_key(|b| b.x0);
+        v
+    }
+
+    /// Twice the mean x centre of the bodies in the slots of `s`
+    /// (D A B B A A B B A D, read off the design's row).
+    fn centre2(b: &[Rect], s: Slot) -> i64 {
+        let p = Pattern::common_centroid(4).unwrap().with_dummy_ends();
+        let xs: Vec<i64> = p.rows()[0].iter().zip(b).filter(|(t, _)| **t == s).map(|(_, r)| r.x0 + r.x1).collect();
+        xs.iter().sum::<i64>() / xs.len() as i64
+    }
+
+    #[test]
+    fn layout_is_on_grid_bounded_and_pinned() {
+        let c = drawn(None);
+        assert!(c.shapes.iter().all(|(_, x)| x.on_grid()));
+        let bd = c.boundary.unwrap();
+        assert!(c.shapes.iter().all(|(_, x)| bd.contains(x)));
+        let mut names: Vec<_> = c.pins.iter().map(|p| p.name.as_str()).collect();
+        names.sort();
+        assert_eq!(names, PORTS);
+        // the ends on met2 below the ring, vss on the ring's met1
+        let tap_y0 = c.on(ly::TAP).map(|t| t.y0).min().unwrap();
+        for p in &c.pins {
+            if p.name == "vss" {
+                assert_eq!(p.metal, ly::MET1);
+            } else {
+                assert!(p.metal == ly::MET2 && p.rect.y1 <= tap_y0, "{p:?}");
+            }
+        }
+        // ten 1.41 x 10 um bodies at one pitch, A and B sharing a centroid
+        let b = bodies(&c);
+        assert_eq!(b.len(), 10);
+        assert!(b.iter().all(|r| (r.width(), r.height()) == (1410, 10_000) && r.y0 == b[0].y0));
+        assert!(b.windows(2).all(|w| w[1].x0 - w[0].x0 == 1410 + floorplan::UNIT_GAP));
+        assert_eq!(centre2(&b, Slot::A), centre2(&b, Slot::B));
+        // one rpm and one npc over the whole row
+        assert!(c.on(ly::RPM).any(|r| b.iter().all(|x| r.contains(x))));
+        assert!(c.on(ly::NPC).any(|r| b.iter().all(|x| r.contains(x))));
+    }
+
+    #[test]
+    fn faults_change_only_what_they_name() {
+        let nom = drawn(None);
+        let b0 = bodies(&nom);
+        let a_bodies: Vec<Rect> = [1, 4, 5, 8].map(|i| b0[i]).to_vec();
+        let pitch = 1410 + floorplan::UNIT_GAP;
+        for (f, l) in [(LayoutFault::Long, 10_110), (LayoutFault::LongInTolerance, 10_090)] {
+            let c = drawn(Some(f));
+            assert_eq!(c.boundary, nom.boundary, "{f:?}");
+            let b = bodies(&c);
+            for (i, r) in b.iter().enumerate() {
+                let want = if [1, 4, 5, 8].contains(&i) { l } else { 10_000 };
+                assert_eq!((r.height(), r.cy()), (want, b0[i].cy()), "{f:?} body {i}");
+            }
+            // whatever differs lies over A's units
+            let (extra, missing) = nom.shape_diff(&c);
+            for (_, r) in extra.iter().chain(&missing) {
+                assert!(a_bodies.iter().any(|a| a.grow_xy(400, 2400).contains(r)), "{f:?}: {r:?}");
+            }
+        }
+        let c = drawn(Some(LayoutFault::OddWidth));
+        let b = bodies(&c);
+        let wide: Vec<usize> = (0..b.len()).filter(|&i| b[i].width() != 1410).collect();
+        assert_eq!(wide, [4]);
+        assert_eq!((b[4].width(), b[4].x0), (1410 + floorplan::ODD_WIDEN, b0[4].x0));
+        assert!(b[4].x1 + r::HPO_SPACE <= b[5].x0);
+        // missing-unit and no-dummy take out one unit (its ties for the dummy), add nothing
+        for (f, gone, ties) in [(LayoutFault::MissingUnit, 4, 0), (LayoutFault::NoDummy, 9, 2)] {
+            let c = drawn(Some(f));
+            assert_eq!(c.boundary, nom.boundary, "{f:?}");
+            let (extra, missing) = nom.shape_diff(&c);
+            assert!(missing.is_empty(), "{f:?}: {missing:?}");
+            assert_eq!(extra.iter().filter(|(l, _)| *l == ly::POLY_RES).map(|(_, r)| *r).collect::<Vec<_>>(), [b0[gone]]);
+            assert!(!extra.iter().any(|(l, _)| *l == ly::MET2 || *l == ly::VIA || *l == ly::TAP), "{f:?}");
+            let outside = extra.iter().filter(|(_, r)| !b0[gone].grow_xy(400, 2400).contains(r)).count();
+            assert_eq!(outside, ties, "{f:?}");
+        }
+        // centroid-shift: A's last unit and the dummy beyond a pitch right, A's centroid a quarter pitch
+        let b = bodies(&drawn(Some(LayoutFault::CentroidShift)));
+        for (i, r) in b.iter().enumerate() {
+            assert_eq!(r.x0 - b0[i].x0, if i >= 8 { pitch } else { 0 });
+        }
+        assert_eq!(centre2(&b, Slot::A) - centre2(&b, Slot::B), 2 * pitch / 4);
+        assert!("no-dummy".parse::<LayoutFault>().is_ok() && "x".parse::<LayoutFault>().is_err());
     }
 }
