@@ -1,0 +1,40 @@
+# hpo_pair: Test cell: res_high_po pair, ABBAABBA, end dummies
+
+Written by `make` from specs/hpo_pair.toml and the runs under build/hpo_pair/; do not edit by hand.
+
+Conditions: input common mode 0 V, load 0.000 F per output, bias 0.000 A. Ports: a1 a2 b1 b2 vss.
+
+Resistor A runs from a1 to a2, B from b1 to b2; vss ties the substrate (every unit's third terminal) and both dummies.
+
+Corners: tt (tt 27 C 1.8 V), ll (ll -40 C 1.62 V), hh (hh 125 C 1.98 V). Monte Carlo: 30 runs, seed 42, local mismatch at the typical corner (a 30-run sigma is good to about +-13 %).
+
+Each cell: figure (margin to the limit; negative is a miss). pre = schematic, post = Magic extraction.
+
+| row | kind | limit | brief | bench | tt pre | tt post | ll pre | ll post | hh pre | hh post |
+|---|---|---|---|---|---|---|---|---|---|---|
+| r_a | binding | >= 7.740 kOhm | none | res.r_a_ohm | 10.324 kOhm (+2.584 kOhm) | 10.324 kOhm (+2.584 kOhm) | 8.590 kOhm (+849.740 Ohm) | 8.590 kOhm (+849.740 Ohm) | 12.402 kOhm (+4.662 kOhm) | 12.402 kOhm (+4.662 kOhm) |
+| r_a_max | binding | <= 13.420 kOhm | none | res.r_a_ohm | 10.324 kOhm (+3.096 kOhm) | 10.324 kOhm (+3.096 kOhm) | 8.590 kOhm (+4.830 kOhm) | 8.590 kOhm (+4.830 kOhm) | 12.402 kOhm (+1.018 kOhm) | 12.402 kOhm (+1.018 kOhm) |
+| ratio_err | binding | <= 1.000 m | none | res.ratio_err | 0.000  (+1.000 m) | 0.000 p (+1000.000 u) | 0.000  (+1.000 m) | 0.001 p (+1000.000 u) | 0.000  (+1.000 m) | 0.000  (+1.000 m) |
+| ratio_sigma | binding | <= 7.000 m | none | mc.ratio_err.sigma | 4.761 m (+2.239 m) | 5.342 m (+1.658 m) | | | | |
+
+r_a: no brief figure (a test cell). The design is 4 x 2.58 kOhm = 10.3 kOhm at tt, 27 C; ll at -40 C takes 17 % off; 0.75 x 10.3 kOhm.
+
+r_a_max: no brief figure (a test cell). hh at 125 C adds 20 % to the 10.3 kOhm design; 1.3 x 10.3 kOhm.
+
+ratio_err: no brief figure (a test cell). Equal units have none; 0.1 % is a fifth of the Pelgrom sigma of the ratio, well above what a wrong unit count or length would leave (one unit of four is 25 %).
+
+ratio_sigma: no brief figure (a test cell). Pelgrom with the kit's 2.06 % um on each 1.41 x 10 um body and 6.3 % um^0.5 on its heads: each unit 0.69 %, four units in series 0.34 %, the ratio 0.47 %; a 30-run sigma scatters by about 13 % (one sigma); 1.5 x Pelgrom.
+
+## Cross-checks
+
+Each figure against the same quantity from an independent bench or an op-point estimate: a / b (pre-layout; post-layout).
+
+| check | a | b | agree when | tt | ll | hh |
+|---|---|---|---|---|---|---|
+| r_a_kit: R of A: the op point against the kit's formula (heads 345.8/(weff + 0.156), body rs (l + 0.247)/weff with its temperature coefficients) at the corner | res.r_a_ohm | estimate.r_a_kit | ratio within 1.01, same sign | 10.324 kOhm / 10.324 kOhm; 10.324 kOhm / 10.324 kOhm | 8.590 kOhm / 8.590 kOhm; 8.590 kOhm / 8.590 kOhm | 12.402 kOhm / 12.402 kOhm; 12.402 kOhm / 12.402 kOhm |
+| r_b_kit: R of B: the op point against the kit's formula | res.r_b_ohm | estimate.r_b_kit | ratio within 1.01, same sign | 10.324 kOhm / 10.324 kOhm; 10.324 kOhm / 10.324 kOhm | 8.590 kOhm / 8.590 kOhm; 8.590 kOhm / 8.590 kOhm | 12.402 kOhm / 12.402 kOhm; 12.402 kOhm / 12.402 kOhm |
+| r_a_ac: R of A: the op point against a small-signal AC current at 1 kHz | res.r_a_ohm | res_ac.r_a_ac_ohm | ratio within 1.01, same sign | 10.324 kOhm / 10.324 kOhm; 10.324 kOhm / 10.324 kOhm | 8.590 kOhm / 8.590 kOhm; 8.590 kOhm / 8.590 kOhm | 12.402 kOhm / 12.402 kOhm; 12.402 kOhm / 12.402 kOhm |
+| ratio_ac: ratio error: op point against AC (signed; within 5e-5 near zero, else 20 %) | res.ratio_err | res_ac.ratio_err_ac | within 50.000 u of each other, or ratio within 1.2, same sign | 0.000  / -0.001 p; 0.000 p / -0.000 p | 0.000  / 0.001 p; 0.001 p / 0.002 p | 0.000  / 0.001 p; 0.000  / 0.000 p |
+| ratio_sigma_pelgrom: ratio sigma: Monte Carlo against Pelgrom on the kit's constants | mc.ratio_err.sigma | estimate.ratio_sigma_kit | ratio within 1.4, same sign | 4.761 m / 4.786 m; 5.342 m / 4.786 m | | |
+
+Sign-off: KLayout DRC (sky130A_mr.drc, feol beol offgrid floating_met) 0 errors; Magic drc(full) 0 errors; LVS (Magic + netgen) match; layout check pass; LEF check pass; extraction: Magic, mode c, cthresh 0.
