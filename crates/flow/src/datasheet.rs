@@ -135,7 +135,19 @@ pub fn render(table: &SpecTable, pre: Option<&Report>, post: Option<&Report>, so
     let laid_out = b.stage == Stage::Gated;
     let _ = writeln!(o, "# {}: {}\n", b.name, b.title);
     let _ = writeln!(o, "Written by `make` from specs/{}.toml and the runs under build/{}/; do not edit by hand.\n", b.name, b.name);
-    let _ = writeln!(o, "Conditions: input common mode {} V, load {} per output, bias {}. Ports: {}.\n", c.vcm, eng(c.cload, "F"), eng(c.ibias, "A"), b.ports.join(" "));
+    // a condition a block's benches do not use is 0 in its table: left out
+    let mut conds = vec![];
+    if c.vcm != 0.0 {
+        conds.push(format!("input common mode {} V", c.vcm));
+    }
+    if c.cload != 0.0 {
+        conds.push(format!("load {} per output", eng(c.cload, "F")));
+    }
+    if c.ibias != 0.0 {
+        conds.push(format!("bias {}", eng(c.ibias, "A")));
+    }
+    let conds = if conds.is_empty() { String::new() } else { format!("Conditions: {}. ", conds.join(", ")) };
+    let _ = writeln!(o, "{conds}Ports: {}.\n", b.ports.join(" "));
     if !b.ports_note.is_empty() {
         let _ = writeln!(o, "{}\n", b.ports_note);
     }

@@ -6,7 +6,7 @@ mod common;
 use common::*;
 
 /// The test cells `make` builds through every gate.
-const TEST_CELLS: [&str; 2] = ["nquad", "mim_pair"];
+const TEST_CELLS: [&str; 3] = ["nquad", "mim_pair", "hpo_pair"];
 
 #[test]
 fn every_test_cell_passes_every_gate_and_row_before_and_after_layout() {
@@ -147,4 +147,26 @@ fn mc300_sigma_agrees_with_pelgrom_on_the_kit_constants() {
             assert!(s / est < 1.25 && est / s < 1.25, "{block}: 300-run sigma {s:.3e} against Pelgrom {est:.3e}");
         }
     }
+}
+
+/// hpo_pair's planted faults, each caught by its own gate; the resistor
+/// 0.9 % long is inside netgen's 1 % (LVS matches) but the layout check sees
+/// A's bodies longer than B's (its ratio error reads 0.8 %, past the row).
+#[test]
+fn hpo_pair_faults_fail_their_gates() {
+    for f in ["long", "odd-width", "missing-unit"] {
+        let s = signoff_of("hpo_pair", f);
+        assert!(!s.lvs_match, "{f}: LVS must fail");
+        assert!(s.drc_clean(), "{f}: DRC stays clean: {:?}", s.failures());
+    }
+    let s = signoff_of("hpo_pair", "long");
+    assert!(s.lvs_problems.iter().any(|p| p.contains("ropert")), "long: a property error: {:?}", s.lvs_problems);
+    let s = signoff_of("hpo_pair", "long-in-tolerance");
+    assert!(s.lvs_match && s.drc_clean(), "long-in-tolerance: {:?}", s.failures());
+    assert!(s.layout_findings.iter().any(|f| f.contains("areas differ")), "{:?}", s.layout_findings);
+    let s = signoff_of("hpo_pair", "no-dummy");
+    assert!(!s.layout_check_pass && s.layout_findings.iter().any(|f| f.contains("dummy missing")), "no-dummy: {:?}", s.layout_findings);
+    let s = signoff_of("hpo_pair", "centroid-shift");
+    assert!(!s.layout_check_pass && s.layout_findings.iter().any(|f| f.contains("centroids")), "centroid-shift: {:?}", s.layout_findings);
+    assert!(s.drc_clean() && s.lvs_match, "centroid-shift is clean in DRC and LVS: {:?}", s.failures());
 }

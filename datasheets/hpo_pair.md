@@ -2,7 +2,7 @@
 
 Written by `make` from specs/hpo_pair.toml and the runs under build/hpo_pair/; do not edit by hand.
 
-Conditions: input common mode 0 V, load 0.000 F per output, bias 0.000 A. Ports: a1 a2 b1 b2 vss.
+Ports: a1 a2 b1 b2 vss.
 
 Resistor A runs from a1 to a2, B from b1 to b2; vss ties the substrate (every unit's third terminal) and both dummies.
 
@@ -14,8 +14,8 @@ Each cell: figure (margin to the limit; negative is a miss). pre = schematic, po
 |---|---|---|---|---|---|---|---|---|---|---|
 | r_a | binding | >= 7.740 kOhm | none | res.r_a_ohm | 10.324 kOhm (+2.584 kOhm) | 10.324 kOhm (+2.584 kOhm) | 8.590 kOhm (+849.740 Ohm) | 8.590 kOhm (+849.740 Ohm) | 12.402 kOhm (+4.662 kOhm) | 12.402 kOhm (+4.662 kOhm) |
 | r_a_max | binding | <= 13.420 kOhm | none | res.r_a_ohm | 10.324 kOhm (+3.096 kOhm) | 10.324 kOhm (+3.096 kOhm) | 8.590 kOhm (+4.830 kOhm) | 8.590 kOhm (+4.830 kOhm) | 12.402 kOhm (+1.018 kOhm) | 12.402 kOhm (+1.018 kOhm) |
-| ratio_err | binding | <= 1.000 m | none | res.ratio_err | 0.000  (+1.000 m) | 0.000 p (+1000.000 u) | 0.000  (+1.000 m) | 0.001 p (+1000.000 u) | 0.000  (+1.000 m) | 0.000  (+1.000 m) |
-| ratio_sigma | binding | <= 7.000 m | none | mc.ratio_err.sigma | 4.761 m (+2.239 m) | 5.342 m (+1.658 m) | | | | |
+| ratio_err | binding | <= 0.1000 % | none | res.ratio_err | 0.0000 % (+0.1000 %) | 0.0000 % (+0.1000 %) | 0.0000 % (+0.1000 %) | 0.0000 % (+0.1000 %) | 0.0000 % (+0.1000 %) | 0.0000 % (+0.1000 %) |
+| ratio_sigma | binding | <= 0.7000 % | none | mc.ratio_err.sigma | 0.4761 % (+0.2239 %) | 0.5342 % (+0.1658 %) | | | | |
 
 r_a: no brief figure (a test cell). The design is 4 x 2.58 kOhm = 10.3 kOhm at tt, 27 C; ll at -40 C takes 17 % off; 0.75 x 10.3 kOhm.
 
@@ -34,7 +34,7 @@ Each figure against the same quantity from an independent bench or an op-point e
 | r_a_kit: R of A: the op point against the kit's formula (heads 345.8/(weff + 0.156), body rs (l + 0.247)/weff with its temperature coefficients) at the corner | res.r_a_ohm | estimate.r_a_kit | ratio within 1.01, same sign | 10.324 kOhm / 10.324 kOhm; 10.324 kOhm / 10.324 kOhm | 8.590 kOhm / 8.590 kOhm; 8.590 kOhm / 8.590 kOhm | 12.402 kOhm / 12.402 kOhm; 12.402 kOhm / 12.402 kOhm |
 | r_b_kit: R of B: the op point against the kit's formula | res.r_b_ohm | estimate.r_b_kit | ratio within 1.01, same sign | 10.324 kOhm / 10.324 kOhm; 10.324 kOhm / 10.324 kOhm | 8.590 kOhm / 8.590 kOhm; 8.590 kOhm / 8.590 kOhm | 12.402 kOhm / 12.402 kOhm; 12.402 kOhm / 12.402 kOhm |
 | r_a_ac: R of A: the op point against a small-signal AC current at 1 kHz | res.r_a_ohm | res_ac.r_a_ac_ohm | ratio within 1.01, same sign | 10.324 kOhm / 10.324 kOhm; 10.324 kOhm / 10.324 kOhm | 8.590 kOhm / 8.590 kOhm; 8.590 kOhm / 8.590 kOhm | 12.402 kOhm / 12.402 kOhm; 12.402 kOhm / 12.402 kOhm |
-| ratio_ac: ratio error: op point against AC (signed; within 5e-5 near zero, else 20 %) | res.ratio_err | res_ac.ratio_err_ac | within 50.000 u of each other, or ratio within 1.2, same sign | 0.000  / -0.001 p; 0.000 p / -0.000 p | 0.000  / 0.001 p; 0.001 p / 0.002 p | 0.000  / 0.001 p; 0.000  / 0.000 p |
-| ratio_sigma_pelgrom: ratio sigma: Monte Carlo against Pelgrom on the kit's constants | mc.ratio_err.sigma | estimate.ratio_sigma_kit | ratio within 1.4, same sign | 4.761 m / 4.786 m; 5.342 m / 4.786 m | | |
+| ratio_ac: ratio error: op point against AC (signed; within 5e-5 near zero, else 20 %) | res.ratio_err | res_ac.ratio_err_ac | within 0.0050 % of each other, or ratio within 1.2, same sign | 0.0000 % / -0.0000 %; 0.0000 % / -0.0000 % | 0.0000 % / 0.0000 %; 0.0000 % / 0.0000 % | 0.0000 % / 0.0000 %; 0.0000 % / 0.0000 % |
+| ratio_sigma_pelgrom: ratio sigma: Monte Carlo against Pelgrom on the kit's constants | mc.ratio_err.sigma | estimate.ratio_sigma_kit | ratio within 1.4, same sign | 0.4761 % / 0.4786 %; 0.5342 % / 0.4786 % | | |
 
 Sign-off: KLayout DRC (sky130A_mr.drc, feol beol offgrid floating_met) 0 errors; Magic drc(full) 0 errors; LVS (Magic + netgen) match; layout check pass; LEF check pass; extraction: Magic, mode c, cthresh 0.

@@ -2,7 +2,7 @@
 
 Written by `make` from specs/mim_pair.toml and the runs under build/mim_pair/; do not edit by hand.
 
-Conditions: input common mode 0 V, load 0.000 F per output, bias 0.000 A. Ports: a1 a2 b1 b2 vss.
+Ports: a1 a2 b1 b2 vss.
 
 a1 and b1 are the top plates (met4), a2 and b2 the bottom plates (met3); vss ties the substrate and every dummy.
 

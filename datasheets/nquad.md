@@ -2,7 +2,7 @@
 
 Written by `make` from specs/nquad.toml and the runs under build/nquad/; do not edit by hand.
 
-Conditions: input common mode 0.7 V, load 0.000 F per output, bias 0.000 A. Ports: da db ga gb s vss.
+Conditions: input common mode 0.7 V. Ports: da db ga gb s vss.
 
 Corners: tt (tt 27 C 1.8 V), ss (ss 125 C 1.62 V), ff (ff -40 C 1.98 V). Monte Carlo: 30 runs, seed 42, local mismatch at the typical corner (a 30-run sigma is good to about +-13 %).
 
