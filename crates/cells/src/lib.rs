@@ -8,3 +8,4 @@ pub mod nquad;
 pub mod ota5t;
 pub mod route;
 pub mod size;
+pub mod views;

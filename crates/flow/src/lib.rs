@@ -45,8 +45,8 @@ pub fn jobs() -> usize {
 /// Write a cell's views into `dir`: its schematic, and its GDS and LEF where
 /// it is laid out; `fault` names a planted layout fault of that cell.
 pub fn views(block: &str, dir: &Path, fault: Option<&str>) -> Result<()> {
-    fn parse<F: std::str::FromStr<Err = E>, E: std::fmt::Display>(f: Option<&str>) -> Result<Option<F>> {
-        f.map(|s| s.parse().map_err(|e| anyhow::anyhow!("{e}"))).transpose()
+    fn parse<F: cells::views::LayoutFaults>(f: Option<&str>) -> Result<Option<F>> {
+        f.map(F::parse).transpose()
     }
     match block {
         "ota5t" => cells::ota5t::Ota5t::new(cells::ota5t::Sizing::design()).write_views(dir, parse(fault)?),

@@ -12,10 +12,9 @@
 mod floorplan;
 
 use crate::size::ResSize;
-use anyhow::{Context, Result};
+use anyhow::Result;
 use netlist::{Element, Subckt};
 use std::path::Path;
-use std::str::FromStr;
 
 /// Port order of the subcircuit (fixed by specs/hpo_pair.toml).
 pub const PORTS: [&str; 5] = ["a1", "a2", "b1", "b2", "vss"];
@@ -71,13 +70,13 @@ impl LayoutFault {
     }
 }
 
-impl FromStr for LayoutFault {
-    type Err = anyhow::Error;
-    fn from_str(s: &str) -> Result<Self> {
-        LayoutFault::ALL.into_iter().find(|f| f.name() == s).with_context(|| {
-            let names: Vec<_> = LayoutFault::ALL.iter().map(|f| f.name()).collect();
-            format!("hpo_pair has no layout fault {s:?}; use one of: {}", names.join(", "))
-        })
+impl crate::views::LayoutFaults for LayoutFault {
+    const CELL: &'static str = "hpo_pair";
+    fn all() -> &'static [Self] {
+        &Self::ALL
+    }
+    fn name(&self) -> &'static str {
+        LayoutFault::name(self)
     }
 }
 
@@ -121,23 +120,14 @@ impl HpoPair {
 
     /// Write dir/hpo_pair.spice (schematic), dir/hpo_pair.gds and dir/hpo_pair.lef.
     pub fn write_views(&self, dir: &Path, fault: Option<LayoutFault>) -> Result<()> {
-        std::fs::create_dir_all(dir).with_context(|| format!("creating {}", dir.display()))?;
-        let mut sch = self.netlist();
-        if let Some(f) = fault {
-            sch.header.push(format!("layout drawn with fault {}; this schematic is the reference", f.name()));
-        }
-        let sp = dir.join("hpo_pair.spice");
-        std::fs::write(&sp, sch.to_spice()).with_context(|| format!("writing {}", sp.display()))?;
-        let cell = self.layout(fault)?;
-        layout::write_gds(&cell, &dir.join("hpo_pair.gds"))?;
-        layout::write_lef(&cell, layout::MacroClass::Block, &dir.join("hpo_pair.lef"))?;
-        Ok(())
+        crate::views::write(dir, self.netlist(), fault.map(|f| f.name()), || self.layout(fault))
     }
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::views::LayoutFaults;
     use kit::layers as ly;
     use kit::rules as r;
     use layout::{Pattern, Rect, Slot};
@@ -245,6 +235,6 @@ mod tests {
             assert_eq!(r.x0 - b0[i].x0, if i >= 8 { pitch } else { 0 });
         }
         assert_eq!(centre2(&b, Slot::A) - centre2(&b, Slot::B), 2 * pitch / 4);
-        assert!("no-dummy".parse::<LayoutFault>().is_ok() && "x".parse::<LayoutFault>().is_err());
+        assert!(LayoutFault::parse("no-dummy").is_ok() && LayoutFault::parse("x").is_err());
     }
 }

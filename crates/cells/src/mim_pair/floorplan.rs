@@ -224,6 +224,7 @@ impl MimPair {
 #[cfg(test)]
 mod tests {
     use super::super::{LayoutFault, MimPair, Sizing};
+    use crate::views::LayoutFaults;
     use kit::layers as ly;
 
     fn pair() -> MimPair {
@@ -287,7 +288,7 @@ mod tests {
         };
         assert_eq!(gaps(&r), layout::devices::mim::UNIT_GAP);
         assert_eq!(gaps(&c), layout::devices::mim::UNIT_GAP - kit::rules::GRID);
-        assert!("plates-one-grid-close".parse::<LayoutFault>().is_ok() && "x".parse::<LayoutFault>().is_err());
+        assert!(LayoutFault::parse("plates-one-grid-close").is_ok() && LayoutFault::parse("x").is_err());
         // every fault draws on the grid
         for f in LayoutFault::ALL {
             assert!(p.layout(Some(f)).unwrap().shapes.iter().all(|(_, x)| x.on_grid()), "{}", f.name());

@@ -7,10 +7,9 @@
 //! plate (met4) is a1 and its bottom plate (met3) a2; B's are b1 and b2.
 
 use crate::size::MimSize;
-use anyhow::{Context, Result};
+use anyhow::Result;
 use netlist::{Element, Subckt};
 use std::path::Path;
-use std::str::FromStr;
 
 /// Port order of the subcircuit (fixed by specs/mim_pair.toml).
 pub const PORTS: [&str; 5] = ["a1", "a2", "b1", "b2", "vss"];
@@ -76,13 +75,13 @@ impl LayoutFault {
     }
 }
 
-impl FromStr for LayoutFault {
-    type Err = anyhow::Error;
-    fn from_str(s: &str) -> Result<Self> {
-        LayoutFault::ALL.into_iter().find(|f| f.name() == s).with_context(|| {
-            let names: Vec<_> = LayoutFault::ALL.iter().map(|f| f.name()).collect();
-            format!("mim_pair has no layout fault {s:?}; use one of: {}", names.join(", "))
-        })
+impl crate::views::LayoutFaults for LayoutFault {
+    const CELL: &'static str = "mim_pair";
+    fn all() -> &'static [Self] {
+        &Self::ALL
+    }
+    fn name(&self) -> &'static str {
+        LayoutFault::name(self)
     }
 }
 
@@ -124,17 +123,7 @@ impl MimPair {
 
     /// Write dir/mim_pair.spice (schematic), dir/mim_pair.gds and dir/mim_pair.lef.
     pub fn write_views(&self, dir: &Path, fault: Option<LayoutFault>) -> Result<()> {
-        std::fs::create_dir_all(dir).with_context(|| format!("creating {}", dir.display()))?;
-        let mut sch = self.netlist();
-        if let Some(f) = fault {
-            sch.header.push(format!("layout drawn with fault {}; this schematic is the reference", f.name()));
-        }
-        let sp = dir.join("mim_pair.spice");
-        std::fs::write(&sp, sch.to_spice()).with_context(|| format!("writing {}", sp.display()))?;
-        let cell = self.layout(fault)?;
-        layout::write_gds(&cell, &dir.join("mim_pair.gds"))?;
-        layout::write_lef(&cell, layout::MacroClass::Block, &dir.join("mim_pair.lef"))?;
-        Ok(())
+        crate::views::write(dir, self.netlist(), fault.map(|f| f.name()), || self.layout(fault))
     }
 }
 

@@ -22,7 +22,6 @@ use layout::place::{self, Array, Pattern, PlacedUnit, Slot};
 use layout::{Cell, Direction, GateSide, Mos, MosGeom, MosType, PinUse, Point, Rect, TapType, MET1_STRAP_W, MET2_TRACK_PITCH};
 use netlist::Subckt;
 use std::path::Path;
-use std::str::FromStr;
 
 /// Port order of the subcircuit (fixed by specs/nquad.toml).
 pub const PORTS: [&str; 6] = ["da", "db", "ga", "gb", "s", "vss"];
@@ -83,13 +82,13 @@ impl LayoutFault {
     }
 }
 
-impl FromStr for LayoutFault {
-    type Err = anyhow::Error;
-    fn from_str(s: &str) -> Result<Self> {
-        LayoutFault::ALL.into_iter().find(|f| f.name() == s).with_context(|| {
-            let names: Vec<_> = LayoutFault::ALL.iter().map(|f| f.name()).collect();
-            format!("nquad has no layout fault {s:?}; use one of: {}", names.join(", "))
-        })
+impl crate::views::LayoutFaults for LayoutFault {
+    const CELL: &'static str = "nquad";
+    fn all() -> &'static [Self] {
+        &Self::ALL
+    }
+    fn name(&self) -> &'static str {
+        LayoutFault::name(self)
     }
 }
 
@@ -317,23 +316,14 @@ impl Nquad {
 
     /// Write dir/nquad.spice (schematic), dir/nquad.gds and dir/nquad.lef.
     pub fn write_views(&self, dir: &Path, fault: Option<LayoutFault>) -> Result<()> {
-        std::fs::create_dir_all(dir).with_context(|| format!("creating {}", dir.display()))?;
-        let mut sch = self.netlist();
-        if let Some(f) = fault {
-            sch.header.push(format!("layout drawn with fault {}; this schematic is the reference", f.name()));
-        }
-        let sp = dir.join("nquad.spice");
-        std::fs::write(&sp, sch.to_spice()).with_context(|| format!("writing {}", sp.display()))?;
-        let cell = self.layout(fault)?;
-        layout::write_gds(&cell, &dir.join("nquad.gds"))?;
-        layout::write_lef(&cell, layout::MacroClass::Block, &dir.join("nquad.lef"))?;
-        Ok(())
+        crate::views::write(dir, self.netlist(), fault.map(|f| f.name()), || self.layout(fault))
     }
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::views::LayoutFaults;
 
     #[test]
     fn schematic_has_the_pair_and_four_dummies() {
@@ -368,6 +358,6 @@ mod tests {
         let (extra, missing) = r.shape_diff(&q.layout(Some(LayoutFault::NoGuardRing)).unwrap());
         assert!(missing.is_empty() && extra.iter().any(|(l, _)| *l == ly::TAP));
         assert!(!extra.iter().any(|(l, _)| *l == ly::DIFF || *l == ly::POLY));
-        assert!("centroid-shift".parse::<LayoutFault>().is_ok() && "x".parse::<LayoutFault>().is_err());
+        assert!(LayoutFault::parse("centroid-shift").is_ok() && LayoutFault::parse("x").unwrap_err().to_string().contains("no-dummy"));
     }
 }

@@ -425,6 +425,7 @@ impl Ota5t {
 #[cfg(test)]
 mod centroid_shift {
     use super::*;
+    use crate::views::LayoutFaults;
     use crate::ota5t::{variants, Sizing};
 
     /// The pair row's diffusions, left to right: the one row of six units
@@ -483,8 +484,9 @@ mod centroid_shift {
 
     #[test]
     fn parses_and_is_not_in_all() {
-        assert_eq!("centroid-shift".parse::<LayoutFault>().unwrap(), LayoutFault::CentroidShift);
+        assert_eq!(LayoutFault::parse("centroid-shift").unwrap(), LayoutFault::CentroidShift);
         assert!(!LayoutFault::ALL.contains(&LayoutFault::CentroidShift));
         assert_eq!(LayoutFault::every().count(), LayoutFault::ALL.len() + LayoutFault::WIDENING.len());
+        assert!(LayoutFault::ALL.iter().chain(&LayoutFault::WIDENING).all(|f| LayoutFault::EVERY.contains(f)));
     }
 }

@@ -18,9 +18,8 @@ mod tests;
 pub use floorplan::Drawn;
 pub use sizing::{MosSize, Sizing};
 
-use anyhow::{Context, Result};
+use anyhow::Result;
 use std::path::Path;
-use std::str::FromStr;
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct Ota5t {
@@ -70,8 +69,18 @@ impl LayoutFault {
     pub const WIDENING: [LayoutFault; 1] = [LayoutFault::CentroidShift];
 
     /// Every fault: `ALL`, then `WIDENING`.
+    pub const EVERY: [LayoutFault; 7] = [
+        LayoutFault::DrainShort,
+        LayoutFault::DiffSpacingCut,
+        LayoutFault::DiffSpacingOneGrid,
+        LayoutFault::NoGuardRing,
+        LayoutFault::NoDummy,
+        LayoutFault::WidthOff,
+        LayoutFault::CentroidShift,
+    ];
+
     pub fn every() -> impl Iterator<Item = LayoutFault> {
-        LayoutFault::ALL.into_iter().chain(LayoutFault::WIDENING)
+        LayoutFault::EVERY.into_iter()
     }
 
     pub fn name(&self) -> &'static str {
@@ -93,13 +102,13 @@ impl std::fmt::Display for LayoutFault {
     }
 }
 
-impl FromStr for LayoutFault {
-    type Err = String;
-    fn from_str(s: &str) -> Result<Self, String> {
-        LayoutFault::every().find(|f| f.name() == s).ok_or_else(|| {
-            let names: Vec<_> = LayoutFault::every().map(|f| f.name()).collect();
-            format!("unknown layout fault {s:?}; use one of: {}", names.join(", "))
-        })
+impl crate::views::LayoutFaults for LayoutFault {
+    const CELL: &'static str = "ota5t";
+    fn all() -> &'static [Self] {
+        &Self::EVERY
+    }
+    fn name(&self) -> &'static str {
+        LayoutFault::name(self)
     }
 }
 
@@ -119,16 +128,6 @@ impl Ota5t {
 
     /// Write dir/ota5t.spice (schematic), dir/ota5t.gds and dir/ota5t.lef.
     pub fn write_views(&self, dir: &Path, fault: Option<LayoutFault>) -> Result<()> {
-        std::fs::create_dir_all(dir).with_context(|| format!("creating {}", dir.display()))?;
-        let mut sch = self.netlist();
-        if let Some(f) = fault {
-            sch.header.push(format!("layout drawn with fault {f}; this schematic is the reference"));
-        }
-        let sp = dir.join("ota5t.spice");
-        std::fs::write(&sp, sch.to_spice()).with_context(|| format!("writing {}", sp.display()))?;
-        let cell = self.try_layout(fault)?.cell;
-        layout::write_gds(&cell, &dir.join("ota5t.gds"))?;
-        layout::write_lef(&cell, layout::MacroClass::Block, &dir.join("ota5t.lef"))?;
-        Ok(())
+        crate::views::write(dir, self.netlist(), fault.map(|f| f.name()), || Ok(self.try_layout(fault)?.cell))
     }
 }

@@ -1,4 +1,5 @@
 use super::*;
+use crate::views::LayoutFaults;
 use kit::layers as ly;
 use layout::Rect;
 
@@ -116,9 +117,9 @@ fn each_fault_changes_only_what_it_names() {
 #[test]
 fn fault_names_parse() {
     for f in LayoutFault::ALL {
-        assert_eq!(f.name().parse::<LayoutFault>().unwrap(), f);
+        assert_eq!(LayoutFault::parse(f.name()).unwrap(), f);
     }
-    assert!("nope".parse::<LayoutFault>().unwrap_err().contains("drain-short"));
+    assert!(LayoutFault::parse("nope").unwrap_err().to_string().contains("drain-short"));
 }
 
 #[test]
