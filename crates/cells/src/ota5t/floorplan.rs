@@ -487,6 +487,6 @@ mod centroid_shift {
         assert_eq!(LayoutFault::parse("centroid-shift").unwrap(), LayoutFault::CentroidShift);
         assert!(!LayoutFault::ALL.contains(&LayoutFault::CentroidShift));
         assert_eq!(LayoutFault::every().count(), LayoutFault::ALL.len() + LayoutFault::WIDENING.len());
-        assert!(LayoutFault::ALL.iter().chain(&LayoutFault::WIDENING).all(|f| LayoutFault::EVERY.contains(f)));
+        assert_eq!(LayoutFault::all().len(), LayoutFault::every().count());
     }
 }

@@ -69,18 +69,8 @@ impl LayoutFault {
     pub const WIDENING: [LayoutFault; 1] = [LayoutFault::CentroidShift];
 
     /// Every fault: `ALL`, then `WIDENING`.
-    pub const EVERY: [LayoutFault; 7] = [
-        LayoutFault::DrainShort,
-        LayoutFault::DiffSpacingCut,
-        LayoutFault::DiffSpacingOneGrid,
-        LayoutFault::NoGuardRing,
-        LayoutFault::NoDummy,
-        LayoutFault::WidthOff,
-        LayoutFault::CentroidShift,
-    ];
-
     pub fn every() -> impl Iterator<Item = LayoutFault> {
-        LayoutFault::EVERY.into_iter()
+        LayoutFault::ALL.into_iter().chain(LayoutFault::WIDENING)
     }
 
     pub fn name(&self) -> &'static str {
@@ -105,7 +95,8 @@ impl std::fmt::Display for LayoutFault {
 impl crate::views::LayoutFaults for LayoutFault {
     const CELL: &'static str = "ota5t";
     fn all() -> &'static [Self] {
-        &Self::EVERY
+        static EVERY: std::sync::OnceLock<Vec<LayoutFault>> = std::sync::OnceLock::new();
+        EVERY.get_or_init(|| LayoutFault::every().collect())
     }
     fn name(&self) -> &'static str {
         LayoutFault::name(self)
