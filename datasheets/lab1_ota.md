@@ -111,3 +111,20 @@ Each of the brief's six binding rows is confirmed from hand analysis (the figure
 | cmrr | stretch | none | 60.00 dB | added | brief gives no figure; 60 dB matches the DC gain row. A symmetric circuit has infinite CMRR: it is measured over the mismatch draws. |
 | psrr | stretch | none | 50.00 dB | added | brief gives no figure; 50 dB is usual for a Miller OTA without supply regulation; measured over the mismatch draws, as CMRR |
 | vocm_err | stretch | none | 20.000 mV | added | brief gives no figure; 20 mV is 5 % of a 0.4 V single-ended swing |
+
+## Worst case over 45 PVT points (pre-layout)
+
+Processes tt ss ff sf fs, temperatures -40 27 125 C, supplies 1.62 1.8 1.98 V; every corner row's bench at every point.
+
+| row | kind | limit | worst | at | margin | points failing |
+|---|---|---|---|---|---|---|
+| dc_gain | binding | >= 60.00 dB | 63.62 dB | sf_m40_1p62 | 3.62 dB | 0 of 45 |
+| gbw | binding | >= 80.000 MHz | 109.890 MHz | ss_125_1p62 | 29.890 MHz | 0 of 45 |
+| pm | binding | >= 60.00 deg | 69.88 deg | sf_m40_1p62 | 9.88 deg | 0 of 45 |
+| pm_cmfb | binding | >= 45.00 deg | 58.77 deg | fs_125_1p62 | 13.77 deg | 0 of 45 |
+| offset_sys | binding | <= 500.000 uV | 0.022 pV | ff_m40_1p98 | 500.000 uV | 0 of 45 |
+| idd | binding | <= 1.200 mA | 809.625 uA | fs_125_1p98 | 390.375 uA | 0 of 45 |
+| startup | binding | <= 50.000 mV | 8.298 mV | sf_125_1p98 | 41.702 mV | 0 of 45 |
+| noise | stretch | <= 8.000 nV/rtHz | 13.205 nV/rtHz | fs_125_1p98 | -5.205 nV/rtHz | 45 of 45 |
+| slew | stretch | >= 50.000 MV/s | 73.064 MV/s | fs_m40_1p98 | 23.064 MV/s | 0 of 45 |
+| vocm_err | stretch | <= 20.000 mV | 8.293 mV | sf_125_1p98 | 11.707 mV | 0 of 45 |
