@@ -252,18 +252,8 @@ impl Placeable for PolyRes {
 }
 
 /// A unit and its dummy may be different types with one geometry: a
-/// pattern's `unit` then hands out `&dyn Placeable` or a `Box`.
+/// pattern's `unit` then hands out a `Box<dyn Placeable>`.
 impl<P: Placeable + ?Sized> Placeable for Box<P> {
-    type Geom = P::Geom;
-    fn size(&self) -> (i64, i64) {
-        (**self).size()
-    }
-    fn place(&self, cell: &mut Cell, at: Point) -> P::Geom {
-        (**self).place(cell, at)
-    }
-}
-
-impl<P: Placeable + ?Sized> Placeable for &P {
     type Geom = P::Geom;
     fn size(&self) -> (i64, i64) {
         (**self).size()
