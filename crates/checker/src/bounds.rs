@@ -26,6 +26,9 @@ pub const STUDENT: Limits = Limits {
     m: 64,
     // the kit states no largest capacitor or resistor; 1 mm is past any lab
     passive_um: 1000.0,
+    // a student's netlist holds no parasitic at all
+    neg_cap_farads: 0.0,
+    neg_cap_share: 0.0,
 };
 
 /// A netlist extracted from a layout: the same devices, plus parasitics.
@@ -45,6 +48,15 @@ pub const EXTRACTED: Limits = Limits {
     nf: 128,
     m: 64,
     passive_um: 1000.0,
+    // Magic's resistance extraction (extresist) writes a few small negative
+    // capacitors where it splits a net's capacitance along its resistors
+    // (a public two-stage op-amp: one of -0.155 fF among 708). A negative
+    // capacitor could cancel the bench's 2 pF load, so it is admitted only
+    // while it is at most 1 fF (a thousandth of a percent of that load)
+    // and at most 1 % of the positive parasitic capacitance on each of its
+    // nets (so that no net's total capacitance is cut by more than that).
+    neg_cap_farads: 1e-15,
+    neg_cap_share: 0.01,
 };
 
 /// The bounds for an admission kind.

@@ -62,6 +62,12 @@ pub struct Limits {
     pub m: u32,
     /// largest W or L of a capacitor or resistor, um (the kit states none)
     pub passive_um: f64,
+    /// a negative parasitic capacitor (Magic's resistance extraction writes
+    /// a few) is admitted when its magnitude is at most this, F, ...
+    pub neg_cap_farads: f64,
+    /// ... and at most this share of the total positive parasitic
+    /// capacitance on each of its nets (ground aside)
+    pub neg_cap_share: f64,
 }
 
 /// Why a netlist was refused: where, and what to do.
@@ -295,6 +301,12 @@ struct Flat<'a> {
     names: BTreeSet<String>,
     depth: usize,
     limits: &'a Limits,
+    /// positive parasitic capacitance on each flat node, F
+    cap_on: HashMap<String, f64>,
+    /// the two nodes of each parasitic resistor: the pieces of one wire
+    res_joins: Vec<(String, String)>,
+    /// negative parasitic capacitors: where, flat nets, value (F)
+    neg_caps: Vec<(Line, String, String, f64)>,
 }
 
 impl Flat<'_> {
@@ -411,8 +423,8 @@ impl Ctx<'_> {
                 }
                 Item::Parasitic { at, kind, name, a, b, value } => {
                     let x = eval_at(at, "the value", value, &env)?;
-                    if x < 0.0 {
-                        return Err(refuse(at, "a parasitic element's value is never negative"));
+                    if x < 0.0 && *kind == 'r' {
+                        return Err(refuse(at, "a parasitic resistance is never negative"));
                     }
                     // Magic writes the capacitances it rounds to nothing
                     if *kind == 'c' && x == 0.0 {
@@ -426,6 +438,17 @@ impl Ctx<'_> {
                     let n = flat.unique(format!("{prefix}{}", &name[1..]));
                     // m parallel copies: R/m, C*m
                     let v = if *kind == 'r' { x / m } else { x * m };
+                    if *kind == 'r' {
+                        flat.res_joins.push((a.clone(), b.clone()));
+                    } else {
+                        if v < 0.0 {
+                            flat.neg_caps.push((at.clone(), a.clone(), b.clone(), v));
+                        } else {
+                            for n in [&a, &b].into_iter().filter(|n| n.as_str() != "0") {
+                                *flat.cap_on.entry(n.clone()).or_default() += v;
+                            }
+                        }
+                    }
                     let _ = writeln!(flat.out, "{}{n} {a} {b} {}", kind.to_ascii_uppercase(), num(v));
                 }
                 Item::Inst { at, name, nodes, callee, params } => {
@@ -584,6 +607,59 @@ impl Ctx<'_> {
     }
 }
 
+/// A negative parasitic capacitor is admitted only when it is small beside
+/// everything else on its nets (`Limits::neg_cap_farads`, `neg_cap_share`):
+/// Magic's resistance extraction writes a few such (a fraction of a fF
+/// among hundreds), but a large one could cancel the bench's load. A net is
+/// a whole wire: the nodes its parasitic resistors join (a negative piece
+/// on one node of a wire's RC ladder takes from the wire's capacitance).
+fn negative_caps(flat: &Flat) -> Result<(), Refusal> {
+    if flat.neg_caps.is_empty() {
+        return Ok(());
+    }
+    // union-find over the resistors' nodes
+    let mut parent: HashMap<&str, &str> = HashMap::new();
+    fn find<'s>(p: &mut HashMap<&'s str, &'s str>, x: &'s str) -> &'s str {
+        let mut r = x;
+        while let Some(&up) = p.get(r).filter(|u| **u != r) {
+            r = up;
+        }
+        let mut y = x;
+        while y != r {
+            let up = p.insert(y, r).unwrap_or(r);
+            y = up;
+        }
+        r
+    }
+    for (a, b) in &flat.res_joins {
+        let (ra, rb) = (find(&mut parent, a), find(&mut parent, b));
+        if ra != rb {
+            parent.insert(ra, rb);
+        }
+    }
+    let mut wire_cap: HashMap<&str, f64> = HashMap::new();
+    for (n, c) in &flat.cap_on {
+        *wire_cap.entry(find(&mut parent, n)).or_default() += c;
+    }
+    let lim = flat.limits;
+    // the comparison forgives the last bits of a value written at the bound
+    let over = |x: f64, bound: f64| x > bound * (1.0 + 1e-9);
+    let fmt = |x: f64| format!("{:.4} fF", x * 1e15);
+    for (at, a, b, v) in &flat.neg_caps {
+        let c = v.abs();
+        if over(c, lim.neg_cap_farads) {
+            return Err(refuse(at, format!("a negative capacitance of {} is over the bound of {} for a parasitic (a negative capacitor can cancel the bench's load)", fmt(-c), fmt(lim.neg_cap_farads))));
+        }
+        for n in [a, b].into_iter().filter(|n| n.as_str() != "0") {
+            let total = wire_cap.get(find(&mut parent, n)).copied().unwrap_or(0.0);
+            if over(c, lim.neg_cap_share * total) {
+                return Err(refuse(at, format!("a negative capacitance of {} is more than {} % of the {} of positive parasitic capacitance on net {n} and the wire it is part of (a negative capacitor can cancel the bench's load)", fmt(-c), lim.neg_cap_share * 100.0, fmt(total))));
+            }
+        }
+    }
+    Ok(())
+}
+
 /// Admit a netlist (its bytes) for the block `subckt` with the table's
 /// `ports`; `label` names the file in the admitted text's header.
 pub fn admit(bytes: &[u8], terms: &KitTerms, subckt: &str, ports: &[String], how: Admit, limits: &Limits, label: &str) -> Result<Admitted, Refusal> {
@@ -626,12 +702,13 @@ pub fn admit(bytes: &[u8], terms: &KitTerms, subckt: &str, ports: &[String], how
         genv.insert(k.clone(), x);
     }
     let ctx = Ctx { defs: &parsed.defs, terms, global_env: genv.clone() };
-    let mut flat = Flat { out: String::new(), devices: 0, calls: 0, parasitics: 0, nodes: BTreeSet::new(), by_origin: HashMap::new(), names: BTreeSet::new(), depth: 0, limits };
+    let mut flat = Flat { out: String::new(), devices: 0, calls: 0, parasitics: 0, nodes: BTreeSet::new(), by_origin: HashMap::new(), names: BTreeSet::new(), depth: 0, limits, cap_on: HashMap::new(), res_joins: Vec::new(), neg_caps: Vec::new() };
     let mut map: BTreeMap<String, String> = BTreeMap::new();
     for p in &want_ports {
         map.insert(p.clone(), flat.node("", p)?);
     }
     ctx.expand(top, genv, &map, "", 1.0, &mut vec![top], &mut flat)?;
+    negative_caps(&flat)?;
     if flat.devices == 0 {
         return Err(refuse(&def.at, format!("the subcircuit {want} has no devices: it holds no kit device")));
     }
@@ -649,7 +726,7 @@ pub fn admit(bytes: &[u8], terms: &KitTerms, subckt: &str, ports: &[String], how
 mod tests {
     use super::*;
 
-    const LIM: Limits = Limits { bytes: 1 << 20, lines: 20_000, line_chars: 10_000, devices: 1000, parasitics: 100_000, nodes: 4000, depth: 8, nf: 128, m: 64, passive_um: 1000.0 };
+    const LIM: Limits = Limits { bytes: 1 << 20, lines: 20_000, line_chars: 10_000, devices: 1000, parasitics: 100_000, nodes: 4000, depth: 8, nf: 128, m: 64, passive_um: 1000.0, neg_cap_farads: 1e-15, neg_cap_share: 0.01 };
 
     fn terms() -> std::sync::Arc<KitTerms> {
         KitTerms::of(&kit::Kit::locate().unwrap_or_else(|e| panic!("{e}"))).unwrap()
@@ -683,6 +760,37 @@ mod tests {
         // the admitted text reads back with the table's ports
         let h = crate::read_subckt_header(&a.text, "dut").unwrap();
         assert_eq!(h.ports, ports());
+    }
+
+    /// A negative parasitic capacitor: admitted at the bound of each of
+    /// its two terms (1 fF; 1 % of the positive capacitance on its nets),
+    /// refused one step past either.
+    #[test]
+    fn negative_parasitic_capacitors_are_bounded() {
+        let ext = |caps: &str| {
+            let t = format!(".subckt dut a b c\nXM1 a b c c {N} W=1 L=1\n{caps}R1 a x 10\n.ends\n");
+            admit(t.as_bytes(), &terms(), "dut", &ports(), Admit::Extracted, &LIM, "t.spice")
+        };
+        // magnitude: 1.000 fF on nets of 200 fF passes, 1.001 fF does not
+        let big = "Ca a 0 200f\nCb b 0 200f\n";
+        assert!(ext(&format!("{big}Cn a b -1f\n")).is_ok());
+        let e = ext(&format!("{big}Cn a b -1.001f\n")).unwrap_err().to_string();
+        assert!(e.contains("over the bound of 1.0000 fF") && e.contains("cancel"), "{e}");
+        // share: 0.5 fF beside 50 fF on net b passes, beside 49.9 fF does not
+        assert!(ext("Ca a 0 200f\nCb b 0 50f\nCn a b -0.5f\n").is_ok());
+        let e = ext("Ca a 0 200f\nCb b 0 49.9f\nCn a b -0.5f\n").unwrap_err().to_string();
+        assert!(e.contains("more than 1 %") && e.contains("net b"), "{e}");
+        // to ground: only its one net counts; a coupling capacitor counts on both
+        assert!(ext("Cx a b 30f\nCn a 0 -0.3f\n").is_ok());
+        assert!(ext("Cx a b 30f\nCn a 0 -0.31f\n").is_err());
+        // a net with no positive capacitance takes no negative one; a net is
+        // the whole wire its resistors join (R1 joins a and x)
+        assert!(ext("Cn y 0 -0.01f\n").is_err());
+        assert!(ext("Ca a 0 100f\nCn x 0 -1f\n").is_ok());
+        assert!(ext("Ca a 0 99.9f\nCn x 0 -1f\n").is_err());
+        assert!(ext("R2 a b -5\n").unwrap_err().to_string().contains("resistance is never negative"));
+        // a student's netlist holds no parasitic at all
+        assert!(ad(&format!(".subckt dut a b c\nXM1 a b c c {N} W=1 L=1\nCn a b -1f\n.ends\n")).is_err());
     }
 
     #[test]

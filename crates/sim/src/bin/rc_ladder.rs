@@ -1,7 +1,7 @@
 //! rc_ladder: make a large extracted netlist out of a small one, for
 //! measuring what a grade of an extracted netlist costs.
 //!
-//!     rc_ladder <in.pex.spice> <out.spice> [--r 6000] [--c 700]
+//!     rc_ladder <in.pex.spice> <out.spice> [--r 6000] [--c 700] [--neg 0]
 //!
 //! The issue's case (an extracted two-stage op-amp with 6,000 R and 700 C)
 //! may not be downloaded; this makes its like from the spine OTA's own
@@ -16,6 +16,13 @@
 //! devices, their parameters, the ports, the total capacitance and the
 //! wrapper subcircuit are kept. Deterministic: the same input gives the
 //! same file.
+//! `--neg K` also writes K small negative capacitors, as Magic's own
+//! resistance extraction (extresist) does where it shares a net's
+//! capacitance out along its resistors: K of the pieces become a piece
+//! d larger and a piece of -d on the next node of its first ladder, d the
+//! issue's -0.155 fF or half a per cent of the smaller of the two nets'
+//! capacitance, whichever is less (inside the checker's bound), so that
+//! every net keeps its total.
 
 use std::collections::BTreeMap;
 use std::process::ExitCode;
@@ -96,7 +103,7 @@ fn farads(v: &str) -> Option<f64> {
     num.parse::<f64>().ok().map(|x| x * scale)
 }
 
-fn make(p: &Pex, n_r: usize, n_c: usize) -> Result<String, String> {
+fn make(p: &Pex, n_r: usize, n_c: usize, n_neg: usize) -> Result<String, String> {
     // every net and how many pins (device terminals, capacitor ends) sit on it
     let mut pins: BTreeMap<String, usize> = BTreeMap::new();
     for (_, nets, _) in &p.devices {
@@ -125,6 +132,13 @@ fn make(p: &Pex, n_r: usize, n_c: usize) -> Result<String, String> {
         return Err(format!("cannot share {n_r} resistors over {} nets", nets.len()));
     }
     let node = |net: &str, k: usize| if k == 0 { net.to_string() } else { format!("{net}_{k}") };
+    // each net's capacitance, for the size of a negative piece
+    let mut net_cap: BTreeMap<String, f64> = BTreeMap::new();
+    for (_, a, b, v) in &p.caps {
+        let f = farads(v).ok_or_else(|| format!("capacitor value {v} is not a number"))?;
+        *net_cap.entry(a.clone()).or_default() += f;
+        *net_cap.entry(b.clone()).or_default() += f;
+    }
     let mut out = String::new();
     let n_caps = p.caps.len().max(1);
     out.push_str(&format!(
@@ -132,8 +146,10 @@ fn make(p: &Pex, n_r: usize, n_c: usize) -> Result<String, String> {
          * with every net split into a resistor ladder and every coupling capacitor split into parallel\n\
          * pieces along the ladders it joins: {n_r} R, {n_c} C, {} devices, {} nets before splitting.\n\
          * Made by crates/sim/src/bin/rc_ladder.rs:\n\
-         *   cargo run -p sim --bin rc_ladder -- build/ota5t/ota5t.pex.spice tests/cases/perf/ota5t_rc6000.spice\n\
+         *   cargo run -p sim --bin rc_ladder -- build/ota5t/ota5t.pex.spice tests/cases/perf/ota5t_rc6000.spice --neg {n_neg}\n\
          * A net's ladder is 20 ohm end to end (2 ohm for vdd and vss): the figures barely move.\n\
+         * {n_neg} of the pieces are split into a larger one and a small negative one on the next ladder\n\
+         * node, as Magic's extresist writes them (each net keeps its total capacitance).\n\
          * The equivalent of the issue's extracted two-stage op-amp (6,000 R, 700 C) for measuring the cost\n\
          * of grading an extracted netlist (umcheck --extracted).\n",
         p.devices.len(),
@@ -165,6 +181,7 @@ fn make(p: &Pex, n_r: usize, n_c: usize) -> Result<String, String> {
     let base = n_c / n_caps;
     let extra = n_c % n_caps;
     let mut ci = 0;
+    let mut negs = 0;
     for (i, (_, a, b, v)) in p.caps.iter().enumerate() {
         let pieces = base + usize::from(i < extra);
         let f = farads(v).ok_or_else(|| format!("capacitor value {v} is not a number"))?;
@@ -174,9 +191,19 @@ fn make(p: &Pex, n_r: usize, n_c: usize) -> Result<String, String> {
         let ia: usize = ka.rsplit_once('_').and_then(|(_, k)| k.parse().ok()).filter(|_| ka != *a).unwrap_or(0);
         let ib: usize = kb.rsplit_once('_').and_then(|(_, k)| k.parse().ok()).filter(|_| kb != *b).unwrap_or(0);
         for q in 0..pieces {
-            let na = node(a, (ia + q * sa / pieces.max(1)) % (sa + 1));
+            let ka = (ia + q * sa / pieces.max(1)) % (sa + 1);
+            let na = node(a, ka);
             let nb = node(b, (ib + q * sb / pieces.max(1)) % (sb + 1));
-            out.push_str(&format!("C{ci} {na} {nb} {:e}\n", f / pieces as f64));
+            let v = f / pieces as f64;
+            // every (n_c / n_neg)-th piece carries a negative part
+            if n_neg > 0 && ci % (n_c / n_neg).max(1) == 0 && ci / (n_c / n_neg).max(1) < n_neg {
+                let d = (0.155e-15f64).min(0.005 * net_cap[a].min(net_cap[b]));
+                out.push_str(&format!("C{ci} {na} {nb} {:e}\n", v + d));
+                out.push_str(&format!("C{ci}n {} {nb} {:e}\n", node(a, (ka + 1) % (sa + 1)), -d));
+                negs += 1;
+            } else {
+                out.push_str(&format!("C{ci} {na} {nb} {:e}\n", v));
+            }
             ci += 1;
         }
     }
@@ -195,8 +222,8 @@ fn make(p: &Pex, n_r: usize, n_c: usize) -> Result<String, String> {
         out.push_str(l);
         out.push('\n');
     }
-    if ri != n_r || ci != n_c {
-        return Err(format!("made {ri} R and {ci} C, not {n_r} and {n_c}"));
+    if ri != n_r || ci != n_c || negs != n_neg {
+        return Err(format!("made {ri} R, {ci} C and {negs} negative C, not {n_r}, {n_c} and {n_neg}"));
     }
     Ok(out)
 }
@@ -204,19 +231,19 @@ fn make(p: &Pex, n_r: usize, n_c: usize) -> Result<String, String> {
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
     let mut pos = Vec::new();
-    let (mut n_r, mut n_c) = (6000usize, 700usize);
+    let (mut n_r, mut n_c, mut n_neg) = (6000usize, 700usize, 0usize);
     let mut i = 0;
     while i < args.len() {
         match args[i].as_str() {
-            "--r" | "--c" => {
-                let Some(v) = args.get(i + 1).and_then(|v| v.parse::<usize>().ok()).filter(|v| *v > 0) else {
+            "--r" | "--c" | "--neg" => {
+                let Some(v) = args.get(i + 1).and_then(|v| v.parse::<usize>().ok()).filter(|v| *v > 0 || args[i] == "--neg") else {
                     eprintln!("error: {} needs a positive count", args[i]);
                     return ExitCode::from(2);
                 };
-                if args[i] == "--r" {
-                    n_r = v
-                } else {
-                    n_c = v
+                match args[i].as_str() {
+                    "--r" => n_r = v,
+                    "--c" => n_c = v,
+                    _ => n_neg = v,
                 }
                 i += 2;
             }
@@ -227,7 +254,7 @@ fn main() -> ExitCode {
         }
     }
     let [input, output] = pos.as_slice() else {
-        eprintln!("usage: rc_ladder <in.pex.spice> <out.spice> [--r 6000] [--c 700]");
+        eprintln!("usage: rc_ladder <in.pex.spice> <out.spice> [--r 6000] [--c 700] [--neg 0]");
         return ExitCode::from(2);
     };
     let text = match std::fs::read_to_string(input) {
@@ -237,7 +264,11 @@ fn main() -> ExitCode {
             return ExitCode::from(2);
         }
     };
-    let made = read(&text).and_then(|p| make(&p, n_r, n_c));
+    if n_neg > n_c {
+        eprintln!("error: --neg {n_neg} is more than the {n_c} capacitors");
+        return ExitCode::from(2);
+    }
+    let made = read(&text).and_then(|p| make(&p, n_r, n_c, n_neg));
     match made {
         Ok(out) => {
             if let Some(d) = std::path::Path::new(output).parent() {

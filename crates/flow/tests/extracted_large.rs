@@ -1,0 +1,58 @@
+//! A large extracted netlist grades with the small one's figures: the
+//! spine OTA's extraction (build/ota5t/ota5t.pex.spice, 26 coupling C) and
+//! the same laid out as tests/cases/perf/ota5t_rc6000.spice holds it, every
+//! net a 20-ohm resistor ladder (6,000 R, 700 C), eight of its capacitor
+//! pieces split into a larger one and a small negative one as Magic's
+//! resistance extraction writes them. Both are admitted as extracted
+//! netlists and graded at every corner of the table; every figure of the
+//! large one is the small one's within what 20 ohm can move. A negative
+//! piece one step past the admission's bound refuses the whole netlist.
+
+mod common;
+use common::*;
+
+#[test]
+fn a_large_extracted_netlist_grades_as_the_small_one() {
+    let (dir, ..) = built("ota5t");
+    let t = flow::load_table("ota5t").unwrap();
+    let large = flow::repo_root().join("tests/cases/perf/ota5t_rc6000.spice");
+    let text = std::fs::read_to_string(&large).unwrap();
+    let count = |p: &str| text.lines().filter(|l| l.starts_with(p)).count();
+    let negs = text.lines().filter(|l| l.starts_with('C') && l.split_whitespace().nth(3).is_some_and(|v| v.starts_with('-'))).count();
+    assert!(count("R") >= 6000 && count("C") >= 700 && negs >= 1, "{} R, {} C, {negs} negative", count("R"), count("C"));
+    let work = scratch("extracted_large");
+    let grade = |p: &std::path::Path, name: &str| checker::check(&kit(), &t, p, checker::Admit::Extracted, &work.join(name), flow::jobs(), Some(0), sim::Purpose::Grade).unwrap();
+    let small_r = grade(&dir.join("ota5t.pex.spice"), "small");
+    let large_r = grade(&large, "large");
+    assert!(small_r.rejected.is_none() && large_r.rejected.is_none(), "{:?} {:?}", small_r.rejected, large_r.rejected);
+    assert!(large_r.measured.as_ref().unwrap().errors.is_empty(), "{:?}", large_r.measured.as_ref().unwrap().errors);
+    let mut compared = 0;
+    for g in small_r.grades.iter().filter(|g| g.corner != sim::MC) {
+        let h = large_r.grades.iter().find(|h| h.row == g.row && h.corner == g.corner).unwrap();
+        let (Some(a), Some(b)) = (g.value, h.value) else { panic!("{} at {}: {:?} against {:?}", g.row, g.corner, g.value, h.value) };
+        let unit = t.row(&g.row).unwrap().unit.as_str();
+        let ok = match unit {
+            "dB" | "deg" => (a - b).abs() < 0.05,
+            // an offset moves by the IR drop its ladders add: the 2-ohm vss
+            // ladder with the tail's tens of uA moves the sources of a
+            // mirror pair apart by tens of uV
+            "V" => (a - b).abs() < 100e-6,
+            _ => (b / a - 1.0).abs() < 0.005,
+        };
+        eprintln!("{} {}: small {a:.6e} large {b:.6e}", g.row, g.corner);
+        assert!(ok, "{} at {}: small {a:e}, large {b:e}", g.row, g.corner);
+        assert_eq!(g.pass, h.pass, "{} at {}", g.row, g.corner);
+        compared += 1;
+    }
+    assert!(compared >= 3 * 4, "{compared} figures compared");
+
+    // one negative piece one step past the bound (1 fF): refused, nothing runs
+    let past = text.replacen("-1.55e-16", "-1.001e-15", 1);
+    assert_ne!(past, text, "the large netlist holds the -0.155 fF piece");
+    let p = work.join("past.spice");
+    std::fs::write(&p, past).unwrap();
+    let r = grade(&p, "past");
+    let why = r.rejected.unwrap_or_default();
+    assert!(why.contains("negative capacitance") && why.contains("over the bound"), "{why}");
+    assert!(!work.join("past/tt").exists(), "nothing ran");
+}
