@@ -12,6 +12,9 @@
 * (f = gbw/30), on the -20 dB/decade asymptote: the gain-bandwidth product
 * A0 p1 that the integrator error (eq. 7) sees. A nulling-resistor zero
 * below the crossing lifts the crossing above the product; both are printed.
+* Op point: the intended one (benches/README.md, "The operating point":
+* a second run with the DC helper where the first lands latched); a state
+* latched all the same is an @@! error and gives no figure.
 {{LIB}}
 {{DUT}}
 .option temp={{TEMP}}
@@ -32,10 +35,20 @@ Vsn outn cmsn 0
 Clp outp 0 {{CLOAD}}
 Cln outn 0 {{CLOAD}}
 Xdut {{PORTS}} {{SUBCKT}}
+.include "{{COMMON}}/dc_cm_helper.sp"
+{{HELPER}}Ven hen 0 1
+{{HELPER}}Xcmh outp outn vcmref hen dc_cm_helper
 .nodeset v(outp)={{VOCM}} v(outn)={{VOCM}}
 .control
 let ppd = 20 + 80*{{FULL}}
 op
+let lchp = abs(v(outp) - v(vcmref))
+let lchn = abs(v(outn) - v(vcmref))
+if lchp > 0.3 or lchn > 0.3
+  let vpo = v(outp)
+  let vno = v(outn)
+  echo "@@! op point latched: an output is more than 0.3 V from vcmref (outp $&vpo V, outn $&vno V)"
+else
 ac dec $&ppd 1 10g
 let vod = v(outp) - v(outn)
 let mag = abs(vod)
@@ -55,5 +68,6 @@ let pmol = 180 + phx
 echo "@@ dc_gain_db=$&a0db"
 echo "@@ gbw_hz=$&ugf"
 echo "@@ pm_ol_deg=$&pmol"
+end
 .endc
 .end

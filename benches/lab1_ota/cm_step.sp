@@ -71,6 +71,9 @@
 *   differed by 7 %.
 * Time steps: at most 50 ps (the full form, FULL = 1: 10 ps); 25 and 50 ps
 * agreed within 0.2 % and 0.1 deg on the crude and the designer's netlists.
+* Op point: the intended one (benches/README.md, "The operating point":
+* a second run with the DC helper where the first lands latched); a state
+* latched all the same is an @@! error and gives no figure.
 {{LIB}}
 {{DUT}}
 .option temp={{TEMP}}
@@ -89,6 +92,9 @@ Vstn cmsn outn dc 0 pwl(0 0 {0.1*tw} 0 {0.1*tw+tr} {dv} {1.1*tw} {dv} {1.1*tw+tr
 Clp outp 0 {{CLOAD}}
 Cln outn 0 {{CLOAD}}
 Xdut {{PORTS}} {{SUBCKT}}
+.include "{{COMMON}}/dc_cm_helper.sp"
+{{HELPER}}Ven hen 0 dc 1 pwl(0 1 {0.1*tw} 0)
+{{HELPER}}Xcmh outp outn vcmref hen dc_cm_helper
 .nodeset v(outp)={{VOCM}} v(outn)={{VOCM}}
 .control
 let tw = 300e-9
@@ -99,6 +105,14 @@ else
 end
 let tstop = 3.1*tw
 tran $&tmax $&tstop 0 $&tmax
+let vpo = v(outp)[0]
+let vno = v(outn)[0]
+let vro = v(vcmref)[0]
+let lchp = abs(vpo - vro)
+let lchn = abs(vno - vro)
+if lchp > 0.3 or lchn > 0.3
+  echo "@@! op point latched: an output is more than 0.3 V from vcmref at t = 0 (outp $&vpo V, outn $&vno V)"
+else
 let ycm = (v(outp) + v(outn))/2
 let xs = v(cmsp) - v(outp)
 let ta1 = 0.1*tw
@@ -239,6 +253,7 @@ if okg = 1
       end
     end
   end
+end
 end
 .endc
 .end

@@ -36,6 +36,9 @@
 * of input offset) the sweep read the gain to 0.001 dB; on the crude test
 * amplifier with a 3 mV offset (a 5 % pair mismatch) 71.843 dB against
 * ac_ol's 71.843 dB.
+* Op point: the intended one (benches/README.md, "The operating point":
+* a second run with the DC helper where the first lands latched); a state
+* latched all the same is an @@! error and gives no figure.
 {{LIB}}
 {{DUT}}
 .option temp={{TEMP}}
@@ -59,9 +62,19 @@ Vsn cmsn outn 0
 Clp outp 0 {{CLOAD}}
 Cln outn 0 {{CLOAD}}
 Xdut {{PORTS}} {{SUBCKT}}
+.include "{{COMMON}}/dc_cm_helper.sp"
+{{HELPER}}Ven hen 0 1
+{{HELPER}}Xcmh outp outn vcmref hen dc_cm_helper
 .nodeset v(outp)={{VOCM}} v(outn)={{VOCM}}
 .control
 op
+let lchp = abs(v(outp) - v(vcmref))
+let lchn = abs(v(outn) - v(vcmref))
+if lchp > 0.3 or lchn > 0.3
+  let vpo = v(outp)
+  let vno = v(outn)
+  echo "@@! op point latched: an output is more than 0.3 V from vcmref (outp $&vpo V, outn $&vno V)"
+else
 let vx = v(inp) - v(inn)
 let vodc = v(outp) - v(outn)
 echo "dc_sweep: closed-loop vid $&vx V, vod $&vodc V"
@@ -123,6 +136,7 @@ if a0 > 0
   echo "@@ dc_gain_sweep_db=$&gdb"
 else
   echo "@@! dc_sweep: no rising zero crossing of v(outp)-v(outn) within 50 uV of the closed-loop offset: the op point is latched or outp is inverting from inp"
+end
 end
 .endc
 .end

@@ -28,6 +28,9 @@
 * ff, 0.02 % on the crude test amplifier; 0.1 % where op.sp's input common
 * mode (the outputs', 9 mV below VCM) differed from this bench's.
 * The full form (FULL = 1) uses a 0.2 ns maximum step instead of 1 ns.
+* Op point: the intended one (benches/README.md, "The operating point":
+* a second run with the DC helper where the first lands latched); a state
+* latched all the same is an @@! error and gives no figure.
 {{LIB}}
 {{DUT}}
 .option temp={{TEMP}}
@@ -47,6 +50,9 @@ Vsn cmsn outn 0
 Clp outp 0 {{CLOAD}}
 Cln outn 0 {{CLOAD}}
 Xdut {{PORTS}} {{SUBCKT}}
+.include "{{COMMON}}/dc_cm_helper.sp"
+{{HELPER}}Ven hen 0 dc 1 pwl(0 1 1u 0)
+{{HELPER}}Xcmh outp outn vcmref hen dc_cm_helper
 .nodeset v(outp)={{VOCM}} v(outn)={{VOCM}}
 .control
 if {{FULL}} = 1
@@ -55,6 +61,14 @@ else
   let tmax = 1e-9
 end
 tran $&tmax 4u 0 $&tmax
+let vpo = v(outp)[0]
+let vno = v(outn)[0]
+let vro = v(vcmref)[0]
+let lchp = abs(vpo - vro)
+let lchn = abs(vno - vro)
+if lchp > 0.3 or lchn > 0.3
+  echo "@@! op point latched: an output is more than 0.3 V from vcmref at t = 0 (outp $&vpo V, outn $&vno V)"
+else
 meas tran iavg avg i(vdd) from=1u to=4u
 let vod = v(outp) - v(outn)
 meas tran vmax max vod from=1u to=4u
@@ -66,6 +80,7 @@ if abs(amp - 1) > 0.1
   echo "@@! idd_tran: the follower's output amplitude is $&amp of the input's: the loop is latched or not following"
 else
   echo "@@ idd_tran_a=$&idt"
+end
 end
 .endc
 .end

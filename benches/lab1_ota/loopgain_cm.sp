@@ -10,6 +10,9 @@
 * The phase is unwrapped from its value at 1 Hz; pm_cmfb_deg = 180 + phase
 * at |T| = 1. A CM loop gain below 1 at low frequency or a positive CM
 * feedback is a bench error and no pm_cmfb_deg is printed.
+* Op point: the intended one (benches/README.md, "The operating point":
+* a second run with the DC helper where the first lands latched); a state
+* latched all the same is an @@! error and gives no figure.
 {{LIB}}
 {{DUT}}
 .option temp={{TEMP}}
@@ -28,10 +31,20 @@ Vfn fbn inp 0
 Vsp fbp cmsp 0
 Vsn fbn cmsn 0
 Xdut {{PORTS}} {{SUBCKT}}
+.include "{{COMMON}}/dc_cm_helper.sp"
+{{HELPER}}Ven hen 0 1
+{{HELPER}}Xcmh outp outn vcmref hen dc_cm_helper
 .nodeset v(outp)={{VOCM}} v(outn)={{VOCM}}
 .control
 let ppd = 20 + 80*{{FULL}}
 op
+let lchp = abs(v(outp) - v(vcmref))
+let lchn = abs(v(outn) - v(vcmref))
+if lchp > 0.3 or lchn > 0.3
+  let vpo = v(outp)
+  let vno = v(outn)
+  echo "@@! op point latched: an output is more than 0.3 V from vcmref (outp $&vpo V, outn $&vno V)"
+else
 ac dec $&ppd 1 10g
 alter vprbp acmag=0
 alter vprbn acmag=0
@@ -62,6 +75,7 @@ else
     echo "@@ cm_ugf_hz=$&ugf_cm"
     echo "@@ pm_cmfb_deg=$&pm"
   end
+end
 end
 .endc
 .end

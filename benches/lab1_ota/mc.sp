@@ -8,8 +8,12 @@
 *   draw.cmrr_db.<k>  = -20 log10 |Vod/Vcm| at 10 Hz, Vcp = Vcn = ac 1 in
 *                       phase (input-referred: Vod/Vcm = Acm-dm/Adm)
 *   draw.psrr_db.<k>  = -20 log10 |Vod/Vdd| at 10 Hz, ac 1 on vdd
-* A draw whose op point is latched (an output > 0.3 V from vcmref) prints
-* an @@! line and no figures.
+* Every draw's op point is the intended one (benches/README.md, "The
+* operating point": where a draw lands an output more than 0.3 V from
+* vcmref, the runner runs the whole Monte Carlo again with the DC helper).
+* A draw latched all the same prints an @@! line naming the draw and no
+* figures, and the runner gives no statistic of that Monte Carlo (a sigma
+* over the draws that converged would be graded on a chosen subset).
 {{LIB}}
 {{DUT}}
 .option temp={{TEMP}}
@@ -24,6 +28,9 @@ Vsn outn cmsn 0
 Clp outp 0 {{CLOAD}}
 Cln outn 0 {{CLOAD}}
 Xdut {{PORTS}} {{SUBCKT}}
+.include "{{COMMON}}/dc_cm_helper.sp"
+{{HELPER}}Ven hen 0 1
+{{HELPER}}Xcmh outp outn vcmref hen dc_cm_helper
 .nodeset v(outp)={{VOCM}} v(outn)={{VOCM}}
 .control
 setseed {{MC_SEED}}
@@ -35,7 +42,9 @@ dowhile k < {{MC_RUNS}}
   let ep = abs(v(outp) - v(vcmref))
   let en = abs(v(outn) - v(vcmref))
   if ep > 0.3 or en > 0.3
-    echo "@@! draw {$&k}: op point latched"
+    let vpo = v(outp)
+    let vno = v(outn)
+    echo "@@! draw $&k: op point latched: an output is more than 0.3 V from vcmref (outp $&vpo V, outn $&vno V)"
   else
     echo "@@ draw.offset_v.$&k=$&vos"
     alter vdd acmag=0

@@ -16,6 +16,9 @@
 *     `.1overf` sub-items; on the reference design this estimate matched
 *     that sum within 0.3 % (7.79 against 7.81 nV/rtHz, tt).
 *   noise_thermal_in_v_rthz = sqrt(total^2 - flicker^2), for eq. 8.
+* Op point: the intended one (benches/README.md, "The operating point":
+* a second run with the DC helper where the first lands latched); a state
+* latched all the same is an @@! error and gives no figure.
 {{LIB}}
 {{DUT}}
 .option temp={{TEMP}}
@@ -37,9 +40,19 @@ Vsn outn cmsn 0
 Clp outp 0 {{CLOAD}}
 Cln outn 0 {{CLOAD}}
 Xdut {{PORTS}} {{SUBCKT}}
+.include "{{COMMON}}/dc_cm_helper.sp"
+{{HELPER}}Ven hen 0 1
+{{HELPER}}Xcmh outp outn vcmref hen dc_cm_helper
 .nodeset v(outp)={{VOCM}} v(outn)={{VOCM}}
 .control
 op
+let lchp = abs(v(outp) - v(vcmref))
+let lchn = abs(v(outn) - v(vcmref))
+if lchp > 0.3 or lchn > 0.3
+  let vpo = v(outp)
+  let vno = v(outn)
+  echo "@@! op point latched: an output is more than 0.3 V from vcmref (outp $&vpo V, outn $&vno V)"
+else
 noise v(outp,outn) vid dec 1 1e4 1e6
 setplot noise1
 let s0 = inoise_spectrum[0]^2
@@ -59,6 +72,7 @@ if d1 > d2 and d2 > 0
   echo "@@ noise_flicker_ef=$&ef"
 else
   echo "@@! input noise does not fall as a power of f from 10 kHz to 1 MHz: no flicker split"
+end
 end
 .endc
 .end

@@ -3,8 +3,12 @@
 * outn drives inp and cmsn); the inputs' common mode is set by the outputs.
 * Prints the supply current from vdd (bias branch included), the systematic
 * offset v(outp)-v(outn), the output CM error against vcmref, and every
-* MOSFET's op point. A nodeset on the output ports only (start-up help);
-* an op point with an output more than 0.3 V from vcmref is reported latched.
+* MOSFET's op point, at the circuit's intended op point (benches/README.md,
+* "The operating point": a nodeset on the output ports; where that lands an
+* output more than 0.3 V from vcmref, the runner solves again with the DC
+* helper, benches/common/dc_cm_helper.sp). An op point latched all the same
+* gives no figure: a latched state's current and device op points are not
+* the circuit's.
 {{LIB}}
 {{DUT}}
 .option temp={{TEMP}}
@@ -19,21 +23,26 @@ Vsn outn cmsn 0
 Clp outp 0 {{CLOAD}}
 Cln outn 0 {{CLOAD}}
 Xdut {{PORTS}} {{SUBCKT}}
+.include "{{COMMON}}/dc_cm_helper.sp"
+{{HELPER}}Ven hen 0 1
+{{HELPER}}Xcmh outp outn vcmref hen dc_cm_helper
 .nodeset v(outp)={{VOCM}} v(outn)={{VOCM}}
 .control
 op
-let idd = -i(vdd)
-let vos = v(outp) - v(outn)
-let vcerr = (v(outp) + v(outn))/2 - v(vcmref)
-let ep = abs(v(outp) - v(vcmref))
-let en = abs(v(outn) - v(vcmref))
-echo "@@ idd_a=$&idd"
-if ep > 0.3 or en > 0.3
-  echo "@@! op point latched: an output is more than 0.3 V from vcmref"
+let lchp = abs(v(outp) - v(vcmref))
+let lchn = abs(v(outn) - v(vcmref))
+if lchp > 0.3 or lchn > 0.3
+  let vpo = v(outp)
+  let vno = v(outn)
+  echo "@@! op point latched: an output is more than 0.3 V from vcmref (outp $&vpo V, outn $&vno V)"
 else
+  let idd = -i(vdd)
+  let vos = v(outp) - v(outn)
+  let vcerr = (v(outp) + v(outn))/2 - v(vcmref)
+  echo "@@ idd_a=$&idd"
   echo "@@ offset_sys_v=$&vos"
   echo "@@ vocm_err_v=$&vcerr"
-end
 {{OPS}}
+end
 .endc
 .end

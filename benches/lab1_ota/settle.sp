@@ -77,6 +77,9 @@
 * Time steps: at most 50 ps (the full form, FULL = 1: 10 ps); on the crude
 * test amplifier 10, 20 and 50 ps agreed within 0.01 %, on the designer's
 * netlist 25 and 50 ps within 0.03 % and 0.05 deg.
+* Op point: the intended one (benches/README.md, "The operating point":
+* a second run with the DC helper where the first lands latched); a state
+* latched all the same is an @@! error and gives no figure.
 {{LIB}}
 {{DUT}}
 .option temp={{TEMP}}
@@ -100,6 +103,9 @@ Vsn cmsn outn 0
 Clp outp 0 {{CLOAD}}
 Cln outn 0 {{CLOAD}}
 Xdut {{PORTS}} {{SUBCKT}}
+.include "{{COMMON}}/dc_cm_helper.sp"
+{{HELPER}}Ven hen 0 dc 1 pwl(0 1 {0.1*tw} 0)
+{{HELPER}}Xcmh outp outn vcmref hen dc_cm_helper
 .nodeset v(outp)={{VOCM}} v(outn)={{VOCM}}
 .control
 let tw = 300e-9
@@ -110,6 +116,14 @@ else
 end
 let tstop = 3.1*tw
 tran $&tmax $&tstop 0 $&tmax
+let vpo = v(outp)[0]
+let vno = v(outn)[0]
+let vro = v(vcmref)[0]
+let lchp = abs(vpo - vro)
+let lchn = abs(vno - vro)
+if lchp > 0.3 or lchn > 0.3
+  echo "@@! op point latched: an output is more than 0.3 V from vcmref at t = 0 (outp $&vpo V, outn $&vno V)"
+else
 let vod = v(outp) - v(outn)
 let xs = v(vs)
 * edge k runs from t_k = (k + 0.1) tw to t_k + tw; values before it at t_k - 1 ns,
@@ -220,6 +234,7 @@ else
       end
     end
   end
+end
 end
 .endc
 .end

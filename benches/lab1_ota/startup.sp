@@ -6,8 +6,10 @@
 * and are then held; vcmref sits at VOCM throughout. At the end (10 us):
 *   startup_vocm_err_v = (v(outp)+v(outn))/2 - v(vcmref)
 *   startup_vod_v      = v(outp) - v(outn)
-* and an @@! error if the amplifier has not come up (|vocm error| > 50 mV
-* or |vod| > 20 mV: latched or all-off).
+* and an @@! error if the amplifier has not come up (an output more than
+* 0.3 V from vcmref: latched or all off); a circuit that came up with a
+* larger common-mode error than the row allows fails the row by its figure.
+* No DC helper here: this bench alone judges the plain connection.
 {{LIB}}
 {{DUT}}
 .option temp={{TEMP}}
@@ -31,8 +33,12 @@ let verr = (vp + vn)/2 - vr
 let vod = vp - vn
 echo "@@ startup_vocm_err_v=$&verr"
 echo "@@ startup_vod_v=$&vod"
-if abs(verr) > 0.05 or abs(vod) > 0.02
-  echo "@@! did not start up: outputs at $&vp and $&vn V"
+let lp = abs(vp - vr)
+let ln2 = abs(vn - vr)
+if lp > 0.3 or ln2 > 0.3
+  echo "@@! did not start up: outputs at $&vp and $&vn V (latched or all off)"
+else
+  echo "startup: came up, outputs at $&vp and $&vn V"
 end
 .endc
 .end

@@ -22,10 +22,18 @@
 * no ideal elements, no .include, .lib or .control lines (the bench brings the
 * models and the analyses).
 *
-* It must also power up from a supply ramp with no help: a fully differential OTA
-* in unity feedback has a second, latched state (outputs at a rail, pair off).
-* The start-up bench ramps vdd from 0 with no nodeset and grades the output
-* common-mode error at the end.
+* How the benches reach the operating point, and what the start-up row checks:
+* every bench but start-up solves its DC operating point from a nodeset on the
+* output ports (vcmref); if an output still lands more than 0.3 V from vcmref
+* (a latched state: outputs at a rail, pair or CMFB off), it solves again with
+* a DC helper on the outputs that carries no current within 0.3 V of vcmref and
+* rules out every state beyond (benches/common/dc_cm_helper.sp). So your other
+* rows are graded at your circuit's intended op point even if it could latch;
+* a state still latched is reported as such and gives no figure. The start-up
+* row alone judges the plain connection: vdd and ibias ramp from 0 in 1 us,
+* every node starts at 0 V, no nodeset, no helper, and the output common-mode
+* error after 10 us must be under 50 mV. A fully differential OTA in unity
+* feedback has a second, latched state, so give it start-up help.
 *
 * Size it from the hand-out: crates/cells/src/lab1_ota/sizing.rs (GBW from the
 * integrator error, eq. 7; noise, eq. 8; gm/ID from benches/gmid/tables).

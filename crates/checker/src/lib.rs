@@ -252,6 +252,9 @@ pub fn table_text(table: &SpecTable, r: &Report) -> String {
         }
     }
     if let Some(m) = &r.measured {
+        for n in m.notes.iter().filter(|n| n.contains("DC helper")) {
+            let _ = writeln!(o, "note: {n}");
+        }
         for e in &m.errors {
             let _ = writeln!(o, "bench error: {e}");
         }

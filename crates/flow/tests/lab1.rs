@@ -217,3 +217,90 @@ fn offset_sigma_over_300_runs_is_pelgrom() {
     assert!(s / p < 1.25 && p / s < 1.25, "300-run sigma {s:.3e} against Pelgrom {p:.3e}");
     assert!(2.0 * s / p > 1.25 && p / (0.5 * s) > 1.25);
 }
+
+/// A copy of lab 1's benches (and the shared folder) under a scratch
+/// repository root, with `edit` applied to the named bench files, and the
+/// table pointed at it, cut down to `rows`, `checks` and their estimates.
+fn benches_with(name: &str, edits: &[(&str, &dyn Fn(&str) -> String)], rows: &[&str], checks: &[&str]) -> (spec::SpecTable, std::path::PathBuf) {
+    let root = scratch(name);
+    let src = flow::repo_root().join("benches");
+    for sub in ["lab1_ota", "common"] {
+        std::fs::create_dir_all(root.join("benches").join(sub)).unwrap();
+        for e in std::fs::read_dir(src.join(sub)).unwrap() {
+            let p = e.unwrap().path();
+            let f = p.file_name().unwrap().to_string_lossy().to_string();
+            let mut text = std::fs::read_to_string(&p).unwrap();
+            for (n, edit) in edits {
+                if *n == f {
+                    let new = edit(&text);
+                    assert_ne!(new, text, "the edit of {f} changed nothing");
+                    text = new;
+                }
+            }
+            std::fs::write(root.join("benches").join(sub).join(&f), text).unwrap();
+        }
+    }
+    let mut t = flow::load_table("lab1_ota").unwrap();
+    t.root = root.clone();
+    t.rows.retain(|r| rows.contains(&r.id.as_str()));
+    t.checks.retain(|c| checks.contains(&c.id.as_str()));
+    let ests: Vec<String> = t.checks.iter().flat_map(|c| [c.a.clone(), c.b.clone()]).filter_map(|a| a.strip_prefix("estimate.").map(String::from)).collect();
+    t.estimates.retain(|e| ests.iter().any(|x| x == e.id()));
+    (t, root)
+}
+
+fn run_benches(t: &spec::SpecTable, root: &std::path::Path) -> sim::Measured {
+    let (dir, _) = lab1();
+    let dut = sim::Dut { netlist: dir.join("lab1_ota.spice"), subckt: "lab1_ota".into() };
+    sim::characterize(&kit(), t, &dut, &sim::RunOpts::new(root.join("run"), flow::jobs(), 0)).unwrap()
+}
+
+/// A `.temp 27` line added to a bench runs it at 27 C whatever `.option
+/// temp=` says (ngspice takes `.temp`); the conditions come from what
+/// ngspice says it ran at, so the ss and ff runs of that bench give no
+/// figure and their conditions are not the table's. Untouched, the same
+/// runs agree with the table at every corner.
+#[test]
+fn a_temp_line_added_to_a_bench_is_caught() {
+    let add = |s: &str| s.replacen(".option temp={{TEMP}}\n", ".option temp={{TEMP}}\n.temp 27\n", 1);
+    let (t, root) = benches_with("lab1_temp_line", &[("op.sp", &add)], &["idd", "offset_sys"], &[]);
+    let m = run_benches(&t, &root);
+    for c in ["ss", "ff"] {
+        assert!(m.errors.iter().any(|e| e.starts_with(&format!("{c} op: ngspice ran an analysis at 27 C"))), "{c}: {:?}", m.errors);
+        assert_ne!(m.conditions.get(c), t.corners.iter().find(|k| k.name == c), "{c}: conditions read from the deck's text");
+        assert!(m.get(c, "op.idd_a").is_none(), "{c}: a figure at the wrong temperature was kept");
+    }
+    assert!(m.get("tt", "op.idd_a").is_some(), "at tt the line changes nothing");
+    let (t0, root0) = benches_with("lab1_temp_untouched", &[], &["idd", "offset_sys"], &[]);
+    let m0 = run_benches(&t0, &root0);
+    assert!(m0.errors.is_empty(), "{:?}", m0.errors);
+    for c in &t0.corners {
+        assert_eq!(m0.conditions.get(&c.name), Some(c));
+    }
+}
+
+/// The bias branch dropped from the supply in both the op and the
+/// transient bench (the bias current drawn from a source of its own): the
+/// two benches agree with each other (their check passes), and the supply
+/// current against the op point's devices plus the table's bias current
+/// catches it at every corner. Untouched, that check agrees everywhere.
+#[test]
+fn a_bias_branch_dropped_from_the_supply_is_caught() {
+    let drop = |s: &str| s.replacen("Ib vdd ibias {{IBIAS}}\n", "Vbx vbx 0 {{VDD}}\nIb vbx ibias {{IBIAS}}\n", 1);
+    let checks = ["idd_tran", "idd_devices"];
+    let (t, root) = benches_with("lab1_bias_dropped", &[("op.sp", &drop), ("idd_tran.sp", &drop)], &["idd"], &checks);
+    let m = run_benches(&t, &root);
+    let out = checker::checks(&t, &m, sim::Purpose::Characterize);
+    assert_eq!(out.len(), 2 * t.corners.len(), "{out:?}");
+    for c in &out {
+        match c.check.as_str() {
+            "idd_tran" => assert!(c.pass, "the two benches agree on the same mistake: {c:?}"),
+            _ => assert!(!c.pass, "idd_devices must catch the dropped bias at {}: {c:?}", c.corner),
+        }
+    }
+    let (t0, root0) = benches_with("lab1_bias_untouched", &[], &["idd"], &checks);
+    let m0 = run_benches(&t0, &root0);
+    for c in checker::checks(&t0, &m0, sim::Purpose::Characterize) {
+        assert!(c.pass, "{c:?}");
+    }
+}

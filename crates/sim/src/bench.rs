@@ -93,6 +93,26 @@ pub struct Fill {
     pub mc_seed: u32,
     /// the table's conditions and params, by lower-case name
     pub params: Vec<(String, f64)>,
+    /// the absolute path of the benches' shared folder (`benches/common`:
+    /// subcircuits every block's benches may include, such as the DC
+    /// operating-point helper), for `{{COMMON}}`
+    pub common: String,
+    /// the bench's DC helper lines are in (`{{HELPER}}` empty) or commented
+    /// out (`{{HELPER}}` a comment mark): see `HELPER_RETRY`
+    pub helper: bool,
+}
+
+/// A bench whose op point came out latched says so in an `@@!` line
+/// holding these words; where the bench has `{{HELPER}}` lines, the runner
+/// then runs it again with them in (benches/README.md, "The operating
+/// point"; benches/common/dc_cm_helper.sp).
+pub const HELPER_RETRY: &str = "op point latched";
+
+impl BenchFile {
+    /// The bench carries DC-helper lines (`{{HELPER}}` at a line's start).
+    pub fn has_helper(&self) -> bool {
+        self.text.lines().any(|l| l.starts_with("{{HELPER}}"))
+    }
 }
 
 fn num(v: f64) -> String {
@@ -129,6 +149,8 @@ pub fn fill(b: &BenchFile, f: &Fill) -> Result<String> {
         ("FULL".into(), if f.full { "1" } else { "0" }.into()),
         ("MC_RUNS".into(), f.mc_runs.to_string()),
         ("MC_SEED".into(), f.mc_seed.to_string()),
+        ("COMMON".into(), f.common.clone()),
+        ("HELPER".into(), if f.helper { "" } else { "* (DC helper out) " }.into()),
     ];
     for (k, v) in &f.params {
         subs.push((k.to_ascii_uppercase(), num(*v)));
@@ -155,6 +177,20 @@ pub fn dut_line(path: &Path) -> Result<String> {
         bail!("the DUT netlist's path {p:?} cannot be written in a quoted .include (relative, or holding a quote or line break); use a run folder with a plain absolute path");
     }
     Ok(format!(".include \"{p}\""))
+}
+
+/// The folder shared by every block's benches (`<repo>/benches/common`),
+/// as `{{COMMON}}` fills it: absolute (ngspice runs in the bench's own
+/// folder) and writable inside a quoted `.include`.
+pub fn common_dir(root: &Path) -> Result<String> {
+    let d = std::path::absolute(root.join("benches").join("common")).with_context(|| format!("cannot make {} absolute", root.display()))?;
+    let Some(p) = d.to_str() else {
+        bail!("the benches' shared folder {} is not UTF-8: ngspice cannot include from it", d.display());
+    };
+    if p.contains(['"', '\n', '\r']) {
+        bail!("the benches' shared folder {p:?} holds a quote or line break: it cannot stand in a quoted .include");
+    }
+    Ok(p.to_string())
 }
 
 /// A DUT with more elements than this is large: its decks solve with KLU
@@ -316,6 +352,8 @@ mod tests {
             mc_runs: 30,
             mc_seed: 42,
             params: vec![("vcm".into(), 0.9), ("ac_ppd".into(), if full { 100.0 } else { 20.0 })],
+            common: "/w/benches/common".into(),
+            helper: false,
         }
     }
 

@@ -12,6 +12,9 @@ pub struct Inst {
     pub model: String,
     /// parameters by lower-case name, numbers only (W and L in um)
     pub params: BTreeMap<String, f64>,
+    /// its nets in the subcircuit, lower case, in the device's pin order
+    /// (a MOSFET: drain, gate, source, body)
+    pub nodes: Vec<String>,
 }
 
 fn um(v: f64) -> f64 {
@@ -149,7 +152,8 @@ pub fn instances(text: &str, subckt: &str) -> Vec<Inst> {
                 }
             }
         }
-        out.push(Inst { name: first.to_string(), model, params });
+        let nodes = toks[1..split - 1].iter().map(|n| n.to_string()).collect();
+        out.push(Inst { name: first.to_string(), model, params, nodes });
     }
     out
 }
@@ -165,6 +169,7 @@ mod tests {
         let d = instances(NET, "ota");
         assert_eq!(d.len(), 5);
         assert_eq!(d[1].name, "xm2");
+        assert_eq!(d[0].nodes, vec!["x", "inp", "tail", "vss"]);
         assert_eq!(d[1].w_um(), Some(40.0));
         assert!((d[3].w_um().unwrap() - 80.0).abs() < 1e-9 && (d[3].l_um().unwrap() - 1.0).abs() < 1e-9);
         assert!(d[0].is_nfet() && d[2].is_pfet() && !d[4].is_mos());

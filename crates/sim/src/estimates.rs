@@ -102,6 +102,22 @@ pub fn evaluate(e: &Estimate, x: &Inputs) -> Result<f64, String> {
             let ((va, sa), (vb, sb)) = (x.passives(a)?, x.passives(b)?);
             Ok(((sa / va).powi(2) + (sb / vb).powi(2)).sqrt())
         }
+        Estimate::SupplyCurrent { supply, bias, .. } => {
+            let mut i = x.conditions.iter().find(|(k, _)| k == bias).map(|(_, v)| *v).ok_or_else(|| format!("no condition {bias} (the bias current)"))?;
+            let supply = supply.to_ascii_lowercase();
+            for d in x.devs.iter().filter(|d| d.nodes.contains(&supply)) {
+                if d.is_mos() {
+                    // drain, gate, source, body: a channel from the supply
+                    let (dr, so) = (d.nodes.first(), d.nodes.get(2));
+                    if (dr == Some(&supply)) != (so == Some(&supply)) {
+                        i += x.op(&d.name, "id")?.abs();
+                    }
+                } else if d.mim_farads().is_none() && d.nodes.iter().take(2).any(|n| *n == supply) {
+                    return Err(format!("{} ({}) has a terminal on {supply}: its current is not among the op points", d.name, d.model));
+                }
+            }
+            Ok(i)
+        }
     }
 }
 
@@ -204,6 +220,30 @@ mod tests {
         assert!((s / (one * 2f64.sqrt()) - 1.0).abs() < 1e-9, "{s}");
         assert!(evaluate(&Estimate::KitValue { id: "m".into(), from: "op".into(), instances: v(&["xc1", "xr1"]), magic_excess: false }, &x).unwrap_err().contains("mixes"));
         assert!(evaluate(&Estimate::KitValue { id: "m".into(), from: "op".into(), instances: v(&["xm1"]), magic_excess: false }, &x).is_err());
+    }
+
+    #[test]
+    fn supply_current_is_the_bias_and_the_channels_from_the_supply() {
+        let net = ".subckt a vdd inp inn x y\nXM1 x inp t 0 sky130_fd_pr__nfet_01v8 W=40 L=2 nf=8\nXM3 x x vdd vdd sky130_fd_pr__pfet_01v8 W=80 L=1 nf=8\nXM4 vdd x y vdd sky130_fd_pr__pfet_01v8 W=80 L=1 nf=8\nXD1 vdd x vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1\nXC1 vdd y sky130_fd_pr__cap_mim_m3_1 W=10 L=10\n.ends\n";
+        let devs = crate::devices::instances(net, "a");
+        let mut o = BTreeMap::new();
+        for (k, v) in [("xm1.id", 7e-6), ("xm3.id", -7e-6), ("xm4.id", 9e-6), ("xd1.id", 1e-3)] {
+            o.insert(k.to_string(), v);
+        }
+        let g = |_: &Inst, _: f64| None;
+        let c = vec![("ibias".to_string(), 20e-6)];
+        let x = Inputs { ops: &o, devs: &devs, conditions: &c, temp_c: 27.0, process: kit::Process::Tt, gamma: &g };
+        let e = Estimate::SupplyCurrent { id: "i".into(), from: "op".into(), supply: "vdd".into(), bias: "ibias".into() };
+        // 20 u of bias + 7 u (source on vdd, sign dropped) + 9 u (drain on vdd); the
+        // dummy with drain and source on vdd and the capacitor carry none
+        assert!((evaluate(&e, &x).unwrap() - 36e-6).abs() < 1e-15);
+        let r = format!("{}XR1 vdd y vss sky130_fd_pr__res_high_po_0p35 L=10\n.ends\n", net.trim_end_matches(".ends\n"));
+        let devs = crate::devices::instances(&r, "a");
+        let x = Inputs { ops: &o, devs: &devs, conditions: &c, temp_c: 27.0, process: kit::Process::Tt, gamma: &g };
+        assert!(evaluate(&e, &x).unwrap_err().contains("xr1"));
+        let none: Vec<(String, f64)> = vec![];
+        let x = Inputs { ops: &o, devs: &devs, conditions: &none, temp_c: 27.0, process: kit::Process::Tt, gamma: &g };
+        assert!(evaluate(&e, &x).unwrap_err().contains("ibias"));
     }
 
     #[test]

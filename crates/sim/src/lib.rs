@@ -267,6 +267,8 @@ pub struct JobOut {
     pub failure: Option<String>,
     /// the bench's own `@@!` error lines
     pub bench_errors: Vec<String>,
+    /// the temperature of each analysis, as ngspice reported it (C)
+    pub temps: Vec<f64>,
     pub log_excerpt: String,
     /// the ngspice process's own CPU, its wall time after it got its slot,
     /// its peak resident memory (kB)
@@ -297,6 +299,7 @@ pub fn run_job(job: &Job, bounds: &Bounds) -> JobOut {
             }
             out.results = parse::results(&b.log);
             out.bench_errors = parse::bench_errors(&b.log);
+            out.temps = parse::analysis_temps(&b.log);
             if !b.ok {
                 out.failure = Some(if b.status.starts_with("signal") {
                     // a failed allocation can kill it before it says so
@@ -364,6 +367,8 @@ struct Prep {
     library_cut_s: f64,
     /// more than `bench::LARGE_DUT_ELEMENTS` elements
     large: bool,
+    /// `{{COMMON}}`: the benches' shared folder, absolute
+    common: String,
 }
 
 /// Everything that can be refused is refused here, before any run: a
@@ -435,7 +440,8 @@ fn prepare(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMod
     if !lib.unknown.is_empty() {
         notes.push(format!("library: the kit defines no {}: left out of the library (ngspice says so where the DUT calls it)", lib.unknown.join(", ")));
     }
-    Ok(Prep { root, dut_line, devs, corner_benches, mc_benches, lib, notes, library_cut_s, large })
+    let common = bench::common_dir(&table.root)?;
+    Ok(Prep { root, dut_line, devs, corner_benches, mc_benches, lib, notes, library_cut_s, large, common })
 }
 
 /// The DUT's text goes verbatim into every deck: refuse what would reach
@@ -481,7 +487,29 @@ fn fill_for(p: &Prep, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMod
         mc_runs: opts.mc_runs,
         mc_seed: table.conditions.mc_seed,
         params: params(table, mode.full),
+        common: p.common.clone(),
+        helper: false,
     }
+}
+
+/// The jobs whose bench reported its op point latched and carries DC-helper
+/// lines, made again with the helper in: (index into `jobs`, new job).
+fn helper_retries(p: &Prep, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMode, jobs: &[Job], outs: &[JobOut]) -> Result<Vec<(usize, Job)>> {
+    let mut v = Vec::new();
+    for (i, (j, o)) in jobs.iter().zip(outs).enumerate() {
+        if !o.bench_errors.iter().any(|e| e.contains(bench::HELPER_RETRY)) {
+            continue;
+        }
+        let mc = j.corner == MC;
+        let b = if mc { p.mc_benches.get(&j.bench) } else { p.corner_benches.get(&j.bench) };
+        let Some(b) = b.filter(|b| b.has_helper()) else { continue };
+        let c = if mc { mc_corner(table) } else { table.corners.iter().find(|c| c.name == j.corner) };
+        let Some(c) = c else { continue };
+        let mut f = fill_for(p, table, dut, opts, mode, c, c.process.section(mc));
+        f.helper = true;
+        v.push((i, Job { corner: j.corner.clone(), bench: j.bench.clone(), dir: j.dir.join("helper"), deck: deck_for(p, b, &f, mode)? }));
+    }
+    Ok(v)
 }
 
 /// A bench filled, made ready for a large DUT if it is one, and bounded.
@@ -504,11 +532,20 @@ pub fn run_one(kit: &Kit, table: &SpecTable, dut: &Dut, corner: &kit::Corner, be
         .get(bench_name)
         .or(p.mc_benches.get(bench_name))
         .with_context(|| format!("the table of {} names no bench {bench_name}", table.block.name))?;
-    let deck = deck_for(&p, b, &fill_for(&p, table, dut, opts, mode, corner, section), mode)?;
+    let mut f = fill_for(&p, table, dut, opts, mode, corner, section);
+    let deck = deck_for(&p, b, &f, mode)?;
     let job = Job { corner: corner.name.clone(), bench: bench_name.to_string(), dir: p.root.join(&corner.name).join(bench_name), deck };
-    let out = run_job(&job, &mode.bounds);
+    let mut out = run_job(&job, &mode.bounds);
+    if b.has_helper() && out.bench_errors.iter().any(|e| e.contains(bench::HELPER_RETRY)) {
+        f.helper = true;
+        let again = Job { dir: job.dir.join("helper"), deck: deck_for(&p, b, &f, mode)?, ..job };
+        out = run_job(&again, &mode.bounds);
+    }
     if let Some(f) = out.failure {
         bail!("{} {bench_name}: {f} ({})", corner.name, out.log_excerpt);
+    }
+    if let Some(t) = out.temps.iter().find(|t| (*t - corner.temp).abs() > 1e-6) {
+        bail!("{} {bench_name}: ngspice ran an analysis at {t} C, the corner is at {} C", corner.name, corner.temp);
     }
     if !out.bench_errors.is_empty() {
         bail!("{} {bench_name}: {}", corner.name, out.bench_errors.join("; "));
@@ -624,7 +661,20 @@ pub fn run(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMod
         }
     }
 
-    let outs = run_all(&jobs, opts.jobs, &mode.bounds);
+    let mut outs = run_all(&jobs, opts.jobs, &mode.bounds);
+    // Op points that came out latched: the same benches again with the DC
+    // helper in (each in a folder of its own beside the first run's); their
+    // figures replace the first run's, and a note says so.
+    let retries = helper_retries(&p, table, dut, opts, mode, &jobs, &outs)?;
+    let mut retry_costs = Vec::new();
+    if !retries.is_empty() {
+        let again: Vec<Job> = retries.iter().map(|(_, j)| j.clone()).collect();
+        for ((i, j), o) in retries.iter().zip(run_all(&again, opts.jobs, &mode.bounds)) {
+            m.notes.push(format!("{} {}: the op point latched as the circuit stood; solved again with the DC helper (benches/common/dc_cm_helper.sp)", j.corner, j.bench));
+            let first = std::mem::replace(&mut outs[*i], o);
+            retry_costs.push(BenchCost { corner: j.corner.clone(), bench: format!("{} (first run, latched)", j.bench), cpu_s: first.cpu_s, wall_s: first.wall_s, max_rss_kb: first.max_rss_kb });
+        }
+    }
 
     let mut draws: BTreeMap<String, Vec<(u32, f64)>> = BTreeMap::new();
     for (job, out) in jobs.iter().zip(outs.iter()) {
@@ -633,6 +683,22 @@ pub fn run(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMod
         let excerpt = if out.log_excerpt.is_empty() { String::new() } else { format!(" (ngspice: {})", out.log_excerpt) };
         if let Some(f) = &out.failure {
             m.errors.push(format!("{where_}: {f}{excerpt}"));
+        }
+        // The temperature is what ngspice says it ran at, not what the
+        // deck's text seems to set: a `.temp` line, say, overrides
+        // `.option temp=`. A bench at another temperature than its corner's
+        // gives no figure.
+        let want = if mc { mcc.as_ref().map(|c| c.temp) } else { table.corners.iter().find(|c| c.name == job.corner).map(|c| c.temp) };
+        let off = want.and_then(|w| out.temps.iter().copied().find(|t| (t - w).abs() > 1e-6).map(|t| (w, t)));
+        if let Some((want, got)) = off {
+            m.errors.push(format!("{where_}: ngspice ran an analysis at {got} C, the corner is at {want} C (a `.temp` or second `.option temp` line in the bench?): no figure of this bench is kept"));
+            if let Some(c) = m.conditions.get_mut(&job.corner) {
+                c.temp = got;
+            }
+            continue;
+        }
+        if out.failure.is_none() && out.temps.is_empty() {
+            m.errors.push(format!("{where_}: ngspice reported no analysis (no `Doing analysis at TEMP` line){excerpt}"));
         }
         for e in &out.bench_errors {
             m.errors.push(format!("{where_}: {e}"));
@@ -658,7 +724,10 @@ pub fn run(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMod
     }
     for (k, xs) in &m.draws {
         if (xs.len() as u32) < opts.mc_runs {
-            m.errors.push(format!("mc {k}: {} of {} Monte Carlo runs gave a value", xs.len(), opts.mc_runs));
+            // a statistic over the draws that converged would be over a
+            // subset the circuit chose: none is given
+            m.errors.push(format!("mc {k}: {} of {} Monte Carlo runs gave a value: no statistic of these draws is given", xs.len(), opts.mc_runs));
+            continue;
         }
         for s in Stat::ALL {
             if let Some(v) = s.of(xs) {
@@ -688,9 +757,10 @@ pub fn run(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMod
         .iter()
         .zip(outs.iter())
         .map(|(j, o)| BenchCost { corner: j.corner.clone(), bench: j.bench.clone(), cpu_s: o.cpu_s, wall_s: o.wall_s, max_rss_kb: o.max_rss_kb })
+        .chain(retry_costs)
         .collect();
     let stats = RunStats {
-        processes: jobs.len(),
+        processes: benches.len(),
         ngspice_cpu_s: benches.iter().map(|b| b.cpu_s).sum(),
         ngspice_wall_s: benches.iter().map(|b| b.wall_s).sum(),
         checker_cpu_s: self_cpu_s() - cpu0,

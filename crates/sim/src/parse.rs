@@ -65,6 +65,16 @@ pub fn results(log: &str) -> BTreeMap<String, f64> {
     out
 }
 
+/// The temperatures ngspice says it ran each analysis at (`Doing analysis
+/// at TEMP = 27.000000 and TNOM = 27.000000`), C, in order: what the deck
+/// really set, whatever line set it (`.temp`, `.option temp=`).
+pub fn analysis_temps(log: &str) -> Vec<f64> {
+    log.lines()
+        .filter_map(|l| l.trim().strip_prefix("Doing analysis at TEMP = "))
+        .filter_map(|r| r.split_whitespace().next()?.parse::<f64>().ok())
+        .collect()
+}
+
 /// The bench's own error lines (`@@! words`), in order, deduplicated.
 pub fn bench_errors(log: &str) -> Vec<String> {
     let mut v: Vec<String> = Vec::new();
@@ -122,5 +132,12 @@ mod tests {
         assert_eq!(r.len(), 3);
         assert!(error_lines(log).contains("no such vector"));
         assert_eq!(bench_errors(log), vec!["loop gain below 1".to_string(), "a=1".to_string()]);
+    }
+
+    #[test]
+    fn analysis_temperatures_as_ngspice_says() {
+        let log = "Circuit: x\nDoing analysis at TEMP = 125.000000 and TNOM = 27.000000\nx\nDoing analysis at TEMP = -40.000000 and TNOM = 27.000000\n";
+        assert_eq!(analysis_temps(log), vec![125.0, -40.0]);
+        assert!(analysis_temps("no analysis\n").is_empty());
     }
 }

@@ -228,17 +228,24 @@ pub enum Estimate {
     /// res_high_po body 2.06 % um over sqrt(w l), heads 6.3 % over sqrt(w)):
     /// sqrt(var(a)/a^2 + var(b)/b^2).
     RatioSigma { id: String, from: String, a: Vec<String>, b: Vec<String> },
+    /// The supply current from the op point's devices, not from the bench's
+    /// supply source: the condition `bias` (the bias current the benches
+    /// draw from the supply into the bias pin) plus |id| of every MOSFET
+    /// at the DUT's top level with its drain or its source (not both) on
+    /// the port `supply`. A resistor on the supply makes it unknown (its
+    /// current is not among the op points); capacitors carry none at DC.
+    SupplyCurrent { id: String, from: String, supply: String, bias: String },
 }
 
 impl Estimate {
     pub fn id(&self) -> &str {
         match self {
-            Estimate::Pelgrom { id, .. } | Estimate::ThermalNoise { id, .. } | Estimate::SlewRate { id, .. } | Estimate::KitValue { id, .. } | Estimate::RatioSigma { id, .. } => id,
+            Estimate::Pelgrom { id, .. } | Estimate::ThermalNoise { id, .. } | Estimate::SlewRate { id, .. } | Estimate::KitValue { id, .. } | Estimate::RatioSigma { id, .. } | Estimate::SupplyCurrent { id, .. } => id,
         }
     }
     pub fn from(&self) -> &str {
         match self {
-            Estimate::Pelgrom { from, .. } | Estimate::ThermalNoise { from, .. } | Estimate::SlewRate { from, .. } | Estimate::KitValue { from, .. } | Estimate::RatioSigma { from, .. } => from,
+            Estimate::Pelgrom { from, .. } | Estimate::ThermalNoise { from, .. } | Estimate::SlewRate { from, .. } | Estimate::KitValue { from, .. } | Estimate::RatioSigma { from, .. } | Estimate::SupplyCurrent { from, .. } => from,
         }
     }
 }

@@ -1,0 +1,222 @@
+//! Lab 1 grading holds for any correct fully differential OTA, not only the
+//! reference: the corpus of tests/cases/lab1/ (OTAs the project designed
+//! apart from lab1_ota, of other topologies, each with its two planted
+//! faults; one that latches on a plain supply ramp; one whose differential
+//! slew differs between its edges by design) is graded at every corner of
+//! specs/lab1_ota.toml and in its 30-run Monte Carlo, and every case gets
+//! the grade its manifest gives:
+//!   - a correct design passes every binding row everywhere, and no row of
+//!     it (stretch rows too) is unmeasured;
+//!   - each row a case names under `fails` fails at every corner (a fault
+//!     fails its row wherever it is physical), and no binding row of any
+//!     case is unmeasured (a simulator's reason is never a grade);
+//!   - the asymmetric design's slower edge is the manifest's, by at least
+//!     its ratio, at every corner: a slew bench that measured one edge twice
+//!     (planted here) fails this test.
+
+use serde::Deserialize;
+use std::collections::BTreeSet;
+use std::path::{Path, PathBuf};
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct Case {
+    file: String,
+    /// pass: every binding row passes; fail: some binding row fails
+    expect: String,
+    /// a design, a planted fault of one, a latching design, ...
+    what: String,
+    /// rows that must fail at every corner (or in the Monte Carlo)
+    #[serde(default)]
+    fails: Vec<String>,
+    /// the slower edge of the differential output, and by how much at least
+    #[serde(default)]
+    slower_edge: Option<String>,
+    #[serde(default)]
+    slew_ratio_min: Option<f64>,
+}
+
+#[derive(Debug, Deserialize)]
+struct Manifest {
+    case: Vec<Case>,
+}
+
+fn root() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).ancestors().nth(2).unwrap().to_path_buf()
+}
+
+fn corpus() -> PathBuf {
+    root().join("tests/cases/lab1")
+}
+
+fn manifest() -> Vec<Case> {
+    let p = corpus().join("manifest.toml");
+    let text = std::fs::read_to_string(&p).unwrap_or_else(|e| panic!("{}: {e}", p.display()));
+    toml::from_str::<Manifest>(&text).unwrap_or_else(|e| panic!("{}: {e}", p.display())).case
+}
+
+fn kit() -> kit::Kit {
+    kit::Kit::locate().unwrap_or_else(|e| panic!("{e}"))
+}
+
+fn table() -> spec::SpecTable {
+    spec::SpecTable::load(&root().join("specs/lab1_ota.toml")).unwrap()
+}
+
+fn jobs() -> usize {
+    std::thread::available_parallelism().map(|n| n.get()).unwrap_or(2)
+}
+
+/// The slower edge and the ratio at every corner must be the manifest's.
+fn slew_asymmetry(t: &spec::SpecTable, m: &sim::Measured, slower: &str, min: f64) -> Result<Vec<String>, String> {
+    let mut seen = Vec::new();
+    for c in &t.corners {
+        let (Some(r), Some(f)) = (m.get(&c.name, "slew.slew_rise_vps"), m.get(&c.name, "slew.slew_fall_vps")) else {
+            return Err(format!("{}: rising or falling slew not measured", c.name));
+        };
+        let (slow, fast) = if slower == "rise" { (r, f) } else { (f, r) };
+        if fast / slow < min {
+            return Err(format!("{}: rising {r:.4e} V/s, falling {f:.4e} V/s: the {slower} edge is not slower by {min}x", c.name));
+        }
+        seen.push(format!("{} rise {:.2} V/us fall {:.2} V/us ({:.2}x)", c.name, r * 1e-6, f * 1e-6, fast / slow));
+    }
+    Ok(seen)
+}
+
+/// Every case of the manifest, and every file of the folder in it.
+#[test]
+fn the_manifest_names_every_case() {
+    let cases = manifest();
+    let named: BTreeSet<String> = cases.iter().map(|c| c.file.clone()).collect();
+    assert_eq!(named.len(), cases.len(), "a file named twice");
+    for e in std::fs::read_dir(corpus()).unwrap() {
+        let n = e.unwrap().file_name().to_string_lossy().to_string();
+        if n != "manifest.toml" {
+            assert!(named.contains(&n), "tests/cases/lab1/{n} is not in manifest.toml");
+        }
+    }
+    for c in &cases {
+        assert!(corpus().join(&c.file).is_file(), "{} is missing", c.file);
+        assert!(c.expect == "pass" || c.expect == "fail", "{}: expect is pass or fail", c.file);
+        assert_eq!(c.expect == "fail", !c.fails.is_empty(), "{}: a failing case names its rows, a passing one none", c.file);
+    }
+    // what the issue asks of the corpus
+    let designs: Vec<&Case> = cases.iter().filter(|c| c.what == "design").collect();
+    assert!(designs.len() >= 3, "at least three correct designs of other topologies");
+    for d in &designs {
+        let stem = d.file.trim_end_matches(".spice");
+        for (fault, row) in [("cc_half", "pm"), ("pair_short", "offset_sys")] {
+            let f = cases.iter().find(|c| c.file == format!("{stem}_{fault}.spice")).unwrap_or_else(|| panic!("{stem} has no {fault} fault"));
+            assert!(f.fails.iter().any(|r| r == row), "{}: must fail {row}", f.file);
+        }
+    }
+    assert!(cases.iter().any(|c| c.what == "latches" && c.fails == ["startup"]), "a design that latches on a plain supply ramp, failing the start-up row only");
+    assert!(cases.iter().any(|c| c.slower_edge.is_some() && c.slew_ratio_min.unwrap_or(0.0) >= 1.5 && c.expect == "pass"), "a correct design whose edges differ by 1.5x");
+}
+
+#[test]
+fn every_case_gets_its_grade() {
+    let t = table();
+    let k = kit();
+    let base = root().join("build/tests/lab1_corpus");
+    let _ = std::fs::remove_dir_all(&base);
+    let mut bad = Vec::new();
+    for c in manifest() {
+        let work = base.join(c.file.trim_end_matches(".spice"));
+        let r = checker::check(&k, &t, &corpus().join(&c.file), checker::Admit::KitDevices, &work, jobs(), None, sim::Purpose::Grade).unwrap();
+        let mut why = Vec::new();
+        if let Some(rej) = &r.rejected {
+            bad.push(format!("{}: refused: {rej}", c.file));
+            continue;
+        }
+        let m = r.measured.as_ref().unwrap();
+        assert_eq!(m.mc_runs, t.conditions.mc_runs, "{}: the Monte Carlo ran {} draws", c.file, m.mc_runs);
+        // what was graded, for the record
+        let mut line = format!("{}:", c.file);
+        for g in &r.grades {
+            let v = g.value.map(|v| format!("{v:.4e}")).unwrap_or_else(|| "n/a".into());
+            line.push_str(&format!(" {}@{}={v}{}", g.row, g.corner, if g.pass { "" } else { "(FAIL)" }));
+        }
+        for n in m.notes.iter().filter(|n| n.contains("DC helper")) {
+            line.push_str(&format!("\n  note: {n}"));
+        }
+        eprintln!("{line}");
+        if (c.expect == "pass") != r.pass() {
+            why.push(format!("graded {} (failed: {:?})", if r.pass() { "pass" } else { "fail" }, r.failed_binding().iter().map(|g| format!("{}@{}", g.row, g.corner)).collect::<Vec<_>>()));
+        }
+        for row in &c.fails {
+            for g in r.grades.iter().filter(|g| g.row == *row) {
+                if g.pass || g.value.is_none() {
+                    why.push(format!("{row} at {} must fail by its figure: {:?}", g.corner, g.value));
+                }
+            }
+        }
+        for g in &r.grades {
+            let correct = c.expect == "pass";
+            if g.value.is_none() && (g.binding || correct) {
+                why.push(format!("{} at {} is n/a", g.row, g.corner));
+            }
+            // a correct design, or a fault's other binding rows, fail by
+            // nothing the manifest does not name
+            if g.binding && !g.pass && !c.fails.contains(&g.row) {
+                why.push(format!("{} at {} fails ({:?}) and the manifest does not say so", g.row, g.corner, g.value));
+            }
+        }
+        if let (Some(slower), Some(min)) = (&c.slower_edge, c.slew_ratio_min) {
+            match slew_asymmetry(&t, m, slower, min) {
+                Ok(s) => eprintln!("  slew: {}", s.join("; ")),
+                Err(e) => why.push(e),
+            }
+        }
+        if !why.is_empty() {
+            bad.push(format!("{} ({}): {}\n  errors: {:?}", c.file, c.what, why.join("; "), m.errors));
+        }
+    }
+    assert!(bad.is_empty(), "{}", bad.join("\n"));
+}
+
+/// The slew check is not blind: a slew bench that measures the rising edge
+/// twice (its falling crossings taken on the rising edge) gives the
+/// asymmetric design equal edges, and the check of the manifest fails it.
+#[test]
+fn a_slew_bench_that_measures_one_edge_twice_is_caught() {
+    let case = manifest().into_iter().find(|c| c.slower_edge.is_some()).expect("an asymmetric design");
+    let src = root().join("benches");
+    let scratch = root().join("build/tests/lab1_slew_twice");
+    let _ = std::fs::remove_dir_all(&scratch);
+    for sub in ["lab1_ota", "common"] {
+        std::fs::create_dir_all(scratch.join("benches").join(sub)).unwrap();
+        for e in std::fs::read_dir(src.join(sub)).unwrap() {
+            let p = e.unwrap().path();
+            std::fs::copy(&p, scratch.join("benches").join(sub).join(p.file_name().unwrap())).unwrap();
+        }
+    }
+    let slew = scratch.join("benches/lab1_ota/slew.sp");
+    let text = std::fs::read_to_string(&slew).unwrap();
+    let twice = text
+        .replace("meas tran tf20 when vod=$&b20 fall=1 from=520n to=1000n", "meas tran tf20 when vod=$&a20 rise=1 from=20n to=520n")
+        .replace("meas tran tf60 when vod=$&b60 fall=1 from=520n to=1000n", "meas tran tf60 when vod=$&a60 rise=1 from=20n to=520n");
+    assert_ne!(twice, text, "the planted mistake changed nothing");
+    std::fs::write(&slew, twice).unwrap();
+    let mut t = table();
+    t.root = scratch.clone();
+    t.rows.retain(|r| r.id == "slew");
+    t.checks.clear();
+    t.estimates.clear();
+    let m_of = |t: &spec::SpecTable, dir: &str| {
+        let a = checker::admit(&kit(), t, &corpus().join(&case.file), checker::Admit::KitDevices).unwrap();
+        let dut = sim::dut_from_text(&scratch.join(dir), "dut.spice", "lab1_ota", &a.text).unwrap();
+        sim::characterize(&kit(), t, &dut, &sim::RunOpts::new(scratch.join(dir).join("run"), jobs(), 0)).unwrap()
+    };
+    let m = m_of(&t, "twice");
+    let (slower, min) = (case.slower_edge.clone().unwrap(), case.slew_ratio_min.unwrap());
+    let e = slew_asymmetry(&t, &m, &slower, min).expect_err("one edge measured twice must fail the check");
+    assert!(e.contains("not slower"), "{e}");
+    // the same run with the benches as they are passes it
+    let mut t0 = table();
+    t0.rows.retain(|r| r.id == "slew");
+    t0.checks.clear();
+    t0.estimates.clear();
+    let m0 = m_of(&t0, "as_is");
+    slew_asymmetry(&t0, &m0, &slower, min).unwrap();
+}

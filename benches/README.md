@@ -34,6 +34,8 @@ runs whatever the table names and knows no block, bench or device by name.
   | `{{MC_RUNS}}`, `{{MC_SEED}}` | Monte Carlo run count and seed |
   | `{{FULL}}` | 1 for the full forms (`--full`), 0 for the short CI forms |
   | `{{KEY}}` | every entry of the table's `[conditions]` and `[params]`, upper-cased (`{{VCM}}`, `{{CLOAD}}`, `{{IBIAS}}`, ...); a `[params]` entry written `[short, full]` takes its short form in CI and its full form with `--full` |
+  | `{{COMMON}}` | the absolute path of `benches/common/`, the subcircuits every block's benches share (`.include "{{COMMON}}/dc_cm_helper.sp"`) |
+  | `{{HELPER}}` | at the start of a line: a comment mark on a bench's first run, nothing on its second (see "The operating point") |
 
   A placeholder left unfilled is an error before any run.
 - Results, echoed from `.control`:
@@ -46,6 +48,46 @@ runs whatever the table names and knows no block, bench or device by name.
 
 A bench never sets a nodeset on a node inside the DUT: it does not know the
 student's node names. Start-up help, where needed, is given on port nets only.
+
+## The operating point
+
+A fully differential OTA with CMFB has more than one DC solution in unity
+feedback: the intended one, and latched ones with both outputs near a rail
+and the input pair or the CMFB cut off. Every lab 1 bench whose analysis
+starts from a DC op point reaches the intended state for any circuit that
+has one, without a nodeset inside the DUT:
+
+1. The bench runs as the circuit stands, with a nodeset on the output ports
+   only. A circuit that lands there gives exactly the figures it gave
+   before this method existed (lab1_ota's datasheet did not move by a
+   digit).
+2. The bench checks its op point (each output within 0.3 V of vcmref) and,
+   if not, prints `@@! op point latched: ...` (a Monte Carlo bench: `@@!
+   draw <k>: op point latched: ...`). Where the bench has `{{HELPER}}`
+   lines, the runner then runs it again with them in: the DC helper of
+   `benches/common/dc_cm_helper.sp` on the outputs, a current that is
+   exactly zero (and of zero derivative) while the outputs' mean is within
+   0.3 V of vcmref and amperes beyond, so the circuit has no latched
+   solution left and any solution found is the circuit's own. Op, AC and
+   noise benches hold its enable at 1 V (it is open in AC and noiseless); a
+   transient bench ramps it to 0 over the quiet time before its first edge
+   (`pwl(0 1 T 0)`), so the transient's own op point has it and the
+   waveform never does. The second run's figures replace the first's and
+   the grade says so (`note: ... solved again with the DC helper`).
+3. A state latched all the same is reported latched, naming the bench, the
+   corner and the draw, and gives no figure; a Monte Carlo with a latched
+   draw gives no statistic (never a sigma over the draws that converged).
+
+The start-up bench has no helper and no nodeset: it alone judges the plain
+connection (supply and bias ramped from 0, every node from 0 V).
+
+## What ngspice ran
+
+The conditions a run records are read back from what ran: the process
+section from the deck's `.lib` line, the supply from its `Vdd vdd 0` source,
+and the temperature from ngspice's own `Doing analysis at TEMP = ...` lines
+(a `.temp` line overrides `.option temp=`). A bench whose analyses ran at
+another temperature than its corner's gives no figure.
 Likewise a bench reads only vectors of its own nets (`v(out)`), of its own
 sources, probes and inductors (`i(vdd)`), and device parameters by `@`
 after an op point: for a large DUT (more than 1,000 elements, an extracted

@@ -54,6 +54,7 @@ Each figure against the same quantity from an independent bench or an op-point e
 | cm_ugf_step: CM loop crossing: in-phase probes against the crossing read from the error spectrum of the CM step | loopgain_cm.cm_ugf_hz | cm_step.cm_ugf_step_cross_hz | ratio within 1.15, same sign | 29.724 MHz / 30.720 MHz | 24.746 MHz / 25.677 MHz | 34.053 MHz / 35.120 MHz |
 | noise_eq8: thermal input noise at 1 MHz (total less the fitted flicker part) against eq. 8 from the op point's gm1, gm3 and the kit's gamma | noise.noise_thermal_in_v_rthz | estimate.noise_eq8 | ratio within 1.3, same sign | 7.945 nV/rtHz / 7.848 nV/rtHz | 10.234 nV/rtHz / 10.088 nV/rtHz | 6.369 nV/rtHz / 6.287 nV/rtHz |
 | idd_tran: supply current: op point against the transient average | op.idd_a | idd_tran.idd_tran_a | ratio within 1.01, same sign | 796.843 uA / 796.830 uA | 806.745 uA / 806.726 uA | 785.243 uA / 785.217 uA |
+| idd_devices: supply current: the op bench's vdd source against the table's bias current plus the drain current of every device with its channel on vdd at the op point (an independent source: a bias branch dropped from vdd in both the op and the transient bench leaves those two agreeing, not this) | op.idd_a | estimate.idd_devices | ratio within 1.005, same sign | 796.843 uA / 796.843 uA | 806.745 uA / 807.570 uA | 785.243 uA / 785.986 uA |
 | slew_edges: rising against falling slew of the differential output | slew.slew_rise_vps | slew.slew_fall_vps | ratio within 1.3, same sign | 76.460 MV/s / 76.461 MV/s | 81.534 MV/s / 81.535 MV/s | 73.704 MV/s / 73.705 MV/s |
 | slew_rise_ic: rising slew against I/C: the tail current steered into one Miller capacitor per side (differential output: I_tail / Cc) | slew.slew_rise_vps | estimate.slew_ic | ratio within 1.4, same sign | 76.460 MV/s / 87.782 MV/s | 81.534 MV/s / 90.075 MV/s | 73.704 MV/s / 85.303 MV/s |
 | slew_fall_ic: falling slew against I/C, as the rising one | slew.slew_fall_vps | estimate.slew_ic | ratio within 1.4, same sign | 76.461 MV/s / 87.782 MV/s | 81.535 MV/s / 90.075 MV/s | 73.705 MV/s / 85.303 MV/s |

@@ -7,25 +7,29 @@ drives the ten ports `vdd vss ibias inp inn outp outn cmsp cmsn vcmref`:
 20 uA from vdd into `ibias`, `vcmref` at `{{VOCM}}`, inputs around `{{VCM}}`,
 `{{CLOAD}}` on each output, and the CMFB sense ports `cmsp`/`cmsn` tied to
 the outputs (through a probe or a step source where the CM loop is
-measured). Nodesets only on the output ports; the start-up bench has none.
-Each file's header gives its circuit, its model and why it is independent
-of the figure it checks.
+measured). The op point is the intended one by the method of
+benches/README.md ("The operating point"): a nodeset on the output ports,
+and where an output still lands more than 0.3 V from vcmref a second run
+with the DC helper (`{{HELPER}}` lines, benches/common/dc_cm_helper.sp); a
+state latched all the same gives no figure. The start-up bench has neither
+nodeset nor helper. Each file's header gives its circuit, its model and why
+it is independent of the figure it checks.
 
 | file | circuit | prints | graded / checked |
 |---|---|---|---|
-| op.sp | unity feedback, crossed | `idd_a`, `offset_sys_v` = v(outp)-v(outn), `vocm_err_v`, device op points; `@@!` when latched | rows idd, offset_sys, vocm_err; the estimates |
+| op.sp | unity feedback, crossed | `idd_a`, `offset_sys_v` = v(outp)-v(outn), `vocm_err_v`, device op points; `@@!` when latched | rows idd, offset_sys, vocm_err; the estimates (Pelgrom, eq. 8, I/C, the supply current from the devices) |
 | ac_ol.sp | differential loop closed at DC only (L/C), input CM held | `dc_gain_db`, `gbw_hz` (\|A\| = 1), `gbw_product_hz` (\|A\| f on the asymptote), `pm_ol_deg` | rows dc_gain, gbw |
 | loopgain.sp | unity feedback, Tian probes in both outputs, anti-phase | `pm_deg`, `loop_ugf_hz`, `loop_dc_db`; `@@!` below 1 or positive | row pm |
 | loopgain_cm.sp | the same probes in phase | `pm_cmfb_deg`, `cm_ugf_hz`, `cm_loop_dc_db` | row pm_cmfb |
-| startup.sp | plain connection, vdd and bias ramped from 0, `uic`, no nodeset | `startup_vocm_err_v`, `startup_vod_v`; `@@!` if latched | row startup |
+| startup.sp | plain connection, vdd and bias ramped from 0, `uic`, no nodeset, no helper | `startup_vocm_err_v`, `startup_vod_v`; `@@!` if latched | row startup |
 | noise.sp | `.noise` at 10 k, 100 k, 1 MHz, input-referred | `noise_in_v_rthz`, `noise_flicker_in_v_rthz` (3-point fit), `noise_thermal_in_v_rthz` | row noise; check against eq. 8 |
-| slew.sp | large differential step, unity follower | `slew_rise_vps`, `slew_fall_vps`, `slew_vps` (the slower) | row slew; edges against each other and I/C |
-| mc.sp | `_mm` section, `setseed`, `reset` per draw, unity feedback | `draw.offset_v.<k>`, `draw.cmrr_db.<k>`, `draw.psrr_db.<k>` | rows offset_sigma (sigma), cmrr and psrr (min over the draws) |
+| slew.sp | large differential step, unity follower | `slew_rise_vps`, `slew_fall_vps`, `slew_vps` (the slower), each edge from its own settled plateaus; `@@!` for an edge that does not settle or a follower that does not follow | row slew; edges against each other and I/C |
+| mc.sp | `_mm` section, `setseed`, `reset` per draw, unity feedback | `draw.offset_v.<k>`, `draw.cmrr_db.<k>`, `draw.psrr_db.<k>`; `@@! draw <k>: op point latched` | rows offset_sigma (sigma), cmrr and psrr (min over the draws); no statistic unless every draw gave a value |
 | settle.sp | small step, unity follower by controlled sources | `gbw_settle_hz` (error area: 1/wu), `gbw_settle_cross_hz`, `pm_settle_cross_deg` (error spectrum) | checks of gbw, the product and pm |
 | cm_step.sp | in-phase step in series with the sense ports | `pm_cmfb_step_deg` (overshoot), `cm_ugf_step_cross_hz`, `pm_cmfb_step_cross_deg` | checks of pm_cmfb and the CM crossing |
 | dc_sweep.sp | open loop, offset found first, 0.1 uV steps | `dc_gain_sweep_db` | check of dc_gain |
 | idd_tran.sp | unity follower, small sine, whole periods | `idd_tran_a` | check of idd |
 
-Placeholders: those of benches/README.md and the table's `[params]`
-(`VOCM`). `{{FULL}}` = 1 selects finer steps (100 AC points per decade,
+Placeholders: those of benches/README.md (`COMMON`, `HELPER` among them)
+and the table's `[params]` (`VOCM`). `{{FULL}}` = 1 selects finer steps (100 AC points per decade,
 shorter transient steps); CI runs the short forms.
