@@ -34,6 +34,10 @@ struct Case {
     slower_edge: Option<String>,
     #[serde(default)]
     slew_ratio_min: Option<f64>,
+    /// no op point of it is near vcmref, even with the DC helper: every
+    /// bench but start-up reports it latched and gives no figure
+    #[serde(default)]
+    latched: bool,
 }
 
 #[derive(Debug, Deserialize)]
@@ -145,13 +149,31 @@ fn every_case_gets_its_grade() {
             why.push(format!("graded {} (failed: {:?})", if r.pass() { "pass" } else { "fail" }, r.failed_binding().iter().map(|g| format!("{}@{}", g.row, g.corner)).collect::<Vec<_>>()));
         }
         for row in &c.fails {
-            for g in r.grades.iter().filter(|g| g.row == *row) {
+            for g in r.grades.iter().filter(|g| g.row == *row && !(c.latched && g.row != "startup")) {
                 if g.pass || g.value.is_none() {
                     why.push(format!("{row} at {} must fail by its figure: {:?}", g.corner, g.value));
                 }
             }
         }
-        for g in &r.grades {
+        if c.latched {
+            // a latched state is never graded as a figure: only the start-up
+            // row (the plain connection's end state) has one
+            for g in r.grades.iter().filter(|g| g.value.is_some() && g.row != "startup") {
+                why.push(format!("{} at {} has a figure ({:?}) of a latched state", g.row, g.corner, g.value));
+            }
+            for w in ["tt op: op point latched", "ss op: op point latched", "ff op: op point latched", "mc mc: draw 0: op point latched", "mc mc: no cmrr_db, offset_v, psrr_db measured"] {
+                if !m.errors.iter().any(|e| e.contains(w)) {
+                    why.push(format!("no error says `{w}`"));
+                }
+            }
+            if !m.mc.is_empty() {
+                why.push(format!("Monte Carlo statistics of latched draws: {:?}", m.mc));
+            }
+            if !m.notes.iter().any(|n| n.contains("tt op: the op point latched as the circuit stood; solved again with the DC helper")) {
+                why.push("the helper's second run is not noted".into());
+            }
+        }
+        for g in r.grades.iter().filter(|_| !c.latched) {
             let correct = c.expect == "pass";
             if g.value.is_none() && (g.binding || correct) {
                 why.push(format!("{} at {} is n/a", g.row, g.corner));

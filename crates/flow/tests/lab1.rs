@@ -29,6 +29,10 @@ fn reference_meets_every_binding_row_before_layout() {
     assert!(r.rejected.is_none(), "{:?}", r.rejected);
     let m = r.measured.as_ref().unwrap();
     assert!(m.errors.is_empty(), "bench errors: {:#?}", m.errors);
+    // the reference reaches its op point as it stands in every bench and
+    // every draw: its decks are the ones of before the DC helper, whose
+    // lines stay comments, so the method moved none of its figures
+    assert!(!m.notes.iter().any(|n| n.contains("DC helper")), "{:?}", m.notes);
     let want: usize = t.rows.iter().map(|row| if row.over == Over::MonteCarlo { 1 } else { t.corners.len() }).sum();
     assert_eq!(r.grades.len(), want);
     for g in &r.grades {
@@ -303,4 +307,23 @@ fn a_bias_branch_dropped_from_the_supply_is_caught() {
     for c in checker::checks(&t0, &m0, sim::Purpose::Characterize) {
         assert!(c.pass, "{c:?}");
     }
+}
+
+/// A Monte Carlo in which one draw comes out latched (planted: the bench
+/// reports draw 3 latched whatever its op point) gives no statistic: the
+/// sigma over the other draws would be over a subset the circuit chose. The
+/// error names the draw; the rows of the Monte Carlo are not measured.
+#[test]
+fn a_monte_carlo_with_a_latched_draw_gives_no_statistic() {
+    let plant = |s: &str| s.replacen("  if ep > 0.3 or en > 0.3\n", "  if ep > 0.3 or en > 0.3 or k = 3\n", 1);
+    let (t, root) = benches_with("lab1_mc_latched_draw", &[("mc.sp", &plant)], &["offset_sigma", "cmrr"], &[]);
+    let (dir, _) = lab1();
+    let dut = sim::Dut { netlist: dir.join("lab1_ota.spice"), subckt: "lab1_ota".into() };
+    let m = sim::characterize(&kit(), &t, &dut, &sim::RunOpts::new(root.join("run"), flow::jobs(), 6)).unwrap();
+    assert_eq!(m.draws.get("mc.offset_v").map(Vec::len), Some(5), "{:?}", m.draws);
+    assert!(m.errors.iter().any(|e| e.contains("mc mc: draw 3: op point latched")), "{:?}", m.errors);
+    assert!(m.errors.iter().any(|e| e.contains("mc mc.offset_v: 5 of 6 Monte Carlo runs gave a value (none from draw 3): no statistic")), "{:?}", m.errors);
+    assert!(m.mc.is_empty(), "{:?}", m.mc);
+    let g = checker::grade(&t, &m);
+    assert!(g.iter().all(|g| g.value.is_none() && !g.pass), "{g:?}");
 }

@@ -9,6 +9,13 @@
 //! reasons) and enforced by the kernel, never by a clock: the address space
 //! (RLIMIT_AS) and the bytes of the log (the child writes `ngspice.log`
 //! itself, under RLIMIT_FSIZE).
+//!
+//! stdout goes to `ngspice.log` and stderr to `ngspice.err`, never to one
+//! file: ngspice's stdout into a file is block-buffered and its stderr is
+//! not, so a note on stderr ("Starting dynamic gmin stepping") can land in
+//! the middle of a result line of stdout when a buffer boundary falls in
+//! it (seen: `@@ d` + the notes + `raw.offset_v.9=...`, a Monte Carlo draw
+//! lost). `Batch::log` is stdout whole, then stderr.
 
 use std::io::Read;
 use std::os::unix::process::CommandExt;
@@ -21,8 +28,9 @@ pub struct Limits {
     /// address space, bytes (RLIMIT_AS): a run that needs more gets a
     /// failed allocation and ngspice exits saying so
     pub mem_bytes: Option<u64>,
-    /// bytes of output (stdout and stderr, into `ngspice.log`) (RLIMIT_FSIZE):
-    /// the kernel stops the process when its log would pass it
+    /// bytes of output (RLIMIT_FSIZE, on each of `ngspice.log`, stdout, and
+    /// `ngspice.err`, stderr): the kernel stops the process when either
+    /// would pass it
     pub log_bytes: Option<u64>,
 }
 
@@ -36,8 +44,8 @@ pub enum Stopped {
 }
 
 /// What one batch run gave: whether ngspice exited cleanly, its exit
-/// status in words, and its output (also left as `ngspice.log`; stdout and
-/// stderr interleaved as written).
+/// status in words, and its output (stdout, left as `ngspice.log`, then
+/// stderr, left as `ngspice.err`).
 #[derive(Debug, Clone)]
 pub struct Batch {
     pub ok: bool,
@@ -68,8 +76,9 @@ pub fn run_batch_limited(dir: &Path, deck: &str, files: &[(&str, &str)], limits:
     }
     std::fs::write(dir.join("deck.cir"), deck)?;
     let log_path = dir.join("ngspice.log");
+    let err_path = dir.join("ngspice.err");
     let out = std::fs::File::create(&log_path)?;
-    let err = out.try_clone()?;
+    let err = std::fs::File::create(&err_path)?;
     let mut cmd = std::process::Command::new("ngspice");
     cmd.arg("-b")
         .arg("deck.cir")
@@ -148,16 +157,25 @@ pub fn run_batch_limited(dir: &Path, deck: &str, files: &[(&str, &str)], limits:
     let tv = |t: libc::timeval| t.tv_sec as f64 + t.tv_usec as f64 * 1e-6;
     let cpu_s = if reaped { tv(ru.ru_utime) + tv(ru.ru_stime) } else { 0.0 };
     let max_rss_kb = if reaped { ru.ru_maxrss.max(0) as u64 } else { 0 };
-    // at most the log bound is read (the kernel kept the file to it anyway)
-    let mut bytes = Vec::new();
-    let f = std::fs::File::open(&log_path)?;
-    match limits.log_bytes {
-        Some(l) => f.take(l).read_to_end(&mut bytes)?,
-        None => (&f).read_to_end(&mut bytes)?,
+    // at most the log bound is read of each (the kernel kept the files to it anyway)
+    let read = |p: &Path| -> std::io::Result<Vec<u8>> {
+        let mut bytes = Vec::new();
+        let f = std::fs::File::open(p)?;
+        match limits.log_bytes {
+            Some(l) => f.take(l).read_to_end(&mut bytes)?,
+            None => (&f).read_to_end(&mut bytes)?,
+        };
+        Ok(bytes)
     };
-    let log = String::from_utf8_lossy(&bytes).into_owned();
+    let (so, se) = (read(&log_path)?, read(&err_path)?);
+    let full = so.len().max(se.len()) as u64;
+    let mut log = String::from_utf8_lossy(&so).into_owned();
+    if !log.is_empty() && !log.ends_with('\n') {
+        log.push('\n');
+    }
+    log.push_str(&String::from_utf8_lossy(&se));
     let stopped = match (limits.log_bytes, limits.mem_bytes) {
-        (Some(l), _) if signal == Some(libc::SIGXFSZ) || bytes.len() as u64 >= l => Some(Stopped::Log(l)),
+        (Some(l), _) if signal == Some(libc::SIGXFSZ) || full >= l => Some(Stopped::Log(l)),
         (_, Some(m)) if !ok && log.contains("can't allocate") => Some(Stopped::Memory(m)),
         _ => None,
     };
@@ -188,11 +206,35 @@ mod tests {
         assert!(b.stopped.is_none());
         // the log bound: the kernel stops it, and the run says which bound
         let b = run_batch_limited(&d, RC, &[], &Limits { mem_bytes: None, log_bytes: Some(16) }).unwrap();
-        assert!(!b.ok && b.stopped == Some(Stopped::Log(16)) && b.log.len() <= 16, "{b:?}");
+        assert!(!b.ok && b.stopped == Some(Stopped::Log(16)), "{b:?}");
+        for f in ["ngspice.log", "ngspice.err"] {
+            assert!(std::fs::metadata(d.join(f)).unwrap().len() <= 16, "{f}");
+        }
         // the memory bound
         // (so little that exec or the loader may fail before ngspice can say so)
         let b = run_batch_limited(&d, RC, &[], &Limits { mem_bytes: Some(8 << 20), log_bytes: None }).unwrap();
         assert!(!b.ok && (b.stopped == Some(Stopped::Memory(8 << 20)) || b.status.starts_with("signal")), "{b:?}");
+        std::fs::remove_dir_all(&d).ok();
+    }
+
+    /// Result lines on stdout stay whole while ngspice writes to stderr
+    /// between them (in one shared file, block-buffered stdout was cut
+    /// wherever a buffer boundary fell and stderr's text landed inside a
+    /// result line).
+    #[test]
+    fn stderr_never_splits_a_result_line() {
+        if !have_ngspice() {
+            eprintln!("no ngspice on PATH: skipped");
+            return;
+        }
+        let d = std::env::temp_dir().join(format!("kit-ngspice-split-{}", std::process::id()));
+        // 400 result lines of ~60 bytes (some 24 kB: several stdout buffers),
+        // each followed by an error message on stderr
+        let deck = "* split\nV1 a 0 1\nR1 a 0 1k\n.control\nlet k = 0\ndowhile k < 400\necho \"@@ draw.some_long_result_name_for_padding.$&k=0.00012345678\"\nlet nothing = no_such_vector_here\nlet k = k + 1\nend\n.endc\n.end\n";
+        let b = run_batch(&d, deck, &[]).unwrap();
+        let whole = b.log.lines().filter(|l| l.starts_with("@@ draw.some_long_result_name_for_padding.") && l.ends_with("=0.00012345678")).count();
+        assert_eq!(whole, 400, "{}", b.log);
+        assert!(std::fs::read_to_string(d.join("ngspice.err")).unwrap().contains("no_such_vector_here"), "the errors went to stderr");
         std::fs::remove_dir_all(&d).ok();
     }
 }

@@ -15,7 +15,8 @@
 //!   written last before `.control` so that a bench cannot raise them.
 //! - memory: RLIMIT_AS on the process (kit::ngspice::Limits); ngspice then
 //!   exits with `can't allocate`.
-//! - log: RLIMIT_FSIZE on the process, which writes `ngspice.log` itself;
+//! - log: RLIMIT_FSIZE on the process, which writes `ngspice.log` (stdout)
+//!   and `ngspice.err` (stderr) itself;
 //!   the runner reads at most that many bytes.
 
 use anyhow::{bail, Result};

@@ -9,7 +9,7 @@
 //! included by absolute path) and runs every bench in its own folder
 //! (`<root>/<corner>/<bench>/`, the Monte Carlo benches in `<root>/mc/<bench>/`)
 //! holding only its `.spiceinit` (`kit::SPICEINIT`), the filled deck
-//! (`deck.cir`) and `ngspice.log`; ngspice runs in batch (`ngspice -b`) there
+//! (`deck.cir`), `ngspice.log` (stdout) and `ngspice.err` (stderr); ngspice runs in batch (`ngspice -b`) there
 //! with one thread, inside the bounds of `Bounds`. A grade (`grade_run`) runs
 //! only the benches the table's rows name; a characterization (`characterize`,
 //! the flow's reference and datasheet runs) also runs those of the cross-checks
@@ -718,15 +718,21 @@ pub fn run(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMod
             }
         }
     }
+    let mut short: BTreeMap<String, Vec<u32>> = BTreeMap::new();
     for (k, mut d) in draws {
         d.sort_by_key(|x| x.0);
+        if (d.len() as u32) < opts.mc_runs {
+            short.insert(k.clone(), (0..opts.mc_runs).filter(|i| !d.iter().any(|x| x.0 == *i)).collect());
+        }
         m.draws.insert(k, d.into_iter().map(|x| x.1).collect());
     }
     for (k, xs) in &m.draws {
-        if (xs.len() as u32) < opts.mc_runs {
+        if let Some(gone) = short.get(k) {
             // a statistic over the draws that converged would be over a
             // subset the circuit chose: none is given
-            m.errors.push(format!("mc {k}: {} of {} Monte Carlo runs gave a value: no statistic of these draws is given", xs.len(), opts.mc_runs));
+            let list: Vec<String> = gone.iter().take(10).map(|i| i.to_string()).collect();
+            let more = if gone.len() > 10 { format!(" and {} more", gone.len() - 10) } else { String::new() };
+            m.errors.push(format!("mc {k}: {} of {} Monte Carlo runs gave a value (none from draw {}{more}): no statistic of these draws is given", xs.len(), opts.mc_runs, list.join(", ")));
             continue;
         }
         for s in Stat::ALL {

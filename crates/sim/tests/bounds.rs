@@ -39,7 +39,8 @@ fn an_oscillating_dut_stops_at_the_bound_of_points() {
     // the deck carried the bound, and ngspice said it stopped there
     let deck = std::fs::read_to_string(dir.join("run/tt/idd_tran/deck.cir")).unwrap();
     assert!(deck.contains(&format!(".control\nstop after {}\n", Bounds::DEFAULT.points)), "{deck}");
-    let log = std::fs::read_to_string(dir.join("run/tt/idd_tran/ngspice.log")).unwrap();
+    // (on stderr, which ngspice.err keeps apart from the results)
+    let log = std::fs::read_to_string(dir.join("run/tt/idd_tran/ngspice.err")).unwrap();
     assert!(log.contains("simulation interrupted"), "{log}");
 }
 
@@ -54,8 +55,10 @@ fn the_log_and_memory_bounds_stop_a_run_and_name_themselves() {
     let mode = RunMode { bounds: Bounds { log_bytes: 200, ..Bounds::DEFAULT }, ..RunMode::default() };
     let e = sim::run_one(&kit, &table, &dut, &tt, "op", &RunOpts::new(dir.join("log"), 1, 0), mode).unwrap_err();
     assert!(format!("{e:#}").contains("log bound of 200 bytes (Bounds::log_bytes)"), "{e:#}");
-    let log = std::fs::read(dir.join("log/tt/op/ngspice.log")).unwrap();
-    assert!(log.len() <= 200, "{} bytes", log.len());
+    for f in ["ngspice.log", "ngspice.err"] {
+        let log = std::fs::read(dir.join("log/tt/op").join(f)).unwrap();
+        assert!(log.len() <= 200, "{f}: {} bytes", log.len());
+    }
     // the kit's full library needs some 100 MB of address space; allow 40 MB
     let mode = RunMode { lib: LibMode::Full, bounds: Bounds { mem_bytes: 40 << 20, ..Bounds::DEFAULT }, ..RunMode::default() };
     let e = sim::run_one(&kit, &table, &dut, &tt, "op", &RunOpts::new(dir.join("mem"), 1, 0), mode).unwrap_err();

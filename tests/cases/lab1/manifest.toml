@@ -1,0 +1,40 @@
+# tests/cases/lab1: fully differential OTAs the project designed apart from
+# lab1_ota, graded against specs/lab1_ota.toml at tt, ss, ff and in its
+# 30-run Monte Carlo by crates/checker/tests/lab1_corpus.rs.
+#   file            the netlist (in this folder); its header gives topology and hand sizing
+#   what            design: a correct OTA of its own topology; cc_half, pair_short: that
+#                   design with a planted fault; latches: correct but for its start-up;
+#                   slew_asymmetric: correct, its edges unequal by design; latched: not
+#                   an amplifier, no op point near vcmref at all
+#   expect          pass: every binding row passes at every corner and in the Monte Carlo,
+#                   and no row, stretch rows too, is n/a; fail: some binding row fails
+#   fails           rows that must fail by their figure at every corner (the fault is
+#                   physical at each); no other binding row may fail, none may be n/a
+#   slower_edge     rise or fall: the slower edge of the differential output, slower by at
+#   slew_ratio_min  least this factor at every corner
+#   latched         every bench but start-up reports its op point latched and gives no
+#                   figure; the Monte Carlo gives no statistic
+
+[[case]]
+file = "tailcm.spice"
+what = "design"
+expect = "pass"
+
+[[case]]
+file = "tailcm_cc_half.spice"
+what = "cc_half"
+expect = "fail"
+fails = ["pm"]
+
+[[case]]
+file = "tailcm_pair_short.spice"
+what = "pair_short"
+expect = "fail"
+fails = ["offset_sys"]
+
+[[case]]
+file = "stuck_outputs.spice"
+what = "latched"
+expect = "fail"
+fails = ["startup"]
+latched = true

@@ -103,7 +103,11 @@ from the kit's files in `crates/netlist/src/kit_terms.rs`):
   any other `.lib`/`.include` is refused with a message to paste what is
   needed. No ideal element, control block, option, model, global, function
   or analysis line; nothing outside a subcircuit. An extracted netlist
-  (`--extracted`) may also hold parasitic R and C.
+  (`--extracted`) may also hold parasitic R and C; a negative capacitor (as
+  Magic's resistance extraction writes a few) only while it is at most
+  1 fF and 1 % of the positive parasitic capacitance of its wire (the
+  nodes its resistors join): a larger one could cancel the bench's load
+  and is refused.
 - Bounds by count (`crates/checker/src/bounds.rs`, each with its reason):
   1 MiB, 20,000 lines of at most 10,000 characters, 1000 kit devices after
   flattening, 4000 nets, 8 levels, nf <= 128, m <= 64 (extracted netlists:
@@ -114,6 +118,23 @@ from the kit's files in `crates/netlist/src/kit_terms.rs`):
 - Messages show nothing of a file but the author's own offending line, with
   control characters escaped; a netlist that is a symbolic link out of its
   folder is refused.
+
+## How the lab 1 benches find the operating point
+
+A fully differential OTA with CMFB has a latched DC solution beside the
+intended one, and a student's circuit is not the reference: each lab 1
+bench first solves as the circuit stands (a nodeset on the output ports
+only); where an output lands more than 0.3 V from vcmref, it runs again
+with a DC helper on the outputs that carries exactly no current within
+0.3 V of vcmref and rules out every state beyond
+(`benches/common/dc_cm_helper.sp`; a transient's waveform never sees it).
+A state latched all the same gives no figure and names its bench, corner
+and Monte Carlo draw; a Monte Carlo with a latched draw gives no sigma. The
+start-up row alone judges the plain connection (supply ramp from 0, no
+nodeset, no helper). lab1_ota's figures are the same to the last digit as
+before the method (benches/README.md, "The operating point"). The corpus
+of `tests/cases/lab1/` is graded in CI at every corner and in the 30-run
+Monte Carlo, each case to its manifest's grade.
 
 ## Benches are data
 
@@ -173,7 +194,7 @@ fails it (`crates/flow/tests/`, `crates/signoff/tests/`,
 | `benches/` | ngspice decks, one folder per block (`ota5t`, `lab1_ota`, `nquad`, `mim_pair`, `hpo_pair`), and `gmid/` (the sweep bench and its tables) |
 | `specs/` | one spec table per block: limit, sense, unit, binding or stretch, the brief's figure, a reason if revised or added, the bench and key of each row, the cross-checks; `specs/milestones/` the frozen copies |
 | `datasheets/` | one datasheet per block, written by `make` |
-| `tests/cases/` | inputs the project writes: student netlists with their expected grade; `hostile/`, 76 unusual, broken and crafted netlists with their outcomes in `manifest.toml` (grade, fail, refuse before any run); `xschem/`, the project's own xschem schematic of ota5t that the stock netlists are written from; `perf/`, a large extracted-style netlist for the cost benchmark |
+| `tests/cases/` | inputs the project writes: student netlists with their expected grade; `hostile/`, 76 unusual, broken and crafted netlists with their outcomes in `manifest.toml` (grade, fail, refuse before any run); `lab1/`, fully differential OTAs designed apart from lab1_ota (other topologies, each with its two planted faults; one that latches on a plain supply ramp; one whose differential slew differs between its edges by design), their expected grades in `manifest.toml`; `xschem/`, the project's own xschem schematic of ota5t that the stock netlists are written from; `perf/`, a large extracted-style netlist (6,000 R, 700 C, a few small negative C) graded in CI against the small extraction it was made from |
 | `tests/fixtures/` | files taken from elsewhere (none yet) |
 | `labs/` | student templates |
 

@@ -19,7 +19,8 @@ runs whatever the table names and knows no block, bench or device by name.
   `.include "<its absolute path>"`, and the DUT is instantiated with the
   table's port order. A bench without a `{{DUT}}` line, or with the old
   `.include dut.spice`, is refused before anything runs: run folders hold
-  only `.spiceinit`, `deck.cir` and `ngspice.log`.
+  only `.spiceinit`, `deck.cir`, `ngspice.log` (stdout) and `ngspice.err`
+  (stderr, kept apart so that no note can split a result line).
 - A `.control` block that runs every analysis (the runner bounds them
   there, see Conventions).
 - Placeholders, filled by `crates/sim`:
