@@ -94,7 +94,7 @@ Cln outn 0 {{CLOAD}}
 Xdut {{PORTS}} {{SUBCKT}}
 .include "{{COMMON}}/dc_cm_helper.sp"
 {{HELPER}}Ven hen 0 dc 1 pwl(0 1 {0.1*tw} 0)
-{{HELPER}}Xcmh outp outn vcmref hen dc_cm_helper
+{{HELPER}}Xcmh outp outn vcmref hen dc_cm_helper db={{OP_CM_BAND}}
 .nodeset v(outp)={{VOCM}} v(outn)={{VOCM}}
 .control
 let tw = 300e-9
@@ -110,8 +110,9 @@ let vno = v(outn)[0]
 let vro = v(vcmref)[0]
 let lchp = abs(vpo - vro)
 let lchn = abs(vno - vro)
-if lchp > 0.3 or lchn > 0.3
-  echo "@@! op point latched: an output is more than 0.3 V from vcmref at t = 0 (outp $&vpo V, outn $&vno V)"
+let lchc = abs((vpo + vno)/2 - vro)
+if lchp > 0.3 or lchn > 0.3 or lchc > {{OP_CM_BAND}}
+  echo "@@! op point latched: the outputs are not where a working CMFB holds them at t = 0 (outp $&vpo V, outn $&vno V: an output more than 0.3 V, or their mean more than {{OP_CM_BAND}} V, from vcmref)"
 else
 let ycm = (v(outp) + v(outn))/2
 let xs = v(cmsp) - v(outp)

@@ -52,7 +52,7 @@ Cln outn 0 {{CLOAD}}
 Xdut {{PORTS}} {{SUBCKT}}
 .include "{{COMMON}}/dc_cm_helper.sp"
 {{HELPER}}Ven hen 0 dc 1 pwl(0 1 1u 0)
-{{HELPER}}Xcmh outp outn vcmref hen dc_cm_helper
+{{HELPER}}Xcmh outp outn vcmref hen dc_cm_helper db={{OP_CM_BAND}}
 .nodeset v(outp)={{VOCM}} v(outn)={{VOCM}}
 .control
 if {{FULL}} = 1
@@ -66,8 +66,9 @@ let vno = v(outn)[0]
 let vro = v(vcmref)[0]
 let lchp = abs(vpo - vro)
 let lchn = abs(vno - vro)
-if lchp > 0.3 or lchn > 0.3
-  echo "@@! op point latched: an output is more than 0.3 V from vcmref at t = 0 (outp $&vpo V, outn $&vno V)"
+let lchc = abs((vpo + vno)/2 - vro)
+if lchp > 0.3 or lchn > 0.3 or lchc > {{OP_CM_BAND}}
+  echo "@@! op point latched: the outputs are not where a working CMFB holds them at t = 0 (outp $&vpo V, outn $&vno V: an output more than 0.3 V, or their mean more than {{OP_CM_BAND}} V, from vcmref)"
 else
 meas tran iavg avg i(vdd) from=1u to=4u
 let vod = v(outp) - v(outn)

@@ -33,17 +33,18 @@ Vsn fbn cmsn 0
 Xdut {{PORTS}} {{SUBCKT}}
 .include "{{COMMON}}/dc_cm_helper.sp"
 {{HELPER}}Ven hen 0 1
-{{HELPER}}Xcmh outp outn vcmref hen dc_cm_helper
+{{HELPER}}Xcmh outp outn vcmref hen dc_cm_helper db={{OP_CM_BAND}}
 .nodeset v(outp)={{VOCM}} v(outn)={{VOCM}}
 .control
 let ppd = 20 + 80*{{FULL}}
 op
 let lchp = abs(v(outp) - v(vcmref))
 let lchn = abs(v(outn) - v(vcmref))
-if lchp > 0.3 or lchn > 0.3
+let lchc = abs((v(outp) + v(outn))/2 - v(vcmref))
+if lchp > 0.3 or lchn > 0.3 or lchc > {{OP_CM_BAND}}
   let vpo = v(outp)
   let vno = v(outn)
-  echo "@@! op point latched: an output is more than 0.3 V from vcmref (outp $&vpo V, outn $&vno V)"
+  echo "@@! op point latched: the outputs are not where a working CMFB holds them (outp $&vpo V, outn $&vno V: an output more than 0.3 V, or their mean more than {{OP_CM_BAND}} V, from vcmref)"
 else
 ac dec $&ppd 1 10g
 alter vprbp acmag=0

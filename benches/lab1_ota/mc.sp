@@ -30,7 +30,7 @@ Cln outn 0 {{CLOAD}}
 Xdut {{PORTS}} {{SUBCKT}}
 .include "{{COMMON}}/dc_cm_helper.sp"
 {{HELPER}}Ven hen 0 1
-{{HELPER}}Xcmh outp outn vcmref hen dc_cm_helper
+{{HELPER}}Xcmh outp outn vcmref hen dc_cm_helper db={{OP_CM_BAND}}
 .nodeset v(outp)={{VOCM}} v(outn)={{VOCM}}
 .control
 setseed {{MC_SEED}}
@@ -41,10 +41,11 @@ dowhile k < {{MC_RUNS}}
   let vos = v(outp) - v(outn)
   let ep = abs(v(outp) - v(vcmref))
   let en = abs(v(outn) - v(vcmref))
-  if ep > 0.3 or en > 0.3
+  let ec = abs((v(outp) + v(outn))/2 - v(vcmref))
+  if ep > 0.3 or en > 0.3 or ec > {{OP_CM_BAND}}
     let vpo = v(outp)
     let vno = v(outn)
-    echo "@@! draw $&k: op point latched: an output is more than 0.3 V from vcmref (outp $&vpo V, outn $&vno V)"
+    echo "@@! draw $&k: op point latched: the outputs are not where a working CMFB holds them (outp $&vpo V, outn $&vno V: an output more than 0.3 V, or their mean more than {{OP_CM_BAND}} V, from vcmref)"
   else
     echo "@@ draw.offset_v.$&k=$&vos"
     alter vdd acmag=0

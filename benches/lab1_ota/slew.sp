@@ -42,30 +42,20 @@ Clp outp 0 {{CLOAD}}
 Cln outn 0 {{CLOAD}}
 Xdut {{PORTS}} {{SUBCKT}}
 .include "{{COMMON}}/dc_cm_helper.sp"
-Ven hen 0 dc 0 pwl(0 0)
-Xcmh outp outn vcmref hen dc_cm_helper
+{{HELPER}}Ven hen 0 dc 1 pwl(0 1 20n 0)
+{{HELPER}}Xcmh outp outn vcmref hen dc_cm_helper db={{OP_CM_BAND}}
 .nodeset v(outp)={{VOCM}} v(outn)={{VOCM}}
 .control
 let tstep = 0.1n - 0.08n*{{FULL}}
-op
-let lchp = abs(v(outp) - v(vcmref))
-let lchn = abs(v(outn) - v(vcmref))
-if lchp > 0.3 or lchn > 0.3
-  echo "op point: an output is more than 0.3 V from vcmref; solving again with the DC helper on"
-  alter ven dc=1
-  op
-  alter @ven[pwl] = [ 0 1 20n 0 ]
-  let lchp = abs(v(outp) - v(vcmref))
-  let lchn = abs(v(outn) - v(vcmref))
-end
 tran $&tstep 1000n 0 $&tstep
 let vpo = v(outp)[0]
 let vno = v(outn)[0]
 let vro = v(vcmref)[0]
 let lchp = abs(vpo - vro)
 let lchn = abs(vno - vro)
-if lchp > 0.3 or lchn > 0.3
-  echo "@@! op point latched: an output is more than 0.3 V from vcmref at t = 0 (outp $&vpo V, outn $&vno V)"
+let lchc = abs((vpo + vno)/2 - vro)
+if lchp > 0.3 or lchn > 0.3 or lchc > {{OP_CM_BAND}}
+  echo "@@! op point latched: the outputs are not where a working CMFB holds them at t = 0 (outp $&vpo V, outn $&vno V: an output more than 0.3 V, or their mean more than {{OP_CM_BAND}} V, from vcmref)"
 else
   let vod = v(outp) - v(outn)
   let vl = vod[0]

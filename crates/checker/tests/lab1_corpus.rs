@@ -29,6 +29,12 @@ struct Case {
     /// rows that must fail at every corner (or in the Monte Carlo)
     #[serde(default)]
     fails: Vec<String>,
+    /// rows the fault may also fail (where it moves them too), by figure
+    #[serde(default)]
+    may_fail: Vec<String>,
+    /// why, for a case that has `may_fail`
+    #[serde(default)]
+    note: Option<String>,
     /// the slower edge of the differential output, and by how much at least
     #[serde(default)]
     slower_edge: Option<String>,
@@ -103,6 +109,7 @@ fn the_manifest_names_every_case() {
         assert!(corpus().join(&c.file).is_file(), "{} is missing", c.file);
         assert!(c.expect == "pass" || c.expect == "fail", "{}: expect is pass or fail", c.file);
         assert_eq!(c.expect == "fail", !c.fails.is_empty(), "{}: a failing case names its rows, a passing one none", c.file);
+        assert_eq!(c.may_fail.is_empty(), c.note.is_none(), "{}: a row that may also fail is given with its reason (`note`)", c.file);
     }
     // what the issue asks of the corpus
     let designs: Vec<&Case> = cases.iter().filter(|c| c.what == "design").collect();
@@ -180,7 +187,7 @@ fn every_case_gets_its_grade() {
             }
             // a correct design, or a fault's other binding rows, fail by
             // nothing the manifest does not name
-            if g.binding && !g.pass && !c.fails.contains(&g.row) {
+            if g.binding && !g.pass && !c.fails.contains(&g.row) && !c.may_fail.contains(&g.row) {
                 why.push(format!("{} at {} fails ({:?}) and the manifest does not say so", g.row, g.corner, g.value));
             }
         }

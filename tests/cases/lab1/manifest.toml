@@ -10,6 +10,7 @@
 #                   and no row, stretch rows too, is n/a; fail: some binding row fails
 #   fails           rows that must fail by their figure at every corner (the fault is
 #                   physical at each); no other binding row may fail, none may be n/a
+#   may_fail, note  rows the fault moves too and may also fail by their figure, and why
 #   slower_edge     rise or fall: the slower edge of the differential output, slower by at
 #   slew_ratio_min  least this factor at every corner
 #   latched         every bench but start-up reports its op point latched and gives no
@@ -38,3 +39,54 @@ what = "latched"
 expect = "fail"
 fails = ["startup"]
 latched = true
+
+[[case]]
+file = "foldcas.spice"
+what = "design"
+expect = "pass"
+
+[[case]]
+file = "foldcas_cc_half.spice"
+what = "cc_half"
+expect = "fail"
+fails = ["pm"]
+may_fail = ["pm_cmfb"]
+note = "the CM loop crosses through the same Miller capacitors (G_cm / 2 pi Cc): halving them doubles its crossing, and its margin drops to about 45 deg at ss (44.6 deg there, 47 and 51 deg at tt and ff)"
+
+[[case]]
+file = "foldcas_pair_short.spice"
+what = "pair_short"
+expect = "fail"
+fails = ["offset_sys"]
+
+[[case]]
+file = "dda.spice"
+what = "design"
+expect = "pass"
+
+[[case]]
+file = "dda_cc_half.spice"
+what = "cc_half"
+expect = "fail"
+fails = ["pm"]
+may_fail = ["pm_cmfb"]
+note = "the CM loop crosses through the same Miller capacitors: halving them doubles its crossing, towards the pole of the CMFB's diode node cx, and its margin falls to 31 to 42 deg"
+
+[[case]]
+file = "dda_pair_short.spice"
+what = "pair_short"
+expect = "fail"
+fails = ["offset_sys"]
+
+[[case]]
+file = "latch.spice"
+what = "latches"
+expect = "fail"
+fails = ["startup"]
+
+[[case]]
+file = "slewasym.spice"
+what = "slew_asymmetric"
+expect = "pass"
+slower_edge = "rise"
+slew_ratio_min = 1.5
