@@ -9,8 +9,9 @@
 *                       phase (input-referred: Vod/Vcm = Acm-dm/Adm)
 *   draw.psrr_db.<k>  = -20 log10 |Vod/Vdd| at 10 Hz, ac 1 on vdd
 * Every draw's op point is the intended one (benches/README.md, "The
-* operating point": where a draw lands an output more than 0.3 V from
-* vcmref, the runner runs the whole Monte Carlo again with the DC helper).
+* operating point": where a draw lands the outputs' mean more than
+* {{OP_CM_BAND}} V from vcmref, the runner runs the whole Monte Carlo
+* again with the DC helper).
 * A draw latched all the same prints an @@! line naming the draw and no
 * figures, and the runner gives no statistic of that Monte Carlo (a sigma
 * over the draws that converged would be graded on a chosen subset).

@@ -4,11 +4,12 @@
 * Prints the supply current from vdd (bias branch included), the systematic
 * offset v(outp)-v(outn), the output CM error against vcmref, and every
 * MOSFET's op point, at the circuit's intended op point (benches/README.md,
-* "The operating point": a nodeset on the output ports; where that lands an
-* output more than 0.3 V from vcmref, the runner solves again with the DC
-* helper, benches/common/dc_cm_helper.sp). An op point latched all the same
-* gives no figure: a latched state's current and device op points are not
-* the circuit's.
+* "The operating point": a nodeset on the output ports; where that lands
+* an output more than 0.3 V, or their mean more than {{OP_CM_BAND}} V, from
+* vcmref, the runner solves again with the DC helper,
+* benches/common/dc_cm_helper.sp). An op point latched all the same gives
+* no figure: a latched state's current and device op points are not the
+* circuit's.
 {{LIB}}
 {{DUT}}
 .option temp={{TEMP}}

@@ -24,9 +24,9 @@
 *
 * How the benches reach the operating point, and what the start-up row checks:
 * every bench but start-up solves its DC operating point from a nodeset on the
-* output ports (vcmref); if an output still lands more than 0.3 V from vcmref
-* (a latched state: outputs at a rail, pair or CMFB off), it solves again with
-* a DC helper on the outputs that carries no current within 0.3 V of vcmref and
+* output ports (vcmref); if the outputs' mean still lands more than 0.1 V from
+* vcmref (a latched state: outputs at a rail, pair or CMFB off), it solves again
+* with a DC helper on the outputs that carries no current within 0.1 V of vcmref and
 * rules out every state beyond (benches/common/dc_cm_helper.sp). So your other
 * rows are graded at your circuit's intended op point even if it could latch;
 * a state still latched is reported as such and gives no figure. The start-up

@@ -492,6 +492,15 @@ fn fill_for(p: &Prep, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMod
     }
 }
 
+/// A second run's latched op points say that the helper was in: the
+/// circuit has no op point of its own within the band.
+fn with_helper_said(mut o: JobOut) -> JobOut {
+    for e in o.bench_errors.iter_mut().filter(|e| e.contains(bench::HELPER_RETRY)) {
+        e.push_str(", even with the DC helper in: the circuit has no op point of its own near vcmref");
+    }
+    o
+}
+
 /// The jobs whose bench reported its op point latched and carries DC-helper
 /// lines, made again with the helper in: (index into `jobs`, new job).
 fn helper_retries(p: &Prep, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMode, jobs: &[Job], outs: &[JobOut]) -> Result<Vec<(usize, Job)>> {
@@ -539,7 +548,7 @@ pub fn run_one(kit: &Kit, table: &SpecTable, dut: &Dut, corner: &kit::Corner, be
     if b.has_helper() && out.bench_errors.iter().any(|e| e.contains(bench::HELPER_RETRY)) {
         f.helper = true;
         let again = Job { dir: job.dir.join("helper"), deck: deck_for(&p, b, &f, mode)?, ..job };
-        out = run_job(&again, &mode.bounds);
+        out = with_helper_said(run_job(&again, &mode.bounds));
     }
     if let Some(f) = out.failure {
         bail!("{} {bench_name}: {f} ({})", corner.name, out.log_excerpt);
@@ -671,7 +680,7 @@ pub fn run(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMod
         let again: Vec<Job> = retries.iter().map(|(_, j)| j.clone()).collect();
         for ((i, j), o) in retries.iter().zip(run_all(&again, opts.jobs, &mode.bounds)) {
             m.notes.push(format!("{} {}: the op point latched as the circuit stood; solved again with the DC helper (benches/common/dc_cm_helper.sp)", j.corner, j.bench));
-            let first = std::mem::replace(&mut outs[*i], o);
+            let first = std::mem::replace(&mut outs[*i], with_helper_said(o));
             retry_costs.push(BenchCost { corner: j.corner.clone(), bench: format!("{} (first run, latched)", j.bench), cpu_s: first.cpu_s, wall_s: first.wall_s, max_rss_kb: first.max_rss_kb });
         }
     }

@@ -124,9 +124,10 @@ from the kit's files in `crates/netlist/src/kit_terms.rs`):
 A fully differential OTA with CMFB has a latched DC solution beside the
 intended one, and a student's circuit is not the reference: each lab 1
 bench first solves as the circuit stands (a nodeset on the output ports
-only); where an output lands more than 0.3 V from vcmref, it runs again
-with a DC helper on the outputs that carries exactly no current within
-0.3 V of vcmref and rules out every state beyond
+only); where the outputs' mean lands more than 0.1 V from vcmref (the
+table's `op_cm_band`, twice the start-up row's limit) or an output more than
+0.3 V, it runs again with a DC helper on the outputs that carries exactly
+no current within that band and rules out every state beyond
 (`benches/common/dc_cm_helper.sp`; a transient's waveform never sees it).
 A state latched all the same gives no figure and names its bench, corner
 and Monte Carlo draw; a Monte Carlo with a latched draw gives no sigma. The

@@ -62,19 +62,24 @@ has one, without a nodeset inside the DUT:
    only. A circuit that lands there gives exactly the figures it gave
    before this method existed (lab1_ota's datasheet did not move by a
    digit).
-2. The bench checks its op point (each output within 0.3 V of vcmref) and,
-   if not, prints `@@! op point latched: ...` (a Monte Carlo bench: `@@!
+2. The bench checks its op point (the outputs' mean within `op_cm_band`,
+   0.1 V in lab 1's table, of vcmref, each output within 0.3 V) and, if
+   not, prints `@@! op point latched: ...` (a Monte Carlo bench: `@@!
    draw <k>: op point latched: ...`). Where the bench has `{{HELPER}}`
    lines, the runner then runs it again with them in: the DC helper of
    `benches/common/dc_cm_helper.sp` on the outputs, a current that is
    exactly zero (and of zero derivative) while the outputs' mean is within
-   0.3 V of vcmref and amperes beyond, so the circuit has no latched
-   solution left and any solution found is the circuit's own. Op, AC and
-   noise benches hold its enable at 1 V (it is open in AC and noiseless); a
-   transient bench ramps it to 0 over the quiet time before its first edge
-   (`pwl(0 1 T 0)`), so the transient's own op point has it and the
-   waveform never does. The second run's figures replace the first's and
-   the grade says so (`note: ... solved again with the DC helper`).
+   the band and amperes beyond, so the circuit has no solution left outside
+   the band and any solution found inside it is the circuit's own. Op, AC
+   and noise benches hold its enable at 1 V (it is open in AC and
+   noiseless); a transient bench ramps it to 0 over the quiet time before
+   its first edge (`pwl(0 1 T 0)`), so the transient's own op point has it
+   and the waveform never does. The second run's figures replace the
+   first's and the grade says so (`note: ... solved again with the DC
+   helper`). The band is narrow on purpose: a wide one (0.3 V was tried)
+   leaves a latched state standing at its edge, the helper holding it, and
+   false states inside it; a circuit whose outputs settle more than 0.1 V
+   from vcmref fails the binding start-up row (50 mV) anyway.
 3. A state latched all the same is reported latched, naming the bench, the
    corner and the draw, and gives no figure; a Monte Carlo with a latched
    draw gives no statistic (never a sigma over the draws that converged).

@@ -9,7 +9,8 @@ drives the ten ports `vdd vss ibias inp inn outp outn cmsp cmsn vcmref`:
 the outputs (through a probe or a step source where the CM loop is
 measured). The op point is the intended one by the method of
 benches/README.md ("The operating point"): a nodeset on the output ports,
-and where an output still lands more than 0.3 V from vcmref a second run
+and where the outputs' mean still lands more than `op_cm_band` (0.1 V) or an
+output more than 0.3 V from vcmref a second run
 with the DC helper (`{{HELPER}}` lines, benches/common/dc_cm_helper.sp); a
 state latched all the same gives no figure. The start-up bench has neither
 nodeset nor helper. Each file's header gives its circuit, its model and why
