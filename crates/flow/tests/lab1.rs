@@ -315,7 +315,7 @@ fn a_bias_branch_dropped_from_the_supply_is_caught() {
 /// error names the draw; the rows of the Monte Carlo are not measured.
 #[test]
 fn a_monte_carlo_with_a_latched_draw_gives_no_statistic() {
-    let plant = |s: &str| s.replacen("  if ep > 0.3 or en > 0.3\n", "  if ep > 0.3 or en > 0.3 or k = 3\n", 1);
+    let plant = |s: &str| s.replacen("  if ep > 0.3 or en > 0.3", "  if k = 3 or ep > 0.3 or en > 0.3", 1);
     let (t, root) = benches_with("lab1_mc_latched_draw", &[("mc.sp", &plant)], &["offset_sigma", "cmrr"], &[]);
     let (dir, _) = lab1();
     let dut = sim::Dut { netlist: dir.join("lab1_ota.spice"), subckt: "lab1_ota".into() };
