@@ -327,3 +327,28 @@ fn a_monte_carlo_with_a_latched_draw_gives_no_statistic() {
     let g = checker::grade(&t, &m);
     assert!(g.iter().all(|g| g.value.is_none() && !g.pass), "{g:?}");
 }
+
+/// The op point band (the table's `op_cm_band`) on both sides of the
+/// reference's own output common-mode error at tt: a band 1 % wider
+/// accepts its op point as it stands (no helper, the figure kept); a band
+/// 1 % narrower reports it latched, even with the helper in (which then
+/// holds the outputs at the narrower band's edge), and keeps no figure.
+#[test]
+fn the_op_point_band_holds_at_its_limit() {
+    let (_, r) = lab1();
+    let err = r.measured.as_ref().unwrap().get("tt", "op.vocm_err_v").expect("the reference's CM error at tt").abs();
+    let t_of = |name: &str, band: f64| {
+        let (mut t, root) = benches_with(name, &[], &["vocm_err"], &[]);
+        t.corners.retain(|c| c.name == "tt");
+        t.params.insert("op_cm_band".into(), spec::Param::One(band));
+        (t, root)
+    };
+    let (t, root) = t_of("lab1_band_wide", 1.01 * err);
+    let m = run_benches(&t, &root);
+    assert!(m.errors.is_empty() && m.get("tt", "op.vocm_err_v").is_some(), "{:?}", m.errors);
+    assert!(!m.notes.iter().any(|n| n.contains("DC helper")), "{:?}", m.notes);
+    let (t, root) = t_of("lab1_band_narrow", 0.99 * err);
+    let m = run_benches(&t, &root);
+    assert!(m.get("tt", "op.vocm_err_v").is_none(), "a figure outside the band was kept");
+    assert!(m.errors.iter().any(|e| e.starts_with("tt op: op point latched") && e.contains("even with the DC helper in")), "{:?}", m.errors);
+}
