@@ -10,7 +10,7 @@ UMCHECK := target/debug/umcheck
 STAGE := scripts/stage
 BLOCKS := ota5t lab1_ota nquad mim_pair hpo_pair
 # blocks laid out: their LEF is delivered beside the datasheet
-LAID_OUT := ota5t nquad mim_pair hpo_pair
+LAID_OUT := ota5t lab1_ota nquad mim_pair hpo_pair
 # blocks whose datasheet gives the 45-point PVT worst case
 PVT_BLOCKS := lab1_ota
 NPROC := $(shell nproc)

@@ -9,3 +9,4 @@ pub mod ota5t;
 pub mod route;
 pub mod size;
 pub mod views;
+pub mod wiring;

@@ -81,6 +81,42 @@ impl ResSize {
     }
 }
 
+/// `units` equal MIM capacitors in parallel, drawn as an interleaved
+/// array (a matched pair's one side).
+#[derive(Debug, Clone, Copy, PartialEq, Serialize)]
+pub struct MimArray {
+    pub unit: MimSize,
+    pub units: u32,
+}
+
+impl MimArray {
+    pub fn farads(&self) -> f64 {
+        self.unit.farads() * self.units as f64
+    }
+    /// `units` square units adding up to (nearly) `c`.
+    pub fn of_farads(c: f64, units: u32) -> MimArray {
+        MimArray { unit: MimSize::of_farads(c / units as f64), units }
+    }
+}
+
+/// `units` equal res_high_po units in series (each unit its own heads), as
+/// an interleaved row draws them.
+#[derive(Debug, Clone, Copy, PartialEq, Serialize)]
+pub struct ResChain {
+    pub unit: ResSize,
+    pub units: u32,
+}
+
+impl ResChain {
+    pub fn ohms(&self) -> f64 {
+        self.unit.ohms() * self.units as f64
+    }
+    /// `units` units of width `w_um` adding up to (nearly) `ohms`.
+    pub fn of_ohms(w_um: f64, ohms: f64, units: u32) -> ResChain {
+        ResChain { unit: ResSize::of_ohms(w_um, ohms / units as f64), units }
+    }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -93,5 +129,10 @@ mod tests {
         let r = ResSize::of_ohms(1.41, 1080.0);
         assert!((r.ohms() / 1080.0 - 1.0).abs() < 0.01, "{r:?} {}", r.ohms());
         assert_eq!(on_grid(3.4987), 3.5);
+        let a = MimArray::of_farads(1.67e-12, 2);
+        assert!((a.farads() / 1.67e-12 - 1.0).abs() < 0.002 && a.units == 2, "{a:?}");
+        let ch = ResChain::of_ohms(0.35, 94e3, 8);
+        assert!((ch.ohms() / 94e3 - 1.0).abs() < 0.01, "{ch:?} {}", ch.ohms());
+        assert!((ch.unit.ohms() * 8.0 - ch.ohms()).abs() < 1e-9);
     }
 }

@@ -1,18 +1,31 @@
 //! One datasheet per block, written from its spec table and the measured
 //! reports only: figures per corner before and after layout with margins,
 //! the cross-checks the table names, the hand analysis beside the benches,
-//! the milestone decision per row, and the PVT worst case.
+//! the milestone decision per row, and the PVT worst case. A laid-out
+//! block's datasheet also gives each row's worst corner after extraction
+//! against the issue's margin goal (`MARGIN_GOAL`).
 
 use crate::Signoff;
 use checker::{eng, Report, MC_CORNER};
-use spec::{Kind, Over, Sense, SpecTable, Stage};
+use spec::{Grade, Kind, Over, Sense, SpecRow, SpecTable, Stage};
 use std::fmt::Write as _;
+
+/// The issue's design goal for a laid-out block: at least this margin, as a
+/// share of |limit|, on every binding row at its worst corner after
+/// extraction. A goal, not a limit: no row's limit changes and nothing
+/// fails on it; the datasheet says per binding row whether it is met.
+pub const MARGIN_GOAL: f64 = 0.10;
+
+/// A margin with its sign: `+1.975 mV`, `-3.125 nV/rtHz`.
+fn signed(m: f64, unit: &str) -> String {
+    format!("{}{}", if m >= 0.0 { "+" } else { "" }, eng(m, unit))
+}
 
 fn cell(r: Option<&Report>, row: &str, corner: &str, unit: &str) -> String {
     let Some(r) = r else { return "-".into() };
     match r.grades.iter().find(|g| g.row == row && g.corner == corner) {
         Some(g) => match (g.value, g.margin) {
-            (Some(v), Some(m)) => format!("{} ({}{})", eng(v, unit), if m >= 0.0 { "+" } else { "" }, eng(m, unit)) + if g.pass { "" } else if g.binding { " FAIL" } else { " miss" },
+            (Some(v), Some(m)) => format!("{} ({})", eng(v, unit), signed(m, unit)) + if g.pass { "" } else if g.binding { " FAIL" } else { " miss" },
             _ => "n/a".into(),
         },
         None => "-".into(),
@@ -87,6 +100,120 @@ pub fn hand_notes(block: &str) -> Vec<String> {
     }
 }
 
+/// The corners a row is taken at: the table's, or the Monte Carlo's one.
+fn row_corners<'a>(table: &'a SpecTable, row: &SpecRow) -> Vec<&'a str> {
+    match row.over {
+        Over::Corners => table.corners.iter().map(|k| k.name.as_str()).collect(),
+        Over::MonteCarlo => vec![MC_CORNER],
+    }
+}
+
+/// A row's worst graded figure in one report.
+#[derive(Debug, Clone)]
+pub struct Worst<'a> {
+    /// the grade at the worst corner: its figure (|value| for a magnitude
+    /// row, as graded), corner and margin
+    pub grade: &'a Grade,
+    /// how many of the row's corners have a figure, of how many
+    pub measured: usize,
+    pub corners: usize,
+}
+
+impl Worst<'_> {
+    /// The margin as a share of |limit| (signed, negative a miss); `None`
+    /// for a limit of zero.
+    pub fn share(&self) -> Option<f64> {
+        let m = self.grade.margin?;
+        (self.grade.limit != 0.0).then(|| m / self.grade.limit.abs())
+    }
+
+    /// Every corner measured and the margin at least `MARGIN_GOAL` of the
+    /// limit.
+    pub fn meets_goal(&self) -> bool {
+        self.measured == self.corners && self.share().is_some_and(|s| s >= MARGIN_GOAL)
+    }
+}
+
+/// A row's worst graded figure in a report over the corners it is taken at
+/// (the table's corners, or the Monte Carlo's one figure), by the row's
+/// sense (`crate::pvt::worst_of`); `None` when no corner has a figure.
+pub fn worst_grade<'a>(table: &SpecTable, r: &'a Report, row: &SpecRow) -> Option<Worst<'a>> {
+    let corners = row_corners(table, row);
+    let graded: Vec<&Grade> = corners
+        .iter()
+        .filter_map(|k| r.grades.iter().find(|g| g.row == row.id && g.corner == *k))
+        .filter(|g| g.value.is_some() && g.margin.is_some())
+        .collect();
+    let (_, grade) = crate::pvt::worst_of(row, graded.iter().filter_map(|g| Some((g.value?, *g))))?;
+    Some(Worst { grade, measured: graded.len(), corners: corners.len() })
+}
+
+/// Three table cells for a row's worst figure in a report: figure, corner
+/// (with how many were measured when not all), margin in the row's unit and
+/// as a share of |limit|.
+fn worst_cells(w: Option<&Worst>, unit: &str) -> String {
+    let Some(w) = w else { return "not measured | |".into() };
+    let g = w.grade;
+    let at = if w.measured < w.corners { format!("{} ({} of {} corners measured)", g.corner, w.measured, w.corners) } else { g.corner.clone() };
+    let m = g.margin.map(|m| signed(m, unit)).unwrap_or_default();
+    let share = w.share().map(|s| format!(" ({:+.1} %)", s * 100.0)).unwrap_or_default();
+    format!("{} | {at} | {m}{share}", g.value.map(|v| eng(v, unit)).unwrap_or_default())
+}
+
+/// For a laid-out block: each row's worst figure over the corners after
+/// extraction and before, with its margins, and per binding row whether
+/// the issue's goal (`MARGIN_GOAL`) is met after extraction.
+pub fn render_worst(table: &SpecTable, pre: Option<&Report>, post: Option<&Report>) -> String {
+    let goal = format!("{:.0} %", MARGIN_GOAL * 100.0);
+    let mut o = String::new();
+    let _ = writeln!(o, "
+## Worst corner after extraction
+");
+    let _ = writeln!(o, "Each row's worst figure over the corners (by its sense; a magnitude row by |value|; a Monte Carlo row has one figure), the corner, and the margin to the limit (share of |limit|; negative is a miss), after extraction (post) and on the schematic (pre). The issue's goal, not a limit: at least {goal} margin on every binding row at the worst corner after extraction.
+");
+    let _ = writeln!(o, "| row | kind | limit | post worst | post at | post margin | pre worst | pre at | pre margin | {goal} goal |\n|---|---|---|---|---|---|---|---|---|---|");
+    let (mut binding, mut missed) = (0, Vec::new());
+    for row in &table.rows {
+        let s = if row.sense == Sense::Min { ">=" } else { "<=" };
+        let kind = if row.kind == Kind::Binding { "binding" } else { "stretch" };
+        let wpost = post.and_then(|r| worst_grade(table, r, row));
+        let wpre = pre.and_then(|r| worst_grade(table, r, row));
+        let met = if row.kind == Kind::Binding {
+            binding += 1;
+            let yes = wpost.as_ref().is_some_and(Worst::meets_goal);
+            if !yes {
+                missed.push(row.id.as_str());
+            }
+            if yes { "yes" } else { "no" }
+        } else {
+            "-"
+        };
+        let _ = writeln!(o, "| {} | {kind} | {s} {} | {} | {} | {met} |", row.id, eng(row.limit, &row.unit), worst_cells(wpost.as_ref(), &row.unit), worst_cells(wpre.as_ref(), &row.unit));
+    }
+    if binding > 0 {
+        let not = if missed.is_empty() { String::new() } else { format!(" (not: {})", missed.join(", ")) };
+        let _ = writeln!(o, "\n{goal} goal after extraction met on {} of {binding} binding rows{not}.", binding - missed.len());
+    }
+    o
+}
+
+/// GBW x CL / Itotal at each corner of a run, where the table has both rows
+/// (MHz pF / mA), and the worst: one line, `which` naming the run.
+fn fom_line(table: &SpecTable, r: Option<&Report>, which: &str) -> Option<String> {
+    let (g, i, m) = (table.row("gbw")?, table.row("idd")?, r?.measured.as_ref()?);
+    let foms: Vec<(String, f64)> = table
+        .corners
+        .iter()
+        .filter_map(|k| Some((k.name.clone(), m.get(&k.name, &g.figure())? * table.conditions.cload / m.get(&k.name, &i.figure())?)))
+        .collect();
+    if foms.is_empty() {
+        return None;
+    }
+    let w = foms.iter().map(|x| x.1).fold(f64::INFINITY, f64::min);
+    let list: Vec<String> = foms.iter().map(|(k, f)| format!("{k} {:.0}", f * 1e3)).collect();
+    Some(format!("Figure of merit GBW x CL / Itotal (MHz pF/mA, {which}): {}; worst {:.0}.", list.join(", "), w * 1e3))
+}
+
 /// Simulated against hand: a signed ratio, or a difference for dB and deg.
 pub fn against(sim: f64, hand: f64, unit: &str) -> String {
     if unit == "dB" || unit == "deg" {
@@ -99,7 +226,8 @@ pub fn against(sim: f64, hand: f64, unit: &str) -> String {
 /// The PVT sweep's worst case per row (see `crate::pvt`).
 pub fn render_pvt(table: &SpecTable, p: &crate::pvt::Pvt) -> String {
     let mut o = String::new();
-    let _ = writeln!(o, "\n## Worst case over {} PVT points (pre-layout)\n", p.points.len());
+    let which = if p.netlist == "extracted" { "after extraction" } else { "pre-layout" };
+    let _ = writeln!(o, "\n## Worst case over {} PVT points ({which})\n", p.points.len());
     let _ = writeln!(o, "Processes {}, temperatures {} C, supplies {} V; every corner row's bench at every point.\n", p.processes.join(" "), p.temps.iter().map(|t| format!("{t}")).collect::<Vec<_>>().join(" "), p.vdds.iter().map(|t| format!("{t}")).collect::<Vec<_>>().join(" "));
     let _ = writeln!(o, "| row | kind | limit | worst | at | margin | points failing |\n|---|---|---|---|---|---|---|");
     for row in table.rows.iter().filter(|r| r.over == Over::Corners) {
@@ -201,6 +329,9 @@ pub fn render(table: &SpecTable, pre: Option<&Report>, post: Option<&Report>, so
     for row in table.rows.iter().filter(|r| r.revised() || (r.brief.is_none() && !r.reason.is_empty())) {
         let _ = writeln!(o, "\n{}: {}", row.id, row.reason);
     }
+    if laid_out {
+        o.push_str(&render_worst(table, pre, post));
+    }
 
     // Each figure beside the independent bench or estimate that checks it.
     if !table.checks.is_empty() {
@@ -264,18 +395,11 @@ pub fn render(table: &SpecTable, pre: Option<&Report>, post: Option<&Report>, so
         }
     }
 
-    // GBW x CL / Itotal at each corner, where the table has both rows
-    if let (Some(g), Some(i), Some(m)) = (table.row("gbw"), table.row("idd"), pre.and_then(|r| r.measured.as_ref())) {
-        let foms: Vec<(String, f64)> = table
-            .corners
-            .iter()
-            .filter_map(|k| Some((k.name.clone(), m.get(&k.name, &g.figure())? * c.cload / m.get(&k.name, &i.figure())?)))
-            .collect();
-        if !foms.is_empty() {
-            // MHz pF / mA
-            let w = foms.iter().map(|x| x.1).fold(f64::INFINITY, f64::min);
-            let list: Vec<String> = foms.iter().map(|(k, f)| format!("{k} {:.0}", f * 1e3)).collect();
-            let _ = writeln!(o, "\nFigure of merit GBW x CL / Itotal (MHz pF/mA, pre-layout): {}; worst {:.0}.", list.join(", "), w * 1e3);
+    // GBW x CL / Itotal at each corner, where the table has both rows:
+    // before layout, and after where there is a post-layout run
+    for (r, which) in [(pre, "pre-layout"), (post, "post-layout")] {
+        if let Some(line) = fom_line(table, r, which) {
+            let _ = writeln!(o, "\n{line}");
         }
     }
 
@@ -303,4 +427,170 @@ pub fn render(table: &SpecTable, pre: Option<&Report>, post: Option<&Report>, so
             s.pex_mode, s.pex_cthresh);
     }
     o
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    /// A small laid-out table: a min row, a max row, a magnitude row, a
+    /// Monte Carlo row and a stretch row, at three corners.
+    fn table(stage: &str) -> SpecTable {
+        let corner = |n: &str, t: f64, v: f64| format!("[[corners]]\nname = \"{n}\"\nprocess = \"{n}\"\ntemp = {t}\nvdd = {v}\n");
+        let row = |id: &str, bench: &str, key: &str, limit: f64, sense: &str, unit: &str, kind: &str, extra: &str| {
+            format!("[[rows]]\nid = \"{id}\"\ndesc = \"{id}\"\nbench = \"{bench}\"\nkey = \"{key}\"\nlimit = {limit:e}\nsense = \"{sense}\"\nunit = \"{unit}\"\nkind = \"{kind}\"\n{extra}\n")
+        };
+        let text = [
+            format!("[block]\nname = \"t\"\nsubckt = \"t\"\nports = [\"a\"]\nstage = \"{stage}\"\ntitle = \"test\"\n"),
+            "[conditions]\nvcm = 0.9\ncload = 2e-12\nmc_runs = 30\nmc_runs_full = 300\nmc_seed = 42\n".into(),
+            corner("tt", 27.0, 1.8),
+            corner("ss", 125.0, 1.62),
+            corner("ff", -40.0, 1.98),
+            row("gbw", "ac_ol", "gbw_hz", 10e6, "min", "Hz", "binding", ""),
+            row("idd", "op", "idd_a", 60e-6, "max", "A", "binding", ""),
+            row("offset_sys", "offset", "offset_sys_v", 3e-3, "max", "V", "binding", "magnitude = true"),
+            row("offset_sigma", "mc", "offset_v", 2e-3, "max", "V", "binding", "stat = \"sigma\"\nover = \"montecarlo\""),
+            row("noise", "noise", "noise_v", 8e-9, "max", "V/rtHz", "stretch", ""),
+        ]
+        .concat();
+        toml::from_str(&text).unwrap()
+    }
+
+    /// A report graded from (row, corner, value).
+    fn report(t: &SpecTable, figures: &[(&str, &str, f64)]) -> Report {
+        Report {
+            block: "t".into(),
+            netlist: "t.spice".into(),
+            rejected: None,
+            notes: vec![],
+            grades: figures.iter().map(|(row, corner, v)| t.row(row).unwrap().grade(corner, Some(*v))).collect(),
+            checks: vec![],
+            measured: None,
+        }
+    }
+
+    fn line<'a>(text: &'a str, section: &str, id: &str) -> &'a str {
+        let (_, after) = text.split_once(section).unwrap_or_else(|| panic!("no {section} in\n{text}"));
+        after.lines().find(|l| l.starts_with(&format!("| {id} |"))).unwrap_or_else(|| panic!("no row {id} in\n{after}"))
+    }
+
+    const SECTION: &str = "## Worst corner after extraction";
+
+    #[test]
+    fn worst_corner_follows_the_row_sense() {
+        let t = table("gated");
+        let r = report(
+            &t,
+            &[
+                ("gbw", "tt", 20e6),
+                ("gbw", "ss", 16e6),
+                ("gbw", "ff", 24e6),
+                ("idd", "tt", 38e-6),
+                ("idd", "ss", 39e-6),
+                ("idd", "ff", 37e-6),
+                ("offset_sys", "tt", -2.5e-3),
+                ("offset_sys", "ss", 1e-3),
+                ("offset_sys", "ff", 2e-3),
+            ],
+        );
+        let at = |id: &str| worst_grade(&t, &r, t.row(id).unwrap()).unwrap().grade.corner.clone();
+        // a min row: the lowest
+        assert_eq!(at("gbw"), "ss");
+        // a max row: the highest, not the lowest (ff) that min would pick
+        assert_eq!(at("idd"), "ss");
+        // a magnitude row: the largest |value| (tt), not the largest value (ff)
+        assert_eq!(at("offset_sys"), "tt");
+        let w = worst_grade(&t, &r, t.row("offset_sys").unwrap()).unwrap();
+        assert_eq!(w.grade.value, Some(2.5e-3));
+        assert_eq!((w.measured, w.corners), (3, 3));
+        // nothing measured: none
+        assert!(worst_grade(&t, &r, t.row("noise").unwrap()).is_none());
+    }
+
+    #[test]
+    fn worst_table_margins_signs_and_goal() {
+        let t = table("gated");
+        let post = report(
+            &t,
+            &[
+                ("gbw", "tt", 19.771e6),
+                ("gbw", "ss", 15.985e6),
+                ("gbw", "ff", 23.338e6),
+                // ss misses by 6 uA: -10 % of the limit
+                ("idd", "tt", 38e-6),
+                ("idd", "ss", 66e-6),
+                ("idd", "ff", 37e-6),
+                ("offset_sys", "tt", -2.8e-3),
+                ("offset_sys", "ss", 1e-3),
+                ("offset_sys", "ff", 2e-3),
+                ("offset_sigma", MC_CORNER, 0.96063e-3),
+            ],
+        );
+        let pre = report(&t, &[("gbw", "tt", 20.354e6), ("gbw", "ss", 16.554e6), ("gbw", "ff", 23.861e6), ("idd", "tt", 38e-6), ("idd", "ss", 39e-6), ("idd", "ff", 37e-6)]);
+        let ds = render(&t, Some(&pre), Some(&post), None);
+        assert_eq!(
+            line(&ds, SECTION, "gbw"),
+            "| gbw | binding | >= 10.000 MHz | 15.985 MHz | ss | +5.985 MHz (+59.9 %) | 16.554 MHz | ss | +6.554 MHz (+65.5 %) | yes |"
+        );
+        // a miss: negative margin and share, goal not met
+        assert_eq!(line(&ds, SECTION, "idd"), "| idd | binding | <= 60.000 uA | 66.000 uA | ss | -6.000 uA (-10.0 %) | 39.000 uA | ss | +21.000 uA (+35.0 %) | no |");
+        // a magnitude row: |value|, 6.7 % short of the goal though it passes
+        assert_eq!(line(&ds, SECTION, "offset_sys"), "| offset_sys | binding | <= 3.000 mV | 2.800 mV | tt | +200.000 uV (+6.7 %) | not measured | | | no |");
+        // the Monte Carlo row's one figure
+        assert_eq!(line(&ds, SECTION, "offset_sigma"), "| offset_sigma | binding | <= 2.000 mV | 960.630 uV | mc | +1.039 mV (+52.0 %) | not measured | | | yes |");
+        // no post-layout figure; a stretch row has no goal
+        assert_eq!(line(&ds, SECTION, "noise"), "| noise | stretch | <= 8.000 nV/rtHz | not measured | | | not measured | | | - |");
+        assert!(ds.contains("10 % goal after extraction met on 2 of 4 binding rows (not: idd, offset_sys)."), "{ds}");
+        assert!(ds.contains("| 10 % goal |"), "{ds}");
+        // the main table is the first with each row, as before
+        let first = ds.lines().find(|l| l.starts_with("| gbw ")).unwrap();
+        assert!(first.starts_with("| gbw | binding | >= 10.000 MHz | none | ac_ol.gbw_hz | 20.354 MHz (+10.354 MHz) | 19.771 MHz (+9.771 MHz) |"), "{first}");
+    }
+
+    #[test]
+    fn missing_post_figure_says_not_measured() {
+        let t = table("gated");
+        let pre = report(&t, &[("gbw", "tt", 20e6), ("gbw", "ss", 16e6), ("gbw", "ff", 24e6)]);
+        // no post-layout run at all
+        let ds = render(&t, Some(&pre), None, None);
+        assert_eq!(line(&ds, SECTION, "gbw"), "| gbw | binding | >= 10.000 MHz | not measured | | | 16.000 MHz | ss | +6.000 MHz (+60.0 %) | no |");
+        // a post-layout run whose bench gave nothing, or gave one corner only
+        let mut post = report(&t, &[("gbw", "tt", 20e6)]);
+        post.grades.push(t.row("idd").unwrap().grade("tt", None));
+        let ds = render(&t, Some(&pre), Some(&post), None);
+        assert!(line(&ds, SECTION, "idd").starts_with("| idd | binding | <= 60.000 uA | not measured | | |"), "{ds}");
+        assert_eq!(line(&ds, SECTION, "gbw"), "| gbw | binding | >= 10.000 MHz | 20.000 MHz | tt (1 of 3 corners measured) | +10.000 MHz (+100.0 %) | 16.000 MHz | ss | +6.000 MHz (+60.0 %) | no |");
+    }
+
+    #[test]
+    fn goal_is_met_at_exactly_the_goal_and_only_for_a_laid_out_block() {
+        let t = table("gated");
+        let post = report(&t, &[("gbw", "tt", 11e6), ("gbw", "ss", 12e6), ("gbw", "ff", 13e6)]);
+        assert!(worst_grade(&t, &post, t.row("gbw").unwrap()).unwrap().meets_goal());
+        let post = report(&t, &[("gbw", "tt", 10.99e6), ("gbw", "ss", 12e6), ("gbw", "ff", 13e6)]);
+        assert!(!worst_grade(&t, &post, t.row("gbw").unwrap()).unwrap().meets_goal());
+        let ds = render(&table("schematic"), Some(&post), None, None);
+        assert!(!ds.contains(SECTION), "{ds}");
+    }
+
+    #[test]
+    fn figure_of_merit_before_and_after_layout() {
+        let t = table("gated");
+        let measured = |gbw: [f64; 3], idd: f64| {
+            let mut m = sim::Measured::default();
+            for (k, g) in ["tt", "ss", "ff"].into_iter().zip(gbw) {
+                m.corners.insert(k.into(), [("ac_ol.gbw_hz".to_string(), g), ("op.idd_a".to_string(), idd)].into());
+            }
+            m
+        };
+        let mut pre = report(&t, &[]);
+        pre.measured = Some(measured([20e6, 16e6, 24e6], 40e-6));
+        let mut post = report(&t, &[]);
+        post.measured = Some(measured([19e6, 15e6, 23e6], 40e-6));
+        let ds = render(&t, Some(&pre), Some(&post), None);
+        assert!(ds.contains("\nFigure of merit GBW x CL / Itotal (MHz pF/mA, pre-layout): tt 1000, ss 800, ff 1200; worst 800.\n"), "{ds}");
+        assert!(ds.contains("\nFigure of merit GBW x CL / Itotal (MHz pF/mA, post-layout): tt 950, ss 750, ff 1150; worst 750.\n"), "{ds}");
+        let ds = render(&t, Some(&pre), None, None);
+        assert!(!ds.contains("post-layout):"), "{ds}");
+    }
 }

@@ -17,7 +17,7 @@ use std::time::Instant;
 /// Blocks that have a reference circuit (a generator in `cells`).
 pub const CELLS: &[&str] = &["ota5t", "lab1_ota", "nquad", "mim_pair", "hpo_pair"];
 /// Of those, the ones laid out (a GDS and a LEF besides the schematic).
-pub const LAID_OUT: &[&str] = &["ota5t", "nquad", "mim_pair", "hpo_pair"];
+pub const LAID_OUT: &[&str] = &["ota5t", "lab1_ota", "nquad", "mim_pair", "hpo_pair"];
 
 /// The repository's root: where `specs/` lives.
 pub fn repo_root() -> PathBuf {
@@ -53,10 +53,7 @@ pub fn views(block: &str, dir: &Path, fault: Option<&str>) -> Result<()> {
         "nquad" => cells::nquad::Nquad::new(cells::nquad::Sizing::design()).write_views(dir, parse(fault)?),
         "mim_pair" => cells::mim_pair::MimPair::new(cells::mim_pair::Sizing::design()).write_views(dir, parse(fault)?),
         "hpo_pair" => cells::hpo_pair::HpoPair::new(cells::hpo_pair::Sizing::design()).write_views(dir, parse(fault)?),
-        "lab1_ota" => match fault {
-            None => cells::lab1_ota::Lab1Ota::new(cells::lab1_ota::Sizing::design()).write_views(dir),
-            Some(f) => bail!("lab1_ota has no layout yet: the layout fault {f} does not apply"),
-        },
+        "lab1_ota" => cells::lab1_ota::Lab1Ota::new(cells::lab1_ota::Sizing::design()).write_views(dir, parse(fault)?),
         _ => bail!("no generator for block {block}; known: {}", CELLS.join(", ")),
     }
 }
@@ -64,6 +61,16 @@ pub fn views(block: &str, dir: &Path, fault: Option<&str>) -> Result<()> {
 /// The centroid tolerance of every matched group the flow checks, nm: well
 /// under what one finger or unit one pitch off moves a centroid.
 pub const CENTROID_TOL_NM: i64 = 10;
+
+/// The mirror check of a differential cell: each net of a pair against its
+/// partner, layer by layer (areas within 2 % or 0.05 um2, x centroids
+/// mirrored within 0.5 um).
+pub const MIRROR_AREA_TOL: f64 = 0.02;
+pub const MIRROR_AREA_TOL_UM2: f64 = 0.05;
+pub const MIRROR_CENTROID_TOL_NM: i64 = 500;
+/// Around each matched array, what the mirror check leaves to the
+/// centroid check (an interleaved array's own terminals cannot mirror).
+pub const MIRROR_EXEMPT_MARGIN_NM: i64 = 3000;
 
 /// A matched group of the layout check: devices on nets A and B sharing a
 /// centroid, with their dummies.
@@ -82,7 +89,38 @@ pub fn intent(block: &str) -> Result<LayoutIntent> {
     use DeviceKind::{Mim, Mos, Res};
     use DummyPattern::{Around, Ends};
     let p_ring = |n: &[&str]| RingIntent { kind: RingKind::PTap, guards_nets: nets(n) };
+    let mut mirror = None;
     let (pairs, rings) = match block {
+        "lab1_ota" => {
+            mirror = Some(signoff::MirrorIntent {
+                pairs: cells::lab1_ota::floorplan::MIRROR_PAIRS.iter().map(|(a, b)| (a.to_string(), b.to_string())).collect(),
+                axis_x2_nm: None,
+                area_tol: MIRROR_AREA_TOL,
+                area_tol_um2: MIRROR_AREA_TOL_UM2,
+                centroid_tol_nm: MIRROR_CENTROID_TOL_NM,
+                // the matched arrays are judged by their centroids
+                exempt_groups: true,
+                exempt_margin_nm: MIRROR_EXEMPT_MARGIN_NM,
+            });
+            (
+                vec![
+                    matched("pair", Mos, "inp", "inn", "vss", Ends),
+                    // the Miller capacitors by their top plates (z1, z2): AB/BA, no dummies
+                    matched("cc", Mim, "z1", "z2", "vss", DummyPattern::None),
+                    matched("cs", Mim, "cmsp", "cmsn", "vss", DummyPattern::None),
+                    matched("rz", Res, "d1", "d2", "vss", Ends),
+                    matched("rs", Res, "cmsp", "cmsn", "vss", Ends),
+                ],
+                vec![
+                    // every nfet in a p+ ring (the pair in its own), the
+                    // resistor rows and capacitor arrays in theirs
+                    p_ring(&["inp", "inn", "ibias", "cmt", "cmx", "vcmref", "cmsp", "cmsn", "z1", "z2"]),
+                    // the pfets in the n+ ring (by their gates on cmfb and
+                    // cref; M6/M7's, on d1/d2, share it)
+                    RingIntent { kind: RingKind::NTap, guards_nets: nets(&["cmfb", "cref"]) },
+                ],
+            )
+        }
         "ota5t" => (
             vec![matched("pair", Mos, "inp", "inn", "vss", Ends)],
             vec![
@@ -100,7 +138,7 @@ pub fn intent(block: &str) -> Result<LayoutIntent> {
         "hpo_pair" => (vec![matched("res", Res, "a1", "b1", "vss", Ends)], vec![p_ring(&["a1", "b1", "vss"])]),
         _ => bail!("no layout intent for block {block}"),
     };
-    Ok(LayoutIntent { top: block.into(), pairs, rings })
+    Ok(LayoutIntent { top: block.into(), pairs, rings, mirror })
 }
 
 /// The outcome of every sign-off gate on one layout.

@@ -137,11 +137,14 @@ fn run() -> Result<bool> {
             let kit = kit()?;
             let t = load_table(&block)?;
             let dir = cell_dir(&block);
-            let sch = dir.join(format!("{block}.spice"));
-            if !sch.is_file() {
-                anyhow::bail!("{} is missing: run `um build {block}` (make) first", sch.display());
+            // a laid-out block sweeps its extracted netlist
+            let pex = dir.join(format!("{block}.pex.spice"));
+            let laid_out = flow::LAID_OUT.contains(&block.as_str());
+            let net = if laid_out { pex } else { dir.join(format!("{block}.spice")) };
+            if !net.is_file() {
+                anyhow::bail!("{} is missing: run `um build {block}` (make) first", net.display());
             }
-            let p = flow::pvt::run(&kit, &t, &sch, &dir, flow::jobs())?;
+            let p = flow::pvt::run(&kit, &t, &net, laid_out, &dir, flow::jobs())?;
             print!("{}", flow::datasheet::render_pvt(&t, &p));
             let ds = flow::datasheet_of(&t, &dir, flow::read_report(&dir, "pre").as_ref(), flow::read_report(&dir, "post").as_ref(), flow::read_signoff(&dir).as_ref());
             std::fs::write(dir.join("datasheet.md"), &ds)?;

@@ -24,11 +24,18 @@ pub struct Point {
 
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct Pvt {
+    /// which netlist ran: "extracted" (after layout) or "schematic"
+    #[serde(default = "schematic")]
+    pub netlist: String,
     pub processes: Vec<String>,
     pub temps: Vec<f64>,
     pub vdds: Vec<f64>,
     pub points: Vec<Point>,
     pub errors: Vec<String>,
+}
+
+fn schematic() -> String {
+    "schematic".into()
 }
 
 /// The corner name of a point: `ss_125_1p62`, `ff_m40_1p98`.
@@ -50,30 +57,34 @@ pub fn corners() -> Vec<Corner> {
     v
 }
 
+/// The worst of a row's figures and what it was found with (a corner name,
+/// a grade): worst by the row's sense (`SpecRow::worst`: a min row's lowest,
+/// a max row's highest, a magnitude row's largest |value|); of equals, the
+/// first. `None` when there is no figure.
+pub fn worst_of<T>(row: &SpecRow, figures: impl IntoIterator<Item = (f64, T)>) -> Option<(f64, T)> {
+    let mut w: Option<(f64, T)> = None;
+    for (v, at) in figures {
+        w = match w {
+            Some((x, a)) if row.worst(x, v) == x => Some((x, a)),
+            _ => Some((v, at)),
+        };
+    }
+    w
+}
+
 impl Pvt {
     /// A row's worst value, the point it was at, and how many points fail
     /// the row out of how many measured.
     pub fn worst(&self, row: &SpecRow) -> Option<(f64, String, usize, usize)> {
-        let mut w: Option<(f64, String)> = None;
-        let (mut failing, mut measured) = (0, 0);
-        for p in &self.points {
-            let Some(v) = p.values.get(&row.id).copied() else { continue };
-            measured += 1;
-            if !row.grade(&p.corner.name, Some(v)).pass {
-                failing += 1;
-            }
-            w = match w {
-                Some((x, at)) if row.worst(x, v) == x => Some((x, at)),
-                _ => Some((v, p.corner.name.clone())),
-            };
-        }
-        w.map(|(v, at)| (v, at, failing, measured))
+        let figures: Vec<(f64, &str)> = self.points.iter().filter_map(|p| Some((*p.values.get(&row.id)?, p.corner.name.as_str()))).collect();
+        let failing = figures.iter().filter(|(v, at)| !row.grade(at, Some(*v)).pass).count();
+        worst_of(row, figures.iter().copied()).map(|(v, at)| (v, at.to_string(), failing, figures.len()))
     }
 }
 
 /// Run the sweep on a netlist of the block (short bench forms, no Monte
 /// Carlo, no cross-checks) and keep it as dir/pvt.json.
-pub fn run(kit: &kit::Kit, table: &SpecTable, netlist: &Path, dir: &Path, jobs: usize) -> Result<Pvt> {
+pub fn run(kit: &kit::Kit, table: &SpecTable, netlist: &Path, extracted: bool, dir: &Path, jobs: usize) -> Result<Pvt> {
     let mut t = table.clone();
     t.corners = corners();
     t.rows.retain(|r| r.over == Over::Corners);
@@ -95,6 +106,7 @@ pub fn run(kit: &kit::Kit, table: &SpecTable, netlist: &Path, dir: &Path, jobs: 
         })
         .collect();
     let p = Pvt {
+        netlist: if extracted { "extracted" } else { "schematic" }.into(),
         processes: PROCESSES.iter().map(|p| p.section(false)).collect(),
         temps: TEMPS.to_vec(),
         vdds: VDDS.to_vec(),
@@ -129,10 +141,23 @@ mod tests {
         let t = crate::load_table("lab1_ota").unwrap();
         let gain = t.row("dc_gain").unwrap();
         let mk = |name: &str, v: f64| Point { corner: Corner { name: name.into(), process: Process::Tt, temp: 27.0, vdd: 1.8 }, values: [("dc_gain".to_string(), v)].into() };
-        let p = Pvt { processes: vec![], temps: vec![], vdds: vec![], points: vec![mk("a", 70.0), mk("b", 59.0), mk("c", 65.0)], errors: vec![] };
+        let p = Pvt { netlist: "schematic".into(), processes: vec![], temps: vec![], vdds: vec![], points: vec![mk("a", 70.0), mk("b", 59.0), mk("c", 65.0)], errors: vec![] };
         let (v, at, failing, n) = p.worst(gain).unwrap();
         assert_eq!((v, at.as_str(), failing, n), (59.0, "b", 1, 3));
         let idd = t.row("idd").unwrap();
         assert!(p.worst(idd).is_none());
+    }
+
+    #[test]
+    fn worst_of_is_by_sense_and_magnitude_first_of_equals() {
+        let t = crate::load_table("lab1_ota").unwrap();
+        let (gain, idd) = (t.row("dc_gain").unwrap(), t.row("idd").unwrap());
+        let xs = [(3.0, "a"), (-5.0, "b"), (4.0, "c"), (4.0, "d")];
+        assert_eq!(worst_of(gain, xs), Some((-5.0, "b")));
+        assert_eq!(worst_of(idd, xs), Some((4.0, "c")));
+        let mut mag = idd.clone();
+        mag.magnitude = true;
+        assert_eq!(worst_of(&mag, xs), Some((-5.0, "b")));
+        assert_eq!(worst_of(gain, Vec::<(f64, &str)>::new()), None);
     }
 }

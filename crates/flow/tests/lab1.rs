@@ -1,7 +1,8 @@
-//! Lab 1 at stage schematic: the reference lab1_ota meets every binding row
-//! of its table before layout at every corner and in the Monte Carlo, every
-//! cross-check of the table agrees, the planted faults fail their rows, and
-//! the table's limits are the milestone's.
+//! Lab 1's schematic: the reference lab1_ota meets every binding row of its
+//! table before layout at every corner and in the Monte Carlo, every
+//! cross-check of the table agrees, the planted schematic faults fail their
+//! rows, and the table's limits are the milestone's. Its layout:
+//! lab1_layout.rs.
 
 mod common;
 use cells::lab1_ota::{Lab1Ota, NetlistFault, Sizing};
@@ -168,12 +169,12 @@ fn committed_datasheet_is_this_run() {
     let (dir, _) = lab1();
     let t = flow::load_table("lab1_ota").unwrap();
     let committed = std::fs::read_to_string(flow::repo_root().join("datasheets/lab1_ota.md")).expect("datasheets/lab1_ota.md is committed (make writes it)");
-    let fresh = flow::datasheet_of(&t, &dir, flow::read_report(&dir, "pre").as_ref(), None, None);
+    let fresh = flow::datasheet_of(&t, &dir, flow::read_report(&dir, "pre").as_ref(), flow::read_report(&dir, "post").as_ref(), flow::read_signoff(&dir).as_ref());
     for r in &t.rows {
         let line = |text: &str| text.lines().find(|l| l.starts_with(&format!("| {} ", r.id))).map(str::to_string);
         assert_eq!(line(&committed), line(&fresh), "datasheets/lab1_ota.md row {} is stale: run make", r.id);
     }
-    for s in ["## Cross-checks", "## Hand analysis", "## Milestone", "## Worst case over 45 PVT points"] {
+    for s in ["## Cross-checks", "## Hand analysis", "## Milestone", "## Worst corner after extraction", "## Worst case over 45 PVT points (after extraction)"] {
         assert!(committed.contains(s), "the committed datasheet lacks {s}: run make");
     }
 }

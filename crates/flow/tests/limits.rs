@@ -63,7 +63,7 @@ fn a_missing_figure_fails_its_row() {
 }
 
 #[test]
-fn lab1_table_holds_every_brief_row_and_all_are_unmet() {
+fn lab1_table_holds_every_brief_row_and_none_is_unmet_after_layout() {
     let t = flow::load_table("lab1_ota").unwrap();
     for (id, limit) in [("dc_gain", 60.0), ("gbw", 80e6), ("pm", 60.0), ("pm_cmfb", 45.0), ("offset_sigma", 1e-3), ("idd", 1.2e-3)] {
         let r = t.row(id).unwrap_or_else(|| panic!("lab 1 lacks {id}"));
@@ -73,10 +73,21 @@ fn lab1_table_holds_every_brief_row_and_all_are_unmet() {
     for id in ["noise", "slew", "cmrr", "psrr"] {
         assert_eq!(t.row(id).unwrap().kind, spec::Kind::Stretch, "{id}");
     }
-    let unmet = flow::unmet::list().unwrap();
-    for r in t.rows.iter().filter(|r| r.kind == spec::Kind::Binding) {
-        assert!(unmet.iter().any(|u| u.block == "lab1_ota" && u.row == r.id), "lab1 {} not in the unmet list", r.id);
-    }
+    // laid out and met after extraction (make test builds it first): the
+    // list holds none of its rows, and would hold one the build missed
+    assert_eq!(t.block.stage, spec::Stage::Gated);
+    let dir = flow::cell_dir("lab1_ota");
+    let reports: Vec<checker::Report> = ["pre", "post"].iter().filter_map(|w| flow::read_report(&dir, w)).collect();
+    assert_eq!(reports.len(), 2, "build lab1_ota first (make test does)");
+    let unmet = flow::unmet::of_block(&t, &reports);
+    assert!(unmet.is_empty(), "{:?}", unmet.iter().map(|u| &u.row).collect::<Vec<_>>());
+    assert!(!flow::unmet::list().unwrap().iter().any(|u| u.block == "lab1_ota"));
+    // one post-layout figure past its limit puts its row back
+    let mut post = reports[1].clone();
+    let g = post.grades.iter_mut().find(|g| g.row == "pm" && g.corner == "ss").unwrap();
+    g.pass = false;
+    let back = flow::unmet::of_block(&t, &[reports[0].clone(), post]);
+    assert_eq!(back.iter().map(|u| u.row.as_str()).collect::<Vec<_>>(), ["pm"]);
 }
 
 /// A block with a generator is past planning (its reference is graded in

@@ -122,6 +122,38 @@ impl Pattern {
         Ok(Pattern::row(v))
     }
 
+    /// Two devices of `units` units each in one row that share a centroid
+    /// and are each other's mirror image: the row read backwards is the row
+    /// with A and B swapped (ABBABAAB for four units). A differential pair
+    /// drawn so sees the same wiring on both sides of the cell's axis, and
+    /// its two chains' ends stand at mirrored places. Of the patterns that
+    /// do this, the one with the shortest run of one device (then the
+    /// first in order). `units` must be a multiple of 4 (with two units the
+    /// two demands contradict each other).
+    pub fn mirrored_centroid(units: usize) -> Result<Pattern> {
+        if units == 0 || !units.is_multiple_of(4) || units > 16 {
+            bail!("a mirrored common-centroid row needs a multiple of 4 units per device, at most 16 (have {units})");
+        }
+        let n = 2 * units;
+        // A takes one slot of each mirror pair (i, n-1-i); its slots must sum
+        // to units * (n-1) / 2
+        let want = units * (n - 1) / 2;
+        let mut best: Option<(usize, Vec<Slot>)> = None;
+        for mask in 0u32..(1 << units) {
+            let a: Vec<usize> = (0..units).map(|i| if mask & (1 << i) != 0 { n - 1 - i } else { i }).collect();
+            if a.iter().sum::<usize>() != want {
+                continue;
+            }
+            let row: Vec<Slot> = (0..n).map(|k| if a.contains(&k) { Slot::A } else { Slot::B }).collect();
+            let run = row.chunk_by(|x, y| x == y).map(<[Slot]>::len).max().unwrap_or(0);
+            if best.as_ref().is_none_or(|(r, _)| run < *r) {
+                best = Some((run, row));
+            }
+        }
+        let (_, row) = best.expect("a multiple of 4 units always has a mirrored common centroid");
+        Ok(Pattern::row(row))
+    }
+
     /// Two devices in a 2-D common centroid, two rows of `cols` units: the
     /// top row ABBA..., the bottom row its complement BAAB... (`cols` even).
     /// Each device then has `cols` units and both centroids sit at the
@@ -464,6 +496,20 @@ mod tests {
         for s in ["AB", "AABB", "ABAB/ABAB", "ABBA/ABBA/AABB"] {
             assert!(!Pattern::parse(s).unwrap().is_common_centroid(), "{s}");
         }
+    }
+
+    #[test]
+    fn mirrored_centroid_rows_are_their_own_swapped_mirror() {
+        for units in [4, 8, 12] {
+            let p = Pattern::mirrored_centroid(units).unwrap();
+            assert!(p.is_common_centroid(), "{p}");
+            let row = &p.rows()[0];
+            let swapped: Vec<Slot> = row.iter().rev().map(|s| if *s == Slot::A { Slot::B } else { Slot::A }).collect();
+            assert_eq!(&swapped, row, "{p}");
+            assert_eq!(p.count(Slot::A), units);
+        }
+        assert_eq!(Pattern::mirrored_centroid(4).unwrap().to_string().len(), 8);
+        assert!(Pattern::mirrored_centroid(2).is_err() && Pattern::mirrored_centroid(6).is_err());
     }
 
     #[test]

@@ -1,8 +1,9 @@
 //! The project's layout check, for what extraction cannot see: matched
 //! devices (MOSFET gates, MIM capacitors, high-resistance poly resistors) on
-//! a common centroid with their dummies, closed guard rings, and rules that
-//! neither DRC deck checks (implant enclosure of diff/tap, NPC over poly
-//! contacts). Reads the GDS with gds21.
+//! a common centroid with their dummies, closed guard rings, the two halves
+//! of a differential cell drawn as mirror images, and rules that neither
+//! DRC deck checks (implant enclosure of diff/tap, NPC over poly contacts).
+//! Reads the GDS with gds21.
 
 use crate::geom::{
     flatten, pairs, subtract, uncovered_area, union_area_centroid, Dsu, Flat, Grid, Layer, Rect,
@@ -15,9 +16,10 @@ use std::path::Path;
 
 /// What the layout is meant to hold.
 ///
-/// JSON: `{"top": .., "pairs": [MatchedIntent, ..], "rings": [RingIntent, ..]}`;
-/// an intent written before groups could be several, with one `"pair"`,
-/// reads too (it becomes the first group).
+/// JSON: `{"top": .., "pairs": [MatchedIntent, ..], "rings": [RingIntent, ..],
+/// "mirror": MirrorIntent}` (`mirror` may be left out); an intent written
+/// before groups could be several, with one `"pair"`, reads too (it becomes
+/// the first group).
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
 #[serde(from = "IntentFile")]
 pub struct LayoutIntent {
@@ -25,6 +27,10 @@ pub struct LayoutIntent {
     /// Matched groups; each one's facts and findings start with its name.
     pub pairs: Vec<MatchedIntent>,
     pub rings: Vec<RingIntent>,
+    /// The two halves of a differential cell are mirror images; None: not
+    /// checked.
+    #[serde(skip_serializing_if = "Option::is_none")]
+    pub mirror: Option<MirrorIntent>,
 }
 
 /// The JSON form, which also takes the single `pair` of older intents.
@@ -38,6 +44,8 @@ struct IntentFile {
     pairs: Vec<MatchedIntent>,
     #[serde(default)]
     rings: Vec<RingIntent>,
+    #[serde(default)]
+    mirror: Option<MirrorIntent>,
 }
 
 impl From<IntentFile> for LayoutIntent {
@@ -46,6 +54,7 @@ impl From<IntentFile> for LayoutIntent {
             top: f.top,
             pairs: f.pair.into_iter().chain(f.pairs).collect(),
             rings: f.rings,
+            mirror: f.mirror,
         }
     }
 }
@@ -87,6 +96,9 @@ pub enum DummyPattern {
     /// At both ends of every row and of every column: an array ringed by
     /// dummy units.
     Around,
+    /// No dummies asked for (e.g. MIM units interleaved AB/BA): the
+    /// centroid and area checks stay, the dummies are only counted.
+    None,
 }
 
 /// A matched group: devices of one kind on net A and on net B share a
@@ -115,6 +127,63 @@ pub struct MatchedIntent {
 
 fn default_group_name() -> String {
     "pair".into()
+}
+
+/// The two halves of a differential cell are mirror images about a
+/// vertical axis: each net of a pair sees the same wiring as the other.
+///
+/// For each pair (A, B) and each conducting layer (poly less poly.res, li1,
+/// met1-4), A's shapes and B's shapes have equal area (within tolerance)
+/// and A's x-centroid, mirrored about the axis, lies on B's. Heights (y)
+/// are not compared. The devices on A and on B (gates, MIM units,
+/// resistor bodies) have equal area per kind.
+///
+/// A common-centroid array is matched by its interleaving, not by being a
+/// mirror image net by net (D A B B A D, or ABBA over BAAB, is not): with
+/// `exempt_groups`, what lies inside the region of a matched group of the
+/// same intent is left out of the comparison (see [`MirrorIntent::exempt_groups`]);
+/// the group check judges it by its centroid.
+///
+/// JSON: `{"pairs": [["outp", "outn"], ..], "area_tol": 0.02,
+/// "area_tol_um2": 0.05, "centroid_tol_nm": 50}`, with `"axis_x2_nm"`,
+/// `"exempt_groups"` (default false) and `"exempt_margin_nm"` (default
+/// 3000) optional.
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct MirrorIntent {
+    /// Differential net pairs (A, B), e.g. `("outp", "outn")`.
+    pub pairs: Vec<(String, String)>,
+    /// Twice the axis's x (nm), so that an axis on a half nanometre is a
+    /// whole number. None: the centre of the prBoundary (235/4), or of the
+    /// bounding box of all shapes when the cell has no prBoundary.
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub axis_x2_nm: Option<i64>,
+    /// Relative area tolerance, of the larger area (0.02 = 2 %).
+    pub area_tol: f64,
+    /// Absolute area tolerance (um2): areas agree within the larger of
+    /// this and `area_tol` of the larger area.
+    pub area_tol_um2: f64,
+    /// Largest distance (nm) between A's x-centroid, mirrored, and B's.
+    pub centroid_tol_nm: i64,
+    /// Leave the matched groups' arrays out: shapes on every conducting
+    /// layer, and devices, are compared only with their parts outside the
+    /// region of every group of the intent (the bounding box of its A, B
+    /// and dummy devices, as the group check classifies them, grown by
+    /// `exempt_margin_nm`). A shape across a region's edge counts with its
+    /// part outside. False: everything is compared.
+    #[serde(default)]
+    pub exempt_groups: bool,
+    /// How far (nm) a group's region reaches past its devices' bounding
+    /// box, to take in the array's own terminals.
+    #[serde(default = "default_exempt_margin_nm")]
+    pub exempt_margin_nm: i64,
+}
+
+/// The default of [`MirrorIntent::exempt_margin_nm`] (nm).
+pub const DEFAULT_EXEMPT_MARGIN_NM: i64 = 3000;
+
+fn default_exempt_margin_nm() -> i64 {
+    DEFAULT_EXEMPT_MARGIN_NM
 }
 
 #[derive(Debug, Clone, Copy, Serialize, Deserialize, PartialEq)]
@@ -165,6 +234,47 @@ impl LayoutIntent {
                     "layout intent of {}: group {} has a negative centroid tolerance",
                     self.top,
                     g.name
+                );
+            }
+        }
+        if let Some(m) = &self.mirror {
+            if m.pairs.is_empty() {
+                bail!("layout intent of {}: mirror lists no net pairs", self.top);
+            }
+            let mut used = BTreeSet::new();
+            for (a, b) in &m.pairs {
+                if a.is_empty() || b.is_empty() || a == b {
+                    bail!(
+                        "layout intent of {}: mirror pair {a:?}/{b:?} needs two different nets",
+                        self.top
+                    );
+                }
+                for n in [a, b] {
+                    if !used.insert(n.as_str()) {
+                        bail!(
+                            "layout intent of {}: net {n:?} is in two mirror pairs",
+                            self.top
+                        );
+                    }
+                }
+            }
+            // written so that NaN fails too
+            if !(m.area_tol >= 0.0 && m.area_tol_um2 >= 0.0) || m.centroid_tol_nm < 0 {
+                bail!(
+                    "layout intent of {}: mirror tolerances must not be negative",
+                    self.top
+                );
+            }
+            if m.exempt_margin_nm < 0 {
+                bail!(
+                    "layout intent of {}: the mirror's exempt_margin_nm must not be negative",
+                    self.top
+                );
+            }
+            if m.exempt_groups && self.pairs.is_empty() {
+                bail!(
+                    "layout intent of {}: the mirror exempts matched groups, but there are none",
+                    self.top
                 );
             }
         }
@@ -581,6 +691,17 @@ pub fn check_flat(flat: &Flat, intent: &LayoutIntent) -> Result<LayoutCheckRepor
     for (k, r) in intent.rings.iter().enumerate() {
         check_ring(flat, k, r, &devs, &mut findings, &mut facts);
     }
+    if let Some(m) = &intent.mirror {
+        check_mirror(
+            flat,
+            m,
+            &intent.pairs,
+            &mut nets,
+            &devs,
+            &mut findings,
+            &mut facts,
+        );
+    }
     check_implants(flat, &mut findings, &mut facts);
     check_npc(flat, &mut findings, &mut facts);
     Ok(LayoutCheckReport {
@@ -598,6 +719,41 @@ enum Class {
     Other,
 }
 
+/// What a device is to a group: A, B, a dummy, or none of them (another
+/// kind, or on none of the group's nets); None when it is on more than
+/// one of the group's nets.
+fn class_of(g: &MatchedIntent, d: &Device) -> Option<Class> {
+    if d.kind != g.kind {
+        return Some(Class::Other);
+    }
+    let hits: Vec<Class> = [
+        (&g.a_net, Class::A),
+        (&g.b_net, Class::B),
+        (&g.dummy_net, Class::D),
+    ]
+    .into_iter()
+    .filter(|(n, _)| d.nets.contains(*n))
+    .map(|(_, c)| c)
+    .collect();
+    match hits[..] {
+        [c] => Some(c),
+        [] => Some(Class::Other),
+        _ => None,
+    }
+}
+
+/// A group's region for the mirror check: the bounding box of its A, B
+/// and dummy devices grown by `margin` (database units); None when it has
+/// none.
+fn group_region(g: &MatchedIntent, devs: &[Device], margin: i64) -> Option<Rect> {
+    let boxes: Vec<Rect> = devs
+        .iter()
+        .filter(|d| matches!(class_of(g, d), Some(Class::A | Class::B | Class::D)))
+        .map(|d| d.bbox)
+        .collect();
+    crate::geom::bbox(&boxes).map(|b| b.grow(margin))
+}
+
 fn check_group(
     flat: &Flat,
     g: &MatchedIntent,
@@ -610,30 +766,17 @@ fn check_group(
     let mut ambiguous = Vec::new();
     let mut all: Vec<(&Device, Class)> = Vec::new();
     for d in devs.iter().filter(|d| d.kind == g.kind) {
-        let hits: Vec<Class> = [
-            (&g.a_net, Class::A),
-            (&g.b_net, Class::B),
-            (&g.dummy_net, Class::D),
-        ]
-        .into_iter()
-        .filter(|(n, _)| d.nets.contains(*n))
-        .map(|(_, c)| c)
-        .collect();
-        let c = match hits[..] {
-            [c] => c,
-            [] => Class::Other,
-            _ => {
-                ambiguous.push(format!(
-                    "{p}: the {noun} at {} is on {}: more than one of {}, {} and {}",
-                    at(flat, &d.bbox),
-                    d.on(),
-                    g.a_net,
-                    g.b_net,
-                    g.dummy_net
-                ));
-                Class::Other
-            }
-        };
+        let c = class_of(g, d).unwrap_or_else(|| {
+            ambiguous.push(format!(
+                "{p}: the {noun} at {} is on {}: more than one of {}, {} and {}",
+                at(flat, &d.bbox),
+                d.on(),
+                g.a_net,
+                g.b_net,
+                g.dummy_net
+            ));
+            Class::Other
+        });
         all.push((d, c));
     }
     push_limited(
@@ -740,6 +883,7 @@ fn check_group(
             check_lines(flat, g, true, "row", &rows, &all, findings);
             check_lines(flat, g, false, "column", &cols, &all, findings);
         }
+        DummyPattern::None => {}
     }
 }
 
@@ -961,6 +1105,206 @@ fn check_ring(
     }
 }
 
+/// A number without trailing zeros: 2, 0.05, 2.5.
+fn plain(v: f64) -> String {
+    let s = format!("{v:.6}");
+    let s = s.trim_end_matches('0').trim_end_matches('.');
+    if s.is_empty() || s == "-" {
+        "0".into()
+    } else {
+        s.into()
+    }
+}
+
+/// Whether two areas (um2) agree within the mirror's tolerance; if not,
+/// the tolerance that applied, in words.
+fn area_mismatch(m: &MirrorIntent, a: f64, b: f64) -> Option<String> {
+    let rel = m.area_tol * a.max(b);
+    let tol = rel.max(m.area_tol_um2);
+    // a hair of slack: the areas are exact, the tolerance is a product
+    if (a - b).abs() <= tol + 1e-9 {
+        return None;
+    }
+    Some(if rel >= m.area_tol_um2 {
+        format!("{} %", plain(m.area_tol * 100.0))
+    } else {
+        format!("{} um2", plain(m.area_tol_um2))
+    })
+}
+
+fn check_mirror(
+    flat: &Flat,
+    m: &MirrorIntent,
+    groups: &[MatchedIntent],
+    nets: &mut Nets,
+    devs: &[Device],
+    findings: &mut Vec<String>,
+    facts: &mut BTreeMap<String, String>,
+) {
+    // the axis, as twice its x in database units
+    let boundary = crate::geom::bbox(flat.layer(lid(ly::BOUNDARY)));
+    let (x2, from) = match (m.axis_x2_nm, boundary, flat.bbox()) {
+        (Some(v), _, _) => (v as f64 / flat.dbu_nm, "intent"),
+        (None, Some(b), _) => ((b.x0 + b.x1) as f64, "prBoundary 235/4"),
+        (None, None, Some(b)) => ((b.x0 + b.x1) as f64, "bounding box"),
+        (None, None, None) => {
+            findings.push("mirror: the cell is empty".into());
+            return;
+        }
+    };
+    facts.insert("mirror.axis_x_um".into(), um(flat, x2 / 2.0));
+    facts.insert("mirror.axis_from".into(), from.into());
+    // the matched groups' regions, left out of the comparison
+    let mut exempt = Vec::new();
+    if m.exempt_groups {
+        let margin = flat.nm(m.exempt_margin_nm as f64);
+        for g in groups {
+            let region = group_region(g, devs, margin);
+            facts.insert(
+                format!("mirror.exempt.{}", g.name),
+                match &region {
+                    Some(r) => at(flat, r),
+                    None => "none (no device of the group)".into(),
+                },
+            );
+            exempt.extend(region);
+        }
+    }
+    let outside = |rs: Vec<Rect>| -> Vec<Rect> {
+        if exempt.is_empty() {
+            rs
+        } else {
+            subtract(&rs, &exempt)
+        }
+    };
+    let um2 = |a: i128| a as f64 * flat.dbu_nm * flat.dbu_nm / 1e6;
+    let named: BTreeSet<&String> = nets.names.values().flatten().collect();
+    let missing: Vec<String> = m
+        .pairs
+        .iter()
+        .map(|(a, b)| {
+            [a, b]
+                .into_iter()
+                .filter(|n| !named.contains(n))
+                .cloned()
+                .collect::<Vec<_>>()
+        })
+        .map(|v| v.join(" or "))
+        .collect();
+    for ((a, b), missing) in m.pairs.iter().zip(missing) {
+        let p = format!("mirror {a}/{b}");
+        let key = format!("mirror.{a}/{b}");
+        if !missing.is_empty() {
+            findings.push(format!("{p}: no net named {missing} (no label names it)"));
+            continue;
+        }
+        // each side's shapes per conducting layer
+        let mut side: [Vec<Vec<Rect>>; 2] = [
+            vec![vec![]; CONDUCTORS.len()],
+            vec![vec![]; CONDUCTORS.len()],
+        ];
+        for (k, rs) in nets.layers.iter().enumerate() {
+            for (i, r) in rs.iter().enumerate() {
+                let root = nets.dsu.find(nets.base[k] + i);
+                let Some(ns) = nets.names.get(&root) else {
+                    continue;
+                };
+                for (s, n) in [a, b].into_iter().enumerate() {
+                    if ns.contains(n) {
+                        side[s][k].push(*r);
+                    }
+                }
+            }
+        }
+        let side = side.map(|layers| layers.into_iter().map(&outside).collect::<Vec<_>>());
+        for (k, l) in CONDUCTORS.iter().enumerate() {
+            let (ra, rb) = (&side[0][k], &side[1][k]);
+            if ra.is_empty() && rb.is_empty() {
+                continue;
+            }
+            let lname = layer_name(*l);
+            let (aa, ax, _) = union_area_centroid(ra);
+            let (ba, bx, _) = union_area_centroid(rb);
+            let (aa, ba) = (um2(aa), um2(ba));
+            facts.insert(
+                format!("{key}.{lname}.area_um2"),
+                format!("{aa:.6} {ba:.6}"),
+            );
+            if rb.is_empty() || ra.is_empty() {
+                let (has, area, lacks) = if rb.is_empty() {
+                    (a, aa, b)
+                } else {
+                    (b, ba, a)
+                };
+                findings.push(format!(
+                    "{p}: {lname} carries {has} ({area:.3} um2) but not {lacks}"
+                ));
+                continue;
+            }
+            if let Some(tol) = area_mismatch(m, aa, ba) {
+                findings.push(format!(
+                    "{p}: {lname} area {aa:.3} um2 against {ba:.3} um2 (tolerance {tol})"
+                ));
+            }
+            let mirrored = x2 - ax;
+            let off = flat.to_nm((mirrored - bx).abs());
+            facts.insert(
+                format!("{key}.{lname}.centroid_offset_nm"),
+                format!("{off:.1}"),
+            );
+            // a hair of slack: the centroids are quotients
+            if off > m.centroid_tol_nm as f64 + 1e-6 {
+                findings.push(format!(
+                    "{p}: {lname} x-centroid of {a} {} um mirrors to {} um (axis x = {} um), {b}'s is {} um: {off:.1} nm apart (tolerance {} nm)",
+                    um(flat, ax),
+                    um(flat, mirrored),
+                    um(flat, x2 / 2.0),
+                    um(flat, bx),
+                    m.centroid_tol_nm
+                ));
+            }
+        }
+        for (kind, dkey) in [
+            (DeviceKind::Mos, "gates"),
+            (DeviceKind::Mim, "mim_units"),
+            (DeviceKind::Res, "res_bodies"),
+        ] {
+            let on = |n: &String| -> Vec<Rect> {
+                outside(
+                    devs.iter()
+                        .filter(|d| d.kind == kind && d.nets.contains(n))
+                        .flat_map(|d| d.rects.iter().copied())
+                        .collect(),
+                )
+            };
+            let (ra, rb) = (on(a), on(b));
+            if ra.is_empty() && rb.is_empty() {
+                continue;
+            }
+            let noun = kind.noun();
+            let (aa, ba) = (
+                um2(union_area_centroid(&ra).0),
+                um2(union_area_centroid(&rb).0),
+            );
+            facts.insert(format!("{key}.{dkey}.area_um2"), format!("{aa:.6} {ba:.6}"));
+            if rb.is_empty() || ra.is_empty() {
+                let (has, area, lacks) = if rb.is_empty() {
+                    (a, aa, b)
+                } else {
+                    (b, ba, a)
+                };
+                findings.push(format!(
+                    "{p}: {noun} area {area:.3} um2 on {has}, none on {lacks}"
+                ));
+            } else if let Some(tol) = area_mismatch(m, aa, ba) {
+                findings.push(format!(
+                    "{p}: {noun} area {aa:.3} um2 against {ba:.3} um2 (tolerance {tol})"
+                ));
+            }
+        }
+    }
+}
+
 fn push_limited(findings: &mut Vec<String>, what: &str, list: Vec<String>) {
     let n = list.len();
     for s in list.into_iter().take(MAX_LISTED) {
@@ -1060,13 +1404,55 @@ mod tests {
         };
         assert_eq!(it.pairs, vec![want]);
         assert_eq!(it.rings[0].guards_nets, ["inp", "inn"]);
+        assert_eq!(it.mirror, None);
         // written back in the new shape, read back the same
         let text = serde_json::to_string(&it).unwrap();
         assert!(
             text.contains(r#""pairs":[{"name":"pair","kind":"mos""#),
             "{text}"
         );
+        assert!(!text.contains("mirror"), "{text}");
         assert_eq!(serde_json::from_str::<LayoutIntent>(&text).unwrap(), it);
+    }
+
+    #[test]
+    fn mirror_and_no_dummies_read() {
+        let json = r#"{"top": "ota", "pairs": [
+            {"name": "cap", "kind": "mim", "a_net": "a", "b_net": "b", "dummy_net": "vss", "centroid_tol_nm": 5, "dummies": "none"}],
+            "mirror": {"pairs": [["outp", "outn"], ["x1", "x2"]], "area_tol": 0.02, "area_tol_um2": 0.05, "centroid_tol_nm": 50}}"#;
+        let it: LayoutIntent = serde_json::from_str(json).unwrap();
+        it.validate().unwrap();
+        assert_eq!(it.pairs[0].dummies, DummyPattern::None);
+        let m = it.mirror.clone().unwrap();
+        assert_eq!(m.pairs[0], ("outp".to_string(), "outn".to_string()));
+        assert_eq!(m.axis_x2_nm, None);
+        // written before groups could be exempted: none is
+        assert_eq!((m.exempt_groups, m.exempt_margin_nm), (false, 3000));
+        let text = serde_json::to_string(&it).unwrap();
+        assert!(text.contains(r#""dummies":"none""#), "{text}");
+        assert_eq!(serde_json::from_str::<LayoutIntent>(&text).unwrap(), it);
+        let with_axis = json.replace(r#""area_tol":"#, r#""axis_x2_nm": 20005, "area_tol":"#);
+        let it: LayoutIntent = serde_json::from_str(&with_axis).unwrap();
+        assert_eq!(it.mirror.unwrap().axis_x2_nm, Some(20005));
+        let exempt = json.replace(
+            r#""area_tol":"#,
+            r#""exempt_groups": true, "exempt_margin_nm": 1500, "area_tol":"#,
+        );
+        let it: LayoutIntent = serde_json::from_str(&exempt).unwrap();
+        it.validate().unwrap();
+        let m = it.mirror.clone().unwrap();
+        assert_eq!((m.exempt_groups, m.exempt_margin_nm), (true, 1500));
+        let text = serde_json::to_string(&it).unwrap();
+        assert_eq!(serde_json::from_str::<LayoutIntent>(&text).unwrap(), it);
+        // a misspelled key is refused, a missing tolerance too
+        for bad in [
+            json.replace(r#""area_tol_um2""#, r#""area_tol_nm2""#),
+            json.replace(r#""centroid_tol_nm": 50"#, r#""centroid_tol": 50"#),
+            json.replace(r#", "area_tol_um2": 0.05"#, ""),
+            json.replace(r#""area_tol":"#, r#""exempt_group": true, "area_tol":"#),
+        ] {
+            assert!(serde_json::from_str::<LayoutIntent>(&bad).is_err(), "{bad}");
+        }
     }
 
     #[test]
@@ -1117,6 +1503,20 @@ mod tests {
         it.validate().unwrap();
         assert_eq!(it.pairs.len(), 2);
         assert_eq!(it.rings[0].guards_nets, ["a1", "b1", "vss"]);
+        // the second example: a mirror
+        let json = readme
+            .split("```json\n")
+            .nth(2)
+            .unwrap()
+            .split("```")
+            .next()
+            .unwrap();
+        let it: LayoutIntent = serde_json::from_str(json).unwrap();
+        it.validate().unwrap();
+        assert_eq!(it.pairs[0].dummies, DummyPattern::None);
+        let m = it.mirror.unwrap();
+        assert_eq!(m.pairs.len(), 2);
+        assert_eq!((m.exempt_groups, m.exempt_margin_nm), (true, 3000));
     }
 
     fn flat(shapes: &[(GdsLayer, [i64; 4])], labels: &[(&str, i64, i64)]) -> Flat {
@@ -1190,6 +1590,7 @@ mod tests {
                 dummies: DummyPattern::Ends,
             }],
             rings: vec![],
+            mirror: None,
         };
         let rep = check_flat(&f, &group("vss")).unwrap();
         assert_eq!(

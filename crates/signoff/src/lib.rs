@@ -15,7 +15,7 @@
 //! | Magic extraction for LVS | [`extract_lvs`] | a netlist path |
 //! | netgen LVS (kit setup) | [`lvs`] | `matched` |
 //! | Magic PEX (C or RC), wrapped with the schematic's port order | [`extract_pex`] | a netlist path |
-//! | the project's layout check (matched MOSFET, MIM and resistor groups, dummies, rings, implants, NPC) | [`layout_check()`] | `pass` |
+//! | the project's layout check (matched MOSFET, MIM and resistor groups, dummies, rings, mirror symmetry of differential nets, implants, NPC) | [`layout_check()`] | `pass` |
 //! | LEF against GDS | [`lef_check()`] | `pass` |
 //!
 //! The measured facts behind every switch are in `shared/notes/signoff.md`.
@@ -32,7 +32,7 @@ pub mod run;
 pub use klayout::drc_klayout;
 pub use layout_check::{
     layout_check, DeviceKind, DummyPattern, LayoutCheckReport, LayoutIntent, MatchedIntent,
-    RingIntent, RingKind,
+    MirrorIntent, RingIntent, RingKind, DEFAULT_EXEMPT_MARGIN_NM,
 };
 pub use lef_check::{lef_check, LefCheckReport};
 pub use magic::{drc_magic, extract_lvs, extract_pex, PexMode};

@@ -2,7 +2,8 @@
 //! (rectangles only; not meant to be DRC clean). MOSFETs: a D A B B A D row
 //! and an ABBA-over-BAAB quad with labelled met1 gate nets inside a closed
 //! p-tap ring with psdm. MIM: a 2x4 ABBA/BAAB array of capm units ringed by
-//! 16 dummy units. Resistors: two res_high_po of four series units each,
+//! 16 dummy units, and the same array without dummies under the dummy rule
+//! "none". Resistors: two res_high_po of four series units each,
 //! ABBAABBA between two dummies, in a p-tap ring. Each passes, and each
 //! planted fault fails with its own finding.
 
@@ -179,6 +180,7 @@ fn intent(top: &str) -> LayoutIntent {
             kind: RingKind::PTap,
             guards_nets: vec!["INP".into(), "INN".into(), "DUM".into()],
         }],
+        mirror: None,
     }
 }
 
@@ -494,6 +496,7 @@ fn mim_intent() -> LayoutIntent {
             DummyPattern::Around,
         )],
         rings: vec![],
+        mirror: None,
     }
 }
 
@@ -597,6 +600,33 @@ fn mim_centroid_at_tolerance_passes_one_grid_past_fails() {
         assert_eq!(rep.facts["cap.centroid_offset_nm"], off);
         assert_eq!(rep.pass, pass, "{:?}", rep.findings);
     }
+}
+
+/// MIM units interleaved AB/BA with no dummies, checked with dummies
+/// "none": centroid and area are checked, the dummies only counted.
+#[test]
+fn mim_without_dummies_passes_when_none_are_asked_for() {
+    let places = ["abba", "baab"];
+    let mut it = mim_intent();
+    it.pairs[0].dummies = DummyPattern::None;
+    let rep = check_cell("mim_no_dummies", draw_mim(&places, &[]), &it);
+    assert!(rep.pass, "{:?}", rep.findings);
+    assert_eq!(rep.facts["cap.a_devices"], "4");
+    assert_eq!(rep.facts["cap.b_devices"], "4");
+    assert_eq!(rep.facts["cap.dummies"], "0");
+    assert_eq!(rep.facts["cap.centroid_offset_nm"], "0.0");
+    // the same array asked to be ringed by dummies fails
+    let rep = check_mim("mim_no_dummies_around", draw_mim(&places, &[]));
+    assert!(has(&rep, "dummy missing"), "{:?}", rep.findings);
+    // one of A's four units 60 nm up: A's centroid moves 15 nm
+    let rep = check_cell(
+        "mim_no_dummies_off",
+        draw_mim(&places, &[((0, 0), 0, 60)]),
+        &it,
+    );
+    assert_eq!(rep.facts["cap.centroid_offset_nm"], "15.0");
+    assert!(has(&rep, "cap: centroids of a"), "{:?}", rep.findings);
+    assert_eq!(rep.findings.len(), 1, "{:?}", rep.findings);
 }
 
 // ---- res_high_po: two resistors of four series units, ABBAABBA ----
@@ -709,6 +739,7 @@ fn res_intent() -> LayoutIntent {
             kind: RingKind::PTap,
             guards_nets: vec!["a1".into(), "b1".into(), "vss".into()],
         }],
+        mirror: None,
     }
 }
 

@@ -75,12 +75,15 @@ pub fn evaluate(e: &Estimate, x: &Inputs) -> Result<f64, String> {
             for d in current {
                 i += x.op(d, "id")?.abs();
             }
-            let c = match x.conditions.iter().find(|(k, _)| k == cap) {
-                Some((_, v)) => *v,
-                None => x.dev(cap)?.mim_farads().ok_or_else(|| format!("{cap} is neither a condition nor a MIM capacitor instance"))?,
-            };
-            if c <= 0.0 {
-                return Err(format!("capacitance {cap} is {c}"));
+            let mut c = 0.0;
+            for n in cap {
+                c += match x.conditions.iter().find(|(k, _)| k == n) {
+                    Some((_, v)) => *v,
+                    None => x.dev(n)?.mim_farads().ok_or_else(|| format!("{n} is neither a condition nor a MIM capacitor instance"))?,
+                };
+            }
+            if c <= 0.0 || cap.is_empty() {
+                return Err(format!("capacitance {} is {c}", cap.join(" + ")));
             }
             Ok(i / c)
         }
@@ -252,9 +255,9 @@ mod tests {
         let o = ops();
         let g = |_: &Inst, _: f64| None;
         let x = inputs(&o, &devs, &g);
-        let e = Estimate::SlewRate { id: "sr".into(), from: "op".into(), current: vec!["xm5".into()], cap: "cload".into() };
+        let e = Estimate::SlewRate { id: "sr".into(), from: "op".into(), current: vec!["xm5".into()], cap: vec!["cload".into()] };
         assert!((evaluate(&e, &x).unwrap() - 14e-6 / 2e-12).abs() < 1.0);
-        let e = Estimate::SlewRate { id: "sr".into(), from: "op".into(), current: vec!["xm5".into(), "xm1".into()], cap: "xc1".into() };
+        let e = Estimate::SlewRate { id: "sr".into(), from: "op".into(), current: vec!["xm5".into(), "xm1".into()], cap: vec!["xc1".into()] };
         let c = kit::models::mim_farads(10.0, 10.0);
         assert!((evaluate(&e, &x).unwrap() / (21e-6 / c) - 1.0).abs() < 1e-12, "currents add");
     }

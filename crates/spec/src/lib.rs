@@ -209,7 +209,15 @@ pub enum Estimate {
     /// Slew rate I / C: the summed drain currents of `current` (the tail's
     /// devices) over `cap`, a MIM capacitor instance of the netlist or a
     /// condition (`cload`).
-    SlewRate { id: String, from: String, current: Vec<String>, cap: String },
+    /// `cap` is one name or a list (a capacitor drawn as parallel units:
+    /// their values add).
+    SlewRate {
+        id: String,
+        from: String,
+        current: Vec<String>,
+        #[serde(deserialize_with = "one_or_many")]
+        cap: Vec<String>,
+    },
     /// The kit's own value of a set of passive instances at the corner, by
     /// the model's formulas: MIM capacitors add (in parallel), res_high_po
     /// add (in series), each at the corner's process and temperature.
@@ -248,6 +256,20 @@ impl Estimate {
             Estimate::Pelgrom { from, .. } | Estimate::ThermalNoise { from, .. } | Estimate::SlewRate { from, .. } | Estimate::KitValue { from, .. } | Estimate::RatioSigma { from, .. } | Estimate::SupplyCurrent { from, .. } => from,
         }
     }
+}
+
+/// A name or a list of names.
+fn one_or_many<'de, D: serde::Deserializer<'de>>(d: D) -> std::result::Result<Vec<String>, D::Error> {
+    #[derive(Deserialize)]
+    #[serde(untagged)]
+    enum Names {
+        One(String),
+        Many(Vec<String>),
+    }
+    Ok(match Names::deserialize(d)? {
+        Names::One(s) => vec![s],
+        Names::Many(v) => v,
+    })
 }
 
 /// A bench parameter: one value, or `[short, full]` (the short form in CI,

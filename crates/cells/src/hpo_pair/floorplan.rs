@@ -15,7 +15,7 @@
 
 use super::{HpoPair, LayoutFault};
 use crate::route::track;
-use anyhow::{Context, Result};
+use anyhow::{bail, Context, Result};
 use kit::layers as ly;
 use kit::rules as r;
 use layout::place::{self, Array, Pattern, Placeable, PlacedUnit, Slot};
@@ -27,7 +27,7 @@ pub(super) const ODD_WIDEN: i64 = 10;
 /// Poly to poly between neighbouring units: poly.2 under the row's one
 /// rpm/psdm/npc, plus the odd-width fault's widening so that its unit
 /// stays DRC-clean.
-pub(super) const UNIT_GAP: i64 = r::HPO_SPACE + ODD_WIDEN;
+pub const UNIT_GAP: i64 = r::HPO_SPACE + ODD_WIDEN;
 /// The long faults' extra body length, per mille of L (netgen's tolerance
 /// is 1 %, relative, on the merged series length).
 const LONG_PERMILLE: i64 = 11;
@@ -99,7 +99,8 @@ impl HpoPair {
     pub fn layout(&self, fault: Option<LayoutFault>) -> Result<Cell> {
         let z = &self.sizing;
         let design = PolyRes::new(z.unit.w_um, z.unit.l_um).context("hpo_pair unit")?;
-        let pattern = Pattern::common_centroid(z.units as usize).context("hpo_pair row")?.with_dummy_ends();
+        let core = if z.mirrored { Pattern::mirrored_centroid(z.units as usize) } else { Pattern::common_centroid(z.units as usize) };
+        let pattern = core.context("hpo_pair row")?.with_dummy_ends();
         let slots = &pattern.rows()[0];
         let long = longer(design, LONG_PERMILLE);
         let a_res = match fault {
@@ -108,8 +109,11 @@ impl HpoPair {
             _ => design,
         };
         let unit = |s: Slot| if s == Slot::A { Unit { res: a_res, ..Unit::design(design) } } else { Unit::design(design) };
-        let pitch = design.size().0 + UNIT_GAP;
-        let mut arr = Array::new(&pattern, UNIT_GAP, 0);
+        if z.gap_nm < UNIT_GAP || z.gap_nm % r::GRID != 0 {
+            bail!("hpo_pair: the unit gap {} nm is off the grid or under {UNIT_GAP} nm (poly.2 with the odd-width fault's margin)", z.gap_nm);
+        }
+        let pitch = design.size().0 + z.gap_nm;
+        let mut arr = Array::new(&pattern, z.gap_nm, 0);
         if fault == Some(LayoutFault::CentroidShift) {
             let last_a = slots.iter().rposition(|s| *s == Slot::A).context("no A in the row")?;
             arr = arr.shift_from(0, last_a, pitch);

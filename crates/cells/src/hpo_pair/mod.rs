@@ -9,7 +9,7 @@
 //!
 //! The floorplan and its routing: floorplan.rs.
 
-mod floorplan;
+pub mod floorplan;
 
 use crate::size::ResSize;
 use anyhow::Result;
@@ -25,12 +25,19 @@ pub struct Sizing {
     pub unit: ResSize,
     /// series units of each resistor (ABBA... interdigitated: even)
     pub units: u32,
+    /// poly to poly between neighbouring units, nm (at least
+    /// `floorplan::UNIT_GAP`; wider where each end needs a track of its own)
+    pub gap_nm: i64,
+    /// the row each other's mirror image as well (`Pattern::mirrored_centroid`,
+    /// ABBABAAB...: units a multiple of 4), for a pair on the two sides of
+    /// a differential cell; else ABBA...
+    pub mirrored: bool,
 }
 
 impl Sizing {
     /// Each resistor 4 units of 1.41 x 10 um (about 10.3 kOhm at tt, 27 C).
     pub fn design() -> Sizing {
-        Sizing { unit: ResSize { w_um: 1.41, l_um: 10.0 }, units: 4 }
+        Sizing { unit: ResSize { w_um: 1.41, l_um: 10.0 }, units: 4, gap_nm: floorplan::UNIT_GAP, mirrored: false }
     }
 }
 

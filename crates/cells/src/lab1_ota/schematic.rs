@@ -2,7 +2,7 @@
 //! W the total width and nf the fingers (netgen merges the layout's fingers
 //! and compares the summed width).
 
-use super::sizing::{MimSize, MosSize, ResSize};
+use super::sizing::{MimArray, MimSize, MosSize, ResChain};
 use super::{Lab1Ota, NetlistFault};
 use netlist::{Element, Subckt};
 
@@ -13,12 +13,29 @@ fn mos(name: &str, model: &'static str, nets: [&str; 4], z: MosSize) -> Element 
     z.element(name, model, nets)
 }
 
-fn cap(name: &str, top: &str, bot: &str, c: MimSize) -> Element {
+/// One instance per drawn unit, in parallel: CC1A, CC1B, ... (netgen
+/// merges them; the layout has one capm per unit).
+fn caps(name: &str, top: &str, bot: &str, c: MimArray) -> Vec<Element> {
+    (0..c.units).map(|k| cap_unit(&format!("{name}{}", unit_letter(k)), top, bot, c.unit)).collect()
+}
+
+fn cap_unit(name: &str, top: &str, bot: &str, c: MimSize) -> Element {
     Element::MimCap { name: name.into(), top: top.into(), bot: bot.into(), w_um: c.w_um, l_um: c.l_um }
 }
 
-fn res(name: &str, a: &str, b: &str, r: ResSize) -> Element {
-    Element::Res { name: name.into(), a: a.into(), b: b.into(), sub: "vss".into(), w_um: r.w_um, l_um: r.l_um }
+/// One instance per drawn unit, in series from `a` to `b` through internal
+/// nodes <name>_1, <name>_2, ... (lower case): each unit has its own heads,
+/// as drawn, so the schematic simulates the layout's resistance.
+fn chain(name: &str, a: &str, b: &str, r: ResChain) -> Vec<Element> {
+    let n = r.units;
+    let node = |i: u32| if i == 0 { a.to_string() } else if i == n { b.to_string() } else { format!("{}_{i}", name.to_lowercase()) };
+    (0..n)
+        .map(|k| Element::Res { name: format!("{name}{}", unit_letter(k)), a: node(k), b: node(k + 1), sub: "vss".into(), w_um: r.unit.w_um, l_um: r.unit.l_um })
+        .collect()
+}
+
+fn unit_letter(k: u32) -> char {
+    (b'A' + k as u8) as char
 }
 
 impl Lab1Ota {
@@ -38,12 +55,13 @@ impl Lab1Ota {
                 "  MC1 -> diode MC3 -> load gates; fast path MC2 -> MC4 -> MC6 -> MC7 -> M5.".into(),
                 format!("sizing: ibias={:e} A", z.ibias),
             ],
-            elements: vec![
+            elements: [
                 mos("MB0", n, ["ibias", "ibias", "vss", "vss"], z.bias),
                 mos("M5A", n, ["tail", "ibias", "vss", "vss"], z.tail),
                 mos("M5", n, ["tail", "cmt", "vss", "vss"], z.tail_cm),
                 mos("M1", n, ["d1", "inp", "tail", "vss"], z.pair),
                 mos("M2", n, ["d2", "inn", "tail", "vss"], z.pair),
+                mos("MD", n, ["vss", "vss", "vss", "vss"], z.pair_dummy),
                 mos("M3", p, ["d1", "cmfb", "vdd", "vdd"], z.load),
                 mos("M4", p, ["d2", "cmfb", "vdd", "vdd"], z.load),
                 mos("M10", n, ["d1", "ibias", "vss", "vss"], z.startup),
@@ -52,14 +70,25 @@ impl Lab1Ota {
                 mos("M7", p, ["outn", "d2", "vdd", "vdd"], z.cs),
                 mos("M8", n, ["outp", "ibias", "vss", "vss"], z.sink),
                 mos("M9", n, ["outn", "ibias", "vss", "vss"], z.sink),
-                res("RZ1", "d1", "z1", z.rz),
-                cap("CC1", "outp", "z1", z.cc),
-                res("RZ2", "d2", "z2", z.rz),
-                cap("CC2", "outn", "z2", z.cc),
-                res("RS1", "cmsp", "cmx", z.rs),
-                res("RS2", "cmsn", "cmx", z.rs),
-                cap("CS1", "cmsp", "cmx", z.cs_bypass),
-                cap("CS2", "cmsn", "cmx", z.cs_bypass),
+            ]
+            .into_iter()
+            .chain(chain("RZ1", "d1", "z1", z.rz))
+            // bottom plates (met3, the larger parasitic) on the outputs
+            .chain(caps("CC1", "z1", "outp", z.cc))
+            .chain(chain("RZ2", "d2", "z2", z.rz))
+            .chain(caps("CC2", "z2", "outn", z.cc))
+            .chain(chain("RS1", "cmsp", "cmx", z.rs))
+            .chain(chain("RS2", "cmsn", "cmx", z.rs))
+            // the bypass capacitors' top plates on the sense ports (the
+            // layout check tells the two apart by their top plates)
+            .chain(caps("CS1", "cmsp", "cmx", z.cs_bypass))
+            .chain(caps("CS2", "cmsn", "cmx", z.cs_bypass))
+            // the resistor rows' end dummies, every terminal on vss
+            .chain((1..=2).flat_map(|k| {
+                [(format!("RZD{k}"), z.rz.unit), (format!("RSD{k}"), z.rs.unit)]
+                    .map(|(name, u)| Element::Res { name, a: "vss".into(), b: "vss".into(), sub: "vss".into(), w_um: u.w_um, l_um: u.l_um })
+            }))
+            .chain([
                 mos("MC5", n, ["ctail", "ibias", "vss", "vss"], z.cm_tail),
                 mos("MC1", n, ["cmfb", "cmx", "ctail", "vss"], z.cm_sense),
                 mos("MC2", n, ["cref", "vcmref", "ctail", "vss"], z.cm_ref),
@@ -67,7 +96,8 @@ impl Lab1Ota {
                 mos("MC4", p, ["cref", "cref", "vdd", "vdd"], z.cm_fast_diode),
                 mos("MC6", p, ["cmt", "cref", "vdd", "vdd"], z.cm_fast_mirror),
                 mos("MC7", n, ["cmt", "cmt", "vss", "vss"], z.cm_fast_sink),
-            ],
+            ])
+            .collect(),
         }
     }
 
@@ -83,10 +113,10 @@ impl Lab1Ota {
             NetlistFault::CcHalved => {
                 // half the capacitance: the area halves, W and L by sqrt(2)
                 // each, kept on the 5 nm grid
-                let half = super::sizing::MimSize::of_farads(self.sizing.cc.farads() / 2.0);
+                let half = MimSize::of_farads(self.sizing.cc.unit.farads() / 2.0);
                 for e in s.elements.iter_mut() {
                     if let Element::MimCap { name, w_um, l_um, .. } = e {
-                        if name == "CC1" || name == "CC2" {
+                        if name.starts_with("CC1") || name.starts_with("CC2") {
                             (*w_um, *l_um) = (half.w_um, half.l_um);
                         }
                     }

@@ -55,7 +55,7 @@
 //! datasheet prints it beside the benches.
 
 use crate::size::on_grid;
-pub use crate::size::{MimSize, MosSize, ResSize};
+pub use crate::size::{MimArray, MimSize, MosSize, ResChain, ResSize};
 use kit::Process;
 use serde::Serialize;
 
@@ -110,8 +110,9 @@ pub mod hand {
 
     /// Miller capacitor over the load.
     pub const CC_OVER_CL: f64 = 0.835;
-    /// Nulling resistor: the 1.41 um wide res_high_po.
-    pub const RZ_WIDTH: f64 = 1.41;
+    /// Nulling resistor: the 2.85 um wide res_high_po (four series units
+    /// of about 1 um: a narrower one's heads alone would exceed a quarter).
+    pub const RZ_WIDTH: f64 = 2.85;
 
     /// CMFB: sense resistors (0.35 um wide, much larger than the second
     /// stage's output resistance), their bypass capacitors, the error pair's
@@ -119,6 +120,19 @@ pub mod hand {
     pub const RS_OHMS: f64 = 94e3;
     pub const RS_WIDTH: f64 = 0.35;
     pub const CS_BYPASS: f64 = 0.1e-12;
+    /// How the layout splits the passives into matched units (the
+    /// schematic has one instance per unit, as drawn): each Miller and
+    /// bypass capacitor two parallel units in an AB/BA array; each nulling
+    /// and each sense resistor four series units in one row that is its
+    /// own mirror image with A and B swapped (D A B B A B A A B D), so that
+    /// the two sides' ends stand at mirrored places.
+    pub const CC_UNITS: u32 = 2;
+    /// The pair's dummies: one finger of the pair's size at both ends of
+    /// both rows of its 2-D common centroid.
+    pub const PAIR_DUMMIES: u32 = 4;
+    pub const CS_UNITS: u32 = 2;
+    pub const RZ_UNITS: u32 = 4;
+    pub const RS_UNITS: u32 = 4;
     pub const CM_SPLIT: u32 = 7;
     pub const W_FINGER_CM_PAIR: f64 = 3.0;
     pub const L_CM_PAIR: f64 = 0.5;
@@ -152,14 +166,16 @@ pub struct Sizing {
     pub tail: MosSize,
     pub tail_cm: MosSize,
     pub pair: MosSize,
+    /// the pair's dummies, all fingers together (gates, drains, sources on vss)
+    pub pair_dummy: MosSize,
     pub load: MosSize,
     pub startup: MosSize,
     pub cs: MosSize,
     pub sink: MosSize,
-    pub cc: MimSize,
-    pub rz: ResSize,
-    pub rs: ResSize,
-    pub cs_bypass: MimSize,
+    pub cc: MimArray,
+    pub rz: ResChain,
+    pub rs: ResChain,
+    pub cs_bypass: MimArray,
     pub cm_tail: MosSize,
     pub cm_sense: MosSize,
     pub cm_ref: MosSize,
@@ -265,21 +281,22 @@ impl Sizing {
         let load = mos(W_FINGER_LOAD, L_LOAD, fingers(w3, W_FINGER_LOAD, false));
         let cs = mos(W_FINGER_CS, L_CS, fingers(w6, W_FINGER_CS, false));
         // 4. compensation
-        let cc = MimSize::of_farads(CC_OVER_CL * CLOAD);
-        let rs = ResSize::of_ohms(RS_WIDTH, RS_OHMS);
-        let cs_bypass = MimSize::of_farads(CS_BYPASS);
+        let cc = MimArray::of_farads(CC_OVER_CL * CLOAD, CC_UNITS);
+        let rs = ResChain::of_ohms(RS_WIDTH, RS_OHMS, RS_UNITS);
+        let cs_bypass = MimArray::of_farads(CS_BYPASS, CS_UNITS);
         let mut s = Sizing {
             ibias: IBIAS,
             bias: unit(BIAS_FINGERS),
             tail: unit(TAIL_FINGERS),
             tail_cm: unit(FAST_N_FINGERS * FAST_N_RATIO),
             pair,
+            pair_dummy: mos(W_FINGER_PAIR, L_PAIR, PAIR_DUMMIES),
             load,
             startup: mos(W_STARTUP, L_STARTUP, 1),
             cs,
             sink: unit(SINK_FINGERS),
             cc,
-            rz: ResSize { w_um: RZ_WIDTH, l_um: 1.0 },
+            rz: ResChain { unit: ResSize { w_um: RZ_WIDTH, l_um: 1.0 }, units: RZ_UNITS },
             rs,
             cs_bypass,
             cm_tail: unit(CM_TAIL_FINGERS),
@@ -295,7 +312,7 @@ impl Sizing {
         let tt = 0;
         let (c1, cl, cc) = (h.c1[tt], h.cl, h.cc);
         let rz = (1.0 + (cl + c1) / cc + cl * c1 / (cc * cc)) / h.gm6[tt];
-        s.rz = ResSize::of_ohms(RZ_WIDTH, rz);
+        s.rz = ResChain::of_ohms(RZ_WIDTH, rz, RZ_UNITS);
         s
     }
 
@@ -479,12 +496,12 @@ mod tests {
             assert!(m.w_um >= 0.42 && m.w_um <= 10.0 && m.l_um >= 0.15, "{m:?}");
             assert!(on_grid_5nm(m.w_um) && on_grid_5nm(m.l_um), "{m:?}");
         }
-        for c in [s.cc, s.cs_bypass] {
+        for c in [s.cc.unit, s.cs_bypass.unit] {
             assert!(on_grid_5nm(c.w_um) && on_grid_5nm(c.l_um), "{c:?}");
         }
-        for r in [s.rz, s.rs] {
+        for r in [s.rz.unit, s.rs.unit] {
             assert!(kit::models::res_high_po(r.w_um).is_some(), "a fixed width: {r:?}");
-            assert!(on_grid_5nm(r.l_um) && r.l_um > 0.5, "{r:?}");
+            assert!(on_grid_5nm(r.l_um) && r.l_um > 0.51, "{r:?}");
         }
     }
 

@@ -36,7 +36,7 @@ fn ports_and_devices_follow_sizing() {
     let a = netlist::admit(t.as_bytes(), &terms, "lab1_ota", &ports, netlist::Admit::KitDevices, &lim, "lab1_ota.spice").unwrap_or_else(|r| panic!("{r}"));
     assert_eq!(a.devices, s.elements.len());
     assert_eq!(netlist::read_subckt_header(&a.text, "lab1_ota").unwrap().ports, schematic::PORTS);
-    assert!(t.contains("sky130_fd_pr__cap_mim_m3_1") && t.contains("sky130_fd_pr__res_high_po_1p41") && t.contains("sky130_fd_pr__res_high_po_0p35"), "{t}");
+    assert!(t.contains("sky130_fd_pr__cap_mim_m3_1") && t.contains("sky130_fd_pr__res_high_po_2p85") && t.contains("sky130_fd_pr__res_high_po_0p35"), "{t}");
 }
 
 #[test]
@@ -62,5 +62,5 @@ fn faults_change_only_what_they_name() {
             }
         }
     }
-    assert_eq!(changed, 2);
+    assert_eq!(changed, 2 * o.sizing.cc.units);
 }

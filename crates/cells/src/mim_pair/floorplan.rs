@@ -75,10 +75,12 @@ impl MimPair {
         }
         let unit = MimCap::new(z.unit.w_um, z.unit.l_um).context("mim_pair unit")?;
         let dummy = ShortedMim(unit);
-        let pattern = Pattern::common_centroid_2d(z.units as usize)?.with_dummies_around();
+        let core = Pattern::common_centroid_2d(z.units as usize)?;
+        let pattern = if z.dummy_ring { core.with_dummies_around() } else { core };
         // the top core row, and its first A unit (column 1 after the dummy)
-        let top_row = pattern.rows().len() - 2;
-        let first_a = 1;
+        let ring = usize::from(z.dummy_ring);
+        let top_row = pattern.rows().len() - 1 - ring;
+        let first_a = ring;
         let odd = |dw: i64| MimCap { w: unit.w + dw, ..unit };
         let (wide, wide_in_tol) = (odd(55), odd(45));
         let gap_x = UNIT_GAP - 2 * PLATE_ENC;
@@ -135,7 +137,7 @@ impl MimPair {
         // (net, band) -> x extent of the stubs it joins
         let mut buses: std::collections::BTreeMap<(Net, (i64, i64)), (i64, i64)> = Default::default();
         for u in live.iter().filter(|u| u.slot != Slot::Dummy) {
-            if u.row == 0 || u.row + 1 == rows {
+            if z.dummy_ring && (u.row == 0 || u.row + 1 == rows) {
                 bail!("a matched unit sits in the dummy ring's row {}", u.row);
             }
             let g = &u.geom;

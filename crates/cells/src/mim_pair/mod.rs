@@ -20,16 +20,22 @@ pub struct Sizing {
     pub unit: MimSize,
     /// units of each capacitor (ABBA over BAAB: even)
     pub units: u32,
+    /// the array ringed by shorted dummy units (the test cell); without,
+    /// the units alone (a matched pair inside a larger cell, lab1_ota's)
+    pub dummy_ring: bool,
 }
 
 impl Sizing {
     /// Each capacitor 4 units of 5 x 5 um (212 fF at tt).
     pub fn design() -> Sizing {
-        Sizing { unit: MimSize { w_um: 5.0, l_um: 5.0 }, units: 4 }
+        Sizing { unit: MimSize { w_um: 5.0, l_um: 5.0 }, units: 4, dummy_ring: true }
     }
 
     /// Dummies around a 2 x units/... array: two rows of `units` plus the ring.
     pub fn dummies(&self) -> u32 {
+        if !self.dummy_ring {
+            return 0;
+        }
         let cols = self.units;
         2 * (cols + 2) + 2 * 2
     }

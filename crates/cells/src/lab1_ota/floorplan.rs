@@ -1,0 +1,680 @@
+//! The drawn lab1_ota: one cell, mirror-symmetric about x = 0 (the left
+//! half carries outp, d1, z1, cmsp; the right half their mirror images).
+//!
+//! Bottom to top, each band in its own ring:
+//! - sinks (p+ ring): two rows M8 M8 | M9 M9, units of a quarter of each;
+//! - bias (p+ ring): M10 MC7 MC5 M5A M5 MB0 M11, then MC1 MC2;
+//! - input pair (p+ ring of its own): M1/M2 in a 2-D common centroid,
+//!   D A B B A D over D B A A B D (A = M1, B = M2, D = dummy);
+//! - pfets (n+ ring in an nwell): M3 MC3 M4, then M6 MC4 MC6 M7;
+//! - nulling resistors RZ1/RZ2: D A B B A D (two series units each);
+//! - sense resistors RS1/RS2: D A B B A A B B A ... D (eight units each);
+//! - bypass capacitors CS1/CS2 and Miller capacitors CC1/CC2: each an AB/BA
+//!   array of two units a side, bottom plates on the outputs.
+//!
+//! Every transistor row has its gates below (all fingers joined on a poly
+//! bar) and its source/drain straps above; every terminal ends in a via on
+//! a met2 track, one level per net (`Wiring`), and the tracks of one net
+//! join on a vertical met3 trunk. Trunks of the differential nets stand at
+//! mirrored x; the ports' trunks run down to pins on the bottom edge.
+
+use super::{Lab1Ota, LayoutFault};
+#[cfg(test)]
+use crate::views::LayoutFaults;
+use crate::hpo_pair::{self, HpoPair};
+use crate::mim_pair::{self, MimPair};
+use crate::route::{extend_strap, replace, VIA_M1_HALF};
+use crate::wiring::{self, Via, Wiring, LEVEL_PITCH, TRUNK_PITCH, TRUNK_W};
+use anyhow::{bail, Context, Result};
+use kit::layers::{self as ly, GdsLayer};
+use kit::rules as r;
+use layout::place::ring_around;
+use layout::{Cell, Direction, GateSide, Mos, MosGeom, MosType, PinUse, Point, Rect, RingGeom, TapType, MET1_STRAP_W};
+use std::collections::BTreeMap;
+
+/// Diffusion to diffusion inside a row (difftap.3).
+const UNIT_GAP: i64 = r::DIFF_SPACE;
+/// Between the bands (ring to ring, nwell included) and around the blocks.
+const BAND_GAP: i64 = 1500;
+/// First source/drain level above a row's diffusion bottom (inside the straps).
+const SD_FIRST: i64 = 300;
+/// Length of a port's pin on the bottom edge.
+const PIN_LEN: i64 = 500;
+/// Below the lowest level, to the bottom edge.
+const EDGE_MARGIN: i64 = 600;
+
+/// The Miller capacitor of the `cc-past-limit` fault, as a share of the
+/// design's: phase margin about 1 to 2 deg under 60 at every corner after
+/// extraction (0.70: 54-55 deg, 0.77: 57.9-59.0 deg, 0.84: 61.6-62.6 deg,
+/// measured on the extracted netlist).
+pub const CC_PAST_LIMIT: f64 = 0.77;
+/// The `pair-narrow` fault: M1's total width short by this share, all of
+/// it in one unit: ln(1/(1-0.012)) against the two-finger fault's
+/// ln(16/14) scales its 6.8 to 9.4 mV of offset to about 0.6 to 0.85 mV,
+/// just past the row's 0.5 mV at every corner.
+pub const PAIR_NARROW: f64 = 0.012;
+
+/// The differential nets, left half first; their mirror images on the right.
+pub const MIRROR_PAIRS: [(&str, &str); 5] = [("inp", "inn"), ("outp", "outn"), ("d1", "d2"), ("z1", "z2"), ("cmsp", "cmsn")];
+
+/// One transistor unit of a row and its nets.
+#[derive(Debug, Clone, Copy)]
+struct Unit {
+    tag: &'static str,
+    mos: Mos,
+    d: &'static str,
+    g: &'static str,
+    s: &'static str,
+    /// the slot's width when it differs from the drawn device's (a fault
+    /// draws a shorter unit centred in the design's slot)
+    slot: Option<i64>,
+    /// left out (a fault): its slot stays empty
+    skip: bool,
+}
+
+impl Unit {
+    fn new(tag: &'static str, mos: Mos, d: &'static str, g: &'static str, s: &'static str) -> Unit {
+        Unit { tag, mos, d, g, s, slot: None, skip: false }
+    }
+    fn width(&self) -> i64 {
+        self.slot.unwrap_or(self.mos.diff_len())
+    }
+}
+
+/// What a drawn row gives back.
+struct RowOut {
+    geoms: Vec<(&'static str, MosGeom)>,
+    /// y of each source/drain level and of each gate level, by net
+    sd_y: BTreeMap<&'static str, i64>,
+    /// y of the lowest source/drain level
+    sd_base: i64,
+}
+
+/// What the drawing gives the tests beside the cell.
+#[derive(Debug, Clone)]
+pub struct Drawn {
+    pub cell: Cell,
+    /// drawn gate width x fingers per device tag (nm), for the fault tests
+    pub gate_w_nm: BTreeMap<String, i64>,
+    /// x of each net's met3 trunk (nm, in the cell's coordinates)
+    pub trunks: BTreeMap<String, i64>,
+    /// the cell's axis x, twice (nm)
+    pub axis_x2: i64,
+}
+
+fn mos(kind: MosType, z: super::MosSize, fingers: u32, what: &str) -> Result<Mos> {
+    Mos::new(kind, z.w_um, z.l_um, fingers, GateSide::Bottom).with_context(|| what.to_string())
+}
+
+/// Draw one row of `units` centred on x = 0, diffusion bottoms on `y`:
+/// gates on levels below (level 0 on the gate pads), sources and drains on
+/// levels from `SD_FIRST` above the diffusion bottom, as `gate_levels` and
+/// `sd_levels` list the nets (nets on one level must not meet).
+fn row(cell: &mut Cell, w: &mut Wiring, y: i64, units: &[Unit], sd_levels: &[&[&'static str]], gate_levels: &[&[&'static str]], implant: GdsLayer) -> Result<RowOut> {
+    let total: i64 = units.iter().map(Unit::width).sum::<i64>() + UNIT_GAP * (units.len() as i64 - 1);
+    let mut x = r::snap_down(-total / 2);
+    let mut geoms = vec![];
+    let mut drawn = vec![];
+    for u in units {
+        if !u.skip {
+            let inset = r::snap_down((u.width() - u.mos.diff_len()) / 2);
+            let g = u.mos.draw(cell, Point::new(x + inset, y));
+            geoms.push((u.tag, g));
+            drawn.push(*u);
+        }
+        x += u.width() + UNIT_GAP;
+    }
+    let units = &drawn[..];
+    let imp = geoms.iter().map(|(_, g)| g.implant).reduce(|a, b| a.hull(&b)).unwrap();
+    cell.add(implant, imp);
+    let level_of = |levels: &[&[&'static str]], net: &str| levels.iter().position(|l| l.contains(&net));
+    // the first level as low as every strap holds a via
+    let sd_base = r::snap_up(geoms.iter().flat_map(|(_, g)| g.sd.iter()).map(|s| s.y0).max().unwrap() + VIA_M1_HALF).max(y + SD_FIRST);
+    let mut sd_y = BTreeMap::new();
+    for (u, (tag, g)) in units.iter().zip(&geoms) {
+        // sources and drains
+        for (k, strap) in g.sd.iter().enumerate() {
+            let net = if k % 2 == 0 { u.s } else { u.d };
+            let lv = level_of(sd_levels, net).with_context(|| format!("{tag}: no source/drain level for net {net}"))?;
+            let yl = sd_base + lv as i64 * LEVEL_PITCH;
+            extend_strap(cell, strap, yl + VIA_M1_HALF);
+            w.tap(net, strap.cx(), yl, Via::V1);
+            sd_y.insert(net, yl);
+        }
+        // the gate: its pad, a riser down to its level
+        let lv = level_of(gate_levels, u.g).with_context(|| format!("{tag}: no gate level for net {}", u.g))?;
+        let gx = g.centre_strap_x();
+        let pad = g.gate_pad(cell, gx);
+        let yl = g.gate_pad_y - lv as i64 * LEVEL_PITCH;
+        cell.add(ly::MET1, Rect::new(pad.x0, yl - VIA_M1_HALF, pad.x1, pad.y1));
+        w.tap(u.g, gx, yl, Via::V1);
+    }
+    Ok(RowOut { geoms, sd_y, sd_base })
+}
+
+/// A band: rows stacked from y = 0 in a guard ring of `tap`; the ring's
+/// supply (vss for p+, vdd for n+) joins each row's level of it.
+struct Band {
+    cell: Cell,
+    ring_cell: Cell,
+    wiring: Wiring,
+    ring: RingGeom,
+    rows: Vec<RowOut>,
+}
+
+type RowSpec<'a> = (Vec<Unit>, &'a [&'a [&'static str]], &'a [&'a [&'static str]]);
+
+fn band(tap: TapType, rows: &[RowSpec]) -> Result<Band> {
+    let mut cell = Cell::new("band");
+    let mut w = Wiring::new();
+    let implant = if tap == TapType::P { ly::NSDM } else { ly::PSDM };
+    let supply = if tap == TapType::P { "vss" } else { "vdd" };
+    let mut y = 0;
+    let mut outs = vec![];
+    for (units, sd, gates) in rows {
+        // the row's lowest gate level sits a level pitch above the band so far
+        let below = GATE_PAD_BELOW + (gates.len() as i64 - 1) * LEVEL_PITCH + VIA_M1_HALF;
+        let y_row = if outs.is_empty() { below } else { y + LEVEL_PITCH + below };
+        let out = row(&mut cell, &mut w, y_row, units, sd, gates, implant)?;
+        let top_strap = out.geoms.iter().map(|(_, g)| g.bbox.y1).max().unwrap();
+        let top_level = out.sd_base + (sd.len() as i64 - 1) * LEVEL_PITCH + VIA_M1_HALF;
+        y = top_strap.max(top_level);
+        outs.push(out);
+    }
+    let mut ring_cell = Cell::new("ring");
+    let ring = ring_around(&mut ring_cell, tap, &cell.shapes);
+    // the supply's levels reach the ring's sides
+    let levels: Vec<i64> = outs.iter().filter_map(|o| o.sd_y.get(supply).copied()).collect();
+    for yl in levels {
+        for x in [ring.left().cx(), ring.right().cx()] {
+            w.tap(supply, x, yl, Via::V1);
+        }
+    }
+    Ok(Band { cell, ring_cell, wiring: w, ring, rows: outs })
+}
+
+/// Gate pad centre below the diffusion bottom (mos.rs: GATE_BAR_OFFSET and
+/// half the bar).
+const GATE_PAD_BELOW: i64 = layout::devices::mos::GATE_BAR_OFFSET + layout::devices::mos::GATE_BAR_H / 2;
+
+/// A block drawn by another cell's generator (a resistor row or a
+/// capacitor array in its own ring), centred on x = 0 with its bottom at
+/// y = 0, its pins kept as terminals.
+struct Block {
+    cell: Cell,
+    pins: Vec<(String, GdsLayer, Rect)>,
+}
+
+fn block(mut c: Cell, nets: &[(&str, &str)]) -> Result<Block> {
+    let b = c.boundary.context("a block without an outline")?;
+    c.translate(-r::snap_down(b.cx()), -b.y0);
+    let mut pins = vec![];
+    for p in std::mem::take(&mut c.pins) {
+        let net = nets.iter().find(|(pin, _)| *pin == p.name).map(|(_, n)| n.to_string()).with_context(|| format!("block pin {} has no net", p.name))?;
+        pins.push((net, p.metal, p.rect));
+    }
+    c.labels.clear();
+    Ok(Block { cell: c, pins })
+}
+
+impl Lab1Ota {
+    /// The layout; `fault` plants one named defect and changes nothing else.
+    pub fn try_layout(&self, fault: Option<LayoutFault>) -> Result<Drawn> {
+        let z = &self.sizing;
+        use MosType::{Nfet, Pfet};
+        let mut top = Cell::new("lab1_ota");
+        let mut wiring = Wiring::new();
+        let mut gate_w: BTreeMap<String, i64> = BTreeMap::new();
+
+        // ---------------- sinks: M8 M8 | M9 M9, two rows ----------------
+        let q = z.sink.fingers / 4;
+        if q * 4 != z.sink.fingers {
+            bail!("the sinks M8/M9 are drawn as four equal units each: give them a multiple of 4 fingers (have {})", z.sink.fingers);
+        }
+        let sink = mos(Nfet, z.sink, q, "sinks M8/M9")?;
+        let sink_row = vec![
+            Unit::new("M8", sink, "outp", "ibias", "vss"),
+            Unit::new("M8", sink, "outp", "ibias", "vss"),
+            Unit::new("M9", sink, "outn", "ibias", "vss"),
+            Unit::new("M9", sink, "outn", "ibias", "vss"),
+        ];
+        let sd_sink: &[&[&str]] = &[&["vss"], &["outp", "outn"]];
+        let g_sink: &[&[&str]] = &[&["ibias"]];
+        let b_sink = band(TapType::P, &[(sink_row.clone(), sd_sink, g_sink), (sink_row, sd_sink, g_sink)])?;
+
+        // ---------------- bias and CMFB nfets ----------------
+        let u = |tag, m: super::MosSize, d, g, s| -> Result<Unit> { Ok(Unit::new(tag, mos(Nfet, m, m.fingers, tag)?, d, g, s)) };
+        let bias_row = vec![
+            u("M10", z.startup, "d1", "ibias", "vss")?,
+            u("MC7", z.cm_fast_sink, "cmt", "cmt", "vss")?,
+            u("MC5", z.cm_tail, "ctail", "ibias", "vss")?,
+            u("M5A", z.tail, "tail", "ibias", "vss")?,
+            u("M5", z.tail_cm, "tail", "cmt", "vss")?,
+            u("MB0", z.bias, "ibias", "ibias", "vss")?,
+            // drawn as M10's mirror image: a single finger's drain on its left
+            u("M11", z.startup, "vss", "ibias", "d2")?,
+        ];
+        let cm_row = vec![u("MC1", z.cm_sense, "cmfb", "cmx", "ctail")?, u("MC2", z.cm_ref, "cref", "vcmref", "ctail")?];
+        let b_bias = band(
+            TapType::P,
+            &[
+                (bias_row, &[&["vss"], &["d1", "d2"], &["tail"], &["ibias"], &["ctail"], &["cmt"]], &[&["ibias"], &["cmt"]]),
+                (cm_row, &[&["ctail"], &["cmfb"], &["cref"]], &[&["cmx"], &["vcmref"]]),
+            ],
+        )?;
+
+        // ---------------- input pair: DABBAD over DBAABD ----------------
+        if !z.pair.fingers.is_multiple_of(4) {
+            bail!("the pair is drawn as four units a side (ABBA over BAAB): give M1/M2 a multiple of 4 fingers (have {})", z.pair.fingers);
+        }
+        let pf = z.pair.fingers / 4;
+        let pu = mos(Nfet, z.pair, pf, "input pair M1/M2")?;
+        let du = mos(Nfet, z.pair, z.pair_dummy.fingers / 4, "pair dummy")?;
+        let a = Unit::new("M1", pu, "d1", "inp", "tail");
+        let b = Unit::new("M2", pu, "d2", "inn", "tail");
+        let d = Unit::new("MD", du, "vss", "vss", "vss");
+        let mut row0 = vec![d, b, a, a, b, d];
+        let mut row1 = vec![d, a, b, b, a, d];
+        match fault {
+            Some(LayoutFault::NoDummy) => row1[5].skip = true,
+            Some(LayoutFault::NoDummyLeft) => row0[0].skip = true,
+            Some(LayoutFault::PairNarrow) => {
+                // M1's unit in the lower row's third slot, its fingers narrower
+                let cut = r::snap_up((z.pair.total_w() * 1000.0 * PAIR_NARROW / pf as f64).round() as i64);
+                let narrow = Mos { w: pu.w - cut, ..pu };
+                row0[2] = Unit { mos: narrow, ..a };
+            }
+            Some(LayoutFault::PairShortTwoFingers) => {
+                // M1's unit in the lower row's third slot, two fingers short
+                let short = mos(Nfet, z.pair, pf.checked_sub(2).filter(|&n| n > 0).context("pair-short-two-fingers needs units of more than two fingers")?, "M1 unit")?;
+                row0[2] = Unit { mos: short, slot: Some(pu.diff_len()), ..a };
+            }
+            _ => {}
+        }
+        // the second row takes A's and B's levels the other way round, so
+        // that each side's straps and risers add up to the same length
+        let (sd0, g0): (&[&[&str]], &[&[&str]]) = (&[&["tail"], &["d1"], &["d2"], &["vss"]], &[&["inp"], &["inn"], &["vss"]]);
+        let (sd1, g1): (&[&[&str]], &[&[&str]]) = (&[&["tail"], &["d2"], &["d1"], &["vss"]], &[&["inn"], &["inp"], &["vss"]]);
+        let mut b_pair = band(TapType::P, &[(row0, sd0, g0), (row1, sd1, g1)])?;
+        match fault {
+            Some(LayoutFault::DiffSpacingOneGrid) => {
+                // the upper row's first M1 unit reaches one grid step towards the dummy
+                let g = &b_pair.rows[1].geoms.iter().find(|(t, _)| *t == "M1").context("no M1 in the pair's upper row")?.1;
+                let grown = Rect::new(g.diff.x0 - r::GRID, g.diff.y0, g.diff.x1, g.diff.y1);
+                replace(&mut b_pair.cell, ly::DIFF, g.diff, &[grown])?;
+            }
+            Some(LayoutFault::NoGuardRing) => b_pair.ring_cell = Cell::new("no ring"),
+            Some(LayoutFault::RingGapOneGrid) => {
+                // the top side's tap cut by one grid step in the middle
+                let t = b_pair.ring.tap[1];
+                let cx = r::snap_down(t.cx());
+                replace(&mut b_pair.ring_cell, ly::TAP, t, &[Rect::new(t.x0, t.y0, cx, t.y1), Rect::new(cx + r::GRID, t.y0, t.x1, t.y1)])?;
+            }
+            _ => {}
+        }
+
+        // ---------------- pfets ----------------
+        let p = |tag, m: super::MosSize, d, g| -> Result<Unit> { Ok(Unit::new(tag, mos(Pfet, m, m.fingers, tag)?, d, g, "vdd")) };
+        let load_row = vec![p("M3", z.load, "d1", "cmfb")?, p("MC3", z.cm_diode, "cmfb", "cmfb")?, p("M4", z.load, "d2", "cmfb")?];
+        let cs_row = vec![p("M6", z.cs, "outp", "d1")?, p("MC4", z.cm_fast_diode, "cref", "cref")?, p("MC6", z.cm_fast_mirror, "cmt", "cref")?, p("M7", z.cs, "outn", "d2")?];
+        let b_pfet = band(
+            TapType::N,
+            &[
+                (load_row, &[&["vdd"], &["d1", "d2"], &["cmfb"]], &[&["cmfb"]]),
+                (cs_row, &[&["vdd"], &["outp", "outn"], &["cref"], &["cmt"]], &[&["d1", "d2", "cref"]]),
+            ],
+        )?;
+        for bnd in [&b_sink, &b_bias, &b_pair, &b_pfet] {
+            for o in &bnd.rows {
+                for (tag, g) in &o.geoms {
+                    *gate_w.entry(tag.to_string()).or_insert(0) += g.gates.iter().map(|x| x.height()).sum::<i64>();
+                }
+            }
+        }
+
+        // where the short and the cut go (band coordinates; each band's
+        // shift is added once it is placed): the sinks' outp/outn level
+        // between M8's last drain and M9's first, and the tail's levels in
+        // the bias band and in the pair
+        let drains = |tag: &str| -> Vec<i64> { b_sink.rows[0].geoms.iter().filter(|(t, _)| *t == tag).flat_map(|(_, g)| g.drains().map(|d| d.cx()).collect::<Vec<_>>()).collect() };
+        let (m8_last, m9_first) = (*drains("M8").iter().max().unwrap(), *drains("M9").iter().min().unwrap());
+        let out_level = b_sink.rows[0].sd_y["outp"];
+        let tail_levels = (b_bias.rows[0].sd_y["tail"], b_pair.rows[0].sd_y["tail"]);
+        let mut dys = vec![];
+        let mut y = 0;
+        for bnd in [b_sink, b_bias, b_pair, b_pfet] {
+            let Band { mut cell, mut ring_cell, wiring: mut w, ring, .. } = bnd;
+            let dy = y - ring.outer.y0.min(cell.bbox().unwrap().y0);
+            dys.push(dy);
+            cell.translate(0, dy);
+            ring_cell.translate(0, dy);
+            w.shift(0, dy);
+            y = ring.outer.y1.max(ring.nwell.map_or(ring.outer.y1, |n| n.y1)) + dy + BAND_GAP;
+            top.merge(cell);
+            top.merge(ring_cell);
+            wiring.extend(w);
+        }
+
+        // ---------------- resistor rows ----------------
+        // rows that are their own mirror image with A and B swapped: A's
+        // first end (a1) mirrors B's last (b2), A's last (a2) B's first (b1)
+        let hpo = |ch: crate::size::ResChain, gap: i64| HpoPair::new(hpo_pair::Sizing { unit: ch.unit, units: ch.units, gap_nm: gap, mirrored: true });
+        let rz = block(hpo(z.rz, hpo_pair::floorplan::UNIT_GAP).layout(None)?, &[("a1", "z1"), ("a2", "d1"), ("b1", "d2"), ("b2", "z2"), ("vss", "vss")])?;
+        // each end of the sense row needs a riser of its own: wider gaps
+        let rs = block(hpo(z.rs, 500).layout(None)?, &[("a1", "cmsp"), ("a2", "cmx"), ("b1", "cmx"), ("b2", "cmsn"), ("vss", "vss")])?;
+        for (blk, levels) in [(rz, vec![vec!["z1", "z2"], vec!["d1"], vec!["d2"], vec!["vss"]]), (rs, vec![vec!["cmsp", "cmsn"], vec!["cmx"], vec!["vss"]])] {
+            y = place_hpo(&mut top, &mut wiring, blk, &levels, y)?;
+        }
+
+        // ---------------- capacitor arrays ----------------
+        let mim = |arr: crate::size::MimArray| MimPair::new(mim_pair::Sizing { unit: arr.unit, units: arr.units, dummy_ring: false });
+        // A = CS1 (top cmsp, bottom cmx), B = CS2
+        let cs = block(mim(z.cs_bypass).layout(None)?, &[("a1", "cmsp"), ("a2", "cmx"), ("b1", "cmsn"), ("b2", "cmx"), ("vss", "vss")])?;
+        y = place_mim(&mut top, &mut wiring, cs, &[&["cmsp", "cmsn"], &["cmx"], &["vss"]], y)?;
+        let cc_scale = match fault {
+            Some(LayoutFault::CcHalved) => 0.5,
+            Some(LayoutFault::CcPastLimit) => CC_PAST_LIMIT,
+            _ => 1.0,
+        };
+        let cc_arr = crate::size::MimArray { unit: crate::size::MimSize::of_farads(z.cc.unit.farads() * cc_scale), ..z.cc };
+        let cc_arr = if cc_scale == 1.0 { z.cc } else { cc_arr };
+        let cc = block(mim(cc_arr).layout(None)?, &[("a1", "z1"), ("a2", "outp"), ("b1", "z2"), ("b2", "outn"), ("vss", "vss")])?;
+        place_mim(&mut top, &mut wiring, cc, &[&["outp", "outn"], &["z1", "z2"], &["vss"]], y)?;
+
+        // ---------------- trunks ----------------
+        let bb = top.bbox().unwrap();
+        let edge = wiring.lowest().unwrap_or(bb.y0).min(bb.y0) - EDGE_MARGIN - PIN_LEN;
+        let ports = super::schematic::PORTS;
+        for p in ports {
+            wiring.trunk_to(p, edge);
+        }
+        let half = bb.x1.max(-bb.x0);
+        // differential nets at mirrored x, the left one left of the axis
+        for (a, b) in MIRROR_PAIRS {
+            if wiring.trunk_x(a).is_some() {
+                continue;
+            }
+            let want = -half / 2;
+            let mut x = r::snap_down(-TRUNK_PITCH);
+            let mut found = None;
+            let mut best = i64::MAX;
+            while x > -half {
+                if wiring.trunk_free(a, x) && wiring.trunk_free(b, -x) && (x - want).abs() < best {
+                    best = (x - want).abs();
+                    found = Some(x);
+                }
+                x -= 2 * r::GRID;
+            }
+            let x = found.with_context(|| format!("no mirrored trunk positions left for {a}/{b}"))?;
+            wiring.trunk_at(a, x);
+            wiring.trunk_at(b, -x);
+        }
+        for net in wiring.nets() {
+            if wiring.trunk_x(&net).is_some() {
+                continue;
+            }
+            let want = 0;
+            wiring.place_trunk(&net, want, -half, half).with_context(|| format!("no trunk position left for {net}"))?;
+        }
+        wiring.symmetric(&MIRROR_PAIRS);
+        wiring.draw(&mut top)?;
+
+        // ---------------- faults drawn on the wiring ----------------
+        match fault {
+            Some(f @ (LayoutFault::OutShort | LayoutFault::OutShortOneGrid | LayoutFault::OutShortInside)) => {
+                let y = out_level + dys[0];
+                let h = layout::MET2_TRACK_W / 2;
+                // outp's track ends at M8's last via pad, outn's starts at M9's first
+                let pad = r::VIA / 2 + r::MET2_ENC_VIA_END;
+                let (xa, xb) = (m8_last + pad, m9_first - pad);
+                let mid = r::snap_down((xa + xb) / 2);
+                match f {
+                    LayoutFault::OutShort => {
+                        top.add(ly::MET2, Rect::new(xa, y - h, xb, y + h));
+                    }
+                    LayoutFault::OutShortOneGrid => {
+                        top.add(ly::MET2, Rect::new(xa, y - h, mid + r::GRID, y + h));
+                        top.add(ly::MET2, Rect::new(mid, y - h, xb, y + h));
+                    }
+                    _ => {
+                        let g = r::MET2_SPACE / 2;
+                        top.add(ly::MET2, Rect::new(xa, y - h, mid - g, y + h));
+                        top.add(ly::MET2, Rect::new(mid + g, y - h, xb, y + h));
+                    }
+                }
+            }
+            Some(f @ (LayoutFault::CutWire | LayoutFault::CutWireOneGrid | LayoutFault::CutWireInside)) => {
+                let x = wiring.trunk_x("tail").context("no tail trunk")?;
+                let (y0, y1) = wiring.trunk_range("tail").context("no tail trunk")?;
+                let trunk = Rect::new(x - TRUNK_W / 2, y0, x + TRUNK_W / 2, y1);
+                let ym = r::snap_down((tail_levels.0 + dys[1] + tail_levels.1 + dys[2]) / 2);
+                let (c0, c1) = if f == LayoutFault::CutWireOneGrid { (ym, ym + r::GRID) } else { (ym - 500, ym + 500) };
+                let mut pieces = vec![Rect::new(trunk.x0, y0, trunk.x1, c0), Rect::new(trunk.x0, c1, trunk.x1, y1)];
+                if f == LayoutFault::CutWireInside {
+                    pieces.push(Rect::new(x - r::MET3_W / 2, c0, x + r::MET3_W / 2, c1));
+                }
+                replace(&mut top, ly::MET3, trunk, &pieces)?;
+            }
+            _ => {}
+        }
+
+        // ---------------- pins on the bottom edge, labels on the trunks ----------------
+        for p in ports {
+            let x = wiring.trunk_x(p).with_context(|| format!("port {p} has no trunk"))?;
+            let (dir, use_) = match p {
+                "vdd" => (Direction::Inout, PinUse::Power),
+                "vss" => (Direction::Inout, PinUse::Ground),
+                "outp" | "outn" => (Direction::Output, PinUse::Analog),
+                _ => (Direction::Input, PinUse::Analog),
+            };
+            top.pin(p, ly::MET3, Rect::new(x - TRUNK_W / 2, edge, x + TRUNK_W / 2, edge + PIN_LEN), dir, use_);
+        }
+        for net in wiring.nets() {
+            if ports.contains(&net.as_str()) {
+                continue;
+            }
+            if let (Some(x), Some((y0, y1))) = (wiring.trunk_x(&net), wiring.trunk_range(&net)) {
+                top.label(&net, ly::MET3, Point::new(x, (y0 + y1) / 2));
+            }
+        }
+        let b = top.bbox().unwrap();
+        // the outline symmetric about the axis (x = 0 until the move below)
+        let half = r::snap_up(b.x1.max(-b.x0));
+        let b = Rect::new(-half, edge, half, r::snap_up(b.y1));
+        top.boundary = Some(b);
+        top.translate(-b.x0, -b.y0);
+        let trunks = wiring.nets().into_iter().filter_map(|n| wiring.trunk_x(&n).map(|x| (n, x - b.x0))).collect();
+        // identical rectangles drawn twice (a via on a trunk's level) once
+        top.shapes.sort();
+        top.shapes.dedup();
+        Ok(Drawn { cell: top, gate_w_nm: gate_w, trunks, axis_x2: 2 * half })
+    }
+}
+
+/// A resistor row above y: its pins (met2 stubs on its bottom edge) drop
+/// on met1 to levels below it, its ring (vss) from its lower left corner.
+fn place_hpo(top: &mut Cell, w: &mut Wiring, mut blk: Block, levels: &[Vec<&str>], y: i64) -> Result<i64> {
+    let n = levels.len() as i64;
+    let y_block = y + n * LEVEL_PITCH + VIA_M1_HALF;
+    blk.cell.translate(0, y_block);
+    let level = |net: &str| -> Result<i64> {
+        let k = levels.iter().position(|l| l.contains(&net)).with_context(|| format!("no level for {net} below the resistor row"))?;
+        Ok(y + VIA_M1_HALF + k as i64 * LEVEL_PITCH)
+    };
+    // every riser runs down to the lowest level, so that a net and its
+    // mirror image have risers of one length whichever level each takes
+    let y_low = y + VIA_M1_HALF;
+    for (net, metal, rc) in &blk.pins {
+        let rc = rc.shift(0, y_block);
+        let yl = level(net)?;
+        if *metal == ly::MET2 {
+            // down from the stub's foot on met1
+            let x = rc.cx();
+            top.via1(Point::new(x, rc.y0 + VIA_M1_HALF));
+            top.add(ly::MET1, Rect::new(x - MET1_STRAP_W / 2, y_low - VIA_M1_HALF, x + MET1_STRAP_W / 2, rc.y0 + 2 * VIA_M1_HALF));
+            w.tap(net, x, yl, Via::V1);
+        } else if *metal == ly::MET1 && net == "vss" {
+            // the ring's bottom side: down at its left end
+            let x = rc.x0 + MET1_STRAP_W / 2;
+            top.add(ly::MET1, Rect::new(rc.x0, yl - VIA_M1_HALF, rc.x0 + MET1_STRAP_W, rc.y1));
+            w.tap(net, x, yl, Via::V1);
+        } else {
+            bail!("resistor row pin {net} on an unexpected layer");
+        }
+    }
+    let top_y = blk.cell.bbox().unwrap().y1;
+    top.merge(blk.cell);
+    Ok(top_y + BAND_GAP)
+}
+
+/// A capacitor array above y: its trunks (met3 bottom plates, met4 top
+/// plates) come down on met3 to levels below it; the first trunk of a net
+/// is that net's trunk.
+fn place_mim(top: &mut Cell, w: &mut Wiring, mut blk: Block, levels: &[&[&str]], y: i64) -> Result<i64> {
+    let n = levels.len() as i64;
+    // room for the via3s below the ring
+    let y_block = y + n * LEVEL_PITCH + TRUNK_W + BAND_GAP;
+    blk.cell.translate(0, y_block);
+    let y_v3 = y_block - BAND_GAP / 2;
+    let level = |net: &str| -> Result<i64> {
+        let k = levels.iter().position(|l| l.contains(&net)).with_context(|| format!("no level for {net} below the capacitor array"))?;
+        Ok(y + TRUNK_W / 2 + k as i64 * LEVEL_PITCH)
+    };
+    for (_, rc) in blk.cell.shapes.iter().filter(|(l, _)| *l == ly::MET3) {
+        w.met3_obstacle("plates", *rc);
+    }
+    let y_low = y + TRUNK_W / 2;
+    for (net, metal, rc) in &blk.pins {
+        let rc = rc.shift(0, y_block);
+        let yl = level(net)?;
+        let x = rc.cx();
+        let riser_top = if *metal == ly::MET3 {
+            rc.y0 + TRUNK_W
+        } else if *metal == ly::MET4 {
+            top.add(ly::MET4, Rect::new(rc.x0, y_v3 - TRUNK_W / 2, rc.x1, rc.y0 + TRUNK_W));
+            wiring::via3(top, x, y_v3);
+            y_v3 + TRUNK_W / 2
+        } else if *metal == ly::MET1 && net == "vss" {
+            top.add(ly::MET1, Rect::new(rc.x0, yl - VIA_M1_HALF, rc.x0 + MET1_STRAP_W, rc.y1));
+            w.tap(net, rc.x0 + MET1_STRAP_W / 2, yl, Via::V1);
+            continue;
+        } else {
+            bail!("capacitor array pin {net} on an unexpected layer");
+        };
+        // down to the lowest level (see place_hpo)
+        let riser = Rect::new(x - TRUNK_W / 2, y_low - TRUNK_W / 2, x + TRUNK_W / 2, riser_top);
+        top.add(ly::MET3, riser);
+        w.met3_obstacle(net, riser);
+        w.tap(net, x, yl, Via::V2);
+        if w.trunk_x(net).is_none() {
+            w.trunk_at(net, x);
+        }
+    }
+    let top_y = blk.cell.bbox().unwrap().y1;
+    top.merge(blk.cell);
+    Ok(top_y + BAND_GAP)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::lab1_ota::{schematic::PORTS, Sizing};
+
+    fn drawn(f: Option<LayoutFault>) -> Drawn {
+        Lab1Ota::new(Sizing::design()).try_layout(f).unwrap_or_else(|e| panic!("{f:?}: {e:#}"))
+    }
+
+    #[test]
+    fn layout_is_on_grid_bounded_symmetric_and_pinned_on_the_bottom_edge() {
+        let d = drawn(None);
+        let c = &d.cell;
+        assert!(c.shapes.iter().all(|(_, x)| x.on_grid()));
+        let b = c.boundary.unwrap();
+        assert_eq!((b.x0, b.y0), (0, 0));
+        assert!(c.shapes.iter().all(|(_, x)| b.contains(x)));
+        assert_eq!(d.axis_x2, b.x1, "the axis is the outline's centre");
+        let mut names: Vec<&str> = c.pins.iter().map(|p| p.name.as_str()).collect();
+        names.sort();
+        let mut want = PORTS.to_vec();
+        want.sort();
+        assert_eq!(names, want);
+        for p in &c.pins {
+            assert_eq!((p.metal, p.rect.y0), (ly::MET3, 0), "{p:?}");
+        }
+        // the differential nets' trunks stand at mirrored places
+        for (a, bn) in MIRROR_PAIRS {
+            // (a block of an odd number of grid steps across sits half a step off)
+            assert!((d.trunks[a] + d.trunks[bn] - d.axis_x2).abs() <= r::GRID, "{a}/{bn}: {} {}", d.trunks[a], d.trunks[bn]);
+            assert!(2 * d.trunks[a] < d.axis_x2, "{a} left of the axis");
+        }
+        // the pair: 16 fingers of M1 and of M2 drawn, and their gate widths
+        assert_eq!(d.gate_w_nm["M1"], d.gate_w_nm["M2"]);
+        assert_eq!(d.gate_w_nm["M1"], (Sizing::design().pair.total_w() * 1000.0).round() as i64);
+    }
+
+    #[test]
+    fn faults_change_only_what_they_name() {
+        let r = drawn(None);
+        let rb = r.cell.boundary.unwrap();
+        for f in LayoutFault::ALL {
+            let d = drawn(Some(f));
+            assert!(d.cell.shapes.iter().all(|(_, x)| x.on_grid()), "{f:?}");
+            let (gone, added) = r.cell.shape_diff(&d.cell);
+            let layers = |v: &[(GdsLayer, Rect)]| -> std::collections::BTreeSet<(i16, i16)> { v.iter().map(|(l, _)| (l.layer, l.datatype)).collect() };
+            let only = |v: &[(GdsLayer, Rect)], l: GdsLayer| v.iter().all(|(x, _)| *x == l);
+            match f {
+                LayoutFault::OutShort | LayoutFault::OutShortOneGrid | LayoutFault::OutShortInside => {
+                    assert!(gone.is_empty() && !added.is_empty() && only(&added, ly::MET2), "{f:?}: {:?}", layers(&added));
+                }
+                LayoutFault::CutWire | LayoutFault::CutWireOneGrid | LayoutFault::CutWireInside => {
+                    assert_eq!(gone.len(), 1, "{f:?}: the tail trunk");
+                    assert!(only(&gone, ly::MET3) && only(&added, ly::MET3), "{f:?}");
+                    let cut: i64 = gone[0].1.height() - added.iter().filter(|(_, x)| x.width() == TRUNK_W).map(|(_, x)| x.height()).sum::<i64>();
+                    let want = if f == LayoutFault::CutWireOneGrid { r::GRID } else { 1000 };
+                    assert_eq!(cut, want, "{f:?}");
+                }
+                LayoutFault::NoGuardRing => {
+                    assert!(added.is_empty() && !gone.is_empty(), "{f:?} only takes away: {:?}", layers(&added));
+                    assert!(gone.iter().any(|(l, _)| *l == ly::TAP), "{f:?}");
+                }
+                LayoutFault::NoDummy | LayoutFault::NoDummyLeft => {
+                    // one dummy's diffusion and gate go; the row's implant and
+                    // the vss track are drawn again over what is left
+                    assert_eq!(gone.iter().filter(|(l, _)| *l == ly::DIFF).count(), 1, "{f:?}");
+                    assert!(added.iter().all(|(l, _)| *l == ly::MET2 || *l == ly::NSDM), "{f:?}: {:?}", layers(&added));
+                }
+                LayoutFault::RingGapOneGrid | LayoutFault::DiffSpacingOneGrid => {
+                    let l = if f == LayoutFault::RingGapOneGrid { ly::TAP } else { ly::DIFF };
+                    assert!(gone.len() == 1 && only(&gone, l) && only(&added, l), "{f:?}");
+                    let area = |v: &[(GdsLayer, Rect)]| v.iter().map(|(_, x)| x.area()).sum::<i64>();
+                    assert_eq!((area(&added) - area(&gone)).abs(), r::GRID * gone[0].1.height(), "{f:?}: one grid step");
+                }
+                LayoutFault::CcHalved | LayoutFault::CcPastLimit => {
+                    // the smaller array (and its ring) moves its trunks (met3/met4,
+                    // their vias and tracks); no device below it changes
+                    let cc_low = r.cell.on(ly::CAPM).map(|x| x.y0).max().unwrap() - 30_000;
+                    for (l, x) in gone.iter().chain(&added) {
+                        if [ly::DIFF, ly::TAP, ly::POLY, ly::LICON, ly::LI1, ly::POLY_RES].contains(l) {
+                            assert!(x.y0 >= cc_low, "{f:?}: {l:?} {x:?} below the Miller capacitors");
+                        }
+                    }
+                    let area = |c: &Cell| c.on(ly::CAPM).map(Rect::area).sum::<i64>();
+                    assert!(area(&d.cell) < area(&r.cell), "{f:?}");
+                }
+                LayoutFault::PairShortTwoFingers | LayoutFault::PairNarrow => {
+                    // one M1 unit of the pair: its slot and outline stay
+                    assert_eq!(d.cell.boundary.unwrap(), rb, "{f:?}");
+                    let m1 = d.gate_w_nm["M1"];
+                    let want = if f == LayoutFault::PairNarrow {
+                        r.gate_w_nm["M1"] - 4 * r::snap_up((Sizing::design().pair.total_w() * 1000.0 * PAIR_NARROW / 4.0).round() as i64)
+                    } else {
+                        r.gate_w_nm["M1"] - 2 * (Sizing::design().pair.w_um * 1000.0).round() as i64
+                    };
+                    assert_eq!(m1, want, "{f:?}");
+                    assert_eq!(d.gate_w_nm["M2"], r.gate_w_nm["M2"], "{f:?}");
+                }
+            }
+        }
+        assert!(LayoutFault::parse("cut-wire").is_ok() && LayoutFault::parse("x").is_err());
+    }
+}

@@ -12,13 +12,13 @@ Status:
   block will travel: generator, benches, layout, DRC, LVS, extraction,
   grading (stage `gated`);
 - lab 1, `lab1_ota`, the fully differential two-stage Miller OTA with CMFB,
-  at stage `schematic`: sized by the gm/ID code a student reads
+  at stage `gated`: sized by the gm/ID code a student reads
   (`crates/cells/src/lab1_ota/sizing.rs`, with the kit's own tables in
-  `benches/gmid/tables`), it meets every binding row of its table before
-  layout at tt, ss, ff and in the Monte Carlo; its table passed the first
-  milestone (limits fixed, `specs/milestones/lab1_ota.toml`). Its binding
-  rows stay in `make unmet` until they are met after extraction (the layout
-  is a later issue);
+  `benches/gmid/tables`), drawn whole as one cell (below), clean in both
+  DRC decks, LVS and the layout check, and meeting every binding row of its
+  table after extraction at tt, ss, ff and in the Monte Carlo with at least
+  10 % margin at the worst corner; its table passed the first milestone
+  (limits fixed, `specs/milestones/lab1_ota.toml`);
 - the devices and the placement layer every lab's matching rests on, each
   through every gate in a test cell of its own (stage `gated`): `nquad`, an
   nfet pair ABBA over BAAB with end dummies in a p+ ring; `mim_pair`, two
@@ -41,14 +41,17 @@ extracted netlist `ota5t.pex.spice`, every tool report in its run folder, and
 `datasheet.md`; the delivered copies are `datasheets/ota5t.md` and
 `datasheets/ota5t.lef`. The test cells leave the same in `build/nquad/`,
 `build/mim_pair/` and `build/hpo_pair/`, delivered as `datasheets/<cell>.md`
-and `.lef`. `build/lab1_ota/` holds `lab1_ota.spice` and its
-runs; `datasheets/lab1_ota.md` gives every row at tt, ss, ff and the Monte
-Carlo, the hand figure beside it, the cross-checks, the milestone decision
-per row and the worst case over 45 PVT points (`make` runs `make pvt`).
+and `.lef`. `build/lab1_ota/` holds the same views and reports;
+`datasheets/lab1_ota.md` gives every row at tt, ss, ff and the Monte Carlo
+before and after extraction, each row's worst corner with its margin, the
+hand figure beside it, the cross-checks, the milestone decision per row and
+the worst case of the extracted netlist over 45 PVT points (`make` runs
+`make pvt`); `datasheets/lab1_ota.lef` is its LEF.
 
 Other targets: `make unmet` (the one list of binding figures not yet met),
-`make mc` (300-run Monte Carlo), `make pvt` (the reference schematics at
-5 processes x 3 temperatures x 3 supplies), `make gmid` (regenerate the gm/ID
+`make mc` (300-run Monte Carlo), `make pvt` (a laid-out reference's
+extracted netlist, else its schematic, at 5 processes x 3 temperatures x 3
+supplies; lab1_ota's 45 points take about half an hour on 8 cores), `make gmid` (regenerate the gm/ID
 tables from the kit), `make release-check` (fails while the unmet list holds
 a row: no release is cut then), `make bench` (what one ota5t grade costs
 beside the plain way, one ngspice process per bench and corner each loading
@@ -161,6 +164,37 @@ Plant a fault and watch its gate catch it:
 | nquad | no-guard-ring, no-dummy, centroid-shift | the layout check |
 | mim_pair | unit-wide (one unit 1.1 % wide), missing-unit; plates-one-grid-close (two bottom plates 5 nm under capm.11); no-dummy, centroid-shift; unit-wide-in-tolerance (0.9 %: LVS matches, the layout check sees the unequal areas) | LVS; Magic DRC; the layout check |
 | hpo_pair | long (A 1.1 % long), odd-width (a unit of a width the kit does not list), missing-unit; no-dummy, centroid-shift; long-in-tolerance (0.9 %: passes) | LVS; the layout check |
+| lab1_ota | out-short (outp to outn on met2) and its one-grid twin; cut-wire (the tail trunk cut) and its one-grid twin; out-short-inside and cut-wire-inside (0.14 um apart, necked to 0.3 um: pass every gate); no-guard-ring and ring-gap-one-grid (the pair's ring); no-dummy, no-dummy-left; diff-spacing-one-grid; cc-halved and cc-past-limit (77 %: phase margin 1 to 2 deg under 60); pair-short-two-fingers and pair-narrow (M1 1.2 % narrow: offset just past 0.5 mV) | LVS; the layout check; DRC; phase margin after extraction; systematic offset after extraction |
+
+## Lab 1's layout
+
+`lab1_ota` is one cell of 54.5 x 174 um, mirror-symmetric about its vertical
+axis: outp, d1, z1 and cmsp on the left, their partners on the right.
+Bottom to top, each band in a ring of its own: the output sinks M8/M9 (p+);
+the bias, tail and CMFB nfets (p+); the input pair M1/M2 as a 2-D common
+centroid, D A B B A D over D B A A B D with one-finger dummies (its own p+
+ring); the pfets M3/M4, MC3, M6/M7, MC4, MC6 (n+ ring in an nwell); the
+nulling resistors RZ1/RZ2 and the sense resistors RS1/RS2, each four series
+units in a row that is its own mirror image with A and B swapped
+(D B A A B A B B A D), end dummies; the bypass capacitors CS1/CS2 and the
+Miller capacitors CC1/CC2, each two units in an AB/BA array, bottom plates
+on the outputs (`crates/cells/src/lab1_ota/floorplan.rs`). Every transistor
+row has its gates below and its straps above; every terminal ends in a via
+on a met2 track, one level per net, and the tracks of one net join on a
+vertical met3 trunk (`crates/cells/src/wiring.rs`), the differential nets'
+at mirrored places; where a net's level differs from its partner's, its
+track is drawn as long as the partner's mirror image. The ports are met3
+pins on the bottom edge. The schematic has one instance per drawn unit
+(CC1A, CC1B, RZ1A..D, the dummies MD, RZD, RSD), so that it simulates what
+is drawn.
+
+Extraction for the figures is Magic's with coupling capacitance, every
+capacitor kept (mode `c` in the table). Magic's resistance extraction
+(`extresist`) completes on the cell too (about 21,800 resistors and 4,200
+capacitors on 32 of its 52 nets, 26,000 lines; `signoff pex --rc`), but
+ngspice is too slow on it for the flow: its loop-gain bench at tt had not
+finished after 12 minutes on one core (the C-only netlist's takes under
+2 s), so the graded figures are the C-only extraction's.
 
 ## Gates
 
@@ -169,9 +203,9 @@ Plant a fault and watch its gate catch it:
 | DRC | KLayout, the kit's `sky130A_mr.drc` with feol, beol, offgrid, floating_met on | zero items in the report |
 | DRC | Magic 8.3 `drc(full)` | zero boxes in `drc listall why` |
 | LVS | Magic extraction + netgen with the kit's `sky130A_setup.tcl` | "Circuits match uniquely." with no property, pin or net errors |
-| layout check | `crates/signoff` on the GDS | for each matched group (MOSFET gates, MIM units or res_high_po bodies, by net): A and B centroids within 10 nm, equal area, a dummy at both ends of every row (or all around: every row and column); guard rings closed around what they guard; implant and NPC enclosures held |
+| layout check | `crates/signoff` on the GDS | for each matched group (MOSFET gates, MIM units or res_high_po bodies, by net): A and B centroids within 10 nm, equal area, a dummy at both ends of every row (or all around: every row and column; or none asked, for interleaved MIM units); guard rings closed around what they guard; implant and NPC enclosures held; for a differential cell, each net of a pair against its partner layer by layer (areas within 2 % or 0.05 um2, x centroids mirrored about the cell's axis within 0.5 um), the matched arrays left to their centroid check |
 | LEF check | lef21 read-back | macro, size, and one pin per port on its labelled metal |
-| figures | ngspice 45 benches at tt, ss, ff (the passive test cells: tt, ll, hh, the kit's corners that move resistors and MIM capacitors) and a 30-run mismatch Monte Carlo | every binding row of the spec table, before and after extraction (Magic, coupling C); a block at stage schematic before layout |
+| figures | ngspice 45 benches at tt, ss, ff (the passive test cells: tt, ll, hh, the kit's corners that move resistors and MIM capacitors) and a 30-run mismatch Monte Carlo | every binding row of the spec table, before and after extraction (Magic, coupling C, every capacitor kept); a block at stage schematic before layout |
 | cross-checks | the table's independent benches and estimates | every check at every corner agrees with its figure (ratio or difference from the table) |
 
 Each gate has tests that a planted fault or a figure just past its limit

@@ -25,6 +25,19 @@ ratio_err: no brief figure (a test cell). Equal units have none; 0.1 % is a fift
 
 ratio_sigma: no brief figure (a test cell). Pelgrom with the kit's 2.06 % um on each 1.41 x 10 um body and 6.3 % um^0.5 on its heads: each unit 0.69 %, four units in series 0.34 %, the ratio 0.47 %; a 30-run sigma scatters by about 13 % (one sigma); 1.5 x Pelgrom.
 
+## Worst corner after extraction
+
+Each row's worst figure over the corners (by its sense; a magnitude row by |value|; a Monte Carlo row has one figure), the corner, and the margin to the limit (share of |limit|; negative is a miss), after extraction (post) and on the schematic (pre). The issue's goal, not a limit: at least 10 % margin on every binding row at the worst corner after extraction.
+
+| row | kind | limit | post worst | post at | post margin | pre worst | pre at | pre margin | 10 % goal |
+|---|---|---|---|---|---|---|---|---|---|
+| r_a | binding | >= 7.740 kOhm | 8.590 kOhm | ll | +849.740 Ohm (+11.0 %) | 8.590 kOhm | ll | +849.740 Ohm (+11.0 %) | yes |
+| r_a_max | binding | <= 13.420 kOhm | 12.402 kOhm | hh | +1.018 kOhm (+7.6 %) | 12.402 kOhm | hh | +1.018 kOhm (+7.6 %) | no |
+| ratio_err | binding | <= 0.1000 % | 0.0000 % | ll | +0.1000 % (+100.0 %) | 0.0000 % | tt | +0.1000 % (+100.0 %) | yes |
+| ratio_sigma | binding | <= 0.7000 % | 0.5342 % | mc | +0.1658 % (+23.7 %) | 0.4761 % | mc | +0.2239 % (+32.0 %) | yes |
+
+10 % goal after extraction met on 3 of 4 binding rows (not: r_a_max).
+
 ## Cross-checks
 
 Each figure against the same quantity from an independent bench or an op-point estimate: a / b (pre-layout; post-layout).

@@ -25,6 +25,19 @@ ratio_err: no brief figure (a test cell). Equal units with mirrored wiring have 
 
 ratio_sigma: no brief figure (a test cell). Pelgrom with the kit's 0.47 % um: each 5.15 x 5.15 um unit 0.091 %, four units 0.046 %, the ratio 0.065 %; a 30-run sigma scatters by about 13 % (one sigma); 1.55 x Pelgrom.
 
+## Worst corner after extraction
+
+Each row's worst figure over the corners (by its sense; a magnitude row by |value|; a Monte Carlo row has one figure), the corner, and the margin to the limit (share of |limit|; negative is a miss), after extraction (post) and on the schematic (pre). The issue's goal, not a limit: at least 10 % margin on every binding row at the worst corner after extraction.
+
+| row | kind | limit | post worst | post at | post margin | pre worst | pre at | pre margin | 10 % goal |
+|---|---|---|---|---|---|---|---|---|---|
+| c_a | binding | >= 0.170 pF | 0.193 pF | ll | +0.023 pF (+13.8 %) | 0.182 pF | ll | +0.012 pF (+7.0 %) | yes |
+| c_a_max | binding | <= 0.276 pF | 0.257 pF | hh | +0.019 pF (+6.9 %) | 0.245 pF | hh | +0.031 pF (+11.1 %) | no |
+| ratio_err | binding | <= 0.1000 % | 0.0000 % | tt | +0.1000 % (+100.0 %) | 0.0000 % | tt | +0.1000 % (+100.0 %) | yes |
+| ratio_sigma | binding | <= 0.1000 % | 0.0714 % | mc | +0.0286 % (+28.6 %) | 0.0686 % | mc | +0.0314 % (+31.4 %) | yes |
+
+10 % goal after extraction met on 3 of 4 binding rows (not: c_a_max).
+
 ## Cross-checks
 
 Each figure against the same quantity from an independent bench or an op-point estimate: a / b (pre-layout; post-layout).

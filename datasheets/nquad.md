@@ -17,6 +17,17 @@ offset_sys: no brief figure (a test cell). Identical devices with identical wiri
 
 offset_sigma: no brief figure (a test cell). Pelgrom with the kit's 3.356 mV um on W L = 16 x 0.5 um^2 per device gives about 1.8 mV for the pair; the extracted netlist has one device per 2 um finger, whose draws the kit scales by a geometry factor some 17 % higher (about 2.1 mV); a 30-run sigma scatters by about 13 % (one sigma). 3 mV is 1.4 x the per-finger figure.
 
+## Worst corner after extraction
+
+Each row's worst figure over the corners (by its sense; a magnitude row by |value|; a Monte Carlo row has one figure), the corner, and the margin to the limit (share of |limit|; negative is a miss), after extraction (post) and on the schematic (pre). The issue's goal, not a limit: at least 10 % margin on every binding row at the worst corner after extraction.
+
+| row | kind | limit | post worst | post at | post margin | pre worst | pre at | pre margin | 10 % goal |
+|---|---|---|---|---|---|---|---|---|---|
+| offset_sys | binding | <= 100.000 uV | 0.182 pV | tt | +100.000 uV (+100.0 %) | 0.637 pV | ff | +100.000 uV (+100.0 %) | yes |
+| offset_sigma | binding | <= 3.000 mV | 2.377 mV | mc | +623.017 uV (+20.8 %) | 1.735 mV | mc | +1.265 mV (+42.2 %) | yes |
+
+10 % goal after extraction met on 2 of 2 binding rows.
+
 ## Cross-checks
 
 Each figure against the same quantity from an independent bench or an op-point estimate: a / b (pre-layout; post-layout).

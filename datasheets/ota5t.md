@@ -17,6 +17,21 @@ Each cell: figure (margin to the limit; negative is a miss). pre = schematic, po
 | offset_sigma | binding | <= 2.000 mV | 2.000 mV | mc.offset_v.sigma | 617.352 uV (+1.383 mV) | 960.630 uV (+1.039 mV) | | | | |
 | idd | binding | <= 60.000 uA | 60.000 uA | op.idd_a | 38.517 uA (+21.483 uA) | 38.517 uA (+21.483 uA) | 38.811 uA (+21.189 uA) | 38.680 uA (+21.320 uA) | 38.128 uA (+21.872 uA) | 38.312 uA (+21.688 uA) |
 
+## Worst corner after extraction
+
+Each row's worst figure over the corners (by its sense; a magnitude row by |value|; a Monte Carlo row has one figure), the corner, and the margin to the limit (share of |limit|; negative is a miss), after extraction (post) and on the schematic (pre). The issue's goal, not a limit: at least 10 % margin on every binding row at the worst corner after extraction.
+
+| row | kind | limit | post worst | post at | post margin | pre worst | pre at | pre margin | 10 % goal |
+|---|---|---|---|---|---|---|---|---|---|
+| dc_gain | binding | >= 30.00 dB | 41.64 dB | ss | +11.64 dB (+38.8 %) | 41.64 dB | ss | +11.64 dB (+38.8 %) | yes |
+| gbw | binding | >= 10.000 MHz | 15.985 MHz | ss | +5.985 MHz (+59.8 %) | 16.554 MHz | ss | +6.554 MHz (+65.5 %) | yes |
+| pm | binding | >= 60.00 deg | 76.84 deg | ff | +16.84 deg (+28.1 %) | 77.13 deg | ff | +17.13 deg (+28.6 %) | yes |
+| offset_sys | binding | <= 3.000 mV | 1.410 mV | ss | +1.590 mV (+53.0 %) | 1.409 mV | ss | +1.591 mV (+53.0 %) | yes |
+| offset_sigma | binding | <= 2.000 mV | 960.630 uV | mc | +1.039 mV (+52.0 %) | 617.352 uV | mc | +1.383 mV (+69.1 %) | yes |
+| idd | binding | <= 60.000 uA | 38.680 uA | ss | +21.320 uA (+35.5 %) | 38.811 uA | ss | +21.189 uA (+35.3 %) | yes |
+
+10 % goal after extraction met on 6 of 6 binding rows.
+
 ## Cross-checks
 
 Each figure against the same quantity from an independent bench or an op-point estimate: a / b (pre-layout; post-layout).
@@ -47,5 +62,7 @@ The sizing code's hand model (crates/cells) against the pre-layout benches; sign
 | offset_sigma | mc | 934.815 uV | 617.352 uV | 0.66 |
 
 Figure of merit GBW x CL / Itotal (MHz pF/mA, pre-layout): tt 1057, ss 853, ff 1252; worst 853.
+
+Figure of merit GBW x CL / Itotal (MHz pF/mA, post-layout): tt 1027, ss 827, ff 1218; worst 827.
 
 Sign-off: KLayout DRC (sky130A_mr.drc, feol beol offgrid floating_met) 0 errors; Magic drc(full) 0 errors; LVS (Magic + netgen) match; layout check pass; LEF check pass; extraction: Magic, mode c, cthresh 0.

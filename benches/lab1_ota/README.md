@@ -34,3 +34,12 @@ it is independent of the figure it checks.
 Placeholders: those of benches/README.md (`COMMON`, `HELPER` among them)
 and the table's `[params]` (`VOCM`). `{{FULL}}` = 1 selects finer steps (100 AC points per decade,
 shorter transient steps); CI runs the short forms.
+
+After layout the same decks run the extracted netlist (`um build lab1_ota`:
+Magic, coupling capacitance, one device per drawn finger) at tt, ss and ff
+and in the Monte Carlo, and `make pvt` runs it at 45 points. The estimates
+name the schematic's instances (Magic names its devices anew), so the
+post-layout figures are checked against the schematic's estimates. On the
+extracted netlist the dc_sweep bench can need ngspice's dynamic gmin
+stepping at every point (seen at ff): about 3 minutes on one core, the
+slowest bench of the post-layout run.

@@ -52,12 +52,13 @@ matched group of the intent it checks: A and B centroids within
 `centroid_tol_nm` (Euclidean), equal A and B area (gate, capm, poly.res), and
 the dummies: `ends`, the nearest device of the kind past each end of every
 row of A/B devices is a dummy (rows run along the axis that lines the A/B
-devices up in fewer, longer rows; on a tie, the one of larger spread), or
+devices up in fewer, longer rows; on a tie, the one of larger spread),
 `around`, the same for every row and every column (an array ringed by dummy
-units; corners are not asked for). Each guard ring (tap AND psdm / nsdm)
-leaves no device on its guarded nets reachable from outside; every diff/tap
-is inside one implant and enclosed by nsdm/psdm by 0.125 um; every licon on
-poly is under NPC with 0.10 um enclosure. Facts and findings start with the
+units; corners are not asked for), or `none`, no dummies asked for (e.g. MIM
+units interleaved AB/BA; the dummies are still counted). Each guard ring
+(tap AND psdm / nsdm) leaves no device on its guarded nets reachable from
+outside; every diff/tap is inside one implant and enclosed by nsdm/psdm by
+0.125 um; every licon on poly is under NPC with 0.10 um enclosure. Facts and findings start with the
 group's name (`pair.centroid_offset_nm`; a `mos` group counts `a_gates`,
 `b_gates`, `dummy_gates`, the others `a_devices`, `b_devices`, `dummies`).
 
@@ -72,11 +73,54 @@ group's name (`pair.centroid_offset_nm`; a `mos` group counts `a_gates`,
    "centroid_tol_nm": 10}],
  "rings": [{"kind": "PTap", "guards_nets": ["a1", "b1", "vss"]}]}
 ```
-`name` defaults to `pair`, `kind` to `mos`, `dummies` to `ends`. An older
-intent with one `"pair"` and `a_gate_net`/`b_gate_net`/`dummy_gate_net`/
-`guards_gate_nets` still reads; an unknown key is an error (a misspelled one
+`name` defaults to `pair`, `kind` to `mos`, `dummies` to `ends`.
+
+The optional `mirror` says the two halves of a differential cell are mirror
+images about a vertical axis:
+
+```json
+{"top": "ota",
+ "pairs": [
+  {"name": "cap", "kind": "mim", "a_net": "a", "b_net": "b", "dummy_net": "vss",
+   "centroid_tol_nm": 10, "dummies": "none"}],
+ "mirror": {"pairs": [["outp", "outn"], ["inp", "inn"]],
+  "area_tol": 0.02, "area_tol_um2": 0.05, "centroid_tol_nm": 50,
+  "exempt_groups": true}}
+```
+For each pair (A, B) and each conducting layer (poly less poly.res, li1,
+met1-4), A's shapes and B's shapes (the nets of those names) have equal
+area, within the larger of `area_tol` (of the larger area) and
+`area_tol_um2`, and A's x-centroid mirrored about the axis lies within
+`centroid_tol_nm` of B's (y is not compared: a common-centroid array puts
+A's and B's tracks at different heights). A net on a layer on one side only
+fails, and so does a pair net that no label names. The devices on A and on
+B (gates, MIM units, resistor bodies) have equal area per kind, within the
+same tolerance. The axis is at `axis_x2_nm` / 2 (nm) if given, else at the
+centre of the prBoundary (235/4), else of the bounding box of all shapes.
+A common-centroid array (D A B B A D, ABBA over BAAB) is matched by its
+interleaving and can never be a mirror image net by net, so with
+`exempt_groups` (default false) the region of every matched group of the
+intent is left out of the comparison: the bounding box of its A, B and
+dummy devices (as the group check classifies them) grown by
+`exempt_margin_nm` (default 3000), which takes in the array's own
+terminals. Shapes on every conducting layer and devices inside a region
+are not compared; a shape across its edge counts with its part outside
+(areas and centroids of the clipped rectangles); a layer or device kind
+left with nothing on either side is not listed. What lies outside still
+fails as before; the group check judges the array by its centroid.
+Facts: `mirror.axis_x_um`, `mirror.axis_from`, with `exempt_groups` each
+region as `mirror.exempt.<group>` (`(x0, y0)-(x1, y1) um`), and per pair
+and layer (or `gates`, `mim_units`, `res_bodies`)
+`mirror.outp/outn.met2.area_um2` (A's then B's) and
+`mirror.outp/outn.met2.centroid_offset_nm`.
+
+An older intent with one `"pair"` and `a_gate_net`/`b_gate_net`/
+`dummy_gate_net`/`guards_gate_nets` (and no `mirror`) still reads; an unknown key is an error (a misspelled one
 would otherwise fall back to a default), and so are two groups of one name
-or a group whose A, B and dummy nets are not three different nets.
+or a group whose A, B and dummy nets are not three different nets, a mirror
+pair of one net twice (or empty), a net in two mirror pairs, an empty list
+of mirror pairs, a negative mirror tolerance or `exempt_margin_nm`, or
+`exempt_groups` in an intent without matched groups.
 
 `lef_check` reads the LEF back with lef21 (reading past lef21 0.2's own
 `MACRO name ;` quirk), and checks the macro name is the GDS top cell, SIZE is
@@ -97,8 +141,8 @@ Exit status 0 pass, 1 fail, 2 error (a `nokit:` message when there is no kit).
 
 ## Tests
 
-`cargo test -p signoff`: unit tests of every parser; `tests/layout_check.rs`
-and `tests/lef_check.rs` on GDS/LEF written in the test; `tests/tools.rs` runs
+`cargo test -p signoff`: unit tests of every parser; `tests/layout_check.rs`,
+`tests/layout_mirror.rs` and `tests/lef_check.rs` on GDS/LEF written in the test; `tests/tools.rs` runs
 the tools on the kit's `sky130_fd_sc_hd__inv_1` (read in place, never copied)
 and on small GDS written in the test, and fails with `nokit:` without a kit.
 Outputs go to `build/test/signoff/`.
