@@ -425,6 +425,9 @@ pub fn render(table: &SpecTable, pre: Option<&Report>, post: Option<&Report>, so
             if s.layout_check_pass { "pass" } else { "FAIL" },
             if s.lef_pass { "pass" } else { "FAIL" },
             s.pex_mode, s.pex_cthresh);
+        if let Some((w, h)) = s.size_um {
+            let _ = writeln!(o, "\nCell: {w:.3} x {h:.3} um ({:.0} um2), as the LEF gives it.", w * h);
+        }
     }
     o
 }

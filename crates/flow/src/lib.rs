@@ -162,6 +162,20 @@ pub struct Signoff {
     pub pex_requested: bool,
     /// seconds per step, for the stage-time print
     pub seconds: Vec<(String, f64)>,
+    /// the cell's outline (width, height), um, from its LEF
+    #[serde(default)]
+    pub size_um: Option<(f64, f64)>,
+}
+
+/// The SIZE of a LEF macro, um.
+fn lef_size(lef: &Path) -> Option<(f64, f64)> {
+    let t = std::fs::read_to_string(lef).ok()?;
+    let l = t.lines().map(str::trim).find(|l| l.starts_with("SIZE "))?;
+    let w: Vec<&str> = l.trim_end_matches(';').split_whitespace().collect();
+    match w[..] {
+        ["SIZE", a, "BY", b] => Some((a.parse().ok()?, b.parse().ok()?)),
+        _ => None,
+    }
 }
 
 impl Signoff {
@@ -256,6 +270,7 @@ pub fn signoff(kit: &kit::Kit, table: &SpecTable, dir: &Path, with_pex: bool) ->
         pex_netlist: pex,
         pex_requested: with_pex,
         seconds: secs,
+        size_um: lef_size(&lef),
     };
     std::fs::write(dir.join("signoff.json"), serde_json::to_string_pretty(&s)?)?;
     Ok(s)
@@ -382,4 +397,22 @@ pub fn datasheet_of(t: &SpecTable, dir: &Path, pre: Option<&checker::Report>, po
         ds.push_str(&datasheet::render_pvt(t, &p));
     }
     ds
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn lef_size_reads_the_macro_outline() {
+        let d = std::env::temp_dir().join(format!("um-lef-size-{}", std::process::id()));
+        std::fs::create_dir_all(&d).unwrap();
+        let p = d.join("c.lef");
+        std::fs::write(&p, "VERSION 5.8 ;\nMACRO c\n    SIZE 54.510 BY 174.055 ;\nEND c\n").unwrap();
+        assert_eq!(lef_size(&p), Some((54.51, 174.055)));
+        std::fs::write(&p, "MACRO c\nEND c\n").unwrap();
+        assert_eq!(lef_size(&p), None);
+        assert_eq!(lef_size(&d.join("none.lef")), None);
+        std::fs::remove_dir_all(&d).ok();
+    }
 }

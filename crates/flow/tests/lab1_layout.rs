@@ -7,7 +7,8 @@
 //! systematic offset after extraction for a halved Miller capacitor and a
 //! short input device. Each fault has a twin just past the gate's limit (one
 //! grid step, or a figure just past its row's limit) that fails too, and
-//! the short and the open a case just inside that passes every gate.
+//! the short, the open and the mirror check's two terms a case just inside
+//! that passes every gate.
 
 mod common;
 use cells::lab1_ota::LayoutFault;
@@ -23,6 +24,11 @@ fn reference_is_clean_in_every_gate() {
     let (dir, s, _, _) = lab1();
     assert!(s.pass(), "{:?}", s.failures());
     assert_eq!((s.drc_klayout, s.drc_magic), (0, 0));
+    // the outline the datasheet gives is the GDS's
+    let (w, h) = s.size_um.expect("the sign-off reads the cell's size from its LEF");
+    let (rects, _) = layout::read_rects(&dir.join("lab1_ota.gds")).unwrap();
+    let b = rects.iter().find(|(l, _)| *l == kit::layers::BOUNDARY).map(|(_, r)| *r).expect("an outline");
+    assert_eq!(((w * 1000.0).round() as i64, (h * 1000.0).round() as i64), (b.width(), b.height()));
     // the layout check measured what it was asked to
     let it = flow::intent("lab1_ota").unwrap();
     let rep = signoff::layout_check(&dir.join("lab1_ota.gds"), &it).unwrap();
@@ -121,7 +127,23 @@ fn signoffs(faults: &[LayoutFault]) -> Vec<(LayoutFault, flow::Signoff)> {
 #[test]
 fn layout_faults_fail_their_gates() {
     use LayoutFault::*;
-    let all = [OutShort, OutShortOneGrid, OutShortInside, CutWire, CutWireOneGrid, CutWireInside, NoGuardRing, RingGapOneGrid, NoDummy, NoDummyLeft, DiffSpacingOneGrid];
+    let all = [
+        OutShort,
+        OutShortOneGrid,
+        OutShortInside,
+        CutWire,
+        CutWireOneGrid,
+        CutWireInside,
+        NoGuardRing,
+        RingGapOneGrid,
+        NoDummy,
+        NoDummyLeft,
+        MirrorArea,
+        MirrorAreaInside,
+        MirrorCentroid,
+        MirrorCentroidInside,
+        DiffSpacingOneGrid,
+    ];
     for (f, s) in signoffs(&all) {
         let lc = s.layout_findings.join("; ");
         match f {
@@ -136,7 +158,14 @@ fn layout_faults_fail_their_gates() {
                 assert!(s.lvs_problems.iter().any(|p| p.contains("Number of nets")), "{f:?}: {:?}", s.lvs_problems);
             }
             // just inside: every gate passes
-            OutShortInside | CutWireInside => assert!(s.pass(), "{f:?} must pass every gate: {:?}", s.failures()),
+            OutShortInside | CutWireInside | MirrorAreaInside | MirrorCentroidInside => assert!(s.pass(), "{f:?} must pass every gate: {:?}", s.failures()),
+            // one term of the mirror check, on one layer of one pair, and nothing else
+            MirrorArea | MirrorCentroid => {
+                let term = if f == MirrorArea { "met4 area" } else { "met4 x-centroid" };
+                assert_eq!(s.layout_findings.len(), 1, "{f:?}: {lc}");
+                assert!(lc.starts_with(&format!("mirror outp/outn: {term}")), "{f:?}: {lc}");
+                assert!(s.drc_clean() && s.lvs_match, "{f:?}: {:?}", s.failures());
+            }
             NoGuardRing | RingGapOneGrid => {
                 assert!(!s.layout_check_pass, "{f:?}: the layout check must miss the pair's ring");
                 assert!(lc.contains("guard ring open or missing around inn, inp"), "{f:?}: {lc}");

@@ -508,7 +508,7 @@ mod tests {
             assert_eq!(&swapped, row, "{p}");
             assert_eq!(p.count(Slot::A), units);
         }
-        assert_eq!(Pattern::mirrored_centroid(4).unwrap().to_string().len(), 8);
+        assert_eq!(Pattern::mirrored_centroid(4).unwrap().to_string(), "ABBABAAB");
         assert!(Pattern::mirrored_centroid(2).is_err() && Pattern::mirrored_centroid(6).is_err());
     }
 

@@ -443,6 +443,23 @@ impl Lab1Ota {
                     }
                 }
             }
+            Some(f @ (LayoutFault::MirrorArea | LayoutFault::MirrorAreaInside | LayoutFault::MirrorCentroid | LayoutFault::MirrorCentroidInside)) => {
+                // a met4 pad over each output's trunk, above the sinks (no
+                // other met4 below the capacitor arrays): a via3 and its
+                // pad, and a body 1 um wide and 10 um tall over them
+                let y = out_level + dys[0] + 2 * LEVEL_PITCH;
+                let (len, off) = match f {
+                    LayoutFault::MirrorArea => (10_500, 0),
+                    LayoutFault::MirrorAreaInside => (10_100, 0),
+                    LayoutFault::MirrorCentroid => (10_000, 600),
+                    _ => (10_000, 400),
+                };
+                for (net, l, dx) in [("outp", len, off), ("outn", 10_000, 0)] {
+                    let x = wiring.trunk_x(net).context("no output trunk")?;
+                    wiring::via3(&mut top, x, y);
+                    top.add(ly::MET4, Rect::new(x - 500 + dx, y - TRUNK_W / 2, x + 500 + dx, y - TRUNK_W / 2 + l));
+                }
+            }
             Some(f @ (LayoutFault::CutWire | LayoutFault::CutWireOneGrid | LayoutFault::CutWireInside)) => {
                 let x = wiring.trunk_x("tail").context("no tail trunk")?;
                 let (y0, y1) = wiring.trunk_range("tail").context("no tail trunk")?;
@@ -625,6 +642,10 @@ mod tests {
             match f {
                 LayoutFault::OutShort | LayoutFault::OutShortOneGrid | LayoutFault::OutShortInside => {
                     assert!(gone.is_empty() && !added.is_empty() && only(&added, ly::MET2), "{f:?}: {:?}", layers(&added));
+                }
+                LayoutFault::MirrorArea | LayoutFault::MirrorAreaInside | LayoutFault::MirrorCentroid | LayoutFault::MirrorCentroidInside => {
+                    assert!(gone.is_empty(), "{f:?}");
+                    assert!(added.iter().all(|(l, _)| [ly::MET3, ly::VIA3, ly::MET4].contains(l)), "{f:?}: {:?}", layers(&added));
                 }
                 LayoutFault::CutWire | LayoutFault::CutWireOneGrid | LayoutFault::CutWireInside => {
                     assert_eq!(gone.len(), 1, "{f:?}: the tail trunk");

@@ -59,6 +59,16 @@ pub enum LayoutFault {
     NoDummy,
     /// the left dummy of the pair's lower row left out (layout check)
     NoDummyLeft,
+    /// met4 pads on the outp and outn trunks (a via3 each), outp's 5 %
+    /// longer: the mirror check's area term fails, and nothing else
+    MirrorArea,
+    /// inside: outp's pad 1 % longer (the tolerance is 2 %)
+    MirrorAreaInside,
+    /// the same pads, outp's 0.6 um off its trunk towards the axis: the
+    /// mirror check's centroid term fails (0.5 um), and nothing else
+    MirrorCentroid,
+    /// inside: 0.4 um off
+    MirrorCentroidInside,
     /// the pair's upper row: M1's first unit's diffusion one 5 nm grid
     /// step nearer the dummy than difftap.3 allows (DRC); the same gap at
     /// the rule is the reference itself (every unit gap is drawn at it)
@@ -78,7 +88,7 @@ pub enum LayoutFault {
 }
 
 impl LayoutFault {
-    pub const ALL: [LayoutFault; 15] = [
+    pub const ALL: [LayoutFault; 19] = [
         LayoutFault::OutShort,
         LayoutFault::OutShortOneGrid,
         LayoutFault::OutShortInside,
@@ -89,6 +99,10 @@ impl LayoutFault {
         LayoutFault::RingGapOneGrid,
         LayoutFault::NoDummy,
         LayoutFault::NoDummyLeft,
+        LayoutFault::MirrorArea,
+        LayoutFault::MirrorAreaInside,
+        LayoutFault::MirrorCentroid,
+        LayoutFault::MirrorCentroidInside,
         LayoutFault::DiffSpacingOneGrid,
         LayoutFault::CcHalved,
         LayoutFault::CcPastLimit,
@@ -107,6 +121,10 @@ impl LayoutFault {
             LayoutFault::RingGapOneGrid => "ring-gap-one-grid",
             LayoutFault::NoDummy => "no-dummy",
             LayoutFault::NoDummyLeft => "no-dummy-left",
+            LayoutFault::MirrorArea => "mirror-area",
+            LayoutFault::MirrorAreaInside => "mirror-area-inside",
+            LayoutFault::MirrorCentroid => "mirror-centroid",
+            LayoutFault::MirrorCentroidInside => "mirror-centroid-inside",
             LayoutFault::DiffSpacingOneGrid => "diff-spacing-one-grid",
             LayoutFault::CcHalved => "cc-halved",
             LayoutFault::CcPastLimit => "cc-past-limit",

@@ -164,7 +164,7 @@ Plant a fault and watch its gate catch it:
 | nquad | no-guard-ring, no-dummy, centroid-shift | the layout check |
 | mim_pair | unit-wide (one unit 1.1 % wide), missing-unit; plates-one-grid-close (two bottom plates 5 nm under capm.11); no-dummy, centroid-shift; unit-wide-in-tolerance (0.9 %: LVS matches, the layout check sees the unequal areas) | LVS; Magic DRC; the layout check |
 | hpo_pair | long (A 1.1 % long), odd-width (a unit of a width the kit does not list), missing-unit; no-dummy, centroid-shift; long-in-tolerance (0.9 %: passes) | LVS; the layout check |
-| lab1_ota | out-short (outp to outn on met2) and its one-grid twin; cut-wire (the tail trunk cut) and its one-grid twin; out-short-inside and cut-wire-inside (0.14 um apart, necked to 0.3 um: pass every gate); no-guard-ring and ring-gap-one-grid (the pair's ring); no-dummy, no-dummy-left; diff-spacing-one-grid; cc-halved and cc-past-limit (77 %: phase margin 1 to 2 deg under 60); pair-short-two-fingers and pair-narrow (M1 1.2 % narrow: offset just past 0.5 mV) | LVS; the layout check; DRC; phase margin after extraction; systematic offset after extraction |
+| lab1_ota | out-short (outp to outn on met2) and its one-grid twin; cut-wire (the tail trunk cut) and its one-grid twin; out-short-inside and cut-wire-inside (0.14 um apart, necked to 0.3 um: pass every gate); no-guard-ring and ring-gap-one-grid (the pair's ring); no-dummy, no-dummy-left; mirror-area and mirror-centroid (a met4 pad on outp's trunk 5 % longer, or 0.6 um off, than outn's) with their inside cases (1 %, 0.4 um: pass); diff-spacing-one-grid; cc-halved and cc-past-limit (77 %: phase margin 1 to 2 deg under 60); pair-short-two-fingers and pair-narrow (M1 1.2 % narrow: offset just past 0.5 mV) | LVS; the layout check; DRC; phase margin after extraction; systematic offset after extraction |
 
 ## Lab 1's layout
 
@@ -176,7 +176,7 @@ centroid, D A B B A D over D B A A B D with one-finger dummies (its own p+
 ring); the pfets M3/M4, MC3, M6/M7, MC4, MC6 (n+ ring in an nwell); the
 nulling resistors RZ1/RZ2 and the sense resistors RS1/RS2, each four series
 units in a row that is its own mirror image with A and B swapped
-(D B A A B A B B A D), end dummies; the bypass capacitors CS1/CS2 and the
+(D A B B A B A A B D), end dummies; the bypass capacitors CS1/CS2 and the
 Miller capacitors CC1/CC2, each two units in an AB/BA array, bottom plates
 on the outputs (`crates/cells/src/lab1_ota/floorplan.rs`). Every transistor
 row has its gates below and its straps above; every terminal ends in a via

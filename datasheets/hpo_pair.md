@@ -51,3 +51,5 @@ Each figure against the same quantity from an independent bench or an op-point e
 | ratio_sigma_pelgrom: ratio sigma: Monte Carlo against Pelgrom on the kit's constants | mc.ratio_err.sigma | estimate.ratio_sigma_kit | ratio within 1.4, same sign | 0.4761 % / 0.4786 %; 0.5342 % / 0.4786 % | | |
 
 Sign-off: KLayout DRC (sky130A_mr.drc, feol beol offgrid floating_met) 0 errors; Magic drc(full) 0 errors; LVS (Magic + netgen) match; layout check pass; LEF check pass; extraction: Magic, mode c, cthresh 0.
+
+Cell: 17.870 x 16.435 um (294 um2), as the LEF gives it.

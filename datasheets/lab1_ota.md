@@ -139,6 +139,8 @@ Each of the brief's six binding rows is confirmed from hand analysis (the figure
 
 Sign-off: KLayout DRC (sky130A_mr.drc, feol beol offgrid floating_met) 0 errors; Magic drc(full) 0 errors; LVS (Magic + netgen) match; layout check pass; LEF check pass; extraction: Magic, mode c, cthresh 0.
 
+Cell: 54.510 x 174.055 um (9488 um2), as the LEF gives it.
+
 ## Worst case over 45 PVT points (after extraction)
 
 Processes tt ss ff sf fs, temperatures -40 27 125 C, supplies 1.62 1.8 1.98 V; every corner row's bench at every point.

@@ -38,3 +38,5 @@ Each figure against the same quantity from an independent bench or an op-point e
 | offset_sigma_pelgrom: offset sigma: Monte Carlo against Pelgrom on the kit's threshold constant (tt op point) | mc.offset_v.sigma | estimate.offset_sigma_pelgrom | ratio within 1.4, same sign | 1.735 mV / 1.853 mV; 2.377 mV / 1.853 mV | | |
 
 Sign-off: KLayout DRC (sky130A_mr.drc, feol beol offgrid floating_met) 0 errors; Magic drc(full) 0 errors; LVS (Magic + netgen) match; layout check pass; LEF check pass; extraction: Magic, mode c, cthresh 0.
+
+Cell: 14.610 x 7.440 um (109 um2), as the LEF gives it.

@@ -66,3 +66,5 @@ Figure of merit GBW x CL / Itotal (MHz pF/mA, pre-layout): tt 1057, ss 853, ff 1
 Figure of merit GBW x CL / Itotal (MHz pF/mA, post-layout): tt 1027, ss 827, ff 1218; worst 827.
 
 Sign-off: KLayout DRC (sky130A_mr.drc, feol beol offgrid floating_met) 0 errors; Magic drc(full) 0 errors; LVS (Magic + netgen) match; layout check pass; LEF check pass; extraction: Magic, mode c, cthresh 0.
+
+Cell: 51.950 x 23.085 um (1199 um2), as the LEF gives it.
