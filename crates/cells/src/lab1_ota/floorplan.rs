@@ -7,8 +7,10 @@
 //! - input pair (p+ ring of its own): M1/M2 in a 2-D common centroid,
 //!   D A B B A D over D B A A B D (A = M1, B = M2, D = dummy);
 //! - pfets (n+ ring in an nwell): M3 MC3 M4, then M6 MC4 MC6 M7;
-//! - nulling resistors RZ1/RZ2: D A B B A D (two series units each);
-//! - sense resistors RS1/RS2: D A B B A A B B A ... D (eight units each);
+//! - nulling resistors RZ1/RZ2, then sense resistors RS1/RS2: four series
+//!   units each in a row that is its own mirror image with A and B swapped,
+//!   D A B B A B A A B D (`Pattern::mirrored_centroid`), so that A's ends
+//!   and B's stand at mirrored places;
 //! - bypass capacitors CS1/CS2 and Miller capacitors CC1/CC2: each an AB/BA
 //!   array of two units a side, bottom plates on the outputs.
 //!
@@ -51,7 +53,8 @@ pub const CC_PAST_LIMIT: f64 = 0.77;
 /// The `pair-narrow` fault: M1's total width short by this share, all of
 /// it in one unit: ln(1/(1-0.012)) against the two-finger fault's
 /// ln(16/14) scales its 6.8 to 9.4 mV of offset to about 0.6 to 0.85 mV,
-/// just past the row's 0.5 mV at every corner.
+/// just past the row's 0.5 mV at every corner (measured after extraction:
+/// 0.67 mV at tt, 0.92 at ss, 0.57 at ff).
 pub const PAIR_NARROW: f64 = 0.012;
 
 /// The differential nets, left half first; their mirror images on the right.
@@ -371,13 +374,12 @@ impl Lab1Ota {
         // A = CS1 (top cmsp, bottom cmx), B = CS2
         let cs = block(mim(z.cs_bypass).layout(None)?, &[("a1", "cmsp"), ("a2", "cmx"), ("b1", "cmsn"), ("b2", "cmx"), ("vss", "vss")])?;
         y = place_mim(&mut top, &mut wiring, cs, &[&["cmsp", "cmsn"], &["cmx"], &["vss"]], y)?;
-        let cc_scale = match fault {
-            Some(LayoutFault::CcHalved) => 0.5,
-            Some(LayoutFault::CcPastLimit) => CC_PAST_LIMIT,
-            _ => 1.0,
+        let scaled = |k: f64| crate::size::MimArray { unit: crate::size::MimSize::of_farads(z.cc.unit.farads() * k), ..z.cc };
+        let cc_arr = match fault {
+            Some(LayoutFault::CcHalved) => scaled(0.5),
+            Some(LayoutFault::CcPastLimit) => scaled(CC_PAST_LIMIT),
+            _ => z.cc,
         };
-        let cc_arr = crate::size::MimArray { unit: crate::size::MimSize::of_farads(z.cc.unit.farads() * cc_scale), ..z.cc };
-        let cc_arr = if cc_scale == 1.0 { z.cc } else { cc_arr };
         let cc = block(mim(cc_arr).layout(None)?, &[("a1", "z1"), ("a2", "outp"), ("b1", "z2"), ("b2", "outn"), ("vss", "vss")])?;
         place_mim(&mut top, &mut wiring, cc, &[&["outp", "outn"], &["z1", "z2"], &["vss"]], y)?;
 
