@@ -127,23 +127,10 @@ fn signoffs(faults: &[LayoutFault]) -> Vec<(LayoutFault, flow::Signoff)> {
 #[test]
 fn layout_faults_fail_their_gates() {
     use LayoutFault::*;
-    let all = [
-        OutShort,
-        OutShortOneGrid,
-        OutShortInside,
-        CutWire,
-        CutWireOneGrid,
-        CutWireInside,
-        NoGuardRing,
-        RingGapOneGrid,
-        NoDummy,
-        NoDummyLeft,
-        MirrorArea,
-        MirrorAreaInside,
-        MirrorCentroid,
-        MirrorCentroidInside,
-        DiffSpacingOneGrid,
-    ];
+    // every layout fault of the cell but those a figure catches after
+    // extraction (below): a fault added to the cell lands here unhandled
+    let after_extraction = [CcHalved, CcPastLimit, PairShortTwoFingers, PairNarrow];
+    let all: Vec<LayoutFault> = LayoutFault::ALL.into_iter().filter(|f| !after_extraction.contains(f)).collect();
     for (f, s) in signoffs(&all) {
         let lc = s.layout_findings.join("; ");
         match f {
@@ -184,7 +171,7 @@ fn layout_faults_fail_their_gates() {
                 assert_eq!(s.drc_klayout_rules.len(), 1, "the cut spacing alone: {:?}", s.drc_klayout_rules);
                 assert!(s.lvs_match && s.layout_check_pass, "{:?}", s.failures());
             }
-            _ => unreachable!(),
+            f => panic!("{f:?} has no gate in this test: add it here or to the faults graded after extraction"),
         }
     }
 }
