@@ -183,7 +183,9 @@ pub fn eng(v: f64, unit: &str) -> String {
         return format!("{v}");
     }
     match unit {
-        "dB" | "deg" => format!("{v:.2} {unit}"),
+        "dB" | "deg" | "dBm" | "dBc" | "LSB" => format!("{v:.2} {unit}"),
+        // errors, mismatches: whole numbers
+        "count" => format!("{v:.0}"),
         // a ratio: in per cent, an SI prefix on a bare number misleads
         "" => format!("{:.4} %", v * 100.0),
         _ => {
@@ -231,10 +233,12 @@ pub fn table_text(table: &SpecTable, r: &Report) -> String {
             spec::Sense::Min => ">=",
             spec::Sense::Max => "<=",
         };
-        let kind = if row.kind == Kind::Binding { "binding" } else { "stretch" };
+        let kind = row.kind.name();
         let fig = g.value.map(|v| eng(v, &row.unit)).unwrap_or_else(|| "n/a".into());
         let margin = g.margin.map(|m| eng(m, &row.unit)).unwrap_or_else(|| "n/a".into());
-        let res = if g.pass {
+        let res = if row.kind == Kind::Compared {
+            "compared, not graded"
+        } else if g.pass {
             "pass"
         } else if g.binding {
             "FAIL"

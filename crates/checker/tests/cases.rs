@@ -116,6 +116,7 @@ fn checker_without_a_kit_says_nokit() {
 /// clear fail that says what is missing, not a crash.
 #[test]
 fn untouched_templates_get_a_clear_fail() {
+    let proof = spec::proof::Proof::begin("lab1_ota", "untouched_templates_get_a_clear_fail", &["template"]);
     let base = root().join("build/tests/checker_template");
     std::fs::create_dir_all(&base).unwrap();
     for (spec, t) in [("ota5t", "labs/spine/ota5t_template.spice"), ("lab1_ota", "labs/lab1/lab1_ota_template.spice")] {
@@ -123,6 +124,7 @@ fn untouched_templates_get_a_clear_fail() {
         assert_eq!(code, 1, "{t}: {out}{err}");
         assert!(out.contains("netlist rejected") && out.contains("has no devices"), "{t}: {out}");
     }
+    proof.passed();
 }
 
 /// A netlist of one block against another block's table is refused by its

@@ -127,6 +127,7 @@ fn the_manifest_names_every_case() {
 
 #[test]
 fn every_case_gets_its_grade() {
+    let proof = spec::proof::Proof::begin("lab1_ota", "every_case_gets_its_grade", &["checker"]);
     let t = table();
     let k = kit();
     let base = root().join("build/tests/lab1_corpus");
@@ -202,6 +203,7 @@ fn every_case_gets_its_grade() {
         }
     }
     assert!(bad.is_empty(), "{}", bad.join("\n"));
+    proof.passed();
 }
 
 /// The slew check is not blind: a slew bench that measures the rising edge

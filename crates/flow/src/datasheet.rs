@@ -175,7 +175,7 @@ pub fn render_worst(table: &SpecTable, pre: Option<&Report>, post: Option<&Repor
     let (mut binding, mut missed) = (0, Vec::new());
     for row in &table.rows {
         let s = if row.sense == Sense::Min { ">=" } else { "<=" };
-        let kind = if row.kind == Kind::Binding { "binding" } else { "stretch" };
+        let kind = row.kind.name();
         let wpost = post.and_then(|r| worst_grade(table, r, row));
         let wpre = pre.and_then(|r| worst_grade(table, r, row));
         let met = if row.kind == Kind::Binding {
@@ -232,7 +232,7 @@ pub fn render_pvt(table: &SpecTable, p: &crate::pvt::Pvt) -> String {
     let _ = writeln!(o, "| row | kind | limit | worst | at | margin | points failing |\n|---|---|---|---|---|---|---|");
     for row in table.rows.iter().filter(|r| r.over == Over::Corners) {
         let s = if row.sense == Sense::Min { ">=" } else { "<=" };
-        let kind = if row.kind == Kind::Binding { "binding" } else { "stretch" };
+        let kind = row.kind.name();
         match p.worst(row) {
             Some((v, at, failing, measured)) => {
                 let g = row.grade(&at, Some(v));
@@ -300,7 +300,7 @@ pub fn render(table: &SpecTable, pre: Option<&Report>, post: Option<&Report>, so
     let _ = writeln!(o, "{hdr}\n{sep}");
     for row in &table.rows {
         let s = if row.sense == Sense::Min { ">=" } else { "<=" };
-        let kind = if row.kind == Kind::Binding { "binding" } else { "stretch" };
+        let kind = row.kind.name();
         let brief = row.brief.map(|v| eng(v, &row.unit)).unwrap_or_else(|| "none".into());
         let id = if row.revised() { format!("{} (revised)", row.id) } else { row.id.clone() };
         let mut line = format!("| {id} | {kind} | {s} {} | {brief} | {} |", eng(row.limit, &row.unit), row.figure());
@@ -407,7 +407,7 @@ pub fn render(table: &SpecTable, pre: Option<&Report>, post: Option<&Report>, so
         let _ = writeln!(o, "\n## Milestone: {}\n\n{}\n", m.name, m.note);
         let _ = writeln!(o, "| row | kind | brief | limit | decision | reason |\n|---|---|---|---|---|---|");
         for row in &table.rows {
-            let kind = if row.kind == Kind::Binding { "binding" } else { "stretch" };
+            let kind = row.kind.name();
             let brief = row.brief.map(|v| eng(v, &row.unit)).unwrap_or_else(|| "none".into());
             let decision = match row.brief {
                 Some(_) if row.revised() => "revised",

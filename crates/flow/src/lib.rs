@@ -3,6 +3,7 @@
 //! extraction) -> characterization before and after layout -> datasheet.
 //! `unmet` gathers the one list of binding figures not yet met.
 
+pub mod checklist;
 pub mod datasheet;
 pub mod pvt;
 pub mod unmet;
@@ -179,6 +180,32 @@ fn lef_size(lef: &Path) -> Option<(f64, f64)> {
 }
 
 impl Signoff {
+    /// The DRC gates alone, from the two decks' reports, for tests of the
+    /// DRC verdict: nothing else ran, so every other gate reads as not
+    /// passed (`pass()` is false) and only `drc_clean()` and the DRC lines
+    /// of `failures()` say anything.
+    pub fn from_drc(klayout: &signoff::DrcReport, magic: &signoff::DrcReport) -> Signoff {
+        let not_run = || vec!["not run (a DRC-only sign-off)".to_string()];
+        Signoff {
+            drc_klayout: klayout.total,
+            drc_klayout_rules: klayout.by_rule.clone(),
+            drc_magic: magic.total,
+            drc_magic_rules: magic.by_rule.clone(),
+            lvs_match: false,
+            lvs_problems: not_run(),
+            layout_check_pass: false,
+            layout_findings: not_run(),
+            lef_pass: false,
+            lef_findings: not_run(),
+            pex_mode: String::new(),
+            pex_cthresh: 0.0,
+            pex_netlist: None,
+            pex_requested: false,
+            seconds: vec![],
+            size_um: None,
+        }
+    }
+    /// The DRC verdict: both decks report zero.
     pub fn drc_clean(&self) -> bool {
         self.drc_klayout == 0 && self.drc_magic == 0
     }
@@ -414,5 +441,42 @@ mod tests {
         assert_eq!(lef_size(&p), None);
         assert_eq!(lef_size(&d.join("none.lef")), None);
         std::fs::remove_dir_all(&d).ok();
+    }
+
+    fn drc(deck: &str, rule: Option<&str>) -> signoff::DrcReport {
+        signoff::DrcReport {
+            deck: deck.into(),
+            total: rule.map_or(0, |_| 1),
+            by_rule: rule.map(|r| (r.to_string(), 1)).into_iter().collect(),
+            report_path: PathBuf::from("/nonexistent"),
+        }
+    }
+
+    /// The DRC verdict has two terms, KLayout's count and Magic's: one
+    /// error in either alone fails it (and `failures()` names that deck and
+    /// its rule, and no other deck), and only zero in both passes.
+    #[test]
+    fn drc_verdict_fails_on_either_deck_alone() {
+        let (kl0, kl1) = (drc("klayout", None), drc("klayout", Some("m1.2")));
+        let (mg0, mg1) = (drc("magic", None), drc("magic", Some("Metal1 spacing < 0.14um (met1.2)")));
+        let both_clean = Signoff::from_drc(&kl0, &mg0);
+        assert!(both_clean.drc_clean());
+        assert!(both_clean.failures().iter().all(|f| !f.starts_with("KLayout") && !f.starts_with("Magic")), "{:?}", both_clean.failures());
+        // a DRC-only sign-off never passes as a whole: nothing else ran
+        assert!(!both_clean.pass());
+
+        let kl_only = Signoff::from_drc(&kl1, &mg0);
+        assert!(!kl_only.drc_clean());
+        let f = kl_only.failures();
+        assert!(f.iter().any(|l| l.starts_with("KLayout DRC: 1 errors") && l.contains("m1.2")), "{f:?}");
+        assert!(!f.iter().any(|l| l.starts_with("Magic")), "{f:?}");
+
+        let mg_only = Signoff::from_drc(&kl0, &mg1);
+        assert!(!mg_only.drc_clean());
+        let f = mg_only.failures();
+        assert!(f.iter().any(|l| l.starts_with("Magic drc(full): 1 errors") && l.contains("(met1.2)")), "{f:?}");
+        assert!(!f.iter().any(|l| l.starts_with("KLayout")), "{f:?}");
+
+        assert!(!Signoff::from_drc(&kl1, &mg1).drc_clean());
     }
 }

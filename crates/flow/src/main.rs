@@ -3,8 +3,8 @@
 //!   um build BLOCK        views, sign-off, pre/post characterization, datasheet
 //!   um views BLOCK DIR    write SPICE, GDS and LEF (optionally with a planted fault)
 //!   um signoff BLOCK DIR  DRC (KLayout, Magic), LVS, layout check, LEF check, extraction
-//!   um unmet              the one list of binding figures not yet met
-//!   um release-check      fails while that list holds a row
+//!   um unmet              the one list of what the brief asks and is not there yet
+//!   um release-check      fails while that list holds anything
 //!
 //! Exit status: 0 all gates pass; 1 a gate failed; 2 the flow could not run
 //! (no kit, missing input).
@@ -59,9 +59,9 @@ enum Cmd {
         #[arg(long)]
         datasheet: Option<PathBuf>,
     },
-    /// The list of binding figures not yet met
+    /// The list of binding figures not yet met and rows, cells, views and faults not yet built
     Unmet,
-    /// Fail while any binding figure is unmet: no release is cut then
+    /// Fail while the unmet list holds anything: no release is cut then
     ReleaseCheck,
 }
 
@@ -161,7 +161,7 @@ fn run() -> Result<bool> {
             let l = flow::unmet::list()?;
             print!("{}", flow::unmet::render(&l));
             if !l.is_empty() {
-                println!("no release while the unmet list holds a row");
+                println!("no release while the unmet list holds a row or an item");
             }
             Ok(l.is_empty())
         }

@@ -1,29 +1,46 @@
-//! The one list of binding figures not yet met. A planned block (no circuit)
-//! lists every binding row; a block at stage schematic lists every binding
-//! row too (none is met until it is met after extraction), with its best and
-//! worst pre-layout figure; a gated block lists each binding row that fails
-//! at any corner before or after layout, or was never measured.
+//! The one list of what the brief asks for and is not yet there: every
+//! binding figure not yet met and every row, cell, view and fault not yet
+//! built. It is empty only when the brief is done; no release is cut while
+//! it holds anything (`um release-check`).
+//!
+//! Rows: a planned block (no circuit) lists every row of its table, of any
+//! kind, as not built; a block at stage schematic lists every binding row
+//! (none is met until it is met after extraction) with its best and worst
+//! pre-layout figure; a gated block lists each binding row that fails at any
+//! corner before or after layout, or was never measured. A row declared out
+//! of reach (analysis and three recorded attempts) stays, with its record.
+//!
+//! Items (`[[items]]` of each table): an item leaves the list only when the
+//! test its `proof` names has passed in this build (`spec::proof`).
 
 use crate::{cell_dir, read_report, repo_root};
 use anyhow::Result;
 use checker::eng;
-use spec::{Kind, Sense, SpecTable, Stage};
+use spec::{Kind, Sense, SpecRow, SpecTable, Stage};
+use std::path::Path;
 
-#[derive(Debug, Clone)]
+#[derive(Debug, Clone, PartialEq)]
 pub struct Unmet {
     pub block: String,
+    /// `row` (a spec row) or the item's kind (cell, view, fault, ...)
+    pub what: String,
+    /// the row's or the item's id
     pub row: String,
     pub limit: String,
     pub best: String,
     pub worst: String,
 }
 
+impl Unmet {
+    pub fn is_row(&self) -> bool {
+        self.what == "row"
+    }
+}
+
+/// Every block's table (specs/*.toml but the checklist), by file name.
 pub fn tables() -> Result<Vec<SpecTable>> {
     let mut v = Vec::new();
-    let mut paths: Vec<_> = std::fs::read_dir(repo_root().join("specs"))?
-        .filter_map(|e| e.ok().map(|e| e.path()))
-        .filter(|p| p.extension().map(|x| x == "toml").unwrap_or(false))
-        .collect();
+    let mut paths: Vec<_> = std::fs::read_dir(repo_root().join("specs"))?.filter_map(|e| e.ok().map(|e| e.path())).filter(|p| spec::is_table(p)).collect();
     paths.sort();
     for p in paths {
         v.push(SpecTable::load(&p)?);
@@ -32,31 +49,46 @@ pub fn tables() -> Result<Vec<SpecTable>> {
 }
 
 pub fn list() -> Result<Vec<Unmet>> {
+    let root = repo_root();
     let mut out = Vec::new();
     for t in tables()? {
         let dir = cell_dir(&t.block.name);
         let reports: Vec<_> = ["pre", "post"].iter().filter_map(|w| read_report(&dir, w)).collect();
         out.extend(of_block(&t, &reports));
+        out.extend(items_of(&t, &root));
     }
     Ok(out)
 }
 
-/// The unmet binding rows of one block, from its pre- and post-layout
-/// reports (both are needed: a block not measured both ways is unmet).
+fn limit_text(t: &SpecTable, row: &SpecRow) -> String {
+    let s = if row.sense == Sense::Min { ">=" } else { "<=" };
+    let mut l = format!("{s} {}", eng(row.limit, &row.unit));
+    if row.kind != Kind::Binding {
+        l.push_str(&format!(" ({})", row.kind.name()));
+    }
+    if let Some(sw) = row.sweep.as_ref().and_then(|n| t.sweeps.get(n).map(|s| (n, s))) {
+        l.push_str(&format!(" at each of {} {} settings", sw.1.values().len(), sw.0));
+    }
+    l
+}
+
+/// The unmet rows of one block, from its pre- and post-layout reports (both
+/// are needed: a block not measured both ways is unmet).
 pub fn of_block(t: &SpecTable, reports: &[checker::Report]) -> Vec<Unmet> {
     let mut out = Vec::new();
-    for row in t.rows.iter().filter(|r| r.kind == Kind::Binding) {
-        let s = if row.sense == Sense::Min { ">=" } else { "<=" };
-        let limit = format!("{s} {}", eng(row.limit, &row.unit));
-        if t.block.stage == Stage::Planned {
-            out.push(Unmet { block: t.block.name.clone(), row: row.id.clone(), limit, best: "no circuit yet".into(), worst: "-".into() });
-            continue;
+    let unmet = |row: &SpecRow, best: String, worst: String| Unmet { block: t.block.name.clone(), what: "row".into(), row: row.id.clone(), limit: limit_text(t, row), best, worst };
+    if t.block.stage == Stage::Planned {
+        for row in &t.rows {
+            out.push(unmet(row, "not built".into(), "-".into()));
         }
+        return out;
+    }
+    for row in t.rows.iter().filter(|r| r.kind == Kind::Binding) {
         let grades: Vec<_> = reports.iter().flat_map(|r| r.grades.iter().filter(|g| g.row == row.id)).collect();
         let missing = reports.len() < 2 || grades.is_empty();
         let failed = grades.iter().any(|g| !g.pass);
         let schematic_only = t.block.stage == Stage::Schematic;
-        if !(missing || failed || schematic_only) {
+        if !(missing || failed || schematic_only || row.out_of_reach.is_some()) {
             continue;
         }
         let vals: Vec<(f64, &str)> = grades.iter().filter_map(|g| g.value.map(|v| (v, g.corner.as_str()))).collect();
@@ -73,17 +105,44 @@ pub fn of_block(t: &SpecTable, reports: &[checker::Report]) -> Vec<Unmet> {
             let tag = if schematic_only { ", pre-layout; no layout yet" } else { "" };
             format!("{} ({}{tag})", eng(b.0, &row.unit), b.1)
         };
-        out.push(Unmet { block: t.block.name.clone(), row: row.id.clone(), limit, best: pick(true), worst: pick(false) });
+        let mut best = pick(true);
+        if let Some(why) = &row.out_of_reach {
+            let rec: Vec<String> = row.attempts.iter().map(|a| format!("{}: {} -> {}", a.date, a.what, eng(a.figure, &row.unit))).collect();
+            best = format!("{best}; out of reach after {} attempts ({}); analysis: {why}", row.attempts.len(), rec.join("; "));
+        }
+        out.push(unmet(row, best, pick(false)));
+    }
+    out
+}
+
+/// The block's items not yet proved in this build.
+pub fn items_of(t: &SpecTable, root: &Path) -> Vec<Unmet> {
+    let mut out = Vec::new();
+    for it in &t.items {
+        let state = match it.proof_test() {
+            None => "not built".to_string(),
+            Some((_, test)) if spec::proof::proved_by(root, &t.block.name, &it.id).as_deref() == Some(test) => continue,
+            Some(_) => format!("not proved in this build: run make test ({})", it.proof.as_deref().unwrap_or_default()),
+        };
+        out.push(Unmet { block: t.block.name.clone(), what: it.kind.name().into(), row: it.id.clone(), limit: it.desc.clone(), best: state, worst: "-".into() });
     }
     out
 }
 
 pub fn render(list: &[Unmet]) -> String {
-    let mut o = format!("unmet binding figures: {}\n", list.len());
+    let rows = list.iter().filter(|u| u.is_row()).count();
+    let mut o = format!("unmet: {} ({} rows, {} items)\n", list.len(), rows, list.len() - rows);
+    let mut blocks: Vec<&str> = list.iter().map(|u| u.block.as_str()).collect();
+    blocks.dedup();
+    for b in &blocks {
+        let r = list.iter().filter(|u| u.block == *b && u.is_row()).count();
+        let i = list.iter().filter(|u| u.block == *b && !u.is_row()).count();
+        o.push_str(&format!("  {b}: {r} rows, {i} items\n"));
+    }
     if !list.is_empty() {
-        o.push_str("| block | row | limit | best measured | worst measured |\n|---|---|---|---|---|\n");
+        o.push_str("| block | kind | row or item | limit or what | best measured | worst measured |\n|---|---|---|---|---|---|\n");
         for u in list {
-            o.push_str(&format!("| {} | {} | {} | {} | {} |\n", u.block, u.row, u.limit, u.best, u.worst));
+            o.push_str(&format!("| {} | {} | {} | {} | {} | {} |\n", u.block, u.what, u.row, u.limit, u.best, u.worst));
         }
     }
     o
@@ -135,12 +194,121 @@ mod tests {
     }
 
     #[test]
-    fn a_planned_block_lists_every_binding_row() {
+    fn a_planned_table_lists_all_its_rows_and_items() {
+        let mut planned = 0;
+        for t in tables().unwrap().into_iter().filter(|t| t.block.stage == Stage::Planned) {
+            planned += 1;
+            let l = of_block(&t, &[]);
+            assert_eq!(l.iter().map(|u| u.row.as_str()).collect::<Vec<_>>(), t.rows.iter().map(|r| r.id.as_str()).collect::<Vec<_>>(), "{}", t.block.name);
+            assert!(l.iter().all(|u| u.best == "not built" && u.is_row()));
+            // a planned block's items are not built (none names a proof yet)
+            let root = std::env::temp_dir().join("um_unmet_planned_items");
+            let it = items_of(&t, &root);
+            assert_eq!(it.len(), t.items.len(), "{}", t.block.name);
+        }
+        assert_eq!(planned, 5, "labs 2 to 5 and the filter tile");
+    }
+
+    /// A report of one run that meets every binding row at every corner
+    /// (each figure at its limit) but `miss`, a (row, corner) just past it.
+    fn run_at_limits(t: &SpecTable, miss: Option<(&str, &str)>) -> checker::Report {
+        let mut grades = vec![];
+        for row in &t.rows {
+            let corners: Vec<String> = match row.over {
+                spec::Over::Corners => t.corners.iter().map(|c| c.name.clone()).collect(),
+                spec::Over::MonteCarlo => vec![checker::MC_CORNER.to_string()],
+            };
+            for c in corners {
+                let eps = row.limit.abs().max(1e-30) * 1e-6;
+                let past = if row.sense == Sense::Min { row.limit - eps } else { row.limit + eps };
+                let v = if miss == Some((row.id.as_str(), c.as_str())) { past } else { row.limit };
+                grades.push(row.grade(&c, Some(v)));
+            }
+        }
+        checker::Report { block: t.block.name.clone(), netlist: "x".into(), rejected: None, notes: vec![], grades, checks: vec![], measured: None }
+    }
+
+    /// One binding row just past its limit at one corner (or in the Monte
+    /// Carlo), before or after layout, with every other at its limit: the
+    /// list holds that row alone, for each side (min and max rows).
+    #[test]
+    fn a_gated_block_lists_only_the_row_that_misses_at_one_corner() {
+        let t = crate::load_table("lab1_ota").unwrap();
+        assert_eq!(t.block.stage, Stage::Gated);
+        assert!(of_block(&t, &[run_at_limits(&t, None), run_at_limits(&t, None)]).is_empty());
+        let mut sides = (0, 0);
+        for row in t.rows.iter().filter(|r| r.kind == Kind::Binding) {
+            let corners: Vec<String> = match row.over {
+                spec::Over::Corners => t.corners.iter().map(|c| c.name.clone()).collect(),
+                spec::Over::MonteCarlo => vec![checker::MC_CORNER.to_string()],
+            };
+            for c in &corners {
+                for post in [false, true] {
+                    let bad = run_at_limits(&t, Some((&row.id, c)));
+                    let good = run_at_limits(&t, None);
+                    let runs = if post { [good, bad] } else { [bad, good] };
+                    let l = of_block(&t, &runs);
+                    assert_eq!(l.iter().map(|u| u.row.as_str()).collect::<Vec<_>>(), [row.id.as_str()], "{} at {c} (post {post})", row.id);
+                    assert!(l[0].worst.ends_with(&format!("({c})")), "the worst figure names the corner: {}", l[0].worst);
+                }
+            }
+            if row.sense == Sense::Min { sides.0 += 1 } else { sides.1 += 1 }
+        }
+        assert!(sides.0 > 0 && sides.1 > 0);
+        // a stretch row past its limit lists nothing
+        let st = t.rows.iter().find(|r| r.kind == Kind::Stretch).unwrap();
+        let c = &t.corners[0].name;
+        assert!(of_block(&t, &[run_at_limits(&t, Some((&st.id, c))), run_at_limits(&t, None)]).is_empty());
+    }
+
+    /// An item leaves the list only when the test its proof names passed:
+    /// no stamp, a stamp of another test, or a test begun and not passed
+    /// (it failed) all leave it listed.
+    #[test]
+    fn an_item_leaves_the_list_only_when_its_proof_passed() {
+        let t = crate::load_table("lab1_ota").unwrap();
+        let it = t.items.iter().find(|i| i.proof.is_some()).unwrap().clone();
+        let test = it.proof_test().unwrap().1.to_string();
+        let root = std::env::temp_dir().join(format!("um_unmet_items_{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&root);
+        let listed = |root: &std::path::Path| items_of(&t, root).iter().any(|u| u.row == it.id);
+        assert!(listed(&root), "no stamp: listed");
+        spec::proof::Proof::begin_in(&root, "lab1_ota", "another_test", &[&it.id]).passed();
+        assert!(listed(&root), "proved by another test: listed");
+        spec::proof::Proof::begin_in(&root, "lab1_ota", &test, &[&it.id]).passed();
+        assert!(!listed(&root), "proved by its own test: off the list");
+        let p = spec::proof::Proof::begin_in(&root, "lab1_ota", &test, &[&it.id]);
+        assert!(listed(&root), "begun again and not passed (a failing test): back on the list");
+        drop(p);
+        assert!(listed(&root));
+        // an item without a proof is not built, whatever stamp lies about
+        let nb = t.items.iter().find(|i| i.proof.is_none()).expect("lab 1 still lacks its symbol and Verilog-A");
+        spec::proof::Proof::begin_in(&root, "lab1_ota", "any", &[&nb.id]).passed();
+        assert!(items_of(&t, &root).iter().any(|u| u.row == nb.id && u.best == "not built"));
+        let _ = std::fs::remove_dir_all(&root);
+    }
+
+    /// A binding row declared out of reach stays listed, met or not, with
+    /// its best figure and the record of its attempts; fewer than three
+    /// attempts are refused by the table's rules.
+    #[test]
+    fn an_out_of_reach_row_stays_with_its_record() {
         let mut t = crate::load_table("lab1_ota").unwrap();
-        t.block.stage = Stage::Planned;
-        let l = of_block(&t, &[]);
-        let binding = t.rows.iter().filter(|r| r.kind == Kind::Binding).count();
-        assert_eq!(l.len(), binding);
-        assert!(l.iter().all(|u| u.best == "no circuit yet"));
+        let r = t.rows.iter_mut().find(|r| r.id == "pm").unwrap();
+        r.out_of_reach = Some("a two-stage Miller OTA at this current cannot".into());
+        r.attempts = (1..=2).map(|k| spec::Attempt { date: format!("2026-12-0{k}"), what: format!("try {k}"), figure: 58.0 + k as f64 }).collect();
+        assert!(t.validate().is_err(), "two attempts are not enough");
+        t.rows.iter_mut().find(|r| r.id == "pm").unwrap().attempts.push(spec::Attempt { date: "2026-12-03".into(), what: "try 3".into(), figure: 59.5 });
+        t.validate().unwrap();
+        let l = of_block(&t, &[run_at_limits(&t, None), run_at_limits(&t, None)]);
+        assert_eq!(l.len(), 1);
+        assert!(l[0].best.contains("out of reach after 3 attempts") && l[0].best.contains("try 3 -> 59.50 deg"), "{}", l[0].best);
+    }
+
+    #[test]
+    fn release_check_refuses_while_anything_is_listed() {
+        let one = vec![Unmet { block: "b".into(), what: "view".into(), row: "symbol".into(), limit: "x".into(), best: "not built".into(), worst: "-".into() }];
+        assert!(render(&one).starts_with("unmet: 1 (0 rows, 1 items)"));
+        assert!(render(&[]).starts_with("unmet: 0 (0 rows, 0 items)"));
     }
 }

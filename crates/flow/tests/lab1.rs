@@ -25,6 +25,7 @@ fn lab1() -> (std::path::PathBuf, checker::Report) {
 
 #[test]
 fn reference_meets_every_binding_row_before_layout() {
+    let proof = spec::proof::Proof::begin("lab1_ota", "reference_meets_every_binding_row_before_layout", &["reference"]);
     let (_, r) = lab1();
     let t = flow::load_table("lab1_ota").unwrap();
     assert!(r.rejected.is_none(), "{:?}", r.rejected);
@@ -40,6 +41,7 @@ fn reference_meets_every_binding_row_before_layout() {
         assert!(g.value.is_some(), "{} at {} not measured", g.row, g.corner);
         assert!(g.pass || !g.binding, "{} at {}: {:?} against {}", g.row, g.corner, g.value, g.limit);
     }
+    proof.passed();
 }
 
 /// Every check of the table at every corner, and its tolerance catches a
@@ -77,13 +79,16 @@ fn fails(r: &checker::Report, row: &str) -> bool {
 
 #[test]
 fn miller_capacitor_halved_fails_the_phase_margin() {
+    let proof = spec::proof::Proof::begin("lab1_ota", "miller_capacitor_halved_fails_the_phase_margin", &["fault_netlist_cc_halved"]);
     let r = grade_fault(NetlistFault::CcHalved, "cc_halved");
     assert!(!r.pass());
     assert!(fails(&r, "pm"), "pm must fail: {:?}", r.grades.iter().filter(|g| g.row == "pm").collect::<Vec<_>>());
+    proof.passed();
 }
 
 #[test]
 fn input_device_two_fingers_short_fails_the_systematic_offset() {
+    let proof = spec::proof::Proof::begin("lab1_ota", "input_device_two_fingers_short_fails_the_systematic_offset", &["fault_netlist_pair_short"]);
     let r = grade_fault(NetlistFault::PairShortTwoFingers, "pair_short");
     assert!(!r.pass());
     let off: Vec<_> = r.grades.iter().filter(|g| g.row == "offset_sys").collect();
@@ -92,6 +97,7 @@ fn input_device_two_fingers_short_fails_the_systematic_offset() {
     let h = Sizing::design().hand();
     let sim = r.measured.as_ref().unwrap().get("tt", "op.offset_sys_v").unwrap();
     assert!(sim.signum() == h.offset_two_short_tt.signum() && (sim / h.offset_two_short_tt - 1.0).abs() < 0.5, "sim {sim:e} hand {:e}", h.offset_two_short_tt);
+    proof.passed();
 }
 
 /// After the first milestone the limits are fixed: every row of the table
@@ -146,6 +152,7 @@ fn checker_limits_corners_and_seed_follow_the_table() {
 /// signed figures with their signs, dB and degrees within a few units.
 #[test]
 fn hand_analysis_is_within_reach_of_the_benches() {
+    let proof = spec::proof::Proof::begin("lab1_ota", "hand_analysis_is_within_reach_of_the_benches", &["sizing"]);
     let (_, r) = lab1();
     let t = flow::load_table("lab1_ota").unwrap();
     let m = r.measured.as_ref().unwrap();
@@ -162,10 +169,12 @@ fn hand_analysis_is_within_reach_of_the_benches() {
             _ => assert!(sim / h.hand > 0.6 && sim / h.hand < 1.6, "{}: sim {sim:e} hand {:e}", h.row, h.hand),
         }
     }
+    proof.passed();
 }
 
 #[test]
 fn committed_datasheet_is_this_run() {
+    let proof = spec::proof::Proof::begin("lab1_ota", "committed_datasheet_is_this_run", &["datasheet"]);
     let (dir, _) = lab1();
     let t = flow::load_table("lab1_ota").unwrap();
     let committed = std::fs::read_to_string(flow::repo_root().join("datasheets/lab1_ota.md")).expect("datasheets/lab1_ota.md is committed (make writes it)");
@@ -177,6 +186,7 @@ fn committed_datasheet_is_this_run() {
     for s in ["## Cross-checks", "## Hand analysis", "## Milestone", "## Worst corner after extraction", "## Worst case over 45 PVT points (after extraction)"] {
         assert!(committed.contains(s), "the committed datasheet lacks {s}: run make");
     }
+    proof.passed();
 }
 
 /// The sizing code designs to the table's limits and conditions, not to

@@ -21,6 +21,7 @@ fn lab1() -> (PathBuf, flow::Signoff, checker::Report, checker::Report) {
 
 #[test]
 fn reference_is_clean_in_every_gate() {
+    let proof = spec::proof::Proof::begin("lab1_ota", "reference_is_clean_in_every_gate", &["layout"]);
     let (dir, s, _, _) = lab1();
     assert!(s.pass(), "{:?}", s.failures());
     assert_eq!((s.drc_klayout, s.drc_magic), (0, 0));
@@ -52,6 +53,7 @@ fn reference_is_clean_in_every_gate() {
         assert!(f.contains_key(&format!("mirror.exempt.{g}")), "{g}");
     }
     follows_table("lab1_ota");
+    proof.passed();
 }
 
 /// After extraction every binding row holds at every corner and in the
@@ -60,6 +62,7 @@ fn reference_is_clean_in_every_gate() {
 /// and the CMFB's phase margin, as parasitics must).
 #[test]
 fn every_binding_row_holds_after_extraction() {
+    let proof = spec::proof::Proof::begin("lab1_ota", "every_binding_row_holds_after_extraction", &["post_layout"]);
     let (_, _, pre, post) = lab1();
     let t = flow::load_table("lab1_ota").unwrap();
     assert!(post.rejected.is_none(), "{:?}", post.rejected);
@@ -78,6 +81,7 @@ fn every_binding_row_holds_after_extraction() {
     assert!(g1 < 0.99 * g0, "GBW at ss {g0:e} before, {g1:e} after: the parasitics must lower it");
     let (p0, p1) = (get(&pre, "loopgain_cm.pm_cmfb_deg"), get(&post, "loopgain_cm.pm_cmfb_deg"));
     assert!(p1 < p0 - 1.0, "CMFB PM {p0} before, {p1} after");
+    proof.passed();
 }
 
 /// The LEF delivered beside the datasheet is this build's, names every
@@ -85,6 +89,7 @@ fn every_binding_row_holds_after_extraction() {
 /// edge) and the schematic's ports.
 #[test]
 fn delivered_lef_is_this_build_and_reads_back() {
+    let proof = spec::proof::Proof::begin("lab1_ota", "delivered_lef_is_this_build_and_reads_back", &["lef"]);
     let (dir, _, _, _) = lab1();
     let t = flow::load_table("lab1_ota").unwrap();
     let delivered = flow::repo_root().join("datasheets/lab1_ota.lef");
@@ -95,6 +100,7 @@ fn delivered_lef_is_this_build_and_reads_back() {
     for p in &t.block.ports {
         assert!(a.lines().any(|l| l.trim() == format!("PIN {p}")), "the LEF has no pin {p}");
     }
+    proof.passed();
 }
 
 /// Every layout fault drawn into its own folder and taken through the
@@ -126,6 +132,7 @@ fn signoffs(faults: &[LayoutFault]) -> Vec<(LayoutFault, flow::Signoff)> {
 
 #[test]
 fn layout_faults_fail_their_gates() {
+    let proof = spec::proof::Proof::begin("lab1_ota", "layout_faults_fail_their_gates", &["fault_out_short", "fault_open", "fault_diff_spacing", "fault_guard_ring", "fault_dummy"]);
     use LayoutFault::*;
     // every layout fault of the cell but those a figure catches after
     // extraction (below): a fault added to the cell lands here unhandled
@@ -174,6 +181,7 @@ fn layout_faults_fail_their_gates() {
             f => panic!("{f:?} has no gate in this test: add it here or to the faults graded after extraction"),
         }
     }
+    proof.passed();
 }
 
 /// The faults a figure catches: the layout drawn with the fault, extracted,
@@ -199,6 +207,7 @@ fn row_fails_everywhere(r: &checker::Report, row: &str, corners: usize) -> Vec<f
 
 #[test]
 fn miller_capacitor_halved_in_the_layout_fails_the_phase_margin() {
+    let proof = spec::proof::Proof::begin("lab1_ota", "miller_capacitor_halved_in_the_layout_fails_the_phase_margin", &["fault_cc_halved"]);
     let n = flow::load_table("lab1_ota").unwrap().corners.len();
     let half = row_fails_everywhere(&graded_after_extraction(LayoutFault::CcHalved, "pm"), "pm", n);
     // the twin: 77 % of the capacitor, just past the limit
@@ -206,10 +215,12 @@ fn miller_capacitor_halved_in_the_layout_fails_the_phase_margin() {
     for (h, w) in half.iter().zip(&twin) {
         assert!(*h < *w && *w > 55.0 && *w < 60.0, "pm halved {h}, at 77 % {w}: the twin stands just under 60 deg");
     }
+    proof.passed();
 }
 
 #[test]
 fn input_device_short_in_the_layout_fails_the_systematic_offset() {
+    let proof = spec::proof::Proof::begin("lab1_ota", "input_device_short_in_the_layout_fails_the_systematic_offset", &["fault_pair_short"]);
     let n = flow::load_table("lab1_ota").unwrap().corners.len();
     let short = row_fails_everywhere(&graded_after_extraction(LayoutFault::PairShortTwoFingers, "offset_sys"), "offset_sys", n);
     let narrow = row_fails_everywhere(&graded_after_extraction(LayoutFault::PairNarrow, "offset_sys"), "offset_sys", n);
@@ -219,4 +230,5 @@ fn input_device_short_in_the_layout_fails_the_systematic_offset() {
     for (s, w) in short.iter().zip(&narrow) {
         assert!(w.abs() > 0.5e-3 && w.abs() < 1.5e-3 && w.abs() < s.abs() / 5.0, "two fingers short {s:e}, 1.2 % narrow {w:e}");
     }
+    proof.passed();
 }

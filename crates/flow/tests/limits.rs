@@ -1,58 +1,286 @@
-//! For every row of every spec table: a figure at the limit passes and one
-//! just past it fails, on each side (min and max), through the same grading
-//! the checker uses. No kit needed.
+//! For every row of every spec table, through the same grading the checker
+//! uses: with every row at its limit at every corner and in the Monte Carlo
+//! the report passes; one row just past its limit at one corner (or in the
+//! Monte Carlo), everything else at its limit, fails that grade alone, and
+//! the verdict iff the row gates it. Each term of `Report::pass` on its own.
+//! No kit needed.
 
-use checker::{grade, MC_CORNER};
+use checker::{grade, Report, MC_CORNER};
 use sim::Measured;
-use spec::{Over, Sense};
+use spec::{Kind, Over, Sense, SpecRow, SpecTable};
+use std::collections::BTreeSet;
 
-fn measured_with(t: &spec::SpecTable, row: &spec::SpecRow, v: f64) -> Measured {
-    let mut m = Measured::default();
+/// (row, corner) of a grade.
+type Item = (String, String);
+
+/// Where a row is graded: at each of the table's corners, or once in the
+/// Monte Carlo.
+fn places(t: &SpecTable, row: &SpecRow) -> Vec<String> {
     match row.over {
-        Over::Corners => {
-            for c in &t.corners {
-                m.corners.entry(c.name.clone()).or_default().insert(row.figure(), v);
-            }
+        Over::Corners => t.corners.iter().map(|c| c.name.clone()).collect(),
+        Over::MonteCarlo => vec![MC_CORNER.to_string()],
+    }
+}
+
+/// Does `v` meet the row? The limit's arithmetic written out apart from
+/// `SpecRow::grade`: at the limit meets, a non-finite figure does not.
+fn meets(row: &SpecRow, v: f64) -> bool {
+    let x = if row.magnitude { v.abs() } else { v };
+    v.is_finite()
+        && match row.sense {
+            Sense::Min => x >= row.limit,
+            Sense::Max => x <= row.limit,
         }
-        Over::MonteCarlo => {
-            m.mc.insert(row.figure(), v);
+}
+
+/// A millionth of the limit past it, on its failing side.
+fn just_past(row: &SpecRow) -> f64 {
+    let eps = row.limit.abs().max(1e-30) * 1e-6;
+    let v = match row.sense {
+        Sense::Min => row.limit - eps,
+        Sense::Max => row.limit + eps,
+    };
+    assert!(v != row.limit && !meets(row, v), "{}: {v} is not past {}", row.id, row.limit);
+    v
+}
+
+/// The rows that grade the same figure as `row` (itself among them): a
+/// window is two rows, a min and a max, on one figure.
+fn same_figure<'a>(t: &'a SpecTable, row: &SpecRow) -> Vec<&'a SpecRow> {
+    t.rows.iter().filter(|s| s.over == row.over && s.figure() == row.figure()).collect()
+}
+
+/// The value a figure holds when every row is at its limit: the limit of the
+/// first row reading it that every row reading it meets (a window's lower
+/// edge); failing that, one every binding row reading it meets.
+fn at_limits(t: &SpecTable, row: &SpecRow) -> f64 {
+    let rows = same_figure(t, row);
+    let all = rows.iter().map(|r| r.limit).find(|&v| rows.iter().all(|s| meets(s, v)));
+    let binding = || rows.iter().map(|r| r.limit).find(|&v| rows.iter().filter(|s| s.kind == Kind::Binding).all(|s| meets(s, v)));
+    all.or_else(binding).unwrap_or_else(|| {
+        let ids: Vec<&str> = rows.iter().map(|r| r.id.as_str()).collect();
+        panic!("{}: the binding rows {ids:?} grade {} and no limit of theirs meets all of them", t.block.name, row.figure())
+    })
+}
+
+/// Set (or, with `None`, remove) a figure at a corner or in the Monte Carlo.
+fn put(m: &mut Measured, at: &str, figure: &str, v: Option<f64>) {
+    let map = if at == MC_CORNER { &mut m.mc } else { m.corners.entry(at.to_string()).or_default() };
+    match v {
+        Some(v) => map.insert(figure.to_string(), v),
+        None => map.remove(figure),
+    };
+}
+
+/// Every row's figure at its limit at every corner and in the Monte Carlo.
+fn all_at_limits(t: &SpecTable) -> Measured {
+    let mut m = Measured::default();
+    for row in &t.rows {
+        let v = at_limits(t, row);
+        for at in places(t, row) {
+            put(&mut m, &at, &row.figure(), Some(v));
         }
     }
     m
+}
+
+/// The checker's grade of these figures as a report.
+fn report(t: &SpecTable, m: &Measured) -> Report {
+    Report {
+        block: t.block.name.clone(),
+        netlist: "limits".into(),
+        rejected: None,
+        notes: vec![],
+        grades: grade(t, m),
+        checks: vec![],
+        measured: None,
+    }
+}
+
+fn failing(r: &Report) -> BTreeSet<Item> {
+    r.grades.iter().filter(|g| !g.pass).map(|g| (g.row.clone(), g.corner.clone())).collect()
+}
+
+/// What must fail in `m`, row by row from its limit's arithmetic.
+fn must_fail(t: &SpecTable, m: &Measured) -> BTreeSet<Item> {
+    let mut out = BTreeSet::new();
+    for row in &t.rows {
+        for at in places(t, row) {
+            if !m.get(&at, &row.figure()).map(|v| meets(row, v)).unwrap_or(false) {
+                out.insert((row.id.clone(), at));
+            }
+        }
+    }
+    out
+}
+
+fn gates(t: &SpecTable, items: &BTreeSet<Item>) -> bool {
+    items.iter().any(|(id, _)| t.row(id).unwrap().kind == Kind::Binding)
+}
+
+/// Every row graded at each of its places once, each grade binding iff its
+/// row is.
+fn graded_everywhere(t: &SpecTable, r: &Report) {
+    let want: Vec<Item> = t.rows.iter().flat_map(|row| places(t, row).into_iter().map(|at| (row.id.clone(), at))).collect();
+    let got: Vec<Item> = r.grades.iter().map(|g| (g.row.clone(), g.corner.clone())).collect();
+    assert_eq!(got, want, "{}: one grade per row and corner (Monte Carlo rows once, at {MC_CORNER})", t.block.name);
+    for g in &r.grades {
+        assert_eq!(g.binding, t.row(&g.row).unwrap().kind == Kind::Binding, "{}:{}", t.block.name, g.row);
+    }
 }
 
 #[test]
 fn every_row_passes_at_its_limit_and_fails_just_past_it() {
     let tables = flow::unmet::tables().unwrap();
     assert!(tables.len() >= 2, "expected the spine and lab 1 tables");
-    let mut sides = (0, 0);
+    // (min, max) cases, magnitude rows on their negative side, binding and
+    // non-binding rows, Monte Carlo rows, cases where one grade failed alone
+    let (mut sides, mut negative, mut kinds, mut mc, mut alone) = ((0, 0), 0, (0, 0), 0, 0);
+    let mut shared = Vec::new();
     for t in &tables {
+        let name = &t.block.name;
+        // every row at its limit everywhere: graded, and passes
+        let base = all_at_limits(t);
+        let r = report(t, &base);
+        graded_everywhere(t, &r);
+        assert_eq!(failing(&r), must_fail(t, &base), "{name}: every row at its limit");
+        assert!(r.pass(), "{name}: every row at its limit fails {:?}", r.failed_binding());
         for row in &t.rows {
-            let eps = row.limit.abs().max(1e-30) * 1e-6;
-            let past = match row.sense {
-                Sense::Min => {
-                    sides.0 += 1;
-                    row.limit - eps
+            let group = same_figure(t, row);
+            let signs: &[f64] = if row.magnitude { &[1.0, -1.0] } else { &[1.0] };
+            for &s in signs {
+                // this row at its limit at every place, the others at theirs
+                let mut at_limit = base.clone();
+                for at in places(t, row) {
+                    put(&mut at_limit, &at, &row.figure(), Some(s * row.limit));
                 }
-                Sense::Max => {
-                    sides.1 += 1;
-                    row.limit + eps
+                let rb = report(t, &at_limit);
+                let before = failing(&rb);
+                assert_eq!(before, must_fail(t, &at_limit), "{name}:{} at {}", row.id, s * row.limit);
+                assert!(before.iter().all(|(id, _)| *id != row.id), "{name}:{} fails at its limit {}", row.id, s * row.limit);
+                if group.len() == 1 {
+                    assert!(before.is_empty() && rb.pass(), "{name}:{} at its limit: {before:?} fail", row.id);
                 }
-            };
-            for (v, want) in [(row.limit, true), (past, false)] {
-                let g = grade(t, &measured_with(t, row, v));
-                let mine: Vec<_> = g.iter().filter(|g| g.row == row.id).collect();
-                assert!(!mine.is_empty());
-                for gr in mine {
-                    assert_eq!(gr.pass, want, "{}:{} at {} = {v}: pass={}", t.block.name, row.id, gr.corner, gr.pass);
-                    if row.over == Over::MonteCarlo {
-                        assert_eq!(gr.corner, MC_CORNER);
+                for at in places(t, row) {
+                    let v = s * just_past(row);
+                    let mut past = at_limit.clone();
+                    put(&mut past, &at, &row.figure(), Some(v));
+                    let rp = report(t, &past);
+                    let after = failing(&rp);
+                    let what = format!("{name}:{} at {at} = {v}, every other figure at its limit", row.id);
+                    assert_eq!(after, must_fail(t, &past), "{what}");
+                    let me = (row.id.clone(), at.clone());
+                    assert!(after.contains(&me), "{what}: passes");
+                    if group.len() == 1 {
+                        assert_eq!(after, BTreeSet::from([me.clone()]), "{what}: one item past its limit");
                     }
+                    // only the grades of this figure at this corner changed
+                    let new: BTreeSet<Item> = after.difference(&before).cloned().collect();
+                    assert!(new.iter().all(|(id, c)| *c == at && group.iter().any(|g| g.id == *id)), "{what}: {new:?} fail");
+                    assert_eq!(rp.pass(), !gates(t, &after), "{what}: the verdict");
+                    let g = rp.grades.iter().find(|g| g.row == row.id && g.corner == at).unwrap();
+                    assert_eq!(g.value, Some(if row.magnitude { v.abs() } else { v }), "{what}");
+                    assert!(g.margin.unwrap() < 0.0, "{what}: margin {:?}", g.margin);
+                    if after == BTreeSet::from([me.clone()]) {
+                        alone += 1;
+                        // the verdict fails iff the row gates it, and names it
+                        assert_eq!(rp.pass(), row.kind != Kind::Binding, "{what}: the verdict");
+                        let named: Vec<Item> = rp.failed_binding().iter().map(|g| (g.row.clone(), g.corner.clone())).collect();
+                        let want = if row.kind == Kind::Binding { vec![me] } else { vec![] };
+                        assert_eq!(named, want, "{what}: the failed binding grades");
+                    } else {
+                        shared.push(format!("{what}: {after:?}"));
+                    }
+                    match row.sense {
+                        Sense::Min => sides.0 += 1,
+                        Sense::Max => sides.1 += 1,
+                    }
+                    negative += (s < 0.0) as usize;
+                    if row.kind == Kind::Binding {
+                        kinds.0 += 1
+                    } else {
+                        kinds.1 += 1
+                    }
+                    mc += (at == MC_CORNER) as usize;
                 }
             }
         }
     }
-    assert!(sides.0 > 0 && sides.1 > 0, "both min and max rows exercised");
+    if !shared.is_empty() {
+        eprintln!("figures graded by several rows, failing together:\n{}", shared.join("\n"));
+    }
+    assert!(sides.0 > 0 && sides.1 > 0, "both min and max rows exercised: {sides:?}");
+    assert!(negative > 0, "magnitude rows on their negative side");
+    assert!(kinds.0 > 0 && kinds.1 > 0, "binding and non-binding rows: {kinds:?}");
+    assert!(mc > 0, "Monte Carlo rows");
+    assert!(alone > 0);
+    eprintln!("one item past its limit: {} min, {} max ({negative} negative magnitudes), {} binding, {} not, {mc} in the Monte Carlo, {alone} failing alone", sides.0, sides.1, kinds.0, kinds.1);
+}
+
+/// A not-measured figure (absent, or NaN) at one corner alone fails the
+/// grades of that figure there and nothing else, and the verdict iff one of
+/// them gates it.
+#[test]
+fn a_figure_not_measured_at_one_corner_alone_fails_naming_it() {
+    let mut n = 0;
+    for t in &flow::unmet::tables().unwrap() {
+        let base = all_at_limits(t);
+        for row in &t.rows {
+            let group: BTreeSet<&str> = same_figure(t, row).iter().map(|r| r.id.as_str()).collect();
+            for at in places(t, row) {
+                for v in [None, Some(f64::NAN), Some(f64::INFINITY)] {
+                    let mut m = base.clone();
+                    put(&mut m, &at, &row.figure(), v);
+                    let r = report(t, &m);
+                    let what = format!("{}:{} at {at} = {v:?}", t.block.name, row.id);
+                    let want: BTreeSet<Item> = group.iter().map(|id| (id.to_string(), at.clone())).collect();
+                    assert_eq!(failing(&r), want, "{what}");
+                    assert_eq!(r.pass(), !gates(t, &want), "{what}: the verdict");
+                    let g = r.grades.iter().find(|g| g.row == row.id && g.corner == at).unwrap();
+                    assert!(g.value.is_none() && g.margin.is_none() && g.note == "not measured", "{what}: {g:?}");
+                    if group.len() == 1 && row.kind == Kind::Binding {
+                        let named: Vec<Item> = r.failed_binding().iter().map(|g| (g.row.clone(), g.corner.clone())).collect();
+                        assert_eq!(named, vec![(row.id.clone(), at.clone())], "{what}");
+                    }
+                    n += 1;
+                }
+            }
+        }
+    }
+    assert!(n > 0);
+}
+
+/// `Report::pass` is: not rejected, and graded, and every binding grade
+/// passes. Each term fails it alone.
+#[test]
+fn each_term_of_the_verdict_fails_it_alone() {
+    for t in &flow::unmet::tables().unwrap() {
+        let good = report(t, &all_at_limits(t));
+        assert!(good.pass(), "{}", t.block.name);
+        // rejected, with every grade passing
+        let rejected = Report {
+            rejected: Some("the netlist has no subcircuit".into()),
+            ..good.clone()
+        };
+        assert!(rejected.grades.iter().all(|g| g.pass) && !rejected.pass(), "{}: a rejected report passes", t.block.name);
+        // not graded: no grade at all
+        let empty = Report { grades: vec![], ..good.clone() };
+        assert!(!empty.pass() && empty.failed_binding().is_empty(), "{}: an empty grade list passes", t.block.name);
+        // one binding grade failing (one row, one corner), every other passing
+        for (i, g) in good.grades.iter().enumerate() {
+            let mut one = good.clone();
+            one.grades[i].pass = false;
+            assert_eq!(one.pass(), !g.binding, "{}:{} at {}", t.block.name, g.row, g.corner);
+        }
+    }
+    // only non-binding grades, every one failing: graded, nothing gates
+    let mut t = flow::load_table("lab1_ota").unwrap();
+    for r in &mut t.rows {
+        r.kind = Kind::Stretch;
+    }
+    let r = report(&t, &Measured::default());
+    assert!(!r.grades.is_empty() && r.grades.iter().all(|g| !g.pass && !g.binding));
+    assert!(r.pass(), "stretch rows never gate");
 }
 
 #[test]
@@ -81,7 +309,7 @@ fn lab1_table_holds_every_brief_row_and_none_is_unmet_after_layout() {
     assert_eq!(reports.len(), 2, "build lab1_ota first (make test does)");
     let unmet = flow::unmet::of_block(&t, &reports);
     assert!(unmet.is_empty(), "{:?}", unmet.iter().map(|u| &u.row).collect::<Vec<_>>());
-    assert!(!flow::unmet::list().unwrap().iter().any(|u| u.block == "lab1_ota"));
+    assert!(!flow::unmet::list().unwrap().iter().any(|u| u.block == "lab1_ota" && u.is_row()));
     // one post-layout figure past its limit puts its row back
     let mut post = reports[1].clone();
     let g = post.grades.iter_mut().find(|g| g.row == "pm" && g.corner == "ss").unwrap();

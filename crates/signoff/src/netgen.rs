@@ -17,7 +17,10 @@ pub struct LvsReport {
     /// True only if the final result is "Circuits match uniquely." and no
     /// problem was found.
     pub matched: bool,
-    /// Each failure found, in words (report lines and JSON entries).
+    /// Each failure found, in words (report lines and JSON entries); each
+    /// property off as `property error: <layout device> vs. <schematic
+    /// device>: <property> circuit1: <layout value> circuit2: <schematic
+    /// value> (delta=.., cutoff=..)`.
     pub problems: Vec<String>,
     /// netgen's comparison report.
     pub report_path: PathBuf,
@@ -106,8 +109,22 @@ pub fn judge(report: &str, json: Option<&str>) -> Result<(bool, Vec<String>)> {
     if !uniquely {
         problems.push(format!("final result: {final_line}"));
     }
-    for line in report.lines() {
+    let lines: Vec<&str> = report.lines().collect();
+    for (i, line) in lines.iter().enumerate() {
         let t = line.trim();
+        // a property error names the two devices on one line, then each
+        // property off on its own indented line:
+        //   sky130_fd_pr__nfet_01v8:1 vs. sky130_fd_pr__nfet_01v8:M2:
+        //    w circuit1: 2.025   circuit2: 2   (delta=1.24%, cutoff=1%)
+        if let Some(pair) = t.strip_suffix(':').filter(|h| h.contains(" vs. ")) {
+            for next in lines[i + 1..]
+                .iter()
+                .take_while(|l| l.starts_with(char::is_whitespace) && l.contains("circuit1:"))
+            {
+                let prop = next.split_whitespace().collect::<Vec<_>>().join(" ");
+                problems.push(format!("property error: {pair}: {prop}"));
+            }
+        }
         if FAILURE_TEXTS.iter().any(|f| t.contains(f)) {
             let p = t.split_whitespace().collect::<Vec<_>>().join(" ");
             if !problems.contains(&p) && p != format!("Final result: {final_line}") {
@@ -183,6 +200,21 @@ mod tests {
         let (m, p) = judge(r, None).unwrap();
         assert!(!m);
         assert!(p.iter().any(|s| s.contains("Property errors")), "{p:?}");
+        // each property off is named with its two devices
+        let r = "Netlists match uniquely with property errors.\nsky130_fd_pr__nfet_01v8:1 vs. sky130_fd_pr__nfet_01v8:M2:\n w circuit1: 2.025   circuit2: 2   (delta=1.24%, cutoff=1%)\n l circuit1: 0.61   circuit2: 0.6   (delta=1.65%, cutoff=1%)\n\nSubcircuit pins:\nFinal result: Circuits match uniquely.\nProperty errors were found.\n";
+        let (m, p) = judge(r, None).unwrap();
+        assert!(!m);
+        assert_eq!(
+            p[..2],
+            [
+                "property error: sky130_fd_pr__nfet_01v8:1 vs. sky130_fd_pr__nfet_01v8:M2: w circuit1: 2.025 circuit2: 2 (delta=1.24%, cutoff=1%)",
+                "property error: sky130_fd_pr__nfet_01v8:1 vs. sky130_fd_pr__nfet_01v8:M2: l circuit1: 0.61 circuit2: 0.6 (delta=1.65%, cutoff=1%)",
+            ]
+        );
+        // a property on one side only (netgen 1.5.321's words)
+        let r = "Netlists match uniquely with property errors.\nProperty foo in circuit2 has no matching property in circuit1\nFinal result: Circuits match uniquely.\nProperty errors were found.\n";
+        let (m, p) = judge(r, None).unwrap();
+        assert!(!m && p[0].starts_with("Property foo in circuit2"), "{p:?}");
         let j = r#"[{"name":["a","a"],"badnets":[],"badelements":[],"properties":[[["nfet:0",[["w","0.65"]]],["nfet:0",[["w","0.55"]]]]]}]"#;
         let (m, p) = judge("Final result: Circuits match uniquely.\n", Some(j)).unwrap();
         assert!(!m && p[0].contains("properties"), "{p:?}");

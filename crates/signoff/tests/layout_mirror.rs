@@ -542,3 +542,106 @@ fn bad_mirror_intents_are_errors() {
     );
     array_intent(true).validate().unwrap();
 }
+
+// ---- the other side of each limit ----
+//
+// The tests above plant each term on the right half only, in one
+// direction: outn's met2 larger, outn's met2 moved right, inn's gate
+// wider. Below, the same terms the other way: outp's side the larger
+// (outn's shape made smaller) and outn's wire moved left. Each fails with
+// one finding naming that pair and that term; one grid step less passes.
+
+/// outn's met2 wire (8 x 0.5 um) 10 nm lower, 3.920 um2 against outp's
+/// 4.000: exactly 2 % of the larger (outp's) and passes; 15 nm lower
+/// (3.880 um2) fails. The relative term is taken of the larger side
+/// whichever side that is.
+#[test]
+fn met2_area_with_side_a_larger_past_the_relative_tolerance_fails() {
+    let rep = check(
+        "met2_area_a_larger_in",
+        Tweak {
+            met2_dy: -10,
+            ..Default::default()
+        },
+    );
+    assert!(rep.pass, "{:?}", rep.findings);
+    assert_eq!(
+        rep.facts["mirror.outp/outn.met2.area_um2"],
+        "4.000000 3.920000"
+    );
+    let rep = check(
+        "met2_area_a_larger_past",
+        Tweak {
+            met2_dy: -15,
+            ..Default::default()
+        },
+    );
+    assert_eq!(
+        only_finding(&rep),
+        "mirror outp/outn: met2 area 4.000 um2 against 3.880 um2 (tolerance 2 %)"
+    );
+    // the other pair is untouched
+    assert_eq!(rep.facts["mirror.inp/inn.met1.centroid_offset_nm"], "0.0");
+}
+
+/// outn's met2 wire moved left (towards the axis): by the tolerance
+/// passes, one 5 nm grid step more fails.
+#[test]
+fn met2_centroid_past_the_tolerance_to_the_left_fails() {
+    let rep = check(
+        "met2_centroid_left_at",
+        Tweak {
+            met2_dx: -50,
+            ..Default::default()
+        },
+    );
+    assert!(rep.pass, "{:?}", rep.findings);
+    assert_eq!(
+        rep.facts["mirror.outp/outn.met2.centroid_offset_nm"],
+        "50.0"
+    );
+    let rep = check(
+        "met2_centroid_left_past",
+        Tweak {
+            met2_dx: -55,
+            ..Default::default()
+        },
+    );
+    assert_eq!(
+        only_finding(&rep),
+        "mirror outp/outn: met2 x-centroid of outp 5.000 um mirrors to 15.000 um \
+         (axis x = 10.000 um), outn's is 14.945 um: 55.0 nm apart (tolerance 50 nm)"
+    );
+}
+
+/// inn's gate 1.9 um wide instead of 2 (0.950 um2 against inp's 1.000)
+/// is at the 0.05 um2 floor and passes; 1.89 um wide fails: the floor
+/// holds with inp's side the larger too.
+#[test]
+fn narrower_gate_on_one_side_fails() {
+    let rep = check(
+        "gate_narrower_at_floor",
+        Tweak {
+            gate_dw: -100,
+            ..Default::default()
+        },
+    );
+    assert!(rep.pass, "{:?}", rep.findings);
+    assert_eq!(
+        rep.facts["mirror.inp/inn.gates.area_um2"],
+        "1.000000 0.950000"
+    );
+    let rep = check(
+        "gate_narrower",
+        Tweak {
+            gate_dw: -110,
+            ..Default::default()
+        },
+    );
+    assert_eq!(
+        only_finding(&rep),
+        "mirror inp/inn: gate area 1.000 um2 against 0.945 um2 (tolerance 0.05 um2)"
+    );
+    // the other pair is untouched
+    assert_eq!(rep.facts["mirror.outp/outn.met2.centroid_offset_nm"], "0.0");
+}

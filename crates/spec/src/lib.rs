@@ -6,6 +6,8 @@
 //! the result key that give the figure (CACE's idea: the datasheet names
 //! each parameter's testbench), so the runner needs no knowledge of blocks.
 
+pub mod proof;
+
 use anyhow::{bail, Context, Result};
 use kit::Corner;
 use serde::{Deserialize, Serialize};
@@ -21,12 +23,25 @@ pub enum Sense {
 }
 
 /// A binding row gates a grade (and CI); a stretch row is measured and
-/// printed only.
+/// printed only; a compared row is measured and printed beside a paper's
+/// figure (its `limit`), never graded (the brief: "only compared, never
+/// graded").
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
 #[serde(rename_all = "lowercase")]
 pub enum Kind {
     Binding,
     Stretch,
+    Compared,
+}
+
+impl Kind {
+    pub fn name(self) -> &'static str {
+        match self {
+            Kind::Binding => "binding",
+            Kind::Stretch => "stretch",
+            Kind::Compared => "compared",
+        }
+    }
 }
 
 /// Where a block stands.
@@ -144,6 +159,103 @@ pub struct SpecRow {
     pub magnitude: bool,
     #[serde(default)]
     pub over: Over,
+    /// The row is taken at every setting of this sweep (`[sweeps.<name>]`)
+    /// and its figure is the worst of them (a cut-off error over the 12
+    /// cut-off settings, a gain error over the 81 gain settings).
+    #[serde(default)]
+    pub sweep: Option<String>,
+    /// The record of attempts at a binding row not met: a row that analysis
+    /// (`out_of_reach`) and at least three recorded attempts show out of
+    /// reach stays in the unmet list with its best figure and this record.
+    #[serde(default)]
+    pub attempts: Vec<Attempt>,
+    #[serde(default)]
+    pub out_of_reach: Option<String>,
+}
+
+/// One recorded attempt at a row: what was tried and the figure it reached.
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Attempt {
+    pub date: String,
+    pub what: String,
+    pub figure: f64,
+}
+
+/// A setting a row is taken over: `from` to `to` in steps of `step`, ends
+/// included (the brief's "0.3 to 3.6 MHz in 0.3 MHz steps").
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Sweep {
+    pub desc: String,
+    pub from: f64,
+    pub to: f64,
+    pub step: f64,
+    pub unit: String,
+}
+
+impl Sweep {
+    /// The settings, computed from whole steps (no accumulated rounding).
+    pub fn values(&self) -> Vec<f64> {
+        let n = ((self.to - self.from) / self.step).round() as i64;
+        (0..=n.max(0)).map(|k| self.from + k as f64 * self.step).collect()
+    }
+}
+
+/// What an item of the brief is: the block's layout, a view delivered with
+/// it, a planted fault and its gate, or a lab's reference circuit, student
+/// template, checker, bench or code.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
+#[serde(rename_all = "lowercase")]
+pub enum ItemKind {
+    Cell,
+    View,
+    Fault,
+    Reference,
+    Template,
+    Checker,
+    Bench,
+    /// code a student reads: sizing, synthesis
+    Code,
+}
+
+impl ItemKind {
+    pub fn name(self) -> &'static str {
+        match self {
+            ItemKind::Cell => "cell",
+            ItemKind::View => "view",
+            ItemKind::Fault => "fault",
+            ItemKind::Reference => "reference",
+            ItemKind::Template => "template",
+            ItemKind::Checker => "checker",
+            ItemKind::Bench => "bench",
+            ItemKind::Code => "code",
+        }
+    }
+}
+
+/// An item of the brief that is not a spec row. It leaves the unmet list
+/// only when the test named by `proof` (`<file>::<test fn>`, from the
+/// repository root) has passed in this build and said so (`proof::Proof`).
+/// No `proof`: not built.
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Item {
+    pub id: String,
+    pub kind: ItemKind,
+    pub desc: String,
+    /// the brief's words it answers
+    #[serde(default)]
+    pub brief: String,
+    #[serde(default)]
+    pub proof: Option<String>,
+}
+
+impl Item {
+    /// The test function that proves the item, if any.
+    pub fn proof_test(&self) -> Option<(&str, &str)> {
+        self.proof.as_deref().and_then(|p| p.split_once("::"))
+    }
 }
 
 /// Two figures that must agree: a row's figure and the same quantity from an
@@ -381,6 +493,12 @@ pub struct SpecTable {
     pub checks: Vec<Check>,
     #[serde(default)]
     pub estimates: Vec<Estimate>,
+    /// Settings a row is taken over (`sweep = "<name>"`).
+    #[serde(default)]
+    pub sweeps: BTreeMap<String, Sweep>,
+    /// The brief's items of this block that are not rows.
+    #[serde(default)]
+    pub items: Vec<Item>,
     /// The repository root the table was loaded from (not in the file).
     #[serde(skip)]
     pub root: PathBuf,
@@ -618,6 +736,35 @@ impl SpecTable {
                 None if r.reason.trim().is_empty() => bail!("row {}: the brief gives no figure; say where the limit comes from (reason)", r.id),
                 _ => {}
             }
+            if let Some(sw) = &r.sweep {
+                if !self.sweeps.contains_key(sw) {
+                    bail!("row {}: sweep {sw} is not one of the table's [sweeps]", r.id);
+                }
+            }
+            if r.out_of_reach.is_some() && r.attempts.len() < 3 {
+                bail!("row {}: a row is out of reach only after three recorded attempts ({} recorded)", r.id, r.attempts.len());
+            }
+            if r.out_of_reach.is_some() && r.kind != Kind::Binding {
+                bail!("row {}: only a binding row is declared out of reach", r.id);
+            }
+        }
+        for (n, sw) in &self.sweeps {
+            let k = (sw.to - sw.from) / sw.step;
+            if !ident(n) || !(sw.step > 0.0) || !(k >= 1.0) || (k - k.round()).abs() > 1e-6 {
+                bail!("sweep {n}: a name of lower case, digits and _, and from < to in whole steps > 0");
+            }
+        }
+        let mut iids = BTreeSet::new();
+        for it in &self.items {
+            if !ident(&it.id) || !iids.insert(&it.id) || self.row(&it.id).is_some() {
+                bail!("item {}: ids are unique (among rows too), lower case, digits and _", it.id);
+            }
+            if let Some(p) = &it.proof {
+                match p.split_once("::") {
+                    Some((f, t)) if f.ends_with(".rs") && ident(t) => {}
+                    _ => bail!("item {}: proof `{p}` is not <file.rs>::<test fn>", it.id),
+                }
+            }
         }
         let mut ids = BTreeSet::new();
         for e in &self.estimates {
@@ -671,6 +818,15 @@ impl SpecTable {
     }
 }
 
+/// The checklist that ties the brief to the tables (specs/brief.toml) sits
+/// beside them and is not a table.
+pub const CHECKLIST: &str = "brief.toml";
+
+/// Is this file of specs/ a block's table?
+pub fn is_table(p: &Path) -> bool {
+    p.extension().map(|x| x == "toml").unwrap_or(false) && p.file_name().map(|n| n != CHECKLIST).unwrap_or(false)
+}
+
 /// A limit may move by a factor of 2 at most: 6 dB on a dB row, 10 degrees on
 /// a phase row, a ratio of 2 otherwise.
 pub fn revision_within_bounds(r: &SpecRow, brief: f64) -> Result<()> {
@@ -711,6 +867,9 @@ mod tests {
             reason: String::new(),
             magnitude: false,
             over: Over::Corners,
+            sweep: None,
+            attempts: vec![],
+            out_of_reach: None,
         }
     }
 
@@ -792,12 +951,21 @@ mod tests {
     }
 
     #[test]
+    fn sweeps_count_whole_steps() {
+        let s = |from, to, step| Sweep { desc: String::new(), from, to, step, unit: "Hz".into() };
+        let fc = s(0.3e6, 3.6e6, 0.3e6).values();
+        assert_eq!(fc.len(), 12);
+        assert!((fc[11] - 3.6e6).abs() < 1e-3 && (fc[6] - 2.1e6).abs() < 1e-3);
+        assert_eq!(s(-40.0, 0.0, 0.5).values().len(), 81);
+    }
+
+    #[test]
     fn every_committed_table_loads() {
         let specs = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../specs");
         let mut n = 0;
         for e in std::fs::read_dir(&specs).unwrap() {
             let p = e.unwrap().path();
-            if p.extension().map(|x| x == "toml").unwrap_or(false) {
+            if is_table(&p) {
                 let t = SpecTable::load(&p).unwrap_or_else(|e| panic!("{e:#}"));
                 assert!(t.bench_dir().ends_with(format!("benches/{}", t.block.name)));
                 n += 1;

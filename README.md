@@ -26,7 +26,13 @@ Status:
   dummy units; `hpo_pair`, two res_high_po resistors of four series units,
   interdigitated ABBAABBA with end dummies. Their figures (capacitance,
   resistance, offset, ratio error, mismatch sigma) are held against the
-  kit's own formulas and Pelgrom with the kit's constants.
+  kit's own formulas and Pelgrom with the kit's constants;
+- labs 2 to 5 and the whole-filter tile at stage `planned`: their tables
+  (`specs/lab2_biquads.toml`, `lab3_cap_array`, `lab4_gain_array`,
+  `lab5_aft`, `filter_tile`) hold every row the brief asks for, with the
+  brief's figures or a hand analysis stated in the table, and the items
+  (reference, template, checker, benches, views, faults) still to build;
+  every one of them stands in `make unmet` until built.
 
 ## Two commands
 
@@ -48,12 +54,13 @@ hand figure beside it, the cross-checks, the milestone decision per row and
 the worst case of the extracted netlist over 45 PVT points (`make` runs
 `make pvt`); `datasheets/lab1_ota.lef` is its LEF.
 
-Other targets: `make unmet` (the one list of binding figures not yet met),
+Other targets: `make unmet` (the one list of what the brief asks and is
+not there yet, below),
 `make mc` (300-run Monte Carlo), `make pvt` (a laid-out reference's
 extracted netlist, else its schematic, at 5 processes x 3 temperatures x 3
 supplies; lab1_ota's 45 points take about half an hour on 8 cores), `make gmid` (regenerate the gm/ID
 tables from the kit), `make release-check` (fails while the unmet list holds
-a row: no release is cut then), `make bench` (what one ota5t grade costs
+anything: no release is cut then), `make bench` (what one ota5t grade costs
 beside the plain way, one ngspice process per bench and corner each loading
 the kit's full library: processes, ngspice and checker core-seconds, and
 their ratio; a benchmark to read, not a test).
@@ -140,6 +147,40 @@ before the method (benches/README.md, "The operating point"). The corpus
 of `tests/cases/lab1/` is graded in CI at every corner and in the 30-run
 Monte Carlo, each case to its manifest's grade.
 
+## The unmet list and the checklist
+
+`make unmet` (printed by CI after the tests) lists, per block:
+- every row of a `planned` table, of any kind, as "not built";
+- every binding row of a `schematic` block (met before layout is not met)
+  and every binding row of a `gated` block that misses at any corner before
+  or after extraction, or was never measured, with its best and worst
+  figure and corner;
+- every item of a table (`[[items]]`: the brief's cells, views, faults,
+  references, templates, checkers and benches that are not rows) that is
+  not built, or whose proof has not passed in this build. An item names the
+  test that proves it (`proof = "<file>::<test fn>"`); that test removes the
+  item's stamp (`build/proofs/<block>.<item>`) when it starts and writes it
+  only when every assertion held (`spec::proof::Proof`), so a clean clone
+  lists every item until `make test` has proved it;
+- a binding row declared out of reach (`out_of_reach`, with at least three
+  recorded `attempts`) stays, with its best figure and the record.
+
+It is empty only when the brief is done; `make release-check` fails while
+it holds anything. A table's rows may be taken over a sweep (`sweep =
+"fc"`, `[sweeps.fc]` from, to, step: lab 3's 12 cut-off settings, lab 4's 81
+gain settings), the figure being the worst setting's; a row of kind
+`compared` is printed beside a paper's figure and never graded (lab 3's
+IIP3 with and without the bypass switch).
+
+`specs/brief.toml` ties the brief (copied unchanged to
+`tests/fixtures/brief.txt`) to the tables: each requirement quoted by its
+line with the rows, items, cross-checks, table values, tests or files that
+answer it, or why it does not apply (no memory, no Liberty, no SDC).
+`crates/flow/tests/checklist.rs` fails when a word of the brief is in no
+requirement or context, a requirement has no answer, an answer names
+nothing, a row's limit or `brief` figure or a table value differs from the
+brief's figure, or a planned row or unbuilt item is missing from the list.
+
 ## Benches are data
 
 Each block's benches are ngspice decks in `benches/<block>/` (the contract
@@ -210,7 +251,20 @@ finished after 12 minutes on one core (the C-only netlist's takes under
 
 Each gate has tests that a planted fault or a figure just past its limit
 fails it (`crates/flow/tests/`, `crates/signoff/tests/`,
-`crates/checker/tests/`).
+`crates/checker/tests/`). Each verdict over several items is also tested
+one item at a time, with every other item at its limit: the grade (each
+row at each corner and in the Monte Carlo, both senses, both signs of a
+magnitude; `flow/tests/limits.rs`), the cross-checks (each check at each
+corner, past its ratio either way or its difference either sign;
+`checker/tests/verdict.rs`), the unmet list (`flow/src/unmet.rs`), DRC
+(each layer kind the cells draw, one spacing one grid under its rule and
+one cut one grid over its size, in each deck, and a fault only one deck
+sees; `signoff/tests/drc_layers.rs`), LVS (one port label one grid off its
+shape, one device's W or L one grid past netgen's 1 %;
+`signoff/tests/lvs_items.rs`) and the layout check (one ring of three
+opened by one grid, one group of three one grid past its centroid
+tolerance each way, each mirror term either side;
+`signoff/tests/layout_items.rs`, `layout_mirror.rs`).
 
 ## Layout of the repository
 
@@ -225,12 +279,12 @@ fails it (`crates/flow/tests/`, `crates/signoff/tests/`,
 | `crates/sim` | ngspice runs of the benches a table names: one run folder per worker, its own `.spiceinit`, benches filled in, figures, draws and estimates |
 | `crates/signoff` | KLayout and Magic DRC, Magic extraction, netgen LVS, the layout check, the LEF check; Tcl beside it |
 | `crates/checker` | `umcheck`: grades a netlist against a spec table |
-| `crates/flow` | `um`: the reference flow, datasheet, PVT sweep and unmet list |
+| `crates/flow` | `um`: the reference flow, datasheet, PVT sweep, unmet list and the brief's checklist |
 | `benches/` | ngspice decks, one folder per block (`ota5t`, `lab1_ota`, `nquad`, `mim_pair`, `hpo_pair`), and `gmid/` (the sweep bench and its tables) |
-| `specs/` | one spec table per block: limit, sense, unit, binding or stretch, the brief's figure, a reason if revised or added, the bench and key of each row, the cross-checks; `specs/milestones/` the frozen copies |
+| `specs/` | one spec table per block: limit, sense, unit, binding, stretch or compared, the brief's figure, a reason if revised or added, the bench and key of each row (and its sweep), the cross-checks, the items not rows with the test that proves each; `specs/brief.toml` the checklist from the brief to the tables; `specs/milestones/` the frozen copies |
 | `datasheets/` | one datasheet per block, written by `make` |
 | `tests/cases/` | inputs the project writes: student netlists with their expected grade; `hostile/`, 76 unusual, broken and crafted netlists with their outcomes in `manifest.toml` (grade, fail, refuse before any run); `lab1/`, fully differential OTAs designed apart from lab1_ota (other topologies, each with its two planted faults; one that latches on a plain supply ramp; one whose differential slew differs between its edges by design), their expected grades in `manifest.toml`; `xschem/`, the project's own xschem schematic of ota5t that the stock netlists are written from; `perf/`, a large extracted-style netlist (6,000 R, 700 C, a few small negative C) graded in CI against the small extraction it was made from |
-| `tests/fixtures/` | files taken from elsewhere (none yet) |
+| `tests/fixtures/` | files taken from elsewhere: `brief.txt`, the brief as given |
 | `labs/` | student templates |
 
 ## Tools and packages
