@@ -18,9 +18,7 @@ const E: f64 = 1e-6;
 
 fn tables() -> Vec<SpecTable> {
     let specs = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../specs");
-    let mut paths: Vec<_> = std::fs::read_dir(&specs).unwrap().filter_map(|e| e.ok().map(|e| e.path())).filter(|p| p.extension().map(|x| x == "toml").unwrap_or(false)).collect();
-    paths.sort();
-    paths.iter().map(|p| SpecTable::load(p).unwrap_or_else(|e| panic!("{e:#}"))).collect()
+    spec::tables_in(&specs).unwrap_or_else(|e| panic!("{e:#}"))
 }
 
 /// Where a value is kept in `Measured`: (corner, address), the corner `mc`

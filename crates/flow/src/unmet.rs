@@ -39,13 +39,7 @@ impl Unmet {
 
 /// Every block's table (specs/*.toml but the checklist), by file name.
 pub fn tables() -> Result<Vec<SpecTable>> {
-    let mut v = Vec::new();
-    let mut paths: Vec<_> = std::fs::read_dir(repo_root().join("specs"))?.filter_map(|e| e.ok().map(|e| e.path())).filter(|p| spec::is_table(p)).collect();
-    paths.sort();
-    for p in paths {
-        v.push(SpecTable::load(&p)?);
-    }
-    Ok(v)
+    spec::tables_in(&repo_root().join("specs"))
 }
 
 pub fn list() -> Result<Vec<Unmet>> {

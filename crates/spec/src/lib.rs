@@ -827,6 +827,14 @@ pub fn is_table(p: &Path) -> bool {
     p.extension().map(|x| x == "toml").unwrap_or(false) && p.file_name().map(|n| n != CHECKLIST).unwrap_or(false)
 }
 
+/// Every block's table in a specs folder (the checklist left out), by file
+/// name.
+pub fn tables_in(specs: &Path) -> Result<Vec<SpecTable>> {
+    let mut paths: Vec<_> = std::fs::read_dir(specs).with_context(|| format!("cannot read {}", specs.display()))?.filter_map(|e| e.ok().map(|e| e.path())).filter(|p| is_table(p)).collect();
+    paths.sort();
+    paths.iter().map(|p| SpecTable::load(p)).collect()
+}
+
 /// A limit may move by a factor of 2 at most: 6 dB on a dB row, 10 degrees on
 /// a phase row, a ratio of 2 otherwise.
 pub fn revision_within_bounds(r: &SpecRow, brief: f64) -> Result<()> {
