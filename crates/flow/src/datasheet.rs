@@ -257,6 +257,21 @@ pub fn render_pvt(table: &SpecTable, p: &crate::pvt::Pvt) -> String {
 }
 
 pub fn render(table: &SpecTable, pre: Option<&Report>, post: Option<&Report>, so: Option<&Signoff>) -> String {
+    render_with(table, pre, &[], post, so)
+}
+
+/// What an extraction mode is called in the datasheet.
+fn mode_words(m: &str) -> &'static str {
+    match m {
+        "rc" => "Magic's R+C extraction (wire resistance and coupling capacitance, ground capacitance counted once, quick nodes reduced)",
+        "c" => "Magic's coupling-capacitance extraction (no wire resistance)",
+        _ => "Magic's extraction",
+    }
+}
+
+/// `render` with a column per extraction made beside the graded one
+/// (`beside`: its mode and report), between pre and post.
+pub fn render_with(table: &SpecTable, pre: Option<&Report>, beside: &[(String, Report)], post: Option<&Report>, so: Option<&Signoff>) -> String {
     let mut o = String::new();
     let b = &table.block;
     let c = &table.conditions;
@@ -282,7 +297,12 @@ pub fn render(table: &SpecTable, pre: Option<&Report>, post: Option<&Report>, so
     let corners: Vec<String> = table.corners.iter().map(|k| format!("{} ({} {} C {} V)", k.name, k.process.section(false), k.temp, k.vdd)).collect();
     let _ = writeln!(o, "Corners: {}. Monte Carlo: {} runs, seed {}, local mismatch at the typical corner (a 30-run sigma is good to about +-13 %).\n", corners.join(", "), c.mc_runs, c.mc_seed);
     if laid_out {
-        let _ = writeln!(o, "Each cell: figure (margin to the limit; negative is a miss). pre = schematic, post = Magic extraction.\n");
+        let graded = so.map(|s| s.pex_mode.as_str()).unwrap_or("");
+        let mut what = format!("pre = schematic; post {graded} = {} (graded)", mode_words(graded));
+        for (m, _) in beside {
+            let _ = write!(what, "; post {m} = {} (beside, not graded)", mode_words(m));
+        }
+        let _ = writeln!(o, "Each cell: figure (margin to the limit; negative is a miss). {what}.\n");
     } else {
         let _ = writeln!(o, "Stage: {:?}. Each cell: figure (margin to the limit; negative is a miss), schematic (pre-layout); no layout yet.\n", b.stage);
     }
@@ -290,8 +310,15 @@ pub fn render(table: &SpecTable, pre: Option<&Report>, post: Option<&Report>, so
     let mut sep = String::from("|---|---|---|---|---|");
     for k in &table.corners {
         if laid_out {
-            let _ = write!(hdr, " {} pre | {} post |", k.name, k.name);
-            sep.push_str("---|---|");
+            let _ = write!(hdr, " {} pre |", k.name);
+            sep.push_str("---|");
+            for (m, _) in beside {
+                let _ = write!(hdr, " {} post {m} |", k.name);
+                sep.push_str("---|");
+            }
+            let graded = so.map(|s| s.pex_mode.as_str()).unwrap_or("");
+            let _ = write!(hdr, " {} post {graded} |", k.name);
+            sep.push_str("---|");
         } else {
             let _ = write!(hdr, " {} |", k.name);
             sep.push_str("---|");
@@ -306,7 +333,11 @@ pub fn render(table: &SpecTable, pre: Option<&Report>, post: Option<&Report>, so
         let mut line = format!("| {id} | {kind} | {s} {} | {brief} | {} |", eng(row.limit, &row.unit), row.figure());
         let put = |line: &mut String, corner: &str| {
             if laid_out {
-                let _ = write!(line, " {} | {} |", cell(pre, &row.id, corner, &row.unit), cell(post, &row.id, corner, &row.unit));
+                let _ = write!(line, " {} |", cell(pre, &row.id, corner, &row.unit));
+                for (_, r) in beside {
+                    let _ = write!(line, " {} |", cell(Some(r), &row.id, corner, &row.unit));
+                }
+                let _ = write!(line, " {} |", cell(post, &row.id, corner, &row.unit));
             } else {
                 let _ = write!(line, " {} |", cell(pre, &row.id, corner, &row.unit));
             }
@@ -319,8 +350,9 @@ pub fn render(table: &SpecTable, pre: Option<&Report>, post: Option<&Report>, so
             }
             Over::MonteCarlo => {
                 put(&mut line, MC_CORNER);
-                for _ in 1..table.corners.len() {
-                    line.push_str(if laid_out { " | |" } else { " |" });
+                let per = if laid_out { 2 + beside.len() } else { 1 };
+                for _ in 0..(table.corners.len() - 1) * per {
+                    line.push_str(" |");
                 }
             }
         }
@@ -425,6 +457,15 @@ pub fn render(table: &SpecTable, pre: Option<&Report>, post: Option<&Report>, so
             if s.layout_check_pass { "pass" } else { "FAIL" },
             if s.lef_pass { "pass" } else { "FAIL" },
             s.pex_mode, s.pex_cthresh);
+        for (m, _) in &s.pex_beside {
+            let _ = writeln!(o, "\nBeside it, not graded: Magic, mode {m}.");
+        }
+        if let Some(rc) = &s.pex_rc {
+            let (g, r) = (&rc.ground_once, &rc.reduce);
+            let _ = writeln!(o, "\nR+C netlist: Magic wrote {} resistors on {} nodes and {} of capacitance to the substrate; counted once, {} (each net's from its .ext, over its nodes in Magic's shares); quick nodes reduced (at most {} resistors, time constant under {}) to {} resistors on {} nodes, {} capacitors.",
+                g.resistors_before, g.nodes_before, eng(g.ground_c_before_f, "F"), eng(g.ground_c_after_f, "F"),
+                rc.reduction.max_degree, eng(rc.reduction.tau_max_s, "s"), r.resistors_after, r.nodes_after, r.capacitors_after);
+        }
         if let Some((w, h)) = s.size_um {
             let _ = writeln!(o, "\nCell: {w:.3} x {h:.3} um ({:.0} um2), as the LEF gives it.", w * h);
         }

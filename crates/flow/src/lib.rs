@@ -159,6 +159,12 @@ pub struct Signoff {
     pub pex_mode: String,
     pub pex_cthresh: f64,
     pub pex_netlist: Option<PathBuf>,
+    /// the extractions made beside it (`c` beside `rc`), by mode
+    #[serde(default)]
+    pub pex_beside: Vec<(String, PathBuf)>,
+    /// an R+C extraction's counts before and after each step (signoff::rc)
+    #[serde(default)]
+    pub pex_rc: Option<signoff::magic::RcSteps>,
     /// whether extraction was asked for (fault variants skip it)
     pub pex_requested: bool,
     /// seconds per step, for the stage-time print
@@ -200,6 +206,8 @@ impl Signoff {
             pex_mode: String::new(),
             pex_cthresh: 0.0,
             pex_netlist: None,
+            pex_beside: vec![],
+            pex_rc: None,
             pex_requested: false,
             seconds: vec![],
             size_um: None,
@@ -244,6 +252,22 @@ fn timed<T>(log: &mut Vec<(String, f64)>, what: &str, f: impl FnOnce() -> Result
     r
 }
 
+/// The reduction of an R+C extraction, from the table: both settings are
+/// required where the mode is `rc` or `rc` is extracted beside (a missing
+/// one is an error, never a default).
+pub fn rc_reduction(x: &spec::Extraction) -> Result<signoff::rc::Reduction> {
+    if x.mode != "rc" && !x.beside.iter().any(|b| b == "rc") {
+        return Ok(signoff::rc::Reduction::default());
+    }
+    let (Some(max_degree), Some(tau_max_s)) = (x.rc_max_degree, x.rc_tau_max_s) else {
+        bail!("an R+C extraction needs rc_max_degree and rc_tau_max_s in the table's [extraction]");
+    };
+    if max_degree == 0 && tau_max_s != 0.0 || !(tau_max_s >= 0.0) || !tau_max_s.is_finite() {
+        bail!("rc_max_degree {max_degree} and rc_tau_max_s {tau_max_s} do not make a reduction (0 and 0 keep every node)");
+    }
+    Ok(signoff::rc::Reduction { max_degree, tau_max_s })
+}
+
 /// Run every sign-off gate on `dir/<block>.gds` against `dir/<block>.spice`.
 /// Each gate runs to the end even when an earlier one failed, so a report
 /// names every miss. `with_pex` is off for fault variants.
@@ -265,19 +289,39 @@ pub fn signoff(kit: &kit::Kit, table: &SpecTable, dir: &Path, with_pex: bool) ->
     let it = intent(&table.block.name)?;
     let lc = timed(&mut secs, "layout check", || signoff::layout_check(&gds, &it))?;
     let lf = timed(&mut secs, "lef check", || signoff::lef_check(&lef, &gds, &table.block.ports))?;
-    let (mode, cthresh) = match &table.extraction {
-        Some(x) => (x.mode.clone(), x.cthresh),
-        None => ("c".to_string(), 0.0),
-    };
-    let pex = if with_pex {
-        let m = match mode.as_str() {
-            "c" => PexMode::C,
-            "rc" => PexMode::RC,
+    let x = table.extraction.as_ref().with_context(|| format!("{} has no [extraction] section: a laid-out block says how it is extracted", table.block.name))?;
+    let (mode, cthresh) = (x.mode.clone(), x.cthresh);
+    let reduction = rc_reduction(x)?;
+    let pex_mode = |m: &str| -> Result<PexMode> {
+        match m {
+            "c" => Ok(PexMode::C),
+            "rc" => Ok(PexMode::RC),
             other => bail!("extraction mode {other:?} in the spec table is not one of c, rc"),
-        };
-        Some(timed(&mut secs, "extract (pex)", || {
-            signoff::extract_pex(kit, &gds, top, &table.block.ports, m, &dir.join("pex"))
-        })?)
+        }
+    };
+    let mut pex_beside = vec![];
+    let mut pex_rc = None;
+    let pex = if with_pex {
+        let m = pex_mode(&mode)?;
+        let p = timed(&mut secs, &format!("extract (pex {mode})"), || {
+            signoff::extract_pex_with(kit, &gds, top, &table.block.ports, m, reduction, &dir.join("pex"))
+        })?;
+        if m == PexMode::RC {
+            let stats = p.parent().map(|d| d.join("rc_stats.json")).context("the R+C netlist has no folder")?;
+            let t = std::fs::read_to_string(&stats).with_context(|| format!("the R+C extraction wrote no {}", stats.display()))?;
+            pex_rc = Some(serde_json::from_str(&t).with_context(|| format!("reading {}", stats.display()))?);
+        }
+        for b in &x.beside {
+            let bm = pex_mode(b)?;
+            if bm == m {
+                bail!("extraction mode {b:?} is both graded and beside in the spec table");
+            }
+            let q = timed(&mut secs, &format!("extract (pex {b})"), || {
+                signoff::extract_pex_with(kit, &gds, top, &table.block.ports, bm, reduction, &dir.join("pex"))
+            })?;
+            pex_beside.push((b.clone(), q));
+        }
+        Some(p)
     } else {
         None
     };
@@ -295,6 +339,8 @@ pub fn signoff(kit: &kit::Kit, table: &SpecTable, dir: &Path, with_pex: bool) ->
         pex_mode: mode,
         pex_cthresh: cthresh,
         pex_netlist: pex,
+        pex_beside,
+        pex_rc,
         pex_requested: with_pex,
         seconds: secs,
         size_um: lef_size(&lef),
@@ -308,7 +354,7 @@ pub fn signoff(kit: &kit::Kit, table: &SpecTable, dir: &Path, with_pex: bool) ->
 /// admitted as a student's would be (kit devices only: no ideal element in a
 /// signed-off block); the extracted netlist with its parasitic R and C.
 pub fn characterize(kit: &kit::Kit, table: &SpecTable, netlist: &Path, dir: &Path, which: &str, mc_runs: Option<u32>) -> Result<checker::Report> {
-    let how = if which == "post" { checker::Admit::Extracted } else { checker::Admit::KitDevices };
+    let how = if which.starts_with("post") { checker::Admit::Extracted } else { checker::Admit::KitDevices };
     let work = dir.join("sim").join(which);
     if work.exists() {
         std::fs::remove_dir_all(&work).with_context(|| format!("cannot clear {}", work.display()))?;
@@ -386,13 +432,25 @@ pub fn build(kit: &kit::Kit, block: &str, mc_runs: Option<u32>) -> Result<Built>
             // beside the other views, where a person looks for it
             let here = dir.join(format!("{block}.pex.spice"));
             std::fs::copy(p, &here).with_context(|| format!("cannot copy {} to {}", p.display(), here.display()))?;
-            let mut r = timed(&mut stages, "characterize post-layout", || characterize(kit, &t, &here, &dir, "post", mc_runs))?;
+            let mode = so.as_ref().map(|s| s.pex_mode.clone()).unwrap_or_default();
+            let mut r = timed(&mut stages, &format!("characterize post-layout ({mode}, graded)"), || characterize(kit, &t, &here, &dir, "post", mc_runs))?;
             with_schematic_estimates(&t, &mut r, &pre);
             std::fs::write(dir.join("post.json"), serde_json::to_string_pretty(&r)?)?;
             Some(r)
         }
         None => None,
     };
+    // the extractions beside the graded one, each a datasheet column
+    let mut beside = vec![];
+    for (mode, p) in so.as_ref().map(|s| s.pex_beside.clone()).unwrap_or_default() {
+        let which = format!("post_{mode}");
+        let here = dir.join(format!("{block}.pex_{mode}.spice"));
+        std::fs::copy(&p, &here).with_context(|| format!("cannot copy {} to {}", p.display(), here.display()))?;
+        let mut r = timed(&mut stages, &format!("characterize post-layout ({mode}, beside)"), || characterize(kit, &t, &here, &dir, &which, mc_runs))?;
+        with_schematic_estimates(&t, &mut r, &pre);
+        std::fs::write(dir.join(format!("{which}.json")), serde_json::to_string_pretty(&r)?)?;
+        beside.push((mode, r));
+    }
     let ds = datasheet_of(&t, &dir, Some(&pre), post.as_ref(), so.as_ref());
     std::fs::write(dir.join("datasheet.md"), &ds)?;
     if let Some(so) = &so {
@@ -416,10 +474,17 @@ pub fn with_schematic_estimates(t: &SpecTable, post: &mut checker::Report, pre: 
     post.checks = checker::checks(t, m, sim::Purpose::Characterize);
 }
 
+/// The reports of the extractions made beside the graded one
+/// (`dir/post_<mode>.json`), in the sign-off's order.
+pub fn read_beside(dir: &Path, so: Option<&Signoff>) -> Vec<(String, checker::Report)> {
+    so.map(|s| s.pex_beside.iter().filter_map(|(m, _)| read_report(dir, &format!("post_{m}")).map(|r| (m.clone(), r))).collect()).unwrap_or_default()
+}
+
 /// The datasheet of a block from its reports, with the PVT sweep's worst
 /// case when `um pvt` has run (build/<block>/pvt.json).
 pub fn datasheet_of(t: &SpecTable, dir: &Path, pre: Option<&checker::Report>, post: Option<&checker::Report>, so: Option<&Signoff>) -> String {
-    let mut ds = datasheet::render(t, pre, post, so);
+    let beside = read_beside(dir, so);
+    let mut ds = datasheet::render_with(t, pre, &beside, post, so);
     if let Some(p) = pvt::read(dir) {
         ds.push_str(&datasheet::render_pvt(t, &p));
     }

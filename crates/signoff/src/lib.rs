@@ -27,6 +27,7 @@ pub mod lef_check;
 pub mod magic;
 pub mod netgen;
 pub mod pex;
+pub mod rc;
 pub mod run;
 
 pub use klayout::drc_klayout;
@@ -35,7 +36,7 @@ pub use layout_check::{
     MirrorIntent, RingIntent, RingKind, DEFAULT_EXEMPT_MARGIN_NM,
 };
 pub use lef_check::{lef_check, LefCheckReport};
-pub use magic::{drc_magic, extract_lvs, extract_pex, PexMode};
+pub use magic::{drc_magic, extract_lvs, extract_pex, extract_pex_with, PexMode};
 pub use netgen::{lvs, LvsReport};
 
 use serde::{Deserialize, Serialize};

@@ -187,6 +187,22 @@ pub fn extract_pex(
     mode: PexMode,
     workdir: &Path,
 ) -> Result<PathBuf> {
+    extract_pex_with(kit, gds, top, ports, mode, crate::rc::Reduction::default(), workdir)
+}
+
+/// `extract_pex` with the R+C netlist reduced as `reduction` says (see
+/// `crate::rc`); in mode RC the run folder also holds
+/// `<top>.pex.full.spice`, the netlist before reduction (ground
+/// capacitance once, wrapped alike), and `rc_stats.json`.
+pub fn extract_pex_with(
+    kit: &Kit,
+    gds: &Path,
+    top: &str,
+    ports: &[String],
+    mode: PexMode,
+    reduction: crate::rc::Reduction,
+    workdir: &Path,
+) -> Result<PathBuf> {
     check_top(top)?;
     if ports.is_empty() {
         bail!("extract_pex needs the schematic's port list");
@@ -209,11 +225,52 @@ pub fn extract_pex(
     require_done(&done, &ran)?;
     let text = std::fs::read_to_string(&raw)
         .with_context(|| format!("Magic wrote no netlist {}", raw.display()))?;
+    let out = dir.join(format!("{}.pex.spice", sanitize(top)));
+    let text = match mode {
+        PexMode::C => text,
+        PexMode::RC => {
+            let rc = rc_netlist(&dir, top, &text, reduction)?;
+            // the netlist before reduction, for holding the reduction to it
+            let full = crate::pex::wrap_pex(&rc.full, top, ports).with_context(|| format!("wrapping {}", raw.display()))?;
+            std::fs::write(dir.join(format!("{}.pex.full.spice", sanitize(top))), full)?;
+            std::fs::write(dir.join("rc_stats.json"), serde_json::to_string_pretty(&rc.stats)?)?;
+            rc.reduced
+        }
+    };
     let wrapped = crate::pex::wrap_pex(&text, top, ports)
         .with_context(|| format!("wrapping {}", raw.display()))?;
-    let out = dir.join(format!("{}.pex.spice", sanitize(top)));
     std::fs::write(&out, wrapped)?;
     Ok(out)
+}
+
+/// What an R+C extraction leaves: Magic's netlist with the ground
+/// capacitance counted once (`full`), the same reduced (`reduced`), and
+/// the counts before and after each step.
+#[derive(Debug, Clone)]
+pub struct RcNetlists {
+    pub full: String,
+    pub reduced: String,
+    pub stats: RcSteps,
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct RcSteps {
+    pub reduction: crate::rc::Reduction,
+    /// Magic's netlist against the one with its ground capacitance once
+    pub ground_once: crate::rc::RcStats,
+    /// that one against the reduced one
+    pub reduce: crate::rc::RcStats,
+}
+
+/// Magic's R+C netlist `text` of `top`, extracted in `dir` (its `.ext` is
+/// read from there): the ground capacitance counted once, then reduced.
+pub fn rc_netlist(dir: &Path, top: &str, text: &str, reduction: crate::rc::Reduction) -> Result<RcNetlists> {
+    let ext_path = dir.join(format!("{}.ext", sanitize(top)));
+    let ext = std::fs::read_to_string(&ext_path).with_context(|| format!("Magic wrote no {} beside its R+C netlist", ext_path.display()))?;
+    let (sub, _) = crate::rc::ext_ground_caps(&ext).with_context(|| format!("reading {}", ext_path.display()))?;
+    let (full, g) = crate::rc::ground_once(text, &ext, top).with_context(|| format!("the ground capacitance of {}", ext_path.display()))?;
+    let (reduced, r) = crate::rc::reduce(&full, top, &sub, reduction)?;
+    Ok(RcNetlists { full, reduced, stats: RcSteps { reduction, ground_once: g, reduce: r } })
 }
 
 #[cfg(test)]

@@ -15,7 +15,7 @@ pub struct SubcktHeader {
 }
 
 /// Logical lines: `(first physical line index, number of physical lines, joined text)`.
-fn logical_lines(text: &str) -> Vec<(usize, usize, String)> {
+pub(crate) fn logical_lines(text: &str) -> Vec<(usize, usize, String)> {
     let mut out: Vec<(usize, usize, String)> = Vec::new();
     for (i, l) in text.lines().enumerate() {
         let t = l.trim_start();

@@ -212,13 +212,14 @@ pub fn element_count(text: &str) -> usize {
 }
 
 /// A filled deck made ready for a large DUT, just before its `.control`
-/// line: `.option klu` (unless the deck runs a noise analysis, which
-/// ngspice 45 refuses under KLU), and `.save` of the bench's own nets and
+/// line: `.option klu`, and `.save` of the bench's own nets and
 /// the branch currents of its sources, probes and inductors, so that
 /// ngspice does not store every node of the DUT at every point (thousands
 /// of nodes times the points of a transient; a bench reads only its own
 /// nets, benches/README.md). `@device[param]` reads after an op point are
-/// not vectors and work as before.
+/// not vectors and work as before. A deck that runs a noise analysis gets
+/// neither: ngspice 45 refuses noise under KLU, and a `.save` leaves its
+/// noise plot empty.
 pub fn for_large_dut(deck: &str) -> String {
     let mut nets: Vec<String> = Vec::new();
     let mut branches: Vec<String> = Vec::new();
@@ -272,11 +273,14 @@ pub fn for_large_dut(deck: &str) -> String {
         save.push_str(&format!(" i({b})"));
     }
     let mut head = String::from("* a large DUT (crates/sim/src/bench.rs, for_large_dut)\n");
+    // a noise analysis stores only its own noise vectors; with a `.save`
+    // of node voltages in the deck ngspice 45 stores none of them ("no
+    // data saved for Noise analysis"), so a noise deck keeps no `.save`
     if !noise {
         head.push_str(".option klu\n");
+        head.push_str(&save);
+        head.push('\n');
     }
-    head.push_str(&save);
-    head.push('\n');
     let mut out = String::with_capacity(deck.len() + head.len());
     let mut done = false;
     for line in deck.split_inclusive('\n') {
@@ -395,7 +399,8 @@ mod tests {
         let l = for_large_dut(&d);
         assert!(l.contains(".option klu\n.save v(vdd) v(inp) v(vss) v(inn) v(out) i(vdd) i(vin)\n.control\n"), "{l}");
         let n = for_large_dut(&d.replace("ac dec", "noise v(out) vin dec 1 1 10\nac dec"));
-        assert!(!n.contains("klu") && n.contains(".save"), "{n}");
+        // a noise deck: neither (KLU refuses noise, a .save empties its plot)
+        assert!(!n.contains("klu") && !n.contains(".save"), "{n}");
         assert_eq!(element_count("* c\n.subckt a x y\nR1 x y 1\n+ tc=1\nC1 x y 1p\n.ends\n"), 2);
     }
 

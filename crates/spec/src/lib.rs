@@ -446,6 +446,17 @@ pub struct Extraction {
     pub cthresh: f64,
     /// the process corners the extracted netlist is simulated at
     pub corners: Vec<String>,
+    /// other modes extracted and characterized beside the graded one, each
+    /// a datasheet column of its own (`["c"]` beside `rc`); never graded
+    #[serde(default)]
+    pub beside: Vec<String>,
+    /// mode `rc`: a node of the wire resistance with more resistors than
+    /// this is kept by the reduction (signoff::rc)
+    #[serde(default)]
+    pub rc_max_degree: Option<usize>,
+    /// mode `rc`: a node whose time constant is longer than this is kept, s
+    #[serde(default)]
+    pub rc_tau_max_s: Option<f64>,
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize)]

@@ -47,9 +47,15 @@ enum Cmd {
         /// Ports in the schematic's order, comma-separated.
         #[arg(long, value_delimiter = ',', required = true)]
         ports: Vec<String>,
-        /// Also extract wire resistance.
+        /// Also extract wire resistance (ground capacitance counted once, quick nodes reduced).
         #[arg(long)]
         rc: bool,
+        /// R+C: keep a node with more resistors than this
+        #[arg(long)]
+        max_degree: Option<usize>,
+        /// R+C: keep a node whose time constant is longer than this, s
+        #[arg(long)]
+        tau_max: Option<f64>,
     },
     /// The project's layout check; the intent is a JSON LayoutIntent.
     Check { gds: PathBuf, intent: PathBuf },
@@ -152,13 +158,17 @@ fn run(cli: Cli) -> Result<bool> {
             top,
             ports,
             rc,
+            max_degree,
+            tau_max,
         } => {
+            let d = signoff::rc::Reduction::default();
+            let how = signoff::rc::Reduction { max_degree: max_degree.unwrap_or(d.max_degree), tau_max_s: tau_max.unwrap_or(d.tau_max_s) };
             let mode = if rc {
                 signoff::PexMode::RC
             } else {
                 signoff::PexMode::C
             };
-            let p = signoff::extract_pex(&kit()?, &gds, &top, &ports, mode, w)?;
+            let p = signoff::extract_pex_with(&kit()?, &gds, &top, &ports, mode, how, w)?;
             println!("{}", p.display());
             true
         }
