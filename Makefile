@@ -61,12 +61,16 @@ release-check: bin
 
 # What one ota5t grade costs (processes, ngspice and checker core-seconds)
 # beside the plain way (one ngspice process per bench and corner, each
-# loading the kit's full library), and their ratio. A benchmark to read:
-# nothing passes or fails on seconds. Needs only the ota5t schematic (its
-# views are written if build/ota5t has none); four ngspice at once.
+# loading the kit's full library), and their ratio; then what a grade of
+# lab1_ota's graded R+C netlist costs beside one of its C-only netlist.
+# A benchmark to read: nothing passes or fails on seconds. The ota5t part
+# needs only its schematic; the lab1_ota part its build. Four ngspice at once.
 bench: bin
 	@test -f build/ota5t/ota5t.spice || $(UM) views ota5t build/ota5t
 	@$(STAGE) bench target/debug/umbench --jobs 4 --work build/bench build/ota5t/ota5t.spice
+	@test -f build/lab1_ota/lab1_ota.pex_c.spice || $(UM) build lab1_ota
+	@$(STAGE) "bench lab1_ota R+C" target/debug/umbench --jobs 4 --no-plain --extracted --spec specs/lab1_ota.toml --work build/bench-rc build/lab1_ota/lab1_ota.pex.spice
+	@$(STAGE) "bench lab1_ota C only" target/debug/umbench --jobs 4 --no-plain --extracted --spec specs/lab1_ota.toml --work build/bench-c build/lab1_ota/lab1_ota.pex_c.spice
 
 clean:
 	rm -rf build

@@ -316,8 +316,8 @@ pub fn render_with(table: &SpecTable, pre: Option<&Report>, beside: &[(String, R
                 let _ = write!(hdr, " {} post {m} |", k.name);
                 sep.push_str("---|");
             }
-            let graded = so.map(|s| s.pex_mode.as_str()).unwrap_or("");
-            let _ = write!(hdr, " {} post {graded} |", k.name);
+            let graded = so.map(|s| format!("post {}", s.pex_mode)).unwrap_or_else(|| "post".into());
+            let _ = write!(hdr, " {} {graded} |", k.name);
             sep.push_str("---|");
         } else {
             let _ = write!(hdr, " {} |", k.name);

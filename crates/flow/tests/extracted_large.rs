@@ -1,5 +1,6 @@
 //! A large extracted netlist grades with the small one's figures: the
-//! spine OTA's extraction (build/ota5t/ota5t.pex.spice, 26 coupling C) and
+//! spine OTA's C-only extraction (build/ota5t/ota5t.pex_c.spice, the one
+//! made beside the graded R+C netlist; 26 coupling C) and
 //! the same laid out as tests/cases/perf/ota5t_rc6000.spice holds it, every
 //! net a 20-ohm resistor ladder (6,000 R, 700 C), eight of its capacitor
 //! pieces split into a larger one and a small negative one as Magic's
@@ -22,7 +23,7 @@ fn a_large_extracted_netlist_grades_as_the_small_one() {
     assert!(count("R") >= 6000 && count("C") >= 700 && negs >= 1, "{} R, {} C, {negs} negative", count("R"), count("C"));
     let work = scratch("extracted_large");
     let grade = |p: &std::path::Path, name: &str| checker::check(&kit(), &t, p, checker::Admit::Extracted, &work.join(name), flow::jobs(), Some(0), sim::Purpose::Grade).unwrap();
-    let small_r = grade(&dir.join("ota5t.pex.spice"), "small");
+    let small_r = grade(&dir.join("ota5t.pex_c.spice"), "small");
     let large_r = grade(&large, "large");
     assert!(small_r.rejected.is_none() && large_r.rejected.is_none(), "{:?} {:?}", small_r.rejected, large_r.rejected);
     assert!(large_r.measured.as_ref().unwrap().errors.is_empty(), "{:?}", large_r.measured.as_ref().unwrap().errors);

@@ -358,15 +358,16 @@ fn post_layout_gbw_is_lower_than_the_schematic_one() {
     }
 }
 
-/// (c) The extraction holds coupling capacitance (mode "c" in the table):
-/// capacitors between two nets that are not ground, and some between two
-/// signal nets (neither supply).
+/// (c) The extraction holds coupling capacitance (mode "rc" in the table,
+/// "c" beside it): capacitors between two nets that are not ground, and
+/// some between two signal nets (neither supply).
 #[test]
 fn extraction_holds_coupling_capacitance() {
     let (dir, s, _, _) = reference();
     let t = flow::load_table("ota5t").unwrap();
-    assert_eq!(t.extraction.as_ref().unwrap().mode, "c");
-    assert_eq!(s.pex_mode, "c");
+    assert_eq!(t.extraction.as_ref().unwrap().mode, "rc");
+    assert_eq!(s.pex_mode, "rc");
+    assert_eq!(t.extraction.as_ref().unwrap().beside, ["c"]);
     let top = t.block.subckt.as_str();
     let caps = caps_in_file(&dir.join(format!("{top}.pex.spice")), top);
     let outside = |set: &[&str], c: &(String, String, f64)| !set.contains(&c.0.as_str()) && !set.contains(&c.1.as_str());

@@ -98,7 +98,42 @@ Likewise a bench reads only vectors of its own nets (`v(out)`), of its own
 sources, probes and inductors (`i(vdd)`), and device parameters by `@`
 after an op point: for a large DUT (more than 1,000 elements, an extracted
 netlist) the runner saves only those (`.save`) and solves with KLU, so that
-ngspice does not store thousands of DUT nodes at every point.
+ngspice does not store thousands of DUT nodes at every point. A deck that
+runs a noise analysis gets neither: ngspice 45 refuses noise under KLU, and
+with a `.save` of node voltages it stores none of the noise vectors ("no
+data saved for Noise analysis"; that is why the noise row read n/a on the
+first R+C netlist of lab1_ota).
+
+## On an R+C netlist
+
+The sign-off netlist carries the wiring's resistance (`crates/signoff/src/
+rc.rs`). Two things a bench sees there that it never sees on a schematic:
+
+- The DC operating point can take ngspice thousands of Newton iterations
+  where the schematic takes fifteen: on the first R+C netlist of lab1_ota
+  (`tt`, op bench) 1,704 to 4,371 iterations against 15 to 38 with the vdd
+  wiring's resistance scaled by 0.1, and 16,412 with it scaled by 10. It
+  is the circuit, not the solver: KLU and SPARSE, tolerances, `gshunt`,
+  `nobypass` and pivoting changed nothing. ngspice falls back to gmin and
+  source stepping by itself and lands on the same point; a bench does not
+  help it.
+- The common-mode loop can read positive at low frequency. On that
+  netlist the CM loop-gain bench read -179.4 deg at 1 Hz with |T| = 111 dB
+  (82 dB and -0.02 deg C-only); above 10 kHz the three netlists agree
+  (70.6 to 70.8 dB at 10 kHz). It is the layout, not the probe: with only
+  vdd's resistors kept (every other net's shorted) the loop reads the same,
+  with only vss's it is normal (55.5 deg of CM phase margin); with vdd's
+  resistance scaled by 0.1 it is normal (57.3 deg); and a DC common-mode
+  current of 10 uA into each output moves the outputs by -14.8 uV on the R+C
+  netlist (-1.48 ohm) against +13.6 uV C-only (+1.36 ohm), with
+  `reltol=1e-7` (at the default 1e-3 a microvolt is below what the op
+  point resolves). Magic puts each MOSFET's body on the guard ring's tap
+  wiring beside it (a pfet's body 440 ohm of wiring away from its source),
+  so the ring's potential, which the vdd rail's drop moves with the output
+  stage's current, reaches the loads through their bodies; tying every body
+  to its device's source (tried on a copy) turns the loop negative again
+  (93 dB, 56.8 deg). The bench is right to give no phase margin for such a
+  loop; the layout is what changes.
 
 ## Conventions
 
