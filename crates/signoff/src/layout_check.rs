@@ -295,6 +295,46 @@ pub struct LayoutCheckReport {
 pub const IMPLANT_ENCLOSURE_NM: f64 = 125.0;
 /// NPC enclosure of a licon on poly (nm).
 pub const NPC_ENCLOSURE_NM: f64 = 100.0;
+/// Sheet resistance of sky130 poly (ohm/square), behind
+/// [`ONE_END_GATE_MAX_OHMS`].
+pub const POLY_SHEET_OHMS: f64 = 48.0;
+/// The most poly resistance (ohm) that a MOSFET gate finger contacted at
+/// one end only may have in front of its gate, reckoned as a distributed
+/// gate: R_sheet*W/(3L). A finger past it must have its poly contacted
+/// (a licon on poly outside the diffusion) at both ends; one contacted at
+/// both ends (about R_sheet*W/(12L)) passes at any width.
+///
+/// Why (measured): Magic's R+C extraction of lab1_ota puts 0.6 to 0.8
+/// kohm of poly in front of each 10 um x 0.5 um finger of its second stage
+/// (M6/M7, gates contacted at one end only), and that costs about 5 degrees
+/// of phase margin at the ff corner (`shared/notes/signoff.md`). Such a
+/// finger has R_sheet*W/(3L) = 48*10/(3*0.5) = 320 ohm.
+///
+/// One-end contact allowed up to 7.5 um at L = 0.5 um (15 squares: W <=
+/// 15 L at any L; see [`one_end_max_width_nm`]): R_sheet*W/(3L) stays
+/// under 240 ohm, three quarters of the 320 ohm that measured 5 degrees.
+/// The 10 um x 0.5 um finger at one end fails (contacted at both ends it
+/// has 80 ohm and passes). Today's one-end fingers of the other cells
+/// pass: 2 um x 0.5 um in nquad and lab1_ota's rows (64 ohm), lab1_ota's
+/// 2 um x 0.3 um (107 ohm) and 5 um x 1 um (80 ohm), ota5t's 5 um x 2 um
+/// pair (40 ohm) and 10 um x 1 um load (160 ohm), and the load of its
+/// minimum-length drawing variant, 2 um x 0.15 um (213 ohm, the closest).
+///
+/// A limit on resistance lets a longer gate be wider, while a finger's own
+/// delay, R_sheet*W/(3L) times its gate capacitance Cox*W*L, goes as W^2
+/// whatever L is: a 7.5 um x 0.5 um finger at one end has (7.5/10)^2 of the
+/// 10 um finger's delay (about 2.8 degrees where that one cost 5), and
+/// ota5t's 10 um x 1 um load is as slow as lab1_ota's M6/M7 finger; it
+/// passes because its resistance is half, in a slower cell. Contact long
+/// fingers at both ends rather than argue.
+pub const ONE_END_GATE_MAX_OHMS: f64 = 240.0;
+
+/// The widest finger of gate length `l_nm` that may be contacted at one
+/// end only (nm): R_sheet*W/(3L) = [`ONE_END_GATE_MAX_OHMS`], i.e. 15 L
+/// (7.5 um at L = 0.5 um).
+pub fn one_end_max_width_nm(l_nm: f64) -> f64 {
+    3.0 * l_nm * ONE_END_GATE_MAX_OHMS / POLY_SHEET_OHMS
+}
 /// At most this many findings of one kind are listed one by one.
 const MAX_LISTED: usize = 20;
 
@@ -704,6 +744,7 @@ pub fn check_flat(flat: &Flat, intent: &LayoutIntent) -> Result<LayoutCheckRepor
     }
     check_implants(flat, &mut findings, &mut facts);
     check_npc(flat, &mut findings, &mut facts);
+    check_gate_contacts(flat, &nets, &devs, &mut findings, &mut facts);
     Ok(LayoutCheckReport {
         pass: findings.is_empty(),
         findings,
@@ -1380,6 +1421,160 @@ fn check_npc(flat: &Flat, findings: &mut Vec<String>, facts: &mut BTreeMap<Strin
     facts.insert("rules.poly_licons".into(), on_poly.len().to_string());
     facts.insert("rules.npc_violations".into(), bad.len().to_string());
     push_limited(findings, "npc violations", bad);
+}
+
+/// The side of a gate rectangle `g` that a piece `p` outside it abuts
+/// along an edge of positive length: 0 bottom, 1 top, 2 left, 3 right.
+fn side_of(g: &Rect, p: &Rect) -> Option<usize> {
+    let ox = g.x1.min(p.x1) - g.x0.max(p.x0);
+    let oy = g.y1.min(p.y1) - g.y0.max(p.y0);
+    if ox > 0 && p.y1 == g.y0 {
+        Some(0)
+    } else if ox > 0 && p.y0 == g.y1 {
+        Some(1)
+    } else if oy > 0 && p.x1 == g.x0 {
+        Some(2)
+    } else if oy > 0 && p.x0 == g.x1 {
+        Some(3)
+    } else {
+        None
+    }
+}
+
+/// A gate finger wider than [`one_end_max_width_nm`] of its length (poly
+/// resistance past [`ONE_END_GATE_MAX_OHMS`]) must have its poly contacted
+/// on both sides of the diffusion.
+///
+/// A finger is a gate (poly AND diff, its touching pieces merged); it runs
+/// across the diffusion between the two sides where its poly leaves the
+/// diffusion (on a gate whose poly leaves on more than two sides, the
+/// sides the diffusion does not go on from). Its width is its extent
+/// between those two sides, its length its extent across. An end is
+/// contacted when a licon lands on the poly that joins the gate on that
+/// side without crossing a diffusion (poly less diff less the poly.res
+/// marker, joined where it touches).
+///
+/// Facts: `rules.gate_fingers_checked` (every finger),
+/// `rules.gate_fingers_past_limit` (wider than their one-end limit,
+/// contacted at both ends or not), `rules.gate_one_end_worst_ohms` (the
+/// most R_sheet*W/(3L) of a finger not contacted at both ends),
+/// `rules.gate_one_end_max_ohms` (the limit) and
+/// `rules.gate_contact_violations`.
+fn check_gate_contacts(
+    flat: &Flat,
+    nets: &Nets,
+    devs: &[Device],
+    findings: &mut Vec<String>,
+    facts: &mut BTreeMap<String, String>,
+) {
+    let diff = flat.layer(lid(ly::DIFF));
+    let outside = subtract(&nets.layers[POLY_K], diff);
+    let mut joined = Dsu::new(outside.len());
+    for (i, j) in pairs(&outside, &outside, |a, b| a.touches(b)) {
+        if i < j {
+            joined.union(i, j);
+        }
+    }
+    let contacted: BTreeSet<usize> =
+        pairs(&outside, flat.layer(lid(ly::LICON)), |a, b| a.overlaps(b))
+            .into_iter()
+            .map(|(p, _)| joined.find(p))
+            .collect();
+    let gates: Vec<&Device> = devs.iter().filter(|d| d.kind == DeviceKind::Mos).collect();
+    let (mut pieces, mut owner) = (Vec::new(), Vec::new());
+    for (k, g) in gates.iter().enumerate() {
+        pieces.extend(g.rects.iter().copied());
+        owner.extend(std::iter::repeat_n(k, g.rects.len()));
+    }
+    // the poly pieces leaving each gate, per side
+    let mut exits: Vec<[Vec<usize>; 4]> = vec![Default::default(); gates.len()];
+    for (r, p) in pairs(&pieces, &outside, |a, b| a.touches(b)) {
+        if let Some(s) = side_of(&pieces[r], &outside[p]) {
+            exits[owner[r]][s].push(p);
+        }
+    }
+    // where the diffusion goes on from each gate (its source and drain)
+    let mut diff_sides: Vec<[bool; 4]> = vec![[false; 4]; gates.len()];
+    let sd = subtract(diff, flat.layer(lid(ly::POLY)));
+    for (r, q) in pairs(&pieces, &sd, |a, b| a.touches(b)) {
+        if let Some(s) = side_of(&pieces[r], &sd[q]) {
+            diff_sides[owner[r]][s] = true;
+        }
+    }
+    let mut wide = 0;
+    // the most R_sheet*W/(3L) of a finger not contacted at both ends
+    let mut worst = 0.0f64;
+    let mut bad = Vec::new();
+    for (k, g) in gates.iter().enumerate() {
+        let has = |s: usize| !exits[k][s].is_empty();
+        // the finger runs along y when its poly leaves at the bottom and top
+        let exits_y_vs_x = (has(0) as u8 + has(1) as u8).cmp(&(has(2) as u8 + has(3) as u8));
+        let along_y = match exits_y_vs_x {
+            std::cmp::Ordering::Greater => true,
+            std::cmp::Ordering::Less => false,
+            // the source and drain lie across the width
+            std::cmp::Ordering::Equal => match diff_sides[k] {
+                [false, false, l, r] if l || r => true,
+                [b, t, false, false] if b || t => false,
+                _ => g.bbox.y1 - g.bbox.y0 >= g.bbox.x1 - g.bbox.x0,
+            },
+        };
+        let b = &g.bbox;
+        let (w, l, ends) = if along_y {
+            (b.y1 - b.y0, b.x1 - b.x0, [(0, "bottom"), (1, "top")])
+        } else {
+            (b.x1 - b.x0, b.y1 - b.y0, [(2, "left"), (3, "right")])
+        };
+        let at_ends: Vec<&str> = ends
+            .iter()
+            .filter(|(s, _)| {
+                exits[k][*s]
+                    .iter()
+                    .any(|&p| contacted.contains(&joined.find(p)))
+            })
+            .map(|(_, name)| *name)
+            .collect();
+        let ohms = POLY_SHEET_OHMS * w as f64 / (3.0 * l as f64);
+        if at_ends.len() < 2 {
+            worst = worst.max(ohms);
+        }
+        let max = one_end_max_width_nm(flat.to_nm(l as f64));
+        // a hair of slack: the limit is a product (exact on the grid)
+        if flat.to_nm(w as f64) <= max + 1e-6 {
+            continue;
+        }
+        wide += 1;
+        let (how, which) = match at_ends[..] {
+            [_, _] => continue,
+            [one] => ("at one end only", format!("contacted at the {one}")),
+            _ => ("at neither end", "no licon on its poly".to_string()),
+        };
+        bad.push(format!(
+            "gate at ({}, {}) um: a {} um finger contacted {how} (one-end contact allowed up to {} um); {which}, L {} um (R_sheet*W/(3L) {:.0} ohm, limit {ONE_END_GATE_MAX_OHMS:.0}), on {}",
+            um(flat, (b.x0 + b.x1) as f64 / 2.0),
+            um(flat, (b.y0 + b.y1) as f64 / 2.0),
+            um(flat, w as f64),
+            format_args!("{:.3}", max / 1000.0),
+            um(flat, l as f64),
+            ohms,
+            g.on()
+        ));
+    }
+    facts.insert("rules.gate_fingers_checked".into(), gates.len().to_string());
+    facts.insert(
+        "rules.gate_one_end_max_ohms".into(),
+        format!("{ONE_END_GATE_MAX_OHMS:.0}"),
+    );
+    facts.insert("rules.gate_fingers_past_limit".into(), wide.to_string());
+    facts.insert(
+        "rules.gate_one_end_worst_ohms".into(),
+        format!("{worst:.0}"),
+    );
+    facts.insert(
+        "rules.gate_contact_violations".into(),
+        bad.len().to_string(),
+    );
+    push_limited(findings, "gate fingers not contacted at both ends", bad);
 }
 
 #[cfg(test)]
