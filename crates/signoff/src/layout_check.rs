@@ -2,7 +2,8 @@
 //! devices (MOSFET gates, MIM capacitors, high-resistance poly resistors) on
 //! a common centroid with their dummies, closed guard rings, the two halves
 //! of a differential cell drawn as mirror images, and rules that neither
-//! DRC deck checks (implant enclosure of diff/tap, NPC over poly contacts).
+//! DRC deck checks (implant enclosure of diff/tap, NPC over poly contacts),
+//! and wide gate fingers contacted at both ends of their poly.
 //! Reads the GDS with gds21.
 
 use crate::geom::{

@@ -15,7 +15,7 @@
 //! | Magic extraction for LVS | [`extract_lvs`] | a netlist path |
 //! | netgen LVS (kit setup) | [`lvs`] | `matched` |
 //! | Magic PEX (C or RC), wrapped with the schematic's port order | [`extract_pex`] | a netlist path |
-//! | the project's layout check (matched MOSFET, MIM and resistor groups, dummies, rings, mirror symmetry of differential nets, implants, NPC) | [`layout_check()`] | `pass` |
+//! | the project's layout check (matched MOSFET, MIM and resistor groups, dummies, rings, mirror symmetry of differential nets, implants, NPC, wide gates contacted at both ends) | [`layout_check()`] | `pass` |
 //! | LEF against GDS | [`lef_check()`] | `pass` |
 //!
 //! The measured facts behind every switch are in `shared/notes/signoff.md`.

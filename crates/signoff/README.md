@@ -12,7 +12,7 @@ The measured facts behind every switch are in `shared/notes/signoff.md` and
 | Magic `extract all; ext2spice lvs` | `extract_lvs(kit, gds, top, workdir) -> PathBuf` | a netlist |
 | netgen with the kit's `sky130A_setup.tcl`, report + JSON | `lvs(kit, layout, schematic, top, workdir) -> LvsReport` | `matched` |
 | Magic parasitics (`PexMode::C`: cthresh 0; `PexMode::RC`: extresist), wrapped | `extract_pex(kit, gds, top, ports, mode, workdir) -> PathBuf` | a netlist |
-| the project's layout check (matched MOSFET, MIM and resistor groups, dummies, rings, implant, NPC) | `layout_check(gds, intent) -> LayoutCheckReport` | `pass` |
+| the project's layout check (matched MOSFET, MIM and resistor groups, dummies, rings, implant, NPC, gate contacts) | `layout_check(gds, intent) -> LayoutCheckReport` | `pass` |
 | LEF against GDS | `lef_check(lef, gds, ports) -> LefCheckReport` | `pass` |
 
 Each tool runs in a fresh run folder `<workdir>/<tool>-<top>` (removed and made
@@ -58,7 +58,16 @@ units; corners are not asked for), or `none`, no dummies asked for (e.g. MIM
 units interleaved AB/BA; the dummies are still counted). Each guard ring
 (tap AND psdm / nsdm) leaves no device on its guarded nets reachable from
 outside; every diff/tap is inside one implant and enclosed by nsdm/psdm by
-0.125 um; every licon on poly is under NPC with 0.10 um enclosure. Facts and findings start with the
+0.125 um; every licon on poly is under NPC with 0.10 um enclosure; and
+every MOSFET gate finger whose poly, as a gate contacted at one end,
+R_sheet*W/(3L) with 48 ohm/sq, would put more than 240 ohm in front of it
+(one-end contact allowed up to 15 L: 7.5 um at L = 0.5 um) has a licon on
+the poly joining it on both sides of the diffusion (without crossing a
+diffusion). lab1_ota's 10 um x 0.5 um second-stage fingers, contacted at one
+end (320 ohm), measured 0.6 to 0.8 kohm in Magic's R+C extraction and about 5
+degrees of phase margin at ff; the finding names the gate's centre, width,
+length and net (`rules.gate_fingers_checked`,
+`rules.gate_contact_violations`). Facts and findings start with the
 group's name (`pair.centroid_offset_nm`; a `mos` group counts `a_gates`,
 `b_gates`, `dummy_gates`, the others `a_devices`, `b_devices`, `dummies`).
 
@@ -142,7 +151,7 @@ Exit status 0 pass, 1 fail, 2 error (a `nokit:` message when there is no kit).
 ## Tests
 
 `cargo test -p signoff`: unit tests of every parser; `tests/layout_check.rs`,
-`tests/layout_mirror.rs` and `tests/lef_check.rs` on GDS/LEF written in the test; `tests/tools.rs` runs
+`tests/layout_mirror.rs`, `tests/gate_contacts.rs` and `tests/lef_check.rs` on GDS/LEF written in the test; `tests/tools.rs` runs
 the tools on the kit's `sky130_fd_sc_hd__inv_1` (read in place, never copied)
 and on small GDS written in the test, and fails with `nokit:` without a kit.
 Outputs go to `build/test/signoff/`.
