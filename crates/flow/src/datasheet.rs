@@ -300,7 +300,7 @@ pub fn render_with(table: &SpecTable, pre: Option<&Report>, beside: &[(String, R
         let graded = so.map(|s| s.pex_mode.as_str()).unwrap_or("");
         let mut what = format!("pre = schematic; post {graded} = {} (graded)", mode_words(graded));
         for (m, _) in beside {
-            let _ = write!(what, "; post {m} = {} (beside, not graded)", mode_words(m));
+            let _ = write!(what, "; post {m} = {} (beside, not graded; the rows' benches only)", mode_words(m));
         }
         let _ = writeln!(o, "Each cell: figure (margin to the limit; negative is a miss). {what}.\n");
     } else {

@@ -259,13 +259,13 @@ pub fn rc_reduction(x: &spec::Extraction) -> Result<signoff::rc::Reduction> {
     if x.mode != "rc" && !x.beside.iter().any(|b| b == "rc") {
         return Ok(signoff::rc::Reduction::default());
     }
-    let (Some(max_degree), Some(tau_max_s)) = (x.rc_max_degree, x.rc_tau_max_s) else {
-        bail!("an R+C extraction needs rc_max_degree and rc_tau_max_s in the table's [extraction]");
+    let (Some(max_degree), Some(tau_max_s), Some(tie_bodies)) = (x.rc_max_degree, x.rc_tau_max_s, x.rc_tie_bodies) else {
+        bail!("an R+C extraction needs rc_max_degree, rc_tau_max_s and rc_tie_bodies in the table's [extraction]");
     };
     if max_degree == 0 && tau_max_s != 0.0 || !(tau_max_s >= 0.0) || !tau_max_s.is_finite() {
         bail!("rc_max_degree {max_degree} and rc_tau_max_s {tau_max_s} do not make a reduction (0 and 0 keep every node)");
     }
-    Ok(signoff::rc::Reduction { max_degree, tau_max_s })
+    Ok(signoff::rc::Reduction { max_degree, tau_max_s, tie_bodies })
 }
 
 /// Run every sign-off gate on `dir/<block>.gds` against `dir/<block>.spice`.
@@ -354,12 +354,19 @@ pub fn signoff(kit: &kit::Kit, table: &SpecTable, dir: &Path, with_pex: bool) ->
 /// admitted as a student's would be (kit devices only: no ideal element in a
 /// signed-off block); the extracted netlist with its parasitic R and C.
 pub fn characterize(kit: &kit::Kit, table: &SpecTable, netlist: &Path, dir: &Path, which: &str, mc_runs: Option<u32>) -> Result<checker::Report> {
+    characterize_for(kit, table, netlist, dir, which, mc_runs, sim::Purpose::Characterize)
+}
+
+/// `characterize` for a purpose: an extraction made beside the graded one
+/// is a column of rows only (`Purpose::Grade`: the benches the rows name;
+/// the cross-checks' benches run on the schematic and the graded netlist).
+pub fn characterize_for(kit: &kit::Kit, table: &SpecTable, netlist: &Path, dir: &Path, which: &str, mc_runs: Option<u32>, purpose: sim::Purpose) -> Result<checker::Report> {
     let how = if which.starts_with("post") { checker::Admit::Extracted } else { checker::Admit::KitDevices };
     let work = dir.join("sim").join(which);
     if work.exists() {
         std::fs::remove_dir_all(&work).with_context(|| format!("cannot clear {}", work.display()))?;
     }
-    let r = checker::check(kit, table, netlist, how, &work, jobs(), mc_runs, sim::Purpose::Characterize)?;
+    let r = checker::check(kit, table, netlist, how, &work, jobs(), mc_runs, purpose)?;
     std::fs::write(dir.join(format!("{which}.json")), serde_json::to_string_pretty(&r)?)?;
     Ok(r)
 }
@@ -446,8 +453,7 @@ pub fn build(kit: &kit::Kit, block: &str, mc_runs: Option<u32>) -> Result<Built>
         let which = format!("post_{mode}");
         let here = dir.join(format!("{block}.pex_{mode}.spice"));
         std::fs::copy(&p, &here).with_context(|| format!("cannot copy {} to {}", p.display(), here.display()))?;
-        let mut r = timed(&mut stages, &format!("characterize post-layout ({mode}, beside)"), || characterize(kit, &t, &here, &dir, &which, mc_runs))?;
-        with_schematic_estimates(&t, &mut r, &pre);
+        let r = timed(&mut stages, &format!("characterize post-layout ({mode}, beside)"), || characterize_for(kit, &t, &here, &dir, &which, mc_runs, sim::Purpose::Grade))?;
         std::fs::write(dir.join(format!("{which}.json")), serde_json::to_string_pretty(&r)?)?;
         beside.push((mode, r));
     }

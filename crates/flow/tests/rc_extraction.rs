@@ -102,3 +102,46 @@ fn the_reduction_keeps_every_capacitance_and_the_devices() {
         assert_eq!(rc.reduction, flow::rc_reduction(t.extraction.as_ref().unwrap()).unwrap(), "{block}: the reduction is the table's");
     }
 }
+
+/// What the reduction may move each binding row of lab1_ota by, against
+/// the R+C netlist before it (the ground capacitance counted once, every
+/// node kept): the reduction is exact at DC and moves capacitance only
+/// between nodes under 1 ps of each other.
+fn reduction_tolerance(row: &str, a: f64, b: f64) -> bool {
+    match row {
+        "dc_gain" => (a - b).abs() <= 0.05,
+        "pm" | "pm_cmfb" => (a - b).abs() <= 0.3,
+        "offset_sys" => (a - b).abs() <= 2e-6,
+        "startup" => (a - b).abs() <= 0.2e-3,
+        // gbw, idd, offset_sigma: a share
+        _ => (b / a - 1.0).abs() <= 0.005,
+    }
+}
+
+#[test]
+fn the_reduction_moves_no_binding_figure_of_lab1_ota() {
+    let (dir, s, _, _) = built("lab1_ota");
+    let rc_dir = s.pex_netlist.as_ref().and_then(|p| p.parent()).unwrap().to_path_buf();
+    let mut t = flow::load_table("lab1_ota").unwrap();
+    // one corner and a short Monte Carlo: the same draws on both netlists
+    // (the same devices in the same order), so they differ by the
+    // reduction alone
+    t.corners.retain(|c| c.name == "tt");
+    t.rows.retain(|r| r.kind == spec::Kind::Binding);
+    t.checks.clear();
+    t.estimates.clear();
+    let work = common::scratch("rc_reduction_lab1");
+    let grade = |p: &Path, name: &str| checker::check(&common::kit(), &t, p, checker::Admit::Extracted, &work.join(name), flow::jobs(), Some(10), sim::Purpose::Grade).unwrap();
+    let full = grade(&rc_dir.join("lab1_ota.pex.full.spice"), "full");
+    let reduced = grade(&dir.join("lab1_ota.pex.spice"), "reduced");
+    let mut compared = 0;
+    for g in &reduced.grades {
+        let f = full.grades.iter().find(|h| h.row == g.row && h.corner == g.corner).unwrap_or_else(|| panic!("{} at {}: not graded on the full netlist", g.row, g.corner));
+        let (Some(a), Some(b)) = (f.value, g.value) else { panic!("{} at {}: full {:?} ({}), reduced {:?} ({})", g.row, g.corner, f.value, f.note, g.value, g.note) };
+        eprintln!("{} {}: full {a:.6e} reduced {b:.6e}", g.row, g.corner);
+        assert!(reduction_tolerance(&g.row, a, b), "{} at {}: the reduction moves it from {a:e} to {b:e}", g.row, g.corner);
+        assert_eq!(f.pass, g.pass, "{} at {}", g.row, g.corner);
+        compared += 1;
+    }
+    assert_eq!(compared, t.rows.len(), "every binding row compared once");
+}

@@ -39,6 +39,10 @@ pub struct Reduction {
     pub max_degree: usize,
     /// A node whose time constant C/G is longer than this is kept, s.
     pub tau_max_s: f64,
+    /// Each MOSFET's body moved onto its own source (see
+    /// `tie_quiet_terminals`: a modelling choice a table makes and tests).
+    #[serde(default)]
+    pub tie_bodies: bool,
 }
 
 impl Default for Reduction {
@@ -46,7 +50,7 @@ impl Default for Reduction {
     /// highest unity-gain frequency a lab 1 bench reads: a node that quick
     /// moves no figure (TICER's error goes as (w tau)^2).
     fn default() -> Self {
-        Reduction { max_degree: 12, tau_max_s: 1e-12 }
+        Reduction { max_degree: 12, tau_max_s: 1e-12, tie_bodies: false }
     }
 }
 
@@ -408,7 +412,7 @@ pub fn reduce(spice: &str, top: &str, substrate: &str, how: Reduction) -> Result
     let mut p = parse(spice, top)?;
     let mut stats = RcStats::default();
     count(&p, &mut stats, true);
-    stats.quiet_terminals_tied = tie_quiet_terminals(&mut p);
+    stats.quiet_terminals_tied = tie_quiet_terminals(&mut p, how.tie_bodies);
     // node numbering
     let mut id: BTreeMap<String, usize> = BTreeMap::new();
     let mut names: Vec<String> = Vec::new();
@@ -529,93 +533,65 @@ fn device_words(l: &str) -> Option<(&str, Vec<&str>, Vec<&str>)> {
     Some((t[0], t[1..n].to_vec(), t[n..].to_vec()))
 }
 
-/// Tie each device terminal that carries no current and sets no other
-/// device's potential to its net's own node, so that the wiring that only
-/// reaches it can be reduced away: every terminal of a device with all its
-/// terminals on one net (a dummy) and a poly resistor's substrate
-/// terminal. A node that is also a terminal of any other device is left
-/// as it is; so is every MOSFET body: Magic puts it on the guard ring's
-/// tap wiring beside the device (on lab1_ota 440 ohm from the pfets'
-/// sources), whose potential the rails' drops move, and tying bodies to
-/// sources was measured to change lab1_ota's common-mode loop from
-/// positive to negative feedback at DC. Returns how many terminals were
-/// tied.
-fn tie_quiet_terminals(p: &mut Parsed) -> usize {
-    let mut quiet: BTreeMap<String, String> = BTreeMap::new();
-    let mut busy: BTreeSet<String> = BTreeSet::new();
-    for l in &p.body {
-        let Line::Keep(l) = l else { continue };
-        if !l.starts_with(['X', 'x']) {
+/// Move each device terminal that carries no DC current off the wiring
+/// that only it uses, onto a node its device's current flows through, so
+/// that such wiring can be reduced away: every terminal of a device with
+/// all its terminals on one net (a dummy) and a poly resistor's substrate
+/// terminal go to the net's own node; with `tie_bodies`, a MOSFET's body
+/// goes to its own source or drain on the body's net (else to the net's
+/// node). The wiring stays in the netlist; only the device's terminal
+/// moves, so no other device's node changes.
+///
+/// Bodies are a modelling choice, not a free step: Magic puts each body on
+/// the guard ring's tap wiring beside its device (on lab1_ota's first
+/// layout a pfet's body sat 440 ohm of wiring from its source), where the
+/// rails' drops move it; on that layout tying the bodies turned the
+/// common-mode loop from positive to negative feedback at DC. A table
+/// that ties them holds the reduced netlist's figures against the full
+/// one's (crates/flow/tests/rc_extraction.rs). Returns how many terminals
+/// moved.
+fn tie_quiet_terminals(p: &mut Parsed, tie_bodies: bool) -> usize {
+    let mut moved = 0;
+    for l in p.body.iter_mut() {
+        let Line::Keep(s) = l else { continue };
+        if !s.starts_with(['X', 'x']) {
             continue;
         }
-        let Some((_, nodes, rest)) = device_words(l) else { continue };
+        let Some((name, nodes, rest)) = device_words(s) else { continue };
         let model = rest[0].to_ascii_lowercase();
         let nets: Vec<&str> = nodes.iter().map(|n| net_of(n)).collect();
         let one_net = nets.iter().all(|n| *n == nets[0]);
-        for (k, n) in nodes.iter().enumerate() {
-            let target = if one_net {
-                Some(nets[0].to_string())
-            } else if model.contains("res_") && nodes.len() == 3 && k == 2 {
-                Some(nets[2].to_string())
-            } else {
-                None
-            };
-            match target {
-                Some(t) if t != *n => {
-                    quiet.insert(n.to_string(), t);
+        let new: Vec<String> = nodes
+            .iter()
+            .enumerate()
+            .map(|(k, n)| {
+                if one_net {
+                    nets[0].to_string()
+                } else if model.contains("res_") && nodes.len() == 3 && k == 2 {
+                    nets[2].to_string()
+                } else if tie_bodies && model.contains("fet") && nodes.len() == 4 && k == 3 {
+                    [0, 2].iter().find(|&&j| nets[j] == nets[3]).map(|&j| nodes[j].to_string()).unwrap_or_else(|| nets[3].to_string())
+                } else {
+                    n.to_string()
                 }
-                Some(_) => {}
-                None => {
-                    busy.insert(n.to_string());
-                }
-            }
+            })
+            .collect();
+        let m = nodes.iter().zip(&new).filter(|(a, b)| **a != b.as_str()).count();
+        if m > 0 {
+            moved += m;
+            *s = format!("{name} {} {}", new.join(" "), rest.join(" "));
         }
     }
-    quiet.retain(|n, _| !busy.contains(n));
-    // a target that is itself tied elsewhere follows it (a dummy's node)
-    let find = |n: &str| -> String {
-        let mut x = n.to_string();
-        for _ in 0..8 {
-            match quiet.get(&x) {
-                Some(t) if *t != x => x = t.clone(),
-                _ => break,
-            }
-        }
-        x
-    };
-    let map: BTreeMap<String, String> = quiet.keys().map(|n| (n.clone(), find(n))).collect();
-    let to = |n: &String| map.get(n).cloned().unwrap_or_else(|| n.clone());
-    let mut tied = 0;
-    let mut body = Vec::with_capacity(p.body.len());
-    for l in std::mem::take(&mut p.body) {
-        match l {
-            Line::Keep(s) if s.starts_with(['X', 'x']) => {
-                let Some((name, nodes, rest)) = device_words(&s) else {
-                    body.push(Line::Keep(s));
-                    continue;
-                };
-                let new: Vec<String> = nodes.iter().map(|n| to(&n.to_string())).collect();
-                tied += nodes.iter().zip(&new).filter(|(a, b)| **a != b.as_str()).count();
-                body.push(Line::Keep(format!("{name} {} {}", new.join(" "), rest.join(" "))));
-            }
-            Line::R(a, b, v) => {
-                let (a, b) = (to(&a), to(&b));
-                if a != b {
-                    body.push(Line::R(a, b, v));
-                }
-            }
-            Line::C(a, b, v) => {
-                let (a, b) = (to(&a), to(&b));
-                if a != b {
-                    body.push(Line::C(a, b, v));
-                }
-            }
-            other => body.push(other),
-        }
-    }
-    p.body = body;
-    p.device_nodes = p.device_nodes.iter().map(to).collect();
-    tied
+    p.device_nodes = p
+        .body
+        .iter()
+        .filter_map(|l| match l {
+            Line::Keep(s) if s.starts_with(['X', 'x']) => device_words(s).map(|(_, n, _)| n.iter().map(|x| x.to_string()).collect::<Vec<_>>()),
+            _ => None,
+        })
+        .flatten()
+        .collect();
+    moved
 }
 
 fn cap_to(p: &Parsed, substrate: &str) -> f64 {
@@ -745,22 +721,27 @@ mod tests {
     }
 
     #[test]
-    fn quiet_terminals_are_tied_to_their_net_and_bodies_stay() {
+    fn quiet_terminals_move_onto_their_net_and_bodies_only_when_asked() {
         // M0's body on vss.t2 (wired to its source vss.t1 and on to vss),
-        // a dummy with every terminal on vss, a resistor's substrate
-        // terminal vss.t5; vss.t1 also a source: never tied away
+        // a dummy with every terminal on vss, a dummy whose body shares
+        // M0's, a resistor's substrate terminal vss.t5
         let sp = "* q\n.subckt top d g vss\nX0 d g vss.t1 vss.t2 sky130_fd_pr__nfet_01v8 w=1 l=1\nX1 vss.t3 vss.t4 vss.t3 vss.t6 sky130_fd_pr__nfet_01v8 w=1 l=1\nX3 vss.t7 vss.t7 vss.t7 vss.t2 sky130_fd_pr__nfet_01v8 w=1 l=1\nX2 d g vss.t5 sky130_fd_pr__res_high_po_0p35 l=1\nC0 d g 1f\nR0 vss.t1 vss 1\nR1 vss.t2 vss.t1 3\nR2 vss.t3 vss 2\nR3 vss.t4 vss.t3 2\nR4 vss.t5 vss 7\nR5 vss.t6 vss.t3 1\nR6 vss.t7 vss.t1 1\nC1 vss.t2 vss 1f\n.ends\n";
         let (r, s) = reduce(sp, "top", "vss", Reduction::default()).unwrap();
-        // a body stays where Magic put it, on its own wiring
+        // a body stays where Magic put it
         assert!(r.contains("X0 d g vss.t1 vss.t2 sky130_fd_pr__nfet_01v8"), "{r}");
-        // a dummy is tied to the net's node, but not on a node another
-        // device's body uses (X3's body vss.t2 is X0's)
+        // dummies and the resistor's substrate terminal move to vss
         assert!(r.contains("X1 vss vss vss vss sky130_fd_pr__nfet_01v8"), "{r}");
-        assert!(r.contains("X3 vss vss vss vss.t2 sky130_fd_pr__nfet_01v8"), "{r}");
+        assert!(r.contains("X3 vss vss vss vss sky130_fd_pr__nfet_01v8"), "{r}");
         assert!(r.contains("X2 d g vss sky130_fd_pr__res_high_po_0p35"), "{r}");
-        assert_eq!(s.quiet_terminals_tied, 8, "{r}");
-        // what is left: vss.t1 and vss.t2 on their wiring to vss
+        assert_eq!(s.quiet_terminals_tied, 9, "{r}");
+        // what is left: vss.t1 and vss.t2 on their wiring to vss (the
+        // dummies' wiring, now no device's, reduced away)
         assert_eq!(s.resistors_after, 2, "{r}");
+        // asked to, the body moves onto its source; its wiring goes too
+        let (r2, s2) = reduce(sp, "top", "vss", Reduction { tie_bodies: true, ..Reduction::default() }).unwrap();
+        assert!(r2.contains("X0 d g vss.t1 vss.t1 sky130_fd_pr__nfet_01v8"), "{r2}");
+        assert_eq!((s2.quiet_terminals_tied, s2.resistors_after), (10, 1), "{r2}");
+        assert!((s2.ground_c_after_f - s2.ground_c_before_f).abs() < 1e-24);
     }
 
     #[test]
@@ -778,14 +759,14 @@ mod tests {
         let c = caps(&r);
         assert!((c["a.t0"] - 5e-15).abs() < 1e-21 && (c["a"] - 5e-15).abs() < 1e-21, "{c:?}");
         // a slow node stays
-        let (r2, s2) = reduce(&t, "top", "vss", Reduction { max_degree: 8, tau_max_s: 1e-16 }).unwrap();
+        let (r2, s2) = reduce(&t, "top", "vss", Reduction { max_degree: 8, tau_max_s: 1e-16, tie_bodies: false }).unwrap();
         assert!(r2.contains("a.n0") && s2.resistors_after == 3, "{r2}");
         // a node of degree 3 over the limit of 2 stays
         let star = "* s\n.subckt top p q r vss\nC9 p q 1f\nC8 q r 1f\nR0 p m 1\nR1 q m 2\nR2 r m 3\n.ends\n";
-        let (r3, _) = reduce(star, "top", "vss", Reduction { max_degree: 2, tau_max_s: 1e-12 }).unwrap();
+        let (r3, _) = reduce(star, "top", "vss", Reduction { max_degree: 2, tau_max_s: 1e-12, tie_bodies: false }).unwrap();
         assert!(r3.contains(" m "), "{r3}");
         // and goes at 3: the mesh of p, q, r with g_ij = g_i g_j / G
-        let (r4, s4) = reduce(star, "top", "vss", Reduction { max_degree: 3, tau_max_s: 1e-12 }).unwrap();
+        let (r4, s4) = reduce(star, "top", "vss", Reduction { max_degree: 3, tau_max_s: 1e-12, tie_bodies: false }).unwrap();
         assert!(!r4.contains(" m ") && s4.resistors_after == 3, "{r4}");
         let g = 1.0 + 0.5 + 1.0 / 3.0;
         let rpq = 1.0 / (1.0 * 0.5 / g);

@@ -212,7 +212,8 @@ pub fn element_count(text: &str) -> usize {
 }
 
 /// A filled deck made ready for a large DUT, just before its `.control`
-/// line: `.option klu`, and `.save` of the bench's own nets and
+/// line: `.option gminsteps=0` (see the code), `.option klu`, and `.save`
+/// of the bench's own nets and
 /// the branch currents of its sources, probes and inductors, so that
 /// ngspice does not store every node of the DUT at every point (thousands
 /// of nodes times the points of a transient; a bench reads only its own
@@ -273,6 +274,12 @@ pub fn for_large_dut(deck: &str) -> String {
         save.push_str(&format!(" i({b})"));
     }
     let mut head = String::from("* a large DUT (crates/sim/src/bench.rs, for_large_dut)\n");
+    // no gmin stepping: on an R+C netlist where the first Newton pass
+    // fails, ngspice's dynamic and true gmin stepping failed every time
+    // tried (lab1_ota's Monte Carlo bench: 4 draws in 283 s with them,
+    // 50 s without, the same draws to 0.3 uV) and source stepping, which
+    // follows, found the point
+    head.push_str(".option gminsteps=0\n");
     // a noise analysis stores only its own noise vectors; with a `.save`
     // of node voltages in the deck ngspice 45 stores none of them ("no
     // data saved for Noise analysis"), so a noise deck keeps no `.save`
@@ -397,7 +404,7 @@ mod tests {
         let b = BenchFile::parse("x", B).unwrap();
         let d = fill(&b, &fill_with(false)).unwrap();
         let l = for_large_dut(&d);
-        assert!(l.contains(".option klu\n.save v(vdd) v(inp) v(vss) v(inn) v(out) i(vdd) i(vin)\n.control\n"), "{l}");
+        assert!(l.contains(".option gminsteps=0\n.option klu\n.save v(vdd) v(inp) v(vss) v(inn) v(out) i(vdd) i(vin)\n.control\n"), "{l}");
         let n = for_large_dut(&d.replace("ac dec", "noise v(out) vin dec 1 1 10\nac dec"));
         // a noise deck: neither (KLU refuses noise, a .save empties its plot)
         assert!(!n.contains("klu") && !n.contains(".save"), "{n}");

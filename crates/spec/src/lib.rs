@@ -457,6 +457,10 @@ pub struct Extraction {
     /// mode `rc`: a node whose time constant is longer than this is kept, s
     #[serde(default)]
     pub rc_tau_max_s: Option<f64>,
+    /// mode `rc`: each MOSFET's body moved onto its own source (a
+    /// modelling choice; the table says why)
+    #[serde(default)]
+    pub rc_tie_bodies: Option<bool>,
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize)]

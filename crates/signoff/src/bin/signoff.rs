@@ -56,6 +56,9 @@ enum Cmd {
         /// R+C: keep a node whose time constant is longer than this, s
         #[arg(long)]
         tau_max: Option<f64>,
+        /// R+C: move each MOSFET's body onto its own source
+        #[arg(long)]
+        tie_bodies: bool,
     },
     /// The project's layout check; the intent is a JSON LayoutIntent.
     Check { gds: PathBuf, intent: PathBuf },
@@ -160,9 +163,10 @@ fn run(cli: Cli) -> Result<bool> {
             rc,
             max_degree,
             tau_max,
+            tie_bodies,
         } => {
             let d = signoff::rc::Reduction::default();
-            let how = signoff::rc::Reduction { max_degree: max_degree.unwrap_or(d.max_degree), tau_max_s: tau_max.unwrap_or(d.tau_max_s) };
+            let how = signoff::rc::Reduction { max_degree: max_degree.unwrap_or(d.max_degree), tau_max_s: tau_max.unwrap_or(d.tau_max_s), tie_bodies };
             let mode = if rc {
                 signoff::PexMode::RC
             } else {
