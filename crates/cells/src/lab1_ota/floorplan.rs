@@ -18,7 +18,9 @@
 //! bar) and its source/drain straps above; every terminal ends in a via on
 //! a met2 track, one level per net (`Wiring`), and the tracks of one net
 //! join on a vertical met3 trunk. Trunks of the differential nets stand at
-//! mirrored x; the ports' trunks run down to pins on the bottom edge.
+//! mirrored x; the ports' trunks run down to pins on the bottom edge. vdd
+//! reaches the pfets on a met4 plane over their band and a met4 spine on
+//! the axis (`vdd_plane`).
 
 use super::{Lab1Ota, LayoutFault};
 #[cfg(test)]
@@ -343,6 +345,9 @@ impl Lab1Ota {
         let (m8_last, m9_first) = (*drains("M8").iter().max().unwrap(), *drains("M9").iter().min().unwrap());
         let out_level = b_sink.rows[0].sd_y["outp"];
         let tail_levels = (b_bias.rows[0].sd_y["tail"], b_pair.rows[0].sd_y["tail"]);
+        // the pfet rows' vdd levels and their ring (band coordinates)
+        let pfet_vdd: Vec<i64> = b_pfet.rows.iter().filter_map(|o| o.sd_y.get("vdd").copied()).collect();
+        let pfet_ring = b_pfet.ring.clone();
         let mut dys = vec![];
         let mut y = 0;
         for bnd in [b_sink, b_bias, b_pair, b_pfet] {
@@ -421,6 +426,11 @@ impl Lab1Ota {
         wiring.symmetric(&MIRROR_PAIRS);
         wiring.draw(&mut top)?;
 
+        // ---------------- the vdd plane ----------------
+        let dy = dys[3];
+        let levels: Vec<i64> = pfet_vdd.iter().map(|y| y + dy).collect();
+        vdd_plane(&mut top, &wiring, pfet_ring.outer.shift(0, dy), &levels, (pfet_ring.left().cx(), pfet_ring.right().cx()), edge)?;
+
         // ---------------- faults drawn on the wiring ----------------
         match fault {
             Some(f @ (LayoutFault::OutShort | LayoutFault::OutShortOneGrid | LayoutFault::OutShortInside)) => {
@@ -446,9 +456,10 @@ impl Lab1Ota {
                 }
             }
             Some(f @ (LayoutFault::MirrorArea | LayoutFault::MirrorAreaInside | LayoutFault::MirrorCentroid | LayoutFault::MirrorCentroidInside)) => {
-                // a met4 pad over each output's trunk, above the sinks (no
-                // other met4 below the capacitor arrays): a via3 and its
-                // pad, and a body 1 um wide and 10 um tall over them
+                // a met4 pad over each output's trunk, above the sinks (the
+                // only other met4 below the capacitor arrays is vdd's, on
+                // the axis and over the pfets): a via3 and its pad, and a
+                // body 1 um wide and 10 um tall over them
                 let y = out_level + dys[0] + 2 * LEVEL_PITCH;
                 let (len, off) = match f {
                     LayoutFault::MirrorArea => (10_500, 0),
@@ -508,6 +519,81 @@ impl Lab1Ota {
         top.shapes.dedup();
         Ok(Drawn { cell: top, gate_w_nm: gate_w, trunks, axis_x2: 2 * half })
     }
+}
+
+/// Half the width of the vdd spine (met4, centred on the axis).
+const SPINE_HALF: i64 = 4000;
+/// Height of a met3 bar on a vdd track (via2 and via3 in it, enclosed).
+const BAR_H: i64 = 400;
+/// A bar's shortest length: met3's minimum area at `BAR_H`, rounded up.
+const BAR_MIN_LEN: i64 = 700;
+/// via2 to via2 along a bar; the via3s sit half way between.
+const BAR_VIA_PITCH: i64 = 800;
+
+/// The vdd supply: a met4 plane over the pfet band, joined to every pfet
+/// row's vdd track (met2) through met3 bars with via2s and via3s wherever
+/// no other met3 passes, and a met4 spine on the axis from the plane down
+/// to the cell's bottom edge, joined to the vdd trunk (met3, which ends in
+/// the pin) by a via3 every 0.4 um below the band. Every row's sources join
+/// one met4 plane: the second stage's current no longer flows through the
+/// load row's track (met2) or the ring, where it lowered the loads' and
+/// CMFB pfets' sources against M6/M7's (on Magic's R+C extraction at tt:
+/// positive feedback in the CM loop and 121 uV of systematic offset with
+/// a 0.4 um met3 trunk alone; a CM phase margin of 50 deg and 3 uV with
+/// the plane).
+fn vdd_plane(top: &mut Cell, w: &Wiring, band: Rect, levels: &[i64], span: (i64, i64), edge: i64) -> Result<()> {
+    let x_vdd = w.trunk_x("vdd").context("no vdd trunk")?;
+    let half = SPINE_HALF.max(r::snap_up(x_vdd.abs() + TRUNK_W));
+    // every met3 drawn so far (trunks, risers, plates) stays clear of the bars
+    let met3: Vec<Rect> = top.on(ly::MET3).copied().collect();
+    top.add(ly::MET4, band);
+    top.add(ly::MET4, Rect::new(-half, edge, half, band.y0 + TRUNK_W));
+    // the trunk's via3s, from the pin up to the band
+    let pitch = r::VIA3 + r::VIA3_SPACE;
+    let mut y = edge + r::VIA3 / 2 + r::MET3_ENC_VIA3_END;
+    while y + r::VIA3 / 2 + r::MET3_ENC_VIA3_END <= band.y0 {
+        top.add(ly::VIA3, Rect::centred(Point::new(x_vdd, y), r::VIA3, r::VIA3));
+        y += pitch;
+    }
+    // the bars: the track's span less every other met3 grown by m3.2
+    let pad = r::VIA2 / 2 + r::MET2_ENC_VIA2_END;
+    for &yl in levels {
+        let (b0, b1) = (yl - BAR_H / 2, yl + BAR_H / 2);
+        let mut blocked: Vec<(i64, i64)> = met3
+            .iter()
+            .filter(|m| m.y0 < b1 + r::MET3_SPACE && b0 - r::MET3_SPACE < m.y1)
+            .map(|m| (m.x0 - r::MET3_SPACE, m.x1 + r::MET3_SPACE))
+            .collect();
+        blocked.sort();
+        let mut free = vec![];
+        let mut x = span.0;
+        for (a, b) in blocked.into_iter().chain([(span.1, span.1)]) {
+            if a > x {
+                free.push((x, a.min(span.1)));
+            }
+            x = x.max(b);
+        }
+        for (a, b) in free {
+            if b - a < BAR_MIN_LEN {
+                continue;
+            }
+            top.add(ly::MET3, Rect::new(a, b0, b, b1));
+            // via2s inside the track's span (their met2 pads on it), via3s between
+            let enc = (r::VIA2 / 2 + r::MET3_ENC_VIA2).max(r::VIA3 / 2 + r::MET3_ENC_VIA3);
+            let mut x = (a + enc).max(span.0 + pad);
+            let mut k = 0;
+            while x + enc <= b && x + pad <= span.1 {
+                if k % 2 == 0 {
+                    wiring::via2(top, x, yl);
+                } else {
+                    top.add(ly::VIA3, Rect::centred(Point::new(x, yl), r::VIA3, r::VIA3));
+                }
+                x += BAR_VIA_PITCH / 2;
+                k += 1;
+            }
+        }
+    }
+    Ok(())
 }
 
 /// A resistor row above y: its pins (met2 stubs on its bottom edge) drop
