@@ -20,7 +20,8 @@
 //! join on a vertical met3 trunk. Trunks of the differential nets stand at
 //! mirrored x; the ports' trunks run down to pins on the bottom edge. vdd
 //! reaches the pfets on a met4 plane over their band and a met4 spine on
-//! the axis (`vdd_plane`).
+//! the axis (`vdd_plane`); M6/M7's gate bars are strapped in met1
+//! (`strap_gate`).
 
 use super::{Lab1Ota, LayoutFault};
 #[cfg(test)]
@@ -75,15 +76,34 @@ struct Unit {
     slot: Option<i64>,
     /// left out (a fault): its slot stays empty
     skip: bool,
+    /// the gate bar strapped in met1 (`strap_gate`)
+    strap: bool,
 }
 
 impl Unit {
     fn new(tag: &'static str, mos: Mos, d: &'static str, g: &'static str, s: &'static str) -> Unit {
-        Unit { tag, mos, d, g, s, slot: None, skip: false }
+        Unit { tag, mos, d, g, s, slot: None, skip: false, strap: false }
+    }
+    /// The gate bar strapped (a fast gate: the li bar alone puts a few
+    /// hundred ohms between the one pad and the far fingers).
+    fn strapped(self) -> Unit {
+        Unit { strap: true, ..self }
     }
     fn width(&self) -> i64 {
         self.slot.unwrap_or(self.mos.diff_len())
     }
+}
+
+/// A gate bar strapped in met1: an mcon over every finger's poly contact,
+/// joined on a strip as tall as the gate pad (which keeps m1.2 to the
+/// source/drain straps at any x).
+fn strap_gate(cell: &mut Cell, g: &MosGeom, pad: Rect) {
+    let xs: Vec<i64> = g.gates.iter().map(|gt| r::snap_down(gt.cx())).collect();
+    for &x in &xs {
+        cell.add(ly::MCON, Rect::centred(Point::new(x, g.gate_pad_y), r::MCON, r::MCON));
+    }
+    let (x0, x1) = (xs[0].min(pad.cx()), xs[xs.len() - 1].max(pad.cx()));
+    cell.add(ly::MET1, Rect::new(x0 - pad.width() / 2, pad.y0, x1 + pad.width() / 2, pad.y1));
 }
 
 /// What a drawn row gives back.
@@ -150,6 +170,9 @@ fn row(cell: &mut Cell, w: &mut Wiring, y: i64, units: &[Unit], sd_levels: &[&[&
         let lv = level_of(gate_levels, u.g).with_context(|| format!("{tag}: no gate level for net {}", u.g))?;
         let gx = g.centre_strap_x();
         let pad = g.gate_pad(cell, gx);
+        if u.strap {
+            strap_gate(cell, g, pad);
+        }
         let yl = g.gate_pad_y - lv as i64 * LEVEL_PITCH;
         cell.add(ly::MET1, Rect::new(pad.x0, yl - VIA_M1_HALF, pad.x1, pad.y1));
         w.tap(u.g, gx, yl, Via::V1);
@@ -321,7 +344,7 @@ impl Lab1Ota {
         // ---------------- pfets ----------------
         let p = |tag, m: super::MosSize, d, g| -> Result<Unit> { Ok(Unit::new(tag, mos(Pfet, m, m.fingers, tag)?, d, g, "vdd")) };
         let load_row = vec![p("M3", z.load, "d1", "cmfb")?, p("MC3", z.cm_diode, "cmfb", "cmfb")?, p("M4", z.load, "d2", "cmfb")?];
-        let cs_row = vec![p("M6", z.cs, "outp", "d1")?, p("MC4", z.cm_fast_diode, "cref", "cref")?, p("MC6", z.cm_fast_mirror, "cmt", "cref")?, p("M7", z.cs, "outn", "d2")?];
+        let cs_row = vec![p("M6", z.cs, "outp", "d1")?.strapped(), p("MC4", z.cm_fast_diode, "cref", "cref")?, p("MC6", z.cm_fast_mirror, "cmt", "cref")?, p("M7", z.cs, "outn", "d2")?.strapped()];
         let b_pfet = band(
             TapType::N,
             &[

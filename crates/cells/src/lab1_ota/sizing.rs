@@ -99,10 +99,15 @@ pub mod hand {
     pub const GM_ID_LOAD: f64 = 8.2;
     pub const L_LOAD: f64 = 1.5;
     pub const W_FINGER_LOAD: f64 = 5.0;
-    /// Second stage.
+    /// Second stage. Fingers of 5 um: its gate is a 100-200 MHz node and
+    /// each finger's poly is contacted at one end only. 10 um fingers put
+    /// 0.6 to 0.8 kohm of extracted gate resistance in front of each; 5 um
+    /// fingers (with the gate bar strapped in the layout) about 0.3 kohm,
+    /// and the phase margin at ff on Magic's R+C extraction rose from 57.2
+    /// to 60.1 deg. The same 140 um in 28 fingers.
     pub const GM_ID_CS: f64 = 10.4;
     pub const L_CS: f64 = 0.5;
-    pub const W_FINGER_CS: f64 = 10.0;
+    pub const W_FINGER_CS: f64 = 5.0;
     /// Start-up sinks: a long, narrow device on the bias gate (about 1.5 uA,
     /// 2 % of the branch: it only has to win when the loads are off).
     pub const W_STARTUP: f64 = 2.0;
