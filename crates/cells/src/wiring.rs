@@ -3,7 +3,8 @@
 //! the tracks of one net join on a vertical met3 trunk. Tracks of different
 //! nets share a level only where their spans do not meet (a net and its
 //! mirror image in the two halves of a differential cell); trunks of
-//! different nets keep a trunk pitch wherever their heights overlap. The
+//! different nets keep a trunk pitch wherever their heights overlap. A
+//! supply may have two trunks, mirror images (`mirror_trunk`). The
 //! floorplan says which net takes which level; `Wiring` draws the tracks,
 //! the trunks and their vias, and refuses a crossing on one layer.
 
@@ -59,6 +60,8 @@ pub struct Wiring {
     /// nets whose trunk runs down to the cell's bottom edge (ports), and
     /// that edge
     to_edge: BTreeMap<String, i64>,
+    /// nets with a second trunk, the mirror image of the first about x = 0
+    mirrored: std::collections::BTreeSet<String>,
 }
 
 impl Wiring {
@@ -85,6 +88,23 @@ impl Wiring {
 
     pub fn trunk_x(&self, net: &str) -> Option<i64> {
         self.trunks.get(net).copied()
+    }
+
+    /// `net` gets a second trunk, the mirror image of its own about x = 0,
+    /// on every level the first one joins, and tracks that are their own
+    /// mirror images (a supply that runs beside a differential cell's
+    /// nets: each half sees the same).
+    pub fn mirror_trunk(&mut self, net: &str) {
+        self.mirrored.insert(net.into());
+    }
+
+    /// Where the trunks of `net` stand if its (first) trunk stands at x.
+    fn trunk_xs(&self, net: &str, x: i64) -> Vec<i64> {
+        if self.mirrored.contains(net) && x != 0 {
+            vec![x, -x]
+        } else {
+            vec![x]
+        }
     }
 
     /// met3 of `net` that other nets' trunks must keep clear of.
@@ -124,6 +144,7 @@ impl Wiring {
         self.trunks.extend(o.trunks);
         self.met3.extend(o.met3);
         self.to_edge.extend(o.to_edge);
+        self.mirrored.extend(o.mirrored);
     }
 
     /// The lowest level of any tap.
@@ -187,7 +208,12 @@ impl Wiring {
         for ((net, _), span) in tracks.iter_mut() {
             if let Some(&x) = self.trunks.get(net) {
                 let half = VIA2_PAD.0 / 2;
-                *span = (span.0.min(x - half), span.1.max(x + half));
+                for x in self.trunk_xs(net, x) {
+                    *span = (span.0.min(x - half), span.1.max(x + half));
+                }
+                if self.mirrored.contains(net) {
+                    *span = (span.0.min(-span.1), span.1.max(-span.0));
+                }
             }
         }
         tracks
@@ -205,18 +231,23 @@ impl Wiring {
     /// and met3 obstacle whose height meets its own.
     pub fn trunk_free(&self, net: &str, x: i64) -> bool {
         let Some((y0, y1)) = self.trunk_range(net) else { return true };
-        for (other, &ox) in &self.trunks {
-            if other == net {
-                continue;
-            }
-            if let Some((o0, o1)) = self.trunk_range(other) {
-                if o0 < y1 + r::MET3_SPACE && y0 < o1 + r::MET3_SPACE && (ox - x).abs() < TRUNK_PITCH {
-                    return false;
+        for x in self.trunk_xs(net, x) {
+            for (other, &ox) in &self.trunks {
+                if other == net {
+                    continue;
+                }
+                if let Some((o0, o1)) = self.trunk_range(other) {
+                    if o0 < y1 + r::MET3_SPACE && y0 < o1 + r::MET3_SPACE && self.trunk_xs(other, ox).iter().any(|ox| (ox - x).abs() < TRUNK_PITCH) {
+                        return false;
+                    }
                 }
             }
+            let me = Rect::new(x - TRUNK_W / 2, y0, x + TRUNK_W / 2, y1);
+            if self.met3.iter().any(|(n, rc)| n != net && me.gap(rc) < r::MET3_SPACE) {
+                return false;
+            }
         }
-        let me = Rect::new(x - TRUNK_W / 2, y0, x + TRUNK_W / 2, y1);
-        !self.met3.iter().any(|(n, rc)| n != net && me.gap(rc) < r::MET3_SPACE)
+        true
     }
 
     /// Place the trunk of `net` at the free x nearest `want` within
@@ -304,9 +335,11 @@ impl Wiring {
         }
         for (net, &x) in &self.trunks {
             let Some((y0, y1)) = self.trunk_range(net) else { continue };
-            cell.add(ly::MET3, Rect::new(x - TRUNK_W / 2, y0, x + TRUNK_W / 2, y1));
-            for y in self.levels(net) {
-                via2(cell, x, y);
+            for x in self.trunk_xs(net, x) {
+                cell.add(ly::MET3, Rect::new(x - TRUNK_W / 2, y0, x + TRUNK_W / 2, y1));
+                for y in self.levels(net) {
+                    via2(cell, x, y);
+                }
             }
         }
         Ok(())
@@ -350,6 +383,31 @@ mod tests {
         w.span("b", 0, 1000, 6000);
         let e = w.draw(&mut Cell::new("t")).unwrap_err().to_string();
         assert!(e.contains("meet on the level"), "{e}");
+    }
+
+    #[test]
+    fn a_mirrored_trunk_is_drawn_twice_and_keeps_others_off_both() {
+        let mut w = Wiring::new();
+        w.tap("s", -3000, 0, Via::V1);
+        w.tap("s", -2000, 10 * LEVEL_PITCH, Via::V1);
+        w.mirror_trunk("s");
+        w.trunk_at("s", -1000);
+        w.tap("b", 1200, 2000, Via::V1);
+        w.tap("b", 1200, 3000, Via::V1);
+        // b may not stand beside the mirror image at x = 1000
+        assert!(!w.trunk_free("b", 1200));
+        assert!(w.trunk_free("b", 1000 + TRUNK_PITCH));
+        w.trunk_at("b", 1000 + TRUNK_PITCH);
+        let mut c = Cell::new("t");
+        w.draw(&mut c).unwrap();
+        let m3: Vec<Rect> = c.on(ly::MET3).copied().collect();
+        assert!(m3.iter().any(|m| m.cx() == -1000) && m3.iter().any(|m| m.cx() == 1000), "{m3:?}");
+        // s's tracks are their own mirror images and reach both trunks
+        for y in [0, 10 * LEVEL_PITCH] {
+            let t: Vec<Rect> = c.on(ly::MET2).filter(|m| m.cy() == y && m.height() == MET2_TRACK_W).copied().collect();
+            assert!(t.iter().any(|m| m.x0 == -m.x1 && m.x1 > 1000), "{y}: {t:?}");
+        }
+        assert_eq!(c.on(ly::VIA2).count(), 2 * 2 + 2);
     }
 
     #[test]

@@ -18,10 +18,12 @@
 //! bar) and its source/drain straps above; every terminal ends in a via on
 //! a met2 track, one level per net (`Wiring`), and the tracks of one net
 //! join on a vertical met3 trunk. Trunks of the differential nets stand at
-//! mirrored x; the ports' trunks run down to pins on the bottom edge. vdd
-//! reaches the pfets on a met4 plane over their band and a met4 spine on
-//! the axis (`vdd_plane`); M6/M7's gate bars are strapped in met1
-//! (`strap_gate`).
+//! mirrored x; the ports' trunks run down to pins on the bottom edge. The
+//! CMFB sense trunks keep a clear lane on both sides, the sense node's
+//! trunk stands on the axis and vss has two trunks, mirror images, so that
+//! each half's nets see the same neighbours. vdd reaches the pfets on a
+//! met4 plane over their band and a met4 spine on the axis (`vdd_plane`);
+//! M6/M7's gate bars are strapped in met1 (`strap_gate`).
 
 use super::{Lab1Ota, LayoutFault};
 #[cfg(test)]
@@ -393,7 +395,9 @@ impl Lab1Ota {
         let rz = block(hpo(z.rz, hpo_pair::floorplan::UNIT_GAP).layout(None)?, &[("a1", "z1"), ("a2", "d1"), ("b1", "d2"), ("b2", "z2"), ("vss", "vss")])?;
         // each end of the sense row needs a riser of its own: wider gaps
         let rs = block(hpo(z.rs, 500).layout(None)?, &[("a1", "cmsp"), ("a2", "cmx"), ("b1", "cmx"), ("b2", "cmsn"), ("vss", "vss")])?;
-        for (blk, levels) in [(rz, vec![vec!["z1", "z2"], vec!["d1"], vec!["d2"], vec!["vss"]]), (rs, vec![vec!["cmsp", "cmsn"], vec!["cmx"], vec!["vss"]])] {
+        // d1 and d2 on levels of their own, between two vss levels: each
+        // has the other on one side and vss on the other
+        for (blk, levels) in [(rz, vec![vec!["z1", "z2"], vec!["vss"], vec!["d1"], vec!["d2"], vec!["vss"]]), (rs, vec![vec!["cmsp", "cmsn"], vec!["cmx"], vec!["vss"]])] {
             y = place_hpo(&mut top, &mut wiring, blk, &levels, y)?;
         }
 
@@ -419,6 +423,27 @@ impl Lab1Ota {
             wiring.trunk_to(p, edge);
         }
         let half = bb.x1.max(-bb.x0);
+        // the CMFB sense trunks (each from its bypass capacitor down to its
+        // pin) keep a clear lane on both sides: no other net's trunk runs
+        // beside one and not beside the other
+        for net in ["cmsp", "cmsn"] {
+            let x = wiring.trunk_x(net).with_context(|| format!("no {net} trunk"))?;
+            let (y0, y1) = wiring.trunk_range(net).with_context(|| format!("no {net} trunk"))?;
+            wiring.met3_obstacle(net, Rect::new(x - TRUNK_W / 2 - SENSE_LANE, y0, x + TRUNK_W / 2 + SENSE_LANE, y1));
+        }
+        // vss, which runs the whole height beside them, in two trunks that
+        // are mirror images
+        wiring.mirror_trunk("vss");
+        // the sense node's trunk on the axis, as far from cmsp's as from cmsn's
+        if !wiring.trunk_free("cmx", 0) {
+            bail!("the axis is not free for the trunk of cmx");
+        }
+        wiring.trunk_at("cmx", 0);
+        // and clear of the CMFB's own nets (cmfb, cmt), which would take
+        // the trunk pitches beside it (3.5 and 3.3 fF of coupling there;
+        // 2.1 and 1.0 fF with the lane)
+        let (y0, y1) = wiring.trunk_range("cmx").context("no cmx trunk")?;
+        wiring.met3_obstacle("cmx", Rect::new(-TRUNK_W / 2 - SENSE_LANE, y0, TRUNK_W / 2 + SENSE_LANE, y1));
         // differential nets at mirrored x, the left one left of the axis
         for (a, b) in MIRROR_PAIRS {
             if wiring.trunk_x(a).is_some() {
@@ -544,6 +569,9 @@ impl Lab1Ota {
     }
 }
 
+/// Clear met3 on each side of the CMFB sense trunks (cmsp, cmsn) and of
+/// the sense node's (cmx).
+const SENSE_LANE: i64 = 2000;
 /// Half the width of the vdd spine (met4, centred on the axis).
 const SPINE_HALF: i64 = 4000;
 /// Height of a met3 bar on a vdd track (via2 and via3 in it, enclosed).
@@ -620,7 +648,7 @@ fn vdd_plane(top: &mut Cell, w: &Wiring, band: Rect, levels: &[i64], span: (i64,
 }
 
 /// A resistor row above y: its pins (met2 stubs on its bottom edge) drop
-/// on met1 to levels below it, its ring (vss) from its lower left corner.
+/// on met1 to levels below it, its ring (vss) from both lower corners.
 fn place_hpo(top: &mut Cell, w: &mut Wiring, mut blk: Block, levels: &[Vec<&str>], y: i64) -> Result<i64> {
     let n = levels.len() as i64;
     let y_block = y + n * LEVEL_PITCH + VIA_M1_HALF;
@@ -642,10 +670,18 @@ fn place_hpo(top: &mut Cell, w: &mut Wiring, mut blk: Block, levels: &[Vec<&str>
             top.add(ly::MET1, Rect::new(x - MET1_STRAP_W / 2, y_low - VIA_M1_HALF, x + MET1_STRAP_W / 2, rc.y0 + 2 * VIA_M1_HALF));
             w.tap(net, x, yl, Via::V1);
         } else if *metal == ly::MET1 && net == "vss" {
-            // the ring's bottom side: down at its left end
-            let x = rc.x0 + MET1_STRAP_W / 2;
-            top.add(ly::MET1, Rect::new(rc.x0, yl - VIA_M1_HALF, rc.x0 + MET1_STRAP_W, rc.y1));
-            w.tap(net, x, yl, Via::V1);
+            // the ring's bottom side: down at both ends (each half alike)
+            for x0 in [rc.x0, rc.x1 - MET1_STRAP_W] {
+                top.add(ly::MET1, Rect::new(x0, yl - VIA_M1_HALF, x0 + MET1_STRAP_W, rc.y1));
+                w.tap(net, x0 + MET1_STRAP_W / 2, yl, Via::V1);
+            }
+            // a further vss level (a shield) spans the ring's width
+            for (k, l) in levels.iter().enumerate() {
+                let yk = y + VIA_M1_HALF + k as i64 * LEVEL_PITCH;
+                if l.contains(&"vss") && yk != yl {
+                    w.span(net, yk, rc.x0 + MET1_STRAP_W / 2, rc.x1 - MET1_STRAP_W / 2);
+                }
+            }
         } else {
             bail!("resistor row pin {net} on an unexpected layer");
         }
@@ -656,8 +692,10 @@ fn place_hpo(top: &mut Cell, w: &mut Wiring, mut blk: Block, levels: &[Vec<&str>
 }
 
 /// A capacitor array above y: its trunks (met3 bottom plates, met4 top
-/// plates) come down on met3 to levels below it; the first trunk of a net
-/// is that net's trunk.
+/// plates) come down on met3 to levels below it; the riser of a net that
+/// reaches the array at one pin is that net's trunk. A net at two pins
+/// (the bypass array's bottom plates, cmx) gets two risers alike, each as
+/// short as its partners', and its trunk from the floorplan.
 fn place_mim(top: &mut Cell, w: &mut Wiring, mut blk: Block, levels: &[&[&str]], y: i64) -> Result<i64> {
     let n = levels.len() as i64;
     // room for the via3s below the ring
@@ -683,8 +721,11 @@ fn place_mim(top: &mut Cell, w: &mut Wiring, mut blk: Block, levels: &[&[&str]],
             wiring::via3(top, x, y_v3);
             y_v3 + TRUNK_W / 2
         } else if *metal == ly::MET1 && net == "vss" {
-            top.add(ly::MET1, Rect::new(rc.x0, yl - VIA_M1_HALF, rc.x0 + MET1_STRAP_W, rc.y1));
-            w.tap(net, rc.x0 + MET1_STRAP_W / 2, yl, Via::V1);
+            // the ring's bottom side: down at both ends (each half alike)
+            for x0 in [rc.x0, rc.x1 - MET1_STRAP_W] {
+                top.add(ly::MET1, Rect::new(x0, yl - VIA_M1_HALF, x0 + MET1_STRAP_W, rc.y1));
+                w.tap(net, x0 + MET1_STRAP_W / 2, yl, Via::V1);
+            }
             continue;
         } else {
             bail!("capacitor array pin {net} on an unexpected layer");
@@ -694,7 +735,7 @@ fn place_mim(top: &mut Cell, w: &mut Wiring, mut blk: Block, levels: &[&[&str]],
         top.add(ly::MET3, riser);
         w.met3_obstacle(net, riser);
         w.tap(net, x, yl, Via::V2);
-        if w.trunk_x(net).is_none() {
+        if w.trunk_x(net).is_none() && blk.pins.iter().filter(|p| p.0 == *net).count() == 1 {
             w.trunk_at(net, x);
         }
     }
