@@ -3,13 +3,13 @@ MACRO lab1_ota
     CLASS BLOCK  ;
     FOREIGN lab1_ota  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 54.510 BY 174.055 ;
+    SIZE 54.510 BY 169.475 ;
     PIN vdd 
         DIRECTION INOUT ; 
         USE POWER ; 
         PORT 
             LAYER met3 ;
-                RECT 29.150 0.000 29.550 0.500 ; 
+                RECT 22.950 0.000 23.350 0.500 ; 
         END 
     END vdd 
     PIN vss 
@@ -17,7 +17,7 @@ MACRO lab1_ota
         USE GROUND ; 
         PORT 
             LAYER met3 ;
-                RECT 18.390 0.000 18.790 0.500 ; 
+                RECT 16.390 0.000 16.790 0.500 ; 
         END 
     END vss 
     PIN ibias 
@@ -81,20 +81,20 @@ MACRO lab1_ota
         USE ANALOG ; 
         PORT 
             LAYER met3 ;
-                RECT 25.650 0.000 26.050 0.500 ; 
+                RECT 24.350 0.000 24.750 0.500 ; 
         END 
     END vcmref 
     OBS 
         LAYER li1 ;
-            RECT 0.230 1.285 54.280 173.870 ; 
+            RECT 0.230 1.285 54.280 169.290 ; 
         LAYER met1 ;
-            RECT 0.195 1.240 54.315 173.915 ; 
+            RECT 0.195 1.240 54.315 169.335 ; 
         LAYER met2 ;
-            RECT 0.165 1.695 54.345 122.415 ; 
+            RECT 0.165 1.695 54.345 117.835 ; 
         LAYER met3 ;
-            RECT 3.660 0.000 50.855 173.140 ; 
+            RECT 0.325 0.000 54.185 168.560 ; 
         LAYER met4 ;
-            RECT 3.660 99.995 50.855 173.140 ; 
+            RECT 0.180 0.000 54.330 168.560 ; 
     END 
 END lab1_ota 
 END LIBRARY 

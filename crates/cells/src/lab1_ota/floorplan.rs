@@ -51,15 +51,17 @@ const PIN_LEN: i64 = 500;
 const EDGE_MARGIN: i64 = 600;
 
 /// The Miller capacitor of the `cc-past-limit` fault, as a share of the
-/// design's: phase margin about 1 to 2 deg under 60 at every corner after
-/// extraction (0.70: 54-55 deg, 0.77: 57.9-59.0 deg, 0.84: 61.6-62.6 deg,
-/// measured on the extracted netlist).
+/// design's: phase margin about 2 deg under 60 at every corner after
+/// extraction (0.70: 53.5-54.3 deg, 0.77: 57.4-58.3 deg, 0.84: 61.1-62.0
+/// deg, measured on the extracted netlist of the layout with the vdd plane
+/// and 5 um M6/M7 fingers).
 pub const CC_PAST_LIMIT: f64 = 0.77;
 /// The `pair-narrow` fault: M1's total width short by this share, all of
 /// it in one unit: ln(1/(1-0.012)) against the two-finger fault's
 /// ln(16/14) scales its 6.8 to 9.4 mV of offset to about 0.6 to 0.85 mV,
 /// just past the row's 0.5 mV at every corner (measured after extraction:
-/// 0.67 mV at tt, 0.92 at ss, 0.57 at ff).
+/// 0.67 mV at tt, 0.92 at ss, 0.57 at ff; measured again, the same, on
+/// the layout with the vdd plane and 5 um M6/M7 fingers).
 pub const PAIR_NARROW: f64 = 0.012;
 
 /// The differential nets, left half first; their mirror images on the right.
