@@ -18,7 +18,12 @@
 //! bar) and its source/drain straps above; every terminal ends in a via on
 //! a met2 track, one level per net (`Wiring`), and the tracks of one net
 //! join on a vertical met3 trunk. Trunks of the differential nets stand at
-//! mirrored x; the ports' trunks run down to pins on the bottom edge.
+//! mirrored x; the ports' trunks run down to pins on the bottom edge. The
+//! CMFB sense trunks keep a clear lane on both sides, the sense node's
+//! trunk stands on the axis and vss has two trunks, mirror images, so that
+//! each half's nets see the same neighbours. vdd reaches the pfets on a
+//! met4 plane over their band and a met4 spine on the axis (`vdd_plane`);
+//! M6/M7's gate bars are strapped in met1 (`strap_gate`).
 
 use super::{Lab1Ota, LayoutFault};
 #[cfg(test)]
@@ -46,15 +51,17 @@ const PIN_LEN: i64 = 500;
 const EDGE_MARGIN: i64 = 600;
 
 /// The Miller capacitor of the `cc-past-limit` fault, as a share of the
-/// design's: phase margin about 1 to 2 deg under 60 at every corner after
-/// extraction (0.70: 54-55 deg, 0.77: 57.9-59.0 deg, 0.84: 61.6-62.6 deg,
-/// measured on the extracted netlist).
+/// design's: phase margin about 2 deg under 60 at every corner after
+/// extraction (0.70: 53.5-54.3 deg, 0.77: 57.4-58.3 deg, 0.84: 61.1-62.0
+/// deg, measured on the extracted netlist of the layout with the vdd plane
+/// and 5 um M6/M7 fingers).
 pub const CC_PAST_LIMIT: f64 = 0.77;
 /// The `pair-narrow` fault: M1's total width short by this share, all of
 /// it in one unit: ln(1/(1-0.012)) against the two-finger fault's
 /// ln(16/14) scales its 6.8 to 9.4 mV of offset to about 0.6 to 0.85 mV,
 /// just past the row's 0.5 mV at every corner (measured after extraction:
-/// 0.67 mV at tt, 0.92 at ss, 0.57 at ff).
+/// 0.67 mV at tt, 0.92 at ss, 0.57 at ff; measured again, the same, on
+/// the layout with the vdd plane and 5 um M6/M7 fingers).
 pub const PAIR_NARROW: f64 = 0.012;
 
 /// The differential nets, left half first; their mirror images on the right.
@@ -73,15 +80,34 @@ struct Unit {
     slot: Option<i64>,
     /// left out (a fault): its slot stays empty
     skip: bool,
+    /// the gate bar strapped in met1 (`strap_gate`)
+    strap: bool,
 }
 
 impl Unit {
     fn new(tag: &'static str, mos: Mos, d: &'static str, g: &'static str, s: &'static str) -> Unit {
-        Unit { tag, mos, d, g, s, slot: None, skip: false }
+        Unit { tag, mos, d, g, s, slot: None, skip: false, strap: false }
+    }
+    /// The gate bar strapped (a fast gate: the li bar alone puts a few
+    /// hundred ohms between the one pad and the far fingers).
+    fn strapped(self) -> Unit {
+        Unit { strap: true, ..self }
     }
     fn width(&self) -> i64 {
         self.slot.unwrap_or(self.mos.diff_len())
     }
+}
+
+/// A gate bar strapped in met1: an mcon over every finger's poly contact,
+/// joined on a strip as tall as the gate pad (which keeps m1.2 to the
+/// source/drain straps at any x).
+fn strap_gate(cell: &mut Cell, g: &MosGeom, pad: Rect) {
+    let xs: Vec<i64> = g.gates.iter().map(|gt| r::snap_down(gt.cx())).collect();
+    for &x in &xs {
+        cell.add(ly::MCON, Rect::centred(Point::new(x, g.gate_pad_y), r::MCON, r::MCON));
+    }
+    let (x0, x1) = (xs[0].min(pad.cx()), xs[xs.len() - 1].max(pad.cx()));
+    cell.add(ly::MET1, Rect::new(x0 - pad.width() / 2, pad.y0, x1 + pad.width() / 2, pad.y1));
 }
 
 /// What a drawn row gives back.
@@ -148,6 +174,9 @@ fn row(cell: &mut Cell, w: &mut Wiring, y: i64, units: &[Unit], sd_levels: &[&[&
         let lv = level_of(gate_levels, u.g).with_context(|| format!("{tag}: no gate level for net {}", u.g))?;
         let gx = g.centre_strap_x();
         let pad = g.gate_pad(cell, gx);
+        if u.strap {
+            strap_gate(cell, g, pad);
+        }
         let yl = g.gate_pad_y - lv as i64 * LEVEL_PITCH;
         cell.add(ly::MET1, Rect::new(pad.x0, yl - VIA_M1_HALF, pad.x1, pad.y1));
         w.tap(u.g, gx, yl, Via::V1);
@@ -319,7 +348,7 @@ impl Lab1Ota {
         // ---------------- pfets ----------------
         let p = |tag, m: super::MosSize, d, g| -> Result<Unit> { Ok(Unit::new(tag, mos(Pfet, m, m.fingers, tag)?, d, g, "vdd")) };
         let load_row = vec![p("M3", z.load, "d1", "cmfb")?, p("MC3", z.cm_diode, "cmfb", "cmfb")?, p("M4", z.load, "d2", "cmfb")?];
-        let cs_row = vec![p("M6", z.cs, "outp", "d1")?, p("MC4", z.cm_fast_diode, "cref", "cref")?, p("MC6", z.cm_fast_mirror, "cmt", "cref")?, p("M7", z.cs, "outn", "d2")?];
+        let cs_row = vec![p("M6", z.cs, "outp", "d1")?.strapped(), p("MC4", z.cm_fast_diode, "cref", "cref")?, p("MC6", z.cm_fast_mirror, "cmt", "cref")?, p("M7", z.cs, "outn", "d2")?.strapped()];
         let b_pfet = band(
             TapType::N,
             &[
@@ -343,6 +372,9 @@ impl Lab1Ota {
         let (m8_last, m9_first) = (*drains("M8").iter().max().unwrap(), *drains("M9").iter().min().unwrap());
         let out_level = b_sink.rows[0].sd_y["outp"];
         let tail_levels = (b_bias.rows[0].sd_y["tail"], b_pair.rows[0].sd_y["tail"]);
+        // the pfet rows' vdd levels and their ring (band coordinates)
+        let pfet_vdd: Vec<i64> = b_pfet.rows.iter().filter_map(|o| o.sd_y.get("vdd").copied()).collect();
+        let pfet_ring = b_pfet.ring.clone();
         let mut dys = vec![];
         let mut y = 0;
         for bnd in [b_sink, b_bias, b_pair, b_pfet] {
@@ -365,7 +397,9 @@ impl Lab1Ota {
         let rz = block(hpo(z.rz, hpo_pair::floorplan::UNIT_GAP).layout(None)?, &[("a1", "z1"), ("a2", "d1"), ("b1", "d2"), ("b2", "z2"), ("vss", "vss")])?;
         // each end of the sense row needs a riser of its own: wider gaps
         let rs = block(hpo(z.rs, 500).layout(None)?, &[("a1", "cmsp"), ("a2", "cmx"), ("b1", "cmx"), ("b2", "cmsn"), ("vss", "vss")])?;
-        for (blk, levels) in [(rz, vec![vec!["z1", "z2"], vec!["d1"], vec!["d2"], vec!["vss"]]), (rs, vec![vec!["cmsp", "cmsn"], vec!["cmx"], vec!["vss"]])] {
+        // d1 and d2 on levels of their own, between two vss levels: each
+        // has the other on one side and vss on the other
+        for (blk, levels) in [(rz, vec![vec!["z1", "z2"], vec!["vss"], vec!["d1"], vec!["d2"], vec!["vss"]]), (rs, vec![vec!["cmsp", "cmsn"], vec!["cmx"], vec!["vss"]])] {
             y = place_hpo(&mut top, &mut wiring, blk, &levels, y)?;
         }
 
@@ -391,6 +425,27 @@ impl Lab1Ota {
             wiring.trunk_to(p, edge);
         }
         let half = bb.x1.max(-bb.x0);
+        // the CMFB sense trunks (each from its bypass capacitor down to its
+        // pin) keep a clear lane on both sides: no other net's trunk runs
+        // beside one and not beside the other
+        for net in ["cmsp", "cmsn"] {
+            let x = wiring.trunk_x(net).with_context(|| format!("no {net} trunk"))?;
+            let (y0, y1) = wiring.trunk_range(net).with_context(|| format!("no {net} trunk"))?;
+            wiring.met3_obstacle(net, Rect::new(x - TRUNK_W / 2 - SENSE_LANE, y0, x + TRUNK_W / 2 + SENSE_LANE, y1));
+        }
+        // vss, which runs the whole height beside them, in two trunks that
+        // are mirror images
+        wiring.mirror_trunk("vss");
+        // the sense node's trunk on the axis, as far from cmsp's as from cmsn's
+        if !wiring.trunk_free("cmx", 0) {
+            bail!("the axis is not free for the trunk of cmx");
+        }
+        wiring.trunk_at("cmx", 0);
+        // and clear of the CMFB's own nets (cmfb, cmt), which would take
+        // the trunk pitches beside it (3.5 and 3.3 fF of coupling there;
+        // 2.1 and 1.0 fF with the lane)
+        let (y0, y1) = wiring.trunk_range("cmx").context("no cmx trunk")?;
+        wiring.met3_obstacle("cmx", Rect::new(-TRUNK_W / 2 - SENSE_LANE, y0, TRUNK_W / 2 + SENSE_LANE, y1));
         // differential nets at mirrored x, the left one left of the axis
         for (a, b) in MIRROR_PAIRS {
             if wiring.trunk_x(a).is_some() {
@@ -421,6 +476,11 @@ impl Lab1Ota {
         wiring.symmetric(&MIRROR_PAIRS);
         wiring.draw(&mut top)?;
 
+        // ---------------- the vdd plane ----------------
+        let dy = dys[3];
+        let levels: Vec<i64> = pfet_vdd.iter().map(|y| y + dy).collect();
+        vdd_plane(&mut top, &wiring, pfet_ring.outer.shift(0, dy), &levels, (pfet_ring.left().cx(), pfet_ring.right().cx()), edge)?;
+
         // ---------------- faults drawn on the wiring ----------------
         match fault {
             Some(f @ (LayoutFault::OutShort | LayoutFault::OutShortOneGrid | LayoutFault::OutShortInside)) => {
@@ -446,9 +506,10 @@ impl Lab1Ota {
                 }
             }
             Some(f @ (LayoutFault::MirrorArea | LayoutFault::MirrorAreaInside | LayoutFault::MirrorCentroid | LayoutFault::MirrorCentroidInside)) => {
-                // a met4 pad over each output's trunk, above the sinks (no
-                // other met4 below the capacitor arrays): a via3 and its
-                // pad, and a body 1 um wide and 10 um tall over them
+                // a met4 pad over each output's trunk, above the sinks (the
+                // only other met4 below the capacitor arrays is vdd's, on
+                // the axis and over the pfets): a via3 and its pad, and a
+                // body 1 um wide and 10 um tall over them
                 let y = out_level + dys[0] + 2 * LEVEL_PITCH;
                 let (len, off) = match f {
                     LayoutFault::MirrorArea => (10_500, 0),
@@ -510,8 +571,86 @@ impl Lab1Ota {
     }
 }
 
+/// Clear met3 on each side of the CMFB sense trunks (cmsp, cmsn) and of
+/// the sense node's (cmx).
+const SENSE_LANE: i64 = 2000;
+/// Half the width of the vdd spine (met4, centred on the axis).
+const SPINE_HALF: i64 = 4000;
+/// Height of a met3 bar on a vdd track (via2 and via3 in it, enclosed).
+const BAR_H: i64 = 400;
+/// A bar's shortest length: met3's minimum area at `BAR_H`, rounded up.
+const BAR_MIN_LEN: i64 = 700;
+/// via2 to via2 along a bar; the via3s sit half way between.
+const BAR_VIA_PITCH: i64 = 800;
+
+/// The vdd supply: a met4 plane over the pfet band, joined to every pfet
+/// row's vdd track (met2) through met3 bars with via2s and via3s wherever
+/// no other met3 passes, and a met4 spine on the axis from the plane down
+/// to the cell's bottom edge, joined to the vdd trunk (met3, which ends in
+/// the pin) by a via3 every 0.4 um below the band. Every row's sources join
+/// one met4 plane: the second stage's current no longer flows through the
+/// load row's track (met2) or the ring, where it lowered the loads' and
+/// CMFB pfets' sources against M6/M7's (on Magic's R+C extraction at tt:
+/// positive feedback in the CM loop and 121 uV of systematic offset with
+/// a 0.4 um met3 trunk alone; a CM phase margin of 50 deg and 3 uV with
+/// the plane).
+fn vdd_plane(top: &mut Cell, w: &Wiring, band: Rect, levels: &[i64], span: (i64, i64), edge: i64) -> Result<()> {
+    let x_vdd = w.trunk_x("vdd").context("no vdd trunk")?;
+    let half = SPINE_HALF.max(r::snap_up(x_vdd.abs() + TRUNK_W));
+    // every met3 drawn so far (trunks, risers, plates) stays clear of the bars
+    let met3: Vec<Rect> = top.on(ly::MET3).copied().collect();
+    top.add(ly::MET4, band);
+    top.add(ly::MET4, Rect::new(-half, edge, half, band.y0 + TRUNK_W));
+    // the trunk's via3s, from the pin up to the band
+    let pitch = r::VIA3 + r::VIA3_SPACE;
+    let mut y = edge + r::VIA3 / 2 + r::MET3_ENC_VIA3_END;
+    while y + r::VIA3 / 2 + r::MET3_ENC_VIA3_END <= band.y0 {
+        top.add(ly::VIA3, Rect::centred(Point::new(x_vdd, y), r::VIA3, r::VIA3));
+        y += pitch;
+    }
+    // the bars: the track's span less every other met3 grown by m3.2
+    let pad = r::VIA2 / 2 + r::MET2_ENC_VIA2_END;
+    for &yl in levels {
+        let (b0, b1) = (yl - BAR_H / 2, yl + BAR_H / 2);
+        let mut blocked: Vec<(i64, i64)> = met3
+            .iter()
+            .filter(|m| m.y0 < b1 + r::MET3_SPACE && b0 - r::MET3_SPACE < m.y1)
+            .map(|m| (m.x0 - r::MET3_SPACE, m.x1 + r::MET3_SPACE))
+            .collect();
+        blocked.sort();
+        let mut free = vec![];
+        let mut x = span.0;
+        for (a, b) in blocked.into_iter().chain([(span.1, span.1)]) {
+            if a > x {
+                free.push((x, a.min(span.1)));
+            }
+            x = x.max(b);
+        }
+        for (a, b) in free {
+            if b - a < BAR_MIN_LEN {
+                continue;
+            }
+            top.add(ly::MET3, Rect::new(a, b0, b, b1));
+            // via2s inside the track's span (their met2 pads on it), via3s between
+            let enc = (r::VIA2 / 2 + r::MET3_ENC_VIA2).max(r::VIA3 / 2 + r::MET3_ENC_VIA3);
+            let mut x = (a + enc).max(span.0 + pad);
+            let mut k = 0;
+            while x + enc <= b && x + pad <= span.1 {
+                if k % 2 == 0 {
+                    wiring::via2(top, x, yl);
+                } else {
+                    top.add(ly::VIA3, Rect::centred(Point::new(x, yl), r::VIA3, r::VIA3));
+                }
+                x += BAR_VIA_PITCH / 2;
+                k += 1;
+            }
+        }
+    }
+    Ok(())
+}
+
 /// A resistor row above y: its pins (met2 stubs on its bottom edge) drop
-/// on met1 to levels below it, its ring (vss) from its lower left corner.
+/// on met1 to levels below it, its ring (vss) from both lower corners.
 fn place_hpo(top: &mut Cell, w: &mut Wiring, mut blk: Block, levels: &[Vec<&str>], y: i64) -> Result<i64> {
     let n = levels.len() as i64;
     let y_block = y + n * LEVEL_PITCH + VIA_M1_HALF;
@@ -533,10 +672,18 @@ fn place_hpo(top: &mut Cell, w: &mut Wiring, mut blk: Block, levels: &[Vec<&str>
             top.add(ly::MET1, Rect::new(x - MET1_STRAP_W / 2, y_low - VIA_M1_HALF, x + MET1_STRAP_W / 2, rc.y0 + 2 * VIA_M1_HALF));
             w.tap(net, x, yl, Via::V1);
         } else if *metal == ly::MET1 && net == "vss" {
-            // the ring's bottom side: down at its left end
-            let x = rc.x0 + MET1_STRAP_W / 2;
-            top.add(ly::MET1, Rect::new(rc.x0, yl - VIA_M1_HALF, rc.x0 + MET1_STRAP_W, rc.y1));
-            w.tap(net, x, yl, Via::V1);
+            // the ring's bottom side: down at both ends (each half alike)
+            for x0 in [rc.x0, rc.x1 - MET1_STRAP_W] {
+                top.add(ly::MET1, Rect::new(x0, yl - VIA_M1_HALF, x0 + MET1_STRAP_W, rc.y1));
+                w.tap(net, x0 + MET1_STRAP_W / 2, yl, Via::V1);
+            }
+            // a further vss level (a shield) spans the ring's width
+            for (k, l) in levels.iter().enumerate() {
+                let yk = y + VIA_M1_HALF + k as i64 * LEVEL_PITCH;
+                if l.contains(&"vss") && yk != yl {
+                    w.span(net, yk, rc.x0 + MET1_STRAP_W / 2, rc.x1 - MET1_STRAP_W / 2);
+                }
+            }
         } else {
             bail!("resistor row pin {net} on an unexpected layer");
         }
@@ -547,8 +694,10 @@ fn place_hpo(top: &mut Cell, w: &mut Wiring, mut blk: Block, levels: &[Vec<&str>
 }
 
 /// A capacitor array above y: its trunks (met3 bottom plates, met4 top
-/// plates) come down on met3 to levels below it; the first trunk of a net
-/// is that net's trunk.
+/// plates) come down on met3 to levels below it; the riser of a net that
+/// reaches the array at one pin is that net's trunk. A net at two pins
+/// (the bypass array's bottom plates, cmx) gets two risers alike, each as
+/// short as its partners', and its trunk from the floorplan.
 fn place_mim(top: &mut Cell, w: &mut Wiring, mut blk: Block, levels: &[&[&str]], y: i64) -> Result<i64> {
     let n = levels.len() as i64;
     // room for the via3s below the ring
@@ -574,8 +723,11 @@ fn place_mim(top: &mut Cell, w: &mut Wiring, mut blk: Block, levels: &[&[&str]],
             wiring::via3(top, x, y_v3);
             y_v3 + TRUNK_W / 2
         } else if *metal == ly::MET1 && net == "vss" {
-            top.add(ly::MET1, Rect::new(rc.x0, yl - VIA_M1_HALF, rc.x0 + MET1_STRAP_W, rc.y1));
-            w.tap(net, rc.x0 + MET1_STRAP_W / 2, yl, Via::V1);
+            // the ring's bottom side: down at both ends (each half alike)
+            for x0 in [rc.x0, rc.x1 - MET1_STRAP_W] {
+                top.add(ly::MET1, Rect::new(x0, yl - VIA_M1_HALF, x0 + MET1_STRAP_W, rc.y1));
+                w.tap(net, x0 + MET1_STRAP_W / 2, yl, Via::V1);
+            }
             continue;
         } else {
             bail!("capacitor array pin {net} on an unexpected layer");
@@ -585,7 +737,7 @@ fn place_mim(top: &mut Cell, w: &mut Wiring, mut blk: Block, levels: &[&[&str]],
         top.add(ly::MET3, riser);
         w.met3_obstacle(net, riser);
         w.tap(net, x, yl, Via::V2);
-        if w.trunk_x(net).is_none() {
+        if w.trunk_x(net).is_none() && blk.pins.iter().filter(|p| p.0 == *net).count() == 1 {
             w.trunk_at(net, x);
         }
     }
