@@ -94,6 +94,9 @@ pub fn hand_notes(block: &str) -> Vec<String> {
                 format!("The filter asks (eq. 7, f_c = 3.6 MHz, |Ac| = 1, delta = 8 %) GBW >= {:.1} MHz; noise of 8 nV/rtHz would ask gm1 >= {:.2} mS for the thermal part alone, against {:.2} mS spent.", h.gbw_eq7 / 1e6, h.gm1_for_noise * 1e3, h.gm1[0] * 1e3),
                 format!("Systematic offset: none by symmetry; M1 two fingers short gives -(ID/gm1) ln(16/14) = {:.2} mV by hand (the planted fault).", h.offset_two_short_tt * 1e3),
                 format!("CMFB: crossing {:.1} MHz by hand (fast path G / 2 pi Cc), slow-path doublet at {:.1} MHz, fast-path pole {:.0} MHz.", h.f_cm / 1e6, h.f_slow / 1e6, h.f_fast / 1e6),
+                format!("The second stage's gate resistance: {:.0} ohm in front of each finger of M6 by hand (its poly, a third of end to end, and the strap), a pole at {:.1} / {:.1} / {:.1} GHz (tt / ss / ff) with each finger's share of C1, costing {:.2} / {:.2} / {:.2} deg of phase margin at the crossing; the phase margin by hand above includes it.",
+                    h.r_gate_finger, h.p_gate[0] / 1e9, h.p_gate[1] / 1e9, h.p_gate[2] / 1e9,
+                    (h.gbw[0] / h.p_gate[0]).atan().to_degrees(), (h.gbw[1] / h.p_gate[1]).atan().to_degrees(), (h.gbw[2] / h.p_gate[2]).atan().to_degrees()),
             ]
         }
         _ => Vec::new(),

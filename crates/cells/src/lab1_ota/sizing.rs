@@ -108,6 +108,15 @@ pub mod hand {
     pub const GM_ID_CS: f64 = 10.4;
     pub const L_CS: f64 = 0.5;
     pub const W_FINGER_CS: f64 = 5.0;
+    /// The kit's poly sheet resistance, ohm/sq (npc-covered poly, as the
+    /// gates are drawn); a finger contacted at one end acts as a third of
+    /// its end-to-end resistance (a distributed RC line).
+    pub const R_POLY_SQ: f64 = 48.0;
+    /// What a finger's gate strap adds in front of it (li bar, contact and
+    /// the met1 strip): measured on the R+C extraction of the laid-out
+    /// cell, about 0.3 kohm in front of each of M6's fingers in all, of
+    /// which the finger's own distributed poly is 0.16 kohm.
+    pub const R_GATE_STRAP: f64 = 140.0;
     /// Start-up sinks: a long, narrow device on the bias gate (about 1.5 uA,
     /// 2 % of the branch: it only has to win when the loads are off).
     pub const W_STARTUP: f64 = 2.0;
@@ -220,6 +229,10 @@ pub struct Hand {
     pub p2: [f64; 3],
     pub zero: [f64; 3],
     pub p3: [f64; 3],
+    /// the second stage's gate resistance, in front of each finger, and
+    /// the pole it makes with that finger's share of C1, [tt, ss, ff]
+    pub r_gate_finger: f64,
+    pub p_gate: [f64; 3],
     pub pm_deg: [f64; 3],
     /// 5. CMFB: crossing, slow-path doublet and margin (tt)
     pub f_cm: f64,
@@ -359,7 +372,11 @@ impl Sizing {
         let mut p2 = [0.0; 3];
         let mut zero = [0.0; 3];
         let mut p3 = [0.0; 3];
+        let mut p_gate = [0.0; 3];
         let mut pm = [0.0; 3];
+        // each finger of M6 sees its own gate resistance against its
+        // share of C1: the pole is the same for one finger or all of them
+        let r_gate_finger = R_POLY_SQ * self.cs.w_um / (3.0 * self.cs.l_um) + R_GATE_STRAP;
         let cc = self.cc.farads();
         let cl = CLOAD + self.cs_bypass.farads() + C_PAR_OUT;
         let mut c1 = [0.0; 3];
@@ -390,8 +407,9 @@ impl Sizing {
             let rz_eff = if rz > 0.0 { rz } else { (1.0 + (cl + c1c) / cc + cl * c1c / (cc * cc)) / gm6[c] };
             zero[c] = 1.0 / (2.0 * PI * cc * (rz_eff - 1.0 / gm6[c]));
             p3[c] = 1.0 / (2.0 * PI * rz_eff * c1c);
+            p_gate[c] = self.cs.fingers as f64 / (2.0 * PI * r_gate_finger * c1c);
             let f = gbw[c];
-            pm[c] = 90.0 - (f / p2[c]).atan().to_degrees() + (f / zero[c]).atan().to_degrees() - (f / p3[c]).atan().to_degrees();
+            pm[c] = 90.0 - (f / p2[c]).atan().to_degrees() + (f / zero[c]).atan().to_degrees() - (f / p3[c]).atan().to_degrees() - (f / p_gate[c]).atan().to_degrees();
             noise[c] = (8.0 * kt(c) * (p1.gamma * gm1[c] + p3d.gamma * gm3[c])).sqrt() / gm1[c];
         }
 
@@ -454,6 +472,8 @@ impl Sizing {
             rz,
             p2,
             zero,
+            r_gate_finger,
+            p_gate,
             p3,
             pm_deg: pm,
             f_cm,

@@ -209,7 +209,8 @@ Plant a fault and watch its gate catch it:
 
 ## Lab 1's layout
 
-`lab1_ota` is one cell of 54.5 x 174 um, mirror-symmetric about its vertical
+`lab1_ota` is one cell of 54.5 x 169.5 um (174.1 um tall before the vdd
+plane moved the pfet band down), mirror-symmetric about its vertical
 axis: outp, d1, z1 and cmsp on the left, their partners on the right.
 Bottom to top, each band in a ring of its own: the output sinks M8/M9 (p+);
 the bias, tail and CMFB nfets (p+); the input pair M1/M2 as a 2-D common
@@ -224,18 +225,48 @@ row has its gates below and its straps above; every terminal ends in a via
 on a met2 track, one level per net, and the tracks of one net join on a
 vertical met3 trunk (`crates/cells/src/wiring.rs`), the differential nets'
 at mirrored places; where a net's level differs from its partner's, its
-track is drawn as long as the partner's mirror image. The ports are met3
-pins on the bottom edge. The schematic has one instance per drawn unit
-(CC1A, CC1B, RZ1A..D, the dummies MD, RZD, RSD), so that it simulates what
-is drawn.
+track is drawn as long as the partner's mirror image. vdd reaches the pfet
+rows on a met4 plane over their band and a met4 spine on the axis down to
+the pin, so that the second stage's current flows through neither the load
+row's track nor the n+ ring; vss has two trunks, mirror images; cmx's trunk
+stands on the axis so that cmsp and cmsn couple alike. M6/M7 are 28
+fingers of 5 um each side, their gate bars strapped in met1 (the layout
+check's gate-contact rule: a finger contacted at one end only may be at
+most 15 L wide, R_sheet W/(3L) <= 240 ohm). The ports are met3 pins on the
+bottom edge. The schematic has one instance per drawn unit (CC1A, CC1B,
+RZ1A..D, the dummies MD, RZD, RSD), so that it simulates what is drawn.
 
-Extraction for the figures is Magic's with coupling capacitance, every
-capacitor kept (mode `c` in the table). Magic's resistance extraction
-(`extresist`) completes on the cell too (about 21,800 resistors and 4,200
-capacitors on 32 of its 52 nets, 26,000 lines; `signoff pex --rc`), but
-ngspice is too slow on it for the flow: its loop-gain bench at tt had not
-finished after 12 minutes on one core (the C-only netlist's takes under
-2 s), so the graded figures are the C-only extraction's.
+## Extraction
+
+Every laid-out cell is graded on Magic's R+C extraction (`[extraction]
+mode = "rc"` in its table), with the C-only extraction characterized beside
+it as a column of its datasheet (`beside = ["c"]`, its rows' benches only,
+not graded). `crates/signoff/src/rc.rs` makes Magic's netlist fit to grade:
+
+- each net's capacitance counted once. With `ext2spice extresist on` Magic
+  writes a net's ground capacitance from its `.ext` and, again, a ground
+  capacitor on every node of its resistor network that sum to the net's
+  total coupling capacitance (lab1_ota: 1,356 fF to ground against 420 fF
+  counted once); the couplings of an unnamed net are left out. Each net
+  keeps its `.ext` ground capacitance, spread over its nodes in Magic's
+  shares, and every coupling of the `.ext` once
+  (`crates/flow/tests/rc_extraction.rs` holds each net's total against the
+  C-only extraction's within 10 % + 0.2 fF and fails on Magic's netlist as
+  written);
+- the quick nodes reduced: a node that no device, port or coupling
+  capacitor touches, with at most `rc_max_degree` resistors and a time
+  constant under `rc_tau_max_s`, is eliminated by the star-mesh transform
+  (exact at DC), its capacitance moved to its neighbours by conductance
+  (TICER's rule); a dummy's terminals and a poly resistor's substrate
+  terminal move onto their net's node, and, where the table says so
+  (`rc_tie_bodies`, lab1_ota only, with its reason), each MOSFET's body onto
+  its source. The reduced netlist is held to the full one on every binding
+  row of lab1_ota at tt (`the_reduction_moves_no_binding_figure_of_lab1_ota`).
+
+`benches/README.md` ("On an R+C netlist") says what such a netlist shows a
+bench: an op point ngspice reaches only by source stepping, and, on
+lab1_ota's first layout, a common-mode loop made positive at DC by the vdd
+rail's drop reaching the loads through their bodies on the guard ring.
 
 ## Gates
 
@@ -246,7 +277,7 @@ finished after 12 minutes on one core (the C-only netlist's takes under
 | LVS | Magic extraction + netgen with the kit's `sky130A_setup.tcl` | "Circuits match uniquely." with no property, pin or net errors |
 | layout check | `crates/signoff` on the GDS | for each matched group (MOSFET gates, MIM units or res_high_po bodies, by net): A and B centroids within 10 nm, equal area, a dummy at both ends of every row (or all around: every row and column; or none asked, for interleaved MIM units); guard rings closed around what they guard; implant and NPC enclosures held; for a differential cell, each net of a pair against its partner layer by layer (areas within 2 % or 0.05 um2, x centroids mirrored about the cell's axis within 0.5 um), the matched arrays left to their centroid check |
 | LEF check | lef21 read-back | macro, size, and one pin per port on its labelled metal |
-| figures | ngspice 45 benches at tt, ss, ff (the passive test cells: tt, ll, hh, the kit's corners that move resistors and MIM capacitors) and a 30-run mismatch Monte Carlo | every binding row of the spec table, before and after extraction (Magic, coupling C, every capacitor kept); a block at stage schematic before layout |
+| figures | ngspice 45 benches at tt, ss, ff (the passive test cells: tt, ll, hh, the kit's corners that move resistors and MIM capacitors) and a 30-run mismatch Monte Carlo | every binding row of the spec table, before and after extraction (Magic's R+C extraction, reduced; see "Extraction"); a block at stage schematic before layout |
 | cross-checks | the table's independent benches and estimates | every check at every corner agrees with its figure (ratio or difference from the table) |
 
 Each gate has tests that a planted fault or a figure just past its limit
