@@ -8,14 +8,14 @@ a1 and b1 are the top plates (met4), a2 and b2 the bottom plates (met3); vss tie
 
 Corners: tt (tt 27 C 1.8 V), ll (ll -40 C 1.62 V), hh (hh 125 C 1.98 V). Monte Carlo: 30 runs, seed 42, local mismatch at the typical corner (a 30-run sigma is good to about +-13 %).
 
-Each cell: figure (margin to the limit; negative is a miss). pre = schematic, post = Magic extraction.
+Each cell: figure (margin to the limit; negative is a miss). pre = schematic; post rc = Magic's R+C extraction (wire resistance and coupling capacitance, ground capacitance counted once, quick nodes reduced) (graded); post c = Magic's coupling-capacitance extraction (no wire resistance) (beside, not graded; the rows' benches only).
 
-| row | kind | limit | brief | bench | tt pre | tt post | ll pre | ll post | hh pre | hh post |
-|---|---|---|---|---|---|---|---|---|---|---|
-| c_a | binding | >= 0.170 pF | none | cap.c_a_f | 0.212 pF (+0.042 pF) | 0.224 pF (+0.054 pF) | 0.182 pF (+0.012 pF) | 0.193 pF (+0.023 pF) | 0.245 pF (+0.075 pF) | 0.257 pF (+0.087 pF) |
-| c_a_max | binding | <= 0.276 pF | none | cap.c_a_f | 0.212 pF (+0.064 pF) | 0.224 pF (+0.052 pF) | 0.182 pF (+0.094 pF) | 0.193 pF (+0.083 pF) | 0.245 pF (+0.031 pF) | 0.257 pF (+0.019 pF) |
-| ratio_err | binding | <= 0.1000 % | none | cap.ratio_err | 0.0000 % (+0.1000 %) | 0.0000 % (+0.1000 %) | 0.0000 % (+0.1000 %) | 0.0000 % (+0.1000 %) | 0.0000 % (+0.1000 %) | 0.0000 % (+0.1000 %) |
-| ratio_sigma | binding | <= 0.1000 % | none | mc.ratio_err.sigma | 0.0686 % (+0.0314 %) | 0.0714 % (+0.0286 %) | | | | |
+| row | kind | limit | brief | bench | tt pre | tt post c | tt post rc | ll pre | ll post c | ll post rc | hh pre | hh post c | hh post rc |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| c_a | binding | >= 0.170 pF | none | cap.c_a_f | 0.212 pF (+0.042 pF) | 0.224 pF (+0.054 pF) | 0.224 pF (+0.054 pF) | 0.182 pF (+0.012 pF) | 0.193 pF (+0.023 pF) | 0.193 pF (+0.023 pF) | 0.245 pF (+0.075 pF) | 0.257 pF (+0.087 pF) | 0.257 pF (+0.087 pF) |
+| c_a_max | binding | <= 0.276 pF | none | cap.c_a_f | 0.212 pF (+0.064 pF) | 0.224 pF (+0.052 pF) | 0.224 pF (+0.052 pF) | 0.182 pF (+0.094 pF) | 0.193 pF (+0.083 pF) | 0.193 pF (+0.083 pF) | 0.245 pF (+0.031 pF) | 0.257 pF (+0.019 pF) | 0.257 pF (+0.019 pF) |
+| ratio_err | binding | <= 0.1000 % | none | cap.ratio_err | 0.0000 % (+0.1000 %) | 0.0000 % (+0.1000 %) | 0.0000 % (+0.1000 %) | 0.0000 % (+0.1000 %) | 0.0000 % (+0.1000 %) | 0.0000 % (+0.1000 %) | 0.0000 % (+0.1000 %) | 0.0000 % (+0.1000 %) | 0.0000 % (+0.1000 %) |
+| ratio_sigma | binding | <= 0.1000 % | none | mc.ratio_err.sigma | 0.0686 % (+0.0314 %) | 0.0714 % (+0.0286 %) | 0.0714 % (+0.0286 %) | | | | | | |
 
 c_a: no brief figure (a test cell). The design is 4 x 53.0 fF = 212 fF; the kit's ll corner takes 14 % off; 0.8 x 212 fF.
 
@@ -33,7 +33,7 @@ Each row's worst figure over the corners (by its sense; a magnitude row by |valu
 |---|---|---|---|---|---|---|---|---|---|
 | c_a | binding | >= 0.170 pF | 0.193 pF | ll | +0.023 pF (+13.8 %) | 0.182 pF | ll | +0.012 pF (+7.0 %) | yes |
 | c_a_max | binding | <= 0.276 pF | 0.257 pF | hh | +0.019 pF (+6.9 %) | 0.245 pF | hh | +0.031 pF (+11.1 %) | no |
-| ratio_err | binding | <= 0.1000 % | 0.0000 % | tt | +0.1000 % (+100.0 %) | 0.0000 % | tt | +0.1000 % (+100.0 %) | yes |
+| ratio_err | binding | <= 0.1000 % | 0.0000 % | hh | +0.1000 % (+100.0 %) | 0.0000 % | tt | +0.1000 % (+100.0 %) | yes |
 | ratio_sigma | binding | <= 0.1000 % | 0.0714 % | mc | +0.0286 % (+28.6 %) | 0.0686 % | mc | +0.0314 % (+31.4 %) | yes |
 
 10 % goal after extraction met on 3 of 4 binding rows (not: c_a_max).
@@ -49,9 +49,13 @@ Each figure against the same quantity from an independent bench or an op-point e
 | c_a_magic: C of A extracted: the AC bench against the kit's formula plus what Magic counts twice (met4 top plate over met3 inside capm, 84 aF/um^2 and 30 aF/um of edge); the rest is wiring (extracted only) | cap.c_a_f | estimate.c_a_magic | ratio within 1.02, same sign | 0.224 pF / 0.222 pF | 0.193 pF / 0.192 pF | 0.257 pF / 0.256 pF |
 | c_b_magic: C of B extracted: the AC bench against the kit's formula plus Magic's double count (extracted only) | cap.c_b_f | estimate.c_b_magic | ratio within 1.02, same sign | 0.224 pF / 0.222 pF | 0.193 pF / 0.192 pF | 0.257 pF / 0.256 pF |
 | c_a_charge: C of A: AC at 1 MHz against the charge of a 1 V/us ramp (time domain) | cap.c_a_f | cap_tran.c_a_tran_f | ratio within 1.01, same sign | 0.212 pF / 0.212 pF; 0.224 pF / 0.225 pF | 0.182 pF / 0.182 pF; 0.193 pF / 0.195 pF | 0.245 pF / 0.245 pF; 0.257 pF / 0.258 pF |
-| ratio_charge: ratio error: AC against the ramp's charge (signed; within 5e-5 near zero, else 20 %) | cap.ratio_err | cap_tran.ratio_err_tran | within 0.0050 % of each other, or ratio within 1.2, same sign | 0.0000 % / 0.0000 %; 0.0000 % / 0.0000 % | 0.0000 % / 0.0000 %; 0.0000 % / 0.0000 % | 0.0000 % / 0.0000 %; 0.0000 % / 0.0000 % |
+| ratio_charge: ratio error: AC against the ramp's charge (signed; within 5e-5 near zero, else 20 %) | cap.ratio_err | cap_tran.ratio_err_tran | within 0.0050 % of each other, or ratio within 1.2, same sign | 0.0000 % / 0.0000 %; -0.0000 % / 0.0000 % | 0.0000 % / 0.0000 %; -0.0000 % / 0.0000 % | 0.0000 % / 0.0000 %; -0.0000 % / 0.0000 % |
 | ratio_sigma_pelgrom: ratio sigma: Monte Carlo against Pelgrom on the kit's 0.47 % um | mc.ratio_err.sigma | estimate.ratio_sigma_kit | ratio within 1.4, same sign | 0.0686 % / 0.0645 %; 0.0714 % / 0.0645 % | | |
 
-Sign-off: KLayout DRC (sky130A_mr.drc, feol beol offgrid floating_met) 0 errors; Magic drc(full) 0 errors; LVS (Magic + netgen) match; layout check pass; LEF check pass; extraction: Magic, mode c, cthresh 0.
+Sign-off: KLayout DRC (sky130A_mr.drc, feol beol offgrid floating_met) 0 errors; Magic drc(full) 0 errors; LVS (Magic + netgen) match; layout check pass; LEF check pass; extraction: Magic, mode rc, cthresh 0.
+
+Beside it, not graded: Magic, mode c.
+
+R+C netlist: Magic wrote 3357 resistors on 2099 nodes and 0.095 pF of capacitance to the substrate; counted once, 0.025 pF (each net's from its .ext, over its nodes in Magic's shares); quick nodes reduced (at most 12 resistors, time constant under 1.000 ps) to 168 resistors on 40 nodes, 26 capacitors.
 
 Cell: 45.435 x 33.980 um (1544 um2), as the LEF gives it.
