@@ -55,14 +55,15 @@ fn every_nets_capacitance_is_counted_once() {
             let off = off_nets(&caps_of(&f, &format!("{block}_pex")), &c);
             assert!(off.is_empty(), "{block}, {}: {off:?}", f.display());
         }
-        // to the last digit, each net's ground capacitance is its .ext's
+        // each net's ground capacitance is its .ext's, to the seven digits
+        // the netlist writes each capacitor with
         let ext = std::fs::read_to_string(rc_dir.join(format!("{block}.ext"))).unwrap();
         let (sub, ground) = signoff::rc::ext_ground_caps(&ext).unwrap();
         assert_eq!(sub, "vss", "{block}: the substrate is the ground port");
         for f in [dir.join(format!("{block}.pex.spice")), rc_dir.join(format!("{block}.pex.full.spice"))] {
             for (n, x) in caps_of(&f, &format!("{block}_pex")) {
                 let g = ground.get(&n).copied().unwrap_or_else(|| panic!("{block}: net {n} is not in the .ext"));
-                assert!((x.ground_f - g).abs() <= 1e-9 * g + 1e-21, "{block}, {}: {n} {:e} F to ground against the .ext's {g:e} F", f.display(), x.ground_f);
+                assert!((x.ground_f - g).abs() <= 1e-6 * g + 1e-21, "{block}, {}: {n} {:e} F to ground against the .ext's {g:e} F", f.display(), x.ground_f);
             }
         }
         // Magic's netlist as written (the duplicates put back) fails it
