@@ -146,3 +146,20 @@ Beside it, not graded: Magic, mode c.
 R+C netlist: Magic wrote 22897 resistors on 14735 nodes and 1.427 pF of capacitance to the substrate; counted once, 0.403 pF (each net's from its .ext, over its nodes in Magic's shares); quick nodes reduced (at most 12 resistors, time constant under 1.000 ps) to 18391 resistors on 2659 nodes, 1469 capacitors.
 
 Cell: 54.510 x 169.475 um (9238 um2), as the LEF gives it.
+
+## Worst case over 45 PVT points (after extraction)
+
+Processes tt ss ff sf fs, temperatures -40 27 125 C, supplies 1.62 1.8 1.98 V; every corner row's bench at every point.
+
+| row | kind | limit | worst | at | margin | points failing |
+|---|---|---|---|---|---|---|
+| dc_gain | binding | >= 60.00 dB | 63.25 dB | sf_m40_1p62 | 3.25 dB | 0 of 45 |
+| gbw | binding | >= 80.000 MHz | 107.710 MHz | ss_125_1p62 | 27.710 MHz | 0 of 45 |
+| pm | binding | >= 60.00 deg | 63.28 deg | sf_m40_1p98 | 3.28 deg | 0 of 45 |
+| pm_cmfb | binding | >= 45.00 deg | 52.69 deg | ss_125_1p62 | 7.69 deg | 0 of 45 |
+| offset_sys | binding | <= 500.000 uV | 18.371 uV | sf_m40_1p62 | 481.629 uV | 0 of 45 |
+| idd | binding | <= 1.200 mA | 813.577 uA | sf_125_1p98 | 386.423 uA | 0 of 45 |
+| startup | binding | <= 50.000 mV | 3.586 mV | ff_125_1p98 | 46.414 mV | 0 of 45 |
+| noise | stretch | <= 8.000 nV/rtHz | 13.348 nV/rtHz | fs_125_1p98 | -5.348 nV/rtHz | 45 of 45 |
+| slew | stretch | >= 50.000 MV/s | 65.766 MV/s | fs_m40_1p98 | 15.766 MV/s | 0 of 45 |
+| vocm_err | stretch | <= 20.000 mV | 3.586 mV | ff_125_1p98 | 16.414 mV | 0 of 45 |
