@@ -16,9 +16,11 @@ Status:
   (`crates/cells/src/lab1_ota/sizing.rs`, with the kit's own tables in
   `benches/gmid/tables`), drawn whole as one cell (below), clean in both
   DRC decks, LVS and the layout check, and meeting every binding row of its
-  table after extraction at tt, ss, ff and in the Monte Carlo with at least
-  10 % margin at the worst corner; its table passed the first milestone
-  (limits fixed, `specs/milestones/lab1_ota.toml`);
+  table on its R+C extraction at tt, ss, ff, in the Monte Carlo and at all
+  45 PVT points; every binding row but the phase margin keeps 10 % margin
+  at its worst corner (the phase margin: 63.3 deg at ff against 60, 5.5 %;
+  `datasheets/lab1_ota.md`); its table passed the first milestone (limits
+  fixed, `specs/milestones/lab1_ota.toml`);
 - the devices and the placement layer every lab's matching rests on, each
   through every gate in a test cell of its own (stage `gated`): `nquad`, an
   nfet pair ABBA over BAAB with end dummies in a p+ ring; `mim_pair`, two
@@ -58,7 +60,8 @@ Other targets: `make unmet` (the one list of what the brief asks and is
 not there yet, below),
 `make mc` (300-run Monte Carlo), `make pvt` (a laid-out reference's
 extracted netlist, else its schematic, at 5 processes x 3 temperatures x 3
-supplies; lab1_ota's 45 points take about half an hour on 8 cores), `make gmid` (regenerate the gm/ID
+supplies; `um pvt lab1_ota` on its R+C netlist took 25.6 min wall and
+182 core-minutes on 8 cores at commit 4bc5799), `make gmid` (regenerate the gm/ID
 tables from the kit), `make release-check` (fails while the unmet list holds
 anything: no release is cut then), `make bench` (what one ota5t grade costs
 beside the plain way, one ngspice process per bench and corner each loading
