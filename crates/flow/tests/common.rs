@@ -79,3 +79,67 @@ pub fn follows_table(block: &str) {
     want.sort();
     assert_eq!(post_corners, want, "post-layout corners are the table's extraction corners");
 }
+
+/// Two datasheet row lines say the same: the same words, and each number
+/// the same within a relative 1e-3 (plus 0.011 in the printed unit: one
+/// count of a figure printed with two decimals). Why
+/// not to the last digit: Magic's resistance extraction numbers its nodes
+/// and shares a net's capacitance among them differently from run to run
+/// of the same GDS (the same 22,897 resistor values on lab1_ota, other
+/// node capacitances), so an R+C figure repeats to about 4e-5 of itself
+/// (lab1_ota's offset sigma 828.698 against 828.680 uV, a slew 68.474
+/// against 68.477 MV/s, on two clean builds); a figure a change moves
+/// moves by far more than 1e-3.
+pub fn same_row(a: &str, b: &str) -> Result<(), String> {
+    fn split(s: &str) -> (String, Vec<f64>) {
+        let mut words = String::new();
+        let mut nums = vec![];
+        let mut cur = String::new();
+        let flush = |cur: &mut String, words: &mut String, nums: &mut Vec<f64>| {
+            if !cur.is_empty() {
+                match cur.parse::<f64>() {
+                    Ok(v) => {
+                        nums.push(v);
+                        words.push('#');
+                    }
+                    Err(_) => words.push_str(cur),
+                }
+                cur.clear();
+            }
+        };
+        for c in s.chars() {
+            if c.is_ascii_digit() || c == '.' || (c == '-' && cur.is_empty()) || ((c == 'e' || c == 'E') && !cur.is_empty() && cur.chars().all(|x| x.is_ascii_digit() || x == '.' || x == '-')) {
+                cur.push(c);
+            } else {
+                flush(&mut cur, &mut words, &mut nums);
+                words.push(c);
+            }
+        }
+        flush(&mut cur, &mut words, &mut nums);
+        (words, nums)
+    }
+    let (wa, na) = split(a);
+    let (wb, nb) = split(b);
+    if wa != wb || na.len() != nb.len() {
+        return Err(format!("other words:\n  {a}\n  {b}"));
+    }
+    for (x, y) in na.iter().zip(&nb) {
+        if (x - y).abs() > 1e-3 * x.abs().max(y.abs()) + 0.011 {
+            return Err(format!("{x} against {y}:\n  {a}\n  {b}"));
+        }
+    }
+    Ok(())
+}
+
+#[test]
+fn rows_that_differ_past_the_tolerance_or_in_words_differ() {
+    let a = "| pm | binding | >= 60.00 deg | 67.84 deg (+7.84 deg) |";
+    assert!(same_row(a, a).is_ok());
+    assert!(same_row(a, "| pm | binding | >= 60.00 deg | 67.85 deg (+7.85 deg) |").is_ok());
+    assert!(same_row(a, "| pm | binding | >= 60.00 deg | 67.94 deg (+7.94 deg) |").is_err());
+    assert!(same_row(a, "| pm | binding | >= 60.00 deg | 67.84 deg (+7.84 deg) FAIL |").is_err());
+    assert!(same_row(a, "| pm | binding | >= 60.00 deg | 67.84 deg (-7.84 deg) |").is_err());
+    assert!(same_row("| x | 828.698 uV |", "| x | 828.680 uV |").is_ok());
+    assert!(same_row("| x | 828.698 uV |", "| x | 828.698 mV |").is_err());
+    assert!(same_row("| x | 1.5 |", "| x | 1.5 | 2 |").is_err());
+}

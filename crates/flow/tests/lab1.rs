@@ -181,7 +181,11 @@ fn committed_datasheet_is_this_run() {
     let fresh = flow::datasheet_of(&t, &dir, flow::read_report(&dir, "pre").as_ref(), flow::read_report(&dir, "post").as_ref(), flow::read_signoff(&dir).as_ref());
     for r in &t.rows {
         let line = |text: &str| text.lines().find(|l| l.starts_with(&format!("| {} ", r.id))).map(str::to_string);
-        assert_eq!(line(&committed), line(&fresh), "datasheets/lab1_ota.md row {} is stale: run make", r.id);
+        let (c, f) = (line(&committed), line(&fresh));
+        assert!(c.is_some() && f.is_some(), "datasheets/lab1_ota.md row {} missing: run make", r.id);
+        if let Err(e) = common::same_row(&c.unwrap(), &f.unwrap()) {
+            panic!("datasheets/lab1_ota.md row {} is stale: run make ({e})", r.id);
+        }
     }
     for s in ["## Cross-checks", "## Hand analysis", "## Milestone", "## Worst corner after extraction", "## Worst case over 45 PVT points (after extraction)"] {
         assert!(committed.contains(s), "the committed datasheet lacks {s}: run make");

@@ -92,7 +92,11 @@ fn datasheet_has_every_row_of_the_table() {
     let fresh = flow::datasheet_of(&t, &dir, flow::read_report(&dir, "pre").as_ref(), flow::read_report(&dir, "post").as_ref(), flow::read_signoff(&dir).as_ref());
     for r in &t.rows {
         let line = |text: &str| text.lines().find(|l| l.starts_with(&format!("| {} ", r.id))).map(str::to_string);
-        assert_eq!(line(&committed), line(&fresh), "datasheets/ota5t.md row {} is stale: run make", r.id);
+        let (c, f) = (line(&committed), line(&fresh));
+        assert!(c.is_some() && f.is_some(), "datasheets/ota5t.md row {} missing: run make", r.id);
+        if let Err(e) = common::same_row(&c.unwrap(), &f.unwrap()) {
+            panic!("datasheets/ota5t.md row {} is stale: run make ({e})", r.id);
+        }
     }
 }
 

@@ -33,7 +33,11 @@ fn every_test_cell_passes_every_gate_and_row_before_and_after_layout() {
         let fresh = std::fs::read_to_string(dir.join("datasheet.md")).unwrap();
         for r in &t.rows {
             let line = |text: &str| text.lines().find(|l| l.starts_with(&format!("| {} ", r.id))).map(str::to_string);
-            assert_eq!(line(&committed), line(&fresh), "datasheets/{block}.md row {} is stale: run make", r.id);
+            let (c, f) = (line(&committed), line(&fresh));
+            assert!(c.is_some() && f.is_some(), "datasheets/{block}.md row {} missing: run make", r.id);
+            if let Err(e) = common::same_row(&c.unwrap(), &f.unwrap()) {
+                panic!("datasheets/{block}.md row {} is stale: run make ({e})", r.id);
+            }
         }
         let lef = std::fs::read_to_string(dir.join(format!("{block}.lef"))).unwrap();
         assert_eq!(Some(lef), std::fs::read_to_string(flow::repo_root().join(format!("datasheets/{block}.lef"))).ok(), "datasheets/{block}.lef is stale: run make");
