@@ -208,7 +208,7 @@ Plant a fault and watch its gate catch it:
 | nquad | no-guard-ring, no-dummy, centroid-shift | the layout check |
 | mim_pair | unit-wide (one unit 1.1 % wide), missing-unit; plates-one-grid-close (two bottom plates 5 nm under capm.11); no-dummy, centroid-shift; unit-wide-in-tolerance (0.9 %: LVS matches, the layout check sees the unequal areas) | LVS; Magic DRC; the layout check |
 | hpo_pair | long (A 1.1 % long), odd-width (a unit of a width the kit does not list), missing-unit; no-dummy, centroid-shift; long-in-tolerance (0.9 %: passes) | LVS; the layout check |
-| lab1_ota | out-short (outp to outn on met2) and its one-grid twin; cut-wire (the tail trunk cut) and its one-grid twin; out-short-inside and cut-wire-inside (0.14 um apart, necked to 0.3 um: pass every gate); no-guard-ring and ring-gap-one-grid (the pair's ring); no-dummy, no-dummy-left; mirror-area and mirror-centroid (a met4 pad on outp's trunk 5 % longer, or 0.6 um off, than outn's) with their inside cases (1 %, 0.4 um: pass); diff-spacing-one-grid; cc-halved and cc-past-limit (77 %: phase margin 1 to 2 deg under 60); pair-short-two-fingers and pair-narrow (M1 1.2 % narrow: offset just past 0.5 mV) | LVS; the layout check; DRC; phase margin after extraction; systematic offset after extraction |
+| lab1_ota | out-short (outp to outn on met2) and its one-grid twin; cut-wire (the tail trunk cut) and its one-grid twin; out-short-inside and cut-wire-inside (0.14 um apart, necked to 0.3 um: pass every gate); no-guard-ring and ring-gap-one-grid (the pair's ring); no-dummy, no-dummy-left; mirror-area and mirror-centroid (a met4 pad on outp's trunk 5 % longer, or 0.6 um off, than outn's) with their inside cases (1 %, 0.4 um: pass); diff-spacing-one-grid; cc-halved and cc-past-limit (77 %: phase margin 1.7 to 2.6 deg under 60 on the C-only extraction); pair-short-two-fingers and pair-narrow (M1 1.2 % narrow: offset just past 0.5 mV) | LVS; the layout check; DRC; phase margin after extraction; systematic offset after extraction (these two on the C-only extraction, where their twins were measured) |
 
 ## Lab 1's layout
 
