@@ -18,7 +18,7 @@ fn run(args: &[&str], pdk_root: Option<&str>) -> (i32, String) {
 fn kit_commands_say_nokit() {
     let fake = flow::repo_root().join("build/tests/fakekit");
     std::fs::create_dir_all(fake.join("sky130A/.config")).unwrap();
-    std::fs::write(fake.join("sky130A/.config/nodeinfo.json"), r#"{"node":"gf180mcuC","foundry-name":"GlobalFoundries"}"#).unwrap();
+    std::fs::write(fake.join("sky130A/.config/nodeinfo.json"), r#"{"node":"nokit","foundry-name":"nokit"}"#).unwrap();
     let fake = fake.to_string_lossy().to_string();
     let dir = flow::repo_root().join("build/tests/nokit");
     let dir = dir.to_string_lossy().to_string();

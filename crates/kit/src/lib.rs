@@ -128,7 +128,7 @@ mod tests {
         std::fs::create_dir_all(d.join("sky130A/.config")).unwrap();
         std::fs::write(
             d.join("sky130A/.config/nodeinfo.json"),
-            r#"{"node":"gf180mcuD","foundry-name":"GlobalFoundries"}"#,
+            r#"{"node":"nokit","foundry-name":"nokit"}"#,
         )
         .unwrap();
         let e = Kit::at(&d).unwrap_err();
