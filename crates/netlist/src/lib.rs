@@ -17,7 +17,7 @@ pub mod lex;
 pub mod read;
 pub use admit::{admit, Admit, Admitted, Limits, Refusal};
 pub use kit_terms::KitTerms;
-pub use read::{check_ports, read_subckt_header, NetlistError, SubcktHeader};
+pub use read::{check_ports, net_of, read_subckt_header, NetlistError, SubcktHeader};
 
 use std::fmt::Write;
 

@@ -163,17 +163,7 @@ fn parse(text: &str, top: &str) -> Result<Parsed> {
     Ok(Parsed { head, ports: h.ports, body, tail, device_nodes })
 }
 
-/// The net a node of Magic's resistor network belongs to: `outp.n12`,
-/// `outp.t3` and `outp` are outp's; an unnamed net keeps its `#`-less name.
-pub fn net_of(node: &str) -> &str {
-    if let Some((net, k)) = node.rsplit_once('.') {
-        let mut c = k.chars();
-        if matches!(c.next(), Some('n' | 't')) && !c.as_str().is_empty() && c.as_str().bytes().all(|b| b.is_ascii_digit()) {
-            return net;
-        }
-    }
-    node.trim_end_matches('#')
-}
+pub use netlist::net_of;
 
 /// Each net's ground capacitance and the substrate's name, from Magic's
 /// `.ext`: `substrate "<net>" ...` and `node "<net>" <R> <C> ...` lines,

@@ -108,14 +108,17 @@ pub fn evaluate(e: &Estimate, x: &Inputs) -> Result<f64, String> {
         Estimate::SupplyCurrent { supply, bias, .. } => {
             let mut i = x.conditions.iter().find(|(k, _)| k == bias).map(|(_, v)| *v).ok_or_else(|| format!("no condition {bias} (the bias current)"))?;
             let supply = supply.to_ascii_lowercase();
-            for d in x.devs.iter().filter(|d| d.nodes.contains(&supply)) {
+            // by net: on an R+C extraction a device sits on one of the
+            // supply's resistor nodes (vdd.t19), not on vdd itself
+            let on = |n: Option<&String>| n.is_some_and(|n| netlist::net_of(n) == supply);
+            for d in x.devs.iter().filter(|d| d.nodes.iter().any(|n| on(Some(n)))) {
                 if d.is_mos() {
                     // drain, gate, source, body: a channel from the supply
-                    let (dr, so) = (d.nodes.first(), d.nodes.get(2));
-                    if (dr == Some(&supply)) != (so == Some(&supply)) {
+                    if on(d.nodes.first()) != on(d.nodes.get(2)) {
                         i += x.op(&d.name, "id")?.abs();
                     }
-                } else if d.mim_farads().is_none() && d.nodes.iter().take(2).any(|n| *n == supply) {
+                } else if d.mim_farads().is_none() && on(d.nodes.first()) != on(d.nodes.get(1)) {
+                    // a resistor with both ends on the supply is its wiring
                     return Err(format!("{} ({}) has a terminal on {supply}: its current is not among the op points", d.name, d.model));
                 }
             }
@@ -244,6 +247,13 @@ mod tests {
         let devs = crate::devices::instances(&r, "a");
         let x = Inputs { ops: &o, devs: &devs, conditions: &c, temp_c: 27.0, process: kit::Process::Tt, gamma: &g };
         assert!(evaluate(&e, &x).unwrap_err().contains("xr1"));
+        // on an R+C extraction: the same devices on the supply's resistor
+        // nodes, with the wiring between them, count as before
+        let rc = "Rw1 vdd.t1 vdd.n2 0.5\nRw2 vdd.n2 vdd 0.5\n";
+        let rcnet = net.replace(" vdd vdd ", " vdd.t1 vdd.t1 ").replace("XM4 vdd ", "XM4 vdd.n2 ").replace(".ends\n", &format!("{rc}.ends\n"));
+        let devs = crate::devices::instances(&rcnet, "a");
+        let x = Inputs { ops: &o, devs: &devs, conditions: &c, temp_c: 27.0, process: kit::Process::Tt, gamma: &g };
+        assert!((evaluate(&e, &x).unwrap() - 36e-6).abs() < 1e-15, "{rcnet}");
         let none: Vec<(String, f64)> = vec![];
         let x = Inputs { ops: &o, devs: &devs, conditions: &none, temp_c: 27.0, process: kit::Process::Tt, gamma: &g };
         assert!(evaluate(&e, &x).unwrap_err().contains("ibias"));

@@ -30,7 +30,7 @@
 //!      noise and offset, eq. 8 and Pelgrom);
 //!    - second stage M6/M7: gm/ID 10.4 at L = 0.5 (short: fT for p2; its gate
 //!      is the first stage's output, C1).
-//! 4. Compensation: Cc = 0.835 CL per side (pole splitting saturates near
+//! 4. Compensation: Cc = 0.92 CL per side (pole splitting saturates near
 //!    p2 = gm6/(CL + C1) once Cc is of the order of CL); gm1 sets GBW =
 //!    gm1/(2 pi Cc); p2 = gm6 / (CL + C1 + CL C1/Cc); the nulling resistor
 //!    puts the zero on p2: Rz = (1 + (CL + C1)/Cc + CL C1/Cc^2)/gm6 at the
@@ -122,8 +122,15 @@ pub mod hand {
     pub const W_STARTUP: f64 = 2.0;
     pub const L_STARTUP: f64 = 4.0;
 
-    /// Miller capacitor over the load.
-    pub const CC_OVER_CL: f64 = 0.835;
+    /// Miller capacitor over the load. 0.835 gave 63.3 deg of phase margin
+    /// at ff on the R+C extraction (5.5 % over the row, against a 10 % goal:
+    /// the wiring's poles weigh most where the crossing is highest). 0.92
+    /// (+10 %) lowers the crossing and, through the Rz formula below, pulls
+    /// the zero in; on its R+C extraction (signoff pex --rc, graded with
+    /// umcheck on the gbw, pm and pm_cmfb rows) the phase margin at ff read
+    /// 69.3 deg, GBW at ss 96.2 MHz, CM PM at ss 54.7 deg. 0.96 gave 71.9
+    /// deg but left GBW at ss only 14 % over its row (91.3 MHz).
+    pub const CC_OVER_CL: f64 = 0.92;
     /// Nulling resistor: the 2.85 um wide res_high_po (four series units
     /// of about 1 um: a narrower one's heads alone would exceed a quarter).
     pub const RZ_WIDTH: f64 = 2.85;
@@ -137,16 +144,18 @@ pub mod hand {
     /// How the layout splits the passives into matched units (the
     /// schematic has one instance per unit, as drawn): each Miller and
     /// bypass capacitor two parallel units in an AB/BA array; each nulling
-    /// and each sense resistor four series units in one row that is its
-    /// own mirror image with A and B swapped (D A B B A B A A B D), so that
-    /// the two sides' ends stand at mirrored places.
+    /// resistor four and each sense resistor eight series units in one row
+    /// that is its own mirror image with A and B swapped (four units:
+    /// D A B B A B A A B D), so that the two sides' ends stand at mirrored
+    /// places. Eight sense units of 10.8 um rather than four of 22.7 um
+    /// take 12 um off the cell's height.
     pub const CC_UNITS: u32 = 2;
     /// The pair's dummies: one finger of the pair's size at both ends of
     /// both rows of its 2-D common centroid.
     pub const PAIR_DUMMIES: u32 = 4;
     pub const CS_UNITS: u32 = 2;
     pub const RZ_UNITS: u32 = 4;
-    pub const RS_UNITS: u32 = 4;
+    pub const RS_UNITS: u32 = 8;
     pub const CM_SPLIT: u32 = 7;
     pub const W_FINGER_CM_PAIR: f64 = 3.0;
     pub const L_CM_PAIR: f64 = 0.5;
