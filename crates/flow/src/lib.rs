@@ -285,7 +285,7 @@ pub fn signoff(kit: &kit::Kit, table: &SpecTable, dir: &Path, with_pex: bool) ->
     let kl = timed(&mut secs, "drc klayout", || signoff::drc_klayout(kit, &gds, top, &dir.join("drc_klayout")))?;
     let mg = timed(&mut secs, "drc magic", || signoff::drc_magic(kit, &gds, top, &dir.join("drc_magic")))?;
     let lay = timed(&mut secs, "extract (lvs)", || signoff::extract_lvs(kit, &gds, top, &dir.join("lvs")))?;
-    let lv = timed(&mut secs, "lvs netgen", || signoff::lvs(kit, &lay, &sch, top, &dir.join("lvs")))?;
+    let lv = timed(&mut secs, "lvs netgen", || signoff::lvs_cell(kit, &lay, &sch, top, &table.block.ports, &dir.join("lvs")))?;
     let it = intent(&table.block.name)?;
     let lc = timed(&mut secs, "layout check", || signoff::layout_check(&gds, &it))?;
     let lf = timed(&mut secs, "lef check", || signoff::lef_check(&lef, &gds, &table.block.ports))?;

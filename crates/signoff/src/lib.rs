@@ -37,7 +37,7 @@ pub use layout_check::{
 };
 pub use lef_check::{lef_check, LefCheckReport};
 pub use magic::{drc_magic, extract_lvs, extract_pex, extract_pex_with, PexMode};
-pub use netgen::{lvs, LvsReport};
+pub use netgen::{lvs, lvs_cell, pin_order, LvsReport};
 
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;

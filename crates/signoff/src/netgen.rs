@@ -96,6 +96,99 @@ pub fn lvs(
     })
 }
 
+/// LVS of a cell whose port order is declared: [`lvs`], then
+/// [`pin_order`] on the two netlists; a pin-order problem fails the match.
+pub fn lvs_cell(
+    kit: &Kit,
+    layout: &Path,
+    schematic: &Path,
+    top: &str,
+    ports: &[String],
+    workdir: &Path,
+) -> Result<LvsReport> {
+    let mut r = lvs(kit, layout, schematic, top, workdir)?;
+    let read = |p: &Path, what: &str| {
+        std::fs::read(p)
+            .map(|b| String::from_utf8_lossy(&b).into_owned())
+            .with_context(|| format!("cannot read the {what} {}", p.display()))
+    };
+    let pins = pin_order(
+        &read(schematic, "schematic netlist")?,
+        &read(layout, "layout netlist")?,
+        top,
+        ports,
+    );
+    if !pins.is_empty() {
+        r.matched = false;
+        r.problems.extend(pins);
+    }
+    Ok(r)
+}
+
+/// The top cell's pin order, which netgen does not check: it pairs
+/// top-level pins by name, so two ports swapped on the schematic's
+/// `.subckt` line still match (measured on every laid-out cell). `ports`
+/// is the cell's order (the spec table's, the one its instances and the
+/// post-layout netlist's wrapper connect by). The schematic's `.subckt
+/// top` must list exactly these in this order; the extracted layout's
+/// must hold the same names (Magic lists them in GDS label order, which
+/// means nothing). Returns the problems, each starting `pin order:`;
+/// an unreadable or duplicated header, or an empty `ports`, is a problem,
+/// never a pass.
+pub fn pin_order(schematic: &str, layout: &str, top: &str, ports: &[String]) -> Vec<String> {
+    let want: Vec<String> = ports.iter().map(|p| p.to_ascii_lowercase()).collect();
+    if want.is_empty() {
+        return vec![format!("pin order: no port order given for {top}: nothing to compare the .subckt lines with")];
+    }
+    let mut problems = Vec::new();
+    let set_diff = |side: &str, got: &[String]| {
+        let mut problems = Vec::new();
+        for p in want.iter().filter(|p| !got.contains(p)) {
+            problems.push(format!("pin order: the {side}'s .subckt {top} lacks port {p}"));
+        }
+        for p in got.iter().filter(|p| !want.contains(p)) {
+            problems.push(format!("pin order: the {side}'s .subckt {top} has port {p}, not a port of the cell ({})", want.join(" ")));
+        }
+        for (i, p) in got.iter().enumerate() {
+            if got[..i].contains(p) {
+                problems.push(format!("pin order: the {side}'s .subckt {top} lists port {p} twice"));
+            }
+        }
+        problems
+    };
+    let sch = netlist::read_subckt_header(schematic, top);
+    let lay = netlist::read_subckt_header(layout, top);
+    match &lay {
+        Ok(h) => problems.extend(set_diff("extracted layout", &h.ports)),
+        Err(e) => problems.push(format!("pin order: the extracted layout's .subckt {top} line: {e}")),
+    }
+    match &sch {
+        Ok(h) => {
+            let names = set_diff("schematic", &h.ports);
+            // the same names, another order: name each port out of place
+            if names.is_empty() && h.ports != want {
+                let off: Vec<String> = h
+                    .ports
+                    .iter()
+                    .zip(&want)
+                    .enumerate()
+                    .filter(|(_, (g, w))| g != w)
+                    .map(|(i, (g, w))| format!("{g} at position {} where the cell has {w}", i + 1))
+                    .collect();
+                problems.push(format!(
+                    "pin order: the schematic's .subckt {top} lists its ports in another order than the cell's: {} (schematic: {}; cell: {})",
+                    off.join(", "),
+                    h.ports.join(" "),
+                    want.join(" ")
+                ));
+            }
+            problems.extend(names);
+        }
+        Err(e) => problems.push(format!("pin order: the schematic's .subckt {top} line: {e}")),
+    }
+    problems
+}
+
 /// Judge a netgen report (and its JSON form, if given). Returns
 /// `(matched, problems)`; an error if the report has no final result.
 pub fn judge(report: &str, json: Option<&str>) -> Result<(bool, Vec<String>)> {
@@ -218,6 +311,60 @@ mod tests {
         let j = r#"[{"name":["a","a"],"badnets":[],"badelements":[],"properties":[[["nfet:0",[["w","0.65"]]],["nfet:0",[["w","0.55"]]]]]}]"#;
         let (m, p) = judge("Final result: Circuits match uniquely.\n", Some(j)).unwrap();
         assert!(!m && p[0].contains("properties"), "{p:?}");
+    }
+
+    fn ports(p: &str) -> Vec<String> {
+        p.split_whitespace().map(String::from).collect()
+    }
+
+    const LAY: &str = "* extracted\n.subckt c inp inn out vdd vss\nX0 out inp vss vss n w=1 l=1\n.ends\n";
+
+    #[test]
+    fn pin_order_in_the_cells_order_passes() {
+        let want = ports("vdd vss inp inn out");
+        let sch = "* c\n.subckt c vdd vss inp\n+ inn out\nXM1 out inp vss vss n W=1 L=1\n.ends c\n";
+        assert_eq!(pin_order(sch, LAY, "c", &want), Vec::<String>::new());
+        // names are compared as ngspice reads them, case aside
+        assert!(pin_order(&sch.replace(".subckt c vdd", ".SUBCKT C VDD"), LAY, "c", &want).is_empty());
+    }
+
+    #[test]
+    fn two_ports_swapped_fail_naming_both() {
+        let want = ports("vdd vss inp inn out");
+        let sch = ".subckt c vdd vss inn inp out\nXM1 out inp vss vss n W=1 L=1\n.ends\n";
+        let p = pin_order(sch, LAY, "c", &want);
+        assert_eq!(p.len(), 1, "{p:?}");
+        assert!(p[0].starts_with("pin order: "), "{p:?}");
+        assert!(p[0].contains("inn at position 3 where the cell has inp"), "{p:?}");
+        assert!(p[0].contains("inp at position 4 where the cell has inn"), "{p:?}");
+        // the first and the last swapped
+        let p = pin_order(".subckt c out vss inp inn vdd\n.ends\n", LAY, "c", &want);
+        assert!(p.len() == 1 && p[0].contains("out at position 1 where the cell has vdd") && p[0].contains("vdd at position 5 where the cell has out"), "{p:?}");
+    }
+
+    #[test]
+    fn missing_or_garbled_subckt_lines_fail_closed() {
+        let want = ports("vdd vss inp inn out");
+        let good = ".subckt c vdd vss inp inn out\n.ends\n";
+        for (sch, lay, what) in [
+            ("XM1 out inp vss vss n W=1 L=1\n", LAY, "schematic's .subckt c line: no .subckt c"),
+            ("", LAY, "schematic's .subckt c line: no .subckt c"),
+            (".subckt other vdd vss inp inn out\n.ends\n", LAY, "no .subckt c"),
+            (".subck c vdd vss inp inn out\n.ends\n", LAY, "no .subckt c"),
+            (good, "", "extracted layout's .subckt c line: no .subckt c"),
+            (good, "\u{0}\u{1}garbage", "extracted layout's .subckt c line"),
+            (&format!("{good}{good}"), LAY, "defined 2 times"),
+            (".subckt c vdd vss inp inn\n.ends\n", LAY, "schematic's .subckt c lacks port out"),
+            (".subckt c vdd vss inp inn out x\n.ends\n", LAY, "schematic's .subckt c has port x"),
+            (".subckt c vdd vss inp inn out out\n.ends\n", LAY, "lists port out twice"),
+            (good, ".subckt c inp inn out vdd\n.ends\n", "extracted layout's .subckt c lacks port vss"),
+        ] {
+            let p = pin_order(sch, lay, "c", &want);
+            assert!(p.iter().any(|x| x.contains(what)), "{sch:?} / {lay:?}: {p:?}");
+        }
+        // an empty order passes nothing
+        let p = pin_order(good, LAY, "c", &[]);
+        assert!(p.len() == 1 && p[0].contains("no port order"), "{p:?}");
     }
 
     #[test]

@@ -28,17 +28,23 @@ enum Cmd {
     Drc { gds: PathBuf, top: String },
     /// Magic extraction for LVS; prints the netlist path.
     Extract { gds: PathBuf, top: String },
-    /// netgen LVS of two netlists.
+    /// netgen LVS of two netlists, and the top cell's pin order.
     Lvs {
         layout: PathBuf,
         schematic: PathBuf,
         top: String,
+        /// The cell's ports in order, comma-separated (netgen pairs pins by name only).
+        #[arg(long, value_delimiter = ',', required = true)]
+        ports: Vec<String>,
     },
-    /// Extract from GDS, then netgen LVS against a schematic.
+    /// Extract from GDS, then netgen LVS against a schematic, and the pin order.
     GdsLvs {
         gds: PathBuf,
         schematic: PathBuf,
         top: String,
+        /// The cell's ports in order, comma-separated.
+        #[arg(long, value_delimiter = ',', required = true)]
+        ports: Vec<String>,
     },
     /// Parasitic extraction wrapped in the given port order; prints the netlist path.
     Pex {
@@ -140,8 +146,9 @@ fn run(cli: Cli) -> Result<bool> {
             layout,
             schematic,
             top,
+            ports,
         } => {
-            let r = signoff::lvs(&kit()?, &layout, &schematic, &top, w)?;
+            let r = signoff::lvs_cell(&kit()?, &layout, &schematic, &top, &ports, w)?;
             show(cli.json, &r, lvs_text(&r))?;
             r.matched
         }
@@ -149,10 +156,11 @@ fn run(cli: Cli) -> Result<bool> {
             gds,
             schematic,
             top,
+            ports,
         } => {
             let k = kit()?;
             let lay = signoff::extract_lvs(&k, &gds, &top, w)?;
-            let r = signoff::lvs(&k, &lay, &schematic, &top, w)?;
+            let r = signoff::lvs_cell(&k, &lay, &schematic, &top, &ports, w)?;
             show(cli.json, &r, lvs_text(&r))?;
             r.matched
         }

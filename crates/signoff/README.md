@@ -11,6 +11,7 @@ The measured facts behind every switch are in `shared/notes/signoff.md` and
 | Magic `drc(full)`, `drc catchup`, boxes of `drc listall why` | `drc_magic(kit, gds, top, workdir) -> DrcReport` | `total == 0` |
 | Magic `extract all; ext2spice lvs` | `extract_lvs(kit, gds, top, workdir) -> PathBuf` | a netlist |
 | netgen with the kit's `sky130A_setup.tcl`, report + JSON | `lvs(kit, layout, schematic, top, workdir) -> LvsReport` | `matched` |
+| the same, and the top cell's pin order | `lvs_cell(kit, layout, schematic, top, ports, workdir) -> LvsReport` | `matched` |
 | Magic parasitics (`PexMode::C`: cthresh 0; `PexMode::RC`: extresist), wrapped | `extract_pex(kit, gds, top, ports, mode, workdir) -> PathBuf` | a netlist |
 | the project's layout check (matched MOSFET, MIM and resistor groups, dummies, rings, implant, NPC, gate contacts) | `layout_check(gds, intent) -> LayoutCheckReport` | `pass` |
 | LEF against GDS | `lef_check(lef, gds, ports) -> LefCheckReport` | `pass` |
@@ -30,6 +31,12 @@ and exit 0; an unknown cell is an error (Magic would otherwise make it empty).
 netgen passes only on a final `Circuits match uniquely.` with none of the
 failure texts in `netgen::FAILURE_TEXTS`, no black box other than
 `sky130_fd_pr__*`, and empty `badnets`, `badelements` and `properties` in the JSON.
+netgen pairs top-level pins by name, so a schematic with two ports swapped
+on its `.subckt` line still matches; `lvs_cell` also requires the
+schematic's `.subckt` to list the cell's ports (the table's) in their order
+and the extracted layout's to hold the same names (Magic lists them in
+label order, which means nothing), and fails naming the ports out of place
+(`pin_order`). An unreadable `.subckt` line or an empty port list fails.
 
 `extract_pex` renames the extracted subckt to `<top>_pex` and appends
 `.subckt <top> <ports in the given order>` instantiating it by net name, so a
@@ -142,7 +149,7 @@ each pin RECT lies on same-metal GDS shapes that carry the pin's label
 ```
 cargo run -p signoff --bin signoff -- [--workdir build/signoff] [--json] <cmd>
   drc-klayout GDS TOP | drc-magic GDS TOP | drc GDS TOP
-  extract GDS TOP | lvs LAYOUT.spice SCHEMATIC.spice TOP | gds-lvs GDS SCHEMATIC.spice TOP
+  extract GDS TOP | lvs LAYOUT.spice SCHEMATIC.spice TOP --ports a,b,c | gds-lvs GDS SCHEMATIC.spice TOP --ports a,b,c
   pex GDS TOP --ports a,b,c [--rc]
   check GDS INTENT.json | lef LEF GDS --ports a,b,c
 ```
