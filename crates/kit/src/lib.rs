@@ -44,14 +44,16 @@ pub struct Kit {
 impl Kit {
     /// Find the kit from the environment (`PDK_ROOT`, optionally `PDK`).
     pub fn locate() -> Result<Kit, NoKit> {
-        let root = std::env::var("PDK_ROOT").map_err(|_| NoKit::Unset)?;
-        if root.trim().is_empty() {
-            return Err(NoKit::Unset);
-        }
+        // PDK first: a kit this project does not know is refused wherever
+        // PDK_ROOT points
         if let Ok(pdk) = std::env::var("PDK") {
             if !pdk.is_empty() && pdk != KIT_NAME {
                 return Err(NoKit::UnknownPdk(pdk));
             }
+        }
+        let root = std::env::var("PDK_ROOT").map_err(|_| NoKit::Unset)?;
+        if root.trim().is_empty() {
+            return Err(NoKit::Unset);
         }
         Kit::at(Path::new(&root))
     }
@@ -120,6 +122,15 @@ mod tests {
     fn unknown_root_is_nokit() {
         let e = Kit::at(Path::new("/nonexistent/pdk")).unwrap_err();
         assert!(e.to_string().starts_with("nokit:"), "{e}");
+    }
+
+    #[test]
+    fn empty_root_is_nokit() {
+        let d = std::env::temp_dir().join(format!("kit-empty-{}", std::process::id()));
+        std::fs::create_dir_all(&d).unwrap();
+        let e = Kit::at(&d).unwrap_err();
+        assert!(matches!(e, NoKit::Missing(..)) && e.to_string().starts_with("nokit:"), "{e}");
+        std::fs::remove_dir_all(&d).ok();
     }
 
     #[test]
