@@ -277,11 +277,18 @@ rail's drop reaching the loads through their bodies on the guard ring.
 |---|---|---|
 | DRC | KLayout, the kit's `sky130A_mr.drc` with feol, beol, offgrid, floating_met on | zero items in the report |
 | DRC | Magic 8.3 `drc(full)` | zero boxes in `drc listall why` |
-| LVS | Magic extraction + netgen with the kit's `sky130A_setup.tcl` | "Circuits match uniquely." with no property, pin or net errors |
+| LVS | Magic extraction + netgen with the kit's `sky130A_setup.tcl`, and the top cell's pin order | "Circuits match uniquely." with no property, pin or net errors; the schematic's `.subckt` lists the table's ports in the table's order, and the extracted layout has the same port names |
 | layout check | `crates/signoff` on the GDS | for each matched group (MOSFET gates, MIM units or res_high_po bodies, by net): A and B centroids within 10 nm, equal area, a dummy at both ends of every row (or all around: every row and column; or none asked, for interleaved MIM units); guard rings closed around what they guard; implant and NPC enclosures held; for a differential cell, each net of a pair against its partner layer by layer (areas within 2 % or 0.05 um2, x centroids mirrored about the cell's axis within 0.5 um), the matched arrays left to their centroid check |
 | LEF check | lef21 read-back | macro, size, and one pin per port on its labelled metal |
 | figures | ngspice 45 benches at tt, ss, ff (the passive test cells: tt, ll, hh, the kit's corners that move resistors and MIM capacitors) and a 30-run mismatch Monte Carlo | every binding row of the spec table, before and after extraction (Magic's R+C extraction, reduced; see "Extraction"); a block at stage schematic before layout |
 | cross-checks | the table's independent benches and estimates | every check at every corner agrees with its figure (ratio or difference from the table) |
+
+The LVS gate compares the top cell's pin order itself because netgen
+matches top-level pins by name: a schematic with two ports swapped on its
+`.subckt` line still gives "Circuits match uniquely.", yet every instance
+of the cell, the benches and the post-layout netlist's wrapper connect by
+position (in the table's order). The extracted netlist lists its ports in
+the GDS's label order, which means nothing, so only its names are compared.
 
 Each gate has tests that a planted fault or a figure just past its limit
 fails it (`crates/flow/tests/`, `crates/signoff/tests/`,
@@ -295,7 +302,11 @@ corner, past its ratio either way or its difference either sign;
 one cut one grid over its size, in each deck, and a fault only one deck
 sees; `signoff/tests/drc_layers.rs`), LVS (one port label one grid off its
 shape, one device's W or L one grid past netgen's 1 %;
-`signoff/tests/lvs_items.rs`) and the layout check (one ring of three
+`signoff/tests/lvs_items.rs`; on a copy of every laid-out cell's
+schematic, one device's W or L scaled by 1 + 1.1 t, t the tolerance read
+from the kit's netgen setup, fails LVS alone naming the device and the
+property, 1 + 0.9 t passes every gate, and two ports swapped on the
+`.subckt` line fail LVS alone naming both; `flow/tests/lvs_damage.rs`) and the layout check (one ring of three
 opened by one grid, one group of three one grid past its centroid
 tolerance each way, each mirror term either side;
 `signoff/tests/layout_items.rs`, `layout_mirror.rs`).
