@@ -5,7 +5,7 @@
 
 mod common;
 use common::{kit, stdcell_gds, stdcell_spice, workdir, write_gds, Cell, INV};
-use signoff::{drc_klayout, drc_magic, extract_lvs, extract_pex, lvs, PexMode};
+use signoff::{drc_klayout, drc_magic, extract_lvs, extract_pex, lvs, lvs_cell, PexMode};
 use std::time::Instant;
 
 /// Two diffusion rectangles 0.20 um apart (difftap.3 wants 0.27), under nsdm.
@@ -263,4 +263,36 @@ fn pex_wraps_in_schematic_port_order_and_runs_in_ngspice() {
         println!("A={a} V: v(y) = {v}");
         assert_eq!(v > 0.9, want_high, "v(y) = {v}");
     }
+}
+
+/// On the kit's inverter, a schematic with A and Y swapped on its
+/// `.subckt` line: netgen pairs top-level pins by name and says "Circuits
+/// match uniquely."; the gate's pin order fails naming both. The kit's
+/// own schematic, in its own order, passes both.
+#[test]
+fn lvs_cell_fails_inv1_with_two_ports_swapped_that_netgen_matches() {
+    let k = kit();
+    let w = workdir("lvs_pin_order");
+    let lay = extract_lvs(&k, &stdcell_gds(&k), INV, &w).unwrap();
+    let ports: Vec<String> = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"].map(String::from).to_vec();
+    let good = lvs_cell(&k, &lay, &stdcell_spice(&k), INV, &ports, &w).unwrap();
+    assert!(good.matched, "{:?}", good.problems);
+    let sch = w.join("signoff_inv1_ports_swapped.spice");
+    std::fs::write(
+        &sch,
+        format!(".subckt {INV} Y VGND VNB VPB VPWR A\nX0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\nX1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n.ends\n"),
+    )
+    .unwrap();
+    let alone = lvs(&k, &lay, &sch, INV, &w).unwrap();
+    assert!(alone.matched, "netgen alone: {:?}", alone.problems);
+    let r = lvs_cell(&k, &lay, &sch, INV, &ports, &w).unwrap();
+    assert!(!r.matched);
+    assert_eq!(r.problems.len(), 1, "{:?}", r.problems);
+    assert!(
+        r.problems[0].starts_with("pin order: ")
+            && r.problems[0].contains("y at position 1 where the cell has a")
+            && r.problems[0].contains("a at position 6 where the cell has y"),
+        "{:?}",
+        r.problems
+    );
 }
