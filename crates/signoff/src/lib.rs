@@ -14,6 +14,7 @@
 //! | Magic DRC (`drc(full)`) | [`drc_magic`] | `total == 0` |
 //! | Magic extraction for LVS | [`extract_lvs`] | a netlist path |
 //! | netgen LVS (kit setup) | [`lvs`] | `matched` |
+//! | the same, and the top cell's pin order (netgen pairs top-level pins by name) | [`lvs_cell`] | `matched` |
 //! | Magic PEX (C or RC), wrapped with the schematic's port order | [`extract_pex`] | a netlist path |
 //! | the project's layout check (matched MOSFET, MIM and resistor groups, dummies, rings, mirror symmetry of differential nets, implants, NPC, wide gates contacted at both ends) | [`layout_check()`] | `pass` |
 //! | LEF against GDS | [`lef_check()`] | `pass` |
