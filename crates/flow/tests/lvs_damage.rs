@@ -27,9 +27,11 @@ struct Damage {
     swap: (&'static str, &'static str),
 }
 
-/// One per laid-out cell, a device of the kind the cell is about; a device
-/// whose terminals no like device shares where the cell has one, so that
-/// netgen names it rather than a twin.
+/// One per laid-out cell, a device of the kind the cell is about; where
+/// the cell has one, a device without a like twin. In nquad and hpo_pair
+/// every such device has one (A and B): netgen resolves the symmetry by
+/// property value, names the damaged device and property, and also
+/// reports the pair's pins swapped (measured).
 const DAMAGES: &[Damage] = &[
     // the tail nfet (W 18 um, 6 fingers)
     Damage { block: "ota5t", instances: &["XM5"], prop: "W", swap: ("inp", "inn") },
