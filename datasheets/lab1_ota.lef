@@ -3,7 +3,7 @@ MACRO lab1_ota
     CLASS BLOCK  ;
     FOREIGN lab1_ota  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 54.510 BY 169.475 ;
+    SIZE 54.510 BY 159.400 ;
     PIN vdd 
         DIRECTION INOUT ; 
         USE POWER ; 
@@ -49,7 +49,7 @@ MACRO lab1_ota
         USE ANALOG ; 
         PORT 
             LAYER met3 ;
-                RECT 4.360 0.000 4.760 0.500 ; 
+                RECT 3.345 0.000 3.745 0.500 ; 
         END 
     END outp 
     PIN outn 
@@ -57,7 +57,7 @@ MACRO lab1_ota
         USE ANALOG ; 
         PORT 
             LAYER met3 ;
-                RECT 49.755 0.000 50.155 0.500 ; 
+                RECT 50.770 0.000 51.170 0.500 ; 
         END 
     END outn 
     PIN cmsp 
@@ -86,15 +86,15 @@ MACRO lab1_ota
     END vcmref 
     OBS 
         LAYER li1 ;
-            RECT 0.230 1.285 54.280 169.290 ; 
+            RECT 0.230 1.285 54.280 159.215 ; 
         LAYER met1 ;
-            RECT 0.195 1.240 54.315 169.335 ; 
+            RECT 0.195 1.240 54.315 159.260 ; 
         LAYER met2 ;
-            RECT 0.165 1.695 54.345 117.835 ; 
+            RECT 0.165 1.695 54.345 105.730 ; 
         LAYER met3 ;
-            RECT 0.325 0.000 54.185 168.560 ; 
+            RECT 0.325 0.000 54.185 158.485 ; 
         LAYER met4 ;
-            RECT 0.180 0.000 54.330 168.560 ; 
+            RECT 0.180 0.000 54.330 158.485 ; 
     END 
 END lab1_ota 
 END LIBRARY 

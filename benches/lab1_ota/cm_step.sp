@@ -69,8 +69,11 @@
 *   2 % between the edges and gave 15.5 deg (spectrum: 14.4 deg) against the
 *   probe's 15.8, while the area, a small sum of large alternating lobes,
 *   differed by 7 %.
-* Time steps: at most 50 ps (the full form, FULL = 1: 10 ps); 25 and 50 ps
-* agreed within 0.2 % and 0.1 deg on the crude and the designer's netlists.
+* Time steps: at most 200 ps (the full form, FULL = 1: 10 ps); 25 and 50 ps
+* agreed within 0.2 % and 0.1 deg on the crude and the designer's netlists;
+* on lab1_ota at tt (its schematic and its R+C extraction, um build at
+* b41ecf6) 50 and 200 ps within 0.02 % and 0.01 deg, at a quarter of the
+* cost (the CM loop crosses near 30 MHz: 160 points a period).
 * Op point: the intended one (benches/README.md, "The operating point":
 * a second run with the DC helper where the first lands latched); a state
 * latched all the same is an @@! error and gives no figure.
@@ -101,7 +104,7 @@ let tw = 300e-9
 if {{FULL}} = 1
   let tmax = 10e-12
 else
-  let tmax = 50e-12
+  let tmax = 200e-12
 end
 let tstop = 3.1*tw
 tran $&tmax $&tstop 0 $&tmax

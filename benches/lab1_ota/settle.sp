@@ -74,9 +74,13 @@
 * in its window (at most 1 % of its area in the last 20 %, overshoot below
 * 100 %). Otherwise the figures are left out with an @@! line.
 *
-* Time steps: at most 50 ps (the full form, FULL = 1: 10 ps); on the crude
+* Time steps: at most 100 ps (the full form, FULL = 1: 10 ps); on the crude
 * test amplifier 10, 20 and 50 ps agreed within 0.01 %, on the designer's
-* netlist 25 and 50 ps within 0.03 % and 0.05 deg.
+* netlist 25 and 50 ps within 0.03 % and 0.05 deg. On lab1_ota at tt (its
+* schematic and its R+C extraction, um build at b41ecf6) 50 and 100 ps
+* agreed within 0.09 % and 0.07 deg; 200 ps moved the crossing 0.36 % and
+* saved no time on the R+C netlist (10 Newton iterations a point against
+* 4.6). 100 ps halves the cost of the bench on that netlist.
 * Op point: the intended one (benches/README.md, "The operating point":
 * a second run with the DC helper where the first lands latched); a state
 * latched all the same is an @@! error and gives no figure.
@@ -112,7 +116,7 @@ let tw = 300e-9
 if {{FULL}} = 1
   let tmax = 10e-12
 else
-  let tmax = 50e-12
+  let tmax = 100e-12
 end
 let tstop = 3.1*tw
 tran $&tmax $&tstop 0 $&tmax

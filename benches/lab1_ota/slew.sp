@@ -26,6 +26,9 @@
 * The op point is the intended one (benches/README.md, "The operating
 * point"); where the DC helper is needed it ramps off before the first
 * edge and never acts in the transient.
+* Time steps: at most 0.4 ns (the full form, FULL = 1: 0.02 ns); an edge's
+* 20 % to 60 % part lasts about 5 ns. On lab1_ota's R+C extraction at tt
+* (um build at b41ecf6) 0.1, 0.2 and 0.4 ns gave slew rates within 0.07 %.
 {{LIB}}
 {{DUT}}
 .option temp={{TEMP}}
@@ -46,7 +49,7 @@ Xdut {{PORTS}} {{SUBCKT}}
 {{HELPER}}Xcmh outp outn vcmref hen dc_cm_helper db={{OP_CM_BAND}}
 .nodeset v(outp)={{VOCM}} v(outn)={{VOCM}}
 .control
-let tstep = 0.1n - 0.08n*{{FULL}}
+let tstep = 0.4n - 0.38n*{{FULL}}
 tran $&tstep 1000n 0 $&tstep
 let vpo = v(outp)[0]
 let vno = v(outn)[0]

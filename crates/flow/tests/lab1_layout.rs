@@ -57,10 +57,9 @@ fn reference_is_clean_in_every_gate() {
 }
 
 /// After extraction (R+C, the graded netlist) every binding row holds at
-/// every corner and in the Monte Carlo. The 10 % margin goal at the worst
-/// corner is a goal, not a limit: the rows that miss it are the ones the
-/// datasheet marks "no", and they are printed as known misses (on the R+C
-/// netlist: pm at ff, 63.3 deg, 5.5 %). The C-only extraction made beside
+/// every corner and in the Monte Carlo, with at least 10 % margin at its
+/// worst corner (the design's goal; the datasheet's goal column says the
+/// same). The C-only extraction made beside
 /// it must lower the GBW and the CMFB's phase margin (its capacitance
 /// alone); the R+C one need not lower the GBW: the wiring's resistance in
 /// series with the nulling resistor lifts the crossing (151.5 against
@@ -83,9 +82,7 @@ fn every_binding_row_holds_after_extraction() {
         // the datasheet's goal column says what the figures say
         let line = ds.lines().find(|l| l.starts_with(&format!("| {} | binding |", row.id)) && (l.ends_with("| yes |") || l.ends_with("| no |"))).unwrap_or_else(|| panic!("{}: no goal line in the datasheet", row.id));
         assert_eq!(line.ends_with("| yes |"), w.meets_goal(), "{}: {line}", row.id);
-        if !w.meets_goal() {
-            eprintln!("known miss: {} {:?} at {} leaves less than the 10 % goal on the R+C netlist", row.id, w.grade.value, w.grade.corner);
-        }
+        assert!(w.meets_goal(), "{} {:?} at {} leaves less than 10 % margin on the R+C netlist", row.id, w.grade.value, w.grade.corner);
     }
     let c_only = flow::read_report(&dir, "post_c").expect("the C-only extraction beside the graded one");
     let get = |r: &checker::Report, k: &str| r.measured.as_ref().unwrap().get("ss", k).unwrap();
