@@ -471,6 +471,9 @@ pub fn render_with(table: &SpecTable, pre: Option<&Report>, beside: &[(String, R
         }
         if let Some((w, h)) = s.size_um {
             let _ = writeln!(o, "\nCell: {w:.3} x {h:.3} um ({:.0} um2), as the LEF gives it.", w * h);
+            if !table.block.layout_note.is_empty() {
+                let _ = writeln!(o, "\n{}", table.block.layout_note);
+            }
         }
     }
     o

@@ -56,6 +56,21 @@ fn reference_is_clean_in_every_gate() {
     proof.passed();
 }
 
+/// Every cross-check of the table agrees on the graded R+C extraction (the
+/// datasheet's post figures), at every corner: a figure reported after
+/// layout is held to its independent bench there too. (The C-only
+/// extraction beside it runs its rows' benches only.)
+#[test]
+fn figures_agree_with_independent_benches_after_extraction() {
+    let (_, _, _, post) = lab1();
+    let t = flow::load_table("lab1_ota").unwrap();
+    let want: usize = t.checks.iter().map(|c| if c.over == spec::Over::MonteCarlo { 1 } else { t.corners.len() }).sum();
+    assert_eq!(post.checks.len(), want, "every check at every corner");
+    for c in &post.checks {
+        assert!(c.pass, "check {} at {}: {:?} against {:?}", c.check, c.corner, c.a, c.b);
+    }
+}
+
 /// After extraction (R+C, the graded netlist) every binding row holds at
 /// every corner and in the Monte Carlo, with at least 10 % margin at its
 /// worst corner (the design's goal; the datasheet's goal column says the

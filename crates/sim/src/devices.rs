@@ -105,6 +105,33 @@ pub(crate) fn logical_lines(text: &str) -> Vec<String> {
     netlist::lex::statements(&netlist::lex::lines(text)).into_iter().map(|s| s.text).collect()
 }
 
+/// The two nodes of every R element directly inside `.subckt <subckt>`:
+/// in an extracted netlist, the wiring (a student's netlist has none: the
+/// kit's resistors are X lines). Never panics; unknown lines are skipped.
+pub fn wires(text: &str, subckt: &str) -> Vec<(String, String)> {
+    let mut out = Vec::new();
+    let (mut depth, mut inside) = (0usize, false);
+    for l in logical_lines(text) {
+        let lower = l.to_ascii_lowercase();
+        let toks: Vec<&str> = lower.split_whitespace().collect();
+        let Some(first) = toks.first() else { continue };
+        if *first == ".subckt" {
+            depth += 1;
+            inside |= depth == 1 && toks.get(1).is_some_and(|n| n.eq_ignore_ascii_case(subckt));
+            continue;
+        }
+        if *first == ".ends" {
+            depth = depth.saturating_sub(1);
+            inside &= depth != 0;
+            continue;
+        }
+        if inside && depth == 1 && first.starts_with('r') && toks.len() >= 3 {
+            out.push((toks[1].to_string(), toks[2].to_string()));
+        }
+    }
+    out
+}
+
 /// The kit devices (X lines calling `sky130_fd_pr__...`) directly inside
 /// `.subckt <subckt>`. Never panics; unknown lines are skipped.
 pub fn instances(text: &str, subckt: &str) -> Vec<Inst> {

@@ -14,6 +14,8 @@ pub struct Inputs<'a> {
     /// `<instance>.<gm|gds|id|...>` of one corner's op bench
     pub ops: &'a BTreeMap<String, f64>,
     pub devs: &'a [Inst],
+    /// node pairs joined by R elements (an extraction's wiring)
+    pub wires: &'a [(String, String)],
     pub conditions: &'a [(String, f64)],
     pub temp_c: f64,
     pub process: kit::Process,
@@ -107,10 +109,11 @@ pub fn evaluate(e: &Estimate, x: &Inputs) -> Result<f64, String> {
         }
         Estimate::SupplyCurrent { supply, bias, .. } => {
             let mut i = x.conditions.iter().find(|(k, _)| k == bias).map(|(_, v)| *v).ok_or_else(|| format!("no condition {bias} (the bias current)"))?;
+            // the supply's net: on an R+C extraction a device sits on one
+            // of its resistor nodes, joined to the port by wiring
             let supply = supply.to_ascii_lowercase();
-            // by net: on an R+C extraction a device sits on one of the
-            // supply's resistor nodes (vdd.t19), not on vdd itself
-            let on = |n: Option<&String>| n.is_some_and(|n| netlist::net_of(n) == supply);
+            let net = joined(&supply, x.wires);
+            let on = |n: Option<&String>| n.is_some_and(|n| net.contains(n.as_str()));
             for d in x.devs.iter().filter(|d| d.nodes.iter().any(|n| on(Some(n)))) {
                 if d.is_mos() {
                     // drain, gate, source, body: a channel from the supply
@@ -123,6 +126,23 @@ pub fn evaluate(e: &Estimate, x: &Inputs) -> Result<f64, String> {
                 }
             }
             Ok(i)
+        }
+    }
+}
+
+/// Every node joined to `node` through the wires (itself included).
+fn joined<'a>(node: &'a str, wires: &'a [(String, String)]) -> std::collections::BTreeSet<&'a str> {
+    let mut set = std::collections::BTreeSet::from([node]);
+    loop {
+        let before = set.len();
+        for (a, b) in wires {
+            if set.contains(a.as_str()) || set.contains(b.as_str()) {
+                set.insert(a);
+                set.insert(b);
+            }
+        }
+        if set.len() == before {
+            return set;
         }
     }
 }
@@ -167,7 +187,7 @@ mod tests {
     fn inputs<'a>(ops: &'a BTreeMap<String, f64>, devs: &'a [Inst], g: &'a dyn Fn(&Inst, f64) -> Option<f64>) -> Inputs<'a> {
         static COND: std::sync::OnceLock<Vec<(String, f64)>> = std::sync::OnceLock::new();
         let c = COND.get_or_init(|| vec![("cload".to_string(), 2e-12)]);
-        Inputs { ops, devs, conditions: c, temp_c: 27.0, process: kit::Process::Tt, gamma: g }
+        Inputs { ops, devs, wires: &[], conditions: c, temp_c: 27.0, process: kit::Process::Tt, gamma: g }
     }
 
     #[test]
@@ -231,32 +251,34 @@ mod tests {
     #[test]
     fn supply_current_is_the_bias_and_the_channels_from_the_supply() {
         let net = ".subckt a vdd inp inn x y\nXM1 x inp t 0 sky130_fd_pr__nfet_01v8 W=40 L=2 nf=8\nXM3 x x vdd vdd sky130_fd_pr__pfet_01v8 W=80 L=1 nf=8\nXM4 vdd x y vdd sky130_fd_pr__pfet_01v8 W=80 L=1 nf=8\nXD1 vdd x vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1\nXC1 vdd y sky130_fd_pr__cap_mim_m3_1 W=10 L=10\n.ends\n";
-        let devs = crate::devices::instances(net, "a");
         let mut o = BTreeMap::new();
         for (k, v) in [("xm1.id", 7e-6), ("xm3.id", -7e-6), ("xm4.id", 9e-6), ("xd1.id", 1e-3)] {
             o.insert(k.to_string(), v);
         }
         let g = |_: &Inst, _: f64| None;
         let c = vec![("ibias".to_string(), 20e-6)];
-        let x = Inputs { ops: &o, devs: &devs, conditions: &c, temp_c: 27.0, process: kit::Process::Tt, gamma: &g };
         let e = Estimate::SupplyCurrent { id: "i".into(), from: "op".into(), supply: "vdd".into(), bias: "ibias".into() };
+        let run = |text: &str, c: &[(String, f64)]| {
+            let (devs, w) = (crate::devices::instances(text, "a"), crate::devices::wires(text, "a"));
+            evaluate(&e, &Inputs { ops: &o, devs: &devs, wires: &w, conditions: c, temp_c: 27.0, process: kit::Process::Tt, gamma: &g })
+        };
         // 20 u of bias + 7 u (source on vdd, sign dropped) + 9 u (drain on vdd); the
         // dummy with drain and source on vdd and the capacitor carry none
-        assert!((evaluate(&e, &x).unwrap() - 36e-6).abs() < 1e-15);
+        assert!((run(net, &c).unwrap() - 36e-6).abs() < 1e-15);
         let r = format!("{}XR1 vdd y vss sky130_fd_pr__res_high_po_0p35 L=10\n.ends\n", net.trim_end_matches(".ends\n"));
-        let devs = crate::devices::instances(&r, "a");
-        let x = Inputs { ops: &o, devs: &devs, conditions: &c, temp_c: 27.0, process: kit::Process::Tt, gamma: &g };
-        assert!(evaluate(&e, &x).unwrap_err().contains("xr1"));
-        // on an R+C extraction: the same devices on the supply's resistor
-        // nodes, with the wiring between them, count as before
-        let rc = "Rw1 vdd.t1 vdd.n2 0.5\nRw2 vdd.n2 vdd 0.5\n";
-        let rcnet = net.replace(" vdd vdd ", " vdd.t1 vdd.t1 ").replace("XM4 vdd ", "XM4 vdd.n2 ").replace(".ends\n", &format!("{rc}.ends\n"));
-        let devs = crate::devices::instances(&rcnet, "a");
-        let x = Inputs { ops: &o, devs: &devs, conditions: &c, temp_c: 27.0, process: kit::Process::Tt, gamma: &g };
-        assert!((evaluate(&e, &x).unwrap() - 36e-6).abs() < 1e-15, "{rcnet}");
-        let none: Vec<(String, f64)> = vec![];
-        let x = Inputs { ops: &o, devs: &devs, conditions: &none, temp_c: 27.0, process: kit::Process::Tt, gamma: &g };
-        assert!(evaluate(&e, &x).unwrap_err().contains("ibias"));
+        assert!(run(&r, &c).unwrap_err().contains("xr1"));
+        // an R+C extraction as the checker admits it: the devices on the
+        // supply's resistor nodes (named after no port), joined to the
+        // port by wiring; a node of another net stays out
+        let rc = "Rpex_1 pex_vdd.t1 pex_vdd.n2 0.5\nRpex_2 pex_vdd.n2 vdd 0.5\nRpex_3 x pex_x.t1 2\n";
+        let rcnet = net.replace(" vdd vdd ", " pex_vdd.t1 pex_vdd.t1 ").replace("XM4 vdd ", "XM4 pex_vdd.n2 ").replace(".ends\n", &format!("{rc}.ends\n"));
+        assert!((run(&rcnet, &c).unwrap() - 36e-6).abs() < 1e-15, "{rcnet}");
+        // with the wire to the port cut, M3 and M4 fall out and the
+        // dummy, drain on the port and source on a node that is no longer
+        // the supply's, reads as a channel from it: 20 u + 1 m
+        let cut = rcnet.replace("Rpex_2 pex_vdd.n2 vdd 0.5\n", "");
+        assert!((run(&cut, &c).unwrap() - 1.02e-3).abs() < 1e-12);
+        assert!(run(&rcnet, &[]).unwrap_err().contains("ibias"));
     }
 
     #[test]

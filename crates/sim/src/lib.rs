@@ -360,6 +360,8 @@ struct Prep {
     /// `.include "<root>/dut.spice"`
     dut_line: String,
     devs: Vec<devices::Inst>,
+    /// the R elements' node pairs (an extraction's wiring)
+    wires: Vec<(String, String)>,
     corner_benches: BTreeMap<String, BenchFile>,
     mc_benches: BTreeMap<String, BenchFile>,
     lib: ModelLib,
@@ -399,6 +401,7 @@ fn prepare(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMod
         std::fs::write(&dut_path, &text).with_context(|| format!("cannot write {}", dut_path.display()))?;
     }
     let devs = devices::instances(&text, &dut.subckt);
+    let wires = devices::wires(&text, &dut.subckt);
     let mut notes = Vec::new();
     let elements = bench::element_count(&text);
     let large = elements > bench::LARGE_DUT_ELEMENTS;
@@ -441,7 +444,7 @@ fn prepare(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMod
         notes.push(format!("library: the kit defines no {}: left out of the library (ngspice says so where the DUT calls it)", lib.unknown.join(", ")));
     }
     let common = bench::common_dir(&table.root)?;
-    Ok(Prep { root, dut_line, devs, corner_benches, mc_benches, lib, notes, library_cut_s, large, common })
+    Ok(Prep { root, dut_line, devs, wires, corner_benches, mc_benches, lib, notes, library_cut_s, large, common })
 }
 
 /// The DUT's text goes verbatim into every deck: refuse what would reach
@@ -759,7 +762,7 @@ pub fn run(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMod
         let ops = m.op_points.get(&c.name).unwrap_or(&empty);
         let gamma = |d: &devices::Inst, gm_id: f64| gamma_of(d, gm_id, c);
         for e in table.estimates.iter().filter(|e| p.corner_benches.contains_key(e.from())) {
-            let x = estimates::Inputs { ops, devs: &p.devs, conditions: &conds, temp_c: c.temp, process: c.process, gamma: &gamma };
+            let x = estimates::Inputs { ops, devs: &p.devs, wires: &p.wires, conditions: &conds, temp_c: c.temp, process: c.process, gamma: &gamma };
             match estimates::evaluate(e, &x) {
                 Ok(v) => {
                     m.corners.entry(c.name.clone()).or_default().insert(format!("estimate.{}", e.id()), v);

@@ -474,6 +474,10 @@ pub struct Block {
     /// Why the ports are what they are, where that is not obvious.
     #[serde(default)]
     pub ports_note: String,
+    /// What the layout was before, where a redesign changed its size
+    /// (the datasheet prints it beside the cell's outline).
+    #[serde(default)]
+    pub layout_note: String,
     /// The bench folder, relative to the repository root (the table's
     /// folder's parent); default `benches/<name>`.
     #[serde(default)]
