@@ -72,7 +72,7 @@
 * Time steps: at most 200 ps (the full form, FULL = 1: 10 ps); 25 and 50 ps
 * agreed within 0.2 % and 0.1 deg on the crude and the designer's netlists;
 * on lab1_ota at tt (its schematic and its R+C extraction, um build at
-* b41ecf6) 50 and 200 ps within 0.02 % and 0.01 deg, at a quarter of the
+* ee8d296) 50 and 200 ps within 0.02 % and 0.01 deg, at a quarter of the
 * cost (the CM loop crosses near 30 MHz: 160 points a period).
 * Op point: the intended one (benches/README.md, "The operating point":
 * a second run with the DC helper where the first lands latched); a state

@@ -77,7 +77,7 @@
 * Time steps: at most 100 ps (the full form, FULL = 1: 10 ps); on the crude
 * test amplifier 10, 20 and 50 ps agreed within 0.01 %, on the designer's
 * netlist 25 and 50 ps within 0.03 % and 0.05 deg. On lab1_ota at tt (its
-* schematic and its R+C extraction, um build at b41ecf6) 50 and 100 ps
+* schematic and its R+C extraction, um build at ee8d296) 50 and 100 ps
 * agreed within 0.09 % and 0.07 deg; 200 ps moved the crossing 0.36 % and
 * saved no time on the R+C netlist (10 Newton iterations a point against
 * 4.6). 100 ps halves the cost of the bench on that netlist.

@@ -28,7 +28,7 @@
 * edge and never acts in the transient.
 * Time steps: at most 0.4 ns (the full form, FULL = 1: 0.02 ns); an edge's
 * 20 % to 60 % part lasts about 5 ns. On lab1_ota's R+C extraction at tt
-* (um build at b41ecf6) 0.1, 0.2 and 0.4 ns gave slew rates within 0.07 %.
+* (um build at ee8d296) 0.1, 0.2 and 0.4 ns gave slew rates within 0.07 %.
 {{LIB}}
 {{DUT}}
 .option temp={{TEMP}}

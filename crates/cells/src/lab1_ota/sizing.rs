@@ -127,7 +127,8 @@ pub mod hand {
     /// the wiring's poles weigh most where the crossing is highest). 0.92
     /// (+10 %) lowers the crossing and, through the Rz formula below, pulls
     /// the zero in; on its R+C extraction (signoff pex --rc, graded with
-    /// umcheck on the gbw, pm and pm_cmfb rows) the phase margin at ff read
+    /// umcheck on the gbw, pm and pm_cmfb rows; 25b4cf4 with this constant
+    /// changed, the sense resistors still in four units) the phase margin at ff read
     /// 69.3 deg, GBW at ss 96.2 MHz, CM PM at ss 54.7 deg. 0.96 gave 71.9
     /// deg but left GBW at ss only 14 % over its row (91.3 MHz).
     pub const CC_OVER_CL: f64 = 0.92;

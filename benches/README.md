@@ -134,6 +134,17 @@ rc.rs`). Two things a bench sees there that it never sees on a schematic:
   to its device's source (tried on a copy) turns the loop negative again
   (93 dB, 56.8 deg). The bench is right to give no phase margin for such a
   loop; the layout is what changes.
+- A transient costs about a hundred times as much per time point: on
+  lab1_ota's R+C netlist (4,180 circuit equations, 325 devices, each finger
+  its own) an iteration took about 3.5 ms, half of it loading the devices
+  and half factoring the matrix, against about 0.03 ms on the schematic
+  (49 devices); the reductions tried moved this little (at most 12
+  resistors per eliminated node against 6 or 2: within 15 %). The time
+  points are what a bench can spend less of: settle, cm_step and slew take
+  the coarsest steps that move their figures by under 0.1 % on both
+  netlists (each bench's head gives the measurement), which cut the graded
+  build of lab1_ota from 1,760 to 860 core-seconds (`um build lab1_ota`
+  at ee8d296 and d6b1059).
 
 ## Conventions
 
