@@ -1,8 +1,8 @@
 //! Routing helpers the cells share: met2 tracks over a row's S/D straps,
-//! straps extended to a bar, and the one-rectangle edits planted faults make.
+//! straps extended to a bar.
 
-use anyhow::{bail, Context, Result};
-use kit::layers::{self as ly, GdsLayer};
+use anyhow::{bail, Result};
+use kit::layers as ly;
 use kit::rules as r;
 use layout::{Cell, Rect, MET2_TRACK_PITCH, MET2_TRACK_W};
 
@@ -36,18 +36,4 @@ pub fn tracks_over(strap: &Rect, n: usize, what: &str) -> Result<Vec<i64>> {
         );
     }
     Ok((0..n).map(|k| lo + k as i64 * step).collect())
-}
-
-/// Replace one drawn rectangle by others; an error if it is not there.
-pub fn replace(cell: &mut Cell, layer: GdsLayer, old: Rect, new: &[Rect]) -> Result<()> {
-    let i = cell
-        .shapes
-        .iter()
-        .position(|(l, rc)| *l == layer && *rc == old)
-        .with_context(|| format!("no {layer:?} rectangle {old:?} to replace"))?;
-    cell.shapes.remove(i);
-    for n in new {
-        cell.shapes.insert(i, (layer, *n));
-    }
-    Ok(())
 }

@@ -44,17 +44,14 @@ pub fn jobs() -> usize {
 }
 
 /// Write a cell's views into `dir`: its schematic, and its GDS and LEF where
-/// it is laid out; `fault` names a planted layout fault of that cell.
-pub fn views(block: &str, dir: &Path, fault: Option<&str>) -> Result<()> {
-    fn parse<F: cells::views::LayoutFaults>(f: Option<&str>) -> Result<Option<F>> {
-        f.map(F::parse).transpose()
-    }
+/// it is laid out.
+pub fn views(block: &str, dir: &Path) -> Result<()> {
     match block {
-        "ota5t" => cells::ota5t::Ota5t::new(cells::ota5t::Sizing::design()).write_views(dir, parse(fault)?),
-        "nquad" => cells::nquad::Nquad::new(cells::nquad::Sizing::design()).write_views(dir, parse(fault)?),
-        "mim_pair" => cells::mim_pair::MimPair::new(cells::mim_pair::Sizing::design()).write_views(dir, parse(fault)?),
-        "hpo_pair" => cells::hpo_pair::HpoPair::new(cells::hpo_pair::Sizing::design()).write_views(dir, parse(fault)?),
-        "lab1_ota" => cells::lab1_ota::Lab1Ota::new(cells::lab1_ota::Sizing::design()).write_views(dir, parse(fault)?),
+        "ota5t" => cells::ota5t::Ota5t::new(cells::ota5t::Sizing::design()).write_views(dir),
+        "nquad" => cells::nquad::Nquad::new(cells::nquad::Sizing::design()).write_views(dir),
+        "mim_pair" => cells::mim_pair::MimPair::new(cells::mim_pair::Sizing::design()).write_views(dir),
+        "hpo_pair" => cells::hpo_pair::HpoPair::new(cells::hpo_pair::Sizing::design()).write_views(dir),
+        "lab1_ota" => cells::lab1_ota::Lab1Ota::new(cells::lab1_ota::Sizing::design()).write_views(dir),
         _ => bail!("no generator for block {block}; known: {}", CELLS.join(", ")),
     }
 }
@@ -165,7 +162,7 @@ pub struct Signoff {
     /// an R+C extraction's counts before and after each step (signoff::rc)
     #[serde(default)]
     pub pex_rc: Option<signoff::magic::RcSteps>,
-    /// whether extraction was asked for (fault variants skip it)
+    /// whether extraction was asked for (damaged copies skip it)
     pub pex_requested: bool,
     /// seconds per step, for the stage-time print
     pub seconds: Vec<(String, f64)>,
@@ -270,7 +267,7 @@ pub fn rc_reduction(x: &spec::Extraction) -> Result<signoff::rc::Reduction> {
 
 /// Run every sign-off gate on `dir/<block>.gds` against `dir/<block>.spice`.
 /// Each gate runs to the end even when an earlier one failed, so a report
-/// names every miss. `with_pex` is off for fault variants.
+/// names every miss. `with_pex` is off for damaged copies.
 pub fn signoff(kit: &kit::Kit, table: &SpecTable, dir: &Path, with_pex: bool) -> Result<Signoff> {
     let top = &table.block.subckt;
     let gds = dir.join(format!("{top}.gds"));
@@ -431,7 +428,7 @@ pub fn build(kit: &kit::Kit, block: &str, mc_runs: Option<u32>) -> Result<Built>
     // a PVT sweep of an earlier schematic must not reach this datasheet
     let _ = std::fs::remove_file(dir.join("pvt.json"));
     let mut stages = Vec::new();
-    timed(&mut stages, "views", || views(block, &dir, None))?;
+    timed(&mut stages, "views", || views(block, &dir))?;
     let so = if LAID_OUT.contains(&block) { Some(timed(&mut stages, "sign-off", || signoff(kit, &t, &dir, true))?) } else { None };
     let pre = timed(&mut stages, "characterize pre-layout", || characterize(kit, &t, &dir.join(format!("{block}.spice")), &dir, "pre", mc_runs))?;
     let post = match so.as_ref().and_then(|s| s.pex_netlist.as_ref()) {

@@ -1,7 +1,7 @@
 //! um: the ultramatch-labs reference flow.
 //!
 //!   um build BLOCK        views, sign-off, pre/post characterization, datasheet
-//!   um views BLOCK DIR    write SPICE, GDS and LEF (optionally with a planted fault)
+//!   um views BLOCK DIR    write SPICE, GDS and LEF
 //!   um signoff BLOCK DIR  DRC (KLayout, Magic), LVS, layout check, LEF check, extraction
 //!   um unmet              the one list of what the brief asks and is not there yet
 //!   um release-check      fails while that list holds anything
@@ -38,9 +38,6 @@ enum Cmd {
     Views {
         block: String,
         dir: PathBuf,
-        /// a planted layout fault of the cell (ota5t: drain-short, diff-spacing-cut, diff-spacing-one-grid, no-guard-ring, no-dummy, width-off, centroid-shift; nquad: no-guard-ring, no-dummy, centroid-shift; mim_pair: unit-wide, unit-wide-in-tolerance, missing-unit, plates-one-grid-close, no-dummy, centroid-shift; hpo_pair: long, long-in-tolerance, odd-width, missing-unit, no-dummy, centroid-shift)
-        #[arg(long)]
-        fault: Option<String>,
     },
     /// Sign-off gates on views already written
     Signoff {
@@ -88,8 +85,8 @@ fn kit() -> Result<kit::Kit> {
 fn run() -> Result<bool> {
     let cli = Cli::parse();
     match cli.cmd {
-        Cmd::Views { block, dir, fault } => {
-            flow::views(&block, &dir, fault.as_deref())?;
+        Cmd::Views { block, dir } => {
+            flow::views(&block, &dir)?;
             Ok(true)
         }
         Cmd::Signoff { block, dir, no_pex } => {

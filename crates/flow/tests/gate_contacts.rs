@@ -4,10 +4,14 @@
 //! ota5t (the design and its drawing variants), nquad, mim_pair and
 //! hpo_pair fires; in lab1_ota only the second stage's M6/M7 fingers (gates
 //! on d1/d2, 10 um x 0.5 um contacted at one end, being redrawn) may.
-//! No kit needed: the views are written here and the check is the
-//! project's own.
+//! (The planted faults of those cells get the same check in
+//! fault_manifest.rs.) No kit needed: the views are written here and the
+//! check is the project's own.
 
 mod common;
+#[path = "../../cells/tests/support/ota5t_variants.rs"]
+mod variants;
+use cells::ota5t::{MosSize, Sizing};
 use common::*;
 use std::path::Path;
 
@@ -22,7 +26,7 @@ fn gate_findings(dir: &Path, block: &str) -> (Vec<String>, signoff::LayoutCheckR
 fn no_gate_finding_on_ota5t_nquad_and_the_passive_pairs() {
     for (block, mos) in [("ota5t", true), ("nquad", true), ("mim_pair", false), ("hpo_pair", false)] {
         let dir = scratch(&format!("gate_contacts_{block}"));
-        flow::views(block, &dir, None).unwrap();
+        flow::views(block, &dir).unwrap();
         let (gates, rep) = gate_findings(&dir, block);
         assert!(gates.is_empty(), "{block}: {gates:#?}");
         let n: usize = rep.facts["rules.gate_fingers_checked"].parse().unwrap();
@@ -34,9 +38,9 @@ fn no_gate_finding_on_ota5t_nquad_and_the_passive_pairs() {
 
 #[test]
 fn no_gate_finding_on_the_ota5t_drawing_variants() {
-    for (name, z) in cells::ota5t::variants::drawing_variants() {
+    for (name, z) in variants::drawing_variants() {
         let dir = scratch(&format!("gate_contacts_variant_{name}"));
-        cells::ota5t::Ota5t::new(z).write_views(&dir, None).unwrap();
+        cells::ota5t::Ota5t::new(z).write_views(&dir).unwrap();
         let (gates, rep) = gate_findings(&dir, "ota5t");
         assert!(gates.is_empty(), "{name}: {gates:#?}");
         assert_ne!(rep.facts["rules.gate_fingers_checked"], "0", "{name}");
@@ -46,7 +50,7 @@ fn no_gate_finding_on_the_ota5t_drawing_variants() {
 #[test]
 fn lab1_ota_fires_on_its_second_stage_fingers_alone() {
     let dir = scratch("gate_contacts_lab1_ota");
-    flow::views("lab1_ota", &dir, None).unwrap();
+    flow::views("lab1_ota", &dir).unwrap();
     let (gates, rep) = gate_findings(&dir, "lab1_ota");
     let n: usize = rep.facts["rules.gate_contact_violations"].parse().unwrap();
     println!("lab1_ota: {n} fingers contacted at one end past the limit");
@@ -54,29 +58,5 @@ fn lab1_ota_fires_on_its_second_stage_fingers_alone() {
     assert!(n <= 28, "{n}: {gates:#?}");
     for f in gates.iter().filter(|f| f.starts_with("gate at")) {
         assert!(f.contains("a 10.000 um finger") && (f.ends_with(" on d1") || f.ends_with(" on d2")), "{f}");
-    }
-}
-
-/// The planted faults of those cells are not gate-contact faults: the rule
-/// adds no finding to any, so each still fails by its own.
-#[test]
-fn no_gate_finding_on_the_planted_faults_of_those_cells() {
-    use cells::views::LayoutFaults;
-    fn names<F: LayoutFaults>() -> Vec<&'static str> {
-        F::all().iter().map(|f| f.name()).collect()
-    }
-    for (block, faults) in [
-        ("ota5t", names::<cells::ota5t::LayoutFault>()),
-        ("nquad", names::<cells::nquad::LayoutFault>()),
-        ("mim_pair", names::<cells::mim_pair::LayoutFault>()),
-        ("hpo_pair", names::<cells::hpo_pair::LayoutFault>()),
-    ] {
-        assert!(!faults.is_empty(), "{block}");
-        for fault in faults {
-            let dir = scratch(&format!("gate_contacts_{block}_{fault}"));
-            flow::views(block, &dir, Some(fault)).unwrap();
-            let (gates, _) = gate_findings(&dir, block);
-            assert!(gates.is_empty(), "{block} {fault}: {gates:#?}");
-        }
     }
 }

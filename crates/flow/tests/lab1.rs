@@ -1,11 +1,11 @@
 //! Lab 1's schematic: the reference lab1_ota meets every binding row of its
 //! table before layout at every corner and in the Monte Carlo, every
-//! cross-check of the table agrees, the planted schematic faults fail their
-//! rows, and the table's limits are the milestone's. Its layout:
-//! lab1_layout.rs.
+//! cross-check of the table agrees, and the table's limits are the
+//! milestone's. Its layout: lab1_layout.rs; its planted faults (schematic
+//! and layout): tests/faults/manifest.toml, fault_manifest.rs.
 
 mod common;
-use cells::lab1_ota::{Lab1Ota, NetlistFault, Sizing};
+use cells::lab1_ota::{Lab1Ota, Sizing};
 use common::*;
 use spec::{Kind, Over};
 use std::sync::Mutex;
@@ -61,43 +61,6 @@ fn figures_agree_with_independent_benches() {
             assert!(!c.agree(2.0 * a, b) && !c.agree(a, 2.0 * b) && !c.agree(-a, b), "check {} at {} cannot catch a factor of 2 or a sign", c.id, out.corner);
         }
     }
-}
-
-/// Grade a netlist of the generator with a planted fault (short Monte
-/// Carlo: the faults are systematic).
-fn grade_fault(f: NetlistFault, name: &str) -> checker::Report {
-    let t = flow::load_table("lab1_ota").unwrap();
-    let dir = scratch(&format!("lab1_fault_{name}"));
-    let p = dir.join("lab1_ota.spice");
-    std::fs::write(&p, Lab1Ota::new(Sizing::design()).netlist_with(f).to_spice()).unwrap();
-    checker::check(&kit(), &t, &p, checker::Admit::KitDevices, &dir.join("sim"), flow::jobs(), Some(2), sim::Purpose::Grade).unwrap()
-}
-
-fn fails(r: &checker::Report, row: &str) -> bool {
-    r.grades.iter().any(|g| g.row == row && !g.pass)
-}
-
-#[test]
-fn miller_capacitor_halved_fails_the_phase_margin() {
-    let proof = spec::proof::Proof::begin("lab1_ota", "miller_capacitor_halved_fails_the_phase_margin", &["fault_netlist_cc_halved"]);
-    let r = grade_fault(NetlistFault::CcHalved, "cc_halved");
-    assert!(!r.pass());
-    assert!(fails(&r, "pm"), "pm must fail: {:?}", r.grades.iter().filter(|g| g.row == "pm").collect::<Vec<_>>());
-    proof.passed();
-}
-
-#[test]
-fn input_device_two_fingers_short_fails_the_systematic_offset() {
-    let proof = spec::proof::Proof::begin("lab1_ota", "input_device_two_fingers_short_fails_the_systematic_offset", &["fault_netlist_pair_short"]);
-    let r = grade_fault(NetlistFault::PairShortTwoFingers, "pair_short");
-    assert!(!r.pass());
-    let off: Vec<_> = r.grades.iter().filter(|g| g.row == "offset_sys").collect();
-    assert!(off.iter().all(|g| !g.pass), "offset_sys must fail at every corner: {off:?}");
-    // the sign the hand analysis gives: M1 narrower needs more Vgs
-    let h = Sizing::design().hand();
-    let sim = r.measured.as_ref().unwrap().get("tt", "op.offset_sys_v").unwrap();
-    assert!(sim.signum() == h.offset_two_short_tt.signum() && (sim / h.offset_two_short_tt - 1.0).abs() < 0.5, "sim {sim:e} hand {:e}", h.offset_two_short_tt);
-    proof.passed();
 }
 
 /// After the first milestone the limits are fixed: every row of the table

@@ -1,17 +1,11 @@
 //! Lab 1 laid out: the reference lab1_ota is clean in every gate (both DRC
 //! decks, LVS, the layout check with its rings, dummies, centroids and
-//! mirror, the LEF), meets every binding row after extraction at every
-//! corner and in the Monte Carlo, and each planted layout fault fails its
-//! own gate: LVS for a short or an open, the layout check for a missing
-//! ring or dummy, DRC for a cut spacing, the phase margin and the
-//! systematic offset after extraction for a halved Miller capacitor and a
-//! short input device. Each fault has a twin just past the gate's limit (one
-//! grid step, or a figure just past its row's limit) that fails too, and
-//! the short, the open and the mirror check's two terms a case just inside
-//! that passes every gate.
+//! mirror, the LEF) and meets every binding row after extraction at every
+//! corner and in the Monte Carlo. Its planted faults are files applied to
+//! copies of the built views: tests/faults/manifest.toml, run by
+//! fault_manifest.rs.
 
 mod common;
-use cells::lab1_ota::LayoutFault;
 use common::*;
 use std::path::PathBuf;
 
@@ -113,136 +107,6 @@ fn delivered_lef_is_this_build_and_reads_back() {
     assert!(r.pass, "{:?}", r.findings);
     for p in &t.block.ports {
         assert!(a.lines().any(|l| l.trim() == format!("PIN {p}")), "the LEF has no pin {p}");
-    }
-    proof.passed();
-}
-
-/// Every layout fault drawn into its own folder and taken through the
-/// sign-off gates (no extraction), two at a time.
-fn signoffs(faults: &[LayoutFault]) -> Vec<(LayoutFault, flow::Signoff)> {
-    let k = kit();
-    let t = flow::load_table("lab1_ota").unwrap();
-    let jobs = flow::jobs().max(1);
-    let mut out = vec![];
-    for chunk in faults.chunks(jobs) {
-        let got: Vec<(LayoutFault, flow::Signoff)> = std::thread::scope(|s| {
-            let hs: Vec<_> = chunk
-                .iter()
-                .map(|&f| {
-                    let (k, t) = (&k, &t);
-                    s.spawn(move || {
-                        let dir = scratch(&format!("lab1_fault_{}", f.name()));
-                        flow::views("lab1_ota", &dir, Some(f.name())).unwrap();
-                        (f, flow::signoff(k, t, &dir, false).unwrap())
-                    })
-                })
-                .collect();
-            hs.into_iter().map(|h| h.join().unwrap()).collect()
-        });
-        out.extend(got);
-    }
-    out
-}
-
-#[test]
-fn layout_faults_fail_their_gates() {
-    let proof = spec::proof::Proof::begin("lab1_ota", "layout_faults_fail_their_gates", &["fault_out_short", "fault_open", "fault_diff_spacing", "fault_guard_ring", "fault_dummy"]);
-    use LayoutFault::*;
-    // every layout fault of the cell but those a figure catches after
-    // extraction (below): a fault added to the cell lands here unhandled
-    let after_extraction = [CcHalved, CcPastLimit, PairShortTwoFingers, PairNarrow];
-    let all: Vec<LayoutFault> = LayoutFault::ALL.into_iter().filter(|f| !after_extraction.contains(f)).collect();
-    for (f, s) in signoffs(&all) {
-        let lc = s.layout_findings.join("; ");
-        match f {
-            // a short: netgen fails pin matching; the layout check sees one net with two names
-            OutShort | OutShortOneGrid => {
-                assert!(!s.lvs_match, "{f:?}: a short between outp and outn must fail LVS");
-                assert!(s.lvs_problems.iter().any(|p| p.contains("pin matching")), "{f:?}: {:?}", s.lvs_problems);
-            }
-            // an open: the tail splits in two
-            CutWire | CutWireOneGrid => {
-                assert!(!s.lvs_match, "{f:?}: an open tail must fail LVS");
-                assert!(s.lvs_problems.iter().any(|p| p.contains("Number of nets")), "{f:?}: {:?}", s.lvs_problems);
-            }
-            // just inside: every gate passes
-            OutShortInside | CutWireInside | MirrorAreaInside | MirrorCentroidInside => assert!(s.pass(), "{f:?} must pass every gate: {:?}", s.failures()),
-            // one term of the mirror check, on one layer of one pair, and nothing else
-            MirrorArea | MirrorCentroid => {
-                let term = if f == MirrorArea { "met4 area" } else { "met4 x-centroid" };
-                assert_eq!(s.layout_findings.len(), 1, "{f:?}: {lc}");
-                assert!(lc.starts_with(&format!("mirror outp/outn: {term}")), "{f:?}: {lc}");
-                assert!(s.drc_clean() && s.lvs_match, "{f:?}: {:?}", s.failures());
-            }
-            NoGuardRing | RingGapOneGrid => {
-                assert!(!s.layout_check_pass, "{f:?}: the layout check must miss the pair's ring");
-                assert!(lc.contains("guard ring open or missing around inn, inp"), "{f:?}: {lc}");
-            }
-            NoDummy | NoDummyLeft => {
-                let end = if f == NoDummy { "row 1" } else { "row 0" };
-                let side = if f == NoDummy { "right" } else { "left" };
-                assert!(!s.layout_check_pass, "{f:?}: the layout check must miss the dummy");
-                assert!(lc.contains(&format!("pair: {end}")) && lc.contains(&format!("dummy missing at the {side} end")), "{f:?}: {lc}");
-                // that dummy alone: the other rows and ends are whole
-                assert_eq!(s.layout_findings.iter().filter(|x| x.contains("dummy missing")).count(), 1, "{f:?}: {lc}");
-            }
-            DiffSpacingOneGrid => {
-                assert!(s.drc_klayout_rules.contains_key("difftap.3"), "{:?}", s.drc_klayout_rules);
-                assert!(s.drc_magic_rules.keys().any(|r| r.contains("diff/tap.3")), "{:?}", s.drc_magic_rules);
-                assert_eq!(s.drc_klayout_rules.len(), 1, "the cut spacing alone: {:?}", s.drc_klayout_rules);
-                assert!(s.lvs_match && s.layout_check_pass, "{:?}", s.failures());
-            }
-            f => panic!("{f:?} has no gate in this test: add it here or to the faults graded after extraction"),
-        }
-    }
-    proof.passed();
-}
-
-/// The faults a figure catches: the layout drawn with the fault, extracted,
-/// and graded on its row alone at every corner of the table.
-fn graded_after_extraction(f: LayoutFault, row: &str) -> checker::Report {
-    let k = kit();
-    let mut t = flow::load_table("lab1_ota").unwrap();
-    let dir = scratch(&format!("lab1_fault_{}", f.name()));
-    flow::views("lab1_ota", &dir, Some(f.name())).unwrap();
-    let pex = signoff::extract_pex(&k, &dir.join("lab1_ota.gds"), "lab1_ota", &t.block.ports, signoff::PexMode::C, &dir.join("pex")).unwrap();
-    t.rows.retain(|r| r.id == row);
-    t.checks.clear();
-    t.estimates.clear();
-    checker::check(&k, &t, &pex, checker::Admit::Extracted, &dir.join("sim"), flow::jobs(), Some(2), sim::Purpose::Grade).unwrap()
-}
-
-fn row_fails_everywhere(r: &checker::Report, row: &str, corners: usize) -> Vec<f64> {
-    let gs: Vec<_> = r.grades.iter().filter(|g| g.row == row).collect();
-    assert_eq!(gs.len(), corners, "{row}: {gs:?}");
-    assert!(gs.iter().all(|g| !g.pass && g.value.is_some()), "{row} must fail at every corner: {gs:?}");
-    gs.iter().map(|g| g.value.unwrap()).collect()
-}
-
-#[test]
-fn miller_capacitor_halved_in_the_layout_fails_the_phase_margin() {
-    let proof = spec::proof::Proof::begin("lab1_ota", "miller_capacitor_halved_in_the_layout_fails_the_phase_margin", &["fault_cc_halved"]);
-    let n = flow::load_table("lab1_ota").unwrap().corners.len();
-    let half = row_fails_everywhere(&graded_after_extraction(LayoutFault::CcHalved, "pm"), "pm", n);
-    // the twin: 77 % of the capacitor, just past the limit
-    let twin = row_fails_everywhere(&graded_after_extraction(LayoutFault::CcPastLimit, "pm"), "pm", n);
-    for (h, w) in half.iter().zip(&twin) {
-        assert!(*h < *w && *w > 55.0 && *w < 60.0, "pm halved {h}, at 77 % {w}: the twin stands just under 60 deg");
-    }
-    proof.passed();
-}
-
-#[test]
-fn input_device_short_in_the_layout_fails_the_systematic_offset() {
-    let proof = spec::proof::Proof::begin("lab1_ota", "input_device_short_in_the_layout_fails_the_systematic_offset", &["fault_pair_short"]);
-    let n = flow::load_table("lab1_ota").unwrap().corners.len();
-    let short = row_fails_everywhere(&graded_after_extraction(LayoutFault::PairShortTwoFingers, "offset_sys"), "offset_sys", n);
-    let narrow = row_fails_everywhere(&graded_after_extraction(LayoutFault::PairNarrow, "offset_sys"), "offset_sys", n);
-    let h = cells::lab1_ota::Sizing::design().hand();
-    // two fingers of sixteen: the hand's ln(16/14) at tt, within 20 %
-    assert!((short[0].abs() / h.offset_two_short_tt.abs() - 1.0).abs() < 0.2, "{:e} against {:e}", short[0], h.offset_two_short_tt);
-    for (s, w) in short.iter().zip(&narrow) {
-        assert!(w.abs() > 0.5e-3 && w.abs() < 1.5e-3 && w.abs() < s.abs() / 5.0, "two fingers short {s:e}, 1.2 % narrow {w:e}");
     }
     proof.passed();
 }

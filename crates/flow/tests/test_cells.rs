@@ -1,6 +1,6 @@
 //! The placement layer's test cells (nquad, and the passive pairs): each
 //! through every gate, its figures against the kit's formulas and Pelgrom,
-//! and each planted fault caught by its own gate.
+//! (their planted faults: tests/faults/manifest.toml, fault_manifest.rs).
 
 mod common;
 use common::*;
@@ -51,28 +51,6 @@ fn checker_limits_corners_and_extraction_follow_the_table() {
     }
 }
 
-/// The sign-off of a fault variant of a cell, written into build/tests/.
-fn signoff_of(block: &str, fault: &str) -> flow::Signoff {
-    let t = flow::load_table(block).unwrap();
-    let dir = scratch(&format!("{block}_{fault}"));
-    flow::views(block, &dir, Some(fault)).unwrap();
-    flow::signoff(&kit(), &t, &dir, false).unwrap()
-}
-
-#[test]
-fn nquad_faults_fail_the_layout_check_alone() {
-    for (fault, says) in [("no-dummy", "dummy missing"), ("centroid-shift", "centroids of ga"), ("no-guard-ring", "ring")] {
-        let s = signoff_of("nquad", fault);
-        assert!(!s.layout_check_pass, "{fault}: the layout check must fail");
-        assert!(s.layout_findings.iter().any(|f| f.contains(says)), "{fault}: {:?}", s.layout_findings);
-        if fault == "centroid-shift" {
-            // only the centroid check can see it
-            assert!(s.drc_clean() && s.lvs_match && s.lef_pass, "{fault}: {:?}", s.failures());
-            assert_eq!(s.layout_findings.len(), 1, "{:?}", s.layout_findings);
-        }
-    }
-}
-
 /// One device two fingers short: the systematic offset row fails, and the
 /// servo and the open-loop estimate agree on its sign and size.
 #[test]
@@ -96,32 +74,6 @@ fn nquad_device_two_fingers_short_fails_offset_and_the_benches_agree() {
         let ck = r.checks.iter().find(|k| k.check == "offset_open_loop" && k.corner == c.name).unwrap();
         assert!(ck.pass, "{}: servo {servo} against open loop {open}", c.name);
     }
-}
-
-/// mim_pair's planted faults, each caught by its own gate, and the
-/// just-past-limit twins: a unit 1.1 % wide is a property error, 0.9 % is
-/// inside netgen's 1 % (measured against the mean of the two widths: 5.05
-/// against 5.00 um is 0.995 % and matches).
-#[test]
-fn mim_pair_faults_fail_their_gates() {
-    let s = signoff_of("mim_pair", "unit-wide");
-    assert!(!s.lvs_match && s.lvs_problems.iter().any(|p| p.contains("ropert")), "unit-wide: {:?}", s.lvs_problems);
-    // inside netgen's tolerance LVS matches; the layout check still sees
-    // A's units larger than B's (and its centroid moved)
-    let s = signoff_of("mim_pair", "unit-wide-in-tolerance");
-    assert!(s.lvs_match && s.drc_clean(), "unit-wide-in-tolerance: {:?}", s.failures());
-    assert!(s.layout_findings.iter().any(|f| f.contains("areas differ")), "{:?}", s.layout_findings);
-    let s = signoff_of("mim_pair", "missing-unit");
-    assert!(!s.lvs_match, "missing-unit: {:?}", s.lvs_problems);
-    let s = signoff_of("mim_pair", "plates-one-grid-close");
-    assert!(s.drc_magic > 0, "two plates 5 nm under capm.11: {:?}", s.drc_magic_rules);
-    assert!(s.drc_magic_rules.keys().any(|r| r.contains("capm.11")), "{:?}", s.drc_magic_rules);
-    assert!(s.lvs_match && s.layout_check_pass, "only DRC sees it: {:?}", s.failures());
-    let s = signoff_of("mim_pair", "no-dummy");
-    assert!(!s.layout_check_pass && s.layout_findings.iter().any(|f| f.contains("dummy missing")), "no-dummy: {:?}", s.layout_findings);
-    let s = signoff_of("mim_pair", "centroid-shift");
-    assert!(!s.layout_check_pass && s.layout_findings.iter().any(|f| f.contains("centroids")), "centroid-shift: {:?}", s.layout_findings);
-    assert!(s.drc_clean() && s.lvs_match, "centroid-shift is clean in DRC and LVS: {:?}", s.failures());
 }
 
 /// Each test cell's Monte Carlo check, held tighter on the full 300 runs
@@ -151,26 +103,4 @@ fn mc300_sigma_agrees_with_pelgrom_on_the_kit_constants() {
             assert!(s / est < 1.25 && est / s < 1.25, "{block}: 300-run sigma {s:.3e} against Pelgrom {est:.3e}");
         }
     }
-}
-
-/// hpo_pair's planted faults, each caught by its own gate; the resistor
-/// 0.9 % long is inside netgen's 1 % (LVS matches) but the layout check sees
-/// A's bodies longer than B's (its ratio error reads 0.8 %, past the row).
-#[test]
-fn hpo_pair_faults_fail_their_gates() {
-    for f in ["long", "odd-width", "missing-unit"] {
-        let s = signoff_of("hpo_pair", f);
-        assert!(!s.lvs_match, "{f}: LVS must fail");
-        assert!(s.drc_clean(), "{f}: DRC stays clean: {:?}", s.failures());
-    }
-    let s = signoff_of("hpo_pair", "long");
-    assert!(s.lvs_problems.iter().any(|p| p.contains("ropert")), "long: a property error: {:?}", s.lvs_problems);
-    let s = signoff_of("hpo_pair", "long-in-tolerance");
-    assert!(s.lvs_match && s.drc_clean(), "long-in-tolerance: {:?}", s.failures());
-    assert!(s.layout_findings.iter().any(|f| f.contains("areas differ")), "{:?}", s.layout_findings);
-    let s = signoff_of("hpo_pair", "no-dummy");
-    assert!(!s.layout_check_pass && s.layout_findings.iter().any(|f| f.contains("dummy missing")), "no-dummy: {:?}", s.layout_findings);
-    let s = signoff_of("hpo_pair", "centroid-shift");
-    assert!(!s.layout_check_pass && s.layout_findings.iter().any(|f| f.contains("centroids")), "centroid-shift: {:?}", s.layout_findings);
-    assert!(s.drc_clean() && s.lvs_match, "centroid-shift is clean in DRC and LVS: {:?}", s.failures());
 }

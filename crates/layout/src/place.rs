@@ -303,8 +303,7 @@ pub struct PlacedUnit<G> {
     pub slot: Slot,
     pub core: Rect,
     pub geom: G,
-    /// The unit's own shapes: their indices in the cell it was drawn into
-    /// (a fault that leaves a unit out takes exactly these).
+    /// The unit's own shapes: their indices in the cell it was drawn into.
     pub shapes: std::ops::Range<usize>,
 }
 
@@ -350,14 +349,11 @@ pub struct Array<'p> {
     pub gap_x: i64,
     pub gap_y: i64,
     pub align: Align,
-    /// A planted fault: in row `.0`, the units from column `.1` on move
-    /// `.2` nm further right (the rest stays).
-    pub shift: Option<(usize, usize, i64)>,
 }
 
 impl<'p> Array<'p> {
     pub fn new(pattern: &'p Pattern, gap_x: i64, gap_y: i64) -> Array<'p> {
-        Array { pattern, gap_x, gap_y, align: Align::Centre, shift: None }
+        Array { pattern, gap_x, gap_y, align: Align::Centre }
     }
 
     pub fn aligned(mut self, a: Align) -> Self {
@@ -365,13 +361,7 @@ impl<'p> Array<'p> {
         self
     }
 
-    /// Move the units of `row` from column `col` on `dx` further right.
-    pub fn shift_from(mut self, row: usize, col: usize, dx: i64) -> Self {
-        self.shift = Some((row, col, dx));
-        self
-    }
-
-    /// Width of one row of cores (no shift).
+    /// Width of one row of cores.
     pub fn row_width<U: Placeable>(&self, row: usize, unit: &impl Fn(usize, usize, Slot) -> U) -> i64 {
         let slots = &self.pattern.rows()[row];
         slots.iter().enumerate().map(|(i, s)| unit(row, i, *s).size().0).sum::<i64>() + self.gap_x * (slots.len() as i64 - 1)
@@ -382,8 +372,7 @@ impl<'p> Array<'p> {
         self.place_each(cell, y, |_, _, s| unit(s))
     }
 
-    /// `place`, the device of each slot chosen by its row, column and kind
-    /// (a fault that draws one unit differently).
+    /// `place`, the device of each slot chosen by its row, column and kind.
     pub fn place_each<U: Placeable>(&self, cell: &mut Cell, y: i64, unit: impl Fn(usize, usize, Slot) -> U) -> Placed<U::Geom> {
         let mut units = vec![];
         let mut yr = y;
@@ -394,11 +383,6 @@ impl<'p> Array<'p> {
             };
             let mut h = 0;
             for (i, s) in slots.iter().enumerate() {
-                if let Some((sr, sc, dx)) = self.shift {
-                    if sr == j && sc == i {
-                        x += dx;
-                    }
-                }
                 let u = unit(j, i, *s);
                 let (w, hu) = u.size();
                 let at = Point::new(x, yr);
@@ -437,7 +421,7 @@ pub fn ring_inner(content: &[Shape]) -> Rect {
 }
 
 /// A guard ring of `tap` drawn into `cell` around `content` (shapes that
-/// may live in another cell, so that a fault can leave the ring out).
+/// may live in another cell).
 pub fn ring_around(cell: &mut Cell, tap: TapType, content: &[Shape]) -> RingGeom {
     GuardRing { tap, inner: ring_inner(content) }.draw(cell)
 }
@@ -523,7 +507,7 @@ mod tests {
     }
 
     #[test]
-    fn array_places_cores_gap_apart_and_shifts_on_request() {
+    fn array_places_cores_gap_apart() {
         let p = Pattern::common_centroid_2d(4).unwrap().with_dummy_ends();
         let pair = Mos::nfet_01v8(2.0, 0.5, 2).unwrap();
         let dummy = Mos::nfet_01v8(2.0, 0.5, 1).unwrap();
@@ -551,13 +535,6 @@ mod tests {
         assert_eq!(pl.units.last().unwrap().shapes.end, c.shapes.len());
         assert_eq!(pl.of(Slot::A).count(), 4);
         assert!(c.shapes.iter().all(|(_, x)| x.on_grid()));
-        // a shift moves the named unit and those after it in its row only
-        let mut c2 = Cell::new("t");
-        let sh = Array::new(&p, r::DIFF_SPACE, 3000).shift_from(1, 4, 700).place(&mut c2, 0, unit);
-        for (a, b) in pl.units.iter().zip(&sh.units) {
-            let dx = if a.row == 1 && a.col >= 4 { 700 } else { 0 };
-            assert_eq!(a.core.shift(dx, 0), b.core);
-        }
     }
 
     #[test]

@@ -62,7 +62,27 @@ fn planted_non_listed_width_fails_lvs() {
     let w = workdir("poly_res_width_fault");
     let res = PolyRes::new(0.69, 20.0).unwrap();
     // 0.70 lies outside Magic's 0p69 window (0.680 and 0.685 still extract as 0p69)
-    let (gds, sch) = unit_in_ring("hpo_w070", &w, |c| res.draw_with_width_nm(700, c, Point::new(0, 0)));
+    // the 0.69 unit as drawn, then every shape reaching its right edge
+    // (poly, marker, implants, rpm) drawn 10 nm further: a 0.70 um body
+    let (gds, sch) = unit_in_ring("hpo_w070", &w, |c| {
+        let g = res.draw(c, Point::new(0, 0));
+        let x1 = g.poly.x1;
+        let wider = |r: &mut layout::Rect| {
+            if r.x1 >= x1 {
+                r.x1 += 10;
+            }
+        };
+        for (_, r) in c.shapes.iter_mut() {
+            wider(r);
+        }
+        let mut g = g;
+        let [h0, h1] = &mut g.heads;
+        for r in [&mut g.body, &mut g.poly, h0, h1, &mut g.implant, &mut g.rpm, &mut g.bbox] {
+            wider(r);
+        }
+        assert_eq!(g.body.width(), 700);
+        g
+    });
     let lay = signoff::extract_lvs(&k, &gds, "hpo_w070", &w).unwrap();
     let text = std::fs::read_to_string(&lay).unwrap();
     assert!(text.contains("sky130_fd_pr__res_high_po w=0.7 l=20"), "{text}");

@@ -13,66 +13,30 @@
 //! ring to a pin below it; the dummies' heads are tied to the ring's sides
 //! on met1.
 
-use super::{HpoPair, LayoutFault};
+use super::HpoPair;
 use crate::route::track;
 use anyhow::{bail, Context, Result};
 use kit::layers as ly;
 use kit::rules as r;
-use layout::place::{self, Array, Pattern, Placeable, PlacedUnit, Slot};
+use layout::place::{self, Array, Pattern, PlacedUnit, Slot};
 use layout::{Cell, Direction, GuardRing, PinUse, Point, PolyRes, Rect, ResGeom, TapType, MET2_TRACK_PITCH, MET2_TRACK_W};
 
-/// How much wider the odd-width fault draws its unit: Magic extracts a
-/// 1.42 um body as the generic device (seen on this cell's fault).
-pub(super) const ODD_WIDEN: i64 = 10;
 /// Poly to poly between neighbouring units: poly.2 under the row's one
-/// rpm/psdm/npc, plus the odd-width fault's widening so that its unit
-/// stays DRC-clean.
-pub const UNIT_GAP: i64 = r::HPO_SPACE + ODD_WIDEN;
-/// The long faults' extra body length, per mille of L (netgen's tolerance
-/// is 1 %, relative, on the merged series length).
-const LONG_PERMILLE: i64 = 11;
-const LONG_IN_TOL_PERMILLE: i64 = 9;
-/// The unit (of A's, in x order) that the odd-width and missing-unit faults
-/// change: the second, inside the chain.
-const FAULT_UNIT: usize = 1;
+/// rpm/psdm/npc, plus 10 nm, so that a body one 10 nm step wider (a width
+/// the kit does not list: tests/faults/hpo_pair/odd_width.py) stays
+/// DRC-clean.
+pub const UNIT_GAP: i64 = r::HPO_SPACE + 10;
+/// The rpm, the npc and the ring reach this much (per mille of L) past the
+/// bodies' ends, so that bodies 1.1 % longer (the LVS tolerance test,
+/// tests/faults/hpo_pair/long.py) still lie inside them.
+const LENGTH_MARGIN_PERMILLE: i64 = 11;
 /// At most this many via1s per head connection.
 const VIAS: i64 = 2;
-/// via1 to via1 on a head: their met1 pads m1.2 apart, so that they stay
-/// clean where a fault leaves the head out.
+/// via1 to via1 on a head: their met1 pads m1.2 apart, so that each stays
+/// clean alone.
 const VIA_PITCH: i64 = r::VIA + 2 * r::MET1_ENC_VIA + r::MET1_SPACE;
 /// Length of each end's met2 pin below the ring.
 const PIN_LEN: i64 = 500;
-
-/// What a slot draws: `res`, `w` nm wide, on the design unit's footprint
-/// with its body centred on the design's, so that a longer planted body
-/// moves no centroid.
-#[derive(Debug, Clone, Copy)]
-struct Unit {
-    res: PolyRes,
-    w: i64,
-    design: PolyRes,
-}
-
-impl Unit {
-    fn design(design: PolyRes) -> Unit {
-        Unit { res: design, w: design.width.nm(), design }
-    }
-}
-
-impl Placeable for Unit {
-    type Geom = ResGeom;
-    fn size(&self) -> (i64, i64) {
-        self.design.size()
-    }
-    fn place(&self, cell: &mut Cell, at: Point) -> ResGeom {
-        let at = Point::new(at.x, at.y - (self.res.l - self.design.l) / 2);
-        if self.w == self.res.width.nm() {
-            self.res.draw(cell, at)
-        } else {
-            self.res.draw_with_width_nm(self.w, cell, at)
-        }
-    }
-}
 
 /// The design unit with its body `permille` longer, the extra rounded to
 /// two grid steps so that the centred body stays on grid.
@@ -96,48 +60,26 @@ fn head_vias(c: &mut Cell, cx: i64, y: i64, w: i64) -> (i64, i64) {
 }
 
 impl HpoPair {
-    pub fn layout(&self, fault: Option<LayoutFault>) -> Result<Cell> {
+    pub fn layout(&self) -> Result<Cell> {
         let z = &self.sizing;
         let design = PolyRes::new(z.unit.w_um, z.unit.l_um).context("hpo_pair unit")?;
         let core = if z.mirrored { Pattern::mirrored_centroid(z.units as usize) } else { Pattern::common_centroid(z.units as usize) };
         let pattern = core.context("hpo_pair row")?.with_dummy_ends();
-        let slots = &pattern.rows()[0];
-        let long = longer(design, LONG_PERMILLE);
-        let a_res = match fault {
-            Some(LayoutFault::Long) => long,
-            Some(LayoutFault::LongInTolerance) => longer(design, LONG_IN_TOL_PERMILLE),
-            _ => design,
-        };
-        let unit = |s: Slot| if s == Slot::A { Unit { res: a_res, ..Unit::design(design) } } else { Unit::design(design) };
+        let long = longer(design, LENGTH_MARGIN_PERMILLE);
         if z.gap_nm < UNIT_GAP || z.gap_nm % r::GRID != 0 {
-            bail!("hpo_pair: the unit gap {} nm is off the grid or under {UNIT_GAP} nm (poly.2 with the odd-width fault's margin)", z.gap_nm);
+            bail!("hpo_pair: the unit gap {} nm is off the grid or under {UNIT_GAP} nm (poly.2 with a 10 nm margin)", z.gap_nm);
         }
-        let pitch = design.size().0 + z.gap_nm;
-        let mut arr = Array::new(&pattern, z.gap_nm, 0);
-        if fault == Some(LayoutFault::CentroidShift) {
-            let last_a = slots.iter().rposition(|s| *s == Slot::A).context("no A in the row")?;
-            arr = arr.shift_from(0, last_a, pitch);
-        }
+        let arr = Array::new(&pattern, z.gap_nm, 0);
         let mut row = Cell::new("row");
-        let placed = arr.place(&mut row, 0, unit);
+        let placed = arr.place(&mut row, 0, |_| design);
         let cores = placed.core_hull().context("an empty row")?;
-        let mut units: Vec<PlacedUnit<ResGeom>> = placed.units;
-        // each unit its own part, so that a fault can leave one out or redraw it
+        let units: Vec<PlacedUnit<ResGeom>> = placed.units;
+        // each unit its own part, drawn into the cell after the ring
         let mut parts: Vec<Cell> = units.iter().map(|u| Cell { shapes: row.shapes[u.shapes.clone()].to_vec(), ..Cell::new("unit") }).collect();
-        let a_idx: Vec<usize> = (0..units.len()).filter(|&i| units[i].slot == Slot::A).collect();
-        let odd = a_idx[FAULT_UNIT];
-        let last = units.len() - 1;
-        if fault == Some(LayoutFault::OddWidth) {
-            let u = &mut units[odd];
-            let mut c = Cell::new("unit");
-            u.geom = Unit { w: design.width.nm() + ODD_WIDEN, ..Unit::design(design) }.place(&mut c, Point::new(u.core.x0, u.core.y0));
-            parts[odd] = c;
-        }
 
         // ---------------- one rpm and npc over the row ----------------
         // (separate ones leave rpm.2 / npc.2 gaps at this pitch); they and
-        // the ring reach as far as the long faults' units, so that those
-        // change nothing else
+        // the ring reach `LENGTH_MARGIN_PERMILLE` past the bodies' ends
         let spare = (long.l - design.l) / 2;
         let reach = cores.grow_xy(0, spare);
         let mut main = Cell::new("hpo_pair");
@@ -146,8 +88,7 @@ impl HpoPair {
         main.add(ly::NPC, reach.grow(r::HPO_NPC_ENC_POLY));
 
         // ---------------- links ----------------
-        // over the design's heads (a long unit's are `spare` off, well
-        // inside the via pads' margin)
+        // over the heads
         let head_h = r::HPO_HEAD + r::HPO_TERM_INTO_BODY;
         let (y_bot, y_top) = (cores.y0 + head_h / 2, cores.y1 - head_h / 2);
         let d = MET2_TRACK_PITCH / 2;
@@ -182,7 +123,7 @@ impl HpoPair {
         }
 
         // ---------------- p+ ring ----------------
-        // poly.9 from every body (and a long fault's); one psdm from the
+        // poly.9 from every body (with the length margin); one psdm from the
         // ring over the row lets it stand that close
         let mut pring = Cell::new("ring");
         let mut content = main.shapes.clone();
@@ -212,19 +153,11 @@ impl HpoPair {
         }
 
         // ---------------- assemble ----------------
-        // the outline holds every part, so that leaving one out moves nothing
         let b = [&main, &pring].into_iter().chain(&parts).filter_map(|c| c.bbox()).reduce(|a, b| a.hull(&b)).context("nothing drawn")?;
         let mut cell = main;
         cell.merge(pring);
-        for (i, p) in parts.into_iter().enumerate() {
-            let left_out = match fault {
-                Some(LayoutFault::MissingUnit) => i == odd,
-                Some(LayoutFault::NoDummy) => i == last,
-                _ => false,
-            };
-            if !left_out {
-                cell.merge(p);
-            }
+        for p in parts {
+            cell.merge(p);
         }
         cell.boundary = Some(b);
         cell.translate(-b.x0, -b.y0);

@@ -41,52 +41,6 @@ impl Sizing {
     }
 }
 
-/// Layout faults, each changing only what it names.
-#[derive(Debug, Clone, Copy, PartialEq, Eq)]
-pub enum LayoutFault {
-    /// every unit of A 1.1 % long: past netgen's 1 % on the merged length (LVS)
-    Long,
-    /// every unit of A 0.9 % long: inside netgen's tolerance (LVS passes;
-    /// the layout check's equal-area test does not, as the 0.8 % ratio
-    /// error this leaves deserves)
-    LongInTolerance,
-    /// A's second unit drawn 10 nm wider than 1.41 um, a width the kit does
-    /// not list: Magic extracts the generic device (LVS)
-    OddWidth,
-    /// A's second unit (and nothing else) left out, its chain open (LVS)
-    MissingUnit,
-    /// the dummy at the right end and its ties removed (layout check; LVS
-    /// too, as the schematic's two dummies merge to m=2)
-    NoDummy,
-    /// A's last unit, and the dummy beyond it, one unit pitch further right
-    /// (layout check)
-    CentroidShift,
-}
-
-impl LayoutFault {
-    pub const ALL: [LayoutFault; 6] = [LayoutFault::Long, LayoutFault::LongInTolerance, LayoutFault::OddWidth, LayoutFault::MissingUnit, LayoutFault::NoDummy, LayoutFault::CentroidShift];
-    pub fn name(&self) -> &'static str {
-        match self {
-            LayoutFault::Long => "long",
-            LayoutFault::LongInTolerance => "long-in-tolerance",
-            LayoutFault::OddWidth => "odd-width",
-            LayoutFault::MissingUnit => "missing-unit",
-            LayoutFault::NoDummy => "no-dummy",
-            LayoutFault::CentroidShift => "centroid-shift",
-        }
-    }
-}
-
-impl crate::views::LayoutFaults for LayoutFault {
-    const CELL: &'static str = "hpo_pair";
-    fn all() -> &'static [Self] {
-        &Self::ALL
-    }
-    fn name(&self) -> &'static str {
-        LayoutFault::name(self)
-    }
-}
-
 #[derive(Debug, Clone, PartialEq)]
 pub struct HpoPair {
     pub sizing: Sizing,
@@ -126,17 +80,15 @@ impl HpoPair {
     }
 
     /// Write dir/hpo_pair.spice (schematic), dir/hpo_pair.gds and dir/hpo_pair.lef.
-    pub fn write_views(&self, dir: &Path, fault: Option<LayoutFault>) -> Result<()> {
-        crate::views::write(dir, self.netlist(), fault.map(|f| f.name()), || self.layout(fault))
+    pub fn write_views(&self, dir: &Path) -> Result<()> {
+        crate::views::write(dir, self.netlist(), || self.layout())
     }
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::views::LayoutFaults;
     use kit::layers as ly;
-    use kit::rules as r;
     use layout::{Pattern, Rect, Slot};
 
     #[test]
@@ -151,8 +103,8 @@ mod tests {
         assert_eq!(s.elements.len(), 10);
     }
 
-    fn drawn(fault: Option<LayoutFault>) -> layout::Cell {
-        HpoPair::new(Sizing::design()).layout(fault).unwrap()
+    fn drawn() -> layout::Cell {
+        HpoPair::new(Sizing::design()).layout().unwrap()
     }
 
     /// The poly.res markers left to right.
@@ -172,7 +124,7 @@ mod tests {
 
     #[test]
     fn layout_is_on_grid_bounded_and_pinned() {
-        let c = drawn(None);
+        let c = drawn();
         assert!(c.shapes.iter().all(|(_, x)| x.on_grid()));
         let bd = c.boundary.unwrap();
         assert!(c.shapes.iter().all(|(_, x)| bd.contains(x)));
@@ -197,51 +149,5 @@ mod tests {
         // one rpm and one npc over the whole row
         assert!(c.on(ly::RPM).any(|r| b.iter().all(|x| r.contains(x))));
         assert!(c.on(ly::NPC).any(|r| b.iter().all(|x| r.contains(x))));
-    }
-
-    #[test]
-    fn faults_change_only_what_they_name() {
-        let nom = drawn(None);
-        let b0 = bodies(&nom);
-        let a_bodies: Vec<Rect> = [1, 4, 5, 8].map(|i| b0[i]).to_vec();
-        let pitch = 1410 + floorplan::UNIT_GAP;
-        for (f, l) in [(LayoutFault::Long, 10_110), (LayoutFault::LongInTolerance, 10_090)] {
-            let c = drawn(Some(f));
-            assert_eq!(c.boundary, nom.boundary, "{f:?}");
-            let b = bodies(&c);
-            for (i, r) in b.iter().enumerate() {
-                let want = if [1, 4, 5, 8].contains(&i) { l } else { 10_000 };
-                assert_eq!((r.height(), r.cy()), (want, b0[i].cy()), "{f:?} body {i}");
-            }
-            // whatever differs lies over A's units
-            let (extra, missing) = nom.shape_diff(&c);
-            for (_, r) in extra.iter().chain(&missing) {
-                assert!(a_bodies.iter().any(|a| a.grow_xy(400, 2400).contains(r)), "{f:?}: {r:?}");
-            }
-        }
-        let c = drawn(Some(LayoutFault::OddWidth));
-        let b = bodies(&c);
-        let wide: Vec<usize> = (0..b.len()).filter(|&i| b[i].width() != 1410).collect();
-        assert_eq!(wide, [4]);
-        assert_eq!((b[4].width(), b[4].x0), (1410 + floorplan::ODD_WIDEN, b0[4].x0));
-        assert!(b[4].x1 + r::HPO_SPACE <= b[5].x0);
-        // missing-unit and no-dummy take out one unit (its ties for the dummy), add nothing
-        for (f, gone, ties) in [(LayoutFault::MissingUnit, 4, 0), (LayoutFault::NoDummy, 9, 2)] {
-            let c = drawn(Some(f));
-            assert_eq!(c.boundary, nom.boundary, "{f:?}");
-            let (extra, missing) = nom.shape_diff(&c);
-            assert!(missing.is_empty(), "{f:?}: {missing:?}");
-            assert_eq!(extra.iter().filter(|(l, _)| *l == ly::POLY_RES).map(|(_, r)| *r).collect::<Vec<_>>(), [b0[gone]]);
-            assert!(!extra.iter().any(|(l, _)| *l == ly::MET2 || *l == ly::VIA || *l == ly::TAP), "{f:?}");
-            let outside = extra.iter().filter(|(_, r)| !b0[gone].grow_xy(400, 2400).contains(r)).count();
-            assert_eq!(outside, ties, "{f:?}");
-        }
-        // centroid-shift: A's last unit and the dummy beyond a pitch right, A's centroid a quarter pitch
-        let b = bodies(&drawn(Some(LayoutFault::CentroidShift)));
-        for (i, r) in b.iter().enumerate() {
-            assert_eq!(r.x0 - b0[i].x0, if i >= 8 { pitch } else { 0 });
-        }
-        assert_eq!(centre2(&b, Slot::A) - centre2(&b, Slot::B), 2 * pitch / 4);
-        assert!(LayoutFault::parse("no-dummy").is_ok() && LayoutFault::parse("x").is_err());
     }
 }

@@ -25,12 +25,10 @@
 //! met4 plane over their band and a met4 spine on the axis (`vdd_plane`);
 //! M6/M7's gate bars are strapped in met1 (`strap_gate`).
 
-use super::{Lab1Ota, LayoutFault};
-#[cfg(test)]
-use crate::views::LayoutFaults;
+use super::Lab1Ota;
 use crate::hpo_pair::{self, HpoPair};
 use crate::mim_pair::{self, MimPair};
-use crate::route::{extend_strap, replace, VIA_M1_HALF};
+use crate::route::{extend_strap, VIA_M1_HALF};
 use crate::wiring::{self, Via, Wiring, LEVEL_PITCH, TRUNK_PITCH, TRUNK_W};
 use anyhow::{bail, Context, Result};
 use kit::layers::{self as ly, GdsLayer};
@@ -50,20 +48,6 @@ const PIN_LEN: i64 = 500;
 /// Below the lowest level, to the bottom edge.
 const EDGE_MARGIN: i64 = 600;
 
-/// The Miller capacitor of the `cc-past-limit` fault, as a share of the
-/// design's: phase margin about 2 deg under 60 at every corner after
-/// extraction (0.70: 53.5-54.3 deg, 0.77: 57.4-58.3 deg, 0.84: 61.1-62.0
-/// deg, measured on the extracted netlist of the layout with the vdd plane
-/// and 5 um M6/M7 fingers).
-pub const CC_PAST_LIMIT: f64 = 0.77;
-/// The `pair-narrow` fault: M1's total width short by this share, all of
-/// it in one unit: ln(1/(1-0.012)) against the two-finger fault's
-/// ln(16/14) scales its 6.8 to 9.4 mV of offset to about 0.6 to 0.85 mV,
-/// just past the row's 0.5 mV at every corner (measured after extraction:
-/// 0.67 mV at tt, 0.92 at ss, 0.57 at ff; measured again, the same, on
-/// the layout with the vdd plane and 5 um M6/M7 fingers).
-pub const PAIR_NARROW: f64 = 0.012;
-
 /// The differential nets, left half first; their mirror images on the right.
 pub const MIRROR_PAIRS: [(&str, &str); 5] = [("inp", "inn"), ("outp", "outn"), ("d1", "d2"), ("z1", "z2"), ("cmsp", "cmsn")];
 
@@ -75,18 +59,13 @@ struct Unit {
     d: &'static str,
     g: &'static str,
     s: &'static str,
-    /// the slot's width when it differs from the drawn device's (a fault
-    /// draws a shorter unit centred in the design's slot)
-    slot: Option<i64>,
-    /// left out (a fault): its slot stays empty
-    skip: bool,
     /// the gate bar strapped in met1 (`strap_gate`)
     strap: bool,
 }
 
 impl Unit {
     fn new(tag: &'static str, mos: Mos, d: &'static str, g: &'static str, s: &'static str) -> Unit {
-        Unit { tag, mos, d, g, s, slot: None, skip: false, strap: false }
+        Unit { tag, mos, d, g, s, strap: false }
     }
     /// The gate bar strapped (a fast gate: the li bar alone puts a few
     /// hundred ohms between the one pad and the far fingers).
@@ -94,7 +73,7 @@ impl Unit {
         Unit { strap: true, ..self }
     }
     fn width(&self) -> i64 {
-        self.slot.unwrap_or(self.mos.diff_len())
+        self.mos.diff_len()
     }
 }
 
@@ -123,7 +102,7 @@ struct RowOut {
 #[derive(Debug, Clone)]
 pub struct Drawn {
     pub cell: Cell,
-    /// drawn gate width x fingers per device tag (nm), for the fault tests
+    /// drawn gate width x fingers per device tag (nm), for the tests
     pub gate_w_nm: BTreeMap<String, i64>,
     /// x of each net's met3 trunk (nm, in the cell's coordinates)
     pub trunks: BTreeMap<String, i64>,
@@ -143,17 +122,11 @@ fn row(cell: &mut Cell, w: &mut Wiring, y: i64, units: &[Unit], sd_levels: &[&[&
     let total: i64 = units.iter().map(Unit::width).sum::<i64>() + UNIT_GAP * (units.len() as i64 - 1);
     let mut x = r::snap_down(-total / 2);
     let mut geoms = vec![];
-    let mut drawn = vec![];
     for u in units {
-        if !u.skip {
-            let inset = r::snap_down((u.width() - u.mos.diff_len()) / 2);
-            let g = u.mos.draw(cell, Point::new(x + inset, y));
-            geoms.push((u.tag, g));
-            drawn.push(*u);
-        }
+        let g = u.mos.draw(cell, Point::new(x, y));
+        geoms.push((u.tag, g));
         x += u.width() + UNIT_GAP;
     }
-    let units = &drawn[..];
     let imp = geoms.iter().map(|(_, g)| g.implant).reduce(|a, b| a.hull(&b)).unwrap();
     cell.add(implant, imp);
     let level_of = |levels: &[&[&'static str]], net: &str| levels.iter().position(|l| l.contains(&net));
@@ -250,8 +223,8 @@ fn block(mut c: Cell, nets: &[(&str, &str)]) -> Result<Block> {
 }
 
 impl Lab1Ota {
-    /// The layout; `fault` plants one named defect and changes nothing else.
-    pub fn try_layout(&self, fault: Option<LayoutFault>) -> Result<Drawn> {
+    /// The layout.
+    pub fn try_layout(&self) -> Result<Drawn> {
         let z = &self.sizing;
         use MosType::{Nfet, Pfet};
         let mut top = Cell::new("lab1_ota");
@@ -305,45 +278,13 @@ impl Lab1Ota {
         let a = Unit::new("M1", pu, "d1", "inp", "tail");
         let b = Unit::new("M2", pu, "d2", "inn", "tail");
         let d = Unit::new("MD", du, "vss", "vss", "vss");
-        let mut row0 = vec![d, b, a, a, b, d];
-        let mut row1 = vec![d, a, b, b, a, d];
-        match fault {
-            Some(LayoutFault::NoDummy) => row1[5].skip = true,
-            Some(LayoutFault::NoDummyLeft) => row0[0].skip = true,
-            Some(LayoutFault::PairNarrow) => {
-                // M1's unit in the lower row's third slot, its fingers narrower
-                let cut = r::snap_up((z.pair.total_w() * 1000.0 * PAIR_NARROW / pf as f64).round() as i64);
-                let narrow = Mos { w: pu.w - cut, ..pu };
-                row0[2] = Unit { mos: narrow, ..a };
-            }
-            Some(LayoutFault::PairShortTwoFingers) => {
-                // M1's unit in the lower row's third slot, two fingers short
-                let short = mos(Nfet, z.pair, pf.checked_sub(2).filter(|&n| n > 0).context("pair-short-two-fingers needs units of more than two fingers")?, "M1 unit")?;
-                row0[2] = Unit { mos: short, slot: Some(pu.diff_len()), ..a };
-            }
-            _ => {}
-        }
+        let row0 = vec![d, b, a, a, b, d];
+        let row1 = vec![d, a, b, b, a, d];
         // the second row takes A's and B's levels the other way round, so
         // that each side's straps and risers add up to the same length
         let (sd0, g0): (&[&[&str]], &[&[&str]]) = (&[&["tail"], &["d1"], &["d2"], &["vss"]], &[&["inp"], &["inn"], &["vss"]]);
         let (sd1, g1): (&[&[&str]], &[&[&str]]) = (&[&["tail"], &["d2"], &["d1"], &["vss"]], &[&["inn"], &["inp"], &["vss"]]);
-        let mut b_pair = band(TapType::P, &[(row0, sd0, g0), (row1, sd1, g1)])?;
-        match fault {
-            Some(LayoutFault::DiffSpacingOneGrid) => {
-                // the upper row's first M1 unit reaches one grid step towards the dummy
-                let g = &b_pair.rows[1].geoms.iter().find(|(t, _)| *t == "M1").context("no M1 in the pair's upper row")?.1;
-                let grown = Rect::new(g.diff.x0 - r::GRID, g.diff.y0, g.diff.x1, g.diff.y1);
-                replace(&mut b_pair.cell, ly::DIFF, g.diff, &[grown])?;
-            }
-            Some(LayoutFault::NoGuardRing) => b_pair.ring_cell = Cell::new("no ring"),
-            Some(LayoutFault::RingGapOneGrid) => {
-                // the top side's tap cut by one grid step in the middle
-                let t = b_pair.ring.tap[1];
-                let cx = r::snap_down(t.cx());
-                replace(&mut b_pair.ring_cell, ly::TAP, t, &[Rect::new(t.x0, t.y0, cx, t.y1), Rect::new(cx + r::GRID, t.y0, t.x1, t.y1)])?;
-            }
-            _ => {}
-        }
+        let b_pair = band(TapType::P, &[(row0, sd0, g0), (row1, sd1, g1)])?;
 
         // ---------------- pfets ----------------
         let p = |tag, m: super::MosSize, d, g| -> Result<Unit> { Ok(Unit::new(tag, mos(Pfet, m, m.fingers, tag)?, d, g, "vdd")) };
@@ -364,14 +305,6 @@ impl Lab1Ota {
             }
         }
 
-        // where the short and the cut go (band coordinates; each band's
-        // shift is added once it is placed): the sinks' outp/outn level
-        // between M8's last drain and M9's first, and the tail's levels in
-        // the bias band and in the pair
-        let drains = |tag: &str| -> Vec<i64> { b_sink.rows[0].geoms.iter().filter(|(t, _)| *t == tag).flat_map(|(_, g)| g.drains().map(|d| d.cx()).collect::<Vec<_>>()).collect() };
-        let (m8_last, m9_first) = (*drains("M8").iter().max().unwrap(), *drains("M9").iter().min().unwrap());
-        let out_level = b_sink.rows[0].sd_y["outp"];
-        let tail_levels = (b_bias.rows[0].sd_y["tail"], b_pair.rows[0].sd_y["tail"]);
         // the pfet rows' vdd levels and their ring (band coordinates)
         let pfet_vdd: Vec<i64> = b_pfet.rows.iter().filter_map(|o| o.sd_y.get("vdd").copied()).collect();
         let pfet_ring = b_pfet.ring.clone();
@@ -394,9 +327,9 @@ impl Lab1Ota {
         // rows that are their own mirror image with A and B swapped: A's
         // first end (a1) mirrors B's last (b2), A's last (a2) B's first (b1)
         let hpo = |ch: crate::size::ResChain, gap: i64| HpoPair::new(hpo_pair::Sizing { unit: ch.unit, units: ch.units, gap_nm: gap, mirrored: true });
-        let rz = block(hpo(z.rz, hpo_pair::floorplan::UNIT_GAP).layout(None)?, &[("a1", "z1"), ("a2", "d1"), ("b1", "d2"), ("b2", "z2"), ("vss", "vss")])?;
+        let rz = block(hpo(z.rz, hpo_pair::floorplan::UNIT_GAP).layout()?, &[("a1", "z1"), ("a2", "d1"), ("b1", "d2"), ("b2", "z2"), ("vss", "vss")])?;
         // each end of the sense row needs a riser of its own: wider gaps
-        let rs = block(hpo(z.rs, 500).layout(None)?, &[("a1", "cmsp"), ("a2", "cmx"), ("b1", "cmx"), ("b2", "cmsn"), ("vss", "vss")])?;
+        let rs = block(hpo(z.rs, 500).layout()?, &[("a1", "cmsp"), ("a2", "cmx"), ("b1", "cmx"), ("b2", "cmsn"), ("vss", "vss")])?;
         // d1 and d2 on levels of their own, between two vss levels: each
         // has the other on one side and vss on the other
         for (blk, levels) in [(rz, vec![vec!["z1", "z2"], vec!["vss"], vec!["d1"], vec!["d2"], vec!["vss"]]), (rs, vec![vec!["cmsp", "cmsn"], vec!["cmx"], vec!["vss"]])] {
@@ -406,15 +339,9 @@ impl Lab1Ota {
         // ---------------- capacitor arrays ----------------
         let mim = |arr: crate::size::MimArray| MimPair::new(mim_pair::Sizing { unit: arr.unit, units: arr.units, dummy_ring: false });
         // A = CS1 (top cmsp, bottom cmx), B = CS2
-        let cs = block(mim(z.cs_bypass).layout(None)?, &[("a1", "cmsp"), ("a2", "cmx"), ("b1", "cmsn"), ("b2", "cmx"), ("vss", "vss")])?;
+        let cs = block(mim(z.cs_bypass).layout()?, &[("a1", "cmsp"), ("a2", "cmx"), ("b1", "cmsn"), ("b2", "cmx"), ("vss", "vss")])?;
         y = place_mim(&mut top, &mut wiring, cs, &[&["cmsp", "cmsn"], &["cmx"], &["vss"]], y)?;
-        let scaled = |k: f64| crate::size::MimArray { unit: crate::size::MimSize::of_farads(z.cc.unit.farads() * k), ..z.cc };
-        let cc_arr = match fault {
-            Some(LayoutFault::CcHalved) => scaled(0.5),
-            Some(LayoutFault::CcPastLimit) => scaled(CC_PAST_LIMIT),
-            _ => z.cc,
-        };
-        let cc = block(mim(cc_arr).layout(None)?, &[("a1", "z1"), ("a2", "outp"), ("b1", "z2"), ("b2", "outn"), ("vss", "vss")])?;
+        let cc = block(mim(z.cc).layout()?, &[("a1", "z1"), ("a2", "outp"), ("b1", "z2"), ("b2", "outn"), ("vss", "vss")])?;
         place_mim(&mut top, &mut wiring, cc, &[&["outp", "outn"], &["z1", "z2"], &["vss"]], y)?;
 
         // ---------------- trunks ----------------
@@ -480,63 +407,6 @@ impl Lab1Ota {
         let dy = dys[3];
         let levels: Vec<i64> = pfet_vdd.iter().map(|y| y + dy).collect();
         vdd_plane(&mut top, &wiring, pfet_ring.outer.shift(0, dy), &levels, (pfet_ring.left().cx(), pfet_ring.right().cx()), edge)?;
-
-        // ---------------- faults drawn on the wiring ----------------
-        match fault {
-            Some(f @ (LayoutFault::OutShort | LayoutFault::OutShortOneGrid | LayoutFault::OutShortInside)) => {
-                let y = out_level + dys[0];
-                let h = layout::MET2_TRACK_W / 2;
-                // outp's track ends at M8's last via pad, outn's starts at M9's first
-                let pad = r::VIA / 2 + r::MET2_ENC_VIA_END;
-                let (xa, xb) = (m8_last + pad, m9_first - pad);
-                let mid = r::snap_down((xa + xb) / 2);
-                match f {
-                    LayoutFault::OutShort => {
-                        top.add(ly::MET2, Rect::new(xa, y - h, xb, y + h));
-                    }
-                    LayoutFault::OutShortOneGrid => {
-                        top.add(ly::MET2, Rect::new(xa, y - h, mid + r::GRID, y + h));
-                        top.add(ly::MET2, Rect::new(mid, y - h, xb, y + h));
-                    }
-                    _ => {
-                        let g = r::MET2_SPACE / 2;
-                        top.add(ly::MET2, Rect::new(xa, y - h, mid - g, y + h));
-                        top.add(ly::MET2, Rect::new(mid + g, y - h, xb, y + h));
-                    }
-                }
-            }
-            Some(f @ (LayoutFault::MirrorArea | LayoutFault::MirrorAreaInside | LayoutFault::MirrorCentroid | LayoutFault::MirrorCentroidInside)) => {
-                // a met4 pad over each output's trunk, above the sinks (the
-                // only other met4 below the capacitor arrays is vdd's, on
-                // the axis and over the pfets): a via3 and its pad, and a
-                // body 1 um wide and 10 um tall over them
-                let y = out_level + dys[0] + 2 * LEVEL_PITCH;
-                let (len, off) = match f {
-                    LayoutFault::MirrorArea => (10_500, 0),
-                    LayoutFault::MirrorAreaInside => (10_100, 0),
-                    LayoutFault::MirrorCentroid => (10_000, 600),
-                    _ => (10_000, 400),
-                };
-                for (net, l, dx) in [("outp", len, off), ("outn", 10_000, 0)] {
-                    let x = wiring.trunk_x(net).context("no output trunk")?;
-                    wiring::via3(&mut top, x, y);
-                    top.add(ly::MET4, Rect::new(x - 500 + dx, y - TRUNK_W / 2, x + 500 + dx, y - TRUNK_W / 2 + l));
-                }
-            }
-            Some(f @ (LayoutFault::CutWire | LayoutFault::CutWireOneGrid | LayoutFault::CutWireInside)) => {
-                let x = wiring.trunk_x("tail").context("no tail trunk")?;
-                let (y0, y1) = wiring.trunk_range("tail").context("no tail trunk")?;
-                let trunk = Rect::new(x - TRUNK_W / 2, y0, x + TRUNK_W / 2, y1);
-                let ym = r::snap_down((tail_levels.0 + dys[1] + tail_levels.1 + dys[2]) / 2);
-                let (c0, c1) = if f == LayoutFault::CutWireOneGrid { (ym, ym + r::GRID) } else { (ym - 500, ym + 500) };
-                let mut pieces = vec![Rect::new(trunk.x0, y0, trunk.x1, c0), Rect::new(trunk.x0, c1, trunk.x1, y1)];
-                if f == LayoutFault::CutWireInside {
-                    pieces.push(Rect::new(x - r::MET3_W / 2, c0, x + r::MET3_W / 2, c1));
-                }
-                replace(&mut top, ly::MET3, trunk, &pieces)?;
-            }
-            _ => {}
-        }
 
         // ---------------- pins on the bottom edge, labels on the trunks ----------------
         for p in ports {
@@ -751,13 +621,13 @@ mod tests {
     use super::*;
     use crate::lab1_ota::{schematic::PORTS, Sizing};
 
-    fn drawn(f: Option<LayoutFault>) -> Drawn {
-        Lab1Ota::new(Sizing::design()).try_layout(f).unwrap_or_else(|e| panic!("{f:?}: {e:#}"))
+    fn drawn() -> Drawn {
+        Lab1Ota::new(Sizing::design()).try_layout().unwrap_or_else(|e| panic!("{e:#}"))
     }
 
     #[test]
     fn layout_is_on_grid_bounded_symmetric_and_pinned_on_the_bottom_edge() {
-        let d = drawn(None);
+        let d = drawn();
         let c = &d.cell;
         assert!(c.shapes.iter().all(|(_, x)| x.on_grid()));
         let b = c.boundary.unwrap();
@@ -781,75 +651,5 @@ mod tests {
         // the pair: 16 fingers of M1 and of M2 drawn, and their gate widths
         assert_eq!(d.gate_w_nm["M1"], d.gate_w_nm["M2"]);
         assert_eq!(d.gate_w_nm["M1"], (Sizing::design().pair.total_w() * 1000.0).round() as i64);
-    }
-
-    #[test]
-    fn faults_change_only_what_they_name() {
-        let r = drawn(None);
-        let rb = r.cell.boundary.unwrap();
-        for f in LayoutFault::ALL {
-            let d = drawn(Some(f));
-            assert!(d.cell.shapes.iter().all(|(_, x)| x.on_grid()), "{f:?}");
-            let (gone, added) = r.cell.shape_diff(&d.cell);
-            let layers = |v: &[(GdsLayer, Rect)]| -> std::collections::BTreeSet<(i16, i16)> { v.iter().map(|(l, _)| (l.layer, l.datatype)).collect() };
-            let only = |v: &[(GdsLayer, Rect)], l: GdsLayer| v.iter().all(|(x, _)| *x == l);
-            match f {
-                LayoutFault::OutShort | LayoutFault::OutShortOneGrid | LayoutFault::OutShortInside => {
-                    assert!(gone.is_empty() && !added.is_empty() && only(&added, ly::MET2), "{f:?}: {:?}", layers(&added));
-                }
-                LayoutFault::MirrorArea | LayoutFault::MirrorAreaInside | LayoutFault::MirrorCentroid | LayoutFault::MirrorCentroidInside => {
-                    assert!(gone.is_empty(), "{f:?}");
-                    assert!(added.iter().all(|(l, _)| [ly::MET3, ly::VIA3, ly::MET4].contains(l)), "{f:?}: {:?}", layers(&added));
-                }
-                LayoutFault::CutWire | LayoutFault::CutWireOneGrid | LayoutFault::CutWireInside => {
-                    assert_eq!(gone.len(), 1, "{f:?}: the tail trunk");
-                    assert!(only(&gone, ly::MET3) && only(&added, ly::MET3), "{f:?}");
-                    let cut: i64 = gone[0].1.height() - added.iter().filter(|(_, x)| x.width() == TRUNK_W).map(|(_, x)| x.height()).sum::<i64>();
-                    let want = if f == LayoutFault::CutWireOneGrid { r::GRID } else { 1000 };
-                    assert_eq!(cut, want, "{f:?}");
-                }
-                LayoutFault::NoGuardRing => {
-                    assert!(added.is_empty() && !gone.is_empty(), "{f:?} only takes away: {:?}", layers(&added));
-                    assert!(gone.iter().any(|(l, _)| *l == ly::TAP), "{f:?}");
-                }
-                LayoutFault::NoDummy | LayoutFault::NoDummyLeft => {
-                    // one dummy's diffusion and gate go; the row's implant and
-                    // the vss track are drawn again over what is left
-                    assert_eq!(gone.iter().filter(|(l, _)| *l == ly::DIFF).count(), 1, "{f:?}");
-                    assert!(added.iter().all(|(l, _)| *l == ly::MET2 || *l == ly::NSDM), "{f:?}: {:?}", layers(&added));
-                }
-                LayoutFault::RingGapOneGrid | LayoutFault::DiffSpacingOneGrid => {
-                    let l = if f == LayoutFault::RingGapOneGrid { ly::TAP } else { ly::DIFF };
-                    assert!(gone.len() == 1 && only(&gone, l) && only(&added, l), "{f:?}");
-                    let area = |v: &[(GdsLayer, Rect)]| v.iter().map(|(_, x)| x.area()).sum::<i64>();
-                    assert_eq!((area(&added) - area(&gone)).abs(), r::GRID * gone[0].1.height(), "{f:?}: one grid step");
-                }
-                LayoutFault::CcHalved | LayoutFault::CcPastLimit => {
-                    // the smaller array (and its ring) moves its trunks (met3/met4,
-                    // their vias and tracks); no device below it changes
-                    let cc_low = r.cell.on(ly::CAPM).map(|x| x.y0).max().unwrap() - 30_000;
-                    for (l, x) in gone.iter().chain(&added) {
-                        if [ly::DIFF, ly::TAP, ly::POLY, ly::LICON, ly::LI1, ly::POLY_RES].contains(l) {
-                            assert!(x.y0 >= cc_low, "{f:?}: {l:?} {x:?} below the Miller capacitors");
-                        }
-                    }
-                    let area = |c: &Cell| c.on(ly::CAPM).map(Rect::area).sum::<i64>();
-                    assert!(area(&d.cell) < area(&r.cell), "{f:?}");
-                }
-                LayoutFault::PairShortTwoFingers | LayoutFault::PairNarrow => {
-                    // one M1 unit of the pair: its slot and outline stay
-                    assert_eq!(d.cell.boundary.unwrap(), rb, "{f:?}");
-                    let m1 = d.gate_w_nm["M1"];
-                    let want = if f == LayoutFault::PairNarrow {
-                        r.gate_w_nm["M1"] - 4 * r::snap_up((Sizing::design().pair.total_w() * 1000.0 * PAIR_NARROW / 4.0).round() as i64)
-                    } else {
-                        r.gate_w_nm["M1"] - 2 * (Sizing::design().pair.w_um * 1000.0).round() as i64
-                    };
-                    assert_eq!(m1, want, "{f:?}");
-                    assert_eq!(d.gate_w_nm["M2"], r.gate_w_nm["M2"], "{f:?}");
-                }
-            }
-        }
-        assert!(LayoutFault::parse("cut-wire").is_ok() && LayoutFault::parse("x").is_err());
     }
 }

@@ -3,7 +3,7 @@
 //! and compares the summed width).
 
 use super::sizing::{MimArray, MimSize, MosSize, ResChain};
-use super::{Lab1Ota, NetlistFault};
+use super::Lab1Ota;
 use netlist::{Element, Subckt};
 
 /// Port order of the subcircuit (fixed by specs/lab1_ota.toml).
@@ -99,31 +99,5 @@ impl Lab1Ota {
             ])
             .collect(),
         }
-    }
-
-    /// The schematic with a planted fault (for the spec checker's tests).
-    pub fn netlist_with(&self, f: NetlistFault) -> Subckt {
-        let mut s = self.netlist();
-        match f {
-            NetlistFault::PairShortTwoFingers => {
-                let m1 = s.mos_mut("M1").expect("M1 is in the schematic");
-                m1.fingers = m1.fingers.saturating_sub(2).max(1);
-                s.header.push("FAULT: M1 drawn two fingers short of M2 (systematic offset)".into());
-            }
-            NetlistFault::CcHalved => {
-                // half the capacitance: the area halves, W and L by sqrt(2)
-                // each, kept on the 5 nm grid
-                let half = MimSize::of_farads(self.sizing.cc.unit.farads() / 2.0);
-                for e in s.elements.iter_mut() {
-                    if let Element::MimCap { name, w_um, l_um, .. } = e {
-                        if name.starts_with("CC1") || name.starts_with("CC2") {
-                            (*w_um, *l_um) = (half.w_um, half.l_um);
-                        }
-                    }
-                }
-                s.header.push("FAULT: Miller capacitors CC1/CC2 halved (phase margin)".into());
-            }
-        }
-        s
     }
 }

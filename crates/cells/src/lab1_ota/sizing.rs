@@ -51,7 +51,7 @@
 //!    load gates' capacitance on MC3): a pole-zero doublet in the loop.
 //!
 //! Every assumption stands beside its number in `hand`; `Sizing::hand()`
-//! evaluates the hand model on any sizing (the design, a fault) and the
+//! evaluates the hand model on any sizing (the design, a damaged one) and the
 //! datasheet prints it beside the benches.
 
 use crate::size::on_grid;
@@ -334,7 +334,7 @@ impl Sizing {
         s
     }
 
-    /// M1 two fingers short (the planted fault): M1's size.
+    /// M1 two fingers short (the case the brief asks to catch): M1's size.
     pub fn pair_two_fingers_short(&self) -> MosSize {
         MosSize { fingers: self.pair.fingers.saturating_sub(2).max(1), ..self.pair }
     }

@@ -38,29 +38,3 @@ fn ports_and_devices_follow_sizing() {
     assert_eq!(netlist::read_subckt_header(&a.text, "lab1_ota").unwrap().ports, schematic::PORTS);
     assert!(t.contains("sky130_fd_pr__cap_mim_m3_1") && t.contains("sky130_fd_pr__res_high_po_2p85") && t.contains("sky130_fd_pr__res_high_po_0p35"), "{t}");
 }
-
-#[test]
-fn faults_change_only_what_they_name() {
-    let o = Lab1Ota::new(Sizing::design());
-    let a = o.netlist();
-    let b = o.netlist_with(NetlistFault::PairShortTwoFingers);
-    assert_eq!(b.mos("M1").unwrap().fingers + 2, a.mos("M1").unwrap().fingers);
-    let c = o.netlist_with(NetlistFault::CcHalved);
-    let mut changed = 0;
-    for (x, y) in a.elements.iter().zip(c.elements.iter()) {
-        match (x, y) {
-            (Element::MimCap { name, w_um, l_um, .. }, Element::MimCap { w_um: w2, l_um: l2, .. }) if name.starts_with("CC") => {
-                let (c0, c1) = (kit::models::mim_farads(*w_um, *l_um), kit::models::mim_farads(*w2, *l2));
-                assert!((c1 / c0 - 0.5).abs() < 0.005, "{name}: {c0} -> {c1}");
-                changed += 1;
-            }
-            _ => assert_eq!(x, y),
-        }
-        if let (Element::Mos(m), Element::Mos(n)) = (x, y) {
-            if m.name != "M1" {
-                assert_eq!(b.mos(&m.name), Some(n));
-            }
-        }
-    }
-    assert_eq!(changed, 2 * o.sizing.cc.units);
-}

@@ -16,7 +16,7 @@
 //! they are the pins. Each dummy drops from its plate through a via2 to a
 //! met2 strap that runs to the p+ ring (vss) around everything.
 
-use super::{LayoutFault, MimPair};
+use super::MimPair;
 use anyhow::{bail, Context, Result};
 use kit::layers as ly;
 use kit::rules as r;
@@ -68,7 +68,7 @@ fn stubs(slot: Slot) -> [(Net, bool); 2] {
 }
 
 impl MimPair {
-    pub fn layout(&self, fault: Option<LayoutFault>) -> Result<Cell> {
+    pub fn layout(&self) -> Result<Cell> {
         let z = &self.sizing;
         if z.units < 2 || z.units % 2 == 1 {
             bail!("ABBA over BAAB needs an even number of units per capacitor (have {})", z.units);
@@ -77,48 +77,16 @@ impl MimPair {
         let dummy = ShortedMim(unit);
         let core = Pattern::common_centroid_2d(z.units as usize)?;
         let pattern = if z.dummy_ring { core.with_dummies_around() } else { core };
-        // the top core row, and its first A unit (column 1 after the dummy)
-        let ring = usize::from(z.dummy_ring);
-        let top_row = pattern.rows().len() - 1 - ring;
-        let first_a = ring;
-        let odd = |dw: i64| MimCap { w: unit.w + dw, ..unit };
-        let (wide, wide_in_tol) = (odd(55), odd(45));
         let gap_x = UNIT_GAP - 2 * PLATE_ENC;
         let gap_y = CHANNEL - 2 * PLATE_ENC;
-        let mut arr = Array::new(&pattern, gap_x, gap_y);
-        match fault {
-            // the top row from its first B on, one grid step left
-            Some(LayoutFault::PlatesOneGridClose) => arr = arr.shift_from(top_row, first_a + 1, -r::GRID),
-            Some(LayoutFault::CentroidShift) => {
-                let second_a = pattern.rows()[top_row].iter().enumerate().filter(|(_, s)| **s == Slot::A).nth(1).map(|(i, _)| i).unwrap();
-                arr = arr.shift_from(top_row, second_a, unit.size().0 + gap_x);
-            }
-            _ => {}
-        }
+        let arr = Array::new(&pattern, gap_x, gap_y);
         let mut cell = Cell::new("mim_pair");
-        // the unit of each slot: a dummy, a unit, or the odd-sized unit of a fault
-        let placed = arr.place_each(&mut cell, 0, |j, i, s| {
-            let special = j == top_row && i == first_a;
-            let p: Box<dyn Placeable<Geom = MimGeom>> = match (s, fault) {
-                (Slot::Dummy, _) => Box::new(dummy),
-                (_, Some(LayoutFault::UnitWide)) if special => Box::new(wide),
-                (_, Some(LayoutFault::UnitWideInTolerance)) if special => Box::new(wide_in_tol),
-                _ => Box::new(unit),
-            };
+        // the unit of each slot: a dummy or a unit
+        let placed = arr.place_each(&mut cell, 0, |_, _, s| {
+            let p: Box<dyn Placeable<Geom = MimGeom>> = if s == Slot::Dummy { Box::new(dummy) } else { Box::new(unit) };
             p
         });
-        // faults that leave a unit out: its own shapes, then its wiring
-        let gone = |u: &PlacedUnit<MimGeom>| match fault {
-            Some(LayoutFault::MissingUnit) => u.row == top_row && u.col == first_a,
-            Some(LayoutFault::NoDummy) => u.row == top_row && u.col == pattern.rows()[top_row].len() - 1,
-            _ => false,
-        };
-        let mut out: Vec<&PlacedUnit<MimGeom>> = placed.units.iter().filter(|u| gone(u)).collect();
-        out.sort_by_key(|u| std::cmp::Reverse(u.shapes.start));
-        for u in out {
-            cell.shapes.drain(u.shapes.clone());
-        }
-        let live: Vec<&PlacedUnit<MimGeom>> = placed.units.iter().filter(|u| !gone(u)).collect();
+        let live: Vec<&PlacedUnit<MimGeom>> = placed.units.iter().collect();
 
         // ---------------- channels: stubs and buses ----------------
         let rows = pattern.rows().len();
@@ -225,8 +193,7 @@ impl MimPair {
 
 #[cfg(test)]
 mod tests {
-    use super::super::{LayoutFault, MimPair, Sizing};
-    use crate::views::LayoutFaults;
+    use super::super::{MimPair, Sizing};
     use kit::layers as ly;
 
     fn pair() -> MimPair {
@@ -235,7 +202,7 @@ mod tests {
 
     #[test]
     fn layout_is_on_grid_bounded_and_pinned() {
-        let c = pair().layout(None).unwrap();
+        let c = pair().layout().unwrap();
         assert!(c.shapes.iter().all(|(_, x)| x.on_grid()));
         let b = c.boundary.unwrap();
         assert!(c.shapes.iter().all(|(_, x)| b.contains(x)));
@@ -249,7 +216,7 @@ mod tests {
 
     #[test]
     fn every_met3_bus_keeps_capm_11_from_every_capm() {
-        let c = pair().layout(None).unwrap();
+        let c = pair().layout().unwrap();
         let capm: Vec<_> = c.on(ly::CAPM).copied().collect();
         let plates: Vec<_> = c.on(ly::MET3).filter(|m| capm.iter().any(|k| m.contains(k))).copied().collect();
         for m in c.on(ly::MET3).filter(|m| !plates.contains(m)) {
@@ -260,40 +227,6 @@ mod tests {
             for k in &capm {
                 assert!(m.gap(k) >= kit::rules::CAPM_MET3_SPACE, "{m:?} is {} nm from {k:?}", m.gap(k));
             }
-        }
-    }
-
-    #[test]
-    fn faults_change_only_what_they_name() {
-        let p = pair();
-        let r = p.layout(None).unwrap();
-        let count = |f, l| p.layout(Some(f)).unwrap().on(l).count();
-        assert_eq!(count(LayoutFault::MissingUnit, ly::CAPM), 23);
-        assert_eq!(count(LayoutFault::NoDummy, ly::CAPM), 23);
-        assert_eq!(count(LayoutFault::NoDummy, ly::VIA2), 15);
-        let widths = |f| p.layout(Some(f)).unwrap().on(ly::CAPM).map(|k| k.width()).max().unwrap();
-        assert_eq!(widths(LayoutFault::UnitWide), 5055);
-        assert_eq!(widths(LayoutFault::UnitWideInTolerance), 5045);
-        // the close plates: one capm pair 5 nm under the unit gap, the rest at it
-        let c = p.layout(Some(LayoutFault::PlatesOneGridClose)).unwrap();
-        let gaps = |c: &layout::Cell| {
-            let k: Vec<_> = c.on(ly::CAPM).copied().collect();
-            let mut g: Vec<i64> = vec![];
-            for a in &k {
-                for b in &k {
-                    if a.y0 == b.y0 && b.x0 > a.x1 {
-                        g.push(b.x0 - a.x1);
-                    }
-                }
-            }
-            g.into_iter().min().unwrap()
-        };
-        assert_eq!(gaps(&r), layout::devices::mim::UNIT_GAP);
-        assert_eq!(gaps(&c), layout::devices::mim::UNIT_GAP - kit::rules::GRID);
-        assert!(LayoutFault::parse("plates-one-grid-close").is_ok() && LayoutFault::parse("x").is_err());
-        // every fault draws on the grid
-        for f in LayoutFault::ALL {
-            assert!(p.layout(Some(f)).unwrap().shapes.iter().all(|(_, x)| x.on_grid()), "{}", f.name());
         }
     }
 }

@@ -41,56 +41,6 @@ impl Sizing {
     }
 }
 
-/// Layout faults, each changing only what it names.
-#[derive(Debug, Clone, Copy, PartialEq, Eq)]
-pub enum LayoutFault {
-    /// one unit of A 55 nm (1.1 %) wider: past netgen's 1 % (LVS)
-    UnitWide,
-    /// one unit of A 45 nm (0.9 %) wider: inside netgen's 1 % (LVS passes)
-    UnitWideInTolerance,
-    /// one unit of A left out (LVS: A has one unit fewer)
-    MissingUnit,
-    /// two bottom plates of the top row one 5 nm grid step closer than
-    /// Magic's capm.11 allows (DRC)
-    PlatesOneGridClose,
-    /// the dummy at the right end of the top core row removed (layout check)
-    NoDummy,
-    /// the top core row's second A unit, and all beyond it, one unit pitch
-    /// further right (layout check)
-    CentroidShift,
-}
-
-impl LayoutFault {
-    pub const ALL: [LayoutFault; 6] = [
-        LayoutFault::UnitWide,
-        LayoutFault::UnitWideInTolerance,
-        LayoutFault::MissingUnit,
-        LayoutFault::PlatesOneGridClose,
-        LayoutFault::NoDummy,
-        LayoutFault::CentroidShift,
-    ];
-    pub fn name(&self) -> &'static str {
-        match self {
-            LayoutFault::UnitWide => "unit-wide",
-            LayoutFault::UnitWideInTolerance => "unit-wide-in-tolerance",
-            LayoutFault::MissingUnit => "missing-unit",
-            LayoutFault::PlatesOneGridClose => "plates-one-grid-close",
-            LayoutFault::NoDummy => "no-dummy",
-            LayoutFault::CentroidShift => "centroid-shift",
-        }
-    }
-}
-
-impl crate::views::LayoutFaults for LayoutFault {
-    const CELL: &'static str = "mim_pair";
-    fn all() -> &'static [Self] {
-        &Self::ALL
-    }
-    fn name(&self) -> &'static str {
-        LayoutFault::name(self)
-    }
-}
-
 #[derive(Debug, Clone, PartialEq)]
 pub struct MimPair {
     pub sizing: Sizing,
@@ -128,8 +78,8 @@ impl MimPair {
     }
 
     /// Write dir/mim_pair.spice (schematic), dir/mim_pair.gds and dir/mim_pair.lef.
-    pub fn write_views(&self, dir: &Path, fault: Option<LayoutFault>) -> Result<()> {
-        crate::views::write(dir, self.netlist(), fault.map(|f| f.name()), || self.layout(fault))
+    pub fn write_views(&self, dir: &Path) -> Result<()> {
+        crate::views::write(dir, self.netlist(), || self.layout())
     }
 }
 

@@ -59,39 +59,6 @@ impl Sizing {
     }
 }
 
-/// Layout faults, each changing only what it names.
-#[derive(Debug, Clone, Copy, PartialEq, Eq)]
-pub enum LayoutFault {
-    /// the p+ ring removed (layout check)
-    NoGuardRing,
-    /// the dummy at the right end of the top row removed (layout check)
-    NoDummy,
-    /// the top row's second A unit, and the dummy beyond it, one finger
-    /// pitch further right: A's centroid moves a quarter pitch (layout check)
-    CentroidShift,
-}
-
-impl LayoutFault {
-    pub const ALL: [LayoutFault; 3] = [LayoutFault::NoGuardRing, LayoutFault::NoDummy, LayoutFault::CentroidShift];
-    pub fn name(&self) -> &'static str {
-        match self {
-            LayoutFault::NoGuardRing => "no-guard-ring",
-            LayoutFault::NoDummy => "no-dummy",
-            LayoutFault::CentroidShift => "centroid-shift",
-        }
-    }
-}
-
-impl crate::views::LayoutFaults for LayoutFault {
-    const CELL: &'static str = "nquad";
-    fn all() -> &'static [Self] {
-        &Self::ALL
-    }
-    fn name(&self) -> &'static str {
-        LayoutFault::name(self)
-    }
-}
-
 #[derive(Debug, Clone, PartialEq)]
 pub struct Nquad {
     pub sizing: Sizing,
@@ -135,8 +102,7 @@ impl Nquad {
         }
     }
 
-    /// Centre-to-centre pitch of a unit's fingers: the distance the
-    /// centroid-shift fault moves a unit.
+    /// Centre-to-centre pitch of a unit's fingers.
     pub fn finger_pitch_nm(&self) -> Result<i64> {
         Ok(self.unit_mos(GateSide::Top)?.pitch())
     }
@@ -146,7 +112,7 @@ impl Nquad {
         Mos::new(MosType::Nfet, u.w_um, u.l_um, u.fingers, side).context("nquad unit")
     }
 
-    pub fn layout(&self, fault: Option<LayoutFault>) -> Result<Cell> {
+    pub fn layout(&self) -> Result<Cell> {
         let z = &self.sizing;
         if z.units < 2 || z.units % 2 == 1 {
             bail!("ABBA over BAAB needs an even number of units per device (have {})", z.units);
@@ -164,39 +130,25 @@ impl Nquad {
         let mut main = Cell::new("nquad");
         let pb = Array::new(&bottom, r::DIFF_SPACE, 0).place(&mut main, 0, |s| if s == Slot::Dummy { d_bot } else { u_bot });
         let y_top = u_bot.w.max(d_bot.w) + ROW_GAP;
-        let mut top_arr = Array::new(&top, r::DIFF_SPACE, 0);
-        if fault == Some(LayoutFault::CentroidShift) {
-            // the second A of the top row (D A B B A D: column 4) and beyond
-            let col = rows[1].iter().enumerate().filter(|(_, s)| **s == Slot::A).nth(1).map(|(i, _)| i).unwrap();
-            top_arr = top_arr.shift_from(0, col, u_top.pitch());
-        }
-        let top_units = top_arr.place(&mut main, y_top, |s| if s == Slot::Dummy { d_top } else { u_top }).units;
+        let top_units = Array::new(&top, r::DIFF_SPACE, 0).place(&mut main, y_top, |s| if s == Slot::Dummy { d_top } else { u_top }).units;
 
-        // the right dummy of the top row goes to its own part (no-dummy fault)
-        let mut dummy_right = Cell::new("d");
-        let dr = top_units.last().unwrap().clone();
-        for i in dr.shapes.clone().rev() {
-            let s = main.shapes.remove(i);
-            dummy_right.shapes.insert(0, s);
-        }
         // one nsdm over both rows: no nsdm.2 gap between them
         let imp = pb.units.iter().chain(&top_units).map(|u| u.geom.implant).reduce(|a, b| a.hull(&b)).unwrap();
         main.add(ly::NSDM, imp);
 
-        let rb = self.route_row(&mut main, &mut dummy_right, pb.units, GateSide::Bottom, None)?;
-        let rt = self.route_row(&mut main, &mut dummy_right, top_units, GateSide::Top, Some(dr.geom.bbox))?;
+        let rb = self.route_row(&mut main, pb.units, GateSide::Bottom)?;
+        let rt = self.route_row(&mut main, top_units, GateSide::Top)?;
 
         // ---------------- p+ ring around every unit ----------------
         let mut pring = Cell::new("ring");
-        let mut content = main.shapes.clone();
-        content.extend(dummy_right.shapes.iter().cloned());
+        let content = main.shapes.clone();
         let ring = place::ring_around(&mut pring, TapType::P, &content);
         // dummies: gate pads and the vss track to the ring's sides
-        for (row, part) in [(&rb, None), (&rt, Some(dr.geom.bbox))] {
+        for row in [&rb, &rt] {
             let ds: Vec<&PlacedUnit<MosGeom>> = row.units.iter().filter(|u| u.slot == Slot::Dummy).collect();
             for (k, u) in ds.iter().enumerate() {
                 let left = k == 0;
-                let c = if !left && part.is_some() { &mut dummy_right } else { &mut main };
+                let c = &mut main;
                 let pad = u.geom.gate_pad_rect(u.geom.centre_strap_x());
                 let (side, strap) = if left { (ring.left(), u.geom.sd.last().unwrap()) } else { (ring.right(), &u.geom.sd[0]) };
                 c.add(ly::MET1, if left { Rect::new(side.x0, pad.y0, pad.x1, pad.y1) } else { Rect::new(pad.x0, pad.y0, side.x1, pad.y1) });
@@ -246,15 +198,9 @@ impl Nquad {
         pring.pin("vss", ly::MET1, ring.bottom(), Direction::Inout, PinUse::Ground);
 
         // ---------------- assemble ----------------
-        // the outline holds every part, so that leaving one out moves nothing
-        let b = [&main, &pring, &dummy_right].iter().filter_map(|c| c.bbox()).reduce(|a, b| a.hull(&b)).unwrap();
+        let b = [&main, &pring].iter().filter_map(|c| c.bbox()).reduce(|a, b| a.hull(&b)).unwrap();
         let mut cell = main;
-        if fault != Some(LayoutFault::NoGuardRing) {
-            cell.merge(pring);
-        }
-        if fault != Some(LayoutFault::NoDummy) {
-            cell.merge(dummy_right);
-        }
+        cell.merge(pring);
         cell.boundary = Some(b);
         cell.translate(-b.x0, -b.y0);
         Ok(cell)
@@ -262,9 +208,8 @@ impl Nquad {
 
     /// Gate pads, S/D vias and the row's own tracks. `side` is where the
     /// row's gates are; A pads sit on the far gate track and B pads on the
-    /// near one in the top row, the other way round in the bottom row. The
-    /// unit whose box is `apart` draws into `part` (the no-dummy fault).
-    fn route_row(&self, main: &mut Cell, part: &mut Cell, units: Vec<PlacedUnit<MosGeom>>, side: GateSide, apart: Option<Rect>) -> Result<RowDrawn> {
+    /// near one in the top row, the other way round in the bottom row.
+    fn route_row(&self, main: &mut Cell, units: Vec<PlacedUnit<MosGeom>>, side: GateSide) -> Result<RowDrawn> {
         let first = &units[1].geom;
         let t = tracks_over(&first.sd[0], 4, "nquad row")?;
         // from the gate side inwards, mirrored between the rows
@@ -278,7 +223,7 @@ impl Nquad {
         let far_slot = if side == GateSide::Top { Slot::A } else { Slot::B };
         for u in &units {
             let g = &u.geom;
-            let c = if apart == Some(g.bbox) { &mut *part } else { &mut *main };
+            let c = &mut *main;
             match u.slot {
                 Slot::Dummy => {
                     let (lo, hi) = (y_dvss - VIA_M1_HALF, y_dvss + VIA_M1_HALF);
@@ -315,15 +260,14 @@ impl Nquad {
     }
 
     /// Write dir/nquad.spice (schematic), dir/nquad.gds and dir/nquad.lef.
-    pub fn write_views(&self, dir: &Path, fault: Option<LayoutFault>) -> Result<()> {
-        crate::views::write(dir, self.netlist(), fault.map(|f| f.name()), || self.layout(fault))
+    pub fn write_views(&self, dir: &Path) -> Result<()> {
+        crate::views::write(dir, self.netlist(), || self.layout())
     }
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::views::LayoutFaults;
 
     #[test]
     fn schematic_has_the_pair_and_four_dummies() {
@@ -337,7 +281,7 @@ mod tests {
 
     #[test]
     fn layout_is_on_grid_bounded_and_pinned() {
-        let c = Nquad::new(Sizing::design()).layout(None).unwrap();
+        let c = Nquad::new(Sizing::design()).layout().unwrap();
         assert!(c.shapes.iter().all(|(_, x)| x.on_grid()));
         let b = c.boundary.unwrap();
         assert!(c.shapes.iter().all(|(_, x)| b.contains(x)));
@@ -347,17 +291,5 @@ mod tests {
         // 2 rows x (4 units x 2 fingers + 2 dummies x 1 finger) gates
         let gates = c.on(ly::POLY).filter(|p| c.on(ly::DIFF).any(|d| d.overlaps(p))).count();
         assert_eq!(gates, 20);
-    }
-
-    #[test]
-    fn faults_change_only_what_they_name() {
-        let q = Nquad::new(Sizing::design());
-        let r = q.layout(None).unwrap();
-        let (extra, _) = r.shape_diff(&q.layout(Some(LayoutFault::NoDummy)).unwrap());
-        assert!(extra.iter().any(|(l, _)| *l == ly::DIFF) && extra.iter().filter(|(l, _)| *l == ly::DIFF).count() == 1, "{extra:?}");
-        let (extra, missing) = r.shape_diff(&q.layout(Some(LayoutFault::NoGuardRing)).unwrap());
-        assert!(missing.is_empty() && extra.iter().any(|(l, _)| *l == ly::TAP));
-        assert!(!extra.iter().any(|(l, _)| *l == ly::DIFF || *l == ly::POLY));
-        assert!(LayoutFault::parse("centroid-shift").is_ok() && LayoutFault::parse("x").unwrap_err().to_string().contains("no-dummy"));
     }
 }

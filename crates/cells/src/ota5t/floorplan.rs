@@ -16,12 +16,12 @@
 //! the two drain nets see the same wiring.
 
 use super::sizing::MosSize;
-use super::{LayoutFault, Ota5t};
+use super::Ota5t;
 use anyhow::{bail, Context, Result};
 use kit::layers::{self as ly, GdsLayer};
 use kit::rules as r;
 use layout::devices::guard_ring::RING_TAP_W;
-use crate::route::{extend_strap, replace, track, tracks_over, VIA_M1_HALF};
+use crate::route::{extend_strap, track, tracks_over, VIA_M1_HALF};
 use layout::place::{self, ring_around};
 use layout::{Array, Cell, Direction, GateSide, GuardRing, Mos, MosGeom, Pattern, PinUse, Point, Rect, Slot, TapType, MET1_STRAP_W, MET2_TRACK_PITCH, MET2_TRACK_W};
 
@@ -35,12 +35,11 @@ const TRUNK_OFFSET: i64 = 300;
 /// Length of a met2 pin at the cell edge.
 const EDGE_PIN_LEN: i64 = 500;
 
-/// The pieces a fault may leave out, drawn separately so that leaving one
-/// out moves nothing else.
+/// The cell and its p+ ring, drawn apart: the ring is drawn around what
+/// the cell holds.
 struct Parts {
     main: Cell,
     pring: Cell,
-    dummy_right: Cell,
 }
 
 /// Geometry the tests compare with the schematic.
@@ -67,25 +66,21 @@ fn halves(z: MosSize) -> (u32, usize) {
 }
 
 /// Draw one row of `pattern`, `UNIT_GAP` apart, diffusion bottoms on `y`,
-/// centred on x = 0; `shift` moves the units from a column on (a fault).
-fn row(cell: &mut Cell, pattern: &Pattern, y: i64, unit: impl Fn(Slot) -> Mos, shift: Option<(usize, i64)>) -> Vec<MosGeom> {
-    let mut a = Array::new(pattern, UNIT_GAP, 0);
-    if let Some((col, dx)) = shift {
-        a = a.shift_from(0, col, dx);
-    }
-    a.place(cell, y, unit).units.into_iter().map(|u| u.geom).collect()
+/// centred on x = 0.
+fn row(cell: &mut Cell, pattern: &Pattern, y: i64, unit: impl Fn(Slot) -> Mos) -> Vec<MosGeom> {
+    Array::new(pattern, UNIT_GAP, 0).place(cell, y, unit).units.into_iter().map(|u| u.geom).collect()
 }
 
 /// Row drawn into a scratch cell, to measure it before placing.
 fn row_extent(pattern: &Pattern, unit: impl Fn(Slot) -> Mos) -> (Cell, Vec<MosGeom>) {
     let mut c = Cell::new("scratch");
-    let g = row(&mut c, pattern, 0, unit, None);
+    let g = row(&mut c, pattern, 0, unit);
     (c, g)
 }
 
 impl Ota5t {
-    /// Draw the cell; `fault` plants one named defect and changes nothing else.
-    pub fn try_layout(&self, fault: Option<LayoutFault>) -> Result<Drawn> {
+    /// Draw the cell.
+    pub fn try_layout(&self) -> Result<Drawn> {
         let z = &self.sizing;
         use layout::MosType::{Nfet, Pfet};
         if z.pair.fingers < 2 || !z.pair.fingers.is_multiple_of(2) {
@@ -99,26 +94,13 @@ impl Ota5t {
         let (lf, ln) = halves(z.load);
         let load_u = unit_mos(Pfet, z.load, lf, GateSide::Top).context("load (M3, M4)")?;
 
-        let mut p = Parts { main: Cell::new("ota5t"), pring: Cell::new("pring"), dummy_right: Cell::new("d2") };
+        let mut p = Parts { main: Cell::new("ota5t"), pring: Cell::new("pring") };
 
         // ---------------- nfets: pair row at y = 0 ----------------
-        // D1 A1 B1 B2 A2 D2; D2 goes to its own part (the no-dummy fault).
-        // The centroid-shift fault draws A2, and D2 beyond it, one finger
-        // pitch further right: everything else is derived from the row.
+        // D1 A1 B1 B2 A2 D2: everything else is derived from the row
         let pair_row = Pattern::common_centroid(2)?.with_dummy_ends();
         let pair_unit = |s: Slot| if s == Slot::Dummy { dummy } else { pair_u };
-        let a2_shift = (fault == Some(LayoutFault::CentroidShift)).then_some((4, pair_u.pitch()));
-        let mut scratch = Cell::new("pair");
-        let pg = row(&mut scratch, &pair_row, 0, pair_unit, a2_shift);
-        // move D2's shapes out of the main cell
-        let d2_bbox = pg[5].bbox;
-        for (l, rc) in scratch.shapes.drain(..) {
-            if d2_bbox.contains(&rc) && !pg[4].bbox.overlaps(&rc) {
-                p.dummy_right.add(l, rc);
-            } else {
-                p.main.add(l, rc);
-            }
-        }
+        let pg = row(&mut p.main, &pair_row, 0, pair_unit);
         let (d1, a1, b1, b2, a2, d2) = (&pg[0], &pg[1], &pg[2], &pg[3], &pg[4], &pg[5]);
         let a_units = [a1, a2];
         let b_units = [b1, b2];
@@ -189,7 +171,7 @@ impl Ota5t {
         let slack = pair_strap_bottom - (y_tail + tail_strap_top) - 2 * r::MET1_SPACE - MET1_STRAP_W;
         let bar_y0 = y_tail + tail_strap_top + r::MET1_SPACE + r::snap_down(slack / 2);
         let bar_y1 = bar_y0 + MET1_STRAP_W;
-        let tg = row(&mut p.main, &tail_row, y_tail, tail_unit, None);
+        let tg = row(&mut p.main, &tail_row, y_tail, tail_unit);
         let m5: Vec<&MosGeom> = if tn == 2 { vec![&tg[0], &tg[2]] } else { vec![&tg[0]] };
         let m6 = &tg[1];
         let tail_imp = tg.iter().map(|g| g.implant).reduce(|a, b| a.hull(&b)).unwrap();
@@ -240,25 +222,24 @@ impl Ota5t {
 
         // dummies: their gate pads; straps on the middle track (wired to the ring below)
         let d1_pad = d1.gate_pad(&mut p.main, d1.centre_strap_x());
-        let d2_pad = d2.gate_pad(&mut p.dummy_right, d2.centre_strap_x());
+        let d2_pad = d2.gate_pad(&mut p.main, d2.centre_strap_x());
         for s in &d1.sd {
             p.main.via1(Point::new(s.cx(), y_dvss));
         }
         for s in &d2.sd {
-            p.dummy_right.via1(Point::new(s.cx(), y_dvss));
+            p.main.via1(Point::new(s.cx(), y_dvss));
         }
 
         // ---------------- p+ ring around all nfets ----------------
-        let mut content = p.main.shapes.clone();
-        content.extend(p.dummy_right.shapes.iter().cloned());
+        let content = p.main.shapes.clone();
         let pr = ring_around(&mut p.pring, TapType::P, &content);
         // dummies' gates and straps to the ring, vss track to both sides
         p.main.add(ly::MET1, Rect::new(pr.left().x0, d1_pad.y0, d1_pad.x1, d1_pad.y1));
-        p.dummy_right.add(ly::MET1, Rect::new(d2_pad.x0, d2_pad.y0, pr.right().x1, d2_pad.y1));
+        p.main.add(ly::MET1, Rect::new(d2_pad.x0, d2_pad.y0, pr.right().x1, d2_pad.y1));
         track(&mut p.main, pr.left().cx() - MET2_TRACK_PITCH / 2, d1.sd.last().unwrap().cx() + MET2_TRACK_PITCH / 2, y_dvss);
         p.main.via1(Point::new(pr.left().cx(), y_dvss));
-        track(&mut p.dummy_right, d2.sd[0].cx() - MET2_TRACK_PITCH / 2, pr.right().cx() + MET2_TRACK_PITCH / 2, y_dvss);
-        p.dummy_right.via1(Point::new(pr.right().cx(), y_dvss));
+        track(&mut p.main, d2.sd[0].cx() - MET2_TRACK_PITCH / 2, pr.right().cx() + MET2_TRACK_PITCH / 2, y_dvss);
+        p.main.via1(Point::new(pr.right().cx(), y_dvss));
         track(&mut p.main, pr.left().cx() - MET2_TRACK_PITCH / 2, pr.right().cx() + MET2_TRACK_PITCH / 2, y_tvss);
         p.main.via1(Point::new(pr.left().cx(), y_tvss));
         p.main.via1(Point::new(pr.right().cx(), y_tvss));
@@ -273,7 +254,7 @@ impl Ota5t {
         let nring_inner0 = place::ring_inner(&lcontent);
         // the n-ring's tap starts RING_TO_RING above the p-ring's
         let dy = pr.outer.y1 + RING_TO_RING + RING_TAP_W - nring_inner0.y0;
-        let lg: Vec<MosGeom> = row(&mut p.main, &load_row, dy, |_| load_u, None);
+        let lg: Vec<MosGeom> = row(&mut p.main, &load_row, dy, |_| load_u);
         let nring_inner = nring_inner0.shift(0, dy);
         let nr = GuardRing::ntap(nring_inner).draw(&mut p.main);
         let load_imp = lg.iter().map(|g| g.implant).reduce(|a, b| a.hull(&b)).unwrap();
@@ -335,7 +316,7 @@ impl Ota5t {
         let bx1 = xr + MET1_STRAP_W / 2 + EDGE_PIN_LEN + r::MET2_SPACE;
         let mut all = p.main.clone();
         all.merge(p.pring.clone());
-        all.merge(p.dummy_right.clone());
+        all.merge(p.main.clone());
         let bb = all.bbox().unwrap();
         let boundary = Rect::new(bx0, bb.y0, bx1, bb.y1);
         // input tracks mirror each other: inp from the left edge, inn to the right
@@ -350,63 +331,12 @@ impl Ota5t {
         p.main.pin("vdd", ly::MET1, nr.top(), Direction::Inout, PinUse::Power);
         p.pring.pin("vss", ly::MET1, pr.bottom(), Direction::Inout, PinUse::Ground);
 
-        // ---------------- faults ----------------
-        let mut m1_w: Vec<i64> = a_units.iter().flat_map(|u| u.gates.iter().map(|g| g.height())).collect();
+        let m1_w: Vec<i64> = a_units.iter().flat_map(|u| u.gates.iter().map(|g| g.height())).collect();
         let m2_w: Vec<i64> = b_units.iter().flat_map(|u| u.gates.iter().map(|g| g.height())).collect();
-        match fault {
-            // drawn above (the pair row, the ring and the dummy's part)
-            None | Some(LayoutFault::NoGuardRing) | Some(LayoutFault::NoDummy) | Some(LayoutFault::CentroidShift) => {}
-            Some(LayoutFault::DrainShort) => {
-                // met1 from A1's last drain strap to B1's first, at the gate-pad level
-                let da = a1.drains().last().unwrap();
-                let db = b1.drains().next().unwrap();
-                let pad = a1.gate_pad_rect(a1.centre_strap_x());
-                if da.cx() == a1.centre_strap_x() || db.cx() == b1.centre_strap_x() {
-                    bail!("drain-short needs at least four fingers per pair unit (a gate pad sits on the drain strap it would bridge)");
-                }
-                extend_strap(&mut p.main, da, pad.y1);
-                extend_strap(&mut p.main, db, pad.y1);
-                p.main.add(ly::MET1, Rect::new(da.x0, pad.y0, db.x1, pad.y1));
-            }
-            Some(f @ (LayoutFault::DiffSpacingCut | LayoutFault::DiffSpacingOneGrid)) => {
-                // A1's diffusion reaches towards B1
-                let space = if f == LayoutFault::DiffSpacingCut { 200 } else { r::DIFF_SPACE - r::GRID };
-                let grown = Rect::new(a1.diff.x0, a1.diff.y0, b1.diff.x0 - space, a1.diff.y1);
-                replace(&mut p.main, ly::DIFF, a1.diff, &[grown])?;
-            }
-            Some(LayoutFault::WidthOff) => {
-                // A1's first finger narrower by 3 % of M1's total width
-                // (netgen compares the merged width with 1 % tolerance)
-                let total = z.pair.total_w() * 1000.0;
-                let cut = r::snap_up((total * 0.03).round() as i64);
-                let g = a1.gates[0];
-                if g.height() - cut < r::NFET_MIN_W {
-                    bail!("width-off: the finger would drop below 0.42 um; the pair's fingers are too narrow for this fault");
-                }
-                let d = a1.diff;
-                // the notch is cut on the gate-bar side, under finger 0 only
-                replace(
-                    &mut p.main,
-                    ly::DIFF,
-                    d,
-                    &[
-                        Rect::new(d.x0, d.y0, g.x0, d.y1),
-                        Rect::new(g.x0, d.y0, g.x1, d.y1 - cut),
-                        Rect::new(g.x1, d.y0, d.x1, d.y1),
-                    ],
-                )?;
-                m1_w[0] -= cut;
-            }
-        }
 
         // ---------------- assemble ----------------
         let mut cell = p.main;
-        if fault != Some(LayoutFault::NoGuardRing) {
-            cell.merge(p.pring);
-        }
-        if fault != Some(LayoutFault::NoDummy) {
-            cell.merge(p.dummy_right);
-        }
+        cell.merge(p.pring);
         cell.boundary = Some(boundary);
         // lower-left of the outline at the origin
         cell.translate(-boundary.x0, -boundary.y0);
@@ -415,78 +345,8 @@ impl Ota5t {
 }
 
 impl Ota5t {
-    /// Centre-to-centre pitch (nm) of the input pair's fingers as drawn:
-    /// the distance the centroid-shift fault moves the unit A2.
+    /// Centre-to-centre pitch (nm) of the input pair's fingers as drawn.
     pub fn pair_finger_pitch_nm(&self) -> Result<i64> {
         Ok(unit_mos(layout::MosType::Nfet, self.sizing.pair, self.sizing.pair.fingers / 2, GateSide::Top).context("pair (M1, M2)")?.pitch())
-    }
-}
-
-#[cfg(test)]
-mod centroid_shift {
-    use super::*;
-    use crate::views::LayoutFaults;
-    use crate::ota5t::{variants, Sizing};
-
-    /// The pair row's diffusions, left to right: the one row of six units
-    /// of the pair's finger width.
-    fn pair_row(o: &Ota5t, c: &Cell) -> Vec<Rect> {
-        let w = (o.sizing.pair.w_um * 1000.0).round() as i64;
-        let mut by_y: std::collections::BTreeMap<i64, Vec<Rect>> = Default::default();
-        for d in c.on(ly::DIFF).filter(|d| d.height() == w) {
-            by_y.entry(d.y0).or_default().push(*d);
-        }
-        let mut rows: Vec<Vec<Rect>> = by_y.into_values().filter(|v| v.len() == 6).collect();
-        assert_eq!(rows.len(), 1, "one row of six units of width {w}");
-        let mut row = rows.pop().unwrap();
-        row.sort();
-        row
-    }
-
-    /// Twice the x of the gate centroid (poly over the given diffusions).
-    fn centroid_x2(c: &Cell, diffs: &[Rect]) -> f64 {
-        let cut = |p: &Rect, d: &Rect| p.overlaps(d).then(|| Rect::new(p.x0.max(d.x0), p.y0.max(d.y0), p.x1.min(d.x1), p.y1.min(d.y1)));
-        let gates: Vec<Rect> = c.on(ly::POLY).flat_map(|p| diffs.iter().filter_map(move |d| cut(p, d))).collect();
-        assert!(!gates.is_empty());
-        let area: i64 = gates.iter().map(Rect::area).sum();
-        gates.iter().map(|g| ((g.x0 + g.x1) * g.area()) as f64).sum::<f64>() / area as f64
-    }
-
-    /// A2 and the dummy beyond it move one finger pitch right; D1, A1, B1
-    /// and B2 stay; A's gate centroid lands half a pitch from B's; the
-    /// outline grows by at most the pitch, on the right only. For the design and
-    /// every drawing variant.
-    #[test]
-    fn moves_a2_one_finger_pitch_and_nothing_else_of_the_pair() {
-        for (name, z) in std::iter::once(("design", Sizing::design())).chain(variants::drawing_variants()) {
-            let o = Ota5t::new(z);
-            let p = o.pair_finger_pitch_nm().unwrap();
-            let r = o.try_layout(None).unwrap().cell;
-            let f = o.try_layout(Some(LayoutFault::CentroidShift)).unwrap_or_else(|e| panic!("{name}: {e:#}")).cell;
-            assert!(f.shapes.iter().all(|(_, x)| x.on_grid()), "{name}");
-            let (rr, fr) = (pair_row(&o, &r), pair_row(&o, &f));
-            assert_eq!(rr[..4], fr[..4], "{name}: D1 A1 B1 B2 stay");
-            for i in 4..6 {
-                assert_eq!(rr[i].shift(p, 0), fr[i], "{name}: unit {i} moves one pitch ({p} nm)");
-            }
-            let (rb, fb) = (r.boundary.unwrap(), f.boundary.unwrap());
-            // the p+ ring grows by the pitch; the outline as far as it is wider
-            // than the n+ ring
-            assert_eq!((fb.x0, fb.y0, fb.y1), (rb.x0, rb.y0, rb.y1), "{name}: outline");
-            assert!(fb.x1 >= rb.x1 && fb.x1 <= rb.x1 + p, "{name}: outline {fb:?} vs {rb:?}");
-            assert!(f.shapes.iter().all(|(_, x)| fb.contains(x)), "{name}");
-            // A = units 1 and 4, B = units 2 and 3
-            let off = |c: &Cell, row: &[Rect]| (centroid_x2(c, &[row[1], row[4]]) - centroid_x2(c, &[row[2], row[3]])) / 2.0;
-            assert_eq!(off(&r, &rr), 0.0, "{name}: the reference is common-centroid");
-            assert_eq!(off(&f, &fr), p as f64 / 2.0, "{name}: A's centroid half a pitch right of B's");
-        }
-    }
-
-    #[test]
-    fn parses_and_is_not_in_all() {
-        assert_eq!(LayoutFault::parse("centroid-shift").unwrap(), LayoutFault::CentroidShift);
-        assert!(!LayoutFault::ALL.contains(&LayoutFault::CentroidShift));
-        assert_eq!(LayoutFault::every().count(), LayoutFault::ALL.len() + LayoutFault::WIDENING.len());
-        assert_eq!(LayoutFault::all().len(), LayoutFault::every().count());
     }
 }

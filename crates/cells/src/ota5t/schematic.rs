@@ -2,7 +2,7 @@
 //! with W = total width and nf = fingers (netgen merges the layout's
 //! fingers and compares the summed width).
 
-use super::{NetlistFault, Ota5t};
+use super::Ota5t;
 use super::sizing::MosSize;
 use netlist::{Element, Subckt};
 
@@ -36,19 +36,5 @@ impl Ota5t {
                 mos("MD2", n, ["vss", "vss", "vss", "vss"], z.dummy),
             ],
         }
-    }
-
-    /// The schematic with a planted fault (for the spec checker's tests).
-    pub fn netlist_with(&self, f: NetlistFault) -> Subckt {
-        let mut s = self.netlist();
-        match f {
-            NetlistFault::PairShortTwoFingers => {
-                let short = self.sizing.pair_two_fingers_short();
-                let m1 = s.mos_mut("M1").expect("M1 is in the schematic");
-                m1.fingers = short.fingers;
-                s.header.push("FAULT: M1 drawn two fingers short of M2 (systematic offset)".into());
-            }
-        }
-        s
     }
 }

@@ -1,6 +1,6 @@
 //! Device sizes of ota5t, from a short gm/ID (EKV inversion-coefficient)
 //! calculation. `Sizing::design()` makes the sizes; `Sizing::hand_calc()`
-//! evaluates the hand model on any sizing (the rounded design, a fault) so
+//! evaluates the hand model on any sizing (the rounded design, a damaged one) so
 //! that the numbers can be compared with the benches.
 //!
 //! Hand model (EKV, long channel, saturation):
@@ -203,7 +203,7 @@ impl Sizing {
         Sizing { ibias, pair, load, tail, bias, dummy }
     }
 
-    /// M1 two fingers narrower than M2 (the planted fault): the pair size of M1.
+    /// M1 two fingers narrower than M2 (the case the brief asks to catch): the pair size of M1.
     pub fn pair_two_fingers_short(&self) -> MosSize {
         MosSize { fingers: self.pair.fingers.saturating_sub(2).max(1), ..self.pair }
     }

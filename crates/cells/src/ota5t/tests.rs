@@ -1,5 +1,4 @@
 use super::*;
-use crate::views::LayoutFaults;
 use kit::layers as ly;
 use layout::Rect;
 
@@ -34,35 +33,19 @@ fn ports_and_sizes_follow_sizing() {
 }
 
 #[test]
-fn pair_short_fault_drops_two_fingers_of_m1_only() {
-    let o = ota();
-    let a = o.netlist();
-    let b = o.netlist_with(NetlistFault::PairShortTwoFingers);
-    assert_eq!(b.mos("M1").unwrap().fingers + 2, a.mos("M1").unwrap().fingers);
-    for n in ["M2", "M3", "M4", "M5", "M6", "MD1", "MD2"] {
-        assert_eq!(a.mos(n), b.mos(n));
-    }
-}
-
-#[test]
 fn drawn_m1_width_equals_schematic_w() {
     let o = ota();
-    let d = o.try_layout(None).unwrap();
+    let d = o.try_layout().unwrap();
     let w_nm: i64 = d.m1_gate_widths.iter().sum();
     let m1 = o.netlist().mos("M1").unwrap().clone();
     assert_eq!(w_nm, (m1.w_um * m1.fingers as f64 * 1000.0).round() as i64);
     assert_eq!(d.m1_gate_widths.len() as u32, m1.fingers);
     assert_eq!(d.m1_gate_widths, d.m2_gate_widths);
-    // width-off: merged width off by more than netgen's 1 %
-    let f = o.try_layout(Some(LayoutFault::WidthOff)).unwrap();
-    let wf: i64 = f.m1_gate_widths.iter().sum();
-    let rel = (w_nm - wf) as f64 / w_nm as f64;
-    assert!(rel > 0.02 && rel < 0.10, "{rel}");
 }
 
 #[test]
 fn reference_is_on_grid_labelled_and_bounded() {
-    let c = ota().layout(None);
+    let c = ota().layout();
     assert!(c.shapes.iter().all(|(_, r)| r.on_grid()));
     let b = c.boundary.unwrap();
     assert_eq!((b.x0, b.y0), (0, 0));
@@ -73,59 +56,10 @@ fn reference_is_on_grid_labelled_and_bounded() {
     assert!(c.pins.iter().all(|p| p.metal == ly::MET1 || p.metal == ly::MET2));
 }
 
-fn diff(f: LayoutFault) -> (Vec<layout::Shape>, Vec<layout::Shape>) {
-    let o = ota();
-    o.layout(Some(f)).shape_diff(&o.layout(None))
-}
-
-#[test]
-fn each_fault_changes_only_what_it_names() {
-    // drain short: met1 only added
-    let (add, del) = diff(LayoutFault::DrainShort);
-    assert!(del.is_empty() && !add.is_empty() && add.iter().all(|(l, _)| *l == ly::MET1), "{add:?}");
-    // spacing cuts: one diffusion rectangle swapped for a longer one
-    for (f, gap) in [(LayoutFault::DiffSpacingCut, 200), (LayoutFault::DiffSpacingOneGrid, 265)] {
-        let (add, del) = diff(f);
-        assert_eq!((add.len(), del.len()), (1, 1), "{f}");
-        assert!(add[0].0 == ly::DIFF && del[0].0 == ly::DIFF);
-        let (a, d) = (add[0].1, del[0].1);
-        assert_eq!((a.x0, a.y0, a.y1), (d.x0, d.y0, d.y1));
-        // the new edge is `gap` from the next diffusion of the row
-        let c = ota().layout(Some(f));
-        let next = c.on(ly::DIFF).filter(|r| r.x0 > a.x1 && r.y0 == a.y0).map(|r| r.x0).min().unwrap();
-        assert_eq!(next - a.x1, gap, "{f}");
-    }
-    // width off: one diffusion replaced by three pieces, nothing else
-    let (add, del) = diff(LayoutFault::WidthOff);
-    assert_eq!((add.len(), del.len()), (3, 1));
-    assert!(add.iter().chain(del.iter()).all(|(l, _)| *l == ly::DIFF));
-    // ring and dummy removals only remove
-    for f in [LayoutFault::NoGuardRing, LayoutFault::NoDummy] {
-        let (add, del) = diff(f);
-        assert!(add.is_empty() && !del.is_empty(), "{f}");
-    }
-    let (_, del) = diff(LayoutFault::NoGuardRing);
-    assert!(del.iter().any(|(l, _)| *l == ly::TAP) && del.iter().all(|(l, _)| *l != ly::DIFF && *l != ly::POLY));
-    let (_, del) = diff(LayoutFault::NoDummy);
-    assert!(del.iter().any(|(l, _)| *l == ly::POLY) && del.iter().all(|(l, _)| *l != ly::TAP));
-    // the outline never moves
-    for f in LayoutFault::ALL {
-        assert_eq!(ota().layout(Some(f)).boundary, ota().layout(None).boundary, "{f}");
-    }
-}
-
-#[test]
-fn fault_names_parse() {
-    for f in LayoutFault::ALL {
-        assert_eq!(LayoutFault::parse(f.name()).unwrap(), f);
-    }
-    assert!(LayoutFault::parse("nope").unwrap_err().to_string().contains("drain-short"));
-}
-
 #[test]
 fn views_are_written() {
     let d = std::env::temp_dir().join(format!("ota5t-views-{}", std::process::id()));
-    ota().write_views(&d, None).unwrap();
+    ota().write_views(&d).unwrap();
     for f in ["ota5t.spice", "ota5t.gds", "ota5t.lef"] {
         assert!(d.join(f).is_file(), "{f}");
     }
@@ -140,7 +74,7 @@ fn views_are_written() {
 #[test]
 fn rules_the_decks_miss_hold_by_construction() {
     use kit::rules as r;
-    let c = ota().layout(None);
+    let c = ota().layout();
     let inside = |layer, want: Rect| c.on(layer).any(|x| x.contains(&want));
     let in_either = |want: Rect| inside(ly::NSDM, want) || inside(ly::PSDM, want);
     for d in c.on(ly::DIFF).chain(c.on(ly::TAP)) {
@@ -171,7 +105,7 @@ fn rules_the_decks_miss_hold_by_construction() {
 #[test]
 fn pair_row_is_common_centroid() {
     let o = ota();
-    let c = o.layout(None);
+    let c = o.layout();
     let mid2 = c.boundary.unwrap().x0 + c.boundary.unwrap().x1;
     let w = (o.sizing.pair.w_um * 1000.0).round() as i64;
     let row_y = c.on(ly::DIFF).filter(|d| d.height() == w).map(|d| d.y0).min().unwrap();
@@ -186,18 +120,14 @@ fn pair_row_is_common_centroid() {
 /// Other sizings the generator must still draw (sizes may change later).
 #[test]
 fn other_sizings_draw_and_match_their_schematic() {
-    for (name, z) in super::variants::drawing_variants() {
+    for (name, z) in variants::drawing_variants() {
         let o = Ota5t::new(z.clone());
-        let d = o.try_layout(None).unwrap_or_else(|e| panic!("{name}: {e:#}"));
+        let d = o.try_layout().unwrap_or_else(|e| panic!("{name}: {e:#}"));
         assert!(d.cell.shapes.iter().all(|(_, r)| r.on_grid()), "{name}");
         let w: i64 = d.m1_gate_widths.iter().sum();
         assert_eq!(w, (z.pair.total_w() * 1000.0).round() as i64, "{name}");
-        for f in LayoutFault::ALL {
-            // drain-short needs a drain strap free of the gate pad
-            if f == LayoutFault::DrainShort && z.pair.fingers / 2 < 4 {
-                continue;
-            }
-            o.try_layout(Some(f)).unwrap_or_else(|e| panic!("{name} {f}: {e:#}"));
-        }
     }
 }
+
+#[path = "../../tests/support/ota5t_variants.rs"]
+mod variants;

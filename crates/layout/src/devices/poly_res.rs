@@ -111,14 +111,6 @@ impl PolyRes {
     pub fn draw(&self, cell: &mut Cell, at: Point) -> ResGeom {
         draw_body(self.width.nm(), self.l, cell, at)
     }
-
-    /// PLANTED FAULTS ONLY: draw this resistor with a body `w_nm` wide
-    /// instead of its legal width (DRC-clean, but Magic extracts the generic
-    /// device, so LVS against the fixed-width schematic must fail).
-    pub fn draw_with_width_nm(&self, w_nm: i64, cell: &mut Cell, at: Point) -> ResGeom {
-        assert!(w_nm >= r::HPO_SLOT_W + 2 * r::HPO_POLY_ENC_SLOT && w_nm % r::GRID == 0, "planted width {w_nm} nm cannot hold a slot or is off grid");
-        draw_body(w_nm, self.l, cell, at)
-    }
 }
 
 fn draw_body(w: i64, l: i64, cell: &mut Cell, at: Point) -> ResGeom {
@@ -268,15 +260,5 @@ mod tests {
         assert!(PolyRes::new(0.69, 10.0025).unwrap_err().to_string().contains("grid"));
         assert!(PolyRes::new(0.69, 0.505).unwrap_err().to_string().contains("0.51 um"));
         assert_eq!(PolyRes::new(0.69, 0.51).unwrap().l, 510);
-    }
-
-    #[test]
-    fn planted_width_changes_only_the_width() {
-        let p = PolyRes::new(0.69, 20.0).unwrap();
-        let mut c = Cell::new("t");
-        let g = p.draw_with_width_nm(705, &mut c, Point::new(0, 0));
-        assert_eq!((g.body.width(), g.body.height()), (705, 20_000));
-        assert!(c.shapes.iter().all(|(_, r)| r.on_grid()));
-        assert!(g.rpm.width() >= r::RPM_MIN_W);
     }
 }

@@ -1,7 +1,9 @@
-//! Sizes other than the design's, that exercise the generator: minimum
-//! length with odd finger counts, long loads, many fingers. The gate tests
-//! take each through DRC, LVS and the layout check, so the layout stays
-//! parametric in w, l and fingers.
+//! Test-only sizes of ota5t other than the design's, that exercise the
+//! generator: minimum length with odd finger counts, long loads, many
+//! fingers. The gate tests take each through DRC, LVS and the layout check,
+//! so the layout stays parametric in w, l and fingers. Included with
+//! `#[path]` by the tests that use it; the including module brings
+//! `MosSize` and `Sizing` of cells::ota5t into scope.
 
 use super::{MosSize, Sizing};
 
