@@ -1,0 +1,38 @@
+# DELIBERATE TEST BUG: not part of any design. A KLayout script that the
+# fault manifest's test (crates/flow/tests/fault_manifest.rs) runs on a
+# copy of the built lab1_ota GDS.
+# What it breaks: every unit of the Miller capacitors (the capm plates
+# whose top plate is on z1 or z2) is drawn smaller, square and centred on
+# the drawn plate, for half its capacitance by the kit's MIM formula
+# (C = 2 fF/um2 x (W + 0.15 um) x (L + 0.15 um)), computed from the drawn
+# plate so that it holds whatever size the design gives Cc; the via3s the
+# smaller plate no longer encloses by capm.4 go; the met3 and met4 plates
+# stay as drawn.
+# The gate that must catch it: the phase margin row (pm) after extraction, at every corner.
+import math
+
+from gdsedit import CAPM, CAPM_ENC_VIA3, GRID, VIA3, capm_rows, db, fail, gds_from_argv
+
+SHARE = 0.5
+g = gds_from_argv()
+units = [(s, b) for row in capm_rows(g) for s, b, n in row if n in ("z1", "z2")]
+if len(units) < 2:
+    fail(f"{len(units)} Miller capacitor units found")
+vias = g.boxes(VIA3)
+for s, b in units:
+    if b.width() != b.height():
+        fail(f"the unit {b} is not square")
+    side = b.width() / 1000.0
+    new = (side + 0.15) * math.sqrt(SHARE) - 0.15
+    cut = round((side - new) * 1000 / (2 * GRID)) * GRID
+    if cut <= 0:
+        fail("nothing to cut")
+    small = b.enlarged(-cut, -cut)
+    g.replace(CAPM, s, [small])
+    keep = small.enlarged(-CAPM_ENC_VIA3, -CAPM_ENC_VIA3)
+    for vs, v in vias:
+        if v.inside(b) and not v.inside(keep):
+            vs.delete()
+    if not any(v.inside(keep) for _, v in g.boxes(VIA3)):
+        fail(f"no via3 left on the unit {small}")
+g.save()
