@@ -116,6 +116,7 @@ pub fn items_of(t: &SpecTable, root: &Path) -> Vec<Unmet> {
         let state = match it.proof_test() {
             None => "not built".to_string(),
             Some((_, test)) if spec::proof::proved_by(root, &t.block.name, &it.id).as_deref() == Some(test) => continue,
+            Some(_) if !it.faults.is_empty() => format!("not proved in this build: run make test ({}; tests/faults/manifest.toml: {})", it.proof.as_deref().unwrap_or_default(), it.faults.join(", ")),
             Some(_) => format!("not proved in this build: run make test ({})", it.proof.as_deref().unwrap_or_default()),
         };
         out.push(Unmet { block: t.block.name.clone(), what: it.kind.name().into(), row: it.id.clone(), limit: it.desc.clone(), best: state, worst: "-".into() });

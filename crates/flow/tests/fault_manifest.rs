@@ -161,6 +161,24 @@ fn every_fault_file_is_in_the_manifest_and_says_what_it_is() {
         }
         assert!(flow::LAID_OUT.contains(&f.block.as_str()), "{}: not a laid-out block", f.block);
     }
+    // every fault item of a table names entries of the manifest, and the
+    // test that runs them is its proof
+    let src = include_str!("fault_manifest.rs");
+    for t in flow::unmet::tables().unwrap() {
+        for it in t.items.iter().filter(|i| i.kind == spec::ItemKind::Fault && i.proof.is_some()) {
+            let (file, test) = it.proof_test().unwrap();
+            assert_eq!(file, "crates/flow/tests/fault_manifest.rs", "{}.{}: proved by the manifest's test", t.block.name, it.id);
+            assert!(src.contains(&format!("fn {test}()")), "{}.{}: no test {test} here", t.block.name, it.id);
+            for e in &it.faults {
+                let (b, n) = e.split_once('/').unwrap();
+                assert!(m.fault.iter().any(|f| f.block == b && f.name == n), "{}.{}: {e} is not in the manifest", t.block.name, it.id);
+                assert_eq!(format!("{b}_faults_get_their_verdicts"), test, "{}.{}: {e} runs in another test", t.block.name, it.id);
+            }
+            if t.block.name == "lab1_ota" {
+                assert!(LAB1_ITEMS.contains(&it.id.as_str()), "{}: the lab1_ota test does not stamp it", it.id);
+            }
+        }
+    }
     // each block's test below runs every entry of its block
     let tested = ["ota5t", "lab1_ota", "nquad", "mim_pair", "hpo_pair"];
     for f in &m.fault {

@@ -249,6 +249,10 @@ pub struct Item {
     pub brief: String,
     #[serde(default)]
     pub proof: Option<String>,
+    /// A fault item: the entries of tests/faults/manifest.toml
+    /// (`<block>/<name>`) whose verdicts its proof checks.
+    #[serde(default)]
+    pub faults: Vec<String>,
 }
 
 impl Item {
@@ -779,6 +783,12 @@ impl SpecTable {
                     Some((f, t)) if f.ends_with(".rs") && ident(t) => {}
                     _ => bail!("item {}: proof `{p}` is not <file.rs>::<test fn>", it.id),
                 }
+            }
+            if it.kind == ItemKind::Fault && it.proof.is_some() && it.faults.is_empty() {
+                bail!("item {}: a fault item with a proof names its entries of tests/faults/manifest.toml (faults)", it.id);
+            }
+            if !it.faults.is_empty() && (it.kind != ItemKind::Fault || it.faults.iter().any(|f| f.split_once('/').is_none())) {
+                bail!("item {}: faults are <block>/<name> entries of tests/faults/manifest.toml, on a fault item", it.id);
             }
         }
         let mut ids = BTreeSet::new();

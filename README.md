@@ -197,18 +197,58 @@ names and knows no block, bench or device by name; a table whose benches do
 not drive exactly its ports, or whose stage is `planned`, is refused before
 any run.
 
-Plant a fault and watch its gate catch it:
+## Planted faults
 
-    target/debug/um views ota5t build/f --fault no-dummy
+A planted fault is a file, never a switch in the product: the generators
+draw the design only. Each fault is a DELIBERATE TEST BUG under
+`tests/faults/<block>/`, applied to a copy of the block `make` built in
+`build/<block>/`, and `tests/faults/manifest.toml` is the fixed list:
+for each fault its block, its file, how it is applied, the gate that must
+catch it (DRC in KLayout or Magic or both, LVS, the layout check, the LEF
+check, every gate, or a row of the table before layout or after
+extraction), the verdict it must get (fail, or pass for a case just inside
+the gate's limit) and the finding the gate must name.
+`crates/flow/tests/fault_manifest.rs` runs every entry on every run (one
+test per block) and checks that the folder and the manifest hold the same
+files, each starting with its DELIBERATE TEST BUG line.
+
+A fault file is one of:
+- a GNU `sed -E` script (`.sed`), applied to a copy of the schematic
+  (`apply = "netlist"`, graded as a student's netlist) or of the extracted
+  netlist (`apply = "extracted"`);
+- a KLayout Python script (`.py`, `apply = "gds"`), run as
+  `$PYTHON_EXE <script> <copy>.gds` with `crates/flow/tests/support` on
+  `PYTHONPATH` (`gdsedit.py`: the nets by their labels, rings, dummies,
+  resistor chains, MIM plates); it edits the one flat cell in place, finds
+  its target by net labels, layers and geometry relative to them, never by
+  a coordinate, and exits non-zero when it cannot find it; the faults
+  graded after extraction are extracted from the damaged copy (C-only);
+- only where the generator must redraw around the damage (a unit moved or
+  widened: the centroid shifts, mim_pair's wider units), a unified diff
+  (`.diff`, `apply = "source"`) that the test applies with `git apply` to
+  one copy of the source tree (`build/tests/srccopy`, its target folder
+  beside it, so that builds stay incremental), builds, runs `um views`
+  there and puts back.
+
+Its first lines say that it is a deliberate test bug, what it breaks and
+which gate must catch it. A copy that comes out unchanged fails the entry.
+To run one by hand:
+
+    mkdir -p build/f && cp build/ota5t/ota5t.{spice,gds,lef} build/f/
+    PYTHONPATH=crates/flow/tests/support $PYTHON_EXE tests/faults/ota5t/no_dummy.py build/f/ota5t.gds
     target/debug/um signoff ota5t build/f --no-pex
 
-| cell | faults (`--fault`) | caught by |
+| cell | faults (tests/faults/manifest.toml) | caught by |
 |---|---|---|
-| ota5t | drain-short, width-off; diff-spacing-cut, diff-spacing-one-grid; no-guard-ring, no-dummy, centroid-shift (one A unit one finger pitch off) | LVS; DRC; the layout check |
+| ota5t | drain-short, width-off; diff-spacing-cut, diff-spacing-one-grid; no-guard-ring, no-dummy, centroid-shift (one A unit one finger pitch off); pair-short-two-fingers (schematic) | LVS; DRC; the layout check; systematic offset |
 | nquad | no-guard-ring, no-dummy, centroid-shift | the layout check |
-| mim_pair | unit-wide (one unit 1.1 % wide), missing-unit; plates-one-grid-close (two bottom plates 5 nm under capm.11); no-dummy, centroid-shift; unit-wide-in-tolerance (0.9 %: LVS matches, the layout check sees the unequal areas) | LVS; Magic DRC; the layout check |
-| hpo_pair | long (A 1.1 % long), odd-width (a unit of a width the kit does not list), missing-unit; no-dummy, centroid-shift; long-in-tolerance (0.9 %: passes) | LVS; the layout check |
-| lab1_ota | out-short (outp to outn on met2) and its one-grid twin; cut-wire (the tail trunk cut) and its one-grid twin; out-short-inside and cut-wire-inside (0.14 um apart, necked to 0.3 um: pass every gate); no-guard-ring and ring-gap-one-grid (the pair's ring); no-dummy, no-dummy-left; mirror-area and mirror-centroid (a met4 pad on outp's trunk 5 % longer, or 0.6 um off, than outn's) with their inside cases (1 %, 0.4 um: pass); diff-spacing-one-grid; cc-halved and cc-past-limit (77 %: phase margin 1.7 to 2.6 deg under 60 on the C-only extraction); pair-short-two-fingers and pair-narrow (M1 1.2 % narrow: offset just past 0.5 mV) | LVS; the layout check; DRC; phase margin after extraction; systematic offset after extraction (these two on the C-only extraction, where their twins were measured) |
+| mim_pair | unit-wide (one unit 1.1 % wide), missing-unit; plates-one-grid-close (one unit's plates 5 nm under capm.11 from its neighbour's); no-dummy, centroid-shift; unit-wide-in-tolerance (0.9 %: LVS matches, the layout check sees the unequal areas) | LVS; Magic DRC; the layout check |
+| hpo_pair | long (A 1.1 % long), odd-width (a unit of a width the kit does not list), missing-unit; no-dummy, centroid-shift; long-in-tolerance (0.9 %: LVS matches, the layout check sees the unequal areas) | LVS; the layout check |
+| lab1_ota | out-short (outp to outn on met2) and its one-grid twin; cut-wire (the tail trunk cut) and its one-grid twin; out-short-inside and cut-wire-inside (0.14 um apart, necked to 0.3 um: pass every gate); no-guard-ring and ring-gap-one-grid (the pair's ring); no-dummy, no-dummy-left; mirror-area and mirror-centroid (a met4 pad on outp's trunk 5 % longer, or 0.6 um off, than outn's) with their inside cases (1 %, 0.4 um: pass); diff-spacing-one-grid; cc-halved and cc-past-limit (every Miller unit at 77 % of its drawn capacitance); pair-short-two-fingers and pair-narrow (M1 1.2 % narrow); second-stage-gate-2k (a 2 kohm resistor in M6's gate in the R+C netlist); netlist-cc-halved and netlist-pair-short-two-fingers (the schematic) | LVS; the layout check; DRC; phase margin after extraction; systematic offset after extraction (these two on the C-only extraction, where their twins were measured); phase margin on the R+C netlist; phase margin and systematic offset before layout |
+
+Each fault item of a table (`kind = "fault"`) names its manifest entries
+(`faults = ["lab1_ota/out-short", ...]`) beside the test that proves it;
+`make unmet` prints both while the item is not proved in this build.
 
 ## Lab 1's layout
 
@@ -318,6 +358,7 @@ tolerance each way, each mirror term either side;
 | `specs/` | one spec table per block: limit, sense, unit, binding, stretch or compared, the brief's figure, a reason if revised or added, the bench and key of each row (and its sweep), the cross-checks, the items not rows with the test that proves each; `specs/brief.toml` the checklist from the brief to the tables; `specs/milestones/` the frozen copies |
 | `datasheets/` | one datasheet per block, written by `make` |
 | `tests/cases/` | inputs the project writes: student netlists with their expected grade; `hostile/`, 76 unusual, broken and crafted netlists with their outcomes in `manifest.toml` (grade, fail, refuse before any run); `lab1/`, fully differential OTAs designed apart from lab1_ota (other topologies, each with its two planted faults; one that latches on a plain supply ramp; one whose differential slew differs between its edges by design), their expected grades in `manifest.toml`; `xschem/`, the project's own xschem schematic of ota5t that the stock netlists are written from; `perf/`, a large extracted-style netlist (6,000 R, 700 C, a few small negative C) graded in CI against the small extraction it was made from |
+| `tests/faults/` | the planted faults, each a DELIBERATE TEST BUG file (sed script, KLayout script or source diff) applied to a copy of a built block, and `manifest.toml`, their fixed list with the gate and verdict of each (see "Planted faults") |
 | `tests/fixtures/` | files taken from elsewhere: `brief.txt`, the brief as given |
 | `labs/` | student templates |
 
