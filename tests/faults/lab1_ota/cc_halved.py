@@ -1,14 +1,15 @@
 # DELIBERATE TEST BUG: not part of any design. A KLayout script that the
 # fault manifest's test (crates/flow/tests/fault_manifest.rs) runs on a
 # copy of the built lab1_ota GDS.
-# What it breaks: every unit of the Miller capacitors (the capm plates
-# whose top plate is on z1 or z2) is drawn smaller, square and centred on
-# the drawn plate, for half its capacitance by the kit's MIM formula
-# (C = 2 fF/um2 x (W + 0.15 um) x (L + 0.15 um)), computed from the drawn
-# plate so that it holds whatever size the design gives Cc; the via3s the
-# smaller plate no longer encloses by capm.4 go; the met3 and met4 plates
-# stay as drawn.
-# The gate that must catch it: the phase margin row (pm) after extraction, at every corner.
+# What it breaks: every unit of the Miller capacitors (the capm plates on
+# z1 or z2) is drawn smaller, square and centred on the drawn plate, for
+# half its capacitance, by the formula the generator sizes a unit with
+# (C = 2 fF/um2 x (W + 0.15 um) x (L + 0.15 um), MimSize::of_farads in
+# crates/cells/src/size.rs), computed from the drawn plate so that it
+# holds whatever size the design gives Cc; the via3s the smaller plate no
+# longer encloses by capm.4 go; the met3 and met4 plates stay as drawn.
+# The gate that must catch it: the phase margin row (pm) after extraction,
+# at every corner.
 import math
 
 from gdsedit import CAPM, CAPM_ENC_VIA3, GRID, VIA3, capm_rows, db, fail, gds_from_argv

@@ -8,7 +8,8 @@
 # finger by 1.2 % of M1's total over the unit's fingers, rounded up to
 # the grid). ln(1/(1-0.012)) against the two-finger fault's ln(16/14)
 # gave 0.67 mV at tt, 0.92 at ss, 0.57 at ff after extraction when the
-# share was set: just past the row's 0.5 mV.
+# share was set (the generator drew the unit with narrower fingers, its
+# sources and drains narrower too): just past the row's 0.5 mV.
 # The gate that must catch it: the systematic offset row (offset_sys)
 # after extraction, at every corner.
 from gdsedit import fail, gds_from_argv, notch, row_of, snap_up
