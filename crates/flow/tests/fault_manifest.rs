@@ -221,11 +221,23 @@ fn apply(f: &Fault) -> Applied {
 }
 
 /// `$PYTHON_EXE` (with the klayout module) runs the script on the copy, the
-/// scripts' helpers (crates/flow/tests/support) on its path.
+/// scripts' helpers (crates/flow/tests/support) on its path; without
+/// `$PYTHON_EXE`, KLayout's own Python does (`klayout -b -r`).
 fn run_klayout(script: &Path, gds: &Path) {
-    let py = std::env::var("PYTHON_EXE").unwrap_or_else(|_| "python3".into());
     let support = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/support");
-    let out = Command::new(&py).env("PYTHONPATH", &support).arg(script).arg(gds).output().unwrap_or_else(|e| panic!("{py}: {e}"));
+    let mut c = match std::env::var("PYTHON_EXE") {
+        Ok(py) => {
+            let mut c = Command::new(py);
+            c.env("PYTHONPATH", &support).arg(script).arg(gds);
+            c
+        }
+        Err(_) => {
+            let mut c = Command::new("klayout");
+            c.env("KLAYOUT_PYTHONPATH", &support).env("FAULT_GDS", gds).arg("-b").arg("-r").arg(script);
+            c
+        }
+    };
+    let out = c.output().unwrap_or_else(|e| panic!("{}: {e}", script.display()));
     assert!(out.status.success(), "{}: {}{}", script.display(), String::from_utf8_lossy(&out.stdout), String::from_utf8_lossy(&out.stderr));
 }
 

@@ -1,5 +1,9 @@
 """Helpers for the GDS fault scripts of tests/faults/ (not a fault itself).
 
+Run by `$PYTHON_EXE <script> COPY.gds` (the klayout module) with this
+folder on PYTHONPATH, or by `klayout -b -r <script>` with FAULT_GDS=COPY.gds
+and this folder on KLAYOUT_PYTHONPATH.
+
 A fault script edits a copy of a built, flat GDS in place. It finds its
 target by net labels, layers and geometry relative to them, never by a
 fixed coordinate, and stops with `fail(...)` (exit 1) when it cannot find
@@ -172,8 +176,14 @@ class Gds:
 
 
 def gds_from_argv():
+    """The copy to edit: `$FAULT_GDS` (as `klayout -b -r` runs a script),
+    else the one argument (as `$PYTHON_EXE <script> COPY.gds` does)."""
+    import os
+
+    if os.environ.get("FAULT_GDS"):
+        return Gds(os.environ["FAULT_GDS"])
     if len(sys.argv) != 2:
-        fail("usage: <script> COPY.gds (edited in place)")
+        fail("usage: <script> COPY.gds (edited in place), or FAULT_GDS=COPY.gds")
     return Gds(sys.argv[1])
 
 

@@ -218,7 +218,9 @@ A fault file is one of:
   netlist (`apply = "extracted"`);
 - a KLayout Python script (`.py`, `apply = "gds"`), run as
   `$PYTHON_EXE <script> <copy>.gds` with `crates/flow/tests/support` on
-  `PYTHONPATH` (`gdsedit.py`: the nets by their labels, rings, dummies,
+  `PYTHONPATH` (without `$PYTHON_EXE`: `klayout -b -r <script>` with
+  `FAULT_GDS=<copy>.gds` and that folder on `KLAYOUT_PYTHONPATH`;
+  `gdsedit.py` there: the nets by their labels, rings, dummies,
   resistor chains, MIM plates); it edits the one flat cell in place, finds
   its target by net labels, layers and geometry relative to them, never by
   a coordinate, and exits non-zero when it cannot find it; the faults
