@@ -432,7 +432,8 @@ fn run_block(block: &str) -> BTreeMap<String, (Applied, Vec<(String, f64)>)> {
                 miss.push(format!("a gate-contact finding: {x}"));
             }
         }
-        println!("{block}/{}: {} ({:?} {}: {})", f.name, if miss.is_empty() { "as the manifest says" } else { "MISSED" }, f.expect.verdict, f.expect.gate, f.file);
+        let figs: Vec<String> = vals.iter().map(|(c, v)| format!("{c} {v:.4e}")).collect();
+        println!("{block}/{}: {} ({:?} {}: {}){}", f.name, if miss.is_empty() { "as the manifest says" } else { "MISSED" }, f.expect.verdict, f.expect.gate, f.file, if figs.is_empty() { String::new() } else { format!("; {}", figs.join(", ")) });
         misses.extend(miss.into_iter().map(|m| format!("{block}/{}: {m}", f.name)));
         out.insert(f.name.clone(), (a, vals));
     }
