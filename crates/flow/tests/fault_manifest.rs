@@ -142,7 +142,10 @@ fn every_fault_file_is_in_the_manifest_and_says_what_it_is() {
         let text = std::fs::read_to_string(&p).unwrap_or_else(|e| panic!("{}/{}: {}: {e}", f.block, f.name, p.display()));
         let first = text.lines().next().unwrap_or_default();
         assert!(first.contains(FIRST_LINE), "{}: its first line must say it is a {FIRST_LINE}: {first}", f.file);
-        assert!(text.lines().take(12).any(|l| l.to_lowercase().contains("must catch it")), "{}: its head names the gate that must catch it", f.file);
+        // the head: the leading comments (a diff's text before its first file)
+        let head: Vec<&str> = if f.apply == Apply::Source { text.lines().take_while(|l| !l.starts_with("diff --git")).collect() } else { text.lines().take_while(|l| l.starts_with('#')).collect() };
+        assert!(head.iter().any(|l| l.contains("What it breaks:")), "{}: its head says what it breaks", f.file);
+        assert!(head.iter().any(|l| l.contains("The gate that must catch it:")), "{}: its head names the gate that must catch it", f.file);
         assert!(f.file.starts_with(&format!("{}/", f.block)), "{}: under tests/faults/{}/", f.file, f.block);
         let ext = match f.apply {
             Apply::Netlist | Apply::Extracted => ".sed",
@@ -257,15 +260,18 @@ fn source_views(f: &Fault, diff: &Path, dir: &Path) {
         out
     };
     std::fs::create_dir_all(&copy).unwrap();
-    let files = run(Command::new("git").arg("-C").arg(&root).args(["ls-files", "-z", "--", "Cargo.toml", "Cargo.lock", "crates", "specs", "benches"]), "git ls-files");
-    let mut rsync = Command::new("rsync");
-    rsync.args(["-a", "--delete-missing-args", "-0", "--files-from=-"]).arg(format!("{}/", root.display())).arg(format!("{}/", copy.display()));
-    rsync.stdin(std::process::Stdio::piped()).stdout(std::process::Stdio::piped()).stderr(std::process::Stdio::piped());
-    let mut child = rsync.spawn().expect("rsync runs");
-    use std::io::Write;
-    child.stdin.take().unwrap().write_all(&files.stdout).unwrap();
-    let out = child.wait_with_output().unwrap();
-    assert!(out.status.success(), "rsync: {}", String::from_utf8_lossy(&out.stderr));
+    // the tracked files as they are in the tree; an unchanged file keeps its
+    // time stamp, so that cargo rebuilds only what a diff touched
+    let files = run(Command::new("git").arg("-C").arg(&root).args(["ls-files", "-z", "--", "Cargo.toml", "Cargo.lock", "crates"]), "git ls-files");
+    let want: std::collections::BTreeSet<String> = String::from_utf8(files.stdout).unwrap().split('\0').filter(|f| !f.is_empty()).map(str::to_string).collect();
+    for f in &want {
+        let (from, to) = (root.join(f), copy.join(f));
+        let Ok(bytes) = std::fs::read(&from) else { continue }; // deleted in the tree, not yet in git
+        if std::fs::read(&to).ok().as_deref() != Some(&bytes[..]) {
+            std::fs::create_dir_all(to.parent().unwrap()).unwrap();
+            std::fs::write(&to, &bytes).unwrap();
+        }
+    }
     let git = |args: &[&str]| {
         let mut c = Command::new("git");
         c.arg("-C").arg(&copy).args(["-c", "user.name=fault", "-c", "user.email=fault@localhost"]).args(args);
@@ -274,10 +280,17 @@ fn source_views(f: &Fault, diff: &Path, dir: &Path) {
     if !copy.join(".git").exists() {
         run(&mut git(&["init", "-q"]), "git init");
     }
+    let had = run(&mut git(&["ls-files", "-z"]), "git ls-files in the copy");
+    for f in String::from_utf8(had.stdout).unwrap().split('\0').filter(|f| !f.is_empty()) {
+        if !want.contains(f) || !root.join(f).exists() {
+            let _ = std::fs::remove_file(copy.join(f));
+        }
+    }
     run(&mut git(&["add", "-A"]), "git add");
     run(&mut git(&["commit", "-q", "--allow-empty", "-m", "the tree as it is"]), "git commit");
     run(&mut git(&["apply", "--whitespace=nowarn"]).arg(diff), "git apply");
-    let built = Command::new("cargo").current_dir(&copy).env("CARGO_TARGET_DIR", &target).args(["build", "--quiet", "--bin", "um"]).output().expect("cargo runs");
+    let cargo = std::env::var("CARGO").unwrap_or_else(|_| "cargo".into());
+    let built = Command::new(cargo).current_dir(&copy).env("CARGO_TARGET_DIR", &target).args(["build", "--quiet", "--bin", "um"]).output().expect("cargo runs");
     let views = built.status.success().then(|| Command::new(target.join("debug/um")).arg("views").arg(&f.block).arg(dir).output().expect("um runs"));
     run(&mut git(&["checkout", "-q", "."]), "git checkout");
     assert!(built.status.success(), "{}: the damaged copy does not build: {}", f.file, String::from_utf8_lossy(&built.stderr));
