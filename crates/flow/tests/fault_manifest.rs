@@ -262,7 +262,7 @@ fn source_views(f: &Fault, diff: &Path, dir: &Path) {
     std::fs::create_dir_all(&copy).unwrap();
     // the tracked files as they are in the tree; an unchanged file keeps its
     // time stamp, so that cargo rebuilds only what a diff touched
-    let files = run(Command::new("git").arg("-C").arg(&root).args(["ls-files", "-z", "--", "Cargo.toml", "Cargo.lock", "crates"]), "git ls-files");
+    let files = run(Command::new("git").arg("-C").arg(&root).args(["ls-files", "-z", "--", "Cargo.toml", "Cargo.lock", "crates", "specs", "benches"]), "git ls-files");
     let want: std::collections::BTreeSet<String> = String::from_utf8(files.stdout).unwrap().split('\0').filter(|f| !f.is_empty()).map(str::to_string).collect();
     for f in &want {
         let (from, to) = (root.join(f), copy.join(f));
