@@ -26,6 +26,10 @@ struct Fault {
     block: String,
     file: String,
     apply: Apply,
+    /// a GDS fault: the only layers the script may change (its labels
+    /// never); the copy is compared with the original shape by shape
+    #[serde(default)]
+    touches: Vec<String>,
     #[serde(flatten)]
     expect: Expect,
     #[serde(default)]
@@ -85,6 +89,34 @@ struct Expect {
 enum Verdict {
     Fail,
     Pass,
+}
+
+/// The GDS layers a fault may name in `touches`.
+fn layer(name: &str) -> Option<kit::layers::GdsLayer> {
+    use kit::layers as ly;
+    Some(match name {
+        "nwell" => ly::NWELL,
+        "diff" => ly::DIFF,
+        "tap" => ly::TAP,
+        "poly" => ly::POLY,
+        "polyres" => ly::POLY_RES,
+        "licon" => ly::LICON,
+        "npc" => ly::NPC,
+        "nsdm" => ly::NSDM,
+        "psdm" => ly::PSDM,
+        "rpm" => ly::RPM,
+        "li" => ly::LI1,
+        "mcon" => ly::MCON,
+        "met1" => ly::MET1,
+        "via" => ly::VIA,
+        "met2" => ly::MET2,
+        "via2" => ly::VIA2,
+        "met3" => ly::MET3,
+        "via3" => ly::VIA3,
+        "capm" => ly::CAPM,
+        "met4" => ly::MET4,
+        _ => return None,
+    })
 }
 
 const GATES: &[&str] = &["drc klayout", "drc magic", "drc", "lvs", "layout check", "lef check", "every gate", "row"];
@@ -163,6 +195,10 @@ fn every_fault_file_is_in_the_manifest_and_says_what_it_is() {
             assert!(e.gate == "row" || !matches!(f.apply, Apply::Netlist | Apply::Extracted), "{}/{}: a netlist fault is graded on a row", f.block, f.name);
         }
         assert!(flow::LAID_OUT.contains(&f.block.as_str()), "{}: not a laid-out block", f.block);
+        assert_eq!(f.apply == Apply::Gds, !f.touches.is_empty(), "{}/{}: a GDS fault, and it alone, names the layers it touches", f.block, f.name);
+        for l in &f.touches {
+            assert!(layer(l).is_some(), "{}/{}: unknown layer {l:?}", f.block, f.name);
+        }
     }
     // every fault item of a table names entries of the manifest, and the
     // test that runs them is its proof
@@ -217,10 +253,38 @@ fn apply(f: &Fault) -> Applied {
             }
             run_klayout(&file, &dir.join(ext("gds")));
             assert_ne!(std::fs::read(src.join(ext("gds"))).unwrap(), std::fs::read(dir.join(ext("gds"))).unwrap(), "{}: changed nothing", f.file);
+            touched_only(f, &src.join(ext("gds")), &dir.join(ext("gds")));
         }
         Apply::Source => source_views(f, &file, &dir),
     }
     Applied { dir, reports: vec![] }
+}
+
+/// The damaged GDS differs from the original on some of the layers the
+/// manifest names for it and on no other, and keeps every label.
+fn touched_only(f: &Fault, original: &Path, copy: &Path) {
+    let read = |p: &Path| {
+        let (mut shapes, mut texts) = layout::read_rects(p).unwrap_or_else(|e| panic!("{}: {e:#}", p.display()));
+        shapes.sort();
+        texts.sort_by(|a, b| format!("{a:?}").cmp(&format!("{b:?}")));
+        (shapes, texts)
+    };
+    let (a, ta) = read(original);
+    let (b, tb) = read(copy);
+    assert_eq!(ta, tb, "{}: the labels changed", f.file);
+    let on = |v: &[layout::Shape], l: kit::layers::GdsLayer| v.iter().filter(|(x, _)| *x == l).map(|(_, r)| *r).collect::<Vec<_>>();
+    let mut layers: Vec<kit::layers::GdsLayer> = a.iter().chain(&b).map(|(l, _)| *l).collect();
+    layers.sort();
+    layers.dedup();
+    let allowed: Vec<kit::layers::GdsLayer> = f.touches.iter().filter_map(|n| layer(n)).collect();
+    let mut changed = vec![];
+    for l in layers {
+        if on(&a, l) != on(&b, l) {
+            assert!(allowed.contains(&l), "{}: changes layer {l:?}, which the manifest does not name ({:?})", f.file, f.touches);
+            changed.push(l);
+        }
+    }
+    assert!(!changed.is_empty(), "{}: changes no shape", f.file);
 }
 
 /// `$PYTHON_EXE` (with the klayout module) runs the script on the copy, the
