@@ -1,6 +1,7 @@
 # DELIBERATE TEST BUG: not part of any design. A GNU sed -E script that
-# crates/flow/tests/rc_faults.rs applies to a copy of the graded R+C
-# netlist of lab1_ota (build/lab1_ota/lab1_ota.pex.spice).
+# the fault manifest's test (crates/flow/tests/fault_manifest.rs) applies
+# to a copy of the graded R+C netlist of lab1_ota
+# (build/lab1_ota/lab1_ota.pex.spice).
 # What it breaks: the gates of the second stage's M6 (every pfet finger
 # between vdd and outp whose gate is on d1) are taken off d1's wiring,
 # joined in one node, and tied to d1 through a single 2 kohm resistor.
