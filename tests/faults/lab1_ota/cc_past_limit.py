@@ -3,22 +3,24 @@
 # copy of the built lab1_ota GDS.
 # What it breaks: every unit of the Miller capacitors (the capm plates on
 # z1 or z2) is drawn smaller, square and centred on the drawn plate, for
-# 77 % of its capacitance (the twin of cc_halved.py, just past the limit),
+# 70 % of its capacitance (the twin of cc_halved.py, just past the limit),
 # by the formula the generator sizes a unit with
 # (C = 2 fF/um2 x (W + 0.15 um) x (L + 0.15 um), MimSize::of_farads in
 # crates/cells/src/size.rs), computed from the drawn plate so that it
 # holds whatever size the design gives Cc; the via3s the smaller plate no
 # longer encloses by capm.4 go; the met3 and met4 plates stay as drawn.
-# When the share was set (the generator drawing the smaller unit whole, on
-# the layout with the vdd plane and 5 um M6/M7 fingers), 0.70 gave
-# 53.5-54.3 deg after extraction, 0.77 57.4-58.3 deg, 0.84 61.1-62.0 deg.
+# On the layout with Cc at 0.835 CL (the generator drawing the smaller
+# unit whole) 0.70 gave 53.5-54.3 deg after the C-only extraction, 0.77
+# 57.4-58.3 deg, 0.84 61.1-62.0 deg. With Cc at 0.92 CL (this script on
+# the build of 9e6658e, the fault manifest's test at 8e35bbf) 0.77 gave
+# 62.1 / 60.4 / 62.8 deg (tt / ss / ff) and 0.70 58.3 / 56.7 / 59.1 deg.
 # The gate that must catch it: the phase margin row (pm) after extraction,
 # at every corner, standing under its 60 deg but above 55 deg.
 import math
 
 from gdsedit import CAPM, CAPM_ENC_VIA3, GRID, VIA3, capm_rows, db, fail, gds_from_argv
 
-SHARE = 0.77
+SHARE = 0.70
 g = gds_from_argv()
 units = [(s, b) for row in capm_rows(g) for s, b, n in row if n in ("z1", "z2")]
 if len(units) < 2:

@@ -17,10 +17,11 @@ Status:
   `benches/gmid/tables`), drawn whole as one cell (below), clean in both
   DRC decks, LVS and the layout check, and meeting every binding row of its
   table on its R+C extraction at tt, ss, ff, in the Monte Carlo and at all
-  45 PVT points; every binding row but the phase margin keeps 10 % margin
-  at its worst corner (the phase margin: 63.3 deg at ff against 60, 5.5 %;
-  `datasheets/lab1_ota.md`); its table passed the first milestone (limits
-  fixed, `specs/milestones/lab1_ota.toml`);
+  45 PVT points, every binding row with at least 10 % margin at its worst
+  corner (the least: the phase margin, 69.4 deg at ff against 60, 15.7 %;
+  `datasheets/lab1_ota.md`, `um build lab1_ota` at 9e6658e); its table
+  passed the first milestone (limits fixed,
+  `specs/milestones/lab1_ota.toml`);
 - the devices and the placement layer every lab's matching rests on, each
   through every gate in a test cell of its own (stage `gated`): `nquad`, an
   nfet pair ABBA over BAAB with end dummies in a p+ ring; `mim_pair`, two
@@ -246,7 +247,7 @@ To run one by hand:
 | nquad | no-guard-ring, no-dummy, centroid-shift | the layout check |
 | mim_pair | unit-wide (one unit 1.1 % wide), missing-unit; plates-one-grid-close (one unit's plates 5 nm under capm.11 from its neighbour's); no-dummy, centroid-shift; unit-wide-in-tolerance (0.9 %: LVS matches, the layout check sees the unequal areas) | LVS; Magic DRC; the layout check |
 | hpo_pair | long (A 1.1 % long), odd-width (a unit of a width the kit does not list), missing-unit; no-dummy, centroid-shift; long-in-tolerance (0.9 %: LVS matches, the layout check sees the unequal areas) | LVS; the layout check |
-| lab1_ota | out-short (outp to outn on met2) and its one-grid twin; cut-wire (the tail trunk cut) and its one-grid twin; out-short-inside and cut-wire-inside (0.14 um apart, necked to 0.3 um: pass every gate); no-guard-ring and ring-gap-one-grid (the pair's ring); no-dummy, no-dummy-left; mirror-area and mirror-centroid (a met4 pad on outp's trunk 5 % longer, or 0.6 um off, than outn's) with their inside cases (1 %, 0.4 um: pass); diff-spacing-one-grid; cc-halved and cc-past-limit (every Miller unit at 77 % of its drawn capacitance); pair-short-two-fingers and pair-narrow (M1 1.2 % narrow); second-stage-gate-2k (a 2 kohm resistor in M6's gate in the R+C netlist); netlist-cc-halved and netlist-pair-short-two-fingers (the schematic) | LVS; the layout check; DRC; phase margin after extraction; systematic offset after extraction (these two on the C-only extraction, where their twins were measured); phase margin on the R+C netlist; phase margin and systematic offset before layout |
+| lab1_ota | out-short (outp to outn on met2) and its one-grid twin; cut-wire (the tail trunk cut) and its one-grid twin; out-short-inside and cut-wire-inside (0.14 um apart, necked to 0.3 um: pass every gate); no-guard-ring and ring-gap-one-grid (the pair's ring); no-dummy, no-dummy-left; mirror-area and mirror-centroid (a met4 pad on outp's trunk 5 % longer, or 0.6 um off, than outn's) with their inside cases (1 %, 0.4 um: pass); diff-spacing-one-grid; cc-halved and cc-past-limit (every Miller unit at 70 % of its drawn capacitance); pair-short-two-fingers and pair-narrow (M1 1.2 % narrow); second-stage-gate-2k (a 2 kohm resistor in M6's gate in the R+C netlist); netlist-cc-halved and netlist-pair-short-two-fingers (the schematic) | LVS; the layout check; DRC; phase margin after extraction; systematic offset after extraction (these two on the C-only extraction, where their twins were measured); phase margin on the R+C netlist; phase margin and systematic offset before layout |
 
 Each fault item of a table (`kind = "fault"`) names its manifest entries
 (`faults = ["lab1_ota/out-short", ...]`) beside the test that proves it;
@@ -254,16 +255,17 @@ Each fault item of a table (`kind = "fault"`) names its manifest entries
 
 ## Lab 1's layout
 
-`lab1_ota` is one cell of 54.5 x 169.5 um (174.1 um tall before the vdd
-plane moved the pfet band down), mirror-symmetric about its vertical
+`lab1_ota` is one cell of 54.5 x 159.4 um (174.1 um tall as first drawn,
+169.5 um with the vdd plane; 159.4 um with the sense resistors in eight
+units, their table's `layout_note` names the runs), mirror-symmetric about its vertical
 axis: outp, d1, z1 and cmsp on the left, their partners on the right.
 Bottom to top, each band in a ring of its own: the output sinks M8/M9 (p+);
 the bias, tail and CMFB nfets (p+); the input pair M1/M2 as a 2-D common
 centroid, D A B B A D over D B A A B D with one-finger dummies (its own p+
 ring); the pfets M3/M4, MC3, M6/M7, MC4, MC6 (n+ ring in an nwell); the
-nulling resistors RZ1/RZ2 and the sense resistors RS1/RS2, each four series
-units in a row that is its own mirror image with A and B swapped
-(D A B B A B A A B D), end dummies; the bypass capacitors CS1/CS2 and the
+nulling resistors RZ1/RZ2 (four series units each) and the sense resistors
+RS1/RS2 (eight), each pair in a row that is its own mirror image with A and
+B swapped (four units: D A B B A B A A B D), end dummies; the bypass capacitors CS1/CS2 and the
 Miller capacitors CC1/CC2, each two units in an AB/BA array, bottom plates
 on the outputs (`crates/cells/src/lab1_ota/floorplan.rs`). Every transistor
 row has its gates below and its straps above; every terminal ends in a via
