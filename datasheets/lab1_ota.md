@@ -109,7 +109,7 @@ Noise by hand is eq. 8, thermal only (gamma of the pair 1.89 from the kit sweep)
 
 The filter asks (eq. 7, f_c = 3.6 MHz, |Ac| = 1, delta = 8 %) GBW >= 82.8 MHz; noise of 8 nV/rtHz would ask gm1 >= 1.45 mS for the thermal part alone, against 1.27 mS spent.
 
-Systematic offset: none by symmetry; M1 two fingers short gives -(ID/gm1) ln(16/14) = -7.80 mV by hand (the planted fault).
+Systematic offset: none by symmetry; M1 two fingers short gives -(ID/gm1) ln(16/14) = -7.80 mV by hand (the requirements' offset fault, tests/faults/lab1_ota/pair_short_two_fingers.py).
 
 CMFB: crossing 26.2 MHz by hand (fast path G / 2 pi Cc), slow-path doublet at 36.9 MHz, fast-path pole 510 MHz.
 
