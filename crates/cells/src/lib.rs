@@ -3,6 +3,7 @@
 
 pub mod hpo_pair;
 pub mod lab1_ota;
+pub mod lab2_biquads;
 pub mod mim_pair;
 pub mod nquad;
 pub mod ota5t;

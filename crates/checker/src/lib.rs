@@ -58,7 +58,8 @@ impl Report {
 /// each of the table's corners, Monte Carlo rows once.
 pub fn grade(table: &SpecTable, m: &Measured) -> Vec<Grade> {
     let mut out = Vec::new();
-    for row in &table.rows {
+    // a pending row's bench is not written: no grade (the unmet list has it)
+    for row in table.rows.iter().filter(|r| r.built()) {
         match row.over {
             Over::Corners => {
                 for c in &table.corners {

@@ -16,7 +16,7 @@ use std::path::{Path, PathBuf};
 use std::time::Instant;
 
 /// Blocks that have a reference circuit (a generator in `cells`).
-pub const CELLS: &[&str] = &["ota5t", "lab1_ota", "nquad", "mim_pair", "hpo_pair"];
+pub const CELLS: &[&str] = &["ota5t", "lab1_ota", "nquad", "mim_pair", "hpo_pair", "lab2_biquads"];
 /// Of those, the ones laid out (a GDS and a LEF besides the schematic).
 pub const LAID_OUT: &[&str] = &["ota5t", "lab1_ota", "nquad", "mim_pair", "hpo_pair"];
 
@@ -52,6 +52,8 @@ pub fn views(block: &str, dir: &Path) -> Result<()> {
         "mim_pair" => cells::mim_pair::MimPair::new(cells::mim_pair::Sizing::design()).write_views(dir),
         "hpo_pair" => cells::hpo_pair::HpoPair::new(cells::hpo_pair::Sizing::design()).write_views(dir),
         "lab1_ota" => cells::lab1_ota::Lab1Ota::new(cells::lab1_ota::Sizing::design()).write_views(dir),
+        // schematic only: lab 2 is not laid out
+        "lab2_biquads" => cells::lab2_biquads::Lab2Biquads::new().write_views(dir),
         _ => bail!("no generator for block {block}; known: {}", CELLS.join(", ")),
     }
 }

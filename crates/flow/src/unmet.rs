@@ -78,6 +78,10 @@ pub fn of_block(t: &SpecTable, reports: &[checker::Report]) -> Vec<Unmet> {
         return out;
     }
     for row in t.rows.iter().filter(|r| r.kind == Kind::Binding) {
+        if let Some(why) = &row.pending {
+            out.push(unmet(row, format!("not built: {why}"), "-".into()));
+            continue;
+        }
         let grades: Vec<_> = reports.iter().flat_map(|r| r.grades.iter().filter(|g| g.row == row.id)).collect();
         let missing = reports.len() < 2 || grades.is_empty();
         let failed = grades.iter().any(|g| !g.pass);

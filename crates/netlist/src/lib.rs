@@ -45,6 +45,11 @@ pub enum Element {
     MimCap { name: String, top: String, bot: String, w_um: f64, l_um: f64 },
     /// res_high_po of a legal width, with its substrate terminal
     Res { name: String, a: String, b: String, sub: String, w_um: f64, l_um: f64 },
+    /// `units` equal cap_mim_m3_1 units in parallel as one instance
+    /// (`m = mult = units`: the kit's mismatch sees their whole area)
+    MimUnits { name: String, top: String, bot: String, w_um: f64, l_um: f64, units: u32 },
+    /// an instance of another subcircuit of the same file
+    Inst { name: String, nodes: Vec<String>, subckt: String },
 }
 
 #[derive(Debug, Clone, Default)]
@@ -93,6 +98,12 @@ impl Subckt {
                 Element::Res { name, a, b, sub, w_um, l_um } => {
                     let model = kit::models::res_high_po(*w_um).unwrap_or("sky130_fd_pr__res_high_po");
                     let _ = writeln!(o, "X{name} {a} {b} {sub} {model} L={} mult=1 m=1", um(*l_um));
+                }
+                Element::MimUnits { name, top, bot, w_um, l_um, units } => {
+                    let _ = writeln!(o, "X{name} {top} {bot} {} W={} L={} mult={units} m={units}", kit::models::MIMCAP, um(*w_um), um(*l_um));
+                }
+                Element::Inst { name, nodes, subckt } => {
+                    let _ = writeln!(o, "X{name} {} {subckt}", nodes.join(" "));
                 }
             }
         }

@@ -47,15 +47,29 @@ impl Inputs<'_> {
 /// Evaluate one estimate; the error says what was missing.
 pub fn evaluate(e: &Estimate, x: &Inputs) -> Result<f64, String> {
     match e {
-        Estimate::Pelgrom { input, pairs, .. } => {
-            let gm_in = x.gm_pair(input)?;
+        Estimate::Pelgrom { input, pairs, .. } => pelgrom(x, input, pairs),
+        Estimate::OffsetThrough { stages, .. } => {
+            let r = |p: &String| -> Result<f64, String> {
+                let names: Vec<String> = x.devs.iter().filter(|d| d.name.starts_with(p.as_str())).map(|d| d.name.clone()).collect();
+                if names.is_empty() {
+                    return Err(format!("no instance named {p}... at the DUT's top level"));
+                }
+                Ok(x.passives(&names)?.0)
+            };
             let mut var = 0.0;
-            for p in pairs {
-                let (a, b) = (x.dev(&p[0])?, x.dev(&p[1])?);
-                let sa = a.sigma_vth().ok_or_else(|| format!("{} has no threshold sigma (not an nfet/pfet of the kit, or no W, L)", a.name))?;
-                let sb = b.sigma_vth().ok_or_else(|| format!("{} has no threshold sigma", b.name))?;
-                let k = x.gm_pair(p)? / gm_in;
-                var += k * k * (sa * sa + sb * sb);
+            for s in stages {
+                let mut g = s.one;
+                for [a, b] in &s.ratios {
+                    g += r(a)? / r(b)?;
+                }
+                for [a, b] in &s.through {
+                    g *= r(a)? / r(b)?;
+                }
+                let sigma = pelgrom(x, &s.input, &s.pairs)?;
+                var += (g * sigma).powi(2);
+            }
+            if stages.is_empty() {
+                return Err("no stages".into());
             }
             Ok(var.sqrt())
         }
@@ -128,6 +142,21 @@ pub fn evaluate(e: &Estimate, x: &Inputs) -> Result<f64, String> {
             Ok(i)
         }
     }
+}
+
+/// Input-referred offset sigma of a pair by Pelgrom: sqrt(sum over matched
+/// pairs of (gm_pair / gm_input)^2 (s_a^2 + s_b^2)).
+fn pelgrom(x: &Inputs, input: &[String; 2], pairs: &[[String; 2]]) -> Result<f64, String> {
+    let gm_in = x.gm_pair(input)?;
+    let mut var = 0.0;
+    for p in pairs {
+        let (a, b) = (x.dev(&p[0])?, x.dev(&p[1])?);
+        let sa = a.sigma_vth().ok_or_else(|| format!("{} has no threshold sigma (not an nfet/pfet of the kit, or no W, L)", a.name))?;
+        let sb = b.sigma_vth().ok_or_else(|| format!("{} has no threshold sigma", b.name))?;
+        let k = x.gm_pair(p)? / gm_in;
+        var += k * k * (sa * sa + sb * sb);
+    }
+    Ok(var.sqrt())
 }
 
 /// Every node joined to `node` through the wires (itself included).

@@ -347,7 +347,7 @@ pub fn benches_for(table: &SpecTable, purpose: Purpose) -> (BTreeSet<String>, BT
     match purpose {
         Purpose::Characterize => (table.corner_benches(), table.mc_benches()),
         Purpose::Grade => {
-            let of = |over: spec::Over| table.rows.iter().filter(|r| r.over == over).map(|r| r.bench.clone()).collect::<BTreeSet<String>>();
+            let of = |over: spec::Over| table.rows.iter().filter(|r| r.over == over && r.built()).map(|r| r.bench.clone()).collect::<BTreeSet<String>>();
             (of(spec::Over::Corners), of(spec::Over::MonteCarlo))
         }
     }
@@ -477,7 +477,28 @@ fn params(table: &SpecTable, full: bool) -> Vec<(String, f64)> {
     v
 }
 
+/// The table's RC unit (`[params]` rc_res_w, rc_res_l, rc_cap_w, rc_cap_l:
+/// a res_high_po of a kit width and a MIM capacitor, um), if it names one.
+pub const RC_UNIT_PARAMS: [&str; 4] = ["rc_res_w", "rc_res_l", "rc_cap_w", "rc_cap_l"];
+
+/// `{{RC_SCALE}}`: the RC product of the table's RC unit at a corner
+/// (process and temperature) over its value at tt, 27 C, by the kit's
+/// formulas (kit::models, held to ngspice in crates/kit and the passive
+/// test cells): what the corner's own time constant does to an RC
+/// filter's cut-off, apart from the circuit. `None` when the table names
+/// no RC unit.
+pub fn rc_scale(table: &SpecTable, process: kit::Process, temp: f64) -> Option<f64> {
+    let get = |k: &str| table.params.get(k).map(|p| p.value(false));
+    let [Some(rw), Some(rl), Some(cw), Some(cl)] = RC_UNIT_PARAMS.map(get) else { return None };
+    let rc = |p, t| kit::models::res_high_po_ohms_at(p, rw, rl, t) * kit::models::mim_farads_at(p, cw, cl);
+    Some(rc(process, temp) / rc(kit::Process::Tt, 27.0))
+}
+
 fn fill_for(p: &Prep, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMode, c: &kit::Corner, section: String) -> bench::Fill {
+    let mut params = params(table, mode.full);
+    if let Some(k) = rc_scale(table, c.process, c.temp) {
+        params.push(("rc_scale".into(), k));
+    }
     bench::Fill {
         lib_line: p.lib.lib_line(&section),
         dut_line: p.dut_line.clone(),
@@ -489,7 +510,7 @@ fn fill_for(p: &Prep, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMod
         full: mode.full,
         mc_runs: opts.mc_runs,
         mc_seed: table.conditions.mc_seed,
-        params: params(table, mode.full),
+        params,
         common: p.common.clone(),
         helper: false,
     }

@@ -171,6 +171,11 @@ pub struct SpecRow {
     pub attempts: Vec<Attempt>,
     #[serde(default)]
     pub out_of_reach: Option<String>,
+    /// A row whose bench is not written yet (a later part of its block's
+    /// work, said here): no bench runs for it, it gets no grade, and it
+    /// stands in the unmet list as not built.
+    #[serde(default)]
+    pub pending: Option<String>,
 }
 
 /// One recorded attempt at a row: what was tried and the figure it reached.
@@ -359,17 +364,41 @@ pub enum Estimate {
     /// the port `supply`. A resistor on the supply makes it unknown (its
     /// current is not among the op points); capacitors carry none at DC.
     SupplyCurrent { id: String, from: String, supply: String, bias: String },
+    /// The output offset sigma of a chain of op-amps with resistive
+    /// feedback: each op-amp's input offset sigma by Pelgrom (as `Pelgrom`,
+    /// at its own op point) times its DC noise gain to the output, summed
+    /// in power.
+    OffsetThrough { id: String, from: String, stages: Vec<OffsetStage> },
+}
+
+/// One op-amp of `Estimate::OffsetThrough`: its input pair and matched
+/// pairs (Pelgrom), and its DC noise gain to the output written as
+/// `one` + the sum of R(a) / R(b) over `ratios`, times the product of
+/// R(a) / R(b) over `through` (the DC gains of the stages after it). R(x)
+/// is the kit value at the corner of every resistor instance whose name
+/// starts with x (one chain of series units).
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct OffsetStage {
+    pub input: [String; 2],
+    pub pairs: Vec<[String; 2]>,
+    #[serde(default)]
+    pub one: f64,
+    #[serde(default)]
+    pub ratios: Vec<[String; 2]>,
+    #[serde(default)]
+    pub through: Vec<[String; 2]>,
 }
 
 impl Estimate {
     pub fn id(&self) -> &str {
         match self {
-            Estimate::Pelgrom { id, .. } | Estimate::ThermalNoise { id, .. } | Estimate::SlewRate { id, .. } | Estimate::KitValue { id, .. } | Estimate::RatioSigma { id, .. } | Estimate::SupplyCurrent { id, .. } => id,
+            Estimate::Pelgrom { id, .. } | Estimate::ThermalNoise { id, .. } | Estimate::SlewRate { id, .. } | Estimate::KitValue { id, .. } | Estimate::RatioSigma { id, .. } | Estimate::SupplyCurrent { id, .. } | Estimate::OffsetThrough { id, .. } => id,
         }
     }
     pub fn from(&self) -> &str {
         match self {
-            Estimate::Pelgrom { from, .. } | Estimate::ThermalNoise { from, .. } | Estimate::SlewRate { from, .. } | Estimate::KitValue { from, .. } | Estimate::RatioSigma { from, .. } | Estimate::SupplyCurrent { from, .. } => from,
+            Estimate::Pelgrom { from, .. } | Estimate::ThermalNoise { from, .. } | Estimate::SlewRate { from, .. } | Estimate::KitValue { from, .. } | Estimate::RatioSigma { from, .. } | Estimate::SupplyCurrent { from, .. } | Estimate::OffsetThrough { from, .. } => from,
         }
     }
 }
@@ -581,6 +610,11 @@ impl Addr {
 }
 
 impl SpecRow {
+    /// Is the row's bench written (the row measured and graded)?
+    pub fn built(&self) -> bool {
+        self.pending.is_none()
+    }
+
     /// The address of the row's figure.
     pub fn figure(&self) -> String {
         match self.stat {
@@ -697,7 +731,7 @@ impl SpecTable {
     /// and of every estimate's op points.
     pub fn corner_benches(&self) -> BTreeSet<String> {
         let mut s = BTreeSet::new();
-        for r in self.rows.iter().filter(|r| r.over == Over::Corners) {
+        for r in self.rows.iter().filter(|r| r.over == Over::Corners && r.built()) {
             s.insert(r.bench.clone());
         }
         for c in self.checks.iter().filter(|c| c.over == Over::Corners) {
@@ -716,7 +750,7 @@ impl SpecTable {
     /// Benches run once over the Monte Carlo draws (mismatch section).
     pub fn mc_benches(&self) -> BTreeSet<String> {
         let mut s = BTreeSet::new();
-        for r in self.rows.iter().filter(|r| r.over == Over::MonteCarlo) {
+        for r in self.rows.iter().filter(|r| r.over == Over::MonteCarlo && r.built()) {
             s.insert(r.bench.clone());
         }
         for c in self.checks.iter().filter(|c| c.over == Over::MonteCarlo) {
@@ -766,6 +800,9 @@ impl SpecTable {
             }
             if r.out_of_reach.is_some() && r.attempts.len() < 3 {
                 bail!("row {}: a row is out of reach only after three recorded attempts ({} recorded)", r.id, r.attempts.len());
+            }
+            if r.pending.as_deref().is_some_and(|w| w.trim().is_empty()) {
+                bail!("row {}: a pending row says why (which part of the work writes its bench)", r.id);
             }
             if r.out_of_reach.is_some() && r.kind != Kind::Binding {
                 bail!("row {}: only a binding row is declared out of reach", r.id);
@@ -907,6 +944,7 @@ mod tests {
             sweep: None,
             attempts: vec![],
             out_of_reach: None,
+            pending: None,
         }
     }
 
