@@ -241,8 +241,8 @@ pub struct Units {
 
 /// 1.41 x 3.5 um res_high_po units (about 1.05 kohm: a resistor is 12 to
 /// 40 of them, so Q = n_q / sqrt(n_a n_b) lands within a few tenths of a
-/// per cent on whole units; each unit's mismatch is about 1.1 %, a
-/// 20-unit resistor's 0.25 %); 5 x 5 um MIM units (53 fF, lab 3's unit:
+/// per cent on whole units; each unit's mismatch is about 1.3 % (kit
+/// Pelgrom, body and heads), a 20-unit resistor's 0.3 %); 5 x 5 um MIM units (53 fF, lab 3's unit:
 /// the 3.6 MHz capacitors are 25 to 60 of them).
 pub const UNIT: Units = Units { res_w_um: 1.41, res_l_um: 3.5, cap_w_um: 5.0, cap_l_um: 5.0 };
 
@@ -446,6 +446,19 @@ pub struct Figures {
     pub ripple_db: f64,
     pub f3db_hz: f64,
     pub atten_db: f64,
+}
+
+/// Each OTA's DC noise gain to the filter's output, in the order biquad 1
+/// first OTA, its second, biquad 2 first, second. At DC the capacitors
+/// are open: the second OTA's summing node carries no current through Ra,
+/// so its offset stands at the first OTA's output; the first OTA's node
+/// then sums Rin, Rb and RQ. Output offset of a biquad:
+/// v1 (1 + Rb/Rin + Rb/RQ) and v2 Rb/RQ, each carried on by the later
+/// biquads' DC gain Rb/Rin.
+pub fn dc_noise_gains(d: &Design) -> [f64; 4] {
+    let [a, b] = d.biquads.map(|x| x.elements());
+    let g2 = b.gain();
+    [(1.0 + a.rb / a.rin + a.rb / a.rq) * g2, a.rb / a.rq * g2, 1.0 + b.rb / b.rin + b.rb / b.rq, b.rb / b.rq]
 }
 
 /// lab1_ota's gain-bandwidth product at tt before layout (A0 p1, the

@@ -104,3 +104,15 @@ fn settings_table_states_each_setting() {
     }
     assert_eq!(t.lines().filter(|l| l.starts_with("| ") && l.contains(" MHz") == false && l.chars().nth(2).is_some_and(|c| c.is_ascii_digit())).count(), 12, "{t}");
 }
+
+/// The DC noise gains of the four OTAs: the table's hand analysis wrote
+/// 1 + Rb/Ra = 2; with RQ in the lossy integrator's node the first OTA's
+/// is 2 + 1/Q and the second's 1/Q (a biquad of Rin = Ra = Rb).
+#[test]
+fn dc_noise_gains_follow_the_elements() {
+    let d = Design::at(FC_REF, None, [(20, 20), (20, 20)]);
+    let g = dc_noise_gains(&d);
+    let (q1, q2) = (d.biquads[0].elements().q(), d.biquads[1].elements().q());
+    assert!((g[0] - (2.0 + 1.0 / q1)).abs() < 1e-12 && (g[1] - 1.0 / q1).abs() < 1e-12);
+    assert!((g[2] - (2.0 + 1.0 / q2)).abs() < 1e-12 && (g[3] - 1.0 / q2).abs() < 1e-12);
+}

@@ -79,6 +79,27 @@ pub fn hand_rows(block: &str) -> Vec<HandRow> {
             ]);
             v
         }
+        "lab2_biquads" => {
+            use filter::{Design, Prototype, GBW_FF, GBW_SS, GBW_TT};
+            let d = Design::reference();
+            let ota = cells::lab1_ota::Sizing::design().hand();
+            let g = filter::dc_noise_gains(&d);
+            let p = Prototype::lab2();
+            let mut v = Vec::new();
+            for (i, (c, gbw)) in [("tt", GBW_TT), ("ss", GBW_SS), ("ff", GBW_FF)].into_iter().enumerate() {
+                let f = d.figures(Some(gbw), 2.0);
+                // each biquad's DC gain through its first OTA's noise gain over A0
+                let a0 = 10f64.powf(ota.gain_db[i] / 20.0);
+                let [b1, b2] = d.biquads.map(|b| b.elements());
+                let dc = -20.0 * ((1.0 + (1.0 + b1.rb / b1.rin + b1.rb / b1.rq) / a0) * (1.0 + (1.0 + b2.rb / b2.rin + b2.rb / b2.rq) / a0)).log10();
+                v.push(r("dc_gain_err", c, dc + f.dc_gain_db));
+                v.push(r("ripple", c, f.ripple_db));
+                v.push(r("fc_err", c, f.f3db_hz / (p.f3db_over_fc() * d.fc) - 1.0));
+                v.push(r("stopband", c, f.atten_db));
+            }
+            v.push(r("offset_out_sigma", "mc", ota.sigma * g.iter().map(|x| x * x).sum::<f64>().sqrt()));
+            v
+        }
         _ => Vec::new(),
     }
 }
@@ -99,8 +120,50 @@ pub fn hand_notes(block: &str) -> Vec<String> {
                     (h.gbw[0] / h.p_gate[0]).atan().to_degrees(), (h.gbw[1] / h.p_gate[1]).atan().to_degrees(), (h.gbw[2] / h.p_gate[2]).atan().to_degrees()),
             ]
         }
+        "lab2_biquads" => lab2_notes(),
         _ => Vec::new(),
     }
+}
+
+/// Lab 2's notes: the synthesis, the element values, the pre-distortion,
+/// the noise gains and the twelve settings (crates/filter).
+fn lab2_notes() -> Vec<String> {
+    use filter::{Design, TowThomas, GBW_FF, GBW_SS, GBW_TT, UNIT};
+    let d = Design::reference();
+    let p = filter::Prototype::lab2();
+    let ota = cells::lab1_ota::Sizing::design().hand();
+    let g = filter::dc_noise_gains(&d);
+    let mut v = vec![format!(
+        "Hand figures: the synthesis of crates/filter with one-pole OTAs (A = 2 pi GBW / s) of lab1_ota's gain-bandwidth product before layout at each corner ({:.1}, {:.1}, {:.1} MHz at tt, ss, ff: datasheets/lab1_ota.md, ac_ol.gbw_product_hz), the elements in whole units at the corner's own RC product (so fc_err by hand is the OTA's part and the rounding's); the DC gain error adds each biquad's first-OTA noise gain over lab 1's hand gain A0; the offset sigma is lab 1's Pelgrom sigma by hand ({:.0} uV) through the four OTAs' DC noise gains {:.2}, {:.2}, {:.2}, {:.2} (root-sum-square {:.2}).",
+        GBW_TT / 1e6, GBW_SS / 1e6, GBW_FF / 1e6, ota.sigma * 1e6, g[0], g[1], g[2], g[3], g.iter().map(|x| x * x).sum::<f64>().sqrt()
+    )];
+    v.push(format!(
+        "The prototype (4th order, 0.1 dB, eps = {:.5}): sections f0/fc = {:.4}, Q = {:.4} and f0/fc = {:.4}, Q = {:.4}; -3 dB at {:.4} fc, {:.4} dB under the DC gain; fc is the ripple edge, where the response returns to its DC level (the convention of the paper's 0.3 to 3.6 MHz settings), the -3 dB point a level every bench can find. Biquad 1 is the low-Q section, so that the high-Q section's peak never reaches the node between them.",
+        p.eps, p.sections[0].w0, p.sections[0].q, p.sections[1].w0, p.sections[1].q, p.f3db_over_fc(), p.f3db_level_db()
+    ));
+    for (k, b) in d.biquads.iter().enumerate() {
+        let t: TowThomas = b.elements();
+        let c = b.counts;
+        v.push(format!(
+            "Biquad {}: prototype f0 {:.4} MHz, Q {:.4}; pre-distorted design f0 {:.4} MHz, Q {:.4}; in units Rin {} ({:.2} kohm), Ra {} ({:.2} kohm), Rb {} ({:.2} kohm), RQ {} ({:.2} kohm), C {} units ({:.3} pF) each integrator: f0 {:.4} MHz, Q {:.4}, gain Rb/Rin = {} (0 dB); what the rounding leaves: f0 {:+.2} %, Q {:+.2} %; with the tt OTA model it realizes f0 {:.4} MHz, Q {:.4}.",
+            k + 1, b.f0 / 1e6, b.q, b.f0_design / 1e6, b.q_design,
+            c.n_in, t.rin / 1e3, c.n_a, t.ra / 1e3, c.n_b, t.rb / 1e3, c.n_q, t.rq / 1e3, c.m_c, t.c * 1e12, t.f0() / 1e6, t.q(), t.gain(),
+            b.rounding().0 * 100.0, b.rounding().1 * 100.0, t.realized(Some(GBW_TT)).0 / 1e6, t.realized(Some(GBW_TT)).1
+        ));
+    }
+    let (f0r, qr) = d.biquads[1].elements().realized(Some(GBW_TT));
+    let un = filter::TowThomas::of(d.biquads[1].f0, d.biquads[1].q, 1.0, 1e4).realized(Some(GBW_TT));
+    v.push(format!(
+        "Pre-distortion (the table's hand analysis asks for it at 3.6 MHz): with a one-pole OTA each integrator lags by f/GBW, which raises the high-Q section's Q (to {:.3} from {:.3}, +{:.0} %, and pulls its f0 to {:.3} MHz) and adds ripple. The synthesis moves each section's design f0 up and Q down until the pole the biquad realizes with lab1_ota's tt product is the prototype's (fixed point on the two ratios, crates/filter::predistort); then rounds to whole units ({:.4} MHz, {:.4} realized against {:.4}, {:.4}). The spread of the OTA over the corners is left: ss's lower GBW raises Q again (the ripple row's ss figure), ff's lowers it.",
+        un.1, d.biquads[1].q, (un.1 / d.biquads[1].q - 1.0) * 100.0, un.0 / 1e6, f0r / 1e6, qr, d.biquads[1].f0 / 1e6, d.biquads[1].q
+    ));
+    v.push(format!(
+        "Units: res_high_po {} x {} um ({:.1} ohm at tt, 27 C), cap_mim_m3_1 {} x {} um ({:.2} fF), each capacitor one instance of m = mult = its units (at most 64 per instance). Corners: the kit's combined-library sections tt, ss and ff keep R and C nominal, so only temperature moves the RC product there (its kit value over tt, 27 C: ss {:.4}, ff {:.4}, the benches' RC_SCALE); fc_err and stopband are taken at that RC product, fc_raw_err and atten_raw_db (below) at the nominal one.",
+        UNIT.res_w_um, UNIT.res_l_um, UNIT.r(), UNIT.cap_w_um, UNIT.cap_l_um, UNIT.c() * 1e15,
+        UNIT.rc_at(kit::Process::Ss, 125.0) / UNIT.rc_at(kit::Process::Tt, 27.0), UNIT.rc_at(kit::Process::Ff, -40.0) / UNIT.rc_at(kit::Process::Tt, 27.0)
+    ));
+    v.push(format!("The twelve settings (crates/filter::settings_table; only the capacitors change, as lab 3's array will switch them):\n\n{}", filter::settings_table().trim_end()));
+    v
 }
 
 /// The corners a row is taken at: the table's, or the Monte Carlo's one.
@@ -359,7 +422,29 @@ pub fn render_with(table: &SpecTable, pre: Option<&Report>, beside: &[(String, R
                 }
             }
         }
+        if let Some(why) = &row.pending {
+            // its bench is not written: no figure, and why
+            line = format!("| {} | {} | {} {} | {} | {} | not built: {} |", row.id, row.kind.name(), if row.sense == Sense::Min { ">=" } else { "<=" }, eng(row.limit, &row.unit), row.brief.map(|v| eng(v, &row.unit)).unwrap_or_else(|| "none".into()), row.figure(), cell_text(why));
+        }
         let _ = writeln!(o, "{line}");
+    }
+    if !table.block.shown.is_empty() {
+        let _ = writeln!(o, "\nBeside the rows, not graded (pre-layout):\n");
+        let mut hdr = String::from("| figure | what | bench |");
+        let mut sep = String::from("|---|---|---|");
+        for k in &table.corners {
+            let _ = write!(hdr, " {} |", k.name);
+            sep.push_str("---|");
+        }
+        let _ = writeln!(o, "{hdr}\n{sep}");
+        for s in &table.block.shown {
+            let mut line = format!("| {} | {} | {} |", s.figure.rsplit('.').next().unwrap_or(&s.figure), cell_text(&s.desc), s.figure);
+            for k in &table.corners {
+                let v = pre.and_then(|r| r.measured.as_ref()).and_then(|m| m.get(&k.name, &s.figure));
+                let _ = write!(line, " {} |", v.map(|v| eng(v, &s.unit)).unwrap_or_else(|| "n/a".into()));
+            }
+            let _ = writeln!(o, "{line}");
+        }
     }
     for row in table.rows.iter().filter(|r| r.revised() || (r.brief.is_none() && !r.reason.is_empty())) {
         let _ = writeln!(o, "\n{}: {}", row.id, row.reason);

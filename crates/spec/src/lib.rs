@@ -515,6 +515,20 @@ pub struct Block {
     /// folder's parent); default `benches/<name>`.
     #[serde(default)]
     pub benches: Option<String>,
+    /// Figures the datasheet prints beside the rows at every corner, never
+    /// graded (`<bench>.<key>` of a corner bench the rows run): what a row's
+    /// figure is made of.
+    #[serde(default)]
+    pub shown: Vec<Shown>,
+}
+
+/// One figure the datasheet shows beside the rows.
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Shown {
+    pub figure: String,
+    pub desc: String,
+    pub unit: String,
 }
 
 /// The first milestone: the limits were confirmed or revised from hand
