@@ -205,7 +205,22 @@ mod tests {
             let it = items_of(&t, &root);
             assert_eq!(it.len(), t.items.len(), "{}", t.block.name);
         }
-        assert_eq!(planned, 5, "labs 2 to 5 and the filter tile");
+        assert_eq!(planned, 4, "labs 3 to 5 and the filter tile");
+    }
+
+    /// A pending row (its bench a later part's) stands in the list as not
+    /// built, whatever the reports hold, and is never graded.
+    #[test]
+    fn a_pending_row_stands_as_not_built() {
+        let t = crate::load_table("lab2_biquads").unwrap();
+        let pending: Vec<&str> = t.rows.iter().filter(|r| !r.built()).map(|r| r.id.as_str()).collect();
+        assert_eq!(pending, ["ntf_ra2", "ntf_op", "noise_share"]);
+        let l = of_block(&t, &[run_at_limits(&t, None), run_at_limits(&t, None)]);
+        for id in &pending {
+            let u = l.iter().find(|u| u.row == *id).unwrap_or_else(|| panic!("{id} not listed"));
+            assert!(u.best.starts_with("not built: lab 2 part 2"), "{}", u.best);
+        }
+        assert!(!t.corner_benches().contains("noise") && !t.mc_benches().contains("noise"));
     }
 
     /// A report of one run that meets every binding row at every corner

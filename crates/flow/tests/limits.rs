@@ -16,6 +16,10 @@ type Item = (String, String);
 /// Where a row is graded: at each of the table's corners, or once in the
 /// Monte Carlo.
 fn places(t: &SpecTable, row: &SpecRow) -> Vec<String> {
+    if !row.built() {
+        // a pending row's bench is not written: graded nowhere
+        return vec![];
+    }
     match row.over {
         Over::Corners => t.corners.iter().map(|c| c.name.clone()).collect(),
         Over::MonteCarlo => vec![MC_CORNER.to_string()],
@@ -47,7 +51,7 @@ fn just_past(row: &SpecRow) -> f64 {
 /// The rows that grade the same figure as `row` (itself among them): a
 /// window is two rows, a min and a max, on one figure.
 fn same_figure<'a>(t: &'a SpecTable, row: &SpecRow) -> Vec<&'a SpecRow> {
-    t.rows.iter().filter(|s| s.over == row.over && s.figure() == row.figure()).collect()
+    t.rows.iter().filter(|s| s.over == row.over && s.figure() == row.figure() && s.built()).collect()
 }
 
 /// The value a figure holds when every row is at its limit: the limit of the
@@ -75,7 +79,7 @@ fn put(m: &mut Measured, at: &str, figure: &str, v: Option<f64>) {
 /// Every row's figure at its limit at every corner and in the Monte Carlo.
 fn all_at_limits(t: &SpecTable) -> Measured {
     let mut m = Measured::default();
-    for row in &t.rows {
+    for row in t.rows.iter().filter(|r| r.built()) {
         let v = at_limits(t, row);
         for at in places(t, row) {
             put(&mut m, &at, &row.figure(), Some(v));

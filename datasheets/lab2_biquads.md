@@ -1,0 +1,142 @@
+# lab2_biquads: Lab 2: two Tow-Thomas biquads, 4th-order 0.1 dB Chebyshev low-pass
+
+Written by `make` from specs/lab2_biquads.toml and the runs under build/lab2_biquads/; do not edit by hand.
+
+Conditions: input common mode 0.9 V, load 2.000 pF per output, bias 20.000 uA. Ports: vdd vss ibias inp inn outp outn vcmref.
+
+One bias pin for the four OTAs (the filter mirrors it); vcmref sets every OTA's output common mode; the CMFB sense ports of each OTA are tied to its own outputs inside the filter, as the lab 1 template says.
+
+Corners: tt (tt 27 C 1.8 V), ss (ss 125 C 1.62 V), ff (ff -40 C 1.98 V). Monte Carlo: 30 runs, seed 42, local mismatch at the typical corner (a 30-run sigma is good to about +-13 %).
+
+Stage: Schematic. Each cell: figure (margin to the limit; negative is a miss), schematic (pre-layout); no layout yet.
+
+| row | kind | limit | brief | bench | tt | ss | ff |
+|---|---|---|---|---|---|---|---|
+| dc_gain_err | binding | <= 0.20 dB | none | ac.dc_gain_err_db | 0.01 dB (+0.19 dB) | 0.01 dB (+0.19 dB) | 0.01 dB (+0.19 dB) |
+| ripple | binding | <= 0.80 dB | none | ac.ripple_db | 0.24 dB (+0.56 dB) | 0.49 dB (+0.31 dB) | 0.15 dB (+0.65 dB) |
+| fc_err | binding | <= 3.0000 % | none | ac.fc_err | 0.6737 % (+2.3263 %) | 1.5198 % (+1.4802 %) | 0.2216 % (+2.7784 %) |
+| stopband | binding | >= 22.00 dB | none | ac.atten_db | 23.45 dB (+1.45 dB) | 23.40 dB (+1.40 dB) | 23.56 dB (+1.56 dB) |
+| dc_gain_err_mc | binding | <= 0.20 dB | none | mc.dc_gain_err_db.absmax | 0.08 dB (+0.12 dB) | | |
+| ripple_mc | binding | <= 0.80 dB | none | mc.ripple_db.max | 0.38 dB (+0.42 dB) | | |
+| fc_err_mc | binding | <= 3.0000 % | none | mc.fc_err.absmax | 0.8390 % (+2.1610 %) | | |
+| offset_out_sigma | binding | <= 5.000 mV | none | mc.offset_out_v.sigma | 3.872 mV (+1.128 mV) | | |
+| ntf_ra2 | binding | <= 1.00 dB | none | noise.ntf_ra2_err_db | not built: lab 2 part 2 (the noise bench, benches/lab2_biquads/noise.sp, with eqs. 2 and 3) |
+| ntf_op | binding | <= 1.00 dB | none | noise.ntf_op_err_db | not built: lab 2 part 2 (the noise bench, benches/lab2_biquads/noise.sp, with eqs. 2 and 3) |
+| noise_share | binding | >= 50.0000 % | none | noise.share_last | not built: lab 2 part 2 (the noise bench, benches/lab2_biquads/noise.sp, with eqs. 2 and 3) |
+| idd | stretch | <= 4.800 mA | none | op.idd_a | 3.195 mA (+1.605 mA) | 3.222 mA (+1.578 mA) | 3.188 mA (+1.612 mA) |
+
+Beside the rows, not graded (pre-layout):
+
+| figure | what | bench | tt | ss | ff |
+|---|---|---|---|---|---|
+| f3db_hz | the -3 dB frequency (prototype: 1.2131 x 3.6 MHz = 4.3672 MHz at the nominal RC product) | ac.f3db_hz | 4.397 MHz | 4.227 MHz | 4.459 MHz |
+| rc_scale | the corner's RC product over tt, 27 C (kit formulas, the reference's units): the spread lab 5 tunes out | ac.rc_scale | 100.0000 % | 104.8930 % | 97.7299 % |
+| fc_raw_err | the cut-off against the nominal RC product: the RC spread and the circuit together (fc_err is the circuit's part) | ac.fc_raw_err | 0.6737 % | -3.2162 % | 2.0960 % |
+| atten_raw_db | attenuation at 2 x 3.6 MHz itself (the row: at 2 x 3.6 MHz over rc_scale) | ac.atten_raw_db | 23.45 dB | 25.31 dB | 22.64 dB |
+
+dc_gain_err: hand analysis: the gain is a ratio of like resistors (res_high_po against res_high_po: no corner moves it) and the OTA's 60 dB gain costs about 0.02 dB per biquad (noise gain 2 over A); 0.2 dB is twice the prototype's ripple, so a gain error never reads as ripple. Milestone: confirmed; by hand (each biquad's first-OTA DC noise gain, 3.7 and 2.6, over lab 1's hand gain of 70 to 72 dB) the error is 0.01 to 0.02 dB at the three corners, a tenth of the limit.
+
+ripple: hand analysis: the prototype's 0.1 dB (the brief's figure, in params.ripple_proto_db) plus the error eq. 7 allows an OTA that just meets lab 1's 80 MHz GBW limit at 3.6 MHz (delta = 8.3 %, 0.69 dB); the one-pole model with Q pre-distorted at tt gives 0.1 to 0.6 dB over lab 1's post-layout GBW spread. Milestone: confirmed; the synthesis's one-pole model (crates/filter, pre-distorted at lab 1's tt product of 105.7 MHz, whole units) gives 0.24, 0.17 and 0.38 dB at tt, ss and ff (89.1 and 120.1 MHz; the ripple is least near the GBW it was pre-distorted for and grows either side, the peak one way and the droop the other) and 0.34 dB at lab 1's 80 MHz limit: under half the limit.
+
+fc_err: hand analysis: the RC spread is lab 5's to tune, so the error is taken against the corner's RC product; what is left is the OTA's part (under 1 % over the GBW spread once f0 is pre-distorted) and mismatch (0.3 % sigma); 3 % is that sum three times over and under lab 5's 5 % window, so tuning stays the larger term. Milestone: confirmed; the one-pole model gives -0.83 to -0.88 % over lab 1's GBW spread (whole-unit rounding included), under a third of the limit.
+
+stopband: hand analysis: the prototype gives 23.3 dB at 2 fc; a cut-off 3 % high (the fc_err limit) leaves 22.2 dB; the OTA's Q rise only adds attenuation there. Milestone: confirmed; the one-pole model gives 23.3 to 23.9 dB at the corners' own RC product (required 22 dB: a cut-off 3 % high).
+
+dc_gain_err_mc: as dc_gain_err: resistor ratio mismatch of about 0.3 % per biquad (Pelgrom, 2.06 % um over sqrt(W L), a few units per resistor) is 0.04 dB sigma over two biquads, 0.1 dB at the largest of 30 draws. Milestone: confirmed; a 24-unit resistor of 1.41 x 3.5 um units scatters by 0.27 % (kit Pelgrom: 1.3 % a unit, body and heads), a Rb/Rin ratio by 0.38 %, 0.03 dB per biquad: 0.1 dB at the largest of 30 draws, with the OTAs' offsets riding on no DC current.
+
+ripple_mc: as ripple: mismatch moves the high-Q section's Q by about 0.3 % (1 sigma), 0.03 dB of peaking. Milestone: confirmed, as ripple: 0.24 dB at tt by hand and 0.03 dB of mismatch.
+
+fc_err_mc: as fc_err. Milestone: confirmed, as fc_err.
+
+offset_out_sigma: hand analysis: four OTAs of lab 1's 1 mV sigma limit, each amplified by its noise gain at DC (1 + Rb/Ra = 2, the integrators' offsets through the loop about 1) and by the second biquad's 0 dB: about 2.5 mV root-sum-square at the limit; 5 mV is twice that, a 30-run sigma being good to about 13 %. Milestone: confirmed, with the noise gains corrected: with RQ in the first OTA's node its DC noise gain is 1 + Rb/Rin + Rb/RQ (3.71 and 2.59) and the second's Rb/RQ (1.71 and 0.59; crates/filter::dc_noise_gains), root-sum-square 4.88: lab 1's Pelgrom sigma by hand, 0.685 mV, gives 3.34 mV, and lab 1's 1 mV limit 4.88 mV; both under 5 mV.
+
+ntf_ra2: hand analysis: eq. 2 assumes an ideal op-amp; over the band the OTA's loop gain stays above 5, so the equation holds to about 1 dB; a wrong branch or a missing sqrt(2) (3 dB) fails. Milestone: confirmed as the hand analysis stands (lab 1's tt product of 105.7 MHz over 7.2 MHz is 14.7, over the last OTA's noise gain of at most 2.6 still above 5); part 2 measures it.
+
+ntf_op: as ntf_ra2. Milestone: confirmed as ntf_ra2.
+
+noise_share: the brief: the last op-amp and Ra2 dominate; dominate is read as more than half the output noise power out of band, where the first biquad's noise is 49 dB down the second's stopband. Milestone: confirmed as the brief reads it; part 2 measures it.
+
+idd: brief gives no figure; four times lab 1's 1.2 mA limit. Milestone: confirmed; four OTAs of lab 1's 0.80 mA and the 40 uA bias mirror: 3.2 mA.
+
+## Cross-checks
+
+Each figure against the same quantity from an independent bench or an op-point estimate: a / b.
+
+| check | a | b | agree when | tt | ss | ff |
+|---|---|---|---|---|---|---|
+| dc_gain_tran: DC gain: the AC sweep at 100 Hz against the mean output of the transient over the DC step | ac.dc_gain_err_db | tran.dc_gain_tran_db | within 0.05 dB | -0.01 dB / -0.01 dB | -0.01 dB / -0.01 dB | -0.01 dB / -0.01 dB |
+| ripple_tran: passband ripple: the AC sweep's max - min against the transient's DC gain and six passband tones (1.4 to 3.6 MHz) | ac.ripple_db | tran.ripple_tran_db | within 0.10 dB | 0.24 dB / 0.25 dB | 0.49 dB / 0.49 dB | 0.15 dB / 0.16 dB |
+| f3db_tran: -3 dB frequency: the AC sweep's crossing against the transient's, read between the tones 4.0 to 4.8 MHz | ac.f3db_hz | tran.f3db_tran_hz | ratio within 1.01, same sign | 4.397 MHz / 4.393 MHz | 4.227 MHz / 4.223 MHz | 4.459 MHz / 4.451 MHz |
+| atten_tran: attenuation at 2 x 3.6 MHz: the AC sweep against the transient's 7.2 MHz tone | ac.atten_raw_db | tran.atten_raw_tran_db | within 0.30 dB | 23.45 dB / 23.47 dB | 25.31 dB / 25.30 dB | 22.64 dB / 22.66 dB |
+| idd_devices: supply current: the op bench's vdd source against the bias current plus the drain current of every device with its channel on vdd | op.idd_a | estimate.idd_devices | ratio within 1.005, same sign | 3.195 mA / 3.195 mA | 3.222 mA / 3.222 mA | 3.188 mA / 3.187 mA |
+| offset_out_sigma_lab1: output offset sigma: Monte Carlo against each OTA's Pelgrom offset (lab 1's estimate, at its op point in the filter) through its DC noise gain: 1 + Rb/Rin + Rb/RQ for the first OTA of a biquad, Rb/RQ for the second, times the later biquad's Rb/Rin | mc.offset_out_v.sigma | estimate.offset_out_pelgrom | ratio within 1.6, same sign | 3.872 mV / 3.359 mV | | |
+
+## Hand analysis against the benches
+
+The sizing code's hand model (crates/cells) against the pre-layout benches; signed figures keep their signs.
+
+| row | corner | hand | simulated | simulated against hand (ratio, or difference in dB and deg) |
+|---|---|---|---|---|
+| dc_gain_err | tt | -0.01 dB | -0.01 dB | +0.01 dB |
+| ripple | tt | 0.24 dB | 0.24 dB | +0.01 dB |
+| fc_err | tt | -0.8307 % | 0.6737 % | -0.81 |
+| stopband | tt | 23.54 dB | 23.45 dB | -0.09 dB |
+| dc_gain_err | ss | -0.02 dB | -0.01 dB | +0.00 dB |
+| ripple | ss | 0.17 dB | 0.49 dB | +0.32 dB |
+| fc_err | ss | -0.8660 % | 1.5198 % | -1.75 |
+| stopband | ss | 23.92 dB | 23.40 dB | -0.52 dB |
+| dc_gain_err | ff | -0.01 dB | -0.01 dB | +0.01 dB |
+| ripple | ff | 0.38 dB | 0.15 dB | -0.23 dB |
+| fc_err | ff | -0.8757 % | -0.2216 % | 0.25 |
+| stopband | ff | 23.31 dB | 23.56 dB | +0.26 dB |
+| offset_out_sigma | mc | 3.342 mV | 3.872 mV | 1.16 |
+
+Hand figures: the synthesis of crates/filter with one-pole OTAs (A = 2 pi GBW / s) of lab1_ota's gain-bandwidth product before layout at each corner (105.7, 89.1, 120.1 MHz at tt, ss, ff: datasheets/lab1_ota.md, ac_ol.gbw_product_hz), the elements in whole units at the corner's own RC product (so fc_err by hand is the OTA's part and the rounding's); the DC gain error adds each biquad's first-OTA noise gain over lab 1's hand gain A0; the offset sigma is lab 1's Pelgrom sigma by hand (685 uV) through the four OTAs' DC noise gains 3.71, 1.71, 2.59, 0.59 (root-sum-square 4.88).
+
+The prototype (4th order, 0.1 dB, eps = 0.15262): sections f0/fc = 0.7893, Q = 0.6188 and f0/fc = 1.1533, Q = 2.1829; -3 dB at 1.2131 fc, -2.9103 dB under the DC gain; fc is the ripple edge, where the response returns to its DC level (the convention of the paper's 0.3 to 3.6 MHz settings), the -3 dB point a level every bench can find. Biquad 1 is the low-Q section, so that the high-Q section's peak never reaches the node between them.
+
+Biquad 1: prototype f0 2.8413 MHz, Q 0.6188; pre-distorted design f0 2.9675 MHz, Q 0.5903; in units Rin 24 (26.02 kohm), Ra 24 (26.02 kohm), Rb 24 (26.02 kohm), RQ 14 (15.18 kohm), C 39 units (2.069 pF) each integrator: f0 2.9572 MHz, Q 0.5833, gain Rb/Rin = 1 (0 dB); what the rounding leaves: f0 -0.35 %, Q -1.18 %; with the tt OTA model it realizes f0 2.8318 MHz, Q 0.6112.
+
+Biquad 2: prototype f0 4.1518 MHz, Q 2.1829; pre-distorted design f0 4.4245 MHz, Q 1.8384; in units Rin 19 (20.60 kohm), Ra 16 (17.34 kohm), Rb 19 (20.60 kohm), RQ 32 (34.69 kohm), C 36 units (1.910 pF) each integrator: f0 4.4098 MHz, Q 1.8353, gain Rb/Rin = 1 (0 dB); what the rounding leaves: f0 -0.33 %, Q -0.17 %; with the tt OTA model it realizes f0 4.1448 MHz, Q 2.1658.
+
+Pre-distortion (the table's hand analysis asks for it at 3.6 MHz): with a one-pole OTA each integrator lags by f/GBW, which raises the high-Q section's Q (to 2.639 from 2.183, +21 %, and pulls its f0 to 3.912 MHz) and adds ripple. The synthesis moves each section's design f0 up and Q down until the pole the biquad realizes with lab1_ota's tt product is the prototype's (fixed point on the two ratios, crates/filter::predistort); then rounds to whole units (4.1448 MHz, 2.1658 realized against 4.1518, 2.1829). The spread of the OTA over the corners is left: ss's lower GBW raises Q again (the ripple row's ss figure), ff's lowers it.
+
+Units: res_high_po 1.41 x 3.5 um (1084.0 ohm at tt, 27 C), cap_mim_m3_1 5 x 5 um (53.05 fF), each capacitor one instance of m = mult = its units (at most 64 per instance). Corners: the kit's combined-library sections tt, ss and ff keep R and C nominal, so only temperature moves the RC product there (its kit value over tt, 27 C: ss 1.0489, ff 0.9773, the benches' RC_SCALE); fc_err and stopband are taken at that RC product, fc_raw_err and atten_raw_db (below) at the nominal one.
+
+The twelve settings (crates/filter::settings_table; only the capacitors change, as lab 3's array will switch them):
+
+Resistors, every setting (units of 1.41 x 3.5 um res_high_po, 1084.0 ohm each at tt, 27 C): biquad 1 Rin 24 Ra 24 Rb 24 RQ 15; biquad 2 Rin 19 Ra 16 Rb 19 RQ 38. Capacitors in units of 5 x 5 um cap_mim_m3_1 (53.05 fF each). Ideal op-amps.
+
+| fc (MHz) | C1 units | f0 err 1 | Q err 1 | C2 units | f0 err 2 | Q err 2 | largest dB off the prototype, DC to 2 fc |
+|---|---|---|---|---|---|---|---|
+| 0.3 | 487 | +0.02 % | +1.00 % | 459 | -0.03 % | -0.16 % | 0.088 dB |
+| 0.6 | 244 | -0.19 % | +1.00 % | 229 | +0.19 % | -0.16 % | 0.071 dB |
+| 0.9 | 162 | +0.22 % | +1.00 % | 153 | -0.03 % | -0.16 % | 0.106 dB |
+| 1.2 | 122 | -0.19 % | +1.00 % | 115 | -0.25 % | -0.16 % | 0.090 dB |
+| 1.5 | 97 | +0.43 % | +1.00 % | 92 | -0.25 % | -0.16 % | 0.150 dB |
+| 1.8 | 81 | +0.22 % | +1.00 % | 76 | +0.63 % | -0.16 % | 0.254 dB |
+| 2.1 | 70 | -0.59 % | +1.00 % | 66 | -0.68 % | -0.16 % | 0.239 dB |
+| 2.4 | 61 | -0.19 % | +1.00 % | 57 | +0.63 % | -0.16 % | 0.193 dB |
+| 2.7 | 54 | +0.22 % | +1.00 % | 51 | -0.03 % | -0.16 % | 0.106 dB |
+| 3.0 | 49 | -0.59 % | +1.00 % | 46 | -0.25 % | -0.16 % | 0.127 dB |
+| 3.3 | 44 | +0.64 % | +1.00 % | 42 | -0.68 % | -0.16 % | 0.218 dB |
+| 3.6 | 41 | -1.00 % | +1.00 % | 38 | +0.63 % | -0.16 % | 0.104 dB |
+
+## Milestone: lab 2: biquads, schematic
+
+Each limit is confirmed from the hand analysis of the synthesis (crates/filter: one-pole OTAs of lab 1's gain-bandwidth product at each corner, elements in whole units), its figure beside the limit in the row's reason; none is revised. The output offset row's reasoning is corrected (the DC noise gains are 1 + Rb/Rin + Rb/RQ and Rb/RQ, root-sum-square 4.88, not 2): at lab 1's 1 mV limit it asks 4.88 mV, still within the 5 mV limit. The noise rows are confirmed as their hand analysis stands; part 2 measures them. The course staff's requirements name no figure for lab 2's rows (the brief's 0.1 dB ripple is the prototype's, params.ripple_proto_db).
+
+| row | kind | brief | limit | decision | reason |
+|---|---|---|---|---|---|
+| dc_gain_err | binding | none | 0.20 dB | added | hand analysis: the gain is a ratio of like resistors (res_high_po against res_high_po: no corner moves it) and the OTA's 60 dB gain costs about 0.02 dB per biquad (noise gain 2 over A); 0.2 dB is twice the prototype's ripple, so a gain error never reads as ripple. Milestone: confirmed; by hand (each biquad's first-OTA DC noise gain, 3.7 and 2.6, over lab 1's hand gain of 70 to 72 dB) the error is 0.01 to 0.02 dB at the three corners, a tenth of the limit. |
+| ripple | binding | none | 0.80 dB | added | hand analysis: the prototype's 0.1 dB (the brief's figure, in params.ripple_proto_db) plus the error eq. 7 allows an OTA that just meets lab 1's 80 MHz GBW limit at 3.6 MHz (delta = 8.3 %, 0.69 dB); the one-pole model with Q pre-distorted at tt gives 0.1 to 0.6 dB over lab 1's post-layout GBW spread. Milestone: confirmed; the synthesis's one-pole model (crates/filter, pre-distorted at lab 1's tt product of 105.7 MHz, whole units) gives 0.24, 0.17 and 0.38 dB at tt, ss and ff (89.1 and 120.1 MHz; the ripple is least near the GBW it was pre-distorted for and grows either side, the peak one way and the droop the other) and 0.34 dB at lab 1's 80 MHz limit: under half the limit. |
+| fc_err | binding | none | 3.0000 % | added | hand analysis: the RC spread is lab 5's to tune, so the error is taken against the corner's RC product; what is left is the OTA's part (under 1 % over the GBW spread once f0 is pre-distorted) and mismatch (0.3 % sigma); 3 % is that sum three times over and under lab 5's 5 % window, so tuning stays the larger term. Milestone: confirmed; the one-pole model gives -0.83 to -0.88 % over lab 1's GBW spread (whole-unit rounding included), under a third of the limit. |
+| stopband | binding | none | 22.00 dB | added | hand analysis: the prototype gives 23.3 dB at 2 fc; a cut-off 3 % high (the fc_err limit) leaves 22.2 dB; the OTA's Q rise only adds attenuation there. Milestone: confirmed; the one-pole model gives 23.3 to 23.9 dB at the corners' own RC product (required 22 dB: a cut-off 3 % high). |
+| dc_gain_err_mc | binding | none | 0.20 dB | added | as dc_gain_err: resistor ratio mismatch of about 0.3 % per biquad (Pelgrom, 2.06 % um over sqrt(W L), a few units per resistor) is 0.04 dB sigma over two biquads, 0.1 dB at the largest of 30 draws. Milestone: confirmed; a 24-unit resistor of 1.41 x 3.5 um units scatters by 0.27 % (kit Pelgrom: 1.3 % a unit, body and heads), a Rb/Rin ratio by 0.38 %, 0.03 dB per biquad: 0.1 dB at the largest of 30 draws, with the OTAs' offsets riding on no DC current. |
+| ripple_mc | binding | none | 0.80 dB | added | as ripple: mismatch moves the high-Q section's Q by about 0.3 % (1 sigma), 0.03 dB of peaking. Milestone: confirmed, as ripple: 0.24 dB at tt by hand and 0.03 dB of mismatch. |
+| fc_err_mc | binding | none | 3.0000 % | added | as fc_err. Milestone: confirmed, as fc_err. |
+| offset_out_sigma | binding | none | 5.000 mV | added | hand analysis: four OTAs of lab 1's 1 mV sigma limit, each amplified by its noise gain at DC (1 + Rb/Ra = 2, the integrators' offsets through the loop about 1) and by the second biquad's 0 dB: about 2.5 mV root-sum-square at the limit; 5 mV is twice that, a 30-run sigma being good to about 13 %. Milestone: confirmed, with the noise gains corrected: with RQ in the first OTA's node its DC noise gain is 1 + Rb/Rin + Rb/RQ (3.71 and 2.59) and the second's Rb/RQ (1.71 and 0.59; crates/filter::dc_noise_gains), root-sum-square 4.88: lab 1's Pelgrom sigma by hand, 0.685 mV, gives 3.34 mV, and lab 1's 1 mV limit 4.88 mV; both under 5 mV. |
+| ntf_ra2 | binding | none | 1.00 dB | added | hand analysis: eq. 2 assumes an ideal op-amp; over the band the OTA's loop gain stays above 5, so the equation holds to about 1 dB; a wrong branch or a missing sqrt(2) (3 dB) fails. Milestone: confirmed as the hand analysis stands (lab 1's tt product of 105.7 MHz over 7.2 MHz is 14.7, over the last OTA's noise gain of at most 2.6 still above 5); part 2 measures it. |
+| ntf_op | binding | none | 1.00 dB | added | as ntf_ra2. Milestone: confirmed as ntf_ra2. |
+| noise_share | binding | none | 50.0000 % | added | the brief: the last op-amp and Ra2 dominate; dominate is read as more than half the output noise power out of band, where the first biquad's noise is 49 dB down the second's stopband. Milestone: confirmed as the brief reads it; part 2 measures it. |
+| idd | stretch | none | 4.800 mA | added | brief gives no figure; four times lab 1's 1.2 mA limit. Milestone: confirmed; four OTAs of lab 1's 0.80 mA and the 40 uA bias mirror: 3.2 mA. |
