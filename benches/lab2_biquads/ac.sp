@@ -3,7 +3,8 @@
 * by ac +0.5 and -0.5 (Vid = 1) around {{VCM}}, {{CLOAD}} on each output.
 * Prints, from one AC sweep ({{AC_PPD}} points per decade, 100 Hz to 100 MHz):
 *   dc_gain_err_db  gain at 100 Hz against 0 dB (signed; the row grades |x|)
-*   ripple_db       max - min of the gain from 100 Hz to the ripple edge {{FC}}
+*   ripple_db       max - min of the gain from 100 Hz to the ripple edge,
+*                   {{FC}} over {{RC_SCALE}} (below): the corner's own edge
 *   f3db_hz         where the gain falls {{F3DB_LEVEL_DB}} dB from its 100 Hz
 *                   level (3 dB under the prototype's peak), the last crossing
 *   fc_err          f3db_hz against {{F3DB_OVER_FC}} x {{FC}} scaled to the
@@ -48,8 +49,9 @@ else
   ac dec {{AC_PPD}} 100 100meg
   let g = db(v(outp) - v(outn))
   meas ac g0 find g at=100
-  meas ac gmax max g from=100 to={{FC}}
-  meas ac gmin min g from=100 to={{FC}}
+  let fedge = {{FC}} / {{RC_SCALE}}
+  meas ac gmax max g from=100 to=$&fedge
+  meas ac gmin min g from=100 to=$&fedge
   let lvl = g0 + {{F3DB_LEVEL_DB}}
   meas ac f3 when g=lvl fall=last
   let fstop = {{STOP_MULT}} * {{FC}} / {{RC_SCALE}}

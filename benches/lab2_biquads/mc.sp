@@ -5,7 +5,7 @@
 * seed, at tt. Inputs at {{VCM}}, ac +0.5 / -0.5 as the ac bench. Per draw k:
 *   draw.offset_out_v.<k>   v(outp) - v(outn) at the op point, no input
 *   draw.dc_gain_err_db.<k> gain at 100 Hz against 0 dB
-*   draw.ripple_db.<k>      max - min of the gain, 100 Hz to {{FC}}
+*   draw.ripple_db.<k>      max - min of the gain, 100 Hz to {{FC}} over {{RC_SCALE}}
 *   draw.fc_err.<k>         the -3 dB frequency ({{F3DB_LEVEL_DB}} dB under the
 *                           100 Hz gain) against {{F3DB_OVER_FC}} x {{FC}}
 *                           over {{RC_SCALE}} (1 at tt, 27 C: a draw's RC
@@ -48,8 +48,9 @@ dowhile k < {{MC_RUNS}}
     ac dec {{MC_AC_PPD}} 100 20meg
     let g = db(v(outp) - v(outn))
     meas ac g0 find g at=100
-    meas ac gmax max g from=100 to={{FC}}
-    meas ac gmin min g from=100 to={{FC}}
+    let fedge = {{FC}} / {{RC_SCALE}}
+    meas ac gmax max g from=100 to=$&fedge
+    meas ac gmin min g from=100 to=$&fedge
     let lvl = g0 + {{F3DB_LEVEL_DB}}
     meas ac f3 when g=lvl fall=last
     let rip = gmax - gmin

@@ -258,7 +258,12 @@ impl Units {
     /// The RC product of one unit each at a corner and temperature, s (the
     /// corner's own time constant, which lab 5 tunes out).
     pub fn rc_at(&self, p: kit::Process, temp_c: f64) -> f64 {
-        kit::models::res_high_po_ohms_at(p, self.res_w_um, self.res_l_um, temp_c) * kit::models::mim_farads_at(p, self.cap_w_um, self.cap_l_um)
+        self.rc_with(p, p, temp_c)
+    }
+    /// The same with the fets of one corner (the resistors' poly CD) and
+    /// the passives of another.
+    pub fn rc_with(&self, fets: kit::Process, p: kit::Process, temp_c: f64) -> f64 {
+        kit::models::res_high_po_ohms_with(fets, p, self.res_w_um, self.res_l_um, temp_c) * kit::models::mim_farads_at(p, self.cap_w_um, self.cap_l_um)
     }
 }
 

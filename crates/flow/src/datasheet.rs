@@ -158,9 +158,12 @@ fn lab2_notes() -> Vec<String> {
         un.1, d.biquads[1].q, (un.1 / d.biquads[1].q - 1.0) * 100.0, un.0 / 1e6, f0r / 1e6, qr, d.biquads[1].f0 / 1e6, d.biquads[1].q
     ));
     v.push(format!(
-        "Units: res_high_po {} x {} um ({:.1} ohm at tt, 27 C), cap_mim_m3_1 {} x {} um ({:.2} fF), each capacitor one instance of m = mult = its units (at most 64 per instance). Corners: the kit's combined-library sections tt, ss and ff keep R and C nominal, so only temperature moves the RC product there (its kit value over tt, 27 C: ss {:.4}, ff {:.4}, the benches' RC_SCALE); fc_err and stopband are taken at that RC product, fc_raw_err and atten_raw_db (below) at the nominal one.",
+        "Units: res_high_po {} x {} um ({:.1} ohm at tt, 27 C), cap_mim_m3_1 {} x {} um ({:.2} fF), each capacitor one instance of m = mult = its units (at most 64 per instance). Corners: tt is the kit's tt section; ss is ss fets with the kit's hh resistors and MIM capacitors, ff is ff fets with ll ones (sections composed from the kit's, kit::corner::composite_section; the resistors' width follows the fets' poly CD, as the kit ties it). Their RC product over tt, 27 C by the kit's formulas (the benches' RC_SCALE): ss {:.4}, ff {:.4}; the same passives with the fets' own nominal ones would be {:.4} and {:.4}. fc_err and stopband are taken at each corner's RC product, fc_raw_err and atten_raw_db (beside the rows) at the nominal one.",
         UNIT.res_w_um, UNIT.res_l_um, UNIT.r(), UNIT.cap_w_um, UNIT.cap_l_um, UNIT.c() * 1e15,
-        UNIT.rc_at(kit::Process::Ss, 125.0) / UNIT.rc_at(kit::Process::Tt, 27.0), UNIT.rc_at(kit::Process::Ff, -40.0) / UNIT.rc_at(kit::Process::Tt, 27.0)
+        UNIT.rc_with(kit::Process::Ss, kit::Process::Hh, 125.0) / UNIT.rc_at(kit::Process::Tt, 27.0),
+        UNIT.rc_with(kit::Process::Ff, kit::Process::Ll, -40.0) / UNIT.rc_at(kit::Process::Tt, 27.0),
+        UNIT.rc_at(kit::Process::Ss, 125.0) / UNIT.rc_at(kit::Process::Tt, 27.0),
+        UNIT.rc_at(kit::Process::Ff, -40.0) / UNIT.rc_at(kit::Process::Tt, 27.0)
     ));
     v.push(format!("The twelve settings (crates/filter::settings_table; only the capacitors change, as lab 3's array will switch them):\n\n{}", filter::settings_table().trim_end()));
     v
@@ -360,7 +363,7 @@ pub fn render_with(table: &SpecTable, pre: Option<&Report>, beside: &[(String, R
     if !b.ports_note.is_empty() {
         let _ = writeln!(o, "{}\n", b.ports_note);
     }
-    let corners: Vec<String> = table.corners.iter().map(|k| format!("{} ({} {} C {} V)", k.name, k.process.section(false), k.temp, k.vdd)).collect();
+    let corners: Vec<String> = table.corners.iter().map(|k| format!("{} ({} {} C {} V)", k.name, k.section(false), k.temp, k.vdd)).collect();
     let _ = writeln!(o, "Corners: {}. Monte Carlo: {} runs, seed {}, local mismatch at the typical corner (a 30-run sigma is good to about +-13 %).\n", corners.join(", "), c.mc_runs, c.mc_seed);
     if laid_out {
         let graded = so.map(|s| s.pex_mode.as_str()).unwrap_or("");

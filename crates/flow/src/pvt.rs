@@ -50,7 +50,7 @@ pub fn corners() -> Vec<Corner> {
     for p in PROCESSES {
         for t in TEMPS {
             for d in VDDS {
-                v.push(Corner { name: corner_name(p, t, d), process: p, temp: t, vdd: d });
+                v.push(Corner { name: corner_name(p, t, d), process: p, temp: t, vdd: d, passives: None });
             }
         }
     }
@@ -140,7 +140,7 @@ mod tests {
     fn worst_is_the_row_sense_and_counts_failures() {
         let t = crate::load_table("lab1_ota").unwrap();
         let gain = t.row("dc_gain").unwrap();
-        let mk = |name: &str, v: f64| Point { corner: Corner { name: name.into(), process: Process::Tt, temp: 27.0, vdd: 1.8 }, values: [("dc_gain".to_string(), v)].into() };
+        let mk = |name: &str, v: f64| Point { corner: Corner { name: name.into(), process: Process::Tt, temp: 27.0, vdd: 1.8, passives: None }, values: [("dc_gain".to_string(), v)].into() };
         let p = Pvt { netlist: "schematic".into(), processes: vec![], temps: vec![], vdds: vec![], points: vec![mk("a", 70.0), mk("b", 59.0), mk("c", 65.0)], errors: vec![] };
         let (v, at, failing, n) = p.worst(gain).unwrap();
         assert_eq!((v, at.as_str(), failing, n), (59.0, "b", 1, 3));

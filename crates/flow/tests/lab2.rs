@@ -204,7 +204,7 @@ fn checker_limits_corners_and_seed_follow_the_table() {
     for c in &t.corners {
         assert_eq!(m.conditions.get(&c.name), Some(c), "corner {} ran at other conditions", c.name);
         let k = m.get(&c.name, "ac.rc_scale").expect("the ac bench prints its RC scale");
-        let want = sim::rc_scale(&t, c.process, c.temp).unwrap();
+        let want = sim::rc_scale(&t, c).unwrap();
         assert!((k / want - 1.0).abs() < 1e-5, "{}: {k} against {want}", c.name);
     }
     assert!((m.get("tt", "ac.rc_scale").unwrap() - 1.0).abs() < 1e-9);

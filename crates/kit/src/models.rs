@@ -107,16 +107,46 @@ pub fn hpo_weff(w_um: f64) -> f64 {
     w_um - 0.001 - 0.0672 * (0.69 - w_um).max(0.0)
 }
 
+/// The poly CD of the fets' corner widens a res_high_po's body and heads
+/// (parameters_fet_*.spice: sw_polycd +-5.5 nm at ss and ff, 0 else; the
+/// model adds 2e6 sw_polycd um to weff, about -+0.8 % of a 1.41 um
+/// resistor at ss and ff), um.
+pub fn hpo_polycd_um(fets: crate::Process) -> f64 {
+    use crate::Process::*;
+    let cd = match fets {
+        Ss => 5.5e-9,
+        Ff => -5.5e-9,
+        _ => 0.0,
+    };
+    cd * 2e6 + 2.0 * cd
+}
+
 /// A res_high_po of width W and length L um at a corner and temperature:
 /// (head ohms, body ohms). The heads are rhead_ps over weff + 0.1558; the
-/// body rs (l + 0.247) / weff, with its temperature coefficients.
+/// body rs (l + 0.247) / weff, with its temperature coefficients; the
+/// sheet resistances are the corner's passives', the width the fets'
+/// poly CD (a section's own fets: `res_high_po_parts_with` for a composed
+/// corner).
 pub fn res_high_po_parts(p: crate::Process, w_um: f64, l_um: f64, temp_c: f64) -> (f64, f64) {
+    res_high_po_parts_with(p, p, w_um, l_um, temp_c)
+}
+
+/// `res_high_po_parts` with the fets of one corner (poly CD) and the
+/// passives of another (sheet resistances).
+pub fn res_high_po_parts_with(fets: crate::Process, p: crate::Process, w_um: f64, l_um: f64, temp_c: f64) -> (f64, f64) {
     let k = passives(p);
-    let we = hpo_weff(w_um);
+    let we = hpo_weff(w_um) + hpo_polycd_um(fets);
     let dt = temp_c - HPO_TNOM;
     let head = HPO_HEAD_OHMS * k.hpo_head / (we + 0.1558);
     let body = k.hpo_rs * (l_um + 0.247) / we * (1.0 + HPO_TC1 * dt + HPO_TC2 * dt * dt);
     (head, body)
+}
+
+/// Resistance of a res_high_po with the fets of one corner and the
+/// passives of another, ohm.
+pub fn res_high_po_ohms_with(fets: crate::Process, p: crate::Process, w_um: f64, l_um: f64, temp_c: f64) -> f64 {
+    let (h, b) = res_high_po_parts_with(fets, p, w_um, l_um, temp_c);
+    h + b
 }
 
 /// Resistance of a res_high_po at a corner and temperature, ohm.

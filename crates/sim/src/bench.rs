@@ -309,7 +309,7 @@ pub fn conditions_of(deck: &str, name: &str) -> Option<kit::Corner> {
     for l in deck.lines() {
         let t: Vec<&str> = l.split_whitespace().collect();
         match t.first().map(|w| w.to_ascii_lowercase()) {
-            Some(w) if w == ".lib" && t.len() >= 3 => section = Some(t[t.len() - 1].trim_end_matches("_mm").to_string()),
+            Some(w) if w == ".lib" && t.len() >= 3 => section = Some(t[t.len() - 1].to_string()),
             Some(w) if w == ".option" => {
                 for kv in &t[1..] {
                     if let Some(v) = kv.strip_prefix("temp=") {
@@ -325,8 +325,8 @@ pub fn conditions_of(deck: &str, name: &str) -> Option<kit::Corner> {
             _ => {}
         }
     }
-    let process: kit::Process = serde_json::from_str(&format!("\"{}\"", section?)).ok()?;
-    Some(kit::Corner { name: name.to_string(), process, temp: temp?, vdd: vdd? })
+    let (process, passives) = kit::corner::parse_section(&section?)?;
+    Some(kit::Corner { name: name.to_string(), process, temp: temp?, vdd: vdd?, passives })
 }
 
 /// The seed and run count a Monte Carlo deck uses.

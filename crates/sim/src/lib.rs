@@ -415,12 +415,13 @@ fn prepare(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMod
     sections.sort();
     sections.dedup();
     let t0 = Instant::now();
+    let full = || ModelLib::full_for(kit, &root.join("models").join("full"), &sections);
     let lib = match mode.lib {
-        LibMode::Full => ModelLib::full(kit),
+        LibMode::Full => full()?,
         LibMode::Auto => {
             let usage = models::kit_usage(&text);
             if usage.names.is_empty() {
-                ModelLib::full(kit)
+                full()?
             } else {
                 // one folder per set of sections, so that runs with
                 // different corner sets under one root do not collide
@@ -429,7 +430,7 @@ fn prepare(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMod
                     Ok(l) => l,
                     Err(e) => {
                         notes.push(format!("full library: the cut-down one is not possible here ({e:#})"));
-                        ModelLib::full(kit)
+                        full()?
                     }
                 }
             }
@@ -487,16 +488,17 @@ pub const RC_UNIT_PARAMS: [&str; 4] = ["rc_res_w", "rc_res_l", "rc_cap_w", "rc_c
 /// test cells): what the corner's own time constant does to an RC
 /// filter's cut-off, apart from the circuit. `None` when the table names
 /// no RC unit.
-pub fn rc_scale(table: &SpecTable, process: kit::Process, temp: f64) -> Option<f64> {
+pub fn rc_scale(table: &SpecTable, corner: &kit::Corner) -> Option<f64> {
+    let (fets, process, temp) = (corner.process, corner.passives_process(), corner.temp);
     let get = |k: &str| table.params.get(k).map(|p| p.value(false));
     let [Some(rw), Some(rl), Some(cw), Some(cl)] = RC_UNIT_PARAMS.map(get) else { return None };
-    let rc = |p, t| kit::models::res_high_po_ohms_at(p, rw, rl, t) * kit::models::mim_farads_at(p, cw, cl);
-    Some(rc(process, temp) / rc(kit::Process::Tt, 27.0))
+    let rc = |f, p, t| kit::models::res_high_po_ohms_with(f, p, rw, rl, t) * kit::models::mim_farads_at(p, cw, cl);
+    Some(rc(fets, process, temp) / rc(kit::Process::Tt, kit::Process::Tt, 27.0))
 }
 
 fn fill_for(p: &Prep, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMode, c: &kit::Corner, section: String) -> bench::Fill {
     let mut params = params(table, mode.full);
-    if let Some(k) = rc_scale(table, c.process, c.temp) {
+    if let Some(k) = rc_scale(table, c) {
         params.push(("rc_scale".into(), k));
     }
     bench::Fill {
@@ -538,7 +540,7 @@ fn helper_retries(p: &Prep, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: 
         let Some(b) = b.filter(|b| b.has_helper()) else { continue };
         let c = if mc { mc_corner(table) } else { table.corners.iter().find(|c| c.name == j.corner) };
         let Some(c) = c else { continue };
-        let mut f = fill_for(p, table, dut, opts, mode, c, c.process.section(mc));
+        let mut f = fill_for(p, table, dut, opts, mode, c, c.section(mc));
         f.helper = true;
         v.push((i, Job { corner: j.corner.clone(), bench: j.bench.clone(), dir: j.dir.join("helper"), deck: deck_for(p, b, &f, mode)? }));
     }
@@ -557,7 +559,7 @@ fn deck_for(p: &Prep, b: &BenchFile, f: &bench::Fill, mode: RunMode) -> Result<S
 /// stop at a bound, a missing result key or a `@@!` error is an error here.
 pub fn run_one(kit: &Kit, table: &SpecTable, dut: &Dut, corner: &kit::Corner, bench_name: &str, opts: &RunOpts, mode: RunMode) -> Result<BTreeMap<String, f64>> {
     let mm = table.mc_benches().contains(bench_name);
-    let section = corner.process.section(mm);
+    let section = corner.section(mm);
     let (cn, mn) = if mm { (BTreeSet::new(), BTreeSet::from([bench_name.to_string()])) } else { (BTreeSet::from([bench_name.to_string()]), BTreeSet::new()) };
     let p = prepare(kit, table, dut, opts, mode, std::slice::from_ref(&section), &cn, &mn)?;
     let b = p
@@ -652,22 +654,22 @@ pub fn run(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMod
     let with_mc = opts.mc_runs > 0 && mcc.is_some() && !mc_names.is_empty();
     let mc_names = if with_mc { mc_names } else { BTreeSet::new() };
     // sections: each corner's process, and the Monte Carlo's _mm one
-    let mut sections: Vec<String> = if corner_names.is_empty() { Vec::new() } else { table.corners.iter().map(|c| c.process.section(false)).collect() };
+    let mut sections: Vec<String> = if corner_names.is_empty() { Vec::new() } else { table.corners.iter().map(|c| c.section(false)).collect() };
     if let (Some(c), true) = (&mcc, with_mc) {
-        sections.push(c.process.section(true));
+        sections.push(c.section(true));
     }
     let p = prepare(kit, table, dut, opts, mode, &sections, &corner_names, &mc_names)?;
     let mut m = Measured { notes: p.notes.clone(), mc_corner: mcc.as_ref().map(|c| c.name.clone()).unwrap_or_default(), ..Default::default() };
 
     let mut jobs = Vec::new();
     for c in &table.corners {
-        let f = fill_for(&p, table, dut, opts, mode, c, c.process.section(false));
+        let f = fill_for(&p, table, dut, opts, mode, c, c.section(false));
         for (name, b) in &p.corner_benches {
             jobs.push(Job { corner: c.name.clone(), bench: name.clone(), dir: p.root.join(&c.name).join(name), deck: deck_for(&p, b, &f, mode)? });
         }
     }
     if let (Some(c), true) = (&mcc, with_mc) {
-        let f = fill_for(&p, table, dut, opts, mode, c, c.process.section(true));
+        let f = fill_for(&p, table, dut, opts, mode, c, c.section(true));
         for (name, b) in &p.mc_benches {
             jobs.push(Job { corner: MC.into(), bench: name.clone(), dir: p.root.join(MC).join(name), deck: deck_for(&p, b, &f, mode)? });
         }

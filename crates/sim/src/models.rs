@@ -82,6 +82,33 @@ impl ModelLib {
     pub fn full(kit: &Kit) -> ModelLib {
         ModelLib { path: kit.model_lib(), cut: false, sections: BTreeMap::new(), unknown: Vec::new(), bins_kept: 0, bins_dropped: 0 }
     }
+    /// The kit's library, and for every composed section among `sections`
+    /// (a corner's fets with other passives: `kit::corner::with_composites`)
+    /// a file of its own under `dir` whose includes name the kit's files by
+    /// absolute path.
+    pub fn full_for(kit: &Kit, dir: &Path, sections: &[String]) -> Result<ModelLib> {
+        let mut m = ModelLib::full(kit);
+        let lib = kit.model_lib();
+        let text = std::fs::read_to_string(&lib).with_context(|| format!("cannot read {}", lib.display()))?;
+        let base = lib.parent().map(Path::to_path_buf).unwrap_or_default();
+        for s in sections {
+            let one = kit::corner::with_composites(&text, std::slice::from_ref(s)).map_err(anyhow::Error::msg)?;
+            let Some(extra) = one.strip_prefix(text.as_str()).filter(|e| !e.trim().is_empty()) else { continue };
+            let abs: String = extra
+                .lines()
+                .map(|l| match l.trim().split_once(char::is_whitespace) {
+                    Some((k, f)) if k.eq_ignore_ascii_case(".include") => format!(".include \"{}\"\n", base.join(f.trim().trim_matches('"')).display()),
+                    _ => format!("{l}\n"),
+                })
+                .collect();
+            std::fs::create_dir_all(dir).with_context(|| format!("cannot create {}", dir.display()))?;
+            let p = dir.join(format!("sky130_composed_{s}.lib"));
+            write_atomic(&p, &abs)?;
+            m.sections.insert(s.clone(), p);
+        }
+        Ok(m)
+    }
+
     /// The `.lib` line of one section.
     pub fn lib_line(&self, section: &str) -> String {
         let p = self.sections.get(section).unwrap_or(&self.path);
@@ -1134,6 +1161,9 @@ pub fn write_cut_library(kit: &Kit, dir: &Path, sections: &[String], models: &[S
 pub fn write_cut_library_for(kit: &Kit, dir: &Path, sections: &[String], usage: &KitUsage) -> Result<ModelLib> {
     let lib = kit.model_lib();
     let lib_text = std::fs::read_to_string(&lib).with_context(|| format!("cannot read {}", lib.display()))?;
+    // a corner's composed section (fets of one, passives of another) is
+    // read as if the kit's library held it
+    let lib_text = kit::corner::with_composites(&lib_text, sections).map_err(anyhow::Error::msg)?;
     // every section reaches mostly the same files: read each once
     let cache: RefCell<HashMap<PathBuf, String>> = RefCell::new(HashMap::new());
     let read = |p: &Path| -> Result<String> {

@@ -6,16 +6,16 @@ Conditions: input common mode 0.9 V, load 2.000 pF per output, bias 20.000 uA. P
 
 One bias pin for the four OTAs (the filter mirrors it); vcmref sets every OTA's output common mode; the CMFB sense ports of each OTA are tied to its own outputs inside the filter, as the lab 1 template says.
 
-Corners: tt (tt 27 C 1.8 V), ss (ss 125 C 1.62 V), ff (ff -40 C 1.98 V). Monte Carlo: 30 runs, seed 42, local mismatch at the typical corner (a 30-run sigma is good to about +-13 %).
+Corners: tt (tt 27 C 1.8 V), ss (ss_hh 125 C 1.62 V), ff (ff_ll -40 C 1.98 V). Monte Carlo: 30 runs, seed 42, local mismatch at the typical corner (a 30-run sigma is good to about +-13 %).
 
 Stage: Schematic. Each cell: figure (margin to the limit; negative is a miss), schematic (pre-layout); no layout yet.
 
 | row | kind | limit | brief | bench | tt | ss | ff |
 |---|---|---|---|---|---|---|---|
 | dc_gain_err | binding | <= 0.20 dB | none | ac.dc_gain_err_db | 0.01 dB (+0.19 dB) | 0.01 dB (+0.19 dB) | 0.01 dB (+0.19 dB) |
-| ripple | binding | <= 0.80 dB | none | ac.ripple_db | 0.24 dB (+0.56 dB) | 0.49 dB (+0.31 dB) | 0.15 dB (+0.65 dB) |
-| fc_err | binding | <= 3.0000 % | none | ac.fc_err | 0.6737 % (+2.3263 %) | 1.5198 % (+1.4802 %) | 0.2216 % (+2.7784 %) |
-| stopband | binding | >= 22.00 dB | none | ac.atten_db | 23.45 dB (+1.45 dB) | 23.40 dB (+1.40 dB) | 23.56 dB (+1.56 dB) |
+| ripple | binding | <= 0.80 dB | none | ac.ripple_db | 0.24 dB (+0.56 dB) | 0.19 dB (+0.61 dB) | 0.43 dB (+0.37 dB) |
+| fc_err | binding | <= 3.0000 % | none | ac.fc_err | 0.6737 % (+2.3263 %) | 0.3975 % (+2.6025 %) | 1.0195 % (+1.9804 %) |
+| stopband | binding | >= 22.00 dB | none | ac.atten_db | 23.45 dB (+1.45 dB) | 23.43 dB (+1.43 dB) | 23.56 dB (+1.56 dB) |
 | dc_gain_err_mc | binding | <= 0.20 dB | none | mc.dc_gain_err_db.absmax | 0.08 dB (+0.12 dB) | | |
 | ripple_mc | binding | <= 0.80 dB | none | mc.ripple_db.max | 0.38 dB (+0.42 dB) | | |
 | fc_err_mc | binding | <= 3.0000 % | none | mc.fc_err.absmax | 0.8390 % (+2.1610 %) | | |
@@ -29,10 +29,10 @@ Beside the rows, not graded (pre-layout):
 
 | figure | what | bench | tt | ss | ff |
 |---|---|---|---|---|---|
-| f3db_hz | the -3 dB frequency (prototype: 1.2131 x 3.6 MHz = 4.3672 MHz at the nominal RC product) | ac.f3db_hz | 4.397 MHz | 4.227 MHz | 4.459 MHz |
-| rc_scale | the corner's RC product over tt, 27 C (kit formulas, the reference's units): the spread lab 5 tunes out | ac.rc_scale | 100.0000 % | 104.8930 % | 97.7299 % |
-| fc_raw_err | the cut-off against the nominal RC product: the RC spread and the circuit together (fc_err is the circuit's part) | ac.fc_raw_err | 0.6737 % | -3.2162 % | 2.0960 % |
-| atten_raw_db | attenuation at 2 x 3.6 MHz itself (the row: at 2 x 3.6 MHz over rc_scale) | ac.atten_raw_db | 23.45 dB | 25.31 dB | 22.64 dB |
+| f3db_hz | the -3 dB frequency (prototype: 1.2131 x 3.6 MHz = 4.3672 MHz at the nominal RC product) | ac.f3db_hz | 4.397 MHz | 3.206 MHz | 6.096 MHz |
+| rc_scale | the corner's RC product over tt, 27 C (kit formulas, the reference's units): the spread lab 5 tunes out | ac.rc_scale | 100.0000 % | 136.7430 % | 72.3734 % |
+| fc_raw_err | the cut-off against the nominal RC product: the RC spread and the circuit together (fc_err is the circuit's part) | ac.fc_raw_err | 0.6737 % | -26.5795 % | 39.5811 % |
+| atten_raw_db | attenuation at 2 x 3.6 MHz itself (the row: at 2 x 3.6 MHz over rc_scale) | ac.atten_raw_db | 23.45 dB | 35.54 dB | 9.79 dB |
 
 dc_gain_err: hand analysis: the gain is a ratio of like resistors (res_high_po against res_high_po: no corner moves it) and the OTA's 60 dB gain costs about 0.02 dB per biquad (noise gain 2 over A); 0.2 dB is twice the prototype's ripple, so a gain error never reads as ripple. Milestone: confirmed; by hand (each biquad's first-OTA DC noise gain, 3.7 and 2.6, over lab 1's hand gain of 70 to 72 dB) the error is 0.01 to 0.02 dB at the three corners, a tenth of the limit.
 
@@ -65,9 +65,9 @@ Each figure against the same quantity from an independent bench or an op-point e
 | check | a | b | agree when | tt | ss | ff |
 |---|---|---|---|---|---|---|
 | dc_gain_tran: DC gain: the AC sweep at 100 Hz against the mean output of the transient over the DC step | ac.dc_gain_err_db | tran.dc_gain_tran_db | within 0.05 dB | -0.01 dB / -0.01 dB | -0.01 dB / -0.01 dB | -0.01 dB / -0.01 dB |
-| ripple_tran: passband ripple: the AC sweep's max - min against the transient's DC gain and six passband tones (1.4 to 3.6 MHz) | ac.ripple_db | tran.ripple_tran_db | within 0.10 dB | 0.24 dB / 0.25 dB | 0.49 dB / 0.49 dB | 0.15 dB / 0.16 dB |
-| f3db_tran: -3 dB frequency: the AC sweep's crossing against the transient's, read between the tones 4.0 to 4.8 MHz | ac.f3db_hz | tran.f3db_tran_hz | ratio within 1.01, same sign | 4.397 MHz / 4.393 MHz | 4.227 MHz / 4.223 MHz | 4.459 MHz / 4.451 MHz |
-| atten_tran: attenuation at 2 x 3.6 MHz: the AC sweep against the transient's 7.2 MHz tone | ac.atten_raw_db | tran.atten_raw_tran_db | within 0.30 dB | 23.45 dB / 23.47 dB | 25.31 dB / 25.30 dB | 22.64 dB / 22.66 dB |
+| ripple_tran: passband ripple: the AC sweep's max - min against the transient's DC gain and six passband tones (1.4 to 3.6 MHz over the RC scale) | ac.ripple_db | tran.ripple_tran_db | within 0.10 dB | 0.24 dB / 0.25 dB | 0.19 dB / 0.22 dB | 0.43 dB / 0.44 dB |
+| f3db_tran: -3 dB frequency: the AC sweep's crossing against the transient's, read between the tones 4.0 to 4.8 MHz (over the RC scale) | ac.f3db_hz | tran.f3db_tran_hz | ratio within 1.01, same sign | 4.397 MHz / 4.393 MHz | 3.206 MHz / 3.205 MHz | 6.096 MHz / 6.086 MHz |
+| atten_tran: attenuation at 2 fc (both at the corner's RC product): the AC sweep against the transient's tone there | ac.atten_db | tran.atten_tran_db | within 0.30 dB | 23.45 dB / 23.47 dB | 23.43 dB / 23.31 dB | 23.56 dB / 23.53 dB |
 | idd_devices: supply current: the op bench's vdd source against the bias current plus the drain current of every device with its channel on vdd | op.idd_a | estimate.idd_devices | ratio within 1.005, same sign | 3.195 mA / 3.195 mA | 3.222 mA / 3.222 mA | 3.188 mA / 3.187 mA |
 | offset_out_sigma_lab1: output offset sigma: Monte Carlo against each OTA's Pelgrom offset (lab 1's estimate, at its op point in the filter) through its DC noise gain: 1 + Rb/Rin + Rb/RQ for the first OTA of a biquad, Rb/RQ for the second, times the later biquad's Rb/Rin | mc.offset_out_v.sigma | estimate.offset_out_pelgrom | ratio within 1.6, same sign | 3.872 mV / 3.359 mV | | |
 
@@ -81,14 +81,14 @@ The sizing code's hand model (crates/cells) against the pre-layout benches; sign
 | ripple | tt | 0.24 dB | 0.24 dB | +0.01 dB |
 | fc_err | tt | -0.8307 % | 0.6737 % | -0.81 |
 | stopband | tt | 23.54 dB | 23.45 dB | -0.09 dB |
-| dc_gain_err | ss | -0.02 dB | -0.01 dB | +0.00 dB |
-| ripple | ss | 0.17 dB | 0.49 dB | +0.32 dB |
-| fc_err | ss | -0.8660 % | 1.5198 % | -1.75 |
-| stopband | ss | 23.92 dB | 23.40 dB | -0.52 dB |
+| dc_gain_err | ss | -0.02 dB | -0.01 dB | +0.01 dB |
+| ripple | ss | 0.17 dB | 0.19 dB | +0.02 dB |
+| fc_err | ss | -0.8660 % | 0.3975 % | -0.46 |
+| stopband | ss | 23.92 dB | 23.43 dB | -0.49 dB |
 | dc_gain_err | ff | -0.01 dB | -0.01 dB | +0.01 dB |
-| ripple | ff | 0.38 dB | 0.15 dB | -0.23 dB |
-| fc_err | ff | -0.8757 % | -0.2216 % | 0.25 |
-| stopband | ff | 23.31 dB | 23.56 dB | +0.26 dB |
+| ripple | ff | 0.38 dB | 0.43 dB | +0.05 dB |
+| fc_err | ff | -0.8757 % | 1.0195 % | -1.16 |
+| stopband | ff | 23.31 dB | 23.56 dB | +0.25 dB |
 | offset_out_sigma | mc | 3.342 mV | 3.872 mV | 1.16 |
 
 Hand figures: the synthesis of crates/filter with one-pole OTAs (A = 2 pi GBW / s) of lab1_ota's gain-bandwidth product before layout at each corner (105.7, 89.1, 120.1 MHz at tt, ss, ff: datasheets/lab1_ota.md, ac_ol.gbw_product_hz), the elements in whole units at the corner's own RC product (so fc_err by hand is the OTA's part and the rounding's); the DC gain error adds each biquad's first-OTA noise gain over lab 1's hand gain A0; the offset sigma is lab 1's Pelgrom sigma by hand (685 uV) through the four OTAs' DC noise gains 3.71, 1.71, 2.59, 0.59 (root-sum-square 4.88).
@@ -101,7 +101,7 @@ Biquad 2: prototype f0 4.1518 MHz, Q 2.1829; pre-distorted design f0 4.4245 MHz,
 
 Pre-distortion (the table's hand analysis asks for it at 3.6 MHz): with a one-pole OTA each integrator lags by f/GBW, which raises the high-Q section's Q (to 2.639 from 2.183, +21 %, and pulls its f0 to 3.912 MHz) and adds ripple. The synthesis moves each section's design f0 up and Q down until the pole the biquad realizes with lab1_ota's tt product is the prototype's (fixed point on the two ratios, crates/filter::predistort); then rounds to whole units (4.1448 MHz, 2.1658 realized against 4.1518, 2.1829). The spread of the OTA over the corners is left: ss's lower GBW raises Q again (the ripple row's ss figure), ff's lowers it.
 
-Units: res_high_po 1.41 x 3.5 um (1084.0 ohm at tt, 27 C), cap_mim_m3_1 5 x 5 um (53.05 fF), each capacitor one instance of m = mult = its units (at most 64 per instance). Corners: the kit's combined-library sections tt, ss and ff keep R and C nominal, so only temperature moves the RC product there (its kit value over tt, 27 C: ss 1.0489, ff 0.9773, the benches' RC_SCALE); fc_err and stopband are taken at that RC product, fc_raw_err and atten_raw_db (below) at the nominal one.
+Units: res_high_po 1.41 x 3.5 um (1084.0 ohm at tt, 27 C), cap_mim_m3_1 5 x 5 um (53.05 fF), each capacitor one instance of m = mult = its units (at most 64 per instance). Corners: tt is the kit's tt section; ss is ss fets with the kit's hh resistors and MIM capacitors, ff is ff fets with ll ones (sections composed from the kit's, kit::corner::composite_section; the resistors' width follows the fets' poly CD, as the kit ties it). Their RC product over tt, 27 C by the kit's formulas (the benches' RC_SCALE): ss 1.3674, ff 0.7237; the same passives with the fets' own nominal ones would be 1.0410 and 0.9848. fc_err and stopband are taken at each corner's RC product, fc_raw_err and atten_raw_db (beside the rows) at the nominal one.
 
 The twelve settings (crates/filter::settings_table; only the capacitors change, as lab 3's array will switch them):
 
