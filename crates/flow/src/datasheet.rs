@@ -86,8 +86,12 @@ pub fn hand_rows(block: &str) -> Vec<HandRow> {
             let g = filter::dc_noise_gains(&d);
             let p = Prototype::lab2();
             let mut v = Vec::new();
+            let t = crate::load_table("lab2_biquads").ok();
             for (i, (c, gbw)) in [("tt", GBW_TT), ("ss", GBW_SS), ("ff", GBW_FF)].into_iter().enumerate() {
-                let f = d.figures(Some(gbw), 2.0);
+                // the corner's RC product scales every f0 by 1 / k: the
+                // one-pole OTA then acts as one of k times its GBW
+                let k = t.as_ref().and_then(|t| t.corner(c).and_then(|x| sim::rc_scale(t, x))).unwrap_or(1.0);
+                let f = d.figures(Some(gbw * k), 2.0);
                 // each biquad's DC gain through its first OTA's noise gain over A0
                 let a0 = 10f64.powf(ota.gain_db[i] / 20.0);
                 let [b1, b2] = d.biquads.map(|b| b.elements());
@@ -134,7 +138,7 @@ fn lab2_notes() -> Vec<String> {
     let ota = cells::lab1_ota::Sizing::design().hand();
     let g = filter::dc_noise_gains(&d);
     let mut v = vec![format!(
-        "Hand figures: the synthesis of crates/filter with one-pole OTAs (A = 2 pi GBW / s) of lab1_ota's gain-bandwidth product before layout at each corner ({:.1}, {:.1}, {:.1} MHz at tt, ss, ff: datasheets/lab1_ota.md, ac_ol.gbw_product_hz), the elements in whole units at the corner's own RC product (so fc_err by hand is the OTA's part and the rounding's); the DC gain error adds each biquad's first-OTA noise gain over lab 1's hand gain A0; the offset sigma is lab 1's Pelgrom sigma by hand ({:.0} uV) through the four OTAs' DC noise gains {:.2}, {:.2}, {:.2}, {:.2} (root-sum-square {:.2}).",
+        "Hand figures: the synthesis of crates/filter with one-pole OTAs (A = 2 pi GBW / s) of lab1_ota's gain-bandwidth product before layout at each corner ({:.1}, {:.1}, {:.1} MHz at tt, ss, ff: datasheets/lab1_ota.md, ac_ol.gbw_product_hz), the elements in whole units at the corner's own RC product (every f0 over RC_SCALE, so the OTA acts as one of RC_SCALE times its GBW; fc_err by hand is the OTA's part and the rounding's); the DC gain error adds each biquad's first-OTA noise gain over lab 1's hand gain A0; the offset sigma is lab 1's Pelgrom sigma by hand ({:.0} uV) through the four OTAs' DC noise gains {:.2}, {:.2}, {:.2}, {:.2} (root-sum-square {:.2}).",
         GBW_TT / 1e6, GBW_SS / 1e6, GBW_FF / 1e6, ota.sigma * 1e6, g[0], g[1], g[2], g[3], g.iter().map(|x| x * x).sum::<f64>().sqrt()
     )];
     v.push(format!(
