@@ -30,8 +30,23 @@ Status:
   interdigitated ABBAABBA with end dummies. Their figures (capacitance,
   resistance, offset, ratio error, mismatch sigma) are held against the
   kit's own formulas and Pelgrom with the kit's constants;
-- labs 2 to 5 and the whole-filter tile at stage `planned`: their tables
-  (`specs/lab2_biquads.toml`, `lab3_cap_array`, `lab4_gain_array`,
+- lab 2, `lab2_biquads`, at stage `schematic` (part 1: the response):
+  the 4th-order 0.1 dB Chebyshev prototype synthesized in code a student
+  reads (`crates/filter`: epsilon, the poles, each section's f0 and Q, the
+  fully differential Tow-Thomas mapping with the paper's Ra, Rb, RQ and C,
+  whole res_high_po and cap_mim_m3_1 units for the twelve settings, the
+  pre-distortion for the OTA's finite GBW), built at 3.6 MHz as two
+  biquads on four lab1_ota at transistor level, and graded at tt, ss with
+  the kit's hh resistors and capacitors, ff with ll, and in the Monte
+  Carlo: every binding row of the response met before layout, the least
+  margin the stopband's (23.43 dB at ss against 22, 6.5 %), each figure
+  held against a transient and the output offset against lab 1's Pelgrom
+  offset through the filter's DC noise gains (`datasheets/lab2_biquads.md`,
+  limits confirmed at lab 2's milestone, `specs/milestones/lab2_biquads.toml`).
+  The noise rows, the student template and the checker are part 2's (the
+  rows `pending`, in `make unmet`); no layout yet;
+- labs 3 to 5 and the whole-filter tile at stage `planned`: their tables
+  (`lab3_cap_array`, `lab4_gain_array`,
   `lab5_aft`, `filter_tile`) hold every row the brief asks for, with the
   brief's figures or a hand analysis stated in the table, and the items
   (reference, template, checker, benches, views, faults) still to build;
@@ -55,7 +70,14 @@ and `.lef`. `build/lab1_ota/` holds the same views and reports;
 before and after extraction, each row's worst corner with its margin, the
 hand figure beside it, the cross-checks, the milestone decision per row and
 the worst case of the extracted netlist over 45 PVT points (`make` runs
-`make pvt`); `datasheets/lab1_ota.lef` is its LEF.
+`make pvt`); `datasheets/lab1_ota.lef` is its LEF. `build/lab2_biquads/`
+holds the filter's schematic (`lab2_biquads.spice`: lab1_ota's subcircuit
+and the filter's) and its pre-layout reports; `datasheets/lab2_biquads.md`
+gives every row at tt, ss, ff and the Monte Carlo, the figures each row is
+made of (the -3 dB frequency, the corner's RC product, the cut-off against
+the nominal one), the hand figures of the synthesis beside them, the
+cross-checks, the milestone, the element values and the twelve settings'
+rounding errors (`um build lab2_biquads`: 30 core-seconds).
 
 Other targets: `make unmet` (the one list of what the brief asks and is
 not there yet, below),
@@ -362,14 +384,15 @@ tolerance each way, each mirror term either side;
 | `crates/kit` | the kit's facts: where it is (`nokit` otherwise), GDS layers, drawing rules, model names, corners, MIM and poly-resistor formulas |
 | `crates/spec` | spec tables: rows, checks, estimates, milestone, grading of one figure |
 | `crates/gmid` | the gm/ID tables of the kit's fets: their generator (`benches/gmid/sweep.sp`) and reader |
+| `crates/filter` | lab 2's synthesis: the Chebyshev prototype, the Tow-Thomas mapping, whole kit units for every cut-off setting, pre-distortion for a one-pole OTA, the DC noise gains |
 | `crates/layout` | geometry, devices (`Mos`, `GuardRing`, `MimCap`, `PolyRes`), the placement layer (`place`: patterns ABBA, ABBA over BAAB, N interdigitated, dummies at the ends or around; rows and arrays of any device; a ring around a group; mirrored halves), GDS (gds21) and LEF (lef21) writers |
 | `crates/netlist` | SPICE: typed devices out; in, a reader as ngspice reads (`lex`, `expr`), the kit's terms read from its files, and admission of a netlist for grading (flat, numbers) |
-| `crates/cells` | cell descriptions: sizing (gm/ID), devices and placement; one description writes SPICE, GDS and LEF (`ota5t`, `lab1_ota`, the test cells `nquad`, `mim_pair`, `hpo_pair`) |
+| `crates/cells` | cell descriptions: sizing (gm/ID), devices and placement; one description writes SPICE, GDS and LEF (`ota5t`, `lab1_ota`, the test cells `nquad`, `mim_pair`, `hpo_pair`); `lab2_biquads` writes its schematic only |
 | `crates/sim` | ngspice runs of the benches a table names: one run folder per worker, its own `.spiceinit`, benches filled in, figures, draws and estimates |
 | `crates/signoff` | KLayout and Magic DRC, Magic extraction, netgen LVS, the layout check, the LEF check; Tcl beside it |
 | `crates/checker` | `umcheck`: grades a netlist against a spec table |
 | `crates/flow` | `um`: the reference flow, datasheet, PVT sweep, unmet list and the brief's checklist |
-| `benches/` | ngspice decks, one folder per block (`ota5t`, `lab1_ota`, `nquad`, `mim_pair`, `hpo_pair`), and `gmid/` (the sweep bench and its tables) |
+| `benches/` | ngspice decks, one folder per block (`ota5t`, `lab1_ota`, `lab2_biquads`, `nquad`, `mim_pair`, `hpo_pair`), and `gmid/` (the sweep bench and its tables) |
 | `specs/` | one spec table per block: limit, sense, unit, binding, stretch or compared, the brief's figure, a reason if revised or added, the bench and key of each row (and its sweep), the cross-checks, the items not rows with the test that proves each; `specs/brief.toml` the checklist from the brief to the tables; `specs/milestones/` the frozen copies |
 | `datasheets/` | one datasheet per block, written by `make` |
 | `tests/cases/` | inputs the project writes: student netlists with their expected grade; `hostile/`, 76 unusual, broken and crafted netlists with their outcomes in `manifest.toml` (grade, fail, refuse before any run); `lab1/`, fully differential OTAs designed apart from lab1_ota (other topologies, each with its two planted faults; one that latches on a plain supply ramp; one whose differential slew differs between its edges by design), their expected grades in `manifest.toml`; `xschem/`, the project's own xschem schematic of ota5t that the stock netlists are written from; `perf/`, a large extracted-style netlist (6,000 R, 700 C, a few small negative C) graded in CI against the small extraction it was made from |

@@ -37,6 +37,7 @@ runs whatever the table names and knows no block, bench or device by name.
   | `{{KEY}}` | every entry of the table's `[conditions]` and `[params]`, upper-cased (`{{VCM}}`, `{{CLOAD}}`, `{{IBIAS}}`, ...); a `[params]` entry written `[short, full]` takes its short form in CI and its full form with `--full` |
   | `{{COMMON}}` | the absolute path of `benches/common/`, the subcircuits every block's benches share (`.include "{{COMMON}}/dc_cm_helper.sp"`) |
   | `{{HELPER}}` | at the start of a line: a comment mark on a bench's first run, nothing on its second (see "The operating point") |
+  | `{{RC_SCALE}}` | where the table's `[params]` name an RC unit (`rc_res_w`, `rc_res_l`, `rc_cap_w`, `rc_cap_l`: a res_high_po of a kit width and a MIM capacitor, um): its RC product at the corner's process, passives and temperature over its value at tt, 27 C, by the kit's formulas (`sim::rc_scale`, kit::models; held to ngspice in crates/sim/tests/composed_corner.rs) |
 
   A placeholder left unfilled is an error before any run.
 - Results, echoed from `.control`:
@@ -86,6 +87,23 @@ has one, without a nodeset inside the DUT:
 
 The start-up bench has no helper and no nodeset: it alone judges the plain
 connection (supply and bias ramped from 0, every node from 0 V).
+
+## Corners with the passives' corner
+
+A table's corner may name the resistors' and MIM capacitors' corner beside
+its fets' (`passives = "hh"` with `process = "ss"`): the kit's combined
+library has no such section (its five fet corners keep R and C nominal,
+ll and hh keep the fets typical), so the runner composes one, `ss_hh`:
+the lines of the fet section with the lines that set the passives
+(`parameters_res_*`, `parameters_cap_*`, `rescap/res_*`) taken from the
+passive section (`kit::corner::composite_section`), in the cut-down
+library and, by absolute includes, in the full one. The resistors' width
+follows the fets' section's poly CD (`sw_polycd`, +-5.5 nm at ss and ff,
+about -+0.8 % of a 1.41 um res_high_po), as the kit ties it.
+crates/sim/tests/composed_corner.rs holds the composed section's fets to
+the fet section's and its MIM capacitor and resistor to the passive
+section's and to kit::models. The read-back (below) parses the section
+back into both.
 
 ## What ngspice ran
 
