@@ -828,6 +828,12 @@ impl SpecTable {
                 bail!("sweep {n}: a name of lower case, digits and _, and from < to in whole steps > 0");
             }
         }
+        for s in &self.block.shown {
+            match Addr::parse(&s.figure) {
+                Ok(Addr::Figure { bench, .. }) if self.corner_benches().contains(&bench) => {}
+                _ => bail!("shown {}: a <bench>.<key> of a bench the table runs at its corners", s.figure),
+            }
+        }
         let mut iids = BTreeSet::new();
         for it in &self.items {
             if !ident(&it.id) || !iids.insert(&it.id) || self.row(&it.id).is_some() {

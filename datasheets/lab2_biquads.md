@@ -36,11 +36,11 @@ Beside the rows, not graded (pre-layout):
 
 dc_gain_err: hand analysis: the gain is a ratio of like resistors (res_high_po against res_high_po: no corner moves it) and the OTA's 60 dB gain costs about 0.02 dB per biquad (noise gain 2 over A); 0.2 dB is twice the prototype's ripple, so a gain error never reads as ripple. Milestone: confirmed; by hand (each biquad's first-OTA DC noise gain, 3.7 and 2.6, over lab 1's hand gain of 70 to 72 dB) the error is 0.01 to 0.02 dB at the three corners, a tenth of the limit.
 
-ripple: hand analysis: the prototype's 0.1 dB (the brief's figure, in params.ripple_proto_db) plus the error eq. 7 allows an OTA that just meets lab 1's 80 MHz GBW limit at 3.6 MHz (delta = 8.3 %, 0.69 dB); the one-pole model with Q pre-distorted at tt gives 0.1 to 0.6 dB over lab 1's post-layout GBW spread. Milestone: confirmed; the synthesis's one-pole model (crates/filter, pre-distorted at lab 1's tt product of 105.7 MHz, whole units) gives 0.24, 0.17 and 0.38 dB at tt, ss and ff (89.1 and 120.1 MHz; the ripple is least near the GBW it was pre-distorted for and grows either side, the peak one way and the droop the other) and 0.34 dB at lab 1's 80 MHz limit: under half the limit.
+ripple: hand analysis: the prototype's 0.1 dB (the brief's figure, in params.ripple_proto_db) plus the error eq. 7 allows an OTA that just meets lab 1's 80 MHz GBW limit at 3.6 MHz (delta = 8.3 %, 0.69 dB); the one-pole model with Q pre-distorted at tt gives 0.1 to 0.6 dB over lab 1's post-layout GBW spread. Milestone: confirmed; the synthesis's one-pole model (crates/filter, pre-distorted at lab 1's tt product of 105.7 MHz, whole units, at each corner's own RC product) gives 0.24, 0.40 and 0.21 dB at tt, ss and ff (the ripple grows either side of the GBW it was pre-distorted for: the droop one way, the peak the other), and 0.34 dB for an OTA at lab 1's 80 MHz limit at the nominal RC product: under half the limit. The same OTA at the ll corner's RC product (f0 1.38 times higher, before lab 5 tunes it) would give 1.03 dB by hand: the limit holds for lab 1's OTA as built, not for one at its limit untuned.
 
 fc_err: hand analysis: the RC spread is lab 5's to tune, so the error is taken against the corner's RC product; what is left is the OTA's part (under 1 % over the GBW spread once f0 is pre-distorted) and mismatch (0.3 % sigma); 3 % is that sum three times over and under lab 5's 5 % window, so tuning stays the larger term. Milestone: confirmed; the one-pole model gives -0.83 to -0.88 % over lab 1's GBW spread (whole-unit rounding included), under a third of the limit.
 
-stopband: hand analysis: the prototype gives 23.3 dB at 2 fc; a cut-off 3 % high (the fc_err limit) leaves 22.2 dB; the OTA's Q rise only adds attenuation there. Milestone: confirmed; the one-pole model gives 23.3 to 23.9 dB at the corners' own RC product (required 22 dB: a cut-off 3 % high).
+stopband: hand analysis: the prototype gives 23.3 dB at 2 fc; a cut-off 3 % high (the fc_err limit) leaves 22.2 dB; the OTA's Q rise only adds attenuation there. Milestone: confirmed; the one-pole model gives 23.3 to 24.0 dB at the corners' own RC product (required 22 dB: a cut-off 3 % high).
 
 dc_gain_err_mc: as dc_gain_err: resistor ratio mismatch of about 0.3 % per biquad (Pelgrom, 2.06 % um over sqrt(W L), a few units per resistor) is 0.04 dB sigma over two biquads, 0.1 dB at the largest of 30 draws. Milestone: confirmed; a 24-unit resistor of 1.41 x 3.5 um units scatters by 0.27 % (kit Pelgrom: 1.3 % a unit, body and heads), a Rb/Rin ratio by 0.38 %, 0.03 dB per biquad: 0.1 dB at the largest of 30 draws, with the OTAs' offsets riding on no DC current.
 
@@ -82,16 +82,16 @@ The sizing code's hand model (crates/cells) against the pre-layout benches; sign
 | fc_err | tt | -0.8307 % | 0.6737 % | -0.81 |
 | stopband | tt | 23.54 dB | 23.45 dB | -0.09 dB |
 | dc_gain_err | ss | -0.02 dB | -0.01 dB | +0.01 dB |
-| ripple | ss | 0.17 dB | 0.19 dB | +0.02 dB |
-| fc_err | ss | -0.8660 % | 0.3975 % | -0.46 |
-| stopband | ss | 23.92 dB | 23.43 dB | -0.49 dB |
+| ripple | ss | 0.40 dB | 0.19 dB | -0.20 dB |
+| fc_err | ss | -0.8837 % | 0.3975 % | -0.45 |
+| stopband | ss | 23.28 dB | 23.43 dB | +0.15 dB |
 | dc_gain_err | ff | -0.01 dB | -0.01 dB | +0.01 dB |
-| ripple | ff | 0.38 dB | 0.43 dB | +0.05 dB |
-| fc_err | ff | -0.8757 % | 1.0195 % | -1.16 |
-| stopband | ff | 23.31 dB | 23.56 dB | +0.25 dB |
+| ripple | ff | 0.21 dB | 0.43 dB | +0.22 dB |
+| fc_err | ff | -0.8824 % | 1.0195 % | -1.16 |
+| stopband | ff | 23.98 dB | 23.56 dB | -0.42 dB |
 | offset_out_sigma | mc | 3.342 mV | 3.872 mV | 1.16 |
 
-Hand figures: the synthesis of crates/filter with one-pole OTAs (A = 2 pi GBW / s) of lab1_ota's gain-bandwidth product before layout at each corner (105.7, 89.1, 120.1 MHz at tt, ss, ff: datasheets/lab1_ota.md, ac_ol.gbw_product_hz), the elements in whole units at the corner's own RC product (so fc_err by hand is the OTA's part and the rounding's); the DC gain error adds each biquad's first-OTA noise gain over lab 1's hand gain A0; the offset sigma is lab 1's Pelgrom sigma by hand (685 uV) through the four OTAs' DC noise gains 3.71, 1.71, 2.59, 0.59 (root-sum-square 4.88).
+Hand figures: the synthesis of crates/filter with one-pole OTAs (A = 2 pi GBW / s) of lab1_ota's gain-bandwidth product before layout at each corner (105.7, 89.1, 120.1 MHz at tt, ss, ff: datasheets/lab1_ota.md, ac_ol.gbw_product_hz), the elements in whole units at the corner's own RC product (every f0 over RC_SCALE, so the OTA acts as one of RC_SCALE times its GBW; fc_err by hand is the OTA's part and the rounding's); the DC gain error adds each biquad's first-OTA noise gain over lab 1's hand gain A0; the offset sigma is lab 1's Pelgrom sigma by hand (685 uV) through the four OTAs' DC noise gains 3.71, 1.71, 2.59, 0.59 (root-sum-square 4.88).
 
 The prototype (4th order, 0.1 dB, eps = 0.15262): sections f0/fc = 0.7893, Q = 0.6188 and f0/fc = 1.1533, Q = 2.1829; -3 dB at 1.2131 fc, -2.9103 dB under the DC gain; fc is the ripple edge, where the response returns to its DC level (the convention of the paper's 0.3 to 3.6 MHz settings), the -3 dB point a level every bench can find. Biquad 1 is the low-Q section, so that the high-Q section's peak never reaches the node between them.
 
@@ -129,9 +129,9 @@ Each limit is confirmed from the hand analysis of the synthesis (crates/filter: 
 | row | kind | brief | limit | decision | reason |
 |---|---|---|---|---|---|
 | dc_gain_err | binding | none | 0.20 dB | added | hand analysis: the gain is a ratio of like resistors (res_high_po against res_high_po: no corner moves it) and the OTA's 60 dB gain costs about 0.02 dB per biquad (noise gain 2 over A); 0.2 dB is twice the prototype's ripple, so a gain error never reads as ripple. Milestone: confirmed; by hand (each biquad's first-OTA DC noise gain, 3.7 and 2.6, over lab 1's hand gain of 70 to 72 dB) the error is 0.01 to 0.02 dB at the three corners, a tenth of the limit. |
-| ripple | binding | none | 0.80 dB | added | hand analysis: the prototype's 0.1 dB (the brief's figure, in params.ripple_proto_db) plus the error eq. 7 allows an OTA that just meets lab 1's 80 MHz GBW limit at 3.6 MHz (delta = 8.3 %, 0.69 dB); the one-pole model with Q pre-distorted at tt gives 0.1 to 0.6 dB over lab 1's post-layout GBW spread. Milestone: confirmed; the synthesis's one-pole model (crates/filter, pre-distorted at lab 1's tt product of 105.7 MHz, whole units) gives 0.24, 0.17 and 0.38 dB at tt, ss and ff (89.1 and 120.1 MHz; the ripple is least near the GBW it was pre-distorted for and grows either side, the peak one way and the droop the other) and 0.34 dB at lab 1's 80 MHz limit: under half the limit. |
+| ripple | binding | none | 0.80 dB | added | hand analysis: the prototype's 0.1 dB (the brief's figure, in params.ripple_proto_db) plus the error eq. 7 allows an OTA that just meets lab 1's 80 MHz GBW limit at 3.6 MHz (delta = 8.3 %, 0.69 dB); the one-pole model with Q pre-distorted at tt gives 0.1 to 0.6 dB over lab 1's post-layout GBW spread. Milestone: confirmed; the synthesis's one-pole model (crates/filter, pre-distorted at lab 1's tt product of 105.7 MHz, whole units, at each corner's own RC product) gives 0.24, 0.40 and 0.21 dB at tt, ss and ff (the ripple grows either side of the GBW it was pre-distorted for: the droop one way, the peak the other), and 0.34 dB for an OTA at lab 1's 80 MHz limit at the nominal RC product: under half the limit. The same OTA at the ll corner's RC product (f0 1.38 times higher, before lab 5 tunes it) would give 1.03 dB by hand: the limit holds for lab 1's OTA as built, not for one at its limit untuned. |
 | fc_err | binding | none | 3.0000 % | added | hand analysis: the RC spread is lab 5's to tune, so the error is taken against the corner's RC product; what is left is the OTA's part (under 1 % over the GBW spread once f0 is pre-distorted) and mismatch (0.3 % sigma); 3 % is that sum three times over and under lab 5's 5 % window, so tuning stays the larger term. Milestone: confirmed; the one-pole model gives -0.83 to -0.88 % over lab 1's GBW spread (whole-unit rounding included), under a third of the limit. |
-| stopband | binding | none | 22.00 dB | added | hand analysis: the prototype gives 23.3 dB at 2 fc; a cut-off 3 % high (the fc_err limit) leaves 22.2 dB; the OTA's Q rise only adds attenuation there. Milestone: confirmed; the one-pole model gives 23.3 to 23.9 dB at the corners' own RC product (required 22 dB: a cut-off 3 % high). |
+| stopband | binding | none | 22.00 dB | added | hand analysis: the prototype gives 23.3 dB at 2 fc; a cut-off 3 % high (the fc_err limit) leaves 22.2 dB; the OTA's Q rise only adds attenuation there. Milestone: confirmed; the one-pole model gives 23.3 to 24.0 dB at the corners' own RC product (required 22 dB: a cut-off 3 % high). |
 | dc_gain_err_mc | binding | none | 0.20 dB | added | as dc_gain_err: resistor ratio mismatch of about 0.3 % per biquad (Pelgrom, 2.06 % um over sqrt(W L), a few units per resistor) is 0.04 dB sigma over two biquads, 0.1 dB at the largest of 30 draws. Milestone: confirmed; a 24-unit resistor of 1.41 x 3.5 um units scatters by 0.27 % (kit Pelgrom: 1.3 % a unit, body and heads), a Rb/Rin ratio by 0.38 %, 0.03 dB per biquad: 0.1 dB at the largest of 30 draws, with the OTAs' offsets riding on no DC current. |
 | ripple_mc | binding | none | 0.80 dB | added | as ripple: mismatch moves the high-Q section's Q by about 0.3 % (1 sigma), 0.03 dB of peaking. Milestone: confirmed, as ripple: 0.24 dB at tt by hand and 0.03 dB of mismatch. |
 | fc_err_mc | binding | none | 3.0000 % | added | as fc_err. Milestone: confirmed, as fc_err. |
