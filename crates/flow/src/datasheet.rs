@@ -432,6 +432,10 @@ pub fn render_with(table: &SpecTable, pre: Option<&Report>, beside: &[(String, R
         if let Some(why) = &row.pending {
             // its bench is not written: no figure, and why
             line = format!("| {} | {} | {} {} | {} | {} | not built: {} |", row.id, row.kind.name(), if row.sense == Sense::Min { ">=" } else { "<=" }, eng(row.limit, &row.unit), row.brief.map(|v| eng(v, &row.unit)).unwrap_or_else(|| "none".into()), row.figure(), cell_text(why));
+            let per = if laid_out { 2 + beside.len() } else { 1 };
+            for _ in 1..table.corners.len() * per {
+                line.push_str(" |");
+            }
         }
         let _ = writeln!(o, "{line}");
     }

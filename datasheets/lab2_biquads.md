@@ -20,9 +20,9 @@ Stage: Schematic. Each cell: figure (margin to the limit; negative is a miss), s
 | ripple_mc | binding | <= 0.80 dB | none | mc.ripple_db.max | 0.38 dB (+0.42 dB) | | |
 | fc_err_mc | binding | <= 3.0000 % | none | mc.fc_err.absmax | 0.8390 % (+2.1610 %) | | |
 | offset_out_sigma | binding | <= 5.000 mV | none | mc.offset_out_v.sigma | 3.872 mV (+1.128 mV) | | |
-| ntf_ra2 | binding | <= 1.00 dB | none | noise.ntf_ra2_err_db | not built: lab 2 part 2 (the noise bench, benches/lab2_biquads/noise.sp, with eqs. 2 and 3) |
-| ntf_op | binding | <= 1.00 dB | none | noise.ntf_op_err_db | not built: lab 2 part 2 (the noise bench, benches/lab2_biquads/noise.sp, with eqs. 2 and 3) |
-| noise_share | binding | >= 50.0000 % | none | noise.share_last | not built: lab 2 part 2 (the noise bench, benches/lab2_biquads/noise.sp, with eqs. 2 and 3) |
+| ntf_ra2 | binding | <= 1.00 dB | none | noise.ntf_ra2_err_db | not built: lab 2 part 2 (the noise bench, benches/lab2_biquads/noise.sp, with eqs. 2 and 3) | | |
+| ntf_op | binding | <= 1.00 dB | none | noise.ntf_op_err_db | not built: lab 2 part 2 (the noise bench, benches/lab2_biquads/noise.sp, with eqs. 2 and 3) | | |
+| noise_share | binding | >= 50.0000 % | none | noise.share_last | not built: lab 2 part 2 (the noise bench, benches/lab2_biquads/noise.sp, with eqs. 2 and 3) | | |
 | idd | stretch | <= 4.800 mA | none | op.idd_a | 3.195 mA (+1.605 mA) | 3.222 mA (+1.578 mA) | 3.188 mA (+1.612 mA) |
 
 Beside the rows, not graded (pre-layout):
