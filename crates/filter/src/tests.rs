@@ -116,3 +116,18 @@ fn dc_noise_gains_follow_the_elements() {
     assert!((g[0] - (2.0 + 1.0 / q1)).abs() < 1e-12 && (g[1] - 1.0 / q1).abs() < 1e-12);
     assert!((g[2] - (2.0 + 1.0 / q2)).abs() < 1e-12 && (g[3] - 1.0 / q2).abs() < 1e-12);
 }
+
+/// The search's measure of a biquad's rounding is the larger magnitude of
+/// its f0 and Q errors, whichever is larger and of either sign, in both
+/// orders.
+#[test]
+fn worst_rounding_takes_the_larger_magnitude_in_either_order() {
+    let b = |f0d: f64, qd: f64| Biquad { f0: 1e6, q: 1.0, f0_design: f0d, q_design: qd, counts: Counts { n_in: 10, n_a: 10, n_b: 10, n_q: 10, m_c: 10 } };
+    // the units give f0 = 1 / (2 pi 10 R 10 C) and Q = 1; designs off by +-1 % and -+2 %
+    let t = Counts { n_in: 10, n_a: 10, n_b: 10, n_q: 10, m_c: 10 }.values(&UNIT);
+    let (f, q) = (t.f0(), t.q());
+    let x = worst(&b(f / 1.01, q / 0.98));
+    let y = worst(&b(f / 0.98, q / 1.01));
+    assert!((x - 0.02).abs() < 1e-12 && (y - 0.02).abs() < 1e-12, "{x} {y}");
+    assert!((worst(&b(f / 0.99, q / 1.02)) - 0.02).abs() < 1e-12);
+}

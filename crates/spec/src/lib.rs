@@ -1054,6 +1054,19 @@ mod tests {
         assert_eq!(s(-40.0, 0.0, 0.5).values().len(), 81);
     }
 
+    /// A pending row names why, runs no bench and is graded nowhere.
+    #[test]
+    fn a_pending_row_runs_no_bench() {
+        let specs = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../specs/lab2_biquads.toml");
+        let mut t = SpecTable::load(&specs).unwrap();
+        let r = t.rows.iter().find(|r| r.pending.is_some()).expect("lab 2's noise rows are pending").clone();
+        assert!(!t.corner_benches().contains(&r.bench) && !t.mc_benches().contains(&r.bench));
+        t.rows.iter_mut().find(|x| x.id == r.id).unwrap().pending = Some("  ".into());
+        assert!(t.validate().unwrap_err().to_string().contains("says why"));
+        t.rows.iter_mut().find(|x| x.id == r.id).unwrap().pending = None;
+        assert!(t.validate().is_ok() && t.corner_benches().contains(&r.bench));
+    }
+
     #[test]
     fn every_committed_table_loads() {
         let specs = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../specs");
