@@ -168,6 +168,7 @@ pub fn check_run(kit: &kit::Kit, table: &SpecTable, path: &Path, how: Admit, wor
         root: work.to_path_buf(),
         jobs: jobs.max(1),
         mc_runs: mc_runs.unwrap_or(table.conditions.mc_runs),
+        osdi: Vec::new(),
     };
     let mut run = sim::run(kit, table, &dut, &opts, sim::RunMode { purpose, ..sim::RunMode::default() })?;
     run.measured.extracted = how == Admit::Extracted;

@@ -644,3 +644,62 @@ mod tests {
         assert!(!ds.contains("post-layout):"), "{ds}");
     }
 }
+
+/// The behavioural model's section: each held figure at each corner, the
+/// reference's pre-layout figure beside the model's, and the tolerance.
+pub fn render_va(r: &crate::va::VaReport) -> String {
+    let mut o = String::new();
+    let _ = writeln!(
+        o,
+        "\n## Behavioural model\n\nlabs/lab1/lab1_ota.va (Verilog-A, compiled by OpenVAF, loaded by ngspice as OSDI) with the parameters of labs/lab1/lab1_ota_va.toml, fitted per corner to the reference's pre-layout figures (`um fit-va lab1_ota`) and graded by the same lab 1 benches (`um va lab1_ota`). Each cell: reference / model. A behavioural model, not a signed-off block.\n"
+    );
+    let mut corners: Vec<&str> = Vec::new();
+    for c in &r.compared {
+        if !corners.contains(&c.corner.as_str()) {
+            corners.push(&c.corner);
+        }
+    }
+    let mut hdr = String::from("| figure | bench | agree when |");
+    let mut sep = String::from("|---|---|---|");
+    for k in &corners {
+        let _ = write!(hdr, " {k} |");
+        sep.push_str("---|");
+    }
+    let _ = writeln!(o, "{hdr}\n{sep}");
+    for h in crate::va::HELD {
+        let tol = match h.tol {
+            crate::va::Tol::Ratio(x) => format!("ratio within {:.0} %", x * 100.0),
+            crate::va::Tol::Diff(x) => format!("within {}", eng(x, h.unit)),
+        };
+        let mut line = format!("| {} | {} | {tol} |", h.id, h.addr);
+        for k in &corners {
+            let f = |v: Option<f64>| v.map(|v| eng(v, h.unit)).unwrap_or_else(|| "n/a".into());
+            match r.compared.iter().find(|c| c.id == h.id && c.corner == *k) {
+                Some(c) => {
+                    let _ = write!(line, " {} / {}{} |", f(c.reference), f(c.model), if c.pass { "" } else { " OUT" });
+                }
+                None => line.push_str(" - |"),
+            }
+        }
+        let _ = writeln!(o, "{line}");
+    }
+    if !r.errors.is_empty() {
+        let _ = writeln!(o, "\nBench errors of the model: {}", r.errors.join("; "));
+    }
+    o
+}
+
+/// The table's rows as the lab sheet prints them: id, what it is, limit,
+/// kind, the bench and key that give the figure (written from the spec
+/// table; labs/lab1/README.md holds this text between its markers).
+pub fn lab_table(t: &SpecTable) -> String {
+    let mut o = String::new();
+    let _ = writeln!(o, "| row | what | limit | kind | bench.key |");
+    let _ = writeln!(o, "|---|---|---|---|---|");
+    for r in &t.rows {
+        let s = if r.sense == Sense::Min { ">=" } else { "<=" };
+        let over = if r.over == Over::MonteCarlo { format!(" ({} over the Monte Carlo)", r.stat.map(|s| s.name()).unwrap_or("figure")) } else { String::new() };
+        let _ = writeln!(o, "| {} | {} | {s} {} | {} | {}{over} |", r.id, cell_text(&r.desc), eng(r.limit, &r.unit), r.kind.name(), r.figure());
+    }
+    o
+}

@@ -7,6 +7,7 @@ pub mod checklist;
 pub mod datasheet;
 pub mod pvt;
 pub mod unmet;
+pub mod va;
 
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
@@ -493,6 +494,17 @@ pub fn datasheet_of(t: &SpecTable, dir: &Path, pre: Option<&checker::Report>, po
     let mut ds = datasheet::render_with(t, pre, &beside, post, so);
     if let Some(p) = pvt::read(dir) {
         ds.push_str(&datasheet::render_pvt(t, &p));
+    }
+    // the behavioural model's comparison, where `um va` has run
+    if t.block.name == va::BLOCK {
+        match va::read(dir) {
+            Some(r) => ds.push_str(&datasheet::render_va(&r)),
+            None => ds.push_str("
+## Behavioural model
+
+Not graded in this build: `um va lab1_ota` writes build/lab1_ota/va.json.
+"),
+        }
     }
     ds
 }

@@ -3,6 +3,9 @@
 //!   um build BLOCK        views, sign-off, pre/post characterization, datasheet
 //!   um views BLOCK DIR    write SPICE, GDS and LEF (optionally with a planted fault)
 //!   um signoff BLOCK DIR  DRC (KLayout, Magic), LVS, layout check, LEF check, extraction
+//!   um fit-va lab1_ota    fit the behavioural model's parameters (labs/lab1/lab1_ota_va.toml) from build/lab1_ota/pre.json
+//!   um va lab1_ota        grade the behavioural model with the lab 1 benches, beside the reference (build/lab1_ota/va.json)
+//!   um lab-table BLOCK    the table's rows as the lab sheet prints them
 //!   um unmet              the one list of what the brief asks and is not there yet
 //!   um release-check      fails while that list holds anything
 //!
@@ -59,6 +62,15 @@ enum Cmd {
         #[arg(long)]
         datasheet: Option<PathBuf>,
     },
+    /// Fit the behavioural Verilog-A model's parameters per corner from the
+    /// reference's pre-layout figures (build/<block>/pre.json) and write
+    /// them to labs/lab1/lab1_ota_va.toml (lab1_ota only)
+    FitVa { block: String },
+    /// Grade the behavioural model with the block's row benches at its
+    /// corners, hold each figure to the reference's, write build/<block>/va.json
+    Va { block: String },
+    /// The table's rows as the lab sheet prints them (Markdown)
+    LabTable { block: String },
     /// The list of binding figures not yet met and rows, cells, views and faults not yet built
     Unmet,
     /// Fail while the unmet list holds anything: no release is cut then
@@ -83,6 +95,13 @@ fn main() -> ExitCode {
 
 fn kit() -> Result<kit::Kit> {
     kit::Kit::locate().map_err(|e| anyhow::anyhow!("{e}"))
+}
+
+fn va_table(block: &str) -> Result<spec::SpecTable> {
+    if block != flow::va::BLOCK {
+        anyhow::bail!("only {} has a behavioural model", flow::va::BLOCK);
+    }
+    load_table(block)
 }
 
 fn run() -> Result<bool> {
@@ -151,6 +170,35 @@ fn run() -> Result<bool> {
             if let Some(d) = datasheet {
                 std::fs::write(&d, &ds).with_context(|| format!("cannot write {}", d.display()))?;
             }
+            Ok(true)
+        }
+        Cmd::FitVa { block } => {
+            let t = va_table(&block)?;
+            let dir = cell_dir(&block);
+            let pre = flow::read_report(&dir, "pre").with_context(|| format!("{}/pre.json is missing: run `um build {block}` first", dir.display()))?;
+            let pf = flow::va::fit(&t, &pre)?;
+            flow::va::write_params(&pf, &flow::va::params_path())?;
+            println!("wrote {}", flow::va::params_path().display());
+            Ok(true)
+        }
+        Cmd::Va { block } => {
+            let kit = kit()?;
+            let t = va_table(&block)?;
+            let dir = cell_dir(&block);
+            let pre = flow::read_report(&dir, "pre").with_context(|| format!("{}/pre.json is missing: run `um build {block}` first", dir.display()))?;
+            let pf = flow::va::read_params(&flow::va::params_path())?;
+            let corners: Vec<&str> = t.corners.iter().map(|c| c.name.as_str()).collect();
+            let r = flow::va::grade_model(&kit, &t, &flow::va::va_path(), &pf, &pre, &corners, &dir.join("sim").join("va"))?;
+            std::fs::write(flow::va::report_path(&dir), serde_json::to_string_pretty(&r)?)?;
+            print!("{}", flow::datasheet::render_va(&r));
+            for e in &r.errors {
+                println!("bench error: {e}");
+            }
+            println!("{block} behavioural model: {}", if r.pass() { "every figure within its tolerance" } else { "a figure is OUT of its tolerance" });
+            Ok(r.pass())
+        }
+        Cmd::LabTable { block } => {
+            print!("{}", flow::datasheet::lab_table(&load_table(&block)?));
             Ok(true)
         }
         Cmd::Unmet => {

@@ -58,11 +58,16 @@ pub struct RunOpts {
     pub jobs: usize,
     /// Monte Carlo runs (0: no Monte Carlo)
     pub mc_runs: u32,
+    /// compiled Verilog-A models (OSDI libraries) the DUT's instances use:
+    /// each deck loads them with `pre_osdi` before its circuit is read. A
+    /// behavioural model's run sets it; the checker never does (a graded
+    /// netlist holds kit devices only).
+    pub osdi: Vec<PathBuf>,
 }
 
 impl RunOpts {
     pub fn new(root: impl Into<PathBuf>, jobs: usize, mc_runs: u32) -> RunOpts {
-        RunOpts { root: root.into(), jobs, mc_runs }
+        RunOpts { root: root.into(), jobs, mc_runs, osdi: Vec::new() }
     }
 }
 
@@ -371,6 +376,8 @@ struct Prep {
     large: bool,
     /// `{{COMMON}}`: the benches' shared folder, absolute
     common: String,
+    /// `pre_osdi` lines (`RunOpts::osdi`), absolute paths
+    osdi_lines: String,
 }
 
 /// Everything that can be refused is refused here, before any run: a
@@ -419,7 +426,9 @@ fn prepare(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMod
         LibMode::Full => ModelLib::full(kit),
         LibMode::Auto => {
             let usage = models::kit_usage(&text);
-            if usage.names.is_empty() {
+            // a behavioural model (OSDI) calls no kit device: the cut
+            // library then holds the sections' parameters only
+            if usage.names.is_empty() && opts.osdi.is_empty() {
                 ModelLib::full(kit)
             } else {
                 // one folder per set of sections, so that runs with
@@ -444,7 +453,18 @@ fn prepare(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMod
         notes.push(format!("library: the kit defines no {}: left out of the library (ngspice says so where the DUT calls it)", lib.unknown.join(", ")));
     }
     let common = bench::common_dir(&table.root)?;
-    Ok(Prep { root, dut_line, devs, wires, corner_benches, mc_benches, lib, notes, library_cut_s, large, common })
+    let mut osdi_lines = String::new();
+    for o in &opts.osdi {
+        let a = std::path::absolute(o).with_context(|| format!("cannot make {} absolute", o.display()))?;
+        if !a.is_file() {
+            bail!("the OSDI library {} is not there (compile the Verilog-A model with openvaf first)", a.display());
+        }
+        let Some(t) = a.to_str().filter(|t| !t.contains(['"', '\n', '\r', ' '])) else {
+            bail!("the OSDI library's path {} cannot be written on a pre_osdi line (not UTF-8, or holding a blank, quote or line break)", a.display());
+        };
+        osdi_lines.push_str(&format!("pre_osdi {t}\n"));
+    }
+    Ok(Prep { root, dut_line, devs, wires, corner_benches, mc_benches, lib, notes, library_cut_s, large, common, osdi_lines })
 }
 
 /// The DUT's text goes verbatim into every deck: refuse what would reach
@@ -528,7 +548,24 @@ fn helper_retries(p: &Prep, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: 
 fn deck_for(p: &Prep, b: &BenchFile, f: &bench::Fill, mode: RunMode) -> Result<String> {
     let d = bench::fill(b, f)?;
     let d = if p.large { bench::for_large_dut(&d) } else { d };
-    mode.bounds.apply(&d).with_context(|| format!("bench {}", b.name))
+    let d = mode.bounds.apply(&d).with_context(|| format!("bench {}", b.name))?;
+    Ok(if p.osdi_lines.is_empty() { d } else { with_osdi(&d, &p.osdi_lines) })
+}
+
+/// The `pre_osdi` lines right after the deck's first `.control` line:
+/// ngspice runs `pre_` commands before it reads the circuit, wherever they
+/// stand in the block.
+fn with_osdi(deck: &str, lines: &str) -> String {
+    let mut out = String::with_capacity(deck.len() + lines.len());
+    let mut done = false;
+    for l in deck.split_inclusive('\n') {
+        out.push_str(l);
+        if !done && l.trim().eq_ignore_ascii_case(".control") {
+            out.push_str(lines);
+            done = true;
+        }
+    }
+    out
 }
 
 /// Run one bench at one corner (a Monte Carlo bench at that corner's `_mm`
