@@ -487,6 +487,24 @@ pub fn read_beside(dir: &Path, so: Option<&Signoff>) -> Vec<(String, checker::Re
     so.map(|s| s.pex_beside.iter().filter_map(|(m, _)| read_report(dir, &format!("post_{m}")).map(|r| (m.clone(), r))).collect()).unwrap_or_default()
 }
 
+/// Lab 1's committed xschem views (file name in labs/lab1/, text): the
+/// symbol, the student's template with the SPICE template's note, and the
+/// testbench at the table's conditions (the typical corner's supply).
+pub fn lab1_xschem_views(t: &SpecTable) -> Result<Vec<(&'static str, String)>> {
+    use cells::lab1_ota::xschem;
+    let spice = repo_root().join("labs/lab1/lab1_ota_template.spice");
+    let text = std::fs::read_to_string(&spice).with_context(|| format!("cannot read {}", spice.display()))?;
+    // the note: the template's comment lines before its .subckt line
+    let note: Vec<&str> = text.lines().take_while(|l| !l.starts_with(".subckt")).map(|l| l.strip_prefix("* ").or(l.strip_prefix('*')).unwrap_or(l)).collect();
+    let vdd = t.corners.first().map(|c| c.vdd).context("the table has no corner")?;
+    let vocm = t.params.get("vocm").map(|p| p.value(false)).context("the table has no vocm")?;
+    Ok(vec![
+        ("lab1_ota.sym", xschem::symbol()),
+        ("lab1_ota_template.sch", xschem::template(&note.join("\n"))),
+        ("lab1_ota_tb.sch", xschem::testbench(t.conditions.cload, t.conditions.ibias, vdd, vocm)),
+    ])
+}
+
 /// The datasheet of a block from its reports, with the PVT sweep's worst
 /// case when `um pvt` has run (build/<block>/pvt.json).
 pub fn datasheet_of(t: &SpecTable, dir: &Path, pre: Option<&checker::Report>, post: Option<&checker::Report>, so: Option<&Signoff>) -> String {

@@ -71,6 +71,10 @@ enum Cmd {
     Va { block: String },
     /// The table's rows as the lab sheet prints them (Markdown)
     LabTable { block: String },
+    /// Write lab 1's xschem views into labs/lab1/: the symbol, the student's
+    /// template and the testbench schematic (lab1_ota only; the reference's
+    /// schematic is a build view: build/lab1_ota/lab1_ota.sch)
+    Xschem { block: String },
     /// The list of binding figures not yet met and rows, cells, views and faults not yet built
     Unmet,
     /// Fail while the unmet list holds anything: no release is cut then
@@ -196,6 +200,17 @@ fn run() -> Result<bool> {
             }
             println!("{block} behavioural model: {}", if r.pass() { "every figure within its tolerance" } else { "a figure is OUT of its tolerance" });
             Ok(r.pass())
+        }
+        Cmd::Xschem { block } => {
+            if block != "lab1_ota" {
+                anyhow::bail!("only lab1_ota has xschem views");
+            }
+            for (name, text) in flow::lab1_xschem_views(&load_table(&block)?)? {
+                let p = flow::repo_root().join("labs/lab1").join(name);
+                std::fs::write(&p, text).with_context(|| format!("cannot write {}", p.display()))?;
+                println!("wrote {}", p.display());
+            }
+            Ok(true)
         }
         Cmd::LabTable { block } => {
             print!("{}", flow::datasheet::lab_table(&load_table(&block)?));

@@ -56,7 +56,8 @@ pub struct Subckt {
     pub header: Vec<String>,
 }
 
-fn um(v: f64) -> String {
+/// A length in um as the generator writes it.
+pub fn um(v: f64) -> String {
     // Five significant decimals; the layout grid is 5 nm.
     let s = format!("{:.4}", v);
     let s = s.trim_end_matches('0').trim_end_matches('.');

@@ -36,7 +36,7 @@ use anyhow::{bail, Context, Result};
 use kit::layers::{self as ly, GdsLayer};
 use kit::rules as r;
 use layout::place::ring_around;
-use layout::{Cell, Direction, GateSide, Mos, MosGeom, MosType, PinUse, Point, Rect, RingGeom, TapType, MET1_STRAP_W};
+use layout::{Cell, GateSide, Mos, MosGeom, MosType, PinUse, Point, Rect, RingGeom, TapType, MET1_STRAP_W};
 use std::collections::BTreeMap;
 
 /// Diffusion to diffusion inside a row (difftap.3).
@@ -541,11 +541,11 @@ impl Lab1Ota {
         // ---------------- pins on the bottom edge, labels on the trunks ----------------
         for p in ports {
             let x = wiring.trunk_x(p).with_context(|| format!("port {p} has no trunk"))?;
-            let (dir, use_) = match p {
-                "vdd" => (Direction::Inout, PinUse::Power),
-                "vss" => (Direction::Inout, PinUse::Ground),
-                "outp" | "outn" => (Direction::Output, PinUse::Analog),
-                _ => (Direction::Input, PinUse::Analog),
+            let dir = super::pin_direction(p);
+            let use_ = match p {
+                "vdd" => PinUse::Power,
+                "vss" => PinUse::Ground,
+                _ => PinUse::Analog,
             };
             top.pin(p, ly::MET3, Rect::new(x - TRUNK_W / 2, edge, x + TRUNK_W / 2, edge + PIN_LEN), dir, use_);
         }

@@ -16,6 +16,7 @@
 pub mod floorplan;
 pub mod schematic;
 pub mod sizing;
+pub mod xschem;
 #[cfg(test)]
 mod tests;
 
@@ -23,6 +24,17 @@ pub use sizing::{Hand, MimSize, MosSize, ResSize, Sizing};
 
 use anyhow::Result;
 use std::path::Path;
+
+/// A port's direction, the same in the LEF and the xschem symbol: the
+/// supplies inout, the outputs out, the rest (bias, inputs, sense ports,
+/// reference) in.
+pub fn pin_direction(port: &str) -> layout::Direction {
+    match port {
+        "vdd" | "vss" => layout::Direction::Inout,
+        "outp" | "outn" => layout::Direction::Output,
+        _ => layout::Direction::Input,
+    }
+}
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct Lab1Ota {
@@ -160,6 +172,10 @@ impl Lab1Ota {
 
     /// Write dir/lab1_ota.spice (schematic), dir/lab1_ota.gds and dir/lab1_ota.lef.
     pub fn write_views(&self, dir: &Path, fault: Option<LayoutFault>) -> Result<()> {
-        crate::views::write(dir, self.netlist(), fault.map(|f| f.name()), || Ok(self.try_layout(fault)?.cell))
+        crate::views::write(dir, self.netlist(), fault.map(|f| f.name()), || Ok(self.try_layout(fault)?.cell))?;
+        // the schematic for xschem, from the same description, beside the symbol it fills
+        std::fs::write(dir.join("lab1_ota.sch"), xschem::reference(&self.netlist()))?;
+        std::fs::write(dir.join("lab1_ota.sym"), xschem::symbol())?;
+        Ok(())
     }
 }

@@ -1,0 +1,57 @@
+v {xschem version=3.4.7 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {lab1_ota: your fully differential two-stage Miller OTA with CMFB. Copy this file to lab1_ota.sch beside lab1_ota.sym (labs/lab1/README.md), draw with the kit's symbols, keep the pins.} -200 -560 0 0 0.4 0.4 {}
+T {Lab 1: fully differential two-stage Miller OTA with CMFB. Fill in the
+devices, keep the ports and their order.
+Grade it with: target/debug/umcheck --spec specs/lab1_ota.toml --work build/check <this file>
+
+Ports:
+  vdd vss        1.8 V supply (the checker also runs 1.62 V at 125 C and 1.98 V at -40 C)
+  ibias          the bench pushes 20 uA from vdd into this pin: put your bias diode here
+  inp inn        inputs, common mode 0.9 V
+  outp outn      outputs; the bench loads each with 2 pF
+  cmsp cmsn      your CMFB's SENSE INPUTS. Sense the output common mode here, never
+                 at outp/outn inside the subcircuit: a CM loop closed wholly inside
+                 the cell cannot be broken from its ports, and the bench's CM
+                 loop-gain probe would then see only the input common-mode path.
+                 The bench ties cmsp to outp and cmsn to outn (after its probes);
+                 in your filter you tie them straight to the outputs.
+  vcmref         the output common-mode reference (0.9 V from the bench)
+
+Rules the checker holds you to: devices of the kit only
+  sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8   W=<total um> L=<um> nf=<fingers> (no m=)
+  sky130_fd_pr__cap_mim_m3_1                          W=<um> L=<um> MF=1 m=1
+  sky130_fd_pr__res_high_po_0p35 (0p69, 1p41, 2p85, 5p73)  three pins (a b substrate) L=<um>
+no ideal elements, no .include, .lib or .control lines (the bench brings the
+models and the analyses).
+
+How the benches reach the operating point, and what the start-up row checks:
+every bench but start-up solves its DC operating point from a nodeset on the
+output ports (vcmref); if the outputs' mean still lands more than 0.1 V from
+vcmref (a latched state: outputs at a rail, pair or CMFB off), it solves again
+with a DC helper on the outputs that carries no current within 0.1 V of vcmref and
+rules out every state beyond (benches/common/dc_cm_helper.sp). So your other
+rows are graded at your circuit's intended op point even if it could latch;
+a state still latched is reported as such and gives no figure. The start-up
+row alone judges the plain connection: vdd and ibias ramp from 0 in 1 us,
+every node starts at 0 V, no nodeset, no helper, and the output common-mode
+error after 10 us must be under 50 mV. A fully differential OTA in unity
+feedback has a second, latched state, so give it start-up help.
+
+Size it from the hand-out: crates/cells/src/lab1_ota/sizing.rs (GBW from the
+integrator error, eq. 7; noise, eq. 8; gm/ID from benches/gmid/tables).} 200 -500 0 0 0.25 0.25 {}
+C {devices/iopin.sym} -200 -500 0 0 {name=p100 lab=vdd}
+C {devices/iopin.sym} -200 -460 0 0 {name=p101 lab=vss}
+C {devices/ipin.sym} -200 -420 0 0 {name=p102 lab=ibias}
+C {devices/ipin.sym} -200 -380 0 0 {name=p103 lab=inp}
+C {devices/ipin.sym} -200 -340 0 0 {name=p104 lab=inn}
+C {devices/opin.sym} -200 -300 0 0 {name=p105 lab=outp}
+C {devices/opin.sym} -200 -260 0 0 {name=p106 lab=outn}
+C {devices/ipin.sym} -200 -220 0 0 {name=p107 lab=cmsp}
+C {devices/ipin.sym} -200 -180 0 0 {name=p108 lab=cmsn}
+C {devices/ipin.sym} -200 -140 0 0 {name=p109 lab=vcmref}
