@@ -458,6 +458,17 @@ pub fn build(kit: &kit::Kit, block: &str, mc_runs: Option<u32>) -> Result<Built>
         std::fs::write(dir.join(format!("{which}.json")), serde_json::to_string_pretty(&r)?)?;
         beside.push((mode, r));
     }
+    // lab 1's behavioural model graded beside the reference's pre-layout
+    // figures (about a second: no kit device to load)
+    let _ = std::fs::remove_file(va::report_path(&dir));
+    if block == va::BLOCK {
+        let r = timed(&mut stages, "behavioural model", || {
+            let pf = va::read_params(&va::params_path())?;
+            let corners: Vec<&str> = t.corners.iter().map(|c| c.name.as_str()).collect();
+            va::grade_model(kit, &t, &va::va_path(), &pf, &pre, &corners, &dir.join("sim").join("va"))
+        })?;
+        std::fs::write(va::report_path(&dir), serde_json::to_string_pretty(&r)?)?;
+    }
     let ds = datasheet_of(&t, &dir, Some(&pre), post.as_ref(), so.as_ref());
     std::fs::write(dir.join("datasheet.md"), &ds)?;
     if let Some(so) = &so {

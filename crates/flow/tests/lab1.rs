@@ -187,7 +187,7 @@ fn committed_datasheet_is_this_run() {
             panic!("datasheets/lab1_ota.md row {} is stale: run make ({e})", r.id);
         }
     }
-    for s in ["## Cross-checks", "## Hand analysis", "## Milestone", "## Worst corner after extraction", "## Worst case over 45 PVT points (after extraction)"] {
+    for s in ["## Cross-checks", "## Hand analysis", "## Milestone", "## Worst corner after extraction", "## Worst case over 45 PVT points (after extraction)", "## Behavioural model"] {
         assert!(committed.contains(s), "the committed datasheet lacks {s}: run make");
     }
     proof.passed();

@@ -146,3 +146,19 @@ Beside it, not graded: Magic, mode c.
 R+C netlist: Magic wrote 23017 resistors on 14798 nodes and 1.465 pF of capacitance to the substrate; counted once, 0.406 pF (each net's from its .ext, over its nodes in Magic's shares); quick nodes reduced (at most 12 resistors, time constant under 1.000 ps) to 18629 resistors on 2697 nodes, 1534 capacitors.
 
 Cell: 54.510 x 159.400 um (8689 um2), as the LEF gives it.
+
+## Behavioural model
+
+labs/lab1/lab1_ota.va (Verilog-A, compiled by OpenVAF, loaded by ngspice as OSDI) with the parameters of labs/lab1/lab1_ota_va.toml, fitted per corner to the reference's pre-layout figures (`um fit-va lab1_ota`) and graded by the same lab 1 benches (`um va lab1_ota`). Each cell: reference / model. A behavioural model, not a signed-off block.
+
+| figure | bench | agree when | tt | ss | ff |
+|---|---|---|---|---|---|
+| dc_gain | ac_ol.dc_gain_db | within 0.50 dB | 74.11 dB / 74.11 dB | 71.18 dB / 71.18 dB | 75.58 dB / 75.58 dB |
+| gbw | ac_ol.gbw_hz | ratio within 3 % | 128.576 MHz / 128.750 MHz | 96.731 MHz / 96.939 MHz | 173.584 MHz / 173.777 MHz |
+| pm | loopgain.pm_deg | within 2.00 deg | 75.82 deg / 74.77 deg | 73.64 deg / 72.82 deg | 76.40 deg / 74.99 deg |
+| pm_cmfb | loopgain_cm.pm_cmfb_deg | within 2.00 deg | 62.05 deg / 61.78 deg | 60.33 deg / 60.12 deg | 64.54 deg / 64.27 deg |
+| slew_rise | slew.slew_rise_vps | ratio within 5 % | 70.127 MV/s / 70.158 MV/s | 73.968 MV/s / 74.004 MV/s | 68.123 MV/s / 68.119 MV/s |
+| slew_fall | slew.slew_fall_vps | ratio within 5 % | 70.129 MV/s / 70.160 MV/s | 73.968 MV/s / 74.004 MV/s | 68.123 MV/s / 68.119 MV/s |
+| noise | noise.noise_in_v_rthz | ratio within 3 % | 11.129 nV/rtHz / 11.129 nV/rtHz | 13.095 nV/rtHz / 13.095 nV/rtHz | 9.948 nV/rtHz / 9.948 nV/rtHz |
+| idd | op.idd_a | ratio within 1 % | 796.828 uA / 796.829 uA | 806.725 uA / 806.726 uA | 785.228 uA / 785.229 uA |
+| vocm_err | op.vocm_err_v | ratio within 5 % | 1.012 mV / 1.012 mV | 1.457 mV / 1.457 mV | 2.168 mV / 2.168 mV |
