@@ -694,12 +694,27 @@ pub fn render_va(r: &crate::va::VaReport) -> String {
 /// table; labs/lab1/README.md holds this text between its markers).
 pub fn lab_table(t: &SpecTable) -> String {
     let mut o = String::new();
-    let _ = writeln!(o, "| row | what | limit | kind | bench.key |");
-    let _ = writeln!(o, "|---|---|---|---|---|");
+    let corners: Vec<&str> = t.corners.iter().map(|c| c.name.as_str()).collect();
+    let cs: Vec<String> = t.corners.iter().map(|k| format!("{} ({} section, {} C, {} V)", k.name, k.process.section(false), k.temp, k.vdd)).collect();
+    let c = &t.conditions;
+    let _ = writeln!(
+        o,
+        "Ports, in order: {}. Conditions: {} into ibias, {} on each output, input common mode {} V. Corners: {}. Monte Carlo: {} draws of local mismatch at the typical corner, seed {}.\n",
+        t.block.ports.join(" "),
+        eng(c.ibias, "A"),
+        eng(c.cload, "F"),
+        c.vcm,
+        cs.join(", "),
+        c.mc_runs,
+        c.mc_seed
+    );
+    let _ = writeln!(o, "| row | what | limit | kind | graded at | figure (bench.key) |");
+    let _ = writeln!(o, "|---|---|---|---|---|---|");
     for r in &t.rows {
         let s = if r.sense == Sense::Min { ">=" } else { "<=" };
-        let over = if r.over == Over::MonteCarlo { format!(" ({} over the Monte Carlo)", r.stat.map(|s| s.name()).unwrap_or("figure")) } else { String::new() };
-        let _ = writeln!(o, "| {} | {} | {s} {} | {} | {}{over} |", r.id, cell_text(&r.desc), eng(r.limit, &r.unit), r.kind.name(), r.figure());
+        let at = if r.over == Over::MonteCarlo { format!("{} Monte Carlo draws", t.conditions.mc_runs) } else { corners.join(", ") };
+        let lim = if r.magnitude { format!("\\|x\\| {s} {}", eng(r.limit, &r.unit)) } else { format!("{s} {}", eng(r.limit, &r.unit)) };
+        let _ = writeln!(o, "| {} | {} | {lim} | {} | {at} | {} |", r.id, cell_text(&r.desc), r.kind.name(), r.figure());
     }
     o
 }

@@ -182,3 +182,21 @@ fn xschem_schematics_netlist_and_the_reference_grades_as_the_generator() {
     assert!((vocm - 0.9 - pre_cm).abs() < 1e-5, "testbench output CM {vocm} against 0.9 V + {pre_cm}");
     proof.passed();
 }
+
+/// The lab sheet's table is the spec table's: the text between its markers
+/// is what `um lab-table lab1_ota` writes from specs/lab1_ota.toml.
+#[test]
+fn lab_sheet_table_is_the_spec_table() {
+    let t = flow::load_table("lab1_ota").unwrap();
+    let sheet = std::fs::read_to_string(labs().join("README.md")).expect("labs/lab1/README.md");
+    let start = sheet.lines().position(|l| l.starts_with("<!-- lab-table:")).expect("labs/lab1/README.md has its table's start marker");
+    let end = sheet.lines().position(|l| l.starts_with("<!-- end lab-table")).expect("labs/lab1/README.md has its table's end marker");
+    let inside: Vec<&str> = sheet.lines().skip(start + 1).take(end.saturating_sub(start + 1)).collect();
+    let want = flow::datasheet::lab_table(&t);
+    let want: Vec<&str> = want.lines().collect();
+    assert_eq!(inside, want, "labs/lab1/README.md's table differs from specs/lab1_ota.toml: paste `um lab-table lab1_ota` between its markers");
+    // and every row of the table is in it, with its limit
+    for r in &t.rows {
+        assert!(inside.iter().any(|l| l.starts_with(&format!("| {} | ", r.id)) && l.contains(&checker::eng(r.limit, &r.unit))), "row {} is not in the sheet's table", r.id);
+    }
+}
