@@ -276,9 +276,12 @@ mod tests {
         drop(p);
         assert!(listed(&root));
         // an item without a proof is not built, whatever stamp lies about
-        let nb = t.items.iter().find(|i| i.proof.is_none()).expect("lab 1 still lacks its symbol and Verilog-A");
+        // (lab 1's items all name one now: take one's away on a copy)
+        let mut bare = t.clone();
+        bare.items[0].proof = None;
+        let nb = bare.items[0].clone();
         spec::proof::Proof::begin_in(&root, "lab1_ota", "any", &[&nb.id]).passed();
-        assert!(items_of(&t, &root).iter().any(|u| u.row == nb.id && u.best == "not built"));
+        assert!(items_of(&bare, &root).iter().any(|u| u.row == nb.id && u.best == "not built"));
         let _ = std::fs::remove_dir_all(&root);
     }
 

@@ -211,17 +211,21 @@ fn fit_diff(a0: f64, gbwp: f64, fu: f64, pm_deg: f64) -> Result<(f64, f64)> {
     // what the zero and the double pole must give at fu
     let r = p1_mag / a0; // |1 + j u| / (1 + v^2)
     let target = (pm_deg - 180.0).to_radians() + p1_ph; // atan(u) - 2 atan(v)
-    if r > 1.0 {
-        let u_of = |v: f64| ((r * (1.0 + v * v)).powi(2) - 1.0).sqrt();
-        let v = bisect(1e-6, 1e3, |v| u_of(v).atan() - 2.0 * v.atan() - target)?;
-        Ok((fu / v, fu / u_of(v)))
+    // the zero's |1 + j u| is r (1 + v^2): real for v from v_lo on
+    let u_of = |v: f64| ((r * (1.0 + v * v)).powi(2) - 1.0).max(0.0).sqrt();
+    let v_lo = if r >= 1.0 { 1e-6 } else { (1.0 / r - 1.0).sqrt() };
+    let g = |v: f64| u_of(v).atan() - 2.0 * v.atan() - target;
+    if g(v_lo) > 0.0 {
+        let v = bisect(v_lo, 1e3, g)?;
+        let u = u_of(v);
+        Ok((fu / v, if u > 0.0 { fu / u } else { 0.0 }))
+    } else if v_lo > 1e-6 {
+        // the double pole that keeps |H(fu)| = 1 already lags more than
+        // the margin allows: keep the crossing (GBW), no zero; the
+        // margin comes out lower (the comparison then says so)
+        Ok((fu / v_lo, 0.0))
     } else {
-        // no zero: the double pole alone gives the phase
-        let v = (-target / 2.0).tan();
-        if !(v > 0.0) {
-            bail!("phase margin {pm_deg} deg at {fu} Hz asks no second pole");
-        }
-        Ok((fu / v, 0.0))
+        bail!("phase margin {pm_deg} deg at {fu} Hz asks no second pole")
     }
 }
 
@@ -490,11 +494,18 @@ mod tests {
 
     #[test]
     fn differential_fit_crosses_at_gbw_with_its_margin() {
-        for (a0, gbwp, fu, pm) in [(5000.0, 105e6, 128e6, 75.8), (3000.0, 100e6, 90e6, 60.0)] {
+        // the three corners' shape (a zero below the crossing), and a
+        // crossing below the product with a margin the double pole gives
+        for (a0, gbwp, fu, pm) in [(5075.0, 105.7e6, 128.6e6, 75.8), (3614.0, 89.1e6, 96.7e6, 73.6), (6012.0, 120.1e6, 173.6e6, 76.4), (3000.0, 100e6, 90e6, 50.0)] {
             let (fp2, fz) = fit_diff(a0, gbwp, fu, pm).unwrap();
             let (m, p) = h(a0, gbwp, fp2, fz, fu);
             assert!((m - 1.0).abs() < 1e-6 && (p - pm).abs() < 1e-6, "{m} {p}");
         }
+        // a margin the structure cannot give at |H| = 1: the crossing is
+        // kept, the margin comes out lower
+        let (fp2, fz) = fit_diff(3000.0, 100e6, 90e6, 60.0).unwrap();
+        let (m, p) = h(3000.0, 100e6, fp2, fz, 90e6);
+        assert!((m - 1.0).abs() < 1e-6 && fz == 0.0 && p < 60.0, "{m} {p}");
     }
 
     #[test]
