@@ -20,7 +20,15 @@ Status:
   45 PVT points; every binding row but the phase margin keeps 10 % margin
   at its worst corner (the phase margin: 63.3 deg at ff against 60, 5.5 %;
   `datasheets/lab1_ota.md`); its table passed the first milestone (limits
-  fixed, `specs/milestones/lab1_ota.toml`);
+  fixed, `specs/milestones/lab1_ota.toml`); handed out as a course would
+  (`labs/lab1/README.md`, the lab sheet, its table written from the spec
+  table): the xschem symbol `labs/lab1/lab1_ota.sym`, the student's
+  template and the testbench schematic, the reference as a schematic of
+  the kit's symbols written by the generator (`build/lab1_ota/lab1_ota.sch`,
+  whose stock xschem netlist grades with the generator's figures to the
+  last digit), and a behavioural Verilog-A model `labs/lab1/lab1_ota.va`
+  (OpenVAF, OSDI in ngspice) fitted per corner to the reference and held
+  to its figures by the same benches (the datasheet's "Behavioural model");
 - the devices and the placement layer every lab's matching rests on, each
   through every gate in a test cell of its own (stage `gated`): `nquad`, an
   nfet pair ABBA over BAAB with end dummies in a p+ ring; `mim_pair`, two
@@ -67,6 +75,14 @@ anything: no release is cut then), `make bench` (what one ota5t grade costs
 beside the plain way, one ngspice process per bench and corner each loading
 the kit's full library: processes, ngspice and checker core-seconds, and
 their ratio; a benchmark to read, not a test).
+
+Lab 1's hand-outs: `um xschem lab1_ota` writes the symbol, template and
+testbench schematics into `labs/lab1/`; `um lab-table lab1_ota` prints the
+lab sheet's table from the spec table; `um fit-va lab1_ota` fits the
+behavioural model's parameters (`labs/lab1/lab1_ota_va.toml`) from
+`build/lab1_ota/pre.json`; `um va lab1_ota` grades the model with the lab 1
+benches beside the reference (`build/lab1_ota/va.json`; `um build lab1_ota`
+does it too, in about a second: no kit device to load).
 
 Grade a netlist by hand:
 
