@@ -310,6 +310,11 @@ not graded). `crates/signoff/src/rc.rs` makes Magic's netlist fit to grade:
   its source. The reduced netlist is held to the full one on every binding
   row of lab1_ota at tt (`the_reduction_moves_no_binding_figure_of_lab1_ota`).
 
+A grade of lab1_ota's R+C netlist (umcheck's benches, 2 jobs) costs 352
+core-seconds of ngspice against 51 for its C-only netlist, 6.8 times
+(`make bench`'s two lab1_ota lines at a2072f4); 59 % of it is the 30-draw
+Monte Carlo, whose every draw sets up the 325 extracted devices again.
+
 `benches/README.md` ("On an R+C netlist") says what such a netlist shows a
 bench: an op point ngspice reaches only by source stepping, and, on
 lab1_ota's first layout, a common-mode loop made positive at DC by the vdd
