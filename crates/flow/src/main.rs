@@ -1,7 +1,7 @@
 //! um: the ultramatch-labs reference flow.
 //!
 //!   um build BLOCK        views, sign-off, pre/post characterization, datasheet
-//!   um views BLOCK DIR    write SPICE, GDS and LEF (optionally with a planted fault)
+//!   um views BLOCK DIR    write SPICE, GDS and LEF
 //!   um signoff BLOCK DIR  DRC (KLayout, Magic), LVS, layout check, LEF check, extraction
 //!   um fit-va lab1_ota    fit the behavioural model's parameters (labs/lab1/lab1_ota_va.toml) from build/lab1_ota/pre.json
 //!   um va lab1_ota        grade the behavioural model with the lab 1 benches, beside the reference (build/lab1_ota/va.json)
@@ -41,9 +41,6 @@ enum Cmd {
     Views {
         block: String,
         dir: PathBuf,
-        /// a planted layout fault of the cell (ota5t: drain-short, diff-spacing-cut, diff-spacing-one-grid, no-guard-ring, no-dummy, width-off, centroid-shift; nquad: no-guard-ring, no-dummy, centroid-shift; mim_pair: unit-wide, unit-wide-in-tolerance, missing-unit, plates-one-grid-close, no-dummy, centroid-shift; hpo_pair: long, long-in-tolerance, odd-width, missing-unit, no-dummy, centroid-shift)
-        #[arg(long)]
-        fault: Option<String>,
     },
     /// Sign-off gates on views already written
     Signoff {
@@ -111,8 +108,8 @@ fn va_table(block: &str) -> Result<spec::SpecTable> {
 fn run() -> Result<bool> {
     let cli = Cli::parse();
     match cli.cmd {
-        Cmd::Views { block, dir, fault } => {
-            flow::views(&block, &dir, fault.as_deref())?;
+        Cmd::Views { block, dir } => {
+            flow::views(&block, &dir)?;
             Ok(true)
         }
         Cmd::Signoff { block, dir, no_pex } => {
