@@ -47,6 +47,10 @@ enum Apply {
     Gds,
     /// a unified diff, `git apply`'d to the one copy of the source tree
     Source,
+    /// a unified diff, applied by `patch` to a copy of the block's
+    /// behavioural Verilog-A model (labs/lab1/lab1_ota.va); run and judged
+    /// by crates/flow/tests/lab1_va.rs, not here
+    Model,
 }
 
 /// What one gate must say.
@@ -119,7 +123,7 @@ fn layer(name: &str) -> Option<kit::layers::GdsLayer> {
     })
 }
 
-const GATES: &[&str] = &["drc klayout", "drc magic", "drc", "lvs", "layout check", "lef check", "every gate", "row"];
+const GATES: &[&str] = &["drc klayout", "drc magic", "drc", "lvs", "layout check", "lef check", "every gate", "row", "model"];
 const FIRST_LINE: &str = "DELIBERATE TEST BUG";
 
 fn faults_dir() -> PathBuf {
@@ -132,8 +136,9 @@ fn manifest() -> Manifest {
     toml::from_str(&text).unwrap_or_else(|e| panic!("{}: {e}", p.display()))
 }
 
+/// The faults of a block this file runs (a model fault runs in lab1_va.rs).
 fn of_block(block: &str) -> Vec<Fault> {
-    let m = manifest().fault.into_iter().filter(|f| f.block == block).collect::<Vec<_>>();
+    let m = manifest().fault.into_iter().filter(|f| f.block == block && f.apply != Apply::Model).collect::<Vec<_>>();
     assert!(!m.is_empty(), "the manifest has no fault of {block}");
     m
 }
@@ -175,21 +180,30 @@ fn every_fault_file_is_in_the_manifest_and_says_what_it_is() {
         let first = text.lines().next().unwrap_or_default();
         assert!(first.contains(FIRST_LINE), "{}: its first line must say it is a {FIRST_LINE}: {first}", f.file);
         // the head: the leading comments (a diff's text before its first file)
-        let head: Vec<&str> = if f.apply == Apply::Source { text.lines().take_while(|l| !l.starts_with("diff --git")).collect() } else { text.lines().take_while(|l| l.starts_with('#')).collect() };
+        let head: Vec<&str> = match f.apply {
+            Apply::Source => text.lines().take_while(|l| !l.starts_with("diff --git")).collect(),
+            Apply::Model => text.lines().take_while(|l| !l.starts_with("--- ")).collect(),
+            _ => text.lines().take_while(|l| l.starts_with('#')).collect(),
+        };
         assert!(head.iter().any(|l| l.contains("What it breaks:")), "{}: its head says what it breaks", f.file);
         assert!(head.iter().any(|l| l.contains("The gate that must catch it:")), "{}: its head names the gate that must catch it", f.file);
-        assert!(f.file.starts_with(&format!("{}/", f.block)), "{}: under tests/faults/{}/", f.file, f.block);
+        // a model's faults stand apart from the circuit's: tests/faults/<block>_va/
+        let folder = if f.apply == Apply::Model { format!("{}_va/", f.block) } else { format!("{}/", f.block) };
+        assert!(f.file.starts_with(&folder), "{}: under tests/faults/{folder}", f.file);
         let ext = match f.apply {
             Apply::Netlist | Apply::Extracted => ".sed",
             Apply::Gds => ".py",
             Apply::Source => ".diff",
+            Apply::Model => ".patch",
         };
         assert!(f.file.ends_with(ext), "{}: a {:?} fault is a {ext} file", f.file, f.apply);
         for e in std::iter::once(&f.expect).chain(&f.also) {
             assert!(GATES.contains(&e.gate.as_str()), "{}/{}: unknown gate {:?}", f.block, f.name, e.gate);
-            assert_eq!(e.gate == "row", e.row.is_some() && e.stage.is_some(), "{}/{}: a row gate names its row and stage, no other does", f.block, f.name);
+            let named = e.gate == "row" || e.gate == "model";
+            assert_eq!(named, e.row.is_some() && e.stage.is_some(), "{}/{}: a row or model gate names its row and stage, no other does", f.block, f.name);
+            assert_eq!(e.gate == "model", f.apply == Apply::Model, "{}/{}: a model fault, and it alone, is judged by the model's comparison", f.block, f.name);
             if let Some(st) = e.stage.as_deref() {
-                let want = if f.apply == Apply::Netlist { "pre" } else { "post" };
+                let want = if matches!(f.apply, Apply::Netlist | Apply::Model) { "pre" } else { "post" };
                 assert_eq!(st, want, "{}/{}: a {:?} fault is graded {want}", f.block, f.name, f.apply);
             }
             assert!(e.gate == "row" || !matches!(f.apply, Apply::Netlist | Apply::Extracted), "{}/{}: a netlist fault is graded on a row", f.block, f.name);
@@ -217,6 +231,10 @@ fn every_fault_file_is_in_the_manifest_and_says_what_it_is() {
                 assert!(LAB1_ITEMS.contains(&it.id.as_str()), "{}: the lab1_ota test does not stamp it", it.id);
             }
         }
+    }
+    // the model's faults run in lab1_va.rs, from this manifest
+    if m.fault.iter().any(|f| f.apply == Apply::Model) {
+        assert!(include_str!("lab1_va.rs").contains("tests/faults/manifest.toml"), "lab1_va.rs runs the model faults of the manifest");
     }
     // each block's test below runs every entry of its block
     let tested = ["ota5t", "lab1_ota", "nquad", "mim_pair", "hpo_pair"];
@@ -256,6 +274,7 @@ fn apply(f: &Fault) -> Applied {
             touched_only(f, &src.join(ext("gds")), &dir.join(ext("gds")));
         }
         Apply::Source => source_views(f, &file, &dir),
+        Apply::Model => unreachable!("{}: a model fault runs in lab1_va.rs (of_block leaves it out)", f.file),
     }
     Applied { dir, reports: vec![] }
 }

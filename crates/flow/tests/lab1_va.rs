@@ -77,18 +77,32 @@ fn behavioural_model_is_fitted_agrees_at_every_corner_and_fails_its_planted_mist
     }
     std::fs::write(flow::va::report_path(&flow::cell_dir("lab1_ota")), serde_json::to_string_pretty(&r).unwrap()).unwrap();
 
-    // each planted mistake fails the comparison its patch names, at every corner
-    for (fault, must_fail) in [("gbw_doubled.patch", "gbw"), ("cm_loop_sign_flipped.patch", "pm_cmfb")] {
+    // each planted mistake of the manifest (apply = "model") fails the
+    // comparison it names, at every corner where it says so
+    let m: toml::Value = toml::from_str(&std::fs::read_to_string(flow::repo_root().join("tests/faults/manifest.toml")).unwrap()).unwrap();
+    let model: Vec<&toml::Value> = m["fault"].as_array().unwrap().iter().filter(|f| f["apply"].as_str() == Some("model")).collect();
+    let names: Vec<&str> = model.iter().map(|f| f["file"].as_str().unwrap()).collect();
+    assert_eq!(names, ["lab1_ota_va/gbw_doubled.patch", "lab1_ota_va/cm_loop_sign_flipped.patch"], "the model's planted mistakes in tests/faults/manifest.toml");
+    for f in model {
+        let file = f["file"].as_str().unwrap();
+        let must_fail = f["row"].as_str().unwrap();
+        assert_eq!(f["gate"].as_str(), Some("model"));
+        assert_eq!(f["verdict"].as_str(), Some("fail"));
+        assert!(flow::va::HELD.iter().any(|h| h.id == must_fail), "{file}: {must_fail} is no comparison of flow::va::HELD");
+        let fault = file.strip_prefix("lab1_ota_va/").unwrap();
         let dir = work.join(fault.trim_end_matches(".patch"));
         std::fs::create_dir_all(&dir).unwrap();
         let va = planted(fault, &dir);
-        let head = std::fs::read_to_string(flow::repo_root().join("tests/faults/lab1_ota_va").join(fault)).unwrap();
-        assert!(head.contains(&format!("must catch it: {must_fail} ")), "{fault} names the comparison {must_fail}");
+        let head = std::fs::read_to_string(flow::repo_root().join("tests/faults").join(file)).unwrap();
+        assert!(head.contains(&format!("the comparison {must_fail} ")), "{file} names the comparison {must_fail}");
         let bad = flow::va::grade_model(&kit(), &t, &va, &committed, &pre, &corners, &dir.join("model")).unwrap();
-        assert!(!bad.pass(), "{fault}: the model passed every comparison");
-        for k in &corners {
-            let c = bad.compared.iter().find(|c| c.id == must_fail && c.corner == *k).unwrap();
-            assert!(!c.pass, "{fault}: {must_fail} at {k} agrees ({:?} against {:?})", c.model, c.reference);
+        assert!(!bad.pass(), "{file}: the model passed every comparison");
+        let every = f.get("every_corner").and_then(|v| v.as_bool()).unwrap_or(false);
+        let failed: Vec<&str> = corners.iter().copied().filter(|k| bad.compared.iter().any(|c| c.id == must_fail && c.corner == *k && !c.pass)).collect();
+        if every {
+            assert_eq!(failed, corners, "{file}: {must_fail} must fail at every corner: {:?}", bad.compared.iter().filter(|c| c.id == must_fail).collect::<Vec<_>>());
+        } else {
+            assert!(!failed.is_empty(), "{file}: {must_fail} agrees at every corner");
         }
     }
     proof.passed();

@@ -248,6 +248,13 @@ A fault file is one of:
   one copy of the source tree (`build/tests/srccopy`, its target folder
   beside it, so that builds stay incremental), builds, runs `um views`
   there and puts back.
+- for lab 1's behavioural Verilog-A model, a unified diff (`.patch`,
+  `apply = "model"`, under `tests/faults/lab1_ota_va/`) that
+  `crates/flow/tests/lab1_va.rs` applies with `patch` to a copy of
+  `labs/lab1/lab1_ota.va`; the copy is compiled and graded by the lab 1
+  benches, and the gate is the model's comparison with the reference
+  (`gate = "model"`, `row` the figure that must disagree): its GBW doubled
+  fails gbw, its CM loop's sign flipped fails pm_cmfb, at every corner.
 
 Its first lines say that it is a deliberate test bug, what it breaks and
 which gate must catch it. A copy that comes out unchanged fails the entry.

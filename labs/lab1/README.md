@@ -133,20 +133,25 @@ gives no figure.
 
 ## How a planted fault shows up in a grade
 
-The reference's own faults, each planted by the project's tests and caught
-where the table says (figures measured on the generator's schematic by
-crates/flow/tests/lab1.rs; layout faults in README.md's fault table):
+The reference's own faults, each a file of tests/faults/ planted in a copy
+of the built reference by crates/flow/tests/fault_manifest.rs and caught
+where tests/faults/manifest.toml says (the schematic's figures below are
+the checker's grade of tests/faults/lab1_ota/netlist_*.sed applied to
+build/lab1_ota/lab1_ota.spice, a 2-draw Monte Carlo; the layout faults are
+in README.md's fault table):
 
 | fault | what the grade shows |
 |---|---|
-| Miller capacitors halved (schematic) | pm FAIL at every corner: 45.96 deg (tt), 44.94 deg (ss), 46.75 deg (ff) against 60 deg |
-| one input device two fingers short (schematic) | offset_sys FAIL at every corner: -7.83 mV (tt), -9.47 mV (ss), -6.73 mV (ff) against 0.5 mV; the hand figure -(ID/gm1) ln(16/14) is -7.80 mV |
+| Miller capacitors halved (schematic) | pm FAIL at every corner: 46.04 deg (tt), 44.95 deg (ss), 46.76 deg (ff) against 60 deg |
+| one input device two fingers short (schematic) | offset_sys FAIL at every corner: 7.833 mV (tt), 9.465 mV (ss), 6.725 mV (ff) in magnitude against 0.5 mV (M1 narrower: negative); the hand figure -(ID/gm1) ln(16/14) is -7.80 mV |
 | outputs shorted, a wire cut (layout) | LVS fails; the grade is never reached |
 | a diffusion spacing one grid under its rule (layout) | both DRC decks fail |
 | the pair's guard ring or a dummy removed (layout) | the layout check fails |
 | Miller capacitors halved in the layout, or just past the limit (cc-past-limit) | pm FAIL after extraction |
 | one input device two fingers short, or 1.2 % narrow, in the layout | offset_sys FAIL after extraction |
 | the CMFB sensing outp/outn inside the cell | pm_cmfb FAIL (tests/cases/student_lab1_internal_sense.spice) |
+| the behavioural model's GBW doubled (tests/faults/lab1_ota_va/gbw_doubled.patch) | its gbw 234.3 / 175.9 / 309.0 MHz at tt / ss / ff against the reference's 128.6 / 96.7 / 173.6 MHz (and its pm 53.5 / 54.1 / 51.6 deg): the model's comparison fails |
+| the behavioural model's CM loop sign flipped (tests/faults/lab1_ota_va/cm_loop_sign_flipped.patch) | the outputs latch at the lower swing limit in every bench, even with the DC helper: no figure at all, every comparison fails (pm_cmfb first) |
 
 ## What the grader refuses, and why
 
