@@ -151,7 +151,7 @@ in README.md's fault table):
 | one input device two fingers short, or 1.2 % narrow, in the layout | offset_sys FAIL after extraction |
 | the CMFB sensing outp/outn inside the cell | pm_cmfb FAIL (tests/cases/student_lab1_internal_sense.spice) |
 | the behavioural model's GBW doubled (tests/faults/lab1_ota_va/gbw_doubled.patch) | its gbw 234.3 / 175.9 / 309.0 MHz at tt / ss / ff against the reference's 128.6 / 96.7 / 173.6 MHz (and its pm 53.5 / 54.1 / 51.6 deg): the model's comparison fails |
-| the behavioural model's CM loop sign flipped (tests/faults/lab1_ota_va/cm_loop_sign_flipped.patch) | the outputs latch at the lower swing limit in every bench, even with the DC helper: no figure at all, every comparison fails (pm_cmfb first) |
+| the behavioural model's CM loop sign flipped (tests/faults/lab1_ota_va/cm_loop_sign_flipped.patch) | the outputs latch at the lower swing limit (0.10 V at tt); with the DC helper in they stand at 0.73 V, still outside its band: the op, AC, noise and slew benches give no figure, start-up reads -0.80 V, and every comparison fails (pm_cmfb among them) |
 
 ## What the grader refuses, and why
 
