@@ -151,6 +151,13 @@ rc.rs`). Two things a bench sees there that it never sees on a schematic:
 - `.spiceinit` in every run folder: `set ngbehavior=hsa`, `set num_threads=1`
   (`kit::SPICEINIT`). One thread per ngspice run, fixed seeds, limits by
   count.
+- A behavioural model (lab 1's Verilog-A OTA) runs on the same decks: the
+  runner is given its OSDI library (`RunOpts::osdi`) and writes
+  `pre_osdi <absolute path>` right after the deck's `.control` line
+  (ngspice runs `pre_` commands before it reads the circuit); its DUT is a
+  subcircuit holding one `N` instance and its `.model` card, and the cut
+  library then holds the sections' parameters only. The checker never sets
+  it: a graded netlist holds kit devices only.
 - Bounds (`crates/sim/src/bounds.rs`, each number with its reason): the
   runner writes `.option itl1 itl2 itl4` (ngspice's defaults) just before
   `.control` and `stop after <points>` just after it, which stops any
