@@ -85,8 +85,13 @@ Ports, in order: vdd vss ibias inp inn outp outn cmsp cmsn vcmref. Conditions: 2
      labs/lab1/lab1_ota_tb.sch is the cell in unity feedback as the benches
      connect it (outp drives inn and cmsp, outn drives inp and cmsn, 2 pF
      on each output, 20 uA into ibias, vcmref 0.9 V) with the kit's models
-     at tt and an op point; netlist it as a top level (put
-     `set top_is_subckt 0` before the rc is read) and run it in ngspice.
+     at tt and an op point. Netlist it as a top level (in the GUI, untick
+     Simulation > LVS > "Top level is a .subckt"; in batch, an rc of two
+     lines, `set top_is_subckt 0` and `source labs/lab1/xschemrc`) and run
+     it in ngspice with a `.spiceinit` holding `set ngbehavior=hsa` beside
+     it: with the reference behind the symbol it gives the op bench's
+     supply current and output common mode (crates/flow/tests/lab1_views.rs
+     runs it).
 
    The sense ports: cmsp and cmsn are your CMFB's inputs. Sense the
    outputs' mean there, never at outp/outn inside the cell: a CM loop
