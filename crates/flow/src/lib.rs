@@ -7,6 +7,7 @@ pub mod checklist;
 pub mod datasheet;
 pub mod pvt;
 pub mod unmet;
+pub mod va;
 
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
@@ -456,6 +457,17 @@ pub fn build(kit: &kit::Kit, block: &str, mc_runs: Option<u32>) -> Result<Built>
         std::fs::write(dir.join(format!("{which}.json")), serde_json::to_string_pretty(&r)?)?;
         beside.push((mode, r));
     }
+    // lab 1's behavioural model graded beside the reference's pre-layout
+    // figures (about a second: no kit device to load)
+    let _ = std::fs::remove_file(va::report_path(&dir));
+    if block == va::BLOCK {
+        let r = timed(&mut stages, "behavioural model", || {
+            let pf = va::read_params(&va::params_path())?;
+            let corners: Vec<&str> = t.corners.iter().map(|c| c.name.as_str()).collect();
+            va::grade_model(kit, &t, &va::va_path(), &pf, &pre, &corners, &dir.join("sim").join("va"))
+        })?;
+        std::fs::write(va::report_path(&dir), serde_json::to_string_pretty(&r)?)?;
+    }
     let ds = datasheet_of(&t, &dir, Some(&pre), post.as_ref(), so.as_ref());
     std::fs::write(dir.join("datasheet.md"), &ds)?;
     if let Some(so) = &so {
@@ -485,6 +497,24 @@ pub fn read_beside(dir: &Path, so: Option<&Signoff>) -> Vec<(String, checker::Re
     so.map(|s| s.pex_beside.iter().filter_map(|(m, _)| read_report(dir, &format!("post_{m}")).map(|r| (m.clone(), r))).collect()).unwrap_or_default()
 }
 
+/// Lab 1's committed xschem views (file name in labs/lab1/, text): the
+/// symbol, the student's template with the SPICE template's note, and the
+/// testbench at the table's conditions (the typical corner's supply).
+pub fn lab1_xschem_views(t: &SpecTable) -> Result<Vec<(&'static str, String)>> {
+    use cells::lab1_ota::xschem;
+    let spice = repo_root().join("labs/lab1/lab1_ota_template.spice");
+    let text = std::fs::read_to_string(&spice).with_context(|| format!("cannot read {}", spice.display()))?;
+    // the note: the template's comment lines before its .subckt line
+    let note: Vec<&str> = text.lines().take_while(|l| !l.starts_with(".subckt")).map(|l| l.strip_prefix("* ").or(l.strip_prefix('*')).unwrap_or(l)).collect();
+    let vdd = t.corners.first().map(|c| c.vdd).context("the table has no corner")?;
+    let vocm = t.params.get("vocm").map(|p| p.value(false)).context("the table has no vocm")?;
+    Ok(vec![
+        ("lab1_ota.sym", xschem::symbol()),
+        ("lab1_ota_template.sch", xschem::template(&note.join("\n"))),
+        ("lab1_ota_tb.sch", xschem::testbench(t.conditions.cload, t.conditions.ibias, vdd, vocm)),
+    ])
+}
+
 /// The datasheet of a block from its reports, with the PVT sweep's worst
 /// case when `um pvt` has run (build/<block>/pvt.json).
 pub fn datasheet_of(t: &SpecTable, dir: &Path, pre: Option<&checker::Report>, post: Option<&checker::Report>, so: Option<&Signoff>) -> String {
@@ -492,6 +522,17 @@ pub fn datasheet_of(t: &SpecTable, dir: &Path, pre: Option<&checker::Report>, po
     let mut ds = datasheet::render_with(t, pre, &beside, post, so);
     if let Some(p) = pvt::read(dir) {
         ds.push_str(&datasheet::render_pvt(t, &p));
+    }
+    // the behavioural model's comparison, where `um va` has run
+    if t.block.name == va::BLOCK {
+        match va::read(dir) {
+            Some(r) => ds.push_str(&datasheet::render_va(&r)),
+            None => ds.push_str("
+## Behavioural model
+
+Not graded in this build: `um va lab1_ota` writes build/lab1_ota/va.json.
+"),
+        }
     }
     ds
 }

@@ -21,7 +21,15 @@ Status:
   corner (the least: the phase margin, 69.4 deg at ff against 60, 15.7 %;
   `datasheets/lab1_ota.md`, `um build lab1_ota` at 9e6658e); its table
   passed the first milestone (limits fixed,
-  `specs/milestones/lab1_ota.toml`);
+  `specs/milestones/lab1_ota.toml`); handed out as a course would
+  (`labs/lab1/README.md`, the lab sheet, its table written from the spec
+  table): the xschem symbol `labs/lab1/lab1_ota.sym`, the student's
+  template and the testbench schematic, the reference as a schematic of
+  the kit's symbols written by the generator (`build/lab1_ota/lab1_ota.sch`,
+  whose stock xschem netlist grades with the generator's figures to the
+  last digit), and a behavioural Verilog-A model `labs/lab1/lab1_ota.va`
+  (OpenVAF, OSDI in ngspice) fitted per corner to the reference and held
+  to its figures by the same benches (the datasheet's "Behavioural model");
 - the devices and the placement layer every lab's matching rests on, each
   through every gate in a test cell of its own (stage `gated`): `nquad`, an
   nfet pair ABBA over BAAB with end dummies in a p+ ring; `mim_pair`, two
@@ -90,6 +98,14 @@ anything: no release is cut then), `make bench` (what one ota5t grade costs
 beside the plain way, one ngspice process per bench and corner each loading
 the kit's full library: processes, ngspice and checker core-seconds, and
 their ratio; a benchmark to read, not a test).
+
+Lab 1's hand-outs: `um xschem lab1_ota` writes the symbol, template and
+testbench schematics into `labs/lab1/`; `um lab-table lab1_ota` prints the
+lab sheet's table from the spec table; `um fit-va lab1_ota` fits the
+behavioural model's parameters (`labs/lab1/lab1_ota_va.toml`) from
+`build/lab1_ota/pre.json`; `um va lab1_ota` grades the model with the lab 1
+benches beside the reference (`build/lab1_ota/va.json`; `um build lab1_ota`
+does it too, in about a second: no kit device to load).
 
 Grade a netlist by hand:
 
@@ -254,6 +270,13 @@ A fault file is one of:
   one copy of the source tree (`build/tests/srccopy`, its target folder
   beside it, so that builds stay incremental), builds, runs `um views`
   there and puts back.
+- for lab 1's behavioural Verilog-A model, a unified diff (`.patch`,
+  `apply = "model"`, under `tests/faults/lab1_ota_va/`) that
+  `crates/flow/tests/lab1_va.rs` applies with `patch` to a copy of
+  `labs/lab1/lab1_ota.va`; the copy is compiled and graded by the lab 1
+  benches, and the gate is the model's comparison with the reference
+  (`gate = "model"`, `row` the figure that must disagree): its GBW doubled
+  fails gbw, its CM loop's sign flipped fails pm_cmfb, at every corner.
 
 Its first lines say that it is a deliberate test bug, what it breaks and
 which gate must catch it. A copy that comes out unchanged fails the entry.
@@ -331,6 +354,11 @@ not graded). `crates/signoff/src/rc.rs` makes Magic's netlist fit to grade:
   (`rc_tie_bodies`, lab1_ota only, with its reason), each MOSFET's body onto
   its source. The reduced netlist is held to the full one on every binding
   row of lab1_ota at tt (`the_reduction_moves_no_binding_figure_of_lab1_ota`).
+
+A grade of lab1_ota's R+C netlist (umcheck's benches, 2 jobs) costs 352
+core-seconds of ngspice against 51 for its C-only netlist, 6.8 times
+(`make bench`'s two lab1_ota lines at a2072f4); 59 % of it is the 30-draw
+Monte Carlo, whose every draw sets up the 325 extracted devices again.
 
 `benches/README.md` ("On an R+C netlist") says what such a netlist shows a
 bench: an op point ngspice reaches only by source stepping, and, on
