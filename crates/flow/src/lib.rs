@@ -281,14 +281,82 @@ pub fn signoff(kit: &kit::Kit, table: &SpecTable, dir: &Path, with_pex: bool) ->
             bail!("{} is missing: write the views first (um views {top})", f.display());
         }
     }
+    // KLayout's DRC, the longest step, runs beside the Magic and netgen
+    // steps where there are two cores or more: two tool processes at once,
+    // never more than the cores
+    let klayout = || {
+        let mut v = Vec::new();
+        let r = timed(&mut v, "drc klayout", || signoff::drc_klayout(kit, &gds, top, &dir.join("drc_klayout")));
+        (r, v)
+    };
     let mut secs = Vec::new();
-    let kl = timed(&mut secs, "drc klayout", || signoff::drc_klayout(kit, &gds, top, &dir.join("drc_klayout")))?;
-    let mg = timed(&mut secs, "drc magic", || signoff::drc_magic(kit, &gds, top, &dir.join("drc_magic")))?;
-    let lay = timed(&mut secs, "extract (lvs)", || signoff::extract_lvs(kit, &gds, top, &dir.join("lvs")))?;
-    let lv = timed(&mut secs, "lvs netgen", || signoff::lvs_cell(kit, &lay, &sch, top, &table.block.ports, &dir.join("lvs")))?;
+    let ((kl, kl_secs), rest) = if jobs() >= 2 {
+        std::thread::scope(|s| {
+            let h = s.spawn(klayout);
+            let rest = signoff_rest(kit, table, dir, with_pex, &gds, &sch, &lef, &mut secs);
+            (h.join().unwrap_or_else(|_| (Err(anyhow::anyhow!("the KLayout DRC thread panicked")), vec![])), rest)
+        })
+    } else {
+        let k = klayout();
+        (k, signoff_rest(kit, table, dir, with_pex, &gds, &sch, &lef, &mut secs))
+    };
+    let kl = kl?;
+    secs.splice(0..0, kl_secs);
+    let s = rest?.finish(kl, secs, lef_size(&lef));
+    std::fs::write(dir.join("signoff.json"), serde_json::to_string_pretty(&s)?)?;
+    Ok(s)
+}
+
+/// What a sign-off found besides KLayout's DRC.
+struct SignoffRest {
+    mg: signoff::DrcReport,
+    lv: signoff::LvsReport,
+    lc: signoff::LayoutCheckReport,
+    lf: signoff::LefCheckReport,
+    mode: String,
+    cthresh: f64,
+    pex: Option<PathBuf>,
+    pex_beside: Vec<(String, PathBuf)>,
+    pex_rc: Option<signoff::magic::RcSteps>,
+    with_pex: bool,
+}
+
+impl SignoffRest {
+    fn finish(self, kl: signoff::DrcReport, seconds: Vec<(String, f64)>, size_um: Option<(f64, f64)>) -> Signoff {
+        let SignoffRest { mg, lv, lc, lf, mode, cthresh, pex, pex_beside, pex_rc, with_pex } = self;
+        Signoff {
+            drc_klayout: kl.total,
+            drc_klayout_rules: kl.by_rule,
+            drc_magic: mg.total,
+            drc_magic_rules: mg.by_rule,
+            lvs_match: lv.matched,
+            lvs_problems: lv.problems,
+            layout_check_pass: lc.pass,
+            layout_findings: lc.findings,
+            lef_pass: lf.pass,
+            lef_findings: lf.findings,
+            pex_mode: mode,
+            pex_cthresh: cthresh,
+            pex_netlist: pex,
+            pex_beside,
+            pex_rc,
+            pex_requested: with_pex,
+            seconds,
+            size_um,
+        }
+    }
+}
+
+/// Magic's DRC, LVS, the layout and LEF checks and the extractions.
+#[allow(clippy::too_many_arguments)]
+fn signoff_rest(kit: &kit::Kit, table: &SpecTable, dir: &Path, with_pex: bool, gds: &Path, sch: &Path, lef: &Path, secs: &mut Vec<(String, f64)>) -> Result<SignoffRest> {
+    let top = &table.block.subckt;
+    let mg = timed(secs, "drc magic", || signoff::drc_magic(kit, gds, top, &dir.join("drc_magic")))?;
+    let lay = timed(secs, "extract (lvs)", || signoff::extract_lvs(kit, &gds, top, &dir.join("lvs")))?;
+    let lv = timed(secs, "lvs netgen", || signoff::lvs_cell(kit, &lay, &sch, top, &table.block.ports, &dir.join("lvs")))?;
     let it = intent(&table.block.name)?;
-    let lc = timed(&mut secs, "layout check", || signoff::layout_check(&gds, &it))?;
-    let lf = timed(&mut secs, "lef check", || signoff::lef_check(&lef, &gds, &table.block.ports))?;
+    let lc = timed(secs, "layout check", || signoff::layout_check(&gds, &it))?;
+    let lf = timed(secs, "lef check", || signoff::lef_check(&lef, &gds, &table.block.ports))?;
     let x = table.extraction.as_ref().with_context(|| format!("{} has no [extraction] section: a laid-out block says how it is extracted", table.block.name))?;
     let (mode, cthresh) = (x.mode.clone(), x.cthresh);
     let reduction = rc_reduction(x)?;
@@ -303,7 +371,7 @@ pub fn signoff(kit: &kit::Kit, table: &SpecTable, dir: &Path, with_pex: bool) ->
     let mut pex_rc = None;
     let pex = if with_pex {
         let m = pex_mode(&mode)?;
-        let p = timed(&mut secs, &format!("extract (pex {mode})"), || {
+        let p = timed(secs, &format!("extract (pex {mode})"), || {
             signoff::extract_pex_with(kit, &gds, top, &table.block.ports, m, reduction, &dir.join("pex"))
         })?;
         if m == PexMode::RC {
@@ -316,7 +384,7 @@ pub fn signoff(kit: &kit::Kit, table: &SpecTable, dir: &Path, with_pex: bool) ->
             if bm == m {
                 bail!("extraction mode {b:?} is both graded and beside in the spec table");
             }
-            let q = timed(&mut secs, &format!("extract (pex {b})"), || {
+            let q = timed(secs, &format!("extract (pex {b})"), || {
                 signoff::extract_pex_with(kit, &gds, top, &table.block.ports, bm, reduction, &dir.join("pex"))
             })?;
             pex_beside.push((b.clone(), q));
@@ -325,28 +393,7 @@ pub fn signoff(kit: &kit::Kit, table: &SpecTable, dir: &Path, with_pex: bool) ->
     } else {
         None
     };
-    let s = Signoff {
-        drc_klayout: kl.total,
-        drc_klayout_rules: kl.by_rule,
-        drc_magic: mg.total,
-        drc_magic_rules: mg.by_rule,
-        lvs_match: lv.matched,
-        lvs_problems: lv.problems,
-        layout_check_pass: lc.pass,
-        layout_findings: lc.findings,
-        lef_pass: lf.pass,
-        lef_findings: lf.findings,
-        pex_mode: mode,
-        pex_cthresh: cthresh,
-        pex_netlist: pex,
-        pex_beside,
-        pex_rc,
-        pex_requested: with_pex,
-        seconds: secs,
-        size_um: lef_size(&lef),
-    };
-    std::fs::write(dir.join("signoff.json"), serde_json::to_string_pretty(&s)?)?;
-    Ok(s)
+    Ok(SignoffRest { mg, lv, lc, lf, mode, cthresh, pex, pex_beside, pex_rc, with_pex })
 }
 
 /// Characterize a netlist of the block (pre- or post-layout) with the
