@@ -368,14 +368,26 @@ pub fn characterize_for(kit: &kit::Kit, table: &SpecTable, netlist: &Path, dir: 
     Ok(r)
 }
 
-pub fn read_report(dir: &Path, which: &str) -> Option<checker::Report> {
-    let t = std::fs::read_to_string(dir.join(format!("{which}.json"))).ok()?;
-    serde_json::from_str(&t).ok()
+/// A JSON file the flow wrote: `None` when it is not there (that step has
+/// not run), an error naming the file and why when it cannot be read or
+/// parsed (never taken for a step that did not run).
+pub fn read_json<T: serde::de::DeserializeOwned>(path: &Path) -> Result<Option<T>> {
+    let t = match std::fs::read_to_string(path) {
+        Ok(t) => t,
+        Err(e) if e.kind() == std::io::ErrorKind::NotFound => return Ok(None),
+        Err(e) => return Err(e).with_context(|| format!("cannot read {}", path.display())),
+    };
+    serde_json::from_str(&t).map(Some).with_context(|| format!("{} does not parse (garbled or from another version): delete it and build again", path.display()))
 }
 
-pub fn read_signoff(dir: &Path) -> Option<Signoff> {
-    let t = std::fs::read_to_string(dir.join("signoff.json")).ok()?;
-    serde_json::from_str(&t).ok()
+/// dir/<which>.json (`pre`, `post`, `post_c`): see `read_json`.
+pub fn read_report(dir: &Path, which: &str) -> Result<Option<checker::Report>> {
+    read_json(&dir.join(format!("{which}.json")))
+}
+
+/// dir/signoff.json: see `read_json`.
+pub fn read_signoff(dir: &Path) -> Result<Option<Signoff>> {
+    read_json(&dir.join("signoff.json"))
 }
 
 /// A block after `build`: its sign-off, its reports before and after layout,
@@ -436,7 +448,7 @@ pub fn build(kit: &kit::Kit, block: &str, mc_runs: Option<u32>) -> Result<Built>
             // beside the other views, where a person looks for it
             let here = dir.join(format!("{block}.pex.spice"));
             std::fs::copy(p, &here).with_context(|| format!("cannot copy {} to {}", p.display(), here.display()))?;
-            let mode = so.as_ref().map(|s| s.pex_mode.clone()).unwrap_or_default();
+            let mode = so.as_ref().map(|s| s.pex_mode.clone()).context("a post-layout netlist with no sign-off")?;
             let mut r = timed(&mut stages, &format!("characterize post-layout ({mode}, graded)"), || characterize(kit, &t, &here, &dir, "post", mc_runs))?;
             with_schematic_estimates(&t, &mut r, &pre);
             std::fs::write(dir.join("post.json"), serde_json::to_string_pretty(&r)?)?;
@@ -454,7 +466,7 @@ pub fn build(kit: &kit::Kit, block: &str, mc_runs: Option<u32>) -> Result<Built>
         std::fs::write(dir.join(format!("{which}.json")), serde_json::to_string_pretty(&r)?)?;
         beside.push((mode, r));
     }
-    let ds = datasheet_of(&t, &dir, Some(&pre), post.as_ref(), so.as_ref());
+    let ds = datasheet_of(&t, &dir, Some(&pre), post.as_ref(), so.as_ref())?;
     std::fs::write(dir.join("datasheet.md"), &ds)?;
     if let Some(so) = &so {
         stages.extend(so.seconds.iter().map(|(s, t)| (format!("  {s}"), *t)));
@@ -478,20 +490,35 @@ pub fn with_schematic_estimates(t: &SpecTable, post: &mut checker::Report, pre: 
 }
 
 /// The reports of the extractions made beside the graded one
-/// (`dir/post_<mode>.json`), in the sign-off's order.
-pub fn read_beside(dir: &Path, so: Option<&Signoff>) -> Vec<(String, checker::Report)> {
-    so.map(|s| s.pex_beside.iter().filter_map(|(m, _)| read_report(dir, &format!("post_{m}")).map(|r| (m.clone(), r))).collect()).unwrap_or_default()
+/// (`dir/post_<mode>.json`), in the sign-off's order; one the sign-off
+/// names that is missing or garbled is an error.
+pub fn read_beside(dir: &Path, so: Option<&Signoff>) -> Result<Vec<(String, checker::Report)>> {
+    let Some(s) = so else { return Ok(vec![]) };
+    let mut out = vec![];
+    for (m, _) in &s.pex_beside {
+        let which = format!("post_{m}");
+        let r = read_report(dir, &which)?.with_context(|| format!("the sign-off extracted {m} beside the graded netlist but {} is missing", dir.join(format!("{which}.json")).display()))?;
+        out.push((m.clone(), r));
+    }
+    Ok(out)
 }
 
 /// The datasheet of a block from its reports, with the PVT sweep's worst
-/// case when `um pvt` has run (build/<block>/pvt.json).
-pub fn datasheet_of(t: &SpecTable, dir: &Path, pre: Option<&checker::Report>, post: Option<&checker::Report>, so: Option<&Signoff>) -> String {
-    let beside = read_beside(dir, so);
+/// case when `um pvt` has run (build/<block>/pvt.json; a garbled one is an
+/// error, never a datasheet without its PVT section).
+pub fn datasheet_of(t: &SpecTable, dir: &Path, pre: Option<&checker::Report>, post: Option<&checker::Report>, so: Option<&Signoff>) -> Result<String> {
+    let beside = read_beside(dir, so)?;
     let mut ds = datasheet::render_with(t, pre, &beside, post, so);
-    if let Some(p) = pvt::read(dir) {
+    if let Some(p) = pvt::read(dir)? {
         ds.push_str(&datasheet::render_pvt(t, &p));
     }
-    ds
+    Ok(ds)
+}
+
+/// The datasheet from what build/<block>/ holds (`um datasheet`, `um pvt`).
+pub fn datasheet_in(t: &SpecTable, dir: &Path) -> Result<String> {
+    let (pre, post, so) = (read_report(dir, "pre")?, read_report(dir, "post")?, read_signoff(dir)?);
+    datasheet_of(t, dir, pre.as_ref(), post.as_ref(), so.as_ref())
 }
 
 #[cfg(test)]
@@ -508,6 +535,47 @@ mod tests {
         std::fs::write(&p, "MACRO c\nEND c\n").unwrap();
         assert_eq!(lef_size(&p), None);
         assert_eq!(lef_size(&d.join("none.lef")), None);
+        std::fs::remove_dir_all(&d).ok();
+    }
+
+    /// Each file the unmet list and the datasheet read, garbled or cut
+    /// short, fails naming the file; absent, it is a step not run.
+    #[test]
+    fn garbled_reports_fail_naming_the_file() {
+        let d = std::env::temp_dir().join(format!("um-garbled-{}", std::process::id()));
+        std::fs::create_dir_all(&d).unwrap();
+        let t = load_table("ota5t").unwrap();
+        // nothing there: nothing read, the datasheet says not measured
+        assert!(read_report(&d, "pre").unwrap().is_none() && read_signoff(&d).unwrap().is_none() && pvt::read(&d).unwrap().is_none());
+        assert!(unmet::reports_in(&d).unwrap().is_empty());
+        assert!(datasheet_in(&t, &d).is_ok());
+        for (file, text) in [("pre.json", "{\"netlist\": "), ("post.json", "not json"), ("pvt.json", "{}"), ("signoff.json", "[1, 2")] {
+            std::fs::write(d.join(file), text).unwrap();
+            let e = format!("{:#}", datasheet_in(&t, &d).unwrap_err());
+            assert!(e.contains(file) && e.contains("does not parse"), "{file}: {e}");
+            if file.starts_with("p") && file != "pvt.json" {
+                let e = format!("{:#}", unmet::reports_in(&d).unwrap_err());
+                assert!(e.contains(file), "{file}: {e}");
+            }
+            std::fs::remove_file(d.join(file)).unwrap();
+        }
+        // a file that is there but cannot be read (a folder in its place)
+        std::fs::create_dir_all(d.join("pre.json")).unwrap();
+        let e = format!("{:#}", read_report(&d, "pre").unwrap_err());
+        assert!(e.contains("cannot read") && e.contains("pre.json"), "{e}");
+        std::fs::remove_dir_all(&d).ok();
+    }
+
+    /// An extraction the sign-off made beside the graded one whose report
+    /// is missing fails the datasheet (it used to drop the column).
+    #[test]
+    fn a_missing_beside_report_fails() {
+        let d = std::env::temp_dir().join(format!("um-beside-{}", std::process::id()));
+        std::fs::create_dir_all(&d).unwrap();
+        let mut so = Signoff::from_drc(&drc("klayout", None), &drc("magic", None));
+        so.pex_beside = vec![("c".into(), d.join("x.pex_c.spice"))];
+        let e = format!("{:#}", read_beside(&d, Some(&so)).unwrap_err());
+        assert!(e.contains("post_c.json is missing"), "{e}");
         std::fs::remove_dir_all(&d).ok();
     }
 

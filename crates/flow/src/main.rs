@@ -124,10 +124,7 @@ fn run() -> Result<bool> {
         Cmd::Datasheet { block } => {
             let t = load_table(&block)?;
             let dir = cell_dir(&block);
-            let pre = flow::read_report(&dir, "pre");
-            let post = flow::read_report(&dir, "post");
-            let so = flow::read_signoff(&dir);
-            print!("{}", flow::datasheet_of(&t, &dir, pre.as_ref(), post.as_ref(), so.as_ref()));
+            print!("{}", flow::datasheet_in(&t, &dir)?);
             Ok(true)
         }
         Cmd::Pvt { block, datasheet } => {
@@ -143,12 +140,16 @@ fn run() -> Result<bool> {
             }
             let p = flow::pvt::run(&kit, &t, &net, laid_out, &dir, flow::jobs())?;
             print!("{}", flow::datasheet::render_pvt(&t, &p));
-            let ds = flow::datasheet_of(&t, &dir, flow::read_report(&dir, "pre").as_ref(), flow::read_report(&dir, "post").as_ref(), flow::read_signoff(&dir).as_ref());
+            let ds = flow::datasheet_in(&t, &dir)?;
             std::fs::write(dir.join("datasheet.md"), &ds)?;
             if let Some(d) = datasheet {
                 std::fs::write(&d, &ds).with_context(|| format!("cannot write {}", d.display()))?;
             }
-            Ok(true)
+            let f = p.failures();
+            for x in &f {
+                println!("FAIL {x}");
+            }
+            Ok(f.is_empty())
         }
         Cmd::Unmet => {
             print!("{}", flow::unmet::render(&flow::unmet::list()?));

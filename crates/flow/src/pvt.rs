@@ -73,6 +73,19 @@ pub fn worst_of<T>(row: &SpecRow, figures: impl IntoIterator<Item = (f64, T)>) -
 }
 
 impl Pvt {
+    /// Why the sweep cannot stand as run (`um pvt` exits 1 on any): each
+    /// bench error, and a sweep with no point or a point with no figure.
+    pub fn failures(&self) -> Vec<String> {
+        let mut f: Vec<String> = self.errors.iter().map(|e| format!("PVT bench error: {e}")).collect();
+        if self.points.is_empty() {
+            f.push("PVT: the sweep has no point".into());
+        }
+        for p in self.points.iter().filter(|p| p.values.is_empty()) {
+            f.push(format!("PVT: no figure at {}", p.corner.name));
+        }
+        f
+    }
+
     /// A row's worst value, the point it was at, and how many points fail
     /// the row out of how many measured.
     pub fn worst(&self, row: &SpecRow) -> Option<(f64, String, usize, usize)> {
@@ -117,8 +130,10 @@ pub fn run(kit: &kit::Kit, table: &SpecTable, netlist: &Path, extracted: bool, d
     Ok(p)
 }
 
-pub fn read(dir: &Path) -> Option<Pvt> {
-    serde_json::from_str(&std::fs::read_to_string(dir.join("pvt.json")).ok()?).ok()
+/// dir/pvt.json: `None` when the sweep has not run, an error naming the
+/// file when it cannot be read or parsed.
+pub fn read(dir: &Path) -> Result<Option<Pvt>> {
+    crate::read_json(&dir.join("pvt.json"))
 }
 
 #[cfg(test)]
@@ -159,5 +174,23 @@ mod tests {
         mag.magnitude = true;
         assert_eq!(worst_of(&mag, xs), Some((-5.0, "b")));
         assert_eq!(worst_of(gain, Vec::<(f64, &str)>::new()), None);
+    }
+
+    /// `um pvt` fails on bench errors, an empty sweep and a point without
+    /// figures (it used to exit 0 with bench errors).
+    #[test]
+    fn bench_errors_and_empty_points_fail_the_sweep() {
+        let mk = |name: &str, v: Option<f64>| Point { corner: Corner { name: name.into(), process: Process::Tt, temp: 27.0, vdd: 1.8 }, values: v.map(|v| ("dc_gain".to_string(), v)).into_iter().collect() };
+        let good = Pvt { netlist: "extracted".into(), processes: vec![], temps: vec![], vdds: vec![], points: vec![mk("a", Some(70.0))], errors: vec![] };
+        assert!(good.failures().is_empty());
+        let mut e = good.clone();
+        e.errors.push("tt_27_1p8/ac: ngspice exited 1".into());
+        assert_eq!(e.failures(), vec!["PVT bench error: tt_27_1p8/ac: ngspice exited 1".to_string()]);
+        let mut none = good.clone();
+        none.points.clear();
+        assert_eq!(none.failures(), vec!["PVT: the sweep has no point".to_string()]);
+        let mut hole = good.clone();
+        hole.points.push(mk("b", None));
+        assert_eq!(hole.failures(), vec!["PVT: no figure at b".to_string()]);
     }
 }

@@ -47,11 +47,21 @@ pub fn list() -> Result<Vec<Unmet>> {
     let mut out = Vec::new();
     for t in tables()? {
         let dir = cell_dir(&t.block.name);
-        let reports: Vec<_> = ["pre", "post"].iter().filter_map(|w| read_report(&dir, w)).collect();
+        let reports = reports_in(&dir)?;
         out.extend(of_block(&t, &reports));
         out.extend(items_of(&t, &root));
     }
     Ok(out)
+}
+
+/// A block's pre- and post-layout reports as far as they exist; a garbled
+/// one is an error naming its file (never a block "not measured").
+pub fn reports_in(dir: &Path) -> Result<Vec<checker::Report>> {
+    let mut reports = vec![];
+    for w in ["pre", "post"] {
+        reports.extend(read_report(dir, w)?);
+    }
+    Ok(reports)
 }
 
 fn limit_text(t: &SpecTable, row: &SpecRow) -> String {

@@ -21,13 +21,25 @@ fn all(cl: &Checklist) -> Vec<String> {
     problems(cl, &brief(), &tables, &flow::unmet::list().unwrap(), &repo_root())
 }
 
+/// The brief as given lives beside the repository
+/// (../shared/requirements/requirements.txt); without it the fixture
+/// cannot be held to it, and that fails (it used to pass, reading a path
+/// that was never there).
+fn shared_brief(root: &std::path::Path) -> Result<String, String> {
+    let shared = root.join("../shared/requirements/requirements.txt");
+    std::fs::read_to_string(&shared).map_err(|e| format!("the brief's shared copy {} cannot be read ({e}): tests/fixtures/brief.txt cannot be held to it", shared.display()))
+}
+
 #[test]
 fn the_fixture_is_the_brief() {
-    // the brief lives beside the repository on the machines that have it
-    let shared = repo_root().join("../shared/brief/brief.txt");
-    if let Ok(b) = std::fs::read_to_string(&shared) {
-        assert_eq!(b, brief(), "tests/fixtures/brief.txt differs from {}: copy it again", shared.display());
-    }
+    let b = shared_brief(&repo_root()).unwrap_or_else(|e| panic!("{e}"));
+    assert_eq!(b, brief(), "tests/fixtures/brief.txt differs from the shared brief: copy it again");
+}
+
+#[test]
+fn a_missing_shared_brief_fails_with_its_reason() {
+    let e = shared_brief(std::path::Path::new("/nonexistent/repo")).unwrap_err();
+    assert!(e.contains("requirements.txt cannot be read"), "{e}");
 }
 
 #[test]

@@ -32,9 +32,9 @@ pub fn built(block: &str) -> (PathBuf, flow::Signoff, checker::Report, checker::
     }
     (
         dir.clone(),
-        flow::read_signoff(&dir).unwrap(),
-        flow::read_report(&dir, "pre").unwrap(),
-        flow::read_report(&dir, "post").unwrap(),
+        flow::read_signoff(&dir).unwrap().unwrap(),
+        flow::read_report(&dir, "pre").unwrap().unwrap(),
+        flow::read_report(&dir, "post").unwrap().unwrap(),
     )
 }
 

@@ -20,7 +20,7 @@ fn lab1() -> (std::path::PathBuf, checker::Report) {
     if !(dir.join("pre.json").is_file() && dir.join("lab1_ota.spice").is_file()) {
         flow::build(&kit(), "lab1_ota", None).unwrap();
     }
-    (dir.clone(), flow::read_report(&dir, "pre").unwrap())
+    (dir.clone(), flow::read_report(&dir, "pre").unwrap().unwrap())
 }
 
 #[test]
@@ -141,7 +141,7 @@ fn committed_datasheet_is_this_run() {
     let (dir, _) = lab1();
     let t = flow::load_table("lab1_ota").unwrap();
     let committed = std::fs::read_to_string(flow::repo_root().join("datasheets/lab1_ota.md")).expect("datasheets/lab1_ota.md is committed (make writes it)");
-    let fresh = flow::datasheet_of(&t, &dir, flow::read_report(&dir, "pre").as_ref(), flow::read_report(&dir, "post").as_ref(), flow::read_signoff(&dir).as_ref());
+    let fresh = flow::datasheet_in(&t, &dir).unwrap();
     for r in &t.rows {
         let line = |text: &str| text.lines().find(|l| l.starts_with(&format!("| {} ", r.id))).map(str::to_string);
         let (c, f) = (line(&committed), line(&fresh));

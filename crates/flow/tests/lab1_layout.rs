@@ -93,7 +93,7 @@ fn every_binding_row_holds_after_extraction() {
         assert_eq!(line.ends_with("| yes |"), w.meets_goal(), "{}: {line}", row.id);
         assert!(w.meets_goal(), "{} {:?} at {} leaves less than 10 % margin on the R+C netlist", row.id, w.grade.value, w.grade.corner);
     }
-    let c_only = flow::read_report(&dir, "post_c").expect("the C-only extraction beside the graded one");
+    let c_only = flow::read_report(&dir, "post_c").unwrap().expect("the C-only extraction beside the graded one");
     let get = |r: &checker::Report, k: &str| r.measured.as_ref().unwrap().get("ss", k).unwrap();
     let (g0, g1) = (get(&pre, "ac_ol.gbw_hz"), get(&c_only, "ac_ol.gbw_hz"));
     assert!(g1 < 0.99 * g0, "GBW at ss {g0:e} before, {g1:e} C-only: the parasitic capacitance must lower it");

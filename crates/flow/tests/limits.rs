@@ -305,7 +305,7 @@ fn lab1_table_holds_every_brief_row_and_none_is_unmet_after_layout() {
     // list holds none of its rows, and would hold one the build missed
     assert_eq!(t.block.stage, spec::Stage::Gated);
     let dir = flow::cell_dir("lab1_ota");
-    let reports: Vec<checker::Report> = ["pre", "post"].iter().filter_map(|w| flow::read_report(&dir, w)).collect();
+    let reports: Vec<checker::Report> = ["pre", "post"].iter().filter_map(|w| flow::read_report(&dir, w).unwrap()).collect();
     assert_eq!(reports.len(), 2, "build lab1_ota first (make test does)");
     let unmet = flow::unmet::of_block(&t, &reports);
     assert!(unmet.is_empty(), "{:?}", unmet.iter().map(|u| &u.row).collect::<Vec<_>>());

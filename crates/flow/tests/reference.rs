@@ -89,7 +89,7 @@ fn datasheet_has_every_row_of_the_table() {
     // The committed datasheet is the one `make` writes from these runs: the
     // same figures, row by row (a stale datasheet fails here).
     let committed = std::fs::read_to_string(flow::repo_root().join("datasheets/ota5t.md")).expect("datasheets/ota5t.md is committed (make writes it)");
-    let fresh = flow::datasheet_of(&t, &dir, flow::read_report(&dir, "pre").as_ref(), flow::read_report(&dir, "post").as_ref(), flow::read_signoff(&dir).as_ref());
+    let fresh = flow::datasheet_in(&t, &dir).unwrap();
     for r in &t.rows {
         let line = |text: &str| text.lines().find(|l| l.starts_with(&format!("| {} ", r.id))).map(str::to_string);
         let (c, f) = (line(&committed), line(&fresh));

@@ -69,6 +69,12 @@ pub fn run_batch(dir: &Path, deck: &str, files: &[(&str, &str)]) -> std::io::Res
 
 /// `run_batch` under `limits`.
 pub fn run_batch_limited(dir: &Path, deck: &str, files: &[(&str, &str)], limits: &Limits) -> std::io::Result<Batch> {
+    run_program("ngspice", dir, deck, files, limits)
+}
+
+/// `run_batch_limited` with the simulator's program name given (the tests
+/// name one that is not there, to see that a missing simulator fails).
+fn run_program(program: &str, dir: &Path, deck: &str, files: &[(&str, &str)], limits: &Limits) -> std::io::Result<Batch> {
     std::fs::create_dir_all(dir)?;
     std::fs::write(dir.join(".spiceinit"), crate::SPICEINIT)?;
     for (name, text) in files {
@@ -79,7 +85,7 @@ pub fn run_batch_limited(dir: &Path, deck: &str, files: &[(&str, &str)], limits:
     let err_path = dir.join("ngspice.err");
     let out = std::fs::File::create(&log_path)?;
     let err = std::fs::File::create(&err_path)?;
-    let mut cmd = std::process::Command::new("ngspice");
+    let mut cmd = std::process::Command::new(program);
     cmd.arg("-b")
         .arg("deck.cir")
         .current_dir(dir)
@@ -120,7 +126,8 @@ pub fn run_batch_limited(dir: &Path, deck: &str, files: &[(&str, &str)], limits:
             let _ = std::fs::write(&log_path, &log);
             return Ok(Batch { ok: false, status: "not started".into(), log, cpu_s: 0.0, wall_s: t0.elapsed().as_secs_f64(), max_rss_kb: 0, stopped: Some(Stopped::Memory(m)) });
         }
-        Err(e) => return Err(e),
+        // a simulator that cannot start is an error naming it, never a pass
+        Err(e) => return Err(std::io::Error::new(e.kind(), format!("cannot start {program} in {}: {e}", dir.display()))),
     };
     let pid = child.id() as libc::pid_t;
     let mut wstatus: libc::c_int = 0;
@@ -186,23 +193,25 @@ pub fn run_batch_limited(dir: &Path, deck: &str, files: &[(&str, &str)], limits:
 mod tests {
     use super::*;
 
-    fn have_ngspice() -> bool {
-        std::process::Command::new("ngspice").arg("--version").stdout(std::process::Stdio::null()).stderr(std::process::Stdio::null()).status().is_ok()
+    /// ngspice on PATH, or the test fails saying so (never a silent pass).
+    fn need_ngspice() {
+        let ok = std::process::Command::new("ngspice").arg("--version").stdout(std::process::Stdio::null()).stderr(std::process::Stdio::null()).status().is_ok();
+        assert!(ok, "no ngspice on PATH: these tests need it (README, Tools and packages)");
     }
 
     const RC: &str = "* rc\nV1 a 0 1\nR1 a b 1k\nC1 b 0 1n\n.control\nop\nlet x = v(b)\necho \"@@ x=$&x\"\n.endc\n.end\n";
 
     #[test]
     fn a_run_reports_its_own_cpu_and_log() {
-        if !have_ngspice() {
-            eprintln!("no ngspice on PATH: skipped");
-            return;
-        }
+        need_ngspice();
         let d = std::env::temp_dir().join(format!("kit-ngspice-{}", std::process::id()));
         let b = run_batch(&d, RC, &[]).unwrap();
         assert!(b.ok, "{}", b.log);
         assert!(b.log.contains("@@ x=1"), "{}", b.log);
-        assert!(b.cpu_s > 0.0 && b.cpu_s < 5.0 && b.wall_s > 0.0, "{b:?}");
+        // seconds are a benchmark line, never a verdict: the run must have
+        // a figure of its own (rusage of its pid), whatever its size
+        assert!(b.cpu_s > 0.0 && b.cpu_s.is_finite() && b.wall_s > 0.0 && b.max_rss_kb > 0, "{b:?}");
+        println!("bench: one op run of an RC deck: ngspice {:.3} core-s, {:.3} s wall, {} kB", b.cpu_s, b.wall_s, b.max_rss_kb);
         assert!(b.stopped.is_none());
         // the log bound: the kernel stops it, and the run says which bound
         let b = run_batch_limited(&d, RC, &[], &Limits { mem_bytes: None, log_bytes: Some(16) }).unwrap();
@@ -217,16 +226,22 @@ mod tests {
         std::fs::remove_dir_all(&d).ok();
     }
 
+    /// A simulator that is not there is an error that names it.
+    #[test]
+    fn a_missing_simulator_fails_naming_it() {
+        let d = std::env::temp_dir().join(format!("kit-ngspice-missing-{}", std::process::id()));
+        let e = run_program("ngspice-not-on-this-machine", &d, RC, &[], &Limits::default()).unwrap_err();
+        assert!(e.to_string().contains("cannot start ngspice-not-on-this-machine"), "{e}");
+        std::fs::remove_dir_all(&d).ok();
+    }
+
     /// Result lines on stdout stay whole while ngspice writes to stderr
     /// between them (in one shared file, block-buffered stdout was cut
     /// wherever a buffer boundary fell and stderr's text landed inside a
     /// result line).
     #[test]
     fn stderr_never_splits_a_result_line() {
-        if !have_ngspice() {
-            eprintln!("no ngspice on PATH: skipped");
-            return;
-        }
+        need_ngspice();
         let d = std::env::temp_dir().join(format!("kit-ngspice-split-{}", std::process::id()));
         // 400 result lines of ~60 bytes (some 24 kB: several stdout buffers),
         // each followed by an error message on stderr
