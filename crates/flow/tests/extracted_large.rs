@@ -1,7 +1,8 @@
 //! A large extracted netlist grades with the small one's figures: the
 //! spine OTA's C-only extraction (build/ota5t/ota5t.pex_c.spice, the one
 //! made beside the graded R+C netlist; 26 coupling C) and
-//! the same laid out as tests/cases/perf/ota5t_rc6000.spice holds it, every
+//! the same made at test time by crates/sim/src/rc_ladder.rs (the made file
+//! is not committed: it is extraction output), every
 //! net a 20-ohm resistor ladder (6,000 R, 700 C), eight of its capacitor
 //! pieces split into a larger one and a small negative one as Magic's
 //! resistance extraction writes them. Both are admitted as extracted
@@ -16,12 +17,14 @@ use common::*;
 fn a_large_extracted_netlist_grades_as_the_small_one() {
     let (dir, ..) = built("ota5t");
     let t = flow::load_table("ota5t").unwrap();
-    let large = flow::repo_root().join("tests/cases/perf/ota5t_rc6000.spice");
-    let text = std::fs::read_to_string(&large).unwrap();
+    let work = scratch("extracted_large");
+    let small = std::fs::read_to_string(dir.join("ota5t.pex_c.spice")).unwrap();
+    let text = sim::rc_ladder::ladder(&small, 6000, 700, 8).unwrap();
+    let large = work.join("ota5t_rc6000.spice");
+    std::fs::write(&large, &text).unwrap();
     let count = |p: &str| text.lines().filter(|l| l.starts_with(p)).count();
     let negs = text.lines().filter(|l| l.starts_with('C') && l.split_whitespace().nth(3).is_some_and(|v| v.starts_with('-'))).count();
     assert!(count("R") >= 6000 && count("C") >= 700 && negs >= 1, "{} R, {} C, {negs} negative", count("R"), count("C"));
-    let work = scratch("extracted_large");
     let grade = |p: &std::path::Path, name: &str| checker::check(&kit(), &t, p, checker::Admit::Extracted, &work.join(name), flow::jobs(), Some(0), sim::Purpose::Grade).unwrap();
     let small_r = grade(&dir.join("ota5t.pex_c.spice"), "small");
     let large_r = grade(&large, "large");
@@ -48,8 +51,10 @@ fn a_large_extracted_netlist_grades_as_the_small_one() {
     assert!(compared >= 3 * 4, "{compared} figures compared");
 
     // one negative piece one step past the bound (1 fF): refused, nothing runs
-    let past = text.replacen("-1.55e-16", "-1.001e-15", 1);
-    assert_ne!(past, text, "the large netlist holds the -0.155 fF piece");
+    let neg = text.lines().find(|l| l.starts_with('C') && l.split_whitespace().nth(3).is_some_and(|v| v.starts_with('-'))).unwrap();
+    let w: Vec<&str> = neg.split_whitespace().collect();
+    let past = text.replacen(neg, &format!("{} {} {} -1.001e-15", w[0], w[1], w[2]), 1);
+    assert_ne!(past, text);
     let p = work.join("past.spice");
     std::fs::write(&p, past).unwrap();
     let r = grade(&p, "past");

@@ -23,6 +23,7 @@ pub mod devices;
 pub mod estimates;
 pub mod models;
 pub mod parse;
+pub mod rc_ladder;
 
 pub use bounds::Bounds;
 
