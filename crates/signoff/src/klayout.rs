@@ -5,7 +5,7 @@
 //! so all groups are switched on, paths are absolute, the old report is
 //! deleted first and the new one must exist and parse.
 
-use crate::run::{fresh_run_dir, input_file, log_tail, run_tool};
+use crate::run::{fresh_run_dir, input_file, log_tail, run_tool, Ran};
 use crate::DrcReport;
 use anyhow::{bail, Context, Result};
 use kit::Kit;
@@ -46,35 +46,7 @@ pub fn drc_klayout(kit: &Kit, gds: &Path, top: &str, workdir: &Path) -> Result<D
         .unwrap_or(2);
     cmd.arg("-rd").arg(format!("thr={}", thr.max(1)));
     let ran = run_tool(cmd, &dir, "klayout.log")?;
-    if !report.is_file() {
-        bail!(
-            "KLayout wrote no report {} (exit {:?}); the log ends:\n{}",
-            report.display(),
-            ran.status,
-            log_tail(&ran.log, 15)
-        );
-    }
-    // every rule group must have run (a group left off reports 0 for it)
-    let log = std::fs::read_to_string(&ran.log).unwrap_or_default();
-    for section in SECTIONS {
-        if !log.lines().any(|l| l.trim() == section) {
-            bail!(
-                "KLayout's log {} lacks \"{section}\": that rule group did not run; the log ends:\n{}",
-                ran.log.display(),
-                log_tail(&ran.log, 15)
-            );
-        }
-    }
-    let text = std::fs::read_to_string(&report)
-        .with_context(|| format!("reading KLayout report {}", report.display()))?;
-    let parsed = parse_lyrdb(&text).with_context(|| format!("parsing {}", report.display()))?;
-    if parsed.top_cell.as_deref() != Some(top) {
-        bail!(
-            "KLayout report {} is for top cell {:?}, not {top}",
-            report.display(),
-            parsed.top_cell
-        );
-    }
+    let parsed = judge_run(&ran, &report, top)?;
     let deck_name = deck
         .file_name()
         .map(|s| s.to_string_lossy().to_string())
@@ -85,6 +57,59 @@ pub fn drc_klayout(kit: &Kit, gds: &Path, top: &str, workdir: &Path) -> Result<D
         by_rule: parsed.by_rule,
         report_path: report,
     })
+}
+
+/// What a KLayout run left, judged: a crash or a non-zero exit, no report,
+/// a log without every rule group's section, a report that does not parse
+/// or is for another top cell are each an error naming it.
+pub fn judge_run(ran: &Ran, report: &Path, top: &str) -> Result<Lyrdb> {
+    if let Some(sig) = ran.signal {
+        bail!(
+            "KLayout crashed (killed by signal {sig}); the log {} ends:\n{}",
+            ran.log.display(),
+            log_tail(&ran.log, 15)
+        );
+    }
+    // 0 whatever the DRC found; anything else is a deck or tool error
+    if ran.status != Some(0) {
+        bail!(
+            "KLayout exited with {:?}; the log {} ends:\n{}",
+            ran.status,
+            ran.log.display(),
+            log_tail(&ran.log, 15)
+        );
+    }
+    if !report.is_file() {
+        bail!(
+            "KLayout wrote no report {} (exit {:?}); the log ends:\n{}",
+            report.display(),
+            ran.status,
+            log_tail(&ran.log, 15)
+        );
+    }
+    // every rule group must have run (a group left off reports 0 for it)
+    let log = std::fs::read_to_string(&ran.log)
+        .with_context(|| format!("reading KLayout's log {}", ran.log.display()))?;
+    for section in SECTIONS {
+        if !log.lines().any(|l| l.trim() == section) {
+            bail!(
+                "KLayout's log {} lacks \"{section}\": that rule group did not run; the log ends:\n{}",
+                ran.log.display(),
+                log_tail(&ran.log, 15)
+            );
+        }
+    }
+    let text = std::fs::read_to_string(report)
+        .with_context(|| format!("reading KLayout report {}", report.display()))?;
+    let parsed = parse_lyrdb(&text).with_context(|| format!("parsing {}", report.display()))?;
+    if parsed.top_cell.as_deref() != Some(top) {
+        bail!(
+            "KLayout report {} is for top cell {:?}, not {top}",
+            report.display(),
+            parsed.top_cell
+        );
+    }
+    Ok(parsed)
 }
 
 /// What a .lyrdb holds that the gate needs.
@@ -229,5 +254,46 @@ mod tests {
             "<report-database><items><item><cell>t</cell></item></items></report-database>"
         )
         .is_err());
+    }
+
+    /// A run's leftovers in a folder: the log and the report as given.
+    fn leftovers(name: &str, log: Option<&str>, report: Option<&str>, status: Option<i32>, signal: Option<i32>) -> (Ran, std::path::PathBuf) {
+        let d = std::env::temp_dir().join(format!("signoff-kl-{name}-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&d);
+        std::fs::create_dir_all(&d).unwrap();
+        let (l, r) = (d.join("klayout.log"), d.join("t.lyrdb"));
+        if let Some(t) = log {
+            std::fs::write(&l, t).unwrap();
+        }
+        if let Some(t) = report {
+            std::fs::write(&r, t).unwrap();
+        }
+        (Ran { status, signal, log: l, seconds: 0.0 }, r)
+    }
+
+    const LOG: &str = "FEOL section\nBEOL section\nOFFGRID-ANGLES section\n";
+
+    /// Each way a KLayout run can leave a gate undecided fails, naming it;
+    /// the whole run passes with its count.
+    #[test]
+    fn a_garbled_or_crashed_run_fails_naming_why() {
+        let (ran, r) = leftovers("good", Some(LOG), Some(TWO), Some(0), None);
+        assert_eq!(judge_run(&ran, &r, "t").unwrap().by_rule.values().sum::<usize>(), 5);
+        for (name, log, report, status, signal, top, why) in [
+            ("crash", Some(LOG), Some(TWO), None, Some(11), "t", "crashed (killed by signal 11)"),
+            ("exit1", Some(LOG), Some(TWO), Some(1), None, "t", "exited with Some(1)"),
+            ("noreport", Some(LOG), None, Some(0), None, "t", "wrote no report"),
+            ("nolog", None, Some(TWO), Some(0), None, "t", "reading KLayout's log"),
+            ("nobeol", Some("FEOL section\nOFFGRID-ANGLES section\n"), Some(TWO), Some(0), None, "t", "lacks \"BEOL section\""),
+            ("nosection", Some("Running DRC\n"), Some(TWO), Some(0), None, "t", "lacks \"FEOL section\""),
+            ("othertop", Some(LOG), Some(TWO), Some(0), None, "u", "is for top cell Some(\"t\"), not u"),
+            ("truncated", Some(LOG), Some(&TWO[..TWO.len() / 2]), Some(0), None, "t", "parsing"),
+            ("empty", Some(LOG), Some(""), Some(0), None, "t", "parsing"),
+        ] {
+            let (ran, r) = leftovers(name, log, report, status, signal);
+            let e = format!("{:#}", judge_run(&ran, &r, top).unwrap_err());
+            assert!(e.contains(why), "{name}: {e}");
+            std::fs::remove_dir_all(r.parent().unwrap()).ok();
+        }
     }
 }

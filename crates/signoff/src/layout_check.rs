@@ -208,6 +208,11 @@ pub struct RingIntent {
 impl LayoutIntent {
     /// An intent that cannot be checked as meant is an error, not a finding.
     pub fn validate(&self) -> Result<()> {
+        for (k, r) in self.rings.iter().enumerate() {
+            if r.guards_nets.is_empty() || r.guards_nets.iter().any(|n| n.is_empty()) {
+                bail!("layout intent of {}: ring {k} guards no net (or an empty name)", self.top);
+            }
+        }
         let mut seen = BTreeSet::new();
         for g in &self.pairs {
             if !seen.insert(g.name.as_str()) {
@@ -742,6 +747,12 @@ pub fn check_flat(flat: &Flat, intent: &LayoutIntent) -> Result<LayoutCheckRepor
             &mut findings,
             &mut facts,
         );
+    }
+    // an intent that asks nothing of a cell with no device checks nothing:
+    // never a vacuous pass (with devices, their implants, NPC and gate
+    // contacts are still checked)
+    if intent.pairs.is_empty() && intent.rings.is_empty() && intent.mirror.is_none() && devs.is_empty() {
+        findings.push(format!("nothing to check: the intent of {} asks for no matched group, ring or mirror, and the cell has no device", intent.top));
     }
     check_implants(flat, &mut findings, &mut facts);
     check_npc(flat, &mut findings, &mut facts);

@@ -50,6 +50,12 @@ fn run_magic(kit: &Kit, dir: &Path, script: &str) -> Result<Ran> {
         .arg(kit.magicrc())
         .arg(&tcl);
     let ran = run_tool(cmd, dir, "magic.log")?;
+    judge_exit(&ran, dir)?;
+    Ok(ran)
+}
+
+/// A Magic run that crashed or exited non-zero is an error naming it.
+fn judge_exit(ran: &Ran, dir: &Path) -> Result<()> {
     if let Some(sig) = ran.signal {
         bail!(
             "Magic crashed (killed by signal {sig}) in {}; the log ends:\n{}",
@@ -65,7 +71,7 @@ fn run_magic(kit: &Kit, dir: &Path, script: &str) -> Result<Ran> {
             log_tail(&ran.log, 15)
         );
     }
-    Ok(ran)
+    Ok(())
 }
 
 fn require_done(done: &Path, ran: &Ran) -> Result<()> {
@@ -289,6 +295,34 @@ mod tests {
         assert!(parse_drc_list("2\tx\n").is_err());
         assert!(parse_drc_list("two\tx\nEND\n").is_err());
         assert!(parse_drc_list("END\n1\tx\n").is_err());
+    }
+
+    /// A crash, a non-zero exit and a missing or partial done marker each
+    /// fail naming it; a real crashing process gives the signal.
+    #[test]
+    fn a_crash_or_no_done_marker_fails_naming_it() {
+        let d = std::env::temp_dir().join(format!("signoff-magic-judge-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&d);
+        std::fs::create_dir_all(&d).unwrap();
+        let mut sh = Command::new("sh");
+        sh.args(["-c", "echo reading the cell; kill -SEGV $$"]);
+        let crashed = run_tool(sh, &d, "magic.log").unwrap();
+        let e = judge_exit(&crashed, &d).unwrap_err().to_string();
+        assert!(e.contains("Magic crashed (killed by signal 11)") && e.contains("reading the cell"), "{e}");
+        let mut sh = Command::new("sh");
+        sh.args(["-c", "exit 3"]);
+        let e = judge_exit(&run_tool(sh, &d, "magic.log").unwrap(), &d).unwrap_err().to_string();
+        assert!(e.contains("Magic exited with Some(3)"), "{e}");
+        let ok = Ran { status: Some(0), signal: None, log: d.join("magic.log"), seconds: 0.0 };
+        assert!(judge_exit(&ok, &d).is_ok());
+        let done = d.join("done.txt");
+        let e = require_done(&done, &ok).unwrap_err().to_string();
+        assert!(e.contains("did not finish its script") && e.contains("done.txt"), "{e}");
+        std::fs::write(&done, "EN").unwrap();
+        assert!(require_done(&done, &ok).is_err());
+        std::fs::write(&done, "END\n").unwrap();
+        assert!(require_done(&done, &ok).is_ok());
+        std::fs::remove_dir_all(&d).ok();
     }
 
     #[test]

@@ -4,7 +4,7 @@
 //! "Circuits match uniquely.": a match needs that final result AND none of
 //! the failure texts, AND a clean JSON report.
 
-use crate::run::{fresh_run_dir, input_file, log_tail, run_tool, sanitize};
+use crate::run::{fresh_run_dir, input_file, log_tail, run_tool, sanitize, Ran};
 use anyhow::{bail, Context, Result};
 use kit::Kit;
 use serde::{Deserialize, Serialize};
@@ -72,7 +72,24 @@ pub fn lvs(
         .arg(&report)
         .arg("-json");
     let ran = run_tool(cmd, &dir, "netgen.log")?;
-    let text = std::fs::read(&report).with_context(|| {
+    let (matched, problems) = judge_run(&ran, &report, &json)?;
+    Ok(LvsReport {
+        matched,
+        problems,
+        report_path: report,
+    })
+}
+
+/// What a netgen run left, judged: a crash, a missing report or JSON, or
+/// one that [`judge`] cannot read is an error naming it.
+pub fn judge_run(ran: &Ran, report: &Path, json: &Path) -> Result<(bool, Vec<String>)> {
+    if let Some(sig) = ran.signal {
+        bail!(
+            "netgen crashed (killed by signal {sig}); its log ends:\n{}",
+            log_tail(&ran.log, 15)
+        );
+    }
+    let text = std::fs::read(report).with_context(|| {
         format!(
             "netgen wrote no report {}; its log ends:\n{}",
             report.display(),
@@ -80,20 +97,14 @@ pub fn lvs(
         )
     })?;
     let text = String::from_utf8_lossy(&text);
-    let json_text = std::fs::read_to_string(&json).with_context(|| {
+    let json_text = std::fs::read_to_string(json).with_context(|| {
         format!(
             "netgen wrote no JSON report {}; its log ends:\n{}",
             json.display(),
             log_tail(&ran.log, 15)
         )
     })?;
-    let (matched, problems) =
-        judge(&text, Some(&json_text)).with_context(|| format!("reading {}", report.display()))?;
-    Ok(LvsReport {
-        matched,
-        problems,
-        report_path: report,
-    })
+    judge(&text, Some(&json_text)).with_context(|| format!("reading {}", report.display()))
 }
 
 /// LVS of a cell whose port order is declared: [`lvs`], then
@@ -279,6 +290,39 @@ pub fn judge(report: &str, json: Option<&str>) -> Result<(bool, Vec<String>)> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    /// Each thing netgen can fail to leave fails LVS with an error naming
+    /// it; the whole pair matches.
+    #[test]
+    fn missing_or_empty_reports_fail_naming_them() {
+        let d = std::env::temp_dir().join(format!("signoff-netgen-judge-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&d);
+        std::fs::create_dir_all(&d).unwrap();
+        let (rep, js) = (d.join("c.lvs.out"), d.join("c.lvs.json"));
+        let ran = |signal| Ran { status: Some(0), signal, log: d.join("netgen.log"), seconds: 0.0 };
+        std::fs::write(d.join("netgen.log"), "Reading netlist file\n").unwrap();
+        let good = "Final result: Circuits match uniquely.\n";
+        let good_json = r#"[{"name":["c","c"],"badnets":[],"badelements":[]}]"#;
+        let e = format!("{:#}", judge_run(&ran(None), &rep, &js).unwrap_err());
+        assert!(e.contains("netgen wrote no report") && e.contains("c.lvs.out") && e.contains("Reading netlist file"), "{e}");
+        std::fs::write(&rep, good).unwrap();
+        let e = format!("{:#}", judge_run(&ran(None), &rep, &js).unwrap_err());
+        assert!(e.contains("netgen wrote no JSON report") && e.contains("c.lvs.json"), "{e}");
+        for (j, why) in [("[]", "netgen JSON report is empty"), ("", "netgen JSON report"), ("[{\"name\"", "netgen JSON report"), ("{}", "is not a list")] {
+            std::fs::write(&js, j).unwrap();
+            let e = format!("{:#}", judge_run(&ran(None), &rep, &js).unwrap_err());
+            assert!(e.contains(why) && e.contains("c.lvs.out"), "{j:?}: {e}");
+        }
+        std::fs::write(&js, good_json).unwrap();
+        assert_eq!(judge_run(&ran(None), &rep, &js).unwrap(), (true, vec![]));
+        // a report cut before its final result
+        std::fs::write(&rep, "Subcircuit summary:\n").unwrap();
+        assert!(format!("{:#}", judge_run(&ran(None), &rep, &js).unwrap_err()).contains("no \"Final result:\""));
+        std::fs::write(&rep, good).unwrap();
+        let e = format!("{:#}", judge_run(&ran(Some(6)), &rep, &js).unwrap_err());
+        assert!(e.contains("netgen crashed (killed by signal 6)"), "{e}");
+        std::fs::remove_dir_all(&d).ok();
+    }
 
     #[test]
     fn clean_match() {

@@ -67,7 +67,20 @@ pub fn find_subckt(text: &str, name: &str) -> Result<SubcktHeader> {
             let names: Vec<_> = subckts(text).into_iter().map(|s| s.name).collect();
             bail!("no .subckt {name} (subckts found: {names:?})")
         }
-        1 => Ok(all.into_iter().next().unwrap()),
+        1 => {
+            let h = all.into_iter().next().unwrap();
+            // a netlist cut short (a tool killed mid-write) has no .ends
+            let closed = logical_lines(text)
+                .into_iter()
+                .filter(|(i, _, _)| *i >= h.line + h.nlines)
+                .map(|(_, _, l)| l.split_whitespace().next().unwrap_or("").to_ascii_lowercase())
+                .find(|w| w == ".ends" || w == ".subckt")
+                .is_some_and(|w| w == ".ends");
+            if !closed {
+                bail!(".subckt {name} has no .ends before the netlist ends or the next .subckt (truncated?)");
+            }
+            Ok(h)
+        }
         n => bail!(".subckt {name} is defined {n} times"),
     }
 }
@@ -168,6 +181,23 @@ mod tests {
     use super::*;
 
     const EXT: &str = "* NGSPICE file created from inv.ext - technology: sky130A\n\n.subckt inv VPB VNB VGND\n+ VPWR A Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.169 w=0.65 l=0.15\nC0 A VGND 0.04768f\n.ends\n";
+
+    /// A netlist cut anywhere inside the extracted cell is refused, naming
+    /// the cell; the whole one reads.
+    #[test]
+    fn a_netlist_truncated_before_ends_is_refused() {
+        let whole = "* x\n.subckt c a b\nX0 a b n w=1 l=1\nC0 a b 1f\n.ends\n";
+        assert!(find_subckt(whole, "c").is_ok());
+        for cut in [whole.find("C0").unwrap(), whole.find(".ends").unwrap(), whole.find("X0").unwrap()] {
+            let e = find_subckt(&whole[..cut], "c").unwrap_err().to_string();
+            assert!(e.contains(".subckt c has no .ends"), "{e}");
+            let e = wrap_pex(&whole[..cut], "c", &["a".into(), "b".into()]).unwrap_err().to_string();
+            assert!(e.contains("no .ends"), "{e}");
+        }
+        // another cell's .ends does not close this one
+        let e = find_subckt(".subckt c a b\nX0 a b n\n.subckt d a\n.ends\n", "c").unwrap_err().to_string();
+        assert!(e.contains("no .ends"), "{e}");
+    }
 
     #[test]
     fn headers_with_continuations() {

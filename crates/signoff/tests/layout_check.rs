@@ -832,3 +832,63 @@ fn res_ring_with_one_side_removed_fails() {
         rep.findings
     );
 }
+
+/// One grid step (5 nm) of gate length more on both fingers of one side,
+/// drawn so that its centroid stays put: the areas differ, nothing else
+/// does; A larger and B larger each fail.
+#[test]
+fn gate_area_one_grid_step_unequal_fails_alone() {
+    for (side, fingers) in [("a", [1usize, 4]), ("b", [2, 3])] {
+        let mut r = Row::good();
+        for (k, i) in fingers.into_iter().enumerate() {
+            r.l[i] = 505;
+            // the left finger grows leftwards, the right one rightwards
+            if k == 0 {
+                r.dx[i] = -5;
+            }
+        }
+        let rep = check(&format!("area_step_{side}"), &r);
+        assert!(!rep.pass && has(&rep, "gate areas differ"), "{side}: {:?}", rep.findings);
+        assert_eq!(rep.findings.len(), 1, "{side}: only the area: {:?}", rep.findings);
+    }
+}
+
+/// A GDS missing or cut short, a group on nets the cell does not have, a
+/// ring around nets with no device, and an intent that asks for nothing:
+/// each fails with its reason, none passes by checking nothing.
+#[test]
+fn missing_inputs_and_vacuous_intents_fail() {
+    let dir = workdir("layout_check-garbled");
+    let gds = dir.join("signoff_pair.gds");
+    write_gds(&gds, vec![draw("pair", &Row::good()).into_struct()]);
+    let e = format!("{:#}", layout_check(&dir.join("none.gds"), &intent("pair")).unwrap_err());
+    assert!(e.contains("none.gds"), "{e}");
+    let bytes = std::fs::read(&gds).unwrap();
+    let cut = dir.join("cut.gds");
+    std::fs::write(&cut, &bytes[..bytes.len() / 2]).unwrap();
+    let e = format!("{:#}", layout_check(&cut, &intent("pair")).unwrap_err());
+    assert!(e.contains("cut.gds"), "{e}");
+    // a top cell the GDS does not hold
+    assert!(layout_check(&gds, &intent("other")).is_err());
+    // a group on absent nets
+    let mut it = intent("pair");
+    it.pairs[0].a_net = "NOPE".into();
+    let rep = layout_check(&gds, &it).unwrap();
+    assert!(!rep.pass && has(&rep, "no gate on net NOPE (A)"), "{:?}", rep.findings);
+    // a ring around nets that no device is on
+    let mut it = intent("pair");
+    it.rings[0].guards_nets = vec!["NOPE".into()];
+    let rep = layout_check(&gds, &it).unwrap();
+    assert!(!rep.pass && has(&rep, "no device on the guarded nets NOPE"), "{:?}", rep.findings);
+    // a ring that guards no net, and an intent with nothing in it
+    let mut it = intent("pair");
+    it.rings[0].guards_nets.clear();
+    assert!(format!("{:#}", layout_check(&gds, &it).unwrap_err()).contains("ring 0 guards no net"));
+    let mut empty = Cell::new("blank");
+    empty.rect(MET1, 0, 0, 1000, 1000);
+    let mut it = intent("blank");
+    it.pairs.clear();
+    it.rings.clear();
+    let rep = check_cell("blank", empty, &it);
+    assert!(!rep.pass && has(&rep, "nothing to check"), "{:?}", rep.findings);
+}

@@ -194,3 +194,77 @@ fn outline_off_zero_with_either_origin_convention() {
     let r = lef_check(&l, &g, &ports).unwrap();
     assert!(!r.pass);
 }
+
+/// One grid step (5 nm) past each tolerance: the SIZE off by one step in
+/// either side, a pin rect one step past its metal on each side.
+#[test]
+fn one_grid_step_off_fails() {
+    for (w, h) in [(5005, 4000), (4995, 4000), (5000, 4005), (5000, 3995)] {
+        let mut l = Lef::good();
+        l.size_nm = (w, h);
+        let r = run(&format!("size{w}x{h}"), &l, &["A", "Y"]);
+        assert!(!r.pass && has(&r, "differs from the GDS outline 5.000 x 4.000 um"), "{w} x {h}: {:?}", r.findings);
+    }
+    // Y's met2 is (3000, 2000)-(4000, 3000): each side one step out
+    for (k, rect) in [(3000, 2000, 4005, 3000), (2995, 2000, 4000, 3000), (3000, 1995, 4000, 3000), (3000, 2000, 4000, 3005)].into_iter().enumerate() {
+        let mut l = Lef::good();
+        l.pins[1].2 = rect;
+        let r = run(&format!("pin_step{k}"), &l, &["A", "Y"]);
+        assert!(!r.pass && has(&r, "PIN Y: met2 rect"), "{rect:?}: {:?}", r.findings);
+    }
+}
+
+/// The LEF or GDS missing, cut short or garbled, a LEF with no MACRO,
+/// a macro with no SIZE and a pin with no RECT: each fails naming it.
+#[test]
+fn missing_or_garbled_inputs_fail_naming_them() {
+    let dir = workdir("lef_check-garbled");
+    let g = gds(&dir);
+    let ports = vec!["A".to_string(), "Y".to_string()];
+    let l = dir.join("signoff_lefcell.lef");
+    Lef::good().write(&l);
+    let good = std::fs::read_to_string(&l).unwrap();
+    let err = |lef: &std::path::Path, gds: &std::path::Path| format!("{:#}", lef_check(lef, gds, &ports).unwrap_err());
+    // no LEF; no GDS
+    let e = err(&dir.join("none.lef"), &g);
+    assert!(e.contains("reading LEF") && e.contains("none.lef"), "{e}");
+    let e = err(&l, &dir.join("none.gds"));
+    assert!(e.contains("reading GDS") && e.contains("none.gds"), "{e}");
+    // a GDS cut in half
+    let bytes = std::fs::read(&g).unwrap();
+    let cut = dir.join("cut.gds");
+    std::fs::write(&cut, &bytes[..bytes.len() / 2]).unwrap();
+    let e = err(&l, &cut);
+    assert!(e.contains("reading GDS") && e.contains("cut.gds"), "{e}");
+    // a LEF cut in half, and one of garbage
+    for (name, text) in [("half.lef", &good[..good.len() / 2]), ("junk.lef", "this is not LEF at all {\n")] {
+        let p = dir.join(name);
+        std::fs::write(&p, text).unwrap();
+        let e = err(&p, &g);
+        assert!(e.contains("reading LEF") && e.contains(name), "{name}: {e}");
+    }
+    // no MACRO
+    let p = dir.join("nomacro.lef");
+    LefLibrary::new().save(&p).unwrap();
+    let e = err(&p, &g);
+    assert!(e.contains("has no MACRO") && e.contains("nomacro.lef"), "{e}");
+    // no SIZE
+    let p = dir.join("nosize.lef");
+    let mut lib = LefLibrary::open(&l).unwrap_or_else(|_| {
+        // the writer's `MACRO name ;` quirk: read it as the check does
+        let t = good.replace("MACRO signoff_lefcell ;", "MACRO signoff_lefcell");
+        std::fs::write(&p, t).unwrap();
+        LefLibrary::open(&p).unwrap()
+    });
+    lib.macros[0].size = None;
+    lib.save(&p).unwrap();
+    let r = lef_check(&p, &g, &ports).unwrap();
+    assert!(!r.pass && r.findings.iter().any(|f| f.contains("has no SIZE")), "{:?}", r.findings);
+    // a pin with no RECT
+    lib.macros[0].size = Some((d(5000), d(4000)));
+    lib.macros[0].pins[1].ports[0].layers[0].geometries.clear();
+    let p = dir.join("norect.lef");
+    lib.save(&p).unwrap();
+    let r = lef_check(&p, &g, &ports).unwrap();
+    assert!(!r.pass && r.findings.iter().any(|f| f.contains("PIN Y has no RECT")), "{:?}", r.findings);
+}

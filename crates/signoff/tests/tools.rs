@@ -59,9 +59,9 @@ fn klayout_passes_inv1_and_fails_difftap3() {
     );
     assert_eq!(bad.total, bad.by_rule.values().sum::<usize>());
 
-    // an unknown top cell writes no report: an error, not a pass
+    // an unknown top cell stops the deck (exit 1, no report): an error, not a pass
     let e = drc_klayout(&k, &bad_gds, "no_such_cell", &w).unwrap_err();
-    assert!(format!("{e:#}").contains("no report"), "{e:#}");
+    assert!(format!("{e:#}").contains("KLayout exited with Some(1)") && format!("{e:#}").contains("no_such_cell not found"), "{e:#}");
     // a missing GDS is an error
     assert!(drc_klayout(&k, &w.join("missing.gds"), "x", &w).is_err());
 }
