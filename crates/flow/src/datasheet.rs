@@ -212,9 +212,21 @@ fn fom_line(table: &SpecTable, r: Option<&Report>, which: &str) -> Option<String
     if foms.is_empty() {
         return None;
     }
-    let w = foms.iter().map(|x| x.1).fold(f64::INFINITY, f64::min);
+    let (_, w) = fom_worst(&foms)?;
     let list: Vec<String> = foms.iter().map(|(k, f)| format!("{k} {:.0}", f * 1e3)).collect();
     Some(format!("Figure of merit GBW x CL / Itotal (MHz pF/mA, {which}): {}; worst {:.0}.", list.join(", "), w * 1e3))
+}
+
+/// The lowest figure of merit (higher is better) and its corner; of
+/// equals, the first.
+fn fom_worst(foms: &[(String, f64)]) -> Option<(&str, f64)> {
+    let mut w: Option<(&str, f64)> = None;
+    for (k, f) in foms {
+        if w.is_none_or(|(_, x)| *f < x) {
+            w = Some((k.as_str(), *f));
+        }
+    }
+    w
 }
 
 /// Simulated against hand: a signed ratio, or a difference for dB and deg.
@@ -642,5 +654,19 @@ mod tests {
         assert!(ds.contains("\nFigure of merit GBW x CL / Itotal (MHz pF/mA, post-layout): tt 950, ss 750, ff 1150; worst 750.\n"), "{ds}");
         let ds = render(&t, Some(&pre), None, None);
         assert!(!ds.contains("post-layout):"), "{ds}");
+    }
+
+    /// The figure of merit's worst corner, the figures in both orders and
+    /// with the worst first, in the middle and last.
+    #[test]
+    fn figure_of_merit_worst_in_any_order() {
+        let f = |v: &[(&str, f64)]| v.iter().map(|(k, x)| (k.to_string(), *x)).collect::<Vec<_>>();
+        for v in [[("tt", 1000.0), ("ss", 800.0), ("ff", 1200.0)], [("ss", 800.0), ("ff", 1200.0), ("tt", 1000.0)], [("ff", 1200.0), ("tt", 1000.0), ("ss", 800.0)]] {
+            let mut r = v;
+            r.reverse();
+            assert_eq!(fom_worst(&f(&v)), Some(("ss", 800.0)), "{v:?}");
+            assert_eq!(fom_worst(&f(&r)), Some(("ss", 800.0)), "{r:?}");
+        }
+        assert_eq!(fom_worst(&[]), None);
     }
 }

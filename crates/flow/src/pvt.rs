@@ -193,4 +193,95 @@ mod tests {
         hole.points.push(mk("b", None));
         assert_eq!(hole.failures(), vec!["PVT: no figure at b".to_string()]);
     }
+
+    fn point(name: &str, row: &str, v: f64) -> Point {
+        Point { corner: Corner { name: name.into(), process: Process::Tt, temp: 27.0, vdd: 1.8 }, values: [(row.to_string(), v)].into() }
+    }
+
+    fn sweep(points: Vec<Point>) -> Pvt {
+        Pvt { netlist: "extracted".into(), processes: vec![], temps: vec![], vdds: vec![], points, errors: vec![] }
+    }
+
+    /// Unequal figures in both orders, for a min, a max and a magnitude
+    /// row: the worst point and the count failing do not depend on the
+    /// order (a swap of min and max, or a fold kept from the first figure,
+    /// fails one of them).
+    #[test]
+    fn worst_in_both_orders_for_min_max_and_magnitude_rows() {
+        let t = crate::load_table("lab1_ota").unwrap();
+        for (id, vals, want, failing) in [
+            // dc_gain >= its limit: the lowest; one point under it
+            ("dc_gain", [t.row("dc_gain").unwrap().limit + 10.0, t.row("dc_gain").unwrap().limit - 1.0, t.row("dc_gain").unwrap().limit + 5.0], 1usize, 1usize),
+            // idd <= its limit: the highest; one over it
+            ("idd", [t.row("idd").unwrap().limit * 0.5, t.row("idd").unwrap().limit * 1.1, t.row("idd").unwrap().limit * 0.9], 1, 1),
+            // offset_sys |x| <= its limit: the largest magnitude, here negative
+            ("offset_sys", [t.row("offset_sys").unwrap().limit * 0.5, -t.row("offset_sys").unwrap().limit * 1.2, t.row("offset_sys").unwrap().limit * 0.9], 1, 1),
+        ] {
+            let row = t.row(id).unwrap();
+            let names = ["p0", "p1", "p2"];
+            let fwd = sweep((0..3).map(|k| point(names[k], id, vals[k])).collect());
+            let rev = sweep((0..3).rev().map(|k| point(names[k], id, vals[k])).collect());
+            for p in [&fwd, &rev] {
+                let (v, at, f, n) = p.worst(row).unwrap();
+                assert_eq!((v, at.as_str(), f, n), (vals[want], names[want], failing, 3), "{id}");
+            }
+        }
+    }
+
+    /// The 45-point worst case judged against the limits: the real grid of
+    /// points, every figure at its limit but one point just past one limit
+    /// (each sense and a magnitude), fails that row alone, with 1 of 45
+    /// points failing; at the limit everywhere, nothing fails.
+    #[test]
+    fn forty_five_points_at_the_limits_and_one_just_past() {
+        let t = crate::load_table("lab1_ota").unwrap();
+        let rows: Vec<&SpecRow> = t.rows.iter().filter(|r| r.over == Over::Corners && r.limit != 0.0).collect();
+        let at_limits = |past: Option<(&str, &str)>| -> Pvt {
+            sweep(
+                corners()
+                    .into_iter()
+                    .map(|c| {
+                        let values = rows
+                            .iter()
+                            .map(|r| {
+                                let mut v = r.limit;
+                                if past == Some((r.id.as_str(), c.name.as_str())) {
+                                    // just past: 1e-6 of the limit the wrong way
+                                    let step = r.limit.abs() * 1e-6;
+                                    v = if r.sense == spec::Sense::Min { v - step } else { v + step };
+                                }
+                                (r.id.clone(), v)
+                            })
+                            .collect();
+                        Point { corner: c, values }
+                    })
+                    .collect(),
+            )
+        };
+        let clean = at_limits(None);
+        assert_eq!(clean.points.len(), 45);
+        for r in &rows {
+            let (_, _, failing, n) = clean.worst(r).unwrap();
+            assert_eq!((failing, n), (0, 45), "{} at its limit everywhere", r.id);
+        }
+        let rendered = crate::datasheet::render_pvt(&t, &clean);
+        assert!(rendered.contains("| 0 of 45 |") && !rendered.contains("| 1 of 45 |"), "{rendered}");
+        let min = rows.iter().find(|r| r.sense == spec::Sense::Min).unwrap();
+        let max = rows.iter().find(|r| r.sense == spec::Sense::Max && !r.magnitude).unwrap();
+        let mag = rows.iter().find(|r| r.magnitude).unwrap();
+        for (r, at) in [(min, "ss_125_1p62"), (max, "ff_m40_1p98"), (mag, "fs_27_1p8")] {
+            let p = at_limits(Some((&r.id, at)));
+            for other in &rows {
+                let (v, w, failing, n) = p.worst(other).unwrap();
+                if other.id == r.id {
+                    assert_eq!((w.as_str(), failing, n), (at, 1, 45), "{} just past at {at}", r.id);
+                    assert!(!other.grade(&w, Some(v)).pass);
+                } else {
+                    assert_eq!(failing, 0, "{} fails with {} just past", other.id, r.id);
+                }
+            }
+            let line = crate::datasheet::render_pvt(&t, &p).lines().find(|l| l.starts_with(&format!("| {} |", r.id))).unwrap().to_string();
+            assert!(line.contains(&format!("| {at} |")) && line.ends_with("| 1 of 45 |"), "{line}");
+        }
+    }
 }

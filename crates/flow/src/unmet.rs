@@ -171,6 +171,34 @@ mod tests {
         }
     }
 
+    fn report_of(row_id: &str, figures: &[(&str, f64)]) -> checker::Report {
+        let t = crate::load_table("ota5t").unwrap();
+        let row = t.row(row_id).unwrap();
+        checker::Report { block: "ota5t".into(), netlist: "x".into(), rejected: None, notes: vec![], grades: figures.iter().map(|(c, v)| row.grade(c, Some(*v))).collect(), checks: vec![], measured: None }
+    }
+
+    /// The best and worst columns of a min, a max and a magnitude row, the
+    /// figures given in both orders: min and max swapped, or a fold that
+    /// keeps its first figure, fails one of them.
+    #[test]
+    fn best_and_worst_in_both_orders_for_each_kind_of_row() {
+        let t = crate::load_table("ota5t").unwrap();
+        for (id, figs, best, worst) in [
+            ("dc_gain", [("tt", 41.0), ("ss", 29.0), ("ff", 35.0)], "41.00 dB (tt)", "29.00 dB (ss)"),
+            ("idd", [("tt", 50e-6), ("ss", 40e-6), ("ff", 70e-6)], "ss", "ff"),
+            ("offset_sys", [("tt", 1e-3), ("ss", -4e-3), ("ff", -0.5e-3)], "ff", "ss"),
+        ] {
+            let mut rev = figs;
+            rev.reverse();
+            for f in [figs, rev] {
+                let l = of_block(&t, &[report_of(id, &f), report_of(id, &f)]);
+                let u = l.iter().find(|u| u.row == id).unwrap_or_else(|| panic!("{id} misses at one corner: listed"));
+                assert!(u.best == best || u.best.ends_with(&format!("({best})")), "{id} {f:?}: best {}", u.best);
+                assert!(u.worst == worst || u.worst.ends_with(&format!("({worst})")), "{id} {f:?}: worst {}", u.worst);
+            }
+        }
+    }
+
     #[test]
     fn a_gated_row_is_unmet_when_any_corner_misses() {
         let t = crate::load_table("ota5t").unwrap();

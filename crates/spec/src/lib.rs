@@ -959,6 +959,51 @@ mod tests {
         assert_eq!(Stat::Mean.of(&[]), None);
     }
 
+    /// Every order of unequal draws (each of the 24 of four) gives the same
+    /// statistic: a fold seeded from the wrong end, or min and max swapped,
+    /// fails in some order.
+    #[test]
+    fn statistics_in_every_order() {
+        let xs = [3.0, -7.0, 5.0, 1.0];
+        let mut orders = vec![];
+        for a in 0..4usize {
+            for b in (0..4).filter(|&b| b != a) {
+                for c in (0..4).filter(|&c| c != a && c != b) {
+                    // the one index left (0 + 1 + 2 + 3 = 6)
+                    let d = 6 - a - b - c;
+                    orders.push([xs[a], xs[b], xs[c], xs[d]]);
+                }
+            }
+        }
+        assert_eq!(orders.len(), 24);
+        for o in &orders {
+            assert_eq!(Stat::Min.of(o), Some(-7.0), "{o:?}");
+            assert_eq!(Stat::Max.of(o), Some(5.0), "{o:?}");
+            assert_eq!(Stat::AbsMax.of(o), Some(7.0), "{o:?}");
+            assert_eq!(Stat::Median.of(o), Some(2.0), "{o:?}");
+            assert_eq!(Stat::Mean.of(o), Some(0.5), "{o:?}");
+        }
+        // all negative: the largest magnitude is not the max
+        assert_eq!(Stat::AbsMax.of(&[-2.0, -9.0, -4.0]), Some(9.0));
+        assert_eq!(Stat::Max.of(&[-2.0, -9.0, -4.0]), Some(-2.0));
+    }
+
+    /// The worse of two unequal figures, given in both orders, for a min, a
+    /// max and a magnitude row of each sense.
+    #[test]
+    fn worst_in_both_orders_for_each_sense() {
+        let (lo, hi) = (-5.0, 3.0);
+        let min = row(Sense::Min, 0.0);
+        let max = row(Sense::Max, 0.0);
+        let (mut mag_max, mut mag_min) = (max.clone(), min.clone());
+        mag_max.magnitude = true;
+        mag_min.magnitude = true;
+        for (r, want, what) in [(&min, lo, "min"), (&max, hi, "max"), (&mag_max, lo, "magnitude max: |-5| > |3|"), (&mag_min, hi, "magnitude min: |3| < |-5|")] {
+            assert_eq!(r.worst(lo, hi), want, "{what}");
+            assert_eq!(r.worst(hi, lo), want, "{what}, reversed");
+        }
+    }
+
     #[test]
     fn addresses() {
         assert_eq!(Addr::parse("ac_ol.gbw_hz").unwrap(), Addr::Figure { bench: "ac_ol".into(), key: "gbw_hz".into() });
