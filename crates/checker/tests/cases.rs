@@ -60,6 +60,8 @@ fn student_cases_get_their_grades() {
     let all = cases();
     assert!(all.iter().any(|(_, e, _)| e == "pass"), "a passing student case is needed");
     assert!(all.iter().any(|(_, _, s)| s == "lab1_ota"), "lab 1 has its cases");
+    let misses = spec::misses::load(&root()).unwrap_or_else(|e| panic!("{e:#}"));
+    let mut bad = vec![];
     for (p, expect, spec) in &all {
         let name = p.file_stem().unwrap().to_string_lossy().to_string();
         let work = base.join(&name);
@@ -67,18 +69,22 @@ fn student_cases_get_their_grades() {
         let (code, out, err) = umcheck_with(spec, p, &work, pdk.as_deref());
         assert!(code == 0 || code == 1, "{name}: the checker crashed (exit {code}): {err}");
         let (verdict, rest) = expect.split_once(' ').unwrap_or((expect.as_str(), ""));
-        match verdict {
-            "pass" => assert_eq!(code, 0, "{name} must pass:\n{out}{err}"),
-            "fail" => {
-                assert_eq!(code, 1, "{name} must fail:\n{out}");
-                assert!(out.lines().any(|l| l.starts_with(&format!("| {rest} |")) && l.contains("FAIL")), "{name}: row {rest} must fail:\n{out}");
-            }
-            "reject" => {
-                assert_eq!(code, 1, "{name} must be rejected:\n{out}");
-                assert!(out.contains("netlist rejected") && out.contains(rest), "{name}: reason must say `{rest}`:\n{out}");
-                assert!(!work.join("dut.spice").exists(), "{name}: nothing may run for a rejected netlist");
-            }
+        let miss = match verdict {
+            "pass" => (code != 0).then(|| format!("must pass:\n{out}{err}")),
+            "fail" if code != 1 => Some(format!("must fail:\n{out}")),
+            "fail" => (!out.lines().any(|l| l.starts_with(&format!("| {rest} |")) && l.contains("FAIL"))).then(|| format!("row {rest} must fail:\n{out}")),
+            "reject" if code != 1 => Some(format!("must be rejected:\n{out}")),
+            "reject" if !(out.contains("netlist rejected") && out.contains(rest)) => Some(format!("reason must say `{rest}`:\n{out}")),
+            "reject" if work.join("dut.spice").exists() => Some("nothing may run for a rejected netlist".into()),
+            "reject" => None,
             other => panic!("{name}: unknown expectation {other}"),
+        };
+        // against the known misses (tests/cases/misses.toml)
+        let file = p.file_name().unwrap().to_string_lossy().to_string();
+        match spec::misses::judge(&misses, &file, miss.as_deref()) {
+            Ok(Some(reason)) => eprintln!("{file}: a known miss ({reason})"),
+            Ok(None) => {}
+            Err(e) => bad.push(e),
         }
         // nothing written beside the run folder
         let after: Vec<_> = std::fs::read_dir(&base).unwrap().filter_map(|e| e.ok().map(|e| e.file_name())).collect();
@@ -87,6 +93,7 @@ fn student_cases_get_their_grades() {
         }
         assert!(!base.join("pwned").exists() && !work.join("pwned").exists());
     }
+    assert!(bad.is_empty(), "{}", bad.join("\n"));
 }
 
 #[test]

@@ -305,6 +305,7 @@ fn hostile_cases_get_their_outcomes() {
     std::fs::create_dir_all(&base).unwrap();
     let gen_dir = base.join("generated");
     let mut mismatches = Vec::new();
+    let misses = spec::misses::load(&root()).unwrap_or_else(|e| panic!("{e:#}"));
     let all = manifest();
     for c in &all {
         let stem = c.file.trim_end_matches(".spice").to_string();
@@ -324,7 +325,13 @@ fn hostile_cases_get_their_outcomes() {
             t0.elapsed().as_secs_f64(),
             if verdict.is_some() { "MISMATCH" } else { "ok" }
         );
-        mismatches.extend(verdict);
+        // against the known misses: a listed one is accepted, a listed one
+        // that now gets its outcome fails, an unlisted mismatch fails
+        match spec::misses::judge(&misses, &format!("hostile/{}", c.file), verdict.as_deref()) {
+            Ok(Some(reason)) => eprintln!("{}: a known miss ({reason})", c.file),
+            Ok(None) => {}
+            Err(e) => mismatches.push(e),
+        }
     }
     assert!(
         mismatches.is_empty(),

@@ -133,12 +133,19 @@ fn every_case_gets_its_grade() {
     let base = root().join("build/tests/lab1_corpus");
     let _ = std::fs::remove_dir_all(&base);
     let mut bad = Vec::new();
+    let misses = spec::misses::load(&root()).unwrap_or_else(|e| panic!("{e:#}"));
+    // a case's miss against the known misses: listed, accepted; else a failure
+    let mut outcome = |file: &str, miss: Option<String>| match spec::misses::judge(&misses, &format!("lab1/{file}"), miss.as_deref()) {
+        Ok(Some(reason)) => eprintln!("{file}: a known miss ({reason}): {}", miss.unwrap_or_default()),
+        Ok(None) => {}
+        Err(e) => bad.push(e),
+    };
     for c in manifest() {
         let work = base.join(c.file.trim_end_matches(".spice"));
         let r = checker::check(&k, &t, &corpus().join(&c.file), checker::Admit::KitDevices, &work, jobs(), None, sim::Purpose::Grade).unwrap();
         let mut why = Vec::new();
         if let Some(rej) = &r.rejected {
-            bad.push(format!("{}: refused: {rej}", c.file));
+            outcome(&c.file, Some(format!("refused: {rej}")));
             continue;
         }
         let m = r.measured.as_ref().unwrap();
@@ -198,10 +205,10 @@ fn every_case_gets_its_grade() {
                 Err(e) => why.push(e),
             }
         }
-        if !why.is_empty() {
-            bad.push(format!("{} ({}): {}\n  errors: {:?}", c.file, c.what, why.join("; "), m.errors));
-        }
+        let miss = (!why.is_empty()).then(|| format!("({}): {}\n  errors: {:?}", c.what, why.join("; "), m.errors));
+        outcome(&c.file, miss);
     }
+    drop(outcome);
     assert!(bad.is_empty(), "{}", bad.join("\n"));
     proof.passed();
 }

@@ -1,6 +1,7 @@
-//! The known misses (tests/known_misses.md) and the tests marked
-//! `#[ignore = "known miss: ..."]` name each other: no failing test is
-//! hidden by a mark the list does not show, and no listed test is gone.
+//! The known misses (tests/cases/misses.toml, its `test` entries) and the
+//! tests marked `#[ignore = "known miss: ..."]` name each other: no failing
+//! test is hidden by a mark the list does not show, and no listed test is
+//! gone. Its `case` entries name corpus files that exist.
 
 use std::collections::BTreeSet;
 use std::path::Path;
@@ -32,25 +33,23 @@ fn marked(root: &Path) -> BTreeSet<String> {
     out
 }
 
-/// The `test` column of the list's table (a cell naming `file::test`).
-fn listed(md: &str) -> BTreeSet<String> {
-    md.lines()
-        .filter(|l| l.starts_with("| ") && !l.starts_with("| test |"))
-        .filter_map(|l| l.split('|').nth(1).map(|c| c.trim().trim_matches('`').to_string()))
-        .filter(|c| c.contains("::"))
-        .collect()
+/// The `test` entries of the list.
+fn listed(misses: &[spec::misses::Miss]) -> BTreeSet<String> {
+    misses.iter().filter_map(|m| m.test.clone()).collect()
 }
 
 #[test]
 fn the_list_and_the_marks_agree() {
     let root = flow::repo_root();
-    let md = std::fs::read_to_string(root.join("tests/known_misses.md")).expect("tests/known_misses.md");
-    assert!(md.contains("| test | reason |"), "the list has lost its table");
-    assert_eq!(marked(&root), listed(&md));
+    let misses = spec::misses::load(&root).unwrap_or_else(|e| panic!("{e:#}"));
+    assert_eq!(marked(&root), listed(&misses));
+    for c in misses.iter().filter_map(|m| m.case.as_deref()) {
+        assert!(root.join("tests/cases").join(c).is_file(), "{}: case {c} is not a file under tests/cases", spec::misses::FILE);
+    }
 }
 
 #[test]
-fn the_readers_see_a_mark_and_a_row() {
-    let md = "| test | reason |\n|---|---|\n| `lab1::x` | slow |\n| a find in README.md | no test |\n";
-    assert_eq!(listed(md), BTreeSet::from(["lab1::x".to_string()]));
+fn the_readers_see_a_mark_and_an_entry() {
+    let l = spec::misses::parse("[[miss]]\ntest = \"lab1::x\"\nreason = \"slow\"\nfound = \"2026-12-18\"\n[[miss]]\ncase = \"lab1/a.spice\"\nreason = \"r\"\nfound = \"d\"\n").unwrap();
+    assert_eq!(listed(&l), BTreeSet::from(["lab1::x".to_string()]));
 }

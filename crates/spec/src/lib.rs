@@ -6,6 +6,7 @@
 //! the result key that give the figure (CACE's idea: the datasheet names
 //! each parameter's testbench), so the runner needs no knowledge of blocks.
 
+pub mod misses;
 pub mod proof;
 
 use anyhow::{bail, Context, Result};
