@@ -1,8 +1,9 @@
 //! Lab 1 grading holds for any correct fully differential OTA, not only the
 //! reference: the corpus of tests/cases/lab1/ (OTAs the project designed
 //! apart from lab1_ota, of other topologies, each with its two planted
-//! faults; one that latches on a plain supply ramp; one whose differential
-//! slew differs between its edges by design) is graded at every corner of
+//! faults; one that latches on a plain supply ramp; two whose differential
+//! slew differs between its edges by design, one slower rising, one slower
+//! falling) is graded at every corner of
 //! specs/lab1_ota.toml and in its 30-run Monte Carlo, and every case gets
 //! the grade its manifest gives:
 //!   - a correct design passes every binding row everywhere, and no row of
@@ -10,9 +11,10 @@
 //!   - each row a case names under `fails` fails at every corner (a fault
 //!     fails its row wherever it is physical), and no binding row of any
 //!     case is unmeasured (a simulator's reason is never a grade);
-//!   - the asymmetric design's slower edge is the manifest's, by at least
-//!     its ratio, at every corner: a slew bench that measured one edge twice
-//!     (planted here) fails this test.
+//!   - each asymmetric design's slower edge is the manifest's, by at least
+//!     its ratio, at every corner, and the slew row's figure is that edge's
+//!     (the bench's min of the two, held in both orders): a slew bench that
+//!     measured one edge twice (planted here) fails this test.
 
 use serde::Deserialize;
 use std::collections::BTreeSet;
@@ -85,6 +87,11 @@ fn slew_asymmetry(t: &spec::SpecTable, m: &sim::Measured, slower: &str, min: f64
             return Err(format!("{}: rising or falling slew not measured", c.name));
         };
         let (slow, fast) = if slower == "rise" { (r, f) } else { (f, r) };
+        // the row's figure is the smaller of the two edges: the slower one's
+        let s = m.get(&c.name, "slew.slew_vps").ok_or_else(|| format!("{}: slew_vps not measured", c.name))?;
+        if s != slow {
+            return Err(format!("{}: slew_vps {s:.4e} V/s is not the slower ({slower}) edge's {slow:.4e} V/s (rising {r:.4e}, falling {f:.4e})", c.name));
+        }
         if fast / slow < min {
             return Err(format!("{}: rising {r:.4e} V/s, falling {f:.4e} V/s: the {slower} edge is not slower by {min}x", c.name));
         }
@@ -122,7 +129,9 @@ fn the_manifest_names_every_case() {
         }
     }
     assert!(cases.iter().any(|c| c.what == "latches" && c.fails == ["startup"]), "a design that latches on a plain supply ramp, failing the start-up row only");
-    assert!(cases.iter().any(|c| c.slower_edge.is_some() && c.slew_ratio_min.unwrap_or(0.0) >= 1.5 && c.expect == "pass"), "a correct design whose edges differ by 1.5x");
+    for edge in ["rise", "fall"] {
+        assert!(cases.iter().any(|c| c.slower_edge.as_deref() == Some(edge) && c.slew_ratio_min.unwrap_or(0.0) >= 1.5 && c.expect == "pass"), "a correct design whose {edge} edge is the slower by 1.5x");
+    }
 }
 
 #[test]

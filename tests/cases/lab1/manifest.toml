@@ -4,8 +4,10 @@
 #   file            the netlist (in this folder); its header gives topology and hand sizing
 #   what            design: a correct OTA of its own topology; cc_half, pair_short: that
 #                   design with a planted fault; latches: correct but for its start-up;
-#                   slew_asymmetric: correct, its edges unequal by design; latched: not
-#                   an amplifier, no op point near vcmref at all
+#                   slew_asymmetric: correct, its edges unequal by design (slewasym slower
+#                   rising, slewasym_fall slower falling); cm_shift: correct, its output
+#                   common mode moves far from vcmref under a large differential signal;
+#                   latched: not an amplifier, no op point near vcmref at all
 #   expect          pass: every binding row passes at every corner and in the Monte Carlo,
 #                   and no row, stretch rows too, is n/a; fail: some binding row fails
 #   fails           rows that must fail by their figure at every corner (the fault is
@@ -90,3 +92,15 @@ what = "slew_asymmetric"
 expect = "pass"
 slower_edge = "rise"
 slew_ratio_min = 1.5
+
+[[case]]
+file = "slewasym_fall.spice"
+what = "slew_asymmetric"
+expect = "pass"
+slower_edge = "fall"
+slew_ratio_min = 1.5
+
+[[case]]
+file = "dda_cmshift.spice"
+what = "cm_shift"
+expect = "pass"
