@@ -18,7 +18,10 @@
 * (DC, settled by construction), the high level Vod at 515 ns and the low
 * level after the falling edge Vod at 999 ns, each taken only once the last
 * 100 ns before it (415-515 ns, 899-999 ns) show Vod flat within 1 % of
-* the step. A follower that does not follow (its step is not 0.8 V within
+* the step. At t = 0 the outputs must follow the input (Vod within 10 % of
+* -0.4 V), else the op point is latched; their common mode is not judged
+* here (a large differential signal may move it; the table's own rows
+* grade it). A follower that does not follow (its step is not 0.8 V within
 * 10 %: latched, clipped or not of unity gain), an edge that has not
 * settled by the end of its half period, or an edge that never crosses its
 * 20 % or 60 % level, is a bench error (@@!) naming the edge, and gives no
@@ -53,12 +56,9 @@ let tstep = 0.4n - 0.38n*{{FULL}}
 tran $&tstep 1000n 0 $&tstep
 let vpo = v(outp)[0]
 let vno = v(outn)[0]
-let vro = v(vcmref)[0]
-let lchp = abs(vpo - vro)
-let lchn = abs(vno - vro)
-let lchc = abs((vpo + vno)/2 - vro)
-if lchp > 0.3 or lchn > 0.3 or lchc > {{OP_CM_BAND}}
-  echo "@@! op point latched: the outputs are not where a working CMFB holds them at t = 0 (outp $&vpo V, outn $&vno V: an output more than 0.3 V, or their mean more than {{OP_CM_BAND}} V, from vcmref)"
+let vod0 = vpo - vno
+if abs(vod0 + 0.4) > 0.04
+  echo "@@! op point latched: the outputs do not follow the input at t = 0 (outp $&vpo V, outn $&vno V: Vod $&vod0 V for an input of -0.4 V, more than 10 % off)"
 else
   let vod = v(outp) - v(outn)
   let vl = vod[0]

@@ -12,8 +12,3 @@
 #   reason  why it misses; found: when (date, and the commit or issue)
 # Finds in files a change could not touch go here too, as a `case` naming
 # the file.
-
-[[miss]]
-case = "lab1/dda_cmshift.spice"
-reason = "the slew bench's latch test applies the zero-signal CM band (0.1 V) at its start, where the differential input is held at -0.4 V: this design's outputs follow the input but their common mode sits about 0.4 V below vcmref there, so slew is reported 'op point latched' and is n/a at tt, ss and ff"
-found = "2026-12-18, issue 29 (a correct design 106 mV above vcmref at ss; this case reproduces it)"
