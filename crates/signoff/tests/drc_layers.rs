@@ -21,7 +21,7 @@
 //! KLayout deck (the latch-up reach from Magic's tech file) and holds it
 //! equal to the `kit::rules` value the groups are drawn with.
 //!
-//! The 26 cells, two decks each, run once per test binary (the tests below
+//! The 29 cells, two decks each, run once per test binary (the tests below
 //! share them), at most `available_parallelism()` tool processes at once
 //! (and within the crate's machine-wide tool slots).
 
@@ -48,6 +48,12 @@ enum Fault {
     Larger,
     /// one diffusion one step past the tap reach (latch-up)
     Farther,
+    /// the last shape of the row one step narrower: one width under its rule
+    Narrower,
+    /// one pad's edge one step in: one enclosure under its rule
+    LessEnclosed,
+    /// one shape one step shorter: one area under its rule
+    Smaller,
 }
 
 /// How a deck stands on a case.
@@ -69,6 +75,12 @@ enum Side {
     Size,
     /// maximum distance from diffusion to a tap (Magic's latch-up rule)
     Reach,
+    /// minimum width of a shape
+    Width,
+    /// minimum enclosure of a cut by a metal
+    Enclosure,
+    /// minimum area of a shape (value in nm2)
+    Area,
 }
 
 /// One item kind: a group in the baseline and its twin.
@@ -95,6 +107,10 @@ enum DeckValue {
     Width,
     /// `drc(length > V)` or `without_length(nil, V + 1.dbu)`
     MaxLength,
+    /// `.enclosing(cut, V, ...)`
+    Enclosing,
+    /// `.with_area(0..V)`, um2 (the case's value in nm2)
+    Area,
 }
 
 // Magic reads each GDS cut as a contact area and checks the spacing of
@@ -163,10 +179,38 @@ fn cases() -> Vec<Case> {
             side: Size,
             value: r::LICON,
             // the deck's only licon size rule is the minimum width
-            deck_rule: Some(("licon.3", Width)),
+            deck_rule: Some(("licon.3", DeckValue::Width)),
             klayout: Blind(KLAYOUT_NO_LICON_SIZE),
             magic: Blind(MAGIC_NO_CUT_SIZE),
             group: "licon",
+        },
+        // one of each other kind, in both decks: a width, an enclosure, an area
+        Case {
+            layer: "li1",
+            side: Side::Width,
+            value: r::LI_W,
+            deck_rule: Some(("li.1", DeckValue::Width)),
+            klayout: Rule("li.1"),
+            magic: Rule("(li.1)"),
+            group: "li1",
+        },
+        Case {
+            layer: "met3",
+            side: Side::Enclosure,
+            value: r::MET3_ENC_VIA2,
+            deck_rule: Some(("m3.4", DeckValue::Enclosing)),
+            klayout: Rule("m3.4"),
+            magic: Rule("(met3.4)"),
+            group: "enc",
+        },
+        Case {
+            layer: "met1",
+            side: Side::Area,
+            value: MET1_MIN_AREA_NM2,
+            deck_rule: Some(("m1.6", DeckValue::Area)),
+            klayout: Rule("m1.6"),
+            magic: Rule("(met1.6)"),
+            group: "m1area",
         },
         Case {
             layer: "diff",
@@ -186,6 +230,10 @@ fn cases() -> Vec<Case> {
 fn magic_ptap_reach_nm() -> i64 {
     17 * 840 + 635
 }
+
+/// m1.6, nm2 (both decks): the smallest met1 square on the grid that meets
+/// it is 290 nm (0.0841 um2); 290 x 285 is under it.
+const MET1_MIN_AREA_NM2: i64 = 83_000;
 
 /// A pen: a cell and an origin, coordinates in nm.
 struct Pen<'a> {
@@ -314,8 +362,36 @@ fn draw_group(g: &str, p: &mut Pen, f: Fault) {
             f,
         ),
         "li1" => {
-            for x in row3(r::LI_W, r::LI_SPACE, f) {
-                p.rect(ly::LI1, x, 0, x + r::LI_W, 500);
+            for (i, x) in row3(r::LI_W, r::LI_SPACE, f).into_iter().enumerate() {
+                let w = r::LI_W - if i == 2 && f == Fault::Narrower { STEP } else { 0 };
+                p.rect(ly::LI1, x, 0, x + w, 500);
+            }
+        }
+        // three via2, each in a met2 pad 100 past it and a met3 pad exactly
+        // its enclosure past it in y (wider in x); `LessEnclosed` lowers the
+        // last met3 pad's top edge a step
+        "enc" => {
+            let e = r::MET3_ENC_VIA2;
+            for (i, x) in row3(r::VIA2 + 1000, 1000, Fault::None).into_iter().enumerate() {
+                let (cx, cy) = (x + 500, 0);
+                p.rect(ly::VIA2, cx, cy, cx + r::VIA2, cy + r::VIA2);
+                p.rect(ly::MET2, cx - 100, cy - 100, cx + r::VIA2 + 100, cy + r::VIA2 + 100);
+                let less = if i == 2 && f == Fault::LessEnclosed { STEP } else { 0 };
+                p.rect(ly::MET3, x, cy - e, x + r::VIA2 + 1000, cy + r::VIA2 + e - less);
+            }
+        }
+        // three met1 squares of the smallest area m1.6 allows on the grid,
+        // each on an mcon with its li1 pad; `Smaller` lowers the last one's
+        // top edge a step
+        "m1area" => {
+            let w = 290;
+            assert!(w * w >= MET1_MIN_AREA_NM2 && w * (w - STEP) < MET1_MIN_AREA_NM2);
+            for (i, x) in row3(w, 1000, Fault::None).into_iter().enumerate() {
+                let h = w - if i == 2 && f == Fault::Smaller { STEP } else { 0 };
+                p.rect(ly::MET1, x, 0, x + w, h);
+                let c = (w - r::MCON) / 2;
+                p.rect(ly::MCON, x + c, c, x + c + r::MCON, c + r::MCON);
+                p.rect(ly::LI1, x + c, c - 165, x + c + r::MCON, c + r::MCON + 165);
             }
         }
         // three mcons in a row between one li1 and one met1
@@ -436,9 +512,9 @@ fn draw_group(g: &str, p: &mut Pen, f: Fault) {
 }
 
 /// Every group, in placement order.
-const GROUPS: [&str; 21] = [
+const GROUPS: [&str; 23] = [
     "diff", "tap", "nwell", "poly", "hpo", "licon", "li1", "mcon", "met1", "via", "met2", "via2", "met3", "via3",
-    "capm", "met4", "npc", "nsdm", "psdm", "rpm", "lu",
+    "capm", "met4", "npc", "nsdm", "psdm", "rpm", "enc", "m1area", "lu",
 ];
 
 /// The whole cell: every group on a 14 um grid, five to a row; the
@@ -479,6 +555,9 @@ fn fault_of(c: &Case) -> Fault {
         Side::Spacing => Fault::Closer,
         Side::Size => Fault::Larger,
         Side::Reach => Fault::Farther,
+        Side::Width => Fault::Narrower,
+        Side::Enclosure => Fault::LessEnclosed,
+        Side::Area => Fault::Smaller,
     }
 }
 
@@ -687,6 +766,27 @@ fn a_fault_only_one_deck_sees_still_fails_the_verdict() {
     assert!(bad.is_empty(), "{}", bad.join("\n\n"));
 }
 
+/// Min side of a width: one li1 strip of three a grid step under li.1
+/// fails the verdict, named in both decks.
+#[test]
+fn one_width_a_grid_under_its_rule_fails_the_verdict() {
+    judge_side(Side::Width);
+}
+
+/// Min side of an enclosure: one met3 pad of three a grid step short of
+/// m3.4's enclosure of its via2 fails the verdict, named in both decks.
+#[test]
+fn one_enclosure_a_grid_under_its_rule_fails_the_verdict() {
+    judge_side(Side::Enclosure);
+}
+
+/// Min side of an area: one met1 square of three a grid step short of
+/// m1.6's area fails the verdict, named in both decks.
+#[test]
+fn one_area_a_grid_under_its_rule_fails_the_verdict() {
+    judge_side(Side::Area);
+}
+
 /// Latch-up, Magic's reach from a p-tap's contact: the three n-diffusions
 /// exactly at it pass (the baseline); one a grid step farther fails the
 /// verdict with LU.2, which only Magic checks.
@@ -743,6 +843,15 @@ fn drawn_values_are_the_decks() {
                             .and_then(|x| x.1.split(" + ").next())
                     })
                     .and_then(num),
+                DeckValue::Enclosing => l
+                    .split_once(".enclosing(")
+                    .and_then(|x| x.1.split(", ").nth(1))
+                    .and_then(num),
+                DeckValue::Area => l
+                    .split_once(".with_area(0..")
+                    .and_then(|x| x.1.split(')').next())
+                    .and_then(|v| v.trim().parse::<f64>().ok())
+                    .map(|v| (v * 1e6).round() as i64),
             };
             if v != Some(c.value) {
                 bad.push(format!(
