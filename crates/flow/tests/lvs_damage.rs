@@ -277,3 +277,56 @@ fn mim_pair() {
 fn hpo_pair() {
     damage("hpo_pair");
 }
+
+/// The two schematic values of a property around netgen's tolerance `t`
+/// on a `grid` (um): the largest whose delta from `v0` is within `t`, and
+/// the next one up, past it.
+fn grid_twins(v0: f64, t: f64, grid: f64) -> (f64, f64) {
+    // 2 (a - v0) / (a + v0) <= t  <=>  a <= v0 (2 + t) / (2 - t)
+    let edge = v0 * (2.0 + t) / (2.0 - t);
+    let k = (edge / grid + 1e-9).floor();
+    (k * grid, (k + 1.0) * grid)
+}
+
+/// One grid step (5 nm of total W) on a real cell: ota5t's tail nfet XM5 on
+/// a copy of its schematic at the last W on the grid within netgen's
+/// tolerance matches its extracted layout; one step more fails, naming the
+/// device and W. netgen only, on the reference's own extraction (no other
+/// gate: `ota5t` above holds LVS alone failing).
+#[test]
+fn ota5t_one_grid_step_past_netgens_tolerance() {
+    let (refdir, ..) = built("ota5t");
+    let sch = std::fs::read_to_string(refdir.join("ota5t.spice")).unwrap();
+    let k = kit();
+    let setup = std::fs::read_to_string(k.netgen_setup()).unwrap();
+    let model = model_of(instance_line(&sch, "XM5"));
+    let t = setup_tolerance(&setup, &model, "w").unwrap();
+    let v0: f64 = instance_line(&sch, "XM5").split_whitespace().find_map(|w| w.strip_prefix("W=")).unwrap().parse().unwrap();
+    let (inside, past) = grid_twins(v0, t, 0.005);
+    let (di, dp) = (netgen_delta(inside, v0), netgen_delta(past, v0));
+    assert!(di <= t && dp > t && (past - inside - 0.005).abs() < 1e-9, "{v0}: {inside} ({di}) {past} ({dp}) against {t}");
+    let base = scratch("lvs_damage/ota5t_grid");
+    let lay = refdir.join("lvs/magic_extract-ota5t/ota5t.spice");
+    let t_ = flow::load_table("ota5t").unwrap();
+    let run = |name: &str, w: f64| {
+        let (text, _, new) = scaled(&sch, &["XM5"], "W", w / v0);
+        assert_eq!(new, shown(w));
+        let p = base.join(format!("{name}.spice"));
+        std::fs::write(&p, text).unwrap();
+        signoff::lvs_cell(&k, &lay, &p, "ota5t", &t_.block.ports, &base.join(name)).unwrap()
+    };
+    let r = run("inside", inside);
+    assert!(r.matched, "XM5 W {v0} -> {inside} (delta {:.4} % within {} %): {:?}", di * 100.0, t * 100.0, r.problems);
+    let r = run("past", past);
+    assert!(!r.matched, "XM5 W {v0} -> {past} (delta {:.4} %) must fail", dp * 100.0);
+    let named = r.problems.iter().any(|p| p.starts_with("property error: ") && p.contains(&format!("vs. {model}:M5: w circuit1: ")) && p.contains(&format!("circuit2: {}", shown(past))));
+    assert!(named, "XM5 W {past}: no property error on w: {:?}", r.problems);
+    eprintln!("ota5t XM5 W {v0}: {inside} (netgen delta {:.4} %) matches, {past} ({:.4} %) fails: {:?}", di * 100.0, dp * 100.0, r.problems.first());
+}
+
+#[test]
+fn grid_twins_straddle_the_tolerance() {
+    let (i, p) = grid_twins(18.0, 0.01, 0.005);
+    assert_eq!((shown(i), shown(p)), ("18.18".to_string(), "18.185".to_string()));
+    assert!(netgen_delta(i, 18.0) <= 0.01 && netgen_delta(p, 18.0) > 0.01);
+}
