@@ -24,18 +24,14 @@ pub struct Point {
 
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct Pvt {
-    /// which netlist ran: "extracted" (after layout) or "schematic"
-    #[serde(default = "schematic")]
+    /// which netlist ran: "extracted" (after layout) or "schematic";
+    /// required (a sweep that does not say is not taken for either)
     pub netlist: String,
     pub processes: Vec<String>,
     pub temps: Vec<f64>,
     pub vdds: Vec<f64>,
     pub points: Vec<Point>,
     pub errors: Vec<String>,
-}
-
-fn schematic() -> String {
-    "schematic".into()
 }
 
 /// The corner name of a point: `ss_125_1p62`, `ff_m40_1p98`.
@@ -174,6 +170,18 @@ mod tests {
         mag.magnitude = true;
         assert_eq!(worst_of(&mag, xs), Some((-5.0, "b")));
         assert_eq!(worst_of(gain, Vec::<(f64, &str)>::new()), None);
+    }
+
+    /// A pvt.json that does not say which netlist ran is refused, naming
+    /// the file and the field (it used to read as the schematic's).
+    #[test]
+    fn a_sweep_without_its_netlist_is_refused() {
+        let d = std::env::temp_dir().join(format!("um-pvt-netlist-{}", std::process::id()));
+        std::fs::create_dir_all(&d).unwrap();
+        std::fs::write(d.join("pvt.json"), r#"{"processes": [], "temps": [], "vdds": [], "points": [], "errors": []}"#).unwrap();
+        let e = format!("{:#}", read(&d).unwrap_err());
+        assert!(e.contains("pvt.json") && e.contains("netlist"), "{e}");
+        std::fs::remove_dir_all(&d).ok();
     }
 
     /// `um pvt` fails on bench errors, an empty sweep and a point without

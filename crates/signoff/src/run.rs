@@ -167,4 +167,14 @@ mod tests {
         assert!(fill_tcl("x {{A}} {{B}}", &[("A", "a")]).is_err());
         assert!(fill_tcl("x", &[("A", "a")]).is_err());
     }
+
+    /// A tool that is not on PATH is an error naming it, never a pass.
+    #[test]
+    fn a_tool_that_cannot_start_fails_naming_it() {
+        let d = std::env::temp_dir().join(format!("signoff-run-missing-{}", std::process::id()));
+        std::fs::create_dir_all(&d).unwrap();
+        let e = format!("{:#}", run_tool(Command::new("klayout-not-on-this-machine"), &d, "x.log").unwrap_err());
+        assert!(e.contains("klayout-not-on-this-machine") && e.contains("is the tool installed"), "{e}");
+        std::fs::remove_dir_all(&d).ok();
+    }
 }
