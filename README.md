@@ -343,17 +343,38 @@ magnitude; `flow/tests/limits.rs`), the cross-checks (each check at each
 corner, past its ratio either way or its difference either sign;
 `checker/tests/verdict.rs`), the unmet list (`flow/src/unmet.rs`), DRC
 (each layer kind the cells draw, one spacing one grid under its rule and
-one cut one grid over its size, in each deck, and a fault only one deck
+one cut one grid over its size, one width, one enclosure and one area one
+grid under theirs, in each deck, and a fault only one deck
 sees; `signoff/tests/drc_layers.rs`), LVS (one port label one grid off its
 shape, one device's W or L one grid past netgen's 1 %;
 `signoff/tests/lvs_items.rs`; on a copy of every laid-out cell's
 schematic, one device's W or L scaled by 1 + 1.1 t, t the tolerance read
 from the kit's netgen setup, fails LVS alone naming the device and the
 property, 1 + 0.9 t passes every gate, and two ports swapped on the
-`.subckt` line fail LVS alone naming both; `flow/tests/lvs_damage.rs`) and the layout check (one ring of three
+`.subckt` line fail LVS alone naming both; `flow/tests/lvs_damage.rs`, which also holds ota5t's tail nfet at the
+last W on a 5 nm grid within that tolerance and one step past it), the LEF
+check (its SIZE and each side of a pin rect one grid step off;
+`signoff/tests/lef_check.rs`) and the layout check (one ring of three
 opened by one grid, one group of three one grid past its centroid
 tolerance each way, each mirror term either side;
-`signoff/tests/layout_items.rs`, `layout_mirror.rs`).
+`signoff/tests/layout_items.rs`, `layout_mirror.rs`; one group's gate
+area one grid step larger on either side, its centroid kept,
+`layout_check.rs`), and the 45-point PVT worst case (every point at the
+limits, one point just past a min, a max and a magnitude limit;
+`flow/src/pvt.rs`).
+
+Every gate fails closed: a tool that cannot start, crashes or exits
+non-zero, a report, log section, done marker or JSON that is missing,
+cut short, garbled or for another cell, a netlist cut before `.ends`, a
+LEF or GDS missing or unreadable, a macro without SIZE or a pin without
+RECT, a layout intent that checks nothing, and a `pre.json`, `post.json`,
+`signoff.json` or `pvt.json` that does not parse are each an error or a
+finding naming the input, never a pass or a step taken as not run; each
+has its test beside the gate's code. `um pvt` exits 1 on a bench error.
+Every fold (a statistic of the draws, a row's worst, the unmet list's
+best and worst, the figure of merit's worst corner) is tested on unequal
+inputs in both orders for min, max and magnitude rows; each fails when
+min and max change places.
 
 ## Layout of the repository
 
