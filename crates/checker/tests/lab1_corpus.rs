@@ -1,8 +1,9 @@
 //! Lab 1 grading holds for any correct fully differential OTA, not only the
 //! reference: the corpus of tests/cases/lab1/ (OTAs the project designed
 //! apart from lab1_ota, of other topologies, each with its two planted
-//! faults; one that latches on a plain supply ramp; one whose differential
-//! slew differs between its edges by design) is graded at every corner of
+//! faults; one that latches on a plain supply ramp; two whose differential
+//! slew differs between its edges by design, one slower rising, one slower
+//! falling) is graded at every corner of
 //! specs/lab1_ota.toml and in its 30-run Monte Carlo, and every case gets
 //! the grade its manifest gives:
 //!   - a correct design passes every binding row everywhere, and no row of
@@ -10,9 +11,10 @@
 //!   - each row a case names under `fails` fails at every corner (a fault
 //!     fails its row wherever it is physical), and no binding row of any
 //!     case is unmeasured (a simulator's reason is never a grade);
-//!   - the asymmetric design's slower edge is the manifest's, by at least
-//!     its ratio, at every corner: a slew bench that measured one edge twice
-//!     (planted here) fails this test.
+//!   - each asymmetric design's slower edge is the manifest's, by at least
+//!     its ratio, at every corner, and the slew row's figure is that edge's
+//!     (the bench's min of the two, held in both orders): a slew bench that
+//!     measured one edge twice (planted here) fails this test.
 
 use serde::Deserialize;
 use std::collections::BTreeSet;
@@ -85,6 +87,11 @@ fn slew_asymmetry(t: &spec::SpecTable, m: &sim::Measured, slower: &str, min: f64
             return Err(format!("{}: rising or falling slew not measured", c.name));
         };
         let (slow, fast) = if slower == "rise" { (r, f) } else { (f, r) };
+        // the row's figure is the smaller of the two edges: the slower one's
+        let s = m.get(&c.name, "slew.slew_vps").ok_or_else(|| format!("{}: slew_vps not measured", c.name))?;
+        if s != slow {
+            return Err(format!("{}: slew_vps {s:.4e} V/s is not the slower ({slower}) edge's {slow:.4e} V/s (rising {r:.4e}, falling {f:.4e})", c.name));
+        }
         if fast / slow < min {
             return Err(format!("{}: rising {r:.4e} V/s, falling {f:.4e} V/s: the {slower} edge is not slower by {min}x", c.name));
         }
@@ -122,7 +129,9 @@ fn the_manifest_names_every_case() {
         }
     }
     assert!(cases.iter().any(|c| c.what == "latches" && c.fails == ["startup"]), "a design that latches on a plain supply ramp, failing the start-up row only");
-    assert!(cases.iter().any(|c| c.slower_edge.is_some() && c.slew_ratio_min.unwrap_or(0.0) >= 1.5 && c.expect == "pass"), "a correct design whose edges differ by 1.5x");
+    for edge in ["rise", "fall"] {
+        assert!(cases.iter().any(|c| c.slower_edge.as_deref() == Some(edge) && c.slew_ratio_min.unwrap_or(0.0) >= 1.5 && c.expect == "pass"), "a correct design whose {edge} edge is the slower by 1.5x");
+    }
 }
 
 #[test]
@@ -133,12 +142,19 @@ fn every_case_gets_its_grade() {
     let base = root().join("build/tests/lab1_corpus");
     let _ = std::fs::remove_dir_all(&base);
     let mut bad = Vec::new();
+    let misses = spec::misses::load(&root()).unwrap_or_else(|e| panic!("{e:#}"));
+    // a case's miss against the known misses: listed, accepted; else a failure
+    let mut outcome = |file: &str, miss: Option<String>| match spec::misses::judge(&misses, &format!("lab1/{file}"), miss.as_deref()) {
+        Ok(Some(reason)) => eprintln!("{file}: a known miss ({reason}): {}", miss.unwrap_or_default()),
+        Ok(None) => {}
+        Err(e) => bad.push(e),
+    };
     for c in manifest() {
         let work = base.join(c.file.trim_end_matches(".spice"));
         let r = checker::check(&k, &t, &corpus().join(&c.file), checker::Admit::KitDevices, &work, jobs(), None, sim::Purpose::Grade).unwrap();
         let mut why = Vec::new();
         if let Some(rej) = &r.rejected {
-            bad.push(format!("{}: refused: {rej}", c.file));
+            outcome(&c.file, Some(format!("refused: {rej}")));
             continue;
         }
         let m = r.measured.as_ref().unwrap();
@@ -198,10 +214,10 @@ fn every_case_gets_its_grade() {
                 Err(e) => why.push(e),
             }
         }
-        if !why.is_empty() {
-            bad.push(format!("{} ({}): {}\n  errors: {:?}", c.file, c.what, why.join("; "), m.errors));
-        }
+        let miss = (!why.is_empty()).then(|| format!("({}): {}\n  errors: {:?}", c.what, why.join("; "), m.errors));
+        outcome(&c.file, miss);
     }
+    drop(outcome);
     assert!(bad.is_empty(), "{}", bad.join("\n"));
     proof.passed();
 }

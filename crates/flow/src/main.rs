@@ -147,10 +147,7 @@ fn run() -> Result<bool> {
         Cmd::Datasheet { block } => {
             let t = load_table(&block)?;
             let dir = cell_dir(&block);
-            let pre = flow::read_report(&dir, "pre");
-            let post = flow::read_report(&dir, "post");
-            let so = flow::read_signoff(&dir);
-            print!("{}", flow::datasheet_of(&t, &dir, pre.as_ref(), post.as_ref(), so.as_ref()));
+            print!("{}", flow::datasheet_in(&t, &dir)?);
             Ok(true)
         }
         Cmd::Pvt { block, datasheet } => {
@@ -166,17 +163,21 @@ fn run() -> Result<bool> {
             }
             let p = flow::pvt::run(&kit, &t, &net, laid_out, &dir, flow::jobs())?;
             print!("{}", flow::datasheet::render_pvt(&t, &p));
-            let ds = flow::datasheet_of(&t, &dir, flow::read_report(&dir, "pre").as_ref(), flow::read_report(&dir, "post").as_ref(), flow::read_signoff(&dir).as_ref());
+            let ds = flow::datasheet_in(&t, &dir)?;
             std::fs::write(dir.join("datasheet.md"), &ds)?;
             if let Some(d) = datasheet {
                 std::fs::write(&d, &ds).with_context(|| format!("cannot write {}", d.display()))?;
             }
-            Ok(true)
+            let f = p.failures();
+            for x in &f {
+                println!("FAIL {x}");
+            }
+            Ok(f.is_empty())
         }
         Cmd::FitVa { block } => {
             let t = va_table(&block)?;
             let dir = cell_dir(&block);
-            let pre = flow::read_report(&dir, "pre").with_context(|| format!("{}/pre.json is missing: run `um build {block}` first", dir.display()))?;
+            let pre = flow::read_report(&dir, "pre")?.with_context(|| format!("{}/pre.json is missing: run `um build {block}` first", dir.display()))?;
             let pf = flow::va::fit(&t, &pre)?;
             flow::va::write_params(&pf, &flow::va::params_path())?;
             println!("wrote {}", flow::va::params_path().display());
@@ -186,7 +187,7 @@ fn run() -> Result<bool> {
             let kit = kit()?;
             let t = va_table(&block)?;
             let dir = cell_dir(&block);
-            let pre = flow::read_report(&dir, "pre").with_context(|| format!("{}/pre.json is missing: run `um build {block}` first", dir.display()))?;
+            let pre = flow::read_report(&dir, "pre")?.with_context(|| format!("{}/pre.json is missing: run `um build {block}` first", dir.display()))?;
             let pf = flow::va::read_params(&flow::va::params_path())?;
             let corners: Vec<&str> = t.corners.iter().map(|c| c.name.as_str()).collect();
             let r = flow::va::grade_model(&kit, &t, &flow::va::va_path(), &pf, &pre, &corners, &dir.join("sim").join("va"))?;

@@ -24,18 +24,14 @@ pub struct Point {
 
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct Pvt {
-    /// which netlist ran: "extracted" (after layout) or "schematic"
-    #[serde(default = "schematic")]
+    /// which netlist ran: "extracted" (after layout) or "schematic";
+    /// required (a sweep that does not say is not taken for either)
     pub netlist: String,
     pub processes: Vec<String>,
     pub temps: Vec<f64>,
     pub vdds: Vec<f64>,
     pub points: Vec<Point>,
     pub errors: Vec<String>,
-}
-
-fn schematic() -> String {
-    "schematic".into()
 }
 
 /// The corner name of a point: `ss_125_1p62`, `ff_m40_1p98`.
@@ -73,6 +69,19 @@ pub fn worst_of<T>(row: &SpecRow, figures: impl IntoIterator<Item = (f64, T)>) -
 }
 
 impl Pvt {
+    /// Why the sweep cannot stand as run (`um pvt` exits 1 on any): each
+    /// bench error, and a sweep with no point or a point with no figure.
+    pub fn failures(&self) -> Vec<String> {
+        let mut f: Vec<String> = self.errors.iter().map(|e| format!("PVT bench error: {e}")).collect();
+        if self.points.is_empty() {
+            f.push("PVT: the sweep has no point".into());
+        }
+        for p in self.points.iter().filter(|p| p.values.is_empty()) {
+            f.push(format!("PVT: no figure at {}", p.corner.name));
+        }
+        f
+    }
+
     /// A row's worst value, the point it was at, and how many points fail
     /// the row out of how many measured.
     pub fn worst(&self, row: &SpecRow) -> Option<(f64, String, usize, usize)> {
@@ -117,8 +126,10 @@ pub fn run(kit: &kit::Kit, table: &SpecTable, netlist: &Path, extracted: bool, d
     Ok(p)
 }
 
-pub fn read(dir: &Path) -> Option<Pvt> {
-    serde_json::from_str(&std::fs::read_to_string(dir.join("pvt.json")).ok()?).ok()
+/// dir/pvt.json: `None` when the sweep has not run, an error naming the
+/// file when it cannot be read or parsed.
+pub fn read(dir: &Path) -> Result<Option<Pvt>> {
+    crate::read_json(&dir.join("pvt.json"))
 }
 
 #[cfg(test)]
@@ -159,5 +170,126 @@ mod tests {
         mag.magnitude = true;
         assert_eq!(worst_of(&mag, xs), Some((-5.0, "b")));
         assert_eq!(worst_of(gain, Vec::<(f64, &str)>::new()), None);
+    }
+
+    /// A pvt.json that does not say which netlist ran is refused, naming
+    /// the file and the field (it used to read as the schematic's).
+    #[test]
+    fn a_sweep_without_its_netlist_is_refused() {
+        let d = std::env::temp_dir().join(format!("um-pvt-netlist-{}", std::process::id()));
+        std::fs::create_dir_all(&d).unwrap();
+        std::fs::write(d.join("pvt.json"), r#"{"processes": [], "temps": [], "vdds": [], "points": [], "errors": []}"#).unwrap();
+        let e = format!("{:#}", read(&d).unwrap_err());
+        assert!(e.contains("pvt.json") && e.contains("netlist"), "{e}");
+        std::fs::remove_dir_all(&d).ok();
+    }
+
+    /// `um pvt` fails on bench errors, an empty sweep and a point without
+    /// figures (it used to exit 0 with bench errors).
+    #[test]
+    fn bench_errors_and_empty_points_fail_the_sweep() {
+        let mk = |name: &str, v: Option<f64>| Point { corner: Corner { name: name.into(), process: Process::Tt, temp: 27.0, vdd: 1.8, passives: None }, values: v.map(|v| ("dc_gain".to_string(), v)).into_iter().collect() };
+        let good = Pvt { netlist: "extracted".into(), processes: vec![], temps: vec![], vdds: vec![], points: vec![mk("a", Some(70.0))], errors: vec![] };
+        assert!(good.failures().is_empty());
+        let mut e = good.clone();
+        e.errors.push("tt_27_1p8/ac: ngspice exited 1".into());
+        assert_eq!(e.failures(), vec!["PVT bench error: tt_27_1p8/ac: ngspice exited 1".to_string()]);
+        let mut none = good.clone();
+        none.points.clear();
+        assert_eq!(none.failures(), vec!["PVT: the sweep has no point".to_string()]);
+        let mut hole = good.clone();
+        hole.points.push(mk("b", None));
+        assert_eq!(hole.failures(), vec!["PVT: no figure at b".to_string()]);
+    }
+
+    fn point(name: &str, row: &str, v: f64) -> Point {
+        Point { corner: Corner { name: name.into(), process: Process::Tt, temp: 27.0, vdd: 1.8, passives: None }, values: [(row.to_string(), v)].into() }
+    }
+
+    fn sweep(points: Vec<Point>) -> Pvt {
+        Pvt { netlist: "extracted".into(), processes: vec![], temps: vec![], vdds: vec![], points, errors: vec![] }
+    }
+
+    /// Unequal figures in both orders, for a min, a max and a magnitude
+    /// row: the worst point and the count failing do not depend on the
+    /// order (a swap of min and max, or a fold kept from the first figure,
+    /// fails one of them).
+    #[test]
+    fn worst_in_both_orders_for_min_max_and_magnitude_rows() {
+        let t = crate::load_table("lab1_ota").unwrap();
+        for (id, vals, want, failing) in [
+            // dc_gain >= its limit: the lowest; one point under it
+            ("dc_gain", [t.row("dc_gain").unwrap().limit + 10.0, t.row("dc_gain").unwrap().limit - 1.0, t.row("dc_gain").unwrap().limit + 5.0], 1usize, 1usize),
+            // idd <= its limit: the highest; one over it
+            ("idd", [t.row("idd").unwrap().limit * 0.5, t.row("idd").unwrap().limit * 1.1, t.row("idd").unwrap().limit * 0.9], 1, 1),
+            // offset_sys |x| <= its limit: the largest magnitude, here negative
+            ("offset_sys", [t.row("offset_sys").unwrap().limit * 0.5, -t.row("offset_sys").unwrap().limit * 1.2, t.row("offset_sys").unwrap().limit * 0.9], 1, 1),
+        ] {
+            let row = t.row(id).unwrap();
+            let names = ["p0", "p1", "p2"];
+            let fwd = sweep((0..3).map(|k| point(names[k], id, vals[k])).collect());
+            let rev = sweep((0..3).rev().map(|k| point(names[k], id, vals[k])).collect());
+            for p in [&fwd, &rev] {
+                let (v, at, f, n) = p.worst(row).unwrap();
+                assert_eq!((v, at.as_str(), f, n), (vals[want], names[want], failing, 3), "{id}");
+            }
+        }
+    }
+
+    /// The 45-point worst case judged against the limits: the real grid of
+    /// points, every figure at its limit but one point just past one limit
+    /// (each sense and a magnitude), fails that row alone, with 1 of 45
+    /// points failing; at the limit everywhere, nothing fails.
+    #[test]
+    fn forty_five_points_at_the_limits_and_one_just_past() {
+        let t = crate::load_table("lab1_ota").unwrap();
+        let rows: Vec<&SpecRow> = t.rows.iter().filter(|r| r.over == Over::Corners && r.limit != 0.0).collect();
+        let at_limits = |past: Option<(&str, &str)>| -> Pvt {
+            sweep(
+                corners()
+                    .into_iter()
+                    .map(|c| {
+                        let values = rows
+                            .iter()
+                            .map(|r| {
+                                let mut v = r.limit;
+                                if past == Some((r.id.as_str(), c.name.as_str())) {
+                                    // just past: 1e-6 of the limit the wrong way
+                                    let step = r.limit.abs() * 1e-6;
+                                    v = if r.sense == spec::Sense::Min { v - step } else { v + step };
+                                }
+                                (r.id.clone(), v)
+                            })
+                            .collect();
+                        Point { corner: c, values }
+                    })
+                    .collect(),
+            )
+        };
+        let clean = at_limits(None);
+        assert_eq!(clean.points.len(), 45);
+        for r in &rows {
+            let (_, _, failing, n) = clean.worst(r).unwrap();
+            assert_eq!((failing, n), (0, 45), "{} at its limit everywhere", r.id);
+        }
+        let rendered = crate::datasheet::render_pvt(&t, &clean);
+        assert!(rendered.contains("| 0 of 45 |") && !rendered.contains("| 1 of 45 |"), "{rendered}");
+        let min = rows.iter().find(|r| r.sense == spec::Sense::Min).unwrap();
+        let max = rows.iter().find(|r| r.sense == spec::Sense::Max && !r.magnitude).unwrap();
+        let mag = rows.iter().find(|r| r.magnitude).unwrap();
+        for (r, at) in [(min, "ss_125_1p62"), (max, "ff_m40_1p98"), (mag, "fs_27_1p8")] {
+            let p = at_limits(Some((&r.id, at)));
+            for other in &rows {
+                let (v, w, failing, n) = p.worst(other).unwrap();
+                if other.id == r.id {
+                    assert_eq!((w.as_str(), failing, n), (at, 1, 45), "{} just past at {at}", r.id);
+                    assert!(!other.grade(&w, Some(v)).pass);
+                } else {
+                    assert_eq!(failing, 0, "{} fails with {} just past", other.id, r.id);
+                }
+            }
+            let line = crate::datasheet::render_pvt(&t, &p).lines().find(|l| l.starts_with(&format!("| {} |", r.id))).unwrap().to_string();
+            assert!(line.contains(&format!("| {at} |")) && line.ends_with("| 1 of 45 |"), "{line}");
+        }
     }
 }

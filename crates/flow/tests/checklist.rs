@@ -21,13 +21,42 @@ fn all(cl: &Checklist) -> Vec<String> {
     problems(cl, &brief(), &tables, &flow::unmet::list().unwrap(), &repo_root())
 }
 
+/// The brief as given lives beside the repository
+/// (../shared/requirements/requirements.txt); without it the fixture
+/// cannot be held to it, and that fails (it used to pass, reading a path
+/// that was never there).
+fn shared_brief(root: &std::path::Path) -> Result<String, String> {
+    let shared = root.join("../shared/requirements/requirements.txt");
+    std::fs::read_to_string(&shared).map_err(|e| format!("the brief's shared copy {} cannot be read ({e}): tests/fixtures/brief.txt cannot be held to it", shared.display()))
+}
+
+/// The SHA-256 of the requirements as copied into tests/fixtures/brief.txt
+/// (../shared/requirements/requirements.txt on 2026-12-18, `sha256sum`).
+const BRIEF_SHA256: &str = "06debfa2cffb4acc7206fb7f57ef30c8578b67bdafde83ef2f4c2471e45e25c7";
+
+fn sha256(path: &std::path::Path) -> String {
+    let out = std::process::Command::new("sha256sum").arg(path).output().unwrap_or_else(|e| panic!("sha256sum cannot run: {e}"));
+    assert!(out.status.success(), "sha256sum {}: {}", path.display(), String::from_utf8_lossy(&out.stderr));
+    String::from_utf8_lossy(&out.stdout).split_whitespace().next().unwrap_or_else(|| panic!("sha256sum printed nothing for {}", path.display())).to_string()
+}
+
+/// The fixture is the requirements as received (its recorded hash); where
+/// the shared copy stands beside the repository it is held to that too
+/// (a clean clone elsewhere has only the hash to go by, and says so).
 #[test]
 fn the_fixture_is_the_brief() {
-    // the brief lives beside the repository on the machines that have it
-    let shared = repo_root().join("../shared/brief/brief.txt");
-    if let Ok(b) = std::fs::read_to_string(&shared) {
-        assert_eq!(b, brief(), "tests/fixtures/brief.txt differs from {}: copy it again", shared.display());
+    let root = repo_root();
+    assert_eq!(sha256(&root.join("tests/fixtures/brief.txt")), BRIEF_SHA256, "tests/fixtures/brief.txt is not the requirements as received");
+    match shared_brief(&root) {
+        Ok(b) => assert_eq!(b, brief(), "tests/fixtures/brief.txt differs from the shared requirements: copy it again and record its hash"),
+        Err(e) => eprintln!("{e}; the fixture is held to its recorded hash alone"),
     }
+}
+
+#[test]
+fn a_missing_shared_brief_fails_with_its_reason() {
+    let e = shared_brief(std::path::Path::new("/nonexistent/repo")).unwrap_err();
+    assert!(e.contains("requirements.txt cannot be read"), "{e}");
 }
 
 #[test]

@@ -20,7 +20,7 @@ fn pre() -> checker::Report {
     if !dir.join("pre.json").is_file() {
         flow::build(&kit(), "lab1_ota", None).unwrap();
     }
-    flow::read_report(&dir, "pre").expect("build/lab1_ota/pre.json reads")
+    flow::read_report(&dir, "pre").expect("build/lab1_ota/pre.json reads").expect("build/lab1_ota/pre.json is there")
 }
 
 /// `fault` (a unified diff under tests/faults/lab1_ota_va/) applied by

@@ -20,7 +20,7 @@ fn lab2() -> (std::path::PathBuf, checker::Report) {
     if !(dir.join("pre.json").is_file() && dir.join("lab2_biquads.spice").is_file()) {
         flow::build(&kit(), "lab2_biquads", None).unwrap();
     }
-    (dir.clone(), flow::read_report(&dir, "pre").unwrap())
+    (dir.clone(), flow::read_report(&dir, "pre").unwrap().expect("build/lab2_biquads/pre.json"))
 }
 
 /// A fully differential biquad with ideal op-amps (a VCVS of gain 1e7 each
@@ -249,7 +249,7 @@ fn committed_datasheet_is_this_run() {
     let (dir, _) = lab2();
     let t = flow::load_table("lab2_biquads").unwrap();
     let committed = std::fs::read_to_string(flow::repo_root().join("datasheets/lab2_biquads.md")).expect("datasheets/lab2_biquads.md is committed (make writes it)");
-    let fresh = flow::datasheet_of(&t, &dir, flow::read_report(&dir, "pre").as_ref(), None, None);
+    let fresh = flow::datasheet_of(&t, &dir, flow::read_report(&dir, "pre").unwrap().as_ref(), None, None).unwrap();
     for r in &t.rows {
         let line = |text: &str| text.lines().find(|l| l.starts_with(&format!("| {} ", r.id))).map(str::to_string);
         let (c, f) = (line(&committed), line(&fresh));
