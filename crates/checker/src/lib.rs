@@ -165,18 +165,94 @@ pub fn check_run(kit: &kit::Kit, table: &SpecTable, path: &Path, how: Admit, wor
     std::fs::write(&local, &admitted.text)?;
     report.notes = admitted.notes.clone();
     let dut = Dut { netlist: local, subckt: table.block.subckt.clone() };
+    let (opamp_noise, opamp_errors) = match &table.noise {
+        Some(n) if sim::benches_for(table, purpose).0.contains(&n.bench) => opamp_noise(kit, table, n, path, how, work, &mut report.notes),
+        _ => (Default::default(), Vec::new()),
+    };
     let opts = RunOpts {
         root: work.to_path_buf(),
         jobs: jobs.max(1),
         mc_runs: mc_runs.unwrap_or(table.conditions.mc_runs),
         osdi: Vec::new(),
+        opamp_noise,
     };
     let mut run = sim::run(kit, table, &dut, &opts, sim::RunMode { purpose, ..sim::RunMode::default() })?;
+    run.measured.errors.extend(opamp_errors);
     run.measured.extracted = how == Admit::Extracted;
     report.grades = grade(table, &run.measured);
     report.checks = checks(table, &run.measured, purpose);
     report.measured = Some(run.measured);
     Ok((report, Some(run.stats)))
+}
+
+/// The input noise of the op-amp a table's `[noise]` section names, at
+/// each of the table's corners: the subcircuit its instance calls, admitted
+/// on its own with the ports of the op-amp's table (the student's lab 1 OTA
+/// keeps lab 1's ports), graded by that table's noise bench (lab 1's: total,
+/// flicker part and exponent at 1 MHz). What cannot be measured is an error
+/// in words; eq. 3's row then has no figure and fails.
+fn opamp_noise(kit: &kit::Kit, table: &SpecTable, n: &spec::NoiseSpec, path: &Path, how: Admit, work: &Path, notes: &mut Vec<String>) -> (std::collections::BTreeMap<String, filter::noise::InputNoise>, Vec<String>) {
+    let mut out = std::collections::BTreeMap::new();
+    let what = format!("the op-amp {} ({}'s {} bench)", n.opamp.instance, n.opamp.table, n.opamp.bench);
+    let prep = || -> std::result::Result<(SpecTable, Dut), String> {
+        let ot = SpecTable::load(&table.root.join("specs").join(format!("{}.toml", n.opamp.table))).map_err(|e| format!("{e:#}"))?;
+        let bytes = std::fs::read(path).map_err(|e| e.to_string())?;
+        let terms = netlist::KitTerms::of(kit)?;
+        let limits = bounds::limits(how);
+        let callee = netlist::callee(&bytes, &terms, &table.block.subckt, &n.opamp.instance, &limits).map_err(|r| r.to_string())?;
+        let label = path.file_name().map(|x| x.to_string_lossy().into_owned()).unwrap_or_default();
+        let a = netlist::admit(&bytes, &terms, &callee, &ot.block.ports, how, &limits, &label).map_err(|r| format!("its subcircuit {callee}, admitted on its own with the ports of {}: {r}", ot.block.name))?;
+        let dir = work.join("opamp");
+        let dut = sim::dut_from_text(&dir, "dut_opamp.spice", &callee, &a.text).map_err(|e| format!("{e:#}"))?;
+        Ok((ot, Dut { subckt: callee, ..dut }))
+    };
+    let (ot, dut) = match prep() {
+        Ok(x) => x,
+        Err(e) => return (out, vec![format!("{what}: {e}")]),
+    };
+    notes.push(format!("eq. 3 takes the input noise of {}'s subcircuit {} from {}'s {} bench at each corner", n.opamp.instance, dut.subckt, ot.block.name, n.opamp.bench));
+    type Got = Result<std::collections::BTreeMap<String, f64>>;
+    let runs: Vec<(String, (Got, Got))> = std::thread::scope(|s| {
+        let hs: Vec<_> = table
+            .corners
+            .iter()
+            .map(|c| {
+                let (ot, dut) = (&ot, &dut);
+                let opts = RunOpts::new(work.join("opamp").join(&c.name), 1, 0);
+                (
+                    c.name.clone(),
+                    s.spawn(move || {
+                        let noise = sim::run_one(kit, ot, dut, c, &n.opamp.bench, &opts, sim::RunMode::default());
+                        let gbw = sim::run_one(kit, ot, dut, c, &n.opamp.gbw_bench, &opts, sim::RunMode::default());
+                        (noise, gbw)
+                    }),
+                )
+            })
+            .collect();
+        hs.into_iter().map(|(c, h)| (c, h.join().unwrap_or_else(|_| (Err(anyhow::anyhow!("the run panicked")), Err(anyhow::anyhow!("the run panicked")))))).collect()
+    });
+    let mut errs = Vec::new();
+    for (c, (r, g)) in runs {
+        // the GBW serves only the one-pole forms shown beside the rows
+        let gbw_hz = match g {
+            Ok(m) => m.get(&n.opamp.gbw_key).copied(),
+            Err(e) => {
+                errs.push(format!("{c} {} ({}'s {} bench, for the one-pole forms only): {e:#}", n.opamp.instance, n.opamp.table, n.opamp.gbw_bench));
+                None
+            }
+        };
+        let got = r.map_err(|e| format!("{e:#}")).and_then(|m| {
+            let k = |key: &str| m.get(key).copied().ok_or_else(|| format!("no {key}"));
+            Ok(filter::noise::InputNoise { thermal_v_rthz: k("noise_thermal_in_v_rthz")?, flicker_v_rthz_1mhz: k("noise_flicker_in_v_rthz")?, flicker_ef: k("noise_flicker_ef")?, gbw_hz })
+        });
+        match got {
+            Ok(v) => {
+                out.insert(c, v);
+            }
+            Err(e) => errs.push(format!("{c} {what}: {e}")),
+        }
+    }
+    (out, errs)
 }
 
 /// Engineering notation for a figure in its unit.
@@ -258,6 +334,12 @@ pub fn table_text(table: &SpecTable, r: &Report) -> String {
         }
     }
     if let Some(m) = &r.measured {
+        // the noise bench's contributors, as a student reads them
+        for (c, v) in &m.noise {
+            if !v.ranking.is_empty() {
+                let _ = write!(o, "noise at {c}: {}", sim::noise::ranking_text(v));
+            }
+        }
         for n in m.notes.iter().filter(|n| n.contains("DC helper")) {
             let _ = writeln!(o, "note: {n}");
         }

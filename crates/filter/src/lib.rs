@@ -37,6 +37,7 @@
 use std::f64::consts::PI;
 
 mod cx;
+pub mod noise;
 pub use cx::C64;
 
 /// The cut-off settings of the paper and the requirements (lab 3's sweep):

@@ -546,6 +546,10 @@ pub fn render_with(table: &SpecTable, pre: Option<&Report>, beside: &[(String, R
         }
     }
 
+    if let (Some(n), Some(m)) = (&table.noise, pre.and_then(|r| r.measured.as_ref())) {
+        o.push_str(&render_noise(table, n, m));
+    }
+
     if let Some(m) = &table.milestone {
         let _ = writeln!(o, "\n## Milestone: {}\n\n{}\n", m.name, m.note);
         let _ = writeln!(o, "| row | kind | brief | limit | decision | reason |\n|---|---|---|---|---|---|");
@@ -769,6 +773,60 @@ mod tests {
 
 /// The behavioural model's section: each held figure at each corner, the
 /// reference's pre-layout figure beside the model's, and the tolerance.
+/// The noise bench as the table's `[noise]` section reads it: eqs. 2 and 3
+/// beside .noise over the band at each corner, the values they took, and
+/// the contributors ranked at the share frequency.
+pub fn render_noise(table: &SpecTable, n: &spec::NoiseSpec, m: &sim::Measured) -> String {
+    let mut o = String::new();
+    if m.noise.is_empty() {
+        return o;
+    }
+    let _ = writeln!(
+        o,
+        "\n## Output noise: the paper's noise transfer functions against .noise\n\nThe noise bench (benches/{}/{}.sp) runs ngspice's .noise of v(outp,outn) with every device's contribution; the runner groups them by instance (specs: [noise], crates/sim/src/noise.rs). Eq. 2 (Ra2) and eq. 3 (the last op-amp) of \"A baseband LPF for GSM, TD-SCDMA and WCDMA multi-mode transmitters\" (section 2), evaluated in crates/filter::noise with the last biquad's element values at the corner (kit formulas at its fets, passives and temperature: the p side's chains, both sides' Ra in eq. 2) and, in eq. 3, the input noise of the subcircuit XOTA22 calls from lab 1's noise bench at the same corner (white plus the fitted flicker part, S = th^2 + fl^2 (1 MHz/f)^ef). Each cell: output noise in nV/rtHz, .noise / eq. / difference in dB; the one-pole column takes both integrators' OTAs as one pole at lab 1's gain-bandwidth product (ac_ol.gbw_product_hz of the same subcircuit and corner): the synthesis's model, not the paper's, shown to say what the difference is made of. The rows {} and {} grade the largest |dB| of the paper's equations over {} to {} Hz.\n",
+        table.block.name,
+        n.bench,
+        n.eq2_key,
+        n.eq3_key,
+        table.params.get(&n.fmin).map(|p| p.value(false)).unwrap_or(f64::NAN),
+        table.params.get(&n.fmax).map(|p| p.value(false)).unwrap_or(f64::NAN),
+    );
+    let db = |a: f64, b: f64| 20.0 * (a / b).log10();
+    for c in &table.corners {
+        let Some(v) = m.noise.get(&c.name) else { continue };
+        if let Some(e) = &v.elements {
+            let _ = write!(o, "\n{} ({} C): Rin2 {:.0}, Ra2 {:.0}, Rb2 {:.0}, RQ2 {:.0} ohm, CQ2 {:.3} pF, CI2 {:.3} pF", c.name, c.temp, e.rin, e.ra, e.rb, e.rq, e.cq * 1e12, e.ci * 1e12);
+        }
+        if let Some(x) = &v.opamp {
+            let _ = write!(o, "; the last OTA's input noise {:.2} nV/rtHz white, {:.2} nV/rtHz flicker at 1 MHz, exponent {:.3}{}", x.thermal_v_rthz * 1e9, x.flicker_v_rthz_1mhz * 1e9, x.flicker_ef, x.gbw_hz.map(|g| format!(", GBW {:.1} MHz", g / 1e6)).unwrap_or_default());
+        }
+        let _ = writeln!(o, ".\n\n| f (Hz) | Ra2: .noise / eq. 2 / dB | eq. 2 one-pole, dB | last op-amp: .noise / eq. 3 / dB | eq. 3 one-pole, dB |\n|---|---|---|---|---|");
+        let k = v.freqs.len();
+        // every third point and the last: the band from the flat passband through the high-Q peak
+        for i in (0..k).filter(|i| i % 3 == 0 || *i + 1 == k) {
+            let cellv = |sim: &[f64], hand: &[f64]| match (sim.get(i), hand.get(i)) {
+                (Some(a), Some(b)) => format!("{:.2} / {:.2} / {:+.2}", a * 1e9, b * 1e9, db(*a, *b)),
+                _ => "n/a".into(),
+            };
+            let one = |sim: &[f64], g: &[f64]| match (sim.get(i), g.get(i)) {
+                (Some(a), Some(b)) => format!("{:+.2}", db(*a, *b)),
+                _ => "n/a".into(),
+            };
+            let _ = writeln!(o, "| {:.3e} | {} | {} | {} | {} |", v.freqs[i], cellv(&v.eq2_sim, &v.eq2_hand), one(&v.eq2_sim, &v.eq2_gbw), cellv(&v.eq3_sim, &v.eq3_hand), one(&v.eq3_sim, &v.eq3_gbw));
+        }
+    }
+    let _ = writeln!(o, "\n### Contributors at {:.1} MHz, ranked\n\nEach group's share of ngspice's total output noise power (the row {} grades the share of {}); the check noise_total_sum holds the sum of every contribution to the total.\n", table.params.get(&n.share_f).map(|p| p.value(false)).unwrap_or(f64::NAN) / 1e6, n.share_key, n.share.join(" and "));
+    let names: Vec<&str> = table.corners.iter().map(|c| c.name.as_str()).filter(|c| m.noise.contains_key(*c)).collect();
+    let _ = writeln!(o, "| rank | {} |\n|---|{}", names.iter().map(|c| format!("{c}: group, share, nV/rtHz")).collect::<Vec<_>>().join(" | "), "---|".repeat(names.len()));
+    let rows = names.iter().map(|c| m.noise[*c].ranking.len()).max().unwrap_or(0);
+    for i in 0..rows {
+        let cells: Vec<String> = names.iter().map(|c| m.noise[*c].ranking.get(i).map(|x| format!("{}, {:.2} %, {:.3}", x.id, x.share * 100.0, x.v2.sqrt() * 1e9)).unwrap_or_default()).collect();
+        let _ = writeln!(o, "| {} | {} |", i + 1, cells.join(" | "));
+    }
+    let _ = writeln!(o, "\nTotal at each corner: {}. The groups: {}.", names.iter().map(|c| format!("{c} {:.3} nV/rtHz", m.noise[*c].total_v2.sqrt() * 1e9)).collect::<Vec<_>>().join(", "), n.groups.iter().map(|g| format!("{} ({})", g.id, g.desc)).collect::<Vec<_>>().join("; "));
+    o
+}
+
 pub fn render_va(r: &crate::va::VaReport) -> String {
     let mut o = String::new();
     let _ = writeln!(

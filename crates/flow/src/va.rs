@@ -457,7 +457,7 @@ pub fn grade_model(kit: &kit::Kit, t: &SpecTable, va: &Path, pf: &ParamFile, pre
             bail!("the table has no corner {k}");
         }
         let dut = sim::dut_from_text(&dir.join(k), "lab1_ota_va.spice", &t.block.subckt, &dut_text(t, &cf.params))?;
-        let opts = sim::RunOpts { root: dir.join(k).join("sim"), jobs: crate::jobs().min(2), mc_runs: 0, osdi: vec![osdi.clone()] };
+        let opts = sim::RunOpts { osdi: vec![osdi.clone()], ..sim::RunOpts::new(dir.join(k).join("sim"), crate::jobs().min(2), 0) };
         let run = sim::run(kit, &one, &dut, &opts, sim::RunMode::grade())?;
         errors.extend(run.measured.errors.iter().cloned());
         let got = run.measured.corners.get(*k).cloned().unwrap_or_default();

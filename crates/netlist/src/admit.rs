@@ -722,6 +722,24 @@ pub fn admit(bytes: &[u8], terms: &KitTerms, subckt: &str, ports: &[String], how
     Ok(Admitted { text, notes, devices: flat.devices, parasitics: flat.parasitics, nodes: flat.nodes.len(), depth: flat.depth })
 }
 
+/// The subcircuit an instance of the top-level `.subckt <top>` calls
+/// (names compared case-insensitively), as the file defines it: what a
+/// table that measures one of the block's own op-amps by another block's
+/// bench admits on its own.
+pub fn callee(bytes: &[u8], terms: &KitTerms, top: &str, instance: &str, limits: &Limits) -> Result<String, Refusal> {
+    let text = raw_checks(bytes, limits)?;
+    let parsed = parse(text, terms, Admit::KitDevices)?;
+    let (top, inst) = (top.to_ascii_lowercase(), instance.to_ascii_lowercase());
+    let def = parsed.defs.iter().find(|d| d.parent.is_none() && d.name == top).ok_or_else(|| Refusal::whole(format!("no .subckt {top} in the file")))?;
+    def.body
+        .iter()
+        .find_map(|i| match i {
+            Item::Inst { name, callee, .. } if name.eq_ignore_ascii_case(&inst) => Some(callee.to_ascii_lowercase()),
+            _ => None,
+        })
+        .ok_or_else(|| Refusal::whole(format!("no instance {instance} in .subckt {top}: the template names the op-amps X{} and so on", instance.trim_start_matches(['x', 'X']).to_ascii_uppercase())))
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;

@@ -22,6 +22,7 @@ pub mod bounds;
 pub mod devices;
 pub mod estimates;
 pub mod models;
+pub mod noise;
 pub mod parse;
 pub mod rc_ladder;
 
@@ -64,11 +65,15 @@ pub struct RunOpts {
     /// behavioural model's run sets it; the checker never does (a graded
     /// netlist holds kit devices only).
     pub osdi: Vec<PathBuf>,
+    /// corner -> the input noise of the op-amp the table's `[noise]`
+    /// section names (its table's noise bench on its subcircuit, run by
+    /// the checker); a corner without one gives no eq. 3 figure
+    pub opamp_noise: BTreeMap<String, filter::noise::InputNoise>,
 }
 
 impl RunOpts {
     pub fn new(root: impl Into<PathBuf>, jobs: usize, mc_runs: u32) -> RunOpts {
-        RunOpts { root: root.into(), jobs, mc_runs, osdi: Vec::new() }
+        RunOpts { root: root.into(), jobs, mc_runs, osdi: Vec::new(), opamp_noise: BTreeMap::new() }
     }
 }
 
@@ -145,6 +150,10 @@ pub struct Measured {
     pub mc_seed: u32,
     #[serde(default)]
     pub mc_runs: u32,
+    /// corner -> the noise bench's contributions as the table's `[noise]`
+    /// section reads them (eqs. 2 and 3 beside .noise, the ranking)
+    #[serde(default)]
+    pub noise: BTreeMap<String, noise::NoiseView>,
 }
 
 impl Measured {
@@ -273,6 +282,8 @@ pub struct JobOut {
     pub failure: Option<String>,
     /// the bench's own `@@!` error lines
     pub bench_errors: Vec<String>,
+    /// the vector blocks it printed (`parse::vector_blocks`)
+    pub vectors: BTreeMap<String, BTreeMap<String, Vec<f64>>>,
     /// the temperature of each analysis, as ngspice reported it (C)
     pub temps: Vec<f64>,
     pub log_excerpt: String,
@@ -305,6 +316,7 @@ pub fn run_job(job: &Job, bounds: &Bounds) -> JobOut {
             }
             out.results = parse::results(&b.log);
             out.bench_errors = parse::bench_errors(&b.log);
+            out.vectors = parse::vector_blocks(&b.log);
             out.temps = parse::analysis_temps(&b.log);
             if !b.ok {
                 out.failure = Some(if b.status.starts_with("signal") {
@@ -651,8 +663,11 @@ pub fn wanted_keys(table: &SpecTable, bench_name: &str, mc: bool) -> BTreeSet<St
 }
 
 fn missing_keys(table: &SpecTable, bench_name: &str, results: &BTreeMap<String, f64>, mc: bool) -> Vec<String> {
+    // what the runner makes of a noise bench's contributions is not printed
+    let derived: Vec<String> = table.noise.as_ref().filter(|n| n.bench == bench_name && !mc).map(|n| n.derived_keys()).unwrap_or_default();
     wanted_keys(table, bench_name, mc)
         .into_iter()
+        .filter(|k| !derived.contains(k))
         .filter(|k| if mc { !results.keys().any(|r| draw_key(r).map(|(_, x)| x == k).unwrap_or(false)) } else { !results.contains_key(k) })
         .collect()
 }
@@ -816,6 +831,25 @@ pub fn run(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMod
     }
     m.op_points.retain(|_, v| !v.is_empty());
 
+    // the noise bench's contributions, grouped and held against the
+    // table's equations
+    if let Some(n) = table.noise.as_ref().filter(|n| p.corner_benches.contains_key(&n.bench)) {
+        let conds = params(table, mode.full);
+        for c in &table.corners {
+            let Some(o) = jobs.iter().zip(outs.iter()).find(|(j, _)| j.corner == c.name && j.bench == n.bench).map(|x| x.1) else { continue };
+            if o.failure.is_some() || !o.bench_errors.is_empty() {
+                continue;
+            }
+            let (fig, view, errs) = noise::evaluate(n, &o.vectors, &p.devs, c, &conds, opts.opamp_noise.get(&c.name));
+            for (k, v) in fig {
+                m.corners.entry(c.name.clone()).or_default().insert(format!("{}.{k}", n.bench), v);
+            }
+            for e in errs {
+                m.errors.push(format!("{} {}: {e}", c.name, n.bench));
+            }
+            m.noise.insert(c.name.clone(), view);
+        }
+    }
     // estimates, from each corner's op points (those whose bench ran)
     let conds = params(table, mode.full);
     for c in table.corners.iter().filter(|_| !p.corner_benches.is_empty()) {

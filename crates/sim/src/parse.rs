@@ -65,6 +65,77 @@ pub fn results(log: &str) -> BTreeMap<String, f64> {
     out
 }
 
+/// The vector blocks a bench prints: `@@ vectors <label>`, then ngspice's
+/// `print line all` (`name = (  v  v ...`, continued on lines of their own
+/// up to `)`), then `@@ end vectors`: label -> vector name -> values. A
+/// vector holding anything but numbers is left out (its absence fails
+/// whatever needs it); a block never closed is left out whole.
+pub fn vector_blocks(log: &str) -> BTreeMap<String, BTreeMap<String, Vec<f64>>> {
+    let mut out = BTreeMap::new();
+    let mut cur: Option<(String, BTreeMap<String, Vec<f64>>)> = None;
+    // the vector being read: name, values, still open, all numbers so far
+    let mut vec: Option<(String, Vec<f64>, bool)> = None;
+    let flush = |cur: &mut Option<(String, BTreeMap<String, Vec<f64>>)>, vec: &mut Option<(String, Vec<f64>, bool)>| {
+        if let (Some((_, m)), Some((n, v, ok))) = (cur.as_mut(), vec.take()) {
+            if ok {
+                m.insert(n, v);
+            }
+        }
+    };
+    for line in log.lines() {
+        let t = line.trim();
+        if let Some(label) = t.strip_prefix("@@ vectors ") {
+            flush(&mut cur, &mut vec);
+            cur = Some((label.trim().to_string(), BTreeMap::new()));
+            continue;
+        }
+        if t == "@@ end vectors" {
+            flush(&mut cur, &mut vec);
+            if let Some((l, m)) = cur.take() {
+                out.insert(l, m);
+            }
+            continue;
+        }
+        if cur.is_none() {
+            continue;
+        }
+        // a one-point vector: `name = value`
+        if let Some((name, val)) = t.split_once(" = ").filter(|(_, v)| !v.trim_start().starts_with('(')) {
+            flush(&mut cur, &mut vec);
+            if let (Some((_, m)), Ok(x)) = (cur.as_mut(), val.trim().parse::<f64>()) {
+                if x.is_finite() {
+                    m.insert(name.trim().to_string(), vec![x]);
+                }
+            }
+            continue;
+        }
+        let body = match t.split_once(" = (") {
+            // continuation lines hold numbers only
+            Some((name, rest)) => {
+                flush(&mut cur, &mut vec);
+                vec = Some((name.trim().to_string(), Vec::new(), true));
+                rest
+            }
+            _ => t,
+        };
+        let Some(v) = vec.as_mut() else { continue };
+        let (vals, closed) = match body.split_once(')') {
+            Some((a, _)) => (a, true),
+            None => (body, false),
+        };
+        for w in vals.split_whitespace() {
+            match w.parse::<f64>() {
+                Ok(x) if x.is_finite() => v.1.push(x),
+                _ => v.2 = false,
+            }
+        }
+        if closed {
+            flush(&mut cur, &mut vec);
+        }
+    }
+    out
+}
+
 /// The temperatures ngspice says it ran each analysis at (`Doing analysis
 /// at TEMP = 27.000000 and TNOM = 27.000000`), C, in order: what the deck
 /// really set, whatever line set it (`.temp`, `.option temp=`).
@@ -107,6 +178,18 @@ pub fn error_lines(log: &str) -> String {
 
 #[cfg(test)]
 mod tests {
+    #[test]
+    fn vector_blocks_read_print_line() {
+        let log = "x\n@@ vectors band\nfrequency = (  1.000000e+04\t1.122018e+04\n\t1.258925e+04\t)\nonoise_r.xdut.x1.r0 = (  1.357124e-09\t2e-9\t3e-9\t)\nbad = ( 1 nan )\nonoise_spectrum = 1.482990e-08\n@@ end vectors\n@@ vectors open\na = ( 1 )\n";
+        let b = super::vector_blocks(log);
+        assert_eq!(b.len(), 1, "an open block is left out");
+        let v = &b["band"];
+        assert_eq!(v["frequency"], vec![1e4, 1.122018e4, 1.258925e4]);
+        assert_eq!(v["onoise_r.xdut.x1.r0"].len(), 3);
+        assert!(!v.contains_key("bad"));
+        assert_eq!(v["onoise_spectrum"], vec![1.48299e-8]);
+    }
+
     use super::*;
 
     #[test]

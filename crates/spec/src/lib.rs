@@ -566,9 +566,84 @@ pub struct SpecTable {
     /// The brief's items of this block that are not rows.
     #[serde(default)]
     pub items: Vec<Item>,
+    /// A noise bench's contributions grouped and held against a paper's
+    /// equations (`NoiseSpec`).
+    #[serde(default)]
+    pub noise: Option<NoiseSpec>,
     /// The repository root the table was loaded from (not in the file).
     #[serde(skip)]
     pub root: PathBuf,
+}
+
+/// The contributions of a noise bench (`print line all` of its `.noise`
+/// plots between `@@ vectors <label>` and `@@ end vectors`), grouped by the
+/// flat netlist's instance names, and the figures made of them: the output
+/// noise of the last Tow-Thomas biquad's Ra and op-amp by the paper's eqs. 2
+/// and 3 against the groups `eq2` and `eq3` over [fmin, fmax] (the largest
+/// dB difference, keys `eq2_key`, `eq3_key`), the share of the output noise
+/// power from the groups `share` at the frequency `share_f` (key
+/// `share_key`), the ranking of every group there, and the output noise at
+/// share_f from ngspice's total and from the sum of the contributions
+/// (keys `out_psd_share`, `out_psd_sum_share`, V^2/Hz).
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct NoiseSpec {
+    pub bench: String,
+    /// `[params]` names of the band and the share frequency, Hz
+    pub fmin: String,
+    pub fmax: String,
+    pub share_f: String,
+    /// the last biquad's elements, one side's (instance-name prefixes: a
+    /// resistor is a chain of series units, a capacitor parallel units)
+    pub rin: String,
+    pub ra: String,
+    pub rb: String,
+    pub rq: String,
+    pub cq: String,
+    pub ci: String,
+    /// the same with one-pole op-amps of the op-amp's gain-bandwidth
+    /// product (`opamp.gbw_key` of `opamp.gbw_bench`): not graded, shown
+    pub eq2_gbw_key: String,
+    pub eq3_gbw_key: String,
+    /// the op-amp whose input noise eq. 3 takes: `bench` of the table of
+    /// `table` run on the subcircuit `instance` calls, at each corner
+    pub opamp: OpampNoise,
+    pub eq2: String,
+    pub eq3: String,
+    pub eq2_key: String,
+    pub eq3_key: String,
+    pub share: Vec<String>,
+    pub share_key: String,
+    /// the contributors, each a set of instance-name prefixes of the flat
+    /// netlist; an instance in none is ranked under its own first name
+    /// segment (up to the first `_`)
+    pub groups: Vec<NoiseGroup>,
+}
+
+impl NoiseSpec {
+    /// The keys of its bench that the runner makes from the contributions
+    /// (the bench prints none of them).
+    pub fn derived_keys(&self) -> Vec<String> {
+        vec![self.eq2_key.clone(), self.eq3_key.clone(), self.eq2_gbw_key.clone(), self.eq3_gbw_key.clone(), self.share_key.clone(), "out_psd_share".into(), "out_psd_sum_share".into()]
+    }
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct OpampNoise {
+    pub instance: String,
+    pub table: String,
+    pub bench: String,
+    pub gbw_bench: String,
+    pub gbw_key: String,
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct NoiseGroup {
+    pub id: String,
+    pub desc: String,
+    pub instances: Vec<String>,
 }
 
 /// The outcome of one row at one corner.
@@ -877,6 +952,22 @@ impl SpecTable {
                     (Addr::Stat { .. }, Over::Corners) => bail!("check {}: {a} is a Monte Carlo statistic; set over = \"montecarlo\"", c.id),
                     (Addr::Figure { .. }, Over::MonteCarlo) => bail!("check {}: {a} is a corner figure; a Monte Carlo check compares statistics or estimates", c.id),
                     _ => {}
+                }
+            }
+        }
+        if let Some(n) = &self.noise {
+            for k in [&n.fmin, &n.fmax, &n.share_f] {
+                if !self.params.contains_key(k) {
+                    bail!("noise: {k} is not one of the table's [params]");
+                }
+            }
+            let ids: BTreeSet<&String> = n.groups.iter().map(|g| &g.id).collect();
+            if ids.len() != n.groups.len() || n.groups.iter().any(|g| !ident(&g.id) || g.instances.is_empty()) {
+                bail!("noise: group ids are unique, lower case, digits and _, each with its instances");
+            }
+            for g in [&n.eq2, &n.eq3].into_iter().chain(&n.share) {
+                if !ids.contains(g) {
+                    bail!("noise: {g} is not one of its groups");
                 }
             }
         }
