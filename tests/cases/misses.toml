@@ -12,3 +12,8 @@
 #   reason  why it misses; found: when (date, and the commit or issue)
 # Finds in files a change could not touch go here too, as a `case` naming
 # the file.
+
+[[miss]]
+test = "lab2::reference_meets_the_noise_transfer_rows"
+reason = "the baseband LPF paper's eqs. 2 and 3 assume ideal op-amps; with the reference's element values, pre-distorted for lab1_ota's finite GBW (biquad 2 designed at Q 1.84, f0 4.4 MHz so that it realizes the prototype's 2.18, 4.15 MHz), they agree with .noise to 0.01 dB in the flat passband and miss it by 2.0 to 2.5 dB (Ra2, rows ntf_ra2) and 2.6 to 3.4 dB (the last op-amp, ntf_op) near the high-Q pole, against the table's 1 dB: the milestone's hand analysis (loop gain above 5, so within 1 dB) left out the peak's sensitivity to Q. With one-pole OTAs of lab 1's GBW the differences are 0.3 to 0.4 dB and 1.3 to 1.6 dB (datasheet). The limit is frozen; left for the table's owner."
+found = "2026-12-18, lab 2 part 2 (issue 27)"

@@ -802,8 +802,12 @@ pub fn render_noise(table: &SpecTable, n: &spec::NoiseSpec, m: &sim::Measured) -
         }
         let _ = writeln!(o, ".\n\n| f (Hz) | Ra2: .noise / eq. 2 / dB | eq. 2 one-pole, dB | last op-amp: .noise / eq. 3 / dB | eq. 3 one-pole, dB |\n|---|---|---|---|---|");
         let k = v.freqs.len();
-        // every third point and the last: the band from the flat passband through the high-Q peak
-        for i in (0..k).filter(|i| i % 3 == 0 || *i + 1 == k) {
+        // every third point, the last, and where each equation is furthest
+        // off (the row's figure): the band from the flat passband through
+        // the high-Q peak
+        let far = |sim: &[f64], hand: &[f64]| (0..sim.len().min(hand.len())).max_by(|&a, &b| db(sim[a], hand[a]).abs().total_cmp(&db(sim[b], hand[b]).abs()));
+        let worst = [far(&v.eq2_sim, &v.eq2_hand), far(&v.eq3_sim, &v.eq3_hand)];
+        for i in (0..k).filter(|i| i % 3 == 0 || *i + 1 == k || worst.contains(&Some(*i))) {
             let cellv = |sim: &[f64], hand: &[f64]| match (sim.get(i), hand.get(i)) {
                 (Some(a), Some(b)) => format!("{:.2} / {:.2} / {:+.2}", a * 1e9, b * 1e9, db(*a, *b)),
                 _ => "n/a".into(),

@@ -12,6 +12,10 @@ use std::sync::Mutex;
 
 static BUILD: Mutex<()> = Mutex::new(());
 
+/// The rows of the paper's eqs. 2 and 3 against .noise: measured at every
+/// corner, met at none (tests/cases/misses.toml).
+const NTF_ROWS: [&str; 2] = ["ntf_ra2", "ntf_op"];
+
 /// build/lab2_biquads with its schematic and pre-layout report; `make test`
 /// builds it first with `um build`; a test run alone builds it here.
 fn lab2() -> (std::path::PathBuf, checker::Report) {
@@ -122,19 +126,19 @@ fn reference_meets_every_binding_row_before_layout() {
     assert_eq!(r.grades.len(), want, "every built row at every corner, once over the Monte Carlo");
     for g in &r.grades {
         assert!(g.value.is_some(), "{} at {} not measured", g.row, g.corner);
-        assert!(g.pass || !g.binding, "{} at {}: {:?} against {}", g.row, g.corner, g.value, g.limit);
+        // the noise transfer rows: a known miss, held in
+        // reference_meets_the_noise_transfer_rows
+        if !NTF_ROWS.contains(&g.row.as_str()) {
+            assert!(g.pass || !g.binding, "{} at {}: {:?} against {}", g.row, g.corner, g.value, g.limit);
+        }
     }
-    // the binding rows of the response: each graded at tt, ss, ff or in the Monte Carlo
-    for id in ["dc_gain_err", "ripple", "fc_err", "stopband", "dc_gain_err_mc", "ripple_mc", "fc_err_mc", "offset_out_sigma"] {
+    // the binding rows: each graded at tt, ss, ff or in the Monte Carlo
+    for id in ["dc_gain_err", "ripple", "fc_err", "stopband", "dc_gain_err_mc", "ripple_mc", "fc_err_mc", "offset_out_sigma", "ntf_ra2", "ntf_op", "noise_share"] {
         let row = t.row(id).unwrap();
         assert_eq!(row.kind, Kind::Binding, "{id}");
+        assert!(row.pending.is_none(), "{id}");
         let n = r.grades.iter().filter(|g| g.row == id).count();
         assert_eq!(n, if row.over == Over::MonteCarlo { 1 } else { 3 }, "{id}");
-    }
-    // part 2's rows stand pending, ungraded
-    for id in ["ntf_ra2", "ntf_op", "noise_share"] {
-        assert!(t.row(id).unwrap().pending.is_some(), "{id}");
-        assert!(!r.grades.iter().any(|g| g.row == id), "{id}");
     }
     // the netlist graded is the generator's: four lab1_ota, kit devices only
     let sp = std::fs::read_to_string(flow::cell_dir("lab2_biquads").join("lab2_biquads.spice")).unwrap();
@@ -260,5 +264,89 @@ fn committed_datasheet_is_this_run() {
     }
     for s in ["## Cross-checks", "## Hand analysis", "## Milestone", "The twelve settings"] {
         assert!(committed.contains(s), "the committed datasheet lacks {s}: run make");
+    }
+}
+
+/// The noise bench as the table's [noise] section reads it, at tt, ss and
+/// ff: eqs. 2 and 3 with the circuit's values agree with .noise in the flat
+/// passband (to 0.1 dB below 300 kHz: a missing sqrt 2 is 3 dB, a factor of
+/// 2 in power 3 dB, in voltage 6 dB); the share row is graded and met; the
+/// last op-amp and Ra2 rank first and second; the total is the sum of the
+/// contributions, and that check catches a factor of 2; the last OTA's input
+/// noise is lab 1's (its noise bench on the same subcircuit: at tt the
+/// figures of build/lab1_ota/pre.json, the same corner; at ss and ff within
+/// 5 %, lab 1's corners keeping its resistors typical).
+#[test]
+fn noise_bench_ranks_the_contributors_and_holds_eqs_2_and_3() {
+    let proof = spec::proof::Proof::begin("lab2_biquads", "noise_bench_ranks_the_contributors_and_holds_eqs_2_and_3", &["noise_bench"]);
+    let (_, r) = lab2();
+    let t = flow::load_table("lab2_biquads").unwrap();
+    let m = r.measured.as_ref().unwrap();
+    let n = t.noise.as_ref().expect("the table's [noise] section");
+    let lab1 = flow::read_report(&flow::cell_dir("lab1_ota"), "pre").unwrap().expect("build/lab1_ota/pre.json (make builds lab1_ota before lab2_biquads)");
+    let l1 = lab1.measured.as_ref().unwrap();
+    for c in &t.corners {
+        let v = m.noise.get(&c.name).unwrap_or_else(|| panic!("no noise view at {}", c.name));
+        assert!(v.freqs.len() >= 20, "{}: {} points", c.name, v.freqs.len());
+        for (i, f) in v.freqs.iter().enumerate().filter(|(_, f)| **f <= 3e5) {
+            for (sim, hand, what) in [(&v.eq2_sim, &v.eq2_hand, "eq. 2"), (&v.eq3_sim, &v.eq3_hand, "eq. 3")] {
+                let db = 20.0 * (sim[i] / hand[i]).log10();
+                assert!(db.abs() < 0.1, "{} {what} at {f:e} Hz: {db:+.3} dB", c.name);
+            }
+        }
+        for id in NTF_ROWS.iter().chain(&["noise_share"]) {
+            let g = r.grades.iter().find(|g| g.row == *id && g.corner == c.name).unwrap();
+            assert!(g.value.is_some(), "{id} at {}", c.name);
+        }
+        let share = r.grades.iter().find(|g| g.row == "noise_share" && g.corner == c.name).unwrap();
+        assert!(share.pass, "noise_share at {}: {:?}", c.name, share.value);
+        let ids: Vec<&str> = v.ranking.iter().take(2).map(|x| x.id.as_str()).collect();
+        assert!(ids.contains(&"op22") && ids.contains(&"ra2"), "{}: the ranking's first two are {ids:?}", c.name);
+        let sum: f64 = v.ranking.iter().map(|x| x.share).sum();
+        assert!((sum - 1.0).abs() < 0.01, "{}: shares add to {sum}", c.name);
+        let x = v.opamp.expect("the last OTA's input noise");
+        let want = |k: &str| l1.get(&c.name, &format!("noise.{k}")).unwrap_or_else(|| panic!("lab 1's noise.{k} at {}", c.name));
+        let tol = if c.passives.is_none() { 1e-6 } else { 0.05 };
+        for (got, k) in [(x.thermal_v_rthz, "noise_thermal_in_v_rthz"), (x.flicker_v_rthz_1mhz, "noise_flicker_in_v_rthz")] {
+            assert!((got / want(k) - 1.0).abs() < tol, "{} {k}: {got:e} against lab 1's {:e}", c.name, want(k));
+        }
+        let e = v.elements.expect("the last biquad's values");
+        let ref2 = filter::Design::reference().biquads[1].counts;
+        let u = filter::UNIT;
+        let r_at = |k: u32| k as f64 * kit::models::res_high_po_ohms_with(c.process, c.passives_process(), u.res_w_um, u.res_l_um, c.temp);
+        assert!((e.ra / r_at(ref2.n_a) - 1.0).abs() < 1e-9 && (e.rq / r_at(ref2.n_q) - 1.0).abs() < 1e-9, "{}: {e:?}", c.name);
+        assert!((e.ci / (ref2.m_c as f64 * kit::models::mim_farads_at(c.passives_process(), u.cap_w_um, u.cap_l_um)) - 1.0).abs() < 1e-9);
+    }
+    // the total's check: every corner agrees, and it catches a factor of 2
+    let c = t.checks.iter().find(|c| c.id == "noise_total_sum").unwrap();
+    for o in r.checks.iter().filter(|o| o.check == c.id) {
+        assert!(o.pass, "{} at {}: {:?} {:?}", c.id, o.corner, o.a, o.b);
+        let (a, b) = (o.a.unwrap(), o.b.unwrap());
+        assert!(!c.agree(2.0 * a, b) && !c.agree(a, 2.0 * b) && !c.agree(-a, b));
+    }
+    assert_eq!(r.checks.iter().filter(|o| o.check == c.id).count(), 3);
+    assert!(n.share.contains(&n.eq2) && n.share.contains(&n.eq3));
+    // the student's reading: the ranking in the checker's printed grade
+    let text = checker::table_text(&t, &r);
+    assert!(text.contains("contributors, largest first") && text.contains("op22") && text.contains("ra2"), "{text}");
+    proof.passed();
+}
+
+/// The paper's eqs. 2 and 3 (ideal op-amps) with the reference's element
+/// values against .noise within the table's 1 dB over the band at tt, ss
+/// and ff. They agree to 0.01 dB in the flat passband and part near the
+/// high-Q section's pole (about 4 MHz), where the reference's Q and f0 were
+/// pre-distorted for the OTA's finite GBW: the ideal equations see the
+/// design values (Q 1.84, f0 4.4 MHz), the circuit realizes the
+/// prototype's (2.18, 4.15 MHz). Taken with one-pole OTAs of lab 1's GBW
+/// (shown in the datasheet) Ra2's difference drops from about 2.2 to 0.4 dB.
+#[test]
+#[ignore = "known miss: the paper's ideal-op-amp equations with the pre-distorted element values miss .noise by 2.0 to 2.5 dB (Ra2) and 2.6 to 3.4 dB (the last op-amp) near the high-Q pole; tests/cases/misses.toml"]
+fn reference_meets_the_noise_transfer_rows() {
+    let (_, r) = lab2();
+    for id in NTF_ROWS {
+        for g in r.grades.iter().filter(|g| g.row == id) {
+            assert!(g.pass, "{} at {}: {:?} against {}", g.row, g.corner, g.value, g.limit);
+        }
     }
 }

@@ -1196,7 +1196,11 @@ mod tests {
     fn a_pending_row_runs_no_bench() {
         let specs = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../specs/lab2_biquads.toml");
         let mut t = SpecTable::load(&specs).unwrap();
-        let r = t.rows.iter().find(|r| r.pending.is_some()).expect("lab 2's noise rows are pending").clone();
+        // the one row of its bench, made pending: its bench runs no more
+        let r = t.rows.iter().find(|r| r.id == "idd").expect("lab 2's idd row (the op bench's only row)").clone();
+        t.rows.iter_mut().find(|x| x.id == r.id).unwrap().pending = Some("a later part".into());
+        t.estimates.clear();
+        t.checks.retain(|c| !c.a.starts_with("op.") && !c.b.starts_with("op.") && !c.a.starts_with("estimate.") && !c.b.starts_with("estimate."));
         assert!(!t.corner_benches().contains(&r.bench) && !t.mc_benches().contains(&r.bench));
         t.rows.iter_mut().find(|x| x.id == r.id).unwrap().pending = Some("  ".into());
         assert!(t.validate().unwrap_err().to_string().contains("says why"));

@@ -20,9 +20,9 @@ Stage: Schematic. Each cell: figure (margin to the limit; negative is a miss), s
 | ripple_mc | binding | <= 0.80 dB | none | mc.ripple_db.max | 0.38 dB (+0.42 dB) | | |
 | fc_err_mc | binding | <= 3.0000 % | none | mc.fc_err.absmax | 0.8390 % (+2.1610 %) | | |
 | offset_out_sigma | binding | <= 5.000 mV | none | mc.offset_out_v.sigma | 3.872 mV (+1.128 mV) | | |
-| ntf_ra2 | binding | <= 1.00 dB | none | noise.ntf_ra2_err_db | not built: lab 2 part 2 (the noise bench, benches/lab2_biquads/noise.sp, with eqs. 2 and 3) | | |
-| ntf_op | binding | <= 1.00 dB | none | noise.ntf_op_err_db | not built: lab 2 part 2 (the noise bench, benches/lab2_biquads/noise.sp, with eqs. 2 and 3) | | |
-| noise_share | binding | >= 50.0000 % | none | noise.share_last | not built: lab 2 part 2 (the noise bench, benches/lab2_biquads/noise.sp, with eqs. 2 and 3) | | |
+| ntf_ra2 | binding | <= 1.00 dB | none | noise.ntf_ra2_err_db | 2.22 dB (-1.22 dB) FAIL | 1.96 dB (-0.96 dB) FAIL | 2.45 dB (-1.45 dB) FAIL |
+| ntf_op | binding | <= 1.00 dB | none | noise.ntf_op_err_db | 3.08 dB (-2.08 dB) FAIL | 2.58 dB (-1.58 dB) FAIL | 3.36 dB (-2.36 dB) FAIL |
+| noise_share | binding | >= 50.0000 % | none | noise.share_last | 86.8949 % (+36.8949 %) | 93.5304 % (+43.5304 %) | 75.1718 % (+25.1718 %) |
 | idd | stretch | <= 4.800 mA | none | op.idd_a | 3.195 mA (+1.605 mA) | 3.222 mA (+1.578 mA) | 3.188 mA (+1.612 mA) |
 
 Beside the rows, not graded (pre-layout):
@@ -33,6 +33,8 @@ Beside the rows, not graded (pre-layout):
 | rc_scale | the corner's RC product over tt, 27 C (kit formulas, the reference's units): the spread lab 5 tunes out | ac.rc_scale | 100.0000 % | 136.7430 % | 72.3734 % |
 | fc_raw_err | the cut-off against the nominal RC product: the RC spread and the circuit together (fc_err is the circuit's part) | ac.fc_raw_err | 0.6737 % | -26.5795 % | 39.5811 % |
 | atten_raw_db | attenuation at 2 x 3.6 MHz itself (the row: at 2 x 3.6 MHz over rc_scale) | ac.atten_raw_db | 23.45 dB | 35.54 dB | 9.79 dB |
+| ntf_ra2_gbw_err_db | Ra2's noise against eq. 2 taken with one-pole OTAs of lab 1's gain-bandwidth product at the corner (the synthesis's model, not the paper's): what is left once the OTA is in | noise.ntf_ra2_gbw_err_db | 0.39 dB | 0.32 dB | 0.41 dB |
+| ntf_op_gbw_err_db | the last op-amp's noise against eq. 3 taken the same way | noise.ntf_op_gbw_err_db | 1.32 dB | 1.27 dB | 1.57 dB |
 
 dc_gain_err: hand analysis: the gain is a ratio of like resistors (res_high_po against res_high_po: no corner moves it) and the OTA's 60 dB gain costs about 0.02 dB per biquad (noise gain 2 over A); 0.2 dB is twice the prototype's ripple, so a gain error never reads as ripple. Milestone: confirmed; by hand (each biquad's first-OTA DC noise gain, 3.7 and 2.6, over lab 1's hand gain of 70 to 72 dB) the error is 0.01 to 0.02 dB at the three corners, a tenth of the limit.
 
@@ -69,6 +71,7 @@ Each figure against the same quantity from an independent bench or an op-point e
 | f3db_tran: -3 dB frequency: the AC sweep's crossing against the transient's, read between the tones 4.0 to 4.8 MHz (over the RC scale) | ac.f3db_hz | tran.f3db_tran_hz | ratio within 1.01, same sign | 4.397 MHz / 4.393 MHz | 3.206 MHz / 3.205 MHz | 6.096 MHz / 6.086 MHz |
 | atten_tran: attenuation at 2 fc (both at the corner's RC product): the AC sweep against the transient's tone there | ac.atten_db | tran.atten_tran_db | within 0.30 dB | 23.45 dB / 23.47 dB | 23.43 dB / 23.31 dB | 23.56 dB / 23.53 dB |
 | idd_devices: supply current: the op bench's vdd source against the bias current plus the drain current of every device with its channel on vdd | op.idd_a | estimate.idd_devices | ratio within 1.005, same sign | 3.195 mA / 3.195 mA | 3.222 mA / 3.222 mA | 3.188 mA / 3.187 mA |
+| noise_total_sum: output noise power at share_f: ngspice's total (onoise_spectrum) against the sum of the contributions the ranking is made of | noise.out_psd_share | noise.out_psd_sum_share | ratio within 1.01, same sign | 0.000 pV^2/Hz / 0.000 pV^2/Hz | 0.000 pV^2/Hz / 0.000 pV^2/Hz | 0.000 pV^2/Hz / 0.000 pV^2/Hz |
 | offset_out_sigma_lab1: output offset sigma: Monte Carlo against each OTA's Pelgrom offset (lab 1's estimate, at its op point in the filter) through its DC noise gain: 1 + Rb/Rin + Rb/RQ for the first OTA of a biquad, Rb/RQ for the second, times the later biquad's Rb/Rin | mc.offset_out_v.sigma | estimate.offset_out_pelgrom | ratio within 1.6, same sign | 3.872 mV / 3.359 mV | | |
 
 ## Hand analysis against the benches
@@ -121,6 +124,82 @@ Resistors, every setting (units of 1.41 x 3.5 um res_high_po, 1084.0 ohm each at
 | 3.0 | 49 | -0.59 % | +1.00 % | 46 | -0.25 % | -0.16 % | 0.127 dB |
 | 3.3 | 44 | +0.64 % | +1.00 % | 42 | -0.68 % | -0.16 % | 0.218 dB |
 | 3.6 | 41 | -1.00 % | +1.00 % | 38 | +0.63 % | -0.16 % | 0.104 dB |
+
+## Output noise: the paper's noise transfer functions against .noise
+
+The noise bench (benches/lab2_biquads/noise.sp) runs ngspice's .noise of v(outp,outn) with every device's contribution; the runner groups them by instance (specs: [noise], crates/sim/src/noise.rs). Eq. 2 (Ra2) and eq. 3 (the last op-amp) of "A baseband LPF for GSM, TD-SCDMA and WCDMA multi-mode transmitters" (section 2), evaluated in crates/filter::noise with the last biquad's element values at the corner (kit formulas at its fets, passives and temperature: the p side's chains, both sides' Ra in eq. 2) and, in eq. 3, the input noise of the subcircuit XOTA22 calls from lab 1's noise bench at the same corner (white plus the fitted flicker part, S = th^2 + fl^2 (1 MHz/f)^ef). Each cell: output noise in nV/rtHz, .noise / eq. / difference in dB; the one-pole column takes both integrators' OTAs as one pole at lab 1's gain-bandwidth product (ac_ol.gbw_product_hz of the same subcircuit and corner): the synthesis's model, not the paper's, shown to say what the difference is made of. The rows ntf_ra2_err_db and ntf_op_err_db grade the largest |dB| of the paper's equations over 10000 to 7200000 Hz.
+
+
+tt (27 C): Rin2 20595, Ra2 17343, Rb2 20595, RQ2 34687 ohm, CQ2 1.910 pF, CI2 1.910 pF; the last OTA's input noise 7.95 nV/rtHz white, 7.79 nV/rtHz flicker at 1 MHz, exponent 0.846, GBW 105.7 MHz.
+
+| f (Hz) | Ra2: .noise / eq. 2 / dB | eq. 2 one-pole, dB | last op-amp: .noise / eq. 3 / dB | eq. 3 one-pole, dB |
+|---|---|---|---|---|
+| 1.000e4 | 14.25 / 14.24 / +0.01 | +0.01 | 32.81 / 32.78 / +0.01 | +0.01 |
+| 1.995e4 | 14.25 / 14.24 / +0.01 | +0.01 | 24.70 / 24.68 / +0.01 | +0.01 |
+| 3.981e4 | 14.26 / 14.24 / +0.01 | +0.01 | 18.71 / 18.69 / +0.01 | +0.01 |
+| 7.943e4 | 14.27 / 14.25 / +0.01 | +0.01 | 14.34 / 14.32 / +0.01 | +0.01 |
+| 1.585e5 | 14.31 / 14.28 / +0.01 | +0.01 | 11.20 / 11.17 / +0.02 | +0.02 |
+| 3.162e5 | 14.47 / 14.42 / +0.03 | +0.01 | 9.07 / 9.02 / +0.05 | +0.03 |
+| 6.310e5 | 15.12 / 14.98 / +0.08 | +0.01 | 7.91 / 7.79 / +0.13 | +0.06 |
+| 1.259e6 | 17.82 / 17.25 / +0.28 | +0.01 | 8.32 / 7.91 / +0.44 | +0.16 |
+| 2.512e6 | 31.19 / 27.71 / +1.03 | +0.05 | 14.79 / 12.44 / +1.51 | +0.53 |
+| 3.981e6 | 67.71 / 52.43 / +2.22 | +0.39 | 36.65 / 25.71 / +3.08 | +1.25 |
+| 5.012e6 | 49.47 / 48.11 / +0.24 | +0.21 | 29.90 / 25.71 / +1.31 | +1.28 |
+| 6.310e6 | 28.75 / 30.64 / -0.56 | +0.05 | 19.95 / 18.38 / +0.71 | +1.32 |
+
+ss (125 C): Rin2 24351, Ra2 20506, Rb2 24351, RQ2 41013 ohm, CQ2 2.209 pF, CI2 2.209 pF; the last OTA's input noise 10.24 nV/rtHz white, 8.17 nV/rtHz flicker at 1 MHz, exponent 0.846, GBW 79.5 MHz.
+
+| f (Hz) | Ra2: .noise / eq. 2 / dB | eq. 2 one-pole, dB | last op-amp: .noise / eq. 3 / dB | eq. 3 one-pole, dB |
+|---|---|---|---|---|
+| 1.000e4 | 17.86 / 17.83 / +0.01 | +0.01 | 34.65 / 34.58 / +0.02 | +0.02 |
+| 1.995e4 | 17.86 / 17.83 / +0.01 | +0.01 | 26.18 / 26.14 / +0.02 | +0.02 |
+| 3.981e4 | 17.86 / 17.84 / +0.01 | +0.01 | 19.97 / 19.93 / +0.02 | +0.02 |
+| 7.943e4 | 17.89 / 17.86 / +0.01 | +0.01 | 15.48 / 15.44 / +0.02 | +0.02 |
+| 1.585e5 | 17.98 / 17.94 / +0.02 | +0.01 | 12.34 / 12.28 / +0.04 | +0.03 |
+| 3.162e5 | 18.36 / 18.27 / +0.05 | +0.01 | 10.34 / 10.25 / +0.08 | +0.04 |
+| 6.310e5 | 19.90 / 19.58 / +0.14 | +0.01 | 9.69 / 9.44 / +0.22 | +0.09 |
+| 1.259e6 | 26.53 / 25.10 / +0.48 | +0.02 | 12.18 / 11.22 / +0.71 | +0.25 |
+| 2.512e6 | 67.38 / 53.76 / +1.96 | +0.20 | 34.46 / 25.60 / +2.58 | +0.82 |
+| 5.012e6 | 30.48 / 32.68 / -0.60 | +0.01 | 22.26 / 20.92 / +0.54 | +1.15 |
+| 6.310e6 | 20.50 / 21.99 / -0.61 | -0.01 | 17.72 / 16.40 / +0.67 | +1.27 |
+
+ff (-40 C): Rin2 17383, Ra2 14639, Rb2 17383, RQ2 29277 ohm, CQ2 1.637 pF, CI2 1.637 pF; the last OTA's input noise 6.37 nV/rtHz white, 7.64 nV/rtHz flicker at 1 MHz, exponent 0.845, GBW 135.7 MHz.
+
+| f (Hz) | Ra2: .noise / eq. 2 / dB | eq. 2 one-pole, dB | last op-amp: .noise / eq. 3 / dB | eq. 3 one-pole, dB |
+|---|---|---|---|---|
+| 1.000e4 | 11.54 / 11.53 / +0.01 | +0.01 | 32.03 / 32.00 / +0.01 | +0.01 |
+| 1.995e4 | 11.54 / 11.53 / +0.01 | +0.01 | 24.05 / 24.03 / +0.01 | +0.01 |
+| 3.981e4 | 11.54 / 11.53 / +0.01 | +0.01 | 18.14 / 18.13 / +0.01 | +0.01 |
+| 7.943e4 | 11.54 / 11.53 / +0.01 | +0.01 | 13.79 / 13.77 / +0.01 | +0.01 |
+| 1.585e5 | 11.56 / 11.55 / +0.01 | +0.01 | 10.62 / 10.60 / +0.01 | +0.01 |
+| 3.162e5 | 11.63 / 11.61 / +0.02 | +0.01 | 8.39 / 8.36 / +0.03 | +0.02 |
+| 6.310e5 | 11.91 / 11.84 / +0.05 | +0.01 | 6.96 / 6.90 / +0.08 | +0.03 |
+| 1.259e6 | 13.04 / 12.79 / +0.17 | +0.00 | 6.50 / 6.31 / +0.26 | +0.10 |
+| 2.512e6 | 17.98 / 16.81 / +0.58 | +0.01 | 8.44 / 7.60 / +0.91 | +0.34 |
+| 5.012e6 | 50.06 / 37.77 / +2.45 | +0.37 | 26.72 / 18.16 / +3.36 | +1.28 |
+| 6.310e6 | 50.03 / 43.52 / +1.21 | +0.41 | 29.53 / 22.48 / +2.37 | +1.57 |
+
+### Contributors at 14.4 MHz, ranked
+
+Each group's share of ngspice's total output noise power (the row share_last grades the share of ra2 and op22); the check noise_total_sum holds the sum of every contribution to the total.
+
+| rank | tt: group, share, nV/rtHz | ss: group, share, nV/rtHz | ff: group, share, nV/rtHz |
+|---|---|---|---|
+| 1 | op22, 55.90 %, 11.088 | op22, 71.14 %, 12.896 | op22, 39.19 %, 10.462 |
+| 2 | ra2, 30.99 %, 8.256 | ra2, 22.39 %, 7.235 | ra2, 35.98 %, 10.024 |
+| 3 | op21, 6.43 %, 3.760 | op21, 3.95 %, 3.040 | op21, 9.66 %, 5.194 |
+| 4 | rin2, 2.40 %, 2.300 | rin2, 0.93 %, 1.473 | rin2, 5.22 %, 3.819 |
+| 5 | rb2, 2.34 %, 2.267 | rb2, 0.89 %, 1.445 | rb2, 5.13 %, 3.785 |
+| 6 | rq2, 1.40 %, 1.756 | rq2, 0.53 %, 1.116 | rq2, 3.07 %, 2.928 |
+| 7 | op12, 0.37 %, 0.907 | op12, 0.13 %, 0.555 | op12, 0.97 %, 1.645 |
+| 8 | ra1, 0.13 %, 0.528 | ra1, 0.02 %, 0.241 | ra1, 0.56 %, 1.253 |
+| 9 | op11, 0.02 %, 0.192 | op11, 0.00 %, 0.082 | op11, 0.09 %, 0.507 |
+| 10 | rq1, 0.01 %, 0.125 | rq1, 0.00 %, 0.042 | rq1, 0.06 %, 0.396 |
+| 11 | rin1, 0.00 %, 0.097 | rin1, 0.00 %, 0.033 | rin1, 0.03 %, 0.305 |
+| 12 | rb1, 0.00 %, 0.094 | rb1, 0.00 %, 0.032 | rb1, 0.03 %, 0.299 |
+| 13 | bias, 0.00 %, 0.000 | bias, 0.00 %, 0.000 | bias, 0.00 %, 0.000 |
+
+Total at each corner: tt 14.830 nV/rtHz, ss 15.289 nV/rtHz, ff 16.712 nV/rtHz. The groups: op22 (the last op-amp (biquad 2, lossless integrator)); ra2 (Ra2, both sides); op21 (biquad 2's first op-amp (lossy integrator)); rb2 (Rb2, both sides); rq2 (RQ2, both sides); rin2 (Rin2, both sides); op12 (biquad 1's second op-amp); op11 (biquad 1's first op-amp); ra1 (Ra1, both sides); rb1 (Rb1, both sides); rq1 (RQ1, both sides); rin1 (Rin1, both sides); bias (the bias mirror (its noise moves the OTAs' currents)).
 
 ## Milestone: lab 2: biquads, schematic
 
