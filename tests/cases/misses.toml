@@ -17,3 +17,13 @@
 test = "lab2::reference_meets_the_noise_transfer_rows"
 reason = "the baseband LPF paper's eqs. 2 and 3 assume ideal op-amps; with the reference's element values, pre-distorted for lab1_ota's finite GBW (biquad 2 designed at Q 1.84, f0 4.4 MHz so that it realizes the prototype's 2.18, 4.15 MHz), they agree with .noise to 0.01 dB in the flat passband and miss it by 2.0 to 2.5 dB (Ra2, rows ntf_ra2) and 2.6 to 3.4 dB (the last op-amp, ntf_op) near the high-Q pole, against the table's 1 dB: the milestone's hand analysis (loop gain above 5, so within 1 dB) left out the peak's sensitivity to Q. With one-pole OTAs of lab 1's GBW the differences are 0.3 to 0.4 dB and 1.3 to 1.6 dB (datasheet). The limit is frozen; left for the table's owner."
 found = "2026-12-18, lab 2 part 2 (issue 27)"
+
+[[miss]]
+case = "lab2/reference.spice"
+reason = "expected to pass every binding row; it meets every one but ntf_ra2 and ntf_op (2.0 to 2.5 dB and 2.6 to 3.4 dB against 1 dB): the paper's ideal-op-amp equations against a design pre-distorted for the OTA's finite GBW, as the test entry lab2::reference_meets_the_noise_transfer_rows says. tests/cases/lab2/reference.spice is the generator's reference, graded by um build"
+found = "2026-12-18, lab 2 part 2 (issue 27)"
+
+[[miss]]
+case = "lab2/apart.spice"
+reason = "a correct filter designed apart from the reference (another split of the resistors, pre-distorted the same way): every binding row met but ntf_ra2 and ntf_op (2.1 to 2.6 dB and 2.8 to 3.7 dB against 1 dB), for the reference's reason"
+found = "2026-12-18, lab 2 part 2 (issue 27)"

@@ -582,6 +582,31 @@ pub fn lab1_xschem_views(t: &SpecTable) -> Result<Vec<(&'static str, String)>> {
     ])
 }
 
+/// Lab 2's xschem template (labs/lab2/lab2_biquads_template.sch): the
+/// table's ports as pins and the SPICE template's note, no device; the
+/// student places lab 1's symbol (labs/lab1/lab1_ota.sym) four times,
+/// named as the SPICE template names them.
+pub fn lab2_xschem_views(t: &SpecTable) -> Result<Vec<(&'static str, String)>> {
+    let spice = repo_root().join("labs/lab2/lab2_biquads_template.spice");
+    let text = std::fs::read_to_string(&spice).with_context(|| format!("cannot read {}", spice.display()))?;
+    let note: Vec<&str> = text.lines().take_while(|l| !l.starts_with(".subckt")).map(|l| l.strip_prefix("* ").or(l.strip_prefix('*')).unwrap_or(l)).collect();
+    let pins: Vec<(&str, &str)> = t
+        .block
+        .ports
+        .iter()
+        .map(|p| {
+            let sym = match p.as_str() {
+                "vdd" | "vss" => "iopin",
+                "outp" | "outn" => "opin",
+                _ => "ipin",
+            };
+            (p.as_str(), sym)
+        })
+        .collect();
+    let title = "lab2_biquads: your two Tow-Thomas biquads. Copy this file to lab2_biquads.sch (labs/lab2/README.md), place labs/lab1/lab1_ota.sym four times named xota11, xota12, xota21, xota22 and the kit's resistors and MIM capacitors named as the SPICE template names them, keep the pins.";
+    Ok(vec![("lab2_biquads_template.sch", cells::lab1_ota::xschem::template_of(title, &note.join("\n"), &pins))])
+}
+
 /// The datasheet of a block from its reports, with the PVT sweep's worst
 /// case when `um pvt` has run (build/<block>/pvt.json; a garbled one is an
 /// error, never a datasheet without its PVT section).

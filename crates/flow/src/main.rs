@@ -68,9 +68,10 @@ enum Cmd {
     Va { block: String },
     /// The table's rows as the lab sheet prints them (Markdown)
     LabTable { block: String },
-    /// Write lab 1's xschem views into labs/lab1/: the symbol, the student's
-    /// template and the testbench schematic (lab1_ota only; the reference's
-    /// schematic is a build view: build/lab1_ota/lab1_ota.sch)
+    /// Write lab 1's xschem views into labs/lab1/ (the symbol, the student's
+    /// template, the testbench schematic; the reference's
+    /// schematic is a build view: build/lab1_ota/lab1_ota.sch), or lab 2's
+    /// template schematic into labs/lab2/
     Xschem { block: String },
     /// The list of binding figures not yet met and rows, cells, views and faults not yet built
     Unmet,
@@ -200,11 +201,13 @@ fn run() -> Result<bool> {
             Ok(r.pass())
         }
         Cmd::Xschem { block } => {
-            if block != "lab1_ota" {
-                anyhow::bail!("only lab1_ota has xschem views");
-            }
-            for (name, text) in flow::lab1_xschem_views(&load_table(&block)?)? {
-                let p = flow::repo_root().join("labs/lab1").join(name);
+            let (views, dir) = match block.as_str() {
+                "lab1_ota" => (flow::lab1_xschem_views(&load_table(&block)?)?, "labs/lab1"),
+                "lab2_biquads" => (flow::lab2_xschem_views(&load_table(&block)?)?, "labs/lab2"),
+                _ => anyhow::bail!("only lab1_ota and lab2_biquads have xschem views"),
+            };
+            for (name, text) in views {
+                let p = flow::repo_root().join(dir).join(name);
                 std::fs::write(&p, text).with_context(|| format!("cannot write {}", p.display()))?;
                 println!("wrote {}", p.display());
             }

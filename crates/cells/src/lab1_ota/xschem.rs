@@ -259,6 +259,19 @@ pub fn template(note: &str) -> String {
     o
 }
 
+/// A student's template schematic of another lab's cell drawn the same
+/// way: the title, the SPICE template's note, one pin per port (`(name,
+/// "ipin" | "opin" | "iopin")`, in the table's order), no device.
+pub fn template_of(title: &str, note: &str, pins: &[(&str, &str)]) -> String {
+    let mut o = String::from(HEAD);
+    let _ = writeln!(o, "T {{{}}} -200 -560 0 0 0.4 0.4 {{}}", esc(title));
+    let _ = writeln!(o, "T {{{}}} 200 -500 0 0 0.25 0.25 {{}}", esc(note));
+    for (k, (p, sym)) in pins.iter().enumerate() {
+        let _ = writeln!(o, "C {{devices/{sym}.sym}} -200 {} 0 0 {{name=p{} lab={p}}}", -500 + 40 * k as i32, 100 + k);
+    }
+    o
+}
+
 /// labs/lab1/lab1_ota_tb.sch: the cell in unity feedback as the benches
 /// hook it up: outp drives inn and cmsp, outn drives inp and cmsn (the
 /// sense ports tied), 2 pF on each output, 20 uA into ibias, vcmref at
