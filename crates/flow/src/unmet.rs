@@ -250,7 +250,15 @@ mod tests {
     /// built, whatever the reports hold, and is never graded.
     #[test]
     fn a_pending_row_stands_as_not_built() {
-        let t = crate::load_table("lab2_biquads").unwrap();
+        // lab 2's noise rows, made pending again (as they stood before
+        // part 2 wrote their bench)
+        let mut t = crate::load_table("lab2_biquads").unwrap();
+        assert!(t.rows.iter().all(|r| r.built()), "lab 2's rows are all built");
+        for r in t.rows.iter_mut().filter(|r| r.bench == "noise") {
+            r.pending = Some("lab 2 part 2 (the noise bench)".into());
+        }
+        t.checks.retain(|c| !c.a.starts_with("noise.") && !c.b.starts_with("noise."));
+        t.block.shown.retain(|s| !s.figure.starts_with("noise."));
         let pending: Vec<&str> = t.rows.iter().filter(|r| !r.built()).map(|r| r.id.as_str()).collect();
         assert_eq!(pending, ["ntf_ra2", "ntf_op", "noise_share"]);
         let l = of_block(&t, &[run_at_limits(&t, None), run_at_limits(&t, None)]);
