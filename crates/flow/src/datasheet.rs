@@ -827,6 +827,11 @@ pub fn render_noise(table: &SpecTable, n: &spec::NoiseSpec, m: &sim::Measured) -
         let cells: Vec<String> = names.iter().map(|c| m.noise[*c].ranking.get(i).map(|x| format!("{}, {:.2} %, {:.3}", x.id, x.share * 100.0, x.v2.sqrt() * 1e9)).unwrap_or_default()).collect();
         let _ = writeln!(o, "| {} | {} |", i + 1, cells.join(" | "));
     }
+    for c in &names {
+        if let Some([a, b, x, y]) = m.noise[*c].share_check {
+            let _ = writeln!(o, "\nAt {c}, the share's two terms against the one-pole forms: {} {:+.2} dB, {} {:+.2} dB (.noise over the form, power).", n.eq2, 10.0 * (a / b).log10(), n.eq3, 10.0 * (x / y).log10());
+        }
+    }
     let _ = writeln!(o, "\nTotal at each corner: {}. The groups: {}.", names.iter().map(|c| format!("{c} {:.3} nV/rtHz", m.noise[*c].total_v2.sqrt() * 1e9)).collect::<Vec<_>>().join(", "), n.groups.iter().map(|g| format!("{} ({})", g.id, g.desc)).collect::<Vec<_>>().join("; "));
     o
 }

@@ -304,6 +304,19 @@ fn noise_bench_ranks_the_contributors_and_holds_eqs_2_and_3() {
         assert!(ids.contains(&"op22") && ids.contains(&"ra2"), "{}: the ranking's first two are {ids:?}", c.name);
         let sum: f64 = v.ranking.iter().map(|x| x.share).sum();
         assert!((sum - 1.0).abs() < 0.01, "{}: shares add to {sum}", c.name);
+        // the share's two terms at share_f against a second method, the
+        // one-pole forms: Ra2 to 0.1 dB; the last op-amp sits 1.6 to 1.9 dB
+        // above (its noise above 1 MHz, which lab 1's three-point fit does
+        // not see), held within 0 to 2.5 dB: a factor of 2 in power either
+        // way (3 dB) falls outside
+        let [a, b, x2, y2] = v.share_check.expect("the share's terms against the one-pole forms");
+        let (d2, d3) = (10.0 * (a / b).log10(), 10.0 * (x2 / y2).log10());
+        assert!(d2.abs() < 0.1, "{}: Ra2 at share_f {d2:+.2} dB off the one-pole eq. 2", c.name);
+        assert!((0.0..2.5).contains(&d3), "{}: the last op-amp at share_f {d3:+.2} dB off the one-pole eq. 3", c.name);
+        for k in [2.0f64, 0.5] {
+            let d = d3 + 10.0 * k.log10();
+            assert!(!(0.0..2.5).contains(&d), "the window catches a factor of 2");
+        }
         let x = v.opamp.expect("the last OTA's input noise");
         let want = |k: &str| l1.get(&c.name, &format!("noise.{k}")).unwrap_or_else(|| panic!("lab 1's noise.{k} at {}", c.name));
         let tol = if c.passives.is_none() { 1e-6 } else { 0.05 };

@@ -53,6 +53,11 @@ pub struct NoiseView {
     pub total_v2: f64,
     /// every contributor at share_f, the largest first
     pub ranking: Vec<Contributor>,
+    /// at share_f: the eq. 2 and eq. 3 groups by .noise and by the one-pole
+    /// forms (V^2/Hz), where the GBW was measured: the share's two terms
+    /// held to a second method
+    #[serde(default)]
+    pub share_check: Option<[f64; 4]>,
 }
 
 /// The device's own vectors (no other name extends them), by the flat
@@ -229,6 +234,14 @@ pub fn evaluate(n: &NoiseSpec, blocks: &BTreeMap<String, Vectors>, devs: &[Inst]
                         fig.insert(n.share_key.clone(), last / t);
                     } else {
                         errs.push(format!("share: a group of {} has no contribution", n.share.join(", ")));
+                    }
+                    if let (Ok(e), Some(vn), Some(g)) = (&elements, opamp, opamp.and_then(|o| o.gbw_hz)) {
+                        let get = |id: &str| rank.iter().find(|x| x.id == id).map(|x| x.v2);
+                        if let (Some(a), Some(b)) = (get(&n.eq2), get(&n.eq3)) {
+                            let ra = 2.0 * e.eq2_gbw(share_f, g).abs().powi(2) * 4.0 * filter::noise::K_B * (c.temp + 273.15) * e.ra;
+                            let op = e.eq3_gbw(share_f, g).abs().powi(2) * vn.v2(share_f);
+                            view.share_check = Some([a, ra, b, op]);
+                        }
                     }
                     view.ranking = rank;
                 }

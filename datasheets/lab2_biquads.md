@@ -199,6 +199,12 @@ Each group's share of ngspice's total output noise power (the row share_last gra
 | 12 | rb1, 0.00 %, 0.094 | rb1, 0.00 %, 0.032 | rb1, 0.03 %, 0.299 |
 | 13 | bias, 0.00 %, 0.000 | bias, 0.00 %, 0.000 | bias, 0.00 %, 0.000 |
 
+At tt, the share's two terms against the one-pole forms: ra2 +0.00 dB, op22 +1.75 dB (.noise over the form, power).
+
+At ss, the share's two terms against the one-pole forms: ra2 +0.02 dB, op22 +1.61 dB (.noise over the form, power).
+
+At ff, the share's two terms against the one-pole forms: ra2 +0.00 dB, op22 +1.89 dB (.noise over the form, power).
+
 Total at each corner: tt 14.830 nV/rtHz, ss 15.289 nV/rtHz, ff 16.712 nV/rtHz. The groups: op22 (the last op-amp (biquad 2, lossless integrator)); ra2 (Ra2, both sides); op21 (biquad 2's first op-amp (lossy integrator)); rb2 (Rb2, both sides); rq2 (RQ2, both sides); rin2 (Rin2, both sides); op12 (biquad 1's second op-amp); op11 (biquad 1's first op-amp); ra1 (Ra1, both sides); rb1 (Rb1, both sides); rq1 (RQ1, both sides); rin1 (Rin1, both sides); bias (the bias mirror (its noise moves the OTAs' currents)).
 
 ## Milestone: lab 2: biquads, schematic
