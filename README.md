@@ -51,8 +51,22 @@ Status:
   held against a transient and the output offset against lab 1's Pelgrom
   offset through the filter's DC noise gains (`datasheets/lab2_biquads.md`,
   limits confirmed at lab 2's milestone, `specs/milestones/lab2_biquads.toml`).
-  The noise rows, the student template and the checker are part 2's (the
-  rows `pending`, in `make unmet`); no layout yet;
+  Part 2, the noise: the noise bench prints every device's `.noise`
+  contribution, grouped by instance as the table's `[noise]` says; eqs. 2
+  and 3 of the baseband LPF paper (section 2) in `crates/filter/src/noise.rs`
+  with the circuit's values at each corner and the last OTA's input noise
+  from lab 1's noise bench (run by the checker on the subcircuit XOTA22
+  calls) agree with `.noise` to 0.01 dB in the flat passband and part near
+  the high-Q pole, 2.0 to 2.5 dB (Ra2) and 2.6 to 3.4 dB (the last op-amp)
+  against the table's 1 dB: the reference is pre-distorted for the OTA's
+  GBW and the equations assume ideal op-amps (rows ntf_ra2 and ntf_op
+  missed, a known miss in `tests/cases/misses.toml`; `um build
+  lab2_biquads` reports them FAIL). The last op-amp and Ra2 give 75 to 94 %
+  of the output noise power at 14.4 MHz (noise_share met), ranked in the
+  checker's output and the datasheet. The student kit (`labs/lab2/`: SPICE
+  and xschem templates, the lab sheet) and the checker, proved on
+  `tests/cases/lab2/` (a filter designed apart, a planted fault per binding
+  row, the DC gain error at its limit and just past it); no layout yet;
 - labs 3 to 5 and the whole-filter tile at stage `planned`: their tables
   (`lab3_cap_array`, `lab4_gain_array`,
   `lab5_aft`, `filter_tile`) hold every row the brief asks for, with the
@@ -120,8 +134,11 @@ and pass/fail, then how many of the cross-checks those benches allow agree
 (pass), 1 (fail, also for a netlist it refuses, with the reason) or 2 (no
 kit, a bad or planned table, benches that do not drive the table's ports:
 refused before anything runs). The templates students start from are
-`labs/spine/ota5t_template.spice` and `labs/lab1/lab1_ota_template.spice`
-(which explains the CMFB sense ports and the start-up bench).
+`labs/spine/ota5t_template.spice`, `labs/lab1/lab1_ota_template.spice`
+(which explains the CMFB sense ports and the start-up bench) and
+`labs/lab2/lab2_biquads_template.spice` (the filter's ports, the OTA a
+subcircuit the student brings, the instance names the noise rows read;
+its xschem twin from `um xschem lab2_biquads`).
 
 ## What the checker admits
 

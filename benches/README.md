@@ -47,6 +47,7 @@ runs whatever the table names and knows no block, bench or device by name.
   | `@@ key=value` | a figure; a `meas` that failed leaves `$&name` unexpanded and the key reads as missing |
   | `@@ draw.<key>.<k>=value` | draw `k` (0, 1, ...) of a Monte Carlo bench (`echo "@@ draw.offset_v.$&k=$&d"`: ngspice would read `$&k.offset_v` as one name); the table's row says which statistic (sigma, mean, min, max, median, absmax) is graded |
   | `@@! words` | a bench error in words (a loop gain below 1, a latched op point); the figure it concerns is left out |
+  | `@@ vectors <label>` ... `@@ end vectors` | ngspice's `print line all` between them: every vector of the current plot (a noise analysis's per-device contributions), read by `parse::vector_blocks` for a table's `[noise]` section (crates/sim/src/noise.rs); a block never closed is left out |
 
 A bench never sets a nodeset on a node inside the DUT: it does not know the
 student's node names. Start-up help, where needed, is given on port nets only.

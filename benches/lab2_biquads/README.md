@@ -25,13 +25,24 @@ not graded) are the same at the nominal RC product.
 | ac.sp | ac +0.5 / -0.5 on the inputs, 100 Hz to 100 MHz (`{{AC_PPD}}` per decade) | `dc_gain_err_db` (100 Hz), `ripple_db` (max - min to fc over RC_SCALE), `f3db_hz` (`{{F3DB_LEVEL_DB}}` under the 100 Hz gain, the last crossing), `fc_err` (against 1.2131 fc over RC_SCALE), `fc_raw_err`, `atten_db` (at 2 fc over RC_SCALE), `atten_raw_db`, `rc_scale` | rows dc_gain_err, ripple, fc_err, stopband |
 | tran.sp | a 20 mV DC step and twelve 10 mV tones (1.4 to 7.2 MHz on a 0.1 MHz grid, over RC_SCALE), each tone's amplitude by correlation over 10 us (times RC_SCALE), no AC analysis | `dc_gain_tran_db` (mean output less the no-input offset), `ripple_tran_db`, `f3db_tran_hz` (between the tones around 4.4 MHz), `atten_tran_db` | the checks of the four ac figures |
 | op.sp | inputs at `{{VCM}}` | `idd_a`, `offset_out_v`, `vocm_err_v`, the op points of every MOSFET of the flat netlist | row idd; the estimates (supply current from the devices; each OTA's Pelgrom offset) |
+| noise.sp | Vid (ac 1) on the inputs by +-1/2 through noiseless E sources; `.noise` of v(outp,outn) with every device's contribution, `{{NOISE_PPD}}` per decade over `{{NTF_FMIN}}` to `{{NTF_FMAX}}` (the band) and at `{{SHARE_F}}` alone (the share), each plot printed whole (`print line all`) between `@@ vectors <label>` and `@@ end vectors` | nothing of its own: the runner groups the contributions by instance as the table's `[noise]` says (crates/sim/src/noise.rs) and makes `ntf_ra2_err_db`, `ntf_op_err_db` (eqs. 2 and 3 against .noise, crates/filter::noise), `share_last`, `out_psd_share`, `out_psd_sum_share`, and the one-pole forms `ntf_ra2_gbw_err_db`, `ntf_op_gbw_err_db` | rows ntf_ra2, ntf_op, noise_share; check noise_total_sum; shown: the one-pole forms |
 | mc.sp | the `_mm` section at tt, `setseed`, `reset` per draw: op, then an AC sweep (`{{MC_AC_PPD}}` per decade) | `draw.offset_out_v.<k>`, `draw.dc_gain_err_db.<k>`, `draw.ripple_db.<k>`, `draw.fc_err.<k>` | rows dc_gain_err_mc (absmax), ripple_mc (max), fc_err_mc (absmax), offset_out_sigma (sigma); the offset check |
 
 The tran bench's 4 ns step moves its figures by under 0.1 % against 2 ns
 (8 ns: 0.4 % on the cut-off, 0.24 dB at 2 fc); it agrees with the ac bench
 to 0.03 dB (DC gain, ripple), 0.2 % (cut-off) and 0.12 dB (2 fc) at the
-three corners. Part 2 (noise.sp, eqs. 2 and 3, the noise share) is not
-written: those rows are `pending` in the table.
+three corners.
+
+Eq. 3 takes the last OTA's input noise from lab 1's own noise bench
+(benches/lab1_ota/noise.sp), and its one-pole form lab 1's GBW from its
+ac_ol bench: the checker admits the subcircuit the table's
+`[noise].opamp.instance` (XOTA22) calls on its own, with lab 1's ports, and
+runs those two benches on it at each of this table's corners (its passives'
+corner included). For the reference this is lab1_ota itself: at tt its
+figures are build/lab1_ota/pre.json's to the digit. The noise bench's log
+holds every contribution (about 2 MB a corner); `um build lab2_biquads`
+took 27.5 core-seconds at this part (15 s wall on 2 cores), the noise rows
+about 3.3 of them.
 
 `um build lab2_biquads` (the short forms: 100 AC points per decade, 30
 draws) took 30 core-seconds at 0be679b (18 s wall on 2 cores).
