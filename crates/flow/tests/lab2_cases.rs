@@ -30,6 +30,8 @@ struct Case {
     near: Option<f64>,
     #[serde(default)]
     mc_runs: Option<u32>,
+    #[serde(default)]
+    says: Option<String>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -90,6 +92,19 @@ fn judge(t: &SpecTable, c: &Case, r: &checker::Report) -> Result<(), String> {
     }
     let ids: Vec<String> = if c.rows.is_empty() { t.rows.iter().filter(|x| x.kind == Kind::Binding).map(|x| x.id.clone()).collect() } else { c.rows.clone() };
     let mut miss = Vec::new();
+    if c.expect == "unmeasured" {
+        for g in r.grades.iter().filter(|g| ids.contains(&g.row)) {
+            if g.value.is_some() || g.pass {
+                miss.push(format!("{} at {}: {:?}, pass {}", g.row, g.corner, g.value, g.pass));
+            }
+        }
+        let errs = r.measured.as_ref().map(|m| m.errors.join("; ")).unwrap_or_default();
+        let says = c.says.as_deref().expect("an unmeasured case names what its bench error says");
+        if !errs.contains(says) {
+            miss.push(format!("no bench error says `{says}`: {errs}"));
+        }
+        return if miss.is_empty() { Ok(()) } else { Err(miss.join("; ")) };
+    }
     for id in &ids {
         let row = t.row(id).unwrap();
         let gs: Vec<&spec::Grade> = r.grades.iter().filter(|g| &g.row == id).collect();

@@ -13,7 +13,9 @@
 #   rows      the rows graded (empty: every binding row)
 #   expect    pass: every row graded passes at every corner; fail: every row
 #             graded fails at every corner (the fault is physical at each);
-#             a row with no figure is never a grade either way
+#             a row with no figure is never a grade either way; unmeasured:
+#             every row graded has no figure anywhere (and fails), and a
+#             bench error says `says`
 #   worst_only  fail: the row fails at its worst corner (the others may
 #             pass), for a case put just past the limit
 #   near      the worst corner's figure within this of the row's limit (a
@@ -105,3 +107,10 @@ file = "output_swapped.patch"
 what = "fault: the output taken from biquad 2's lossy integrator"
 rows = ["noise_share"]
 expect = "fail"
+
+[[case]]
+file = "last_renamed.patch"
+what = "a student's filter whose last op-amp is not named as the template names it"
+rows = ["ntf_op", "noise_share"]
+expect = "unmeasured"
+says = "no instance xota22"
