@@ -193,7 +193,7 @@ pub fn evaluate(n: &NoiseSpec, blocks: &BTreeMap<String, Vectors>, devs: &[Inst]
                             view.eq2_gbw = h.iter().map(|x| x.sqrt()).collect();
                         }
                     }
-                    None => errs.push(format!("band: no contribution of group {} ({})", n.eq2, n.groups.iter().find(|x| x.id == n.eq2).map(|x| x.instances.join(", ")).unwrap_or_default())),
+                    None => errs.push(format!("band: no contribution of group {} ({})", n.eq2, named(n, &n.eq2))),
                 }
                 match (pick(&n.eq3), opamp) {
                     (Some(s), Some(vn)) => {
@@ -208,7 +208,7 @@ pub fn evaluate(n: &NoiseSpec, blocks: &BTreeMap<String, Vectors>, devs: &[Inst]
                             view.eq3_gbw = h.iter().map(|x| x.sqrt()).collect();
                         }
                     }
-                    (None, _) => errs.push(format!("band: no contribution of group {}", n.eq3)),
+                    (None, _) => errs.push(format!("band: no contribution of group {} ({})", n.eq3, named(n, &n.eq3))),
                     (_, None) => errs.push(format!("eq. 3: no input noise of the op-amp {} ({}'s {} bench did not give it)", n.opamp.instance, n.opamp.table, n.opamp.bench)),
                 }
             }
@@ -230,10 +230,11 @@ pub fn evaluate(n: &NoiseSpec, blocks: &BTreeMap<String, Vectors>, devs: &[Inst]
                     let mut rank: Vec<Contributor> = g.iter().map(|(id, desc, v)| Contributor { id: id.clone(), desc: desc.clone(), v2: v[0], share: v[0] / t }).collect();
                     rank.sort_by(|a, b| b.v2.total_cmp(&a.v2));
                     let last: f64 = rank.iter().filter(|x| n.share.contains(&x.id)).map(|x| x.v2).sum();
-                    if n.share.iter().all(|id| rank.iter().any(|x| &x.id == id)) {
+                    let absent: Vec<String> = n.share.iter().filter(|id| !rank.iter().any(|x| &x.id == *id)).map(|id| format!("{id} ({})", named(n, id))).collect();
+                    if absent.is_empty() {
                         fig.insert(n.share_key.clone(), last / t);
                     } else {
-                        errs.push(format!("share: a group of {} has no contribution", n.share.join(", ")));
+                        errs.push(format!("share: no contribution of {}", absent.join(", ")));
                     }
                     if let (Ok(e), Some(vn), Some(g)) = (&elements, opamp, opamp.and_then(|o| o.gbw_hz)) {
                         let get = |id: &str| rank.iter().find(|x| x.id == id).map(|x| x.v2);
@@ -249,6 +250,11 @@ pub fn evaluate(n: &NoiseSpec, blocks: &BTreeMap<String, Vectors>, devs: &[Inst]
         }
     }
     (fig, view, errs)
+}
+
+/// A group's instances as the table names them, for a message.
+fn named(n: &NoiseSpec, id: &str) -> String {
+    n.groups.iter().find(|g| g.id == id).map(|g| format!("no instance named {}...: the template's names", g.instances.join("... or "))).unwrap_or_default()
 }
 
 /// The ranking as a student reads it.
