@@ -58,6 +58,21 @@ worst_only = true
 near = 0.01
 
 [[case]]
+file = "stopband_at_limit.patch"
+what = "feedthrough capacitors sized until the attenuation at 2 fc reaches the limit at its worst corner"
+rows = ["stopband"]
+expect = "pass"
+near = 0.05
+
+[[case]]
+file = "stopband_past_limit.patch"
+what = "the feedthrough capacitors just past the limit"
+rows = ["stopband"]
+expect = "fail"
+worst_only = true
+near = 0.05
+
+[[case]]
 file = "rq_swapped.patch"
 what = "fault: the Q resistors of the two biquads swapped"
 rows = ["ripple", "ripple_mc"]
