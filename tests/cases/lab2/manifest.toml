@@ -58,6 +58,21 @@ worst_only = true
 near = 0.01
 
 [[case]]
+file = "fc_err_at_limit.patch"
+what = "biquad 2's capacitors narrowed until the cut-off error reaches the limit at its worst corner"
+rows = ["fc_err"]
+expect = "pass"
+near = 0.001
+
+[[case]]
+file = "fc_err_past_limit.patch"
+what = "biquad 2's capacitors narrowed just past the limit"
+rows = ["fc_err"]
+expect = "fail"
+worst_only = true
+near = 0.001
+
+[[case]]
 file = "stopband_at_limit.patch"
 what = "feedthrough capacitors sized until the attenuation at 2 fc reaches the limit at its worst corner"
 rows = ["stopband"]
