@@ -1,6 +1,7 @@
 //! Lab 2's checker on filters it has not seen: the cases of
 //! tests/cases/lab2/ (the reference as built, a filter designed apart from
-//! it, a planted fault per binding row, the DC gain error put at its limit
+//! it, a planted fault per binding row, the DC gain error, the cut-off error
+//! and the stopband each put at its limit
 //! and just past it), each graded on the rows its manifest names only (a
 //! copy of specs/lab2_biquads.toml cut to them: their benches at tt, ss, ff,
 //! a short Monte Carlo where a row is a Monte Carlo row), each to the grade

@@ -66,7 +66,8 @@ Status:
   checker's output and the datasheet. The student kit (`labs/lab2/`: SPICE
   and xschem templates, the lab sheet) and the checker, proved on
   `tests/cases/lab2/` (a filter designed apart, a planted fault per binding
-  row, the DC gain error at its limit and just past it); no layout yet;
+  row, the DC gain error, the cut-off error and the stopband each at its
+  limit and just past it); no layout yet;
 - labs 3 to 5 and the whole-filter tile at stage `planned`: their tables
   (`lab3_cap_array`, `lab4_gain_array`,
   `lab5_aft`, `filter_tile`) hold every row the brief asks for, with the
