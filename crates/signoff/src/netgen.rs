@@ -357,6 +357,32 @@ mod tests {
         assert!(!m && p[0].contains("properties"), "{p:?}");
     }
 
+    /// Each failure text netgen writes, alone in a report whose last line
+    /// says the circuits match uniquely and with no JSON beside it, is a
+    /// mismatch naming it. The texts are typed here, not taken from
+    /// `FAILURE_TEXTS`, so that a text dropped from that list fails.
+    #[test]
+    fn each_failure_text_alone_is_a_mismatch() {
+        for text in [
+            "Property errors were found.",
+            "Top level cell failed pin matching.",
+            "Netlists do not match.",
+            "net1 (no matching pin)",
+            "net2 (no matching net)",
+            "A  |Y **Mismatch**",
+            "Circuits do not match.",
+            "Property foo in circuit2 has no matching property in circuit1",
+        ] {
+            let report = format!("Subcircuit summary:\n{text}\n\nFinal result: Circuits match uniquely.\n");
+            assert_eq!(report.lines().last(), Some("Final result: Circuits match uniquely."));
+            let (m, p) = judge(&report, None).unwrap();
+            assert!(!m, "{text:?} alone passes LVS");
+            assert!(p.iter().any(|x| x == text.split_whitespace().collect::<Vec<_>>().join(" ").as_str()), "{text:?} is not named: {p:?}");
+        }
+        // the same report without the text matches
+        assert_eq!(judge("Subcircuit summary:\n\nFinal result: Circuits match uniquely.\n", None).unwrap(), (true, vec![]));
+    }
+
     fn ports(p: &str) -> Vec<String> {
         p.split_whitespace().map(String::from).collect()
     }
