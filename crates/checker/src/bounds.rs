@@ -66,3 +66,36 @@ pub fn limits(how: netlist::Admit) -> Limits {
         netlist::Admit::Extracted => EXTRACTED,
     }
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    /// The share bound on the production bounds: a negative capacitor well
+    /// under the 1 fF absolute bound, beside a wire whose positive
+    /// capacitance puts it just over 1 %, is refused naming the share; just
+    /// under 1 % (and at it) it is admitted. 1 % is typed here: it is the
+    /// bound the README states, and a raised share must fail this test.
+    #[test]
+    fn a_negative_capacitor_over_one_percent_of_its_wire_is_refused_under_1_ff() {
+        let k = kit::Kit::locate().unwrap_or_else(|e| panic!("{e}"));
+        let terms = netlist::KitTerms::of(&k).unwrap();
+        let ports: Vec<String> = ["a", "b"].iter().map(|s| s.to_string()).collect();
+        // the wire a-x (joined by R1) carries `pos` of positive capacitance
+        let ext = |pos: &str, neg: &str| {
+            let t = format!(".subckt dut a b\nXM1 a b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1\nR1 a x 10\nCa a 0 {pos}\nCn x 0 -{neg}\n.ends\n");
+            netlist::admit(t.as_bytes(), &terms, "dut", &ports, netlist::Admit::Extracted, &EXTRACTED, "t.spice")
+        };
+        let neg = 0.5e-15;
+        assert!(neg < EXTRACTED.neg_cap_farads, "the case stays under the absolute bound");
+        // 0.5 fF against 49.9 fF: 1.002 %
+        let e = ext("49.9f", "0.5f").unwrap_err().to_string();
+        assert!(e.contains("more than 1 %") && e.contains("cancel"), "{e}");
+        // 0.5 fF against 50.1 fF: 0.998 %; and at exactly 1 %
+        assert!(ext("50.1f", "0.5f").is_ok());
+        assert!(ext("50f", "0.5f").is_ok());
+        // the same share far under 1 fF: 0.05 fF against 4.99 fF and 5.01 fF
+        assert!(ext("4.99f", "0.05f").is_err());
+        assert!(ext("5.01f", "0.05f").is_ok());
+    }
+}
