@@ -65,10 +65,15 @@ fn figures_agree_with_independent_benches() {
 
 /// After the first milestone the limits are fixed: every row of the table
 /// is the frozen copy's, with the same limit, sense, kind and brief figure.
+/// The corners (process, passives, temperature, supply), the Monte Carlo's
+/// count and seed and each row's statistic are the frozen copy's too
+/// (`spec::SpecTable::milestone_drift`, which names any drift).
 #[test]
 fn limits_are_the_milestone_table() {
     let t = flow::load_table("lab1_ota").unwrap();
     let m = t.milestone.as_ref().expect("lab 1's table has passed its first milestone");
+    let drift = t.milestone_drift().unwrap();
+    assert!(drift.is_empty(), "the table drifts from its milestone:\n{}", drift.join("\n"));
     let frozen: toml::Value = toml::from_str(&std::fs::read_to_string(flow::repo_root().join(&m.frozen)).unwrap()).unwrap();
     let rows = frozen["rows"].as_array().unwrap();
     assert_eq!(rows.len(), t.rows.len(), "rows added or removed after the milestone");

@@ -543,6 +543,44 @@ pub struct Milestone {
     pub note: String,
 }
 
+/// The frozen copy a milestone keeps (`Milestone::frozen`): every row's
+/// limit and how it is graded, the corners the rows are taken at and the
+/// Monte Carlo's count and seed. Each part is required: a copy that lacks
+/// one freezes nothing there.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Frozen {
+    pub conditions: FrozenConditions,
+    pub corners: Vec<Corner>,
+    pub rows: Vec<FrozenRow>,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct FrozenConditions {
+    pub mc_runs: u32,
+    pub mc_runs_full: u32,
+    pub mc_seed: u32,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct FrozenRow {
+    pub id: String,
+    pub limit: f64,
+    pub sense: Sense,
+    pub kind: Kind,
+    #[serde(default)]
+    pub brief: Option<f64>,
+    #[serde(default)]
+    pub magnitude: bool,
+    #[serde(default)]
+    pub over: Over,
+    /// a Monte Carlo row's statistic
+    #[serde(default)]
+    pub stat: Option<Stat>,
+}
+
 #[derive(Debug, Clone, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct SpecTable {
@@ -726,6 +764,67 @@ impl SpecTable {
 
     pub fn row(&self, id: &str) -> Option<&SpecRow> {
         self.rows.iter().find(|r| r.id == id)
+    }
+
+    /// How the table differs from its milestone's frozen copy, one line per
+    /// difference (empty: none): a row added, gone, or with another limit,
+    /// sense, kind, brief figure, magnitude, measurement set or statistic;
+    /// a corner added, gone, moved or at another process, passives,
+    /// temperature or supply; another Monte Carlo count or seed. An error
+    /// when the table has no milestone or its copy cannot be read.
+    pub fn milestone_drift(&self) -> Result<Vec<String>> {
+        let m = self.milestone.as_ref().with_context(|| format!("{} has no milestone", self.block.name))?;
+        let path = self.root.join(&m.frozen);
+        let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read the milestone copy {}", path.display()))?;
+        let f: Frozen = toml::from_str(&text).with_context(|| format!("the milestone copy {} is malformed", path.display()))?;
+        Ok(self.drift_from(&f))
+    }
+
+    /// `milestone_drift` against a frozen copy already read.
+    pub fn drift_from(&self, f: &Frozen) -> Vec<String> {
+        let mut d = Vec::new();
+        for fr in &f.rows {
+            let Some(r) = self.row(&fr.id) else {
+                d.push(format!("row {}: in the milestone, gone from the table", fr.id));
+                continue;
+            };
+            let mut diff = |what: &str, now: String, then: String| {
+                if now != then {
+                    d.push(format!("row {}: {what} {now}, the milestone's {then}", fr.id));
+                }
+            };
+            diff("limit", format!("{:e}", r.limit), format!("{:e}", fr.limit));
+            diff("sense", format!("{:?}", r.sense), format!("{:?}", fr.sense));
+            diff("kind", r.kind.name().into(), fr.kind.name().into());
+            diff("brief", format!("{:?}", r.brief), format!("{:?}", fr.brief));
+            diff("magnitude", r.magnitude.to_string(), fr.magnitude.to_string());
+            diff("over", format!("{:?}", r.over), format!("{:?}", fr.over));
+            diff("stat", format!("{:?}", r.stat), format!("{:?}", fr.stat));
+        }
+        for r in self.rows.iter().filter(|r| !f.rows.iter().any(|fr| fr.id == r.id)) {
+            d.push(format!("row {}: in the table, not in the milestone", r.id));
+        }
+        let names = |cs: &[Corner]| cs.iter().map(|c| c.name.clone()).collect::<Vec<_>>();
+        if names(&self.corners) != names(&f.corners) {
+            d.push(format!("corners {:?}, the milestone's {:?}", names(&self.corners), names(&f.corners)));
+        }
+        for fc in &f.corners {
+            if let Some(c) = self.corner(&fc.name) {
+                if c != fc {
+                    d.push(format!(
+                        "corner {}: {:?} {:?} {} C {} V, the milestone's {:?} {:?} {} C {} V",
+                        c.name, c.process, c.passives, c.temp, c.vdd, fc.process, fc.passives, fc.temp, fc.vdd
+                    ));
+                }
+            }
+        }
+        let (c, fc) = (&self.conditions, &f.conditions);
+        for (what, now, then) in [("mc_runs", c.mc_runs, fc.mc_runs), ("mc_runs_full", c.mc_runs_full, fc.mc_runs_full), ("mc_seed", c.mc_seed, fc.mc_seed)] {
+            if now != then {
+                d.push(format!("{what} {now}, the milestone's {then}"));
+            }
+        }
+        d
     }
 
     pub fn corner(&self, name: &str) -> Option<&Corner> {
@@ -946,6 +1045,65 @@ pub fn revision_within_bounds(r: &SpecRow, brief: f64) -> Result<()> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    /// Every table with a milestone holds to its frozen copy today; a copy
+    /// of lab1_ota's table with one corner's temperature changed (the ss
+    /// corner at 27 C, not 125 C) drifts, naming the corner, and so does
+    /// each other frozen term changed in memory.
+    #[test]
+    fn a_table_that_drifts_from_its_milestone_is_named() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR")).ancestors().nth(2).unwrap().to_path_buf();
+        for b in ["lab1_ota", "lab2_biquads"] {
+            let t = SpecTable::load(&root.join(format!("specs/{b}.toml"))).unwrap();
+            assert_eq!(t.milestone_drift().unwrap(), Vec::<String>::new(), "{b}");
+        }
+        // the copy, beside a copy of its milestone
+        let d = std::env::temp_dir().join(format!("spec-milestone-drift-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&d);
+        std::fs::create_dir_all(d.join("specs/milestones")).unwrap();
+        std::fs::copy(root.join("specs/milestones/lab1_ota.toml"), d.join("specs/milestones/lab1_ota.toml")).unwrap();
+        let text = std::fs::read_to_string(root.join("specs/lab1_ota.toml")).unwrap();
+        let ss = "name = \"ss\"\nprocess = \"ss\"\ntemp = 125\n";
+        assert_eq!(text.matches(ss).count(), 1, "the ss corner as written");
+        std::fs::write(d.join("specs/lab1_ota.toml"), text.replace(ss, &ss.replace("125", "27"))).unwrap();
+        let t = SpecTable::load(&d.join("specs/lab1_ota.toml")).unwrap();
+        let drift = t.milestone_drift().unwrap();
+        assert!(drift.len() == 1 && drift[0].starts_with("corner ss:") && drift[0].contains("27 C") && drift[0].contains("125 C"), "{drift:?}");
+        // the copy as it was holds
+        std::fs::write(d.join("specs/lab1_ota.toml"), &text).unwrap();
+        let t = SpecTable::load(&d.join("specs/lab1_ota.toml")).unwrap();
+        assert!(t.milestone_drift().unwrap().is_empty());
+        // each other term, one at a time
+        let sigma = t.rows.iter().position(|r| r.id == "offset_sigma").unwrap();
+        let cases: Vec<(&str, Box<dyn Fn(&mut SpecTable)>)> = vec![
+            ("corner ss:", Box::new(|t| t.corners[1].vdd = 1.8)),
+            ("corner ff:", Box::new(|t| t.corners[2].process = kit::Process::Fs)),
+            ("corner tt:", Box::new(|t| t.corners[0].passives = Some(kit::Process::Hh))),
+            ("corners [", Box::new(|t| t.corners.swap(1, 2))),
+            ("corners [", Box::new(|t| { t.corners.pop(); })),
+            ("mc_runs 20", Box::new(|t| t.conditions.mc_runs = 20)),
+            ("mc_runs_full 100", Box::new(|t| t.conditions.mc_runs_full = 100)),
+            ("mc_seed 7", Box::new(|t| t.conditions.mc_seed = 7)),
+            ("row offset_sigma: stat", Box::new(move |t| t.rows[sigma].stat = Some(Stat::Max))),
+            ("row offset_sigma: over", Box::new(move |t| { t.rows[sigma].over = Over::Corners; t.rows[sigma].stat = None; })),
+            ("row offset_sigma: limit", Box::new(move |t| t.rows[sigma].limit *= 1.5)),
+            ("row offset_sigma: in the milestone, gone", Box::new(move |t| { t.rows.remove(sigma); })),
+        ];
+        for (want, change) in cases {
+            let mut c = t.clone();
+            change(&mut c);
+            let drift = c.milestone_drift().unwrap();
+            assert!(drift.iter().any(|x| x.starts_with(want)), "{want}: {drift:?}");
+        }
+        // a copy that freezes no corners is refused
+        let frozen = std::fs::read_to_string(d.join("specs/milestones/lab1_ota.toml")).unwrap();
+        let cut = frozen.find("[[corners]]").unwrap();
+        let rows = frozen.find("[[rows]]").unwrap();
+        std::fs::write(d.join("specs/milestones/lab1_ota.toml"), format!("{}{}", &frozen[..cut], &frozen[rows..])).unwrap();
+        let e = format!("{:#}", t.milestone_drift().unwrap_err());
+        assert!(e.contains("malformed") && e.contains("corners"), "{e}");
+        std::fs::remove_dir_all(&d).ok();
+    }
 
     fn row(sense: Sense, limit: f64) -> SpecRow {
         SpecRow {
