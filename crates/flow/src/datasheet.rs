@@ -567,7 +567,7 @@ pub fn render_with(table: &SpecTable, pre: Option<&Report>, beside: &[(String, R
             if s.lvs_match { "match" } else { "MISMATCH" },
             if s.layout_check_pass { "pass" } else { "FAIL" },
             if s.lef_pass { "pass" } else { "FAIL" },
-            s.pex_mode, s.pex_cthresh);
+            s.pex_mode, s.pex_cthresh.map(|c| c.to_string()).unwrap_or_else(|| "not run".into()));
         for (m, _) in &s.pex_beside {
             let _ = writeln!(o, "\nBeside it, not graded: Magic, mode {m}.");
         }

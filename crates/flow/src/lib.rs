@@ -157,7 +157,11 @@ pub struct Signoff {
     pub lef_findings: Vec<String>,
     /// the extraction that produced the post-layout netlist
     pub pex_mode: String,
-    pub pex_cthresh: f64,
+    /// the capacitance threshold the graded extraction ran with, F, read
+    /// back from its script (`signoff::magic::pex_cthresh`); None when no
+    /// extraction ran
+    #[serde(default)]
+    pub pex_cthresh: Option<f64>,
     pub pex_netlist: Option<PathBuf>,
     /// the extractions made beside it (`c` beside `rc`), by mode
     #[serde(default)]
@@ -204,7 +208,7 @@ impl Signoff {
             lef_pass: false,
             lef_findings: not_run(),
             pex_mode: String::new(),
-            pex_cthresh: 0.0,
+            pex_cthresh: None,
             pex_netlist: None,
             pex_beside: vec![],
             pex_rc: None,
@@ -314,7 +318,7 @@ struct SignoffRest {
     lc: signoff::LayoutCheckReport,
     lf: signoff::LefCheckReport,
     mode: String,
-    cthresh: f64,
+    cthresh: Option<f64>,
     pex: Option<PathBuf>,
     pex_beside: Vec<(String, PathBuf)>,
     pex_rc: Option<signoff::magic::RcSteps>,
@@ -358,7 +362,7 @@ fn signoff_rest(kit: &kit::Kit, table: &SpecTable, dir: &Path, with_pex: bool, g
     let lc = timed(secs, "layout check", || signoff::layout_check(&gds, &it))?;
     let lf = timed(secs, "lef check", || signoff::lef_check(&lef, &gds, &table.block.ports))?;
     let x = table.extraction.as_ref().with_context(|| format!("{} has no [extraction] section: a laid-out block says how it is extracted", table.block.name))?;
-    let (mode, cthresh) = (x.mode.clone(), x.cthresh);
+    let mode = x.mode.clone();
     let reduction = rc_reduction(x)?;
     let pex_mode = |m: &str| -> Result<PexMode> {
         match m {
@@ -393,6 +397,7 @@ fn signoff_rest(kit: &kit::Kit, table: &SpecTable, dir: &Path, with_pex: bool, g
     } else {
         None
     };
+    let cthresh = pex.as_deref().map(signoff::magic::pex_cthresh).transpose()?;
     Ok(SignoffRest { mg, lv, lc, lf, mode, cthresh, pex, pex_beside, pex_rc, with_pex })
 }
 

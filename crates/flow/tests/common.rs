@@ -73,7 +73,8 @@ pub fn follows_table(block: &str) {
     }
     let x = t.extraction.as_ref().unwrap();
     assert_eq!(s.pex_mode, x.mode);
-    assert_eq!(s.pex_cthresh, x.cthresh);
+    // every capacitance kept: the threshold read back from the script that ran
+    assert_eq!(s.pex_cthresh, Some(0.0), "the extraction's capacitance threshold");
     let post_corners: Vec<&String> = post.measured.as_ref().unwrap().corners.keys().collect();
     let mut want: Vec<&String> = x.corners.iter().collect();
     want.sort();

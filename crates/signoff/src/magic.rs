@@ -88,6 +88,20 @@ fn require_done(done: &Path, ran: &Ran) -> Result<()> {
     Ok(())
 }
 
+/// The capacitance threshold (F) an extraction ran with, read back from
+/// the script in the folder of its netlist `netlist` (`ext2spice cthresh
+/// <fF>`): every extraction keeps every capacitance (0), and no table can
+/// ask for another, so what is recorded is what Magic was told.
+pub fn pex_cthresh(netlist: &Path) -> Result<f64> {
+    let tcl = netlist.parent().map(|d| d.join("run.tcl")).with_context(|| format!("{} has no folder", netlist.display()))?;
+    let text = std::fs::read_to_string(&tcl).with_context(|| format!("reading the extraction's script {}", tcl.display()))?;
+    let vals: Vec<&str> = text.lines().filter_map(|l| l.trim().strip_prefix("ext2spice cthresh ")).collect();
+    match vals[..] {
+        [v] => v.trim().parse::<f64>().map(|ff| ff * 1e-15).with_context(|| format!("{}: ext2spice cthresh {v:?} is not a number", tcl.display())),
+        _ => bail!("{}: {} `ext2spice cthresh` lines, want one", tcl.display(), vals.len()),
+    }
+}
+
 /// Magic DRC with `drc(full)` of cell `top`, in `<workdir>/magic_drc-<top>`.
 /// Counts the boxes of `drc listall why` per rule text.
 pub fn drc_magic(kit: &Kit, gds: &Path, top: &str, workdir: &Path) -> Result<DrcReport> {
@@ -282,6 +296,32 @@ pub fn rc_netlist(dir: &Path, top: &str, text: &str, reduction: crate::rc::Reduc
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    /// The threshold is read back from the script that ran: the template
+    /// keeps every capacitance (0); another number reads as that many fF;
+    /// none, two or a garbled one is an error naming the script.
+    #[test]
+    fn the_capacitance_threshold_is_read_back_from_the_script() {
+        let d = std::env::temp_dir().join(format!("signoff-cthresh-{}", std::process::id()));
+        std::fs::create_dir_all(&d).unwrap();
+        let net = d.join("c.pex.spice");
+        let filled = fill_tcl(PEX_TCL, &[("GDS", "a.gds"), ("TOP", "c"), ("OUT", "o"), ("DONE", "d"), ("MODE", "c")]).unwrap();
+        std::fs::write(d.join("run.tcl"), &filled).unwrap();
+        assert_eq!(pex_cthresh(&net).unwrap(), 0.0);
+        std::fs::write(d.join("run.tcl"), filled.replace("ext2spice cthresh 0", "ext2spice cthresh 0.5")).unwrap();
+        assert_eq!(pex_cthresh(&net).unwrap(), 0.5e-15);
+        for (bad, why) in [
+            (filled.replace("ext2spice cthresh 0\n", ""), "0 `ext2spice cthresh` lines"),
+            (filled.replace("ext2spice cthresh 0\n", "ext2spice cthresh 0\next2spice cthresh 1\n"), "2 `ext2spice cthresh` lines"),
+            (filled.replace("ext2spice cthresh 0", "ext2spice cthresh zero"), "is not a number"),
+        ] {
+            std::fs::write(d.join("run.tcl"), bad).unwrap();
+            let e = format!("{:#}", pex_cthresh(&net).unwrap_err());
+            assert!(e.contains(why) && e.contains("run.tcl"), "{e}");
+        }
+        std::fs::remove_dir_all(&d).ok();
+        assert!(format!("{:#}", pex_cthresh(&d.join("c.pex.spice")).unwrap_err()).contains("reading the extraction's script"));
+    }
 
     #[test]
     fn drc_list_parses_strictly() {

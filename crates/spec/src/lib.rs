@@ -476,8 +476,6 @@ pub struct Extraction {
     pub tool: String,
     /// `c`: coupling capacitance; `rc`: also resistance
     pub mode: String,
-    /// capacitances below this are dropped, F (0 keeps every one)
-    pub cthresh: f64,
     /// the process corners the extracted netlist is simulated at
     pub corners: Vec<String>,
     /// other modes extracted and characterized beside the graded one, each
@@ -1045,6 +1043,28 @@ pub fn revision_within_bounds(r: &SpecRow, brief: f64) -> Result<()> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    /// The extraction keeps every capacitance (signoff's script gives Magic
+    /// `ext2spice cthresh 0` and the sign-off reads it back): a copy of a
+    /// table that asks for another threshold is refused, naming the field,
+    /// rather than recorded as if Magic had used it.
+    #[test]
+    fn a_table_asking_for_a_capacitance_threshold_is_refused() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR")).ancestors().nth(2).unwrap().to_path_buf();
+        let text = std::fs::read_to_string(root.join("specs/ota5t.toml")).unwrap();
+        assert!(!text.contains("cthresh"), "specs/ota5t.toml names a threshold");
+        let d = std::env::temp_dir().join(format!("spec-cthresh-{}", std::process::id()));
+        std::fs::create_dir_all(d.join("specs")).unwrap();
+        let p = d.join("specs/ota5t.toml");
+        std::fs::write(&p, &text).unwrap();
+        assert!(SpecTable::load(&p).is_ok());
+        let with = text.replacen("[extraction]\n", "[extraction]\ncthresh = 1e-15\n", 1);
+        assert_ne!(with, text);
+        std::fs::write(&p, with).unwrap();
+        let e = format!("{:#}", SpecTable::load(&p).unwrap_err());
+        assert!(e.contains("cthresh"), "{e}");
+        std::fs::remove_dir_all(&d).ok();
+    }
 
     /// Every table with a milestone holds to its frozen copy today; a copy
     /// of lab1_ota's table with one corner's temperature changed (the ss
