@@ -21,6 +21,30 @@ pub const DECK_SWITCHES: [&str; 4] = ["feol", "beol", "offgrid", "floating_met"]
 /// Lines the deck logs when its rule groups run (floating_met is inside BEOL).
 pub const SECTIONS: [&str; 3] = ["FEOL section", "BEOL section", "OFFGRID-ANGLES section"];
 
+/// The rule names the deck outputs only with its floating-metal switch on
+/// (every `.output("<rule>"` inside an `if FLOATING_MET ... end` block):
+/// the log has no section of its own for them, so a run must show them
+/// among its report's categories. Empty when the deck has no such block.
+pub fn floating_met_rules(deck: &str) -> Vec<String> {
+    let mut out = Vec::new();
+    let mut inside = false;
+    for l in deck.lines().map(str::trim) {
+        if l.starts_with('#') {
+            continue;
+        }
+        if l == "if FLOATING_MET" {
+            inside = true;
+        } else if inside && l == "end" {
+            inside = false;
+        } else if inside {
+            if let Some(name) = l.split_once(".output(\"").and_then(|(_, r)| r.split_once('"')).map(|(n, _)| n) {
+                out.push(name.to_string());
+            }
+        }
+    }
+    out
+}
+
 /// Run the kit's KLayout DRC deck on cell `top` of `gds`, in
 /// `<workdir>/klayout_drc-<top>`.
 pub fn drc_klayout(kit: &Kit, gds: &Path, top: &str, workdir: &Path) -> Result<DrcReport> {
@@ -45,8 +69,13 @@ pub fn drc_klayout(kit: &Kit, gds: &Path, top: &str, workdir: &Path) -> Result<D
         .and_then(|s| s.parse::<u32>().ok())
         .unwrap_or(2);
     cmd.arg("-rd").arg(format!("thr={}", thr.max(1)));
+    let deck_text = std::fs::read_to_string(&deck).with_context(|| format!("reading the KLayout deck {}", deck.display()))?;
+    let floating = floating_met_rules(&deck_text);
+    if floating.is_empty() {
+        bail!("the KLayout deck {} has no floating-metal rules (no `if FLOATING_MET` block): the floating_met switch would check nothing", deck.display());
+    }
     let ran = run_tool(cmd, &dir, "klayout.log")?;
-    let parsed = judge_run(&ran, &report, top)?;
+    let parsed = judge_run(&ran, &report, top, &floating)?;
     let deck_name = deck
         .file_name()
         .map(|s| s.to_string_lossy().to_string())
@@ -60,9 +89,11 @@ pub fn drc_klayout(kit: &Kit, gds: &Path, top: &str, workdir: &Path) -> Result<D
 }
 
 /// What a KLayout run left, judged: a crash or a non-zero exit, no report,
-/// a log without every rule group's section, a report that does not parse
-/// or is for another top cell are each an error naming it.
-pub fn judge_run(ran: &Ran, report: &Path, top: &str) -> Result<Lyrdb> {
+/// a log without every rule group's section, a report that does not parse,
+/// is for another top cell or lacks a category of `required` (the rules of
+/// a switch with no log section: `floating_met_rules`) are each an error
+/// naming it.
+pub fn judge_run(ran: &Ran, report: &Path, top: &str, required: &[String]) -> Result<Lyrdb> {
     if let Some(sig) = ran.signal {
         bail!(
             "KLayout crashed (killed by signal {sig}); the log {} ends:\n{}",
@@ -109,6 +140,14 @@ pub fn judge_run(ran: &Ran, report: &Path, top: &str) -> Result<Lyrdb> {
             parsed.top_cell
         );
     }
+    let missing: Vec<&String> = required.iter().filter(|r| !parsed.categories.contains(*r)).collect();
+    if !missing.is_empty() {
+        bail!(
+            "KLayout report {} has no category {}: those rules did not run (a deck switch off?)",
+            report.display(),
+            missing.iter().map(|s| s.as_str()).collect::<Vec<_>>().join(", ")
+        );
+    }
     Ok(parsed)
 }
 
@@ -118,6 +157,9 @@ pub struct Lyrdb {
     pub top_cell: Option<String>,
     /// Items per category, multiplicities summed.
     pub by_rule: BTreeMap<String, usize>,
+    /// Every rule category the report declares (the rules that ran, with
+    /// items or none).
+    pub categories: std::collections::BTreeSet<String>,
 }
 
 /// Parse a KLayout report database: count each `<item>` under its
@@ -176,6 +218,8 @@ pub fn parse_lyrdb(text: &str) -> Result<Lyrdb> {
                         .parse()
                         .with_context(|| format!("bad <multiplicity> {:?}", buf_text.trim()))?;
                     item_mult = Some(m);
+                } else if name == "name" && n == 4 && path[1] == "categories" && path[2] == "category" {
+                    out.categories.insert(buf_text.trim().to_string());
                 } else if name == "top-cell" && n == 2 {
                     out.top_cell = Some(buf_text.trim().to_string());
                 } else if name == "item" && n >= 2 && path[n - 2] == "items" {
@@ -233,6 +277,7 @@ mod tests {
     #[test]
     fn counts_items_with_multiplicity() {
         let r = parse_lyrdb(TWO).unwrap();
+        assert_eq!(r.categories.iter().collect::<Vec<_>>(), ["difftap.3"]);
         assert_eq!(r.top_cell.as_deref(), Some("t"));
         assert_eq!(r.by_rule.get("difftap.3"), Some(&4));
         assert_eq!(r.by_rule.get("m1.2"), Some(&1));
@@ -254,6 +299,18 @@ mod tests {
             "<report-database><items><item><cell>t</cell></item></items></report-database>"
         )
         .is_err());
+    }
+
+    /// The floating-metal rules are read from the deck's `if FLOATING_MET`
+    /// blocks alone; the kit's deck has one per metal, met1 to met5.
+    #[test]
+    fn floating_metal_rules_are_the_decks() {
+        let deck = "m1.width(0.14).output(\"m1.1\", \"m1.1 : width\")\nif FLOATING_MET\n  # m9.not_interacting(v).output(\"m9.x\", \"commented\")\n  m1.not_interacting(via).output(\"m1.x\", \"floating met1\")\nend\nm2.space(0.14).output(\"m2.2\", \"m2.2\")\nif FLOATING_MET\n  m2.not_interacting(via).output(\"m2.x\", \"floating met2\")\nend\n";
+        assert_eq!(floating_met_rules(deck), ["m1.x", "m2.x"]);
+        assert!(floating_met_rules("m1.width(0.14).output(\"m1.1\", \"w\")\n").is_empty());
+        let k = kit::Kit::locate().unwrap_or_else(|e| panic!("{e}"));
+        let text = std::fs::read_to_string(k.klayout_drc_deck()).unwrap();
+        assert_eq!(floating_met_rules(&text), ["m1.x", "m2.x", "m3.x", "m4.x", "m5.x"]);
     }
 
     /// A run's leftovers in a folder: the log and the report as given.
@@ -278,7 +335,11 @@ mod tests {
     #[test]
     fn a_garbled_or_crashed_run_fails_naming_why() {
         let (ran, r) = leftovers("good", Some(LOG), Some(TWO), Some(0), None);
-        assert_eq!(judge_run(&ran, &r, "t").unwrap().by_rule.values().sum::<usize>(), 5);
+        assert_eq!(judge_run(&ran, &r, "t", &[]).unwrap().by_rule.values().sum::<usize>(), 5);
+        assert_eq!(judge_run(&ran, &r, "t", &["difftap.3".into()]).unwrap().by_rule.values().sum::<usize>(), 5);
+        // a rule that must have run and is not among the categories
+        let e = format!("{:#}", judge_run(&ran, &r, "t", &["difftap.3".into(), "m1.x".into(), "m2.x".into()]).unwrap_err());
+        assert!(e.contains("has no category m1.x, m2.x"), "{e}");
         for (name, log, report, status, signal, top, why) in [
             ("crash", Some(LOG), Some(TWO), None, Some(11), "t", "crashed (killed by signal 11)"),
             ("exit1", Some(LOG), Some(TWO), Some(1), None, "t", "exited with Some(1)"),
@@ -291,7 +352,7 @@ mod tests {
             ("empty", Some(LOG), Some(""), Some(0), None, "t", "parsing"),
         ] {
             let (ran, r) = leftovers(name, log, report, status, signal);
-            let e = format!("{:#}", judge_run(&ran, &r, top).unwrap_err());
+            let e = format!("{:#}", judge_run(&ran, &r, top, &[]).unwrap_err());
             assert!(e.contains(why), "{name}: {e}");
             std::fs::remove_dir_all(r.parent().unwrap()).ok();
         }
