@@ -308,7 +308,9 @@ fn touched_only(f: &Fault, original: &Path, copy: &Path) {
 
 /// `$PYTHON_EXE` (with the klayout module) runs the script on the copy, the
 /// scripts' helpers (crates/flow/tests/support) on its path; without
-/// `$PYTHON_EXE`, KLayout's own Python does (`klayout -b -r`).
+/// `$PYTHON_EXE`, KLayout's own Python does (`klayout -b -r`). The flow's
+/// centroid tolerance goes in as `$FAULT_CENTROID_TOL_NM`, for the faults
+/// sized by it (gdsedit.centroid_tolerance_nm).
 fn run_klayout(script: &Path, gds: &Path) {
     let support = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/support");
     let mut c = match std::env::var("PYTHON_EXE") {
@@ -323,6 +325,7 @@ fn run_klayout(script: &Path, gds: &Path) {
             c
         }
     };
+    c.env("FAULT_CENTROID_TOL_NM", flow::CENTROID_TOL_NM.to_string());
     let out = c.output().unwrap_or_else(|e| panic!("{}: {e}", script.display()));
     assert!(out.status.success(), "{}: {}{}", script.display(), String::from_utf8_lossy(&out.stdout), String::from_utf8_lossy(&out.stderr));
 }
@@ -557,6 +560,19 @@ fn ota5t_faults_get_their_verdicts() {
     // the tolerance resolves one of M1's fingers one pitch off
     let one_finger = pitch as f64 / o.sizing.pair.fingers as f64;
     assert!((pair.centroid_tol_nm as f64) < one_finger, "tolerance {} nm against {one_finger} nm", pair.centroid_tol_nm);
+    // the notched twins stand either side of the flow's own tolerance, one
+    // grid step of notch apart, areas equal: past it by less than the
+    // step's move, within it by less than that
+    assert_eq!(pair.centroid_tol_nm, flow::CENTROID_TOL_NM, "the check runs at the flow's tolerance");
+    let tol = flow::CENTROID_TOL_NM as f64;
+    let facts = |name: &str| signoff::layout_check(&r[name].0.dir.join("ota5t.gds"), &it).unwrap().facts;
+    let (past, inside) = (facts("centroid-one-grid-past"), facts("centroid-at-tolerance"));
+    let off = |f: &std::collections::BTreeMap<String, String>| f["pair.centroid_offset_nm"].parse::<f64>().unwrap();
+    let (p, i) = (off(&past), off(&inside));
+    assert!(i <= tol && tol < p && p - i < tol / 2.0, "offsets {i} and {p} nm about the tolerance {tol} nm");
+    for f in [&past, &inside] {
+        assert_eq!(f["pair.a_area_um2"], f["pair.b_area_um2"]);
+    }
 }
 
 #[test]

@@ -343,6 +343,91 @@ def delete_dummy(g, pair_nets, dummy_net, row, side):
     return d
 
 
+def centroid_tolerance_nm():
+    """The flow's centroid tolerance (flow::CENTROID_TOL_NM), as the fault
+    manifest's test passes it in `$FAULT_CENTROID_TOL_NM`: read, never
+    typed, so a fault sized by it stands where the flow's check stands."""
+    import os
+
+    v = os.environ.get("FAULT_CENTROID_TOL_NM")
+    if not v:
+        fail("FAULT_CENTROID_TOL_NM is not set (the fault manifest's test passes the flow's tolerance)")
+    try:
+        return float(v)
+    except ValueError:
+        fail(f"FAULT_CENTROID_TOL_NM={v!r} is not a number")
+
+
+def _area_centroid(boxes):
+    a = sum(b.width() * b.height() for b in boxes)
+    x = sum(b.width() * b.height() * (b.left + b.right) / 2 for b in boxes) / a
+    y = sum(b.width() * b.height() * (b.bottom + b.top) / 2 for b in boxes) / a
+    return a, x, y
+
+
+def _cut_side(box, cut, side):
+    return db.Box(box.left, box.bottom, box.right, box.top - cut) if side > 0 else db.Box(box.left, box.bottom + cut, box.right, box.top)
+
+
+def centroid_shorten_units(g, a_net, b_net, tol_nm, past):
+    """Move A's gate centroid off B's by drawing the leftmost unit of each
+    net (the diffusion under its leftmost gate: every finger of it on that
+    net, sources and drains with them) shorter by the same depth on the
+    gate pad's side: the two areas stay equal and the y shifts cancel, so
+    the offset is in x alone, the two units' distance times the cut's
+    share of the area; no edge comes nearer another shape. The depth is
+    the last grid step whose offset stays within `tol_nm` (past False:
+    the twin at the tolerance) or the step after it (past True: one grid
+    step past). Returns (depth, offset before, offset after) in nm."""
+    ga, gb = g.gates(a_net), g.gates(b_net)
+    if not ga or not gb:
+        fail(f"no gates on {a_net} or {b_net}")
+    units = []
+    for net, gs in ((a_net, ga), (b_net, gb)):
+        first = min(gs, key=lambda b: (b.left, b.bottom))
+        shape, d = g.diff_of(first)
+        inside = [x for x in g.all_gates() if x.inside(d)]
+        mine = [x for x in gs if x.inside(d)]
+        if len(mine) != len(inside) or any(x.bottom != d.bottom or x.top != d.top for x in mine):
+            fail(f"the unit of {net} at {d} holds gates of other nets, or gates short of its diffusion")
+        units.append((shape, d, mine, gate_side(g, first)))
+    (_, da, ua, side), (_, db_, ub, side_b) = units
+    if side != side_b or da.height() != db_.height() or sorted(x.width() for x in ua) != sorted(x.width() for x in ub):
+        fail(f"the units of {a_net} {da} and {b_net} {db_} differ in fingers, height or pad side")
+    # the contacts in each unit keep their enclosure (licon.5c, 60 nm)
+    room = []
+    for d in (da, db_):
+        cuts = [b for _, b in g.boxes(LICON) if b.inside(d)]
+        if not cuts:
+            fail(f"no contact in the unit at {d}")
+        room.append(d.top - max(c.top for c in cuts) if side > 0 else min(c.bottom for c in cuts) - d.bottom)
+    room = min(room) - 60
+
+    def offset(cut):
+        na = [_cut_side(x, cut, side) if x in ua else x for x in ga]
+        nb = [_cut_side(x, cut, side) if x in ub else x for x in gb]
+        (aa, ax, ay), (ba, bx, by) = _area_centroid(na), _area_centroid(nb)
+        if aa != ba:
+            fail(f"the shortened areas differ: {aa} {ba}")
+        return ((ax - bx) ** 2 + (ay - by) ** 2) ** 0.5
+
+    before = offset(0)
+    if before > tol_nm:
+        fail(f"the centroids of {a_net} and {b_net} are already {before} nm apart")
+    cut = 0
+    while offset(cut + GRID) <= tol_nm:
+        cut += GRID
+    if past:
+        cut += GRID
+    if cut == 0:
+        fail("the twin at the tolerance would change nothing")
+    if cut > room:
+        fail(f"a {cut} nm cut leaves a contact short of its enclosure ({room} nm of room)")
+    for shape, d, _, _ in units:
+        g.replace(DIFF, shape, [_cut_side(d, cut, side)])
+    return cut, before, offset(cut)
+
+
 def row_of(gates):
     """Gates grouped by row (the same diffusion bottom), bottom row first."""
     rows = {}
