@@ -15,6 +15,25 @@ fn reference_passes_every_signoff_gate() {
     assert!(s.pass());
 }
 
+/// The clean reference's KLayout report declares every floating-metal
+/// rule of the deck (m1.x..m5.x, read from its `if FLOATING_MET` blocks)
+/// with no item: the rules ran on it and found nothing (with the deck's
+/// switch off they would not be in the report at all).
+#[test]
+fn reference_klayout_report_holds_the_floating_metal_rules() {
+    let (dir, s, _, _) = reference();
+    assert_eq!(s.drc_klayout, 0, "KLayout DRC: {:?}", s.drc_klayout_rules);
+    let deck = std::fs::read_to_string(kit().klayout_drc_deck()).unwrap();
+    let floating = signoff::klayout::floating_met_rules(&deck);
+    assert_eq!(floating, ["m1.x", "m2.x", "m3.x", "m4.x", "m5.x"]);
+    let p = dir.join("drc_klayout/klayout_drc-ota5t/ota5t.lyrdb");
+    let rep = signoff::klayout::parse_lyrdb(&std::fs::read_to_string(&p).unwrap_or_else(|e| panic!("{}: {e}", p.display()))).unwrap();
+    for f in &floating {
+        assert!(rep.categories.contains(f), "{} lacks {f}", p.display());
+        assert_eq!(rep.by_rule.get(f), None, "{f} has items on the reference");
+    }
+}
+
 #[test]
 fn reference_meets_every_binding_row_before_and_after_layout() {
     let (_, _, pre, post) = reference();
