@@ -13,11 +13,11 @@ Each cell: figure (margin to the limit; negative is a miss). pre = schematic; po
 | row | kind | limit | brief | bench | tt pre | tt post c | tt post rc | ss pre | ss post c | ss post rc | ff pre | ff post c | ff post rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | dc_gain | binding | >= 60.00 dB | 60.00 dB | ac_ol.dc_gain_db | 74.11 dB (+14.11 dB) | 74.12 dB (+14.12 dB) | 74.08 dB (+14.08 dB) | 71.18 dB (+11.18 dB) | 71.21 dB (+11.21 dB) | 71.13 dB (+11.13 dB) | 75.58 dB (+15.58 dB) | 75.56 dB (+15.56 dB) | 75.56 dB (+15.56 dB) |
-| gbw | binding | >= 80.000 MHz | 80.000 MHz | ac_ol.gbw_hz | 128.576 MHz (+48.576 MHz) | 120.324 MHz (+40.324 MHz) | 134.475 MHz (+54.475 MHz) | 96.731 MHz (+16.731 MHz) | 89.580 MHz (+9.580 MHz) | 95.968 MHz (+15.968 MHz) | 173.584 MHz (+93.584 MHz) | 163.146 MHz (+83.146 MHz) | 188.452 MHz (+108.452 MHz) |
-| pm | binding | >= 60.00 deg | 60.00 deg | loopgain.pm_deg | 75.82 deg (+15.82 deg) | 72.94 deg (+12.94 deg) | 72.35 deg (+12.35 deg) | 73.64 deg (+13.64 deg) | 70.69 deg (+10.69 deg) | 72.02 deg (+12.02 deg) | 76.40 deg (+16.40 deg) | 73.31 deg (+13.31 deg) | 69.44 deg (+9.44 deg) |
+| gbw | binding | >= 80.000 MHz | 80.000 MHz | ac_ol.gbw_hz | 128.576 MHz (+48.576 MHz) | 120.324 MHz (+40.324 MHz) | 134.469 MHz (+54.469 MHz) | 96.731 MHz (+16.731 MHz) | 89.580 MHz (+9.580 MHz) | 95.966 MHz (+15.966 MHz) | 173.584 MHz (+93.584 MHz) | 163.146 MHz (+83.146 MHz) | 188.442 MHz (+108.442 MHz) |
+| pm | binding | >= 60.00 deg | 60.00 deg | loopgain.pm_deg | 75.82 deg (+15.82 deg) | 72.94 deg (+12.94 deg) | 72.35 deg (+12.35 deg) | 73.64 deg (+13.64 deg) | 70.69 deg (+10.69 deg) | 72.01 deg (+12.01 deg) | 76.40 deg (+16.40 deg) | 73.31 deg (+13.31 deg) | 69.44 deg (+9.44 deg) |
 | pm_cmfb | binding | >= 45.00 deg | 45.00 deg | loopgain_cm.pm_cmfb_deg | 62.05 deg (+17.05 deg) | 56.16 deg (+11.16 deg) | 57.05 deg (+12.05 deg) | 60.33 deg (+15.33 deg) | 53.83 deg (+8.83 deg) | 54.55 deg (+9.55 deg) | 64.54 deg (+19.54 deg) | 59.31 deg (+14.31 deg) | 60.39 deg (+15.39 deg) |
 | offset_sys | binding | <= 500.000 uV | none | op.offset_sys_v | 0.000 pV (+500.000 uV) | 0.128 pV (+500.000 uV) | 2.124 uV (+497.876 uV) | 0.001 pV (+500.000 uV) | 3.373 nV (+499.997 uV) | 3.796 uV (+496.204 uV) | 0.024 pV (+500.000 uV) | 0.500 pV (+500.000 uV) | 1.047 uV (+498.953 uV) |
-| offset_sigma | binding | <= 1.000 mV | 1.000 mV | mc.offset_v.sigma | 533.417 uV (+466.583 uV) | 631.875 uV (+368.125 uV) | 630.791 uV (+369.209 uV) | | | | | | |
+| offset_sigma | binding | <= 1.000 mV | 1.000 mV | mc.offset_v.sigma | 533.417 uV (+466.583 uV) | 631.875 uV (+368.125 uV) | 630.792 uV (+369.208 uV) | | | | | | |
 | idd | binding | <= 1.200 mA | 1.200 mA | op.idd_a | 796.828 uA (+403.172 uA) | 796.828 uA (+403.172 uA) | 799.843 uA (+400.157 uA) | 806.725 uA (+393.275 uA) | 799.997 uA (+400.003 uA) | 802.474 uA (+397.526 uA) | 785.228 uA (+414.772 uA) | 794.442 uA (+405.558 uA) | 797.963 uA (+402.037 uA) |
 | startup | binding | <= 50.000 mV | none | startup.startup_vocm_err_v | 1.012 mV (+48.988 mV) | 1.012 mV (+48.988 mV) | 152.450 uV (+49.848 mV) | 1.459 mV (+48.541 mV) | 2.074 mV (+47.926 mV) | 891.400 uV (+49.109 mV) | 2.174 mV (+47.826 mV) | 1.349 mV (+48.651 mV) | 194.050 uV (+49.806 mV) |
 | noise | stretch | <= 8.000 nV/rtHz | 8.000 nV/rtHz | noise.noise_in_v_rthz | 11.129 nV/rtHz (-3.129 nV/rtHz) miss | 11.127 nV/rtHz (-3.127 nV/rtHz) miss | 11.235 nV/rtHz (-3.235 nV/rtHz) miss | 13.095 nV/rtHz (-5.095 nV/rtHz) miss | 13.113 nV/rtHz (-5.113 nV/rtHz) miss | 13.243 nV/rtHz (-5.243 nV/rtHz) miss | 9.948 nV/rtHz (-1.948 nV/rtHz) miss | 9.934 nV/rtHz (-1.934 nV/rtHz) miss | 10.029 nV/rtHz (-2.029 nV/rtHz) miss |
@@ -45,11 +45,11 @@ Each row's worst figure over the corners (by its sense; a magnitude row by |valu
 | row | kind | limit | post worst | post at | post margin | pre worst | pre at | pre margin | 10 % goal |
 |---|---|---|---|---|---|---|---|---|---|
 | dc_gain | binding | >= 60.00 dB | 71.13 dB | ss | +11.13 dB (+18.6 %) | 71.18 dB | ss | +11.18 dB (+18.6 %) | yes |
-| gbw | binding | >= 80.000 MHz | 95.968 MHz | ss | +15.968 MHz (+20.0 %) | 96.731 MHz | ss | +16.731 MHz (+20.9 %) | yes |
+| gbw | binding | >= 80.000 MHz | 95.966 MHz | ss | +15.966 MHz (+20.0 %) | 96.731 MHz | ss | +16.731 MHz (+20.9 %) | yes |
 | pm | binding | >= 60.00 deg | 69.44 deg | ff | +9.44 deg (+15.7 %) | 73.64 deg | ss | +13.64 deg (+22.7 %) | yes |
 | pm_cmfb | binding | >= 45.00 deg | 54.55 deg | ss | +9.55 deg (+21.2 %) | 60.33 deg | ss | +15.33 deg (+34.1 %) | yes |
 | offset_sys | binding | <= 500.000 uV | 3.796 uV | ss | +496.204 uV (+99.2 %) | 0.024 pV | ff | +500.000 uV (+100.0 %) | yes |
-| offset_sigma | binding | <= 1.000 mV | 630.791 uV | mc | +369.209 uV (+36.9 %) | 533.417 uV | mc | +466.583 uV (+46.7 %) | yes |
+| offset_sigma | binding | <= 1.000 mV | 630.792 uV | mc | +369.208 uV (+36.9 %) | 533.417 uV | mc | +466.583 uV (+46.7 %) | yes |
 | idd | binding | <= 1.200 mA | 802.474 uA | ss | +397.526 uA (+33.1 %) | 806.725 uA | ss | +393.275 uA (+32.8 %) | yes |
 | startup | binding | <= 50.000 mV | 891.400 uV | ss | +49.109 mV (+98.2 %) | 2.174 mV | ff | +47.826 mV (+95.7 %) | yes |
 | noise | stretch | <= 8.000 nV/rtHz | 13.243 nV/rtHz | ss | -5.243 nV/rtHz (-65.5 %) | 13.095 nV/rtHz | ss | -5.095 nV/rtHz (-63.7 %) | - |
@@ -66,21 +66,21 @@ Each figure against the same quantity from an independent bench or an op-point e
 
 | check | a | b | agree when | tt | ss | ff |
 |---|---|---|---|---|---|---|
-| gbw_settle: GBW: the AC crossing against the crossing read from the error spectrum of a small closed-loop step (a transient, no AC analysis: T = 1/S - 1 from the step's error) | ac_ol.gbw_hz | settle.gbw_settle_cross_hz | ratio within 1.05, same sign | 128.576 MHz / 128.253 MHz; 134.475 MHz / 133.980 MHz | 96.731 MHz / 96.373 MHz; 95.968 MHz / 95.658 MHz | 173.584 MHz / 172.096 MHz; 188.452 MHz / 187.587 MHz |
-| gbw_product_settle: gain-bandwidth product: the AC gain times f on the -20 dB/dec asymptote against the error area of the closed-loop step (the area is 1/wu for any loop (wu/s) F(s), F(0) = 1: one pole, two poles or a zero alike; a first-order fit is not used) | ac_ol.gbw_product_hz | settle.gbw_settle_hz | ratio within 1.05, same sign | 105.698 MHz / 105.283 MHz; 99.810 MHz / 99.686 MHz | 89.104 MHz / 88.913 MHz; 83.720 MHz / 83.604 MHz | 120.067 MHz / 119.218 MHz; 114.265 MHz / 113.977 MHz |
-| gbw_loop: GBW: AC against the unity crossing of the differential loop gain in unity feedback (lower: each output also drives the other input's gate there) | ac_ol.gbw_hz | loopgain.loop_ugf_hz | ratio within 1.3, same sign | 128.576 MHz / 117.804 MHz; 134.475 MHz / 118.924 MHz | 96.731 MHz / 90.674 MHz; 95.968 MHz / 88.079 MHz | 173.584 MHz / 152.598 MHz; 188.452 MHz / 159.411 MHz |
+| gbw_settle: GBW: the AC crossing against the crossing read from the error spectrum of a small closed-loop step (a transient, no AC analysis: T = 1/S - 1 from the step's error) | ac_ol.gbw_hz | settle.gbw_settle_cross_hz | ratio within 1.05, same sign | 128.576 MHz / 128.253 MHz; 134.469 MHz / 133.974 MHz | 96.731 MHz / 96.373 MHz; 95.966 MHz / 95.655 MHz | 173.584 MHz / 172.096 MHz; 188.442 MHz / 187.576 MHz |
+| gbw_product_settle: gain-bandwidth product: the AC gain times f on the -20 dB/dec asymptote against the error area of the closed-loop step (the area is 1/wu for any loop (wu/s) F(s), F(0) = 1: one pole, two poles or a zero alike; a first-order fit is not used) | ac_ol.gbw_product_hz | settle.gbw_settle_hz | ratio within 1.05, same sign | 105.698 MHz / 105.283 MHz; 99.809 MHz / 99.686 MHz | 89.104 MHz / 88.913 MHz; 83.720 MHz / 83.604 MHz | 120.067 MHz / 119.218 MHz; 114.266 MHz / 113.977 MHz |
+| gbw_loop: GBW: AC against the unity crossing of the differential loop gain in unity feedback (lower: each output also drives the other input's gate there) | ac_ol.gbw_hz | loopgain.loop_ugf_hz | ratio within 1.3, same sign | 128.576 MHz / 117.804 MHz; 134.469 MHz / 118.920 MHz | 96.731 MHz / 90.674 MHz; 95.966 MHz / 88.077 MHz | 173.584 MHz / 152.598 MHz; 188.442 MHz / 159.403 MHz |
 | gain_sweep: DC gain: AC against the slope of a fine open-loop DC sweep (0.1 uV steps: fine enough for 80 dB) | ac_ol.dc_gain_db | dc_sweep.dc_gain_sweep_db | within 0.50 dB | 74.11 dB / 74.11 dB; 74.08 dB / 74.08 dB | 71.18 dB / 71.18 dB; 71.13 dB / 71.13 dB | 75.58 dB / 75.57 dB; 75.56 dB / 75.56 dB |
-| pm_open_loop: PM: loop-gain probe against the open-loop phase at the crossing | loopgain.pm_deg | ac_ol.pm_ol_deg | within 5.00 deg | 75.82 deg / 80.31 deg; 72.35 deg / 75.31 deg | 73.64 deg / 78.18 deg; 72.02 deg / 76.24 deg | 76.40 deg / 79.54 deg; 69.44 deg / 68.84 deg |
-| pm_settle: PM: open-loop phase at the AC crossing against the phase margin read from the error spectrum of the closed-loop step | ac_ol.pm_ol_deg | settle.pm_settle_cross_deg | within 3.00 deg | 80.31 deg / 80.27 deg; 75.31 deg / 75.35 deg | 78.18 deg / 78.12 deg; 76.24 deg / 76.26 deg | 79.54 deg / 79.64 deg; 68.84 deg / 68.86 deg |
-| pm_cmfb_overshoot: CMFB PM: in-phase probes against the overshoot of an output common-mode step (zeta from the overshoot, PM of the equivalent two-pole loop) | loopgain_cm.pm_cmfb_deg | cm_step.pm_cmfb_step_deg | within 5.00 deg | 62.05 deg / 60.81 deg; 57.05 deg / 56.72 deg | 60.33 deg / 59.60 deg; 54.55 deg / 54.63 deg | 64.54 deg / 62.52 deg; 60.39 deg / 59.38 deg |
-| cm_ugf_step: CM loop crossing: in-phase probes against the crossing read from the error spectrum of the CM step | loopgain_cm.cm_ugf_hz | cm_step.cm_ugf_step_cross_hz | ratio within 1.15, same sign | 27.293 MHz / 28.163 MHz; 24.420 MHz / 25.465 MHz | 22.762 MHz / 23.569 MHz; 20.387 MHz / 21.317 MHz | 31.172 MHz / 32.126 MHz; 27.941 MHz / 29.130 MHz |
+| pm_open_loop: PM: loop-gain probe against the open-loop phase at the crossing | loopgain.pm_deg | ac_ol.pm_ol_deg | within 5.00 deg | 75.82 deg / 80.31 deg; 72.35 deg / 75.30 deg | 73.64 deg / 78.18 deg; 72.01 deg / 76.23 deg | 76.40 deg / 79.54 deg; 69.44 deg / 68.84 deg |
+| pm_settle: PM: open-loop phase at the AC crossing against the phase margin read from the error spectrum of the closed-loop step | ac_ol.pm_ol_deg | settle.pm_settle_cross_deg | within 3.00 deg | 80.31 deg / 80.27 deg; 75.30 deg / 75.35 deg | 78.18 deg / 78.12 deg; 76.23 deg / 76.26 deg | 79.54 deg / 79.64 deg; 68.84 deg / 68.86 deg |
+| pm_cmfb_overshoot: CMFB PM: in-phase probes against the overshoot of an output common-mode step (zeta from the overshoot, PM of the equivalent two-pole loop) | loopgain_cm.pm_cmfb_deg | cm_step.pm_cmfb_step_deg | within 5.00 deg | 62.05 deg / 60.81 deg; 57.05 deg / 56.72 deg | 60.33 deg / 59.60 deg; 54.55 deg / 54.63 deg | 64.54 deg / 62.52 deg; 60.39 deg / 59.37 deg |
+| cm_ugf_step: CM loop crossing: in-phase probes against the crossing read from the error spectrum of the CM step | loopgain_cm.cm_ugf_hz | cm_step.cm_ugf_step_cross_hz | ratio within 1.15, same sign | 27.293 MHz / 28.163 MHz; 24.421 MHz / 25.465 MHz | 22.762 MHz / 23.569 MHz; 20.387 MHz / 21.317 MHz | 31.172 MHz / 32.126 MHz; 27.941 MHz / 29.130 MHz |
 | noise_eq8: thermal input noise at 1 MHz (total less the fitted flicker part) against eq. 8 from the op point's gm1, gm3 and the kit's gamma | noise.noise_thermal_in_v_rthz | estimate.noise_eq8 | ratio within 1.3, same sign | 7.946 nV/rtHz / 7.848 nV/rtHz; 8.096 nV/rtHz / 7.848 nV/rtHz | 10.236 nV/rtHz / 10.087 nV/rtHz; 10.425 nV/rtHz / 10.087 nV/rtHz | 6.368 nV/rtHz / 6.286 nV/rtHz; 6.496 nV/rtHz / 6.286 nV/rtHz |
 | idd_tran: supply current: op point against the transient average | op.idd_a | idd_tran.idd_tran_a | ratio within 1.01, same sign | 796.828 uA / 796.814 uA; 799.843 uA / 799.844 uA | 806.725 uA / 806.705 uA; 802.474 uA / 802.462 uA | 785.228 uA / 785.201 uA; 797.963 uA / 797.960 uA |
 | idd_devices: supply current: the op bench's vdd source against the table's bias current plus the drain current of every device with its channel on vdd at the op point (an independent source: a bias branch dropped from vdd in both the op and the transient bench leaves those two agreeing, not this) | op.idd_a | estimate.idd_devices | ratio within 1.005, same sign | 796.828 uA / 796.827 uA; 799.843 uA / 800.418 uA | 806.725 uA / 807.682 uA; 802.474 uA / 802.592 uA | 785.228 uA / 785.984 uA; 797.963 uA / 799.480 uA |
-| slew_edges: rising against falling slew of the differential output | slew.slew_rise_vps | slew.slew_fall_vps | ratio within 1.3, same sign | 70.127 MV/s / 70.129 MV/s; 64.657 MV/s / 64.810 MV/s | 73.968 MV/s / 73.968 MV/s; 68.613 MV/s / 68.725 MV/s | 68.123 MV/s / 68.123 MV/s; 62.602 MV/s / 62.791 MV/s |
+| slew_edges: rising against falling slew of the differential output | slew.slew_rise_vps | slew.slew_fall_vps | ratio within 1.3, same sign | 70.127 MV/s / 70.129 MV/s; 64.657 MV/s / 64.810 MV/s | 73.968 MV/s / 73.968 MV/s; 68.613 MV/s / 68.727 MV/s | 68.123 MV/s / 68.123 MV/s; 62.602 MV/s / 62.792 MV/s |
 | slew_rise_ic: rising slew against I/C: the tail current steered into one Miller capacitor per side (differential output: I_tail / Cc) | slew.slew_rise_vps | estimate.slew_ic | ratio within 1.4, same sign | 70.127 MV/s / 79.640 MV/s; 64.657 MV/s / 79.640 MV/s | 73.968 MV/s / 81.719 MV/s; 68.613 MV/s / 81.719 MV/s | 68.123 MV/s / 77.391 MV/s; 62.602 MV/s / 77.391 MV/s |
-| slew_fall_ic: falling slew against I/C, as the rising one | slew.slew_fall_vps | estimate.slew_ic | ratio within 1.4, same sign | 70.129 MV/s / 79.640 MV/s; 64.810 MV/s / 79.640 MV/s | 73.968 MV/s / 81.719 MV/s; 68.725 MV/s / 81.719 MV/s | 68.123 MV/s / 77.391 MV/s; 62.791 MV/s / 77.391 MV/s |
-| offset_sigma_pelgrom: offset sigma: Monte Carlo against Pelgrom (tt op point) | mc.offset_v.sigma | estimate.offset_sigma_pelgrom | ratio within 1.6, same sign | 533.417 uV / 687.692 uV; 630.791 uV / 687.692 uV | | |
+| slew_fall_ic: falling slew against I/C, as the rising one | slew.slew_fall_vps | estimate.slew_ic | ratio within 1.4, same sign | 70.129 MV/s / 79.640 MV/s; 64.810 MV/s / 79.640 MV/s | 73.968 MV/s / 81.719 MV/s; 68.727 MV/s / 81.719 MV/s | 68.123 MV/s / 77.391 MV/s; 62.792 MV/s / 77.391 MV/s |
+| offset_sigma_pelgrom: offset sigma: Monte Carlo against Pelgrom (tt op point) | mc.offset_v.sigma | estimate.offset_sigma_pelgrom | ratio within 1.6, same sign | 533.417 uV / 687.692 uV; 630.792 uV / 687.692 uV | | |
 
 ## Hand analysis against the benches
 
@@ -148,6 +148,23 @@ R+C netlist: Magic wrote 23017 resistors on 14798 nodes and 1.465 pF of capacita
 Cell: 54.510 x 159.400 um (8689 um2), as the LEF gives it.
 
 The layout before: 54.510 x 174.055 um (9488 um2) as first drawn (datasheet at d5f6e3b); 54.510 x 169.475 um (9238 um2) once the vdd plane and the strapped, finer second stage went in for the R+C extraction (um build at 4bc5799); the outline above with the Miller capacitors at 0.92 CL (+10 %) and the sense resistors in eight units instead of four (12 um less height).
+
+## Worst case over 45 PVT points (after extraction)
+
+Processes tt ss ff sf fs, temperatures -40 27 125 C, supplies 1.62 1.8 1.98 V; every corner row's bench at every point.
+
+| row | kind | limit | worst | at | margin | points failing |
+|---|---|---|---|---|---|---|
+| dc_gain | binding | >= 60.00 dB | 63.25 dB | sf_m40_1p62 | 3.25 dB | 0 of 45 |
+| gbw | binding | >= 80.000 MHz | 95.966 MHz | ss_125_1p62 | 15.966 MHz | 0 of 45 |
+| pm | binding | >= 60.00 deg | 69.07 deg | sf_m40_1p62 | 9.07 deg | 0 of 45 |
+| pm_cmfb | binding | >= 45.00 deg | 54.55 deg | ss_125_1p62 | 9.55 deg | 0 of 45 |
+| offset_sys | binding | <= 500.000 uV | 18.467 uV | sf_m40_1p62 | 481.533 uV | 0 of 45 |
+| idd | binding | <= 1.200 mA | 813.570 uA | sf_125_1p98 | 386.430 uA | 0 of 45 |
+| startup | binding | <= 50.000 mV | 3.588 mV | ff_125_1p98 | 46.412 mV | 0 of 45 |
+| noise | stretch | <= 8.000 nV/rtHz | 13.349 nV/rtHz | fs_125_1p98 | -5.349 nV/rtHz | 45 of 45 |
+| slew | stretch | >= 50.000 MV/s | 59.992 MV/s | fs_m40_1p98 | 9.992 MV/s | 0 of 45 |
+| vocm_err | stretch | <= 20.000 mV | 3.588 mV | ff_125_1p98 | 16.412 mV | 0 of 45 |
 
 ## Behavioural model
 
