@@ -161,6 +161,47 @@ fn committed_datasheet_is_this_run() {
     proof.passed();
 }
 
+/// The committed datasheet's PVT table, line by line, is a fresh render
+/// (`datasheet::render_pvt`) of this build's sweep (build/lab1_ota/pvt.json):
+/// the section from its heading to the next, the same lines, numbers within
+/// `same_row`'s tolerance. The rows' own lines above are compared by
+/// `committed_datasheet_is_this_run`, which finds each row's first line
+/// only, never the PVT table's.
+#[test]
+fn committed_pvt_table_is_a_fresh_render_of_the_sweep() {
+    let (dir, _) = lab1();
+    let t = flow::load_table("lab1_ota").unwrap();
+    let p = flow::pvt::read(&dir).unwrap().expect("build/lab1_ota/pvt.json: run make pvt");
+    assert!(p.failures().is_empty(), "{:?}", p.failures());
+    let fresh = flow::datasheet::render_pvt(&t, &p);
+    let committed = std::fs::read_to_string(flow::repo_root().join("datasheets/lab1_ota.md")).unwrap();
+    let section = |text: &str| -> Vec<String> {
+        let mut lines: Vec<String> = text
+            .lines()
+            .skip_while(|l| !l.starts_with("## Worst case over"))
+            .enumerate()
+            .take_while(|(i, l)| *i == 0 || !l.starts_with("## "))
+            .map(|(_, l)| l.to_string())
+            .collect();
+        while lines.last().is_some_and(|l| l.trim().is_empty()) {
+            lines.pop();
+        }
+        lines
+    };
+    let (c, f) = (section(&committed), section(&fresh));
+    assert!(f.len() > 4 && f[0] == "## Worst case over 45 PVT points (after extraction)", "{fresh}");
+    assert_eq!(c.len(), f.len(), "datasheets/lab1_ota.md's PVT table has {} lines, a fresh render {}: run make\n{}\n---\n{}", c.len(), f.len(), c.join("\n"), f.join("\n"));
+    for (a, b) in c.iter().zip(&f) {
+        if let Err(e) = common::same_row(a, b) {
+            panic!("datasheets/lab1_ota.md's PVT table is not this build's sweep: run make ({e})");
+        }
+    }
+    // every corner row of the table has its line
+    for r in t.rows.iter().filter(|r| r.over == Over::Corners) {
+        assert!(c.iter().any(|l| l.starts_with(&format!("| {} |", r.id))), "no PVT line for {}", r.id);
+    }
+}
+
 /// The sizing code designs to the table's limits and conditions, not to
 /// numbers of its own.
 #[test]
