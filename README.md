@@ -288,7 +288,7 @@ To run one by hand:
 
 | cell | faults (tests/faults/manifest.toml) | caught by |
 |---|---|---|
-| ota5t | drain-short, width-off; diff-spacing-cut, diff-spacing-one-grid; no-guard-ring, no-dummy, centroid-shift (one A unit one finger pitch off); pair-short-two-fingers (schematic) | LVS; DRC; the layout check; systematic offset |
+| ota5t | drain-short, width-off; diff-spacing-cut, diff-spacing-one-grid; no-guard-ring, no-dummy, centroid-shift (one A unit one finger pitch off), centroid-one-grid-past and centroid-at-tolerance (the leftmost M1 and M2 units drawn shorter alike: one 5 nm step past the flow's 10 nm tolerance, 14.5 nm, and the last step within it, 9.7 nm, passing every gate; the depth sized from `flow::CENTROID_TOL_NM`, which the test passes to the script); pair-short-two-fingers (schematic) | LVS; DRC; the layout check; systematic offset |
 | nquad | no-guard-ring, no-dummy, centroid-shift | the layout check |
 | mim_pair | unit-wide (one unit 1.1 % wide), missing-unit; plates-one-grid-close (one unit's plates 5 nm under capm.11 from its neighbour's); no-dummy, centroid-shift; unit-wide-in-tolerance (0.9 %: LVS matches, the layout check sees the unequal areas) | LVS; Magic DRC; the layout check |
 | hpo_pair | long (A 1.1 % long), odd-width (a unit of a width the kit does not list), missing-unit; no-dummy, centroid-shift; long-in-tolerance (0.9 %: LVS matches, the layout check sees the unequal areas) | LVS; the layout check |
@@ -333,7 +333,10 @@ RZ1A..D, the dummies MD, RZD, RSD), so that it simulates what is drawn.
 Every laid-out cell is graded on Magic's R+C extraction (`[extraction]
 mode = "rc"` in its table), with the C-only extraction characterized beside
 it as a column of its datasheet (`beside = ["c"]`, its rows' benches only,
-not graded). `crates/signoff/src/rc.rs` makes Magic's netlist fit to grade:
+not graded). Every extraction keeps every capacitance (`ext2spice cthresh
+0`; a table has no threshold field, and `signoff.json` records the
+threshold read back from the script that ran). `crates/signoff/src/rc.rs`
+makes Magic's netlist fit to grade:
 
 - each net's capacitance counted once. With `ext2spice extresist on` Magic
   writes a net's ground capacitance from its `.ext` and, again, a ground
@@ -409,9 +412,24 @@ opened by one grid, one group of three one grid past its centroid
 tolerance each way, each mirror term either side;
 `signoff/tests/layout_items.rs`, `layout_mirror.rs`; one group's gate
 area one grid step larger on either side, its centroid kept,
-`layout_check.rs`), and the 45-point PVT worst case (every point at the
-limits, one point just past a min, a max and a magnitude limit;
-`flow/src/pvt.rs`).
+`layout_check.rs`; on ota5t itself, the pair one grid step past the
+flow's own centroid tolerance and its twin at it, the manifest's
+centroid-one-grid-past and centroid-at-tolerance), KLayout's
+floating-metal rules (an island on each of met1 to met3 flagged m1.x,
+m2.x, m3.x alone, its landed twin clean, `signoff/tests/drc_floating.rs`;
+a report that lacks any of the deck's floating-metal categories is an
+error), netgen's verdict (each failure text alone in a report ending
+"Circuits match uniquely.", `signoff/src/netgen.rs`), the negative
+capacitance's share on the production bounds (just over 1 % of its wire
+under 1 fF refused, just under admitted, `checker/src/bounds.rs`), and
+the 45-point PVT worst case (every point at the limits, one point just
+past a min, a max and a magnitude limit; `flow/src/pvt.rs`; the committed
+datasheet's PVT table line by line against a fresh render of the build's
+`pvt.json`, `flow/tests/lab1.rs`). A milestone's frozen copy
+(`specs/milestones/`) holds the rows' limits, senses, kinds, statistics
+and measurement sets, the corners (process, passives, temperature,
+supply) and the Monte Carlo's count and seed; `spec::SpecTable::
+milestone_drift` names any drift from it (`lab1.rs`, `lab2.rs`).
 
 Every gate fails closed: a tool that cannot start, crashes or exits
 non-zero, a report, log section, done marker or JSON that is missing,
