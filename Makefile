@@ -34,7 +34,7 @@ reference: bin
 # Every process x temperature x supply point (45) on the reference
 # schematic; the datasheet gives each row's worst point.
 pvt: reference
-	@for b in $(PVT_BLOCKS); do $(STAGE) "pvt $$b" $(UM) pvt $$b --datasheet datasheets/$$b.md || exit 1; done
+	@for b in $(PVT_BLOCKS); do $(STAGE) "pvt $$b" $(UM) pvt $$b --datasheet datasheets/$$b.md || exit 1; cp build/$$b/pvt.json datasheets/$$b.pvt.json; done
 
 # CI: unit tests, the reference through every gate, then the planted faults,
 # just-past-limit cases and cross-checks (one test at a time: each one

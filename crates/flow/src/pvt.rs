@@ -132,6 +132,13 @@ pub fn read(dir: &Path) -> Result<Option<Pvt>> {
     crate::read_json(&dir.join("pvt.json"))
 }
 
+/// The sweep delivered beside a datasheet (`make pvt` copies
+/// build/<block>/pvt.json to datasheets/<block>.pvt.json): CI cannot run
+/// the 45 points within its budget, so its tests read this copy.
+pub fn read_delivered(block: &str) -> Result<Option<Pvt>> {
+    crate::read_json(&crate::repo_root().join("datasheets").join(format!("{block}.pvt.json")))
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;

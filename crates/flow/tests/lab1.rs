@@ -162,16 +162,21 @@ fn committed_datasheet_is_this_run() {
 }
 
 /// The committed datasheet's PVT table, line by line, is a fresh render
-/// (`datasheet::render_pvt`) of this build's sweep (build/lab1_ota/pvt.json):
-/// the section from its heading to the next, the same lines, numbers within
-/// `same_row`'s tolerance. The rows' own lines above are compared by
-/// `committed_datasheet_is_this_run`, which finds each row's first line
-/// only, never the PVT table's.
+/// (`datasheet::render_pvt`) of the sweep delivered beside it
+/// (datasheets/lab1_ota.pvt.json, which `make pvt` copies from
+/// build/lab1_ota/pvt.json; where this build ran `make pvt`, the two are
+/// the same): the section from its heading to the next, the same lines,
+/// numbers within `same_row`'s tolerance. The rows' own lines above are
+/// compared by `committed_datasheet_is_this_run`, which finds each row's
+/// first line only, never the PVT table's.
 #[test]
 fn committed_pvt_table_is_a_fresh_render_of_the_sweep() {
     let (dir, _) = lab1();
     let t = flow::load_table("lab1_ota").unwrap();
-    let p = flow::pvt::read(&dir).unwrap().expect("build/lab1_ota/pvt.json: run make pvt");
+    let p = flow::pvt::read_delivered("lab1_ota").unwrap().expect("datasheets/lab1_ota.pvt.json: run make pvt");
+    if let Some(here) = flow::pvt::read(&dir).unwrap() {
+        assert_eq!(serde_json::to_string(&here).unwrap(), serde_json::to_string(&p).unwrap(), "build/lab1_ota/pvt.json differs from datasheets/lab1_ota.pvt.json: run make pvt");
+    }
     assert!(p.failures().is_empty(), "{:?}", p.failures());
     let fresh = flow::datasheet::render_pvt(&t, &p);
     let committed = std::fs::read_to_string(flow::repo_root().join("datasheets/lab1_ota.md")).unwrap();

@@ -92,7 +92,9 @@ not there yet, below),
 `make mc` (300-run Monte Carlo), `make pvt` (a laid-out reference's
 extracted netlist, else its schematic, at 5 processes x 3 temperatures x 3
 supplies; `um pvt lab1_ota` on its R+C netlist took 9.4 min wall and
-36 core-minutes on 4 cores at commit 8e35bbf), `make gmid` (regenerate the gm/ID
+36 core-minutes on 4 cores at commit 8e35bbf; `make pvt` delivers the
+sweep beside the datasheet as `datasheets/lab1_ota.pvt.json`, which the
+tests hold the datasheet's PVT table to, since CI does not run the sweep), `make gmid` (regenerate the gm/ID
 tables from the kit), `make release-check` (fails while the unmet list holds
 anything: no release is cut then), `make bench` (what one ota5t grade costs
 beside the plain way, one ngspice process per bench and corner each loading
