@@ -9,6 +9,6 @@
 #           tests (crates/checker/tests/lab1_corpus.rs, hostile.rs, cases.rs)
 #           accept it, fail on a miss not listed, and fail on a listed case
 #           that now meets its expectation
-#   reason  why it misses; found: when (date, and the commit or issue)
+#   reason  why it misses; found: when (date, and the commit)
 # Finds in files a change could not touch go here too, as a `case` naming
 # the file.

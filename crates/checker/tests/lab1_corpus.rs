@@ -118,7 +118,7 @@ fn the_manifest_names_every_case() {
         assert_eq!(c.expect == "fail", !c.fails.is_empty(), "{}: a failing case names its rows, a passing one none", c.file);
         assert_eq!(c.may_fail.is_empty(), c.note.is_none(), "{}: a row that may also fail is given with its reason (`note`)", c.file);
     }
-    // what the issue asks of the corpus
+    // what the corpus must hold
     let designs: Vec<&Case> = cases.iter().filter(|c| c.what == "design").collect();
     assert!(designs.len() >= 3, "at least three correct designs of other topologies");
     for d in &designs {

@@ -1,8 +1,8 @@
-//! The checklist that ties the brief to the tables (specs/brief.toml): each
-//! requirement of the brief quoted by its line, with the rows, items, checks,
-//! values, tests or files that answer it. `problems` holds it against the
-//! brief's text, the tables and the unmet list; an empty answer is a
-//! requirement left out.
+//! The checklist that ties the requirements to the tables
+//! (specs/requirements.toml): each requirement quoted by its line, with the
+//! rows, items, checks, values, tests or files that answer it. `problems`
+//! holds it against the requirements' text, the tables and the unmet list;
+//! an empty answer is a requirement left out.
 
 use crate::unmet::Unmet;
 use anyhow::{Context as _, Result};
@@ -20,7 +20,7 @@ pub struct Checklist {
     pub context: Vec<Context>,
 }
 
-/// A requirement of the brief and what answers it.
+/// A requirement and what answers it.
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Req {
@@ -28,7 +28,7 @@ pub struct Req {
     pub quote: String,
     #[serde(default)]
     pub answer: Vec<String>,
-    /// the brief's figure for an answer that carries one
+    /// the requirements' figure for an answer that carries one
     #[serde(default)]
     pub figures: BTreeMap<String, Figure>,
     /// the kind every row among the answers must be
@@ -39,7 +39,7 @@ pub struct Req {
     pub na: Option<String>,
 }
 
-/// Words of the brief that ask for nothing by themselves.
+/// Words of the requirements that ask for nothing by themselves.
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Context {
@@ -113,26 +113,26 @@ fn resolve<'a>(a: &str, tables: &'a [SpecTable], root: &Path) -> std::result::Re
                 Err(format!("`{a}`: no row, item or check {id} in specs/{block}.toml"))
             }
         }
-        _ => Err(format!("`{a}`: not an answer (see the head of specs/brief.toml)")),
+        _ => Err(format!("`{a}`: not an answer (see the head of specs/requirements.toml)")),
     }
 }
 
-/// Everything wrong with the checklist against the brief's text, the
+/// Everything wrong with the checklist against the requirements' text, the
 /// tables, the unmet list and the repository at `root`.
-pub fn problems(cl: &Checklist, brief: &str, tables: &[SpecTable], unmet: &[Unmet], root: &Path) -> Vec<String> {
-    let lines: Vec<&str> = brief.lines().collect();
+pub fn problems(cl: &Checklist, required: &str, tables: &[SpecTable], unmet: &[Unmet], root: &Path) -> Vec<String> {
+    let lines: Vec<&str> = required.lines().collect();
     let mut out = Vec::new();
-    // every quote on its line; every letter and digit of the brief quoted
+    // every quote on its line; every letter and digit of the requirements quoted
     let mut covered: Vec<Vec<bool>> = lines.iter().map(|l| vec![false; l.len()]).collect();
     let quotes = cl.req.iter().map(|r| (r.line, &r.quote)).chain(cl.context.iter().map(|c| (c.line, &c.quote)));
     for (n, q) in quotes {
         let Some(l) = n.checked_sub(1).and_then(|k| lines.get(k)) else {
-            out.push(format!("line {n}: the brief has no such line"));
+            out.push(format!("line {n}: the requirements have no such line"));
             continue;
         };
         let hits: Vec<usize> = l.match_indices(q.as_str()).map(|(i, _)| i).collect();
         if hits.is_empty() || q.trim().is_empty() {
-            out.push(format!("line {n}: `{q}` is not on that line of the brief"));
+            out.push(format!("line {n}: `{q}` is not on that line of the requirements"));
         }
         for i in hits {
             covered[n - 1][i..i + q.len()].iter_mut().for_each(|c| *c = true);
@@ -167,15 +167,15 @@ pub fn problems(cl: &Checklist, brief: &str, tables: &[SpecTable], unmet: &[Unme
             match found {
                 Found::Row(t, row) => {
                     if let Some(Figure::One(f)) = fig {
-                        if !same(row.limit, f) || !row.brief.is_some_and(|b| same(b, f)) {
-                            out.push(format!("{at}: {}.{} has limit {} and brief {:?} where the brief gives {f}", t.block.name, row.id, row.limit, row.brief));
+                        if !same(row.limit, f) || !row.required.is_some_and(|b| same(b, f)) {
+                            out.push(format!("{at}: {}.{} has limit {} and required {:?} where the requirements give {f}", t.block.name, row.id, row.limit, row.required));
                         }
                     } else if fig.is_some() {
                         out.push(format!("{at}: {a} is a row: its figure is one number"));
                     }
                     if let Some(k) = r.kind {
                         if row.kind != k {
-                            out.push(format!("{at}: {a} is a {} row, the brief asks {}", row.kind.name(), k.name()));
+                            out.push(format!("{at}: {a} is a {} row, the requirements ask {}", row.kind.name(), k.name()));
                         }
                     }
                     if t.block.stage == Stage::Planned && !unmet.iter().any(|u| u.block == t.block.name && u.row == row.id && u.is_row()) {
@@ -191,8 +191,8 @@ pub fn problems(cl: &Checklist, brief: &str, tables: &[SpecTable], unmet: &[Unme
                     }
                 }
                 Found::Value(v) => match (fig, v) {
-                    (Some(Figure::One(f)), Figure::One(x)) if !same(f, x) => out.push(format!("{at}: {a} is {x} where the brief gives {f}")),
-                    (Some(Figure::Sweep(f)), Figure::Sweep(x)) if !f.iter().zip(&x).all(|(a, b)| same(*a, *b)) => out.push(format!("{at}: {a} is {x:?} where the brief gives {f:?}")),
+                    (Some(Figure::One(f)), Figure::One(x)) if !same(f, x) => out.push(format!("{at}: {a} is {x} where the requirements give {f}")),
+                    (Some(Figure::Sweep(f)), Figure::Sweep(x)) if !f.iter().zip(&x).all(|(a, b)| same(*a, *b)) => out.push(format!("{at}: {a} is {x:?} where the requirements give {f:?}")),
                     (Some(Figure::One(_)), Figure::Sweep(_)) | (Some(Figure::Sweep(_)), Figure::One(_)) => out.push(format!("{at}: {a}: a sweep's figure is [from, to, step], a value's one number")),
                     _ => {}
                 },

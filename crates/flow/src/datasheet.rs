@@ -3,14 +3,14 @@
 //! the cross-checks the table names, the hand analysis beside the benches,
 //! the milestone decision per row, and the PVT worst case. A laid-out
 //! block's datasheet also gives each row's worst corner after extraction
-//! against the issue's margin goal (`MARGIN_GOAL`).
+//! against the design goal's margin (`MARGIN_GOAL`).
 
 use crate::Signoff;
 use checker::{eng, Report, MC_CORNER};
 use spec::{Grade, Kind, Over, Sense, SpecRow, SpecTable, Stage};
 use std::fmt::Write as _;
 
-/// The issue's design goal for a laid-out block: at least this margin, as a
+/// The design goal for a laid-out block: at least this margin, as a
 /// share of |limit|, on every binding row at its worst corner after
 /// extraction. A goal, not a limit: no row's limit changes and nothing
 /// fails on it; the datasheet says per binding row whether it is met.
@@ -235,14 +235,14 @@ fn worst_cells(w: Option<&Worst>, unit: &str) -> String {
 
 /// For a laid-out block: each row's worst figure over the corners after
 /// extraction and before, with its margins, and per binding row whether
-/// the issue's goal (`MARGIN_GOAL`) is met after extraction.
+/// the design goal (`MARGIN_GOAL`) is met after extraction.
 pub fn render_worst(table: &SpecTable, pre: Option<&Report>, post: Option<&Report>) -> String {
     let goal = format!("{:.0} %", MARGIN_GOAL * 100.0);
     let mut o = String::new();
     let _ = writeln!(o, "
 ## Worst corner after extraction
 ");
-    let _ = writeln!(o, "Each row's worst figure over the corners (by its sense; a magnitude row by |value|; a Monte Carlo row has one figure), the corner, and the margin to the limit (share of |limit|; negative is a miss), after extraction (post) and on the schematic (pre). The issue's goal, not a limit: at least {goal} margin on every binding row at the worst corner after extraction.
+    let _ = writeln!(o, "Each row's worst figure over the corners (by its sense; a magnitude row by |value|; a Monte Carlo row has one figure), the corner, and the margin to the limit (share of |limit|; negative is a miss), after extraction (post) and on the schematic (pre). The design goal, not a limit: at least {goal} margin on every binding row at the worst corner after extraction.
 ");
     let _ = writeln!(o, "| row | kind | limit | post worst | post at | post margin | pre worst | pre at | pre margin | {goal} goal |\n|---|---|---|---|---|---|---|---|---|---|");
     let (mut binding, mut missed) = (0, Vec::new());
@@ -391,7 +391,7 @@ pub fn render_with(table: &SpecTable, pre: Option<&Report>, beside: &[(String, R
     } else {
         let _ = writeln!(o, "Stage: {:?}. Each cell: figure (margin to the limit; negative is a miss), schematic (pre-layout); no layout yet.\n", b.stage);
     }
-    let mut hdr = String::from("| row | kind | limit | brief | bench |");
+    let mut hdr = String::from("| row | kind | limit | required | bench |");
     let mut sep = String::from("|---|---|---|---|---|");
     for k in &table.corners {
         if laid_out {
@@ -413,9 +413,9 @@ pub fn render_with(table: &SpecTable, pre: Option<&Report>, beside: &[(String, R
     for row in &table.rows {
         let s = if row.sense == Sense::Min { ">=" } else { "<=" };
         let kind = row.kind.name();
-        let brief = row.brief.map(|v| eng(v, &row.unit)).unwrap_or_else(|| "none".into());
+        let required = row.required.map(|v| eng(v, &row.unit)).unwrap_or_else(|| "none".into());
         let id = if row.revised() { format!("{} (revised)", row.id) } else { row.id.clone() };
-        let mut line = format!("| {id} | {kind} | {s} {} | {brief} | {} |", eng(row.limit, &row.unit), row.figure());
+        let mut line = format!("| {id} | {kind} | {s} {} | {required} | {} |", eng(row.limit, &row.unit), row.figure());
         let put = |line: &mut String, corner: &str| {
             if laid_out {
                 let _ = write!(line, " {} |", cell(pre, &row.id, corner, &row.unit));
@@ -443,7 +443,7 @@ pub fn render_with(table: &SpecTable, pre: Option<&Report>, beside: &[(String, R
         }
         if let Some(why) = &row.pending {
             // its bench is not written: no figure, and why
-            line = format!("| {} | {} | {} {} | {} | {} | not built: {} |", row.id, row.kind.name(), if row.sense == Sense::Min { ">=" } else { "<=" }, eng(row.limit, &row.unit), row.brief.map(|v| eng(v, &row.unit)).unwrap_or_else(|| "none".into()), row.figure(), cell_text(why));
+            line = format!("| {} | {} | {} {} | {} | {} | not built: {} |", row.id, row.kind.name(), if row.sense == Sense::Min { ">=" } else { "<=" }, eng(row.limit, &row.unit), row.required.map(|v| eng(v, &row.unit)).unwrap_or_else(|| "none".into()), row.figure(), cell_text(why));
             let per = if laid_out { 2 + beside.len() } else { 1 };
             for _ in 1..table.corners.len() * per {
                 line.push_str(" |");
@@ -469,7 +469,7 @@ pub fn render_with(table: &SpecTable, pre: Option<&Report>, beside: &[(String, R
             let _ = writeln!(o, "{line}");
         }
     }
-    for row in table.rows.iter().filter(|r| r.revised() || (r.brief.is_none() && !r.reason.is_empty())) {
+    for row in table.rows.iter().filter(|r| r.revised() || (r.required.is_none() && !r.reason.is_empty())) {
         let _ = writeln!(o, "\n{}: {}", row.id, row.reason);
     }
     if laid_out {
@@ -548,16 +548,16 @@ pub fn render_with(table: &SpecTable, pre: Option<&Report>, beside: &[(String, R
 
     if let Some(m) = &table.milestone {
         let _ = writeln!(o, "\n## Milestone: {}\n\n{}\n", m.name, m.note);
-        let _ = writeln!(o, "| row | kind | brief | limit | decision | reason |\n|---|---|---|---|---|---|");
+        let _ = writeln!(o, "| row | kind | required | limit | decision | reason |\n|---|---|---|---|---|---|");
         for row in &table.rows {
             let kind = row.kind.name();
-            let brief = row.brief.map(|v| eng(v, &row.unit)).unwrap_or_else(|| "none".into());
-            let decision = match row.brief {
+            let required = row.required.map(|v| eng(v, &row.unit)).unwrap_or_else(|| "none".into());
+            let decision = match row.required {
                 Some(_) if row.revised() => "revised",
                 Some(_) => "confirmed",
                 None => "added",
             };
-            let _ = writeln!(o, "| {} | {kind} | {brief} | {} | {decision} | {} |", row.id, eng(row.limit, &row.unit), cell_text(&row.reason));
+            let _ = writeln!(o, "| {} | {kind} | {required} | {} | {decision} | {} |", row.id, eng(row.limit, &row.unit), cell_text(&row.reason));
         }
     }
 

@@ -6,7 +6,7 @@
 //!   um fit-va lab1_ota    fit the behavioural model's parameters (labs/lab1/lab1_ota_va.toml) from build/lab1_ota/pre.json
 //!   um va lab1_ota        grade the behavioural model with the lab 1 benches, beside the reference (build/lab1_ota/va.json)
 //!   um lab-table BLOCK    the table's rows as the lab sheet prints them
-//!   um unmet              the one list of what the brief asks and is not there yet
+//!   um unmet              the one list of what the requirements ask and is not there yet
 //!   um release-check      fails while that list holds anything
 //!
 //! Exit status: 0 all gates pass; 1 a gate failed; 2 the flow could not run

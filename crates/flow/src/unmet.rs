@@ -1,6 +1,6 @@
-//! The one list of what the brief asks for and is not yet there: every
+//! The one list of what the requirements ask for and is not yet there: every
 //! binding figure not yet met and every row, cell, view and fault not yet
-//! built. It is empty only when the brief is done; no release is cut while
+//! built. It is empty only when every requirement is met; no release is cut while
 //! it holds anything (`um release-check`).
 //!
 //! Rows: a planned block (no circuit) lists every row of its table, of any

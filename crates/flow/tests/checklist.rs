@@ -1,15 +1,15 @@
-//! The checklist (specs/brief.toml) against the brief: every word of the
-//! brief is quoted by a requirement or marked as context, every requirement
-//! is answered by a row, item, check, value, test or file that exists,
-//! every figure the brief gives is the table's, and every planned row and
+//! The checklist (specs/requirements.toml) against the requirements: every
+//! word of the requirements is quoted by a requirement or marked as context,
+//! every requirement is answered by a row, item, check, value, test or file
+//! that exists, every figure the requirements give is the table's, and every planned row and
 //! unbuilt item an answer names stands in `make unmet`. Each way it can go
 //! wrong is planted once and must be caught. No kit needed.
 
 use flow::checklist::{problems, Checklist, Figure};
 use flow::repo_root;
 
-fn brief() -> String {
-    std::fs::read_to_string(repo_root().join("tests/fixtures/brief.txt")).expect("tests/fixtures/brief.txt: the brief's copy")
+fn requirements() -> String {
+    std::fs::read_to_string(repo_root().join("tests/fixtures/requirements.txt")).expect("tests/fixtures/requirements.txt: the requirements' copy")
 }
 
 fn checklist() -> Checklist {
@@ -18,21 +18,22 @@ fn checklist() -> Checklist {
 
 fn all(cl: &Checklist) -> Vec<String> {
     let tables = flow::unmet::tables().unwrap();
-    problems(cl, &brief(), &tables, &flow::unmet::list().unwrap(), &repo_root())
+    problems(cl, &requirements(), &tables, &flow::unmet::list().unwrap(), &repo_root())
 }
 
-/// The brief as given lives beside the repository
-/// (../shared/requirements/requirements.txt); without it the fixture
-/// cannot be held to it, and that fails (it used to pass, reading a path
-/// that was never there).
-fn shared_brief(root: &std::path::Path) -> Result<String, String> {
+/// The course staff's requirements as given. The one path outside the
+/// repository a tracked file names, kept because the fixture is compared
+/// with the copy the course staff keep there; a clone without it is held
+/// to the recorded hash alone, and reading it fails with its reason.
+fn shared_requirements(root: &std::path::Path) -> Result<String, String> {
     let shared = root.join("../shared/requirements/requirements.txt");
-    std::fs::read_to_string(&shared).map_err(|e| format!("the brief's shared copy {} cannot be read ({e}): tests/fixtures/brief.txt cannot be held to it", shared.display()))
+    std::fs::read_to_string(&shared).map_err(|e| format!("the requirements' shared copy {} cannot be read ({e}): tests/fixtures/requirements.txt cannot be held to it", shared.display()))
 }
 
-/// The SHA-256 of the requirements as copied into tests/fixtures/brief.txt
-/// (../shared/requirements/requirements.txt on 2026-12-18, `sha256sum`).
-const BRIEF_SHA256: &str = "06debfa2cffb4acc7206fb7f57ef30c8578b67bdafde83ef2f4c2471e45e25c7";
+/// The SHA-256 of the requirements as copied into
+/// tests/fixtures/requirements.txt (from the shared copy above on
+/// 2026-12-18, `sha256sum`).
+const REQUIREMENTS_SHA256: &str = "06debfa2cffb4acc7206fb7f57ef30c8578b67bdafde83ef2f4c2471e45e25c7";
 
 fn sha256(path: &std::path::Path) -> String {
     let out = std::process::Command::new("sha256sum").arg(path).output().unwrap_or_else(|e| panic!("sha256sum cannot run: {e}"));
@@ -44,23 +45,23 @@ fn sha256(path: &std::path::Path) -> String {
 /// the shared copy stands beside the repository it is held to that too
 /// (a clean clone elsewhere has only the hash to go by, and says so).
 #[test]
-fn the_fixture_is_the_brief() {
+fn the_fixture_is_the_requirements() {
     let root = repo_root();
-    assert_eq!(sha256(&root.join("tests/fixtures/brief.txt")), BRIEF_SHA256, "tests/fixtures/brief.txt is not the requirements as received");
-    match shared_brief(&root) {
-        Ok(b) => assert_eq!(b, brief(), "tests/fixtures/brief.txt differs from the shared requirements: copy it again and record its hash"),
+    assert_eq!(sha256(&root.join("tests/fixtures/requirements.txt")), REQUIREMENTS_SHA256, "tests/fixtures/requirements.txt is not the requirements as received");
+    match shared_requirements(&root) {
+        Ok(b) => assert_eq!(b, requirements(), "tests/fixtures/requirements.txt differs from the shared requirements: copy it again and record its hash"),
         Err(e) => eprintln!("{e}; the fixture is held to its recorded hash alone"),
     }
 }
 
 #[test]
-fn a_missing_shared_brief_fails_with_its_reason() {
-    let e = shared_brief(std::path::Path::new("/nonexistent/repo")).unwrap_err();
+fn a_missing_shared_copy_fails_with_its_reason() {
+    let e = shared_requirements(std::path::Path::new("/nonexistent/repo")).unwrap_err();
     assert!(e.contains("requirements.txt cannot be read"), "{e}");
 }
 
 #[test]
-fn every_requirement_of_the_brief_is_answered() {
+fn every_requirement_is_answered() {
     let cl = checklist();
     let p = all(&cl);
     assert!(p.is_empty(), "{}", p.join("\n"));
@@ -95,21 +96,21 @@ fn a_requirement_left_out_fails() {
     assert!(all(&c).iter().any(|x| x.contains("is not on that line")));
 }
 
-/// A row that names a limit the brief gives with another figure, a value
-/// or a sweep off the brief's, or a row of the wrong kind: each caught.
+/// A row that names a limit the requirements give with another figure, a value
+/// or a sweep off the requirements', or a row of the wrong kind: each caught.
 #[test]
-fn a_figure_other_than_the_briefs_fails() {
+fn a_figure_other_than_the_requirements_fails() {
     let cl = checklist();
     let root = repo_root();
     let unmet = flow::unmet::list().unwrap();
     let with = |edit: &dyn Fn(&mut Vec<spec::SpecTable>)| {
         let mut tables = flow::unmet::tables().unwrap();
         edit(&mut tables);
-        problems(&cl, &brief(), &tables, &unmet, &root)
+        problems(&cl, &requirements(), &tables, &unmet, &root)
     };
     let table = |ts: &mut Vec<spec::SpecTable>, b: &str| -> usize { ts.iter().position(|t| t.block.name == b).unwrap() };
     // every figure the checklist holds, moved by one part in a million,
-    // in the limit, then in the row's brief
+    // in the limit, then in the row's required figure
     let mut n = 0;
     for r in &cl.req {
         for (a, f) in &r.figures {
@@ -138,9 +139,9 @@ fn a_figure_other_than_the_briefs_fails() {
                 if !rest.contains('.') {
                     let p = with(&|ts| {
                         let i = table(ts, block);
-                        ts[i].rows.iter_mut().find(|x| x.id == rest).unwrap().brief = None;
+                        ts[i].rows.iter_mut().find(|x| x.id == rest).unwrap().required = None;
                     });
-                    assert!(p.iter().any(|x| x.contains(a.as_str())), "{a} without its brief figure: {p:?}");
+                    assert!(p.iter().any(|x| x.contains(a.as_str())), "{a} without its required figure: {p:?}");
                 }
             }
         }
@@ -156,7 +157,7 @@ fn a_figure_other_than_the_briefs_fails() {
     let mut c = cl.clone();
     c.req[0].answer.push("lab2_biquads.no_such_row".into());
     c.req[1].answer.push("test:crates/flow/tests/limits.rs::no_such_test".into());
-    let p = problems(&c, &brief(), &flow::unmet::tables().unwrap(), &unmet, &root);
+    let p = problems(&c, &requirements(), &flow::unmet::tables().unwrap(), &unmet, &root);
     assert!(p.iter().any(|x| x.contains("no row, item or check no_such_row")) && p.iter().any(|x| x.contains("has no fn no_such_test")), "{p:?}");
 }
 
@@ -177,7 +178,7 @@ fn a_planned_row_or_item_missing_from_unmet_fails() {
         }
         let mut less = unmet.clone();
         less.remove(k);
-        let p = problems(&cl, &brief(), &tables, &less, &repo_root());
+        let p = problems(&cl, &requirements(), &tables, &less, &repo_root());
         assert!(p.iter().any(|x| x.contains(&a) && x.contains("not in make unmet")), "{a} dropped: {p:?}");
         n += 1;
     }

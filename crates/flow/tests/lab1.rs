@@ -64,7 +64,7 @@ fn figures_agree_with_independent_benches() {
 }
 
 /// After the first milestone the limits are fixed: every row of the table
-/// is the frozen copy's, with the same limit, sense, kind and brief figure.
+/// is the frozen copy's, with the same limit, sense, kind and required figure.
 /// The corners (process, passives, temperature, supply), the Monte Carlo's
 /// count and seed and each row's statistic are the frozen copy's too
 /// (`spec::SpecTable::milestone_drift`, which names any drift).
@@ -83,16 +83,16 @@ fn limits_are_the_milestone_table() {
         assert_eq!(r.limit, f["limit"].as_float().unwrap(), "{id}: limit");
         assert_eq!(format!("{:?}", r.sense).to_lowercase(), f["sense"].as_str().unwrap(), "{id}: sense");
         assert_eq!(format!("{:?}", r.kind).to_lowercase(), f["kind"].as_str().unwrap(), "{id}: kind");
-        assert_eq!(r.brief, f.get("brief").and_then(|b| b.as_float()), "{id}: brief");
+        assert_eq!(r.required, f.get("required").and_then(|b| b.as_float()), "{id}: required");
         assert_eq!(r.magnitude, f.get("magnitude").and_then(|b| b.as_bool()).unwrap_or(false), "{id}: magnitude");
     }
-    // the brief's six binding rows stand, each confirmed or revised once by
+    // the requirements' six binding rows stand, each confirmed or revised once by
     // at most a factor of 2
-    for (id, brief) in [("dc_gain", 60.0), ("gbw", 80e6), ("pm", 60.0), ("pm_cmfb", 45.0), ("offset_sigma", 1e-3), ("idd", 1.2e-3)] {
+    for (id, required) in [("dc_gain", 60.0), ("gbw", 80e6), ("pm", 60.0), ("pm_cmfb", 45.0), ("offset_sigma", 1e-3), ("idd", 1.2e-3)] {
         let r = t.row(id).unwrap();
         assert_eq!(r.kind, Kind::Binding, "{id}");
-        assert_eq!(r.brief, Some(brief), "{id}");
-        spec::revision_within_bounds(r, brief).unwrap();
+        assert_eq!(r.required, Some(required), "{id}");
+        spec::revision_within_bounds(r, required).unwrap();
     }
 }
 

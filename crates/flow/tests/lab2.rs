@@ -188,7 +188,7 @@ fn limits_are_the_milestone_table() {
         assert_eq!(r.limit, f["limit"].as_float().unwrap(), "{id}: limit");
         assert_eq!(format!("{:?}", r.sense).to_lowercase(), f["sense"].as_str().unwrap(), "{id}: sense");
         assert_eq!(format!("{:?}", r.kind).to_lowercase(), f["kind"].as_str().unwrap(), "{id}: kind");
-        assert_eq!(r.brief, f.get("brief").and_then(|b| b.as_float()), "{id}: brief");
+        assert_eq!(r.required, f.get("required").and_then(|b| b.as_float()), "{id}: required");
         assert_eq!(r.magnitude, f.get("magnitude").and_then(|b| b.as_bool()).unwrap_or(false), "{id}: magnitude");
     }
 }

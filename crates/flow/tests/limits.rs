@@ -295,12 +295,12 @@ fn a_missing_figure_fails_its_row() {
 }
 
 #[test]
-fn lab1_table_holds_every_brief_row_and_none_is_unmet_after_layout() {
+fn lab1_table_holds_every_required_row_and_none_is_unmet_after_layout() {
     let t = flow::load_table("lab1_ota").unwrap();
     for (id, limit) in [("dc_gain", 60.0), ("gbw", 80e6), ("pm", 60.0), ("pm_cmfb", 45.0), ("offset_sigma", 1e-3), ("idd", 1.2e-3)] {
         let r = t.row(id).unwrap_or_else(|| panic!("lab 1 lacks {id}"));
         assert_eq!(r.kind, spec::Kind::Binding);
-        assert_eq!(r.brief, Some(limit));
+        assert_eq!(r.required, Some(limit));
     }
     for id in ["noise", "slew", "cmrr", "psrr"] {
         assert_eq!(t.row(id).unwrap().kind, spec::Kind::Stretch, "{id}");

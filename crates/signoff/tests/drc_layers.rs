@@ -1,4 +1,4 @@
-//! The DRC verdict over many items, one item at a time (issue 14, item 6).
+//! The DRC verdict over many items, one item at a time.
 //!
 //! For every layer kind the cells draw, a group of at least three shapes
 //! all exactly at that layer's minimum spacing; for every cut layer, cuts

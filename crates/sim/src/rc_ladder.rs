@@ -2,8 +2,8 @@
 //! grade of an extracted netlist costs (the `rc_ladder` tool and
 //! crates/flow/tests/extracted_large.rs, which makes its case at test time).
 //!
-//! The issue's case (an extracted two-stage op-amp with 6,000 R and 700 C)
-//! may not be downloaded; this makes its like from the spine OTA's own
+//! The size of case the grading must bear (an extracted two-stage op-amp
+//! with 6,000 R and 700 C) is not in the repository; this makes its like from the spine OTA's own
 //! extraction (build/ota5t/ota5t.pex_c.spice, the C-only one: devices and coupling C, no R).
 //! Every net of the extracted subcircuit (ports included: the port is one
 //! end of its wire) becomes a resistor ladder, the devices' pins and the
@@ -19,7 +19,7 @@
 //! resistance extraction (extresist) does where it shares a net's
 //! capacitance out along its resistors: K of the pieces become a piece
 //! d larger and a piece of -d on the next node of its first ladder, d the
-//! issue's -0.155 fF or half a per cent of the smaller of the two nets'
+//! -0.155 fF (as Magic wrote on an R+C extraction) or half a per cent of the smaller of the two nets'
 //! capacitance, whichever is less (inside the checker's bound), so that
 //! every net keeps its total.
 
@@ -147,7 +147,7 @@ pub fn make(p: &Pex, n_r: usize, n_c: usize, n_neg: usize) -> Result<String, Str
          * A net's ladder is 20 ohm end to end (2 ohm for vdd and vss): the figures barely move.\n\
          * {n_neg} of the pieces are split into a larger one and a small negative one on the next ladder\n\
          * node, as Magic's extresist writes them (each net keeps its total capacitance).\n\
-         * The equivalent of the issue's extracted two-stage op-amp (6,000 R, 700 C) for measuring the cost\n\
+         * The equivalent of an extracted two-stage op-amp (6,000 R, 700 C) for measuring the cost\n\
          * of grading an extracted netlist (umcheck --extracted).\n",
         p.devices.len(),
         nets.len()

@@ -25,7 +25,7 @@ pub enum Sense {
 
 /// A binding row gates a grade (and CI); a stretch row is measured and
 /// printed only; a compared row is measured and printed beside a paper's
-/// figure (its `limit`), never graded (the brief: "only compared, never
+/// figure (its `limit`), never graded (the requirements: "only compared, never
 /// graded").
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
 #[serde(rename_all = "lowercase")]
@@ -148,11 +148,11 @@ pub struct SpecRow {
     pub sense: Sense,
     pub unit: String,
     pub kind: Kind,
-    /// The figure as the brief (or the issue) gave it; `None` where the brief
-    /// names no number (then `reason` says where the limit comes from).
+    /// The figure the requirements give; `None` where they give no number
+    /// (then `reason` says where the limit comes from).
     #[serde(default)]
-    pub brief: Option<f64>,
-    /// Why the limit differs from `brief`, or where it comes from.
+    pub required: Option<f64>,
+    /// Why the limit differs from `required`, or where it comes from.
     #[serde(default)]
     pub reason: String,
     /// Rows whose figure is a magnitude (offset) are graded on |value|.
@@ -189,7 +189,7 @@ pub struct Attempt {
 }
 
 /// A setting a row is taken over: `from` to `to` in steps of `step`, ends
-/// included (the brief's "0.3 to 3.6 MHz in 0.3 MHz steps").
+/// included (the requirements' "0.3 to 3.6 MHz in 0.3 MHz steps").
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct Sweep {
@@ -208,7 +208,7 @@ impl Sweep {
     }
 }
 
-/// What an item of the brief is: the block's layout, a view delivered with
+/// What an item of the requirements is: the block's layout, a view delivered with
 /// it, a planted fault and its gate, or a lab's reference circuit, student
 /// template, checker, bench or code.
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
@@ -240,7 +240,7 @@ impl ItemKind {
     }
 }
 
-/// An item of the brief that is not a spec row. It leaves the unmet list
+/// An item of the requirements that is not a spec row. It leaves the unmet list
 /// only when the test named by `proof` (`<file>::<test fn>`, from the
 /// repository root) has passed in this build and said so (`proof::Proof`).
 /// No `proof`: not built.
@@ -250,9 +250,9 @@ pub struct Item {
     pub id: String,
     pub kind: ItemKind,
     pub desc: String,
-    /// the brief's words it answers
+    /// the requirements' words it answers
     #[serde(default)]
-    pub brief: String,
+    pub requirement: String,
     #[serde(default)]
     pub proof: Option<String>,
     /// A fault item: the entries of tests/faults/manifest.toml
@@ -569,7 +569,7 @@ pub struct FrozenRow {
     pub sense: Sense,
     pub kind: Kind,
     #[serde(default)]
-    pub brief: Option<f64>,
+    pub required: Option<f64>,
     #[serde(default)]
     pub magnitude: bool,
     #[serde(default)]
@@ -599,7 +599,7 @@ pub struct SpecTable {
     /// Settings a row is taken over (`sweep = "<name>"`).
     #[serde(default)]
     pub sweeps: BTreeMap<String, Sweep>,
-    /// The brief's items of this block that are not rows.
+    /// The requirements' items of this block that are not rows.
     #[serde(default)]
     pub items: Vec<Item>,
     /// The repository root the table was loaded from (not in the file).
@@ -717,7 +717,7 @@ impl SpecRow {
     }
 
     pub fn revised(&self) -> bool {
-        match self.brief {
+        match self.required {
             Some(b) => (b - self.limit).abs() > 1e-12 * b.abs().max(1e-30),
             None => false,
         }
@@ -766,7 +766,7 @@ impl SpecTable {
 
     /// How the table differs from its milestone's frozen copy, one line per
     /// difference (empty: none): a row added, gone, or with another limit,
-    /// sense, kind, brief figure, magnitude, measurement set or statistic;
+    /// sense, kind, required figure, magnitude, measurement set or statistic;
     /// a corner added, gone, moved or at another process, passives,
     /// temperature or supply; another Monte Carlo count or seed. An error
     /// when the table has no milestone or its copy cannot be read.
@@ -794,7 +794,7 @@ impl SpecTable {
             diff("limit", format!("{:e}", r.limit), format!("{:e}", fr.limit));
             diff("sense", format!("{:?}", r.sense), format!("{:?}", fr.sense));
             diff("kind", r.kind.name().into(), fr.kind.name().into());
-            diff("brief", format!("{:?}", r.brief), format!("{:?}", fr.brief));
+            diff("required", format!("{:?}", r.required), format!("{:?}", fr.required));
             diff("magnitude", r.magnitude.to_string(), fr.magnitude.to_string());
             diff("over", format!("{:?}", r.over), format!("{:?}", fr.over));
             diff("stat", format!("{:?}", r.stat), format!("{:?}", fr.stat));
@@ -895,14 +895,14 @@ impl SpecTable {
                 (Over::Corners, Some(_)) => bail!("row {}: a statistic belongs to a Monte Carlo row (over = \"montecarlo\")", r.id),
                 _ => {}
             }
-            match r.brief {
+            match r.required {
                 Some(b) if r.revised() => {
                     if r.reason.trim().is_empty() {
-                        bail!("row {}: limit {} differs from the brief's {} without a reason", r.id, r.limit, b);
+                        bail!("row {}: limit {} differs from the requirements' {} without a reason", r.id, r.limit, b);
                     }
                     revision_within_bounds(r, b)?;
                 }
-                None if r.reason.trim().is_empty() => bail!("row {}: the brief gives no figure; say where the limit comes from (reason)", r.id),
+                None if r.reason.trim().is_empty() => bail!("row {}: the requirements give no figure; say where the limit comes from (reason)", r.id),
                 _ => {}
             }
             if let Some(sw) = &r.sweep {
@@ -1002,9 +1002,9 @@ impl SpecTable {
     }
 }
 
-/// The checklist that ties the brief to the tables (specs/brief.toml) sits
-/// beside them and is not a table.
-pub const CHECKLIST: &str = "brief.toml";
+/// The checklist that ties the requirements to the tables
+/// (specs/requirements.toml) sits beside them and is not a table.
+pub const CHECKLIST: &str = "requirements.toml";
 
 /// Is this file of specs/ a block's table?
 pub fn is_table(p: &Path) -> bool {
@@ -1021,21 +1021,21 @@ pub fn tables_in(specs: &Path) -> Result<Vec<SpecTable>> {
 
 /// A limit may move by a factor of 2 at most: 6 dB on a dB row, 10 degrees on
 /// a phase row, a ratio of 2 otherwise.
-pub fn revision_within_bounds(r: &SpecRow, brief: f64) -> Result<()> {
+pub fn revision_within_bounds(r: &SpecRow, required: f64) -> Result<()> {
     let ok = match r.unit.as_str() {
-        "dB" => (r.limit - brief).abs() <= 6.0 + 1e-9,
-        "deg" => (r.limit - brief).abs() <= 10.0 + 1e-9,
+        "dB" => (r.limit - required).abs() <= 6.0 + 1e-9,
+        "deg" => (r.limit - required).abs() <= 10.0 + 1e-9,
         _ => {
-            if brief == 0.0 || r.limit == 0.0 || brief.signum() != r.limit.signum() {
+            if required == 0.0 || r.limit == 0.0 || required.signum() != r.limit.signum() {
                 false
             } else {
-                let ratio = (r.limit / brief).abs();
+                let ratio = (r.limit / required).abs();
                 (0.5 - 1e-9..=2.0 + 1e-9).contains(&ratio)
             }
         }
     };
     if !ok {
-        bail!("row {}: limit {} is more than a factor of 2 (6 dB, 10 deg) from the brief's {}", r.id, r.limit, brief);
+        bail!("row {}: limit {} is more than a factor of 2 (6 dB, 10 deg) from the requirements' {}", r.id, r.limit, required);
     }
     Ok(())
 }
@@ -1136,7 +1136,7 @@ mod tests {
             sense,
             unit: "dB".into(),
             kind: Kind::Binding,
-            brief: Some(limit),
+            required: Some(limit),
             reason: String::new(),
             magnitude: false,
             over: Over::Corners,
@@ -1170,7 +1170,7 @@ mod tests {
     #[test]
     fn revision_bounds() {
         let mut r = row(Sense::Min, 54.0);
-        r.brief = Some(60.0);
+        r.required = Some(60.0);
         r.reason = "hand analysis".into();
         assert!(revision_within_bounds(&r, 60.0).is_ok());
         r.limit = 53.9;

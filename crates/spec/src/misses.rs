@@ -22,7 +22,7 @@ pub struct Miss {
     #[serde(default)]
     pub case: Option<String>,
     pub reason: String,
-    /// when it was found: a date, and the commit or issue
+    /// when it was found: a date, and the commit
     pub found: String,
 }
 

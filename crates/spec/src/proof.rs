@@ -1,4 +1,4 @@
-//! Proofs that an item of the brief is built: the test that plants or reads
+//! Proofs that an item of the requirements is built: the test that plants or reads
 //! the item writes a stamp when it passes, and only then does the item
 //! leave the unmet list. The stamp is removed when the test starts, so a
 //! test that fails (or panics) leaves the item listed.

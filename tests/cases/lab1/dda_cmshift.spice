@@ -7,8 +7,8 @@
 *   gate takes the sense side's current (its devices sit near weak inversion, 0.3 uA/um), so it senses
 *   about the higher output, and the CMFB holds that near vcmref: the output common mode moves away from
 *   vcmref by up to about 0.2 V minus n Ut ln 2 as Vod grows to +-0.4 V.
-* A correct design all the same (its table's rows are at zero signal or small steps), and the case of
-*   issue 29: at the slew bench's start (Vod held at -0.4 V) its outputs follow the input while their
+* A correct design all the same (its table's rows are at zero signal or small steps), and the case that
+*   showed this: at the slew bench's start (Vod held at -0.4 V) its outputs follow the input while their
 *   common mode sits far from vcmref, which the slew bench's latch test took for a latched op point.
 .subckt lab1_ota vdd vss ibias inp inn outp outn cmsp cmsn vcmref
 * bias and first stage

@@ -19,7 +19,7 @@
 * Measured (own plateau deck tools/myslew.sp: levels = means of the settled plateaus; and the snapshot
 *   slew bench), rise / fall in V/us: tt 41.8 / 83.7 (2.00x), ss 47.3 / 82.0 (1.73x), ff 38.2 / 69.0 (1.80x);
 *   both edges settle to 1 % within ~80 ns of the edge. The slow edge swings the output CM (0.62..1.32 V tt,
-*   0.59..1.49 V ff) and the start-up circuit fires briefly ~35 ns after the edge at tt and ff.
+*   0.59..1.49 V ff) and the start-up circuit fires for a moment, ~35 ns after the edge at tt and ff.
 * Sizing (gm/ID, hand): pair W/L = 80/1 (gm/ID ~18 tt), gm1 = 1.13 / 0.93 / 1.31 mS (tt/ss/ff);
 *   gm1/(2 pi Cc) = 123 / 102 / 143 MHz; gm6 = 3.7 mS, gm7 = 0.92 mS; p2 (outp half) ~ 157 MHz, Rz1 ~ 0.74 kOhm
 *   (LHP zero ~ 230 MHz). A1 ~ 116, A2 ~ 40 -> ~73 dB. Idd ~ 0.68 mA.

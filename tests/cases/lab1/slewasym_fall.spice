@@ -6,7 +6,7 @@
 *   (outp <-> outn, inp <-> inn), and the slew bench drives the two inputs alike, so its edges trade
 *   places: Vod FALLING now has outp fall on the weak class-A sink XM8, ~2x slower than the rising edge.
 * It is there so that the slew bench's smaller-of-the-two (slew_vps = min(rise, fall)) is held on a design
-*   whose falling edge is the smaller, beside slewasym whose rising edge is (issue 29).
+*   whose falling edge is the smaller, beside slewasym whose rising edge is.
 .subckt lab1_ota vdd vss ibias inp inn outp outn cmsp cmsn vcmref
 * bias: ibias diode (20 uA), pfet load bias pb, tail bias nt
 XMB0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2

@@ -344,7 +344,7 @@ impl Sizing {
         s
     }
 
-    /// M1 two fingers short (the case the brief asks to catch): M1's size.
+    /// M1 two fingers short (the case the requirements ask to catch): M1's size.
     pub fn pair_two_fingers_short(&self) -> MosSize {
         MosSize { fingers: self.pair.fingers.saturating_sub(2).max(1), ..self.pair }
     }
@@ -545,7 +545,7 @@ mod tests {
         let h = Sizing::design().hand();
         // eq. 7: (1/0.08 - 1) x 2 x 3.6 MHz
         assert!((h.gbw_eq7 - 82.8e6).abs() < 1e3, "{}", h.gbw_eq7);
-        assert!(h.gbw_eq7 / GBW_MIN < 1.1 && h.gbw_eq7 >= GBW_MIN, "the brief's 80 MHz is the bound for delta near 8 %");
+        assert!(h.gbw_eq7 / GBW_MIN < 1.1 && h.gbw_eq7 >= GBW_MIN, "the required 80 MHz is the bound for delta near 8 %");
         // noise: the thermal part alone asks more gm1 than the design spends
         assert!(h.gamma_pair_tt > 1.2 && h.gamma_pair_tt < 2.5, "{}", h.gamma_pair_tt);
         assert!(h.gm1_for_noise > h.gm1[0], "{} {}", h.gm1_for_noise, h.gm1[0]);

@@ -203,7 +203,7 @@ impl Sizing {
         Sizing { ibias, pair, load, tail, bias, dummy }
     }
 
-    /// M1 two fingers narrower than M2 (the case the brief asks to catch): the pair size of M1.
+    /// M1 two fingers narrower than M2 (the case the requirements ask to catch): the pair size of M1.
     pub fn pair_two_fingers_short(&self) -> MosSize {
         MosSize { fingers: self.pair.fingers.saturating_sub(2).max(1), ..self.pair }
     }

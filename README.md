@@ -55,8 +55,8 @@ Status:
   rows `pending`, in `make unmet`); no layout yet;
 - labs 3 to 5 and the whole-filter tile at stage `planned`: their tables
   (`lab3_cap_array`, `lab4_gain_array`,
-  `lab5_aft`, `filter_tile`) hold every row the brief asks for, with the
-  brief's figures or a hand analysis stated in the table, and the items
+  `lab5_aft`, `filter_tile`) hold every row the requirements ask for, with the
+  requirements' figures or a hand analysis stated in the table, and the items
   (reference, template, checker, benches, views, faults) still to build;
   every one of them stands in `make unmet` until built.
 
@@ -87,7 +87,7 @@ the nominal one), the hand figures of the synthesis beside them, the
 cross-checks, the milestone, the element values and the twelve settings'
 rounding errors (`um build lab2_biquads`: 30 core-seconds).
 
-Other targets: `make unmet` (the one list of what the brief asks and is
+Other targets: `make unmet` (the one list of what the requirements ask and is
 not there yet, below),
 `make mc` (300-run Monte Carlo), `make pvt` (a laid-out reference's
 extracted netlist, else its schematic, at 5 processes x 3 temperatures x 3
@@ -197,7 +197,7 @@ Monte Carlo, each case to its manifest's grade.
   and every binding row of a `gated` block that misses at any corner before
   or after extraction, or was never measured, with its best and worst
   figure and corner;
-- every item of a table (`[[items]]`: the brief's cells, views, faults,
+- every item of a table (`[[items]]`: the requirements' cells, views, faults,
   references, templates, checkers and benches that are not rows) that is
   not built, or whose proof has not passed in this build. An item names the
   test that proves it (`proof = "<file>::<test fn>"`); that test removes the
@@ -207,21 +207,21 @@ Monte Carlo, each case to its manifest's grade.
 - a binding row declared out of reach (`out_of_reach`, with at least three
   recorded `attempts`) stays, with its best figure and the record.
 
-It is empty only when the brief is done; `make release-check` fails while
+It is empty only when every requirement is met; `make release-check` fails while
 it holds anything. A table's rows may be taken over a sweep (`sweep =
 "fc"`, `[sweeps.fc]` from, to, step: lab 3's 12 cut-off settings, lab 4's 81
 gain settings), the figure being the worst setting's; a row of kind
 `compared` is printed beside a paper's figure and never graded (lab 3's
 IIP3 with and without the bypass switch).
 
-`specs/brief.toml` ties the brief (copied unchanged to
-`tests/fixtures/brief.txt`) to the tables: each requirement quoted by its
+`specs/requirements.toml` ties the requirements (copied unchanged to
+`tests/fixtures/requirements.txt`) to the tables: each requirement quoted by its
 line with the rows, items, cross-checks, table values, tests or files that
 answer it, or why it does not apply (no memory, no Liberty, no SDC).
-`crates/flow/tests/checklist.rs` fails when a word of the brief is in no
+`crates/flow/tests/checklist.rs` fails when a word of the requirements is in no
 requirement or context, a requirement has no answer, an answer names
-nothing, a row's limit or `brief` figure or a table value differs from the
-brief's figure, or a planned row or unbuilt item is missing from the list.
+nothing, a row's limit or `required` figure or a table value differs from the
+requirements' figure, or a planned row or unbuilt item is missing from the list.
 
 ## Benches are data
 
@@ -458,13 +458,13 @@ min and max change places.
 | `crates/sim` | ngspice runs of the benches a table names: one run folder per worker, its own `.spiceinit`, benches filled in, figures, draws and estimates |
 | `crates/signoff` | KLayout and Magic DRC, Magic extraction, netgen LVS, the layout check, the LEF check; Tcl beside it |
 | `crates/checker` | `umcheck`: grades a netlist against a spec table |
-| `crates/flow` | `um`: the reference flow, datasheet, PVT sweep, unmet list and the brief's checklist |
+| `crates/flow` | `um`: the reference flow, datasheet, PVT sweep, unmet list and the requirements' checklist |
 | `benches/` | ngspice decks, one folder per block (`ota5t`, `lab1_ota`, `lab2_biquads`, `nquad`, `mim_pair`, `hpo_pair`), and `gmid/` (the sweep bench and its tables) |
-| `specs/` | one spec table per block: limit, sense, unit, binding, stretch or compared, the brief's figure, a reason if revised or added, the bench and key of each row (and its sweep), the cross-checks, the items not rows with the test that proves each; `specs/brief.toml` the checklist from the brief to the tables; `specs/milestones/` the frozen copies |
+| `specs/` | one spec table per block: limit, sense, unit, binding, stretch or compared, the requirements' figure, a reason if revised or added, the bench and key of each row (and its sweep), the cross-checks, the items not rows with the test that proves each; `specs/requirements.toml` the checklist from the requirements to the tables; `specs/milestones/` the frozen copies |
 | `datasheets/` | one datasheet per block, written by `make` |
 | `tests/cases/` | inputs the project writes: student netlists with their expected grade; `hostile/`, 76 unusual, broken and crafted netlists with their outcomes in `manifest.toml` (grade, fail, refuse before any run); `lab1/`, fully differential OTAs designed apart from lab1_ota (other topologies, each with its two planted faults; one that latches on a plain supply ramp; two whose differential slew differs between its edges by design, one slower rising, one slower falling; one whose output common mode moves 0.4 V under a large differential signal), their expected grades in `manifest.toml`; `misses.toml`, the known misses (test cases whose outcome differs from their expectation today, with reason and date; printed by CI); `xschem/`, the project's own xschem schematic of ota5t that the stock netlists are written from; no large extracted netlist: `crates/flow/tests/extracted_large.rs` makes one at test time (`crates/sim/src/rc_ladder.rs`: 6,000 R, 700 C, a few small negative C) from ota5t's C-only extraction and grades it against that |
 | `tests/faults/` | the planted faults, each a DELIBERATE TEST BUG file (sed script, KLayout script or source diff) applied to a copy of a built block, and `manifest.toml`, their fixed list with the gate and verdict of each (see "Planted faults") |
-| `tests/fixtures/` | files taken from elsewhere: `brief.txt`, the brief as given |
+| `tests/fixtures/` | files taken from elsewhere: `requirements.txt`, the requirements as given |
 | `labs/` | student templates |
 
 ## Tools and packages
@@ -476,6 +476,6 @@ instances select, the fets, MIM capacitors and poly resistors with
 everything they reach (about 1,000 lines for ota5t; a load takes ~3 ms), written under `build/` and
 shown by `crates/sim/tests/cut_library.rs` to give the full library's numbers), Magic 8.3, Netgen 1.5, KLayout 0.30
 with the kit's `sky130A_mr.drc` (feol, beol, offgrid and floating_met on).
-Rust crates gds21 and lef21, as the brief names them, are served by
+Rust crates gds21 and lef21, as the requirements name them, are served by
 crates.io; no substitution was needed. The gm/ID tables are read with the
 `csv` crate.

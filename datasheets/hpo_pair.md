@@ -10,24 +10,24 @@ Corners: tt (tt 27 C 1.8 V), ll (ll -40 C 1.62 V), hh (hh 125 C 1.98 V). Monte C
 
 Each cell: figure (margin to the limit; negative is a miss). pre = schematic; post rc = Magic's R+C extraction (wire resistance and coupling capacitance, ground capacitance counted once, quick nodes reduced) (graded); post c = Magic's coupling-capacitance extraction (no wire resistance) (beside, not graded; the rows' benches only).
 
-| row | kind | limit | brief | bench | tt pre | tt post c | tt post rc | ll pre | ll post c | ll post rc | hh pre | hh post c | hh post rc |
+| row | kind | limit | required | bench | tt pre | tt post c | tt post rc | ll pre | ll post c | ll post rc | hh pre | hh post c | hh post rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | r_a | binding | >= 7.740 kOhm | none | res.r_a_ohm | 10.324 kOhm (+2.584 kOhm) | 10.324 kOhm (+2.584 kOhm) | 10.405 kOhm (+2.664 kOhm) | 8.590 kOhm (+849.740 Ohm) | 8.590 kOhm (+849.740 Ohm) | 8.670 kOhm (+930.390 Ohm) | 12.402 kOhm (+4.662 kOhm) | 12.402 kOhm (+4.662 kOhm) | 12.483 kOhm (+4.743 kOhm) |
 | r_a_max | binding | <= 13.420 kOhm | none | res.r_a_ohm | 10.324 kOhm (+3.096 kOhm) | 10.324 kOhm (+3.096 kOhm) | 10.405 kOhm (+3.015 kOhm) | 8.590 kOhm (+4.830 kOhm) | 8.590 kOhm (+4.830 kOhm) | 8.670 kOhm (+4.750 kOhm) | 12.402 kOhm (+1.018 kOhm) | 12.402 kOhm (+1.018 kOhm) | 12.483 kOhm (+937.400 Ohm) |
 | ratio_err | binding | <= 0.1000 % | none | res.ratio_err | 0.0000 % (+0.1000 %) | 0.0000 % (+0.1000 %) | 0.0188 % (+0.0812 %) | 0.0000 % (+0.1000 %) | 0.0000 % (+0.1000 %) | 0.0225 % (+0.0775 %) | 0.0000 % (+0.1000 %) | 0.0000 % (+0.1000 %) | 0.0156 % (+0.0844 %) |
 | ratio_sigma | binding | <= 0.7000 % | none | mc.ratio_err.sigma | 0.4761 % (+0.2239 %) | 0.5342 % (+0.1658 %) | 0.5302 % (+0.1698 %) | | | | | | |
 
-r_a: no brief figure (a test cell). The design is 4 x 2.58 kOhm = 10.3 kOhm at tt, 27 C; ll at -40 C takes 17 % off; 0.75 x 10.3 kOhm.
+r_a: no figure in the requirements (a test cell). The design is 4 x 2.58 kOhm = 10.3 kOhm at tt, 27 C; ll at -40 C takes 17 % off; 0.75 x 10.3 kOhm.
 
-r_a_max: no brief figure (a test cell). hh at 125 C adds 20 % to the 10.3 kOhm design; 1.3 x 10.3 kOhm.
+r_a_max: no figure in the requirements (a test cell). hh at 125 C adds 20 % to the 10.3 kOhm design; 1.3 x 10.3 kOhm.
 
-ratio_err: no brief figure (a test cell). Equal units have none; 0.1 % is a fifth of the Pelgrom sigma of the ratio, well above what a wrong unit count or length would leave (one unit of four is 25 %).
+ratio_err: no figure in the requirements (a test cell). Equal units have none; 0.1 % is a fifth of the Pelgrom sigma of the ratio, well above what a wrong unit count or length would leave (one unit of four is 25 %).
 
-ratio_sigma: no brief figure (a test cell). Pelgrom with the kit's 2.06 % um on each 1.41 x 10 um body and 6.3 % um^0.5 on its heads: each unit 0.69 %, four units in series 0.34 %, the ratio 0.47 %; a 30-run sigma scatters by about 13 % (one sigma); 1.5 x Pelgrom.
+ratio_sigma: no figure in the requirements (a test cell). Pelgrom with the kit's 2.06 % um on each 1.41 x 10 um body and 6.3 % um^0.5 on its heads: each unit 0.69 %, four units in series 0.34 %, the ratio 0.47 %; a 30-run sigma scatters by about 13 % (one sigma); 1.5 x Pelgrom.
 
 ## Worst corner after extraction
 
-Each row's worst figure over the corners (by its sense; a magnitude row by |value|; a Monte Carlo row has one figure), the corner, and the margin to the limit (share of |limit|; negative is a miss), after extraction (post) and on the schematic (pre). The issue's goal, not a limit: at least 10 % margin on every binding row at the worst corner after extraction.
+Each row's worst figure over the corners (by its sense; a magnitude row by |value|; a Monte Carlo row has one figure), the corner, and the margin to the limit (share of |limit|; negative is a miss), after extraction (post) and on the schematic (pre). The design goal, not a limit: at least 10 % margin on every binding row at the worst corner after extraction.
 
 | row | kind | limit | post worst | post at | post margin | pre worst | pre at | pre margin | 10 % goal |
 |---|---|---|---|---|---|---|---|---|---|

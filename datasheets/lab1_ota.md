@@ -10,7 +10,7 @@ Corners: tt (tt 27 C 1.8 V), ss (ss 125 C 1.62 V), ff (ff -40 C 1.98 V). Monte C
 
 Each cell: figure (margin to the limit; negative is a miss). pre = schematic; post rc = Magic's R+C extraction (wire resistance and coupling capacitance, ground capacitance counted once, quick nodes reduced) (graded); post c = Magic's coupling-capacitance extraction (no wire resistance) (beside, not graded; the rows' benches only).
 
-| row | kind | limit | brief | bench | tt pre | tt post c | tt post rc | ss pre | ss post c | ss post rc | ff pre | ff post c | ff post rc |
+| row | kind | limit | required | bench | tt pre | tt post c | tt post rc | ss pre | ss post c | ss post rc | ff pre | ff post c | ff post rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | dc_gain | binding | >= 60.00 dB | 60.00 dB | ac_ol.dc_gain_db | 74.11 dB (+14.11 dB) | 74.12 dB (+14.12 dB) | 74.08 dB (+14.08 dB) | 71.18 dB (+11.18 dB) | 71.21 dB (+11.21 dB) | 71.13 dB (+11.13 dB) | 75.58 dB (+15.58 dB) | 75.56 dB (+15.56 dB) | 75.56 dB (+15.56 dB) |
 | gbw | binding | >= 80.000 MHz | 80.000 MHz | ac_ol.gbw_hz | 128.576 MHz (+48.576 MHz) | 120.324 MHz (+40.324 MHz) | 134.469 MHz (+54.469 MHz) | 96.731 MHz (+16.731 MHz) | 89.580 MHz (+9.580 MHz) | 95.966 MHz (+15.966 MHz) | 173.584 MHz (+93.584 MHz) | 163.146 MHz (+83.146 MHz) | 188.442 MHz (+108.442 MHz) |
@@ -26,21 +26,21 @@ Each cell: figure (margin to the limit; negative is a miss). pre = schematic; po
 | psrr | stretch | >= 50.00 dB | none | mc.psrr_db.min | 93.17 dB (+43.17 dB) | 93.78 dB (+43.78 dB) | 92.21 dB (+42.21 dB) | | | | | | |
 | vocm_err | stretch | <= 20.000 mV | none | op.vocm_err_v | 1.012 mV (+18.988 mV) | 1.011 mV (+18.989 mV) | 152.910 uV (+19.847 mV) | 1.457 mV (+18.543 mV) | 2.069 mV (+17.931 mV) | 891.222 uV (+19.109 mV) | 2.168 mV (+17.832 mV) | 1.349 mV (+18.651 mV) | 193.255 uV (+19.807 mV) |
 
-offset_sys: the brief names the fault (one input device two fingers short) but no figure. A symmetric design has none; 0.5 mV is half the random offset sigma limit, so the systematic part never eats more than a sixth of the 3-sigma offset budget, and the fault's several mV fail it at every corner.
+offset_sys: the requirements name the fault (one input device two fingers short) but no figure. A symmetric design has none; 0.5 mV is half the random offset sigma limit, so the systematic part never eats more than a sixth of the 3-sigma offset budget, and the fault's several mV fail it at every corner.
 
-startup: not in the brief's list: a fully differential OTA in unity feedback has a second, latched state, and one that powers up there meets no other row in use. 50 mV is far inside the 0.9 V of a latched output and well outside the settled error.
+startup: not in the requirements' list: a fully differential OTA in unity feedback has a second, latched state, and one that powers up there meets no other row in use. 50 mV is far inside the 0.9 V of a latched output and well outside the settled error.
 
-slew: brief gives no figure; 50 V/us is what an 80 MHz, 2 pF design reaches with about 100 uA per side
+slew: the requirements give no figure; 50 V/us is what an 80 MHz, 2 pF design reaches with about 100 uA per side
 
-cmrr: brief gives no figure; 60 dB matches the DC gain row. A symmetric circuit has infinite CMRR: it is measured over the mismatch draws.
+cmrr: the requirements give no figure; 60 dB matches the DC gain row. A symmetric circuit has infinite CMRR: it is measured over the mismatch draws.
 
-psrr: brief gives no figure; 50 dB is usual for a Miller OTA without supply regulation; measured over the mismatch draws, as CMRR
+psrr: the requirements give no figure; 50 dB is usual for a Miller OTA without supply regulation; measured over the mismatch draws, as CMRR
 
-vocm_err: brief gives no figure; 20 mV is 5 % of a 0.4 V single-ended swing
+vocm_err: the requirements give no figure; 20 mV is 5 % of a 0.4 V single-ended swing
 
 ## Worst corner after extraction
 
-Each row's worst figure over the corners (by its sense; a magnitude row by |value|; a Monte Carlo row has one figure), the corner, and the margin to the limit (share of |limit|; negative is a miss), after extraction (post) and on the schematic (pre). The issue's goal, not a limit: at least 10 % margin on every binding row at the worst corner after extraction.
+Each row's worst figure over the corners (by its sense; a magnitude row by |value|; a Monte Carlo row has one figure), the corner, and the margin to the limit (share of |limit|; negative is a miss), after extraction (post) and on the schematic (pre). The design goal, not a limit: at least 10 % margin on every binding row at the worst corner after extraction.
 
 | row | kind | limit | post worst | post at | post margin | pre worst | pre at | pre margin | 10 % goal |
 |---|---|---|---|---|---|---|---|---|---|
@@ -121,23 +121,23 @@ Figure of merit GBW x CL / Itotal (MHz pF/mA, post-layout): tt 336, ss 239, ff 4
 
 ## Milestone: first: lab 1 schematic
 
-Each of the brief's six binding rows is confirmed from hand analysis (the figures beside each row); none is revised. The systematic-offset and start-up rows are added, with their reasons; the stretch rows keep the course staff's limits.
+Each of the requirements' six binding rows is confirmed from hand analysis (the figures beside each row); none is revised. The systematic-offset and start-up rows are added, with their reasons; the stretch rows keep the course staff's limits.
 
-| row | kind | brief | limit | decision | reason |
+| row | kind | required | limit | decision | reason |
 |---|---|---|---|---|---|
 | dc_gain | binding | 60.00 dB | 60.00 dB | confirmed | confirmed: the hand gain A1 A2 (gm/gds from the kit sweep) is 70 to 72 dB at the three corners; 60 dB keeps the integrator error from finite gain under 0.1 %. |
 | gbw | binding | 80.000 MHz | 80.000 MHz | confirmed | confirmed: eq. 7 with f_c = 3.6 MHz, \|Ac\| = 1 and delta = 8 % asks 82.8 MHz (80 MHz is that bound at delta = 8.3 %); the hand design gives gm1/(2 pi Cc) = 101 MHz at ss. |
 | pm | binding | 60.00 deg | 60.00 deg | confirmed | confirmed: the hand poles and the nulling-resistor zero give 66 to 71 deg at the three corners. |
 | pm_cmfb | binding | 45.00 deg | 45.00 deg | confirmed | confirmed: the hand CM loop (fast path crossing near 29 MHz, slow-path doublet, output pole) gives 63 deg. |
-| offset_sys | binding | none | 500.000 uV | added | the brief names the fault (one input device two fingers short) but no figure. A symmetric design has none; 0.5 mV is half the random offset sigma limit, so the systematic part never eats more than a sixth of the 3-sigma offset budget, and the fault's several mV fail it at every corner. |
+| offset_sys | binding | none | 500.000 uV | added | the requirements name the fault (one input device two fingers short) but no figure. A symmetric design has none; 0.5 mV is half the random offset sigma limit, so the systematic part never eats more than a sixth of the 3-sigma offset budget, and the fault's several mV fail it at every corner. |
 | offset_sigma | binding | 1.000 mV | 1.000 mV | confirmed | confirmed: Pelgrom on the pair, its loads and the start-up sinks gives 0.68 mV with the kit A_VT. |
 | idd | binding | 1.200 mA | 1.200 mA | confirmed | confirmed: the hand currents sum to 0.79 mA, a figure of merit near 250 MHz pF/mA at the worst corner. |
-| startup | binding | none | 50.000 mV | added | not in the brief's list: a fully differential OTA in unity feedback has a second, latched state, and one that powers up there meets no other row in use. 50 mV is far inside the 0.9 V of a latched output and well outside the settled error. |
+| startup | binding | none | 50.000 mV | added | not in the requirements' list: a fully differential OTA in unity feedback has a second, latched state, and one that powers up there meets no other row in use. 50 mV is far inside the 0.9 V of a latched output and well outside the settled error. |
 | noise | stretch | 8.000 nV/rtHz | 8.000 nV/rtHz | confirmed |  |
-| slew | stretch | none | 50.000 MV/s | added | brief gives no figure; 50 V/us is what an 80 MHz, 2 pF design reaches with about 100 uA per side |
-| cmrr | stretch | none | 60.00 dB | added | brief gives no figure; 60 dB matches the DC gain row. A symmetric circuit has infinite CMRR: it is measured over the mismatch draws. |
-| psrr | stretch | none | 50.00 dB | added | brief gives no figure; 50 dB is usual for a Miller OTA without supply regulation; measured over the mismatch draws, as CMRR |
-| vocm_err | stretch | none | 20.000 mV | added | brief gives no figure; 20 mV is 5 % of a 0.4 V single-ended swing |
+| slew | stretch | none | 50.000 MV/s | added | the requirements give no figure; 50 V/us is what an 80 MHz, 2 pF design reaches with about 100 uA per side |
+| cmrr | stretch | none | 60.00 dB | added | the requirements give no figure; 60 dB matches the DC gain row. A symmetric circuit has infinite CMRR: it is measured over the mismatch draws. |
+| psrr | stretch | none | 50.00 dB | added | the requirements give no figure; 50 dB is usual for a Miller OTA without supply regulation; measured over the mismatch draws, as CMRR |
+| vocm_err | stretch | none | 20.000 mV | added | the requirements give no figure; 20 mV is 5 % of a 0.4 V single-ended swing |
 
 Sign-off: KLayout DRC (sky130A_mr.drc, feol beol offgrid floating_met) 0 errors; Magic drc(full) 0 errors; LVS (Magic + netgen) match; layout check pass; LEF check pass; extraction: Magic, mode rc, cthresh 0.
 

@@ -10,7 +10,7 @@ Corners: tt (tt 27 C 1.8 V), ss (ss_hh 125 C 1.62 V), ff (ff_ll -40 C 1.98 V). M
 
 Stage: Schematic. Each cell: figure (margin to the limit; negative is a miss), schematic (pre-layout); no layout yet.
 
-| row | kind | limit | brief | bench | tt | ss | ff |
+| row | kind | limit | required | bench | tt | ss | ff |
 |---|---|---|---|---|---|---|---|
 | dc_gain_err | binding | <= 0.20 dB | none | ac.dc_gain_err_db | 0.01 dB (+0.19 dB) | 0.01 dB (+0.19 dB) | 0.01 dB (+0.19 dB) |
 | ripple | binding | <= 0.80 dB | none | ac.ripple_db | 0.24 dB (+0.56 dB) | 0.19 dB (+0.61 dB) | 0.43 dB (+0.37 dB) |
@@ -36,7 +36,7 @@ Beside the rows, not graded (pre-layout):
 
 dc_gain_err: hand analysis: the gain is a ratio of like resistors (res_high_po against res_high_po: no corner moves it) and the OTA's 60 dB gain costs about 0.02 dB per biquad (noise gain 2 over A); 0.2 dB is twice the prototype's ripple, so a gain error never reads as ripple. Milestone: confirmed; by hand (each biquad's first-OTA DC noise gain, 3.7 and 2.6, over lab 1's hand gain of 70 to 72 dB) the error is 0.01 to 0.02 dB at the three corners, a tenth of the limit.
 
-ripple: hand analysis: the prototype's 0.1 dB (the brief's figure, in params.ripple_proto_db) plus the error eq. 7 allows an OTA that just meets lab 1's 80 MHz GBW limit at 3.6 MHz (delta = 8.3 %, 0.69 dB); the one-pole model with Q pre-distorted at tt gives 0.1 to 0.6 dB over lab 1's post-layout GBW spread. Milestone: confirmed; the synthesis's one-pole model (crates/filter, pre-distorted at lab 1's tt product of 105.7 MHz, whole units, at each corner's own RC product) gives 0.24, 0.40 and 0.21 dB at tt, ss and ff (the ripple grows either side of the GBW it was pre-distorted for: the droop one way, the peak the other), and 0.34 dB for an OTA at lab 1's 80 MHz limit at the nominal RC product: under half the limit. The same OTA at the ll corner's RC product (f0 1.38 times higher, before lab 5 tunes it) would give 1.03 dB by hand: the limit holds for lab 1's OTA as built, not for one at its limit untuned.
+ripple: hand analysis: the prototype's 0.1 dB (the requirements' figure, in params.ripple_proto_db) plus the error eq. 7 allows an OTA that just meets lab 1's 80 MHz GBW limit at 3.6 MHz (delta = 8.3 %, 0.69 dB); the one-pole model with Q pre-distorted at tt gives 0.1 to 0.6 dB over lab 1's post-layout GBW spread. Milestone: confirmed; the synthesis's one-pole model (crates/filter, pre-distorted at lab 1's tt product of 105.7 MHz, whole units, at each corner's own RC product) gives 0.24, 0.40 and 0.21 dB at tt, ss and ff (the ripple grows either side of the GBW it was pre-distorted for: the droop one way, the peak the other), and 0.34 dB for an OTA at lab 1's 80 MHz limit at the nominal RC product: under half the limit. The same OTA at the ll corner's RC product (f0 1.38 times higher, before lab 5 tunes it) would give 1.03 dB by hand: the limit holds for lab 1's OTA as built, not for one at its limit untuned.
 
 fc_err: hand analysis: the RC spread is lab 5's to tune, so the error is taken against the corner's RC product; what is left is the OTA's part (under 1 % over the GBW spread once f0 is pre-distorted) and mismatch (0.3 % sigma); 3 % is that sum three times over and under lab 5's 5 % window, so tuning stays the larger term. Milestone: confirmed; the one-pole model gives -0.83 to -0.88 % over lab 1's GBW spread (whole-unit rounding included), under a third of the limit.
 
@@ -54,9 +54,9 @@ ntf_ra2: hand analysis: eq. 2 assumes an ideal op-amp; over the band the OTA's l
 
 ntf_op: as ntf_ra2. Milestone: confirmed as ntf_ra2.
 
-noise_share: the brief: the last op-amp and Ra2 dominate; dominate is read as more than half the output noise power out of band, where the first biquad's noise is 49 dB down the second's stopband. Milestone: confirmed as the brief reads it; part 2 measures it.
+noise_share: the requirements: the last op-amp and Ra2 dominate; dominate is read as more than half the output noise power out of band, where the first biquad's noise is 49 dB down the second's stopband. Milestone: confirmed as the requirements reads it; part 2 measures it.
 
-idd: brief gives no figure; four times lab 1's 1.2 mA limit. Milestone: confirmed; four OTAs of lab 1's 0.80 mA and the 40 uA bias mirror: 3.2 mA.
+idd: the requirements give no figure; four times lab 1's 1.2 mA limit. Milestone: confirmed; four OTAs of lab 1's 0.80 mA and the 40 uA bias mirror: 3.2 mA.
 
 ## Cross-checks
 
@@ -124,12 +124,12 @@ Resistors, every setting (units of 1.41 x 3.5 um res_high_po, 1084.0 ohm each at
 
 ## Milestone: lab 2: biquads, schematic
 
-Each limit is confirmed from the hand analysis of the synthesis (crates/filter: one-pole OTAs of lab 1's gain-bandwidth product at each corner, elements in whole units), its figure beside the limit in the row's reason; none is revised. The output offset row's reasoning is corrected (the DC noise gains are 1 + Rb/Rin + Rb/RQ and Rb/RQ, root-sum-square 4.88, not 2): at lab 1's 1 mV limit it asks 4.88 mV, still within the 5 mV limit. The noise rows are confirmed as their hand analysis stands; part 2 measures them. The course staff's requirements name no figure for lab 2's rows (the brief's 0.1 dB ripple is the prototype's, params.ripple_proto_db).
+Each limit is confirmed from the hand analysis of the synthesis (crates/filter: one-pole OTAs of lab 1's gain-bandwidth product at each corner, elements in whole units), its figure beside the limit in the row's reason; none is revised. The output offset row's reasoning is corrected (the DC noise gains are 1 + Rb/Rin + Rb/RQ and Rb/RQ, root-sum-square 4.88, not 2): at lab 1's 1 mV limit it asks 4.88 mV, still within the 5 mV limit. The noise rows are confirmed as their hand analysis stands; part 2 measures them. The course staff's requirements name no figure for lab 2's rows (the requirements' 0.1 dB ripple is the prototype's, params.ripple_proto_db).
 
-| row | kind | brief | limit | decision | reason |
+| row | kind | required | limit | decision | reason |
 |---|---|---|---|---|---|
 | dc_gain_err | binding | none | 0.20 dB | added | hand analysis: the gain is a ratio of like resistors (res_high_po against res_high_po: no corner moves it) and the OTA's 60 dB gain costs about 0.02 dB per biquad (noise gain 2 over A); 0.2 dB is twice the prototype's ripple, so a gain error never reads as ripple. Milestone: confirmed; by hand (each biquad's first-OTA DC noise gain, 3.7 and 2.6, over lab 1's hand gain of 70 to 72 dB) the error is 0.01 to 0.02 dB at the three corners, a tenth of the limit. |
-| ripple | binding | none | 0.80 dB | added | hand analysis: the prototype's 0.1 dB (the brief's figure, in params.ripple_proto_db) plus the error eq. 7 allows an OTA that just meets lab 1's 80 MHz GBW limit at 3.6 MHz (delta = 8.3 %, 0.69 dB); the one-pole model with Q pre-distorted at tt gives 0.1 to 0.6 dB over lab 1's post-layout GBW spread. Milestone: confirmed; the synthesis's one-pole model (crates/filter, pre-distorted at lab 1's tt product of 105.7 MHz, whole units, at each corner's own RC product) gives 0.24, 0.40 and 0.21 dB at tt, ss and ff (the ripple grows either side of the GBW it was pre-distorted for: the droop one way, the peak the other), and 0.34 dB for an OTA at lab 1's 80 MHz limit at the nominal RC product: under half the limit. The same OTA at the ll corner's RC product (f0 1.38 times higher, before lab 5 tunes it) would give 1.03 dB by hand: the limit holds for lab 1's OTA as built, not for one at its limit untuned. |
+| ripple | binding | none | 0.80 dB | added | hand analysis: the prototype's 0.1 dB (the requirements' figure, in params.ripple_proto_db) plus the error eq. 7 allows an OTA that just meets lab 1's 80 MHz GBW limit at 3.6 MHz (delta = 8.3 %, 0.69 dB); the one-pole model with Q pre-distorted at tt gives 0.1 to 0.6 dB over lab 1's post-layout GBW spread. Milestone: confirmed; the synthesis's one-pole model (crates/filter, pre-distorted at lab 1's tt product of 105.7 MHz, whole units, at each corner's own RC product) gives 0.24, 0.40 and 0.21 dB at tt, ss and ff (the ripple grows either side of the GBW it was pre-distorted for: the droop one way, the peak the other), and 0.34 dB for an OTA at lab 1's 80 MHz limit at the nominal RC product: under half the limit. The same OTA at the ll corner's RC product (f0 1.38 times higher, before lab 5 tunes it) would give 1.03 dB by hand: the limit holds for lab 1's OTA as built, not for one at its limit untuned. |
 | fc_err | binding | none | 3.0000 % | added | hand analysis: the RC spread is lab 5's to tune, so the error is taken against the corner's RC product; what is left is the OTA's part (under 1 % over the GBW spread once f0 is pre-distorted) and mismatch (0.3 % sigma); 3 % is that sum three times over and under lab 5's 5 % window, so tuning stays the larger term. Milestone: confirmed; the one-pole model gives -0.83 to -0.88 % over lab 1's GBW spread (whole-unit rounding included), under a third of the limit. |
 | stopband | binding | none | 22.00 dB | added | hand analysis: the prototype gives 23.3 dB at 2 fc; a cut-off 3 % high (the fc_err limit) leaves 22.2 dB; the OTA's Q rise only adds attenuation there. Milestone: confirmed; the one-pole model gives 23.3 to 24.0 dB at the corners' own RC product (required 22 dB: a cut-off 3 % high). |
 | dc_gain_err_mc | binding | none | 0.20 dB | added | as dc_gain_err: resistor ratio mismatch of about 0.3 % per biquad (Pelgrom, 2.06 % um over sqrt(W L), a few units per resistor) is 0.04 dB sigma over two biquads, 0.1 dB at the largest of 30 draws. Milestone: confirmed; a 24-unit resistor of 1.41 x 3.5 um units scatters by 0.27 % (kit Pelgrom: 1.3 % a unit, body and heads), a Rb/Rin ratio by 0.38 %, 0.03 dB per biquad: 0.1 dB at the largest of 30 draws, with the OTAs' offsets riding on no DC current. |
@@ -138,5 +138,5 @@ Each limit is confirmed from the hand analysis of the synthesis (crates/filter: 
 | offset_out_sigma | binding | none | 5.000 mV | added | hand analysis: four OTAs of lab 1's 1 mV sigma limit, each amplified by its noise gain at DC (1 + Rb/Ra = 2, the integrators' offsets through the loop about 1) and by the second biquad's 0 dB: about 2.5 mV root-sum-square at the limit; 5 mV is twice that, a 30-run sigma being good to about 13 %. Milestone: confirmed, with the noise gains corrected: with RQ in the first OTA's node its DC noise gain is 1 + Rb/Rin + Rb/RQ (3.71 and 2.59) and the second's Rb/RQ (1.71 and 0.59; crates/filter::dc_noise_gains), root-sum-square 4.88: lab 1's Pelgrom sigma by hand, 0.685 mV, gives 3.34 mV, and lab 1's 1 mV limit 4.88 mV; both under 5 mV. |
 | ntf_ra2 | binding | none | 1.00 dB | added | hand analysis: eq. 2 assumes an ideal op-amp; over the band the OTA's loop gain stays above 5, so the equation holds to about 1 dB; a wrong branch or a missing sqrt(2) (3 dB) fails. Milestone: confirmed as the hand analysis stands (lab 1's tt product of 105.7 MHz over 7.2 MHz is 14.7, over the last OTA's noise gain of at most 2.6 still above 5); part 2 measures it. |
 | ntf_op | binding | none | 1.00 dB | added | as ntf_ra2. Milestone: confirmed as ntf_ra2. |
-| noise_share | binding | none | 50.0000 % | added | the brief: the last op-amp and Ra2 dominate; dominate is read as more than half the output noise power out of band, where the first biquad's noise is 49 dB down the second's stopband. Milestone: confirmed as the brief reads it; part 2 measures it. |
-| idd | stretch | none | 4.800 mA | added | brief gives no figure; four times lab 1's 1.2 mA limit. Milestone: confirmed; four OTAs of lab 1's 0.80 mA and the 40 uA bias mirror: 3.2 mA. |
+| noise_share | binding | none | 50.0000 % | added | the requirements: the last op-amp and Ra2 dominate; dominate is read as more than half the output noise power out of band, where the first biquad's noise is 49 dB down the second's stopband. Milestone: confirmed as the requirements reads it; part 2 measures it. |
+| idd | stretch | none | 4.800 mA | added | the requirements give no figure; four times lab 1's 1.2 mA limit. Milestone: confirmed; four OTAs of lab 1's 0.80 mA and the 40 uA bias mirror: 3.2 mA. |

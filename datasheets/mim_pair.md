@@ -10,24 +10,24 @@ Corners: tt (tt 27 C 1.8 V), ll (ll -40 C 1.62 V), hh (hh 125 C 1.98 V). Monte C
 
 Each cell: figure (margin to the limit; negative is a miss). pre = schematic; post rc = Magic's R+C extraction (wire resistance and coupling capacitance, ground capacitance counted once, quick nodes reduced) (graded); post c = Magic's coupling-capacitance extraction (no wire resistance) (beside, not graded; the rows' benches only).
 
-| row | kind | limit | brief | bench | tt pre | tt post c | tt post rc | ll pre | ll post c | ll post rc | hh pre | hh post c | hh post rc |
+| row | kind | limit | required | bench | tt pre | tt post c | tt post rc | ll pre | ll post c | ll post rc | hh pre | hh post c | hh post rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | c_a | binding | >= 0.170 pF | none | cap.c_a_f | 0.212 pF (+0.042 pF) | 0.224 pF (+0.054 pF) | 0.224 pF (+0.054 pF) | 0.182 pF (+0.012 pF) | 0.193 pF (+0.023 pF) | 0.193 pF (+0.023 pF) | 0.245 pF (+0.075 pF) | 0.257 pF (+0.087 pF) | 0.257 pF (+0.087 pF) |
 | c_a_max | binding | <= 0.276 pF | none | cap.c_a_f | 0.212 pF (+0.064 pF) | 0.224 pF (+0.052 pF) | 0.224 pF (+0.052 pF) | 0.182 pF (+0.094 pF) | 0.193 pF (+0.083 pF) | 0.193 pF (+0.083 pF) | 0.245 pF (+0.031 pF) | 0.257 pF (+0.019 pF) | 0.257 pF (+0.019 pF) |
 | ratio_err | binding | <= 0.1000 % | none | cap.ratio_err | 0.0000 % (+0.1000 %) | 0.0000 % (+0.1000 %) | 0.0000 % (+0.1000 %) | 0.0000 % (+0.1000 %) | 0.0000 % (+0.1000 %) | 0.0000 % (+0.1000 %) | 0.0000 % (+0.1000 %) | 0.0000 % (+0.1000 %) | 0.0000 % (+0.1000 %) |
 | ratio_sigma | binding | <= 0.1000 % | none | mc.ratio_err.sigma | 0.0686 % (+0.0314 %) | 0.0714 % (+0.0286 %) | 0.0714 % (+0.0286 %) | | | | | | |
 
-c_a: no brief figure (a test cell). The design is 4 x 53.0 fF = 212 fF; the kit's ll corner takes 14 % off; 0.8 x 212 fF.
+c_a: no figure in the requirements (a test cell). The design is 4 x 53.0 fF = 212 fF; the kit's ll corner takes 14 % off; 0.8 x 212 fF.
 
-c_a_max: no brief figure (a test cell). The kit's hh corner adds 16 % to the 212 fF design and Magic's extraction about 5 % more (it counts the met4 top plate over met3 inside capm a second time); 1.3 x 212 fF.
+c_a_max: no figure in the requirements (a test cell). The kit's hh corner adds 16 % to the 212 fF design and Magic's extraction about 5 % more (it counts the met4 top plate over met3 inside capm a second time); 1.3 x 212 fF.
 
-ratio_err: no brief figure (a test cell). Equal units with mirrored wiring have none; 0.1 % is 1.5 x the Pelgrom sigma of the ratio, so wiring that loads one capacitor more than the other cannot hide under it.
+ratio_err: no figure in the requirements (a test cell). Equal units with mirrored wiring have none; 0.1 % is 1.5 x the Pelgrom sigma of the ratio, so wiring that loads one capacitor more than the other cannot hide under it.
 
-ratio_sigma: no brief figure (a test cell). Pelgrom with the kit's 0.47 % um: each 5.15 x 5.15 um unit 0.091 %, four units 0.046 %, the ratio 0.065 %; a 30-run sigma scatters by about 13 % (one sigma); 1.55 x Pelgrom.
+ratio_sigma: no figure in the requirements (a test cell). Pelgrom with the kit's 0.47 % um: each 5.15 x 5.15 um unit 0.091 %, four units 0.046 %, the ratio 0.065 %; a 30-run sigma scatters by about 13 % (one sigma); 1.55 x Pelgrom.
 
 ## Worst corner after extraction
 
-Each row's worst figure over the corners (by its sense; a magnitude row by |value|; a Monte Carlo row has one figure), the corner, and the margin to the limit (share of |limit|; negative is a miss), after extraction (post) and on the schematic (pre). The issue's goal, not a limit: at least 10 % margin on every binding row at the worst corner after extraction.
+Each row's worst figure over the corners (by its sense; a magnitude row by |value|; a Monte Carlo row has one figure), the corner, and the margin to the limit (share of |limit|; negative is a miss), after extraction (post) and on the schematic (pre). The design goal, not a limit: at least 10 % margin on every binding row at the worst corner after extraction.
 
 | row | kind | limit | post worst | post at | post margin | pre worst | pre at | pre margin | 10 % goal |
 |---|---|---|---|---|---|---|---|---|---|

@@ -8,18 +8,18 @@ Corners: tt (tt 27 C 1.8 V), ss (ss 125 C 1.62 V), ff (ff -40 C 1.98 V). Monte C
 
 Each cell: figure (margin to the limit; negative is a miss). pre = schematic; post rc = Magic's R+C extraction (wire resistance and coupling capacitance, ground capacitance counted once, quick nodes reduced) (graded); post c = Magic's coupling-capacitance extraction (no wire resistance) (beside, not graded; the rows' benches only).
 
-| row | kind | limit | brief | bench | tt pre | tt post c | tt post rc | ss pre | ss post c | ss post rc | ff pre | ff post c | ff post rc |
+| row | kind | limit | required | bench | tt pre | tt post c | tt post rc | ss pre | ss post c | ss post rc | ff pre | ff post c | ff post rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | offset_sys | binding | <= 100.000 uV | none | offset.offset_sys_v | 0.273 pV (+100.000 uV) | 0.182 pV (+100.000 uV) | 525.510 nV (+99.474 uV) | 0.182 pV (+100.000 uV) | 0.182 pV (+100.000 uV) | 66.869 nV (+99.933 uV) | 0.637 pV (+100.000 uV) | 0.182 pV (+100.000 uV) | 34.757 nV (+99.965 uV) |
 | offset_sigma | binding | <= 3.000 mV | none | mc.offset_v.sigma | 1.735 mV (+1.265 mV) | 2.377 mV (+623.017 uV) | 2.377 mV (+623.298 uV) | | | | | | |
 
-offset_sys: no brief figure (a test cell). Identical devices with identical wiring have none; 100 uV is a tenth of the Pelgrom sigma, so a layout asymmetry the size of one finger (one device two fingers short reads 15 to 25 mV over the corners) cannot hide under it.
+offset_sys: no figure in the requirements (a test cell). Identical devices with identical wiring have none; 100 uV is a tenth of the Pelgrom sigma, so a layout asymmetry the size of one finger (one device two fingers short reads 15 to 25 mV over the corners) cannot hide under it.
 
-offset_sigma: no brief figure (a test cell). Pelgrom with the kit's 3.356 mV um on W L = 16 x 0.5 um^2 per device gives about 1.8 mV for the pair; the extracted netlist has one device per 2 um finger, whose draws the kit scales by a geometry factor some 17 % higher (about 2.1 mV); a 30-run sigma scatters by about 13 % (one sigma). 3 mV is 1.4 x the per-finger figure.
+offset_sigma: no figure in the requirements (a test cell). Pelgrom with the kit's 3.356 mV um on W L = 16 x 0.5 um^2 per device gives about 1.8 mV for the pair; the extracted netlist has one device per 2 um finger, whose draws the kit scales by a geometry factor some 17 % higher (about 2.1 mV); a 30-run sigma scatters by about 13 % (one sigma). 3 mV is 1.4 x the per-finger figure.
 
 ## Worst corner after extraction
 
-Each row's worst figure over the corners (by its sense; a magnitude row by |value|; a Monte Carlo row has one figure), the corner, and the margin to the limit (share of |limit|; negative is a miss), after extraction (post) and on the schematic (pre). The issue's goal, not a limit: at least 10 % margin on every binding row at the worst corner after extraction.
+Each row's worst figure over the corners (by its sense; a magnitude row by |value|; a Monte Carlo row has one figure), the corner, and the margin to the limit (share of |limit|; negative is a miss), after extraction (post) and on the schematic (pre). The design goal, not a limit: at least 10 % margin on every binding row at the worst corner after extraction.
 
 | row | kind | limit | post worst | post at | post margin | pre worst | pre at | pre margin | 10 % goal |
 |---|---|---|---|---|---|---|---|---|---|

@@ -8,18 +8,30 @@ Corners: tt (tt 27 C 1.8 V), ss (ss 125 C 1.62 V), ff (ff -40 C 1.98 V). Monte C
 
 Each cell: figure (margin to the limit; negative is a miss). pre = schematic; post rc = Magic's R+C extraction (wire resistance and coupling capacitance, ground capacitance counted once, quick nodes reduced) (graded); post c = Magic's coupling-capacitance extraction (no wire resistance) (beside, not graded; the rows' benches only).
 
-| row | kind | limit | brief | bench | tt pre | tt post c | tt post rc | ss pre | ss post c | ss post rc | ff pre | ff post c | ff post rc |
+| row | kind | limit | required | bench | tt pre | tt post c | tt post rc | ss pre | ss post c | ss post rc | ff pre | ff post c | ff post rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| dc_gain | binding | >= 30.00 dB | 30.00 dB | ac_ol.dc_gain_db | 42.70 dB (+12.70 dB) | 42.70 dB (+12.70 dB) | 42.70 dB (+12.70 dB) | 41.64 dB (+11.64 dB) | 41.64 dB (+11.64 dB) | 41.64 dB (+11.64 dB) | 42.97 dB (+12.97 dB) | 42.98 dB (+12.98 dB) | 42.97 dB (+12.97 dB) |
-| gbw | binding | >= 10.000 MHz | 10.000 MHz | ac_ol.gbw_hz | 20.354 MHz (+10.354 MHz) | 19.771 MHz (+9.771 MHz) | 19.741 MHz (+9.740 MHz) | 16.554 MHz (+6.554 MHz) | 15.985 MHz (+5.985 MHz) | 15.958 MHz (+5.958 MHz) | 23.861 MHz (+13.861 MHz) | 23.338 MHz (+13.338 MHz) | 23.293 MHz (+13.293 MHz) |
-| pm | binding | >= 60.00 deg | 60.00 deg | loopgain.pm_deg | 77.45 deg (+17.45 deg) | 77.12 deg (+17.12 deg) | 76.95 deg (+16.95 deg) | 78.27 deg (+18.27 deg) | 77.92 deg (+17.92 deg) | 77.78 deg (+17.78 deg) | 77.13 deg (+17.13 deg) | 76.84 deg (+16.84 deg) | 76.63 deg (+16.63 deg) |
-| offset_sys | binding | <= 3.000 mV | 3.000 mV | offset.offset_sys_v | 1.025 mV (+1.975 mV) | 1.025 mV (+1.975 mV) | 1.069 mV (+1.931 mV) | 1.409 mV (+1.591 mV) | 1.410 mV (+1.590 mV) | 1.456 mV (+1.544 mV) | 420.456 uV (+2.580 mV) | 421.096 uV (+2.579 mV) | 464.388 uV (+2.536 mV) |
-| offset_sigma | binding | <= 2.000 mV | 2.000 mV | mc.offset_v.sigma | 617.352 uV (+1.383 mV) | 960.630 uV (+1.039 mV) | 961.346 uV (+1.039 mV) | | | | | | |
-| idd | binding | <= 60.000 uA | 60.000 uA | op.idd_a | 38.517 uA (+21.483 uA) | 38.517 uA (+21.483 uA) | 38.584 uA (+21.416 uA) | 38.811 uA (+21.189 uA) | 38.680 uA (+21.320 uA) | 38.733 uA (+21.267 uA) | 38.128 uA (+21.872 uA) | 38.312 uA (+21.688 uA) | 38.393 uA (+21.607 uA) |
+| dc_gain | binding | >= 30.00 dB | none | ac_ol.dc_gain_db | 42.70 dB (+12.70 dB) | 42.70 dB (+12.70 dB) | 42.70 dB (+12.70 dB) | 41.64 dB (+11.64 dB) | 41.64 dB (+11.64 dB) | 41.64 dB (+11.64 dB) | 42.97 dB (+12.97 dB) | 42.98 dB (+12.98 dB) | 42.97 dB (+12.97 dB) |
+| gbw | binding | >= 10.000 MHz | none | ac_ol.gbw_hz | 20.354 MHz (+10.354 MHz) | 19.771 MHz (+9.771 MHz) | 19.741 MHz (+9.740 MHz) | 16.554 MHz (+6.554 MHz) | 15.985 MHz (+5.985 MHz) | 15.958 MHz (+5.958 MHz) | 23.861 MHz (+13.861 MHz) | 23.338 MHz (+13.338 MHz) | 23.293 MHz (+13.293 MHz) |
+| pm | binding | >= 60.00 deg | none | loopgain.pm_deg | 77.45 deg (+17.45 deg) | 77.12 deg (+17.12 deg) | 76.95 deg (+16.95 deg) | 78.27 deg (+18.27 deg) | 77.92 deg (+17.92 deg) | 77.78 deg (+17.78 deg) | 77.13 deg (+17.13 deg) | 76.84 deg (+16.84 deg) | 76.63 deg (+16.63 deg) |
+| offset_sys | binding | <= 3.000 mV | none | offset.offset_sys_v | 1.025 mV (+1.975 mV) | 1.025 mV (+1.975 mV) | 1.069 mV (+1.931 mV) | 1.409 mV (+1.591 mV) | 1.410 mV (+1.590 mV) | 1.456 mV (+1.544 mV) | 420.456 uV (+2.580 mV) | 421.096 uV (+2.579 mV) | 464.388 uV (+2.536 mV) |
+| offset_sigma | binding | <= 2.000 mV | none | mc.offset_v.sigma | 617.352 uV (+1.383 mV) | 960.630 uV (+1.039 mV) | 961.346 uV (+1.039 mV) | | | | | | |
+| idd | binding | <= 60.000 uA | none | op.idd_a | 38.517 uA (+21.483 uA) | 38.517 uA (+21.483 uA) | 38.584 uA (+21.416 uA) | 38.811 uA (+21.189 uA) | 38.680 uA (+21.320 uA) | 38.733 uA (+21.267 uA) | 38.128 uA (+21.872 uA) | 38.312 uA (+21.688 uA) | 38.393 uA (+21.607 uA) |
+
+dc_gain: the requirements name no figure for the spine cell: the limit it was specified with when the spine was laid down, kept unchanged
+
+gbw: the requirements name no figure for the spine cell: the limit it was specified with when the spine was laid down, kept unchanged
+
+pm: the requirements name no figure for the spine cell: the limit it was specified with when the spine was laid down, kept unchanged
+
+offset_sys: the requirements name no figure for the spine cell: the limit it was specified with when the spine was laid down, kept unchanged
+
+offset_sigma: the requirements name no figure for the spine cell: the limit it was specified with when the spine was laid down, kept unchanged
+
+idd: the requirements name no figure for the spine cell: the limit it was specified with when the spine was laid down, kept unchanged
 
 ## Worst corner after extraction
 
-Each row's worst figure over the corners (by its sense; a magnitude row by |value|; a Monte Carlo row has one figure), the corner, and the margin to the limit (share of |limit|; negative is a miss), after extraction (post) and on the schematic (pre). The issue's goal, not a limit: at least 10 % margin on every binding row at the worst corner after extraction.
+Each row's worst figure over the corners (by its sense; a magnitude row by |value|; a Monte Carlo row has one figure), the corner, and the margin to the limit (share of |limit|; negative is a miss), after extraction (post) and on the schematic (pre). The design goal, not a limit: at least 10 % margin on every binding row at the worst corner after extraction.
 
 | row | kind | limit | post worst | post at | post margin | pre worst | pre at | pre margin | 10 % goal |
 |---|---|---|---|---|---|---|---|---|---|
