@@ -59,50 +59,56 @@ pub fn views(block: &str, dir: &Path) -> Result<()> {
     }
 }
 
-/// The centroid tolerance of every matched group the flow checks, nm: well
-/// under what one finger or unit one pitch off moves a centroid.
-pub const CENTROID_TOL_NM: i64 = 10;
-
-/// The mirror check of a differential cell: each net of a pair against its
-/// partner, layer by layer (areas within 2 % or 0.05 um2, x centroids
-/// mirrored within 0.5 um).
-pub const MIRROR_AREA_TOL: f64 = 0.02;
-pub const MIRROR_AREA_TOL_UM2: f64 = 0.05;
-pub const MIRROR_CENTROID_TOL_NM: i64 = 500;
-/// Around each matched array, what the mirror check leaves to the
-/// centroid check (an interleaved array's own terminals cannot mirror).
-pub const MIRROR_EXEMPT_MARGIN_NM: i64 = 3000;
-
 /// A matched group of the layout check: devices on nets A and B sharing a
-/// centroid, with their dummies.
-fn matched(name: &str, kind: DeviceKind, a: &str, b: &str, dummy: &str, dummies: DummyPattern) -> MatchedIntent {
-    MatchedIntent { name: name.into(), kind, a_net: a.into(), b_net: b.into(), dummy_net: dummy.into(), centroid_tol_nm: CENTROID_TOL_NM, dummies }
+/// centroid within `tol` nm (the table's), with their dummies.
+fn matched(name: &str, kind: DeviceKind, a: &str, b: &str, dummy: &str, dummies: DummyPattern, tol: i64) -> MatchedIntent {
+    MatchedIntent { name: name.into(), kind, a_net: a.into(), b_net: b.into(), dummy_net: dummy.into(), centroid_tol_nm: tol, dummies }
 }
 
 fn nets(n: &[&str]) -> Vec<String> {
     n.iter().map(|s| s.to_string()).collect()
 }
 
+/// What the layout check expects of a block's cell (its table loaded):
+/// see `intent_of`.
+pub fn intent(block: &str) -> Result<LayoutIntent> {
+    intent_of(&load_table(block)?)
+}
+
 /// What the layout check expects of a cell, from its description: which
 /// nets form each matched group and its dummies, and what each guard ring
-/// guards.
-pub fn intent(block: &str) -> Result<LayoutIntent> {
+/// guards; the tolerances are the table's `[layout_check]` (a table
+/// without it, or a differential cell's without its mirror tolerances, is
+/// refused; mirror tolerances for a cell with no mirrored pairs too).
+pub fn intent_of(table: &SpecTable) -> Result<LayoutIntent> {
     use DeviceKind::{Mim, Mos, Res};
     use DummyPattern::{Around, Ends};
+    let block = table.block.name.as_str();
+    let lc = table.layout_check.as_ref().with_context(|| format!("specs/{block}.toml has no [layout_check] (centroid_tol_nm): the layout check has no tolerance to hold the cell to"))?;
+    let tol = lc.centroid_tol_nm;
+    let matched = |name: &str, kind, a: &str, b: &str, dummy: &str, dummies| matched(name, kind, a, b, dummy, dummies, tol);
     let p_ring = |n: &[&str]| RingIntent { kind: RingKind::PTap, guards_nets: nets(n) };
     let mut mirror = None;
-    let (pairs, rings) = match block {
-        "lab1_ota" => {
+    let mirror_pairs: &[(&str, &str)] = if block == "lab1_ota" { &cells::lab1_ota::floorplan::MIRROR_PAIRS } else { &[] };
+    match (&lc.mirror, mirror_pairs.is_empty()) {
+        (None, false) => bail!("specs/{block}.toml has no [layout_check.mirror]: {block} is differential and its mirror check needs the table's tolerances"),
+        (Some(_), true) => bail!("specs/{block}.toml gives [layout_check.mirror] but {block} names no mirrored pairs: the tolerances would check nothing"),
+        (Some(m), false) => {
             mirror = Some(signoff::MirrorIntent {
-                pairs: cells::lab1_ota::floorplan::MIRROR_PAIRS.iter().map(|(a, b)| (a.to_string(), b.to_string())).collect(),
+                pairs: mirror_pairs.iter().map(|(a, b)| (a.to_string(), b.to_string())).collect(),
                 axis_x2_nm: None,
-                area_tol: MIRROR_AREA_TOL,
-                area_tol_um2: MIRROR_AREA_TOL_UM2,
-                centroid_tol_nm: MIRROR_CENTROID_TOL_NM,
+                area_tol: m.area_tol,
+                area_tol_um2: m.area_tol_um2,
+                centroid_tol_nm: m.centroid_tol_nm,
                 // the matched arrays are judged by their centroids
                 exempt_groups: true,
-                exempt_margin_nm: MIRROR_EXEMPT_MARGIN_NM,
-            });
+                exempt_margin_nm: m.exempt_margin_nm,
+            })
+        }
+        (None, true) => {}
+    }
+    let (pairs, rings) = match block {
+        "lab1_ota" => {
             (
                 vec![
                     matched("pair", Mos, "inp", "inn", "vss", Ends),
@@ -358,7 +364,7 @@ fn signoff_rest(kit: &kit::Kit, table: &SpecTable, dir: &Path, with_pex: bool, g
     let mg = timed(secs, "drc magic", || signoff::drc_magic(kit, gds, top, &dir.join("drc_magic")))?;
     let lay = timed(secs, "extract (lvs)", || signoff::extract_lvs(kit, &gds, top, &dir.join("lvs")))?;
     let lv = timed(secs, "lvs netgen", || signoff::lvs_cell(kit, &lay, &sch, top, &table.block.ports, &dir.join("lvs")))?;
-    let it = intent(&table.block.name)?;
+    let it = intent_of(table)?;
     let lc = timed(secs, "layout check", || signoff::layout_check(&gds, &it))?;
     let lf = timed(secs, "lef check", || signoff::lef_check(&lef, &gds, &table.block.ports))?;
     let x = table.extraction.as_ref().with_context(|| format!("{} has no [extraction] section: a laid-out block says how it is extracted", table.block.name))?;
@@ -619,6 +625,67 @@ pub fn datasheet_in(t: &SpecTable, dir: &Path) -> Result<String> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    /// The layout check runs at the table's tolerances: every laid-out
+    /// block's intent carries its table's centroid tolerance on every
+    /// matched group (and lab1_ota's its mirror tolerances); a copy of a
+    /// table with one value changed moves the intent with it; a copy
+    /// without [layout_check], or lab1_ota's without its mirror section, is
+    /// refused, and mirror tolerances on a cell with no mirrored pairs too.
+    #[test]
+    fn the_layout_intent_follows_the_table() {
+        for b in LAID_OUT {
+            let t = load_table(b).unwrap();
+            let lc = t.layout_check.clone().unwrap_or_else(|| panic!("{b}: no [layout_check]"));
+            let it = intent_of(&t).unwrap();
+            assert!(!it.pairs.is_empty() && it.pairs.iter().all(|p| p.centroid_tol_nm == lc.centroid_tol_nm), "{b}");
+            match (&it.mirror, &lc.mirror) {
+                (Some(m), Some(w)) => assert_eq!((m.area_tol, m.area_tol_um2, m.centroid_tol_nm, m.exempt_margin_nm), (w.area_tol, w.area_tol_um2, w.centroid_tol_nm, w.exempt_margin_nm), "{b}"),
+                (None, None) => {}
+                other => panic!("{b}: {other:?}"),
+            }
+        }
+        let text = std::fs::read_to_string(spec_path("lab1_ota")).unwrap();
+        let d = std::env::temp_dir().join(format!("um-intent-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&d);
+        std::fs::create_dir_all(d.join("specs")).unwrap();
+        let copy = d.join("specs/lab1_ota.toml");
+        let with = |from: &str, to: &str| -> Result<LayoutIntent> {
+            assert_eq!(text.matches(from).count(), 1, "{from:?} as written");
+            std::fs::write(&copy, text.replace(from, to)).unwrap();
+            intent_of(&SpecTable::load(&copy)?)
+        };
+        let it = with("\ncentroid_tol_nm = 10\n", "\ncentroid_tol_nm = 7\n").unwrap();
+        assert!(it.pairs.iter().all(|p| p.centroid_tol_nm == 7));
+        let it = with("\narea_tol = 0.02\n", "\narea_tol = 0.03\n").unwrap();
+        assert_eq!(it.mirror.unwrap().area_tol, 0.03);
+        let it = with("\ncentroid_tol_nm = 500\n", "\ncentroid_tol_nm = 400\n").unwrap();
+        assert_eq!(it.mirror.unwrap().centroid_tol_nm, 400);
+        let e = format!("{:#}", with("[layout_check.mirror]\n", "[unused_mirror]\n").unwrap_err());
+        assert!(e.contains("unused_mirror"), "an unknown section is refused by the table: {e}");
+        let cut = |from: &str| {
+            let start = text.find(from).unwrap();
+            let end = start + text[start..].find("\n\n").unwrap();
+            format!("{}{}", &text[..start], &text[end..])
+        };
+        std::fs::write(&copy, cut("[layout_check.mirror]\n")).unwrap();
+        let e = format!("{:#}", intent_of(&SpecTable::load(&copy).unwrap()).unwrap_err());
+        assert!(e.contains("[layout_check.mirror]"), "{e}");
+        // both sections gone: the mirror one (above), then [layout_check]
+        let no_mirror = cut("[layout_check.mirror]\n");
+        let start = no_mirror.find("[layout_check]\n").unwrap();
+        let end = start + no_mirror[start..].find("\n\n").unwrap();
+        std::fs::write(&copy, format!("{}{}", &no_mirror[..start], &no_mirror[end..])).unwrap();
+        let e = format!("{:#}", intent_of(&SpecTable::load(&copy).unwrap()).unwrap_err());
+        assert!(e.contains("[layout_check]"), "{e}");
+        // mirror tolerances on ota5t, which names no mirrored pairs
+        let ota = std::fs::read_to_string(spec_path("ota5t")).unwrap();
+        let copy5 = d.join("specs/ota5t.toml");
+        std::fs::write(&copy5, ota.replace("[layout_check]\ncentroid_tol_nm = 10\n", "[layout_check]\ncentroid_tol_nm = 10\n\n[layout_check.mirror]\narea_tol = 0.02\narea_tol_um2 = 0.05\ncentroid_tol_nm = 500\nexempt_margin_nm = 3000\n")).unwrap();
+        let e = format!("{:#}", intent_of(&SpecTable::load(&copy5).unwrap()).unwrap_err());
+        assert!(e.contains("no mirrored pairs"), "{e}");
+        std::fs::remove_dir_all(&d).ok();
+    }
 
     #[test]
     fn lef_size_reads_the_macro_outline() {

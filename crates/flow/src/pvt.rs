@@ -1,19 +1,15 @@
-//! `um pvt <block>`: the reference schematic at every process x temperature
-//! x supply point (5 x 3 x 3 = 45), on the benches of the table's corner
-//! rows, through the same runner and grading as the checker. The datasheet
-//! gives each row's worst point.
+//! `um pvt <block>`: a block's netlist at every process x temperature x
+//! supply point of its table's `[pvt]` grid (5 x 3 x 3 = 45 for every
+//! laid-out block today), on the benches of the table's corner rows,
+//! through the same runner and grading as the checker. The datasheet gives
+//! each row's worst point.
 
-use anyhow::Result;
+use anyhow::{Context as _, Result};
 use kit::{Corner, Process};
 use serde::{Deserialize, Serialize};
-use spec::{Over, SpecRow, SpecTable};
+use spec::{Over, PvtGrid, SpecRow, SpecTable};
 use std::collections::BTreeMap;
 use std::path::Path;
-
-pub const PROCESSES: [Process; 5] = [Process::Tt, Process::Ss, Process::Ff, Process::Sf, Process::Fs];
-pub const TEMPS: [f64; 3] = [-40.0, 27.0, 125.0];
-/// nominal 1.8 V and +-10 %
-pub const VDDS: [f64; 3] = [1.62, 1.8, 1.98];
 
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct Point {
@@ -40,12 +36,22 @@ pub fn corner_name(p: Process, temp: f64, vdd: f64) -> String {
     format!("{}_{}_{}", p.section(false), t, format!("{vdd}").replace('.', "p"))
 }
 
-/// Every point of the sweep.
-pub fn corners() -> Vec<Corner> {
+/// The table's grid; a table without one is refused (never a default).
+pub fn grid(table: &SpecTable) -> Result<&PvtGrid> {
+    table.pvt.as_ref().with_context(|| format!("specs/{}.toml has no [pvt] grid (processes, temps, vdds): the sweep has no points to run", table.block.name))
+}
+
+/// Every point of the table's grid.
+pub fn corners(table: &SpecTable) -> Result<Vec<Corner>> {
+    Ok(points(grid(table)?))
+}
+
+/// Every point of a grid, processes outermost, supplies innermost.
+pub fn points(g: &PvtGrid) -> Vec<Corner> {
     let mut v = Vec::new();
-    for p in PROCESSES {
-        for t in TEMPS {
-            for d in VDDS {
+    for &p in &g.processes {
+        for &t in &g.temps {
+            for &d in &g.vdds {
                 v.push(Corner { name: corner_name(p, t, d), process: p, temp: t, vdd: d, passives: None });
             }
         }
@@ -94,8 +100,9 @@ impl Pvt {
 /// Run the sweep on a netlist of the block (short bench forms, no Monte
 /// Carlo, no cross-checks) and keep it as dir/pvt.json.
 pub fn run(kit: &kit::Kit, table: &SpecTable, netlist: &Path, extracted: bool, dir: &Path, jobs: usize) -> Result<Pvt> {
+    let g = grid(table)?.clone();
     let mut t = table.clone();
-    t.corners = corners();
+    t.corners = points(&g);
     t.rows.retain(|r| r.over == Over::Corners);
     t.checks.clear();
     t.estimates.clear();
@@ -116,9 +123,9 @@ pub fn run(kit: &kit::Kit, table: &SpecTable, netlist: &Path, extracted: bool, d
         .collect();
     let p = Pvt {
         netlist: if extracted { "extracted" } else { "schematic" }.into(),
-        processes: PROCESSES.iter().map(|p| p.section(false)).collect(),
-        temps: TEMPS.to_vec(),
-        vdds: VDDS.to_vec(),
+        processes: g.processes.iter().map(|p| p.section(false)).collect(),
+        temps: g.temps,
+        vdds: g.vdds,
         points,
         errors: m.errors,
     };
@@ -138,7 +145,7 @@ mod tests {
 
     #[test]
     fn forty_five_points_with_distinct_names() {
-        let c = corners();
+        let c = corners(&crate::load_table("lab1_ota").unwrap()).unwrap();
         assert_eq!(c.len(), 45);
         let mut names: Vec<_> = c.iter().map(|c| c.name.clone()).collect();
         names.sort();
@@ -246,7 +253,8 @@ mod tests {
         let rows: Vec<&SpecRow> = t.rows.iter().filter(|r| r.over == Over::Corners && r.limit != 0.0).collect();
         let at_limits = |past: Option<(&str, &str)>| -> Pvt {
             sweep(
-                corners()
+                corners(&t)
+                    .unwrap()
                     .into_iter()
                     .map(|c| {
                         let values = rows
@@ -291,5 +299,44 @@ mod tests {
             let line = crate::datasheet::render_pvt(&t, &p).lines().find(|l| l.starts_with(&format!("| {} |", r.id))).unwrap().to_string();
             assert!(line.contains(&format!("| {at} |")) && line.ends_with("| 1 of 45 |"), "{line}");
         }
+    }
+
+    /// The grid is the table's: every laid-out block's table gives one and
+    /// the sweep's points are its product; a copy of a table with one value
+    /// changed (125 C made 150 C) moves the points with it; a copy without
+    /// the grid is refused, naming [pvt].
+    #[test]
+    fn the_grid_is_the_tables() {
+        for b in crate::LAID_OUT {
+            let t = crate::load_table(b).unwrap();
+            let g = grid(&t).unwrap_or_else(|e| panic!("{b}: {e:#}"));
+            let c = corners(&t).unwrap();
+            assert_eq!(c.len(), g.processes.len() * g.temps.len() * g.vdds.len(), "{b}");
+            for p in &g.processes {
+                for temp in &g.temps {
+                    for v in &g.vdds {
+                        assert!(c.iter().any(|x| x.process == *p && x.temp == *temp && x.vdd == *v && x.name == corner_name(*p, *temp, *v)), "{b}: {p:?} {temp} {v}");
+                    }
+                }
+            }
+        }
+        let root = crate::repo_root();
+        let text = std::fs::read_to_string(root.join("specs/lab1_ota.toml")).unwrap();
+        let line = "temps = [-40.0, 27.0, 125.0]\n";
+        assert_eq!(text.matches(line).count(), 1, "lab1_ota's [pvt] temps as written");
+        let d = std::env::temp_dir().join(format!("um-pvt-grid-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&d);
+        std::fs::create_dir_all(d.join("specs")).unwrap();
+        let copy = d.join("specs/lab1_ota.toml");
+        std::fs::write(&copy, text.replace(line, "temps = [-40.0, 27.0, 150.0]\n")).unwrap();
+        let c = corners(&SpecTable::load(&copy).unwrap()).unwrap();
+        assert_eq!(c.len(), 45);
+        assert!(c.iter().any(|x| x.name == "ss_150_1p62" && x.temp == 150.0) && !c.iter().any(|x| x.temp == 125.0), "{:?}", c.iter().map(|x| &x.name).collect::<Vec<_>>());
+        let start = text.find("[pvt]\n").unwrap();
+        let end = start + text[start..].find("\n\n").unwrap();
+        std::fs::write(&copy, format!("{}{}", &text[..start], &text[end..])).unwrap();
+        let e = format!("{:#}", corners(&SpecTable::load(&copy).unwrap()).unwrap_err());
+        assert!(e.contains("[pvt]"), "{e}");
+        std::fs::remove_dir_all(&d).ok();
     }
 }

@@ -269,7 +269,7 @@ fn apply(f: &Fault) -> Applied {
             for e in ["spice", "gds", "lef"] {
                 std::fs::copy(src.join(ext(e)), dir.join(ext(e))).unwrap();
             }
-            run_klayout(&file, &dir.join(ext("gds")));
+            run_klayout(&file, &dir.join(ext("gds")), &f.block);
             assert_ne!(std::fs::read(src.join(ext("gds"))).unwrap(), std::fs::read(dir.join(ext("gds"))).unwrap(), "{}: changed nothing", f.file);
             touched_only(f, &src.join(ext("gds")), &dir.join(ext("gds")));
         }
@@ -308,10 +308,11 @@ fn touched_only(f: &Fault, original: &Path, copy: &Path) {
 
 /// `$PYTHON_EXE` (with the klayout module) runs the script on the copy, the
 /// scripts' helpers (crates/flow/tests/support) on its path; without
-/// `$PYTHON_EXE`, KLayout's own Python does (`klayout -b -r`). The flow's
-/// centroid tolerance goes in as `$FAULT_CENTROID_TOL_NM`, for the faults
-/// sized by it (gdsedit.centroid_tolerance_nm).
-fn run_klayout(script: &Path, gds: &Path) {
+/// `$PYTHON_EXE`, KLayout's own Python does (`klayout -b -r`). The block's
+/// centroid tolerance (its table's `[layout_check]`) goes in as
+/// `$FAULT_CENTROID_TOL_NM`, for the faults sized by it
+/// (gdsedit.centroid_tolerance_nm).
+fn run_klayout(script: &Path, gds: &Path, block: &str) {
     let support = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/support");
     let mut c = match std::env::var("PYTHON_EXE") {
         Ok(py) => {
@@ -325,7 +326,8 @@ fn run_klayout(script: &Path, gds: &Path) {
             c
         }
     };
-    c.env("FAULT_CENTROID_TOL_NM", flow::CENTROID_TOL_NM.to_string());
+    let tol = flow::load_table(block).unwrap().layout_check.unwrap_or_else(|| panic!("specs/{block}.toml has no [layout_check]")).centroid_tol_nm;
+    c.env("FAULT_CENTROID_TOL_NM", tol.to_string());
     let out = c.output().unwrap_or_else(|e| panic!("{}: {e}", script.display()));
     assert!(out.status.success(), "{}: {}{}", script.display(), String::from_utf8_lossy(&out.stdout), String::from_utf8_lossy(&out.stderr));
 }
@@ -563,8 +565,9 @@ fn ota5t_faults_get_their_verdicts() {
     // the notched twins stand either side of the flow's own tolerance, one
     // grid step of notch apart, areas equal: past it by less than the
     // step's move, within it by less than that
-    assert_eq!(pair.centroid_tol_nm, flow::CENTROID_TOL_NM, "the check runs at the flow's tolerance");
-    let tol = flow::CENTROID_TOL_NM as f64;
+    let table_tol = flow::load_table("ota5t").unwrap().layout_check.unwrap().centroid_tol_nm;
+    assert_eq!(pair.centroid_tol_nm, table_tol, "the check runs at the table's tolerance");
+    let tol = table_tol as f64;
     let facts = |name: &str| signoff::layout_check(&r[name].0.dir.join("ota5t.gds"), &it).unwrap().facts;
     let (past, inside) = (facts("centroid-one-grid-past"), facts("centroid-at-tolerance"));
     let off = |f: &std::collections::BTreeMap<String, String>| f["pair.centroid_offset_nm"].parse::<f64>().unwrap();

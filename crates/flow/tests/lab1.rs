@@ -173,6 +173,11 @@ fn committed_pvt_table_is_a_fresh_render_of_the_sweep() {
     let t = flow::load_table("lab1_ota").unwrap();
     let p = flow::pvt::read(&dir).unwrap().expect("build/lab1_ota/pvt.json: run make pvt");
     assert!(p.failures().is_empty(), "{:?}", p.failures());
+    // the sweep ran the table's [pvt] grid, point by point
+    let g = flow::pvt::grid(&t).unwrap();
+    assert_eq!(p.processes, g.processes.iter().map(|x| x.section(false)).collect::<Vec<_>>(), "the sweep's processes are the table's: run make pvt");
+    assert_eq!((&p.temps, &p.vdds), (&g.temps, &g.vdds), "the sweep's temperatures and supplies are the table's: run make pvt");
+    assert_eq!(p.points.iter().map(|x| &x.corner).collect::<Vec<_>>(), flow::pvt::points(g).iter().collect::<Vec<_>>(), "the sweep's points are the table's grid: run make pvt");
     let fresh = flow::datasheet::render_pvt(&t, &p);
     let committed = std::fs::read_to_string(flow::repo_root().join("datasheets/lab1_ota.md")).unwrap();
     let section = |text: &str| -> Vec<String> {

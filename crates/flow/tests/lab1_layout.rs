@@ -33,7 +33,7 @@ fn reference_is_clean_in_every_gate() {
     assert_eq!(f["pair.a_gates"], f["pair.b_gates"]);
     for g in ["pair", "cc", "cs", "rz", "rs"] {
         let off: f64 = f[&format!("{g}.centroid_offset_nm")].parse().unwrap();
-        assert!(off <= flow::CENTROID_TOL_NM as f64, "{g}: {off} nm");
+        assert!(off <= flow::load_table("lab1_ota").unwrap().layout_check.unwrap().centroid_tol_nm as f64, "{g}: {off} nm");
     }
     for k in 0..it.rings.len() {
         assert_eq!(f[&format!("ring{k}.closed")], "true", "ring {k}");

@@ -495,6 +495,44 @@ pub struct Extraction {
     pub rc_tie_bodies: Option<bool>,
 }
 
+/// The PVT sweep's grid (`um pvt`): every process x temperature x supply.
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct PvtGrid {
+    pub processes: Vec<kit::Process>,
+    /// degrees Celsius
+    pub temps: Vec<f64>,
+    /// volts
+    pub vdds: Vec<f64>,
+}
+
+/// The layout check's tolerances for a laid-out block.
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct LayoutCheck {
+    /// every matched group: A and B centroids within this, nm
+    pub centroid_tol_nm: i64,
+    /// a differential cell's mirror check; required where the cell names
+    /// mirrored pairs, refused where it names none
+    #[serde(default)]
+    pub mirror: Option<MirrorCheck>,
+}
+
+/// Each net of a pair against its partner, layer by layer.
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct MirrorCheck {
+    /// areas within this share of the larger ...
+    pub area_tol: f64,
+    /// ... or within this, um2
+    pub area_tol_um2: f64,
+    /// x centroids mirrored about the cell's axis within this, nm
+    pub centroid_tol_nm: i64,
+    /// around each matched array, what the mirror check leaves to the
+    /// centroid check, nm
+    pub exempt_margin_nm: i64,
+}
+
 #[derive(Debug, Clone, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Block {
@@ -589,6 +627,13 @@ pub struct SpecTable {
     pub params: BTreeMap<String, Param>,
     pub corners: Vec<Corner>,
     pub extraction: Option<Extraction>,
+    /// A laid-out block's PVT grid (`um pvt` refuses a table without one).
+    #[serde(default)]
+    pub pvt: Option<PvtGrid>,
+    /// A laid-out block's layout-check tolerances (the sign-off refuses a
+    /// table without them).
+    #[serde(default)]
+    pub layout_check: Option<LayoutCheck>,
     #[serde(default)]
     pub milestone: Option<Milestone>,
     pub rows: Vec<SpecRow>,
@@ -991,6 +1036,17 @@ impl SpecTable {
                 if self.corner(c).is_none() {
                     bail!("extraction corner {c} is not one of the table's corners");
                 }
+            }
+        }
+        if let Some(g) = &self.pvt {
+            if g.processes.is_empty() || g.temps.is_empty() || g.vdds.is_empty() || g.temps.iter().chain(&g.vdds).any(|x| !x.is_finite()) || g.vdds.iter().any(|v| *v <= 0.0) {
+                bail!("[pvt]: processes, temps and vdds each name at least one point, every supply above 0 V");
+            }
+        }
+        if let Some(l) = &self.layout_check {
+            let m_ok = l.mirror.as_ref().map_or(true, |m| m.area_tol >= 0.0 && m.area_tol_um2 >= 0.0 && m.centroid_tol_nm >= 0 && m.exempt_margin_nm >= 0);
+            if l.centroid_tol_nm < 0 || !m_ok {
+                bail!("[layout_check]: every tolerance is 0 or more");
             }
         }
         for k in self.params.keys() {

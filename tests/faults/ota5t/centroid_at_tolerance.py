@@ -5,7 +5,7 @@
 # centroid_one_grid_past.py. The leftmost units of M1 (inp) and M2 (inn)
 # are drawn shorter alike by the deepest cut on the 5 nm grid that keeps
 # A's gate centroid within the flow's centroid tolerance of B's
-# (flow::CENTROID_TOL_NM, passed in by the test as
+# (the table's layout_check.centroid_tol_nm, passed in by the test as
 # $FAULT_CENTROID_TOL_NM); one step deeper is the fault.
 # The gate that must catch it: none; every gate passes it (the layout
 # check at its tolerance).

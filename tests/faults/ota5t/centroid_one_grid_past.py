@@ -6,7 +6,7 @@
 # shorter by the same depth on the gate pad's side (every finger narrower,
 # sources and drains with them), so that the areas stay equal and A's
 # gate centroid moves off B's in x by one 5 nm grid step of that depth
-# past the flow's centroid tolerance (flow::CENTROID_TOL_NM, passed in by
+# past the flow's centroid tolerance (the table's layout_check.centroid_tol_nm, passed in by
 # the test as $FAULT_CENTROID_TOL_NM, never typed here). M1 and M2 lose
 # the same width, under 0.2 %, inside netgen's 1 %.
 # The gate that must catch it: the layout check (the pair's centroids),

@@ -344,7 +344,7 @@ def delete_dummy(g, pair_nets, dummy_net, row, side):
 
 
 def centroid_tolerance_nm():
-    """The flow's centroid tolerance (flow::CENTROID_TOL_NM), as the fault
+    """The flow's centroid tolerance (the table's layout_check.centroid_tol_nm), as the fault
     manifest's test passes it in `$FAULT_CENTROID_TOL_NM`: read, never
     typed, so a fault sized by it stands where the flow's check stands."""
     import os

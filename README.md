@@ -90,8 +90,8 @@ rounding errors (`um build lab2_biquads`: 30 core-seconds).
 Other targets: `make unmet` (the one list of what the requirements ask and is
 not there yet, below),
 `make mc` (300-run Monte Carlo), `make pvt` (a laid-out reference's
-extracted netlist, else its schematic, at 5 processes x 3 temperatures x 3
-supplies; `um pvt lab1_ota` on its R+C netlist took 9.4 min wall and
+extracted netlist, else its schematic, at its table's `[pvt]` grid: 5
+processes x 3 temperatures x 3 supplies; `um pvt lab1_ota` on its R+C netlist took 9.4 min wall and
 36 core-minutes on 4 cores at commit 8e35bbf), `make gmid` (regenerate the gm/ID
 tables from the kit), `make release-check` (fails while the unmet list holds
 anything: no release is cut then), `make bench` (what one ota5t grade costs
@@ -288,7 +288,7 @@ To run one by hand:
 
 | cell | faults (tests/faults/manifest.toml) | caught by |
 |---|---|---|
-| ota5t | drain-short, width-off; diff-spacing-cut, diff-spacing-one-grid; no-guard-ring, no-dummy, centroid-shift (one A unit one finger pitch off), centroid-one-grid-past and centroid-at-tolerance (the leftmost M1 and M2 units drawn shorter alike: one 5 nm step past the flow's 10 nm tolerance, 14.5 nm, and the last step within it, 9.7 nm, passing every gate; the depth sized from `flow::CENTROID_TOL_NM`, which the test passes to the script); pair-short-two-fingers (schematic) | LVS; DRC; the layout check; systematic offset |
+| ota5t | drain-short, width-off; diff-spacing-cut, diff-spacing-one-grid; no-guard-ring, no-dummy, centroid-shift (one A unit one finger pitch off), centroid-one-grid-past and centroid-at-tolerance (the leftmost M1 and M2 units drawn shorter alike: one 5 nm step past the flow's 10 nm tolerance, 14.5 nm, and the last step within it, 9.7 nm, passing every gate; the depth sized from specs/ota5t.toml's `[layout_check] centroid_tol_nm`, which the test passes to the script); pair-short-two-fingers (schematic) | LVS; DRC; the layout check; systematic offset |
 | nquad | no-guard-ring, no-dummy, centroid-shift | the layout check |
 | mim_pair | unit-wide (one unit 1.1 % wide), missing-unit; plates-one-grid-close (one unit's plates 5 nm under capm.11 from its neighbour's); no-dummy, centroid-shift; unit-wide-in-tolerance (0.9 %: LVS matches, the layout check sees the unequal areas) | LVS; Magic DRC; the layout check |
 | hpo_pair | long (A 1.1 % long), odd-width (a unit of a width the kit does not list), missing-unit; no-dummy, centroid-shift; long-in-tolerance (0.9 %: LVS matches, the layout check sees the unequal areas) | LVS; the layout check |
@@ -375,7 +375,7 @@ rail's drop reaching the loads through their bodies on the guard ring.
 | DRC | KLayout, the kit's `sky130A_mr.drc` with feol, beol, offgrid, floating_met on | zero items in the report |
 | DRC | Magic 8.3 `drc(full)` | zero boxes in `drc listall why` |
 | LVS | Magic extraction + netgen with the kit's `sky130A_setup.tcl`, and the top cell's pin order | "Circuits match uniquely." with no property, pin or net errors; the schematic's `.subckt` lists the table's ports in the table's order, and the extracted layout has the same port names |
-| layout check | `crates/signoff` on the GDS | for each matched group (MOSFET gates, MIM units or res_high_po bodies, by net): A and B centroids within 10 nm, equal area, a dummy at both ends of every row (or all around: every row and column; or none asked, for interleaved MIM units); guard rings closed around what they guard; implant and NPC enclosures held; for a differential cell, each net of a pair against its partner layer by layer (areas within 2 % or 0.05 um2, x centroids mirrored about the cell's axis within 0.5 um), the matched arrays left to their centroid check |
+| layout check | `crates/signoff` on the GDS | for each matched group (MOSFET gates, MIM units or res_high_po bodies, by net): A and B centroids within 10 nm (the table's `[layout_check] centroid_tol_nm`), equal area, a dummy at both ends of every row (or all around: every row and column; or none asked, for interleaved MIM units); guard rings closed around what they guard; implant and NPC enclosures held; for a differential cell, each net of a pair against its partner layer by layer (areas within 2 % or 0.05 um2, x centroids mirrored about the cell's axis within 0.5 um, the table's `[layout_check.mirror]`), the matched arrays left to their centroid check |
 | LEF check | lef21 read-back | macro, size, and one pin per port on its labelled metal |
 | figures | ngspice 45 benches at tt, ss, ff (the passive test cells: tt, ll, hh, the kit's corners that move resistors and MIM capacitors) and a 30-run mismatch Monte Carlo | every binding row of the spec table, before and after extraction (Magic's R+C extraction, reduced; see "Extraction"); a block at stage schematic before layout |
 | cross-checks | the table's independent benches and estimates | every check at every corner agrees with its figure (ratio or difference from the table) |
