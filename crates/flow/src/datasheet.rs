@@ -313,7 +313,7 @@ pub fn render_pvt(table: &SpecTable, p: &crate::pvt::Pvt) -> String {
     let mut o = String::new();
     let which = if p.netlist == "extracted" { "after extraction" } else { "pre-layout" };
     let _ = writeln!(o, "\n## Worst case over {} PVT points ({which})\n", p.points.len());
-    let _ = writeln!(o, "Processes {}, temperatures {} C, supplies {} V; every corner row's bench at every point.\n", p.processes.join(" "), p.temps.iter().map(|t| format!("{t}")).collect::<Vec<_>>().join(" "), p.vdds.iter().map(|t| format!("{t}")).collect::<Vec<_>>().join(" "));
+    let _ = writeln!(o, "Made by `make pvt` (`um pvt {}`), on the table's [pvt] grid: processes {}, temperatures {} C, supplies {} V; every corner row's bench at every point.\n", table.block.name, p.processes.join(" "), p.temps.iter().map(|t| format!("{t}")).collect::<Vec<_>>().join(" "), p.vdds.iter().map(|t| format!("{t}")).collect::<Vec<_>>().join(" "));
     let _ = writeln!(o, "| row | kind | limit | worst | at | margin | points failing |\n|---|---|---|---|---|---|---|");
     for row in table.rows.iter().filter(|r| r.over == Over::Corners) {
         let s = if row.sense == Sense::Min { ">=" } else { "<=" };
@@ -362,7 +362,9 @@ pub fn render_with(table: &SpecTable, pre: Option<&Report>, beside: &[(String, R
     let c = &table.conditions;
     let laid_out = b.stage == Stage::Gated;
     let _ = writeln!(o, "# {}: {}\n", b.name, b.title);
-    let _ = writeln!(o, "Written by `make` from specs/{}.toml and the runs under build/{}/; do not edit by hand.\n", b.name, b.name);
+    // the commands, never a commit or a date: the staleness tests compare
+    // the committed datasheet with a fresh render line by line
+    let _ = writeln!(o, "Written by `make` (for this block alone, `um build {0}`) from specs/{0}.toml and the runs under build/{0}/; `um datasheet {0}` renders it again from those runs. Do not edit by hand.\n", b.name);
     // a condition a block's benches do not use is 0 in its table: left out
     let mut conds = vec![];
     if c.vcm != 0.0 {
@@ -773,7 +775,7 @@ pub fn render_va(r: &crate::va::VaReport) -> String {
     let mut o = String::new();
     let _ = writeln!(
         o,
-        "\n## Behavioural model\n\nlabs/lab1/lab1_ota.va (Verilog-A, compiled by OpenVAF, loaded by ngspice as OSDI) with the parameters of labs/lab1/lab1_ota_va.toml, fitted per corner to the reference's pre-layout figures (`um fit-va lab1_ota`) and graded by the same lab 1 benches (`um va lab1_ota`). Each cell: reference / model. A behavioural model, not a signed-off block.\n"
+        "\n## Behavioural model\n\nlabs/lab1/lab1_ota.va (Verilog-A, compiled by OpenVAF, loaded by ngspice as OSDI) with the parameters of labs/lab1/lab1_ota_va.toml, fitted per corner to the reference's pre-layout figures (`um fit-va lab1_ota`) and graded by the same lab 1 benches (`um va lab1_ota`, which `um build lab1_ota` runs too). Each cell: reference / model. A behavioural model, not a signed-off block.\n"
     );
     let mut corners: Vec<&str> = Vec::new();
     for c in &r.compared {

@@ -132,6 +132,73 @@ pub fn same_row(a: &str, b: &str) -> Result<(), String> {
     Ok(())
 }
 
+/// Every table line (each line that starts with `|`) of a committed
+/// datasheet against a fresh render of the same runs, in order: as many
+/// lines, each pair `same_row` (so every figure of every table, not only
+/// each row's first line: worst corner, cross-checks, hand analysis,
+/// milestone, PVT, behavioural model). Returns how many lines held.
+pub fn same_tables(committed: &str, fresh: &str) -> Result<usize, String> {
+    let lines = |t: &str| t.lines().filter(|l| l.starts_with('|')).map(str::to_string).collect::<Vec<_>>();
+    let (c, f) = (lines(committed), lines(fresh));
+    for (k, (a, b)) in c.iter().zip(&f).enumerate() {
+        same_row(a, b).map_err(|e| format!("table line {} of {}: {e}", k + 1, c.len()))?;
+    }
+    if c.len() != f.len() {
+        return Err(format!("{} table lines, a fresh render {}", c.len(), f.len()));
+    }
+    Ok(c.len())
+}
+
+/// A copy of `line` with its first number (one that `same_row` reads)
+/// moved past `same_row`'s tolerance: twice the relative 1e-3 plus the
+/// absolute step; `None` for a line without a number.
+pub fn past_tolerance(line: &str) -> Option<String> {
+    let b = line.as_bytes();
+    let first = (0..b.len()).find(|&i| b[i].is_ascii_digit() && (i == 0 || !(b[i - 1].is_ascii_digit() || b[i - 1] == b'.')))?;
+    // a sign belongs to the number
+    let start = if first > 0 && b[first - 1] == b'-' { first - 1 } else { first };
+    let end = (first..b.len()).find(|&i| !(b[i].is_ascii_digit() || b[i] == b'.')).unwrap_or(b.len());
+    let text = line[start..end].trim_end_matches('.');
+    let x: f64 = text.parse().ok()?;
+    let moved = x + 2.0 * (1e-3 * x.abs() + 0.011);
+    Some(format!("{}{moved}{}", &line[..start], &line[start + text.len()..]))
+}
+
+/// On a copy of `committed`, each table line with a number, that number
+/// moved past the tolerance, one line at a time: `same_tables` against
+/// `fresh` fails naming that line. Returns how many lines were tried.
+pub fn each_table_line_past_tolerance_fails(committed: &str, fresh: &str) -> usize {
+    let lines: Vec<&str> = committed.lines().collect();
+    let mut tried = 0;
+    for (k, l) in lines.iter().enumerate().filter(|(_, l)| l.starts_with('|')) {
+        let Some(moved) = past_tolerance(l) else {
+            assert!(!l.chars().any(|c| c.is_ascii_digit()), "a table line whose number cannot be moved: {l}");
+            continue;
+        };
+        let mut copy = lines.clone();
+        copy[k] = &moved;
+        let e = same_tables(&copy.join("\n"), fresh).expect_err(&format!("a number moved past the tolerance passes:\n  {l}\n  {moved}"));
+        assert!(e.contains(&moved), "the failure names the line: {e}");
+        tried += 1;
+    }
+    tried
+}
+
+#[test]
+fn a_number_past_the_tolerance_in_any_table_line_fails() {
+    let ds = "# x\n\nWords 1.5 not in a table.\n\n| row | limit |\n|---|---|\n| pm | 60.00 deg |\n| gbw | 80.000 MHz | 2.5 % |\n";
+    assert_eq!(same_tables(ds, ds), Ok(4));
+    assert_eq!(each_table_line_past_tolerance_fails(ds, ds), 2);
+    assert!(same_tables(ds, &ds.replace("Words 1.5", "Words 9.5")).is_ok(), "prose is not a table line");
+    assert!(same_tables(ds, &ds.replace("| pm | 60.00 deg |\n", "")).is_err(), "a line gone");
+    assert!(same_tables(ds, &ds.replace("80.000 MHz", "80.050 MHz")).is_ok(), "within the tolerance");
+    assert_eq!(past_tolerance("|---|---|"), None);
+    for l in ["| pm | 60.00 deg |", "| x | -3.125 mV |", "| ss_125_1p62 | 0 of 45 |"] {
+        let m = past_tolerance(l).unwrap();
+        assert!(m != l && same_row(l, &m).is_err(), "{l} -> {m}");
+    }
+}
+
 #[test]
 fn rows_that_differ_past_the_tolerance_or_in_words_differ() {
     let a = "| pm | binding | >= 60.00 deg | 67.84 deg (+7.84 deg) |";

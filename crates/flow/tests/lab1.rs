@@ -147,14 +147,18 @@ fn committed_datasheet_is_this_run() {
     let t = flow::load_table("lab1_ota").unwrap();
     let committed = std::fs::read_to_string(flow::repo_root().join("datasheets/lab1_ota.md")).expect("datasheets/lab1_ota.md is committed (make writes it)");
     let fresh = flow::datasheet_in(&t, &dir).unwrap();
-    for r in &t.rows {
-        let line = |text: &str| text.lines().find(|l| l.starts_with(&format!("| {} ", r.id))).map(str::to_string);
-        let (c, f) = (line(&committed), line(&fresh));
-        assert!(c.is_some() && f.is_some(), "datasheets/lab1_ota.md row {} missing: run make", r.id);
-        if let Err(e) = common::same_row(&c.unwrap(), &f.unwrap()) {
-            panic!("datasheets/lab1_ota.md row {} is stale: run make ({e})", r.id);
-        }
+    // every table line, not only each row's first: the worst corner, the
+    // cross-checks, the hand analysis, the milestone, the PVT table
+    match common::same_tables(&committed, &fresh) {
+        Ok(n) => assert!(n > 100, "{n} table lines"),
+        Err(e) => panic!("datasheets/lab1_ota.md is stale: run make ({e})"),
     }
+    for r in &t.rows {
+        assert!(committed.lines().any(|l| l.starts_with(&format!("| {} ", r.id))), "datasheets/lab1_ota.md row {} missing: run make", r.id);
+    }
+    // and the comparison sees a change past its tolerance in any of them
+    let tried = common::each_table_line_past_tolerance_fails(&committed, &fresh);
+    assert!(tried >= 80, "{tried} lines tried");
     for s in ["## Cross-checks", "## Hand analysis", "## Milestone", "## Worst corner after extraction", "## Worst case over 45 PVT points (after extraction)", "## Behavioural model"] {
         assert!(committed.contains(s), "the committed datasheet lacks {s}: run make");
     }
@@ -164,9 +168,9 @@ fn committed_datasheet_is_this_run() {
 /// The committed datasheet's PVT table, line by line, is a fresh render
 /// (`datasheet::render_pvt`) of this build's sweep (build/lab1_ota/pvt.json):
 /// the section from its heading to the next, the same lines, numbers within
-/// `same_row`'s tolerance. The rows' own lines above are compared by
-/// `committed_datasheet_is_this_run`, which finds each row's first line
-/// only, never the PVT table's.
+/// `same_row`'s tolerance; the sweep's grid and points are the table's
+/// `[pvt]`. `committed_datasheet_is_this_run` compares every table line of
+/// the datasheet, this one's included.
 #[test]
 fn committed_pvt_table_is_a_fresh_render_of_the_sweep() {
     let (dir, _) = lab1();

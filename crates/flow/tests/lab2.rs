@@ -255,14 +255,15 @@ fn committed_datasheet_is_this_run() {
     let t = flow::load_table("lab2_biquads").unwrap();
     let committed = std::fs::read_to_string(flow::repo_root().join("datasheets/lab2_biquads.md")).expect("datasheets/lab2_biquads.md is committed (make writes it)");
     let fresh = flow::datasheet_of(&t, &dir, flow::read_report(&dir, "pre").unwrap().as_ref(), None, None).unwrap();
-    for r in &t.rows {
-        let line = |text: &str| text.lines().find(|l| l.starts_with(&format!("| {} ", r.id))).map(str::to_string);
-        let (c, f) = (line(&committed), line(&fresh));
-        assert!(c.is_some() && f.is_some(), "datasheets/lab2_biquads.md row {} missing: run make", r.id);
-        if let Err(e) = common::same_row(&c.unwrap(), &f.unwrap()) {
-            panic!("datasheets/lab2_biquads.md row {} is stale: run make ({e})", r.id);
-        }
+    // every table line, not only each row's first
+    match common::same_tables(&committed, &fresh) {
+        Ok(n) => assert!(n > 60, "{n} table lines"),
+        Err(e) => panic!("datasheets/lab2_biquads.md is stale: run make ({e})"),
     }
+    for r in &t.rows {
+        assert!(committed.lines().any(|l| l.starts_with(&format!("| {} ", r.id))), "datasheets/lab2_biquads.md row {} missing: run make", r.id);
+    }
+    assert!(common::each_table_line_past_tolerance_fails(&committed, &fresh) >= 50);
     for s in ["## Cross-checks", "## Hand analysis", "## Milestone", "The twelve settings"] {
         assert!(committed.contains(s), "the committed datasheet lacks {s}: run make");
     }

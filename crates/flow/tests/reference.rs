@@ -106,17 +106,14 @@ fn datasheet_has_every_row_of_the_table() {
         assert!(ds.contains(&format!("| {} ", r.id)), "datasheet lacks row {}", r.id);
     }
     // The committed datasheet is the one `make` writes from these runs: the
-    // same figures, row by row (a stale datasheet fails here).
+    // same figures in every table line (a stale datasheet fails here).
     let committed = std::fs::read_to_string(flow::repo_root().join("datasheets/ota5t.md")).expect("datasheets/ota5t.md is committed (make writes it)");
     let fresh = flow::datasheet_in(&t, &dir).unwrap();
-    for r in &t.rows {
-        let line = |text: &str| text.lines().find(|l| l.starts_with(&format!("| {} ", r.id))).map(str::to_string);
-        let (c, f) = (line(&committed), line(&fresh));
-        assert!(c.is_some() && f.is_some(), "datasheets/ota5t.md row {} missing: run make", r.id);
-        if let Err(e) = common::same_row(&c.unwrap(), &f.unwrap()) {
-            panic!("datasheets/ota5t.md row {} is stale: run make ({e})", r.id);
-        }
+    match common::same_tables(&committed, &fresh) {
+        Ok(n) => assert!(n > 30, "{n} table lines"),
+        Err(e) => panic!("datasheets/ota5t.md is stale: run make ({e})"),
     }
+    assert!(common::each_table_line_past_tolerance_fails(&committed, &fresh) >= 25);
 }
 
 /// The LEF delivered beside the datasheet is the one the generator writes.

@@ -30,15 +30,16 @@ fn every_test_cell_passes_every_gate_and_row_before_and_after_layout() {
         // the committed datasheet is the one these runs write
         let committed = std::fs::read_to_string(flow::repo_root().join(format!("datasheets/{block}.md"))).unwrap_or_else(|_| panic!("datasheets/{block}.md is committed (make writes it)"));
         let dir = flow::cell_dir(block);
-        let fresh = std::fs::read_to_string(dir.join("datasheet.md")).unwrap();
-        for r in &t.rows {
-            let line = |text: &str| text.lines().find(|l| l.starts_with(&format!("| {} ", r.id))).map(str::to_string);
-            let (c, f) = (line(&committed), line(&fresh));
-            assert!(c.is_some() && f.is_some(), "datasheets/{block}.md row {} missing: run make", r.id);
-            if let Err(e) = common::same_row(&c.unwrap(), &f.unwrap()) {
-                panic!("datasheets/{block}.md row {} is stale: run make ({e})", r.id);
-            }
+        // a fresh render of these runs, every table line
+        let fresh = flow::datasheet_in(&t, &dir).unwrap();
+        match common::same_tables(&committed, &fresh) {
+            Ok(n) => assert!(n > 10, "{block}: {n} table lines"),
+            Err(e) => panic!("datasheets/{block}.md is stale: run make ({e})"),
         }
+        for r in &t.rows {
+            assert!(committed.lines().any(|l| l.starts_with(&format!("| {} ", r.id))), "datasheets/{block}.md row {} missing: run make", r.id);
+        }
+        assert!(common::each_table_line_past_tolerance_fails(&committed, &fresh) >= 5, "{block}");
         let lef = std::fs::read_to_string(dir.join(format!("{block}.lef"))).unwrap();
         assert_eq!(Some(lef), std::fs::read_to_string(flow::repo_root().join(format!("datasheets/{block}.lef"))).ok(), "datasheets/{block}.lef is stale: run make");
     }

@@ -425,7 +425,15 @@ under 1 fF refused, just under admitted, `checker/src/bounds.rs`), and
 the 45-point PVT worst case (every point at the limits, one point just
 past a min, a max and a magnitude limit; `flow/src/pvt.rs`; the committed
 datasheet's PVT table line by line against a fresh render of the build's
-`pvt.json`, `flow/tests/lab1.rs`). A milestone's frozen copy
+`pvt.json`, `flow/tests/lab1.rs`), and each committed datasheet (every
+table line against a fresh render of the build's runs, numbers within a
+relative 1e-3 plus one count of the last printed digit, since Magic's R+C
+extraction repeats a figure only to about 4e-5; on a copy, each line with
+one number moved past that fails it alone; `flow/tests/common.rs`
+`same_tables`, in `lab1.rs`, `lab2.rs`, `reference.rs`, `test_cells.rs`).
+Each datasheet names the command that wrote it (`make`, or `um build
+<block>`; its PVT section `make pvt`) and no commit or date, which would
+differ on every run. A milestone's frozen copy
 (`specs/milestones/`) holds the rows' limits, senses, kinds, statistics
 and measurement sets, the corners (process, passives, temperature,
 supply) and the Monte Carlo's count and seed; `spec::SpecTable::

@@ -1,6 +1,6 @@
 # hpo_pair: Test cell: res_high_po pair, ABBAABBA, end dummies
 
-Written by `make` from specs/hpo_pair.toml and the runs under build/hpo_pair/; do not edit by hand.
+Written by `make` (for this block alone, `um build hpo_pair`) from specs/hpo_pair.toml and the runs under build/hpo_pair/; `um datasheet hpo_pair` renders it again from those runs. Do not edit by hand.
 
 Ports: a1 a2 b1 b2 vss.
 

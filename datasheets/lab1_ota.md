@@ -1,6 +1,6 @@
 # lab1_ota: Lab 1: fully differential Miller OTA with CMFB
 
-Written by `make` from specs/lab1_ota.toml and the runs under build/lab1_ota/; do not edit by hand.
+Written by `make` (for this block alone, `um build lab1_ota`) from specs/lab1_ota.toml and the runs under build/lab1_ota/; `um datasheet lab1_ota` renders it again from those runs. Do not edit by hand.
 
 Conditions: input common mode 0.9 V, load 2.000 pF per output, bias 20.000 uA. Ports: vdd vss ibias inp inn outp outn cmsp cmsn vcmref.
 
@@ -151,7 +151,7 @@ The layout before: 54.510 x 174.055 um (9488 um2) as first drawn (datasheet at d
 
 ## Worst case over 45 PVT points (after extraction)
 
-Processes tt ss ff sf fs, temperatures -40 27 125 C, supplies 1.62 1.8 1.98 V; every corner row's bench at every point.
+Made by `make pvt` (`um pvt lab1_ota`), on the table's [pvt] grid: processes tt ss ff sf fs, temperatures -40 27 125 C, supplies 1.62 1.8 1.98 V; every corner row's bench at every point.
 
 | row | kind | limit | worst | at | margin | points failing |
 |---|---|---|---|---|---|---|
@@ -168,7 +168,7 @@ Processes tt ss ff sf fs, temperatures -40 27 125 C, supplies 1.62 1.8 1.98 V; e
 
 ## Behavioural model
 
-labs/lab1/lab1_ota.va (Verilog-A, compiled by OpenVAF, loaded by ngspice as OSDI) with the parameters of labs/lab1/lab1_ota_va.toml, fitted per corner to the reference's pre-layout figures (`um fit-va lab1_ota`) and graded by the same lab 1 benches (`um va lab1_ota`). Each cell: reference / model. A behavioural model, not a signed-off block.
+labs/lab1/lab1_ota.va (Verilog-A, compiled by OpenVAF, loaded by ngspice as OSDI) with the parameters of labs/lab1/lab1_ota_va.toml, fitted per corner to the reference's pre-layout figures (`um fit-va lab1_ota`) and graded by the same lab 1 benches (`um va lab1_ota`, which `um build lab1_ota` runs too). Each cell: reference / model. A behavioural model, not a signed-off block.
 
 | figure | bench | agree when | tt | ss | ff |
 |---|---|---|---|---|---|

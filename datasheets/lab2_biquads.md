@@ -1,6 +1,6 @@
 # lab2_biquads: Lab 2: two Tow-Thomas biquads, 4th-order 0.1 dB Chebyshev low-pass
 
-Written by `make` from specs/lab2_biquads.toml and the runs under build/lab2_biquads/; do not edit by hand.
+Written by `make` (for this block alone, `um build lab2_biquads`) from specs/lab2_biquads.toml and the runs under build/lab2_biquads/; `um datasheet lab2_biquads` renders it again from those runs. Do not edit by hand.
 
 Conditions: input common mode 0.9 V, load 2.000 pF per output, bias 20.000 uA. Ports: vdd vss ibias inp inn outp outn vcmref.
 

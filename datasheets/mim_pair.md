@@ -1,6 +1,6 @@
 # mim_pair: Test cell: MIM capacitor pair, ABBA over BAAB, dummy ring
 
-Written by `make` from specs/mim_pair.toml and the runs under build/mim_pair/; do not edit by hand.
+Written by `make` (for this block alone, `um build mim_pair`) from specs/mim_pair.toml and the runs under build/mim_pair/; `um datasheet mim_pair` renders it again from those runs. Do not edit by hand.
 
 Ports: a1 a2 b1 b2 vss.
 

@@ -1,6 +1,6 @@
 # nquad: Test cell: nfet pair, ABBA over BAAB, dummies, p+ ring
 
-Written by `make` from specs/nquad.toml and the runs under build/nquad/; do not edit by hand.
+Written by `make` (for this block alone, `um build nquad`) from specs/nquad.toml and the runs under build/nquad/; `um datasheet nquad` renders it again from those runs. Do not edit by hand.
 
 Conditions: input common mode 0.7 V. Ports: da db ga gb s vss.
 

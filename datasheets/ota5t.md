@@ -1,6 +1,6 @@
 # ota5t: Five-transistor OTA (spine cell)
 
-Written by `make` from specs/ota5t.toml and the runs under build/ota5t/; do not edit by hand.
+Written by `make` (for this block alone, `um build ota5t`) from specs/ota5t.toml and the runs under build/ota5t/; `um datasheet ota5t` renders it again from those runs. Do not edit by hand.
 
 Conditions: input common mode 0.9 V, load 2.000 pF per output, bias 10.000 uA. Ports: vdd vss ibias inp inn out.
 
