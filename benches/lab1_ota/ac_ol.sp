@@ -10,7 +10,7 @@
 * unwrapped from its low-frequency value) as a cross-check of loopgain.sp,
 * and gbw_product_hz: |Vod/Vid| f a decade and a half below the crossing
 * (f = gbw/30), on the -20 dB/decade asymptote: the gain-bandwidth product
-* A0 p1 that the integrator error (eq. 7) sees. A nulling-resistor zero
+* A0 p1 that the integrator error (baseband LPF paper, section 4, eq. 7) sees. A nulling-resistor zero
 * below the crossing lifts the crossing above the product; both are printed.
 * Op point: the intended one (benches/README.md, "The operating point":
 * a second run with the DC helper where the first lands latched); a state

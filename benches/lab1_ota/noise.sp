@@ -15,7 +15,7 @@
 *     know the student's device names, so it cannot sum the per-device
 *     `.1overf` sub-items; on the reference design this estimate matched
 *     that sum within 0.3 % (7.79 against 7.81 nV/rtHz, tt).
-*   noise_thermal_in_v_rthz = sqrt(total^2 - flicker^2), for eq. 8.
+*   noise_thermal_in_v_rthz = sqrt(total^2 - flicker^2), for the baseband LPF paper's eq. 8 (section 4).
 * Op point: the intended one (benches/README.md, "The operating point":
 * a second run with the DC helper where the first lands latched); a state
 * latched all the same is an @@! error and gives no figure.

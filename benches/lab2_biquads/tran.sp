@@ -7,7 +7,7 @@
 * bench's edges): 1.4, 2.5, 3.3, 3.4, 3.5, 3.6 MHz (the passband's valley
 * and peaks), 4.0 to 4.8 MHz in 0.2 MHz steps (around the -3 dB
 * frequency) and 7.2 MHz (2 fc). The filter is linear at these levels
-* (0.12 V peak against the 0.8 V the paper's filter takes), so each tone
+* (0.12 V peak against the 0.8 V the baseband LPF paper's filter takes, section 1), so each tone
 * is its own response. After 3 us of settling (the high-Q section's
 * envelope, Q / (pi f0), is 0.17 us) each tone's amplitude is its
 * correlation with sin and cos over 10 us, a whole number of periods of

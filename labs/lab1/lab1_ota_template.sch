@@ -44,7 +44,7 @@ error after 10 us must be under 50 mV. A fully differential OTA in unity
 feedback has a second, latched state, so give it start-up help.
 
 Size it from the hand-out: crates/cells/src/lab1_ota/sizing.rs (GBW from the
-integrator error, eq. 7; noise, eq. 8; gm/ID from benches/gmid/tables).} 200 -500 0 0 0.25 0.25 {}
+integrator error, baseband LPF paper eq. 7; noise, its eq. 8; gm/ID from benches/gmid/tables).} 200 -500 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -200 -500 0 0 {name=p100 lab=vdd}
 C {devices/iopin.sym} -200 -460 0 0 {name=p101 lab=vss}
 C {devices/ipin.sym} -200 -420 0 0 {name=p102 lab=ibias}

@@ -36,7 +36,7 @@
 * feedback has a second, latched state, so give it start-up help.
 *
 * Size it from the hand-out: crates/cells/src/lab1_ota/sizing.rs (GBW from the
-* integrator error, eq. 7; noise, eq. 8; gm/ID from benches/gmid/tables).
+* integrator error, baseband LPF paper eq. 7; noise, its eq. 8; gm/ID from benches/gmid/tables).
 .subckt lab1_ota vdd vss ibias inp inn outp outn cmsp cmsn vcmref
 * bias
 * XMB0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=? L=? nf=?

@@ -4,15 +4,14 @@
 //!    epsilon, epsilon and the order set the poles, and each conjugate pair
 //!    is one second-order section of natural frequency w0 and quality Q.
 //!    Frequencies are normalized to the ripple edge: the cut-off `fc` of
-//!    this project (and of the paper's 0.3 to 3.6 MHz settings) is the edge
+//!    this project (and of the baseband LPF paper's 0.3 to 3.6 MHz settings, section 6) is the edge
 //!    of the ripple band, where the response comes back to its DC level
 //!    (the Chebyshev band edge). It is not the -3 dB point, which lies
 //!    `f3db_over_fc()` = 1.2131 times higher: the rows that grade a cut-off
 //!    compare the measured -3 dB frequency with 1.2131 fc, a level a bench
 //!    can find without knowing where the ripple ends.
 //! 2. `TowThomas`: one fully differential Tow-Thomas biquad. Its elements
-//!    carry the names of the baseband LPF paper ("A baseband LPF for GSM,
-//!    TD-SCDMA and WCDMA multi-mode transmitters", section 2, Fig. 1 and
+//!    carry the names of the baseband LPF paper (section 2, Fig. 1 and
 //!    eqs. 2 and 3): `ra` from the first op-amp's output into the second
 //!    (the lossless integrator), `rb` from the second op-amp's output back
 //!    into the first, `rq` across the first op-amp's capacitor (the lossy
@@ -20,26 +19,26 @@
 //!    the input resistor (lab 4's gain array); here it is `rin`. Then
 //!    w0 = 1 / (C sqrt(Ra Rb)) (Ra, Rb and C set f0), Q = RQ / sqrt(Ra Rb)
 //!    (RQ sets Q) and the DC gain is Rb / Rin (Rin sets the gain: 0 dB is
-//!    Rin = Rb). The denominator written out is eq. 2's,
+//!    Rin = Rb). The denominator written out is the baseband LPF paper's eq. 2's,
 //!    s^2 Ra RQ C^2 + s Ra C + RQ / Rb.
 //! 3. `Counts`: each element in whole units of kit devices: res_high_po of
 //!    one width (1.41 um) in series units, cap_mim_m3_1 units in parallel.
 //!    `UNIT` gives their values at tt, 27 C by the kit's formulas.
 //! 4. `settings()`: the twelve cut-off settings, 0.3 to 3.6 MHz. As in the
-//!    paper only the capacitors change with the setting (lab 3's array);
+//!    baseband LPF paper (section 3, Fig. 5) only the capacitors change with the setting (lab 3's array);
 //!    the resistors are those of the 3.6 MHz design.
 //! 5. `predistort`: with a one-pole OTA (A = wt / s) each integrator lags,
 //!    the high-Q section's Q rises (about 2 Q f0 / GBW) and f0 falls; the
 //!    design values of f0 and Q are moved so that the pole the biquad
 //!    realizes with that OTA is the prototype's (the table's hand analysis
-//!    asks for it at 3.6 MHz, where eq. 7's error is largest).
+//!    asks for it at 3.6 MHz, where the baseband LPF paper's eq. 7 error is largest).
 
 use std::f64::consts::PI;
 
 mod cx;
 pub use cx::C64;
 
-/// The cut-off settings of the paper and the requirements (lab 3's sweep):
+/// The cut-off settings of the baseband LPF paper and the requirements (lab 3's sweep):
 /// 0.3 to 3.6 MHz in 0.3 MHz steps, Hz.
 pub fn settings() -> Vec<f64> {
     (1..=12).map(|k| 0.3e6 * k as f64).collect()
@@ -159,7 +158,7 @@ impl TowThomas {
     /// (`gbw` in Hz; `None`: ideal). Nodal analysis of the half circuit,
     /// each op-amp's summing node at -Vout / A:
     ///   H = Gin Ga / (Ga Gb + [sC + a (Ga + sC)] [GQ + sC + a (Gin + Gb + GQ + sC)]),
-    /// a = 1 / A. With a = 0 it is eq. 2's denominator.
+    /// a = 1 / A. With a = 0 it is the baseband LPF paper's eq. 2 denominator.
     pub fn h(&self, s: C64, gbw: Option<f64>) -> C64 {
         C64::new(1.0 / (self.rin * self.ra), 0.0) / self.den(s, gbw)
     }
@@ -467,7 +466,7 @@ pub fn dc_noise_gains(d: &Design) -> [f64; 4] {
 }
 
 /// lab1_ota's gain-bandwidth product at tt before layout (A0 p1, the
-/// figure eq. 7's integrator error sees; datasheets/lab1_ota.md,
+/// figure the baseband LPF paper's eq. 7 integrator error sees; datasheets/lab1_ota.md,
 /// ac_ol.gbw_product_hz, 105.7 MHz at tt, 89.1 at ss, 120.1 at ff): the
 /// reference is pre-distorted for tt, and the other corners show what the
 /// spread costs.

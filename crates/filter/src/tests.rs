@@ -42,12 +42,12 @@ fn poles_are_the_closed_form_chebyshev() {
 }
 
 /// The mapping: f0 from Ra, Rb and C, Q from RQ, the gain from Rin; the
-/// denominator is eq. 2's, and an ideal biquad's pole is the prototype's.
+/// denominator is the baseband LPF paper's eq. 2, and an ideal biquad's pole is the prototype's.
 #[test]
 fn tow_thomas_mapping() {
     let t = TowThomas::of(1e6, 2.0, 1.0, 1e4);
     assert!((t.f0() / 1e6 - 1.0).abs() < 1e-12 && (t.q() - 2.0).abs() < 1e-12 && (t.gain() - 1.0).abs() < 1e-12);
-    // eq. 2's denominator s^2 Ra RQ C^2 + s Ra C + RQ/Rb against 1/h
+    // the baseband LPF paper's eq. 2 denominator s^2 Ra RQ C^2 + s Ra C + RQ/Rb against 1/h
     let u = TowThomas { rin: 9e3, ra: 11e3, rb: 13e3, rq: 23e3, c: 2e-12 };
     for w in [1e5, 1e6, 1e7] {
         let s = C64::new(0.0, w);

@@ -115,8 +115,8 @@ pub fn hand_notes(block: &str) -> Vec<String> {
             let h = cells::lab1_ota::Sizing::design().hand();
             vec![
                 format!("GBW by hand is gm1/(2 pi Cc), the gain-bandwidth product; the row is the |A| = 1 crossing, which the nulling-resistor zero lifts above the product (ac_ol.gbw_product_hz is the product, held against the settling error area)."),
-                format!("Noise by hand is eq. 8, thermal only (gamma of the pair {:.2} from the kit sweep); the bench's total at 1 MHz adds the flicker part, about as large.", h.gamma_pair_tt),
-                format!("The filter asks (eq. 7, f_c = 3.6 MHz, |Ac| = 1, delta = 8 %) GBW >= {:.1} MHz; noise of 8 nV/rtHz would ask gm1 >= {:.2} mS for the thermal part alone, against {:.2} mS spent.", h.gbw_eq7 / 1e6, h.gm1_for_noise * 1e3, h.gm1[0] * 1e3),
+                format!("Noise by hand is the baseband LPF paper's eq. 8 (section 4), thermal only (gamma of the pair {:.2} from the kit sweep); the bench's total at 1 MHz adds the flicker part, about as large.", h.gamma_pair_tt),
+                format!("The filter asks (baseband LPF paper, section 4, eq. 7, f_c = 3.6 MHz, |Ac| = 1, delta = 8 %) GBW >= {:.1} MHz; noise of 8 nV/rtHz would ask gm1 >= {:.2} mS for the thermal part alone, against {:.2} mS spent.", h.gbw_eq7 / 1e6, h.gm1_for_noise * 1e3, h.gm1[0] * 1e3),
                 format!("Systematic offset: none by symmetry; M1 two fingers short gives -(ID/gm1) ln(16/14) = {:.2} mV by hand (the requirements' offset fault, tests/faults/lab1_ota/pair_short_two_fingers.py).", h.offset_two_short_tt * 1e3),
                 format!("CMFB: crossing {:.1} MHz by hand (fast path G / 2 pi Cc), slow-path doublet at {:.1} MHz, fast-path pole {:.0} MHz.", h.f_cm / 1e6, h.f_slow / 1e6, h.f_fast / 1e6),
                 format!("The second stage's gate resistance: {:.0} ohm in front of each finger of M6 by hand (its poly, a third of end to end, and the strap), a pole at {:.1} / {:.1} / {:.1} GHz (tt / ss / ff) with each finger's share of C1, costing {:.2} / {:.2} / {:.2} deg of phase margin at the crossing; the phase margin by hand above includes it.",
@@ -142,7 +142,7 @@ fn lab2_notes() -> Vec<String> {
         GBW_TT / 1e6, GBW_SS / 1e6, GBW_FF / 1e6, ota.sigma * 1e6, g[0], g[1], g[2], g[3], g.iter().map(|x| x * x).sum::<f64>().sqrt()
     )];
     v.push(format!(
-        "The prototype (4th order, 0.1 dB, eps = {:.5}): sections f0/fc = {:.4}, Q = {:.4} and f0/fc = {:.4}, Q = {:.4}; -3 dB at {:.4} fc, {:.4} dB under the DC gain; fc is the ripple edge, where the response returns to its DC level (the convention of the paper's 0.3 to 3.6 MHz settings), the -3 dB point a level every bench can find. Biquad 1 is the low-Q section, so that the high-Q section's peak never reaches the node between them.",
+        "The prototype (4th order, 0.1 dB, eps = {:.5}): sections f0/fc = {:.4}, Q = {:.4} and f0/fc = {:.4}, Q = {:.4}; -3 dB at {:.4} fc, {:.4} dB under the DC gain; fc is the ripple edge, where the response returns to its DC level (the convention of the baseband LPF paper's 0.3 to 3.6 MHz settings), the -3 dB point a level every bench can find. Biquad 1 is the low-Q section, so that the high-Q section's peak never reaches the node between them.",
         p.eps, p.sections[0].w0, p.sections[0].q, p.sections[1].w0, p.sections[1].q, p.f3db_over_fc(), p.f3db_level_db()
     ));
     for (k, b) in d.biquads.iter().enumerate() {

@@ -1,4 +1,5 @@
-//! GDS layer/datatype pairs of sky130A (measured: ../shared/notes/signoff.md).
+//! GDS layer/datatype pairs of sky130A (as the kit's KLayout and Magic
+//! decks number them).
 
 /// A GDS layer and datatype.
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord)]

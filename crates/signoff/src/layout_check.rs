@@ -313,7 +313,7 @@ pub const POLY_SHEET_OHMS: f64 = 48.0;
 /// Why (measured): Magic's R+C extraction of lab1_ota puts 0.6 to 0.8
 /// kohm of poly in front of each 10 um x 0.5 um finger of its second stage
 /// (M6/M7, gates contacted at one end only), and that costs about 5 degrees
-/// of phase margin at the ff corner (`shared/notes/signoff.md`). Such a
+/// of phase margin at the ff corner. Such a
 /// finger has R_sheet*W/(3L) = 48*10/(3*0.5) = 320 ohm.
 ///
 /// One-end contact allowed up to 7.5 um at L = 0.5 um (15 squares: W <=

@@ -19,7 +19,7 @@
 //! | the project's layout check (matched MOSFET, MIM and resistor groups, dummies, rings, mirror symmetry of differential nets, implants, NPC, wide gates contacted at both ends) | [`layout_check()`] | `pass` |
 //! | LEF against GDS | [`lef_check()`] | `pass` |
 //!
-//! The measured facts behind every switch are in `shared/notes/signoff.md`.
+//! Each switch says beside it why it is set, and what was measured to set it.
 
 pub mod geom;
 pub mod klayout;

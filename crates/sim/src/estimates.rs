@@ -83,7 +83,7 @@ pub fn evaluate(e: &Estimate, x: &Inputs) -> Result<f64, String> {
             };
             let (g1, g3) = (gamma_of(input, gm1)?, gamma_of(load, gm3)?);
             let kt = K_B * (x.temp_c + 273.15);
-            // eq. 8: both halves, each with its input device and its load
+            // baseband LPF paper, eq. 8: both halves, each with its input device and its load
             Ok((8.0 * kt * (g1 * gm1 + g3 * gm3) / (gm1 * gm1)).sqrt())
         }
         Estimate::SlewRate { current, cap, .. } => {

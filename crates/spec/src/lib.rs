@@ -24,8 +24,9 @@ pub enum Sense {
 }
 
 /// A binding row gates a grade (and CI); a stretch row is measured and
-/// printed only; a compared row is measured and printed beside a paper's
-/// figure (its `limit`), never graded (the requirements: "only compared, never
+/// printed only; a compared row is measured and printed beside a figure of
+/// one of the papers (its `limit`; the row's reason names the paper and
+/// section), never graded (the requirements: "only compared, never
 /// graded").
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
 #[serde(rename_all = "lowercase")]
@@ -324,8 +325,8 @@ pub enum Estimate {
     /// of (gm_pair / gm_input)^2 (s_a^2 + s_b^2)), s the kit's threshold
     /// sigma of each device (A_VT / sqrt(W L)).
     Pelgrom { id: String, from: String, input: [String; 2], pairs: Vec<[String; 2]> },
-    /// Thermal input noise of a differential pair with its load (the paper's
-    /// eq. 8): v^2 = 8 k T (gamma_1 gm1 + gamma_3 gm3) / gm1^2, gamma from
+    /// Thermal input noise of a differential pair with its load (the baseband LPF paper's
+    /// section 4, eq. 8): v^2 = 8 k T (gamma_1 gm1 + gamma_3 gm3) / gm1^2, gamma from
     /// the kit sweep (benches/gmid) at each device's gm/ID.
     ThermalNoise { id: String, from: String, input: [String; 2], load: [String; 2] },
     /// Slew rate I / C: the summed drain currents of `current` (the tail's

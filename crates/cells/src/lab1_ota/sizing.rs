@@ -4,13 +4,13 @@
 //! Read it top to bottom, as a lab hand-out:
 //!
 //! 1. What the filter needs of its op-amp.
-//!    (a) GBW, from the integrator error (the paper's eq. 7):
+//!    (a) GBW, from the integrator error (baseband LPF paper, section 4, eq. 7):
 //!        GBW >= |Ac/delta - 1| |1 + Ac| f_c, with f_c = 3.6 MHz the highest
 //!        cut-off, |Ac| = 1 the integrator's closed-loop gain at f_c, and
 //!        delta = 8 % the error allowed there: 82.8 MHz. The table's 80 MHz
 //!        is that bound for delta = 8.3 %; with 10 % margin the design aims
 //!        at 91 MHz at the slow corner.
-//!    (b) Noise, from eq. 8: 8 kT gamma / gm1 (1 + gm3/gm1) <= (8 nV)^2 at
+//!    (b) Noise, from the baseband LPF paper's eq. 8 (section 4): 8 kT gamma / gm1 (1 + gm3/gm1) <= (8 nV)^2 at
 //!        1 MHz asks gm1 >= 1.4 mS for the thermal part alone (gamma of the
 //!        pair from the kit sweep, about 1.9, not 2/3); sky130's flicker adds
 //!        about as much again at 1 MHz, so the row needs about twice that.
@@ -27,7 +27,7 @@
 //!    - pair M1/M2: gm/ID 17 at L = 1 (moderate inversion, near the weak
 //!      end: most gm per uA; L = 1 for gain and for matching area);
 //!    - loads M3/M4: gm/ID 8.2 at L = 1.5 (strong inversion: small gm3/gm1 for
-//!      noise and offset, eq. 8 and Pelgrom);
+//!      noise and offset, the baseband LPF paper's eq. 8 and Pelgrom);
 //!    - second stage M6/M7: gm/ID 10.4 at L = 0.5 (short: fT for p2; its gate
 //!      is the first stage's output, C1).
 //! 4. Compensation: Cc = 0.92 CL per side (pole splitting saturates near
@@ -249,7 +249,7 @@ pub struct Hand {
     pub f_slow: f64,
     pub f_fast: f64,
     pub pm_cmfb_deg: f64,
-    /// noise (eq. 8, thermal), [tt, ss, ff]
+    /// noise (baseband LPF paper, eq. 8, thermal), [tt, ss, ff]
     pub noise_eq8: [f64; 3],
     /// offset: Pelgrom sigma, and M1 two fingers short (signed, v(outp) - v(outn))
     pub sigma: f64,
@@ -543,7 +543,7 @@ mod tests {
     #[test]
     fn the_filter_asks_for_the_tables_gbw() {
         let h = Sizing::design().hand();
-        // eq. 7: (1/0.08 - 1) x 2 x 3.6 MHz
+        // baseband LPF paper, eq. 7: (1/0.08 - 1) x 2 x 3.6 MHz
         assert!((h.gbw_eq7 - 82.8e6).abs() < 1e3, "{}", h.gbw_eq7);
         assert!(h.gbw_eq7 / GBW_MIN < 1.1 && h.gbw_eq7 >= GBW_MIN, "the required 80 MHz is the bound for delta near 8 %");
         // noise: the thermal part alone asks more gm1 than the design spends

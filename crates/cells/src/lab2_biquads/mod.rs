@@ -10,7 +10,7 @@
 //! 1.41 x 3.5 um res_high_po units, each capacitor 5 x 5 um cap_mim_m3_1
 //! units in parallel (instances of at most 64 units, `m = mult`).
 //!
-//! Biquad k (the low-Q section first), per side p/n, the paper's names
+//! Biquad k (the low-Q section first), per side p/n, the baseband LPF paper's names
 //! (section 2, Fig. 1): RINk from the input into the first OTA's summing
 //! node, CQk and RQk across the first OTA (the lossy integrator), RAk from
 //! its output into the second OTA, CIk across the second (the lossless

@@ -41,7 +41,8 @@ Status:
 - lab 2, `lab2_biquads`, at stage `schematic` (part 1: the response):
   the 4th-order 0.1 dB Chebyshev prototype synthesized in code a student
   reads (`crates/filter`: epsilon, the poles, each section's f0 and Q, the
-  fully differential Tow-Thomas mapping with the paper's Ra, Rb, RQ and C,
+  fully differential Tow-Thomas mapping with the baseband LPF paper's Ra, Rb, RQ and C
+  (section 2, Fig. 1),
   whole res_high_po and cap_mim_m3_1 units for the twelve settings, the
   pre-distortion for the OTA's finite GBW), built at 3.6 MHz as two
   biquads on four lab1_ota at transistor level, and graded at tt, ss with
@@ -59,6 +60,18 @@ Status:
   requirements' figures or a hand analysis stated in the table, and the items
   (reference, template, checker, benches, views, faults) still to build;
   every one of them stands in `make unmet` until built.
+
+## Papers
+
+The two papers the labs follow, cited by short title with the section,
+equation, figure or table:
+
+- baseband LPF paper: "A baseband LPF for GSM, TD-SCDMA and WCDMA
+  multi-mode transmitters" (the filter, its Tow-Thomas biquads, the
+  op-amp's eqs. 7 and 8, the capacitor-bypass array, the tuning loop);
+- programmable baseband chain paper: "A programmable baseband chain for a
+  GSM/DECT fully integrated CMOS RF receiver" (cited by nothing in the
+  repository yet).
 
 ## Two commands
 
@@ -211,7 +224,7 @@ It is empty only when every requirement is met; `make release-check` fails while
 it holds anything. A table's rows may be taken over a sweep (`sweep =
 "fc"`, `[sweeps.fc]` from, to, step: lab 3's 12 cut-off settings, lab 4's 81
 gain settings), the figure being the worst setting's; a row of kind
-`compared` is printed beside a paper's figure and never graded (lab 3's
+`compared` is printed beside a figure of the baseband LPF paper and never graded (lab 3's
 IIP3 with and without the bypass switch).
 
 `specs/requirements.toml` ties the requirements (copied unchanged to
@@ -230,7 +243,8 @@ is `benches/README.md`). Its spec table names, for every row, the bench and
 the result key that give the figure (and, for a Monte Carlo row, the
 statistic of the draws), and for every cross-check the two figures, or a
 figure and an op-point estimate (Pelgrom on the matched pairs the table
-names, eq. 8's thermal noise with the kit's gamma, slew as I/C), with the
+names, the thermal noise of the baseband LPF paper, section 4, eq. 8, with the kit's
+gamma, slew as I/C), with the
 ratio or difference they must agree to. `crates/sim` runs whatever a table
 names and knows no block, bench or device by name; a table whose benches do
 not drive exactly its ports, or whose stage is `planned`, is refused before

@@ -74,7 +74,7 @@ Each figure against the same quantity from an independent bench or an op-point e
 | pm_settle: PM: open-loop phase at the AC crossing against the phase margin read from the error spectrum of the closed-loop step | ac_ol.pm_ol_deg | settle.pm_settle_cross_deg | within 3.00 deg | 80.31 deg / 80.27 deg; 75.30 deg / 75.35 deg | 78.18 deg / 78.12 deg; 76.23 deg / 76.26 deg | 79.54 deg / 79.64 deg; 68.84 deg / 68.86 deg |
 | pm_cmfb_overshoot: CMFB PM: in-phase probes against the overshoot of an output common-mode step (zeta from the overshoot, PM of the equivalent two-pole loop) | loopgain_cm.pm_cmfb_deg | cm_step.pm_cmfb_step_deg | within 5.00 deg | 62.05 deg / 60.81 deg; 57.05 deg / 56.72 deg | 60.33 deg / 59.60 deg; 54.55 deg / 54.63 deg | 64.54 deg / 62.52 deg; 60.39 deg / 59.37 deg |
 | cm_ugf_step: CM loop crossing: in-phase probes against the crossing read from the error spectrum of the CM step | loopgain_cm.cm_ugf_hz | cm_step.cm_ugf_step_cross_hz | ratio within 1.15, same sign | 27.293 MHz / 28.163 MHz; 24.421 MHz / 25.465 MHz | 22.762 MHz / 23.569 MHz; 20.387 MHz / 21.317 MHz | 31.172 MHz / 32.126 MHz; 27.941 MHz / 29.130 MHz |
-| noise_eq8: thermal input noise at 1 MHz (total less the fitted flicker part) against eq. 8 from the op point's gm1, gm3 and the kit's gamma | noise.noise_thermal_in_v_rthz | estimate.noise_eq8 | ratio within 1.3, same sign | 7.946 nV/rtHz / 7.848 nV/rtHz; 8.096 nV/rtHz / 7.848 nV/rtHz | 10.236 nV/rtHz / 10.087 nV/rtHz; 10.425 nV/rtHz / 10.087 nV/rtHz | 6.368 nV/rtHz / 6.286 nV/rtHz; 6.496 nV/rtHz / 6.286 nV/rtHz |
+| noise_eq8: thermal input noise at 1 MHz (total less the fitted flicker part) against the baseband LPF paper's eq. 8 (section 4) from the op point's gm1, gm3 and the kit's gamma | noise.noise_thermal_in_v_rthz | estimate.noise_eq8 | ratio within 1.3, same sign | 7.946 nV/rtHz / 7.848 nV/rtHz; 8.096 nV/rtHz / 7.848 nV/rtHz | 10.236 nV/rtHz / 10.087 nV/rtHz; 10.425 nV/rtHz / 10.087 nV/rtHz | 6.368 nV/rtHz / 6.286 nV/rtHz; 6.496 nV/rtHz / 6.286 nV/rtHz |
 | idd_tran: supply current: op point against the transient average | op.idd_a | idd_tran.idd_tran_a | ratio within 1.01, same sign | 796.828 uA / 796.814 uA; 799.843 uA / 799.844 uA | 806.725 uA / 806.705 uA; 802.474 uA / 802.462 uA | 785.228 uA / 785.201 uA; 797.963 uA / 797.960 uA |
 | idd_devices: supply current: the op bench's vdd source against the table's bias current plus the drain current of every device with its channel on vdd at the op point (an independent source: a bias branch dropped from vdd in both the op and the transient bench leaves those two agreeing, not this) | op.idd_a | estimate.idd_devices | ratio within 1.005, same sign | 796.828 uA / 796.827 uA; 799.843 uA / 800.418 uA | 806.725 uA / 807.682 uA; 802.474 uA / 802.592 uA | 785.228 uA / 785.984 uA; 797.963 uA / 799.480 uA |
 | slew_edges: rising against falling slew of the differential output | slew.slew_rise_vps | slew.slew_fall_vps | ratio within 1.3, same sign | 70.127 MV/s / 70.129 MV/s; 64.657 MV/s / 64.810 MV/s | 73.968 MV/s / 73.968 MV/s; 68.613 MV/s / 68.727 MV/s | 68.123 MV/s / 68.123 MV/s; 62.602 MV/s / 62.792 MV/s |
@@ -105,9 +105,9 @@ The sizing code's hand model (crates/cells) against the pre-layout benches; sign
 
 GBW by hand is gm1/(2 pi Cc), the gain-bandwidth product; the row is the |A| = 1 crossing, which the nulling-resistor zero lifts above the product (ac_ol.gbw_product_hz is the product, held against the settling error area).
 
-Noise by hand is eq. 8, thermal only (gamma of the pair 1.89 from the kit sweep); the bench's total at 1 MHz adds the flicker part, about as large.
+Noise by hand is the baseband LPF paper's eq. 8 (section 4), thermal only (gamma of the pair 1.89 from the kit sweep); the bench's total at 1 MHz adds the flicker part, about as large.
 
-The filter asks (eq. 7, f_c = 3.6 MHz, |Ac| = 1, delta = 8 %) GBW >= 82.8 MHz; noise of 8 nV/rtHz would ask gm1 >= 1.45 mS for the thermal part alone, against 1.27 mS spent.
+The filter asks (baseband LPF paper, section 4, eq. 7, f_c = 3.6 MHz, |Ac| = 1, delta = 8 %) GBW >= 82.8 MHz; noise of 8 nV/rtHz would ask gm1 >= 1.45 mS for the thermal part alone, against 1.27 mS spent.
 
 Systematic offset: none by symmetry; M1 two fingers short gives -(ID/gm1) ln(16/14) = -7.80 mV by hand (the requirements' offset fault, tests/faults/lab1_ota/pair_short_two_fingers.py).
 
@@ -126,7 +126,7 @@ Each of the requirements' six binding rows is confirmed from hand analysis (the 
 | row | kind | required | limit | decision | reason |
 |---|---|---|---|---|---|
 | dc_gain | binding | 60.00 dB | 60.00 dB | confirmed | confirmed: the hand gain A1 A2 (gm/gds from the kit sweep) is 70 to 72 dB at the three corners; 60 dB keeps the integrator error from finite gain under 0.1 %. |
-| gbw | binding | 80.000 MHz | 80.000 MHz | confirmed | confirmed: eq. 7 with f_c = 3.6 MHz, \|Ac\| = 1 and delta = 8 % asks 82.8 MHz (80 MHz is that bound at delta = 8.3 %); the hand design gives gm1/(2 pi Cc) = 101 MHz at ss. |
+| gbw | binding | 80.000 MHz | 80.000 MHz | confirmed | confirmed: the baseband LPF paper's eq. 7 (section 4) with f_c = 3.6 MHz, \|Ac\| = 1 and delta = 8 % asks 82.8 MHz (80 MHz is that bound at delta = 8.3 %); the hand design gives gm1/(2 pi Cc) = 101 MHz at ss. |
 | pm | binding | 60.00 deg | 60.00 deg | confirmed | confirmed: the hand poles and the nulling-resistor zero give 66 to 71 deg at the three corners. |
 | pm_cmfb | binding | 45.00 deg | 45.00 deg | confirmed | confirmed: the hand CM loop (fast path crossing near 29 MHz, slow-path doublet, output pole) gives 63 deg. |
 | offset_sys | binding | none | 500.000 uV | added | the requirements name the fault (one input device two fingers short) but no figure. A symmetric design has none; 0.5 mV is half the random offset sigma limit, so the systematic part never eats more than a sixth of the 3-sigma offset budget, and the fault's several mV fail it at every corner. |

@@ -20,9 +20,9 @@ Stage: Schematic. Each cell: figure (margin to the limit; negative is a miss), s
 | ripple_mc | binding | <= 0.80 dB | none | mc.ripple_db.max | 0.38 dB (+0.42 dB) | | |
 | fc_err_mc | binding | <= 3.0000 % | none | mc.fc_err.absmax | 0.8390 % (+2.1610 %) | | |
 | offset_out_sigma | binding | <= 5.000 mV | none | mc.offset_out_v.sigma | 3.872 mV (+1.128 mV) | | |
-| ntf_ra2 | binding | <= 1.00 dB | none | noise.ntf_ra2_err_db | not built: lab 2 part 2 (the noise bench, benches/lab2_biquads/noise.sp, with eqs. 2 and 3) | | |
-| ntf_op | binding | <= 1.00 dB | none | noise.ntf_op_err_db | not built: lab 2 part 2 (the noise bench, benches/lab2_biquads/noise.sp, with eqs. 2 and 3) | | |
-| noise_share | binding | >= 50.0000 % | none | noise.share_last | not built: lab 2 part 2 (the noise bench, benches/lab2_biquads/noise.sp, with eqs. 2 and 3) | | |
+| ntf_ra2 | binding | <= 1.00 dB | none | noise.ntf_ra2_err_db | not built: lab 2 part 2 (the noise bench, benches/lab2_biquads/noise.sp, with the baseband LPF paper's eqs. 2 and 3) | | |
+| ntf_op | binding | <= 1.00 dB | none | noise.ntf_op_err_db | not built: lab 2 part 2 (the noise bench, benches/lab2_biquads/noise.sp, with the baseband LPF paper's eqs. 2 and 3) | | |
+| noise_share | binding | >= 50.0000 % | none | noise.share_last | not built: lab 2 part 2 (the noise bench, benches/lab2_biquads/noise.sp, with the baseband LPF paper's eqs. 2 and 3) | | |
 | idd | stretch | <= 4.800 mA | none | op.idd_a | 3.195 mA (+1.605 mA) | 3.222 mA (+1.578 mA) | 3.188 mA (+1.612 mA) |
 
 Beside the rows, not graded (pre-layout):
@@ -36,7 +36,7 @@ Beside the rows, not graded (pre-layout):
 
 dc_gain_err: hand analysis: the gain is a ratio of like resistors (res_high_po against res_high_po: no corner moves it) and the OTA's 60 dB gain costs about 0.02 dB per biquad (noise gain 2 over A); 0.2 dB is twice the prototype's ripple, so a gain error never reads as ripple. Milestone: confirmed; by hand (each biquad's first-OTA DC noise gain, 3.7 and 2.6, over lab 1's hand gain of 70 to 72 dB) the error is 0.01 to 0.02 dB at the three corners, a tenth of the limit.
 
-ripple: hand analysis: the prototype's 0.1 dB (the requirements' figure, in params.ripple_proto_db) plus the error eq. 7 allows an OTA that just meets lab 1's 80 MHz GBW limit at 3.6 MHz (delta = 8.3 %, 0.69 dB); the one-pole model with Q pre-distorted at tt gives 0.1 to 0.6 dB over lab 1's post-layout GBW spread. Milestone: confirmed; the synthesis's one-pole model (crates/filter, pre-distorted at lab 1's tt product of 105.7 MHz, whole units, at each corner's own RC product) gives 0.24, 0.40 and 0.21 dB at tt, ss and ff (the ripple grows either side of the GBW it was pre-distorted for: the droop one way, the peak the other), and 0.34 dB for an OTA at lab 1's 80 MHz limit at the nominal RC product: under half the limit. The same OTA at the ll corner's RC product (f0 1.38 times higher, before lab 5 tunes it) would give 1.03 dB by hand: the limit holds for lab 1's OTA as built, not for one at its limit untuned.
+ripple: hand analysis: the prototype's 0.1 dB (the requirements' figure, in params.ripple_proto_db) plus the error the baseband LPF paper's eq. 7 allows an OTA that just meets lab 1's 80 MHz GBW limit at 3.6 MHz (delta = 8.3 %, 0.69 dB); the one-pole model with Q pre-distorted at tt gives 0.1 to 0.6 dB over lab 1's post-layout GBW spread. Milestone: confirmed; the synthesis's one-pole model (crates/filter, pre-distorted at lab 1's tt product of 105.7 MHz, whole units, at each corner's own RC product) gives 0.24, 0.40 and 0.21 dB at tt, ss and ff (the ripple grows either side of the GBW it was pre-distorted for: the droop one way, the peak the other), and 0.34 dB for an OTA at lab 1's 80 MHz limit at the nominal RC product: under half the limit. The same OTA at the ll corner's RC product (f0 1.38 times higher, before lab 5 tunes it) would give 1.03 dB by hand: the limit holds for lab 1's OTA as built, not for one at its limit untuned.
 
 fc_err: hand analysis: the RC spread is lab 5's to tune, so the error is taken against the corner's RC product; what is left is the OTA's part (under 1 % over the GBW spread once f0 is pre-distorted) and mismatch (0.3 % sigma); 3 % is that sum three times over and under lab 5's 5 % window, so tuning stays the larger term. Milestone: confirmed; the one-pole model gives -0.83 to -0.88 % over lab 1's GBW spread (whole-unit rounding included), under a third of the limit.
 
@@ -50,7 +50,7 @@ fc_err_mc: as fc_err. Milestone: confirmed, as fc_err.
 
 offset_out_sigma: hand analysis: four OTAs of lab 1's 1 mV sigma limit, each amplified by its noise gain at DC (1 + Rb/Ra = 2, the integrators' offsets through the loop about 1) and by the second biquad's 0 dB: about 2.5 mV root-sum-square at the limit; 5 mV is twice that, a 30-run sigma being good to about 13 %. Milestone: confirmed, with the noise gains corrected: with RQ in the first OTA's node its DC noise gain is 1 + Rb/Rin + Rb/RQ (3.71 and 2.59) and the second's Rb/RQ (1.71 and 0.59; crates/filter::dc_noise_gains), root-sum-square 4.88: lab 1's Pelgrom sigma by hand, 0.685 mV, gives 3.34 mV, and lab 1's 1 mV limit 4.88 mV; both under 5 mV.
 
-ntf_ra2: hand analysis: eq. 2 assumes an ideal op-amp; over the band the OTA's loop gain stays above 5, so the equation holds to about 1 dB; a wrong branch or a missing sqrt(2) (3 dB) fails. Milestone: confirmed as the hand analysis stands (lab 1's tt product of 105.7 MHz over 7.2 MHz is 14.7, over the last OTA's noise gain of at most 2.6 still above 5); part 2 measures it.
+ntf_ra2: hand analysis: the baseband LPF paper's eq. 2 assumes an ideal op-amp; over the band the OTA's loop gain stays above 5, so the equation holds to about 1 dB; a wrong branch or a missing sqrt(2) (3 dB) fails. Milestone: confirmed as the hand analysis stands (lab 1's tt product of 105.7 MHz over 7.2 MHz is 14.7, over the last OTA's noise gain of at most 2.6 still above 5); part 2 measures it.
 
 ntf_op: as ntf_ra2. Milestone: confirmed as ntf_ra2.
 
@@ -93,7 +93,7 @@ The sizing code's hand model (crates/cells) against the pre-layout benches; sign
 
 Hand figures: the synthesis of crates/filter with one-pole OTAs (A = 2 pi GBW / s) of lab1_ota's gain-bandwidth product before layout at each corner (105.7, 89.1, 120.1 MHz at tt, ss, ff: datasheets/lab1_ota.md, ac_ol.gbw_product_hz), the elements in whole units at the corner's own RC product (every f0 over RC_SCALE, so the OTA acts as one of RC_SCALE times its GBW; fc_err by hand is the OTA's part and the rounding's); the DC gain error adds each biquad's first-OTA noise gain over lab 1's hand gain A0; the offset sigma is lab 1's Pelgrom sigma by hand (685 uV) through the four OTAs' DC noise gains 3.71, 1.71, 2.59, 0.59 (root-sum-square 4.88).
 
-The prototype (4th order, 0.1 dB, eps = 0.15262): sections f0/fc = 0.7893, Q = 0.6188 and f0/fc = 1.1533, Q = 2.1829; -3 dB at 1.2131 fc, -2.9103 dB under the DC gain; fc is the ripple edge, where the response returns to its DC level (the convention of the paper's 0.3 to 3.6 MHz settings), the -3 dB point a level every bench can find. Biquad 1 is the low-Q section, so that the high-Q section's peak never reaches the node between them.
+The prototype (4th order, 0.1 dB, eps = 0.15262): sections f0/fc = 0.7893, Q = 0.6188 and f0/fc = 1.1533, Q = 2.1829; -3 dB at 1.2131 fc, -2.9103 dB under the DC gain; fc is the ripple edge, where the response returns to its DC level (the convention of the baseband LPF paper's 0.3 to 3.6 MHz settings), the -3 dB point a level every bench can find. Biquad 1 is the low-Q section, so that the high-Q section's peak never reaches the node between them.
 
 Biquad 1: prototype f0 2.8413 MHz, Q 0.6188; pre-distorted design f0 2.9675 MHz, Q 0.5903; in units Rin 24 (26.02 kohm), Ra 24 (26.02 kohm), Rb 24 (26.02 kohm), RQ 14 (15.18 kohm), C 39 units (2.069 pF) each integrator: f0 2.9572 MHz, Q 0.5833, gain Rb/Rin = 1 (0 dB); what the rounding leaves: f0 -0.35 %, Q -1.18 %; with the tt OTA model it realizes f0 2.8318 MHz, Q 0.6112.
 
@@ -129,14 +129,14 @@ Each limit is confirmed from the hand analysis of the synthesis (crates/filter: 
 | row | kind | required | limit | decision | reason |
 |---|---|---|---|---|---|
 | dc_gain_err | binding | none | 0.20 dB | added | hand analysis: the gain is a ratio of like resistors (res_high_po against res_high_po: no corner moves it) and the OTA's 60 dB gain costs about 0.02 dB per biquad (noise gain 2 over A); 0.2 dB is twice the prototype's ripple, so a gain error never reads as ripple. Milestone: confirmed; by hand (each biquad's first-OTA DC noise gain, 3.7 and 2.6, over lab 1's hand gain of 70 to 72 dB) the error is 0.01 to 0.02 dB at the three corners, a tenth of the limit. |
-| ripple | binding | none | 0.80 dB | added | hand analysis: the prototype's 0.1 dB (the requirements' figure, in params.ripple_proto_db) plus the error eq. 7 allows an OTA that just meets lab 1's 80 MHz GBW limit at 3.6 MHz (delta = 8.3 %, 0.69 dB); the one-pole model with Q pre-distorted at tt gives 0.1 to 0.6 dB over lab 1's post-layout GBW spread. Milestone: confirmed; the synthesis's one-pole model (crates/filter, pre-distorted at lab 1's tt product of 105.7 MHz, whole units, at each corner's own RC product) gives 0.24, 0.40 and 0.21 dB at tt, ss and ff (the ripple grows either side of the GBW it was pre-distorted for: the droop one way, the peak the other), and 0.34 dB for an OTA at lab 1's 80 MHz limit at the nominal RC product: under half the limit. The same OTA at the ll corner's RC product (f0 1.38 times higher, before lab 5 tunes it) would give 1.03 dB by hand: the limit holds for lab 1's OTA as built, not for one at its limit untuned. |
+| ripple | binding | none | 0.80 dB | added | hand analysis: the prototype's 0.1 dB (the requirements' figure, in params.ripple_proto_db) plus the error the baseband LPF paper's eq. 7 allows an OTA that just meets lab 1's 80 MHz GBW limit at 3.6 MHz (delta = 8.3 %, 0.69 dB); the one-pole model with Q pre-distorted at tt gives 0.1 to 0.6 dB over lab 1's post-layout GBW spread. Milestone: confirmed; the synthesis's one-pole model (crates/filter, pre-distorted at lab 1's tt product of 105.7 MHz, whole units, at each corner's own RC product) gives 0.24, 0.40 and 0.21 dB at tt, ss and ff (the ripple grows either side of the GBW it was pre-distorted for: the droop one way, the peak the other), and 0.34 dB for an OTA at lab 1's 80 MHz limit at the nominal RC product: under half the limit. The same OTA at the ll corner's RC product (f0 1.38 times higher, before lab 5 tunes it) would give 1.03 dB by hand: the limit holds for lab 1's OTA as built, not for one at its limit untuned. |
 | fc_err | binding | none | 3.0000 % | added | hand analysis: the RC spread is lab 5's to tune, so the error is taken against the corner's RC product; what is left is the OTA's part (under 1 % over the GBW spread once f0 is pre-distorted) and mismatch (0.3 % sigma); 3 % is that sum three times over and under lab 5's 5 % window, so tuning stays the larger term. Milestone: confirmed; the one-pole model gives -0.83 to -0.88 % over lab 1's GBW spread (whole-unit rounding included), under a third of the limit. |
 | stopband | binding | none | 22.00 dB | added | hand analysis: the prototype gives 23.3 dB at 2 fc; a cut-off 3 % high (the fc_err limit) leaves 22.2 dB; the OTA's Q rise only adds attenuation there. Milestone: confirmed; the one-pole model gives 23.3 to 24.0 dB at the corners' own RC product (required 22 dB: a cut-off 3 % high). |
 | dc_gain_err_mc | binding | none | 0.20 dB | added | as dc_gain_err: resistor ratio mismatch of about 0.3 % per biquad (Pelgrom, 2.06 % um over sqrt(W L), a few units per resistor) is 0.04 dB sigma over two biquads, 0.1 dB at the largest of 30 draws. Milestone: confirmed; a 24-unit resistor of 1.41 x 3.5 um units scatters by 0.27 % (kit Pelgrom: 1.3 % a unit, body and heads), a Rb/Rin ratio by 0.38 %, 0.03 dB per biquad: 0.1 dB at the largest of 30 draws, with the OTAs' offsets riding on no DC current. |
 | ripple_mc | binding | none | 0.80 dB | added | as ripple: mismatch moves the high-Q section's Q by about 0.3 % (1 sigma), 0.03 dB of peaking. Milestone: confirmed, as ripple: 0.24 dB at tt by hand and 0.03 dB of mismatch. |
 | fc_err_mc | binding | none | 3.0000 % | added | as fc_err. Milestone: confirmed, as fc_err. |
 | offset_out_sigma | binding | none | 5.000 mV | added | hand analysis: four OTAs of lab 1's 1 mV sigma limit, each amplified by its noise gain at DC (1 + Rb/Ra = 2, the integrators' offsets through the loop about 1) and by the second biquad's 0 dB: about 2.5 mV root-sum-square at the limit; 5 mV is twice that, a 30-run sigma being good to about 13 %. Milestone: confirmed, with the noise gains corrected: with RQ in the first OTA's node its DC noise gain is 1 + Rb/Rin + Rb/RQ (3.71 and 2.59) and the second's Rb/RQ (1.71 and 0.59; crates/filter::dc_noise_gains), root-sum-square 4.88: lab 1's Pelgrom sigma by hand, 0.685 mV, gives 3.34 mV, and lab 1's 1 mV limit 4.88 mV; both under 5 mV. |
-| ntf_ra2 | binding | none | 1.00 dB | added | hand analysis: eq. 2 assumes an ideal op-amp; over the band the OTA's loop gain stays above 5, so the equation holds to about 1 dB; a wrong branch or a missing sqrt(2) (3 dB) fails. Milestone: confirmed as the hand analysis stands (lab 1's tt product of 105.7 MHz over 7.2 MHz is 14.7, over the last OTA's noise gain of at most 2.6 still above 5); part 2 measures it. |
+| ntf_ra2 | binding | none | 1.00 dB | added | hand analysis: the baseband LPF paper's eq. 2 assumes an ideal op-amp; over the band the OTA's loop gain stays above 5, so the equation holds to about 1 dB; a wrong branch or a missing sqrt(2) (3 dB) fails. Milestone: confirmed as the hand analysis stands (lab 1's tt product of 105.7 MHz over 7.2 MHz is 14.7, over the last OTA's noise gain of at most 2.6 still above 5); part 2 measures it. |
 | ntf_op | binding | none | 1.00 dB | added | as ntf_ra2. Milestone: confirmed as ntf_ra2. |
 | noise_share | binding | none | 50.0000 % | added | the requirements: the last op-amp and Ra2 dominate; dominate is read as more than half the output noise power out of band, where the first biquad's noise is 49 dB down the second's stopband. Milestone: confirmed as the requirements reads it; part 2 measures it. |
 | idd | stretch | none | 4.800 mA | added | the requirements give no figure; four times lab 1's 1.2 mA limit. Milestone: confirmed; four OTAs of lab 1's 0.80 mA and the 40 uA bias mirror: 3.2 mA. |

@@ -18,12 +18,12 @@ it is independent of the figure it checks.
 
 | file | circuit | prints | graded / checked |
 |---|---|---|---|
-| op.sp | unity feedback, crossed | `idd_a`, `offset_sys_v` = v(outp)-v(outn), `vocm_err_v`, device op points; `@@!` when latched | rows idd, offset_sys, vocm_err; the estimates (Pelgrom, eq. 8, I/C, the supply current from the devices) |
+| op.sp | unity feedback, crossed | `idd_a`, `offset_sys_v` = v(outp)-v(outn), `vocm_err_v`, device op points; `@@!` when latched | rows idd, offset_sys, vocm_err; the estimates (Pelgrom, baseband LPF paper eq. 8, I/C, the supply current from the devices) |
 | ac_ol.sp | differential loop closed at DC only (L/C), input CM held | `dc_gain_db`, `gbw_hz` (\|A\| = 1), `gbw_product_hz` (\|A\| f on the asymptote), `pm_ol_deg` | rows dc_gain, gbw |
 | loopgain.sp | unity feedback, Tian probes in both outputs, anti-phase | `pm_deg`, `loop_ugf_hz`, `loop_dc_db`; `@@!` below 1 or positive | row pm |
 | loopgain_cm.sp | the same probes in phase | `pm_cmfb_deg`, `cm_ugf_hz`, `cm_loop_dc_db` | row pm_cmfb |
 | startup.sp | plain connection, vdd and bias ramped from 0, `uic`, no nodeset, no helper | `startup_vocm_err_v`, `startup_vod_v`; `@@!` if latched | row startup |
-| noise.sp | `.noise` at 10 k, 100 k, 1 MHz, input-referred | `noise_in_v_rthz`, `noise_flicker_in_v_rthz` (3-point fit), `noise_thermal_in_v_rthz` | row noise; check against eq. 8 |
+| noise.sp | `.noise` at 10 k, 100 k, 1 MHz, input-referred | `noise_in_v_rthz`, `noise_flicker_in_v_rthz` (3-point fit), `noise_thermal_in_v_rthz` | row noise; check against the baseband LPF paper, section 4, eq. 8 |
 | slew.sp | large differential step, unity follower | `slew_rise_vps`, `slew_fall_vps`, `slew_vps` (the slower), each edge from its own settled plateaus; `@@!` for an edge that does not settle or a follower that does not follow | row slew; edges against each other and I/C |
 | mc.sp | `_mm` section, `setseed`, `reset` per draw, unity feedback | `draw.offset_v.<k>`, `draw.cmrr_db.<k>`, `draw.psrr_db.<k>`; `@@! draw <k>: op point latched` | rows offset_sigma (sigma), cmrr and psrr (min over the draws); no statistic unless every draw gave a value |
 | settle.sp | small step, unity follower by controlled sources | `gbw_settle_hz` (error area: 1/wu), `gbw_settle_cross_hz`, `pm_settle_cross_deg` (error spectrum) | checks of gbw, the product and pm |

@@ -30,7 +30,7 @@ not graded) are the same at the nominal RC product.
 The tran bench's 4 ns step moves its figures by under 0.1 % against 2 ns
 (8 ns: 0.4 % on the cut-off, 0.24 dB at 2 fc); it agrees with the ac bench
 to 0.03 dB (DC gain, ripple), 0.2 % (cut-off) and 0.12 dB (2 fc) at the
-three corners. Part 2 (noise.sp, eqs. 2 and 3, the noise share) is not
+three corners. Part 2 (noise.sp, the baseband LPF paper's eqs. 2 and 3 of section 2, the noise share) is not
 written: those rows are `pending` in the table.
 
 `um build lab2_biquads` (the short forms: 100 AC points per decade, 30

@@ -2,8 +2,8 @@
 
 Sign-off gates for sky130A, one module per tool idea, with the Tcl templates
 beside the crate in `tcl/` (filled in from Rust, paths brace-quoted).
-The measured facts behind every switch are in `shared/notes/signoff.md` and
-`shared/notes/passives.md`.
+Each switch says beside it in the code why it is set, and what was measured
+to set it.
 
 | gate | function | pass |
 |---|---|---|

@@ -9,18 +9,18 @@ Lab 1 is that op-amp, `lab1_ota`: a two-stage Miller OTA (nfet input pair,
 pfet common-source second stage, Miller capacitors with nulling resistors)
 with a common-mode feedback loop that holds the outputs' mean at `vcmref`.
 
-Two of the filter's needs set its table (the paper "A baseband LPF for
+Two of the filter's needs set its table (the baseband LPF paper, "A baseband LPF for
 GSM, TD-SCDMA and WCDMA multi-mode transmitters", section 4, "Operational
 amplifier design"):
 
-- eq. 7, the integrator error: an op-amp of finite GBW moves the
+- baseband LPF paper, eq. 7, the integrator error: an op-amp of finite GBW moves the
   integrator's gain and phase at the cut-off; to keep that error under
   delta at f_c, GBW >= |Ac/delta - 1| |1 + Ac| f_c. With f_c = 3.6 MHz (the
   highest cut-off), |Ac| = 1 and delta = 8 % that is 82.8 MHz; the table's
   80 MHz is the same bound at delta = 8.3 %.
-- eq. 8, the input noise of the pair and its loads: 8 kT gamma / gm1 (1 +
+- baseband LPF paper, eq. 8, the input noise of the pair and its loads: 8 kT gamma / gm1 (1 +
   gm3/gm1) per hertz. The filter's out-of-band noise is set by the last
-  op-amp's input noise (section 2 of the same paper), so gm1 must be large
+  op-amp's input noise (baseband LPF paper, section 2), so gm1 must be large
   and gm3/gm1 small.
 
 The rest of the table follows from using the cell in the filter: DC gain
@@ -60,7 +60,7 @@ Ports, in order: vdd vss ibias inp inn outp outn cmsp cmsn vcmref. Conditions: 2
 ## The steps
 
 1. **Hand analysis.** Read crates/cells/src/lab1_ota/sizing.rs top to
-   bottom: the filter's needs (eq. 7 and eq. 8) to gm1 and Cc, the currents
+   bottom: the filter's needs (baseband LPF paper, eqs. 7 and 8) to gm1 and Cc, the currents
    as finger counts of the bias mirror, gm/ID per device and the width from
    the kit's own gm/ID tables (benches/gmid/tables/nfet_01v8.csv and
    pfet_01v8.csv: id/W, gm/gds, fT, gamma per L, corner and temperature;
