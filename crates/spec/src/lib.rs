@@ -24,8 +24,9 @@ pub enum Sense {
 }
 
 /// A binding row gates a grade (and CI); a stretch row is measured and
-/// printed only; a compared row is measured and printed beside a paper's
-/// figure (its `limit`), never graded (the brief: "only compared, never
+/// printed only; a compared row is measured and printed beside a figure of
+/// one of the papers (its `limit`; the row's reason names the paper and
+/// section), never graded (the requirements: "only compared, never
 /// graded").
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
 #[serde(rename_all = "lowercase")]
@@ -148,11 +149,11 @@ pub struct SpecRow {
     pub sense: Sense,
     pub unit: String,
     pub kind: Kind,
-    /// The figure as the brief (or the issue) gave it; `None` where the brief
-    /// names no number (then `reason` says where the limit comes from).
+    /// The figure the requirements give; `None` where they give no number
+    /// (then `reason` says where the limit comes from).
     #[serde(default)]
-    pub brief: Option<f64>,
-    /// Why the limit differs from `brief`, or where it comes from.
+    pub required: Option<f64>,
+    /// Why the limit differs from `required`, or where it comes from.
     #[serde(default)]
     pub reason: String,
     /// Rows whose figure is a magnitude (offset) are graded on |value|.
@@ -189,7 +190,7 @@ pub struct Attempt {
 }
 
 /// A setting a row is taken over: `from` to `to` in steps of `step`, ends
-/// included (the brief's "0.3 to 3.6 MHz in 0.3 MHz steps").
+/// included (the requirements' "0.3 to 3.6 MHz in 0.3 MHz steps").
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct Sweep {
@@ -208,7 +209,7 @@ impl Sweep {
     }
 }
 
-/// What an item of the brief is: the block's layout, a view delivered with
+/// What an item of the requirements is: the block's layout, a view delivered with
 /// it, a planted fault and its gate, or a lab's reference circuit, student
 /// template, checker, bench or code.
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
@@ -240,7 +241,7 @@ impl ItemKind {
     }
 }
 
-/// An item of the brief that is not a spec row. It leaves the unmet list
+/// An item of the requirements that is not a spec row. It leaves the unmet list
 /// only when the test named by `proof` (`<file>::<test fn>`, from the
 /// repository root) has passed in this build and said so (`proof::Proof`).
 /// No `proof`: not built.
@@ -250,9 +251,9 @@ pub struct Item {
     pub id: String,
     pub kind: ItemKind,
     pub desc: String,
-    /// the brief's words it answers
+    /// the requirements' words it answers
     #[serde(default)]
-    pub brief: String,
+    pub requirement: String,
     #[serde(default)]
     pub proof: Option<String>,
     /// A fault item: the entries of tests/faults/manifest.toml
@@ -324,8 +325,8 @@ pub enum Estimate {
     /// of (gm_pair / gm_input)^2 (s_a^2 + s_b^2)), s the kit's threshold
     /// sigma of each device (A_VT / sqrt(W L)).
     Pelgrom { id: String, from: String, input: [String; 2], pairs: Vec<[String; 2]> },
-    /// Thermal input noise of a differential pair with its load (the paper's
-    /// eq. 8): v^2 = 8 k T (gamma_1 gm1 + gamma_3 gm3) / gm1^2, gamma from
+    /// Thermal input noise of a differential pair with its load (the baseband LPF paper's
+    /// section 4, eq. 8): v^2 = 8 k T (gamma_1 gm1 + gamma_3 gm3) / gm1^2, gamma from
     /// the kit sweep (benches/gmid) at each device's gm/ID.
     ThermalNoise { id: String, from: String, input: [String; 2], load: [String; 2] },
     /// Slew rate I / C: the summed drain currents of `current` (the tail's
@@ -495,6 +496,44 @@ pub struct Extraction {
     pub rc_tie_bodies: Option<bool>,
 }
 
+/// The PVT sweep's grid (`um pvt`): every process x temperature x supply.
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct PvtGrid {
+    pub processes: Vec<kit::Process>,
+    /// degrees Celsius
+    pub temps: Vec<f64>,
+    /// volts
+    pub vdds: Vec<f64>,
+}
+
+/// The layout check's tolerances for a laid-out block.
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct LayoutCheck {
+    /// every matched group: A and B centroids within this, nm
+    pub centroid_tol_nm: i64,
+    /// a differential cell's mirror check; required where the cell names
+    /// mirrored pairs, refused where it names none
+    #[serde(default)]
+    pub mirror: Option<MirrorCheck>,
+}
+
+/// Each net of a pair against its partner, layer by layer.
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct MirrorCheck {
+    /// areas within this share of the larger ...
+    pub area_tol: f64,
+    /// ... or within this, um2
+    pub area_tol_um2: f64,
+    /// x centroids mirrored about the cell's axis within this, nm
+    pub centroid_tol_nm: i64,
+    /// around each matched array, what the mirror check leaves to the
+    /// centroid check, nm
+    pub exempt_margin_nm: i64,
+}
+
 #[derive(Debug, Clone, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Block {
@@ -569,7 +608,7 @@ pub struct FrozenRow {
     pub sense: Sense,
     pub kind: Kind,
     #[serde(default)]
-    pub brief: Option<f64>,
+    pub required: Option<f64>,
     #[serde(default)]
     pub magnitude: bool,
     #[serde(default)]
@@ -589,6 +628,13 @@ pub struct SpecTable {
     pub params: BTreeMap<String, Param>,
     pub corners: Vec<Corner>,
     pub extraction: Option<Extraction>,
+    /// A laid-out block's PVT grid (`um pvt` refuses a table without one).
+    #[serde(default)]
+    pub pvt: Option<PvtGrid>,
+    /// A laid-out block's layout-check tolerances (the sign-off refuses a
+    /// table without them).
+    #[serde(default)]
+    pub layout_check: Option<LayoutCheck>,
     #[serde(default)]
     pub milestone: Option<Milestone>,
     pub rows: Vec<SpecRow>,
@@ -599,7 +645,7 @@ pub struct SpecTable {
     /// Settings a row is taken over (`sweep = "<name>"`).
     #[serde(default)]
     pub sweeps: BTreeMap<String, Sweep>,
-    /// The brief's items of this block that are not rows.
+    /// The requirements' items of this block that are not rows.
     #[serde(default)]
     pub items: Vec<Item>,
     /// The repository root the table was loaded from (not in the file).
@@ -717,7 +763,7 @@ impl SpecRow {
     }
 
     pub fn revised(&self) -> bool {
-        match self.brief {
+        match self.required {
             Some(b) => (b - self.limit).abs() > 1e-12 * b.abs().max(1e-30),
             None => false,
         }
@@ -766,7 +812,7 @@ impl SpecTable {
 
     /// How the table differs from its milestone's frozen copy, one line per
     /// difference (empty: none): a row added, gone, or with another limit,
-    /// sense, kind, brief figure, magnitude, measurement set or statistic;
+    /// sense, kind, required figure, magnitude, measurement set or statistic;
     /// a corner added, gone, moved or at another process, passives,
     /// temperature or supply; another Monte Carlo count or seed. An error
     /// when the table has no milestone or its copy cannot be read.
@@ -794,7 +840,7 @@ impl SpecTable {
             diff("limit", format!("{:e}", r.limit), format!("{:e}", fr.limit));
             diff("sense", format!("{:?}", r.sense), format!("{:?}", fr.sense));
             diff("kind", r.kind.name().into(), fr.kind.name().into());
-            diff("brief", format!("{:?}", r.brief), format!("{:?}", fr.brief));
+            diff("required", format!("{:?}", r.required), format!("{:?}", fr.required));
             diff("magnitude", r.magnitude.to_string(), fr.magnitude.to_string());
             diff("over", format!("{:?}", r.over), format!("{:?}", fr.over));
             diff("stat", format!("{:?}", r.stat), format!("{:?}", fr.stat));
@@ -895,14 +941,14 @@ impl SpecTable {
                 (Over::Corners, Some(_)) => bail!("row {}: a statistic belongs to a Monte Carlo row (over = \"montecarlo\")", r.id),
                 _ => {}
             }
-            match r.brief {
+            match r.required {
                 Some(b) if r.revised() => {
                     if r.reason.trim().is_empty() {
-                        bail!("row {}: limit {} differs from the brief's {} without a reason", r.id, r.limit, b);
+                        bail!("row {}: limit {} differs from the requirements' {} without a reason", r.id, r.limit, b);
                     }
                     revision_within_bounds(r, b)?;
                 }
-                None if r.reason.trim().is_empty() => bail!("row {}: the brief gives no figure; say where the limit comes from (reason)", r.id),
+                None if r.reason.trim().is_empty() => bail!("row {}: the requirements give no figure; say where the limit comes from (reason)", r.id),
                 _ => {}
             }
             if let Some(sw) = &r.sweep {
@@ -993,6 +1039,17 @@ impl SpecTable {
                 }
             }
         }
+        if let Some(g) = &self.pvt {
+            if g.processes.is_empty() || g.temps.is_empty() || g.vdds.is_empty() || g.temps.iter().chain(&g.vdds).any(|x| !x.is_finite()) || g.vdds.iter().any(|v| *v <= 0.0) {
+                bail!("[pvt]: processes, temps and vdds each name at least one point, every supply above 0 V");
+            }
+        }
+        if let Some(l) = &self.layout_check {
+            let m_ok = l.mirror.as_ref().map_or(true, |m| m.area_tol >= 0.0 && m.area_tol_um2 >= 0.0 && m.centroid_tol_nm >= 0 && m.exempt_margin_nm >= 0);
+            if l.centroid_tol_nm < 0 || !m_ok {
+                bail!("[layout_check]: every tolerance is 0 or more");
+            }
+        }
         for k in self.params.keys() {
             if !ident(k) || self.conditions.as_params().iter().any(|(n, _)| n == k) {
                 bail!("param {k}: lower case, digits and _, and not a condition's name");
@@ -1002,9 +1059,9 @@ impl SpecTable {
     }
 }
 
-/// The checklist that ties the brief to the tables (specs/brief.toml) sits
-/// beside them and is not a table.
-pub const CHECKLIST: &str = "brief.toml";
+/// The checklist that ties the requirements to the tables
+/// (specs/requirements.toml) sits beside them and is not a table.
+pub const CHECKLIST: &str = "requirements.toml";
 
 /// Is this file of specs/ a block's table?
 pub fn is_table(p: &Path) -> bool {
@@ -1021,21 +1078,21 @@ pub fn tables_in(specs: &Path) -> Result<Vec<SpecTable>> {
 
 /// A limit may move by a factor of 2 at most: 6 dB on a dB row, 10 degrees on
 /// a phase row, a ratio of 2 otherwise.
-pub fn revision_within_bounds(r: &SpecRow, brief: f64) -> Result<()> {
+pub fn revision_within_bounds(r: &SpecRow, required: f64) -> Result<()> {
     let ok = match r.unit.as_str() {
-        "dB" => (r.limit - brief).abs() <= 6.0 + 1e-9,
-        "deg" => (r.limit - brief).abs() <= 10.0 + 1e-9,
+        "dB" => (r.limit - required).abs() <= 6.0 + 1e-9,
+        "deg" => (r.limit - required).abs() <= 10.0 + 1e-9,
         _ => {
-            if brief == 0.0 || r.limit == 0.0 || brief.signum() != r.limit.signum() {
+            if required == 0.0 || r.limit == 0.0 || required.signum() != r.limit.signum() {
                 false
             } else {
-                let ratio = (r.limit / brief).abs();
+                let ratio = (r.limit / required).abs();
                 (0.5 - 1e-9..=2.0 + 1e-9).contains(&ratio)
             }
         }
     };
     if !ok {
-        bail!("row {}: limit {} is more than a factor of 2 (6 dB, 10 deg) from the brief's {}", r.id, r.limit, brief);
+        bail!("row {}: limit {} is more than a factor of 2 (6 dB, 10 deg) from the requirements' {}", r.id, r.limit, required);
     }
     Ok(())
 }
@@ -1136,7 +1193,7 @@ mod tests {
             sense,
             unit: "dB".into(),
             kind: Kind::Binding,
-            brief: Some(limit),
+            required: Some(limit),
             reason: String::new(),
             magnitude: false,
             over: Over::Corners,
@@ -1170,7 +1227,7 @@ mod tests {
     #[test]
     fn revision_bounds() {
         let mut r = row(Sense::Min, 54.0);
-        r.brief = Some(60.0);
+        r.required = Some(60.0);
         r.reason = "hand analysis".into();
         assert!(revision_within_bounds(&r, 60.0).is_ok());
         r.limit = 53.9;
