@@ -210,7 +210,8 @@ impl Sweep {
 }
 
 /// What an item of the requirements is: the block's layout, a view delivered with
-/// it, a planted fault and its gate, or a lab's reference circuit, student
+/// it, a fault the requirements list with the gate that must catch it, or a
+/// lab's reference circuit, student
 /// template, checker, bench or code.
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
 #[serde(rename_all = "lowercase")]

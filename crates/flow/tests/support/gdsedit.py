@@ -581,3 +581,65 @@ def others_near(g, layer, box, nets, space):
     """Shapes on `layer` of nets other than `nets` within `space` of `box`."""
     near = box.enlarged(space - 1, space - 1)
     return [b for _, b in g.boxes(layer) if b.overlaps(near) and g.net_at(layer, b) not in nets]
+
+
+def bridge_out_gap(kind):
+    """lab1_ota's faults on the facing outp/outn met2 tracks (the sinks'
+    output level): "short" fills the gap, "one_grid" leaves a one-grid
+    overlap, "inside" draws both tracks on to m2.2 apart."""
+    if kind not in ("short", "one_grid", "inside"):
+        fail(f"no out-gap fault of kind {kind!r}")
+    g = gds_from_argv()
+    found = []
+    for _, a in boxes_of_net(g, MET2, "outp"):
+        for _, b in boxes_of_net(g, MET2, "outn"):
+            if a.bottom == b.bottom and a.top == b.top and a.right < b.left:
+                gap = db.Box(a.right, a.bottom, b.left, a.top)
+                if not others_near(g, MET2, gap, ("outp", "outn"), MET2_SPACE):
+                    found.append(gap)
+    if not found:
+        fail("no facing outp/outn met2 tracks with a free gap between them")
+    gap = min(found, key=lambda x: (x.bottom, x.width()))
+    xa, xb, y0, y1 = gap.left, gap.right, gap.bottom, gap.top
+    mid = snap_down((xa + xb) // 2)
+    if kind == "short":
+        pieces = [db.Box(xa, y0, xb, y1)]
+    elif kind == "one_grid":
+        pieces = [db.Box(xa, y0, mid + GRID, y1), db.Box(mid, y0, xb, y1)]
+    else:
+        h = MET2_SPACE // 2
+        if mid - h <= xa or mid + h >= xb:
+            fail("the gap is too narrow for the inside case")
+        pieces = [db.Box(xa, y0, mid - h, y1), db.Box(mid + h, y0, xb, y1)]
+    for p in pieces:
+        g.add(MET2, p)
+    g.save()
+
+
+def mirror_pads(length, off):
+    """lab1_ota's mirror faults: a via3 and a met4 pad on the outp and outn
+    trunks, outp's `length` nm tall and `off` nm towards the axis, outn's 10 um
+    tall on its trunk."""
+    RISE = 2 * 420  # two met2 level pitches (crates/cells/src/wiring.rs)
+    g = gds_from_argv()
+    (_, tp), (_, tn) = trunk(g, "outp"), trunk(g, "outn")
+    if tp.center().x >= tn.center().x:
+        fail("outp's trunk is not left of outn's")
+    y = levels_on(g, tp)[0] + RISE
+    if levels_on(g, tn)[0] + RISE != y:
+        fail("the outputs' lowest levels differ")
+    for net, t, l, dx in (("outp", tp, length, off), ("outn", tn, 10000, 0)):
+        x, w = t.center().x, t.width()
+        v = db.Box(x - VIA3_W // 2, y - VIA3_W // 2, x + VIA3_W // 2, y + VIA3_W // 2)
+        m3 = db.Box(x - w // 2, y - VIA3_W // 2 - MET3_ENC_VIA3_END, x + w // 2, y + VIA3_W // 2 + MET3_ENC_VIA3_END)
+        pad = db.Box(x - w // 2, y - w // 2, x + w // 2, y + w // 2)
+        body = db.Box(x - 500 + dx, y - w // 2, x + 500 + dx, y - w // 2 + l)
+        if not m3.inside(t):
+            fail(f"the via3's met3 pad leaves {net}'s trunk")
+        if others_near(g, MET4, body + pad, (net,), 400) or others_near(g, VIA3, v, (), 200):
+            fail(f"{net}'s met4 pad would come near other met4 or via3")
+        g.add(VIA3, v)
+        g.add(MET3, m3)
+        g.add(MET4, pad)
+        g.add(MET4, body)
+    g.save()
