@@ -284,8 +284,13 @@ pub fn eng(v: f64, unit: &str) -> String {
                 (1e6, "u")
             } else if a >= 1e-9 {
                 (1e9, "n")
-            } else {
+            } else if a >= 1e-12 {
                 (1e12, "p")
+            } else if a >= 1e-15 {
+                (1e15, "f")
+            } else {
+                // noise powers (V^2/Hz) sit near 1e-16: atto keeps three digits
+                (1e18, "a")
             };
             format!("{:.3} {p}{unit}", v * s)
         }

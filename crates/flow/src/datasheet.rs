@@ -3,14 +3,14 @@
 //! the cross-checks the table names, the hand analysis beside the benches,
 //! the milestone decision per row, and the PVT worst case. A laid-out
 //! block's datasheet also gives each row's worst corner after extraction
-//! against the issue's margin goal (`MARGIN_GOAL`).
+//! against the design goal's margin (`MARGIN_GOAL`).
 
 use crate::Signoff;
 use checker::{eng, Report, MC_CORNER};
 use spec::{Grade, Kind, Over, Sense, SpecRow, SpecTable, Stage};
 use std::fmt::Write as _;
 
-/// The issue's design goal for a laid-out block: at least this margin, as a
+/// The design goal for a laid-out block: at least this margin, as a
 /// share of |limit|, on every binding row at its worst corner after
 /// extraction. A goal, not a limit: no row's limit changes and nothing
 /// fails on it; the datasheet says per binding row whether it is met.
@@ -115,8 +115,8 @@ pub fn hand_notes(block: &str) -> Vec<String> {
             let h = cells::lab1_ota::Sizing::design().hand();
             vec![
                 format!("GBW by hand is gm1/(2 pi Cc), the gain-bandwidth product; the row is the |A| = 1 crossing, which the nulling-resistor zero lifts above the product (ac_ol.gbw_product_hz is the product, held against the settling error area)."),
-                format!("Noise by hand is eq. 8, thermal only (gamma of the pair {:.2} from the kit sweep); the bench's total at 1 MHz adds the flicker part, about as large.", h.gamma_pair_tt),
-                format!("The filter asks (eq. 7, f_c = 3.6 MHz, |Ac| = 1, delta = 8 %) GBW >= {:.1} MHz; noise of 8 nV/rtHz would ask gm1 >= {:.2} mS for the thermal part alone, against {:.2} mS spent.", h.gbw_eq7 / 1e6, h.gm1_for_noise * 1e3, h.gm1[0] * 1e3),
+                format!("Noise by hand is the baseband LPF paper's eq. 8 (section 4), thermal only (gamma of the pair {:.2} from the kit sweep); the bench's total at 1 MHz adds the flicker part, about as large.", h.gamma_pair_tt),
+                format!("The filter asks (baseband LPF paper, section 4, eq. 7, f_c = 3.6 MHz, |Ac| = 1, delta = 8 %) GBW >= {:.1} MHz; noise of 8 nV/rtHz would ask gm1 >= {:.2} mS for the thermal part alone, against {:.2} mS spent.", h.gbw_eq7 / 1e6, h.gm1_for_noise * 1e3, h.gm1[0] * 1e3),
                 format!("Systematic offset: none by symmetry; M1 two fingers short gives -(ID/gm1) ln(16/14) = {:.2} mV by hand (the requirements' offset fault, tests/faults/lab1_ota/pair_short_two_fingers.py).", h.offset_two_short_tt * 1e3),
                 format!("CMFB: crossing {:.1} MHz by hand (fast path G / 2 pi Cc), slow-path doublet at {:.1} MHz, fast-path pole {:.0} MHz.", h.f_cm / 1e6, h.f_slow / 1e6, h.f_fast / 1e6),
                 format!("The second stage's gate resistance: {:.0} ohm in front of each finger of M6 by hand (its poly, a third of end to end, and the strap), a pole at {:.1} / {:.1} / {:.1} GHz (tt / ss / ff) with each finger's share of C1, costing {:.2} / {:.2} / {:.2} deg of phase margin at the crossing; the phase margin by hand above includes it.",
@@ -142,7 +142,7 @@ fn lab2_notes() -> Vec<String> {
         GBW_TT / 1e6, GBW_SS / 1e6, GBW_FF / 1e6, ota.sigma * 1e6, g[0], g[1], g[2], g[3], g.iter().map(|x| x * x).sum::<f64>().sqrt()
     )];
     v.push(format!(
-        "The prototype (4th order, 0.1 dB, eps = {:.5}): sections f0/fc = {:.4}, Q = {:.4} and f0/fc = {:.4}, Q = {:.4}; -3 dB at {:.4} fc, {:.4} dB under the DC gain; fc is the ripple edge, where the response returns to its DC level (the convention of the paper's 0.3 to 3.6 MHz settings), the -3 dB point a level every bench can find. Biquad 1 is the low-Q section, so that the high-Q section's peak never reaches the node between them.",
+        "The prototype (4th order, 0.1 dB, eps = {:.5}): sections f0/fc = {:.4}, Q = {:.4} and f0/fc = {:.4}, Q = {:.4}; -3 dB at {:.4} fc, {:.4} dB under the DC gain; fc is the ripple edge, where the response returns to its DC level (the convention of the baseband LPF paper's 0.3 to 3.6 MHz settings), the -3 dB point a level every bench can find. Biquad 1 is the low-Q section, so that the high-Q section's peak never reaches the node between them.",
         p.eps, p.sections[0].w0, p.sections[0].q, p.sections[1].w0, p.sections[1].q, p.f3db_over_fc(), p.f3db_level_db()
     ));
     for (k, b) in d.biquads.iter().enumerate() {
@@ -235,14 +235,14 @@ fn worst_cells(w: Option<&Worst>, unit: &str) -> String {
 
 /// For a laid-out block: each row's worst figure over the corners after
 /// extraction and before, with its margins, and per binding row whether
-/// the issue's goal (`MARGIN_GOAL`) is met after extraction.
+/// the design goal (`MARGIN_GOAL`) is met after extraction.
 pub fn render_worst(table: &SpecTable, pre: Option<&Report>, post: Option<&Report>) -> String {
     let goal = format!("{:.0} %", MARGIN_GOAL * 100.0);
     let mut o = String::new();
     let _ = writeln!(o, "
 ## Worst corner after extraction
 ");
-    let _ = writeln!(o, "Each row's worst figure over the corners (by its sense; a magnitude row by |value|; a Monte Carlo row has one figure), the corner, and the margin to the limit (share of |limit|; negative is a miss), after extraction (post) and on the schematic (pre). The issue's goal, not a limit: at least {goal} margin on every binding row at the worst corner after extraction.
+    let _ = writeln!(o, "Each row's worst figure over the corners (by its sense; a magnitude row by |value|; a Monte Carlo row has one figure), the corner, and the margin to the limit (share of |limit|; negative is a miss), after extraction (post) and on the schematic (pre). The design goal, not a limit: at least {goal} margin on every binding row at the worst corner after extraction.
 ");
     let _ = writeln!(o, "| row | kind | limit | post worst | post at | post margin | pre worst | pre at | pre margin | {goal} goal |\n|---|---|---|---|---|---|---|---|---|---|");
     let (mut binding, mut missed) = (0, Vec::new());
@@ -313,7 +313,7 @@ pub fn render_pvt(table: &SpecTable, p: &crate::pvt::Pvt) -> String {
     let mut o = String::new();
     let which = if p.netlist == "extracted" { "after extraction" } else { "pre-layout" };
     let _ = writeln!(o, "\n## Worst case over {} PVT points ({which})\n", p.points.len());
-    let _ = writeln!(o, "Processes {}, temperatures {} C, supplies {} V; every corner row's bench at every point.\n", p.processes.join(" "), p.temps.iter().map(|t| format!("{t}")).collect::<Vec<_>>().join(" "), p.vdds.iter().map(|t| format!("{t}")).collect::<Vec<_>>().join(" "));
+    let _ = writeln!(o, "Made by `make pvt` (`um pvt {}`), on the table's [pvt] grid: processes {}, temperatures {} C, supplies {} V; every corner row's bench at every point.\n", table.block.name, p.processes.join(" "), p.temps.iter().map(|t| format!("{t}")).collect::<Vec<_>>().join(" "), p.vdds.iter().map(|t| format!("{t}")).collect::<Vec<_>>().join(" "));
     let _ = writeln!(o, "| row | kind | limit | worst | at | margin | points failing |\n|---|---|---|---|---|---|---|");
     for row in table.rows.iter().filter(|r| r.over == Over::Corners) {
         let s = if row.sense == Sense::Min { ">=" } else { "<=" };
@@ -362,7 +362,9 @@ pub fn render_with(table: &SpecTable, pre: Option<&Report>, beside: &[(String, R
     let c = &table.conditions;
     let laid_out = b.stage == Stage::Gated;
     let _ = writeln!(o, "# {}: {}\n", b.name, b.title);
-    let _ = writeln!(o, "Written by `make` from specs/{}.toml and the runs under build/{}/; do not edit by hand.\n", b.name, b.name);
+    // the commands, never a commit or a date: the staleness tests compare
+    // the committed datasheet with a fresh render line by line
+    let _ = writeln!(o, "Written by `make` (for this block alone, `um build {0}`) from specs/{0}.toml and the runs under build/{0}/; `um datasheet {0}` renders it again from those runs. Do not edit by hand.\n", b.name);
     // a condition a block's benches do not use is 0 in its table: left out
     let mut conds = vec![];
     if c.vcm != 0.0 {
@@ -391,7 +393,7 @@ pub fn render_with(table: &SpecTable, pre: Option<&Report>, beside: &[(String, R
     } else {
         let _ = writeln!(o, "Stage: {:?}. Each cell: figure (margin to the limit; negative is a miss), schematic (pre-layout); no layout yet.\n", b.stage);
     }
-    let mut hdr = String::from("| row | kind | limit | brief | bench |");
+    let mut hdr = String::from("| row | kind | limit | required | bench |");
     let mut sep = String::from("|---|---|---|---|---|");
     for k in &table.corners {
         if laid_out {
@@ -413,9 +415,9 @@ pub fn render_with(table: &SpecTable, pre: Option<&Report>, beside: &[(String, R
     for row in &table.rows {
         let s = if row.sense == Sense::Min { ">=" } else { "<=" };
         let kind = row.kind.name();
-        let brief = row.brief.map(|v| eng(v, &row.unit)).unwrap_or_else(|| "none".into());
+        let required = row.required.map(|v| eng(v, &row.unit)).unwrap_or_else(|| "none".into());
         let id = if row.revised() { format!("{} (revised)", row.id) } else { row.id.clone() };
-        let mut line = format!("| {id} | {kind} | {s} {} | {brief} | {} |", eng(row.limit, &row.unit), row.figure());
+        let mut line = format!("| {id} | {kind} | {s} {} | {required} | {} |", eng(row.limit, &row.unit), row.figure());
         let put = |line: &mut String, corner: &str| {
             if laid_out {
                 let _ = write!(line, " {} |", cell(pre, &row.id, corner, &row.unit));
@@ -443,7 +445,7 @@ pub fn render_with(table: &SpecTable, pre: Option<&Report>, beside: &[(String, R
         }
         if let Some(why) = &row.pending {
             // its bench is not written: no figure, and why
-            line = format!("| {} | {} | {} {} | {} | {} | not built: {} |", row.id, row.kind.name(), if row.sense == Sense::Min { ">=" } else { "<=" }, eng(row.limit, &row.unit), row.brief.map(|v| eng(v, &row.unit)).unwrap_or_else(|| "none".into()), row.figure(), cell_text(why));
+            line = format!("| {} | {} | {} {} | {} | {} | not built: {} |", row.id, row.kind.name(), if row.sense == Sense::Min { ">=" } else { "<=" }, eng(row.limit, &row.unit), row.required.map(|v| eng(v, &row.unit)).unwrap_or_else(|| "none".into()), row.figure(), cell_text(why));
             let per = if laid_out { 2 + beside.len() } else { 1 };
             for _ in 1..table.corners.len() * per {
                 line.push_str(" |");
@@ -469,8 +471,16 @@ pub fn render_with(table: &SpecTable, pre: Option<&Report>, beside: &[(String, R
             let _ = writeln!(o, "{line}");
         }
     }
-    for row in table.rows.iter().filter(|r| r.revised() || (r.brief.is_none() && !r.reason.is_empty())) {
+    for row in table.rows.iter().filter(|r| r.revised() || (r.required.is_none() && !r.reason.is_empty())) {
         let _ = writeln!(o, "\n{}: {}", row.id, row.reason);
+    }
+    // a row out of reach: the analysis and every recorded attempt, as the table holds them
+    for row in table.rows.iter().filter(|r| r.out_of_reach.is_some()) {
+        let _ = writeln!(o, "\n### {} out of reach (it stays in `make unmet`)\n\n{}\n", row.id, row.out_of_reach.as_deref().unwrap_or_default());
+        let _ = writeln!(o, "| attempt | date | what | figure |\n|---|---|---|---|");
+        for (k, a) in row.attempts.iter().enumerate() {
+            let _ = writeln!(o, "| {} | {} | {} | {} |", k + 1, a.date, cell_text(&a.what), eng(a.figure, &row.unit));
+        }
     }
     if laid_out {
         o.push_str(&render_worst(table, pre, post));
@@ -552,16 +562,16 @@ pub fn render_with(table: &SpecTable, pre: Option<&Report>, beside: &[(String, R
 
     if let Some(m) = &table.milestone {
         let _ = writeln!(o, "\n## Milestone: {}\n\n{}\n", m.name, m.note);
-        let _ = writeln!(o, "| row | kind | brief | limit | decision | reason |\n|---|---|---|---|---|---|");
+        let _ = writeln!(o, "| row | kind | required | limit | decision | reason |\n|---|---|---|---|---|---|");
         for row in &table.rows {
             let kind = row.kind.name();
-            let brief = row.brief.map(|v| eng(v, &row.unit)).unwrap_or_else(|| "none".into());
-            let decision = match row.brief {
+            let required = row.required.map(|v| eng(v, &row.unit)).unwrap_or_else(|| "none".into());
+            let decision = match row.required {
                 Some(_) if row.revised() => "revised",
                 Some(_) => "confirmed",
                 None => "added",
             };
-            let _ = writeln!(o, "| {} | {kind} | {brief} | {} | {decision} | {} |", row.id, eng(row.limit, &row.unit), cell_text(&row.reason));
+            let _ = writeln!(o, "| {} | {kind} | {required} | {} | {decision} | {} |", row.id, eng(row.limit, &row.unit), cell_text(&row.reason));
         }
     }
 
@@ -571,7 +581,7 @@ pub fn render_with(table: &SpecTable, pre: Option<&Report>, beside: &[(String, R
             if s.lvs_match { "match" } else { "MISMATCH" },
             if s.layout_check_pass { "pass" } else { "FAIL" },
             if s.lef_pass { "pass" } else { "FAIL" },
-            s.pex_mode, s.pex_cthresh);
+            s.pex_mode, s.pex_cthresh.map(|c| c.to_string()).unwrap_or_else(|| "not run".into()));
         for (m, _) in &s.pex_beside {
             let _ = writeln!(o, "\nBeside it, not graded: Magic, mode {m}.");
         }
@@ -840,7 +850,7 @@ pub fn render_va(r: &crate::va::VaReport) -> String {
     let mut o = String::new();
     let _ = writeln!(
         o,
-        "\n## Behavioural model\n\nlabs/lab1/lab1_ota.va (Verilog-A, compiled by OpenVAF, loaded by ngspice as OSDI) with the parameters of labs/lab1/lab1_ota_va.toml, fitted per corner to the reference's pre-layout figures (`um fit-va lab1_ota`) and graded by the same lab 1 benches (`um va lab1_ota`). Each cell: reference / model. A behavioural model, not a signed-off block.\n"
+        "\n## Behavioural model\n\nlabs/lab1/lab1_ota.va (Verilog-A, compiled by OpenVAF, loaded by ngspice as OSDI) with the parameters of labs/lab1/lab1_ota_va.toml, fitted per corner to the reference's pre-layout figures (`um fit-va lab1_ota`) and graded by the same lab 1 benches (`um va lab1_ota`, which `um build lab1_ota` runs too). Each cell: reference / model. A behavioural model, not a signed-off block.\n"
     );
     let mut corners: Vec<&str> = Vec::new();
     for c in &r.compared {

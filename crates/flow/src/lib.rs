@@ -59,50 +59,56 @@ pub fn views(block: &str, dir: &Path) -> Result<()> {
     }
 }
 
-/// The centroid tolerance of every matched group the flow checks, nm: well
-/// under what one finger or unit one pitch off moves a centroid.
-pub const CENTROID_TOL_NM: i64 = 10;
-
-/// The mirror check of a differential cell: each net of a pair against its
-/// partner, layer by layer (areas within 2 % or 0.05 um2, x centroids
-/// mirrored within 0.5 um).
-pub const MIRROR_AREA_TOL: f64 = 0.02;
-pub const MIRROR_AREA_TOL_UM2: f64 = 0.05;
-pub const MIRROR_CENTROID_TOL_NM: i64 = 500;
-/// Around each matched array, what the mirror check leaves to the
-/// centroid check (an interleaved array's own terminals cannot mirror).
-pub const MIRROR_EXEMPT_MARGIN_NM: i64 = 3000;
-
 /// A matched group of the layout check: devices on nets A and B sharing a
-/// centroid, with their dummies.
-fn matched(name: &str, kind: DeviceKind, a: &str, b: &str, dummy: &str, dummies: DummyPattern) -> MatchedIntent {
-    MatchedIntent { name: name.into(), kind, a_net: a.into(), b_net: b.into(), dummy_net: dummy.into(), centroid_tol_nm: CENTROID_TOL_NM, dummies }
+/// centroid within `tol` nm (the table's), with their dummies.
+fn matched(name: &str, kind: DeviceKind, a: &str, b: &str, dummy: &str, dummies: DummyPattern, tol: i64) -> MatchedIntent {
+    MatchedIntent { name: name.into(), kind, a_net: a.into(), b_net: b.into(), dummy_net: dummy.into(), centroid_tol_nm: tol, dummies }
 }
 
 fn nets(n: &[&str]) -> Vec<String> {
     n.iter().map(|s| s.to_string()).collect()
 }
 
+/// What the layout check expects of a block's cell (its table loaded):
+/// see `intent_of`.
+pub fn intent(block: &str) -> Result<LayoutIntent> {
+    intent_of(&load_table(block)?)
+}
+
 /// What the layout check expects of a cell, from its description: which
 /// nets form each matched group and its dummies, and what each guard ring
-/// guards.
-pub fn intent(block: &str) -> Result<LayoutIntent> {
+/// guards; the tolerances are the table's `[layout_check]` (a table
+/// without it, or a differential cell's without its mirror tolerances, is
+/// refused; mirror tolerances for a cell with no mirrored pairs too).
+pub fn intent_of(table: &SpecTable) -> Result<LayoutIntent> {
     use DeviceKind::{Mim, Mos, Res};
     use DummyPattern::{Around, Ends};
+    let block = table.block.name.as_str();
+    let lc = table.layout_check.as_ref().with_context(|| format!("specs/{block}.toml has no [layout_check] (centroid_tol_nm): the layout check has no tolerance to hold the cell to"))?;
+    let tol = lc.centroid_tol_nm;
+    let matched = |name: &str, kind, a: &str, b: &str, dummy: &str, dummies| matched(name, kind, a, b, dummy, dummies, tol);
     let p_ring = |n: &[&str]| RingIntent { kind: RingKind::PTap, guards_nets: nets(n) };
     let mut mirror = None;
-    let (pairs, rings) = match block {
-        "lab1_ota" => {
+    let mirror_pairs: &[(&str, &str)] = if block == "lab1_ota" { &cells::lab1_ota::floorplan::MIRROR_PAIRS } else { &[] };
+    match (&lc.mirror, mirror_pairs.is_empty()) {
+        (None, false) => bail!("specs/{block}.toml has no [layout_check.mirror]: {block} is differential and its mirror check needs the table's tolerances"),
+        (Some(_), true) => bail!("specs/{block}.toml gives [layout_check.mirror] but {block} names no mirrored pairs: the tolerances would check nothing"),
+        (Some(m), false) => {
             mirror = Some(signoff::MirrorIntent {
-                pairs: cells::lab1_ota::floorplan::MIRROR_PAIRS.iter().map(|(a, b)| (a.to_string(), b.to_string())).collect(),
+                pairs: mirror_pairs.iter().map(|(a, b)| (a.to_string(), b.to_string())).collect(),
                 axis_x2_nm: None,
-                area_tol: MIRROR_AREA_TOL,
-                area_tol_um2: MIRROR_AREA_TOL_UM2,
-                centroid_tol_nm: MIRROR_CENTROID_TOL_NM,
+                area_tol: m.area_tol,
+                area_tol_um2: m.area_tol_um2,
+                centroid_tol_nm: m.centroid_tol_nm,
                 // the matched arrays are judged by their centroids
                 exempt_groups: true,
-                exempt_margin_nm: MIRROR_EXEMPT_MARGIN_NM,
-            });
+                exempt_margin_nm: m.exempt_margin_nm,
+            })
+        }
+        (None, true) => {}
+    }
+    let (pairs, rings) = match block {
+        "lab1_ota" => {
             (
                 vec![
                     matched("pair", Mos, "inp", "inn", "vss", Ends),
@@ -157,7 +163,11 @@ pub struct Signoff {
     pub lef_findings: Vec<String>,
     /// the extraction that produced the post-layout netlist
     pub pex_mode: String,
-    pub pex_cthresh: f64,
+    /// the capacitance threshold the graded extraction ran with, F, read
+    /// back from its script (`signoff::magic::pex_cthresh`); None when no
+    /// extraction ran
+    #[serde(default)]
+    pub pex_cthresh: Option<f64>,
     pub pex_netlist: Option<PathBuf>,
     /// the extractions made beside it (`c` beside `rc`), by mode
     #[serde(default)]
@@ -204,7 +214,7 @@ impl Signoff {
             lef_pass: false,
             lef_findings: not_run(),
             pex_mode: String::new(),
-            pex_cthresh: 0.0,
+            pex_cthresh: None,
             pex_netlist: None,
             pex_beside: vec![],
             pex_rc: None,
@@ -314,7 +324,7 @@ struct SignoffRest {
     lc: signoff::LayoutCheckReport,
     lf: signoff::LefCheckReport,
     mode: String,
-    cthresh: f64,
+    cthresh: Option<f64>,
     pex: Option<PathBuf>,
     pex_beside: Vec<(String, PathBuf)>,
     pex_rc: Option<signoff::magic::RcSteps>,
@@ -354,11 +364,11 @@ fn signoff_rest(kit: &kit::Kit, table: &SpecTable, dir: &Path, with_pex: bool, g
     let mg = timed(secs, "drc magic", || signoff::drc_magic(kit, gds, top, &dir.join("drc_magic")))?;
     let lay = timed(secs, "extract (lvs)", || signoff::extract_lvs(kit, &gds, top, &dir.join("lvs")))?;
     let lv = timed(secs, "lvs netgen", || signoff::lvs_cell(kit, &lay, &sch, top, &table.block.ports, &dir.join("lvs")))?;
-    let it = intent(&table.block.name)?;
+    let it = intent_of(table)?;
     let lc = timed(secs, "layout check", || signoff::layout_check(&gds, &it))?;
     let lf = timed(secs, "lef check", || signoff::lef_check(&lef, &gds, &table.block.ports))?;
     let x = table.extraction.as_ref().with_context(|| format!("{} has no [extraction] section: a laid-out block says how it is extracted", table.block.name))?;
-    let (mode, cthresh) = (x.mode.clone(), x.cthresh);
+    let mode = x.mode.clone();
     let reduction = rc_reduction(x)?;
     let pex_mode = |m: &str| -> Result<PexMode> {
         match m {
@@ -393,6 +403,7 @@ fn signoff_rest(kit: &kit::Kit, table: &SpecTable, dir: &Path, with_pex: bool, g
     } else {
         None
     };
+    let cthresh = pex.as_deref().map(signoff::magic::pex_cthresh).transpose()?;
     Ok(SignoffRest { mg, lv, lc, lf, mode, cthresh, pex, pex_beside, pex_rc, with_pex })
 }
 
@@ -449,6 +460,10 @@ pub struct Built {
     pub post: Option<checker::Report>,
     pub datasheet: String,
     pub stages: Vec<(String, f64)>,
+    /// The table's rows out of reach (analysis and three recorded attempts,
+    /// `out_of_reach`): still graded and failed, they stand in `make unmet`
+    /// with their record rather than stopping the build.
+    pub out_of_reach: Vec<String>,
 }
 
 impl Built {
@@ -466,11 +481,28 @@ impl Built {
             if let Some(why) = &r.rejected {
                 f.push(format!("{which}: netlist rejected: {why}"));
             }
-            for g in r.failed_binding() {
+            for g in r.failed_binding().into_iter().filter(|g| !self.excused(g)) {
                 f.push(format!("{which}: {} at {}: {:?} against {}", g.row, g.corner, g.value, g.limit));
             }
             if r.rejected.is_none() && r.grades.is_empty() {
                 f.push(format!("{which}: nothing graded"));
+            }
+        }
+        f
+    }
+
+    /// A failed grade of a row out of reach, with its figure: a row whose
+    /// bench gave none is a bench that could not run, never excused.
+    fn excused(&self, g: &spec::Grade) -> bool {
+        self.out_of_reach.contains(&g.row) && g.value.is_some_and(f64::is_finite)
+    }
+
+    /// The failed grades of rows out of reach, in words: printed, never a pass.
+    pub fn unmet_out_of_reach(&self) -> Vec<String> {
+        let mut f = vec![];
+        for (which, r) in [("pre-layout", Some(&self.pre)), ("post-layout", self.post.as_ref())] {
+            for g in r.into_iter().flat_map(|r| r.failed_binding()).filter(|g| self.excused(g)) {
+                f.push(format!("{which}: {} at {}: {:?} against {}", g.row, g.corner, g.value, g.limit));
             }
         }
         f
@@ -532,7 +564,8 @@ pub fn build(kit: &kit::Kit, block: &str, mc_runs: Option<u32>) -> Result<Built>
     if let Some(so) = &so {
         stages.extend(so.seconds.iter().map(|(s, t)| (format!("  {s}"), *t)));
     }
-    Ok(Built { signoff: so, pre, post, datasheet: ds, stages })
+    let out_of_reach = t.rows.iter().filter(|r| r.out_of_reach.is_some()).map(|r| r.id.clone()).collect();
+    Ok(Built { signoff: so, pre, post, datasheet: ds, stages, out_of_reach })
 }
 
 /// Magic names the extracted devices anew (X0, X1, ...), so the estimates,
@@ -611,10 +644,16 @@ pub fn lab2_xschem_views(t: &SpecTable) -> Result<Vec<(&'static str, String)>> {
 /// case when `um pvt` has run (build/<block>/pvt.json; a garbled one is an
 /// error, never a datasheet without its PVT section).
 pub fn datasheet_of(t: &SpecTable, dir: &Path, pre: Option<&checker::Report>, post: Option<&checker::Report>, so: Option<&Signoff>) -> Result<String> {
+    datasheet_with(t, dir, pre, post, so, pvt::read(dir)?.as_ref())
+}
+
+/// The datasheet with the given PVT sweep (the tests give the one
+/// delivered beside the committed datasheet where CI ran none).
+pub fn datasheet_with(t: &SpecTable, dir: &Path, pre: Option<&checker::Report>, post: Option<&checker::Report>, so: Option<&Signoff>, sweep: Option<&pvt::Pvt>) -> Result<String> {
     let beside = read_beside(dir, so)?;
     let mut ds = datasheet::render_with(t, pre, &beside, post, so);
-    if let Some(p) = pvt::read(dir)? {
-        ds.push_str(&datasheet::render_pvt(t, &p));
+    if let Some(p) = sweep {
+        ds.push_str(&datasheet::render_pvt(t, p));
     }
     // the behavioural model's comparison, where `um va` has run
     if t.block.name == va::BLOCK {
@@ -639,6 +678,67 @@ pub fn datasheet_in(t: &SpecTable, dir: &Path) -> Result<String> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    /// The layout check runs at the table's tolerances: every laid-out
+    /// block's intent carries its table's centroid tolerance on every
+    /// matched group (and lab1_ota's its mirror tolerances); a copy of a
+    /// table with one value changed moves the intent with it; a copy
+    /// without [layout_check], or lab1_ota's without its mirror section, is
+    /// refused, and mirror tolerances on a cell with no mirrored pairs too.
+    #[test]
+    fn the_layout_intent_follows_the_table() {
+        for b in LAID_OUT {
+            let t = load_table(b).unwrap();
+            let lc = t.layout_check.clone().unwrap_or_else(|| panic!("{b}: no [layout_check]"));
+            let it = intent_of(&t).unwrap();
+            assert!(!it.pairs.is_empty() && it.pairs.iter().all(|p| p.centroid_tol_nm == lc.centroid_tol_nm), "{b}");
+            match (&it.mirror, &lc.mirror) {
+                (Some(m), Some(w)) => assert_eq!((m.area_tol, m.area_tol_um2, m.centroid_tol_nm, m.exempt_margin_nm), (w.area_tol, w.area_tol_um2, w.centroid_tol_nm, w.exempt_margin_nm), "{b}"),
+                (None, None) => {}
+                other => panic!("{b}: {other:?}"),
+            }
+        }
+        let text = std::fs::read_to_string(spec_path("lab1_ota")).unwrap();
+        let d = std::env::temp_dir().join(format!("um-intent-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&d);
+        std::fs::create_dir_all(d.join("specs")).unwrap();
+        let copy = d.join("specs/lab1_ota.toml");
+        let with = |from: &str, to: &str| -> Result<LayoutIntent> {
+            assert_eq!(text.matches(from).count(), 1, "{from:?} as written");
+            std::fs::write(&copy, text.replace(from, to)).unwrap();
+            intent_of(&SpecTable::load(&copy)?)
+        };
+        let it = with("\ncentroid_tol_nm = 10\n", "\ncentroid_tol_nm = 7\n").unwrap();
+        assert!(it.pairs.iter().all(|p| p.centroid_tol_nm == 7));
+        let it = with("\narea_tol = 0.02\n", "\narea_tol = 0.03\n").unwrap();
+        assert_eq!(it.mirror.unwrap().area_tol, 0.03);
+        let it = with("\ncentroid_tol_nm = 500\n", "\ncentroid_tol_nm = 400\n").unwrap();
+        assert_eq!(it.mirror.unwrap().centroid_tol_nm, 400);
+        let e = format!("{:#}", with("[layout_check.mirror]\n", "[unused_mirror]\n").unwrap_err());
+        assert!(e.contains("unused_mirror"), "an unknown section is refused by the table: {e}");
+        let cut = |from: &str| {
+            let start = text.find(from).unwrap();
+            let end = start + text[start..].find("\n\n").unwrap();
+            format!("{}{}", &text[..start], &text[end..])
+        };
+        std::fs::write(&copy, cut("[layout_check.mirror]\n")).unwrap();
+        let e = format!("{:#}", intent_of(&SpecTable::load(&copy).unwrap()).unwrap_err());
+        assert!(e.contains("[layout_check.mirror]"), "{e}");
+        // both sections gone: the mirror one (above), then [layout_check]
+        let no_mirror = cut("[layout_check.mirror]\n");
+        let start = no_mirror.find("[layout_check]\n").unwrap();
+        let end = start + no_mirror[start..].find("\n\n").unwrap();
+        std::fs::write(&copy, format!("{}{}", &no_mirror[..start], &no_mirror[end..])).unwrap();
+        let e = format!("{:#}", intent_of(&SpecTable::load(&copy).unwrap()).unwrap_err());
+        assert!(e.contains("[layout_check]"), "{e}");
+        // mirror tolerances on ota5t, which names no mirrored pairs
+        let ota = std::fs::read_to_string(spec_path("ota5t")).unwrap();
+        let copy5 = d.join("specs/ota5t.toml");
+        std::fs::write(&copy5, ota.replace("[layout_check]\ncentroid_tol_nm = 10\n", "[layout_check]\ncentroid_tol_nm = 10\n\n[layout_check.mirror]\narea_tol = 0.02\narea_tol_um2 = 0.05\ncentroid_tol_nm = 500\nexempt_margin_nm = 3000\n")).unwrap();
+        let e = format!("{:#}", intent_of(&SpecTable::load(&copy5).unwrap()).unwrap_err());
+        assert!(e.contains("no mirrored pairs"), "{e}");
+        std::fs::remove_dir_all(&d).ok();
+    }
 
     #[test]
     fn lef_size_reads_the_macro_outline() {
@@ -706,6 +806,34 @@ mod tests {
     /// The DRC verdict has two terms, KLayout's count and Magic's: one
     /// error in either alone fails it (and `failures()` names that deck and
     /// its rule, and no other deck), and only zero in both passes.
+    #[test]
+    /// A failed row the table marks out of reach is printed apart and does
+    /// not stop the build; the same failure on any other row does, and so does
+    /// a row out of reach whose bench gave no figure.
+    fn an_out_of_reach_row_fails_apart() {
+        let g = |row: &str, pass: bool, value: Option<f64>| spec::Grade { row: row.into(), corner: "tt".into(), value, limit: 1.0, margin: value.map(|v| 1.0 - v), pass, binding: true, note: String::new() };
+        let report = |grades| checker::Report { block: "b".into(), netlist: "n".into(), rejected: None, notes: vec![], grades, checks: vec![], measured: None };
+        let built = |grades, oor: &[&str]| Built { signoff: None, pre: report(grades), post: None, datasheet: String::new(), stages: vec![], out_of_reach: oor.iter().map(|s| s.to_string()).collect() };
+        let b = built(vec![g("ntf", false, Some(2.2)), g("ripple", true, Some(0.2))], &["ntf"]);
+        assert!(b.failures().is_empty(), "{:?}", b.failures());
+        assert_eq!(b.unmet_out_of_reach().len(), 1);
+        // another row failing beside it stops the build
+        let b = built(vec![g("ntf", false, Some(2.2)), g("ripple", false, Some(1.2))], &["ntf"]);
+        assert_eq!(b.failures().len(), 1);
+        assert!(b.failures()[0].contains("ripple"), "{:?}", b.failures());
+        // with nothing marked, the row out of reach's failure stops it too
+        let b = built(vec![g("ntf", false, Some(2.2)), g("ripple", true, Some(0.2))], &[]);
+        assert_eq!(b.failures().len(), 1);
+        assert!(b.unmet_out_of_reach().is_empty());
+        // a row out of reach with no figure (its bench failed) stops it
+        let b = built(vec![g("ntf", false, None), g("ripple", true, Some(0.2))], &["ntf"]);
+        assert_eq!(b.failures().len(), 1);
+        assert!(b.unmet_out_of_reach().is_empty());
+        // a report with no grade at all is never a pass
+        let b = built(vec![], &["ntf"]);
+        assert_eq!(b.failures(), ["pre-layout: nothing graded"]);
+    }
+
     #[test]
     fn drc_verdict_fails_on_either_deck_alone() {
         let (kl0, kl1) = (drc("klayout", None), drc("klayout", Some("m1.2")));

@@ -6,7 +6,7 @@
 //!   um fit-va lab1_ota    fit the behavioural model's parameters (labs/lab1/lab1_ota_va.toml) from build/lab1_ota/pre.json
 //!   um va lab1_ota        grade the behavioural model with the lab 1 benches, beside the reference (build/lab1_ota/va.json)
 //!   um lab-table BLOCK    the table's rows as the lab sheet prints them
-//!   um unmet              the one list of what the brief asks and is not there yet
+//!   um unmet              the one list of what the requirements ask and is not there yet
 //!   um release-check      fails while that list holds anything
 //!
 //! Exit status: 0 all gates pass; 1 a gate failed; 2 the flow could not run
@@ -142,7 +142,16 @@ fn run() -> Result<bool> {
             for x in &f {
                 println!("FAIL {x}");
             }
-            println!("{block}: {}", if f.is_empty() { "every gate PASS" } else { "a gate FAILED" });
+            let oor = b.unmet_out_of_reach();
+            for x in &oor {
+                println!("FAIL (out of reach: in make unmet with its attempts) {x}");
+            }
+            let verdict = match (f.is_empty(), oor.is_empty()) {
+                (false, _) => "a gate FAILED".to_string(),
+                (true, true) => "every gate PASS".to_string(),
+                (true, false) => format!("every gate PASS but {} failed grades of rows out of reach (make unmet lists them)", oor.len()),
+            };
+            println!("{block}: {verdict}");
             Ok(f.is_empty())
         }
         Cmd::Datasheet { block } => {

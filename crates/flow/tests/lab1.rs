@@ -64,11 +64,16 @@ fn figures_agree_with_independent_benches() {
 }
 
 /// After the first milestone the limits are fixed: every row of the table
-/// is the frozen copy's, with the same limit, sense, kind and brief figure.
+/// is the frozen copy's, with the same limit, sense, kind and required figure.
+/// The corners (process, passives, temperature, supply), the Monte Carlo's
+/// count and seed and each row's statistic are the frozen copy's too
+/// (`spec::SpecTable::milestone_drift`, which names any drift).
 #[test]
 fn limits_are_the_milestone_table() {
     let t = flow::load_table("lab1_ota").unwrap();
     let m = t.milestone.as_ref().expect("lab 1's table has passed its first milestone");
+    let drift = t.milestone_drift().unwrap();
+    assert!(drift.is_empty(), "the table drifts from its milestone:\n{}", drift.join("\n"));
     let frozen: toml::Value = toml::from_str(&std::fs::read_to_string(flow::repo_root().join(&m.frozen)).unwrap()).unwrap();
     let rows = frozen["rows"].as_array().unwrap();
     assert_eq!(rows.len(), t.rows.len(), "rows added or removed after the milestone");
@@ -78,16 +83,16 @@ fn limits_are_the_milestone_table() {
         assert_eq!(r.limit, f["limit"].as_float().unwrap(), "{id}: limit");
         assert_eq!(format!("{:?}", r.sense).to_lowercase(), f["sense"].as_str().unwrap(), "{id}: sense");
         assert_eq!(format!("{:?}", r.kind).to_lowercase(), f["kind"].as_str().unwrap(), "{id}: kind");
-        assert_eq!(r.brief, f.get("brief").and_then(|b| b.as_float()), "{id}: brief");
+        assert_eq!(r.required, f.get("required").and_then(|b| b.as_float()), "{id}: required");
         assert_eq!(r.magnitude, f.get("magnitude").and_then(|b| b.as_bool()).unwrap_or(false), "{id}: magnitude");
     }
-    // the brief's six binding rows stand, each confirmed or revised once by
+    // the requirements' six binding rows stand, each confirmed or revised once by
     // at most a factor of 2
-    for (id, brief) in [("dc_gain", 60.0), ("gbw", 80e6), ("pm", 60.0), ("pm_cmfb", 45.0), ("offset_sigma", 1e-3), ("idd", 1.2e-3)] {
+    for (id, required) in [("dc_gain", 60.0), ("gbw", 80e6), ("pm", 60.0), ("pm_cmfb", 45.0), ("offset_sigma", 1e-3), ("idd", 1.2e-3)] {
         let r = t.row(id).unwrap();
         assert_eq!(r.kind, Kind::Binding, "{id}");
-        assert_eq!(r.brief, Some(brief), "{id}");
-        spec::revision_within_bounds(r, brief).unwrap();
+        assert_eq!(r.required, Some(required), "{id}");
+        spec::revision_within_bounds(r, required).unwrap();
     }
 }
 
@@ -141,19 +146,82 @@ fn committed_datasheet_is_this_run() {
     let (dir, _) = lab1();
     let t = flow::load_table("lab1_ota").unwrap();
     let committed = std::fs::read_to_string(flow::repo_root().join("datasheets/lab1_ota.md")).expect("datasheets/lab1_ota.md is committed (make writes it)");
-    let fresh = flow::datasheet_in(&t, &dir).unwrap();
-    for r in &t.rows {
-        let line = |text: &str| text.lines().find(|l| l.starts_with(&format!("| {} ", r.id))).map(str::to_string);
-        let (c, f) = (line(&committed), line(&fresh));
-        assert!(c.is_some() && f.is_some(), "datasheets/lab1_ota.md row {} missing: run make", r.id);
-        if let Err(e) = common::same_row(&c.unwrap(), &f.unwrap()) {
-            panic!("datasheets/lab1_ota.md row {} is stale: run make ({e})", r.id);
-        }
+    // CI runs no PVT sweep: where this build has none, the fresh render
+    // takes the sweep delivered beside the datasheet, which
+    // committed_pvt_table_is_a_fresh_render_of_the_sweep holds to its grid
+    let sweep = match flow::pvt::read(&dir).unwrap() {
+        Some(p) => p,
+        None => flow::pvt::read_delivered("lab1_ota").unwrap().expect("datasheets/lab1_ota.pvt.json: run make pvt"),
+    };
+    let (pre, post, so) = (flow::read_report(&dir, "pre").unwrap(), flow::read_report(&dir, "post").unwrap(), flow::read_signoff(&dir).unwrap());
+    let fresh = flow::datasheet_with(&t, &dir, pre.as_ref(), post.as_ref(), so.as_ref(), Some(&sweep)).unwrap();
+    // every table line, not only each row's first: the worst corner, the
+    // cross-checks, the hand analysis, the milestone, the PVT table
+    match common::same_tables(&committed, &fresh) {
+        Ok(n) => assert!(n > 100, "{n} table lines"),
+        Err(e) => panic!("datasheets/lab1_ota.md is stale: run make ({e})"),
     }
+    for r in &t.rows {
+        assert!(committed.lines().any(|l| l.starts_with(&format!("| {} ", r.id))), "datasheets/lab1_ota.md row {} missing: run make", r.id);
+    }
+    // and the comparison sees a change past its tolerance in any of them
+    let tried = common::each_table_line_past_tolerance_fails(&committed, &fresh);
+    assert!(tried >= 80, "{tried} lines tried");
     for s in ["## Cross-checks", "## Hand analysis", "## Milestone", "## Worst corner after extraction", "## Worst case over 45 PVT points (after extraction)", "## Behavioural model"] {
         assert!(committed.contains(s), "the committed datasheet lacks {s}: run make");
     }
     proof.passed();
+}
+
+/// The committed datasheet's PVT table, line by line, is a fresh render
+/// (`datasheet::render_pvt`) of the sweep delivered beside it
+/// (datasheets/lab1_ota.pvt.json, which `make pvt` copies from
+/// build/lab1_ota/pvt.json; where this build ran `make pvt`, the two are
+/// the same): the section from its heading to the next, the same lines,
+/// numbers within `same_row`'s tolerance; the sweep's grid and points are
+/// the table's `[pvt]`. `committed_datasheet_is_this_run` compares every
+/// table line of the datasheet, this one's included.
+#[test]
+fn committed_pvt_table_is_a_fresh_render_of_the_sweep() {
+    let (dir, _) = lab1();
+    let t = flow::load_table("lab1_ota").unwrap();
+    let p = flow::pvt::read_delivered("lab1_ota").unwrap().expect("datasheets/lab1_ota.pvt.json: run make pvt");
+    if let Some(here) = flow::pvt::read(&dir).unwrap() {
+        assert_eq!(serde_json::to_string(&here).unwrap(), serde_json::to_string(&p).unwrap(), "build/lab1_ota/pvt.json differs from datasheets/lab1_ota.pvt.json: run make pvt");
+    }
+    assert!(p.failures().is_empty(), "{:?}", p.failures());
+    // the sweep ran the table's [pvt] grid, point by point
+    let g = flow::pvt::grid(&t).unwrap();
+    assert_eq!(p.processes, g.processes.iter().map(|x| x.section(false)).collect::<Vec<_>>(), "the sweep's processes are the table's: run make pvt");
+    assert_eq!((&p.temps, &p.vdds), (&g.temps, &g.vdds), "the sweep's temperatures and supplies are the table's: run make pvt");
+    assert_eq!(p.points.iter().map(|x| &x.corner).collect::<Vec<_>>(), flow::pvt::points(g).iter().collect::<Vec<_>>(), "the sweep's points are the table's grid: run make pvt");
+    let fresh = flow::datasheet::render_pvt(&t, &p);
+    let committed = std::fs::read_to_string(flow::repo_root().join("datasheets/lab1_ota.md")).unwrap();
+    let section = |text: &str| -> Vec<String> {
+        let mut lines: Vec<String> = text
+            .lines()
+            .skip_while(|l| !l.starts_with("## Worst case over"))
+            .enumerate()
+            .take_while(|(i, l)| *i == 0 || !l.starts_with("## "))
+            .map(|(_, l)| l.to_string())
+            .collect();
+        while lines.last().is_some_and(|l| l.trim().is_empty()) {
+            lines.pop();
+        }
+        lines
+    };
+    let (c, f) = (section(&committed), section(&fresh));
+    assert!(f.len() > 4 && f[0] == "## Worst case over 45 PVT points (after extraction)", "{fresh}");
+    assert_eq!(c.len(), f.len(), "datasheets/lab1_ota.md's PVT table has {} lines, a fresh render {}: run make\n{}\n---\n{}", c.len(), f.len(), c.join("\n"), f.join("\n"));
+    for (a, b) in c.iter().zip(&f) {
+        if let Err(e) = common::same_row(a, b) {
+            panic!("datasheets/lab1_ota.md's PVT table is not this build's sweep: run make ({e})");
+        }
+    }
+    // every corner row of the table has its line
+    for r in t.rows.iter().filter(|r| r.over == Over::Corners) {
+        assert!(c.iter().any(|l| l.starts_with(&format!("| {} |", r.id))), "no PVT line for {}", r.id);
+    }
 }
 
 /// The sizing code designs to the table's limits and conditions, not to

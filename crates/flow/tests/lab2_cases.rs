@@ -183,3 +183,34 @@ fn every_lab2_case_gets_its_grade() {
     }
     proof.passed();
 }
+
+/// The noise transfer rows' record of attempts (specs/lab2_biquads.toml,
+/// `out_of_reach`): every attempt past the reference names a patch in
+/// tests/cases/lab2_ntf_attempts that applies to the reference, every patch
+/// there is named, and each row holds the same attempts.
+#[test]
+fn ntf_attempts_are_on_record_and_apply() {
+    let t = flow::load_table("lab2_biquads").unwrap();
+    let adir = flow::repo_root().join("tests/cases/lab2_ntf_attempts");
+    let mut patches: Vec<String> = std::fs::read_dir(&adir).unwrap().map(|e| e.unwrap().file_name().to_string_lossy().into_owned()).filter(|f| f.ends_with(".patch")).collect();
+    patches.sort();
+    let rows: Vec<_> = t.rows.iter().filter(|r| r.out_of_reach.is_some()).collect();
+    assert_eq!(rows.iter().map(|r| r.id.as_str()).collect::<Vec<_>>(), ["ntf_ra2", "ntf_op"]);
+    let whats = |r: &spec::SpecRow| r.attempts.iter().map(|a| a.what.clone()).collect::<Vec<_>>();
+    assert_eq!(whats(rows[0]), whats(rows[1]), "the two rows record the same attempts");
+    let mut named = vec![];
+    for a in &rows[0].attempts[1..] {
+        let p = patches.iter().find(|p| a.what.contains(p.as_str())).unwrap_or_else(|| panic!("attempt names no patch of {}: {}", adir.display(), a.what));
+        named.push(p.clone());
+    }
+    named.sort();
+    assert_eq!(named, patches, "every patch is an attempt on record");
+    let work = scratch("lab2_ntf_attempts");
+    for p in &patches {
+        let copy = work.join("reference.spice");
+        std::fs::copy(dir().join("reference.spice"), &copy).unwrap();
+        let r = std::process::Command::new("patch").arg("-s").arg("-i").arg(adir.join(p)).arg(&copy).output().expect("patch runs");
+        assert!(r.status.success(), "{p} does not apply to the reference: {}", String::from_utf8_lossy(&r.stderr));
+        assert_ne!(std::fs::read(&copy).unwrap(), std::fs::read(dir().join("reference.spice")).unwrap());
+    }
+}

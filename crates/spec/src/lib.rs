@@ -24,8 +24,9 @@ pub enum Sense {
 }
 
 /// A binding row gates a grade (and CI); a stretch row is measured and
-/// printed only; a compared row is measured and printed beside a paper's
-/// figure (its `limit`), never graded (the brief: "only compared, never
+/// printed only; a compared row is measured and printed beside a figure of
+/// one of the papers (its `limit`; the row's reason names the paper and
+/// section), never graded (the requirements: "only compared, never
 /// graded").
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
 #[serde(rename_all = "lowercase")]
@@ -148,11 +149,11 @@ pub struct SpecRow {
     pub sense: Sense,
     pub unit: String,
     pub kind: Kind,
-    /// The figure as the brief (or the issue) gave it; `None` where the brief
-    /// names no number (then `reason` says where the limit comes from).
+    /// The figure the requirements give; `None` where they give no number
+    /// (then `reason` says where the limit comes from).
     #[serde(default)]
-    pub brief: Option<f64>,
-    /// Why the limit differs from `brief`, or where it comes from.
+    pub required: Option<f64>,
+    /// Why the limit differs from `required`, or where it comes from.
     #[serde(default)]
     pub reason: String,
     /// Rows whose figure is a magnitude (offset) are graded on |value|.
@@ -189,7 +190,7 @@ pub struct Attempt {
 }
 
 /// A setting a row is taken over: `from` to `to` in steps of `step`, ends
-/// included (the brief's "0.3 to 3.6 MHz in 0.3 MHz steps").
+/// included (the requirements' "0.3 to 3.6 MHz in 0.3 MHz steps").
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct Sweep {
@@ -208,8 +209,9 @@ impl Sweep {
     }
 }
 
-/// What an item of the brief is: the block's layout, a view delivered with
-/// it, a planted fault and its gate, or a lab's reference circuit, student
+/// What an item of the requirements is: the block's layout, a view delivered with
+/// it, a fault the requirements list with the gate that must catch it, or a
+/// lab's reference circuit, student
 /// template, checker, bench or code.
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
 #[serde(rename_all = "lowercase")]
@@ -240,7 +242,7 @@ impl ItemKind {
     }
 }
 
-/// An item of the brief that is not a spec row. It leaves the unmet list
+/// An item of the requirements that is not a spec row. It leaves the unmet list
 /// only when the test named by `proof` (`<file>::<test fn>`, from the
 /// repository root) has passed in this build and said so (`proof::Proof`).
 /// No `proof`: not built.
@@ -250,9 +252,9 @@ pub struct Item {
     pub id: String,
     pub kind: ItemKind,
     pub desc: String,
-    /// the brief's words it answers
+    /// the requirements' words it answers
     #[serde(default)]
-    pub brief: String,
+    pub requirement: String,
     #[serde(default)]
     pub proof: Option<String>,
     /// A fault item: the entries of tests/faults/manifest.toml
@@ -324,8 +326,8 @@ pub enum Estimate {
     /// of (gm_pair / gm_input)^2 (s_a^2 + s_b^2)), s the kit's threshold
     /// sigma of each device (A_VT / sqrt(W L)).
     Pelgrom { id: String, from: String, input: [String; 2], pairs: Vec<[String; 2]> },
-    /// Thermal input noise of a differential pair with its load (the paper's
-    /// eq. 8): v^2 = 8 k T (gamma_1 gm1 + gamma_3 gm3) / gm1^2, gamma from
+    /// Thermal input noise of a differential pair with its load (the baseband LPF paper's
+    /// section 4, eq. 8): v^2 = 8 k T (gamma_1 gm1 + gamma_3 gm3) / gm1^2, gamma from
     /// the kit sweep (benches/gmid) at each device's gm/ID.
     ThermalNoise { id: String, from: String, input: [String; 2], load: [String; 2] },
     /// Slew rate I / C: the summed drain currents of `current` (the tail's
@@ -476,8 +478,6 @@ pub struct Extraction {
     pub tool: String,
     /// `c`: coupling capacitance; `rc`: also resistance
     pub mode: String,
-    /// capacitances below this are dropped, F (0 keeps every one)
-    pub cthresh: f64,
     /// the process corners the extracted netlist is simulated at
     pub corners: Vec<String>,
     /// other modes extracted and characterized beside the graded one, each
@@ -495,6 +495,44 @@ pub struct Extraction {
     /// modelling choice; the table says why)
     #[serde(default)]
     pub rc_tie_bodies: Option<bool>,
+}
+
+/// The PVT sweep's grid (`um pvt`): every process x temperature x supply.
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct PvtGrid {
+    pub processes: Vec<kit::Process>,
+    /// degrees Celsius
+    pub temps: Vec<f64>,
+    /// volts
+    pub vdds: Vec<f64>,
+}
+
+/// The layout check's tolerances for a laid-out block.
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct LayoutCheck {
+    /// every matched group: A and B centroids within this, nm
+    pub centroid_tol_nm: i64,
+    /// a differential cell's mirror check; required where the cell names
+    /// mirrored pairs, refused where it names none
+    #[serde(default)]
+    pub mirror: Option<MirrorCheck>,
+}
+
+/// Each net of a pair against its partner, layer by layer.
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct MirrorCheck {
+    /// areas within this share of the larger ...
+    pub area_tol: f64,
+    /// ... or within this, um2
+    pub area_tol_um2: f64,
+    /// x centroids mirrored about the cell's axis within this, nm
+    pub centroid_tol_nm: i64,
+    /// around each matched array, what the mirror check leaves to the
+    /// centroid check, nm
+    pub exempt_margin_nm: i64,
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize)]
@@ -543,6 +581,44 @@ pub struct Milestone {
     pub note: String,
 }
 
+/// The frozen copy a milestone keeps (`Milestone::frozen`): every row's
+/// limit and how it is graded, the corners the rows are taken at and the
+/// Monte Carlo's count and seed. Each part is required: a copy that lacks
+/// one freezes nothing there.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Frozen {
+    pub conditions: FrozenConditions,
+    pub corners: Vec<Corner>,
+    pub rows: Vec<FrozenRow>,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct FrozenConditions {
+    pub mc_runs: u32,
+    pub mc_runs_full: u32,
+    pub mc_seed: u32,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct FrozenRow {
+    pub id: String,
+    pub limit: f64,
+    pub sense: Sense,
+    pub kind: Kind,
+    #[serde(default)]
+    pub required: Option<f64>,
+    #[serde(default)]
+    pub magnitude: bool,
+    #[serde(default)]
+    pub over: Over,
+    /// a Monte Carlo row's statistic
+    #[serde(default)]
+    pub stat: Option<Stat>,
+}
+
 #[derive(Debug, Clone, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct SpecTable {
@@ -553,6 +629,13 @@ pub struct SpecTable {
     pub params: BTreeMap<String, Param>,
     pub corners: Vec<Corner>,
     pub extraction: Option<Extraction>,
+    /// A laid-out block's PVT grid (`um pvt` refuses a table without one).
+    #[serde(default)]
+    pub pvt: Option<PvtGrid>,
+    /// A laid-out block's layout-check tolerances (the sign-off refuses a
+    /// table without them).
+    #[serde(default)]
+    pub layout_check: Option<LayoutCheck>,
     #[serde(default)]
     pub milestone: Option<Milestone>,
     pub rows: Vec<SpecRow>,
@@ -563,7 +646,7 @@ pub struct SpecTable {
     /// Settings a row is taken over (`sweep = "<name>"`).
     #[serde(default)]
     pub sweeps: BTreeMap<String, Sweep>,
-    /// The brief's items of this block that are not rows.
+    /// The requirements' items of this block that are not rows.
     #[serde(default)]
     pub items: Vec<Item>,
     /// A noise bench's contributions grouped and held against a paper's
@@ -756,7 +839,7 @@ impl SpecRow {
     }
 
     pub fn revised(&self) -> bool {
-        match self.brief {
+        match self.required {
             Some(b) => (b - self.limit).abs() > 1e-12 * b.abs().max(1e-30),
             None => false,
         }
@@ -801,6 +884,67 @@ impl SpecTable {
 
     pub fn row(&self, id: &str) -> Option<&SpecRow> {
         self.rows.iter().find(|r| r.id == id)
+    }
+
+    /// How the table differs from its milestone's frozen copy, one line per
+    /// difference (empty: none): a row added, gone, or with another limit,
+    /// sense, kind, required figure, magnitude, measurement set or statistic;
+    /// a corner added, gone, moved or at another process, passives,
+    /// temperature or supply; another Monte Carlo count or seed. An error
+    /// when the table has no milestone or its copy cannot be read.
+    pub fn milestone_drift(&self) -> Result<Vec<String>> {
+        let m = self.milestone.as_ref().with_context(|| format!("{} has no milestone", self.block.name))?;
+        let path = self.root.join(&m.frozen);
+        let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read the milestone copy {}", path.display()))?;
+        let f: Frozen = toml::from_str(&text).with_context(|| format!("the milestone copy {} is malformed", path.display()))?;
+        Ok(self.drift_from(&f))
+    }
+
+    /// `milestone_drift` against a frozen copy already read.
+    pub fn drift_from(&self, f: &Frozen) -> Vec<String> {
+        let mut d = Vec::new();
+        for fr in &f.rows {
+            let Some(r) = self.row(&fr.id) else {
+                d.push(format!("row {}: in the milestone, gone from the table", fr.id));
+                continue;
+            };
+            let mut diff = |what: &str, now: String, then: String| {
+                if now != then {
+                    d.push(format!("row {}: {what} {now}, the milestone's {then}", fr.id));
+                }
+            };
+            diff("limit", format!("{:e}", r.limit), format!("{:e}", fr.limit));
+            diff("sense", format!("{:?}", r.sense), format!("{:?}", fr.sense));
+            diff("kind", r.kind.name().into(), fr.kind.name().into());
+            diff("required", format!("{:?}", r.required), format!("{:?}", fr.required));
+            diff("magnitude", r.magnitude.to_string(), fr.magnitude.to_string());
+            diff("over", format!("{:?}", r.over), format!("{:?}", fr.over));
+            diff("stat", format!("{:?}", r.stat), format!("{:?}", fr.stat));
+        }
+        for r in self.rows.iter().filter(|r| !f.rows.iter().any(|fr| fr.id == r.id)) {
+            d.push(format!("row {}: in the table, not in the milestone", r.id));
+        }
+        let names = |cs: &[Corner]| cs.iter().map(|c| c.name.clone()).collect::<Vec<_>>();
+        if names(&self.corners) != names(&f.corners) {
+            d.push(format!("corners {:?}, the milestone's {:?}", names(&self.corners), names(&f.corners)));
+        }
+        for fc in &f.corners {
+            if let Some(c) = self.corner(&fc.name) {
+                if c != fc {
+                    d.push(format!(
+                        "corner {}: {:?} {:?} {} C {} V, the milestone's {:?} {:?} {} C {} V",
+                        c.name, c.process, c.passives, c.temp, c.vdd, fc.process, fc.passives, fc.temp, fc.vdd
+                    ));
+                }
+            }
+        }
+        let (c, fc) = (&self.conditions, &f.conditions);
+        for (what, now, then) in [("mc_runs", c.mc_runs, fc.mc_runs), ("mc_runs_full", c.mc_runs_full, fc.mc_runs_full), ("mc_seed", c.mc_seed, fc.mc_seed)] {
+            if now != then {
+                d.push(format!("{what} {now}, the milestone's {then}"));
+            }
+        }
+        d
     }
 
     pub fn corner(&self, name: &str) -> Option<&Corner> {
@@ -873,14 +1017,14 @@ impl SpecTable {
                 (Over::Corners, Some(_)) => bail!("row {}: a statistic belongs to a Monte Carlo row (over = \"montecarlo\")", r.id),
                 _ => {}
             }
-            match r.brief {
+            match r.required {
                 Some(b) if r.revised() => {
                     if r.reason.trim().is_empty() {
-                        bail!("row {}: limit {} differs from the brief's {} without a reason", r.id, r.limit, b);
+                        bail!("row {}: limit {} differs from the requirements' {} without a reason", r.id, r.limit, b);
                     }
                     revision_within_bounds(r, b)?;
                 }
-                None if r.reason.trim().is_empty() => bail!("row {}: the brief gives no figure; say where the limit comes from (reason)", r.id),
+                None if r.reason.trim().is_empty() => bail!("row {}: the requirements give no figure; say where the limit comes from (reason)", r.id),
                 _ => {}
             }
             if let Some(sw) = &r.sweep {
@@ -987,6 +1131,17 @@ impl SpecTable {
                 }
             }
         }
+        if let Some(g) = &self.pvt {
+            if g.processes.is_empty() || g.temps.is_empty() || g.vdds.is_empty() || g.temps.iter().chain(&g.vdds).any(|x| !x.is_finite()) || g.vdds.iter().any(|v| *v <= 0.0) {
+                bail!("[pvt]: processes, temps and vdds each name at least one point, every supply above 0 V");
+            }
+        }
+        if let Some(l) = &self.layout_check {
+            let m_ok = l.mirror.as_ref().map_or(true, |m| m.area_tol >= 0.0 && m.area_tol_um2 >= 0.0 && m.centroid_tol_nm >= 0 && m.exempt_margin_nm >= 0);
+            if l.centroid_tol_nm < 0 || !m_ok {
+                bail!("[layout_check]: every tolerance is 0 or more");
+            }
+        }
         for k in self.params.keys() {
             if !ident(k) || self.conditions.as_params().iter().any(|(n, _)| n == k) {
                 bail!("param {k}: lower case, digits and _, and not a condition's name");
@@ -996,9 +1151,9 @@ impl SpecTable {
     }
 }
 
-/// The checklist that ties the brief to the tables (specs/brief.toml) sits
-/// beside them and is not a table.
-pub const CHECKLIST: &str = "brief.toml";
+/// The checklist that ties the requirements to the tables
+/// (specs/requirements.toml) sits beside them and is not a table.
+pub const CHECKLIST: &str = "requirements.toml";
 
 /// Is this file of specs/ a block's table?
 pub fn is_table(p: &Path) -> bool {
@@ -1015,21 +1170,21 @@ pub fn tables_in(specs: &Path) -> Result<Vec<SpecTable>> {
 
 /// A limit may move by a factor of 2 at most: 6 dB on a dB row, 10 degrees on
 /// a phase row, a ratio of 2 otherwise.
-pub fn revision_within_bounds(r: &SpecRow, brief: f64) -> Result<()> {
+pub fn revision_within_bounds(r: &SpecRow, required: f64) -> Result<()> {
     let ok = match r.unit.as_str() {
-        "dB" => (r.limit - brief).abs() <= 6.0 + 1e-9,
-        "deg" => (r.limit - brief).abs() <= 10.0 + 1e-9,
+        "dB" => (r.limit - required).abs() <= 6.0 + 1e-9,
+        "deg" => (r.limit - required).abs() <= 10.0 + 1e-9,
         _ => {
-            if brief == 0.0 || r.limit == 0.0 || brief.signum() != r.limit.signum() {
+            if required == 0.0 || r.limit == 0.0 || required.signum() != r.limit.signum() {
                 false
             } else {
-                let ratio = (r.limit / brief).abs();
+                let ratio = (r.limit / required).abs();
                 (0.5 - 1e-9..=2.0 + 1e-9).contains(&ratio)
             }
         }
     };
     if !ok {
-        bail!("row {}: limit {} is more than a factor of 2 (6 dB, 10 deg) from the brief's {}", r.id, r.limit, brief);
+        bail!("row {}: limit {} is more than a factor of 2 (6 dB, 10 deg) from the requirements' {}", r.id, r.limit, required);
     }
     Ok(())
 }
@@ -1037,6 +1192,87 @@ pub fn revision_within_bounds(r: &SpecRow, brief: f64) -> Result<()> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    /// The extraction keeps every capacitance (signoff's script gives Magic
+    /// `ext2spice cthresh 0` and the sign-off reads it back): a copy of a
+    /// table that asks for another threshold is refused, naming the field,
+    /// rather than recorded as if Magic had used it.
+    #[test]
+    fn a_table_asking_for_a_capacitance_threshold_is_refused() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR")).ancestors().nth(2).unwrap().to_path_buf();
+        let text = std::fs::read_to_string(root.join("specs/ota5t.toml")).unwrap();
+        assert!(!text.contains("cthresh"), "specs/ota5t.toml names a threshold");
+        let d = std::env::temp_dir().join(format!("spec-cthresh-{}", std::process::id()));
+        std::fs::create_dir_all(d.join("specs")).unwrap();
+        let p = d.join("specs/ota5t.toml");
+        std::fs::write(&p, &text).unwrap();
+        assert!(SpecTable::load(&p).is_ok());
+        let with = text.replacen("[extraction]\n", "[extraction]\ncthresh = 1e-15\n", 1);
+        assert_ne!(with, text);
+        std::fs::write(&p, with).unwrap();
+        let e = format!("{:#}", SpecTable::load(&p).unwrap_err());
+        assert!(e.contains("cthresh"), "{e}");
+        std::fs::remove_dir_all(&d).ok();
+    }
+
+    /// Every table with a milestone holds to its frozen copy today; a copy
+    /// of lab1_ota's table with one corner's temperature changed (the ss
+    /// corner at 27 C, not 125 C) drifts, naming the corner, and so does
+    /// each other frozen term changed in memory.
+    #[test]
+    fn a_table_that_drifts_from_its_milestone_is_named() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR")).ancestors().nth(2).unwrap().to_path_buf();
+        for b in ["lab1_ota", "lab2_biquads"] {
+            let t = SpecTable::load(&root.join(format!("specs/{b}.toml"))).unwrap();
+            assert_eq!(t.milestone_drift().unwrap(), Vec::<String>::new(), "{b}");
+        }
+        // the copy, beside a copy of its milestone
+        let d = std::env::temp_dir().join(format!("spec-milestone-drift-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&d);
+        std::fs::create_dir_all(d.join("specs/milestones")).unwrap();
+        std::fs::copy(root.join("specs/milestones/lab1_ota.toml"), d.join("specs/milestones/lab1_ota.toml")).unwrap();
+        let text = std::fs::read_to_string(root.join("specs/lab1_ota.toml")).unwrap();
+        let ss = "name = \"ss\"\nprocess = \"ss\"\ntemp = 125\n";
+        assert_eq!(text.matches(ss).count(), 1, "the ss corner as written");
+        std::fs::write(d.join("specs/lab1_ota.toml"), text.replace(ss, &ss.replace("125", "27"))).unwrap();
+        let t = SpecTable::load(&d.join("specs/lab1_ota.toml")).unwrap();
+        let drift = t.milestone_drift().unwrap();
+        assert!(drift.len() == 1 && drift[0].starts_with("corner ss:") && drift[0].contains("27 C") && drift[0].contains("125 C"), "{drift:?}");
+        // the copy as it was holds
+        std::fs::write(d.join("specs/lab1_ota.toml"), &text).unwrap();
+        let t = SpecTable::load(&d.join("specs/lab1_ota.toml")).unwrap();
+        assert!(t.milestone_drift().unwrap().is_empty());
+        // each other term, one at a time
+        let sigma = t.rows.iter().position(|r| r.id == "offset_sigma").unwrap();
+        let cases: Vec<(&str, Box<dyn Fn(&mut SpecTable)>)> = vec![
+            ("corner ss:", Box::new(|t| t.corners[1].vdd = 1.8)),
+            ("corner ff:", Box::new(|t| t.corners[2].process = kit::Process::Fs)),
+            ("corner tt:", Box::new(|t| t.corners[0].passives = Some(kit::Process::Hh))),
+            ("corners [", Box::new(|t| t.corners.swap(1, 2))),
+            ("corners [", Box::new(|t| { t.corners.pop(); })),
+            ("mc_runs 20", Box::new(|t| t.conditions.mc_runs = 20)),
+            ("mc_runs_full 100", Box::new(|t| t.conditions.mc_runs_full = 100)),
+            ("mc_seed 7", Box::new(|t| t.conditions.mc_seed = 7)),
+            ("row offset_sigma: stat", Box::new(move |t| t.rows[sigma].stat = Some(Stat::Max))),
+            ("row offset_sigma: over", Box::new(move |t| { t.rows[sigma].over = Over::Corners; t.rows[sigma].stat = None; })),
+            ("row offset_sigma: limit", Box::new(move |t| t.rows[sigma].limit *= 1.5)),
+            ("row offset_sigma: in the milestone, gone", Box::new(move |t| { t.rows.remove(sigma); })),
+        ];
+        for (want, change) in cases {
+            let mut c = t.clone();
+            change(&mut c);
+            let drift = c.milestone_drift().unwrap();
+            assert!(drift.iter().any(|x| x.starts_with(want)), "{want}: {drift:?}");
+        }
+        // a copy that freezes no corners is refused
+        let frozen = std::fs::read_to_string(d.join("specs/milestones/lab1_ota.toml")).unwrap();
+        let cut = frozen.find("[[corners]]").unwrap();
+        let rows = frozen.find("[[rows]]").unwrap();
+        std::fs::write(d.join("specs/milestones/lab1_ota.toml"), format!("{}{}", &frozen[..cut], &frozen[rows..])).unwrap();
+        let e = format!("{:#}", t.milestone_drift().unwrap_err());
+        assert!(e.contains("malformed") && e.contains("corners"), "{e}");
+        std::fs::remove_dir_all(&d).ok();
+    }
 
     fn row(sense: Sense, limit: f64) -> SpecRow {
         SpecRow {
@@ -1049,7 +1285,7 @@ mod tests {
             sense,
             unit: "dB".into(),
             kind: Kind::Binding,
-            brief: Some(limit),
+            required: Some(limit),
             reason: String::new(),
             magnitude: false,
             over: Over::Corners,
@@ -1083,7 +1319,7 @@ mod tests {
     #[test]
     fn revision_bounds() {
         let mut r = row(Sense::Min, 54.0);
-        r.brief = Some(60.0);
+        r.required = Some(60.0);
         r.reason = "hand analysis".into();
         assert!(revision_within_bounds(&r, 60.0).is_ok());
         r.limit = 53.9;

@@ -343,6 +343,91 @@ def delete_dummy(g, pair_nets, dummy_net, row, side):
     return d
 
 
+def centroid_tolerance_nm():
+    """The flow's centroid tolerance (the table's layout_check.centroid_tol_nm), as the fault
+    manifest's test passes it in `$FAULT_CENTROID_TOL_NM`: read, never
+    typed, so a fault sized by it stands where the flow's check stands."""
+    import os
+
+    v = os.environ.get("FAULT_CENTROID_TOL_NM")
+    if not v:
+        fail("FAULT_CENTROID_TOL_NM is not set (the fault manifest's test passes the flow's tolerance)")
+    try:
+        return float(v)
+    except ValueError:
+        fail(f"FAULT_CENTROID_TOL_NM={v!r} is not a number")
+
+
+def _area_centroid(boxes):
+    a = sum(b.width() * b.height() for b in boxes)
+    x = sum(b.width() * b.height() * (b.left + b.right) / 2 for b in boxes) / a
+    y = sum(b.width() * b.height() * (b.bottom + b.top) / 2 for b in boxes) / a
+    return a, x, y
+
+
+def _cut_side(box, cut, side):
+    return db.Box(box.left, box.bottom, box.right, box.top - cut) if side > 0 else db.Box(box.left, box.bottom + cut, box.right, box.top)
+
+
+def centroid_shorten_units(g, a_net, b_net, tol_nm, past):
+    """Move A's gate centroid off B's by drawing the leftmost unit of each
+    net (the diffusion under its leftmost gate: every finger of it on that
+    net, sources and drains with them) shorter by the same depth on the
+    gate pad's side: the two areas stay equal and the y shifts cancel, so
+    the offset is in x alone, the two units' distance times the cut's
+    share of the area; no edge comes nearer another shape. The depth is
+    the last grid step whose offset stays within `tol_nm` (past False:
+    the twin at the tolerance) or the step after it (past True: one grid
+    step past). Returns (depth, offset before, offset after) in nm."""
+    ga, gb = g.gates(a_net), g.gates(b_net)
+    if not ga or not gb:
+        fail(f"no gates on {a_net} or {b_net}")
+    units = []
+    for net, gs in ((a_net, ga), (b_net, gb)):
+        first = min(gs, key=lambda b: (b.left, b.bottom))
+        shape, d = g.diff_of(first)
+        inside = [x for x in g.all_gates() if x.inside(d)]
+        mine = [x for x in gs if x.inside(d)]
+        if len(mine) != len(inside) or any(x.bottom != d.bottom or x.top != d.top for x in mine):
+            fail(f"the unit of {net} at {d} holds gates of other nets, or gates short of its diffusion")
+        units.append((shape, d, mine, gate_side(g, first)))
+    (_, da, ua, side), (_, db_, ub, side_b) = units
+    if side != side_b or da.height() != db_.height() or sorted(x.width() for x in ua) != sorted(x.width() for x in ub):
+        fail(f"the units of {a_net} {da} and {b_net} {db_} differ in fingers, height or pad side")
+    # the contacts in each unit keep their enclosure (licon.5c, 60 nm)
+    room = []
+    for d in (da, db_):
+        cuts = [b for _, b in g.boxes(LICON) if b.inside(d)]
+        if not cuts:
+            fail(f"no contact in the unit at {d}")
+        room.append(d.top - max(c.top for c in cuts) if side > 0 else min(c.bottom for c in cuts) - d.bottom)
+    room = min(room) - 60
+
+    def offset(cut):
+        na = [_cut_side(x, cut, side) if x in ua else x for x in ga]
+        nb = [_cut_side(x, cut, side) if x in ub else x for x in gb]
+        (aa, ax, ay), (ba, bx, by) = _area_centroid(na), _area_centroid(nb)
+        if aa != ba:
+            fail(f"the shortened areas differ: {aa} {ba}")
+        return ((ax - bx) ** 2 + (ay - by) ** 2) ** 0.5
+
+    before = offset(0)
+    if before > tol_nm:
+        fail(f"the centroids of {a_net} and {b_net} are already {before} nm apart")
+    cut = 0
+    while offset(cut + GRID) <= tol_nm:
+        cut += GRID
+    if past:
+        cut += GRID
+    if cut == 0:
+        fail("the twin at the tolerance would change nothing")
+    if cut > room:
+        fail(f"a {cut} nm cut leaves a contact short of its enclosure ({room} nm of room)")
+    for shape, d, _, _ in units:
+        g.replace(DIFF, shape, [_cut_side(d, cut, side)])
+    return cut, before, offset(cut)
+
+
 def row_of(gates):
     """Gates grouped by row (the same diffusion bottom), bottom row first."""
     rows = {}
@@ -496,3 +581,65 @@ def others_near(g, layer, box, nets, space):
     """Shapes on `layer` of nets other than `nets` within `space` of `box`."""
     near = box.enlarged(space - 1, space - 1)
     return [b for _, b in g.boxes(layer) if b.overlaps(near) and g.net_at(layer, b) not in nets]
+
+
+def bridge_out_gap(kind):
+    """lab1_ota's faults on the facing outp/outn met2 tracks (the sinks'
+    output level): "short" fills the gap, "one_grid" leaves a one-grid
+    overlap, "inside" draws both tracks on to m2.2 apart."""
+    if kind not in ("short", "one_grid", "inside"):
+        fail(f"no out-gap fault of kind {kind!r}")
+    g = gds_from_argv()
+    found = []
+    for _, a in boxes_of_net(g, MET2, "outp"):
+        for _, b in boxes_of_net(g, MET2, "outn"):
+            if a.bottom == b.bottom and a.top == b.top and a.right < b.left:
+                gap = db.Box(a.right, a.bottom, b.left, a.top)
+                if not others_near(g, MET2, gap, ("outp", "outn"), MET2_SPACE):
+                    found.append(gap)
+    if not found:
+        fail("no facing outp/outn met2 tracks with a free gap between them")
+    gap = min(found, key=lambda x: (x.bottom, x.width()))
+    xa, xb, y0, y1 = gap.left, gap.right, gap.bottom, gap.top
+    mid = snap_down((xa + xb) // 2)
+    if kind == "short":
+        pieces = [db.Box(xa, y0, xb, y1)]
+    elif kind == "one_grid":
+        pieces = [db.Box(xa, y0, mid + GRID, y1), db.Box(mid, y0, xb, y1)]
+    else:
+        h = MET2_SPACE // 2
+        if mid - h <= xa or mid + h >= xb:
+            fail("the gap is too narrow for the inside case")
+        pieces = [db.Box(xa, y0, mid - h, y1), db.Box(mid + h, y0, xb, y1)]
+    for p in pieces:
+        g.add(MET2, p)
+    g.save()
+
+
+def mirror_pads(length, off):
+    """lab1_ota's mirror faults: a via3 and a met4 pad on the outp and outn
+    trunks, outp's `length` nm tall and `off` nm towards the axis, outn's 10 um
+    tall on its trunk."""
+    RISE = 2 * 420  # two met2 level pitches (crates/cells/src/wiring.rs)
+    g = gds_from_argv()
+    (_, tp), (_, tn) = trunk(g, "outp"), trunk(g, "outn")
+    if tp.center().x >= tn.center().x:
+        fail("outp's trunk is not left of outn's")
+    y = levels_on(g, tp)[0] + RISE
+    if levels_on(g, tn)[0] + RISE != y:
+        fail("the outputs' lowest levels differ")
+    for net, t, l, dx in (("outp", tp, length, off), ("outn", tn, 10000, 0)):
+        x, w = t.center().x, t.width()
+        v = db.Box(x - VIA3_W // 2, y - VIA3_W // 2, x + VIA3_W // 2, y + VIA3_W // 2)
+        m3 = db.Box(x - w // 2, y - VIA3_W // 2 - MET3_ENC_VIA3_END, x + w // 2, y + VIA3_W // 2 + MET3_ENC_VIA3_END)
+        pad = db.Box(x - w // 2, y - w // 2, x + w // 2, y + w // 2)
+        body = db.Box(x - 500 + dx, y - w // 2, x + 500 + dx, y - w // 2 + l)
+        if not m3.inside(t):
+            fail(f"the via3's met3 pad leaves {net}'s trunk")
+        if others_near(g, MET4, body + pad, (net,), 400) or others_near(g, VIA3, v, (), 200):
+            fail(f"{net}'s met4 pad would come near other met4 or via3")
+        g.add(VIA3, v)
+        g.add(MET3, m3)
+        g.add(MET4, pad)
+        g.add(MET4, body)
+    g.save()

@@ -41,7 +41,8 @@ Status:
 - lab 2, `lab2_biquads`, at stage `schematic` (part 1: the response):
   the 4th-order 0.1 dB Chebyshev prototype synthesized in code a student
   reads (`crates/filter`: epsilon, the poles, each section's f0 and Q, the
-  fully differential Tow-Thomas mapping with the paper's Ra, Rb, RQ and C,
+  fully differential Tow-Thomas mapping with the baseband LPF paper's Ra, Rb, RQ and C
+  (section 2, Fig. 1),
   whole res_high_po and cap_mim_m3_1 units for the twelve settings, the
   pre-distortion for the OTA's finite GBW), built at 3.6 MHz as two
   biquads on four lab1_ota at transistor level, and graded at tt, ss with
@@ -70,10 +71,22 @@ Status:
   limit and just past it); no layout yet;
 - labs 3 to 5 and the whole-filter tile at stage `planned`: their tables
   (`lab3_cap_array`, `lab4_gain_array`,
-  `lab5_aft`, `filter_tile`) hold every row the brief asks for, with the
-  brief's figures or a hand analysis stated in the table, and the items
+  `lab5_aft`, `filter_tile`) hold every row the requirements ask for, with the
+  requirements' figures or a hand analysis stated in the table, and the items
   (reference, template, checker, benches, views, faults) still to build;
   every one of them stands in `make unmet` until built.
+
+## Papers
+
+The two papers the labs follow, cited by short title with the section,
+equation, figure or table:
+
+- baseband LPF paper: "A baseband LPF for GSM, TD-SCDMA and WCDMA
+  multi-mode transmitters" (the filter, its Tow-Thomas biquads, the
+  op-amp's eqs. 7 and 8, the capacitor-bypass array, the tuning loop);
+- programmable baseband chain paper: "A programmable baseband chain for a
+  GSM/DECT fully integrated CMOS RF receiver" (cited by nothing in the
+  repository yet).
 
 ## Two commands
 
@@ -102,12 +115,15 @@ the nominal one), the hand figures of the synthesis beside them, the
 cross-checks, the milestone, the element values and the twelve settings'
 rounding errors (`um build lab2_biquads`: 30 core-seconds).
 
-Other targets: `make unmet` (the one list of what the brief asks and is
+Other targets: `make unmet` (the one list of what the requirements ask and is
 not there yet, below),
 `make mc` (300-run Monte Carlo), `make pvt` (a laid-out reference's
-extracted netlist, else its schematic, at 5 processes x 3 temperatures x 3
-supplies; `um pvt lab1_ota` on its R+C netlist took 9.4 min wall and
-36 core-minutes on 4 cores at commit 8e35bbf), `make gmid` (regenerate the gm/ID
+extracted netlist, else its schematic, at its table's `[pvt]` grid: 5
+processes x 3 temperatures x 3 supplies; `um pvt lab1_ota` on its R+C
+netlist took 9.4 min wall and 36 core-minutes on 4 cores at commit
+8e35bbf; `make pvt` delivers the sweep beside the datasheet as
+`datasheets/lab1_ota.pvt.json`, which the tests hold the datasheet's PVT
+table to, since CI does not run the sweep), `make gmid` (regenerate the gm/ID
 tables from the kit), `make release-check` (fails while the unmet list holds
 anything: no release is cut then), `make bench` (what one ota5t grade costs
 beside the plain way, one ngspice process per bench and corner each loading
@@ -215,7 +231,7 @@ Monte Carlo, each case to its manifest's grade.
   and every binding row of a `gated` block that misses at any corner before
   or after extraction, or was never measured, with its best and worst
   figure and corner;
-- every item of a table (`[[items]]`: the brief's cells, views, faults,
+- every item of a table (`[[items]]`: the requirements' cells, views, faults,
   references, templates, checkers and benches that are not rows) that is
   not built, or whose proof has not passed in this build. An item names the
   test that proves it (`proof = "<file>::<test fn>"`); that test removes the
@@ -225,21 +241,21 @@ Monte Carlo, each case to its manifest's grade.
 - a binding row declared out of reach (`out_of_reach`, with at least three
   recorded `attempts`) stays, with its best figure and the record.
 
-It is empty only when the brief is done; `make release-check` fails while
+It is empty only when every requirement is met; `make release-check` fails while
 it holds anything. A table's rows may be taken over a sweep (`sweep =
 "fc"`, `[sweeps.fc]` from, to, step: lab 3's 12 cut-off settings, lab 4's 81
 gain settings), the figure being the worst setting's; a row of kind
-`compared` is printed beside a paper's figure and never graded (lab 3's
+`compared` is printed beside a figure of the baseband LPF paper and never graded (lab 3's
 IIP3 with and without the bypass switch).
 
-`specs/brief.toml` ties the brief (copied unchanged to
-`tests/fixtures/brief.txt`) to the tables: each requirement quoted by its
+`specs/requirements.toml` ties the requirements (copied unchanged to
+`tests/fixtures/requirements.txt`) to the tables: each requirement quoted by its
 line with the rows, items, cross-checks, table values, tests or files that
 answer it, or why it does not apply (no memory, no Liberty, no SDC).
-`crates/flow/tests/checklist.rs` fails when a word of the brief is in no
+`crates/flow/tests/checklist.rs` fails when a word of the requirements is in no
 requirement or context, a requirement has no answer, an answer names
-nothing, a row's limit or `brief` figure or a table value differs from the
-brief's figure, or a planned row or unbuilt item is missing from the list.
+nothing, a row's limit or `required` figure or a table value differs from the
+requirements' figure, or a planned row or unbuilt item is missing from the list.
 
 ## Benches are data
 
@@ -248,7 +264,8 @@ is `benches/README.md`). Its spec table names, for every row, the bench and
 the result key that give the figure (and, for a Monte Carlo row, the
 statistic of the draws), and for every cross-check the two figures, or a
 figure and an op-point estimate (Pelgrom on the matched pairs the table
-names, eq. 8's thermal noise with the kit's gamma, slew as I/C), with the
+names, the thermal noise of the baseband LPF paper, section 4, eq. 8, with the kit's
+gamma, slew as I/C), with the
 ratio or difference they must agree to. `crates/sim` runs whatever a table
 names and knows no block, bench or device by name; a table whose benches do
 not drive exactly its ports, or whose stage is `planned`, is refused before
@@ -306,7 +323,7 @@ To run one by hand:
 
 | cell | faults (tests/faults/manifest.toml) | caught by |
 |---|---|---|
-| ota5t | drain-short, width-off; diff-spacing-cut, diff-spacing-one-grid; no-guard-ring, no-dummy, centroid-shift (one A unit one finger pitch off); pair-short-two-fingers (schematic) | LVS; DRC; the layout check; systematic offset |
+| ota5t | drain-short, width-off; diff-spacing-cut, diff-spacing-one-grid; no-guard-ring, no-dummy, centroid-shift (one A unit one finger pitch off), centroid-one-grid-past and centroid-at-tolerance (the leftmost M1 and M2 units drawn shorter alike: one 5 nm step past the flow's 10 nm tolerance, 14.5 nm, and the last step within it, 9.7 nm, passing every gate; the depth sized from specs/ota5t.toml's `[layout_check] centroid_tol_nm`, which the test passes to the script); pair-short-two-fingers (schematic) | LVS; DRC; the layout check; systematic offset |
 | nquad | no-guard-ring, no-dummy, centroid-shift | the layout check |
 | mim_pair | unit-wide (one unit 1.1 % wide), missing-unit; plates-one-grid-close (one unit's plates 5 nm under capm.11 from its neighbour's); no-dummy, centroid-shift; unit-wide-in-tolerance (0.9 %: LVS matches, the layout check sees the unequal areas) | LVS; Magic DRC; the layout check |
 | hpo_pair | long (A 1.1 % long), odd-width (a unit of a width the kit does not list), missing-unit; no-dummy, centroid-shift; long-in-tolerance (0.9 %: LVS matches, the layout check sees the unequal areas) | LVS; the layout check |
@@ -351,7 +368,10 @@ RZ1A..D, the dummies MD, RZD, RSD), so that it simulates what is drawn.
 Every laid-out cell is graded on Magic's R+C extraction (`[extraction]
 mode = "rc"` in its table), with the C-only extraction characterized beside
 it as a column of its datasheet (`beside = ["c"]`, its rows' benches only,
-not graded). `crates/signoff/src/rc.rs` makes Magic's netlist fit to grade:
+not graded). Every extraction keeps every capacitance (`ext2spice cthresh
+0`; a table has no threshold field, and `signoff.json` records the
+threshold read back from the script that ran). `crates/signoff/src/rc.rs`
+makes Magic's netlist fit to grade:
 
 - each net's capacitance counted once. With `ext2spice extresist on` Magic
   writes a net's ground capacitance from its `.ext` and, again, a ground
@@ -390,7 +410,7 @@ rail's drop reaching the loads through their bodies on the guard ring.
 | DRC | KLayout, the kit's `sky130A_mr.drc` with feol, beol, offgrid, floating_met on | zero items in the report |
 | DRC | Magic 8.3 `drc(full)` | zero boxes in `drc listall why` |
 | LVS | Magic extraction + netgen with the kit's `sky130A_setup.tcl`, and the top cell's pin order | "Circuits match uniquely." with no property, pin or net errors; the schematic's `.subckt` lists the table's ports in the table's order, and the extracted layout has the same port names |
-| layout check | `crates/signoff` on the GDS | for each matched group (MOSFET gates, MIM units or res_high_po bodies, by net): A and B centroids within 10 nm, equal area, a dummy at both ends of every row (or all around: every row and column; or none asked, for interleaved MIM units); guard rings closed around what they guard; implant and NPC enclosures held; for a differential cell, each net of a pair against its partner layer by layer (areas within 2 % or 0.05 um2, x centroids mirrored about the cell's axis within 0.5 um), the matched arrays left to their centroid check |
+| layout check | `crates/signoff` on the GDS | for each matched group (MOSFET gates, MIM units or res_high_po bodies, by net): A and B centroids within 10 nm (the table's `[layout_check] centroid_tol_nm`), equal area, a dummy at both ends of every row (or all around: every row and column; or none asked, for interleaved MIM units); guard rings closed around what they guard; implant and NPC enclosures held; for a differential cell, each net of a pair against its partner layer by layer (areas within 2 % or 0.05 um2, x centroids mirrored about the cell's axis within 0.5 um, the table's `[layout_check.mirror]`), the matched arrays left to their centroid check |
 | LEF check | lef21 read-back | macro, size, and one pin per port on its labelled metal |
 | figures | ngspice 45 benches at tt, ss, ff (the passive test cells: tt, ll, hh, the kit's corners that move resistors and MIM capacitors) and a 30-run mismatch Monte Carlo | every binding row of the spec table, before and after extraction (Magic's R+C extraction, reduced; see "Extraction"); a block at stage schematic before layout |
 | cross-checks | the table's independent benches and estimates | every check at every corner agrees with its figure (ratio or difference from the table) |
@@ -427,9 +447,32 @@ opened by one grid, one group of three one grid past its centroid
 tolerance each way, each mirror term either side;
 `signoff/tests/layout_items.rs`, `layout_mirror.rs`; one group's gate
 area one grid step larger on either side, its centroid kept,
-`layout_check.rs`), and the 45-point PVT worst case (every point at the
-limits, one point just past a min, a max and a magnitude limit;
-`flow/src/pvt.rs`).
+`layout_check.rs`; on ota5t itself, the pair one grid step past the
+flow's own centroid tolerance and its twin at it, the manifest's
+centroid-one-grid-past and centroid-at-tolerance), KLayout's
+floating-metal rules (an island on each of met1 to met3 flagged m1.x,
+m2.x, m3.x alone, its landed twin clean, `signoff/tests/drc_floating.rs`;
+a report that lacks any of the deck's floating-metal categories is an
+error), netgen's verdict (each failure text alone in a report ending
+"Circuits match uniquely.", `signoff/src/netgen.rs`), the negative
+capacitance's share on the production bounds (just over 1 % of its wire
+under 1 fF refused, just under admitted, `checker/src/bounds.rs`), and
+the 45-point PVT worst case (every point at the limits, one point just
+past a min, a max and a magnitude limit; `flow/src/pvt.rs`; the committed
+datasheet's PVT table line by line against a fresh render of the build's
+`pvt.json`, `flow/tests/lab1.rs`), and each committed datasheet (every
+table line against a fresh render of the build's runs, numbers within a
+relative 1e-3 plus one count of the last printed digit, since Magic's R+C
+extraction repeats a figure only to about 4e-5; on a copy, each line with
+one number moved past that fails it alone; `flow/tests/common.rs`
+`same_tables`, in `lab1.rs`, `lab2.rs`, `reference.rs`, `test_cells.rs`).
+Each datasheet names the command that wrote it (`make`, or `um build
+<block>`; its PVT section `make pvt`) and no commit or date, which would
+differ on every run. A milestone's frozen copy
+(`specs/milestones/`) holds the rows' limits, senses, kinds, statistics
+and measurement sets, the corners (process, passives, temperature,
+supply) and the Monte Carlo's count and seed; `spec::SpecTable::
+milestone_drift` names any drift from it (`lab1.rs`, `lab2.rs`).
 
 Every gate fails closed: a tool that cannot start, crashes or exits
 non-zero, a report, log section, done marker or JSON that is missing,
@@ -458,13 +501,13 @@ min and max change places.
 | `crates/sim` | ngspice runs of the benches a table names: one run folder per worker, its own `.spiceinit`, benches filled in, figures, draws and estimates |
 | `crates/signoff` | KLayout and Magic DRC, Magic extraction, netgen LVS, the layout check, the LEF check; Tcl beside it |
 | `crates/checker` | `umcheck`: grades a netlist against a spec table |
-| `crates/flow` | `um`: the reference flow, datasheet, PVT sweep, unmet list and the brief's checklist |
+| `crates/flow` | `um`: the reference flow, datasheet, PVT sweep, unmet list and the requirements' checklist |
 | `benches/` | ngspice decks, one folder per block (`ota5t`, `lab1_ota`, `lab2_biquads`, `nquad`, `mim_pair`, `hpo_pair`), and `gmid/` (the sweep bench and its tables) |
-| `specs/` | one spec table per block: limit, sense, unit, binding, stretch or compared, the brief's figure, a reason if revised or added, the bench and key of each row (and its sweep), the cross-checks, the items not rows with the test that proves each; `specs/brief.toml` the checklist from the brief to the tables; `specs/milestones/` the frozen copies |
+| `specs/` | one spec table per block: limit, sense, unit, binding, stretch or compared, the requirements' figure, a reason if revised or added, the bench and key of each row (and its sweep), the cross-checks, the items not rows with the test that proves each; `specs/requirements.toml` the checklist from the requirements to the tables; `specs/milestones/` the frozen copies |
 | `datasheets/` | one datasheet per block, written by `make` |
 | `tests/cases/` | inputs the project writes: student netlists with their expected grade; `hostile/`, 76 unusual, broken and crafted netlists with their outcomes in `manifest.toml` (grade, fail, refuse before any run); `lab1/`, fully differential OTAs designed apart from lab1_ota (other topologies, each with its two planted faults; one that latches on a plain supply ramp; two whose differential slew differs between its edges by design, one slower rising, one slower falling; one whose output common mode moves 0.4 V under a large differential signal), their expected grades in `manifest.toml`; `misses.toml`, the known misses (test cases whose outcome differs from their expectation today, with reason and date; printed by CI); `xschem/`, the project's own xschem schematic of ota5t that the stock netlists are written from; no large extracted netlist: `crates/flow/tests/extracted_large.rs` makes one at test time (`crates/sim/src/rc_ladder.rs`: 6,000 R, 700 C, a few small negative C) from ota5t's C-only extraction and grades it against that |
 | `tests/faults/` | the planted faults, each a DELIBERATE TEST BUG file (sed script, KLayout script or source diff) applied to a copy of a built block, and `manifest.toml`, their fixed list with the gate and verdict of each (see "Planted faults") |
-| `tests/fixtures/` | files taken from elsewhere: `brief.txt`, the brief as given |
+| `tests/fixtures/` | files taken from elsewhere: `requirements.txt`, the requirements as given |
 | `labs/` | student templates |
 
 ## Tools and packages
@@ -476,6 +519,6 @@ instances select, the fets, MIM capacitors and poly resistors with
 everything they reach (about 1,000 lines for ota5t; a load takes ~3 ms), written under `build/` and
 shown by `crates/sim/tests/cut_library.rs` to give the full library's numbers), Magic 8.3, Netgen 1.5, KLayout 0.30
 with the kit's `sky130A_mr.drc` (feol, beol, offgrid and floating_met on).
-Rust crates gds21 and lef21, as the brief names them, are served by
+Rust crates gds21 and lef21, as the requirements name them, are served by
 crates.io; no substitution was needed. The gm/ID tables are read with the
 `csv` crate.

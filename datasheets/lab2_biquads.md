@@ -1,6 +1,6 @@
 # lab2_biquads: Lab 2: two Tow-Thomas biquads, 4th-order 0.1 dB Chebyshev low-pass
 
-Written by `make` from specs/lab2_biquads.toml and the runs under build/lab2_biquads/; do not edit by hand.
+Written by `make` (for this block alone, `um build lab2_biquads`) from specs/lab2_biquads.toml and the runs under build/lab2_biquads/; `um datasheet lab2_biquads` renders it again from those runs. Do not edit by hand.
 
 Conditions: input common mode 0.9 V, load 2.000 pF per output, bias 20.000 uA. Ports: vdd vss ibias inp inn outp outn vcmref.
 
@@ -10,7 +10,7 @@ Corners: tt (tt 27 C 1.8 V), ss (ss_hh 125 C 1.62 V), ff (ff_ll -40 C 1.98 V). M
 
 Stage: Schematic. Each cell: figure (margin to the limit; negative is a miss), schematic (pre-layout); no layout yet.
 
-| row | kind | limit | brief | bench | tt | ss | ff |
+| row | kind | limit | required | bench | tt | ss | ff |
 |---|---|---|---|---|---|---|---|
 | dc_gain_err | binding | <= 0.20 dB | none | ac.dc_gain_err_db | 0.01 dB (+0.19 dB) | 0.01 dB (+0.19 dB) | 0.01 dB (+0.19 dB) |
 | ripple | binding | <= 0.80 dB | none | ac.ripple_db | 0.24 dB (+0.56 dB) | 0.19 dB (+0.61 dB) | 0.43 dB (+0.37 dB) |
@@ -38,7 +38,7 @@ Beside the rows, not graded (pre-layout):
 
 dc_gain_err: hand analysis: the gain is a ratio of like resistors (res_high_po against res_high_po: no corner moves it) and the OTA's 60 dB gain costs about 0.02 dB per biquad (noise gain 2 over A); 0.2 dB is twice the prototype's ripple, so a gain error never reads as ripple. Milestone: confirmed; by hand (each biquad's first-OTA DC noise gain, 3.7 and 2.6, over lab 1's hand gain of 70 to 72 dB) the error is 0.01 to 0.02 dB at the three corners, a tenth of the limit.
 
-ripple: hand analysis: the prototype's 0.1 dB (the brief's figure, in params.ripple_proto_db) plus the error eq. 7 allows an OTA that just meets lab 1's 80 MHz GBW limit at 3.6 MHz (delta = 8.3 %, 0.69 dB); the one-pole model with Q pre-distorted at tt gives 0.1 to 0.6 dB over lab 1's post-layout GBW spread. Milestone: confirmed; the synthesis's one-pole model (crates/filter, pre-distorted at lab 1's tt product of 105.7 MHz, whole units, at each corner's own RC product) gives 0.24, 0.40 and 0.21 dB at tt, ss and ff (the ripple grows either side of the GBW it was pre-distorted for: the droop one way, the peak the other), and 0.34 dB for an OTA at lab 1's 80 MHz limit at the nominal RC product: under half the limit. The same OTA at the ll corner's RC product (f0 1.38 times higher, before lab 5 tunes it) would give 1.03 dB by hand: the limit holds for lab 1's OTA as built, not for one at its limit untuned.
+ripple: hand analysis: the prototype's 0.1 dB (the requirements' figure, in params.ripple_proto_db) plus the error the baseband LPF paper's eq. 7 allows an OTA that just meets lab 1's 80 MHz GBW limit at 3.6 MHz (delta = 8.3 %, 0.69 dB); the one-pole model with Q pre-distorted at tt gives 0.1 to 0.6 dB over lab 1's post-layout GBW spread. Milestone: confirmed; the synthesis's one-pole model (crates/filter, pre-distorted at lab 1's tt product of 105.7 MHz, whole units, at each corner's own RC product) gives 0.24, 0.40 and 0.21 dB at tt, ss and ff (the ripple grows either side of the GBW it was pre-distorted for: the droop one way, the peak the other), and 0.34 dB for an OTA at lab 1's 80 MHz limit at the nominal RC product: under half the limit. The same OTA at the ll corner's RC product (f0 1.38 times higher, before lab 5 tunes it) would give 1.03 dB by hand: the limit holds for lab 1's OTA as built, not for one at its limit untuned.
 
 fc_err: hand analysis: the RC spread is lab 5's to tune, so the error is taken against the corner's RC product; what is left is the OTA's part (under 1 % over the GBW spread once f0 is pre-distorted) and mismatch (0.3 % sigma); 3 % is that sum three times over and under lab 5's 5 % window, so tuning stays the larger term. Milestone: confirmed; the one-pole model gives -0.83 to -0.88 % over lab 1's GBW spread (whole-unit rounding included), under a third of the limit.
 
@@ -52,13 +52,35 @@ fc_err_mc: as fc_err. Milestone: confirmed, as fc_err.
 
 offset_out_sigma: hand analysis: four OTAs of lab 1's 1 mV sigma limit, each amplified by its noise gain at DC (1 + Rb/Ra = 2, the integrators' offsets through the loop about 1) and by the second biquad's 0 dB: about 2.5 mV root-sum-square at the limit; 5 mV is twice that, a 30-run sigma being good to about 13 %. Milestone: confirmed, with the noise gains corrected: with RQ in the first OTA's node its DC noise gain is 1 + Rb/Rin + Rb/RQ (3.71 and 2.59) and the second's Rb/RQ (1.71 and 0.59; crates/filter::dc_noise_gains), root-sum-square 4.88: lab 1's Pelgrom sigma by hand, 0.685 mV, gives 3.34 mV, and lab 1's 1 mV limit 4.88 mV; both under 5 mV.
 
-ntf_ra2: hand analysis: eq. 2 assumes an ideal op-amp; over the band the OTA's loop gain stays above 5, so the equation holds to about 1 dB; a wrong branch or a missing sqrt(2) (3 dB) fails. Milestone: confirmed as the hand analysis stands (lab 1's tt product of 105.7 MHz over 7.2 MHz is 14.7, over the last OTA's noise gain of at most 2.6 still above 5); part 2 measures it.
+ntf_ra2: hand analysis: the baseband LPF paper's eq. 2 assumes an ideal op-amp; over the band the OTA's loop gain stays above 5, so the equation holds to about 1 dB; a wrong branch or a missing sqrt(2) (3 dB) fails. Milestone: confirmed as the hand analysis stands (lab 1's tt product of 105.7 MHz over 7.2 MHz is 14.7, over the last OTA's noise gain of at most 2.6 still above 5); part 2 measures it.
 
 ntf_op: as ntf_ra2. Milestone: confirmed as ntf_ra2.
 
-noise_share: the brief: the last op-amp and Ra2 dominate; dominate is read as more than half the output noise power out of band, where the first biquad's noise is 49 dB down the second's stopband. Milestone: confirmed as the brief reads it; part 2 measures it.
+noise_share: the requirements: the last op-amp and Ra2 dominate; dominate is read as more than half the output noise power out of band, where the first biquad's noise is 49 dB down the second's stopband. Milestone: confirmed as the requirements read it; part 2 measures it.
 
-idd: brief gives no figure; four times lab 1's 1.2 mA limit. Milestone: confirmed; four OTAs of lab 1's 0.80 mA and the 40 uA bias mirror: 3.2 mA.
+idd: the requirements give no figure; four times lab 1's 1.2 mA limit. Milestone: confirmed; four OTAs of lab 1's 0.80 mA and the 40 uA bias mirror: 3.2 mA.
+
+### ntf_ra2 out of reach (it stays in `make unmet`)
+
+eq. 2 holds an ideal op-amp; lab 1's OTA has a gain-bandwidth product only about 25 times biquad 2's f0 (105.7 MHz against 4.15 MHz at tt) and about 0.4 pF on each input (its 80/1 um pair). Each integrator then loses about f0/GBW = 4 % of its gain at f0 and lags by as much in phase: near the Q = 2.2 peak the realized noise transfer sits 2 dB or more off the equation taken with the elements in the circuit, whether those elements are pre-distorted (the reference) or the prototype's. A phase-lead resistor in series with each lossless-integrator capacitor cancels the lag but not the gain loss, which moves f0 by 3 % (the fc_err row's limit): with it the difference is 0.93 to 1.05 dB, 1.13 dB once the capacitors are trimmed back onto fc. A half-circuit model (one-pole OTAs, 0.4 pF on each input) reproduces the four runs to 0.2 dB and needs a GBW of about 200 MHz before any compensation brings Ra2 under 1 dB: out of reach with lab 1's OTA at the 3.6 MHz setting.
+
+| attempt | date | what | figure |
+|---|---|---|---|
+| 1 | 2026-12-18 | tests/cases/lab2/reference.spice, the reference as built: biquad 2 pre-distorted for lab 1's tt GBW (designed f0 4.42 MHz, Q 1.84; Rin 19, Ra 16, Rb 19, RQ 32 units, C 36 units); every other row met (umcheck --spec specs/lab2_biquads.toml on the patched copy; the worst of tt, ss, ff; the run's command and commit in tests/cases/lab2_ntf_attempts/README.md) | 2.45 dB |
+| 2 | 2026-12-18 | tests/cases/lab2_ntf_attempts/attempt2.patch: biquad 2 at the prototype's values, no pre-distortion (RQ 38, C 38 units): ripple 2.25 dB fails (umcheck --spec specs/lab2_biquads.toml on the patched copy; the worst of tt, ss, ff; the run's command and commit in tests/cases/lab2_ntf_attempts/README.md) | 2.90 dB |
+| 3 | 2026-12-18 | attempt3.patch: the prototype's values and a 2-unit (2.17 kohm) res_high_po in series with each lossless-integrator capacitor, the integrators' phase lag cancelled: fc_err 3.40 % fails (the OTA's gain loss at f0) (umcheck --spec specs/lab2_biquads.toml on the patched copy; the worst of tt, ss, ff; the run's command and commit in tests/cases/lab2_ntf_attempts/README.md) | 1.05 dB |
+| 4 | 2026-12-18 | attempt4.patch: as the third, the capacitors trimmed to 37 units to put the cut-off back: every other row met (umcheck --spec specs/lab2_biquads.toml on the patched copy; the worst of tt, ss, ff; the run's command and commit in tests/cases/lab2_ntf_attempts/README.md) | 1.13 dB |
+
+### ntf_op out of reach (it stays in `make unmet`)
+
+as ntf_ra2, and more: the last OTA's input capacitance (about 0.4 pF) against the 1.9 pF integrating capacitor lifts its noise gain to 1 + Cin/C above the peak (+1.3 dB at 6.3 MHz in the reference, where eq. 3 tends to 1), a term eq. 3 does not hold. The half-circuit model keeps the difference above 1.1 dB even at a GBW of 400 MHz with the best phase-lead resistor; only an OTA with several times less input capacitance per unit of integrating capacitance and several times lab 1's GBW would meet 1 dB.
+
+| attempt | date | what | figure |
+|---|---|---|---|
+| 1 | 2026-12-18 | tests/cases/lab2/reference.spice, the reference as built: biquad 2 pre-distorted for lab 1's tt GBW (designed f0 4.42 MHz, Q 1.84; Rin 19, Ra 16, Rb 19, RQ 32 units, C 36 units); every other row met (umcheck --spec specs/lab2_biquads.toml on the patched copy; the worst of tt, ss, ff; the run's command and commit in tests/cases/lab2_ntf_attempts/README.md) | 3.36 dB |
+| 2 | 2026-12-18 | tests/cases/lab2_ntf_attempts/attempt2.patch: biquad 2 at the prototype's values, no pre-distortion (RQ 38, C 38 units): ripple 2.25 dB fails (umcheck --spec specs/lab2_biquads.toml on the patched copy; the worst of tt, ss, ff; the run's command and commit in tests/cases/lab2_ntf_attempts/README.md) | 3.82 dB |
+| 3 | 2026-12-18 | attempt3.patch: the prototype's values and a 2-unit (2.17 kohm) res_high_po in series with each lossless-integrator capacitor, the integrators' phase lag cancelled: fc_err 3.40 % fails (the OTA's gain loss at f0) (umcheck --spec specs/lab2_biquads.toml on the patched copy; the worst of tt, ss, ff; the run's command and commit in tests/cases/lab2_ntf_attempts/README.md) | 2.19 dB |
+| 4 | 2026-12-18 | attempt4.patch: as the third, the capacitors trimmed to 37 units to put the cut-off back: every other row met (umcheck --spec specs/lab2_biquads.toml on the patched copy; the worst of tt, ss, ff; the run's command and commit in tests/cases/lab2_ntf_attempts/README.md) | 2.35 dB |
 
 ## Cross-checks
 
@@ -71,7 +93,7 @@ Each figure against the same quantity from an independent bench or an op-point e
 | f3db_tran: -3 dB frequency: the AC sweep's crossing against the transient's, read between the tones 4.0 to 4.8 MHz (over the RC scale) | ac.f3db_hz | tran.f3db_tran_hz | ratio within 1.01, same sign | 4.397 MHz / 4.393 MHz | 3.206 MHz / 3.205 MHz | 6.096 MHz / 6.086 MHz |
 | atten_tran: attenuation at 2 fc (both at the corner's RC product): the AC sweep against the transient's tone there | ac.atten_db | tran.atten_tran_db | within 0.30 dB | 23.45 dB / 23.47 dB | 23.43 dB / 23.31 dB | 23.56 dB / 23.53 dB |
 | idd_devices: supply current: the op bench's vdd source against the bias current plus the drain current of every device with its channel on vdd | op.idd_a | estimate.idd_devices | ratio within 1.005, same sign | 3.195 mA / 3.195 mA | 3.222 mA / 3.222 mA | 3.188 mA / 3.187 mA |
-| noise_total_sum: output noise power at share_f: ngspice's total (onoise_spectrum) against the sum of the contributions the ranking is made of | noise.out_psd_share | noise.out_psd_sum_share | ratio within 1.01, same sign | 0.000 pV^2/Hz / 0.000 pV^2/Hz | 0.000 pV^2/Hz / 0.000 pV^2/Hz | 0.000 pV^2/Hz / 0.000 pV^2/Hz |
+| noise_total_sum: output noise power at share_f: ngspice's total (onoise_spectrum) against the sum of the contributions the ranking is made of | noise.out_psd_share | noise.out_psd_sum_share | ratio within 1.01, same sign | 219.926 aV^2/Hz / 219.926 aV^2/Hz | 233.759 aV^2/Hz / 233.759 aV^2/Hz | 279.288 aV^2/Hz / 279.288 aV^2/Hz |
 | offset_out_sigma_lab1: output offset sigma: Monte Carlo against each OTA's Pelgrom offset (lab 1's estimate, at its op point in the filter) through its DC noise gain: 1 + Rb/Rin + Rb/RQ for the first OTA of a biquad, Rb/RQ for the second, times the later biquad's Rb/Rin | mc.offset_out_v.sigma | estimate.offset_out_pelgrom | ratio within 1.6, same sign | 3.872 mV / 3.359 mV | | |
 
 ## Hand analysis against the benches
@@ -96,7 +118,7 @@ The sizing code's hand model (crates/cells) against the pre-layout benches; sign
 
 Hand figures: the synthesis of crates/filter with one-pole OTAs (A = 2 pi GBW / s) of lab1_ota's gain-bandwidth product before layout at each corner (105.7, 89.1, 120.1 MHz at tt, ss, ff: datasheets/lab1_ota.md, ac_ol.gbw_product_hz), the elements in whole units at the corner's own RC product (every f0 over RC_SCALE, so the OTA acts as one of RC_SCALE times its GBW; fc_err by hand is the OTA's part and the rounding's); the DC gain error adds each biquad's first-OTA noise gain over lab 1's hand gain A0; the offset sigma is lab 1's Pelgrom sigma by hand (685 uV) through the four OTAs' DC noise gains 3.71, 1.71, 2.59, 0.59 (root-sum-square 4.88).
 
-The prototype (4th order, 0.1 dB, eps = 0.15262): sections f0/fc = 0.7893, Q = 0.6188 and f0/fc = 1.1533, Q = 2.1829; -3 dB at 1.2131 fc, -2.9103 dB under the DC gain; fc is the ripple edge, where the response returns to its DC level (the convention of the paper's 0.3 to 3.6 MHz settings), the -3 dB point a level every bench can find. Biquad 1 is the low-Q section, so that the high-Q section's peak never reaches the node between them.
+The prototype (4th order, 0.1 dB, eps = 0.15262): sections f0/fc = 0.7893, Q = 0.6188 and f0/fc = 1.1533, Q = 2.1829; -3 dB at 1.2131 fc, -2.9103 dB under the DC gain; fc is the ripple edge, where the response returns to its DC level (the convention of the baseband LPF paper's 0.3 to 3.6 MHz settings), the -3 dB point a level every bench can find. Biquad 1 is the low-Q section, so that the high-Q section's peak never reaches the node between them.
 
 Biquad 1: prototype f0 2.8413 MHz, Q 0.6188; pre-distorted design f0 2.9675 MHz, Q 0.5903; in units Rin 24 (26.02 kohm), Ra 24 (26.02 kohm), Rb 24 (26.02 kohm), RQ 14 (15.18 kohm), C 39 units (2.069 pF) each integrator: f0 2.9572 MHz, Q 0.5833, gain Rb/Rin = 1 (0 dB); what the rounding leaves: f0 -0.35 %, Q -1.18 %; with the tt OTA model it realizes f0 2.8318 MHz, Q 0.6112.
 
@@ -205,23 +227,23 @@ At ss, the share's two terms against the one-pole forms: ra2 +0.02 dB, op22 +1.6
 
 At ff, the share's two terms against the one-pole forms: ra2 +0.00 dB, op22 +1.89 dB (.noise over the form, power).
 
-Total at each corner: tt 14.830 nV/rtHz, ss 15.289 nV/rtHz, ff 16.712 nV/rtHz. The groups: op22 (the last op-amp (biquad 2, lossless integrator)); ra2 (Ra2, both sides); op21 (biquad 2's first op-amp (lossy integrator)); rb2 (Rb2, both sides); rq2 (RQ2, both sides); rin2 (Rin2, both sides); op12 (biquad 1's second op-amp); op11 (biquad 1's first op-amp); ra1 (Ra1, both sides); rb1 (Rb1, both sides); rq1 (RQ1, both sides); rin1 (Rin1, both sides); bias (the bias mirror (its noise moves the OTAs' currents)).
+Total at each corner: tt 14.830 nV/rtHz, ss 15.289 nV/rtHz, ff 16.712 nV/rtHz. The groups: op22 (the last op-amp (biquad 2, lossless integrator)); ra2 (Ra2, both sides); op21 (biquad 2's first op-amp (lossy integrator)); rb2 (Rb2, both sides); rq2 (RQ2, both sides); rin2 (Rin2, both sides); op12 (biquad 1's second op-amp); op11 (biquad 1's first op-amp); ra1 (Ra1, both sides); rb1 (Rb1, both sides); rq1 (RQ1, both sides); rin1 (Rin1, both sides); rc2 (phase-lead resistors in series with biquad 2's capacitors, where a design has them (XRCI2<P|N>_k, XRCQ2<P|N>_k)); bias (the bias mirror (its noise moves the OTAs' currents)).
 
 ## Milestone: lab 2: biquads, schematic
 
-Each limit is confirmed from the hand analysis of the synthesis (crates/filter: one-pole OTAs of lab 1's gain-bandwidth product at each corner, elements in whole units), its figure beside the limit in the row's reason; none is revised. The output offset row's reasoning is corrected (the DC noise gains are 1 + Rb/Rin + Rb/RQ and Rb/RQ, root-sum-square 4.88, not 2): at lab 1's 1 mV limit it asks 4.88 mV, still within the 5 mV limit. The noise rows are confirmed as their hand analysis stands; part 2 measures them. The course staff's requirements name no figure for lab 2's rows (the brief's 0.1 dB ripple is the prototype's, params.ripple_proto_db).
+Each limit is confirmed from the hand analysis of the synthesis (crates/filter: one-pole OTAs of lab 1's gain-bandwidth product at each corner, elements in whole units), its figure beside the limit in the row's reason; none is revised. The output offset row's reasoning is corrected (the DC noise gains are 1 + Rb/Rin + Rb/RQ and Rb/RQ, root-sum-square 4.88, not 2): at lab 1's 1 mV limit it asks 4.88 mV, still within the 5 mV limit. The noise rows are confirmed as their hand analysis stands; part 2 measures them. The course staff's requirements name no figure for lab 2's rows (the requirements' 0.1 dB ripple is the prototype's, params.ripple_proto_db).
 
-| row | kind | brief | limit | decision | reason |
+| row | kind | required | limit | decision | reason |
 |---|---|---|---|---|---|
 | dc_gain_err | binding | none | 0.20 dB | added | hand analysis: the gain is a ratio of like resistors (res_high_po against res_high_po: no corner moves it) and the OTA's 60 dB gain costs about 0.02 dB per biquad (noise gain 2 over A); 0.2 dB is twice the prototype's ripple, so a gain error never reads as ripple. Milestone: confirmed; by hand (each biquad's first-OTA DC noise gain, 3.7 and 2.6, over lab 1's hand gain of 70 to 72 dB) the error is 0.01 to 0.02 dB at the three corners, a tenth of the limit. |
-| ripple | binding | none | 0.80 dB | added | hand analysis: the prototype's 0.1 dB (the brief's figure, in params.ripple_proto_db) plus the error eq. 7 allows an OTA that just meets lab 1's 80 MHz GBW limit at 3.6 MHz (delta = 8.3 %, 0.69 dB); the one-pole model with Q pre-distorted at tt gives 0.1 to 0.6 dB over lab 1's post-layout GBW spread. Milestone: confirmed; the synthesis's one-pole model (crates/filter, pre-distorted at lab 1's tt product of 105.7 MHz, whole units, at each corner's own RC product) gives 0.24, 0.40 and 0.21 dB at tt, ss and ff (the ripple grows either side of the GBW it was pre-distorted for: the droop one way, the peak the other), and 0.34 dB for an OTA at lab 1's 80 MHz limit at the nominal RC product: under half the limit. The same OTA at the ll corner's RC product (f0 1.38 times higher, before lab 5 tunes it) would give 1.03 dB by hand: the limit holds for lab 1's OTA as built, not for one at its limit untuned. |
+| ripple | binding | none | 0.80 dB | added | hand analysis: the prototype's 0.1 dB (the requirements' figure, in params.ripple_proto_db) plus the error the baseband LPF paper's eq. 7 allows an OTA that just meets lab 1's 80 MHz GBW limit at 3.6 MHz (delta = 8.3 %, 0.69 dB); the one-pole model with Q pre-distorted at tt gives 0.1 to 0.6 dB over lab 1's post-layout GBW spread. Milestone: confirmed; the synthesis's one-pole model (crates/filter, pre-distorted at lab 1's tt product of 105.7 MHz, whole units, at each corner's own RC product) gives 0.24, 0.40 and 0.21 dB at tt, ss and ff (the ripple grows either side of the GBW it was pre-distorted for: the droop one way, the peak the other), and 0.34 dB for an OTA at lab 1's 80 MHz limit at the nominal RC product: under half the limit. The same OTA at the ll corner's RC product (f0 1.38 times higher, before lab 5 tunes it) would give 1.03 dB by hand: the limit holds for lab 1's OTA as built, not for one at its limit untuned. |
 | fc_err | binding | none | 3.0000 % | added | hand analysis: the RC spread is lab 5's to tune, so the error is taken against the corner's RC product; what is left is the OTA's part (under 1 % over the GBW spread once f0 is pre-distorted) and mismatch (0.3 % sigma); 3 % is that sum three times over and under lab 5's 5 % window, so tuning stays the larger term. Milestone: confirmed; the one-pole model gives -0.83 to -0.88 % over lab 1's GBW spread (whole-unit rounding included), under a third of the limit. |
 | stopband | binding | none | 22.00 dB | added | hand analysis: the prototype gives 23.3 dB at 2 fc; a cut-off 3 % high (the fc_err limit) leaves 22.2 dB; the OTA's Q rise only adds attenuation there. Milestone: confirmed; the one-pole model gives 23.3 to 24.0 dB at the corners' own RC product (required 22 dB: a cut-off 3 % high). |
 | dc_gain_err_mc | binding | none | 0.20 dB | added | as dc_gain_err: resistor ratio mismatch of about 0.3 % per biquad (Pelgrom, 2.06 % um over sqrt(W L), a few units per resistor) is 0.04 dB sigma over two biquads, 0.1 dB at the largest of 30 draws. Milestone: confirmed; a 24-unit resistor of 1.41 x 3.5 um units scatters by 0.27 % (kit Pelgrom: 1.3 % a unit, body and heads), a Rb/Rin ratio by 0.38 %, 0.03 dB per biquad: 0.1 dB at the largest of 30 draws, with the OTAs' offsets riding on no DC current. |
 | ripple_mc | binding | none | 0.80 dB | added | as ripple: mismatch moves the high-Q section's Q by about 0.3 % (1 sigma), 0.03 dB of peaking. Milestone: confirmed, as ripple: 0.24 dB at tt by hand and 0.03 dB of mismatch. |
 | fc_err_mc | binding | none | 3.0000 % | added | as fc_err. Milestone: confirmed, as fc_err. |
 | offset_out_sigma | binding | none | 5.000 mV | added | hand analysis: four OTAs of lab 1's 1 mV sigma limit, each amplified by its noise gain at DC (1 + Rb/Ra = 2, the integrators' offsets through the loop about 1) and by the second biquad's 0 dB: about 2.5 mV root-sum-square at the limit; 5 mV is twice that, a 30-run sigma being good to about 13 %. Milestone: confirmed, with the noise gains corrected: with RQ in the first OTA's node its DC noise gain is 1 + Rb/Rin + Rb/RQ (3.71 and 2.59) and the second's Rb/RQ (1.71 and 0.59; crates/filter::dc_noise_gains), root-sum-square 4.88: lab 1's Pelgrom sigma by hand, 0.685 mV, gives 3.34 mV, and lab 1's 1 mV limit 4.88 mV; both under 5 mV. |
-| ntf_ra2 | binding | none | 1.00 dB | added | hand analysis: eq. 2 assumes an ideal op-amp; over the band the OTA's loop gain stays above 5, so the equation holds to about 1 dB; a wrong branch or a missing sqrt(2) (3 dB) fails. Milestone: confirmed as the hand analysis stands (lab 1's tt product of 105.7 MHz over 7.2 MHz is 14.7, over the last OTA's noise gain of at most 2.6 still above 5); part 2 measures it. |
+| ntf_ra2 | binding | none | 1.00 dB | added | hand analysis: the baseband LPF paper's eq. 2 assumes an ideal op-amp; over the band the OTA's loop gain stays above 5, so the equation holds to about 1 dB; a wrong branch or a missing sqrt(2) (3 dB) fails. Milestone: confirmed as the hand analysis stands (lab 1's tt product of 105.7 MHz over 7.2 MHz is 14.7, over the last OTA's noise gain of at most 2.6 still above 5); part 2 measures it. |
 | ntf_op | binding | none | 1.00 dB | added | as ntf_ra2. Milestone: confirmed as ntf_ra2. |
-| noise_share | binding | none | 50.0000 % | added | the brief: the last op-amp and Ra2 dominate; dominate is read as more than half the output noise power out of band, where the first biquad's noise is 49 dB down the second's stopband. Milestone: confirmed as the brief reads it; part 2 measures it. |
-| idd | stretch | none | 4.800 mA | added | brief gives no figure; four times lab 1's 1.2 mA limit. Milestone: confirmed; four OTAs of lab 1's 0.80 mA and the 40 uA bias mirror: 3.2 mA. |
+| noise_share | binding | none | 50.0000 % | added | the requirements: the last op-amp and Ra2 dominate; dominate is read as more than half the output noise power out of band, where the first biquad's noise is 49 dB down the second's stopband. Milestone: confirmed as the requirements read it; part 2 measures it. |
+| idd | stretch | none | 4.800 mA | added | the requirements give no figure; four times lab 1's 1.2 mA limit. Milestone: confirmed; four OTAs of lab 1's 0.80 mA and the 40 uA bias mirror: 3.2 mA. |
