@@ -23,7 +23,7 @@ name the phase-lead resistors, XRCI2):
     patch /tmp/a.spice tests/cases/lab2_ntf_attempts/attempt3.patch
     target/debug/umcheck --spec specs/lab2_biquads.toml --work build/attempt3 /tmp/a.spice
 
-The figures above were made so at RUN_COMMIT.
+The figures above are from those commands at c0de303 (2026-12-18), each umcheck with `--jobs 2`.
 
 A half-circuit model of biquad 2 (one-pole OTAs of 105.7 MHz, 0.4 pF on
 each OTA input, the paper's equations beside it) gave the same differences
