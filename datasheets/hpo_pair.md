@@ -54,6 +54,6 @@ Sign-off: KLayout DRC (sky130A_mr.drc, feol beol offgrid floating_met) 0 errors;
 
 Beside it, not graded: Magic, mode c.
 
-R+C netlist: Magic wrote 1382 resistors on 873 nodes and 0.019 pF of capacitance to the substrate; counted once, 0.011 pF (each net's from its .ext, over its nodes in Magic's shares); quick nodes reduced (at most 12 resistors, time constant under 1.000 ps) to 10 resistors on 20 nodes, 38 capacitors.
+R+C netlist: Magic wrote 1382 resistors on 873 nodes and 18.738 fF of capacitance to the substrate; counted once, 10.645 fF (each net's from its .ext, over its nodes in Magic's shares); quick nodes reduced (at most 12 resistors, time constant under 1.000 ps) to 10 resistors on 20 nodes, 38 capacitors.
 
 Cell: 17.870 x 16.435 um (294 um2), as the LEF gives it.

@@ -16,7 +16,7 @@ Each cell: figure (margin to the limit; negative is a miss). pre = schematic; po
 | gbw | binding | >= 80.000 MHz | 80.000 MHz | ac_ol.gbw_hz | 128.576 MHz (+48.576 MHz) | 120.324 MHz (+40.324 MHz) | 134.469 MHz (+54.469 MHz) | 96.731 MHz (+16.731 MHz) | 89.580 MHz (+9.580 MHz) | 95.966 MHz (+15.966 MHz) | 173.584 MHz (+93.584 MHz) | 163.146 MHz (+83.146 MHz) | 188.442 MHz (+108.442 MHz) |
 | pm | binding | >= 60.00 deg | 60.00 deg | loopgain.pm_deg | 75.82 deg (+15.82 deg) | 72.94 deg (+12.94 deg) | 72.35 deg (+12.35 deg) | 73.64 deg (+13.64 deg) | 70.69 deg (+10.69 deg) | 72.01 deg (+12.01 deg) | 76.40 deg (+16.40 deg) | 73.31 deg (+13.31 deg) | 69.44 deg (+9.44 deg) |
 | pm_cmfb | binding | >= 45.00 deg | 45.00 deg | loopgain_cm.pm_cmfb_deg | 62.05 deg (+17.05 deg) | 56.16 deg (+11.16 deg) | 57.05 deg (+12.05 deg) | 60.33 deg (+15.33 deg) | 53.83 deg (+8.83 deg) | 54.55 deg (+9.55 deg) | 64.54 deg (+19.54 deg) | 59.31 deg (+14.31 deg) | 60.39 deg (+15.39 deg) |
-| offset_sys | binding | <= 500.000 uV | none | op.offset_sys_v | 0.000 pV (+500.000 uV) | 0.128 pV (+500.000 uV) | 2.124 uV (+497.876 uV) | 0.001 pV (+500.000 uV) | 3.373 nV (+499.997 uV) | 3.796 uV (+496.204 uV) | 0.024 pV (+500.000 uV) | 0.500 pV (+500.000 uV) | 1.047 uV (+498.953 uV) |
+| offset_sys | binding | <= 500.000 uV | none | op.offset_sys_v | 222.045 aV (+500.000 uV) | 128.009 fV (+500.000 uV) | 2.124 uV (+497.876 uV) | 888.178 aV (+500.000 uV) | 3.373 nV (+499.997 uV) | 3.796 uV (+496.204 uV) | 24.314 fV (+500.000 uV) | 500.378 fV (+500.000 uV) | 1.047 uV (+498.953 uV) |
 | offset_sigma | binding | <= 1.000 mV | 1.000 mV | mc.offset_v.sigma | 533.417 uV (+466.583 uV) | 631.875 uV (+368.125 uV) | 630.792 uV (+369.208 uV) | | | | | | |
 | idd | binding | <= 1.200 mA | 1.200 mA | op.idd_a | 796.828 uA (+403.172 uA) | 796.828 uA (+403.172 uA) | 799.843 uA (+400.157 uA) | 806.725 uA (+393.275 uA) | 799.997 uA (+400.003 uA) | 802.474 uA (+397.526 uA) | 785.228 uA (+414.772 uA) | 794.442 uA (+405.558 uA) | 797.963 uA (+402.037 uA) |
 | startup | binding | <= 50.000 mV | none | startup.startup_vocm_err_v | 1.012 mV (+48.988 mV) | 1.012 mV (+48.988 mV) | 152.450 uV (+49.848 mV) | 1.459 mV (+48.541 mV) | 2.074 mV (+47.926 mV) | 891.400 uV (+49.109 mV) | 2.174 mV (+47.826 mV) | 1.349 mV (+48.651 mV) | 194.050 uV (+49.806 mV) |
@@ -48,7 +48,7 @@ Each row's worst figure over the corners (by its sense; a magnitude row by |valu
 | gbw | binding | >= 80.000 MHz | 95.966 MHz | ss | +15.966 MHz (+20.0 %) | 96.731 MHz | ss | +16.731 MHz (+20.9 %) | yes |
 | pm | binding | >= 60.00 deg | 69.44 deg | ff | +9.44 deg (+15.7 %) | 73.64 deg | ss | +13.64 deg (+22.7 %) | yes |
 | pm_cmfb | binding | >= 45.00 deg | 54.55 deg | ss | +9.55 deg (+21.2 %) | 60.33 deg | ss | +15.33 deg (+34.1 %) | yes |
-| offset_sys | binding | <= 500.000 uV | 3.796 uV | ss | +496.204 uV (+99.2 %) | 0.024 pV | ff | +500.000 uV (+100.0 %) | yes |
+| offset_sys | binding | <= 500.000 uV | 3.796 uV | ss | +496.204 uV (+99.2 %) | 24.314 fV | ff | +500.000 uV (+100.0 %) | yes |
 | offset_sigma | binding | <= 1.000 mV | 630.792 uV | mc | +369.208 uV (+36.9 %) | 533.417 uV | mc | +466.583 uV (+46.7 %) | yes |
 | idd | binding | <= 1.200 mA | 802.474 uA | ss | +397.526 uA (+33.1 %) | 806.725 uA | ss | +393.275 uA (+32.8 %) | yes |
 | startup | binding | <= 50.000 mV | 891.400 uV | ss | +49.109 mV (+98.2 %) | 2.174 mV | ff | +47.826 mV (+95.7 %) | yes |
@@ -143,7 +143,7 @@ Sign-off: KLayout DRC (sky130A_mr.drc, feol beol offgrid floating_met) 0 errors;
 
 Beside it, not graded: Magic, mode c.
 
-R+C netlist: Magic wrote 23017 resistors on 14798 nodes and 1.465 pF of capacitance to the substrate; counted once, 0.406 pF (each net's from its .ext, over its nodes in Magic's shares); quick nodes reduced (at most 12 resistors, time constant under 1.000 ps) to 18629 resistors on 2697 nodes, 1534 capacitors.
+R+C netlist: Magic wrote 23017 resistors on 14798 nodes and 1.465 pF of capacitance to the substrate; counted once, 406.097 fF (each net's from its .ext, over its nodes in Magic's shares); quick nodes reduced (at most 12 resistors, time constant under 1.000 ps) to 18629 resistors on 2697 nodes, 1534 capacitors.
 
 Cell: 54.510 x 159.400 um (8689 um2), as the LEF gives it.
 

@@ -12,8 +12,8 @@ Each cell: figure (margin to the limit; negative is a miss). pre = schematic; po
 
 | row | kind | limit | required | bench | tt pre | tt post c | tt post rc | ll pre | ll post c | ll post rc | hh pre | hh post c | hh post rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| c_a | binding | >= 0.170 pF | none | cap.c_a_f | 0.212 pF (+0.042 pF) | 0.224 pF (+0.054 pF) | 0.224 pF (+0.054 pF) | 0.182 pF (+0.012 pF) | 0.193 pF (+0.023 pF) | 0.193 pF (+0.023 pF) | 0.245 pF (+0.075 pF) | 0.257 pF (+0.087 pF) | 0.257 pF (+0.087 pF) |
-| c_a_max | binding | <= 0.276 pF | none | cap.c_a_f | 0.212 pF (+0.064 pF) | 0.224 pF (+0.052 pF) | 0.224 pF (+0.052 pF) | 0.182 pF (+0.094 pF) | 0.193 pF (+0.083 pF) | 0.193 pF (+0.083 pF) | 0.245 pF (+0.031 pF) | 0.257 pF (+0.019 pF) | 0.257 pF (+0.019 pF) |
+| c_a | binding | >= 170.000 fF | none | cap.c_a_f | 212.180 fF (+42.180 fF) | 223.639 fF (+53.639 fF) | 223.639 fF (+53.639 fF) | 181.938 fF (+11.938 fF) | 193.396 fF (+23.396 fF) | 193.396 fF (+23.396 fF) | 245.389 fF (+75.389 fF) | 256.848 fF (+86.848 fF) | 256.848 fF (+86.848 fF) |
+| c_a_max | binding | <= 276.000 fF | none | cap.c_a_f | 212.180 fF (+63.820 fF) | 223.639 fF (+52.361 fF) | 223.639 fF (+52.361 fF) | 181.938 fF (+94.062 fF) | 193.396 fF (+82.604 fF) | 193.396 fF (+82.604 fF) | 245.389 fF (+30.611 fF) | 256.848 fF (+19.152 fF) | 256.848 fF (+19.152 fF) |
 | ratio_err | binding | <= 0.1000 % | none | cap.ratio_err | 0.0000 % (+0.1000 %) | 0.0000 % (+0.1000 %) | 0.0000 % (+0.1000 %) | 0.0000 % (+0.1000 %) | 0.0000 % (+0.1000 %) | 0.0000 % (+0.1000 %) | 0.0000 % (+0.1000 %) | 0.0000 % (+0.1000 %) | 0.0000 % (+0.1000 %) |
 | ratio_sigma | binding | <= 0.1000 % | none | mc.ratio_err.sigma | 0.0686 % (+0.0314 %) | 0.0714 % (+0.0286 %) | 0.0714 % (+0.0286 %) | | | | | | |
 
@@ -31,8 +31,8 @@ Each row's worst figure over the corners (by its sense; a magnitude row by |valu
 
 | row | kind | limit | post worst | post at | post margin | pre worst | pre at | pre margin | 10 % goal |
 |---|---|---|---|---|---|---|---|---|---|
-| c_a | binding | >= 0.170 pF | 0.193 pF | ll | +0.023 pF (+13.8 %) | 0.182 pF | ll | +0.012 pF (+7.0 %) | yes |
-| c_a_max | binding | <= 0.276 pF | 0.257 pF | hh | +0.019 pF (+6.9 %) | 0.245 pF | hh | +0.031 pF (+11.1 %) | no |
+| c_a | binding | >= 170.000 fF | 193.396 fF | ll | +23.396 fF (+13.8 %) | 181.938 fF | ll | +11.938 fF (+7.0 %) | yes |
+| c_a_max | binding | <= 276.000 fF | 256.848 fF | hh | +19.152 fF (+6.9 %) | 245.389 fF | hh | +30.611 fF (+11.1 %) | no |
 | ratio_err | binding | <= 0.1000 % | 0.0000 % | hh | +0.1000 % (+100.0 %) | 0.0000 % | tt | +0.1000 % (+100.0 %) | yes |
 | ratio_sigma | binding | <= 0.1000 % | 0.0714 % | mc | +0.0286 % (+28.6 %) | 0.0686 % | mc | +0.0314 % (+31.4 %) | yes |
 
@@ -44,11 +44,11 @@ Each figure against the same quantity from an independent bench or an op-point e
 
 | check | a | b | agree when | tt | ll | hh |
 |---|---|---|---|---|---|---|
-| c_a_kit: C of A: the AC bench against the kit's formula 2.0 fF/um^2 (w + 0.15)(l + 0.15) over A's units, at the corner's parameters (schematic only) | cap.c_a_f | estimate.c_a_kit | ratio within 1.01, same sign | 0.212 pF / 0.212 pF | 0.182 pF / 0.182 pF | 0.245 pF / 0.245 pF |
-| c_b_kit: C of B: the AC bench against the kit's formula (schematic only) | cap.c_b_f | estimate.c_b_kit | ratio within 1.01, same sign | 0.212 pF / 0.212 pF | 0.182 pF / 0.182 pF | 0.245 pF / 0.245 pF |
-| c_a_magic: C of A extracted: the AC bench against the kit's formula plus what Magic counts twice (met4 top plate over met3 inside capm, 84 aF/um^2 and 30 aF/um of edge); the rest is wiring (extracted only) | cap.c_a_f | estimate.c_a_magic | ratio within 1.02, same sign | 0.224 pF / 0.222 pF | 0.193 pF / 0.192 pF | 0.257 pF / 0.256 pF |
-| c_b_magic: C of B extracted: the AC bench against the kit's formula plus Magic's double count (extracted only) | cap.c_b_f | estimate.c_b_magic | ratio within 1.02, same sign | 0.224 pF / 0.222 pF | 0.193 pF / 0.192 pF | 0.257 pF / 0.256 pF |
-| c_a_charge: C of A: AC at 1 MHz against the charge of a 1 V/us ramp (time domain) | cap.c_a_f | cap_tran.c_a_tran_f | ratio within 1.01, same sign | 0.212 pF / 0.212 pF; 0.224 pF / 0.225 pF | 0.182 pF / 0.182 pF; 0.193 pF / 0.195 pF | 0.245 pF / 0.245 pF; 0.257 pF / 0.258 pF |
+| c_a_kit: C of A: the AC bench against the kit's formula 2.0 fF/um^2 (w + 0.15)(l + 0.15) over A's units, at the corner's parameters (schematic only) | cap.c_a_f | estimate.c_a_kit | ratio within 1.01, same sign | 212.180 fF / 212.180 fF | 181.938 fF / 181.938 fF | 245.389 fF / 245.389 fF |
+| c_b_kit: C of B: the AC bench against the kit's formula (schematic only) | cap.c_b_f | estimate.c_b_kit | ratio within 1.01, same sign | 212.180 fF / 212.180 fF | 181.938 fF / 181.938 fF | 245.389 fF / 245.389 fF |
+| c_a_magic: C of A extracted: the AC bench against the kit's formula plus what Magic counts twice (met4 top plate over met3 inside capm, 84 aF/um^2 and 30 aF/um of edge); the rest is wiring (extracted only) | cap.c_a_f | estimate.c_a_magic | ratio within 1.02, same sign | 223.639 fF / 222.451 fF | 193.396 fF / 192.209 fF | 256.848 fF / 255.661 fF |
+| c_b_magic: C of B extracted: the AC bench against the kit's formula plus Magic's double count (extracted only) | cap.c_b_f | estimate.c_b_magic | ratio within 1.02, same sign | 223.639 fF / 222.451 fF | 193.396 fF / 192.209 fF | 256.848 fF / 255.661 fF |
+| c_a_charge: C of A: AC at 1 MHz against the charge of a 1 V/us ramp (time domain) | cap.c_a_f | cap_tran.c_a_tran_f | ratio within 1.01, same sign | 212.180 fF / 212.180 fF; 223.639 fF / 225.229 fF | 181.938 fF / 181.937 fF; 193.396 fF / 194.986 fF | 245.389 fF / 245.389 fF; 256.848 fF / 258.438 fF |
 | ratio_charge: ratio error: AC against the ramp's charge (signed; within 5e-5 near zero, else 20 %) | cap.ratio_err | cap_tran.ratio_err_tran | within 0.0050 % of each other, or ratio within 1.2, same sign | 0.0000 % / 0.0000 %; -0.0000 % / 0.0000 % | 0.0000 % / 0.0000 %; -0.0000 % / 0.0000 % | 0.0000 % / 0.0000 %; -0.0000 % / 0.0000 % |
 | ratio_sigma_pelgrom: ratio sigma: Monte Carlo against Pelgrom on the kit's 0.47 % um | mc.ratio_err.sigma | estimate.ratio_sigma_kit | ratio within 1.4, same sign | 0.0686 % / 0.0645 %; 0.0714 % / 0.0645 % | | |
 
@@ -56,6 +56,6 @@ Sign-off: KLayout DRC (sky130A_mr.drc, feol beol offgrid floating_met) 0 errors;
 
 Beside it, not graded: Magic, mode c.
 
-R+C netlist: Magic wrote 3357 resistors on 2099 nodes and 0.095 pF of capacitance to the substrate; counted once, 0.025 pF (each net's from its .ext, over its nodes in Magic's shares); quick nodes reduced (at most 12 resistors, time constant under 1.000 ps) to 168 resistors on 40 nodes, 26 capacitors.
+R+C netlist: Magic wrote 3357 resistors on 2099 nodes and 95.295 fF of capacitance to the substrate; counted once, 25.338 fF (each net's from its .ext, over its nodes in Magic's shares); quick nodes reduced (at most 12 resistors, time constant under 1.000 ps) to 168 resistors on 40 nodes, 26 capacitors.
 
 Cell: 45.435 x 33.980 um (1544 um2), as the LEF gives it.

@@ -81,6 +81,6 @@ Sign-off: KLayout DRC (sky130A_mr.drc, feol beol offgrid floating_met) 0 errors;
 
 Beside it, not graded: Magic, mode c.
 
-R+C netlist: Magic wrote 4646 resistors on 2957 nodes and 0.212 pF of capacitance to the substrate; counted once, 0.074 pF (each net's from its .ext, over its nodes in Magic's shares); quick nodes reduced (at most 12 resistors, time constant under 1.000 ps) to 3868 resistors on 558 nodes, 284 capacitors.
+R+C netlist: Magic wrote 4646 resistors on 2957 nodes and 212.067 fF of capacitance to the substrate; counted once, 74.415 fF (each net's from its .ext, over its nodes in Magic's shares); quick nodes reduced (at most 12 resistors, time constant under 1.000 ps) to 3868 resistors on 558 nodes, 284 capacitors.
 
 Cell: 51.950 x 23.085 um (1199 um2), as the LEF gives it.
