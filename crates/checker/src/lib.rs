@@ -352,6 +352,11 @@ pub fn table_text(table: &SpecTable, r: &Report) -> String {
             let _ = writeln!(o, "bench error: {e}");
         }
     }
+    // a row the reference itself does not meet (the table's record): the
+    // limit stands and the grade with it; course staff and student read why
+    for row in table.rows.iter().filter(|x| x.out_of_reach.is_some() && r.grades.iter().any(|g| g.row == x.id)) {
+        let _ = writeln!(o, "note: row {} is out of reach for the reference design too, after {} recorded attempts (the table's out_of_reach and its datasheet say why); its limit and this grade stand", row.id, row.attempts.len());
+    }
     let _ = writeln!(o, "{}", if r.pass() { "PASS" } else { "FAIL" });
     o
 }

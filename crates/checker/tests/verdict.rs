@@ -344,3 +344,21 @@ fn a_side_not_measured_fails_its_check_there_alone() {
     }
     assert!(n > 0);
 }
+
+/// A graded row the table records out of reach gets a note in the student's
+/// report saying so; its FAIL and the verdict stand. No note for a row that
+/// is not out of reach.
+#[test]
+fn a_row_out_of_reach_is_noted_and_still_fails() {
+    let t = tables().into_iter().find(|t| t.block.name == "lab2_biquads").expect("lab2_biquads's table");
+    let oor: Vec<&str> = t.rows.iter().filter(|r| r.out_of_reach.is_some()).map(|r| r.id.as_str()).collect();
+    assert_eq!(oor, ["ntf_ra2", "ntf_op"]);
+    let g = |row: &str, pass: bool| spec::Grade { row: row.into(), corner: "tt".into(), value: Some(2.0), limit: 1.0, margin: Some(-1.0), pass, binding: true, note: String::new() };
+    let r = checker::Report { block: t.block.name.clone(), netlist: "n.spice".into(), rejected: None, notes: vec![], grades: vec![g("ntf_ra2", false), g("ripple", true)], checks: vec![], measured: None };
+    let text = checker::table_text(&t, &r);
+    assert!(text.contains("note: row ntf_ra2 is out of reach for the reference design too"), "{text}");
+    assert!(!text.contains("row ntf_op is out of reach"), "no note for a row not graded: {text}");
+    assert!(!text.contains("row ripple is out of reach"), "{text}");
+    assert!(text.trim_end().ends_with("FAIL"), "{text}");
+    assert!(!r.pass());
+}

@@ -76,3 +76,11 @@ gain-bandwidth product (the reference's) realizes another pole than its
 element values say. The reference's datasheet (`datasheets/lab2_biquads.md`,
 "Output noise") shows the comparison at every corner, and beside it the same
 equations with one-pole OTAs.
+
+The reference does not meet `ntf_ra2` and `ntf_op` either: at the 3.6 MHz
+setting lab 1's OTA has about 25 times biquad 2's f0 in gain-bandwidth and
+about 0.4 pF on each input, and neither pre-distortion, the prototype's
+values nor a phase-lead resistor brought both rows within their 1 dB (the
+four attempts and their figures: the datasheet, and
+`tests/cases/lab2_ntf_attempts/README.md`). The limits stand; the checker
+grades them and adds a note saying so.
