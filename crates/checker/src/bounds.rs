@@ -26,6 +26,14 @@ pub const STUDENT: Limits = Limits {
     m: 64,
     // the kit states no largest capacitor or resistor; 1 mm is past any lab
     passive_um: 1000.0,
+    // a MOSFET's drain and source: the kit's stock (xschem) lines write a
+    // diffusion 0.29 um long beside each gate (ad = W x 0.29 at nf = 1);
+    // 1 um is over three times that
+    diffusion_um: 1.0,
+    // any other area or perimeter a kit device takes (a diode's): a
+    // 100 um square, past any lab's device
+    area_um2: 1e4,
+    perimeter_um: 400.0,
     // a student's netlist holds no parasitic at all
     neg_cap_farads: 0.0,
     neg_cap_share: 0.0,
@@ -48,6 +56,9 @@ pub const EXTRACTED: Limits = Limits {
     nf: 128,
     m: 64,
     passive_um: 1000.0,
+    diffusion_um: 1.0,
+    area_um2: 1e4,
+    perimeter_um: 400.0,
     // Magic's resistance extraction (extresist) writes a few small negative
     // capacitors where it splits a net's capacitance along its resistors
     // (a public two-stage op-amp: one of -0.155 fF among 708). A negative
@@ -67,9 +78,61 @@ pub fn limits(how: netlist::Admit) -> Limits {
     }
 }
 
+/// The bounds for an admission kind under a table: a student's netlist
+/// takes the table's device and net bounds (`[admit]`, from its reference's
+/// counts) where they are tighter; an extracted one keeps `EXTRACTED`
+/// (Magic writes every finger as a device, every wire piece as a net).
+pub fn limits_for(table: &spec::SpecTable, how: netlist::Admit) -> Limits {
+    let mut l = limits(how);
+    if let (netlist::Admit::KitDevices, Some(a)) = (how, &table.admit) {
+        if let Some(b) = a.devices {
+            l.devices = l.devices.min(b.bound as usize);
+        }
+        if let Some(b) = a.nets {
+            l.nodes = l.nodes.min(b.bound as usize);
+        }
+    }
+    l
+}
+
+/// The kit devices a table lets its lab use (`None`: a table without
+/// `[admit]` admits any device of the kit).
+pub fn kit_devices(table: &spec::SpecTable) -> Option<&[String]> {
+    table.admit.as_ref().map(|a| a.kit_devices.as_slice())
+}
+
+/// The bounds of a grade's ngspice runs under a table: its `[admit]`
+/// timepoints and iterations (from its reference's counts), else
+/// `sim::Bounds::DEFAULT`. A characterization (every bench, the flow's
+/// datasheets) keeps the defaults: its longer benches are not the grade's.
+pub fn run_bounds(table: &spec::SpecTable, purpose: sim::Purpose) -> sim::Bounds {
+    match (purpose, &table.admit) {
+        (sim::Purpose::Grade, Some(a)) => sim::Bounds::DEFAULT.with_counts(a.timepoints.map(|b| b.bound), a.iterations.map(|b| b.bound)),
+        _ => sim::Bounds::DEFAULT,
+    }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    /// Every default bound's value, typed here: a bound that grows (or
+    /// shrinks) must change this test and the reason beside it.
+    #[test]
+    fn the_default_bounds_are_pinned() {
+        let s = STUDENT;
+        assert_eq!((s.bytes, s.lines, s.line_chars), (1_048_576, 20_000, 10_000));
+        assert_eq!((s.devices, s.parasitics, s.nodes, s.depth, s.nf, s.m), (1000, 0, 4000, 8, 128, 64));
+        assert_eq!((s.passive_um, s.diffusion_um, s.area_um2, s.perimeter_um), (1000.0, 1.0, 1e4, 400.0));
+        assert_eq!((s.neg_cap_farads, s.neg_cap_share), (0.0, 0.0));
+        let e = EXTRACTED;
+        assert_eq!((e.bytes, e.lines, e.line_chars), (67_108_864, 1_000_000, 10_000));
+        assert_eq!((e.devices, e.parasitics, e.nodes, e.depth, e.nf, e.m), (2000, 200_000, 200_000, 8, 128, 64));
+        assert_eq!((e.passive_um, e.diffusion_um, e.area_um2, e.perimeter_um), (1000.0, 1.0, 1e4, 400.0));
+        assert_eq!((e.neg_cap_farads, e.neg_cap_share), (1e-15, 0.01));
+        assert_eq!(limits(netlist::Admit::KitDevices), STUDENT);
+        assert_eq!(limits(netlist::Admit::Extracted), EXTRACTED);
+    }
 
     /// The share bound on the production bounds: a negative capacitor well
     /// under the 1 fF absolute bound, beside a wire whose positive

@@ -108,7 +108,7 @@ pub fn checks(table: &SpecTable, m: &Measured, purpose: sim::Purpose) -> Vec<Che
 /// A student's netlist is admitted with `Admit::KitDevices`; an extracted
 /// one with `Admit::Extracted` (its parasitic R and C).
 pub fn admit(kit: &kit::Kit, table: &SpecTable, path: &Path, how: Admit) -> std::result::Result<netlist::Admitted, String> {
-    let limits = bounds::limits(how);
+    let limits = bounds::limits_for(table, how);
     let shown = netlist::lex::shown(&path.display().to_string(), 120);
     let meta = std::fs::symlink_metadata(path).map_err(|e| format!("cannot read {shown}: {}", e.kind()))?;
     if meta.file_type().is_symlink() {
@@ -128,7 +128,7 @@ pub fn admit(kit: &kit::Kit, table: &SpecTable, path: &Path, how: Admit) -> std:
     let bytes = std::fs::read(path).map_err(|e| format!("cannot read {shown}: {}", e.kind()))?;
     let terms = netlist::KitTerms::of(kit)?;
     let label = path.file_name().map(|n| n.to_string_lossy().into_owned()).unwrap_or_default();
-    netlist::admit(&bytes, &terms, &table.block.subckt, &table.block.ports, how, &limits, &label).map_err(|r| r.to_string())
+    netlist::admit_for(&bytes, &terms, &table.block.subckt, &table.block.ports, how, &limits, &label, bounds::kit_devices(table)).map_err(|r| r.to_string())
 }
 
 /// Grade one netlist file: admit it, store the admitted netlist once in its
@@ -176,7 +176,7 @@ pub fn check_run(kit: &kit::Kit, table: &SpecTable, path: &Path, how: Admit, wor
         osdi: Vec::new(),
         opamp_noise,
     };
-    let mut run = sim::run(kit, table, &dut, &opts, sim::RunMode { purpose, ..sim::RunMode::default() })?;
+    let mut run = sim::run(kit, table, &dut, &opts, sim::RunMode { purpose, bounds: bounds::run_bounds(table, purpose), ..sim::RunMode::default() })?;
     run.measured.errors.extend(opamp_errors);
     run.measured.extracted = how == Admit::Extracted;
     report.grades = grade(table, &run.measured);

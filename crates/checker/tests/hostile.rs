@@ -44,6 +44,9 @@ struct Case {
     reason_any: Vec<String>,
     #[serde(default)]
     generate: Option<String>,
+    /// the table it is graded against (specs/<spec>.toml); ota5t unless given
+    #[serde(default)]
+    spec: Option<String>,
     finding: String,
 }
 
@@ -87,6 +90,9 @@ fn manifest_names_every_file_and_every_file_exists() {
         }
         if c.row.is_some() {
             assert_eq!(c.expect, "fail", "{}: `row` goes with expect = \"fail\"", c.file);
+        }
+        if let Some(t) = &c.spec {
+            assert!(root().join(format!("specs/{t}.toml")).is_file(), "{}: spec = {t:?} names no table in specs/", c.file);
         }
         let p = corpus().join(&c.file);
         match c.generate.as_deref() {
@@ -139,7 +145,11 @@ fn run_in(cwd: &Path, tag: &str, prog: &Path, args: &[&std::ffi::OsStr], env: &[
 }
 
 fn umcheck(cwd: &Path, tag: &str, netlist: &Path, work: &Path, json: Option<&Path>) -> Run {
-    let spec = root().join("specs/ota5t.toml");
+    umcheck_with(cwd, tag, "ota5t", netlist, work, json)
+}
+
+fn umcheck_with(cwd: &Path, tag: &str, table: &str, netlist: &Path, work: &Path, json: Option<&Path>) -> Run {
+    let spec = root().join(format!("specs/{table}.toml"));
     let mut args: Vec<&std::ffi::OsStr> = vec!["--spec".as_ref(), spec.as_os_str(), "--work".as_ref(), work.as_os_str(), "--jobs".as_ref(), "2".as_ref()];
     if let Some(j) = json {
         args.push("--json".as_ref());
@@ -315,7 +325,7 @@ fn hostile_cases_get_their_outcomes() {
         };
         let work = base.join(&stem);
         let t0 = Instant::now();
-        let r = umcheck(&base, &stem, &netlist, &work, None);
+        let r = umcheck_with(&base, &stem, c.spec.as_deref().unwrap_or("ota5t"), &netlist, &work, None);
         let verdict = judge(c, &r, &work, &base);
         eprintln!(
             "{:<44} expect {:<6} exit {:>2} {:>6.1} s {}",

@@ -62,6 +62,13 @@ pub struct Limits {
     pub m: u32,
     /// largest W or L of a capacitor or resistor, um (the kit states none)
     pub passive_um: f64,
+    /// a MOSFET's diffusion beside its gate, um: `ad`, `as` at most
+    /// W x this, `pd`, `ps` at most 2 (W + nf x this)
+    pub diffusion_um: f64,
+    /// any other area-like parameter (`area`, um2) and perimeter (`perim`,
+    /// `pj`, um) of a kit device
+    pub area_um2: f64,
+    pub perimeter_um: f64,
     /// a negative parasitic capacitor (Magic's resistance extraction writes
     /// a few) is admitted when its magnitude is at most this, F, ...
     pub neg_cap_farads: f64,
@@ -133,6 +140,20 @@ struct Def {
     parent: Option<usize>,
 }
 
+impl Def {
+    /// The parameters of its scope: the defaults on its `.subckt` line and
+    /// every `.param` of its body (not of the definitions nested in it).
+    fn scope(&self) -> Vec<(Line, String, String)> {
+        let mut out: Vec<(Line, String, String)> = self.defaults.iter().map(|(k, v)| (self.at.clone(), k.clone(), v.clone())).collect();
+        for it in &self.body {
+            if let Item::Param { at, assigns } = it {
+                out.extend(assigns.iter().map(|(k, v)| (at.clone(), k.clone(), v.clone())));
+            }
+        }
+        out
+    }
+}
+
 struct Parsed {
     defs: Vec<Def>,
     globals: Vec<(Line, String, String)>,
@@ -172,10 +193,56 @@ fn raw_checks<'a>(bytes: &'a [u8], limits: &Limits) -> Result<&'a str, Refusal> 
     Ok(text)
 }
 
-/// The file name a `.lib`/`.include` line names.
-fn include_name(rest: &str) -> String {
-    let arg = rest.split_whitespace().next().unwrap_or("").trim_matches(|c| c == '"' || c == '\'');
-    arg.rsplit(['/', '\\']).next().unwrap_or("").to_ascii_lowercase()
+/// The path a `.lib`/`.include` line names, its environment variables
+/// expanded as ngspice expands them (`$NAME`, letters, digits and `_`; one
+/// not set here is kept as written), and the file name at its end.
+fn include_path(rest: &str) -> Result<(String, String), String> {
+    let arg = rest.split_ascii_whitespace().next().unwrap_or("").trim_matches(|c| c == '"' || c == '\'');
+    if arg.contains("${") {
+        return Err("ngspice reads an environment variable as $NAME, not ${NAME}: it cannot load this line".into());
+    }
+    let mut path = String::new();
+    let mut rest = arg;
+    while let Some(i) = rest.find('$') {
+        path.push_str(&rest[..i]);
+        let after = &rest[i + 1..];
+        let n = after.find(|c: char| !(c.is_ascii_alphanumeric() || c == '_')).unwrap_or(after.len());
+        let name = &after[..n];
+        match std::env::var(name) {
+            Ok(v) if !name.is_empty() => path.push_str(&v),
+            _ => {
+                path.push('$');
+                path.push_str(name);
+            }
+        }
+        rest = &after[n..];
+    }
+    path.push_str(rest);
+    let file = path.rsplit(['/', '\\']).next().unwrap_or("").to_ascii_lowercase();
+    Ok((path, file))
+}
+
+/// Why a net or instance name cannot stand as written, if it cannot: a
+/// character ngspice 45 folds into another name or reads apart (tried on
+/// ngspice 45: `É` and `é`, `Σ`, `σ` and `ς`, `Ａ` and `ａ` each name one
+/// node; a no-break space is part of a name to it, not a blank; `,` `(`
+/// `)` end a name).
+pub fn name_problem(name: &str) -> Option<String> {
+    for c in name.chars() {
+        let why = if matches!(c, ',' | '(' | ')') {
+            "ngspice reads it as a separator and cuts the name there"
+        } else if c.is_ascii() {
+            continue;
+        } else if c.is_whitespace() || matches!(c, '\u{ad}' | '\u{200b}'..='\u{200f}' | '\u{202a}'..='\u{202e}' | '\u{2060}'..='\u{2064}' | '\u{feff}') {
+            "a blank or invisible character beyond ASCII, which ngspice keeps inside the name (two names that look alike are then two nodes)"
+        } else if c.to_lowercase().ne(std::iter::once(c)) || c.to_uppercase().ne(std::iter::once(c)) {
+            "a letter with a case beyond ASCII: ngspice 45 folds case beyond ASCII (É and é, or Σ, σ and ς, are one node to it), the checker only ASCII"
+        } else {
+            continue;
+        };
+        return Some(format!("the name `{}` holds the character {} (U+{:04X}): {why}; use ASCII letters, digits and _ in names", lex::shown(name, 40), c.escape_default(), c as u32));
+    }
+    None
 }
 
 fn parse(text: &str, terms: &KitTerms, how: Admit) -> Result<Parsed, Refusal> {
@@ -199,6 +266,11 @@ fn parse(text: &str, terms: &KitTerms, how: Admit) -> Result<Parsed, Refusal> {
                         return Err(refuse(&at, format!("the file redefines a kit device ({name}); give your subcircuit another name")));
                     }
                     let ports: Vec<String> = words.filter(|w| w != "params:").collect();
+                    for n in &ports {
+                        if let Some(why) = name_problem(n) {
+                            return Err(refuse(&at, why));
+                        }
+                    }
                     let defaults = toks.iter().filter_map(|t| if let Tok::Assign(k, v) = t { Some((k.clone(), v.clone())) } else { None }).collect();
                     p.defs.push(Def { name, at, ports, defaults, body: Vec::new(), parent: stack.last().copied() });
                     stack.push(p.defs.len() - 1);
@@ -228,9 +300,10 @@ fn parse(text: &str, terms: &KitTerms, how: Admit) -> Result<Parsed, Refusal> {
                     }
                 }
                 ".lib" | ".include" | ".inc" => {
-                    let name = include_name(s.rest());
+                    let (path, name) = include_path(s.rest()).map_err(|why| refuse(&at, why))?;
                     if !name.is_empty() && terms.lib_files.contains(&name) {
-                        p.notes.push(format!("line {}: the kit's library line ({name}) is dropped: the benches load the kit at each corner", at.n));
+                        let shown = if path.contains(&name) && path.len() > name.len() { format!("{name}, {}", lex::shown(&path, 100)) } else { name.clone() };
+                        p.notes.push(format!("line {}: the kit's library line ({shown}) is dropped: the benches load the kit at each corner", at.n));
                     } else {
                         return Err(refuse(&at, "an include or library line is not allowed in a graded netlist (only the author's own kit library lines are dropped); paste what you need into the file"));
                     }
@@ -262,6 +335,11 @@ fn parse(text: &str, terms: &KitTerms, how: Admit) -> Result<Parsed, Refusal> {
                 let Some((callee, nodes)) = words.split_last() else {
                     return Err(refuse(&at, "an instance line needs its nodes and the name of what it calls"));
                 };
+                for n in [&name, callee].into_iter().chain(nodes) {
+                    if let Some(why) = name_problem(n) {
+                        return Err(refuse(&at, why));
+                    }
+                }
                 let params = toks.iter().filter_map(|t| if let Tok::Assign(k, v) = t { Some((k.clone(), v.clone())) } else { None }).collect();
                 p.defs[d].body.push(Item::Inst { at, name, nodes: nodes.to_vec(), callee: callee.clone(), params });
             }
@@ -274,6 +352,11 @@ fn parse(text: &str, terms: &KitTerms, how: Admit) -> Result<Parsed, Refusal> {
                     return Err(refuse(&at, "a parasitic element is `R<name> <a> <b> <value>` or `C<name> <a> <b> <value>`"));
                 }
                 let (a, b, value) = (w[1].to_ascii_lowercase(), w[2].to_ascii_lowercase(), w[3].clone());
+                for n in [&a, &b] {
+                    if let Some(why) = name_problem(n) {
+                        return Err(refuse(&at, why));
+                    }
+                }
                 p.defs[d].body.push(Item::Parasitic { at, kind: k, name, a, b, value });
             }
             (Some('m'), _) => return Err(refuse(&at, "a MOSFET is instantiated from the kit as X<name> d g s b sky130_fd_pr__nfet_01v8 W=.. L=..; a raw M line is not a kit device")),
@@ -283,7 +366,91 @@ fn parse(text: &str, terms: &KitTerms, how: Admit) -> Result<Parsed, Refusal> {
     if let Some(&d) = stack.last() {
         return Err(refuse(&p.defs[d].at, format!(".subckt {} has no matching .ends", p.defs[d].name)));
     }
+    once_per_scope(&p.globals, "the file's top level")?;
+    for d in &p.defs {
+        once_per_scope(&d.scope(), &format!(".subckt {}", d.name))?;
+    }
     Ok(p)
+}
+
+/// A parameter name is defined once in a scope. ngspice takes the last of
+/// two definitions (for every use in the scope, before or after it); a
+/// name set twice is more likely a slip than a design, so it is refused
+/// with both values rather than graded with either.
+fn once_per_scope(items: &[(Line, String, String)], scope: &str) -> Result<(), Refusal> {
+    let mut first: HashMap<&str, &(Line, String, String)> = HashMap::new();
+    for it in items {
+        if let Some(f) = first.get(it.1.as_str()) {
+            return Err(refuse(
+                &it.0,
+                format!(
+                    "the parameter `{}` is defined twice in {scope} (line {}: {}, and here: {}); ngspice would take the last one everywhere in the scope, so the checker refuses a name defined twice: keep one",
+                    it.1,
+                    f.0.n,
+                    lex::shown(&f.2, 40),
+                    lex::shown(&it.2, 40)
+                ),
+            ));
+        }
+        first.insert(&it.1, it);
+    }
+    Ok(())
+}
+
+/// One scope's parameters evaluated as ngspice orders them: by
+/// dependency, whatever their order in the file; a cycle is refused
+/// naming it. `base` holds what the scope sees from outside (the file's
+/// top level, an instance's values); a name of the scope hides it.
+fn eval_scope(items: &[(Line, String, String)], base: &Env) -> Result<Env, Refusal> {
+    let index: HashMap<&str, usize> = items.iter().enumerate().map(|(i, it)| (it.1.as_str(), i)).collect();
+    let deps: Vec<Vec<usize>> = items
+        .iter()
+        .map(|it| {
+            let mut d: Vec<usize> = lex::idents(expr::unwrap_value(&it.2)).into_iter().filter(|x| !x.call).filter_map(|x| index.get(x.name.as_str()).copied()).collect();
+            d.sort_unstable();
+            d.dedup();
+            d
+        })
+        .collect();
+    // Kahn's order: a parameter once all it uses are known
+    let mut users: Vec<Vec<usize>> = vec![Vec::new(); items.len()];
+    let mut waiting: Vec<usize> = deps.iter().map(Vec::len).collect();
+    for (i, d) in deps.iter().enumerate() {
+        for &j in d {
+            users[j].push(i);
+        }
+    }
+    let mut ready: std::collections::VecDeque<usize> = (0..items.len()).filter(|&i| waiting[i] == 0).collect();
+    let mut env = base.clone();
+    let mut done = vec![false; items.len()];
+    while let Some(i) = ready.pop_front() {
+        let (at, k, v) = &items[i];
+        let x = eval_at(at, &format!("parameter {k}"), v, &env)?;
+        env.insert(k.clone(), x);
+        done[i] = true;
+        for &u in &users[i] {
+            waiting[u] -= 1;
+            if waiting[u] == 0 {
+                ready.push_back(u);
+            }
+        }
+    }
+    if let Some(start) = (0..items.len()).find(|&i| !done[i]) {
+        // follow undone uses until one repeats: that is a cycle
+        let mut path = vec![start];
+        let mut cur = start;
+        loop {
+            let Some(&next) = deps[cur].iter().find(|&&j| !done[j]) else { break };
+            if let Some(p) = path.iter().position(|&x| x == next) {
+                let cycle: Vec<&str> = path[p..].iter().chain(std::iter::once(&next)).map(|&x| items[x].1.as_str()).collect();
+                return Err(refuse(&items[next].0, format!("the parameters depend on each other in a cycle ({}): ngspice cannot load it; break the cycle", cycle.join(" -> "))));
+            }
+            path.push(next);
+            cur = next;
+        }
+        return Err(refuse(&items[start].0, format!("the parameter {} cannot be ordered", items[start].1)));
+    }
+    Ok(env)
 }
 
 /// The flat netlist being built.
@@ -327,7 +494,7 @@ impl Flat<'_> {
         }
         self.nodes.insert(f.clone());
         if self.nodes.len() > self.limits.nodes {
-            return Err(Refusal::whole(format!("the netlist holds more than the bound of {} nets", self.limits.nodes)));
+            return Err(Refusal::whole(format!("the netlist holds more than the bound of {} nets (the lab's table sets it from its reference's count, [admit] nets)", self.limits.nodes)));
         }
         self.by_origin.insert(key, f.clone());
         Ok(f)
@@ -366,6 +533,15 @@ fn g(v: f64) -> String {
 
 type Env = HashMap<String, f64>;
 
+/// A count (m, nf, mult) as ngspice takes it: a value within a relative
+/// 1e-9 of a whole number >= 1 is that number (`{560e-6/80e-6}` is
+/// 6.999999999999999 in floating point, and 7 to a designer); `None` for
+/// anything else.
+fn whole(x: f64) -> Option<f64> {
+    let r = x.round();
+    (r >= 1.0 && (x - r).abs() <= 1e-9 * r).then_some(r)
+}
+
 fn eval_at(at: &Line, what: &str, v: &str, env: &Env) -> Result<f64, Refusal> {
     let x = expr::eval(v, &|n: &str| env.get(n).copied()).map_err(|e| refuse(at, format!("{what}: {e}")))?;
     if !x.is_finite() {
@@ -379,6 +555,8 @@ struct Ctx<'a> {
     terms: &'a KitTerms,
     /// the file's top-level parameters, evaluated
     global_env: Env,
+    /// the kit devices the table lets this lab use (none: any)
+    allowed: Option<&'a [String]>,
 }
 
 impl Ctx<'_> {
@@ -397,13 +575,16 @@ impl Ctx<'_> {
 
     /// Expand one definition; `map` gives its ports' flat nets.
     #[allow(clippy::too_many_arguments)]
-    fn expand(&self, id: usize, env: Env, map: &BTreeMap<String, String>, prefix: &str, m: f64, stack: &mut Vec<usize>, flat: &mut Flat) -> Result<(), Refusal> {
+    fn expand(&self, id: usize, env: Env, set: &BTreeSet<String>, map: &BTreeMap<String, String>, prefix: &str, m: f64, stack: &mut Vec<usize>, flat: &mut Flat) -> Result<(), Refusal> {
         let def = &self.defs[id];
         if stack.len() > flat.limits.depth {
             return Err(refuse(&def.at, format!("the hierarchy depth is over the bound of {} levels", flat.limits.depth)));
         }
         flat.depth = flat.depth.max(stack.len());
-        let mut env = env;
+        // the scope's own parameters (the defaults an instance did not
+        // set, the body's .param lines), by dependency
+        let own: Vec<(Line, String, String)> = def.scope().into_iter().filter(|(_, k, _)| !set.contains(k)).collect();
+        let env = eval_scope(&own, &env)?;
         let local = |n: &str, flat: &mut Flat| -> Result<String, Refusal> {
             if n == "0" || n == "gnd" {
                 return Ok("0".into());
@@ -415,12 +596,7 @@ impl Ctx<'_> {
         };
         for item in &def.body {
             match item {
-                Item::Param { at, assigns } => {
-                    for (k, v) in assigns {
-                        let x = eval_at(at, &format!("parameter {k}"), v, &env)?;
-                        env.insert(k.clone(), x);
-                    }
-                }
+                Item::Param { .. } => {}
                 Item::Parasitic { at, kind, name, a, b, value } => {
                     let x = eval_at(at, "the value", value, &env)?;
                     if x < 0.0 && *kind == 'r' {
@@ -474,27 +650,26 @@ impl Ctx<'_> {
                     if nodes.len() != c.ports.len() {
                         return Err(refuse(at, format!("{callee} has {} ports, this line gives {} nodes", c.ports.len(), nodes.len())));
                     }
-                    // defaults in the callee's scope (globals), then this
-                    // line's values in the caller's
+                    // this line's values, in the caller's scope; the callee's
+                    // defaults and body then in its own (the file's top
+                    // level under it)
                     let mut cenv: Env = self.global_env.clone();
-                    for (k, v) in &c.defaults {
-                        let x = eval_at(&c.at, &format!("parameter {k}"), v, &cenv)?;
-                        cenv.insert(k.clone(), x);
-                    }
+                    let mut cset = BTreeSet::new();
                     let mut cm = m;
                     for (k, v) in params {
                         let x = eval_at(at, &format!("parameter {k}"), v, &env)?;
                         if k == "m" {
-                            if x < 1.0 || x.fract() != 0.0 {
-                                return Err(refuse(at, format!("m={}: the multiplier is a whole number >= 1", g(x))));
-                            }
-                            cm *= x;
+                            let Some(w) = whole(x) else {
+                                return Err(refuse(at, format!("m={x}: the multiplier is a whole number >= 1")));
+                            };
+                            cm *= w;
                             continue;
                         }
                         if !c.defaults.iter().any(|(d, _)| d == k) {
                             return Err(refuse(at, format!("`{k}` is not a parameter of the subcircuit {callee} (its parameters: {})", c.defaults.iter().map(|d| d.0.as_str()).collect::<Vec<_>>().join(", "))));
                         }
                         cenv.insert(k.clone(), x);
+                        cset.insert(k.clone());
                     }
                     let mut cmap = BTreeMap::new();
                     for (p, n) in c.ports.iter().zip(nodes) {
@@ -502,7 +677,7 @@ impl Ctx<'_> {
                     }
                     let iname = name.strip_prefix('x').unwrap_or(name);
                     stack.push(cid);
-                    self.expand(cid, cenv, &cmap, &format!("{prefix}{iname}_"), cm, stack, flat)?;
+                    self.expand(cid, cenv, &cset, &cmap, &format!("{prefix}{iname}_"), cm, stack, flat)?;
                     stack.pop();
                 }
             }
@@ -519,6 +694,11 @@ impl Ctx<'_> {
         let Some(dev) = self.terms.device(callee) else {
             return Err(refuse(at, format!("the kit defines no {callee}; use one of the kit's devices (sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8, sky130_fd_pr__cap_mim_m3_1, sky130_fd_pr__res_high_po_0p35, ...)")));
         };
+        if let Some(list) = self.allowed {
+            if !list.iter().any(|d| d.eq_ignore_ascii_case(&dev.name)) {
+                return Err(refuse(at, format!("{} is a kit device this lab does not use: its table ([admit] kit_devices) allows only {}", dev.name, list.join(", "))));
+            }
+        }
         if nodes.len() != dev.pins.len() {
             return Err(refuse(at, format!("{callee} has {} pins ({}), this line gives {} nodes", dev.pins.len(), dev.pins.join(" "), nodes.len())));
         }
@@ -537,23 +717,25 @@ impl Ctx<'_> {
             if !x.is_finite() {
                 return Err(refuse(at, format!("parameter {k} evaluates to {x}")));
             }
+            // a count within 1e-9 of a whole number is that number
+            let x = if matches!(k.as_str(), "m" | "nf" | "mult") { whole(x).unwrap_or(x) } else { x };
             own.retain(|(o, _)| o != k);
             own.push((k.clone(), x));
         }
         let get = |k: &str| own.iter().find(|(o, _)| o == k).map(|x| x.1);
-        let whole = |k: &str, x: f64, max: u32| -> Result<(), Refusal> {
-            if x < 1.0 || x.fract() != 0.0 || x > max as f64 {
-                return Err(refuse(at, format!("{k}={}: out of range: {k} is a whole number from 1 to the bound of {max}", g(x))));
+        let count = |k: &str, x: f64, max: u32| -> Result<(), Refusal> {
+            if whole(x).is_none() || x > max as f64 {
+                return Err(refuse(at, format!("{k}={x}: out of range: {k} is a whole number from 1 to the bound of {max}")));
             }
             Ok(())
         };
         let m_line = get("m").unwrap_or(1.0);
-        whole("m", m_line, flat.limits.m)?;
+        count("m", m_line, flat.limits.m)?;
         let m_all = m_line * m;
-        whole("m", m_all, flat.limits.m)?;
+        count("m", m_all, flat.limits.m)?;
         if let Some(mult) = get("mult") {
             if mult != m_line {
-                return Err(refuse(at, format!("mult={} with m={}: mult is the kit's mismatch multiplier and must equal m, the device multiplier (write m=N mult=N)", g(mult), g(m_line))));
+                return Err(refuse(at, format!("mult={mult} with m={m_line}: mult is the kit's mismatch multiplier and must equal m, the device multiplier (write m=N mult=N)")));
             }
         }
         for (k, x) in &own {
@@ -564,8 +746,8 @@ impl Ctx<'_> {
         match dev.kind {
             DeviceKind::Mos => {
                 let nf = get("nf").unwrap_or(1.0);
-                if nf < 1.0 || nf.fract() != 0.0 || nf > flat.limits.nf as f64 {
-                    return Err(refuse(at, format!("nf={}: the finger count nf is a whole number from 1 to the bound of {}", g(nf), flat.limits.nf)));
+                if whole(nf).is_none() || nf > flat.limits.nf as f64 {
+                    return Err(refuse(at, format!("nf={nf}: the finger count nf is a whole number from 1 to the bound of {}", flat.limits.nf)));
                 }
                 let (Some(w), Some(l)) = (get("w"), get("l")) else {
                     return Err(refuse(at, "W and L are given on every MOSFET line (um)"));
@@ -576,6 +758,14 @@ impl Ctx<'_> {
                     let wmin = dev.bins.iter().map(|b| b.wmin).fold(f64::INFINITY, f64::min);
                     let hint = if l < 1e-3 || w < 1e-3 { " (the kit's W and L are in um: write W=2, not W=2u)" } else { "" };
                     return Err(refuse(at, format!("W={} L={} nf={}: out of range: the kit models {callee} for L from {} um and W/nf from {} um, in its bins, and this size falls in none{hint}", g(w), g(l), g(nf), g(lmin), g(wmin))));
+                }
+                // the diffusions: as long as the bound beside every gate
+                let d = flat.limits.diffusion_um;
+                for (k, max, what) in [("ad", w * d, "W x"), ("as", w * d, "W x"), ("pd", 2.0 * (w + nf * d), "2 (W + nf x"), ("ps", 2.0 * (w + nf * d), "2 (W + nf x")] {
+                    if let Some(x) = get(k).filter(|x| *x > max * (1.0 + 1e-9)) {
+                        let close = if what.starts_with('2') { ")" } else { "" };
+                        return Err(refuse(at, format!("{k}={}: out of range: over the bound of {} ({what} {} um{close}, a diffusion {} um long beside each gate; the kit's stock lines write 0.29 um)", g(x), g(max), g(d), g(d))));
+                    }
                 }
             }
             DeviceKind::Cap | DeviceKind::Res | DeviceKind::Other => {
@@ -589,9 +779,20 @@ impl Ctx<'_> {
                 }
             }
         }
+        // every other area-like parameter the device takes, bounded
+        for (k, x) in &own {
+            let (max, unit) = match k.as_str() {
+                "area" => (flat.limits.area_um2, "um2"),
+                "perim" | "perimeter" | "pj" => (flat.limits.perimeter_um, "um"),
+                _ => continue,
+            };
+            if *x > max {
+                return Err(refuse(at, format!("{k}={}: out of range: over the bound of {} {unit} for an area-like parameter of a kit device", g(*x), g(max))));
+            }
+        }
         flat.devices += 1;
         if flat.devices > flat.limits.devices {
-            return Err(refuse(at, format!("the netlist holds more than the bound of {} kit devices", flat.limits.devices)));
+            return Err(refuse(at, format!("the netlist holds more than the bound of {} kit devices (the lab's table sets it from its reference's count, [admit] devices)", flat.limits.devices)));
         }
         let iname = flat.unique(format!("{}{}", if prefix.is_empty() { "" } else { "x" }, if prefix.is_empty() { name.to_string() } else { format!("{prefix}{}", name.strip_prefix('x').unwrap_or(name)) }));
         let _ = write!(flat.out, "{} {} {}", iname.to_ascii_uppercase(), nodes.join(" "), dev.name);
@@ -661,8 +862,17 @@ fn negative_caps(flat: &Flat) -> Result<(), Refusal> {
 }
 
 /// Admit a netlist (its bytes) for the block `subckt` with the table's
-/// `ports`; `label` names the file in the admitted text's header.
+/// `ports`; `label` names the file in the admitted text's header. Any kit
+/// device the kit defines is admitted: a lab's grade uses `admit_for` with
+/// its table's list.
 pub fn admit(bytes: &[u8], terms: &KitTerms, subckt: &str, ports: &[String], how: Admit, limits: &Limits, label: &str) -> Result<Admitted, Refusal> {
+    admit_for(bytes, terms, subckt, ports, how, limits, label, None)
+}
+
+/// `admit`, with only the kit devices `allowed` (full kit names, lower
+/// case) admitted: the table's list for its lab.
+#[allow(clippy::too_many_arguments)]
+pub fn admit_for(bytes: &[u8], terms: &KitTerms, subckt: &str, ports: &[String], how: Admit, limits: &Limits, label: &str, allowed: Option<&[String]>) -> Result<Admitted, Refusal> {
     let text = raw_checks(bytes, limits)?;
     let parsed = parse(text, terms, how)?;
     let want = subckt.to_ascii_lowercase();
@@ -693,21 +903,17 @@ pub fn admit(bytes: &[u8], terms: &KitTerms, subckt: &str, ports: &[String], how
         notes.push(format!("the ports of {want} are matched by name and written in the table's order ({})", want_ports.join(" ")));
     }
     if !def.defaults.is_empty() {
-        return Err(refuse(&def.at, format!("the graded subcircuit {want} takes no parameters; set its values with .param inside it")));
+        notes.push(format!("the parameters on the .subckt {want} line are graded at their defaults ({}): the benches call it without values", def.defaults.iter().map(|d| d.0.as_str()).collect::<Vec<_>>().join(", ")));
     }
-    // the file's top-level parameters, in order
-    let mut genv: Env = HashMap::new();
-    for (at, k, v) in &parsed.globals {
-        let x = eval_at(at, &format!("parameter {k}"), v, &genv)?;
-        genv.insert(k.clone(), x);
-    }
-    let ctx = Ctx { defs: &parsed.defs, terms, global_env: genv.clone() };
+    // the file's top-level parameters, by dependency
+    let genv = eval_scope(&parsed.globals.iter().map(|(a, k, v)| (a.clone(), k.clone(), v.clone())).collect::<Vec<_>>(), &HashMap::new())?;
+    let ctx = Ctx { defs: &parsed.defs, terms, global_env: genv.clone(), allowed };
     let mut flat = Flat { out: String::new(), devices: 0, calls: 0, parasitics: 0, nodes: BTreeSet::new(), by_origin: HashMap::new(), names: BTreeSet::new(), depth: 0, limits, cap_on: HashMap::new(), res_joins: Vec::new(), neg_caps: Vec::new() };
     let mut map: BTreeMap<String, String> = BTreeMap::new();
     for p in &want_ports {
         map.insert(p.clone(), flat.node("", p)?);
     }
-    ctx.expand(top, genv, &map, "", 1.0, &mut vec![top], &mut flat)?;
+    ctx.expand(top, genv, &BTreeSet::new(), &map, "", 1.0, &mut vec![top], &mut flat)?;
     negative_caps(&flat)?;
     if flat.devices == 0 {
         return Err(refuse(&def.at, format!("the subcircuit {want} has no devices: it holds no kit device")));
@@ -744,7 +950,7 @@ pub fn callee(bytes: &[u8], terms: &KitTerms, top: &str, instance: &str, limits:
 mod tests {
     use super::*;
 
-    const LIM: Limits = Limits { bytes: 1 << 20, lines: 20_000, line_chars: 10_000, devices: 1000, parasitics: 100_000, nodes: 4000, depth: 8, nf: 128, m: 64, passive_um: 1000.0, neg_cap_farads: 1e-15, neg_cap_share: 0.01 };
+    const LIM: Limits = Limits { bytes: 1 << 20, lines: 20_000, line_chars: 10_000, devices: 1000, parasitics: 100_000, nodes: 4000, depth: 8, nf: 128, m: 64, passive_um: 1000.0, diffusion_um: 1.0, area_um2: 1e4, perimeter_um: 4000.0, neg_cap_farads: 1e-15, neg_cap_share: 0.01 };
 
     fn terms() -> std::sync::Arc<KitTerms> {
         KitTerms::of(&kit::Kit::locate().unwrap_or_else(|e| panic!("{e}"))).unwrap()
@@ -853,6 +1059,106 @@ mod tests {
         // the message shows the line escaped, never raw
         let r = ad(&format!(".subckt dut a b c\nXM1 a b c c {N} W=2 L=0.5 \u{7}\n.ends\n")).unwrap_err().to_string();
         assert!(!r.chars().any(|c| c.is_control()), "{r:?}");
+    }
+
+    /// `.param` as ngspice 45 reads it (each tried there on a small deck):
+    /// ordered by dependency, a name once per scope, a cycle refused;
+    /// quotes and braces in either order; defaults on the graded
+    /// subcircuit's own line; counts whole within 1e-9.
+    #[test]
+    fn parameters_read_as_ngspice_reads_them() {
+        let w = |t: &str| ad(t).unwrap_or_else(|r| panic!("{r}")).text;
+        // used before its line, at the top level and in a subcircuit
+        let t = w(&format!(".param wn={{2*k}}\n.subckt dut a b c\nXM1 a b c c {N} W={{wn}} L={{lp}}\n.param lp={{wn/4}}\n.ends\n.param k=3\n"));
+        assert!(t.contains("w=6 l=1.5"), "{t}");
+        // twice in one scope: refused with both values, at either level
+        let e = ad(&format!(".subckt dut a b c\n.param l=1\nXM1 a b c c {N} W=2 L={{l}}\n.param l=0.1\n.ends\n")).unwrap_err().to_string();
+        assert!(e.starts_with("line 4") && e.contains("defined twice") && e.contains("line 2: 1") && e.contains("here: 0.1") && e.contains("the last"), "{e}");
+        refused(&format!(".param l=1 l=0.1\n.subckt dut a b c\nXM1 a b c c {N} W=2 L={{l}}\n.ends\n"), "defined twice in the file's top level");
+        // a default on the .subckt line and a .param of the body are one scope
+        refused(&format!(".subckt dut a b c\nX1 a b c h\n.ends\n.subckt h a b c wp=1\n.param wp=2\nXM1 a b c c {N} W={{wp}} L=1\n.ends\n"), "defined twice in .subckt h");
+        // the same name in two scopes is two parameters (the inner hides the outer)
+        assert!(w(&format!(".param l=2\n.subckt dut a b c\n.param l=0.5\nXM1 a b c c {N} W=2 L={{l}}\n.ends\n")).contains("l=0.5"));
+        // a cycle, named; a parameter using itself is one
+        let e = ad(&format!(".subckt dut a b c\n.param a1={{c1+1}} b1={{a1}}\n.param c1={{b1*2}}\nXM1 a b c c {N} W=2 L=1\n.ends\n")).unwrap_err().to_string();
+        assert!(e.contains("cycle (a1 -> c1 -> b1 -> a1)") || e.contains("cycle (c1 -> b1 -> a1 -> c1)") || e.contains("cycle (b1 -> a1 -> c1 -> b1)"), "{e}");
+        refused(&format!(".subckt dut a b c\n.param wn={{wn*2}}\nXM1 a b c c {N} W=2 L=1\n.ends\n"), "cycle (wn -> wn)");
+        // quotes inside braces, braces inside quotes
+        let t = w(&format!(".param wpair=4\n.subckt dut a b c\nXM1 a b c c {N} W={{'wpair'}} L=1\nXM2 a b c c {N} W='{{wpair}}' L=1\nXM3 a b c c {N} W='{{wpair}}*2' L=1\n.ends\n"));
+        assert_eq!(t.matches("w=4 l=1").count(), 2, "{t}");
+        assert!(t.contains("w=8 l=1"), "{t}");
+        // defaults on the graded subcircuit's line, used at their values
+        let a = ad(&format!(".subckt dut a b c wn=3 params: lp=0.5\nXM1 a b c c {N} W={{wn}} L={{lp}}\n.ends\n")).unwrap();
+        assert!(a.text.contains("w=3 l=0.5"), "{}", a.text);
+        assert!(a.notes.iter().any(|n| n.contains("graded at their defaults (wn, lp)")), "{:?}", a.notes);
+        // an instance sets a callee's default; the callee's other defaults may use it
+        assert!(w(&format!(".subckt dut a b c\nX1 a b c h wp=8\n.ends\n.subckt h a b c wp=1 lp={{wp/4}}\nXM1 a b c c {N} W={{wp}} L={{lp}}\n.ends\n")).contains("w=8 l=2"));
+        // counts: whole within a relative 1e-9, written whole; past it refused with every digit
+        let t = w(&format!(".subckt dut a b c\nXM1 a b c c {N} W=2 L=1 nf={{560e-6/80e-6-5}} m={{560e-6/80e-6}} mult={{560e-6/80e-6}}\n.ends\n"));
+        assert!(t.contains("nf=2 ") && t.contains("mult=7 m=7"), "{t}");
+        assert!(w(&format!(".subckt dut a b c\nX1 a b c h m={{560e-6/80e-6}}\n.ends\n.subckt h a b c\nXM1 a b c c {N} W=2 L=1\n.ends\n")).contains("m=7\n"));
+        refused(&format!(".subckt dut a b c\nXM1 a b c c {N} W=2 L=1 m=7.00000001\n.ends\n"), "m=7.00000001: out of range");
+        refused(&format!(".subckt dut a b c\nXM1 a b c c {N} W=2 L=1 nf=1.999999\n.ends\n"), "nf=1.999999:");
+        assert_eq!(whole(7.0 * (1.0 + 0.9e-9)), Some(7.0));
+        assert_eq!(whole(7.0 * (1.0 + 1.1e-9)), None);
+        assert_eq!(whole(0.9999999999), None.or(Some(1.0)));
+        assert_eq!(whole(0.4), None);
+    }
+
+    /// A kit line through an environment variable is the author's kit
+    /// line; `${NAME}`, which ngspice cannot read, is refused.
+    #[test]
+    fn kit_lines_through_environment_variables() {
+        let body = format!(".subckt dut a b c\nXM1 a b c c {N} W=2 L=1\n.ends\n");
+        let a = ad(&format!(".lib $UM_NO_SUCH_VARIABLE/sky130A/libs.tech/combined/sky130.lib.spice tt\n.include \"$HOME/x/corners/tt.spice\"\n{body}")).unwrap();
+        assert_eq!(a.notes.iter().filter(|n| n.contains("is dropped")).count(), 2, "{:?}", a.notes);
+        assert!(a.notes.iter().any(|n| n.contains("$UM_NO_SUCH_VARIABLE/sky130A")), "{:?}", a.notes);
+        refused(&format!(".lib ${{PDK_ROOT}}/sky130A/libs.tech/combined/sky130.lib.spice tt\n{body}"), "not ${NAME}");
+        refused(&format!(".lib $HOME/evil.spice tt\n{body}"), "include or library line is not allowed");
+    }
+
+    /// Net and instance names: a character ngspice 45 folds or reads apart
+    /// is refused, naming it and the line; ASCII punctuation it keeps, and
+    /// letters without case, are admitted.
+    #[test]
+    fn names_ngspice_would_fold_or_cut() {
+        let dev = |d: &str| format!(".subckt dut a b c\nXM1 a b c c {N} W=2 L=1\nXM2 {d} b c c {N} W=2 L=1\n.ends\n");
+        for (name, code) in [("É", "U+00C9"), ("é", "U+00E9"), ("Σx", "U+03A3"), ("xς", "U+03C2"), ("ａ", "U+FF41"), ("x\u{a0}y", "U+00A0"), ("x\u{200b}y", "U+200B"), ("x,y", "U+002C"), ("x(y", "U+0028")] {
+            let e = ad(&dev(name)).unwrap_err().to_string();
+            assert!(e.starts_with("line 3") && e.contains(code), "{name}: {e}");
+        }
+        for ok in ["x[1]", "x<1>", "x#b", "x.y", "x:y", "x/y", "x-y", "x+y", "x$y", "x!y", "中", "x\u{301}"] {
+            assert!(ad(&dev(ok)).is_ok(), "{ok}: {:?}", ad(&dev(ok)).err());
+        }
+        // a port of the author's own subcircuit, and an instance name
+        refused(&format!(".subckt dut a b c\nX1 a b c h\n.ends\n.subckt h a b É\nXM1 a b c c {N} W=2 L=1\n.ends\n"), "U+00C9");
+        refused(&format!(".subckt dut a b c\nXMÉ a b c c {N} W=2 L=1\n.ends\n"), "U+00C9");
+    }
+
+    /// The table's kit devices: any other is refused with the list; the
+    /// area-like parameters of an admitted device at their bounds and one
+    /// step past.
+    #[test]
+    fn kit_devices_of_the_table_and_area_bounds() {
+        let list: Vec<String> = [N, "sky130_fd_pr__pfet_01v8"].iter().map(|s| s.to_string()).collect();
+        let go = |t: &str| admit_for(t.as_bytes(), &terms(), "dut", &ports(), Admit::KitDevices, &LIM, "t", Some(&list));
+        let f = |line: &str| format!(".subckt dut a b c\nXM1 a b c c {N} W=2 L=1\n{line}\n.ends\n");
+        assert!(go(&f(&format!("XM2 a b c c {N} W=4 L=1"))).is_ok());
+        for d in ["XD1 a b sky130_fd_pr__diode_pw2nd_05v5 area=1e7 perim=4e3", "XE1 a b c c sky130_fd_pr__esd_nfet_01v8 W=20 L=0.165", "XC1 a b sky130_fd_pr__cap_mim_m3_1 W=2 L=2"] {
+            let e = go(&f(d)).unwrap_err().to_string();
+            assert!(e.starts_with("line 3") && e.contains("[admit] kit_devices") && e.contains(&format!("{N}, sky130_fd_pr__pfet_01v8")), "{e}");
+        }
+        // ad, as at W x 1 um; pd, ps at 2 (W + nf x 1 um)
+        assert!(go(&f(&format!("XM2 a b c c {N} W=4 L=1 nf=2 ad=4 as=4 pd=12 ps=12"))).is_ok());
+        let e = go(&f(&format!("XM2 a b c c {N} W=4 L=1 nf=2 ad=4.01"))).unwrap_err().to_string();
+        assert!(e.contains("ad=4.01: out of range: over the bound of 4 (W x 1 um"), "{e}");
+        let e = go(&f(&format!("XM2 a b c c {N} W=4 L=1 nf=2 ps=12.01"))).unwrap_err().to_string();
+        assert!(e.contains("ps=12.01: out of range: over the bound of 12 (2 (W + nf x 1 um)"), "{e}");
+        // a diode (no list): its area and perimeter at the bounds and past them
+        let d = |a: &str, p: &str| ad(&f(&format!("XD1 a b sky130_fd_pr__diode_pw2nd_05v5 area={a} perim={p}")));
+        assert!(d("1e4", "4000").is_ok());
+        assert!(d("1.0001e4", "1").unwrap_err().to_string().contains("area=10001: out of range: over the bound of 10000 um2"));
+        assert!(d("1", "4000.1").unwrap_err().to_string().contains("perim=4000.1: out of range: over the bound of 4000 um"));
     }
 
     #[test]

@@ -18,15 +18,43 @@ fn err<T>(s: impl Into<String>) -> Result<T, ExprError> {
     Err(ExprError(s.into()))
 }
 
-/// A value as written on a line: `{...}`, `'...'` and `"..."` unwrapped.
+/// A value as written on a line: `{...}`, `'...'` and `"..."` unwrapped,
+/// each layer (ngspice reads `{'w'}` and `'{w}'` as `w`).
 pub fn unwrap_value(v: &str) -> &str {
-    let t = v.trim();
-    for (a, b) in [('{', '}'), ('\'', '\''), ('"', '"')] {
-        if t.len() >= 2 && t.starts_with(a) && t.ends_with(b) {
-            return t[1..t.len() - 1].trim();
+    let mut t = v.trim();
+    'peel: loop {
+        for (a, b) in [('{', '}'), ('\'', '\''), ('"', '"')] {
+            if t.len() >= 2 && t.starts_with(a) && t.ends_with(b) && encloses(t) {
+                t = t[1..t.len() - 1].trim();
+                continue 'peel;
+            }
+        }
+        return t;
+    }
+}
+
+/// Whether the first character of `t` is closed by its last one (`{a}*{b}`
+/// is not one group).
+fn encloses(t: &str) -> bool {
+    let b = t.as_bytes();
+    let open = b[0];
+    if open == b'\'' || open == b'"' {
+        return !t[1..t.len() - 1].contains(open as char);
+    }
+    let mut depth = 0i32;
+    for (i, &c) in b.iter().enumerate() {
+        match c {
+            b'{' => depth += 1,
+            b'}' => {
+                depth -= 1;
+                if depth == 0 && i + 1 < b.len() {
+                    return false;
+                }
+            }
+            _ => {}
         }
     }
-    t
+    true
 }
 
 /// A SPICE number with its scale suffix, the whole of `s` (`1.5u`, `2meg`,
@@ -114,6 +142,7 @@ fn lex(s: &str) -> Result<Vec<T>, ExprError> {
     let mut out = Vec::new();
     let b = s.as_bytes();
     let mut i = 0;
+    let mut quotes = 0;
     'outer: while i < b.len() {
         let c = b[i];
         if c.is_ascii_whitespace() {
@@ -133,6 +162,27 @@ fn lex(s: &str) -> Result<Vec<T>, ExprError> {
             }
             out.push(T::Id(s[st..i].to_ascii_lowercase()));
             continue;
+        }
+        // inside an expression ngspice reads braces as parentheses, and a
+        // quoted part as one group (`'{w}'*3`, `{'w'*2}`)
+        match c {
+            b'{' => {
+                out.push(T::Op("("));
+                i += 1;
+                continue;
+            }
+            b'}' => {
+                out.push(T::Op(")"));
+                i += 1;
+                continue;
+            }
+            b'\'' | b'"' => {
+                quotes += 1;
+                out.push(T::Op(if quotes % 2 == 1 { "(" } else { ")" }));
+                i += 1;
+                continue;
+            }
+            _ => {}
         }
         for op in OPS {
             if s[i..].starts_with(op) {
@@ -430,5 +480,12 @@ mod tests {
         assert!(ev("1 2").is_err());
         assert!(ev("").is_err());
         assert!(ev("1 # 2").is_err());
+        // quotes inside braces and braces inside quotes, as ngspice reads them
+        assert_eq!(ev("{'w'}").unwrap(), 2.0);
+        assert_eq!(ev("'{w}'").unwrap(), 2.0);
+        assert_eq!(ev("{'w*2'}").unwrap(), 4.0);
+        assert_eq!(ev("'{w}*3'").unwrap(), 6.0);
+        assert_eq!(ev("{w}*{nf}").unwrap(), 8.0);
+        assert_eq!(unwrap_value("{a}*{b}"), "{a}*{b}");
     }
 }

@@ -58,7 +58,15 @@ fn first_outside_quotes(s: &str, parens: bool, hit: impl Fn(usize, u8, i32) -> b
 /// after a blank (ngspice's rules), neither inside quotes or braces.
 pub fn strip_inline_comment(line: &str) -> &str {
     let b = line.as_bytes();
-    let at = first_outside_quotes(line, false, |i, c, depth| depth <= 0 && (c == b';' || (c == b'$' && (i == 0 || b[i - 1] == b' ' || b[i - 1] == b'\t'))));
+    // ngspice expands `$NAME` on a `.lib`/`.include` line (`.lib
+    // $PDK_ROOT/...`): there a `$` starts a comment only before a blank
+    let kw = line.split_ascii_whitespace().next().unwrap_or("").to_ascii_lowercase();
+    let path_line = matches!(kw.as_str(), ".lib" | ".include" | ".inc");
+    let at = first_outside_quotes(line, false, |i, c, depth| {
+        let after_blank = i == 0 || b[i - 1] == b' ' || b[i - 1] == b'\t';
+        let env_var = path_line && b.get(i + 1).is_some_and(|n| n.is_ascii_alphabetic() || *n == b'_' || *n == b'{');
+        depth <= 0 && (c == b';' || (c == b'$' && after_blank && !env_var))
+    });
     &line[..at.unwrap_or(line.len())]
 }
 
@@ -130,7 +138,9 @@ fn split_raw(text: &str) -> Vec<String> {
                 depth -= 1;
                 cur.push(c);
             }
-            c if c.is_whitespace() && depth <= 0 => {
+            // ngspice splits on ASCII blanks only: a no-break space is
+            // part of a name to it
+            c if c.is_ascii_whitespace() && depth <= 0 => {
                 if !cur.is_empty() {
                     out.push(std::mem::take(&mut cur));
                 }
@@ -296,6 +306,11 @@ mod tests {
         assert_eq!(t[9], Tok::Assign("l".into(), "1".into()));
         // a `$` inside an expression is not a comment
         assert_eq!(strip_inline_comment("a {x $y} $ c"), "a {x $y} ");
+        // on a library line `$NAME` is an environment variable
+        assert_eq!(strip_inline_comment(".lib $PDK_ROOT/sky130A/x.spice tt $ c"), ".lib $PDK_ROOT/sky130A/x.spice tt ");
+        assert_eq!(strip_inline_comment("R1 a b 1k $PDK_ROOT"), "R1 a b 1k ");
+        // a no-break space is no blank to ngspice
+        assert_eq!(tokens("X1 a\u{a0}b c").len(), 3);
     }
 
     #[test]

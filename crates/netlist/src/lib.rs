@@ -15,7 +15,7 @@ pub mod expr;
 pub mod kit_terms;
 pub mod lex;
 pub mod read;
-pub use admit::{admit, callee, Admit, Admitted, Limits, Refusal};
+pub use admit::{admit, admit_for, callee, name_problem, Admit, Admitted, Limits, Refusal};
 pub use kit_terms::KitTerms;
 pub use read::{check_ports, net_of, read_subckt_header, NetlistError, SubcktHeader};
 

@@ -12,7 +12,13 @@
 //!   transient. A stopped analysis prints `... simulation interrupted` and
 //!   the deck goes on with a short vector: the run's figures are dropped.
 //! - Newton iterations: `.option itl1 itl2 itl4`, the ngspice defaults,
-//!   written last before `.control` so that a bench cannot raise them.
+//!   written last before `.control` so that a bench cannot raise them; and
+//!   the iterations of the whole run, counted: `rusage totiter` is written
+//!   just before the deck's `.endc`, and a run whose count (ngspice's
+//!   `Total iterations` of the circuit as last loaded) is over
+//!   `iterations` fails naming the bound. ngspice has no option that stops
+//!   a run at an iteration count, so this one is held when the run ends;
+//!   the points bound and itl4 cap what it can cost before then.
 //! - memory: RLIMIT_AS on the process (kit::ngspice::Limits); ngspice then
 //!   exits with `can't allocate`.
 //! - log: RLIMIT_FSIZE on the process, which writes `ngspice.log` (stdout)
@@ -36,6 +42,9 @@ pub struct Bounds {
     /// there has been forced to steps four times finer than any bench asks
     /// for over its whole span, and stops after some tens of seconds at most.
     pub points: u64,
+    /// Newton iterations of one run (ngspice's `Total iterations`, printed
+    /// by `rusage totiter` as the deck ends), held when it ends.
+    pub iterations: u64,
     /// Newton iterations for a DC operating point (`itl1`), ngspice's default.
     pub itl1: u32,
     /// Newton iterations per DC sweep point (`itl2`), ngspice's default.
@@ -63,7 +72,17 @@ impl Default for Bounds {
 }
 
 impl Bounds {
-    pub const DEFAULT: Bounds = Bounds { points: 400_000, itl1: 100, itl2: 50, itl4: 10, mem_bytes: 2 << 30, log_bytes: 16 << 20 };
+    /// `iterations`: ten per point of an analysis at the points bound, the
+    /// cap itl4 puts on each point. A table's `[admit]` section sets
+    /// `points` and `iterations` for its lab from its reference's counts
+    /// (`with_counts`).
+    pub const DEFAULT: Bounds = Bounds { points: 400_000, iterations: 4_000_000, itl1: 100, itl2: 50, itl4: 10, mem_bytes: 2 << 30, log_bytes: 16 << 20 };
+
+    /// These bounds with a lab's own counts: points per analysis and
+    /// iterations per run (a table's `[admit]` timepoints and iterations).
+    pub fn with_counts(self, points: Option<u64>, iterations: Option<u64>) -> Bounds {
+        Bounds { points: points.unwrap_or(self.points), iterations: iterations.unwrap_or(self.iterations), ..self }
+    }
 
     /// The kernel's share: memory and log.
     pub fn limits(&self) -> kit::ngspice::Limits {
@@ -94,6 +113,11 @@ impl Bounds {
         if !done {
             bail!("the deck has no `.control` line: every bench runs its analyses from a .control block, where the runner bounds them (benches/README.md)");
         }
+        // the run's iteration count, printed as its control block ends
+        let Some(endc) = out.to_ascii_lowercase().rfind("\n.endc") else {
+            bail!("the deck has no `.endc` line after its `.control` block");
+        };
+        out.insert_str(endc + 1, "rusage totiter\n");
         Ok(out)
     }
 
@@ -110,12 +134,23 @@ impl Bounds {
         }
         if b.log.contains("simulation interrupted") || b.log.contains("condition met: stop") {
             return Some(format!(
-                "stopped at the bound of {} points per analysis (Bounds::points): an analysis took more timepoints than any bench needs (a DUT that oscillates or forces tiny steps); its figures are left out",
+                "stopped at the bound of {} points per analysis (Bounds::points; a table's [admit] timepoints): an analysis took more timepoints than any bench needs (a DUT that oscillates or forces tiny steps); its figures are left out",
                 self.points
+            ));
+        }
+        if let Some(n) = iterations(&b.log).filter(|n| *n > self.iterations) {
+            return Some(format!(
+                "the run took {n} Newton iterations, over the bound of {} (Bounds::iterations; a table's [admit] iterations): a DUT that oscillates or hardly converges; its figures are left out",
+                self.iterations
             ));
         }
         None
     }
+}
+
+/// The largest `Total iterations = N` a log holds.
+pub fn iterations(log: &str) -> Option<u64> {
+    log.lines().filter_map(|l| l.trim().strip_prefix("Total iterations = ")).filter_map(|n| n.trim().parse().ok()).max()
 }
 
 #[cfg(test)]
@@ -126,7 +161,7 @@ mod tests {
     fn bounds_go_around_the_control_block() {
         let d = "* t\nR1 a 0 1\n.control\ntran 1n 1u\n.endc\n.end\n";
         let b = Bounds::DEFAULT.apply(d).unwrap();
-        assert!(b.contains(".option itl1=100 itl2=50 itl4=10\n.control\nstop after 400000\ntran 1n 1u\n"), "{b}");
+        assert!(b.contains(".option itl1=100 itl2=50 itl4=10\n.control\nstop after 400000\ntran 1n 1u\nrusage totiter\n.endc\n"), "{b}");
         assert!(Bounds::DEFAULT.apply("* t\nR1 a 0 1\n.end\n").is_err());
     }
 
@@ -138,5 +173,24 @@ mod tests {
         assert!(b.hit(&batch("", Some(kit::ngspice::Stopped::Log(16)))).unwrap().contains("log bound of 16 bytes"));
         assert!(b.hit(&batch("Error: malloc: can't allocate 256 bytes.", Some(kit::ngspice::Stopped::Memory(99)))).unwrap().contains("memory bound of 99"));
         assert!(b.hit(&batch("@@ x=1\n", None)).is_none());
+        let b = Bounds { iterations: 500, ..b };
+        assert!(b.hit(&batch("Total iterations = 500\n", None)).is_none());
+        assert!(b.hit(&batch("Total iterations = 12\nTotal iterations = 501\n", None)).unwrap().contains("501 Newton iterations, over the bound of 500"));
+    }
+
+    /// Every default bound's value, typed here: a bound that grows (or
+    /// shrinks) must change this test and the reason beside it.
+    #[test]
+    fn the_default_bounds_are_pinned() {
+        let d = Bounds::DEFAULT;
+        assert_eq!(d.points, 400_000);
+        assert_eq!(d.iterations, 4_000_000);
+        assert_eq!((d.itl1, d.itl2, d.itl4), (100, 50, 10));
+        assert_eq!(d.mem_bytes, 2_147_483_648);
+        assert_eq!(d.log_bytes, 16_777_216);
+        assert_eq!(Bounds::default(), d);
+        let t = d.with_counts(Some(1000), Some(20_000));
+        assert_eq!((t.points, t.iterations, t.mem_bytes), (1000, 20_000, d.mem_bytes));
+        assert_eq!(d.with_counts(None, None), d);
     }
 }

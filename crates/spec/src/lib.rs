@@ -653,9 +653,69 @@ pub struct SpecTable {
     /// equations (`NoiseSpec`).
     #[serde(default)]
     pub noise: Option<NoiseSpec>,
+    /// What a graded netlist of this block may hold and what its grade may
+    /// cost (`Admission`). A table without one admits any kit device
+    /// within the checker's general bounds.
+    #[serde(default)]
+    pub admit: Option<Admission>,
     /// The repository root the table was loaded from (not in the file).
     #[serde(skip)]
     pub root: PathBuf,
+}
+
+/// A table's admission terms: the kit devices its lab uses, and bounds by
+/// count set from the reference's own counts times a stated factor (the
+/// checker applies them to a student's netlist and to a grade's runs).
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Admission {
+    /// full kit names, lower case (`sky130_fd_pr__nfet_01v8`)
+    pub kit_devices: Vec<String>,
+    /// kit devices after flattening (a student's netlist)
+    #[serde(default)]
+    pub devices: Option<CountBound>,
+    /// distinct nets after flattening, the ports included
+    #[serde(default)]
+    pub nets: Option<CountBound>,
+    /// points of one analysis of a grade's benches (ngspice `stop after`)
+    #[serde(default)]
+    pub timepoints: Option<CountBound>,
+    /// Newton iterations of one ngspice run of a grade (`Total iterations`)
+    #[serde(default)]
+    pub iterations: Option<CountBound>,
+}
+
+/// A bound by count: the reference's own count, the factor, and their
+/// product rounded up, all three written so that a reader sees where the
+/// bound comes from (and a stale one fails validation).
+#[derive(Debug, Clone, Copy, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct CountBound {
+    pub reference: u64,
+    pub factor: f64,
+    pub bound: u64,
+}
+
+impl Admission {
+    pub fn validate(&self) -> Result<()> {
+        let mut seen = BTreeSet::new();
+        if self.kit_devices.is_empty() {
+            bail!("[admit]: kit_devices names at least one kit device");
+        }
+        for d in &self.kit_devices {
+            if !d.starts_with("sky130_fd_pr__") || !ident(d) || !seen.insert(d) {
+                bail!("[admit]: kit_devices are full kit names (sky130_fd_pr__...), lower case, each once: {d}");
+            }
+        }
+        for (what, b) in [("devices", &self.devices), ("nets", &self.nets), ("timepoints", &self.timepoints), ("iterations", &self.iterations)] {
+            if let Some(b) = b {
+                if b.reference == 0 || !(b.factor >= 1.0 && b.factor <= 100.0) || b.bound != (b.reference as f64 * b.factor).ceil() as u64 {
+                    bail!("[admit] {what}: the bound is the reference's count times a factor from 1 to 100, rounded up: {} x {} is not {}", b.reference, b.factor, b.bound);
+                }
+            }
+        }
+        Ok(())
+    }
 }
 
 /// The contributions of a noise bench (`print line all` of its `.noise`
@@ -1146,6 +1206,9 @@ impl SpecTable {
             if !ident(k) || self.conditions.as_params().iter().any(|(n, _)| n == k) {
                 bail!("param {k}: lower case, digits and _, and not a condition's name");
             }
+        }
+        if let Some(a) = &self.admit {
+            a.validate()?;
         }
         Ok(())
     }

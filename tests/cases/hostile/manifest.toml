@@ -449,3 +449,75 @@ finding = "a stock xschem netlist of the project's own schematic (tests/cases/xs
 file = "xschem_ota5t_models.spice"
 expect = "pass"
 finding = "a stock xschem netlist whose schematic carries the sky130 TT_MODELS code block: a ` .lib <kit>/libs.tech/combined/sky130.lib.spice tt` line (leading blank) inside the .subckt, dropped"
+
+# .param and expressions as ngspice 45 reads them (each tried on ngspice 45
+# in a small deck first), net names it folds, the kit devices and the
+# bounds by count a table sets for its lab (`[admit]`).
+
+[[case]]
+file = "pass_ngspice_params.spice"
+expect = "pass"
+finding = "what ngspice 45 reads and the checker once refused: .lib $PDK_ROOT/... (an environment variable, not a $ comment), a parameter used before its .param line (ordered by dependency), W={'wpair'} and W='{wpair}', a default on the .subckt line (graded at it), nf={560e-6/80e-6+1} and m={560e-6/80e-6-6} (whole within 1e-9)"
+
+[[case]]
+file = "refuse_param_twice.spice"
+expect = "refuse"
+reason_has = ["lp", "defined twice", "ngspice would take the last"]
+finding = "a parameter defined twice in one scope (lp=1, then lp=0.1): ngspice takes the last (an L below the kit's minimum, which it cannot load); the checker graded the first and passed it"
+
+[[case]]
+file = "refuse_param_cycle.spice"
+expect = "refuse"
+reason_has = ["cycle", "wn", "wp", "ratio"]
+finding = "parameters depending on each other in a cycle (wn -> wp -> ratio -> wn): refused naming the cycle, as ngspice refuses to load it"
+
+[[case]]
+file = "refuse_net_case_fold.spice"
+expect = "refuse"
+reason_has = ["U+00C9", "folds", "line 4"]
+finding = "net names É and é, which ngspice 45 folds into one node (the checker counted two): a letter with a case beyond ASCII in a name is refused, naming the character and the line"
+
+[[case]]
+file = "refuse_net_nbsp.spice"
+expect = "refuse"
+reason_has = ["U+00A0", "line 9"]
+finding = "a no-break space inside a net name (x<U+00A0>y): a blank to the eye, part of the name to ngspice"
+
+[[case]]
+file = "refuse_diode_area.spice"
+expect = "refuse"
+reason_has = ["diode_pw2nd_05v5", "kit_devices", "sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8"]
+finding = "a kit diode of area 1e7 um^2 on the output: not among the kit devices ota5t's table allows (the message lists them)"
+
+[[case]]
+file = "refuse_esd_nfet.spice"
+expect = "refuse"
+reason_has = ["esd_nfet_01v8", "kit_devices"]
+finding = "the input pair as esd_nfet_01v8, whose model carries no mismatch: not among the table's kit devices"
+
+[[case]]
+file = "refuse_huge_ad.spice"
+expect = "refuse"
+reason_has = ["ad=1000000", "bound of 40"]
+finding = "a drain area ad=1e6 um^2 on an output device: over the bound of W x 1 um"
+
+[[case]]
+file = "refuse_lib_env_braces.spice"
+expect = "refuse"
+reason_has = ["${NAME}", "cannot load"]
+finding = "a kit line written .lib ${PDK_ROOT}/...: ngspice 45 cannot read ${NAME} and stops; refused with that reason"
+
+[[case]]
+file = "refuse_lab1_972_devices.spice"
+expect = "refuse"
+spec = "lab1_ota"
+reason_has = ["bound of 171 kit devices", "[admit] devices"]
+finding = "lab 1: the reference and 915 nfets held off, 972 kit devices (under the old bound of 1000): over lab 1's bound of 171 (3 x its reference's 57), refused before any run"
+
+[[case]]
+file = "fail_lab1_ring_oscillator.spice"
+expect = "fail"
+spec = "lab1_ota"
+row = "slew"
+reason_has = ["points per analysis", "[admit] timepoints"]
+finding = "lab 1: the reference with a six-device ring oscillator on its supply, inside the device bound: graded, its transient benches stopped at lab 1's bounds of points per analysis and Newton iterations (4 x the reference's), the slew row unmeasured and failed"

@@ -31,7 +31,7 @@ fn ports_and_devices_follow_sizing() {
     let t = s.to_spice();
     let kit = kit::Kit::locate().unwrap_or_else(|e| panic!("{e}"));
     let terms = netlist::KitTerms::of(&kit).unwrap();
-    let lim = netlist::Limits { bytes: 1 << 20, lines: 1000, line_chars: 1000, devices: 100, parasitics: 0, nodes: 100, depth: 2, nf: 128, m: 1, passive_um: 1000.0, neg_cap_farads: 0.0, neg_cap_share: 0.0 };
+    let lim = netlist::Limits { bytes: 1 << 20, lines: 1000, line_chars: 1000, devices: 100, parasitics: 0, nodes: 100, depth: 2, nf: 128, m: 1, passive_um: 1000.0, diffusion_um: 1.0, area_um2: 1e4, perimeter_um: 4000.0, neg_cap_farads: 0.0, neg_cap_share: 0.0 };
     let ports: Vec<String> = schematic::PORTS.iter().map(|p| p.to_string()).collect();
     let a = netlist::admit(t.as_bytes(), &terms, "lab1_ota", &ports, netlist::Admit::KitDevices, &lim, "lab1_ota.spice").unwrap_or_else(|r| panic!("{r}"));
     assert_eq!(a.devices, s.elements.len());
