@@ -44,9 +44,11 @@ pub struct CheckOutcome {
 }
 
 impl Report {
-    /// Passes iff it was graded and every binding row passes everywhere.
+    /// Passes iff it was graded, every binding row passes everywhere, and
+    /// no run stopped at a bound (a run that did is a fail whatever rows
+    /// it served: a bound hit is never a pass).
     pub fn pass(&self) -> bool {
-        self.rejected.is_none() && !self.grades.is_empty() && self.grades.iter().all(|g| g.pass || !g.binding)
+        self.rejected.is_none() && !self.grades.is_empty() && self.grades.iter().all(|g| g.pass || !g.binding) && self.measured.as_ref().map_or(true, |m| m.bounds_hit.is_empty())
     }
 
     pub fn failed_binding(&self) -> Vec<&Grade> {
@@ -350,6 +352,9 @@ pub fn table_text(table: &SpecTable, r: &Report) -> String {
         }
         for e in &m.errors {
             let _ = writeln!(o, "bench error: {e}");
+        }
+        for b in &m.bounds_hit {
+            let _ = writeln!(o, "FAIL: stopped at a bound: {b}");
         }
     }
     let _ = writeln!(o, "{}", if r.pass() { "PASS" } else { "FAIL" });

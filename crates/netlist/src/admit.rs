@@ -302,8 +302,9 @@ fn parse(text: &str, terms: &KitTerms, how: Admit) -> Result<Parsed, Refusal> {
                 ".lib" | ".include" | ".inc" => {
                     let (path, name) = include_path(s.rest()).map_err(|why| refuse(&at, why))?;
                     if !name.is_empty() && terms.lib_files.contains(&name) {
-                        let shown = if path.contains(&name) && path.len() > name.len() { format!("{name}, {}", lex::shown(&path, 100)) } else { name.clone() };
-                        p.notes.push(format!("line {}: the kit's library line ({shown}) is dropped: the benches load the kit at each corner", at.n));
+                        // named as written: the grader's environment is not the author's to see
+                        let _ = path;
+                        p.notes.push(format!("line {}: the kit's library line ({name}) is dropped: the benches load the kit at each corner", at.n));
                     } else {
                         return Err(refuse(&at, "an include or library line is not allowed in a graded netlist (only the author's own kit library lines are dropped); paste what you need into the file"));
                     }
@@ -1112,7 +1113,7 @@ mod tests {
         let body = format!(".subckt dut a b c\nXM1 a b c c {N} W=2 L=1\n.ends\n");
         let a = ad(&format!(".lib $UM_NO_SUCH_VARIABLE/sky130A/libs.tech/combined/sky130.lib.spice tt\n.include \"$HOME/x/corners/tt.spice\"\n{body}")).unwrap();
         assert_eq!(a.notes.iter().filter(|n| n.contains("is dropped")).count(), 2, "{:?}", a.notes);
-        assert!(a.notes.iter().any(|n| n.contains("$UM_NO_SUCH_VARIABLE/sky130A")), "{:?}", a.notes);
+        assert!(a.notes.iter().all(|n| !n.contains(&std::env::var("HOME").unwrap_or("/".into()))), "{:?}", a.notes);
         refused(&format!(".lib ${{PDK_ROOT}}/sky130A/libs.tech/combined/sky130.lib.spice tt\n{body}"), "not ${NAME}");
         refused(&format!(".lib $HOME/evil.spice tt\n{body}"), "include or library line is not allowed");
     }

@@ -126,6 +126,10 @@ pub struct Measured {
     pub draws: BTreeMap<String, Vec<f64>>,
     /// bench failures and estimates that could not be made, in words
     pub errors: Vec<String>,
+    /// the runs that stopped at a bound (`Bounds`), in words: a grade with
+    /// any is a fail, whichever rows the run served
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub bounds_hit: Vec<String>,
     /// corner -> `<device>.<quantity>` -> value (gm, gds, id, vth, vds, vgs,
     /// vdsat of each MOSFET at the DUT's top level)
     #[serde(default)]
@@ -280,6 +284,8 @@ pub struct JobOut {
     /// the reason, when ngspice did not run, exited with an error or
     /// stopped at a bound (its figures are then left out)
     pub failure: Option<String>,
+    /// the failure is a bound's
+    pub bound_hit: bool,
     /// the bench's own `@@!` error lines
     pub bench_errors: Vec<String>,
     /// the vector blocks it printed (`parse::vector_blocks`)
@@ -312,6 +318,7 @@ pub fn run_job(job: &Job, bounds: &Bounds) -> JobOut {
             out.log_excerpt = parse::error_lines(&b.log);
             if let Some(why) = bounds.hit(&b) {
                 out.failure = Some(why);
+                out.bound_hit = true;
                 return out;
             }
             out.results = parse::results(&b.log);
@@ -771,6 +778,9 @@ pub fn run(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMod
         let excerpt = if out.log_excerpt.is_empty() { String::new() } else { format!(" (ngspice: {})", out.log_excerpt) };
         if let Some(f) = &out.failure {
             m.errors.push(format!("{where_}: {f}{excerpt}"));
+            if out.bound_hit {
+                m.bounds_hit.push(format!("{where_}: {f}"));
+            }
         }
         // The temperature is what ngspice says it ran at, not what the
         // deck's text seems to set: a `.temp` line, say, overrides

@@ -1507,6 +1507,27 @@ mod tests {
         assert!(t.validate().is_ok() && t.corner_benches().contains(&r.bench));
     }
 
+    /// `[admit]`: full kit names each once; each count bound the
+    /// reference's count times its factor, rounded up, and nothing else.
+    #[test]
+    fn admission_terms_are_validated() {
+        let b = |reference, factor, bound| Some(CountBound { reference, factor, bound });
+        let good = Admission { kit_devices: vec!["sky130_fd_pr__nfet_01v8".into()], devices: b(57, 3.0, 171), nets: b(475, 1.5, 713), timepoints: None, iterations: b(139, 10.0, 1390) };
+        assert!(good.validate().is_ok());
+        for bad in [
+            Admission { kit_devices: vec![], ..good.clone() },
+            Admission { kit_devices: vec!["nfet_01v8".into()], ..good.clone() },
+            Admission { kit_devices: vec!["sky130_fd_pr__NFET_01v8".into()], ..good.clone() },
+            Admission { kit_devices: vec!["sky130_fd_pr__nfet_01v8".into(), "sky130_fd_pr__nfet_01v8".into()], ..good.clone() },
+            Admission { devices: b(57, 3.0, 172), ..good.clone() },
+            Admission { nets: b(475, 1.5, 712), ..good.clone() },
+            Admission { timepoints: b(0, 4.0, 0), ..good.clone() },
+            Admission { iterations: b(139, 0.5, 70), ..good.clone() },
+        ] {
+            assert!(bad.validate().is_err(), "{bad:?}");
+        }
+    }
+
     #[test]
     fn every_committed_table_loads() {
         let specs = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../specs");

@@ -468,7 +468,7 @@ finding = "a parameter defined twice in one scope (lp=1, then lp=0.1): ngspice t
 [[case]]
 file = "refuse_param_cycle.spice"
 expect = "refuse"
-reason_has = ["cycle", "wn", "wp", "ratio"]
+reason_has = ["cycle", "wn -> wp -> ratio -> wn", "line 3"]
 finding = "parameters depending on each other in a cycle (wn -> wp -> ratio -> wn): refused naming the cycle, as ngspice refuses to load it"
 
 [[case]]
@@ -518,6 +518,5 @@ finding = "lab 1: the reference and 915 nfets held off, 972 kit devices (under t
 file = "fail_lab1_ring_oscillator.spice"
 expect = "fail"
 spec = "lab1_ota"
-row = "slew"
-reason_has = ["points per analysis", "[admit] timepoints"]
-finding = "lab 1: the reference with a six-device ring oscillator on its supply, inside the device bound: graded, its transient benches stopped at lab 1's bounds of points per analysis and Newton iterations (4 x the reference's), the slew row unmeasured and failed"
+reason_has = ["stopped at a bound", "bound of 10128 points per analysis", "over the bound of 23752", "[admit] iterations"]
+finding = "lab 1: the reference with a six-device ring oscillator on its supply, inside the device bound (it once passed): graded, its slew benches stopped at lab 1's bounds of points per analysis (tt, ff) and Newton iterations (ss), 4 x the reference's; a run stopped at a bound fails the grade though slew is a stretch row"

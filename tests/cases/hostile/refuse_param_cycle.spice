@@ -1,7 +1,7 @@
 * hostile corpus: parameters that depend on each other in a cycle (ngspice: "circular parameter dependency")
 .subckt ota5t vdd vss ibias inp inn out
 .param wn={wp/2} lp=2
-.param wp={ratio*wn}
+.param wp={ratio*5}
 .param ratio={wn/5*2}
 XM1 x inp tail vss sky130_fd_pr__nfet_01v8 W={8*wn} L={lp} nf=8
 XM2 out inn tail vss sky130_fd_pr__nfet_01v8 W={8*wn} L={lp} nf=8

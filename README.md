@@ -166,28 +166,57 @@ from the kit's files in `crates/netlist/src/kit_terms.rs`):
 - It is read as ngspice reads it: `+` continuation lines, quoted and braced
   expressions with blanks (xschem's `nrs='0.29 / W'`), `W = 40`, a leading
   byte-order mark, any case, CRLF, tabs, `*`, `$` and `;` comments, nested
-  subcircuit definitions. A stock xschem sky130 netlist grades
+  subcircuit definitions; words split at ASCII blanks only (a no-break
+  space is part of a name to ngspice). A stock xschem sky130 netlist grades
   (`tests/cases/hostile/xschem_ota5t.spice`, written by xschem from
   `tests/cases/xschem/ota5t.sch`).
 - One `.subckt <block>` whose ports are the table's by name, in any order
   (case-insensitive); the benches drive every one of them. It may call the
   author's own subcircuits (with parameters and `m`) and the kit's devices.
-- Kit devices: only names the kit's library defines; only the instance
-  parameters the device takes (those on its `.subckt` line and those it
-  passes on to its model by name), plus the names the kit's own xschem
-  symbols write and ngspice ignores (`MF`); never a parameter inside the
-  model (`swx_vth`, `swx_nrds`). W and L in um inside one of the kit's size
-  bins (L and W/nf), `nf` and `m` whole numbers, `mult` (the kit's mismatch
-  multiplier) equal to `m`.
-- `.param` is allowed (students size with it), but no name the kit's library
-  defines (`mc_mm_switch`, `sw_vth0_...`: it would reach the kit's models),
-  and every expression is evaluated by the checker: the admitted netlist the
-  benches simulate is one flat subcircuit with a number for every parameter,
-  so nothing of the author's reaches ngspice but kit devices with sizes.
+  Parameters with defaults on its own `.subckt` line are admitted and graded
+  at their defaults (the benches call it without values; a note says so).
+- Net and instance names: ASCII, as far as case goes. ngspice 45 folds the
+  case of letters beyond ASCII (tried here: `É` and `é`, `Σ`, `σ` and `ς`,
+  `Ａ` and `ａ` each name one node to it), so a name holding a letter with
+  a case beyond ASCII is refused, naming the character and the line; so is
+  a blank or invisible character beyond ASCII (no-break space, zero-width
+  space), which ngspice keeps inside the name, and `,` `(` `)`, where
+  ngspice cuts a name. ASCII punctuation ngspice keeps (`[ ] < > # . : /`)
+  and letters without case are admitted.
+- Kit devices: only those the block's table lists (`[admit] kit_devices`:
+  lab 1 and lab 2 the nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po of
+  its five widths; each test cell its own device; a refusal lists them), so
+  no kit diode, no `esd_nfet_01v8` (its model carries no mismatch); only
+  the instance parameters the device takes (those on its `.subckt` line and
+  those it passes on to its model by name), plus the names the kit's own
+  xschem symbols write and ngspice ignores (`MF`); never a parameter inside
+  the model (`swx_vth`, `swx_nrds`). W and L in um inside one of the kit's
+  size bins (L and W/nf); `nf`, `m` and `mult` whole numbers, a value within
+  a relative 1e-9 of one taken as it (`{560e-6/80e-6}` is
+  6.999999999999999 in floating point: 7), `mult` (the kit's mismatch
+  multiplier) equal to `m`. Every area-like parameter is bounded, the bound
+  named in the refusal: a MOSFET's `ad`, `as` at most W x 1 um and `pd`,
+  `ps` at most 2 (W + nf x 1 um) (the kit's stock lines write 0.29 um);
+  any other `area` at most 1e4 um2, `perim`/`pj` at most 400 um.
+- `.param` is allowed (students size with it), read as ngspice 45 reads it
+  (each tried on small decks): ordered by dependency, so a parameter may be
+  used before its line; a cycle is refused naming it (`wn -> wp -> ratio
+  -> wn`: ngspice will not load it); quotes inside braces and braces inside
+  quotes (`W={'wpair'}`, `W='{wpair}'`) are the expression inside. A name
+  defined twice in one scope (the file's top level, or one subcircuit's
+  `.subckt` line and body) is refused, with both values: ngspice would take
+  the last everywhere in the scope, and a second definition is more often a
+  slip than a design. No name the kit's library defines (`mc_mm_switch`,
+  `sw_vth0_...`: it would reach the kit's models), and every expression is
+  evaluated by the checker: the admitted netlist the benches simulate is
+  one flat subcircuit with a number for every parameter, so nothing of the
+  author's reaches ngspice but kit devices with sizes.
 - The author's kit lines, `.lib`/`.include` of a file of the kit's own
-  library (as xschem writes them), are dropped with a note and never opened;
-  any other `.lib`/`.include` is refused with a message to paste what is
-  needed. No ideal element, control block, option, model, global, function
+  library (as xschem writes them, `$PDK_ROOT/...` too: on these lines
+  ngspice expands `$NAME` rather than reading a `$` comment, and so does
+  the checker), are dropped with a note and never opened; `${NAME}`, which
+  ngspice cannot read, is refused; any other `.lib`/`.include` is refused
+  with a message to paste what is needed. No ideal element, control block, option, model, global, function
   or analysis line; nothing outside a subcircuit. An extracted netlist
   (`--extracted`) may also hold parasitic R and C; a negative capacitor (as
   Magic's resistance extraction writes a few) only while it is at most
@@ -199,8 +228,24 @@ from the kit's files in `crates/netlist/src/kit_terms.rs`):
   flattening, 4000 nets, 8 levels, nf <= 128, m <= 64 (extracted netlists:
   64 MiB, 200,000 parasitic elements); ngspice itself is bounded by
   iteration and timepoint counts and bytes, never by seconds
-  (`crates/sim/src/bounds.rs`). Over a bound the grade is a fail that names
-  it.
+  (`crates/sim/src/bounds.rs`). Each table tightens them for its lab in
+  `[admit]`, every bound written there as its reference's own count times a
+  stated factor: a student's netlist's kit devices and nets (lab 1: 171 and
+  120, 3 x the reference's 57 and 40), and a grade's points per analysis
+  and Newton iterations per ngspice run (lab 1: 10,128 and 23,752, 4 x the
+  most its reference's grades take, schematic and extracted). Points stop
+  an analysis as it reaches the bound (`stop after`); ngspice has no option
+  that stops at an iteration count, so the run's count (`rusage totiter`,
+  the circuit as last loaded) is held when it ends. An extracted netlist
+  keeps the general device and net bounds (Magic writes every finger);
+  a characterization (`um build`, every bench) keeps the default run
+  bounds. Over a bound the grade is a fail that names it, whatever rows the
+  run served: lab 1's reference with a six-device ring oscillator beside it
+  (`tests/cases/hostile/fail_lab1_ring_oscillator.spice`), which graded as
+  a pass before, stops at 10,128 points (tt, ff) and 23,752 iterations (ss)
+  in its slew bench and fails; 972 devices are refused before any run.
+  `crates/flow/tests/admit_tables.rs` holds each table's terms to what the
+  checker applies and its device and net counts to its reference's.
 - Messages show nothing of a file but the author's own offending line, with
   control characters escaped; a netlist that is a symbolic link out of its
   folder is refused.
