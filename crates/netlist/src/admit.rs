@@ -1134,6 +1134,7 @@ mod tests {
         // a port of the author's own subcircuit, and an instance name
         refused(&format!(".subckt dut a b c\nX1 a b c h\n.ends\n.subckt h a b É\nXM1 a b c c {N} W=2 L=1\n.ends\n"), "U+00C9");
         refused(&format!(".subckt dut a b c\nXMÉ a b c c {N} W=2 L=1\n.ends\n"), "U+00C9");
+        refused(&format!(".subckt dut a b c\nXM1\u{a0}a b c c {N} W=2 L=1\n.ends\n"), "U+00A0");
     }
 
     /// The table's kit devices: any other is refused with the list; the

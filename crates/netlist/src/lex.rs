@@ -18,12 +18,13 @@ pub struct Stmt {
 impl Stmt {
     /// The first word, lower case (`.param`, `.subckt`, `xm1`).
     pub fn keyword(&self) -> String {
-        self.text.split_whitespace().next().unwrap_or("").to_ascii_lowercase()
+        self.text.split_ascii_whitespace().next().unwrap_or("").to_ascii_lowercase()
     }
-    /// The text after the first word.
+    /// The text after the first word (words end at ASCII blanks, as in
+    /// ngspice).
     pub fn rest(&self) -> &str {
         let t = self.text.trim_start();
-        t.find(char::is_whitespace).map(|i| &t[i..]).unwrap_or("")
+        t.find(|c: char| c.is_ascii_whitespace()).map(|i| &t[i..]).unwrap_or("")
     }
 }
 
