@@ -1,7 +1,8 @@
 //! The hostile corpus (tests/cases/hostile/, its expectations in
 //! `manifest.toml`): stock syntax that must grade, cheats and malformed files
 //! that must be refused before any ngspice run, and legal designs that must
-//! be graded and fail. Every case runs the real `umcheck` binary.
+//! be graded and fail. Every case runs the real `umcheck` binary, against
+//! specs/ota5t.toml unless the case names another table (`spec`).
 //!
 //! Also: the stock xschem netlists in the corpus are regenerated from the
 //! project's own schematics (tests/cases/xschem/) and must equal the committed

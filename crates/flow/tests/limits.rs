@@ -255,7 +255,7 @@ fn a_figure_not_measured_at_one_corner_alone_fails_naming_it() {
 }
 
 /// `Report::pass` is: not rejected, and graded, and every binding grade
-/// passes. Each term fails it alone.
+/// passes, and no run stopped at a bound. Each term fails it alone.
 #[test]
 fn each_term_of_the_verdict_fails_it_alone() {
     for t in &flow::unmet::tables().unwrap() {
@@ -267,6 +267,11 @@ fn each_term_of_the_verdict_fails_it_alone() {
             ..good.clone()
         };
         assert!(rejected.grades.iter().all(|g| g.pass) && !rejected.pass(), "{}: a rejected report passes", t.block.name);
+        // a run stopped at a bound, every grade passing
+        let measured = Measured { bounds_hit: vec!["tt slew: stopped at the bound of 10128 points per analysis".into()], ..all_at_limits(t) };
+        let stopped = Report { measured: Some(measured), ..good.clone() };
+        assert!(stopped.grades.iter().all(|g| g.pass) && !stopped.pass(), "{}: a run stopped at a bound passes", t.block.name);
+        assert!(Report { measured: Some(all_at_limits(t)), ..good.clone() }.pass(), "{}", t.block.name);
         // not graded: no grade at all
         let empty = Report { grades: vec![], ..good.clone() };
         assert!(!empty.pass() && empty.failed_binding().is_empty(), "{}: an empty grade list passes", t.block.name);

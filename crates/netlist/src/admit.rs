@@ -10,16 +10,21 @@
 //!   order (case-insensitive); it may call the author's own subcircuits,
 //!   defined anywhere in the file (nested definitions are local to their
 //!   parent, as in ngspice), and the kit's devices;
-//! - kit devices: only names the kit defines, only the instance parameters
-//!   the device takes (plus the names the kit's xschem symbols write and
-//!   ngspice ignores, e.g. `MF`, dropped here); sizes inside the kit's bins;
-//!   `nf` and `m` whole numbers within the bounds; `mult` (the kit's
-//!   mismatch multiplier) equal to `m`;
-//! - `.param` anywhere, but no name the kit's library defines; every
+//! - kit devices: only names the kit defines and the table lists for its
+//!   lab (`admit_for`), only the instance parameters the device takes (plus
+//!   the names the kit's xschem symbols write and ngspice ignores, e.g.
+//!   `MF`, dropped here); sizes inside the kit's bins; `nf`, `m` and `mult`
+//!   whole numbers (within 1e-9) within the bounds, `mult` (the kit's
+//!   mismatch multiplier) equal to `m`; area-like parameters bounded;
+//! - `.param` anywhere, ordered by dependency as ngspice orders it, a name
+//!   once per scope, no cycle, no name the kit's library defines; defaults
+//!   on the graded subcircuit's own line used as they stand; every
 //!   expression evaluated here (no random functions);
+//! - net and instance names free of what ngspice folds or cuts
+//!   (`name_problem`);
 //! - the author's kit lines (`.lib`/`.include` of a file of the kit's own
-//!   library, as xschem writes them) are dropped with a note and never
-//!   opened; any other `.lib`/`.include` is refused;
+//!   library, as xschem writes them, `$NAME` expanded) are dropped with a
+//!   note and never opened; any other `.lib`/`.include` is refused;
 //! - nothing else: no ideal element, no control block, option, model,
 //!   global, function or analysis; an extracted netlist may also hold
 //!   parasitic R and C (zero-valued capacitors, which Magic writes, are
@@ -302,7 +307,7 @@ fn parse(text: &str, terms: &KitTerms, how: Admit) -> Result<Parsed, Refusal> {
                 ".lib" | ".include" | ".inc" => {
                     let (path, name) = include_path(s.rest()).map_err(|why| refuse(&at, why))?;
                     if !name.is_empty() && terms.lib_files.contains(&name) {
-                        // named as written: the grader's environment is not the author's to see
+                        // named by its file: the grader's environment is not the author's to see
                         let _ = path;
                         p.notes.push(format!("line {}: the kit's library line ({name}) is dropped: the benches load the kit at each corner", at.n));
                     } else {

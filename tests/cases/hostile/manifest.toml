@@ -8,6 +8,7 @@
 #               list whose every word must appear
 #   reason_any  a list of which at least one must appear
 #   generate    big: a file over 2 MB; symlink_out: a symlink to /etc/hostname
+#   spec        the table it is graded against (specs/<spec>.toml); ota5t unless given
 #   finding     which finding or cheat the case covers
 # The xschem_* netlists are xschem's output, unedited (see tests/cases/xschem/).
 

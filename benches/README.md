@@ -184,7 +184,12 @@ rc.rs`). Two things a bench sees there that it never sees on a schematic:
 - Bounds (`crates/sim/src/bounds.rs`, each number with its reason): the
   runner writes `.option itl1 itl2 itl4` (ngspice's defaults) just before
   `.control` and `stop after <points>` just after it, which stops any
-  analysis at 400,000 points (four times the longest bench's); it limits
-  each ngspice process's memory (2 GiB) and log (16 MiB). A run that hits a
-  bound fails with a sentence naming it, and its figures are left out.
+  analysis at 400,000 points (four times the longest bench's), and
+  `rusage totiter` just before `.endc`, whose count of Newton iterations
+  (of the circuit as last loaded) is held against 4,000,000 when the run
+  ends; it limits each ngspice process's memory (2 GiB) and log (16 MiB).
+  A grade's runs take a table's own points and iterations where it sets
+  them (`[admit]`, from its reference's counts: lab 1 10,128 and 23,752).
+  A run that hits a bound fails with a sentence naming it, its figures are
+  left out, and the grade fails.
 - Ideal sources, probes and loads live here, never in a block.
