@@ -2,7 +2,8 @@
 //! fails with a sentence naming it, never hangs:
 //! - a DUT holding a lossless 5 GHz LC tank, kicked at t = 0, forces a
 //!   transient bench (5 us, 1 ns steps asked for) to take tens of points per
-//!   period: the default bound of points per analysis stops it;
+//!   period: the default bound of points per analysis stops it, and with
+//!   points to spare a bound of 1000 Newton iterations does;
 //! - the log bound and the memory bound, set small, stop an ordinary bench.
 //!
 //! Needs the kit: without one it fails with `nokit:`.
@@ -35,13 +36,23 @@ fn an_oscillating_dut_stops_at_the_bound_of_points() {
     assert_eq!(mode.bounds, Bounds::DEFAULT);
     let e = sim::run_one(&kit, &table, &dut, &tt, "idd_tran", &RunOpts::new(dir.join("run"), 1, 0), mode).unwrap_err();
     let e = format!("{e:#}");
-    assert!(e.contains(&format!("bound of {} points per analysis (Bounds::points)", Bounds::DEFAULT.points)), "{e}");
+    assert!(e.contains(&format!("bound of {} points per analysis (Bounds::points", Bounds::DEFAULT.points)), "{e}");
     // the deck carried the bound, and ngspice said it stopped there
     let deck = std::fs::read_to_string(dir.join("run/tt/idd_tran/deck.cir")).unwrap();
     assert!(deck.contains(&format!(".control\nstop after {}\n", Bounds::DEFAULT.points)), "{deck}");
     // (on stderr, which ngspice.err keeps apart from the results)
     let log = std::fs::read_to_string(dir.join("run/tt/idd_tran/ngspice.err")).unwrap();
     assert!(log.contains("simulation interrupted"), "{log}");
+    // with points to spare, the count of Newton iterations stops it: the
+    // run's count is printed as the deck ends and held against the bound
+    let mode = RunMode { bounds: Bounds { points: 10_000_000, iterations: 1000, ..Bounds::DEFAULT }, ..RunMode::default() };
+    let e = sim::run_one(&kit, &table, &dut, &tt, "op", &RunOpts::new(dir.join("iter_op"), 1, 0), mode).map(|_| ());
+    assert!(e.is_ok(), "an op point takes far fewer than 1000 iterations: {e:?}");
+    let e = sim::run_one(&kit, &table, &dut, &tt, "idd_tran", &RunOpts::new(dir.join("iter"), 1, 0), mode).unwrap_err();
+    let e = format!("{e:#}");
+    assert!(e.contains("Newton iterations, over the bound of 1000 (Bounds::iterations"), "{e}");
+    let deck = std::fs::read_to_string(dir.join("iter/tt/idd_tran/deck.cir")).unwrap();
+    assert!(deck.contains("rusage totiter\n.endc"), "{deck}");
 }
 
 #[test]
