@@ -56,9 +56,13 @@ pub const EXTRACTED: Limits = Limits {
     nf: 128,
     m: 64,
     passive_um: 1000.0,
-    diffusion_um: 1.0,
+    // Magic gives a whole shared diffusion to one of its devices (lab1_ota's
+    // C-only extraction: 64.9 um2 and 518 um on one device of W=5; ota5t's:
+    // 13.6 um2 and 103 um): no bound per gate, the absolute ones instead,
+    // 150 and 19 times those
+    diffusion_um: f64::INFINITY,
     area_um2: 1e4,
-    perimeter_um: 400.0,
+    perimeter_um: 1e4,
     // Magic's resistance extraction (extresist) writes a few small negative
     // capacitors where it splits a net's capacitance along its resistors
     // (a public two-stage op-amp: one of -0.155 fF among 708). A negative
@@ -128,7 +132,7 @@ mod tests {
         let e = EXTRACTED;
         assert_eq!((e.bytes, e.lines, e.line_chars), (67_108_864, 1_000_000, 10_000));
         assert_eq!((e.devices, e.parasitics, e.nodes, e.depth, e.nf, e.m), (2000, 200_000, 200_000, 8, 128, 64));
-        assert_eq!((e.passive_um, e.diffusion_um, e.area_um2, e.perimeter_um), (1000.0, 1.0, 1e4, 400.0));
+        assert_eq!((e.passive_um, e.diffusion_um, e.area_um2, e.perimeter_um), (1000.0, f64::INFINITY, 1e4, 1e4));
         assert_eq!((e.neg_cap_farads, e.neg_cap_share), (1e-15, 0.01));
         assert_eq!(limits(netlist::Admit::KitDevices), STUDENT);
         assert_eq!(limits(netlist::Admit::Extracted), EXTRACTED);

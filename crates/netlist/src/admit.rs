@@ -68,7 +68,8 @@ pub struct Limits {
     /// largest W or L of a capacitor or resistor, um (the kit states none)
     pub passive_um: f64,
     /// a MOSFET's diffusion beside its gate, um: `ad`, `as` at most
-    /// W x this, `pd`, `ps` at most 2 (W + nf x this)
+    /// W x this, `pd`, `ps` at most 2 (W + nf x this); infinite, they are
+    /// held to `area_um2` and `perimeter_um` instead
     pub diffusion_um: f64,
     /// any other area-like parameter (`area`, um2) and perimeter (`perim`,
     /// `pj`, um) of a kit device
@@ -765,12 +766,23 @@ impl Ctx<'_> {
                     let hint = if l < 1e-3 || w < 1e-3 { " (the kit's W and L are in um: write W=2, not W=2u)" } else { "" };
                     return Err(refuse(at, format!("W={} L={} nf={}: out of range: the kit models {callee} for L from {} um and W/nf from {} um, in its bins, and this size falls in none{hint}", g(w), g(l), g(nf), g(lmin), g(wmin))));
                 }
-                // the diffusions: as long as the bound beside every gate
+                // the diffusions: as long as the bound beside every gate;
+                // where that is unbounded (an extraction, which gives a
+                // whole shared diffusion to one device), the bounds of any
+                // area and perimeter
                 let d = flat.limits.diffusion_um;
-                for (k, max, what) in [("ad", w * d, "W x"), ("as", w * d, "W x"), ("pd", 2.0 * (w + nf * d), "2 (W + nf x"), ("ps", 2.0 * (w + nf * d), "2 (W + nf x")] {
+                for k in ["ad", "as", "pd", "ps"] {
+                    let area = k.starts_with('a');
+                    let (max, why) = match (d.is_finite(), area) {
+                        (true, true) => (w * d, format!("W x {} um, a diffusion {} um long beside each gate; the kit's stock lines write 0.29 um", g(d), g(d))),
+                        (true, false) => (2.0 * (w + nf * d), format!("2 (W + nf x {} um), a diffusion {} um long beside each gate; the kit's stock lines write 0.29 um", g(d), g(d))),
+                        (false, true) => (flat.limits.area_um2, "um2, for any area of a kit device".to_string()),
+                        (false, false) => (flat.limits.perimeter_um, "um, for any perimeter of a kit device".to_string()),
+                    };
                     if let Some(x) = get(k).filter(|x| *x > max * (1.0 + 1e-9)) {
-                        let close = if what.starts_with('2') { ")" } else { "" };
-                        return Err(refuse(at, format!("{k}={}: out of range: over the bound of {} ({what} {} um{close}, a diffusion {} um long beside each gate; the kit's stock lines write 0.29 um)", g(x), g(max), g(d), g(d))));
+                        let sep = if d.is_finite() { " (" } else { " " };
+                        let close = if d.is_finite() { ")" } else { "" };
+                        return Err(refuse(at, format!("{k}={}: out of range: over the bound of {}{sep}{why}{close}", g(x), g(max))));
                     }
                 }
             }
@@ -1161,6 +1173,12 @@ mod tests {
         assert!(e.contains("ad=4.01: out of range: over the bound of 4 (W x 1 um"), "{e}");
         let e = go(&f(&format!("XM2 a b c c {N} W=4 L=1 nf=2 ps=12.01"))).unwrap_err().to_string();
         assert!(e.contains("ps=12.01: out of range: over the bound of 12 (2 (W + nf x 1 um)"), "{e}");
+        // unbounded diffusion (an extraction): the bounds of any area and perimeter
+        let ext = Limits { diffusion_um: f64::INFINITY, ..LIM };
+        let x = |p: &str| admit(f(&format!("XM2 a b c c {N} W=4 L=1 {p}")).as_bytes(), &terms(), "dut", &ports(), Admit::KitDevices, &ext, "t");
+        assert!(x("as=1e4 ps=4000").is_ok());
+        assert!(x("as=10001").unwrap_err().to_string().contains("as=10001: out of range: over the bound of 10000 um2, for any area"));
+        assert!(x("pd=4000.1").unwrap_err().to_string().contains("pd=4000.1: out of range: over the bound of 4000 um, for any perimeter"));
         // a diode (no list): its area and perimeter at the bounds and past them
         let d = |a: &str, p: &str| ad(&f(&format!("XD1 a b sky130_fd_pr__diode_pw2nd_05v5 area={a} perim={p}")));
         assert!(d("1e4", "4000").is_ok());

@@ -197,7 +197,10 @@ from the kit's files in `crates/netlist/src/kit_terms.rs`):
   multiplier) equal to `m`. Every area-like parameter is bounded, the bound
   named in the refusal: a MOSFET's `ad`, `as` at most W x 1 um and `pd`,
   `ps` at most 2 (W + nf x 1 um) (the kit's stock lines write 0.29 um);
-  any other `area` at most 1e4 um2, `perim`/`pj` at most 400 um.
+  any other `area` at most 1e4 um2, `perim`/`pj` at most 400 um. An
+  extracted netlist's diffusions are held to 1e4 um2 and 1e4 um instead
+  (Magic gives a whole shared diffusion to one device: 518 um on one of
+  lab 1's C-only extraction).
 - `.param` is allowed (students size with it), read as ngspice 45 reads it
   (each tried on small decks): ordered by dependency, so a parameter may be
   used before its line; a cycle is refused naming it (`wn -> wp -> ratio
