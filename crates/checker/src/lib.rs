@@ -48,7 +48,7 @@ impl Report {
     /// no run stopped at a bound (a run that did is a fail whatever rows
     /// it served: a bound hit is never a pass).
     pub fn pass(&self) -> bool {
-        self.rejected.is_none() && !self.grades.is_empty() && self.grades.iter().all(|g| g.pass || !g.binding) && self.measured.as_ref().map_or(true, |m| m.bounds_hit.is_empty())
+        self.rejected.is_none() && !self.grades.is_empty() && self.grades.iter().all(|g| g.pass || !g.binding) && self.measured.as_ref().is_none_or(|m| m.bounds_hit.is_empty())
     }
 
     pub fn failed_binding(&self) -> Vec<&Grade> {

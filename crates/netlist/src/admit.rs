@@ -446,8 +446,7 @@ fn eval_scope(items: &[(Line, String, String)], base: &Env) -> Result<Env, Refus
         // follow undone uses until one repeats: that is a cycle
         let mut path = vec![start];
         let mut cur = start;
-        loop {
-            let Some(&next) = deps[cur].iter().find(|&&j| !done[j]) else { break };
+        while let Some(&next) = deps[cur].iter().find(|&&j| !done[j]) {
             if let Some(p) = path.iter().position(|&x| x == next) {
                 let cycle: Vec<&str> = path[p..].iter().chain(std::iter::once(&next)).map(|&x| items[x].1.as_str()).collect();
                 return Err(refuse(&items[next].0, format!("the parameters depend on each other in a cycle ({}): ngspice cannot load it; break the cycle", cycle.join(" -> "))));
