@@ -44,9 +44,11 @@ pub struct CheckOutcome {
 }
 
 impl Report {
-    /// Passes iff it was graded and every binding row passes everywhere.
+    /// Passes iff it was graded, every binding row passes everywhere, and
+    /// no run stopped at a bound (a run that did is a fail whatever rows
+    /// it served: a bound hit is never a pass).
     pub fn pass(&self) -> bool {
-        self.rejected.is_none() && !self.grades.is_empty() && self.grades.iter().all(|g| g.pass || !g.binding)
+        self.rejected.is_none() && !self.grades.is_empty() && self.grades.iter().all(|g| g.pass || !g.binding) && self.measured.as_ref().is_none_or(|m| m.bounds_hit.is_empty())
     }
 
     pub fn failed_binding(&self) -> Vec<&Grade> {
@@ -108,7 +110,7 @@ pub fn checks(table: &SpecTable, m: &Measured, purpose: sim::Purpose) -> Vec<Che
 /// A student's netlist is admitted with `Admit::KitDevices`; an extracted
 /// one with `Admit::Extracted` (its parasitic R and C).
 pub fn admit(kit: &kit::Kit, table: &SpecTable, path: &Path, how: Admit) -> std::result::Result<netlist::Admitted, String> {
-    let limits = bounds::limits(how);
+    let limits = bounds::limits_for(table, how);
     let shown = netlist::lex::shown(&path.display().to_string(), 120);
     let meta = std::fs::symlink_metadata(path).map_err(|e| format!("cannot read {shown}: {}", e.kind()))?;
     if meta.file_type().is_symlink() {
@@ -128,7 +130,7 @@ pub fn admit(kit: &kit::Kit, table: &SpecTable, path: &Path, how: Admit) -> std:
     let bytes = std::fs::read(path).map_err(|e| format!("cannot read {shown}: {}", e.kind()))?;
     let terms = netlist::KitTerms::of(kit)?;
     let label = path.file_name().map(|n| n.to_string_lossy().into_owned()).unwrap_or_default();
-    netlist::admit(&bytes, &terms, &table.block.subckt, &table.block.ports, how, &limits, &label).map_err(|r| r.to_string())
+    netlist::admit_for(&bytes, &terms, &table.block.subckt, &table.block.ports, how, &limits, &label, bounds::kit_devices(table)).map_err(|r| r.to_string())
 }
 
 /// Grade one netlist file: admit it, store the admitted netlist once in its
@@ -176,7 +178,7 @@ pub fn check_run(kit: &kit::Kit, table: &SpecTable, path: &Path, how: Admit, wor
         osdi: Vec::new(),
         opamp_noise,
     };
-    let mut run = sim::run(kit, table, &dut, &opts, sim::RunMode { purpose, ..sim::RunMode::default() })?;
+    let mut run = sim::run(kit, table, &dut, &opts, sim::RunMode { purpose, bounds: bounds::run_bounds(table, purpose), ..sim::RunMode::default() })?;
     run.measured.errors.extend(opamp_errors);
     run.measured.extracted = how == Admit::Extracted;
     report.grades = grade(table, &run.measured);
@@ -350,6 +352,9 @@ pub fn table_text(table: &SpecTable, r: &Report) -> String {
         }
         for e in &m.errors {
             let _ = writeln!(o, "bench error: {e}");
+        }
+        for b in &m.bounds_hit {
+            let _ = writeln!(o, "FAIL: stopped at a bound: {b}");
         }
     }
     // a row the reference itself does not meet (the table's record): the

@@ -653,9 +653,69 @@ pub struct SpecTable {
     /// equations (`NoiseSpec`).
     #[serde(default)]
     pub noise: Option<NoiseSpec>,
+    /// What a graded netlist of this block may hold and what its grade may
+    /// cost (`Admission`). A table without one admits any kit device
+    /// within the checker's general bounds.
+    #[serde(default)]
+    pub admit: Option<Admission>,
     /// The repository root the table was loaded from (not in the file).
     #[serde(skip)]
     pub root: PathBuf,
+}
+
+/// A table's admission terms: the kit devices its lab uses, and bounds by
+/// count set from the reference's own counts times a stated factor (the
+/// checker applies them to a student's netlist and to a grade's runs).
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Admission {
+    /// full kit names, lower case (`sky130_fd_pr__nfet_01v8`)
+    pub kit_devices: Vec<String>,
+    /// kit devices after flattening (a student's netlist)
+    #[serde(default)]
+    pub devices: Option<CountBound>,
+    /// distinct nets after flattening, the ports included
+    #[serde(default)]
+    pub nets: Option<CountBound>,
+    /// points of one analysis of a grade's benches (ngspice `stop after`)
+    #[serde(default)]
+    pub timepoints: Option<CountBound>,
+    /// Newton iterations of one ngspice run of a grade (`Total iterations`)
+    #[serde(default)]
+    pub iterations: Option<CountBound>,
+}
+
+/// A bound by count: the reference's own count, the factor, and their
+/// product rounded up, all three written so that a reader sees where the
+/// bound comes from (and a stale one fails validation).
+#[derive(Debug, Clone, Copy, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct CountBound {
+    pub reference: u64,
+    pub factor: f64,
+    pub bound: u64,
+}
+
+impl Admission {
+    pub fn validate(&self) -> Result<()> {
+        let mut seen = BTreeSet::new();
+        if self.kit_devices.is_empty() {
+            bail!("[admit]: kit_devices names at least one kit device");
+        }
+        for d in &self.kit_devices {
+            if !d.starts_with("sky130_fd_pr__") || !ident(d) || !seen.insert(d) {
+                bail!("[admit]: kit_devices are full kit names (sky130_fd_pr__...), lower case, each once: {d}");
+            }
+        }
+        for (what, b) in [("devices", &self.devices), ("nets", &self.nets), ("timepoints", &self.timepoints), ("iterations", &self.iterations)] {
+            if let Some(b) = b {
+                if b.reference == 0 || !(b.factor >= 1.0 && b.factor <= 100.0) || b.bound != (b.reference as f64 * b.factor).ceil() as u64 {
+                    bail!("[admit] {what}: the bound is the reference's count times a factor from 1 to 100, rounded up: {} x {} is not {}", b.reference, b.factor, b.bound);
+                }
+            }
+        }
+        Ok(())
+    }
 }
 
 /// The contributions of a noise bench (`print line all` of its `.noise`
@@ -1147,6 +1207,9 @@ impl SpecTable {
                 bail!("param {k}: lower case, digits and _, and not a condition's name");
             }
         }
+        if let Some(a) = &self.admit {
+            a.validate()?;
+        }
         Ok(())
     }
 }
@@ -1442,6 +1505,27 @@ mod tests {
         assert!(t.validate().unwrap_err().to_string().contains("says why"));
         t.rows.iter_mut().find(|x| x.id == r.id).unwrap().pending = None;
         assert!(t.validate().is_ok() && t.corner_benches().contains(&r.bench));
+    }
+
+    /// `[admit]`: full kit names each once; each count bound the
+    /// reference's count times its factor, rounded up, and nothing else.
+    #[test]
+    fn admission_terms_are_validated() {
+        let b = |reference, factor, bound| Some(CountBound { reference, factor, bound });
+        let good = Admission { kit_devices: vec!["sky130_fd_pr__nfet_01v8".into()], devices: b(57, 3.0, 171), nets: b(475, 1.5, 713), timepoints: None, iterations: b(139, 10.0, 1390) };
+        assert!(good.validate().is_ok());
+        for bad in [
+            Admission { kit_devices: vec![], ..good.clone() },
+            Admission { kit_devices: vec!["nfet_01v8".into()], ..good.clone() },
+            Admission { kit_devices: vec!["sky130_fd_pr__NFET_01v8".into()], ..good.clone() },
+            Admission { kit_devices: vec!["sky130_fd_pr__nfet_01v8".into(), "sky130_fd_pr__nfet_01v8".into()], ..good.clone() },
+            Admission { devices: b(57, 3.0, 172), ..good.clone() },
+            Admission { nets: b(475, 1.5, 712), ..good.clone() },
+            Admission { timepoints: b(0, 4.0, 0), ..good.clone() },
+            Admission { iterations: b(139, 0.5, 70), ..good.clone() },
+        ] {
+            assert!(bad.validate().is_err(), "{bad:?}");
+        }
     }
 
     #[test]
