@@ -104,8 +104,26 @@ pub fn hand_rows(block: &str) -> Vec<HandRow> {
             v.push(r("offset_out_sigma", "mc", ota.sigma * g.iter().map(|x| x * x).sum::<f64>().sqrt()));
             v
         }
+        "lab3_cap_array" => lab3_hand_rows(),
         _ => Vec::new(),
     }
+}
+
+/// Lab 3's hand figures (crates/cells/src/lab3_cap_array): each corner's
+/// worst cut-off error from the rounding, the switches and a one-pole OTA
+/// of lab1_ota's gain-bandwidth product there; the unit ratio's sigma by
+/// Pelgrom (bit 1's two units against bit 0's one, each side).
+fn lab3_hand_rows() -> Vec<HandRow> {
+    use cells::lab3_cap_array as a;
+    let mut v = Vec::new();
+    for (c, gbw) in [("tt", filter::GBW_TT), ("ss", filter::GBW_SS), ("ff", filter::GBW_FF)] {
+        if let Some(e) = a::hand_fc_err_worst(c, gbw) {
+            // the row grades the magnitude
+            v.push(HandRow { row: "fc_setting_err", corner: c, hand: e.abs() });
+        }
+    }
+    v.push(HandRow { row: "unit_sigma", corner: "mc", hand: a::unit_sigma_pelgrom() * 0.75f64.sqrt() });
+    v
 }
 
 /// Notes printed under a block's hand analysis: what each hand figure is.
@@ -125,6 +143,7 @@ pub fn hand_notes(block: &str) -> Vec<String> {
             ]
         }
         "lab2_biquads" => lab2_notes(),
+        "lab3_cap_array" => lab3_notes(),
         _ => Vec::new(),
     }
 }
@@ -171,6 +190,24 @@ fn lab2_notes() -> Vec<String> {
     ));
     v.push(format!("The twelve settings (crates/filter::settings_table; only the capacitors change, as lab 3's array will switch them):\n\n{}", filter::settings_table().trim_end()));
     v
+}
+
+/// Lab 3's notes: the array's design, the twelve settings with their
+/// codes, rounding and switch shares (crates/cells/src/lab3_cap_array).
+fn lab3_notes() -> Vec<String> {
+    use cells::lab3_cap_array as a;
+    vec![
+        format!(
+            "Hand figures: the pole 1 / (2 pi R C(code)) of the first-order section (the baseband LPF paper's section 3, Fig. 5a) with the array's switches in series (Ron of the unit switch over the code: every bit has the same Ron C) and a one-pole OTA of lab1_ota's gain-bandwidth product before layout at each corner ({:.1}, {:.1}, {:.1} MHz at tt, ss, ff), against 1.2131 x the setting; nominal R and C (the corner's RC product scales pole and expectation alike). What the hand model leaves out is the summing node's capacitance (the switches' drains, {:.1} mm of nfet_01v8 per side, and the OTA's input pair), which lowers the loop's phase margin and lifts the highest settings' -3 dB point (the measured figures above the hand ones at 3.6 MHz).",
+            filter::GBW_TT / 1e6, filter::GBW_SS / 1e6, filter::GBW_FF / 1e6,
+            ((1u32 << a::BITS) - 1) as f64 * a::SWITCH_UNIT.total_w() / 1e3
+        ),
+        format!(
+            "Mismatch by Pelgrom (the kit's 0.47 % um): one 5 x 5 um unit {:.4} %; the unit ratio measured (bit 1's two units over twice bit 0's one, each side, the two sides' mean) {:.4} %; the MSB step (256 units against the 255 below, both sides' mean) {:.4} LSB, one sigma.",
+            a::unit_sigma_pelgrom() * 100.0, a::unit_sigma_pelgrom() * 0.75f64.sqrt() * 100.0, a::msb_step_sigma_lsb()
+        ),
+        format!("The twelve settings (crates/cells/src/lab3_cap_array::settings_table; the codes are lab 2's synthesis's, biquad 2's capacitor units, crates/filter::settings_table):\n\n{}", a::settings_table().trim_end()),
+    ]
 }
 
 /// The corners a row is taken at: the table's, or the Monte Carlo's one.

@@ -17,7 +17,7 @@ use std::path::{Path, PathBuf};
 use std::time::Instant;
 
 /// Blocks that have a reference circuit (a generator in `cells`).
-pub const CELLS: &[&str] = &["ota5t", "lab1_ota", "nquad", "mim_pair", "hpo_pair", "lab2_biquads"];
+pub const CELLS: &[&str] = &["ota5t", "lab1_ota", "nquad", "mim_pair", "hpo_pair", "lab2_biquads", "lab3_cap_array"];
 /// Of those, the ones laid out (a GDS and a LEF besides the schematic).
 pub const LAID_OUT: &[&str] = &["ota5t", "lab1_ota", "nquad", "mim_pair", "hpo_pair"];
 
@@ -53,8 +53,9 @@ pub fn views(block: &str, dir: &Path) -> Result<()> {
         "mim_pair" => cells::mim_pair::MimPair::new(cells::mim_pair::Sizing::design()).write_views(dir),
         "hpo_pair" => cells::hpo_pair::HpoPair::new(cells::hpo_pair::Sizing::design()).write_views(dir),
         "lab1_ota" => cells::lab1_ota::Lab1Ota::new(cells::lab1_ota::Sizing::design()).write_views(dir),
-        // schematic only: lab 2 is not laid out
+        // schematic only: labs 2 and 3 are not laid out
         "lab2_biquads" => cells::lab2_biquads::Lab2Biquads::new().write_views(dir),
+        "lab3_cap_array" => cells::lab3_cap_array::Lab3CapArray::new().write_views(dir),
         _ => bail!("no generator for block {block}; known: {}", CELLS.join(", ")),
     }
 }
@@ -638,6 +639,31 @@ pub fn lab2_xschem_views(t: &SpecTable) -> Result<Vec<(&'static str, String)>> {
         .collect();
     let title = "lab2_biquads: your two Tow-Thomas biquads. Copy this file to lab2_biquads.sch (labs/lab2/README.md), place labs/lab1/lab1_ota.sym four times named xota11, xota12, xota21, xota22 and the kit's resistors and MIM capacitors named as the SPICE template names them, keep the pins.";
     Ok(vec![("lab2_biquads_template.sch", cells::lab1_ota::xschem::template_of(title, &note.join("\n"), &pins))])
+}
+
+/// Lab 3's xschem template (labs/lab3/lab3_cap_array_template.sch): the
+/// table's ports as pins and the SPICE template's note, no device; the
+/// student places lab 1's symbol (labs/lab1/lab1_ota.sym) once and the
+/// kit's devices, named as the SPICE template names them.
+pub fn lab3_xschem_views(t: &SpecTable) -> Result<Vec<(&'static str, String)>> {
+    let spice = repo_root().join("labs/lab3/lab3_cap_array_template.spice");
+    let text = std::fs::read_to_string(&spice).with_context(|| format!("cannot read {}", spice.display()))?;
+    let note: Vec<&str> = text.lines().take_while(|l| !l.starts_with(".subckt")).map(|l| l.strip_prefix("* ").or(l.strip_prefix('*')).unwrap_or(l)).collect();
+    let pins: Vec<(&str, &str)> = t
+        .block
+        .ports
+        .iter()
+        .map(|p| {
+            let sym = match p.as_str() {
+                "vdd" | "vss" => "iopin",
+                "outp" | "outn" => "opin",
+                _ => "ipin",
+            };
+            (p.as_str(), sym)
+        })
+        .collect();
+    let title = "lab3_cap_array: your capacitor array in a first-order section. Copy this file to lab3_cap_array.sch (labs/lab3/README.md), place labs/lab1/lab1_ota.sym once named xota and the kit's resistors, MIM capacitors and nfets named as the SPICE template names them, keep the pins.";
+    Ok(vec![("lab3_cap_array_template.sch", cells::lab1_ota::xschem::template_of(title, &note.join("\n"), &pins))])
 }
 
 /// The datasheet of a block from its reports, with the PVT sweep's worst

@@ -1,0 +1,56 @@
+* Lab 3, part 1: a 9-bit binary-weighted MIM capacitor array with its nfet
+* switches, in the first-order fully differential active-RC section of the
+* baseband LPF paper (section 3, Fig. 5a) on your lab 1 OTA. Fill in the
+* devices, keep the ports, their order and the instance names below.
+* Grade it with: target/debug/umcheck --spec specs/lab3_cap_array.toml --work build/check <this file>
+*
+* Ports:
+*   vdd vss        1.8 V supply (the checker also runs 1.62 V at 125 C with the kit's
+*                  high resistors and MIM, 1.98 V at -40 C with the low ones)
+*   ibias          the bench pushes 20 uA from vdd into this pin (your OTA's bias)
+*   inp inn        inputs, common mode 0.9 V
+*   outp outn      outputs; the bench loads each with 2 pF
+*   vcmref         the output common-mode reference (0.9 V from the bench)
+*   d0 .. d8       the array's code, a bit at the supply or 0 V: bit i switches 2^i
+*                  units in on each side
+*   cb_en          the capacitor-bypass switches' enable (part 2); the bench holds
+*                  it at 0 V: leave it unconnected in part 1
+*
+* The checker sets each cut-off setting k x 0.3 MHz by its code (the table's
+* params code_1 .. code_12: lab 2's synthesis, 459 units at 0.3 MHz to 38 at
+* 3.6 MHz) and grades the -3 dB frequency against 1.2131 x the setting at the
+* corner's own RC product (units of 1.41 x 3.67 um res_high_po and 5 x 5 um
+* MIM): put the pole 1 / (2 pi R C) there with R in whole resistor units.
+*
+* The section, each side p and n (inp's summing node SA drives outn):
+*   RINP, RINN   input into the summing node (Rin = R for 0 dB)
+*   RFP, RFN     the opposite output back into the summing node
+*   bit i        C<i><P|N>_<k>: 2^i cap_mim_m3_1 units from the output to node
+*                x<i><p|n>; MS<i><P|N>_<k>: an nfet_01v8 switch from that node to
+*                the summing node, gate on d<i>. Bits 0 and 1 as single-unit
+*                instances (XC0P_1; XC1P_1, XC1P_2, ...): the unit-capacitor
+*                mismatch row compares them. Size the switches so that their
+*                on-resistance moves the 3.6 MHz setting's pole by little at ss,
+*                125 C, 1.62 V (the summing node sits at 0.9 V).
+* Each resistor a chain of series units named R..<P|N>_1, _2, ...
+*
+* Rules the checker holds you to: lab 1's (devices of the kit only, sizes in the
+* kit's bins, no ideal elements, no .include, .lib or .control lines; at most
+* 1000 kit devices after flattening, 4000 nets, 8 levels; m at most 64, nf at
+* most 128).
+*   sky130_fd_pr__res_high_po_1p41  three pins (a b substrate) L=<um>
+*   sky130_fd_pr__cap_mim_m3_1      W=<um> L=<um> mult=<units> m=<units>
+*   sky130_fd_pr__nfet_01v8         d g s b W=<um> L=<um> nf=<fingers>
+.subckt lab3_cap_array vdd vss ibias inp inn outp outn vcmref d0 d1 d2 d3 d4 d5 d6 d7 d8 cb_en
+* XRINP_1 inp rinp_1 vss sky130_fd_pr__res_high_po_1p41 L=?
+* XRFP_1 outn rfp_1 vss sky130_fd_pr__res_high_po_1p41 L=?
+* XC0P_1 x0p outn sky130_fd_pr__cap_mim_m3_1 W=? L=? mult=1 m=1
+* XMS0P_1 sa d0 x0p vss sky130_fd_pr__nfet_01v8 W=? L=? nf=?
+* XC8P_1 x8p outn sky130_fd_pr__cap_mim_m3_1 W=? L=? mult=? m=?
+* XMS8P_1 sa d8 x8p vss sky130_fd_pr__nfet_01v8 W=? L=? nf=?
+* XOTA vdd vss ibias sa sb outp outn outp outn vcmref lab1_ota
+.ends lab3_cap_array
+
+* your lab 1 OTA (lab 1's ports, in lab 1's order)
+.subckt lab1_ota vdd vss ibias inp inn outp outn cmsp cmsn vcmref
+.ends lab1_ota

@@ -1,0 +1,96 @@
+# tests/cases/lab3: lab 3 arrays graded against specs/lab3_cap_array.toml by
+# crates/flow/tests/lab3_cases.rs, each on the rows it names only (a copy of
+# the table cut to them: the benches those rows need, at tt, ss and ff, and
+# a short Monte Carlo of `mc_runs` draws where a row is a Monte Carlo row).
+#   file      reference.spice: the reference's netlist, the generator's to
+#             the byte (the test holds it so), graded by `um build` on every
+#             row at every corner and in the 30-draw Monte Carlo: its grades
+#             (build/lab3_cap_array/pre.json) are read, not run again;
+#             <name>.patch: a DELIBERATE TEST BUG, a unified diff the test
+#             applies with `patch` to a copy of reference.spice (its first
+#             lines say what it breaks and which rows must catch it)
+#   rows      the rows graded (empty: every binding row)
+#   expect    pass: every row graded passes at every corner; fail: every row
+#             graded fails at every corner (the fault is physical at each)
+#   worst_only  fail: the row fails at its worst corner (the others may
+#             pass), for a case put just past the limit or a fault that
+#             shows at one corner
+#   near      the worst corner's figure within this of the row's limit (a
+#             case put just past it), in the row's unit
+#   sign      for a magnitude row, the sign of the worst corner's figure (a
+#             case past the limit on that side)
+#   mc_runs   Monte Carlo draws for a Monte Carlo row (the short form)
+# A case that misses its expectation stays here and is listed in
+# tests/cases/misses.toml with its reason.
+
+[[case]]
+file = "reference.spice"
+what = "the reference lab3_cap_array"
+expect = "pass"
+
+[[case]]
+file = "switches_small.patch"
+what = "fault: every switch 7.8 times narrower than the reference's: the highest settings' cut-offs drop at the slow corner"
+rows = ["fc_setting_err"]
+expect = "fail"
+worst_only = true
+sign = -1
+
+[[case]]
+file = "bit4_misweighted.patch"
+what = "fault: bit 4 of 17 units for 16"
+rows = ["dnl", "dnl_mc"]
+expect = "fail"
+mc_runs = 3
+
+[[case]]
+file = "fc_err_past_high.patch"
+what = "the feedback resistors shortened just past the cut-off limit, above"
+rows = ["fc_setting_err"]
+expect = "fail"
+worst_only = true
+near = 0.002
+sign = 1
+
+[[case]]
+file = "fc_err_past_low.patch"
+what = "the feedback resistors lengthened just past the cut-off limit, below"
+rows = ["fc_setting_err"]
+expect = "fail"
+worst_only = true
+near = 0.002
+sign = -1
+
+[[case]]
+file = "fc_err_mc_past.patch"
+what = "the feedback resistors shortened just past the cut-off limit over the mismatch draws"
+rows = ["fc_setting_err_mc"]
+expect = "fail"
+near = 0.005
+mc_runs = 3
+
+[[case]]
+file = "dnl_past_high.patch"
+what = "bit 8 half a unit large, just past the DNL limit above"
+rows = ["dnl"]
+expect = "fail"
+worst_only = true
+near = 0.03
+sign = 1
+
+[[case]]
+file = "dnl_past_low.patch"
+what = "bit 8 half a unit small, just past the DNL limit below"
+rows = ["dnl"]
+expect = "fail"
+worst_only = true
+near = 0.03
+sign = -1
+
+[[case]]
+file = "dnl_mc_past.patch"
+what = "bit 8 0.56 units large, just past the DNL limit in every mismatch draw"
+rows = ["dnl_mc"]
+expect = "fail"
+near = 0.08
+mc_runs = 3

@@ -1,0 +1,133 @@
+# lab3_cap_array: Lab 3: binary capacitor array with the capacitor-bypass switch
+
+Written by `make` (for this block alone, `um build lab3_cap_array`) from specs/lab3_cap_array.toml and the runs under build/lab3_cap_array/; `um datasheet lab3_cap_array` renders it again from those runs. Do not edit by hand.
+
+Conditions: input common mode 0.9 V, load 2.000 pF per output, bias 20.000 uA. Ports: vdd vss ibias inp inn outp outn vcmref d0 d1 d2 d3 d4 d5 d6 d7 d8 cb_en.
+
+d0..d8: the 9-bit array code (the baseband LPF paper's 9-bit array, section 5: 6 bits of tuning, the cut-off settings above them), a 1.8 V logic level on each; cb_en turns the capacitor-bypass switches on (lab 3's part 2: the part 1 reference leaves it unconnected and the benches hold it at 0 V).
+
+Corners: tt (tt 27 C 1.8 V), ss (ss_hh 125 C 1.62 V), ff (ff_ll -40 C 1.98 V). Monte Carlo: 30 runs, seed 42, local mismatch at the typical corner (a 30-run sigma is good to about +-13 %).
+
+Stage: Schematic. Each cell: figure (margin to the limit; negative is a miss), schematic (pre-layout); no layout yet.
+
+| row | kind | limit | required | bench | tt | ss | ff |
+|---|---|---|---|---|---|---|---|
+| fc_setting_err | binding | <= 5.0000 % | none | settings.fc_err | 2.3848 % (+2.6152 %) | 1.9094 % (+3.0906 %) | 3.7878 % (+1.2122 %) |
+| fc_setting_err_mc | binding | <= 5.0000 % | none | settings_mc.fc_err.absmax | 2.8151 % (+2.1849 %) | | |
+| dnl | binding | <= 0.50 LSB | none | array.dnl_lsb | 0.00 LSB (+0.50 LSB) | 0.01 LSB (+0.49 LSB) | 0.00 LSB (+0.50 LSB) |
+| dnl_mc | binding | <= 0.50 LSB | none | array_mc.dnl_lsb.absmax | 0.04 LSB (+0.46 LSB) | | |
+| unit_sigma | stretch | <= 0.2000 % | none | array_mc.unit_ratio.sigma | 0.0835 % (+0.1165 %) | | |
+| iip3_no_cb | compared | >= 32.00 dBm | none | iip3.iip3_no_cb_dbm | not built: lab 3's part 2: the capacitor-bypass switches (the baseband LPF paper's Fig. 5b) and the two-tone IIP3 bench, built after this part | | |
+| iip3_cb | compared | >= 47.00 dBm | none | iip3.iip3_cb_dbm | not built: lab 3's part 2: the capacitor-bypass switches (the baseband LPF paper's Fig. 5b) and the two-tone IIP3 bench, built after this part | | |
+| iip3_cb_gain | compared | >= 15.00 dB | none | iip3.iip3_gain_db | not built: lab 3's part 2: the capacitor-bypass switches (the baseband LPF paper's Fig. 5b) and the two-tone IIP3 bench, built after this part | | |
+
+Beside the rows, not graded (pre-layout):
+
+| figure | what | bench | tt | ss | ff |
+|---|---|---|---|---|---|
+| fc_err_1 | cut-off error at 0.3 MHz (code 459) | settings.fc_err_1 | -0.2482 % | -0.3779 % | -0.2273 % |
+| fc_err_2 | cut-off error at 0.6 MHz (code 229) | settings.fc_err_2 | -0.1696 % | -0.4471 % | -0.1138 % |
+| fc_err_3 | cut-off error at 0.9 MHz (code 153) | settings.fc_err_3 | -0.4591 % | -0.8904 % | -0.3504 % |
+| fc_err_4 | cut-off error at 1.2 MHz (code 115) | settings.fc_err_4 | -0.6868 % | -1.2800 % | -0.5093 % |
+| fc_err_5 | cut-off error at 1.5 MHz (code 92) | settings.fc_err_5 | -0.6336 % | -1.3997 % | -0.3677 % |
+| fc_err_6 | cut-off error at 1.8 MHz (code 76) | settings.fc_err_6 | 0.3654 % | -0.6036 % | 0.7412 % |
+| fc_err_7 | cut-off error at 2.1 MHz (code 66) | settings.fc_err_7 | -0.7783 % | -1.9094 % | -0.2950 % |
+| fc_err_8 | cut-off error at 2.4 MHz (code 57) | settings.fc_err_8 | 0.7902 % | -0.5837 % | 1.4327 % |
+| fc_err_9 | cut-off error at 2.7 MHz (code 51) | settings.fc_err_9 | 0.4164 % | -1.1555 % | 1.2049 % |
+| fc_err_10 | cut-off error at 3.0 MHz (code 46) | settings.fc_err_10 | 0.5480 % | -1.2440 % | 1.5074 % |
+| fc_err_11 | cut-off error at 3.3 MHz (code 42) | settings.fc_err_11 | 0.5069 % | -1.5038 % | 1.6466 % |
+| fc_err_12 | cut-off error at 3.6 MHz (code 38) | settings.fc_err_12 | 2.3848 % | 0.0568 % | 3.7878 % |
+| c_lsb_f | the array's mean step (the sum of the bits over 511) | array.c_lsb_f | 53.084 fF | 61.402 fF | 45.515 fF |
+| c_code0_f | the capacitance at code 0 (every switch off) | array.c_code0_f | 88.246 fF | 98.996 fF | 82.396 fF |
+| dnl_0 | DNL at the step to code 1 | array.dnl_0 | 0.00 LSB | 0.00 LSB | 0.00 LSB |
+| dnl_5 | DNL at the step to code 32 | array.dnl_5 | -0.00 LSB | -0.00 LSB | -0.00 LSB |
+| dnl_8 | DNL at the step to code 256 (the MSB against the 255 units below it) | array.dnl_8 | -0.00 LSB | -0.01 LSB | -0.00 LSB |
+| unit_ratio | bit 1 over twice bit 0, less 1 | array.unit_ratio | -0.0013 % | -0.0001 % | -0.0010 % |
+
+fc_setting_err: hand analysis: lab 5's loop promises +-5 % of RC, so a setting is useful only if it lands as close: lab 2's 3 % for the OTA and mismatch at 3.6 MHz plus half a unit of the 9-bit array there (1.2 %) stays within 5 %. Milestone: confirmed; by hand (crates/cells/src/lab3_cap_array::hand_fc_err: the rounding of lab 2's codes, -0.68 to +0.63 %, the switches' on-resistance, 1.96 % at 3.6 MHz at ss, the summing node's 2.3 pF and a one-pole OTA of lab 1's gain-bandwidth product) the worst setting is off by 1.8, 3.0 and 1.6 % at tt, ss and ff, within the limit; the one-pole OTA leaves out lab1_ota's nulling-resistor zero, and the circuit lands 1 to 3.5 % above it at the highest settings.
+
+fc_setting_err_mc: as fc_setting_err; unit mismatch adds 0.1 % at most. Milestone: confirmed; Pelgrom on the 16-unit resistors and the 38-unit capacitor of the highest setting moves a draw's pole by about 0.3 % (one sigma) around tt's.
+
+dnl: hand analysis: half an LSB keeps the array monotonic, so lab 5's search converges; unit mismatch gives about 0.02 LSB at the MSB step, and each switch's off-state drain capacitance scales with its bit. Milestone: confirmed; by hand every bit's switch is 2^i unit switches, so its on-time constant and its off-state capacitance scale with its weight: 0 LSB before mismatch.
+
+dnl_mc: as dnl. Milestone: confirmed; by Pelgrom the MSB step scatters by 0.015 LSB (one sigma: 511 units of 0.091 % each, the two sides' mean), about 0.04 LSB at the largest of 30 draws.
+
+unit_sigma: the requirements ask it measured and give no figure: 1.5 x Pelgrom's 0.13 % for a 5 x 5 um unit pair, wide enough for the 30-run scatter; the datasheet prints Pelgrom's figure beside it. Milestone: confirmed; what the benches measure is bit 1 (two single units a side) over twice bit 0 (one unit a side), the two sides' mean, whose Pelgrom sigma is 0.079 % (crates/cells/src/lab3_cap_array::unit_sigma_pelgrom x sqrt(3/4)), printed beside it as the cross-check unit_ratio_pelgrom.
+
+iip3_no_cb: the baseband LPF paper's simulated figure (section 3: improved from 32 to 47 dBm), printed beside ours: compared, never graded.
+
+iip3_cb: the baseband LPF paper's 47 dBm (Table 1), compared, never graded.
+
+iip3_cb_gain: the baseband LPF paper's claimed improvement, 15 dB (section 6), compared, never graded (the requirements).
+
+## Cross-checks
+
+Each figure against the same quantity from an independent bench or an op-point estimate: a / b.
+
+| check | a | b | agree when | tt | ss | ff |
+|---|---|---|---|---|---|---|
+| f3db_step_1: setting 1 (0.3 MHz): the AC sweep's -3 dB frequency against 1 / (2 pi tau) of the step's tail | settings.f3db_hz_1 | step.f_step_hz_1 | ratio within 1.01, same sign | 363.027 kHz / 362.963 kHz | 265.005 kHz / 264.945 kHz | 501.905 kHz / 501.797 kHz |
+| f3db_step_2: setting 2 (0.6 MHz): the AC sweep's -3 dB frequency against 1 / (2 pi tau) of the step's tail | settings.f3db_hz_2 | step.f_step_hz_2 | ratio within 1.01, same sign | 726.626 kHz / 726.366 kHz | 529.642 kHz / 529.394 kHz | 1.005 MHz / 1.005 MHz |
+| f3db_step_3: setting 3 (0.9 MHz): the AC sweep's -3 dB frequency against 1 / (2 pi tau) of the step's tail | settings.f3db_hz_3 | step.f_step_hz_3 | ratio within 1.01, same sign | 1.087 MHz / 1.086 MHz | 790.925 kHz / 790.359 kHz | 1.504 MHz / 1.503 MHz |
+| f3db_step_4: setting 4 (1.2 MHz): the AC sweep's -3 dB frequency against 1 / (2 pi tau) of the step's tail | settings.f3db_hz_4 | step.f_step_hz_4 | ratio within 1.01, same sign | 1.446 MHz / 1.445 MHz | 1.050 MHz / 1.049 MHz | 2.002 MHz / 2.000 MHz |
+| f3db_step_5: setting 5 (1.5 MHz): the AC sweep's -3 dB frequency against 1 / (2 pi tau) of the step's tail | settings.f3db_hz_5 | step.f_step_hz_5 | ratio within 1.01, same sign | 1.808 MHz / 1.807 MHz | 1.311 MHz / 1.310 MHz | 2.506 MHz / 2.503 MHz |
+| f3db_step_6: setting 6 (1.8 MHz): the AC sweep's -3 dB frequency against 1 / (2 pi tau) of the step's tail | settings.f3db_hz_6 | step.f_step_hz_6 | ratio within 1.01, same sign | 2.192 MHz / 2.190 MHz | 1.586 MHz / 1.584 MHz | 3.041 MHz / 3.037 MHz |
+| f3db_step_7: setting 7 (2.1 MHz): the AC sweep's -3 dB frequency against 1 / (2 pi tau) of the step's tail | settings.f3db_hz_7 | step.f_step_hz_7 | ratio within 1.01, same sign | 2.528 MHz / 2.525 MHz | 1.827 MHz / 1.824 MHz | 3.511 MHz / 3.507 MHz |
+| f3db_step_8: setting 8 (2.4 MHz): the AC sweep's -3 dB frequency against 1 / (2 pi tau) of the step's tail | settings.f3db_hz_8 | step.f_step_hz_8 | ratio within 1.01, same sign | 2.934 MHz / 2.932 MHz | 2.116 MHz / 2.112 MHz | 4.082 MHz / 4.077 MHz |
+| f3db_step_9: setting 9 (2.7 MHz): the AC sweep's -3 dB frequency against 1 / (2 pi tau) of the step's tail | settings.f3db_hz_9 | step.f_step_hz_9 | ratio within 1.01, same sign | 3.289 MHz / 3.288 MHz | 2.366 MHz / 2.363 MHz | 4.582 MHz / 4.578 MHz |
+| f3db_step_10: setting 10 (3.0 MHz): the AC sweep's -3 dB frequency against 1 / (2 pi tau) of the step's tail | settings.f3db_hz_10 | step.f_step_hz_10 | ratio within 1.01, same sign | 3.659 MHz / 3.659 MHz | 2.627 MHz / 2.624 MHz | 5.106 MHz / 5.105 MHz |
+| f3db_step_11: setting 11 (3.3 MHz): the AC sweep's -3 dB frequency against 1 / (2 pi tau) of the step's tail | settings.f3db_hz_11 | step.f_step_hz_11 | ratio within 1.01, same sign | 4.024 MHz / 4.026 MHz | 2.882 MHz / 2.879 MHz | 5.625 MHz / 5.628 MHz |
+| f3db_step_12: setting 12 (3.6 MHz): the AC sweep's -3 dB frequency against 1 / (2 pi tau) of the step's tail | settings.f3db_hz_12 | step.f_step_hz_12 | ratio within 1.01, same sign | 4.471 MHz / 4.480 MHz | 3.194 MHz / 3.192 MHz | 6.265 MHz / 6.279 MHz |
+| fc_err_step: the worst cut-off error over the settings: the AC sweep's against the step's | settings.fc_err | step.fc_err_step | within 0.5000 % | 2.3848 % / 2.5733 % | -1.9094 % / -2.0476 % | 3.7878 % / 4.0167 % |
+| c_msb_charge: the capacitance at code 256 (bit 8 alone, 256 units each side, and what the off bits add): AC at cap_f (Im Y / omega) against the charge of a step | array.c_code_256_f | array_tran.c_tran_code_256 | ratio within 1.01, same sign | 13.678 pF / 13.686 pF | 15.818 pF / 15.828 pF | 11.734 pF / 11.729 pF |
+| c_code32_charge: the capacitance at code 32 (bit 5 alone): AC against the charge of a step | array.c_code_32_f | array_tran.c_tran_code_32 | ratio within 1.01, same sign | 1.787 pF / 1.787 pF | 2.064 pF / 2.064 pF | 1.539 pF / 1.539 pF |
+| unit_ratio_pelgrom: unit ratio sigma (bit 1 over twice bit 0, both sides): Monte Carlo against Pelgrom on the kit's 0.47 % um for those units | array_mc.unit_ratio.sigma | estimate.unit_ratio_pelgrom | ratio within 1.6, same sign | 0.0835 % / 0.0790 % | | |
+
+## Hand analysis against the benches
+
+The sizing code's hand model (crates/cells) against the pre-layout benches; signed figures keep their signs.
+
+| row | corner | hand | simulated | simulated against hand (ratio, or difference in dB and deg) |
+|---|---|---|---|---|
+| fc_setting_err | tt | 1.7795 % | 2.3848 % | 1.34 |
+| fc_setting_err | ss | 2.9807 % | -1.9094 % | -0.64 |
+| fc_setting_err | ff | 1.5797 % | 3.7878 % | 2.40 |
+| unit_sigma | mc | 0.0790 % | 0.0835 % | 1.06 |
+
+Hand figures: the pole 1 / (2 pi R C(code)) of the first-order section (the baseband LPF paper's section 3, Fig. 5a) with the array's switches in series (Ron of the unit switch over the code: every bit has the same Ron C) and a one-pole OTA of lab1_ota's gain-bandwidth product before layout at each corner (105.7, 89.1, 120.1 MHz at tt, ss, ff), against 1.2131 x the setting; nominal R and C (the corner's RC product scales pole and expectation alike). What the hand model leaves out is the summing node's capacitance (the switches' drains, 4.8 mm of nfet_01v8 per side, and the OTA's input pair), which lowers the loop's phase margin and lifts the highest settings' -3 dB point (the measured figures above the hand ones at 3.6 MHz).
+
+Mismatch by Pelgrom (the kit's 0.47 % um): one 5 x 5 um unit 0.0913 %; the unit ratio measured (bit 1's two units over twice bit 0's one, each side, the two sides' mean) 0.0790 %; the MSB step (256 units against the 255 below, both sides' mean) 0.0146 LSB, one sigma.
+
+The twelve settings (crates/cells/src/lab3_cap_array::settings_table; the codes are lab 2's synthesis's, biquad 2's capacitor units, crates/filter::settings_table):
+
+Section: Rin = R = 16 units of res_high_po 1.41 x 3.67 um (17969.9 ohm at tt, 27 C); array: 9 bits of 5 x 5 um cap_mim_m3_1 units (53.05 fF), bit i 2^i units with a switch of 2^i x 2 fingers of 4.7 / 0.15 um nfet_01v8. Hand figures: the pole 1 / (2 pi R C(code)) against 1.2131 x the setting; the switches' share Ron(unit) C(unit) / (R C(code)) from RON_UM (tt 0.96 kohm, ss 13.4 kohm, ff 0.194 kohm per unit switch).
+
+| fc (MHz) | code | bits (d8..d0) | units asked | rounding's error on the cut-off | switch share tt | ss | ff |
+|---|---|---|---|---|---|---|---|
+| 0.3 | 459 | 111001011 | 458.85 | -0.03 % | 0.01 % | 0.16 % | 0.00 % |
+| 0.6 | 229 | 011100101 | 229.43 | +0.19 % | 0.02 % | 0.33 % | 0.00 % |
+| 0.9 | 153 | 010011001 | 152.95 | -0.03 % | 0.04 % | 0.49 % | 0.01 % |
+| 1.2 | 115 | 001110011 | 114.71 | -0.25 % | 0.05 % | 0.65 % | 0.01 % |
+| 1.5 | 92 | 001011100 | 91.77 | -0.25 % | 0.06 % | 0.81 % | 0.01 % |
+| 1.8 | 76 | 001001100 | 76.48 | +0.63 % | 0.07 % | 0.98 % | 0.01 % |
+| 2.1 | 66 | 001000010 | 65.55 | -0.68 % | 0.08 % | 1.13 % | 0.02 % |
+| 2.4 | 57 | 000111001 | 57.36 | +0.63 % | 0.09 % | 1.31 % | 0.02 % |
+| 2.7 | 51 | 000110011 | 50.98 | -0.03 % | 0.11 % | 1.46 % | 0.02 % |
+| 3.0 | 46 | 000101110 | 45.89 | -0.25 % | 0.12 % | 1.62 % | 0.02 % |
+| 3.3 | 42 | 000101010 | 41.71 | -0.68 % | 0.13 % | 1.78 % | 0.03 % |
+| 3.6 | 38 | 000100110 | 38.24 | +0.63 % | 0.14 % | 1.96 % | 0.03 % |
+
+## Milestone: lab 3: capacitor array, schematic
+
+Each limit is confirmed from the hand analysis of the array (crates/cells/src/lab3_cap_array: lab 2's codes in whole units, binary switches sized at the slow corner, a one-pole OTA of lab 1's gain-bandwidth product, Pelgrom with the kit's MIM constant), its figure beside the limit in the row's reason; none is revised. The requirements give no figure for lab 3's rows; the IIP3 rows keep the baseband LPF paper's figures, compared and never graded, for part 2.
+
+| row | kind | required | limit | decision | reason |
+|---|---|---|---|---|---|
+| fc_setting_err | binding | none | 5.0000 % | added | hand analysis: lab 5's loop promises +-5 % of RC, so a setting is useful only if it lands as close: lab 2's 3 % for the OTA and mismatch at 3.6 MHz plus half a unit of the 9-bit array there (1.2 %) stays within 5 %. Milestone: confirmed; by hand (crates/cells/src/lab3_cap_array::hand_fc_err: the rounding of lab 2's codes, -0.68 to +0.63 %, the switches' on-resistance, 1.96 % at 3.6 MHz at ss, the summing node's 2.3 pF and a one-pole OTA of lab 1's gain-bandwidth product) the worst setting is off by 1.8, 3.0 and 1.6 % at tt, ss and ff, within the limit; the one-pole OTA leaves out lab1_ota's nulling-resistor zero, and the circuit lands 1 to 3.5 % above it at the highest settings. |
+| fc_setting_err_mc | binding | none | 5.0000 % | added | as fc_setting_err; unit mismatch adds 0.1 % at most. Milestone: confirmed; Pelgrom on the 16-unit resistors and the 38-unit capacitor of the highest setting moves a draw's pole by about 0.3 % (one sigma) around tt's. |
+| dnl | binding | none | 0.50 LSB | added | hand analysis: half an LSB keeps the array monotonic, so lab 5's search converges; unit mismatch gives about 0.02 LSB at the MSB step, and each switch's off-state drain capacitance scales with its bit. Milestone: confirmed; by hand every bit's switch is 2^i unit switches, so its on-time constant and its off-state capacitance scale with its weight: 0 LSB before mismatch. |
+| dnl_mc | binding | none | 0.50 LSB | added | as dnl. Milestone: confirmed; by Pelgrom the MSB step scatters by 0.015 LSB (one sigma: 511 units of 0.091 % each, the two sides' mean), about 0.04 LSB at the largest of 30 draws. |
+| unit_sigma | stretch | none | 0.2000 % | added | the requirements ask it measured and give no figure: 1.5 x Pelgrom's 0.13 % for a 5 x 5 um unit pair, wide enough for the 30-run scatter; the datasheet prints Pelgrom's figure beside it. Milestone: confirmed; what the benches measure is bit 1 (two single units a side) over twice bit 0 (one unit a side), the two sides' mean, whose Pelgrom sigma is 0.079 % (crates/cells/src/lab3_cap_array::unit_sigma_pelgrom x sqrt(3/4)), printed beside it as the cross-check unit_ratio_pelgrom. |
+| iip3_no_cb | compared | none | 32.00 dBm | added | the baseband LPF paper's simulated figure (section 3: improved from 32 to 47 dBm), printed beside ours: compared, never graded. |
+| iip3_cb | compared | none | 47.00 dBm | added | the baseband LPF paper's 47 dBm (Table 1), compared, never graded. |
+| iip3_cb_gain | compared | none | 15.00 dB | added | the baseband LPF paper's claimed improvement, 15 dB (section 6), compared, never graded (the requirements). |
