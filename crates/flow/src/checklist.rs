@@ -178,7 +178,7 @@ pub fn problems(cl: &Checklist, required: &str, tables: &[SpecTable], unmet: &[U
                             out.push(format!("{at}: {a} is a {} row, the requirements ask {}", row.kind.name(), k.name()));
                         }
                     }
-                    if t.block.stage == Stage::Planned && !unmet.iter().any(|u| u.block == t.block.name && u.row == row.id && u.is_row()) {
+                    if (t.block.stage == Stage::Planned || !row.built()) && !unmet.iter().any(|u| u.block == t.block.name && u.row == row.id && u.is_row()) {
                         out.push(format!("{at}: {a} is planned but not in make unmet"));
                     }
                 }

@@ -4,7 +4,8 @@
 //! it holds anything (`um release-check`).
 //!
 //! Rows: a planned block (no circuit) lists every row of its table, of any
-//! kind, as not built; a block at stage schematic lists every binding row
+//! kind, as not built, and any block every pending row (of any kind); a
+//! block at stage schematic lists every binding row
 //! (none is met until it is met after extraction) with its best and worst
 //! pre-layout figure; a gated block lists each binding row that fails at any
 //! corner before or after layout, or was never measured. A row declared out
@@ -87,7 +88,9 @@ pub fn of_block(t: &SpecTable, reports: &[checker::Report]) -> Vec<Unmet> {
         }
         return out;
     }
-    for row in t.rows.iter().filter(|r| r.kind == Kind::Binding) {
+    // a pending row of any kind is not built yet (a compared row too: its
+    // bench is a later part's)
+    for row in t.rows.iter().filter(|r| r.kind == Kind::Binding || !r.built()) {
         if let Some(why) = &row.pending {
             out.push(unmet(row, format!("not built: {why}"), "-".into()));
             continue;
@@ -243,7 +246,7 @@ mod tests {
             let it = items_of(&t, &root);
             assert_eq!(it.len(), t.items.len(), "{}", t.block.name);
         }
-        assert_eq!(planned, 4, "labs 3 to 5 and the filter tile");
+        assert_eq!(planned, 3, "labs 4 and 5 and the filter tile");
     }
 
     /// A pending row (its bench a later part's) stands in the list as not
@@ -267,6 +270,15 @@ mod tests {
             assert!(u.best.starts_with("not built: lab 2 part 2"), "{}", u.best);
         }
         assert!(!t.corner_benches().contains("noise") && !t.mc_benches().contains("noise"));
+        // a compared row pending (lab 3's IIP3 rows, part 2's) is listed too
+        let t3 = crate::load_table("lab3_cap_array").unwrap();
+        let l3 = of_block(&t3, &[run_at_limits(&t3, None), run_at_limits(&t3, None)]);
+        for r in t3.rows.iter().filter(|r| !r.built()) {
+            assert_eq!(r.kind, Kind::Compared, "{}", r.id);
+            let u = l3.iter().find(|u| u.row == r.id).unwrap_or_else(|| panic!("{} not listed", r.id));
+            assert!(u.best.starts_with("not built: lab 3's part 2"), "{}", u.best);
+        }
+        assert!(!l3.iter().any(|u| t3.row(&u.row).is_some_and(|r| r.kind != Kind::Binding && r.built())), "only pending rows of another kind");
     }
 
     /// A report of one run that meets every binding row at every corner

@@ -172,7 +172,8 @@ fn a_planned_row_or_item_missing_from_unmet_fails() {
     let mut n = 0;
     for (k, u) in unmet.iter().enumerate() {
         let a = format!("{}.{}", u.block, u.row);
-        let planned_or_unbuilt = u.best == "not built";
+        // a planned block's row, or a pending row of a built one
+        let planned_or_unbuilt = u.best == "not built" || u.best.starts_with("not built: ");
         if !named.contains(&a) || !planned_or_unbuilt {
             continue;
         }
@@ -182,7 +183,8 @@ fn a_planned_row_or_item_missing_from_unmet_fails() {
         assert!(p.iter().any(|x| x.contains(&a) && x.contains("not in make unmet")), "{a} dropped: {p:?}");
         n += 1;
     }
-    assert!(n >= 40, "{n} planned rows and unbuilt items checked");
+    // labs 4 and 5 and the filter tile planned, lab 3's part 2 pending
+    assert!(n >= 35, "{n} planned rows and unbuilt items checked");
 }
 
 /// `make release-check` (`um release-check`) fails while the list holds

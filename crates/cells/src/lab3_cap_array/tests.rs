@@ -61,9 +61,11 @@ fn netlist_is_admitted() {
 fn hand_model_is_the_rounding_and_the_switch_share() {
     let s = settings();
     let hi = s[11];
+    // an OTA of no consequence: the rounding, less ff's small switch share
     let ideal = hand_fc_err(&hi, "ff", 1e15).unwrap();
     let rounding = fc_of(r_ohms(), hi.code as f64 * UNIT.c()) / (f3db_over_fc() * hi.fc) - 1.0;
-    assert!((ideal - rounding).abs() < 2e-4, "{ideal} {rounding}");
+    let ff = switch_share("ff", hi.code).unwrap();
+    assert!((ideal - (rounding - ff)).abs() < 2e-5, "{ideal} {rounding} {ff}");
     let ss = hand_fc_err(&hi, "ss", 1e15).unwrap();
     let share = switch_share("ss", hi.code).unwrap();
     assert!(((ideal - ss) - share).abs() < 0.2 * share, "{ideal} {ss} {share}");
