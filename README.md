@@ -69,9 +69,28 @@ Status:
   `tests/cases/lab2/` (a filter designed apart, a planted fault per binding
   row, the DC gain error, the cut-off error and the stopband each at its
   limit and just past it); no layout yet;
-- labs 3 to 5 and the whole-filter tile at stage `planned`: their tables
-  (`lab3_cap_array`, `lab4_gain_array`,
-  `lab5_aft`, `filter_tile`) hold every row the requirements ask for, with the
+- lab 3, `lab3_cap_array`, at stage `schematic` (part 1: the array): the
+  9-bit binary-weighted cap_mim_m3_1 array with nfet_01v8 switches in code
+  a student reads (`crates/cells/src/lab3_cap_array`: lab 2's codes for
+  the twelve settings, 38 to 459 units, and the error the rounding leaves,
+  at most 0.68 %; the switches binary, sized so that they move the
+  3.6 MHz setting's pole by 2 % at ss, 125 C, 1.62 V), in the first-order
+  fully differential section of the baseband LPF paper (section 3,
+  Fig. 5a) on lab1_ota at transistor level; the twelve settings of a corner
+  in one ngspice process (the code pins driven by sources, `alter`), graded
+  at tt, ss with hh passives, ff with ll and in the Monte Carlo: every
+  binding row met before layout, the least margin the cut-off error's
+  (3.79 % at 3.6 MHz at ff against 5 %), DNL under 0.04 LSB over the draws,
+  the unit ratio's sigma 0.084 % against Pelgrom's 0.079 %
+  (`datasheets/lab3_cap_array.md`, `um build lab3_cap_array` at e56eb2f; limits
+  confirmed at lab 3's milestone, `specs/milestones/lab3_cap_array.toml`).
+  The student kit (`labs/lab3/`) and the checker, proved on
+  `tests/cases/lab3/` (switches too small, a bit mis-weighted, each
+  binding row just past its limit on each side). Part 2 (the
+  capacitor-bypass switches and the IIP3 rows) is pending and stands in
+  `make unmet`;
+- labs 4 and 5 and the whole-filter tile at stage `planned`: their tables
+  (`lab4_gain_array`, `lab5_aft`, `filter_tile`) hold every row the requirements ask for, with the
   requirements' figures or a hand analysis stated in the table, and the items
   (reference, template, checker, benches, views, faults) still to build;
   every one of them stands in `make unmet` until built.
