@@ -120,10 +120,16 @@ fn judge(t: &SpecTable, c: &Case, r: &checker::Report) -> Result<(), String> {
             }
         }
         // a magnitude row past its limit on the side the case names: the
-        // worst corner's signed figure
+        // worst corner's signed figure, or the Monte Carlo's draw of the
+        // largest magnitude
         if let Some(sign) = c.sign {
             let m = r.measured.as_ref().expect("a measured report");
-            match m.get(&worst.corner, &row.figure()) {
+            let signed = if row.over == Over::MonteCarlo {
+                m.draws.get(&format!("{}.{}", row.bench, row.key)).and_then(|d| d.iter().copied().max_by(|a, b| a.abs().total_cmp(&b.abs())))
+            } else {
+                m.get(&worst.corner, &row.figure())
+            };
+            match signed {
                 Some(v) if v.signum() == sign as f64 => {}
                 v => miss.push(format!("{id}: the worst corner's figure {v:?} is not of sign {sign}")),
             }

@@ -17,8 +17,9 @@
 #             shows at one corner
 #   near      the worst corner's figure within this of the row's limit (a
 #             case put just past it), in the row's unit
-#   sign      for a magnitude row, the sign of the worst corner's figure (a
-#             case past the limit on that side)
+#   sign      for a magnitude row, the sign of the worst corner's figure
+#             (for a Monte Carlo row, of the draw of the largest magnitude):
+#             a case past the limit on that side
 #   mc_runs   Monte Carlo draws for a Monte Carlo row (the short form)
 # A case that misses its expectation stays here and is listed in
 # tests/cases/misses.toml with its reason.
@@ -63,10 +64,11 @@ sign = -1
 
 [[case]]
 file = "fc_err_mc_past.patch"
-what = "the feedback resistors shortened just past the cut-off limit over the mismatch draws"
+what = "the feedback resistors shortened just past the cut-off limit over the mismatch draws, above"
 rows = ["fc_setting_err_mc"]
 expect = "fail"
 near = 0.005
+sign = 1
 mc_runs = 3
 
 [[case]]
@@ -89,8 +91,27 @@ sign = -1
 
 [[case]]
 file = "dnl_mc_past.patch"
-what = "bit 8 0.56 units large, just past the DNL limit in every mismatch draw"
+what = "bit 8 0.56 units large, just past the DNL limit above in every mismatch draw"
 rows = ["dnl_mc"]
 expect = "fail"
 near = 0.08
+sign = 1
+mc_runs = 3
+
+[[case]]
+file = "fc_err_mc_past_low.patch"
+what = "the feedback resistors lengthened just past the cut-off limit over the mismatch draws, below"
+rows = ["fc_setting_err_mc"]
+expect = "fail"
+near = 0.005
+sign = -1
+mc_runs = 3
+
+[[case]]
+file = "dnl_mc_past_low.patch"
+what = "bit 8 half a unit small, just past the DNL limit below over the mismatch draws"
+rows = ["dnl_mc"]
+expect = "fail"
+near = 0.08
+sign = -1
 mc_runs = 3
