@@ -44,7 +44,7 @@ Beside the rows, not graded (pre-layout):
 | dnl_8 | DNL at the step to code 256 (the MSB against the 255 units below it) | array.dnl_8 | -0.00 LSB | -0.01 LSB | -0.00 LSB |
 | unit_ratio | bit 1 over twice bit 0, less 1 | array.unit_ratio | -0.0013 % | -0.0001 % | -0.0010 % |
 
-fc_setting_err: hand analysis: lab 5's loop promises +-5 % of RC, so a setting is useful only if it lands as close: lab 2's 3 % for the OTA and mismatch at 3.6 MHz plus half a unit of the 9-bit array there (1.2 %) stays within 5 %. Milestone: confirmed; by hand (crates/cells/src/lab3_cap_array::hand_fc_err: the rounding of lab 2's codes, -0.68 to +0.63 %, the switches' on-resistance, 1.96 % at 3.6 MHz at ss, the summing node's 2.3 pF and a one-pole OTA of lab 1's gain-bandwidth product) the worst setting is off by 1.8, 3.0 and 1.6 % at tt, ss and ff, within the limit; the one-pole OTA leaves out lab1_ota's nulling-resistor zero, and the circuit lands 1 to 3.5 % above it at the highest settings.
+fc_setting_err: hand analysis: lab 5's loop promises +-5 % of RC, so a setting is useful only if it lands as close: lab 2's 3 % for the OTA and mismatch at 3.6 MHz plus half a unit of the 9-bit array there (1.2 %) stays within 5 %. Milestone: confirmed; by hand (crates/cells/src/lab3_cap_array::hand_fc_err: the rounding of lab 2's codes, -0.68 to +0.63 %, the switches' on-resistance, 1.96 % at 3.6 MHz at ss, the summing node's 2.3 pF and a one-pole OTA of lab 1's gain-bandwidth product) the worst setting is off by 1.8, 3.0 and 1.6 % at tt, ss and ff, within the limit; the one-pole OTA leaves out lab1_ota's nulling-resistor zero, and the circuit lands 1.6 to 3.3 % above it at 3.6 MHz.
 
 fc_setting_err_mc: as fc_setting_err; unit mismatch adds 0.1 % at most. Milestone: confirmed; Pelgrom on the 16-unit resistors and the 38-unit capacitor of the highest setting moves a draw's pole by about 0.3 % (one sigma) around tt's.
 
@@ -123,7 +123,7 @@ Each limit is confirmed from the hand analysis of the array (crates/cells/src/la
 
 | row | kind | required | limit | decision | reason |
 |---|---|---|---|---|---|
-| fc_setting_err | binding | none | 5.0000 % | added | hand analysis: lab 5's loop promises +-5 % of RC, so a setting is useful only if it lands as close: lab 2's 3 % for the OTA and mismatch at 3.6 MHz plus half a unit of the 9-bit array there (1.2 %) stays within 5 %. Milestone: confirmed; by hand (crates/cells/src/lab3_cap_array::hand_fc_err: the rounding of lab 2's codes, -0.68 to +0.63 %, the switches' on-resistance, 1.96 % at 3.6 MHz at ss, the summing node's 2.3 pF and a one-pole OTA of lab 1's gain-bandwidth product) the worst setting is off by 1.8, 3.0 and 1.6 % at tt, ss and ff, within the limit; the one-pole OTA leaves out lab1_ota's nulling-resistor zero, and the circuit lands 1 to 3.5 % above it at the highest settings. |
+| fc_setting_err | binding | none | 5.0000 % | added | hand analysis: lab 5's loop promises +-5 % of RC, so a setting is useful only if it lands as close: lab 2's 3 % for the OTA and mismatch at 3.6 MHz plus half a unit of the 9-bit array there (1.2 %) stays within 5 %. Milestone: confirmed; by hand (crates/cells/src/lab3_cap_array::hand_fc_err: the rounding of lab 2's codes, -0.68 to +0.63 %, the switches' on-resistance, 1.96 % at 3.6 MHz at ss, the summing node's 2.3 pF and a one-pole OTA of lab 1's gain-bandwidth product) the worst setting is off by 1.8, 3.0 and 1.6 % at tt, ss and ff, within the limit; the one-pole OTA leaves out lab1_ota's nulling-resistor zero, and the circuit lands 1.6 to 3.3 % above it at 3.6 MHz. |
 | fc_setting_err_mc | binding | none | 5.0000 % | added | as fc_setting_err; unit mismatch adds 0.1 % at most. Milestone: confirmed; Pelgrom on the 16-unit resistors and the 38-unit capacitor of the highest setting moves a draw's pole by about 0.3 % (one sigma) around tt's. |
 | dnl | binding | none | 0.50 LSB | added | hand analysis: half an LSB keeps the array monotonic, so lab 5's search converges; unit mismatch gives about 0.02 LSB at the MSB step, and each switch's off-state drain capacitance scales with its bit. Milestone: confirmed; by hand every bit's switch is 2^i unit switches, so its on-time constant and its off-state capacitance scale with its weight: 0 LSB before mismatch. |
 | dnl_mc | binding | none | 0.50 LSB | added | as dnl. Milestone: confirmed; by Pelgrom the MSB step scatters by 0.015 LSB (one sigma: 511 units of 0.091 % each, the two sides' mean), about 0.04 LSB at the largest of 30 draws. |
