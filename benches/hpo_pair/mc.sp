@@ -13,10 +13,10 @@ Vb2 b2 0 0
 Vss vss 0 0
 Xdut {{PORTS}} {{SUBCKT}}
 .control
-setseed {{MC_SEED}}
+{{MC_DRAWS}}
 let k = 0
 dowhile k < {{MC_RUNS}}
-  reset
+  {{MC_DRAW}}
   op
   let d = ((v(a1) - v(a2))/i(va1))/((v(b1) - v(b2))/i(vb1)) - 1
   echo "@@ draw.ratio_err.$&k=$&d"

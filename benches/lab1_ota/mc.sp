@@ -34,10 +34,10 @@ Xdut {{PORTS}} {{SUBCKT}}
 {{HELPER}}Xcmh outp outn vcmref hen dc_cm_helper db={{OP_CM_BAND}}
 .nodeset v(outp)={{VOCM}} v(outn)={{VOCM}}
 .control
-setseed {{MC_SEED}}
+{{MC_DRAWS}}
 let k = 0
 dowhile k < {{MC_RUNS}}
-  reset
+  {{MC_DRAW}}
   op
   let vos = v(outp) - v(outn)
   let ep = abs(v(outp) - v(vcmref))

@@ -13,10 +13,10 @@ Vb2 b2 0 0
 Vss vss 0 0
 Xdut {{PORTS}} {{SUBCKT}}
 .control
-setseed {{MC_SEED}}
+{{MC_DRAWS}}
 let k = 0
 dowhile k < {{MC_RUNS}}
-  reset
+  {{MC_DRAW}}
 * both drives at once: a cross coupling from b1 into a2 is the same for
 * every draw and cancels in the spread
   ac lin 1 1meg 1meg

@@ -14,10 +14,10 @@ Vs s 0 0
 Vss vss 0 0
 Xdut {{PORTS}} {{SUBCKT}}
 .control
-setseed {{MC_SEED}}
+{{MC_DRAWS}}
 let k = 0
 dowhile k < {{MC_RUNS}}
-  reset
+  {{MC_DRAW}}
   op
   let d = v(gb) - v(ga)
   echo "@@ draw.offset_v.$&k=$&d"

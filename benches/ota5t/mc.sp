@@ -13,10 +13,10 @@ Vfb out inn 0
 Cl out 0 {{CLOAD}}
 Xdut {{PORTS}} {{SUBCKT}}
 .control
-setseed {{MC_SEED}}
+{{MC_DRAWS}}
 let k = 0
 dowhile k < {{MC_RUNS}}
-  reset
+  {{MC_DRAW}}
   op
   let d = v(out) - v(inp)
   echo "@@ draw.offset_v.$&k=$&d"

@@ -142,6 +142,54 @@ pub fn check(kit: &kit::Kit, table: &SpecTable, path: &Path, how: Admit, work: &
 /// of the report, which reads the same on every rerun.
 #[allow(clippy::too_many_arguments)]
 pub fn check_run(kit: &kit::Kit, table: &SpecTable, path: &Path, how: Admit, work: &Path, jobs: usize, mc_runs: Option<u32>, purpose: sim::Purpose) -> Result<(Report, Option<sim::RunStats>)> {
+    check_run_mc(kit, table, path, how, work, jobs, McPlan { runs: mc_runs, seed: None }, purpose)
+}
+
+/// How a grade's Monte Carlo runs.
+#[derive(Debug, Clone, Copy, Default, PartialEq, Eq)]
+pub struct McPlan {
+    /// draws (`None`: the table's `mc_runs`, and its `mc_runs_full` for a
+    /// figure near its limit: `near_limit`)
+    pub runs: Option<u32>,
+    /// the grading seed the course staff set (`umcheck --mc-seed`; `None`:
+    /// the table's `mc_seed`). A report says that it was set, never its
+    /// value, so that a student's own runs (the table's seed) draw other
+    /// numbers than the grade's and a netlist cannot be tuned to them.
+    pub seed: Option<u32>,
+}
+
+/// The relative standard error of a sigma estimated from `n` draws,
+/// 1/sqrt(2 (n - 1)): 13.1 % at 30 draws, 4.1 % at 300.
+pub fn sigma_spread(n: u32) -> f64 {
+    1.0 / (2.0 * (n.max(2) - 1) as f64).sqrt()
+}
+
+/// The binding Monte Carlo rows whose figure from `n` draws lies within
+/// the spread of a sigma from `n` draws (`sigma_spread`) of the limit, on
+/// either side: a pass or fail there is the draws' as much as the
+/// circuit's, and the checker grades them on the table's full count. The
+/// same relative band serves every statistic (a min or max of the draws
+/// scatters at least as much as a sigma, relative to its distance from
+/// the mean).
+pub fn near_limit(table: &SpecTable, m: &Measured, n: u32) -> Vec<String> {
+    let band = sigma_spread(n);
+    table
+        .rows
+        .iter()
+        .filter(|r| r.built() && r.over == Over::MonteCarlo && r.kind == Kind::Binding)
+        .filter(|r| m.get(MC_CORNER, &r.figure()).is_some_and(|v| (v - r.limit).abs() <= band * r.limit.abs()))
+        .map(|r| r.id.clone())
+        .collect()
+}
+
+/// `check_run` with the Monte Carlo's plan: its draws and its seed. With
+/// the table's short count (`runs` unset), a binding Monte Carlo row whose
+/// figure lies near its limit (`near_limit`) makes the checker run the
+/// Monte Carlo again with the table's `mc_runs_full` draws and grade every
+/// Monte Carlo row on those; the report says so.
+#[allow(clippy::too_many_arguments)]
+pub fn check_run_mc(kit: &kit::Kit, table: &SpecTable, path: &Path, how: Admit, work: &Path, jobs: usize, mc: McPlan, purpose: sim::Purpose) -> Result<(Report, Option<sim::RunStats>)> {
+    let mc_runs = mc.runs;
     let mut report = Report {
         block: table.block.name.clone(),
         netlist: netlist::lex::shown(&path.display().to_string(), 200),
@@ -173,12 +221,48 @@ pub fn check_run(kit: &kit::Kit, table: &SpecTable, path: &Path, how: Admit, wor
         root: work.to_path_buf(),
         jobs: jobs.max(1),
         mc_runs: mc_runs.unwrap_or(table.conditions.mc_runs),
+        mc_seed: mc.seed,
         osdi: Vec::new(),
         opamp_noise,
     };
     let mut run = sim::run(kit, table, &dut, &opts, sim::RunMode { purpose, ..sim::RunMode::default() })?;
     run.measured.errors.extend(opamp_errors);
     run.measured.extracted = how == Admit::Extracted;
+    let ran_mc = run.measured.mc_runs > 0;
+    let near = if mc_runs.is_none() && ran_mc && table.conditions.mc_runs_full > opts.mc_runs { near_limit(table, &run.measured, opts.mc_runs) } else { Vec::new() };
+    if !near.is_empty() {
+        // the Monte Carlo benches alone, with the full count, in a folder
+        // of their own (draw k is the same draw in both: keyed by its index)
+        let full = RunOpts { root: work.join("mc_full"), mc_runs: table.conditions.mc_runs_full, opamp_noise: Default::default(), ..opts.clone() };
+        let again = sim::run(kit, table, &dut, &full, sim::RunMode { purpose: sim::Purpose::MonteCarlo, ..sim::RunMode::default() })?;
+        let m = &mut run.measured;
+        let first = m.mc_runs;
+        m.mc = again.measured.mc;
+        m.draws = again.measured.draws;
+        m.mc_runs = again.measured.mc_runs;
+        m.errors.retain(|e| !e.starts_with(&format!("{} ", sim::MC)));
+        m.errors.extend(again.measured.errors);
+        report.notes.push(format!(
+            "the Monte Carlo's {} {} within the spread of a {first}-draw sigma ({:.1} %) of {} limit: every Monte Carlo row is graded on {} draws",
+            near.join(", "),
+            if near.len() == 1 { "figure lies" } else { "figures lie" },
+            100.0 * sigma_spread(first),
+            if near.len() == 1 { "its" } else { "their" },
+            m.mc_runs
+        ));
+        run.stats.processes += again.stats.processes;
+        run.stats.ngspice_cpu_s += again.stats.ngspice_cpu_s;
+        run.stats.ngspice_wall_s += again.stats.ngspice_wall_s;
+        run.stats.checker_cpu_s += again.stats.checker_cpu_s;
+        run.stats.wall_s += again.stats.wall_s;
+        run.stats.benches.extend(again.stats.benches);
+    }
+    if ran_mc {
+        report.notes.push(match mc.seed {
+            Some(_) => format!("Monte Carlo: {} draws, each device's numbers keyed to its own name by the grading seed the course staff set (not shown: your own runs, with the table's seed, draw other numbers)", run.measured.mc_runs),
+            None => format!("Monte Carlo: {} draws, each device's numbers keyed to its own name by the table's seed {} (an added or removed device leaves every other device's draws as they were)", run.measured.mc_runs, table.conditions.mc_seed),
+        });
+    }
     report.grades = grade(table, &run.measured);
     report.checks = checks(table, &run.measured, purpose);
     report.measured = Some(run.measured);

@@ -21,9 +21,15 @@ struct Args {
     /// parallel ngspice processes (default: number of cores)
     #[arg(long)]
     jobs: Option<usize>,
-    /// Monte Carlo runs (default: the table's short count)
+    /// Monte Carlo runs (default: the table's short count, and its full
+    /// count where a graded figure lies near its limit)
     #[arg(long)]
     mc_runs: Option<u32>,
+    /// the grading seed the course staff set: the Monte Carlo's draws are
+    /// keyed by it instead of the table's mc_seed, and the grade says that
+    /// it was set, never its value (default: the table's mc_seed)
+    #[arg(long)]
+    mc_seed: Option<u32>,
     /// the netlist was extracted from a layout: admit its parasitic R and C
     /// (a student's netlist holds the kit's devices only)
     #[arg(long)]
@@ -51,7 +57,7 @@ fn main() -> ExitCode {
     };
     let how = if a.extracted { checker::Admit::Extracted } else { checker::Admit::KitDevices };
     let jobs = a.jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(2));
-    let (report, stats) = match checker::check_run(&kit, &table, &a.netlist, how, &a.work, jobs, a.mc_runs, sim::Purpose::Grade) {
+    let (report, stats) = match checker::check_run_mc(&kit, &table, &a.netlist, how, &a.work, jobs, checker::McPlan { runs: a.mc_runs, seed: a.mc_seed }, sim::Purpose::Grade) {
         Ok(r) => r,
         Err(e) => {
             eprintln!("error: the checker could not run: {e:#}");

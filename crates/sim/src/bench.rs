@@ -90,7 +90,12 @@ pub struct Fill {
     pub ops: String,
     pub full: bool,
     pub mc_runs: u32,
-    pub mc_seed: u32,
+    /// `{{MC_DRAWS}}`: before a Monte Carlo bench's loop, every keyed
+    /// device's numbers for every draw (`crate::mismatch`)
+    pub mc_draws: String,
+    /// `{{MC_DRAW}}`: at each draw's start, the numbers of draw `k` set and
+    /// the circuit set up again (`reset`)
+    pub mc_draw: String,
     /// the table's conditions and params, by lower-case name
     pub params: Vec<(String, f64)>,
     /// the absolute path of the benches' shared folder (`benches/common`:
@@ -148,7 +153,8 @@ pub fn fill(b: &BenchFile, f: &Fill) -> Result<String> {
         ("OPS".into(), f.ops.clone()),
         ("FULL".into(), if f.full { "1" } else { "0" }.into()),
         ("MC_RUNS".into(), f.mc_runs.to_string()),
-        ("MC_SEED".into(), f.mc_seed.to_string()),
+        ("MC_DRAWS".into(), f.mc_draws.trim_end().to_string()),
+        ("MC_DRAW".into(), f.mc_draw.trim_end().to_string()),
         ("COMMON".into(), f.common.clone()),
         ("HELPER".into(), if f.helper { "" } else { "* (DC helper out) " }.into()),
     ];
@@ -329,26 +335,23 @@ pub fn conditions_of(deck: &str, name: &str) -> Option<kit::Corner> {
     Some(kit::Corner { name: name.to_string(), process, temp: temp?, vdd: vdd?, passives })
 }
 
-/// The seed and run count a Monte Carlo deck uses.
-pub fn mc_of(deck: &str) -> Option<(u32, u32)> {
-    let mut seed = None;
+/// The run count a Monte Carlo deck uses (its `dowhile k < N` loop).
+pub fn mc_runs_of(deck: &str) -> Option<u32> {
     let mut runs = None;
     for l in deck.lines() {
         let t: Vec<&str> = l.split_whitespace().collect();
-        match t.as_slice() {
-            ["setseed", v] => seed = v.parse().ok(),
-            ["dowhile", "k", "<", v] => runs = v.parse().ok(),
-            _ => {}
+        if let ["dowhile", "k", "<", v] = t.as_slice() {
+            runs = v.parse().ok();
         }
     }
-    Some((seed?, runs?))
+    runs
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
 
-    const B: &str = "* a bench\n* ports: vdd vss inp inn out\n{{LIB}}\n{{DUT}}\n.option temp={{TEMP}}\nVdd vdd 0 {{VDD}}\nVin inp 0 {{VCM}}\nXdut {{PORTS}} {{SUBCKT}}\n.control\nac dec {{AC_PPD}} 1 10g\n{{OPS}}\nsetseed {{MC_SEED}}\ndowhile k < {{MC_RUNS}}\nend\n.endc\n";
+    const B: &str = "* a bench\n* ports: vdd vss inp inn out\n{{LIB}}\n{{DUT}}\n.option temp={{TEMP}}\nVdd vdd 0 {{VDD}}\nVin inp 0 {{VCM}}\nXdut {{PORTS}} {{SUBCKT}}\n.control\nac dec {{AC_PPD}} 1 10g\n{{OPS}}\n{{MC_DRAWS}}\ndowhile k < {{MC_RUNS}}\n{{MC_DRAW}}\nend\n.endc\n";
 
     fn fill_with(full: bool) -> Fill {
         Fill {
@@ -361,7 +364,8 @@ mod tests {
             ops: String::new(),
             full,
             mc_runs: 30,
-            mc_seed: 42,
+            mc_draws: "compose keyed_v0_1 values (1e0)\n".into(),
+            mc_draw: "let keyed_t = keyed_v0_1[k]\nalterparam keyed_g0_1=$&keyed_t\nreset".into(),
             params: vec![("vcm".into(), 0.9), ("ac_ppd".into(), if full { 100.0 } else { 20.0 })],
             common: "/w/benches/common".into(),
             helper: false,
@@ -381,7 +385,8 @@ mod tests {
         assert_eq!((c.process, c.temp, c.vdd), (kit::Process::Ss, -40.0, 1.98));
         let ac = d.replace("Vdd vdd 0 1.98", "Vdd vdd 0 dc 1.98 ac 0");
         assert_eq!(conditions_of(&ac, "ss").unwrap().vdd, 1.98);
-        assert_eq!(mc_of(&d), Some((42, 30)));
+        assert_eq!(mc_runs_of(&d), Some(30));
+        assert!(d.contains("compose keyed_v0_1 values (1e0)\ndowhile k < 30\nlet keyed_t = keyed_v0_1[k]\nalterparam keyed_g0_1=$&keyed_t\nreset\nend\n"), "{d}");
         // a placeholder nobody fills is an error, not a deck
         let b2 = BenchFile::parse("y", &format!("{B}\n{{{{STEP}}}}\n")).unwrap();
         let e = fill(&b2, &fill_with(false)).unwrap_err().to_string();

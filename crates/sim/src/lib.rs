@@ -21,6 +21,7 @@ pub mod bench;
 pub mod bounds;
 pub mod devices;
 pub mod estimates;
+pub mod mismatch;
 pub mod models;
 pub mod noise;
 pub mod parse;
@@ -60,6 +61,10 @@ pub struct RunOpts {
     pub jobs: usize,
     /// Monte Carlo runs (0: no Monte Carlo)
     pub mc_runs: u32,
+    /// the seed the Monte Carlo's draws are keyed by (`mismatch`): `None`
+    /// for the table's `mc_seed`; the course staff's grading seed is set
+    /// here, and a run with one records that it was set, never its value
+    pub mc_seed: Option<u32>,
     /// compiled Verilog-A models (OSDI libraries) the DUT's instances use:
     /// each deck loads them with `pre_osdi` before its circuit is read. A
     /// behavioural model's run sets it; the checker never does (a graded
@@ -73,7 +78,7 @@ pub struct RunOpts {
 
 impl RunOpts {
     pub fn new(root: impl Into<PathBuf>, jobs: usize, mc_runs: u32) -> RunOpts {
-        RunOpts { root: root.into(), jobs, mc_runs, osdi: Vec::new(), opamp_noise: BTreeMap::new() }
+        RunOpts { root: root.into(), jobs, mc_runs, mc_seed: None, osdi: Vec::new(), opamp_noise: BTreeMap::new() }
     }
 }
 
@@ -88,6 +93,9 @@ pub enum Purpose {
     /// of its Monte Carlo rows): what a grade needs. Cross-checks whose
     /// benches did not run are absent from `Measured`.
     Grade,
+    /// the Monte Carlo benches of the table's Monte Carlo rows alone (the
+    /// checker's run with the full count, for a figure near its limit)
+    MonteCarlo,
 }
 
 /// How the benches run; `characterize` uses the default (short forms, the
@@ -142,12 +150,15 @@ pub struct Measured {
     /// the decks that ran (every bench of a corner must agree)
     #[serde(default)]
     pub conditions: BTreeMap<String, kit::Corner>,
-    /// the Monte Carlo as it ran: its corner, and the seed and run count in
-    /// its decks
+    /// the Monte Carlo as it ran: its corner, the seed its draws are keyed
+    /// by (the table's; `None` where the course staff set another, which is
+    /// never shown: `mc_seed_set`), and the run count in its decks
     #[serde(default)]
     pub mc_corner: String,
     #[serde(default)]
-    pub mc_seed: u32,
+    pub mc_seed: Option<u32>,
+    #[serde(default)]
+    pub mc_seed_set: bool,
     #[serde(default)]
     pub mc_runs: u32,
     /// corner -> the noise bench's contributions as the table's `[noise]`
@@ -314,6 +325,13 @@ pub fn run_job(job: &Job, bounds: &Bounds) -> JobOut {
                 out.failure = Some(why);
                 return out;
             }
+            // a keyed draw that did not reach its device (a vector or a
+            // parameter ngspice refused): the draws are not the keyed ones
+            let keyed = mismatch::keyed_errors(&b.log);
+            if !keyed.is_empty() {
+                out.failure = Some(format!("the Monte Carlo's keyed draws did not all reach the devices, so no draw of this run stands (ngspice: {})", keyed.join(" | ")));
+                return out;
+            }
             out.results = parse::results(&b.log);
             out.bench_errors = parse::bench_errors(&b.log);
             out.vectors = parse::vector_blocks(&b.log);
@@ -368,6 +386,7 @@ pub fn benches_for(table: &SpecTable, purpose: Purpose) -> (BTreeSet<String>, BT
             let of = |over: spec::Over| table.rows.iter().filter(|r| r.over == over && r.built()).map(|r| r.bench.clone()).collect::<BTreeSet<String>>();
             (of(spec::Over::Corners), of(spec::Over::MonteCarlo))
         }
+        Purpose::MonteCarlo => (BTreeSet::new(), benches_for(table, Purpose::Grade).1),
     }
 }
 
@@ -391,13 +410,16 @@ struct Prep {
     common: String,
     /// `pre_osdi` lines (`RunOpts::osdi`), absolute paths
     osdi_lines: String,
+    /// the Monte Carlo's DUT (`<root>/dut_mc.spice`, every kit device
+    /// passed its keyed numbers) and its include line, when a Monte Carlo runs
+    mc_dut: Option<(mismatch::KeyedDut, String)>,
 }
 
 /// Everything that can be refused is refused here, before any run: a
 /// planned table, benches that do not fit the table's ports, a netlist
 /// whose subcircuit or ports are not the table's.
 #[allow(clippy::too_many_arguments)]
-fn prepare(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMode, sections: &[String], corner_names: &BTreeSet<String>, mc_names: &BTreeSet<String>) -> Result<Prep> {
+fn prepare(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMode, sections: &[String], corner_names: &BTreeSet<String>, mc_names: &BTreeSet<String>, mc_section: Option<&str>) -> Result<Prep> {
     if table.block.stage == Stage::Planned {
         bail!("the table of {} is at stage planned: it has no reference and its benches are not written; nothing is graded against it", table.block.name);
     }
@@ -406,6 +428,13 @@ fn prepare(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMod
     let mc_benches = bench::load(&dir, mc_names)?;
     for b in corner_benches.values().chain(mc_benches.values()) {
         b.fits(&table.block.ports).with_context(|| format!("spec table of {}", table.block.name))?;
+    }
+    // a Monte Carlo bench that did not set the keyed draws would run every
+    // device at its nominal value
+    for b in mc_benches.values() {
+        if !b.text.contains("{{MC_DRAWS}}") || !b.text.contains("{{MC_DRAW}}") {
+            bail!("Monte Carlo bench {} does not set the keyed draws: `{{{{MC_DRAWS}}}}` before its loop and `{{{{MC_DRAW}}}}` in place of `reset` at each draw's start (benches/README.md)", b.name);
+        }
     }
     let text = std::fs::read(&dut.netlist).with_context(|| format!("cannot read the DUT netlist {}", dut.netlist.display()))?;
     let text = String::from_utf8(text).map_err(|_| anyhow::anyhow!("the DUT netlist {} is not text", dut.netlist.display()))?;
@@ -436,10 +465,11 @@ fn prepare(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMod
     sections.dedup();
     let t0 = Instant::now();
     let full = || ModelLib::full_for(kit, &root.join("models").join("full"), &sections);
-    let lib = match mode.lib {
+    let usage = models::kit_usage(&text);
+    let keyed: Vec<String> = mc_section.map(|s| vec![s.to_string()]).unwrap_or_default();
+    let mut lib = match mode.lib {
         LibMode::Full => full()?,
         LibMode::Auto => {
-            let usage = models::kit_usage(&text);
             // a behavioural model (OSDI) calls no kit device: the cut
             // library then holds the sections' parameters only
             if usage.names.is_empty() && opts.osdi.is_empty() {
@@ -448,7 +478,7 @@ fn prepare(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMod
                 // one folder per set of sections, so that runs with
                 // different corner sets under one root do not collide
                 let tag = sections.join("_");
-                match models::write_cut_library_for(kit, &root.join("models").join(tag), &sections, &usage) {
+                match models::write_cut_library_keyed(kit, &root.join("models").join(tag), &sections, &usage, &keyed) {
                     Ok(l) => l,
                     Err(e) => {
                         notes.push(format!("full library: the cut-down one is not possible here ({e:#})"));
@@ -458,6 +488,19 @@ fn prepare(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMod
             }
         }
     };
+    // The Monte Carlo's section is always the keyed cut (its subcircuits
+    // rewritten: crate::mismatch); with the full library for the corners
+    // it is written on its own, and where it cannot be, no Monte Carlo runs.
+    if let Some(s) = mc_section.filter(|s| !lib.keyed.contains(*s)) {
+        let k = models::write_cut_library_keyed(kit, &root.join("models").join(format!("keyed_{s}")), &keyed, &usage, &keyed)
+            .with_context(|| format!("the Monte Carlo's keyed library (section {s}) cannot be written, so no Monte Carlo runs"))?;
+        if let Some(m) = k.unknown.first() {
+            bail!("{m} is not a subcircuit or model that section {s} of the kit's library defines");
+        }
+        lib.sections.extend(k.sections);
+        lib.keyed.extend(k.keyed);
+        lib.keyed_slots.extend(k.keyed_slots);
+    }
     let library_cut_s = t0.elapsed().as_secs_f64();
     notes.push(format!("library: {}{}", lib.path.display(), if lib.cut { " (cut down)" } else { "" }));
     if lib.cut && lib.bins_dropped > 0 {
@@ -478,7 +521,19 @@ fn prepare(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMod
         };
         osdi_lines.push_str(&format!("pre_osdi {t}\n"));
     }
-    Ok(Prep { root, dut_line, devs, wires, corner_benches, mc_benches, lib, notes, library_cut_s, large, common, osdi_lines })
+    let mc_dut = match mc_section {
+        None => None,
+        Some(_) => {
+            let k = mismatch::keyed_dut(&text, &dut.subckt, &lib.keyed_slots).with_context(|| format!("DUT netlist {}", dut.netlist.display()))?;
+            let p = root.join("dut_mc.spice");
+            if std::fs::read(&p).map(|b| b != k.text.as_bytes()).unwrap_or(true) {
+                std::fs::write(&p, &k.text).with_context(|| format!("cannot write {}", p.display()))?;
+            }
+            let line = bench::dut_line(&p)?;
+            Some((k, line))
+        }
+    };
+    Ok(Prep { root, dut_line, devs, wires, corner_benches, mc_benches, lib, notes, library_cut_s, large, common, osdi_lines, mc_dut })
 }
 
 /// The DUT's text goes verbatim into every deck: refuse what would reach
@@ -529,14 +584,21 @@ pub fn rc_scale(table: &SpecTable, corner: &kit::Corner) -> Option<f64> {
     Some(rc(fets, process, temp) / rc(kit::Process::Tt, kit::Process::Tt, 27.0))
 }
 
-fn fill_for(p: &Prep, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMode, c: &kit::Corner, section: String) -> bench::Fill {
+/// The seed the Monte Carlo's draws are keyed by: the course staff's where
+/// set, else the table's.
+pub fn mc_seed(table: &SpecTable, opts: &RunOpts) -> u32 {
+    opts.mc_seed.unwrap_or(table.conditions.mc_seed)
+}
+
+fn fill_for(p: &Prep, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMode, c: &kit::Corner, section: String, mc: bool) -> bench::Fill {
     let mut params = params(table, mode.full);
     if let Some(k) = rc_scale(table, c) {
         params.push(("rc_scale".into(), k));
     }
+    let keyed = p.mc_dut.as_ref().filter(|_| mc);
     bench::Fill {
         lib_line: p.lib.lib_line(&section),
-        dut_line: p.dut_line.clone(),
+        dut_line: keyed.map(|k| k.1.clone()).unwrap_or_else(|| p.dut_line.clone()),
         temp: c.temp,
         vdd: c.vdd,
         ports: table.block.ports.clone(),
@@ -544,7 +606,8 @@ fn fill_for(p: &Prep, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMod
         ops: bench::op_lines(&p.devs),
         full: mode.full,
         mc_runs: opts.mc_runs,
-        mc_seed: table.conditions.mc_seed,
+        mc_draws: keyed.map(|k| k.0.draws_block(mc_seed(table, opts), opts.mc_runs)).unwrap_or_default(),
+        mc_draw: keyed.map(|k| k.0.draw_step()).unwrap_or_else(|| "reset".into()),
         params,
         common: p.common.clone(),
         helper: false,
@@ -573,7 +636,7 @@ fn helper_retries(p: &Prep, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: 
         let Some(b) = b.filter(|b| b.has_helper()) else { continue };
         let c = if mc { mc_corner(table) } else { table.corners.iter().find(|c| c.name == j.corner) };
         let Some(c) = c else { continue };
-        let mut f = fill_for(p, table, dut, opts, mode, c, c.section(mc));
+        let mut f = fill_for(p, table, dut, opts, mode, c, c.section(mc), mc);
         f.helper = true;
         v.push((i, Job { corner: j.corner.clone(), bench: j.bench.clone(), dir: j.dir.join("helper"), deck: deck_for(p, b, &f, mode)? }));
     }
@@ -611,13 +674,13 @@ pub fn run_one(kit: &Kit, table: &SpecTable, dut: &Dut, corner: &kit::Corner, be
     let mm = table.mc_benches().contains(bench_name);
     let section = corner.section(mm);
     let (cn, mn) = if mm { (BTreeSet::new(), BTreeSet::from([bench_name.to_string()])) } else { (BTreeSet::from([bench_name.to_string()]), BTreeSet::new()) };
-    let p = prepare(kit, table, dut, opts, mode, std::slice::from_ref(&section), &cn, &mn)?;
+    let p = prepare(kit, table, dut, opts, mode, std::slice::from_ref(&section), &cn, &mn, mm.then_some(section.as_str()))?;
     let b = p
         .corner_benches
         .get(bench_name)
         .or(p.mc_benches.get(bench_name))
         .with_context(|| format!("the table of {} names no bench {bench_name}", table.block.name))?;
-    let mut f = fill_for(&p, table, dut, opts, mode, corner, section);
+    let mut f = fill_for(&p, table, dut, opts, mode, corner, section, mm);
     let deck = deck_for(&p, b, &f, mode)?;
     let job = Job { corner: corner.name.clone(), bench: bench_name.to_string(), dir: p.root.join(&corner.name).join(bench_name), deck };
     let mut out = run_job(&job, &mode.bounds);
@@ -711,18 +774,19 @@ pub fn run(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMod
     if let (Some(c), true) = (&mcc, with_mc) {
         sections.push(c.section(true));
     }
-    let p = prepare(kit, table, dut, opts, mode, &sections, &corner_names, &mc_names)?;
+    let mc_section = mcc.as_ref().filter(|_| with_mc).map(|c| c.section(true));
+    let p = prepare(kit, table, dut, opts, mode, &sections, &corner_names, &mc_names, mc_section.as_deref())?;
     let mut m = Measured { notes: p.notes.clone(), mc_corner: mcc.as_ref().map(|c| c.name.clone()).unwrap_or_default(), ..Default::default() };
 
     let mut jobs = Vec::new();
     for c in &table.corners {
-        let f = fill_for(&p, table, dut, opts, mode, c, c.section(false));
+        let f = fill_for(&p, table, dut, opts, mode, c, c.section(false), false);
         for (name, b) in &p.corner_benches {
             jobs.push(Job { corner: c.name.clone(), bench: name.clone(), dir: p.root.join(&c.name).join(name), deck: deck_for(&p, b, &f, mode)? });
         }
     }
     if let (Some(c), true) = (&mcc, with_mc) {
-        let f = fill_for(&p, table, dut, opts, mode, c, c.section(true));
+        let f = fill_for(&p, table, dut, opts, mode, c, c.section(true), true);
         for (name, b) in &p.mc_benches {
             jobs.push(Job { corner: MC.into(), bench: name.clone(), dir: p.root.join(MC).join(name), deck: deck_for(&p, b, &f, mode)? });
         }
@@ -736,9 +800,18 @@ pub fn run(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMod
             bail!("{} {}: the deck sets no process section, temperature or supply (`.lib`, `.option temp=`, `Vdd vdd 0 <v>`)", j.corner, j.bench);
         };
         if j.corner == MC {
-            let (seed, runs) = bench::mc_of(&j.deck).with_context(|| format!("Monte Carlo bench {}: no `setseed N` or `dowhile k < N` line", j.bench))?;
-            m.mc_seed = seed;
+            let runs = bench::mc_runs_of(&j.deck).with_context(|| format!("Monte Carlo bench {}: no `dowhile k < N` line", j.bench))?;
+            // the deck draws keyed numbers for every kit device that takes them
+            if let Some((k, _)) = &p.mc_dut {
+                let set = j.deck.matches("\nalterparam keyed_g").count();
+                let want: usize = k.insts.iter().map(|d| d.slots).sum();
+                if set != want {
+                    bail!("Monte Carlo bench {}: its deck sets {set} keyed numbers per draw, the DUT's devices take {want}", j.bench);
+                }
+            }
             m.mc_runs = runs;
+            m.mc_seed = if opts.mc_seed.is_some() { None } else { Some(table.conditions.mc_seed) };
+            m.mc_seed_set = opts.mc_seed.is_some();
             continue;
         }
         match m.conditions.get(&j.corner) {

@@ -76,11 +76,16 @@ pub struct ModelLib {
     /// model bin cards carried and left out, over all sections
     pub bins_kept: usize,
     pub bins_dropped: usize,
+    /// the sections whose subcircuits draw keyed numbers instead of
+    /// AGAUSS (`crate::mismatch`), and per kit subcircuit (lower case) how
+    /// many numbers an instance takes there
+    pub keyed: BTreeSet<String>,
+    pub keyed_slots: BTreeMap<String, usize>,
 }
 
 impl ModelLib {
     pub fn full(kit: &Kit) -> ModelLib {
-        ModelLib { path: kit.model_lib(), cut: false, sections: BTreeMap::new(), unknown: Vec::new(), bins_kept: 0, bins_dropped: 0 }
+        ModelLib { path: kit.model_lib(), cut: false, sections: BTreeMap::new(), unknown: Vec::new(), bins_kept: 0, bins_dropped: 0, keyed: BTreeSet::new(), keyed_slots: BTreeMap::new() }
     }
     /// The kit's library, and for every composed section among `sections`
     /// (a corner's fets with other passives: `kit::corner::with_composites`)
@@ -1159,6 +1164,15 @@ pub fn write_cut_library(kit: &Kit, dir: &Path, sections: &[String], models: &[S
 /// `sky130_cut.lib` with every section, for a person to read. Names the
 /// kit does not define are left out and listed in `ModelLib::unknown`.
 pub fn write_cut_library_for(kit: &Kit, dir: &Path, sections: &[String], usage: &KitUsage) -> Result<ModelLib> {
+    write_cut_library_keyed(kit, dir, sections, usage, &[])
+}
+
+/// `write_cut_library_for`, with the sections of `keyed` (the Monte
+/// Carlo's `_mm` section) carrying their subcircuits with every device's
+/// random calls made parameters (`crate::mismatch::key_subckts`): the
+/// keyed Monte Carlo's library. A subcircuit whose random calls cannot be
+/// keyed makes it fail.
+pub fn write_cut_library_keyed(kit: &Kit, dir: &Path, sections: &[String], usage: &KitUsage, keyed: &[String]) -> Result<ModelLib> {
     let lib = kit.model_lib();
     let lib_text = std::fs::read_to_string(&lib).with_context(|| format!("cannot read {}", lib.display()))?;
     // a corner's composed section (fets of one, passives of another) is
@@ -1187,8 +1201,16 @@ pub fn write_cut_library_for(kit: &Kit, dir: &Path, sections: &[String], usage: 
         )
     };
     let mut per_section: BTreeMap<String, PathBuf> = BTreeMap::new();
+    let mut keyed_slots: BTreeMap<String, usize> = BTreeMap::new();
+    let mut keyed_set: BTreeSet<String> = BTreeSet::new();
     for s in sections {
-        let c = cut_section_cached(&lib, &lib_text, s, usage, &read, &stmts)?;
+        let mut c = cut_section_cached(&lib, &lib_text, s, usage, &read, &stmts)?;
+        if keyed.contains(s) {
+            let k = crate::mismatch::key_subckts(&c.subckts).with_context(|| format!("section {s}: the keyed Monte Carlo's library"))?;
+            c.subckts = format!("* every device's random calls made parameters (keyed_z1, ...): crates/sim/src/mismatch.rs\n{}", k.text);
+            keyed_slots.extend(k.slots);
+            keyed_set.insert(s.clone());
+        }
         let name = format!("subckts_{:016x}.spice", fnv64(&c.subckts));
         if !files.iter().any(|(n, _)| n == &name) {
             files.push((name.clone(), c.subckts));
@@ -1223,7 +1245,7 @@ pub fn write_cut_library_for(kit: &Kit, dir: &Path, sections: &[String], usage: 
     }
     let path = dir.join("sky130_cut.lib");
     write_atomic(&path, &text)?;
-    Ok(ModelLib { path, cut: true, sections: per_section, unknown: unknown.into_iter().collect(), bins_kept: kept, bins_dropped: dropped })
+    Ok(ModelLib { path, cut: true, sections: per_section, unknown: unknown.into_iter().collect(), bins_kept: kept, bins_dropped: dropped, keyed: keyed_set, keyed_slots })
 }
 
 #[cfg(test)]
