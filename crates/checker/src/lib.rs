@@ -439,3 +439,38 @@ pub fn table_text(table: &SpecTable, r: &Report) -> String {
     let _ = writeln!(o, "{}", if r.pass() { "PASS" } else { "FAIL" });
     o
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn lab1() -> SpecTable {
+        SpecTable::load(&Path::new(env!("CARGO_MANIFEST_DIR")).join("../../specs/lab1_ota.toml")).unwrap()
+    }
+
+    /// The band of `near_limit` on both sides of a limit, each edge with a
+    /// figure just inside (graded again on the full count) and just past
+    /// it (not); a stretch row near its limit is not run again.
+    #[test]
+    fn near_limit_is_the_spread_of_a_short_sigma_on_each_side() {
+        let t = lab1();
+        let row = t.row("offset_sigma").unwrap();
+        assert!((sigma_spread(30) - 0.1313).abs() < 1e-4 && (sigma_spread(300) - 0.0409).abs() < 1e-4);
+        let band = sigma_spread(30);
+        let at = |v: f64| {
+            let mut m = Measured::default();
+            m.mc.insert(row.figure(), v);
+            near_limit(&t, &m, 30)
+        };
+        let l = row.limit;
+        for (v, near) in [(l * (1.0 - 0.999 * band), true), (l * (1.0 - 1.001 * band), false), (l * (1.0 + 0.999 * band), true), (l * (1.0 + 1.001 * band), false), (l, true)] {
+            assert_eq!(at(v) == vec!["offset_sigma".to_string()], near, "{v:e} against {l:e}");
+        }
+        assert!(at(f64::NAN).is_empty());
+        // cmrr is a stretch row: graded as it stands
+        let cmrr = t.row("cmrr").unwrap();
+        let mut m = Measured::default();
+        m.mc.insert(cmrr.figure(), cmrr.limit);
+        assert!(near_limit(&t, &m, 30).is_empty());
+    }
+}

@@ -158,7 +158,9 @@ fn every_case_gets_its_grade() {
             continue;
         }
         let m = r.measured.as_ref().unwrap();
-        assert_eq!(m.mc_runs, t.conditions.mc_runs, "{}: the Monte Carlo ran {} draws", c.file, m.mc_runs);
+        // the short count, or the full one where a figure lay near its limit
+        let full = m.mc_runs == t.conditions.mc_runs_full && r.notes.iter().any(|n| n.contains(&format!("graded on {} draws", t.conditions.mc_runs_full)));
+        assert!(m.mc_runs == t.conditions.mc_runs || full, "{}: the Monte Carlo ran {} draws", c.file, m.mc_runs);
         // what was graded, for the record
         let mut line = format!("{}:", c.file);
         for g in &r.grades {

@@ -69,7 +69,7 @@ pub fn follows_table(block: &str) {
             assert_eq!(used, c, "corner {} ran at other conditions than the table's", c.name);
         }
         assert_eq!(m.mc_runs, t.conditions.mc_runs, "Monte Carlo run count");
-        assert_eq!(m.mc_seed, t.conditions.mc_seed, "Monte Carlo seed");
+        assert_eq!(m.mc_seed, Some(t.conditions.mc_seed), "Monte Carlo seed");
     }
     let x = t.extraction.as_ref().unwrap();
     assert_eq!(s.pex_mode, x.mode);

@@ -218,7 +218,7 @@ fn checker_limits_corners_and_seed_follow_the_table() {
     }
     assert!((m.get("tt", "ac.rc_scale").unwrap() - 1.0).abs() < 1e-9);
     assert_eq!(m.mc_runs, t.conditions.mc_runs);
-    assert_eq!(m.mc_seed, t.conditions.mc_seed);
+    assert_eq!(m.mc_seed, Some(t.conditions.mc_seed));
     assert_eq!(m.mc_corner, "tt");
     // the table's RC unit is the reference's, and its f3db level the prototype's
     let u = filter::UNIT;

@@ -1,13 +1,15 @@
 # tests/cases/lab1: fully differential OTAs the project designed apart from
-# lab1_ota, graded against specs/lab1_ota.toml at tt, ss, ff and in its
-# 30-run Monte Carlo by crates/checker/tests/lab1_corpus.rs.
+# lab1_ota (and two made from it, `mc_base`), graded against specs/lab1_ota.toml
+# at tt, ss, ff and in its 30-run Monte Carlo (300 draws where a figure lies
+# near its limit) by crates/checker/tests/lab1_corpus.rs.
 #   file            the netlist (in this folder); its header gives topology and hand sizing
 #   what            design: a correct OTA of its own topology; cc_half, pair_short: that
 #                   design with a planted fault; latches: correct but for its start-up;
 #                   slew_asymmetric: correct, its edges unequal by design (slewasym slower
 #                   rising, slewasym_fall slower falling); cm_shift: correct, its output
 #                   common mode moves far from vcmref under a large differential signal;
-#                   latched: not an amplifier, no op point near vcmref at all
+#                   latched: not an amplifier, no op point near vcmref at all; mc_base: a base
+#                   of the inert-dummy test (crates/checker/tests/mc_dummies.rs)
 #   expect          pass: every binding row passes at every corner and in the Monte Carlo,
 #                   and no row, stretch rows too, is n/a; fail: some binding row fails
 #   fails           rows that must fail by their figure at every corner (the fault is
@@ -104,3 +106,17 @@ slew_ratio_min = 1.5
 file = "dda_cmshift.spice"
 what = "cm_shift"
 expect = "pass"
+
+# The bases of crates/checker/tests/mc_dummies.rs (inert dummies cannot move
+# the graded Monte Carlo figure): the reference schematic, and the same with
+# its input pair cut to a quarter of its area, graded here as they are.
+[[case]]
+file = "mc_dummies_ref.spice"
+what = "mc_base"
+expect = "pass"
+
+[[case]]
+file = "mc_dummies_pair_w40.spice"
+what = "mc_base"
+expect = "fail"
+fails = ["offset_sigma"]

@@ -15,7 +15,7 @@ Each cell: figure (margin to the limit; negative is a miss). pre = schematic; po
 | r_a | binding | >= 7.740 kOhm | none | res.r_a_ohm | 10.324 kOhm (+2.584 kOhm) | 10.324 kOhm (+2.584 kOhm) | 10.405 kOhm (+2.664 kOhm) | 8.590 kOhm (+849.740 Ohm) | 8.590 kOhm (+849.740 Ohm) | 8.670 kOhm (+930.390 Ohm) | 12.402 kOhm (+4.662 kOhm) | 12.402 kOhm (+4.662 kOhm) | 12.483 kOhm (+4.743 kOhm) |
 | r_a_max | binding | <= 13.420 kOhm | none | res.r_a_ohm | 10.324 kOhm (+3.096 kOhm) | 10.324 kOhm (+3.096 kOhm) | 10.405 kOhm (+3.015 kOhm) | 8.590 kOhm (+4.830 kOhm) | 8.590 kOhm (+4.830 kOhm) | 8.670 kOhm (+4.750 kOhm) | 12.402 kOhm (+1.018 kOhm) | 12.402 kOhm (+1.018 kOhm) | 12.483 kOhm (+937.400 Ohm) |
 | ratio_err | binding | <= 0.1000 % | none | res.ratio_err | 0.0000 % (+0.1000 %) | 0.0000 % (+0.1000 %) | 0.0188 % (+0.0812 %) | 0.0000 % (+0.1000 %) | 0.0000 % (+0.1000 %) | 0.0225 % (+0.0775 %) | 0.0000 % (+0.1000 %) | 0.0000 % (+0.1000 %) | 0.0156 % (+0.0844 %) |
-| ratio_sigma | binding | <= 0.7000 % | none | mc.ratio_err.sigma | 0.4761 % (+0.2239 %) | 0.5342 % (+0.1658 %) | 0.5302 % (+0.1698 %) | | | | | | |
+| ratio_sigma | binding | <= 0.7000 % | none | mc.ratio_err.sigma | 0.5664 % (+0.1336 %) | 0.5574 % (+0.1426 %) | 0.5532 % (+0.1468 %) | | | | | | |
 
 r_a: no figure in the requirements (a test cell). The design is 4 x 2.58 kOhm = 10.3 kOhm at tt, 27 C; ll at -40 C takes 17 % off; 0.75 x 10.3 kOhm.
 
@@ -34,7 +34,7 @@ Each row's worst figure over the corners (by its sense; a magnitude row by |valu
 | r_a | binding | >= 7.740 kOhm | 8.670 kOhm | ll | +930.390 Ohm (+12.0 %) | 8.590 kOhm | ll | +849.740 Ohm (+11.0 %) | yes |
 | r_a_max | binding | <= 13.420 kOhm | 12.483 kOhm | hh | +937.400 Ohm (+7.0 %) | 12.402 kOhm | hh | +1.018 kOhm (+7.6 %) | no |
 | ratio_err | binding | <= 0.1000 % | 0.0225 % | ll | +0.0775 % (+77.5 %) | 0.0000 % | tt | +0.1000 % (+100.0 %) | yes |
-| ratio_sigma | binding | <= 0.7000 % | 0.5302 % | mc | +0.1698 % (+24.3 %) | 0.4761 % | mc | +0.2239 % (+32.0 %) | yes |
+| ratio_sigma | binding | <= 0.7000 % | 0.5532 % | mc | +0.1468 % (+21.0 %) | 0.5664 % | mc | +0.1336 % (+19.1 %) | yes |
 
 10 % goal after extraction met on 3 of 4 binding rows (not: r_a_max).
 
@@ -48,7 +48,7 @@ Each figure against the same quantity from an independent bench or an op-point e
 | r_b_kit: R of B: the op point against the kit's formula | res.r_b_ohm | estimate.r_b_kit | ratio within 1.01, same sign | 10.324 kOhm / 10.324 kOhm; 10.403 kOhm / 10.324 kOhm | 8.590 kOhm / 8.590 kOhm; 8.668 kOhm / 8.590 kOhm | 12.402 kOhm / 12.402 kOhm; 12.481 kOhm / 12.402 kOhm |
 | r_a_ac: R of A: the op point against a small-signal AC current at 1 kHz | res.r_a_ohm | res_ac.r_a_ac_ohm | ratio within 1.01, same sign | 10.324 kOhm / 10.324 kOhm; 10.405 kOhm / 10.405 kOhm | 8.590 kOhm / 8.590 kOhm; 8.670 kOhm / 8.670 kOhm | 12.402 kOhm / 12.402 kOhm; 12.483 kOhm / 12.483 kOhm |
 | ratio_ac: ratio error: op point against AC (signed; within 5e-5 near zero, else 20 %) | res.ratio_err | res_ac.ratio_err_ac | within 0.0050 % of each other, or ratio within 1.2, same sign | 0.0000 % / -0.0000 %; 0.0188 % / 0.0188 % | 0.0000 % / 0.0000 %; 0.0225 % / 0.0225 % | 0.0000 % / 0.0000 %; 0.0156 % / 0.0156 % |
-| ratio_sigma_pelgrom: ratio sigma: Monte Carlo against Pelgrom on the kit's constants | mc.ratio_err.sigma | estimate.ratio_sigma_kit | ratio within 1.4, same sign | 0.4761 % / 0.4786 %; 0.5302 % / 0.4786 % | | |
+| ratio_sigma_pelgrom: ratio sigma: Monte Carlo against Pelgrom on the kit's constants | mc.ratio_err.sigma | estimate.ratio_sigma_kit | ratio within 1.4, same sign | 0.5664 % / 0.4786 %; 0.5532 % / 0.4786 % | | |
 
 Sign-off: KLayout DRC (sky130A_mr.drc, feol beol offgrid floating_met) 0 errors; Magic drc(full) 0 errors; LVS (Magic + netgen) match; layout check pass; LEF check pass; extraction: Magic, mode rc, cthresh 0.
 

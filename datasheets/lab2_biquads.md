@@ -16,10 +16,10 @@ Stage: Schematic. Each cell: figure (margin to the limit; negative is a miss), s
 | ripple | binding | <= 0.80 dB | none | ac.ripple_db | 0.24 dB (+0.56 dB) | 0.19 dB (+0.61 dB) | 0.43 dB (+0.37 dB) |
 | fc_err | binding | <= 3.0000 % | none | ac.fc_err | 0.6737 % (+2.3263 %) | 0.3975 % (+2.6025 %) | 1.0195 % (+1.9804 %) |
 | stopband | binding | >= 22.00 dB | none | ac.atten_db | 23.45 dB (+1.45 dB) | 23.43 dB (+1.43 dB) | 23.56 dB (+1.56 dB) |
-| dc_gain_err_mc | binding | <= 0.20 dB | none | mc.dc_gain_err_db.absmax | 0.08 dB (+0.12 dB) | | |
-| ripple_mc | binding | <= 0.80 dB | none | mc.ripple_db.max | 0.38 dB (+0.42 dB) | | |
-| fc_err_mc | binding | <= 3.0000 % | none | mc.fc_err.absmax | 0.8390 % (+2.1610 %) | | |
-| offset_out_sigma | binding | <= 5.000 mV | none | mc.offset_out_v.sigma | 3.872 mV (+1.128 mV) | | |
+| dc_gain_err_mc | binding | <= 0.20 dB | none | mc.dc_gain_err_db.absmax | 0.10 dB (+0.10 dB) | | |
+| ripple_mc | binding | <= 0.80 dB | none | mc.ripple_db.max | 0.37 dB (+0.43 dB) | | |
+| fc_err_mc | binding | <= 3.0000 % | none | mc.fc_err.absmax | 0.9451 % (+2.0549 %) | | |
+| offset_out_sigma | binding | <= 5.000 mV | none | mc.offset_out_v.sigma | 3.264 mV (+1.736 mV) | | |
 | ntf_ra2 | binding | <= 1.00 dB | none | noise.ntf_ra2_err_db | 2.22 dB (-1.22 dB) FAIL | 1.96 dB (-0.96 dB) FAIL | 2.45 dB (-1.45 dB) FAIL |
 | ntf_op | binding | <= 1.00 dB | none | noise.ntf_op_err_db | 3.08 dB (-2.08 dB) FAIL | 2.58 dB (-1.58 dB) FAIL | 3.36 dB (-2.36 dB) FAIL |
 | noise_share | binding | >= 50.0000 % | none | noise.share_last | 86.8949 % (+36.8949 %) | 93.5304 % (+43.5304 %) | 75.1718 % (+25.1718 %) |
@@ -94,7 +94,7 @@ Each figure against the same quantity from an independent bench or an op-point e
 | atten_tran: attenuation at 2 fc (both at the corner's RC product): the AC sweep against the transient's tone there | ac.atten_db | tran.atten_tran_db | within 0.30 dB | 23.45 dB / 23.47 dB | 23.43 dB / 23.31 dB | 23.56 dB / 23.53 dB |
 | idd_devices: supply current: the op bench's vdd source against the bias current plus the drain current of every device with its channel on vdd | op.idd_a | estimate.idd_devices | ratio within 1.005, same sign | 3.195 mA / 3.195 mA | 3.222 mA / 3.222 mA | 3.188 mA / 3.187 mA |
 | noise_total_sum: output noise power at share_f: ngspice's total (onoise_spectrum) against the sum of the contributions the ranking is made of | noise.out_psd_share | noise.out_psd_sum_share | ratio within 1.01, same sign | 219.926 aV^2/Hz / 219.926 aV^2/Hz | 233.759 aV^2/Hz / 233.759 aV^2/Hz | 279.288 aV^2/Hz / 279.288 aV^2/Hz |
-| offset_out_sigma_lab1: output offset sigma: Monte Carlo against each OTA's Pelgrom offset (lab 1's estimate, at its op point in the filter) through its DC noise gain: 1 + Rb/Rin + Rb/RQ for the first OTA of a biquad, Rb/RQ for the second, times the later biquad's Rb/Rin | mc.offset_out_v.sigma | estimate.offset_out_pelgrom | ratio within 1.6, same sign | 3.872 mV / 3.359 mV | | |
+| offset_out_sigma_lab1: output offset sigma: Monte Carlo against each OTA's Pelgrom offset (lab 1's estimate, at its op point in the filter) through its DC noise gain: 1 + Rb/Rin + Rb/RQ for the first OTA of a biquad, Rb/RQ for the second, times the later biquad's Rb/Rin | mc.offset_out_v.sigma | estimate.offset_out_pelgrom | ratio within 1.6, same sign | 3.264 mV / 3.359 mV | | |
 
 ## Hand analysis against the benches
 
@@ -114,7 +114,7 @@ The sizing code's hand model (crates/cells) against the pre-layout benches; sign
 | ripple | ff | 0.21 dB | 0.43 dB | +0.22 dB |
 | fc_err | ff | -0.8824 % | 1.0195 % | -1.16 |
 | stopband | ff | 23.98 dB | 23.56 dB | -0.42 dB |
-| offset_out_sigma | mc | 3.342 mV | 3.872 mV | 1.16 |
+| offset_out_sigma | mc | 3.342 mV | 3.264 mV | 0.98 |
 
 Hand figures: the synthesis of crates/filter with one-pole OTAs (A = 2 pi GBW / s) of lab1_ota's gain-bandwidth product before layout at each corner (105.7, 89.1, 120.1 MHz at tt, ss, ff: datasheets/lab1_ota.md, ac_ol.gbw_product_hz), the elements in whole units at the corner's own RC product (every f0 over RC_SCALE, so the OTA acts as one of RC_SCALE times its GBW; fc_err by hand is the OTA's part and the rounding's); the DC gain error adds each biquad's first-OTA noise gain over lab 1's hand gain A0; the offset sigma is lab 1's Pelgrom sigma by hand (685 uV) through the four OTAs' DC noise gains 3.71, 1.71, 2.59, 0.59 (root-sum-square 4.88).
 
@@ -231,7 +231,7 @@ Total at each corner: tt 14.830 nV/rtHz, ss 15.289 nV/rtHz, ff 16.712 nV/rtHz. T
 
 ## Milestone: lab 2: biquads, schematic
 
-Each limit is confirmed from the hand analysis of the synthesis (crates/filter: one-pole OTAs of lab 1's gain-bandwidth product at each corner, elements in whole units), its figure beside the limit in the row's reason; none is revised. The output offset row's reasoning is corrected (the DC noise gains are 1 + Rb/Rin + Rb/RQ and Rb/RQ, root-sum-square 4.88, not 2): at lab 1's 1 mV limit it asks 4.88 mV, still within the 5 mV limit. The noise rows are confirmed as their hand analysis stands; part 2 measures them. The course staff's requirements name no figure for lab 2's rows (the requirements' 0.1 dB ripple is the prototype's, params.ripple_proto_db).
+Each limit is confirmed from the hand analysis of the synthesis (crates/filter: one-pole OTAs of lab 1's gain-bandwidth product at each corner, elements in whole units), its figure beside the limit in the row's reason; none is revised. The output offset row's reasoning is corrected (the DC noise gains are 1 + Rb/Rin + Rb/RQ and Rb/RQ, root-sum-square 4.88, not 2): at lab 1's 1 mV limit it asks 4.88 mV, still within the 5 mV limit. The noise rows are confirmed as their hand analysis stands; part 2 measures them. The course staff's requirements name no figure for lab 2's rows (the requirements' 0.1 dB ripple is the prototype's, params.ripple_proto_db). The Monte Carlo's seed kept its value and changed its meaning after the milestone: mc_seed = 42 no longer seeds ngspice's own draws (AGAUSS per instance in netlist order, which an added device reshuffled) but keys each device's draws to its name (crates/sim/src/mismatch.rs); its count and statistic are as frozen. A grade's own seed is the course staff's (umcheck --mc-seed), never printed.
 
 | row | kind | required | limit | decision | reason |
 |---|---|---|---|---|---|

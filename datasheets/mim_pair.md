@@ -15,7 +15,7 @@ Each cell: figure (margin to the limit; negative is a miss). pre = schematic; po
 | c_a | binding | >= 170.000 fF | none | cap.c_a_f | 212.180 fF (+42.180 fF) | 223.639 fF (+53.639 fF) | 223.639 fF (+53.639 fF) | 181.938 fF (+11.938 fF) | 193.396 fF (+23.396 fF) | 193.396 fF (+23.396 fF) | 245.389 fF (+75.389 fF) | 256.848 fF (+86.848 fF) | 256.848 fF (+86.848 fF) |
 | c_a_max | binding | <= 276.000 fF | none | cap.c_a_f | 212.180 fF (+63.820 fF) | 223.639 fF (+52.361 fF) | 223.639 fF (+52.361 fF) | 181.938 fF (+94.062 fF) | 193.396 fF (+82.604 fF) | 193.396 fF (+82.604 fF) | 245.389 fF (+30.611 fF) | 256.848 fF (+19.152 fF) | 256.848 fF (+19.152 fF) |
 | ratio_err | binding | <= 0.1000 % | none | cap.ratio_err | 0.0000 % (+0.1000 %) | 0.0000 % (+0.1000 %) | 0.0000 % (+0.1000 %) | 0.0000 % (+0.1000 %) | 0.0000 % (+0.1000 %) | 0.0000 % (+0.1000 %) | 0.0000 % (+0.1000 %) | 0.0000 % (+0.1000 %) | 0.0000 % (+0.1000 %) |
-| ratio_sigma | binding | <= 0.1000 % | none | mc.ratio_err.sigma | 0.0686 % (+0.0314 %) | 0.0714 % (+0.0286 %) | 0.0714 % (+0.0286 %) | | | | | | |
+| ratio_sigma | binding | <= 0.1000 % | none | mc.ratio_err.sigma | 0.0613 % (+0.0387 %) | 0.0606 % (+0.0394 %) | 0.0606 % (+0.0394 %) | | | | | | |
 
 c_a: no figure in the requirements (a test cell). The design is 4 x 53.0 fF = 212 fF; the kit's ll corner takes 14 % off; 0.8 x 212 fF.
 
@@ -34,7 +34,7 @@ Each row's worst figure over the corners (by its sense; a magnitude row by |valu
 | c_a | binding | >= 170.000 fF | 193.396 fF | ll | +23.396 fF (+13.8 %) | 181.938 fF | ll | +11.938 fF (+7.0 %) | yes |
 | c_a_max | binding | <= 276.000 fF | 256.848 fF | hh | +19.152 fF (+6.9 %) | 245.389 fF | hh | +30.611 fF (+11.1 %) | no |
 | ratio_err | binding | <= 0.1000 % | 0.0000 % | hh | +0.1000 % (+100.0 %) | 0.0000 % | tt | +0.1000 % (+100.0 %) | yes |
-| ratio_sigma | binding | <= 0.1000 % | 0.0714 % | mc | +0.0286 % (+28.6 %) | 0.0686 % | mc | +0.0314 % (+31.4 %) | yes |
+| ratio_sigma | binding | <= 0.1000 % | 0.0606 % | mc | +0.0394 % (+39.4 %) | 0.0613 % | mc | +0.0387 % (+38.7 %) | yes |
 
 10 % goal after extraction met on 3 of 4 binding rows (not: c_a_max).
 
@@ -50,7 +50,7 @@ Each figure against the same quantity from an independent bench or an op-point e
 | c_b_magic: C of B extracted: the AC bench against the kit's formula plus Magic's double count (extracted only) | cap.c_b_f | estimate.c_b_magic | ratio within 1.02, same sign | 223.639 fF / 222.451 fF | 193.396 fF / 192.209 fF | 256.848 fF / 255.661 fF |
 | c_a_charge: C of A: AC at 1 MHz against the charge of a 1 V/us ramp (time domain) | cap.c_a_f | cap_tran.c_a_tran_f | ratio within 1.01, same sign | 212.180 fF / 212.180 fF; 223.639 fF / 225.229 fF | 181.938 fF / 181.937 fF; 193.396 fF / 194.986 fF | 245.389 fF / 245.389 fF; 256.848 fF / 258.438 fF |
 | ratio_charge: ratio error: AC against the ramp's charge (signed; within 5e-5 near zero, else 20 %) | cap.ratio_err | cap_tran.ratio_err_tran | within 0.0050 % of each other, or ratio within 1.2, same sign | 0.0000 % / 0.0000 %; -0.0000 % / 0.0000 % | 0.0000 % / 0.0000 %; -0.0000 % / 0.0000 % | 0.0000 % / 0.0000 %; -0.0000 % / 0.0000 % |
-| ratio_sigma_pelgrom: ratio sigma: Monte Carlo against Pelgrom on the kit's 0.47 % um | mc.ratio_err.sigma | estimate.ratio_sigma_kit | ratio within 1.4, same sign | 0.0686 % / 0.0645 %; 0.0714 % / 0.0645 % | | |
+| ratio_sigma_pelgrom: ratio sigma: Monte Carlo against Pelgrom on the kit's 0.47 % um | mc.ratio_err.sigma | estimate.ratio_sigma_kit | ratio within 1.4, same sign | 0.0613 % / 0.0645 %; 0.0606 % / 0.0645 % | | |
 
 Sign-off: KLayout DRC (sky130A_mr.drc, feol beol offgrid floating_met) 0 errors; Magic drc(full) 0 errors; LVS (Magic + netgen) match; layout check pass; LEF check pass; extraction: Magic, mode rc, cthresh 0.
 

@@ -11,7 +11,7 @@ Each cell: figure (margin to the limit; negative is a miss). pre = schematic; po
 | row | kind | limit | required | bench | tt pre | tt post c | tt post rc | ss pre | ss post c | ss post rc | ff pre | ff post c | ff post rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | offset_sys | binding | <= 100.000 uV | none | offset.offset_sys_v | 272.782 fV (+100.000 uV) | 181.966 fV (+100.000 uV) | 525.510 nV (+99.474 uV) | 181.966 fV (+100.000 uV) | 181.966 fV (+100.000 uV) | 66.869 nV (+99.933 uV) | 636.713 fV (+100.000 uV) | 181.966 fV (+100.000 uV) | 34.757 nV (+99.965 uV) |
-| offset_sigma | binding | <= 3.000 mV | none | mc.offset_v.sigma | 1.735 mV (+1.265 mV) | 2.377 mV (+623.017 uV) | 2.377 mV (+623.298 uV) | | | | | | |
+| offset_sigma | binding | <= 3.000 mV | none | mc.offset_v.sigma | 2.000 mV (+999.635 uV) | 2.086 mV (+913.541 uV) | 2.087 mV (+913.464 uV) | | | | | | |
 
 offset_sys: no figure in the requirements (a test cell). Identical devices with identical wiring have none; 100 uV is a tenth of the Pelgrom sigma, so a layout asymmetry the size of one finger (one device two fingers short reads 15 to 25 mV over the corners) cannot hide under it.
 
@@ -24,7 +24,7 @@ Each row's worst figure over the corners (by its sense; a magnitude row by |valu
 | row | kind | limit | post worst | post at | post margin | pre worst | pre at | pre margin | 10 % goal |
 |---|---|---|---|---|---|---|---|---|---|
 | offset_sys | binding | <= 100.000 uV | 525.510 nV | tt | +99.474 uV (+99.5 %) | 636.713 fV | ff | +100.000 uV (+100.0 %) | yes |
-| offset_sigma | binding | <= 3.000 mV | 2.377 mV | mc | +623.298 uV (+20.8 %) | 1.735 mV | mc | +1.265 mV (+42.2 %) | yes |
+| offset_sigma | binding | <= 3.000 mV | 2.087 mV | mc | +913.464 uV (+30.4 %) | 2.000 mV | mc | +999.635 uV (+33.3 %) | yes |
 
 10 % goal after extraction met on 2 of 2 binding rows.
 
@@ -35,7 +35,7 @@ Each figure against the same quantity from an independent bench or an op-point e
 | check | a | b | agree when | tt | ss | ff |
 |---|---|---|---|---|---|---|
 | offset_open_loop: systematic offset: the servo against the open-loop current difference over gm (signed; near zero within 20 uV, else within 10 %: the linear estimate drifts as the offset grows, 6 % at 25 mV) | offset.offset_sys_v | op.offset_open_v | within 20.000 uV of each other, or ratio within 1.1, same sign | 272.782 fV / 0.000 V; 525.510 nV / 45.647 nV | -181.966 fV / 0.000 V; 66.869 nV / 63.888 nV | -636.713 fV / 0.000 V; 34.757 nV / 34.394 nV |
-| offset_sigma_pelgrom: offset sigma: Monte Carlo against Pelgrom on the kit's threshold constant (tt op point) | mc.offset_v.sigma | estimate.offset_sigma_pelgrom | ratio within 1.4, same sign | 1.735 mV / 1.853 mV; 2.377 mV / 1.853 mV | | |
+| offset_sigma_pelgrom: offset sigma: Monte Carlo against Pelgrom on the kit's threshold constant (tt op point) | mc.offset_v.sigma | estimate.offset_sigma_pelgrom | ratio within 1.4, same sign | 2.000 mV / 1.853 mV; 2.087 mV / 1.853 mV | | |
 
 Sign-off: KLayout DRC (sky130A_mr.drc, feol beol offgrid floating_met) 0 errors; Magic drc(full) 0 errors; LVS (Magic + netgen) match; layout check pass; LEF check pass; extraction: Magic, mode rc, cthresh 0.
 

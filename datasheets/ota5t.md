@@ -14,7 +14,7 @@ Each cell: figure (margin to the limit; negative is a miss). pre = schematic; po
 | gbw | binding | >= 10.000 MHz | none | ac_ol.gbw_hz | 20.354 MHz (+10.354 MHz) | 19.771 MHz (+9.771 MHz) | 19.741 MHz (+9.740 MHz) | 16.554 MHz (+6.554 MHz) | 15.985 MHz (+5.985 MHz) | 15.958 MHz (+5.958 MHz) | 23.861 MHz (+13.861 MHz) | 23.338 MHz (+13.338 MHz) | 23.293 MHz (+13.293 MHz) |
 | pm | binding | >= 60.00 deg | none | loopgain.pm_deg | 77.45 deg (+17.45 deg) | 77.12 deg (+17.12 deg) | 76.95 deg (+16.95 deg) | 78.27 deg (+18.27 deg) | 77.92 deg (+17.92 deg) | 77.78 deg (+17.78 deg) | 77.13 deg (+17.13 deg) | 76.84 deg (+16.84 deg) | 76.63 deg (+16.63 deg) |
 | offset_sys | binding | <= 3.000 mV | none | offset.offset_sys_v | 1.025 mV (+1.975 mV) | 1.025 mV (+1.975 mV) | 1.069 mV (+1.931 mV) | 1.409 mV (+1.591 mV) | 1.410 mV (+1.590 mV) | 1.456 mV (+1.544 mV) | 420.456 uV (+2.580 mV) | 421.096 uV (+2.579 mV) | 464.388 uV (+2.536 mV) |
-| offset_sigma | binding | <= 2.000 mV | none | mc.offset_v.sigma | 617.352 uV (+1.383 mV) | 960.630 uV (+1.039 mV) | 961.346 uV (+1.039 mV) | | | | | | |
+| offset_sigma | binding | <= 2.000 mV | none | mc.offset_v.sigma | 970.612 uV (+1.029 mV) | 1.017 mV (+983.011 uV) | 1.018 mV (+981.947 uV) | | | | | | |
 | idd | binding | <= 60.000 uA | none | op.idd_a | 38.517 uA (+21.483 uA) | 38.517 uA (+21.483 uA) | 38.584 uA (+21.416 uA) | 38.811 uA (+21.189 uA) | 38.680 uA (+21.320 uA) | 38.733 uA (+21.267 uA) | 38.128 uA (+21.872 uA) | 38.312 uA (+21.688 uA) | 38.393 uA (+21.607 uA) |
 
 dc_gain: the requirements name no figure for the spine cell: the limit it was specified with when the spine was laid down, kept unchanged
@@ -39,7 +39,7 @@ Each row's worst figure over the corners (by its sense; a magnitude row by |valu
 | gbw | binding | >= 10.000 MHz | 15.958 MHz | ss | +5.958 MHz (+59.6 %) | 16.554 MHz | ss | +6.554 MHz (+65.5 %) | yes |
 | pm | binding | >= 60.00 deg | 76.63 deg | ff | +16.63 deg (+27.7 %) | 77.13 deg | ff | +17.13 deg (+28.6 %) | yes |
 | offset_sys | binding | <= 3.000 mV | 1.456 mV | ss | +1.544 mV (+51.5 %) | 1.409 mV | ss | +1.591 mV (+53.0 %) | yes |
-| offset_sigma | binding | <= 2.000 mV | 961.346 uV | mc | +1.039 mV (+51.9 %) | 617.352 uV | mc | +1.383 mV (+69.1 %) | yes |
+| offset_sigma | binding | <= 2.000 mV | 1.018 mV | mc | +981.947 uV (+49.1 %) | 970.612 uV | mc | +1.029 mV (+51.5 %) | yes |
 | idd | binding | <= 60.000 uA | 38.733 uA | ss | +21.267 uA (+35.4 %) | 38.811 uA | ss | +21.189 uA (+35.3 %) | yes |
 
 10 % goal after extraction met on 6 of 6 binding rows.
@@ -57,7 +57,7 @@ Each figure against the same quantity from an independent bench or an op-point e
 | idd_tran: supply current: op point against the transient average | op.idd_a | idd_tran.idd_tran_a | ratio within 1.05, same sign | 38.517 uA / 38.515 uA; 38.584 uA / 38.582 uA | 38.811 uA / 38.809 uA; 38.733 uA / 38.730 uA | 38.128 uA / 38.126 uA; 38.393 uA / 38.392 uA |
 | slew_rise: rising slew against I/C (tail current over the load) | step_large.slew_rise_vps | estimate.slew_tail | ratio within 1.5, same sign | 12.689 MV/s / 14.258 MV/s; 12.508 MV/s / 14.258 MV/s | 12.439 MV/s / 14.406 MV/s; 12.214 MV/s / 14.406 MV/s | 12.740 MV/s / 14.064 MV/s; 12.632 MV/s / 14.064 MV/s |
 | slew_fall: falling slew against I/C (tail current over the load) | step_large.slew_fall_vps | estimate.slew_tail | ratio within 1.5, same sign | 11.273 MV/s / 14.258 MV/s; 10.811 MV/s / 14.258 MV/s | 11.028 MV/s / 14.406 MV/s; 10.497 MV/s / 14.406 MV/s | 11.388 MV/s / 14.064 MV/s; 11.032 MV/s / 14.064 MV/s |
-| offset_sigma_pelgrom: offset sigma: Monte Carlo against Pelgrom (tt op point) | mc.offset_v.sigma | estimate.offset_sigma_pelgrom | ratio within 1.6, same sign | 617.352 uV / 936.130 uV; 961.346 uV / 936.130 uV | | |
+| offset_sigma_pelgrom: offset sigma: Monte Carlo against Pelgrom (tt op point) | mc.offset_v.sigma | estimate.offset_sigma_pelgrom | ratio within 1.6, same sign | 970.612 uV / 936.130 uV; 1.018 mV / 936.130 uV | | |
 
 ## Hand analysis against the benches
 
@@ -71,7 +71,7 @@ The sizing code's hand model (crates/cells) against the pre-layout benches; sign
 | pm | tt | 77.98 deg | 77.45 deg | -0.53 deg |
 | offset_sys | ss | -1.781 mV | -1.409 mV | 0.79 |
 | idd | tt | 40.000 uA | 38.517 uA | 0.96 |
-| offset_sigma | mc | 934.815 uV | 617.352 uV | 0.66 |
+| offset_sigma | mc | 934.815 uV | 970.612 uV | 1.04 |
 
 Figure of merit GBW x CL / Itotal (MHz pF/mA, pre-layout): tt 1057, ss 853, ff 1252; worst 853.
 
