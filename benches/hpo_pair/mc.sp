@@ -1,6 +1,7 @@
 * hpo_pair bench mc: local-mismatch Monte Carlo of the ratio R_A / R_B - 1
-* in one ngspice process (the kit's _mm section: a new draw for every
-* resistor body and head at every `reset`), by res.sp's op point. Fixed seed.
+* in one ngspice process (the kit's _mm section, every resistor body's and
+* head's draw keyed to its device: benches/README.md, "The mismatch Monte
+* Carlo"), by res.sp's op point. Fixed seed.
 * ports: a1 a2 b1 b2 vss
 {{LIB}}
 {{DUT}}

@@ -1,7 +1,8 @@
 * ports: vdd vss ibias inp inn outp outn cmsp cmsn vcmref
 * lab1_ota bench mc: local-mismatch Monte Carlo in one ngspice process (the
-* corner's _mm section, a new threshold draw for every device at every
-* `reset`), fixed seed. Unity feedback, crossed, through two series sources:
+* corner's _mm section, every device's draws keyed to it: benches/README.md,
+* "The mismatch Monte Carlo"), fixed seed. Unity feedback, crossed, through
+* two series sources:
 * inn = outp + Vcp, inp = outn + Vcn; sense ports tied to the outputs.
 * Per draw k:
 *   draw.offset_v.<k> = v(outp) - v(outn) (input offset, unity feedback)

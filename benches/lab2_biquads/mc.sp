@@ -1,8 +1,9 @@
 * ports: vdd vss ibias inp inn outp outn vcmref
 * lab2_biquads bench mc: local-mismatch Monte Carlo in one ngspice process
 * (the corner's _mm section: every fet's threshold, every res_high_po's
-* body and heads and every MIM capacitor draw anew at each `reset`), fixed
-* seed, at tt. Inputs at {{VCM}}, ac +0.5 / -0.5 as the ac bench. Per draw k:
+* body and head and every MIM capacitor draw anew at each draw, keyed to
+* the device: benches/README.md, "The mismatch Monte Carlo"), fixed seed,
+* at tt. Inputs at {{VCM}}, ac +0.5 / -0.5 as the ac bench. Per draw k:
 *   draw.offset_out_v.<k>   v(outp) - v(outn) at the op point, no input
 *   draw.dc_gain_err_db.<k> gain at 100 Hz against 0 dB
 *   draw.ripple_db.<k>      max - min of the gain, 100 Hz to {{FC}} over {{RC_SCALE}}

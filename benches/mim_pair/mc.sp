@@ -1,6 +1,7 @@
 * mim_pair bench mc: local-mismatch Monte Carlo of the ratio C_A / C_B - 1
-* in one ngspice process (the kit's _mm section: a new draw for every
-* capacitor at every `reset`), by cap.sp's AC measurement. Fixed seed.
+* in one ngspice process (the kit's _mm section, every capacitor's draw
+* keyed to it: benches/README.md, "The mismatch Monte Carlo"), by cap.sp's
+* AC measurement. Fixed seed.
 * ports: a1 a2 b1 b2 vss
 {{LIB}}
 {{DUT}}

@@ -1,6 +1,7 @@
 * nquad bench mc: local-mismatch Monte Carlo of the pair's offset in one
-* ngspice process (the kit's _mm section: a new threshold draw for every
-* device at every `reset`), with offset.sp's servo. Fixed seed.
+* ngspice process (the kit's _mm section, every device's threshold draw
+* keyed to it: benches/README.md, "The mismatch Monte Carlo"), with
+* offset.sp's servo. Fixed seed.
 * ports: da db ga gb s vss
 {{LIB}}
 {{DUT}}

@@ -1,6 +1,7 @@
 * ota5t bench mc: local-mismatch Monte Carlo of the input offset in one
-* ngspice process (the kit's _mm section; a new threshold draw for every
-* device at every `reset`), unity feedback, inp at vcm. Fixed seed.
+* ngspice process (the kit's _mm section, every device's threshold draw
+* keyed to it: benches/README.md, "The mismatch Monte Carlo"), unity
+* feedback, inp at vcm. Fixed seed.
 * ports: vdd vss ibias inp inn out
 {{LIB}}
 {{DUT}}

@@ -142,7 +142,7 @@ pub fn check(kit: &kit::Kit, table: &SpecTable, path: &Path, how: Admit, work: &
 /// of the report, which reads the same on every rerun.
 #[allow(clippy::too_many_arguments)]
 pub fn check_run(kit: &kit::Kit, table: &SpecTable, path: &Path, how: Admit, work: &Path, jobs: usize, mc_runs: Option<u32>, purpose: sim::Purpose) -> Result<(Report, Option<sim::RunStats>)> {
-    check_run_mc(kit, table, path, how, work, jobs, McPlan { runs: mc_runs, seed: None }, purpose)
+    check_run_mc(kit, table, path, how, work, jobs, McPlan { runs: mc_runs, ..McPlan::default() }, purpose)
 }
 
 /// How a grade's Monte Carlo runs.
@@ -156,6 +156,20 @@ pub struct McPlan {
     /// value, so that a student's own runs (the table's seed) draw other
     /// numbers than the grade's and a netlist cannot be tuned to them.
     pub seed: Option<u32>,
+    /// a binding figure near its limit is graded on the table's full count
+    /// (`near_limit`): a grade's rule (umcheck). The flow's
+    /// characterization of a reference keeps the table's count (`make mc`
+    /// gives its 300-draw figures): a 300-draw Monte Carlo of lab1_ota's
+    /// R+C netlist alone costs about 2,000 core-seconds, more than CI has.
+    pub full_near_limit: bool,
+}
+
+impl McPlan {
+    /// A grade's plan: the table's count and seed, the full count where a
+    /// binding figure lies near its limit.
+    pub fn grade() -> McPlan {
+        McPlan { full_near_limit: true, ..McPlan::default() }
+    }
 }
 
 /// The relative standard error of a sigma estimated from `n` draws,
@@ -182,11 +196,12 @@ pub fn near_limit(table: &SpecTable, m: &Measured, n: u32) -> Vec<String> {
         .collect()
 }
 
-/// `check_run` with the Monte Carlo's plan: its draws and its seed. With
-/// the table's short count (`runs` unset), a binding Monte Carlo row whose
-/// figure lies near its limit (`near_limit`) makes the checker run the
-/// Monte Carlo again with the table's `mc_runs_full` draws and grade every
-/// Monte Carlo row on those; the report says so.
+/// `check_run` with the Monte Carlo's plan: its draws and its seed. In a
+/// grade (`McPlan::full_near_limit`) with the table's short count (`runs`
+/// unset), a binding Monte Carlo row whose figure lies near its limit
+/// (`near_limit`) makes the checker run the Monte Carlo again with the
+/// table's `mc_runs_full` draws and grade every Monte Carlo row on those;
+/// the report says so.
 #[allow(clippy::too_many_arguments)]
 pub fn check_run_mc(kit: &kit::Kit, table: &SpecTable, path: &Path, how: Admit, work: &Path, jobs: usize, mc: McPlan, purpose: sim::Purpose) -> Result<(Report, Option<sim::RunStats>)> {
     let mc_runs = mc.runs;
@@ -229,7 +244,7 @@ pub fn check_run_mc(kit: &kit::Kit, table: &SpecTable, path: &Path, how: Admit, 
     run.measured.errors.extend(opamp_errors);
     run.measured.extracted = how == Admit::Extracted;
     let ran_mc = run.measured.mc_runs > 0;
-    let near = if mc_runs.is_none() && ran_mc && table.conditions.mc_runs_full > opts.mc_runs { near_limit(table, &run.measured, opts.mc_runs) } else { Vec::new() };
+    let near = if mc.full_near_limit && mc_runs.is_none() && ran_mc && table.conditions.mc_runs_full > opts.mc_runs { near_limit(table, &run.measured, opts.mc_runs) } else { Vec::new() };
     if !near.is_empty() {
         // the Monte Carlo benches alone, with the full count, in a folder
         // of their own (draw k is the same draw in both: keyed by its index)

@@ -57,7 +57,7 @@ fn main() -> ExitCode {
     };
     let how = if a.extracted { checker::Admit::Extracted } else { checker::Admit::KitDevices };
     let jobs = a.jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(2));
-    let (report, stats) = match checker::check_run_mc(&kit, &table, &a.netlist, how, &a.work, jobs, checker::McPlan { runs: a.mc_runs, seed: a.mc_seed }, sim::Purpose::Grade) {
+    let (report, stats) = match checker::check_run_mc(&kit, &table, &a.netlist, how, &a.work, jobs, checker::McPlan { runs: a.mc_runs, seed: a.mc_seed, full_near_limit: true }, sim::Purpose::Grade) {
         Ok(r) => r,
         Err(e) => {
             eprintln!("error: the checker could not run: {e:#}");

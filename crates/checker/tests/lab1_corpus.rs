@@ -151,7 +151,8 @@ fn every_case_gets_its_grade() {
     };
     for c in manifest() {
         let work = base.join(c.file.trim_end_matches(".spice"));
-        let r = checker::check(&k, &t, &corpus().join(&c.file), checker::Admit::KitDevices, &work, jobs(), None, sim::Purpose::Grade).unwrap();
+        // graded as umcheck grades: the full count for a figure near its limit
+        let (r, _) = checker::check_run_mc(&k, &t, &corpus().join(&c.file), checker::Admit::KitDevices, &work, jobs(), checker::McPlan::grade(), sim::Purpose::Grade).unwrap();
         let mut why = Vec::new();
         if let Some(rej) = &r.rejected {
             outcome(&c.file, Some(format!("refused: {rej}")));

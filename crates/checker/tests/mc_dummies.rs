@@ -79,7 +79,7 @@ fn inert_dummies_move_no_graded_figure() {
             std::fs::create_dir_all(&dir).unwrap();
             let net = dir.join(format!("{stem}_{n}.spice"));
             std::fs::write(&net, with_dummies(&text, n)).unwrap();
-            let r = grade(&t, &net, &dir.join("work"), McPlan::default());
+            let r = grade(&t, &net, &dir.join("work"), McPlan::grade());
             let m = r.measured.as_ref().unwrap();
             assert!(m.errors.is_empty(), "{file} + {n}: {:?}", m.errors);
             let (s, draws) = (sigma_of(&r), m.mc_runs);
@@ -108,9 +108,9 @@ fn a_staff_seed_draws_other_numbers_and_is_never_shown() {
     let t = mc_table();
     let net = root().join("tests/cases/lab1/mc_dummies_ref.spice");
     let base = root().join("build/tests/mc_staff_seed");
-    let own = grade(&t, &net, &base.join("own"), McPlan::default());
+    let own = grade(&t, &net, &base.join("own"), McPlan::grade());
     let staff_seed = 8_675_309;
-    let staff = grade(&t, &net, &base.join("staff"), McPlan { runs: None, seed: Some(staff_seed) });
+    let staff = grade(&t, &net, &base.join("staff"), McPlan { seed: Some(staff_seed), ..McPlan::grade() });
     let (mo, ms) = (own.measured.as_ref().unwrap(), staff.measured.as_ref().unwrap());
     assert_eq!(mo.mc_seed, Some(t.conditions.mc_seed));
     assert!(!mo.mc_seed_set);
@@ -136,12 +136,12 @@ fn a_figure_near_its_limit_is_graded_on_the_full_count() {
     let mut t = mc_table();
     let net = root().join("tests/cases/lab1/mc_dummies_ref.spice");
     let base = root().join("build/tests/mc_near_limit");
-    let short = grade(&t, &net, &base.join("short"), McPlan::default());
+    let short = grade(&t, &net, &base.join("short"), McPlan::grade());
     let s = sigma_of(&short);
     let band = checker::sigma_spread(t.conditions.mc_runs);
     let row = t.rows.iter_mut().find(|r| r.id == "offset_sigma").unwrap();
     row.limit = s / (1.0 - band) * 0.99;
-    let r = grade(&t, &net, &base.join("near"), McPlan::default());
+    let r = grade(&t, &net, &base.join("near"), McPlan::grade());
     let m = r.measured.as_ref().unwrap();
     assert_eq!(m.mc_runs, t.conditions.mc_runs_full);
     let text = checker::table_text(&t, &r);

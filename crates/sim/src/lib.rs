@@ -413,6 +413,10 @@ struct Prep {
     /// the Monte Carlo's DUT (`<root>/dut_mc.spice`, every kit device
     /// passed its keyed numbers) and its include line, when a Monte Carlo runs
     mc_dut: Option<(mismatch::KeyedDut, String)>,
+    /// why the Monte Carlo cannot run with keyed draws (a kit subcircuit
+    /// whose random calls cannot be keyed, a netlist that is not flat):
+    /// none of its benches runs, and its rows get no figure
+    mc_refused: Option<String>,
 }
 
 /// Everything that can be refused is refused here, before any run: a
@@ -491,15 +495,16 @@ fn prepare(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMod
     // The Monte Carlo's section is always the keyed cut (its subcircuits
     // rewritten: crate::mismatch); with the full library for the corners
     // it is written on its own, and where it cannot be, no Monte Carlo runs.
+    let mut mc_refused = None;
     if let Some(s) = mc_section.filter(|s| !lib.keyed.contains(*s)) {
-        let k = models::write_cut_library_keyed(kit, &root.join("models").join(format!("keyed_{s}")), &keyed, &usage, &keyed)
-            .with_context(|| format!("the Monte Carlo's keyed library (section {s}) cannot be written, so no Monte Carlo runs"))?;
-        if let Some(m) = k.unknown.first() {
-            bail!("{m} is not a subcircuit or model that section {s} of the kit's library defines");
+        match models::write_cut_library_keyed(kit, &root.join("models").join(format!("keyed_{s}")), &keyed, &usage, &keyed) {
+            Ok(k) => {
+                lib.sections.extend(k.sections);
+                lib.keyed.extend(k.keyed);
+                lib.keyed_slots.extend(k.keyed_slots);
+            }
+            Err(e) => mc_refused = Some(format!("the Monte Carlo's keyed library (section {s}) cannot be written, so no Monte Carlo runs: {e:#}")),
         }
-        lib.sections.extend(k.sections);
-        lib.keyed.extend(k.keyed);
-        lib.keyed_slots.extend(k.keyed_slots);
     }
     let library_cut_s = t0.elapsed().as_secs_f64();
     notes.push(format!("library: {}{}", lib.path.display(), if lib.cut { " (cut down)" } else { "" }));
@@ -521,19 +526,20 @@ fn prepare(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMod
         };
         osdi_lines.push_str(&format!("pre_osdi {t}\n"));
     }
-    let mc_dut = match mc_section {
-        None => None,
-        Some(_) => {
-            let k = mismatch::keyed_dut(&text, &dut.subckt, &lib.keyed_slots).with_context(|| format!("DUT netlist {}", dut.netlist.display()))?;
-            let p = root.join("dut_mc.spice");
-            if std::fs::read(&p).map(|b| b != k.text.as_bytes()).unwrap_or(true) {
-                std::fs::write(&p, &k.text).with_context(|| format!("cannot write {}", p.display()))?;
+    let mut mc_dut = None;
+    if mc_section.is_some() && mc_refused.is_none() {
+        match mismatch::keyed_dut(&text, &dut.subckt, &lib.keyed_slots) {
+            Ok(k) => {
+                let p = root.join("dut_mc.spice");
+                if std::fs::read(&p).map(|b| b != k.text.as_bytes()).unwrap_or(true) {
+                    std::fs::write(&p, &k.text).with_context(|| format!("cannot write {}", p.display()))?;
+                }
+                mc_dut = Some((k, bench::dut_line(&p)?));
             }
-            let line = bench::dut_line(&p)?;
-            Some((k, line))
+            Err(e) => mc_refused = Some(format!("no Monte Carlo runs: {e:#}")),
         }
-    };
-    Ok(Prep { root, dut_line, devs, wires, corner_benches, mc_benches, lib, notes, library_cut_s, large, common, osdi_lines, mc_dut })
+    }
+    Ok(Prep { root, dut_line, devs, wires, corner_benches, mc_benches, lib, notes, library_cut_s, large, common, osdi_lines, mc_dut, mc_refused })
 }
 
 /// The DUT's text goes verbatim into every deck: refuse what would reach
@@ -680,6 +686,9 @@ pub fn run_one(kit: &Kit, table: &SpecTable, dut: &Dut, corner: &kit::Corner, be
         .get(bench_name)
         .or(p.mc_benches.get(bench_name))
         .with_context(|| format!("the table of {} names no bench {bench_name}", table.block.name))?;
+    if let Some(why) = &p.mc_refused {
+        bail!("{} {bench_name}: {why}", corner.name);
+    }
     let mut f = fill_for(&p, table, dut, opts, mode, corner, section, mm);
     let deck = deck_for(&p, b, &f, mode)?;
     let job = Job { corner: corner.name.clone(), bench: bench_name.to_string(), dir: p.root.join(&corner.name).join(bench_name), deck };
@@ -785,7 +794,10 @@ pub fn run(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMod
             jobs.push(Job { corner: c.name.clone(), bench: name.clone(), dir: p.root.join(&c.name).join(name), deck: deck_for(&p, b, &f, mode)? });
         }
     }
-    if let (Some(c), true) = (&mcc, with_mc) {
+    if let Some(why) = &p.mc_refused {
+        m.errors.push(format!("{MC}: {why}"));
+    }
+    if let (Some(c), true, None) = (&mcc, with_mc, &p.mc_refused) {
         let f = fill_for(&p, table, dut, opts, mode, c, c.section(true), true);
         for (name, b) in &p.mc_benches {
             jobs.push(Job { corner: MC.into(), bench: name.clone(), dir: p.root.join(MC).join(name), deck: deck_for(&p, b, &f, mode)? });

@@ -3,7 +3,8 @@
 //! combined library:
 //! - the spine OTA through the runner (`sim::run_one`): an op point (supply
 //!   current and every device's op point) and the open-loop AC at two
-//!   corners, and the Monte Carlo draws with the same seed;
+//!   corners, and the Monte Carlo draws with the same seed (the Monte
+//!   Carlo's section is the keyed cut in both: crates/sim/src/mismatch.rs);
 //! - the spine OTA with a MIM capacitor and a res_high_po_0p35 added,
 //!   through the runner: it gets the cut library (it once fell back to the
 //!   full one), with the same op point and AC;
@@ -83,7 +84,12 @@ fn both_on(dut: &sim::Dut, dir: &Path, bench: &str, corner: &str, mc_runs: u32) 
     assert!(deck.contains("/sky130_cut_"), "{deck}");
     assert!(bins_left_out(&deck) > 0, "no bin left out: {deck}");
     let deck = std::fs::read_to_string(dir.join("full").join(corner).join(bench).join("deck.cir")).unwrap();
-    assert!(deck.contains(&kit.model_lib().display().to_string()));
+    if mc_runs == 0 {
+        assert!(deck.contains(&kit.model_lib().display().to_string()));
+    } else {
+        // the Monte Carlo's section is the keyed cut in either mode
+        assert!(deck.contains("/sky130_cut_tt_mm_") && deck.contains("\nalterparam keyed_g"), "{deck}");
+    }
     (a, b)
 }
 

@@ -114,3 +114,55 @@ fn each_device_keeps_the_kit_s_spread() {
     }
     assert!(bad.is_empty(), "{}", bad.join("\n"));
 }
+
+/// Every device family the labs use is keyed in every `_mm` section of
+/// the kit: one number for each MOSFET (its threshold) and MIM capacitor
+/// (its area), two for each res_high_po (head and body, passed on by the
+/// fixed-width subcircuits), and no random call left in a carried
+/// subcircuit. No ngspice.
+#[test]
+fn every_device_family_is_keyed_in_every_mm_section() {
+    let kit = common::kit();
+    let dir = common::build_dir("mc_keyed_sections");
+    let devices = "XMn a b c c sky130_fd_pr__nfet_01v8 L=1 W=10 nf=2\nXMp a b c c sky130_fd_pr__pfet_01v8 L=1 W=10 nf=2\n\
+        XMnl a b c c sky130_fd_pr__nfet_01v8_lvt L=0.5 W=14 nf=2\nXMpl a b c c sky130_fd_pr__pfet_01v8_lvt L=1 W=5 nf=1\n\
+        XC1 a b sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1\n\
+        XR1 a b c sky130_fd_pr__res_high_po_0p35 L=10 mult=1 m=1\nXR2 a b c sky130_fd_pr__res_high_po_0p69 L=10 mult=1 m=1\n\
+        XR3 a b c sky130_fd_pr__res_high_po_1p41 L=10 mult=1 m=1\nXR4 a b c sky130_fd_pr__res_high_po_2p85 L=10 mult=1 m=1\n\
+        XR5 a b c sky130_fd_pr__res_high_po_5p73 L=10 mult=1 m=1\n";
+    let usage = models::kit_usage(devices);
+    let mm: Vec<String> = ["tt", "ss", "ff", "sf", "fs", "ll", "hh", "hl", "lh"].iter().map(|s| format!("{s}_mm")).collect();
+    let lib = models::write_cut_library_keyed(&kit, &dir, &mm, &usage, &mm).unwrap();
+    assert_eq!(lib.keyed, mm.iter().cloned().collect());
+    for name in &usage.names {
+        let want = if name.contains("res_high_po") { 2 } else { 1 };
+        assert_eq!(lib.keyed_slots.get(name), Some(&want), "{name}: {:?}", lib.keyed_slots);
+    }
+    for s in &mm {
+        let text = std::fs::read_to_string(&lib.sections[s]).unwrap();
+        let inc = text.lines().find_map(|l| l.strip_prefix(".include subckts_")).unwrap();
+        let sub = std::fs::read_to_string(dir.join(format!("subckts_{inc}"))).unwrap();
+        let code: Vec<&str> = sub.lines().filter(|l| !l.trim_start().starts_with('*')).collect();
+        assert!(!code.iter().any(|l| l.to_ascii_lowercase().contains("agauss")), "{s}: a random call left");
+        assert!(code.iter().any(|l| l.contains("keyed_z2")), "{s}");
+    }
+    // the DUT's instances take them
+    let dut = format!(".subckt amp a b c\n{devices}.ends amp\n");
+    let k = sim::mismatch::keyed_dut(&dut, "amp", &lib.keyed_slots).unwrap();
+    assert_eq!(k.insts.iter().map(|d| d.slots).sum::<usize>(), 4 + 1 + 2 * 5);
+}
+
+/// A DUT whose kit devices sit inside another subcircuit (not flat: the
+/// checker admits every netlist flat, a direct caller may not) runs no
+/// Monte Carlo and says why: a draw is keyed by a name in one flat
+/// subcircuit. Nothing runs.
+#[test]
+fn a_netlist_that_is_not_flat_runs_no_monte_carlo() {
+    let dir = common::build_dir("mc_keyed_not_flat");
+    let t = spec::SpecTable::load(&common::workspace().join("specs/nquad.toml")).unwrap();
+    let text = ".subckt half d g s b\nXA d g s b sky130_fd_pr__nfet_01v8 W=10 L=1 nf=2 m=1\n.ends half\n.subckt nquad da db ga gb s vss\nX1 da ga s vss half\nX2 db gb s vss half\n.ends nquad\n";
+    let dut = sim::dut_from_text(&dir, "nested.spice", "nquad", text).unwrap();
+    let r = sim::run(&common::kit(), &t, &dut, &RunOpts::new(dir.join("run"), 1, 30), RunMode { purpose: Purpose::MonteCarlo, ..RunMode::default() }).unwrap();
+    assert!(r.measured.errors.iter().any(|e| e.contains("one flat subcircuit")), "{:?}", r.measured.errors);
+    assert!(r.measured.mc.is_empty() && r.stats.processes == 0, "{:?}", r.measured.mc);
+}

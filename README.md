@@ -157,6 +157,25 @@ refused before anything runs). The templates students start from are
 subcircuit the student brings, the instance names the noise rows read;
 its xschem twin from `um xschem lab2_biquads`).
 
+The mismatch Monte Carlo draws each device's numbers keyed to its own name
+in the admitted (flat) netlist, so that a device added or removed moves
+no other device's draws: inert dummies cannot shop a passing sigma
+(benches/README.md, "The mismatch Monte Carlo";
+`crates/checker/tests/mc_dummies.rs`). The draws are keyed by the table's
+`mc_seed` unless the course staff set the grading seed:
+
+    target/debug/umcheck --spec specs/lab1_ota.toml --mc-seed <staff's seed> --work build/check mine.spice
+
+The grade then says that a staff seed was set and never shows it, so a
+student's own runs (the table's seed) draw other numbers than the grade.
+Where a binding Monte Carlo figure of the table's 30 draws lies within the
+spread of a 30-draw sigma (13.1 %) of its limit, on either side, the
+checker runs the Monte Carlo again with the table's `mc_runs_full` (300)
+draws, grades every Monte Carlo row on those, and the grade says so
+(`checker::near_limit`). The flow's characterization of a reference (`um
+build`, its datasheet) keeps the table's 30 draws: `make mc` gives the
+reference's 300-draw figures.
+
 ## What the checker admits
 
 A netlist is admitted, or refused with its line and the reason, before

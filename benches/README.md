@@ -32,7 +32,8 @@ runs whatever the table names and knows no block, bench or device by name.
   | `{{TEMP}}`, `{{VDD}}` | the corner's temperature (C) and supply (V) |
   | `{{PORTS}}`, `{{SUBCKT}}` | the table's port list in order, the subcircuit name |
   | `{{OPS}}` | control lines printing `@@ op.<instance>.<gm,gds,id,vth,vds,vgs,vdsat>` for every MOSFET at the DUT's top level |
-  | `{{MC_RUNS}}`, `{{MC_SEED}}` | Monte Carlo run count and seed |
+  | `{{MC_RUNS}}` | Monte Carlo run count (the loop is `dowhile k < {{MC_RUNS}}`) |
+  | `{{MC_DRAWS}}`, `{{MC_DRAW}}` | a Monte Carlo bench's keyed draws (below, "The mismatch Monte Carlo"): `{{MC_DRAWS}}` on a line of its own before the loop, `{{MC_DRAW}}` at the start of each draw in place of `reset`; a Monte Carlo bench without both is refused |
   | `{{FULL}}` | 1 for the full forms (`--full`), 0 for the short CI forms |
   | `{{KEY}}` | every entry of the table's `[conditions]` and `[params]`, upper-cased (`{{VCM}}`, `{{CLOAD}}`, `{{IBIAS}}`, ...); a `[params]` entry written `[short, full]` takes its short form in CI and its full form with `--full` |
   | `{{COMMON}}` | the absolute path of `benches/common/`, the subcircuits every block's benches share (`.include "{{COMMON}}/dc_cm_helper.sp"`) |
@@ -92,6 +93,43 @@ has one, without a nodeset inside the DUT:
 
 The start-up bench has no helper and no nodeset: it alone judges the plain
 connection (supply and bias ramped from 0, every node from 0 V).
+
+## The mismatch Monte Carlo
+
+A Monte Carlo bench runs its draws in one ngspice process at the corner's
+`_mm` section. The kit draws each device's local mismatch with
+`AGAUSS(0,1.0,1)` inside the device's subcircuit (a MOSFET's threshold, a
+MIM capacitor's area, a res_high_po's head and body), instance by instance
+in netlist order: with ngspice's own draws an inert device added before
+the others hands every later device another number (24 nfets with every
+pin on vss moved a cut-down lab 1 pair's 30-draw offset sigma from
+1.082 mV, fail, to 0.811 mV, pass). So the runner keys each draw to its
+device (`crates/sim/src/mismatch.rs`):
+
+- the `_mm` section's subcircuits are carried with each `AGAUSS(nom, avar,
+  sig)` replaced by `nom + avar/sig * keyed_zK`, `keyed_zK` a parameter of
+  the subcircuit (a subcircuit calling one passes it on: the fixed-width
+  res_high_po's two); every other term of the kit's expression is the
+  kit's, so each device's spread is the kit's
+  (`crates/sim/tests/mc_keyed.rs` holds an nfet pair, two MIM capacitors
+  and two res_high_po to Pelgrom on the kit's constants over 300 draws,
+  beside ngspice's own draws);
+- the Monte Carlo's DUT (`<run root>/dut_mc.spice`) passes each kit device
+  of the flat subcircuit `keyed_zK={keyed_g<i>_K}`, global parameters;
+- `{{MC_DRAWS}}` writes, per device and call, the draws' numbers as a vector
+  (`compose`), each the standard normal that ChaCha20 keyed by the seed
+  gives on the stream of the device's name at the place of (draw, call),
+  to six digits (what ngspice's `$&` carries); `{{MC_DRAW}}` sets draw
+  `k`'s (`alterparam`) and runs `reset`.
+
+Draw `k` of a device is the same whatever else the netlist holds and
+however many draws run (the 300-draw run's first 30 are the 30-draw run's).
+The seed is the table's `mc_seed` for the datasheets and a student's own
+runs; the checker's grade takes the course staff's (`umcheck --mc-seed`),
+which no report shows. A netlist that is not flat (a kit device inside
+another subcircuit) runs no Monte Carlo (the checker admits every netlist
+flat), and a run whose log shows ngspice refusing a keyed line gives no
+draw.
 
 ## Corners with the passives' corner
 
