@@ -123,9 +123,11 @@ fn xschem_schematics_netlist_and_the_reference_grades_as_the_generator() {
     std::fs::write(&gen, sub.to_spice()).unwrap();
     let stock_path = run.join("lab1_ota_xschem.spice");
     std::fs::write(&stock_path, &stock).unwrap();
-    // both graded pre-layout by the checker, a short Monte Carlo each (the
-    // same seed): the printed grades are the same to the last digit
-    let grade = |p: &Path, w: &str| checker::check(&kit(), &t, p, checker::Admit::KitDevices, &run.join(w), flow::jobs().min(2), Some(2), sim::Purpose::Grade).unwrap();
+    // both graded pre-layout by the checker, the table's Monte Carlo each
+    // (the same seed; each device's draws keyed to its name, which xschem
+    // keeps): the printed grades are the same to the last digit. The
+    // table's count, not two draws: a two-draw sigma is no grade to pass.
+    let grade = |p: &Path, w: &str| checker::check(&kit(), &t, p, checker::Admit::KitDevices, &run.join(w), flow::jobs().min(2), None, sim::Purpose::Grade).unwrap();
     let (a, b) = (grade(&gen, "sim_generator"), grade(&stock_path, "sim_xschem"));
     assert!(a.rejected.is_none() && b.rejected.is_none(), "{:?} {:?}", a.rejected, b.rejected);
     let (ma, mb) = (a.measured.as_ref().unwrap(), b.measured.as_ref().unwrap());
