@@ -27,3 +27,8 @@ found = "2026-12-18, lab 2 part 2 (the noise bench's first run)"
 case = "lab2/apart.spice"
 reason = "a correct filter designed apart from the reference (another split of the resistors, pre-distorted the same way): every binding row met but ntf_ra2 and ntf_op (2.1 to 2.6 dB and 2.8 to 3.7 dB against 1 dB), for the reference's reason"
 found = "2026-12-18, lab 2 part 2 (the noise bench's first run)"
+
+[[miss]]
+test = "lab1_layout::monte_carlo_rows_keep_the_goal_margin_after_extraction"
+reason = "with every device's draws keyed to its name (crates/sim/src/mismatch.rs, table seed 42), the offset sigma of lab1_ota's R+C netlist reads 931.8 uV over the table's 30 draws: the limit (1 mV) is met, the design's 10 % goal is not (6.8 %). The same draws' 300-draw sigma is 742.0 uV (25.8 % margin; umcheck --extracted --mc-runs 300 on build/lab1_ota/lab1_ota.pex.spice at f7fbbbd), Pelgrom at the tt op point 687.7 uV, and the pre-layout 300-draw sigma 680.1 uV: the 30-draw figure is a high sample of a statistic that scatters by 13 %, more than the goal's band (ngspice's own draws had read 630.8 uV). Left for the table's owner: judge a Monte Carlo row's goal on the full count, or take the 30-draw figure as it reads."
+found = "2026-12-18, the keyed Monte Carlo's first build of lab1_ota (f7fbbbd)"

@@ -2,9 +2,9 @@
 //! netlist's order: every device's draws are keyed to its own name
 //! (crates/sim/src/mismatch.rs), so inert devices added to a netlist move
 //! no other device's draws. With ngspice's own draws (AGAUSS per instance
-//! in netlist order after one seed) 24 nfets with every pin on vss turned a
-//! failing offset sigma (1.082 mV over 30 draws) into a pass (0.811 mV),
-//! and 1 to 40 of them spread it over 0.81 to 1.42 mV.
+//! in netlist order after one seed) the failing base below read 1.067 mV
+//! over 30 draws, and 0.984 mV, a pass, with 8 nfets with every pin on vss
+//! put first (`umcheck` at 0010dbb); here every count reads the same.
 //!
 //! Lab 1's reference schematic and the same with its input pair cut to
 //! W=40 L=0.5 (tests/cases/lab1/mc_dummies_*.spice, graded whole in the

@@ -19,7 +19,11 @@ Status:
   table on its R+C extraction at tt, ss, ff, in the Monte Carlo and at all
   45 PVT points, every binding row with at least 10 % margin at its worst
   corner (the least: the phase margin, 69.4 deg at ff against 60, 15.7 %;
-  `datasheets/lab1_ota.md`, `um build lab1_ota` at 9e6658e); its table
+  `datasheets/lab1_ota.md`, `um build lab1_ota` at 9e6658e) but, since the
+  Monte Carlo's draws are keyed to the devices, the offset sigma after
+  extraction: 931.8 uV over the table's 30 draws, 6.8 % (742.0 uV, 25.8 %,
+  over 300: a known miss in `tests/cases/misses.toml`; `um build lab1_ota`
+  at dc8b080); its table
   passed the first milestone (limits fixed,
   `specs/milestones/lab1_ota.toml`); handed out as a course would
   (`labs/lab1/README.md`, the lab sheet, its table written from the spec

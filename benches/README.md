@@ -101,10 +101,11 @@ A Monte Carlo bench runs its draws in one ngspice process at the corner's
 `AGAUSS(0,1.0,1)` inside the device's subcircuit (a MOSFET's threshold, a
 MIM capacitor's area, a res_high_po's head and body), instance by instance
 in netlist order: with ngspice's own draws an inert device added before
-the others hands every later device another number (24 nfets with every
-pin on vss moved a cut-down lab 1 pair's 30-draw offset sigma from
-1.082 mV, fail, to 0.811 mV, pass). So the runner keys each draw to its
-device (`crates/sim/src/mismatch.rs`):
+the others hands every later device another number (lab 1's reference
+with its input pair cut to W=40 L=0.5 nf=8, `umcheck` at 0010dbb: a
+30-draw offset sigma of 1.067 mV, fail; with 8 nfets with every pin on vss
+put first, 0.984 mV, pass; with 1, 24 or 40, 1.016, 1.077 and 1.005 mV).
+So the runner keys each draw to its device (`crates/sim/src/mismatch.rs`):
 
 - the `_mm` section's subcircuits are carried with each `AGAUSS(nom, avar,
   sig)` replaced by `nom + avar/sig * keyed_zK`, `keyed_zK` a parameter of
