@@ -151,14 +151,17 @@ fn every_case_gets_its_grade() {
     };
     for c in manifest() {
         let work = base.join(c.file.trim_end_matches(".spice"));
-        let r = checker::check(&k, &t, &corpus().join(&c.file), checker::Admit::KitDevices, &work, jobs(), None, sim::Purpose::Grade).unwrap();
+        // graded as umcheck grades: the full count for a figure near its limit
+        let (r, _) = checker::check_run_mc(&k, &t, &corpus().join(&c.file), checker::Admit::KitDevices, &work, jobs(), checker::McPlan::grade(), sim::Purpose::Grade).unwrap();
         let mut why = Vec::new();
         if let Some(rej) = &r.rejected {
             outcome(&c.file, Some(format!("refused: {rej}")));
             continue;
         }
         let m = r.measured.as_ref().unwrap();
-        assert_eq!(m.mc_runs, t.conditions.mc_runs, "{}: the Monte Carlo ran {} draws", c.file, m.mc_runs);
+        // the short count, or the full one where a figure lay near its limit
+        let full = m.mc_runs == t.conditions.mc_runs_full && r.notes.iter().any(|n| n.contains(&format!("graded on {} draws", t.conditions.mc_runs_full)));
+        assert!(m.mc_runs == t.conditions.mc_runs || full, "{}: the Monte Carlo ran {} draws", c.file, m.mc_runs);
         // what was graded, for the record
         let mut line = format!("{}:", c.file);
         for g in &r.grades {

@@ -19,7 +19,11 @@ Status:
   table on its R+C extraction at tt, ss, ff, in the Monte Carlo and at all
   45 PVT points, every binding row with at least 10 % margin at its worst
   corner (the least: the phase margin, 69.4 deg at ff against 60, 15.7 %;
-  `datasheets/lab1_ota.md`, `um build lab1_ota` at 9e6658e); its table
+  `datasheets/lab1_ota.md`, `um build lab1_ota` at 9e6658e) but, since the
+  Monte Carlo's draws are keyed to the devices, the offset sigma after
+  extraction: 931.8 uV over the table's 30 draws, 6.8 % (742.0 uV, 25.8 %,
+  over 300: a known miss in `tests/cases/misses.toml`; `um build lab1_ota`
+  at dc8b080); its table
   passed the first milestone (limits fixed,
   `specs/milestones/lab1_ota.toml`); handed out as a course would
   (`labs/lab1/README.md`, the lab sheet, its table written from the spec
@@ -175,6 +179,25 @@ refused before anything runs). The templates students start from are
 `labs/lab2/lab2_biquads_template.spice` (the filter's ports, the OTA a
 subcircuit the student brings, the instance names the noise rows read;
 its xschem twin from `um xschem lab2_biquads`).
+
+The mismatch Monte Carlo draws each device's numbers keyed to its own name
+in the admitted (flat) netlist, so that a device added or removed moves
+no other device's draws: inert dummies cannot shop a passing sigma
+(benches/README.md, "The mismatch Monte Carlo";
+`crates/checker/tests/mc_dummies.rs`). The draws are keyed by the table's
+`mc_seed` unless the course staff set the grading seed:
+
+    target/debug/umcheck --spec specs/lab1_ota.toml --mc-seed <staff's seed> --work build/check mine.spice
+
+The grade then says that a staff seed was set and never shows it, so a
+student's own runs (the table's seed) draw other numbers than the grade.
+Where a binding Monte Carlo figure of the table's 30 draws lies within the
+spread of a 30-draw sigma (13.1 %) of its limit, on either side, the
+checker runs the Monte Carlo again with the table's `mc_runs_full` (300)
+draws, grades every Monte Carlo row on those, and the grade says so
+(`checker::near_limit`). The flow's characterization of a reference (`um
+build`, its datasheet) keeps the table's 30 draws: `make mc` gives the
+reference's 300-draw figures.
 
 ## What the checker admits
 
