@@ -26,12 +26,25 @@
 * settled by the end of its half period, or an edge that never crosses its
 * 20 % or 60 % level, is a bench error (@@!) naming the edge, and gives no
 * figure.
+* The output common mode during the step: vcmd = (v(outp) + v(outn))/2 -
+* v(vcmref) over the whole record (the op point at Vod = -0.4 V, both edges,
+* both plateaus), its highest and lowest value (slew_cm_high_v,
+* slew_cm_low_v) and the one of larger magnitude with its sign
+* (slew_cm_dev_v, the vocm_slew row's figure), given once the follower
+* follows and steps by 0.8 V (the checks above), whether or not its edges
+* settle: a design whose common mode swings is graded on it, not refused.
+* Checked against dm_step.sp (another connection and another reading).
 * The op point is the intended one (benches/README.md, "The operating
 * point"); where the DC helper is needed it ramps off before the first
-* edge and never acts in the transient.
+* edge and never acts in the transient; the common mode from t = 0 then
+* includes the helper's quiet time, when it holds the common mode within
+* op_cm_band of vcmref, and the circuit's own after it.
 * Time steps: at most 0.4 ns (the full form, FULL = 1: 0.02 ns); an edge's
 * 20 % to 60 % part lasts about 5 ns. On lab1_ota's R+C extraction at tt
 * (um build at ee8d296) 0.1, 0.2 and 0.4 ns gave slew rates within 0.07 %.
+* The common-mode kick rises within a nanosecond: on lab1_ota's schematic
+* at tt 0.4, 0.2, 0.1 and 0.02 ns gave slew_cm_dev_v = 38.30, 38.14, 38.04
+* and 37.99 mV (0.8 %).
 {{LIB}}
 {{DUT}}
 .option temp={{TEMP}}
@@ -76,6 +89,21 @@ else
   if abs(sw1 - 0.8) > 0.08 or abs(sw2 - 0.8) > 0.08
     echo "@@! slew: the output steps by $&sw1 V (rising) and $&sw2 V (falling) for 0.8 V at the input: the follower does not follow (latched, clipped or not of unity gain)"
     let ok = 0
+  end
+  if ok = 1
+* the output common mode against vcmref over the whole record (the op point
+* at Vod = -0.4 V, both edges, both plateaus): its highest and lowest
+* deviation, and the one of larger magnitude with its sign
+    let vcmd = (v(outp) + v(outn))/2 - v(vcmref)
+    meas tran cmhi max vcmd from=0 to=1000n
+    meas tran cmlo min vcmd from=0 to=1000n
+    let cmdev = cmhi
+    if abs(cmlo) > abs(cmhi)
+      let cmdev = cmlo
+    end
+    echo "@@ slew_cm_high_v=$&cmhi"
+    echo "@@ slew_cm_low_v=$&cmlo"
+    echo "@@ slew_cm_dev_v=$&cmdev"
   end
   if ok = 1 and dh > 0.01*abs(sw1)
     echo "@@! slew: the rising edge has not settled by 515 ns: Vod still moves $&dh V over the last 100 ns (more than 1 % of the step)"

@@ -24,10 +24,11 @@ it is independent of the figure it checks.
 | loopgain_cm.sp | the same probes in phase | `pm_cmfb_deg`, `cm_ugf_hz`, `cm_loop_dc_db` | row pm_cmfb |
 | startup.sp | plain connection, vdd and bias ramped from 0, `uic`, no nodeset, no helper | `startup_vocm_err_v`, `startup_vod_v`; `@@!` if latched | row startup |
 | noise.sp | `.noise` at 10 k, 100 k, 1 MHz, input-referred | `noise_in_v_rthz`, `noise_flicker_in_v_rthz` (3-point fit), `noise_thermal_in_v_rthz` | row noise; check against the baseband LPF paper, section 4, eq. 8 |
-| slew.sp | large differential step, unity follower | `slew_rise_vps`, `slew_fall_vps`, `slew_vps` (the slower), each edge from its own settled plateaus; `@@!` for an edge that does not settle or a follower that does not follow | row slew; edges against each other and I/C |
+| slew.sp | large differential step, unity follower | `slew_rise_vps`, `slew_fall_vps`, `slew_vps` (the slower), each edge from its own settled plateaus; `slew_cm_high_v`, `slew_cm_low_v`, `slew_cm_dev_v` (the output common mode's largest deviation from vcmref over the record, signed); `@@!` for an edge that does not settle or a follower that does not follow | rows slew, vocm_slew; edges against each other and I/C |
 | mc.sp | `_mm` section, `setseed`, `reset` per draw, unity feedback | `draw.offset_v.<k>`, `draw.cmrr_db.<k>`, `draw.psrr_db.<k>`; `@@! draw <k>: op point latched` | rows offset_sigma (sigma), cmrr and psrr (min over the draws); no statistic unless every draw gave a value |
 | settle.sp | small step, unity follower by controlled sources | `gbw_settle_hz` (error area: 1/wu), `gbw_settle_cross_hz`, `pm_settle_cross_deg` (error spectrum) | checks of gbw, the product and pm |
 | cm_step.sp | in-phase step in series with the sense ports | `pm_cmfb_step_deg` (overshoot), `cm_ugf_step_cross_hz`, `pm_cmfb_step_cross_deg` | checks of pm_cmfb and the CM crossing |
+| dm_step.sp | the same large differential step by controlled sources (input common mode held), the output common mode formed by ideal sources | `dm_step_cm_high_v`, `dm_step_cm_low_v`, `dm_step_cm_dev_v` | check of vocm_slew |
 | dc_sweep.sp | open loop, offset found first, 0.1 uV steps | `dc_gain_sweep_db` | check of dc_gain |
 | idd_tran.sp | unity follower, small sine, whole periods | `idd_tran_a` | check of idd |
 
