@@ -43,6 +43,13 @@ every node starts at 0 V, no nodeset, no helper, and the output common-mode
 error after 10 us must be under 50 mV. A fully differential OTA in unity
 feedback has a second, latched state, so give it start-up help.
 
+Sense the MEAN of the outputs, with equal weights: the row vocm_slew grades the
+output common mode while the differential output moves (slew.sp's 0.8 V step in
+unity follower): at most 0.1 V from vcmref over the whole step. A CMFB that
+senses one output, or the two with unequal weights, moves the common mode with
+the differential signal; no row at rest or under a small step sees it, this one
+fails it.
+
 Size it from the hand-out: crates/cells/src/lab1_ota/sizing.rs (GBW from the
 integrator error, baseband LPF paper eq. 7; noise, its eq. 8; gm/ID from benches/gmid/tables).} 200 -500 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -200 -500 0 0 {name=p100 lab=vdd}

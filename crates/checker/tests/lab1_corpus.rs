@@ -3,7 +3,8 @@
 //! apart from lab1_ota, of other topologies, each with its two planted
 //! faults; one that latches on a plain supply ramp; two whose differential
 //! slew differs between its edges by design, one slower rising, one slower
-//! falling) is graded at every corner of
+//! falling, whose common mode that swings fails vocm_slew; one whose
+//! common mode a large differential signal moves) is graded at every corner of
 //! specs/lab1_ota.toml and in its 30-run Monte Carlo, and every case gets
 //! the grade its manifest gives:
 //!   - a correct design passes every binding row everywhere, and no row of
@@ -129,9 +130,15 @@ fn the_manifest_names_every_case() {
         }
     }
     assert!(cases.iter().any(|c| c.what == "latches" && c.fails == ["startup"]), "a design that latches on a plain supply ramp, failing the start-up row only");
+    // unequal halves that slew at unequal rates move the output common mode
+    // while they slew: the one row such a design may fail is vocm_slew
     for edge in ["rise", "fall"] {
-        assert!(cases.iter().any(|c| c.slower_edge.as_deref() == Some(edge) && c.slew_ratio_min.unwrap_or(0.0) >= 1.5 && c.expect == "pass"), "a correct design whose {edge} edge is the slower by 1.5x");
+        assert!(
+            cases.iter().any(|c| c.slower_edge.as_deref() == Some(edge) && c.slew_ratio_min.unwrap_or(0.0) >= 1.5 && (c.expect == "pass" || c.fails == ["vocm_slew"]) && c.may_fail.is_empty()),
+            "a design correct but for its common mode during the step, whose {edge} edge is the slower by 1.5x"
+        );
     }
+    assert!(cases.iter().any(|c| c.what == "cm_shift" && c.fails == ["vocm_slew"] && c.may_fail.is_empty()), "a design whose common mode a large differential signal moves, failing vocm_slew only");
 }
 
 #[test]

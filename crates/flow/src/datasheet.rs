@@ -76,6 +76,7 @@ pub fn hand_rows(block: &str) -> Vec<HandRow> {
                 r("idd", "tt", h.idd),
                 r("noise", "tt", h.noise_eq8[0]),
                 r("slew", "tt", h.slew),
+                r("vocm_slew", "tt", h.cm_kick),
             ]);
             v
         }

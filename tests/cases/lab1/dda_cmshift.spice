@@ -7,9 +7,12 @@
 *   gate takes the sense side's current (its devices sit near weak inversion, 0.3 uA/um), so it senses
 *   about the higher output, and the CMFB holds that near vcmref: the output common mode moves away from
 *   vcmref by up to about 0.2 V minus n Ut ln 2 as Vod grows to +-0.4 V.
-* A correct design all the same (its table's rows are at zero signal or small steps), and the case that
-*   showed this: at the slew bench's start (Vod held at -0.4 V) its outputs follow the input while their
-*   common mode sits far from vcmref, which the slew bench's latch test took for a latched op point.
+* Correct at zero signal and under small steps, and the case that showed this: at the slew bench's start
+*   (Vod held at -0.4 V) its outputs follow the input while their common mode sits far from vcmref, which
+*   the slew bench's latch test took for a latched op point. The row vocm_slew (the output common mode
+*   during the slew bench's large step, at most 0.1 V from vcmref) fails it at every corner: -0.42 to
+*   -0.45 V in the slew bench, whose inputs follow the outputs' common mode (the input pair's common-mode
+*   path adds to the sense's shift), -0.14 to -0.18 V in dm_step, whose inputs are held.
 .subckt lab1_ota vdd vss ibias inp inn outp outn cmsp cmsn vcmref
 * bias and first stage
 XMB0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=15 L=1 nf=3

@@ -4,10 +4,12 @@
 #   file            the netlist (in this folder); its header gives topology and hand sizing
 #   what            design: a correct OTA of its own topology; cc_half, pair_short: that
 #                   design with a planted fault; latches: correct but for its start-up;
-#                   slew_asymmetric: correct, its edges unequal by design (slewasym slower
-#                   rising, slewasym_fall slower falling); cm_shift: correct, its output
-#                   common mode moves far from vcmref under a large differential signal;
-#                   latched: not an amplifier, no op point near vcmref at all
+#                   slew_asymmetric: its edges unequal by design (slewasym slower rising,
+#                   slewasym_fall slower falling), correct but for its output common mode
+#                   during a large step, which its unequal halves swing (row vocm_slew);
+#                   cm_shift: correct at rest and under small signals, its output common
+#                   mode moved far from vcmref by a large differential signal (row
+#                   vocm_slew); latched: not an amplifier, no op point near vcmref at all
 #   expect          pass: every binding row passes at every corner and in the Monte Carlo,
 #                   and no row, stretch rows too, is n/a; fail: some binding row fails
 #   fails           rows that must fail by their figure at every corner (the fault is
@@ -71,8 +73,8 @@ file = "dda_cc_half.spice"
 what = "cc_half"
 expect = "fail"
 fails = ["pm"]
-may_fail = ["pm_cmfb"]
-note = "the CM loop crosses through the same Miller capacitors: halving them doubles its crossing, towards the pole of the CMFB's diode node cx, and its margin falls to 31 to 42 deg"
+may_fail = ["pm_cmfb", "vocm_slew"]
+note = "the CM loop crosses through the same Miller capacitors: halving them doubles its crossing, towards the pole of the CMFB's diode node cx, and its margin falls to 31 to 42 deg; and the common-mode kick of the large step, the tail's charge over Cc, doubles with Cc halved: dda's 68 to 93 mV become 105 to 269 mV against vocm_slew's 100 mV"
 
 [[case]]
 file = "dda_pair_short.spice"
@@ -89,18 +91,21 @@ fails = ["startup"]
 [[case]]
 file = "slewasym.spice"
 what = "slew_asymmetric"
-expect = "pass"
+expect = "fail"
+fails = ["vocm_slew"]
 slower_edge = "rise"
 slew_ratio_min = 1.5
 
 [[case]]
 file = "slewasym_fall.spice"
 what = "slew_asymmetric"
-expect = "pass"
+expect = "fail"
+fails = ["vocm_slew"]
 slower_edge = "fall"
 slew_ratio_min = 1.5
 
 [[case]]
 file = "dda_cmshift.spice"
 what = "cm_shift"
-expect = "pass"
+expect = "fail"
+fails = ["vocm_slew"]

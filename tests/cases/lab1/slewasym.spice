@@ -1,4 +1,4 @@
-* slewasym: lab1_ota corpus case -- a CORRECT fully differential two-stage Miller OTA with CMFB whose
+* slewasym: lab1_ota corpus case -- a fully differential two-stage Miller OTA with CMFB, correct at rest, whose
 *   DIFFERENTIAL slew differs by design between the rising and falling edge of Vod = v(outp)-v(outn).
 * Topology: stage 1 nfet pair XM1/XM2 (input pair) with fixed pfet current-source loads XM3/XM4; tail =
 *   fixed XM5A + CMFB share XM5. Stage 2: pfet common source XM6/XM7, class-A nfet sinks XM8/XM9.
@@ -20,6 +20,9 @@
 *   slew bench), rise / fall in V/us: tt 41.8 / 83.7 (2.00x), ss 47.3 / 82.0 (1.73x), ff 38.2 / 69.0 (1.80x);
 *   both edges settle to 1 % within ~80 ns of the edge. The slow edge swings the output CM (0.62..1.32 V tt,
 *   0.59..1.49 V ff) and the start-up circuit fires for a moment, ~35 ns after the edge at tt and ff.
+*   That swing fails the row vocm_slew (the output CM during the slew bench's step, at most 0.1 V from
+*   vcmref: 0.42 / 0.15 / 0.60 V at tt/ss/ff): unequal halves that slew at unequal rates move the common
+*   mode by half the difference of their slopes while they slew. Its slew figures are still held.
 * Sizing (gm/ID, hand): pair W/L = 80/1 (gm/ID ~18 tt), gm1 = 1.13 / 0.93 / 1.31 mS (tt/ss/ff);
 *   gm1/(2 pi Cc) = 123 / 102 / 143 MHz; gm6 = 3.7 mS, gm7 = 0.92 mS; p2 (outp half) ~ 157 MHz, Rz1 ~ 0.74 kOhm
 *   (LHP zero ~ 230 MHz). A1 ~ 116, A2 ~ 40 -> ~73 dB. Idd ~ 0.68 mA.

@@ -1,10 +1,12 @@
 * slewasym_fall: lab1_ota corpus case -- slewasym.spice with its two stage-2 halves swapped, so that the
-*   FALLING edge of Vod = v(outp)-v(outn) is the slower one (slewasym's rising edge is): a correct design.
+*   FALLING edge of Vod = v(outp)-v(outn) is the slower one (slewasym's rising edge is).
 * Everything is slewasym's (topology, sizing, hand estimates: see its header) but the outp half of stage 2
 *   is now the 1/4-scale copy: XM6 = 40/0.5 nf=5, XM8 = 36/0.5 nf=9, XRZ1 L=12; the outn half full scale:
 *   XM7 = 160/0.5 nf=20, XM9 = 144/0.5 nf=36, XRZ2 L=3.2. The circuit is slewasym mirrored about its axis
 *   (outp <-> outn, inp <-> inn), and the slew bench drives the two inputs alike, so its edges trade
 *   places: Vod FALLING now has outp fall on the weak class-A sink XM8, ~2x slower than the rising edge.
+*   Correct but for its output common mode during the large step, which, as slewasym's, fails the row
+*   vocm_slew (0.42 / 0.15 / 0.60 V at tt/ss/ff against 0.1 V).
 * It is there so that the slew bench's smaller-of-the-two (slew_vps = min(rise, fall)) is held on a design
 *   whose falling edge is the smaller, beside slewasym whose rising edge is.
 .subckt lab1_ota vdd vss ibias inp inn outp outn cmsp cmsn vcmref

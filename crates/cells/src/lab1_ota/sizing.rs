@@ -49,6 +49,17 @@
 //!    the current the fast path returns to each first-stage output per volt
 //!    of output common mode; the slow path adds G_slow below its pole (the
 //!    load gates' capacitance on MC3): a pole-zero doublet in the loop.
+//! 6. The output common mode during a large differential step (the table's
+//!    vocm_slew, on the slew bench's 0.8 V step in unity follower): at the
+//!    edge each gate moves 0.4 V from the common mode, and the tail follows
+//!    the higher one, lifted by 0.4 V - (Vgs(I_T) - Vgs(I_T/2)) within a
+//!    nanosecond. Its charge, C_T dV_T with C_T one pair device's gate
+//!    capacitance (gm/(2 pi fT) from the table), comes through the on device
+//!    from one first-stage node only and lands on one output as Q/Cc: half
+//!    of it is common mode, C_T dV_T / (2 Cc). It is quicker than the CM
+//!    loop (f_cm above), which lowers no part of its peak and removes it in
+//!    a few 1/(2 pi f_cm). The CMFB must sense the outputs' mean: one output
+//!    sensed alone adds Vod/2.
 //!
 //! Every assumption stands beside its number in `hand`; `Sizing::hand()`
 //! evaluates the hand model on any sizing (the design, a damaged one) and the
@@ -180,6 +191,9 @@ pub mod hand {
     pub const TAIL_VDS_LOSS: f64 = 0.10;
 
     pub const K_B: f64 = 1.380649e-23;
+    /// the slew bench's differential step (benches/lab1_ota/slew.sp: Vod
+    /// from -0.4 V to +0.4 V): each gate moves half of it at the edge
+    pub const SLEW_STEP: f64 = 0.8;
 }
 
 /// The sizes of every device of lab1_ota.
@@ -255,6 +269,11 @@ pub struct Hand {
     pub sigma: f64,
     pub offset_two_short_tt: f64,
     pub slew: f64,
+    /// 6. the output common mode's kick at the slew bench's edge (tt):
+    /// the tail's lift dV_T, its capacitance C_T, C_T dV_T / (2 Cc)
+    pub tail_lift: f64,
+    pub c_tail: f64,
+    pub cm_kick: f64,
     /// worst-corner GBW x CL / Itotal, Hz F / A
     pub fom: f64,
 }
@@ -444,6 +463,13 @@ impl Sizing {
         let d = |f: f64| (f_cm / f).atan().to_degrees();
         let pm_cmfb_deg = 90.0 - d(p2[0]) - d(f_fast) - (d(f_slow) - d(f_zero));
 
+        // 6. the common-mode kick of the slew bench's step (tt)
+        let p1 = gm_id_at(&nfet_at(0, self.pair.l_um), id1, self.pair.total_w());
+        let p1_all = gm_id_at(&nfet_at(0, self.pair.l_um), i_tail, self.pair.total_w());
+        let tail_lift = SLEW_STEP / 2.0 - (p1_all.vgs - p1.vgs);
+        let c_tail = cgg(&p1, id1);
+        let cm_kick = c_tail * tail_lift / (2.0 * cc);
+
         // offset: Pelgrom on the matched pairs, referred to the input
         let st = |m: &MosSize, nfet: bool| {
             let (a, g) = if nfet { (kit::models::AVT_NFET, kit::models::nfet_mm_geometry(m.total_w(), m.l_um)) } else { (kit::models::AVT_PFET, 1.0) };
@@ -494,6 +520,9 @@ impl Sizing {
             sigma,
             offset_two_short_tt,
             slew: i_tail / cc,
+            tail_lift,
+            c_tail,
+            cm_kick,
             fom,
         }
     }

@@ -223,6 +223,21 @@ before the method (benches/README.md, "The operating point"). The corpus
 of `tests/cases/lab1/` is graded in CI at every corner and in the 30-run
 Monte Carlo, each case to its manifest's grade.
 
+Every row but one looks at the output common mode at rest or under a
+small step; the binding row `vocm_slew` looks at it while the differential
+output moves: the largest |(v(outp)+v(outn))/2 - vcmref| over the slew
+bench's record (the op point at Vod = -0.4 V, the 0.8 V step up and back,
+both plateaus), at most 0.1 V (the next stage's tail headroom; the table
+gives the hand analysis), checked against a second bench, `dm_step.sp`
+(controlled sources, the input common mode held). A CMFB that senses outp
+only passes every other row and fails this one; `tests/cases/lab1_cm/`
+holds that case, the sense resistors made unequal to just inside the
+limit and just past it, and behavioural followers with known common-mode
+peaks in both orders, on which a bench planted to take the smaller peak
+or a minimum over time fails (`crates/flow/tests/lab1_cm.rs`). Of the
+corpus, slewasym, slewasym_fall and dda_cmshift fail it (their common mode
+swings 0.15 to 0.60 V during the step) and are graded so.
+
 ## The unmet list and the checklist
 
 `make unmet` (printed by CI after the tests) lists, per block:
@@ -483,9 +498,10 @@ RECT, a layout intent that checks nothing, and a `pre.json`, `post.json`,
 finding naming the input, never a pass or a step taken as not run; each
 has its test beside the gate's code. `um pvt` exits 1 on a bench error.
 Every fold (a statistic of the draws, a row's worst, the unmet list's
-best and worst, the figure of merit's worst corner) is tested on unequal
-inputs in both orders for min, max and magnitude rows; each fails when
-min and max change places.
+best and worst, the figure of merit's worst corner, the lab 1 benches'
+largest common-mode excursion over time) is tested on unequal inputs in
+both orders for min, max and magnitude rows; each fails when min and max
+change places.
 
 ## Layout of the repository
 

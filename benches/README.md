@@ -67,9 +67,11 @@ has one, without a nodeset inside the DUT:
 2. The bench checks its op point (the outputs' mean within `op_cm_band`,
    0.1 V in lab 1's table, of vcmref, each output within 0.3 V; the slew
    bench, whose op point holds a differential input of -0.4 V, instead
-   whether the outputs follow it, Vod within 10 % of -0.4 V: a large
-   differential signal may move a correct design's output common mode
-   past the band, `tests/cases/lab1/dda_cmshift.spice`) and, if
+   whether the outputs follow it, Vod within 10 % of -0.4 V, and so does
+   dm_step: a large differential signal may move the output common mode
+   of a design that works at rest past the band,
+   `tests/cases/lab1/dda_cmshift.spice`, which is a grade, lab 1's row
+   vocm_slew, not a latched op point) and, if
    not, prints `@@! op point latched: ...` (a Monte Carlo bench: `@@!
    draw <k>: op point latched: ...`). Where the bench has `{{HELPER}}`
    lines, the runner then runs it again with them in: the DC helper of

@@ -26,8 +26,12 @@ amplifier design"):
 The rest of the table follows from using the cell in the filter: DC gain
 for the integrators' accuracy, phase margin for the biquads' peaking, the
 CM loop's margin, offset (the theme of the course: matching), supply
-current, and a start-up row, because a fully differential OTA in unity
-feedback has a second, latched state.
+current, a start-up row, because a fully differential OTA in unity
+feedback has a second, latched state, and a row on the output common mode
+while the differential output makes a large step (vocm_slew): the next
+stage's inputs follow this output's common mode, and a CMFB that senses
+one output holds that output, not the mean, at vcmref, which no row at
+rest or under a small step sees.
 
 ## The table
 
@@ -50,6 +54,7 @@ Ports, in order: vdd vss ibias inp inn outp outn cmsp cmsn vcmref. Conditions: 2
 | offset_sigma | Input offset sigma, fixed-seed mismatch Monte Carlo | <= 1.000 mV | binding | 30 Monte Carlo draws | mc.offset_v.sigma |
 | idd | Supply current including the bias branch | <= 1.200 mA | binding | tt, ss, ff | op.idd_a |
 | startup | Output common-mode error after a supply ramp, plain connection, no nodeset | \|x\| <= 50.000 mV | binding | tt, ss, ff | startup.startup_vocm_err_v |
+| vocm_slew | Output common mode's largest excursion from vcmref during a large differential step (Vod -0.4 to +0.4 V and back, unity follower), magnitude | \|x\| <= 100.000 mV | binding | tt, ss, ff | slew.slew_cm_dev_v |
 | noise | Input-referred noise at 1 MHz, differential | <= 8.000 nV/rtHz | stretch | tt, ss, ff | noise.noise_in_v_rthz |
 | slew | Slew rate of the differential output, the slower edge | >= 50.000 MV/s | stretch | tt, ss, ff | slew.slew_vps |
 | cmrr | CMRR at DC, input-referred, the worst Monte Carlo draw | >= 60.00 dB | stretch | 30 Monte Carlo draws | mc.cmrr_db.min |
@@ -133,7 +138,7 @@ gives no figure.
 | offset_sys, idd, vocm_err | op.sp | unity feedback, crossed: v(outp)-v(outn), the current from vdd (the 20 uA bias included), the outputs' mean less vcmref |
 | startup | startup.sp | the plain connection: vdd and the bias ramp from 0 in 1 us, every node from 0 V, no nodeset, no helper; the CM error at 10 us |
 | noise | noise.sp | `.noise` at 10 kHz, 100 kHz and 1 MHz, input-referred; the 1 MHz total graded, the flicker and thermal parts split from the three points |
-| slew | slew.sp | a 0.8 V differential step in unity follower; each edge's slope between 20 % and 60 % of its own settled step; the slower graded |
+| slew, vocm_slew | slew.sp | a 0.8 V differential step in unity follower; each edge's slope between 20 % and 60 % of its own settled step, the slower graded; the outputs' mean less vcmref over the whole record (the op point, both edges, both plateaus), its largest magnitude graded |
 | offset_sigma, cmrr, psrr | mc.sp | 30 draws of local mismatch (the kit's `_mm` section, fixed seed): the offset's sigma, the worst CMRR and PSRR at DC |
 
 ## How a planted fault shows up in a grade
