@@ -44,7 +44,7 @@
 * (um build at ee8d296) 0.1, 0.2 and 0.4 ns gave slew rates within 0.07 %.
 * The common-mode kick rises within a nanosecond: on lab1_ota's schematic
 * at tt 0.4, 0.2, 0.1 and 0.02 ns gave slew_cm_dev_v = 38.30, 38.14, 38.04
-* and 37.99 mV (0.8 %).
+* and 37.99 mV (0.8 %; umcheck's filled deck at 8f59d3f, its step changed).
 {{LIB}}
 {{DUT}}
 .option temp={{TEMP}}

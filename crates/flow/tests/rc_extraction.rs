@@ -114,6 +114,11 @@ fn reduction_tolerance(row: &str, a: f64, b: f64) -> bool {
         "pm" | "pm_cmfb" => (a - b).abs() <= 0.3,
         "offset_sys" => (a - b).abs() <= 2e-6,
         "startup" => (a - b).abs() <= 0.2e-3,
+        // the peak of a common-mode kick that rises within a nanosecond:
+        // the reduction moves a removed node's capacitance onto its
+        // neighbours, which moves a fast peak a little (0.32 mV of 46 mV at
+        // tt, 8f59d3f's build); 1 mV is 1 % of the row's 100 mV limit
+        "vocm_slew" => (a - b).abs() <= 1e-3,
         "gbw" => (b / a - 1.0).abs() <= 0.01,
         // idd, offset_sigma: a share
         _ => (b / a - 1.0).abs() <= 0.005,

@@ -31,7 +31,7 @@ offset_sys: the requirements name the fault (one input device two fingers short)
 
 startup: not in the requirements' list: a fully differential OTA in unity feedback has a second, latched state, and one that powers up there meets no other row in use. 50 mV is far inside the 0.9 V of a latched output and well outside the settled error.
 
-vocm_slew: not in the requirements' list: every other row looks at the common mode at rest or under a small step, so a CMFB that senses one output (it holds that output at vcmref: the common mode moves by half of Vod, 0.2 V at the bench's +-0.4 V) passes them all. The limit is what the next stage can take: in lab 2 the next OTA's input common mode follows this output's, and the reference's input pair has 97 to 109 mV of tail headroom at ss, tt and ff (Vds - Vdsat of M5A at the op bench's op point: 0.230 - 0.132, 0.203 - 0.100, 0.186 - 0.077 V), so 0.1 V, the band in which the benches take a CMFB as holding (op_cm_band). The reference by hand (crates/cells/src/lab1_ota/sizing.rs, section 6, at tt): at the edge each gate moves 0.4 V from the common mode and the tail follows the higher one, lifted by 0.4 V - (Vgs(I_T) - Vgs(I_T/2)) = 0.36 V within a nanosecond; its charge C_T dV_T (C_T = 0.45 pF, one pair device's gate capacitance gm/(2 pi fT) from the kit's table) comes through the on device from one first-stage node and lands on one output as Q/Cc (Cc = 1.84 pF), half of it common mode: C_T dV_T / (2 Cc) = 43 mV. The kick is quicker than the CM loop (26 MHz by hand, 27 MHz measured at tt: tau = 6 ns), which lowers no part of its peak and removes it within a few tau, well inside the 500 ns plateau; the tail's return at the end of the slew gives a smaller kick the other way (about -20 mV). The benches give 38 to 44 mV before layout, 43 to 53 mV on the R+C extraction and at most 59 mV over the 45 PVT points (um build lab1_ota and um pvt lab1_ota at 8f59d3f, whose op points also gave the headroom above). A CMFB that senses one output, or the mean of unequal weights, adds a plateau of |w - 1/2| x 0.4 V (w the weight of outp in the sensed mean: 0.2 V for one output alone; the slew bench, whose inputs follow the outputs' common mode, reads 0.60 to 0.71 V for the reference made to sense outp only, tests/cases/lab1_cm/sense_outp.patch).
+vocm_slew: not in the requirements' list: every other row looks at the common mode at rest or under a small step, so a CMFB that senses one output (it holds that output at vcmref: the common mode moves by half of Vod, 0.2 V at the bench's +-0.4 V) passes them all. The limit is what the next stage can take: in lab 2 the next OTA's input common mode follows this output's, and the reference's input pair has 97 to 109 mV of tail headroom at ss, tt and ff (Vds - Vdsat of M5A at the op bench's op point: 0.230 - 0.132, 0.203 - 0.100, 0.186 - 0.077 V), so 0.1 V, the band in which the benches take a CMFB as holding (op_cm_band). The reference by hand (crates/cells/src/lab1_ota/sizing.rs, section 6, at tt): at the edge each gate moves 0.4 V from the common mode and the tail follows the higher one, lifted by 0.4 V - (Vgs(I_T) - Vgs(I_T/2)) = 0.36 V within a nanosecond; its charge C_T dV_T (C_T = 0.45 pF, one pair device's gate capacitance gm/(2 pi fT) from the kit's table) comes through the on device from one first-stage node and lands on one output as Q/Cc (Cc = 1.84 pF), half of it common mode: C_T dV_T / (2 Cc) = 43 mV. The kick is quicker than the CM loop (26 MHz by hand, 27 MHz measured at tt: tau = 6 ns), which lowers no part of its peak and removes it within a few tau, well inside the 500 ns plateau; the tail's return at the end of the slew gives a smaller kick the other way (about -20 mV). The benches give 38 to 44 mV before layout, 43 to 53 mV on the R+C extraction and at most 59 mV over the 45 PVT points (um build lab1_ota and um pvt lab1_ota at 8f59d3f, whose op points also gave the headroom above). A CMFB that senses one output, or the mean of unequal weights, adds a plateau of |w - 1/2| x 0.4 V (w the weight of outp in the sensed mean: 0.2 V for one output alone; the slew bench, whose inputs follow the outputs' common mode, reads 0.60 to 0.71 V for the reference made to sense outp only, tests/cases/lab1_cm/sense_outp.patch). Each output's own excursion is not graded apart: it is the intended +-0.2 V plus this common mode, and what it adds, the output stage's headroom, is a swing question, not the CMFB's.
 
 slew: the requirements give no figure; 50 V/us is what an 80 MHz, 2 pF design reaches with about 100 uA per side
 
@@ -139,7 +139,7 @@ Each of the requirements' six binding rows is confirmed from hand analysis (the 
 | offset_sigma | binding | 1.000 mV | 1.000 mV | confirmed | confirmed: Pelgrom on the pair, its loads and the start-up sinks gives 0.68 mV with the kit A_VT. |
 | idd | binding | 1.200 mA | 1.200 mA | confirmed | confirmed: the hand currents sum to 0.79 mA, a figure of merit near 250 MHz pF/mA at the worst corner. |
 | startup | binding | none | 50.000 mV | added | not in the requirements' list: a fully differential OTA in unity feedback has a second, latched state, and one that powers up there meets no other row in use. 50 mV is far inside the 0.9 V of a latched output and well outside the settled error. |
-| vocm_slew | binding | none | 100.000 mV | added | not in the requirements' list: every other row looks at the common mode at rest or under a small step, so a CMFB that senses one output (it holds that output at vcmref: the common mode moves by half of Vod, 0.2 V at the bench's +-0.4 V) passes them all. The limit is what the next stage can take: in lab 2 the next OTA's input common mode follows this output's, and the reference's input pair has 97 to 109 mV of tail headroom at ss, tt and ff (Vds - Vdsat of M5A at the op bench's op point: 0.230 - 0.132, 0.203 - 0.100, 0.186 - 0.077 V), so 0.1 V, the band in which the benches take a CMFB as holding (op_cm_band). The reference by hand (crates/cells/src/lab1_ota/sizing.rs, section 6, at tt): at the edge each gate moves 0.4 V from the common mode and the tail follows the higher one, lifted by 0.4 V - (Vgs(I_T) - Vgs(I_T/2)) = 0.36 V within a nanosecond; its charge C_T dV_T (C_T = 0.45 pF, one pair device's gate capacitance gm/(2 pi fT) from the kit's table) comes through the on device from one first-stage node and lands on one output as Q/Cc (Cc = 1.84 pF), half of it common mode: C_T dV_T / (2 Cc) = 43 mV. The kick is quicker than the CM loop (26 MHz by hand, 27 MHz measured at tt: tau = 6 ns), which lowers no part of its peak and removes it within a few tau, well inside the 500 ns plateau; the tail's return at the end of the slew gives a smaller kick the other way (about -20 mV). The benches give 38 to 44 mV before layout, 43 to 53 mV on the R+C extraction and at most 59 mV over the 45 PVT points (um build lab1_ota and um pvt lab1_ota at 8f59d3f, whose op points also gave the headroom above). A CMFB that senses one output, or the mean of unequal weights, adds a plateau of \|w - 1/2\| x 0.4 V (w the weight of outp in the sensed mean: 0.2 V for one output alone; the slew bench, whose inputs follow the outputs' common mode, reads 0.60 to 0.71 V for the reference made to sense outp only, tests/cases/lab1_cm/sense_outp.patch). |
+| vocm_slew | binding | none | 100.000 mV | added | not in the requirements' list: every other row looks at the common mode at rest or under a small step, so a CMFB that senses one output (it holds that output at vcmref: the common mode moves by half of Vod, 0.2 V at the bench's +-0.4 V) passes them all. The limit is what the next stage can take: in lab 2 the next OTA's input common mode follows this output's, and the reference's input pair has 97 to 109 mV of tail headroom at ss, tt and ff (Vds - Vdsat of M5A at the op bench's op point: 0.230 - 0.132, 0.203 - 0.100, 0.186 - 0.077 V), so 0.1 V, the band in which the benches take a CMFB as holding (op_cm_band). The reference by hand (crates/cells/src/lab1_ota/sizing.rs, section 6, at tt): at the edge each gate moves 0.4 V from the common mode and the tail follows the higher one, lifted by 0.4 V - (Vgs(I_T) - Vgs(I_T/2)) = 0.36 V within a nanosecond; its charge C_T dV_T (C_T = 0.45 pF, one pair device's gate capacitance gm/(2 pi fT) from the kit's table) comes through the on device from one first-stage node and lands on one output as Q/Cc (Cc = 1.84 pF), half of it common mode: C_T dV_T / (2 Cc) = 43 mV. The kick is quicker than the CM loop (26 MHz by hand, 27 MHz measured at tt: tau = 6 ns), which lowers no part of its peak and removes it within a few tau, well inside the 500 ns plateau; the tail's return at the end of the slew gives a smaller kick the other way (about -20 mV). The benches give 38 to 44 mV before layout, 43 to 53 mV on the R+C extraction and at most 59 mV over the 45 PVT points (um build lab1_ota and um pvt lab1_ota at 8f59d3f, whose op points also gave the headroom above). A CMFB that senses one output, or the mean of unequal weights, adds a plateau of \|w - 1/2\| x 0.4 V (w the weight of outp in the sensed mean: 0.2 V for one output alone; the slew bench, whose inputs follow the outputs' common mode, reads 0.60 to 0.71 V for the reference made to sense outp only, tests/cases/lab1_cm/sense_outp.patch). Each output's own excursion is not graded apart: it is the intended +-0.2 V plus this common mode, and what it adds, the output stage's headroom, is a swing question, not the CMFB's. |
 | noise | stretch | 8.000 nV/rtHz | 8.000 nV/rtHz | confirmed |  |
 | slew | stretch | none | 50.000 MV/s | added | the requirements give no figure; 50 V/us is what an 80 MHz, 2 pF design reaches with about 100 uA per side |
 | cmrr | stretch | none | 60.00 dB | added | the requirements give no figure; 60 dB matches the DC gain row. A symmetric circuit has infinite CMRR: it is measured over the mismatch draws. |

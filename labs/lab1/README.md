@@ -160,6 +160,8 @@ in README.md's fault table):
 | Miller capacitors halved in the layout, or just past the limit (cc-past-limit) | pm FAIL after extraction |
 | one input device two fingers short, or 1.2 % narrow, in the layout | offset_sys FAIL after extraction |
 | the CMFB sensing outp/outn inside the cell | pm_cmfb FAIL (tests/cases/student_lab1_internal_sense.spice) |
+| the CMFB sensing outp only (tests/cases/lab1_cm/sense_outp.patch on the reference's schematic) | every other binding row passes; vocm_slew FAIL at every corner: 657.9 mV (tt), 710.0 mV (ss), 599.8 mV (ff) against 100 mV (crates/flow/tests/lab1_cm.rs at 43e8c85) |
+| the sense resistors unequal, RS1's units 1.84 times as long as RS2's (sense_past_limit.patch) | vocm_slew FAIL at ff, 100.94 mV; 93.0 and 93.9 mV at tt and ss pass (at 1.80 times, sense_at_limit.patch: 98.96 mV at ff, a pass everywhere) |
 | the behavioural model's GBW doubled (tests/faults/lab1_ota_va/gbw_doubled.patch) | its gbw 234.3 / 175.9 / 309.0 MHz at tt / ss / ff against the reference's 128.6 / 96.7 / 173.6 MHz (and its pm 53.5 / 54.1 / 51.6 deg): the model's comparison fails |
 | the behavioural model's CM loop sign flipped (tests/faults/lab1_ota_va/cm_loop_sign_flipped.patch) | the outputs latch at the lower swing limit (0.10 V at tt); with the DC helper in they stand at 0.73 V, still outside its band: the op, AC, noise and slew benches give no figure, start-up reads -0.80 V, and every comparison fails (pm_cmfb among them) |
 
