@@ -5,6 +5,7 @@
 //! block's datasheet also gives each row's worst corner after extraction
 //! against the design goal's margin (`MARGIN_GOAL`).
 
+use crate::record::{self, Run};
 use crate::Signoff;
 use checker::{eng, Report, MC_CORNER};
 use spec::{Grade, Kind, Over, Sense, SpecRow, SpecTable, Stage};
@@ -314,6 +315,7 @@ pub fn render_pvt(table: &SpecTable, p: &crate::pvt::Pvt) -> String {
     let which = if p.netlist == "extracted" { "after extraction" } else { "pre-layout" };
     let _ = writeln!(o, "\n## Worst case over {} PVT points ({which})\n", p.points.len());
     let _ = writeln!(o, "Made by `make pvt` (`um pvt {}`), on the table's [pvt] grid: processes {}, temperatures {} C, supplies {} V; every corner row's bench at every point.\n", table.block.name, p.processes.join(" "), p.temps.iter().map(|t| format!("{t}")).collect::<Vec<_>>().join(" "), p.vdds.iter().map(|t| format!("{t}")).collect::<Vec<_>>().join(" "));
+    let _ = writeln!(o, "{}\n", run_line(&[("pvt.json".to_string(), p.run.as_ref())]));
     let _ = writeln!(o, "| row | kind | limit | worst | at | margin | points failing |\n|---|---|---|---|---|---|---|");
     for row in table.rows.iter().filter(|r| r.over == Over::Corners) {
         let s = if row.sense == Sense::Min { ">=" } else { "<=" };
@@ -342,7 +344,40 @@ pub fn render_pvt(table: &SpecTable, p: &crate::pvt::Pvt) -> String {
 }
 
 pub fn render(table: &SpecTable, pre: Option<&Report>, post: Option<&Report>, so: Option<&Signoff>) -> String {
-    render_with(table, pre, &[], post, so)
+    render_with(table, pre, &[], post, so, &Runs::default())
+}
+
+/// The run records of the reports a datasheet is made of (each report's
+/// JSON's `run`, `crate::record`): None for a report without one. The
+/// sign-off, the PVT sweep and the behavioural model carry their own.
+#[derive(Debug, Clone, Default)]
+pub struct Runs {
+    /// build/<block>/pre.json's
+    pub pre: Option<Run>,
+    /// post.json's: the graded extraction's
+    pub post: Option<Run>,
+    /// post_<mode>.json's, by mode: the extractions beside
+    pub beside: Vec<(String, Option<Run>)>,
+}
+
+impl Runs {
+    fn beside(&self, mode: &str) -> Option<&Run> {
+        self.beside.iter().find(|(m, _)| m == mode).and_then(|(_, r)| r.as_ref())
+    }
+}
+
+/// A section's line naming the runs it is made of: `Run: pre.json
+/// `um build ota5t` at 0010dbb, 2026-12-18 08:14 UTC.`, one item per JSON
+/// (`record::shown`; "run not recorded" for one without a record). The
+/// staleness tests hold these lines to their form and their files, not to
+/// their values: a fresh build is another run.
+pub fn run_line(items: &[(String, Option<&Run>)]) -> String {
+    let list: Vec<String> = items.iter().map(|(f, r)| format!("{f}: {}", record::shown(*r))).collect();
+    match list.len() {
+        0 => "Runs: none (nothing measured).".into(),
+        1 => format!("Run: {}.", list[0]),
+        _ => format!("Runs: {}.", list.join("; ")),
+    }
 }
 
 /// What an extraction mode is called in the datasheet.
@@ -356,15 +391,18 @@ fn mode_words(m: &str) -> &'static str {
 
 /// `render` with a column per extraction made beside the graded one
 /// (`beside`: its mode and report), between pre and post.
-pub fn render_with(table: &SpecTable, pre: Option<&Report>, beside: &[(String, Report)], post: Option<&Report>, so: Option<&Signoff>) -> String {
+pub fn render_with(table: &SpecTable, pre: Option<&Report>, beside: &[(String, Report)], post: Option<&Report>, so: Option<&Signoff>, runs: &Runs) -> String {
     let mut o = String::new();
     let b = &table.block;
     let c = &table.conditions;
     let laid_out = b.stage == Stage::Gated;
+    // the reports' runs, as each section names them
+    let pre_run = pre.map(|_| ("pre.json".to_string(), runs.pre.as_ref()));
+    let post_run = post.map(|_| ("post.json".to_string(), runs.post.as_ref()));
     let _ = writeln!(o, "# {}: {}\n", b.name, b.title);
-    // the commands, never a commit or a date: the staleness tests compare
-    // the committed datasheet with a fresh render line by line
-    let _ = writeln!(o, "Written by `make` (for this block alone, `um build {0}`) from specs/{0}.toml and the runs under build/{0}/; `um datasheet {0}` renders it again from those runs. Do not edit by hand.\n", b.name);
+    // the commands here; each section's run (command, commit, date) on its
+    // own `Run:` line, prose the staleness tests hold to its form only
+    let _ = writeln!(o, "Written by `make` (for this block alone, `um build {0}`) from specs/{0}.toml and the runs under build/{0}/, each section naming the run its figures come from (the command, the repository's commit, + uncommitted changes where the tree had any, and the UTC date, as the run's JSON records them); `um datasheet {0}` renders it again from those runs. Do not edit by hand.\n", b.name);
     // a condition a block's benches do not use is 0 in its table: left out
     let mut conds = vec![];
     if c.vcm != 0.0 {
@@ -393,6 +431,12 @@ pub fn render_with(table: &SpecTable, pre: Option<&Report>, beside: &[(String, R
     } else {
         let _ = writeln!(o, "Stage: {:?}. Each cell: figure (margin to the limit; negative is a miss), schematic (pre-layout); no layout yet.\n", b.stage);
     }
+    let mut items: Vec<(String, Option<&Run>)> = pre_run.iter().cloned().collect();
+    for (m, _) in beside {
+        items.push((format!("post_{m}.json"), runs.beside(m)));
+    }
+    items.extend(post_run.iter().cloned());
+    let _ = writeln!(o, "{}\n", run_line(&items));
     let mut hdr = String::from("| row | kind | limit | required | bench |");
     let mut sep = String::from("|---|---|---|---|---|");
     for k in &table.corners {
@@ -484,11 +528,15 @@ pub fn render_with(table: &SpecTable, pre: Option<&Report>, beside: &[(String, R
     }
     if laid_out {
         o.push_str(&render_worst(table, pre, post));
+        let items: Vec<_> = post_run.iter().chain(&pre_run).cloned().collect();
+        let _ = writeln!(o, "\n{}", run_line(&items));
     }
 
     // Each figure beside the independent bench or estimate that checks it.
     if !table.checks.is_empty() {
         let _ = writeln!(o, "\n## Cross-checks\n\nEach figure against the same quantity from an independent bench or an op-point estimate: a / b{}.\n", if laid_out { " (pre-layout; post-layout)" } else { "" });
+        let items: Vec<_> = pre_run.iter().chain(&post_run).cloned().collect();
+        let _ = writeln!(o, "{}\n", run_line(&items));
         let mut hdr = String::from("| check | a | b | agree when |");
         let mut sep = String::from("|---|---|---|---|");
         for k in &table.corners {
@@ -533,6 +581,7 @@ pub fn render_with(table: &SpecTable, pre: Option<&Report>, beside: &[(String, R
     let hand = hand_rows(&table.block.name);
     if let (false, Some(r)) = (hand.is_empty(), pre) {
         let _ = writeln!(o, "\n## Hand analysis against the benches\n\nThe sizing code's hand model (crates/cells) against the pre-layout benches; signed figures keep their signs.\n");
+        let _ = writeln!(o, "{}\n", run_line(&pre_run.iter().cloned().collect::<Vec<_>>()));
         let _ = writeln!(o, "| row | corner | hand | simulated | simulated against hand (ratio, or difference in dB and deg) |\n|---|---|---|---|---|");
         for h in &hand {
             let Some(row) = table.row(h.row) else { continue };
@@ -557,7 +606,11 @@ pub fn render_with(table: &SpecTable, pre: Option<&Report>, beside: &[(String, R
     }
 
     if let (Some(n), Some(m)) = (&table.noise, pre.and_then(|r| r.measured.as_ref())) {
-        o.push_str(&render_noise(table, n, m));
+        let noise = render_noise(table, n, m);
+        if !noise.is_empty() {
+            o.push_str(&noise);
+            let _ = writeln!(o, "\nThe noise figures above: {}", run_line(&pre_run.iter().cloned().collect::<Vec<_>>()));
+        }
     }
 
     if let Some(m) = &table.milestone {
@@ -576,12 +629,19 @@ pub fn render_with(table: &SpecTable, pre: Option<&Report>, beside: &[(String, R
     }
 
     if let Some(s) = so {
-        let _ = writeln!(o, "\nSign-off: KLayout DRC (sky130A_mr.drc, feol beol offgrid floating_met) {} errors; Magic drc(full) {} errors; LVS (Magic + netgen) {}; layout check {}; LEF check {}; extraction: Magic, mode {}, cthresh {}.",
+        // the extraction's settings as its script gave them to Magic
+        let settings = match (&s.pex_ran, s.pex_cthresh) {
+            (Some(r), _) => format!("style {}, extresist tolerance {}, cthresh {} fF, rthresh {} ohm (read back from the script that ran)", r.settings.style, r.settings.extresist_tolerance, r.settings.cthresh_ff, r.settings.rthresh_ohm),
+            (None, Some(c)) => format!("cthresh {c}"),
+            (None, None) => "not run".into(),
+        };
+        let _ = writeln!(o, "\nSign-off: KLayout DRC (sky130A_mr.drc, feol beol offgrid floating_met) {} errors; Magic drc(full) {} errors; LVS (Magic + netgen) {}; layout check {}; LEF check {}; extraction: Magic, mode {}, {settings}.",
             s.drc_klayout, s.drc_magic,
             if s.lvs_match { "match" } else { "MISMATCH" },
             if s.layout_check_pass { "pass" } else { "FAIL" },
             if s.lef_pass { "pass" } else { "FAIL" },
-            s.pex_mode, s.pex_cthresh.map(|c| c.to_string()).unwrap_or_else(|| "not run".into()));
+            s.pex_mode);
+        let _ = writeln!(o, "\n{}", run_line(&[("signoff.json".to_string(), s.run.as_ref())]));
         for (m, _) in &s.pex_beside {
             let _ = writeln!(o, "\nBeside it, not graded: Magic, mode {m}.");
         }
@@ -846,12 +906,15 @@ pub fn render_noise(table: &SpecTable, n: &spec::NoiseSpec, m: &sim::Measured) -
     o
 }
 
-pub fn render_va(r: &crate::va::VaReport) -> String {
+/// `pre_run`: the run record of the pre-layout report the reference's
+/// figures come from.
+pub fn render_va(r: &crate::va::VaReport, pre_run: Option<&Run>) -> String {
     let mut o = String::new();
     let _ = writeln!(
         o,
         "\n## Behavioural model\n\nlabs/lab1/lab1_ota.va (Verilog-A, compiled by OpenVAF, loaded by ngspice as OSDI) with the parameters of labs/lab1/lab1_ota_va.toml, fitted per corner to the reference's pre-layout figures (`um fit-va lab1_ota`) and graded by the same lab 1 benches (`um va lab1_ota`, which `um build lab1_ota` runs too). Each cell: reference / model. A behavioural model, not a signed-off block.\n"
     );
+    let _ = writeln!(o, "{}\n", run_line(&[("va.json".to_string(), r.run.as_ref()), ("pre.json".to_string(), pre_run)]));
     let mut corners: Vec<&str> = Vec::new();
     for c in &r.compared {
         if !corners.contains(&c.corner.as_str()) {

@@ -6,6 +6,7 @@
 pub mod checklist;
 pub mod datasheet;
 pub mod pvt;
+pub mod record;
 pub mod unmet;
 pub mod va;
 
@@ -164,10 +165,15 @@ pub struct Signoff {
     /// the extraction that produced the post-layout netlist
     pub pex_mode: String,
     /// the capacitance threshold the graded extraction ran with, F, read
-    /// back from its script (`signoff::magic::pex_cthresh`); None when no
-    /// extraction ran
+    /// back from its script (`pex_ran`'s cthresh); None when no extraction
+    /// ran
     #[serde(default)]
     pub pex_cthresh: Option<f64>,
+    /// the graded extraction's mode and Magic settings, read back from the
+    /// script that ran (`signoff::magic::pex_ran`); None when no extraction
+    /// ran, or in a sign-off made before they were recorded
+    #[serde(default)]
+    pub pex_ran: Option<signoff::magic::PexRan>,
     pub pex_netlist: Option<PathBuf>,
     /// the extractions made beside it (`c` beside `rc`), by mode
     #[serde(default)]
@@ -182,6 +188,10 @@ pub struct Signoff {
     /// the cell's outline (width, height), um, from its LEF
     #[serde(default)]
     pub size_um: Option<(f64, f64)>,
+    /// who made this sign-off (`record`); None in one made before runs
+    /// were recorded
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub run: Option<record::Run>,
 }
 
 /// The SIZE of a LEF macro, um.
@@ -215,12 +225,14 @@ impl Signoff {
             lef_findings: not_run(),
             pex_mode: String::new(),
             pex_cthresh: None,
+            pex_ran: None,
             pex_netlist: None,
             pex_beside: vec![],
             pex_rc: None,
             pex_requested: false,
             seconds: vec![],
             size_um: None,
+            run: None,
         }
     }
     /// The DRC verdict: both decks report zero.
@@ -278,6 +290,54 @@ pub fn rc_reduction(x: &spec::Extraction) -> Result<signoff::rc::Reduction> {
     Ok(signoff::rc::Reduction { max_degree, tau_max_s, tie_bodies })
 }
 
+/// Magic's extraction settings from the table's `[extraction.magic]`; a
+/// table without them is refused (never a default).
+pub fn pex_settings(x: &spec::Extraction) -> Result<signoff::magic::PexSettings> {
+    let m = x.magic.as_ref().context("the table's [extraction] has no [extraction.magic] (style, extresist_tolerance, cthresh_ff, rthresh_ohm): the extraction has no settings to run with")?;
+    let s = signoff::magic::PexSettings { style: m.style.clone(), extresist_tolerance: m.extresist_tolerance, cthresh_ff: m.cthresh_ff, rthresh_ohm: m.rthresh_ohm };
+    s.check().context("[extraction.magic]")?;
+    Ok(s)
+}
+
+/// How the sign-off extracts a block, all from its table: the graded
+/// mode, the modes extracted beside it, the R+C reduction and Magic's
+/// settings.
+#[derive(Debug, Clone)]
+pub struct PexPlan {
+    /// the table's name of the graded mode
+    pub mode: String,
+    pub graded: PexMode,
+    pub beside: Vec<(String, PexMode)>,
+    pub reduction: signoff::rc::Reduction,
+    pub settings: signoff::magic::PexSettings,
+}
+
+/// The table's `[extraction]` as the sign-off runs it; a table without
+/// it, with a mode not c or rc, a mode both graded and beside, or without
+/// Magic's settings is refused.
+pub fn pex_plan(table: &SpecTable) -> Result<PexPlan> {
+    let x = table.extraction.as_ref().with_context(|| format!("{} has no [extraction] section: a laid-out block says how it is extracted", table.block.name))?;
+    let pex_mode = |m: &str| -> Result<PexMode> {
+        match m {
+            "c" => Ok(PexMode::C),
+            "rc" => Ok(PexMode::RC),
+            other => bail!("extraction mode {other:?} in the spec table is not one of c, rc"),
+        }
+    };
+    let graded = pex_mode(&x.mode)?;
+    let mut beside = vec![];
+    for b in &x.beside {
+        let bm = pex_mode(b)?;
+        if bm == graded {
+            bail!("extraction mode {b:?} is both graded and beside in the spec table");
+        }
+        beside.push((b.clone(), bm));
+    }
+    let reduction = rc_reduction(x)?;
+    let settings = pex_settings(x).with_context(|| format!("specs/{}.toml", table.block.name))?;
+    Ok(PexPlan { mode: x.mode.clone(), graded, beside, reduction, settings })
+}
+
 /// Run every sign-off gate on `dir/<block>.gds` against `dir/<block>.spice`.
 /// Each gate runs to the end even when an earlier one failed, so a report
 /// names every miss. `with_pex` is off for damaged copies.
@@ -312,7 +372,8 @@ pub fn signoff(kit: &kit::Kit, table: &SpecTable, dir: &Path, with_pex: bool) ->
     };
     let kl = kl?;
     secs.splice(0..0, kl_secs);
-    let s = rest?.finish(kl, secs, lef_size(&lef));
+    let mut s = rest?.finish(kl, secs, lef_size(&lef));
+    s.run = Some(record::Run::now(&repo_root())?);
     std::fs::write(dir.join("signoff.json"), serde_json::to_string_pretty(&s)?)?;
     Ok(s)
 }
@@ -324,7 +385,7 @@ struct SignoffRest {
     lc: signoff::LayoutCheckReport,
     lf: signoff::LefCheckReport,
     mode: String,
-    cthresh: Option<f64>,
+    ran: Option<signoff::magic::PexRan>,
     pex: Option<PathBuf>,
     pex_beside: Vec<(String, PathBuf)>,
     pex_rc: Option<signoff::magic::RcSteps>,
@@ -333,7 +394,7 @@ struct SignoffRest {
 
 impl SignoffRest {
     fn finish(self, kl: signoff::DrcReport, seconds: Vec<(String, f64)>, size_um: Option<(f64, f64)>) -> Signoff {
-        let SignoffRest { mg, lv, lc, lf, mode, cthresh, pex, pex_beside, pex_rc, with_pex } = self;
+        let SignoffRest { mg, lv, lc, lf, mode, ran, pex, pex_beside, pex_rc, with_pex } = self;
         Signoff {
             drc_klayout: kl.total,
             drc_klayout_rules: kl.by_rule,
@@ -346,13 +407,15 @@ impl SignoffRest {
             lef_pass: lf.pass,
             lef_findings: lf.findings,
             pex_mode: mode,
-            pex_cthresh: cthresh,
+            pex_cthresh: ran.as_ref().map(|r| r.settings.cthresh_ff * 1e-15),
+            pex_ran: ran,
             pex_netlist: pex,
             pex_beside,
             pex_rc,
             pex_requested: with_pex,
             seconds,
             size_um,
+            run: None,
         }
     }
 }
@@ -367,35 +430,23 @@ fn signoff_rest(kit: &kit::Kit, table: &SpecTable, dir: &Path, with_pex: bool, g
     let it = intent_of(table)?;
     let lc = timed(secs, "layout check", || signoff::layout_check(&gds, &it))?;
     let lf = timed(secs, "lef check", || signoff::lef_check(&lef, &gds, &table.block.ports))?;
-    let x = table.extraction.as_ref().with_context(|| format!("{} has no [extraction] section: a laid-out block says how it is extracted", table.block.name))?;
-    let mode = x.mode.clone();
-    let reduction = rc_reduction(x)?;
-    let pex_mode = |m: &str| -> Result<PexMode> {
-        match m {
-            "c" => Ok(PexMode::C),
-            "rc" => Ok(PexMode::RC),
-            other => bail!("extraction mode {other:?} in the spec table is not one of c, rc"),
-        }
-    };
+    let plan = pex_plan(table)?;
+    let (mode, reduction, settings) = (plan.mode.clone(), plan.reduction, &plan.settings);
     let mut pex_beside = vec![];
     let mut pex_rc = None;
     let pex = if with_pex {
-        let m = pex_mode(&mode)?;
+        let m = plan.graded;
         let p = timed(secs, &format!("extract (pex {mode})"), || {
-            signoff::extract_pex_with(kit, &gds, top, &table.block.ports, m, reduction, &dir.join("pex"))
+            signoff::extract_pex_with(kit, &gds, top, &table.block.ports, m, reduction, settings, &dir.join("pex"))
         })?;
         if m == PexMode::RC {
             let stats = p.parent().map(|d| d.join("rc_stats.json")).context("the R+C netlist has no folder")?;
             let t = std::fs::read_to_string(&stats).with_context(|| format!("the R+C extraction wrote no {}", stats.display()))?;
             pex_rc = Some(serde_json::from_str(&t).with_context(|| format!("reading {}", stats.display()))?);
         }
-        for b in &x.beside {
-            let bm = pex_mode(b)?;
-            if bm == m {
-                bail!("extraction mode {b:?} is both graded and beside in the spec table");
-            }
+        for (b, bm) in &plan.beside {
             let q = timed(secs, &format!("extract (pex {b})"), || {
-                signoff::extract_pex_with(kit, &gds, top, &table.block.ports, bm, reduction, &dir.join("pex"))
+                signoff::extract_pex_with(kit, &gds, top, &table.block.ports, *bm, reduction, settings, &dir.join("pex"))
             })?;
             pex_beside.push((b.clone(), q));
         }
@@ -403,8 +454,9 @@ fn signoff_rest(kit: &kit::Kit, table: &SpecTable, dir: &Path, with_pex: bool, g
     } else {
         None
     };
-    let cthresh = pex.as_deref().map(signoff::magic::pex_cthresh).transpose()?;
-    Ok(SignoffRest { mg, lv, lc, lf, mode, cthresh, pex, pex_beside, pex_rc, with_pex })
+    // what the graded extraction ran with, read back from its script
+    let ran = pex.as_deref().map(signoff::magic::pex_ran).transpose()?;
+    Ok(SignoffRest { mg, lv, lc, lf, mode, ran, pex, pex_beside, pex_rc, with_pex })
 }
 
 /// Characterize a netlist of the block (pre- or post-layout) with the
@@ -425,7 +477,7 @@ pub fn characterize_for(kit: &kit::Kit, table: &SpecTable, netlist: &Path, dir: 
         std::fs::remove_dir_all(&work).with_context(|| format!("cannot clear {}", work.display()))?;
     }
     let r = checker::check(kit, table, netlist, how, &work, jobs(), mc_runs, purpose)?;
-    std::fs::write(dir.join(format!("{which}.json")), serde_json::to_string_pretty(&r)?)?;
+    record::write_with_run(&dir.join(format!("{which}.json")), &r)?;
     Ok(r)
 }
 
@@ -533,7 +585,7 @@ pub fn build(kit: &kit::Kit, block: &str, mc_runs: Option<u32>) -> Result<Built>
             let mode = so.as_ref().map(|s| s.pex_mode.clone()).context("a post-layout netlist with no sign-off")?;
             let mut r = timed(&mut stages, &format!("characterize post-layout ({mode}, graded)"), || characterize(kit, &t, &here, &dir, "post", mc_runs))?;
             with_schematic_estimates(&t, &mut r, &pre);
-            std::fs::write(dir.join("post.json"), serde_json::to_string_pretty(&r)?)?;
+            record::write_with_run(&dir.join("post.json"), &r)?;
             Some(r)
         }
         None => None,
@@ -545,7 +597,6 @@ pub fn build(kit: &kit::Kit, block: &str, mc_runs: Option<u32>) -> Result<Built>
         let here = dir.join(format!("{block}.pex_{mode}.spice"));
         std::fs::copy(&p, &here).with_context(|| format!("cannot copy {} to {}", p.display(), here.display()))?;
         let r = timed(&mut stages, &format!("characterize post-layout ({mode}, beside)"), || characterize_for(kit, &t, &here, &dir, &which, mc_runs, sim::Purpose::Grade))?;
-        std::fs::write(dir.join(format!("{which}.json")), serde_json::to_string_pretty(&r)?)?;
         beside.push((mode, r));
     }
     // lab 1's behavioural model graded beside the reference's pre-layout
@@ -557,7 +608,7 @@ pub fn build(kit: &kit::Kit, block: &str, mc_runs: Option<u32>) -> Result<Built>
             let corners: Vec<&str> = t.corners.iter().map(|c| c.name.as_str()).collect();
             va::grade_model(kit, &t, &va::va_path(), &pf, &pre, &corners, &dir.join("sim").join("va"))
         })?;
-        std::fs::write(va::report_path(&dir), serde_json::to_string_pretty(&r)?)?;
+        va::write(&dir, r)?;
     }
     let ds = datasheet_of(&t, &dir, Some(&pre), post.as_ref(), so.as_ref())?;
     std::fs::write(dir.join("datasheet.md"), &ds)?;
@@ -648,17 +699,19 @@ pub fn datasheet_of(t: &SpecTable, dir: &Path, pre: Option<&checker::Report>, po
 }
 
 /// The datasheet with the given PVT sweep (the tests give the one
-/// delivered beside the committed datasheet where CI ran none).
+/// delivered beside the committed datasheet where CI ran none). Each
+/// section names its run from the JSONs' records (`record`).
 pub fn datasheet_with(t: &SpecTable, dir: &Path, pre: Option<&checker::Report>, post: Option<&checker::Report>, so: Option<&Signoff>, sweep: Option<&pvt::Pvt>) -> Result<String> {
     let beside = read_beside(dir, so)?;
-    let mut ds = datasheet::render_with(t, pre, &beside, post, so);
+    let runs = report_runs(dir, so)?;
+    let mut ds = datasheet::render_with(t, pre, &beside, post, so, &runs);
     if let Some(p) = sweep {
         ds.push_str(&datasheet::render_pvt(t, p));
     }
     // the behavioural model's comparison, where `um va` has run
     if t.block.name == va::BLOCK {
         match va::read(dir) {
-            Some(r) => ds.push_str(&datasheet::render_va(&r)),
+            Some(r) => ds.push_str(&datasheet::render_va(&r, runs.pre.as_ref())),
             None => ds.push_str("
 ## Behavioural model
 
@@ -669,10 +722,64 @@ Not graded in this build: `um va lab1_ota` writes build/lab1_ota/va.json.
     Ok(ds)
 }
 
+/// The run records of the reports in `dir` (pre.json, post.json and the
+/// extractions' beside the sign-off names): None for one without.
+pub fn report_runs(dir: &Path, so: Option<&Signoff>) -> Result<datasheet::Runs> {
+    let mut beside = vec![];
+    for (m, _) in so.map(|s| s.pex_beside.as_slice()).unwrap_or_default() {
+        beside.push((m.clone(), record::read_run(&dir.join(format!("post_{m}.json")))?));
+    }
+    Ok(datasheet::Runs { pre: record::read_run(&dir.join("pre.json"))?, post: record::read_run(&dir.join("post.json"))?, beside })
+}
+
 /// The datasheet from what build/<block>/ holds (`um datasheet`, `um pvt`).
 pub fn datasheet_in(t: &SpecTable, dir: &Path) -> Result<String> {
     let (pre, post, so) = (read_report(dir, "pre")?, read_report(dir, "post")?, read_signoff(dir)?);
     datasheet_of(t, dir, pre.as_ref(), post.as_ref(), so.as_ref())
+}
+
+/// Each JSON under `dir` that the datasheet is rendered from, with its run
+/// record (None: the datasheet says "run not recorded").
+pub fn datasheet_runs(t: &SpecTable, dir: &Path) -> Result<Vec<(String, Option<record::Run>)>> {
+    let (pre, post, so) = (read_report(dir, "pre")?, read_report(dir, "post")?, read_signoff(dir)?);
+    let runs = report_runs(dir, so.as_ref())?;
+    let mut v = vec![];
+    if pre.is_some() {
+        v.push(("pre.json".to_string(), runs.pre));
+    }
+    for (m, r) in runs.beside {
+        v.push((format!("post_{m}.json"), r));
+    }
+    if post.is_some() {
+        v.push(("post.json".to_string(), runs.post));
+    }
+    if let Some(s) = so {
+        v.push(("signoff.json".to_string(), s.run));
+    }
+    if let Some(p) = pvt::read(dir)? {
+        v.push(("pvt.json".to_string(), p.run));
+    }
+    if t.block.name == va::BLOCK {
+        if let Some(r) = va::read(dir) {
+            v.push(("va.json".to_string(), r.run));
+        }
+    }
+    Ok(v)
+}
+
+/// Deliver the datasheet of what `dir` holds to `to` (`make`: `um build
+/// <block> --datasheet`, `um pvt <block> --datasheet`): refused, naming
+/// the files, where a JSON it is rendered from has no run record (an older
+/// run): a delivered datasheet names the run of every section. `um
+/// datasheet` still renders such runs, for reading.
+pub fn deliver(t: &SpecTable, dir: &Path, to: &Path) -> Result<String> {
+    let missing: Vec<String> = datasheet_runs(t, dir)?.into_iter().filter(|(_, r)| r.is_none()).map(|(f, _)| dir.join(f).display().to_string()).collect();
+    if !missing.is_empty() {
+        bail!("{} is not delivered: {} {} no run record (made before runs were recorded); run `um build {}` again", to.display(), missing.join(", "), if missing.len() == 1 { "has" } else { "have" }, t.block.name);
+    }
+    let ds = datasheet_in(t, dir)?;
+    std::fs::write(to, &ds).with_context(|| format!("cannot write {}", to.display()))?;
+    Ok(ds)
 }
 
 #[cfg(test)]
@@ -737,6 +844,107 @@ mod tests {
         std::fs::write(&copy5, ota.replace("[layout_check]\ncentroid_tol_nm = 10\n", "[layout_check]\ncentroid_tol_nm = 10\n\n[layout_check.mirror]\narea_tol = 0.02\narea_tol_um2 = 0.05\ncentroid_tol_nm = 500\nexempt_margin_nm = 3000\n")).unwrap();
         let e = format!("{:#}", intent_of(&SpecTable::load(&copy5).unwrap()).unwrap_err());
         assert!(e.contains("no mirrored pairs"), "{e}");
+        std::fs::remove_dir_all(&d).ok();
+    }
+
+    /// Magic runs with the table's settings: for each laid-out block, the
+    /// script the sign-off writes for its graded mode and each mode beside
+    /// (`pex_plan`, `signoff::magic::pex_script`) reads back to the table's
+    /// mode and `[extraction.magic]`; a copy of lab1_ota's table with one
+    /// value changed moves that line of the script and its read-back, and
+    /// nothing else; a copy without `[extraction.magic]` is refused naming
+    /// it. (The gate tests hold the script that ran to the table:
+    /// tests/common.rs, follows_table.)
+    #[test]
+    fn the_extraction_script_follows_the_table() {
+        use signoff::magic::{pex_script, pex_script_settings};
+        let script = |plan: &PexPlan, m: PexMode| pex_script(Path::new("/b/c.gds"), "c", Path::new("/b/o.spice"), Path::new("/b/done"), m, &plan.settings).unwrap();
+        for b in LAID_OUT {
+            let t = load_table(b).unwrap();
+            let x = t.extraction.clone().unwrap();
+            let m = x.magic.clone().unwrap_or_else(|| panic!("{b}: no [extraction.magic]"));
+            let plan = pex_plan(&t).unwrap();
+            for (name, mode) in std::iter::once((x.mode.clone(), plan.graded)).chain(plan.beside.clone()) {
+                let ran = pex_script_settings(&script(&plan, mode)).unwrap();
+                assert_eq!(ran.mode.tcl(), name, "{b}");
+                let s = &ran.settings;
+                assert_eq!((s.style.as_str(), s.extresist_tolerance, s.cthresh_ff, s.rthresh_ohm), (m.style.as_str(), m.extresist_tolerance, m.cthresh_ff, m.rthresh_ohm), "{b} {name}");
+            }
+        }
+        let text = std::fs::read_to_string(spec_path("lab1_ota")).unwrap();
+        let d = std::env::temp_dir().join(format!("um-pex-plan-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&d);
+        std::fs::create_dir_all(d.join("specs")).unwrap();
+        let copy = d.join("specs/lab1_ota.toml");
+        let plan_of = |t: &str| -> Result<PexPlan> {
+            std::fs::write(&copy, t).unwrap();
+            pex_plan(&SpecTable::load(&copy)?)
+        };
+        let base = plan_of(&text).unwrap();
+        let base_script = script(&base, base.graded);
+        for (from, to, line) in [
+            ("\nstyle = \"ngspice()\"\n", "\nstyle = \"ngspice(orig)\"\n", "extract style {ngspice(orig)}"),
+            ("\nextresist_tolerance = 10\n", "\nextresist_tolerance = 20\n", "extresist tolerance {20}"),
+            ("\ncthresh_ff = 0\n", "\ncthresh_ff = 0.01\n", "ext2spice cthresh {0.01}"),
+            ("\nrthresh_ohm = 0\n", "\nrthresh_ohm = 1\n", "ext2spice rthresh {1}"),
+        ] {
+            assert_eq!(text.matches(from).count(), 1, "{from:?} as written");
+            let plan = plan_of(&text.replace(from, to)).unwrap();
+            let s = script(&plan, plan.graded);
+            let differ: Vec<(&str, &str)> = s.lines().zip(base_script.lines()).filter(|(a, b)| a != b).collect();
+            assert_eq!(differ.len(), 1, "{to:?}: {differ:?}");
+            assert_eq!(differ[0].0.trim(), line);
+            assert_eq!(pex_script_settings(&s).unwrap().settings, plan.settings);
+        }
+        // the graded mode follows the table too
+        let plan = plan_of(&text.replace("\nmode = \"rc\"", "\nmode = \"c\"").replace("\nbeside = [\"c\"]", "\nbeside = [\"rc\"]")).unwrap();
+        assert_eq!(pex_script_settings(&script(&plan, plan.graded)).unwrap().mode, PexMode::C);
+        let start = text.find("[extraction.magic]\n").unwrap();
+        let end = text[start..].find("\n\n").map(|e| start + e).unwrap_or(text.len());
+        let e = format!("{:#}", plan_of(&format!("{}{}", &text[..start], &text[end..])).unwrap_err());
+        assert!(e.contains("[extraction.magic]"), "{e}");
+        std::fs::remove_dir_all(&d).ok();
+    }
+
+    /// A datasheet rendered from JSONs without run records (an older run)
+    /// reads, each section saying "run not recorded"; `make`'s delivery
+    /// (`deliver`, what `um build --datasheet` and `um pvt --datasheet`
+    /// call) refuses it naming the files and writes nothing; with records
+    /// it delivers, and the datasheet names the runs. The Makefile
+    /// delivers datasheets only that way.
+    #[test]
+    fn a_datasheet_without_run_records_is_not_delivered() {
+        let d = std::env::temp_dir().join(format!("um-deliver-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&d);
+        std::fs::create_dir_all(&d).unwrap();
+        let t = load_table("ota5t").unwrap();
+        let pre = checker::Report { block: "ota5t".into(), netlist: "ota5t.spice".into(), rejected: None, notes: vec![], grades: vec![t.rows[0].grade("tt", Some(t.rows[0].limit))], checks: vec![], measured: None };
+        let so = Signoff::from_drc(&drc("klayout", None), &drc("magic", None));
+        std::fs::write(d.join("pre.json"), serde_json::to_string(&pre).unwrap()).unwrap();
+        std::fs::write(d.join("signoff.json"), serde_json::to_string(&so).unwrap()).unwrap();
+        let ds = datasheet_in(&t, &d).unwrap();
+        let shown: Vec<&str> = ds.lines().filter(|l| l.starts_with("Run: ") || l.starts_with("Runs: ")).collect();
+        assert!(shown.len() >= 4 && shown.iter().all(|l| l.contains(record::NOT_RECORDED)), "{shown:?}");
+        let to = d.join("delivered.md");
+        let e = format!("{:#}", deliver(&t, &d, &to).unwrap_err());
+        assert!(e.contains("pre.json") && e.contains("signoff.json") && e.contains("no run record"), "{e}");
+        assert!(!to.exists());
+        // one recorded, one not: still refused, naming the other
+        let run = record::Run::now(&repo_root()).unwrap();
+        std::fs::write(d.join("pre.json"), record::to_json_with(&pre, &run).unwrap()).unwrap();
+        let e = format!("{:#}", deliver(&t, &d, &to).unwrap_err());
+        assert!(!e.contains("pre.json") && e.contains("signoff.json"), "{e}");
+        let so = Signoff { run: Some(run.clone()), ..so };
+        std::fs::write(d.join("signoff.json"), serde_json::to_string(&so).unwrap()).unwrap();
+        let ds = deliver(&t, &d, &to).unwrap();
+        assert_eq!(std::fs::read_to_string(&to).unwrap(), ds);
+        assert!(!ds.contains(record::NOT_RECORDED), "{ds}");
+        assert!(ds.contains(&format!("Run: signoff.json: {}.", run.shown())), "{ds}");
+        // the Makefile writes datasheets/ only through --datasheet
+        let mk = std::fs::read_to_string(repo_root().join("Makefile")).unwrap();
+        for l in mk.lines().filter(|l| l.contains("datasheets/") && l.contains(".md")) {
+            assert!(l.contains("--datasheet datasheets/") && !l.contains("> datasheets"), "{l}");
+        }
         std::fs::remove_dir_all(&d).ok();
     }
 

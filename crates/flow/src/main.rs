@@ -127,7 +127,8 @@ fn run() -> Result<bool> {
             let kit = kit()?;
             let b = flow::build(&kit, &block, mc_runs)?;
             if let Some(p) = datasheet {
-                std::fs::write(&p, &b.datasheet).with_context(|| format!("cannot write {}", p.display()))?;
+                // from the runs this build recorded; never one without a record
+                flow::deliver(&load_table(&block)?, &cell_dir(&block), &p)?;
             }
             println!("{}", b.datasheet);
             for (s, secs) in &b.stages {
@@ -176,7 +177,7 @@ fn run() -> Result<bool> {
             let ds = flow::datasheet_in(&t, &dir)?;
             std::fs::write(dir.join("datasheet.md"), &ds)?;
             if let Some(d) = datasheet {
-                std::fs::write(&d, &ds).with_context(|| format!("cannot write {}", d.display()))?;
+                flow::deliver(&t, &dir, &d)?;
             }
             let f = p.failures();
             for x in &f {
@@ -201,8 +202,8 @@ fn run() -> Result<bool> {
             let pf = flow::va::read_params(&flow::va::params_path())?;
             let corners: Vec<&str> = t.corners.iter().map(|c| c.name.as_str()).collect();
             let r = flow::va::grade_model(&kit, &t, &flow::va::va_path(), &pf, &pre, &corners, &dir.join("sim").join("va"))?;
-            std::fs::write(flow::va::report_path(&dir), serde_json::to_string_pretty(&r)?)?;
-            print!("{}", flow::datasheet::render_va(&r));
+            let r = flow::va::write(&dir, r)?;
+            print!("{}", flow::datasheet::render_va(&r, flow::record::read_run(&dir.join("pre.json"))?.as_ref()));
             for e in &r.errors {
                 println!("bench error: {e}");
             }

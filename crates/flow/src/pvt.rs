@@ -28,6 +28,10 @@ pub struct Pvt {
     pub vdds: Vec<f64>,
     pub points: Vec<Point>,
     pub errors: Vec<String>,
+    /// who made the sweep (`crate::record`); None in one made before runs
+    /// were recorded
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub run: Option<crate::record::Run>,
 }
 
 /// The corner name of a point: `ss_125_1p62`, `ff_m40_1p98`.
@@ -128,6 +132,7 @@ pub fn run(kit: &kit::Kit, table: &SpecTable, netlist: &Path, extracted: bool, d
         vdds: g.vdds,
         points,
         errors: m.errors,
+        run: Some(crate::record::Run::now(&crate::repo_root())?),
     };
     std::fs::write(dir.join("pvt.json"), serde_json::to_string_pretty(&p)?)?;
     Ok(p)
@@ -166,7 +171,7 @@ mod tests {
         let t = crate::load_table("lab1_ota").unwrap();
         let gain = t.row("dc_gain").unwrap();
         let mk = |name: &str, v: f64| Point { corner: Corner { name: name.into(), process: Process::Tt, temp: 27.0, vdd: 1.8, passives: None }, values: [("dc_gain".to_string(), v)].into() };
-        let p = Pvt { netlist: "schematic".into(), processes: vec![], temps: vec![], vdds: vec![], points: vec![mk("a", 70.0), mk("b", 59.0), mk("c", 65.0)], errors: vec![] };
+        let p = Pvt { netlist: "schematic".into(), processes: vec![], temps: vec![], vdds: vec![], points: vec![mk("a", 70.0), mk("b", 59.0), mk("c", 65.0)], errors: vec![], run: None };
         let (v, at, failing, n) = p.worst(gain).unwrap();
         assert_eq!((v, at.as_str(), failing, n), (59.0, "b", 1, 3));
         let idd = t.row("idd").unwrap();
@@ -203,7 +208,7 @@ mod tests {
     #[test]
     fn bench_errors_and_empty_points_fail_the_sweep() {
         let mk = |name: &str, v: Option<f64>| Point { corner: Corner { name: name.into(), process: Process::Tt, temp: 27.0, vdd: 1.8, passives: None }, values: v.map(|v| ("dc_gain".to_string(), v)).into_iter().collect() };
-        let good = Pvt { netlist: "extracted".into(), processes: vec![], temps: vec![], vdds: vec![], points: vec![mk("a", Some(70.0))], errors: vec![] };
+        let good = Pvt { netlist: "extracted".into(), processes: vec![], temps: vec![], vdds: vec![], points: vec![mk("a", Some(70.0))], errors: vec![], run: None };
         assert!(good.failures().is_empty());
         let mut e = good.clone();
         e.errors.push("tt_27_1p8/ac: ngspice exited 1".into());
@@ -221,7 +226,7 @@ mod tests {
     }
 
     fn sweep(points: Vec<Point>) -> Pvt {
-        Pvt { netlist: "extracted".into(), processes: vec![], temps: vec![], vdds: vec![], points, errors: vec![] }
+        Pvt { netlist: "extracted".into(), processes: vec![], temps: vec![], vdds: vec![], points, errors: vec![], run: None }
     }
 
     /// Unequal figures in both orders, for a min, a max and a magnitude

@@ -428,6 +428,10 @@ pub struct VaReport {
     pub measured: BTreeMap<String, BTreeMap<String, f64>>,
     pub errors: Vec<String>,
     pub params: ParamFile,
+    /// who graded the model (`crate::record`); None in a grade made before
+    /// runs were recorded
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub run: Option<crate::record::Run>,
 }
 
 impl VaReport {
@@ -469,11 +473,18 @@ pub fn grade_model(kit: &kit::Kit, t: &SpecTable, va: &Path, pf: &ParamFile, pre
         }
         measured.insert(k.to_string(), got);
     }
-    Ok(VaReport { compared, measured, errors, params: pf.clone() })
+    Ok(VaReport { compared, measured, errors, params: pf.clone(), run: None })
 }
 
 pub fn report_path(dir: &Path) -> PathBuf {
     dir.join("va.json")
+}
+
+/// dir/va.json, with this process's run record.
+pub fn write(dir: &Path, mut r: VaReport) -> Result<VaReport> {
+    r.run = Some(crate::record::Run::now(&crate::repo_root())?);
+    std::fs::write(report_path(dir), serde_json::to_string_pretty(&r)?)?;
+    Ok(r)
 }
 
 pub fn read(dir: &Path) -> Option<VaReport> {

@@ -73,8 +73,15 @@ pub fn follows_table(block: &str) {
     }
     let x = t.extraction.as_ref().unwrap();
     assert_eq!(s.pex_mode, x.mode);
-    // every capacitance kept: the threshold read back from the script that ran
-    assert_eq!(s.pex_cthresh, Some(0.0), "the extraction's capacitance threshold");
+    // Magic's settings as the script that ran gave them (read back into
+    // signoff.json, and again from the script in the netlist's folder)
+    // are the table's [extraction.magic], the mode its [extraction]'s
+    let want = flow::pex_settings(x).unwrap();
+    let ran = s.pex_ran.as_ref().expect("signoff.json records what the extraction ran with");
+    assert_eq!((ran.mode.tcl(), &ran.settings), (x.mode.as_str(), &want), "the extraction ran with other settings than the table's");
+    let again = signoff::magic::pex_ran(s.pex_netlist.as_ref().unwrap()).unwrap();
+    assert_eq!(&again, ran, "signoff.json against the script in {}", s.pex_netlist.as_ref().unwrap().display());
+    assert_eq!(s.pex_cthresh, Some(want.cthresh_ff * 1e-15), "the extraction's capacitance threshold");
     let post_corners: Vec<&String> = post.measured.as_ref().unwrap().corners.keys().collect();
     let mut want: Vec<&String> = x.corners.iter().collect();
     want.sort();

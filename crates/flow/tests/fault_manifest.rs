@@ -458,7 +458,9 @@ fn graded(f: &Fault, a: &Applied, row: &str, stage: &str) -> checker::Report {
         "pre" => (a.dir.join(format!("{}.spice", f.block)), checker::Admit::KitDevices),
         "post" if f.apply == Apply::Extracted => (a.dir.join(format!("{}.pex.spice", f.block)), checker::Admit::Extracted),
         "post" => {
-            let p = signoff::extract_pex(&k, &a.dir.join(format!("{}.gds", f.block)), &f.block, &t.block.ports, signoff::PexMode::C, &a.dir.join("pex")).unwrap_or_else(|e| panic!("{}/{}: extraction: {e:#}", f.block, f.name));
+            // C only, with Magic's settings of the block's table
+            let settings = flow::pex_settings(t.extraction.as_ref().expect("a laid-out block's [extraction]")).unwrap();
+            let p = signoff::extract_pex_with(&k, &a.dir.join(format!("{}.gds", f.block)), &f.block, &t.block.ports, signoff::PexMode::C, signoff::rc::Reduction::default(), &settings, &a.dir.join("pex")).unwrap_or_else(|e| panic!("{}/{}: extraction: {e:#}", f.block, f.name));
             (p, checker::Admit::Extracted)
         }
         s => panic!("{}/{}: stage {s:?} is neither pre nor post", f.block, f.name),

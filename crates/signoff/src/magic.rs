@@ -17,14 +17,15 @@ pub const PEX_TCL: &str = include_str!("../tcl/magic_pex.tcl");
 /// What parasitic extraction keeps.
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
 pub enum PexMode {
-    /// Coupling and ground capacitances, no threshold (cthresh 0).
+    /// Coupling and ground capacitances, no wire resistance.
     C,
     /// Capacitances and wire resistances (extresist).
     RC,
 }
 
 impl PexMode {
-    fn tcl(self) -> &'static str {
+    /// The mode as the script and the table name it: `c`, `rc`.
+    pub fn tcl(self) -> &'static str {
         match self {
             PexMode::C => "c",
             PexMode::RC => "rc",
@@ -88,18 +89,134 @@ fn require_done(done: &Path, ran: &Ran) -> Result<()> {
     Ok(())
 }
 
-/// The capacitance threshold (F) an extraction ran with, read back from
-/// the script in the folder of its netlist `netlist` (`ext2spice cthresh
-/// <fF>`): every extraction keeps every capacitance (0), and no table can
-/// ask for another, so what is recorded is what Magic was told.
-pub fn pex_cthresh(netlist: &Path) -> Result<f64> {
+/// The settings of Magic's parasitic extraction: for a block of the flow,
+/// its table's `[extraction.magic]` (the flow converts them; never a
+/// default there).
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct PexSettings {
+    /// the kit's tech file's extraction style (`extract style`), e.g.
+    /// `ngspice()`; Magic ignores a name it does not know, so the run's log
+    /// is held to it (`style_in_log`)
+    pub style: String,
+    /// `extresist tolerance` (mode RC): Magic's "ratio between resistor and
+    /// device tol." (its help's words; 1 when not given)
+    pub extresist_tolerance: f64,
+    /// `ext2spice cthresh`, fF: a capacitance under it is dropped (0 keeps
+    /// every one)
+    pub cthresh_ff: f64,
+    /// `ext2spice rthresh`, ohm: a lumped resistance under it is dropped
+    /// (0 keeps every one)
+    pub rthresh_ohm: f64,
+}
+
+impl Default for PexSettings {
+    /// What the script held before the tables gave it, for a run without a
+    /// table (the `signoff pex` command line, the tool tests on the kit's
+    /// inverter): the kit's default style, tolerance 10, no thresholds.
+    fn default() -> Self {
+        PexSettings { style: "ngspice()".into(), extresist_tolerance: 10.0, cthresh_ff: 0.0, rthresh_ohm: 0.0 }
+    }
+}
+
+impl PexSettings {
+    /// A style name Magic's tech file could hold (`ngspice()`,
+    /// `ngspice(orig)`), the numbers finite, the tolerance above 0 and the
+    /// thresholds 0 or more: anything else is refused before a script is
+    /// written.
+    pub fn check(&self) -> Result<()> {
+        let name_ok = |s: &str| !s.is_empty() && s.chars().all(|c| c.is_ascii_alphanumeric() || c == '_');
+        let style_ok = match self.style.split_once('(') {
+            Some((name, rest)) => name_ok(name) && rest.strip_suffix(')').is_some_and(|v| v.chars().all(|c| c.is_ascii_alphanumeric() || c == '_')),
+            None => name_ok(&self.style),
+        };
+        if !style_ok {
+            bail!("extraction style {:?} is not a style name (letters, digits, _, a variant in parentheses)", self.style);
+        }
+        if !(self.extresist_tolerance.is_finite() && self.extresist_tolerance > 0.0) {
+            bail!("extresist tolerance {} is not a number above 0", self.extresist_tolerance);
+        }
+        for (what, v) in [("cthresh", self.cthresh_ff), ("rthresh", self.rthresh_ohm)] {
+            if !(v.is_finite() && v >= 0.0) {
+                bail!("ext2spice {what} {v} is not a number of 0 or more");
+            }
+        }
+        Ok(())
+    }
+}
+
+/// The parasitic extraction's script for one cell: the template with the
+/// paths, the mode and the settings filled in (what `extract_pex_with`
+/// runs; a test can hold it to a table without running Magic).
+pub fn pex_script(gds: &Path, top: &str, out: &Path, done: &Path, mode: PexMode, s: &PexSettings) -> Result<String> {
+    s.check()?;
+    fill_tcl(
+        PEX_TCL,
+        &[
+            ("GDS", &gds.display().to_string()),
+            ("TOP", top),
+            ("OUT", &out.display().to_string()),
+            ("DONE", &done.display().to_string()),
+            ("MODE", mode.tcl()),
+            ("STYLE", &s.style),
+            ("EXTRESIST_TOLERANCE", &s.extresist_tolerance.to_string()),
+            ("CTHRESH", &s.cthresh_ff.to_string()),
+            ("RTHRESH", &s.rthresh_ohm.to_string()),
+        ],
+    )
+}
+
+/// What an extraction's script told Magic: its mode and settings.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct PexRan {
+    pub mode: PexMode,
+    pub settings: PexSettings,
+}
+
+/// The mode and settings of a parasitic extraction's script (`pex_script`),
+/// read back line by line: `set mode`, `extract style`, `extresist
+/// tolerance`, `ext2spice cthresh`, `ext2spice rthresh`, each exactly once.
+/// (The tolerance is read in mode C too, where Magic never runs it.)
+pub fn pex_script_settings(text: &str) -> Result<PexRan> {
+    let one = |cmd: &str| -> Result<String> {
+        let vals: Vec<&str> = text.lines().filter_map(|l| l.trim().strip_prefix(cmd).map(str::trim)).collect();
+        match vals[..] {
+            [v] => Ok(v.strip_prefix('{').and_then(|v| v.strip_suffix('}')).unwrap_or(v).to_string()),
+            _ => bail!("{} `{}` lines, want one", vals.len(), cmd.trim_end()),
+        }
+    };
+    let num = |cmd: &str| -> Result<f64> {
+        let v = one(cmd)?;
+        v.parse::<f64>().with_context(|| format!("{}{v:?} is not a number", cmd))
+    };
+    let mode = match one("set mode ")?.as_str() {
+        "c" => PexMode::C,
+        "rc" => PexMode::RC,
+        m => bail!("set mode {m:?} is not c or rc"),
+    };
+    let settings = PexSettings {
+        style: one("extract style ")?,
+        extresist_tolerance: num("extresist tolerance ")?,
+        cthresh_ff: num("ext2spice cthresh ")?,
+        rthresh_ohm: num("ext2spice rthresh ")?,
+    };
+    Ok(PexRan { mode, settings })
+}
+
+/// What the extraction that wrote `netlist` ran with, read back from the
+/// script in its folder (`run.tcl`): the record is what Magic was told,
+/// never what the table meant to say.
+pub fn pex_ran(netlist: &Path) -> Result<PexRan> {
     let tcl = netlist.parent().map(|d| d.join("run.tcl")).with_context(|| format!("{} has no folder", netlist.display()))?;
     let text = std::fs::read_to_string(&tcl).with_context(|| format!("reading the extraction's script {}", tcl.display()))?;
-    let vals: Vec<&str> = text.lines().filter_map(|l| l.trim().strip_prefix("ext2spice cthresh ")).collect();
-    match vals[..] {
-        [v] => v.trim().parse::<f64>().map(|ff| ff * 1e-15).with_context(|| format!("{}: ext2spice cthresh {v:?} is not a number", tcl.display())),
-        _ => bail!("{}: {} `ext2spice cthresh` lines, want one", tcl.display(), vals.len()),
-    }
+    pex_script_settings(&text).with_context(|| format!("{}", tcl.display()))
+}
+
+/// The extraction style Magic says it switched to last in a run's log
+/// (`Extraction style is now "ngspice()"`); Magic prints the styles it
+/// knows and goes on with the old one when asked for another.
+pub fn style_in_log(log: &str) -> Option<String> {
+    log.lines().filter_map(|l| l.trim().strip_prefix("Extraction style is now \"")?.strip_suffix('"').map(str::to_string)).last()
 }
 
 /// Magic DRC with `drc(full)` of cell `top`, in `<workdir>/magic_drc-<top>`.
@@ -207,11 +324,12 @@ pub fn extract_pex(
     mode: PexMode,
     workdir: &Path,
 ) -> Result<PathBuf> {
-    extract_pex_with(kit, gds, top, ports, mode, crate::rc::Reduction::default(), workdir)
+    extract_pex_with(kit, gds, top, ports, mode, crate::rc::Reduction::default(), &PexSettings::default(), workdir)
 }
 
 /// `extract_pex` with the R+C netlist reduced as `reduction` says (see
-/// `crate::rc`); in mode RC the run folder also holds
+/// `crate::rc`) and Magic's settings `settings` (its style held to the
+/// run's log); in mode RC the run folder also holds
 /// `<top>.pex.full.spice`, the netlist before reduction (ground
 /// capacitance once, wrapped alike), and `rc_stats.json`.
 pub fn extract_pex_with(
@@ -221,6 +339,7 @@ pub fn extract_pex_with(
     ports: &[String],
     mode: PexMode,
     reduction: crate::rc::Reduction,
+    settings: &PexSettings,
     workdir: &Path,
 ) -> Result<PathBuf> {
     check_top(top)?;
@@ -231,18 +350,14 @@ pub fn extract_pex_with(
     let dir = fresh_run_dir(workdir, &format!("magic_pex_{}-{top}", mode.tcl()))?;
     let raw = dir.join(format!("{}.pex.magic.spice", sanitize(top)));
     let done = dir.join("done.txt");
-    let script = fill_tcl(
-        PEX_TCL,
-        &[
-            ("GDS", &gds.display().to_string()),
-            ("TOP", top),
-            ("OUT", &raw.display().to_string()),
-            ("DONE", &done.display().to_string()),
-            ("MODE", mode.tcl()),
-        ],
-    )?;
+    let script = pex_script(&gds, top, &raw, &done, mode, settings)?;
     let ran = run_magic(kit, &dir, &script)?;
     require_done(&done, &ran)?;
+    let log = std::fs::read_to_string(&ran.log).with_context(|| format!("reading {}", ran.log.display()))?;
+    match style_in_log(&log) {
+        Some(st) if st == settings.style => {}
+        other => bail!("Magic did not switch to extraction style {:?} (its log says {:?}); the log ends:\n{}", settings.style, other, log_tail(&ran.log, 15)),
+    }
     let text = std::fs::read_to_string(&raw)
         .with_context(|| format!("Magic wrote no netlist {}", raw.display()))?;
     let out = dir.join(format!("{}.pex.spice", sanitize(top)));
@@ -297,30 +412,89 @@ pub fn rc_netlist(dir: &Path, top: &str, text: &str, reduction: crate::rc::Reduc
 mod tests {
     use super::*;
 
-    /// The threshold is read back from the script that ran: the template
-    /// keeps every capacitance (0); another number reads as that many fF;
-    /// none, two or a garbled one is an error naming the script.
+    /// The script carries the settings it is given and they read back
+    /// from it: each one changed alone moves its line and its read-back,
+    /// and nothing else; none, two or a garbled one is an error naming the
+    /// command; a setting out of range is refused before a script is made.
     #[test]
-    fn the_capacitance_threshold_is_read_back_from_the_script() {
-        let d = std::env::temp_dir().join(format!("signoff-cthresh-{}", std::process::id()));
-        std::fs::create_dir_all(&d).unwrap();
-        let net = d.join("c.pex.spice");
-        let filled = fill_tcl(PEX_TCL, &[("GDS", "a.gds"), ("TOP", "c"), ("OUT", "o"), ("DONE", "d"), ("MODE", "c")]).unwrap();
-        std::fs::write(d.join("run.tcl"), &filled).unwrap();
-        assert_eq!(pex_cthresh(&net).unwrap(), 0.0);
-        std::fs::write(d.join("run.tcl"), filled.replace("ext2spice cthresh 0", "ext2spice cthresh 0.5")).unwrap();
-        assert_eq!(pex_cthresh(&net).unwrap(), 0.5e-15);
-        for (bad, why) in [
-            (filled.replace("ext2spice cthresh 0\n", ""), "0 `ext2spice cthresh` lines"),
-            (filled.replace("ext2spice cthresh 0\n", "ext2spice cthresh 0\next2spice cthresh 1\n"), "2 `ext2spice cthresh` lines"),
-            (filled.replace("ext2spice cthresh 0", "ext2spice cthresh zero"), "is not a number"),
-        ] {
-            std::fs::write(d.join("run.tcl"), bad).unwrap();
-            let e = format!("{:#}", pex_cthresh(&net).unwrap_err());
-            assert!(e.contains(why) && e.contains("run.tcl"), "{e}");
+    fn the_settings_are_written_and_read_back_from_the_script() {
+        let s = PexSettings::default();
+        let script = |mode, s: &PexSettings| pex_script(Path::new("/a.gds"), "c", Path::new("/o"), Path::new("/d"), mode, s);
+        let filled = script(PexMode::RC, &s).unwrap();
+        for l in ["extract style {ngspice()}", "extresist tolerance {10}", "ext2spice cthresh {0}", "ext2spice rthresh {0}", "set mode {rc}"] {
+            assert!(filled.lines().any(|x| x.trim() == l), "{l} in\n{filled}");
         }
+        assert_eq!(pex_script_settings(&filled).unwrap(), PexRan { mode: PexMode::RC, settings: s.clone() });
+        assert_eq!(pex_script_settings(&script(PexMode::C, &s).unwrap()).unwrap().mode, PexMode::C);
+        let changed = [
+            PexSettings { style: "ngspice(orig)".into(), ..s.clone() },
+            PexSettings { extresist_tolerance: 2.5, ..s.clone() },
+            PexSettings { cthresh_ff: 0.5, ..s.clone() },
+            PexSettings { rthresh_ohm: 1.0, ..s.clone() },
+        ];
+        for c in &changed {
+            let t = script(PexMode::RC, c).unwrap();
+            assert_eq!(pex_script_settings(&t).unwrap().settings, *c);
+            // one line differs from the default's script, no more
+            assert_eq!(t.lines().zip(filled.lines()).filter(|(a, b)| a != b).count(), 1, "{c:?}");
+        }
+        for bad in [
+            PexSettings { style: "ngspice() ; exit".into(), ..s.clone() },
+            PexSettings { style: "".into(), ..s.clone() },
+            PexSettings { style: "ngspice(".into(), ..s.clone() },
+            PexSettings { extresist_tolerance: 0.0, ..s.clone() },
+            PexSettings { cthresh_ff: -1.0, ..s.clone() },
+            PexSettings { rthresh_ohm: f64::NAN, ..s.clone() },
+        ] {
+            assert!(script(PexMode::RC, &bad).is_err(), "{bad:?}");
+        }
+        for (bad, why) in [
+            (filled.replace("ext2spice cthresh {0}\n", ""), "0 `ext2spice cthresh` lines"),
+            (filled.replace("ext2spice cthresh {0}\n", "ext2spice cthresh {0}\next2spice cthresh {1}\n"), "2 `ext2spice cthresh` lines"),
+            (filled.replace("ext2spice rthresh {0}", "ext2spice rthresh {zero}"), "is not a number"),
+            (filled.replace("extract style {ngspice()}\n", ""), "0 `extract style` lines"),
+            (filled.replace("set mode {rc}", "set mode {r}"), "not c or rc"),
+        ] {
+            let e = format!("{:#}", pex_script_settings(&bad).unwrap_err());
+            assert!(e.contains(why), "{why}: {e}");
+        }
+        // read back from the folder of the netlist, naming the script
+        let d = std::env::temp_dir().join(format!("signoff-pex-ran-{}", std::process::id()));
+        std::fs::create_dir_all(&d).unwrap();
+        std::fs::write(d.join("run.tcl"), &filled).unwrap();
+        assert_eq!(pex_ran(&d.join("c.pex.spice")).unwrap().settings, s);
+        std::fs::write(d.join("run.tcl"), filled.replace("extresist tolerance {10}", "extresist tolerance {x}")).unwrap();
+        assert!(format!("{:#}", pex_ran(&d.join("c.pex.spice")).unwrap_err()).contains("run.tcl"));
         std::fs::remove_dir_all(&d).ok();
-        assert!(format!("{:#}", pex_cthresh(&d.join("c.pex.spice")).unwrap_err()).contains("reading the extraction's script"));
+        assert!(format!("{:#}", pex_ran(&d.join("c.pex.spice")).unwrap_err()).contains("reading the extraction's script"));
+    }
+
+    /// Every Magic command of the extraction's template with a literal
+    /// argument is one of these: what the mode switches on (resistance,
+    /// extresist), the netlist's form (`ext2spice lvs`) and the actions.
+    /// A setting written into the template as a number or a name would be
+    /// a line not in this list: it belongs in the table.
+    #[test]
+    fn the_template_holds_no_setting_of_its_own() {
+        let fixed = ["extract do resistance", "extract all", "extresist all", "ext2spice lvs", "ext2spice extresist on", "ext2spice -o $out"];
+        let from_table = ["extract style {{STYLE}}", "extresist tolerance {{EXTRESIST_TOLERANCE}}", "ext2spice cthresh {{CTHRESH}}", "ext2spice rthresh {{RTHRESH}}"];
+        let cmds: Vec<&str> = PEX_TCL.lines().map(str::trim).filter(|l| ["extract", "extresist", "ext2spice"].iter().any(|c| l.starts_with(&format!("{c} ")))).collect();
+        for c in &cmds {
+            assert!(fixed.contains(c) || from_table.contains(c), "a Magic command of the template that is neither an action nor a table setting: {c}");
+        }
+        for c in fixed.iter().chain(&from_table) {
+            assert_eq!(cmds.iter().filter(|x| *x == c).count(), 1, "{c}");
+        }
+    }
+
+    /// The style Magic switched to is read from its log; a name it does
+    /// not know leaves no such line (it lists its styles and goes on).
+    #[test]
+    fn the_style_is_read_from_the_log() {
+        let log = "The current style is \"ngspice()\".\nExtraction style is now \"ngspice()\"\nExtraction style is now \"ngspice(orig)\"\n";
+        assert_eq!(style_in_log(log).as_deref(), Some("ngspice(orig)"));
+        let unknown = "The current style is \"ngspice()\".\nThe extraction styles are: ngspice(), ngspice(orig).\n";
+        assert_eq!(style_in_log(unknown), None);
     }
 
     #[test]
@@ -376,6 +550,10 @@ mod tests {
                     ("OUT", "/o"),
                     ("DONE", "/d"),
                     ("MODE", "c"),
+                    ("STYLE", "ngspice()"),
+                    ("EXTRESIST_TOLERANCE", "10"),
+                    ("CTHRESH", "0"),
+                    ("RTHRESH", "0"),
                 ]
                 .into_iter()
                 .filter(|(k, _)| t.contains(&format!("{{{{{k}}}}}")))

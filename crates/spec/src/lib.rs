@@ -495,6 +495,26 @@ pub struct Extraction {
     /// modelling choice; the table says why)
     #[serde(default)]
     pub rc_tie_bodies: Option<bool>,
+    /// Magic's settings (`[extraction.magic]`): the sign-off refuses a
+    /// table that extracts with Magic without them
+    #[serde(default)]
+    pub magic: Option<MagicExtraction>,
+}
+
+/// The settings the sign-off's Magic extraction script runs with, every
+/// one of them (signoff::magic::pex_script writes them, pex_ran reads them
+/// back).
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct MagicExtraction {
+    /// the kit's tech file's extraction style (`extract style`)
+    pub style: String,
+    /// mode `rc`: `extresist tolerance`
+    pub extresist_tolerance: f64,
+    /// `ext2spice cthresh`, fF: a capacitance under it is dropped
+    pub cthresh_ff: f64,
+    /// `ext2spice rthresh`, ohm: a lumped resistance under it is dropped
+    pub rthresh_ohm: f64,
 }
 
 /// The PVT sweep's grid (`um pvt`): every process x temperature x supply.
@@ -1130,6 +1150,22 @@ impl SpecTable {
                     bail!("extraction corner {c} is not one of the table's corners");
                 }
             }
+            if let Some(m) = &x.magic {
+                if x.tool != "magic" {
+                    bail!("[extraction.magic] gives Magic's settings but the extraction's tool is {:?}", x.tool);
+                }
+                let word = |s: &str| !s.is_empty() && s.chars().all(|c| c.is_ascii_alphanumeric() || c == '_');
+                let style_ok = match m.style.split_once('(') {
+                    Some((name, rest)) => word(name) && rest.strip_suffix(')').is_some_and(|v| v.is_empty() || word(v)),
+                    None => word(&m.style),
+                };
+                if !style_ok {
+                    bail!("[extraction.magic]: style {:?} is not a style name (letters, digits, _, a variant in parentheses: ngspice())", m.style);
+                }
+                if !(m.extresist_tolerance.is_finite() && m.extresist_tolerance > 0.0) || [m.cthresh_ff, m.rthresh_ohm].iter().any(|v| !(v.is_finite() && *v >= 0.0)) {
+                    bail!("[extraction.magic]: extresist_tolerance above 0, cthresh_ff and rthresh_ohm 0 or more");
+                }
+            }
         }
         if let Some(g) = &self.pvt {
             if g.processes.is_empty() || g.temps.is_empty() || g.vdds.is_empty() || g.temps.iter().chain(&g.vdds).any(|x| !x.is_finite()) || g.vdds.iter().any(|v| *v <= 0.0) {
@@ -1193,25 +1229,44 @@ pub fn revision_within_bounds(r: &SpecRow, required: f64) -> Result<()> {
 mod tests {
     use super::*;
 
-    /// The extraction keeps every capacitance (signoff's script gives Magic
-    /// `ext2spice cthresh 0` and the sign-off reads it back): a copy of a
-    /// table that asks for another threshold is refused, naming the field,
-    /// rather than recorded as if Magic had used it.
+    /// Magic's settings are the table's `[extraction.magic]`, and only
+    /// there: a copy asking for a capacitance threshold in `[extraction]`
+    /// itself is refused naming the field; a style that is not a style
+    /// name, a negative threshold, a tolerance of 0, an unknown setting or
+    /// Magic's settings under another tool are refused too.
     #[test]
-    fn a_table_asking_for_a_capacitance_threshold_is_refused() {
+    fn magic_settings_only_in_their_section_and_in_range() {
         let root = Path::new(env!("CARGO_MANIFEST_DIR")).ancestors().nth(2).unwrap().to_path_buf();
         let text = std::fs::read_to_string(root.join("specs/ota5t.toml")).unwrap();
-        assert!(!text.contains("cthresh"), "specs/ota5t.toml names a threshold");
-        let d = std::env::temp_dir().join(format!("spec-cthresh-{}", std::process::id()));
+        let d = std::env::temp_dir().join(format!("spec-magic-{}", std::process::id()));
         std::fs::create_dir_all(d.join("specs")).unwrap();
         let p = d.join("specs/ota5t.toml");
-        std::fs::write(&p, &text).unwrap();
-        assert!(SpecTable::load(&p).is_ok());
+        let load = |t: &str| {
+            std::fs::write(&p, t).unwrap();
+            SpecTable::load(&p)
+        };
+        let m = load(&text).unwrap().extraction.unwrap().magic.expect("specs/ota5t.toml has [extraction.magic]");
+        assert_eq!(m, MagicExtraction { style: "ngspice()".into(), extresist_tolerance: 10.0, cthresh_ff: 0.0, rthresh_ohm: 0.0 });
         let with = text.replacen("[extraction]\n", "[extraction]\ncthresh = 1e-15\n", 1);
         assert_ne!(with, text);
-        std::fs::write(&p, with).unwrap();
-        let e = format!("{:#}", SpecTable::load(&p).unwrap_err());
-        assert!(e.contains("cthresh"), "{e}");
+        assert!(format!("{:#}", load(&with).unwrap_err()).contains("cthresh"));
+        let changed = |from: &str, to: &str| {
+            assert_eq!(text.matches(from).count(), 1, "{from:?} as written");
+            load(&text.replace(from, to))
+        };
+        assert_eq!(changed("\ncthresh_ff = 0\n", "\ncthresh_ff = 0.5\n").unwrap().extraction.unwrap().magic.unwrap().cthresh_ff, 0.5);
+        for (from, to, why) in [
+            ("\nstyle = \"ngspice()\"\n", "\nstyle = \"ngspice() ; exit\"\n", "style"),
+            ("\nstyle = \"ngspice()\"\n", "\nstyle = \"\"\n", "style"),
+            ("\ncthresh_ff = 0\n", "\ncthresh_ff = -1\n", "cthresh_ff"),
+            ("\nrthresh_ohm = 0\n", "\nrthresh_ohm = nan\n", "rthresh_ohm"),
+            ("\nextresist_tolerance = 10\n", "\nextresist_tolerance = 0\n", "extresist_tolerance"),
+            ("\nrthresh_ohm = 0\n", "\nrthresh_ohm = 0\nsimplify = true\n", "simplify"),
+            ("\ntool = \"magic\"\n", "\ntool = \"other\"\n", "tool"),
+        ] {
+            let e = format!("{:#}", changed(from, to).unwrap_err());
+            assert!(e.contains(why), "{to:?}: {e}");
+        }
         std::fs::remove_dir_all(&d).ok();
     }
 

@@ -65,6 +65,18 @@ enum Cmd {
         /// R+C: move each MOSFET's body onto its own source
         #[arg(long)]
         tie_bodies: bool,
+        /// Magic's extraction style (default ngspice(), the kit's first)
+        #[arg(long)]
+        style: Option<String>,
+        /// R+C: extresist's tolerance (default 10)
+        #[arg(long)]
+        extresist_tolerance: Option<f64>,
+        /// ext2spice's capacitance threshold, fF (default 0: every one kept)
+        #[arg(long)]
+        cthresh: Option<f64>,
+        /// ext2spice's resistance threshold, ohm (default 0)
+        #[arg(long)]
+        rthresh: Option<f64>,
     },
     /// The project's layout check; the intent is a JSON LayoutIntent.
     Check { gds: PathBuf, intent: PathBuf },
@@ -172,15 +184,26 @@ fn run(cli: Cli) -> Result<bool> {
             max_degree,
             tau_max,
             tie_bodies,
+            style,
+            extresist_tolerance,
+            cthresh,
+            rthresh,
         } => {
             let d = signoff::rc::Reduction::default();
+            let x = signoff::magic::PexSettings::default();
+            let settings = signoff::magic::PexSettings {
+                style: style.unwrap_or(x.style),
+                extresist_tolerance: extresist_tolerance.unwrap_or(x.extresist_tolerance),
+                cthresh_ff: cthresh.unwrap_or(x.cthresh_ff),
+                rthresh_ohm: rthresh.unwrap_or(x.rthresh_ohm),
+            };
             let how = signoff::rc::Reduction { max_degree: max_degree.unwrap_or(d.max_degree), tau_max_s: tau_max.unwrap_or(d.tau_max_s), tie_bodies };
             let mode = if rc {
                 signoff::PexMode::RC
             } else {
                 signoff::PexMode::C
             };
-            let p = signoff::extract_pex_with(&kit()?, &gds, &top, &ports, mode, how, w)?;
+            let p = signoff::extract_pex_with(&kit()?, &gds, &top, &ports, mode, how, &settings, w)?;
             println!("{}", p.display());
             true
         }
