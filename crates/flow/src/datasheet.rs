@@ -779,6 +779,46 @@ mod tests {
         assert!(first.starts_with("| gbw | binding | >= 10.000 MHz | none | ac_ol.gbw_hz | 20.354 MHz (+10.354 MHz) | 19.771 MHz (+9.771 MHz) |"), "{first}");
     }
 
+    /// Each section names the runs its figures come from, from the
+    /// records it is given: the rows every report, the worst corner post
+    /// and pre, the sign-off its own, the PVT table the sweep's; a report
+    /// without a record says "run not recorded", one not there is not
+    /// named.
+    #[test]
+    fn every_section_names_its_run() {
+        let t = table("gated");
+        let run = |c: char, dirty| Run { command: "um build t".into(), commit: c.to_string().repeat(40), dirty, date: "2026-12-18T08:14:59Z".into() };
+        let pre = report(&t, &[("gbw", "tt", 20e6)]);
+        let post = report(&t, &[("gbw", "tt", 19e6)]);
+        let runs = Runs { pre: Some(run('a', false)), post: Some(run('b', true)), beside: vec![("c".into(), None)] };
+        let mut so = crate::Signoff::from_drc(&signoff::DrcReport { deck: "k".into(), total: 0, by_rule: Default::default(), report_path: "/x".into() }, &signoff::DrcReport { deck: "m".into(), total: 0, by_rule: Default::default(), report_path: "/x".into() });
+        so.run = Some(run('c', false));
+        let ds = render_with(&t, Some(&pre), &[("c".into(), post.clone())], Some(&post), Some(&so), &runs);
+        let lines: Vec<&str> = ds.lines().filter(|l| l.starts_with("Run: ") || l.starts_with("Runs: ")).collect();
+        let (a, b) = ("`um build t` at aaaaaaa, 2026-12-18 08:14 UTC", "`um build t` at bbbbbbb + uncommitted changes, 2026-12-18 08:14 UTC");
+        assert_eq!(
+            lines,
+            [
+                format!("Runs: pre.json: {a}; post_c.json: run not recorded; post.json: {b}."),
+                format!("Runs: post.json: {b}; pre.json: {a}."),
+                "Run: signoff.json: `um build t` at ccccccc, 2026-12-18 08:14 UTC.".to_string(),
+            ],
+            "{ds}"
+        );
+        // the rows' line sits above their table, the worst corner's under its own
+        assert!(ds.find(&lines[0][..]).unwrap() < ds.find("| row | kind | limit | required |").unwrap());
+        assert!(ds.find(SECTION).unwrap() < ds.find(&lines[1][..]).unwrap());
+        // no post-layout run: not named; no record at all: not recorded
+        let ds = render(&t, Some(&pre), None, None);
+        assert!(ds.contains("\nRun: pre.json: run not recorded.\n\n"), "{ds}");
+        let ds = render(&t, None, None, None);
+        assert!(ds.contains("\nRuns: none (nothing measured).\n"), "{ds}");
+        let p = crate::pvt::Pvt { netlist: "extracted".into(), processes: vec![], temps: vec![], vdds: vec![], points: vec![], errors: vec![], run: None };
+        assert!(render_pvt(&t, &p).contains("\nRun: pvt.json: run not recorded.\n"));
+        let p = crate::pvt::Pvt { run: Some(run('d', false)), ..p };
+        assert!(render_pvt(&t, &p).contains("\nRun: pvt.json: `um build t` at ddddddd, 2026-12-18 08:14 UTC.\n"));
+    }
+
     #[test]
     fn missing_post_figure_says_not_measured() {
         let t = table("gated");

@@ -191,6 +191,66 @@ pub fn each_table_line_past_tolerance_fails(committed: &str, fresh: &str) -> usi
     tried
 }
 
+/// The run lines of a datasheet (`Run: ` or `Runs: `, one per section:
+/// `datasheet::run_line`) are prose, not table lines, and a fresh build is
+/// another run: they are compared for presence and form, never value. The
+/// committed datasheet has the same run lines as a fresh render, in order,
+/// naming the same JSONs (section by section), and each run in one of two
+/// forms: `` `<command>` at <7 hex>[ + uncommitted changes], YYYY-MM-DD
+/// HH:MM UTC`` or "run not recorded" (a datasheet rendered from older
+/// runs: readable, and `make` delivers none: flow::deliver). Returns how
+/// many lines held.
+pub fn same_runs(committed: &str, fresh: &str) -> Result<usize, String> {
+    let item = regex::Regex::new(r"^([a-z_]+\.json): (`[^`]+` at [0-9a-f]{7}( \+ uncommitted changes)?, \d{4}-\d{2}-\d{2} \d{2}:\d{2} UTC|run not recorded)$").unwrap();
+    let lines = |t: &str| -> Result<Vec<String>, String> {
+        let mut out = vec![];
+        for l in t.lines() {
+            // a section's run line, or the noise section's (after its figures)
+            let Some(at) = ["Run: ", "Runs: ", "The noise figures above: Run: ", "The noise figures above: Runs: "].iter().find(|p| l.starts_with(**p)) else { continue };
+            let body = l[at.len()..].strip_suffix('.').ok_or_else(|| format!("a run line that does not end with a full stop: {l}"))?;
+            if body == "none (nothing measured)" {
+                out.push(format!("{at}none"));
+                continue;
+            }
+            let mut files = vec![];
+            // `; ` parts: each a JSON and its run (a command may hold `; `
+            // only inside its backquotes, which no flow command does)
+            for part in body.split("; ") {
+                let c = item.captures(part).ok_or_else(|| format!("a run out of form ({part:?}) in: {l}"))?;
+                files.push(c[1].to_string());
+            }
+            out.push(format!("{at}{}", files.join(" ")));
+        }
+        Ok(out)
+    };
+    let (c, f) = (lines(committed)?, lines(fresh)?);
+    if c != f {
+        return Err(format!("the run lines name other JSONs or sections than a fresh render's:\n  {c:?}\n  {f:?}"));
+    }
+    if c.is_empty() {
+        return Err("no run line".into());
+    }
+    Ok(c.len())
+}
+
+#[test]
+fn run_lines_are_held_to_presence_and_form_not_value() {
+    let a = "# x\n\nRuns: pre.json: `um build x` at 0010dbb, 2026-12-18 08:14 UTC; post.json: run not recorded.\n\n| r | 1 |\n\nRun: signoff.json: `um build x --datasheet datasheets/x.md` at 0010dbb + uncommitted changes, 2026-12-18 08:20 UTC.\n";
+    assert_eq!(same_runs(a, a), Ok(2));
+    // another run (commit, date, command, recorded or not): the same
+    let b = a.replace("0010dbb, 2026-12-18 08:14", "c0de303, 2027-01-02 10:00").replace("post.json: run not recorded", "post.json: `umtest` at 1234567, 2026-12-19 00:00 UTC");
+    assert_eq!(same_runs(a, &b), Ok(2));
+    // a section's run line gone, a JSON not named, a run out of form
+    assert!(same_runs(a, &a.replace("\nRun: signoff.json", "\nsignoff.json")).is_err());
+    assert!(same_runs(a, &a.replace("; post.json: run not recorded", "")).is_err());
+    for (from, to) in [("at 0010dbb,", "at 0010db,"), ("2026-12-18 08:14 UTC", "2026-12-18 8:14 UTC"), ("08:14 UTC", "08:14 CET"), ("run not recorded", "run unrecorded"), ("`um build x` at", "um build x at")] {
+        let c = a.replacen(from, to, 1);
+        assert_ne!(c, a, "{from}");
+        assert!(same_runs(&c, a).is_err(), "{to}: {c}");
+    }
+    assert!(same_runs("# x\n| r | 1 |\n", "# x\n| r | 1 |\n").is_err(), "no run line at all");
+}
+
 #[test]
 fn a_number_past_the_tolerance_in_any_table_line_fails() {
     let ds = "# x\n\nWords 1.5 not in a table.\n\n| row | limit |\n|---|---|\n| pm | 60.00 deg |\n| gbw | 80.000 MHz | 2.5 % |\n";

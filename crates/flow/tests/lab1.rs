@@ -167,6 +167,13 @@ fn committed_datasheet_is_this_run() {
     // and the comparison sees a change past its tolerance in any of them
     let tried = common::each_table_line_past_tolerance_fails(&committed, &fresh);
     assert!(tried >= 80, "{tried} lines tried");
+    // the run lines: present and in form, not compared for value (another
+    // run); the PVT section's is the delivered sweep's own record
+    // (committed_pvt_table_is_a_fresh_render_of_the_sweep)
+    match common::same_runs(&committed, &fresh) {
+        Ok(n) => assert!(n >= 7, "{n} run lines"),
+        Err(e) => panic!("datasheets/lab1_ota.md: {e}: run make"),
+    }
     for s in ["## Cross-checks", "## Hand analysis", "## Milestone", "## Worst corner after extraction", "## Worst case over 45 PVT points (after extraction)", "## Behavioural model"] {
         assert!(committed.contains(s), "the committed datasheet lacks {s}: run make");
     }
@@ -180,7 +187,8 @@ fn committed_datasheet_is_this_run() {
 /// the same): the section from its heading to the next, the same lines,
 /// numbers within `same_row`'s tolerance; the sweep's grid and points are
 /// the table's `[pvt]`. `committed_datasheet_is_this_run` compares every
-/// table line of the datasheet, this one's included.
+/// table line of the datasheet, this one's included. The section's run line
+/// is compared here too: it is the record of the same sweep's JSON.
 #[test]
 fn committed_pvt_table_is_a_fresh_render_of_the_sweep() {
     let (dir, _) = lab1();

@@ -268,6 +268,10 @@ fn committed_datasheet_is_this_run() {
         assert!(committed.lines().any(|l| l.starts_with(&format!("| {} ", r.id))), "datasheets/lab2_biquads.md row {} missing: run make", r.id);
     }
     assert!(common::each_table_line_past_tolerance_fails(&committed, &fresh) >= 50);
+    // the run lines: present and in form, not compared for value (another run)
+    if let Err(e) = common::same_runs(&committed, &fresh) {
+        panic!("datasheets/lab2_biquads.md: {e}: run make");
+    }
     for s in ["## Cross-checks", "## Hand analysis", "## Milestone", "The twelve settings"] {
         assert!(committed.contains(s), "the committed datasheet lacks {s}: run make");
     }

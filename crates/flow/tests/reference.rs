@@ -114,6 +114,10 @@ fn datasheet_has_every_row_of_the_table() {
         Err(e) => panic!("datasheets/ota5t.md is stale: run make ({e})"),
     }
     assert!(common::each_table_line_past_tolerance_fails(&committed, &fresh) >= 25);
+    // the run lines: present and in form, not compared for value (another run)
+    if let Err(e) = common::same_runs(&committed, &fresh) {
+        panic!("datasheets/ota5t.md: {e}: run make");
+    }
 }
 
 /// The LEF delivered beside the datasheet is the one the generator writes.

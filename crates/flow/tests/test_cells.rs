@@ -40,6 +40,10 @@ fn every_test_cell_passes_every_gate_and_row_before_and_after_layout() {
             assert!(committed.lines().any(|l| l.starts_with(&format!("| {} ", r.id))), "datasheets/{block}.md row {} missing: run make", r.id);
         }
         assert!(common::each_table_line_past_tolerance_fails(&committed, &fresh) >= 5, "{block}");
+        // the run lines: present and in form, not compared for value (another run)
+        if let Err(e) = common::same_runs(&committed, &fresh) {
+            panic!("datasheets/{block}.md: {e}: run make");
+        }
         let lef = std::fs::read_to_string(dir.join(format!("{block}.lef"))).unwrap();
         assert_eq!(Some(lef), std::fs::read_to_string(flow::repo_root().join(format!("datasheets/{block}.lef"))).ok(), "datasheets/{block}.lef is stale: run make");
     }
