@@ -641,7 +641,6 @@ pub fn render_with(table: &SpecTable, pre: Option<&Report>, beside: &[(String, R
             if s.layout_check_pass { "pass" } else { "FAIL" },
             if s.lef_pass { "pass" } else { "FAIL" },
             s.pex_mode);
-        let _ = writeln!(o, "\n{}", run_line(&[("signoff.json".to_string(), s.run.as_ref())]));
         for (m, _) in &s.pex_beside {
             let _ = writeln!(o, "\nBeside it, not graded: Magic, mode {m}.");
         }
@@ -657,6 +656,7 @@ pub fn render_with(table: &SpecTable, pre: Option<&Report>, beside: &[(String, R
                 let _ = writeln!(o, "\n{}", table.block.layout_note);
             }
         }
+        let _ = writeln!(o, "\n{}", run_line(&[("signoff.json".to_string(), s.run.as_ref())]));
     }
     o
 }

@@ -1,6 +1,6 @@
 # hpo_pair: Test cell: res_high_po pair, ABBAABBA, end dummies
 
-Written by `make` (for this block alone, `um build hpo_pair`) from specs/hpo_pair.toml and the runs under build/hpo_pair/; `um datasheet hpo_pair` renders it again from those runs. Do not edit by hand.
+Written by `make` (for this block alone, `um build hpo_pair`) from specs/hpo_pair.toml and the runs under build/hpo_pair/, each section naming the run its figures come from (the command, the repository's commit, + uncommitted changes where the tree had any, and the UTC date, as the run's JSON records them); `um datasheet hpo_pair` renders it again from those runs. Do not edit by hand.
 
 Ports: a1 a2 b1 b2 vss.
 
@@ -9,6 +9,8 @@ Resistor A runs from a1 to a2, B from b1 to b2; vss ties the substrate (every un
 Corners: tt (tt 27 C 1.8 V), ll (ll -40 C 1.62 V), hh (hh 125 C 1.98 V). Monte Carlo: 30 runs, seed 42, local mismatch at the typical corner (a 30-run sigma is good to about +-13 %).
 
 Each cell: figure (margin to the limit; negative is a miss). pre = schematic; post rc = Magic's R+C extraction (wire resistance and coupling capacitance, ground capacitance counted once, quick nodes reduced) (graded); post c = Magic's coupling-capacitance extraction (no wire resistance) (beside, not graded; the rows' benches only).
+
+Runs: pre.json: run not recorded; post_c.json: run not recorded; post.json: run not recorded.
 
 | row | kind | limit | required | bench | tt pre | tt post c | tt post rc | ll pre | ll post c | ll post rc | hh pre | hh post c | hh post rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -38,9 +40,13 @@ Each row's worst figure over the corners (by its sense; a magnitude row by |valu
 
 10 % goal after extraction met on 3 of 4 binding rows (not: r_a_max).
 
+Runs: post.json: run not recorded; pre.json: run not recorded.
+
 ## Cross-checks
 
 Each figure against the same quantity from an independent bench or an op-point estimate: a / b (pre-layout; post-layout).
+
+Runs: pre.json: run not recorded; post.json: run not recorded.
 
 | check | a | b | agree when | tt | ll | hh |
 |---|---|---|---|---|---|---|
@@ -57,3 +63,5 @@ Beside it, not graded: Magic, mode c.
 R+C netlist: Magic wrote 1382 resistors on 873 nodes and 18.738 fF of capacitance to the substrate; counted once, 10.645 fF (each net's from its .ext, over its nodes in Magic's shares); quick nodes reduced (at most 12 resistors, time constant under 1.000 ps) to 10 resistors on 20 nodes, 38 capacitors.
 
 Cell: 17.870 x 16.435 um (294 um2), as the LEF gives it.
+
+Run: signoff.json: run not recorded.

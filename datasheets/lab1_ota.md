@@ -1,6 +1,6 @@
 # lab1_ota: Lab 1: fully differential Miller OTA with CMFB
 
-Written by `make` (for this block alone, `um build lab1_ota`) from specs/lab1_ota.toml and the runs under build/lab1_ota/; `um datasheet lab1_ota` renders it again from those runs. Do not edit by hand.
+Written by `make` (for this block alone, `um build lab1_ota`) from specs/lab1_ota.toml and the runs under build/lab1_ota/, each section naming the run its figures come from (the command, the repository's commit, + uncommitted changes where the tree had any, and the UTC date, as the run's JSON records them); `um datasheet lab1_ota` renders it again from those runs. Do not edit by hand.
 
 Conditions: input common mode 0.9 V, load 2.000 pF per output, bias 20.000 uA. Ports: vdd vss ibias inp inn outp outn cmsp cmsn vcmref.
 
@@ -9,6 +9,8 @@ cmsp and cmsn are the CMFB sense inputs. A CM loop closed wholly inside the subc
 Corners: tt (tt 27 C 1.8 V), ss (ss 125 C 1.62 V), ff (ff -40 C 1.98 V). Monte Carlo: 30 runs, seed 42, local mismatch at the typical corner (a 30-run sigma is good to about +-13 %).
 
 Each cell: figure (margin to the limit; negative is a miss). pre = schematic; post rc = Magic's R+C extraction (wire resistance and coupling capacitance, ground capacitance counted once, quick nodes reduced) (graded); post c = Magic's coupling-capacitance extraction (no wire resistance) (beside, not graded; the rows' benches only).
+
+Runs: pre.json: run not recorded; post_c.json: run not recorded; post.json: run not recorded.
 
 | row | kind | limit | required | bench | tt pre | tt post c | tt post rc | ss pre | ss post c | ss post rc | ff pre | ff post c | ff post rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -60,9 +62,13 @@ Each row's worst figure over the corners (by its sense; a magnitude row by |valu
 
 10 % goal after extraction met on 8 of 8 binding rows.
 
+Runs: post.json: run not recorded; pre.json: run not recorded.
+
 ## Cross-checks
 
 Each figure against the same quantity from an independent bench or an op-point estimate: a / b (pre-layout; post-layout).
+
+Runs: pre.json: run not recorded; post.json: run not recorded.
 
 | check | a | b | agree when | tt | ss | ff |
 |---|---|---|---|---|---|---|
@@ -85,6 +91,8 @@ Each figure against the same quantity from an independent bench or an op-point e
 ## Hand analysis against the benches
 
 The sizing code's hand model (crates/cells) against the pre-layout benches; signed figures keep their signs.
+
+Run: pre.json: run not recorded.
 
 | row | corner | hand | simulated | simulated against hand (ratio, or difference in dB and deg) |
 |---|---|---|---|---|
@@ -149,9 +157,13 @@ Cell: 54.510 x 159.400 um (8689 um2), as the LEF gives it.
 
 The layout before: 54.510 x 174.055 um (9488 um2) as first drawn (datasheet at d5f6e3b); 54.510 x 169.475 um (9238 um2) once the vdd plane and the strapped, finer second stage went in for the R+C extraction (um build at 4bc5799); the outline above with the Miller capacitors at 0.92 CL (+10 %) and the sense resistors in eight units instead of four (12 um less height).
 
+Run: signoff.json: run not recorded.
+
 ## Worst case over 45 PVT points (after extraction)
 
 Made by `make pvt` (`um pvt lab1_ota`), on the table's [pvt] grid: processes tt ss ff sf fs, temperatures -40 27 125 C, supplies 1.62 1.8 1.98 V; every corner row's bench at every point.
+
+Run: pvt.json: run not recorded.
 
 | row | kind | limit | worst | at | margin | points failing |
 |---|---|---|---|---|---|---|
@@ -169,6 +181,8 @@ Made by `make pvt` (`um pvt lab1_ota`), on the table's [pvt] grid: processes tt 
 ## Behavioural model
 
 labs/lab1/lab1_ota.va (Verilog-A, compiled by OpenVAF, loaded by ngspice as OSDI) with the parameters of labs/lab1/lab1_ota_va.toml, fitted per corner to the reference's pre-layout figures (`um fit-va lab1_ota`) and graded by the same lab 1 benches (`um va lab1_ota`, which `um build lab1_ota` runs too). Each cell: reference / model. A behavioural model, not a signed-off block.
+
+Runs: va.json: run not recorded; pre.json: run not recorded.
 
 | figure | bench | agree when | tt | ss | ff |
 |---|---|---|---|---|---|

@@ -1,6 +1,6 @@
 # lab2_biquads: Lab 2: two Tow-Thomas biquads, 4th-order 0.1 dB Chebyshev low-pass
 
-Written by `make` (for this block alone, `um build lab2_biquads`) from specs/lab2_biquads.toml and the runs under build/lab2_biquads/; `um datasheet lab2_biquads` renders it again from those runs. Do not edit by hand.
+Written by `make` (for this block alone, `um build lab2_biquads`) from specs/lab2_biquads.toml and the runs under build/lab2_biquads/, each section naming the run its figures come from (the command, the repository's commit, + uncommitted changes where the tree had any, and the UTC date, as the run's JSON records them); `um datasheet lab2_biquads` renders it again from those runs. Do not edit by hand.
 
 Conditions: input common mode 0.9 V, load 2.000 pF per output, bias 20.000 uA. Ports: vdd vss ibias inp inn outp outn vcmref.
 
@@ -9,6 +9,8 @@ One bias pin for the four OTAs (the filter mirrors it); vcmref sets every OTA's 
 Corners: tt (tt 27 C 1.8 V), ss (ss_hh 125 C 1.62 V), ff (ff_ll -40 C 1.98 V). Monte Carlo: 30 runs, seed 42, local mismatch at the typical corner (a 30-run sigma is good to about +-13 %).
 
 Stage: Schematic. Each cell: figure (margin to the limit; negative is a miss), schematic (pre-layout); no layout yet.
+
+Run: pre.json: run not recorded.
 
 | row | kind | limit | required | bench | tt | ss | ff |
 |---|---|---|---|---|---|---|---|
@@ -86,6 +88,8 @@ as ntf_ra2, and more: the last OTA's input capacitance (about 0.4 pF) against th
 
 Each figure against the same quantity from an independent bench or an op-point estimate: a / b.
 
+Run: pre.json: run not recorded.
+
 | check | a | b | agree when | tt | ss | ff |
 |---|---|---|---|---|---|---|
 | dc_gain_tran: DC gain: the AC sweep at 100 Hz against the mean output of the transient over the DC step | ac.dc_gain_err_db | tran.dc_gain_tran_db | within 0.05 dB | -0.01 dB / -0.01 dB | -0.01 dB / -0.01 dB | -0.01 dB / -0.01 dB |
@@ -99,6 +103,8 @@ Each figure against the same quantity from an independent bench or an op-point e
 ## Hand analysis against the benches
 
 The sizing code's hand model (crates/cells) against the pre-layout benches; signed figures keep their signs.
+
+Run: pre.json: run not recorded.
 
 | row | corner | hand | simulated | simulated against hand (ratio, or difference in dB and deg) |
 |---|---|---|---|---|
@@ -228,6 +234,8 @@ At ss, the share's two terms against the one-pole forms: ra2 +0.02 dB, op22 +1.6
 At ff, the share's two terms against the one-pole forms: ra2 +0.00 dB, op22 +1.89 dB (.noise over the form, power).
 
 Total at each corner: tt 14.830 nV/rtHz, ss 15.289 nV/rtHz, ff 16.712 nV/rtHz. The groups: op22 (the last op-amp (biquad 2, lossless integrator)); ra2 (Ra2, both sides); op21 (biquad 2's first op-amp (lossy integrator)); rb2 (Rb2, both sides); rq2 (RQ2, both sides); rin2 (Rin2, both sides); op12 (biquad 1's second op-amp); op11 (biquad 1's first op-amp); ra1 (Ra1, both sides); rb1 (Rb1, both sides); rq1 (RQ1, both sides); rin1 (Rin1, both sides); rc2 (phase-lead resistors in series with biquad 2's capacitors, where a design has them (XRCI2<P|N>_k, XRCQ2<P|N>_k)); bias (the bias mirror (its noise moves the OTAs' currents)).
+
+The noise figures above: Run: pre.json: run not recorded.
 
 ## Milestone: lab 2: biquads, schematic
 

@@ -1,6 +1,6 @@
 # mim_pair: Test cell: MIM capacitor pair, ABBA over BAAB, dummy ring
 
-Written by `make` (for this block alone, `um build mim_pair`) from specs/mim_pair.toml and the runs under build/mim_pair/; `um datasheet mim_pair` renders it again from those runs. Do not edit by hand.
+Written by `make` (for this block alone, `um build mim_pair`) from specs/mim_pair.toml and the runs under build/mim_pair/, each section naming the run its figures come from (the command, the repository's commit, + uncommitted changes where the tree had any, and the UTC date, as the run's JSON records them); `um datasheet mim_pair` renders it again from those runs. Do not edit by hand.
 
 Ports: a1 a2 b1 b2 vss.
 
@@ -9,6 +9,8 @@ a1 and b1 are the top plates (met4), a2 and b2 the bottom plates (met3); vss tie
 Corners: tt (tt 27 C 1.8 V), ll (ll -40 C 1.62 V), hh (hh 125 C 1.98 V). Monte Carlo: 30 runs, seed 42, local mismatch at the typical corner (a 30-run sigma is good to about +-13 %).
 
 Each cell: figure (margin to the limit; negative is a miss). pre = schematic; post rc = Magic's R+C extraction (wire resistance and coupling capacitance, ground capacitance counted once, quick nodes reduced) (graded); post c = Magic's coupling-capacitance extraction (no wire resistance) (beside, not graded; the rows' benches only).
+
+Runs: pre.json: run not recorded; post_c.json: run not recorded; post.json: run not recorded.
 
 | row | kind | limit | required | bench | tt pre | tt post c | tt post rc | ll pre | ll post c | ll post rc | hh pre | hh post c | hh post rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -38,9 +40,13 @@ Each row's worst figure over the corners (by its sense; a magnitude row by |valu
 
 10 % goal after extraction met on 3 of 4 binding rows (not: c_a_max).
 
+Runs: post.json: run not recorded; pre.json: run not recorded.
+
 ## Cross-checks
 
 Each figure against the same quantity from an independent bench or an op-point estimate: a / b (pre-layout; post-layout).
+
+Runs: pre.json: run not recorded; post.json: run not recorded.
 
 | check | a | b | agree when | tt | ll | hh |
 |---|---|---|---|---|---|---|
@@ -59,3 +65,5 @@ Beside it, not graded: Magic, mode c.
 R+C netlist: Magic wrote 3357 resistors on 2099 nodes and 95.295 fF of capacitance to the substrate; counted once, 25.338 fF (each net's from its .ext, over its nodes in Magic's shares); quick nodes reduced (at most 12 resistors, time constant under 1.000 ps) to 168 resistors on 40 nodes, 26 capacitors.
 
 Cell: 45.435 x 33.980 um (1544 um2), as the LEF gives it.
+
+Run: signoff.json: run not recorded.

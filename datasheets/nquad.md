@@ -1,12 +1,14 @@
 # nquad: Test cell: nfet pair, ABBA over BAAB, dummies, p+ ring
 
-Written by `make` (for this block alone, `um build nquad`) from specs/nquad.toml and the runs under build/nquad/; `um datasheet nquad` renders it again from those runs. Do not edit by hand.
+Written by `make` (for this block alone, `um build nquad`) from specs/nquad.toml and the runs under build/nquad/, each section naming the run its figures come from (the command, the repository's commit, + uncommitted changes where the tree had any, and the UTC date, as the run's JSON records them); `um datasheet nquad` renders it again from those runs. Do not edit by hand.
 
 Conditions: input common mode 0.7 V. Ports: da db ga gb s vss.
 
 Corners: tt (tt 27 C 1.8 V), ss (ss 125 C 1.62 V), ff (ff -40 C 1.98 V). Monte Carlo: 30 runs, seed 42, local mismatch at the typical corner (a 30-run sigma is good to about +-13 %).
 
 Each cell: figure (margin to the limit; negative is a miss). pre = schematic; post rc = Magic's R+C extraction (wire resistance and coupling capacitance, ground capacitance counted once, quick nodes reduced) (graded); post c = Magic's coupling-capacitance extraction (no wire resistance) (beside, not graded; the rows' benches only).
+
+Runs: pre.json: run not recorded; post_c.json: run not recorded; post.json: run not recorded.
 
 | row | kind | limit | required | bench | tt pre | tt post c | tt post rc | ss pre | ss post c | ss post rc | ff pre | ff post c | ff post rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -28,9 +30,13 @@ Each row's worst figure over the corners (by its sense; a magnitude row by |valu
 
 10 % goal after extraction met on 2 of 2 binding rows.
 
+Runs: post.json: run not recorded; pre.json: run not recorded.
+
 ## Cross-checks
 
 Each figure against the same quantity from an independent bench or an op-point estimate: a / b (pre-layout; post-layout).
+
+Runs: pre.json: run not recorded; post.json: run not recorded.
 
 | check | a | b | agree when | tt | ss | ff |
 |---|---|---|---|---|---|---|
@@ -44,3 +50,5 @@ Beside it, not graded: Magic, mode c.
 R+C netlist: Magic wrote 1163 resistors on 766 nodes and 50.225 fF of capacitance to the substrate; counted once, 12.956 fF (each net's from its .ext, over its nodes in Magic's shares); quick nodes reduced (at most 12 resistors, time constant under 1.000 ps) to 523 resistors on 102 nodes, 64 capacitors.
 
 Cell: 14.610 x 7.440 um (109 um2), as the LEF gives it.
+
+Run: signoff.json: run not recorded.

@@ -1,12 +1,14 @@
 # ota5t: Five-transistor OTA (spine cell)
 
-Written by `make` (for this block alone, `um build ota5t`) from specs/ota5t.toml and the runs under build/ota5t/; `um datasheet ota5t` renders it again from those runs. Do not edit by hand.
+Written by `make` (for this block alone, `um build ota5t`) from specs/ota5t.toml and the runs under build/ota5t/, each section naming the run its figures come from (the command, the repository's commit, + uncommitted changes where the tree had any, and the UTC date, as the run's JSON records them); `um datasheet ota5t` renders it again from those runs. Do not edit by hand.
 
 Conditions: input common mode 0.9 V, load 2.000 pF per output, bias 10.000 uA. Ports: vdd vss ibias inp inn out.
 
 Corners: tt (tt 27 C 1.8 V), ss (ss 125 C 1.62 V), ff (ff -40 C 1.98 V). Monte Carlo: 30 runs, seed 42, local mismatch at the typical corner (a 30-run sigma is good to about +-13 %).
 
 Each cell: figure (margin to the limit; negative is a miss). pre = schematic; post rc = Magic's R+C extraction (wire resistance and coupling capacitance, ground capacitance counted once, quick nodes reduced) (graded); post c = Magic's coupling-capacitance extraction (no wire resistance) (beside, not graded; the rows' benches only).
+
+Runs: pre.json: run not recorded; post_c.json: run not recorded; post.json: run not recorded.
 
 | row | kind | limit | required | bench | tt pre | tt post c | tt post rc | ss pre | ss post c | ss post rc | ff pre | ff post c | ff post rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -44,9 +46,13 @@ Each row's worst figure over the corners (by its sense; a magnitude row by |valu
 
 10 % goal after extraction met on 6 of 6 binding rows.
 
+Runs: post.json: run not recorded; pre.json: run not recorded.
+
 ## Cross-checks
 
 Each figure against the same quantity from an independent bench or an op-point estimate: a / b (pre-layout; post-layout).
+
+Runs: pre.json: run not recorded; post.json: run not recorded.
 
 | check | a | b | agree when | tt | ss | ff |
 |---|---|---|---|---|---|---|
@@ -62,6 +68,8 @@ Each figure against the same quantity from an independent bench or an op-point e
 ## Hand analysis against the benches
 
 The sizing code's hand model (crates/cells) against the pre-layout benches; signed figures keep their signs.
+
+Run: pre.json: run not recorded.
 
 | row | corner | hand | simulated | simulated against hand (ratio, or difference in dB and deg) |
 |---|---|---|---|---|
@@ -84,3 +92,5 @@ Beside it, not graded: Magic, mode c.
 R+C netlist: Magic wrote 4646 resistors on 2957 nodes and 212.067 fF of capacitance to the substrate; counted once, 74.415 fF (each net's from its .ext, over its nodes in Magic's shares); quick nodes reduced (at most 12 resistors, time constant under 1.000 ps) to 3868 resistors on 558 nodes, 284 capacitors.
 
 Cell: 51.950 x 23.085 um (1199 um2), as the LEF gives it.
+
+Run: signoff.json: run not recorded.
