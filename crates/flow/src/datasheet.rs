@@ -366,14 +366,23 @@ impl Runs {
     }
 }
 
-/// A section's line naming the runs it is made of: `Run: pre.json
-/// `um build ota5t` at 0010dbb, 2026-12-18 08:14 UTC.`, one item per JSON
-/// (`record::shown`; "run not recorded" for one without a record). The
-/// staleness tests hold these lines to their form and their files, not to
-/// their values: a fresh build is another run.
+/// A section's line naming the runs it is made of: `Run: pre.json:
+/// `um build ota5t` at 0010dbb, 2026-12-18 08:14 UTC.`, the JSONs of one
+/// and the same run (as shown: `record::shown`) together, "run not
+/// recorded" for those without a record. The staleness tests hold these
+/// lines to their form and their files, not to their values: a fresh
+/// build is another run.
 pub fn run_line(items: &[(String, Option<&Run>)]) -> String {
-    let list: Vec<String> = items.iter().map(|(f, r)| format!("{f}: {}", record::shown(*r))).collect();
-    match list.len() {
+    let mut groups: Vec<(Vec<&str>, String)> = vec![];
+    for (f, r) in items {
+        let shown = record::shown(*r);
+        match groups.iter_mut().find(|(_, s)| *s == shown) {
+            Some((files, _)) => files.push(f),
+            None => groups.push((vec![f], shown)),
+        }
+    }
+    let list: Vec<String> = groups.iter().map(|(files, shown)| format!("{}: {shown}", files.join(", "))).collect();
+    match items.len() {
         0 => "Runs: none (nothing measured).".into(),
         1 => format!("Run: {}.", list[0]),
         _ => format!("Runs: {}.", list.join("; ")),
@@ -390,7 +399,8 @@ fn mode_words(m: &str) -> &'static str {
 }
 
 /// `render` with a column per extraction made beside the graded one
-/// (`beside`: its mode and report), between pre and post.
+/// (`beside`: its mode and report), between pre and post; `runs`: the
+/// reports' run records.
 pub fn render_with(table: &SpecTable, pre: Option<&Report>, beside: &[(String, Report)], post: Option<&Report>, so: Option<&Signoff>, runs: &Runs) -> String {
     let mut o = String::new();
     let b = &table.block;
@@ -808,6 +818,10 @@ mod tests {
         // the rows' line sits above their table, the worst corner's under its own
         assert!(ds.find(&lines[0][..]).unwrap() < ds.find("| row | kind | limit | required |").unwrap());
         assert!(ds.find(SECTION).unwrap() < ds.find(&lines[1][..]).unwrap());
+        // the JSONs of one run together, in the order first named
+        let same = Runs { pre: Some(run('a', false)), post: Some(run('a', false)), beside: vec![("c".into(), None)] };
+        let ds = render_with(&t, Some(&pre), &[("c".into(), post.clone())], Some(&post), Some(&so), &same);
+        assert!(ds.contains(&format!("\nRuns: pre.json, post.json: {a}; post_c.json: run not recorded.\n")), "{ds}");
         // no post-layout run: not named; no record at all: not recorded
         let ds = render(&t, Some(&pre), None, None);
         assert!(ds.contains("\nRun: pre.json: run not recorded.\n\n"), "{ds}");

@@ -195,13 +195,13 @@ pub fn each_table_line_past_tolerance_fails(committed: &str, fresh: &str) -> usi
 /// `datasheet::run_line`) are prose, not table lines, and a fresh build is
 /// another run: they are compared for presence and form, never value. The
 /// committed datasheet has the same run lines as a fresh render, in order,
-/// naming the same JSONs (section by section), and each run in one of two
-/// forms: `` `<command>` at <7 hex>[ + uncommitted changes], YYYY-MM-DD
+/// naming the same JSONs (section by section, in any grouping: the JSONs
+/// of one run go together), and each run in one of two forms: `` `<command>` at <7 hex>[ + uncommitted changes], YYYY-MM-DD
 /// HH:MM UTC`` or "run not recorded" (a datasheet rendered from older
 /// runs: readable, and `make` delivers none: flow::deliver). Returns how
 /// many lines held.
 pub fn same_runs(committed: &str, fresh: &str) -> Result<usize, String> {
-    let item = regex::Regex::new(r"^([a-z_]+\.json): (`[^`]+` at [0-9a-f]{7}( \+ uncommitted changes)?, \d{4}-\d{2}-\d{2} \d{2}:\d{2} UTC|run not recorded)$").unwrap();
+    let item = regex::Regex::new(r"^([a-z_]+\.json(?:, [a-z_]+\.json)*): (`[^`]+` at [0-9a-f]{7}( \+ uncommitted changes)?, \d{4}-\d{2}-\d{2} \d{2}:\d{2} UTC|run not recorded)$").unwrap();
     let lines = |t: &str| -> Result<Vec<String>, String> {
         let mut out = vec![];
         for l in t.lines() {
@@ -217,8 +217,11 @@ pub fn same_runs(committed: &str, fresh: &str) -> Result<usize, String> {
             // only inside its backquotes, which no flow command does)
             for part in body.split("; ") {
                 let c = item.captures(part).ok_or_else(|| format!("a run out of form ({part:?}) in: {l}"))?;
-                files.push(c[1].to_string());
+                files.extend(c[1].split(", ").map(str::to_string));
             }
+            // the JSONs of one run are named together: which go together
+            // is the run's, so the files are compared as a set
+            files.sort();
             out.push(format!("{at}{}", files.join(" ")));
         }
         Ok(out)
@@ -240,6 +243,8 @@ fn run_lines_are_held_to_presence_and_form_not_value() {
     // another run (commit, date, command, recorded or not): the same
     let b = a.replace("0010dbb, 2026-12-18 08:14", "c0de303, 2027-01-02 10:00").replace("post.json: run not recorded", "post.json: `umtest` at 1234567, 2026-12-19 00:00 UTC");
     assert_eq!(same_runs(a, &b), Ok(2));
+    let c = a.replace("pre.json: `um build x` at 0010dbb, 2026-12-18 08:14 UTC; post.json: run not recorded", "post.json, pre.json: `um build x` at 0010dbb, 2026-12-18 08:14 UTC");
+    assert_eq!(same_runs(a, &c), Ok(2), "grouped otherwise");
     // a section's run line gone, a JSON not named, a run out of form
     assert!(same_runs(a, &a.replace("\nRun: signoff.json", "\nsignoff.json")).is_err());
     assert!(same_runs(a, &a.replace("; post.json: run not recorded", "")).is_err());

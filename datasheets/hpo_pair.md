@@ -10,7 +10,7 @@ Corners: tt (tt 27 C 1.8 V), ll (ll -40 C 1.62 V), hh (hh 125 C 1.98 V). Monte C
 
 Each cell: figure (margin to the limit; negative is a miss). pre = schematic; post rc = Magic's R+C extraction (wire resistance and coupling capacitance, ground capacitance counted once, quick nodes reduced) (graded); post c = Magic's coupling-capacitance extraction (no wire resistance) (beside, not graded; the rows' benches only).
 
-Runs: pre.json: run not recorded; post_c.json: run not recorded; post.json: run not recorded.
+Runs: pre.json, post_c.json, post.json: run not recorded.
 
 | row | kind | limit | required | bench | tt pre | tt post c | tt post rc | ll pre | ll post c | ll post rc | hh pre | hh post c | hh post rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -40,13 +40,13 @@ Each row's worst figure over the corners (by its sense; a magnitude row by |valu
 
 10 % goal after extraction met on 3 of 4 binding rows (not: r_a_max).
 
-Runs: post.json: run not recorded; pre.json: run not recorded.
+Runs: post.json, pre.json: run not recorded.
 
 ## Cross-checks
 
 Each figure against the same quantity from an independent bench or an op-point estimate: a / b (pre-layout; post-layout).
 
-Runs: pre.json: run not recorded; post.json: run not recorded.
+Runs: pre.json, post.json: run not recorded.
 
 | check | a | b | agree when | tt | ll | hh |
 |---|---|---|---|---|---|---|

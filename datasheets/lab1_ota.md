@@ -10,7 +10,7 @@ Corners: tt (tt 27 C 1.8 V), ss (ss 125 C 1.62 V), ff (ff -40 C 1.98 V). Monte C
 
 Each cell: figure (margin to the limit; negative is a miss). pre = schematic; post rc = Magic's R+C extraction (wire resistance and coupling capacitance, ground capacitance counted once, quick nodes reduced) (graded); post c = Magic's coupling-capacitance extraction (no wire resistance) (beside, not graded; the rows' benches only).
 
-Runs: pre.json: run not recorded; post_c.json: run not recorded; post.json: run not recorded.
+Runs: pre.json, post_c.json, post.json: run not recorded.
 
 | row | kind | limit | required | bench | tt pre | tt post c | tt post rc | ss pre | ss post c | ss post rc | ff pre | ff post c | ff post rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -62,13 +62,13 @@ Each row's worst figure over the corners (by its sense; a magnitude row by |valu
 
 10 % goal after extraction met on 8 of 8 binding rows.
 
-Runs: post.json: run not recorded; pre.json: run not recorded.
+Runs: post.json, pre.json: run not recorded.
 
 ## Cross-checks
 
 Each figure against the same quantity from an independent bench or an op-point estimate: a / b (pre-layout; post-layout).
 
-Runs: pre.json: run not recorded; post.json: run not recorded.
+Runs: pre.json, post.json: run not recorded.
 
 | check | a | b | agree when | tt | ss | ff |
 |---|---|---|---|---|---|---|
@@ -182,7 +182,7 @@ Run: pvt.json: run not recorded.
 
 labs/lab1/lab1_ota.va (Verilog-A, compiled by OpenVAF, loaded by ngspice as OSDI) with the parameters of labs/lab1/lab1_ota_va.toml, fitted per corner to the reference's pre-layout figures (`um fit-va lab1_ota`) and graded by the same lab 1 benches (`um va lab1_ota`, which `um build lab1_ota` runs too). Each cell: reference / model. A behavioural model, not a signed-off block.
 
-Runs: va.json: run not recorded; pre.json: run not recorded.
+Runs: va.json, pre.json: run not recorded.
 
 | figure | bench | agree when | tt | ss | ff |
 |---|---|---|---|---|---|

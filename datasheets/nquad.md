@@ -8,7 +8,7 @@ Corners: tt (tt 27 C 1.8 V), ss (ss 125 C 1.62 V), ff (ff -40 C 1.98 V). Monte C
 
 Each cell: figure (margin to the limit; negative is a miss). pre = schematic; post rc = Magic's R+C extraction (wire resistance and coupling capacitance, ground capacitance counted once, quick nodes reduced) (graded); post c = Magic's coupling-capacitance extraction (no wire resistance) (beside, not graded; the rows' benches only).
 
-Runs: pre.json: run not recorded; post_c.json: run not recorded; post.json: run not recorded.
+Runs: pre.json, post_c.json, post.json: `um build nquad --datasheet datasheets/nquad.md` at a04924d, 2026-12-18 11:48 UTC.
 
 | row | kind | limit | required | bench | tt pre | tt post c | tt post rc | ss pre | ss post c | ss post rc | ff pre | ff post c | ff post rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -30,20 +30,20 @@ Each row's worst figure over the corners (by its sense; a magnitude row by |valu
 
 10 % goal after extraction met on 2 of 2 binding rows.
 
-Runs: post.json: run not recorded; pre.json: run not recorded.
+Runs: post.json, pre.json: `um build nquad --datasheet datasheets/nquad.md` at a04924d, 2026-12-18 11:48 UTC.
 
 ## Cross-checks
 
 Each figure against the same quantity from an independent bench or an op-point estimate: a / b (pre-layout; post-layout).
 
-Runs: pre.json: run not recorded; post.json: run not recorded.
+Runs: pre.json, post.json: `um build nquad --datasheet datasheets/nquad.md` at a04924d, 2026-12-18 11:48 UTC.
 
 | check | a | b | agree when | tt | ss | ff |
 |---|---|---|---|---|---|---|
 | offset_open_loop: systematic offset: the servo against the open-loop current difference over gm (signed; near zero within 20 uV, else within 10 %: the linear estimate drifts as the offset grows, 6 % at 25 mV) | offset.offset_sys_v | op.offset_open_v | within 20.000 uV of each other, or ratio within 1.1, same sign | 272.782 fV / 0.000 V; 525.510 nV / 45.647 nV | -181.966 fV / 0.000 V; 66.869 nV / 63.888 nV | -636.713 fV / 0.000 V; 34.757 nV / 34.394 nV |
 | offset_sigma_pelgrom: offset sigma: Monte Carlo against Pelgrom on the kit's threshold constant (tt op point) | mc.offset_v.sigma | estimate.offset_sigma_pelgrom | ratio within 1.4, same sign | 1.735 mV / 1.853 mV; 2.377 mV / 1.853 mV | | |
 
-Sign-off: KLayout DRC (sky130A_mr.drc, feol beol offgrid floating_met) 0 errors; Magic drc(full) 0 errors; LVS (Magic + netgen) match; layout check pass; LEF check pass; extraction: Magic, mode rc, cthresh 0.
+Sign-off: KLayout DRC (sky130A_mr.drc, feol beol offgrid floating_met) 0 errors; Magic drc(full) 0 errors; LVS (Magic + netgen) match; layout check pass; LEF check pass; extraction: Magic, mode rc, style ngspice(), extresist tolerance 10, cthresh 0 fF, rthresh 0 ohm (read back from the script that ran).
 
 Beside it, not graded: Magic, mode c.
 
@@ -51,4 +51,4 @@ R+C netlist: Magic wrote 1163 resistors on 766 nodes and 50.225 fF of capacitanc
 
 Cell: 14.610 x 7.440 um (109 um2), as the LEF gives it.
 
-Run: signoff.json: run not recorded.
+Run: signoff.json: `um build nquad --datasheet datasheets/nquad.md` at a04924d, 2026-12-18 11:48 UTC.
