@@ -136,7 +136,7 @@ lab sheet's table from the spec table; `um fit-va lab1_ota` fits the
 behavioural model's parameters (`labs/lab1/lab1_ota_va.toml`) from
 `build/lab1_ota/pre.json`; `um va lab1_ota` grades the model with the lab 1
 benches beside the reference (`build/lab1_ota/va.json`; `um build lab1_ota`
-does it too, in about a second: no kit device to load).
+does it too: no kit device to load).
 
 Grade a netlist by hand:
 
@@ -368,16 +368,29 @@ RZ1A..D, the dummies MD, RZD, RSD), so that it simulates what is drawn.
 Every laid-out cell is graded on Magic's R+C extraction (`[extraction]
 mode = "rc"` in its table), with the C-only extraction characterized beside
 it as a column of its datasheet (`beside = ["c"]`, its rows' benches only,
-not graded). Every extraction keeps every capacitance (`ext2spice cthresh
-0`; a table has no threshold field, and `signoff.json` records the
-threshold read back from the script that ran). `crates/signoff/src/rc.rs`
-makes Magic's netlist fit to grade:
+not graded). Magic's settings are the table's too, `[extraction.magic]`:
+the tech file's extraction style (`extract style`, `ngspice()`), extresist's
+tolerance (10) and ext2spice's capacitance and resistance thresholds (0 fF
+and 0 ohm: every capacitance and lumped resistance kept), each written into
+the script (`crates/signoff/tcl/magic_pex.tcl`, `signoff::magic::
+pex_script`, whose test holds that no other Magic setting is written
+there) and read back from the script that ran into `signoff.json`
+(`pex_ran`); Magic's log must say it switched to the style (it goes on
+with its own when it does not know the name). A table without the
+section is refused by the sign-off; the datasheet's sign-off line gives the
+settings as read back. `crates/flow/src/lib.rs`
+(`the_extraction_script_follows_the_table`) holds the script to each
+table and moves it with a copy of lab1_ota's table changed one value at a
+time; the gate tests (`flow/tests/common.rs`, `follows_table`) hold what
+ran to the table. `crates/signoff/src/rc.rs` makes Magic's netlist fit to
+grade:
 
 - each net's capacitance counted once. With `ext2spice extresist on` Magic
   writes a net's ground capacitance from its `.ext` and, again, a ground
   capacitor on every node of its resistor network that sum to the net's
-  total coupling capacitance (lab1_ota: 1,356 fF to ground against 420 fF
-  counted once); the couplings of an unnamed net are left out. Each net
+  total coupling capacitance (lab1_ota: 1.465 pF to the substrate as Magic
+  wrote it against 406.097 fF counted once, the R+C line of
+  `datasheets/lab1_ota.md`, `make` at 6d91673); the couplings of an unnamed net are left out. Each net
   keeps its `.ext` ground capacitance, spread over its nodes in Magic's
   shares, and every coupling of the `.ext` once
   (`crates/flow/tests/rc_extraction.rs` holds each net's total against the
@@ -394,9 +407,10 @@ makes Magic's netlist fit to grade:
   row of lab1_ota at tt (`the_reduction_moves_no_binding_figure_of_lab1_ota`).
 
 A grade of lab1_ota's R+C netlist (umcheck's benches, 2 jobs) costs 352
-core-seconds of ngspice against 51 for its C-only netlist, 6.8 times
-(`make bench`'s two lab1_ota lines at a2072f4); 59 % of it is the 30-draw
-Monte Carlo, whose every draw sets up the 325 extracted devices again.
+core-seconds of ngspice against 51 for its C-only netlist, 6.8 times, and
+59 % of it is the 30-draw Monte Carlo, whose every draw sets up the 325
+extracted devices again (`make bench`'s two lab1_ota runs, their totals
+and their cost per bench, at a2072f4).
 
 `benches/README.md` ("On an R+C netlist") says what such a netlist shows a
 bench: an op point ngspice reaches only by source stepping, and, on
@@ -463,12 +477,27 @@ datasheet's PVT table line by line against a fresh render of the build's
 `pvt.json`, `flow/tests/lab1.rs`), and each committed datasheet (every
 table line against a fresh render of the build's runs, numbers within a
 relative 1e-3 plus one count of the last printed digit, since Magic's R+C
-extraction repeats a figure only to about 4e-5; on a copy, each line with
+extraction does not repeat a figure to its last digit from run to run
+(`same_row` in `flow/tests/common.rs` says how); on a copy, each line with
 one number moved past that fails it alone; `flow/tests/common.rs`
 `same_tables`, in `lab1.rs`, `lab2.rs`, `reference.rs`, `test_cells.rs`).
 Each datasheet names the command that wrote it (`make`, or `um build
-<block>`; its PVT section `make pvt`) and no commit or date, which would
-differ on every run. A milestone's frozen copy
+<block>`; its PVT section `make pvt`), and each section (the rows, the
+worst corner, the cross-checks, the hand analysis, lab 2's noise, the
+sign-off, the PVT table, the behavioural model) names the run its figures
+come from: the command, the repository's commit (with "+ uncommitted
+changes" where the tree differed from it outside `datasheets/`, which
+`make` itself rewrites) and the UTC date, from the `run` record each JSON
+the flow writes carries (`build/<block>/pre.json`, `post.json`,
+`post_<mode>.json`, `signoff.json`, `pvt.json` and its delivered copy
+`datasheets/lab1_ota.pvt.json`, `va.json`; `crates/flow/src/record.rs`),
+so `um datasheet <block>` renders the same lines from the same runs. A
+fresh build is another run, so the staleness tests hold these `Run:` lines
+to their presence, their JSONs and their form, never their values
+(`same_runs` in `flow/tests/common.rs`). A JSON without a record (an older
+run) renders as "run not recorded", readable, but `make` delivers no
+datasheet that way (`flow::deliver`, behind `um build --datasheet` and `um
+pvt --datasheet`, refuses it naming the JSONs). A milestone's frozen copy
 (`specs/milestones/`) holds the rows' limits, senses, kinds, statistics
 and measurement sets, the corners (process, passives, temperature,
 supply) and the Monte Carlo's count and seed; `spec::SpecTable::

@@ -130,7 +130,15 @@ first R+C netlist of lab1_ota).
 ## On an R+C netlist
 
 The sign-off netlist carries the wiring's resistance (`crates/signoff/src/
-rc.rs`). Two things a bench sees there that it never sees on a schematic:
+rc.rs`). Two things a bench sees there that it never sees on a schematic.
+The figures of this section were taken on lab1_ota's R+C netlist as the
+sign-off made it then (the layout has changed since) and on copies of it
+changed as each says, with the benches named (`benches/lab1_ota/op.sp`,
+`loopgain_cm.sp`, the transients `settle.sp`, `cm_step.sp`, `slew.sp`);
+the runs were not recorded beyond that: the figures are as reported at
+c2b0565 (the operating point, the common-mode loop) and 79abf0d (the
+transients' cost), and stand as what those netlists showed, not as
+today's.
 
 - The DC operating point can take ngspice thousands of Newton iterations
   where the schematic takes fifteen: on the first R+C netlist of lab1_ota

@@ -10,7 +10,7 @@ Corners: tt (tt 27 C 1.8 V), ll (ll -40 C 1.62 V), hh (hh 125 C 1.98 V). Monte C
 
 Each cell: figure (margin to the limit; negative is a miss). pre = schematic; post rc = Magic's R+C extraction (wire resistance and coupling capacitance, ground capacitance counted once, quick nodes reduced) (graded); post c = Magic's coupling-capacitance extraction (no wire resistance) (beside, not graded; the rows' benches only).
 
-Runs: pre.json, post_c.json, post.json: run not recorded.
+Runs: pre.json, post_c.json, post.json: `um build hpo_pair --datasheet datasheets/hpo_pair.md` at 33b2dd2, 2026-12-18 11:51 UTC.
 
 | row | kind | limit | required | bench | tt pre | tt post c | tt post rc | ll pre | ll post c | ll post rc | hh pre | hh post c | hh post rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -40,13 +40,13 @@ Each row's worst figure over the corners (by its sense; a magnitude row by |valu
 
 10 % goal after extraction met on 3 of 4 binding rows (not: r_a_max).
 
-Runs: post.json, pre.json: run not recorded.
+Runs: post.json, pre.json: `um build hpo_pair --datasheet datasheets/hpo_pair.md` at 33b2dd2, 2026-12-18 11:51 UTC.
 
 ## Cross-checks
 
 Each figure against the same quantity from an independent bench or an op-point estimate: a / b (pre-layout; post-layout).
 
-Runs: pre.json, post.json: run not recorded.
+Runs: pre.json, post.json: `um build hpo_pair --datasheet datasheets/hpo_pair.md` at 33b2dd2, 2026-12-18 11:51 UTC.
 
 | check | a | b | agree when | tt | ll | hh |
 |---|---|---|---|---|---|---|
@@ -56,7 +56,7 @@ Runs: pre.json, post.json: run not recorded.
 | ratio_ac: ratio error: op point against AC (signed; within 5e-5 near zero, else 20 %) | res.ratio_err | res_ac.ratio_err_ac | within 0.0050 % of each other, or ratio within 1.2, same sign | 0.0000 % / -0.0000 %; 0.0188 % / 0.0188 % | 0.0000 % / 0.0000 %; 0.0225 % / 0.0225 % | 0.0000 % / 0.0000 %; 0.0156 % / 0.0156 % |
 | ratio_sigma_pelgrom: ratio sigma: Monte Carlo against Pelgrom on the kit's constants | mc.ratio_err.sigma | estimate.ratio_sigma_kit | ratio within 1.4, same sign | 0.4761 % / 0.4786 %; 0.5302 % / 0.4786 % | | |
 
-Sign-off: KLayout DRC (sky130A_mr.drc, feol beol offgrid floating_met) 0 errors; Magic drc(full) 0 errors; LVS (Magic + netgen) match; layout check pass; LEF check pass; extraction: Magic, mode rc, cthresh 0.
+Sign-off: KLayout DRC (sky130A_mr.drc, feol beol offgrid floating_met) 0 errors; Magic drc(full) 0 errors; LVS (Magic + netgen) match; layout check pass; LEF check pass; extraction: Magic, mode rc, style ngspice(), extresist tolerance 10, cthresh 0 fF, rthresh 0 ohm (read back from the script that ran).
 
 Beside it, not graded: Magic, mode c.
 
@@ -64,4 +64,4 @@ R+C netlist: Magic wrote 1382 resistors on 873 nodes and 18.738 fF of capacitanc
 
 Cell: 17.870 x 16.435 um (294 um2), as the LEF gives it.
 
-Run: signoff.json: run not recorded.
+Run: signoff.json: `um build hpo_pair --datasheet datasheets/hpo_pair.md` at 33b2dd2, 2026-12-18 11:51 UTC.

@@ -10,7 +10,7 @@ Corners: tt (tt 27 C 1.8 V), ll (ll -40 C 1.62 V), hh (hh 125 C 1.98 V). Monte C
 
 Each cell: figure (margin to the limit; negative is a miss). pre = schematic; post rc = Magic's R+C extraction (wire resistance and coupling capacitance, ground capacitance counted once, quick nodes reduced) (graded); post c = Magic's coupling-capacitance extraction (no wire resistance) (beside, not graded; the rows' benches only).
 
-Runs: pre.json, post_c.json, post.json: run not recorded.
+Runs: pre.json, post_c.json, post.json: `um build mim_pair --datasheet datasheets/mim_pair.md` at 33b2dd2, 2026-12-18 11:50 UTC.
 
 | row | kind | limit | required | bench | tt pre | tt post c | tt post rc | ll pre | ll post c | ll post rc | hh pre | hh post c | hh post rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -40,13 +40,13 @@ Each row's worst figure over the corners (by its sense; a magnitude row by |valu
 
 10 % goal after extraction met on 3 of 4 binding rows (not: c_a_max).
 
-Runs: post.json, pre.json: run not recorded.
+Runs: post.json, pre.json: `um build mim_pair --datasheet datasheets/mim_pair.md` at 33b2dd2, 2026-12-18 11:50 UTC.
 
 ## Cross-checks
 
 Each figure against the same quantity from an independent bench or an op-point estimate: a / b (pre-layout; post-layout).
 
-Runs: pre.json, post.json: run not recorded.
+Runs: pre.json, post.json: `um build mim_pair --datasheet datasheets/mim_pair.md` at 33b2dd2, 2026-12-18 11:50 UTC.
 
 | check | a | b | agree when | tt | ll | hh |
 |---|---|---|---|---|---|---|
@@ -58,7 +58,7 @@ Runs: pre.json, post.json: run not recorded.
 | ratio_charge: ratio error: AC against the ramp's charge (signed; within 5e-5 near zero, else 20 %) | cap.ratio_err | cap_tran.ratio_err_tran | within 0.0050 % of each other, or ratio within 1.2, same sign | 0.0000 % / 0.0000 %; -0.0000 % / 0.0000 % | 0.0000 % / 0.0000 %; -0.0000 % / 0.0000 % | 0.0000 % / 0.0000 %; -0.0000 % / 0.0000 % |
 | ratio_sigma_pelgrom: ratio sigma: Monte Carlo against Pelgrom on the kit's 0.47 % um | mc.ratio_err.sigma | estimate.ratio_sigma_kit | ratio within 1.4, same sign | 0.0686 % / 0.0645 %; 0.0714 % / 0.0645 % | | |
 
-Sign-off: KLayout DRC (sky130A_mr.drc, feol beol offgrid floating_met) 0 errors; Magic drc(full) 0 errors; LVS (Magic + netgen) match; layout check pass; LEF check pass; extraction: Magic, mode rc, cthresh 0.
+Sign-off: KLayout DRC (sky130A_mr.drc, feol beol offgrid floating_met) 0 errors; Magic drc(full) 0 errors; LVS (Magic + netgen) match; layout check pass; LEF check pass; extraction: Magic, mode rc, style ngspice(), extresist tolerance 10, cthresh 0 fF, rthresh 0 ohm (read back from the script that ran).
 
 Beside it, not graded: Magic, mode c.
 
@@ -66,4 +66,4 @@ R+C netlist: Magic wrote 3357 resistors on 2099 nodes and 95.295 fF of capacitan
 
 Cell: 45.435 x 33.980 um (1544 um2), as the LEF gives it.
 
-Run: signoff.json: run not recorded.
+Run: signoff.json: `um build mim_pair --datasheet datasheets/mim_pair.md` at 33b2dd2, 2026-12-18 11:50 UTC.
