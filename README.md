@@ -51,13 +51,16 @@ Status:
   margin the stopband's (23.43 dB at ss against 22, 6.5 %), each figure
   held against a transient and the output offset against lab 1's Pelgrom
   offset through the filter's DC noise gains (`datasheets/lab2_biquads.md`,
-  limits confirmed at lab 2's milestone, `specs/milestones/lab2_biquads.toml`).
+  `um build lab2_biquads` at 06ec7d1, as every lab 2 figure of this
+  paragraph; limits confirmed at lab 2's milestone,
+  `specs/milestones/lab2_biquads.toml`).
   Part 2, the noise: the noise bench prints every device's `.noise`
   contribution, grouped by instance as the table's `[noise]` says; eqs. 2
   and 3 of the baseband LPF paper (section 2) in `crates/filter/src/noise.rs`
   with the circuit's values at each corner and the last OTA's input noise
   from lab 1's noise bench (run by the checker on the subcircuit XOTA22
-  calls) agree with `.noise` to 0.01 dB in the flat passband and part near
+  calls) agree with `.noise` to 0.02 dB in the flat passband (10 to 40
+  kHz, every corner) and part near
   the high-Q pole, 2.0 to 2.5 dB (Ra2) and 2.6 to 3.4 dB (the last op-amp)
   against the table's 1 dB: the reference is pre-distorted for the OTA's
   GBW and the equations assume ideal op-amps (rows ntf_ra2 and ntf_op
@@ -113,7 +116,8 @@ gives every row at tt, ss, ff and the Monte Carlo, the figures each row is
 made of (the -3 dB frequency, the corner's RC product, the cut-off against
 the nominal one), the hand figures of the synthesis beside them, the
 cross-checks, the milestone, the element values and the twelve settings'
-rounding errors (`um build lab2_biquads`: 30 core-seconds).
+rounding errors (`um build lab2_biquads` at 06ec7d1: 45 core-seconds on
+one core, 43.2 s user and 1.5 s system as `/usr/bin/time` gave them).
 
 Other targets: `make unmet` (the one list of what the requirements ask and is
 not there yet, below),
@@ -545,7 +549,9 @@ ngspice 45 with the kit's combined model library
 (`libs.tech/combined/sky130.lib.spice`; each run loads a copy cut down at run
 time to the sections and devices the deck uses and the size bins its
 instances select, the fets, MIM capacitors and poly resistors with
-everything they reach (about 1,000 lines for ota5t; a load takes ~3 ms), written under `build/` and
+everything they reach (3,894 lines for ota5t's four sections and their
+subcircuits, `build/ota5t/sim/pre/models/` after `um build ota5t` at
+06ec7d1), written under `build/` and
 shown by `crates/sim/tests/cut_library.rs` to give the full library's numbers), Magic 8.3, Netgen 1.5, KLayout 0.30
 with the kit's `sky130A_mr.drc` (feol, beol, offgrid and floating_met on).
 Rust crates gds21 and lef21, as the requirements name them, are served by

@@ -12,7 +12,7 @@ to set it.
 | Magic `extract all; ext2spice lvs` | `extract_lvs(kit, gds, top, workdir) -> PathBuf` | a netlist |
 | netgen with the kit's `sky130A_setup.tcl`, report + JSON | `lvs(kit, layout, schematic, top, workdir) -> LvsReport` | `matched` |
 | the same, and the top cell's pin order | `lvs_cell(kit, layout, schematic, top, ports, workdir) -> LvsReport` | `matched` |
-| Magic parasitics (`PexMode::C`: cthresh 0; `PexMode::RC`: extresist), wrapped | `extract_pex(kit, gds, top, ports, mode, workdir) -> PathBuf` | a netlist |
+| Magic parasitics (`PexMode::C`: capacitances; `PexMode::RC`: also extresist), wrapped, with Magic's settings (`magic::PexSettings`: style, extresist tolerance, cthresh, rthresh; the flow gives its table's `[extraction.magic]`, read back by `magic::pex_ran`) | `extract_pex_with(kit, gds, top, ports, mode, reduction, settings, workdir) -> PathBuf` (`extract_pex`: no reduction, `PexSettings::default()`) | a netlist |
 | the project's layout check (matched MOSFET, MIM and resistor groups, dummies, rings, implant, NPC, gate contacts) | `layout_check(gds, intent) -> LayoutCheckReport` | `pass` |
 | LEF against GDS | `lef_check(lef, gds, ports) -> LefCheckReport` | `pass` |
 
@@ -150,7 +150,7 @@ each pin RECT lies on same-metal GDS shapes that carry the pin's label
 cargo run -p signoff --bin signoff -- [--workdir build/signoff] [--json] <cmd>
   drc-klayout GDS TOP | drc-magic GDS TOP | drc GDS TOP
   extract GDS TOP | lvs LAYOUT.spice SCHEMATIC.spice TOP --ports a,b,c | gds-lvs GDS SCHEMATIC.spice TOP --ports a,b,c
-  pex GDS TOP --ports a,b,c [--rc]
+  pex GDS TOP --ports a,b,c [--rc] [--style S] [--extresist-tolerance X] [--cthresh FF] [--rthresh OHM]
   check GDS INTENT.json | lef LEF GDS --ports a,b,c
 ```
 Exit status 0 pass, 1 fail, 2 error (a `nokit:` message when there is no kit).

@@ -142,8 +142,15 @@ The reference's own faults, each a file of tests/faults/ planted in a copy
 of the built reference by crates/flow/tests/fault_manifest.rs and caught
 where tests/faults/manifest.toml says (the schematic's figures below are
 the checker's grade of tests/faults/lab1_ota/netlist_*.sed applied to
-build/lab1_ota/lab1_ota.spice, a 2-draw Monte Carlo; the layout faults are
-in README.md's fault table):
+build/lab1_ota/lab1_ota.spice, a 2-draw Monte Carlo: `sed -E -f
+tests/faults/lab1_ota/netlist_cc_halved.sed build/lab1_ota/lab1_ota.spice >
+cc_halved.spice`, then `umcheck --spec specs/lab1_ota.toml --jobs 1
+--mc-runs 2 cc_halved.spice`, and the same for
+netlist_pair_short_two_fingers.sed, at 01c3769; the behavioural model's
+figures are its grade, `flow::va::grade_model` as
+crates/flow/tests/lab1_va.rs runs it on the patched copy, as reported at
+256b1b8 and 67e60a4, the runs not kept; the layout faults are in
+README.md's fault table):
 
 | fault | what the grade shows |
 |---|---|

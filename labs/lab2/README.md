@@ -66,7 +66,8 @@ each corner, the contributors at 14.4 MHz (4 fc) ranked with their shares:
       2. ra2         30.99 %     8.256 nV/rtHz  Ra2, both sides
       ...
 
-(the reference's figures). The rows `ntf_ra2` and `ntf_op` grade the
+(the reference's figures at tt, as `datasheets/lab2_biquads.md` ranks
+them: `um build lab2_biquads` at 06ec7d1). The rows `ntf_ra2` and `ntf_op` grade the
 largest difference between each equation and `.noise` from 10 kHz to
 7.2 MHz; `noise_share` grades the share of the first two at 14.4 MHz.
 Expect the equations to agree within a few hundredths of a dB in the flat
@@ -79,7 +80,8 @@ equations with one-pole OTAs.
 
 The reference does not meet `ntf_ra2` and `ntf_op` either: at the 3.6 MHz
 setting lab 1's OTA has about 25 times biquad 2's f0 in gain-bandwidth and
-about 0.4 pF on each input, and neither pre-distortion, the prototype's
+about 0.4 pF on each input (the rows' analysis, `out_of_reach` in
+`specs/lab2_biquads.toml`), and neither pre-distortion, the prototype's
 values nor a phase-lead resistor brought both rows within their 1 dB (the
 four attempts and their figures: the datasheet, and
 `tests/cases/lab2_ntf_attempts/README.md`). The limits stand; the checker
