@@ -454,8 +454,14 @@ fn signoff_rest(kit: &kit::Kit, table: &SpecTable, dir: &Path, with_pex: bool, g
     } else {
         None
     };
-    // what the graded extraction ran with, read back from its script
+    // what the graded extraction ran with, read back from its script: the
+    // table's, or the sign-off stops (never a record of what was meant)
     let ran = pex.as_deref().map(signoff::magic::pex_ran).transpose()?;
+    if let Some(r) = &ran {
+        if r.mode != plan.graded || r.settings != plan.settings {
+            bail!("the extraction's script ran {:?} with {:?}, the table says {} with {:?}", r.mode, r.settings, plan.mode, plan.settings);
+        }
+    }
     Ok(SignoffRest { mg, lv, lc, lf, mode, ran, pex, pex_beside, pex_rc, with_pex })
 }
 
