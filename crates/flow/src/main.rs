@@ -1,6 +1,9 @@
 //! um: the ultramatch-labs reference flow.
 //!
 //!   um build BLOCK        views, sign-off, pre/post characterization, datasheet
+//!                         (--datasheet PATH delivers it; refused where a run is not recorded)
+//!   um datasheet BLOCK    the datasheet again from build/BLOCK's runs, each section naming its run
+//!   um pvt BLOCK          the PVT sweep of the table's [pvt] grid (--datasheet PATH as build)
 //!   um views BLOCK DIR    write SPICE, GDS and LEF
 //!   um signoff BLOCK DIR  DRC (KLayout, Magic), LVS, layout check, LEF check, extraction
 //!   um fit-va lab1_ota    fit the behavioural model's parameters (labs/lab1/lab1_ota_va.toml) from build/lab1_ota/pre.json
@@ -159,6 +162,12 @@ fn run() -> Result<bool> {
             let t = load_table(&block)?;
             let dir = cell_dir(&block);
             print!("{}", flow::datasheet_in(&t, &dir)?);
+            // for reading: older runs render as "run not recorded", which
+            // `make` (flow::deliver) would not deliver
+            let none: Vec<String> = flow::datasheet_runs(&t, &dir)?.into_iter().filter(|(_, r)| r.is_none()).map(|(f, _)| f).collect();
+            if !none.is_empty() {
+                eprintln!("note: no run record in {} under {}: make would not deliver this datasheet", none.join(", "), dir.display());
+            }
             Ok(true)
         }
         Cmd::Pvt { block, datasheet } => {
