@@ -549,9 +549,9 @@ ngspice 45 with the kit's combined model library
 (`libs.tech/combined/sky130.lib.spice`; each run loads a copy cut down at run
 time to the sections and devices the deck uses and the size bins its
 instances select, the fets, MIM capacitors and poly resistors with
-everything they reach (3,894 lines for ota5t's four sections and their
-subcircuits, `build/ota5t/sim/pre/models/` after `um build ota5t` at
-06ec7d1), written under `build/` and
+everything they reach (for ota5t's four corner sections, 3,894 lines in
+the six files under `build/ota5t/sim/pre/models/` after `um build ota5t`
+at 06ec7d1), written under `build/` and
 shown by `crates/sim/tests/cut_library.rs` to give the full library's numbers), Magic 8.3, Netgen 1.5, KLayout 0.30
 with the kit's `sky130A_mr.drc` (feol, beol, offgrid and floating_met on).
 Rust crates gds21 and lef21, as the requirements name them, are served by
