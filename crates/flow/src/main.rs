@@ -1,6 +1,9 @@
 //! um: the ultramatch-labs reference flow.
 //!
 //!   um build BLOCK        views, sign-off, pre/post characterization, datasheet
+//!                         (--datasheet PATH delivers it; refused where a run is not recorded)
+//!   um datasheet BLOCK    the datasheet again from build/BLOCK's runs, each section naming its run
+//!   um pvt BLOCK          the PVT sweep of the table's [pvt] grid (--datasheet PATH as build)
 //!   um views BLOCK DIR    write SPICE, GDS and LEF
 //!   um signoff BLOCK DIR  DRC (KLayout, Magic), LVS, layout check, LEF check, extraction
 //!   um fit-va lab1_ota    fit the behavioural model's parameters (labs/lab1/lab1_ota_va.toml) from build/lab1_ota/pre.json
@@ -127,7 +130,8 @@ fn run() -> Result<bool> {
             let kit = kit()?;
             let b = flow::build(&kit, &block, mc_runs)?;
             if let Some(p) = datasheet {
-                std::fs::write(&p, &b.datasheet).with_context(|| format!("cannot write {}", p.display()))?;
+                // from the runs this build recorded; never one without a record
+                flow::deliver(&load_table(&block)?, &cell_dir(&block), &p)?;
             }
             println!("{}", b.datasheet);
             for (s, secs) in &b.stages {
@@ -158,6 +162,12 @@ fn run() -> Result<bool> {
             let t = load_table(&block)?;
             let dir = cell_dir(&block);
             print!("{}", flow::datasheet_in(&t, &dir)?);
+            // for reading: older runs render as "run not recorded", which
+            // `make` (flow::deliver) would not deliver
+            let none: Vec<String> = flow::datasheet_runs(&t, &dir)?.into_iter().filter(|(_, r)| r.is_none()).map(|(f, _)| f).collect();
+            if !none.is_empty() {
+                eprintln!("note: no run record in {} under {}: make would not deliver this datasheet", none.join(", "), dir.display());
+            }
             Ok(true)
         }
         Cmd::Pvt { block, datasheet } => {
@@ -176,7 +186,7 @@ fn run() -> Result<bool> {
             let ds = flow::datasheet_in(&t, &dir)?;
             std::fs::write(dir.join("datasheet.md"), &ds)?;
             if let Some(d) = datasheet {
-                std::fs::write(&d, &ds).with_context(|| format!("cannot write {}", d.display()))?;
+                flow::deliver(&t, &dir, &d)?;
             }
             let f = p.failures();
             for x in &f {
@@ -201,8 +211,8 @@ fn run() -> Result<bool> {
             let pf = flow::va::read_params(&flow::va::params_path())?;
             let corners: Vec<&str> = t.corners.iter().map(|c| c.name.as_str()).collect();
             let r = flow::va::grade_model(&kit, &t, &flow::va::va_path(), &pf, &pre, &corners, &dir.join("sim").join("va"))?;
-            std::fs::write(flow::va::report_path(&dir), serde_json::to_string_pretty(&r)?)?;
-            print!("{}", flow::datasheet::render_va(&r));
+            let r = flow::va::write(&dir, r)?;
+            print!("{}", flow::datasheet::render_va(&r, flow::record::read_run(&dir.join("pre.json"))?.as_ref()));
             for e in &r.errors {
                 println!("bench error: {e}");
             }

@@ -1,12 +1,14 @@
 # ota5t: Five-transistor OTA (spine cell)
 
-Written by `make` (for this block alone, `um build ota5t`) from specs/ota5t.toml and the runs under build/ota5t/; `um datasheet ota5t` renders it again from those runs. Do not edit by hand.
+Written by `make` (for this block alone, `um build ota5t`) from specs/ota5t.toml and the runs under build/ota5t/, each section naming the run its figures come from (the command, the repository's commit, + uncommitted changes where the tree had any, and the UTC date, as the run's JSON records them); `um datasheet ota5t` renders it again from those runs. Do not edit by hand.
 
 Conditions: input common mode 0.9 V, load 2.000 pF per output, bias 10.000 uA. Ports: vdd vss ibias inp inn out.
 
 Corners: tt (tt 27 C 1.8 V), ss (ss 125 C 1.62 V), ff (ff -40 C 1.98 V). Monte Carlo: 30 runs, seed 42, local mismatch at the typical corner (a 30-run sigma is good to about +-13 %).
 
 Each cell: figure (margin to the limit; negative is a miss). pre = schematic; post rc = Magic's R+C extraction (wire resistance and coupling capacitance, ground capacitance counted once, quick nodes reduced) (graded); post c = Magic's coupling-capacitance extraction (no wire resistance) (beside, not graded; the rows' benches only).
+
+Runs: pre.json: `um build ota5t --datasheet datasheets/ota5t.md` at 06ec7d1, 2026-12-18 11:59 UTC; post_c.json, post.json: `um build ota5t --datasheet datasheets/ota5t.md` at 06ec7d1, 2026-12-18 12:02 UTC.
 
 | row | kind | limit | required | bench | tt pre | tt post c | tt post rc | ss pre | ss post c | ss post rc | ff pre | ff post c | ff post rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -44,9 +46,13 @@ Each row's worst figure over the corners (by its sense; a magnitude row by |valu
 
 10 % goal after extraction met on 6 of 6 binding rows.
 
+Runs: post.json: `um build ota5t --datasheet datasheets/ota5t.md` at 06ec7d1, 2026-12-18 12:02 UTC; pre.json: `um build ota5t --datasheet datasheets/ota5t.md` at 06ec7d1, 2026-12-18 11:59 UTC.
+
 ## Cross-checks
 
 Each figure against the same quantity from an independent bench or an op-point estimate: a / b (pre-layout; post-layout).
+
+Runs: pre.json: `um build ota5t --datasheet datasheets/ota5t.md` at 06ec7d1, 2026-12-18 11:59 UTC; post.json: `um build ota5t --datasheet datasheets/ota5t.md` at 06ec7d1, 2026-12-18 12:02 UTC.
 
 | check | a | b | agree when | tt | ss | ff |
 |---|---|---|---|---|---|---|
@@ -63,6 +69,8 @@ Each figure against the same quantity from an independent bench or an op-point e
 
 The sizing code's hand model (crates/cells) against the pre-layout benches; signed figures keep their signs.
 
+Run: pre.json: `um build ota5t --datasheet datasheets/ota5t.md` at 06ec7d1, 2026-12-18 11:59 UTC.
+
 | row | corner | hand | simulated | simulated against hand (ratio, or difference in dB and deg) |
 |---|---|---|---|---|
 | dc_gain | tt | 43.08 dB | 42.70 dB | -0.38 dB |
@@ -77,10 +85,12 @@ Figure of merit GBW x CL / Itotal (MHz pF/mA, pre-layout): tt 1057, ss 853, ff 1
 
 Figure of merit GBW x CL / Itotal (MHz pF/mA, post-layout): tt 1023, ss 824, ff 1213; worst 824.
 
-Sign-off: KLayout DRC (sky130A_mr.drc, feol beol offgrid floating_met) 0 errors; Magic drc(full) 0 errors; LVS (Magic + netgen) match; layout check pass; LEF check pass; extraction: Magic, mode rc, cthresh 0.
+Sign-off: KLayout DRC (sky130A_mr.drc, feol beol offgrid floating_met) 0 errors; Magic drc(full) 0 errors; LVS (Magic + netgen) match; layout check pass; LEF check pass; extraction: Magic, mode rc, style ngspice(), extresist tolerance 10, cthresh 0 fF, rthresh 0 ohm (read back from the script that ran).
 
 Beside it, not graded: Magic, mode c.
 
 R+C netlist: Magic wrote 4646 resistors on 2957 nodes and 212.067 fF of capacitance to the substrate; counted once, 74.415 fF (each net's from its .ext, over its nodes in Magic's shares); quick nodes reduced (at most 12 resistors, time constant under 1.000 ps) to 3868 resistors on 558 nodes, 284 capacitors.
 
 Cell: 51.950 x 23.085 um (1199 um2), as the LEF gives it.
+
+Run: signoff.json: `um build ota5t --datasheet datasheets/ota5t.md` at 06ec7d1, 2026-12-18 11:58 UTC.
