@@ -151,7 +151,7 @@ fn checker_limits_corners_and_seed_follow_the_table() {
         assert_eq!(m.conditions.get(&c.name), Some(c), "corner {} ran at other conditions", c.name);
     }
     assert_eq!(m.mc_runs, t.conditions.mc_runs);
-    assert_eq!(m.mc_seed, t.conditions.mc_seed);
+    assert_eq!(m.mc_seed, Some(t.conditions.mc_seed));
     assert_eq!(m.mc_corner, "tt");
 }
 

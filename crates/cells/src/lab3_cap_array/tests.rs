@@ -49,7 +49,7 @@ fn netlist_is_admitted() {
     let t = Lab3CapArray::new().spice();
     let kit = kit::Kit::locate().unwrap_or_else(|e| panic!("{e}"));
     let terms = netlist::KitTerms::of(&kit).unwrap();
-    let lim = netlist::Limits { bytes: 1 << 20, lines: 20000, line_chars: 10000, devices: 1000, parasitics: 0, nodes: 4000, depth: 8, nf: 128, m: 64, passive_um: 1000.0, neg_cap_farads: 0.0, neg_cap_share: 0.0 };
+    let lim = netlist::Limits { bytes: 1 << 20, lines: 20000, line_chars: 10000, devices: 1000, parasitics: 0, nodes: 4000, depth: 8, nf: 128, m: 64, passive_um: 1000.0, diffusion_um: 1.0, area_um2: 1e4, perimeter_um: 4000.0, neg_cap_farads: 0.0, neg_cap_share: 0.0 };
     let ports: Vec<String> = PORTS.iter().map(|p| p.to_string()).collect();
     let a = netlist::admit(t.as_bytes(), &terms, "lab3_cap_array", &ports, netlist::Admit::KitDevices, &lim, "lab3_cap_array.spice").unwrap_or_else(|r| panic!("{r}"));
     assert!(a.devices > 100 && a.devices < 400, "{}", a.devices);
