@@ -1,8 +1,8 @@
 * ports: vdd vss ibias inp inn outp outn vcmref d0 d1 d2 d3 d4 d5 d6 d7 d8 cb_en
 * lab3_cap_array bench array_mc: local-mismatch Monte Carlo of the array
-* bench in one ngspice process (the corner's _mm section, every device
-* drawn anew at each `reset`), fixed seed, at tt: the same draws as
-* settings_mc.sp (the same seed, the same draws per reset). Per draw k, as
+* bench in one ngspice process (the corner's _mm section, every device's
+* draws keyed to it: benches/README.md, "The mismatch Monte Carlo"), fixed seed, at tt: the same draws as
+* settings_mc.sp (the same seed, the same keyed draws). Per draw k, as
 * the array bench (each bit's capacitance Im Y / omega at {{CAP_F}} Hz less
 * code 0's, the codes put on the code pins by `alter`):
 *   draw.dnl_lsb.<k>     the array's largest DNL magnitude, signed
@@ -42,12 +42,13 @@ $ vectors made before any analysis live in the constants plot, seen from
 $ every later plot
 $ every capacitance starts as a mark no measurement leaves
 let c = vector(10) * 0 - 1e30
-setseed {{MC_SEED}}
+{{MC_DRAWS}}
 let k = 0
 dowhile k < {{MC_RUNS}}
-  reset
+  {{MC_DRAW}}
   let bad = 0
   op
+  let ep = abs(v(outp) - v(vcmref))
   let en = abs(v(outn) - v(vcmref))
   let ec = abs((v(outp) + v(outn))/2 - v(vcmref))
   if ep > 0.3 or en > 0.3 or ec > {{OP_CM_BAND}}
