@@ -87,9 +87,9 @@ Status:
   in one ngspice process (the code pins driven by sources, `alter`), graded
   at tt, ss with hh passives, ff with ll and in the Monte Carlo: every
   binding row met before layout, the least margin the cut-off error's
-  (3.79 % at 3.6 MHz at ff against 5 %), DNL under 0.04 LSB over the draws,
-  the unit ratio's sigma 0.084 % against Pelgrom's 0.079 %
-  (`datasheets/lab3_cap_array.md`, `um build lab3_cap_array` at e56eb2f; limits
+  (3.79 % at 3.6 MHz at ff against 5 %), DNL under 0.03 LSB over the
+  keyed draws, the unit ratio's sigma 0.094 % against Pelgrom's 0.079 %
+  (`datasheets/lab3_cap_array.md`, `um build lab3_cap_array` at 17e58b5; limits
   confirmed at lab 3's milestone, `specs/milestones/lab3_cap_array.toml`).
   The student kit (`labs/lab3/`) and the checker, proved on
   `tests/cases/lab3/` (switches too small, a bit mis-weighted, each

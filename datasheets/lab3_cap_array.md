@@ -1,6 +1,6 @@
 # lab3_cap_array: Lab 3: binary capacitor array with the capacitor-bypass switch
 
-Written by `make` (for this block alone, `um build lab3_cap_array`) from specs/lab3_cap_array.toml and the runs under build/lab3_cap_array/; `um datasheet lab3_cap_array` renders it again from those runs. Do not edit by hand.
+Written by `make` (for this block alone, `um build lab3_cap_array`) from specs/lab3_cap_array.toml and the runs under build/lab3_cap_array/, each section naming the run its figures come from (the command, the repository's commit, + uncommitted changes where the tree had any, and the UTC date, as the run's JSON records them); `um datasheet lab3_cap_array` renders it again from those runs. Do not edit by hand.
 
 Conditions: input common mode 0.9 V, load 2.000 pF per output, bias 20.000 uA. Ports: vdd vss ibias inp inn outp outn vcmref d0 d1 d2 d3 d4 d5 d6 d7 d8 cb_en.
 
@@ -10,13 +10,15 @@ Corners: tt (tt 27 C 1.8 V), ss (ss_hh 125 C 1.62 V), ff (ff_ll -40 C 1.98 V). M
 
 Stage: Schematic. Each cell: figure (margin to the limit; negative is a miss), schematic (pre-layout); no layout yet.
 
+Run: pre.json: `um build lab3_cap_array --datasheet datasheets/lab3_cap_array.md` at 17e58b5, 2026-12-18 13:05 UTC.
+
 | row | kind | limit | required | bench | tt | ss | ff |
 |---|---|---|---|---|---|---|---|
 | fc_setting_err | binding | <= 5.0000 % | none | settings.fc_err | 2.3848 % (+2.6152 %) | 1.9094 % (+3.0906 %) | 3.7878 % (+1.2122 %) |
-| fc_setting_err_mc | binding | <= 5.0000 % | none | settings_mc.fc_err.absmax | 2.8151 % (+2.1849 %) | | |
+| fc_setting_err_mc | binding | <= 5.0000 % | none | settings_mc.fc_err.absmax | 2.7867 % (+2.2133 %) | | |
 | dnl | binding | <= 0.50 LSB | none | array.dnl_lsb | 0.00 LSB (+0.50 LSB) | 0.01 LSB (+0.49 LSB) | 0.00 LSB (+0.50 LSB) |
-| dnl_mc | binding | <= 0.50 LSB | none | array_mc.dnl_lsb.absmax | 0.04 LSB (+0.46 LSB) | | |
-| unit_sigma | stretch | <= 0.2000 % | none | array_mc.unit_ratio.sigma | 0.0835 % (+0.1165 %) | | |
+| dnl_mc | binding | <= 0.50 LSB | none | array_mc.dnl_lsb.absmax | 0.03 LSB (+0.47 LSB) | | |
+| unit_sigma | stretch | <= 0.2000 % | none | array_mc.unit_ratio.sigma | 0.0938 % (+0.1062 %) | | |
 | iip3_no_cb | compared | >= 32.00 dBm | none | iip3.iip3_no_cb_dbm | not built: lab 3's part 2: the capacitor-bypass switches (the baseband LPF paper's Fig. 5b) and the two-tone IIP3 bench, built after this part | | |
 | iip3_cb | compared | >= 47.00 dBm | none | iip3.iip3_cb_dbm | not built: lab 3's part 2: the capacitor-bypass switches (the baseband LPF paper's Fig. 5b) and the two-tone IIP3 bench, built after this part | | |
 | iip3_cb_gain | compared | >= 15.00 dB | none | iip3.iip3_gain_db | not built: lab 3's part 2: the capacitor-bypass switches (the baseband LPF paper's Fig. 5b) and the two-tone IIP3 bench, built after this part | | |
@@ -64,6 +66,8 @@ iip3_cb_gain: the baseband LPF paper's claimed improvement, 15 dB (section 6), c
 
 Each figure against the same quantity from an independent bench or an op-point estimate: a / b.
 
+Run: pre.json: `um build lab3_cap_array --datasheet datasheets/lab3_cap_array.md` at 17e58b5, 2026-12-18 13:05 UTC.
+
 | check | a | b | agree when | tt | ss | ff |
 |---|---|---|---|---|---|---|
 | f3db_step_1: setting 1 (0.3 MHz): the AC sweep's -3 dB frequency against 1 / (2 pi tau) of the step's tail | settings.f3db_hz_1 | step.f_step_hz_1 | ratio within 1.01, same sign | 363.027 kHz / 362.963 kHz | 265.005 kHz / 264.945 kHz | 501.905 kHz / 501.797 kHz |
@@ -81,18 +85,20 @@ Each figure against the same quantity from an independent bench or an op-point e
 | fc_err_step: the worst cut-off error over the settings: the AC sweep's against the step's | settings.fc_err | step.fc_err_step | within 0.5000 % | 2.3848 % / 2.5733 % | -1.9094 % / -2.0476 % | 3.7878 % / 4.0167 % |
 | c_msb_charge: the capacitance at code 256 (bit 8 alone, 256 units each side, and what the off bits add): AC at cap_f (Im Y / omega) against the charge of a step | array.c_code_256_f | array_tran.c_tran_code_256 | ratio within 1.01, same sign | 13.678 pF / 13.686 pF | 15.818 pF / 15.828 pF | 11.734 pF / 11.729 pF |
 | c_code32_charge: the capacitance at code 32 (bit 5 alone): AC against the charge of a step | array.c_code_32_f | array_tran.c_tran_code_32 | ratio within 1.01, same sign | 1.787 pF / 1.787 pF | 2.064 pF / 2.064 pF | 1.539 pF / 1.539 pF |
-| unit_ratio_pelgrom: unit ratio sigma (bit 1 over twice bit 0, both sides): Monte Carlo against Pelgrom on the kit's 0.47 % um for those units | array_mc.unit_ratio.sigma | estimate.unit_ratio_pelgrom | ratio within 1.6, same sign | 0.0835 % / 0.0790 % | | |
+| unit_ratio_pelgrom: unit ratio sigma (bit 1 over twice bit 0, both sides): Monte Carlo against Pelgrom on the kit's 0.47 % um for those units | array_mc.unit_ratio.sigma | estimate.unit_ratio_pelgrom | ratio within 1.6, same sign | 0.0938 % / 0.0790 % | | |
 
 ## Hand analysis against the benches
 
 The sizing code's hand model (crates/cells) against the pre-layout benches; signed figures keep their signs.
+
+Run: pre.json: `um build lab3_cap_array --datasheet datasheets/lab3_cap_array.md` at 17e58b5, 2026-12-18 13:05 UTC.
 
 | row | corner | hand | simulated | simulated against hand (ratio, or difference in dB and deg) |
 |---|---|---|---|---|
 | fc_setting_err | tt | 1.7795 % | 2.3848 % | 1.34 |
 | fc_setting_err | ss | 2.9807 % | -1.9094 % | -0.64 |
 | fc_setting_err | ff | 1.5797 % | 3.7878 % | 2.40 |
-| unit_sigma | mc | 0.0790 % | 0.0835 % | 1.06 |
+| unit_sigma | mc | 0.0790 % | 0.0938 % | 1.19 |
 
 Hand figures: the pole 1 / (2 pi R C(code)) of the first-order section (the baseband LPF paper's section 3, Fig. 5a) with the array's switches in series (Ron of the unit switch over the code: every bit has the same Ron C) and a one-pole OTA of lab1_ota's gain-bandwidth product before layout at each corner (105.7, 89.1, 120.1 MHz at tt, ss, ff), against 1.2131 x the setting; nominal R and C (the corner's RC product scales pole and expectation alike). What the hand model leaves out is the summing node's capacitance (the switches' drains, 4.8 mm of nfet_01v8 per side, and the OTA's input pair), which lowers the loop's phase margin and lifts the highest settings' -3 dB point (the measured figures above the hand ones at 3.6 MHz).
 

@@ -49,7 +49,7 @@ or by fewer, fixed gmin steps; the figures do not move with it beyond
 | array.sp | ac +0.5 / -0.5; codes 0 and each bit alone, one AC point at `{{CAP_F}}` | `c_code0_f`, `c_bit_<i>` (C(2^i) - C(0), C = Im((i_p - i_n) / Vod) / omega), `c_lsb_f`, `dnl_<j>` (the step to code 2^j), `dnl_lsb`, `unit_ratio`, `c_code_32_f`, `c_code_256_f` | row dnl; shown: dnl_0, dnl_5, dnl_8, unit_ratio, c_lsb_f, c_code0_f; checks c_msb_charge, c_code32_charge |
 | array_tran.sp | codes 32 and 256, each a differential step; the charge the feedback's capacitance takes: (integral of i_d - G x integral of Vod) / Vod(end), G = i_d / Vod at the end | `c_tran_code_32`, `c_tran_code_256` | checks c_code32_charge, c_msb_charge |
 | settings_mc.sp | the `_mm` section at tt, `setseed`, `reset` per draw; the twelve settings as settings.sp (`{{MC_AC_PPD}}` per decade) | `draw.fc_err.<k>` | row fc_setting_err_mc (absmax) |
-| array_mc.sp | the same draws (same seed, same draws per reset); the ten codes as array.sp | `draw.dnl_lsb.<k>`, `draw.unit_ratio.<k>` | rows dnl_mc (absmax), unit_sigma (sigma); check unit_ratio_pelgrom |
+| array_mc.sp | the same draws (same seed, the same keyed draws); the ten codes as array.sp | `draw.dnl_lsb.<k>`, `draw.unit_ratio.<k>` | rows dnl_mc (absmax), unit_sigma (sigma); check unit_ratio_pelgrom |
 
 The array's DNL comes from each bit's capacitance: every bit is its own
 capacitor, switch and node between the output and the summing node, so a
