@@ -10,7 +10,7 @@ Corners: tt (tt 27 C 1.8 V), ss (ss_hh 125 C 1.62 V), ff (ff_ll -40 C 1.98 V). M
 
 Stage: Schematic. Each cell: figure (margin to the limit; negative is a miss), schematic (pre-layout); no layout yet.
 
-Run: pre.json: `um build lab2_biquads --datasheet datasheets/lab2_biquads.md` at 06ec7d1, 2026-12-18 11:58 UTC.
+Run: pre.json: `um build lab2_biquads --datasheet datasheets/lab2_biquads.md` at 8122702, 2026-12-18 12:54 UTC.
 
 | row | kind | limit | required | bench | tt | ss | ff |
 |---|---|---|---|---|---|---|---|
@@ -88,7 +88,7 @@ as ntf_ra2, and more: the last OTA's input capacitance (about 0.4 pF) against th
 
 Each figure against the same quantity from an independent bench or an op-point estimate: a / b.
 
-Run: pre.json: `um build lab2_biquads --datasheet datasheets/lab2_biquads.md` at 06ec7d1, 2026-12-18 11:58 UTC.
+Run: pre.json: `um build lab2_biquads --datasheet datasheets/lab2_biquads.md` at 8122702, 2026-12-18 12:54 UTC.
 
 | check | a | b | agree when | tt | ss | ff |
 |---|---|---|---|---|---|---|
@@ -104,7 +104,7 @@ Run: pre.json: `um build lab2_biquads --datasheet datasheets/lab2_biquads.md` at
 
 The sizing code's hand model (crates/cells) against the pre-layout benches; signed figures keep their signs.
 
-Run: pre.json: `um build lab2_biquads --datasheet datasheets/lab2_biquads.md` at 06ec7d1, 2026-12-18 11:58 UTC.
+Run: pre.json: `um build lab2_biquads --datasheet datasheets/lab2_biquads.md` at 8122702, 2026-12-18 12:54 UTC.
 
 | row | corner | hand | simulated | simulated against hand (ratio, or difference in dB and deg) |
 |---|---|---|---|---|
@@ -235,7 +235,7 @@ At ff, the share's two terms against the one-pole forms: ra2 +0.00 dB, op22 +1.8
 
 Total at each corner: tt 14.830 nV/rtHz, ss 15.289 nV/rtHz, ff 16.712 nV/rtHz. The groups: op22 (the last op-amp (biquad 2, lossless integrator)); ra2 (Ra2, both sides); op21 (biquad 2's first op-amp (lossy integrator)); rb2 (Rb2, both sides); rq2 (RQ2, both sides); rin2 (Rin2, both sides); op12 (biquad 1's second op-amp); op11 (biquad 1's first op-amp); ra1 (Ra1, both sides); rb1 (Rb1, both sides); rq1 (RQ1, both sides); rin1 (Rin1, both sides); rc2 (phase-lead resistors in series with biquad 2's capacitors, where a design has them (XRCI2<P|N>_k, XRCQ2<P|N>_k)); bias (the bias mirror (its noise moves the OTAs' currents)).
 
-The noise figures above: Run: pre.json: `um build lab2_biquads --datasheet datasheets/lab2_biquads.md` at 06ec7d1, 2026-12-18 11:58 UTC.
+The noise figures above: Run: pre.json: `um build lab2_biquads --datasheet datasheets/lab2_biquads.md` at 8122702, 2026-12-18 12:54 UTC.
 
 ## Milestone: lab 2: biquads, schematic
 

@@ -8,7 +8,7 @@ Corners: tt (tt 27 C 1.8 V), ss (ss 125 C 1.62 V), ff (ff -40 C 1.98 V). Monte C
 
 Each cell: figure (margin to the limit; negative is a miss). pre = schematic; post rc = Magic's R+C extraction (wire resistance and coupling capacitance, ground capacitance counted once, quick nodes reduced) (graded); post c = Magic's coupling-capacitance extraction (no wire resistance) (beside, not graded; the rows' benches only).
 
-Runs: pre.json: `um build ota5t --datasheet datasheets/ota5t.md` at 06ec7d1, 2026-12-18 11:59 UTC; post_c.json, post.json: `um build ota5t --datasheet datasheets/ota5t.md` at 06ec7d1, 2026-12-18 12:02 UTC.
+Runs: pre.json, post_c.json, post.json: `um build ota5t --datasheet datasheets/ota5t.md` at 8122702, 2026-12-18 12:49 UTC.
 
 | row | kind | limit | required | bench | tt pre | tt post c | tt post rc | ss pre | ss post c | ss post rc | ff pre | ff post c | ff post rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -46,13 +46,13 @@ Each row's worst figure over the corners (by its sense; a magnitude row by |valu
 
 10 % goal after extraction met on 6 of 6 binding rows.
 
-Runs: post.json: `um build ota5t --datasheet datasheets/ota5t.md` at 06ec7d1, 2026-12-18 12:02 UTC; pre.json: `um build ota5t --datasheet datasheets/ota5t.md` at 06ec7d1, 2026-12-18 11:59 UTC.
+Runs: post.json, pre.json: `um build ota5t --datasheet datasheets/ota5t.md` at 8122702, 2026-12-18 12:49 UTC.
 
 ## Cross-checks
 
 Each figure against the same quantity from an independent bench or an op-point estimate: a / b (pre-layout; post-layout).
 
-Runs: pre.json: `um build ota5t --datasheet datasheets/ota5t.md` at 06ec7d1, 2026-12-18 11:59 UTC; post.json: `um build ota5t --datasheet datasheets/ota5t.md` at 06ec7d1, 2026-12-18 12:02 UTC.
+Runs: pre.json, post.json: `um build ota5t --datasheet datasheets/ota5t.md` at 8122702, 2026-12-18 12:49 UTC.
 
 | check | a | b | agree when | tt | ss | ff |
 |---|---|---|---|---|---|---|
@@ -69,7 +69,7 @@ Runs: pre.json: `um build ota5t --datasheet datasheets/ota5t.md` at 06ec7d1, 202
 
 The sizing code's hand model (crates/cells) against the pre-layout benches; signed figures keep their signs.
 
-Run: pre.json: `um build ota5t --datasheet datasheets/ota5t.md` at 06ec7d1, 2026-12-18 11:59 UTC.
+Run: pre.json: `um build ota5t --datasheet datasheets/ota5t.md` at 8122702, 2026-12-18 12:49 UTC.
 
 | row | corner | hand | simulated | simulated against hand (ratio, or difference in dB and deg) |
 |---|---|---|---|---|
@@ -93,4 +93,4 @@ R+C netlist: Magic wrote 4646 resistors on 2957 nodes and 212.067 fF of capacita
 
 Cell: 51.950 x 23.085 um (1199 um2), as the LEF gives it.
 
-Run: signoff.json: `um build ota5t --datasheet datasheets/ota5t.md` at 06ec7d1, 2026-12-18 11:58 UTC.
+Run: signoff.json: `um build ota5t --datasheet datasheets/ota5t.md` at 8122702, 2026-12-18 12:49 UTC.
