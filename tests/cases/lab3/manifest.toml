@@ -109,7 +109,7 @@ mc_runs = 3
 
 [[case]]
 file = "dnl_mc_past_low.patch"
-what = "bit 8 half a unit small, just past the DNL limit below over the mismatch draws"
+what = "bit 8 0.56 units small, just past the DNL limit below over the mismatch draws"
 rows = ["dnl_mc"]
 expect = "fail"
 near = 0.08
