@@ -541,7 +541,7 @@ impl Built {
                 f.push(format!("{which}: netlist rejected: {why}"));
             }
             for g in r.failed_binding().into_iter().filter(|g| !self.excused(g)) {
-                f.push(format!("{which}: {} at {}: {:?} against {}", g.row, g.corner, g.value, g.limit));
+                f.push(format!("{which}: {} at {}: {} against {}", g.row, g.corner, figure(g.value), g.limit));
             }
             if r.rejected.is_none() && r.grades.is_empty() {
                 f.push(format!("{which}: nothing graded"));
@@ -561,11 +561,17 @@ impl Built {
         let mut f = vec![];
         for (which, r) in [("pre-layout", Some(&self.pre)), ("post-layout", self.post.as_ref())] {
             for g in r.into_iter().flat_map(|r| r.failed_binding()).filter(|g| self.excused(g)) {
-                f.push(format!("{which}: {} at {}: {:?} against {}", g.row, g.corner, g.value, g.limit));
+                f.push(format!("{which}: {} at {}: {} against {}", g.row, g.corner, figure(g.value), g.limit));
             }
         }
         f
     }
+}
+
+/// A grade's figure as a failure line prints it: the number, or that the
+/// bench gave none.
+fn figure(v: Option<f64>) -> String {
+    v.map_or_else(|| "no figure".to_string(), |v| format!("{v}"))
 }
 
 /// Take a reference block through every gate into build/<block>/: views,
