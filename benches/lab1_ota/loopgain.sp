@@ -63,6 +63,11 @@ let tdc = tdb[0]
 let tph0 = tph[0]
 let tphr = tph - 360*floor((tph0 + 180)/360)
 let tph0r = tphr[0]
+* the curve for the datasheet's plot (crates/flow/src/figures.rs): |T| in
+* dB and the phase the margin is read from, one frequency column
+set wr_singlescale
+set wr_vecnames
+wrdata loopgain.dat tdb tphr
 echo "@@ loop_dc_db=$&tdc"
 if tmag[0] < 1
   echo "@@! differential loop gain below 1 at low frequency"

@@ -5,8 +5,9 @@
 * inputs by +-1/2 through noiseless E sources, so the input-referred noise
 * is that of Vid: noise of v(outp,outn) / |Vod/Vid|. Sense ports tied to the
 * outputs. `meas` does not work on noise plots in ngspice 45, so the
-* analysis is run at three single frequencies (10 kHz, 100 kHz, 1 MHz,
-* `dec 1`) and the vectors are indexed.
+* figures index the spectrum (10 points a decade from 1 kHz to 100 MHz, the
+* datasheet's plot of it written as noise.dat) at 10 kHz, 100 kHz and
+* 1 MHz (points 10, 20 and 30).
 *   noise_in_v_rthz: total at 1 MHz.
 *   noise_flicker_in_v_rthz: the flicker (1overf) part at 1 MHz, from the
 *     three points with S(f) = S_white + K/f^ef:
@@ -54,12 +55,15 @@ if lchp > 0.3 or lchn > 0.3 or lchc > {{OP_CM_BAND}}
   let vno = v(outn)
   echo "@@! op point latched: the outputs are not where a working CMFB holds them (outp $&vpo V, outn $&vno V: an output more than 0.3 V, or their mean more than {{OP_CM_BAND}} V, from vcmref)"
 else
-noise v(outp,outn) vid dec 1 1e4 1e6
+noise v(outp,outn) vid dec 10 1e3 1e8
 setplot noise1
-let s0 = inoise_spectrum[0]^2
-let s1 = inoise_spectrum[1]^2
-let s2 = inoise_spectrum[2]^2
-let tot = inoise_spectrum[2]
+set wr_singlescale
+set wr_vecnames
+wrdata noise.dat inoise_spectrum
+let s0 = inoise_spectrum[10]^2
+let s1 = inoise_spectrum[20]^2
+let s2 = inoise_spectrum[30]^2
+let tot = inoise_spectrum[30]
 let d1 = s0 - s1
 let d2 = s1 - s2
 echo "@@ noise_in_v_rthz=$&tot"

@@ -48,6 +48,10 @@ if lchp > 0.3 or lchn > 0.3 or lchc > {{OP_CM_BAND}}
 else
   ac dec {{AC_PPD}} 100 100meg
   let g = db(v(outp) - v(outn))
+* the response for the datasheet's plot (crates/flow/src/figures.rs)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata ac.dat g
   meas ac g0 find g at=100
   let fedge = {{FC}} / {{RC_SCALE}}
   meas ac gmax max g from=100 to=$&fedge

@@ -38,6 +38,13 @@ echo "@@ loop_ugf_hz=$&ugf_loop"
 * feedback, a loop gain below 1 has no crossing)
 let turns = floor(tph0/360 + 0.5)
 let ph0w = tph0 - 360*turns
+let tdb = db(tl)
+let tphr = tph - 360*turns
+* the curve for the datasheet's plot (crates/flow/src/figures.rs): |T| in
+* dB and the phase the margin is read from, one frequency column
+set wr_singlescale
+set wr_vecnames
+wrdata loopgain.dat tdb tphr
 if tdc <= 1
   echo "@@! loop gain at low frequency is $&tdc, below 1: no unity crossing to take a margin at"
 else
