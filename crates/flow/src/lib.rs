@@ -5,6 +5,7 @@
 
 pub mod checklist;
 pub mod datasheet;
+pub mod figures;
 pub mod pvt;
 pub mod record;
 pub mod unmet;
@@ -617,6 +618,8 @@ pub fn build(kit: &kit::Kit, block: &str, mc_runs: Option<u32>) -> Result<Built>
         })?;
         va::write(&dir, r)?;
     }
+    // the plots of these runs (build/<block>/plots), which the datasheet links
+    timed(&mut stages, "plots", || figures::write(&t, &dir))?;
     let ds = datasheet_of(&t, &dir, Some(&pre), post.as_ref(), so.as_ref())?;
     std::fs::write(dir.join("datasheet.md"), &ds)?;
     if let Some(so) = &so {
@@ -751,6 +754,7 @@ Not graded in this build: `um va lab1_ota` writes build/lab1_ota/va.json.
 "),
         }
     }
+    ds.push_str(&figures::render(t, dir)?);
     Ok(ds)
 }
 
@@ -811,6 +815,8 @@ pub fn deliver(t: &SpecTable, dir: &Path, to: &Path) -> Result<String> {
     }
     let ds = datasheet_in(t, dir)?;
     std::fs::write(to, &ds).with_context(|| format!("cannot write {}", to.display()))?;
+    // the plots it links, beside it
+    figures::deliver(t, dir, to)?;
     Ok(ds)
 }
 

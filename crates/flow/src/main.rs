@@ -4,6 +4,7 @@
 //!                         (--datasheet PATH delivers it; refused where a run is not recorded)
 //!   um datasheet BLOCK    the datasheet again from build/BLOCK's runs, each section naming its run
 //!   um pvt BLOCK          the PVT sweep of the table's [pvt] grid (--datasheet PATH as build)
+//!   um plots BLOCK        the datasheet's plots again from build/BLOCK's runs (--datasheet PATH as build)
 //!   um views BLOCK DIR    write SPICE, GDS and LEF
 //!   um signoff BLOCK DIR  DRC (KLayout, Magic), LVS, layout check, LEF check, extraction
 //!   um fit-va lab1_ota    fit the behavioural model's parameters (labs/lab1/lab1_ota_va.toml) from build/lab1_ota/pre.json
@@ -59,6 +60,14 @@ enum Cmd {
     Pvt {
         block: String,
         /// also rewrite the datasheet here (e.g. datasheets/lab1_ota.md)
+        #[arg(long)]
+        datasheet: Option<PathBuf>,
+    },
+    /// Draw the datasheet's plots again from build/<block>'s runs (`um
+    /// build` and `um pvt` draw them): build/<block>/plots/
+    Plots {
+        block: String,
+        /// also deliver the datasheet here with its plots beside it
         #[arg(long)]
         datasheet: Option<PathBuf>,
     },
@@ -183,6 +192,8 @@ fn run() -> Result<bool> {
             }
             let p = flow::pvt::run(&kit, &t, &net, laid_out, &dir, flow::jobs())?;
             print!("{}", flow::datasheet::render_pvt(&t, &p));
+            // the plots again, with the sweep's
+            flow::figures::write(&t, &dir)?;
             let ds = flow::datasheet_in(&t, &dir)?;
             std::fs::write(dir.join("datasheet.md"), &ds)?;
             if let Some(d) = datasheet {
@@ -193,6 +204,18 @@ fn run() -> Result<bool> {
                 println!("FAIL {x}");
             }
             Ok(f.is_empty())
+        }
+        Cmd::Plots { block, datasheet } => {
+            let t = load_table(&block)?;
+            let dir = cell_dir(&block);
+            for m in flow::figures::write(&t, &dir)? {
+                println!("drew {}", dir.join(flow::figures::DIR).join(format!("{}.png", m.name)).display());
+            }
+            std::fs::write(dir.join("datasheet.md"), flow::datasheet_in(&t, &dir)?)?;
+            if let Some(d) = datasheet {
+                flow::deliver(&t, &dir, &d)?;
+            }
+            Ok(true)
         }
         Cmd::FitVa { block } => {
             let t = va_table(&block)?;
