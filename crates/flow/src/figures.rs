@@ -211,15 +211,19 @@ fn loopgain(t: &SpecTable, dir: &Path, which: &str, with_cm: bool) -> Result<(Ma
         for c in &t.corners {
             let (f, v) = curve_at(dir, which, &c.name, bench, file, &["tdb", "tphr"])?;
             let (db, phase) = (&v[0], &v[1]);
-            let label = format!("{} {what}", c.name);
-            mag.curves.push(Curve { dashed: *dashed, ..Curve::new(&label, hue(&c.name), f.clone(), db.clone()) });
-            ph.curves.push(Curve { dashed: *dashed, ..Curve::new(&label, hue(&c.name), f.clone(), phase.clone()) });
+            // the crossing and the margin in the legend, the points marked
+            // on the curves (words beside marks this close would overlap)
+            let (mut lm, mut lp) = (format!("{} {what}: no unity crossing", c.name), format!("{} {what}", c.name));
             if let Some(fu) = unity_crossing(&f, db) {
                 let p = plots::y_at(&f, phase, fu).unwrap_or(f64::NAN);
                 lo = lo.min(p);
-                mag.marks.push(Mark { label: format!("{} {}", c.name, plots::si(fu, "Hz")), color: hue(&c.name), x: fu, y: 0.0 });
-                ph.marks.push(Mark { label: format!("PM {:.1} deg", 180.0 + p), color: hue(&c.name), x: fu, y: p });
+                lm = format!("{} {what}: unity at {}", c.name, plots::si(fu, "Hz"));
+                lp = format!("{} {what}: PM {:.1} deg", c.name, 180.0 + p);
+                mag.marks.push(Mark { label: String::new(), color: hue(&c.name), x: fu, y: 0.0 });
+                ph.marks.push(Mark { label: String::new(), color: hue(&c.name), x: fu, y: p });
             }
+            mag.curves.push(Curve { dashed: *dashed, ..Curve::new(lm, hue(&c.name), f.clone(), db.clone()) });
+            ph.curves.push(Curve { dashed: *dashed, ..Curve::new(lp, hue(&c.name), f.clone(), phase.clone()) });
         }
     }
     // the phase shown from well below the lowest crossing's to above 0 (the
@@ -356,6 +360,9 @@ fn histogram(t: &SpecTable, dir: &Path, which: &str, c: &spec::Check, bench: &st
         let (lx, ly) = normal(row.limit);
         p.curves.push(Curve { dashed: true, ..Curve::new(format!("normal at the {} limit {} ({})", row.id, value_words(row.limit, unit), row.kind.name()), Hue::Black, lx, ly) });
     }
+    // room above the tallest bar or curve for the legend
+    let top = p.bars.iter().flat_map(|b| b.counts.iter()).chain(p.curves.iter().flat_map(|c| c.y.iter())).fold(1f64, |a, &b| a.max(b));
+    p.y.range = Some((0.0, top * 1.55));
     let runs = m.mc_runs;
     let corner = if m.mc_corner.is_empty() { "the typical corner".to_string() } else { m.mc_corner.clone() };
     let title = format!("{}: {} over {} Monte Carlo draws at {} ({}) against Pelgrom", t.block.name, row.map(|r| r.id.as_str()).unwrap_or(key), xs.len(), corner, netlist_words(which));
@@ -428,19 +435,22 @@ pub fn pvt(t: &SpecTable, p: &crate::pvt::Pvt) -> Result<(Made, Figure)> {
         if row.magnitude {
             panel.hlines.push(Line { label: String::new(), color: Hue::Black, at: -row.limit, dashed: true });
         }
+        // the worst point in the panel's title, marked on the plot
         if let Some((v, at, failing, n)) = p.worst(row) {
             let i = p.points.iter().position(|x| x.corner.name == at).context("the worst point is not in the sweep")?;
-            panel.marks.push(Mark { label: format!("worst {} at {at}{}", value_words(v, unit), if failing > 0 { format!(", {failing} of {n} failing") } else { String::new() }), color: Hue::Black, x: (i + 1) as f64, y: v });
+            let _ = write!(panel.title, ": worst {} at {at}, {failing} of {n} failing", value_words(v, unit));
+            panel.marks.push(Mark { label: String::new(), color: Hue::Black, x: (i + 1) as f64, y: v });
         }
         panels.push(panel);
     }
-    // the processes' colours, once: a legend on the first panel
-    if let Some(first) = panels.first_mut() {
-        first.legend = Legend::UpperRight;
-    }
     let n = panels.len();
     let which = if p.netlist == "extracted" { "after extraction" } else { "schematic" };
-    let title = format!("{}: binding rows over the {} PVT points ({which})", t.block.name, p.points.len());
+    // the processes' colours under each panel (a legend would hide points)
+    let colours: Vec<String> = p.processes.iter().map(|x| format!("{x} {}", hue(x).name())).collect();
+    for panel in &mut panels {
+        panel.x.label = format!("point: {}", colours.join(", "));
+    }
+    let title = format!("{}: binding rows over the {} PVT points ({which}), the worst circled", t.block.name, p.points.len());
     let caption = format!(
         "Each binding corner row's figure at the {} points of the table's [pvt] grid ({which}; `um pvt {}`), in the sweep's order: processes {} (by colour), within each temperatures {} C, within each supplies {} V; dashed, the limit; marked, the worst point the PVT table gives.",
         p.points.len(),
@@ -449,7 +459,7 @@ pub fn pvt(t: &SpecTable, p: &crate::pvt::Pvt) -> Result<(Made, Figure)> {
         p.temps.iter().map(|x| format!("{x}")).collect::<Vec<_>>().join(" "),
         p.vdds.iter().map(|x| format!("{x}")).collect::<Vec<_>>().join(" ")
     );
-    Ok((Made { name: "pvt".into(), caption, from: vec!["pvt.json".into()] }, Figure { title, width: 1200, height: 60 + 260 * n.div_ceil(2) as u32, cols: 2, panels }))
+    Ok((Made { name: "pvt".into(), caption, from: vec!["pvt.json".into()] }, Figure { title, width: 1100, height: 50 + 240 * n.div_ceil(2) as u32, cols: 2, panels }))
 }
 
 /// Draw every plot of `dir`'s runs into dir/plots/ (cleared first: no plot

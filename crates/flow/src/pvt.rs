@@ -313,6 +313,44 @@ mod tests {
         }
     }
 
+    /// The delivered 45-point sweep of lab1_ota (datasheets/lab1_ota.pvt.json):
+    /// for every binding corner row, of either sense and by magnitude, the
+    /// worst point `Pvt::worst` and the datasheet's PVT table give is the one
+    /// a fold by the row's sense finds here, with the points in the sweep's
+    /// order and reversed; and it is not the row's best point (the figures
+    /// differ), so a worst case that took the best, for min or max rows,
+    /// fails (idd: 813.6 uA at sf_125_1p98, not 782.9 uA at fs_m40_1p62).
+    #[test]
+    fn the_delivered_sweep_s_worst_by_sense_in_both_orders() {
+        let t = crate::load_table("lab1_ota").unwrap();
+        let p = read_delivered("lab1_ota").unwrap().expect("datasheets/lab1_ota.pvt.json is committed (make pvt)");
+        assert_eq!(p.points.len(), 45);
+        let mut rev = p.clone();
+        rev.points.reverse();
+        let rows: Vec<&SpecRow> = t.rows.iter().filter(|r| r.over == Over::Corners && r.kind == spec::Kind::Binding).collect();
+        assert!(rows.iter().any(|r| r.sense == spec::Sense::Min) && rows.iter().any(|r| r.sense == spec::Sense::Max && !r.magnitude) && rows.iter().any(|r| r.magnitude));
+        for row in rows {
+            let key = |v: f64| if row.magnitude { v.abs() } else { v };
+            let vals: Vec<(f64, &str)> = p.points.iter().map(|x| (x.values[&row.id], x.corner.name.as_str())).collect();
+            // the worst and the best by the row's sense, by sorting
+            let mut sorted = vals.clone();
+            sorted.sort_by(|a, b| key(a.0).total_cmp(&key(b.0)));
+            let (lowest, highest) = (sorted[0], sorted[sorted.len() - 1]);
+            let (worst, best) = if row.sense == spec::Sense::Min { (lowest, highest) } else { (highest, lowest) };
+            assert!(key(worst.0) != key(best.0), "{}: every point alike", row.id);
+            for q in [&p, &rev] {
+                let (v, at, _, n) = q.worst(row).unwrap();
+                assert_eq!((v, at.as_str(), n), (worst.0, worst.1, 45), "{}", row.id);
+                assert_ne!(at, best.1, "{}", row.id);
+                let line = crate::datasheet::render_pvt(&t, q).lines().find(|l| l.starts_with(&format!("| {} |", row.id))).unwrap().to_string();
+                assert!(line.contains(&format!("| {} |", worst.1)), "{line}");
+            }
+        }
+        let idd = t.row("idd").unwrap();
+        let (v, at, _, _) = p.worst(idd).unwrap();
+        assert!((v - 813.57e-6).abs() < 0.01e-6 && at == "sf_125_1p98", "{v} at {at}");
+    }
+
     /// The grid is the table's: every laid-out block's table gives one and
     /// the sweep's points are its product; a copy of a table with one value
     /// changed (125 C made 150 C) moves the points with it; a copy without

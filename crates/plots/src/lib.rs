@@ -100,6 +100,19 @@ pub enum Hue {
 }
 
 impl Hue {
+    /// The colour's name, for words that stand in for a legend.
+    pub fn name(self) -> &'static str {
+        match self {
+            Hue::Black => "black",
+            Hue::Blue => "blue",
+            Hue::Red => "red",
+            Hue::Green => "green",
+            Hue::Orange => "orange",
+            Hue::Purple => "purple",
+            Hue::Gray => "gray",
+        }
+    }
+
     fn rgb(self) -> RGBColor {
         match self {
             Hue::Black => RGBColor(20, 20, 20),
@@ -204,7 +217,10 @@ pub fn trim(m: f64) -> String {
     if s == "-0" { "0".into() } else { s }
 }
 
-fn tick(a: &Axis, v: f64) -> String {
+/// A tick's label; a value within 1e-9 of the axis's span of zero is 0
+/// (a tick the axis placed at a rounding error from it).
+fn tick(a: &Axis, v: f64, span: f64) -> String {
+    let v = if v.abs() < 1e-9 * span { 0.0 } else { v };
     if a.unit.is_empty() {
         trim(v * a.scale)
     } else {
@@ -408,12 +424,13 @@ where
         .margin(8)
         .margin_right(18)
         .x_label_area_size(40)
-        .y_label_area_size(62)
+        .y_label_area_size(78)
         .build_cartesian_2d(xs, ys)
         .map_err(de)?;
     let (xr, yr) = (chart.x_range(), chart.y_range());
-    let xf = |v: &f64| tick(&p.x, *v);
-    let yf = |v: &f64| tick(&p.y, *v);
+    let (xs, ys) = ((xr.end - xr.start).abs(), (yr.end - yr.start).abs());
+    let xf = |v: &f64| tick(&p.x, *v, xs);
+    let yf = |v: &f64| tick(&p.y, *v, ys);
     chart
         .configure_mesh()
         .x_desc(&p.x.label)
@@ -424,7 +441,8 @@ where
         .y_labels(7)
         .label_style((FAMILY, 13).into_font())
         .axis_desc_style((FAMILY, 14).into_font())
-        .light_line_style(RGBColor(235, 235, 235))
+        .max_light_lines(2)
+        .light_line_style(RGBColor(238, 238, 238))
         .bold_line_style(RGBColor(205, 205, 205))
         .draw()
         .map_err(de)?;
@@ -483,9 +501,12 @@ where
     for m in &p.marks {
         let col = m.color.rgb();
         let font = (FAMILY, 13).into_font().color(&col);
-        chart
-            .draw_series(std::iter::once(EmptyElement::at((m.x, m.y)) + Circle::new((0, 0), 5, col.stroke_width(2)) + Text::new(m.label.clone(), (7, -17), font)))
-            .map_err(de)?;
+        let at = EmptyElement::at((m.x, m.y)) + Circle::new((0, 0), 5, col.stroke_width(2));
+        if m.label.is_empty() {
+            chart.draw_series(std::iter::once(at)).map_err(de)?;
+        } else {
+            chart.draw_series(std::iter::once(at + Text::new(m.label.clone(), (7, -17), font))).map_err(de)?;
+        }
     }
     let pos = match p.legend {
         Legend::UpperRight => Some(SeriesLabelPosition::UpperRight),
