@@ -276,22 +276,29 @@ fn noise(t: &SpecTable, dir: &Path, which: &str) -> Result<(Made, Figure)> {
 fn response(t: &SpecTable, dir: &Path, which: &str) -> Result<(Made, Figure)> {
     let r = report(dir, which)?;
     let m = measured(&r)?;
-    let mut p = Panel { title: String::new(), x: Axis::new("frequency").log().unit("Hz"), y: Axis::new("gain (dB)"), legend: Legend::LowerLeft, ..Panel::default() };
+    let mut p = Panel { title: "the whole sweep".into(), x: Axis::new("frequency").log().unit("Hz"), y: Axis::new("gain (dB)"), legend: Legend::LowerLeft, ..Panel::default() };
+    let (mut g0, mut f3max) = ((f64::INFINITY, f64::NEG_INFINITY), 0f64);
     for c in &t.corners {
         let (f, v) = curve_at(dir, which, &c.name, "ac", "ac.dat", &["g"])?;
+        let mut label = format!("{} response", c.name);
         if let Some(f3) = m.get(&c.name, "ac.f3db_hz") {
             if let Some(g) = plots::y_at(&f, &v[0], f3) {
-                p.marks.push(Mark { label: format!("{} -3 dB {}", c.name, plots::si(f3, "Hz")), color: hue(&c.name), x: f3, y: g });
+                label = format!("{} response: -3 dB at {}", c.name, plots::si(f3, "Hz"));
+                p.marks.push(Mark { label: String::new(), color: hue(&c.name), x: f3, y: g });
+                f3max = f3max.max(f3);
             }
         }
-        p.curves.push(Curve::new(format!("{} response", c.name), hue(&c.name), f, v[0].clone()));
+        g0 = (g0.0.min(v[0][0]), g0.1.max(v[0][0]));
+        p.curves.push(Curve::new(label, hue(&c.name), f, v[0].clone()));
     }
-    let lo = p.curves.iter().flat_map(|c| c.y.iter()).fold(f64::INFINITY, |a, &b| a.min(b));
-    let hi = p.curves.iter().flat_map(|c| c.y.iter()).fold(f64::NEG_INFINITY, |a, &b| a.max(b));
-    p.y.range = Some((lo.max(hi - 100.0), hi + 5.0));
+    // the passband to past the cut-off, where the ripple shows
+    let mut pass = Panel { title: "the passband (dashed: 3 dB under the gain at 100 Hz)".into(), legend: Legend::None, ..p.clone() };
+    pass.x.range = Some(((f3max / 100.0).max(p.curves[0].x[0]), f3max * 2.0));
+    pass.y.range = Some((g0.0 - 4.0, g0.1 + 1.0));
+    pass.hlines.push(Line { label: String::new(), color: Hue::Gray, at: g0.0 - 3.0, dashed: true });
     let title = format!("{}: differential response, {} ({})", t.block.name, corners(t), netlist_words(which));
-    let caption = format!("The filter's differential response at {} ({}, the ac bench), the -3 dB frequency the report gives (ac.f3db_hz) marked on each.", corners(t), netlist_words(which));
-    Ok((Made { name: "response".into(), caption, from: vec![format!("{which}.json")] }, Figure { title, width: 1000, height: 560, cols: 1, panels: vec![p] }))
+    let caption = format!("The filter's differential response at {} ({}, the ac bench), the whole sweep over the passband to twice the highest cut-off; on each the -3 dB frequency the report gives (ac.f3db_hz) marked.", corners(t), netlist_words(which));
+    Ok((Made { name: "response".into(), caption, from: vec![format!("{which}.json")] }, Figure { title, width: 1000, height: 780, cols: 1, panels: vec![p, pass] }))
 }
 
 /// A unit's axis: SI prefixes for a physical unit; plain numbers for dB
@@ -592,6 +599,44 @@ mod tests {
         let d = scratch("missing");
         let e = format!("{:#}", make(&t, &d).unwrap_err());
         assert!(e.contains("loopgain.dat is missing") && e.contains("sim/post/tt/loopgain"), "{e}");
+        std::fs::remove_dir_all(&d).ok();
+    }
+
+    /// lab 3's cut-off error per setting: each corner's twelve shown
+    /// figures as the report gives them, against the row's limit both
+    /// ways (a magnitude row); a corner lacking one is refused.
+    #[test]
+    fn shown_figures_per_setting() {
+        let t = crate::load_table("lab3_cap_array").unwrap();
+        let row = t.row("fc_setting_err").unwrap().clone();
+        let d = scratch("shown");
+        let mut m = sim::Measured::default();
+        for (i, c) in t.corners.iter().enumerate() {
+            let figs = m.corners.entry(c.name.clone()).or_default();
+            for k in 1..=12 {
+                figs.insert(format!("settings.fc_err_{k}"), 0.001 * (k as f64 - 6.0) + 0.004 * i as f64);
+            }
+        }
+        let report = |m: &sim::Measured| checker::Report { block: "lab3_cap_array".into(), netlist: "x.spice".into(), rejected: None, notes: vec![], grades: vec![], checks: vec![], measured: Some(m.clone()) };
+        std::fs::write(d.join("pre.json"), serde_json::to_string(&report(&m)).unwrap()).unwrap();
+        let out = shown(&t, &d, "pre").unwrap();
+        assert_eq!(out.len(), 1);
+        let (made, fig) = &out[0];
+        assert_eq!(made.name, "shown_settings_fc_err");
+        let p = &fig.panels[0];
+        for (i, c) in t.corners.iter().enumerate() {
+            let k = p.curves.iter().find(|k| k.label == c.name).unwrap();
+            assert_eq!(k.x, (1..=12).map(|k| k as f64).collect::<Vec<_>>());
+            assert!(k.y.iter().zip(1..=12).all(|(y, k)| (*y - (0.001 * (k as f64 - 6.0) + 0.004 * i as f64)).abs() < 1e-15));
+        }
+        assert!(row.magnitude && p.hlines.iter().any(|l| l.at == row.limit) && p.hlines.iter().any(|l| l.at == -row.limit));
+        fig.write(&d.join("s.json"), &d.join("s.png")).unwrap();
+        let pic = plots::inspect(&d.join("s.png")).unwrap();
+        assert!((pic.width, pic.height) == (fig.width, fig.height) && pic.inked > 0.02, "{pic:?}");
+        m.corners.get_mut("ss").unwrap().remove("settings.fc_err_7");
+        std::fs::write(d.join("pre.json"), serde_json::to_string(&report(&m)).unwrap()).unwrap();
+        let e = format!("{:#}", shown(&t, &d, "pre").unwrap_err());
+        assert!(e.contains("at ss") && e.contains("11 of 12"), "{e}");
         std::fs::remove_dir_all(&d).ok();
     }
 

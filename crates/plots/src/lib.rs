@@ -464,15 +464,22 @@ where
             .legend(move |(x, y)| Rectangle::new([(x, y - 5), (x + 20, y + 5)], c.mix(0.35).filled()));
         chart.draw_series(b.counts.iter().enumerate().filter(|(_, n)| **n > 0.0).map(|(i, n)| Rectangle::new([(b.edges[i], 0.0), (b.edges[i + 1], *n)], c.stroke_width(1)))).map_err(de)?;
     }
+    let lin = |v: f64, log: bool| if log { v.log10() } else { v };
+    let (bx, by) = ((lin(xr.start, p.x.log), lin(xr.end, p.x.log)), (lin(yr.start, p.y.log), lin(yr.end, p.y.log)));
     for c in &p.curves {
         let col = c.color.rgb();
         let pts: Vec<(f64, f64)> = c.x.iter().copied().zip(c.y.iter().copied()).filter(|(x, y)| (!p.x.log || *x > 0.0) && (!p.y.log || *y > 0.0)).collect();
+        // plotters does not clip: what lies outside the axes is cut away
+        // here (a line at the axes' edge where it leaves them)
+        let t: Vec<(f64, f64)> = pts.iter().map(|&(x, y)| (lin(x, p.x.log), lin(y, p.y.log))).collect();
+        let back = |(x, y): (f64, f64)| (if p.x.log { 10f64.powf(x) } else { x }, if p.y.log { 10f64.powf(y) } else { y });
+        let runs: Vec<Vec<(f64, f64)>> = clip(&t, bx, by).into_iter().map(|r| r.into_iter().map(back).collect()).collect();
         let drawn = if c.scatter {
-            chart.draw_series(pts.iter().map(|&(x, y)| Circle::new((x, y), 3, col.filled()))).map_err(de)?
+            chart.draw_series(runs.iter().flatten().map(|&(x, y)| Circle::new((x, y), 3, col.filled()))).map_err(de)?
         } else if c.dashed {
-            chart.draw_series(DashedLineSeries::new(pts, 7, 5, col.stroke_width(2))).map_err(de)?
+            chart.draw_series(runs.into_iter().map(|r| DashedLineSeries::new(r, 7, 5, col.stroke_width(2))).flatten()).map_err(de)?
         } else {
-            chart.draw_series(LineSeries::new(pts, col.stroke_width(2))).map_err(de)?
+            chart.draw_series(runs.into_iter().map(|r| PathElement::new(r, col.stroke_width(2)))).map_err(de)?
         };
         if !c.label.is_empty() {
             if c.scatter {
@@ -527,6 +534,62 @@ where
             .map_err(de)?;
     }
     Ok(())
+}
+
+/// The runs of a polyline inside the box [x0, x1] x [y0, y1] (either
+/// order), each ended where the line crosses the box's edge (Liang-Barsky
+/// on each segment).
+fn clip(pts: &[(f64, f64)], bx: (f64, f64), by: (f64, f64)) -> Vec<Vec<(f64, f64)>> {
+    let (x0, x1) = (bx.0.min(bx.1), bx.0.max(bx.1));
+    let (y0, y1) = (by.0.min(by.1), by.0.max(by.1));
+    let inside = |(x, y): (f64, f64)| x >= x0 && x <= x1 && y >= y0 && y <= y1;
+    let mut runs: Vec<Vec<(f64, f64)>> = vec![];
+    let mut cur: Vec<(f64, f64)> = vec![];
+    if pts.len() == 1 && inside(pts[0]) {
+        return vec![pts.to_vec()];
+    }
+    for w in pts.windows(2) {
+        let (a, b) = (w[0], w[1]);
+        let (dx, dy) = (b.0 - a.0, b.1 - a.1);
+        let (mut t0, mut t1) = (0f64, 1f64);
+        let mut keep = true;
+        for (p, q) in [(-dx, a.0 - x0), (dx, x1 - a.0), (-dy, a.1 - y0), (dy, y1 - a.1)] {
+            if p == 0.0 {
+                if q < 0.0 {
+                    keep = false;
+                }
+            } else {
+                let r = q / p;
+                if p < 0.0 {
+                    t0 = t0.max(r);
+                } else {
+                    t1 = t1.min(r);
+                }
+            }
+        }
+        if !keep || t0 > t1 {
+            if !cur.is_empty() {
+                runs.push(std::mem::take(&mut cur));
+            }
+            continue;
+        }
+        let s = (a.0 + t0 * dx, a.1 + t0 * dy);
+        let e = (a.0 + t1 * dx, a.1 + t1 * dy);
+        if cur.is_empty() || t0 > 0.0 {
+            if !cur.is_empty() {
+                runs.push(std::mem::take(&mut cur));
+            }
+            cur.push(s);
+        }
+        cur.push(e);
+        if t1 < 1.0 {
+            runs.push(std::mem::take(&mut cur));
+        }
+    }
+    if !cur.is_empty() {
+        runs.push(cur);
+    }
+    runs
 }
 
 /// Linear interpolation of y at x on a curve whose x rises (None outside
@@ -594,6 +657,16 @@ mod tests {
         assert_eq!(si(1e3, ""), "1 k");
         assert_eq!(trim(0.5), "0.5");
         assert_eq!(trim(-0.0001), "0");
+    }
+
+    #[test]
+    fn lines_are_clipped_at_the_axes() {
+        // in, out over the top, back in: two runs ended at the edge
+        let r = clip(&[(0.0, 0.0), (1.0, 2.0), (2.0, 0.0), (3.0, 0.0)], (0.0, 3.0), (0.0, 1.0));
+        assert_eq!(r, vec![vec![(0.0, 0.0), (0.5, 1.0)], vec![(1.5, 1.0), (2.0, 0.0), (3.0, 0.0)]]);
+        // wholly outside: nothing; a box given high to low: the same
+        assert!(clip(&[(0.0, 5.0), (1.0, 6.0)], (0.0, 1.0), (0.0, 1.0)).is_empty());
+        assert_eq!(clip(&[(0.0, 0.5), (1.0, 0.5)], (1.0, 0.0), (1.0, 0.0)), vec![vec![(0.0, 0.5), (1.0, 0.5)]]);
     }
 
     #[test]
