@@ -142,6 +142,26 @@ cross-checks, the milestone, the element values and the twelve settings'
 rounding errors (`um build lab2_biquads` at 06ec7d1: 45 core-seconds on
 one core, 43.2 s user and 1.5 s system as `/usr/bin/time` gave them).
 
+Each datasheet ends with its plots ("Plots"), drawn from the run its tables
+come from (the graded netlist's) into `build/<block>/plots/` and delivered
+to `datasheets/<block>/`, each PNG with its data beside it as JSON
+(`crates/plots`: plotters' bitmap backend, text in DejaVu Sans from Debian's
+fonts-dejavu-core, which `scripts/setup` installs): ota5t's and lab1_ota's
+loop gain in unity feedback at tt, ss and ff (lab1_ota's with its
+common-mode loop), each unity crossing and phase margin marked, from the
+curve the loopgain benches write; lab1_ota's input noise spectrum with each
+corner's thermal level by the baseband LPF paper's eq. 8 (section 4); for
+each Monte Carlo check of a sigma against an estimate, the histogram of the
+draws with the normal curve of the estimate's sigma (Pelgrom's; ota5t,
+lab1_ota, nquad, mim_pair, hpo_pair, lab2_biquads); lab1_ota's binding rows
+at the 45 PVT points against their limits, the worst circled (`make pvt`);
+lab2_biquads' response at each corner over the sweep and the passband.
+lab3_cap_array's build draws its Monte Carlo histogram and its cut-off error
+per setting against the row's limit; none is delivered yet (its build stops
+at its Monte Carlo bench at 8122702). `um plots <block>` draws a block's
+plots again from `build/<block>/`; `crates/flow/tests/plots.rs` reads each
+picture back and holds its data to the report it is drawn from.
+
 Other targets: `make unmet` (the one list of what the requirements ask and is
 not there yet, below),
 `make mc` (300-run Monte Carlo), `make pvt` (a laid-out reference's
@@ -640,6 +660,7 @@ change places.
 | `crates/sim` | ngspice runs of the benches a table names: one run folder per worker, its own `.spiceinit`, benches filled in, figures, draws and estimates |
 | `crates/signoff` | KLayout and Magic DRC, Magic extraction, netgen LVS, the layout check, the LEF check; Tcl beside it |
 | `crates/checker` | `umcheck`: grades a netlist against a spec table |
+| `crates/plots` | the datasheets' pictures: a figure as data (curves, histograms, limit lines, marks) drawn to PNG by plotters |
 | `crates/flow` | `um`: the reference flow, datasheet, PVT sweep, unmet list and the requirements' checklist |
 | `benches/` | ngspice decks, one folder per block (`ota5t`, `lab1_ota`, `lab2_biquads`, `nquad`, `mim_pair`, `hpo_pair`), and `gmid/` (the sweep bench and its tables) |
 | `specs/` | one spec table per block: limit, sense, unit, binding, stretch or compared, the requirements' figure, a reason if revised or added, the bench and key of each row (and its sweep), the cross-checks, the items not rows with the test that proves each; `specs/requirements.toml` the checklist from the requirements to the tables; `specs/milestones/` the frozen copies |

@@ -20,7 +20,15 @@ runs whatever the table names and knows no block, bench or device by name.
   table's port order. A bench without a `{{DUT}}` line, or with the old
   `.include dut.spice`, is refused before anything runs: run folders hold
   only `.spiceinit`, `deck.cir`, `ngspice.log` (stdout) and `ngspice.err`
-  (stderr, kept apart so that no note can split a result line).
+  (stderr, kept apart so that no note can split a result line), and the
+  curve a bench writes for the datasheet's plots.
+- A curve for the datasheet's plots, where the bench has one: `wrdata
+  <bench>.dat <vectors>` after `set wr_singlescale` and `set wr_vecnames`
+  (one line of names, the scale first, then a line of numbers per point),
+  written in the same run as the figures (crates/flow/src/figures.rs reads
+  it: the loop gains' `tdb` and `tphr`, the noise spectrum's
+  `inoise_spectrum`, lab 2's response `g`). A bench with such a line that
+  leaves no file fails the plots.
 - A `.control` block that runs every analysis (the runner bounds them
   there, see Conventions).
 - Placeholders, filled by `crates/sim`:
