@@ -234,7 +234,7 @@ fn loopgain(t: &SpecTable, dir: &Path, which: &str, with_cm: bool) -> Result<(Ma
     ph.x.range = Some((fmin, fmax));
     let title = format!("{}: {} loop gain{} in unity feedback, {} ({}, {})", t.block.name, if with_cm { "differential" } else { "the" }, if with_cm { " (solid) and common-mode loop gain (dashed)" } else { "" }, corners(t), netlist_words(which), "Tian's double injection");
     let caption = format!(
-        "The {} loop gain{} at {}, {} (the loopgain bench{}: Tian's double injection), magnitude over phase; each unity crossing marked with its phase margin (180 deg above the phase there).",
+        "The {} loop gain{} at {}, {} (the loopgain bench{}: Tian's double injection), magnitude over phase; each unity crossing circled on both, its frequency and phase margin (180 deg above the phase there) in the legends.",
         if with_cm { "differential" } else { "" },
         if with_cm { " (solid) and the common-mode loop gain through the CMFB (dashed)" } else { "" },
         corners(t),
@@ -374,7 +374,7 @@ fn histogram(t: &SpecTable, dir: &Path, which: &str, c: &spec::Check, bench: &st
     let corner = if m.mc_corner.is_empty() { "the typical corner".to_string() } else { m.mc_corner.clone() };
     let title = format!("{}: {} over {} Monte Carlo draws at {} ({}) against Pelgrom", t.block.name, row.map(|r| r.id.as_str()).unwrap_or(key), xs.len(), corner, netlist_words(which));
     let caption = format!(
-        "The {} draws of {addr} of the Monte Carlo ({} runs, local mismatch at {corner}, {}; the table's seed), binned, with the normal curve of the sigma the check {} holds them to ({est}: Pelgrom from the op point) about the draws' mean{}.",
+        "The {} draws of {addr} of the Monte Carlo ({} runs, local mismatch at {corner}, {}; the table's seed), binned, with the normal curve of the sigma the check {} holds them to (the table's estimate {est}, by Pelgrom's law) about the draws' mean{}.",
         xs.len(),
         runs,
         netlist_words(which),
@@ -502,7 +502,7 @@ pub fn render(t: &SpecTable, dir: &Path) -> Result<String> {
     let b = &t.block.name;
     let mut o = String::new();
     let _ = writeln!(o, "\n## Plots\n");
-    let _ = writeln!(o, "Drawn by `make` from the runs named with each (the plots crate: plotters' bitmap backend), in {b}/ beside this datasheet; each picture's data beside it as JSON, the same values to 7 significant digits. The curves are the ones the benches wrote (`wrdata`) in the run whose figures the tables give.\n");
+    let _ = writeln!(o, "Drawn from the run named with each (by `um build` and `um pvt`, as `make` runs them, or again by `um plots {b}`; crates/plots: plotters' bitmap backend), in {b}/ beside this datasheet; each picture's data beside it as JSON, the same values to 7 significant digits. The curves over frequency are the ones the benches wrote (`wrdata`) in the run whose figures the tables give; the histograms and points are that run's figures.\n");
     for m in &list {
         let runs: Vec<(String, Option<record::Run>)> = m.from.iter().map(|f| Ok((f.clone(), record::read_run(&dir.join(f))?))).collect::<Result<_>>()?;
         let items: Vec<(String, Option<&record::Run>)> = runs.iter().map(|(f, r)| (f.clone(), r.as_ref())).collect();

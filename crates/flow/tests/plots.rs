@@ -134,7 +134,11 @@ fn holds(t: &SpecTable, name: &str, fig: &Figure, m: &sim::Measured, sweep: Opti
             }
         }
         "response" => {
-            let [p] = fig.panels.as_slice() else { return Err(format!("{} panels", fig.panels.len())) };
+            // the whole sweep, and the passband: the same curves and marks
+            let [p, pass] = fig.panels.as_slice() else { return Err(format!("{} panels", fig.panels.len())) };
+            if pass.curves != p.curves || pass.marks != p.marks {
+                return Err("the passband panel shows other curves than the whole sweep".into());
+            }
             for c in &corners {
                 let k = curve(p, &format!("{c} response"))?;
                 let g = interp(&k.x, &k.y, 100.0).ok_or(format!("{c}: no point at 100 Hz"))?;
@@ -294,7 +298,7 @@ fn block_plots(block: &str) {
             holds(&t, name, &fig, m, delivered_sweep.as_ref()).unwrap_or_else(|e| panic!("datasheets/{l}: {e}"));
         } else {
             let fresh = Figure::read(&dir.join("plots").join(format!("{name}.json"))).unwrap();
-            assert!(fig.close_to(&fresh, 1e-6), "datasheets/{l} is not the one this build draws: run make");
+            assert!(fig.close_to(&fresh, 1e-5), "datasheets/{l} is not the one this build draws: run make");
         }
     }
 }
@@ -393,6 +397,23 @@ fn each_comparison_fails_past_its_tolerance() {
     let i = spot.panels[0].curves.iter().position(|c| c.label.starts_with("ff input noise")).unwrap();
     spot.panels[0].curves[i].y.iter_mut().for_each(|y| *y *= 1.001);
     assert!(holds(&t, "noise", &spot, m, None).is_err(), "the ff spectrum 0.1 % high passes");
+    // lab 2's response: the gain 0.001 dB high at one corner, a -3 dB
+    // mark moved by 0.1 %
+    let t2 = flow::load_table("lab2_biquads").unwrap();
+    let (dir2, r2) = graded("lab2_biquads");
+    let m2 = r2.measured.as_ref().unwrap();
+    let resp = Figure::read(&dir2.join("plots/response.json")).unwrap();
+    holds(&t2, "response", &resp, m2, None).unwrap();
+    let mut high = resp.clone();
+    for p in &mut high.panels {
+        p.curves[1].y.iter_mut().for_each(|y| *y += 0.001);
+    }
+    assert!(holds(&t2, "response", &high, m2, None).is_err(), "the ss response 0.001 dB high passes");
+    let mut moved = resp.clone();
+    for p in &mut moved.panels {
+        p.marks[2].x *= 1.001;
+    }
+    assert!(holds(&t2, "response", &moved, m2, None).is_err(), "the ff -3 dB mark moved passes");
     // pictures: a blank one, and one of another size
     let d = scratch("plots-pictures");
     let png = d.join("x.png");

@@ -211,7 +211,7 @@ pub fn si(v: f64, unit: &str) -> String {
 
 /// A number with three significant digits, trailing zeros cut.
 pub fn trim(m: f64) -> String {
-    let digits = if m.abs() >= 100.0 { 0 } else if m.abs() >= 10.0 { 1 } else { 2 };
+    let digits = if m == 0.0 || !m.is_finite() { 0 } else { (2 - m.abs().log10().floor() as i32).clamp(0, 15) as usize };
     let s = format!("{m:.digits$}");
     let s = if s.contains('.') { s.trim_end_matches('0').trim_end_matches('.').to_string() } else { s };
     if s == "-0" { "0".into() } else { s }
@@ -656,7 +656,10 @@ mod tests {
         assert_eq!(si(1.0, "Hz"), "1 Hz");
         assert_eq!(si(1e3, ""), "1 k");
         assert_eq!(trim(0.5), "0.5");
-        assert_eq!(trim(-0.0001), "0");
+        assert_eq!(trim(0.061234), "0.0612");
+        assert_eq!(trim(-0.0001), "-0.0001");
+        assert_eq!(trim(-0.0), "0");
+        assert_eq!(trim(123.4), "123");
     }
 
     #[test]
