@@ -232,7 +232,7 @@ fn loopgain(t: &SpecTable, dir: &Path, which: &str, with_cm: bool) -> Result<(Ma
     ph.y.range = Some(((lo.min(-180.0) - 60.0).max(-540.0), 30.0));
     mag.x.range = Some((fmin, fmax));
     ph.x.range = Some((fmin, fmax));
-    let title = format!("{}: {} loop gain{} in unity feedback, {} ({}, {})", t.block.name, if with_cm { "differential" } else { "the" }, if with_cm { " (solid) and common-mode loop gain (dashed)" } else { "" }, corners(t), netlist_words(which), "Tian's double injection");
+    let title = format!("{}: {}loop gain in unity feedback, {} ({})", t.block.name, if with_cm { "differential and common-mode " } else { "" }, corners(t), netlist_words(which));
     let caption = format!(
         "The {} loop gain{} at {}, {} (the loopgain bench{}: Tian's double injection), magnitude over phase; each unity crossing circled on both, its frequency and phase margin (180 deg above the phase there) in the legends.",
         if with_cm { "differential" } else { "" },
@@ -254,19 +254,22 @@ fn noise(t: &SpecTable, dir: &Path, which: &str) -> Result<(Made, Figure)> {
     let m = measured(&r)?;
     let est: Vec<&str> = t.estimates.iter().filter(|e| matches!(e, Estimate::ThermalNoise { .. })).map(Estimate::id).collect();
     let mut p = Panel { title: String::new(), x: Axis::new("frequency").log().unit("Hz"), y: Axis::new("input-referred noise (V/rtHz)").log().unit("V"), legend: Legend::UpperRight, ..Panel::default() };
+    // the limits first: the levels of eq. 8 drawn over them
+    for row in t.rows.iter().filter(|r| r.bench == "noise" && r.over == Over::Corners) {
+        p.hlines.push(Line { label: format!("{} limit ({}) {}/rtHz", row.id, row.kind.name(), plots::si(row.limit, "V")), color: Hue::Black, at: row.limit, dashed: false });
+    }
     for c in &t.corners {
         let (f, v) = curve_at(dir, which, &c.name, "noise", "noise.dat", &["inoise_spectrum"])?;
-        p.curves.push(Curve::new(format!("{} input noise", c.name), hue(&c.name), f.clone(), v[0].clone()));
+        let mut label = format!("{} input noise", c.name);
+        if let Some(v1) = plots::y_at(&f, &v[0], NOISE_AT_HZ) {
+            let _ = write!(label, ": {}/rtHz at {}", plots::si(v1, "V"), plots::si(NOISE_AT_HZ, "Hz"));
+            p.marks.push(Mark { label: String::new(), color: hue(&c.name), x: NOISE_AT_HZ, y: v1 });
+        }
+        p.curves.push(Curve::new(label, hue(&c.name), f.clone(), v[0].clone()));
         for id in &est {
             let level = m.get(&c.name, &format!("estimate.{id}")).with_context(|| format!("{which}.json has no estimate.{id} at {}: the thermal level cannot be marked", c.name))?;
-            p.hlines.push(Line { label: format!("{} eq. 8 thermal level", c.name), color: hue(&c.name), at: level, dashed: true });
+            p.hlines.push(Line { label: format!("{} eq. 8 thermal level {}/rtHz", c.name, plots::si(level, "V")), color: hue(&c.name), at: level, dashed: true });
         }
-        if let Some(v1) = plots::y_at(&f, &v[0], NOISE_AT_HZ) {
-            p.marks.push(Mark { label: format!("{} {}", c.name, plots::si(v1, "V")), color: hue(&c.name), x: NOISE_AT_HZ, y: v1 });
-        }
-    }
-    for row in t.rows.iter().filter(|r| r.bench == "noise" && r.over == Over::Corners) {
-        p.hlines.push(Line { label: format!("{} limit ({})", row.id, row.kind.name()), color: Hue::Black, at: row.limit, dashed: false });
     }
     let title = format!("{}: input-referred noise, {} ({})", t.block.name, corners(t), netlist_words(which));
     let caption = format!("The differential input-referred noise spectrum at {} ({}, the noise bench's analysis, 10 points a decade), the rows read at {} (marked); dashed, each corner's thermal level by the baseband LPF paper's eq. 8 (section 4) from that corner's op point (the table's thermal-noise estimate); solid black, the noise rows' limits.", corners(t), netlist_words(which), plots::si(NOISE_AT_HZ, "Hz"));

@@ -217,10 +217,10 @@ pub fn trim(m: f64) -> String {
     if s == "-0" { "0".into() } else { s }
 }
 
-/// A tick's label; a value within 1e-9 of the axis's span of zero is 0
-/// (a tick the axis placed at a rounding error from it).
+/// A tick's label; on a linear axis a value within 1e-9 of the axis's
+/// span of zero is 0 (a tick the axis placed at a rounding error from it).
 fn tick(a: &Axis, v: f64, span: f64) -> String {
-    let v = if v.abs() < 1e-9 * span { 0.0 } else { v };
+    let v = if !a.log && v.abs() < 1e-9 * span { 0.0 } else { v };
     if a.unit.is_empty() {
         trim(v * a.scale)
     } else {
