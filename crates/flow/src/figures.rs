@@ -30,7 +30,6 @@ use anyhow::{bail, Context, Result};
 use plots::{Axis, Bars, Curve, Figure, Hue, Legend, Line, Mark, Panel};
 use serde::{Deserialize, Serialize};
 use spec::{Addr, Estimate, Kind, Over, Sense, SpecRow, SpecTable, Stat};
-use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
@@ -81,9 +80,10 @@ pub fn hue(corner: &str) -> Hue {
 
 /// A bench's curve file, as `wrdata` writes it with `wr_singlescale` and
 /// `wr_vecnames`: a line of vector names (the scale first), then one line
-/// of numbers per point. Each column by its name; a line that does not
-/// parse, or a file with fewer than two points, is an error naming it.
-pub fn read_curve(path: &Path) -> Result<BTreeMap<String, Vec<f64>>> {
+/// of numbers per point. Each column with its name, in the file's order; a
+/// line that does not parse, or a file with fewer than two points, is an
+/// error naming it.
+pub fn read_curve(path: &Path) -> Result<Vec<(String, Vec<f64>)>> {
     let t = std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
     let mut lines = t.lines().filter(|l| !l.trim().is_empty());
     let names: Vec<String> = lines.next().with_context(|| format!("{} is empty", path.display()))?.split_whitespace().map(str::to_string).collect();
@@ -103,11 +103,7 @@ pub fn read_curve(path: &Path) -> Result<BTreeMap<String, Vec<f64>>> {
     if cols[0].len() < 2 {
         bail!("{}: fewer than two points", path.display());
     }
-    let mut out = BTreeMap::new();
-    for (n, c) in names.into_iter().zip(cols) {
-        out.entry(n).or_insert(c);
-    }
-    Ok(out)
+    Ok(names.into_iter().zip(cols).collect())
 }
 
 /// Whether a bench of the table's folder writes `file` (`wrdata <file>`).
@@ -127,14 +123,12 @@ fn curve_at(dir: &Path, which: &str, corner: &str, bench: &str, file: &str, vecs
         bail!("{} is missing: the {bench} bench writes its curve there (wrdata {file}) and the plot is drawn from it; build the block again", p.display());
     }
     let c = read_curve(&p)?;
-    let scale = c.values().next().cloned().unwrap_or_default();
-    let first = std::fs::read_to_string(&p)?.lines().next().unwrap_or("").split_whitespace().next().unwrap_or("").to_string();
-    let scale = c.get(&first).cloned().unwrap_or(scale);
     let mut out = vec![];
     for v in vecs {
-        out.push(c.get(*v).cloned().with_context(|| format!("{} has no vector {v} (it has {:?})", p.display(), c.keys().collect::<Vec<_>>()))?);
+        let col = c.iter().skip(1).find(|(n, _)| n == v).map(|(_, col)| col.clone());
+        out.push(col.with_context(|| format!("{} has no vector {v} (it has {:?})", p.display(), c.iter().map(|(n, _)| n).collect::<Vec<_>>()))?);
     }
-    Ok((scale, out))
+    Ok((c[0].1.clone(), out))
 }
 
 /// Where a loop gain in dB first falls through unity, interpolated as
@@ -558,8 +552,8 @@ mod tests {
         let p = d.join("c.dat");
         std::fs::write(&p, " frequency tdb tphr\n 1.0e+00 6.0e+01 -1.0e+00\n 1.0e+01 5.9e+01 -5.0e+00\n").unwrap();
         let c = read_curve(&p).unwrap();
-        assert_eq!(c["frequency"], [1.0, 10.0]);
-        assert_eq!(c["tphr"], [-1.0, -5.0]);
+        assert_eq!(c[0], ("frequency".to_string(), vec![1.0, 10.0]));
+        assert_eq!(c[2], ("tphr".to_string(), vec![-1.0, -5.0]));
         for (bad, says) in [
             ("1 2 3\n4 5 6\n", "vector names"),
             ("frequency tdb\n1 2\n3\n", "1 values for 2 names"),
@@ -602,6 +596,12 @@ mod tests {
         let d = scratch("missing");
         let e = format!("{:#}", make(&t, &d).unwrap_err());
         assert!(e.contains("loopgain.dat is missing") && e.contains("sim/post/tt/loopgain"), "{e}");
+        // there without the phase: refused naming the vector
+        let run = d.join("sim/post/tt/loopgain");
+        std::fs::create_dir_all(&run).unwrap();
+        std::fs::write(run.join("loopgain.dat"), "frequency tdb\n1 40\n10 20\n").unwrap();
+        let e = format!("{:#}", make(&t, &d).unwrap_err());
+        assert!(e.contains("no vector tphr"), "{e}");
         std::fs::remove_dir_all(&d).ok();
     }
 
