@@ -65,3 +65,12 @@ R+C netlist: Magic wrote 1382 resistors on 873 nodes and 18.738 fF of capacitanc
 Cell: 17.870 x 16.435 um (294 um2), as the LEF gives it.
 
 Run: signoff.json: `um build hpo_pair --datasheet datasheets/hpo_pair.md` at 8122702, 2026-12-18 12:54 UTC.
+
+## Plots
+
+Drawn from the run named with each (by `um build` and `um pvt`, as `make` runs them, or again by `um plots hpo_pair`; crates/plots: plotters' bitmap backend), in hpo_pair/ beside this datasheet; each picture's data beside it as JSON, the same values to 7 significant digits. The curves over frequency are the ones the benches wrote (`wrdata`) in the run whose figures the tables give; the histograms and points are that run's figures.
+
+![hpo_pair mc_ratio_err](hpo_pair/mc_ratio_err.png)
+
+The 30 draws of mc.ratio_err of the Monte Carlo (30 runs, local mismatch at tt, after extraction; the table's seed), binned, with the normal curve of the sigma the check ratio_sigma_pelgrom holds them to (the table's estimate ratio_sigma_kit, by Pelgrom's law) about the draws' mean, and dashed, the normal curve at the row's limit. Data: [hpo_pair/mc_ratio_err.json](hpo_pair/mc_ratio_err.json). Run: post.json: `um build hpo_pair --datasheet datasheets/hpo_pair.md` at 8122702, 2026-12-18 12:54 UTC.
+

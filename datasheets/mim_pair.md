@@ -67,3 +67,12 @@ R+C netlist: Magic wrote 3357 resistors on 2099 nodes and 95.295 fF of capacitan
 Cell: 45.435 x 33.980 um (1544 um2), as the LEF gives it.
 
 Run: signoff.json: `um build mim_pair --datasheet datasheets/mim_pair.md` at 8122702, 2026-12-18 12:54 UTC.
+
+## Plots
+
+Drawn from the run named with each (by `um build` and `um pvt`, as `make` runs them, or again by `um plots mim_pair`; crates/plots: plotters' bitmap backend), in mim_pair/ beside this datasheet; each picture's data beside it as JSON, the same values to 7 significant digits. The curves over frequency are the ones the benches wrote (`wrdata`) in the run whose figures the tables give; the histograms and points are that run's figures.
+
+![mim_pair mc_ratio_err](mim_pair/mc_ratio_err.png)
+
+The 30 draws of mc.ratio_err of the Monte Carlo (30 runs, local mismatch at tt, after extraction; the table's seed), binned, with the normal curve of the sigma the check ratio_sigma_pelgrom holds them to (the table's estimate ratio_sigma_kit, by Pelgrom's law) about the draws' mean, and dashed, the normal curve at the row's limit. Data: [mim_pair/mc_ratio_err.json](mim_pair/mc_ratio_err.json). Run: post.json: `um build mim_pair --datasheet datasheets/mim_pair.md` at 8122702, 2026-12-18 12:54 UTC.
+

@@ -52,3 +52,12 @@ R+C netlist: Magic wrote 1163 resistors on 766 nodes and 50.225 fF of capacitanc
 Cell: 14.610 x 7.440 um (109 um2), as the LEF gives it.
 
 Run: signoff.json: `um build nquad --datasheet datasheets/nquad.md` at 8122702, 2026-12-18 12:54 UTC.
+
+## Plots
+
+Drawn from the run named with each (by `um build` and `um pvt`, as `make` runs them, or again by `um plots nquad`; crates/plots: plotters' bitmap backend), in nquad/ beside this datasheet; each picture's data beside it as JSON, the same values to 7 significant digits. The curves over frequency are the ones the benches wrote (`wrdata`) in the run whose figures the tables give; the histograms and points are that run's figures.
+
+![nquad mc_offset_v](nquad/mc_offset_v.png)
+
+The 30 draws of mc.offset_v of the Monte Carlo (30 runs, local mismatch at tt, after extraction; the table's seed), binned, with the normal curve of the sigma the check offset_sigma_pelgrom holds them to (the table's estimate offset_sigma_pelgrom, by Pelgrom's law) about the draws' mean, and dashed, the normal curve at the row's limit. Data: [nquad/mc_offset_v.json](nquad/mc_offset_v.json). Run: post.json: `um build nquad --datasheet datasheets/nquad.md` at 8122702, 2026-12-18 12:54 UTC.
+
