@@ -524,12 +524,19 @@ pub struct Built {
     /// `out_of_reach`): still graded and failed, they stand in `make unmet`
     /// with their record rather than stopping the build.
     pub out_of_reach: Vec<String>,
+    /// Why the datasheet's plots could not be drawn (a run without the
+    /// data a plot shows): a failure listed with the others, after the
+    /// benches' own, which say why the data are missing.
+    pub plots_error: Option<String>,
 }
 
 impl Built {
     /// Every gate's failure, in words; empty when the block passes.
     pub fn failures(&self) -> Vec<String> {
         let mut f = self.signoff.as_ref().map(Signoff::failures).unwrap_or_default();
+        if let Some(e) = &self.plots_error {
+            f.push(format!("plots: {e}"));
+        }
         for (which, r) in [("pre-layout", Some(&self.pre)), ("post-layout", self.post.as_ref())] {
             let Some(r) = r else {
                 if self.signoff.is_none() {
@@ -625,14 +632,14 @@ pub fn build(kit: &kit::Kit, block: &str, mc_runs: Option<u32>) -> Result<Built>
         va::write(&dir, r)?;
     }
     // the plots of these runs (build/<block>/plots), which the datasheet links
-    timed(&mut stages, "plots", || figures::write(&t, &dir))?;
+    let plots_error = timed(&mut stages, "plots", || figures::write(&t, &dir)).err().map(|e| format!("{e:#}"));
     let ds = datasheet_of(&t, &dir, Some(&pre), post.as_ref(), so.as_ref())?;
     std::fs::write(dir.join("datasheet.md"), &ds)?;
     if let Some(so) = &so {
         stages.extend(so.seconds.iter().map(|(s, t)| (format!("  {s}"), *t)));
     }
     let out_of_reach = t.rows.iter().filter(|r| r.out_of_reach.is_some()).map(|r| r.id.clone()).collect();
-    Ok(Built { signoff: so, pre, post, datasheet: ds, stages, out_of_reach })
+    Ok(Built { signoff: so, pre, post, datasheet: ds, stages, out_of_reach, plots_error })
 }
 
 /// Magic names the extracted devices anew (X0, X1, ...), so the estimates,
@@ -1065,7 +1072,7 @@ mod tests {
     fn an_out_of_reach_row_fails_apart() {
         let g = |row: &str, pass: bool, value: Option<f64>| spec::Grade { row: row.into(), corner: "tt".into(), value, limit: 1.0, margin: value.map(|v| 1.0 - v), pass, binding: true, note: String::new() };
         let report = |grades| checker::Report { block: "b".into(), netlist: "n".into(), rejected: None, notes: vec![], grades, checks: vec![], measured: None };
-        let built = |grades, oor: &[&str]| Built { signoff: None, pre: report(grades), post: None, datasheet: String::new(), stages: vec![], out_of_reach: oor.iter().map(|s| s.to_string()).collect() };
+        let built = |grades, oor: &[&str]| Built { signoff: None, pre: report(grades), post: None, datasheet: String::new(), stages: vec![], out_of_reach: oor.iter().map(|s| s.to_string()).collect(), plots_error: None };
         let b = built(vec![g("ntf", false, Some(2.2)), g("ripple", true, Some(0.2))], &["ntf"]);
         assert!(b.failures().is_empty(), "{:?}", b.failures());
         assert_eq!(b.unmet_out_of_reach().len(), 1);

@@ -339,6 +339,11 @@ pub fn run_job(job: &Job, bounds: &Bounds) -> JobOut {
                 out.failure = Some(format!("the Monte Carlo's keyed draws did not all reach the devices, so no draw of this run stands (ngspice: {})", keyed.join(" | ")));
                 return out;
             }
+            let unmade = parse::unmade_vectors(&job.deck, &b.log);
+            if !unmade.is_empty() {
+                out.failure = Some(format!("the bench's script reads {} that no line of it makes (ngspice: no such vector): a condition on it is never true, so no figure of this run stands", unmade.join(", ")));
+                return out;
+            }
             out.results = parse::results(&b.log);
             out.bench_errors = parse::bench_errors(&b.log);
             out.vectors = parse::vector_blocks(&b.log);

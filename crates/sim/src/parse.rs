@@ -160,6 +160,50 @@ pub fn bench_errors(log: &str) -> Vec<String> {
     v
 }
 
+/// Vectors ngspice makes itself, which a bench reads without assigning them.
+const NGSPICE_VECTORS: [&str; 8] = ["frequency", "time", "onoise_spectrum", "inoise_spectrum", "onoise_total", "inoise_total", "v-sweep", "temp-sweep"];
+
+/// The vectors a bench's script reads but never makes: each name of an
+/// ngspice line saying it has no such vector that is a plain name no `let`,
+/// `compose` or `meas` line of the deck assigns and ngspice does not make
+/// itself. A measurement that found nothing leaves its vector unmade too,
+/// but the deck assigns it and its result is then missing (no figure); a
+/// name nothing assigns is a slip in the bench, and a condition on it is
+/// silently false (`if ep > 0.3`), so the check it stood for never runs.
+pub fn unmade_vectors(deck: &str, log: &str) -> Vec<String> {
+    let assigned = |name: &str| {
+        deck.lines().any(|l| {
+            let w: Vec<String> = l.split(|c: char| c.is_whitespace() || c == '=').filter(|t| !t.is_empty()).map(|t| t.to_ascii_lowercase()).collect();
+            match w.first().map(String::as_str) {
+                Some("let") | Some("compose") => w.get(1).is_some_and(|t| t.split('[').next() == Some(name)),
+                Some("meas") | Some("measure") | Some(".meas") | Some(".measure") => w.get(2).is_some_and(|t| t == name),
+                _ => false,
+            }
+        })
+    };
+    let mut v: Vec<String> = Vec::new();
+    for line in log.lines() {
+        // an expression reading it: `Error: no such vector NAME`; a
+        // condition (`if`, `while`): `Warning from checkvalid: vector NAME
+        // is not available or has zero length.` (ngspice 45)
+        let l = line.trim();
+        let name = if let Some(rest) = l.strip_prefix("Error: no such vector ") {
+            rest.trim()
+        } else if let Some(rest) = l.strip_prefix("Warning from checkvalid: vector ") {
+            let Some(n) = rest.strip_suffix(" is not available or has zero length.") else { continue };
+            n.trim()
+        } else {
+            continue;
+        };
+        let name = name.to_ascii_lowercase();
+        let plain = !name.is_empty() && name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') && !name.starts_with(|c: char| c.is_ascii_digit());
+        if plain && !NGSPICE_VECTORS.contains(&name.as_str()) && !assigned(&name) && !v.contains(&name) {
+            v.push(name);
+        }
+    }
+    v
+}
+
 /// The first few lines of a log that say what went wrong, for an error string.
 pub fn error_lines(log: &str) -> String {
     let mut v: Vec<&str> = log
@@ -178,6 +222,20 @@ pub fn error_lines(log: &str) -> String {
 
 #[cfg(test)]
 mod tests {
+    #[test]
+    fn a_vector_no_line_makes_is_a_slip_in_the_bench() {
+        let deck = "op\nlet en = abs(v(outn))\nmeas ac ugf when vdb(out)=0\ncompose codes values 1 2\nif ep > 0.3 or en > 0.3\n";
+        // ep: read, never made (the slip); ugf: a measurement that found
+        // nothing (no figure, not a slip); frequency: ngspice's own
+        let log = "Warning from checkvalid: vector ep is not available or has zero length.\nError: no such vector ugf\nError: no such vector frequency\nError: no such vector v(x)\nError: no such vector ep\n";
+        assert_eq!(super::unmade_vectors(deck, log), vec!["ep".to_string()]);
+        // once the deck makes it, none
+        let fixed = deck.replace("op\n", "op\nlet ep = abs(v(outp))\n");
+        assert!(super::unmade_vectors(&fixed, log).is_empty());
+        assert!(super::unmade_vectors(deck, "").is_empty());
+        assert_eq!(super::unmade_vectors(deck, "Error: no such vector ep\n"), vec!["ep".to_string()]);
+    }
+
     #[test]
     fn vector_blocks_read_print_line() {
         let log = "x\n@@ vectors band\nfrequency = (  1.000000e+04\t1.122018e+04\n\t1.258925e+04\t)\nonoise_r.xdut.x1.r0 = (  1.357124e-09\t2e-9\t3e-9\t)\nbad = ( 1 nan )\nonoise_spectrum = 1.482990e-08\n@@ end vectors\n@@ vectors open\na = ( 1 )\n";
