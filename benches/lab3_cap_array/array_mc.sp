@@ -1,8 +1,8 @@
 * ports: vdd vss ibias inp inn outp outn vcmref d0 d1 d2 d3 d4 d5 d6 d7 d8 cb_en
 * lab3_cap_array bench array_mc: local-mismatch Monte Carlo of the array
 * bench in one ngspice process (the corner's _mm section, every device
-* drawn anew at each `reset`), fixed seed, at tt: the same draws as
-* settings_mc.sp (the same seed, the same draws per reset). Per draw k, as
+* drawn at each draw, keyed to its name and the table's seed), at tt: the
+* same draws as settings_mc.sp. Per draw k, as
 * the array bench (each bit's capacitance Im Y / omega at {{CAP_F}} Hz less
 * code 0's, the codes put on the code pins by `alter`):
 *   draw.dnl_lsb.<k>     the array's largest DNL magnitude, signed
@@ -42,10 +42,10 @@ $ vectors made before any analysis live in the constants plot, seen from
 $ every later plot
 $ every capacitance starts as a mark no measurement leaves
 let c = vector(10) * 0 - 1e30
-setseed {{MC_SEED}}
+{{MC_DRAWS}}
 let k = 0
 dowhile k < {{MC_RUNS}}
-  reset
+  {{MC_DRAW}}
   let bad = 0
   op
   let en = abs(v(outn) - v(vcmref))

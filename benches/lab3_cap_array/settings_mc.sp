@@ -2,7 +2,8 @@
 * lab3_cap_array bench settings_mc: local-mismatch Monte Carlo of the
 * settings bench in one ngspice process (the corner's _mm section: every
 * fet's threshold, every res_high_po's body and heads and every MIM
-* capacitor draw anew at each `reset`), fixed seed, at tt; the twelve codes
+* capacitor drawn at each draw, keyed to the device's name and the table's
+* seed: benches/README.md, "The mismatch Monte Carlo"), at tt; the twelve codes
 * put on the code pins by `alter`, which draws nothing. Per draw k:
 *   draw.fc_err.<k>  the largest magnitude over the twelve settings of the
 *                    -3 dB frequency (3.0103 dB under the 1 kHz gain,
@@ -13,7 +14,7 @@
 * The op point is checked once per draw; a draw whose op point lands
 * latched prints an @@! line naming it and no figure, and the runner gives
 * no statistic of that Monte Carlo. array_mc.sp draws the same circuits
-* (the same seed, the same draws per reset).
+* (the same keyed draws).
 {{LIB}}
 {{DUT}}
 .option temp={{TEMP}}
@@ -59,10 +60,10 @@ let codes[9] = {{CODE_10}}
 let codes[10] = {{CODE_11}}
 let codes[11] = {{CODE_12}}
 let c = vector(10) * 0 - 1e30
-setseed {{MC_SEED}}
+{{MC_DRAWS}}
 let k = 0
 dowhile k < {{MC_RUNS}}
-  reset
+  {{MC_DRAW}}
   let bad = 0
   let worst = 0
   $ the twelve settings
