@@ -1,6 +1,7 @@
-* Lab 3, part 1: a 9-bit binary-weighted MIM capacitor array with its nfet
-* switches, in the first-order fully differential active-RC section of the
-* baseband LPF paper (section 3, Fig. 5a) on your lab 1 OTA. Fill in the
+* Lab 3: a 9-bit binary-weighted MIM capacitor array with its nfet switches
+* and its capacitor-bypass switches (the baseband LPF paper's Fig. 5b), in
+* the first-order fully differential active-RC section of the paper's
+* section 3 (Fig. 5a) on your lab 1 OTA. Fill in the
 * devices, keep the ports, their order and the instance names below.
 * Grade it with: target/debug/umcheck --spec specs/lab3_cap_array.toml --work build/check <this file>
 *
@@ -13,8 +14,9 @@
 *   vcmref         the output common-mode reference (0.9 V from the bench)
 *   d0 .. d8       the array's code, a bit at the supply or 0 V: bit i switches 2^i
 *                  units in on each side
-*   cb_en          the capacitor-bypass switches' enable (part 2); the bench holds
-*                  it at 0 V: leave it unconnected in part 1
+*   cb_en          the capacitor-bypass switches' enable: high, each off bit's node
+*                  is tied to the output its capacitor hangs on (the iip3 and
+*                  floating benches take it low and high; the others hold it low)
 *
 * The checker sets each cut-off setting k x 0.3 MHz by its code (the table's
 * params code_1 .. code_12: lab 2's synthesis, 459 units at 0.3 MHz to 38 at
@@ -32,6 +34,11 @@
 *                mismatch row compares them. Size the switches so that their
 *                on-resistance moves the 3.6 MHz setting's pole by little at ss,
 *                125 C, 1.62 V (the summing node sits at 0.9 V).
+*   bypass i     MB<i><P|N>: an nfet_01v8 from node x<i><p|n> to the output that
+*                side's capacitors hang on (outn for P, outp for N), on while bit i
+*                is off and cb_en is high: gate NOR(d<i>, not cb_en), static CMOS
+*                of the kit's nfet and pfet on vdd and vss. The floating bench
+*                reads nodes x0p and x8p and the switch XMS0P_1 by these names.
 * Each resistor a chain of series units named R..<P|N>_1, _2, ...
 *
 * Rules the checker holds you to: lab 1's (devices of the kit only, sizes in the
@@ -48,6 +55,7 @@
 * XMS0P_1 sa d0 x0p vss sky130_fd_pr__nfet_01v8 W=? L=? nf=?
 * XC8P_1 x8p outn sky130_fd_pr__cap_mim_m3_1 W=? L=? mult=? m=?
 * XMS8P_1 sa d8 x8p vss sky130_fd_pr__nfet_01v8 W=? L=? nf=?
+* XMB0P outn cb0 x0p vss sky130_fd_pr__nfet_01v8 W=? L=? nf=?
 * XOTA vdd vss ibias sa sb outp outn outp outn vcmref lab1_ota
 .ends lab3_cap_array
 

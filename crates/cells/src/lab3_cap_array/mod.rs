@@ -32,10 +32,26 @@
 //!    units of res_high_po 1.41 um wide of the length (`r_unit_len`) that
 //!    centres the twelve rounding errors.
 //!
+//! 5. The capacitor-bypass (CB) switches (part 2, the baseband LPF paper's
+//!    section 3, Fig. 5b). An off bit leaves its node x between capacitor
+//!    and switch floating: the off switch's and the junctions' leakage park
+//!    it near 0.1 to 0.2 V while it swings with the output, and the off
+//!    switch's subthreshold current, exponential in that swing (eq. 6),
+//!    flows into the summing node. Bit i's bypass switch `MB<i>` (the
+//!    paper's M1, `CB_SWITCH`) ties x to the output the capacitor hangs
+//!    on while the bit is off and cb_en is high: x then rests at the
+//!    output's common mode, the off switch sees its gate 0.9 V under both
+//!    its terminals and its leakage falls by orders of magnitude. The
+//!    bypass carries only leakage (x follows the output through the
+//!    capacitor anyway), so one small device per bit and side does it; its
+//!    gate is NOR(d<i>, not cb_en), a static CMOS NOR per bit and one
+//!    inverter for cb_en (`LOGIC_N`, `LOGIC_P`), on vdd and vss.
+//!    `Lab3CapArray::without_cb` is the same array without them (the
+//!    paper's Fig. 5a, cb_en left unconnected): the IIP3 comparison's
+//!    second reference.
+//!
 //! Ports (order fixed by specs/lab3_cap_array.toml): vdd vss ibias inp inn
-//! outp outn vcmref d0 .. d8 cb_en. cb_en belongs to the capacitor-bypass
-//! switches of the baseband LPF paper's Fig. 5b, lab 3's part 2: nothing
-//! inside this part's reference connects to it.
+//! outp outn vcmref d0 .. d8 cb_en.
 
 use crate::lab1_ota::{Lab1Ota, Sizing as OtaSizing};
 use crate::size::MosSize;
@@ -212,11 +228,38 @@ pub fn settings_table() -> String {
     o
 }
 
+/// The capacitor-bypass switch of each bit and side (the paper's M1): an
+/// nfet_01v8 from the bit's node x to the output its capacitor hangs on.
+/// It carries the off switch's and the junctions' leakage only (pA to nA):
+/// even at ss, 125 C, 1.62 V, where its source at 0.9 V leaves it 0.72 V of
+/// gate drive, 126 kohm um / 1 um (`RON_UM`) drops well under a millivolt.
+pub const CB_SWITCH: MosSize = MosSize { w_um: 1.0, l_um: 0.15, fingers: 1 };
+
+/// The bypass gates' logic: per bit a static CMOS NOR of d<i> and the
+/// inverted cb_en (nfets in parallel, pfets in series), and one inverter.
+pub const LOGIC_N: MosSize = MosSize { w_um: 0.42, l_um: 0.15, fingers: 1 };
+pub const LOGIC_P: MosSize = MosSize { w_um: 1.0, l_um: 0.15, fingers: 1 };
+
+/// The capacitor-bypass devices: each bit's switch and the gate logic.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Bypass {
+    pub switch: MosSize,
+    pub logic_n: MosSize,
+    pub logic_p: MosSize,
+}
+
+impl Bypass {
+    pub const REFERENCE: Bypass = Bypass { switch: CB_SWITCH, logic_n: LOGIC_N, logic_p: LOGIC_P };
+}
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct Lab3CapArray {
     pub ota: Lab1Ota,
     /// the unit switch (bit i: 2^i of them in parallel)
     pub switch: MosSize,
+    /// the capacitor-bypass switches and their logic (`None`: the
+    /// baseband LPF paper's Fig. 5a, the array without them)
+    pub bypass: Option<Bypass>,
 }
 
 impl Default for Lab3CapArray {
@@ -249,24 +292,82 @@ pub fn instances(bit: u32) -> u32 {
 /// its switch (two fingers per unit) from there to the summing node, gate
 /// on d<bit>.
 fn array(side: &str, out: &str, sum: &str, sw: MosSize) -> Vec<Element> {
+    array_in("", side, out, sum, sw, "d")
+}
+
+/// `array` with its names prefixed (`pre`: elements C<pre><i><side>_<k>,
+/// MS<pre><i><side>_<k>, nodes <pre>x<i><side>) and its gates on
+/// <gate><i>: the same array where a circuit holds several (lab 2's
+/// filter with one in each integrator).
+pub fn array_in(pre: &str, side: &str, out: &str, sum: &str, sw: MosSize, gate: &str) -> Vec<Element> {
     let mut e = Vec::new();
     for i in 0..BITS {
         let units = 1u32 << i;
-        let x = format!("x{i}{}", side.to_lowercase());
+        let x = format!("{}x{i}{}", pre.to_lowercase(), side.to_lowercase());
         let k = instances(i);
         for j in 0..k {
             let m = units / k;
-            e.push(Element::MimUnits { name: format!("C{i}{side}_{}", j + 1), top: x.clone(), bot: out.into(), w_um: UNIT.cap_w_um, l_um: UNIT.cap_l_um, units: m });
+            e.push(Element::MimUnits { name: format!("C{pre}{i}{side}_{}", j + 1), top: x.clone(), bot: out.into(), w_um: UNIT.cap_w_um, l_um: UNIT.cap_l_um, units: m });
             let s = MosSize { fingers: sw.fingers * m, ..sw };
-            e.push(s.element(&format!("MS{i}{side}_{}", j + 1), kit::models::NFET, [sum, &format!("d{i}"), &x, "vss"]));
+            e.push(s.element(&format!("MS{pre}{i}{side}_{}", j + 1), kit::models::NFET, [sum, &format!("{gate}{i}"), &x, "vss"]));
         }
     }
     e
 }
 
+/// The file `write_views` puts the array without the bypass switches in.
+pub const NOCB_FILE: &str = "lab3_cap_array_nocb.spice";
+
+/// The capacitor-bypass devices: bit i's switch on each side from x<i><p|n>
+/// to the output that side's capacitors hang on (outn for P, outp for N),
+/// gate cb<i> = NOR(d<i>, cbn), cbn = not cb_en.
+fn bypass(b: &Bypass) -> Vec<Element> {
+    let mut e = cb_inverter(b);
+    e.extend(cb_logic(b, "", "d"));
+    e.extend(bypass_in(b, "", "P", "outn", ""));
+    e.extend(bypass_in(b, "", "N", "outp", ""));
+    e
+}
+
+/// The inverter that makes cbn = not cb_en, on vdd and vss.
+pub fn cb_inverter(b: &Bypass) -> Vec<Element> {
+    let (n, p) = (kit::models::NFET, kit::models::PFET);
+    vec![b.logic_p.element("MCBIP", p, ["cbn", "cb_en", "vdd", "vdd"]), b.logic_n.element("MCBIN", n, ["cbn", "cb_en", "vss", "vss"])]
+}
+
+/// Per bit the bypass gate <pre>cb<i> = NOR(<gate><i>, cbn): pfets in
+/// series from vdd, nfets in parallel to vss.
+pub fn cb_logic(b: &Bypass, pre: &str, gate: &str) -> Vec<Element> {
+    let (n, p) = (kit::models::NFET, kit::models::PFET);
+    let mut e = Vec::new();
+    for i in 0..BITS {
+        let lo = pre.to_lowercase();
+        let (g, d, mid) = (format!("{lo}cb{i}"), format!("{gate}{i}"), format!("{lo}cbm{i}"));
+        e.push(b.logic_p.element(&format!("MNOR{pre}{i}PA"), p, [&mid, &d, "vdd", "vdd"]));
+        e.push(b.logic_p.element(&format!("MNOR{pre}{i}PB"), p, [&g, "cbn", &mid, "vdd"]));
+        e.push(b.logic_n.element(&format!("MNOR{pre}{i}NA"), n, [&g, &d, "vss", "vss"]));
+        e.push(b.logic_n.element(&format!("MNOR{pre}{i}NB"), n, [&g, "cbn", "vss", "vss"]));
+    }
+    e
+}
+
+/// One side's bypass switches: MB<pre><i><side> from <pre>x<i><side> to
+/// `out`, gate <logic>cb<i> (the NOR of `cb_logic` with prefix `logic`).
+pub fn bypass_in(b: &Bypass, pre: &str, side: &str, out: &str, logic: &str) -> Vec<Element> {
+    let (lo, sd, lg) = (pre.to_lowercase(), side.to_lowercase(), logic.to_lowercase());
+    (0..BITS).map(|i| b.switch.element(&format!("MB{pre}{i}{side}"), kit::models::NFET, [out, &format!("{lg}cb{i}"), &format!("{lo}x{i}{sd}"), "vss"])).collect()
+}
+
 impl Lab3CapArray {
     pub fn new() -> Lab3CapArray {
-        Lab3CapArray { ota: Lab1Ota::new(OtaSizing::design()), switch: SWITCH_UNIT }
+        Lab3CapArray { ota: Lab1Ota::new(OtaSizing::design()), switch: SWITCH_UNIT, bypass: Some(Bypass::REFERENCE) }
+    }
+
+    /// The second reference: the same array and section without the
+    /// capacitor-bypass switches (the baseband LPF paper's Fig. 5a), cb_en
+    /// unconnected; the IIP3 comparison's "without".
+    pub fn without_cb() -> Lab3CapArray {
+        Lab3CapArray { bypass: None, ..Lab3CapArray::new() }
     }
 
     /// The section's own subcircuit (lab1_ota is written beside it).
@@ -281,6 +382,9 @@ impl Lab3CapArray {
         e.extend(chain("RFN", "outp", "sb", N_R, l));
         e.extend(array("P", "outn", "sa", self.switch));
         e.extend(array("N", "outp", "sb", self.switch));
+        if let Some(b) = self.bypass {
+            e.extend(bypass(&b));
+        }
         // lab1_ota's ports: vdd vss ibias inp inn outp outn cmsp cmsn vcmref,
         // its sense ports on its own outputs; the ibias pin feeds it directly
         e.push(Element::Inst { name: "OTA".into(), nodes: ["vdd", "vss", "ibias", "sa", "sb", "outp", "outn", "outp", "outn", "vcmref"].map(String::from).to_vec(), subckt: "lab1_ota".into() });
@@ -294,7 +398,10 @@ impl Lab3CapArray {
                 format!("Rin = R = {N_R} units of res_high_po {R_UNIT_W} x {} um ({:.1} ohm at tt 27 C); bit i: 2^i cap_mim_m3_1 units {} x {} um ({:.2} fF)", crate::size::on_grid(l), r_ohms(), UNIT.cap_w_um, UNIT.cap_l_um, UNIT.c() * 1e15),
                 format!("switch of bit i: 2^i x {} fingers of {} / {} um nfet_01v8 between the bit's top plate and the summing node, gate on d<i>", self.switch.fingers, self.switch.w_um, self.switch.l_um),
                 format!("codes (lab 2's biquad 2 capacitor units): {}", codes.join(", ")),
-                "cb_en: the capacitor-bypass switches of lab 3's part 2; unconnected here".into(),
+                match self.bypass {
+                    Some(b) => format!("capacitor-bypass (the paper's Fig. 5b): per bit and side MB<i><P|N> {} / {} um nfet_01v8 from x<i> to the output, gate NOR(d<i>, not cb_en) (nfets {} / {}, pfets {} / {} um)", b.switch.w_um, b.switch.l_um, b.logic_n.w_um, b.logic_n.l_um, b.logic_p.w_um, b.logic_p.l_um),
+                    None => "without the capacitor-bypass switches (the paper's Fig. 5a): cb_en unconnected".into(),
+                },
             ],
             elements: e,
         }
@@ -305,14 +412,20 @@ impl Lab3CapArray {
         format!("{}\n{}", self.ota.netlist().to_spice(), self.subckt().to_spice())
     }
 
-    /// Write dir/lab3_cap_array.spice (the schematic; lab 3 has no layout yet).
+    /// Write dir/lab3_cap_array.spice (the schematic; lab 3 has no layout
+    /// yet) and, beside it, the array without the bypass switches
+    /// (`without_cb`) as dir/lab3_cap_array_nocb.spice.
     pub fn write_views(&self, dir: &std::path::Path) -> anyhow::Result<()> {
         use anyhow::Context;
         std::fs::create_dir_all(dir).with_context(|| format!("creating {}", dir.display()))?;
         let p = dir.join("lab3_cap_array.spice");
-        std::fs::write(&p, self.spice()).with_context(|| format!("writing {}", p.display()))
+        std::fs::write(&p, self.spice()).with_context(|| format!("writing {}", p.display()))?;
+        let p = dir.join(NOCB_FILE);
+        std::fs::write(&p, Lab3CapArray::without_cb().spice()).with_context(|| format!("writing {}", p.display()))
     }
 }
+
+pub mod in_filter;
 
 #[cfg(test)]
 mod tests;

@@ -1,13 +1,16 @@
-# Lab 3: the switched capacitor array (part 1)
+# Lab 3: the switched capacitor array
 
 The array that steps the filter's cut-off from 0.3 to 3.6 MHz in 0.3 MHz
 steps: nine binary-weighted bits of MIM unit capacitors, each bit in series
 with its nfet switch, measured in the first-order fully differential
 active-RC section of the baseband LPF paper (section 3, Fig. 5a) on your
 lab 1 OTA. Its table is `specs/lab3_cap_array.toml`; `target/debug/um
-lab-table lab3_cap_array` prints its rows. Part 2 (the capacitor-bypass
-switches of the paper's Fig. 5b and the IIP3 with and without them) comes
-later: its rows are pending and the `cb_en` pin stays unconnected.
+lab-table lab3_cap_array` prints its rows. Part 2 adds the
+capacitor-bypass switches of the paper's Fig. 5b on `cb_en` and measures
+the in-band IIP3 with and without them (the rows iip3_no_cb, iip3_cb and
+iip3_cb_gain: printed beside the paper's 32 dBm, 47 dBm and 15 dB,
+compared and never graded), and why they help (the floating bench:
+the off bit's node and its switch's leakage with and without them).
 
 ## What you hand in
 
@@ -21,7 +24,11 @@ One SPICE file, started from `lab3_cap_array_template.spice`:
   `XC<i><P|N>_<k>` from the output to the bit's node, its switch
   `XMS<i><P|N>_<k>` from there to the summing node with its gate on `d<i>`,
   bits 0 and 1 as single-unit instances (the unit-capacitor mismatch row
-  reads `XC0P_1`, `XC1P_1`, `XC1P_2` and the n side's by these names).
+  reads `XC0P_1`, `XC1P_1`, `XC1P_2` and the n side's by these names);
+- bit i's bypass switch `XMB<i><P|N>` from the bit's node to the output
+  that side's capacitors hang on, on while the bit is off and `cb_en` is
+  high (the floating bench reads the nodes `x0p`, `x8p` and the switch
+  `XMS0P_1` by these names).
 
 In xschem: `xschem --rcfile labs/lab3/xschemrc`, copy
 `lab3_cap_array_template.sch` to `lab3_cap_array.sch`, place
@@ -51,6 +58,17 @@ Work it as `crates/cells/src/lab3_cap_array` does:
    array then moves the pole by Ron(unit) C(unit) / (R C(code)), largest at
    the smallest code. Their drains load the summing node, so wider is not
    free either.
+
+4. The bypass (part 2). An off bit's node x has no DC path but leakage:
+   it settles where the off switch's subthreshold current from the
+   summing node (the paper's eq. 6) meets the junctions' leakage, 0.1 to
+   0.4 V, and swings with the output through the bit's capacitor. When it
+   swings below 0 V the switch's gate stands above its source and the
+   current grows exponentially into the summing node: third-order
+   products. A switch from x to the output (the capacitor's other plate)
+   holds x at the output's common mode while the bit is off; it carries
+   only leakage, so the smallest nfet does. Its gate: NOR(d<i>, not
+   cb_en). The iip3 bench's head says how the intercept is read.
 
 ## What it is graded on
 
