@@ -3,7 +3,9 @@
 //! graded on its table before layout: every built binding row at tt, ss, ff
 //! and in the Monte Carlo, every cross-check agreeing and able to catch a
 //! factor of 2, the limits the milestone's, the checker's corners and seed
-//! the table's, the part 2 rows pending and left in the unmet list.
+//! the table's; the binding rows left in the unmet list (no layout), the
+//! compared IIP3 rows of part 2 measured and out of it (crates/flow/tests/
+//! lab3_cb.rs holds what part 2 measures).
 
 mod common;
 use cells::lab3_cap_array as a;
@@ -81,10 +83,11 @@ fn reference_meets_every_binding_row_before_layout() {
             assert!(m.get(&c.name, &format!("settings.fc_err_{k}")).is_some(), "setting {k} at {}", c.name);
         }
     }
-    // the part 2 rows: pending, never graded
+    // the part 2 rows: measured at every corner, compared, never binding
     for id in ["iip3_no_cb", "iip3_cb", "iip3_cb_gain"] {
-        assert!(t.row(id).unwrap().pending.is_some(), "{id}");
-        assert!(!r.grades.iter().any(|g| g.row == id), "{id} graded");
+        assert!(t.row(id).unwrap().pending.is_none(), "{id}");
+        assert_eq!(t.row(id).unwrap().kind, Kind::Compared, "{id}");
+        assert_eq!(r.grades.iter().filter(|g| g.row == id && !g.binding && g.value.is_some()).count(), 3, "{id} at every corner");
     }
     let sp = std::fs::read_to_string(flow::cell_dir("lab3_cap_array").join("lab3_cap_array.spice")).unwrap();
     assert_eq!(sp, a::Lab3CapArray::new().spice());
@@ -200,14 +203,17 @@ fn committed_datasheet_is_this_run() {
     }
 }
 
-/// The part 2 rows stand in the unmet list as pending, and so does every
-/// binding row of part 1 (no layout yet).
+/// Every binding row stands in the unmet list (no layout yet); the
+/// compared IIP3 rows, measured, do not (compared, never graded).
 #[test]
-fn part_2_rows_stay_in_the_unmet_list() {
+fn binding_rows_stay_in_the_unmet_list_and_compared_rows_leave_it() {
     let (_, r) = lab3();
     let t = flow::load_table("lab3_cap_array").unwrap();
     let u = flow::unmet::of_block(&t, &[r]);
-    for id in ["iip3_no_cb", "iip3_cb", "iip3_cb_gain", "fc_setting_err", "fc_setting_err_mc", "dnl", "dnl_mc"] {
+    for id in ["fc_setting_err", "fc_setting_err_mc", "dnl", "dnl_mc"] {
         assert!(u.iter().any(|x| x.is_row() && x.row == id), "lab 3's {id} is not in the unmet list: {u:?}");
+    }
+    for id in ["iip3_no_cb", "iip3_cb", "iip3_cb_gain"] {
+        assert!(!u.iter().any(|x| x.is_row() && x.row == id), "lab 3's compared {id} is in the unmet list: {u:?}");
     }
 }

@@ -34,6 +34,20 @@ struct Case {
     mc_runs: Option<u32>,
     #[serde(default)]
     sign: Option<i32>,
+    /// the corners graded (empty: the table's)
+    #[serde(default)]
+    corners: Vec<String>,
+    /// expect = "compared": every graded figure of the rows at most / at
+    /// least this (a compared row is never graded: the case holds its
+    /// figure)
+    #[serde(default)]
+    at_most: Option<f64>,
+    #[serde(default)]
+    at_least: Option<f64>,
+    /// the bench's own settings for this case (never a limit: the IIP3
+    /// cases run a shorter sweep than the table's, to hold CI's cost)
+    #[serde(default)]
+    params: std::collections::BTreeMap<String, f64>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -61,12 +75,17 @@ fn reference() -> (PathBuf, checker::Report) {
     (copy, flow::read_report(&d, "pre").unwrap().expect("build/lab3_cap_array/pre.json"))
 }
 
-/// The table cut to `rows` (every binding row when empty): no cross-check,
-/// estimate or shown figure, so only those rows' benches run.
-fn cut(t: &SpecTable, rows: &[String]) -> SpecTable {
+/// The table cut to `rows` (every binding row when empty) and to
+/// `corners` (every corner when empty): no cross-check, estimate or shown
+/// figure, so only those rows' benches run.
+fn cut(t: &SpecTable, rows: &[String], corners: &[String]) -> SpecTable {
     let mut c = t.clone();
     c.rows.retain(|r| if rows.is_empty() { r.kind == Kind::Binding } else { rows.contains(&r.id) });
     assert!(rows.iter().all(|id| c.row(id).is_some()), "a row of the manifest is not in the table: {rows:?}");
+    if !corners.is_empty() {
+        c.corners.retain(|x| corners.contains(&x.name));
+        assert_eq!(c.corners.len(), corners.len(), "a corner of the manifest is not in the table: {corners:?}");
+    }
     c.checks.clear();
     c.estimates.clear();
     c.block.shown.clear();
@@ -105,10 +124,15 @@ fn judge(t: &SpecTable, c: &Case, r: &checker::Report) -> Result<(), String> {
         }
         let worst = gs.iter().min_by(|a, b| a.margin.unwrap().total_cmp(&b.margin.unwrap())).unwrap();
         let ok = match c.expect.as_str() {
+            "compared" => {
+                assert!(c.at_most.is_some() || c.at_least.is_some(), "{}: a compared expectation names at_most or at_least", c.file);
+                assert_eq!(row.kind, Kind::Compared, "{}: {id} is not a compared row", c.file);
+                gs.iter().all(|g| g.value.is_some_and(|v| c.at_most.map_or(true, |m| v <= m) && c.at_least.map_or(true, |m| v >= m)))
+            }
             "pass" => gs.iter().all(|g| g.pass),
             "fail" if c.worst_only => !worst.pass,
             "fail" => gs.iter().all(|g| !g.pass),
-            e => panic!("{}: expect is pass or fail, not {e}", c.file),
+            e => panic!("{}: expect is pass, fail or compared, not {e}", c.file),
         };
         if !ok {
             miss.push(format!("{id}: {}", gs.iter().map(|g| format!("{} {:.5} {}", g.corner, g.value.unwrap(), if g.pass { "pass" } else { "FAIL" })).collect::<Vec<_>>().join(", ")));
@@ -164,7 +188,11 @@ fn every_lab3_case_gets_its_grade() {
     let mut cost = (0usize, 0.0f64);
     for c in &m.case {
         let work = scratch(&format!("lab3_cases/{}", c.file.replace('.', "_")));
-        let ct = cut(&t, &c.rows);
+        let mut ct = cut(&t, &c.rows, &c.corners);
+        for (k, v) in &c.params {
+            assert!(k.starts_with("iip3_") && ct.params.contains_key(k), "{}: params may set the iip3 bench's own settings only, not {k}", c.file);
+            ct.params.insert(k.clone(), spec::Param::One(*v));
+        }
         let r = if c.file == "reference.spice" {
             // graded on every row at every corner by `um build`: its report
             refgrade.clone()

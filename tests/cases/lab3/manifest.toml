@@ -21,6 +21,14 @@
 #             (for a Monte Carlo row, of the draw of the largest magnitude):
 #             a case past the limit on that side
 #   mc_runs   Monte Carlo draws for a Monte Carlo row (the short form)
+#   corners   the corners graded (empty: the table's three)
+#   expect = "compared", at_most, at_least: for compared rows (the IIP3
+#             rows, never graded): every graded figure of the rows within
+#             these bounds, in the row's unit
+#   params    the iip3 bench's own settings for the case (never a limit):
+#             the IIP3 cases run two levels and 256 samples, not the
+#             table's three and 512, to hold CI's cost (about 30 core-s a
+#             case at one corner)
 # A case that misses its expectation stays here and is listed in
 # tests/cases/misses.toml with its reason.
 
@@ -115,3 +123,24 @@ expect = "fail"
 near = 0.08
 sign = -1
 mc_runs = 3
+
+[[case]]
+file = "cb_wrong_node.patch"
+what = "fault: each capacitor-bypass switch's output-side terminal on the bit's own node: the bypass ties the node to nothing, IIP3 with cb_en high no better than with it low"
+rows = ["iip3_cb_gain"]
+corners = ["tt"]
+expect = "compared"
+at_most = 1.0
+at_least = -1.0
+# two levels, -8 and -4.5 dBm: where a floating node's products rise 3:1
+params = { iip3_nlevels = 2, iip3_pin_top = -4.5, iip3_nfft = 256 }
+
+[[case]]
+file = "cb_switch_small.patch"
+what = "the capacitor-bypass switches at the kit's smallest nfet (0.42 / 0.15 um, 2.4 times the reference's on-resistance): the bypass carries picoamperes and still holds the node; IIP3 with it stays within 2 dB of the reference's 57.2 dBm at tt"
+rows = ["iip3_cb"]
+corners = ["tt"]
+expect = "compared"
+at_least = 55.0
+# two levels, -4.5 and -1 dBm: where the bypassed array's products rise 3:1
+params = { iip3_nlevels = 2, iip3_pin_top = -1.0, iip3_nfft = 256 }
