@@ -140,13 +140,29 @@ fn iip3_with_and_without_the_bypass_is_measured_and_explained() {
         assert!(f("iip3_gain_db") > 5.0, "at {cn}: {}", f("iip3_gain_db"));
     }
     assert!(differ > 0, "the two sides never differ by 0.05 dB: a min for max swap would pass unseen");
-    // why: the floating bench at ss
-    let g = |k: &str| m.get("ss", &format!("floating.{k}")).unwrap_or_else(|| panic!("floating.{k} at ss"));
-    let vcm = g("vcm_out");
-    assert!(g("vx0_no_cb") < vcm - 0.3 && g("vx8_no_cb") < vcm - 0.3, "without the bypass the off nodes rest far under the output's common mode: {} {} against {vcm}", g("vx0_no_cb"), g("vx8_no_cb"));
-    assert!((g("vx0_cb") - vcm).abs() < 0.02 && (g("vx8_cb") - vcm).abs() < 0.02, "with it they rest on it");
-    assert!(g("vx0_min_no_cb") < g("vx0_min_cb") - 0.3);
-    assert!(g("ileak0_pk_no_cb") > 100.0 * g("ileak0_pk_cb"), "leakage under the tones: {} against {}", g("ileak0_pk_no_cb"), g("ileak0_pk_cb"));
+    // why: the floating bench, at every corner: without the bypass the off
+    // nodes rest far under the outputs' common mode, with it on it, and
+    // the off switch's current under the tones is orders smaller with it
+    let g = |cn: &str, k: &str| m.get(cn, &format!("floating.{k}")).unwrap_or_else(|| panic!("floating.{k} at {cn}"));
+    let mut worst: Option<(&str, f64)> = None;
+    for c in &t.corners {
+        let cn = c.name.as_str();
+        let vcm = g(cn, "vcm_out");
+        assert!(g(cn, "vx0_no_cb") < vcm - 0.3 && g(cn, "vx8_no_cb") < vcm - 0.3, "at {cn}: without the bypass the off nodes rest far under the output's common mode: {} {} against {vcm}", g(cn, "vx0_no_cb"), g(cn, "vx8_no_cb"));
+        assert!((g(cn, "vx0_cb") - vcm).abs() < 0.02 && (g(cn, "vx8_cb") - vcm).abs() < 0.02, "at {cn}: with it they rest on it");
+        assert!(g(cn, "vx0_min_no_cb") < g(cn, "vx0_min_cb") - 0.3, "at {cn}");
+        let pk = g(cn, "ileak0_pk_no_cb");
+        assert!(pk > 100.0 * g(cn, "ileak0_pk_cb"), "at {cn}: leakage under the tones {pk} against {}", g(cn, "ileak0_pk_cb"));
+        if worst.map_or(true, |(_, w)| pk > w) {
+            worst = Some((cn, pk));
+        }
+    }
+    // the worst corner (the largest leakage under the tones): the node
+    // swings below 0 V without the bypass, where the switch's gate stands
+    // above its source, and stays above half the supply with it
+    let (wc, _) = worst.unwrap();
+    println!("the floating node at {wc}: without the bypass it rests at {:.3} V and swings to {:.3} V, its switch's current peaks at {:.3e} A; with it {:.3} V, {:.3} V, {:.3e} A", g(wc, "vx0_no_cb"), g(wc, "vx0_min_no_cb"), g(wc, "ileak0_pk_no_cb"), g(wc, "vx0_cb"), g(wc, "vx0_min_cb"), g(wc, "ileak0_pk_cb"));
+    assert!(g(wc, "vx0_min_no_cb") < 0.0 && g(wc, "vx0_min_cb") > 0.5, "at {wc}");
     proof.passed();
 }
 
