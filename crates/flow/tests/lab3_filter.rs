@@ -43,9 +43,13 @@ fn filter_with_the_array_meets_its_cut_off_rows() {
     let sp = std::fs::read_to_string(dir.join("lab3_filter.spice")).unwrap();
     assert_eq!(sp, f::spice(), "build/lab3_filter is stale: run um build lab3_filter");
     let s = f::subckt();
-    for tag in ["Q1P", "Q1N", "I1P", "I1N", "Q2P", "Q2N", "I2P", "I2N"] {
-        let units: u32 = s.elements.iter().map(|e| match e { Element::MimUnits { name, units, .. } if name.starts_with(&format!("C{tag}")) => *units, _ => 0 }).sum();
-        assert_eq!(units, 511, "array {tag}");
+    for pre in ["Q1", "I1", "Q2", "I2"] {
+        for side in ["P", "N"] {
+            // C<pre><bit><side>_<k>
+            let of = |name: &str| name.strip_prefix(&format!("C{pre}")).is_some_and(|r| r.len() > 2 && r.as_bytes()[0].is_ascii_digit() && r[1..].starts_with(&format!("{side}_")));
+            let units: u32 = s.elements.iter().map(|e| match e { Element::MimUnits { name, units, .. } if of(name) => *units, _ => 0 }).sum();
+            assert_eq!(units, 511, "array {pre}{side}");
+        }
     }
     assert!(!s.elements.iter().any(|e| matches!(e, Element::MimUnits { name, .. } if name.starts_with("CQ1P_") || name.starts_with("CI2N_"))), "lab 2's capacitors are gone");
     // every built row met at every corner
