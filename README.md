@@ -93,9 +93,25 @@ Status:
   confirmed at lab 3's milestone, `specs/milestones/lab3_cap_array.toml`).
   The student kit (`labs/lab3/`) and the checker, proved on
   `tests/cases/lab3/` (switches too small, a bit mis-weighted, each
-  binding row just past its limit on each side). Part 2 (the
-  capacitor-bypass switches and the IIP3 rows) is pending and stands in
-  `make unmet`;
+  binding row just past its limit on each side). Part 2: the
+  capacitor-bypass switches of the paper's Fig. 5b on `cb_en` (per bit and
+  side an nfet from the off bit's node to its capacitor's output, gate
+  NOR(d<i>, not cb_en)), the array without them as a second reference
+  (`lab3_cap_array_nocb.spice`, Fig. 5a); the in-band IIP3 from a two-tone
+  transient at the paper's conditions (ngspice's fft on a coherent record,
+  rectangular window, the intercept where the products rise 3:1, a power
+  sweep beside it), compared with the paper and never graded: 42.7, 43.8
+  and 42.7 dBm without the bypass, 57.2, 54.0 and 58.3 dBm with it, 14.5,
+  10.2 and 15.6 dB between, at tt, ss and ff, against the paper's 32, 47
+  and 15; the floating bench shows why (the off node rests at 15 to 240 mV
+  without the bypass and swings below 0 V, at the outputs' common mode
+  with it) (`um build lab3_cap_array` at a7e6ed7; the method,
+  its accuracy and cost in `benches/lab3_cap_array/README.md`); the
+  array inside the lab 2 filter, `lab3_filter` (its own table, lab 2's
+  3 % cut-off limit at 0.3 and 3.6 MHz): met at both, the least margin
+  1.18 points at ss at 3.6 MHz (`um build lab3_filter` at a7e6ed7), its
+  Monte Carlo row not built; lab 2's ripple and stopband, shown beside,
+  miss with the arrays in (1.2 to 2.4 dB, 20.6 dB at twice 0.3 MHz);
 - labs 4 and 5 and the whole-filter tile at stage `planned`: their tables
   (`lab4_gain_array`, `lab5_aft`, `filter_tile`) hold every row the requirements ask for, with the
   requirements' figures or a hand analysis stated in the table, and the items

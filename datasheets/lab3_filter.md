@@ -23,8 +23,8 @@ Beside the rows, not graded (pre-layout):
 | figure | what | bench | tt | ss | ff |
 |---|---|---|---|---|---|
 | ripple_db_lo | ripple at the lowest setting (lab 2's row, not graded here: 1.30 dB by hand, the Q resistors pre-distorted for 3.6 MHz) | ac.ripple_db_lo | 1.26 dB | 1.27 dB | 1.23 dB |
-| ripple_db_hi | ripple at the highest setting (lab 2's reference's elements) | ac.ripple_db_hi | 1.67 dB | 0.80 dB | 2.41 dB |
-| atten_db_lo | attenuation at 2 x the lowest setting | ac.atten_db_lo | 20.65 dB | 20.69 dB | 20.64 dB |
+| ripple_db_hi | ripple at the highest setting (lab 2's 0.8 dB row, not graded here: the arrays' summing-node capacitance raises biquad 2's Q) | ac.ripple_db_hi | 1.67 dB | 0.80 dB | 2.41 dB |
+| atten_db_lo | attenuation at 2 x the lowest setting (lab 2's 22 dB row, not graded here: the lower Q there) | ac.atten_db_lo | 20.65 dB | 20.69 dB | 20.64 dB |
 | atten_db_hi | attenuation at 2 x the highest setting | ac.atten_db_hi | 24.93 dB | 25.11 dB | 24.95 dB |
 | dc_gain_err_db_lo | DC gain at the lowest setting | ac.dc_gain_err_db_lo | -0.01 dB | -0.01 dB | -0.01 dB |
 | dc_gain_err_db_hi | DC gain at the highest setting | ac.dc_gain_err_db_hi | -0.01 dB | -0.01 dB | -0.01 dB |

@@ -1,15 +1,16 @@
 # lab3_cap_array benches (ngspice 45 decks)
 
-Lab 3, part 1: the 9-bit binary MIM array with its nfet switches in the
-first-order fully differential active-RC section of the baseband LPF
-paper (section 3, Fig. 5a) on lab1_ota. One file per bench, on the
+Lab 3: the 9-bit binary MIM array with its nfet switches and its
+capacitor-bypass switches (the baseband LPF paper's Fig. 5b) in the
+first-order fully differential active-RC section of the paper's section 3
+(Fig. 5a) on lab1_ota. One file per bench, on the
 contract of benches/README.md. specs/lab3_cap_array.toml names, for every
 row and cross-check, the bench and the key that give the figure. Every
 bench drives the eighteen ports `vdd vss ibias inp inn outp outn vcmref
 d0 .. d8 cb_en`: 20 uA from vdd into `ibias`, `vcmref` at `{{VOCM}}`, the
 inputs around `{{VCM}}`, `{{CLOAD}}` on each output, each code pin from its
-own source (a bit at the corner's supply or 0 V) and `cb_en` at 0 V (the
-capacitor-bypass switches are part 2's).
+own source (a bit at the corner's supply or 0 V) and `cb_en` at 0 V but
+in the iip3 and floating benches, which take it low, then high.
 
 ## The settings in one process
 
@@ -48,8 +49,10 @@ or by fewer, fixed gmin steps; the figures do not move with it beyond
 | step.sp | a differential step of `{{STEP_V}}` at `{{STEP_T0}}`, per setting a transient to 3.2 expected time constants, step tau / `{{STEP_PTS}}` | `tau_s_<k>` (from three samples of the tail at 1, 2 and 3 tau: -T / ln((v3 - v2) / (v2 - v1))), `f_step_hz_<k>`, `fc_err_step` | checks f3db_step_<k>, fc_err_step |
 | array.sp | ac +0.5 / -0.5; codes 0 and each bit alone, one AC point at `{{CAP_F}}` | `c_code0_f`, `c_bit_<i>` (C(2^i) - C(0), C = Im((i_p - i_n) / Vod) / omega), `c_lsb_f`, `dnl_<j>` (the step to code 2^j), `dnl_lsb`, `unit_ratio`, `c_code_32_f`, `c_code_256_f` | row dnl; shown: dnl_0, dnl_5, dnl_8, unit_ratio, c_lsb_f, c_code0_f; checks c_msb_charge, c_code32_charge |
 | array_tran.sp | codes 32 and 256, each a differential step; the charge the feedback's capacitance takes: (integral of i_d - G x integral of Vod) / Vod(end), G = i_d / Vod at the end | `c_tran_code_32`, `c_tran_code_256` | checks c_code32_charge, c_msb_charge |
-| settings_mc.sp | the `_mm` section at tt, `setseed`, `reset` per draw; the twelve settings as settings.sp (`{{MC_AC_PPD}}` per decade) | `draw.fc_err.<k>` | row fc_setting_err_mc (absmax) |
-| array_mc.sp | the same draws (same seed, same draws per reset); the ten codes as array.sp | `draw.dnl_lsb.<k>`, `draw.unit_ratio.<k>` | rows dnl_mc (absmax), unit_sigma (sigma); check unit_ratio_pelgrom |
+| settings_mc.sp | the `_mm` section at tt, each draw keyed to the devices' names (`{{MC_DRAWS}}`, `{{MC_DRAW}}`); the twelve settings as settings.sp (`{{MC_AC_PPD}}` per decade) | `draw.fc_err.<k>` | row fc_setting_err_mc (absmax) |
+| array_mc.sp | the same keyed draws; the ten codes as array.sp | `draw.dnl_lsb.<k>`, `draw.unit_ratio.<k>` | rows dnl_mc (absmax), unit_sigma (sigma); check unit_ratio_pelgrom |
+| iip3.sp | the 1.5 MHz setting, two tones at 0.4 and 0.5 MHz at three levels (-8, -4.5, -1 dBm each), cb_en low then high; a transient per level and state, ngspice's fft of the differential output | per state: each level's tone, products, floor and single-level figures; `iip3_<s>_dbm` (method 1), `iip3x_<s>_dbm` (method 2), the slope, level and floor margin; `iip3_no_cb_dbm`, `iip3_cb_dbm`, `iip3_gain_db` | rows iip3_no_cb, iip3_cb, iip3_cb_gain (compared, never graded); checks iip3x_no_cb, iip3x_cb |
+| floating.sp | the same setting and tones at the highest level, cb_en low then high; an op point, then a transient over one envelope period | `vx0_<s>`, `vx8_<s>` (the off nodes at rest), `vcm_out`, `ileak0_<s>` (bit 0's off switch's current), `vx0_min_<s>`, `ileak0_pk_<s>` (under the tones) | shown; check cb_holds_the_node |
 
 The array's DNL comes from each bit's capacitance: every bit is its own
 capacitor, switch and node between the output and the summing node, so a
@@ -77,3 +80,87 @@ kit's 0.47 % um its sigma is 0.079 %, the estimate unit_ratio_pelgrom
 another CI run sharing the cores); its decks run one by one: settings_mc
 18.6, array_mc 15.7 core-seconds, and a corner's settings 0.8, step 1.5,
 array 0.6, array_tran 1.0.
+
+## Part 2: the bypass, the IIP3 and the floating node
+
+An off bit's node between its capacitor and its switch has no DC path but
+leakage. Where the op point puts it depends on the simulator's settings:
+the off switch's subthreshold current from the summing node meets the
+junctions' leakage and ngspice's gmin (1 pA/V on each junction, above the
+kit's own junction leakage) at 0.1 to 0.4 V, and ngspice finds that point
+at reltol 1e-3 and 1e-4; at 3e-5 and tighter every stepping method fails
+on the no-bypass array and ngspice goes on from wherever the last attempt
+left the nodes (0.9 to 1.06 V at ss: no leakage to speak of, and no
+distortion from it). So the iip3 bench keeps reltol 1e-4 and holds the
+time step instead (trtol 7e-4 against ngspice's 7: the simulator's own
+products fell from about 117 dB under the tones to about 150). These
+figures, and the others of this section not in the table below, come
+from the bench's decks rerun by hand while it was designed (ngspice -b on
+a copy with one setting changed), not kept.
+
+The spectrum: a record of 20 us (two periods of f2 - f1) starting 2 us
+after the tones, 512 samples, rectangular window: every tone and product
+is a whole number of cycles in it, so nothing leaks, and the bins between
+the multiples of 0.1 MHz hold no product of the tones at all: the floor.
+Two things had to be right for that. The simulator lands on every sample
+(a pulse source on its own resistor puts a breakpoint at each): linear
+interpolation between free time steps left a floor far higher. And
+the run ends a hundredth of a sample past the last one: ngspice's last
+point of a run is not on it, and a record that ended there had one bad
+sample, a flat floor 120 dB over the ideal sources' own at the inputs.
+Against reltol 1e-8 and 1e-9 (trtol at ngspice's 7) the bypassed
+products at -1 dBm at tt moved by up to 1.5 dB, and with another
+breakpoint pattern by 1 dB: under 1 dB of intercept, what the figures
+are good to.
+
+The levels: without the bypass the products rise 3:1 only up to about
+-4.5 dBm (above, the node swings far below 0 V and the exponential of the
+paper's eq. 6 gives every order: 4.5 dB per dB between -4 and -1 dBm at
+tt); with it they stand near the simulator's own products under -5 dBm and
+rise 3.5 to 3.6 dB per dB from -4.5 to -1 dBm (the fifth order's onset).
+Each state's intercept is read at the highest pair of levels that rises
+3:1 within 0.7 dB per dB (the two sides' mean products) and stands 20 dB
+over the floor: the single-level formula at the pair's upper level, on
+the worse side. The power sweep's extrapolation (slopes 1 and 3 fitted to
+the levels up to it, the two sides' mean) agrees within 1.5 dB (checks
+iip3x_no_cb, iip3x_cb): 0.9 to 1.2 dB without the bypass (the worse side
+against the mean), 0.5 to 0.7 dB with it.
+
+`um build lab3_cap_array --datasheet datasheets/lab3_cap_array.md` at
+a7e6ed7 (the short forms):
+
+| | tt | ss | ff | the baseband LPF paper |
+|---|---|---|---|---|
+| IIP3 without the bypass (cb_en low), dBm | 42.71 | 43.79 | 42.70 | 32 |
+| IIP3 with it (cb_en high), dBm | 57.20 | 54.03 | 58.34 | 47 |
+| improvement, dB | 14.49 | 10.24 | 15.64 | 15 |
+| method 2 without / with, dBm | 43.71 / 57.90 | 44.65 / 54.51 | 43.86 / 58.81 | |
+| read at (each tone), dBm, without / with | -4.5 / -1 | -4.5 / -1 | -4.5 / -1 | |
+| products' slope there, without / with | 3.13 / 3.47 | 2.99 / 3.58 | 3.43 / 3.63 | |
+
+Compared, never graded. Ours sit some 10 dB above the paper's (a 1.8 V
+supply against its 1.2 V, lab1_ota's loop gain at 0.5 MHz); the
+improvement is the paper's at tt and ff and smaller at ss, where the
+OTA's own products at 1.62 V and 125 C bound the bypassed array.
+
+Why (the floating bench, the same run): without the bypass bit 0's off
+node rests at 88, 240 and 15 mV (bit 8's at 202, 396 and 85 mV) at tt, ss
+and ff and swings down to -152, +2 and -223 mV under the tones at -1 dBm;
+its off switch's current peaks at 0.50, 0.23 and 0.61 nA. With the bypass
+the nodes rest at the outputs' common mode (0.901 to 0.902 V, within a
+microvolt), swing no lower than 0.63 V, and the switch's current stays
+under 10 aA. The worst corner is ff (the largest current under the
+tones).
+
+Cost: the iip3 bench's deck at tt run by hand (`taskset -c 2 ngspice
+-b`), 52.5 s on one core: six transients of about 8 s (a breakpoint on
+every one of 512 samples nearly doubles a transient's cost) and the op. The whole build took
+394 s of characterization on one core (5 min 6 s user, `time taskset -c 2
+um build lab3_cap_array`); part 1's benches took 43 core-seconds at
+e56eb2f, the keyed Monte Carlo's draws and the three iip3 runs make the
+rest.
+
+The cases (tests/cases/lab3): the bypass wired to the wrong node and the
+bypass at the kit's smallest nfet run the iip3 bench at tt on two levels
+and 256 samples (the manifest's `params`), and so does the array without
+the bypass (crates/flow/tests/lab3_cb.rs).
