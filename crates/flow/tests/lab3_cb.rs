@@ -111,7 +111,8 @@ fn iip3_with_and_without_the_bypass_is_measured_and_explained() {
             assert!(g.value.is_some(), "{id} at {cn} not measured");
             assert!(!g.binding && t.row(id).unwrap().kind == Kind::Compared, "{id}: compared, never graded");
         }
-        assert!((f("iip3_gain_db") - (f("iip3_cb_dbm") - f("iip3_no_cb_dbm"))).abs() < 1e-4, "at {cn}");
+        // the figures are printed to six digits
+        assert!((f("iip3_gain_db") - (f("iip3_cb_dbm") - f("iip3_no_cb_dbm"))).abs() < 1e-3, "at {cn}");
         for s in ["no_cb", "cb"] {
             let pin = f(&format!("iip3_pin_{s}_dbm"));
             let n = p("iip3_nlevels") as usize;
