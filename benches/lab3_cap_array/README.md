@@ -152,13 +152,17 @@ microvolt), swing no lower than 0.63 V, and the switch's current stays
 under 10 aA. The worst corner is ff (the largest current under the
 tones).
 
-Cost: the iip3 bench's deck at tt run by hand (`taskset -c 2 ngspice
--b`), 52.5 s on one core: six transients of about 8 s (a breakpoint on
-every one of 512 samples nearly doubles a transient's cost) and the op. The whole build took
-394 s of characterization on one core (5 min 6 s user, `time taskset -c 2
-um build lab3_cap_array`); part 1's benches took 43 core-seconds at
-e56eb2f, the keyed Monte Carlo's draws and the three iip3 runs make the
-rest.
+Cost: the decks of that build run again by hand, one at a time
+(`/usr/bin/time taskset -c 2 ngspice -b deck.cir`, user seconds): iip3
+52.5 at tt (six transients of about 8 s: a breakpoint on every one of 512
+samples nearly doubles a transient's cost; and the op), floating 2.2 at
+tt, settings_mc 41.7 and array_mc 35.2 (the keyed draws: each draw sets
+every device's numbers by `alterparam`; 18.6 and 15.7 with ngspice's own
+draws at e56eb2f), and a corner's settings 1.4, step 2.8, array 1.1,
+array_tran 1.9. A build is then some 260 core-seconds, about 130 s on
+CI's two cores where it took some 60 s before part 2 (`time taskset -c 2
+um build lab3_cap_array` at a7e6ed7: 394 s of characterization on one
+core, 5 min 6 s user, with other work on the core at times).
 
 The cases (tests/cases/lab3): the bypass wired to the wrong node and the
 bypass at the kit's smallest nfet run the iip3 bench at tt on two levels
