@@ -652,15 +652,15 @@ change places.
 | `crates/filter` | lab 2's synthesis: the Chebyshev prototype, the Tow-Thomas mapping, whole kit units for every cut-off setting, pre-distortion for a one-pole OTA, the DC noise gains |
 | `crates/layout` | geometry, devices (`Mos`, `GuardRing`, `MimCap`, `PolyRes`), the placement layer (`place`: patterns ABBA, ABBA over BAAB, N interdigitated, dummies at the ends or around; rows and arrays of any device; a ring around a group; mirrored halves), GDS (gds21) and LEF (lef21) writers |
 | `crates/netlist` | SPICE: typed devices out; in, a reader as ngspice reads (`lex`, `expr`), the kit's terms read from its files, and admission of a netlist for grading (flat, numbers) |
-| `crates/cells` | cell descriptions: sizing (gm/ID), devices and placement; one description writes SPICE, GDS and LEF (`ota5t`, `lab1_ota`, the test cells `nquad`, `mim_pair`, `hpo_pair`); `lab2_biquads` writes its schematic only |
+| `crates/cells` | cell descriptions: sizing (gm/ID), devices and placement; one description writes SPICE, GDS and LEF (`ota5t`, `lab1_ota`, the test cells `nquad`, `mim_pair`, `hpo_pair`); `lab2_biquads`, `lab3_cap_array` (with its array without the bypass) and `lab3_filter` (lab 2's filter with lab 3's arrays) write their schematics only |
 | `crates/sim` | ngspice runs of the benches a table names: one run folder per worker, its own `.spiceinit`, benches filled in, figures, draws and estimates |
 | `crates/signoff` | KLayout and Magic DRC, Magic extraction, netgen LVS, the layout check, the LEF check; Tcl beside it |
 | `crates/checker` | `umcheck`: grades a netlist against a spec table |
 | `crates/flow` | `um`: the reference flow, datasheet, PVT sweep, unmet list and the requirements' checklist |
-| `benches/` | ngspice decks, one folder per block (`ota5t`, `lab1_ota`, `lab2_biquads`, `nquad`, `mim_pair`, `hpo_pair`), and `gmid/` (the sweep bench and its tables) |
+| `benches/` | ngspice decks, one folder per block (`ota5t`, `lab1_ota`, `lab2_biquads`, `lab3_cap_array`, `lab3_filter`, `nquad`, `mim_pair`, `hpo_pair`), and `gmid/` (the sweep bench and its tables) |
 | `specs/` | one spec table per block: limit, sense, unit, binding, stretch or compared, the requirements' figure, a reason if revised or added, the bench and key of each row (and its sweep), the cross-checks, the items not rows with the test that proves each; `specs/requirements.toml` the checklist from the requirements to the tables; `specs/milestones/` the frozen copies |
 | `datasheets/` | one datasheet per block, written by `make` |
-| `tests/cases/` | inputs the project writes: student netlists with their expected grade; `hostile/`, 76 unusual, broken and crafted netlists with their outcomes in `manifest.toml` (grade, fail, refuse before any run); `lab1/`, fully differential OTAs designed apart from lab1_ota (other topologies, each with its two planted faults; one that latches on a plain supply ramp; two whose differential slew differs between its edges by design, one slower rising, one slower falling; one whose output common mode moves 0.4 V under a large differential signal), their expected grades in `manifest.toml`; `misses.toml`, the known misses (test cases whose outcome differs from their expectation today, with reason and date; printed by CI); `xschem/`, the project's own xschem schematic of ota5t that the stock netlists are written from; no large extracted netlist: `crates/flow/tests/extracted_large.rs` makes one at test time (`crates/sim/src/rc_ladder.rs`: 6,000 R, 700 C, a few small negative C) from ota5t's C-only extraction and grades it against that |
+| `tests/cases/` | inputs the project writes: student netlists with their expected grade; `hostile/`, 76 unusual, broken and crafted netlists with their outcomes in `manifest.toml` (grade, fail, refuse before any run); `lab1/`, fully differential OTAs designed apart from lab1_ota (other topologies, each with its two planted faults; one that latches on a plain supply ramp; two whose differential slew differs between its edges by design, one slower rising, one slower falling; one whose output common mode moves 0.4 V under a large differential signal), their expected grades in `manifest.toml`; `lab3/` and `lab3_filter/`, lab 3's cases as patches on copies of its references (the IIP3 cases held to bounds on their compared rows, the filter's cut-off rows just past their limit each side); `misses.toml`, the known misses (test cases whose outcome differs from their expectation today, with reason and date; printed by CI); `xschem/`, the project's own xschem schematic of ota5t that the stock netlists are written from; no large extracted netlist: `crates/flow/tests/extracted_large.rs` makes one at test time (`crates/sim/src/rc_ladder.rs`: 6,000 R, 700 C, a few small negative C) from ota5t's C-only extraction and grades it against that |
 | `tests/faults/` | the planted faults, each a DELIBERATE TEST BUG file (sed script, KLayout script or source diff) applied to a copy of a built block, and `manifest.toml`, their fixed list with the gate and verdict of each (see "Planted faults") |
 | `tests/fixtures/` | files taken from elsewhere: `requirements.txt`, the requirements as given |
 | `labs/` | student templates |
