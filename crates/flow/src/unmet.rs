@@ -270,8 +270,13 @@ mod tests {
             assert!(u.best.starts_with("not built: lab 2 part 2"), "{}", u.best);
         }
         assert!(!t.corner_benches().contains("noise") && !t.mc_benches().contains("noise"));
-        // a compared row pending (lab 3's IIP3 rows, part 2's) is listed too
-        let t3 = crate::load_table("lab3_cap_array").unwrap();
+        // a compared row pending is listed too (lab 3's IIP3 rows were until
+        // its part 2 built them: a copy with them pending again)
+        let mut t3 = crate::load_table("lab3_cap_array").unwrap();
+        for r in t3.rows.iter_mut().filter(|r| r.kind == Kind::Compared) {
+            r.pending = Some("lab 3's part 2, in a copy of the table".into());
+        }
+        assert_eq!(t3.rows.iter().filter(|r| !r.built()).count(), 3);
         let l3 = of_block(&t3, &[run_at_limits(&t3, None), run_at_limits(&t3, None)]);
         for r in t3.rows.iter().filter(|r| !r.built()) {
             assert_eq!(r.kind, Kind::Compared, "{}", r.id);
