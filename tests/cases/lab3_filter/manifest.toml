@@ -57,4 +57,6 @@ sign = -1
 file = "q2_bit6_on_c1.patch"
 what = "fault: biquad 2's four arrays take bit 6 from biquad 1's code: 64 units too many at 0.3 MHz"
 rows = ["fc_err_lo"]
+# one corner: the fault moves the cut-off by tens of per cent at each
+corners = ["tt"]
 expect = "fail"
