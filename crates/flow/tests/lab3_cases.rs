@@ -127,7 +127,7 @@ fn judge(t: &SpecTable, c: &Case, r: &checker::Report) -> Result<(), String> {
             "compared" => {
                 assert!(c.at_most.is_some() || c.at_least.is_some(), "{}: a compared expectation names at_most or at_least", c.file);
                 assert_eq!(row.kind, Kind::Compared, "{}: {id} is not a compared row", c.file);
-                gs.iter().all(|g| g.value.is_some_and(|v| c.at_most.map_or(true, |m| v <= m) && c.at_least.map_or(true, |m| v >= m)))
+                gs.iter().all(|g| g.value.is_some_and(|v| c.at_most.is_none_or(|m| v <= m) && c.at_least.is_none_or(|m| v >= m)))
             }
             "pass" => gs.iter().all(|g| g.pass),
             "fail" if c.worst_only => !worst.pass,

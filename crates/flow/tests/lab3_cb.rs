@@ -154,7 +154,7 @@ fn iip3_with_and_without_the_bypass_is_measured_and_explained() {
         assert!(g(cn, "vx0_min_no_cb") < g(cn, "vx0_min_cb") - 0.3, "at {cn}");
         let pk = g(cn, "ileak0_pk_no_cb");
         assert!(pk > 100.0 * g(cn, "ileak0_pk_cb"), "at {cn}: leakage under the tones {pk} against {}", g(cn, "ileak0_pk_cb"));
-        if worst.map_or(true, |(_, w)| pk > w) {
+        if worst.is_none_or(|(_, w)| pk > w) {
             worst = Some((cn, pk));
         }
     }
@@ -182,10 +182,10 @@ fn the_array_without_the_bypass_reads_as_cb_en_low() {
     t.estimates.clear();
     t.block.shown.clear();
     t.corners.retain(|c| c.name == "tt");
-    // two levels, -8 and -4.5 dBm, 256 samples: where an array without the
-    // bypass reads its intercept (the reference reads it at -4.5 dBm at tt),
-    // at a third of the table's sweep's cost
-    for (k, v) in [("iip3_nlevels", 2.0), ("iip3_pin_top", -4.5), ("iip3_nfft", 256.0)] {
+    // two levels, -8 and -4.5 dBm: where an array without the bypass reads
+    // its intercept (the reference reads it at -4.5 dBm at tt), at two
+    // thirds of the table's sweep's cost
+    for (k, v) in [("iip3_nlevels", 2.0), ("iip3_pin_top", -4.5)] {
         t.params.insert(k.into(), spec::Param::One(v));
     }
     let net = dir.join(a::NOCB_FILE);

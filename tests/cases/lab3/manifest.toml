@@ -26,9 +26,8 @@
 #             rows, never graded): every graded figure of the rows within
 #             these bounds, in the row's unit
 #   params    the iip3 bench's own settings for the case (never a limit):
-#             the IIP3 cases run two levels and 256 samples, not the
-#             table's three and 512, to hold CI's cost (about 30 core-s a
-#             case at one corner)
+#             the IIP3 cases run two levels, not the table's three, to hold
+#             CI's cost (about 10 core-s a case at one corner)
 # A case that misses its expectation stays here and is listed in
 # tests/cases/misses.toml with its reason.
 
@@ -133,7 +132,7 @@ expect = "compared"
 at_most = 1.0
 at_least = -1.0
 # two levels, -8 and -4.5 dBm: where a floating node's products rise 3:1
-params = { iip3_nlevels = 2, iip3_pin_top = -4.5, iip3_nfft = 256 }
+params = { iip3_nlevels = 2, iip3_pin_top = -4.5 }
 
 [[case]]
 file = "cb_switch_small.patch"
@@ -143,4 +142,4 @@ corners = ["tt"]
 expect = "compared"
 at_least = 55.0
 # two levels, -4.5 and -1 dBm: where the bypassed array's products rise 3:1
-params = { iip3_nlevels = 2, iip3_pin_top = -1.0, iip3_nfft = 256 }
+params = { iip3_nlevels = 2, iip3_pin_top = -1.0 }
