@@ -100,12 +100,12 @@ Status:
   (`lab3_cap_array_nocb.spice`, Fig. 5a); the in-band IIP3 from a two-tone
   transient at the paper's conditions (ngspice's fft on a coherent record,
   rectangular window, the intercept where the products rise 3:1, a power
-  sweep beside it), compared with the paper and never graded: 42.7, 43.8
-  and 42.7 dBm without the bypass, 57.2, 54.0 and 58.3 dBm with it, 14.5,
-  10.2 and 15.6 dB between, at tt, ss and ff, against the paper's 32, 47
+  sweep beside it), compared with the paper and never graded: 42.5, 42.7
+  and 42.7 dBm without the bypass, 57.1, 54.0 and 58.5 dBm with it, 14.6,
+  11.3 and 15.8 dB between, at tt, ss and ff, against the paper's 32, 47
   and 15; the floating bench shows why (the off node rests at 15 to 240 mV
   without the bypass and swings below 0 V, at the outputs' common mode
-  with it) (`um build lab3_cap_array` at a7e6ed7; the method,
+  with it) (`um build lab3_cap_array` at 2db7031; the method,
   its accuracy and cost in `benches/lab3_cap_array/README.md`); the
   array inside the lab 2 filter, `lab3_filter` (its own table, lab 2's
   3 % cut-off limit at 0.3 and 3.6 MHz): met at both, the least margin

@@ -10,7 +10,7 @@ Corners: tt (tt 27 C 1.8 V), ss (ss_hh 125 C 1.62 V), ff (ff_ll -40 C 1.98 V). M
 
 Stage: Schematic. Each cell: figure (margin to the limit; negative is a miss), schematic (pre-layout); no layout yet.
 
-Run: pre.json: `um build lab3_cap_array --datasheet datasheets/lab3_cap_array.md` at a7e6ed7, 2026-12-18 14:03 UTC.
+Run: pre.json: `um build lab3_cap_array --datasheet datasheets/lab3_cap_array.md` at 2db7031, 2026-12-18 14:34 UTC.
 
 | row | kind | limit | required | bench | tt | ss | ff |
 |---|---|---|---|---|---|---|---|
@@ -19,9 +19,9 @@ Run: pre.json: `um build lab3_cap_array --datasheet datasheets/lab3_cap_array.md
 | dnl | binding | <= 0.50 LSB | none | array.dnl_lsb | 0.01 LSB (+0.49 LSB) | 0.01 LSB (+0.49 LSB) | 0.01 LSB (+0.49 LSB) |
 | dnl_mc | binding | <= 0.50 LSB | none | array_mc.dnl_lsb.absmax | 0.03 LSB (+0.47 LSB) | | |
 | unit_sigma | stretch | <= 0.2000 % | none | array_mc.unit_ratio.sigma | 0.0937 % (+0.1063 %) | | |
-| iip3_no_cb | compared | >= 32.00 dBm | none | iip3.iip3_no_cb_dbm | 42.71 dBm (+10.71 dBm) | 43.79 dBm (+11.79 dBm) | 42.70 dBm (+10.70 dBm) |
-| iip3_cb | compared | >= 47.00 dBm | none | iip3.iip3_cb_dbm | 57.20 dBm (+10.20 dBm) | 54.03 dBm (+7.03 dBm) | 58.34 dBm (+11.34 dBm) |
-| iip3_cb_gain | compared | >= 15.00 dB | none | iip3.iip3_gain_db | 14.49 dB (-0.51 dB) miss | 10.24 dB (-4.76 dB) miss | 15.64 dB (+0.64 dB) |
+| iip3_no_cb | compared | >= 32.00 dBm | none | iip3.iip3_no_cb_dbm | 42.54 dBm (+10.54 dBm) | 42.74 dBm (+10.74 dBm) | 42.67 dBm (+10.67 dBm) |
+| iip3_cb | compared | >= 47.00 dBm | none | iip3.iip3_cb_dbm | 57.13 dBm (+10.13 dBm) | 54.02 dBm (+7.02 dBm) | 58.49 dBm (+11.49 dBm) |
+| iip3_cb_gain | compared | >= 15.00 dB | none | iip3.iip3_gain_db | 14.59 dB (-0.41 dB) miss | 11.28 dB (-3.72 dB) miss | 15.82 dB (+0.82 dB) |
 
 Beside the rows, not graded (pre-layout):
 
@@ -45,14 +45,14 @@ Beside the rows, not graded (pre-layout):
 | dnl_5 | DNL at the step to code 32 | array.dnl_5 | -0.00 LSB | -0.00 LSB | -0.00 LSB |
 | dnl_8 | DNL at the step to code 256 (the MSB against the 255 units below it) | array.dnl_8 | -0.01 LSB | -0.01 LSB | -0.01 LSB |
 | unit_ratio | bit 1 over twice bit 0, less 1 | array.unit_ratio | -0.0026 % | -0.0025 % | -0.0013 % |
-| iip3_pin_no_cb_dbm | IIP3 without the bypass: the level (each tone) the single-level formula is read at | iip3.iip3_pin_no_cb_dbm | -4.50 dBm | -4.50 dBm | -4.50 dBm |
-| im3_slope_no_cb | without the bypass: the product's slope up to that level (3 within 0.7) | iip3.im3_slope_no_cb | 3.133 dB/dB | 2.993 dB/dB | 3.429 dB/dB |
-| iip3x_no_cb_dbm | without the bypass: the power sweep's extrapolation (method 2) | iip3.iip3x_no_cb_dbm | 43.71 dBm | 44.65 dBm | 43.86 dBm |
+| iip3_pin_no_cb_dbm | IIP3 without the bypass: the level (each tone) the single-level formula is read at | iip3.iip3_pin_no_cb_dbm | -4.50 dBm | -1.00 dBm | -4.50 dBm |
+| im3_slope_no_cb | without the bypass: the product's slope up to that level (3 within 0.7) | iip3.im3_slope_no_cb | 3.051 dB/dB | 3.666 dB/dB | 3.275 dB/dB |
+| iip3x_no_cb_dbm | without the bypass: the power sweep's extrapolation (method 2) | iip3.iip3x_no_cb_dbm | 43.49 dBm | 43.98 dBm | 43.71 dBm |
 | iip3_pin_cb_dbm | IIP3 with the bypass: the level the single-level formula is read at | iip3.iip3_pin_cb_dbm | -1.00 dBm | -1.00 dBm | -1.00 dBm |
-| im3_slope_cb | with the bypass: the product's slope up to that level (3 within 0.7) | iip3.im3_slope_cb | 3.466 dB/dB | 3.583 dB/dB | 3.630 dB/dB |
-| iip3x_cb_dbm | with the bypass: the power sweep's extrapolation (method 2) | iip3.iip3x_cb_dbm | 57.90 dBm | 54.51 dBm | 58.81 dBm |
-| floor_margin_no_cb_db | without the bypass: the product over the spectrum's floor at the pair's lower level | iip3.floor_margin_no_cb_db | 39.43 dB | 35.00 dB | 50.48 dB |
-| floor_margin_cb_db | with the bypass: the product over the spectrum's floor at the pair's lower level | iip3.floor_margin_cb_db | 31.15 dB | 21.50 dB | 29.98 dB |
+| im3_slope_cb | with the bypass: the product's slope up to that level (3 within 0.7) | iip3.im3_slope_cb | 3.204 dB/dB | 2.793 dB/dB | 3.158 dB/dB |
+| iip3x_cb_dbm | with the bypass: the power sweep's extrapolation (method 2) | iip3.iip3x_cb_dbm | 56.78 dBm | 53.44 dBm | 57.45 dBm |
+| floor_margin_no_cb_db | without the bypass: the product over the spectrum's floor at the pair's lower level | iip3.floor_margin_no_cb_db | 52.85 dB | 55.98 dB | 53.64 dB |
+| floor_margin_cb_db | with the bypass: the product over the spectrum's floor at the pair's lower level | iip3.floor_margin_cb_db | 49.80 dB | 35.31 dB | 47.65 dB |
 | vcm_out | the outputs' common mode at rest (the floating bench, at the iip3 setting) | floating.vcm_out | 900.980 mV | 901.404 mV | 902.112 mV |
 | vx0_no_cb | bit 0's off node at rest, without the bypass | floating.vx0_no_cb | 88.155 mV | 240.341 mV | 14.956 mV |
 | vx0_cb | bit 0's off node at rest, with the bypass | floating.vx0_cb | 900.980 mV | 901.404 mV | 902.112 mV |
@@ -85,7 +85,7 @@ iip3_cb_gain: the baseband LPF paper's claimed improvement, 15 dB (section 6), c
 
 Each figure against the same quantity from an independent bench or an op-point estimate: a / b.
 
-Run: pre.json: `um build lab3_cap_array --datasheet datasheets/lab3_cap_array.md` at a7e6ed7, 2026-12-18 14:03 UTC.
+Run: pre.json: `um build lab3_cap_array --datasheet datasheets/lab3_cap_array.md` at 2db7031, 2026-12-18 14:34 UTC.
 
 | check | a | b | agree when | tt | ss | ff |
 |---|---|---|---|---|---|---|
@@ -104,8 +104,8 @@ Run: pre.json: `um build lab3_cap_array --datasheet datasheets/lab3_cap_array.md
 | fc_err_step: the worst cut-off error over the settings: the AC sweep's against the step's | settings.fc_err | step.fc_err_step | within 0.5000 % | 2.4091 % / 2.5963 % | -1.8981 % / -2.0367 % | 3.8081 % / 4.0352 % |
 | c_msb_charge: the capacitance at code 256 (bit 8 alone, 256 units each side, and what the off bits add): AC at cap_f (Im Y / omega) against the charge of a step | array.c_code_256_f | array_tran.c_tran_code_256 | ratio within 1.01, same sign | 13.677 pF / 13.686 pF | 15.817 pF / 15.828 pF | 11.734 pF / 11.729 pF |
 | c_code32_charge: the capacitance at code 32 (bit 5 alone): AC against the charge of a step | array.c_code_32_f | array_tran.c_tran_code_32 | ratio within 1.01, same sign | 1.787 pF / 1.786 pF | 2.063 pF / 2.063 pF | 1.539 pF / 1.539 pF |
-| iip3x_no_cb: IIP3 without the bypass: the single-level formula against the power sweep's extrapolation | iip3.iip3_no_cb_dbm | iip3.iip3x_no_cb_dbm | within 1.50 dBm | 42.71 dBm / 43.71 dBm | 43.79 dBm / 44.65 dBm | 42.70 dBm / 43.86 dBm |
-| iip3x_cb: IIP3 with the bypass: the single-level formula against the power sweep's extrapolation | iip3.iip3_cb_dbm | iip3.iip3x_cb_dbm | within 1.50 dBm | 57.20 dBm / 57.90 dBm | 54.03 dBm / 54.51 dBm | 58.34 dBm / 58.81 dBm |
+| iip3x_no_cb: IIP3 without the bypass: the single-level formula against the power sweep's extrapolation | iip3.iip3_no_cb_dbm | iip3.iip3x_no_cb_dbm | within 1.50 dBm | 42.54 dBm / 43.49 dBm | 42.74 dBm / 43.98 dBm | 42.67 dBm / 43.71 dBm |
+| iip3x_cb: IIP3 with the bypass: the single-level formula against the power sweep's extrapolation | iip3.iip3_cb_dbm | iip3.iip3x_cb_dbm | within 1.50 dBm | 57.13 dBm / 56.78 dBm | 54.02 dBm / 53.44 dBm | 58.49 dBm / 57.45 dBm |
 | cb_holds_the_node: bit 0's off node with the bypass on against the outputs' common mode at rest (the floating bench) | floating.vx0_cb | floating.vcm_out | within 20.000 mV | 900.980 mV / 900.980 mV | 901.404 mV / 901.404 mV | 902.112 mV / 902.112 mV |
 | unit_ratio_pelgrom: unit ratio sigma (bit 1 over twice bit 0, both sides): Monte Carlo against Pelgrom on the kit's 0.47 % um for those units | array_mc.unit_ratio.sigma | estimate.unit_ratio_pelgrom | ratio within 1.6, same sign | 0.0937 % / 0.0790 % | | |
 
@@ -113,7 +113,7 @@ Run: pre.json: `um build lab3_cap_array --datasheet datasheets/lab3_cap_array.md
 
 The sizing code's hand model (crates/cells) against the pre-layout benches; signed figures keep their signs.
 
-Run: pre.json: `um build lab3_cap_array --datasheet datasheets/lab3_cap_array.md` at a7e6ed7, 2026-12-18 14:03 UTC.
+Run: pre.json: `um build lab3_cap_array --datasheet datasheets/lab3_cap_array.md` at 2db7031, 2026-12-18 14:34 UTC.
 
 | row | corner | hand | simulated | simulated against hand (ratio, or difference in dB and deg) |
 |---|---|---|---|---|
@@ -147,7 +147,7 @@ Section: Rin = R = 16 units of res_high_po 1.41 x 3.67 um (17969.9 ohm at tt, 27
 
 The capacitor-bypass switches (the baseband LPF paper's section 3, Fig. 5b): per bit and side an nfet_01v8 of 1 / 0.15 um from the bit's node to the output its capacitor hangs on, its gate NOR(d<i>, not cb_en) (static CMOS, nfets 0.42 / 0.15 um, pfets 1 / 0.15 um): on while the bit is off and cb_en high. The array without them (the paper's Fig. 5a) is the second reference, build/lab3_cap_array/lab3_cap_array_nocb.spice (crates/flow/tests/lab3_cb.rs grades it on the iip3 bench: it reads as cb_en low).
 
-IIP3 against the baseband LPF paper (rows iip3_no_cb, iip3_cb, iip3_cb_gain: compared with its 32 dBm, 47 dBm and 15 dB, section 3, section 6 and Table 1, never graded). Method (benches/lab3_cap_array/iip3.sp, its head; the table's iip3_* params): the paper's conditions, the 1.5 MHz setting at 0 dB gain, two equal differential tones at 0.4 and 0.5 MHz, each tone's power that of its peak amplitude into 50 ohm; ngspice's fft of the differential output with a rectangular window on a coherent record (two periods of f2 - f1, 20 us, after 2 us of settling; 512 samples in CI's and make's short form, 1024 in the full form; 50 kHz resolution, the bins between the multiples of 0.1 MHz the floor); three levels, -8, -4.5 and -1 dBm per tone (five in the full form); method 1, the single-level formula Pin + (P(tone) - P(product)) / 2 on the worse side at the upper level of the highest adjacent pair whose products (the two sides' mean) rise 3 dB per dB within 0.7 and stand 20 dB over the floor, the tones 1 within 0.05 (shown: the level, the slope, the floor margin); method 2, the power sweep's extrapolation, lines of slope 1 and 3 fitted to every level up to method 1's, against it within 1.5 dB (checks iip3x_no_cb, iip3x_cb). The floating bench (shown beside: bit 0's and bit 8's off nodes at rest, bit 0's at its lowest under the highest level, its off switch's current) says why: without the bypass the node rests at 0.1 to 0.4 V and swings below 0 V, where the switch's current grows exponentially (the paper's eq. 6); with it the node rests at the outputs' common mode.
+IIP3 against the baseband LPF paper (rows iip3_no_cb, iip3_cb, iip3_cb_gain: compared with its 32 dBm, 47 dBm and 15 dB, section 3, section 6 and Table 1, never graded). Method (benches/lab3_cap_array/iip3.sp, its head; the table's iip3_* params): the paper's conditions, the 1.5 MHz setting at 0 dB gain, two equal differential tones at 0.4 and 0.5 MHz, each tone's power that of its peak amplitude into 50 ohm; ngspice's fft of the differential output with a rectangular window on a coherent record (two periods of f2 - f1, 20 us, after 2 us of settling; 256 samples in CI's and make's short form, 512 in the full form; 50 kHz resolution, the bins between the multiples of 0.1 MHz the floor); three levels, -8, -4.5 and -1 dBm per tone (five in the full form); method 1, the single-level formula Pin + (P(tone) - P(product)) / 2 on the worse side at the upper level of the highest adjacent pair whose products (the two sides' mean) rise 3 dB per dB within 0.7 and stand 20 dB over the floor, the tones 1 within 0.05 (shown: the level, the slope, the floor margin); method 2, the power sweep's extrapolation, lines of slope 1 and 3 fitted to every level up to method 1's, against it within 1.5 dB (checks iip3x_no_cb, iip3x_cb). The floating bench (shown beside: bit 0's and bit 8's off nodes at rest, bit 0's at its lowest under the highest level, its off switch's current) says why: without the bypass the node rests at 0.1 to 0.4 V and swings below 0 V, where the switch's current grows exponentially (the paper's eq. 6); with it the node rests at the outputs' common mode.
 
 ## Milestone: lab 3: capacitor array, schematic
 
