@@ -139,10 +139,14 @@ against the mean), 0.4 to 1.0 dB with it.
 | products' slope there, without / with | 3.05 / 3.20 | 3.67 / 2.79 | 3.28 / 3.16 | |
 | products over the floor at the pair's lower level, dB | 52.9 / 49.8 | 56.0 / 35.3 | 53.6 / 47.7 | |
 
-The 512-sample record of the full form gave the same figures within
-0.2 dB where it was run (the tt deck by hand, and at a7e6ed7 through
-`um build`, with 512 samples then in the short form: 42.71, 43.79 and
-42.70 dBm without the bypass, 57.20, 54.03 and 58.34 with it).
+With 512 samples (`um build` at a7e6ed7, when the short form had them)
+the figures were 42.71, 43.79 and 42.70 dBm without the bypass and 57.20,
+54.03 and 58.34 dBm with it: within 0.2 dB but at ss without the bypass,
+where that run read its intercept from the pair below (-8 to -4.5 dBm,
+43.79 dBm) and this one's products rise 3.67:1 from -4.5 to -1 dBm,
+within 0.7, so it reads it a level higher (42.74 dBm). The slope's
+tolerance decides the level there, and the figure moves by about 1 dB
+with it.
 
 Compared, never graded. Ours sit some 10 dB above the paper's (a 1.8 V
 supply against its 1.2 V, lab1_ota's loop gain at 0.5 MHz); the
