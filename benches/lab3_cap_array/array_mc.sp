@@ -1,8 +1,8 @@
 * ports: vdd vss ibias inp inn outp outn vcmref d0 d1 d2 d3 d4 d5 d6 d7 d8 cb_en
 * lab3_cap_array bench array_mc: local-mismatch Monte Carlo of the array
-* bench in one ngspice process (the corner's _mm section, every device's
-* draws keyed to it: benches/README.md, "The mismatch Monte Carlo"), fixed seed, at tt: the same draws as
-* settings_mc.sp (the same seed, the same keyed draws). Per draw k, as
+* bench in one ngspice process (the corner's _mm section, every device
+* drawn at each draw, keyed to its name and the table's seed), at tt: the
+* same draws as settings_mc.sp. Per draw k, as
 * the array bench (each bit's capacitance Im Y / omega at {{CAP_F}} Hz less
 * code 0's, the codes put on the code pins by `alter`):
 *   draw.dnl_lsb.<k>     the array's largest DNL magnitude, signed

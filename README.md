@@ -93,9 +93,25 @@ Status:
   confirmed at lab 3's milestone, `specs/milestones/lab3_cap_array.toml`).
   The student kit (`labs/lab3/`) and the checker, proved on
   `tests/cases/lab3/` (switches too small, a bit mis-weighted, each
-  binding row just past its limit on each side). Part 2 (the
-  capacitor-bypass switches and the IIP3 rows) is pending and stands in
-  `make unmet`;
+  binding row just past its limit on each side). Part 2: the
+  capacitor-bypass switches of the paper's Fig. 5b on `cb_en` (per bit and
+  side an nfet from the off bit's node to its capacitor's output, gate
+  NOR(d<i>, not cb_en)), the array without them as a second reference
+  (`lab3_cap_array_nocb.spice`, Fig. 5a); the in-band IIP3 from a two-tone
+  transient at the paper's conditions (ngspice's fft on a coherent record,
+  rectangular window, the intercept where the products rise 3:1, a power
+  sweep beside it), compared with the paper and never graded: 42.5, 42.7
+  and 42.7 dBm without the bypass, 57.1, 54.0 and 58.5 dBm with it, 14.6,
+  11.3 and 15.8 dB between, at tt, ss and ff, against the paper's 32, 47
+  and 15; the floating bench shows why (the off node rests at 15 to 240 mV
+  without the bypass and swings below 0 V, at the outputs' common mode
+  with it) (`um build lab3_cap_array` at 2db7031; the method,
+  its accuracy and cost in `benches/lab3_cap_array/README.md`); the
+  array inside the lab 2 filter, `lab3_filter` (its own table, lab 2's
+  3 % cut-off limit at 0.3 and 3.6 MHz): met at both, the least margin
+  1.18 points at ss at 3.6 MHz (`um build lab3_filter` at a7e6ed7), its
+  Monte Carlo row not built; lab 2's ripple and stopband, shown beside,
+  miss with the arrays in (1.2 to 2.4 dB, 20.6 dB at twice 0.3 MHz);
 - labs 4 and 5 and the whole-filter tile at stage `planned`: their tables
   (`lab4_gain_array`, `lab5_aft`, `filter_tile`) hold every row the requirements ask for, with the
   requirements' figures or a hand analysis stated in the table, and the items
@@ -656,16 +672,16 @@ change places.
 | `crates/filter` | lab 2's synthesis: the Chebyshev prototype, the Tow-Thomas mapping, whole kit units for every cut-off setting, pre-distortion for a one-pole OTA, the DC noise gains |
 | `crates/layout` | geometry, devices (`Mos`, `GuardRing`, `MimCap`, `PolyRes`), the placement layer (`place`: patterns ABBA, ABBA over BAAB, N interdigitated, dummies at the ends or around; rows and arrays of any device; a ring around a group; mirrored halves), GDS (gds21) and LEF (lef21) writers |
 | `crates/netlist` | SPICE: typed devices out; in, a reader as ngspice reads (`lex`, `expr`), the kit's terms read from its files, and admission of a netlist for grading (flat, numbers) |
-| `crates/cells` | cell descriptions: sizing (gm/ID), devices and placement; one description writes SPICE, GDS and LEF (`ota5t`, `lab1_ota`, the test cells `nquad`, `mim_pair`, `hpo_pair`); `lab2_biquads` writes its schematic only |
+| `crates/cells` | cell descriptions: sizing (gm/ID), devices and placement; one description writes SPICE, GDS and LEF (`ota5t`, `lab1_ota`, the test cells `nquad`, `mim_pair`, `hpo_pair`); `lab2_biquads`, `lab3_cap_array` (with its array without the bypass) and `lab3_filter` (lab 2's filter with lab 3's arrays) write their schematics only |
 | `crates/sim` | ngspice runs of the benches a table names: one run folder per worker, its own `.spiceinit`, benches filled in, figures, draws and estimates |
 | `crates/signoff` | KLayout and Magic DRC, Magic extraction, netgen LVS, the layout check, the LEF check; Tcl beside it |
 | `crates/checker` | `umcheck`: grades a netlist against a spec table |
 | `crates/plots` | the datasheets' pictures: a figure as data (curves, histograms, limit lines, marks) drawn to PNG by plotters |
 | `crates/flow` | `um`: the reference flow, datasheet, PVT sweep, unmet list and the requirements' checklist |
-| `benches/` | ngspice decks, one folder per block (`ota5t`, `lab1_ota`, `lab2_biquads`, `nquad`, `mim_pair`, `hpo_pair`), and `gmid/` (the sweep bench and its tables) |
+| `benches/` | ngspice decks, one folder per block (`ota5t`, `lab1_ota`, `lab2_biquads`, `lab3_cap_array`, `lab3_filter`, `nquad`, `mim_pair`, `hpo_pair`), and `gmid/` (the sweep bench and its tables) |
 | `specs/` | one spec table per block: limit, sense, unit, binding, stretch or compared, the requirements' figure, a reason if revised or added, the bench and key of each row (and its sweep), the cross-checks, the items not rows with the test that proves each; `specs/requirements.toml` the checklist from the requirements to the tables; `specs/milestones/` the frozen copies |
 | `datasheets/` | one datasheet per block, written by `make` |
-| `tests/cases/` | inputs the project writes: student netlists with their expected grade; `hostile/`, 76 unusual, broken and crafted netlists with their outcomes in `manifest.toml` (grade, fail, refuse before any run); `lab1/`, fully differential OTAs designed apart from lab1_ota (other topologies, each with its two planted faults; one that latches on a plain supply ramp; two whose differential slew differs between its edges by design, one slower rising, one slower falling; one whose output common mode moves 0.4 V under a large differential signal), their expected grades in `manifest.toml`; `misses.toml`, the known misses (test cases whose outcome differs from their expectation today, with reason and date; printed by CI); `xschem/`, the project's own xschem schematic of ota5t that the stock netlists are written from; no large extracted netlist: `crates/flow/tests/extracted_large.rs` makes one at test time (`crates/sim/src/rc_ladder.rs`: 6,000 R, 700 C, a few small negative C) from ota5t's C-only extraction and grades it against that |
+| `tests/cases/` | inputs the project writes: student netlists with their expected grade; `hostile/`, 76 unusual, broken and crafted netlists with their outcomes in `manifest.toml` (grade, fail, refuse before any run); `lab1/`, fully differential OTAs designed apart from lab1_ota (other topologies, each with its two planted faults; one that latches on a plain supply ramp; two whose differential slew differs between its edges by design, one slower rising, one slower falling; one whose output common mode moves 0.4 V under a large differential signal), their expected grades in `manifest.toml`; `lab3/` and `lab3_filter/`, lab 3's cases as patches on copies of its references (the IIP3 cases held to bounds on their compared rows, the filter's cut-off rows just past their limit each side); `misses.toml`, the known misses (test cases whose outcome differs from their expectation today, with reason and date; printed by CI); `xschem/`, the project's own xschem schematic of ota5t that the stock netlists are written from; no large extracted netlist: `crates/flow/tests/extracted_large.rs` makes one at test time (`crates/sim/src/rc_ladder.rs`: 6,000 R, 700 C, a few small negative C) from ota5t's C-only extraction and grades it against that |
 | `tests/faults/` | the planted faults, each a DELIBERATE TEST BUG file (sed script, KLayout script or source diff) applied to a copy of a built block, and `manifest.toml`, their fixed list with the gate and verdict of each (see "Planted faults") |
 | `tests/fixtures/` | files taken from elsewhere: `requirements.txt`, the requirements as given |
 | `labs/` | student templates |
