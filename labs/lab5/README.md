@@ -1,0 +1,58 @@
+# Lab 5: automatic frequency tuning (the analog half)
+
+The RC-against-clock-period loop of the baseband LPF paper (section 5,
+Fig. 8, eqs. 9 and 10): a replica resistor sets I1 = Vref / R, a current
+mirror charges the tuning capacitor array with I2 = I1 for exactly one
+clock period, and a dynamic comparator tells whether the capacitor's
+voltage passed Vref. The 6-bit search that sets the array's code is
+written in Verilog (the digital half) and drives this subcircuit's phase
+and code inputs; the table is `specs/lab5_aft.toml`.
+
+## The analog half's subcircuit
+
+    .subckt lab5_aft_analog vdd vss ibias vref clk s0 s1 s2 t0 t1 t2 t3 t4 t5 vcap cmp
+
+Kit devices only. The ports, in this order:
+
+| port | direction | meaning and timing |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.8 V (1.62 V at ss, 1.98 V at ff) and ground |
+| `ibias` | in | 20 uA into the pin (to a diode-connected nfet inside): the replica's amplifier |
+| `vref` | in | the reference, 0.6 V: the replica resistor's voltage and the comparator's reference input |
+| `clk` | in | the reference clock, period 1 us (the RC the loop tunes to); the comparator evaluates on its falling edge during a compare phase |
+| `s0` | in, from the search | S0, discharge: while high, the capacitor's top plate (`vcap`) is shorted to `vss` |
+| `s1` | in, from the search | S1, charge: while high, the mirror's current I2 flows into the capacitor; while low it is steered to `vss` (the mirror stays on). Its high time is the charge interval: it must rise on one rising edge of `clk` and fall on the next, exactly one period |
+| `s2` | in, from the search | S2, compare: while high, `vcap` is connected to the comparator's input (while low that input is held at `vref`) |
+| `t0` .. `t5` | in, from the search | the 6-bit tuning code, `t5` the MSB: the array's capacitance is C = (NF + code) x Cu (NF fixed units and the code's units, the figures in `crates/cells/src/lab5_aft`); a code bit high switches its units in |
+| `vcap` | out (test point) | the capacitor's top plate; benches may observe it, and the comparator benches drive it (with `s0`, `s1` low and `s2` high) |
+| `cmp` | out, to the search | the comparator's decision: high when `vcap` was above `vref` at the decision (the capacitor charged past Vref: RC below the period, so the search should add capacitance: raise the code) |
+
+Logic levels are `vss` and `vdd`. Every input but `ibias` and `vref` is a
+logic input: a gate, no load to speak of.
+
+### One comparison, three clock periods
+
+The search changes `s0`, `s1`, `s2` and `t0` .. `t5` only at rising
+edges of `clk`, one phase per period, in this order:
+
+1. reset: `s0` high for one period (the code may change at its start;
+   the capacitor is empty when it ends);
+2. charge: `s1` high for exactly one period, `s0` and `s2` low, the
+   code held: the capacitor charges to Vcap = I2 T / C (eq. 9);
+3. compare: `s2` high for one period, the code held. While `clk` is high
+   (the first half) the comparator is in reset; on the falling edge of
+   `clk` it evaluates (inside: evaluate = `s2` and not `clk`). Its
+   decision reaches `cmp` within the table's cmp_delay (10 ns) of that
+   falling edge and is held there by the output latch (the comparator's
+   reset does not disturb it) until the next compare's decision. The
+   search samples `cmp` on the rising edge of `clk` that ends the compare
+   phase, half a period after the decision began: a decision not resolved
+   by then is a fail, never a guess.
+
+At the flip point of eq. 10, RC = T: for codes below it `cmp` reads 1,
+from it on 0.
+
+The phases are the search's to make (the digital half), as is the count
+of periods per comparison; the analog half makes only the comparator's
+evaluate clock from `clk` and `s2`, so that every decision starts on a
+falling edge of the reference clock.
