@@ -52,6 +52,16 @@ edges of `clk`, one phase per period, in this order:
 At the flip point of eq. 10, RC = T: for codes below it `cmp` reads 1,
 from it on 0.
 
+Two things the search must keep (the benches keep them too):
+
+- `s2` low for at least one period before the first compare and between
+  any two compares (the reset and the charge give two): the comparator's
+  reference input sits on a hold capacitor that is charged to `vref`
+  while `s2` is low;
+- the code changes only at the start of a reset phase (never while `s1`
+  or `s2` is high); an off bit's units keep their own charge, so the
+  code may change whatever `vcap` holds then.
+
 The phases are the search's to make (the digital half), as is the count
 of periods per comparison; the analog half makes only the comparator's
 evaluate clock from `clk` and `s2`, so that every decision starts on a
