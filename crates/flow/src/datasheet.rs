@@ -107,6 +107,7 @@ pub fn hand_rows(block: &str) -> Vec<HandRow> {
             v
         }
         "lab3_cap_array" => lab3_hand_rows(),
+        "lab5_aft" => vec![HandRow { row: "cmp_offset", corner: "mc", hand: cells::lab5_aft::offset_sigma_pelgrom(&cells::lab5_aft::Sizing::design()) }],
         _ => Vec::new(),
     }
 }
@@ -146,6 +147,7 @@ pub fn hand_notes(block: &str) -> Vec<String> {
         }
         "lab2_biquads" => lab2_notes(),
         "lab3_cap_array" => lab3_notes(),
+        "lab5_aft" => lab5_notes(),
         _ => Vec::new(),
     }
 }
@@ -209,6 +211,31 @@ fn lab3_notes() -> Vec<String> {
             a::unit_sigma_pelgrom() * 100.0, a::unit_sigma_pelgrom() * 0.75f64.sqrt() * 100.0, a::msb_step_sigma_lsb()
         ),
         format!("The twelve settings (crates/cells/src/lab3_cap_array::settings_table; the codes are lab 2's synthesis's, biquad 2's capacitor units, crates/filter::settings_table):\n\n{}", a::settings_table().trim_end()),
+    ]
+}
+
+/// Lab 5's notes (crates/cells/src/lab5_aft): the analog half's design
+/// and eq. 10's flip point at each corner with the kit's R and C there.
+fn lab5_notes() -> Vec<String> {
+    use cells::lab5_aft as a;
+    use kit::Process::*;
+    let s = a::Sizing::design();
+    let (lo, hi) = a::range();
+    let mut t = String::from("| corner | R (kohm) | Cu (fF) | eq. 10's flip point (code) | its first low code |\n|---|---|---|---|---|\n");
+    for (c, p, temp) in [("tt", Tt, 27.0), ("ss", Ss, 125.0), ("ff", Ff, -40.0)] {
+        let cu = kit::models::mim_farads_at(p, filter::UNIT.cap_w_um, filter::UNIT.cap_l_um);
+        t.push_str(&format!("| {c} | {:.2} | {:.2} | {:.2} | {} |\n", a::r_at(p, temp) / 1e3, cu * 1e15, a::flip_point_eq10(p, temp), a::flip_code_eq10(p, temp)));
+    }
+    vec![
+        format!(
+            "The analog half (the baseband LPF paper's section 5, Fig. 8): I1 = Vref / R = {:.3} uA from {} units of res_high_po {} x {} um, mirrored 1:1 into C = ({} + code) units of 5 x 5 um MIM for one period (eq. 9); the array reaches R C from {:.3} to {:.3} of the period at tt. Eq. 10 (R C = T) puts the flip at code {} at tt, 27 C; with the kit's R and C at each corner (the fets' corner moves the resistor's poly CD, the temperature its tempco; the table's corners keep the passives nominal):",
+            a::i_charge() * 1e6, a::N_R, a::R_UNIT_W, netlist::um(a::r_unit_len()), a::NF, lo, hi, a::K_TT
+        ),
+        t.trim_end().to_string(),
+        format!(
+            "Offset by Pelgrom on the pfet input pair ({} fingers of {} / {} um, the kit's A_VT {:.3} mV um): {:.3} mV; the latch's pairs and S2 with its twin S2R ({} / {} um: the kickback flows through their on-resistance) add to it, which the Monte Carlo's figure holds beside Pelgrom's.",
+            s.cmp_in.fingers, s.cmp_in.w_um, s.cmp_in.l_um, kit::models::AVT_PFET * 1e3, a::offset_sigma_pelgrom(&s) * 1e3, s.s2_switch.total_w(), s.s2_switch.l_um
+        ),
     ]
 }
 

@@ -18,7 +18,7 @@ use std::path::{Path, PathBuf};
 use std::time::Instant;
 
 /// Blocks that have a reference circuit (a generator in `cells`).
-pub const CELLS: &[&str] = &["ota5t", "lab1_ota", "nquad", "mim_pair", "hpo_pair", "lab2_biquads", "lab3_cap_array"];
+pub const CELLS: &[&str] = &["ota5t", "lab1_ota", "nquad", "mim_pair", "hpo_pair", "lab2_biquads", "lab3_cap_array", "lab5_aft"];
 /// Of those, the ones laid out (a GDS and a LEF besides the schematic).
 pub const LAID_OUT: &[&str] = &["ota5t", "lab1_ota", "nquad", "mim_pair", "hpo_pair"];
 
@@ -57,6 +57,8 @@ pub fn views(block: &str, dir: &Path) -> Result<()> {
         // schematic only: labs 2 and 3 are not laid out
         "lab2_biquads" => cells::lab2_biquads::Lab2Biquads::new().write_views(dir),
         "lab3_cap_array" => cells::lab3_cap_array::Lab3CapArray::new().write_views(dir),
+        // lab 5's analog half (the search is Verilog, outside it)
+        "lab5_aft" => cells::lab5_aft::Lab5AftAnalog::new().write_views(dir),
         _ => bail!("no generator for block {block}; known: {}", CELLS.join(", ")),
     }
 }
