@@ -74,17 +74,18 @@ let hi = 0
 let lov = 0
 let hiv = 0
 let step = 0
-let i = 0
-dowhile i < {{SEARCH_BITS}}
-  if floor({{CMP_CODE}} / 2^i) % 2 = 1
-    alter vt$&i dc = {{VDD}}
-  end
-  let i = i + 1
-end
 {{MC_DRAWS}}
 let k = 0
 dowhile k < {{MC_RUNS}}
   {{MC_DRAW}}
+  $ the draw's reset puts the deck's own values back: the code again
+  let i = 0
+  dowhile i < {{SEARCH_BITS}}
+    if floor({{CMP_CODE}} / 2^i) % 2 = 1
+      alter vt$&i dc = {{VDD}}
+    end
+    let i = i + 1
+  end
   let bad = 0
   let lo = -{{MC_SPAN}}
     let hi = {{MC_SPAN}}

@@ -32,3 +32,8 @@ found = "2026-12-18, lab 2 part 2 (the noise bench's first run)"
 test = "lab1_layout::monte_carlo_rows_keep_the_goal_margin_after_extraction"
 reason = "with every device's draws keyed to its name (crates/sim/src/mismatch.rs, table seed 42), the offset sigma of lab1_ota's R+C netlist reads 931.8 uV over the table's 30 draws: the limit (1 mV) is met, the design's 10 % goal is not (6.8 %). The same draws' 300-draw sigma is 742.0 uV (25.8 % margin; umcheck --extracted --mc-runs 300 on build/lab1_ota/lab1_ota.pex.spice at f7fbbbd), Pelgrom at the tt op point 687.7 uV, and the pre-layout 300-draw sigma 680.1 uV: the 30-draw figure is a high sample of a statistic that scatters by 13 %, more than the goal's band (ngspice's own draws had read 630.8 uV). Left for the table's owner: judge a Monte Carlo row's goal on the full count, or take the 30-draw figure as it reads."
 found = "2026-12-18, the keyed Monte Carlo's first build of lab1_ota (f7fbbbd)"
+
+[[miss]]
+case = "lab5/input_two_fingers_short.patch"
+reason = "expected to fail cmp_offset_sys at every corner; it fails at tt and ff (trip point 2.51 and 3.18 mV from vref against 1 mV) and passes at ss (0.90 mV; the reference's own is 0.79 mV there): at ss, 125 C, 1.62 V the narrower device moves the trip point by about 0.1 mV where it moves it by about 2 mV at tt. The grade fails (two corners past the limit), so the fault is caught; the case's every-corner expectation, written from lab 1's, is not met at ss. Left as written: why the slow corner hardly sees a 25 % narrower input device (the comparator's trip point there is set more by its kickback onto the two hold capacitors than by the pair's currents) is not analysed yet."
+found = "2026-12-18, lab 5 part 1 (crates/flow/tests/lab5_cases.rs, its first run)"
