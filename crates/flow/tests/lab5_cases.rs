@@ -98,6 +98,14 @@ fn judge(t: &SpecTable, c: &Case, r: &checker::Report) -> Result<(), String> {
         let row = t.row(id).unwrap();
         let gs: Vec<&spec::Grade> = r.grades.iter().filter(|g| &g.row == id).collect();
         let want = if row.over == Over::MonteCarlo { 1 } else { t.corners.len() };
+        if c.expect == "no_figure" {
+            // a comparator that never decides: no figure anywhere, each a
+            // fail (never a guess, never a pass)
+            if gs.len() != want || gs.iter().any(|g| g.value.is_some() || g.pass) {
+                miss.push(format!("{id}: {:?}", gs.iter().map(|g| (&g.corner, g.value, g.pass)).collect::<Vec<_>>()));
+            }
+            continue;
+        }
         if gs.len() != want || gs.iter().any(|g| g.value.is_none()) {
             // a simulator's reason is never a grade
             miss.push(format!("{id}: not measured everywhere ({:?})", gs.iter().map(|g| (&g.corner, g.value, &g.note)).collect::<Vec<_>>()));
@@ -108,7 +116,7 @@ fn judge(t: &SpecTable, c: &Case, r: &checker::Report) -> Result<(), String> {
             "pass" => gs.iter().all(|g| g.pass),
             "fail" if c.worst_only => !worst.pass,
             "fail" => gs.iter().all(|g| !g.pass),
-            e => panic!("{}: expect is pass or fail, not {e}", c.file),
+            e => panic!("{}: expect is pass, fail or no_figure, not {e}", c.file),
         };
         if !ok {
             miss.push(format!("{id}: {}", gs.iter().map(|g| format!("{} {:.5} {}", g.corner, g.value.unwrap(), if g.pass { "pass" } else { "FAIL" })).collect::<Vec<_>>().join(", ")));

@@ -12,7 +12,9 @@
 #             lines say what it breaks and which rows must catch it)
 #   rows      the rows graded (empty: every binding row)
 #   expect    pass: every row graded passes at every corner; fail: every row
-#             graded fails at every corner (the fault is physical at each)
+#             graded fails at every corner (the fault is physical at each);
+#             no_figure: every row graded gives no figure anywhere and fails
+#             (a comparator that never decides is a fail, never a guess)
 #   worst_only  fail: the row fails at its worst corner (the others may
 #             pass), for a case put just past the limit
 #   near      the worst corner's figure within this of the row's limit (a
@@ -73,3 +75,9 @@ rows = ["cmp_offset"]
 expect = "fail"
 near = 0.3e-3
 mc_runs = 6
+
+[[case]]
+file = "undecided.patch"
+what = "fault: the comparator's tail never on (its gate on vdd): no decision resolved, no figure, a fail at every corner"
+rows = ["cmp_delay", "cmp_offset_sys"]
+expect = "no_figure"
