@@ -3,7 +3,7 @@
 * local-mismatch draws, in one ngspice process (the corner's _mm section,
 * every device's draws keyed to it: benches/README.md, "The mismatch Monte
 * Carlo"), fixed seed, at tt. Per draw k, the comparator bench's trip
-* point (a preset, then the test in a window of half a clock period, vcap
+* point (a preset, then the test, each in a window of half a clock period, vcap
 * floating on the array at code {{CMP_CODE}}) by bisection over
 * +-{{MC_SPAN}} V in {{MC_STEPS}} steps, the bracket's ends each proved by
 * a resolved decision:
@@ -29,22 +29,22 @@ Vt3 t3 0 0
 Vt4 t4 0 0
 Vt5 t5 0 0
 .param tr={{T_EDGE}} w2={{PERIOD}}/2 vh={{VDD}} g={2*{{PERIOD}}}
-* the preset P: s2 up at 20 ns, clk down at 25 ns, both back at 45 ns;
-* the test T: s2 up two periods later (g, the reset and the charge of the
-* loop: the reference input's hold capacitor, refreshed then through its
-* small switch, settles from the preset's kickback as in the loop), clk
-* down 5 ns after, held low w2 (to the end)
-Vclk clk 0 pwl(0 {vh} 25n {vh} {25n+tr} 0 45n 0 {45n+tr} {vh} {50n+g} {vh} {50n+g+tr} 0)
-Vs2 s2 0 pwl(0 0 20n 0 {20n+tr} {vh} 45n {vh} {45n+tr} 0 {45n+g} 0 {45n+g+tr} {vh})
+* the preset P: s2 up at 20 ns, clk down at 25 ns, both back half a period
+* (w2) later; the test T: s2 up two periods after that (g, the reset and
+* the charge of the loop: the reference input's hold capacitor, refreshed
+* then through its small switch, settles from the preset's kickback as in
+* the loop), clk down 5 ns after, held low w2 (to the end)
+Vclk clk 0 pwl(0 {vh} 25n {vh} {25n+tr} 0 {25n+w2} 0 {25n+w2+tr} {vh} {30n+w2+g} {vh} {30n+w2+g+tr} 0)
+Vs2 s2 0 pwl(0 0 20n 0 {20n+tr} {vh} {25n+w2} {vh} {25n+w2+tr} 0 {25n+w2+g} 0 {25n+w2+g+tr} {vh})
 * vcap = vref + vt + vp w(t) (w 1 during the preset, 0 after), set through
 * an ideal switch that is open from 1 ns before s2 rises to 1 ns after it
 * falls: during a decision the capacitor floats on the array (code
 * {{CMP_CODE}}) and takes the comparator's kickback, as in the loop
-Vw w 0 pwl(0 1 55n 1 57n 0)
+Vw w 0 pwl(0 1 {35n+w2} 1 {37n+w2} 0)
 Vt vt 0 0
 Vp vp 0 {{PRESET}}
 Bc vsrc 0 v = v(vref) + v(vt) + v(vp) * v(w)
-Vctl ctl 0 pwl(0 1 19n 1 19.1n 0 46n 0 46.1n 1 {44n+g} 1 {44.1n+g} 0)
+Vctl ctl 0 pwl(0 1 19n 1 19.1n 0 {26n+w2} 0 {26.1n+w2} 1 {24n+w2+g} 1 {24.1n+w2+g} 0)
 Sw vcap vsrc ctl 0 swm
 .model swm sw(vt=0.5 vh=0 ron=1 roff=1e13)
 Ccmp cmp 0 {{CMP_LOAD}}
@@ -57,11 +57,11 @@ let w2 = {{PERIOD}} / 2
 let vtop = 0.9 * {{VDD}}
 let vbot = 0.1 * {{VDD}}
 let g = 2 * {{PERIOD}}
-let tstop = 50e-9 + g + w2
+let tstop = 30e-9 + 2 * w2 + g
 let tmax = {{TMAX}}
-let ta = 43e-9 + g
+let ta = 23e-9 + w2 + g
 let tend = tstop - 0.5e-9
-let te = 50e-9 + g + {{T_EDGE}} / 2
+let te = 30e-9 + w2 + g + {{T_EDGE}} / 2
 $ m: cmp after the preset, at the end of the test, the delay (-1: none)
 let m = vector(3) * 0 - 1
 let x = 0
