@@ -101,22 +101,24 @@ Status:
   the replica resistor (16 res_high_po units, 146.7 kohm) and its cascoded
   1:1 mirror charging C = (101 + code) MIM units for one clock period
   through S0 to S2 (the baseband LPF paper's section 5, Fig. 8, eq. 9), a
-  pfet-input StrongARM comparator with its SR output latch, its reference
-  input on a hold capacitor of the array's units so that its kickback
-  moves both inputs alike, in code a student reads
+  pfet-input StrongARM comparator with its outputs buffered into an SR
+  latch, its reference input on a hold capacitor of the array's units so
+  that its kickback moves both inputs alike, in code a student reads
   (`crates/cells/src/lab5_aft`); graded at tt, ss, ff and in the Monte
-  Carlo: the comparator's rows met, the offset sigma 1.068 mV against
+  Carlo: the comparator's rows met, the offset sigma 1.061 mV against
   2 mV (Pelgrom on the input pair 1.035 mV), the decision at 1 mV of
-  overdrive 1.93, 2.82, 1.16 ns against 10 ns, the systematic offset
-  0.58, 0.79, 0.64 mV against 1 mV (a row added at lab 5's milestone);
-  the code sweep flips 0.6 to 0.8 codes below eq. 10's point at every
-  corner (26.71, 20.39, 29.53 against 27.50, 21.18, 30.15; the tolerance
-  one code) (`datasheets/lab5_aft.md`, `um build lab5_aft` at d698625;
-  limits fixed at lab 5's milestone, `specs/milestones/lab5_aft.toml`).
-  The checker proved on `tests/cases/lab5/` (an input device two fingers
-  short, which fails at tt and ff and not at ss: a known miss; a tail too
-  small; a comparator that never decides; each row just past its limit).
-  The 6-bit search in Verilog and the loop's rows (part 2) are pending and
+  overdrive 1.90, 2.74, 1.14 ns against 10 ns, the systematic offset
+  0.56, 0.76, 0.63 mV against 1 mV (a row added at lab 5's milestone;
+  after a high decision the trip point lies 0.4 mV nearer zero, the ramp
+  bench's figure); the code sweep flips 0.6 to 0.8 codes below eq. 10's
+  point at every corner (26.71, 20.38, 29.53 against 27.50, 21.18, 30.15;
+  the tolerance one code) (`datasheets/lab5_aft.md`, `um build lab5_aft`
+  at d05f919; limits fixed at lab 5's milestone,
+  `specs/milestones/lab5_aft.toml`). The checker proved on
+  `tests/cases/lab5/` (an input device two fingers short, which fails at
+  tt and ff and not at ss: a known miss; a tail too small; a comparator
+  that never decides; each row just past its limit). The 6-bit search in
+  Verilog and the loop's rows (part 2) are pending and
   stand in `make unmet`, and so does the student template;
 - lab 4 and the whole-filter tile at stage `planned`: their tables
   (`lab4_gain_array`, `filter_tile`) hold every row the requirements ask for, with the
