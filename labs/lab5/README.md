@@ -66,3 +66,23 @@ The phases are the search's to make (the digital half), as is the count
 of periods per comparison; the analog half makes only the comparator's
 evaluate clock from `clk` and `s2`, so that every decision starts on a
 falling edge of the reference clock.
+
+## What the analog half gives the search
+
+Figures of `um build lab5_aft` at d05f919 (`datasheets/lab5_aft.md`):
+
+- the decision reaches `cmp` 1.90, 2.74 and 1.14 ns after `clk` falls at
+  tt, ss and ff (1 mV of overdrive), far inside the half period the search
+  waits;
+- the comparator's trip point, referred to `vcap`, is 0.56, 0.76 and
+  0.63 mV below `vref` after a low decision and 0.4 mV nearer `vref`
+  after a high one (the ramp bench); its mismatch sigma is 1.06 mV
+  (30 draws at tt);
+- with the code held, `cmp` reads 1 below code 27, 21 and 30 at tt, ss and
+  ff and 0 from there on; eq. 10 with the kit's R and C puts the flip at
+  27.50, 21.18 and 30.15 (the circuit's lies 0.6 to 0.8 codes lower: the
+  switches' and the comparator's capacitance on `vcap` that eq. 9 leaves
+  out);
+- the array reaches R C from 0.786 to 1.276 of the period at tt (one code
+  is 0.78 % of R C), so the requirements' +-20 % spread lands inside the
+  code range at every corner.
