@@ -84,5 +84,10 @@ Figures of `um build lab5_aft` at d05f919 (`datasheets/lab5_aft.md`):
   switches' and the comparator's capacitance on `vcap` that eq. 9 leaves
   out);
 - the array reaches R C from 0.786 to 1.276 of the period at tt (one code
-  is 0.78 % of R C), so the requirements' +-20 % spread lands inside the
-  code range at every corner.
+  is 0.78 % of R C). By eq. 10 with the kit's R and C, the requirements'
+  +-20 % spread lands inside the code range at every corner, with under a
+  code to spare at its ends (ff with -20 %: 0.07 of a code; ss with
+  +20 %: 0.8 of a code, which the circuit's flip, 0.6 to 0.8 codes below
+  eq. 10's, nearly takes): there the search ends on code 63 or 0, a step
+  or less from R C = T (crates/cells/src/lab5_aft::range,
+  crates/flow/tests/lab5.rs::analog_half_is_the_hand_design).
