@@ -35,5 +35,5 @@ found = "2026-12-18, the keyed Monte Carlo's first build of lab1_ota (f7fbbbd)"
 
 [[miss]]
 case = "lab5/input_two_fingers_short.patch"
-reason = "expected to fail cmp_offset_sys at every corner; it fails at tt and ff (trip point 2.51 and 3.18 mV from vref against 1 mV) and passes at ss (0.90 mV; the reference's own is 0.76 mV there): at ss, 125 C, 1.62 V the narrower device moves the trip point by about 0.1 mV where it moves it by about 2 mV at tt. The grade fails (two corners past the limit), so the fault is caught; the case's every-corner expectation, written from lab 1's, is not met at ss. Left as written: why the slow corner hardly sees a 25 % narrower input device (the comparator's trip point there is set more by its kickback onto the two hold capacitors than by the pair's currents) is not analysed yet."
+reason = "expected to fail cmp_offset_sys at every corner; it fails at tt and ff (trip point 2.50 and 3.17 mV from vref against 1 mV) and passes at ss (0.86 mV; the reference's own is 0.76 mV there): at ss, 125 C, 1.62 V the narrower device moves the trip point by about 0.1 mV where it moves it by about 2 mV at tt. The grade fails (two corners past the limit), so the fault is caught; the case's every-corner expectation, written from lab 1's, is not met at ss. Left as written: why the slow corner hardly sees a 25 % narrower input device (the comparator's trip point there is set more by its kickback onto the two hold capacitors than by the pair's currents) is not analysed yet."
 found = "2026-12-18, lab 5 part 1 (cargo test -p flow --test lab5_cases, its first run at 47f6242; the figures as at 5a9da7f)"
