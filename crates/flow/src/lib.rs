@@ -725,6 +725,30 @@ pub fn lab3_xschem_views(t: &SpecTable) -> Result<Vec<(&'static str, String)>> {
     Ok(vec![("lab3_cap_array_template.sch", cells::lab1_ota::xschem::template_of(title, &note.join("\n"), &pins))])
 }
 
+/// Lab 5's xschem template (labs/lab5/lab5_aft_analog_template.sch): the
+/// table's ports as pins and the SPICE template's note, no device; the
+/// student places the kit's devices, named as the SPICE template names them.
+pub fn lab5_xschem_views(t: &SpecTable) -> Result<Vec<(&'static str, String)>> {
+    let spice = repo_root().join("labs/lab5/lab5_aft_analog_template.spice");
+    let text = std::fs::read_to_string(&spice).with_context(|| format!("cannot read {}", spice.display()))?;
+    let note: Vec<&str> = text.lines().take_while(|l| !l.starts_with(".subckt")).map(|l| l.strip_prefix("* ").or(l.strip_prefix('*')).unwrap_or(l)).collect();
+    let pins: Vec<(&str, &str)> = t
+        .block
+        .ports
+        .iter()
+        .map(|p| {
+            let sym = match p.as_str() {
+                "vdd" | "vss" => "iopin",
+                "cmp" | "vcap" => "opin",
+                _ => "ipin",
+            };
+            (p.as_str(), sym)
+        })
+        .collect();
+    let title = "lab5_aft_analog: the analog half of lab 5's tuning loop. Copy this file to lab5_aft_analog.sch (labs/lab5/README.md), place the kit's resistors, MIM capacitors, nfets and pfets named as the SPICE template names them, keep the pins.";
+    Ok(vec![("lab5_aft_analog_template.sch", cells::lab1_ota::xschem::template_of(title, &note.join("\n"), &pins))])
+}
+
 /// The datasheet of a block from its reports, with the PVT sweep's worst
 /// case when `um pvt` has run (build/<block>/pvt.json; a garbled one is an
 /// error, never a datasheet without its PVT section).

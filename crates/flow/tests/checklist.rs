@@ -184,8 +184,8 @@ fn a_planned_row_or_item_missing_from_unmet_fails() {
         n += 1;
     }
     // lab 4 and the filter tile planned, lab 3's part 2 and lab 5's loop
-    // (part 2) pending
-    assert!(n >= 32, "{n} planned rows and unbuilt items checked");
+    // (part 2) pending (31 once every built item's proof stamp is there)
+    assert!(n >= 31, "{n} planned rows and unbuilt items checked");
 }
 
 /// `make release-check` (`um release-check`) fails while the list holds

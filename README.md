@@ -119,7 +119,8 @@ Status:
   tt and ff and not at ss: a known miss; a tail too small; a comparator
   that never decides; each row just past its limit). The 6-bit search in
   Verilog and the loop's rows (part 2) are pending and
-  stand in `make unmet`, and so does the student template;
+  stand in `make unmet`. The student kit: `labs/lab5/` (the SPICE and
+  xschem templates of the analog half, `um xschem lab5_aft`);
 - lab 4 and the whole-filter tile at stage `planned`: their tables
   (`lab4_gain_array`, `filter_tile`) hold every row the requirements ask for, with the
   requirements' figures or a hand analysis stated in the table, and the items

@@ -8,6 +8,16 @@ voltage passed Vref. The 6-bit search that sets the array's code is
 written in Verilog (the digital half) and drives this subcircuit's phase
 and code inputs; the table is `specs/lab5_aft.toml`.
 
+## What you hand in
+
+One SPICE file, started from `lab5_aft_analog_template.spice` (or, in
+xschem, `xschem --rcfile labs/lab5/xschemrc`, `lab5_aft_analog_template.sch`
+copied to `lab5_aft_analog.sch`, netlisted with "Top level is a .subckt"):
+the subcircuit below, kit devices only, the comparator's input pair named
+`XMIA` (vcap's side) and `XMIB` (the reference's). Grade it with
+`target/debug/umcheck --spec specs/lab5_aft.toml --work build/check <file>`.
+The reference is `crates/cells/src/lab5_aft` (sizing and hand analysis).
+
 ## The analog half's subcircuit
 
     .subckt lab5_aft_analog vdd vss ibias vref clk s0 s1 s2 t0 t1 t2 t3 t4 t5 vcap cmp
