@@ -107,6 +107,7 @@ pub fn hand_rows(block: &str) -> Vec<HandRow> {
             v
         }
         "lab3_cap_array" => lab3_hand_rows(),
+        "lab5_aft" => vec![HandRow { row: "cmp_offset", corner: "mc", hand: cells::lab5_aft::offset_sigma_pelgrom(&cells::lab5_aft::Sizing::design()) }],
         _ => Vec::new(),
     }
 }
@@ -146,6 +147,7 @@ pub fn hand_notes(block: &str) -> Vec<String> {
         }
         "lab2_biquads" => lab2_notes(),
         "lab3_cap_array" => lab3_notes(),
+        "lab5_aft" => lab5_notes(),
         _ => Vec::new(),
     }
 }
@@ -214,6 +216,31 @@ fn lab3_notes() -> Vec<String> {
             a::CB_SWITCH.w_um, a::CB_SWITCH.l_um, a::LOGIC_N.w_um, a::LOGIC_N.l_um, a::LOGIC_P.w_um, a::LOGIC_P.l_um, a::NOCB_FILE
         ),
         "IIP3 against the baseband LPF paper (rows iip3_no_cb, iip3_cb, iip3_cb_gain: compared with its 32 dBm, 47 dBm and 15 dB, section 3, section 6 and Table 1, never graded). Method (benches/lab3_cap_array/iip3.sp, its head; the table's iip3_* params): the paper's conditions, the 1.5 MHz setting at 0 dB gain, two equal differential tones at 0.4 and 0.5 MHz, each tone's power that of its peak amplitude into 50 ohm; ngspice's fft of the differential output with a rectangular window on a coherent record (two periods of f2 - f1, 20 us, after 2 us of settling; 256 samples in CI's and make's short form, 512 in the full form; 50 kHz resolution, the bins between the multiples of 0.1 MHz the floor); three levels, -8, -4.5 and -1 dBm per tone (five in the full form); method 1, the single-level formula Pin + (P(tone) - P(product)) / 2 on the worse side at the upper level of the highest adjacent pair whose products (the two sides' mean) rise 3 dB per dB within 0.7 and stand 20 dB over the floor, the tones 1 within 0.05 (shown: the level, the slope, the floor margin); method 2, the power sweep's extrapolation, lines of slope 1 and 3 fitted to every level up to method 1's, against it within 1.5 dB (checks iip3x_no_cb, iip3x_cb). The floating bench (shown beside: bit 0's and bit 8's off nodes at rest, bit 0's at its lowest under the highest level, its off switch's current) says why: without the bypass the node rests at 0.1 to 0.4 V and swings below 0 V, where the switch's current grows exponentially (the paper's eq. 6); with it the node rests at the outputs' common mode.".to_string(),
+    ]
+}
+
+/// Lab 5's notes (crates/cells/src/lab5_aft): the analog half's design
+/// and eq. 10's flip point at each corner with the kit's R and C there.
+fn lab5_notes() -> Vec<String> {
+    use cells::lab5_aft as a;
+    use kit::Process::*;
+    let s = a::Sizing::design();
+    let (lo, hi) = a::range();
+    let mut t = String::from("| corner | R (kohm) | Cu (fF) | eq. 10's flip point (code) | its first low code |\n|---|---|---|---|---|\n");
+    for (c, p, temp) in [("tt", Tt, 27.0), ("ss", Ss, 125.0), ("ff", Ff, -40.0)] {
+        let cu = kit::models::mim_farads_at(p, filter::UNIT.cap_w_um, filter::UNIT.cap_l_um);
+        t.push_str(&format!("| {c} | {:.2} | {:.2} | {:.2} | {} |\n", a::r_at(p, temp) / 1e3, cu * 1e15, a::flip_point_eq10(p, temp), a::flip_code_eq10(p, temp)));
+    }
+    vec![
+        format!(
+            "The analog half (the baseband LPF paper's section 5, Fig. 8): I1 = Vref / R = {:.3} uA from {} units of res_high_po {} x {} um, mirrored 1:1 into C = ({} + code) units of 5 x 5 um MIM for one period (eq. 9); the array reaches R C from {:.3} to {:.3} of the period at tt. Eq. 10 (R C = T) puts the flip at code {} at tt, 27 C; with the kit's R and C at each corner (the fets' corner moves the resistor's poly CD, the temperature its tempco; the table's corners keep the passives nominal):",
+            a::i_charge() * 1e6, a::N_R, a::R_UNIT_W, netlist::um(a::r_unit_len()), a::NF, lo, hi, a::K_TT
+        ),
+        t.trim_end().to_string(),
+        format!(
+            "Offset by Pelgrom on the pfet input pair ({} fingers of {} / {} um, the kit's A_VT {:.3} mV um): {:.3} mV; the latch's pairs and S2 with its twin S2R ({} / {} um: the kickback flows through their on-resistance) add to it, which the Monte Carlo's figure holds beside Pelgrom's.",
+            s.cmp_in.fingers, s.cmp_in.w_um, s.cmp_in.l_um, kit::models::AVT_PFET * 1e3, a::offset_sigma_pelgrom(&s) * 1e3, s.s2_switch.total_w(), s.s2_switch.l_um
+        ),
     ]
 }
 

@@ -19,7 +19,7 @@ use std::path::{Path, PathBuf};
 use std::time::Instant;
 
 /// Blocks that have a reference circuit (a generator in `cells`).
-pub const CELLS: &[&str] = &["ota5t", "lab1_ota", "nquad", "mim_pair", "hpo_pair", "lab2_biquads", "lab3_cap_array", "lab3_filter"];
+pub const CELLS: &[&str] = &["ota5t", "lab1_ota", "nquad", "mim_pair", "hpo_pair", "lab2_biquads", "lab3_cap_array", "lab3_filter", "lab5_aft"];
 /// Of those, the ones laid out (a GDS and a LEF besides the schematic).
 pub const LAID_OUT: &[&str] = &["ota5t", "lab1_ota", "nquad", "mim_pair", "hpo_pair"];
 
@@ -59,6 +59,8 @@ pub fn views(block: &str, dir: &Path) -> Result<()> {
         "lab2_biquads" => cells::lab2_biquads::Lab2Biquads::new().write_views(dir),
         "lab3_cap_array" => cells::lab3_cap_array::Lab3CapArray::new().write_views(dir),
         "lab3_filter" => cells::lab3_cap_array::in_filter::write_views(dir),
+        // lab 5's analog half (the search is Verilog, outside it)
+        "lab5_aft" => cells::lab5_aft::Lab5AftAnalog::new().write_views(dir),
         _ => bail!("no generator for block {block}; known: {}", CELLS.join(", ")),
     }
 }
@@ -738,6 +740,30 @@ pub fn lab3_xschem_views(t: &SpecTable) -> Result<Vec<(&'static str, String)>> {
         .collect();
     let title = "lab3_cap_array: your capacitor array in a first-order section. Copy this file to lab3_cap_array.sch (labs/lab3/README.md), place labs/lab1/lab1_ota.sym once named xota and the kit's resistors, MIM capacitors and nfets named as the SPICE template names them, keep the pins.";
     Ok(vec![("lab3_cap_array_template.sch", cells::lab1_ota::xschem::template_of(title, &note.join("\n"), &pins))])
+}
+
+/// Lab 5's xschem template (labs/lab5/lab5_aft_analog_template.sch): the
+/// table's ports as pins and the SPICE template's note, no device; the
+/// student places the kit's devices, named as the SPICE template names them.
+pub fn lab5_xschem_views(t: &SpecTable) -> Result<Vec<(&'static str, String)>> {
+    let spice = repo_root().join("labs/lab5/lab5_aft_analog_template.spice");
+    let text = std::fs::read_to_string(&spice).with_context(|| format!("cannot read {}", spice.display()))?;
+    let note: Vec<&str> = text.lines().take_while(|l| !l.starts_with(".subckt")).map(|l| l.strip_prefix("* ").or(l.strip_prefix('*')).unwrap_or(l)).collect();
+    let pins: Vec<(&str, &str)> = t
+        .block
+        .ports
+        .iter()
+        .map(|p| {
+            let sym = match p.as_str() {
+                "vdd" | "vss" => "iopin",
+                "cmp" | "vcap" => "opin",
+                _ => "ipin",
+            };
+            (p.as_str(), sym)
+        })
+        .collect();
+    let title = "lab5_aft_analog: the analog half of lab 5's tuning loop. Copy this file to lab5_aft_analog.sch (labs/lab5/README.md), place the kit's resistors, MIM capacitors, nfets and pfets named as the SPICE template names them, keep the pins.";
+    Ok(vec![("lab5_aft_analog_template.sch", cells::lab1_ota::xschem::template_of(title, &note.join("\n"), &pins))])
 }
 
 /// The datasheet of a block from its reports, with the PVT sweep's worst

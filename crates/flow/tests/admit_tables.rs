@@ -27,6 +27,7 @@ fn reference(block: &str) -> Option<String> {
         "lab2_biquads" => lab2_biquads::Lab2Biquads::new().spice(),
         "lab3_cap_array" => lab3_cap_array::Lab3CapArray::new().spice(),
         "lab3_filter" => lab3_cap_array::in_filter::spice(),
+        "lab5_aft" => lab5_aft::Lab5AftAnalog::new().spice(),
         _ => return None,
     })
 }
