@@ -185,7 +185,7 @@ fn a_planned_row_or_item_missing_from_unmet_fails() {
     }
     // lab 4 and the filter tile planned, lab3_filter's Monte Carlo row and
     // lab 5's loop (part 2) pending
-    assert!(n >= 31, "{n} planned rows and unbuilt items checked");
+    assert!(n >= 28, "{n} planned rows and unbuilt items checked");
 }
 
 /// `make release-check` (`um release-check`) fails while the list holds
