@@ -4,6 +4,7 @@
 //! simulated only inside its own run folder.
 
 pub mod bounds;
+pub mod gradebook;
 
 use anyhow::Result;
 pub use netlist::Admit;
@@ -206,6 +207,22 @@ pub fn near_limit(table: &SpecTable, m: &Measured, n: u32) -> Vec<String> {
 /// the report says so.
 #[allow(clippy::too_many_arguments)]
 pub fn check_run_mc(kit: &kit::Kit, table: &SpecTable, path: &Path, how: Admit, work: &Path, jobs: usize, mc: McPlan, purpose: sim::Purpose) -> Result<(Report, Option<sim::RunStats>)> {
+    // the checker's own CPU: this thread's over the whole grade (admission,
+    // the runs' set-up, the grading) and the threads it started (counted
+    // each in its own thread: grades side by side in one process do not
+    // mix)
+    let cpu0 = sim::thread_cpu_s();
+    let mut other_threads = 0.0;
+    let r = check_run_inner(kit, table, path, how, work, jobs, mc, purpose, &mut other_threads)?;
+    let own = sim::thread_cpu_s() - cpu0;
+    Ok((r.0, r.1.map(|mut st| {
+        st.checker_cpu_s = own + other_threads;
+        st
+    })))
+}
+
+#[allow(clippy::too_many_arguments)]
+fn check_run_inner(kit: &kit::Kit, table: &SpecTable, path: &Path, how: Admit, work: &Path, jobs: usize, mc: McPlan, purpose: sim::Purpose, other_threads: &mut f64) -> Result<(Report, Option<sim::RunStats>)> {
     let mc_runs = mc.runs;
     let mut report = Report {
         block: table.block.name.clone(),
@@ -231,7 +248,7 @@ pub fn check_run_mc(kit: &kit::Kit, table: &SpecTable, path: &Path, how: Admit, 
     report.notes = admitted.notes.clone();
     let dut = Dut { netlist: local, subckt: table.block.subckt.clone() };
     let (opamp_noise, opamp_errors) = match &table.noise {
-        Some(n) if sim::benches_for(table, purpose).0.contains(&n.bench) => opamp_noise(kit, table, n, path, how, work, &mut report.notes),
+        Some(n) if sim::benches_for(table, purpose).0.contains(&n.bench) => opamp_noise(kit, table, n, path, how, work, &mut report.notes, other_threads),
         _ => (Default::default(), Vec::new()),
     };
     let opts = RunOpts {
@@ -243,6 +260,7 @@ pub fn check_run_mc(kit: &kit::Kit, table: &SpecTable, path: &Path, how: Admit, 
         opamp_noise,
     };
     let mut run = sim::run(kit, table, &dut, &opts, sim::RunMode { purpose, bounds: bounds::run_bounds(table, purpose), ..sim::RunMode::default() })?;
+    *other_threads += run.stats.worker_cpu_s;
     run.measured.errors.extend(opamp_errors);
     run.measured.extracted = how == Admit::Extracted;
     let ran_mc = run.measured.mc_runs > 0;
@@ -271,6 +289,8 @@ pub fn check_run_mc(kit: &kit::Kit, table: &SpecTable, path: &Path, how: Admit, 
         run.stats.ngspice_cpu_s += again.stats.ngspice_cpu_s;
         run.stats.ngspice_wall_s += again.stats.ngspice_wall_s;
         run.stats.checker_cpu_s += again.stats.checker_cpu_s;
+        run.stats.worker_cpu_s += again.stats.worker_cpu_s;
+        *other_threads += again.stats.worker_cpu_s;
         run.stats.wall_s += again.stats.wall_s;
         run.stats.benches.extend(again.stats.benches);
     }
@@ -292,7 +312,8 @@ pub fn check_run_mc(kit: &kit::Kit, table: &SpecTable, path: &Path, how: Admit, 
 /// keeps lab 1's ports), graded by that table's noise bench (lab 1's: total,
 /// flicker part and exponent at 1 MHz). What cannot be measured is an error
 /// in words; eq. 3's row then has no figure and fails.
-fn opamp_noise(kit: &kit::Kit, table: &SpecTable, n: &spec::NoiseSpec, path: &Path, how: Admit, work: &Path, notes: &mut Vec<String>) -> (std::collections::BTreeMap<String, filter::noise::InputNoise>, Vec<String>) {
+#[allow(clippy::too_many_arguments)]
+fn opamp_noise(kit: &kit::Kit, table: &SpecTable, n: &spec::NoiseSpec, path: &Path, how: Admit, work: &Path, notes: &mut Vec<String>, threads_cpu: &mut f64) -> (std::collections::BTreeMap<String, filter::noise::InputNoise>, Vec<String>) {
     let mut out = std::collections::BTreeMap::new();
     let what = format!("the op-amp {} ({}'s {} bench)", n.opamp.instance, n.opamp.table, n.opamp.bench);
     let prep = || -> std::result::Result<(SpecTable, Dut), String> {
@@ -313,18 +334,21 @@ fn opamp_noise(kit: &kit::Kit, table: &SpecTable, n: &spec::NoiseSpec, path: &Pa
     };
     notes.push(format!("eq. 3 takes the input noise of {}'s subcircuit {} from {}'s {} bench at each corner", n.opamp.instance, dut.subckt, ot.block.name, n.opamp.bench));
     type Got = Result<std::collections::BTreeMap<String, f64>>;
+    let cpu = std::sync::Mutex::new(0.0f64);
     let runs: Vec<(String, (Got, Got))> = std::thread::scope(|s| {
         let hs: Vec<_> = table
             .corners
             .iter()
             .map(|c| {
-                let (ot, dut) = (&ot, &dut);
+                let (ot, dut, cpu) = (&ot, &dut, &cpu);
                 let opts = RunOpts::new(work.join("opamp").join(&c.name), 1, 0);
                 (
                     c.name.clone(),
                     s.spawn(move || {
+                        let t0 = sim::thread_cpu_s();
                         let noise = sim::run_one(kit, ot, dut, c, &n.opamp.bench, &opts, sim::RunMode::default());
                         let gbw = sim::run_one(kit, ot, dut, c, &n.opamp.gbw_bench, &opts, sim::RunMode::default());
+                        *cpu.lock().unwrap_or_else(|e| e.into_inner()) += sim::thread_cpu_s() - t0;
                         (noise, gbw)
                     }),
                 )
@@ -332,6 +356,7 @@ fn opamp_noise(kit: &kit::Kit, table: &SpecTable, n: &spec::NoiseSpec, path: &Pa
             .collect();
         hs.into_iter().map(|(c, h)| (c, h.join().unwrap_or_else(|_| (Err(anyhow::anyhow!("the run panicked")), Err(anyhow::anyhow!("the run panicked")))))).collect()
     });
+    *threads_cpu += cpu.into_inner().unwrap_or_else(|e| e.into_inner());
     let mut errs = Vec::new();
     for (c, (r, g)) in runs {
         // the GBW serves only the one-pole forms shown beside the rows

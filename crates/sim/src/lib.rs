@@ -208,10 +208,14 @@ pub struct RunStats {
     pub ngspice_cpu_s: f64,
     /// the ngspice processes' wall times, summed (queue waits left out)
     pub ngspice_wall_s: f64,
-    /// core-seconds of this process over the run (getrusage RUSAGE_SELF:
-    /// every thread of the process, so it includes other work the process
-    /// does at the same time)
+    /// core-seconds of the checker's own threads over the run: the calling
+    /// thread's and the worker threads' (getrusage RUSAGE_THREAD each, so
+    /// that grades side by side in one process each count their own)
     pub checker_cpu_s: f64,
+    /// of `checker_cpu_s`, the worker threads' (the caller adds them to
+    /// its own thread's time when it counts a whole grade)
+    #[serde(default)]
+    pub worker_cpu_s: f64,
     /// wall time of the run, s
     pub wall_s: f64,
     /// wall time spent writing the cut-down library, s
@@ -237,20 +241,39 @@ pub struct Run {
     pub stats: RunStats,
 }
 
-/// The machine's cores: the size of the process-wide pool of ngspice slots
-/// that every run of this process shares (each process is one thread).
+/// The machine's cores (as this process's affinity and quota allow): the
+/// size of the process-wide pool of ngspice slots that every run of this
+/// process shares (each process is one thread), unless `cap_slots` set a
+/// smaller one.
 pub fn nproc() -> usize {
     std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1)
 }
 
 static BUSY: Mutex<usize> = Mutex::new(0);
 static FREED: Condvar = Condvar::new();
+/// `cap_slots`'s cap (0: none set)
+static CAP: std::sync::atomic::AtomicUsize = std::sync::atomic::AtomicUsize::new(0);
 
-/// One of the `nproc` slots, held while an ngspice process runs.
+/// Hold every run of this process to at most `n` ngspice processes at once
+/// (at least 1, at most `nproc`): a gradebook's `--jobs`, shared by the
+/// grades it runs side by side.
+pub fn cap_slots(n: usize) {
+    CAP.store(n.clamp(1, nproc()), std::sync::atomic::Ordering::SeqCst);
+}
+
+/// The size of the pool: `nproc`, or `cap_slots`'s cap.
+pub fn slots() -> usize {
+    match CAP.load(std::sync::atomic::Ordering::SeqCst) {
+        0 => nproc(),
+        n => n,
+    }
+}
+
+/// One of the `slots` slots, held while an ngspice process runs.
 struct Slot;
 impl Slot {
     fn take() -> Slot {
-        let cap = nproc();
+        let cap = slots();
         let mut n = BUSY.lock().unwrap_or_else(|e| e.into_inner());
         while *n >= cap {
             n = FREED.wait(n).unwrap_or_else(|e| e.into_inner());
@@ -273,6 +296,32 @@ pub fn self_cpu_s() -> f64 {
     let mut ru: libc::rusage = unsafe { std::mem::zeroed() };
     // SAFETY: a valid pointer to a local.
     if unsafe { libc::getrusage(libc::RUSAGE_SELF, &mut ru) } != 0 {
+        return 0.0;
+    }
+    let tv = |t: libc::timeval| t.tv_sec as f64 + t.tv_usec as f64 * 1e-6;
+    tv(ru.ru_utime) + tv(ru.ru_stime)
+}
+
+/// CPU time of this process's children that have ended and been waited
+/// for (user + system), s: every ngspice process of a whole run.
+pub fn children_cpu_s() -> f64 {
+    // SAFETY: rusage is plain data, filled by the kernel.
+    let mut ru: libc::rusage = unsafe { std::mem::zeroed() };
+    // SAFETY: a valid pointer to a local.
+    if unsafe { libc::getrusage(libc::RUSAGE_CHILDREN, &mut ru) } != 0 {
+        return 0.0;
+    }
+    let tv = |t: libc::timeval| t.tv_sec as f64 + t.tv_usec as f64 * 1e-6;
+    tv(ru.ru_utime) + tv(ru.ru_stime)
+}
+
+/// CPU time of the calling thread so far (user + system), s: a grade's own
+/// share when several grades run side by side in one process.
+pub fn thread_cpu_s() -> f64 {
+    // SAFETY: rusage is plain data, filled by the kernel.
+    let mut ru: libc::rusage = unsafe { std::mem::zeroed() };
+    // SAFETY: a valid pointer to a local.
+    if unsafe { libc::getrusage(libc::RUSAGE_THREAD, &mut ru) } != 0 {
         return 0.0;
     }
     let tv = |t: libc::timeval| t.tv_sec as f64 + t.tv_usec as f64 * 1e-6;
@@ -356,28 +405,40 @@ pub fn run_job(job: &Job, bounds: &Bounds) -> JobOut {
     out
 }
 
-/// Run jobs on up to `n` threads (clamped to 1..=nproc); results in the
+/// Run jobs on up to `n` threads (clamped to 1..=`slots`); results in the
 /// jobs' order.
 pub fn run_all(jobs: &[Job], n: usize, bounds: &Bounds) -> Vec<JobOut> {
+    run_all_counted(jobs, n, bounds).0
+}
+
+/// `run_all`, with the CPU its worker threads spent (starting ngspice,
+/// reading its logs), s.
+pub fn run_all_counted(jobs: &[Job], n: usize, bounds: &Bounds) -> (Vec<JobOut>, f64) {
     let queue: Mutex<VecDeque<usize>> = Mutex::new((0..jobs.len()).collect());
     let results: Mutex<Vec<Option<JobOut>>> = Mutex::new(vec![None; jobs.len()]);
-    let n = n.clamp(1, nproc()).min(jobs.len().max(1));
+    let cpu: Mutex<f64> = Mutex::new(0.0);
+    let n = n.clamp(1, slots()).min(jobs.len().max(1));
     std::thread::scope(|s| {
         for _ in 0..n {
-            s.spawn(|| loop {
-                let next = queue.lock().unwrap_or_else(|e| e.into_inner()).pop_front();
-                let Some(i) = next else { break };
-                let r = run_job(&jobs[i], bounds);
-                results.lock().unwrap_or_else(|e| e.into_inner())[i] = Some(r);
+            s.spawn(|| {
+                let t0 = thread_cpu_s();
+                loop {
+                    let next = queue.lock().unwrap_or_else(|e| e.into_inner()).pop_front();
+                    let Some(i) = next else { break };
+                    let r = run_job(&jobs[i], bounds);
+                    results.lock().unwrap_or_else(|e| e.into_inner())[i] = Some(r);
+                }
+                *cpu.lock().unwrap_or_else(|e| e.into_inner()) += thread_cpu_s() - t0;
             });
         }
     });
-    results
+    let outs = results
         .into_inner()
         .unwrap_or_else(|e| e.into_inner())
         .into_iter()
         .map(|r| r.unwrap_or_default())
-        .collect()
+        .collect();
+    (outs, cpu.into_inner().unwrap_or_else(|e| e.into_inner()))
 }
 
 /// The corner the Monte Carlo runs at: the first typical one, else the first.
@@ -780,7 +841,7 @@ pub fn grade_run(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts) -> Res
 /// in its Monte Carlo; the figures, and what they cost.
 pub fn run(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMode) -> Result<Run> {
     let t0 = Instant::now();
-    let cpu0 = self_cpu_s();
+    let cpu0 = thread_cpu_s();
     let (corner_names, mc_names) = benches_for(table, mode.purpose);
     let mcc = mc_corner(table).cloned();
     let with_mc = opts.mc_runs > 0 && mcc.is_some() && !mc_names.is_empty();
@@ -841,7 +902,7 @@ pub fn run(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMod
         }
     }
 
-    let mut outs = run_all(&jobs, opts.jobs, &mode.bounds);
+    let (mut outs, mut worker_cpu_s) = run_all_counted(&jobs, opts.jobs, &mode.bounds);
     // Op points that came out latched: the same benches again with the DC
     // helper in (each in a folder of its own beside the first run's); their
     // figures replace the first run's, and a note says so.
@@ -849,7 +910,9 @@ pub fn run(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMod
     let mut retry_costs = Vec::new();
     if !retries.is_empty() {
         let again: Vec<Job> = retries.iter().map(|(_, j)| j.clone()).collect();
-        for ((i, j), o) in retries.iter().zip(run_all(&again, opts.jobs, &mode.bounds)) {
+        let (outs_again, cpu_again) = run_all_counted(&again, opts.jobs, &mode.bounds);
+        worker_cpu_s += cpu_again;
+        for ((i, j), o) in retries.iter().zip(outs_again) {
             m.notes.push(format!("{} {}: the op point latched as the circuit stood; solved again with the DC helper (benches/common/dc_cm_helper.sp)", j.corner, j.bench));
             let first = std::mem::replace(&mut outs[*i], with_helper_said(o));
             retry_costs.push(BenchCost { corner: j.corner.clone(), bench: format!("{} (first run, latched)", j.bench), cpu_s: first.cpu_s, wall_s: first.wall_s, max_rss_kb: first.max_rss_kb });
@@ -971,7 +1034,8 @@ pub fn run(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMod
         processes: benches.len(),
         ngspice_cpu_s: benches.iter().map(|b| b.cpu_s).sum(),
         ngspice_wall_s: benches.iter().map(|b| b.wall_s).sum(),
-        checker_cpu_s: self_cpu_s() - cpu0,
+        checker_cpu_s: thread_cpu_s() - cpu0 + worker_cpu_s,
+        worker_cpu_s,
         wall_s: t0.elapsed().as_secs_f64(),
         library_cut_s: p.library_cut_s,
         benches,
