@@ -11,8 +11,9 @@
 //!     bytes as the one run; a member changed since is graded again, alone;
 //!   - the class as 3 shards under GNU parallel (one ngspice at a time in
 //!     each), merged, is the one run's gradebook byte for byte;
-//!   - a merge that lacks a shard, and a class folder that is not there,
-//!     write nothing and exit 2.
+//!   - a stored result cut short is not taken (graded again);
+//!   - a merge that lacks a shard or reads a garbled one, and a class folder
+//!     that is not there, write nothing and exit 2.
 
 use serde::Deserialize;
 use std::path::{Path, PathBuf};
@@ -251,6 +252,14 @@ fn a_class_is_graded_resumed_and_sharded_into_one_gradebook() {
     }
     assert_eq!(read(&out2), csv_bytes, "the resumed CSV is the one run's");
     assert_eq!(read(&out2.with_extension("json")), json_bytes, "the resumed JSON is the one run's");
+    // a stored result cut short (garbled) is not taken: graded again, alone
+    let (cut, _, whole) = after.iter().find(|(_, _, b)| String::from_utf8_lossy(b).contains("\"file\": \"a_refused_include.spice\"")).expect("the refusal's stored result");
+    std::fs::write(cut, &whole[..whole.len() / 2]).unwrap();
+    let o = umcheck(&l, &["--class", s(&l.class), "--spec", s(&l.table), "--jobs", "1", "--out", s(&out2)]);
+    let err = String::from_utf8_lossy(&o.stderr);
+    assert!(o.status.success() && err.contains(&format!("graded {0}/{0} ({1} from earlier runs)", members.len(), members.len() - 1)), "{err}");
+    assert_eq!(read(cut), *whole);
+    assert_eq!(read(&out2), csv_bytes);
     // a member changed since is graded again, alone
     let changed = l.class.join(&members[0].name);
     let mut bytes = read(&changed);
@@ -297,6 +306,12 @@ fn a_class_is_graded_resumed_and_sharded_into_one_gradebook() {
     let o = umcheck(&l, &["--merge", &parts[0], &parts[2], "--out", s(&bad)]);
     assert_eq!(o.status.code(), Some(2));
     assert!(String::from_utf8_lossy(&o.stderr).contains("shard 1/3 missing"), "{}", String::from_utf8_lossy(&o.stderr));
+    let garbled = l.base.join("bad/shard1.json");
+    std::fs::create_dir_all(garbled.parent().unwrap()).unwrap();
+    std::fs::write(&garbled, &read(Path::new(&parts[1]))[..100]).unwrap();
+    let o = umcheck(&l, &["--merge", &parts[0], s(&garbled), &parts[2], "--out", s(&bad)]);
+    assert_eq!(o.status.code(), Some(2));
+    assert!(String::from_utf8_lossy(&o.stderr).contains("is not a gradebook's JSON"), "{}", String::from_utf8_lossy(&o.stderr));
     let o = umcheck(&l, &["--class", s(&l.base.join("no_such_class")), "--spec", s(&l.table), "--out", s(&bad)]);
     assert_eq!(o.status.code(), Some(2));
     assert!(!bad.exists() && !bad.with_extension("json").exists());

@@ -16,6 +16,8 @@
 //!     its ratio, at every corner, and the slew row's figure is that edge's
 //!     (the bench's min of the two, held in both orders): a slew bench that
 //!     measured one edge twice (planted here) fails this test.
+//! The corpus is graded as a class (`umcheck --class`): its gradebook is
+//! build/tests/lab1_corpus/gradebook.csv, with the JSON beside it.
 
 use serde::Deserialize;
 use std::collections::BTreeSet;
@@ -156,10 +158,28 @@ fn every_case_gets_its_grade() {
         Ok(None) => {}
         Err(e) => bad.push(e),
     };
+    // graded as course staff grade a class (umcheck --class): one gradebook
+    // of the whole corpus (build/tests/lab1_corpus/gradebook.csv and .json),
+    // each case as umcheck grades it (the full count for a figure near its
+    // limit), its report read back from the gradebook's JSON
+    let gb = checker::gradebook::Setup {
+        kit: &k,
+        table_path: root().join("specs/lab1_ota.toml"),
+        table: &t,
+        how: checker::Admit::KitDevices,
+        mc: checker::McPlan::grade(),
+        jobs: jobs(),
+        state: base.join("gradebook.runs"),
+    };
+    let class = checker::gradebook::list_class(&corpus()).unwrap();
+    assert_eq!(class.left_out, vec!["manifest.toml".to_string()]);
+    let book = checker::gradebook::grade_class(&gb, &class, None, &mut |p: &checker::gradebook::Progress| eprintln!("{}", p.line())).unwrap();
+    checker::gradebook::write(&book, &base.join("gradebook.csv")).unwrap();
+    assert_eq!(book.summary.error, 0, "the checker could not grade: {:?}", book.submissions.iter().filter(|e| e.verdict == "error").map(|e| (&e.file, &e.reason)).collect::<Vec<_>>());
     for c in manifest() {
-        let work = base.join(c.file.trim_end_matches(".spice"));
-        // graded as umcheck grades: the full count for a figure near its limit
-        let (r, _) = checker::check_run_mc(&k, &t, &corpus().join(&c.file), checker::Admit::KitDevices, &work, jobs(), checker::McPlan::grade(), sim::Purpose::Grade).unwrap();
+        let e = book.submissions.iter().find(|e| e.file == c.file).unwrap_or_else(|| panic!("{} is not in the gradebook", c.file));
+        let r: checker::Report = serde_json::from_value(e.report.clone()).unwrap_or_else(|x| panic!("{}: the gradebook's report does not read back: {x}", c.file));
+        assert_eq!(e.verdict, if r.rejected.is_some() { "refused" } else if r.pass() { "pass" } else { "fail" }, "{}", c.file);
         let mut why = Vec::new();
         if let Some(rej) = &r.rejected {
             outcome(&c.file, Some(format!("refused: {rej}")));

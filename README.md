@@ -203,6 +203,75 @@ draws, grades every Monte Carlo row on those, and the grade says so
 build`, its datasheet) keeps the table's 30 draws: `make mc` gives the
 reference's 300-draw figures.
 
+## Grading a class
+
+    target/debug/umcheck --class submissions --spec specs/lab1_ota.toml --out gradebook.csv
+
+grades every netlist under `submissions/` (the folders below it too; a
+file is a netlist by its name's ending, `.spice`, `.sp`, `.cir`, `.net`,
+`.spi` or `.ckt`; every other file, and every name starting with `.`, is
+left out and listed in the JSON's `left_out`), at most `--jobs` ngspice
+processes at once in all (default: the cores this process may use),
+each submission in a run folder of its own (`gradebook.runs/runs/`), with
+a progress line on stderr (done / total, passes, fails, refusals) and at
+the end what this run's grades cost. `gradebook.csv` holds one row per
+submission, in the order of their paths:
+
+| column | holds |
+|---|---|
+| `file` | the path below the class folder |
+| `sha256` | of the file's bytes |
+| `verdict` | `pass`, `fail`, `refused`, or `error`: the checker could not grade it (its row says why; umcheck exits 2 and the next run tries it again) |
+| `<row> [unit]`, `<row> pass` | each binding row: its worst figure over its corners (the least margin; its statistic for a Monte Carlo row), in the row's unit without prefix, empty where a corner gave none; pass or fail |
+| `<row> [unit]` | each stretch row: its worst figure |
+| `reason` | the refusal, the bound a run stopped at, or the bench errors (an ngspice crash among them) |
+
+`gradebook.json` beside it holds the same, every grade whole (as
+`umcheck --json` writes one, its run folder written `<run>`), the table's
+hash and the grade's options (the staff's seed only as set or not). A
+refusal, an ngspice crash or a run stopped at a count bound is a row like
+any other, never a stop of the class. Each grade is stored as it is made
+(`gradebook.runs/results/`, written whole and renamed into place) under the
+file's path, its sha256, the table's hash (the table, its benches and the
+shared bench files) and the options: run again with the same command after
+an interruption, umcheck grades only what has no stored result, and writes
+the same bytes as an uninterrupted run; a file handed in again, another
+table or other options are graded anew. The stored results' names hash the
+staff's seed with the rest: keep `gradebook.runs/` as private as the seed.
+
+Past one machine the class is cut into N slices by `--shard I/N` (the
+class's files I, I+N, I+2N, ... in path order, I from 0), each graded by
+an engine that already exists, and `--merge` joins the slices' JSONs into
+the one gradebook (it refuses a missing, doubled or foreign slice). With the
+repository and the class on a file system every machine sees at the same
+path, GNU parallel (one slice per machine at a time; umcheck takes that
+machine's cores; `hosts` lists the ssh logins):
+
+    parallel --sshloginfile hosts --workdir . -j1 \
+      target/debug/umcheck --class submissions --spec specs/lab1_ota.toml \
+      --shard {}/8 --out build/class/shard{}.csv ::: 0 1 2 3 4 5 6 7
+    target/debug/umcheck --merge build/class/shard*.json --out gradebook.csv
+
+or a Slurm job array (each task's `--jobs` the cores Slurm gives it):
+
+    sbatch --array=0-7 --cpus-per-task=8 --wrap 'target/debug/umcheck --class submissions \
+      --spec specs/lab1_ota.toml --shard $SLURM_ARRAY_TASK_ID/8 --out build/class/shard$SLURM_ARRAY_TASK_ID.csv'
+    # when every task has ended:
+    target/debug/umcheck --merge build/class/shard*.json --out gradebook.csv
+
+`crates/checker/tests/gradebook.rs` grades the class of
+`tests/cases/class/` (two refusals, a pass of each of two designs, a
+fault's fail, a run stopped at lab 1's bound of points, a crash of ngspice
+by a stand-in that crashes on that one member) against lab 1's table cut
+to its tt corner and 6 draws (the whole table grades every lab 1 case in
+`lab1_corpus.rs`; the cut keeps CI's share near a minute on one core):
+each row's verdict, reason and columns, each binding figure the least
+margin of its row's grades; killed once three grades are stored and run
+again, it grades the rest only and writes the one run's bytes; a member
+handed in again is graded again, alone; the class as 3 shards under GNU
+parallel (`scripts/setup` installs it; one ngspice at a time in each),
+merged, is the one run's gradebook byte for byte.
+
 ## What the checker admits
 
 A netlist is admitted, or refused with its line and the reason, before
