@@ -15,7 +15,7 @@ LAID_OUT := ota5t lab1_ota nquad mim_pair hpo_pair
 PVT_BLOCKS := lab1_ota
 NPROC := $(shell nproc)
 
-.PHONY: all setup bin reference pvt test unit gates unmet mc gmid release-check bench clean
+.PHONY: all setup bin reference pvt test unit gates unmet mc gmid release-check bench bench-class clean
 
 all: reference pvt unmet
 
@@ -59,18 +59,27 @@ gmid: bin
 release-check: bin
 	@$(UM) release-check
 
-# What one ota5t grade costs (processes, ngspice and checker core-seconds)
-# beside the plain way (one ngspice process per bench and corner, each
-# loading the kit's full library), and their ratio; then what a grade of
+# What one ota5t grade costs (processes, ngspice and checker core-seconds;
+# the least and median of three) beside the plain way (one ngspice process
+# per bench and corner, each loading the kit's full library), and their
+# ratio, with a grade of lab1_ota's schematic beside it; then what a grade of
 # lab1_ota's graded R+C netlist costs beside one of its C-only netlist.
 # A benchmark to read: nothing passes or fails on seconds. The ota5t part
 # needs only its schematic; the lab1_ota part its build. Four ngspice at once.
 bench: bin
 	@test -f build/ota5t/ota5t.spice || $(UM) views ota5t build/ota5t
-	@$(STAGE) bench target/debug/umbench --jobs 4 --work build/bench build/ota5t/ota5t.spice
+	@test -f build/lab1_ota/lab1_ota.spice || $(UM) views lab1_ota build/lab1_ota
+	@$(STAGE) bench target/debug/umbench --jobs 4 --repeat 3 --work build/bench build/ota5t/ota5t.spice --beside specs/lab1_ota.toml build/lab1_ota/lab1_ota.spice
 	@test -f build/lab1_ota/lab1_ota.pex_c.spice || $(UM) build lab1_ota
 	@$(STAGE) "bench lab1_ota R+C" target/debug/umbench --jobs 4 --no-plain --extracted --spec specs/lab1_ota.toml --work build/bench-rc build/lab1_ota/lab1_ota.pex.spice
 	@$(STAGE) "bench lab1_ota C only" target/debug/umbench --jobs 4 --no-plain --extracted --spec specs/lab1_ota.toml --work build/bench-c build/lab1_ota/lab1_ota.pex_c.spice
+
+# A class of 32 lab 1 submissions made from the project's cases graded as
+# one gradebook (umcheck --class, --jobs nproc): grades per core-minute,
+# and what 300 submissions of 5 labs of this size would take on 8 cores.
+# A benchmark to read: nothing passes or fails on seconds.
+bench-class: bin
+	@$(STAGE) bench-class scripts/bench-class
 
 clean:
 	rm -rf build

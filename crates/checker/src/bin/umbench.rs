@@ -45,6 +45,44 @@ struct Args {
     /// how many times each library-load probe deck runs (its mean is used)
     #[arg(long, default_value_t = 5)]
     probes: usize,
+    /// grade it this many times and give the least and the median cost
+    /// (a busy machine's other work only ever adds to a run's CPU time)
+    #[arg(long, default_value_t = 1)]
+    repeat: usize,
+    /// then grade this netlist against this table the same way (schematic,
+    /// no plain way) and print the two grades' costs side by side: `make
+    /// bench` puts lab 1 beside the spine
+    #[arg(long, num_args = 2, value_names = ["SPEC", "NETLIST"])]
+    beside: Vec<PathBuf>,
+}
+
+/// One grade as umcheck makes it, `repeat` times in folders of their own:
+/// the last run's report and stats, and each run's (ngspice, checker,
+/// wall) seconds.
+fn grades(kit: &kit::Kit, table: &spec::SpecTable, netlist: &Path, how: checker::Admit, dir: &Path, jobs: usize, repeat: usize) -> anyhow::Result<(checker::Report, sim::RunStats, Vec<(f64, f64, f64)>)> {
+    let mut costs = Vec::new();
+    let mut last = None;
+    for i in 0..repeat.max(1) {
+        let t0 = Instant::now();
+        let cpu0 = sim::self_cpu_s();
+        let (report, stats) = checker::check_run(kit, table, netlist, how, &dir.join(format!("run{i}")), jobs, None, sim::Purpose::Grade)?;
+        if let Some(why) = &report.rejected {
+            anyhow::bail!("the netlist is refused: {why}");
+        }
+        let st = stats.ok_or_else(|| anyhow::anyhow!("the grade made no run"))?;
+        costs.push((st.ngspice_cpu_s, sim::self_cpu_s() - cpu0, t0.elapsed().as_secs_f64()));
+        last = Some((report, st));
+    }
+    let (r, st) = last.expect("at least one grade");
+    Ok((r, st, costs))
+}
+
+/// The least and the median of the grades' core-seconds (ngspice +
+/// checker).
+fn least_and_median(costs: &[(f64, f64, f64)]) -> (f64, f64) {
+    let mut t: Vec<f64> = costs.iter().map(|c| c.0 + c.1).collect();
+    t.sort_by(f64::total_cmp);
+    (t[0], t[t.len() / 2])
 }
 
 fn main() -> ExitCode {
@@ -83,19 +121,13 @@ fn run(a: Args) -> anyhow::Result<()> {
     let work = a.work.canonicalize()?;
     let how = if a.extracted { checker::Admit::Extracted } else { checker::Admit::KitDevices };
 
-    // 1. one grade, as umcheck makes it
-    let gdir = work.join("grade");
-    let t0 = Instant::now();
-    let cpu0 = sim::self_cpu_s();
-    let (report, stats) = checker::check_run(&kit, &table, &a.netlist, how, &gdir, a.jobs, None, sim::Purpose::Grade)?;
-    if let Some(why) = &report.rejected {
-        anyhow::bail!("the netlist is refused: {why}");
-    }
-    let st = stats.ok_or_else(|| anyhow::anyhow!("the grade made no run"))?;
-    let (grades, checks) = (&report.grades, &report.checks);
+    // 1. one grade, as umcheck makes it (`repeat` times)
+    let gdir = work.join("grade_runs");
+    let (report, st, costs) = grades(&kit, &table, &a.netlist, how, &gdir, a.jobs, a.repeat)?;
+    let gdir = gdir.join(format!("run{}", costs.len() - 1));
+    let (grades_, checks) = (&report.grades, &report.checks);
     let measured = report.measured.clone().unwrap_or_default();
-    let checker_cpu = sim::self_cpu_s() - cpu0;
-    let grade_wall = t0.elapsed().as_secs_f64();
+    let (_, checker_cpu, grade_wall) = *costs.last().expect("a grade");
     let pass = report.pass();
 
     println!("make bench: a grade of {} against {} (--jobs {})", a.netlist.display(), a.spec.display(), a.jobs);
@@ -103,8 +135,12 @@ fn run(a: Args) -> anyhow::Result<()> {
     println!("grade (as umcheck):");
     println!("  processes per grade     {}", st.processes);
     println!("  ngspice core-s          {:.3}", st.ngspice_cpu_s);
-    println!("  checker core-s          {:.3}  (admission and grading included; cut library {:.3} s wall)", checker_cpu, st.library_cut_s);
-    println!("  grade core-s            {:.3}  ({:.2} s wall; {} of {} graded rows pass, {} cross-checks made)", st.ngspice_cpu_s + checker_cpu, grade_wall, grades.iter().filter(|g| g.pass).count(), grades.len(), checks.len());
+    println!("  checker core-s          {:.3}  (admission and grading included; cut library {:.3} s wall; the grade's own count: {:.3})", checker_cpu, st.library_cut_s, st.checker_cpu_s);
+    println!("  grade core-s            {:.3}  ({:.2} s wall; {} of {} graded rows pass, {} cross-checks made)", st.ngspice_cpu_s + checker_cpu, grade_wall, grades_.iter().filter(|g| g.pass).count(), grades_.len(), checks.len());
+    let (least, median) = least_and_median(&costs);
+    if costs.len() > 1 {
+        println!("  over {} grades          least {least:.3} core-s, median {median:.3}", costs.len());
+    }
     if !measured.errors.is_empty() {
         for e in &measured.errors {
             println!("  bench error: {e}");
@@ -166,6 +202,24 @@ fn run(a: Args) -> anyhow::Result<()> {
         100.0 * empty * st.processes as f64 / st.ngspice_cpu_s.max(1e-9)
     );
 
+    if let [spec2, net2] = a.beside.as_slice() {
+        let t2 = spec::SpecTable::load(spec2)?;
+        let (r2, st2, c2) = grades(&kit, &t2, net2, checker::Admit::KitDevices, &work.join("beside"), a.jobs, a.repeat)?;
+        let (least2, median2) = least_and_median(&c2);
+        println!();
+        println!("beside it: a grade of {} against {} (--jobs {}, {} time(s))", net2.display(), spec2.display(), a.jobs, c2.len());
+        println!("  processes per grade     {}", st2.processes);
+        println!("  ngspice core-s          {:.3}", st2.ngspice_cpu_s);
+        println!("  grade core-s            least {least2:.3}, median {median2:.3}  ({} of {} graded rows pass)", r2.grades.iter().filter(|g| g.pass).count(), r2.grades.len());
+        let mut per: BTreeMap<&str, f64> = BTreeMap::new();
+        for b in &st2.benches {
+            *per.entry(b.bench.as_str()).or_default() += b.cpu_s;
+        }
+        let shown: Vec<String> = per.iter().map(|(b, t)| format!("{b} {}", ms(*t))).collect();
+        println!("  per bench, all corners (ngspice core-ms): {}", shown.join(", "));
+        println!();
+        println!("{} beside {}: {least2:.3} against {least:.3} core-s per grade (least of each), {:.1} times", t2.block.name, table.block.name, least2 / least.max(1e-9));
+    }
     if a.no_plain {
         return Ok(());
     }
