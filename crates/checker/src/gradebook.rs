@@ -482,11 +482,34 @@ fn load_stored(p: &Path, table: &str, opts: &Options, file: &str, sha: &str) -> 
     (st.table_sha256 == table && st.options == *opts && st.entry.file == file && st.entry.sha256 == sha).then_some(st.entry)
 }
 
+/// An exclusive lock on a gradebook's folder of stored grades, held while a
+/// class is graded into it: two runs into one gradebook at once would
+/// grade the same files into the same run folders. Released when dropped
+/// (and by the kernel when the process ends, however it ends).
+pub struct Lock {
+    _file: std::fs::File,
+}
+
+impl Lock {
+    pub fn take(state: &Path) -> Result<Lock> {
+        use std::os::unix::io::AsRawFd;
+        std::fs::create_dir_all(state).with_context(|| format!("cannot create {}", state.display()))?;
+        let p = state.join("lock");
+        let f = std::fs::OpenOptions::new().create(true).truncate(false).write(true).open(&p).with_context(|| format!("cannot open {}", p.display()))?;
+        // SAFETY: flock on a descriptor this function owns
+        if unsafe { libc::flock(f.as_raw_fd(), libc::LOCK_EX | libc::LOCK_NB) } != 0 {
+            bail!("another umcheck is grading into {} now (it holds {}): give this run another --out", state.display(), p.display());
+        }
+        Ok(Lock { _file: f })
+    }
+}
+
 /// Grade a class (or one shard of it) against the setup's table: every file
 /// without a stored result is graded, at most `jobs` ngspice processes at
 /// once in all; `progress` is called after each file. Returns the
 /// gradebook (the shard's part of it, for a shard).
 pub fn grade_class(s: &Setup, class: &Class, shard: Option<Shard>, progress: &mut (dyn FnMut(&Progress) + Send)) -> Result<Gradebook> {
+    let _lock = Lock::take(&s.state)?;
     let table = table_hash(&s.table_path, s.table)?;
     let opts = s.options();
     let results = s.state.join("results");
@@ -727,6 +750,19 @@ mod tests {
             }
         }
         assert!(seen.iter().all(|&c| c == 1), "every file in exactly one shard");
+    }
+
+    /// A second run into the same gradebook is refused while the first
+    /// holds it, and may go once it is done.
+    #[test]
+    fn one_run_at_a_time_into_one_gradebook() {
+        let d = std::env::temp_dir().join(format!("gradebook-lock-{}", std::process::id()));
+        let first = Lock::take(&d).unwrap();
+        let e = Lock::take(&d).err().expect("a second lock while the first is held");
+        assert!(format!("{e:#}").contains("another umcheck is grading"), "{e:#}");
+        drop(first);
+        assert!(Lock::take(&d).is_ok());
+        let _ = std::fs::remove_dir_all(&d);
     }
 
     #[test]

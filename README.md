@@ -155,7 +155,10 @@ tables from the kit), `make release-check` (fails while the unmet list holds
 anything: no release is cut then), `make bench` (what one ota5t grade costs
 beside the plain way, one ngspice process per bench and corner each loading
 the kit's full library: processes, ngspice and checker core-seconds, and
-their ratio; a benchmark to read, not a test).
+their ratio, with a grade of lab1_ota's schematic beside it; a benchmark to
+read, not a test), `make bench-class` (a class of 32 lab 1 submissions
+graded as one gradebook: grades per core-minute and the extrapolation to
+300 submissions of 5 labs; "Grading a class").
 
 Lab 1's hand-outs: `um xschem lab1_ota` writes the symbol, template and
 testbench schematics into `labs/lab1/`; `um lab-table lab1_ota` prints the
@@ -236,7 +239,8 @@ file's path, its sha256, the table's hash (the table, its benches and the
 shared bench files) and the options: run again with the same command after
 an interruption, umcheck grades only what has no stored result, and writes
 the same bytes as an uninterrupted run; a file handed in again, another
-table or other options are graded anew. The stored results' names hash the
+table or other options are graded anew. One run at a time grades into a
+gradebook (a lock on `gradebook.runs/`; a second is refused, exit 2). The stored results' names hash the
 staff's seed with the rest: keep `gradebook.runs/` as private as the seed.
 
 Past one machine the class is cut into N slices by `--shard I/N` (the
