@@ -41,8 +41,8 @@ pub const NETLIST_ENDINGS: &[&str] = &["spice", "sp", "cir", "net", "spi", "ckt"
 /// The gradebook's format (the JSON's `gradebook` field).
 pub const FORMAT: u32 = 1;
 
-/// A class: its folder and its files, each by its path below the folder
-/// (`/`-separated), in byte order of that path.
+/// A class: its folder (absolute) and its files, each by its path below
+/// the folder (`/`-separated), in byte order of that path.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Class {
     pub dir: PathBuf,
@@ -63,6 +63,9 @@ pub fn list_class(dir: &Path) -> Result<Class> {
     if !meta.is_dir() {
         bail!("{} is not a folder", dir.display());
     }
+    // absolute, so that the folder can be told apart in every message and
+    // left out of it (`grade_one`)
+    let dir = &dir.canonicalize().with_context(|| format!("the class folder {} cannot be read", dir.display()))?;
     let mut files = Vec::new();
     let mut left_out = Vec::new();
     let mut todo: VecDeque<(PathBuf, String)> = VecDeque::from([(dir.to_path_buf(), String::new())]);
@@ -409,9 +412,8 @@ fn grade_one(s: &Setup, class_dir: &Path, file: &str, sha: &str, run: &Path) -> 
         wheres.push((abs.display().to_string(), "<run>".into()));
     }
     wheres.push((run.display().to_string(), "<run>".into()));
-    for d in [class_dir.canonicalize().ok(), Some(class_dir.to_path_buf())].into_iter().flatten() {
-        wheres.push((format!("{}/", d.display()), String::new()));
-    }
+    // (the class folder is absolute: `list_class`)
+    wheres.push((format!("{}/", class_dir.display()), String::new()));
     for (from, to) in &wheres {
         if !from.is_empty() && from != "/" {
             replace_in(&mut v, from, to);
@@ -513,7 +515,9 @@ pub fn grade_class(s: &Setup, class: &Class, shard: Option<Shard>, progress: &mu
     let table = table_hash(&s.table_path, s.table)?;
     let opts = s.options();
     let results = s.state.join("results");
-    let runs = s.state.join("runs");
+    // absolute, so that the run folders can be told apart in every message
+    // and written `<run>` (`grade_one`)
+    let runs = std::path::absolute(s.state.join("runs")).with_context(|| format!("cannot make {} absolute", s.state.display()))?;
     std::fs::create_dir_all(&results).with_context(|| format!("cannot create {}", results.display()))?;
     let mine: Vec<&String> = class.files.iter().enumerate().filter(|(i, _)| shard.is_none_or(|sh| sh.holds(*i))).map(|(_, f)| f).collect();
     sim::cap_slots(s.jobs);
