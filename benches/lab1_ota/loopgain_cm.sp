@@ -35,9 +35,16 @@ Xdut {{PORTS}} {{SUBCKT}}
 {{HELPER}}Ven hen 0 1
 {{HELPER}}Xcmh outp outn vcmref hen dc_cm_helper db={{OP_CM_BAND}}
 .nodeset v(outp)={{VOCM}} v(outn)={{VOCM}}
+* The op point is solved once for the first AC run and the latch check
+* alike: the AC run keeps it as a plot of its own (keepopinfo), which the
+* check reads (`setplot previous`) before the figures are taken from the
+* AC plot; no separate `op` solves it again.
+.option keepopinfo
 .control
 let ppd = 20 + 80*{{FULL}}
-op
+ac dec $&ppd 1 10g
+set acplot = $curplot
+setplot previous
 let lchp = abs(v(outp) - v(vcmref))
 let lchn = abs(v(outn) - v(vcmref))
 let lchc = abs((v(outp) + v(outn))/2 - v(vcmref))
@@ -46,7 +53,7 @@ if lchp > 0.3 or lchn > 0.3 or lchc > {{OP_CM_BAND}}
   let vno = v(outn)
   echo "@@! op point latched: the outputs are not where a working CMFB holds them (outp $&vpo V, outn $&vno V: an output more than 0.3 V, or their mean more than {{OP_CM_BAND}} V, from vcmref)"
 else
-ac dec $&ppd 1 10g
+setplot $acplot
 alter vprbp acmag=0
 alter vprbn acmag=0
 alter iprbp acmag=1

@@ -34,12 +34,23 @@ Xdut {{PORTS}} {{SUBCKT}}
 {{HELPER}}Ven hen 0 1
 {{HELPER}}Xcmh outp outn vcmref hen dc_cm_helper db={{OP_CM_BAND}}
 .nodeset v(outp)={{VOCM}} v(outn)={{VOCM}}
+* Each draw's op point is solved once for both AC runs' and the offset's
+* sake: the CMRR run keeps it as a plot of its own (keepopinfo, read back
+* with `setplot previous`), so the offset and the latch check read the very
+* solution the CMRR was taken at, and no separate `op` solves it a third
+* time. The PSRR run solves it again (ngspice solves the op point before
+* every AC run), from the same start, to the same numbers.
+.option keepopinfo
 .control
 {{MC_DRAWS}}
 let k = 0
 dowhile k < {{MC_RUNS}}
   {{MC_DRAW}}
-  op
+  ac lin 1 10 10
+  let cmx = -db(v(outp) - v(outn))
+  let cmrrv = cmx
+  set cmrrs = "$&cmrrv"
+  setplot previous
   let vos = v(outp) - v(outn)
   let ep = abs(v(outp) - v(vcmref))
   let en = abs(v(outn) - v(vcmref))
@@ -50,13 +61,7 @@ dowhile k < {{MC_RUNS}}
     echo "@@! draw $&k: op point latched: the outputs are not where a working CMFB holds them (outp $&vpo V, outn $&vno V: an output more than 0.3 V, or their mean more than {{OP_CM_BAND}} V, from vcmref)"
   else
     echo "@@ draw.offset_v.$&k=$&vos"
-    alter vdd acmag=0
-    alter vcp acmag=1
-    alter vcn acmag=1
-    ac lin 1 10 10
-    let cmx = -db(v(outp) - v(outn))
-    let cmrrv = cmx
-    echo "@@ draw.cmrr_db.$&k=$&cmrrv"
+    echo "@@ draw.cmrr_db.$&k=$cmrrs"
     alter vcp acmag=0
     alter vcn acmag=0
     alter vdd acmag=1

@@ -32,6 +32,30 @@ it is independent of the figure it checks.
 | dc_sweep.sp | open loop, offset found first, 0.1 uV steps | `dc_gain_sweep_db` | check of dc_gain |
 | idd_tran.sp | unity follower, small sine, whole periods | `idd_tran_a` | check of idd |
 
+The op point is solved once for each AC run, and no more: ngspice solves
+it before every AC analysis whatever came before, so ac_ol, loopgain and
+loopgain_cm take their latch check from the first AC run's own op point
+(`.option keepopinfo` keeps it as a plot, read with `setplot previous`)
+instead of a separate `op` first, and mc.sp takes each draw's offset and
+latch check from its CMRR run's op point: two solves per draw instead of
+three, two per loop-gain bench instead of three, one for ac_ol instead of
+two (each AC run's solve starts from the same state as the `op` it
+replaces). Compared field by field with the benches before (every figure,
+draw, error and op point): every lab 1 case's grade and lab1_ota's
+schematic (`um build lab1_ota`'s pre-layout run) the same to the last
+digit, and so its C-only extraction's grade with its 300 draws; on its R+C
+extraction, which runs on KLU (a large DUT: `sim::bench::for_large_dut`),
+every offset and PSRR draw and every figure at the corners the same, and
+20 of the 30 CMRR draws moved by up to 0.55 dB, 0.41 %, at their largest
+(134 dB), the CMRR row's statistic (their least, 80.40 dB) by 0.0001 dB:
+a common-mode rejection of 10^-6.7 is the difference of two nearly equal
+outputs, and the sparse complex solve's rounding moves with the order in
+which KLU first met the matrix (no `op` before the CMRR run now). The
+datasheet's test holds each printed figure of the R+C column to 1e-3
+relative (`same_row`, crates/flow/tests/common.rs), as it does for Magic's
+own run-to-run variation of that netlist. What it saves: README, "What a
+grade costs".
+
 Placeholders: those of benches/README.md (`COMMON`, `HELPER` among them)
 and the table's `[params]` (`VOCM`). `{{FULL}}` = 1 selects finer steps (100 AC points per decade,
 shorter transient steps); CI runs the short forms.
