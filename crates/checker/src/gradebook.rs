@@ -381,7 +381,7 @@ fn verdict_of(r: &Report) -> (String, String) {
 }
 
 /// Grade one file of the class in its run folder: an entry, never a stop.
-fn grade_one(s: &Setup, class_dir: &Path, file: &str, sha: &str, run: &Path) -> Entry {
+fn grade_one(s: &Setup, class_dir: &Path, file: &str, sha: &str, run: &Path, cost: &mut Option<sim::RunStats>) -> Entry {
     let path = class_dir.join(file);
     let cols = columns(s.table);
     let error = |why: String| Entry { file: file.to_string(), sha256: sha.to_string(), verdict: "error".into(), reason: why, rows: Vec::new(), report: Value::Null };
@@ -393,7 +393,10 @@ fn grade_one(s: &Setup, class_dir: &Path, file: &str, sha: &str, run: &Path) -> 
     }
     let graded = std::panic::catch_unwind(std::panic::AssertUnwindSafe(|| check_run_mc(s.kit, s.table, &path, s.how, run, s.jobs, s.mc, sim::Purpose::Grade)));
     let report = match graded {
-        Ok(Ok((r, _))) => r,
+        Ok(Ok((r, st))) => {
+            *cost = st;
+            r
+        }
         Ok(Err(e)) => return error(format!("the checker could not grade it: {e:#}")),
         Err(p) => {
             let what = p.downcast_ref::<String>().cloned().or_else(|| p.downcast_ref::<&str>().map(|x| x.to_string())).unwrap_or_default();
@@ -539,6 +542,10 @@ pub fn grade_class(s: &Setup, class: &Class, shard: Option<Shard>, progress: &mu
     let progress = Mutex::new(progress);
     let failed: Mutex<Vec<String>> = Mutex::new(Vec::new());
     let workers = s.jobs.clamp(1, sim::slots());
+    // each grade's cost, a line per grade made by a run (file, verdict,
+    // ngspice processes, ngspice and checker core-seconds, wall seconds)
+    let costs = s.state.join("costs.tsv");
+    let costs_lock = Mutex::new(());
     std::thread::scope(|sc| {
         for _ in 0..workers {
             sc.spawn(|| loop {
@@ -546,7 +553,15 @@ pub fn grade_class(s: &Setup, class: &Class, shard: Option<Shard>, progress: &mu
                 let Some((file, sha, path)) = next else { break };
                 let key = path.file_stem().map(|k| k.to_string_lossy().into_owned()).unwrap_or_default();
                 let run = runs.join(&key[..16.min(key.len())]);
-                let e = grade_one(s, &class.dir, &file, &sha, &run);
+                let mut cost = None;
+                let e = grade_one(s, &class.dir, &file, &sha, &run, &mut cost);
+                if let Some(c) = cost {
+                    // what each grade cost, beside the gradebook (never in it)
+                    let line = format!("{file}\t{}\t{}\t{:.3}\t{:.3}\t{:.3}\n", e.verdict, c.processes, c.ngspice_cpu_s, c.checker_cpu_s, c.wall_s);
+                    let _g = costs_lock.lock().unwrap_or_else(|x| x.into_inner());
+                    use std::io::Write as _;
+                    let _ = std::fs::OpenOptions::new().create(true).append(true).open(&costs).and_then(|mut f| f.write_all(line.as_bytes()));
+                }
                 if e.verdict != "error" {
                     let st = Stored { table_sha256: table.clone(), options: opts.clone(), entry: e.clone() };
                     let bytes = serde_json::to_vec_pretty(&st).unwrap_or_default();
