@@ -240,7 +240,9 @@ shared bench files) and the options: run again with the same command after
 an interruption, umcheck grades only what has no stored result, and writes
 the same bytes as an uninterrupted run; a file handed in again, another
 table or other options are graded anew. One run at a time grades into a
-gradebook (a lock on `gradebook.runs/`; a second is refused, exit 2). The stored results' names hash the
+gradebook (a lock on `gradebook.runs/`; a second is refused, exit 2).
+What each grade cost (ngspice processes, core-seconds, wall) is written
+beside the gradebook, never in it: `gradebook.runs/costs.tsv`. The stored results' names hash the
 staff's seed with the rest: keep `gradebook.runs/` as private as the seed.
 
 Past one machine the class is cut into N slices by `--shard I/N` (the
@@ -275,6 +277,43 @@ again, it grades the rest only and writes the one run's bytes; a member
 handed in again is graded again, alone; the class as 3 shards under GNU
 parallel (`scripts/setup` installs it; one ngspice at a time in each),
 merged, is the one run's gradebook byte for byte.
+
+## What a grade costs
+
+Measured on one core (`taskset -c 7`) of this 8-core machine while other
+work ran on the rest; the same binaries (this branch's umbench and
+umcheck), lab 1's benches before (at 8122702) and after (at 5301700) the
+op point was solved once per AC run (benches/lab1_ota/README.md):
+
+| what | command | before | after |
+|---|---|---|---|
+| a grade of lab1_ota's schematic, the least of 3 | `umbench --jobs 1 --repeat 3 --no-plain --spec specs/lab1_ota.toml build/lab1_ota/lab1_ota.spice` | 4.37 core-s (Monte Carlo 2.11) | 4.04 core-s (Monte Carlo 1.74) |
+| a class of 32 lab 1 submissions made from the project's cases | `CLASS_SIZE=32 JOBS=1 scripts/bench-class` | 6.8 grades per core-minute (8.77 core-s each) | 8.6 grades per core-minute (6.95 core-s each) |
+| 300 submissions x 5 labs of that size, extrapolated | the same | 27.4 minutes on 8 cores kept busy | 21.7 minutes |
+
+The class's gradebook (CSV) is byte for byte the same before and after,
+and so is every figure of its JSON. The checker's own share is about
+0.09 core-s a grade (umcheck's cost line now counts all of its process's
+CPU: 0.24 core-s for an ota5t grade, where it counted 0.11 before).
+A grade stays dearer than 3 core-s, and the 1500 grades longer than 10
+minutes on 8 cores: each of the Monte Carlo's 30 draws (58 ms on the
+schematic) sets its circuit up again at `reset` for its keyed numbers (30 resets
+with no analysis took 0.6 to 1.0 core-s) and solves its op point twice,
+by gmin stepping at tt on the schematic and by source stepping on the R+C
+netlist; the transients take 0.28 (slew) and 0.13 (start-up) core-s per
+corner; and some designs cost five times the reference: the corpus's
+folded cascodes take about 20 core-s a grade, 15 of them in the Monte
+Carlo, where 54 of the 60 op solves fail dynamic gmin, true gmin and
+source stepping and are found by ngspice's transient op (`make
+bench-class` lists the dearest grades from `costs.tsv`). Left
+as they are: skipping ngspice's first plain Newton attempt (`option
+noopiter`) cut the Monte Carlo's Newton iterations by 27 % but moved the
+offset draws by up to 41 nV and CMRR by 0.05 dB, not the same figures.
+`make bench` prints the spine's grade and lab 1's beside it; `make
+bench-class` the class's rate at the machine's cores. Several graders on
+one machine each take every core by default: give each `--jobs`, or run
+one `umcheck --class` per machine (it holds all its grades to `--jobs`
+ngspice processes together).
 
 ## What the checker admits
 
