@@ -337,3 +337,61 @@ fn the_table_hash_follows_the_table_and_its_benches() {
         assert_eq!(h(&p), h0);
     }
 }
+
+/// The spine's student cases (tests/cases/student_*.spice graded against
+/// ota5t's table, each with its `* expect:` line) graded as one class: its
+/// gradebook is written (build/tests/gradebook_spine/gradebook.csv) and each
+/// row's verdict is the case's (pass; fail, the named row's pass column
+/// fail; refused, the reason holding the named words). crates/checker/tests/
+/// cases.rs grades the same cases one umcheck at a time.
+#[test]
+fn the_spine_cases_are_one_gradebook() {
+    let base = root().join("build/tests/gradebook_spine");
+    let _ = std::fs::remove_dir_all(&base);
+    let class = base.join("class");
+    std::fs::create_dir_all(&class).unwrap();
+    let mut want = Vec::new();
+    for e in std::fs::read_dir(root().join("tests/cases")).unwrap() {
+        let p = e.unwrap().path();
+        let name = p.file_name().unwrap().to_string_lossy().into_owned();
+        if !name.starts_with("student_") {
+            continue;
+        }
+        let text = std::fs::read_to_string(&p).unwrap();
+        let mut lines = text.lines();
+        let expect = lines.next().and_then(|l| l.strip_prefix("* expect:")).unwrap_or_else(|| panic!("{name} lacks its `* expect:` line")).trim().to_string();
+        if lines.next().is_some_and(|l| l.starts_with("* spec:")) {
+            continue; // another table's case
+        }
+        std::fs::copy(&p, class.join(&name)).unwrap();
+        want.push((name, expect));
+    }
+    want.sort();
+    assert!(want.len() >= 10, "{want:?}");
+    let out = base.join("gradebook.csv");
+    let o = Command::new(env!("CARGO_BIN_EXE_umcheck")).args(["--class", s(&class), "--spec", s(&root().join("specs/ota5t.toml")), "--out", s(&out)]).stdin(Stdio::null()).output().unwrap();
+    assert!(o.status.success(), "{}", String::from_utf8_lossy(&o.stderr));
+    let text = std::fs::read_to_string(&out).unwrap();
+    let mut rdr = csv::Reader::from_reader(text.as_bytes());
+    let head: Vec<String> = rdr.headers().unwrap().iter().map(String::from).collect();
+    let rows: Vec<Vec<String>> = rdr.records().map(|r| r.unwrap().iter().map(String::from).collect()).collect();
+    assert_eq!(rows.len(), want.len());
+    let reason = head.iter().position(|h| h == "reason").unwrap();
+    for ((name, expect), row) in want.iter().zip(&rows) {
+        assert_eq!(&row[0], name);
+        let (verdict, rest) = expect.split_once(' ').unwrap_or((expect.as_str(), ""));
+        match verdict {
+            "pass" => assert_eq!(row[2], "pass", "{name}: {row:?}"),
+            "fail" => {
+                assert_eq!(row[2], "fail", "{name}: {row:?}");
+                let col = head.iter().position(|h| *h == format!("{rest} pass")).unwrap_or_else(|| panic!("{name}: no column `{rest} pass`"));
+                assert_eq!(row[col], "fail", "{name}: {row:?}");
+            }
+            "reject" => {
+                assert_eq!(row[2], "refused", "{name}: {row:?}");
+                assert!(row[reason].contains(rest), "{name}: {:?} lacks {rest:?}", row[reason]);
+            }
+            other => panic!("{name}: unknown expectation {other}"),
+        }
+    }
+}

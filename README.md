@@ -217,8 +217,9 @@ left out and listed in the JSON's `left_out`), at most `--jobs` ngspice
 processes at once in all (default: the cores this process may use),
 each submission in a run folder of its own (`gradebook.runs/runs/`), with
 a progress line on stderr (done / total, passes, fails, refusals) and at
-the end what this run's grades cost. `gradebook.csv` holds one row per
-submission, in the order of their paths:
+the end what this run's grades cost; it exits 0 once every submission has
+its grade, passed, failed or refused alike. `gradebook.csv` holds one row
+per submission, in the order of their paths:
 
 | column | holds |
 |---|---|
@@ -276,7 +277,13 @@ margin of its row's grades; killed once three grades are stored and run
 again, it grades the rest only and writes the one run's bytes; a member
 handed in again is graded again, alone; the class as 3 shards under GNU
 parallel (`scripts/setup` installs it; one ngspice at a time in each),
-merged, is the one run's gradebook byte for byte.
+merged, is the one run's gradebook byte for byte. CI also writes the
+gradebooks of the project's own cases on their whole tables: lab 1's
+corpus (`tests/cases/lab1/`, `lab1_corpus.rs`, into
+`build/tests/lab1_corpus/gradebook.csv`) and the spine's student cases
+(`tests/cases/student_*.spice` against ota5t, `gradebook.rs`, into
+`build/tests/gradebook_spine/gradebook.csv`), each row held to its case's
+expected grade.
 
 ## What a grade costs
 
