@@ -840,7 +840,7 @@ mod tests {
     /// The CSV's columns: file, sha256, verdict, a binding row's figure and
     /// pass, a stretch row's figure alone, the reason; units in the header.
     #[test]
-    fn the_csv_has_the_issue_s_columns() {
+    fn the_csv_has_its_columns() {
         let g = book(&["a.spice"], None, &[("a.spice", "pass")]);
         let text = String::from_utf8(csv_text(&g).unwrap()).unwrap();
         let head = text.lines().next().unwrap();
