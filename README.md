@@ -243,8 +243,9 @@ the same bytes as an uninterrupted run; a file handed in again, another
 table or other options are graded anew. One run at a time grades into a
 gradebook (a lock on `gradebook.runs/`; a second is refused, exit 2).
 What each grade cost (ngspice processes, core-seconds, wall) is written
-beside the gradebook, never in it: `gradebook.runs/costs.tsv`. The stored results' names hash the
-staff's seed with the rest: keep `gradebook.runs/` as private as the seed.
+beside the gradebook, never in it: `gradebook.runs/costs.tsv`. The stored
+results' names hash the staff's seed with the rest: keep `gradebook.runs/`
+as private as the seed.
 
 Past one machine the class is cut into N slices by `--shard I/N` (the
 class's files I, I+N, I+2N, ... in path order, I from 0), each graded by
@@ -271,7 +272,8 @@ or a Slurm job array (each task's `--jobs` the cores Slurm gives it):
 fault's fail, a run stopped at lab 1's bound of points, a crash of ngspice
 by a stand-in that crashes on that one member) against lab 1's table cut
 to its tt corner and 6 draws (the whole table grades every lab 1 case in
-`lab1_corpus.rs`; the cut keeps CI's share near a minute on one core):
+`lab1_corpus.rs`; with the cut, this file's three tests took 26 s on one
+core here, 25 core-s with their ngspice processes):
 each row's verdict, reason and columns, each binding figure the least
 margin of its row's grades; killed once three grades are stored and run
 again, it grades the rest only and writes the one run's bytes; a member
@@ -304,8 +306,9 @@ and so is every figure of its JSON. The checker's own share is about
 CPU: 0.24 core-s for an ota5t grade, where it counted 0.11 before).
 A grade stays dearer than 3 core-s, and the 1500 grades longer than 10
 minutes on 8 cores: each of the Monte Carlo's 30 draws (58 ms on the
-schematic) sets its circuit up again at `reset` for its keyed numbers (30 resets
-with no analysis took 0.6 to 1.0 core-s) and solves its op point twice,
+schematic) sets its circuit up again at `reset` for its keyed numbers
+(30 resets with no analysis took 0.6 to 1.0 core-s) and solves its op
+point twice,
 by gmin stepping at tt on the schematic and by source stepping on the R+C
 netlist; the transients take 0.28 (slew) and 0.13 (start-up) core-s per
 corner; and some designs cost five times the reference: the corpus's
