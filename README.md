@@ -272,8 +272,8 @@ or a Slurm job array (each task's `--jobs` the cores Slurm gives it):
 fault's fail, a run stopped at lab 1's bound of points, a crash of ngspice
 by a stand-in that crashes on that one member) against lab 1's table cut
 to its tt corner and 6 draws (the whole table grades every lab 1 case in
-`lab1_corpus.rs`; with the cut, this file's three tests took 26 s on one
-core here, 25 core-s with their ngspice processes):
+`lab1_corpus.rs`; with the cut, this file's three tests took 29 s on one
+core here, 29 core-s with their ngspice processes):
 each row's verdict, reason and columns, each binding figure the least
 margin of its row's grades; killed once three grades are stored and run
 again, it grades the rest only and writes the one run's bytes; a member
