@@ -462,8 +462,18 @@ impl Progress {
 }
 
 /// Read a file and hash it; a file that cannot be read hashes empty (its
-/// grade is admission's refusal).
+/// grade is admission's refusal). A symbolic link that leads out of its
+/// folder (which admission refuses) is never followed: its hash is that of
+/// the words naming where it points.
 fn file_sha(path: &Path) -> String {
+    if std::fs::symlink_metadata(path).is_ok_and(|m| m.file_type().is_symlink()) {
+        let folder = path.parent().and_then(|p| p.canonicalize().ok());
+        let target = path.canonicalize().ok();
+        if folder.is_none() || target.as_deref().and_then(Path::parent) != folder.as_deref() {
+            let to = std::fs::read_link(path).map(|t| t.display().to_string()).unwrap_or_default();
+            return sha256_hex(format!("symbolic link to {to}").as_bytes());
+        }
+    }
     std::fs::read(path).map(|b| sha256_hex(&b)).unwrap_or_default()
 }
 
@@ -781,6 +791,25 @@ mod tests {
         assert!(format!("{e:#}").contains("another umcheck is grading"), "{e:#}");
         drop(first);
         assert!(Lock::take(&d).is_ok());
+        let _ = std::fs::remove_dir_all(&d);
+    }
+
+    /// A link out of the class folder is hashed by where it points, never
+    /// read; a link within it, and a file, by their bytes.
+    #[test]
+    fn a_link_out_of_the_class_is_not_read() {
+        let d = std::env::temp_dir().join(format!("gradebook-links-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&d);
+        std::fs::create_dir_all(d.join("class")).unwrap();
+        std::fs::write(d.join("outside.spice"), "secret\n").unwrap();
+        std::fs::write(d.join("class/in.spice"), "mine\n").unwrap();
+        std::os::unix::fs::symlink(d.join("outside.spice"), d.join("class/out.spice")).unwrap();
+        std::os::unix::fs::symlink("in.spice", d.join("class/alias.spice")).unwrap();
+        assert_eq!(file_sha(&d.join("class/in.spice")), sha256_hex(b"mine\n"));
+        assert_eq!(file_sha(&d.join("class/alias.spice")), sha256_hex(b"mine\n"));
+        let out = file_sha(&d.join("class/out.spice"));
+        assert_ne!(out, sha256_hex(b"secret\n"));
+        assert_eq!(out, sha256_hex(format!("symbolic link to {}", d.join("outside.spice").display()).as_bytes()));
         let _ = std::fs::remove_dir_all(&d);
     }
 
