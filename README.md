@@ -224,7 +224,7 @@ per submission, in the order of their paths:
 | column | holds |
 |---|---|
 | `file` | the path below the class folder |
-| `sha256` | of the file's bytes |
+| `sha256` | of the file's bytes (of the words naming where it points, for a symbolic link out of the class folder, which is never read and is refused) |
 | `verdict` | `pass`, `fail`, `refused`, or `error`: the checker could not grade it (its row says why; umcheck exits 2 and the next run tries it again) |
 | `<row> [unit]`, `<row> pass` | each binding row: its worst figure over its corners (the least margin; its statistic for a Monte Carlo row), in the row's unit without prefix, empty where a corner gave none; pass or fail |
 | `<row> [unit]` | each stretch row: its worst figure |
