@@ -279,6 +279,8 @@ fn a_class_is_graded_resumed_and_sharded_into_one_gradebook() {
         .arg(format!("{}/shard{{}}.csv", s(&shards)))
         .args([":::", "0", "1", "2"])
         .env("PATH", &l.path_env)
+        // its own folder, in the test's (not HOME, which CI leaves empty)
+        .env("PARALLEL_HOME", l.base.join("parallel_home"))
         .stdin(Stdio::null())
         .output()
         .expect("GNU parallel is installed (scripts/setup installs it)");
