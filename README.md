@@ -297,8 +297,8 @@ op point was solved once per AC run (benches/lab1_ota/README.md):
 | what | command | before | after |
 |---|---|---|---|
 | a grade of lab1_ota's schematic, the least of 3 | `umbench --jobs 1 --repeat 3 --no-plain --spec specs/lab1_ota.toml build/lab1_ota/lab1_ota.spice` | 4.37 core-s (Monte Carlo 2.11) | 4.04 core-s (Monte Carlo 1.74) |
-| a class of 32 lab 1 submissions made from the project's cases | `CLASS_SIZE=32 JOBS=1 scripts/bench-class` | 6.8 grades per core-minute (8.77 core-s each) | 8.6 grades per core-minute (6.95 core-s each) |
-| 300 submissions x 5 labs of that size, extrapolated | the same | 27.4 minutes on 8 cores kept busy | 21.7 minutes |
+| a class of 32 lab 1 submissions made from the project's 17 lab 1 cases | `CLASS_SIZE=32 JOBS=1 scripts/bench-class` | 6.2 grades per core-minute (9.62 core-s each) | 8.5 grades per core-minute (7.10 core-s each) |
+| 300 submissions x 5 labs of that size, extrapolated | the same | 30.1 minutes on 8 cores kept busy | 22.2 minutes |
 
 The class's gradebook (CSV) is byte for byte the same before and after,
 and so is every figure of its JSON. The checker's own share is about
@@ -312,9 +312,9 @@ point twice,
 by gmin stepping at tt on the schematic and by source stepping on the R+C
 netlist; the transients take 0.28 (slew) and 0.13 (start-up) core-s per
 corner; and some designs cost five times the reference: the corpus's
-folded cascodes take about 20 core-s a grade, 15 of them in the Monte
-Carlo, where 54 of the 60 op solves fail dynamic gmin, true gmin and
-source stepping and are found by ngspice's transient op (`make
+folded cascodes take about 20 core-s a grade (29 to 31 before), 15 of
+them in the Monte Carlo, where 54 of the 60 op solves fail dynamic gmin,
+true gmin and source stepping and are found by ngspice's transient op (`make
 bench-class` lists the dearest grades from `costs.tsv`). Left
 as they are: skipping ngspice's first plain Newton attempt (`option
 noopiter`) cut the Monte Carlo's Newton iterations by 27 % but moved the
