@@ -216,7 +216,10 @@ tables from the kit), `make release-check` (fails while the unmet list holds
 anything: no release is cut then), `make bench` (what one ota5t grade costs
 beside the plain way, one ngspice process per bench and corner each loading
 the kit's full library: processes, ngspice and checker core-seconds, and
-their ratio; a benchmark to read, not a test).
+their ratio, with a grade of lab1_ota's schematic beside it; a benchmark to
+read, not a test), `make bench-class` (a class of 32 lab 1 submissions
+graded as one gradebook: grades per core-minute and the extrapolation to
+300 submissions of 5 labs; "Grading a class").
 
 Lab 1's hand-outs: `um xschem lab1_ota` writes the symbol, template and
 testbench schematics into `labs/lab1/`; `um lab-table lab1_ota` prints the
@@ -263,6 +266,125 @@ draws, grades every Monte Carlo row on those, and the grade says so
 (`checker::near_limit`). The flow's characterization of a reference (`um
 build`, its datasheet) keeps the table's 30 draws: `make mc` gives the
 reference's 300-draw figures.
+
+## Grading a class
+
+    target/debug/umcheck --class submissions --spec specs/lab1_ota.toml --out gradebook.csv
+
+grades every netlist under `submissions/` (the folders below it too; a
+file is a netlist by its name's ending, `.spice`, `.sp`, `.cir`, `.net`,
+`.spi` or `.ckt`; every other file, and every name starting with `.`, is
+left out and listed in the JSON's `left_out`), at most `--jobs` ngspice
+processes at once in all (default: the cores this process may use),
+each submission in a run folder of its own (`gradebook.runs/runs/`), with
+a progress line on stderr (done / total, passes, fails, refusals) and at
+the end what this run's grades cost; it exits 0 once every submission has
+its grade, passed, failed or refused alike. `gradebook.csv` holds one row
+per submission, in the order of their paths:
+
+| column | holds |
+|---|---|
+| `file` | the path below the class folder |
+| `sha256` | of the file's bytes (of the words naming where it points, for a symbolic link out of the class folder, which is never read and is refused) |
+| `verdict` | `pass`, `fail`, `refused`, or `error`: the checker could not grade it (its row says why; umcheck exits 2 and the next run tries it again) |
+| `<row> [unit]`, `<row> pass` | each binding row: its worst figure over its corners (the least margin; its statistic for a Monte Carlo row), in the row's unit without prefix, empty where a corner gave none; pass or fail |
+| `<row> [unit]` | each stretch row: its worst figure |
+| `reason` | the refusal, the bound a run stopped at, or the bench errors (an ngspice crash among them) |
+
+`gradebook.json` beside it holds the same, every grade whole (as
+`umcheck --json` writes one, its run folder written `<run>`), the table's
+hash and the grade's options (the staff's seed only as set or not). A
+refusal, an ngspice crash or a run stopped at a count bound is a row like
+any other, never a stop of the class. Each grade is stored as it is made
+(`gradebook.runs/results/`, written whole and renamed into place) under the
+file's path, its sha256, the table's hash (the table, its benches and the
+shared bench files) and the options: run again with the same command after
+an interruption, umcheck grades only what has no stored result, and writes
+the same bytes as an uninterrupted run; a file handed in again, another
+table or other options are graded anew. One run at a time grades into a
+gradebook (a lock on `gradebook.runs/`; a second is refused, exit 2).
+What each grade cost (ngspice processes, core-seconds, wall) is written
+beside the gradebook, never in it: `gradebook.runs/costs.tsv`. The stored
+results' names hash the staff's seed with the rest: keep `gradebook.runs/`
+as private as the seed.
+
+Past one machine the class is cut into N slices by `--shard I/N` (the
+class's files I, I+N, I+2N, ... in path order, I from 0), each graded by
+an engine that already exists, and `--merge` joins the slices' JSONs into
+the one gradebook (it refuses a missing, doubled or foreign slice). With the
+repository and the class on a file system every machine sees at the same
+path, GNU parallel (one slice per machine at a time; umcheck takes that
+machine's cores; `hosts` lists the ssh logins):
+
+    parallel --sshloginfile hosts --workdir . -j1 \
+      target/debug/umcheck --class submissions --spec specs/lab1_ota.toml \
+      --shard {}/8 --out build/class/shard{}.csv ::: 0 1 2 3 4 5 6 7
+    target/debug/umcheck --merge build/class/shard*.json --out gradebook.csv
+
+or a Slurm job array (each task's `--jobs` the cores Slurm gives it):
+
+    sbatch --array=0-7 --cpus-per-task=8 --wrap 'target/debug/umcheck --class submissions \
+      --spec specs/lab1_ota.toml --shard $SLURM_ARRAY_TASK_ID/8 --out build/class/shard$SLURM_ARRAY_TASK_ID.csv'
+    # when every task has ended:
+    target/debug/umcheck --merge build/class/shard*.json --out gradebook.csv
+
+`crates/checker/tests/gradebook.rs` grades the class of
+`tests/cases/class/` (two refusals, a pass of each of two designs, a
+fault's fail, a run stopped at lab 1's bound of points, a crash of ngspice
+by a stand-in that crashes on that one member) against lab 1's table cut
+to its tt corner and 6 draws (the whole table grades every lab 1 case in
+`lab1_corpus.rs`; with the cut, this file's three tests took 29 s on one
+core here, 29 core-s with their ngspice processes):
+each row's verdict, reason and columns, each binding figure the least
+margin of its row's grades; killed once three grades are stored and run
+again, it grades the rest only and writes the one run's bytes; a member
+handed in again is graded again, alone; the class as 3 shards under GNU
+parallel (`scripts/setup` installs it; one ngspice at a time in each),
+merged, is the one run's gradebook byte for byte. CI also writes the
+gradebooks of the project's own cases on their whole tables: lab 1's
+corpus (`tests/cases/lab1/`, `lab1_corpus.rs`, into
+`build/tests/lab1_corpus/gradebook.csv`) and the spine's student cases
+(`tests/cases/student_*.spice` against ota5t, `gradebook.rs`, into
+`build/tests/gradebook_spine/gradebook.csv`), each row held to its case's
+expected grade.
+
+## What a grade costs
+
+Measured on one core (`taskset -c 7`) of this 8-core machine while other
+work ran on the rest; the same binaries (this branch's umbench and
+umcheck), lab 1's benches before (at 8122702) and after (at 5301700) the
+op point was solved once per AC run (benches/lab1_ota/README.md):
+
+| what | command | before | after |
+|---|---|---|---|
+| a grade of lab1_ota's schematic, the least of 3 | `umbench --jobs 1 --repeat 3 --no-plain --spec specs/lab1_ota.toml build/lab1_ota/lab1_ota.spice` | 4.37 core-s (Monte Carlo 2.11) | 4.04 core-s (Monte Carlo 1.74) |
+| a class of 32 lab 1 submissions made from the project's 17 lab 1 cases | `CLASS_SIZE=32 JOBS=1 scripts/bench-class` | 6.2 grades per core-minute (9.62 core-s each) | 8.5 grades per core-minute (7.10 core-s each) |
+| 300 submissions x 5 labs of that size, extrapolated | the same | 30.1 minutes on 8 cores kept busy | 22.2 minutes |
+
+The class's gradebook (CSV) is byte for byte the same before and after,
+and so is every figure of its JSON. The checker's own share is about
+0.09 core-s a grade (umcheck's cost line now counts all of its process's
+CPU: 0.24 core-s for an ota5t grade, where it counted 0.11 before).
+A grade stays dearer than 3 core-s, and the 1500 grades longer than 10
+minutes on 8 cores: each of the Monte Carlo's 30 draws (58 ms on the
+schematic) sets its circuit up again at `reset` for its keyed numbers
+(30 resets with no analysis took 0.6 to 1.0 core-s) and solves its op
+point twice,
+by gmin stepping at tt on the schematic and by source stepping on the R+C
+netlist; the transients take 0.28 (slew) and 0.13 (start-up) core-s per
+corner; and some designs cost five times the reference: the corpus's
+folded cascodes take about 20 core-s a grade (29 to 31 before), 15 of
+them in the Monte Carlo, where 54 of the 60 op solves fail dynamic gmin,
+true gmin and source stepping and are found by ngspice's transient op (`make
+bench-class` lists the dearest grades from `costs.tsv`). Left
+as they are: skipping ngspice's first plain Newton attempt (`option
+noopiter`) cut the Monte Carlo's Newton iterations by 27 % but moved the
+offset draws by up to 41 nV and CMRR by 0.05 dB, not the same figures.
+`make bench` prints the spine's grade and lab 1's beside it; `make
+bench-class` the class's rate at the machine's cores. Several graders on
+one machine each take every core by default: give each `--jobs`, or run
+one `umcheck --class` per machine (it holds all its grades to `--jobs`
+ngspice processes together).
 
 ## What the checker admits
 
