@@ -5,6 +5,7 @@ pub mod hpo_pair;
 pub mod lab1_ota;
 pub mod lab2_biquads;
 pub mod lab3_cap_array;
+pub mod lab4_gain_array;
 pub mod mim_pair;
 pub mod nquad;
 pub mod ota5t;

@@ -1,0 +1,82 @@
+* ports: vdd vss ibias inp inn outp outn vcmref g0 g1 g2 g3 g4 g5 g6
+* lab4_gain_array bench linearity: the third harmonic at 0 dB gain (code
+* 0), one tone of {{HD_VPPD}} V peak-to-peak differential at {{HD_F}} Hz
+* on the inputs around {{VCM}}, {{CLOAD}} on each output. A transient of
+* {{HD_SETTLE}} + {{HD_PERIODS}} periods, {{HD_PTS}} points a period (the
+* largest time step); the last {{HD_PERIODS}} periods linearized onto that
+* grid and their Fourier coefficients at the tone and at three times it
+* taken by the trapezoidal rule (exact for a periodic signal on a uniform
+* grid: no window, no leakage).
+* Prints:
+*   hd3_vg_dbc   20 log10 of the differential output's amplitude at 3 f
+*                over its amplitude at f
+*   hd1_v        the differential output's amplitude at f, V
+* Op point: as the gains bench (a nodeset on the outputs, the DC helper's
+* second run where the outputs land latched; the transient's op point has
+* the helper, ramped out over the first period, its waveform never does).
+{{LIB}}
+{{DUT}}
+.option temp={{TEMP}}
+.option noopiter gminfactor=1000 klu
+.param ahd = {{HD_VPPD}} / 4
+.param thelp = 1 / {{HD_F}}
+Vdd vdd 0 {{VDD}}
+Vss vss 0 0
+Ib vdd ibias {{IBIAS}}
+Vref vcmref 0 {{VOCM}}
+Vip inp 0 dc {{VCM}} sin({{VCM}} {ahd} {{HD_F}})
+Vin inn 0 dc {{VCM}} sin({{VCM}} {-ahd} {{HD_F}})
+Clp outp 0 {{CLOAD}}
+Cln outn 0 {{CLOAD}}
+Vg0 g0 0 0
+Vg1 g1 0 0
+Vg2 g2 0 0
+Vg3 g3 0 0
+Vg4 g4 0 0
+Vg5 g5 0 0
+Vg6 g6 0 0
+Xdut {{PORTS}} {{SUBCKT}}
+.include "{{COMMON}}/dc_cm_helper.sp"
+{{HELPER}}Ven hen 0 pwl(0 1 {thelp} 0)
+{{HELPER}}Xcmh outp outn vcmref hen dc_cm_helper db={{OP_CM_BAND}}
+.nodeset v(outp)={{VOCM}} v(outn)={{VOCM}}
+.control
+op
+let ep = abs(v(outp) - v(vcmref))
+let en = abs(v(outn) - v(vcmref))
+let ec = abs((v(outp) + v(outn))/2 - v(vcmref))
+if ep > 0.3 or en > 0.3 or ec > {{OP_CM_BAND}}
+  let vpo = v(outp)
+  let vno = v(outn)
+  echo "@@! op point latched: the outputs are not where a working CMFB holds them (outp $&vpo V, outn $&vno V: an output more than 0.3 V, or their mean more than {{OP_CM_BAND}} V, from vcmref)"
+else
+  destroy all
+  let per = 1 / {{HD_F}}
+  let dt = per / {{HD_PTS}}
+  let t0 = {{HD_SETTLE}} * per
+  let t1 = ({{HD_SETTLE}} + {{HD_PERIODS}}) * per
+  set dts = "$&dt"
+  set t0s = "$&t0"
+  set t1s = "$&t1"
+  tran $dts $t1s $t0s $dts
+  linearize v(outp) v(outn)
+  let vod = v(outp) - v(outn)
+  let w = 2 * pi * {{HD_F}}
+  let nn = length(vod) - 1
+  let a1v = vod * cos(w * time)
+  let b1v = vod * sin(w * time)
+  let a3v = vod * cos(3 * w * time)
+  let b3v = vod * sin(3 * w * time)
+  $ the trapezoidal rule: every point once, the two ends half
+  let a1 = (mean(a1v) * (nn + 1) - 0.5 * (a1v[0] + a1v[nn])) * 2 / nn
+  let b1 = (mean(b1v) * (nn + 1) - 0.5 * (b1v[0] + b1v[nn])) * 2 / nn
+  let a3 = (mean(a3v) * (nn + 1) - 0.5 * (a3v[0] + a3v[nn])) * 2 / nn
+  let b3 = (mean(b3v) * (nn + 1) - 0.5 * (b3v[0] + b3v[nn])) * 2 / nn
+  let h1 = sqrt(a1^2 + b1^2)
+  let h3 = sqrt(a3^2 + b3^2)
+  let hd3 = db(h3 / h1)
+  echo "@@ hd1_v=$&h1"
+  echo "@@ hd3_vg_dbc=$&hd3"
+end
+.endc
+.end
