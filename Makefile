@@ -8,7 +8,7 @@ CARGO ?= cargo
 UM := target/debug/um
 UMCHECK := target/debug/umcheck
 STAGE := scripts/stage
-BLOCKS := ota5t lab1_ota nquad mim_pair hpo_pair lab2_biquads lab3_cap_array
+BLOCKS := ota5t lab1_ota nquad mim_pair hpo_pair lab2_biquads lab3_cap_array lab4_gain_array
 # blocks laid out: their LEF is delivered beside the datasheet
 LAID_OUT := ota5t lab1_ota nquad mim_pair hpo_pair
 # blocks whose datasheet gives the 45-point PVT worst case

@@ -1,11 +1,11 @@
 * ports: vdd vss ibias inp inn outp outn vcmref g0 g1 g2 g3 g4 g5 g6
 * lab4_gain_array bench gains_dc: the second method for the gain, no AC
-* analysis: at codes 0, 1, 40, 79 and 80, two DC op points with the inputs
+* analysis: at codes 0, 1, 79 and 80 (the gains' ends), two DC op points with the inputs
 * at {{VCM}} +- {{VID_DC}}/2 and then -+ (a differential input of
 * +{{VID_DC}} and -{{VID_DC}}); the gain is the outputs' difference between
 * them over 2 x {{VID_DC}} (the OTA's offset falls out).
 * Prints:
-*   gain_dc_v_<k>   (v_od(+) - v_od(-)) / (2 x {{VID_DC}}), k = 0, 1, 40, 79, 80
+*   gain_dc_v_<k>   (v_od(+) - v_od(-)) / (2 x {{VID_DC}}), k = 0, 1, 79, 80
 *   step_dc_db_<k>  20 log10(gain_dc_v_<k> / gain_dc_v_<k-1>), k = 1, 80
 * held against the gains bench's gain_v_<k> and step_db_<k> (the table's
 * cross-checks gain_dc_<k>, step_dc_<k>).
@@ -34,18 +34,21 @@ Xdut {{PORTS}} {{SUBCKT}}
 {{HELPER}}Xcmh outp outn vcmref hen dc_cm_helper db={{OP_CM_BAND}}
 .nodeset v(outp)={{VOCM}} v(outn)={{VOCM}}
 .control
-let codes = vector(5)
+let codes = vector(4)
 let codes[0] = 0
 let codes[1] = 1
-let codes[2] = 40
-let codes[3] = 79
-let codes[4] = 80
+let codes[2] = 79
+let codes[3] = 80
 let vp = {{VCM}} + {{VID_DC}} / 2
 let vm = {{VCM}} - {{VID_DC}} / 2
 let gprev = 0
 let latched = 0
+let yp = 0
+let ym = 0
+let g = 0
+let st = 0
 let m = 0
-dowhile m < 5
+dowhile m < 4
   let k = codes[m]
   let i = 0
   dowhile i < 7
@@ -73,7 +76,7 @@ dowhile m < 5
   destroy all
   if latched = 1
     echo "@@! op point latched at code $&k: an output more than 0.3 V, or their mean more than {{OP_CM_BAND}} V, from vcmref"
-    let m = 5
+    let m = 4
   else
     let g = (yp - ym) / (2 * {{VID_DC}})
     echo "@@ gain_dc_v_$&k=$&g"

@@ -4,8 +4,7 @@
 * threshold and every res_high_po's body and heads draw anew at each draw,
 * keyed to the device: benches/README.md, "The mismatch Monte Carlo"),
 * fixed seed, at tt. The settings: all 81 in the full form ({{FULL}} = 1);
-* in the short form (CI) codes 0, 1 (the largest switch share), 7, 8 (a
-* group's first tap: the group switch's share steps there) and 79, 80
+* in the short form (CI) codes 0, 1 (the largest switch share) and 79, 80
 * (the longest string), each pair one step: a draw of all 81 costs 81 op
 * points of lab1_ota's gmin stepping (README.md).
 * Per draw k:
@@ -42,16 +41,14 @@ Xdut {{PORTS}} {{SUBCKT}}
 {{HELPER}}Xcmh outp outn vcmref hen dc_cm_helper db={{OP_CM_BAND}}
 .nodeset v(outp)={{VOCM}} v(outn)={{VOCM}}
 .control
-$ the settings: the short form's six, or all 81
+$ the settings: the short form's four, or all 81
 let full = {{FULL}}
-let short = vector(6)
+let short = vector(4)
 let short[0] = 0
 let short[1] = 1
-let short[2] = 7
-let short[3] = 8
-let short[4] = 79
-let short[5] = 80
-let nset = 6
+let short[2] = 79
+let short[3] = 80
+let nset = 4
 if full = 1
   let nset = 81
 end

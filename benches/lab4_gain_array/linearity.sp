@@ -3,14 +3,19 @@
 * 0), one tone of {{HD_VPPD}} V peak-to-peak differential at {{HD_F}} Hz
 * on the inputs around {{VCM}}, {{CLOAD}} on each output. A transient of
 * {{HD_SETTLE}} + {{HD_PERIODS}} periods, {{HD_PTS}} points a period (the
-* largest time step); the last {{HD_PERIODS}} periods linearized onto that
+* largest time step), at the table's level and again at half of it; the last {{HD_PERIODS}} periods linearized onto that
 * grid and their Fourier coefficients at the tone and at three times it
 * taken by the trapezoidal rule (exact for a periodic signal on a uniform
 * grid: no window, no leakage).
 * Prints:
-*   hd3_vg_dbc   20 log10 of the differential output's amplitude at 3 f
-*                over its amplitude at f
-*   hd1_v        the differential output's amplitude at f, V
+*   hd3_vg_dbc     20 log10 of the differential output's amplitude at 3 f
+*                  over its amplitude at f
+*   hd1_v          the differential output's amplitude at f, V
+*   hd3_vg_2l_dbc  the second method, a two-level intercept: the same
+*                  transient at half the amplitude, its HD3 + 20 log10(4)
+*                  (a third-order product grows 3 dB for the tone's 1,
+*                  HD3 2 dB a dB), the table's level's HD3 if the cubic
+*                  term rules (the cross-check hd3_vg_2level)
 * Op point: as the gains bench (a nodeset on the outputs, the DC helper's
 * second run where the outputs land latched; the transient's op point has
 * the helper, ramped out over the first period, its waveform never does).
@@ -24,8 +29,10 @@ Vdd vdd 0 {{VDD}}
 Vss vss 0 0
 Ib vdd ibias {{IBIAS}}
 Vref vcmref 0 {{VOCM}}
-Vip inp 0 dc {{VCM}} sin({{VCM}} {ahd} {{HD_F}})
-Vin inn 0 dc {{VCM}} sin({{VCM}} {-ahd} {{HD_F}})
+* the tone's amplitude on each input, V (a source the control block alters)
+Vamp amp 0 {ahd}
+Bip inp 0 V = {{VCM}} + v(amp) * sin(2 * pi * {{HD_F}} * time)
+Bin inn 0 V = {{VCM}} - v(amp) * sin(2 * pi * {{HD_F}} * time)
 Clp outp 0 {{CLOAD}}
 Cln outn 0 {{CLOAD}}
 Vg0 g0 0 0
@@ -58,25 +65,42 @@ else
   set dts = "$&dt"
   set t0s = "$&t0"
   set t1s = "$&t1"
-  tran $dts $t1s $t0s $dts
-  linearize v(outp) v(outn)
-  let vod = v(outp) - v(outn)
-  let w = 2 * pi * {{HD_F}}
-  let nn = length(vod) - 1
-  let a1v = vod * cos(w * time)
-  let b1v = vod * sin(w * time)
-  let a3v = vod * cos(3 * w * time)
-  let b3v = vod * sin(3 * w * time)
-  $ the trapezoidal rule: every point once, the two ends half
-  let a1 = (mean(a1v) * (nn + 1) - 0.5 * (a1v[0] + a1v[nn])) * 2 / nn
-  let b1 = (mean(b1v) * (nn + 1) - 0.5 * (b1v[0] + b1v[nn])) * 2 / nn
-  let a3 = (mean(a3v) * (nn + 1) - 0.5 * (a3v[0] + a3v[nn])) * 2 / nn
-  let b3 = (mean(b3v) * (nn + 1) - 0.5 * (b3v[0] + b3v[nn])) * 2 / nn
-  let h1 = sqrt(a1^2 + b1^2)
-  let h3 = sqrt(a3^2 + b3^2)
-  let hd3 = db(h3 / h1)
-  echo "@@ hd1_v=$&h1"
-  echo "@@ hd3_vg_dbc=$&hd3"
+  let amp0 = {{HD_VPPD}} / 4
+  let hfull = 0
+  let hhalf = 0
+  let h1full = 0
+  let j = 0
+  dowhile j < 2
+    let av = amp0 / (1 + j)
+    alter vamp dc = $&av
+    tran $dts $t1s $t0s $dts
+    linearize v(outp) v(outn)
+    let vod = v(outp) - v(outn)
+    let w = 2 * pi * {{HD_F}}
+    let nn = length(vod) - 1
+    let a1v = vod * cos(w * time)
+    let b1v = vod * sin(w * time)
+    let a3v = vod * cos(3 * w * time)
+    let b3v = vod * sin(3 * w * time)
+    $ the trapezoidal rule: every point once, the two ends half
+    let a1 = (mean(a1v) * (nn + 1) - 0.5 * (a1v[0] + a1v[nn])) * 2 / nn
+    let b1 = (mean(b1v) * (nn + 1) - 0.5 * (b1v[0] + b1v[nn])) * 2 / nn
+    let a3 = (mean(a3v) * (nn + 1) - 0.5 * (a3v[0] + a3v[nn])) * 2 / nn
+    let b3 = (mean(b3v) * (nn + 1) - 0.5 * (b3v[0] + b3v[nn])) * 2 / nn
+    let hx = db(sqrt(a3^2 + b3^2) / sqrt(a1^2 + b1^2))
+    if j = 0
+      let hfull = hx
+      let h1full = sqrt(a1^2 + b1^2)
+    else
+      let hhalf = hx
+    end
+    destroy all
+    let j = j + 1
+  end
+  let h2l = hhalf + 12.0412
+  echo "@@ hd1_v=$&h1full"
+  echo "@@ hd3_vg_dbc=$&hfull"
+  echo "@@ hd3_vg_2l_dbc=$&h2l"
 end
 .endc
 .end

@@ -33,8 +33,10 @@ Vdd vdd 0 {{VDD}}
 Vss vss 0 0
 Ib vdd ibias {{IBIAS}}
 Vref vcmref 0 {{VOCM}}
-Vip inp 0 dc {{VCM}} sin({{VCM}} {ahd} {{HD_F}})
-Vin inn 0 dc {{VCM}} sin({{VCM}} {-ahd} {{HD_F}})
+* the tone's amplitude on each input, V (a source the control block alters)
+Vamp amp 0 {ahd}
+Bip inp 0 V = {{VCM}} + v(amp) * sin(2 * pi * {{HD_F}} * time)
+Bin inn 0 V = {{VCM}} - v(amp) * sin(2 * pi * {{HD_F}} * time)
 Clp outp 0 {{CLOAD}}
 Cln outn 0 {{CLOAD}}
 Vg0 g0 0 0

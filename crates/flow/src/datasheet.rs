@@ -107,6 +107,7 @@ pub fn hand_rows(block: &str) -> Vec<HandRow> {
             v
         }
         "lab3_cap_array" => lab3_hand_rows(),
+        "lab4_gain_array" => lab4_hand_rows(),
         _ => Vec::new(),
     }
 }
@@ -146,6 +147,7 @@ pub fn hand_notes(block: &str) -> Vec<String> {
         }
         "lab2_biquads" => lab2_notes(),
         "lab3_cap_array" => lab3_notes(),
+        "lab4_gain_array" => lab4_notes(),
         _ => Vec::new(),
     }
 }
@@ -1069,6 +1071,89 @@ pub fn lab_table(t: &SpecTable) -> String {
         let at = if r.over == Over::MonteCarlo { format!("{} Monte Carlo draws", t.conditions.mc_runs) } else { corners.join(", ") };
         let lim = if r.magnitude { format!("\\|x\\| {s} {}", eng(r.limit, &r.unit)) } else { format!("{s} {}", eng(r.limit, &r.unit)) };
         let _ = writeln!(o, "| {} | {} | {lim} | {} | {at} | {} |", r.id, cell_text(&r.desc), r.kind.name(), r.figure());
+    }
+    o
+}
+
+/// Lab 4's hand figures (crates/cells/src/lab4_gain_array): each corner's
+/// worst gain error and worst step error over the 81 settings (the string
+/// and Rf at the corner's process and temperature, the switches' RON_UM,
+/// an ideal OTA), magnitudes as the rows grade them.
+fn lab4_hand_rows() -> Vec<HandRow> {
+    use cells::lab4_gain_array as a;
+    let mut v = Vec::new();
+    for c in ["tt", "ss", "ff"] {
+        if let Some((g, s)) = a::hand_worst(c) {
+            v.push(HandRow { row: "gain_err", corner: c, hand: g.abs() });
+            v.push(HandRow { row: "step_err", corner: c, hand: s.abs() });
+        }
+    }
+    v
+}
+
+/// Lab 4's notes: the array's design and the 81 settings by hand.
+fn lab4_notes() -> Vec<String> {
+    use cells::lab4_gain_array as a;
+    let worst_pelgrom = (0..a::SETTINGS).map(a::pelgrom_gain_db).fold((0.0f64, 0.0f64), |w, x| (w.0.max(x.0), w.1.max(x.1)));
+    vec![
+        "Hand figures: Rf over the tap's string and its two switches in series (RON_UM per um of width at the summing node's 0.9 V), each resistor piece at the corner's process and temperature by the kit's formulas (the heads carry no temperature coefficient, the bodies do: a tap's share of heads against Rf's moves its ratio with temperature), an ideal OTA (lab1_ota's finite gain lowers every gain by about (1 + Rf/Rin)/A0, under 0.01 dB).".to_string(),
+        format!("Mismatch by Pelgrom (the kit's res_high_po body 2.06 % um and heads 6.3 % of their resistance over sqrt(w), every piece its own draw, one side): the gain's sigma at most {:.4} dB, a step's at most {:.4} dB over the 81 settings (each setting's in the table below).", worst_pelgrom.0, worst_pelgrom.1),
+        format!("The 81 settings (crates/cells/src/lab4_gain_array::settings_table):\n\n{}", a::settings_table().trim_end()),
+    ]
+}
+
+/// The corner of the largest magnitude and its figure, signed (the first
+/// of equal ones); None for none.
+pub fn worst_corner<'a>(vals: &[(&'a str, f64)]) -> Option<(&'a str, f64)> {
+    vals.iter().copied().fold(None, |w: Option<(&str, f64)>, (c, v)| match w {
+        Some((_, x)) if x.abs() >= v.abs() => w,
+        _ => Some((c, v)),
+    })
+}
+
+/// Lab 4's 81 settings as measured: each setting's gain error and step
+/// error at every corner and the worst corner's (the largest magnitude),
+/// from the gains bench (`gains.gain_err_db_<k>`, `gains.step_err_db_<k>`).
+pub fn render_lab4_settings(t: &SpecTable, pre: Option<&Report>, pre_run: Option<&Run>) -> String {
+    let mut o = String::new();
+    let corners: Vec<&str> = t.corners.iter().map(|c| c.name.as_str()).collect();
+    let _ = writeln!(o, "\n## The 81 settings\n\nEach setting's gain error (its gain at {} Hz against -k/2 dB) and step error (its gain less the setting before it's, against -0.5 dB) at every corner, and the worst corner's, the largest magnitude (gains bench: AC, each setting's own op point, pre-layout). {}\n", t.params.get("gain_f").map(|p| p.value(false)).unwrap_or(f64::NAN), run_line(&[("pre.json".to_string(), pre_run)]));
+    let mut hdr = String::from("| k | gain (dB) |");
+    let mut sep = String::from("|---|---|");
+    for c in &corners {
+        let _ = write!(hdr, " gain error {c} |");
+        sep.push_str("---|");
+    }
+    hdr.push_str(" worst |");
+    sep.push_str("---|");
+    for c in &corners {
+        let _ = write!(hdr, " step error {c} |");
+        sep.push_str("---|");
+    }
+    hdr.push_str(" worst |");
+    sep.push_str("---|");
+    let _ = writeln!(o, "{hdr}\n{sep}");
+    let m = pre.and_then(|r| r.measured.as_ref());
+    let get = |c: &str, key: String| m.and_then(|m| m.get(c, &key));
+    let f = |v: Option<f64>| v.map(|v| format!("{v:+.4}")).unwrap_or_else(|| "n/a".into());
+    for k in 0..81u32 {
+        let mut line = format!("| {k} | {:.1} |", -0.5 * k as f64);
+        for part in ["gain_err_db", "step_err_db"] {
+            let vals: Vec<(&str, Option<f64>)> = corners.iter().map(|c| (*c, if part == "step_err_db" && k == 0 { None } else { get(c, format!("gains.{part}_{k}")) })).collect();
+            for (_, v) in &vals {
+                let _ = write!(line, " {} |", if part == "step_err_db" && k == 0 { "-".to_string() } else { f(*v) });
+            }
+            // the worst corner: the largest magnitude, named
+            let known: Vec<(&str, f64)> = vals.iter().filter_map(|(c, v)| v.map(|v| (*c, v))).collect();
+            let worst = worst_corner(&known);
+            let all = vals.iter().all(|(_, v)| v.is_some());
+            let _ = write!(line, " {} |", match (worst, all) {
+                (_, _) if part == "step_err_db" && k == 0 => "-".to_string(),
+                (Some((c, v)), true) => format!("{v:+.4} ({c})"),
+                _ => "n/a".to_string(),
+            });
+        }
+        let _ = writeln!(o, "{line}");
     }
     o
 }

@@ -18,7 +18,7 @@ use std::path::{Path, PathBuf};
 use std::time::Instant;
 
 /// Blocks that have a reference circuit (a generator in `cells`).
-pub const CELLS: &[&str] = &["ota5t", "lab1_ota", "nquad", "mim_pair", "hpo_pair", "lab2_biquads", "lab3_cap_array"];
+pub const CELLS: &[&str] = &["ota5t", "lab1_ota", "nquad", "mim_pair", "hpo_pair", "lab2_biquads", "lab3_cap_array", "lab4_gain_array"];
 /// Of those, the ones laid out (a GDS and a LEF besides the schematic).
 pub const LAID_OUT: &[&str] = &["ota5t", "lab1_ota", "nquad", "mim_pair", "hpo_pair"];
 
@@ -57,6 +57,7 @@ pub fn views(block: &str, dir: &Path) -> Result<()> {
         // schematic only: labs 2 and 3 are not laid out
         "lab2_biquads" => cells::lab2_biquads::Lab2Biquads::new().write_views(dir),
         "lab3_cap_array" => cells::lab3_cap_array::Lab3CapArray::new().write_views(dir),
+        "lab4_gain_array" => cells::lab4_gain_array::Lab4GainArray::new().write_views(dir),
         _ => bail!("no generator for block {block}; known: {}", CELLS.join(", ")),
     }
 }
@@ -723,6 +724,31 @@ pub fn lab3_xschem_views(t: &SpecTable) -> Result<Vec<(&'static str, String)>> {
     Ok(vec![("lab3_cap_array_template.sch", cells::lab1_ota::xschem::template_of(title, &note.join("\n"), &pins))])
 }
 
+/// Lab 4's xschem template (labs/lab4/lab4_gain_array_template.sch): the
+/// table's ports as pins and the SPICE template's note, no device; the
+/// student places lab 1's symbol (labs/lab1/lab1_ota.sym) once and the
+/// kit's devices, named as the SPICE template names them.
+pub fn lab4_xschem_views(t: &SpecTable) -> Result<Vec<(&'static str, String)>> {
+    let spice = repo_root().join("labs/lab4/lab4_gain_array_template.spice");
+    let text = std::fs::read_to_string(&spice).with_context(|| format!("cannot read {}", spice.display()))?;
+    let note: Vec<&str> = text.lines().take_while(|l| !l.starts_with(".subckt")).map(|l| l.strip_prefix("* ").or(l.strip_prefix('*')).unwrap_or(l)).collect();
+    let pins: Vec<(&str, &str)> = t
+        .block
+        .ports
+        .iter()
+        .map(|p| {
+            let sym = match p.as_str() {
+                "vdd" | "vss" => "iopin",
+                "outp" | "outn" => "opin",
+                _ => "ipin",
+            };
+            (p.as_str(), sym)
+        })
+        .collect();
+    let title = "lab4_gain_array: your gain resistor array in an inverting stage. Copy this file to lab4_gain_array.sch (labs/lab4/README.md), place labs/lab1/lab1_ota.sym once named xota and the kit's resistors, MIM capacitors and fets named as the SPICE template names them, keep the pins.";
+    Ok(vec![("lab4_gain_array_template.sch", cells::lab1_ota::xschem::template_of(title, &note.join("\n"), &pins))])
+}
+
 /// The datasheet of a block from its reports, with the PVT sweep's worst
 /// case when `um pvt` has run (build/<block>/pvt.json; a garbled one is an
 /// error, never a datasheet without its PVT section).
@@ -739,6 +765,9 @@ pub fn datasheet_with(t: &SpecTable, dir: &Path, pre: Option<&checker::Report>, 
     let mut ds = datasheet::render_with(t, pre, &beside, post, so, &runs);
     if let Some(p) = sweep {
         ds.push_str(&datasheet::render_pvt(t, p));
+    }
+    if t.block.name == "lab4_gain_array" {
+        ds.push_str(&datasheet::render_lab4_settings(t, pre, runs.pre.as_ref()));
     }
     // the behavioural model's comparison, where `um va` has run
     if t.block.name == va::BLOCK {

@@ -74,7 +74,7 @@ enum Cmd {
     /// Write lab 1's xschem views into labs/lab1/ (the symbol, the student's
     /// template, the testbench schematic; the reference's
     /// schematic is a build view: build/lab1_ota/lab1_ota.sch), or lab 2's
-    /// or lab 3's template schematic into labs/lab2/ or labs/lab3/
+    /// lab 3's or lab 4's template schematic into labs/lab2/, labs/lab3/ or labs/lab4/
     Xschem { block: String },
     /// The list of binding figures not yet met and rows, cells, views and faults not yet built
     Unmet,
@@ -224,7 +224,8 @@ fn run() -> Result<bool> {
                 "lab1_ota" => (flow::lab1_xschem_views(&load_table(&block)?)?, "labs/lab1"),
                 "lab2_biquads" => (flow::lab2_xschem_views(&load_table(&block)?)?, "labs/lab2"),
                 "lab3_cap_array" => (flow::lab3_xschem_views(&load_table(&block)?)?, "labs/lab3"),
-                _ => anyhow::bail!("only lab1_ota, lab2_biquads and lab3_cap_array have xschem views"),
+                "lab4_gain_array" => (flow::lab4_xschem_views(&load_table(&block)?)?, "labs/lab4"),
+                _ => anyhow::bail!("only lab1_ota, lab2_biquads, lab3_cap_array and lab4_gain_array have xschem views"),
             };
             for (name, text) in views {
                 let p = flow::repo_root().join(dir).join(name);

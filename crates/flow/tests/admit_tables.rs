@@ -26,6 +26,7 @@ fn reference(block: &str) -> Option<String> {
         "lab1_ota" => lab1_ota::Lab1Ota::new(lab1_ota::Sizing::design()).netlist().to_spice(),
         "lab2_biquads" => lab2_biquads::Lab2Biquads::new().spice(),
         "lab3_cap_array" => lab3_cap_array::Lab3CapArray::new().spice(),
+        "lab4_gain_array" => lab4_gain_array::Lab4GainArray::new().spice(),
         _ => return None,
     })
 }

@@ -96,9 +96,12 @@ pub use crate::lab3_cap_array::RON_UM;
 pub const PFET_RATIO: f64 = 2.0;
 
 /// The decoder's devices: an nfet of one 0.84 um finger, a pfet of one
-/// 1.68 um finger, both at 0.15 um (a gate's DC levels only matter).
+/// 4 um finger, both at 0.15 um (a gate's DC levels only matter; the
+/// pfet's finger is the output placement's pfet finger, so that the
+/// output placement's pfets fall in a bin the reference holds: a run's cut
+/// library keeps the DUT's bins only).
 pub const LOGIC_N: MosSize = MosSize { w_um: 0.84, l_um: 0.15, fingers: 1 };
-pub const LOGIC_P: MosSize = MosSize { w_um: 1.68, l_um: 0.15, fingers: 1 };
+pub const LOGIC_P: MosSize = MosSize { w_um: 4.0, l_um: 0.15, fingers: 1 };
 
 /// The feedback resistor Rf, ohm at tt, 27 C: lab 2's first biquad's Rb
 /// (24 units), drawn as one device of this value.
@@ -190,7 +193,7 @@ pub fn switch_parts(w: f64) -> Vec<MosSize> {
     parts_of(w, SW_FINGER)
 }
 
-/// `switch_parts` with fingers of at most `finger` um.
+/// Parts of a switch with fingers of at most `finger` um.
 fn parts_of(w: f64, finger: f64) -> Vec<MosSize> {
     let nf = (w / finger).ceil().max(1.0) as u32;
     let wf = ((w / nf as f64) * 100.0).round() / 100.0;
@@ -243,8 +246,6 @@ pub enum Placement {
 pub struct Lab4GainArray {
     pub ota: Lab1Ota,
     pub placement: Placement,
-    /// every switch's width times this (1 in the reference)
-    pub switch_scale: f64,
 }
 
 impl Default for Lab4GainArray {
@@ -300,7 +301,7 @@ fn decoder(complements: bool) -> Vec<Element> {
 
 impl Lab4GainArray {
     pub fn new() -> Lab4GainArray {
-        Lab4GainArray { ota: Lab1Ota::new(OtaSizing::design()), placement: Placement::VirtualGround, switch_scale: 1.0 }
+        Lab4GainArray { ota: Lab1Ota::new(OtaSizing::design()), placement: Placement::VirtualGround }
     }
 
     /// The second reference: the switches at the input side of the string.
@@ -319,14 +320,18 @@ impl Lab4GainArray {
     /// at the output a transmission gate (its pfet's gate on the line's
     /// complement).
     fn switch(&self, e: &mut Vec<Element>, name: &str, x: &str, y: &str, line: &str, w: f64) {
-        for (i, s) in switch_parts(w * self.switch_scale).iter().enumerate() {
+        for (i, s) in switch_parts(w).iter().enumerate() {
             e.push(s.element(&format!("{name}N_{}", i + 1), kit::models::NFET, [x, line, y, "vss"]));
         }
         if self.placement == Placement::Output {
             let lb = if let Some(r) = line.strip_prefix('l') { format!("lb{r}") } else { format!("hb{}", &line[1..]) };
-            // fingers of the decoder's pfet width: a bin the reference
-            // already holds (a run's cut library keeps the DUT's bins only)
-            for (i, s) in parts_of(w * self.switch_scale * PFET_RATIO, LOGIC_P.w_um).iter().enumerate() {
+            // fingers of exactly the decoder's pfet width: a bin the
+            // reference already holds (a run's cut library keeps the DUT's
+            // bins only)
+            let nf = ((w * PFET_RATIO / LOGIC_P.w_um).round() as u32).max(1);
+            let k = nf.div_ceil(MAX_FINGERS);
+            let parts = (0..k).map(|i| MosSize { fingers: nf / k + u32::from(i < nf % k), ..LOGIC_P });
+            for (i, s) in parts.enumerate() {
                 e.push(s.element(&format!("{name}P_{}", i + 1), kit::models::PFET, [x, &lb, y, "vdd"]));
             }
         }
@@ -443,13 +448,18 @@ pub fn hand_gain_err_db(corner: &str, k: u32) -> Option<f64> {
     Some(20.0 * (rf / (tap + ron)).log10() + STEP_DB * k as f64)
 }
 
+/// The figure of the largest magnitude, signed (the rows' worst setting);
+/// 0 for none.
+pub fn worst_signed(xs: impl IntoIterator<Item = f64>) -> f64 {
+    xs.into_iter().fold(0.0f64, |w, x| if x.abs() > w.abs() { x } else { w })
+}
+
 /// The worst hand gain error over the settings at a corner, signed, and
 /// the worst step error (each step's gain change less -0.5 dB), signed.
 pub fn hand_worst(corner: &str) -> Option<(f64, f64)> {
     let g: Vec<f64> = (0..SETTINGS).map(|k| hand_gain_err_db(corner, k)).collect::<Option<_>>()?;
-    let worst = |xs: &mut dyn Iterator<Item = f64>| xs.fold(0.0f64, |w, x| if x.abs() > w.abs() { x } else { w });
-    let ge = worst(&mut g.iter().copied());
-    let se = worst(&mut g.windows(2).map(|w| w[1] - w[0]));
+    let ge = worst_signed(g.iter().copied());
+    let se = worst_signed(g.windows(2).map(|w| w[1] - w[0]));
     Some((ge, se))
 }
 

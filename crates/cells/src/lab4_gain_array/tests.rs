@@ -46,8 +46,12 @@ fn netlists_are_admitted() {
     let ports: Vec<String> = PORTS.iter().map(|p| p.to_string()).collect();
     for a in [Lab4GainArray::new(), Lab4GainArray::output_placement()] {
         let t = a.spice();
+        // the output placement's transmission gates: more devices than a
+        // student's array may hold (it is the benches', never graded)
+        let lim = if a.placement == Placement::Output { netlist::Limits { devices: 2000, ..lim } } else { lim };
         let r = netlist::admit(t.as_bytes(), &terms, a.name(), &ports, netlist::Admit::KitDevices, &lim, "lab4.spice").unwrap_or_else(|r| panic!("{r}"));
-        assert!(r.devices > 300 && r.devices < 1000, "{}", r.devices);
+        println!("{}: {} devices, {} nodes", a.name(), r.devices, r.nodes);
+        assert!(r.devices > 300 && r.devices < 2000, "{}", r.devices);
     }
 }
 
@@ -72,4 +76,15 @@ fn decoder_selects_one_fine_and_one_group_line() {
         assert_eq!(fine, vec![k % 8], "code {k}");
         assert_eq!(group, if k / 8 < GROUPS { vec![k / 8] } else { vec![] }, "code {k}");
     }
+}
+
+/// The worst figure is the largest magnitude, signed, whichever order the
+/// figures come in, and neither the least nor the largest signed value.
+#[test]
+fn worst_is_the_largest_magnitude_in_either_order() {
+    assert_eq!(worst_signed([0.01, -0.2, 0.1]), -0.2);
+    assert_eq!(worst_signed([0.1, -0.2, 0.01]), -0.2);
+    assert_eq!(worst_signed([-0.01, 0.2, -0.1]), 0.2);
+    assert_eq!(worst_signed([-0.1, 0.2, -0.01]), 0.2);
+    assert_eq!(worst_signed(std::iter::empty()), 0.0);
 }
