@@ -16,13 +16,16 @@
 *                  (a third-order product grows 3 dB for the tone's 1,
 *                  HD3 2 dB a dB), the table's level's HD3 if the cubic
 *                  term rules (the cross-check hd3_vg_2level)
-* Op point: as the gains bench (a nodeset on the outputs, the DC helper's
-* second run where the outputs land latched; the transient's op point has
-* the helper, ramped out over the first period, its waveform never does).
+* Op point: a nodeset on the outputs, the DC helper's second run where the
+* outputs land latched (the transient's op point has the helper, ramped
+* out over the first period, its waveform never does); ngspice's own path
+* to it (Newton first: with `noopiter` the transient's op point failed at
+* ff for the output placement). reltol 1e-5: at the default 1e-3 the same
+* DUT's HD3 at ss read -96.6 and -92.3 dBc on two time grids.
 {{LIB}}
 {{DUT}}
 .option temp={{TEMP}}
-.option noopiter gminfactor=1000 klu
+.option klu reltol=1e-5
 .param ahd = {{HD_VPPD}} / 4
 .param thelp = 1 / {{HD_F}}
 Vdd vdd 0 {{VDD}}
@@ -66,6 +69,7 @@ else
   set t0s = "$&t0"
   set t1s = "$&t1"
   let amp0 = {{HD_VPPD}} / 4
+  let ok = 1
   let hfull = 0
   let hhalf = 0
   let h1full = 0
@@ -87,7 +91,13 @@ else
     let b1 = (mean(b1v) * (nn + 1) - 0.5 * (b1v[0] + b1v[nn])) * 2 / nn
     let a3 = (mean(a3v) * (nn + 1) - 0.5 * (a3v[0] + a3v[nn])) * 2 / nn
     let b3 = (mean(b3v) * (nn + 1) - 0.5 * (b3v[0] + b3v[nn])) * 2 / nn
-    let hx = db(sqrt(a3^2 + b3^2) / sqrt(a1^2 + b1^2))
+    let hx = 0
+    let h1x = sqrt(a1^2 + b1^2)
+    if nn < {{HD_PERIODS}} * {{HD_PTS}} or h1x < 1e-6
+      let ok = 0
+    else
+      let hx = db(sqrt(a3^2 + b3^2) / h1x)
+    end
     if j = 0
       let hfull = hx
       let h1full = sqrt(a1^2 + b1^2)
@@ -98,9 +108,13 @@ else
     let j = j + 1
   end
   let h2l = hhalf + 12.0412
-  echo "@@ hd1_v=$&h1full"
-  echo "@@ hd3_vg_dbc=$&hfull"
-  echo "@@ hd3_vg_2l_dbc=$&h2l"
+  if ok = 1
+    echo "@@ hd1_v=$&h1full"
+    echo "@@ hd3_vg_dbc=$&hfull"
+    echo "@@ hd3_vg_2l_dbc=$&h2l"
+  else
+    echo "@@! the transient gave too few points or no tone at the outputs: no HD3"
+  end
 end
 .endc
 .end

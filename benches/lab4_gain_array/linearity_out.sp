@@ -20,13 +20,16 @@
 *   hd3_vg_dbc   the DUT's, the same (the linearity bench's figure)
 *   hd3_gain_db  hd3_out_dbc - hd3_vg_dbc: positive where the switches at
 *                the virtual ground are the more linear
-* Op point: as the gains bench (a nodeset on the outputs, the DC helper's
-* second run where the outputs land latched; the transient's op point has
-* the helper, ramped out over the first period, its waveform never does).
+* Op point: a nodeset on the outputs, the DC helper's second run where the
+* outputs land latched (the transient's op point has the helper, ramped
+* out over the first period, its waveform never does); ngspice's own path
+* to it (Newton first: with `noopiter` the transient's op point failed at
+* ff for the output placement). reltol 1e-5: at the default 1e-3 the same
+* DUT's HD3 at ss read -96.6 and -92.3 dBc on two time grids.
 {{LIB}}
 {{DUT}}
 .option temp={{TEMP}}
-.option noopiter gminfactor=1000 klu
+.option klu reltol=1e-5
 .param ahd = {{HD_VPPD}} / 4
 .param thelp = 1 / {{HD_F}}
 Vdd vdd 0 {{VDD}}
@@ -83,6 +86,7 @@ else
   let w = 2 * pi * {{HD_F}}
   let hvg = 0
   let hout = 0
+  let ok = 1
   let j = 0
   dowhile j < 2
     if j = 0
@@ -100,7 +104,13 @@ else
     let b1 = (mean(b1v) * (nn + 1) - 0.5 * (b1v[0] + b1v[nn])) * 2 / nn
     let a3 = (mean(a3v) * (nn + 1) - 0.5 * (a3v[0] + a3v[nn])) * 2 / nn
     let b3 = (mean(b3v) * (nn + 1) - 0.5 * (b3v[0] + b3v[nn])) * 2 / nn
-    let hx = db(sqrt(a3^2 + b3^2) / sqrt(a1^2 + b1^2))
+    let hx = 0
+    let h1x = sqrt(a1^2 + b1^2)
+    if nn < {{HD_PERIODS}} * {{HD_PTS}} or h1x < 1e-6
+      let ok = 0
+    else
+      let hx = db(sqrt(a3^2 + b3^2) / h1x)
+    end
     if j = 0
       let hvg = hx
     else
@@ -109,9 +119,13 @@ else
     let j = j + 1
   end
   let hgain = hout - hvg
-  echo "@@ hd3_vg_dbc=$&hvg"
-  echo "@@ hd3_out_dbc=$&hout"
-  echo "@@ hd3_gain_db=$&hgain"
+  if ok = 1
+    echo "@@ hd3_vg_dbc=$&hvg"
+    echo "@@ hd3_out_dbc=$&hout"
+    echo "@@ hd3_gain_db=$&hgain"
+  else
+    echo "@@! the transient gave too few points or no tone at the outputs: no HD3"
+  end
 end
 .endc
 .end

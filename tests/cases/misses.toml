@@ -32,3 +32,13 @@ found = "2026-12-18, lab 2 part 2 (the noise bench's first run)"
 test = "lab1_layout::monte_carlo_rows_keep_the_goal_margin_after_extraction"
 reason = "with every device's draws keyed to its name (crates/sim/src/mismatch.rs, table seed 42), the offset sigma of lab1_ota's R+C netlist reads 931.8 uV over the table's 30 draws: the limit (1 mV) is met, the design's 10 % goal is not (6.8 %). The same draws' 300-draw sigma is 742.0 uV (25.8 % margin; umcheck --extracted --mc-runs 300 on build/lab1_ota/lab1_ota.pex.spice at f7fbbbd), Pelgrom at the tt op point 687.7 uV, and the pre-layout 300-draw sigma 680.1 uV: the 30-draw figure is a high sample of a statistic that scatters by 13 %, more than the goal's band (ngspice's own draws had read 630.8 uV). Left for the table's owner: judge a Monte Carlo row's goal on the full count, or take the 30-draw figure as it reads."
 found = "2026-12-18, the keyed Monte Carlo's first build of lab1_ota (f7fbbbd)"
+
+[[miss]]
+test = "lab4::two_level_intercept_agrees_at_every_corner"
+reason = "lab 4's HD3 with the switches at the virtual ground against its two-level intercept (the same transient at half the level, + 12.04 dB): within 3 dB at tt and ff, 4.9 dB apart at ss (-96.6 against -91.8 dBc: the third harmonic grows 7.2 dB for the tone's 6 there, not a cubic's 12; reltol 1e-5 and 1024 points a period move it by under 0.5 dB). Both far under the -60 dBc limit; no second method that agrees at ss was found within this part's CI share."
+found = "2026-12-18, lab 4's first builds (um build lab4_gain_array)"
+
+[[miss]]
+test = "lab4::output_hd3_has_a_second_method"
+reason = "lab 4's output placement's HD3 (-77.9 dBc at tt by the transient) has no second method that agrees: the tone evaluated on the static transfer (sixteen phases, eight op points) gave -81.7, -77.9 and -90.1 dBc at tt, ss and ff against the transient's -77.9, -72.6 and -84.8 (the output placement's dangling string and its switches' junctions swing with the input: a dynamic part the static method misses); the two-level intercept gives -83.4 against -78.8 at tt (its fifth-order term). The static bench (linearity_dc) was dropped from CI for its cost (12 s a corner)."
+found = "2026-12-18, lab 4's first builds (um build lab4_gain_array)"
