@@ -81,3 +81,11 @@ expect = "fail"
 near = 0.05
 signs = { gain_err_mc = -1, step_err_mc = 1 }
 mc_runs = 3
+
+[[case]]
+file = "hd3_past.patch"
+what = "an always-on nfet between each input and its string (a switch at the output's place), sized for HD3 just past -60 dBc at tt"
+rows = ["hd3_vg"]
+corners = ["tt"]
+expect = "fail"
+near = 1.0
