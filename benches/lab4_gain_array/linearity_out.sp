@@ -24,12 +24,13 @@
 * outputs land latched (the transient's op point has the helper, ramped
 * out over the first period, its waveform never does); ngspice's own path
 * to it (Newton first: with `noopiter` the transient's op point failed at
-* ff for the output placement). reltol 1e-5: at the default 1e-3 the same
-* DUT's HD3 at ss read -96.6 and -92.3 dBc on two time grids.
+* ff for the output placement). reltol 1e-4: at the default 1e-3 the same
+* DUT's HD3 at ss read -96.6 and -92.3 dBc on two time grids; at 1e-5 the
+* output placement's op point takes ngspice's transient op (minutes).
 {{LIB}}
 {{DUT}}
 .option temp={{TEMP}}
-.option klu reltol=1e-5
+.option klu reltol=1e-4
 .param ahd = {{HD_VPPD}} / 4
 .param thelp = 1 / {{HD_F}}
 Vdd vdd 0 {{VDD}}

@@ -78,8 +78,10 @@ placement. That bench cost 12 s a corner and checked nothing, so it is
 not run. Numerics: at tt 1024 points a period or `reltol=1e-5` moved the
 virtual ground's -108 dBc by 1.5 dB and the output's -78.8 by 0.004 dB;
 at ss the default `reltol` gave -96.6 and -92.3 dBc for the same DUT on
-two time grids (the DUT alone and beside the output placement), so both
-linearity benches run at `reltol=1e-5`.
+two time grids (the DUT alone and beside the output placement), so
+linearity runs at `reltol=1e-5` and linearity_out at `1e-4` (at `1e-5`
+the output placement's op point fails gmin and source stepping and takes
+ngspice's transient op: over two minutes at tt).
 
 ## The output placement
 
