@@ -1078,14 +1078,14 @@ pub fn lab_table(t: &SpecTable) -> String {
 /// Lab 4's hand figures (crates/cells/src/lab4_gain_array): each corner's
 /// worst gain error and worst step error over the 81 settings (the string
 /// and Rf at the corner's process and temperature, the switches' RON_UM,
-/// an ideal OTA), magnitudes as the rows grade them.
+/// an ideal OTA), signed as the benches print them.
 fn lab4_hand_rows() -> Vec<HandRow> {
     use cells::lab4_gain_array as a;
     let mut v = Vec::new();
     for c in ["tt", "ss", "ff"] {
         if let Some((g, s)) = a::hand_worst(c) {
-            v.push(HandRow { row: "gain_err", corner: c, hand: g.abs() });
-            v.push(HandRow { row: "step_err", corner: c, hand: s.abs() });
+            v.push(HandRow { row: "gain_err", corner: c, hand: g });
+            v.push(HandRow { row: "step_err", corner: c, hand: s });
         }
     }
     v
@@ -1137,7 +1137,7 @@ pub fn render_lab4_settings(t: &SpecTable, pre: Option<&Report>, pre_run: Option
     let get = |c: &str, key: String| m.and_then(|m| m.get(c, &key));
     let f = |v: Option<f64>| v.map(|v| format!("{v:+.4}")).unwrap_or_else(|| "n/a".into());
     for k in 0..81u32 {
-        let mut line = format!("| {k} | {:.1} |", -0.5 * k as f64);
+        let mut line = format!("| {k} | {:.1} |", -0.5 * k as f64 + 0.0);
         for part in ["gain_err_db", "step_err_db"] {
             let vals: Vec<(&str, Option<f64>)> = corners.iter().map(|c| (*c, if part == "step_err_db" && k == 0 { None } else { get(c, format!("gains.{part}_{k}")) })).collect();
             for (_, v) in &vals {

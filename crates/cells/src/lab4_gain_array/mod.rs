@@ -143,7 +143,8 @@ pub struct Tap {
 impl Tap {
     /// The gain in dB the setting asks.
     pub fn gain_db(&self) -> f64 {
-        -STEP_DB * self.k as f64
+        // + 0.0: code 0 is 0 dB, not -0
+        -STEP_DB * self.k as f64 + 0.0
     }
     /// What the rounding of the lengths leaves on the gain, dB.
     pub fn rounding_db(&self) -> f64 {
