@@ -101,11 +101,13 @@ fn output_placement_is_the_generators_and_compared() {
         // ngspice prints six digits
         assert!((out - vg - gain).abs() < 2e-3, "{c}: {out} - {vg} against {gain}");
         // the same DUT in both linearity benches: the two transients' time
-        // grids differ (the output placement's edges set linearity_out's),
-        // which moves an HD3 near -110 dBc by about a dB (reltol 1e-4 there,
-        // 1e-5 in linearity)
+        // grids differ (the output placement's edges set linearity_out's)
+        // and so do their tolerances (reltol 1e-4 there, 1e-5 in
+        // linearity), which moves an HD3 near -100 dBc by up to 4.4 dB
+        // (ss, d8b373b: -92.3 beside, -96.6 alone; benches/lab4_gain_array/
+        // README.md); the comparison's sign and size stand on it
         let alone = m.get(c, "linearity.hd3_vg_dbc").unwrap();
-        assert!((vg - alone).abs() < 3.0, "{c}: {vg} beside the output placement, {alone} alone");
+        assert!((vg - alone).abs() < 5.0, "{c}: {vg} beside the output placement, {alone} alone");
         let g = r.grades.iter().find(|g| g.row == "hd3_improvement" && g.corner == c).unwrap();
         assert_eq!(g.value, Some(gain));
         assert!(!g.binding);

@@ -40,7 +40,9 @@ lab1_ota in the stage with ideal resistors too), and ngspice falls back to
 gmin stepping every time. So the benches go straight to it (`.option
 noopiter gminfactor=1000`: about 400 iterations a setting against 690 by
 the default path) and solve with KLU (0.28 against 0.41 s an op point on
-the reference's 581 devices, half of it the decoder's 150 fets). A
+the reference's 581 devices, half of it the decoder's 150 fets; runs by
+hand of three op points on the reference of 8f4e674 with the kit's full
+library). A
 transient through the codes (tried, with the code pins' edges as pulses)
 took as many iterations a setting. This is why the Monte Carlo's short
 form takes four settings, not 81 (below), and why the cases grade one
@@ -68,20 +70,28 @@ the third harmonic grows 7.2 dB for 6. At the output the switches'
 on-resistance moves with the swing, with a fifth-order term that is not
 small at 0.8 V (at tt the transient at half the level gave -95.4 dBc
 against -78.8 at the level: 16.7 dB for 6, so the two-level intercept is
-4.7 dB off), and a dynamic part: the tone on the static transfer (a bench
-of eight op points at +- A sin(j pi / 8), j = 1 .. 4, whose sixteen-point
-Fourier sums are exact for odd powers up to the 11th; `um build` at
-4237c18) gave -81.7, -77.9 and -90.1 dBc at tt, ss and ff against the
-transient's -77.9, -72.6 and -84.8: the string beyond the selected tap
+4.7 dB off; runs by hand of linearity_out's deck from `um build
+lab4_gain_array` at 8f4e674, the output placement's pfets then in 1.68 um
+fingers), and a dynamic part: the tone on the static transfer (a bench of
+eight op points at +- A sin(j pi / 8), j = 1 .. 4, whose sixteen-point
+Fourier sums are exact for odd powers up to the 11th; `um build
+lab4_gain_array` at 4237c18) gave -81.7, -77.9 and -90.1 dBc at tt, ss and
+ff against the transient's -77.9, -72.6 and -84.8 (`um build
+lab4_gain_array` at d8b373b): the string beyond the selected tap
 and every switch's junctions there swing with the input in this
 placement. That bench cost 12 s a corner and checked nothing, so it is
-not run. Numerics: at tt 1024 points a period or `reltol=1e-5` moved the
-virtual ground's -108 dBc by 1.5 dB and the output's -78.8 by 0.004 dB;
-at ss the default `reltol` gave -96.6 and -92.3 dBc for the same DUT on
-two time grids (the DUT alone and beside the output placement), so
+not run. Numerics (runs by hand of the decks of `um build lab4_gain_array` at
+8f4e674 and 4237c18): at tt 1024 points a period or `reltol=1e-5` moved
+the virtual ground's -108 dBc by 1.5 dB and the output's -78.8 by 0.004
+dB; at ss the default `reltol` gave -96.6 and -92.3 dBc for the same DUT
+on two time grids (the DUT alone and beside the output placement), so
 linearity runs at `reltol=1e-5` and linearity_out at `1e-4` (at `1e-5`
 the output placement's op point fails gmin and source stepping and takes
-ngspice's transient op: over two minutes at tt).
+ngspice's transient op: over two minutes at tt). The DUT's HD3 beside
+the output placement still reads 1.2 dB (tt) and 4.4 dB (ss) above its
+figure alone (`um build lab4_gain_array` at d8b373b: -108.1 against
+-109.4, -92.3 against -96.6 dBc): hd3_gain_db, taken beside, understates
+the virtual ground's advantage by as much.
 
 ## The output placement
 
