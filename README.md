@@ -96,8 +96,32 @@ Status:
   binding row just past its limit on each side). Part 2 (the
   capacitor-bypass switches and the IIP3 rows) is pending and stands in
   `make unmet`;
-- labs 4 and 5 and the whole-filter tile at stage `planned`: their tables
-  (`lab4_gain_array`, `lab5_aft`, `filter_tile`) hold every row the requirements ask for, with the
+- lab 4, `lab4_gain_array`, at stage `schematic`: the gain resistor array,
+  -40 to 0 dB in 0.5 dB steps, in code a student reads
+  (`crates/cells/src/lab4_gain_array`: Rf lab 2's first biquad's Rb, 26.02
+  kohm; each side's Rin one string of 1.41 um res_high_po tapped at Rf x
+  10^(k/40), lengths on the 5 nm grid, under 1e-3 dB of rounding; tap and
+  group nfet_01v8 switches at the virtual ground, each sized by the
+  conductance it carries, 1.2 % of every gain at ss, 125 C, 1.62 V; a
+  decoder of kit fets for g6..g0), the input resistor of a fully
+  differential inverting stage on lab1_ota at transistor level, and the
+  same array with transmission gates at the output (`lab4_gain_array_out`)
+  for the linearity comparison; the 81 settings of a corner in one ngspice
+  process (`alter`), graded at tt, ss, ff and in the Monte Carlo (four
+  settings in its CI form: every op point takes ngspice's gmin stepping):
+  every binding row met before layout, the least margin the gain error's
+  (0.097 dB at ss against 0.25), the worst step error 0.012 dB, HD3 at the
+  virtual ground -96.6 dBc at ss and 19.7 to 30.4 dB below the output
+  placement's (`datasheets/lab4_gain_array.md`, `um build lab4_gain_array`
+  at d8b373b; limits confirmed at lab 4's milestone,
+  `specs/milestones/lab4_gain_array.toml`). The student kit (`labs/lab4/`)
+  and the checker, proved on `tests/cases/lab4/` (a unit missing in the
+  largest segment, the 0 dB end's switches too small, each binding row
+  just past its limit on each side). Known misses: no second method
+  agrees with the output placement's HD3, and the two-level intercept
+  misses the virtual ground's at ss (`tests/cases/misses.toml`);
+- lab 5 and the whole-filter tile at stage `planned`: their tables
+  (`lab5_aft`, `filter_tile`) hold every row the requirements ask for, with the
   requirements' figures or a hand analysis stated in the table, and the items
   (reference, template, checker, benches, views, faults) still to build;
   every one of them stands in `make unmet` until built.
