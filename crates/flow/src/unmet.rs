@@ -246,7 +246,7 @@ mod tests {
             let it = items_of(&t, &root);
             assert_eq!(it.len(), t.items.len(), "{}", t.block.name);
         }
-        assert_eq!(planned, 3, "labs 4 and 5 and the filter tile");
+        assert_eq!(planned, 2, "lab 5 and the filter tile");
     }
 
     /// A pending row (its bench a later part's) stands in the list as not

@@ -183,8 +183,9 @@ fn a_planned_row_or_item_missing_from_unmet_fails() {
         assert!(p.iter().any(|x| x.contains(&a) && x.contains("not in make unmet")), "{a} dropped: {p:?}");
         n += 1;
     }
-    // labs 4 and 5 and the filter tile planned, lab 3's part 2 pending
-    assert!(n >= 35, "{n} planned rows and unbuilt items checked");
+    // lab 5 and the filter tile planned, lab 3's part 2 pending (lab 4's
+    // rows built: 27 at lab 4's schematic stage)
+    assert!(n >= 27, "{n} planned rows and unbuilt items checked");
 }
 
 /// `make release-check` (`um release-check`) fails while the list holds
