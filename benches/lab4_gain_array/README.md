@@ -48,6 +48,17 @@ took as many iterations a setting. This is why the Monte Carlo's short
 form takes four settings, not 81 (below), and why the cases grade one
 corner each (crates/flow/tests/lab4_cases.rs).
 
+Cost: `um build lab4_gain_array --datasheet datasheets/lab4_gain_array.md`
+at d8b373b took 3 min 43 s wall and 215 core-seconds on one core
+(`taskset -c 3`, one tool process at a time): the Monte Carlo 60 s, the
+corners' benches 46 (tt), 41 (ss) and 62 s (ff), of which the gains bench
+27, 26 and 40 s and linearity_out 13, 9 and 12 s. On CI's two cores the
+Monte Carlo runs beside the corners: about 110 s wall. The cases
+(crates/flow/tests/lab4_cases.rs, two workers; `taskset -c 3 cargo test
+-p flow --test lab4_cases`) took 132.5 core-seconds of ngspice at 49d8097
+(8 cases, 7 processes; 2 min 15 s wall on one core, about half that on
+two).
+
 | file | circuit | prints | graded / checked |
 |---|---|---|---|
 | gains.sp | ac +0.5 / -0.5 on the inputs; per setting k = 0 .. 80 one AC point at `{{GAIN_F}}` | `gain_v_<k>` (the real part of the differential gain), `gain_db_<k>`, `gain_err_db_<k>` (against -k/2 dB), `step_db_<k>`, `step_err_db_<k>` (against -0.5 dB), `gain_err_db`, `step_err_db` (the largest magnitudes, signed) | rows gain_err, step_err; shown: six of them; checks gain_dc_<k>, step_dc_<k> |
