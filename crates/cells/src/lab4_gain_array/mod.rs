@@ -163,6 +163,12 @@ impl Tap {
 /// as drawn (the rounding of every earlier piece carried) is nearest
 /// Rf x 10^(k/40); the first piece is Rf's own length.
 pub fn taps() -> Vec<Tap> {
+    // worked out once: the hand model asks for them at every setting
+    static TAPS: std::sync::OnceLock<Vec<Tap>> = std::sync::OnceLock::new();
+    TAPS.get_or_init(work_taps).clone()
+}
+
+fn work_taps() -> Vec<Tap> {
     let rf = rf_ohms();
     let mut out = Vec::new();
     let mut total = 0.0;

@@ -61,7 +61,7 @@ and ff (-40 C, 1.98 V) and in a 30-draw mismatch Monte Carlo:
 | bench | rows |
 |---|---|
 | gains | the gain error and the step error at each of the 81 settings (the rows: the worst) |
-| gains_mc | the same over the draws (CI's short form: codes 0, 1, 7, 8, 79 and 80; all 81 with `--full`) |
+| gains_mc | the same over the draws (its short form, in CI: codes 0, 1, 79 and 80; all 81 in its full form) |
 | linearity | HD3 at 0 dB, 0.8 V peak-to-peak differential at 0.5 MHz |
 | linearity_out | your HD3 against the reference array with its switches at the output (compared, never graded) |
 
