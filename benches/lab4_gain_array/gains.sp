@@ -3,7 +3,8 @@
 * settings, in one ngspice process: the code pins are driven by sources,
 * setting k (0 .. 80, -k/2 dB) put on them by `alter` (g6 .. g0 = k in
 * binary, a bit at {{VDD}} or 0 V), then an AC analysis at {{GAIN_F}} Hz
-* (its own op point: the code moves the decoder and the switches).
+* and at {{HD_F}} Hz (its own op point: the code moves the decoder and the
+* switches).
 * Inputs ac +0.5 / -0.5 (Vid = 1) around {{VCM}}, {{CLOAD}} on each output.
 * Prints, for setting k:
 *   gain_v_<k>      the gain, the real part of (v(outp) - v(outn)) / Vid
@@ -12,6 +13,9 @@
 *   gain_err_db_<k> gain_db_<k> against -k/2 dB
 *   step_db_<k>     (k >= 1) gain_db_<k> - gain_db_<k-1>: -0.5 dB by design
 *   step_err_db_<k> step_db_<k> + 0.5
+*   droop_db_<k>    the gain at {{HD_F}} Hz against the gain at {{GAIN_F}}, dB
+*                   (shown, not graded: the string's and the switches'
+*                   capacitance against its megohms at the lowest gains)
 *   gain_err_db     the largest magnitude of the 81 gain errors, signed
 *   step_err_db     the largest magnitude of the 80 step errors, signed
 * Op point: a nodeset on the output ports and, where the outputs' mean lands
@@ -76,11 +80,16 @@ dowhile k < 81
     destroy all
   end
   if latched = 0
-    ac lin 1 {{GAIN_F}} {{GAIN_F}}
-    let gv = real(v(outp) - v(outn))
-    let gm = mag(v(outp) - v(outn))
+    $ three points, the first and the last read (ngspice 45 makes one of `lin 2`)
+    ac lin 3 {{GAIN_F}} {{HD_F}}
+    let gvv = real(v(outp) - v(outn))
+    let gmv = mag(v(outp) - v(outn))
+    let gv = gvv[0]
+    let gm = gmv[0]
     if gv > 0
       let gdb = db(gm)
+      let droop = db(gmv[2] / gm)
+      echo "@@ droop_db_$&k=$&droop"
       let gerr = gdb + 0.5 * k
       echo "@@ gain_v_$&k=$&gv"
       echo "@@ gain_db_$&k=$&gdb"

@@ -1117,7 +1117,8 @@ pub fn worst_corner<'a>(vals: &[(&'a str, f64)]) -> Option<(&'a str, f64)> {
 pub fn render_lab4_settings(t: &SpecTable, pre: Option<&Report>, pre_run: Option<&Run>) -> String {
     let mut o = String::new();
     let corners: Vec<&str> = t.corners.iter().map(|c| c.name.as_str()).collect();
-    let _ = writeln!(o, "\n## The 81 settings\n\nEach setting's gain error (its gain at {} Hz against -k/2 dB) and step error (its gain less the setting before it's, against -0.5 dB) at every corner, and the worst corner's, the largest magnitude (gains bench: AC, each setting's own op point, pre-layout). {}\n", t.params.get("gain_f").map(|p| p.value(false)).unwrap_or(f64::NAN), run_line(&[("pre.json".to_string(), pre_run)]));
+    let p = |k: &str| t.params.get(k).map(|p| p.value(false)).unwrap_or(f64::NAN);
+    let _ = writeln!(o, "\n## The 81 settings\n\nEach setting's gain error (its gain at {} Hz against -k/2 dB) and step error (its gain less the setting before it's, against -0.5 dB) at every corner, and the worst corner's, the largest magnitude (gains bench: AC, each setting's own op point, pre-layout). Beside them, not graded: the droop, the gain at hd_f ({} Hz, the linearity tone) against its own at {} Hz, the worst corner's: at the lowest gains the string's megohms meet its own and the switches' capacitance, a pole far inside the filter's band that no row of the table grades. {}\n", p("gain_f"), p("hd_f"), p("gain_f"), run_line(&[("pre.json".to_string(), pre_run)]));
     let mut hdr = String::from("| k | gain (dB) |");
     let mut sep = String::from("|---|---|");
     for c in &corners {
@@ -1131,6 +1132,10 @@ pub fn render_lab4_settings(t: &SpecTable, pre: Option<&Report>, pre_run: Option
         sep.push_str("---|");
     }
     hdr.push_str(" worst |");
+    sep.push_str("---|");
+    // the gain at the linearity tone against its own at gain_f: shown, not
+    // graded (the strings' megohms against their capacitance)
+    hdr.push_str(" droop at hd_f, worst |");
     sep.push_str("---|");
     let _ = writeln!(o, "{hdr}\n{sep}");
     let m = pre.and_then(|r| r.measured.as_ref());
@@ -1153,6 +1158,11 @@ pub fn render_lab4_settings(t: &SpecTable, pre: Option<&Report>, pre_run: Option
                 _ => "n/a".to_string(),
             });
         }
+        let droop: Vec<(&str, f64)> = corners.iter().filter_map(|c| get(c, format!("gains.droop_db_{k}")).map(|v| (*c, v))).collect();
+        let _ = write!(line, " {} |", match worst_corner(&droop) {
+            Some((c, v)) if droop.len() == corners.len() => format!("{v:+.2} ({c})"),
+            _ => "n/a".to_string(),
+        });
         let _ = writeln!(o, "{line}");
     }
     o

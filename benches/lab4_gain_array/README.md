@@ -61,11 +61,30 @@ two).
 
 | file | circuit | prints | graded / checked |
 |---|---|---|---|
-| gains.sp | ac +0.5 / -0.5 on the inputs; per setting k = 0 .. 80 one AC point at `{{GAIN_F}}` | `gain_v_<k>` (the real part of the differential gain), `gain_db_<k>`, `gain_err_db_<k>` (against -k/2 dB), `step_db_<k>`, `step_err_db_<k>` (against -0.5 dB), `gain_err_db`, `step_err_db` (the largest magnitudes, signed) | rows gain_err, step_err; shown: six of them; checks gain_dc_<k>, step_dc_<k> |
+| gains.sp | ac +0.5 / -0.5 on the inputs; per setting k = 0 .. 80 an AC analysis at `{{GAIN_F}}` and `{{HD_F}}` (`lin 3`: ngspice 45 makes one point of `lin 2`) | `gain_v_<k>` (the real part of the differential gain at `{{GAIN_F}}`), `gain_db_<k>`, `gain_err_db_<k>` (against -k/2 dB), `step_db_<k>`, `step_err_db_<k>` (against -0.5 dB), `gain_err_db`, `step_err_db` (the largest magnitudes, signed), `droop_db_<k>` (the gain at `{{HD_F}}` against at `{{GAIN_F}}`) | rows gain_err, step_err; shown: nine of them; checks gain_dc_<k>, step_dc_<k> |
 | gains_dc.sp | codes 0, 1, 79, 80: two op points each, the inputs at +- `{{VID_DC}}`/2 and then -+ | `gain_dc_v_<k>` (the outputs' difference over 2 `{{VID_DC}}`: the offset falls out), `step_dc_db_1`, `step_dc_db_80` | checks gain_dc_<k>, step_dc_<k> |
 | gains_mc.sp | the `_mm` section at tt, keyed draws; the gains bench's AC at codes 0, 1, 79, 80 (the short form) or at all 81 (`{{FULL}}`) | `draw.gain_err_db.<k>`, `draw.step_err_db.<k>` (each draw's largest magnitude over the settings and steps it measured), `draw.gain_rel_1.<k>` | rows gain_err_mc, step_err_mc (absmax); check gain_rel_pelgrom |
 | linearity.sp | code 0, one tone of `{{HD_VPPD}}` V peak-to-peak differential at `{{HD_F}}`; a transient of `{{HD_SETTLE}}` + `{{HD_PERIODS}}` periods at `{{HD_PTS}}` points a period, then again at half the level | `hd3_vg_dbc` (the last periods linearized, their Fourier coefficients at f and 3 f by the trapezoidal rule), `hd1_v`, `hd3_vg_2l_dbc` (the half level's HD3 + 20 log10(4): the two-level intercept) | row hd3_vg; check hd3_vg_2level |
 | linearity_out.sp | the DUT and lab4_gain_array_out (the output placement, `lab4_gain_array_out.spice` here, the generator's) side by side on the same sources, each its own outputs and loads | `hd3_out_dbc`, `hd3_vg_dbc`, `hd3_gain_db` (out less vg: positive where the virtual ground is the more linear) | row hd3_improvement (compared); shown: hd3_out_dbc |
+
+## The lowest gains' bandwidth (not graded)
+
+The rows take each gain at 1 kHz. At -40 dB the string is 2.6 Mohm, and
+its tap switches, sized to keep their share at the slow corner, hang some
+4 pF of drain capacitance along it (each tap's switch in proportion to its
+conductance: every tap adds about the same R C, 26 kohm x 0.24 pF), and
+the fine line that selects a tap closes the tap switch of the same place
+in every group, so each group's node (up to 1.5 pF of switch sources)
+hangs on the string too. At tt the -40 dB setting's gain is 13.5 dB down
+at 0.5 MHz and 74 dB down at 3.6 MHz (a run by hand of the gains deck of
+`um build lab4_gain_array` at d8b373b, code 80 and code 0 swept by AC from
+1 kHz; code 0 is 1.8 dB down at 3.6 MHz, the stage's Cf pole). No row of
+the table grades it (the requirements ask the gain and its steps), so the
+gains bench prints it (`droop_db_<k>`, the datasheet's settings table and
+three shown figures). A filter input needs the low gains flat to 3.6 MHz:
+smaller switches (an lvt or body-tied switch at the slow corner), a group
+line that closes only its own group's tap switches, or the attenuation
+split over a T network or two stages; none is built here.
 
 ## The linearity methods
 
