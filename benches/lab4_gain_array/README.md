@@ -67,6 +67,16 @@ two).
 | linearity.sp | code 0, one tone of `{{HD_VPPD}}` V peak-to-peak differential at `{{HD_F}}`; a transient of `{{HD_SETTLE}}` + `{{HD_PERIODS}}` periods at `{{HD_PTS}}` points a period, then again at half the level | `hd3_vg_dbc` (the last periods linearized, their Fourier coefficients at f and 3 f by the trapezoidal rule), `hd1_v`, `hd3_vg_2l_dbc` (the half level's HD3 + 20 log10(4): the two-level intercept) | row hd3_vg; check hd3_vg_2level |
 | linearity_out.sp | the DUT and lab4_gain_array_out (the output placement, `lab4_gain_array_out.spice` here, the generator's) side by side on the same sources, each its own outputs and loads | `hd3_out_dbc`, `hd3_vg_dbc`, `hd3_gain_db` (out less vg: positive where the virtual ground is the more linear) | row hd3_improvement (compared); shown: hd3_out_dbc |
 
+## The Monte Carlo's short form against its full form
+
+The full form (all 81 settings a draw) was run once by hand: the
+gains_mc deck of `um build lab4_gain_array` at d8b373b with `let full = 1`,
+ngspice under `taskset -c 3`, 16 min 23 s wall. Over the table's 30 draws
+(seed 42) the largest gain error is 0.0523 dB and the largest step error
+0.0111 dB, against the short form's 0.0499 and 0.0111 dB (the datasheet's,
+the same draws): the four settings of the short form hold the step error
+and all but 0.003 dB of the gain error.
+
 ## The lowest gains' bandwidth (not graded)
 
 The rows take each gain at 1 kHz. At -40 dB the string is 2.6 Mohm, and
