@@ -112,8 +112,10 @@ Status:
   every binding row met before layout, the least margin the gain error's
   (0.097 dB at ss against 0.25), the worst step error 0.012 dB, HD3 at the
   virtual ground -96.6 dBc at ss and 19.7 to 30.4 dB below the output
-  placement's (`datasheets/lab4_gain_array.md`, `um build lab4_gain_array`
-  at d8b373b; limits confirmed at lab 4's milestone,
+  placement's; not graded, the -40 dB setting's gain is 13.5 dB down at
+  0.5 MHz, its string's megohms against its switches' capacitance
+  (`datasheets/lab4_gain_array.md`, `um build lab4_gain_array` at bdb85ad;
+  limits confirmed at lab 4's milestone,
   `specs/milestones/lab4_gain_array.toml`). The student kit (`labs/lab4/`)
   and the checker, proved on `tests/cases/lab4/` (a unit missing in the
   largest segment, the 0 dB end's switches too small, each binding row
