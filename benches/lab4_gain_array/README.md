@@ -32,17 +32,20 @@ nothing, so one draw is measured at every code.
 ## What a setting costs
 
 Each setting is its own op point (the code moves the decoder and the
-switches), and lab1_ota's op point does not come from Newton's method
-alone: from its first guess, and from the previous setting's solution in a
-DC sweep (tried: a sweep of the code through behavioural sources, 162
-points), Newton's iterations do not converge within 1,000 (tried on
-lab1_ota in the stage with ideal resistors too), and ngspice falls back to
-gmin stepping every time. So the benches go straight to it (`.option
-noopiter gminfactor=1000`: about 400 iterations a setting against 690 by
-the default path) and solve with KLU (0.28 against 0.41 s an op point on
-the reference's 581 devices, half of it the decoder's 150 fets; runs by
-hand of three op points on the reference of 8f4e674 with the kit's full
-library). A
+switches), and here lab1_ota's op point does not come from Newton's
+method alone: on the stage, Newton's iterations from the first guess do
+not converge within 300 (`itl1`; within 1,000 with the decoder taken out),
+nor, in a DC sweep of the code through behavioural sources (162 points),
+from the previous point's solution within 400 (`itl2`); on lab1_ota in
+the stage with ideal resistors they take 105 from the first guess, but a
+DC sweep of the input converges from no previous point within 2,000 in
+50 mV steps, nor within 300 in 10 mV steps. ngspice falls back to gmin
+stepping every time. So the
+benches go straight to it (`.option noopiter gminfactor=1000`: about 400
+iterations a setting against 690 by the default path) and solve with KLU
+(0.28 against 0.41 s an op point on the reference's 581 devices, half of
+it the decoder's 150 fets; three op points run directly with ngspice on
+the reference of 8f4e674 with the kit's full library). A
 transient through the codes (tried, with the code pins' edges as pulses)
 took as many iterations a setting. This is why the Monte Carlo's short
 form takes four settings, not 81 (below), and why the cases grade one
@@ -69,7 +72,7 @@ two).
 
 ## The Monte Carlo's short form against its full form
 
-The full form (all 81 settings a draw) was run once by hand: the
+The full form (all 81 settings a draw) was run once outside the flow: the
 gains_mc deck of `um build lab4_gain_array` at d8b373b with `let full = 1`,
 ngspice under `taskset -c 3`, 16 min 23 s wall. Over the table's 30 draws
 (seed 42) the largest gain error is 0.0523 dB and the largest step error
@@ -86,7 +89,7 @@ conductance: every tap adds about the same R C, 26 kohm x 0.24 pF), and
 the fine line that selects a tap closes the tap switch of the same place
 in every group, so each group's node (up to 1.5 pF of switch sources)
 hangs on the string too. At tt the -40 dB setting's gain is 13.5 dB down
-at 0.5 MHz and 74 dB down at 3.6 MHz (a run by hand of the gains deck of
+at 0.5 MHz and 74 dB down at 3.6 MHz (ngspice run directly on the gains deck of
 `um build lab4_gain_array` at d8b373b, code 80 and code 0 swept by AC from
 1 kHz; code 0 is 1.8 dB down at 3.6 MHz, the stage's Cf pole). No row of
 the table grades it (the requirements ask the gain and its steps), so the
@@ -110,7 +113,7 @@ the third harmonic grows 7.2 dB for 6. At the output the switches'
 on-resistance moves with the swing, with a fifth-order term that is not
 small at 0.8 V (at tt the transient at half the level gave -95.4 dBc
 against -78.8 at the level: 16.7 dB for 6, so the two-level intercept is
-4.7 dB off; runs by hand of linearity_out's deck from `um build
+4.7 dB off; ngspice run directly on linearity_out's deck from `um build
 lab4_gain_array` at 8f4e674, the output placement's pfets then in 1.68 um
 fingers), and a dynamic part: the tone on the static transfer (a bench of
 eight op points at +- A sin(j pi / 8), j = 1 .. 4, whose sixteen-point
@@ -120,7 +123,7 @@ ff against the transient's -77.9, -72.6 and -84.8 (`um build
 lab4_gain_array` at d8b373b): the string beyond the selected tap
 and every switch's junctions there swing with the input in this
 placement. That bench cost 12 s a corner and checked nothing, so it is
-not run. Numerics (runs by hand of the decks of `um build lab4_gain_array` at
+not run. Numerics (ngspice run directly on the decks of `um build lab4_gain_array` at
 8f4e674 and 4237c18): at tt 1024 points a period or `reltol=1e-5` moved
 the virtual ground's -108 dBc by 1.5 dB and the output's -78.8 by 0.004
 dB; at ss the default `reltol` gave -96.6 and -92.3 dBc for the same DUT
