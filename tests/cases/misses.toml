@@ -37,3 +37,13 @@ found = "2026-12-18, the keyed Monte Carlo's first build of lab1_ota (f7fbbbd)"
 case = "lab5/input_two_fingers_short.patch"
 reason = "expected to fail cmp_offset_sys at every corner; it fails at tt and ff (trip point 2.50 and 3.17 mV from vref against 1 mV) and passes at ss (0.86 mV; the reference's own is 0.76 mV there): at ss, 125 C, 1.62 V the narrower device moves the trip point by about 0.1 mV where it moves it by about 2 mV at tt. The grade fails (two corners past the limit), so the fault is caught; the case's every-corner expectation, written from lab 1's, is not met at ss. Left as written: why the slow corner hardly sees a 25 % narrower input device (the comparator's trip point there is set more by its kickback onto the two hold capacitors than by the pair's currents) is not analysed yet."
 found = "2026-12-18, lab 5 part 1 (cargo test -p flow --test lab5_cases, its first run at 47f6242; the figures as at 5a9da7f)"
+
+[[miss]]
+test = "lab4::two_level_intercept_agrees_at_every_corner"
+reason = "lab 4's HD3 with the switches at the virtual ground against its two-level intercept (the same transient at half the level, + 12.04 dB): within 3 dB at tt and ff, 4.9 dB apart at ss (-96.6 against -91.8 dBc: the third harmonic grows 7.2 dB for the tone's 6 there, not a cubic's 12; reltol 1e-5 and 1024 points a period move it by under 0.5 dB). Both far under the -60 dBc limit; no second method that agrees at ss was found within this part's CI share."
+found = "2026-12-18, lab 4's first builds (um build lab4_gain_array)"
+
+[[miss]]
+test = "lab4::output_hd3_has_a_second_method"
+reason = "lab 4's output placement's HD3 (-77.9 dBc at tt by the transient) has no second method that agrees: the tone evaluated on the static transfer (sixteen phases, eight op points) gave -81.7, -77.9 and -90.1 dBc at tt, ss and ff against the transient's -77.9, -72.6 and -84.8 (the output placement's dangling string and its switches' junctions swing with the input: a dynamic part the static method misses); the two-level intercept gives -83.4 against -78.8 at tt (its fifth-order term). The static bench (linearity_dc) was dropped from CI for its cost (12 s a corner)."
+found = "2026-12-18, lab 4's first builds (um build lab4_gain_array)"

@@ -83,8 +83,8 @@ enum Cmd {
     /// Write lab 1's xschem views into labs/lab1/ (the symbol, the student's
     /// template, the testbench schematic; the reference's
     /// schematic is a build view: build/lab1_ota/lab1_ota.sch), or lab 2's,
-    /// lab 3's or lab 5's template schematic into labs/lab2/, labs/lab3/ or
-    /// labs/lab5/
+    /// lab 3's, lab 4's or lab 5's template schematic into labs/lab2/,
+    /// labs/lab3/, labs/lab4/ or labs/lab5/
     Xschem { block: String },
     /// The list of binding figures not yet met and rows, cells, views and faults not yet built
     Unmet,
@@ -249,7 +249,8 @@ fn run() -> Result<bool> {
                 "lab2_biquads" => (flow::lab2_xschem_views(&load_table(&block)?)?, "labs/lab2"),
                 "lab3_cap_array" => (flow::lab3_xschem_views(&load_table(&block)?)?, "labs/lab3"),
                 "lab5_aft" => (flow::lab5_xschem_views(&load_table(&block)?)?, "labs/lab5"),
-                _ => anyhow::bail!("only lab1_ota, lab2_biquads, lab3_cap_array and lab5_aft have xschem views"),
+                "lab4_gain_array" => (flow::lab4_xschem_views(&load_table(&block)?)?, "labs/lab4"),
+                _ => anyhow::bail!("only lab1_ota, lab2_biquads, lab3_cap_array, lab4_gain_array and lab5_aft have xschem views"),
             };
             for (name, text) in views {
                 let p = flow::repo_root().join(dir).join(name);

@@ -28,6 +28,7 @@ fn reference(block: &str) -> Option<String> {
         "lab3_cap_array" => lab3_cap_array::Lab3CapArray::new().spice(),
         "lab3_filter" => lab3_cap_array::in_filter::spice(),
         "lab5_aft" => lab5_aft::Lab5AftAnalog::new().spice(),
+        "lab4_gain_array" => lab4_gain_array::Lab4GainArray::new().spice(),
         _ => return None,
     })
 }

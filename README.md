@@ -137,8 +137,34 @@ Status:
   Verilog and the loop's rows (part 2) are pending and
   stand in `make unmet`. The student kit: `labs/lab5/` (the SPICE and
   xschem templates of the analog half, `um xschem lab5_aft`);
-- lab 4 and the whole-filter tile at stage `planned`: their tables
-  (`lab4_gain_array`, `filter_tile`) hold every row the requirements ask for, with the
+- lab 4, `lab4_gain_array`, at stage `schematic`: the gain resistor array,
+  -40 to 0 dB in 0.5 dB steps, in code a student reads
+  (`crates/cells/src/lab4_gain_array`: Rf lab 2's first biquad's Rb, 26.02
+  kohm; each side's Rin one string of 1.41 um res_high_po tapped at Rf x
+  10^(k/40), lengths on the 5 nm grid, under 1e-3 dB of rounding; tap and
+  group nfet_01v8 switches at the virtual ground, each sized by the
+  conductance it carries, 1.2 % of every gain at ss, 125 C, 1.62 V; a
+  decoder of kit fets for g6..g0), the input resistor of a fully
+  differential inverting stage on lab1_ota at transistor level, and the
+  same array with transmission gates at the output (`lab4_gain_array_out`)
+  for the linearity comparison; the 81 settings of a corner in one ngspice
+  process (`alter`), graded at tt, ss, ff and in the Monte Carlo (four
+  settings in its CI form: every op point takes ngspice's gmin stepping):
+  every binding row met before layout, the least margin the gain error's
+  (0.097 dB at ss against 0.25), the worst step error 0.012 dB, HD3 at the
+  virtual ground -96.6 dBc at ss and 19.7 to 30.4 dB below the output
+  placement's; not graded, the -40 dB setting's gain is 13.5 dB down at
+  0.5 MHz, its string's megohms against its switches' capacitance
+  (`datasheets/lab4_gain_array.md`, `um build lab4_gain_array` at bdb85ad;
+  limits confirmed at lab 4's milestone,
+  `specs/milestones/lab4_gain_array.toml`). The student kit (`labs/lab4/`)
+  and the checker, proved on `tests/cases/lab4/` (a unit missing in the
+  largest segment, the 0 dB end's switches too small, each binding row
+  just past its limit on each side). Known misses: no second method
+  agrees with the output placement's HD3, and the two-level intercept
+  misses the virtual ground's at ss (`tests/cases/misses.toml`);
+- the whole-filter tile at stage `planned`: its table (`filter_tile`)
+  holds every row the requirements ask for, with the
   requirements' figures or a hand analysis stated in the table, and the items
   (reference, template, checker, benches, views, faults) still to build;
   every one of them stands in `make unmet` until built.
