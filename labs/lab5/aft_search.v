@@ -4,13 +4,15 @@
 // hands it to the comparator, whose answer steers the capacitor array's code
 // until RC equals the clock period, eq. 10).
 //
+// The ports and their timing are the analog half's (labs/lab5/README.md).
 // One bit takes three clock cycles, most significant bit first:
 //   discharge  s0 high, the code under trial on t[5:0] (the bit set)
 //   charge     s1 high for exactly one period (from one rising edge to the
 //              next): the charge time of eq. 9 is the clock period
-//   compare    s2 high; lat (the comparator's clock) rises at the cycle's
-//              falling edge, and the comparator's answer is taken at the
-//              rising edge that ends the cycle: half a period to decide
+//   compare    s2 high; the analog half's comparator evaluates from the
+//              cycle's falling edge of clk (it makes that clock itself from
+//              s2 and clk), and its answer is taken at the rising edge
+//              that ends the cycle: half a period to decide
 // cmp = 1 means Vcap > Vref after the charge: RC is shorter than the period,
 // the array needs more capacitance, so the bit under trial is kept.
 // A search is 18 cycles: the rising edge that first sees start high begins
@@ -26,7 +28,6 @@ module aft_search (
     output reg        s0,
     output reg        s1,
     output reg        s2,
-    output wire       lat,
     output reg  [5:0] t,
     output reg        done
 );
@@ -83,7 +84,4 @@ module aft_search (
         end
     end
 
-    // the comparator's clock: high for the second half of the compare cycle
-    // only (the phase moves on at the rising edge, as clk rises: no glitch)
-    assign lat = (phase == CMP) & ~clk;
 endmodule

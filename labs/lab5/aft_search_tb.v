@@ -5,9 +5,10 @@
 // always answers 0. Each search must return the target in exactly CYCLES
 // clock cycles (the rising edge that first sees start high to the one that
 // raises done), try the bits most significant first, hold s1 high for
-// exactly one period per bit, never close two of s0, s1, s2 at once, keep
-// the code still from a discharge to its decision, and clock the
-// comparator only inside the compare cycle.
+// exactly one period per bit, never close two of s0, s1, s2 at once and
+// keep the code still from a discharge to its decision. The comparator
+// model evaluates as the analog half does, on the falling edge of clk
+// while s2 is high (labs/lab5/README.md).
 // Prints one line per search and a summary; any miss ends in $fatal.
 `timescale 1ns / 1ps
 
@@ -18,11 +19,11 @@ module aft_search_tb;
     reg clk = 1'b0;
     reg start = 1'b0;
     reg cmp = 1'b0;
-    wire s0, s1, s2, lat, done;
+    wire s0, s1, s2, done;
     wire [5:0] t;
 
     aft_search dut (.clk(clk), .start(start), .cmp(cmp), .s0(s0), .s1(s1),
-                    .s2(s2), .lat(lat), .t(t), .done(done));
+                    .s2(s2), .t(t), .done(done));
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -30,8 +31,9 @@ module aft_search_tb;
     integer errors = 0;
     integer found = 0;
 
-    // the comparator model: decides 5 ns after its clock rises, holds after
-    always @(posedge lat) begin
+    // the comparator model: evaluates on clk's falling edge while s2 is
+    // high, decides 5 ns later and holds its answer until the next decision
+    always @(negedge clk) if (s2 === 1'b1) begin
         #5 cmp = (target >= 0) && ($unsigned(t) <= target);
     end
 
@@ -53,11 +55,7 @@ module aft_search_tb;
         #1 code_at_dis = t;
         if (charges < 6) trial_bits[charges] = lowest_set(t);
     end
-    always @(posedge lat) begin
-        if (!s2) begin
-            $display("FAIL target %0d: the comparator clocked outside the compare cycle", target);
-            errors = errors + 1;
-        end
+    always @(negedge clk) if (s2 === 1'b1) begin
         if (t !== code_at_dis) begin
             $display("FAIL target %0d: the code moved between discharge and compare (%0d, %0d)", target, code_at_dis, t);
             errors = errors + 1;

@@ -241,6 +241,7 @@ pub fn check_run_mc(kit: &kit::Kit, table: &SpecTable, path: &Path, how: Admit, 
         mc_seed: mc.seed,
         osdi: Vec::new(),
         opamp_noise,
+        cosim_sources: Default::default(),
     };
     let mut run = sim::run(kit, table, &dut, &opts, sim::RunMode { purpose, bounds: bounds::run_bounds(table, purpose), ..sim::RunMode::default() })?;
     run.measured.errors.extend(opamp_errors);

@@ -102,6 +102,9 @@ pub struct Fill {
     /// subcircuits every block's benches may include, such as the DC
     /// operating-point helper), for `{{COMMON}}`
     pub common: String,
+    /// `{{COSIM_<NAME>}}`: each co-simulated block's compiled image, its
+    /// absolute path (`crate::cosim`)
+    pub cosim: Vec<(String, String)>,
     /// the bench's DC helper lines are in (`{{HELPER}}` empty) or commented
     /// out (`{{HELPER}}` a comment mark): see `HELPER_RETRY`
     pub helper: bool,
@@ -161,6 +164,7 @@ pub fn fill(b: &BenchFile, f: &Fill) -> Result<String> {
     for (k, v) in &f.params {
         subs.push((k.to_ascii_uppercase(), num(*v)));
     }
+    subs.extend(f.cosim.iter().cloned());
     let mut s = b.text.clone();
     for (k, v) in &subs {
         s = s.replace(&format!("{{{{{k}}}}}"), v);
@@ -368,6 +372,7 @@ mod tests {
             mc_draw: "let keyed_t = keyed_v0_1[k]\nalterparam keyed_g0_1=$&keyed_t\nreset".into(),
             params: vec![("vcm".into(), 0.9), ("ac_ppd".into(), if full { 100.0 } else { 20.0 })],
             common: "/w/benches/common".into(),
+            cosim: Vec::new(),
             helper: false,
         }
     }

@@ -19,6 +19,7 @@
 
 pub mod bench;
 pub mod bounds;
+pub mod cosim;
 pub mod devices;
 pub mod estimates;
 pub mod mismatch;
@@ -74,11 +75,14 @@ pub struct RunOpts {
     /// section names (its table's noise bench on its subcircuit, run by
     /// the checker); a corner without one gives no eq. 3 figure
     pub opamp_noise: BTreeMap<String, filter::noise::InputNoise>,
+    /// a co-simulated block's Verilog (`[[cosim]]`, by name) taken from
+    /// these files instead of the table's: a test's patched copy
+    pub cosim_sources: BTreeMap<String, Vec<PathBuf>>,
 }
 
 impl RunOpts {
     pub fn new(root: impl Into<PathBuf>, jobs: usize, mc_runs: u32) -> RunOpts {
-        RunOpts { root: root.into(), jobs, mc_runs, mc_seed: None, osdi: Vec::new(), opamp_noise: BTreeMap::new() }
+        RunOpts { root: root.into(), jobs, mc_runs, mc_seed: None, osdi: Vec::new(), opamp_noise: BTreeMap::new(), cosim_sources: BTreeMap::new() }
     }
 }
 
@@ -339,6 +343,14 @@ pub fn run_job(job: &Job, bounds: &Bounds) -> JobOut {
                 out.failure = Some(format!("the Monte Carlo's keyed draws did not all reach the devices, so no draw of this run stands (ngspice: {})", keyed.join(" | ")));
                 return out;
             }
+            // co-simulated logic that did not load leaves its outputs at 0
+            if job.deck.contains("d_cosim") {
+                let c = cosim::log_errors(&b.log);
+                if !c.is_empty() {
+                    out.failure = Some(format!("the co-simulated Verilog did not run, so no figure of this run stands (ngspice: {})", c.join(" | ")));
+                    return out;
+                }
+            }
             out.results = parse::results(&b.log);
             out.bench_errors = parse::bench_errors(&b.log);
             out.vectors = parse::vector_blocks(&b.log);
@@ -420,6 +432,8 @@ struct Prep {
     /// the Monte Carlo's DUT (`<root>/dut_mc.spice`, every kit device
     /// passed its keyed numbers) and its include line, when a Monte Carlo runs
     mc_dut: Option<(mismatch::KeyedDut, String)>,
+    /// the co-simulated blocks' placeholders and compiled images
+    cosim: Vec<(String, String)>,
     /// why the Monte Carlo cannot run with keyed draws (a kit subcircuit
     /// whose random calls cannot be keyed, a netlist that is not flat):
     /// none of its benches runs, and its rows get no figure
@@ -546,7 +560,9 @@ fn prepare(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMod
             Err(e) => mc_refused = Some(format!("no Monte Carlo runs: {e:#}")),
         }
     }
-    Ok(Prep { root, dut_line, devs, wires, corner_benches, mc_benches, lib, notes, library_cut_s, large, common, osdi_lines, mc_dut, mc_refused })
+    // the co-simulated logic, compiled once per run: no bench runs without it
+    let cosim = cosim::compile_all(table, &root, &opts.cosim_sources)?.into_iter().map(|c| (c.placeholder, c.image.display().to_string())).collect();
+    Ok(Prep { root, dut_line, devs, wires, corner_benches, mc_benches, lib, notes, library_cut_s, large, common, osdi_lines, cosim, mc_dut, mc_refused })
 }
 
 /// The DUT's text goes verbatim into every deck: refuse what would reach
@@ -623,6 +639,7 @@ fn fill_for(p: &Prep, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMod
         mc_draw: keyed.map(|k| k.0.draw_step()).unwrap_or_else(|| "reset".into()),
         params,
         common: p.common.clone(),
+        cosim: p.cosim.clone(),
         helper: false,
     }
 }

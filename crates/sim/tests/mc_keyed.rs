@@ -76,6 +76,7 @@ fn old(t: &spec::SpecTable, dut: &sim::Dut, dir: &std::path::Path, bench_name: &
         mc_draw: "reset".into(),
         params: t.conditions.as_params().into_iter().map(|(k, v)| (k.to_string(), v)).chain(t.params.iter().map(|(k, p)| (k.clone(), p.value(false)))).collect(),
         common: bench::common_dir(&t.root).unwrap(),
+        cosim: Vec::new(),
         helper: false,
     };
     let deck = bench::fill(&b, &f).unwrap();

@@ -270,6 +270,19 @@ impl Item {
     }
 }
 
+/// A digital block in Verilog that a table's benches run beside the circuit:
+/// ngspice's d_cosim code model runs it in Icarus (`simulation="ivlng"`).
+/// Each run compiles the sources (paths from the repository root) once
+/// with `iverilog -s <top>` into `<run root>/cosim/<name>.vvp` and fills
+/// `{{COSIM_<NAME>}}` (upper-cased) with that file's absolute path.
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Cosim {
+    pub name: String,
+    pub top: String,
+    pub sources: Vec<String>,
+}
+
 /// Two figures that must agree: a row's figure and the same quantity from an
 /// independent bench or estimate. Each side is an address (see `Addr`).
 #[derive(Debug, Clone, Serialize, Deserialize)]
@@ -678,6 +691,9 @@ pub struct SpecTable {
     /// within the checker's general bounds.
     #[serde(default)]
     pub admit: Option<Admission>,
+    /// Digital blocks the benches co-simulate with ngspice (`Cosim`).
+    #[serde(default)]
+    pub cosim: Vec<Cosim>,
     /// The repository root the table was loaded from (not in the file).
     #[serde(skip)]
     pub root: PathBuf,
@@ -1081,6 +1097,15 @@ impl SpecTable {
     /// reason for every revised or added limit, and a revision of at most a
     /// factor of 2 (6 dB, 10 degrees).
     pub fn validate(&self) -> Result<()> {
+        let mut seen = BTreeSet::new();
+        for c in &self.cosim {
+            if !ident(&c.name) || !ident(&c.top) || !seen.insert(&c.name) {
+                bail!("[[cosim]] {}: name and top are lower case, digits and _, each name once", c.name);
+            }
+            if c.sources.is_empty() || c.sources.iter().any(|s| s.is_empty() || s.starts_with('/') || s.split('/').any(|p| p == "..")) {
+                bail!("[[cosim]] {}: sources are the Verilog files, paths inside the repository", c.name);
+            }
+        }
         let mut seen = BTreeSet::new();
         for r in &self.rows {
             if !seen.insert(&r.id) {

@@ -1,0 +1,140 @@
+//! Digital blocks a table's benches run beside the circuit (`[[cosim]]`):
+//! ngspice's d_cosim code model loads Icarus's simulation engine
+//! (`simulation="ivlng"`, ivlng.so and libvvp.so installed with ngspice)
+//! and runs the Verilog compiled here. Each run compiles each block once,
+//! `iverilog -g2012 -s <top> -o <run root>/cosim/<name>.vvp <sources>`, and
+//! the benches name the image by `{{COSIM_<NAME>}}`, its absolute path (the
+//! run folders hold no copy). d_cosim says little when it cannot load an
+//! image (a line in the log, every output at 0): a bench proves that the
+//! logic ran from its outputs (lab 5's: `done` rose), and `log_errors`
+//! reads the log's own complaint.
+
+use anyhow::{bail, Context, Result};
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+/// The Icarus compiler; `vvp`'s engine (libvvp) is the one ngspice loads.
+pub const IVERILOG: &str = "iverilog";
+
+/// One block compiled: its placeholder and the image's absolute path.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Compiled {
+    pub placeholder: String,
+    pub image: PathBuf,
+}
+
+/// Compile every `[[cosim]]` block of the table into `<root>/cosim/`. A
+/// block's sources are the table's (from the repository root) unless
+/// `sources` gives files for its name (a test's patched copy). A missing
+/// compiler, a missing source, a compile error or an image not written is
+/// an error naming it: no bench runs without its logic.
+pub fn compile_all(table: &spec::SpecTable, root: &Path, sources: &BTreeMap<String, Vec<PathBuf>>) -> Result<Vec<Compiled>> {
+    compile_with(IVERILOG, table, root, sources)
+}
+
+fn compile_with(program: &str, table: &spec::SpecTable, root: &Path, sources: &BTreeMap<String, Vec<PathBuf>>) -> Result<Vec<Compiled>> {
+    if let Some(k) = sources.keys().find(|k| !table.cosim.iter().any(|c| &c.name == *k)) {
+        bail!("Verilog given for a co-simulated block `{k}` that the table of {} does not name", table.block.name);
+    }
+    let mut out = Vec::new();
+    for c in &table.cosim {
+        let files: Vec<PathBuf> = match sources.get(&c.name) {
+            Some(v) => v.clone(),
+            None => c.sources.iter().map(|s| table.root.join(s)).collect(),
+        };
+        for f in &files {
+            if !f.is_file() {
+                bail!("co-simulated block {}: the Verilog source {} is not there", c.name, f.display());
+            }
+        }
+        let dir = root.join("cosim");
+        std::fs::create_dir_all(&dir).with_context(|| format!("cannot create {}", dir.display()))?;
+        let image = std::path::absolute(dir.join(format!("{}.vvp", c.name)))?;
+        let _ = std::fs::remove_file(&image);
+        let o = std::process::Command::new(program)
+            .arg("-g2012")
+            .arg("-s")
+            .arg(&c.top)
+            .arg("-o")
+            .arg(&image)
+            .args(&files)
+            .stdin(std::process::Stdio::null())
+            .output()
+            .with_context(|| format!("co-simulated block {}: cannot run {program} (Icarus Verilog; scripts/setup installs it)", c.name))?;
+        if !o.status.success() {
+            bail!("co-simulated block {}: {program} failed ({}): {}", c.name, o.status, String::from_utf8_lossy(&o.stderr).trim());
+        }
+        if std::fs::metadata(&image).map(|m| m.len() == 0).unwrap_or(true) {
+            bail!("co-simulated block {}: {program} wrote no image {}", c.name, image.display());
+        }
+        let Some(p) = image.to_str().filter(|t| !t.contains(['"', '\n', '\r', ' ', '[', ']'])) else {
+            bail!("co-simulated block {}: the image's path {} cannot be written in a d_cosim model card (not UTF-8, or holding a blank, quote, bracket or line break)", c.name, image.display());
+        };
+        out.push(Compiled { placeholder: format!("COSIM_{}", c.name.to_ascii_uppercase()), image: PathBuf::from(p) });
+    }
+    Ok(out)
+}
+
+/// The log's lines where d_cosim or Icarus said that the logic did not
+/// load (the image, the engine or the bridge library).
+pub fn log_errors(log: &str) -> Vec<String> {
+    log.lines()
+        .filter(|l| {
+            let l = l.to_ascii_lowercase();
+            (l.contains("d_cosim") || l.contains("ivlng") || l.contains("vvp")) && (l.contains("error") || l.contains("cannot") || l.contains("failed") || l.contains("not found") || l.contains("unable"))
+        })
+        .map(|l| l.trim().to_string())
+        .collect()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn table(dir: &Path, sources: &[&str]) -> spec::SpecTable {
+        let mut t = spec::SpecTable::load(Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/../../specs/lab5_aft.toml"))).unwrap();
+        t.root = dir.to_path_buf();
+        t.cosim = vec![spec::Cosim { name: "search".into(), top: "top6".into(), sources: sources.iter().map(|s| s.to_string()).collect() }];
+        t
+    }
+
+    fn tmp(name: &str) -> PathBuf {
+        let d = std::env::temp_dir().join(format!("um_cosim_{}_{name}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&d);
+        std::fs::create_dir_all(&d).unwrap();
+        d
+    }
+
+    /// A missing compiler, a missing file and a compile error each refuse
+    /// the run, naming it; a good block gives its placeholder and image.
+    #[test]
+    fn compiling_fails_closed() {
+        let d = tmp("fails");
+        std::fs::write(d.join("good.v"), "`timescale 1ns/1ps\nmodule top6(input wire a, output wire b);\nassign b = a;\nendmodule\n").unwrap();
+        std::fs::write(d.join("bad.v"), "module top6(input wire a, output wire b);\nassign b = ;\nendmodule\n").unwrap();
+        let none = BTreeMap::new();
+        let e = compile_with("iverilog_not_here", &table(&d, &["good.v"]), &d.join("run"), &none).unwrap_err();
+        assert!(format!("{e:#}").contains("cannot run iverilog_not_here"), "{e:#}");
+        let e = compile_all(&table(&d, &["gone.v"]), &d.join("run"), &none).unwrap_err();
+        assert!(format!("{e:#}").contains("gone.v is not there"), "{e:#}");
+        let e = compile_all(&table(&d, &["bad.v"]), &d.join("run"), &none).unwrap_err();
+        assert!(format!("{e:#}").contains("iverilog failed"), "{e:#}");
+        let other = BTreeMap::from([("nosuch".to_string(), vec![d.join("good.v")])]);
+        assert!(compile_all(&table(&d, &["good.v"]), &d.join("run"), &other).is_err());
+        let c = compile_all(&table(&d, &["good.v"]), &d.join("run"), &none).unwrap();
+        assert_eq!(c.len(), 1);
+        assert_eq!(c[0].placeholder, "COSIM_SEARCH");
+        assert!(c[0].image.is_absolute() && c[0].image.is_file());
+        // a copy given for the block replaces the table's sources
+        let over = BTreeMap::from([("search".to_string(), vec![d.join("bad.v")])]);
+        assert!(compile_all(&table(&d, &["good.v"]), &d.join("run"), &over).is_err());
+        let _ = std::fs::remove_dir_all(&d);
+    }
+
+    #[test]
+    fn the_log_complaints_are_read() {
+        let log = "Circuit: x\nd_cosim: cannot open simulation file search.vvp\nDoing analysis at TEMP = 27\n";
+        assert_eq!(log_errors(log), vec!["d_cosim: cannot open simulation file search.vvp".to_string()]);
+        assert!(log_errors("Doing analysis at TEMP = 27\n").is_empty());
+    }
+}
