@@ -96,6 +96,13 @@ pub struct Fill {
     /// `{{MC_DRAW}}`: at each draw's start, the numbers of draw `k` set and
     /// the circuit set up again (`reset`)
     pub mc_draw: String,
+    /// A bench that runs one draw per ngspice process (`{{MC_DRAW_PARAMS}}`
+    /// in its netlist: a co-simulation, whose logic runs once per process):
+    /// `{{MC_K}}`, the draw this process runs, and `{{MC_DRAW_PARAMS}}`,
+    /// that draw's keyed numbers as `.param` lines after the DUT's (the
+    /// last definition is the one ngspice takes); no `reset` is needed.
+    pub mc_k: u32,
+    pub mc_draw_params: String,
     /// the table's conditions and params, by lower-case name
     pub params: Vec<(String, f64)>,
     /// the absolute path of the benches' shared folder (`benches/common`:
@@ -117,6 +124,12 @@ pub struct Fill {
 pub const HELPER_RETRY: &str = "op point latched";
 
 impl BenchFile {
+    /// A Monte Carlo bench that runs one draw per ngspice process
+    /// (`{{MC_DRAW_PARAMS}}`): the runner makes a job per draw.
+    pub fn one_draw_per_process(&self) -> bool {
+        self.text.contains("{{MC_DRAW_PARAMS}}")
+    }
+
     /// The bench carries DC-helper lines (`{{HELPER}}` at a line's start).
     pub fn has_helper(&self) -> bool {
         self.text.lines().any(|l| l.starts_with("{{HELPER}}"))
@@ -158,6 +171,8 @@ pub fn fill(b: &BenchFile, f: &Fill) -> Result<String> {
         ("MC_RUNS".into(), f.mc_runs.to_string()),
         ("MC_DRAWS".into(), f.mc_draws.trim_end().to_string()),
         ("MC_DRAW".into(), f.mc_draw.trim_end().to_string()),
+        ("MC_K".into(), f.mc_k.to_string()),
+        ("MC_DRAW_PARAMS".into(), f.mc_draw_params.trim_end().to_string()),
         ("COMMON".into(), f.common.clone()),
         ("HELPER".into(), if f.helper { "" } else { "* (DC helper out) " }.into()),
     ];
@@ -370,6 +385,8 @@ mod tests {
             mc_runs: 30,
             mc_draws: "compose keyed_v0_1 values (1e0)\n".into(),
             mc_draw: "let keyed_t = keyed_v0_1[k]\nalterparam keyed_g0_1=$&keyed_t\nreset".into(),
+            mc_k: 0,
+            mc_draw_params: String::new(),
             params: vec![("vcm".into(), 0.9), ("ac_ppd".into(), if full { 100.0 } else { 20.0 })],
             common: "/w/benches/common".into(),
             cosim: Vec::new(),

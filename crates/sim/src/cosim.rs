@@ -75,13 +75,47 @@ fn compile_with(program: &str, table: &spec::SpecTable, root: &Path, sources: &B
     Ok(out)
 }
 
+/// A deck that co-simulates (`d_cosim`) runs exactly one analysis, outside
+/// any loop, and no `reset`: Icarus's engine runs once per process, and a
+/// second analysis (or a reset after a failed load) leaves ngspice waiting
+/// forever ("This VVP simulation has already run and can not be reused"),
+/// which no count bound can stop. Refused before it runs.
+pub fn one_analysis(deck: &str) -> Result<()> {
+    const ANALYSES: [&str; 11] = ["op", "ac", "dc", "tran", "noise", "pz", "sens", "tf", "disto", "sp", "pss"];
+    let mut inside = false;
+    let mut depth = 0usize;
+    let mut count = 0usize;
+    for l in deck.lines() {
+        let w = l.split_whitespace().next().unwrap_or("").to_ascii_lowercase();
+        match w.as_str() {
+            ".control" => inside = true,
+            ".endc" => inside = false,
+            _ if !inside => {}
+            "dowhile" | "while" | "repeat" | "foreach" => depth += 1,
+            "end" => depth = depth.saturating_sub(1),
+            "reset" => bail!("a co-simulating deck runs no `reset` (the logic runs once per ngspice process)"),
+            a if ANALYSES.contains(&a) => {
+                if depth > 0 {
+                    bail!("a co-simulating deck runs its analysis (`{a}`) once, never inside a loop (the logic runs once per ngspice process)");
+                }
+                count += 1;
+            }
+            _ => {}
+        }
+    }
+    if count != 1 {
+        bail!("a co-simulating deck runs exactly one analysis, this one {count} (the logic runs once per ngspice process)");
+    }
+    Ok(())
+}
+
 /// The log's lines where d_cosim or Icarus said that the logic did not
 /// load (the image, the engine or the bridge library).
 pub fn log_errors(log: &str) -> Vec<String> {
     log.lines()
         .filter(|l| {
             let l = l.to_ascii_lowercase();
-            (l.contains("d_cosim") || l.contains("ivlng") || l.contains("vvp")) && (l.contains("error") || l.contains("cannot") || l.contains("failed") || l.contains("not found") || l.contains("unable"))
+            (l.contains("d_cosim") || l.contains("ivlng") || l.contains("vvp")) && (l.contains("error") || l.contains("cannot") || l.contains("failed") || l.contains("not found") || l.contains("unable") || l.contains("already run"))
         })
         .map(|l| l.trim().to_string())
         .collect()
@@ -132,9 +166,19 @@ mod tests {
     }
 
     #[test]
+    fn a_cosim_deck_runs_one_analysis() {
+        let deck = |ctl: &str| format!("* x\nasrch [a] [b] srch\n.control\n{ctl}\n.endc\n.end\n");
+        assert!(one_analysis(&deck("let k = 3\ntran 1n 10u\nmeas tran x find v(a) at=1u")).is_ok());
+        for bad in ["tran 1n 10u\ntran 1n 10u", "op\ntran 1n 1u", "reset\ntran 1n 1u", "dowhile k < 3\ntran 1n 1u\nend", "let k = 1", "repeat 2\nop\nend"] {
+            assert!(one_analysis(&deck(bad)).is_err(), "{bad}");
+        }
+    }
+
+    #[test]
     fn the_log_complaints_are_read() {
-        let log = "Circuit: x\nd_cosim: cannot open simulation file search.vvp\nDoing analysis at TEMP = 27\n";
-        assert_eq!(log_errors(log), vec!["d_cosim: cannot open simulation file search.vvp".to_string()]);
+        // what ngspice 45 and Icarus 13 print for an image that is not there
+        let log = "Circuit: x\n/w/run/cosim/search.vvp: Unable to open input file.\nDoing analysis at TEMP = 27\n";
+        assert_eq!(log_errors(log), vec!["/w/run/cosim/search.vvp: Unable to open input file.".to_string()]);
         assert!(log_errors("Doing analysis at TEMP = 27\n").is_empty());
     }
 }

@@ -457,8 +457,9 @@ fn prepare(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMod
     // a Monte Carlo bench that did not set the keyed draws would run every
     // device at its nominal value
     for b in mc_benches.values() {
-        if !b.text.contains("{{MC_DRAWS}}") || !b.text.contains("{{MC_DRAW}}") {
-            bail!("Monte Carlo bench {} does not set the keyed draws: `{{{{MC_DRAWS}}}}` before its loop and `{{{{MC_DRAW}}}}` in place of `reset` at each draw's start (benches/README.md)", b.name);
+        let looped = b.text.contains("{{MC_DRAWS}}") && b.text.contains("{{MC_DRAW}}");
+        if !looped && !b.one_draw_per_process() {
+            bail!("Monte Carlo bench {} does not set the keyed draws: `{{{{MC_DRAWS}}}}` before its loop and `{{{{MC_DRAW}}}}` in place of `reset` at each draw's start, or, one draw per process, `{{{{MC_DRAW_PARAMS}}}}` after the DUT and `{{{{MC_K}}}}` (benches/README.md)", b.name);
         }
     }
     let text = std::fs::read(&dut.netlist).with_context(|| format!("cannot read the DUT netlist {}", dut.netlist.display()))?;
@@ -620,6 +621,12 @@ pub fn mc_seed(table: &SpecTable, opts: &RunOpts) -> u32 {
 }
 
 fn fill_for(p: &Prep, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMode, c: &kit::Corner, section: String, mc: bool) -> bench::Fill {
+    fill_draw(p, table, dut, opts, mode, c, section, mc, 0)
+}
+
+/// `fill_for` for draw `k` of a bench that runs one draw per process.
+#[allow(clippy::too_many_arguments)]
+fn fill_draw(p: &Prep, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMode, c: &kit::Corner, section: String, mc: bool, k: u32) -> bench::Fill {
     let mut params = params(table, mode.full);
     if let Some(k) = rc_scale(table, c) {
         params.push(("rc_scale".into(), k));
@@ -637,6 +644,8 @@ fn fill_for(p: &Prep, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMod
         mc_runs: opts.mc_runs,
         mc_draws: keyed.map(|k| k.0.draws_block(mc_seed(table, opts), opts.mc_runs)).unwrap_or_default(),
         mc_draw: keyed.map(|k| k.0.draw_step()).unwrap_or_else(|| "reset".into()),
+        mc_k: k,
+        mc_draw_params: keyed.map(|x| x.0.draw_params(mc_seed(table, opts), k)).unwrap_or_default(),
         params,
         common: p.common.clone(),
         cosim: p.cosim.clone(),
@@ -677,6 +686,9 @@ fn helper_retries(p: &Prep, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: 
 fn deck_for(p: &Prep, b: &BenchFile, f: &bench::Fill, mode: RunMode) -> Result<String> {
     let d = bench::fill(b, f)?;
     let d = if p.large { bench::for_large_dut(&d) } else { d };
+    if d.contains("d_cosim") {
+        cosim::one_analysis(&d).with_context(|| format!("bench {}", b.name))?;
+    }
     let d = mode.bounds.apply(&d).with_context(|| format!("bench {}", b.name))?;
     Ok(if p.osdi_lines.is_empty() { d } else { with_osdi(&d, &p.osdi_lines) })
 }
@@ -824,6 +836,14 @@ pub fn run(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMod
     if let (Some(c), true, None) = (&mcc, with_mc, &p.mc_refused) {
         let f = fill_for(&p, table, dut, opts, mode, c, c.section(true), true);
         for (name, b) in &p.mc_benches {
+            if b.one_draw_per_process() {
+                // a co-simulation: each draw its own process and folder
+                for k in 0..opts.mc_runs {
+                    let f = fill_draw(&p, table, dut, opts, mode, c, c.section(true), true, k);
+                    jobs.push(Job { corner: MC.into(), bench: name.clone(), dir: p.root.join(MC).join(name).join(format!("draw{k}")), deck: deck_for(&p, b, &f, mode)? });
+                }
+                continue;
+            }
             jobs.push(Job { corner: MC.into(), bench: name.clone(), dir: p.root.join(MC).join(name), deck: deck_for(&p, b, &f, mode)? });
         }
     }
@@ -836,10 +856,16 @@ pub fn run(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMod
             bail!("{} {}: the deck sets no process section, temperature or supply (`.lib`, `.option temp=`, `Vdd vdd 0 <v>`)", j.corner, j.bench);
         };
         if j.corner == MC {
-            let runs = bench::mc_runs_of(&j.deck).with_context(|| format!("Monte Carlo bench {}: no `dowhile k < N` line", j.bench))?;
+            let per_draw = p.mc_benches.get(&j.bench).map(|b| b.one_draw_per_process()).unwrap_or(false);
+            let runs = if per_draw {
+                // its draws are its jobs, one each
+                jobs.iter().filter(|x| x.corner == MC && x.bench == j.bench).count() as u32
+            } else {
+                bench::mc_runs_of(&j.deck).with_context(|| format!("Monte Carlo bench {}: no `dowhile k < N` line", j.bench))?
+            };
             // the deck draws keyed numbers for every kit device that takes them
             if let Some((k, _)) = &p.mc_dut {
-                let set = j.deck.matches("\nalterparam keyed_g").count();
+                let set = if per_draw { j.deck.matches("\n.param keyed_g").count() } else { j.deck.matches("\nalterparam keyed_g").count() };
                 let want: usize = k.insts.iter().map(|d| d.slots).sum();
                 if set != want {
                     bail!("Monte Carlo bench {}: its deck sets {set} keyed numbers per draw, the DUT's devices take {want}", j.bench);

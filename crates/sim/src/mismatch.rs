@@ -439,6 +439,20 @@ impl KeyedDut {
         o
     }
 
+    /// `{{MC_DRAW_PARAMS}}`: draw `r`'s numbers as `.param` lines, for a
+    /// bench that runs one draw per process (after the DUT's include, they
+    /// override its zeros: ngspice takes a parameter's last definition).
+    /// The numbers are `draws_block`'s at the same place.
+    pub fn draw_params(&self, seed: u32, r: u32) -> String {
+        let mut o = String::new();
+        for d in &self.insts {
+            for k in 1..=d.slots {
+                let _ = writeln!(o, ".param {}={}", global_param(d.index, k), deck_number(keyed_normal(seed, r, &d.name, k)));
+            }
+        }
+        o
+    }
+
     /// `{{MC_DRAW}}`: at the start of draw `k` of the bench's loop, every
     /// number set (`alterparam`) and the circuit set up again (`reset`).
     pub fn draw_step(&self) -> String {

@@ -74,6 +74,8 @@ fn old(t: &spec::SpecTable, dut: &sim::Dut, dir: &std::path::Path, bench_name: &
         mc_runs: DRAWS,
         mc_draws: "setseed 42".into(),
         mc_draw: "reset".into(),
+        mc_k: 0,
+        mc_draw_params: String::new(),
         params: t.conditions.as_params().into_iter().map(|(k, v)| (k.to_string(), v)).chain(t.params.iter().map(|(k, p)| (k.clone(), p.value(false)))).collect(),
         common: bench::common_dir(&t.root).unwrap(),
         cosim: Vec::new(),

@@ -1,0 +1,185 @@
+* ports: vdd vss ibias vref clk s0 s1 s2 t0 t1 t2 t3 t4 t5 vcap cmp
+* lab5_aft bench tune: the tuning loop co-simulated. ngspice runs the
+* analog half at transistor level; Icarus runs the 6-bit search
+* (labs/lab5/aft_search.v, compiled by the runner: {{COSIM_SEARCH}})
+* through ngspice's d_cosim, bridged at half the supply. The loop sees RC
+* only against the clock period, so an RC spread s is set as the clock
+* period {{PERIOD}} / (1 + s): the table's nine settings s = -{{RC_SPREAD}}
+* to +{{RC_SPREAD}} in steps of {{RC_SPREAD}}/4, one after another in one
+* transient (Icarus's engine runs once per ngspice process), after one
+* idle period, each in a window of nc = {{SEARCH_CYCLES}} + 6 periods of its own
+* clock (sc = {{SEARCH_CYCLES}}, the search's count):
+*   edge 0        start low: the search resets (code 0, done low)
+*   edge 1        the first edge that sees start: the first discharge
+*   edge sc + 1   the last decision: done rises, the code holds
+*   edge sc + 2   the bench holds s0 high one period, then s1 two from
+*                 edge sc + 3: tx, from s1's rise to vcap reaching vref, is
+*                 the RC the found code gives (eq. 9: vcap = I2 t / C)
+*   start falls a quarter period before the next window's edge 0
+* s0 and s1 reach the DUT as the larger of the search's and the bench's
+* (the search holds both low once done). Prints, per setting k = 0..8:
+*   spread_<k>   the setting s
+*   code_<k>     the code found (t5..t0 after done)
+*   tx_<k>       the found code's charge time to vref, s
+*   rc_err_<k>   tx_<k> (1 + s) / {{PERIOD}} - 1: the RC left after tuning
+*                against the period, signed
+*   rc_err       the largest magnitude of the nine, signed (the row)
+*   idd_a        the supply current averaged over the whole transient
+* A search whose done is not low half a period before edge sc + 1 and high
+* half a period after it did not run (a logic that did not load leaves every
+* output at 0) or took another count of cycles: @@!, no figure.
+{{LIB}}
+{{DUT}}
+.option temp={{TEMP}}
+Vdd vdd 0 {{VDD}}
+Vss vss 0 0
+Ib vdd ibias {{IBIAS}}
+Vr vref 0 {{VREF}}
+Ccmp cmp 0 {{CMP_LOAD}}
+.param per={{PERIOD}} sp={{RC_SPREAD}} tr={{T_EDGE}} vh={{VDD}} sc={{SEARCH_CYCLES}} nc={sc+6}
+.param sg0={-sp+0*sp/4} p0={per/(1+sg0)}
+.param sg1={-sp+1*sp/4} p1={per/(1+sg1)}
+.param sg2={-sp+2*sp/4} p2={per/(1+sg2)}
+.param sg3={-sp+3*sp/4} p3={per/(1+sg3)}
+.param sg4={-sp+4*sp/4} p4={per/(1+sg4)}
+.param sg5={-sp+5*sp/4} p5={per/(1+sg5)}
+.param sg6={-sp+6*sp/4} p6={per/(1+sg6)}
+.param sg7={-sp+7*sp/4} p7={per/(1+sg7)}
+.param sg8={-sp+8*sp/4} p8={per/(1+sg8)}
+.param w0={per}
+.param w1={w0+nc*p0}
+.param w2={w1+nc*p1}
+.param w3={w2+nc*p2}
+.param w4={w3+nc*p3}
+.param w5={w4+nc*p4}
+.param w6={w5+nc*p5}
+.param w7={w6+nc*p6}
+.param w8={w7+nc*p7}
+* the clock: window k's nc periods of p<k>, the sources in series (each 0 outside its window)
+Vck0 clk ck1 pulse(0 {vh} {w0} {tr} {tr} {p0/2-tr} {p0} {nc})
+Vck1 ck1 ck2 pulse(0 {vh} {w1} {tr} {tr} {p1/2-tr} {p1} {nc})
+Vck2 ck2 ck3 pulse(0 {vh} {w2} {tr} {tr} {p2/2-tr} {p2} {nc})
+Vck3 ck3 ck4 pulse(0 {vh} {w3} {tr} {tr} {p3/2-tr} {p3} {nc})
+Vck4 ck4 ck5 pulse(0 {vh} {w4} {tr} {tr} {p4/2-tr} {p4} {nc})
+Vck5 ck5 ck6 pulse(0 {vh} {w5} {tr} {tr} {p5/2-tr} {p5} {nc})
+Vck6 ck6 ck7 pulse(0 {vh} {w6} {tr} {tr} {p6/2-tr} {p6} {nc})
+Vck7 ck7 ck8 pulse(0 {vh} {w7} {tr} {tr} {p7/2-tr} {p7} {nc})
+Vck8 ck8 0 pulse(0 {vh} {w8} {tr} {tr} {p8/2-tr} {p8} {nc})
+* start: low at each window's first edge (the search resets), high from a quarter period after it
+Vst0 start st1 pulse(0 {vh} {w0+0.25*p0} {tr} {tr} {(nc-0.5)*p0-tr} {nc*p0} 1)
+Vst1 st1 st2 pulse(0 {vh} {w1+0.25*p1} {tr} {tr} {(nc-0.5)*p1-tr} {nc*p1} 1)
+Vst2 st2 st3 pulse(0 {vh} {w2+0.25*p2} {tr} {tr} {(nc-0.5)*p2-tr} {nc*p2} 1)
+Vst3 st3 st4 pulse(0 {vh} {w3+0.25*p3} {tr} {tr} {(nc-0.5)*p3-tr} {nc*p3} 1)
+Vst4 st4 st5 pulse(0 {vh} {w4+0.25*p4} {tr} {tr} {(nc-0.5)*p4-tr} {nc*p4} 1)
+Vst5 st5 st6 pulse(0 {vh} {w5+0.25*p5} {tr} {tr} {(nc-0.5)*p5-tr} {nc*p5} 1)
+Vst6 st6 st7 pulse(0 {vh} {w6+0.25*p6} {tr} {tr} {(nc-0.5)*p6-tr} {nc*p6} 1)
+Vst7 st7 st8 pulse(0 {vh} {w7+0.25*p7} {tr} {tr} {(nc-0.5)*p7-tr} {nc*p7} 1)
+Vst8 st8 0 pulse(0 {vh} {w8+0.25*p8} {tr} {tr} {(nc-0.5)*p8-tr} {nc*p8} 1)
+* the bench's measurement of the found code: s0 one period from edge sc+2, s1 two periods from edge sc+3
+Vma0 ms0 ma1 pulse(0 {vh} {w0+(sc+2)*p0} {tr} {tr} {p0-tr} {nc*p0} 1)
+Vma1 ma1 ma2 pulse(0 {vh} {w1+(sc+2)*p1} {tr} {tr} {p1-tr} {nc*p1} 1)
+Vma2 ma2 ma3 pulse(0 {vh} {w2+(sc+2)*p2} {tr} {tr} {p2-tr} {nc*p2} 1)
+Vma3 ma3 ma4 pulse(0 {vh} {w3+(sc+2)*p3} {tr} {tr} {p3-tr} {nc*p3} 1)
+Vma4 ma4 ma5 pulse(0 {vh} {w4+(sc+2)*p4} {tr} {tr} {p4-tr} {nc*p4} 1)
+Vma5 ma5 ma6 pulse(0 {vh} {w5+(sc+2)*p5} {tr} {tr} {p5-tr} {nc*p5} 1)
+Vma6 ma6 ma7 pulse(0 {vh} {w6+(sc+2)*p6} {tr} {tr} {p6-tr} {nc*p6} 1)
+Vma7 ma7 ma8 pulse(0 {vh} {w7+(sc+2)*p7} {tr} {tr} {p7-tr} {nc*p7} 1)
+Vma8 ma8 0 pulse(0 {vh} {w8+(sc+2)*p8} {tr} {tr} {p8-tr} {nc*p8} 1)
+Vmb0 ms1 mb1 pulse(0 {vh} {w0+(sc+3)*p0} {tr} {tr} {2*p0-tr} {nc*p0} 1)
+Vmb1 mb1 mb2 pulse(0 {vh} {w1+(sc+3)*p1} {tr} {tr} {2*p1-tr} {nc*p1} 1)
+Vmb2 mb2 mb3 pulse(0 {vh} {w2+(sc+3)*p2} {tr} {tr} {2*p2-tr} {nc*p2} 1)
+Vmb3 mb3 mb4 pulse(0 {vh} {w3+(sc+3)*p3} {tr} {tr} {2*p3-tr} {nc*p3} 1)
+Vmb4 mb4 mb5 pulse(0 {vh} {w4+(sc+3)*p4} {tr} {tr} {2*p4-tr} {nc*p4} 1)
+Vmb5 mb5 mb6 pulse(0 {vh} {w5+(sc+3)*p5} {tr} {tr} {2*p5-tr} {nc*p5} 1)
+Vmb6 mb6 mb7 pulse(0 {vh} {w6+(sc+3)*p6} {tr} {tr} {2*p6-tr} {nc*p6} 1)
+Vmb7 mb7 mb8 pulse(0 {vh} {w7+(sc+3)*p7} {tr} {tr} {2*p7-tr} {nc*p7} 1)
+Vmb8 mb8 0 pulse(0 {vh} {w8+(sc+3)*p8} {tr} {tr} {2*p8-tr} {nc*p8} 1)
+* the search: start, clk and cmp in; the phases, the code (t5 first) and done out
+aadc [clk start cmp] [dclk dstart dcmp] tobits
+.model tobits adc_bridge(in_low={vh/2} in_high={vh/2})
+asearch [dclk dstart dcmp] [ds0 ds1 ds2 dt5 dt4 dt3 dt2 dt1 dt0 ddone] search
+.model search d_cosim simulation="ivlng" sim_args=["{{COSIM_SEARCH}}"]
+adac [ds0 ds1 ds2 dt5 dt4 dt3 dt2 dt1 dt0 ddone] [qs0 qs1 s2 t5 t4 t3 t2 t1 t0 done] tovolts
+.model tovolts dac_bridge(out_low=0 out_high={{VDD}} t_rise={{T_EDGE}} t_fall={{T_EDGE}})
+Bs0 s0 0 v = max(v(qs0), v(ms0))
+Bs1 s1 0 v = max(v(qs1), v(ms1))
+Rdone done 0 1meg
+Xdut {{PORTS}} {{SUBCKT}}
+.control
+let per = {{PERIOD}}
+let sp = {{RC_SPREAD}}
+let sc = {{SEARCH_CYCLES}}
+let nc = sc + 6
+let ps = vector(9)
+let ws = vector(9)
+let w = per
+let k = 0
+dowhile k < 9
+  let s = -sp + k * sp / 4
+  let ps[k] = per / (1 + s)
+  let ws[k] = w
+  let w = w + nc * ps[k]
+  let k = k + 1
+end
+let tstop = w
+let tmax = {{TUNE_TMAX}}
+tran {{T_EDGE}} $&tstop 0 $&tmax
+let worst = 0
+let nok = 0
+let k = 0
+dowhile k < 9
+  let s = -sp + k * sp / 4
+  let p = ps[k]
+  let t0k = ws[k]
+  echo "@@ spread_$&k=$&s"
+  $ done low half a period before the last decision, high half a period after
+  let ta = t0k + (sc + 0.5) * p
+  let tb = t0k + (sc + 1.5) * p
+  set tas = "$&ta"
+  set tbs = "$&tb"
+  let da = -1
+  let db = -1
+  meas tran da find v(done) at=$tas
+  meas tran db find v(done) at=$tbs
+  let code = 0
+  let i = 0
+  dowhile i < 6
+    let bi = -1
+    meas tran bi find v(t$&i) at=$tbs
+    if bi > {{VDD}} / 2
+      let code = code + 2^i
+    end
+    let i = i + 1
+  end
+  $ the bench's charge of the found code: from s1's rise to vcap at vref
+  let tm = t0k + (sc + 2.5) * p
+  let tend = t0k + (sc + 5) * p
+  set tms = "$&tm"
+  let trs = -1
+  let tvr = -1
+  let tx = -1
+  meas tran trs when v(s1)={{VDD}}/2 rise=1 td=$tms
+  meas tran tvr when v(vcap)={{VREF}} rise=1 td=$tms
+  if da < {{VDD}} / 2 and db > {{VDD}} / 2 and trs > 0 and tvr > trs and tvr < tend
+    let tx = tvr - trs
+    let err = tx / p - 1
+    echo "@@ code_$&k=$&code"
+    echo "@@ tx_$&k=$&tx"
+    echo "@@ rc_err_$&k=$&err"
+    if abs(err) > abs(worst)
+      let worst = err
+    end
+    let nok = nok + 1
+  else
+    echo "@@! setting $&k (spread $&s): the search did not raise done after {{SEARCH_CYCLES}} cycles (done $&da V, then $&db V), or the found code's charge did not reach vref within two periods (the logic did not run, or ran another count of cycles)"
+  end
+  let k = k + 1
+end
+meas tran iavg avg i(vdd) from=0 to=$&tstop
+let idd = -iavg
+echo "@@ idd_a=$&idd"
+if nok = 9
+  echo "@@ rc_err=$&worst"
+end
+.endc
+.end
