@@ -661,6 +661,11 @@ pub fn render_with(table: &SpecTable, pre: Option<&Report>, beside: &[(String, R
         }
     }
 
+    // a table whose benches co-simulate a search (lab 5): the loop's section
+    if !table.cosim.is_empty() {
+        o.push_str(&crate::tuning::render(table, pre, &run_line(&pre_run.iter().cloned().collect::<Vec<_>>())));
+    }
+
     if let Some(m) = &table.milestone {
         let _ = writeln!(o, "\n## Milestone: {}\n\n{}\n", m.name, m.note);
         let _ = writeln!(o, "| row | kind | required | limit | decision | reason |\n|---|---|---|---|---|---|");

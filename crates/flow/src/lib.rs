@@ -7,6 +7,7 @@ pub mod checklist;
 pub mod datasheet;
 pub mod pvt;
 pub mod record;
+pub mod tuning;
 pub mod unmet;
 pub mod va;
 
