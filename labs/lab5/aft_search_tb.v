@@ -14,7 +14,7 @@
 
 module aft_search_tb;
     localparam real PERIOD = 1000.0;  // ns: the table's 1 us reference clock
-    localparam integer CYCLES = 18;   // three cycles a bit, six bits
+    parameter integer CYCLES = 18;    // three cycles a bit, six bits (the table's search_cycles)
 
     reg clk = 1'b0;
     reg start = 1'b0;
