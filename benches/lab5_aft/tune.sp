@@ -20,10 +20,18 @@
 * (the search holds both low once done). Prints, per setting k = 0..8:
 *   spread_<k>   the setting s
 *   code_<k>     the code found (t5..t0 after done)
-*   tx_<k>       the found code's charge time to vref, s
-*   rc_err_<k>   tx_<k> (1 + s) / {{PERIOD}} - 1: the RC left after tuning
-*                against the period, signed
+*   tx_<k>       the found code's charge time to vref, s: C vref / I2
+*   rc_loop_<k>  tx_<k> (1 + s) / {{PERIOD}} - 1: the RC the loop's own charge
+*                path gives against the period, signed (the prediction
+*                from the code step and the offset is this one)
+*   rc_err_<k>   R C after tuning against the period, signed:
+*                (1 + rc_loop_<k>) (I2 / I1) (vr / vref) - 1, with R = vr / I1
+*                (the replica's resistor) and C = I2 tx / vref
 *   rc_err       the largest magnitude of the nine, signed (the row)
+*   mirror_err   I2 / I1 - 1 and replica_err, vr / vref - 1: the mirror's
+*                and the replica amplifier's parts, read by name at the
+*                transient's end (XM1's and XM2's drain currents, node vr:
+*                labs/lab5/README.md); without them, no residual
 *   idd_a        the supply current averaged over the whole transient
 * A search whose done is not low half a period before edge sc + 1 and high
 * half a period after it did not run (a logic that did not load leaves every
@@ -124,6 +132,27 @@ end
 let tstop = w
 let tmax = {{TUNE_TMAX}}
 tran {{T_EDGE}} $&tstop 0 $&tmax
+$ the replica, read by name at the transient's end (labs/lab5/README.md):
+$ I1, XM1's drain current (into the resistor), I2, XM2's (the mirror's
+$ copy), and the resistor's top node vr: R C = (vr / I1) C and the charge
+$ time is C vref / I2, so R C = tx (I2 / I1) (vr / vref)
+let i1 = -1
+let i2 = -1
+let vr = -1
+let i1 = abs(@m.xdut.xm1.msky130_fd_pr__pfet_01v8[id])
+let i2 = abs(@m.xdut.xm2.msky130_fd_pr__pfet_01v8[id])
+let vrv = v(xdut.vr)
+let vr = vrv[length(vrv) - 1]
+let rep = 0
+if i1 > 0 and i2 > 0 and vr > 0
+  let rep = (i2 / i1) * (vr / {{VREF}})
+  let mirr = i2 / i1 - 1
+  let repl = vr / {{VREF}} - 1
+  echo "@@ mirror_err=$&mirr"
+  echo "@@ replica_err=$&repl"
+else
+  echo "@@! the replica's XM1, XM2 or node vr is not there by those names (labs/lab5/README.md): no residual"
+end
 let worst = 0
 let nok = 0
 let k = 0
@@ -160,12 +189,14 @@ dowhile k < 9
   let tx = -1
   meas tran trs when v(s1)={{VDD}}/2 rise=1 td=$tms
   meas tran tvr when v(vcap)={{VREF}} rise=1 td=$tms
-  if da < {{VDD}} / 2 and db > {{VDD}} / 2 and trs > 0 and tvr > trs and tvr < tend
+  if da < {{VDD}} / 2 and db > {{VDD}} / 2 and trs > 0 and tvr > trs and tvr < tend and rep > 0
     let tx = tvr - trs
-    let err = tx / p - 1
+    let lerr = tx / p - 1
+    let err = (tx / p) * rep - 1
     echo "@@ code_$&k=$&code"
     echo "@@ tx_$&k=$&tx"
     echo "@@ rc_err_$&k=$&err"
+    echo "@@ rc_loop_$&k=$&lerr"
     if abs(err) > abs(worst)
       let worst = err
     end

@@ -8,8 +8,12 @@
 * Per draw k:
 *   draw.rc_err.<k>       the largest magnitude over the nine settings,
 *                         signed (the row's draws)
-*   draw.rc_err_<j>.<k>   setting j's residual, tx (1 + s) / {{PERIOD}} - 1
+*   draw.rc_err_<j>.<k>   setting j's residual, R C against the period
+*                         (tune.sp: the charge path's with the mirror's
+*                         and the replica amplifier's parts)
+*   draw.rc_loop_<j>.<k>  the charge path's alone, tx (1 + s) / {{PERIOD}} - 1
 *   draw.code_<j>.<k>     setting j's code found
+*   draw.mirror_err.<k>, draw.replica_err.<k>  I2 / I1 - 1, vr / vref - 1
 * A setting whose search did not run or whose charge did not reach vref
 * prints an @@! line naming the draw and leaves the draw without rc_err:
 * the runner then gives no statistic of the Monte Carlo.
@@ -111,6 +115,27 @@ end
 let tstop = w
 let tmax = {{TUNE_TMAX}}
 tran {{T_EDGE}} $&tstop 0 $&tmax
+$ the replica, read by name at the transient's end (labs/lab5/README.md):
+$ I1, XM1's drain current (into the resistor), I2, XM2's (the mirror's
+$ copy), and the resistor's top node vr: R C = (vr / I1) C and the charge
+$ time is C vref / I2, so R C = tx (I2 / I1) (vr / vref)
+let i1 = -1
+let i2 = -1
+let vr = -1
+let i1 = abs(@m.xdut.xm1.msky130_fd_pr__pfet_01v8[id])
+let i2 = abs(@m.xdut.xm2.msky130_fd_pr__pfet_01v8[id])
+let vrv = v(xdut.vr)
+let vr = vrv[length(vrv) - 1]
+let rep = 0
+if i1 > 0 and i2 > 0 and vr > 0
+  let rep = (i2 / i1) * (vr / {{VREF}})
+  let mirr = i2 / i1 - 1
+  let repl = vr / {{VREF}} - 1
+  echo "@@ draw.mirror_err.$&mck=$&mirr"
+  echo "@@ draw.replica_err.$&mck=$&repl"
+else
+  echo "@@! draw $&mck: the replica's XM1, XM2 or node vr is not there by those names (labs/lab5/README.md): no residual"
+end
 let worst = 0
 let nok = 0
 let k = 0
@@ -146,13 +171,15 @@ dowhile k < 9
   let tx = -1
   meas tran trs when v(s1)={{VDD}}/2 rise=1 td=$tms
   meas tran tvr when v(vcap)={{VREF}} rise=1 td=$tms
-  if da < {{VDD}} / 2 and db > {{VDD}} / 2 and trs > 0 and tvr > trs and tvr < tend
+  if da < {{VDD}} / 2 and db > {{VDD}} / 2 and trs > 0 and tvr > trs and tvr < tend and rep > 0
     let tx = tvr - trs
-    let err = tx / p - 1
+    let lerr = tx / p - 1
+    let err = (tx / p) * rep - 1
     $ (braces: ngspice would read `$&k.` as one name)
     set jn = "$&k"
     echo "@@ draw.code_{$jn}.$&mck=$&code"
     echo "@@ draw.rc_err_{$jn}.$&mck=$&err"
+    echo "@@ draw.rc_loop_{$jn}.$&mck=$&lerr"
     if abs(err) > abs(worst)
       let worst = err
     end

@@ -54,6 +54,12 @@ pub fn predict(vcap0: f64, vcap_top: f64, vref: f64, vos: f64, bits: u32, s: f64
     Some(Predicted { code, rc_err: (1.0 + s) * vref / v - 1.0, margin: v / (1.0 + s) / (vref + vos) - 1.0 })
 }
 
+/// The largest magnitude of `xs`, with its sign (the first of equal
+/// magnitudes); `None` for none.
+pub fn worst_signed(xs: &[f64]) -> Option<f64> {
+    xs.iter().copied().reduce(|a, x| if x.abs() > a.abs() { x } else { a })
+}
+
 /// Lab 5's loop section of the datasheet: per spread setting, the code
 /// found and the residual at each corner, the prediction beside them, and
 /// the Monte Carlo's largest residual per setting.
@@ -64,7 +70,7 @@ pub fn render(t: &SpecTable, pre: Option<&checker::Report>, run: &str) -> String
     let vref = t.params.get("vref").map(|p| p.value(false)).unwrap_or(f64::NAN);
     let _ = writeln!(
         o,
-        "\n## The loop, co-simulated\n\nThe search (labs/lab5/aft_search.v, compiled by Icarus) drives the analog half at transistor level through ngspice's d_cosim (benches/lab5_aft/tune.sp): the nine spread settings one after another in one transient, the clock period set to T / (1 + s). Each cell: the code found, the residual (the found code's charge time to vref against the period, signed). Beside it, \"predicted\": the code and residual the search must reach from the charge bench's vcap at codes 0 and 63 (1 / vcap linear in the code) and the comparator bench's offset at that corner (crates/flow/src/tuning.rs), no search run. The Monte Carlo column: over the draws of tune_mc (one ngspice process each), the largest residual magnitude per setting (signed) and the codes' range.\n\n{run}\n"
+        "\n## The loop, co-simulated\n\nThe search (labs/lab5/aft_search.v, compiled by Icarus) drives the analog half at transistor level through ngspice's d_cosim (benches/lab5_aft/tune.sp): the nine spread settings one after another in one transient, the clock period set to T / (1 + s). Each cell: the code found, the residual R C against the period (signed; R = vr / I1 the replica's resistor, C = I2 tx / vref the array at that code, tx the found code's charge time to vref, timed after the search) and, in brackets, the charge path's own, tx against the period. Beside it, \"predicted\": the code and the charge path's residual the search must reach from the charge bench's vcap at codes 0 and 63 (1 / vcap linear in the code) and the comparator bench's offset at that corner (crates/flow/src/tuning.rs), no search run. The Monte Carlo column: over the draws of tune_mc (one ngspice process each), the largest residual magnitude per setting (signed) and the codes' range.\n\n{run}\n"
     );
     let mut hdr = String::from("| spread |");
     let mut sep = String::from("|---|");
@@ -78,8 +84,9 @@ pub fn render(t: &SpecTable, pre: Option<&checker::Report>, run: &str) -> String
         for c in &t.corners {
             let code = m.get(&c.name, &format!("tune.code_{k}"));
             let err = m.get(&c.name, &format!("tune.rc_err_{k}"));
-            let got = match (code, err) {
-                (Some(code), Some(e)) => format!("{code:.0}: {:+.2} %", e * 100.0),
+            let lp = m.get(&c.name, &format!("tune.rc_loop_{k}"));
+            let got = match (code, err, lp) {
+                (Some(code), Some(e), Some(l)) => format!("{code:.0}: {:+.2} % ({:+.2} %)", e * 100.0, l * 100.0),
                 _ => "n/a".into(),
             };
             let p = match (m.get(&c.name, "charge.vcap_0_v"), m.get(&c.name, "charge.vcap_63_v"), m.get(&c.name, "comparator.offset_v")) {
@@ -91,7 +98,7 @@ pub fn render(t: &SpecTable, pre: Option<&checker::Report>, run: &str) -> String
         }
         let codes = m.draws.get(&format!("tune_mc.code_{k}"));
         let mc = m.draws.get(&format!("tune_mc.rc_err_{k}")).filter(|d| !d.is_empty()).map(|d| {
-            let w = d.iter().copied().fold(0.0f64, |a, x| if x.abs() > a.abs() { x } else { a });
+            let w = worst_signed(d).unwrap_or(f64::NAN);
             let range = codes.filter(|c| !c.is_empty()).map(|c| format!(", codes {:.0} to {:.0}", c.iter().copied().fold(f64::INFINITY, f64::min), c.iter().copied().fold(f64::NEG_INFINITY, f64::max))).unwrap_or_default();
             format!("{:+.2} % over {} draws{range}", w * 100.0, d.len())
         });
@@ -145,6 +152,17 @@ mod tests {
         assert_eq!(standin(-1.0, 0.0).code, 63);
         assert!(predict(0.5, 0.6, 0.6, 0.0, 6, 0.0).is_none(), "vcap must fall with the code");
         assert!(predict(0.0, 0.6, 0.6, 0.0, 6, 0.0).is_none());
+    }
+
+    /// The largest magnitude keeps its sign, in either order; a fold that
+    /// took the largest value or the smallest fails here.
+    #[test]
+    fn the_worst_is_the_largest_magnitude_with_its_sign() {
+        assert_eq!(worst_signed(&[0.01, -0.03, 0.02]), Some(-0.03));
+        assert_eq!(worst_signed(&[0.02, -0.03, 0.01]), Some(-0.03));
+        assert_eq!(worst_signed(&[-0.01, 0.03, -0.02]), Some(0.03));
+        assert_eq!(worst_signed(&[-0.02, 0.03, -0.01]), Some(0.03));
+        assert_eq!(worst_signed(&[]), None);
     }
 
     #[test]

@@ -164,8 +164,12 @@ fn the_loop_pulls_a_known_analog_half_in() {
             assert!(code == want || (near && (code - want).abs() == 1.0), "{} setting {k}: code {code}, by hand {want} (flip at {flip:.3})", c.name);
             let tx = got("tx");
             assert!((tx / standin_tx(code, &t) - 1.0).abs() < 2e-3, "{} setting {k}: charge time {tx} against the stand-in's {}", c.name, standin_tx(code, &t));
+            let lp = got("rc_loop");
+            assert!((lp - (tx * (1.0 + s) / period - 1.0)).abs() < 1e-5, "{} setting {k}: the charge path's residual {lp} against tx (1 + s) / T - 1", c.name);
+            let (mirror, replica) = (m.get(&c.name, "tune.mirror_err").unwrap(), m.get(&c.name, "tune.replica_err").unwrap());
+            assert!(mirror.abs() < 1e-4 && replica.abs() < 1e-4, "{}: the stand-in's replica is exact, read {mirror} {replica}", c.name);
             let err = got("rc_err");
-            assert!((err - (tx * (1.0 + s) / period - 1.0)).abs() < 1e-5, "{} setting {k}: residual {err} against tx (1 + s) / T - 1", c.name);
+            assert!((err - ((1.0 + lp) * (1.0 + mirror) * (1.0 + replica) - 1.0)).abs() < 1e-5, "{} setting {k}: residual {err} against the charge path's with the replica's parts", c.name);
             if err.abs() > worst.abs() {
                 worst = err;
             }
@@ -175,12 +179,27 @@ fn the_loop_pulls_a_known_analog_half_in() {
         assert!(row.grade(&c.name, Some(fig)).pass, "{}: the stand-in without offset fails rc_residual: {fig}", c.name);
         assert!(m.get(&c.name, "tune.idd_a").is_some_and(|i| i > 0.0));
     }
-    // the Monte Carlo: each draw its own process, gathered
+    // the Monte Carlo: each draw its own process, gathered; the stand-in's
+    // only drawn devices are its replica's two pfets, so each draw's
+    // residuals are the charge path's (as at tt, to a code) with the
+    // draw's mirror part
     assert_eq!(m.mc_runs, 2);
-    assert_eq!(m.draws.get("tune_mc.rc_err").map(|d| d.len()), Some(2), "{:?}", m.draws.keys().collect::<Vec<_>>());
-    let tt = m.get("tt", "tune.rc_err").unwrap();
-    for d in &m.draws["tune_mc.rc_err"] {
-        assert!((d - tt).abs() < 2e-3, "a draw of the stand-in (no kit device: nothing to draw) moved the residual: {d} against {tt}");
+    let draws = |key: &str| m.draws.get(&format!("tune_mc.{key}")).cloned().unwrap_or_else(|| panic!("no draws of tune_mc.{key}: {:?}", m.draws.keys().collect::<Vec<_>>()));
+    assert_eq!(draws("rc_err").len(), 2);
+    let mirror = draws("mirror_err");
+    assert!(mirror[0] != mirror[1] && mirror.iter().all(|x| x.abs() > 1e-6 && x.abs() < 0.02), "the two draws drew the replica's pfets apart: {mirror:?}");
+    for d in 0..2 {
+        let mut worst: f64 = 0.0;
+        for k in 0..spreads.len() {
+            let (lp, err) = (draws(&format!("rc_loop_{k}"))[d], draws(&format!("rc_err_{k}"))[d]);
+            assert!((err - ((1.0 + lp) * (1.0 + mirror[d]) * (1.0 + draws("replica_err")[d]) - 1.0)).abs() < 1e-5, "draw {d} setting {k}");
+            let tt = m.get("tt", &format!("tune.code_{k}")).unwrap();
+            assert!((draws(&format!("code_{k}"))[d] - tt).abs() <= 1.0, "draw {d} setting {k}: the charge path has no mismatch, the code moved");
+            if err.abs() > worst.abs() {
+                worst = err;
+            }
+        }
+        assert_eq!(draws("rc_err")[d], worst, "draw {d}: the draw's figure is not its largest magnitude");
     }
     for k in 0..2 {
         assert!(w.join(format!("nominal/mc/tune_mc/draw{k}/deck.cir")).is_file(), "draw {k} ran in a folder of its own");
@@ -264,7 +283,7 @@ fn the_loop_cases_fail_rc_residual() {
 }
 
 /// The cross-check at every corner: the co-simulated code and residual of
-/// each spread setting against the prediction from the charge bench's
+/// each spread setting (the charge path's, rc_loop) against the prediction from the charge bench's
 /// vcap at codes 0 and 63 and the comparator bench's offset (no search,
 /// no co-simulation). The codes agree, or differ by one where the
 /// prediction is within 0.3 % of a tie; the residuals agree within 0.3 %
@@ -283,7 +302,7 @@ fn the_cosimulated_residual_agrees_with_the_prediction() {
         for (k, s) in flow::tuning::spreads(&t).iter().enumerate() {
             let p = flow::tuning::predict(v0, v63, vref, vos, bits, *s).expect("a prediction");
             let code = get(&format!("tune.code_{k}"));
-            let err = get(&format!("tune.rc_err_{k}"));
+            let err = get(&format!("tune.rc_loop_{k}"));
             let dc = code - p.code as f64;
             assert!(dc == 0.0 || (dc.abs() == 1.0 && p.margin.abs() < 3e-3), "{} setting {k}: co-simulated code {code}, predicted {} (margin {:.4})", c.name, p.code, p.margin);
             if dc == 0.0 {

@@ -7,7 +7,10 @@
 *   I2 = vref / R into vcap while s1 is high, vcap shorted (100 ohm) while
 *   s0 is high;
 *   the comparator: on clk's falling edge while s2 is high, cmp takes
-*   vcap > vref + vos (vos = 0 here), held until the next decision.
+*   vcap > vref + vos (vos = 0 here), held until the next decision;
+*   the replica the benches read by name (labs/lab5/README.md): XM1 and
+*   XM2 two kit pfets alike, their drains held at vref (vr is vref):
+*   I2 / I1 is 1 but for their Monte Carlo mismatch.
 * Never a product: the reference is transistors only.
 .subckt lab5_aft_analog vdd vss ibias vref clk s0 s1 s2 t0 t1 t2 t3 t4 t5 vcap cmp
 .param nf=101 cu=1e-12 rr={1e-6/(128.5*1e-12)} vos=0
@@ -32,4 +35,9 @@ adac [dq] [cmpb] tov
 .model tov dac_bridge(out_low=0 out_high=1.8 t_rise=1e-9 t_fall=1e-9)
 Bcmp cmp vss v = v(cmpb) * v(vdd,vss) / 1.8
 Rcmpb cmpb vss 1meg
+Evr vr vss vref vss 1
+Em2 m2 vss vref vss 1
+Eg gg vss vdd vss 0.25
+XM1 vr gg vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=8 nf=4
+XM2 m2 gg vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=8 nf=4
 .ends

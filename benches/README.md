@@ -38,6 +38,8 @@ runs whatever the table names and knows no block, bench or device by name.
   | `{{KEY}}` | every entry of the table's `[conditions]` and `[params]`, upper-cased (`{{VCM}}`, `{{CLOAD}}`, `{{IBIAS}}`, ...); a `[params]` entry written `[short, full]` takes its short form in CI and its full form with `--full` |
   | `{{COMMON}}` | the absolute path of `benches/common/`, the subcircuits every block's benches share (`.include "{{COMMON}}/dc_cm_helper.sp"`) |
   | `{{HELPER}}` | at the start of a line: a comment mark on a bench's first run, nothing on its second (see "The operating point") |
+  | `{{COSIM_<NAME>}}` | the absolute path of the table's `[[cosim]]` block `<name>` (upper-cased), compiled by the runner with Icarus (`iverilog -g2012 -s <top>`) into `<run root>/cosim/<name>.vvp` once per run; a bench names it in its d_cosim model card (below, "Co-simulation") |
+  | `{{MC_K}}`, `{{MC_DRAW_PARAMS}}` | a Monte Carlo bench that runs one draw per ngspice process (a co-simulation): the draw this process runs, and that draw's keyed numbers as `.param` lines, on a line of their own after `{{DUT}}` (ngspice takes a parameter's last definition); the runner makes one job per draw, in `<run root>/mc/<bench>/draw<k>/` |
   | `{{RC_SCALE}}` | where the table's `[params]` name an RC unit (`rc_res_w`, `rc_res_l`, `rc_cap_w`, `rc_cap_l`: a res_high_po of a kit width and a MIM capacitor, um): its RC product at the corner's process, passives and temperature over its value at tt, 27 C, by the kit's formulas (`sim::rc_scale`, kit::models; held to ngspice in crates/sim/tests/composed_corner.rs) |
 
   A placeholder left unfilled is an error before any run.
@@ -133,6 +135,43 @@ which no report shows. A netlist that is not flat (a kit device inside
 another subcircuit) runs no Monte Carlo (the checker admits every netlist
 flat), and a run whose log shows ngspice refusing a keyed line gives no
 draw.
+
+## Co-simulation
+
+Lab 5's search is Verilog (labs/lab5/aft_search.v); its benches run it
+beside the analog half with ngspice's d_cosim code model, which loads
+Icarus's engine (ivlng.so and libvvp.so, installed with ngspice):
+
+    aadc [clk start cmp] [dclk dstart dcmp] tobits
+    .model tobits adc_bridge(in_low={vh/2} in_high={vh/2})
+    asearch [dclk dstart dcmp] [ds0 ds1 ds2 dt5 dt4 dt3 dt2 dt1 dt0 ddone] search
+    .model search d_cosim simulation="ivlng" sim_args=["{{COSIM_SEARCH}}"]
+    adac [ds0 ... ddone] [qs0 ... done] tovolts
+    .model tovolts dac_bridge(out_low=0 out_high={{VDD}} t_rise={{T_EDGE}} t_fall={{T_EDGE}})
+
+The inputs, then the outputs, in the Verilog's port order, vectors most
+significant bit first. What was measured on ngspice 45 and Icarus 13:
+
+- An absolute path in `sim_args` works; the run folders hold no copy.
+- Icarus's engine runs once per ngspice process: a second analysis prints
+  "This VVP simulation has already run and can not be reused" and ngspice
+  then waits forever, at no CPU, which no count bound stops. So does a
+  `reset` after an image that did not load. The runner refuses, before it
+  runs, a deck with `d_cosim` that holds more than one analysis, an
+  analysis inside a loop, or a `reset` (`sim::cosim::one_analysis`); a
+  Monte Carlo co-simulation runs one draw per process (`{{MC_DRAW_PARAMS}}`).
+- An image that is not there leaves every output at 0 with one line on
+  stderr ("Unable to open input file"): the runner fails the run on it
+  (`sim::cosim::log_errors`), and the bench proves the logic ran from its
+  outputs (lab 5's tune bench: done low before the last decision, high
+  after it, or no figure).
+- An expression in an XSPICE model card's parameter must be braced
+  (`in_low={vh/2}`): written bare (`in_low=1.8/2`) it is taken silently
+  as another number and the search never saw a clock edge.
+- XSPICE sets trtol to 1 for A devices ("Reducing trtol to 1"). Raised
+  (`.option xtrtol=2` or 7) the search found codes off by up to 21 (a
+  decision lost) on a draft of the analog half at tt (tune.sp run by hand
+  before commit df7086d): the benches keep ngspice's default.
 
 ## Corners with the passives' corner
 

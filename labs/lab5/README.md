@@ -66,3 +66,50 @@ The phases are the search's to make (the digital half), as is the count
 of periods per comparison; the analog half makes only the comparator's
 evaluate clock from `clk` and `s2`, so that every decision starts on a
 falling edge of the reference clock.
+
+## The search (the digital half)
+
+`aft_search.v`: the 6-bit successive-approximation search, Verilog.
+
+    module aft_search (input clk, start, cmp, output s0, s1, s2, output [5:0] t, output done)
+
+- `start` low resets it (code 0, `done` low, `s0`, `s1`, `s2` low) at
+  each rising edge of `clk`; the first rising edge that sees `start`
+  high begins a search; the code then holds until `start` falls.
+- One bit is three periods, most significant bit first: reset (`s0`,
+  the bit under trial set in `t` at its start), charge (`s1`, exactly
+  one period), compare (`s2`; the analog half's comparator decides on
+  the falling edge). At the rising edge that ends the compare the bit is
+  kept if `cmp` is high (the capacitor passed vref: RC is short of the
+  period, more capacitance is needed), dropped if low, and the next
+  reset begins.
+- A search is 18 periods (the table's `search_cycles`): the edge that
+  first sees `start` begins the first reset, and the 18th edge after it
+  takes the last answer and raises `done`. `s2` is low for the two
+  periods before every compare, and the code changes only at a reset's
+  start, as the analog half asks above.
+- The code it settles on is the largest code whose charge after one
+  period still passes vref: RC at that code is at most one code step
+  (0.6 to 0.9 % of the period over the array) short of the period, less
+  the comparator's offset over vref.
+
+`aft_search_tb.v` is its Icarus testbench: a comparator model answers
+from a target code (1 while the code under trial is at most the
+target), on the falling edge of `clk` while `s2` is high, as the analog
+half does; each of the 64 targets must come back in exactly `CYCLES`
+periods (18, set from the table by the test), the bits tried most
+significant first, `s1` high exactly one period per bit, never two of
+`s0`, `s1`, `s2` at once, the code still from a reset to its decision;
+and a comparator that never answers 1 gives code 0. To run it by hand:
+
+    iverilog -g2012 -s aft_search_tb -o tb.vvp labs/lab5/aft_search_tb.v labs/lab5/aft_search.v && vvp -n tb.vvp
+
+The loop co-simulated (benches/lab5_aft/tune.sp): ngspice runs the
+analog half and Icarus runs this file through ngspice's d_cosim (each
+run compiles it: the table's `[[cosim]]`); the nine spread settings of
+the table's sweep, -20 % to +20 %, are set as the clock period T / (1 + s)
+(the loop sees RC only against the period) and run one after another in
+one transient; after each search the bench charges the found code once
+more, alone, and times the capacitor to vref: that time against the
+period is the residual the rows grade (rc_residual at tt, ss, ff;
+rc_residual_mc over the Monte Carlo, one ngspice process per draw).
