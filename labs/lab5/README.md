@@ -90,7 +90,7 @@ falling edge of the reference clock.
   start, as the analog half asks above.
 - The code it settles on is the largest code whose charge after one
   period still passes vref: RC at that code is at most one code step
-  (0.6 to 0.9 % of the period over the array) short of the period, less
+  (0.6 to 1.0 % of the period over the array) short of the period, less
   the comparator's offset over vref.
 
 `aft_search_tb.v` is its Icarus testbench: a comparator model answers
@@ -111,5 +111,13 @@ the table's sweep, -20 % to +20 %, are set as the clock period T / (1 + s)
 (the loop sees RC only against the period) and run one after another in
 one transient; after each search the bench charges the found code once
 more, alone, and times the capacitor to vref: that time against the
-period is the residual the rows grade (rc_residual at tt, ss, ff;
-rc_residual_mc over the Monte Carlo, one ngspice process per draw).
+period is the charge path's residual. The rows grade R C itself: the
+charge time is C vref / I2, and R = vr / I1, so R C against the period
+is that residual times (I2 / I1) (vr / vref), the mirror's and the
+replica amplifier's parts, which no port shows. The loop's benches read
+them by name at the transient's end, so the analog half keeps these
+names: `XM1`, the pfet whose drain current I1 flows into the replica
+resistor; `XM2`, the pfet whose drain current I2 charges the capacitor;
+`vr`, the replica resistor's top node. A netlist without them gets no
+residual (a fail). rc_residual is graded at tt, ss, ff; rc_residual_mc
+over the Monte Carlo, one ngspice process per draw.
