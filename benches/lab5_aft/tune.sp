@@ -7,14 +7,16 @@
 * period {{PERIOD}} / (1 + s): the table's nine settings s = -{{RC_SPREAD}}
 * to +{{RC_SPREAD}} in steps of {{RC_SPREAD}}/4, one after another in one
 * transient (Icarus's engine runs once per ngspice process), after one
-* idle period, each in a window of nc = {{SEARCH_CYCLES}} + 6 periods of its own
+* idle period, each in a window of nc = {{SEARCH_CYCLES}} + 4 periods of its own
 * clock (sc = {{SEARCH_CYCLES}}, the search's count):
 *   edge 0        start low: the search resets (code 0, done low)
 *   edge 1        the first edge that sees start: the first discharge
 *   edge sc + 1   the last decision: done rises, the code holds
-*   edge sc + 2   the bench holds s0 high one period, then s1 two from
-*                 edge sc + 3: tx, from s1's rise to vcap reaching vref, is
-*                 the RC the found code gives (eq. 9: vcap = I2 t / C)
+*   then the bench holds s0 high from a quarter period after it to edge
+*                 sc + 2, and s1 for 1.6 periods from there: tx, from s1's
+*                 rise to vcap reaching vref, is the found code's charge
+*                 time (eq. 9: vcap = I2 t / C; up to 1.6 periods, RC 60 %
+*                 over the period, is timed)
 *   start falls a quarter period before the next window's edge 0
 * s0 and s1 reach the DUT as the larger of the search's and the bench's
 * (the search holds both low once done). Prints, per setting k = 0..8:
@@ -44,7 +46,7 @@ Vss vss 0 0
 Ib vdd ibias {{IBIAS}}
 Vr vref 0 {{VREF}}
 Ccmp cmp 0 {{CMP_LOAD}}
-.param per={{PERIOD}} sp={{RC_SPREAD}} tr={{T_EDGE}} vh={{VDD}} sc={{SEARCH_CYCLES}} nc={sc+6}
+.param per={{PERIOD}} sp={{RC_SPREAD}} tr={{T_EDGE}} vh={{VDD}} sc={{SEARCH_CYCLES}} nc={sc+4}
 .param sg0={-sp+0*sp/4} p0={per/(1+sg0)}
 .param sg1={-sp+1*sp/4} p1={per/(1+sg1)}
 .param sg2={-sp+2*sp/4} p2={per/(1+sg2)}
@@ -83,25 +85,25 @@ Vst5 st5 st6 pulse(0 {vh} {w5+0.25*p5} {tr} {tr} {(nc-0.5)*p5-tr} {nc*p5} 1)
 Vst6 st6 st7 pulse(0 {vh} {w6+0.25*p6} {tr} {tr} {(nc-0.5)*p6-tr} {nc*p6} 1)
 Vst7 st7 st8 pulse(0 {vh} {w7+0.25*p7} {tr} {tr} {(nc-0.5)*p7-tr} {nc*p7} 1)
 Vst8 st8 0 pulse(0 {vh} {w8+0.25*p8} {tr} {tr} {(nc-0.5)*p8-tr} {nc*p8} 1)
-* the bench's measurement of the found code: s0 one period from edge sc+2, s1 two periods from edge sc+3
-Vma0 ms0 ma1 pulse(0 {vh} {w0+(sc+2)*p0} {tr} {tr} {p0-tr} {nc*p0} 1)
-Vma1 ma1 ma2 pulse(0 {vh} {w1+(sc+2)*p1} {tr} {tr} {p1-tr} {nc*p1} 1)
-Vma2 ma2 ma3 pulse(0 {vh} {w2+(sc+2)*p2} {tr} {tr} {p2-tr} {nc*p2} 1)
-Vma3 ma3 ma4 pulse(0 {vh} {w3+(sc+2)*p3} {tr} {tr} {p3-tr} {nc*p3} 1)
-Vma4 ma4 ma5 pulse(0 {vh} {w4+(sc+2)*p4} {tr} {tr} {p4-tr} {nc*p4} 1)
-Vma5 ma5 ma6 pulse(0 {vh} {w5+(sc+2)*p5} {tr} {tr} {p5-tr} {nc*p5} 1)
-Vma6 ma6 ma7 pulse(0 {vh} {w6+(sc+2)*p6} {tr} {tr} {p6-tr} {nc*p6} 1)
-Vma7 ma7 ma8 pulse(0 {vh} {w7+(sc+2)*p7} {tr} {tr} {p7-tr} {nc*p7} 1)
-Vma8 ma8 0 pulse(0 {vh} {w8+(sc+2)*p8} {tr} {tr} {p8-tr} {nc*p8} 1)
-Vmb0 ms1 mb1 pulse(0 {vh} {w0+(sc+3)*p0} {tr} {tr} {2*p0-tr} {nc*p0} 1)
-Vmb1 mb1 mb2 pulse(0 {vh} {w1+(sc+3)*p1} {tr} {tr} {2*p1-tr} {nc*p1} 1)
-Vmb2 mb2 mb3 pulse(0 {vh} {w2+(sc+3)*p2} {tr} {tr} {2*p2-tr} {nc*p2} 1)
-Vmb3 mb3 mb4 pulse(0 {vh} {w3+(sc+3)*p3} {tr} {tr} {2*p3-tr} {nc*p3} 1)
-Vmb4 mb4 mb5 pulse(0 {vh} {w4+(sc+3)*p4} {tr} {tr} {2*p4-tr} {nc*p4} 1)
-Vmb5 mb5 mb6 pulse(0 {vh} {w5+(sc+3)*p5} {tr} {tr} {2*p5-tr} {nc*p5} 1)
-Vmb6 mb6 mb7 pulse(0 {vh} {w6+(sc+3)*p6} {tr} {tr} {2*p6-tr} {nc*p6} 1)
-Vmb7 mb7 mb8 pulse(0 {vh} {w7+(sc+3)*p7} {tr} {tr} {2*p7-tr} {nc*p7} 1)
-Vmb8 mb8 0 pulse(0 {vh} {w8+(sc+3)*p8} {tr} {tr} {2*p8-tr} {nc*p8} 1)
+* the bench's measurement of the found code: s0 from a quarter period after edge sc+1 to edge sc+2, then s1 1.6 periods
+Vma0 ms0 ma1 pulse(0 {vh} {w0+(sc+1.25)*p0} {tr} {tr} {0.75*p0-tr} {nc*p0} 1)
+Vma1 ma1 ma2 pulse(0 {vh} {w1+(sc+1.25)*p1} {tr} {tr} {0.75*p1-tr} {nc*p1} 1)
+Vma2 ma2 ma3 pulse(0 {vh} {w2+(sc+1.25)*p2} {tr} {tr} {0.75*p2-tr} {nc*p2} 1)
+Vma3 ma3 ma4 pulse(0 {vh} {w3+(sc+1.25)*p3} {tr} {tr} {0.75*p3-tr} {nc*p3} 1)
+Vma4 ma4 ma5 pulse(0 {vh} {w4+(sc+1.25)*p4} {tr} {tr} {0.75*p4-tr} {nc*p4} 1)
+Vma5 ma5 ma6 pulse(0 {vh} {w5+(sc+1.25)*p5} {tr} {tr} {0.75*p5-tr} {nc*p5} 1)
+Vma6 ma6 ma7 pulse(0 {vh} {w6+(sc+1.25)*p6} {tr} {tr} {0.75*p6-tr} {nc*p6} 1)
+Vma7 ma7 ma8 pulse(0 {vh} {w7+(sc+1.25)*p7} {tr} {tr} {0.75*p7-tr} {nc*p7} 1)
+Vma8 ma8 0 pulse(0 {vh} {w8+(sc+1.25)*p8} {tr} {tr} {0.75*p8-tr} {nc*p8} 1)
+Vmb0 ms1 mb1 pulse(0 {vh} {w0+(sc+2)*p0} {tr} {tr} {1.6*p0-tr} {nc*p0} 1)
+Vmb1 mb1 mb2 pulse(0 {vh} {w1+(sc+2)*p1} {tr} {tr} {1.6*p1-tr} {nc*p1} 1)
+Vmb2 mb2 mb3 pulse(0 {vh} {w2+(sc+2)*p2} {tr} {tr} {1.6*p2-tr} {nc*p2} 1)
+Vmb3 mb3 mb4 pulse(0 {vh} {w3+(sc+2)*p3} {tr} {tr} {1.6*p3-tr} {nc*p3} 1)
+Vmb4 mb4 mb5 pulse(0 {vh} {w4+(sc+2)*p4} {tr} {tr} {1.6*p4-tr} {nc*p4} 1)
+Vmb5 mb5 mb6 pulse(0 {vh} {w5+(sc+2)*p5} {tr} {tr} {1.6*p5-tr} {nc*p5} 1)
+Vmb6 mb6 mb7 pulse(0 {vh} {w6+(sc+2)*p6} {tr} {tr} {1.6*p6-tr} {nc*p6} 1)
+Vmb7 mb7 mb8 pulse(0 {vh} {w7+(sc+2)*p7} {tr} {tr} {1.6*p7-tr} {nc*p7} 1)
+Vmb8 mb8 0 pulse(0 {vh} {w8+(sc+2)*p8} {tr} {tr} {1.6*p8-tr} {nc*p8} 1)
 * the search: start, clk and cmp in; the phases, the code (t5 first) and done out
 aadc [clk start cmp] [dclk dstart dcmp] tobits
 .model tobits adc_bridge(in_low={vh/2} in_high={vh/2})
@@ -117,7 +119,7 @@ Xdut {{PORTS}} {{SUBCKT}}
 let per = {{PERIOD}}
 let sp = {{RC_SPREAD}}
 let sc = {{SEARCH_CYCLES}}
-let nc = sc + 6
+let nc = sc + 4
 let ps = vector(9)
 let ws = vector(9)
 let w = per
@@ -181,8 +183,8 @@ dowhile k < 9
     let i = i + 1
   end
   $ the bench's charge of the found code: from s1's rise to vcap at vref
-  let tm = t0k + (sc + 2.5) * p
-  let tend = t0k + (sc + 5) * p
+  let tm = t0k + (sc + 1.5) * p
+  let tend = t0k + (sc + 3.6) * p
   set tms = "$&tm"
   let trs = -1
   let tvr = -1
@@ -202,7 +204,7 @@ dowhile k < 9
     end
     let nok = nok + 1
   else
-    echo "@@! setting $&k (spread $&s): the search did not raise done after {{SEARCH_CYCLES}} cycles (done $&da V, then $&db V), or the found code's charge did not reach vref within two periods (the logic did not run, or ran another count of cycles)"
+    echo "@@! setting $&k (spread $&s): the search did not raise done after {{SEARCH_CYCLES}} cycles (done $&da V, then $&db V), or the found code's charge did not reach vref within 1.6 periods (the logic did not run, or ran another count of cycles)"
   end
   let k = k + 1
 end

@@ -25,9 +25,13 @@ pub struct Predicted {
     pub code: u32,
     pub rc_err: f64,
     /// how far the found code's decision was from flipping, relative to
-    /// vref: vcap(c) / (1 + s) / (vref + vos) - 1 (a prediction this close
-    /// to a tie may land one code off in the co-simulation)
+    /// vref: vcap(c) / (1 + s) / (vref + vos) - 1 (positive: kept; a
+    /// prediction this close to a tie may land one code lower in the
+    /// co-simulation)
     pub margin: f64,
+    /// the same for the code above it (negative: dropped; this close to a
+    /// tie the co-simulation may keep it); `None` at the top code
+    pub margin_above: Option<f64>,
 }
 
 /// The code an n-bit search settles on, and its residual: `vcap0` and
@@ -50,8 +54,9 @@ pub fn predict(vcap0: f64, vcap_top: f64, vref: f64, vos: f64, bits: u32, s: f64
             code |= 1 << b;
         }
     }
+    let margin = |c: u32| 1.0 / inv(c) / (1.0 + s) / (vref + vos) - 1.0;
     let v = 1.0 / inv(code);
-    Some(Predicted { code, rc_err: (1.0 + s) * vref / v - 1.0, margin: v / (1.0 + s) / (vref + vos) - 1.0 })
+    Some(Predicted { code, rc_err: (1.0 + s) * vref / v - 1.0, margin: margin(code), margin_above: (code < top).then(|| margin(code + 1)) })
 }
 
 /// The largest magnitude of `xs`, with its sign (the first of equal

@@ -4,7 +4,7 @@
 //! comparator's rows at tt, ss, ff and in the Monte Carlo, the code sweep's
 //! flip against eq. 10 at every corner, every cross-check agreeing and able
 //! to catch a factor of 2, the limits the milestone's, the checker's
-//! corners and seed the table's, the loop's rows pending and left in the
+//! corners and seed the table's, the loop's rows graded and left in the
 //! unmet list.
 
 mod common;
@@ -101,10 +101,13 @@ fn reference_meets_the_comparator_rows_before_layout() {
         let n = r.grades.iter().filter(|g| g.row == id).count();
         assert_eq!(n, if row.over == Over::MonteCarlo { 1 } else { 3 }, "{id}");
     }
-    // the loop's rows: pending, never graded
+    // the loop's rows (part 2, the search co-simulated): graded too, at
+    // every corner and once over the Monte Carlo
     for id in ["rc_residual", "rc_residual_mc", "idd"] {
-        assert!(t.row(id).unwrap().pending.is_some(), "{id}");
-        assert!(!r.grades.iter().any(|g| g.row == id), "{id} graded");
+        let row = t.row(id).unwrap();
+        assert!(row.pending.is_none(), "{id}");
+        let n = r.grades.iter().filter(|g| g.row == id).count();
+        assert_eq!(n, if row.over == Over::MonteCarlo { 1 } else { 3 }, "{id}");
     }
     let sp = std::fs::read_to_string(dir.join("lab5_aft.spice")).unwrap();
     assert_eq!(sp, a::Lab5AftAnalog::new().spice());
@@ -258,14 +261,14 @@ fn committed_datasheet_is_this_run() {
     }
 }
 
-/// The loop's rows stand in the unmet list as pending, and so do the
-/// comparator's (no layout yet).
+/// The loop's binding rows stand in the unmet list, and so do the
+/// comparator's: met before layout is not met (no layout yet).
 #[test]
 fn loop_rows_stay_in_the_unmet_list() {
     let (_, r) = lab5();
     let t = flow::load_table("lab5_aft").unwrap();
     let u = flow::unmet::of_block(&t, &[r]);
-    for id in ["rc_residual", "rc_residual_mc", "idd", "cmp_offset", "cmp_delay", "cmp_offset_sys"] {
+    for id in ["rc_residual", "rc_residual_mc", "cmp_offset", "cmp_delay", "cmp_offset_sys"] {
         assert!(u.iter().any(|x| x.is_row() && x.row == id), "lab 5's {id} is not in the unmet list: {u:?}");
     }
 }

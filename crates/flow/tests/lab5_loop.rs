@@ -120,6 +120,17 @@ fn loop_table(t: &SpecTable) -> SpecTable {
     c
 }
 
+/// The loop's table for the stand-in: its switches and comparator are
+/// ideal behavioural sources whose edges the solver finds only at its
+/// time points (no breakpoint), so its runs take a step of 5 ns where the
+/// table's 50 ns serves the transistors (at 50 ns the stand-in's charge
+/// windows came out a step long or short and setting 4's code one low).
+fn standin_table(t: &SpecTable) -> SpecTable {
+    let mut c = loop_table(t);
+    c.params.insert("tune_tmax".into(), spec::Param::One(5e-9));
+    c
+}
+
 fn run(t: &SpecTable, dut: &Path, work: &Path, mc_runs: u32, sources: BTreeMap<String, Vec<PathBuf>>) -> sim::Measured {
     let d = sim::Dut { netlist: dut.to_path_buf(), subckt: t.block.subckt.clone() };
     let opts = sim::RunOpts { cosim_sources: sources, ..sim::RunOpts::new(work, 2, mc_runs) };
@@ -133,7 +144,7 @@ fn standin_tx(code: f64, t: &SpecTable) -> f64 {
 
 /// The stand-in at the table's corners: the spread settings are the
 /// table's sweep; each code is where eq. 9 puts the stand-in's flip
-/// (exactly, where the flip is more than 0.2 % of a period from a code;
+/// (exactly, where the flip is more than 0.1 % of a period from a code;
 /// else one of the two codes beside it); each residual is its printed
 /// charge time against the period, and that time the stand-in's own; the
 /// row's figure is the largest magnitude with its sign. An offset of
@@ -144,7 +155,7 @@ fn standin_tx(code: f64, t: &SpecTable) -> f64 {
 fn the_loop_pulls_a_known_analog_half_in() {
     let proof = spec::proof::Proof::begin("lab5_aft", "the_loop_pulls_a_known_analog_half_in", &["cosim"]);
     let full = table();
-    let t = loop_table(&full);
+    let t = standin_table(&full);
     let w = scratch("lab5_loop_standin");
     let dut = cases().join("behavioural_analog.spice");
     let m = run(&t, &dut, &w.join("nominal"), 2, BTreeMap::new());
@@ -160,10 +171,10 @@ fn the_loop_pulls_a_known_analog_half_in() {
             let flip = 128.5 / (1.0 + s) - 101.0; // codes below it answer 1
             let code = got("code");
             let want = flip.ceil() - 1.0;
-            let near = (flip - flip.round()).abs() < 0.002 * (101.0 + flip);
+            let near = (flip - flip.round()).abs() < 0.001 * (101.0 + flip);
             assert!(code == want || (near && (code - want).abs() == 1.0), "{} setting {k}: code {code}, by hand {want} (flip at {flip:.3})", c.name);
             let tx = got("tx");
-            assert!((tx / standin_tx(code, &t) - 1.0).abs() < 2e-3, "{} setting {k}: charge time {tx} against the stand-in's {}", c.name, standin_tx(code, &t));
+            assert!((tx / standin_tx(code, &t) - 1.0).abs() < 1e-3, "{} setting {k}: charge time {tx} against the stand-in's {}", c.name, standin_tx(code, &t));
             let lp = got("rc_loop");
             assert!((lp - (tx * (1.0 + s) / period - 1.0)).abs() < 1e-5, "{} setting {k}: the charge path's residual {lp} against tx (1 + s) / T - 1", c.name);
             let (mirror, replica) = (m.get(&c.name, "tune.mirror_err").unwrap(), m.get(&c.name, "tune.replica_err").unwrap());
@@ -223,7 +234,7 @@ fn the_loop_pulls_a_known_analog_half_in() {
 #[test]
 fn the_cosimulation_fails_closed() {
     let full = table();
-    let t = SpecTable { corners: full.corners.iter().filter(|c| c.name == "tt").cloned().collect(), ..loop_table(&full) };
+    let t = SpecTable { corners: full.corners.iter().filter(|c| c.name == "tt").cloned().collect(), ..standin_table(&full) };
     let w = scratch("lab5_loop_closed");
     let dut = cases().join("behavioural_analog.spice");
     let mute = patched("search_never_done.patch", &search_v(), &w, "# DELIBERATE TEST BUG");
@@ -282,12 +293,26 @@ fn the_loop_cases_fail_rc_residual() {
     eprintln!("lab 5 loop cases at tt: {}", report.join("; "));
 }
 
+/// Does a co-simulated setting agree with its prediction? The codes
+/// agree, or differ by one where the prediction is within 0.3 % of a tie;
+/// where they agree, the residuals agree within 0.3 % (a code step is 0.6
+/// to 1.0 %).
+fn agrees(code: f64, rc_loop: f64, p: &flow::tuning::Predicted) -> bool {
+    match code - p.code as f64 {
+        0.0 => (rc_loop - p.rc_err).abs() < 3e-3,
+        -1.0 => p.margin < 3e-3,
+        1.0 => p.margin_above.is_some_and(|m| m > -3e-3),
+        _ => false,
+    }
+}
+
 /// The cross-check at every corner: the co-simulated code and residual of
-/// each spread setting (the charge path's, rc_loop) against the prediction from the charge bench's
-/// vcap at codes 0 and 63 and the comparator bench's offset (no search,
-/// no co-simulation). The codes agree, or differ by one where the
-/// prediction is within 0.3 % of a tie; the residuals agree within 0.3 %
-/// (the code step is 0.6 to 0.9 %), where they agree in code.
+/// each spread setting (the charge path's, rc_loop) against the prediction
+/// from the charge bench's vcap at codes 0 and 63 and the comparator
+/// bench's offset (no search, no co-simulation), each setting to
+/// `agrees`, and at least two thirds of the 27 settings in the same code.
+/// The same figures doubled, or with their sign turned, fail it at every
+/// corner: the check can tell.
 #[test]
 fn the_cosimulated_residual_agrees_with_the_prediction() {
     let (_, pre) = reference();
@@ -295,21 +320,20 @@ fn the_cosimulated_residual_agrees_with_the_prediction() {
     let m = pre.measured.as_ref().expect("pre.json holds its figures");
     let vref = param(&t, "vref");
     let bits = param(&t, "search_bits") as u32;
-    let mut seen = BTreeSet::new();
+    let mut same = 0;
     for c in &t.corners {
         let get = |a: &str| m.get(&c.name, a).unwrap_or_else(|| panic!("{} {a} missing from pre.json", c.name));
         let (v0, v63, vos) = (get("charge.vcap_0_v"), get("charge.vcap_63_v"), get("comparator.offset_v"));
+        let (mut doubled, mut turned) = (true, true);
         for (k, s) in flow::tuning::spreads(&t).iter().enumerate() {
             let p = flow::tuning::predict(v0, v63, vref, vos, bits, *s).expect("a prediction");
-            let code = get(&format!("tune.code_{k}"));
-            let err = get(&format!("tune.rc_loop_{k}"));
-            let dc = code - p.code as f64;
-            assert!(dc == 0.0 || (dc.abs() == 1.0 && p.margin.abs() < 3e-3), "{} setting {k}: co-simulated code {code}, predicted {} (margin {:.4})", c.name, p.code, p.margin);
-            if dc == 0.0 {
-                assert!((err - p.rc_err).abs() < 3e-3, "{} setting {k}: co-simulated residual {err}, predicted {}", c.name, p.rc_err);
-                seen.insert((c.name.clone(), k));
-            }
+            let (code, lp) = (get(&format!("tune.code_{k}")), get(&format!("tune.rc_loop_{k}")));
+            assert!(agrees(code, lp, &p), "{} setting {k}: co-simulated code {code}, residual {lp}; predicted {p:?}", c.name);
+            same += usize::from(code == p.code as f64);
+            doubled &= agrees(code, 2.0 * lp, &p);
+            turned &= agrees(code, -lp, &p);
         }
+        assert!(!doubled && !turned, "{}: the residuals doubled ({doubled}) or turned ({turned}) still agree with the prediction", c.name);
     }
-    assert!(seen.len() >= 2 * 9, "the codes agreed at {} of 27 settings only", seen.len());
+    assert!(same >= 18, "the codes agreed at {same} of 27 settings only");
 }
