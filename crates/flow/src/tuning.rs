@@ -110,6 +110,25 @@ pub fn render(t: &SpecTable, pre: Option<&checker::Report>, run: &str) -> String
         let _ = writeln!(line, " {} |", mc.unwrap_or_else(|| "n/a".into()));
         o.push_str(&line);
     }
+    // what the Monte Carlo's residual is made of, draw by draw
+    let spread = |key: &str| {
+        let d = m.draws.get(&format!("tune_mc.{key}")).filter(|d| d.len() > 1)?;
+        let n = d.len() as f64;
+        let mean = d.iter().sum::<f64>() / n;
+        let sigma = (d.iter().map(|x| (x - mean).powi(2)).sum::<f64>() / (n - 1.0)).sqrt();
+        let (lo, hi) = (d.iter().copied().fold(f64::INFINITY, f64::min), d.iter().copied().fold(f64::NEG_INFINITY, f64::max));
+        Some(format!("sigma {:.2} %, {:+.2} to {:+.2} %", sigma * 100.0, lo * 100.0, hi * 100.0))
+    };
+    let loops: Vec<f64> = (0..spreads(t).len()).filter_map(|k| m.draws.get(&format!("tune_mc.rc_loop_{k}"))).flatten().copied().collect();
+    if let (Some(mi), Some(re), false) = (spread("mirror_err"), spread("replica_err"), loops.is_empty()) {
+        let (lo, hi) = (loops.iter().copied().fold(f64::INFINITY, f64::min), loops.iter().copied().fold(f64::NEG_INFINITY, f64::max));
+        let _ = writeln!(
+            o,
+            "\nOver the Monte Carlo's draws, what R C's residual is made of: the mirror's I2 / I1 - 1, {mi}; the replica amplifier's vr / vref - 1, {re} (each read by name, labs/lab5/README.md); the charge path's residual alone, the search's quantization with the comparator's offset and timing, {:+.2} to {:+.2} % over every setting and draw.",
+            lo * 100.0,
+            hi * 100.0
+        );
+    }
     o
 }
 
