@@ -165,8 +165,9 @@ fn every_lab5_case_gets_its_grade() {
     let mut named: Vec<String> = m.case.iter().map(|c| c.file.clone()).collect();
     named.sort();
     assert_eq!(files, named, "the folder's files and the manifest's cases");
-    // every built binding row (the loop's rows are part 2's, pending)
-    for row in t.rows.iter().filter(|r| r.kind == Kind::Binding && r.built()) {
+    // every built binding row; the loop's rows (benches tune, tune_mc) have
+    // theirs in tests/cases/lab5_loop/, run by crates/flow/tests/lab5_loop.rs
+    for row in t.rows.iter().filter(|r| r.kind == Kind::Binding && r.built() && !r.bench.starts_with("tune")) {
         assert!(m.case.iter().any(|c| c.file.ends_with(".patch") && c.expect == "fail" && c.rows.contains(&row.id)), "no planted fault fails {}", row.id);
     }
     let mut out = Vec::new();

@@ -215,15 +215,22 @@ fn the_loop_pulls_a_known_analog_half_in() {
     for k in 0..2 {
         assert!(w.join(format!("nominal/mc/tune_mc/draw{k}/deck.cir")).is_file(), "draw {k} ran in a folder of its own");
     }
-    // an offset either way: the residual's sign follows it, the row fails
+    // an offset either way: the residual's sign follows it, and both rows
+    // fail, at tt and over a Monte Carlo of two draws
     let tt_only = SpecTable { corners: t.corners.iter().filter(|c| c.name == "tt").cloned().collect(), ..t.clone() };
     for (case, sign) in [("standin_offset_high.patch", -1.0), ("standin_offset_low.patch", 1.0)] {
         let dut = patched(case, &cases().join("behavioural_analog.spice"), &w, "# A TEST CASE");
-        let m = run(&tt_only, &dut, &w.join(case), 0, BTreeMap::new());
+        let m = run(&tt_only, &dut, &w.join(case), 2, BTreeMap::new());
         assert!(m.errors.is_empty(), "{case}: {:?}", m.errors);
         let fig = m.get("tt", "tune.rc_err").unwrap();
         assert!(fig * sign > 0.05, "{case}: the residual {fig} is not past the limit with the offset's sign ({sign})");
-        assert!(!row.grade("tt", Some(fig)).pass, "{case}: rc_residual passed {fig}");
+        let worst = flow::tuning::worst_signed(&m.draws["tune_mc.rc_err"]).unwrap();
+        assert!(worst * sign > 0.05, "{case}: the draws' largest residual {worst} is not past the limit with the offset's sign ({sign})");
+        let grades = checker::grade(&tt_only, &m);
+        for id in ["rc_residual", "rc_residual_mc"] {
+            let g = grades.iter().find(|g| g.row == id).unwrap_or_else(|| panic!("{case}: {id} not graded"));
+            assert!(!g.pass, "{case}: {id} passed {:?}", g.value);
+        }
     }
     proof.passed();
 }
