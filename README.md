@@ -116,8 +116,23 @@ Status:
   The checker proved on `tests/cases/lab5/` (an input device two fingers
   short, which fails at tt and ff and not at ss: a known miss; a tail too
   small; a comparator that never decides; each row just past its limit).
-  The 6-bit search in Verilog and the loop's rows (part 2) are pending and
-  stand in `make unmet`, and so does the student template;
+  Part 2, the loop: the 6-bit successive-approximation search in Verilog
+  (`labs/lab5/aft_search.v`, three clock periods a bit, 18 in all, most
+  significant bit first) with its Icarus testbench (all 64 targets found
+  in 18 periods), co-simulated with the analog half at transistor level:
+  ngspice's d_cosim runs it in Icarus (the table's `[[cosim]]`, compiled
+  by each run; benches/README.md, "Co-simulation"), the nine spread
+  settings (-20 % to +20 %) set as the clock period T / (1 + s), and R C
+  after tuning (the found code's charge time with the mirror's and the
+  replica amplifier's parts) graded against the period: rc_residual at
+  most 0.82 % (tt), 0.64 % (ss), 0.73 % (ff) against 5 %, rc_residual_mc
+  2.90 % over the 30 draws (each draw one ngspice process), the codes and
+  residuals held against those predicted from the code step and the
+  comparator's offset (`datasheets/lab5_aft.md`, "The loop, co-simulated",
+  `um build lab5_aft` at d61e540). The cases (the search's bit order
+  reversed, the comparator's inputs swapped) fail rc_residual
+  (`crates/flow/tests/lab5_loop.rs`). The student template stands in
+  `make unmet`;
 - lab 4 and the whole-filter tile at stage `planned`: their tables
   (`lab4_gain_array`, `filter_tile`) hold every row the requirements ask for, with the
   requirements' figures or a hand analysis stated in the table, and the items
@@ -682,6 +697,10 @@ the six files under `build/ota5t/sim/pre/models/` after `um build ota5t`
 at 06ec7d1), written under `build/` and
 shown by `crates/sim/tests/cut_library.rs` to give the full library's numbers), Magic 8.3, Netgen 1.5, KLayout 0.30
 with the kit's `sky130A_mr.drc` (feol, beol, offgrid and floating_met on).
+Icarus Verilog 13, built with its engine as a library (libvvp), runs lab
+5's search inside ngspice 45 (d_cosim's `ivlng.so`, installed beside
+ngspice's code models); `scripts/setup` installs Icarus where it is
+missing and stops where ngspice's bridge is.
 Rust crates gds21 and lef21, as the requirements name them, are served by
 crates.io; no substitution was needed. The gm/ID tables are read with the
 `csv` crate.
