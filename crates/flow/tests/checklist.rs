@@ -183,9 +183,9 @@ fn a_planned_row_or_item_missing_from_unmet_fails() {
         assert!(p.iter().any(|x| x.contains(&a) && x.contains("not in make unmet")), "{a} dropped: {p:?}");
         n += 1;
     }
-    // lab 4 and the filter tile planned, lab 3's part 2 and lab 5's loop
-    // (part 2) pending
-    assert!(n >= 33, "{n} planned rows and unbuilt items checked");
+    // lab 4 and the filter tile planned, lab 3's part 2 pending (lab 5's
+    // loop rows built by its part 2: 5 fewer, with its two proved items)
+    assert!(n >= 28, "{n} planned rows and unbuilt items checked");
 }
 
 /// `make release-check` (`um release-check`) fails while the list holds
