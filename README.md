@@ -681,7 +681,7 @@ change places.
 | `benches/` | ngspice decks, one folder per block (`ota5t`, `lab1_ota`, `lab2_biquads`, `nquad`, `mim_pair`, `hpo_pair`), and `gmid/` (the sweep bench and its tables) |
 | `specs/` | one spec table per block: limit, sense, unit, binding, stretch or compared, the requirements' figure, a reason if revised or added, the bench and key of each row (and its sweep), the cross-checks, the items not rows with the test that proves each; `specs/requirements.toml` the checklist from the requirements to the tables; `specs/milestones/` the frozen copies |
 | `datasheets/` | one datasheet per block, written by `make` |
-| `tests/cases/` | inputs the project writes: student netlists with their expected grade; `hostile/`, 76 unusual, broken and crafted netlists with their outcomes in `manifest.toml` (grade, fail, refuse before any run); `lab1/`, fully differential OTAs designed apart from lab1_ota (other topologies, each with its two planted faults; one that latches on a plain supply ramp; two whose differential slew differs between its edges by design, one slower rising, one slower falling; one whose output common mode moves 0.4 V under a large differential signal), their expected grades in `manifest.toml`; `misses.toml`, the known misses (test cases whose outcome differs from their expectation today, with reason and date; printed by CI); `xschem/`, the project's own xschem schematic of ota5t that the stock netlists are written from; no large extracted netlist: `crates/flow/tests/extracted_large.rs` makes one at test time (`crates/sim/src/rc_ladder.rs`: 6,000 R, 700 C, a few small negative C) from ota5t's C-only extraction and grades it against that |
+| `tests/cases/` | inputs the project writes: student netlists with their expected grade; `hostile/`, 76 unusual, broken and crafted netlists with their outcomes in `manifest.toml` (grade, fail, refuse before any run); `lab1/`, fully differential OTAs designed apart from lab1_ota (other topologies, each with its two planted faults; one that latches on a plain supply ramp; two whose differential slew differs between its edges by design, one slower rising, one slower falling; one whose output common mode moves 0.4 V under a large differential signal), their expected grades in `manifest.toml`; `lab5_loop/`, lab 5's loop cases: a behavioural stand-in of the analog half whose every figure is known by hand (and its offset variants), and the patches of the search (bit order reversed, a search that never finishes) and of the reference's netlist (the comparator's inputs swapped); `misses.toml`, the known misses (test cases whose outcome differs from their expectation today, with reason and date; printed by CI); `xschem/`, the project's own xschem schematic of ota5t that the stock netlists are written from; no large extracted netlist: `crates/flow/tests/extracted_large.rs` makes one at test time (`crates/sim/src/rc_ladder.rs`: 6,000 R, 700 C, a few small negative C) from ota5t's C-only extraction and grades it against that |
 | `tests/faults/` | the planted faults, each a DELIBERATE TEST BUG file (sed script, KLayout script or source diff) applied to a copy of a built block, and `manifest.toml`, their fixed list with the gate and verdict of each (see "Planted faults") |
 | `tests/fixtures/` | files taken from elsewhere: `requirements.txt`, the requirements as given |
 | `labs/` | student templates |
