@@ -725,6 +725,9 @@ pub fn run_one(kit: &Kit, table: &SpecTable, dut: &Dut, corner: &kit::Corner, be
     if let Some(why) = &p.mc_refused {
         bail!("{} {bench_name}: {why}", corner.name);
     }
+    if mm && b.one_draw_per_process() {
+        bail!("{bench_name} runs one Monte Carlo draw per ngspice process: run it through sim::run, which makes a job per draw");
+    }
     let mut f = fill_for(&p, table, dut, opts, mode, corner, section, mm);
     let deck = deck_for(&p, b, &f, mode)?;
     let job = Job { corner: corner.name.clone(), bench: bench_name.to_string(), dir: p.root.join(&corner.name).join(bench_name), deck };
