@@ -125,11 +125,11 @@ Status:
   settings (-20 % to +20 %) set as the clock period T / (1 + s), and R C
   after tuning (the found code's charge time with the mirror's and the
   replica amplifier's parts) graded against the period: rc_residual at
-  most 0.82 % (tt), 0.64 % (ss), 0.73 % (ff) against 5 %, rc_residual_mc
+  most 0.82 % (tt), 0.64 % (ss), 0.82 % (ff) against 5 %, rc_residual_mc
   2.90 % over the 30 draws (each draw one ngspice process), the codes and
   residuals held against those predicted from the code step and the
   comparator's offset (`datasheets/lab5_aft.md`, "The loop, co-simulated",
-  `um build lab5_aft` at d61e540). The cases (the search's bit order
+  `um build lab5_aft` at 9e06d0e). The cases (the search's bit order
   reversed, the comparator's inputs swapped) fail rc_residual
   (`crates/flow/tests/lab5_loop.rs`). The student template stands in
   `make unmet`;
