@@ -101,21 +101,23 @@ Status:
   the replica resistor (16 res_high_po units, 146.7 kohm) and its cascoded
   1:1 mirror charging C = (101 + code) MIM units for one clock period
   through S0 to S2 (the baseband LPF paper's section 5, Fig. 8, eq. 9), a
-  pfet-input StrongARM comparator with its SR output latch, its reference
-  input on a hold capacitor of the array's units so that its kickback
-  moves both inputs alike, in code a student reads
+  pfet-input StrongARM comparator with its outputs buffered into an SR
+  latch, its reference input on a hold capacitor of the array's units so
+  that its kickback moves both inputs alike, in code a student reads
   (`crates/cells/src/lab5_aft`); graded at tt, ss, ff and in the Monte
-  Carlo: the comparator's rows met, the offset sigma 1.068 mV against
+  Carlo: the comparator's rows met, the offset sigma 1.061 mV against
   2 mV (Pelgrom on the input pair 1.035 mV), the decision at 1 mV of
-  overdrive 1.93, 2.82, 1.16 ns against 10 ns, the systematic offset
-  0.58, 0.79, 0.64 mV against 1 mV (a row added at lab 5's milestone);
-  the code sweep flips 0.6 to 0.8 codes below eq. 10's point at every
-  corner (26.71, 20.39, 29.53 against 27.50, 21.18, 30.15; the tolerance
-  one code) (`datasheets/lab5_aft.md`, `um build lab5_aft` at d698625;
-  limits fixed at lab 5's milestone, `specs/milestones/lab5_aft.toml`).
-  The checker proved on `tests/cases/lab5/` (an input device two fingers
-  short, which fails at tt and ff and not at ss: a known miss; a tail too
-  small; a comparator that never decides; each row just past its limit).
+  overdrive 1.90, 2.74, 1.14 ns against 10 ns, the systematic offset
+  0.56, 0.76, 0.63 mV against 1 mV (a row added at lab 5's milestone;
+  after a high decision the trip point lies 0.4 mV nearer zero, the ramp
+  bench's figure); the code sweep flips 0.6 to 0.8 codes below eq. 10's
+  point at every corner (26.71, 20.38, 29.53 against 27.50, 21.18, 30.15;
+  the tolerance one code) (`datasheets/lab5_aft.md`, `um build lab5_aft`
+  at d05f919; limits fixed at lab 5's milestone,
+  `specs/milestones/lab5_aft.toml`). The checker proved on
+  `tests/cases/lab5/` (an input device two fingers short, which fails at
+  tt and ff and not at ss: a known miss; a tail too small; a comparator
+  that never decides; each row just past its limit).
   Part 2, the loop: the 6-bit successive-approximation search in Verilog
   (`labs/lab5/aft_search.v`, three clock periods a bit, 18 in all, most
   significant bit first) with its Icarus testbench (all 64 targets found
@@ -131,8 +133,8 @@ Status:
   comparator's offset (`datasheets/lab5_aft.md`, "The loop, co-simulated",
   `um build lab5_aft` at 9e06d0e). The cases (the search's bit order
   reversed, the comparator's inputs swapped) fail rc_residual
-  (`crates/flow/tests/lab5_loop.rs`). The student template stands in
-  `make unmet`;
+  (`crates/flow/tests/lab5_loop.rs`). The student kit: `labs/lab5/` (the SPICE and
+  xschem templates of the analog half, `um xschem lab5_aft`);
 - lab 4 and the whole-filter tile at stage `planned`: their tables
   (`lab4_gain_array`, `filter_tile`) hold every row the requirements ask for, with the
   requirements' figures or a hand analysis stated in the table, and the items

@@ -8,6 +8,16 @@ voltage passed Vref. The 6-bit search that sets the array's code is
 written in Verilog (the digital half) and drives this subcircuit's phase
 and code inputs; the table is `specs/lab5_aft.toml`.
 
+## What you hand in
+
+One SPICE file, started from `lab5_aft_analog_template.spice` (or, in
+xschem, `xschem --rcfile labs/lab5/xschemrc`, `lab5_aft_analog_template.sch`
+copied to `lab5_aft_analog.sch`, netlisted with "Top level is a .subckt"):
+the subcircuit below, kit devices only, the comparator's input pair named
+`XMIA` (vcap's side) and `XMIB` (the reference's). Grade it with
+`target/debug/umcheck --spec specs/lab5_aft.toml --work build/check <file>`.
+The reference is `crates/cells/src/lab5_aft` (sizing and hand analysis).
+
 ## The analog half's subcircuit
 
     .subckt lab5_aft_analog vdd vss ibias vref clk s0 s1 s2 t0 t1 t2 t3 t4 t5 vcap cmp
@@ -66,6 +76,31 @@ The phases are the search's to make (the digital half), as is the count
 of periods per comparison; the analog half makes only the comparator's
 evaluate clock from `clk` and `s2`, so that every decision starts on a
 falling edge of the reference clock.
+
+## What the analog half gives the search
+
+Figures of `um build lab5_aft` at d05f919 (`datasheets/lab5_aft.md`):
+
+- the decision reaches `cmp` 1.90, 2.74 and 1.14 ns after `clk` falls at
+  tt, ss and ff (1 mV of overdrive), far inside the half period the search
+  waits;
+- the comparator's trip point, referred to `vcap`, is 0.56, 0.76 and
+  0.63 mV below `vref` after a low decision and 0.4 mV nearer `vref`
+  after a high one (the ramp bench); its mismatch sigma is 1.06 mV
+  (30 draws at tt);
+- with the code held, `cmp` reads 1 below code 27, 21 and 30 at tt, ss and
+  ff and 0 from there on; eq. 10 with the kit's R and C puts the flip at
+  27.50, 21.18 and 30.15 (the circuit's lies 0.6 to 0.8 codes lower: the
+  switches' and the comparator's capacitance on `vcap` that eq. 9 leaves
+  out);
+- the array reaches R C from 0.786 to 1.276 of the period at tt (one code
+  is 0.78 % of R C). By eq. 10 with the kit's R and C, the requirements'
+  +-20 % spread lands inside the code range at every corner, with under a
+  code to spare at its ends (ff with -20 %: 0.07 of a code; ss with
+  +20 %: 0.8 of a code, which the circuit's flip, 0.6 to 0.8 codes below
+  eq. 10's, nearly takes): there the search ends on code 63 or 0, a step
+  or less from R C = T (crates/cells/src/lab5_aft::range,
+  crates/flow/tests/lab5.rs::analog_half_is_the_hand_design).
 
 ## The search (the digital half)
 
