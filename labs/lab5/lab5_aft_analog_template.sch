@@ -40,6 +40,14 @@ pair by these names (Pelgrom's cross-check):
   XMIA           the input device on vcap's side (its gate on the node S2
                  joins to vcap)
   XMIB           the input device on the reference's side
+With the search (labs/lab5/aft_search.v) co-simulated, the checker also
+grades R C after tuning against the period over nine RC spread settings
+(at most 5 % at tt, ss, ff and over the draws); its benches read the
+replica by these names (R = vr / I1, and C from I2 and the charge time):
+  XM1            the pfet whose drain current I1 flows into the replica
+                 resistor
+  XM2            the pfet whose drain current I2 charges the capacitor
+  vr             the replica resistor's top node
 
 Rules the checker holds you to: devices of the kit only, sizes in the kit's
 bins, no ideal elements, no .include, .lib or .control lines; at most 132

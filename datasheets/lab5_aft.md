@@ -43,7 +43,7 @@ cmp_offset: hand analysis: 3 sigma of 2 mV against Vref = 0.6 V moves RC by 1 %,
 
 cmp_delay: hand analysis: one hundredth of the 1 us reference period, so that the decision, late by its input-dependent delay, moves the compared RC by under 1 %.
 
-cmp_offset_sys: added at lab 5's milestone: the requirements name the offset fault (one input device two fingers short) and a mismatch sigma cannot see it (every draw moves alike). A symmetric comparator has none but what its kickback leaves (the reference: 0.56, 0.76, 0.63 mV at tt, ss, ff, after a low decision; after a high one the ramp bench finds it 0.4 mV nearer zero); 1 mV, half the sigma limit, moves RC by 0.17 % (Vos / Vref) (lab 1's systematic-offset row, the same reasoning). The fault fails it at tt and ff (2.5 and 3.2 mV) and not at ss (0.90 mV): a known miss (tests/cases/misses.toml; crates/flow/tests/lab5_cases.rs at the commit that brought the cases).
+cmp_offset_sys: added at lab 5's milestone: the requirements name the offset fault (one input device two fingers short) and a mismatch sigma cannot see it (every draw moves alike). A symmetric comparator has none but what its kickback leaves (the reference: 0.56, 0.76, 0.63 mV at tt, ss, ff, after a low decision; after a high one the ramp bench finds it 0.4 mV nearer zero; um build lab5_aft at d05f919); 1 mV, half the sigma limit, moves RC by 0.17 % (Vos / Vref) (lab 1's systematic-offset row, the same reasoning). The fault fails it at tt and ff (2.5 and 3.2 mV) and not at ss (0.86 mV): a known miss (tests/cases/misses.toml; cargo test -p flow --test lab5_cases at 5a9da7f).
 
 idd: the requirements give no figure; the loop runs once after power-up, next to a filter of about 4 mA.
 
@@ -110,5 +110,5 @@ The comparator's two rows are confirmed from hand analysis (Pelgrom on the pfet 
 | rc_residual_mc | binding | 5.0000 % | 5.0000 % | confirmed |  |
 | cmp_offset | binding | none | 2.000 mV | added | hand analysis: 3 sigma of 2 mV against Vref = 0.6 V moves RC by 1 %, a fifth of the requirements' 5 %; a StrongARM pair of a few um^2 per device reaches it by Pelgrom. |
 | cmp_delay | binding | none | 10.000 ns | added | hand analysis: one hundredth of the 1 us reference period, so that the decision, late by its input-dependent delay, moves the compared RC by under 1 %. |
-| cmp_offset_sys | binding | none | 1.000 mV | added | added at lab 5's milestone: the requirements name the offset fault (one input device two fingers short) and a mismatch sigma cannot see it (every draw moves alike). A symmetric comparator has none but what its kickback leaves (the reference: 0.56, 0.76, 0.63 mV at tt, ss, ff, after a low decision; after a high one the ramp bench finds it 0.4 mV nearer zero); 1 mV, half the sigma limit, moves RC by 0.17 % (Vos / Vref) (lab 1's systematic-offset row, the same reasoning). The fault fails it at tt and ff (2.5 and 3.2 mV) and not at ss (0.90 mV): a known miss (tests/cases/misses.toml; crates/flow/tests/lab5_cases.rs at the commit that brought the cases). |
+| cmp_offset_sys | binding | none | 1.000 mV | added | added at lab 5's milestone: the requirements name the offset fault (one input device two fingers short) and a mismatch sigma cannot see it (every draw moves alike). A symmetric comparator has none but what its kickback leaves (the reference: 0.56, 0.76, 0.63 mV at tt, ss, ff, after a low decision; after a high one the ramp bench finds it 0.4 mV nearer zero; um build lab5_aft at d05f919); 1 mV, half the sigma limit, moves RC by 0.17 % (Vos / Vref) (lab 1's systematic-offset row, the same reasoning). The fault fails it at tt and ff (2.5 and 3.2 mV) and not at ss (0.86 mV): a known miss (tests/cases/misses.toml; cargo test -p flow --test lab5_cases at 5a9da7f). |
 | idd | stretch | none | 500.000 uA | added | the requirements give no figure; the loop runs once after power-up, next to a filter of about 4 mA. |
