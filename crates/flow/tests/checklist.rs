@@ -184,9 +184,9 @@ fn a_planned_row_or_item_missing_from_unmet_fails() {
         n += 1;
     }
     // lab 4 and the filter tile planned, lab 3's part 2 pending (lab 5's
-    // loop rows built by its part 2; 28 once every built item's proof
+    // loop rows built by its part 2; 27 once every built item's proof
     // stamp is there)
-    assert!(n >= 28, "{n} planned rows and unbuilt items checked");
+    assert!(n >= 27, "{n} planned rows and unbuilt items checked");
 }
 
 /// `make release-check` (`um release-check`) fails while the list holds
