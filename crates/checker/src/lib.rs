@@ -258,6 +258,7 @@ fn check_run_inner(kit: &kit::Kit, table: &SpecTable, path: &Path, how: Admit, w
         mc_seed: mc.seed,
         osdi: Vec::new(),
         opamp_noise,
+        cosim_sources: Default::default(),
     };
     let mut run = sim::run(kit, table, &dut, &opts, sim::RunMode { purpose, bounds: bounds::run_bounds(table, purpose), ..sim::RunMode::default() })?;
     *other_threads += run.stats.worker_cpu_s;

@@ -8,6 +8,7 @@ pub mod datasheet;
 pub mod figures;
 pub mod pvt;
 pub mod record;
+pub mod tuning;
 pub mod unmet;
 pub mod va;
 

@@ -19,6 +19,7 @@
 
 pub mod bench;
 pub mod bounds;
+pub mod cosim;
 pub mod devices;
 pub mod estimates;
 pub mod mismatch;
@@ -74,11 +75,14 @@ pub struct RunOpts {
     /// section names (its table's noise bench on its subcircuit, run by
     /// the checker); a corner without one gives no eq. 3 figure
     pub opamp_noise: BTreeMap<String, filter::noise::InputNoise>,
+    /// a co-simulated block's Verilog (`[[cosim]]`, by name) taken from
+    /// these files instead of the table's: a test's patched copy
+    pub cosim_sources: BTreeMap<String, Vec<PathBuf>>,
 }
 
 impl RunOpts {
     pub fn new(root: impl Into<PathBuf>, jobs: usize, mc_runs: u32) -> RunOpts {
-        RunOpts { root: root.into(), jobs, mc_runs, mc_seed: None, osdi: Vec::new(), opamp_noise: BTreeMap::new() }
+        RunOpts { root: root.into(), jobs, mc_runs, mc_seed: None, osdi: Vec::new(), opamp_noise: BTreeMap::new(), cosim_sources: BTreeMap::new() }
     }
 }
 
@@ -393,6 +397,14 @@ pub fn run_job(job: &Job, bounds: &Bounds) -> JobOut {
                 out.failure = Some(format!("the bench's script reads {} that no line of it makes (ngspice: no such vector): a condition on it is never true, so no figure of this run stands", unmade.join(", ")));
                 return out;
             }
+            // co-simulated logic that did not load leaves its outputs at 0
+            if job.deck.contains("d_cosim") {
+                let c = cosim::log_errors(&b.log);
+                if !c.is_empty() {
+                    out.failure = Some(format!("the co-simulated Verilog did not run, so no figure of this run stands (ngspice: {})", c.join(" | ")));
+                    return out;
+                }
+            }
             out.results = parse::results(&b.log);
             out.bench_errors = parse::bench_errors(&b.log);
             out.vectors = parse::vector_blocks(&b.log);
@@ -486,6 +498,8 @@ struct Prep {
     /// the Monte Carlo's DUT (`<root>/dut_mc.spice`, every kit device
     /// passed its keyed numbers) and its include line, when a Monte Carlo runs
     mc_dut: Option<(mismatch::KeyedDut, String)>,
+    /// the co-simulated blocks' placeholders and compiled images
+    cosim: Vec<(String, String)>,
     /// why the Monte Carlo cannot run with keyed draws (a kit subcircuit
     /// whose random calls cannot be keyed, a netlist that is not flat):
     /// none of its benches runs, and its rows get no figure
@@ -509,8 +523,9 @@ fn prepare(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMod
     // a Monte Carlo bench that did not set the keyed draws would run every
     // device at its nominal value
     for b in mc_benches.values() {
-        if !b.text.contains("{{MC_DRAWS}}") || !b.text.contains("{{MC_DRAW}}") {
-            bail!("Monte Carlo bench {} does not set the keyed draws: `{{{{MC_DRAWS}}}}` before its loop and `{{{{MC_DRAW}}}}` in place of `reset` at each draw's start (benches/README.md)", b.name);
+        let looped = b.text.contains("{{MC_DRAWS}}") && b.text.contains("{{MC_DRAW}}");
+        if !looped && !b.one_draw_per_process() {
+            bail!("Monte Carlo bench {} does not set the keyed draws: `{{{{MC_DRAWS}}}}` before its loop and `{{{{MC_DRAW}}}}` in place of `reset` at each draw's start, or, one draw per process, `{{{{MC_DRAW_PARAMS}}}}` after the DUT and `{{{{MC_K}}}}` (benches/README.md)", b.name);
         }
     }
     let text = std::fs::read(&dut.netlist).with_context(|| format!("cannot read the DUT netlist {}", dut.netlist.display()))?;
@@ -612,7 +627,9 @@ fn prepare(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMod
             Err(e) => mc_refused = Some(format!("no Monte Carlo runs: {e:#}")),
         }
     }
-    Ok(Prep { root, dut_line, devs, wires, corner_benches, mc_benches, lib, notes, library_cut_s, large, common, osdi_lines, mc_dut, mc_refused })
+    // the co-simulated logic, compiled once per run: no bench runs without it
+    let cosim = cosim::compile_all(table, &root, &opts.cosim_sources)?.into_iter().map(|c| (c.placeholder, c.image.display().to_string())).collect();
+    Ok(Prep { root, dut_line, devs, wires, corner_benches, mc_benches, lib, notes, library_cut_s, large, common, osdi_lines, cosim, mc_dut, mc_refused })
 }
 
 /// The DUT's text goes verbatim into every deck: refuse what would reach
@@ -670,6 +687,12 @@ pub fn mc_seed(table: &SpecTable, opts: &RunOpts) -> u32 {
 }
 
 fn fill_for(p: &Prep, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMode, c: &kit::Corner, section: String, mc: bool) -> bench::Fill {
+    fill_draw(p, table, dut, opts, mode, c, section, mc, 0)
+}
+
+/// `fill_for` for draw `k` of a bench that runs one draw per process.
+#[allow(clippy::too_many_arguments)]
+fn fill_draw(p: &Prep, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMode, c: &kit::Corner, section: String, mc: bool, k: u32) -> bench::Fill {
     let mut params = params(table, mode.full);
     if let Some(k) = rc_scale(table, c) {
         params.push(("rc_scale".into(), k));
@@ -687,8 +710,11 @@ fn fill_for(p: &Prep, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMod
         mc_runs: opts.mc_runs,
         mc_draws: keyed.map(|k| k.0.draws_block(mc_seed(table, opts), opts.mc_runs)).unwrap_or_default(),
         mc_draw: keyed.map(|k| k.0.draw_step()).unwrap_or_else(|| "reset".into()),
+        mc_k: k,
+        mc_draw_params: keyed.map(|x| x.0.draw_params(mc_seed(table, opts), k)).unwrap_or_default(),
         params,
         common: p.common.clone(),
+        cosim: p.cosim.clone(),
         helper: false,
     }
 }
@@ -726,6 +752,9 @@ fn helper_retries(p: &Prep, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: 
 fn deck_for(p: &Prep, b: &BenchFile, f: &bench::Fill, mode: RunMode) -> Result<String> {
     let d = bench::fill(b, f)?;
     let d = if p.large { bench::for_large_dut(&d) } else { d };
+    if d.contains("d_cosim") {
+        cosim::one_analysis(&d).with_context(|| format!("bench {}", b.name))?;
+    }
     let d = mode.bounds.apply(&d).with_context(|| format!("bench {}", b.name))?;
     Ok(if p.osdi_lines.is_empty() { d } else { with_osdi(&d, &p.osdi_lines) })
 }
@@ -761,6 +790,9 @@ pub fn run_one(kit: &Kit, table: &SpecTable, dut: &Dut, corner: &kit::Corner, be
         .with_context(|| format!("the table of {} names no bench {bench_name}", table.block.name))?;
     if let Some(why) = &p.mc_refused {
         bail!("{} {bench_name}: {why}", corner.name);
+    }
+    if mm && b.one_draw_per_process() {
+        bail!("{bench_name} runs one Monte Carlo draw per ngspice process: run it through sim::run, which makes a job per draw");
     }
     let mut f = fill_for(&p, table, dut, opts, mode, corner, section, mm);
     let deck = deck_for(&p, b, &f, mode)?;
@@ -873,6 +905,14 @@ pub fn run(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMod
     if let (Some(c), true, None) = (&mcc, with_mc, &p.mc_refused) {
         let f = fill_for(&p, table, dut, opts, mode, c, c.section(true), true);
         for (name, b) in &p.mc_benches {
+            if b.one_draw_per_process() {
+                // a co-simulation: each draw its own process and folder
+                for k in 0..opts.mc_runs {
+                    let f = fill_draw(&p, table, dut, opts, mode, c, c.section(true), true, k);
+                    jobs.push(Job { corner: MC.into(), bench: name.clone(), dir: p.root.join(MC).join(name).join(format!("draw{k}")), deck: deck_for(&p, b, &f, mode)? });
+                }
+                continue;
+            }
             jobs.push(Job { corner: MC.into(), bench: name.clone(), dir: p.root.join(MC).join(name), deck: deck_for(&p, b, &f, mode)? });
         }
     }
@@ -885,10 +925,16 @@ pub fn run(kit: &Kit, table: &SpecTable, dut: &Dut, opts: &RunOpts, mode: RunMod
             bail!("{} {}: the deck sets no process section, temperature or supply (`.lib`, `.option temp=`, `Vdd vdd 0 <v>`)", j.corner, j.bench);
         };
         if j.corner == MC {
-            let runs = bench::mc_runs_of(&j.deck).with_context(|| format!("Monte Carlo bench {}: no `dowhile k < N` line", j.bench))?;
+            let per_draw = p.mc_benches.get(&j.bench).map(|b| b.one_draw_per_process()).unwrap_or(false);
+            let runs = if per_draw {
+                // its draws are its jobs, one each
+                jobs.iter().filter(|x| x.corner == MC && x.bench == j.bench).count() as u32
+            } else {
+                bench::mc_runs_of(&j.deck).with_context(|| format!("Monte Carlo bench {}: no `dowhile k < N` line", j.bench))?
+            };
             // the deck draws keyed numbers for every kit device that takes them
             if let Some((k, _)) = &p.mc_dut {
-                let set = j.deck.matches("\nalterparam keyed_g").count();
+                let set = if per_draw { j.deck.matches("\n.param keyed_g").count() } else { j.deck.matches("\nalterparam keyed_g").count() };
                 let want: usize = k.insts.iter().map(|d| d.slots).sum();
                 if set != want {
                     bail!("Monte Carlo bench {}: its deck sets {set} keyed numbers per draw, the DUT's devices take {want}", j.bench);

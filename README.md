@@ -133,9 +133,23 @@ Status:
   `specs/milestones/lab5_aft.toml`). The checker proved on
   `tests/cases/lab5/` (an input device two fingers short, which fails at
   tt and ff and not at ss: a known miss; a tail too small; a comparator
-  that never decides; each row just past its limit). The 6-bit search in
-  Verilog and the loop's rows (part 2) are pending and
-  stand in `make unmet`. The student kit: `labs/lab5/` (the SPICE and
+  that never decides; each row just past its limit).
+  Part 2, the loop: the 6-bit successive-approximation search in Verilog
+  (`labs/lab5/aft_search.v`, three clock periods a bit, 18 in all, most
+  significant bit first) with its Icarus testbench (all 64 targets found
+  in 18 periods), co-simulated with the analog half at transistor level:
+  ngspice's d_cosim runs it in Icarus (the table's `[[cosim]]`, compiled
+  by each run; benches/README.md, "Co-simulation"), the nine spread
+  settings (-20 % to +20 %) set as the clock period T / (1 + s), and R C
+  after tuning (the found code's charge time with the mirror's and the
+  replica amplifier's parts) graded against the period: rc_residual at
+  most 0.82 % (tt), 0.64 % (ss), 0.82 % (ff) against 5 %, rc_residual_mc
+  2.90 % over the 30 draws (each draw one ngspice process), the codes and
+  residuals held against those predicted from the code step and the
+  comparator's offset (`datasheets/lab5_aft.md`, "The loop, co-simulated",
+  `um build lab5_aft` at 9e06d0e). The cases (the search's bit order
+  reversed, the comparator's inputs swapped) fail rc_residual
+  (`crates/flow/tests/lab5_loop.rs`). The student kit: `labs/lab5/` (the SPICE and
   xschem templates of the analog half, `um xschem lab5_aft`);
 - lab 4, `lab4_gain_array`, at stage `schematic`: the gain resistor array,
   -40 to 0 dB in 0.5 dB steps, in code a student reads
@@ -851,10 +865,10 @@ change places.
 | `crates/checker` | `umcheck`: grades a netlist against a spec table |
 | `crates/plots` | the datasheets' pictures: a figure as data (curves, histograms, limit lines, marks) drawn to PNG by plotters |
 | `crates/flow` | `um`: the reference flow, datasheet, PVT sweep, unmet list and the requirements' checklist |
-| `benches/` | ngspice decks, one folder per block (`ota5t`, `lab1_ota`, `lab2_biquads`, `lab3_cap_array`, `lab3_filter`, `nquad`, `mim_pair`, `hpo_pair`), and `gmid/` (the sweep bench and its tables) |
+| `benches/` | ngspice decks, one folder per block (`ota5t`, `lab1_ota`, `lab2_biquads`, `lab3_cap_array`, `lab3_filter`, `lab4_gain_array`, `lab5_aft`, `nquad`, `mim_pair`, `hpo_pair`), and `gmid/` (the sweep bench and its tables) |
 | `specs/` | one spec table per block: limit, sense, unit, binding, stretch or compared, the requirements' figure, a reason if revised or added, the bench and key of each row (and its sweep), the cross-checks, the items not rows with the test that proves each; `specs/requirements.toml` the checklist from the requirements to the tables; `specs/milestones/` the frozen copies |
 | `datasheets/` | one datasheet per block, written by `make` |
-| `tests/cases/` | inputs the project writes: student netlists with their expected grade; `hostile/`, 76 unusual, broken and crafted netlists with their outcomes in `manifest.toml` (grade, fail, refuse before any run); `lab1/`, fully differential OTAs designed apart from lab1_ota (other topologies, each with its two planted faults; one that latches on a plain supply ramp; two whose differential slew differs between its edges by design, one slower rising, one slower falling; one whose output common mode moves 0.4 V under a large differential signal), their expected grades in `manifest.toml`; `lab3/` and `lab3_filter/`, lab 3's cases as patches on copies of its references (the IIP3 cases held to bounds on their compared rows, the filter's cut-off rows just past their limit each side); `misses.toml`, the known misses (test cases whose outcome differs from their expectation today, with reason and date; printed by CI); `xschem/`, the project's own xschem schematic of ota5t that the stock netlists are written from; no large extracted netlist: `crates/flow/tests/extracted_large.rs` makes one at test time (`crates/sim/src/rc_ladder.rs`: 6,000 R, 700 C, a few small negative C) from ota5t's C-only extraction and grades it against that |
+| `tests/cases/` | inputs the project writes: student netlists with their expected grade; `hostile/`, 76 unusual, broken and crafted netlists with their outcomes in `manifest.toml` (grade, fail, refuse before any run); `lab1/`, fully differential OTAs designed apart from lab1_ota (other topologies, each with its two planted faults; one that latches on a plain supply ramp; two whose differential slew differs between its edges by design, one slower rising, one slower falling; one whose output common mode moves 0.4 V under a large differential signal), their expected grades in `manifest.toml`; `lab3/` and `lab3_filter/`, lab 3's cases as patches on copies of its references (the IIP3 cases held to bounds on their compared rows, the filter's cut-off rows just past their limit each side); `lab5_loop/`, lab 5's loop cases: a behavioural stand-in of the analog half whose every figure is known by hand (and its offset variants), and the patches of the search (bit order reversed, a search that never finishes) and of the reference's netlist (the comparator's inputs swapped); `misses.toml`, the known misses (test cases whose outcome differs from their expectation today, with reason and date; printed by CI); `xschem/`, the project's own xschem schematic of ota5t that the stock netlists are written from; no large extracted netlist: `crates/flow/tests/extracted_large.rs` makes one at test time (`crates/sim/src/rc_ladder.rs`: 6,000 R, 700 C, a few small negative C) from ota5t's C-only extraction and grades it against that |
 | `tests/faults/` | the planted faults, each a DELIBERATE TEST BUG file (sed script, KLayout script or source diff) applied to a copy of a built block, and `manifest.toml`, their fixed list with the gate and verdict of each (see "Planted faults") |
 | `tests/fixtures/` | files taken from elsewhere: `requirements.txt`, the requirements as given |
 | `labs/` | student templates |
@@ -870,6 +884,10 @@ the six files under `build/ota5t/sim/pre/models/` after `um build ota5t`
 at 06ec7d1), written under `build/` and
 shown by `crates/sim/tests/cut_library.rs` to give the full library's numbers), Magic 8.3, Netgen 1.5, KLayout 0.30
 with the kit's `sky130A_mr.drc` (feol, beol, offgrid and floating_met on).
+Icarus Verilog 13, built with its engine as a library (libvvp), runs lab
+5's search inside ngspice 45 (d_cosim's `ivlng.so`, installed beside
+ngspice's code models); `scripts/setup` installs Icarus where it is
+missing and stops where ngspice's bridge is.
 Rust crates gds21 and lef21, as the requirements name them, are served by
 crates.io; no substitution was needed. The gm/ID tables are read with the
 `csv` crate.

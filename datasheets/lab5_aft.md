@@ -10,16 +10,16 @@ Corners: tt (tt 27 C 1.8 V), ss (ss 125 C 1.62 V), ff (ff -40 C 1.98 V). Monte C
 
 Stage: Schematic. Each cell: figure (margin to the limit; negative is a miss), schematic (pre-layout); no layout yet.
 
-Run: pre.json: `um build lab5_aft --datasheet datasheets/lab5_aft.md` at 2d29100, 2026-12-18 14:54 UTC.
+Run: pre.json: `um build lab5_aft --datasheet datasheets/lab5_aft.md` at 9e06d0e, 2026-12-18 14:47 UTC.
 
 | row | kind | limit | required | bench | tt | ss | ff |
 |---|---|---|---|---|---|---|---|
-| rc_residual | binding | <= 5.0000 % | 5.0000 % | tune.rc_err | not built: lab 5's part 2: the 6-bit search in Verilog co-simulated with the analog half (the tune bench) | | |
-| rc_residual_mc | binding | <= 5.0000 % | 5.0000 % | tune_mc.rc_err.absmax | not built: lab 5's part 2: the 6-bit search in Verilog co-simulated with the analog half (the tune_mc bench) | | |
+| rc_residual | binding | <= 5.0000 % | 5.0000 % | tune.rc_err | 0.8173 % (+4.1827 %) | 0.6442 % (+4.3558 %) | 0.8164 % (+4.1836 %) |
+| rc_residual_mc | binding | <= 5.0000 % | 5.0000 % | tune_mc.rc_err.absmax | 2.8978 % (+2.1022 %) | | |
 | cmp_offset | binding | <= 2.000 mV | none | comparator_mc.offset_v.sigma | 1.061 mV (+938.663 uV) | | |
 | cmp_delay | binding | <= 10.000 ns | none | comparator.delay_s | 1.896 ns (+8.104 ns) | 2.739 ns (+7.261 ns) | 1.144 ns (+8.856 ns) |
 | cmp_offset_sys | binding | <= 1.000 mV | none | comparator.offset_v | 555.420 uV (+444.580 uV) | 762.939 uV (+237.061 uV) | 628.662 uV (+371.338 uV) |
-| idd | stretch | <= 500.000 uA | none | tune.idd_a | not built: lab 5's part 2: the supply current of the loop while it tunes (the tune bench) | | |
+| idd | stretch | <= 500.000 uA | none | tune.idd_a | 34.750 uA (+465.250 uA) | 33.720 uA (+466.280 uA) | 36.719 uA (+463.281 uA) |
 
 Beside the rows, not graded (pre-layout):
 
@@ -51,7 +51,7 @@ idd: the requirements give no figure; the loop runs once after power-up, next to
 
 Each figure against the same quantity from an independent bench or an op-point estimate: a / b.
 
-Run: pre.json: `um build lab5_aft --datasheet datasheets/lab5_aft.md` at 2d29100, 2026-12-18 14:54 UTC.
+Run: pre.json: `um build lab5_aft --datasheet datasheets/lab5_aft.md` at 9e06d0e, 2026-12-18 14:47 UTC.
 
 | check | a | b | agree when | tt | ss | ff |
 |---|---|---|---|---|---|---|
@@ -64,7 +64,7 @@ Run: pre.json: `um build lab5_aft --datasheet datasheets/lab5_aft.md` at 2d29100
 
 The sizing code's hand model (crates/cells) against the pre-layout benches; signed figures keep their signs.
 
-Run: pre.json: `um build lab5_aft --datasheet datasheets/lab5_aft.md` at 2d29100, 2026-12-18 14:54 UTC.
+Run: pre.json: `um build lab5_aft --datasheet datasheets/lab5_aft.md` at 9e06d0e, 2026-12-18 14:47 UTC.
 
 | row | corner | hand | simulated | simulated against hand (ratio, or difference in dB and deg) |
 |---|---|---|---|---|
@@ -80,6 +80,26 @@ The analog half (the baseband LPF paper's section 5, Fig. 8): I1 = Vref / R = 4.
 
 Offset by Pelgrom on the pfet input pair (8 fingers of 8 / 1 um, the kit's A_VT 5.856 mV um): 1.035 mV; the latch's pairs and S2 with its twin S2R (8 / 0.15 um: the kickback flows through their on-resistance) add to it, which the Monte Carlo's figure holds beside Pelgrom's.
 
+## The loop, co-simulated
+
+The search (labs/lab5/aft_search.v, compiled by Icarus) drives the analog half at transistor level through ngspice's d_cosim (benches/lab5_aft/tune.sp): the nine spread settings one after another in one transient, the clock period set to T / (1 + s). Each cell: the code found, the residual R C against the period (signed; R = vr / I1 the replica's resistor, C = I2 tx / vref the array at that code, tx the found code's charge time to vref, timed after the search) and, in brackets, the charge path's own, tx against the period. Beside it, "predicted": the code and the charge path's residual the search must reach from the charge bench's vcap at codes 0 and 63 (1 / vcap linear in the code) and the comparator bench's offset at that corner (crates/flow/src/tuning.rs), no search run. The Monte Carlo column: over the draws of tune_mc (one ngspice process each), the largest residual magnitude per setting (signed) and the codes' range.
+
+Run: pre.json: `um build lab5_aft --datasheet datasheets/lab5_aft.md` at 9e06d0e, 2026-12-18 14:47 UTC.
+
+| spread | tt | tt predicted | ss | ss predicted | ff | ff predicted | Monte Carlo |
+|---|---|---|---|---|---|---|---|
+| -20 % | 57: -0.82 % (-0.70 %) | 58: +0.00 % | 50: -0.32 % (-0.18 %) | 50: -0.09 % | 61: -0.38 % (-0.35 %) | 61: -0.29 % | -2.73 % over 30 draws, codes 54 to 61 |
+| -15 % | 48: -0.66 % (-0.54 %) | 48: -0.48 % | 41: -0.44 % (-0.30 %) | 41: -0.22 % | 51: -0.73 % (-0.70 %) | 52: +0.02 % | -2.69 % over 30 draws, codes 45 to 52 |
+| -10 % | 40: -0.51 % (-0.39 %) | 40: -0.32 % | 33: -0.57 % (-0.43 %) | 33: -0.35 % | 43: -0.46 % (-0.43 %) | 43: -0.37 % | -2.65 % over 30 draws, codes 37 to 43 |
+| -5 % | 33: -0.23 % (-0.11 %) | 33: -0.05 % | 26: -0.57 % (-0.42 %) | 26: -0.35 % | 35: -0.82 % (-0.78 %) | 36: +0.02 % | -2.50 % over 30 draws, codes 30 to 36 |
+| +0 % | 26: -0.51 % (-0.39 %) | 26: -0.33 % | 20: -0.32 % (-0.18 %) | 20: -0.10 % | 29: -0.24 % (-0.21 %) | 29: -0.14 % | -2.90 % over 30 draws, codes 23 to 29 |
+| +5 % | 20: -0.51 % (-0.39 %) | 20: -0.33 % | 14: -0.57 % (-0.43 %) | 14: -0.35 % | 23: -0.12 % (-0.09 %) | 23: -0.03 % | -2.22 % over 30 draws, codes 18 to 23 |
+| +10 % | 15: -0.12 % (+0.00 %) | 15: +0.06 % | 9: -0.41 % (-0.26 %) | 9: -0.19 % | 17: -0.47 % (-0.44 %) | 17: -0.38 % | -2.74 % over 30 draws, codes 12 to 17 |
+| +15 % | 10: -0.11 % (+0.00 %) | 10: +0.06 % | 4: -0.64 % (-0.50 %) | 4: -0.44 % | 12: -0.40 % (-0.36 %) | 12: -0.30 % | -1.99 % over 30 draws, codes 8 to 12 |
+| +20 % | 5: -0.52 % (-0.40 %) | 5: -0.34 % | 0: -0.31 % (-0.17 %) | 0: -0.11 % | 8: +0.22 % (+0.25 %) | 7: -0.61 % | +2.49 % over 30 draws, codes 3 to 8 |
+
+Over the Monte Carlo's draws, what R C's residual is made of: the mirror's I2 / I1 - 1, sigma 0.65 %, -1.70 to +0.91 %; the replica amplifier's vr / vref - 1, sigma 0.77 %, -1.47 to +1.79 % (each read by name, labs/lab5/README.md); the charge path's residual alone, the search's quantization with the comparator's offset and timing, -1.12 to +0.51 % over every setting and draw.
+
 ## Milestone: lab 5: the analog half, schematic
 
 The comparator's two rows are confirmed from hand analysis (Pelgrom on the pfet input pair, 1.04 mV against 2 mV; the decision one hundredth of the period); the systematic-offset row is added, with its reason (the requirements' offset fault, which a mismatch sigma cannot see); the loop's rows keep their figures (the requirements' 5 %, the hand analysis of the table's head) for part 2. None is revised.
@@ -92,12 +112,3 @@ The comparator's two rows are confirmed from hand analysis (Pelgrom on the pfet 
 | cmp_delay | binding | none | 10.000 ns | added | hand analysis: one hundredth of the 1 us reference period, so that the decision, late by its input-dependent delay, moves the compared RC by under 1 %. |
 | cmp_offset_sys | binding | none | 1.000 mV | added | added at lab 5's milestone: the requirements name the offset fault (one input device two fingers short) and a mismatch sigma cannot see it (every draw moves alike). A symmetric comparator has none but what its kickback leaves (the reference: 0.56, 0.76, 0.63 mV at tt, ss, ff, after a low decision; after a high one the ramp bench finds it 0.4 mV nearer zero; um build lab5_aft at d05f919); 1 mV, half the sigma limit, moves RC by 0.17 % (Vos / Vref) (lab 1's systematic-offset row, the same reasoning). The fault fails it at tt and ff (2.5 and 3.2 mV) and not at ss (0.86 mV): a known miss (tests/cases/misses.toml; cargo test -p flow --test lab5_cases at 5a9da7f). |
 | idd | stretch | none | 500.000 uA | added | the requirements give no figure; the loop runs once after power-up, next to a filter of about 4 mA. |
-
-## Plots
-
-Drawn from the run named with each (by `um build` and `um pvt`, as `make` runs them, or again by `um plots lab5_aft`; crates/plots: plotters' bitmap backend), in lab5_aft/ beside this datasheet; each picture's data beside it as JSON, the same values to 7 significant digits. The curves over frequency are the ones the benches wrote (`wrdata`) in the run whose figures the tables give; the histograms and points are that run's figures.
-
-![lab5_aft mc_offset_v](lab5_aft/mc_offset_v.png)
-
-The 30 draws of comparator_mc.offset_v of the Monte Carlo (30 runs, local mismatch at tt, schematic; the table's seed), binned, with the normal curve of the sigma the check offset_sigma_pelgrom holds them to (the table's estimate offset_sigma_pelgrom, by Pelgrom's law) about the draws' mean, and dashed, the normal curve at the row's limit. Data: [lab5_aft/mc_offset_v.json](lab5_aft/mc_offset_v.json). Run: pre.json: `um build lab5_aft --datasheet datasheets/lab5_aft.md` at 2d29100, 2026-12-18 14:54 UTC.
-
