@@ -183,8 +183,9 @@ fn a_planned_row_or_item_missing_from_unmet_fails() {
         assert!(p.iter().any(|x| x.contains(&a) && x.contains("not in make unmet")), "{a} dropped: {p:?}");
         n += 1;
     }
-    // the filter tile planned, lab3_filter's Monte Carlo row pending
-    assert!(n >= 1, "{n} planned rows and unbuilt items checked");
+    // the filter tile planned (15 rows and items), lab3_filter's Monte Carlo
+    // row pending
+    assert!(n >= 15, "{n} planned rows and unbuilt items checked");
 }
 
 /// `make release-check` (`um release-check`) fails while the list holds
