@@ -10,21 +10,21 @@ Corners: tt (tt 27 C 1.8 V), ss (ss 125 C 1.62 V), ff (ff -40 C 1.98 V). Monte C
 
 Each cell: figure (margin to the limit; negative is a miss). pre = schematic; post rc = Magic's R+C extraction (wire resistance and coupling capacitance, ground capacitance counted once, quick nodes reduced) (graded); post c = Magic's coupling-capacitance extraction (no wire resistance) (beside, not graded; the rows' benches only).
 
-Runs: pre.json: `um build lab1_ota --datasheet datasheets/lab1_ota.md` at 2d29100, 2026-12-18 14:46 UTC; post_c.json: `um build lab1_ota --datasheet datasheets/lab1_ota.md` at 2d29100, 2026-12-18 14:51 UTC; post.json: `um build lab1_ota --datasheet datasheets/lab1_ota.md` at 2d29100, 2026-12-18 14:50 UTC.
+Runs: pre.json: `um build lab1_ota --datasheet datasheets/lab1_ota.md` at 00c9af9, 2026-12-18 15:05 UTC; post_c.json: `um build lab1_ota --datasheet datasheets/lab1_ota.md` at 00c9af9, 2026-12-18 15:08 UTC; post.json: `um build lab1_ota --datasheet datasheets/lab1_ota.md` at 00c9af9, 2026-12-18 15:07 UTC.
 
 | row | kind | limit | required | bench | tt pre | tt post c | tt post rc | ss pre | ss post c | ss post rc | ff pre | ff post c | ff post rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | dc_gain | binding | >= 60.00 dB | 60.00 dB | ac_ol.dc_gain_db | 74.11 dB (+14.11 dB) | 74.12 dB (+14.12 dB) | 74.08 dB (+14.08 dB) | 71.18 dB (+11.18 dB) | 71.21 dB (+11.21 dB) | 71.13 dB (+11.13 dB) | 75.58 dB (+15.58 dB) | 75.56 dB (+15.56 dB) | 75.56 dB (+15.56 dB) |
-| gbw | binding | >= 80.000 MHz | 80.000 MHz | ac_ol.gbw_hz | 128.576 MHz (+48.576 MHz) | 120.324 MHz (+40.324 MHz) | 134.470 MHz (+54.470 MHz) | 96.731 MHz (+16.731 MHz) | 89.580 MHz (+9.580 MHz) | 95.967 MHz (+15.967 MHz) | 173.584 MHz (+93.584 MHz) | 163.146 MHz (+83.146 MHz) | 188.444 MHz (+108.444 MHz) |
-| pm | binding | >= 60.00 deg | 60.00 deg | loopgain.pm_deg | 75.82 deg (+15.82 deg) | 72.94 deg (+12.94 deg) | 72.35 deg (+12.35 deg) | 73.64 deg (+13.64 deg) | 70.69 deg (+10.69 deg) | 72.01 deg (+12.01 deg) | 76.40 deg (+16.40 deg) | 73.31 deg (+13.31 deg) | 69.44 deg (+9.44 deg) |
+| gbw | binding | >= 80.000 MHz | 80.000 MHz | ac_ol.gbw_hz | 128.576 MHz (+48.576 MHz) | 120.324 MHz (+40.324 MHz) | 134.471 MHz (+54.471 MHz) | 96.731 MHz (+16.731 MHz) | 89.580 MHz (+9.580 MHz) | 95.967 MHz (+15.967 MHz) | 173.584 MHz (+93.584 MHz) | 163.146 MHz (+83.146 MHz) | 188.446 MHz (+108.446 MHz) |
+| pm | binding | >= 60.00 deg | 60.00 deg | loopgain.pm_deg | 75.82 deg (+15.82 deg) | 72.94 deg (+12.94 deg) | 72.35 deg (+12.35 deg) | 73.64 deg (+13.64 deg) | 70.69 deg (+10.69 deg) | 72.02 deg (+12.02 deg) | 76.40 deg (+16.40 deg) | 73.31 deg (+13.31 deg) | 69.44 deg (+9.44 deg) |
 | pm_cmfb | binding | >= 45.00 deg | 45.00 deg | loopgain_cm.pm_cmfb_deg | 62.05 deg (+17.05 deg) | 56.16 deg (+11.16 deg) | 57.05 deg (+12.05 deg) | 60.33 deg (+15.33 deg) | 53.83 deg (+8.83 deg) | 54.55 deg (+9.55 deg) | 64.54 deg (+19.54 deg) | 59.31 deg (+14.31 deg) | 60.39 deg (+15.39 deg) |
 | offset_sys | binding | <= 500.000 uV | none | op.offset_sys_v | 222.045 aV (+500.000 uV) | 128.009 fV (+500.000 uV) | 2.124 uV (+497.876 uV) | 888.178 aV (+500.000 uV) | 3.373 nV (+499.997 uV) | 3.796 uV (+496.204 uV) | 24.314 fV (+500.000 uV) | 500.378 fV (+500.000 uV) | 1.047 uV (+498.953 uV) |
-| offset_sigma | binding | <= 1.000 mV | 1.000 mV | mc.offset_v.sigma | 773.824 uV (+226.176 uV) | 932.583 uV (+67.417 uV) | 931.760 uV (+68.240 uV) | | | | | | |
+| offset_sigma | binding | <= 1.000 mV | 1.000 mV | mc.offset_v.sigma | 773.824 uV (+226.176 uV) | 932.583 uV (+67.417 uV) | 931.747 uV (+68.253 uV) | | | | | | |
 | idd | binding | <= 1.200 mA | 1.200 mA | op.idd_a | 796.828 uA (+403.172 uA) | 796.828 uA (+403.172 uA) | 799.843 uA (+400.157 uA) | 806.725 uA (+393.275 uA) | 799.997 uA (+400.003 uA) | 802.474 uA (+397.526 uA) | 785.228 uA (+414.772 uA) | 794.442 uA (+405.558 uA) | 797.963 uA (+402.037 uA) |
 | startup | binding | <= 50.000 mV | none | startup.startup_vocm_err_v | 1.012 mV (+48.988 mV) | 1.012 mV (+48.988 mV) | 152.450 uV (+49.848 mV) | 1.459 mV (+48.541 mV) | 2.074 mV (+47.926 mV) | 891.400 uV (+49.109 mV) | 2.174 mV (+47.826 mV) | 1.349 mV (+48.651 mV) | 194.050 uV (+49.806 mV) |
-| vocm_slew | binding | <= 100.000 mV | none | slew.slew_cm_dev_v | 38.302 mV (+61.698 mV) | 43.893 mV (+56.107 mV) | 46.505 mV (+53.495 mV) | 37.996 mV (+62.004 mV) | 43.299 mV (+56.701 mV) | 43.056 mV (+56.944 mV) | 44.004 mV (+55.996 mV) | 49.334 mV (+50.666 mV) | 53.405 mV (+46.595 mV) |
+| vocm_slew | binding | <= 100.000 mV | none | slew.slew_cm_dev_v | 38.302 mV (+61.698 mV) | 43.893 mV (+56.107 mV) | 46.507 mV (+53.493 mV) | 37.996 mV (+62.004 mV) | 43.299 mV (+56.701 mV) | 43.053 mV (+56.947 mV) | 44.004 mV (+55.996 mV) | 49.334 mV (+50.666 mV) | 53.407 mV (+46.593 mV) |
 | noise | stretch | <= 8.000 nV/rtHz | 8.000 nV/rtHz | noise.noise_in_v_rthz | 11.129 nV/rtHz (-3.129 nV/rtHz) miss | 11.127 nV/rtHz (-3.127 nV/rtHz) miss | 11.235 nV/rtHz (-3.235 nV/rtHz) miss | 13.095 nV/rtHz (-5.095 nV/rtHz) miss | 13.113 nV/rtHz (-5.113 nV/rtHz) miss | 13.243 nV/rtHz (-5.243 nV/rtHz) miss | 9.948 nV/rtHz (-1.948 nV/rtHz) miss | 9.934 nV/rtHz (-1.934 nV/rtHz) miss | 10.029 nV/rtHz (-2.029 nV/rtHz) miss |
-| slew | stretch | >= 50.000 MV/s | none | slew.slew_vps | 70.127 MV/s (+20.127 MV/s) | 64.357 MV/s (+14.357 MV/s) | 64.659 MV/s (+14.659 MV/s) | 73.968 MV/s (+23.967 MV/s) | 68.003 MV/s (+18.003 MV/s) | 68.614 MV/s (+18.614 MV/s) | 68.123 MV/s (+18.122 MV/s) | 62.417 MV/s (+12.417 MV/s) | 62.604 MV/s (+12.604 MV/s) |
+| slew | stretch | >= 50.000 MV/s | none | slew.slew_vps | 70.127 MV/s (+20.127 MV/s) | 64.357 MV/s (+14.357 MV/s) | 64.657 MV/s (+14.657 MV/s) | 73.968 MV/s (+23.967 MV/s) | 68.003 MV/s (+18.003 MV/s) | 68.612 MV/s (+18.612 MV/s) | 68.123 MV/s (+18.122 MV/s) | 62.417 MV/s (+12.417 MV/s) | 62.601 MV/s (+12.601 MV/s) |
 | cmrr | stretch | >= 60.00 dB | none | mc.cmrr_db.min | 83.08 dB (+23.08 dB) | 81.12 dB (+21.12 dB) | 80.40 dB (+20.40 dB) | | | | | | |
 | psrr | stretch | >= 50.00 dB | none | mc.psrr_db.min | 88.96 dB (+38.96 dB) | 95.06 dB (+45.06 dB) | 93.65 dB (+43.65 dB) | | | | | | |
 | vocm_err | stretch | <= 20.000 mV | none | op.vocm_err_v | 1.012 mV (+18.988 mV) | 1.011 mV (+18.989 mV) | 152.910 uV (+19.847 mV) | 1.457 mV (+18.543 mV) | 2.069 mV (+17.931 mV) | 891.222 uV (+19.109 mV) | 2.168 mV (+17.832 mV) | 1.349 mV (+18.651 mV) | 193.255 uV (+19.807 mV) |
@@ -54,50 +54,50 @@ Each row's worst figure over the corners (by its sense; a magnitude row by |valu
 | pm | binding | >= 60.00 deg | 69.44 deg | ff | +9.44 deg (+15.7 %) | 73.64 deg | ss | +13.64 deg (+22.7 %) | yes |
 | pm_cmfb | binding | >= 45.00 deg | 54.55 deg | ss | +9.55 deg (+21.2 %) | 60.33 deg | ss | +15.33 deg (+34.1 %) | yes |
 | offset_sys | binding | <= 500.000 uV | 3.796 uV | ss | +496.204 uV (+99.2 %) | 24.314 fV | ff | +500.000 uV (+100.0 %) | yes |
-| offset_sigma | binding | <= 1.000 mV | 931.760 uV | mc | +68.240 uV (+6.8 %) | 773.824 uV | mc | +226.176 uV (+22.6 %) | no |
+| offset_sigma | binding | <= 1.000 mV | 931.747 uV | mc | +68.253 uV (+6.8 %) | 773.824 uV | mc | +226.176 uV (+22.6 %) | no |
 | idd | binding | <= 1.200 mA | 802.474 uA | ss | +397.526 uA (+33.1 %) | 806.725 uA | ss | +393.275 uA (+32.8 %) | yes |
 | startup | binding | <= 50.000 mV | 891.400 uV | ss | +49.109 mV (+98.2 %) | 2.174 mV | ff | +47.826 mV (+95.7 %) | yes |
-| vocm_slew | binding | <= 100.000 mV | 53.405 mV | ff | +46.595 mV (+46.6 %) | 44.004 mV | ff | +55.996 mV (+56.0 %) | yes |
+| vocm_slew | binding | <= 100.000 mV | 53.407 mV | ff | +46.593 mV (+46.6 %) | 44.004 mV | ff | +55.996 mV (+56.0 %) | yes |
 | noise | stretch | <= 8.000 nV/rtHz | 13.243 nV/rtHz | ss | -5.243 nV/rtHz (-65.5 %) | 13.095 nV/rtHz | ss | -5.095 nV/rtHz (-63.7 %) | - |
-| slew | stretch | >= 50.000 MV/s | 62.604 MV/s | ff | +12.604 MV/s (+25.2 %) | 68.123 MV/s | ff | +18.122 MV/s (+36.2 %) | - |
+| slew | stretch | >= 50.000 MV/s | 62.601 MV/s | ff | +12.601 MV/s (+25.2 %) | 68.123 MV/s | ff | +18.122 MV/s (+36.2 %) | - |
 | cmrr | stretch | >= 60.00 dB | 80.40 dB | mc | +20.40 dB (+34.0 %) | 83.08 dB | mc | +23.08 dB (+38.5 %) | - |
 | psrr | stretch | >= 50.00 dB | 93.65 dB | mc | +43.65 dB (+87.3 %) | 88.96 dB | mc | +38.96 dB (+77.9 %) | - |
 | vocm_err | stretch | <= 20.000 mV | 891.222 uV | ss | +19.109 mV (+95.5 %) | 2.168 mV | ff | +17.832 mV (+89.2 %) | - |
 
 10 % goal after extraction met on 8 of 9 binding rows (not: offset_sigma).
 
-Runs: post.json: `um build lab1_ota --datasheet datasheets/lab1_ota.md` at 2d29100, 2026-12-18 14:50 UTC; pre.json: `um build lab1_ota --datasheet datasheets/lab1_ota.md` at 2d29100, 2026-12-18 14:46 UTC.
+Runs: post.json: `um build lab1_ota --datasheet datasheets/lab1_ota.md` at 00c9af9, 2026-12-18 15:07 UTC; pre.json: `um build lab1_ota --datasheet datasheets/lab1_ota.md` at 00c9af9, 2026-12-18 15:05 UTC.
 
 ## Cross-checks
 
 Each figure against the same quantity from an independent bench or an op-point estimate: a / b (pre-layout; post-layout).
 
-Runs: pre.json: `um build lab1_ota --datasheet datasheets/lab1_ota.md` at 2d29100, 2026-12-18 14:46 UTC; post.json: `um build lab1_ota --datasheet datasheets/lab1_ota.md` at 2d29100, 2026-12-18 14:50 UTC.
+Runs: pre.json: `um build lab1_ota --datasheet datasheets/lab1_ota.md` at 00c9af9, 2026-12-18 15:05 UTC; post.json: `um build lab1_ota --datasheet datasheets/lab1_ota.md` at 00c9af9, 2026-12-18 15:07 UTC.
 
 | check | a | b | agree when | tt | ss | ff |
 |---|---|---|---|---|---|---|
-| gbw_settle: GBW: the AC crossing against the crossing read from the error spectrum of a small closed-loop step (a transient, no AC analysis: T = 1/S - 1 from the step's error) | ac_ol.gbw_hz | settle.gbw_settle_cross_hz | ratio within 1.05, same sign | 128.576 MHz / 128.253 MHz; 134.470 MHz / 133.975 MHz | 96.731 MHz / 96.373 MHz; 95.967 MHz / 95.656 MHz | 173.584 MHz / 172.096 MHz; 188.444 MHz / 187.579 MHz |
+| gbw_settle: GBW: the AC crossing against the crossing read from the error spectrum of a small closed-loop step (a transient, no AC analysis: T = 1/S - 1 from the step's error) | ac_ol.gbw_hz | settle.gbw_settle_cross_hz | ratio within 1.05, same sign | 128.576 MHz / 128.253 MHz; 134.471 MHz / 133.976 MHz | 96.731 MHz / 96.373 MHz; 95.967 MHz / 95.656 MHz | 173.584 MHz / 172.096 MHz; 188.446 MHz / 187.580 MHz |
 | gbw_product_settle: gain-bandwidth product: the AC gain times f on the -20 dB/dec asymptote against the error area of the closed-loop step (the area is 1/wu for any loop (wu/s) F(s), F(0) = 1: one pole, two poles or a zero alike; a first-order fit is not used) | ac_ol.gbw_product_hz | settle.gbw_settle_hz | ratio within 1.05, same sign | 105.698 MHz / 105.283 MHz; 99.809 MHz / 99.686 MHz | 89.104 MHz / 88.913 MHz; 83.720 MHz / 83.604 MHz | 120.067 MHz / 119.218 MHz; 114.265 MHz / 113.977 MHz |
-| gbw_loop: GBW: AC against the unity crossing of the differential loop gain in unity feedback (lower: each output also drives the other input's gate there) | ac_ol.gbw_hz | loopgain.loop_ugf_hz | ratio within 1.3, same sign | 128.576 MHz / 117.804 MHz; 134.470 MHz / 118.921 MHz | 96.731 MHz / 90.674 MHz; 95.967 MHz / 88.078 MHz | 173.584 MHz / 152.598 MHz; 188.444 MHz / 159.405 MHz |
+| gbw_loop: GBW: AC against the unity crossing of the differential loop gain in unity feedback (lower: each output also drives the other input's gate there) | ac_ol.gbw_hz | loopgain.loop_ugf_hz | ratio within 1.3, same sign | 128.576 MHz / 117.804 MHz; 134.471 MHz / 118.921 MHz | 96.731 MHz / 90.674 MHz; 95.967 MHz / 88.078 MHz | 173.584 MHz / 152.598 MHz; 188.446 MHz / 159.406 MHz |
 | gain_sweep: DC gain: AC against the slope of a fine open-loop DC sweep (0.1 uV steps: fine enough for 80 dB) | ac_ol.dc_gain_db | dc_sweep.dc_gain_sweep_db | within 0.50 dB | 74.11 dB / 74.11 dB; 74.08 dB / 74.08 dB | 71.18 dB / 71.18 dB; 71.13 dB / 71.13 dB | 75.58 dB / 75.57 dB; 75.56 dB / 75.56 dB |
-| pm_open_loop: PM: loop-gain probe against the open-loop phase at the crossing | loopgain.pm_deg | ac_ol.pm_ol_deg | within 5.00 deg | 75.82 deg / 80.31 deg; 72.35 deg / 75.30 deg | 73.64 deg / 78.18 deg; 72.01 deg / 76.23 deg | 76.40 deg / 79.54 deg; 69.44 deg / 68.84 deg |
-| pm_settle: PM: open-loop phase at the AC crossing against the phase margin read from the error spectrum of the closed-loop step | ac_ol.pm_ol_deg | settle.pm_settle_cross_deg | within 3.00 deg | 80.31 deg / 80.27 deg; 75.30 deg / 75.35 deg | 78.18 deg / 78.12 deg; 76.23 deg / 76.26 deg | 79.54 deg / 79.64 deg; 68.84 deg / 68.86 deg |
+| pm_open_loop: PM: loop-gain probe against the open-loop phase at the crossing | loopgain.pm_deg | ac_ol.pm_ol_deg | within 5.00 deg | 75.82 deg / 80.31 deg; 72.35 deg / 75.30 deg | 73.64 deg / 78.18 deg; 72.02 deg / 76.24 deg | 76.40 deg / 79.54 deg; 69.44 deg / 68.84 deg |
+| pm_settle: PM: open-loop phase at the AC crossing against the phase margin read from the error spectrum of the closed-loop step | ac_ol.pm_ol_deg | settle.pm_settle_cross_deg | within 3.00 deg | 80.31 deg / 80.27 deg; 75.30 deg / 75.35 deg | 78.18 deg / 78.12 deg; 76.24 deg / 76.26 deg | 79.54 deg / 79.64 deg; 68.84 deg / 68.86 deg |
 | pm_cmfb_overshoot: CMFB PM: in-phase probes against the overshoot of an output common-mode step (zeta from the overshoot, PM of the equivalent two-pole loop) | loopgain_cm.pm_cmfb_deg | cm_step.pm_cmfb_step_deg | within 5.00 deg | 62.05 deg / 60.81 deg; 57.05 deg / 56.72 deg | 60.33 deg / 59.60 deg; 54.55 deg / 54.63 deg | 64.54 deg / 62.52 deg; 60.39 deg / 59.37 deg |
 | cm_ugf_step: CM loop crossing: in-phase probes against the crossing read from the error spectrum of the CM step | loopgain_cm.cm_ugf_hz | cm_step.cm_ugf_step_cross_hz | ratio within 1.15, same sign | 27.293 MHz / 28.163 MHz; 24.421 MHz / 25.465 MHz | 22.762 MHz / 23.569 MHz; 20.387 MHz / 21.317 MHz | 31.172 MHz / 32.126 MHz; 27.941 MHz / 29.130 MHz |
 | noise_eq8: thermal input noise at 1 MHz (total less the fitted flicker part) against the baseband LPF paper's eq. 8 (section 4) from the op point's gm1, gm3 and the kit's gamma | noise.noise_thermal_in_v_rthz | estimate.noise_eq8 | ratio within 1.3, same sign | 7.946 nV/rtHz / 7.848 nV/rtHz; 8.096 nV/rtHz / 7.848 nV/rtHz | 10.236 nV/rtHz / 10.087 nV/rtHz; 10.425 nV/rtHz / 10.087 nV/rtHz | 6.368 nV/rtHz / 6.286 nV/rtHz; 6.496 nV/rtHz / 6.286 nV/rtHz |
 | idd_tran: supply current: op point against the transient average | op.idd_a | idd_tran.idd_tran_a | ratio within 1.01, same sign | 796.828 uA / 796.814 uA; 799.843 uA / 799.844 uA | 806.725 uA / 806.705 uA; 802.474 uA / 802.462 uA | 785.228 uA / 785.201 uA; 797.963 uA / 797.960 uA |
 | idd_devices: supply current: the op bench's vdd source against the table's bias current plus the drain current of every device with its channel on vdd at the op point (an independent source: a bias branch dropped from vdd in both the op and the transient bench leaves those two agreeing, not this) | op.idd_a | estimate.idd_devices | ratio within 1.005, same sign | 796.828 uA / 796.827 uA; 799.843 uA / 800.418 uA | 806.725 uA / 807.682 uA; 802.474 uA / 802.592 uA | 785.228 uA / 785.984 uA; 797.963 uA / 799.480 uA |
-| slew_edges: rising against falling slew of the differential output | slew.slew_rise_vps | slew.slew_fall_vps | ratio within 1.3, same sign | 70.127 MV/s / 70.129 MV/s; 64.659 MV/s / 64.809 MV/s | 73.968 MV/s / 73.968 MV/s; 68.614 MV/s / 68.725 MV/s | 68.123 MV/s / 68.123 MV/s; 62.604 MV/s / 62.791 MV/s |
-| slew_rise_ic: rising slew against I/C: the tail current steered into one Miller capacitor per side (differential output: I_tail / Cc) | slew.slew_rise_vps | estimate.slew_ic | ratio within 1.4, same sign | 70.127 MV/s / 79.640 MV/s; 64.659 MV/s / 79.640 MV/s | 73.968 MV/s / 81.719 MV/s; 68.614 MV/s / 81.719 MV/s | 68.123 MV/s / 77.391 MV/s; 62.604 MV/s / 77.391 MV/s |
-| slew_fall_ic: falling slew against I/C, as the rising one | slew.slew_fall_vps | estimate.slew_ic | ratio within 1.4, same sign | 70.129 MV/s / 79.640 MV/s; 64.809 MV/s / 79.640 MV/s | 73.968 MV/s / 81.719 MV/s; 68.725 MV/s / 81.719 MV/s | 68.123 MV/s / 77.391 MV/s; 62.791 MV/s / 77.391 MV/s |
-| offset_sigma_pelgrom: offset sigma: Monte Carlo against Pelgrom (tt op point) | mc.offset_v.sigma | estimate.offset_sigma_pelgrom | ratio within 1.6, same sign | 773.824 uV / 687.692 uV; 931.760 uV / 687.692 uV | | |
-| vocm_slew_dm_step: output common-mode excursion during the large differential step: the slew bench (series sources, the input common mode follows the output's, the common mode formed and read by vector arithmetic and `meas`) against dm_step (controlled sources holding the input common mode, the common mode formed by ideal sources and read by vecmax/vecmin), each the signed deviation of larger magnitude | slew.slew_cm_dev_v | dm_step.dm_step_cm_dev_v | ratio within 1.3, same sign | 38.302 mV / 42.852 mV; 46.505 mV / 51.581 mV | 37.996 mV / 40.861 mV; 43.056 mV / 47.014 mV | 44.004 mV / 47.568 mV; 53.405 mV / 57.708 mV |
+| slew_edges: rising against falling slew of the differential output | slew.slew_rise_vps | slew.slew_fall_vps | ratio within 1.3, same sign | 70.127 MV/s / 70.129 MV/s; 64.657 MV/s / 64.810 MV/s | 73.968 MV/s / 73.968 MV/s; 68.612 MV/s / 68.727 MV/s | 68.123 MV/s / 68.123 MV/s; 62.601 MV/s / 62.794 MV/s |
+| slew_rise_ic: rising slew against I/C: the tail current steered into one Miller capacitor per side (differential output: I_tail / Cc) | slew.slew_rise_vps | estimate.slew_ic | ratio within 1.4, same sign | 70.127 MV/s / 79.640 MV/s; 64.657 MV/s / 79.640 MV/s | 73.968 MV/s / 81.719 MV/s; 68.612 MV/s / 81.719 MV/s | 68.123 MV/s / 77.391 MV/s; 62.601 MV/s / 77.391 MV/s |
+| slew_fall_ic: falling slew against I/C, as the rising one | slew.slew_fall_vps | estimate.slew_ic | ratio within 1.4, same sign | 70.129 MV/s / 79.640 MV/s; 64.810 MV/s / 79.640 MV/s | 73.968 MV/s / 81.719 MV/s; 68.727 MV/s / 81.719 MV/s | 68.123 MV/s / 77.391 MV/s; 62.794 MV/s / 77.391 MV/s |
+| offset_sigma_pelgrom: offset sigma: Monte Carlo against Pelgrom (tt op point) | mc.offset_v.sigma | estimate.offset_sigma_pelgrom | ratio within 1.6, same sign | 773.824 uV / 687.692 uV; 931.747 uV / 687.692 uV | | |
+| vocm_slew_dm_step: output common-mode excursion during the large differential step: the slew bench (series sources, the input common mode follows the output's, the common mode formed and read by vector arithmetic and `meas`) against dm_step (controlled sources holding the input common mode, the common mode formed by ideal sources and read by vecmax/vecmin), each the signed deviation of larger magnitude | slew.slew_cm_dev_v | dm_step.dm_step_cm_dev_v | ratio within 1.3, same sign | 38.302 mV / 42.852 mV; 46.507 mV / 51.581 mV | 37.996 mV / 40.861 mV; 43.053 mV / 47.014 mV | 44.004 mV / 47.568 mV; 53.407 mV / 57.711 mV |
 
 ## Hand analysis against the benches
 
 The sizing code's hand model (crates/cells) against the pre-layout benches; signed figures keep their signs.
 
-Run: pre.json: `um build lab1_ota --datasheet datasheets/lab1_ota.md` at 2d29100, 2026-12-18 14:46 UTC.
+Run: pre.json: `um build lab1_ota --datasheet datasheets/lab1_ota.md` at 00c9af9, 2026-12-18 15:05 UTC.
 
 | row | corner | hand | simulated | simulated against hand (ratio, or difference in dB and deg) |
 |---|---|---|---|---|
@@ -164,13 +164,13 @@ Cell: 54.510 x 159.400 um (8689 um2), as the LEF gives it.
 
 The layout before: 54.510 x 174.055 um (9488 um2) as first drawn (datasheet at d5f6e3b); 54.510 x 169.475 um (9238 um2) once the vdd plane and the strapped, finer second stage went in for the R+C extraction (um build at 4bc5799); the outline above with the Miller capacitors at 0.92 CL (+10 %) and the sense resistors in eight units instead of four (12 um less height).
 
-Run: signoff.json: `um build lab1_ota --datasheet datasheets/lab1_ota.md` at 2d29100, 2026-12-18 14:46 UTC.
+Run: signoff.json: `um build lab1_ota --datasheet datasheets/lab1_ota.md` at 00c9af9, 2026-12-18 15:05 UTC.
 
 ## Worst case over 45 PVT points (after extraction)
 
 Made by `make pvt` (`um pvt lab1_ota`), on the table's [pvt] grid: processes tt ss ff sf fs, temperatures -40 27 125 C, supplies 1.62 1.8 1.98 V; every corner row's bench at every point.
 
-Run: pvt.json: `um pvt lab1_ota --datasheet datasheets/lab1_ota.md` at 2d29100, 2026-12-18 15:01 UTC.
+Run: pvt.json: `um pvt lab1_ota --datasheet datasheets/lab1_ota.md` at 00c9af9, 2026-12-18 15:16 UTC.
 
 | row | kind | limit | worst | at | margin | points failing |
 |---|---|---|---|---|---|---|
@@ -181,16 +181,16 @@ Run: pvt.json: `um pvt lab1_ota --datasheet datasheets/lab1_ota.md` at 2d29100, 
 | offset_sys | binding | <= 500.000 uV | 18.467 uV | sf_m40_1p62 | 481.533 uV | 0 of 45 |
 | idd | binding | <= 1.200 mA | 813.570 uA | sf_125_1p98 | 386.430 uA | 0 of 45 |
 | startup | binding | <= 50.000 mV | 3.588 mV | ff_125_1p98 | 46.412 mV | 0 of 45 |
-| vocm_slew | binding | <= 100.000 mV | 58.676 mV | fs_m40_1p98 | 41.324 mV | 0 of 45 |
+| vocm_slew | binding | <= 100.000 mV | 58.679 mV | fs_m40_1p98 | 41.321 mV | 0 of 45 |
 | noise | stretch | <= 8.000 nV/rtHz | 13.349 nV/rtHz | fs_125_1p98 | -5.349 nV/rtHz | 45 of 45 |
-| slew | stretch | >= 50.000 MV/s | 59.993 MV/s | fs_m40_1p98 | 9.993 MV/s | 0 of 45 |
+| slew | stretch | >= 50.000 MV/s | 59.991 MV/s | fs_m40_1p98 | 9.991 MV/s | 0 of 45 |
 | vocm_err | stretch | <= 20.000 mV | 3.588 mV | ff_125_1p98 | 16.412 mV | 0 of 45 |
 
 ## Behavioural model
 
 labs/lab1/lab1_ota.va (Verilog-A, compiled by OpenVAF, loaded by ngspice as OSDI) with the parameters of labs/lab1/lab1_ota_va.toml, fitted per corner to the reference's pre-layout figures (`um fit-va lab1_ota`) and graded by the same lab 1 benches (`um va lab1_ota`, which `um build lab1_ota` runs too). Each cell: reference / model. A behavioural model, not a signed-off block.
 
-Runs: va.json: `um build lab1_ota --datasheet datasheets/lab1_ota.md` at 2d29100, 2026-12-18 14:51 UTC; pre.json: `um build lab1_ota --datasheet datasheets/lab1_ota.md` at 2d29100, 2026-12-18 14:46 UTC.
+Runs: va.json: `um build lab1_ota --datasheet datasheets/lab1_ota.md` at 00c9af9, 2026-12-18 15:08 UTC; pre.json: `um build lab1_ota --datasheet datasheets/lab1_ota.md` at 00c9af9, 2026-12-18 15:05 UTC.
 
 | figure | bench | agree when | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -210,17 +210,17 @@ Drawn from the run named with each (by `um build` and `um pvt`, as `make` runs t
 
 ![lab1_ota loopgain](lab1_ota/loopgain.png)
 
-The differential loop gain (solid) and the common-mode loop gain through the CMFB (dashed) at tt, ss, ff, after extraction (the loopgain benches loopgain and loopgain_cm: Tian's double injection), magnitude over phase; each unity crossing circled on both, its frequency and phase margin (180 deg above the phase there) in the legends. Data: [lab1_ota/loopgain.json](lab1_ota/loopgain.json). Run: post.json: `um build lab1_ota --datasheet datasheets/lab1_ota.md` at 2d29100, 2026-12-18 14:50 UTC.
+The differential loop gain (solid) and the common-mode loop gain through the CMFB (dashed) at tt, ss, ff, after extraction (the loopgain benches loopgain and loopgain_cm: Tian's double injection), magnitude over phase; each unity crossing circled on both, its frequency and phase margin (180 deg above the phase there) in the legends. Data: [lab1_ota/loopgain.json](lab1_ota/loopgain.json). Run: post.json: `um build lab1_ota --datasheet datasheets/lab1_ota.md` at 00c9af9, 2026-12-18 15:07 UTC.
 
 ![lab1_ota noise](lab1_ota/noise.png)
 
-The differential input-referred noise spectrum at tt, ss, ff (after extraction, the noise bench's analysis, 10 points a decade), the rows read at 1 MHz (marked); dashed, each corner's thermal level by the baseband LPF paper's eq. 8 (section 4) from that corner's op point (the table's thermal-noise estimate); solid black, the noise rows' limits. Data: [lab1_ota/noise.json](lab1_ota/noise.json). Run: post.json: `um build lab1_ota --datasheet datasheets/lab1_ota.md` at 2d29100, 2026-12-18 14:50 UTC.
+The differential input-referred noise spectrum at tt, ss, ff (after extraction, the noise bench's analysis, 10 points a decade), the rows read at 1 MHz (marked); dashed, each corner's thermal level by the baseband LPF paper's eq. 8 (section 4) from that corner's op point (the table's thermal-noise estimate); solid black, the noise rows' limits. Data: [lab1_ota/noise.json](lab1_ota/noise.json). Run: post.json: `um build lab1_ota --datasheet datasheets/lab1_ota.md` at 00c9af9, 2026-12-18 15:07 UTC.
 
 ![lab1_ota mc_offset_v](lab1_ota/mc_offset_v.png)
 
-The 30 draws of mc.offset_v of the Monte Carlo (30 runs, local mismatch at tt, after extraction; the table's seed), binned, with the normal curve of the sigma the check offset_sigma_pelgrom holds them to (the table's estimate offset_sigma_pelgrom, by Pelgrom's law) about the draws' mean, and dashed, the normal curve at the row's limit. Data: [lab1_ota/mc_offset_v.json](lab1_ota/mc_offset_v.json). Run: post.json: `um build lab1_ota --datasheet datasheets/lab1_ota.md` at 2d29100, 2026-12-18 14:50 UTC.
+The 30 draws of mc.offset_v of the Monte Carlo (30 runs, local mismatch at tt, after extraction; the table's seed), binned, with the normal curve of the sigma the check offset_sigma_pelgrom holds them to (the table's estimate offset_sigma_pelgrom, by Pelgrom's law) about the draws' mean, and dashed, the normal curve at the row's limit. Data: [lab1_ota/mc_offset_v.json](lab1_ota/mc_offset_v.json). Run: post.json: `um build lab1_ota --datasheet datasheets/lab1_ota.md` at 00c9af9, 2026-12-18 15:07 UTC.
 
 ![lab1_ota pvt](lab1_ota/pvt.png)
 
-Each binding corner row's figure at the 45 points of the table's [pvt] grid (after extraction; `um pvt lab1_ota`), in the sweep's order: processes tt ss ff sf fs (by colour), within each temperatures -40 27 125 C, within each supplies 1.62 1.8 1.98 V; dashed, the limit; marked, the worst point the PVT table gives. Data: [lab1_ota/pvt.json](lab1_ota/pvt.json). Run: pvt.json: `um pvt lab1_ota --datasheet datasheets/lab1_ota.md` at 2d29100, 2026-12-18 15:01 UTC.
+Each binding corner row's figure at the 45 points of the table's [pvt] grid (after extraction; `um pvt lab1_ota`), in the sweep's order: processes tt ss ff sf fs (by colour), within each temperatures -40 27 125 C, within each supplies 1.62 1.8 1.98 V; dashed, the limit; marked, the worst point the PVT table gives. Data: [lab1_ota/pvt.json](lab1_ota/pvt.json). Run: pvt.json: `um pvt lab1_ota --datasheet datasheets/lab1_ota.md` at 00c9af9, 2026-12-18 15:16 UTC.
 

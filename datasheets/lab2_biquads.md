@@ -10,7 +10,7 @@ Corners: tt (tt 27 C 1.8 V), ss (ss_hh 125 C 1.62 V), ff (ff_ll -40 C 1.98 V). M
 
 Stage: Schematic. Each cell: figure (margin to the limit; negative is a miss), schematic (pre-layout); no layout yet.
 
-Run: pre.json: `um build lab2_biquads --datasheet datasheets/lab2_biquads.md` at 2d29100, 2026-12-18 14:51 UTC.
+Run: pre.json: `um build lab2_biquads --datasheet datasheets/lab2_biquads.md` at 00c9af9, 2026-12-18 15:08 UTC.
 
 | row | kind | limit | required | bench | tt | ss | ff |
 |---|---|---|---|---|---|---|---|
@@ -88,7 +88,7 @@ as ntf_ra2, and more: the last OTA's input capacitance (about 0.4 pF) against th
 
 Each figure against the same quantity from an independent bench or an op-point estimate: a / b.
 
-Run: pre.json: `um build lab2_biquads --datasheet datasheets/lab2_biquads.md` at 2d29100, 2026-12-18 14:51 UTC.
+Run: pre.json: `um build lab2_biquads --datasheet datasheets/lab2_biquads.md` at 00c9af9, 2026-12-18 15:08 UTC.
 
 | check | a | b | agree when | tt | ss | ff |
 |---|---|---|---|---|---|---|
@@ -104,7 +104,7 @@ Run: pre.json: `um build lab2_biquads --datasheet datasheets/lab2_biquads.md` at
 
 The sizing code's hand model (crates/cells) against the pre-layout benches; signed figures keep their signs.
 
-Run: pre.json: `um build lab2_biquads --datasheet datasheets/lab2_biquads.md` at 2d29100, 2026-12-18 14:51 UTC.
+Run: pre.json: `um build lab2_biquads --datasheet datasheets/lab2_biquads.md` at 00c9af9, 2026-12-18 15:08 UTC.
 
 | row | corner | hand | simulated | simulated against hand (ratio, or difference in dB and deg) |
 |---|---|---|---|---|
@@ -235,7 +235,7 @@ At ff, the share's two terms against the one-pole forms: ra2 +0.00 dB, op22 +1.8
 
 Total at each corner: tt 14.830 nV/rtHz, ss 15.289 nV/rtHz, ff 16.712 nV/rtHz. The groups: op22 (the last op-amp (biquad 2, lossless integrator)); ra2 (Ra2, both sides); op21 (biquad 2's first op-amp (lossy integrator)); rb2 (Rb2, both sides); rq2 (RQ2, both sides); rin2 (Rin2, both sides); op12 (biquad 1's second op-amp); op11 (biquad 1's first op-amp); ra1 (Ra1, both sides); rb1 (Rb1, both sides); rq1 (RQ1, both sides); rin1 (Rin1, both sides); rc2 (phase-lead resistors in series with biquad 2's capacitors, where a design has them (XRCI2<P|N>_k, XRCQ2<P|N>_k)); bias (the bias mirror (its noise moves the OTAs' currents)).
 
-The noise figures above: Run: pre.json: `um build lab2_biquads --datasheet datasheets/lab2_biquads.md` at 2d29100, 2026-12-18 14:51 UTC.
+The noise figures above: Run: pre.json: `um build lab2_biquads --datasheet datasheets/lab2_biquads.md` at 00c9af9, 2026-12-18 15:08 UTC.
 
 ## Milestone: lab 2: biquads, schematic
 
@@ -262,9 +262,9 @@ Drawn from the run named with each (by `um build` and `um pvt`, as `make` runs t
 
 ![lab2_biquads response](lab2_biquads/response.png)
 
-The filter's differential response at tt, ss, ff (schematic, the ac bench), the whole sweep over the passband to twice the highest cut-off; on each the -3 dB frequency the report gives (ac.f3db_hz) marked. Data: [lab2_biquads/response.json](lab2_biquads/response.json). Run: pre.json: `um build lab2_biquads --datasheet datasheets/lab2_biquads.md` at 2d29100, 2026-12-18 14:51 UTC.
+The filter's differential response at tt, ss, ff (schematic, the ac bench), the whole sweep over the passband to twice the highest cut-off; on each the -3 dB frequency the report gives (ac.f3db_hz) marked. Data: [lab2_biquads/response.json](lab2_biquads/response.json). Run: pre.json: `um build lab2_biquads --datasheet datasheets/lab2_biquads.md` at 00c9af9, 2026-12-18 15:08 UTC.
 
 ![lab2_biquads mc_offset_out_v](lab2_biquads/mc_offset_out_v.png)
 
-The 30 draws of mc.offset_out_v of the Monte Carlo (30 runs, local mismatch at tt, schematic; the table's seed), binned, with the normal curve of the sigma the check offset_out_sigma_lab1 holds them to (the table's estimate offset_out_pelgrom, by Pelgrom's law) about the draws' mean, and dashed, the normal curve at the row's limit. Data: [lab2_biquads/mc_offset_out_v.json](lab2_biquads/mc_offset_out_v.json). Run: pre.json: `um build lab2_biquads --datasheet datasheets/lab2_biquads.md` at 2d29100, 2026-12-18 14:51 UTC.
+The 30 draws of mc.offset_out_v of the Monte Carlo (30 runs, local mismatch at tt, schematic; the table's seed), binned, with the normal curve of the sigma the check offset_out_sigma_lab1 holds them to (the table's estimate offset_out_pelgrom, by Pelgrom's law) about the draws' mean, and dashed, the normal curve at the row's limit. Data: [lab2_biquads/mc_offset_out_v.json](lab2_biquads/mc_offset_out_v.json). Run: pre.json: `um build lab2_biquads --datasheet datasheets/lab2_biquads.md` at 00c9af9, 2026-12-18 15:08 UTC.
 

@@ -10,7 +10,7 @@ Corners: tt (tt 27 C 1.8 V), ss (ss_hh 125 C 1.62 V), ff (ff_ll -40 C 1.98 V). M
 
 Stage: Schematic. Each cell: figure (margin to the limit; negative is a miss), schematic (pre-layout); no layout yet.
 
-Run: pre.json: `um build lab3_cap_array --datasheet datasheets/lab3_cap_array.md` at 2d29100, 2026-12-18 14:52 UTC.
+Run: pre.json: `um build lab3_cap_array --datasheet datasheets/lab3_cap_array.md` at 00c9af9, 2026-12-18 15:09 UTC.
 
 | row | kind | limit | required | bench | tt | ss | ff |
 |---|---|---|---|---|---|---|---|
@@ -85,7 +85,7 @@ iip3_cb_gain: the baseband LPF paper's claimed improvement, 15 dB (section 6), c
 
 Each figure against the same quantity from an independent bench or an op-point estimate: a / b.
 
-Run: pre.json: `um build lab3_cap_array --datasheet datasheets/lab3_cap_array.md` at 2d29100, 2026-12-18 14:52 UTC.
+Run: pre.json: `um build lab3_cap_array --datasheet datasheets/lab3_cap_array.md` at 00c9af9, 2026-12-18 15:09 UTC.
 
 | check | a | b | agree when | tt | ss | ff |
 |---|---|---|---|---|---|---|
@@ -113,7 +113,7 @@ Run: pre.json: `um build lab3_cap_array --datasheet datasheets/lab3_cap_array.md
 
 The sizing code's hand model (crates/cells) against the pre-layout benches; signed figures keep their signs.
 
-Run: pre.json: `um build lab3_cap_array --datasheet datasheets/lab3_cap_array.md` at 2d29100, 2026-12-18 14:52 UTC.
+Run: pre.json: `um build lab3_cap_array --datasheet datasheets/lab3_cap_array.md` at 00c9af9, 2026-12-18 15:09 UTC.
 
 | row | corner | hand | simulated | simulated against hand (ratio, or difference in dB and deg) |
 |---|---|---|---|---|
@@ -170,9 +170,9 @@ Drawn from the run named with each (by `um build` and `um pvt`, as `make` runs t
 
 ![lab3_cap_array mc_unit_ratio](lab3_cap_array/mc_unit_ratio.png)
 
-The 30 draws of array_mc.unit_ratio of the Monte Carlo (30 runs, local mismatch at tt, schematic; the table's seed), binned, with the normal curve of the sigma the check unit_ratio_pelgrom holds them to (the table's estimate unit_ratio_pelgrom, by Pelgrom's law) about the draws' mean, and dashed, the normal curve at the row's limit. Data: [lab3_cap_array/mc_unit_ratio.json](lab3_cap_array/mc_unit_ratio.json). Run: pre.json: `um build lab3_cap_array --datasheet datasheets/lab3_cap_array.md` at 2d29100, 2026-12-18 14:52 UTC.
+The 30 draws of array_mc.unit_ratio of the Monte Carlo (30 runs, local mismatch at tt, schematic; the table's seed), binned, with the normal curve of the sigma the check unit_ratio_pelgrom holds them to (the table's estimate unit_ratio_pelgrom, by Pelgrom's law) about the draws' mean, and dashed, the normal curve at the row's limit. Data: [lab3_cap_array/mc_unit_ratio.json](lab3_cap_array/mc_unit_ratio.json). Run: pre.json: `um build lab3_cap_array --datasheet datasheets/lab3_cap_array.md` at 00c9af9, 2026-12-18 15:09 UTC.
 
 ![lab3_cap_array shown_settings_fc_err](lab3_cap_array/shown_settings_fc_err.png)
 
-The row fc_setting_err's figure at each of the 12 settings (settings.fc_err_<k>, the datasheet's shown figures) at tt, ss, ff, schematic, against its limit (binding; the row takes the worst setting). Data: [lab3_cap_array/shown_settings_fc_err.json](lab3_cap_array/shown_settings_fc_err.json). Run: pre.json: `um build lab3_cap_array --datasheet datasheets/lab3_cap_array.md` at 2d29100, 2026-12-18 14:52 UTC.
+The row fc_setting_err's figure at each of the 12 settings (settings.fc_err_<k>, the datasheet's shown figures) at tt, ss, ff, schematic, against its limit (binding; the row takes the worst setting). Data: [lab3_cap_array/shown_settings_fc_err.json](lab3_cap_array/shown_settings_fc_err.json). Run: pre.json: `um build lab3_cap_array --datasheet datasheets/lab3_cap_array.md` at 00c9af9, 2026-12-18 15:09 UTC.
 

@@ -10,7 +10,7 @@ Corners: tt (tt 27 C 1.8 V), ss (ss_hh 125 C 1.62 V), ff (ff_ll -40 C 1.98 V). M
 
 Stage: Schematic. Each cell: figure (margin to the limit; negative is a miss), schematic (pre-layout); no layout yet.
 
-Run: pre.json: `um build lab3_filter --datasheet datasheets/lab3_filter.md` at 2d29100, 2026-12-18 14:52 UTC.
+Run: pre.json: `um build lab3_filter --datasheet datasheets/lab3_filter.md` at 00c9af9, 2026-12-18 15:09 UTC.
 
 | row | kind | limit | required | bench | tt | ss | ff |
 |---|---|---|---|---|---|---|---|

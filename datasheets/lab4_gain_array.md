@@ -10,7 +10,7 @@ Corners: tt (tt 27 C 1.8 V), ss (ss 125 C 1.62 V), ff (ff -40 C 1.98 V). Monte C
 
 Stage: Schematic. Each cell: figure (margin to the limit; negative is a miss), schematic (pre-layout); no layout yet.
 
-Run: pre.json: `um build lab4_gain_array --datasheet datasheets/lab4_gain_array.md` at bdb85ad, 2026-12-18 14:53 UTC.
+Run: pre.json: `um build lab4_gain_array --datasheet datasheets/lab4_gain_array.md` at 00c9af9, 2026-12-18 15:10 UTC.
 
 | row | kind | limit | required | bench | tt | ss | ff |
 |---|---|---|---|---|---|---|---|
@@ -52,7 +52,7 @@ hd3_improvement: the baseband LPF paper gives no figure (section 3, Fig. 4: the 
 
 Each figure against the same quantity from an independent bench or an op-point estimate: a / b.
 
-Run: pre.json: `um build lab4_gain_array --datasheet datasheets/lab4_gain_array.md` at bdb85ad, 2026-12-18 14:53 UTC.
+Run: pre.json: `um build lab4_gain_array --datasheet datasheets/lab4_gain_array.md` at 00c9af9, 2026-12-18 15:10 UTC.
 
 | check | a | b | agree when | tt | ss | ff |
 |---|---|---|---|---|---|---|
@@ -69,7 +69,7 @@ Run: pre.json: `um build lab4_gain_array --datasheet datasheets/lab4_gain_array.
 
 The sizing code's hand model (crates/cells) against the pre-layout benches; signed figures keep their signs.
 
-Run: pre.json: `um build lab4_gain_array --datasheet datasheets/lab4_gain_array.md` at bdb85ad, 2026-12-18 14:53 UTC.
+Run: pre.json: `um build lab4_gain_array --datasheet datasheets/lab4_gain_array.md` at 00c9af9, 2026-12-18 15:10 UTC.
 
 | row | corner | hand | simulated | simulated against hand (ratio, or difference in dB and deg) |
 |---|---|---|---|---|
@@ -187,7 +187,7 @@ Each limit is confirmed from the hand analysis of the array (crates/cells/src/la
 
 ## The 81 settings
 
-Each setting's gain error (its gain at 1000 Hz against -k/2 dB) and step error (its gain less the setting before it's, against -0.5 dB) at every corner, and the worst corner's, the largest magnitude (gains bench: AC, each setting's own op point, pre-layout). Beside them, not graded: the droop, the gain at hd_f (500000 Hz, the linearity tone) against its own at 1000 Hz, the worst corner's: at the lowest gains the string's megohms meet its own and the switches' capacitance, a pole far inside the filter's band that no row of the table grades. Run: pre.json: `um build lab4_gain_array --datasheet datasheets/lab4_gain_array.md` at bdb85ad, 2026-12-18 14:53 UTC.
+Each setting's gain error (its gain at 1000 Hz against -k/2 dB) and step error (its gain less the setting before it's, against -0.5 dB) at every corner, and the worst corner's, the largest magnitude (gains bench: AC, each setting's own op point, pre-layout). Beside them, not graded: the droop, the gain at hd_f (500000 Hz, the linearity tone) against its own at 1000 Hz, the worst corner's: at the lowest gains the string's megohms meet its own and the switches' capacitance, a pole far inside the filter's band that no row of the table grades. Run: pre.json: `um build lab4_gain_array --datasheet datasheets/lab4_gain_array.md` at 00c9af9, 2026-12-18 15:10 UTC.
 
 | k | gain (dB) | gain error tt | gain error ss | gain error ff | worst | step error tt | step error ss | step error ff | worst | droop at hd_f, worst |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -272,3 +272,20 @@ Each setting's gain error (its gain at 1000 Hz against -k/2 dB) and step error (
 | 78 | -39.0 | -0.0098 | -0.0871 | -0.0039 | -0.0871 (ss) | +0.0000 | +0.0010 | +0.0000 | +0.0010 (ss) | -13.99 (ss) |
 | 79 | -39.5 | -0.0098 | -0.0864 | -0.0039 | -0.0864 (ss) | +0.0000 | +0.0008 | +0.0000 | +0.0008 (ss) | -15.02 (ss) |
 | 80 | -40.0 | -0.0107 | -0.0967 | -0.0040 | -0.0967 (ss) | -0.0009 | -0.0103 | -0.0001 | -0.0103 (ss) | -14.46 (ss) |
+
+## Plots
+
+Drawn from the run named with each (by `um build` and `um pvt`, as `make` runs them, or again by `um plots lab4_gain_array`; crates/plots: plotters' bitmap backend), in lab4_gain_array/ beside this datasheet; each picture's data beside it as JSON, the same values to 7 significant digits. The curves over frequency are the ones the benches wrote (`wrdata`) in the run whose figures the tables give; the histograms and points are that run's figures.
+
+![lab4_gain_array mc_gain_rel_1](lab4_gain_array/mc_gain_rel_1.png)
+
+The 30 draws of gains_mc.gain_rel_1 of the Monte Carlo (30 runs, local mismatch at tt, schematic; the table's seed), binned, with the normal curve of the sigma the check gain_rel_pelgrom holds them to (the table's estimate gain_rel_pelgrom, by Pelgrom's law) about the draws' mean. Data: [lab4_gain_array/mc_gain_rel_1.json](lab4_gain_array/mc_gain_rel_1.json). Run: pre.json: `um build lab4_gain_array --datasheet datasheets/lab4_gain_array.md` at 00c9af9, 2026-12-18 15:10 UTC.
+
+![lab4_gain_array shown_gains_gain_err_db](lab4_gain_array/shown_gains_gain_err_db.png)
+
+The row gain_err's figure at each of the 4 settings (gains.gain_err_db_<k>, the datasheet's shown figures) at tt, ss, ff, schematic, against its limit (binding; the row takes the worst setting). Data: [lab4_gain_array/shown_gains_gain_err_db.json](lab4_gain_array/shown_gains_gain_err_db.json). Run: pre.json: `um build lab4_gain_array --datasheet datasheets/lab4_gain_array.md` at 00c9af9, 2026-12-18 15:10 UTC.
+
+![lab4_gain_array shown_gains_step_err_db](lab4_gain_array/shown_gains_step_err_db.png)
+
+The row step_err's figure at each of the 2 settings (gains.step_err_db_<k>, the datasheet's shown figures) at tt, ss, ff, schematic, against its limit (binding; the row takes the worst setting). Data: [lab4_gain_array/shown_gains_step_err_db.json](lab4_gain_array/shown_gains_step_err_db.json). Run: pre.json: `um build lab4_gain_array --datasheet datasheets/lab4_gain_array.md` at 00c9af9, 2026-12-18 15:10 UTC.
+

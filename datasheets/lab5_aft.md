@@ -10,7 +10,7 @@ Corners: tt (tt 27 C 1.8 V), ss (ss 125 C 1.62 V), ff (ff -40 C 1.98 V). Monte C
 
 Stage: Schematic. Each cell: figure (margin to the limit; negative is a miss), schematic (pre-layout); no layout yet.
 
-Run: pre.json: `um build lab5_aft --datasheet datasheets/lab5_aft.md` at 9e06d0e, 2026-12-18 14:47 UTC.
+Run: pre.json: `um build lab5_aft --datasheet datasheets/lab5_aft.md` at 00c9af9, 2026-12-18 15:12 UTC.
 
 | row | kind | limit | required | bench | tt | ss | ff |
 |---|---|---|---|---|---|---|---|
@@ -51,7 +51,7 @@ idd: the requirements give no figure; the loop runs once after power-up, next to
 
 Each figure against the same quantity from an independent bench or an op-point estimate: a / b.
 
-Run: pre.json: `um build lab5_aft --datasheet datasheets/lab5_aft.md` at 9e06d0e, 2026-12-18 14:47 UTC.
+Run: pre.json: `um build lab5_aft --datasheet datasheets/lab5_aft.md` at 00c9af9, 2026-12-18 15:12 UTC.
 
 | check | a | b | agree when | tt | ss | ff |
 |---|---|---|---|---|---|---|
@@ -64,7 +64,7 @@ Run: pre.json: `um build lab5_aft --datasheet datasheets/lab5_aft.md` at 9e06d0e
 
 The sizing code's hand model (crates/cells) against the pre-layout benches; signed figures keep their signs.
 
-Run: pre.json: `um build lab5_aft --datasheet datasheets/lab5_aft.md` at 9e06d0e, 2026-12-18 14:47 UTC.
+Run: pre.json: `um build lab5_aft --datasheet datasheets/lab5_aft.md` at 00c9af9, 2026-12-18 15:12 UTC.
 
 | row | corner | hand | simulated | simulated against hand (ratio, or difference in dB and deg) |
 |---|---|---|---|---|
@@ -84,7 +84,7 @@ Offset by Pelgrom on the pfet input pair (8 fingers of 8 / 1 um, the kit's A_VT 
 
 The search (labs/lab5/aft_search.v, compiled by Icarus) drives the analog half at transistor level through ngspice's d_cosim (benches/lab5_aft/tune.sp): the nine spread settings one after another in one transient, the clock period set to T / (1 + s). Each cell: the code found, the residual R C against the period (signed; R = vr / I1 the replica's resistor, C = I2 tx / vref the array at that code, tx the found code's charge time to vref, timed after the search) and, in brackets, the charge path's own, tx against the period. Beside it, "predicted": the code and the charge path's residual the search must reach from the charge bench's vcap at codes 0 and 63 (1 / vcap linear in the code) and the comparator bench's offset at that corner (crates/flow/src/tuning.rs), no search run. The Monte Carlo column: over the draws of tune_mc (one ngspice process each), the largest residual magnitude per setting (signed) and the codes' range.
 
-Run: pre.json: `um build lab5_aft --datasheet datasheets/lab5_aft.md` at 9e06d0e, 2026-12-18 14:47 UTC.
+Run: pre.json: `um build lab5_aft --datasheet datasheets/lab5_aft.md` at 00c9af9, 2026-12-18 15:12 UTC.
 
 | spread | tt | tt predicted | ss | ss predicted | ff | ff predicted | Monte Carlo |
 |---|---|---|---|---|---|---|---|
@@ -112,3 +112,12 @@ The comparator's two rows are confirmed from hand analysis (Pelgrom on the pfet 
 | cmp_delay | binding | none | 10.000 ns | added | hand analysis: one hundredth of the 1 us reference period, so that the decision, late by its input-dependent delay, moves the compared RC by under 1 %. |
 | cmp_offset_sys | binding | none | 1.000 mV | added | added at lab 5's milestone: the requirements name the offset fault (one input device two fingers short) and a mismatch sigma cannot see it (every draw moves alike). A symmetric comparator has none but what its kickback leaves (the reference: 0.56, 0.76, 0.63 mV at tt, ss, ff, after a low decision; after a high one the ramp bench finds it 0.4 mV nearer zero; um build lab5_aft at d05f919); 1 mV, half the sigma limit, moves RC by 0.17 % (Vos / Vref) (lab 1's systematic-offset row, the same reasoning). The fault fails it at tt and ff (2.5 and 3.2 mV) and not at ss (0.86 mV): a known miss (tests/cases/misses.toml; cargo test -p flow --test lab5_cases at 5a9da7f). |
 | idd | stretch | none | 500.000 uA | added | the requirements give no figure; the loop runs once after power-up, next to a filter of about 4 mA. |
+
+## Plots
+
+Drawn from the run named with each (by `um build` and `um pvt`, as `make` runs them, or again by `um plots lab5_aft`; crates/plots: plotters' bitmap backend), in lab5_aft/ beside this datasheet; each picture's data beside it as JSON, the same values to 7 significant digits. The curves over frequency are the ones the benches wrote (`wrdata`) in the run whose figures the tables give; the histograms and points are that run's figures.
+
+![lab5_aft mc_offset_v](lab5_aft/mc_offset_v.png)
+
+The 30 draws of comparator_mc.offset_v of the Monte Carlo (30 runs, local mismatch at tt, schematic; the table's seed), binned, with the normal curve of the sigma the check offset_sigma_pelgrom holds them to (the table's estimate offset_sigma_pelgrom, by Pelgrom's law) about the draws' mean, and dashed, the normal curve at the row's limit. Data: [lab5_aft/mc_offset_v.json](lab5_aft/mc_offset_v.json). Run: pre.json: `um build lab5_aft --datasheet datasheets/lab5_aft.md` at 00c9af9, 2026-12-18 15:12 UTC.
+

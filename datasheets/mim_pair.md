@@ -10,7 +10,7 @@ Corners: tt (tt 27 C 1.8 V), ll (ll -40 C 1.62 V), hh (hh 125 C 1.98 V). Monte C
 
 Each cell: figure (margin to the limit; negative is a miss). pre = schematic; post rc = Magic's R+C extraction (wire resistance and coupling capacitance, ground capacitance counted once, quick nodes reduced) (graded); post c = Magic's coupling-capacitance extraction (no wire resistance) (beside, not graded; the rows' benches only).
 
-Runs: pre.json, post_c.json, post.json: `um build mim_pair --datasheet datasheets/mim_pair.md` at 2d29100, 2026-12-18 14:51 UTC.
+Runs: pre.json, post_c.json, post.json: `um build mim_pair --datasheet datasheets/mim_pair.md` at 00c9af9, 2026-12-18 15:08 UTC.
 
 | row | kind | limit | required | bench | tt pre | tt post c | tt post rc | ll pre | ll post c | ll post rc | hh pre | hh post c | hh post rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -40,13 +40,13 @@ Each row's worst figure over the corners (by its sense; a magnitude row by |valu
 
 10 % goal after extraction met on 3 of 4 binding rows (not: c_a_max).
 
-Runs: post.json, pre.json: `um build mim_pair --datasheet datasheets/mim_pair.md` at 2d29100, 2026-12-18 14:51 UTC.
+Runs: post.json, pre.json: `um build mim_pair --datasheet datasheets/mim_pair.md` at 00c9af9, 2026-12-18 15:08 UTC.
 
 ## Cross-checks
 
 Each figure against the same quantity from an independent bench or an op-point estimate: a / b (pre-layout; post-layout).
 
-Runs: pre.json, post.json: `um build mim_pair --datasheet datasheets/mim_pair.md` at 2d29100, 2026-12-18 14:51 UTC.
+Runs: pre.json, post.json: `um build mim_pair --datasheet datasheets/mim_pair.md` at 00c9af9, 2026-12-18 15:08 UTC.
 
 | check | a | b | agree when | tt | ll | hh |
 |---|---|---|---|---|---|---|
@@ -66,7 +66,7 @@ R+C netlist: Magic wrote 3357 resistors on 2099 nodes and 95.295 fF of capacitan
 
 Cell: 45.435 x 33.980 um (1544 um2), as the LEF gives it.
 
-Run: signoff.json: `um build mim_pair --datasheet datasheets/mim_pair.md` at 2d29100, 2026-12-18 14:51 UTC.
+Run: signoff.json: `um build mim_pair --datasheet datasheets/mim_pair.md` at 00c9af9, 2026-12-18 15:08 UTC.
 
 ## Plots
 
@@ -74,5 +74,5 @@ Drawn from the run named with each (by `um build` and `um pvt`, as `make` runs t
 
 ![mim_pair mc_ratio_err](mim_pair/mc_ratio_err.png)
 
-The 30 draws of mc.ratio_err of the Monte Carlo (30 runs, local mismatch at tt, after extraction; the table's seed), binned, with the normal curve of the sigma the check ratio_sigma_pelgrom holds them to (the table's estimate ratio_sigma_kit, by Pelgrom's law) about the draws' mean, and dashed, the normal curve at the row's limit. Data: [mim_pair/mc_ratio_err.json](mim_pair/mc_ratio_err.json). Run: post.json: `um build mim_pair --datasheet datasheets/mim_pair.md` at 2d29100, 2026-12-18 14:51 UTC.
+The 30 draws of mc.ratio_err of the Monte Carlo (30 runs, local mismatch at tt, after extraction; the table's seed), binned, with the normal curve of the sigma the check ratio_sigma_pelgrom holds them to (the table's estimate ratio_sigma_kit, by Pelgrom's law) about the draws' mean, and dashed, the normal curve at the row's limit. Data: [mim_pair/mc_ratio_err.json](mim_pair/mc_ratio_err.json). Run: post.json: `um build mim_pair --datasheet datasheets/mim_pair.md` at 00c9af9, 2026-12-18 15:08 UTC.
 

@@ -8,7 +8,7 @@ Corners: tt (tt 27 C 1.8 V), ss (ss 125 C 1.62 V), ff (ff -40 C 1.98 V). Monte C
 
 Each cell: figure (margin to the limit; negative is a miss). pre = schematic; post rc = Magic's R+C extraction (wire resistance and coupling capacitance, ground capacitance counted once, quick nodes reduced) (graded); post c = Magic's coupling-capacitance extraction (no wire resistance) (beside, not graded; the rows' benches only).
 
-Runs: pre.json, post_c.json, post.json: `um build nquad --datasheet datasheets/nquad.md` at 2d29100, 2026-12-18 14:51 UTC.
+Runs: pre.json, post_c.json, post.json: `um build nquad --datasheet datasheets/nquad.md` at 00c9af9, 2026-12-18 15:08 UTC.
 
 | row | kind | limit | required | bench | tt pre | tt post c | tt post rc | ss pre | ss post c | ss post rc | ff pre | ff post c | ff post rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -30,13 +30,13 @@ Each row's worst figure over the corners (by its sense; a magnitude row by |valu
 
 10 % goal after extraction met on 2 of 2 binding rows.
 
-Runs: post.json, pre.json: `um build nquad --datasheet datasheets/nquad.md` at 2d29100, 2026-12-18 14:51 UTC.
+Runs: post.json, pre.json: `um build nquad --datasheet datasheets/nquad.md` at 00c9af9, 2026-12-18 15:08 UTC.
 
 ## Cross-checks
 
 Each figure against the same quantity from an independent bench or an op-point estimate: a / b (pre-layout; post-layout).
 
-Runs: pre.json, post.json: `um build nquad --datasheet datasheets/nquad.md` at 2d29100, 2026-12-18 14:51 UTC.
+Runs: pre.json, post.json: `um build nquad --datasheet datasheets/nquad.md` at 00c9af9, 2026-12-18 15:08 UTC.
 
 | check | a | b | agree when | tt | ss | ff |
 |---|---|---|---|---|---|---|
@@ -51,7 +51,7 @@ R+C netlist: Magic wrote 1163 resistors on 766 nodes and 50.225 fF of capacitanc
 
 Cell: 14.610 x 7.440 um (109 um2), as the LEF gives it.
 
-Run: signoff.json: `um build nquad --datasheet datasheets/nquad.md` at 2d29100, 2026-12-18 14:51 UTC.
+Run: signoff.json: `um build nquad --datasheet datasheets/nquad.md` at 00c9af9, 2026-12-18 15:08 UTC.
 
 ## Plots
 
@@ -59,5 +59,5 @@ Drawn from the run named with each (by `um build` and `um pvt`, as `make` runs t
 
 ![nquad mc_offset_v](nquad/mc_offset_v.png)
 
-The 30 draws of mc.offset_v of the Monte Carlo (30 runs, local mismatch at tt, after extraction; the table's seed), binned, with the normal curve of the sigma the check offset_sigma_pelgrom holds them to (the table's estimate offset_sigma_pelgrom, by Pelgrom's law) about the draws' mean, and dashed, the normal curve at the row's limit. Data: [nquad/mc_offset_v.json](nquad/mc_offset_v.json). Run: post.json: `um build nquad --datasheet datasheets/nquad.md` at 2d29100, 2026-12-18 14:51 UTC.
+The 30 draws of mc.offset_v of the Monte Carlo (30 runs, local mismatch at tt, after extraction; the table's seed), binned, with the normal curve of the sigma the check offset_sigma_pelgrom holds them to (the table's estimate offset_sigma_pelgrom, by Pelgrom's law) about the draws' mean, and dashed, the normal curve at the row's limit. Data: [nquad/mc_offset_v.json](nquad/mc_offset_v.json). Run: post.json: `um build nquad --datasheet datasheets/nquad.md` at 00c9af9, 2026-12-18 15:08 UTC.
 

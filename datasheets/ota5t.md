@@ -8,7 +8,7 @@ Corners: tt (tt 27 C 1.8 V), ss (ss 125 C 1.62 V), ff (ff -40 C 1.98 V). Monte C
 
 Each cell: figure (margin to the limit; negative is a miss). pre = schematic; post rc = Magic's R+C extraction (wire resistance and coupling capacitance, ground capacitance counted once, quick nodes reduced) (graded); post c = Magic's coupling-capacitance extraction (no wire resistance) (beside, not graded; the rows' benches only).
 
-Runs: pre.json, post_c.json, post.json: `um build ota5t --datasheet datasheets/ota5t.md` at 2d29100, 2026-12-18 14:46 UTC.
+Runs: pre.json: `um build ota5t --datasheet datasheets/ota5t.md` at 00c9af9, 2026-12-18 15:04 UTC; post_c.json, post.json: `um build ota5t --datasheet datasheets/ota5t.md` at 00c9af9, 2026-12-18 15:05 UTC.
 
 | row | kind | limit | required | bench | tt pre | tt post c | tt post rc | ss pre | ss post c | ss post rc | ff pre | ff post c | ff post rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -46,13 +46,13 @@ Each row's worst figure over the corners (by its sense; a magnitude row by |valu
 
 10 % goal after extraction met on 6 of 6 binding rows.
 
-Runs: post.json, pre.json: `um build ota5t --datasheet datasheets/ota5t.md` at 2d29100, 2026-12-18 14:46 UTC.
+Runs: post.json: `um build ota5t --datasheet datasheets/ota5t.md` at 00c9af9, 2026-12-18 15:05 UTC; pre.json: `um build ota5t --datasheet datasheets/ota5t.md` at 00c9af9, 2026-12-18 15:04 UTC.
 
 ## Cross-checks
 
 Each figure against the same quantity from an independent bench or an op-point estimate: a / b (pre-layout; post-layout).
 
-Runs: pre.json, post.json: `um build ota5t --datasheet datasheets/ota5t.md` at 2d29100, 2026-12-18 14:46 UTC.
+Runs: pre.json: `um build ota5t --datasheet datasheets/ota5t.md` at 00c9af9, 2026-12-18 15:04 UTC; post.json: `um build ota5t --datasheet datasheets/ota5t.md` at 00c9af9, 2026-12-18 15:05 UTC.
 
 | check | a | b | agree when | tt | ss | ff |
 |---|---|---|---|---|---|---|
@@ -69,7 +69,7 @@ Runs: pre.json, post.json: `um build ota5t --datasheet datasheets/ota5t.md` at 2
 
 The sizing code's hand model (crates/cells) against the pre-layout benches; signed figures keep their signs.
 
-Run: pre.json: `um build ota5t --datasheet datasheets/ota5t.md` at 2d29100, 2026-12-18 14:46 UTC.
+Run: pre.json: `um build ota5t --datasheet datasheets/ota5t.md` at 00c9af9, 2026-12-18 15:04 UTC.
 
 | row | corner | hand | simulated | simulated against hand (ratio, or difference in dB and deg) |
 |---|---|---|---|---|
@@ -93,7 +93,7 @@ R+C netlist: Magic wrote 4646 resistors on 2957 nodes and 212.067 fF of capacita
 
 Cell: 51.950 x 23.085 um (1199 um2), as the LEF gives it.
 
-Run: signoff.json: `um build ota5t --datasheet datasheets/ota5t.md` at 2d29100, 2026-12-18 14:45 UTC.
+Run: signoff.json: `um build ota5t --datasheet datasheets/ota5t.md` at 00c9af9, 2026-12-18 15:04 UTC.
 
 ## Plots
 
@@ -101,9 +101,9 @@ Drawn from the run named with each (by `um build` and `um pvt`, as `make` runs t
 
 ![ota5t loopgain](ota5t/loopgain.png)
 
-The loop gain at tt, ss, ff, after extraction (the loopgain bench: Tian's double injection), magnitude over phase; each unity crossing circled on both, its frequency and phase margin (180 deg above the phase there) in the legends. Data: [ota5t/loopgain.json](ota5t/loopgain.json). Run: post.json: `um build ota5t --datasheet datasheets/ota5t.md` at 2d29100, 2026-12-18 14:46 UTC.
+The loop gain at tt, ss, ff, after extraction (the loopgain bench: Tian's double injection), magnitude over phase; each unity crossing circled on both, its frequency and phase margin (180 deg above the phase there) in the legends. Data: [ota5t/loopgain.json](ota5t/loopgain.json). Run: post.json: `um build ota5t --datasheet datasheets/ota5t.md` at 00c9af9, 2026-12-18 15:05 UTC.
 
 ![ota5t mc_offset_v](ota5t/mc_offset_v.png)
 
-The 30 draws of mc.offset_v of the Monte Carlo (30 runs, local mismatch at tt, after extraction; the table's seed), binned, with the normal curve of the sigma the check offset_sigma_pelgrom holds them to (the table's estimate offset_sigma_pelgrom, by Pelgrom's law) about the draws' mean, and dashed, the normal curve at the row's limit. Data: [ota5t/mc_offset_v.json](ota5t/mc_offset_v.json). Run: post.json: `um build ota5t --datasheet datasheets/ota5t.md` at 2d29100, 2026-12-18 14:46 UTC.
+The 30 draws of mc.offset_v of the Monte Carlo (30 runs, local mismatch at tt, after extraction; the table's seed), binned, with the normal curve of the sigma the check offset_sigma_pelgrom holds them to (the table's estimate offset_sigma_pelgrom, by Pelgrom's law) about the draws' mean, and dashed, the normal curve at the row's limit. Data: [ota5t/mc_offset_v.json](ota5t/mc_offset_v.json). Run: post.json: `um build ota5t --datasheet datasheets/ota5t.md` at 00c9af9, 2026-12-18 15:05 UTC.
 
