@@ -3,8 +3,9 @@
 //! (`simulation="ivlng"`, ivlng.so and libvvp.so installed with ngspice)
 //! and runs the Verilog compiled here. Each run compiles each block once,
 //! `iverilog -g2012 -s <top> -o <run root>/cosim/<name>.vvp <sources>`, and
-//! the benches name the image by `{{COSIM_<NAME>}}`, its absolute path (the
-//! run folders hold no copy). d_cosim says little when it cannot load an
+//! the benches name the image by `{{COSIM_<NAME>}}`, its absolute path;
+//! each run folder gets a copy under a lower-case name just before its
+//! ngspice starts (`localize`: ngspice reads the card in lower case). d_cosim says little when it cannot load an
 //! image (a line in the log, every output at 0): a bench proves that the
 //! logic ran from its outputs (lab 5's: `done` rose), and `log_errors`
 //! reads the log's own complaint.
@@ -109,6 +110,54 @@ pub fn one_analysis(deck: &str) -> Result<()> {
     Ok(())
 }
 
+/// The deck with each image a d_cosim card names (`sim_args=["<path>.vvp"]`)
+/// copied into the run folder `dir` under its file name in lower case, and
+/// the card naming that copy. ngspice reads the model card in lower case,
+/// so an absolute path with a capital anywhere in it (a clone in /work/ciI)
+/// names a file that is not there; Icarus then cannot open it and ngspice
+/// waits forever at no CPU, which no count bound stops. After the copy each
+/// image is checked where ngspice will look for it; one that is not there
+/// is an error before any run.
+pub fn localize(deck: &str, dir: &Path) -> Result<String> {
+    let mut out = String::with_capacity(deck.len());
+    for line in deck.split_inclusive('\n') {
+        let lower = line.to_ascii_lowercase();
+        let Some(at) = lower.find("sim_args=[") else {
+            out.push_str(line);
+            continue;
+        };
+        let open = at + "sim_args=[".len();
+        let Some(close) = line[open..].find(']').map(|i| open + i) else {
+            bail!("a d_cosim card's sim_args has no closing bracket: {}", line.trim());
+        };
+        let mut args = Vec::new();
+        for a in line[open..close].split(',') {
+            let a = a.trim().trim_matches('"');
+            if a.to_ascii_lowercase().ends_with(".vvp") {
+                let src = Path::new(a);
+                let name = src.file_name().and_then(|n| n.to_str()).map(str::to_ascii_lowercase).with_context(|| format!("a d_cosim image without a file name: {a}"))?;
+                if src.is_absolute() {
+                    if !src.is_file() {
+                        bail!("the co-simulated image {a} is not there");
+                    }
+                    std::fs::copy(src, dir.join(&name)).with_context(|| format!("cannot copy {a} into {}", dir.display()))?;
+                }
+                let local = if src.is_absolute() { name } else { a.to_ascii_lowercase() };
+                if !dir.join(&local).is_file() {
+                    bail!("the co-simulated image {local} is not in {} where ngspice, which reads the card in lower case, would look for it", dir.display());
+                }
+                args.push(format!("\"{local}\""));
+            } else {
+                args.push(a.to_string().split_whitespace().next().map(|_| format!("\"{a}\"")).unwrap_or_default());
+            }
+        }
+        out.push_str(&line[..open]);
+        out.push_str(&args.join(", "));
+        out.push_str(&line[close..]);
+    }
+    Ok(out)
+}
+
 /// The log's lines where d_cosim or Icarus said that the logic did not
 /// load (the image, the engine or the bridge library).
 pub fn log_errors(log: &str) -> Vec<String> {
@@ -137,6 +186,27 @@ mod tests {
         let _ = std::fs::remove_dir_all(&d);
         std::fs::create_dir_all(&d).unwrap();
         d
+    }
+
+    /// An image under a path with capitals is copied into the run folder
+    /// and the card names the copy; an image that is not there is an error
+    /// before any run, never a run that waits forever.
+    #[test]
+    fn an_image_is_read_from_the_run_folder_in_lower_case() {
+        let d = tmp("Localize");
+        let img = d.join("Search.vvp");
+        std::fs::write(&img, "#! vvp\n").unwrap();
+        let run = d.join("Run");
+        std::fs::create_dir_all(&run).unwrap();
+        let deck = format!("* x\n.model search d_cosim simulation=\"ivlng\" sim_args=[\"{}\"]\n.end\n", img.display());
+        let got = localize(&deck, &run).unwrap();
+        assert!(got.contains("sim_args=[\"search.vvp\"]"), "{got}");
+        assert!(run.join("search.vvp").is_file());
+        assert!(got.starts_with("* x\n") && got.ends_with(".end\n"));
+        let gone = deck.replace("Search.vvp", "Gone.vvp");
+        assert!(localize(&gone, &run).unwrap_err().to_string().contains("is not there"));
+        // a deck without d_cosim is left as it is
+        assert_eq!(localize("* y\nR1 a b 1k\n", &run).unwrap(), "* y\nR1 a b 1k\n");
     }
 
     /// A missing compiler, a missing file and a compile error each refuse

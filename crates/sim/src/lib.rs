@@ -370,8 +370,21 @@ pub fn run_job(job: &Job, bounds: &Bounds) -> JobOut {
     let mut out = JobOut::default();
     // a folder from before the DUT was stored once per run
     let _ = std::fs::remove_file(job.dir.join("dut.spice"));
+    // co-simulated logic: its image copied into the run folder under a name
+    // ngspice can read (cosim::localize), or no run at all
+    let deck = if job.deck.contains("d_cosim") {
+        match std::fs::create_dir_all(&job.dir).map_err(anyhow::Error::from).and_then(|_| cosim::localize(&job.deck, &job.dir)) {
+            Ok(d) => d,
+            Err(e) => {
+                out.failure = Some(format!("the co-simulated logic cannot be loaded, so the bench does not run: {e:#}"));
+                return out;
+            }
+        }
+    } else {
+        job.deck.clone()
+    };
     let slot = Slot::take();
-    let res = kit::ngspice::run_batch_limited(&job.dir, &job.deck, &[], &bounds.limits());
+    let res = kit::ngspice::run_batch_limited(&job.dir, &deck, &[], &bounds.limits());
     drop(slot);
     match res {
         Err(e) => out.failure = Some(format!("cannot run ngspice in {}: {e} (is ngspice 45 installed and on PATH? scripts/setup installs it)", job.dir.display())),
