@@ -298,7 +298,10 @@ fn block_plots(block: &str) {
             holds(&t, name, &fig, m, delivered_sweep.as_ref()).unwrap_or_else(|e| panic!("datasheets/{l}: {e}"));
         } else {
             let fresh = Figure::read(&dir.join("plots").join(format!("{name}.json"))).unwrap();
-            assert!(fig.close_to(&fresh, 1e-5), "datasheets/{l} is not the one this build draws: run make");
+            // the datasheets' own tolerance (common::same_row): an R+C
+            // extraction repeats to about 4e-5 of a figure, and its loop
+            // gain near 0 dB moved by 2e-4 dB between two clean clones
+            assert!(fig.close_within(&fresh, 1e-3, 1e-3), "datasheets/{l} is not the one this build draws: run make");
         }
     }
 }

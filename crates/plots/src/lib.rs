@@ -364,20 +364,27 @@ impl Figure {
     /// 1e-30 absolute), everything else equal: a figure read back from its
     /// JSON against the one it was written from.
     pub fn close_to(&self, other: &Figure, rel: f64) -> bool {
+        self.close_within(other, rel, 1e-30)
+    }
+
+    /// As `close_to`, each number within `rel` of the larger plus `abs` in
+    /// its own unit (a gain near 0 dB repeats to an absolute, not a
+    /// relative, tolerance).
+    pub fn close_within(&self, other: &Figure, rel: f64, abs: f64) -> bool {
         let (mut a, mut b) = (serde_json::to_value(self).unwrap_or_default(), serde_json::to_value(other).unwrap_or_default());
-        fn walk(a: &mut serde_json::Value, b: &mut serde_json::Value, rel: f64) -> bool {
+        fn walk(a: &mut serde_json::Value, b: &mut serde_json::Value, rel: f64, abs: f64) -> bool {
             use serde_json::Value::*;
             match (a, b) {
                 (Number(x), Number(y)) => {
                     let (x, y) = (x.as_f64().unwrap_or(f64::NAN), y.as_f64().unwrap_or(f64::NAN));
-                    (x - y).abs() <= rel * x.abs().max(y.abs()) + 1e-30
+                    (x - y).abs() <= rel * x.abs().max(y.abs()) + abs
                 }
-                (Array(x), Array(y)) => x.len() == y.len() && x.iter_mut().zip(y.iter_mut()).all(|(p, q)| walk(p, q, rel)),
-                (Object(x), Object(y)) => x.len() == y.len() && x.iter_mut().all(|(k, p)| y.get_mut(k).is_some_and(|q| walk(p, q, rel))),
+                (Array(x), Array(y)) => x.len() == y.len() && x.iter_mut().zip(y.iter_mut()).all(|(p, q)| walk(p, q, rel, abs)),
+                (Object(x), Object(y)) => x.len() == y.len() && x.iter_mut().all(|(k, p)| y.get_mut(k).is_some_and(|q| walk(p, q, rel, abs))),
                 (x, y) => x == y,
             }
         }
-        walk(&mut a, &mut b, rel)
+        walk(&mut a, &mut b, rel, abs)
     }
 
     /// A figure read back from its JSON.
