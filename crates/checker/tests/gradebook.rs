@@ -55,7 +55,7 @@ struct Lay {
     path_env: String,
 }
 
-/// Lab 1's table cut to tt and 6 draws, in `<base>/root/specs/` beside a
+/// Lab 1's table cut to tt and 6 draws, in the folder root/specs under `base`, beside a
 /// copy of its benches (a table's benches are found from its folder).
 fn cut_table(base: &Path) -> PathBuf {
     let r = base.join("root");
